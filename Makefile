@@ -1,0 +1,64 @@
+# onilck: build, benches, tests and sign-off. Every target runs from the project's root.
+# ngspice runs use build/spiceinit/.spiceinit (the kit's device models, one thread a run).
+
+SHELL := bash
+.SHELLFLAGS := -eo pipefail -c
+VENV := build/venv
+PY := $(VENV)/bin/python
+SPICE := SPICE_USERINIT_DIR=build/spiceinit PDK=ihp-sg13g2 ngspice -b
+BLOCKS := $(patsubst benches/blocks/%.sp,%,$(wildcard benches/blocks/*.sp))
+CORNER ?= typical
+
+.PHONY: all venv spiceinit cosim test loop tuning signoff check pending clean $(addprefix bench-,$(BLOCKS))
+
+all: venv spiceinit cosim
+
+venv: $(VENV)/.done
+$(VENV)/.done: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+spiceinit: build/spiceinit/.spiceinit
+build/spiceinit/.spiceinit: tools/spiceinit.sh
+	bash tools/spiceinit.sh
+
+# The drift-tracking logic compiled for ngspice's d_cosim (Icarus).
+cosim: spiceinit
+	bash benches/cosim/build.sh
+
+# One block bench at the typical corner: make bench-NAME (benches/blocks/NAME.sp).
+$(addprefix bench-,$(BLOCKS)): bench-%: spiceinit
+	mkdir -p build/blocks
+	$(SPICE) benches/blocks/$*.sp > build/blocks/$*.log 2>&1 || { tail -20 build/blocks/$*.log; exit 1; }
+	grep -E '^[a-z_0-9]+ += ' build/blocks/$*.log || true
+
+# The tank's tuning over every bank code at both DAC ends.
+tuning: all
+	PATH=$(VENV)/bin:$$PATH $(PY) benches/tuning.py --corner $(CORNER)
+
+# The main job: the closed loop on transistors at the typical corner, printing its lock figures.
+loop: all
+	PATH=$(VENV)/bin:$$PATH $(PY) benches/loop.py --corner $(CORNER)
+
+# The lock transient plot from the last loop run (docs/lock_transient.png).
+docs/lock_transient.png: docs/plot_lock.py
+	$(PY) docs/plot_lock.py build/run/typical/loop/loop.raw $@
+
+test: all
+	$(PY) -m pytest -q tests
+
+# Sign-off, whole, on each configuration in signoff/ (the limits files are included, not run).
+signoff: all
+	status=0; for cfg in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+	  PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $$cfg || status=1; done; exit $$status
+
+pending:
+	@echo "signoff/pending (open items):"; cat signoff/pending
+
+# The test command: build, the project's own tests, then sign-off, then the open items.
+check: all test
+	$(MAKE) --no-print-directory signoff; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+
+clean:
+	rm -rf build/run build/blocks build/cosim build/signoff

@@ -1,0 +1,292 @@
+* inj_pull: phase response of bank_inj's current injection on the free tank, and a 10-pulse pull-in.
+* The tank (circuits/osc.sp) at bank BK, DAC DK with dac_r2r, bias_beta and the buffer-input
+* placeholders (cap_cmim about 25 fF from outp and from outn to vss) runs free. A rising zero crossing
+* tz of the differential voltage vd = v(outp) - v(outn) (the 12th) is the time origin.
+* Scan: 20 runs, one pulse each, its centre (the mean of inj's vdd/2 crossings) at e = tz + 0, 25, ..
+* 475 ps (one tank period); the shift d of the 26th rising zero crossing (14 cycles after the pulse)
+* against the free run (d > 0: the tank is delayed). Phase error x is the tank's lateness against the
+* lock point: a tank late by x sees its pulse at e0 - x, so after a pulse x' = x + d(e0 - x), about
+* (1 - beta) x with beta = dd/de at the stable zero e0 (= -dd/dx, the zero where d rises through 0).
+* e0 and beta come from the linear interpolation between the two scan points around that zero.
+* Prints (name = value): period_ps (free run), amp_v (differential peak before the pulse), tpk_ps
+* (the peak's offset after tz); per scan run a line "scan K e_ps d_ps am_pct q_pc" (am: differential
+* peak in the cycle after the pulse against the peak before; q: the tail device XJt's charge over the
+* pulse, the integral of its ids); lock_e_ps (e0, the stable point's offset after the rising zero
+* crossing), beta, dmax_ps (largest |d|: the most one pulse can pull, the lock range per reference
+* cycle), am_lock_pct and q_pc (interpolated at e0), inj_width_ps (at vdd/2), inj_rise_ps and
+* inj_fall_ps (20-80 %), ipk_ma (peak tail current), inj_cload_ff (the driver's charge from its
+* supply over inj's rising edge / vdd: inj's load, crowbar included, an upper bound).
+* Trains: 10 pulses each, one every 16 free-run periods (so no frequency error), train a from the tank
+* 100 ps early (first pulse at tz + e0 + 100 ps), train b from 100 ps late. xa_ps_N, xb_ps_N: the phase
+* error after pulse N (N = 1..10; N = 0 before the first): the rising zero crossing 2 periods before
+* the next pulse against its place in lock (pulse centre - e0 - 2 periods). train_amp_a_pct,
+* train_amp_b_pct: differential peak in the cycle before the 10th pulse against the free run;
+* train_lock_e_ps: e0 minus the mean of the two trains' last errors, the lock point under a train.
+* Pulse source, the stand-in of pulse_gen's output stage: a PWL (CMOS levels, 20 ps edges, low for
+* 100 ps) plus a PULSE in series (the trains), through an rppd of about 125 ohm (8u x 3.6u) into a kit
+* inverter (PMOS 48u / NMOS 24u, ng=8: twice pulse_gen's Xx3p/Xx3n, the size inj needs for 20 to 30 ps
+* edges), whose output is inj. The driver's PMOS runs from its own source Vdrv (= vdd) to measure its
+* charge.
+* trap, 2.5 ps maximum step. Run time about 8 minutes (24 transients).
+.include benches/corners/typical.spice
+.include circuits/coil.sp
+.include circuits/osc_core.sp
+.include circuits/bank_inj.sp
+.include circuits/varactor.sp
+.include circuits/dac_r2r.sp
+.include circuits/bias_beta.sp
+.include circuits/osc.sp
+.param bk=35 dk=75
+Vdd vdd 0 {vdd}
+Xbias vbn vbp vdd 0 bias_beta
+Xdac d6 d5 d4 d3 d2 d1 d0 vtune vdd 0 dac_r2r
+Vd6 d6 0 {vdd*(floor(dk/64)-2*floor(dk/128))}
+Vd5 d5 0 {vdd*(floor(dk/32)-2*floor(dk/64))}
+Vd4 d4 0 {vdd*(floor(dk/16)-2*floor(dk/32))}
+Vd3 d3 0 {vdd*(floor(dk/8)-2*floor(dk/16))}
+Vd2 d2 0 {vdd*(floor(dk/4)-2*floor(dk/8))}
+Vd1 d1 0 {vdd*(floor(dk/2)-2*floor(dk/4))}
+Vd0 d0 0 {vdd*(floor(dk/1)-2*floor(dk/2))}
+Vb5 bk5 0 {vdd*(floor(bk/32)-2*floor(bk/64))}
+Vb4 bk4 0 {vdd*(floor(bk/16)-2*floor(bk/32))}
+Vb3 bk3 0 {vdd*(floor(bk/8)-2*floor(bk/16))}
+Vb2 bk2 0 {vdd*(floor(bk/4)-2*floor(bk/8))}
+Vb1 bk1 0 {vdd*(floor(bk/2)-2*floor(bk/4))}
+Vb0 bk0 0 {vdd*(floor(bk/1)-2*floor(bk/2))}
+Xosc outp outn bk5 bk4 bk3 bk2 bk1 bk0 inj vtune vbn vdd 0 osc
+XLp outp 0 cap_cmim w=4.08u l=4.08u
+XLn outn 0 cap_cmim w=4.08u l=4.08u
+* pulse_gen stand-in
+Vpw pw 0 pwl(0 {vdd} 100n {vdd})
+Vtr pw2 pw pulse(0 0 1n 20p 20p 80p 8n)
+XRpw pw2 pwi 0 rppd w=8u l=3.6u
+XPpw inj pwi vdrv vdrv sg13_lv_pmos w=48u l=0.13u ng=8
+Vdrv vdrv 0 {vdd}
+XNpw inj pwi 0 0 sg13_lv_nmos w=24u l=0.13u ng=8
+.ic v(outp)={vdd+0.4} v(outn)={vdd-0.4}
+.options method=trap
+.control
+set num_threads=1
+* every vector that outlives an analysis lives in the const plot, declared here
+let nk = 20
+let tzc = 0
+let trefc = 0
+let per = 0
+let period_ps = 0
+let amp = 0
+let tpk_ps = 0
+let vv = 0
+let half = 0
+let lo20 = 0
+let hi80 = 0
+let evec = vector(20)
+let dvec = vector(20)
+let amvec = vector(20)
+let qvec = vector(20)
+let tpdv = vector(20)
+let tpd = 55p
+let k = 0
+let tc = 0
+let t1 = 0
+let t2 = 0
+let t3 = 0
+let t4 = 0
+let tlo = 0
+let thi = 0
+let tp1 = 0
+let tp2 = 0
+let inj_width_ps = 0
+let inj_rise_ps = 0
+let inj_fall_ps = 0
+let ipk_ma = 0
+let inj_cload_ff = 0
+let found = 0
+let kn = 0
+let ea = 0
+let eb = 0
+let da = 0
+let db = 0
+let lock_e = 0
+let lock_e_ps = 0
+let beta = 0
+let dmax_ps = 0
+let am_lock_pct = 0
+let q_pc = 0
+let fr = 0
+let pw0 = 0
+let tg = 0
+let nvv = 0
+let tdtr = 0
+let tper = 0
+let train_period_ps = 0
+let tr = 0
+let ampv = vector(2)
+let xend = vector(2)
+let train_amp_a_pct = 0
+let train_amp_b_pct = 0
+let train_lock_e_ps = 0
+let kk = 0
+save v(outp) v(outn) v(inj) v(vdd) i(vdrv) @n.xosc.xbank.xjt.nsg13_lv_nmos[ids]
+* ---- free run ----
+tran 2.5p 14n 0 2.5p
+let vd = v(outp) - v(outn)
+meas tran tz when vd=0 rise=12
+meas tran tref when vd=0 rise=26
+let const.tzc = tz
+let const.trefc = tref
+let const.per = (tref - tz)/14
+let const.period_ps = const.per*1e12
+let const.tlo = const.tzc - const.per
+meas tran amp_v max vd from=$&tlo to=$&tzc
+let const.amp = amp_v
+let const.thi = const.tzc + const.per
+meas tran tpk max_at vd from=$&tzc to=$&thi
+let const.tpk_ps = (tpk - const.tzc)*1e12
+let const.vv = v(vdd)[0]
+let const.half = const.vv/2
+let const.lo20 = 0.2*const.vv
+let const.hi80 = 0.8*const.vv
+print period_ps
+print amp_v
+print tpk_ps
+* ---- scan of the pulse centre over one period ----
+let const.k = 0
+while const.k < const.nk
+  let const.tc = const.tzc + const.k*25p - const.tpd
+  let const.t1 = const.tc - 60p
+  let const.t2 = const.tc - 40p
+  let const.t3 = const.tc + 40p
+  let const.t4 = const.tc + 60p
+  alter @vpw[pwl] = [ 0 $&vv $&t1 $&vv $&t2 0 $&t3 0 $&t4 $&vv 100n $&vv ]
+  tran 2.5p 14n 0 2.5p
+  let vd = v(outp) - v(outn)
+  let const.tlo = const.tzc - const.per
+  meas tran tir when v(inj)=$&half rise=1 from=$&tlo
+  meas tran tif when v(inj)=$&half fall=1 from=$&tlo
+  meas tran tlate when vd=0 rise=26
+  let const.evec[const.k] = (tir + tif)/2 - const.tzc
+  let const.tpdv[const.k] = (tir + tif)/2 - const.tc
+  let const.dvec[const.k] = tlate - const.trefc
+  let const.tp1 = tif + 30p
+  let const.tp2 = const.tp1 + const.per
+  meas tran amp_after max vd from=$&tp1 to=$&tp2
+  let const.amvec[const.k] = amp_after/const.amp - 1
+  let const.t1 = tir - 100p
+  let const.t2 = tif + 200p
+  meas tran qk integ @n.xosc.xbank.xjt.nsg13_lv_nmos[ids] from=$&t1 to=$&t2
+  let const.qvec[const.k] = qk
+  if const.k = 0
+    meas tran t20 when v(inj)=$&lo20 rise=1 from=$&tlo
+    meas tran t80 when v(inj)=$&hi80 rise=1 from=$&tlo
+    meas tran f80 when v(inj)=$&hi80 fall=1 from=$&tlo
+    meas tran f20 when v(inj)=$&lo20 fall=1 from=$&tlo
+    let const.t3 = tir - 60p
+    let const.t4 = tir + 60p
+    meas tran qdrv integ i(vdrv) from=$&t3 to=$&t4
+    let const.inj_cload_ff = -1e15*qdrv/const.vv
+    meas tran ipk max @n.xosc.xbank.xjt.nsg13_lv_nmos[ids] from=$&t1 to=$&t2
+    let const.inj_width_ps = (tif - tir)*1e12
+    let const.inj_rise_ps = (t80 - t20)*1e12
+    let const.inj_fall_ps = (f20 - f80)*1e12
+    let const.ipk_ma = ipk*1e3
+  end
+  let const.t1 = const.evec[const.k]*1e12
+  let const.t2 = const.dvec[const.k]*1e12
+  let const.t3 = const.amvec[const.k]*100
+  let const.t4 = const.qvec[const.k]*1e12
+  echo "scan $&const.k e_ps = $&const.t1 d_ps = $&const.t2 am_pct = $&const.t3 q_pc = $&const.t4"
+  let const.k = const.k + 1
+end
+* ---- the stable zero: d rises through 0 (cyclic over the period) ----
+let const.dmax_ps = 1e12*maximum(abs(const.dvec))
+let const.k = 0
+while const.k < const.nk
+  let const.kn = const.k + 1
+  let const.ea = const.evec[const.k]
+  let const.da = const.dvec[const.k]
+  if const.kn = const.nk
+    let const.kn = 0
+    let const.eb = const.evec[0] + const.per
+  else
+    let const.eb = const.evec[const.kn]
+  end
+  let const.db = const.dvec[const.kn]
+  if const.found = 0
+    if const.da < 0
+      if const.db >= 0
+        let const.found = 1
+        let const.fr = -const.da/(const.db - const.da)
+        let const.lock_e = const.ea + const.fr*(const.eb - const.ea)
+        let const.beta = (const.db - const.da)/(const.eb - const.ea)
+        let const.am_lock_pct = 100*(const.amvec[const.k] + const.fr*(const.amvec[const.kn] - const.amvec[const.k]))
+        let const.q_pc = 1e12*(const.qvec[const.k] + const.fr*(const.qvec[const.kn] - const.qvec[const.k]))
+      end
+    end
+  end
+  let const.k = const.k + 1
+end
+let const.lock_e_ps = const.lock_e*1e12
+let const.tpd = mean(const.tpdv)
+print lock_e_ps
+print beta
+print dmax_ps
+print am_lock_pct
+print q_pc
+print inj_width_ps
+print inj_rise_ps
+print inj_fall_ps
+print ipk_ma
+print inj_cload_ff
+* ---- trains: 10 pulses each, one every 16 free-run periods (8.02 ns at typical, no frequency
+* error), train a from the tank 100 ps early (x_0 = -100 ps), train b from 100 ps late ----
+let const.nvv = -const.vv
+alter @vpw[pwl] = [ 0 $&vv 100n $&vv ]
+let const.tper = 16*const.per
+let const.train_period_ps = const.tper*1e12
+let const.tr = 0
+while const.tr < 2
+  if const.tr = 0
+    let const.tdtr = const.tzc + const.lock_e + 100p - const.tpd - 60p
+  else
+    let const.tdtr = const.tzc + const.lock_e - 100p - const.tpd - 60p + const.per
+  end
+  alter @vtr[pulse] = [ 0 $&nvv $&tdtr 20p 20p 80p $&tper ]
+  tran 2.5p 100n 0 2.5p
+  let vd = v(outp) - v(outn)
+  let const.tlo = const.tzc - const.per
+  let const.k = 0
+  while const.k < 11
+    if const.k < 10
+      let const.kk = const.k + 1
+      meas tran tir when v(inj)=$&half rise=$&kk from=$&tlo
+      meas tran tif when v(inj)=$&half fall=$&kk from=$&tlo
+      let const.tg = (tir + tif)/2 - const.lock_e - 2*const.per
+    else
+      let const.tg = const.tg + const.tper
+      let const.t3 = tir - const.per - 50p
+      let const.t4 = tir - 50p
+      meas tran amp_tr max vd from=$&t3 to=$&t4
+      let const.ampv[const.tr] = 100*(amp_tr/const.amp - 1)
+    end
+    let const.t1 = const.tg - const.per/2
+    meas tran tx when vd=0 rise=1 from=$&t1
+    let const.t2 = (tx - const.tg)*1e12
+    if const.tr = 0
+      echo "xa_ps_$&const.k = $&const.t2"
+    else
+      echo "xb_ps_$&const.k = $&const.t2"
+    end
+    let const.xend[const.tr] = const.t2
+    let const.k = const.k + 1
+  end
+  let const.tr = const.tr + 1
+end
+let const.train_amp_a_pct = const.ampv[0]
+let const.train_amp_b_pct = const.ampv[1]
+let const.train_lock_e_ps = const.lock_e_ps - (const.xend[0] + const.xend[1])/2
+print train_period_ps
+print train_amp_a_pct
+print train_amp_b_pct
+print train_lock_e_ps
+.endc
+.end

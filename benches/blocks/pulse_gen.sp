@@ -1,0 +1,86 @@
+* onilck block bench: pulse_gen
+* ref: 125 MHz PWL with 100 ps edges through a 50-ohm rppd (the off-chip source impedance).
+* inj: loaded with the injection pair's gates (two sg13_lv_nmos 10u/0.13u, channel at a vdd-level node)
+* and 5 fF of wire; refd: loaded with the detector (bbpd) and 3 fF of wire. inj_en from a kit inverter,
+* high for three reference cycles, then low for one (no pulse may appear).
+* Prints: pulse width at vdd/2, delay ref->inj rise and to the pulse centre, 10-90 % edges, refd delay
+* (total and per stage), and the mean supply current.
+.include benches/corners/typical.spice
+.include circuits/pulse_gen.sp
+.include circuits/bbpd.sp
+.option method=trap
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vtank tank vss {vdd}
+Vsrc src vss PULSE(0 {vdd} 1n 100p 100p 3.9n 8n)
+Xrs src ref vss rppd w=2u l=0.4u b=0
+* inj_en: a kit inverter from a PWL (low in the fourth cycle)
+Ven enb vss PWL(0 0 24.5n 0 24.6n {vdd})
+Xenn en enb vss vss sg13_lv_nmos w=0.5u l=0.13u
+Xenp en enb vdd vdd sg13_lv_pmos w=1u l=0.13u
+Vdut vddd 0 {vdd}
+Xdut ref en inj refd vddd vss pulse_gen
+* loads
+Xlp tank inj tank vss sg13_lv_nmos w=10u l=0.13u
+Xln tank inj tank vss sg13_lv_nmos w=10u l=0.13u
+Xwi inj vss cparasitic c=5f
+Xwr refd vss cparasitic c=3f
+Xpd refd vss bbx bbbx vdd vss bbpd
+* idle copy for the input capacitance (AC at 1 GHz, inputs at 0 V and at vdd)
+Vacref refq vss dc 0 ac 1
+Vacinj_en inj_enq vss dc 0 ac 1
+Xcopy refq inj_enq injq refdq vdd vss pulse_gen
+.control
+set num_threads=1
+tran 1p 33n 0 2.5p
+let vh = v(vdd)[0] / 2
+let v10 = v(vdd)[0] * 0.1
+let v90 = v(vdd)[0] * 0.9
+meas tran tref when v(ref)=$&vh rise=3
+meas tran tinr when v(inj)=$&vh rise=3
+meas tran tinf when v(inj)=$&vh fall=3
+meas tran tr10 when v(inj)=$&v10 rise=3
+meas tran tr90 when v(inj)=$&v90 rise=3
+meas tran tf90 when v(inj)=$&v90 fall=3
+meas tran tf10 when v(inj)=$&v10 fall=3
+meas tran trefd when v(refd)=$&vh rise=3
+meas tran tq2 when v(xdut.q2)=$&vh rise=3
+meas tran tq4 when v(xdut.q4)=$&vh rise=3
+meas tran vmaxoff max v(inj) from=28.6n to=33n
+meas tran vmaxfall max v(inj) from=21n to=24.5n
+meas tran iavg avg i(vdut) from=9n to=17n
+let width_ps = (tinf - tinr) * 1e12
+let delay_ps = (tinr - tref) * 1e12
+let centre_ps = ((tinr + tinf) / 2 - tref) * 1e12
+let rise_ps = (tr90 - tr10) * 1e12
+let fall_ps = (tf10 - tf90) * 1e12
+let refd_ps = (trefd - tref) * 1e12
+let stage_ps = (tq4 - tq2) / 2 * 1e12
+let idd_ua = -iavg * 1e6
+let off_v = vmaxoff
+let fall_edge_v = vmaxfall
+echo pulse_width_ps = $&width_ps
+echo pulse_delay_ps = $&delay_ps
+echo pulse_centre_ps = $&centre_ps
+echo inj_rise_ps = $&rise_ps
+echo inj_fall_ps = $&fall_ps
+echo refd_delay_ps = $&refd_ps
+echo refd_stage_ps = $&stage_ps
+echo inj_disabled_max_v = $&off_v
+echo inj_at_ref_fall_max_v = $&fall_edge_v
+echo idd_ua = $&idd_ua
+ac lin 1 1e9 1e9
+let c_ref0 = abs(imag(i(vacref))) / (2 * pi * 1e9) * 1e15
+echo cin_ref_low_ff = $&c_ref0
+let c_inj_en0 = abs(imag(i(vacinj_en))) / (2 * pi * 1e9) * 1e15
+echo cin_inj_en_low_ff = $&c_inj_en0
+alter vacref dc = 1.2
+alter vacinj_en dc = 1.2
+ac lin 1 1e9 1e9
+let c_ref1 = abs(imag(i(vacref))) / (2 * pi * 1e9) * 1e15
+echo cin_ref_high_ff = $&c_ref1
+let c_inj_en1 = abs(imag(i(vacinj_en))) / (2 * pi * 1e9) * 1e15
+echo cin_inj_en_high_ff = $&c_inj_en1
+quit
+.endc
+.end

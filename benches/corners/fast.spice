@@ -1,0 +1,9 @@
+* The fast corner of the specification's limits: ff devices, bcs passives, 1.26 V, 0 C.
+.lib cornerMOSlv.lib mos_ff
+.lib cornerMOShv.lib mos_ff
+.lib cornerRES.lib res_bcs
+.lib cornerCAP.lib cap_bcs
+.lib cornerHBT.lib hbt_bcs
+.lib cornerDIO.lib dio_ff
+.temp 0
+.param vdd=1.26

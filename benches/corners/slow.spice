@@ -1,0 +1,9 @@
+* The slow corner of the specification's limits: ss devices, wcs passives, 1.14 V, 100 C.
+.lib cornerMOSlv.lib mos_ss
+.lib cornerMOShv.lib mos_ss
+.lib cornerRES.lib res_wcs
+.lib cornerCAP.lib cap_wcs
+.lib cornerHBT.lib hbt_wcs
+.lib cornerDIO.lib dio_ss
+.temp 100
+.param vdd=1.14

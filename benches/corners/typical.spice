@@ -1,0 +1,10 @@
+* The typical corner of the specification's limits: tt devices, 1.2 V, 27 C.
+* Found through the kit's model folder on ngspice's sourcepath (build/spiceinit/.spiceinit).
+.lib cornerMOSlv.lib mos_tt
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.lib cornerHBT.lib hbt_typ
+.lib cornerDIO.lib dio_tt
+.temp 27
+.param vdd=1.2

@@ -1,0 +1,80 @@
+* onilck pd: bbpd timing offset by bisection of the d edge against clk
+* d comes from div8's output stage, clk from pulse_gen's refd output stage, both kit inverters fed by
+* PWL sources with 60 ps edges. Each trial is one transient (with a reset) with the d edge moved; the
+* flip point of bb is bisected until the bracket of the d-to-clk time difference, measured at the
+* ports' vdd/2 crossings, is under 0.25 ps. Prints offset_ps, the magnitude of the bracket's centre
+* (and offset_signed_ps, positive when bb flips with d early). signoff supplies models, seed and cell.
+.param tdl=0
+.param tclk=0.6n
+.option method=trap
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+* sources: clk rises at tclk, d rises tdl earlier (tdl > 0: d early)
+Vck ckin vss PWL(0 0 {tclk} 0 {tclk+60p} {vdd})
+Vd  din  vss PWL(0 0 {tclk-tdl} 0 {tclk-tdl+60p} {vdd})
+* d driver: div8's output stage (2u/4u, then 6u/12u)
+Xdan d1 din vss vss sg13_lv_nmos w=2u l=0.13u
+Xdap d1 din vdd vdd sg13_lv_pmos w=4u l=0.13u
+Xdbn dd d1 vss vss sg13_lv_nmos w=6u l=0.13u ng=2
+Xdbp dd d1 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2
+* the logic's digital input on div: an inverter of about 5 fF gate
+Xdln dl dd vss vss sg13_lv_nmos w=1u l=0.13u
+Xdlp dl dd vdd vdd sg13_lv_pmos w=2u l=0.13u
+* clk driver: pulse_gen's refd output stage (1.5u/3u, then 4u/8u)
+Xcan c1 ckin vss vss sg13_lv_nmos w=1.5u l=0.13u
+Xcap c1 ckin vdd vdd sg13_lv_pmos w=3u l=0.13u
+Xcbn cc c1 vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+Xcbp cc c1 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
+* wires from the drivers to the detector: 20 um at 0.1 fF/um each
+Xwd dd vss cparasitic c=2f
+Xwc cc vss cparasitic c=2f
+Xdut cc dd bb bbb vdd vss bbpd
+.control
+set num_threads=1
+let lo = -150e-12
+let hi = 150e-12
+let dtlo = 0
+let dthi = 0
+let gotlo = 0
+let gothi = 0
+let n = 0
+while n < 24
+  let mid = (lo + hi) / 2
+  alterparam tdl = $&mid
+  reset
+  tran 0.5p 1.2n 0 1p
+  let vh = v(vdd)[0] / 2
+  meas tran tdx when v(dd)=$&vh rise=1
+  meas tran tcx when v(cc)=$&vh rise=1
+  let dt = tcx - tdx
+  let last = length(v(bb)) - 1
+  let dec = v(bb)[last] gt vh
+  echo trial $&n tdl $&mid dt $&dt bb $&dec
+  if dec
+    let hi = mid
+    let dthi = dt
+    let gothi = 1
+  else
+    let lo = mid
+    let dtlo = dt
+    let gotlo = 1
+  end
+  let n = n + 1
+  if gotlo * gothi gt 0
+    if abs(dthi - dtlo) lt 0.25e-12
+      break
+    end
+  end
+end
+* a flip point not bracketed by the search range prints no figure, so the run fails
+if gotlo * gothi gt 0
+  let off = (dthi + dtlo) / 2 * 1e12
+  let offset_ps = abs(off)
+  echo offset_signed_ps = $&off
+  echo offset_ps = $&offset_ps
+else
+  echo no flip point between -150 and +150 ps
+end
+quit
+.endc
+.end

@@ -1,0 +1,41 @@
+"""tuning: command bench of the tank's tuning range.
+
+Runs every bank code 0..63 at DAC codes 0 (largest capacitance) and 127 (smallest) with the tank,
+dac_r2r, bias_beta and the tank's loads (onilck.tank), and prints exactly four lines:
+f_lowest_ghz, f_highest_ghz, overlap_pct, span_steps (definitions in onilck.tank.tuning_figures).
+Under signoff the corner's header and the cells come from $SIGNOFF_HEADER and $SIGNOFF_NETLIST; by
+hand, `python3 benches/tuning.py --corner typical` includes the corner file and the cells itself and
+writes build/run/CORNER/tuning/. ngspice's output goes to files; any failed run exits non-zero.
+"""
+
+import argparse
+import dataclasses
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from onilck.ngspice import Run  # noqa: E402
+from onilck.tank import sweep, tuning_figures  # noqa: E402
+
+
+def main() -> int:
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--corner", default=None, help="corner file by hand (typical, slow, fast)")
+    parser.add_argument("--processes", type=int, default=3)
+    args = parser.parse_args()
+    try:
+        run = Run.from_env(args.corner)
+        run = dataclasses.replace(run, folder=run.folder / "tuning")
+        points = [(bank, dac) for bank in range(64) for dac in (0, 127)]
+        figures = tuning_figures(sweep(run, points, processes=args.processes))
+    except Exception as error:  # any failed simulation or measurement fails the bench
+        print(f"tuning: {error}", file=sys.stderr)
+        return 1
+    for name in ("f_lowest_ghz", "f_highest_ghz", "overlap_pct", "span_steps"):
+        print(f"{name} = {figures[name]:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

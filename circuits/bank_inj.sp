@@ -1,0 +1,119 @@
+* bank_inj: 6-bit binary switched cap_cmim bank and the NMOS injection pair with its pulsed tail.
+* Ports: outp outn bank5 bank4 bank3 bank2 bank1 bank0 inj vdd vss (bank5 the MSB; bank bit 1 adds
+* capacitance, so code 63 is the lowest frequency).
+* Topology of bit k: cap_cmim outp-ak, NMOS switch ak-bk (gate bankk), cap_cmim bk-outn. The floating
+* plates ak and bk are held at DC by an rppd of 20u x 0.5u (about 10 kohm) from each plate to the
+* bit's inverted control nbk (a small kit inverter in the cell): when the bit is on, nbk = vss holds
+* the plates at vss (switch Vgs = vdd); when off, nbk = vdd holds them at vdd, so the switch is off
+* with Vgs = -vdd and its junctions reverse biased. No static current in either state.
+* Sizes: plate area of bit k is 2^k times 49 um2 (7u x 7u, 73.5 fF at typical, the kit's smallest
+* cap_cmim): on, a bit adds half its plate capacitance differentially (36.8 fF for bit 0), off it
+* leaves the plate in series with the switch's junctions. Switch W = 16u x 2^k (L 0.13u, 2u fingers):
+* Ron about 35 ohm at bit 0 against 2.2 kohm of reactance, a switch Q about 60, scaled with the
+* capacitance so every bit has the same Q (8u x 2^k cost Rp: notes/tank-startup-margin.md).
+* Fixed capacitor XCf, cap_cmim 21u x 21u (0.66 pF) across outp-outn: places 2.000 GHz near the
+* middle codes (bank 35 at typical) with a step near 0.6 % there.
+* Injection: current injection by an NMOS differential pair with a pulsed tail. XJp (drain outp) and
+* XJn (drain outn) have their sources joined at js; the tail XJt runs from js to vss with its gate at
+* inj (pulse_gen's ~100 ps CMOS pulse). XJp's gate is tied to vdd: while inj is high it steers the
+* tail current out of outp, a charge q of about 1.3 pC a pulse. XJn's gate is tied to vss: it stays
+* off and only mirrors XJp's drain junction and overlap capacitance on outn, so the tank stays
+* symmetric. A differential short (both gates at inj) cannot be an NMOS pair here: the tank's common
+* mode is vdd (coil centre tap), so at the zero crossing the pair sees Vgs = 0 and barely conducts
+* (beta 0.008: notes/tank-injection-nmos.md); the specification describes current pulses in any case.
+* Sizes from q: a charge q out of one tank node moves the differential voltage by q/(2*Cd) (Cd = 2.64 pF
+* differential, so one node has 2*Cd), and at the stable point beta is about q/(2*Cd*A) with A the
+* differential amplitude (0.84 V): beta 0.3 needs q near 1.3 pC, 13 mA over 100 ps (17 mA peak).
+* XJt 64u/0.13u (ng=32): about 0.27 mA/um with Vgs = vdd and Vds near 0.3 V; XJp and XJn 80u/0.13u
+* (ng=40): XJp's Vgs = vdd - v(js) carries the tail current with js low enough to keep XJt strong,
+* while its drain junction (and XJn's) adds little to the tank (f at bank 35, DAC 75 moves from
+* 2.0004 to 1.9961 GHz, about 7 DAC LSB). L minimum everywhere for speed. Idle, js floats near
+* vdd - Vth; XJn's Vgs is -v(js), off at every point of the swing.
+* inj's load: XJt's gate, about 190 fF charge-equivalent (measured from the driver's charge per rising
+* edge, crowbar included): pulse_gen's output stage must be PMOS 48u / NMOS 24u (twice its first
+* cut) for 23/17 ps edges.
+* Junction areas: left at 0, the kit's formula gives as/ad/ps/pd from w and ng.
+* Wire loads: plate nodes ak, bk: (2+k) fF each (20 um + 10 um per bit of plate routing at 0.1 fF/um);
+* js: 3 fF (30 um from the pair to the tail at 0.1 fF/um); inj: 3 fF (30 um to XJt's gate at
+* 0.1 fF/um); outp and outn: 10 fF each (the bank's 100 um spine at 0.1 fF/um).
+* Benches: benches/tuning.py (typical): f 1.708 to 2.678 GHz over the bank, step 13.5 MHz (0.65 %)
+* at code 32 and 8.2 to 26.6 MHz over the codes (0.47 to 0.99 %), monotone, overlap at least 278 %
+* (run with the earlier injection pair; not rerun with this one, which lowers f by about 0.2 %).
+* benches/blocks/inj_pull.sp (bank 35, DAC 75, one 105 ps pulse, 23 ps 20-80 % rise): typical:
+* beta 0.318 per pulse at the stable point, 316 ps after a rising zero crossing of v(outp)-v(outn)
+* (57 ps before its negative peak), largest shift of one pulse 33.6 ps, amplitude +18 % after a pulse
+* there, q 1.33 pC, tail peak 17 mA. Slow corner: beta 0.212 (below the 0.25 window), stable point
+* 339 ps, largest shift 22.7 ps, q 0.86 pC.
+.subckt bank_inj outp outn bank5 bank4 bank3 bank2 bank1 bank0 inj vdd vss
+* bit 0: plates 7u x 7u (73.5 fF typical), switch W=16u
+XCa0 outp a0 cap_cmim w=7u l=7u
+XCb0 outn b0 cap_cmim w=7u l=7u
+XS0 a0 bank0 b0 vss sg13_lv_nmos w=16u l=0.13u ng=8
+XIp0 nb0 bank0 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XIn0 nb0 bank0 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XRa0 a0 nb0 vss rppd w=0.5u l=20u
+XRb0 b0 nb0 vss rppd w=0.5u l=20u
+XWa0 a0 vss cparasitic c=2f
+XWb0 b0 vss cparasitic c=2f
+* bit 1: plates 7u x 14u (147.0 fF typical), switch W=32u
+XCa1 outp a1 cap_cmim w=7u l=14u
+XCb1 outn b1 cap_cmim w=7u l=14u
+XS1 a1 bank1 b1 vss sg13_lv_nmos w=32u l=0.13u ng=16
+XIp1 nb1 bank1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XIn1 nb1 bank1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XRa1 a1 nb1 vss rppd w=0.5u l=20u
+XRb1 b1 nb1 vss rppd w=0.5u l=20u
+XWa1 a1 vss cparasitic c=3f
+XWb1 b1 vss cparasitic c=3f
+* bit 2: plates 14u x 14u (294.0 fF typical), switch W=64u
+XCa2 outp a2 cap_cmim w=14u l=14u
+XCb2 outn b2 cap_cmim w=14u l=14u
+XS2 a2 bank2 b2 vss sg13_lv_nmos w=64u l=0.13u ng=32
+XIp2 nb2 bank2 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XIn2 nb2 bank2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XRa2 a2 nb2 vss rppd w=0.5u l=20u
+XRb2 b2 nb2 vss rppd w=0.5u l=20u
+XWa2 a2 vss cparasitic c=4f
+XWb2 b2 vss cparasitic c=4f
+* bit 3: plates 14u x 28u (588.0 fF typical), switch W=128u
+XCa3 outp a3 cap_cmim w=14u l=28u
+XCb3 outn b3 cap_cmim w=14u l=28u
+XS3 a3 bank3 b3 vss sg13_lv_nmos w=128u l=0.13u ng=64
+XIp3 nb3 bank3 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XIn3 nb3 bank3 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XRa3 a3 nb3 vss rppd w=0.5u l=20u
+XRb3 b3 nb3 vss rppd w=0.5u l=20u
+XWa3 a3 vss cparasitic c=5f
+XWb3 b3 vss cparasitic c=5f
+* bit 4: plates 28u x 28u (1176.0 fF typical), switch W=256u
+XCa4 outp a4 cap_cmim w=28u l=28u
+XCb4 outn b4 cap_cmim w=28u l=28u
+XS4 a4 bank4 b4 vss sg13_lv_nmos w=256u l=0.13u ng=128
+XIp4 nb4 bank4 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XIn4 nb4 bank4 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XRa4 a4 nb4 vss rppd w=0.5u l=20u
+XRb4 b4 nb4 vss rppd w=0.5u l=20u
+XWa4 a4 vss cparasitic c=6f
+XWb4 b4 vss cparasitic c=6f
+* bit 5: plates 28u x 56u (2352.0 fF typical), switch W=512u
+XCa5 outp a5 cap_cmim w=28u l=56u
+XCb5 outn b5 cap_cmim w=28u l=56u
+XS5 a5 bank5 b5 vss sg13_lv_nmos w=512u l=0.13u ng=256
+XIp5 nb5 bank5 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XIn5 nb5 bank5 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XRa5 a5 nb5 vss rppd w=0.5u l=20u
+XRb5 b5 nb5 vss rppd w=0.5u l=20u
+XWa5 a5 vss cparasitic c=7f
+XWb5 b5 vss cparasitic c=7f
+* fixed differential capacitor (sets the middle code at 2.0 GHz with a 0.6 % step)
+XCf outp outn cap_cmim w=21u l=21u
+* injection: pulsed tail XJt (gate inj) under the pair XJp (gate vdd, steers the current out of outp)
+* and XJn (gate vss, held off: the balancing dummy on outn)
+XJp outp vdd js vss sg13_lv_nmos w=80u l=0.13u ng=40
+XJn outn vss js vss sg13_lv_nmos w=80u l=0.13u ng=40
+XJt js inj vss vss sg13_lv_nmos w=64u l=0.13u ng=32
+XWj js vss cparasitic c=3f
+XWi inj vss cparasitic c=3f
+XWp outp vss cparasitic c=10f
+XWn outn vss cparasitic c=10f
+.ends bank_inj

@@ -1,0 +1,112 @@
+"""Running ngspice on onilck's decks, by hand or under signoff.
+
+Under signoff (a command bench) the environment names the corner's header ($SIGNOFF_HEADER: the kit's
+models, .temp and .param vdd), the cells as signoff simulates them ($SIGNOFF_NETLIST) and a run
+folder ($SIGNOFF_DIR). By hand, `Run.here(corner)` takes benches/corners/CORNER.spice, the cell files
+in circuits/ and build/run/CORNER/. Either way a deck's body is written into the run folder with the
+header, the cells and the levels above them, run in batch mode, and its log is checked: any ngspice
+error, or a measure a caller needs that failed, raises SimulationFailed.
+"""
+
+from __future__ import annotations
+
+import dataclasses
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# The eleven leaf blocks (signoff's library.cells) and the levels above them, in include order.
+CELLS = ["coil", "osc_core", "bank_inj", "varactor", "dac_r2r", "pulse_gen", "div2_tspc", "div8",
+         "bbpd", "bias_beta", "buf_cml2cmos"]
+LEVELS = ["osc", "onilck"]
+
+_ERROR = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timestep too small|"
+                    r"unable to open|undefined parameter|too (few|many) parameters|could not find|"
+                    r"no such vector|is not a valid", re.I | re.M)
+
+
+class SimulationFailed(RuntimeError):
+    pass
+
+
+@dataclasses.dataclass
+class Run:
+    corner: str
+    header: Path
+    netlist: Path | None   # None: include circuits/CELL.sp for every cell
+    folder: Path
+    vdd: float
+    temp: float
+
+    @classmethod
+    def from_env(cls, corner: str | None = None) -> "Run":
+        """signoff's run when its variables are set, else the named corner by hand."""
+        if os.environ.get("SIGNOFF_HEADER"):
+            return cls(os.environ.get("SIGNOFF_CORNER", "signoff"), Path(os.environ["SIGNOFF_HEADER"]),
+                       Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]),
+                       float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
+        return cls.here(corner or "typical")
+
+    @classmethod
+    def here(cls, corner: str) -> "Run":
+        header = ROOT / "benches" / "corners" / f"{corner}.spice"
+        if not header.is_file():
+            raise SimulationFailed(f"no corner file {header.relative_to(ROOT)}")
+        text = header.read_text()
+        vdd = float(re.search(r"(?m)^\.param vdd=(\S+)", text)[1])
+        temp = float(re.search(r"(?m)^\.temp (\S+)", text)[1])
+        folder = ROOT / "build" / "run" / corner
+        return cls(corner, header, None, folder, vdd, temp)
+
+    def includes(self, levels: list[str] = LEVELS, cells: list[str] = CELLS) -> str:
+        lines = [f'.include "{self.header}"']
+        if self.netlist is not None:
+            lines.append(f'.include "{self.netlist}"')
+        else:
+            lines += [f'.include "{ROOT / "circuits" / (cell + ".sp")}"' for cell in cells]
+        lines += [f'.include "{ROOT / "circuits" / (level + ".sp")}"' for level in levels]
+        return "\n".join(lines)
+
+    def environment(self) -> dict:
+        env = dict(os.environ, OPENBLAS_NUM_THREADS="1")
+        if not os.environ.get("SIGNOFF_HEADER"):
+            init = ROOT / "build" / "spiceinit"
+            if not (init / ".spiceinit").is_file():
+                subprocess.run(["bash", str(ROOT / "tools" / "spiceinit.sh")], cwd=ROOT, check=True)
+            env |= {"SPICE_USERINIT_DIR": str(init), "PDK": "ihp-sg13g2"}
+        return env
+
+    def simulate(self, name: str, body: str, needs: tuple[str, ...] = (), levels: list[str] = LEVELS,
+                 cells: list[str] = CELLS, timeout_s: float | None = None) -> str:
+        """Write NAME.sp (title, includes, body, .end) into the run folder, run it, return its log.
+
+        needs: measure names whose failure voids the run. cells and levels: what to include by hand
+        (under signoff every cell comes from $SIGNOFF_NETLIST)."""
+        self.folder.mkdir(parents=True, exist_ok=True)
+        deck = self.folder / f"{name}.sp"
+        deck.write_text(f"* onilck {name} at {self.corner}\n{self.includes(levels, cells)}\n{body}\n.end\n")
+        log = self.folder / f"{name}.log"
+        with open(log, "w") as out:
+            done = subprocess.run(["ngspice", "-b", str(deck)], cwd=self.folder, env=self.environment(),
+                                  stdout=out, stderr=subprocess.STDOUT, timeout=timeout_s)
+        text = log.read_text(errors="replace")
+        bad = [m.group(0) for m in _ERROR.finditer(text)]
+        if done.returncode != 0 or bad:
+            raise SimulationFailed(f"ngspice failed on {deck}: {bad[:2] or ['exit ' + str(done.returncode)]}")
+        failed = [n for n in needs if re.search(rf"(?im)^\s*{re.escape(n)}\s*=\s*failed|"
+                                               rf"measure\s+{re.escape(n)}\b.*failed", text)]
+        if failed or any(n.lower() not in measures(text) for n in needs):
+            raise SimulationFailed(f"measure {failed or [n for n in needs if n.lower() not in measures(text)]} "
+                                   f"failed in {deck}")
+        return text
+
+
+def measures(text: str) -> dict[str, float]:
+    """{name: value} of the 'name = number' lines that .meas and print write in a log."""
+    found = {}
+    for match in re.finditer(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b", text):
+        found[match[1].lower()] = float(match[2])
+    return found

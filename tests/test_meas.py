@@ -1,0 +1,253 @@
+"""Known-answer tests of onilck/meas.py on synthetic waveforms with non-uniform (seeded) time steps.
+
+Each test is tight enough to catch a factor of 2, a rise/fall swap or a sign swap. Runs under
+`python3 -m pytest -q tests/test_meas.py` and `python3 -m unittest tests.test_meas`.
+"""
+
+import sys
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from onilck import meas  # noqa: E402
+
+PS = 1e-12
+NS = 1e-9
+F_REF = 125e6
+F_CLK = 2e9
+VDD = 1.2
+
+
+def times(t_end, seed=1, dt_min=0.5 * PS, dt_max=2.5 * PS):
+    """Non-uniform time points from 0 to t_end, steps drawn uniformly in [dt_min, dt_max]."""
+    rng = np.random.default_rng(seed)
+    steps = rng.uniform(dt_min, dt_max, int(t_end / dt_min) + 10)
+    t = np.concatenate(([0.0], np.cumsum(steps)))
+    return t[t <= t_end]
+
+
+def square(t, period, delay=0.0, duty=0.5, edge=20 * PS, high=VDD):
+    """Trapezoid wave: rises (linear, `edge` long) at delay + k*period, falls at + duty*period.
+    Its vdd/2 crossings are at delay + edge/2 (rise) and delay + duty*period + edge/2 (fall)."""
+    phase = np.mod(t - delay, period)
+    on = duty * period
+    v = np.where(phase < edge, phase / edge,
+                 np.where(phase < on, 1.0,
+                          np.where(phase < on + edge, 1.0 - (phase - on) / edge, 0.0)))
+    return high * v
+
+
+def bessel_j(n, x):
+    """J_n(x) = 1/pi * integral_0^pi cos(n*tau - x*sin(tau)) dtau (trapezoid, periodic: exact to rounding)."""
+    tau = np.linspace(0.0, np.pi, 4001)
+    y = np.cos(n * tau - x * np.sin(tau))
+    return float(np.sum(0.5 * (y[1:] + y[:-1])) * (tau[1] - tau[0]) / np.pi)
+
+
+def index_for(dbc):
+    """Phase-modulation index beta with J1(beta)/J0(beta) = 10**(dbc/20), by bisection."""
+    target = 10 ** (dbc / 20)
+    low, high = 0.0, 1.0
+    for _ in range(60):
+        mid = 0.5 * (low + high)
+        low, high = (mid, high) if bessel_j(1, mid) / bessel_j(0, mid) < target else (low, mid)
+    return 0.5 * (low + high)
+
+
+def modulated(t, beta, am=0.0):
+    """(1 + am*cos(wm t)) * sin(wc t + beta*sin(wm t)), wc = 16 wm, wm = 2 pi F_REF.
+
+    Its lines are exact: carrier |J0 - j am J1 sin 0| = J0, upper sideband |J1 + am/2 (J0 + J2)|,
+    lower |-J1 + am/2 (J0 + J2)| (from the Jacobi-Anger expansion), so am > 0 makes the upper one
+    larger and am < 0 the lower one."""
+    wm = 2 * np.pi * F_REF
+    return (1 + am * np.cos(wm * t)) * np.sin(16 * wm * t + beta * np.sin(wm * t))
+
+
+class Crossings(unittest.TestCase):
+    def test_rise_and_fall_of_a_40_percent_wave(self):
+        t = times(3 * NS)
+        v = square(t, 500 * PS, delay=100 * PS, duty=0.4)
+        rises = meas.crossings(t, v, VDD / 2, "rise")
+        falls = meas.crossings(t, v, VDD / 2, "fall")
+        np.testing.assert_allclose(rises, 110 * PS + 500 * PS * np.arange(rises.size), rtol=0, atol=1e-18)
+        np.testing.assert_allclose(falls, 310 * PS + 500 * PS * np.arange(falls.size), rtol=0, atol=1e-18)
+        self.assertEqual(rises.size, 6)
+
+    def test_interpolates_between_samples(self):
+        t = np.array([0.0, 1.0, 2.0, 3.0])
+        v = np.array([0.0, 0.2, 1.0, 0.0])
+        self.assertAlmostEqual(meas.crossings(t, v, 0.6, "rise")[0], 1.5)
+        self.assertAlmostEqual(meas.crossings(t, v, 0.6, "fall")[0], 2.4)
+
+    def test_bad_inputs_raise(self):
+        t = np.linspace(0, 1, 11)
+        for args in [([], []), (t, t[:-1]), ([0.0], [1.0]), (t[::-1], t),
+                     (t, np.where(t > 0.5, np.nan, t)), (t, t.reshape(-1, 1))]:
+            with self.assertRaises(ValueError):
+                meas.crossings(*args, 0.5)
+        with self.assertRaises(ValueError):
+            meas.crossings(t, t, 0.5, "up")
+
+
+class Frequency(unittest.TestCase):
+    def test_sine_at_2ghz_non_uniform(self):
+        t = times(100 * NS, seed=2)
+        v = 0.6 + 0.5 * np.sin(2 * np.pi * F_CLK * t + 0.3)
+        f = meas.frequency(t, v, 0.6, t_from=5 * NS)
+        self.assertLess(abs(f / F_CLK - 1), 1e-6)
+
+    def test_square_wave_counts_one_edge_a_cycle(self):
+        t = times(20 * NS, seed=3)
+        v = square(t, 1 / F_CLK, duty=0.4)
+        self.assertLess(abs(meas.frequency(t, v, VDD / 2, 1 * NS) / F_CLK - 1), 1e-9)
+
+    def test_too_few_cycles_raise(self):
+        t = times(5 * NS)
+        v = square(t, 1 / F_CLK, delay=50 * PS)     # 10 rising edges: 9 whole cycles
+        with self.assertRaises(ValueError):
+            meas.frequency(t, v, VDD / 2, 0.0)
+        self.assertAlmostEqual(meas.frequency(t, v, VDD / 2, 0.0, min_cycles=9) / F_CLK, 1.0, places=9)
+        with self.assertRaises(ValueError):
+            meas.frequency(t, np.zeros_like(t), VDD / 2, 0.0)
+
+
+class PhaseOffsets(unittest.TestCase):
+    def setUp(self):
+        self.t = times(40 * NS, seed=4)
+
+    def test_37ps_and_swapped_463ps(self):
+        ref = square(self.t, 1 / F_CLK, delay=0.0)
+        clk = square(self.t, 1 / F_CLK, delay=37 * PS)
+        forward = meas.phase_offsets(self.t, ref, clk, VDD / 2)
+        backward = meas.phase_offsets(self.t, clk, ref, VDD / 2)
+        np.testing.assert_allclose(forward, 37 * PS, rtol=0, atol=1e-17)
+        np.testing.assert_allclose(backward, (500 - 37) * PS, rtol=0, atol=1e-17)
+        self.assertEqual(forward.size, 80)
+        self.assertEqual(backward.size, 79)          # the last clk edge has no later ref edge
+
+    def test_reference_at_125mhz_one_offset_a_reference_edge(self):
+        ref = square(self.t, 1 / F_REF, delay=1 * NS, duty=0.5, edge=50 * PS)   # crosses at +25 ps
+        clk = square(self.t, 1 / F_CLK, delay=62 * PS)                          # crosses at 72 ps + k*500
+        offsets = meas.phase_offsets(self.t, ref, clk, VDD / 2)
+        self.assertEqual(offsets.size, 5)
+        np.testing.assert_allclose(offsets, 47 * PS, rtol=0, atol=1e-17)
+
+    def test_falling_clock_edges_are_not_used(self):
+        ref = square(self.t, 1 / F_CLK, delay=0.0)
+        clk = square(self.t, 1 / F_CLK, delay=-200 * PS, duty=0.5)   # falls 50 ps after ref rises
+        np.testing.assert_allclose(meas.phase_offsets(self.t, ref, clk, VDD / 2), 300 * PS, atol=1e-17)
+
+
+class Wander(unittest.TestCase):
+    def test_last_16(self):
+        rng = np.random.default_rng(5)
+        settled = 35 * PS + rng.uniform(0, 3.5 * PS, 16)
+        settled[3], settled[11] = 35 * PS, 38.5 * PS
+        delays = np.concatenate((np.linspace(120 * PS, 40 * PS, 10), settled))
+        self.assertAlmostEqual(meas.wander_pp(delays) / PS, 3.5, places=9)
+        self.assertAlmostEqual(meas.wander_pp(delays, last=17) / PS, 40 - 35, places=9)
+
+    def test_wrap_with_period(self):
+        delays = np.array([498, 499, 1, 2, 499.5, 0.5] * 3) * PS
+        self.assertAlmostEqual(meas.wander_pp(delays) / PS, 499.5 - 0.5, places=9)
+        self.assertAlmostEqual(meas.wander_pp(delays, period=500 * PS) / PS, 4.0, places=9)
+
+    def test_too_few_or_nan_raise(self):
+        with self.assertRaises(ValueError):
+            meas.wander_pp(np.ones(15))
+        with self.assertRaises(ValueError):
+            meas.wander_pp([])
+        bad = np.ones(20)
+        bad[-1] = np.nan
+        with self.assertRaises(ValueError):
+            meas.wander_pp(bad)
+
+
+class Spur(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        cls.t = times(22 / F_REF, seed=6)
+        cls.t_from = 1 / F_REF + 0.37 * NS        # not on a reference edge
+
+    def measured(self, v, cycles=20):
+        return meas.spur_dbc(self.t, v, F_REF, self.t_from, cycles)
+
+    def test_phase_modulation_40_and_30_dbc(self):
+        for dbc in (-40.0, -30.0):
+            beta = index_for(dbc)
+            self.assertAlmostEqual(self.measured(modulated(self.t, beta)), dbc, delta=0.1)
+
+    def test_larger_sideband_in_both_orders(self):
+        beta = index_for(-30.0)
+        j0, j1, j2 = (bessel_j(n, beta) for n in (0, 1, 2))
+        am = 0.02
+        larger = 20 * np.log10(abs(j1 + am / 2 * (j0 + j2)) / j0)
+        smaller = 20 * np.log10(abs(-j1 + am / 2 * (j0 + j2)) / j0)
+        self.assertGreater(larger - smaller, 3.0)
+        self.assertAlmostEqual(self.measured(modulated(self.t, beta, am)), larger, delta=0.1)    # upper
+        self.assertAlmostEqual(self.measured(modulated(self.t, beta, -am)), larger, delta=0.1)   # lower
+
+    def test_clean_square_carrier_has_no_spur(self):
+        # Linear resampling of the non-uniform corners leaves a noise floor near -95 dBc.
+        v = square(self.t, 1 / F_CLK, duty=0.45)
+        self.assertLess(self.measured(v), -80.0)
+
+    def test_short_record_or_few_cycles_raise(self):
+        v = modulated(self.t, 0.02)
+        with self.assertRaises(ValueError):
+            self.measured(v, cycles=15)
+        with self.assertRaises(ValueError):
+            self.measured(v, cycles=22)          # runs past the record's end
+        with self.assertRaises(ValueError):
+            meas.spur_dbc(self.t, v, F_REF, -1 * NS, 16)
+        with self.assertRaises(ValueError):
+            self.measured(v, cycles=16.5)
+
+
+class Power(unittest.TestCase):
+    def test_ramp_current_in_a_window_off_the_samples(self):
+        t = times(10 * NS, seed=7)
+        i_vdd = -(1e-3 + 2e5 * t)                 # 1 mA + 0.2 mA/ns, delivered by the supply
+        t0, t1 = 1.3 * NS, 7.9 * NS
+        expected = VDD * (1e-3 + 2e5 * (t0 + t1) / 2) * 1e3
+        self.assertAlmostEqual(meas.power_mw(t, i_vdd, VDD, t0, t1), expected, places=9)
+        self.assertGreater(expected, 0)
+
+    def test_pulsed_current_and_sign(self):
+        # 2 mA, plus 10 mA pulses (10 ps rise, 90 ps flat, 10 ps fall: 100 ps of area) each ns: 3.0 mA.
+        # The pulses' corners are among the time points, so the trapezoid rule is exact.
+        corners = np.concatenate([k * NS + np.array([0.2, 0.21, 0.3, 0.31]) * NS for k in range(10)])
+        t = np.union1d(times(10 * NS, seed=8), corners)
+        i_vdd = -(2e-3 + square(t, 1 * NS, delay=0.2 * NS, duty=0.1, edge=10 * PS, high=10e-3))
+        self.assertAlmostEqual(meas.power_mw(t, i_vdd, VDD, 1 * NS, 9 * NS), 1.2 * 3.0, places=9)
+        self.assertAlmostEqual(meas.power_mw(t, -i_vdd, VDD, 1 * NS, 9 * NS), -1.2 * 3.0, places=9)
+
+    def test_bad_window_raises(self):
+        t = times(2 * NS)
+        for window in [(1 * NS, 1 * NS), (1.5 * NS, 1 * NS), (-1 * NS, 1 * NS), (1 * NS, 3 * NS)]:
+            with self.assertRaises(ValueError):
+                meas.power_mw(t, -np.ones_like(t), VDD, *window)
+
+
+class Duty(unittest.TestCase):
+    def test_40_percent_is_40(self):
+        t = times(30 * NS, seed=9)
+        v = square(t, 1 / F_CLK, delay=30 * PS, duty=0.4)
+        self.assertAlmostEqual(meas.duty_pct(t, v, VDD / 2, 2 * NS), 40.0, places=9)
+        self.assertAlmostEqual(meas.duty_pct(t, VDD - v, VDD / 2, 2 * NS), 60.0, places=9)
+
+    def test_too_few_cycles_raise(self):
+        t = times(30 * NS, seed=9)
+        v = square(t, 1 / F_CLK, duty=0.4)
+        with self.assertRaises(ValueError):
+            meas.duty_pct(t, v, VDD / 2, 20 * NS)       # 19 or 20 edges left: under 20 whole cycles
+        with self.assertRaises(ValueError):
+            meas.duty_pct(t, np.full_like(t, VDD), VDD / 2, 0.0)
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -1,0 +1,57 @@
+# How onilck's circuits, benches and scripts are written
+
+## Circuits (circuits/)
+- One subcircuit a file, `circuits/NAME.sp`, holding `.subckt NAME <ports as in the port table> ... .ends`.
+  The file holds no `.include`, `.lib`, `.param vdd`, `.temp` or sources: it is a cell, nothing else.
+- Devices are the kit's only: `sg13_lv_nmos`, `sg13_lv_pmos` (X instances, w/l/ng in metres or with
+  u suffix), `cap_cmim` (w, l), `rppd` (w, l, b; third node to vss), `cparasitic` (c = estimated wire
+  load) and `Rparasitic` (r = estimated wire resistance). No B, E, F, G, H source, no switch, no XSPICE
+  model, no bare R or C, in any cell but `coil` (whose ideal L, R and C are the coil's pi model).
+- Junction areas: the kit's MOS subcircuits compute as/ad/ps/pd from w and ng when they are left at 0;
+  leave them so, and say in the header that the kit's formula gives them. Every internal net that will
+  run more than a few microns carries an estimated wire load as `cparasitic` to vss, with the estimate
+  (length and fF/um) in a comment.
+- The header comment of each file gives: the topology, the ports, the reason for each size, the
+  junction and wire estimates, and what its block bench measured (bench name, corner, figure).
+- Levels above the cells: `circuits/osc.sp` (the tank) and `circuits/onilck.sp` (every analog block).
+  They instantiate cells and hold no cell definitions and no includes.
+
+## Ports (SPICE order)
+| cell | ports |
+|---|---|
+| coil | outp outn ct vss |
+| osc_core | outp outn vbn vss |
+| bank_inj | outp outn bank5 bank4 bank3 bank2 bank1 bank0 inj vdd vss |
+| varactor | outp outn vtune vss |
+| dac_r2r | d6 d5 d4 d3 d2 d1 d0 vtune vdd vss |
+| pulse_gen | ref inj_en inj refd vdd vss |
+| div2_tspc | clk q qb vdd vss |
+| div8 | clk div vdd vss |
+| bbpd | clk d bb bbb vdd vss |
+| bias_beta | vbn vbp vdd vss |
+| buf_cml2cmos | inp inn out vdd vss |
+
+`pulse_gen` has one port beyond the plan: `refd`, the reference delayed through a replica of the
+injection-to-divider path, which clocks the detector so that in lock its decision threshold sits at
+zero injection phase offset.
+
+## Corners and running ngspice by hand
+- `benches/corners/{typical,slow,fast}.spice` hold the kit's model sections, `.temp` and `.param vdd`
+  of each corner of the specification's limits, found through ngspice's sourcepath.
+- `tools/spiceinit.sh` writes `build/spiceinit/.spiceinit` (the kit's OSDI models, the model folder and
+  the project root on the sourcepath, one thread). Every run made by hand or by make uses
+  `SPICE_USERINIT_DIR=build/spiceinit PDK=ihp-sg13g2 ngspice -b DECK` from the project root.
+- A block bench, `benches/blocks/NAME.sp`, `.include`s `benches/corners/typical.spice` and the cells it
+  needs by path from the root, drives its block through a real source impedance (a kit resistor or the
+  previous stage's transistors) with real edges, loads it with its next stage, and prints its figures
+  as `name = value` lines. `set num_threads=1`, trap, at most 2.5 ps steps at 2 GHz (200 a cycle).
+- A command bench (run by signoff) writes its own decks into `$SIGNOFF_DIR`, `.include`s
+  `$SIGNOFF_HEADER` (models, temperature, vdd) and `$SIGNOFF_NETLIST` (the cells) in place of the corner
+  file and the cell files, prints only its figures on stdout as `name = value`, sends ngspice's output
+  to files, and exits non-zero when any simulation fails. The same script runs by hand with
+  `--corner typical`, when it writes `build/run/...` and includes the corner file and the cells itself.
+
+## Scripts and measurements
+- Python 3.11, numpy only (matplotlib for plots), under `onilck/`. Measurements live in
+  `onilck/meas.py`, with tests in `tests/`.
+- Fixed seeds, limits by count, never by seconds. One ngspice run a thread.
