@@ -26,7 +26,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from onilck import loopdeck, meas, raw  # noqa: E402
+from onilck import loopdeck  # noqa: E402
 from onilck.ngspice import Run, SimulationFailed  # noqa: E402
 from onilck import tank  # noqa: E402
 
@@ -44,7 +44,8 @@ def main() -> int:
         preset = tank.preset_codes(run, 2.0e9)
         print(f"preset bank {preset.bank} dac {preset.dac}: free-running {preset.f_ghz:.5f} GHz",
               file=sys.stderr)
-        result = loopdeck.run_loop(run, preset, args.cycles)
+        result, _, found = loopdeck.run_loop(run, preset, args.cycles)
+        print(f"probe: {found}", file=sys.stderr)
     except (SimulationFailed, ValueError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1

@@ -22,7 +22,7 @@ from onilck.tank import sweep, tuning_figures  # noqa: E402
 def main() -> int:
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corner", default=None, help="corner file by hand (typical, slow, fast)")
-    parser.add_argument("--processes", type=int, default=3)
+    parser.add_argument("--processes", type=int, default=2)
     args = parser.parse_args()
     try:
         run = Run.from_env(args.corner)

@@ -28,7 +28,7 @@
 * (ng=40): XJp's Vgs = vdd - v(js) carries the tail current with js low enough to keep XJt strong,
 * while its drain junction (and XJn's) adds little to the tank (f at bank 35, DAC 75 moves from
 * 2.0004 to 1.9961 GHz, about 7 DAC LSB). L minimum everywhere for speed. Idle, js floats near
-* vdd - Vth; XJn's Vgs is -v(js), off at every point of the swing.
+* 1.07 V (typical; subthreshold through XJp); XJn's Vgs is -v(js), off at every point of the swing.
 * inj's load: XJt's gate, about 190 fF charge-equivalent (measured from the driver's charge per rising
 * edge, crowbar included): pulse_gen's output stage must be PMOS 48u / NMOS 24u (twice its first
 * cut) for 23/17 ps edges.
@@ -36,14 +36,19 @@
 * Wire loads: plate nodes ak, bk: (2+k) fF each (20 um + 10 um per bit of plate routing at 0.1 fF/um);
 * js: 3 fF (30 um from the pair to the tail at 0.1 fF/um); inj: 3 fF (30 um to XJt's gate at
 * 0.1 fF/um); outp and outn: 10 fF each (the bank's 100 um spine at 0.1 fF/um).
-* Benches: benches/tuning.py (typical): f 1.708 to 2.678 GHz over the bank, step 13.5 MHz (0.65 %)
-* at code 32 and 8.2 to 26.6 MHz over the codes (0.47 to 0.99 %), monotone, overlap at least 278 %
-* (run with the earlier injection pair; not rerun with this one, which lowers f by about 0.2 %).
+* Benches: benches/tuning.py (typical, this injection part, the real buffer and divide-by-2 as the
+* tank's loads): f 1.706 to 2.656 GHz over the bank, step 13.3 MHz (0.65 %) at code 32 and 8.2 to
+* 27.0 MHz over the codes (0.47 to 1.03 %), monotone, overlap at least 273 %, span at least 3.73 steps;
+* 2.000 GHz inside the DAC range of banks 33 to 37 (bank 35: 1.973 to 2.029 GHz, DAC 0 to 127).
 * benches/blocks/inj_pull.sp (bank 35, DAC 75, one 105 ps pulse, 23 ps 20-80 % rise): typical:
 * beta 0.318 per pulse at the stable point, 316 ps after a rising zero crossing of v(outp)-v(outn)
 * (57 ps before its negative peak), largest shift of one pulse 33.6 ps, amplitude +18 % after a pulse
 * there, q 1.33 pC, tail peak 17 mA. Slow corner: beta 0.212 (below the 0.25 window), stable point
-* 339 ps, largest shift 22.7 ps, q 0.86 pC.
+* 339 ps, largest shift 22.7 ps, q 0.86 pC. Trains of 10 pulses (one every 16 free-run periods)
+* settle elsewhere: at typical both trains (from 100 ps early and 100 ps late) head for a phase error
+* near -51 ps, a lock point 367 ps after the rising zero crossing (5 ps before the negative peak), with
+* the error falling by 0.72 to 0.82 a pulse near it; at the slow corner the two trains stop at -87 and
+* about -57 ps after 10 pulses (a flat, weakly restoring region).
 .subckt bank_inj outp outn bank5 bank4 bank3 bank2 bank1 bank0 inj vdd vss
 * bit 0: plates 7u x 7u (73.5 fF typical), switch W=16u
 XCa0 outp a0 cap_cmim w=7u l=7u

@@ -8,13 +8,24 @@
 * for the same reason): 3R*vdd draws at most 40 uA, and the output resistance is R = 10 kohm.
 * Switch inverters PMOS 4u / NMOS 2u (L 0.13u): about 150 ohm either way, 0.75 % of 2R, equal in every
 * bit so it scales the gain and adds no DNL to first order.
+* Output filter: cap_cmim XCf from vtune to vss, w = l = 44.7u (2000 um2 at 1.5 fF/um2: 3.00 pF, AC
+* at 1 MHz, typical). With the ladder's output resistance (9.9 kohm, AC at vtune; one rppd unit
+* 9.83 kohm at DC) it sets a time constant of 29.7 ns, 33 ns with the varactor's vtune load. Reason:
+* the drift tracker (rtl/drift_track.sv) dithers the LSB with a first-order sigma-delta at 125 MHz
+* so that the mean code moves in 1/16 LSB steps; the filter averages the dither. A 1-LSB square wave
+* at 62.5 MHz (fraction 1/2) leaves tanh(16 ns/(4 tau)), about 0.13 LSB at 30 ns, of ripple; one
+* clock in 16 (fraction 1/16) about 0.2 LSB. At 2 GHz the cap also holds vtune (26 ohm). The pole (about 5 MHz) sits far above the drift loop's
+* bandwidth (at most 100 kHz). Cost: 2000 um2, and a full-scale step now takes about 180 ns.
 * Junction areas: left at 0, the kit's formula gives as/ad/ps/pd from w and ng.
 * Wire loads: vtune, 50 um at 0.1 fF/um = 5 fF; the ladder nodes are short (abutted resistors).
-* Bench: benches/blocks/dac_r2r.sp, typical (figures below).
-* Bench: benches/blocks/dac_r2r.sp, typical, loaded by the varactor's vtune node: LSB 9.371 mV
-* (ideal 9.375), full-scale error -0.04 %, offset 0.32 mV, DNL max 0.34 LSB, INL max 0.19 LSB,
-* smallest step 0.66 LSB (monotone over all 128 codes); step 63 -> 64 glitch 0.44 LSB, within 0.5 LSB
-* at once; full-scale step 0 -> 127 settles to 0.5 LSB in 16.3 ns. Supply current at most 40 uA.
+* Bench: benches/blocks/dac_r2r.sp, typical, loaded by the varactor's vtune node, bits driven by kit
+* inverters: LSB 9.371 mV (ideal 9.375), full-scale error -0.04 %, offset 0.32 mV, DNL max 0.34 LSB,
+* INL max 0.19 LSB, smallest step 0.66 LSB (at 63 -> 64; monotone over all 128 codes).
+* With the filter: step 63 -> 64 glitch 0.0004 LSB, settles to 0.1 LSB in 54.4 ns; full-scale step
+* 0 -> 127 settles to 0.5 LSB in 180.8 ns (16.3 ns without the filter). Sigma-delta dither at code
+* 64, bit 0 from a kit inverter: alternating at 62.5 MHz, ripple 0.104 LSB peak-to-peak (0.98 mV),
+* mean 64.509 (ideal 64.5); at 1 clock in 16 (8 ns every 128 ns), ripple 0.193 LSB peak-to-peak,
+* mean 64.064 (ideal 64.0625). Supply current at most 40 uA (static; unchanged by the filter).
 .subckt dac_r2r d6 d5 d4 d3 d2 d1 d0 vtune vdd vss
 XA0 db0 d0 vdd vdd sg13_lv_pmos w=1u l=0.13u
 XB0 db0 d0 vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -70,4 +81,6 @@ XR3 n3 n4 vss rppd w=1u l=38u
 XR4 n4 n5 vss rppd w=1u l=38u
 XR5 n5 vtune vss rppd w=1u l=38u
 XWo vtune vss cparasitic c=5f
+* output filter: 3.0 pF (44.7u x 44.7u at 1.5 fF/um2), about 30 ns with the 10 kohm ladder
+XCf vtune vss cap_cmim w=44.7u l=44.7u
 .ends dac_r2r

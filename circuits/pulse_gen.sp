@@ -4,7 +4,7 @@
 *   ref -> input inverters i1 (2u/4u), i2 (4u/8u) -> r: squares the off-chip edge (100 ps edges through
 *   the source's 50 ohm in the bench).
 *   Delay-and-AND: r -> rppd (0.5u x 2.6u, about 1.4 kohm) -> cap_cmim (3.2u x 3.2u) -> inverter b -> rdn
-*   = NOT(r delayed); NAND3(r, rdn, inj_en) -> three inverters (2u/4u, 5u/10u, 12u/24u) -> inj.
+*   = NOT(r delayed); NAND3(r, rdn, inj_en) -> three inverters (3u/6u, 9u/18u, 24u/48u) -> inj.
 *   inj = ref AND NOT(delayed ref) AND inj_en: one pulse on each rising ref edge, none on the falling edge.
 *   The RC sets part of the width with passive parts, so the width moves less over corners than an
 *   inverter chain of the same delay.
@@ -12,17 +12,27 @@
 *   fan-out load; q5 1.5u/3u; q6 4u/8u ng=2, sized for bbpd's clk input of about 32 fF). The delay knob
 *   is the stage count: add or remove stages in pairs (like q1..q4, keeping refd in phase with ref) at
 *   about 35 ps a stage at typical (26 fast, 49 slow).
-* Sizes: the output stage 12u/24u (ng=4) gives 20 to 40 ps edges into the injection pair's gates (two
-*   sg13_lv_nmos 10u/0.13u, about 40 fF) plus 5 fF of wire; the taper 2-5-12 keeps each stage near a
-*   fan-out of 2.5. NAND3 NMOS 4u (ng=2) in series, PMOS 2u.
+* Sizes: the output stage 24u/48u (ng=8/16) drives the injection tail's gate in bank_inj (XJt
+*   64u/0.13u, about 190 fF charge-equivalent with the driver's crowbar, measured by
+*   benches/blocks/inj_pull.sp) in about 23/17 ps; the first cut's 12u/24u, sized for a 40 fF load
+*   before the injection became a pulsed tail, gave a 60 ps rise at typical and no full swing at slow
+*   (notes/tank-injection-current.md). The taper 3-9-24 keeps each stage near a fan-out of 2.7.
+*   NAND3 NMOS 4u (ng=2) in series, PMOS 2u.
 * Junction areas: as/ad/ps/pd left 0, the kit's formula computes them from w and ng.
 * Wire loads (cparasitic, 0.1 fF/um): r 2 fF (20 um to the NAND, RC and chain), nd 1 fF, o2 1 fF, rdn 1 fF.
-* Measured (benches/blocks/pulse_gen.sp; ref port at vdd/2 to inj at vdd/2):
-*   typical: width 108.4 ps, delay to rise 220.0 ps, to pulse centre 274.2 ps, edges 27.8/24.4 ps
-*            (10-90 %), refd 296.5 ps (35.3 ps a stage), supply 61 uA, no pulse with inj_en low or on
-*            ref's falling edge (inj below 0.1 mV), input capacitance ref 7.9 to 9.1 fF, inj_en 7.4 to 9.4 fF.
-*   slow:    width 128.4 ps, delay 303.9 ps, centre 368.1 ps, edges 40.4/33.8 ps, refd 408.1 ps (49.2 ps a stage).
-*   fast:    width 83.0 ps, delay 168.1 ps, centre 209.6 ps, edges 21.3/19.0 ps, refd 224.0 ps (26.2 ps a stage).
+* Measured (benches/blocks/pulse_gen.sp; inj loaded with bank_inj's tail XJt 64u/0.13u under XJp
+* 80u/0.13u and 3 fF of wire; ref port at vdd/2 to inj at vdd/2; edges 10-90 %):
+*   typical: inj peak 1.18 V, width 81.3 ps, delay to rise 239.8 ps, to pulse centre 280.4 ps, edges
+*            47.5/29.9 ps, refd 296.2 ps (35.3 ps a stage), supply 81 uA, no pulse with inj_en low or
+*            on ref's falling edge (inj below 0.03 mV), input capacitance ref 7.9 to 9.1 fF, inj_en
+*            7.4 to 9.4 fF.
+*   slow:    NOT MET: a runt pulse, inj peaks at 0.53 V (below vdd/2, 0.57 V): no width, delay or edge
+*            figures; refd 407.7 ps (49.2 ps a stage), supply 58 uA.
+*   fast:    inj peak 1.27 V, width 66.7 ps, delay 181.7 ps, centre 215.1 ps, edges 32.9/23.1 ps,
+*            refd 223.8 ps (26.2 ps a stage), supply 91 uA.
+*   The 23/17 ps edges in Sizes are inj_pull.sp's stand-in driver (a PWL through 125 ohm into the
+*   output stage alone); behind this cell's own NAND3 and pre-drivers the pulse narrows from the RC's
+*   width (about 108 ps) and does not reach vdd/2 at the slow corner.
 .subckt pulse_gen ref inj_en inj refd vdd vss
 * ---- input buffer: sharpens the off-chip edge ----
 Xi1n rb ref vss vss sg13_lv_nmos w=2u l=0.13u ng=1
@@ -41,12 +51,12 @@ Xg3n s2 inj_en vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 Xg1p nd r vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 Xg2p nd rdn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 Xg3p nd inj_en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-Xx1n o1 nd vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-Xx1p o1 nd vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
-Xx2n o2 o1 vss vss sg13_lv_nmos w=5u l=0.13u ng=2
-Xx2p o2 o1 vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2
-Xx3n inj o2 vss vss sg13_lv_nmos w=12u l=0.13u ng=4
-Xx3p inj o2 vdd vdd sg13_lv_pmos w=24u l=0.13u ng=4
+Xx1n o1 nd vss vss sg13_lv_nmos w=3u l=0.13u ng=1
+Xx1p o1 nd vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
+Xx2n o2 o1 vss vss sg13_lv_nmos w=9u l=0.13u ng=3
+Xx2p o2 o1 vdd vdd sg13_lv_pmos w=18u l=0.13u ng=6
+Xx3n inj o2 vss vss sg13_lv_nmos w=24u l=0.13u ng=8
+Xx3p inj o2 vdd vdd sg13_lv_pmos w=48u l=0.13u ng=16
 * ---- refd: replica delay chain of 6 inverter stages from r ----
 Xq1n q1 r vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 Xq1p q1 r vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1

@@ -23,7 +23,7 @@ from .tank import Preset
 
 F_REF = 125e6
 T_REF = 1 / F_REF
-CYCLES = 40            # reference cycles in a loop run
+CYCLES = 30            # reference cycles in a loop run
 LAST = 16              # the cycles the lock figures are taken over
 TSTEP_MAX = 2.5e-12    # 200 steps a 2 GHz cycle
 VVP = ROOT / "build" / "cosim" / "loop_logic.vvp"
@@ -58,7 +58,9 @@ xload clk_out 0 cap_cmim w=18.25u l=18.25u
 * the logic: drift tracking through d_cosim; its bridges' thresholds, delays and edges set here
 .model abr adc_bridge(in_low={vdd / 2:.6g} in_high={vdd / 2:.6g} rise_delay=10p fall_delay=10p)
 .model dbr dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2:.6g} input_load=1f t_rise=20p t_fall=20p)
-vrst rst 0 PWL(0 0 5n 0 5.02n {vdd})
+* reset: a short high at 20 ps gives the logic its first event (the bank code and inj_en appear),
+* its fall at 50 ps resets the drift tracker (dac = the preset), and it is released at 1 ns
+vrst rst 0 PWL(0 0 20p 0 30p {vdd} 50p {vdd} 60p 0 1n 0 1.01n {vdd})
 ain [ref bb rst] [dref dbb drst] abr
 .model logic d_cosim simulation="ivlng" sim_args=["./loop_logic.vvp" {plus}]
 alogic [dref dbb drst] [q6 q5 q4 q3 q2 q1 q0 p5 p4 p3 p2 p1 p0 qen] logic
@@ -104,17 +106,23 @@ def simulate(run: Run, preset: Preset, cycles: int, name: str, hold: bool = Fals
     """Run the loop deck in run.folder/name and return its raw data."""
     sub = dataclasses.replace(run, folder=run.folder / name)
     sub.folder.mkdir(parents=True, exist_ok=True)
-    sub.simulate(name, body(sub, preset, cycles, start_ic(run), hold, t_ref0))
+    sub.simulate(name, body(sub, preset, cycles, start_ic(run, preset), hold, t_ref0))
     return raw.read(sub.folder / "loop.raw")
 
 
-def start_ic(run: Run) -> dict[str, float]:
+def start_ic(run: Run, preset: Preset) -> dict[str, float]:
     """Preset voltages. The tank: outp - outn = 50 mV held at the operating point drives the coil's
     DC resistance, so at t = 0 the tank holds an inductor current of some tens of mA and almost no
     voltage: it starts at a differential zero crossing with an amplitude of the order of its steady
-    one. The divider's storage nodes start in a known state (DIVIDER_IC)."""
-    return {"xtop.outp": run.vdd + 0.025, "xtop.outn": run.vdd - 0.025} | {
-        node: run.vdd * level for node, level in DIVIDER_IC.items()}
+    one. The bank's plates start where the preset code holds them (an on bit's at vss, an off bit's
+    at vdd: they settle through 10 kohm otherwise, for tens of ns), and vtune at the DAC's output
+    for the preset code as the preset measurement found it; the logic's outputs are unknown at the
+    operating point and valid from its first event. The divider's storage nodes: DIVIDER_IC."""
+    ic = {"xtop.outp": run.vdd + 0.025, "xtop.outn": run.vdd - 0.025, "xtop.vtune": preset.vtune}
+    for k in range(6):
+        level = 0.0 if (preset.bank >> k) & 1 else run.vdd
+        ic |= {f"xtop.xosc.xbank.a{k}": level, f"xtop.xosc.xbank.b{k}": level}
+    return ic | {node: run.vdd * level for node, level in DIVIDER_IC.items()}
 
 
 # The divider's state at t = 0 (node: level as a share of vdd), so that its latches do not start at
@@ -122,16 +130,58 @@ def start_ic(run: Run) -> dict[str, float]:
 DIVIDER_IC: dict[str, float] = {}
 
 
-def slot_shift(r, vdd: float) -> float:
-    """The whole number of tank periods (in s) by which the reference must move so that, once
-    locked, the detector's sampling edge (refd) meets div's rising edge: from a probe run, the
-    offset of the last div edge from the refd edge nearest it."""
+def settled_delay(delays) -> float:
+    """The delay (reference edge to clk_out) that a pulling-in run tends to: its last value plus the
+    geometric rest of its last steps, from the ratio of the last two steps (a first-order pull-in)."""
+    d = list(delays)
+    if len(d) < 3:
+        raise ValueError(f"{len(d)} delays: a pull-in needs at least 3")
+    step, before = d[-1] - d[-2], d[-2] - d[-3]
+    ratio = min(max(step / before, 0.0), 0.95) if before else 0.0
+    return d[-1] + step * ratio / (1 - ratio)
+
+
+def reference_shift(r, vdd: float, phase_error: float) -> float:
+    """How much later (s) the final run's reference starts than the probe's.
+
+    Two parts. A fine part puts the tank's free-running phase at the first reference edge
+    phase_error ahead of the phase it locks to (the probe's settled delay). A whole number of tank
+    periods moves the detector's sampling edge (refd) onto div's rising edge: the divider has no
+    reset, so div's edge falls on whichever of the 16 tank cycles its start state gives; moving the
+    reference by whole periods leaves the tank's locked edges where they are and moves refd."""
     t = r["time"]
+    period = 1 / (16 * F_REF)
+    delays = meas.phase_offsets(t, r["v(ref)"], r["v(clk_out)"], vdd / 2)
+    fine = delays[0] - (settled_delay(delays) - phase_error)
+    fine = (fine + period / 2) % period - period / 2
     refd = meas.crossings(t, r["v(xtop.refd)"], vdd / 2, "rise")
     div = meas.crossings(t, r["v(div)"], vdd / 2, "rise")
     if len(refd) < 2 or len(div) < 2:
         raise ValueError(f"the probe run holds {len(refd)} refd and {len(div)} div edges")
-    last = div[-1]
-    nearest = refd[abs(refd - last).argmin()]
-    period = 1 / (16 * F_REF)
-    return round((last - nearest) / period) * period
+    apart = (div[-1] - refd[-1] + T_REF / 2) % T_REF - T_REF / 2   # within half a reference cycle
+    whole = round(apart / period) * period
+    return fine + whole
+
+
+PROBE_CYCLES = 5
+T_PROBE0 = 4.88e-9   # the probe's first reference edge (near the typical lock point); the final run's moves by the shift
+PHASE_ERROR = 30e-12  # the final run starts this far from the phase it locks to
+
+
+def run_loop(run: Run, preset: Preset, cycles: int = CYCLES) -> tuple[dict, object, dict]:
+    """The loop bench's runs at this corner, from the preset codes.
+
+    A probe run (PROBE_CYCLES, drift tracker held) finds where div's rising edge falls against the
+    detector's sampling edge once injection has pulled the tank in; the final run moves the
+    reference by that many whole tank periods (so the detector samples the div edge that it should,
+    the divider having no reset) and by PHASE_ERROR more (the start phase error), and runs CYCLES
+    reference cycles with the drift tracker acting. Returns the figures, the final raw data and
+    what the probe found."""
+    probe = simulate(run, preset, PROBE_CYCLES, "probe", hold=True, t_ref0=T_PROBE0)
+    shift = reference_shift(probe, run.vdd, PHASE_ERROR)
+    t_ref0 = T_PROBE0 + shift
+    if t_ref0 < 0.5e-9:   # a whole reference period later changes nothing but the start
+        t_ref0 += T_REF
+    final = simulate(run, preset, cycles, "loop", hold=False, t_ref0=t_ref0)
+    found = {"reference_shift_ps": shift * 1e12, "t_ref0_ns": t_ref0 * 1e9}
+    return figures(final, run.vdd, cycles), final, found

@@ -57,20 +57,21 @@ def deck(bank: int, dac: int, tstop_ns: float = 27.0) -> str:
         ".meas tran swing_se_v param='(vmax-vmin)/2'",
         f".meas tran idd avg i(vdd) from={0.6 * tstop_ns}n to={tstop_ns}n",
         ".meas tran idd_ma param='-idd*1e3'",
+        f".meas tran vtune_v avg v(vtune) from={0.6 * tstop_ns}n to={tstop_ns}n",
         ".control\nset num_threads=1\n.endc",
     ]
     return "\n".join(lines)
 
 
 def point(run: Run, bank: int, dac: int, tstop_ns: float = 27.0) -> dict[str, float]:
-    """{fghz, swing_se_v, idd_ma} at one point, in run.folder; raises SimulationFailed."""
+    """{fghz, swing_se_v, idd_ma, vtune_v} at one point, in run.folder; raises SimulationFailed."""
     log = run.simulate(f"tank_b{bank}_d{dac}", deck(bank, dac, tstop_ns),
-                       needs=("fghz", "swing_se_v", "idd_ma"), levels=["osc"], cells=TANK_CELLS)
+                       needs=("fghz", "swing_se_v", "idd_ma", "vtune_v"), levels=["osc"], cells=TANK_CELLS)
     found = measures(log)
     f = found["fghz"]
     if not 0.5 < f < 5.0:
         raise SimulationFailed(f"implausible frequency {f} GHz at bank {bank} DAC {dac}")
-    return {k: found[k] for k in ("fghz", "swing_se_v", "idd_ma")}
+    return {k: found[k] for k in ("fghz", "swing_se_v", "idd_ma", "vtune_v")}
 
 
 def free_running_ghz(run: Run, bank: int, dac: int, tstop_ns: float = 27.0) -> float:
@@ -124,9 +125,10 @@ class Preset:
     f_ghz: float
     gain_mhz_per_lsb: float   # the DAC's local gain at that code
     amplitude: float          # single-ended tank swing there, V
+    vtune: float              # the DAC's output there, V
 
 
-DAC_GRID = (8, 16, 24, 32, 40, 48, 56, 64, 72, 80, 88, 96, 104, 112, 120)
+DAC_GRID = (8, 24, 40, 56, 72, 88, 104, 120)
 
 
 def preset_codes(run: Run, f_target_hz: float, processes: int = 3, dac_range=(12, 116)) -> Preset:
@@ -162,4 +164,4 @@ def preset_codes(run: Run, f_target_hz: float, processes: int = 3, dac_range=(12
         raise SimulationFailed(f"no bank of {candidates} reaches {target} GHz inside DAC codes {dac_range}")
     b, code, gain = best
     final = point(dataclasses.replace(sub, folder=sub.folder / f"final_b{b}_d{code}"), b, code)
-    return Preset(b, code, final["fghz"], gain, final["swing_se_v"])
+    return Preset(b, code, final["fghz"], gain, final["swing_se_v"], final["vtune_v"])

@@ -27,7 +27,7 @@
 * inverter (PMOS 48u / NMOS 24u, ng=8: twice pulse_gen's Xx3p/Xx3n, the size inj needs for 20 to 30 ps
 * edges), whose output is inj. The driver's PMOS runs from its own source Vdrv (= vdd) to measure its
 * charge.
-* trap, 2.5 ps maximum step. Run time about 8 minutes (24 transients).
+* trap, 2.5 ps maximum step. 23 transients, about 9 minutes. Other corners: swap the corner include.
 .include benches/corners/typical.spice
 .include circuits/coil.sp
 .include circuits/osc_core.sp

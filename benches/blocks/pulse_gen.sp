@@ -1,10 +1,13 @@
 * onilck block bench: pulse_gen
 * ref: 125 MHz PWL with 100 ps edges through a 50-ohm rppd (the off-chip source impedance).
-* inj: loaded with the injection pair's gates (two sg13_lv_nmos 10u/0.13u, channel at a vdd-level node)
-* and 5 fF of wire; refd: loaded with the detector (bbpd) and 3 fF of wire. inj_en from a kit inverter,
-* high for three reference cycles, then low for one (no pulse may appear).
-* Prints: pulse width at vdd/2, delay ref->inj rise and to the pulse centre, 10-90 % edges, refd delay
-* (total and per stage), and the mean supply current.
+* inj: loaded with what it drives in bank_inj: the injection tail XJt (sg13_lv_nmos 64u/0.13u ng=32,
+* gate inj, source vss, drain js) under the pair device XJp (80u/0.13u ng=40, gate vdd, drain on the
+* vdd-level node tank, source js) as in the cell, js's 3 fF and inj's 3 fF of wire (cparasitic); the
+* tail current comes from Vtank, not from the block's supply. refd: loaded with the detector (bbpd) and
+* 3 fF of wire. inj_en from a kit inverter, high for three reference cycles, then low for one (no pulse
+* may appear).
+* Prints: inj's peak in the third pulse, pulse width at vdd/2, delay ref->inj rise and to the pulse
+* centre, 10-90 % edges, refd delay (total and per stage), and the mean supply current.
 .include benches/corners/typical.spice
 .include circuits/pulse_gen.sp
 .include circuits/bbpd.sp
@@ -21,9 +24,10 @@ Xenp en enb vdd vdd sg13_lv_pmos w=1u l=0.13u
 Vdut vddd 0 {vdd}
 Xdut ref en inj refd vddd vss pulse_gen
 * loads
-Xlp tank inj tank vss sg13_lv_nmos w=10u l=0.13u
-Xln tank inj tank vss sg13_lv_nmos w=10u l=0.13u
-Xwi inj vss cparasitic c=5f
+Xjt js inj vss vss sg13_lv_nmos w=64u l=0.13u ng=32
+Xjp tank vdd js vss sg13_lv_nmos w=80u l=0.13u ng=40
+Xwj js vss cparasitic c=3f
+Xwi inj vss cparasitic c=3f
 Xwr refd vss cparasitic c=3f
 Xpd refd vss bbx bbbx vdd vss bbpd
 * idle copy for the input capacitance (AC at 1 GHz, inputs at 0 V and at vdd)
@@ -46,6 +50,7 @@ meas tran tf10 when v(inj)=$&v10 fall=3
 meas tran trefd when v(refd)=$&vh rise=3
 meas tran tq2 when v(xdut.q2)=$&vh rise=3
 meas tran tq4 when v(xdut.q4)=$&vh rise=3
+meas tran vpk max v(inj) from=17n to=18n
 meas tran vmaxoff max v(inj) from=28.6n to=33n
 meas tran vmaxfall max v(inj) from=21n to=24.5n
 meas tran iavg avg i(vdut) from=9n to=17n
@@ -59,6 +64,7 @@ let stage_ps = (tq4 - tq2) / 2 * 1e12
 let idd_ua = -iavg * 1e6
 let off_v = vmaxoff
 let fall_edge_v = vmaxfall
+echo inj_peak_v = $&vpk
 echo pulse_width_ps = $&width_ps
 echo pulse_delay_ps = $&delay_ps
 echo pulse_centre_ps = $&centre_ps

@@ -8,8 +8,9 @@
 // active-low reset. The bank code, the initial DAC code and inj_en are presets, read from plusargs
 // in d_cosim's sim_args (which reach the vvp: sim_args = ["build/cosim/loop_logic.vvp" "+bank=33"
 // "+dac_init=66"]). A missing plusarg leaves the parameter's default. "+hold=1" freezes the drift
-// tracker (open loop: for finding the detector's threshold delay at a known code). The drift tracker's threshold
-// K and its sign are parameters, set at build time (benches/cosim/build.sh, iverilog -P).
+// tracker (open loop: for finding the detector's threshold delay at a known code). The drift
+// tracker's threshold K, its fractional bits F and its sign are parameters, set at build time
+// (benches/cosim/build.sh, iverilog -P).
 //
 // This wrapper is a bench file (it reads plusargs in an initial block); the synthesisable logic is
 // rtl/drift_track.sv.
@@ -19,6 +20,7 @@
 module loop_logic #(
     parameter int K                   = 4,
     parameter bit BB_HIGH_LOWERS_CODE = 1'b1,
+    parameter int F                   = 4,
     parameter int BANK                = 32,
     parameter int DAC_INIT            = 64,
     parameter int INJ_EN              = 1
@@ -46,11 +48,11 @@ module loop_logic #(
     if ($value$plusargs("dac_init=%d", value)) dac_init = 7'(value);
     if ($value$plusargs("inj_en=%d", value)) inj_en = 1'(value);
     if ($value$plusargs("hold=%d", value)) hold = 1'(value);
-    $display("loop_logic: bank=%0d dac_init=%0d inj_en=%0d hold=%0d K=%0d", bank, dac_init, inj_en,
-             hold, K);
+    $display("loop_logic: bank=%0d dac_init=%0d inj_en=%0d hold=%0d K=%0d F=%0d", bank, dac_init,
+             inj_en, hold, K, F);
   end
 
-  drift_track #(.K(K), .BB_HIGH_LOWERS_CODE(BB_HIGH_LOWERS_CODE)) u_drift (
+  drift_track #(.K(K), .BB_HIGH_LOWERS_CODE(BB_HIGH_LOWERS_CODE), .F(F)) u_drift (
       .clk(clk), .rst_n(rst_n), .bb(bb), .hold(hold), .dac_init(dac_init), .dac(dac));
 
   assign out_bits = {dac, bank, inj_en};

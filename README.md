@@ -29,7 +29,54 @@ clocks the detector so that, in lock, its decision is the sign of the injection 
 
 ## Results
 
-RESULTS_TABLE
+Every row of the specification's locked limits. Figures are from the schematic (estimated wire
+loads; nothing is drawn yet) unless said otherwise. "Hand" figures come from the named script run
+by hand at the typical corner on 2026-12-18 (the tree of this README's commit, before the sign-off
+run); the sign-off run's own figures are in build/signoff/onilck/report.json after `.ci/run`.
+
+| row | limit | figure | corner | from | run |
+|---|---|---|---|---|---|
+| range_low | f_lowest_ghz ≤ 1.96 | 1.706 GHz | typical | schematic | hand, benches/tuning.py |
+| range_high | f_highest_ghz ≥ 2.04 | 2.656 GHz | typical | schematic | hand, benches/tuning.py |
+| bank_overlap | overlap_pct ≥ 30 | 273 % | typical | schematic | hand, benches/tuning.py |
+| varactor_span | span_steps ≥ 2 | 3.73 | typical | schematic | hand, benches/tuning.py |
+| jitter | ≤ 1.5 ps | not measured: the model is not built | | model | |
+| jitter_stretch | ≤ 1.0 ps (stretch) | not measured | | model | |
+| spur | ≤ −40 dBc | −33.1 dBc, loop not locked (unmet) | typical | schematic | hand, benches/loop.py |
+| duty | 47 to 53 % | not measured by the specification's bench (the oscillator into the buffer) yet; the buffer's own bench with a sine stand-in gave 48.84 to 51.08 % over 270 mismatch samples | all | schematic | hand, benches/blocks/buf_cml2cmos_mc.sp |
+| pd_offset | ≤ 3 ps | +0.18 ps mean, −0.59 to +1.14 ps over 30 mismatch samples | typical | schematic | hand, benches/pd.sp |
+| track_bw | 5 to 12 MHz | not measured: the model is not built | | model | |
+| drift_bw | ≤ 100 kHz | not measured: the model is not built | | model | |
+| cold_start | ≤ 20 µs | not measured: the model is not built | | model | |
+| relock | ≤ 24 cycles | not measured: the model is not built | | model | |
+| power | ≤ 18 mW | 8.93 mW (loop not locked) | typical | schematic | hand, benches/loop.py |
+| lock_typical | wander ≤ 3 ps | 39.4 ps: not locked (unmet) | typical | schematic | hand, benches/loop.py |
+| lock_corners | wander ≤ 3 ps | not locked at typical; no pulse at slow | all | schematic | |
+| agreement | ≤ 20 % | not measured: the model is not built | | model and schematic | |
+| logic_bench, logic_cases, logic_reset | 0 failures, ≥ 5 cases, 0 unknown bits | not built yet (the drift tracker's own Icarus test passes: tests/test_rtl_drift.py) | | RTL | |
+| slack_setup, slack_hold, route_clean | ≥ 0 ns, ≥ 0 ns, 0 | not built yet | | OpenROAD flow | |
+
+Open items, each with its reason, are in signoff/pending; CI prints them.
+
+## Design in brief
+
+| block | first cut (schematic, estimated wire loads; the block's header has its figures and bench) |
+|---|---|
+| coil | differential pi model, 2.4 nH, Q 10.9 at 2 GHz, centre tap at vdd |
+| osc_core | NMOS cross-coupled pair, NMOS tail of 60 units mirrored from vbn (about 4.2 mA) |
+| bank_inj | 6-bit binary cap_cmim bank (step 0.65 % at code 32, monotone) and current injection: an NMOS pair (gates at vdd and vss) with a tail pulsed by inj |
+| varactor | inversion-mode NMOS pair (sg13_lv_nmos: the kit's svaricap stops a transient above 50 °C) |
+| dac_r2r | 7-bit R-2R in rppd with CMOS switches, 3 pF output filter (the logic dithers the LSB) |
+| pulse_gen | delay-and-AND (RC delay, NAND3) with a 24u/48u driver; refd: a 6-stage replica chain |
+| div2_tspc, div8 | TSPC divide-by-2 and a static ripple divide-by-8 |
+| bbpd | StrongARM latch with an SR latch, d against its own complement |
+| bias_beta | beta multiplier with start-up |
+| buf_cml2cmos | AC-coupled self-biased inverter stages into a tapered chain, 0.5 pF |
+
+The injection is current injection: the tank's common mode is vdd (centre-tapped coil), so an NMOS
+across the tank with its gate at a 0..vdd pulse has no gate drive at the zero crossing; the
+specification's short current pulses come from the NMOS pair's pulsed tail (notes/ has the
+failure and the figures).
 
 ## What it needs
 
@@ -45,7 +92,7 @@ RESULTS_TABLE
     .ci/run       # the tests: builds everything, runs the project's tests, `signoff run` on each configuration, prints signoff/pending
 
 `.ci/run` calls `make check`. Both do all their set-up on a fresh machine (the venv, the spice start-up
-file, the logic compiled for d_cosim). CI_TIME
+file, the logic compiled for d_cosim). CI time on 8 cores: not yet measured on a whole run of this tree (the first sign-off run of it is in progress at this commit).
 
 ## Layout of the project
 

@@ -10,14 +10,22 @@ centre tap at vdd, osc_core, bank_inj, varactor). All figures below are schemati
   typical (0.35 V at the slow corner, bank 35, DAC 75, 1.944 GHz). The swing grows with f (Rp goes as
   f^2): 0.67 V peak at bank 0, DAC 127 at the slow corner and 0.82 V at the fast corner, where the
   tank's peaks reach 1.8 to 2.1 V: device voltage stress there is not checked.
-- Loads assumed on outp and outn: a cap_cmim of 25 fF each (w = l = 4.08u) to vss, a placeholder for
-  the CML-to-CMOS buffer's inputs. The divider is driven by the buffer, not by the tank.
+- Loads on outp and outn: in the tuning decks (onilck/tank.py, benches/tuning.py) the real CML-to-CMOS
+  buffer (buf_cml2cmos) driving 0.5 pF of cap_cmim and the divide-by-2's clock input (div2_tspc);
+  benches/blocks/tank.sp and benches/blocks/inj_pull.sp still use a cap_cmim of 25 fF each
+  (w = l = 4.08u) to vss as the buffer's stand-in. The divider is driven by the buffer, not by the tank.
 - bank5..bank0: CMOS levels, bit 1 adds capacitance (code 63 lowest f). Static gate load.
 - d6..d0: CMOS levels into the DAC's input inverters (PMOS 1u / NMOS 0.5u gates).
-- vtune: DAC output, about vdd*code/128, output resistance about 10 kohm; code 0 is the largest
-  capacitance (lowest f). Full-scale step settles to 0.5 LSB in 16 ns.
-- inj: gates of the injection pair (2 x 40u x 0.13u NMOS, about 2 x 60 fF with overlap). A stand-in
-  driver of PMOS 24u / NMOS 12u gives a 101 ps pulse with 27 ps 20-80 % edges.
+- vtune: DAC output, about vdd*code/128, output resistance about 10 kohm with a 3.0 pF filter
+  capacitor to vss inside dac_r2r (time constant about 30 ns, 33 ns with the varactor), which
+  averages the drift tracker's sigma-delta dither of the LSB; code 0 is the largest capacitance
+  (lowest f). Full-scale step settles to 0.5 LSB in 181 ns.
+- inj: gate of the injection tail XJt (64u x 0.13u NMOS, ng=32): about 190 fF charge-equivalent
+  (the driver's charge per rising edge / vdd, crowbar included). A driver of PMOS 48u / NMOS 24u fed
+  through about 125 ohm gives a 105 ps pulse with 23/17 ps 20-80 % edges (typical), 28/21 ps (slow):
+  pulse_gen's output stage is now doubled (48u / 24u); driven by its own NAND3 and pre-drivers it
+  gives 81 ps with a 47 ps 10-90 % rise at typical and only a 0.53 V runt at the slow corner
+  (benches/blocks/pulse_gen.sp, docs/timing.md).
 - vbn: from bias_beta (unit device 5u/0.5u, 58 uA at typical); osc_core's tail is 60 units (4.2 mA).
   vbp: PMOS mirror gate (unit 10u/0.5u, ng=2, 54 uA).
 
@@ -31,26 +39,47 @@ centre tap at vdd, osc_core, bank_inj, varactor). All figures below are schemati
 | total differential capacitance | benches/blocks/tank.sp | typical | 2.69 pF small-signal (2.64 pF from 2.000 GHz large-signal) |
 | tail current | benches/blocks/tank.sp | typical / slow | 4.17 / 4.03 mA (core 5.0 mW at typical) |
 | supply current, tank + bias + DAC | onilck/tank.py, bank 35 DAC 75 | typical / slow | 4.54 / 4.39 mA |
-| f at bank 35, DAC 75 | onilck/tank.py | typical | 2.0004 GHz |
-| f_lowest_ghz, f_highest_ghz | benches/tuning.py | typical | 1.708, 2.678 |
-| overlap_pct, span_steps | benches/tuning.py | typical | 278, 3.78 |
+| f at bank 35, DAC 75 | onilck/tank.py | typical | 2.0004 GHz (earlier injection pair and 25 fF placeholders; 1.9961 GHz with the current pair, benches/blocks/inj_pull.sp) |
+| f at bank 35, DAC 0 / DAC 127 (real buffer and divide-by-2) | benches/tuning.py | typical | 1.973 / 2.029 GHz (banks 33 to 37 span 2.000 GHz) |
+| swing and supply at bank 35, DAC 0 to 127 (tank, bias, DAC, buffer, divide-by-2) | benches/tuning.py | typical | 0.40 to 0.42 V single-ended peak, 7.0 to 7.1 mA |
+| f_lowest_ghz, f_highest_ghz | benches/tuning.py | typical | 1.706, 2.656 |
+| overlap_pct, span_steps | benches/tuning.py | typical | 273, 3.73 |
 | bank 0 DAC 127 / bank 63 DAC 0 | onilck/tank.py | slow | 2.633 / 1.645 GHz |
 | bank 0 DAC 127 / bank 63 DAC 0 | onilck/tank.py | fast | 2.707 / 1.770 GHz |
-| bank step at code 32 | benches/tuning.py | typical | 13.5 MHz (0.65 %) |
+| bank step at code 32 | benches/tuning.py | typical | 13.3 MHz (0.65 %); 8.2 to 27.0 MHz (0.47 to 1.03 %) over the codes |
 | DAC/varactor gain | onilck/tank.py DAC sweep, bank 35 | typical | 0.63 MHz/LSB at code 64 (0.85 largest, near 80-88) |
 | DAC DNL / INL | benches/blocks/dac_r2r.sp | typical | 0.34 / 0.19 LSB, monotone |
-| beta of one pulse | benches/blocks/inj_pull.sp | typical | 0.008 (asymmetry 0.007 ps, amplitude drop 0.8 %) |
+| DAC ripple of the sigma-delta dither at code 64 (LSB alternating at 62.5 MHz / 1 clock in 16) | benches/blocks/dac_r2r.sp | typical | 0.104 / 0.193 LSB peak-to-peak |
+| beta of one pulse at the stable point | benches/blocks/inj_pull.sp | typical / slow | 0.318 / 0.212 |
+| stable point after a rising zero crossing of v(outp)-v(outn) (one pulse) | benches/blocks/inj_pull.sp | typical / slow | 316 / 339 ps (period 501.0 / 515.6 ps) |
+| lock point under a 10-pulse train (both starts) | benches/blocks/inj_pull.sp | typical | about 367 ps (phase error settling near -51 ps) |
+| largest shift of one pulse (lock range a reference cycle) | benches/blocks/inj_pull.sp | typical / slow | 33.6 / 22.7 ps |
+| amplitude change after one pulse at the stable point | benches/blocks/inj_pull.sp | typical / slow | +18.1 / +13.1 % |
+| charge of one pulse (tail XJt) | benches/blocks/inj_pull.sp | typical / slow | 1.33 / 0.86 pC (17 / 12 mA peak) |
 | bias current over 1.14-1.26 V, 0/100 C | benches/blocks/bias_beta.sp | typical models | 56.1-60.5 uA; 53.7 / 72.7 uA |
 
-2.000 GHz at typical: bank 35, DAC 75. The range 1.96 to 2.04 GHz is inside the bank's range at
+2.000 GHz at typical: inside DAC 0 to 127 of banks 33 to 37 (benches/tuning.py, real buffer and
+divide-by-2 as loads); bank 35, DAC 75 with the earlier placeholders. The range 1.96 to 2.04 GHz is inside the bank's range at
 every corner run (slow 1.645 to 2.633 GHz, fast 1.770 to 2.707 GHz) with at least 300 MHz to spare.
 
 ## Not done / not met
-- The injection pair's beta is 0.008, far below the specification's 0.25 to 0.43: an NMOS pair gated
-  to vdd across a tank whose common mode is vdd hardly conducts (notes/tank-injection-nmos.md, with
-  a PMOS experiment at 0.14 to 0.18). This needs a change of the pair or of the tank's common mode.
+- Injection (circuits/bank_inj.sp): current injection, an NMOS pair with a pulsed tail: XJp (drain
+  outp, gate vdd) steers the tail current out of outp, XJn (drain outn, gate vss) is an off dummy for
+  symmetry, XJt (js to vss, gate inj) switches it. The earlier differential short (pair gated by inj)
+  reached beta 0.008 only, because the tank's common mode is vdd (notes/tank-injection-nmos.md,
+  notes/tank-injection-current.md). beta is about q/(2*Cd*A): 1.33 pC, 2.64 pF, 0.84 V give 0.30.
+- Not met: beta 0.212 at the slow corner, below the 0.25 to 0.43 window (q falls to 0.86 pC). About
+  20 % more tail current (typical near 0.38) would bring both corners inside.
+- The lock point of a pulse train (367 ps after the rising zero crossing at typical) is about 51 ps
+  from the single-pulse stable point (316 ps): one pulse leaves effects that outlast the 14 cycles at
+  which the scan reads d (not identified; candidates are the amplitude recovery with AM-PM and kicks
+  on vtune and vbn). At the slow corner two 10-pulse trains stopped at -87 and about -57 ps. The loop
+  deck should take the lock point and its restoring rate from trains, not from the single-pulse scan.
+- The DAC code for 2.000 GHz with the real buffer and divide-by-2 as loads was not measured (the
+  tuning bench runs DAC 0 and 127 only); bank 35, DAC 75 is from the 25 fF placeholders.
 - The varactor uses sg13_lv_nmos with rfmode=0: rfmode=1 aborted the transient
   (notes/tank-varactor-rfmode.md); its gate resistance, and so some loss, is missing.
 - The tuning bench has been run at typical only; slow and fast were spot-checked at the two range
   ends. No mismatch run. The start-up margin is small-signal (AC at the DC operating point).
-- The buffer's input is a 25 fF placeholder.
+- benches/blocks/tank.sp and benches/blocks/inj_pull.sp still load the tank with 25 fF placeholders
+  for the buffer, not the real buffer; their figures were not rerun.

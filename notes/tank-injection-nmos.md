@@ -9,10 +9,11 @@
   +20, +50 ps), asymmetry 0.007 ps, amplitude drop 0.8 %. W=400u and 1200u: no better (d at most
   2 ps for e = +-50 ps), and the gate load is more than the pulse driver can swing in 100 ps.
   The specification's window is beta 0.25 to 0.43.
-- Not fixed in the cell: the NMOS pair stays as specified (W=40u) and misses the beta window by 30x.
+- This pair (W=40u) missed the beta window by 30x.
 - Experiment (build copy of bank_inj, not kept): a PMOS pair (bulk vdd, gates at an active-low
   pulse) is fully on across the tank (Vgs = -vdd): beta 0.14 at W=40u and 0.18 at W=100u (slope of d
   against the pulse time; that run's pulse-centre offset was not measured, so its asymmetry is not
   known). Ways to reach 0.3: a PMOS pair near W=200u with a stronger active-low pulse driver (an
   interface change for pulse_gen: inj active low), or a tank common mode well below vdd (a PMOS
   current source at the centre tap in place of the NMOS tail, which changes osc_core's ports).
+- Since replaced by current injection with a pulsed tail: notes/tank-injection-current.md.
