@@ -26,8 +26,8 @@ Xcap c1 ckin vdd vdd sg13_lv_pmos w=3u l=0.13u
 Xcbn cc c1 vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 Xcbp cc c1 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
 * wires from the drivers to the detector: 20 um at 0.1 fF/um each
-Xwd dd vss cparasitic c=2f
-Xwc cc vss cparasitic c=2f
+Xwd dd vss cap_cmim w=1.103u l=1.103u
+Xwc cc vss cap_cmim w=1.103u l=1.103u
 Xdut cc dd bb bbb vdd vss bbpd
 .control
 set num_threads=1

@@ -58,8 +58,8 @@ XIp0 nb0 bank0 vdd vdd sg13_lv_pmos w=1u l=0.13u
 XIn0 nb0 bank0 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XRa0 a0 nb0 vss rppd w=0.5u l=20u
 XRb0 b0 nb0 vss rppd w=0.5u l=20u
-XWa0 a0 vss cparasitic c=2f
-XWb0 b0 vss cparasitic c=2f
+XWa0 a0 vss cap_cmim w=1.103u l=1.103u
+XWb0 b0 vss cap_cmim w=1.103u l=1.103u
 * bit 1: plates 7u x 14u (147.0 fF typical), switch W=32u
 XCa1 outp a1 cap_cmim w=7u l=14u
 XCb1 outn b1 cap_cmim w=7u l=14u
@@ -68,8 +68,8 @@ XIp1 nb1 bank1 vdd vdd sg13_lv_pmos w=1u l=0.13u
 XIn1 nb1 bank1 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XRa1 a1 nb1 vss rppd w=0.5u l=20u
 XRb1 b1 nb1 vss rppd w=0.5u l=20u
-XWa1 a1 vss cparasitic c=3f
-XWb1 b1 vss cparasitic c=3f
+XWa1 a1 vss cap_cmim w=1.362u l=1.362u
+XWb1 b1 vss cap_cmim w=1.362u l=1.362u
 * bit 2: plates 14u x 14u (294.0 fF typical), switch W=64u
 XCa2 outp a2 cap_cmim w=14u l=14u
 XCb2 outn b2 cap_cmim w=14u l=14u
@@ -78,8 +78,8 @@ XIp2 nb2 bank2 vdd vdd sg13_lv_pmos w=1u l=0.13u
 XIn2 nb2 bank2 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XRa2 a2 nb2 vss rppd w=0.5u l=20u
 XRb2 b2 nb2 vss rppd w=0.5u l=20u
-XWa2 a2 vss cparasitic c=4f
-XWb2 b2 vss cparasitic c=4f
+XWa2 a2 vss cap_cmim w=1.581u l=1.581u
+XWb2 b2 vss cap_cmim w=1.581u l=1.581u
 * bit 3: plates 14u x 28u (588.0 fF typical), switch W=128u
 XCa3 outp a3 cap_cmim w=14u l=28u
 XCb3 outn b3 cap_cmim w=14u l=28u
@@ -88,8 +88,8 @@ XIp3 nb3 bank3 vdd vdd sg13_lv_pmos w=1u l=0.13u
 XIn3 nb3 bank3 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XRa3 a3 nb3 vss rppd w=0.5u l=20u
 XRb3 b3 nb3 vss rppd w=0.5u l=20u
-XWa3 a3 vss cparasitic c=5f
-XWb3 b3 vss cparasitic c=5f
+XWa3 a3 vss cap_cmim w=1.773u l=1.773u
+XWb3 b3 vss cap_cmim w=1.773u l=1.773u
 * bit 4: plates 28u x 28u (1176.0 fF typical), switch W=256u
 XCa4 outp a4 cap_cmim w=28u l=28u
 XCb4 outn b4 cap_cmim w=28u l=28u
@@ -98,8 +98,8 @@ XIp4 nb4 bank4 vdd vdd sg13_lv_pmos w=1u l=0.13u
 XIn4 nb4 bank4 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XRa4 a4 nb4 vss rppd w=0.5u l=20u
 XRb4 b4 nb4 vss rppd w=0.5u l=20u
-XWa4 a4 vss cparasitic c=6f
-XWb4 b4 vss cparasitic c=6f
+XWa4 a4 vss cap_cmim w=1.947u l=1.947u
+XWb4 b4 vss cap_cmim w=1.947u l=1.947u
 * bit 5: plates 28u x 56u (2352.0 fF typical), switch W=512u
 XCa5 outp a5 cap_cmim w=28u l=56u
 XCb5 outn b5 cap_cmim w=28u l=56u
@@ -108,8 +108,8 @@ XIp5 nb5 bank5 vdd vdd sg13_lv_pmos w=1u l=0.13u
 XIn5 nb5 bank5 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XRa5 a5 nb5 vss rppd w=0.5u l=20u
 XRb5 b5 nb5 vss rppd w=0.5u l=20u
-XWa5 a5 vss cparasitic c=7f
-XWb5 b5 vss cparasitic c=7f
+XWa5 a5 vss cap_cmim w=2.108u l=2.108u
+XWb5 b5 vss cap_cmim w=2.108u l=2.108u
 * fixed differential capacitor (sets the middle code at 2.0 GHz with a 0.6 % step)
 XCf outp outn cap_cmim w=21u l=21u
 * injection: pulsed tail XJt (gate inj) under the pair XJp (gate vdd, steers the current out of outp)
@@ -117,8 +117,8 @@ XCf outp outn cap_cmim w=21u l=21u
 XJp outp vdd js vss sg13_lv_nmos w=80u l=0.13u ng=40
 XJn outn vss js vss sg13_lv_nmos w=80u l=0.13u ng=40
 XJt js inj vss vss sg13_lv_nmos w=64u l=0.13u ng=32
-XWj js vss cparasitic c=3f
-XWi inj vss cparasitic c=3f
-XWp outp vss cparasitic c=10f
-XWn outn vss cparasitic c=10f
+XWj js vss cap_cmim w=1.362u l=1.362u
+XWi inj vss cap_cmim w=1.362u l=1.362u
+XWp outp vss cap_cmim w=2.529u l=2.529u
+XWn outn vss cap_cmim w=2.529u l=2.529u
 .ends bank_inj

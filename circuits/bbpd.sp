@@ -17,7 +17,7 @@
 *   and clk cross vdd/2 together at their ports, with the loop's drivers (div8's and refd's output
 *   stages) and wire loads in benches/pd.sp.
 * Junction areas: as/ad/ps/pd left 0, the kit's formula computes them from w and ng.
-* Wire loads (cparasitic, 0.1 fF/um): d 1.5 fF and clk 1.5 fF (15 um of routing to 8 and 5 gates),
+* Wire loads (cap_cmim (sized to the estimate), 0.1 fF/um): d 1.5 fF and clk 1.5 fF (15 um of routing to 8 and 5 gates),
 *   dn 1 fF, dp 1 fF, on and op 0.5 fF each.
 * Measured:
 *   benches/pd.sp (bisection to 0.25 ps): typical -> offset +0.18 ps (signed, d early positive),
@@ -68,10 +68,10 @@ Xb2n sb  bb  vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 Xb1p bbb op  vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 Xb2p bbb bb  vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 * estimated wire loads (0.1 fF/um)
-Xw1 d   vss cparasitic c=1.5f
-Xw2 clk vss cparasitic c=1.5f
-Xw3 dn  vss cparasitic c=1f
-Xw6 dp  vss cparasitic c=1f
-Xw4 on  vss cparasitic c=0.5f
-Xw5 op  vss cparasitic c=0.5f
+Xw1 d   vss cap_cmim w=0.948u l=0.948u
+Xw2 clk vss cap_cmim w=0.948u l=0.948u
+Xw3 dn  vss cap_cmim w=0.765u l=0.765u
+Xw6 dp  vss cap_cmim w=0.765u l=0.765u
+Xw4 on  vss cap_cmim w=0.526u l=0.526u
+Xw5 op  vss cap_cmim w=0.526u l=0.526u
 .ends bbpd

@@ -21,6 +21,6 @@ XM4 vbn vbp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2
 XM5 st vss vdd vdd sg13_lv_pmos w=0.3u l=5u
 XM6 st vbn vss vss sg13_lv_nmos w=1u l=0.5u
 XM7 vbp st vss vss sg13_lv_nmos w=1u l=0.13u
-XWn vbn vss cparasitic c=10f
-XWp vbp vss cparasitic c=10f
+XWn vbn vss cap_cmim w=2.529u l=2.529u
+XWp vbp vss cap_cmim w=2.529u l=2.529u
 .ends bias_beta

@@ -29,7 +29,7 @@
 *   gave -0.9 to -1.4 % (notes/buffer-final-stage-ratio.md).
 * Junction areas: left at 0, so the kit's formula gives them from w and ng (e.g. stage 5: n as 7.7,
 * ad 6.8 um2; p as 13.8, ad 12.9 um2; stage 1: n as = ad = 0.68 um2; p as 1.36, ad 0.76 um2).
-* Estimated wire loads (cparasitic to vss, about 0.1 fF/um): inp, inn 1 fF each (the coupling cap's
+* Estimated wire loads (cap_cmim (sized to the estimate) to vss, about 0.1 fF/um): inp, inn 1 fF each (the coupling cap's
 * bottom plate and 5 um of wire); bp bn cp cn 1 fF (10 um); dp dn 1.5 fF (15 um); en 3 fF (30 um to the
 * 68u/36u stage); out 3 fF (30 um inside the cell; the distribution wire is the 0.5 pF load).
 *
@@ -78,14 +78,14 @@ XP4n en dn vdd vdd sg13_lv_pmos w=24u l=0.13u ng=8
 XN5 out en vss vss sg13_lv_nmos w=36u l=0.13u ng=12
 XP5 out en vdd vdd sg13_lv_pmos w=68u l=0.13u ng=24
 * estimated wire loads
-XWip inp vss cparasitic c=1f
-XWin inn vss cparasitic c=1f
-XWbp bp vss cparasitic c=1f
-XWbn bn vss cparasitic c=1f
-XWcp cp vss cparasitic c=1f
-XWcn cn vss cparasitic c=1f
-XWdp dp vss cparasitic c=1.5f
-XWdn dn vss cparasitic c=1.5f
-XWen en vss cparasitic c=3f
-XWout out vss cparasitic c=3f
+XWip inp vss cap_cmim w=0.765u l=0.765u
+XWin inn vss cap_cmim w=0.765u l=0.765u
+XWbp bp vss cap_cmim w=0.765u l=0.765u
+XWbn bn vss cap_cmim w=0.765u l=0.765u
+XWcp cp vss cap_cmim w=0.765u l=0.765u
+XWcn cn vss cap_cmim w=0.765u l=0.765u
+XWdp dp vss cap_cmim w=0.948u l=0.948u
+XWdn dn vss cap_cmim w=0.948u l=0.948u
+XWen en vss cap_cmim w=1.362u l=1.362u
+XWout out vss cap_cmim w=1.362u l=1.362u
 .ends

@@ -80,7 +80,7 @@ XR2 n2 n3 vss rppd w=1u l=38u
 XR3 n3 n4 vss rppd w=1u l=38u
 XR4 n4 n5 vss rppd w=1u l=38u
 XR5 n5 vtune vss rppd w=1u l=38u
-XWo vtune vss cparasitic c=5f
+XWo vtune vss cap_cmim w=1.773u l=1.773u
 * output filter: 3.0 pF (44.7u x 44.7u at 1.5 fF/um2), about 30 ns with the 10 kohm ladder
 XCf vtune vss cap_cmim w=44.7u l=44.7u
 .ends dac_r2r

@@ -8,7 +8,7 @@
 * Sizes: series PMOS 2u and series NMOS 2u in the clocked stages, 1u NMOS in the p-latch, for a top
 *   speed well above 2 GHz at the slow corner.
 * Junction areas: as/ad/ps/pd left 0, the kit's formula computes them from w and ng.
-* Wire loads (cparasitic, 0.1 fF/um): x 0.5 fF (internal, 5 um).
+* Wire loads (cap_cmim (sized to the estimate), 0.1 fF/um): x 0.5 fF (internal, 5 um).
 * Measured (benches/blocks/div2_tspc.sp, clk from two kit inverters fed by 30 ps edges, q into div8):
 *   typical: top speed 7.5 GHz (divides correctly from 2 to 7.5 GHz, fails at 8 GHz); at 2 GHz clk rise
 *            -> q rise 73.0 ps (the edge div8 uses), q fall 131.3 ps; supply 96 uA at 2 GHz; clk input
@@ -32,5 +32,5 @@ Xo1p q x vdd vdd sg13_lv_pmos w=3.0u l=0.13u ng=1
 Xo2n qb q vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
 Xo2p qb q vdd vdd sg13_lv_pmos w=3.0u l=0.13u ng=1
 * ---- estimated wire loads (0.1 fF/um) ----
-Xw1 x vss cparasitic c=0.5f
+Xw1 x vss cap_cmim w=0.526u l=0.526u
 .ends div2_tspc

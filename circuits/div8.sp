@@ -14,7 +14,7 @@
 *   period at the slow corner; weak keepers (0.5u) let the TGs overwrite the latches; the output stage
 *   drives bbpd's d input (about 16 fF), the logic's input (about 5 fF) and 5 fF of wire at 30-55 ps edges.
 * Junction areas: as/ad/ps/pd left 0, the kit's formula computes them from w and ng.
-* Wire loads (cparasitic, 0.1 fF/um): q1, q2, q3 1 fF each (10 um between stages).
+* Wire loads (cap_cmim (sized to the estimate), 0.1 fF/um): q1, q2, q3 1 fF each (10 um between stages).
 * Measured (benches/blocks/div8.sp, 2 GHz clock -> div2_tspc -> div8 -> bbpd d + logic input):
 *   typical: div period 16.000 clock periods, q rise -> div rise 514.8 ps, 2 GHz clock -> div 587.7 ps,
 *            div edges 41.5/37.0 ps (10-90 %), div8 supply 108 uA.
@@ -90,7 +90,7 @@ Xo1p ob q3 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
 Xo2n div ob vss vss sg13_lv_nmos w=6u l=0.13u ng=2
 Xo2p div ob vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2
 * ---- estimated wire loads (0.1 fF/um) ----
-Xw1 q1 vss cparasitic c=1f
-Xw2 q2 vss cparasitic c=1f
-Xw3 q3 vss cparasitic c=1f
+Xw1 q1 vss cap_cmim w=0.765u l=0.765u
+Xw2 q2 vss cap_cmim w=0.765u l=0.765u
+Xw3 q3 vss cap_cmim w=0.765u l=0.765u
 .ends div8

@@ -18,7 +18,7 @@
 XMp outp outn tail vss sg13_lv_nmos w=320u l=0.13u ng=160
 XMn outn outp tail vss sg13_lv_nmos w=320u l=0.13u ng=160
 XMt tail vbn vss vss sg13_lv_nmos w=300u l=0.5u ng=30
-XCt tail vss cparasitic c=2f
-XCp outp vss cparasitic c=3f
-XCn outn vss cparasitic c=3f
+XCt tail vss cap_cmim w=1.103u l=1.103u
+XCp outp vss cap_cmim w=1.362u l=1.362u
+XCn outn vss cap_cmim w=1.362u l=1.362u
 .ends osc_core

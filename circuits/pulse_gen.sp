@@ -19,7 +19,7 @@
 *   (notes/tank-injection-current.md). The taper 3-9-24 keeps each stage near a fan-out of 2.7.
 *   NAND3 NMOS 4u (ng=2) in series, PMOS 2u.
 * Junction areas: as/ad/ps/pd left 0, the kit's formula computes them from w and ng.
-* Wire loads (cparasitic, 0.1 fF/um): r 2 fF (20 um to the NAND, RC and chain), nd 1 fF, o2 1 fF, rdn 1 fF.
+* Wire loads (cap_cmim (sized to the estimate), 0.1 fF/um): r 2 fF (20 um to the NAND, RC and chain), nd 1 fF, o2 1 fF, rdn 1 fF.
 * Measured (benches/blocks/pulse_gen.sp; inj loaded with bank_inj's tail XJt 64u/0.13u under XJp
 * 80u/0.13u and 3 fF of wire; ref port at vdd/2 to inj at vdd/2; edges 10-90 %):
 *   typical: inj peak 1.18 V, width 81.3 ps, delay to rise 239.8 ps, to pulse centre 280.4 ps, edges
@@ -79,8 +79,8 @@ Xq5p q5 q4 vdd vdd sg13_lv_pmos w=3.0u l=0.13u ng=1
 Xq6n refd q5 vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 Xq6p refd q5 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
 * ---- estimated wire loads (0.1 fF/um) ----
-Xw1 r   vss cparasitic c=2f
-Xw2 nd  vss cparasitic c=1f
-Xw4 o2  vss cparasitic c=1f
-Xw3 rdn vss cparasitic c=1f
+Xw1 r   vss cap_cmim w=1.103u l=1.103u
+Xw2 nd  vss cap_cmim w=0.765u l=0.765u
+Xw4 o2  vss cap_cmim w=0.765u l=0.765u
+Xw3 rdn vss cap_cmim w=0.765u l=0.765u
 .ends pulse_gen

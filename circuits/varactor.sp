@@ -20,5 +20,5 @@
 .subckt varactor outp outn vtune vss
 XVp vtune outp vtune vss sg13_lv_nmos w=60u l=0.5u ng=60 rfmode=0
 XVn vtune outn vtune vss sg13_lv_nmos w=60u l=0.5u ng=60 rfmode=0
-XWt vtune vss cparasitic c=5f
+XWt vtune vss cap_cmim w=1.773u l=1.773u
 .ends varactor

@@ -26,8 +26,8 @@ Xcan c1 ckin vss vss sg13_lv_nmos w=1.5u l=0.13u
 Xcap c1 ckin vdd vdd sg13_lv_pmos w=3u l=0.13u
 Xcbn cc c1 vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 Xcbp cc c1 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
-Xwd dd vss cparasitic c=2f
-Xwc cc vss cparasitic c=2f
+Xwd dd vss cap_cmim w=1.103u l=1.103u
+Xwc cc vss cap_cmim w=1.103u l=1.103u
 Xdut cc dd bb bbb vddd vss bbpd
 * idle copy for the input capacitance
 Vacd dq vss dc 0 ac 1

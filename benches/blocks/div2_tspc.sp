@@ -15,11 +15,11 @@ Xa1n ck1 ck0 vss vss sg13_lv_nmos w=2u l=0.13u
 Xa1p ck1 ck0 vdd vdd sg13_lv_pmos w=4u l=0.13u
 Xa2n clk ck1 vss vss sg13_lv_nmos w=4u l=0.13u
 Xa2p clk ck1 vdd vdd sg13_lv_pmos w=8u l=0.13u
-Xwc clk vss cparasitic c=2f
+Xwc clk vss cap_cmim w=1.103u l=1.103u
 Vdut vddd 0 {vdd}
 Xdut clk q qb vddd vss div2_tspc
-Xwq q vss cparasitic c=2f
-Xwb qb vss cparasitic c=2f
+Xwq q vss cap_cmim w=1.103u l=1.103u
+Xwb qb vss cap_cmim w=1.103u l=1.103u
 Xld q div vdd vss div8
 Xlbn qbl qb vss vss sg13_lv_nmos w=1u l=0.13u
 Xlbp qbl qb vdd vdd sg13_lv_pmos w=2u l=0.13u

@@ -19,12 +19,12 @@ Xa1n ck1 ck0 vss vss sg13_lv_nmos w=2u l=0.13u
 Xa1p ck1 ck0 vdd vdd sg13_lv_pmos w=4u l=0.13u
 Xa2n clk ck1 vss vss sg13_lv_nmos w=4u l=0.13u
 Xa2p clk ck1 vdd vdd sg13_lv_pmos w=8u l=0.13u
-Xwc clk vss cparasitic c=2f
+Xwc clk vss cap_cmim w=1.103u l=1.103u
 Xd2 clk q qb vdd vss div2_tspc
-Xwq q vss cparasitic c=2f
-Xwb qb vss cparasitic c=2f
+Xwq q vss cap_cmim w=1.103u l=1.103u
+Xwb qb vss cap_cmim w=1.103u l=1.103u
 Xdut q div vddd vss div8
-Xwd div vss cparasitic c=5f
+Xwd div vss cap_cmim w=1.773u l=1.773u
 Xlgn lg div vss vss sg13_lv_nmos w=1u l=0.13u
 Xlgp lg div vdd vdd sg13_lv_pmos w=2u l=0.13u
 Xpd vss div bbx bbbx vdd vss bbpd

@@ -2,7 +2,7 @@
 * ref: 125 MHz PWL with 100 ps edges through a 50-ohm rppd (the off-chip source impedance).
 * inj: loaded with what it drives in bank_inj: the injection tail XJt (sg13_lv_nmos 64u/0.13u ng=32,
 * gate inj, source vss, drain js) under the pair device XJp (80u/0.13u ng=40, gate vdd, drain on the
-* vdd-level node tank, source js) as in the cell, js's 3 fF and inj's 3 fF of wire (cparasitic); the
+* vdd-level node tank, source js) as in the cell, js's 3 fF and inj's 3 fF of wire (cap_cmim (sized to the estimate)); the
 * tail current comes from Vtank, not from the block's supply. refd: loaded with the detector (bbpd) and
 * 3 fF of wire. inj_en from a kit inverter, high for three reference cycles, then low for one (no pulse
 * may appear).
@@ -26,9 +26,9 @@ Xdut ref en inj refd vddd vss pulse_gen
 * loads
 Xjt js inj vss vss sg13_lv_nmos w=64u l=0.13u ng=32
 Xjp tank vdd js vss sg13_lv_nmos w=80u l=0.13u ng=40
-Xwj js vss cparasitic c=3f
-Xwi inj vss cparasitic c=3f
-Xwr refd vss cparasitic c=3f
+Xwj js vss cap_cmim w=1.362u l=1.362u
+Xwi inj vss cap_cmim w=1.362u l=1.362u
+Xwr refd vss cap_cmim w=1.362u l=1.362u
 Xpd refd vss bbx bbbx vdd vss bbpd
 * idle copy for the input capacitance (AC at 1 GHz, inputs at 0 V and at vdd)
 Vacref refq vss dc 0 ac 1

@@ -4,12 +4,12 @@
 - One subcircuit a file, `circuits/NAME.sp`, holding `.subckt NAME <ports as in the port table> ... .ends`.
   The file holds no `.include`, `.lib`, `.param vdd`, `.temp` or sources: it is a cell, nothing else.
 - Devices are the kit's only: `sg13_lv_nmos`, `sg13_lv_pmos` (X instances, w/l/ng in metres or with
-  u suffix), `cap_cmim` (w, l), `rppd` (w, l, b; third node to vss), `cparasitic` (c = estimated wire
-  load) and `Rparasitic` (r = estimated wire resistance). No B, E, F, G, H source, no switch, no XSPICE
+  u suffix), `cap_cmim` (w, l), `rppd` (w, l, b; third node to vss), a small `cap_cmim` (an estimated wire load) and `Rparasitic` (r = estimated wire resistance). No B, E, F, G, H source, no switch, no XSPICE
   model, no bare R or C, in any cell but `coil` (whose ideal L, R and C are the coil's pi model).
 - Junction areas: the kit's MOS subcircuits compute as/ad/ps/pd from w and ng when they are left at 0;
   leave them so, and say in the header that the kit's formula gives them. Every internal net that will
-  run more than a few microns carries an estimated wire load as `cparasitic` to vss, with the estimate
+  run more than a few microns carries an estimated wire load as a `cap_cmim` to vss, sized so its area and perimeter terms
+  give the estimate (signoff reads the kit's devices, not the extraction model cparasitic), with the estimate
   (length and fF/um) in a comment.
 - The header comment of each file gives: the topology, the ports, the reason for each size, the
   junction and wire estimates, and what its block bench measured (bench name, corner, figure).

@@ -1,7 +1,7 @@
 # Timing blocks: pulse_gen, div2_tspc, div8, bbpd
 
 All four are schematics of sg13_lv devices at vdd (1.2 V nominal), CMOS levels, with junction areas from
-the kit's formula and estimated wire loads (cparasitic). Figures below come from the block benches in
+the kit's formula and estimated wire loads (cap_cmim (sized to the estimate)). Figures below come from the block benches in
 benches/blocks/ and from benches/pd.sp, run by hand at the corners of benches/corners/. Nothing here is
 from an extracted layout.
 
