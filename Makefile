@@ -43,7 +43,7 @@ loop: all
 
 # The lock transient plot from the last loop run (docs/lock_transient.png).
 docs/lock_transient.png: docs/plot_lock.py
-	$(PY) docs/plot_lock.py build/run/typical/loop/loop.raw --vdd 1.2 --out $@
+	$(PY) docs/plot_lock.py build/run/typical/loop/loop.raw --vdd 1.2 --out $@ --run "$(RUN)"
 
 test: all
 	$(PY) -m pytest -q tests

@@ -71,10 +71,13 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--out", type=Path, default=ROOT / "docs" / "lock_transient.png")
     parser.add_argument("--ref", default="v(ref)")
     parser.add_argument("--clk", default="v(clk_out)")
+    parser.add_argument("--run", default="", help="the run that made the raw file, for the title")
     args = parser.parse_args(argv)
     delays = offsets_ps(args.raw, args.vdd, args.ref, args.clk)
     title = (f"Delay from each {args.ref} edge to the next rising {args.clk} crossing at "
              f"vdd/2 = {args.vdd / 2:g} V")
+    if args.run:
+        title = f"{args.run}\n{title}"
     wander = plot(delays, args.out, title)
     print(f"wander_ps = {wander:.4g}")
     return 0

@@ -29,36 +29,40 @@ clocks the detector so that, in lock, its decision is the sign of the injection 
 
 ## Results
 
-Every row of the specification's locked limits. Figures are from the schematic (estimated wire
-loads; nothing is drawn yet) unless said otherwise. "Hand" figures come from the named script run
-by hand at the typical corner on 2026-12-18 (the tree of this README's commit, before the sign-off
-run); the sign-off run's own figures are in build/signoff/onilck/report.json after `.ci/run`.
+Every row of the specification's locked limits, from the sign-off run of 2026-12-18 (`signoff run
+signoff/onilck.toml` in `.ci/run` on a fresh clone of commit 1c7782f; verdict FAIL only because a
+pending row, pd_offset, had become met, since removed). All figures are from the schematic
+(estimated wire loads; nothing is drawn yet); "worst" is over the row's corners and samples.
 
-| row | limit | figure | corner | from | run |
-|---|---|---|---|---|---|
-| range_low | f_lowest_ghz ≤ 1.96 | 1.706 GHz | typical | schematic | hand, benches/tuning.py |
-| range_high | f_highest_ghz ≥ 2.04 | 2.656 GHz | typical | schematic | hand, benches/tuning.py |
-| bank_overlap | overlap_pct ≥ 30 | 273 % | typical | schematic | hand, benches/tuning.py |
-| varactor_span | span_steps ≥ 2 | 3.73 | typical | schematic | hand, benches/tuning.py |
-| jitter | ≤ 1.5 ps | not measured: the model is not built | | model | |
-| jitter_stretch | ≤ 1.0 ps (stretch) | not measured | | model | |
-| spur | ≤ −40 dBc | −33.1 dBc, loop not locked (unmet) | typical | schematic | hand, benches/loop.py |
-| duty | 47 to 53 % | not measured by the specification's bench (the oscillator into the buffer) yet; the buffer's own bench with a sine stand-in gave 48.84 to 51.08 % over 270 mismatch samples | all | schematic | hand, benches/blocks/buf_cml2cmos_mc.sp |
-| pd_offset | ≤ 3 ps | +0.18 ps mean, −0.59 to +1.14 ps over 30 mismatch samples | typical | schematic | hand, benches/pd.sp |
-| track_bw | 5 to 12 MHz | not measured: the model is not built | | model | |
-| drift_bw | ≤ 100 kHz | not measured: the model is not built | | model | |
-| cold_start | ≤ 20 µs | not measured: the model is not built | | model | |
-| relock | ≤ 24 cycles | not measured: the model is not built | | model | |
-| power | ≤ 18 mW | 8.93 mW (loop not locked) | typical | schematic | hand, benches/loop.py |
-| lock_typical | wander ≤ 3 ps | 39.4 ps: not locked (unmet) | typical | schematic | hand, benches/loop.py |
-| lock_corners | wander ≤ 3 ps | not locked at typical; no pulse at slow | all | schematic | |
-| agreement | ≤ 20 % | not measured: the model is not built | | model and schematic | |
-| logic_bench, logic_cases, logic_reset | 0 failures, ≥ 5 cases, 0 unknown bits | not built yet (the drift tracker's own Icarus test passes: tests/test_rtl_drift.py) | | RTL | |
-| slack_setup, slack_hold, route_clean | ≥ 0 ns, ≥ 0 ns, 0 | not built yet | | OpenROAD flow | |
+| row | limit | figure (worst) | corners | from |
+|---|---|---|---|---|
+| range_low | f_lowest_ghz ≤ 1.96 | 1.768 GHz (fast); 1.706 typical, 1.644 slow | all | schematic, tuning bench |
+| range_high | f_highest_ghz ≥ 2.04 | 2.617 GHz (slow); 2.656 typical, 2.670 fast | all | schematic, tuning bench |
+| bank_overlap | overlap_pct ≥ 30 | 236 % (slow) | all | schematic, tuning bench |
+| varactor_span | span_steps ≥ 2 | 3.73 | typical | schematic, tuning bench |
+| jitter | ≤ 1.5 ps | not measured: the model is not built | | model |
+| jitter_stretch | ≤ 1.0 ps (stretch) | not measured | | model |
+| spur | ≤ −40 dBc | −33.4 dBc typical and slow (not locked), −34.6 fast: unmet | all | schematic, loop bench |
+| duty | 47 to 53 % | not measured: the specification's buffer bench (the oscillator into the buffer) is not written; the buffer's own bench with a sine stand-in gave 48.84 to 51.08 % over 270 mismatch samples (by hand, benches/blocks/buf_cml2cmos_mc.sp) | | schematic |
+| pd_offset | ≤ 3 ps | 1.31 ps over 30 mismatch samples | typical | schematic, pd deck |
+| track_bw | 5 to 12 MHz | not measured: the model is not built | | model |
+| drift_bw | ≤ 100 kHz | not measured: the model is not built | | model |
+| cold_start | ≤ 20 µs | not measured: the model is not built | | model |
+| relock | ≤ 24 cycles | not measured: the model is not built | | model |
+| power | ≤ 18 mW | 8.93 mW (loop not locked) | typical | schematic, loop bench |
+| lock_typical | wander ≤ 3 ps | 25.8 ps: not locked, unmet | typical | schematic, loop bench |
+| lock_corners | wander ≤ 3 ps | 157.8 ps slow, 25.8 typical: unmet; 0.59 ps fast (locked) | all | schematic, loop bench |
+| agreement | ≤ 20 % | not measured: the model is not built | | model and schematic |
+| logic_bench, logic_cases, logic_reset | 0 failures, ≥ 5 cases, 0 unknown bits | not built (the drift tracker's own Icarus test passes: tests/test_rtl_drift.py) | | RTL |
+| slack_setup, slack_hold, route_clean | ≥ 0 ns, ≥ 0 ns, 0 | not built | | OpenROAD flow |
+
+docs/lock_transient.png is the injection phase offset per reference cycle of the loop at typical,
+from benches/loop.py run by hand (commit 9c7db82, before the wire loads became cap_cmim): not
+locked, 39.4 ps of wander.
 
 Open items, each with its reason, are in signoff/pending; CI prints them.
 
-## Design in brief
+## The design, block by block
 
 | block | first cut (schematic, estimated wire loads; the block's header has its figures and bench) |
 |---|---|
@@ -89,10 +93,11 @@ failure and the figures).
 ## Two commands
 
     make loop     # the main job: the closed loop on transistors at the typical corner, printing its lock figures
-    .ci/run       # the tests: builds everything, runs the project's tests, `signoff run` on each configuration, prints signoff/pending
+    make check    # the tests: builds everything, runs the project's tests, `signoff run` on each configuration, prints signoff/pending
 
-`.ci/run` calls `make check`. Both do all their set-up on a fresh machine (the venv, the spice start-up
-file, the logic compiled for d_cosim). CI time on 8 cores: not yet measured on a whole run of this tree (the first sign-off run of it is in progress at this commit).
+`.ci/run` (CI) checks that the tools are there (and installs them from Debian where not) and calls
+`make check`. Both do all their set-up on a fresh machine (the venv, the spice start-up
+file, the logic compiled for d_cosim). CI time on 8 cores: 25 minutes for the run above (`.ci/run` on a fresh clone, empty HOME), the loop bench's three corners the longest part.
 
 ## Layout of the project
 
