@@ -29,9 +29,10 @@ clocks the detector so that, in lock, its decision is the sign of the injection 
 
 ## Results
 
-Every row of the specification's locked limits, from the sign-off run of 2026-12-18 (`signoff run
-signoff/onilck.toml` in `.ci/run` on a fresh clone of commit 1c7782f; verdict FAIL only because a
-pending row, pd_offset, had become met, since removed). All figures are from the schematic
+Every row of the specification's locked limits, from the sign-off runs of 2026-12-18/19 (`signoff
+run signoff/onilck.toml` in `.ci/run` on fresh clones): commit 1c7782f (verdict FAIL only because a
+pending row, pd_offset, had become met) and commit c8228cd (the same figures to every digit, verdict
+SIGNOFF OPEN: not signed off). All figures are from the schematic
 (estimated wire loads; nothing is drawn yet); "worst" is over the row's corners and samples.
 
 | row | limit | figure (worst) | corners | from |
@@ -97,7 +98,7 @@ failure and the figures).
 
 `.ci/run` (CI) checks that the tools are there (and installs them from Debian where not) and calls
 `make check`. Both do all their set-up on a fresh machine (the venv, the spice start-up
-file, the logic compiled for d_cosim). CI time on 8 cores: 25 minutes for the run above (`.ci/run` on a fresh clone, empty HOME), the loop bench's three corners the longest part.
+file, the logic compiled for d_cosim). CI time on 8 cores: 21 minutes for the run of commit c8228cd (`.ci/run` on a fresh clone, empty HOME), the loop bench's three corners the longest part.
 
 ## Layout of the project
 
