@@ -23,15 +23,20 @@
 * (beta 0.008: notes/tank-injection-nmos.md); the specification describes current pulses in any case.
 * Sizes from q: a charge q out of one tank node moves the differential voltage by q/(2*Cd) (Cd = 2.64 pF
 * differential, so one node has 2*Cd), and at the stable point beta is about q/(2*Cd*A) with A the
-* differential amplitude (0.84 V): beta 0.3 needs q near 1.3 pC, 13 mA over 100 ps (17 mA peak).
-* XJt 64u/0.13u (ng=32): about 0.27 mA/um with Vgs = vdd and Vds near 0.3 V; XJp and XJn 80u/0.13u
-* (ng=40): XJp's Vgs = vdd - v(js) carries the tail current with js low enough to keep XJt strong,
-* while its drain junction (and XJn's) adds little to the tank (f at bank 35, DAC 75 moves from
-* 2.0004 to 1.9961 GHz, about 7 DAC LSB). L minimum everywhere for speed. Idle, js floats near
-* 1.07 V (typical; subthreshold through XJp); XJn's Vgs is -v(js), off at every point of the swing.
-* inj's load: XJt's gate, about 190 fF charge-equivalent (measured from the driver's charge per rising
-* edge, crowbar included): pulse_gen's output stage must be PMOS 48u / NMOS 24u (twice its first
-* cut) for 23/17 ps edges.
+* differential amplitude. The first cut sized q for beta 0.3 from that estimate: 1.3 pC (XJt 64u,
+* pair 80u); in the closed transistor loop it pulled the phase error in by only about 0.1 a
+* reference cycle. The tail was then scaled by 2.5 (notes/loop-not-locked.md):
+* XJt 160u/0.13u (ng=80): about 0.27 mA/um with Vgs = vdd and Vds near 0.3 V; XJp and XJn 200u/0.13u
+* (ng=100): XJp's Vgs = vdd - v(js) carries the tail current with js low enough to keep XJt strong.
+* q = 2.96 pC a pulse at typical (benches/blocks/pulse_gen.sp, pulse_gen's 96 ps pulse). Typical loop
+* run: each step of the pull-in 0.62 to 0.73 of the one before (a pull of 0.27 to 0.38 a reference
+* cycle). The pair's drain junctions load the tank: at the 64u/80u sizes f at bank 35, DAC 75 moved
+* from 2.0004 to 1.9961 GHz (about 7 DAC LSB); the loop's preset at typical went from bank 33 to bank
+* 32 with the 200u pair. L minimum everywhere for speed. Idle, js floats near vdd less a threshold
+* (subthreshold through XJp); XJn's Vgs is -v(js), off at every point of the swing.
+* inj's load: XJt's gate, scaled from the 190 fF charge-equivalent that benches/blocks/inj_pull.sp
+* measured for the 64u tail (the driver's charge per rising edge, crowbar included) to about 475 fF
+* (not measured at 160u); pulse_gen's NOR output stage (300u PMOS stack, 80u NMOS) drives it.
 * Junction areas: left at 0, the kit's formula gives as/ad/ps/pd from w and ng.
 * Wire loads: plate nodes ak, bk: (2+k) fF each (20 um + 10 um per bit of plate routing at 0.1 fF/um);
 * js: 3 fF (30 um from the pair to the tail at 0.1 fF/um); inj: 3 fF (30 um to XJt's gate at
@@ -40,7 +45,9 @@
 * tank's loads): f 1.706 to 2.656 GHz over the bank, step 13.3 MHz (0.65 %) at code 32 and 8.2 to
 * 27.0 MHz over the codes (0.47 to 1.03 %), monotone, overlap at least 273 %, span at least 3.73 steps;
 * 2.000 GHz inside the DAC range of banks 33 to 37 (bank 35: 1.973 to 2.029 GHz, DAC 0 to 127).
-* benches/blocks/inj_pull.sp (bank 35, DAC 75, one 105 ps pulse, 23 ps 20-80 % rise): typical:
+* benches/blocks/inj_pull.sp, run with the first cut's 64u tail and 80u pair (not yet re-run at
+* 160u/200u: its stand-in driver is sized for the 64u tail), bank 35, DAC 75, one 105 ps pulse, 23 ps
+* 20-80 % rise: typical:
 * beta 0.318 per pulse at the stable point, 316 ps after a rising zero crossing of v(outp)-v(outn)
 * (57 ps before its negative peak), largest shift of one pulse 33.6 ps, amplitude +18 % after a pulse
 * there, q 1.33 pC, tail peak 17 mA. Slow corner: beta 0.212 (below the 0.25 window), stable point
@@ -114,9 +121,9 @@ XWb5 b5 vss cap_cmim w=2.108u l=2.108u
 XCf outp outn cap_cmim w=21u l=21u
 * injection: pulsed tail XJt (gate inj) under the pair XJp (gate vdd, steers the current out of outp)
 * and XJn (gate vss, held off: the balancing dummy on outn)
-XJp outp vdd js vss sg13_lv_nmos w=80u l=0.13u ng=40
-XJn outn vss js vss sg13_lv_nmos w=80u l=0.13u ng=40
-XJt js inj vss vss sg13_lv_nmos w=64u l=0.13u ng=32
+XJp outp vdd js vss sg13_lv_nmos w=200u l=0.13u ng=100
+XJn outn vss js vss sg13_lv_nmos w=200u l=0.13u ng=100
+XJt js inj vss vss sg13_lv_nmos w=160u l=0.13u ng=80
 XWj js vss cap_cmim w=1.362u l=1.362u
 XWi inj vss cap_cmim w=1.362u l=1.362u
 XWp outp vss cap_cmim w=2.529u l=2.529u

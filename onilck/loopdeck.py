@@ -59,8 +59,11 @@ xload clk_out 0 cap_cmim w=18.25u l=18.25u
 .model abr adc_bridge(in_low={vdd / 2:.6g} in_high={vdd / 2:.6g} rise_delay=10p fall_delay=10p)
 .model dbr dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2:.6g} input_load=1f t_rise=20p t_fall=20p)
 * reset: a short high at 20 ps gives the logic its first event (the bank code and inj_en appear),
-* its fall at 50 ps resets the drift tracker (dac = the preset), and it is released at 1 ns
-vrst rst 0 PWL(0 0 20p 0 30p {vdd} 50p {vdd} 60p 0 1n 0 1.01n {vdd})
+* its fall at 50 ps resets the drift tracker (dac = the preset), and its release at 100 ps is the
+* event at which d_cosim hands the preset DAC code to the bridges (it passes an output change on at
+* the next input event: with the release at 1 ns the DAC sat at code 0 until then and pulled vtune
+* 10 mV low, which settled through the 33 ns output filter for tens of ns)
+vrst rst 0 PWL(0 0 20p 0 30p {vdd} 50p {vdd} 60p 0 100p 0 110p {vdd})
 ain [ref bb rst] [dref dbb drst] abr
 .model logic d_cosim simulation="ivlng" sim_args=["./loop_logic.vvp" {plus}]
 alogic [dref dbb drst] [q6 q5 q4 q3 q2 q1 q0 p5 p4 p3 p2 p1 p0 qen] logic
@@ -94,7 +97,7 @@ def figures(r, vdd: float, cycles: int) -> dict[str, float]:
     t_from = ref_edges[-(LAST + 1)]
     t_to = t_from + LAST * T_REF
     if t_to > t[-1]:
-        t_from, t_to = ref_edges[-(LAST + 2)], ref_edges[-(LAST + 2)] + LAST * T_REF
+        raise ValueError(f"the window of the last {LAST} cycles ends at {t_to:.4g} s, after the run")
     return {
         "wander_ps": meas.wander_pp(delays, last=LAST) * 1e12,
         "spur_dbc": meas.spur_dbc(t, r["v(clk_out)"], F_REF, t_from, LAST),
@@ -117,17 +120,13 @@ def start_ic(run: Run, preset: Preset) -> dict[str, float]:
     one. The bank's plates start where the preset code holds them (an on bit's at vss, an off bit's
     at vdd: they settle through 10 kohm otherwise, for tens of ns), and vtune at the DAC's output
     for the preset code as the preset measurement found it; the logic's outputs are unknown at the
-    operating point and valid from its first event. The divider's storage nodes: DIVIDER_IC."""
+    operating point and valid from its first event. The divider starts from the operating point
+    (it has no reset); reference_shift finds which tank cycle its edge falls on."""
     ic = {"xtop.outp": run.vdd + 0.025, "xtop.outn": run.vdd - 0.025, "xtop.vtune": preset.vtune}
     for k in range(6):
         level = 0.0 if (preset.bank >> k) & 1 else run.vdd
         ic |= {f"xtop.xosc.xbank.a{k}": level, f"xtop.xosc.xbank.b{k}": level}
-    return ic | {node: run.vdd * level for node, level in DIVIDER_IC.items()}
-
-
-# The divider's state at t = 0 (node: level as a share of vdd), so that its latches do not start at
-# their metastable point.
-DIVIDER_IC: dict[str, float] = {}
+    return ic
 
 
 def settled_delay(delays) -> float:
@@ -164,7 +163,8 @@ def reference_shift(r, vdd: float, phase_error: float) -> float:
 
 
 PROBE_CYCLES = 5
-T_PROBE0 = 4.88e-9   # the probe's first reference edge (near the typical lock point); the final run's moves by the shift
+T_PROBE0 = 4.88e-9   # the probe's first reference edge; the final run's moves by the shift. Any start
+                     # serves: the probe extrapolates its pull-in (settled_delay) to the settled phase
 PHASE_ERROR = 30e-12  # the final run starts this far from the phase it locks to
 
 
@@ -179,9 +179,7 @@ def run_loop(run: Run, preset: Preset, cycles: int = CYCLES) -> tuple[dict, obje
     what the probe found."""
     probe = simulate(run, preset, PROBE_CYCLES, "probe", hold=True, t_ref0=T_PROBE0)
     shift = reference_shift(probe, run.vdd, PHASE_ERROR)
-    t_ref0 = T_PROBE0 + shift
-    if t_ref0 < 0.5e-9:   # a whole reference period later changes nothing but the start
-        t_ref0 += T_REF
+    t_ref0 = T_PROBE0 + shift   # at least 0.6 ns: the shift is within half a reference cycle
     final = simulate(run, preset, cycles, "loop", hold=False, t_ref0=t_ref0)
     found = {"reference_shift_ps": shift * 1e12, "t_ref0_ns": t_ref0 * 1e9}
     return figures(final, run.vdd, cycles), final, found

@@ -1,5 +1,6 @@
 """Tests of the loop bench's own measurements in onilck/loopdeck.py: the settled delay of a pull-in,
-the reference shift that a probe run asks for, and the DAC code read from the logic's bridges."""
+the reference shift that a probe run asks for, the DAC code read from the logic's bridges, and the
+lock figures over the last cycles of a run."""
 
 import sys
 import unittest
@@ -68,6 +69,35 @@ class ReferenceShift(unittest.TestCase):
         r["v(div)"] = np.zeros_like(r["time"])
         with self.assertRaises(ValueError):
             loopdeck.reference_shift(r, VDD, 0.0)
+
+
+class Figures(unittest.TestCase):
+    def run_of(self, cycles, slip, ref_period=8e-9, tail=2e-9):
+        """ref rising at 1 ns + k*ref_period; clk_out at 2 GHz whose delay after each ref edge grows by
+        slip a reference cycle (its period longer by slip/16); i(vdd) -5 mA throughout."""
+        t = np.arange(0, 1e-9 + (cycles - 1) * ref_period + tail, 1e-12)
+        period = PERIOD * (1 + slip / 8e-9)
+        return {"time": t, "v(ref)": square(t, ref_period, 1e-9), "v(clk_out)": square(t, period, 1.1e-9),
+                "i(vdd)": np.full_like(t, -5e-3)}
+
+    def test_locked(self):
+        f = loopdeck.figures(self.run_of(20, 0.0), VDD, 20)
+        self.assertLess(f["wander_ps"], 0.05)
+        self.assertAlmostEqual(f["power_mw"], 6.0, delta=1e-6)
+
+    def test_slip_over_the_last_16(self):
+        # the delay grows 0.5 ps a cycle: 15 steps between the first and the last of the 16 cycles
+        f = loopdeck.figures(self.run_of(24, 0.5e-12), VDD, 24)
+        self.assertAlmostEqual(f["wander_ps"], 7.5, delta=0.1)
+
+    def test_window_past_the_run(self):
+        # a reference faster than 125 MHz: 16 nominal cycles from the 17th-last edge end after the run
+        with self.assertRaises(ValueError):
+            loopdeck.figures(self.run_of(20, 0.0, ref_period=7.9e-9, tail=0.5e-9), VDD, 20)
+
+    def test_too_few_edges(self):
+        with self.assertRaises(ValueError):
+            loopdeck.figures(self.run_of(10, 0.0), VDD, 10)
 
 
 class DacCode(unittest.TestCase):

@@ -27,6 +27,8 @@
 * inverter (PMOS 48u / NMOS 24u, ng=8: twice pulse_gen's Xx3p/Xx3n, the size inj needs for 20 to 30 ps
 * edges), whose output is inj. The driver's PMOS runs from its own source Vdrv (= vdd) to measure its
 * charge.
+* The stand-in driver was sized for the first cut of bank_inj (tail XJt 64u); the tail is now 160u
+* (pulse_gen drives it with a 300u/80u NOR stage) and this bench has not been re-run since.
 * trap, 2.5 ps maximum step. 23 transients, about 9 minutes. Other corners: swap the corner include.
 .include benches/corners/typical.spice
 .include circuits/coil.sp

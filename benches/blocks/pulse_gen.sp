@@ -1,13 +1,15 @@
 * onilck block bench: pulse_gen
 * ref: 125 MHz PWL with 100 ps edges through a 50-ohm rppd (the off-chip source impedance).
-* inj: loaded with what it drives in bank_inj: the injection tail XJt (sg13_lv_nmos 64u/0.13u ng=32,
-* gate inj, source vss, drain js) under the pair device XJp (80u/0.13u ng=40, gate vdd, drain on the
+* inj: loaded with what it drives in bank_inj: the injection tail XJt (sg13_lv_nmos 160u/0.13u ng=80,
+* gate inj, source vss, drain js) under the pair device XJp (200u/0.13u ng=100, gate vdd, drain on the
 * vdd-level node tank, source js) as in the cell, js's 3 fF and inj's 3 fF of wire (cap_cmim (sized to the estimate)); the
 * tail current comes from Vtank, not from the block's supply. refd: loaded with the detector (bbpd) and
 * 3 fF of wire. inj_en from a kit inverter, high for three reference cycles, then low for one (no pulse
 * may appear).
 * Prints: inj's peak in the third pulse, pulse width at vdd/2, delay ref->inj rise and to the pulse
-* centre, 10-90 % edges, refd delay (total and per stage), and the mean supply current.
+* centre, 10-90 % edges, refd delay (total and per stage), the mean supply current, and the charge
+* the third pulse draws through the tail from the tank node (q_pc, the integral of Vtank's current
+* from 0.1 ns before to 0.6 ns after the reference edge).
 .include benches/corners/typical.spice
 .include circuits/pulse_gen.sp
 .include circuits/bbpd.sp
@@ -24,8 +26,8 @@ Xenp en enb vdd vdd sg13_lv_pmos w=1u l=0.13u
 Vdut vddd 0 {vdd}
 Xdut ref en inj refd vddd vss pulse_gen
 * loads
-Xjt js inj vss vss sg13_lv_nmos w=64u l=0.13u ng=32
-Xjp tank vdd js vss sg13_lv_nmos w=80u l=0.13u ng=40
+Xjt js inj vss vss sg13_lv_nmos w=160u l=0.13u ng=80
+Xjp tank vdd js vss sg13_lv_nmos w=200u l=0.13u ng=100
 Xwj js vss cap_cmim w=1.362u l=1.362u
 Xwi inj vss cap_cmim w=1.362u l=1.362u
 Xwr refd vss cap_cmim w=1.362u l=1.362u
@@ -54,6 +56,7 @@ meas tran vpk max v(inj) from=17n to=18n
 meas tran vmaxoff max v(inj) from=28.6n to=33n
 meas tran vmaxfall max v(inj) from=21n to=24.5n
 meas tran iavg avg i(vdut) from=9n to=17n
+meas tran qt integ i(vtank) from=16.9n to=17.6n
 let width_ps = (tinf - tinr) * 1e12
 let delay_ps = (tinr - tref) * 1e12
 let centre_ps = ((tinr + tinf) / 2 - tref) * 1e12
@@ -62,6 +65,7 @@ let fall_ps = (tf10 - tf90) * 1e12
 let refd_ps = (trefd - tref) * 1e12
 let stage_ps = (tq4 - tq2) / 2 * 1e12
 let idd_ua = -iavg * 1e6
+let q_pc = -qt * 1e12
 let off_v = vmaxoff
 let fall_edge_v = vmaxfall
 echo inj_peak_v = $&vpk
@@ -75,6 +79,7 @@ echo refd_stage_ps = $&stage_ps
 echo inj_disabled_max_v = $&off_v
 echo inj_at_ref_fall_max_v = $&fall_edge_v
 echo idd_ua = $&idd_ua
+echo q_pc = $&q_pc
 ac lin 1 1e9 1e9
 let c_ref0 = abs(imag(i(vacref))) / (2 * pi * 1e9) * 1e15
 echo cin_ref_low_ff = $&c_ref0

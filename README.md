@@ -2,7 +2,7 @@
 
 onilck is a 2.0 GHz sub-harmonically pulse-injection-locked LC clock generator for the global clock
 of a processor die, at transistor level in IHP SG13G2, 1.2 V (±5 %), 0 to 100 °C. A 125 MHz
-reference becomes short (about 100 ps) injection pulses that short the LC tank once every 16 output
+reference becomes short (about 100 ps) current pulses injected into the LC tank once every 16 output
 cycles (125 MHz × 16 = 2.000 GHz), pulling the oscillator's phase to the reference and suppressing
 its noise inside the injection bandwidth. A drift-tracking loop (a bang-bang detector on the divided
 output, integrated into a 7-bit varactor DAC code) keeps the free-running frequency centred, so the
@@ -24,8 +24,10 @@ synthesisable SystemVerilog, and the model is Python.
  bias_beta ─► vbn to osc_core's tail
 ```
 
-`refd` is the reference delayed in pulse_gen through a replica of the injection-to-divider path; it
-clocks the detector so that, in lock, its decision is the sign of the injection phase offset.
+`refd` is the reference delayed in pulse_gen through a chain of inverters; it clocks the detector so
+that, in lock, its decision is the sign of the injection phase offset. The chain replicates only the
+pulse generator's delay, not the buffer's and the divider's, so that zero holds at typical but not at
+slow and fast (signoff/pending, key refd).
 
 ## Results
 
@@ -69,10 +71,10 @@ Open items, each with its reason, are in signoff/pending; CI prints them.
 |---|---|
 | coil | differential pi model, 2.4 nH, Q 10.9 at 2 GHz, centre tap at vdd |
 | osc_core | NMOS cross-coupled pair, NMOS tail of 60 units mirrored from vbn (about 4.2 mA) |
-| bank_inj | 6-bit binary cap_cmim bank (step 0.65 % at code 32, monotone) and current injection: an NMOS pair (gates at vdd and vss) with a tail pulsed by inj |
+| bank_inj | 6-bit binary cap_cmim bank (step 0.65 % at code 32, monotone) and current injection: an NMOS pair (200u, gates at vdd and vss) with a 160u tail pulsed by inj, about 3 pC a pulse |
 | varactor | inversion-mode NMOS pair (sg13_lv_nmos: the kit's svaricap stops a transient above 50 °C) |
 | dac_r2r | 7-bit R-2R in rppd with CMOS switches, 3 pF output filter (the logic dithers the LSB) |
-| pulse_gen | delay-and-AND (RC delay, NAND3) with a 24u/48u driver; refd: a 6-stage replica chain |
+| pulse_gen | delay-and-AND with the AND in the output stage: a NOR2 (300u PMOS stack, 80u NMOS) of two full-swing steps, ref and ref delayed by an rppd-cap_cmim RC, about 96 ps at typical; refd: a 6-stage inverter chain |
 | div2_tspc, div8 | TSPC divide-by-2 and a static ripple divide-by-8 |
 | bbpd | StrongARM latch with an SR latch, d against its own complement |
 | bias_beta | beta multiplier with start-up |

@@ -9,8 +9,9 @@ The loop bench is a command bench: one script (`benches/loop.py`, with `onilck/t
    codes 12 to 116 the one with the least local DAC gain is taken, and measured once more
    (`onilck.tank.preset_codes`);
 2. **runs a probe** of the whole transistor loop deck (every analog block in circuits/onilck.sp,
-   the drift tracker held) for 5 reference cycles, to find where the tank's phase settles against
-   the reference and where div's rising edge falls against the detector's sampling edge refd;
+   the drift tracker held) for 5 reference cycles from any start (the pull-in is extrapolated), to
+   find where the tank's phase settles against the reference and where div's rising edge falls
+   against the detector's sampling edge refd;
 3. **runs the loop**: the same deck with the reference moved by whole tank periods (so refd meets
    div's edge: the divider has no reset yet) and by a fine part that starts the tank 30 ps from the
    phase it locks to, for 30 reference cycles with the drift tracker acting through d_cosim;
@@ -33,10 +34,15 @@ measurement exits non-zero.
 - trap, 2.5 ps steps at most (200 a 2 GHz cycle).
 
 ## What is not right yet
-- The probe starts the reference where the typical corner's lock point was found (T_PROBE0); at
-  another corner the tank may start far from its lock point and not settle in 30 cycles.
 - The divider has no reset, so the slot that div's edge falls on is found by the probe and the
   reference is moved to it; a product needs the divider's start set by the logic.
-- The detector's sampling edge refd is a fixed chain (6 stages, 296 ps at typical); the probe at
-  typical put div's locked edge about 40 ps after it, so the drift loop settles away from zero
-  injection phase offset by that much.
+- The detector's sampling edge refd is a fixed chain (6 stages, 311 ps at typical) that replicates
+  the pulse generator's delay only. In the 30-cycle runs by hand the locked div edge came 2.8 ps after
+  refd at typical but 203.4 ps before it at slow and 216.6 ps before it at fast: the buffer's and the
+  divider's delay (about 814 ps at typical) change by +323 / -215 ps over the corners with no replica
+  on refd's side. At slow and fast bb holds one value, so the drift tracker walks the code at its
+  slowest rate; the lock figures of a 30-cycle run do not show it, a long run would (docs/timing.md,
+  signoff/pending key refd).
+- The spur is above the specification's -40 dBc at every corner (-31.7 typical, -34.1 slow, -30.4 fast
+  in the runs by hand): the current pulse lands near the tank's voltage peak, where it kicks the
+  amplitude, and the single-ended buffer turns that into edge timing. Not yet measured apart.

@@ -20,12 +20,10 @@ centre tap at vdd, osc_core, bank_inj, varactor). All figures below are schemati
   capacitor to vss inside dac_r2r (time constant about 30 ns, 33 ns with the varactor), which
   averages the drift tracker's sigma-delta dither of the LSB; code 0 is the largest capacitance
   (lowest f). Full-scale step settles to 0.5 LSB in 181 ns.
-- inj: gate of the injection tail XJt (64u x 0.13u NMOS, ng=32): about 190 fF charge-equivalent
-  (the driver's charge per rising edge / vdd, crowbar included). A driver of PMOS 48u / NMOS 24u fed
-  through about 125 ohm gives a 105 ps pulse with 23/17 ps 20-80 % edges (typical), 28/21 ps (slow):
-  pulse_gen's output stage is now doubled (48u / 24u); driven by its own NAND3 and pre-drivers it
-  gives 81 ps with a 47 ps 10-90 % rise at typical and only a 0.53 V runt at the slow corner
-  (benches/blocks/pulse_gen.sp, docs/timing.md).
+- inj: gate of the injection tail XJt (160u x 0.13u NMOS, ng=80), about 2.5 times the 190 fF
+  charge-equivalent measured for the first cut's 64u tail (scaled, not measured). pulse_gen's NOR
+  output stage (300u PMOS stack, 80u NMOS) drives it: 96.4 ps at vdd/2, 36.0/35.5 ps 10-90 % edges,
+  2.96 pC through the tail a pulse at typical (benches/blocks/pulse_gen.sp, docs/timing.md).
 - vbn: from bias_beta (unit device 5u/0.5u, 58 uA at typical); osc_core's tail is 60 units (4.2 mA).
   vbp: PMOS mirror gate (unit 10u/0.5u, ng=2, 54 uA).
 
@@ -67,14 +65,13 @@ every corner run (slow 1.645 to 2.633 GHz, fast 1.770 to 2.707 GHz) with at leas
   outp, gate vdd) steers the tail current out of outp, XJn (drain outn, gate vss) is an off dummy for
   symmetry, XJt (js to vss, gate inj) switches it. The earlier differential short (pair gated by inj)
   reached beta 0.008 only, because the tank's common mode is vdd (notes/tank-injection-nmos.md,
-  notes/tank-injection-current.md). beta is about q/(2*Cd*A): 1.33 pC, 2.64 pF, 0.84 V give 0.30.
-- Not met: beta 0.212 at the slow corner, below the 0.25 to 0.43 window (q falls to 0.86 pC). About
-  20 % more tail current (typical near 0.38) would bring both corners inside.
-- The lock point of a pulse train (367 ps after the rising zero crossing at typical) is about 51 ps
-  from the single-pulse stable point (316 ps): one pulse leaves effects that outlast the 14 cycles at
-  which the scan reads d (not identified; candidates are the amplitude recovery with AM-PM and kicks
-  on vtune and vbn). At the slow corner two 10-pulse trains stopped at -87 and about -57 ps. The loop
-  deck should take the lock point and its restoring rate from trains, not from the single-pulse scan.
+  notes/tank-injection-current.md).
+- The figures of benches/blocks/inj_pull.sp in the table (beta, stable point, lock point, largest
+  shift, amplitude change, charge) are from the first cut: tail 64u, pair 80u, 1.33 pC a pulse.
+  With them the closed loop at typical pulled in by only about 0.1 a reference cycle; the tail is now
+  160u and the pair 200u (2.96 pC a pulse), and the loop runs by hand pulled in by 0.27 to 0.38 a
+  cycle at typical and locked at all three corners (notes/loop-not-locked.md). The single-pulse scan
+  was not re-run at the new sizes (its stand-in driver was sized for the 64u tail).
 - The DAC code for 2.000 GHz with the real buffer and divide-by-2 as loads was not measured (the
   tuning bench runs DAC 0 and 127 only); bank 35, DAC 75 is from the 25 fF placeholders.
 - The varactor uses sg13_lv_nmos with rfmode=0: rfmode=1 aborted the transient

@@ -10,3 +10,5 @@
 - Fix for now: back to XJt 64u, pair 80u, drivers 3u/9u/24u (pulse 81 ps wide, 1.18 V peak into
   the tail). Still open: the correction in trains is below the single-pulse beta, so the tracking
   bandwidth wants more charge a pulse, which needs a NAND3 and driver chain sized together for it.
+- Later fixed by the step-driven pulse generator (notes/loop-not-locked.md, third attempt): with the
+  AND in the output stage, the tail could grow to 160u and the pair to 200u.

@@ -16,3 +16,21 @@
 - Next: a pulse generator whose NAND3 and drivers are sized together for the tail (more charge a
   pulse, at the slow corner too), the lock point and pull taken from pulse trains of the real
   pulse_gen, and the preset measured with the pulses running.
+
+## Fix (third attempt): a step-driven pulse generator and a 2.5 times larger tail
+
+- pulse_gen now makes the AND in its output stage, inj = NOR(xa, xb), where xa (NOT(ref AND inj_en))
+  and xb (ref delayed by the rppd-cap_cmim RC) are plain steps through their own inverter chains; no
+  stage has to pass a 100 ps pulse into a large load. With bank_inj's tail at 64u it gave 100 to
+  109 ps at typical and a full pulse at slow, and the typical loop run then pulled in, but by only
+  about 0.1 of the phase error a reference cycle (wander_ps 7.09 over the last 16 of 30 cycles, still
+  settling).
+- The same topology scales: tail XJt 64u to 160u, pair 80u to 200u, pulse_gen's output stage to
+  300u/80u with 64u/128u pre-drivers. benches/blocks/pulse_gen.sp: 96.4 ps, 2.96 pC a pulse at
+  typical. The loop deck's reset is now released at 110 ps (d_cosim passes the logic's output change
+  on at the next input event: with the release at 1 ns the DAC sat at code 0 until then and pulled
+  vtune 10 mV low).
+- Typical loop run (signoff sim of the loop bench, preset bank 32, DAC 28, 1.99993 GHz): the delay
+  from the reference edge to clk_out pulled in from 187.4 to 218.9 ps, each step 0.62 to 0.73 of the
+  last (a pull of 0.27 to 0.38 a cycle); wander_ps 0.37, power_mw 9.61. Locked. spur_dbc -31.7: worse
+  than -33.4 before, since the larger pulse kicks the amplitude harder (open, in signoff/pending).

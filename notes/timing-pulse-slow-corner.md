@@ -10,3 +10,6 @@
 - Not fixed yet: the NAND3 and the driver chain want sizing together for the tail (and a wider
   delay-and-AND pulse at the slow corner), then the loop at slow and fast. Until then the loop at
   the slow corner cannot lock, and lock_corners stays pending.
+- Fixed: the AND moved into the output stage (inj = NOR of two full-swing steps, each with its own
+  driver chain), so the pulse's edges come from steps and nothing narrows it. benches/blocks/pulse_gen.sp
+  with the 160u tail: slow 117.1 ps wide, 1.14 V peak; typical 96.4 ps; fast 77.7 ps.
