@@ -8,18 +8,20 @@
 * Why ripple: each stage needs no logic between flip-flops and only the first runs at 1 GHz, so the
 *   clock load on div2_tspc is one 1u/2u inverter and the power is the lowest; the price is the
 *   three-stage clk-to-div delay (about 515 ps at typical), which is a CMOS gate delay like refd's
-*   replica chain and is absorbed in refd's setting. No reset: the phase of div against the 2 GHz clock
-*   is one of 16 at power-up, as with any divider; the loop only needs div's edge, not its count.
+*   replica chain, whose 28 stages carry a replica of it (docs/timing.md). No reset: the phase of div
+*   against the 2 GHz clock is one of 16 at power-up, as with any divider; the loop only needs div's
+*   edge, not its count.
 * Sizes: minimum-length 1u/2u data inverters and 1u/1u TGs give clk-to-q well under the 500 ps half
 *   period at the slow corner; weak keepers (0.5u) let the TGs overwrite the latches; the output stage
 *   drives bbpd's d input (about 16 fF), the logic's input (about 5 fF) and 5 fF of wire at 30-55 ps edges.
 * Junction areas: as/ad/ps/pd left 0, the kit's formula computes them from w and ng.
 * Wire loads (cap_cmim (sized to the estimate), 0.1 fF/um): q1, q2, q3 1 fF each (10 um between stages).
-* Measured (benches/blocks/div8.sp, 2 GHz clock -> div2_tspc -> div8 -> bbpd d + logic input):
-*   typical: div period 16.000 clock periods, q rise -> div rise 514.8 ps, 2 GHz clock -> div 587.7 ps,
-*            div edges 41.5/37.0 ps (10-90 %), div8 supply 108 uA.
-*   slow:    division correct (16.000), swing 1.22 V, q -> div 723.0 ps, 2 GHz clock -> div 824.0 ps.
-*   fast:    q -> div 380.9 ps, 2 GHz clock -> div 436.7 ps.
+* Measured (benches/blocks/div8.sp, 2 GHz clock -> div2_tspc -> div8 -> bbpd d + logic input; the
+* whole divider's delay from the clock's falling edge, on which div2_tspc toggles):
+*   typical: div period 16.000 clock periods, q rise -> div rise 514.8 ps, 2 GHz clock -> div 612.6 ps,
+*            div edges 41.1/36.8 ps (10-90 %), div8 supply 108 uA.
+*   slow:    division correct (16.000), swing 1.22 V, q -> div 722.8 ps, 2 GHz clock -> div 858.2 ps.
+*   fast:    q -> div 381.1 ps, 2 GHz clock -> div 454.7 ps.
 .subckt div8 clk div vdd vss
 * ---- toggle stage 1: clocked by clk ----
 Xc1an cb1 clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1

@@ -15,10 +15,17 @@
 *   and gave only a runt at the slow corner (notes/timing-pulse-slow-corner.md).
 *   The RC sets the width with passive parts; rppd's and cap_cmim's corners widen the pulse at the
 *   slow corner, where the tail is weakest, so the charge a pulse moves less than the width does.
-*   refd: a chain of 6 inverter stages from r (stages q1..q4 1u/2u, each with an idle 0.5u/1u gate as
-*   fan-out load; q5 1.5u/3u; q6 4u/8u ng=2, sized for bbpd's clk input of about 32 fF). The delay knob
-*   is the stage count: add or remove stages in pairs (like q1..q4, keeping refd in phase with ref) at
-*   about 35 ps a stage at typical (26 fast, 49 slow).
+*   refd: the detector's sampling edge, ref delayed through a chain of 18 inverter stages from r: q1..q4
+*   (1u/2u, each with an idle 0.5u/1u gate as fan-out load), p1..p9 (1u/2u with a 3.8u/7.6u idle gate,
+*   about 75 ps a stage), u1..u3 (like q1), q5 1.5u/3u and q6 4u/8u ng=2 (for bbpd's clk input, about
+*   32 fF). It is a replica, in CMOS gate delays, of the path from ref to div's locked edge: the pulse
+*   generator, the buffer and the divider, all gate delays that scale alike over corners. The first
+*   cut (6 stages, 311 ps at typical) replicated the pulse generator only; in the loop its zero moved
+*   by about 300 ps between corners (docs/timing.md). The chain's length was set from the locked loop
+*   runs at the three corners, with div2_tspc toggling on the falling clk edge (half a tank period, so
+*   that one chain length serves all three); what a fixed chain cannot follow is about 60 ps of
+*   difference between the corners. Each p stage is four devices for 75 ps, so the chain adds little
+*   to the loop deck's run time (a 28-stage chain of q-type stages made the loop run 1.7 times slower).
 * Sizes: the NOR2 drives the injection tail's gate in bank_inj (XJt 160u/0.13u, about 2.5 times the
 *   190 fF that inj_pull.sp measured for the 64u tail; scaled, not measured): its two series PMOS are 300u each (ng=100; the stack acts as a 150u PMOS, near
 *   a 75u NMOS), its two parallel NMOS 80u each, for 10-90 % edges near 35 ps at typical. Each NOR
@@ -36,13 +43,13 @@
 * Measured (benches/blocks/pulse_gen.sp; inj loaded with bank_inj's tail XJt 160u/0.13u under XJp
 * 200u/0.13u and 3 fF of wire; ref port at vdd/2 to inj at vdd/2; edges 10-90 %):
 *   typical: inj peak 1.22 V, width 96.4 ps, delay to rise 257.2 ps, to pulse centre 305.4 ps, edges
-*            36.0/35.5 ps, refd 311.0 ps (35.3 ps a stage), supply 481 uA, tail charge 2.96 pC; no
+*            36.0/35.5 ps, refd 1100.4 ps (33.4 ps a q stage), supply 523 uA, tail charge 2.96 pC; no
 *            pulse with inj_en low (inj below 0.2 mV) or on ref's falling edge (below 30 mV); input
 *            capacitance ref 7.9 to 9.1 fF, inj_en 16.2 to 18.9 fF.
 *   slow:    inj peak 1.14 V, width 117.1 ps, delay 351.5 ps, centre 410.1 ps, edges 47.0/47.7 ps,
-*            refd 431.2 ps (49.1 ps a stage), supply 437 uA, tail charge 2.27 pC.
+*            refd 1523.5 ps (46.6 ps a q stage), supply 475 uA, tail charge 2.27 pC.
 *   fast:    inj peak 1.28 V, width 77.7 ps, delay 197.6 ps, centre 236.4 ps, edges 28.2/29.5 ps,
-*            refd 235.0 ps (26.1 ps a stage), supply 534 uA, tail charge 3.40 pC.
+*            refd 825.7 ps (24.7 ps a q stage), supply 580 uA, tail charge 3.40 pC.
 *   (slow and fast: the same deck with the corner's include swapped.) The first cut (NAND3 and a
 *   three-inverter driver) gave 81.3 ps at typical and a 0.53 V runt at slow into a 64u tail.
 .subckt pulse_gen ref inj_en inj refd vdd vss
@@ -74,25 +81,73 @@ Xotp ot xb vdd vdd sg13_lv_pmos w=300u l=0.13u ng=100
 Xobp inj xa ot vdd sg13_lv_pmos w=300u l=0.13u ng=100
 Xoan inj xa vss vss sg13_lv_nmos w=80u l=0.13u ng=20
 Xobn inj xb vss vss sg13_lv_nmos w=80u l=0.13u ng=20
-* ---- refd: replica delay chain of 6 inverter stages from r ----
+* ---- refd: replica delay chain of 18 inverter stages from r ----
 Xq1n q1 r vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 Xq1p q1 r vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-Xf1n vss q1 vss vss sg13_lv_nmos w=0.5u l=0.13u
-Xf1p vdd q1 vdd vdd sg13_lv_pmos w=1.0u l=0.13u
+Xfq1n vss q1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+Xfq1p vdd q1 vdd vdd sg13_lv_pmos w=1u l=0.13u
 Xq2n q2 q1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 Xq2p q2 q1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-Xf2n vss q2 vss vss sg13_lv_nmos w=0.5u l=0.13u
-Xf2p vdd q2 vdd vdd sg13_lv_pmos w=1.0u l=0.13u
+Xfq2n vss q2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+Xfq2p vdd q2 vdd vdd sg13_lv_pmos w=1u l=0.13u
 Xq3n q3 q2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 Xq3p q3 q2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-Xf3n vss q3 vss vss sg13_lv_nmos w=0.5u l=0.13u
-Xf3p vdd q3 vdd vdd sg13_lv_pmos w=1.0u l=0.13u
+Xfq3n vss q3 vss vss sg13_lv_nmos w=0.5u l=0.13u
+Xfq3p vdd q3 vdd vdd sg13_lv_pmos w=1u l=0.13u
 Xq4n q4 q3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 Xq4p q4 q3 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-Xf4n vss q4 vss vss sg13_lv_nmos w=0.5u l=0.13u
-Xf4p vdd q4 vdd vdd sg13_lv_pmos w=1.0u l=0.13u
-Xq5n q5 q4 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
-Xq5p q5 q4 vdd vdd sg13_lv_pmos w=3.0u l=0.13u ng=1
+Xfq4n vss q4 vss vss sg13_lv_nmos w=0.5u l=0.13u
+Xfq4p vdd q4 vdd vdd sg13_lv_pmos w=1u l=0.13u
+Xp1n p1 q4 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+Xp1p p1 q4 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+Xfp1n vss p1 vss vss sg13_lv_nmos w=3.8u l=0.13u
+Xfp1p vdd p1 vdd vdd sg13_lv_pmos w=7.6u l=0.13u
+Xp2n p2 p1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+Xp2p p2 p1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+Xfp2n vss p2 vss vss sg13_lv_nmos w=3.8u l=0.13u
+Xfp2p vdd p2 vdd vdd sg13_lv_pmos w=7.6u l=0.13u
+Xp3n p3 p2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+Xp3p p3 p2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+Xfp3n vss p3 vss vss sg13_lv_nmos w=3.8u l=0.13u
+Xfp3p vdd p3 vdd vdd sg13_lv_pmos w=7.6u l=0.13u
+Xp4n p4 p3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+Xp4p p4 p3 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+Xfp4n vss p4 vss vss sg13_lv_nmos w=3.8u l=0.13u
+Xfp4p vdd p4 vdd vdd sg13_lv_pmos w=7.6u l=0.13u
+Xp5n p5 p4 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+Xp5p p5 p4 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+Xfp5n vss p5 vss vss sg13_lv_nmos w=3.8u l=0.13u
+Xfp5p vdd p5 vdd vdd sg13_lv_pmos w=7.6u l=0.13u
+Xp6n p6 p5 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+Xp6p p6 p5 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+Xfp6n vss p6 vss vss sg13_lv_nmos w=3.8u l=0.13u
+Xfp6p vdd p6 vdd vdd sg13_lv_pmos w=7.6u l=0.13u
+Xp7n p7 p6 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+Xp7p p7 p6 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+Xfp7n vss p7 vss vss sg13_lv_nmos w=3.8u l=0.13u
+Xfp7p vdd p7 vdd vdd sg13_lv_pmos w=7.6u l=0.13u
+Xp8n p8 p7 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+Xp8p p8 p7 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+Xfp8n vss p8 vss vss sg13_lv_nmos w=3.8u l=0.13u
+Xfp8p vdd p8 vdd vdd sg13_lv_pmos w=7.6u l=0.13u
+Xp9n p9 p8 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+Xp9p p9 p8 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+Xfp9n vss p9 vss vss sg13_lv_nmos w=3.8u l=0.13u
+Xfp9p vdd p9 vdd vdd sg13_lv_pmos w=7.6u l=0.13u
+Xu1n u1 p9 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+Xu1p u1 p9 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+Xfu1n vss u1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+Xfu1p vdd u1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+Xu2n u2 u1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+Xu2p u2 u1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+Xfu2n vss u2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+Xfu2p vdd u2 vdd vdd sg13_lv_pmos w=1u l=0.13u
+Xu3n u3 u2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+Xu3p u3 u2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+Xfu3n vss u3 vss vss sg13_lv_nmos w=0.5u l=0.13u
+Xfu3p vdd u3 vdd vdd sg13_lv_pmos w=1u l=0.13u
+Xq5n q5 u3 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+Xq5p q5 u3 vdd vdd sg13_lv_pmos w=3.0u l=0.13u ng=1
 Xq6n refd q5 vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 Xq6p refd q5 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
 * ---- estimated wire loads (0.1 fF/um) ----

@@ -2,7 +2,8 @@
 * clk: a PULSE source with 30 ps edges through two kit inverters (2u/4u, 4u/8u), standing in for the
 * CML-to-CMOS buffer's output stage; q drives div8 (its next stage), qb a div8-sized inverter and wire.
 * Frequency sweep: the division is correct when q's period over 10 cycles is twice clk's (within 1 %)
-* and q swings rail to rail. Prints the highest correct frequency, and clk-to-q delays at 2 GHz.
+* and q swings rail to rail. Prints the highest correct frequency, and clk-to-q delays at 2 GHz (from
+* the falling clk edge, on which the cell toggles).
 .include benches/corners/typical.spice
 .include circuits/div2_tspc.sp
 .include circuits/div8.sp
@@ -72,11 +73,11 @@ while k < 14
 *   clk-to-q at 2 GHz, rising and falling q, at vdd/2
     meas tran tqr when v(q)=$&vh rise=6
     meas tran tqf when v(q)=$&vh fall=6
-    meas tran tc1 when v(clk)=$&vh rise=1
+    meas tran tc1 when v(clk)=$&vh fall=1
     let nr = floor((tqr - tc1) / p) + 1
     let nf = floor((tqf - tc1) / p) + 1
-    meas tran tcr when v(clk)=$&vh rise=$&nr
-    meas tran tcf when v(clk)=$&vh rise=$&nf
+    meas tran tcr when v(clk)=$&vh fall=$&nr
+    meas tran tcf when v(clk)=$&vh fall=$&nf
     let tcq_rise_ps = (tqr - tcr) * 1e12
     let tcq_fall_ps = (tqf - tcf) * 1e12
     meas tran iavg avg i(vdut) from=$&p to=$&tstop

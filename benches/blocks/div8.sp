@@ -3,8 +3,8 @@
 * buffer's output stage), div2_tspc, then div8 clocked by div2_tspc's q. div drives the detector's d
 * input (bbpd, clocked from a still clock) and the logic's digital input (a 1u/2u inverter, about 5 fF),
 * with 5 fF of wire. Prints: div's period against 16 clk periods (division check, three div cycles),
-* div's swing, delay q rise -> div rise (div8 alone) and clk rise -> div rise (the whole divider),
-* div's 10-90 % edges, and div8's mean supply current.
+* div's swing, delay q rise -> div rise (div8 alone) and clk fall -> div rise (the whole divider:
+* div2_tspc toggles on the falling clk edge), div's 10-90 % edges, and div8's mean supply current.
 .include benches/corners/typical.spice
 .include circuits/div2_tspc.sp
 .include circuits/div8.sp
@@ -55,9 +55,9 @@ meas tran t1 when v(xdut.q1)=$&vh rise=$&n
 meas tran f0 when v(q)=$&vh rise=1
 let n = floor((t1 - f0) / (2 * p)) + 1
 meas tran tqm when v(q)=$&vh rise=$&n
-meas tran fc when v(clk)=$&vh rise=1
+meas tran fc when v(clk)=$&vh fall=1
 let n = floor((tqm - fc) / p) + 1
-meas tran tcn when v(clk)=$&vh rise=$&n
+meas tran tcn when v(clk)=$&vh fall=$&n
 let v10 = v(vdd)[0] * 0.1
 let v90 = v(vdd)[0] * 0.9
 meas tran tr10 when v(div)=$&v10 rise=3
