@@ -41,10 +41,12 @@
 * Wire loads: plate nodes ak, bk: (2+k) fF each (20 um + 10 um per bit of plate routing at 0.1 fF/um);
 * js: 3 fF (30 um from the pair to the tail at 0.1 fF/um); inj: 3 fF (30 um to XJt's gate at
 * 0.1 fF/um); outp and outn: 10 fF each (the bank's 100 um spine at 0.1 fF/um).
-* Benches: benches/tuning.py (typical, this injection part, the real buffer and divide-by-2 as the
-* tank's loads): f 1.706 to 2.656 GHz over the bank, step 13.3 MHz (0.65 %) at code 32 and 8.2 to
-* 27.0 MHz over the codes (0.47 to 1.03 %), monotone, overlap at least 273 %, span at least 3.73 steps;
-* 2.000 GHz inside the DAC range of banks 33 to 37 (bank 35: 1.973 to 2.029 GHz, DAC 0 to 127).
+* Benches: benches/tuning.py (the real buffer and divide-by-2 as the tank's loads), sign-off run of
+* commit 65c0b94 with the 200u pair: f 1.698 to 2.633 GHz over the bank at typical (1.637 to 2.595
+* slow, 1.759 to 2.645 fast), overlap at least 277 % (240 % slow), span at least 3.77 steps. The loop
+* bench's preset for 2.000 GHz: bank 32, DAC 28 at typical. With the first cut's 80u pair the same
+* bench gave 1.706 to 2.656 GHz and, swept by hand, a step of 13.3 MHz (0.65 %) at code 32 and 8.2 to
+* 27.0 MHz over the codes (0.47 to 1.03 %), monotone; the steps were not re-swept with the 200u pair.
 * benches/blocks/inj_pull.sp, run with the first cut's 64u tail and 80u pair (not yet re-run at
 * 160u/200u: its stand-in driver is sized for the 64u tail), bank 35, DAC 75, one 105 ps pulse, 23 ps
 * 20-80 % rise: typical:

@@ -24,44 +24,48 @@ synthesisable SystemVerilog, and the model is Python.
  bias_beta ─► vbn to osc_core's tail
 ```
 
-`refd` is the reference delayed in pulse_gen through a chain of inverters; it clocks the detector so
-that, in lock, its decision is the sign of the injection phase offset. The chain replicates only the
-pulse generator's delay, not the buffer's and the divider's, so that zero holds at typical but not at
-slow and fast (signoff/pending, key refd).
+`refd` is the reference delayed in pulse_gen through a chain of inverters that replicates, in gate
+delays, the path from the reference through the pulse generator, the tank, the buffer and the divider
+to div; it clocks the detector so that, in lock, its decision is the sign of the injection phase
+offset. Over corners its zero is off by tens of ps (signoff/pending, key refd).
 
 ## Results
 
-Every row of the specification's locked limits, from the sign-off runs of 2026-12-18/19 (`signoff
-run signoff/onilck.toml` in `.ci/run` on fresh clones): commit 1c7782f (verdict FAIL only because a
-pending row, pd_offset, had become met) and commit c8228cd (the same figures to every digit, verdict
-SIGNOFF OPEN: not signed off). All figures are from the schematic
-(estimated wire loads; nothing is drawn yet); "worst" is over the row's corners and samples.
+Every row of the specification's locked limits, from the sign-off run of 2026-12-19 of commit
+65c0b94 (`signoff run signoff/onilck.toml` in `.ci/run` on a fresh clone, verdict SIGNOFF OPEN: not
+signed off). All figures are from the schematic (estimated wire loads; nothing is drawn yet);
+"worst" is over the row's corners and samples.
 
 | row | limit | figure (worst) | corners | from |
 |---|---|---|---|---|
-| range_low | f_lowest_ghz ≤ 1.96 | 1.768 GHz (fast); 1.706 typical, 1.644 slow | all | schematic, tuning bench |
-| range_high | f_highest_ghz ≥ 2.04 | 2.617 GHz (slow); 2.656 typical, 2.670 fast | all | schematic, tuning bench |
-| bank_overlap | overlap_pct ≥ 30 | 236 % (slow) | all | schematic, tuning bench |
-| varactor_span | span_steps ≥ 2 | 3.73 | typical | schematic, tuning bench |
+| range_low | f_lowest_ghz ≤ 1.96 | 1.759 GHz (fast); 1.698 typical, 1.637 slow | all | schematic, tuning bench |
+| range_high | f_highest_ghz ≥ 2.04 | 2.595 GHz (slow); 2.633 typical, 2.645 fast | all | schematic, tuning bench |
+| bank_overlap | overlap_pct ≥ 30 | 240 % (slow); 277 typical, 299 fast | all | schematic, tuning bench |
+| varactor_span | span_steps ≥ 2 | 3.77 | typical | schematic, tuning bench |
 | jitter | ≤ 1.5 ps | not measured: the model is not built | | model |
 | jitter_stretch | ≤ 1.0 ps (stretch) | not measured | | model |
-| spur | ≤ −40 dBc | −33.4 dBc typical and slow (not locked), −34.6 fast: unmet | all | schematic, loop bench |
+| spur | ≤ −40 dBc | −30.4 dBc (fast); −31.7 typical, −33.9 slow, all locked: unmet | all | schematic, loop bench |
 | duty | 47 to 53 % | not measured: the specification's buffer bench (the oscillator into the buffer) is not written; the buffer's own bench with a sine stand-in gave 48.84 to 51.08 % over 270 mismatch samples (by hand, benches/blocks/buf_cml2cmos_mc.sp) | | schematic |
 | pd_offset | ≤ 3 ps | 1.31 ps over 30 mismatch samples | typical | schematic, pd deck |
 | track_bw | 5 to 12 MHz | not measured: the model is not built | | model |
 | drift_bw | ≤ 100 kHz | not measured: the model is not built | | model |
 | cold_start | ≤ 20 µs | not measured: the model is not built | | model |
 | relock | ≤ 24 cycles | not measured: the model is not built | | model |
-| power | ≤ 18 mW | 8.93 mW (loop not locked) | typical | schematic, loop bench |
-| lock_typical | wander ≤ 3 ps | 25.8 ps: not locked, unmet | typical | schematic, loop bench |
-| lock_corners | wander ≤ 3 ps | 157.8 ps slow, 25.8 typical: unmet; 0.59 ps fast (locked) | all | schematic, loop bench |
+| power | ≤ 18 mW | 9.72 mW | typical | schematic, loop bench |
+| lock_typical | wander ≤ 3 ps | 0.31 ps: locked | typical | schematic, loop bench |
+| lock_corners | wander ≤ 3 ps | 1.52 ps (slow); 0.31 typical, 1.25 fast: locked | all | schematic, loop bench |
 | agreement | ≤ 20 % | not measured: the model is not built | | model and schematic |
 | logic_bench, logic_cases, logic_reset | 0 failures, ≥ 5 cases, 0 unknown bits | not built (the drift tracker's own Icarus test passes: tests/test_rtl_drift.py) | | RTL |
 | slack_setup, slack_hold, route_clean | ≥ 0 ns, ≥ 0 ns, 0 | not built | | OpenROAD flow |
 
+The lock rows come from 30-reference-cycle runs that start 30 ps from the lock point; the detector's
+zero is off by +25.8 / +10.3 / −34.4 ps at typical / slow / fast in that run (docs/timing.md), so over
+a long run the drift tracker would settle the injection phase offset there: that is not yet
+simulated (it needs the model).
+
 docs/lock_transient.png is the injection phase offset per reference cycle of the loop at typical,
-from benches/loop.py run by hand (commit 9c7db82, before the wire loads became cap_cmim): not
-locked, 39.4 ps of wander.
+from the same sign-off run of commit 65c0b94 (its raw file, through docs/plot_lock.py): locked,
+0.31 ps of wander over the last 16 cycles.
 
 Open items, each with its reason, are in signoff/pending; CI prints them.
 
@@ -74,8 +78,8 @@ Open items, each with its reason, are in signoff/pending; CI prints them.
 | bank_inj | 6-bit binary cap_cmim bank (step 0.65 % at code 32, monotone) and current injection: an NMOS pair (200u, gates at vdd and vss) with a 160u tail pulsed by inj, about 3 pC a pulse |
 | varactor | inversion-mode NMOS pair (sg13_lv_nmos: the kit's svaricap stops a transient above 50 °C) |
 | dac_r2r | 7-bit R-2R in rppd with CMOS switches, 3 pF output filter (the logic dithers the LSB) |
-| pulse_gen | delay-and-AND with the AND in the output stage: a NOR2 (300u PMOS stack, 80u NMOS) of two full-swing steps, ref and ref delayed by an rppd-cap_cmim RC, about 96 ps at typical; refd: a 6-stage inverter chain |
-| div2_tspc, div8 | TSPC divide-by-2 and a static ripple divide-by-8 |
+| pulse_gen | delay-and-AND with the AND in the output stage: a NOR2 (300u PMOS stack, 80u NMOS) of two full-swing steps, ref and ref delayed by an rppd-cap_cmim RC, about 96 ps at typical; refd: an 18-stage inverter chain, a gate-delay replica of the path from ref to div |
+| div2_tspc, div8 | TSPC divide-by-2 on the falling clock edge and a static ripple divide-by-8 |
 | bbpd | StrongARM latch with an SR latch, d against its own complement |
 | bias_beta | beta multiplier with start-up |
 | buf_cml2cmos | AC-coupled self-biased inverter stages into a tapered chain, 0.5 pF |
@@ -100,7 +104,7 @@ failure and the figures).
 
 `.ci/run` (CI) checks that the tools are there (and installs them from Debian where not) and calls
 `make check`. Both do all their set-up on a fresh machine (the venv, the spice start-up
-file, the logic compiled for d_cosim). CI time on 8 cores: 21 minutes for the run of commit c8228cd (`.ci/run` on a fresh clone, empty HOME), the loop bench's three corners the longest part.
+file, the logic compiled for d_cosim). CI time on 8 cores: 25 minutes for the run of commit 65c0b94 (`.ci/run` on a fresh clone, empty HOME), the loop bench's three corners the longest part (about 24 minutes each, run side by side).
 
 ## Layout of the project
 

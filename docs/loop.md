@@ -36,13 +36,13 @@ measurement exits non-zero.
 ## What is not right yet
 - The divider has no reset, so the slot that div's edge falls on is found by the probe and the
   reference is moved to it; a product needs the divider's start set by the logic.
-- The detector's sampling edge refd is a fixed chain (6 stages, 311 ps at typical) that replicates
-  the pulse generator's delay only. In the 30-cycle runs by hand the locked div edge came 2.8 ps after
-  refd at typical but 203.4 ps before it at slow and 216.6 ps before it at fast: the buffer's and the
-  divider's delay (about 814 ps at typical) change by +323 / -215 ps over the corners with no replica
-  on refd's side. At slow and fast bb holds one value, so the drift tracker walks the code at its
-  slowest rate; the lock figures of a 30-cycle run do not show it, a long run would (docs/timing.md,
-  signoff/pending key refd).
-- The spur is above the specification's -40 dBc at every corner (-31.7 typical, -34.1 slow, -30.4 fast
-  in the runs by hand): the current pulse lands near the tank's voltage peak, where it kicks the
-  amplitude, and the single-ended buffer turns that into edge timing. Not yet measured apart.
+- The detector's sampling edge refd is a fixed chain (18 stages, 1100.4 ps at typical) that
+  replicates the pulse generator's, the buffer's and the divider's delays in gate delays. In the
+  sign-off run of commit 65c0b94 the locked div edge came +25.8 / +10.3 / -34.4 ps after refd at
+  typical / slow / fast: bb holds one value in each 30-cycle run, so the drift tracker moves the code
+  at its slowest rate (a quarter of an LSB over the last 16 cycles), and over a long run it settles
+  the injection phase offset to that residual (docs/timing.md, signoff/pending key refd).
+- The spur is above the specification's -40 dBc at every corner (-31.7 typical, -33.9 slow, -30.4 fast
+  in the sign-off run of commit 65c0b94): the current pulse lands near the tank's voltage peak, where
+  it kicks the amplitude, and both the tank and the single-ended buffer turn that into edge timing
+  (notes/loop-spur-sources.md).
