@@ -23,7 +23,7 @@ from .tank import Preset
 
 F_REF = 125e6
 T_REF = 1 / F_REF
-CYCLES = 30            # reference cycles in a loop run
+CYCLES = 26            # reference cycles in a loop run: the pull-in (about 10) and the 16 of the figures
 LAST = 16              # the cycles the lock figures are taken over
 TSTEP_MAX = 2.5e-12    # 200 steps a 2 GHz cycle
 VVP = ROOT / "build" / "cosim" / "loop_logic.vvp"
@@ -162,7 +162,7 @@ def reference_shift(r, vdd: float, phase_error: float) -> float:
     return fine + whole
 
 
-PROBE_CYCLES = 5
+PROBE_CYCLES = 4
 T_PROBE0 = 4.88e-9   # the probe's first reference edge; the final run's moves by the shift. Any start
                      # serves: the probe extrapolates its pull-in (settled_delay) to the settled phase
 PHASE_ERROR = 30e-12  # the final run starts this far from the phase it locks to

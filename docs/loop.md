@@ -9,12 +9,12 @@ The loop bench is a command bench: one script (`benches/loop.py`, with `onilck/t
    codes 12 to 116 the one with the least local DAC gain is taken, and measured once more
    (`onilck.tank.preset_codes`);
 2. **runs a probe** of the whole transistor loop deck (every analog block in circuits/onilck.sp,
-   the drift tracker held) for 5 reference cycles from any start (the pull-in is extrapolated), to
+   the drift tracker held) for 4 reference cycles from any start (the pull-in is extrapolated), to
    find where the tank's phase settles against the reference and where div's rising edge falls
    against the detector's sampling edge refd;
 3. **runs the loop**: the same deck with the reference moved by whole tank periods (so refd meets
    div's edge: the divider has no reset yet) and by a fine part that starts the tank 30 ps from the
-   phase it locks to, for 30 reference cycles with the drift tracker acting through d_cosim;
+   phase it locks to, for 26 reference cycles with the drift tracker acting through d_cosim;
 4. **prints** wander_ps, spur_dbc and power_mw over the last 16 reference cycles
    (`onilck.loopdeck.figures`, with the measurements of `onilck/meas.py`).
 
