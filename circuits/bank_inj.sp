@@ -42,7 +42,7 @@
 * js: 3 fF (30 um from the pair to the tail at 0.1 fF/um); inj: 3 fF (30 um to XJt's gate at
 * 0.1 fF/um); outp and outn: 10 fF each (the bank's 100 um spine at 0.1 fF/um).
 * Benches: benches/tuning.py (the real buffer and divide-by-2 as the tank's loads), sign-off run of
-* commit 65c0b94 with the 200u pair: f 1.698 to 2.633 GHz over the bank at typical (1.637 to 2.595
+* commit 8a0f6f1 with the 200u pair: f 1.698 to 2.633 GHz over the bank at typical (1.637 to 2.595
 * slow, 1.759 to 2.645 fast), overlap at least 277 % (240 % slow), span at least 3.77 steps. The loop
 * bench's preset for 2.000 GHz: bank 32, DAC 28 at typical. With the first cut's 80u pair the same
 * bench gave 1.706 to 2.656 GHz and, swept by hand, a step of 13.3 MHz (0.65 %) at code 32 and 8.2 to

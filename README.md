@@ -25,14 +25,15 @@ synthesisable SystemVerilog, and the model is Python.
 ```
 
 `refd` is the reference delayed in pulse_gen through a chain of inverters that replicates, in gate
-delays, the path from the reference through the pulse generator, the tank, the buffer and the divider
-to div; it clocks the detector so that, in lock, its decision is the sign of the injection phase
-offset. Over corners its zero is off by tens of ps (signoff/pending, key refd).
+delays, the pulse generator's, the buffer's and the divider's part of the path from the reference to
+div (the chain's length was set from the locked loop, which also holds the tank's part); it clocks
+the detector so that, in lock, its decision is the sign of the injection phase offset. Over corners
+its zero is off by tens of ps (signoff/pending, key refd).
 
 ## Results
 
 Every row of the specification's locked limits, from the sign-off run of 2026-12-19 of commit
-65c0b94 (`signoff run signoff/onilck.toml` in `.ci/run` on a fresh clone, verdict SIGNOFF OPEN: not
+8a0f6f1 (`signoff run signoff/onilck.toml` in `.ci/run` on a fresh clone, verdict SIGNOFF OPEN: not
 signed off). All figures are from the schematic (estimated wire loads; nothing is drawn yet);
 "worst" is over the row's corners and samples.
 
@@ -44,28 +45,28 @@ signed off). All figures are from the schematic (estimated wire loads; nothing i
 | varactor_span | span_steps ≥ 2 | 3.77 | typical | schematic, tuning bench |
 | jitter | ≤ 1.5 ps | not measured: the model is not built | | model |
 | jitter_stretch | ≤ 1.0 ps (stretch) | not measured | | model |
-| spur | ≤ −40 dBc | −30.4 dBc (fast); −31.7 typical, −33.9 slow, all locked: unmet | all | schematic, loop bench |
+| spur | ≤ −40 dBc | −30.3 dBc (fast); −31.7 typical, −33.9 slow, all locked: unmet | all | schematic, loop bench |
 | duty | 47 to 53 % | not measured: the specification's buffer bench (the oscillator into the buffer) is not written; the buffer's own bench with a sine stand-in gave 48.84 to 51.08 % over 270 mismatch samples (by hand, benches/blocks/buf_cml2cmos_mc.sp) | | schematic |
 | pd_offset | ≤ 3 ps | 1.31 ps over 30 mismatch samples | typical | schematic, pd deck |
 | track_bw | 5 to 12 MHz | not measured: the model is not built | | model |
 | drift_bw | ≤ 100 kHz | not measured: the model is not built | | model |
 | cold_start | ≤ 20 µs | not measured: the model is not built | | model |
 | relock | ≤ 24 cycles | not measured: the model is not built | | model |
-| power | ≤ 18 mW | 9.72 mW | typical | schematic, loop bench |
-| lock_typical | wander ≤ 3 ps | 0.31 ps: locked | typical | schematic, loop bench |
-| lock_corners | wander ≤ 3 ps | 1.52 ps (slow); 0.31 typical, 1.25 fast: locked | all | schematic, loop bench |
+| power | ≤ 18 mW | 9.71 mW | typical | schematic, loop bench |
+| lock_typical | wander ≤ 3 ps | 1.11 ps: locked | typical | schematic, loop bench |
+| lock_corners | wander ≤ 3 ps | 1.61 ps (fast); 1.11 typical, 0.89 slow: locked | all | schematic, loop bench |
 | agreement | ≤ 20 % | not measured: the model is not built | | model and schematic |
 | logic_bench, logic_cases, logic_reset | 0 failures, ≥ 5 cases, 0 unknown bits | not built (the drift tracker's own Icarus test passes: tests/test_rtl_drift.py) | | RTL |
 | slack_setup, slack_hold, route_clean | ≥ 0 ns, ≥ 0 ns, 0 | not built | | OpenROAD flow |
 
-The lock rows come from 30-reference-cycle runs that start 30 ps from the lock point; the detector's
-zero is off by +25.8 / +10.3 / −34.4 ps at typical / slow / fast in that run (docs/timing.md), so over
-a long run the drift tracker would settle the injection phase offset there: that is not yet
-simulated (it needs the model).
+The lock rows come from 26-reference-cycle runs that start about 16 to 31 ps from the lock point;
+the detector's zero is off by +25.8 / +10.8 / −34.7 ps at typical / slow / fast at the end of those
+runs (docs/timing.md), so over a long run the drift tracker would settle the injection phase offset
+there: that is not yet simulated (it needs the model).
 
 docs/lock_transient.png is the injection phase offset per reference cycle of the loop at typical,
-from the same sign-off run of commit 65c0b94 (its raw file, through docs/plot_lock.py): locked,
-0.31 ps of wander over the last 16 cycles.
+from the same sign-off run of commit 8a0f6f1 (its raw file, through docs/plot_lock.py): locked,
+1.11 ps of wander over the last 16 cycles.
 
 Open items, each with its reason, are in signoff/pending; CI prints them.
 
@@ -104,7 +105,7 @@ failure and the figures).
 
 `.ci/run` (CI) checks that the tools are there (and installs them from Debian where not) and calls
 `make check`. Both do all their set-up on a fresh machine (the venv, the spice start-up
-file, the logic compiled for d_cosim). CI time on 8 cores: 25 minutes for the run of commit 65c0b94 (`.ci/run` on a fresh clone, empty HOME), the loop bench's three corners the longest part (about 24 minutes each, run side by side).
+file, the logic compiled for d_cosim). CI time on 8 cores: 18 minutes for the run of commit 8a0f6f1 (`.ci/run` on a fresh clone, empty HOME), the loop bench's three corners the longest part (17.6 minutes each, run side by side with the other benches; the typical corner's loop bench alone, `make loop`'s script by hand on the same machine, took 14.5 minutes).
 
 ## Layout of the project
 

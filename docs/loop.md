@@ -38,11 +38,11 @@ measurement exits non-zero.
   reference is moved to it; a product needs the divider's start set by the logic.
 - The detector's sampling edge refd is a fixed chain (18 stages, 1100.4 ps at typical) that
   replicates the pulse generator's, the buffer's and the divider's delays in gate delays. In the
-  sign-off run of commit 65c0b94 the locked div edge came +25.8 / +10.3 / -34.4 ps after refd at
-  typical / slow / fast: bb holds one value in each 30-cycle run, so the drift tracker moves the code
+  sign-off run of commit 8a0f6f1 the locked div edge came +25.8 / +10.8 / -34.7 ps after refd at
+  typical / slow / fast: bb holds one value in each 26-cycle run, so the drift tracker moves the code
   at its slowest rate (a quarter of an LSB over the last 16 cycles), and over a long run it settles
   the injection phase offset to that residual (docs/timing.md, signoff/pending key refd).
-- The spur is above the specification's -40 dBc at every corner (-31.7 typical, -33.9 slow, -30.4 fast
-  in the sign-off run of commit 65c0b94): the current pulse lands near the tank's voltage peak, where
+- The spur is above the specification's -40 dBc at every corner (-31.7 typical, -33.9 slow, -30.3 fast
+  in the sign-off run of commit 8a0f6f1): the current pulse lands near the tank's voltage peak, where
   it kicks the amplitude, and both the tank and the single-ended buffer turn that into edge timing
   (notes/loop-spur-sources.md).

@@ -58,7 +58,7 @@ centre tap at vdd, osc_core, bank_inj, varactor). All figures below are schemati
 
 2.000 GHz at typical: the loop bench's preset is bank 32, DAC 28 with the 200u injection pair (bank
 33, DAC 38 with the first cut's 80u pair; bank 35, DAC 75 with the earlier placeholders). The range
-1.96 to 2.04 GHz is inside the bank's range at every corner (sign-off run of commit 65c0b94: typical
+1.96 to 2.04 GHz is inside the bank's range at every corner (sign-off run of commit 8a0f6f1: typical
 1.698 to 2.633 GHz, slow 1.637 to 2.595, fast 1.759 to 2.645) with at least 300 MHz to spare.
 
 ## Not done / not met

@@ -84,8 +84,8 @@ walk the tank out of lock over a long run.
 The chain is now 18 stages (1100.4 ps at typical), set from two loop runs at all three corners with
 div2_tspc toggling on the falling clock edge: without that half-period shift no single chain length
 fits all three corners (the typical corner wants a whole number of periods where the slow and fast
-corners want about 800 ps more). In the sign-off run of commit 65c0b94 the locked div edge came
-+25.8 ps (typical), +10.3 ps (slow) and -34.4 ps (fast) after refd at the end of the 30 cycles. That
+corners want about 800 ps more). In the sign-off run of commit 8a0f6f1 the locked div edge came
++25.8 ps (typical), +10.8 ps (slow) and -34.7 ps (fast) after refd at the end of the 26 cycles. That
 residual is what a fixed chain cannot follow (the fast corner's path is about 60 ps shorter against
 the others than gate scaling gives); the drift tracker settles the injection phase offset to it, which
 adds a sawtooth to the spur. A few-ps zero over corners needs a detector whose two inputs share their

@@ -13,5 +13,5 @@
   slower.
 - Fix: div2_tspc toggles on the falling clock edge (a half-period shift, after which one chain
   length fits the three corners), and refd is 18 stages, nine of them heavily loaded (3.8u/7.6u
-  fan-out gates, about 75 ps a stage for four devices). Sign-off run of commit 65c0b94: +25.8 / +10.3 /
-  -34.4 ps. Still open: that residual (signoff/pending, key refd).
+  fan-out gates, about 75 ps a stage for four devices). Sign-off run of commit 65c0b94 (30 cycles): +25.8 /
+  +10.3 / -34.4 ps; of commit 8a0f6f1 (26 cycles): +25.8 / +10.8 / -34.7 ps. Still open: that residual (signoff/pending, key refd).
