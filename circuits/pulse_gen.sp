@@ -82,70 +82,29 @@ Xobp inj xa ot vdd sg13_lv_pmos w=300u l=0.13u ng=100
 Xoan inj xa vss vss sg13_lv_nmos w=80u l=0.13u ng=20
 Xobn inj xb vss vss sg13_lv_nmos w=80u l=0.13u ng=20
 * ---- refd: replica delay chain of 18 inverter stages from r ----
-Xq1n q1 r vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-Xq1p q1 r vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-Xfq1n vss q1 vss vss sg13_lv_nmos w=0.5u l=0.13u
-Xfq1p vdd q1 vdd vdd sg13_lv_pmos w=1u l=0.13u
-Xq2n q2 q1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-Xq2p q2 q1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-Xfq2n vss q2 vss vss sg13_lv_nmos w=0.5u l=0.13u
-Xfq2p vdd q2 vdd vdd sg13_lv_pmos w=1u l=0.13u
-Xq3n q3 q2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-Xq3p q3 q2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-Xfq3n vss q3 vss vss sg13_lv_nmos w=0.5u l=0.13u
-Xfq3p vdd q3 vdd vdd sg13_lv_pmos w=1u l=0.13u
-Xq4n q4 q3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-Xq4p q4 q3 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-Xfq4n vss q4 vss vss sg13_lv_nmos w=0.5u l=0.13u
-Xfq4p vdd q4 vdd vdd sg13_lv_pmos w=1u l=0.13u
-Xp1n p1 q4 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-Xp1p p1 q4 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-Xfp1n vss p1 vss vss sg13_lv_nmos w=3.8u l=0.13u
-Xfp1p vdd p1 vdd vdd sg13_lv_pmos w=7.6u l=0.13u
-Xp2n p2 p1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-Xp2p p2 p1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-Xfp2n vss p2 vss vss sg13_lv_nmos w=3.8u l=0.13u
-Xfp2p vdd p2 vdd vdd sg13_lv_pmos w=7.6u l=0.13u
-Xp3n p3 p2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-Xp3p p3 p2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-Xfp3n vss p3 vss vss sg13_lv_nmos w=3.8u l=0.13u
-Xfp3p vdd p3 vdd vdd sg13_lv_pmos w=7.6u l=0.13u
-Xp4n p4 p3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-Xp4p p4 p3 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-Xfp4n vss p4 vss vss sg13_lv_nmos w=3.8u l=0.13u
-Xfp4p vdd p4 vdd vdd sg13_lv_pmos w=7.6u l=0.13u
-Xp5n p5 p4 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-Xp5p p5 p4 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-Xfp5n vss p5 vss vss sg13_lv_nmos w=3.8u l=0.13u
-Xfp5p vdd p5 vdd vdd sg13_lv_pmos w=7.6u l=0.13u
-Xp6n p6 p5 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-Xp6p p6 p5 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-Xfp6n vss p6 vss vss sg13_lv_nmos w=3.8u l=0.13u
-Xfp6p vdd p6 vdd vdd sg13_lv_pmos w=7.6u l=0.13u
-Xp7n p7 p6 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-Xp7p p7 p6 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-Xfp7n vss p7 vss vss sg13_lv_nmos w=3.8u l=0.13u
-Xfp7p vdd p7 vdd vdd sg13_lv_pmos w=7.6u l=0.13u
-Xp8n p8 p7 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-Xp8p p8 p7 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-Xfp8n vss p8 vss vss sg13_lv_nmos w=3.8u l=0.13u
-Xfp8p vdd p8 vdd vdd sg13_lv_pmos w=7.6u l=0.13u
-Xp9n p9 p8 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-Xp9p p9 p8 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-Xfp9n vss p9 vss vss sg13_lv_nmos w=3.8u l=0.13u
-Xfp9p vdd p9 vdd vdd sg13_lv_pmos w=7.6u l=0.13u
-Xu1n u1 p9 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-Xu1p u1 p9 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-Xfu1n vss u1 vss vss sg13_lv_nmos w=0.5u l=0.13u
-Xfu1p vdd u1 vdd vdd sg13_lv_pmos w=1u l=0.13u
-Xu2n u2 u1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-Xu2p u2 u1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-Xfu2n vss u2 vss vss sg13_lv_nmos w=0.5u l=0.13u
-Xfu2p vdd u2 vdd vdd sg13_lv_pmos w=1u l=0.13u
-Xu3n u3 u2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-Xu3p u3 u2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-Xfu3n vss u3 vss vss sg13_lv_nmos w=0.5u l=0.13u
-Xfu3p vdd u3 vdd vdd sg13_lv_pmos w=1u l=0.13u
+* dstage: a 1u/2u inverter loaded by an idle inverter gate of fw (NMOS) / 2*fw (PMOS), as a fan-out
+.subckt dstage a y vdd vss fw=0.5
+Xn y a vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+Xp y a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+Xfn vss y vss vss sg13_lv_nmos w={fw*1u} l=0.13u
+Xfp vdd y vdd vdd sg13_lv_pmos w={2*fw*1u} l=0.13u
+.ends dstage
+Xq1 r q1 vdd vss dstage
+Xq2 q1 q2 vdd vss dstage
+Xq3 q2 q3 vdd vss dstage
+Xq4 q3 q4 vdd vss dstage
+Xp1 q4 p1 vdd vss dstage fw=3.8
+Xp2 p1 p2 vdd vss dstage fw=3.8
+Xp3 p2 p3 vdd vss dstage fw=3.8
+Xp4 p3 p4 vdd vss dstage fw=3.8
+Xp5 p4 p5 vdd vss dstage fw=3.8
+Xp6 p5 p6 vdd vss dstage fw=3.8
+Xp7 p6 p7 vdd vss dstage fw=3.8
+Xp8 p7 p8 vdd vss dstage fw=3.8
+Xp9 p8 p9 vdd vss dstage fw=3.8
+Xu1 p9 u1 vdd vss dstage
+Xu2 u1 u2 vdd vss dstage
+Xu3 u2 u3 vdd vss dstage
 Xq5n q5 u3 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
 Xq5p q5 u3 vdd vdd sg13_lv_pmos w=3.0u l=0.13u ng=1
 Xq6n refd q5 vss vss sg13_lv_nmos w=4u l=0.13u ng=2

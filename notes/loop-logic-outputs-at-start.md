@@ -10,3 +10,9 @@
   inj_en appear) and resets the drift tracker (dac = the preset) at 60 ps; the preset voltages put
   the bank's plates where the preset code holds them and vtune at the DAC's output for the preset
   code. After: the tank ran at 2.0024 GHz from the start and div's edges came 8.01 ns apart.
+- Later (loop runs of the step-driven pulse generator): the DAC still sat at code 0 until about
+  1 ns, and vtune started 10 mV low and settled through the DAC's 33 ns filter for tens of ns, a
+  slow frequency drift that the injection had to follow. Cause: d_cosim passes an output change to
+  the bridges only at the logic's next input event, and after the reset's assertion at 60 ps the
+  next event was its release at 1 ns. Fix: the release moved to 110 ps, so the preset DAC code is
+  on the bridges from then on.
