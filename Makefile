@@ -9,7 +9,7 @@ SPICE := SPICE_USERINIT_DIR=build/spiceinit PDK=ihp-sg13g2 ngspice -b
 BLOCKS := $(patsubst benches/blocks/%.sp,%,$(wildcard benches/blocks/*.sp))
 CORNER ?= typical
 
-.PHONY: all venv spiceinit cosim test loop tuning signoff check pending clean $(addprefix bench-,$(BLOCKS))
+.PHONY: all venv spiceinit cosim test loop model logic tuning signoff check pending clean $(addprefix bench-,$(BLOCKS))
 
 all: venv spiceinit cosim
 
@@ -37,13 +37,22 @@ $(addprefix bench-,$(BLOCKS)): bench-%: spiceinit
 tuning: all
 	PATH=$(VENV)/bin:$$PATH $(PY) benches/tuning.py --corner $(CORNER)
 
-# The main job: the closed loop on transistors at the typical corner, printing its lock figures.
+# The model bench at one corner: the blocks measured there, then the model with the project's logic.
+model: all
+	PATH=$(VENV)/bin:$$PATH $(PY) benches/model.py --corner $(CORNER)
+
+# The main job: the model bench continued into the whole transistor loop at the corner (typical by
+# default), printing its lock, spur, power and agreement figures.
 loop: all
-	PATH=$(VENV)/bin:$$PATH $(PY) benches/loop.py --corner $(CORNER)
+	PATH=$(VENV)/bin:$$PATH $(PY) benches/model.py --loop --corner $(CORNER)
+
+# The logic's self-checking bench around the model (cocotb, Icarus).
+logic: all
+	PATH=$(VENV)/bin:$$PATH $(PY) benches/logic.py
 
 # The lock transient plot from the last loop run (docs/lock_transient.png).
 docs/lock_transient.png: docs/plot_lock.py
-	$(PY) docs/plot_lock.py build/run/typical/loop/loop.raw --vdd 1.2 --out $@ --run "$(RUN)"
+	$(PY) docs/plot_lock.py $(RAW) --vdd 1.2 --out $@ --run "$(RUN)"
 
 test: all
 	$(PY) -m pytest -q tests

@@ -21,22 +21,25 @@
 * symmetric. A differential short (both gates at inj) cannot be an NMOS pair here: the tank's common
 * mode is vdd (coil centre tap), so at the zero crossing the pair sees Vgs = 0 and barely conducts
 * (beta 0.008: notes/tank-injection-nmos.md); the specification describes current pulses in any case.
-* Sizes from q: a charge q out of one tank node moves the differential voltage by q/(2*Cd) (Cd = 2.64 pF
-* differential, so one node has 2*Cd), and at the stable point beta is about q/(2*Cd*A) with A the
-* differential amplitude. The first cut sized q for beta 0.3 from that estimate: 1.3 pC (XJt 64u,
-* pair 80u); in the closed transistor loop it pulled the phase error in by only about 0.1 a
-* reference cycle. The tail was then scaled by 2.5 (notes/loop-not-locked.md):
-* XJt 160u/0.13u (ng=80): about 0.27 mA/um with Vgs = vdd and Vds near 0.3 V; XJp and XJn 200u/0.13u
-* (ng=100): XJp's Vgs = vdd - v(js) carries the tail current with js low enough to keep XJt strong.
-* q = 2.96 pC a pulse at typical (benches/blocks/pulse_gen.sp, pulse_gen's 96 ps pulse). Typical loop
-* run: each step of the pull-in 0.62 to 0.73 of the one before (a pull of 0.27 to 0.38 a reference
-* cycle). The pair's drain junctions load the tank: at the 64u/80u sizes f at bank 35, DAC 75 moved
-* from 2.0004 to 1.9961 GHz (about 7 DAC LSB); the loop's preset at typical went from bank 33 to bank
-* 32 with the 200u pair. L minimum everywhere for speed. Idle, js floats near vdd less a threshold
-* (subthreshold through XJp); XJn's Vgs is -v(js), off at every point of the swing.
-* inj's load: XJt's gate, scaled from the 190 fF charge-equivalent that benches/blocks/inj_pull.sp
-* measured for the 64u tail (the driver's charge per rising edge, crowbar included) to about 475 fF
-* (not measured at 160u); pulse_gen's NOR output stage (300u PMOS stack, 80u NMOS) drives it.
+* Sizes from q: a charge q out of one tank node moves the differential voltage by q/(2*Cd) (Cd about
+* 2.7 pF differential, so one node has 2*Cd), and at the stable point beta is about q/(2*Cd*A) with A
+* the differential amplitude; the closed loop wants a pull of about 0.35 to 0.45 a reference cycle,
+* for relock within 24 cycles with the tracking bandwidth under 12 MHz at every corner
+* (notes/loop-not-locked.md, notes/loop-injection-tail-144.md):
+* XJt 144u/0.13u (ng=72): about 0.27 mA/um with Vgs = vdd and Vds near 0.3 V; its width sets the
+* strength: the model bench's pull slope at the zero-pull point is then 0.41 / 0.38 / 0.44 at typical
+* / slow / fast (benches/model.py runs by hand, 2026-12-19), and the tracking bandwidth 10.9 / 9.8 /
+* 11.9 MHz. XJp and XJn 200u/0.13u (ng=100): XJp's Vgs = vdd - v(js) carries the tail current with js
+* low enough to keep XJt strong. q = 2.53 pC a pulse at typical, 1.87 slow, 2.96 fast
+* (benches/blocks/pulse_gen.sp into this tail, first pulse; runs by hand, 2026-12-19). L minimum
+* everywhere for speed. Idle, js floats near vdd less a threshold (subthreshold through XJp); XJn's
+* Vgs is -v(js), off at every point of the swing.
+* inj's load: XJt's gate, about 430 fF (scaled from the 190 fF charge-equivalent measured for a 64u
+* tail; not measured at 144u); pulse_gen's NOR output stage (300u PMOS stack, 80u NMOS) drives it.
+* The switch gates bank5..bank0 are the inputs themselves: they must be driven from a low
+* impedance. Through 500 ohm they follow the tank's swing and the bank's capacitance falls by about
+* 15 fF (the loop deck at typical ran 0.28 % fast: notes/loop-bank-gate-drive.md); a local driver in
+* the cell is to come with its layout.
 * Junction areas: left at 0, the kit's formula gives as/ad/ps/pd from w and ng.
 * Wire loads: plate nodes ak, bk: (2+k) fF each (20 um + 10 um per bit of plate routing at 0.1 fF/um);
 * js: 3 fF (30 um from the pair to the tail at 0.1 fF/um); inj: 3 fF (30 um to XJt's gate at
@@ -47,17 +50,16 @@
 * bench's preset for 2.000 GHz: bank 32, DAC 28 at typical. With the first cut's 80u pair the same
 * bench gave 1.706 to 2.656 GHz and, swept by hand, a step of 13.3 MHz (0.65 %) at code 32 and 8.2 to
 * 27.0 MHz over the codes (0.47 to 1.03 %), monotone; the steps were not re-swept with the 200u pair.
-* benches/blocks/inj_pull.sp, run with the first cut's 64u tail and 80u pair (not yet re-run at
-* 160u/200u: its stand-in driver is sized for the 64u tail), bank 35, DAC 75, one 105 ps pulse, 23 ps
-* 20-80 % rise: typical:
-* beta 0.318 per pulse at the stable point, 316 ps after a rising zero crossing of v(outp)-v(outn)
-* (57 ps before its negative peak), largest shift of one pulse 33.6 ps, amplitude +18 % after a pulse
-* there, q 1.33 pC, tail peak 17 mA. Slow corner: beta 0.212 (below the 0.25 window), stable point
-* 339 ps, largest shift 22.7 ps, q 0.86 pC. Trains of 10 pulses (one every 16 free-run periods)
-* settle elsewhere: at typical both trains (from 100 ps early and 100 ps late) head for a phase error
-* near -51 ps, a lock point 367 ps after the rising zero crossing (5 ps before the negative peak), with
-* the error falling by 0.72 to 0.82 a pulse near it; at the slow corner the two trains stop at -87 and
-* about -57 ps after 10 pulses (a flat, weakly restoring region).
+* benches/blocks/inj_pull.sp (schematic), driven by pulse_gen itself (its NOR stage into XJt, trim
+* code 16), bank 35, DAC 75 with the 25 fF buffer placeholders, free-run period 505.4 ps, typical, run
+* by hand on 2026-12-19 with XJt 144u: one pulse of 89.3 ps (vdd/2), tail peak 36.7 mA; beta 0.482 per
+* pulse at the stable point, 297.2 ps after a rising zero crossing of v(outp)-v(outn); largest shift
+* of one pulse (dmax) 70.6 ps; amplitude +21.0 % in the cycle after a pulse there; q 2.18 pC through
+* XJt at that phase. Trains of 10 pulses, one every 16 free-run periods, from 100 ps early and 100 ps
+* late, end at -15.3 and -14.2 ps: a lock point under the train 312.0 ps after the rising zero
+* crossing, with the amplitude 5.2 % below the free run's. The slow corner was run with XJt 160u only
+* (beta 0.411, dmax 52.8 ps, q 1.87 pC: notes/loop-injection-tail-144.md); fast not run.
+* The first cut's figures (64u tail, 80u pair, a stand-in driver) are in notes/tank-inj-pull-first-cut.md.
 .subckt bank_inj outp outn bank5 bank4 bank3 bank2 bank1 bank0 inj vdd vss
 * bit 0: plates 7u x 7u (73.5 fF typical), switch W=16u
 XCa0 outp a0 cap_cmim w=7u l=7u
@@ -125,7 +127,7 @@ XCf outp outn cap_cmim w=21u l=21u
 * and XJn (gate vss, held off: the balancing dummy on outn)
 XJp outp vdd js vss sg13_lv_nmos w=200u l=0.13u ng=100
 XJn outn vss js vss sg13_lv_nmos w=200u l=0.13u ng=100
-XJt js inj vss vss sg13_lv_nmos w=160u l=0.13u ng=80
+XJt js inj vss vss sg13_lv_nmos w=144u l=0.13u ng=72
 XWj js vss cap_cmim w=1.362u l=1.362u
 XWi inj vss cap_cmim w=1.362u l=1.362u
 XWp outp vss cap_cmim w=2.529u l=2.529u

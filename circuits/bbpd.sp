@@ -23,10 +23,15 @@
 *   benches/pd.sp (bisection to 0.25 ps): typical -> offset +0.18 ps (signed, d early positive),
 *     slow -0.26 ps, fast +3.10 ps (no mismatch); 30 seeds of the kit's mos_tt_mismatch (.option seed
 *     1..30): mean +0.18 ps, sigma 0.41 ps, range -0.59 to +1.14 ps, none above 3 ps in magnitude.
-*   benches/blocks/bbpd.sp, typical: offset -0.34 ps (search to 0.01 ps), resolution <= 0.008 ps (both
-*     bracketing trials decided rail to rail within the 4 ns clk-high phase), clk -> bb 110.9 ps (d 20 ps
-*     early), clk -> bbb 60.1 ps (d 20 ps late), supply 32 uA at 125 MHz, input capacitance d 18.0 fF
-*     (at 0 V) / 15.8 fF (at vdd), clk 20.2 / 31.7 fF.
+*   benches/blocks/bbpd.sp, typical (rerun with this revision's cells; the cell is unchanged): offset
+*     +0.77 ps (signed; search to 0.01 ps of source delay), resolution <= 0.007 ps (full decisions: yes),
+*     clk -> bb 147.5 ps (d 20 ps early), clk -> bbb 90.0 ps (d 20 ps late), supply 31.1 uA at
+*     125 MHz, input capacitance d 18.0 fF (at 0 V) / 15.8 fF (at vdd), clk 20.2 / 31.7 fF.
+*     The same bench without the SR latch's preset (.ic) gave -1.27 ps, 90.0 ps to bbb and 29.6 uA (run
+*     by hand earlier in this revision); the preset moved the flip point by 2 ps. The offset this
+*     bench finds differs from pd.sp's by the decks' different transient lengths, starts and time-step
+*     sequences: read offsets of a few ps or less from it with that in mind (pd.sp is the deck signoff
+*     reads; not rerun here, the cell and its drivers being unchanged).
 .subckt bbpd clk d bb bbb vdd vss
 * ---- d path: dn = d inverted, dp = dn inverted; Xl1 dummy on dp, Xl2 offset trim on dn ----
 Xd1n dn d vss vss sg13_lv_nmos w=4u l=0.13u ng=2

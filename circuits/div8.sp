@@ -1,28 +1,61 @@
-* div8: static CMOS divide-by-8, 1 GHz clk (div2_tspc's q) to the 125 MHz div.
-* Ports: clk div vdd vss.
+* div8: static CMOS divide-by-8 with a reset, 1 GHz clk (div2_tspc's q) to the 125 MHz div.
+* Ports: clk rstb div vdd vss. rstb: the divider reset, active low (pulse_gen's div_rstb, shared with
+*   div2_tspc); while it is low the three stages hold q1 = q2 = q3 = 0 and div low.
 * Topology: three ripple toggle stages, each a positive-edge transmission-gate master-slave flip-flop
 *   with its QB (node s) fed back to D: local clock inverters cb = NOT(clock), ci = NOT(cb); master TG
 *   (1u/1u) open while ci is low, slave TG open while ci is high, each latch held by a 0.5u/1u inverter
 *   and a 0.5u/0.5u feedback TG; stage k's output qk = NOT(sk) clocks stage k+1. div = q3 through a
 *   2u/4u and a 6u/12u (ng=2) inverter.
+*   Reset: one PMOS (1u, gate rstb) from each slave node s1, s2, s3 to vdd. In reset every stage's
+*   clock is low (div2_tspc holds q low, and each held stage gives q_k = 0 to the next), so each slave
+*   is held by its keeper alone (0.5u through a 0.5u TG), which the 1u PMOS overturns; the keeper then
+*   agrees (q_k low), and the master, transparent while the clock is low, follows s_k. No device
+*   fights another in the held state. The divider's state in reset is (q, q1, q2, q3) = 0000: it
+*   counts down one a counted clk edge and div rises at the wrap from 0000 to 1111, so the first
+*   counted edge after the release ripples through all four stages and makes div's first rising edge;
+*   the next comes 16 clk periods later. The timing of the release (pulse_gen) puts that first counted
+*   edge on the one whose div edge meets refd in lock (docs/timing.md, "The divider's reset").
 * Why ripple: each stage needs no logic between flip-flops and only the first runs at 1 GHz, so the
 *   clock load on div2_tspc is one 1u/2u inverter and the power is the lowest; the price is the
-*   three-stage clk-to-div delay (about 515 ps at typical), which is a CMOS gate delay like refd's
-*   replica chain, whose 28 stages carry a replica of it (docs/timing.md). No reset: the phase of div
-*   against the 2 GHz clock is one of 16 at power-up, as with any divider; the loop only needs div's
-*   edge, not its count.
+*   three-stage clk-to-div delay (about 520 ps at typical), a CMOS gate delay like refd's 18-stage
+*   replica chain, which carries a replica of it (docs/timing.md).
 * Sizes: minimum-length 1u/2u data inverters and 1u/1u TGs give clk-to-q well under the 500 ps half
-*   period at the slow corner; weak keepers (0.5u) let the TGs overwrite the latches; the output stage
-*   drives bbpd's d input (about 16 fF), the logic's input (about 5 fF) and 5 fF of wire at 30-55 ps edges.
+*   period at the slow corner; weak keepers (0.5u) let the TGs and the reset PMOS overwrite the
+*   latches; the output stage drives bbpd's d input (about 16 fF), the logic's input (about 5 fF) and
+*   5 fF of wire at 30-55 ps edges.
 * Junction areas: as/ad/ps/pd left 0, the kit's formula computes them from w and ng.
-* Wire loads (cap_cmim (sized to the estimate), 0.1 fF/um): q1, q2, q3 1 fF each (10 um between stages).
-* Measured (benches/blocks/div8.sp, 2 GHz clock -> div2_tspc -> div8 -> bbpd d + logic input; the
-* whole divider's delay from the clock's falling edge, on which div2_tspc toggles):
-*   typical: div period 16.000 clock periods, q rise -> div rise 514.8 ps, 2 GHz clock -> div 612.6 ps,
-*            div edges 41.1/36.8 ps (10-90 %), div8 supply 108 uA.
-*   slow:    division correct (16.000), swing 1.22 V, q -> div 722.8 ps, 2 GHz clock -> div 858.2 ps.
-*   fast:    q -> div 381.1 ps, 2 GHz clock -> div 454.7 ps.
-.subckt div8 clk div vdd vss
+* Wire loads (cap_cmim sized to the estimate, 0.1 fF/um): q1, q2, q3 1 fF each (10 um between stages).
+* Measured (benches/blocks/div8.sp: a 2 GHz clock stand-in -> two copies of div2_tspc -> div8 (A and
+* B, different start states), div_rstb from pulse_gen's retiming, div into bbpd's d and the logic's
+* input; delays from the clock's falling edge, on which div2_tspc toggles, at vdd/2):
+*   typical: div period 16.000 clk periods steady (16.014 the first after a release), swing
+*            1.28 V, q rise -> div rise 523.9 ps, counted clk fall -> div rise 627.6 ps steady
+*            (620.5 ps for the first div edge after a release), div edges 42.2/36.9 ps, div8
+*            supply 108 uA; held in reset: q, div, copy B below 0.022, 0.001, 0.022 V;
+*            first div rise after the release -7.4 (A) / -7.2 (B) ps from refd, the next 0.1 ps;
+*            the slot's counted edge 472.7 ps after ref; release margins 223.6 ps earlier /
+*            276.4 ps later.
+*   slow:    div period 16.000 clk periods steady (16.002 the first after a release), swing
+*            1.22 V, q rise -> div rise 736.4 ps, counted clk fall -> div rise 879.9 ps steady
+*            (878.8 ps for the first div edge after a release), div edges 56.8/49.9 ps, div8
+*            supply 100 uA; held in reset: q, div, copy B below 0.019, 0.004, 0.019 V;
+*            first div rise after the release -1.3 (A) / -8.7 (B) ps from refd, the next 0.1 ps;
+*            the slot's counted edge 641.6 ps after ref; release margins 292.0 ps earlier /
+*            208.0 ps later.
+*   fast:    div period 16.000 clk periods steady (16.012 the first after a release), swing
+*            1.34 V, q rise -> div rise 387.7 ps, counted clk fall -> div rise 466.0 ps steady
+*            (459.8 ps for the first div edge after a release), div edges 33.1/29.6 ps, div8
+*            supply 118 uA; held in reset: q, div, copy B below 0.031, 0.001, 0.031 V;
+*            first div rise after the release -6.5 (A) / -6.4 (B) ps from refd, the next -0.1 ps;
+*            the slot's counted edge 358.3 ps after ref; release margins 170.9 ps earlier /
+*            329.1 ps later.
+*   clk input capacitance (AC at 1 GHz, idle copy): 4.5 fF at 0 V, 4.0 fF at vdd (typical).
+*   The slow run's q -> div walk-back picked the q edge after the one that caused div's rise (a bench
+*   bug since fixed); the 736.4 ps above is its raw -263.6 ps plus q's 1 ns period. Copy B's release
+*   comes about 40 ps after A's (bench inverters): its first div edge then differs from A's by up to
+*   7.4 ps (slow), the first edge after a release depending by some ps on how long before the counted
+*   edge the release came; the steady edges agree.
+.subckt div8 clk rstb div vdd vss
 * ---- toggle stage 1: clocked by clk ----
 Xc1an cb1 clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 Xc1ap cb1 clk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
@@ -44,6 +77,7 @@ Xf1bn sf1 q1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 Xf1bp sf1 q1 vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1
 Xt1dn sf1 cb1 s1 vss sg13_lv_nmos w=0.5u l=0.13u
 Xt1dp sf1 ci1 s1 vdd sg13_lv_pmos w=0.5u l=0.13u
+Xr1 s1 rstb vdd vdd sg13_lv_pmos w=1u l=0.13u
 * ---- toggle stage 2: clocked by q1 ----
 Xc2an cb2 q1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 Xc2ap cb2 q1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
@@ -65,6 +99,7 @@ Xf2bn sf2 q2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 Xf2bp sf2 q2 vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1
 Xt2dn sf2 cb2 s2 vss sg13_lv_nmos w=0.5u l=0.13u
 Xt2dp sf2 ci2 s2 vdd sg13_lv_pmos w=0.5u l=0.13u
+Xr2 s2 rstb vdd vdd sg13_lv_pmos w=1u l=0.13u
 * ---- toggle stage 3: clocked by q2 ----
 Xc3an cb3 q2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 Xc3ap cb3 q2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
@@ -86,6 +121,7 @@ Xf3bn sf3 q3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 Xf3bp sf3 q3 vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1
 Xt3dn sf3 cb3 s3 vss sg13_lv_nmos w=0.5u l=0.13u
 Xt3dp sf3 ci3 s3 vdd sg13_lv_pmos w=0.5u l=0.13u
+Xr3 s3 rstb vdd vdd sg13_lv_pmos w=1u l=0.13u
 * ---- output buffer ----
 Xo1n ob q3 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 Xo1p ob q3 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1

@@ -15,8 +15,10 @@
 * Earlier figures, with the 25 fF placeholders and the earlier injection pair (not rerun): 2.0004 GHz
 * at bank 35, DAC 75 (0.41 V single-ended peak, 4.54 mA with bias and DAC); slow corner 1.645 to
 * 2.633 GHz, fast 1.770 to 2.707 GHz (range ends only, onilck/tank.py).
-* benches/blocks/tank.sp, bank 35 DAC 75: start-up margin 3.79 (typical), 3.19 (slow), total
-* differential capacitance 2.69 pF, Rp 285 ohm differential (typical).
+* benches/blocks/tank.sp, bank 35 DAC 75 (schematic, 25 fF placeholders; rerun by hand on the tree of
+* commit caee1c9, cells of the tank unchanged): start-up margin 3.75 (typical), 3.15 (slow); total
+* differential capacitance 2.74 pF (typical, small-signal; 2.90 pF slow), Rp 282 ohm differential
+* (typical; 258 ohm slow), small-signal f0 1.964 GHz (typical).
 .subckt osc outp outn bank5 bank4 bank3 bank2 bank1 bank0 inj vtune vbn vdd vss
 Xcoil outp outn vdd vss coil
 Xcore outp outn vbn vss osc_core

@@ -1,68 +1,124 @@
-* pulse_gen: injection pulse generator and the detector's delayed reference (refd).
-* Ports: ref inj_en inj refd vdd vss.
+* pulse_gen: injection pulse generator, the detector's delayed and trimmed reference (refd), and the
+* retiming of the logic's level inputs (inj_en, div_rst) to the reference.
+* Ports: ref inj_en div_rst z4 z3 z2 z1 z0 inj refd div_rstb vdd vss.
+*   in:  ref (125 MHz reference), inj_en (high: inject), div_rst (divider reset request, active high),
+*        z4..z0 (detector-zero trim code, z4 the MSB; code 16 nominal, a higher code makes refd later),
+*        all CMOS levels; the logic (clocked by ref) changes inj_en and div_rst 0.1 to 0.5 ns after a
+*        rising ref edge.
+*   out: inj (the injection tail's gate in bank_inj), refd (bbpd's clk), div_rstb (the retimed divider
+*        reset, active low, to div2_tspc and div8).
 * Topology:
 *   ref -> input inverters i1 (2u/4u), i2 (4u/8u) -> rb (inverted), r: squares the off-chip edge (100 ps
-*   edges through the source's 50 ohm in the bench).
+*   edges through the source's 50 ohm in the bench). r and rb also clock the five latches below.
 *   Delay-and-AND with the AND in the output stage: inj = NOR(xa, xb), where
-*     xa = NOT(r AND inj_en): NAND2(r, inj_en) and two inverters (16u/32u, 64u/128u), a plain step;
+*     xa = NOT(r AND en): NAND2(r, en) and two inverters (16u/32u, 64u/128u), a plain step;
 *     xb = r delayed: rb -> rppd (0.5u x 3.0u, about 1.6 kohm) -> cap_cmim (3.2u x 3.2u) -> three
 *     inverters (2u/4u, 12u/24u, 64u/128u), a plain step.
 *   inj rises when xa falls (r's rising edge) and falls when xb rises (the RC's delay later): one pulse
 *   on each rising ref edge, none on the falling edge (xa is high again before xb falls) and none with
-*   inj_en low (xa stays high). Both edges of the pulse come from full-swing steps through their own
-*   driver chains, so no stage in the chain has to pass a 100 ps pulse into a large load: the first
-*   cut, a NAND3 followed by a three-inverter driver into the tail, narrowed the pulse at every stage
-*   and gave only a runt at the slow corner (notes/timing-pulse-slow-corner.md).
+*   en low (xa stays high). Both edges of the pulse come from full-swing steps through their own
+*   driver chains, so no stage in the chain has to pass a 100 ps pulse into a large load (the first
+*   cut's NAND3 and driver gave only a runt at the slow corner: notes/timing-pulse-slow-corner.md).
 *   The RC sets the width with passive parts; rppd's and cap_cmim's corners widen the pulse at the
 *   slow corner, where the tail is weakest, so the charge a pulse moves less than the width does.
-*   refd: the detector's sampling edge, ref delayed through a chain of 18 inverter stages from r: q1..q4
-*   (1u/2u, each with an idle 0.5u/1u gate as fan-out load), p1..p9 (1u/2u with a 3.8u/7.6u idle gate,
-*   about 75 ps a stage), u1..u3 (like q1), q5 1.5u/3u and q6 4u/8u ng=2 (for bbpd's clk input, about
-*   32 fF). It is a replica, in CMOS gate delays, of the path from ref to div's locked edge: the pulse
-*   generator, the buffer and the divider, all gate delays that scale alike over corners. The first
-*   cut (6 stages, 311 ps at typical) replicated the pulse generator only; in the loop its zero moved
-*   by about 300 ps between corners (docs/timing.md). The chain's length was set from the locked loop
-*   runs at the three corners, with div2_tspc toggling on the falling clk edge (half a tank period, so
-*   that one chain length serves all three); what a fixed chain cannot follow is about 60 ps of
-*   difference between the corners. Each p stage is four devices for 75 ps, so the chain adds little
-*   to the loop deck's run time (a 28-stage chain of q-type stages made the loop run 1.7 times slower).
-* Sizes: the NOR2 drives the injection tail's gate in bank_inj (XJt 160u/0.13u, about 2.5 times the
-*   190 fF that inj_pull.sp measured for the 64u tail; scaled, not measured): its two series PMOS are 300u each (ng=100; the stack acts as a 150u PMOS, near
-*   a 75u NMOS), its two parallel NMOS 80u each, for 10-90 % edges near 35 ps at typical. Each NOR
-*   input is about 0.6 pF (a 300u PMOS and an 80u NMOS); the 64u/128u last inverter of each path
-*   drives it at a fan-out near 2, the 16u/32u (path A) and 12u/24u (path B) before it at 4 to 5.
-*   The series PMOS at the output node takes xa (the edge that starts the pulse arrives last there),
-*   the one at vdd takes xb (low, on, before the pulse starts). NAND2: NMOS 8u (ng=4) in series, PMOS
-*   6u. Path B's first inverter (2u/4u) is the RC's only load. The tail and this stage were sized
-*   together from the loop: with a 64u tail (1.4 pC a pulse) the typical transistor loop run pulled in
-*   by only 0.1 of the phase error a reference cycle; with 160u (3.0 pC) by 0.27 to 0.31
-*   (notes/loop-not-locked.md).
+*   en: inj_en through a flip-flop on r's falling edge (latch la transparent while r is high, lb while
+*   r is low). inj_en changes while rising edge n's pulse is being formed; la passes it while r is
+*   high, lb takes it at r's fall and holds it through edge n+1, so each edge gives a whole pulse or
+*   none, never a runt. A latch transparent while r is low alone would close at r's rise, 0.1 ns or
+*   more after ref's at the slow corner, inside the window in which inj_en may change.
+*   div_rstb: div_rst through a flip-flop on r's falling edge (ra, rb_: taken 4 ns after it changed,
+*   the same hold-free reason) and a latch transparent while r is high (rc), then two inverters: it
+*   changes only at a fixed delay after a rising ref edge, one reference cycle after the logic asked
+*   (a full cycle of set-up). The release must land far from the counted (falling) clk_out edges at
+*   every corner, with the tank locked and 100 ps either way of lock; the two inverters after rc set
+*   that delay (docs/timing.md, "The divider's reset").
+*   The latch (plat): a TG (1u/1u), an inverter and a weak inverter keeper (0.15u/0.65u NMOS,
+*   0.3u/0.65u PMOS), static: each holds for a whole half cycle, and without a reference (its loss)
+*   it holds for as long as the reference is gone, where a dynamic node would drift and release or
+*   reset the divider, or give a runt at the reference's return.
+*   refd: the detector's sampling edge, ref delayed through a chain of 18 inversions from r: q1..q4
+*   (1u/2u, each with an idle 0.5u/1u gate as fan-out load), p1..p7 (1u/2u with a 4.2u/8.4u idle gate,
+*   about 80 ps a stage; p7's 4.07u/8.14u), the trim stage,
+*   u1 (1u/2u), u2, u3 (like q1), q5 1.5u/3u and q6 4u/8u ng=2 (for bbpd's clk input, about 32 fF).
+*   It is a replica, in CMOS gate delays, of the path from ref to div's locked edge: the pulse
+*   generator, the buffer and the divider, all gate delays that scale alike over corners. The p
+*   stages' fan-out sets code 16 so that the detector's zero at the three corners sits inside the
+*   trim's range with room both ways: the model bench's measured zero (benches/model.py, from the
+*   block delays of onilck/params.py) at code 16 is +0.3 / +21.1 / -13.5 ps at typical / slow / fast
+*   (runs by hand at each corner, 2026-12-19), so the logic's calibration moves the trim by a few
+*   codes either way (notes/timing-refd-retune.md). What a fixed chain cannot follow the trim takes.
+*   Trim stage: p7 -> driver (2u/4u) -> rppd (0.5u x 3.2u, about 1.8 kohm) -> node tt -> receiver
+*   (1u/2u) -> u0 -> inverter -> u1. On tt, five binary cap_cmim (1.6 fF x 2^k: 0.98u .. 4.08u square,
+*   sized so area and perimeter terms double) each to vss through an NMOS switch (0.25u x 2^k, ng=1,
+*   gate z_k): a bit on adds its capacitance to the RC, a higher code is later. A passive RC was chosen
+*   over switched loads on an inverter's output in the hope that rppd and cap_cmim (+-10 % each at the
+*   corners) would set the step rather than a gate's drive; measured, the step still moves nearly as
+*   a gate delay does (3.70 / 5.07 / 2.66 ps at typical / slow / fast, below): the driver's and the
+*   switches' resistance and the receiver's threshold on tt's slow edge weigh as much as the rppd. A
+*   larger rppd against a stronger driver would weigh the passive part more (not tried). Five switches
+*   and five capacitors are few devices. tt rises on refd's rising edge: an off
+*   bit's bottom plate is then pushed up (its switch's junction reverse biased) and never below vss,
+*   so an off bit stays off with no diode clamping. All switches at ng=1 keep each bit's junction
+*   2^k times the LSB's, so the bits stay binary (monotone at every corner, below).
+* Sizes: the NOR2 drives the injection tail's gate in bank_inj (XJt 144u/0.13u): its two series PMOS
+*   are 300u each (ng=100; the stack acts as a 150u PMOS, near a 75u NMOS), its two parallel NMOS 80u
+*   each, for 10-90 % edges near 35 ps at typical. Each NOR input is about 0.6 pF (a 300u PMOS and an
+*   80u NMOS); the 64u/128u last inverter of each path drives it at a fan-out near 2, the 16u/32u
+*   (path A) and 12u/24u (path B) before it at 4 to 5. The series PMOS at the output node takes xa
+*   (the edge that starts the pulse arrives last there), the one at vdd takes xb. NAND2: NMOS 8u
+*   (ng=4) in series, PMOS 6u; lb's output inverter (1u/2u) drives its en input (about 20 fF) within
+*   the half cycle it has. Path B's first inverter (2u/4u) is the RC's only load. The tail and this
+*   stage were sized together from the loop (notes/loop-not-locked.md). Latch TGs 1u against 0.15u
+*   keepers of 0.65u length: the TG's driver (the logic's output or the previous latch) overturns the
+*   keeper. rc's inverter 0.5u/1u, then 0.5u/1u and 1u/2u: div_rstb drives 2u + 1u in div2_tspc,
+*   3 x 1u in div8 and about 5 fF of wire at a 63 ps edge (typical).
 * Junction areas: as/ad/ps/pd left 0, the kit's formula computes them from w and ng.
 * Wire loads (cap_cmim sized to the estimate, 0.1 fF/um): r 2 fF (20 um to the NAND, RC and refd chain),
-*   na 1 fF, xa 3 fF and xb 3 fF (30 um to the output stage), inj's 3 fF is in bank_inj's bench load.
-* Measured (benches/blocks/pulse_gen.sp; inj loaded with bank_inj's tail XJt 160u/0.13u under XJp
-* 200u/0.13u and 3 fF of wire; ref port at vdd/2 to inj at vdd/2; edges 10-90 %):
-*   typical: inj peak 1.22 V, width 96.4 ps, delay to rise 257.2 ps, to pulse centre 305.4 ps, edges
-*            36.0/35.5 ps, refd 1100.4 ps (33.4 ps a q stage), supply 523 uA, tail charge 2.96 pC; no
-*            pulse with inj_en low (inj below 0.2 mV) or on ref's falling edge (below 30 mV); input
-*            capacitance ref 7.9 to 9.1 fF, inj_en 16.2 to 18.9 fF.
-*   slow:    inj peak 1.14 V, width 117.1 ps, delay 351.5 ps, centre 410.1 ps, edges 47.0/47.7 ps,
-*            refd 1523.5 ps (46.6 ps a q stage), supply 475 uA, tail charge 2.27 pC.
-*   fast:    inj peak 1.28 V, width 77.7 ps, delay 197.6 ps, centre 236.4 ps, edges 28.2/29.5 ps,
-*            refd 825.7 ps (24.7 ps a q stage), supply 580 uA, tail charge 3.40 pC.
-*   (slow and fast: the same deck with the corner's include swapped.) The first cut (NAND3 and a
-*   three-inverter driver) gave 81.3 ps at typical and a 0.53 V runt at slow into a 64u tail.
-.subckt pulse_gen ref inj_en inj refd vdd vss
+*   na 1 fF, xa 3 fF and xb 3 fF (30 um to the output stage); inj's 3 fF, refd's 3 fF and div_rstb's
+*   5 fF (50 um to the divider) are in the benches' loads. tt's wire is within the trim stage (a few um).
+* Measured (benches/blocks/pulse_gen.sp: inj into bank_inj's tail XJt 144u/0.13u under XJp 200u/0.13u
+* and 3 fF of wire, refd into bbpd and 3 fF, div_rstb into the divider's reset gates and 5 fF; inj_en,
+* div_rst and z from kit inverters; ref port at vdd/2 to inj at vdd/2; edges 10-90 %; schematic; run by
+* hand at each corner on 2026-12-19 with the 4.2u fan-out and the 144u tail):
+*   typical: inj peak 1.21 V, width 90.9 ps, delay to rise 269.9 ps, to pulse centre 315.3 ps, edges
+*            35.1/34.9 ps, tail charge 2.53 pC (first pulse), supply 525 uA; refd at code 16 1136.6 ps
+*            (33.4 ps a q stage), code 0 1073.1, code 31 1188.0 ps (-63.5 / +51.4 ps about code 16),
+*            step 3.71 ps mean (3.28 to 4.51), monotone over the 32 codes; skip test passed;
+*            on ref's fall 0.030 V at most; div_rstb rises 258.9 ps after its ref edge (62.6 ps
+*            rise); input charge over a rising edge / vdd: ref 12.0, inj_en 13.3, div_rst 12.2 fF.
+*   slow:    inj peak 1.13 V, width 108.8 ps, delay 369.9 ps, centre 424.3 ps, edges 46.3/47.3 ps,
+*            tail charge 1.87 pC, supply 477 uA; refd at code 16 1571.4 ps (46.7 ps a q stage), code 0
+*            1483.7, code 31 1641.2 ps (-87.7 / +69.8 ps), step 5.08 ps mean (4.40 to 6.25),
+*            monotone; skip test passed; div_rstb rises 359.5 ps after its ref edge.
+*   fast:    inj peak 1.27 V, width 73.9 ps, delay 207.0 ps, centre 244.0 ps, edges 27.6/29.0 ps,
+*            tail charge 2.96 pC, supply 581 uA; refd at code 16 851.9 ps (24.7 ps a q stage), code 0
+*            806.5, code 31 889.3 ps (-45.4 / +37.4 ps), step 2.67 ps mean (2.42 to 3.21), monotone;
+*            skip test passed; div_rstb rises 195.8 ps after its ref edge.
+*   inj_en changed 0.10 to 0.53 ns after its ref edge in the skip test, div_rst 0.10 and 0.51 ns (ports).
+.subckt pulse_gen ref inj_en div_rst z4 z3 z2 z1 z0 inj refd div_rstb vdd vss
 * ---- input buffer: sharpens the off-chip edge ----
 Xi1n rb ref vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 Xi1p rb ref vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
 Xi2n r rb vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 Xi2p r rb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1
-* ---- path A: xa = NOT(r AND inj_en) ----
+* ---- latch: transparent while c is high (cb its complement); nb = NOT d, held by a weak inverter
+.subckt plat d c cb nb vdd vss wo=1
+Xtn d c n vss sg13_lv_nmos w=1u l=0.13u
+Xtp d cb n vdd sg13_lv_pmos w=1u l=0.13u
+Xin nb n vss vss sg13_lv_nmos w={wo*1e-6} l=0.13u
+Xip nb n vdd vdd sg13_lv_pmos w={2*wo*1e-6} l=0.13u
+Xkn n nb vss vss sg13_lv_nmos w=0.15u l=0.65u
+Xkp n nb vdd vdd sg13_lv_pmos w=0.3u l=0.65u
+.ends plat
+* ---- inj_en: a flip-flop on r's falling edge (la transparent while r is high, lb while r is low);
+* en is inj_en as it stood when r last fell, steady through each rising edge and its pulse ----
+Xla inj_en r rb enb vdd vss plat
+Xlb enb rb r en vdd vss plat
+* ---- path A: xa = NOT(r AND en) ----
 Xg1n na r s1 vss sg13_lv_nmos w=8u l=0.13u ng=4
-Xg2n s1 inj_en vss vss sg13_lv_nmos w=8u l=0.13u ng=4
+Xg2n s1 en vss vss sg13_lv_nmos w=8u l=0.13u ng=4
 Xg1p na r vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
-Xg2p na inj_en vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
+Xg2p na en vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
 Xa1n a1 na vss vss sg13_lv_nmos w=16u l=0.13u ng=4
 Xa1p a1 na vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8
 Xa2n xa a1 vss vss sg13_lv_nmos w=64u l=0.13u ng=16
@@ -93,22 +149,46 @@ Xq1 r q1 vdd vss dstage
 Xq2 q1 q2 vdd vss dstage
 Xq3 q2 q3 vdd vss dstage
 Xq4 q3 q4 vdd vss dstage
-Xp1 q4 p1 vdd vss dstage fw=3.8
-Xp2 p1 p2 vdd vss dstage fw=3.8
-Xp3 p2 p3 vdd vss dstage fw=3.8
-Xp4 p3 p4 vdd vss dstage fw=3.8
-Xp5 p4 p5 vdd vss dstage fw=3.8
-Xp6 p5 p6 vdd vss dstage fw=3.8
-Xp7 p6 p7 vdd vss dstage fw=3.8
-Xp8 p7 p8 vdd vss dstage fw=3.8
-Xp9 p8 p9 vdd vss dstage fw=3.8
-Xu1 p9 u1 vdd vss dstage
+Xp1 q4 p1 vdd vss dstage fw=4.2
+Xp2 p1 p2 vdd vss dstage fw=4.2
+Xp3 p2 p3 vdd vss dstage fw=4.2
+Xp4 p3 p4 vdd vss dstage fw=4.2
+Xp5 p4 p5 vdd vss dstage fw=4.2
+Xp6 p5 p6 vdd vss dstage fw=4.2
+Xp7 p6 p7 vdd vss dstage fw=4.07
+* ---- detector-zero trim: p7 -> driver -> rppd -> tt (binary switched cap_cmim) -> receiver -> u1 ----
+Xtdn td p7 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+Xtdp td p7 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+Xtr td tt vss rppd w=0.5u l=3.2u b=0
+Xtrn u0 tt vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+Xtrp u0 tt vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+Xu1n u1 u0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+Xu1p u1 u0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+Xc0 tt k0 cap_cmim w=0.981u l=0.981u
+Xc1 tt k1 cap_cmim w=1.408u l=1.408u
+Xc2 tt k2 cap_cmim w=2.013u l=2.013u
+Xc3 tt k3 cap_cmim w=2.868u l=2.868u
+Xc4 tt k4 cap_cmim w=4.078u l=4.078u
+Xk0 k0 z0 vss vss sg13_lv_nmos w=0.25u l=0.13u ng=1
+Xk1 k1 z1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+Xk2 k2 z2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+Xk3 k3 z3 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+Xk4 k4 z4 vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 Xu2 u1 u2 vdd vss dstage
 Xu3 u2 u3 vdd vss dstage
 Xq5n q5 u3 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
 Xq5p q5 u3 vdd vdd sg13_lv_pmos w=3.0u l=0.13u ng=1
 Xq6n refd q5 vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 Xq6p refd q5 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
+* ---- divider reset retiming: a flip-flop on r's falling edge (ra, rb_) and a latch transparent while r
+* is high (rc): div_rstb = NOT(div_rst as it stood when r last fell), changing only after r rises ----
+Xra div_rst r rb dra vdd vss plat
+Xrb dra rb r drb vdd vss plat
+Xrc drb r rb dr1 vdd vss plat wo=0.5
+Xr2n dr2 dr1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+Xr2p dr2 dr1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+Xr3n div_rstb dr2 vss vss sg13_lv_nmos w=1u l=0.13u
+Xr3p div_rstb dr2 vdd vdd sg13_lv_pmos w=2u l=0.13u
 * ---- estimated wire loads (0.1 fF/um) ----
 Xw1 r  vss cap_cmim w=1.103u l=1.103u
 Xw2 na vss cap_cmim w=0.765u l=0.765u

@@ -1,93 +1,161 @@
-"""The closed-loop deck of onilck on transistors, its run and its lock figures.
+"""The closed-loop deck of onilck on transistors, its run, its lock figures and its comparison with
+the model.
 
 The deck holds circuits/onilck.sp (every analog block as transistors), the reference as a source
 with 100 ps edges behind a kit resistor, the 0.5 pF distribution load (cap_cmim) on clk_out, the
-supply, and the logic that acts during the run (the drift tracker, rtl/drift_track.sv, in Icarus
-through d_cosim) with its bridges' thresholds, delays and edges set. The bank and the initial DAC
-code are the logic's presets (plusargs). The run starts from preset voltages: the tank at a known
-amplitude and phase, so the first reference edges meet a phase error, and the divider in the state
-that puts div's edge at the detector's sampling edge once locked.
+supply, and the logic that acts during the run: onilck_ctrl itself (rtl/), wrapped for d_cosim
+(benches/cosim/loop_logic.sv, Icarus), started in drift tracking from preset codes (plusargs) with
+its bridges' thresholds, delays and edges set. The logic holds the divider's reset from its own
+reset and releases it after the first reference edge; the analog retimes the release to the next
+reference edge (the divider's alignment), so div's edge falls in the slot that the detector
+samples. The run starts from preset voltages: the tank at a zero crossing with about its steady
+amplitude, vtune at the DAC's own output for the preset code, the bank's plates where the preset
+code holds them, and the divider in its reset state; the reference's first edge is placed so that
+the first pulse meets the tank a set phase error away from the lock point that the model predicts.
 """
 
 from __future__ import annotations
 
 import dataclasses
 import math
-import os
-import re
-from pathlib import Path
+
+import numpy as np
 
 from . import meas, raw
-from .ngspice import ROOT, Run
-from .tank import Preset
+from .ngspice import ROOT, Run, SimulationFailed, measures
 
 F_REF = 125e6
 T_REF = 1 / F_REF
-CYCLES = 26            # reference cycles in a loop run: the pull-in (about 10) and the 16 of the figures
+T0 = T_REF / 16
 LAST = 16              # the cycles the lock figures are taken over
+SOURCE_TO_PORT_S = 50e-12   # the reference source's start to its 50 % point at pulse_gen's ref port:
+                            # half its 100 ps edge (the 50 ohm and the port's 9 fF add under 1 ps)
 TSTEP_MAX = 2.5e-12    # 200 steps a 2 GHz cycle
 VVP = ROOT / "build" / "cosim" / "loop_logic.vvp"
+SAVED = ["v(ref)", "v(clk_out)", "i(vdd)", "v(div)", "v(bb)", "v(xtop.refd)", "v(xtop.outp)",
+         "v(xtop.outn)", "v(xtop.vtune)", "v(inj_en)", "v(div_rst)", "v(xtop.inj)"] + [f"v(d{b})" for b in range(7)]
 
 
-def _bits(value: int, width: int) -> list[int]:
-    return [(value >> k) & 1 for k in reversed(range(width))]
+# Preset states as shares of vdd (the cells' headers and docs/timing.md): the divider held in its
+# reset state, (q, q1, q2, q3) = 0000 with div low (div2_tspc's x and a high, div8's slave nodes
+# s1..s3 high); pulse_gen's div_rst latches holding the reset (their n nodes high), so that the
+# divider is released only by the logic's div_rst, retimed to a rising reference edge; and the
+# inj_en flip-flop's master holding inj_en = 1, so that the first reference edge pulses.
+DIVIDER_RESET_IC: dict[str, float] = {
+    "xtop.xd2.x": 1.0, "xtop.xd2.a": 1.0,
+    "xtop.xd8.s1": 1.0, "xtop.xd8.s2": 1.0, "xtop.xd8.s3": 1.0,
+    "xtop.xpg.xra.n": 1.0, "xtop.xpg.xrc.n": 1.0,
+    "xtop.xpg.xla.n": 1.0,
+}
 
 
-def body(run: Run, preset: Preset, cycles: int, ic: dict[str, float], hold: bool = False,
-         t_ref0: float = 1e-9) -> str:
+@dataclasses.dataclass(frozen=True)
+class Codes:
+    """The codes the run starts from (the model's calibration reached them)."""
+    bank: int
+    dac: int
+    ztrim: int
+    dac_frac: int = 0      # the drift tracker's fractional part, in 1/2^F LSB
+
+
+def body(run: Run, codes: Codes, cycles: int, ic: dict[str, float], t_ref0: float) -> str:
     """The deck's body for onilck's loop at this run's corner; the reference's first rising edge
-    starts at t_ref0."""
+    starts at t_ref0 (its 50 % point 50 ps later)."""
     vdd = run.vdd
-    tstop = cycles * T_REF + t_ref0
+    tstop = cycles * T_REF + t_ref0 + 0.5e-9
     vvp = run.folder / "loop_logic.vvp"    # ngspice lowers the case of sim_args: a link in the run folder
     if not VVP.is_file():
         raise FileNotFoundError(f"{VVP.relative_to(ROOT)} is missing: run `make cosim` first")
     vvp.unlink(missing_ok=True)
     vvp.symlink_to(VVP)
     ics = " ".join(f"v({node})={value:.6g}" for node, value in ic.items())
-    plus = f'"+bank={preset.bank}" "+dac_init={preset.dac}" "+inj_en=1" "+hold={int(hold)}"'
+    plus = (f'"+bank={codes.bank}" "+dac={codes.dac}" "+dac_frac={codes.dac_frac}" '
+            f'"+ztrim={codes.ztrim}"')
+    saved = " ".join(SAVED)
+    outputs = ([f"d{b}" for b in range(6, -1, -1)] + [f"bank{b}" for b in range(5, -1, -1)]
+               + [f"z{b}" for b in range(4, -1, -1)] + ["inj_en", "div_rst"])
+    presets = ([(codes.dac >> b) & 1 for b in range(6, -1, -1)] + [(codes.bank >> b) & 1 for b in range(5, -1, -1)]
+               + [(codes.ztrim >> b) & 1 for b in range(4, -1, -1)] + [1, 1])      # inj_en and div_rst high
+    digital = ([f"q{b}" for b in range(6, -1, -1)] + [f"p{b}" for b in range(5, -1, -1)]
+               + [f"y{b}" for b in range(4, -1, -1)] + ["qen", "qdr"])
+    OUT_BRIDGES = "\n".join(f"aout_{n} [{q}] [l_{n}] dbr{v}" for q, n, v in zip(digital, outputs, presets))
+    LOGIC_OUT_R = "\n".join(f"xr_{n} l_{n} {n} 0 rppd w=1u l=2u" if not n.startswith("bank") else
+                            f"vr_{n} l_{n} {n} 0" for n in outputs)
     return f"""
 * supply and the reference: 125 MHz, 100 ps edges, behind a kit resistor of about 50 ohm
 vdd vdd 0 {vdd}
 vrefs refs 0 PULSE(0 {vdd} {t_ref0:.6g} 100p 100p {T_REF / 2 - 100e-12:.6g} {T_REF:.6g})
 xrs refs ref 0 rppd w=4u l=0.6u
 * every analog block as transistors
-xtop ref bank5 bank4 bank3 bank2 bank1 bank0 d6 d5 d4 d3 d2 d1 d0 inj_en div bb clk_out vdd 0 onilck
+xtop ref bank5 bank4 bank3 bank2 bank1 bank0 d6 d5 d4 d3 d2 d1 d0 z4 z3 z2 z1 z0 inj_en div_rst div bb
++ clk_out vdd 0 onilck
 * the distribution load: 0.5 pF of cap_cmim (1.5 fF/um2 at typical)
 xload clk_out 0 cap_cmim w=18.25u l=18.25u
-* the logic: drift tracking through d_cosim; its bridges' thresholds, delays and edges set here
+* the logic, onilck_ctrl through d_cosim; its bridges' thresholds, delays and edges set here
 .model abr adc_bridge(in_low={vdd / 2:.6g} in_high={vdd / 2:.6g} rise_delay=10p fall_delay=10p)
-.model dbr dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2:.6g} input_load=1f t_rise=20p t_fall=20p)
-* reset: a short high at 20 ps gives the logic its first event (the bank code and inj_en appear),
-* its fall at 50 ps resets the drift tracker (dac = the preset), and its release at 100 ps is the
-* event at which d_cosim hands the preset DAC code to the bridges (it passes an output change on at
-* the next input event: with the release at 1 ns the DAC sat at code 0 until then and pulled vtune
-* 10 mV low, which settled through the 33 ns output filter for tens of ns)
+* two output bridges, alike but for the level they hold before the logic's first event (out_undef):
+* each output bit takes the one of its preset value, so that the operating point already sees the
+* preset codes (d_cosim's outputs are unknown until its first input event)
+.model dbr0 dac_bridge(out_low=0 out_high={vdd} out_undef=0 input_load=1f t_rise=20p t_fall=20p)
+.model dbr1 dac_bridge(out_low=0 out_high={vdd} out_undef={vdd} input_load=1f t_rise=20p t_fall=20p)
+* reset: a short high at 20 ps gives the logic its first event (its outputs appear), its fall at
+* 50 ps resets the logic, and its release at 110 ps is the event at which d_cosim hands the preset
+* codes to the bridges (it passes an output change on only at the next input event)
 vrst rst 0 PWL(0 0 20p 0 30p {vdd} 50p {vdd} 60p 0 100p 0 110p {vdd})
-ain [ref bb rst] [dref dbb drst] abr
+ain [ref div bb rst] [dref ddiv dbb drst] abr
 .model logic d_cosim simulation="ivlng" sim_args=["./loop_logic.vvp" {plus}]
-alogic [dref dbb drst] [q6 q5 q4 q3 q2 q1 q0 p5 p4 p3 p2 p1 p0 qen] logic
-aout [q6 q5 q4 q3 q2 q1 q0 p5 p4 p3 p2 p1 p0 qen] [d6 d5 d4 d3 d2 d1 d0 bank5 bank4 bank3 bank2 bank1 bank0 inj_en] dbr
-* preset voltages: the tank at a known amplitude and phase, the divider's state
+alogic [dref ddiv dbb drst] [q6 q5 q4 q3 q2 q1 q0 p5 p4 p3 p2 p1 p0 y4 y3 y2 y1 y0 qen qdr] logic
+{OUT_BRIDGES}
+* the logic's outputs reach the analog through a kit resistor each (about 500 ohm, a standard
+* cell's output resistance), not straight from the bridges' ideal sources
+{LOGIC_OUT_R}
+* preset voltages
 .ic {ics}
 .options method=trap
 .control
 set num_threads=1
-save v(ref) v(clk_out) i(vdd) v(div) v(bb) v(xtop.refd) v(xtop.outp) v(xtop.outn) v(xtop.vtune) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6)
+save {saved}
 tran {TSTEP_MAX:.4g} {tstop:.6g} 0 {TSTEP_MAX:.4g}
-write loop.raw v(ref) v(clk_out) i(vdd) v(div) v(bb) v(xtop.refd) v(xtop.outp) v(xtop.outn) v(xtop.vtune) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6)
+write loop.raw {saved}
 .endc
 """
 
 
-def dac_code(r, vdd: float, t: float) -> int:
-    """The DAC code the logic drives at time t, read from its bridge outputs."""
-    time = r["time"]
-    k = min(len(time) - 1, int(abs(time - t).argmin()))
-    return sum(int(r[f"v(d{b})"][k] > vdd / 2) << b for b in range(7))
+def _bits(prefix: str, code: int, width: int) -> list[str]:
+    return [f"V{prefix}{k} {prefix}{k} 0 {{vdd*{(code >> k) & 1}}}" for k in range(width - 1, -1, -1)]
 
 
-def figures(r, vdd: float, cycles: int) -> dict[str, float]:
+def vtune_dc(run: Run, dac: int) -> float:
+    """The DAC's own DC output at a code, loaded by the varactor with the tank at its common mode
+    (vdd): the operating point of dac_r2r and the varactor, bits from DC sources."""
+    sub = dataclasses.replace(run, folder=run.folder / "vtune")
+    text = sub.simulate(f"vtune_d{dac}", "\n".join([
+        "Vdd vdd 0 {vdd}",
+        "Xdac d6 d5 d4 d3 d2 d1 d0 vtune vdd 0 dac_r2r",
+        *_bits("d", dac, 7),
+        "Xvar vdd vdd vtune 0 varactor",
+        ".control", "set num_threads=1", "op", "let vtune_v = v(vtune)", "print vtune_v", ".endc"]),
+        needs=("vtune_v",), levels=[], cells=["dac_r2r", "varactor"])
+    return measures(text)["vtune_v"]
+
+
+def start_ic(run: Run, codes: Codes, vtune: float) -> dict[str, float]:
+    """Preset voltages. The tank: outp - outn = 50 mV held at the operating point drives the coil's
+    DC resistance, so at t = 0 the tank holds an inductor current of some tens of mA and almost no
+    voltage: it starts at a differential zero crossing with about its steady amplitude. The bank's
+    plates start where the preset code holds them (an on bit's at vss, an off bit's at vdd: they
+    settle through 10 kohm otherwise, for tens of ns), vtune at the DAC's own output for the preset
+    code (vtune_dc; the logic's outputs are unknown at the operating point and valid from its first
+    event), and the divider's nodes in its reset state (DIVIDER_RESET_IC)."""
+    ic = {"xtop.outp": run.vdd + 0.025, "xtop.outn": run.vdd - 0.025, "xtop.vtune": vtune}
+    for k in range(6):
+        level = 0.0 if (codes.bank >> k) & 1 else run.vdd
+        ic |= {f"xtop.xosc.xbank.a{k}": level, f"xtop.xosc.xbank.b{k}": level}
+    ic |= {node: level * run.vdd for node, level in DIVIDER_RESET_IC.items()}
+    return ic
+
+
+def figures(r, vdd: float) -> dict[str, float]:
     """wander_ps, spur_dbc and power_mw over the last LAST reference cycles of a loop run."""
     t = r["time"]
     delays = meas.phase_offsets(t, r["v(ref)"], r["v(clk_out)"], vdd / 2)
@@ -105,81 +173,90 @@ def figures(r, vdd: float, cycles: int) -> dict[str, float]:
     }
 
 
-def simulate(run: Run, preset: Preset, cycles: int, name: str, hold: bool = False, t_ref0: float = 1e-9):
+def injection_offset(t, v_outp, v_outn, v_inj, vdd: float, arrival0: float, last: int = LAST) -> np.ndarray:
+    """The injection phase offset of each of the last `last` pulses (s): how much later in the tank's
+    cycle the pulse's centre (the mean of inj's rising and falling vdd/2 crossings) lands than the
+    zero-pull point, i.e. arrival - arrival0, arrival being the centre's time after the tank's last
+    rising differential zero crossing before it. In the model's terms it is the tank's advance e over
+    the zero-pull point that the pulse meets."""
+    t = np.asarray(t, dtype=float)
+    vd = np.asarray(v_outp, dtype=float) - np.asarray(v_outn, dtype=float)
+    rises = meas.crossings(t, v_inj, vdd / 2, "rise")
+    falls = meas.crossings(t, v_inj, vdd / 2, "fall")
+    zc = meas.crossings(t, vd, 0.0, "rise")
+    centres = []
+    for r0 in rises:
+        k = np.searchsorted(falls, r0)
+        if k < falls.size and falls[k] - r0 < 0.5e-9:
+            centres.append(0.5 * (r0 + falls[k]))
+    centres = np.asarray(centres)
+    if centres.size < last:
+        raise ValueError(f"{centres.size} whole pulses in the run, fewer than {last}")
+    centres = centres[-last:]
+    before = np.searchsorted(zc, centres) - 1
+    if (before < 0).any():
+        raise ValueError("a pulse comes before the tank's first rising zero crossing")
+    return centres - zc[before] - arrival0
+
+
+def dac_codes(r, vdd: float) -> np.ndarray:
+    """The DAC code the logic drives at each rising reference edge, read from its bridge outputs."""
+    t = r["time"]
+    edges = meas.crossings(t, r["v(ref)"], vdd / 2, "rise")
+    k = np.searchsorted(t, edges)
+    k = np.minimum(k, t.size - 1)
+    return sum((r[f"v(d{b})"][k] > vdd / 2).astype(int) << b for b in range(7))
+
+
+def advance_steps(delays, last: int = LAST) -> np.ndarray:
+    """The tank's advance over its settled phase at each reference edge, from the delays (reference edge
+    to the next clk_out edge, one a cycle): advance(n) = settled - delay(n), the settled delay being the
+    mean of the last `last`. Delays that wrap a tank period against the settled one are unwrapped."""
+    d = np.asarray(delays, dtype=float)
+    if d.ndim != 1 or d.size < last + 2 or not np.isfinite(d).all():
+        raise ValueError(f"need at least {last + 2} finite delays, got {d.size}")
+    settled = float(np.mean(d[-last:]))
+    advance = settled - d
+    return (advance + T0 / 2) % T0 - T0 / 2
+
+
+def agreement_pct(adv_tr, adv_model) -> float:
+    """agree_pct: the largest |theta_transistors(n) - theta_model(n)| over the cycles after the step,
+    as a share of the step (the transistors' advance at the first cycle)."""
+    a = np.asarray(adv_tr, dtype=float)
+    b = np.asarray(adv_model, dtype=float)
+    if a.ndim != 1 or a.shape != b.shape or a.size < 2 or not (np.isfinite(a).all() and np.isfinite(b).all()):
+        raise ValueError("the two phase responses must be finite 1-D arrays of one length (at least 2)")
+    step = a[0]
+    if abs(step) < 1e-12:
+        raise ValueError(f"the step is {step * 1e12:.3g} ps: too small to compare responses on")
+    return float(100 * np.max(np.abs(a - b)) / abs(step))
+
+
+def first_ref_edge(t_cross0: float, f_free: float, arrival0: float, centre: float, error: float,
+                   earliest: float = 0.6e-9) -> float:
+    """The reference source's start t_ref0 that makes the first pulse meet the tank `error` early
+    (seconds; the tank's advance over the lock point, in the model's sense).
+
+    The tank crosses zero rising at t_cross0 + k/f_free. A pulse at the zero-pull point lands
+    arrival0 after a rising crossing; a tank that is `error` early sees the pulse `error` later in
+    its cycle. The pulse's centre comes `centre` after the source's start (the source's 50 % point
+    and pulse_gen's delay). t_ref0 is the first such start at or after `earliest`."""
+    for name, v in (("t_cross0", t_cross0), ("f_free", f_free), ("arrival0", arrival0),
+                    ("centre", centre), ("error", error)):
+        if not math.isfinite(v):
+            raise ValueError(f"{name} is not finite")
+    if f_free <= 0:
+        raise ValueError("f_free must be positive")
+    period = 1 / f_free
+    base = t_cross0 + arrival0 + error - centre
+    k = math.ceil((earliest - base) / period)
+    return base + k * period
+
+
+def simulate(run: Run, codes: Codes, cycles: int, ic: dict[str, float], t_ref0: float, name: str = "loop"):
     """Run the loop deck in run.folder/name and return its raw data."""
     sub = dataclasses.replace(run, folder=run.folder / name)
     sub.folder.mkdir(parents=True, exist_ok=True)
-    sub.simulate(name, body(sub, preset, cycles, start_ic(run, preset), hold, t_ref0))
+    sub.simulate(name, body(sub, codes, cycles, ic, t_ref0))
     return raw.read(sub.folder / "loop.raw")
-
-
-def start_ic(run: Run, preset: Preset) -> dict[str, float]:
-    """Preset voltages. The tank: outp - outn = 50 mV held at the operating point drives the coil's
-    DC resistance, so at t = 0 the tank holds an inductor current of some tens of mA and almost no
-    voltage: it starts at a differential zero crossing with an amplitude of the order of its steady
-    one. The bank's plates start where the preset code holds them (an on bit's at vss, an off bit's
-    at vdd: they settle through 10 kohm otherwise, for tens of ns), and vtune at the DAC's output
-    for the preset code as the preset measurement found it; the logic's outputs are unknown at the
-    operating point and valid from its first event. The divider starts from the operating point
-    (it has no reset); reference_shift finds which tank cycle its edge falls on."""
-    ic = {"xtop.outp": run.vdd + 0.025, "xtop.outn": run.vdd - 0.025, "xtop.vtune": preset.vtune}
-    for k in range(6):
-        level = 0.0 if (preset.bank >> k) & 1 else run.vdd
-        ic |= {f"xtop.xosc.xbank.a{k}": level, f"xtop.xosc.xbank.b{k}": level}
-    return ic
-
-
-def settled_delay(delays) -> float:
-    """The delay (reference edge to clk_out) that a pulling-in run tends to: its last value plus the
-    geometric rest of its last steps, from the ratio of the last two steps (a first-order pull-in)."""
-    d = list(delays)
-    if len(d) < 3:
-        raise ValueError(f"{len(d)} delays: a pull-in needs at least 3")
-    step, before = d[-1] - d[-2], d[-2] - d[-3]
-    ratio = min(max(step / before, 0.0), 0.95) if before else 0.0
-    return d[-1] + step * ratio / (1 - ratio)
-
-
-def reference_shift(r, vdd: float, phase_error: float) -> float:
-    """How much later (s) the final run's reference starts than the probe's.
-
-    Two parts. A fine part puts the tank's free-running phase at the first reference edge
-    phase_error ahead of the phase it locks to (the probe's settled delay). A whole number of tank
-    periods moves the detector's sampling edge (refd) onto div's rising edge: the divider has no
-    reset, so div's edge falls on whichever of the 16 tank cycles its start state gives; moving the
-    reference by whole periods leaves the tank's locked edges where they are and moves refd."""
-    t = r["time"]
-    period = 1 / (16 * F_REF)
-    delays = meas.phase_offsets(t, r["v(ref)"], r["v(clk_out)"], vdd / 2)
-    fine = delays[0] - (settled_delay(delays) - phase_error)
-    fine = (fine + period / 2) % period - period / 2
-    refd = meas.crossings(t, r["v(xtop.refd)"], vdd / 2, "rise")
-    div = meas.crossings(t, r["v(div)"], vdd / 2, "rise")
-    if len(refd) < 2 or len(div) < 2:
-        raise ValueError(f"the probe run holds {len(refd)} refd and {len(div)} div edges")
-    apart = (div[-1] - refd[-1] + T_REF / 2) % T_REF - T_REF / 2   # within half a reference cycle
-    whole = round(apart / period) * period
-    return fine + whole
-
-
-PROBE_CYCLES = 4
-T_PROBE0 = 4.88e-9   # the probe's first reference edge; the final run's moves by the shift. Any start
-                     # serves: the probe extrapolates its pull-in (settled_delay) to the settled phase
-PHASE_ERROR = 30e-12  # the final run starts this far from the phase it locks to
-
-
-def run_loop(run: Run, preset: Preset, cycles: int = CYCLES) -> tuple[dict, object, dict]:
-    """The loop bench's runs at this corner, from the preset codes.
-
-    A probe run (PROBE_CYCLES, drift tracker held) finds where div's rising edge falls against the
-    detector's sampling edge once injection has pulled the tank in; the final run moves the
-    reference by that many whole tank periods (so the detector samples the div edge that it should,
-    the divider having no reset) and by PHASE_ERROR more (the start phase error), and runs CYCLES
-    reference cycles with the drift tracker acting. Returns the figures, the final raw data and
-    what the probe found."""
-    probe = simulate(run, preset, PROBE_CYCLES, "probe", hold=True, t_ref0=T_PROBE0)
-    shift = reference_shift(probe, run.vdd, PHASE_ERROR)
-    t_ref0 = T_PROBE0 + shift   # at least 0.6 ns: the shift is within half a reference cycle
-    final = simulate(run, preset, cycles, "loop", hold=False, t_ref0=t_ref0)
-    found = {"reference_shift_ps": shift * 1e12, "t_ref0_ns": t_ref0 * 1e9}
-    return figures(final, run.vdd, cycles), final, found

@@ -1,6 +1,6 @@
-"""Tests of the loop bench's own measurements in onilck/loopdeck.py: the settled delay of a pull-in,
-the reference shift that a probe run asks for, the DAC code read from the logic's bridges, and the
-lock figures over the last cycles of a run."""
+"""Tests of the loop bench's own measurements in onilck/loopdeck.py: the lock figures over the last
+cycles of a run, the DAC code read from the logic's bridges, the phase response and its agreement
+with the model's, and the reference start that sets the initial phase error."""
 
 import sys
 import unittest
@@ -26,51 +26,6 @@ def square(t, period, t0, duty=0.5):
     return VDD * v
 
 
-class SettledDelay(unittest.TestCase):
-    def test_geometric_pull_in(self):
-        # 200 ps approached with a ratio of 0.8 from 100 ps: 200 - 100 * 0.8**n
-        delays = [200e-12 - 100e-12 * 0.8 ** n for n in range(6)]
-        self.assertAlmostEqual(loopdeck.settled_delay(delays), 200e-12, delta=1e-15)
-
-    def test_falling_pull_in(self):
-        delays = [150e-12 + 60e-12 * 0.5 ** n for n in range(5)]
-        self.assertAlmostEqual(loopdeck.settled_delay(delays), 150e-12, delta=1e-15)
-
-    def test_settled_stays(self):
-        self.assertAlmostEqual(loopdeck.settled_delay([80e-12] * 4), 80e-12, delta=1e-18)
-
-    def test_too_few(self):
-        with self.assertRaises(ValueError):
-            loopdeck.settled_delay([1e-12, 2e-12])
-
-
-class ReferenceShift(unittest.TestCase):
-    def probe(self, t_div, clk_delay):
-        """A settled probe: ref at 5 ns + k*8 ns, clk_out rising clk_delay after each ref edge,
-        refd 300 ps after ref, div rising at t_div + k*8 ns."""
-        t = np.arange(0, 45e-9, 1e-12)
-        return {"time": t, "v(ref)": square(t, 8e-9, 5e-9), "v(clk_out)": square(t, PERIOD, 5e-9 + clk_delay),
-                "v(xtop.refd)": square(t, 8e-9, 5.3e-9), "v(div)": square(t, 8e-9, t_div)}
-
-    def test_whole_periods_onto_refd(self):
-        # div rises 1.5 ns (3 periods) after refd, clk already settled at 120 ps: fine part -30 ps
-        r = self.probe(5.3e-9 + 1.5e-9, 120e-12)
-        shift = loopdeck.reference_shift(r, VDD, 30e-12)
-        self.assertAlmostEqual(shift, 3 * PERIOD + 30e-12, delta=0.5e-12)
-
-    def test_div_before_refd(self):
-        # div 1.0 ns before refd: the reference must move 2 periods earlier
-        r = self.probe(5.3e-9 - 1.0e-9, 120e-12)
-        shift = loopdeck.reference_shift(r, VDD, 0.0)
-        self.assertAlmostEqual(shift, -2 * PERIOD, delta=0.5e-12)
-
-    def test_missing_edges(self):
-        r = self.probe(5.3e-9, 120e-12)
-        r["v(div)"] = np.zeros_like(r["time"])
-        with self.assertRaises(ValueError):
-            loopdeck.reference_shift(r, VDD, 0.0)
-
-
 class Figures(unittest.TestCase):
     def run_of(self, cycles, slip, ref_period=8e-9, tail=2e-9):
         """ref rising at 1 ns + k*ref_period; clk_out at 2 GHz whose delay after each ref edge grows by
@@ -81,31 +36,113 @@ class Figures(unittest.TestCase):
                 "i(vdd)": np.full_like(t, -5e-3)}
 
     def test_locked(self):
-        f = loopdeck.figures(self.run_of(20, 0.0), VDD, 20)
+        f = loopdeck.figures(self.run_of(20, 0.0), VDD)
         self.assertLess(f["wander_ps"], 0.05)
         self.assertAlmostEqual(f["power_mw"], 6.0, delta=1e-6)
 
     def test_slip_over_the_last_16(self):
         # the delay grows 0.5 ps a cycle: 15 steps between the first and the last of the 16 cycles
-        f = loopdeck.figures(self.run_of(24, 0.5e-12), VDD, 24)
+        f = loopdeck.figures(self.run_of(24, 0.5e-12), VDD)
         self.assertAlmostEqual(f["wander_ps"], 7.5, delta=0.1)
 
     def test_window_past_the_run(self):
         # a reference faster than 125 MHz: 16 nominal cycles from the 17th-last edge end after the run
         with self.assertRaises(ValueError):
-            loopdeck.figures(self.run_of(20, 0.0, ref_period=7.9e-9, tail=0.5e-9), VDD, 20)
+            loopdeck.figures(self.run_of(20, 0.0, ref_period=7.9e-9, tail=0.5e-9), VDD)
 
     def test_too_few_edges(self):
         with self.assertRaises(ValueError):
-            loopdeck.figures(self.run_of(10, 0.0), VDD, 10)
+            loopdeck.figures(self.run_of(10, 0.0), VDD)
 
 
 class DacCode(unittest.TestCase):
-    def test_bits_msb_and_lsb(self):
-        t = np.array([0.0, 1e-9])
-        r = {"time": t} | {f"v(d{b})": np.array([0.0, VDD if b in (6, 0) else 0.0]) for b in range(7)}
-        self.assertEqual(loopdeck.dac_code(r, VDD, 1e-9), 65)
-        self.assertEqual(loopdeck.dac_code(r, VDD, 0.0), 0)
+    def test_bits_msb_and_lsb_at_each_reference_edge(self):
+        t = np.arange(0, 17e-9, 1e-12)
+        ref = square(t, 8e-9, 1e-9)
+        later = t > 5e-9                          # the code changes from 0 to 65 between the two edges
+        r = {"time": t, "v(ref)": ref} | {f"v(d{b})": np.where(later & (b in (6, 0)), VDD, 0.0) for b in range(7)}
+        self.assertEqual(list(loopdeck.dac_codes(r, VDD)), [0, 65])
+
+
+class PhaseResponse(unittest.TestCase):
+    def test_advance_from_delays(self):
+        # a pull-in from 120 ps late (delay 120 ps longer than settled), ratio 0.7 a cycle
+        d = [300e-12 + 120e-12 * 0.7 ** n for n in range(40)]
+        advance = loopdeck.advance_steps(d)
+        self.assertAlmostEqual(advance[0], -120e-12, delta=0.1e-12)
+        self.assertAlmostEqual(advance[1], -84e-12, delta=0.1e-12)
+        self.assertLess(abs(advance[-1]), 1e-13)
+
+    def test_advance_unwraps_a_tank_period(self):
+        # delays near 10 ps settling at 480 ps are the same tank phase 30 ps late, not 470 ps early
+        d = [10e-12] + [480e-12] * 20
+        self.assertAlmostEqual(loopdeck.advance_steps(d)[0], -30e-12, delta=1e-15)
+
+    def test_agreement(self):
+        tr = np.array([-100e-12, -70e-12, -49e-12, -34e-12])
+        model = np.array([-100e-12, -75e-12, -50e-12, -35e-12])
+        self.assertAlmostEqual(loopdeck.agreement_pct(tr, model), 5.0, delta=1e-9)
+        self.assertAlmostEqual(loopdeck.agreement_pct(model * -1, tr * -1), 5.0, delta=1e-9)
+        # the worst cycle is taken whichever of the two is ahead
+        self.assertAlmostEqual(loopdeck.agreement_pct(tr, tr + np.array([0, 0, 8e-12, -3e-12])), 8.0, delta=1e-9)
+        self.assertAlmostEqual(loopdeck.agreement_pct(tr, tr + np.array([0, 0, -3e-12, 8e-12])), 8.0, delta=1e-9)
+
+    def test_agreement_rejects_bad_input(self):
+        with self.assertRaises(ValueError):
+            loopdeck.agreement_pct([1e-10, 2e-11], [1e-10])
+        with self.assertRaises(ValueError):
+            loopdeck.agreement_pct([0.0, 0.0], [0.0, 0.0])
+        with self.assertRaises(ValueError):
+            loopdeck.agreement_pct([1e-10, float("nan")], [1e-10, 0.0])
+        with self.assertRaises(ValueError):
+            loopdeck.advance_steps([1e-10] * 5)
+
+
+class InjectionOffset(unittest.TestCase):
+    def run_of(self, arrival, pulses=20):
+        """A 2 GHz tank (outp - outn a sine rising through zero at k*500 ps) and 100 ps pulses whose
+        centres land `arrival` after a rising zero crossing, one every 8 ns."""
+        t = np.arange(0, pulses * 8e-9 + 1e-9, 1e-12)
+        vd = 0.4 * np.sin(2 * np.pi * t / PERIOD)
+        centre = 0.5e-9 + arrival + np.arange(pulses) * 8e-9
+        inj = np.zeros_like(t)
+        for c in centre:
+            inj = np.where(np.abs(t - c) < 50e-12, VDD, inj)
+        return t, VDD + vd / 2, VDD - vd / 2, inj
+
+    def test_offset_against_the_zero_pull_point(self):
+        t, p, n, inj = self.run_of(310e-12)
+        off = loopdeck.injection_offset(t, p, n, inj, VDD, arrival0=300e-12)
+        self.assertEqual(off.size, 16)
+        self.assertTrue(np.allclose(off, 10e-12, atol=1.5e-12), off)
+        # a pulse that lands earlier in the cycle reads negative
+        t, p, n, inj = self.run_of(280e-12)
+        self.assertTrue(np.allclose(loopdeck.injection_offset(t, p, n, inj, VDD, 300e-12), -20e-12, atol=1.5e-12))
+
+    def test_too_few_pulses(self):
+        t, p, n, inj = self.run_of(300e-12, pulses=10)
+        with self.assertRaises(ValueError):
+            loopdeck.injection_offset(t, p, n, inj, VDD, 300e-12)
+
+
+class FirstReferenceEdge(unittest.TestCase):
+    def test_pulse_lands_error_after_the_zero_pull_point(self):
+        f = 2.0e9
+        t0 = loopdeck.first_ref_edge(t_cross0=30e-12, f_free=f, arrival0=370e-12, centre=355e-12,
+                                     error=120e-12)
+        # the pulse centre lands 370 + 120 ps after a rising crossing of the tank
+        centre = t0 + 355e-12
+        after = (centre - 30e-12) % (1 / f)
+        self.assertAlmostEqual(after, (490e-12) % (1 / f), delta=1e-15)
+        self.assertGreaterEqual(t0, 0.6e-9)
+        late = loopdeck.first_ref_edge(30e-12, f, 370e-12, 355e-12, -120e-12)
+        self.assertAlmostEqual(((late + 355e-12 - 30e-12) % (1 / f)), 250e-12, delta=1e-15)
+
+    def test_bad_input(self):
+        with self.assertRaises(ValueError):
+            loopdeck.first_ref_edge(0.0, 0.0, 1e-10, 1e-10, 1e-10)
+        with self.assertRaises(ValueError):
+            loopdeck.first_ref_edge(float("nan"), 2e9, 1e-10, 1e-10, 1e-10)
 
 
 if __name__ == "__main__":

@@ -1,9 +1,9 @@
-"""d_cosim plumbing: builds build/cosim/loop_logic.vvp (benches/cosim/build.sh, K = 4, F = 4) and
-runs benches/cosim/smoke.sp in ngspice, which drives the logic through Icarus (ivlng) with a clock, a
-decision and a reset, and checks the plusarg presets and the code's steps. Fails, never skips, when
-ngspice or Icarus is missing."""
+"""d_cosim plumbing: builds build/cosim/loop_logic.vvp (benches/cosim/build.sh: onilck_ctrl in its
+d_cosim wrapper) and runs benches/cosim/smoke.sp in ngspice, which drives the logic through Icarus
+(ivlng) with a clock, div, a decision and the loop deck's reset, and checks the plusarg presets, the
+reset outputs, div_rst's release and the code's steps. Fails, never skips, when ngspice or Icarus is
+missing."""
 
-import os
 import re
 import shutil
 import subprocess
@@ -14,22 +14,40 @@ ROOT = Path(__file__).resolve().parent.parent
 
 def test_cosim_smoke():
     assert shutil.which("ngspice"), "ngspice is not installed: the d_cosim test cannot run"
-    env = {**os.environ, "K": "4", "F": "4", "SIGN": "1"}
     build = subprocess.run(["bash", "benches/cosim/build.sh"], cwd=ROOT, capture_output=True,
-                           text=True, timeout=120, env=env)
+                           text=True, timeout=120)
     assert build.returncode == 0, build.stdout + build.stderr
     run = subprocess.run(["ngspice", "-b", "benches/cosim/smoke.sp"], cwd=ROOT, capture_output=True,
                          text=True, timeout=300)
     log = run.stdout + run.stderr
     assert run.returncode == 0, log
     got = {m[1]: float(m[2]) for m in re.finditer(r"^(\w+)\s*=\s*(\S+)", log, re.M)}
-    # Reset loads +dac_init=66 (fraction 0) on the first clock (the clock edge at 25 ns). bb = 1
-    # from the edge at 33 ns lowers the code by 1/16 LSB every K = 4 decisions: after 64 decisions
-    # (the edge at 537 ns) the code is 65 exactly and dac shows 65 from 545 to 577 ns. bb = 1 for 71
-    # decisions in all (code 64 + 15/16, accumulator +3); then bb = 0: 71 decisions (the edge at
-    # 1161 ns) bring the code back to 66 exactly, dac = 66 from 1169 to 1201 ns.
-    want = {"code_15n": 66, "code_30n": 66, "code_560n": 65, "code_1185n": 66, "bank_1200n": 33}
+    # Reset outputs until the first edge's are handed over: divider held, injection off. The first
+    # edge (1 ns) takes track_start (written by the wrapper's own pulses at rst_n's rise): presets,
+    # injection on, div_rst released; d_cosim hands them over at div's edge at 2.3 ns. bb = 1 from
+    # the edge at 9 ns lowers the code by 1/16 LSB every 4 decisions: after 64 decisions (the edge at
+    # 513 ns) it is 65 exactly, dac 65 from 521 to 553 ns. 74 decisions bb = 1 in all (64 + 14/16,
+    # accumulator +2); then bb = 0: 74 decisions (the edge at 1185 ns) bring it back to 66 exactly.
+    want = {"div_rst_1n5": 1.2, "inj_en_1n5": 0.0, "code_3n": 66, "bank_3n": 33, "ztrim_3n": 20,
+            "inj_en_3n": 1.2, "div_rst_3n": 0.0, "code_30n": 66, "code_530n": 65,
+            "code_1200n": 66, "bank_1200n": 33, "inj_en_1200n": 1.2}
     for name, value in want.items():
         assert name in got, f"{name} missing from the log:\n{log}"
         assert abs(got[name] - value) < 0.01, f"{name} = {got[name]}, expected {value}"
-    assert abs(got["inj_en_1200n"] - 1.2) < 0.01
+
+
+def test_cosim_dac_frac():
+    """+dac_frac=128 reaches the tracker's code through the DAC_FRAC register: the DAC's mean over
+    16 clocks is 66.5 (66.0 if the fraction were dropped, 67 if taken as a whole LSB)."""
+    assert shutil.which("ngspice"), "ngspice is not installed: the d_cosim test cannot run"
+    build = subprocess.run(["bash", "benches/cosim/build.sh"], cwd=ROOT, capture_output=True,
+                           text=True, timeout=120)
+    assert build.returncode == 0, build.stdout + build.stderr
+    run = subprocess.run(["ngspice", "-b", "benches/cosim/smoke_frac.sp"], cwd=ROOT,
+                         capture_output=True, text=True, timeout=300)
+    log = run.stdout + run.stderr
+    assert run.returncode == 0, log
+    got = {m[1]: float(m[2]) for m in re.finditer(r"^(\w+)\s*=\s*(\S+)", log, re.M)}
+    assert "code_avg" in got and "code_3n" in got, log
+    assert abs(got["code_avg"] - 66.5) < 0.02, f"code_avg = {got['code_avg']}, expected 66.5"
+    assert abs(got["code_3n"] - 66) < 0.01, f"code_3n = {got['code_3n']}, expected 66"

@@ -3,13 +3,14 @@
 * 5 fF) on it, clk from pulse_gen's refd output stage (1.5u/3u then 4u/8u); PWL sources with 60 ps edges.
 * 1) bisection of the d edge against clk down to 0.01 ps of source delay; every trial must reach a full
 *    decision (bb, bbb at the rails) before clk falls 4 ns later: the final bracket is the resolution.
-* 2) clk-to-bb delay (vdd/2) for d 20 ps early and 20 ps late.
+* 2) clk-to-bb delay (vdd/2) for d 20 ps early (bb from low) and clk-to-bbb for d 20 ps late (bbb from
+*    low), the SR latch preset by .ic to the opposite state.
 * 3) mean supply current of one full 125 MHz cycle (d and clk rise and fall once).
 * 4) input capacitance of d and clk (AC at 1 GHz on an idle copy, inputs at 0 V and at vdd).
 .include benches/corners/typical.spice
 .include circuits/bbpd.sp
 .param tdl=0
-.param tclk=0.6n
+.param tclk=0.6n icb=0
 .option method=trap
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -33,6 +34,9 @@ Xdut cc dd bb bbb vddd vss bbpd
 Vacd dq vss dc 0 ac 1
 Vacc cq vss dc 0 ac 1
 Xcopy cq dq bbq bbbq vdd vss bbpd
+* the SR latch's start (its operating point is either state): bb low (icb = 0) or high (icb = 1),
+* so that each delay run's output has an edge to measure
+.ic v(bb)={icb*vdd} v(bbb)={(1-icb)*vdd}
 .control
 set num_threads=1
 let lo = -60e-12
@@ -80,8 +84,9 @@ let resolution_ps = abs(dthi - dtlo) * 1e12
 echo offset_signed_ps = $&offset_ps
 echo resolution_ps = $&resolution_ps
 echo decisions_full_swing = $&clean
-* clk-to-bb delay, d 20 ps early (bb rises) and 20 ps late (bb falls, after a preceding early case)
+* clk-to-bb delay, d 20 ps early (bb rises from low), and clk-to-bbb, d 20 ps late (bbb rises from low)
 alterparam tdl = 20e-12
+alterparam icb = 0
 reset
 tran 0.5p 8.6n 0 2.5p
 let vh = v(vdd)[0] / 2
@@ -93,6 +98,7 @@ let idd_ua = -qcyc / 8e-9 * 1e6
 echo clk_to_bb_early_ps = $&tcq_early_ps
 echo idd_ua = $&idd_ua
 alterparam tdl = -20e-12
+alterparam icb = 1
 reset
 tran 0.5p 4.5n 0 2.5p
 let vh = v(vdd)[0] / 2

@@ -1,13 +1,19 @@
 * onilck block bench: div2_tspc
 * clk: a PULSE source with 30 ps edges through two kit inverters (2u/4u, 4u/8u), standing in for the
 * CML-to-CMOS buffer's output stage; q drives div8 (its next stage), qb a div8-sized inverter and wire.
-* Frequency sweep: the division is correct when q's period over 10 cycles is twice clk's (within 1 %)
-* and q swings rail to rail. Prints the highest correct frequency, and clk-to-q delays at 2 GHz (from
-* the falling clk edge, on which the cell toggles).
+* rstb (the retimed reset, active low) from a kit inverter (0.5u/1u) fed by a PWL; the load of div8's
+* reset gates and 5 fF of wire come with div8 and the wire cap.
+* Frequency sweep (rstb high from 50 ps): the division is correct when q's period over 10 cycles is
+* twice clk's (within 1 %) and q swings rail to rail. Prints the highest correct frequency, and
+* clk-to-q delays at 2 GHz (from the falling clk edge, on which the cell toggles).
+* Reset at 2 GHz: rstb low for 3 ns: held_q_max_v (q's highest level from 0.5 ns to the release: the
+* held state is q low); then the release is moved against a falling clk edge tf (the 6th, at about
+* 2.9 ns) by bisection to 1 ps: release_setup_ps = tf - (the latest rstb rise at vdd/2 after which tf
+* is still the first counted edge), release_to_q_ps = the delay from tf to q's rise at that point.
 .include benches/corners/typical.spice
 .include circuits/div2_tspc.sp
 .include circuits/div8.sp
-.param per=500p
+.param per=500p trl=50p
 .option method=trap
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -17,18 +23,29 @@ Xa1p ck1 ck0 vdd vdd sg13_lv_pmos w=4u l=0.13u
 Xa2n clk ck1 vss vss sg13_lv_nmos w=4u l=0.13u
 Xa2p clk ck1 vdd vdd sg13_lv_pmos w=8u l=0.13u
 Xwc clk vss cap_cmim w=1.103u l=1.103u
+Vrs rsrc vss PWL(0 {vdd} {trl} {vdd} {trl+20p} 0)
+Xrsn rstb rsrc vss vss sg13_lv_nmos w=0.5u l=0.13u
+Xrsp rstb rsrc vdd vdd sg13_lv_pmos w=1u l=0.13u
+Xwrs rstb vss cap_cmim w=1.773u l=1.773u
 Vdut vddd 0 {vdd}
-Xdut clk q qb vddd vss div2_tspc
+Xdut clk rstb q qb vddd vss div2_tspc
 Xwq q vss cap_cmim w=1.103u l=1.103u
 Xwb qb vss cap_cmim w=1.103u l=1.103u
-Xld q div vdd vss div8
+Xld q rstb div vdd vss div8
 Xlbn qbl qb vss vss sg13_lv_nmos w=1u l=0.13u
 Xlbp qbl qb vdd vdd sg13_lv_pmos w=2u l=0.13u
 * idle copy for the input capacitance (AC at 1 GHz, inputs at 0 V and at vdd)
 Vacclk clkq vss dc 0 ac 1
-Xcopy clkq qq qbq vdd vss div2_tspc
+Xcopy clkq vdd qq qbq vdd vss div2_tspc
 .control
 set num_threads=1
+let lo = 0
+let hi = 0
+let mid = 0
+let n = 0
+let tslo = 0
+let tqlo = 0
+let tflo = 0
 let fl = vector(14)
 let fl[0] = 2e9
 let k = 1
@@ -86,9 +103,44 @@ while k < 14
   let k = k + 1
 end
 let top_ghz = ftop / 1e9
+echo top_speed_ghz = $&top_ghz
+* ---- reset at 2 GHz: held state, then the release's set-up against the 6th falling clk edge ----
+alterparam per = 500p
+alterparam trl = 3n
+reset
+tran 2.5p 3.6n 0 2.5p
+let vh = v(vdd)[0] / 2
+meas tran qhx max v(q) from=0.5n to=2.9n
+let held_q_max_v = qhx
+echo held_q_max_v = $&held_q_max_v
+let const.lo = 2.3e-9
+let const.hi = 3.0e-9
+let const.n = 0
+while const.n < 10
+  let const.mid = (const.lo + const.hi) / 2
+  alterparam trl = $&const.mid
+  reset
+  tran 2.5p 3.8n 0 2.5p
+  let vh = v(vdd)[0] / 2
+  meas tran tf when v(clk)=$&vh fall=6
+  meas tran ts when v(rstb)=$&vh rise=1
+  meas tran tqr when v(q)=$&vh rise=1 from=2n
+  if tqr lt tf + 250e-12
+    let const.lo = const.mid
+    let const.tslo = ts
+    let const.tqlo = tqr
+    let const.tflo = tf
+  else
+    let const.hi = const.mid
+  end
+  let const.n = const.n + 1
+end
+let release_setup_ps = (const.tflo - const.tslo) * 1e12
+let release_to_q_ps = (const.tqlo - const.tflo) * 1e12
+echo release_setup_ps = $&release_setup_ps
+echo release_to_q_ps = $&release_to_q_ps
 echo tcq_rise_ps = $&tcq_rise_ps
 echo tcq_fall_ps = $&tcq_fall_ps
-echo top_speed_ghz = $&top_ghz
 echo idd_2ghz_ua = $&idd_ua
 ac lin 1 1e9 1e9
 let c_clk0 = abs(imag(i(vacclk))) / (2 * pi * 1e9) * 1e15

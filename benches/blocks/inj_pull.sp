@@ -14,22 +14,22 @@
 * pulse, the integral of its ids); lock_e_ps (e0, the stable point's offset after the rising zero
 * crossing), beta, dmax_ps (largest |d|: the most one pulse can pull, the lock range per reference
 * cycle), am_lock_pct and q_pc (interpolated at e0), inj_width_ps (at vdd/2), inj_rise_ps and
-* inj_fall_ps (20-80 %), ipk_ma (peak tail current), inj_cload_ff (the driver's charge from its
-* supply over inj's rising edge / vdd: inj's load, crowbar included, an upper bound).
+* inj_fall_ps (20-80 %), ipk_ma (peak tail current), tpd_ps (reference edge to pulse centre),
+* pg_charge_pc (pulse_gen's supply charge over one pulse, 0.4 ns before to 0.6 ns after inj's rise).
 * Trains: 10 pulses each, one every 16 free-run periods (so no frequency error), train a from the tank
 * 100 ps early (first pulse at tz + e0 + 100 ps), train b from 100 ps late. xa_ps_N, xb_ps_N: the phase
 * error after pulse N (N = 1..10; N = 0 before the first): the rising zero crossing 2 periods before
 * the next pulse against its place in lock (pulse centre - e0 - 2 periods). train_amp_a_pct,
 * train_amp_b_pct: differential peak in the cycle before the 10th pulse against the free run;
 * train_lock_e_ps: e0 minus the mean of the two trains' last errors, the lock point under a train.
-* Pulse source, the stand-in of pulse_gen's output stage: a PWL (CMOS levels, 20 ps edges, low for
-* 100 ps) plus a PULSE in series (the trains), through an rppd of about 125 ohm (8u x 3.6u) into a kit
-* inverter (PMOS 48u / NMOS 24u, ng=8: twice pulse_gen's Xx3p/Xx3n, the size inj needs for 20 to 30 ps
-* edges), whose output is inj. The driver's PMOS runs from its own source Vdrv (= vdd) to measure its
-* charge.
-* The stand-in driver was sized for the first cut of bank_inj (tail XJt 64u); the tail is now 160u
-* (pulse_gen drives it with a 300u/80u NOR stage) and this bench has not been re-run since.
-* trap, 2.5 ps maximum step. 23 transients, about 9 minutes. Other corners: swap the corner include.
+* Pulse source: pulse_gen itself (the real driver, its NOR output stage into the tail XJt), fed from a
+* reference source behind the 50-ohm rppd of the other benches: a PWL (0 V idle, one rising edge of
+* 100 ps for a scan run) plus a PULSE in series (the trains); inj_en high, div_rst low, trim code 16;
+* refd loaded with bbpd's clk input (an idle bbpd) and 3 fF of wire. The scan places the reference
+* edge so that the pulse centre lands at tz + 25k ps: the delay from the edge to the pulse centre is
+* taken as 300 ps for the first run, then as the mean measured so far (tpd); the printed e_ps are the
+* measured pulse centres.
+* trap, 2.5 ps maximum step. 23 transients. Other corners: swap the corner include.
 .include benches/corners/typical.spice
 .include circuits/coil.sp
 .include circuits/osc_core.sp
@@ -38,6 +38,8 @@
 .include circuits/dac_r2r.sp
 .include circuits/bias_beta.sp
 .include circuits/osc.sp
+.include circuits/pulse_gen.sp
+.include circuits/bbpd.sp
 .param bk=35 dk=75
 Vdd vdd 0 {vdd}
 Xbias vbn vbp vdd 0 bias_beta
@@ -58,14 +60,15 @@ Vb0 bk0 0 {vdd*(floor(bk/1)-2*floor(bk/2))}
 Xosc outp outn bk5 bk4 bk3 bk2 bk1 bk0 inj vtune vbn vdd 0 osc
 XLp outp 0 cap_cmim w=4.08u l=4.08u
 XLn outn 0 cap_cmim w=4.08u l=4.08u
-* pulse_gen stand-in
-Vpw pw 0 pwl(0 {vdd} 100n {vdd})
-Vtr pw2 pw pulse(0 0 1n 20p 20p 80p 8n)
-XRpw pw2 pwi 0 rppd w=8u l=3.6u
-XPpw inj pwi vdrv vdrv sg13_lv_pmos w=48u l=0.13u ng=8
+* pulse_gen, driven from the reference source
+Vpw pw 0 pwl(0 0 100n 0)
+Vtr pw2 pw pulse(0 0 1n 100p 100p 3.9n 8n)
+XRs pw2 ref 0 rppd w=2u l=0.4u b=0
 Vdrv vdrv 0 {vdd}
-XNpw inj pwi 0 0 sg13_lv_nmos w=24u l=0.13u ng=8
-.ic v(outp)={vdd+0.4} v(outn)={vdd-0.4}
+Xpg ref vdrv 0 vdrv 0 0 0 0 inj refd rstb vdrv 0 pulse_gen
+Xwr refd 0 cap_cmim w=1.362u l=1.362u
+Xpd refd 0 bbx bbbx vdd 0 bbpd
+.ic v(outp)={vdd+0.4} v(outn)={vdd-0.4} v(xpg.xra.n)=0 v(xpg.xrc.n)=0 v(xpg.xla.n)={vdd}
 .options method=trap
 .control
 set num_threads=1
@@ -86,7 +89,8 @@ let dvec = vector(20)
 let amvec = vector(20)
 let qvec = vector(20)
 let tpdv = vector(20)
-let tpd = 55p
+let tpd = 300p
+let ntp = 0
 let k = 0
 let tc = 0
 let t1 = 0
@@ -155,11 +159,9 @@ print tpk_ps
 let const.k = 0
 while const.k < const.nk
   let const.tc = const.tzc + const.k*25p - const.tpd
-  let const.t1 = const.tc - 60p
-  let const.t2 = const.tc - 40p
-  let const.t3 = const.tc + 40p
-  let const.t4 = const.tc + 60p
-  alter @vpw[pwl] = [ 0 $&vv $&t1 $&vv $&t2 0 $&t3 0 $&t4 $&vv 100n $&vv ]
+  let const.t1 = const.tc - 50p
+  let const.t2 = const.tc + 50p
+  alter @vpw[pwl] = [ 0 0 $&t1 0 $&t2 $&vv 100n $&vv ]
   tran 2.5p 14n 0 2.5p
   let vd = v(outp) - v(outn)
   let const.tlo = const.tzc - const.per
@@ -168,6 +170,8 @@ while const.k < const.nk
   meas tran tlate when vd=0 rise=26
   let const.evec[const.k] = (tir + tif)/2 - const.tzc
   let const.tpdv[const.k] = (tir + tif)/2 - const.tc
+  let const.ntp = const.ntp + 1
+  let const.tpd = mean(const.tpdv[0,const.k])
   let const.dvec[const.k] = tlate - const.trefc
   let const.tp1 = tif + 30p
   let const.tp2 = const.tp1 + const.per
@@ -182,10 +186,10 @@ while const.k < const.nk
     meas tran t80 when v(inj)=$&hi80 rise=1 from=$&tlo
     meas tran f80 when v(inj)=$&hi80 fall=1 from=$&tlo
     meas tran f20 when v(inj)=$&lo20 fall=1 from=$&tlo
-    let const.t3 = tir - 60p
-    let const.t4 = tir + 60p
+    let const.t3 = tir - 400p
+    let const.t4 = tir + 600p
     meas tran qdrv integ i(vdrv) from=$&t3 to=$&t4
-    let const.inj_cload_ff = -1e15*qdrv/const.vv
+    let const.inj_cload_ff = -1e12*qdrv
     meas tran ipk max @n.xosc.xbank.xjt.nsg13_lv_nmos[ids] from=$&t1 to=$&t2
     let const.inj_width_ps = (tif - tir)*1e12
     let const.inj_rise_ps = (t80 - t20)*1e12
@@ -229,6 +233,8 @@ while const.k < const.nk
 end
 let const.lock_e_ps = const.lock_e*1e12
 let const.tpd = mean(const.tpdv)
+let tpd_ps = const.tpd*1e12
+print tpd_ps
 print lock_e_ps
 print beta
 print dmax_ps
@@ -238,21 +244,23 @@ print inj_width_ps
 print inj_rise_ps
 print inj_fall_ps
 print ipk_ma
-print inj_cload_ff
+let pg_charge_pc = const.inj_cload_ff
+print pg_charge_pc
 * ---- trains: 10 pulses each, one every 16 free-run periods (8.02 ns at typical, no frequency
 * error), train a from the tank 100 ps early (x_0 = -100 ps), train b from 100 ps late ----
 let const.nvv = -const.vv
-alter @vpw[pwl] = [ 0 $&vv 100n $&vv ]
+alter @vpw[pwl] = [ 0 0 100n 0 ]
 let const.tper = 16*const.per
 let const.train_period_ps = const.tper*1e12
 let const.tr = 0
 while const.tr < 2
   if const.tr = 0
-    let const.tdtr = const.tzc + const.lock_e + 100p - const.tpd - 60p
+    let const.tdtr = const.tzc + const.lock_e + 100p - const.tpd - 50p
   else
-    let const.tdtr = const.tzc + const.lock_e - 100p - const.tpd - 60p + const.per
+    let const.tdtr = const.tzc + const.lock_e - 100p - const.tpd - 50p + const.per
   end
-  alter @vtr[pulse] = [ 0 $&nvv $&tdtr 20p 20p 80p $&tper ]
+  let const.pw0 = const.tper/2 - 100p
+  alter @vtr[pulse] = [ 0 $&vv $&tdtr 100p 100p $&pw0 $&tper ]
   tran 2.5p 100n 0 2.5p
   let vd = v(outp) - v(outn)
   let const.tlo = const.tzc - const.per

@@ -1,97 +1,300 @@
 * onilck block bench: pulse_gen
-* ref: 125 MHz PWL with 100 ps edges through a 50-ohm rppd (the off-chip source impedance).
-* inj: loaded with what it drives in bank_inj: the injection tail XJt (sg13_lv_nmos 160u/0.13u ng=80,
+* ref: 125 MHz PULSE with 100 ps edges through a 50-ohm rppd (the off-chip source impedance).
+* inj: loaded with what it drives in bank_inj: the injection tail XJt (sg13_lv_nmos 144u/0.13u ng=72,
 * gate inj, source vss, drain js) under the pair device XJp (200u/0.13u ng=100, gate vdd, drain on the
-* vdd-level node tank, source js) as in the cell, js's 3 fF and inj's 3 fF of wire (cap_cmim (sized to the estimate)); the
-* tail current comes from Vtank, not from the block's supply. refd: loaded with the detector (bbpd) and
-* 3 fF of wire. inj_en from a kit inverter, high for three reference cycles, then low for one (no pulse
-* may appear).
-* Prints: inj's peak in the third pulse, pulse width at vdd/2, delay ref->inj rise and to the pulse
-* centre, 10-90 % edges, refd delay (total and per stage), the mean supply current, and the charge
-* the third pulse draws through the tail from the tank node (q_pc, the integral of Vtank's current
-* from 0.1 ns before to 0.6 ns after the reference edge).
+* vdd-level node tank, source js) as in the cell, js's 3 fF and inj's 3 fF of wire (cap_cmim sized to
+* the estimate); the tail current comes from Vtank, not from the block's supply. refd: loaded with the
+* detector (bbpd) and 3 fF of wire. div_rstb: loaded with the divider's reset gates (div2_tspc's 2u
+* NMOS and 1u PMOS, div8's three 1u PMOS, as idle gates) and 5 fF of wire.
+* inj_en, div_rst and the trim code z4..z0 each from a kit inverter (0.5u/1u) fed by a PWL or a
+* level, as the logic's outputs would drive them.
+* inj_en (the skip test): high, then low from 0.1 ns after the third rising ref edge, high again from
+* 0.5 ns after the fourth, low from 0.5 ns after the fifth, high from 0.1 ns after the sixth (each time
+* at the source; the port's crossing is printed). Each change acts on the next rising edge as a whole
+* pulse or none: pulses 1-3, 5 and 7 whole, 4 and 6 absent.
+* div_rst: high from 0.1 ns after the first rising edge, low from 0.5 ns after the third: div_rstb
+* falls after the second rising edge and rises after the fourth (a full cycle of set-up either way).
+* Prints: for the first pulse (inj_en high): inj's peak, width at vdd/2, delay ref->inj rise and to
+* the pulse centre, 10-90 % edges, the charge the pulse draws through the tail from the tank node (q_pc);
+* for each pulse k = 1..7 its peak (pk_k_v) and width (w_k_ps, 0 when below vdd/2); skip_ok (1 when
+* pulses 1-3, 5, 7 are within 2 ps of pulse 1's width and 2 % of its peak and 4, 6 peak under 50 mV);
+* refd's delay per q stage; div_rstb's fall and rise after their ref edges and its rising edge (10-90 %);
+* the mean supply current over pulse 1's cycle; the input capacitance of ref, inj_en and div_rst as the
+* charge their drivers deliver over a rising edge over vdd (through 0 V probes).
+* Trim sweep: codes 0..31, one short run each, refd's first edge after the operating point (which comes
+* a few ps earlier than the later edges, by the same amount at every code): refd_code_K_ps; step_mean_ps
+* (code 0 to 31 over 31), step_min_ps, step_max_ps, monotone (1 when every step is above 0). Then
+* runs to the second edge at codes 0 and 31 and the main run at 16 give refd's steady delay:
+* refd_c0_ps, refd_c16_ps (the main run's second edge), refd_c31_ps, range_below_c16_ps,
+* range_above_c16_ps, first_edge_offset_ps (steady minus first edge, at code 16).: refd_code_K_ps; refd_c0_ps,
+* refd_c16_ps, refd_c31_ps, step_mean_ps (code 0 to 31 over 31), step_min_ps, step_max_ps and
+* monotone (1 when every step is above 0).
 .include benches/corners/typical.spice
 .include circuits/pulse_gen.sp
 .include circuits/bbpd.sp
+.param code=16
 .option method=trap
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vtank tank vss {vdd}
 Vsrc src vss PULSE(0 {vdd} 1n 100p 100p 3.9n 8n)
-Xrs src ref vss rppd w=2u l=0.4u b=0
-* inj_en: a kit inverter from a PWL (low in the fourth cycle)
-Ven enb vss PWL(0 0 24.5n 0 24.6n {vdd})
-Xenn en enb vss vss sg13_lv_nmos w=0.5u l=0.13u
-Xenp en enb vdd vdd sg13_lv_pmos w=1u l=0.13u
+Xrs src refs vss rppd w=2u l=0.4u b=0
+* current probes (0 V) at the three logic-level inputs, for their input charge
+Vpref refs ref 0
+* inj_en and div_rst: kit inverters from PWLs (the PWL is the inverse of the port)
+Ven enb vss PWL(0 0 17.125n 0 17.145n {vdd} 25.525n {vdd} 25.545n 0 33.525n 0 33.545n {vdd} 41.125n {vdd} 41.145n 0)
+Xenn ens enb vss vss sg13_lv_nmos w=0.5u l=0.13u
+Xenp ens enb vdd vdd sg13_lv_pmos w=1u l=0.13u
+Vpen ens en 0
+Vrs rsb vss PWL(0 {vdd} 1.125n {vdd} 1.145n 0 17.525n 0 17.545n {vdd})
+Xrsn drsts rsb vss vss sg13_lv_nmos w=0.5u l=0.13u
+Xrsp drsts rsb vdd vdd sg13_lv_pmos w=1u l=0.13u
+Vprs drsts drst 0
+* the trim code: z_k = NOT(zb_k)
+Vzb4 zb4 vss {vdd*(1-floor(code/16)+2*floor(code/32))}
+Vzb3 zb3 vss {vdd*(1-floor(code/8)+2*floor(code/16))}
+Vzb2 zb2 vss {vdd*(1-floor(code/4)+2*floor(code/8))}
+Vzb1 zb1 vss {vdd*(1-floor(code/2)+2*floor(code/4))}
+Vzb0 zb0 vss {vdd*(1-floor(code/1)+2*floor(code/2))}
+Xz4n z4 zb4 vss vss sg13_lv_nmos w=0.5u l=0.13u
+Xz4p z4 zb4 vdd vdd sg13_lv_pmos w=1u l=0.13u
+Xz3n z3 zb3 vss vss sg13_lv_nmos w=0.5u l=0.13u
+Xz3p z3 zb3 vdd vdd sg13_lv_pmos w=1u l=0.13u
+Xz2n z2 zb2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+Xz2p z2 zb2 vdd vdd sg13_lv_pmos w=1u l=0.13u
+Xz1n z1 zb1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+Xz1p z1 zb1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+Xz0n z0 zb0 vss vss sg13_lv_nmos w=0.5u l=0.13u
+Xz0p z0 zb0 vdd vdd sg13_lv_pmos w=1u l=0.13u
 Vdut vddd 0 {vdd}
-Xdut ref en inj refd vddd vss pulse_gen
+Xdut ref en drst z4 z3 z2 z1 z0 inj refd rstb vddd vss pulse_gen
 * loads
-Xjt js inj vss vss sg13_lv_nmos w=160u l=0.13u ng=80
+Xjt js inj vss vss sg13_lv_nmos w=144u l=0.13u ng=72
 Xjp tank vdd js vss sg13_lv_nmos w=200u l=0.13u ng=100
 Xwj js vss cap_cmim w=1.362u l=1.362u
 Xwi inj vss cap_cmim w=1.362u l=1.362u
 Xwr refd vss cap_cmim w=1.362u l=1.362u
 Xpd refd vss bbx bbbx vdd vss bbpd
-* idle copy for the input capacitance (AC at 1 GHz, inputs at 0 V and at vdd)
-Vacref refq vss dc 0 ac 1
-Vacinj_en inj_enq vss dc 0 ac 1
-Xcopy refq inj_enq injq refdq vdd vss pulse_gen
+Xlrn vss rstb vss vss sg13_lv_nmos w=2u l=0.13u
+Xlrp vdd rstb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4
+Xwrs rstb vss cap_cmim w=1.773u l=1.773u
+* the latches start as if div_rst and inj_en had long been low and high (div_rstb high, en high)
+.ic v(xdut.xra.n)=0 v(xdut.xrc.n)=0 v(xdut.xla.n)={vdd}
 .control
 set num_threads=1
-tran 1p 33n 0 2.5p
+let nc = 32
+let rc = vector(32)
+let rs = vector(2)
+let r0 = 0
+let r31 = 0
+let r16f = 0
+let k = 0
+* ---- the trim sweep: one short run a code, refd's first edge ----
+let const.k = 0
+while const.k < 32
+  alterparam code = $&const.k
+  reset
+  tran 2.5p 3.3n 0 2.5p
+  let vh = v(vdd)[0] / 2
+  meas tran tref when v(ref)=$&vh rise=1
+  meas tran trefd when v(refd)=$&vh rise=1
+  let const.rc[const.k] = (trefd - tref) * 1e12
+  let dd = const.rc[const.k]
+  let kk = const.k
+  echo refd_code_$&kk""_ps = $&dd
+  let const.k = const.k + 1
+end
+let smin = 1e9
+let smax = -1e9
+let k = 1
+while k < 32
+  let s = const.rc[k] - const.rc[k - 1]
+  if s lt smin
+    let smin = s
+  end
+  if s gt smax
+    let smax = s
+  end
+  let k = k + 1
+end
+let r0f = const.rc[0]
+let const.r16f = const.rc[16]
+let r31f = const.rc[31]
+let smean = (r31f - r0f) / 31
+let mono = smin gt 0
+echo step_mean_ps = $&smean
+echo step_min_ps = $&smin
+echo step_max_ps = $&smax
+echo monotone = $&mono
+* steady delay (second edge) at codes 0 and 31
+let const.k = 0
+while const.k < 2
+  let cc = 31 * const.k
+  alterparam code = $&cc
+  reset
+  tran 2.5p 11.3n 0 2.5p
+  let vh = v(vdd)[0] / 2
+  meas tran tref when v(ref)=$&vh rise=2
+  meas tran trefd when v(refd)=$&vh rise=2
+  let const.rs[const.k] = (trefd - tref) * 1e12
+  let const.k = const.k + 1
+end
+let const.r0 = const.rs[0]
+let const.r31 = const.rs[1]
+* ---- the main run at code 16: pulses, the skip, the reset retiming ----
+alterparam code = 16
+reset
+tran 2.5p 50.5n 0 2.5p
 let vh = v(vdd)[0] / 2
-let v10 = v(vdd)[0] * 0.1
-let v90 = v(vdd)[0] * 0.9
-meas tran tref when v(ref)=$&vh rise=3
-meas tran tinr when v(inj)=$&vh rise=3
-meas tran tinf when v(inj)=$&vh fall=3
-meas tran tr10 when v(inj)=$&v10 rise=3
-meas tran tr90 when v(inj)=$&v90 rise=3
-meas tran tf90 when v(inj)=$&v90 fall=3
-meas tran tf10 when v(inj)=$&v10 fall=3
-meas tran trefd when v(refd)=$&vh rise=3
-meas tran tq2 when v(xdut.q2)=$&vh rise=3
-meas tran tq4 when v(xdut.q4)=$&vh rise=3
-meas tran vpk max v(inj) from=17n to=18n
-meas tran vmaxoff max v(inj) from=28.6n to=33n
-meas tran vmaxfall max v(inj) from=21n to=24.5n
-meas tran iavg avg i(vdut) from=9n to=17n
-meas tran qt integ i(vtank) from=16.9n to=17.6n
+let vv = v(vdd)[0]
+let v10 = vv * 0.1
+let v90 = vv * 0.9
+meas tran tref when v(ref)=$&vh rise=1
+meas tran vpk max v(inj) from=0.9n to=1.9n
+meas tran tinr when v(inj)=$&vh rise=1
+meas tran tinf when v(inj)=$&vh fall=1
+meas tran tr10 when v(inj)=$&v10 rise=1
+meas tran tr90 when v(inj)=$&v90 rise=1
+meas tran tf90 when v(inj)=$&v90 fall=1
+meas tran tf10 when v(inj)=$&v10 fall=1
+meas tran trefd when v(refd)=$&vh rise=1
+meas tran tref2 when v(ref)=$&vh rise=2
+meas tran trefd2 when v(refd)=$&vh rise=2
+meas tran tq2 when v(xdut.q2)=$&vh rise=2
+meas tran tq4 when v(xdut.q4)=$&vh rise=2
+meas tran iavg avg i(vdut) from=0.9n to=8.9n
+meas tran qt integ i(vtank) from=0.9n to=1.6n
+meas tran vmaxfall max v(inj) from=5n to=8.5n
 let width_ps = (tinf - tinr) * 1e12
 let delay_ps = (tinr - tref) * 1e12
 let centre_ps = ((tinr + tinf) / 2 - tref) * 1e12
 let rise_ps = (tr90 - tr10) * 1e12
 let fall_ps = (tf10 - tf90) * 1e12
-let refd_ps = (trefd - tref) * 1e12
+let refd_ps = (trefd2 - tref2) * 1e12
+let r16 = refd_ps
+let rlo = r16 - const.r0
+let rhi = const.r31 - r16
+let foff = r16 - const.r16f
+let r0v = const.r0
+let r31v = const.r31
+echo refd_c0_ps = $&r0v
+echo refd_c16_ps = $&r16
+echo refd_c31_ps = $&r31v
+echo range_below_c16_ps = $&rlo
+echo range_above_c16_ps = $&rhi
+echo first_edge_offset_ps = $&foff
 let stage_ps = (tq4 - tq2) / 2 * 1e12
 let idd_ua = -iavg * 1e6
 let q_pc = -qt * 1e12
-let off_v = vmaxoff
-let fall_edge_v = vmaxfall
 echo inj_peak_v = $&vpk
 echo pulse_width_ps = $&width_ps
 echo pulse_delay_ps = $&delay_ps
 echo pulse_centre_ps = $&centre_ps
 echo inj_rise_ps = $&rise_ps
 echo inj_fall_ps = $&fall_ps
-echo refd_delay_ps = $&refd_ps
 echo refd_stage_ps = $&stage_ps
-echo inj_disabled_max_v = $&off_v
-echo inj_at_ref_fall_max_v = $&fall_edge_v
+echo inj_at_ref_fall_max_v = $&vmaxfall
 echo idd_ua = $&idd_ua
 echo q_pc = $&q_pc
-ac lin 1 1e9 1e9
-let c_ref0 = abs(imag(i(vacref))) / (2 * pi * 1e9) * 1e15
-echo cin_ref_low_ff = $&c_ref0
-let c_inj_en0 = abs(imag(i(vacinj_en))) / (2 * pi * 1e9) * 1e15
-echo cin_inj_en_low_ff = $&c_inj_en0
-alter vacref dc = 1.2
-alter vacinj_en dc = 1.2
-ac lin 1 1e9 1e9
-let c_ref1 = abs(imag(i(vacref))) / (2 * pi * 1e9) * 1e15
-echo cin_ref_high_ff = $&c_ref1
-let c_inj_en1 = abs(imag(i(vacinj_en))) / (2 * pi * 1e9) * 1e15
-echo cin_inj_en_high_ff = $&c_inj_en1
+* every pulse: peak and width, in the 1 ns after its ref edge
+let pk = vector(7)
+let wd = vector(7)
+let k = 0
+while k < 7
+  let ta = 0.9e-9 + k * 8e-9
+  let tb = ta + 1e-9
+  meas tran pkk max v(inj) from=$&ta to=$&tb
+  let pk[k] = pkk
+  let wd[k] = 0
+  if pkk gt vh
+    meas tran ta1 when v(inj)=$&vh rise=1 from=$&ta
+    meas tran tb1 when v(inj)=$&vh fall=1 from=$&ta
+    let wd[k] = (tb1 - ta1) * 1e12
+  end
+  let kk = k + 1
+  let pv = pk[k]
+  let wv = wd[k]
+  echo pk_$&kk""_v = $&pv
+  echo w_$&kk""_ps = $&wv
+  let k = k + 1
+end
+let ok = 1
+let k = 0
+while k < 7
+  if k eq 3
+    if pk[k] gt 0.05
+      let ok = 0
+    end
+  else
+    if k eq 5
+      if pk[k] gt 0.05
+        let ok = 0
+      end
+    else
+      if abs(wd[k] - wd[0]) gt 2
+        let ok = 0
+      end
+      if abs(pk[k] - pk[0]) gt 0.02 * pk[0]
+        let ok = 0
+      end
+    end
+  end
+  let k = k + 1
+end
+echo skip_ok = $&ok
+* the inj_en changes at the port against their ref edges
+meas tran te1 when v(en)=$&vh fall=1
+meas tran te2 when v(en)=$&vh rise=1
+meas tran te3 when v(en)=$&vh fall=2
+meas tran te4 when v(en)=$&vh rise=2
+meas tran tr3 when v(ref)=$&vh rise=3
+meas tran tr4 when v(ref)=$&vh rise=4
+meas tran tr5 when v(ref)=$&vh rise=5
+meas tran tr6 when v(ref)=$&vh rise=6
+let e1 = (te1 - tr3) * 1e12
+let e2 = (te2 - tr4) * 1e12
+let e3 = (te3 - tr5) * 1e12
+let e4 = (te4 - tr6) * 1e12
+echo inj_en_change_3_ps = $&e1
+echo inj_en_change_4_ps = $&e2
+echo inj_en_change_5_ps = $&e3
+echo inj_en_change_6_ps = $&e4
+* div_rst's retiming: changes at the port, div_rstb's edges after their ref edges
+meas tran tdr1 when v(drst)=$&vh rise=1
+meas tran tdr2 when v(drst)=$&vh fall=1
+meas tran tr1 when v(ref)=$&vh rise=1
+meas tran tr2 when v(ref)=$&vh rise=2
+meas tran tsf when v(rstb)=$&vh fall=1 from=1.5n
+meas tran tsr when v(rstb)=$&vh rise=1 from=$&tsf
+meas tran rs10 when v(rstb)=$&v10 rise=1 from=$&tsf
+meas tran rs90 when v(rstb)=$&v90 rise=1 from=$&tsf
+let c1 = (tdr1 - tr1) * 1e12
+let c2 = (tdr2 - tr3) * 1e12
+let a1 = (tsf - tr2) * 1e12
+let a2 = (tsr - tr4) * 1e12
+let a3 = (rs90 - rs10) * 1e12
+echo div_rst_rise_after_ref_ps = $&c1
+echo div_rst_fall_after_ref_ps = $&c2
+echo div_rstb_fall_after_ref_ps = $&a1
+echo div_rstb_rise_after_ref_ps = $&a2
+echo div_rstb_rise_edge_ps = $&a3
+* input charge over one rising edge at each input (C = Q / vdd, the driver's view, large signal)
+let t1 = tr1 - 0.2e-9
+let t2 = tr1 + 0.4e-9
+meas tran qref integ i(vpref) from=$&t1 to=$&t2
+let t1 = tdr1 - 0.1e-9
+let t2 = tdr1 + 0.2e-9
+meas tran qrs integ i(vprs) from=$&t1 to=$&t2
+meas tran tie when v(en)=$&vh rise=1
+let t1 = tie - 0.1e-9
+let t2 = tie + 0.2e-9
+meas tran qen integ i(vpen) from=$&t1 to=$&t2
+let c_ref = qref / vv * 1e15
+let c_rst = qrs / vv * 1e15
+let c_en = qen / vv * 1e15
+echo cin_ref_ff = $&c_ref
+echo cin_div_rst_ff = $&c_rst
+echo cin_inj_en_ff = $&c_en
 quit
 .endc
 .end

@@ -1,18 +1,13 @@
 #!/usr/bin/env bash
 # Builds what the closed-loop decks need for d_cosim (Icarus through ngspice's ivlng shim) into
-# build/cosim/: build/cosim/loop_logic.vvp from rtl/drift_track.sv and benches/cosim/loop_logic.sv.
-# Run from the project root. The drift tracker's threshold, fractional bits and sign are build-time
-# parameters:
-#   K=4 F=4 SIGN=1 bash benches/cosim/build.sh
-# (SIGN is BB_HIGH_LOWERS_CODE: 1 = an early decision lowers the DAC code.) The bank code and the
-# initial DAC code are run-time presets, passed as plusargs in the deck's sim_args.
+# build/cosim/: build/cosim/loop_logic.vvp from the logic (rtl/onilck_ctrl.sv and its blocks) and
+# the wrapper benches/cosim/loop_logic.sv. Run from the project root:
+#   bash benches/cosim/build.sh
+# The preset codes and gains are run-time plusargs in the deck's sim_args (the wrapper's header).
 #
 # The .vvp must be compiled by the Icarus whose libvvp ngspice's ivlng shim loads (libvvp.so in
 # ngspice's library folder, found through `ngspice`'s prefix): IVERILOG overrides the compiler.
 set -euo pipefail
-K=${K:-4}
-F=${F:-4}
-SIGN=${SIGN:-1}
 out=build/cosim
 mkdir -p "$out"
 if [ -z "${IVERILOG:-}" ]; then
@@ -20,9 +15,10 @@ if [ -z "${IVERILOG:-}" ]; then
   if [ -x "$prefix/bin/iverilog" ]; then IVERILOG=$prefix/bin/iverilog; else IVERILOG=iverilog; fi
 fi
 command -v "$IVERILOG" >/dev/null || { echo "build.sh: iverilog not found" >&2; exit 1; }
-"$IVERILOG" -g2012 -Wall -s loop_logic -P"loop_logic.K=$K" -P"loop_logic.F=$F" \
-  -P"loop_logic.BB_HIGH_LOWERS_CODE=$SIGN" \
-  -o "$out/loop_logic.vvp" rtl/drift_track.sv benches/cosim/loop_logic.sv
+rtl="rtl/sync2.sv rtl/freq_count.sv rtl/bank_search.sv rtl/drift_track.sv rtl/zero_cal.sv
+     rtl/lock_detect.sv rtl/ref_loss.sv rtl/ctrl_regs.sv rtl/ctrl_seq.sv rtl/onilck_ctrl.sv"
+# shellcheck disable=SC2086
+"$IVERILOG" -g2012 -Wall -s loop_logic -o "$out/loop_logic.vvp" $rtl benches/cosim/loop_logic.sv
 # The vvp's version must be the one of the libvvp that ivlng loads (else ngspice reports "VVP input
 # file X can not be run with run time version Y" and the logic never runs).
 libvvp=$(dirname "$(dirname "$(command -v ngspice)")")/lib/ngspice/libvvp.so
@@ -34,4 +30,4 @@ if [ -f "$libvvp" ]; then
     exit 1
   fi
 fi
-echo "built $out/loop_logic.vvp (K=$K, F=$F, BB_HIGH_LOWERS_CODE=$SIGN) with $("$IVERILOG" -V 2>&1 | head -1)"
+echo "built $out/loop_logic.vvp (onilck_ctrl) with $("$IVERILOG" -V 2>&1 | head -1)"

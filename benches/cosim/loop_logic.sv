@@ -1,60 +1,96 @@
-// loop_logic: the logic that acts during a closed-loop ngspice run, wrapped for d_cosim (Icarus,
+// loop_logic: onilck_ctrl (rtl/onilck_ctrl.sv) wrapped for ngspice's d_cosim (Icarus,
 // simulation="ivlng"). One input vector and one output vector, bits MSB first as d_cosim maps them:
 //
-//   in_bits[2:0]   = {clk, bb, rst_n}                 -> instance inputs  [ clk bb rst_n ]
-//   out_bits[13:0] = {dac[6:0], bank[5:0], inj_en}    -> instance outputs [ d6 .. d0 b5 .. b0 inj_en ]
+//   in_bits[3:0]   = {clk, div, bb, rst_n}                          -> instance inputs [clk div bb rst]
+//   out_bits[19:0] = {dac[6:0], bank[5:0], ztrim[4:0], inj_en, div_rst}
 //
-// clk is the reference (125 MHz), bb the bang-bang decision (1 = divided output early), rst_n the
-// active-low reset. The bank code, the initial DAC code and inj_en are presets, read from plusargs
-// in d_cosim's sim_args (which reach the vvp: sim_args = ["build/cosim/loop_logic.vvp" "+bank=33"
-// "+dac_init=66"]). A missing plusarg leaves the parameter's default. "+hold=1" freezes the drift
-// tracker (open loop: for finding the detector's threshold delay at a known code). The drift
-// tracker's threshold K, its fractional bits F and its sign are parameters, set at build time
-// (benches/cosim/build.sh, iverilog -P).
+// The transistor loop run starts in drift tracking from preset codes, read from plusargs in
+// d_cosim's sim_args: +bank=N +dac=N +ztrim=N (defaults 32, 64, 16), +dac_frac=N (the tracker's
+// fractional code in 1/2^F LSB, F = 8, default 0: onilck_ctrl's register DAC_FRAC, which track_start
+// takes with DAC into the tracker's code), +gain_med=N and +gain_slow=N
+// (the register values of GAIN_MED and GAIN_SLOW; the first 256 cycles of tracking use GAIN_MED),
+// +hold=1 (the DAC held at the preset: CTRL.dac_ovr), +inj_en=0 (injection off: CTRL.inj_off).
+// +dac_init=N is taken as +dac=N.
 //
-// This wrapper is a bench file (it reads plusargs in an initial block); the synthesisable logic is
-// rtl/drift_track.sv.
+// How the presets arrive: the deck gives rst_n a short high at 20 ps, low at 50 ps and high again
+// at 110 ps, before the reference's first edge. At rst_n's rise this bench wrapper writes the
+// registers through onilck_ctrl's register port with clock pulses of its own, 1 ps apart (BANK,
+// DAC, DAC_FRAC, ZTRIM, GAIN_MED, GAIN_SLOW, then CTRL with track_start), and then hands the clock over to
+// the reference (clk is low then, so no edge is lost or added). The command acts at the first
+// rising clk edge: from that edge the outputs show the presets with inj_en = 1, and div_rst (high
+// from reset) falls there; the analog releases the divider at the next edge. d_cosim passes output
+// changes on at the logic's next input event, which the reset edges and the first clk edge give.
+// The wrapper only drives the register port and selects the clock during those pulses; the
+// product is onilck_ctrl unchanged.
 
 `timescale 1ps / 1ps
 
-module loop_logic #(
-    parameter int K                   = 4,
-    parameter bit BB_HIGH_LOWERS_CODE = 1'b1,
-    parameter int F                   = 4,
-    parameter int BANK                = 32,
-    parameter int DAC_INIT            = 64,
-    parameter int INJ_EN              = 1
-) (
-    input  logic [2:0]  in_bits,
-    output logic [13:0] out_bits
+module loop_logic (
+    input  logic [3:0]  in_bits,
+    output logic [19:0] out_bits
 );
-
-  logic       clk, bb, rst_n;
-  logic [6:0] dac;
-  logic [6:0] dac_init;
+  logic       clk, div, bb, rst_n;
+  logic       clk_i, sclk, own;
+  logic       reg_we;
+  logic [4:0] reg_addr;
+  logic [7:0] reg_wdata;
+  logic [7:0] reg_rdata;
   logic [5:0] bank;
-  logic       inj_en;
-  logic       hold;
+  logic [6:0] dac;
+  logic [4:0] ztrim;
+  logic       inj_en, div_rst, locked, ref_lost, cal_fail;
+  int         p_bank, p_dac, p_frac, p_ztrim, p_med, p_slow, p_hold, p_inj;
 
-  assign {clk, bb, rst_n} = in_bits;
+  assign {clk, div, bb, rst_n} = in_bits;
+  assign clk_i = own ? sclk : clk;
 
   initial begin : presets
-    int value;  // verilator lint_off UNUSEDSIGNAL
-    bank     = 6'(BANK);
-    dac_init = 7'(DAC_INIT);
-    inj_en   = 1'(INJ_EN);
-    hold     = 1'b0;
-    if ($value$plusargs("bank=%d", value)) bank = 6'(value);
-    if ($value$plusargs("dac_init=%d", value)) dac_init = 7'(value);
-    if ($value$plusargs("inj_en=%d", value)) inj_en = 1'(value);
-    if ($value$plusargs("hold=%d", value)) hold = 1'(value);
-    $display("loop_logic: bank=%0d dac_init=%0d inj_en=%0d hold=%0d K=%0d F=%0d", bank, dac_init,
-             inj_en, hold, K, F);
+    own = 1'b0;
+    sclk = 1'b0;
+    reg_we = 1'b0;
+    reg_addr = 5'h00;
+    reg_wdata = 8'h00;
+    p_bank = 32; p_dac = 64; p_frac = 0; p_ztrim = 16; p_med = 8'h24; p_slow = 8'h50; p_hold = 0; p_inj = 1;
+    void'($value$plusargs("bank=%d", p_bank));
+    void'($value$plusargs("dac_init=%d", p_dac));
+    void'($value$plusargs("dac=%d", p_dac));
+    void'($value$plusargs("dac_frac=%d", p_frac));
+    void'($value$plusargs("ztrim=%d", p_ztrim));
+    void'($value$plusargs("gain_med=%d", p_med));
+    void'($value$plusargs("gain_slow=%d", p_slow));
+    void'($value$plusargs("hold=%d", p_hold));
+    void'($value$plusargs("inj_en=%d", p_inj));
+    $display("loop_logic: bank=%0d dac=%0d dac_frac=%0d ztrim=%0d gain_med=0x%02x gain_slow=0x%02x hold=%0d inj_en=%0d",
+             p_bank, p_dac, p_frac, p_ztrim, p_med, p_slow, p_hold, p_inj);
   end
 
-  drift_track #(.K(K), .BB_HIGH_LOWERS_CODE(BB_HIGH_LOWERS_CODE), .F(F)) u_drift (
-      .clk(clk), .rst_n(rst_n), .bb(bb), .hold(hold), .dac_init(dac_init), .dac(dac));
+  task automatic pulse_write(input logic [4:0] addr, input logic [7:0] data);
+    reg_we = 1'b1;
+    reg_addr = addr;
+    reg_wdata = data;
+    #1 sclk = 1'b1;
+    #1 sclk = 1'b0;
+    reg_we = 1'b0;
+  endtask
 
-  assign out_bits = {dac, bank, inj_en};
+  always @(posedge rst_n) begin : write_presets
+    own = 1'b1;
+    pulse_write(5'h01, 8'(p_bank));
+    pulse_write(5'h02, 8'(p_dac));
+    pulse_write(5'h10, 8'(p_frac));
+    pulse_write(5'h03, 8'(p_ztrim));
+    pulse_write(5'h06, 8'(p_med));
+    pulse_write(5'h07, 8'(p_slow));
+    // CTRL: seq_en, zcal_en, dac_ovr if held, inj_off if off, track_start
+    pulse_write(5'h00, 8'h43 | (p_hold != 0 ? 8'h08 : 8'h00) | (p_inj == 0 ? 8'h20 : 8'h00));
+    own = 1'b0;
+  end
+
+  onilck_ctrl u_ctrl (
+      .clk(clk_i), .rst_n(rst_n), .div(div), .bb(bb), .bank(bank), .dac(dac), .ztrim(ztrim),
+      .inj_en(inj_en), .div_rst(div_rst), .locked(locked), .ref_lost(ref_lost), .cal_fail(cal_fail),
+      .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata));
+
+  assign out_bits = {dac, bank, ztrim, inj_en, div_rst};
 
 endmodule

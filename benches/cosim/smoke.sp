@@ -1,31 +1,42 @@
-* smoke: d_cosim plumbing check of build/cosim/loop_logic.vvp (Icarus through ngspice's ivlng).
-* A 125 MHz clock, bb held high for 600 ns then low, reset released at 20 ns; presets by plusargs
-* bank=33, dac_init=66. Prints the DAC code at fixed times and the bank and inj_en bits as
-* `name = value`. Expected with K = 4, F = 4 (tests/test_rtl_cosim.py): code 66 from reset; while bb
-* is high the code falls by 1/16 LSB every 4 clocks (dac dithers between two values), and 64
-* decisions after reset the code is 65 exactly (dac = 65 at 560 ns); after bb falls the code climbs
-* back and is 66 exactly at 1185 ns.
+* smoke: d_cosim plumbing check of build/cosim/loop_logic.vvp (onilck_ctrl in Icarus through
+* ngspice's ivlng). A 125 MHz clock from 1 ns, div at 125 MHz 1.3 ns after it, bb high until 600 ns
+* then low, rst_n as the loop deck gives it (high at 20 ps, low at 50 ps, high at 110 ps); presets by
+* plusargs bank=33, dac=66, ztrim=20. Prints the codes at fixed times as `name = value`. Expected
+* (tests/test_rtl_cosim.py): the reset outputs (div_rst high, inj_en low) at 1.5 ns; the outputs of
+* the first edge (1 ns), which d_cosim hands over at the next input event (div at 2.3 ns): at 3 ns
+* bank 33, DAC 66, ztrim 20, inj_en high, div_rst low. Tracking starts in
+* GAIN_MED (0x24: 1/16 LSB each 4 net decisions): the 64th decision bb = 1 (the edge at 513 ns)
+* makes the code 65 exactly (dac = 65 at 530 ns); after bb falls the code climbs back and is 66
+* exactly at the edge of 1185 ns (dac = 66 at 1200 ns).
 * Run from the project root after `bash benches/cosim/build.sh`: ngspice -b benches/cosim/smoke.sp
 vclk clk 0 PULSE(0 1.2 1n 20p 20p 3.98n 8n)
+vdiv div 0 PULSE(0 1.2 2.3n 20p 20p 3.98n 8n)
 vbb bb 0 PWL(0 1.2 600n 1.2 600.02n 0)
-vrst rst 0 PWL(0 0 20n 0 20.02n 1.2)
+vrst rst 0 PWL(0 0 20p 0 30p 1.2 50p 1.2 60p 0 100p 0 110p 1.2)
 .model abr adc_bridge(in_low=0.6 in_high=0.6 rise_delay=10p fall_delay=10p)
 .model dbr dac_bridge(out_low=0 out_high=1.2 out_undef=0.6 t_rise=20p t_fall=20p input_load=1f)
-aadc [clk bb rst] [dclk dbb drst] abr
+aadc [clk div bb rst] [dclk ddiv dbb drst] abr
 .model logic d_cosim simulation="ivlng"
-+ sim_args=["build/cosim/loop_logic.vvp" "+bank=33" "+dac_init=66"]
-alog [dclk dbb drst] [d6 d5 d4 d3 d2 d1 d0 b5 b4 b3 b2 b1 b0 ien] logic
-adac [d6 d5 d4 d3 d2 d1 d0 b5 b4 b3 b2 b1 b0 ien]
-+ [a6 a5 a4 a3 a2 a1 a0 ab5 ab4 ab3 ab2 ab1 ab0 aien] dbr
++ sim_args=["build/cosim/loop_logic.vvp" "+bank=33" "+dac=66" "+dac_frac=0" "+ztrim=20"]
+alog [dclk ddiv dbb drst] [d6 d5 d4 d3 d2 d1 d0 b5 b4 b3 b2 b1 b0 z4 z3 z2 z1 z0 ien drs] logic
+adac [d6 d5 d4 d3 d2 d1 d0 b5 b4 b3 b2 b1 b0 z4 z3 z2 z1 z0 ien drs]
++ [a6 a5 a4 a3 a2 a1 a0 ab5 ab4 ab3 ab2 ab1 ab0 az4 az3 az2 az1 az0 aien adrs] dbr
 .control
 set num_threads=1
-tran 100p 1200n
+tran 100p 1210n
 let code = (64*v(a6)+32*v(a5)+16*v(a4)+8*v(a3)+4*v(a2)+2*v(a1)+v(a0))/1.2
 let bank = (32*v(ab5)+16*v(ab4)+8*v(ab3)+4*v(ab2)+2*v(ab1)+v(ab0))/1.2
-meas tran code_15n find code at=15n
+let ztrim = (16*v(az4)+8*v(az3)+4*v(az2)+2*v(az1)+v(az0))/1.2
+meas tran div_rst_1n5 find v(adrs) at=1.5n
+meas tran inj_en_1n5 find v(aien) at=1.5n
+meas tran code_3n find code at=3n
+meas tran bank_3n find bank at=3n
+meas tran ztrim_3n find ztrim at=3n
+meas tran inj_en_3n find v(aien) at=3n
+meas tran div_rst_3n find v(adrs) at=3n
 meas tran code_30n find code at=30n
-meas tran code_560n find code at=560n
-meas tran code_1185n find code at=1185n
+meas tran code_530n find code at=530n
+meas tran code_1200n find code at=1200n
 meas tran bank_1200n find bank at=1200n
 meas tran inj_en_1200n find v(aien) at=1200n
 .endc

@@ -1,0 +1,148 @@
+"""The model bench and the loop bench: the model's parameters measured at the corner, the model
+with the project's logic, and (with --loop) the corner's whole transistor loop deck.
+
+Under signoff this is a command bench (it reads $SIGNOFF_HEADER, $SIGNOFF_NETLIST and works in
+$SIGNOFF_DIR); by hand, `python3 benches/model.py [--loop] --corner typical` (build/run/CORNER/). It
+
+1. measures the Params at the corner from short block runs (onilck/params.py: nothing cached, no
+   figure of another run read), and the noise sources (onilck/noise.py) at the pull point's codes;
+   the tank's phase walk a reference cycle comes from their white part; the Params and the record
+   of what was measured go to model_params.json in the run folder (for the record; nothing reads
+   it back);
+2. runs the project's logic (onilck_ctrl in Icarus through cocotb) closed around the model
+   (onilck/closedloop.py): cold start (coldstart_us; the codes and the injection phase offset it
+   reaches), reference loss and relock at 16 returning phases (relock_cycles, the worst), and a
+   step of free-running frequency at the steepest varactor gain (drift_bw_khz);
+3. prints track_bw_mhz (the -3 dB frequency of the model's reference-to-output phase transfer at the
+   lock point the calibration reached: model.step_response, model.bandwidth_from_step) and
+   jitter_ps (model.jitter with beta there and the noise sources: an estimate);
+4. with --loop, goes on to the transistor loop (onilck/looprun.py) from the calibrated codes and
+   prints wander_ps, spur_dbc, power_mw, agree_pct and inj_offset_ps instead (docs/loop.md).
+
+Every model figure is an estimate from the model, whose parameters come from schematic
+simulations. Only `name = value` lines go to stdout; any failed simulation or measurement exits
+non-zero.
+"""
+
+from __future__ import annotations
+
+import argparse
+import dataclasses
+import json
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from onilck import model as m  # noqa: E402
+from onilck import closedloop, loopdeck, looprun, noise  # noqa: E402
+from onilck import params as measure_params  # noqa: E402
+from onilck.ngspice import Run, SimulationFailed  # noqa: E402
+
+RELOCK_PHASES_S = [k * m.T_REF / 16 + k * m.T0 / 16 for k in range(16)]   # every divider slot and
+                                                                      # 16 fine phases over a tank period
+def walk_from(white_a2_per_hz: float, q_max_c: float) -> float:
+    """The tank's rms phase random walk over one reference cycle (s), from the white part of the
+    oscillator's noise (onilck/noise.py): L(f) = W / (8 pi^2 q_max^2 f^2) = f0^2 c / f^2, so
+    c = W / (8 pi^2 q_max^2 f0^2), and sigma_t^2(tau) = c tau ("Jitter and Phase Noise in Ring
+    Oscillators", IEEE JSSC 1999, its 1/f^2 relation), tau = T_ref. The flicker part, which moves
+    the phase slowly, is left to the jitter estimate."""
+    for name, v in (("white noise", white_a2_per_hz), ("q_max", q_max_c)):
+        if not (isinstance(v, (int, float)) and np.isfinite(v) and v > 0):
+            raise ValueError(f"{name} for the phase walk is {v!r}")
+    c = white_a2_per_hz / (8 * np.pi ** 2 * q_max_c ** 2 * m.F0 ** 2)
+    return float(np.sqrt(c * m.T_REF))
+
+
+def closed_loop_figures(params: m.Params, work: Path) -> tuple[dict[str, float], dict]:
+    """coldstart_us, relock_cycles and drift_bw_khz from the project's logic (onilck_ctrl in Icarus
+    through cocotb) closed around the model (onilck/closedloop.py); and the lock the calibration
+    reached (bank, DAC code with its fraction, trim code, the injection phase offset after drift
+    tracking)."""
+    figures: dict[str, float] = {}
+    cold = closedloop.run(params, {"kind": "coldstart", "seed": 1, "after": 3000}, work)
+    found = {k: cold.get(k) for k in ("coldstart_us", "locked", "cal_fail", "bank", "dac", "ztrim",
+                                      "offset_mean_ps", "offset_spread_ps", "flags")}
+    if cold.get("coldstart_us") is not None:
+        figures["coldstart_us"] = float(cold["coldstart_us"])
+    if not cold.get("locked"):
+        raise m.NoLock(f"the logic around the model did not lock from cold start: {found}")
+    last = cold["trace"][-1]
+    found["code"] = float(last["code"])
+    relock = closedloop.run(params, {"kind": "relock", "seed": 1, "phases_s": RELOCK_PHASES_S,
+                                     "loss_cycles": 50}, work)
+    figures["relock_cycles"] = float(relock["worst"])
+    found["relock_cycles"] = relock["relock_cycles"]
+    found["relocked"] = all(relock["relocked"])
+    drift = closedloop.run(params, {"kind": "drift_step", "seed": 1, "step_lsb": 0.0625}, work)
+    if drift.get("drift_bw_hz") is not None:
+        figures["drift_bw_khz"] = float(drift["drift_bw_hz"]) / 1e3
+    found["drift_step"] = {k: drift.get(k) for k in ("bank", "dac", "gain_hz_per_lsb", "step_rel",
+                                                     "settled", "drift_bw_error", "locked")}
+    return figures, found
+
+
+def jitter_figures(params: m.Params, src: dict, beta: float) -> tuple[dict[str, float], dict]:
+    """jitter_ps: model.jitter with beta at the calibrated lock point and the noise sources of
+    onilck/noise.py. An estimate."""
+    j = m.jitter(beta, src["f"], src["l_pulse"], src["l_osc"], src["l_buf"])
+    found = {f"{k}_fs": v * 1e15 for k, v in j.items() if k.endswith("_s")}
+    return {"jitter_ps": j["total_s"] * 1e12}, found
+
+
+def main() -> int:
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--corner", default="typical", help="by hand: the corner file's name")
+    parser.add_argument("--loop", action="store_true",
+                        help="go on to the corner's transistor loop deck and the comparison (the loop bench)")
+    args = parser.parse_args()
+    run = Run.from_env(args.corner)
+    figures: dict[str, float] = {}
+    try:
+        params, record = measure_params.measure(run, log=lambda s: print(s, file=sys.stderr))
+        # the noise sources at the pull curve's point (the bank and DAC code nearest 2 GHz)
+        point = record["pull_point"]
+        src = noise.sources(run, point["bank"], point["dac"])
+        params = dataclasses.replace(params, walk_s=walk_from(src["figures"]["white_a2_per_hz"],
+                                                               src["figures"]["q_max_c"]))
+        record["noise"] = {k: v for k, v in src["figures"].items() if np.isscalar(v)}
+        record["walk_s"] = params.walk_s
+        record.get("placeholders", {}).pop("walk_s", None)
+        run.folder.mkdir(parents=True, exist_ok=True)
+        (run.folder / "model_params.json").write_text(     # the Params, before the closed loop
+            json.dumps({"params": params.to_dict(), "record": record}, indent=1, default=float))
+        # the logic around the model: cold start, relock, drift step
+        cl_figures, cl_found = closed_loop_figures(params, run.folder / "closedloop")
+        record["closed_loop"] = cl_found
+        e_lock = float(cl_found["offset_mean_ps"]) * 1e-12
+        beta = params.pull.slope(e_lock)
+        response = m.step_response(params, cl_found["bank"], cl_found["code"])
+        figures["track_bw_mhz"] = m.bandwidth_from_step(response) / 1e6
+        j_figures, record["jitter"] = jitter_figures(params, src, beta)
+        figures |= j_figures | cl_figures
+        record["lock"] = {"beta": beta, "e_lock_s": e_lock}
+        run.folder.mkdir(parents=True, exist_ok=True)
+        (run.folder / "model_params.json").write_text(
+            json.dumps({"params": params.to_dict(), "record": record, "figures": figures}, indent=1,
+                       default=float))
+        print(f"model bench: calibrated to bank {cl_found['bank']}, DAC {cl_found['code']:.3f}, trim "
+              f"{cl_found['ztrim']}, injection phase offset {e_lock * 1e12:+.2f} ps, beta {beta:.3f}; "
+              f"walk {params.walk_s * 1e15:.1f} fs a cycle", file=sys.stderr)
+        if args.loop:
+            codes = loopdeck.Codes(int(cl_found["bank"]), int(cl_found["dac"]), int(cl_found["ztrim"]))
+            out = looprun.run(run, params, record["d_pc_s"] + loopdeck.SOURCE_TO_PORT_S, codes,
+                              frac_bits=closedloop.F_BITS)
+            looprun.report(out["found"])
+            figures = out["figures"]
+    except (SimulationFailed, ValueError, OSError, RuntimeError) as error:
+        print(f"model bench failed: {type(error).__name__}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

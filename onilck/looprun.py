@@ -1,0 +1,134 @@
+"""The loop bench's continuation: from the codes the model's calibration reached, the corner's whole
+transistor loop deck with a phase step, its figures, and the model on the same step.
+
+1. The frequency law's scale is calibrated once more at the calibrated codes by one transient of the
+   tank (onilck.tank's deck, at the loop deck's 2.5 ps steps: trap's frequency error depends on the
+   step), and the DAC's fractional code is set where the model's drift tracking settles: the
+   injection phase offset at the detector's zero z, i.e. a drift d = P(z) a reference cycle. The same
+   transient gives the tank's first rising zero crossing after its preset start.
+2. The reference's first edge is placed so that the first pulse meets the tank ERROR_S early (or
+   late, whichever the model pulls in more slowly) against that lock point, and the run's length is
+   what the model needs to settle from there to within SETTLE_TOL_S, plus the LAST cycles of the
+   figures.
+3. The deck runs (onilck.loopdeck), and its figures are taken over the last LAST cycles; the
+   transistors' phase response (the tank's advance over its settled phase at each reference edge) is
+   compared with the model's, run from the same first error with the DAC codes the logic drove.
+"""
+
+from __future__ import annotations
+
+import dataclasses
+import math
+import sys
+
+import numpy as np
+
+from . import loopdeck, meas, tank
+from . import model as m
+from .ngspice import Run
+
+ERROR_S = 120e-12        # the start's phase error: at least 100 ps from the lock point
+SETTLE_TOL_S = 0.5e-12   # settled: within this of the final phase, for good
+MARGIN = 4               # cycles beyond the model's settling, before the LAST of the figures
+MAX_CYCLES = 60
+
+
+def settle_cycles(params: m.Params, bank: int, dac: float, e_ss: float, error: float) -> int:
+    """Reference cycles the model takes from e_ss + error to within SETTLE_TOL_S of e_ss for good."""
+    quiet = dataclasses.replace(params, det_sigma_s=0.0, walk_s=0.0)
+    osc = m.Oscillator(quiet, bank, dac, theta_s=e_ss + error)
+    track = []
+    for _ in range(400):
+        track.append(osc.e)
+        osc.step(True, bank, dac)
+    final = track[-1]
+    outside = [n for n, e in enumerate(track) if abs(m.wrap(e - final, m.T0)) > SETTLE_TOL_S]
+    return (outside[-1] + 1) if outside else 0
+
+
+def model_response(params: m.Params, bank: int, dacs, e_ss: float, adv0: float, f_scale: float = 1.0):
+    """The model's advance over its own settled phase at each cycle, from adv0 at the first, with the
+    DAC codes the logic drove (one a cycle)."""
+    quiet = dataclasses.replace(params, det_sigma_s=0.0, walk_s=0.0)
+    osc = m.Oscillator(quiet, bank, float(dacs[0]), theta_s=e_ss + adv0)
+    theta = []
+    for dac in dacs:
+        theta.append(osc.theta)
+        osc.step(True, bank, float(dac))
+    theta = np.asarray(theta)
+    settled = float(np.mean(theta[-loopdeck.LAST:]))
+    return theta - settled
+
+
+def fractional_code(params: m.Params, bank: int, dac: int, f_meas: float, ztrim: int, bits: int):
+    """The DAC code (integer, fraction in 1/2^bits) where the measured tank drifts d = P(z(ztrim)):
+    the point the drift tracker settles at. The law's local gain carries f_meas to it."""
+    d_target = params.pull(params.zero_s(ztrim))
+    f_target = m.N / (m.N / m.F0 - d_target)
+    gain = params.law.gain_hz_per_lsb(bank, dac)
+    if not gain > 0:
+        raise ValueError(f"the law's DAC gain at bank {bank}, code {dac} is {gain:.3g} Hz/LSB")
+    code = dac + (f_target - f_meas) / gain
+    if not 0 <= code <= 127:
+        raise ValueError(f"the settled DAC code {code:.2f} lies outside 0..127")
+    whole = int(math.floor(code))
+    frac = int(round((code - whole) * 2 ** bits))
+    if frac == 2 ** bits:
+        whole, frac = whole + 1, 0
+    return whole, frac, code
+
+
+def run(run_: Run, params: m.Params, centre_s: float, codes: loopdeck.Codes, frac_bits: int = 8) -> dict:
+    """The loop bench's transistor run and comparison. Returns the figures and what was found on the
+    way (printed on stderr by the bench)."""
+    found = {}
+    check = tank.point(dataclasses.replace(run_, folder=run_.folder / "loop_tank"), codes.bank, codes.dac,
+                       tstop_ns=20.0, step_ps=loopdeck.TSTEP_MAX * 1e12, settle=10, cycles=28)
+    f_meas = check["fghz"] * 1e9
+    found["f_tank_ghz"] = check["fghz"]
+    found["f_law_ghz"] = params.law.f_hz(codes.bank, codes.dac) / 1e9
+    law = dataclasses.replace(params.law, scale=params.law.scale * f_meas / params.law.f_hz(codes.bank, codes.dac))
+    params = dataclasses.replace(params, law=law)
+    whole, frac, code = fractional_code(params, codes.bank, codes.dac, f_meas, codes.ztrim, frac_bits)
+    codes = dataclasses.replace(codes, dac=whole, dac_frac=frac)
+    found["dac_settled"] = code
+    d = params.drift_s(params.law.f_hz(codes.bank, code))
+    e_ss = params.pull.lock_point(d)
+    found["e_ss_ps"] = e_ss * 1e12
+    slow = [(settle_cycles(params, codes.bank, code, e_ss, s * ERROR_S), s) for s in (1, -1)]
+    n_settle, sign = max(slow)
+    found["start_error_ps"] = sign * ERROR_S * 1e12
+    found["settle_cycles_model"] = n_settle
+    cycles = n_settle + MARGIN + loopdeck.LAST
+    if cycles > MAX_CYCLES:
+        raise ValueError(f"the model needs {n_settle} cycles to settle from {ERROR_S * 1e12:.0f} ps: "
+                         f"more than the deck's {MAX_CYCLES}")
+    found["cycles"] = cycles
+    arrival0 = params.pull.arrival0_s / (m.T0 * f_meas)   # the zero-pull arrival in the tank's own period
+    t_ref0 = loopdeck.first_ref_edge(check["t_first_ns"] * 1e-9, f_meas, arrival0, centre_s,
+                                     e_ss + sign * ERROR_S)
+    found["t_ref0_ns"] = t_ref0 * 1e9
+    vt = loopdeck.vtune_dc(run_, whole)
+    if frac:
+        vt += frac / 2 ** frac_bits * (loopdeck.vtune_dc(run_, whole + 1) - vt)
+    ic = loopdeck.start_ic(run_, codes, vt)
+    r = loopdeck.simulate(run_, codes, cycles, ic, t_ref0)
+    figures = loopdeck.figures(r, run_.vdd)
+    delays = meas.phase_offsets(r["time"], r["v(ref)"], r["v(clk_out)"], run_.vdd / 2)
+    adv_tr = loopdeck.advance_steps(delays)
+    dacs = loopdeck.dac_codes(r, run_.vdd)[:adv_tr.size]
+    found["first_error_ps"] = -adv_tr[0] * 1e12
+    adv_model = model_response(params, codes.bank, dacs, e_ss, adv_tr[0])   # the sigma-delta codes as driven
+    figures["agree_pct"] = loopdeck.agreement_pct(adv_tr, adv_model[:adv_tr.size])
+    offset = loopdeck.injection_offset(r["time"], r["v(xtop.outp)"], r["v(xtop.outn)"], r["v(xtop.inj)"],
+                                       run_.vdd, arrival0)
+    figures["inj_offset_ps"] = float(np.mean(offset)) * 1e12
+    found["inj_offset_pp_ps"] = float(np.ptp(offset)) * 1e12
+    found["adv_tr_ps"] = np.round(adv_tr * 1e12, 2).tolist()
+    found["adv_model_ps"] = np.round(adv_model * 1e12, 2).tolist()
+    return {"figures": figures, "found": found}
+
+
+def report(found: dict) -> None:
+    for k, v in found.items():
+        print(f"loop: {k} = {v}", file=sys.stderr)

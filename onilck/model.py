@@ -1,0 +1,442 @@
+"""The time-step model of the pulled oscillator (the specification's single model).
+
+One step a reference cycle. Symbols as in the project's model equations (docs/model.md):
+N = 16 tank cycles a reference cycle, f_ref = 125 MHz, f_0 = N f_ref, T_0 = 1/f_0 (500 ps).
+
+State, in seconds of the 2 GHz tank:
+- theta: the tank's advance over the ideal clock that is locked to the reference at the zero-pull point
+  (positive = the tank's edges early). Unwrapped: a free-running tank gains whole periods.
+- e = wrap(theta, T_0): the phase error that the next pulse sees, in [-T_0/2, T_0/2).
+- k_div: the divider's alignment, the whole tank periods that div's edge is counted from. The
+  divider's reset, released with the tank locked, sets k_div = round(theta / T_0).
+
+One reference cycle:
+    e[n+1] = e[n] - P(e[n]) + d,     d = N/f_0 - N/f_free
+(the pulse's pull P, then the drift d that the free-running tank gains on the reference). P is the
+pull curve measured at the corner (PullCurve); f_free comes from the frequency law (CapLaw) at the
+bank code and at the DAC code seen through the DAC's output filter (a first-order lag of time
+constant dac_tau_s). Without a pulse (injection off, or the reference absent) P is 0.
+
+The detector: div's advance over its designed position is wrap(theta - k_div T_0, T_ref); the bang-bang
+decision is bb = 1 (div early) when that advance, plus the detector's noise, exceeds its zero z. The
+zero is z(code) = z0_s - (code - ZMID) * ztrim_step_s: a higher trim code makes refd later.
+
+Small signal (linear, about the lock point e_ss with P(e_ss) = d): beta = P'(e_ss), and a phase step
+decays by (1 - beta) a reference cycle. Reference phase to output phase:
+    H(z) = beta / (1 - (1 - beta) z^-1),   z = exp(j 2 pi f T_ref),
+a low-pass with H(1) = 1; the oscillator's own noise sees 1 - H.
+
+Jitter (an estimate): L_out = |H|^2 N^2 L_ref + |H|^2 L_pulse + |1 - H|^2 L_osc + L_buf, one-sided
+rad^2/Hz, and sigma_t = sqrt(2 * integral of L_out from 10 kHz to 62.5 MHz) / (2 pi f_0).
+"""
+
+from __future__ import annotations
+
+import dataclasses
+import math
+
+import numpy as np
+
+F_REF = 125e6
+T_REF = 1 / F_REF
+N = 16
+F0 = N * F_REF
+T0 = 1 / F0
+ZMID = 16          # the detector-zero trim code at which refd has its nominal delay
+L_REF_DBC = -150.0  # the specification's reference floor, dBc/Hz
+JITTER_BAND = (10e3, 62.5e6)
+
+
+class NoLock(ValueError):
+    """The drift asked for lies outside the pull curve's range: no lock point."""
+
+
+def wrap(x: float, period: float) -> float:
+    """x wrapped into [-period/2, period/2)."""
+    return (x + period / 2) % period - period / 2
+
+
+def _finite(name: str, value) -> float:
+    try:
+        v = float(value)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} is not a number: {value!r}") from None
+    if not math.isfinite(v):
+        raise ValueError(f"{name} is not finite: {value!r}")
+    return v
+
+
+def _array(name: str, values, length: int | None = None) -> np.ndarray:
+    try:
+        a = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} is not an array of numbers") from None
+    if a.ndim != 1 or a.size == 0 or not np.isfinite(a).all():
+        raise ValueError(f"{name} must be a non-empty 1-D array of finite numbers")
+    if length is not None and a.size != length:
+        raise ValueError(f"{name} has {a.size} values, not {length}")
+    return a
+
+
+# ---------------------------------------------------------------------------------------------
+# The pull curve
+# ---------------------------------------------------------------------------------------------
+
+class PullCurve:
+    """P(e): how much one injection pulse retards the tank's edge when it arrives with the tank e
+    early (seconds), periodic in T_0, with P(0) = 0 and P'(0) > 0 (e = 0 is the zero-pull point on
+    the stable branch). Linear interpolation between the samples, which cover one period."""
+
+    def __init__(self, e_s, p_s, period: float = T0):
+        e = _array("pull curve phases", e_s)
+        p = _array("pull curve shifts", p_s, e.size)
+        if e.size < 6:
+            raise ValueError(f"a pull curve needs at least 6 samples over the period, not {e.size}")
+        self.period = _finite("period", period)
+        order = np.argsort(wrap_array(e, self.period))
+        self.e = wrap_array(e, self.period)[order]
+        self.p = p[order]
+        if np.any(np.diff(self.e) <= 0):
+            raise ValueError("two pull curve samples at one phase")
+        if abs(self(0.0)) > 1e-15 + 1e-6 * np.max(np.abs(self.p)):
+            raise ValueError(f"P(0) = {self(0.0):.3g} s: e = 0 must be the zero-pull point")
+        if not self.slope(0.0) > 0:
+            raise ValueError("P'(0) is not positive: e = 0 is not the stable zero")
+
+    @classmethod
+    def from_scan(cls, arrival_s, shift_s, period: float = T0) -> "PullCurve":
+        """From a scan of single pulses on the free tank: arrival_s, the pulse centre's time after a
+        rising zero crossing of the tank; shift_s, how much the pulse delayed the tank's later edges
+        (positive = delayed). A tank that is e early sees its pulse e later in its cycle, so
+        P(e) = shift(a0 + e), where a0 is the arrival at which the shift rises through zero (the
+        stable zero; the one with the steepest rise if there are several)."""
+        a = _array("arrivals", arrival_s)
+        s = _array("shifts", shift_s, a.size)
+        order = np.argsort(a % period)
+        a, s = a[order] % period, s[order]
+        best = None
+        for k in range(a.size):
+            k1 = (k + 1) % a.size
+            a1 = a[k1] + (period if k1 == 0 else 0.0)
+            if s[k] < 0 <= s[k1]:
+                slope = (s[k1] - s[k]) / (a1 - a[k])
+                zero = a[k] - s[k] / slope
+                if best is None or slope > best[1]:
+                    best = (zero, slope)
+        if best is None:
+            raise NoLock("the scan's shift never rises through zero: no stable point")
+        a0 = best[0]
+        e = wrap_array(a - a0, period)
+        p = np.asarray(s, dtype=float)
+        away = np.abs(e) > 1e-15            # the zero itself goes in exactly, so that P(0) = 0
+        e = np.append(e[away], 0.0)
+        p = np.append(p[away], 0.0)
+        curve = cls(e, p, period)
+        curve.arrival0_s = a0
+        return curve
+
+    def __call__(self, e: float) -> float:
+        x = wrap(float(e), self.period)
+        return float(np.interp(x, self.e, self.p, period=self.period))
+
+    def slope(self, e: float) -> float:
+        """dP/de at e, from the two samples around e."""
+        x = wrap(float(e), self.period)
+        ee = np.concatenate((self.e - self.period, self.e, self.e + self.period))
+        pp = np.concatenate((self.p, self.p, self.p))
+        k = int(np.searchsorted(ee, x, side="right")) - 1
+        return float((pp[k + 1] - pp[k]) / (ee[k + 1] - ee[k]))
+
+    def stable_branch(self) -> tuple[float, float]:
+        """(e_low, e_high): the phases of the least and the largest pull around e = 0, between which
+        P rises through zero; a lock point exists for every drift between P(e_low) and P(e_high)."""
+        grid = np.linspace(-self.period / 2, self.period / 2, 2001)
+        p = np.array([self(x) for x in grid])
+        k0 = int(np.argmin(np.abs(grid)))
+        lo = k0
+        while lo > 0 and p[lo - 1] < p[lo]:
+            lo -= 1
+        hi = k0
+        while hi < grid.size - 1 and p[hi + 1] > p[hi]:
+            hi += 1
+        return float(grid[lo]), float(grid[hi])
+
+    def pull_range(self) -> tuple[float, float]:
+        lo, hi = self.stable_branch()
+        return self(lo), self(hi)
+
+    def lock_point(self, d: float) -> float:
+        """e_ss on the stable branch with P(e_ss) = d (bisection); NoLock outside the pull range."""
+        lo, hi = self.stable_branch()
+        plo, phi = self(lo), self(hi)
+        if not plo <= d <= phi:
+            raise NoLock(f"drift {d * 1e12:.3g} ps a cycle is outside the pull range "
+                         f"{plo * 1e12:.3g} to {phi * 1e12:.3g} ps")
+        for _ in range(80):
+            mid = 0.5 * (lo + hi)
+            if self(mid) < d:
+                lo = mid
+            else:
+                hi = mid
+        return 0.5 * (lo + hi)
+
+    def to_dict(self) -> dict:
+        return {"e_s": self.e.tolist(), "p_s": self.p.tolist(), "period_s": self.period}
+
+    @classmethod
+    def from_dict(cls, d: dict) -> "PullCurve":
+        return cls(d["e_s"], d["p_s"], d.get("period_s", T0))
+
+
+def wrap_array(x, period: float) -> np.ndarray:
+    return (np.asarray(x, dtype=float) + period / 2) % period - period / 2
+
+
+# ---------------------------------------------------------------------------------------------
+# The frequency law
+# ---------------------------------------------------------------------------------------------
+
+@dataclasses.dataclass(frozen=True)
+class CapLaw:
+    """f_free(bank, dac) = scale / (2 pi sqrt(L C)), C = c_fixed + sum of the on bits' c_bits +
+    c_var(dac), with c_var interpolated over dac_codes (the varactor's differential capacitance as
+    the DAC sets vtune). scale absorbs what the small-signal capacitances miss at the tank's swing;
+    it is calibrated against transient frequencies."""
+    l_h: float
+    c_fixed_f: float
+    c_bits_f: tuple          # six values, bank0 .. bank5
+    dac_codes: tuple         # increasing DAC codes of the varactor table
+    c_var_f: tuple           # the varactor's capacitance at those codes
+    scale: float = 1.0
+
+    def __post_init__(self):
+        _finite("l_h", self.l_h)
+        _finite("c_fixed_f", self.c_fixed_f)
+        _finite("scale", self.scale)
+        bits = _array("c_bits_f", self.c_bits_f, 6)
+        codes = _array("dac_codes", self.dac_codes)
+        _array("c_var_f", self.c_var_f, codes.size)
+        if self.l_h <= 0 or self.scale <= 0 or (bits < 0).any():
+            raise ValueError("L, scale and the bank's capacitances must be positive")
+        if codes.size < 2 or np.any(np.diff(codes) <= 0):
+            raise ValueError("dac_codes must increase, with at least two codes")
+
+    def capacitance(self, bank: int, dac: float) -> float:
+        bank = int(bank)
+        if not 0 <= bank < 64:
+            raise ValueError(f"bank code {bank} outside 0..63")
+        c = self.c_fixed_f + sum(self.c_bits_f[k] for k in range(6) if (bank >> k) & 1)
+        return c + float(np.interp(float(dac), self.dac_codes, self.c_var_f))
+
+    def f_hz(self, bank: int, dac: float) -> float:
+        return self.scale / (2 * math.pi * math.sqrt(self.l_h * self.capacitance(bank, dac)))
+
+    def gain_hz_per_lsb(self, bank: int, dac: float) -> float:
+        """df/d(code) at (bank, dac), over one LSB centred on dac (clipped to the table)."""
+        lo = max(float(dac) - 0.5, self.dac_codes[0])
+        hi = min(float(dac) + 0.5, self.dac_codes[-1])
+        return (self.f_hz(bank, hi) - self.f_hz(bank, lo)) / (hi - lo)
+
+    def to_dict(self) -> dict:
+        return {k: (list(v) if isinstance(v, tuple) else v) for k, v in dataclasses.asdict(self).items()}
+
+    @classmethod
+    def from_dict(cls, d: dict) -> "CapLaw":
+        return cls(d["l_h"], d["c_fixed_f"], tuple(d["c_bits_f"]), tuple(d["dac_codes"]),
+                   tuple(d["c_var_f"]), d.get("scale", 1.0))
+
+
+# ---------------------------------------------------------------------------------------------
+# The parameters and the oscillator
+# ---------------------------------------------------------------------------------------------
+
+@dataclasses.dataclass(frozen=True)
+class Params:
+    """Everything the model knows of the blocks at one corner, each measured there."""
+    law: CapLaw
+    pull: PullCurve
+    z0_s: float            # the detector's zero at trim code ZMID: div's advance at which bb flips
+    ztrim_step_s: float    # how far one trim code moves refd (later for a higher code)
+    det_sigma_s: float     # the detector's rms input timing noise, s
+    walk_s: float          # rms random walk of the tank's phase over one reference cycle, s
+    dac_tau_s: float       # the DAC output filter's time constant, s
+    corner: str = ""
+
+    def __post_init__(self):
+        for name in ("z0_s", "ztrim_step_s", "det_sigma_s", "walk_s", "dac_tau_s"):
+            _finite(name, getattr(self, name))
+        if self.ztrim_step_s <= 0 or self.det_sigma_s < 0 or self.walk_s < 0 or self.dac_tau_s < 0:
+            raise ValueError("the trim step must be positive; noise and the DAC's time constant not negative")
+
+    def zero_s(self, code: int) -> float:
+        if not 0 <= int(code) < 32:
+            raise ValueError(f"trim code {code} outside 0..31")
+        return self.z0_s - (int(code) - ZMID) * self.ztrim_step_s
+
+    def drift_s(self, f_free: float) -> float:
+        """d: the advance that a tank free-running at f_free gains on the reference in one cycle."""
+        return N / F0 - N / f_free
+
+    def to_dict(self) -> dict:
+        return {"law": self.law.to_dict(), "pull": self.pull.to_dict(), "z0_s": self.z0_s,
+                "ztrim_step_s": self.ztrim_step_s, "det_sigma_s": self.det_sigma_s,
+                "walk_s": self.walk_s, "dac_tau_s": self.dac_tau_s, "corner": self.corner}
+
+    @classmethod
+    def from_dict(cls, d: dict) -> "Params":
+        missing = [k for k in ("law", "pull", "z0_s", "ztrim_step_s", "det_sigma_s", "walk_s",
+                               "dac_tau_s") if k not in d]
+        if missing:
+            raise ValueError(f"model parameters missing: {missing}")
+        return cls(CapLaw.from_dict(d["law"]), PullCurve.from_dict(d["pull"]), d["z0_s"],
+                   d["ztrim_step_s"], d["det_sigma_s"], d["walk_s"], d["dac_tau_s"], d.get("corner", ""))
+
+
+class Oscillator:
+    """The pulled oscillator at one corner, stepped once a reference cycle."""
+
+    def __init__(self, params: Params, bank: int, dac: float, theta_s: float = 0.0, seed: int = 1):
+        self.p = params
+        self.bank = int(bank)
+        self.dac_eff = float(dac)     # the code as the varactor sees it, through the DAC's filter
+        self.theta = float(theta_s)
+        self.k_div = 0
+        self.rng = np.random.default_rng(seed)
+
+    @property
+    def f_free(self) -> float:
+        return self.p.law.f_hz(self.bank, self.dac_eff)
+
+    @property
+    def e(self) -> float:
+        """The phase error the next pulse sees."""
+        return wrap(self.theta, T0)
+
+    def div_advance(self) -> float:
+        """div's edge advance over its designed position, within half a reference cycle."""
+        return wrap(self.theta - self.k_div * T0, T_REF)
+
+    def bb(self, ztrim: int) -> int:
+        """The detector's decision: 1 when div is early against the zero."""
+        noise = self.rng.normal(0.0, self.p.det_sigma_s) if self.p.det_sigma_s > 0 else 0.0
+        return int(self.div_advance() + noise > self.p.zero_s(ztrim))
+
+    def align_divider(self) -> None:
+        """The divider's reset released with the tank locked: div counts from the nearest slot."""
+        self.k_div = int(round(self.theta / T0))
+
+    def step(self, inj: bool, bank: int, dac: int, ref: bool = True) -> None:
+        """One reference cycle: the pulse (if injection is on and the reference is there) pulls,
+        then the tank drifts at its free-running frequency for the codes now applied."""
+        if inj and ref:
+            self.theta -= self.p.pull(self.e)
+        self.bank = int(bank)
+        a = 1.0 - math.exp(-T_REF / self.p.dac_tau_s) if self.p.dac_tau_s > 0 else 1.0
+        self.dac_eff += a * (float(dac) - self.dac_eff)
+        self.theta += self.p.drift_s(self.f_free)
+        if self.p.walk_s > 0:
+            self.theta += self.rng.normal(0.0, self.p.walk_s)
+
+    def shift_reference(self, phase_s: float) -> None:
+        """The reference comes back phase_s later than the old one would have: the tank advances the
+        new reference by phase_s more."""
+        self.theta += float(phase_s)
+
+
+# ---------------------------------------------------------------------------------------------
+# Transfer functions and figures
+# ---------------------------------------------------------------------------------------------
+
+def h_ref(f, beta: float) -> np.ndarray:
+    """H(z) = beta / (1 - (1 - beta) z^-1) at z = exp(j 2 pi f T_ref)."""
+    z = np.exp(2j * np.pi * np.asarray(f, dtype=float) * T_REF)
+    return beta / (1 - (1 - beta) / z)
+
+
+def bandwidth_hz(beta: float) -> float:
+    """-3 dB frequency of H, exact: cos(2 pi f T_ref) = 1 - beta^2 / (2 (1 - beta))."""
+    beta = _finite("beta", beta)
+    c = 1 - beta ** 2 / (2 * (1 - beta)) if beta < 1 else -math.inf
+    if not 0 < beta or c < -1:
+        raise ValueError(f"beta = {beta:.4g}: H has no -3 dB point below f_ref/2 (0 < beta <= 0.828)")
+    return math.acos(c) / (2 * math.pi * T_REF)
+
+
+def bandwidth_from_step(response, f_max: float = F_REF / 2, settle_tol: float = 0.02) -> float:
+    """-3 dB frequency of a discrete transfer function from its unit-step response y[n] (n = 0, 1, ..;
+    the step applied at n = 0, y settling to 1: the mean of its last tenth within settle_tol of 1):
+    h[n] = y[n] - y[n-1], |H(f)| from its DTFT, and the first frequency where |H| falls to
+    1/sqrt(2), found on a logarithmic grid from f_max / 1e5 to f_max and then by bisection."""
+    y = _array("step response", response)
+    if y.size < 8:
+        raise ValueError("a step response needs at least 8 cycles")
+    settled = float(np.mean(y[-max(y.size // 10, 4):]))
+    if not abs(settled - 1) <= settle_tol:
+        raise ValueError(f"the step response settles at {settled:.4g}, not within {settle_tol:.0%} of 1")
+    h = np.diff(np.concatenate(([0.0], y)))
+    n = np.arange(h.size)
+
+    def mag(f):
+        return abs(np.sum(h * np.exp(-2j * np.pi * f * T_REF * n)))
+
+    target = 1 / math.sqrt(2)
+    grid = np.geomspace(f_max * 1e-5, f_max, 600)
+    below = np.flatnonzero(np.array([mag(f) for f in grid]) < target)
+    if below.size == 0:
+        raise ValueError("|H| stays above -3 dB up to f_max")
+    if below[0] == 0:
+        raise ValueError("|H| is below -3 dB at the lowest frequency of the search")
+    lo, hi = grid[below[0] - 1], grid[below[0]]
+    for _ in range(60):
+        mid = 0.5 * (lo + hi)
+        if mag(mid) < target:
+            hi = mid
+        else:
+            lo = mid
+    return 0.5 * (lo + hi)
+
+
+def step_response(params: Params, bank: int, dac: float, cycles: int = 400, step_s: float = 1e-12,
+                  settle: int = 300) -> np.ndarray:
+    """The model's output phase after a small step of the reference phase: lock (no noise) at the
+    codes, then move the reference by step_s; returns the tank's phase change over the step, per
+    cycle, normalised to 1."""
+    quiet = dataclasses.replace(params, det_sigma_s=0.0, walk_s=0.0)
+    osc = Oscillator(quiet, bank, dac, theta_s=quiet.pull.lock_point(quiet.drift_s(quiet.law.f_hz(bank, dac))))
+    for _ in range(settle):
+        osc.step(True, bank, dac)
+    before = osc.theta
+    osc.shift_reference(step_s)         # the reference later by step_s: the tank now step_s too early
+    out = []
+    for _ in range(cycles):
+        osc.step(True, bank, dac)
+        out.append((step_s - (osc.theta - before)) / step_s)   # how far the tank has followed
+    return np.asarray(out)
+
+
+def jitter(beta: float, f, l_pulse, l_osc, l_buf, l_ref_dbc: float = L_REF_DBC,
+           band: tuple[float, float] = JITTER_BAND) -> dict:
+    """Integrated jitter (s rms) of L_out over band, with each term's share. f: increasing offsets
+    (Hz) covering band; l_pulse, l_osc, l_buf: one-sided densities (rad^2/Hz) on f."""
+    f = _array("offset frequencies", f)
+    if np.any(np.diff(f) <= 0) or f[0] > band[0] or f[-1] < band[1]:
+        raise ValueError(f"the frequency grid must increase and cover {band[0]:g} to {band[1]:g} Hz")
+    terms_in = {"pulse": l_pulse, "osc": l_osc, "buf": l_buf}
+    dens = {k: _array(f"L_{k}", v, f.size) for k, v in terms_in.items()}
+    if any((v < 0).any() for v in dens.values()):
+        raise ValueError("a noise density is negative")
+    h2 = np.abs(h_ref(f, beta)) ** 2
+    l_ref = 10 ** (l_ref_dbc / 10)
+    terms = {"ref": h2 * N ** 2 * l_ref, "pulse": h2 * dens["pulse"],
+             "osc": np.abs(1 - h_ref(f, beta)) ** 2 * dens["osc"], "buf": dens["buf"]}
+    inside = (f >= band[0]) & (f <= band[1])
+    fi = f[inside]
+
+    def sigma(l):
+        li = l[inside]
+        return math.sqrt(2 * float(np.sum(0.5 * (li[1:] + li[:-1]) * np.diff(fi)))) / (2 * math.pi * F0)
+
+    result = {f"{k}_s": sigma(v) for k, v in terms.items()}
+    result["total_s"] = sigma(sum(terms.values()))
+    result["terms"] = terms
+    return result

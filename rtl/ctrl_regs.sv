@@ -1,0 +1,112 @@
+// ctrl_regs: the register block of onilck_ctrl, a small synchronous port on clk.
+// A write takes reg_wdata into the register at reg_addr on the clock edge where reg_we is high;
+// reg_rdata is registered: it shows the register at the reg_addr of the previous edge. Map
+// (docs/logic.md has it in full):
+//   0x0 CTRL      rw  [0] seq_en [1] zcal_en [2] bank_ovr [3] dac_ovr [4] ztrim_ovr [5] inj_off
+//                     [6] track_start (command, reads 0) [7] restart (command, reads 0); reset 0x03
+//   0x1 BANK      rw  [5:0] override and preset bank code, reset 32
+//   0x2 DAC       rw  [6:0] override and preset DAC code, reset 64
+//   0x3 ZTRIM     rw  [4:0] override and preset ztrim code, reset 16
+//   0x4 GAIN_PULL rw  pull-in gear   {k_log2[3:0], step_log2[3:0]}, reset 0x06
+//   0x5 GAIN_FAST rw  fast gear (FAST), reset 0x04
+//   0x6 GAIN_MED  rw  gear of the zero calibration and of the first SLOW_FAST_N cycles of SLOW, reset 0x24
+//   0x7 GAIN_SLOW rw  final gear, reset 0x50
+//   0x8 STATUS    ro  [3:0] state [4] locked [5] ref_lost [6] cal_fail [7] zcal_done
+//   0x9 BANK_RD   ro  bank code applied
+//   0xA DAC_RD    ro  DAC code applied
+//   0xB ZTRIM_RD  ro  ztrim code applied
+//   0xC FLAGS     ro  [0] fail_low [1] fail_high [2] fail_dead [3] fail_rail [4] ztrim_rail
+//                     [5] lock_lost_seen [6] ref_loss_seen
+//   0xD FCOUNT_LO ro  last frequency count [7:0]
+//   0xE FCOUNT_HI ro  [4:0] last frequency count [12:8]
+//   0xF ID        ro  0x6C
+//   0x10 DAC_FRAC  rw  [7:0] preset of the tracker's fractional code (1/256 LSB), taken with DAC by
+//                      track_start; reset 0
+//   0x11 GAIN_ZCAL rw  the zero calibration's DAC-loop steps {first[7:4], final[3:0]} (2^n/256 LSB),
+//                      reset 0x74
+//   0x12 FRAC_RD   ro  the tracker's fractional code [7:0]
+//   other addresses read 0
+`timescale 1ps / 1ps
+
+module ctrl_regs (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        reg_we,
+    input  logic [4:0]  reg_addr,
+    input  logic [7:0]  reg_wdata,
+    output logic [7:0]  reg_rdata,
+    // control
+    output logic [7:0]  ctrl,        // [5:0] levels; [6], [7] one-cycle command pulses
+    output logic [5:0]  bank_reg,
+    output logic [6:0]  dac_reg,
+    output logic [4:0]  ztrim_reg,
+    output logic [7:0]  dac_frac_reg,
+    output logic [7:0]  gain_zcal,
+    output logic [7:0]  gain_pull,
+    output logic [7:0]  gain_fast,
+    output logic [7:0]  gain_med,
+    output logic [7:0]  gain_slow,
+    // status
+    input  logic [7:0]  status,
+    input  logic [5:0]  bank_rd,
+    input  logic [6:0]  dac_rd,
+    input  logic [4:0]  ztrim_rd,
+    input  logic [7:0]  flags,
+    input  logic [12:0] fcount,
+    input  logic [7:0]  frac_rd
+);
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      ctrl      <= 8'h03;
+      bank_reg  <= 6'd32;
+      dac_reg   <= 7'd64;
+      ztrim_reg <= 5'd16;
+      gain_pull <= 8'h06;
+      gain_fast <= 8'h04;
+      gain_med  <= 8'h24;
+      gain_slow <= 8'h50;
+      dac_frac_reg <= 8'h00;
+      gain_zcal <= 8'h74;
+      reg_rdata <= 8'h00;
+    end else begin
+      ctrl[7:6] <= 2'b00;   // commands last one cycle
+      if (reg_we) begin
+        case (reg_addr)
+          5'h00: ctrl      <= reg_wdata;
+          5'h01: bank_reg  <= reg_wdata[5:0];
+          5'h02: dac_reg   <= reg_wdata[6:0];
+          5'h03: ztrim_reg <= reg_wdata[4:0];
+          5'h04: gain_pull <= reg_wdata;
+          5'h05: gain_fast <= reg_wdata;
+          5'h06: gain_med  <= reg_wdata;
+          5'h07: gain_slow <= reg_wdata;
+          5'h10: dac_frac_reg <= reg_wdata;
+          5'h11: gain_zcal <= reg_wdata;
+          default: ;
+        endcase
+      end
+      case (reg_addr)
+        5'h00: reg_rdata <= {2'b00, ctrl[5:0]};
+        5'h01: reg_rdata <= {2'b00, bank_reg};
+        5'h02: reg_rdata <= {1'b0, dac_reg};
+        5'h03: reg_rdata <= {3'b000, ztrim_reg};
+        5'h04: reg_rdata <= gain_pull;
+        5'h05: reg_rdata <= gain_fast;
+        5'h06: reg_rdata <= gain_med;
+        5'h07: reg_rdata <= gain_slow;
+        5'h08: reg_rdata <= status;
+        5'h09: reg_rdata <= {2'b00, bank_rd};
+        5'h0A: reg_rdata <= {1'b0, dac_rd};
+        5'h0B: reg_rdata <= {3'b000, ztrim_rd};
+        5'h0C: reg_rdata <= flags;
+        5'h0D: reg_rdata <= fcount[7:0];
+        5'h0E: reg_rdata <= {3'b000, fcount[12:8]};
+        5'h0F: reg_rdata <= 8'h6C;
+        5'h10: reg_rdata <= dac_frac_reg;
+        5'h11: reg_rdata <= gain_zcal;
+        5'h12: reg_rdata <= frac_rd;
+        default: reg_rdata <= 8'h00;
+      endcase
+    end
+  end
+endmodule

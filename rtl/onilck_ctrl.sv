@@ -1,0 +1,196 @@
+// onilck_ctrl: the logic of onilck (top). Synthesisable SystemVerilog, clocked by the 125 MHz
+// reference on clk (`ref` is a keyword), active-low asynchronous reset rst_n.
+//
+// Blocks: ctrl_seq (start-up sequencer, lock and relock), bank_search and freq_count (the counter
+// frequency detector on div), drift_track (the bang-bang decisions into the DAC code), zero_cal
+// (detector-zero calibration by pulse skipping), lock_detect, ref_loss (div domain), ctrl_regs
+// (register port), sync2. docs/logic.md describes the ports, the register map and the states.
+//
+// Clock domains: clk, and div (the divided tank clock, asynchronous to clk). The div domain holds
+// the frequency detector's counter and the reference-loss detector; its reset is rst_n, asserted
+// asynchronously and released through two div flops. Crossings: the count window (a level, two
+// flops), its acknowledge back (two flops), the count (a multi-bit value taken only while it is
+// stable), ref_lost (an output from the div domain, and two flops into clk), loss_tog (a toggle,
+// two flops and an edge detector).
+//
+// Outputs: bank, dac, ztrim, div_rst, locked and cal_fail are registers of the clk domain (bank and
+// ztrim pass a mux whose select is a register bit of CTRL); inj_en is the clk domain's register
+// (with CTRL.inj_off). It is not gated by ref_lost: without the reference there is no edge and so no
+// pulse, and while clk is stopped the register keeps its value, so the first returning edge already
+// pulls the tank (the sequencer's RELOCK keeps injection on). Gated by ref_lost, as in the first cut,
+// the first two to three returning edges had no pulse, until div had seen the reference again
+// (3 of the 24 cycles of the worst relock at slow, model bench's measured parameters).
+`timescale 1ps / 1ps
+
+module onilck_ctrl #(
+    parameter int F = 8   // fractional bits of the DAC code
+) (
+    input  logic       clk,        // reference, 125 MHz
+    input  logic       rst_n,      // asynchronous, active low
+    input  logic       div,        // divided tank clock, 125 MHz in lock, asynchronous to clk
+    input  logic       bb,         // bang-bang decision for this cycle: 1 = div early (tank fast)
+    output logic [5:0] bank,       // cap bank, 1 adds capacitance
+    output logic [6:0] dac,        // varactor DAC, 0 = largest capacitance
+    output logic [4:0] ztrim,      // detector-zero trim, 16 nominal, higher = refd later
+    output logic       inj_en,     // injection on
+    output logic       div_rst,    // divider reset request, active high
+    output logic       locked,
+    output logic       ref_lost,
+    output logic       cal_fail,
+    input  logic       reg_we,
+    input  logic [4:0] reg_addr,
+    input  logic [7:0] reg_wdata,
+    output logic [7:0] reg_rdata
+);
+  // ---- resets and the div domain
+  logic div_rst_n;
+  sync2 u_div_rst (.clk(div), .rst_n(rst_n), .d(1'b1), .q(div_rst_n));
+
+  // ---- registers
+  logic [7:0] ctrl, gain_pull, gain_fast, gain_med, gain_slow, gain_zcal, dac_frac_reg, status, flags;
+  logic [5:0] bank_reg;
+  logic [6:0] dac_reg;
+  logic [4:0] ztrim_reg;
+  logic       seq_en, zcal_en, bank_ovr, dac_ovr, ztrim_ovr, inj_off, track_start, restart;
+  assign {restart, track_start, inj_off, ztrim_ovr, dac_ovr, bank_ovr, zcal_en, seq_en} = ctrl;
+
+  // ---- frequency detector, shared by the bank search and the lock detector
+  logic        fc_start, fc_busy, fc_done, fc_alive;
+  logic [3:0]  fc_win, fc_win_q;
+  logic [12:0] fc_count;
+  logic        bs_fc_start;
+  logic [3:0]  bs_fc_win;
+  logic        lock_en;
+  logic [3:0]  state;
+  logic        mon_start;
+
+  freq_count u_fc (
+      .clk(clk), .rst_n(rst_n), .div(div), .div_rst_n(div_rst_n), .start(fc_start),
+      .win_log2(fc_win), .busy(fc_busy), .done(fc_done), .alive(fc_alive), .count(fc_count),
+      .win_q(fc_win_q));
+
+  // While tracking (SLOW, LOCKED) the detector counts back to back: 64-cycle windows before lock,
+  // 1024 in lock (a slip of more than 16 ps a cycle shows as two counts).
+  assign mon_start = lock_en && !fc_busy && !fc_done;
+  assign fc_start  = bs_fc_start | mon_start;
+  assign fc_win    = lock_en ? ((state == 4'd9) ? 4'd10 : 4'd6) : bs_fc_win;
+
+  // ---- bank search
+  logic       bs_start, bs_done, bs_fail, fail_low, fail_high, fail_dead;
+  logic [5:0] bs_bank;
+  bank_search u_bs (
+      .clk(clk), .rst_n(rst_n), .start(bs_start), .fc_done(fc_done && !lock_en),
+      .fc_alive(fc_alive), .fc_count(fc_count), .fc_start(bs_fc_start), .fc_win(bs_fc_win),
+      .bank(bs_bank), .done(bs_done), .fail(bs_fail), .fail_low(fail_low),
+      .fail_high(fail_high), .fail_dead(fail_dead));
+
+  // ---- reference loss (div domain) and its crossing
+  logic ref_lost_d, loss_tog, loss_tog_s, loss_tog_q, ref_lost_s, ref_event, refloss_seen;
+  ref_loss u_rl (.clk(clk), .rst_n(rst_n), .div(div), .div_rst_n(div_rst_n),
+                 .ref_lost(ref_lost_d), .loss_tog(loss_tog));
+  sync2 u_tog (.clk(clk), .rst_n(rst_n), .d(loss_tog), .q(loss_tog_s));
+  sync2 u_lost (.clk(clk), .rst_n(rst_n), .d(ref_lost_d), .q(ref_lost_s));
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      loss_tog_q   <= 1'b0;
+      refloss_seen <= 1'b0;
+    end else begin
+      loss_tog_q <= loss_tog_s;
+      if (ref_event) refloss_seen <= 1'b1;
+      if (restart) refloss_seen <= 1'b0;
+    end
+  end
+  assign ref_event = loss_tog_s ^ loss_tog_q;
+
+  // ---- sequencer
+  logic       zc_start, zc_en, zc_park, zc_skip, zc_done, zc_rail, zc_timeout;
+  logic       zc_move, zc_up;
+  logic [3:0] zc_step;
+  logic       lock_ok, lost, inj_q, div_rst_q, locked_q, cal_fail_q, fail_rail, lost_seen;
+  logic [5:0] bank_q;
+  logic       trk_load, trk_hold;
+  logic [6:0] trk_val, dac_trk;
+  logic [1:0] gear;
+  logic       zcal_done;
+
+  ctrl_seq u_seq (
+      .clk(clk), .rst_n(rst_n), .seq_en(seq_en), .zcal_en(zcal_en), .track_start(track_start),
+      .restart(restart), .reg_bank(bank_reg), .reg_dac(dac_reg), .bs_done(bs_done),
+      .bs_fail(bs_fail), .bs_bank(bs_bank), .zc_done(zc_done), .zc_skip(zc_skip),
+      .lock_ok(lock_ok), .lost(lost), .ref_event(ref_event), .bb(bb),
+      .dac(dac_trk), .state(state), .bs_start(bs_start), .zc_start(zc_start), .zc_en(zc_en),
+      .zc_park(zc_park), .lock_en(lock_en), .inj_q(inj_q),
+      .div_rst_q(div_rst_q), .locked_q(locked_q), .cal_fail_q(cal_fail_q),
+      .fail_rail_q(fail_rail), .lost_seen_q(lost_seen), .bank_q(bank_q), .trk_load(trk_load),
+      .trk_val(trk_val), .trk_hold(trk_hold), .gear(gear));
+
+  // ---- drift tracking
+  logic [7:0] gsel;
+  logic [7:0] gain_k;
+  logic [3:0] k_log2;
+  // The tracker's fractional code: its fraction reads in FRAC_RD (the benches read the whole code by
+  // its hierarchical name).
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [6+F:0] trk_code;
+  /* verilator lint_on UNUSEDSIGNAL */
+  logic [F-1:0] trk_frac;
+  always_comb begin
+    case (gear)
+      2'd0:    gsel = gain_pull;
+      2'd1:    gsel = gain_fast;
+      2'd2:    gsel = gain_med;
+      default: gsel = gain_slow;
+    endcase
+  end
+  assign k_log2 = (gsel[7:4] > 4'd7) ? 4'd7 : gsel[7:4];
+  assign gain_k = 8'd1 << k_log2;
+
+  // The fraction preset (DAC_FRAC) is taken with the DAC preset by track_start only.
+  assign trk_frac = (track_start && !dac_ovr) ? F'(dac_frac_reg) : '0;
+  drift_track #(.K(1), .BB_HIGH_LOWERS_CODE(1'b1), .F(F)) u_trk (
+      .clk(clk), .rst_n(rst_n), .bb(bb), .hold(trk_hold || ref_lost_s),
+      .load(trk_load || dac_ovr), .dac_init(dac_ovr ? dac_reg : trk_val), .frac_init(trk_frac),
+      .nudge(zc_move && zc_en && !ref_lost_s), .nudge_up(zc_up), .gain_k(gain_k),
+      .gain_step(zc_en ? zc_step : gsel[3:0]), .dac(dac_trk), .code(trk_code));
+
+  // ---- detector-zero calibration
+  logic [4:0] ztrim_cal;
+  zero_cal u_zc (
+      .clk(clk), .rst_n(rst_n), .start(zc_start), .en(zc_en), .load(zc_park || track_start),
+      .load_val(track_start ? ztrim_reg : 5'd16), .bb(bb), .step_first(gain_zcal[7:4]),
+      .step_final(gain_zcal[3:0]), .ztrim(ztrim_cal), .skip(zc_skip), .dac_move(zc_move),
+      .dac_up(zc_up), .dac_step(zc_step), .done(zc_done), .at_rail(zc_rail),
+      .timeout(zc_timeout));
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) zcal_done <= 1'b0;
+    else if (zc_start || restart) zcal_done <= 1'b0;
+    else if (zc_done) zcal_done <= 1'b1;
+  end
+
+  // ---- lock
+  lock_detect u_ld (
+      .clk(clk), .rst_n(rst_n), .en(lock_en), .bb(bb), .dac(dac_trk), .fc_busy(fc_busy),
+      .fc_done(fc_done),
+      .fc_count(fc_count), .fc_win(fc_win_q), .lock_ok(lock_ok), .lost(lost));
+
+  // ---- outputs
+  assign bank     = bank_ovr ? bank_reg : bank_q;
+  assign dac      = dac_trk;
+  assign ztrim    = ztrim_ovr ? ztrim_reg : ztrim_cal;
+  assign inj_en   = inj_q && !inj_off;
+  assign div_rst  = div_rst_q;
+  assign locked   = locked_q && !ref_lost_d;
+  assign ref_lost = ref_lost_d;
+  assign cal_fail = cal_fail_q;
+
+  assign status = {zcal_done, cal_fail_q, ref_lost_s, locked_q, state};
+  assign flags  = {zc_timeout, refloss_seen, lost_seen, zc_rail, fail_rail, fail_dead, fail_high,
+                   fail_low};
+
+  ctrl_regs u_regs (
+      .clk(clk), .rst_n(rst_n), .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata),
+      .reg_rdata(reg_rdata), .ctrl(ctrl), .bank_reg(bank_reg), .dac_reg(dac_reg),
+      .ztrim_reg(ztrim_reg), .dac_frac_reg(dac_frac_reg), .gain_zcal(gain_zcal), .gain_pull(gain_pull), .gain_fast(gain_fast), .gain_med(gain_med),
+      .gain_slow(gain_slow), .status(status), .bank_rd(bank), .dac_rd(dac), .ztrim_rd(ztrim),
+      .flags(flags), .fcount(fc_count), .frac_rd(trk_code[F-1:0]));
+endmodule

@@ -1,0 +1,140 @@
+"""Known answers of the pulled oscillator's model (onilck/model.py)."""
+
+import math
+
+import numpy as np
+import pytest
+
+from onilck import model as m
+
+
+def sine_curve(amplitude_s: float, samples: int = 200) -> m.PullCurve:
+    e = np.linspace(-m.T0 / 2, m.T0 / 2, samples, endpoint=False)
+    return m.PullCurve(e, amplitude_s * np.sin(2 * np.pi * e / m.T0))
+
+
+def flat_law(f_hz: float = m.F0) -> m.CapLaw:
+    """A law whose frequency does not move with the codes: f_hz at every code."""
+    l_h = 1e-9
+    c = 1 / ((2 * math.pi * f_hz) ** 2 * l_h)
+    return m.CapLaw(l_h, c, (0,) * 6, (0, 127), (0.0, 0.0))
+
+
+def params(curve, law=None, **kw) -> m.Params:
+    base = dict(z0_s=0.0, ztrim_step_s=3e-12, det_sigma_s=0.0, walk_s=0.0, dac_tau_s=0.0)
+    base.update(kw)
+    return m.Params(law or flat_law(), curve, **base)
+
+
+def test_first_order_step_decays_by_one_minus_beta():
+    beta = 0.3
+    amp = beta * m.T0 / (2 * math.pi)          # P'(0) = 2 pi A / T0 = beta
+    p = params(sine_curve(amp, 2000))
+    y = m.step_response(p, 0, 64, cycles=60, step_s=1e-13)
+    left = 1 - y                                 # what is left of the step
+    ratios = left[1:10] / left[:9]
+    assert np.allclose(ratios, 1 - beta, atol=2e-3), ratios
+    # with beta = 0.3 the exact -3 dB is 7.1 MHz (model equations); the step response gives it too
+    assert m.bandwidth_hz(0.3) == pytest.approx(7.1e6, rel=0.015)
+    assert m.bandwidth_from_step(y) == pytest.approx(m.bandwidth_hz(beta), rel=0.01)
+    assert m.bandwidth_hz(0.22) == pytest.approx(4.9e6, rel=0.02)
+    assert m.bandwidth_hz(0.6) > 2 * m.bandwidth_hz(0.3)
+
+
+def test_lock_point_and_drift_sign():
+    amp = 20e-12
+    curve = sine_curve(amp)
+    assert curve.lock_point(10e-12) == pytest.approx(m.T0 / (2 * math.pi) * math.asin(0.5), rel=1e-3)
+    assert curve.lock_point(-10e-12) < 0 < curve.lock_point(10e-12)
+    lo, hi = curve.pull_range()
+    assert hi == pytest.approx(amp, rel=1e-3) and lo == pytest.approx(-amp, rel=1e-3)
+    with pytest.raises(m.NoLock):
+        curve.lock_point(2.5 * amp)
+    # a tank faster than 16 f_ref gains advance: d > 0
+    p = params(curve)
+    assert p.drift_s(m.F0 * 1.001) == pytest.approx(m.N * m.T0 * 0.001 / 1.001, rel=1e-9)
+    assert p.drift_s(m.F0 * 0.999) < 0
+
+
+def test_oscillator_settles_at_lock_point_and_detector_reads_sign():
+    amp = 20e-12
+    law = flat_law(m.F0 * 1.0005)                # drift 4 ps a cycle
+    p = params(sine_curve(amp), law, z0_s=2e-12)
+    osc = m.Oscillator(p, 0, 64, theta_s=100e-12)
+    for _ in range(200):
+        osc.step(True, 0, 64)
+    d = p.drift_s(law.f_hz(0, 64))
+    # the fixed point of e[n+1] = e[n] - P(e[n]) + d: the phase each pulse meets is e_ss, P(e_ss) = d
+    assert osc.e == pytest.approx(p.pull.lock_point(d), abs=1e-14)
+    osc.align_divider()
+    advance = osc.div_advance()
+    assert osc.bb(m.ZMID) == int(advance > 2e-12)
+    # a higher trim code moves refd later, so the zero to a smaller advance
+    assert p.zero_s(m.ZMID + 1) == pytest.approx(p.zero_s(m.ZMID) - 3e-12)
+    # without pulses the tank runs away by d a cycle
+    before = osc.theta
+    for _ in range(10):
+        osc.step(False, 0, 64)
+    assert osc.theta - before == pytest.approx(10 * d, rel=1e-9)
+
+
+def test_from_scan_finds_the_stable_zero():
+    period = m.T0
+    a = np.linspace(0, period, 20, endpoint=False)
+    a0 = 370e-12
+    shift = 15e-12 * np.sin(2 * np.pi * (a - a0) / period)      # rises through zero at a0
+    curve = m.PullCurve.from_scan(a, shift)
+    assert curve.arrival0_s == pytest.approx(a0, abs=3e-12)
+    assert curve(0.0) == 0.0
+    assert curve.slope(0.0) > 0
+    # the unstable zero (shift falling through zero) is not taken
+    curve_neg = m.PullCurve.from_scan(a, -shift)
+    assert curve_neg.arrival0_s == pytest.approx((a0 + period / 2) % period, abs=3e-12)
+
+
+def test_jitter_integral_of_a_known_density():
+    f = np.logspace(3, 8, 4000)
+    white = np.full_like(f, 1e-15)                 # -150 dBc/Hz of buffer noise, not shaped
+    zero = np.zeros_like(f)
+    r = m.jitter(0.3, f, zero, zero, white, l_ref_dbc=-400)
+    band = 62.5e6 - 10e3
+    want = math.sqrt(2 * 1e-15 * band) / (2 * math.pi * m.F0)
+    assert r["total_s"] == pytest.approx(want, rel=2e-3)
+    assert r["buf_s"] == pytest.approx(want, rel=2e-3)
+    # the reference floor: -150 dBc/Hz times 16^2 through the low-pass; its rms below that of the
+    # unshaped floor times 16
+    r2 = m.jitter(0.3, f, zero, zero, zero)
+    assert 0 < r2["ref_s"] < 16 * want
+    # the oscillator's noise through the high-pass is suppressed at low offsets
+    osc = 1e-9 * (1e6 / f) ** 2
+    r3 = m.jitter(0.3, f, zero, osc, zero, l_ref_dbc=-400)
+    assert r3["osc_s"] < math.sqrt(2 * np.trapezoid(osc[(f >= 1e4) & (f <= 62.5e6)],
+                                                   f[(f >= 1e4) & (f <= 62.5e6)])) / (2 * math.pi * m.F0)
+
+
+def test_garbled_and_missing_parameters_fail():
+    curve = sine_curve(20e-12)
+    good = params(curve).to_dict()
+    assert m.Params.from_dict(good).z0_s == 0.0
+    bad = dict(good)
+    del bad["pull"]
+    with pytest.raises(ValueError):
+        m.Params.from_dict(bad)
+    bad = dict(good, z0_s="n/a")
+    with pytest.raises(ValueError):
+        m.Params.from_dict(bad)
+    bad = dict(good, det_sigma_s=float("nan"))
+    with pytest.raises(ValueError):
+        m.Params.from_dict(bad)
+    with pytest.raises(ValueError):
+        m.PullCurve([0, 1e-12], [0, 1e-12])        # too few samples
+    with pytest.raises(ValueError):                # P(0) != 0
+        e = np.linspace(-m.T0 / 2, m.T0 / 2, 50, endpoint=False)
+        m.PullCurve(e, 1e-12 + 0 * e)
+    with pytest.raises(ValueError):                # an unstable zero at e = 0
+        e = np.linspace(-m.T0 / 2, m.T0 / 2, 50, endpoint=False)
+        m.PullCurve(e, -np.sin(2 * np.pi * e / m.T0) * 1e-11)
+    with pytest.raises(ValueError):
+        m.jitter(0.3, [1, 2, 3], [0, 0, 0], [0, 0, 0], [0, 0, 0])   # grid does not cover the band
+    with pytest.raises(ValueError):
+        m.bandwidth_hz(0.9)

@@ -1,0 +1,334 @@
+"""Known answers of the reductions in onilck/params.py (simulator output -> model parameters), and
+their failures on missing or garbled input. No simulation is run here."""
+
+import math
+
+import numpy as np
+import pytest
+
+from onilck import model as m
+from onilck import params as P
+from onilck import raw
+
+T = 500e-12
+
+
+# ---- capacitances, the coil and the DAC's time constant from admittances ---------------------
+
+def sources_for(y_diff, v_diff=1.0):
+    """ngspice's i(V) of the two sources (+v/2 and -v/2) driving a network of differential
+    admittance y_diff: the current into the network at p is y*v, at n -y*v; i(V) is minus that."""
+    return -y_diff * v_diff, y_diff * v_diff
+
+
+def test_capacitance_from_a_differential_admittance():
+    f = np.array([1.9e9, 2.0e9, 2.1e9])
+    c = 1.25e-12
+    yp, yn = sources_for(1j * 2 * np.pi * f * c + 1e-3)
+    y = P.diff_admittance(yp, yn)
+    assert P.capacitance(f, y) == pytest.approx(c, rel=1e-12)
+    # a swapped sign of the sources' currents (or of p and n) reads a negative capacitance
+    assert (P.capacitance(f, P.diff_admittance(yn, yp)) < 0).all()
+    # caps to ground at each node count half differentially
+    cg = 0.4e-12
+    ip = -(1j * 2 * np.pi * f * cg * 0.5)
+    inn = -(1j * 2 * np.pi * f * cg * -0.5)
+    assert P.capacitance(f, P.diff_admittance(ip, inn)) == pytest.approx(cg / 2, rel=1e-12)
+
+
+def test_coil_pi_model_from_two_frequencies():
+    l, r, cp = 2.4e-9, 2.742, 15e-15
+    f = np.array([1.9e9, 2.0e9, 2.1e9])
+    w = 2 * np.pi * f
+    y = 1j * w * cp + 1 / (r + 1j * w * l)
+    fit = P.coil_fit(f, y)
+    assert fit["l_h"] == pytest.approx(l, rel=1e-6)
+    assert fit["r_ohm"] == pytest.approx(r, rel=1e-4)
+    assert fit["cp_f"] == pytest.approx(cp, rel=1e-4)
+    w0 = 2 * np.pi * P.F_CAP
+    assert fit["l_eff_h"] == pytest.approx(l + r ** 2 / (w0 ** 2 * l), rel=1e-6)
+    # twice the inductance is read as twice, not absorbed in the shunt C
+    assert P.coil_fit(f, 1j * w * cp + 1 / (r + 2j * w * l))["l_h"] == pytest.approx(2 * l, rel=1e-5)
+    with pytest.raises(P.MeasurementFailed):
+        P.coil_fit(f[:1], y[:1])
+
+
+def test_dac_time_constant_from_its_output_impedance():
+    f = np.logspace(5, 10, 101)
+    r, tau = 10e3, 35e-9
+    z = r / (1 + 2j * np.pi * f * tau)
+    assert P.tau_from_impedance(f, z) == pytest.approx(tau, rel=0.01)
+    assert P.tau_from_impedance(f, r / (1 + 4j * np.pi * f * tau)) == pytest.approx(2 * tau, rel=0.01)
+    with pytest.raises(P.MeasurementFailed):      # never falls by 3 dB: no pole in the sweep
+        P.tau_from_impedance(f[:20], z[:20] * 0 + r)
+    with pytest.raises(P.MeasurementFailed):
+        P.tau_from_impedance(f, np.full(f.size, np.nan))
+
+
+# ---- delays from crossings ---------------------------------------------------------------------
+
+def test_delays_from_edge_lists():
+    starts = np.arange(10) * T + 3e-12
+    ends = starts + 247e-12
+    assert P.next_after(starts, ends, T) == pytest.approx(np.full(10, 247e-12))
+    # an edge list in the wrong order (ends before starts) reads the other delay, not a negative one
+    assert P.next_after(ends, starts + T, T) == pytest.approx(np.full(10, T - 247e-12))
+    with pytest.raises(P.MeasurementFailed):      # a missing end edge
+        P.next_after(starts, ends[:-1], T)
+    with pytest.raises(P.MeasurementFailed):      # a delay beyond the limit
+        P.next_after(starts, ends + T, T)
+
+
+def test_divider_delay_walked_back_through_the_divide_by_two():
+    clk_fall = np.arange(40) * T + 10e-12
+    q_rise = clk_fall[::2] + 98e-12                 # q toggles on every other clk fall
+    div_rise = q_rise[[3, 11]] + 515e-12             # div8's delay from q, under a q period
+    d = P.divider_delay(clk_fall, q_rise, div_rise, T)
+    assert d == pytest.approx(np.full(2, 613e-12))
+    with pytest.raises(P.MeasurementFailed):        # div with no q edge before it
+        P.divider_delay(clk_fall, q_rise, np.array([0.0]), T)
+    with pytest.raises(P.MeasurementFailed):        # q far behind its clk edge
+        P.divider_delay(clk_fall[:1], q_rise[5:6], q_rise[5:6] + 1e-12, T)
+
+
+def test_pulse_centres_after_reference_edges():
+    ref = np.array([1e-9, 9e-9])
+    up = ref + 257e-12
+    down = up + 96e-12
+    c, w = P.pulse_centres(ref, up, down)
+    assert c - ref == pytest.approx(np.full(2, 257e-12 + 48e-12))
+    assert w == pytest.approx(np.full(2, 96e-12))
+    with pytest.raises(P.MeasurementFailed):        # a missing pulse
+        P.pulse_centres(ref, up[:1], down[:1])
+
+
+# ---- the pull scan: arrivals and shifts from two crossing lists --------------------------------
+
+def scan_case(shifts, arrivals, period=T, spacing=10.4):
+    """A free tank's crossings and a pulsed copy whose crossings move by each shift at each pulse."""
+    free = np.arange(400) * period + 7e-12
+    centres = []
+    pulsed = free.copy()
+    total = 0.0
+    for k, (a, s) in enumerate(zip(arrivals, shifts)):
+        n0 = 20 + int(k * spacing)
+        centre = free[n0] + total + a
+        centres.append(centre)
+        pulsed[free + total > centre] += s
+        total += s
+    return free, pulsed, np.array(centres)
+
+
+def test_pull_scan_recovers_arrivals_and_shifts():
+    arrivals = np.array([30e-12, 170e-12, 320e-12, 470e-12])
+    shifts = np.array([-20e-12, 35e-12, 12e-12, -60e-12])
+    free, pulsed, centres = scan_case(shifts, arrivals)
+    a, s, s0 = P.pull_scan(free, pulsed, centres, T)
+    assert a == pytest.approx(arrivals, abs=1e-15)
+    assert s == pytest.approx(shifts, abs=1e-15)
+    assert s0 == pytest.approx(0.0, abs=1e-18)
+    # a delayed tank reads a positive shift: swapping the runs swaps the sign
+    _, s_swapped, _ = P.pull_scan(pulsed, free, centres, T)
+    assert s_swapped[0] == pytest.approx(-shifts[0], abs=1e-15)
+    # twice the shift is read as twice
+    _, pulsed2, _ = scan_case(2 * shifts, arrivals)
+    assert P.pull_scan(free, pulsed2, centres, T)[1][1] == pytest.approx(2 * shifts[1], abs=1e-15)
+
+
+def test_pull_scan_fails_on_too_few_crossings():
+    arrivals = np.array([30e-12, 170e-12])
+    free, pulsed, centres = scan_case(np.array([-20e-12, 5e-12]), arrivals)
+    with pytest.raises(P.MeasurementFailed):
+        P.pull_scan(free, pulsed[:25], centres, T)
+    with pytest.raises(P.MeasurementFailed):
+        P.pull_scan(free, pulsed, centres[::-1], T)
+
+
+def test_scan_to_pull_curve_puts_the_zero_where_the_shift_rises():
+    a = np.linspace(0, T, 16, endpoint=False) + 5e-12
+    a0 = 290e-12
+    shift = 30e-12 * np.sin(2 * np.pi * (a - a0) / T)
+    curve = m.PullCurve.from_scan(a, shift)
+    assert curve.arrival0_s == pytest.approx(a0, abs=2e-12)
+    assert curve.slope(0.0) == pytest.approx(2 * np.pi * 30e-12 / T, rel=0.05)
+
+
+# ---- the detector's zero ---------------------------------------------------------------------
+
+def test_detector_zero_from_block_delays():
+    # ref to pulse centre 315.7, a0 291.2, h 247.9, buffer 247.5, divider 628.7, refd 1099.7,
+    # detector offset 0.18 (ps): 0.18 + 315.7 - 291.2 + 247.9 + 247.5 + 628.7 - 1099.7 = 49.08
+    z = P.detector_zero(315.7e-12, 1099.7e-12, 291.2e-12, 247.9e-12, 247.5e-12, 628.7e-12, 0.18e-12)
+    assert z == pytest.approx(49.08e-12, abs=1e-15)
+    # a later refd moves the zero down by as much; a later divider up
+    assert P.detector_zero(315.7e-12, 1109.7e-12, 291.2e-12, 247.9e-12, 247.5e-12, 628.7e-12,
+                           0.18e-12) == pytest.approx(39.08e-12, abs=1e-15)
+    # the zero is taken within half a tank period (the divider's slot nearest refd)
+    z2 = P.detector_zero(315.7e-12, 1099.7e-12, 291.2e-12, 247.9e-12, 247.5e-12, 628.7e-12 + 300e-12,
+                         0.18e-12)
+    assert z2 == pytest.approx(349.08e-12 - T, abs=1e-15)
+    with pytest.raises(P.MeasurementFailed):
+        P.detector_zero(float("nan"), 0, 0, 0, 0, 0, 0)
+
+
+def test_trim_step_and_its_sign():
+    d = {0: 1037e-12, 16: 1099.7e-12, 31: 1150.8e-12}
+    out = P.trim_step(d)
+    assert out["ztrim_step_s"] == pytest.approx((1150.8e-12 - 1037e-12) / 31)
+    with pytest.raises(P.MeasurementFailed):      # codes that make refd earlier: a swapped trim
+        P.trim_step({0: 1150.8e-12, 16: 1099.7e-12, 31: 1037e-12})
+    with pytest.raises(P.MeasurementFailed):      # a middle code far off the line
+        P.trim_step({0: 1000e-12, 16: 1200e-12, 31: 1100e-12})
+
+
+# ---- the bisection's log, the caps deck's output and the law's calibration ---------------------
+
+BISECTION_LOG = """
+trial 0 tdl 0 dt -1.0e-12 bb 0
+trial 1 tdl 7.5e-11 dt 7.4e-11 bb 1
+trial 2 tdl 3.75e-11 dt 3.65e-11 bb 1
+trial 3 tdl 1.875e-11 dt 1.78e-11 bb 1
+trial 4 tdl 9.375e-12 dt 8.4e-12 bb 1
+trial 5 tdl 4.6875e-12 dt 3.7e-12 bb 1
+trial 6 tdl 2.34e-12 dt 1.3e-12 bb 1
+trial 7 tdl 1.17e-12 dt 0.17e-12 bb 0
+offset_signed_ps = 0.735
+offset_ps = 0.735
+"""
+
+
+def test_bisection_offset_and_bracket():
+    out = P.bisection(BISECTION_LOG)
+    assert out["offset_s"] == pytest.approx(0.735e-12)
+    assert out["bracket_s"] == pytest.approx(1.3e-12 - 0.17e-12)
+    assert P.bisection(BISECTION_LOG.replace("= 0.735\noffset_ps", "= -0.735\noffset_ps"))["offset_s"] < 0
+    with pytest.raises(P.MeasurementFailed):      # no flip point printed
+        P.bisection(BISECTION_LOG.split("offset_signed_ps")[0])
+    with pytest.raises(P.MeasurementFailed):      # one side of the bracket missing
+        P.bisection("\n".join(l for l in BISECTION_LOG.splitlines() if not l.endswith("bb 0")))
+    with pytest.raises(P.MeasurementFailed):      # garbled value
+        P.bisection(BISECTION_LOG.replace("= 0.735\noffset_ps", "= abc\noffset_ps"))
+
+
+def flat_caps_plots(states, c_n1, c_var):
+    """Fake AC plots of the caps deck: N1 and N2 pure capacitances, N3 a pi-model coil."""
+    f = np.array(P.AC_FREQS)
+    w = 2 * np.pi * f
+    coil = 1j * w * 15e-15 + 1 / (2.742 + 1j * w * 2.4e-9)
+    plots = []
+    for bank, dac in states:
+        vec = {"frequency": f}
+        for tag, y in (("1", 1j * w * c_n1(bank)), ("2", 1j * w * c_var(dac)), ("3", coil)):
+            vec[f"i(vp{tag})"], vec[f"i(vn{tag})"] = sources_for(y)
+        plots.append(raw.Raw(vec, "AC Analysis", "t", "complex", "fake"))
+    log = "\n".join(f"state bank {b} dac {d}" for b, d in states)
+    ft = np.logspace(5, 10, 101)
+    tau = raw.Raw({"frequency": ft, "v(vt4)": 1e4 / (1 + 2j * np.pi * ft * 35e-9)}, "AC", "t", "complex", "fake")
+    return plots, log, tau
+
+
+def test_caps_reduction_gives_the_law():
+    states = P.caps_states()
+    bits = [37e-15 * 2 ** k for k in range(6)]
+    c_n1 = lambda b: 1.4e-12 + sum(bits[k] for k in range(6) if (b >> k) & 1)   # noqa: E731
+    c_var = lambda d: 190e-15 - 150e-15 * d / 127                               # noqa: E731
+    plots, log, tau = flat_caps_plots(states, c_n1, c_var)
+    out = P.reduce_caps(states, plots, log, tau)
+    law = out["law"]
+    assert law.c_bits_f == pytest.approx(tuple(bits), rel=1e-9)
+    assert law.c_fixed_f == pytest.approx(1.4e-12 + 15e-15, rel=1e-5)
+    assert law.c_var_f[0] == pytest.approx(190e-15, rel=1e-9)
+    assert law.c_var_f[-1] == pytest.approx(40e-15, rel=1e-9)
+    assert out["dac_tau_s"] == pytest.approx(35e-9, rel=0.01)
+    assert out["bank_additivity"] == pytest.approx(0.0, abs=1e-9)
+    c = 1.415e-12 + sum(bits[:1]) + c_var(64)
+    assert law.f_hz(1, 64) == pytest.approx(1 / (2 * math.pi * math.sqrt(out["coil"]["l_eff_h"] * c)), rel=1e-6)
+    # a plot missing, a state out of order, a vector missing: each fails
+    with pytest.raises(P.MeasurementFailed):
+        P.reduce_caps(states, plots[:-1], log, tau)
+    with pytest.raises(P.MeasurementFailed):
+        P.reduce_caps(states[::-1], plots, log, tau)
+    broken = plots[:3] + [raw.Raw({"frequency": plots[3]["frequency"]}, "AC", "t", "complex", "fake")] + plots[4:]
+    with pytest.raises(raw.RawError):
+        P.reduce_caps(states, broken, log, tau)
+    # ngspice's stderr notes can land inside an echo's line: the state still counts
+    lines = log.splitlines()
+    b, d = states[5]
+    lines[5] = f"state bank {b}Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed"
+    lines.insert(9, f" dac {d}")
+    assert P.reduce_caps(states, plots, "\n".join(lines), tau)["law"].c_bits_f == pytest.approx(tuple(bits), rel=1e-9)
+    # a state's echo missing altogether fails
+    with pytest.raises(P.MeasurementFailed):
+        P.reduce_caps(states, plots, "\n".join(log.splitlines()[1:]), tau)
+
+
+def test_law_scale_and_its_error_in_both_orders():
+    law = m.CapLaw(2.4e-9, 1.4e-12, tuple(37e-15 * 2 ** k for k in range(6)), (0, 127), (190e-15, 40e-15))
+    f1, f2 = law.f_hz(32, 64), law.f_hz(0, 64)
+    scaled, err = P.fit_scale(law, {(32, 64): 1.01 * f1, (0, 64): 1.01 * f2})
+    assert scaled.scale == pytest.approx(1.01, rel=1e-12)
+    assert max(abs(e) for e in err.values()) < 1e-12
+    # unequal errors: the geometric mean, and each point's error of the opposite sign, in either order
+    for pts in ({(32, 64): 1.02 * f1, (0, 64): 1.00 * f2}, {(0, 64): 1.00 * f2, (32, 64): 1.02 * f1}):
+        scaled, err = P.fit_scale(law, pts)
+        assert scaled.scale == pytest.approx(math.sqrt(1.02), rel=1e-12)
+        assert err["32,64"] < 0 < err["0,64"]
+    with pytest.raises(P.MeasurementFailed):
+        P.fit_scale(law, {(32, 64): f1})
+    with pytest.raises(P.MeasurementFailed):
+        P.fit_scale(law, {(32, 64): f1, (0, 64): float("nan")})
+
+
+def test_frequency_from_crossings():
+    rises = np.arange(30) * 496e-12
+    assert P.frequency_from_crossings(rises, 0.0) == pytest.approx(1 / 496e-12)
+    with pytest.raises(P.MeasurementFailed):
+        P.frequency_from_crossings(rises[:5], 0.0)
+
+
+def test_missing_and_garbled_raw_files_fail(tmp_path):
+    with pytest.raises(P.MeasurementFailed):
+        P.reduce_freq(tmp_path / "absent.raw")
+    bad = tmp_path / "bad.raw"
+    bad.write_text("Title: x\nDate: y\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 2\n"
+                   "No. Points: 5\nVariables:\n\t0\ttime\ttime\n\t1\tv(outp)\tvoltage\nValues:\n0\t0\n\t1\n")
+    with pytest.raises(P.MeasurementFailed):
+        P.reduce_freq(bad)
+
+
+# ---- ports: cells that gain ports drop in, unknown ports fail -----------------------------------
+
+def test_ports_by_name():
+    text = ".subckt pulse_gen ref inj_en div_rst z4 z3 z2\n+ z1 z0 inj refd div_rstb vdd vss ltr=3.4u wo=1\n.ends"
+    ports = P.subckt_ports(text, "pulse_gen")
+    assert ports == ["ref", "inj_en", "div_rst", "z4", "z3", "z2", "z1", "z0", "inj", "refd", "div_rstb",
+                     "vdd", "vss"]
+    zn, src = P.trim_nets(16)
+    assert zn["z4"] == "zt16_4" and src[4].endswith("{vdd*1}") and src[0].endswith("{vdd*0}")
+    line = P.instance("X1", "div8", ["clk", "div", "vdd", "vss"], {"clk": "q2", "div": "d", "vdd": "vdd",
+                                                                   "vss": "0", "rstb": "vdd"})
+    assert line == "X1 q2 d vdd 0 div8"
+    with pytest.raises(P.MeasurementFailed):
+        P.instance("X1", "div8", ["clk", "new_port"], {"clk": "q2"})
+    with pytest.raises(P.MeasurementFailed):
+        P.subckt_ports(text, "div8")
+
+
+def test_large_signal_varactor_reproduces_transient_frequencies():
+    law = m.CapLaw(2.4e-9, 1.4e-12, (35e-15, 70e-15, 140e-15, 280e-15, 560e-15, 1120e-15),
+                   (0, 64, 127), (300e-15, 200e-15, 60e-15))
+    # transient frequencies from a different (large-signal) varactor at bank 32
+    true = m.CapLaw(2.4e-9, 1.4e-12, law.c_bits_f, (0, 40, 80, 127), (280e-15, 240e-15, 120e-15, 70e-15))
+    freqs = {c: true.f_hz(32, c) for c in (0, 40, 80, 127)}
+    got = P.large_signal_varactor(law, 32, freqs)
+    for c in (0, 40, 80, 127):
+        assert got.f_hz(32, c) == pytest.approx(freqs[c], rel=1e-12)
+    assert got.c_var_f[2] == pytest.approx(120e-15, rel=1e-9)
+    # the gain follows the large-signal curve, steeper between 40 and 80 than the small-signal one
+    assert got.gain_hz_per_lsb(32, 60) == pytest.approx(true.gain_hz_per_lsb(32, 60), rel=1e-6)
+    with pytest.raises(P.MeasurementFailed):
+        P.large_signal_varactor(law, 32, {0: freqs[0], 40: float("nan"), 80: freqs[80]})
+    with pytest.raises(P.MeasurementFailed):
+        P.large_signal_varactor(law, 32, {0: freqs[0], 40: freqs[40]})
+    with pytest.raises(P.MeasurementFailed):      # a frequency the fixed capacitance alone cannot reach
+        P.large_signal_varactor(law, 32, {0: freqs[0], 40: freqs[40], 80: 3.5e9})

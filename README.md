@@ -2,110 +2,179 @@
 
 onilck is a 2.0 GHz sub-harmonically pulse-injection-locked LC clock generator for the global clock
 of a processor die, at transistor level in IHP SG13G2, 1.2 V (±5 %), 0 to 100 °C. A 125 MHz
-reference becomes short (about 100 ps) current pulses injected into the LC tank once every 16 output
+reference becomes short (about 90 ps) current pulses injected into the LC tank once every 16 output
 cycles (125 MHz × 16 = 2.000 GHz), pulling the oscillator's phase to the reference and suppressing
 its noise inside the injection bandwidth. A drift-tracking loop (a bang-bang detector on the divided
 output, integrated into a 7-bit varactor DAC code) keeps the free-running frequency centred, so the
 injection phase offset and the reference spur stay small; a bank search calibrates the 6-bit cap
-bank at start. Circuits are hand-written SPICE subcircuits of the kit's devices, the logic is
-synthesisable SystemVerilog, and the model is Python.
+bank at start, and a pulse-skipping calibration sets the detector's zero. Circuits are hand-written
+SPICE subcircuits of the kit's devices, the logic is synthesisable SystemVerilog (onilck_ctrl), and
+the model of the pulled oscillator is Python.
 
 ```
  ref 125 MHz ─┬─► pulse_gen ──inj──► bank_inj: 6-bit cap_cmim bank + NMOS injection pair ─┐
- (source R,   │      ▲ inj_en  │refd  ▲ bank5..0                                         │
-  real edges) │      │         │      │                 coil (pi model, Q 10-12) ════════╡ tank outp/outn
-              │   ┌──┴─────────┼──────┴──┐              osc_core: NMOS pair + tail ══════╡
-              │   │ logic (SystemVerilog,│ dac6..0 ─► dac_r2r (rppd) ─vtune─► varactor ═══╡
-              │   │ 125 MHz): drift      │                                               │
-              │   │ tracking (now); the  │◄── div ◄── div8 ◄── div2_tspc ◄──┐            │
-              │   │ rest to come         │◄── bb ◄─┐                        │            │
-              │   └──────────────────────┘         │                 buf_cml2cmos ◄──────┘
-              │                 refd ─────────► bbpd (clk=refd, d=div)      └─► clk_out, 0.5 pF
+ (source R,   │    ▲ inj_en  │refd(z) ▲ bank5..0                                         │
+  real edges) │    ▲ div_rst ▼div_rstb│                 coil (pi model, Q 10-12) ════════╡ tank outp/outn
+              │  ┌─┴──────────────────┴──┐              osc_core: NMOS pair + tail ══════╡
+              │  │ onilck_ctrl (System-  │ dac6..0 ─► dac_r2r (rppd) ─vtune─► varactor ═══╡
+              │  │ Verilog, 125 MHz):    │ z4..0 (refd's trim)                           │
+              │  │ sequencer, bank search│◄── div ◄── div8 ◄── div2_tspc ◄──┐ (div_rstb)  │
+              │  │ zero cal., drift trk, │◄── bb ◄─┐                        │            │
+              │  │ lock, ref loss, regs  │         │                 buf_cml2cmos ◄──────┘
+              │  └───────────────────────┘         │                        └─► clk_out, 0.5 pF
+              │           refd (trimmed) ─────► bbpd (clk=refd, d=div)
  bias_beta ─► vbn to osc_core's tail
 ```
 
-`refd` is the reference delayed in pulse_gen through a chain of inverters that replicates, in gate
-delays, the pulse generator's, the buffer's and the divider's part of the path from the reference to
-div (the chain's length was set from the locked loop, which also holds the tank's part); it clocks
-the detector so that, in lock, its decision is the sign of the injection phase offset. Over corners
-its zero is off by tens of ps (signoff/pending, key refd).
+## How it calibrates itself (onilck_ctrl; docs/logic.md has the states and the register map)
+
+1. Reset and bias settling; injection off.
+2. Bank search: a counter frequency detector counts div against the reference (div's edges in div's
+   own domain, the window crossed by synchronisers) with injection off and the DAC at code 80; a
+   binary search over the six bank bits with windows widening from 32 to 128 reference cycles. A
+   target outside the bank's range raises cal_fail and parks the codes (bank 32, DAC 64, trim 16).
+3. Injection on and pull-in (the DAC steered by the detector's slip direction).
+4. Divider alignment: with the tank injection-locked, the logic pulses div_rst; pulse_gen retimes its
+   release to a rising reference edge, so div's first edge after release falls in the slot that the
+   detector samples, whatever the divider's start state.
+5. Drift tracking in a fast gear, then the detector-zero calibration: every 16 cycles two pulses are
+   dropped (eight once settled), and the detector's decision before and after the skip is compared.
+   A flip says which way the free tank drifts when it is not pulled: the DAC steps against it until
+   the free-running frequency is 16 f_ref (zero injection phase offset), while the ordinary
+   decisions move refd's delay trim (z4..z0) so that the detector's zero follows the phase the
+   pulses meet. Both inputs of the comparison share the detector's path, so its fixed offsets cancel.
+6. Drift tracking in the final gear (drift_bw at most 100 kHz at the steepest varactor gain), and lock
+   (the detector's statistics and the frequency count).
+7. Reference loss is seen from div (the oscillator's own clock): ref_lost, codes and trackers held;
+   on the reference's return the first edge pulls (no pulse can form without a reference edge, so
+   inj_en stays set), then the divider is realigned and tracking resumes. Loss of lock (a long run of
+   one decision, a DAC rail, or a wrong frequency count) restarts the calibration.
+
+## Ports (the plan's table as built; blocks.md names four cells and the figures)
+
+| cell | ports (SPICE order) | change against the plan |
+|---|---|---|
+| coil | outp outn ct vss | |
+| osc_core | outp outn vbn vss | |
+| bank_inj | outp outn bank5 bank4 bank3 bank2 bank1 bank0 inj vdd vss | |
+| varactor | outp outn vtune vss | |
+| dac_r2r | d6 d5 d4 d3 d2 d1 d0 vtune vdd vss | |
+| pulse_gen | ref inj_en div_rst z4 z3 z2 z1 z0 inj refd div_rstb vdd vss | adds div_rst (the logic's divider reset), z4..z0 (refd's trim), refd (the detector's clock) and div_rstb (the retimed reset to the dividers) |
+| div2_tspc | clk rstb q qb vdd vss | adds rstb |
+| div8 | clk rstb div vdd vss | adds rstb |
+| bbpd | clk d bb bbb vdd vss | |
+| bias_beta | vbn vbp vdd vss | |
+| buf_cml2cmos | inp inn out vdd vss | |
+| onilck (level) | ref bank5..bank0 d6..d0 z4..z0 inj_en div_rst div bb clk_out vdd vss | adds z4..z0 and div_rst |
+| onilck_ctrl (logic) | clk (the reference) rst_n div bb → bank[5:0] dac[6:0] ztrim[4:0] inj_en div_rst locked ref_lost cal_fail; register port reg_we reg_addr[4:0] reg_wdata[7:0] → reg_rdata[7:0] | adds ztrim, div_rst and the 5-bit register address |
+
+The datasheet (not written yet: signoff/pending, key datasheet) will carry the same table.
+
+## Deviations from the specification's text, and why
+
+- Varactor: the specification names an accumulation-MOS pair; the varactor is an inversion-mode pair
+  of sg13_lv_nmos (gate on the tank, source and drain at vtune). The kit's own MOS varactor
+  (svaricap) stops a transient above 50 °C, and the range runs to 100 °C; no accumulation-mode
+  device of the kit served (circuits/varactor.sp, notes/tank-varactor-rfmode.md). Its gain moves
+  about 17 times over the DAC's range, so the bank search runs with the DAC at code 80, where the
+  DAC lands in codes 53 to 80 with tracking room both ways, and the drift loop's bandwidth is
+  measured at the steepest gain.
+- Injection: current injection by a pulsed-tail NMOS pair (the tank's common mode is vdd, so an
+  NMOS across the tank has no gate drive at the zero crossing; notes/tank-injection-nmos.md).
 
 ## Results
 
-Every row of the specification's locked limits, from the sign-off run of 2026-12-19 of commit
-8a0f6f1 (`signoff run signoff/onilck.toml` in `.ci/run` on a fresh clone, verdict SIGNOFF OPEN: not
-signed off). All figures are from the schematic (estimated wire loads; nothing is drawn yet);
-"worst" is over the row's corners and samples.
+The figures below are from the working-tree sign-off run of 2026-12-19 (`signoff run
+signoff/onilck.toml`, verdict SIGNOFF FAIL: its typical model and loop benches stopped on a
+log-parsing fault, fixed since, and its pending list was the earlier one) and, for typical's model
+and loop rows, from by-hand runs of `benches/model.py` on the same tree (the loop run still with the
+bridges' unknown start, fixed since). All transistor figures are from the schematic (estimated wire
+loads; nothing is drawn yet); the model's figures are estimates from the model, whose parameters
+come from schematic simulations at the corner. The final sign-off run's figures replace these.
 
-| row | limit | figure (worst) | corners | from |
-|---|---|---|---|---|
-| range_low | f_lowest_ghz ≤ 1.96 | 1.759 GHz (fast); 1.698 typical, 1.637 slow | all | schematic, tuning bench |
-| range_high | f_highest_ghz ≥ 2.04 | 2.595 GHz (slow); 2.633 typical, 2.645 fast | all | schematic, tuning bench |
-| bank_overlap | overlap_pct ≥ 30 | 240 % (slow); 277 typical, 299 fast | all | schematic, tuning bench |
-| varactor_span | span_steps ≥ 2 | 3.77 | typical | schematic, tuning bench |
-| jitter | ≤ 1.5 ps | not measured: the model is not built | | model |
-| jitter_stretch | ≤ 1.0 ps (stretch) | not measured | | model |
-| spur | ≤ −40 dBc | −30.3 dBc (fast); −31.7 typical, −33.9 slow, all locked: unmet | all | schematic, loop bench |
-| duty | 47 to 53 % | not measured: the specification's buffer bench (the oscillator into the buffer) is not written; the buffer's own bench with a sine stand-in gave 48.84 to 51.08 % over 270 mismatch samples (by hand, benches/blocks/buf_cml2cmos_mc.sp) | | schematic |
-| pd_offset | ≤ 3 ps | 1.31 ps over 30 mismatch samples | typical | schematic, pd deck |
-| track_bw | 5 to 12 MHz | not measured: the model is not built | | model |
-| drift_bw | ≤ 100 kHz | not measured: the model is not built | | model |
-| cold_start | ≤ 20 µs | not measured: the model is not built | | model |
-| relock | ≤ 24 cycles | not measured: the model is not built | | model |
-| power | ≤ 18 mW | 9.71 mW | typical | schematic, loop bench |
-| lock_typical | wander ≤ 3 ps | 1.11 ps: locked | typical | schematic, loop bench |
-| lock_corners | wander ≤ 3 ps | 1.61 ps (fast); 1.11 typical, 0.89 slow: locked | all | schematic, loop bench |
-| agreement | ≤ 20 % | not measured: the model is not built | | model and schematic |
-| logic_bench, logic_cases, logic_reset | 0 failures, ≥ 5 cases, 0 unknown bits | not built (the drift tracker's own Icarus test passes: tests/test_rtl_drift.py) | | RTL |
-| slack_setup, slack_hold, route_clean | ≥ 0 ns, ≥ 0 ns, 0 | not built | | OpenROAD flow |
+| row | limit | typical | slow | fast | from |
+|---|---|---|---|---|---|
+| range_low | f_lowest_ghz ≤ 1.96 | 1.698 | 1.638 | 1.759 GHz | schematic, tuning bench |
+| range_high | f_highest_ghz ≥ 2.04 | 2.64 | 2.601 | 2.655 GHz | schematic, tuning bench |
+| bank_overlap | overlap_pct ≥ 30 | | 243 (least) | | schematic, tuning bench |
+| varactor_span | span_steps ≥ 2 | 3.83 | | | schematic, tuning bench |
+| jitter | ≤ 1.5 ps (stretch ≤ 1.0) | 0.38 | 0.34 | 0.50 ps | model estimate |
+| spur | ≤ −40 dBc | −35.3 | −36.2 | −33.7 dBc: unmet | schematic, loop bench |
+| duty | 47 to 53 % | not measured: the specification's buffer bench is not written (the buffer's own bench: 49.25 to 50.56 % over 270 mismatch cases) | | | schematic |
+| pd_offset | ≤ 3 ps | 1.31 ps (worst of 30 samples) | | | schematic, pd deck |
+| track_bw | 5 to 12 MHz | 10.9 | 9.8 | 11.9 MHz | model |
+| drift_bw | ≤ 100 kHz | 61 | 63 | 54 kHz | model with onilck_ctrl |
+| cold_start | ≤ 20 µs | 12.9 | 14.1 | 14.0 µs | model with onilck_ctrl |
+| relock | ≤ 24 cycles | 15 | 21 | 17 | model with onilck_ctrl |
+| power | ≤ 18 mW (typical) | 10.8 mW | 9.5 | 12.9 | schematic, loop bench |
+| lock_typical, lock_corners | wander ≤ 3 ps | 1.37 | 1.57 | 1.51 ps: locked | schematic, loop bench |
+| agreement | ≤ 20 % | 739 | 552 | 261 %: unmet (notes/loop-model-agreement.md) | model and schematic |
+| logic_bench, logic_cases, logic_reset | 0, ≥ 5, 0 | 0 failures, 13 cases, 0 unknown bits | | | RTL (Icarus, cocotb) |
+| slack_setup, slack_hold, route_clean | ≥ 0, ≥ 0, 0 | not built (the logic's flow) | | | OpenROAD flow |
 
-The lock rows come from 26-reference-cycle runs that start about 16 to 31 ps from the lock point;
-the detector's zero is off by +25.8 / +10.8 / −34.7 ps at typical / slow / fast at the end of those
-runs (docs/timing.md), so over a long run the drift tracker would settle the injection phase offset
-there: that is not yet simulated (it needs the model).
-
-docs/lock_transient.png is the injection phase offset per reference cycle of the loop at typical,
-from the same sign-off run of commit 8a0f6f1 (its raw file, through docs/plot_lock.py): locked,
-1.11 ps of wander over the last 16 cycles.
+The detector's zero: in the model's long run after the calibration, the pulses meet the tank
++0.2 / +0.9 / +2.4 ps from the zero-pull point (typical / slow / fast; cold start of the logic bench
+cases, docs/logic.md); in the transistor loop from the codes that calibration reached, −2.9 / −3.1 /
+−7.9 ps (inj_offset_ps of the loop bench): the fast corner is outside the ±5 ps asked for
+(signoff/pending, key detector-zero). Three faults are planted (tests/faults/): pulse_gen's
+pulse-width resistor at twice its length (caught by track_bw), bbpd's offset trim ten times too wide
+(caught by pd_offset, 50 to 56 ps), and the bank search's decision sign swapped (caught by the logic
+bench, 20 failed checks).
 
 Open items, each with its reason, are in signoff/pending; CI prints them.
 
 ## The design, block by block
 
-| block | first cut (schematic, estimated wire loads; the block's header has its figures and bench) |
+| block | now (schematic, estimated wire loads; each cell's header has its figures and bench) |
 |---|---|
 | coil | differential pi model, 2.4 nH, Q 10.9 at 2 GHz, centre tap at vdd |
 | osc_core | NMOS cross-coupled pair, NMOS tail of 60 units mirrored from vbn (about 4.2 mA) |
-| bank_inj | 6-bit binary cap_cmim bank (step 0.65 % at code 32, monotone) and current injection: an NMOS pair (200u, gates at vdd and vss) with a 160u tail pulsed by inj, about 3 pC a pulse |
-| varactor | inversion-mode NMOS pair (sg13_lv_nmos: the kit's svaricap stops a transient above 50 °C) |
+| bank_inj | 6-bit binary cap_cmim bank (step near 0.65 %) and current injection: an NMOS pair (200u, gates at vdd and vss) over a 144u tail pulsed by inj, about 2.5 pC a pulse at typical |
+| varactor | inversion-mode NMOS pair (above) |
 | dac_r2r | 7-bit R-2R in rppd with CMOS switches, 3 pF output filter (the logic dithers the LSB) |
-| pulse_gen | delay-and-AND with the AND in the output stage: a NOR2 (300u PMOS stack, 80u NMOS) of two full-swing steps, ref and ref delayed by an rppd-cap_cmim RC, about 96 ps at typical; refd: an 18-stage inverter chain, a gate-delay replica of the path from ref to div |
-| div2_tspc, div8 | TSPC divide-by-2 on the falling clock edge and a static ripple divide-by-8 |
+| pulse_gen | delay-and-AND with the AND in the output stage (a NOR2 of two full-swing steps), about 91 ps at typical; static latches that take inj_en and div_rst a half cycle from any change (whole pulses only; the divider released at a fixed delay after a reference edge); refd: an 18-inversion replica of the path to div with a 5-bit RC trim (3.7 / 5.1 / 2.7 ps a code at typical / slow / fast) |
+| div2_tspc, div8 | TSPC divide-by-2 on the falling clock edge and a static ripple divide-by-8, both with a reset (state 0000, div low) |
 | bbpd | StrongARM latch with an SR latch, d against its own complement |
 | bias_beta | beta multiplier with start-up |
-| buf_cml2cmos | AC-coupled self-biased inverter stages into a tapered chain, 0.5 pF |
+| buf_cml2cmos | two NMOS differential pairs slicing the tank's differential crossing, then AC-coupled self-biased inverters and a tapered driver into 0.5 pF |
 
-The injection is current injection: the tank's common mode is vdd (centre-tapped coil), so an NMOS
-across the tank with its gate at a 0..vdd pulse has no gate drive at the zero crossing; the
-specification's short current pulses come from the NMOS pair's pulsed tail (notes/ has the
-failure and the figures).
+## The model
+
+onilck/model.py is a time-step model of the pulled oscillator, one step a reference cycle:
+e[n+1] = e[n] − P(e[n]) + d, with the pull curve P, the frequency law f_free(bank, DAC), the DAC's
+filter, the divider's alignment and the detector (its zero against the trim code, its resolution).
+Every parameter is measured at the corner by the model bench itself (onilck/params.py: the tank's
+capacitances from one AC deck, the varactor's large-signal law from nine transients, the pull curve
+from pulse_gen's own pulses at 16 phases, the block delays that set the detector's zero, the
+detector's bisection, the DAC's time constant; about 260 core-seconds a corner) and the noise
+sources (onilck/noise.py: an impulse-sensitivity transient with 24 charge kicks and .noise at 16
+bias points of the cycle, the pulse generator's and the buffer's timing noise; about 100
+core-seconds). The logic around the model is onilck_ctrl itself, in Icarus through cocotb
+(onilck/closedloop.py). docs/model.md and docs/noise.md give the method; docs/phase_noise.png is the
+phase noise by source from one run (its generator is docs/plot_noise.py). Every model figure is an
+estimate.
 
 ## What it needs
 
 - `signoff` (installed on the machine), the project's sign-off. Its last line is the verdict: only
   **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that every failing item stands in
   `signoff/pending`.
-- ngspice 45 with its d_cosim Icarus shim, Icarus Verilog 13, the IHP SG13G2 kit under `$PDK_ROOT`,
-  Python 3.11 (a venv under build/ with the pinned packages of requirements.txt), GNU make.
+- ngspice 45 with its d_cosim Icarus shim, Icarus Verilog 13, Verilator and Yosys (the logic's lint
+  and synthesis tests), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 (a venv under build/ with
+  the pinned packages of requirements.txt: numpy, matplotlib, pytest, cocotb), GNU make.
 
-## Two commands
+## Commands
 
-    make loop     # the main job: the closed loop on transistors at the typical corner, printing its lock figures
+    make loop     # the main job: the model bench continued into the whole transistor loop at the typical corner
+    make model    # the model bench alone at one corner (CORNER=slow ...)
+    make logic    # the logic's self-checking bench around the model
     make check    # the tests: builds everything, runs the project's tests, `signoff run` on each configuration, prints signoff/pending
 
 `.ci/run` (CI) checks that the tools are there (and installs them from Debian where not) and calls
-`make check`. Both do all their set-up on a fresh machine (the venv, the spice start-up
-file, the logic compiled for d_cosim). CI time on 8 cores: 18 minutes for the run of commit 8a0f6f1 (`.ci/run` on a fresh clone, empty HOME), the loop bench's three corners the longest part (17.6 minutes each, run side by side with the other benches; the typical corner's loop bench alone, `make loop`'s script by hand on the same machine, took 14.5 minutes).
+`make check`. Both do all their set-up on a fresh machine (the venv, the spice start-up file, the
+logic compiled for d_cosim).
+
+CI time: the working-tree sign-off run of 2026-12-19 took 31 minutes on 8 cores and 122 core-minutes (user plus sys), with its typical model and loop benches stopping early; the final `.ci/run`'s figures replace these.
 
 ## Layout of the project
 
@@ -113,12 +182,13 @@ file, the logic compiled for d_cosim). CI time on 8 cores: 18 minutes for the ru
 |---|---|
 | circuits/ | one SPICE subcircuit a file (the eleven leaf blocks), and osc.sp and onilck.sp above them |
 | benches/blocks/ | a plain ngspice bench for each block (`make bench-NAME`) |
-| benches/ | the command benches that signoff runs (tuning.py, loop.py) and the decks |
+| benches/ | the command benches that signoff runs (tuning.py, model.py for the model and loop benches, logic.py) and the decks |
 | benches/cosim/ | the logic wrapped for d_cosim, and its build |
 | benches/behavioural/ | the behavioural stand-ins that proved the loop deck first (never in circuits/) |
-| rtl/ | the logic, SystemVerilog |
-| onilck/ | the Python: running ngspice, reading raw files, the measurements, the tank sweep, the loop deck |
-| signoff/ | the configuration, the locked limits (an equal copy) and the pending list |
+| rtl/ | the logic, SystemVerilog, one module a file (top onilck_ctrl) |
+| onilck/ | the Python: ngspice runs, raw files, measurements, the tank sweep, the model, its parameters and noise, the closed-loop harness, the loop deck |
+| signoff/ | the configuration, the locked limits (equal copies) and the pending list |
 | docs/ | block notes, conventions, plots and their generators |
 | notes/ | design failures met, each with its cause and fix |
-| tests/ | the project's own tests (cases written here in tests/cases/) |
+| tests/ | the project's own tests (cases written here in tests/cases/, planted faults in tests/faults/) |
+| tools/ | the spice start-up writer and the logic cases' generator |

@@ -1,63 +1,73 @@
 # buf_cml2cmos: the output clock buffer
 
-`circuits/buf_cml2cmos.sp`, ports `inp inn out vdd vss`. It turns the LC tank's differential swing
-(common mode vdd through the coil's centre tap, 0.2 to 0.6 V amplitude a side) into the CMOS clock
-`out` (clk_out) that drives the 0.5 pF distribution load and the TSPC divide-by-2's clock input.
+`circuits/buf_cml2cmos.sp`, ports `inp inn out vdd vss` (no bias port). It turns the LC tank's
+differential swing (common mode vdd through the coil's centre tap, 0.2 to 0.6 V amplitude a side)
+into the CMOS clock `out` (clk_out) that drives the 0.5 pF distribution load and the TSPC
+divide-by-2's clock input.
 
 ## Topology and why
-- Each tank node is AC coupled (cap_cmim, 96 fF) into a CMOS inverter self-biased at its own trip
-  point by an rppd feedback resistor (21 kohm). The tank's common mode and amplitude therefore do
-  not move the slicing point, and the inverter's own threshold mismatch cancels.
-- Stages 2 and 3 are AC coupled and self-biased in the same way. A DC-coupled chain after the first
-  stage let each stage's offset, and the gap between its trip point and a not yet square waveform's
-  mid level, add up: 53.2 % duty under mismatch at slow with 0.2 V (notes/buffer-dc-coupled-chain.md).
-  With every front stage slicing at its input's mean, a duty error is pulled back at each stage.
-- Stages 4 and 5 (12u/24u, 36u/68u) taper into the load. The final p/n ratio sets the balance of
-  out's edges into 0.5 pF and with it the duty at vdd/2 (about 0.1 % a micron of p width;
-  notes/buffer-final-stage-ratio.md).
-- A differential pair first was not chosen: it needs a bias current and a level shift, and its load
-  resistors' and pair's offsets enter the duty directly; the self-biased chain needs no bias input.
-- Weak cross-coupled inverters between the phases were tried and did not narrow the spread; they
-  are not in the cell. `out` is taken from the inn side (five inversions, so out is in phase with
-  inp); the inp side is a replica of stages 1 to 3 so that the tank sees equal loads.
+- The timing is taken from the differential crossing of inp and inn, not from either node alone:
+  two NMOS differential pairs (rppd loads, NMOS tails mirrored from an rppd-and-diode reference
+  inside the cell) come first. The tank's common mode, vdd, is a good gate level for an NMOS pair,
+  so the pair's gates are DC coupled to the tank; the common mode and its kicks from the injection
+  pulses do not enter the timing (0.15 to 1.43 ps over +-0.1 V of common mode).
+- The cell before sliced inn alone through AC-coupled self-biased inverters, and turned the tank's
+  amplitude into delay: 34 ps between 0.2 and 0.6 V at typical (notes/buffer-amplitude-to-delay.md).
+- After the pairs, three AC-coupled CMOS inverters self-biased at their own trip points (stages 3
+  to 5: 3u/6u, 6u/12u, 12u/24u; cap_cmim 96, 150 and 216 fF; rppd 21 kohm) slice at their inputs'
+  mean, which removes the pairs' output common mode and the inverters' own offsets; stage 6
+  (36u/68u) drives the load. A DC-coupled chain spread the duty under mismatch
+  (notes/buffer-dc-coupled-chain.md), and so did stage 5 while it was DC coupled: 53.13 % at slow,
+  0.2 V, one seed of 30 (notes/buffer-duty-slow-mismatch.md).
+- Why the delay still moves with amplitude: an NMOS pair with resistor loads at 1.2 V gains only
+  about 1.2 to 1.7 at 2 GHz, so the pairs hold the crossing (their own delay moves under 3 ps) but
+  barely steepen the edge, and the first rail-to-rail inverter turns the remaining change of slope
+  into delay. A third pair helped at typical and failed at slow; see the note.
 
 ## Interface
-- inp, inn: capacitive only (no DC path to the tank), about 12 fF a side at 2 GHz (large-signal,
-  10.2 to 14.3 fF over corners and amplitude; inn measured within 0.1 fF of inp at typical, 0.2 and
-  0.6 V); no bias input.
-- out: rail-to-rail, in phase with v(inp)-v(inn); delay from the differential crossing at the pins
-  to out at vdd/2: typical 215 to 249 ps, slow 297 to 349 ps, fast 156 to 175 ps (less at larger
-  amplitude).
-- Supply power at 2 GHz, 0.5 pF load included: typical 2.95 to 3.01 mW, slow 2.63 to 2.75 mW,
-  fast 3.28 to 3.29 mW.
+- inp, inn: the gates of a 4u NMOS pair and 1 fF of wire; no DC current. About 7 to 9.4 fF a side at
+  2 GHz (large-signal, over corners and amplitude), less than the 12 fF of the cell before, so the
+  tank runs slightly higher at the same codes; inn within 0.02 fF of inp at every point measured.
+- out: rail-to-rail, in phase with v(inp)-v(inn). Delay from the differential crossing to out at
+  vdd/2 at 0.4 V: typical 233.6 ps, slow 330.1 ps, fast 167.4 ps (the cell before: 226, 313, 162).
+  refd's replica chain in pulse_gen holds the buffer's delay: about +8 / +17 / +5 ps to make up.
+- Supply power at 2 GHz, 0.5 pF included: typical 4.11 to 4.15 mW, slow 3.41 to 3.48 mW, fast 4.84
+  to 4.86 mW (the cell before: about 3 mW at typical).
 
 ## Bench and figures
-`benches/blocks/buf_cml2cmos.sp` (corners by changing its first .include, amplitude by .param amp)
-and `benches/blocks/buf_cml2cmos_mc.sp` (the kit's mismatch sections, .option seed). Source: two
-antiphase sines at vdd through about 100 ohm of rppd each (a stand-in for the tank); load: 0.5 pF of
-cap_cmim and a 1u/2u inverter. Figures are from the schematic, with estimated wire loads.
+`benches/blocks/buf_cml2cmos.sp` (corners by changing its first .include) runs 0.2, 0.4 and 0.6 V
+a side, then the common mode at vdd -+ 0.1 V, then the injection's amplitude pattern (kick), and
+ends with exit code 1 when a measurement fails. `benches/blocks/buf_cml2cmos_mc.sp` is the same
+source and load with the kit's mismatch sections and `.option seed`, three amplitudes a run. Source:
+a stand-in for the tank, antiphase sines at vdd through about 100 ohm of rppd each; load: 0.5 pF of
+cap_cmim and a 1u/2u inverter. All figures are from the schematic with estimated wire loads, run by
+hand with the cell as it is now (both benches, typical, slow and fast).
 
-| corner | amp (V) | duty_pct nominal | duty_pct, 30 mismatch seeds | trise / tfall (ps) | power_mw |
-|---|---|---|---|---|---|
-| typical | 0.2 | 50.11 | 49.21 to 50.76 | 44.9 / 39.5 | 2.95 |
-| typical | 0.4 | 50.04 | 49.15 to 50.67 | 44.8 / 39.4 | 2.99 |
-| typical | 0.6 | 50.00 | 49.10 to 50.63 | 44.9 / 39.4 | 3.01 |
-| slow | 0.2 | 50.14 | 48.94 to 51.08 | 67.1 / 59.6 | 2.63 |
-| slow | 0.4 | 50.01 | 48.85 to 50.89 | 66.8 / 59.2 | 2.72 |
-| slow | 0.6 | 49.99 | 48.84 to 50.87 | 66.8 / 59.2 | 2.75 |
-| fast | 0.2 | 50.25 | 49.54 to 50.74 | 31.1 / 28.4 | 3.29 |
-| fast | 0.4 | 50.24 | 49.54 to 50.72 | 31.1 / 28.4 | 3.28 |
-| fast | 0.6 | 50.21 | 49.50 to 50.68 | 31.1 / 28.4 | 3.29 |
+| corner | amp (V) | delay_rise_ps | duty_pct nominal | duty_pct, 30 mismatch seeds | trise / tfall (ps) | power_mw | cin_ff |
+|---|---|---|---|---|---|---|---|
+| typical | 0.2 | 245.4 | 50.03 | 49.72 to 50.56 | 46.6 / 41.3 | 4.11 | 8.87 |
+| typical | 0.4 | 233.6 | 50.00 | 49.69 to 50.54 | 46.5 / 41.3 | 4.13 | 7.87 |
+| typical | 0.6 | 230.3 | 49.99 | 49.67 to 50.53 | 46.5 / 41.2 | 4.15 | 7.45 |
+| slow | 0.2 | 342.4 | 49.77 | 49.25 to 50.49 | 71.4 / 64.2 | 3.41 | 8.30 |
+| slow | 0.4 | 330.1 | 49.77 | 49.30 to 50.45 | 69.9 / 62.6 | 3.46 | 7.43 |
+| slow | 0.6 | 326.8 | 49.74 | 49.27 to 50.42 | 69.7 / 62.3 | 3.48 | 7.08 |
+| fast | 0.2 | 177.0 | 50.06 | 49.82 to 50.56 | 32.3 / 29.6 | 4.84 | 9.42 |
+| fast | 0.4 | 167.4 | 50.05 | 49.81 to 50.54 | 32.2 / 29.6 | 4.85 | 8.39 |
+| fast | 0.6 | 164.4 | 50.05 | 49.81 to 50.54 | 32.2 / 29.5 | 4.86 | 7.89 |
 
-Mismatch spread (standard deviation over the 30 seeds): typical 0.34, slow 0.44 to 0.47, fast 0.28
-points. Worst of all 270 samples: 48.84 % (slow, 0.6 V, seed 21) and 51.08 % (slow, 0.2 V, seed 16),
-against the specification's 47 to 53 %. At 1.96 and 2.04 GHz (nominal, 0.2 and 0.6 V) the duty is
-49.99 to 50.25 % at every corner.
+| corner | delay_span_ps (0.2 to 0.6 V) | over 30 seeds | kick_pp_ps | delay_cm_span_ps |
+|---|---|---|---|---|
+| typical | 15.08 (cell before: 34) | 14.51 to 15.69 | 2.63 (cell before: 6.75) | 0.61 |
+| slow | 15.53 (cell before: 52) | 14.92 to 16.34 | 2.56 | 1.18 |
+| fast | 12.68 (cell before: 19) | 12.38 to 13.15 | 2.22 | 0.14 |
 
-## Not done
-- The specification's buffer bench (the oscillator driving this cell) is not written here; the
-  figures above come from the sine-and-resistor stand-in for the tank.
-- Not run: the sf and fs process corners; the tank's amplitude modulation by the injection pulses
-  once a reference cycle; supply noise; layout (the cell is schematic with estimated wire loads).
-- The inp-side stage 3 could be removed (it loads nothing that out depends on) to save a little
-  power; not tried.
+Mismatch spread of the duty (standard deviation over 30 seeds): typical 0.20, slow 0.25 to 0.26,
+fast 0.18 points. Before stages 3 to 5 were changed (stages 3 and 4 at 2u/4u and 4u/8u, stage 5 DC
+coupled): slow 0.2 V 49.28 to 53.13 % (sd 0.88), and the spread of the delay 15.05 / 16.07 / 12.82
+ps at typical / slow / fast.
+
+## Open
+- The delay's spread over 0.2 to 0.6 V, 12.7 to 15.5 ps, is over the ~5 ps aimed for.
+- Not run: the specification's buffer bench (the oscillator into this cell, whose common mode is
+  kicked by the one-sided injection current as well), the loop with this cell, sf/fs corners,
+  1.96 and 2.04 GHz, supply noise, layout.

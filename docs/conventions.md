@@ -24,16 +24,18 @@
 | bank_inj | outp outn bank5 bank4 bank3 bank2 bank1 bank0 inj vdd vss |
 | varactor | outp outn vtune vss |
 | dac_r2r | d6 d5 d4 d3 d2 d1 d0 vtune vdd vss |
-| pulse_gen | ref inj_en inj refd vdd vss |
-| div2_tspc | clk q qb vdd vss |
-| div8 | clk div vdd vss |
+| pulse_gen | ref inj_en div_rst z4 z3 z2 z1 z0 inj refd div_rstb vdd vss |
+| div2_tspc | clk rstb q qb vdd vss |
+| div8 | clk rstb div vdd vss |
 | bbpd | clk d bb bbb vdd vss |
 | bias_beta | vbn vbp vdd vss |
 | buf_cml2cmos | inp inn out vdd vss |
 
-`pulse_gen` has one port beyond the plan: `refd`, the reference delayed through a replica of the
-injection-to-divider path, which clocks the detector so that in lock its decision threshold sits at
-zero injection phase offset.
+Ports beyond the plan: `pulse_gen`'s `refd`, the reference delayed through a replica of the
+injection-to-divider path (trimmed by the code `z4..z0`), which clocks the detector so that in lock
+its decision threshold sits at zero injection phase offset; `pulse_gen`'s `div_rst` (the logic's
+divider reset request) and `div_rstb` (the request retimed to the reference, active low), which
+`div2_tspc` and `div8` take as `rstb` (docs/timing.md).
 
 ## Corners and running ngspice by hand
 - `benches/corners/{typical,slow,fast}.spice` hold the kit's model sections, `.temp` and `.param vdd`

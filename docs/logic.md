@@ -1,68 +1,262 @@
-# The logic: drift tracking, and the logic inside ngspice (d_cosim)
+# The logic: onilck_ctrl, its bench around the model, and the logic inside ngspice (d_cosim)
 
-## rtl/drift_track.sv
-Synthesisable SystemVerilog, clocked by the 125 MHz reference on port `clk` (`ref` is a
-SystemVerilog keyword and cannot name a port), active-low asynchronous reset `rst_n`.
+Synthesisable SystemVerilog in rtl/, one module a file, clocked by the 125 MHz reference on `clk`
+(`ref` is a keyword), active-low asynchronous reset `rst_n`. Top: rtl/onilck_ctrl.sv.
+
+## Ports of onilck_ctrl
 
 | port | dir | meaning |
 |---|---|---|
-| clk | in | reference clock, 125 MHz |
-| rst_n | in | active-low asynchronous reset |
-| bb | in | bang-bang decision: 1 = divided output early (oscillator fast) |
-| hold | in | 1 freezes the code and the accumulator (the sigma-delta keeps running) |
-| dac_init[6:0] | in | integer code loaded at reset (fraction 0) |
-| dac[6:0] | out | varactor DAC code, registered; 0 = largest capacitance, lowest frequency |
+| clk | in | the reference, 125 MHz |
+| rst_n | in | asynchronous, active low |
+| div | in | the divided tank clock (125 MHz in lock), asynchronous to clk |
+| bb | in | the detector's decision, sampled by the analog at refd (1.1 to 1.6 ns after clk), valid before the next edge; 1 = div early = tank fast |
+| bank[5:0] | out | cap bank, 1 adds capacitance (63 = lowest f) |
+| dac[6:0] | out | varactor DAC, 0 = largest capacitance (lowest f) |
+| ztrim[4:0] | out | detector-zero trim (refd's delay), 16 nominal, higher = refd later = the zero at a smaller div advance |
+| inj_en | out | injection on (the analog takes it while ref is low: a change after an edge acts on the next edge's pulse) |
+| div_rst | out | divider reset request, active high (high from reset; the analog retimes its release to the next edge) |
+| locked | out | lock (0 while ref_lost) |
+| ref_lost | out | reference loss, from the div domain |
+| cal_fail | out | calibration failed, codes parked |
+| reg_we, reg_addr[4:0], reg_wdata[7:0] | in | register port, synchronous on clk |
+| reg_rdata[7:0] | out | registered: the register at the reg_addr of the previous edge |
 
-The code is fractional: 7+F bits, {integer[6:0], fraction[F-1:0]}. Each clock an up/down
-accumulator moves by +1 or -1 with bb; at +K or -K the code steps by one fractional LSB (1/2^F of a
-DAC LSB) and the accumulator clears; the code saturates at 0 and at 127 + (2^F-1)/2^F. A whole DAC
-LSB takes 2^F*K net decisions (64 with K = 4, F = 4).
+## Register map
 
-The output is the integer part plus the carry of a first-order sigma-delta: an F-bit error-feedback
-accumulator adds the fraction every clock (also under hold), and dac (a register, one clock behind
-the code) = integer + carry, saturated at 127. Over any 2^F consecutive clocks at a constant code
-the carries sum to exactly the fraction, so the mean of dac over 2^F clocks equals the code, and dac
-takes only the integer part and the next value. At integer 127 dac stays 127 whatever the fraction.
-The fastest pattern is a fraction of one half: the LSB alternates every clock, a 1-LSB square wave
-at 62.5 MHz; a fraction of 1/16 puts the LSB up one clock in 16 (7.8 MHz). The DAC's output filter
-(circuits/dac_r2r.sp, 3 pF, about 35 ns with the ladder and the varactor) averages the dither.
+| addr | name | access | bits | reset |
+|---|---|---|---|---|
+| 0x0 | CTRL | rw | [0] seq_en, [1] zcal_en, [2] bank_ovr, [3] dac_ovr, [4] ztrim_ovr, [5] inj_off, [6] track_start (command: to SLOW with BANK, DAC, ZTRIM, injection on, divider released; reads 0), [7] restart (command: to BIAS; reads 0) | 0x03 |
+| 0x1 | BANK | rw | [5:0] override and preset bank code | 32 |
+| 0x2 | DAC | rw | [6:0] override (dac_ovr holds the DAC there) and preset DAC code | 64 |
+| 0x3 | ZTRIM | rw | [4:0] override and preset ztrim | 16 |
+| 0x4 | GAIN_PULL | rw | pull-in gear {k_log2[7:4], step_log2[3:0]} | 0x06 |
+| 0x5 | GAIN_FAST | rw | fast gear | 0x04 |
+| 0x6 | GAIN_MED | rw | gear of the zero calibration and of the first 256 cycles of SLOW | 0x24 |
+| 0x7 | GAIN_SLOW | rw | final gear | 0x50 |
+| 0x8 | STATUS | ro | [3:0] state, [4] locked, [5] ref_lost, [6] cal_fail, [7] zcal_done | |
+| 0x9 | BANK_RD | ro | bank applied | |
+| 0xA | DAC_RD | ro | DAC code applied | |
+| 0xB | ZTRIM_RD | ro | ztrim applied | |
+| 0xC | FLAGS | ro | [0] fail_low (target below the bank's range), [1] fail_high (above), [2] fail_dead (div not running), [3] fail_rail (DAC rail in pull-in), [4] ztrim_rail, [5] lock_lost_seen, [6] ref_loss_seen | |
+| 0xD, 0xE | FCOUNT_LO, FCOUNT_HI | ro | the frequency detector's last count, [7:0] and [12:8] | |
+| 0xF | ID | ro | 0x6C | |
+| 0x10 | DAC_FRAC | rw | [7:0] the tracker's fractional code (1/256 LSB) that track_start takes with DAC | 0 |
+| 0x11 | GAIN_ZCAL | rw | the zero calibration's DAC-loop steps {first[7:4], final[3:0]}, 2^n/256 LSB (0x74: 1/2 LSB first, 1/16 LSB final) | 0x74 |
+| 0x12 | FRAC_RD | ro | the tracker's fractional code [7:0] | |
 
-Why: at the operating code the varactor's gain is about 0.74 MHz/LSB (370 ppm of 2 GHz), so one DAC
-LSB moves the free-running phase by about 2.9 ps a reference cycle and, with a per-pulse injection
-correction of about 0.32, the locked injection phase by about 9 ps: the integer code's bang-bang
-dither alone exceeded the specification's 3 ps peak-to-peak lock figure. With F = 4 the code's
-step is 1/16 LSB (about 0.6 ps of locked phase); the ripple left by the filter is 0.10 LSB
-peak-to-peak at 62.5 MHz and 0.20 LSB at 7.8 MHz (benches/blocks/dac_r2r.sp).
+Other addresses read 0. FLAGS[7] is zcal_timeout (the calibration stopped at its period limit).
 
-- `K` (default 4): the accumulator threshold. The code moves at most 1/2^F LSB each K reference
-  cycles. K and F are to be set from the model for the specification's drift-tracking bandwidth (at
-  most 100 kHz); 4 suits short transistor-level runs.
-- `F` (default 4, at least 1): the code's fractional bits. The tracking slew is 1/(2^F*K) LSB a
-  reference cycle; the sigma-delta's slowest pattern repeats every 2^F clocks.
-- `BB_HIGH_LOWERS_CODE` (default 1): the loop's sign, in this one parameter. With 1, an excess of K
-  decisions bb = 1 lowers the code (more capacitance, lower frequency). If the detector's or the
-  DAC's polarity turns out the other way, set it to 0 (build.sh: `SIGN=0`).
-- Reset: the registers reset to constants and a flag `loading` is set; while it is set the output
-  is `dac_init`, and the first clock after reset copies `dac_init` into the code (fraction 0) and
-  into the output register (that clock's decision is not counted). Only plain asynchronous-reset
-  flip-flops are needed. In simulation the registers take their reset value at a falling edge of
-  `rst_n` or at the first clock edge while `rst_n` is low; before that `dac` is unknown (in d_cosim
-  the bits read 0 until then), so the reference must toggle at least once during reset.
+A gear {k_log2, step_log2} makes the drift tracker step its code by 2^step_log2 / 256 LSB each
+2^k_log2 net decisions (k_log2 at most 7; F = 8 fractional bits). 0x06: 1/4 LSB a decision; 0x04:
+1/16 LSB a decision; 0x24: 1/16 LSB each 4; 0x50: 1/256 LSB each 32 (1/8192 LSB a cycle at most).
 
-Checked: `verilator --lint-only -Wall rtl/drift_track.sv` clean (K = 4 F = 4, K = 1 F = 1,
-K = 16 F = 6); `yosys -p 'read_slang rtl/drift_track.sv; synth -top drift_track'` gives 27
-flip-flops (26 with asynchronous reset, 1 with asynchronous set) and 171 gates (198 cells), 0 errors
-and 0 warnings from read_slang (ABC's usual note that its network is combinational).
-Unit test: tests/rtl/tb_drift_track.sv through tests/test_rtl_drift.py (Icarus, iverilog -g2012,
-K = 4, F = 4). The code is read through dac, as its mean over 16 clocks under hold (and the values
-dac takes): K-1 early decisions hold, K lower the code by 1/16, K late ones raise it back, three
-fractional steps up from 64 give a mean of 64 + 3/16 with dac in 64..65, half an LSB, 64 net
-decisions raise dac by one whole LSB (dac constant), alternating decisions hold, hold against early
-and late decisions (the sigma-delta keeps the mean) and moving again after hold, saturation at 0
-and leaving it by 1/16, saturation at the top (dac 127, the internal code 127 + 15/16) and leaving
-it, dac_init loaded at reset (four values), no X or Z on dac at any clock after reset: 53 passed,
-0 failed. The same bench with the sign parameter flipped fails 32 of its 53 checks; the second
-test of tests/test_rtl_drift.py requires that it fails. The bench's step counts assume F >= 3.
+## States (ctrl_seq, STATUS[3:0])
+
+0 IDLE (seq_en = 0), 1 BIAS (32 cycles, divider held), 2 INJOFF (injection off, divider released,
+16 cycles), 3 BANK (bank search, DAC at 80), 4 PULLIN (injection on, a divider reset at once and every
+16 cycles, GAIN_PULL, until 4 sign changes of bb within 64 cycles), 5 ALIGN (a two-cycle div_rst with
+the tank locked), 6 FAST (64 cycles, GAIN_FAST), 7 ZCAL (detector-zero calibration: its DAC loop and zero loop, the bang-bang tracker held), 8 SLOW
+(256 cycles in GAIN_MED, then GAIN_SLOW, until lock), 9 LOCKED, 10 RELOCK (after a reference loss:
+injection on from the first returning edge, codes and tracker held 12 cycles, then ALIGN and SLOW), 11 FAIL (cal_fail; parked at
+bank 32, DAC 64, ztrim 16, injection off, divider running; left by reset or CTRL.restart). Loss of
+lock in SLOW or LOCKED goes to INJOFF (a new bank search, ztrim kept). The header of rtl/ctrl_seq.sv
+has the details.
+
+## Blocks
+
+- freq_count: counts div's edges in the div domain over 2^w clk cycles; the window crosses by two
+  flops, its acknowledge back by two, the count is taken only when it is stable. In lock div runs at
+  f_ref, so the count is the window within one.
+- bank_search: binary search over the six bits, windows widening as it narrows (32, 32, 64, 64, 128,
+  128 cycles); a decision is sure when the count differs from its window by 2 or more. Bits 5 to 2:
+  an unsure count is counted again over 256 cycles, still unsure there the trial is within about
+  0.8 % and the search stops on it. Bits 1 and 0 are decided on their 128-cycle count by its sign (a
+  count equal to the window keeps the bit, the slower code): at most about one step off, which the
+  pull-in and the tracking cover with the DAC. Fails (cal_fail) at code 63 still fast, at code 0
+  slow, or with div dead; codes parked as above. The search runs with the DAC at 80 (SEARCH_DAC of
+  ctrl_seq): it ends on the largest code at or above the target there, so the DAC then lowers f by
+  up to one bank step. From 64 (the first cut) the varactor's capacitance down to code 0 was less
+  than one bank step at every corner of the measured laws, so a target just above the next bank's
+  frequency lay out of reach (at fast the DAC had to go to code 26, and the pull-in and calibration
+  slewed there at the varactor's flat end); from 80 one bank step ends at codes 53 to 80 at the
+  three measured laws, in the steeper part; at the lowest landing code 0.6 to 0.8 of a bank step of
+  reach is left downward, and 2 to 3 bank steps upward from 80. (With 88, 1.1 steps or more both
+  ways, the fast law's target fell near three trials of the search at seed 1: three 256-cycle
+  recounts, 1535 cycles, cold start 19.4 us; kept at 80.)
+- drift_track: the bang-bang decisions into a fractional code (7 + 8 bits) with a first-order
+  sigma-delta on the DAC's LSB; gear (threshold and step) at run time; load (with a fraction preset)
+  and hold; a nudge input steps the code at once (the zero calibration's DAC loop). Its own unit
+  test (tests/rtl/tb_drift_track.sv, F = 4, fixed gear) passes.
+- zero_cal: two loops that run together in ZCAL (the header of rtl/zero_cal.sv has the details).
+  Every 16 cycles 2 pulses are dropped, 8 (the wide skip) once the DAC loop is at its final step or
+  has seen no flip for 4 periods while ztrim went back and forth. The DAC loop compares the decision
+  before the skip with the first one after it: a flip 0 -> 1 (d > 0) steps the DAC's fractional code
+  down, 1 -> 0 up; the step starts at 1/2 LSB (GAIN_ZCAL 0x74) and halves at each reversal down to
+  1/16 LSB; taking the wide skip after 4 quiet periods also limits the step to 1/2 LSB. The zero
+  loop takes the ordinary decisions (p >= 13 and p < 2) and moves ztrim one code at the end of a
+  period once 3 net decisions have gathered (bb = 1: ztrim down). It stops when ztrim has gone back
+  and forth 6 times and the DAC loop has reversed 3 times at its final step or made no move for 4
+  periods with the wide skip (its dead zone); MAXPER = 80 periods at most (FLAGS[7]). Freeze rule: of the two codes, the one on the side
+  the DAC loop's evidence points to over the back-and-forth (more steps down: d > 0, the zero-pull
+  point below the phase: the higher trim code), on a tie the one that held longer.
+- lock_detect: windows of 64 cycles: decisions high 1/8 to 7/8 of the time, no run of 4095 equal
+  decisions, the frequency count within one; two windows in a row give lock. Loss: a run of 4095
+  equal decisions, the DAC at 0 or 127, a frequency count (1024 cycles in lock) off by two or more.
+- ref_loss (div domain): clk toggles a flop; 4 div cycles without a change raise ref_lost, the first
+  change clears it; a toggle crosses to clk so the sequencer relocks. inj_en is the clk domain's
+  register alone (not gated by ref_lost): without the reference there is no pulse anyway, and the
+  register holds its value while clk is stopped, so the first returning edge pulls. Gated (the first
+  cut), the first two to three returning edges had no pulse; `locked` stays gated by ref_lost.
+- ctrl_regs, sync2.
+
+Checked on this change: `verilator --lint-only -Wall` on rtl/*.sv with top onilck_ctrl: clean;
+`yosys -p 'read_slang <rtl files>; synth -top onilck_ctrl'`: 0 errors, 0 warnings from read_slang,
+no latch (tests/test_rtl_logic.py asserts both), 2821 cells of which 368 flip-flops (all with
+asynchronous reset or set; `stat` after synth). The flow (OpenROAD) is not run.
+
+## Gains and why
+
+- Final gear GAIN_SLOW 0x50: 1/8192 LSB a cycle at most. drift_bw from the drift_step scenario at
+  the steepest varactor gain with the model bench's measured parameters (model; the logic bench's
+  cases below): 61.0 kHz typical, 62.8 kHz slow, 49.1 kHz fast (seed 1); over seeds 1 to 4 (by hand,
+  this change) 57.8 to 61.0, 61.4 to 65.0 and 44.4 to 49.1 kHz, against the specification's 100
+  kHz. The slew also bounds the ramp the loop follows: the 0.3 % ramp over 1.28 ms was followed
+  (below); a faster ramp of that size would not be.
+- GAIN_MED 0x24 (1/16 LSB each 4 net decisions): fast enough to follow a 4 ps move of the zero in
+  48 cycles, with a dither of about one step; GAIN_PULL 0x06 and GAIN_FAST 0x04 for pull-in.
+- GAIN_ZCAL 0x74 (the DAC loop's first step 1/2 LSB, final 1/16 LSB): at the operating codes now
+  (the steep part of the varactor, about 0.75 MHz/LSB) one LSB moves the locked phase by about
+  7 ps, two to three trim steps; the first cut's 2 LSB (0x93) overshot by several trim steps at
+  fast and the zero loop, one code a period, walked after it (fast, seed 1, search at DAC 80 in
+  both: 643 cycles of ZCAL with 0x93 and 6 wide-skip pulses, 355 with 0x74 and 8). A final step of
+  1/16 LSB moves the phase by about 0.45 ps, a fifth of the smallest trim step (2.6 ps, fast).
+
+## The closed-loop harness: onilck/closedloop.py
+
+cocotb 2.1.0 with Icarus. `results = closedloop.run(params, scenario, workdir)`: params an
+onilck.model.Params, scenario a dict (kinds coldstart, relock, drift_step, ramp, lossoflock,
+registers; the module's docstring documents each, its inputs and its results). The logic is compiled
+once per workdir; one vvp run a scenario; fixed seeds. Example:
+
+    from pathlib import Path
+    from onilck import closedloop, model
+    p = model.Params.from_dict(json.load(open("tests/cases/logic_coldstart_typical.json"))["params"])
+    r = closedloop.run(p, {"kind": "coldstart", "seed": 1}, Path("build/run/cl"))
+    r["coldstart_us"], r["offset_mean_ps"], r["reset_unknowns"]
+
+It makes clk (8 ns) and steps the model once a cycle (the pulse at edge n when inj_en just before
+it allows it, the bank and DAC after it), gives bb for the phase before pulse n 1.3 ns after edge n,
+makes div's edges from the model's div advance by index (edges slip when the advance wraps), aligns the
+model's divider at the edge after div_rst falls, stops clk for a reference loss and brings it back
+at a given phase. Every output bit is checked for X or Z at every cycle after reset.
+
+## The logic bench: benches/logic.py
+
+Command bench (no corners): runs every tests/cases/logic_NAME.json, prints `failures = N`, `cases = N`,
+`reset_unknowns = N` on stdout, one line a case on stderr (drift_bw_hz on the drift_step cases'
+lines); a failing case counts, a run that cannot start exits non-zero. Every case's parameters are
+the model bench's, measured at a corner (schematic, estimated wire loads, through the model), written
+into the case by tools/logic_cases.py (below); the ramp case's 0.3 % drift is still a stand-in.
+Results of `python3 benches/logic.py` by hand on this change (model, the parameter files of the
+model bench's runs by hand of 2026-12-19: fast 08:46, typical 08:51, slow 08:57 UTC): failures = 0,
+cases = 13, reset_unknowns = 0 (three runs, the same figures, 2 min 4 s to 2 min 22 s each).
+
+| case | result |
+|---|---|
+| coldstart_typical | pass: locked at 12.93 us, bank 34, ztrim 16, injection phase offset -0.01 ps (spread 0.30 ps) |
+| coldstart_slow | pass: locked at 14.10 us, bank 30, ztrim 20, offset +0.85 ps (spread 0.18 ps) |
+| coldstart_fast | pass: locked at 13.96 us, bank 39, ztrim 10, offset +2.01 ps (spread 0.36 ps) |
+| calfail | pass (the typical law scaled by 1.45): cal_fail, FAIL, parked bank 32, DAC 64, ztrim 16, injection off, FLAGS.fail_low |
+| drift_step_typical | pass: drift_bw 61.0 kHz (limit 100 kHz) at bank 33, code 93.5 (0.80 MHz/LSB); settled at 1.04 of the cancelling code change (steps 0.98 to 1.10); locked throughout |
+| drift_step_slow | pass: 62.8 kHz at bank 29, code 93.5 (0.73 MHz/LSB); settled at 1.02 (0.98 to 1.07) |
+| drift_step_fast | pass: 49.1 kHz at bank 38, code 107.5 (0.79 MHz/LSB); settled at 0.97 (0.91 to 1.04) |
+| lossoflock | pass: a 2 % step: locked fell after 841 cycles, FLAGS.lock_lost_seen |
+| ramp | pass: 0.3 % of f (stand-in) over 162000 cycles, lock held, worst phase excursion 0.95 ps, DAC code 82.16 to 74.07 |
+| relock_typical | pass: 16 returning phases, worst 15 cycles (limit 24), locked again after every loss |
+| relock_slow | pass: worst 20 cycles |
+| relock_fast | pass: worst 15 cycles |
+| registers | pass: reset values (DAC_FRAC, GAIN_ZCAL 0x74 and an unmapped address too), two patterns on each rw register, ID read-only, overrides, the fraction preset through track_start (FRAC_RD), inj_off, restart, commands read 0 |
+
+The model bench's own closed-loop calls (coldstart seed 1 with 3000 cycles after lock, relock seed 1,
+drift_step seed 1), repeated by hand with the same parameter files on this change (model):
+
+| corner | cold start | injection phase offset | relock worst | drift_bw |
+|---|---|---|---|---|
+| typical | 12.93 us | +0.19 ps | 15 cycles | 61.0 kHz |
+| slow | 14.10 us | +0.88 ps | 21 cycles | 62.8 kHz |
+| fast | 13.96 us | +2.21 ps | 18 cycles | 49.1 kHz |
+
+Spread over seeds 1 to 8 of coldstart (by hand, same files, this change): cold start 12.4 to 14.0 us
+typical, 13.6 to 15.0 us slow, 13.8 to 15.0 us fast; injection phase offset within -0.8 to +1.8 ps at
+every corner. Cold start was 14.7 / 13.2 / 21.5 us (typical / slow / fast) before this change. Where
+the time goes now (typical, seed 1, cycles): bank search 1010, pull-in 132, detector-zero
+calibration 227, SLOW to lock 129, the rest 50. The bank search's 1010 cycles (two 256-cycle
+recounts: the target lies near trial 32 and near one of the bit-2 trials at every corner) is the
+largest part left.
+
+drift_step now (the module's docstring has the method): the tank starts at the middle of the
+steepest LSB (code + 1/2, through DAC_FRAC), 10 steps of 1/16 LSB (5 periods of 2 x 3000 cycles)
+averaged, each normalised by the code change that cancels it (from the law at the code before it),
+and the average must settle within 15 % of that (DRIFT_SETTLE_TOL) for a figure; about 10 to 15 s
+of CPU a call. Why the middle of an LSB: with the code's fraction near 0 the DAC's sigma-delta
+carries kick the tank one way every few tens of cycles, near 1 the other way; the kicks skew the
+phase's distribution, the decisions hold its median at the zero, so its mean, and with it the pull,
+moves with the fraction. A step across an integer code changed that skew, and the code settled at
+1.26 to 1.34 (typical) or 0.82 (fast) of the cancelling change (the model bench's runs before this
+change, and a Python copy of the tracker around the model, by hand); from the middle of the LSB the
+steps settle at 0.91 to 1.10 of it. drift_bw over seeds 1 to 4: 57.8 to 61.0 kHz typical, 61.4 to
+65.0 slow, 44.4 to 49.1 fast.
+
+The detector-zero calibration: the DAC loop's dead zone (with the trim step s and the wide skip's
+excursion NSKIP_F d, a d below about s / NSKIP_F gives no flip at either neighbouring code) lets the
+pulses settle up to about s / (NSKIP_F beta) from the zero-pull point, 1.7 ps at slow with 8 pulses;
+the freeze rule then has no evidence to choose between the two codes around the phase, so the
+offset is within about one trim step (2.6 / 3.7 / 5.0 ps at fast / typical / slow) of zero; the
+measured figures above are within -0.8 to +2.2 ps (the note "The logic with the model bench's measured parameters").
+
+tests/test_rtl_logic.py runs the lint and synthesis checks, the bench's registers and calfail cases,
+the case evaluation on known answers and garbled case files, which must fail, and drift_bw_from and
+cancel_lsb on known answers (a first-order response gives model.bandwidth_hz exactly; a response
+that settles at 0.5 or 1.3 of the step, a short or garbled one, fails).
+
+The fault tests/faults/logic_bank_sign.patch applies to a copy (`patch -p1`); with it the cases
+coldstart_typical and coldstart_fast, run by hand through closedloop.run on the patched copy, miss
+(no lock). The whole bench was not run on the patched copy.
+
+## Measured parameters (tools/logic_cases.py)
+
+`python3 tools/logic_cases.py` gives every case that names a corner in "params_from" (the cold-start
+cases always their own) that corner's parameters from build/run/CORNER/model_params.json (the model
+bench run by hand with `--corner CORNER`), with "law_scale" where a case asks for it (calfail: 1.45),
+and a "source" that says so, with the file's date. It fails with nothing written when a file is
+missing, not JSON or incomplete, or a case names an unknown corner (tests/test_logic_cases.py). Run
+on this change once the three files were there: all 13 cases written (typical: calfail, coldstart,
+drift_step, lossoflock, ramp, registers, relock; slow and fast: coldstart, drift_step, relock).
+The relock and drift_step cases are now one a corner (logic_relock_CORNER.json,
+logic_drift_step_CORNER.json) in place of the single typical-like stand-in each.
+
+## Not done or not working
+
+- The ramp case's 0.3 % change of the free-running frequency over 0 to 100 C is a stand-in: the model
+  bench does not measure that change yet.
+- Cold start: the bank search (1010 cycles at every corner here) is the largest part, and it
+  depends on where the target falls among the trials' frequencies: three unsure counts (bits 5, 3
+  and 2) make 1535 cycles, and with the longest calibration seen (580 cycles) that is about 2420
+  cycles, 19.4 us, inside the limit of 20 us without margin (seen at fast with the search at DAC 88;
+  not seen at 80 with these laws). A search that reads the size of a 256-cycle count's error, not only its
+  sign, could skip trials; not done.
+- The DAC's reach downward at the lowest landing code after the search (0.6 to 0.8 of a bank step,
+  0.35 to 0.5 % of f) bounds a rise of the free-running frequency after calibration; the ramp case's
+  stand-in (+0.3 %) was followed from code 82 at typical, not from the worst landing code.
+- The freeze rule's choice is weak in the DAC loop's dead zone: either code is then within about one
+  trim step.
+- The relock figure is the pull curve's (the circuit's): the worst phases return near the tank's
+  unstable point; the logic now only keeps injection on from the first returning edge.
+- benches/cosim/smoke.sp and smoke_frac.sp (tests/test_rtl_cosim.py, ngspice) were not run on this
+  change: the wrapper and its presets are unchanged, but the logic under them changed (DAC 80 during
+  BIAS and the search, inj_en, the zero calibration).
+- The OpenROAD flow is a later step.
 
 ## d_cosim with Icarus (ngspice 45)
 - ngspice's Icarus shim is `ivlng.so` with its VPI module `ivlng.vpi` and Icarus's `libvvp.so`, all
@@ -70,13 +264,15 @@ test of tests/test_rtl_drift.py requires that it fails. The bench's step counts 
   finds them there; nothing else is needed in the .model line.
 - `sim_args` are the vvp's command line: the first is the compiled `.vvp` (a path relative to
   ngspice's working folder, or absolute), the others reach `$value$plusargs`. Plusargs work: the
-  wrapper reads `+bank=`, `+dac_init=`, `+inj_en=` and `+hold=`.
+  wrapper reads `+bank=`, `+dac=` (or `+dac_init=`), `+ztrim=`, `+gain_med=`, `+gain_slow=`,
+  `+inj_en=` and `+hold=`.
 - The vvp must be compiled by the Icarus whose libvvp ngspice loads (here 13.0); a vvp of another
   version stops with "VVP input file 12.0 can not be run with run time version 13.0" and the logic
   never runs. benches/cosim/build.sh takes the iverilog beside ngspice and checks the version.
 - Ports: d_cosim maps the top module's input ports in declaration order, each vector MSB first, to
   the instance's input list, and the outputs likewise. One input and one output vector:
-  `in_bits = {clk, bb, rst_n}`, `out_bits = {dac[6:0], bank[5:0], inj_en}`.
+  `in_bits = {clk, div, bb, rst_n}`, `out_bits = {dac[6:0], bank[5:0], ztrim[4:0], inj_en, div_rst}`
+  (benches/cosim/loop_logic.sv, onilck_ctrl in a wrapper; its header says how the presets arrive).
 - The module needs a timescale; `timescale 1ps/1ps` makes the logic's tick 1 ps. Inputs start at 0,
   so rst_n is low from time 0 (see the reset note above).
 - Bridges: XSPICE defaults are 1 ns; set them. Used here:
@@ -87,16 +283,19 @@ test of tests/test_rtl_drift.py requires that it fails. The bench's step counts 
 
 Build and model line (from the project root):
 
-    bash benches/cosim/build.sh          # K=4 F=4 SIGN=1 by default -> build/cosim/loop_logic.vvp
+    bash benches/cosim/build.sh          # -> build/cosim/loop_logic.vvp
     .model logic d_cosim simulation="ivlng"
-    + sim_args=["build/cosim/loop_logic.vvp" "+bank=32" "+dac_init=66" "+inj_en=1"]
-    alogic [dref dbb drst] [d6 d5 d4 d3 d2 d1 d0 b5 b4 b3 b2 b1 b0 ien] logic
+    + sim_args=["build/cosim/loop_logic.vvp" "+bank=32" "+dac=66" "+ztrim=16"]
+    alogic [dref ddiv dbb drst] [d6 .. d0 b5 .. b0 z4 .. z0 ien drs] logic
 
 Under signoff a deck runs in its own folder; a command bench that writes the deck puts the vvp's
 path as `$ROOT/build/cosim/loop_logic.vvp` resolved to the project's root. benches/cosim/smoke.sp,
-run by tests/test_rtl_cosim.py, checks the plumbing (presets, reset load, steps) in ngspice: with
-K = 4, F = 4, code 66 from reset, 65 exactly 64 decisions bb = 1 later (560 ns) and back to 66
-exactly after as many net decisions bb = 0 (1185 ns).
+run by tests/test_rtl_cosim.py, checks the plumbing in ngspice: the reset outputs (div_rst high,
+inj_en low) at 1.5 ns, the presets with inj_en high and div_rst low from the first edge (handed over
+at div's edge, 2.3 ns), code 65 exactly 64 decisions bb = 1 later (530 ns) and 66 again at 1200 ns
+(GAIN_MED 0x24, 1/16 LSB each 4 net decisions, the old deck's K = 4, F = 4 slew). It passed (pytest,
+this change). d_cosim hands the logic's outputs over at its next input event: the outputs of an edge
+reach the analog at the next div or bb event.
 
 ## Behavioural closed loop (benches/behavioural/loop_behav.sp)
 These runs were made with the earlier integer code (one DAC LSB every K decisions, no sigma-delta);

@@ -1,48 +1,43 @@
-# The closed loop on transistors (benches/loop.py)
+# The closed loop on transistors (the loop bench: benches/model.py --loop)
 
-The loop bench is a command bench: one script (`benches/loop.py`, with `onilck/tank.py` and
-`onilck/loopdeck.py`) that at one corner
+The loop bench is the model bench's script continued (signoff's bench `loop`, a command bench with
+every leaf block in cell). At one corner it
 
-1. **measures the tank** (tank, DAC, bias, the buffer into 0.5 pF and the divide-by-2's input, all
-   transistors) and chooses the preset codes: f at DAC 64 over six banks, then the DAC over eight
-   codes at the nearest bank and its two neighbours; among the crossings of 2.000 GHz inside DAC
-   codes 12 to 116 the one with the least local DAC gain is taken, and measured once more
-   (`onilck.tank.preset_codes`);
-2. **runs a probe** of the whole transistor loop deck (every analog block in circuits/onilck.sp,
-   the drift tracker held) for 4 reference cycles from any start (the pull-in is extrapolated), to
-   find where the tank's phase settles against the reference and where div's rising edge falls
-   against the detector's sampling edge refd;
-3. **runs the loop**: the same deck with the reference moved by whole tank periods (so refd meets
-   div's edge: the divider has no reset yet) and by a fine part that starts the tank 30 ps from the
-   phase it locks to, for 26 reference cycles with the drift tracker acting through d_cosim;
-4. **prints** wander_ps, spur_dbc and power_mw over the last 16 reference cycles
-   (`onilck.loopdeck.figures`, with the measurements of `onilck/meas.py`).
-
-Nothing is read from another bench; every run measures what it uses. A failed simulation or
-measurement exits non-zero.
+1. measures the model's parameters at the corner (onilck/params.py) and the noise sources
+   (onilck/noise.py), exactly as the model bench does (benches share no results);
+2. runs the logic around the model from cold start (onilck/closedloop.py: onilck_ctrl in Icarus
+   through cocotb): bank search, pull-in, divider alignment, the detector-zero calibration and drift
+   tracking; the codes it reaches (bank, DAC with its fraction, refd's trim) are the transistor
+   run's presets;
+3. calibrates the law's scale once more at those codes with one transient of the tank
+   (onilck/tank.py's deck at the loop deck's 2.5 ps steps) and sets the DAC's fraction where drift
+   tracking settles in the model (the detector's zero on the pull curve): onilck/looprun.py;
+4. places the reference's first edge so that the first pulse meets the tank 120 ps from that lock
+   point (the side on which the model pulls in more slowly), and sets the run's length from the
+   model: the cycles it takes from there to within 0.5 ps, plus 4, plus the 16 of the figures;
+5. runs the whole transistor loop deck (onilck/loopdeck.py; circuits/onilck.sp with every analog
+   block) with onilck_ctrl itself acting through d_cosim, started in drift tracking from the
+   presets; the divider starts in its reset state and the logic releases it at the first reference
+   edge, the analog at the next (the alignment), so there is no reference shift and no probe run;
+6. prints wander_ps, spur_dbc and power_mw over the last 16 reference cycles, agree_pct (the model
+   run from the same first phase error with the DAC codes the logic drove, against the transistors'
+   phase response) and inj_offset_ps (the mean injection phase offset of the last 16 pulses against
+   the model's zero-pull point: how far the pulses land from where the free-running frequency is
+   16 f_ref).
 
 ## The deck
 - Supply: one ideal source at the corner's vdd; its current is the power figure.
 - Reference: a 125 MHz PULSE with 100 ps edges behind a kit rppd of about 50 ohm.
 - Load: 0.5 pF of cap_cmim on clk_out.
-- Logic: `rtl/drift_track.sv` wrapped by `benches/cosim/loop_logic.sv`, compiled for Icarus
-  (`benches/cosim/build.sh`), in d_cosim; adc_bridge in (threshold vdd/2, 10 ps), dac_bridge out
-  (0 to vdd, 20 ps edges). The bank code, the initial DAC code and inj_en are plusargs.
-- Preset voltages (`start_ic`): the tank 50 mV apart at the operating point (an inductor current of
-  tens of mA at t = 0, so it starts at a zero crossing with about its steady amplitude), the bank's
-  plates where the preset code holds them, vtune at the DAC's output for the preset code.
-- trap, 2.5 ps steps at most (200 a 2 GHz cycle).
-
-## What is not right yet
-- The divider has no reset, so the slot that div's edge falls on is found by the probe and the
-  reference is moved to it; a product needs the divider's start set by the logic.
-- The detector's sampling edge refd is a fixed chain (18 stages, 1100.4 ps at typical) that
-  replicates the pulse generator's, the buffer's and the divider's delays in gate delays. In the
-  sign-off run of commit 8a0f6f1 the locked div edge came +25.8 / +10.8 / -34.7 ps after refd at
-  typical / slow / fast: bb holds one value in each 26-cycle run, so the drift tracker moves the code
-  at its slowest rate (a quarter of an LSB over the last 16 cycles), and over a long run it settles
-  the injection phase offset to that residual (docs/timing.md, signoff/pending key refd).
-- The spur is above the specification's -40 dBc at every corner (-31.7 typical, -33.9 slow, -30.3 fast
-  in the sign-off run of commit 8a0f6f1): the current pulse lands near the tank's voltage peak, where
-  it kicks the amplitude, and both the tank and the single-ended buffer turn that into edge timing
-  (notes/loop-spur-sources.md).
+- Logic: rtl/onilck_ctrl.sv wrapped by benches/cosim/loop_logic.sv (which writes the presets through
+  the register port at reset and starts drift tracking), compiled for Icarus; adc_bridge in
+  (threshold vdd/2, 10 ps), dac_bridge out (0 to vdd, 20 ps edges). The DAC bits, the trim bits,
+  inj_en and div_rst reach the analog through a 500 ohm rppd each; the bank bits straight from the
+  bridge (notes/loop-bank-gate-drive.md).
+- Preset voltages (loopdeck.start_ic): the tank 50 mV apart at the operating point (it starts at a
+  zero crossing with about its steady amplitude), the bank's plates where the preset code holds
+  them, vtune at the DAC's own DC output for the preset code (loopdeck.vtune_dc, an operating point
+  of dac_r2r and the varactor), the divider in its reset state, pulse_gen's latches holding the
+  reset and inj_en = 1.
+- trap, 2.5 ps steps at most (200 a 2 GHz cycle); about 24 s of one core a reference cycle at
+  typical.

@@ -20,10 +20,11 @@ centre tap at vdd, osc_core, bank_inj, varactor). All figures below are schemati
   capacitor to vss inside dac_r2r (time constant about 30 ns, 33 ns with the varactor), which
   averages the drift tracker's sigma-delta dither of the LSB; code 0 is the largest capacitance
   (lowest f). Full-scale step settles to 0.5 LSB in 181 ns.
-- inj: gate of the injection tail XJt (160u x 0.13u NMOS, ng=80), about 2.5 times the 190 fF
-  charge-equivalent measured for the first cut's 64u tail (scaled, not measured). pulse_gen's NOR
-  output stage (300u PMOS stack, 80u NMOS) drives it: 96.4 ps at vdd/2, 36.0/35.5 ps 10-90 % edges,
-  2.96 pC through the tail a pulse at typical (benches/blocks/pulse_gen.sp, docs/timing.md).
+- inj: gate of the injection tail XJt (144u x 0.13u NMOS, ng=72), about 430 fF scaled from the 190 fF
+  charge-equivalent measured for the first cut's 64u tail (not measured at 144u). pulse_gen's NOR
+  output stage (300u PMOS stack, 80u NMOS) drives it: 90.9 ps at vdd/2, 35.1/34.9 ps 10-90 % edges,
+  2.53 pC through the tail a pulse at typical (benches/blocks/pulse_gen.sp, first pulse, by hand on
+  2026-12-19, docs/timing.md).
 - vbn: from bias_beta (unit device 5u/0.5u, 58 uA at typical); osc_core's tail is 60 units (4.2 mA).
   vbp: PMOS mirror gate (unit 10u/0.5u, ng=2, 54 uA).
 
@@ -31,13 +32,13 @@ centre tap at vdd, osc_core, bank_inj, varactor). All figures below are schemati
 | figure | bench | corner | value |
 |---|---|---|---|
 | coil Q at 2 GHz | benches/blocks/tank.sp | any | 10.94 (L = 2.4 nH differential) |
-| start-up margin, bank 35 DAC 75 | benches/blocks/tank.sp | typical / slow | 3.79 / 3.19 |
+| start-up margin, bank 35 DAC 75 | benches/blocks/tank.sp | typical / slow | 3.75 / 3.15 |
 | start-up margin, bank 63 DAC 0 (1.68 GHz) | benches/blocks/tank.sp (bk, dk edited) | slow | 2.36 |
-| Rp differential at f0 | benches/blocks/tank.sp | typical / slow | 285 / 261 ohm |
-| total differential capacitance | benches/blocks/tank.sp | typical | 2.69 pF small-signal (2.64 pF from 2.000 GHz large-signal) |
+| Rp differential at f0 | benches/blocks/tank.sp | typical / slow | 282 / 258 ohm |
+| total differential capacitance | benches/blocks/tank.sp | typical | 2.74 pF small-signal (2.64 pF from 2.000 GHz large-signal, earlier) |
 | tail current | benches/blocks/tank.sp | typical / slow | 4.17 / 4.03 mA (core 5.0 mW at typical) |
 | supply current, tank + bias + DAC | onilck/tank.py, bank 35 DAC 75 | typical / slow | 4.54 / 4.39 mA |
-| f at bank 35, DAC 75 | onilck/tank.py | typical | 2.0004 GHz (earlier injection pair and 25 fF placeholders; 1.9961 GHz with the current pair, benches/blocks/inj_pull.sp) |
+| f at bank 35, DAC 75 | onilck/tank.py | typical | 2.0004 GHz (the first cut's injection pair and 25 fF placeholders); with the 200u pair and pulse_gen on the tail 1.9786 GHz (period 505.4 ps, benches/blocks/inj_pull.sp, 25 fF placeholders) |
 | f at bank 35, DAC 0 / DAC 127 (real buffer and divide-by-2) | benches/tuning.py | typical | 1.973 / 2.029 GHz (banks 33 to 37 span 2.000 GHz) |
 | swing and supply at bank 35, DAC 0 to 127 (tank, bias, DAC, buffer, divide-by-2) | benches/tuning.py | typical | 0.40 to 0.42 V single-ended peak, 7.0 to 7.1 mA |
 | f_lowest_ghz, f_highest_ghz | benches/tuning.py | typical | 1.706, 2.656 |
@@ -48,12 +49,13 @@ centre tap at vdd, osc_core, bank_inj, varactor). All figures below are schemati
 | DAC/varactor gain | onilck/tank.py DAC sweep, bank 35 | typical | 0.63 MHz/LSB at code 64 (0.85 largest, near 80-88) |
 | DAC DNL / INL | benches/blocks/dac_r2r.sp | typical | 0.34 / 0.19 LSB, monotone |
 | DAC ripple of the sigma-delta dither at code 64 (LSB alternating at 62.5 MHz / 1 clock in 16) | benches/blocks/dac_r2r.sp | typical | 0.104 / 0.193 LSB peak-to-peak |
-| beta of one pulse at the stable point | benches/blocks/inj_pull.sp | typical / slow | 0.318 / 0.212 |
-| stable point after a rising zero crossing of v(outp)-v(outn) (one pulse) | benches/blocks/inj_pull.sp | typical / slow | 316 / 339 ps (period 501.0 / 515.6 ps) |
-| lock point under a 10-pulse train (both starts) | benches/blocks/inj_pull.sp | typical | about 367 ps (phase error settling near -51 ps) |
-| largest shift of one pulse (lock range a reference cycle) | benches/blocks/inj_pull.sp | typical / slow | 33.6 / 22.7 ps |
-| amplitude change after one pulse at the stable point | benches/blocks/inj_pull.sp | typical / slow | +18.1 / +13.1 % |
-| charge of one pulse (tail XJt) | benches/blocks/inj_pull.sp | typical / slow | 1.33 / 0.86 pC (17 / 12 mA peak) |
+| beta of one pulse at the stable point | benches/blocks/inj_pull.sp (pulse_gen driving the tail, bank 35, DAC 75; typical with the 144u tail, slow with the earlier 160u) | typical / slow | 0.482 / 0.411 |
+| stable point after a rising zero crossing of v(outp)-v(outn) (one pulse) | benches/blocks/inj_pull.sp | typical / slow (160u) | 297.2 / 319.2 ps (free-run period 505.4 / 519.8 ps) |
+| lock point under a 10-pulse train (from 100 ps early and from 100 ps late) | benches/blocks/inj_pull.sp | typical / slow (160u) | 312.0 / 332.2 ps (errors after 10 pulses -15.3 and -14.2 ps / -14.1 and -11.9 ps) |
+| largest shift of one pulse (lock range a reference cycle) | benches/blocks/inj_pull.sp | typical / slow (160u) | 70.6 / 52.8 ps |
+| amplitude change after one pulse at the stable point | benches/blocks/inj_pull.sp | typical / slow (160u) | +21.0 / +19.7 % (under a 10-pulse train: -5.2 % / -4.0 % against the free run) |
+| charge of one pulse through XJt at the stable point | benches/blocks/inj_pull.sp | typical / slow (160u) | 2.18 / 1.87 pC (tail peak 36.7 / 26.6 mA) |
+| the pulse in this bench (vdd/2 width) | benches/blocks/inj_pull.sp | typical / slow (160u) | 89.3 ps / 107.0 ps |
 | bias current over 1.14-1.26 V, 0/100 C | benches/blocks/bias_beta.sp | typical models | 56.1-60.5 uA; 53.7 / 72.7 uA |
 
 2.000 GHz at typical: the loop bench's preset is bank 32, DAC 28 with the 200u injection pair (bank
@@ -67,16 +69,17 @@ centre tap at vdd, osc_core, bank_inj, varactor). All figures below are schemati
   symmetry, XJt (js to vss, gate inj) switches it. The earlier differential short (pair gated by inj)
   reached beta 0.008 only, because the tank's common mode is vdd (notes/tank-injection-nmos.md,
   notes/tank-injection-current.md).
-- The figures of benches/blocks/inj_pull.sp in the table (beta, stable point, lock point, largest
-  shift, amplitude change, charge) are from the first cut: tail 64u, pair 80u, 1.33 pC a pulse.
-  With them the closed loop at typical pulled in by only about 0.1 a reference cycle; the tail is now
-  160u and the pair 200u (2.96 pC a pulse), and the loop runs by hand pulled in by 0.27 to 0.38 a
-  cycle at typical and locked at all three corners (notes/loop-not-locked.md). The single-pulse scan
-  was not re-run at the new sizes (its stand-in driver was sized for the 64u tail).
+- benches/blocks/inj_pull.sp now drives the tail with pulse_gen itself (trim code 16, inj_en high);
+  its typical figures above are from that bench with the tail at 144u (the pair 200u); the slow ones
+  with the tail at 160u, not rerun (notes/loop-injection-tail-144.md). The single-pulse beta (0.48 at
+  typical, bank 35, from the shift 14 periods after the pulse) is larger than the model bench's pull
+  slope at the zero-pull point (0.41 at typical, from the shift over the next 10 periods,
+  docs/model.md); the two were not compared further.
+  The first cut's figures (64u tail, 80u pair, stand-in driver) are in notes/tank-inj-pull-first-cut.md.
 - The DAC code for 2.000 GHz with the real buffer and divide-by-2 as loads was not measured (the
   tuning bench runs DAC 0 and 127 only); bank 35, DAC 75 is from the 25 fF placeholders.
 - The varactor uses sg13_lv_nmos with rfmode=0: rfmode=1 aborted the transient
   (notes/tank-varactor-rfmode.md); its gate resistance, and so some loss, is missing.
 - The tuning bench runs at all three corners in sign-off; no mismatch run. The start-up margin is small-signal (AC at the DC operating point).
 - benches/blocks/tank.sp and benches/blocks/inj_pull.sp still load the tank with 25 fF placeholders
-  for the buffer, not the real buffer; their figures were not rerun.
+  for the buffer, not the real buffer.

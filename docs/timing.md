@@ -1,96 +1,176 @@
 # Timing blocks: pulse_gen, div2_tspc, div8, bbpd
 
 All four are schematics of sg13_lv devices at vdd (1.2 V nominal), CMOS levels, with junction areas from
-the kit's formula and estimated wire loads (cap_cmim (sized to the estimate)). Figures below come from the block benches in
-benches/blocks/ and from benches/pd.sp, run by hand at the corners of benches/corners/. Nothing here is
-from an extracted layout.
+the kit's formula and estimated wire loads (cap_cmim sized to the estimate). Every figure below is from
+the schematic: the block benches in benches/blocks/ and benches/pd.sp, run by hand at the corners of
+benches/corners/ (slow and fast: the same deck with the corner's include swapped). Nothing here is from
+an extracted layout, and none of it is from the model.
 
 ## Ports and what connects where
 
-| cell | ports | inputs (capacitance, AC at 1 GHz, input at 0 V / at vdd) | drives |
+| cell | ports | inputs | drives |
 |---|---|---|---|
-| pulse_gen | ref inj_en inj refd vdd vss | ref 9.1 / 7.9 fF, inj_en 16.2 / 18.9 fF | inj: bank_inj's injection tail XJt (160u/0.13u, about 475 fF scaled from the 64u tail's measured 190 fF) + 3 fF wire; refd: bbpd clk (about 32 fF) |
-| div2_tspc | clk q qb vdd vss | clk 8.6 / 7.5 fF | q: div8 clk (4.5 / 4.0 fF); qb: spare |
-| div8 | clk div vdd vss | clk 4.5 / 4.0 fF | div: bbpd d (18.0 / 15.8 fF) and the logic's input (about 5 fF) |
+| pulse_gen | ref inj_en div_rst z4 z3 z2 z1 z0 inj refd div_rstb vdd vss | ref, inj_en, div_rst: 12.0 / 13.3 / 12.2 fF (charge over a rising edge over vdd, typical); z4..z0: static gates (NMOS switches 0.25u x 2^k) | inj: bank_inj's injection tail XJt (144u/0.13u) + 3 fF wire; refd: bbpd clk (about 32 fF); div_rstb: div2_tspc and div8's reset gates (2u + 1u + 3 x 1u) + about 5 fF wire |
+| div2_tspc | clk rstb q qb vdd vss | clk 8.6 / 7.5 fF (AC at 1 GHz, at 0 V / at vdd), rstb 2u NMOS + 1u PMOS gates | q: div8 clk (4.5 / 4.0 fF); qb: spare |
+| div8 | clk rstb div vdd vss | clk 4.5 / 4.0 fF, rstb three 1u PMOS gates | div: bbpd d (18.0 / 15.8 fF) and the logic's input (about 5 fF) |
 | bbpd | clk d bb bbb vdd vss | d 18.0 / 15.8 fF, clk 20.2 / 31.7 fF | bb, bbb: the logic (1u NAND outputs) |
 
-- pulse_gen: inj = ref AND NOT(ref delayed) AND inj_en, one pulse per rising ref edge. inj_en is a
-  static CMOS level from the logic (high: inject). The AND is the output stage itself, a NOR2 of two
-  full-swing steps, xa = NOT(ref AND inj_en) and xb = ref delayed by an rppd-cap_cmim RC, each through
-  its own inverter chain: the pulse's two edges come from steps, so no stage has to pass a 100 ps pulse
-  into a large load (the first cut, a NAND3 and three drivers, gave a runt at the slow corner).
-- refd is ref delayed through a chain of 18 inverter stages (a count, not a parameter): q1..q4 and
-  u1..u3 (1u/2u with a 0.5u/1u fan-out gate, about 33 ps each at typical), p1..p9 (1u/2u with a
-  3.8u/7.6u fan-out gate, about 75 ps each), and two output stages. It replicates, in gate delays,
-  the path from ref to div's locked edge. Total ref to refd: 1100.4 / 1523.5 / 825.7 ps.
-- div2_tspc toggles on the falling clk edge (a clock inverter ahead of the TSPC flip-flop): that
-  puts div's edge half a tank period from where the rising edge would, which lets one refd chain length
-  meet div's locked edge at all three corners (below).
-- div2_tspc has no reset: its state at power-up is arbitrary, and so is div8's (any of the 16 phases of
-  div against the 2 GHz clock). It is dynamic and needs a running clock.
-- div8 is a ripple of three toggle flip-flops (transmission-gate master-slave, QB fed back to D): the
-  lowest clock load and power, no logic between stages; its delay is a CMOS gate delay that refd's
-  replica chain tracks in kind.
+The level onilck (circuits/onilck.sp) has the ports ref bank5..bank0 d6..d0 z4..z0 inj_en div_rst div
+bb clk_out vdd vss; div_rstb is internal (pulse_gen to the two divider cells).
+
+## The cells
+
+- pulse_gen: inj = r AND NOT(r delayed) AND en, one pulse a rising ref edge. The AND is the output
+  stage, a NOR2 of two full-swing steps, xa = NOT(r AND en) and xb = r delayed by an rppd-cap_cmim RC,
+  each through its own inverter chain (the first cut, a NAND3 and three drivers, gave a runt at the
+  slow corner: notes/timing-pulse-slow-corner.md). r is ref squared by two inverters; it and its
+  complement rb clock five static latches (a TG, an inverter and a weak keeper each).
+- en: inj_en through a flip-flop on r's falling edge. The logic changes inj_en 0.1 to 0.5 ns after a
+  rising ref edge, while that edge's pulse is being formed; the flip-flop takes it 4 ns later and holds
+  it through the next rising edge, so a change after edge n acts on edge n+1 as a whole pulse or none.
+  A latch transparent while r is low alone was not enough: it closes at r's rise, which at typical
+  already comes about 0.1 ns after ref's (105 ps in a scratch deck of pulse_gen run by hand), later at
+  slow: inside the window in which inj_en may change (notes/timing-latch-hold.md).
+- div_rstb: div_rst through a flip-flop on r's falling edge and a latch transparent while r is high,
+  then two inverters: it changes only at a fixed delay after a rising ref edge (258.9 ps at
+  typical, 359.5 slow, 195.8 fast, at vdd/2 into one divider's reset gates), one
+  reference cycle after the logic's change (a full cycle of set-up either way).
+- refd: ref delayed through 18 inversions from r (q1..q4 and u2, u3: 1u/2u with a 0.5u/1u idle gate;
+  p1..p7: 1u/2u with a 4.2u/8.4u idle gate (p7 4.07u/8.14u), about 80 ps each; the trim stage; u1; q5 1.5u/3u and q6
+  4u/8u for bbpd's clk). It replicates in gate delays the path from ref to div's locked edge.
+- The detector-zero trim (z4..z0): in refd's chain, a 2u/4u driver into rppd (0.5u x 3.2u, about
+  1.8 kohm) into node tt, which carries five binary cap_cmim (1.6 fF x 2^k) each to vss through an NMOS
+  switch (0.25u x 2^k, gate z_k), then a 1u/2u receiver. Code 16 is the chain's former delay; a higher
+  code is later. The RC was meant to make the step follow rppd and cap_cmim (+-10 % each at the
+  corners) rather than a gate's drive; measured, it moves nearly as a gate delay does (below). tt
+  rises on refd's rising edge, so an off bit's floating plate is pushed up (reverse biased) and never
+  clamps (notes/timing-trim-clamp.md).
+- div2_tspc: toggles on the falling clk edge (a clock inverter ahead of the TSPC flip-flop). Reset
+  (rstb low): a series NMOS in the p-latch's pull-down and a PMOS holding its node a high, so x is
+  high and q low; nothing fights in the held state. It is dynamic and needs a running clock.
+- div8: a ripple of three toggle flip-flops (transmission-gate master-slave, QB fed back to D). Reset:
+  one 1u PMOS from each slave node to vdd (q1 = q2 = q3 = 0): in reset every stage's clock is low, so
+  each slave is held only by its weak keeper, which the PMOS overturns.
 - bbpd: bb = 1 when d was already high at clk's rising edge (d early); bb and bbb hold while clk is low.
   In lock it is clocked by refd and samples div.
 
 ## Measured figures
 
+The pulse_gen rows are from benches/blocks/pulse_gen.sp run by hand at each corner on 2026-12-19 with
+the 144u tail and refd's 4.2u fan-out (the divider rows from their own benches, same day).
+
 | figure | typical | slow | fast | bench |
 |---|---|---|---|---|
-| inj peak (into the 160u tail) | 1.22 V | 1.14 V | 1.28 V | blocks/pulse_gen |
-| pulse width at vdd/2 | 96.4 ps | 117.1 ps | 77.7 ps | blocks/pulse_gen |
-| ref (port, vdd/2) to inj rise | 257.2 ps | 351.5 ps | 197.6 ps | blocks/pulse_gen |
-| ref to pulse centre | 305.4 ps | 410.1 ps | 236.4 ps | blocks/pulse_gen |
-| inj edges 10-90 % (rise/fall) | 36.0/35.5 ps | 47.0/47.7 ps | 28.2/29.5 ps | blocks/pulse_gen |
-| charge a pulse through the tail | 2.96 pC | 2.27 pC | 3.40 pC | blocks/pulse_gen |
-| ref to refd | 1100.4 ps | 1523.5 ps | 825.7 ps | blocks/pulse_gen |
+| inj peak (into the 144u tail) | 1.21 V | 1.13 V | 1.27 V | blocks/pulse_gen |
+| pulse width at vdd/2 | 90.9 ps | 108.8 ps | 73.9 ps | blocks/pulse_gen |
+| ref (port, vdd/2) to inj rise | 269.9 ps | 369.9 ps | 207.0 ps | blocks/pulse_gen |
+| ref to pulse centre | 315.3 ps | 424.3 ps | 244.0 ps | blocks/pulse_gen |
+| inj edges 10-90 % (rise/fall) | 35.1/34.9 ps | 46.3/47.3 ps | 27.6/29.0 ps | blocks/pulse_gen |
+| charge of the first pulse through the tail | 2.53 pC | 1.87 pC | 2.96 pC | blocks/pulse_gen |
+| skip test (whole pulses within 2 ps and 2 %, skipped pulses under 50 mV) | passed (skipped 0.0082 V) | passed (0.0073 V) | passed (0.0098 V) | blocks/pulse_gen |
+| whole pulses' widths after a skip or an inj_en change (pulses 3, 5, 7) | 89.4, 89.6, 89.6 ps | 107.4, 107.3, 107.3 ps | 72.9, 73.0, 73.0 ps | blocks/pulse_gen |
+| ref to refd, code 16 (steady: second edge) | 1136.6 ps | 1571.4 ps | 851.9 ps | blocks/pulse_gen |
+| ref to refd, code 0 / code 31 | 1073.1 / 1188.0 ps | 1483.7 / 1641.2 ps | 806.5 / 889.3 ps | blocks/pulse_gen |
+| trim range around code 16 (below / above) | -63.5 / +51.4 ps | -87.7 / +69.8 ps | -45.4 / +37.4 ps | blocks/pulse_gen |
+| trim step: mean (0 to 31), least, largest; monotone | 3.71, 3.28, 4.51 ps; yes | 5.08, 4.40, 6.25 ps; yes | 2.67, 2.42, 3.21 ps; yes | blocks/pulse_gen |
 | refd per q stage | 33.4 ps | 46.6 ps | 24.7 ps | blocks/pulse_gen |
-| div2_tspc top speed | 5.5 GHz | 4.0 GHz | not run | blocks/div2_tspc |
-| 2 GHz clk fall to q rise | 97.8 ps | 135.5 ps | 73.6 ps | blocks/div2_tspc, blocks/div8 |
-| 2 GHz clk fall to q fall | 157.6 ps | 218.2 ps | not run | blocks/div2_tspc |
-| q rise to div rise (div8) | 514.8 ps | 722.8 ps | 381.1 ps | blocks/div8 |
-| 2 GHz clk fall to div rise (whole divider) | 612.6 ps | 858.2 ps | 454.7 ps | blocks/div8 |
-| div period / clk period | 16.000 | 16.000 | 16.000 | blocks/div8 |
-| div edges 10-90 % (rise/fall) | 41.1/36.8 ps | 55.2/50.0 ps | 32.5/29.5 ps | blocks/div8 |
-| bbpd offset, no mismatch (signed) | +0.18 ps | -0.26 ps | +3.10 ps | pd |
-| bbpd offset, 30 seeds of mos_tt_mismatch | mean +0.18, sigma 0.41, worst +1.14 ps | | | pd |
-| bbpd resolution | <= 0.008 ps (full decisions at the 0.0076 ps bracket) | | | blocks/bbpd |
-| bbpd clk to bb (d 20 ps early) / to bbb (d 20 ps late) | 110.9 / 60.1 ps | | | blocks/bbpd |
+| div_rstb after its ref edge: fall (assert) / rise (release), one divider's load | 268.5 / 258.9 ps | 369.7 / 359.5 ps | 201.6 / 195.8 ps | blocks/pulse_gen |
+| pulse_gen supply current (125 MHz, into the tail's gate) | 524.9 uA | 477.0 uA | 581.2 uA | blocks/pulse_gen |
+| div2_tspc top speed | 6.5 GHz | 4.5 GHz | at least 8.5 GHz (the sweep's end) | blocks/div2_tspc |
+| 2 GHz clk fall to q rise / q fall | 101.1 / 158.8 ps | 139.8 / 220.0 ps | 76.3 / 117.8 ps | blocks/div2_tspc |
+| div2_tspc held q (highest level in reset) | 0.023 V | 0.019 V | 0.032 V | blocks/div2_tspc |
+| release set-up against a falling clk edge (negative: rstb may rise that much after it and the edge still counts) | -7.9 ps | -8.3 ps | -8.9 ps | blocks/div2_tspc |
+| q rise to div rise (div8, steady) | 523.9 ps | 736.4 ps | 387.7 ps | blocks/div8 |
+| counted clk fall to div rise (whole divider, steady) | 627.6 ps | 879.9 ps | 466.0 ps | blocks/div8 |
+| the same, first div edge after a release | 620.5 ps | 878.8 ps | 459.8 ps | blocks/div8 |
+| div period / clk period (steady; first period after a release) | 16.000 (16.014) | 16.000 (16.002) | 16.000 (16.012) | blocks/div8 |
+| div edges 10-90 % (rise/fall) | 42.2/36.9 ps | 56.8/49.9 ps | 33.1/29.6 ps | blocks/div8 |
+| div8 supply current (1 GHz in) | 107.6 uA | 100.3 uA | 117.6 uA | blocks/div8 |
+| held in reset: q, div, copy B (highest level) | 0.022, 0.001, 0.022 V | 0.019, 0.004, 0.019 V | 0.031, 0.001, 0.031 V | blocks/div8 |
+| div A against div B before the reset (different start states) | 5134.5 ps | 5597.9 ps | 5395.9 ps | blocks/div8 |
+| div's first rise after the release against refd: copy A / copy B; A's next rise | -7.4 / -7.2; 0.1 ps | -1.3 / -8.7; 0.1 ps | -6.5 / -6.4; -0.1 ps | blocks/div8 |
+| the detector's slot: its counted clk fall after ref (mod 500 ps) | 472.7 ps | 641.6 ps | 358.3 ps | blocks/div8 |
+| release margin at the slot: the locked edges may come earlier / later by | 223.6 / 276.4 ps | 292.0 / 208.0 ps | 170.9 / 329.1 ps | blocks/div8 |
+| bbpd offset, no mismatch (signed) | +0.18 ps | -0.26 ps | +3.10 ps | pd (not rerun) |
+| bbpd offset, 30 seeds of mos_tt_mismatch | mean +0.18, sigma 0.41, worst +1.14 ps | | | pd (not rerun) |
+| bbpd offset (search to 0.01 ps), resolution | +0.77 ps (with the SR latch preset; -1.27 ps without), 0.007 ps | | | blocks/bbpd |
+| bbpd clk to bb (d 20 ps early) / to bbb (d 20 ps late) | 147.5 / 90.0 ps | | | blocks/bbpd |
 
-Supply current at typical, each block on its own supply source: pulse_gen 523 uA (125 MHz reference,
-into the injection tail's gate; 475 uA slow, 580 uA fast),
-div8 108 uA (1 GHz in), bbpd 32 uA (one decision per 8 ns cycle), div2_tspc 141 uA (2 GHz in, with its clock inverter).
+In the div8 bench the copy B's reset comes through two bench inverters (about 40 ps later than A's), so
+that div_rstb carries one divider, as in the loop; its first div edge after the release lands within
+0.2 ps of A's at typical and fast and 7.4 ps from it at slow: the first div edge after a release depends
+by some ps on how long before the counted edge the release came, and it comes 1.4 to 7.5 ps before the
+steady edges (the first period after a release is longer by that much), so the detector's first
+decision after a release sees div that much early. The steady edges of A and B agree.
 
-The offset that blocks/bbpd.sp finds with its finer search (to 0.01 ps of source delay) is -0.34 ps
-against pd.sp's +0.18 ps: the two decks run different transient lengths, and the flip point moves by
-about 0.5 ps with the time-step sequence. Read sub-ps offsets with that in mind.
+## The divider's reset
 
-## Setting refd for the loop
+The logic asks for a reset with div_rst (active high) 0.1 to 0.5 ns after a rising ref edge; pulse_gen
+takes it at r's fall 4 ns later and passes it on after the next rising edge, so div_rstb changes at a
+fixed delay after a rising reference edge. While it is low the divider holds (q, q1, q2, q3) = 0000 and
+div low. The divider counts down one a counted (falling) clk_out edge and div rises at the wrap from
+0000 to 1111, so the first counted edge after the release makes div's first rising edge, one whole
+divider delay later, and the following ones come 16 clk periods apart.
+
+For div's edges to meet refd, that first counted edge must be the one whose div edge lands on refd in
+lock: the detector's slot, at ref + refd - D_div (D_div the whole divider's steady delay from its
+counted edge), 472.7 / 641.6 / 358.3 ps after ref (mod 500 ps) at typical / slow / fast in the div8 bench, where
+div then comes 0.1 / 0.1 / -0.1 ps from refd (steady edges). The release sits before it: the first counted edge is
+the first falling clk edge after the release point, which the div8 bench finds by moving the clk stand-in
+later until the first counted edge changes. The margins at the slot (how far the locked edges may move
+earlier or later and the slot edge is still the first counted) are 223.6 / 276.4 ps (typical),
+292.0 / 208.0 (slow) and 170.9 / 329.1 ps (fast). With the tank 100 ps off its lock point either way (the loop starts
+100 ps or so from lock) the least of them is 70.9 ps (fast, the edges earlier).
+
+The lock in the loop is not exactly at the slot: at the end of the sign-off run of commit 8a0f6f1 the
+locked div edge came +25.8 / +10.8 / -34.7 ps after refd (typical / slow / fast), so the locked edges
+sat that much later than the slot, and the drift tracker moves them toward it over a long run. Taken
+there, the margins (earlier / later) are 249.4 / 250.6, 302.8 / 197.2 and 136.2 / 363.8 ps. This revision's pulse
+centre is 10.4 ps later at typical than in that run (the latches load r), which moves the lock point by about
+as much; the loop has not been rerun with it.
+
+These derive from the block benches' own figures (refd, D_div, the release point) and the loop's zero
+from the sign-off run above; the earlier figures (locked div at ref + 1126 / 1534 / 791 ps, D_div 612.6
+/ 858.2 / 454.7 ps, from the cells before the reset devices) are superseded.
+
+## The detector-zero trim
+
+refd at code 16 is 1136.6 ps at typical; the step is 3.71 ps on average (3.28 to 4.51) at typical, 5.08
+(4.40 to 6.25) slow and 2.67 (2.42 to 3.21) fast, monotone over the 32 codes at each corner; the range
+around code 16 is -63.5 / +51.4 ps (typical), -87.7 / +69.8 (slow), -45.4 / +37.4 (fast). The steps
+shrink toward the high codes. Over the corners the step moves by +37 % (slow) and -28 % (fast) against
+typical, about as a gate delay does: the driver's and switches' resistance and the receiver's
+threshold on tt's slow edge weigh as much as the rppd. A larger rppd against a stronger driver would
+weigh the passive part more; not tried. The model bench's measured detector zero at code 16 (from
+the block delays, onilck/params.py) is +0.3 / +21.1 / -13.5 ps at typical / slow / fast (runs by
+hand, 2026-12-19), inside the range at every corner; the logic's calibration finds the code
+(notes/timing-refd-retune.md has how code 16 was set).
+The sweep reads refd's first edge after the operating point, which comes 0.8 ps (typical) before
+the steady edges at every code alike; the steps and the monotonicity are from it, the delays at codes 0, 16
+and 31 from second edges.
+
+## What a loop deck must preset
+
+- The trim code: z4..z0 = 1 0 0 0 0 (code 16) from the logic or levels.
+- pulse_gen's latches (storage node n of each plat; their operating point is otherwise either state):
+  inj_en long high: v(xtop.xpg.xla.n) = vdd (lb follows, transparent while r is low at t = 0);
+  div_rst long low (div_rstb high, divider running): v(xtop.xpg.xra.n) = 0, v(xtop.xpg.xrc.n) = 0;
+  div_rst long high (div_rstb low, divider held from the start): both at vdd.
+- The divider in its reset state (div_rstb low at t = 0): v(xtop.xd2.x) = vdd, v(xtop.xd2.a) = vdd,
+  v(xtop.xd8.s1) = v(xtop.xd8.s2) = v(xtop.xd8.s3) = vdd (q2, q1..q3 and div then settle low). The
+  logic then drops div_rst 0.1 to 0.5 ns after a rising ref edge and the divider is released one cycle
+  later at the delay above; the loop no longer needs to move the reference by whole tank periods.
+
+## Setting refd for the loop (how the chain's length was found)
 
 The detector's zero sits at d and clk crossing vdd/2 together at its ports. In lock the wanted refd
 delay is the delay from ref to div's locked edge modulo the 500 ps tank period: the pulse generator's
-delay to the pulse centre (305.4 ps at typical), the tank's lock point after the pulse, the buffer's
-delay (about 226 ps at 0.4 V) and the whole divider's (612.6 ps from the falling clock edge). All but
-the lock point are CMOS gate delays, which scale alike over corners (slow/typical about 1.39, fast
-about 0.74), so refd is a chain of gate delays of about the same total.
-
-The first cut (6 stages, 311 ps at typical) replicated the pulse generator alone. In the loop runs by
-hand (benches/loop.py, 30 cycles) the locked div edge came 2.8 ps after refd at typical but 203.4 ps
-before it at slow and 216.6 ps before it at fast: the buffer's and divider's change over corners
-landed whole on the detector's zero, so at slow and fast bb held one value and the drift tracker would
-walk the tank out of lock over a long run.
-
-The chain is now 18 stages (1100.4 ps at typical), set from two loop runs at all three corners with
-div2_tspc toggling on the falling clock edge: without that half-period shift no single chain length
-fits all three corners (the typical corner wants a whole number of periods where the slow and fast
-corners want about 800 ps more). In the sign-off run of commit 8a0f6f1 the locked div edge came
-+25.8 ps (typical), +10.8 ps (slow) and -34.7 ps (fast) after refd at the end of the 26 cycles. That
-residual is what a fixed chain cannot follow (the fast corner's path is about 60 ps shorter against
-the others than gate scaling gives); the drift tracker settles the injection phase offset to it, which
-adds a sawtooth to the spur. A few-ps zero over corners needs a detector whose two inputs share their
-path, or a trimmed delay; neither is built (signoff/pending, key refd). The bbpd's own offset over
-corners (-0.26 to +3.10 ps without mismatch) comes on top.
+delay to the pulse centre, the tank's lock point after the pulse, the buffer's delay and the whole
+divider's. All but the lock point are CMOS gate delays, which scale alike over corners, so refd is a
+chain of gate delays of about the same total, now with an RC trim inside it. div2_tspc toggles on the
+falling clock edge (half a period), without which no single chain length fits the three corners.
+The history (a 6-stage first cut whose zero moved by about 300 ps, a 28-stage chain too slow to
+simulate) is in notes/timing-refd-corners.md.
 
 ## benches/pd.sp (signoff's detector deck) and running it by hand
 
@@ -111,10 +191,16 @@ For a mismatch sample, use a copy of the corner file with `mos_tt_mismatch` in p
 add `.option seed=N` to the wrapper. That was run for seeds 1 to 30 (the figures above).
 
 ## Not done
-
-- div2_tspc's top speed at the fast corner was not run (typical and slow were).
-- The pulse's delay from ref (257 ps typical to its rise) is not small: the 100 ps input edge, the
-  NAND2 and the two inverters before the NOR take most of it.
-- bbpd's offset at the fast corner without mismatch is +3.10 ps, above the 3 ps limit if the row is
-  read at every corner; at typical all 30 samples are within 1.2 ps.
-- Supply current at slow and fast is measured for pulse_gen only.
+- bbpd's offset at the fast corner without mismatch is +3.10 ps (pd deck, not rerun), above the 3 ps
+  limit if the row is read at every corner; at typical all 30 samples are within 1.2 ps.
+- The loop has not been run with this revision's pulse_gen, dividers and reset (onilck/loopdeck.py);
+  the lock positions used above are from the sign-off run of commit 8a0f6f1.
+- The pulse is 5.4 ps narrower and moves 2.70 pC against 2.96 pC before the latches (typical; 1.99
+  against 2.27 pC slow): the latches' clock gates load r and rb (notes/timing-pulse-latch-load.md).
+  Not restored here.
+- The trim's step moves with the corner about as a gate delay does (+37 % / -28 %); the fast corner's
+  range below code 16 (45.2 ps) holds the sign-off run's -34.7 ps with about 10 ps to spare.
+- The loop deck gains 38 MOS devices (pulse_gen 90 -> 123, div2_tspc 15 -> 17, div8 64 -> 67): the five
+  static latches are 30 of them. refd's idle fan-out gates (26 MOS) could become cap_cmim loads to win
+  them back; not tried (it changes the chain's corner behaviour).
+- Supply current at slow and fast is measured for pulse_gen, div2_tspc and div8 only.

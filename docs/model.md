@@ -1,0 +1,92 @@
+# The model's parameters and the model bench
+
+The model (onilck/model.py) is a time-step model of the pulled oscillator, one step a reference
+cycle. Its parameters (model.Params) are measured at each corner from short block simulations
+(onilck/params.py, `measure(run)`), and the model bench (benches/model.py) runs the model from them.
+Every figure here is from the schematic (estimated wire loads, nothing drawn); every figure the
+model bench prints is an estimate from the model, not a transistor measurement.
+
+## What is measured, and how
+
+| parameter | from | deck (runs) |
+|---|---|---|
+| law: L | the coil's differential admittance at 1.9 and 2.1 GHz fitted to its pi model (L, R, shunt C); L_eff = L + R^2/(w^2 L) at 2 GHz, the inductance that resonates the tank with the series loss counted | caps (AC) |
+| law: c_fixed, c_bits | the tank without coil and varactor (osc_core, bank_inj with inj held low, buf_cml2cmos into 0.5 pF and div2_tspc) driven by two sources at vdd, +-0.5 V AC: C = Im(Y)/(2 pi f) at 2 GHz, Y = (I_p - I_n)/2; all bits off, each bit alone, all on (the sum's check); c_fixed adds the coil's shunt C | caps (AC, alter) |
+| law: c_var(code) | the varactor alone, vtune from dac_r2r at DAC codes 0, 4, ..., 124, 127 (the .op of each code sets vtune) | caps (AC, alter) |
+| law: c_var(code), large-signal | nine transients of the tank at the pull point's bank (DAC codes 0, 40, 60, 70, 78, 86, 94, 108, 127; tank, bias, DAC, buffer into 0.5 pF, divide-by-2; 50 mV start at the operating point, 5 ps steps; frequency over the whole cycles after 6 ns of 16 ns): at each code the capacitance that L and the small-signal fixed and bank capacitances leave for the varactor (params.large_signal_varactor), scale 1; the small-signal table is kept only for the caps deck's record. The tank's swing averages the varactor's C-V curve, so the small-signal table's gain was up to 3 times too steep (2.8 against 0.8 MHz/LSB at the steepest code, typical) | 9 freq runs |
+| law: error | the law against transients at bank 0 and bank 63 (DAC 64) and at the divider run's point | 2 freq runs and the divider run |
+| pull curve | two runs of 8 pulses from pulse_gen itself (the reference through about 50 ohm of rppd, 100 ps edges) into bank_inj's tail, about 10 tank periods apart, each placed while the run is stopped so that its centre lands on a uniform grid of arrivals over the period (notes/model-pull-scan-clustering.md); the shift of the tank's rising zero crossings against a free run of the same length, from the window 4 to 1 periods before a pulse to the same window before the next | pull0, pull1, free (transient, 5 ps) |
+| z0_s | offset + D_pc - a0 + h + D_buf + D_div - D_refd, wrapped to half a tank period (below) | all of the above, trim, pd |
+| ztrim_step_s | refd's delay at trim codes 0, 16, 31: (d31 - d0)/31, and the middle code's bow | trim (transient) |
+| det_sigma_s | the final bracket of benches/pd.sp's bisection at the corner (one nominal sample): the resolution the bisection reached; the latch's own noise is not simulated | pd |
+| walk_s | benches/model.py: from the white part of the oscillator's noise (onilck/noise.py's W and q_max): c = W / (8 pi^2 q_max^2 f0^2), walk = sqrt(c T_ref) ("Jitter and Phase Noise in Ring Oscillators", IEEE JSSC 1999, its 1/f^2 relation); the flicker part is left to the jitter estimate | noise (the ISF transient and .noise) |
+| dac_tau_s | a 1 A AC test current into a second dac_r2r's output (code 64, varactor load with gates at vdd): tau = 1/(2 pi f_3dB) of its output impedance | caps (AC) |
+
+The detector's zero. With the tank at the zero-pull point its rising zero crossing comes a0 before
+the pulse centre, which comes D_pc after the reference (at pulse_gen's port, vdd/2); the tank's
+falling crossing comes h later, clk_out falls D_buf after it (buffer, at the tank's free-running
+amplitude), div rises D_div after that (div2_tspc toggles on clk_out's falling edge; div8's cause
+walked back through q); refd rises D_refd after the reference, and bb flips with div early by the
+detector's own offset (benches/pd.sp's bisection). The divider's alignment is assumed to put div in
+the slot nearest refd, so z0 is taken within half a tank period.
+
+Parallel: two ngspice processes (a ThreadPoolExecutor of two), one thread each.
+
+## Cost
+
+measure() runs its decks on two threads, one ngspice process each; the noise sources add about 100
+to 120 core-seconds, the logic around the model (cold start, relock at 16 phases, the drift step)
+about 60 s of one core. At typical by hand: measure() 256 s (the sum of the decks' wall times),
+140 s wall; in the sign-off run (the corners side by side with the other benches) the decks' wall
+times add up to 610 to 644 s. The cost's history is in notes/model-params-cost.md.
+
+## The Params and the model's lock (schematic; estimates from the model)
+
+Typical: benches/model.py --loop --corner typical by hand on 2026-12-19; slow and fast: the model
+bench of the working-tree sign-off run of 2026-12-19 (the same cells). The loop bench recalibrates
+the law's scale at the calibrated codes with one transient at 2.5 ps steps; the tables' law is the
+model bench's.
+
+| | typical | slow | fast |
+|---|---|---|---|
+| core seconds of measure() (wall) | 256 (140 s) | 644 (358 s) | 610 (325 s) |
+| pull point (bank, DAC) | 32, 71 | 28, 72 | 37, 64 |
+| L_eff | 2.420 nH | 2.420 nH | 2.420 nH |
+| c_fixed | 1.395 pF | 1.452 pF | 1.341 pF |
+| c_bits (bank0, bank5) | 32.1, 1062 fF | 35.6, 1175 fF | 28.5, 948 fF |
+| c_var large-signal (codes 0 / 78 / 127) | 159.5 / 102.9 / 16.2 fF | 151.2 / 88.3 / 11.9 fF | 190.1 / 144.3 / 49.7 fF |
+| law error at bank 0 / bank 63 (DAC 64) | +2.00 / -0.29 % | +1.82 / -0.15 % | +2.13 / -0.33 % |
+| pull curve: range; slope at the zero-pull point | -72 to +25 ps; 0.414 | -53 to +21 ps; 0.382 | -82 to +21 ps; 0.441 |
+| a0 (zero-pull arrival after the rising crossing) | 291.7 ps | 294.6 ps | 290.1 ps |
+| D_pc, pulse width | 315.2, 89.0 ps | 423.7, 106.7 ps | 244.0, 72.4 ps |
+| h, D_buf, D_div | 247.9, 235.3, 629.2 ps | 248.0, 330.0, 883.9 ps | 249.2, 166.5, 466.7 ps |
+| D_refd (trim 16); ztrim_step_s | 1135.8 ps; 3.67 ps | 1569.7 ps; 5.03 ps | 851.3 ps; 2.65 ps |
+| detector offset; det_sigma_s | +0.18 ps; 0.15 ps | -0.27 ps; 0.15 ps | +1.47 ps; 0.15 ps |
+| z0_s (trim 16) | +0.3 ps | +21.0 ps | -13.5 ps |
+| dac_tau_s | 37.4 ns | 44.4 ns | 31.3 ns |
+| walk_s | 22.3 fs | 24.7 fs | 18.7 fs |
+| noise: L_osc white W; q_max | 4.62e-23 A2/Hz; 1.53 pC | 5.55e-23 A2/Hz; 1.52 pC | 3.61e-23 A2/Hz; 1.62 pC |
+| noise core seconds | 100 | 122 | 111 |
+| calibrated: bank, DAC, trim | 34, 82.15, 16 | 30, 89.14, 20 | 39, 88.96, 10 |
+| injection phase offset after tracking | +0.19 ps | +0.88 ps | +2.35 ps |
+| beta at the lock point | 0.414 | 0.382 | 0.441 |
+| jitter terms ref / pulse / osc / buf | 230 / 145 / 147 / 226 fs | 219 / 173 / 156 / 123 fs | 239 / 144 / 131 / 392 fs |
+
+The model bench's figures from these runs (jitter_ps, track_bw_mhz, drift_bw_khz, coldstart_us,
+relock_cycles) are in the README's results table with their runs.
+
+## Temperature
+
+Not measured: `onilck.params.temperature_drift` (two transients with the typical header at .temp 0
+and 100) is written for it and was not run; the logic bench's ramp case takes a stand-in size
+(0.3 % of f, docs/logic.md).
+
+## What is not measured, or not right yet
+
+- det_sigma_s is the bisection's resolution, not the latch's own noise.
+- The law's bank capacitances are small-signal: 1.8 to 2.1 % high at bank 0, 0.2 to 0.3 % low at
+  bank 63 (notes/model-law-error.md); near the pull point it is exact at the nine varactor codes.
+- The pull is measured 6 to 9 periods after a pulse, not 16 (the loop's reference cycle), on the free
+  tank with single pulses; the locked loop's pull far from lock differs (the agreement row,
+  notes/loop-model-agreement.md). The curve is measured at one point and used at every code.
+- h and D_buf are at the free-running amplitude; in lock the pulses raise it.

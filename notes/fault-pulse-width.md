@@ -1,0 +1,12 @@
+# The planted pulse-width fault: half the resistor was not caught
+
+- Seen (the working-tree sign-off run of 2026-12-19, and the fault's own runs): pulse_gen's
+  pulse-width rppd at half its length moved the model bench's tracking bandwidth only to 5.43 MHz
+  (typical) and 5.88 MHz (fast), still inside 5 to 12 MHz, and at slow the pulse vanished, so the
+  noise bench stopped ("no injection pulse in the transient"): a crash, which is no catch.
+- Cause: the pulse's width is the RC's delay plus the NOR's and the drivers' own delays, so halving
+  the R narrows it by less than half, and the pull falls more slowly than the charge; at slow the
+  shorter pulse no longer reached the tail's threshold at all.
+- Fix: the fault is the same resistor at twice its length (tests/faults/pulse_width_double.patch):
+  the model bench gave 16.9 / 15.5 / 14.6 MHz at typical / slow / fast with it (runs by hand on a
+  patched copy), over the 12 MHz at every corner.
