@@ -40,12 +40,14 @@ SAVED = ["v(ref)", "v(clk_out)", "i(vdd)", "v(div)", "v(bb)", "v(xtop.refd)", "v
 # reset state, (q, q1, q2, q3) = 0000 with div low (div2_tspc's x and a high, div8's slave nodes
 # s1..s3 high); pulse_gen's div_rst latches holding the reset (their n nodes high), so that the
 # divider is released only by the logic's div_rst, retimed to a rising reference edge; and the
-# inj_en flip-flop's master holding inj_en = 1, so that the first reference edge pulses.
+# inj_en flip-flop's master holding inj_en = 0, so that the first reference edge, which comes while
+# the tank is still settling from its start (its first periods are short), gives no pulse: the
+# first pulse is the second edge's, one reference cycle into the run.
 DIVIDER_RESET_IC: dict[str, float] = {
     "xtop.xd2.x": 1.0, "xtop.xd2.a": 1.0,
     "xtop.xd8.s1": 1.0, "xtop.xd8.s2": 1.0, "xtop.xd8.s3": 1.0,
     "xtop.xpg.xra.n": 1.0, "xtop.xpg.xrc.n": 1.0,
-    "xtop.xpg.xla.n": 1.0,
+    "xtop.xpg.xla.n": 0.0,
 }
 
 

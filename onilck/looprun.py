@@ -99,13 +99,15 @@ def run(run_: Run, params: m.Params, centre_s: float, codes: loopdeck.Codes, fra
     n_settle, sign = max(slow)
     found["start_error_ps"] = sign * ERROR_S * 1e12
     found["settle_cycles_model"] = n_settle
-    cycles = n_settle + MARGIN + loopdeck.LAST
+    cycles = 1 + n_settle + MARGIN + loopdeck.LAST    # one unpulsed cycle first
     if cycles > MAX_CYCLES:
         raise ValueError(f"the model needs {n_settle} cycles to settle from {ERROR_S * 1e12:.0f} ps: "
                          f"more than the deck's {MAX_CYCLES}")
     found["cycles"] = cycles
     arrival0 = params.pull.arrival0_s / (m.T0 * f_meas)   # the zero-pull arrival in the tank's own period
-    t_ref0 = loopdeck.first_ref_edge(check["t_first_ns"] * 1e-9, f_meas, arrival0, centre_s,
+    # the first pulse is the second reference edge's (loopdeck.DIVIDER_RESET_IC); the tank's phase
+    # there comes from the check's crossing that opens its frequency window (after its start)
+    t_ref0 = loopdeck.first_ref_edge(check["t_a_ns"] * 1e-9, f_meas, arrival0, centre_s + m.T_REF,
                                      e_ss + sign * ERROR_S)
     found["t_ref0_ns"] = t_ref0 * 1e9
     vt = loopdeck.vtune_dc(run_, whole)
@@ -114,9 +116,11 @@ def run(run_: Run, params: m.Params, centre_s: float, codes: loopdeck.Codes, fra
     ic = loopdeck.start_ic(run_, codes, vt)
     r = loopdeck.simulate(run_, codes, cycles, ic, t_ref0)
     figures = loopdeck.figures(r, run_.vdd)
-    delays = meas.phase_offsets(r["time"], r["v(ref)"], r["v(clk_out)"], run_.vdd / 2)
+    # the phase response from the first pulse on (the second reference edge): the first edge's delay
+    # belongs to the tank's start, before any pulse
+    delays = meas.phase_offsets(r["time"], r["v(ref)"], r["v(clk_out)"], run_.vdd / 2)[1:]
     adv_tr = loopdeck.advance_steps(delays)
-    dacs = loopdeck.dac_codes(r, run_.vdd)[:adv_tr.size]
+    dacs = loopdeck.dac_codes(r, run_.vdd)[1:1 + adv_tr.size]
     found["first_error_ps"] = -adv_tr[0] * 1e12
     adv_model = model_response(params, codes.bank, dacs, e_ss, adv_tr[0])   # the sigma-delta codes as driven
     figures["agree_pct"] = loopdeck.agreement_pct(adv_tr, adv_model[:adv_tr.size])

@@ -63,6 +63,7 @@ def deck(bank: int, dac: int, tstop_ns: float = TSTOP_NS, step_ps: float = STEP_
         ".meas tran t_first_ns param='t_first*1e9'",
         f".meas tran t_a when v(outp)=v(outn) rise={settle}",
         f".meas tran t_b when v(outp)=v(outn) rise={settle + cycles}",
+        ".meas tran t_a_ns param='t_a*1e9'",
         f".meas tran fghz param='{cycles}/(t_b-t_a)/1e9'",
         f".meas tran vmax max v(outp) from={0.6 * tstop_ns}n to={tstop_ns}n",
         f".meas tran vmin min v(outp) from={0.6 * tstop_ns}n to={tstop_ns}n",
@@ -76,16 +77,17 @@ def deck(bank: int, dac: int, tstop_ns: float = TSTOP_NS, step_ps: float = STEP_
 
 
 def point(run: Run, bank: int, dac: int, tstop_ns: float = TSTOP_NS, **kw) -> dict[str, float]:
-    """{fghz, swing_se_v, idd_ma, vtune_v, t_first_ns} at one point, in run.folder; raises
-    SimulationFailed. kw: deck's step_ps, settle, cycles."""
+    """{fghz, swing_se_v, idd_ma, vtune_v, t_first_ns, t_a_ns} at one point, in run.folder (t_a_ns:
+    the rising crossing that starts the frequency window); raises SimulationFailed. kw: deck's
+    step_ps, settle, cycles."""
     log = run.simulate(f"tank_b{bank}_d{dac}", deck(bank, dac, tstop_ns, **kw),
-                       needs=("fghz", "swing_se_v", "idd_ma", "vtune_v", "t_first_ns"), levels=["osc"],
-                       cells=TANK_CELLS)
+                       needs=("fghz", "swing_se_v", "idd_ma", "vtune_v", "t_first_ns", "t_a_ns"),
+                       levels=["osc"], cells=TANK_CELLS)
     found = measures(log)
     f = found["fghz"]
     if not 0.5 < f < 5.0:
         raise SimulationFailed(f"implausible frequency {f} GHz at bank {bank} DAC {dac}")
-    return {k: found[k] for k in ("fghz", "swing_se_v", "idd_ma", "vtune_v", "t_first_ns")}
+    return {k: found[k] for k in ("fghz", "swing_se_v", "idd_ma", "vtune_v", "t_first_ns", "t_a_ns")}
 
 
 def free_running_ghz(run: Run, bank: int, dac: int, tstop_ns: float = TSTOP_NS) -> float:

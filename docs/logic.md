@@ -273,12 +273,16 @@ logic_drift_step_CORNER.json) in place of the single typical-like stand-in each.
   the instance's input list, and the outputs likewise. One input and one output vector:
   `in_bits = {clk, div, bb, rst_n}`, `out_bits = {dac[6:0], bank[5:0], ztrim[4:0], inj_en, div_rst}`
   (benches/cosim/loop_logic.sv, onilck_ctrl in a wrapper; its header says how the presets arrive).
+  Until the reference's first rising edge the wrapper's outputs show the presets (with inj_en and
+  div_rst high), as the deck's preset voltages do; from that edge they are onilck_ctrl's own. Without
+  this the analog side saw all-zero codes (an empty bank: the tank at 2.6 GHz) from the operating
+  point to the first edge, and the loop's first phase error was not the one set.
 - The module needs a timescale; `timescale 1ps/1ps` makes the logic's tick 1 ps. Inputs start at 0,
   so rst_n is low from time 0 (see the reset note above).
 - Bridges: XSPICE defaults are 1 ns; set them. Used here:
   `.model abr adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)` into the
-  logic and `.model dbr dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f
-  t_rise=20p t_fall=20p)` out of it. An adc_bridge's event falls on the first time point past the
+  logic and dac_bridges (out_low=0 out_high={vdd} input_load=1f t_rise=20p t_fall=20p, out_undef
+  each bit's preset level) out of it, one a bit (onilck/loopdeck.py). An adc_bridge's event falls on the first time point past the
   threshold: up to one time step late.
 
 Build and model line (from the project root):
@@ -290,8 +294,8 @@ Build and model line (from the project root):
 
 Under signoff a deck runs in its own folder; a command bench that writes the deck puts the vvp's
 path as `$ROOT/build/cosim/loop_logic.vvp` resolved to the project's root. benches/cosim/smoke.sp,
-run by tests/test_rtl_cosim.py, checks the plumbing in ngspice: the reset outputs (div_rst high,
-inj_en low) at 1.5 ns, the presets with inj_en high and div_rst low from the first edge (handed over
+run by tests/test_rtl_cosim.py, checks the plumbing in ngspice: the wrapper's preset outputs before the handover (div_rst high,
+inj_en high) at 1.5 ns, the presets with inj_en high and div_rst low from the first edge (handed over
 at div's edge, 2.3 ns), code 65 exactly 64 decisions bb = 1 later (530 ns) and 66 again at 1200 ns
 (GAIN_MED 0x24, 1/16 LSB each 4 net decisions, the old deck's K = 4, F = 4 slew). It passed (pytest,
 this change). d_cosim hands the logic's outputs over at its next input event: the outputs of an edge

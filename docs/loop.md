@@ -14,14 +14,17 @@ every leaf block in cell). At one corner it
    tracking settles in the model (the detector's zero on the pull curve): onilck/looprun.py;
 4. places the reference's first edge so that the first pulse meets the tank 120 ps from that lock
    point (the side on which the model pulls in more slowly), and sets the run's length from the
-   model: the cycles it takes from there to within 0.5 ps, plus 4, plus the 16 of the figures;
+   model: one cycle, the cycles it takes from there to within 0.5 ps, plus 4, plus the 16 of the
+   figures. The first pulse is the second reference edge's: pulse_gen's inj_en flip-flop starts at
+   0, so the first edge, which comes while the tank is still settling from its start, gives none;
+   the tank's phase at the second edge comes from the check transient's crossing after its start;
 5. runs the whole transistor loop deck (onilck/loopdeck.py; circuits/onilck.sp with every analog
    block) with onilck_ctrl itself acting through d_cosim, started in drift tracking from the
    presets; the divider starts in its reset state and the logic releases it at the first reference
    edge, the analog at the next (the alignment), so there is no reference shift and no probe run;
 6. prints wander_ps, spur_dbc and power_mw over the last 16 reference cycles, agree_pct (the model
    run from the same first phase error with the DAC codes the logic drove, against the transistors'
-   phase response) and inj_offset_ps (the mean injection phase offset of the last 16 pulses against
+   phase response from the first pulse on) and inj_offset_ps (the mean injection phase offset of the last 16 pulses against
    the model's zero-pull point: how far the pulses land from where the free-running frequency is
    16 f_ref).
 
@@ -38,6 +41,6 @@ every leaf block in cell). At one corner it
   zero crossing with about its steady amplitude), the bank's plates where the preset code holds
   them, vtune at the DAC's own DC output for the preset code (loopdeck.vtune_dc, an operating point
   of dac_r2r and the varactor), the divider in its reset state, pulse_gen's latches holding the
-  reset and inj_en = 1.
+  reset and inj_en = 0 (the first edge gives no pulse).
 - trap, 2.5 ps steps at most (200 a 2 GHz cycle); about 24 s of one core a reference cycle at
   typical.

@@ -11,11 +11,11 @@ locked). Each attempt names its run; all are schematic (transistor loop deck).
   0.2 to 0.6 V moved 34 ps before, 15 ps now; over the injection's amplitude kick 2.6 ps:
   docs/buffer.md); the detector's zero is calibrated by pulse skipping, and the transistor run starts
   from the codes the model's calibration reached; the injection tail 144u (0.9 of the charge).
-  Figures, the working-tree sign-off run of 2026-12-19: -36.2 dBc slow, -33.7 dBc fast (typical's
-  run in that sign-off stopped on a parsing fault; README has the final run's figures). The pulses
-  landed -3.1 and -7.9 ps from the model's zero-pull point, a residual drift of about 1 and 3.5 ps a
-  cycle (about -52 and -43 dBc from the sawtooth alone by the model's rule), so most of what is left
-  is the tank's own pattern after each amplitude kick. A first typical run by hand, with the bank's
+  Figures (the loop bench's transistor part by hand, 2026-12-19, from the sign-off run's model
+  parameters): -35.3 dBc typical, -37.0 slow, -33.9 fast. The pulses landed -2.8, -1.4 and -7.4 ps
+  from the model's zero-pull point, a residual drift of about 1.2, 0.5 and 3.3 ps a cycle (about
+  -52, -60 and -44 dBc from the sawtooth alone by the model's rule), so most of what is left is the
+  tank's own pattern after each amplitude kick. A first typical run by hand, with the bank's
   switch gates driven through 500 ohm, gave -29.6 dBc with the pulses 84 ps from the zero-pull point
   (notes/loop-bank-gate-drive.md).
 - Next (not tried): the least charge that keeps the tracking bandwidth above 5 MHz at the slow

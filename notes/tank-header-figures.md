@@ -6,3 +6,9 @@
 - Cause: not traced; the header figures came from an earlier run of the bench that was not repeated
   after later changes to the tank's cells.
 - Fix: the headers and docs/tank.md carry the rerun's figures with the run named.
+- osc.sp's header also carried figures of earlier tank configurations (the 25 fF placeholders, the
+  earlier injection pair, not rerun): 2.0004 GHz at bank 35, DAC 75 (0.41 V single-ended peak,
+  4.54 mA with bias and DAC); slow 1.645 to 2.633 GHz, fast 1.770 to 2.707 GHz (range ends only,
+  onilck/tank.py); and benches/tuning.py at typical with the first current injection: 1.706 to
+  2.656 GHz, overlap at least 273 %, span at least 3.73 steps, bank 35 from 1.973 GHz at DAC 0 to
+  2.029 GHz at DAC 127. They moved here; the header now holds the sign-off run's tuning figures.
