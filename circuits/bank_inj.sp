@@ -44,12 +44,12 @@
 * Wire loads: plate nodes ak, bk: (2+k) fF each (20 um + 10 um per bit of plate routing at 0.1 fF/um);
 * js: 3 fF (30 um from the pair to the tail at 0.1 fF/um); inj: 3 fF (30 um to XJt's gate at
 * 0.1 fF/um); outp and outn: 10 fF each (the bank's 100 um spine at 0.1 fF/um).
-* Benches: benches/tuning.py (the real buffer and divide-by-2 as the tank's loads), sign-off run of
-* commit 8a0f6f1 with the 200u pair: f 1.698 to 2.633 GHz over the bank at typical (1.637 to 2.595
-* slow, 1.759 to 2.645 fast), overlap at least 277 % (240 % slow), span at least 3.77 steps. The loop
-* bench's preset for 2.000 GHz: bank 32, DAC 28 at typical. With the first cut's 80u pair the same
-* bench gave 1.706 to 2.656 GHz and, swept by hand, a step of 13.3 MHz (0.65 %) at code 32 and 8.2 to
-* 27.0 MHz over the codes (0.47 to 1.03 %), monotone; the steps were not re-swept with the 200u pair.
+* Benches: benches/tuning.py (the real buffer and divide-by-2 as the tank's loads) in the `.ci/run`
+* sign-off of commit a9031bd: f 1.698 to 2.639 GHz over the bank at typical (1.637 to 2.601 slow,
+* 1.759 to 2.655 fast), overlap at least 283 % (243 % slow), span at least 3.83 steps. The model
+* bench's caps deck (onilck/params.py, typical, by hand, 2026-12-19): 32.1 fF differential for bit 0
+* and 1062 fF for bit 5, binary within the deck's resolution, and 1.395 pF fixed with the tank's
+* other cells; the law from them is 2.0 % high at bank 0 (notes/model-law-error.md).
 * benches/blocks/inj_pull.sp (schematic), driven by pulse_gen itself (its NOR stage into XJt, trim
 * code 16), bank 35, DAC 75 with the 25 fF buffer placeholders, free-run period 505.4 ps, typical, run
 * by hand on 2026-12-19 with XJt 144u: one pulse of 89.3 ps (vdd/2), tail peak 36.7 mA; beta 0.482 per

@@ -7,14 +7,11 @@
 * (onilck/tank.py, benches/tuning.py) load the tank with the real buffer (buf_cml2cmos) into 0.5 pF of
 * cap_cmim and the divide-by-2's clock input (div2_tspc); benches/blocks/tank.sp and
 * benches/blocks/inj_pull.sp still use a 25 fF cap_cmim from each node as the buffer's stand-in.
-* Figures (schematic, estimated wire loads): benches/tuning.py at typical, with the current injection
-* and the real buffer and divide-by-2: f 1.706 to 2.656 GHz, overlap at least 273 % of a step, span
-* at least 3.73 steps; 2.000 GHz lies inside the DAC range of banks 33 to 37 (bank 35: 1.973 GHz at
-* DAC 0 to 2.029 GHz at DAC 127, single-ended swing 0.40 to 0.42 V peak, 7.0 to 7.1 mA from vdd with
-* bias, DAC, buffer and divide-by-2).
-* Earlier figures, with the 25 fF placeholders and the earlier injection pair (not rerun): 2.0004 GHz
-* at bank 35, DAC 75 (0.41 V single-ended peak, 4.54 mA with bias and DAC); slow corner 1.645 to
-* 2.633 GHz, fast 1.770 to 2.707 GHz (range ends only, onilck/tank.py).
+* Figures (schematic, estimated wire loads): benches/tuning.py (the real buffer and divide-by-2 as
+* loads; each bank code at DAC 0 and 127; 4 settling and 12 measured cycles at 10 ps steps) in the
+* `.ci/run` sign-off of commit a9031bd: f 1.698 to 2.639 GHz at typical, 1.637 to 2.601 slow, 1.759
+* to 2.655 fast; adjacent codes overlap by at least 283 / 243 / 314 % of a step; the varactor spans
+* at least 3.83 steps at typical. (Earlier configurations' figures: notes/tank-header-figures.md.)
 * benches/blocks/tank.sp, bank 35 DAC 75 (schematic, 25 fF placeholders; rerun by hand on the tree of
 * commit caee1c9, cells of the tank unchanged): start-up margin 3.75 (typical), 3.15 (slow); total
 * differential capacitance 2.74 pF (typical, small-signal; 2.90 pF slow), Rp 282 ohm differential

@@ -84,42 +84,42 @@ The datasheet (not written yet: signoff/pending, key datasheet) will carry the s
 
 ## Results
 
-The figures below are from the working-tree sign-off run of 2026-12-19 (`signoff run
-signoff/onilck.toml`, verdict SIGNOFF FAIL: its typical model and loop benches stopped on a
-log-parsing fault, fixed since, and its pending list was the earlier one) and, for typical's model
-and loop rows, from by-hand runs of `benches/model.py` on the same tree (the loop run still with the
-bridges' unknown start, fixed since). All transistor figures are from the schematic (estimated wire
-loads; nothing is drawn yet); the model's figures are estimates from the model, whose parameters
-come from schematic simulations at the corner. The final sign-off run's figures replace these.
+Every row of the specification's locked limits, from the sign-off run of commit b13faa8 (`.ci/run`
+on a fresh clone with an empty HOME, which runs `signoff run signoff/onilck.toml`; verdict SIGNOFF
+OPEN: not signed off). The transistor figures are from the schematic (estimated wire loads; nothing
+is drawn yet); the model's figures are estimates from the model, whose parameters the model bench
+measures from schematic simulations at the corner.
 
 | row | limit | typical | slow | fast | from |
 |---|---|---|---|---|---|
-| range_low | f_lowest_ghz ≤ 1.96 | 1.698 | 1.638 | 1.759 GHz | schematic, tuning bench |
-| range_high | f_highest_ghz ≥ 2.04 | 2.64 | 2.601 | 2.655 GHz | schematic, tuning bench |
-| bank_overlap | overlap_pct ≥ 30 | | 243 (least) | | schematic, tuning bench |
+| range_low | f_lowest_ghz ≤ 1.96 | 1.698 | 1.637 | 1.759 GHz | schematic, tuning bench |
+| range_high | f_highest_ghz ≥ 2.04 | 2.639 | 2.601 | 2.655 GHz | schematic, tuning bench |
+| bank_overlap | overlap_pct ≥ 30 | 283 | 243 | 314 % | schematic, tuning bench |
 | varactor_span | span_steps ≥ 2 | 3.83 | | | schematic, tuning bench |
-| jitter | ≤ 1.5 ps (stretch ≤ 1.0) | 0.38 | 0.34 | 0.50 ps | model estimate |
-| spur | ≤ −40 dBc | −35.3 | −36.2 | −33.7 dBc: unmet | schematic, loop bench |
-| duty | 47 to 53 % | not measured: the specification's buffer bench is not written (the buffer's own bench: 49.25 to 50.56 % over 270 mismatch cases) | | | schematic |
+| jitter (stretch ≤ 1.0) | ≤ 1.5 ps | 0.383 | 0.343 | 0.499 ps | model estimate |
+| spur | ≤ −40 dBc | −35.3 | −37.0 | −33.9 dBc: unmet | schematic, loop bench |
+| duty | 47 to 53 % | not measured: the specification's buffer bench is not written (the buffer's own bench with a sine source: 49.25 to 50.56 % over 270 mismatch cases, docs/buffer.md) | | | schematic |
 | pd_offset | ≤ 3 ps | 1.31 ps (worst of 30 samples) | | | schematic, pd deck |
-| track_bw | 5 to 12 MHz | 10.9 | 9.8 | 11.9 MHz | model |
-| drift_bw | ≤ 100 kHz | 61 | 63 | 54 kHz | model with onilck_ctrl |
+| track_bw | 5 to 12 MHz | 10.9 | 9.77 | 11.9 MHz | model |
+| drift_bw | ≤ 100 kHz | 61.0 | 62.8 | 53.8 kHz | model with onilck_ctrl |
 | cold_start | ≤ 20 µs | 12.9 | 14.1 | 14.0 µs | model with onilck_ctrl |
 | relock | ≤ 24 cycles | 15 | 21 | 17 | model with onilck_ctrl |
-| power | ≤ 18 mW (typical) | 10.8 mW | 9.5 | 12.9 | schematic, loop bench |
-| lock_typical, lock_corners | wander ≤ 3 ps | 1.37 | 1.57 | 1.51 ps: locked | schematic, loop bench |
-| agreement | ≤ 20 % | 739 | 552 | 261 %: unmet (notes/loop-model-agreement.md) | model and schematic |
+| power | ≤ 18 mW (typical) | 10.8 mW | 9.51 | 12.9 (printed) | schematic, loop bench |
+| lock_typical, lock_corners | wander ≤ 3 ps | 1.37 | 1.84 | 1.48 ps: locked | schematic, loop bench |
+| agreement | ≤ 20 % | 7.6 | 4.5 | 11.6 % | model and schematic, loop bench |
 | logic_bench, logic_cases, logic_reset | 0, ≥ 5, 0 | 0 failures, 13 cases, 0 unknown bits | | | RTL (Icarus, cocotb) |
-| slack_setup, slack_hold, route_clean | ≥ 0, ≥ 0, 0 | not built (the logic's flow) | | | OpenROAD flow |
+| slack_setup, slack_hold, route_clean | ≥ 0, ≥ 0, 0 | not built (the logic's OpenROAD flow) | | | OpenROAD flow |
 
-The detector's zero: in the model's long run after the calibration, the pulses meet the tank
-+0.2 / +0.9 / +2.4 ps from the zero-pull point (typical / slow / fast; cold start of the logic bench
-cases, docs/logic.md); in the transistor loop from the codes that calibration reached, −2.9 / −3.1 /
-−7.9 ps (inj_offset_ps of the loop bench): the fast corner is outside the ±5 ps asked for
-(signoff/pending, key detector-zero). Three faults are planted (tests/faults/): pulse_gen's
+The detector's zero: after the logic's calibration in the model, the pulses meet the tank +0.2 /
++0.9 / +2.4 ps from the zero-pull point (typical / slow / fast; the model bench's cold start); in
+the transistor loop from the codes that calibration reached, −2.8 / −1.4 / −7.4 ps (inj_offset_ps of
+the loop bench): the fast corner is outside the ±5 ps asked for (signoff/pending, key
+detector-zero). The loop runs start 73 / 94 / 45 ps from the lock point, short of the 100 ps asked
+for (key loop-start-error). docs/lock_transient.png is the typical corner's lock transient from the same
+sign-off run (its raw file through docs/plot_lock.py): the delay from each reference edge to
+clk_out, cycle 0 before the first pulse. Three faults are planted (tests/faults/): pulse_gen's
 pulse-width resistor at twice its length (caught by track_bw), bbpd's offset trim ten times too wide
-(caught by pd_offset, 50 to 56 ps), and the bank search's decision sign swapped (caught by the logic
-bench, 20 failed checks).
+(caught by pd_offset), and the bank search's decision sign swapped (caught by the logic bench).
 
 Open items, each with its reason, are in signoff/pending; CI prints them.
 
@@ -174,7 +174,10 @@ estimate.
 `make check`. Both do all their set-up on a fresh machine (the venv, the spice start-up file, the
 logic compiled for d_cosim).
 
-CI time: the working-tree sign-off run of 2026-12-19 took 31 minutes on 8 cores and 122 core-minutes (user plus sys), with its typical model and loop benches stopping early; the final `.ci/run`'s figures replace these.
+CI time: `.ci/run` on a fresh clone of commit b13faa8 with an empty HOME took 34 minutes on 8 cores
+and 141 core-minutes (user plus sys of `time .ci/run`: 139.7 + 1.4 min), SIGNOFF OPEN; the loop
+bench's three corners are the longest part (about 20 minutes each, side by side). On a 2-core machine
+that is about 71 minutes of wall time at full use of both cores.
 
 ## Layout of the project
 

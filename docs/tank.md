@@ -58,10 +58,10 @@ centre tap at vdd, osc_core, bank_inj, varactor). All figures below are schemati
 | the pulse in this bench (vdd/2 width) | benches/blocks/inj_pull.sp | typical / slow (160u) | 89.3 ps / 107.0 ps |
 | bias current over 1.14-1.26 V, 0/100 C | benches/blocks/bias_beta.sp | typical models | 56.1-60.5 uA; 53.7 / 72.7 uA |
 
-2.000 GHz at typical: the loop bench's preset is bank 32, DAC 28 with the 200u injection pair (bank
-33, DAC 38 with the first cut's 80u pair; bank 35, DAC 75 with the earlier placeholders). The range
-1.96 to 2.04 GHz is inside the bank's range at every corner (sign-off run of commit 8a0f6f1: typical
-1.698 to 2.633 GHz, slow 1.637 to 2.595, fast 1.759 to 2.645) with at least 300 MHz to spare.
+2.000 GHz at typical: the logic's calibration around the model reaches bank 34, DAC 82.15, trim 16
+(the model bench, README). The range 1.96 to 2.04 GHz is inside the bank's range at every corner
+(the `.ci/run` sign-off of commit a9031bd: typical 1.698 to 2.639 GHz, slow 1.637 to 2.601, fast
+1.759 to 2.655) with at least 200 MHz to spare.
 
 ## Not done / not met
 - Injection (circuits/bank_inj.sp): current injection, an NMOS pair with a pulsed tail: XJp (drain
