@@ -27,11 +27,10 @@
 *     +0.77 ps (signed; search to 0.01 ps of source delay), resolution <= 0.007 ps (full decisions: yes),
 *     clk -> bb 147.5 ps (d 20 ps early), clk -> bbb 90.0 ps (d 20 ps late), supply 31.1 uA at
 *     125 MHz, input capacitance d 18.0 fF (at 0 V) / 15.8 fF (at vdd), clk 20.2 / 31.7 fF.
-*     The same bench without the SR latch's preset (.ic) gave -1.27 ps, 90.0 ps to bbb and 29.6 uA (run
-*     by hand earlier in this revision); the preset moved the flip point by 2 ps. The offset this
-*     bench finds differs from pd.sp's by the decks' different transient lengths, starts and time-step
-*     sequences: read offsets of a few ps or less from it with that in mind (pd.sp is the deck signoff
-*     reads; not rerun here, the cell and its drivers being unchanged).
+*     The offset this bench finds differs from pd.sp's by the decks' transient lengths, starts and
+*     time-step sequences: read offsets of a few ps or less from it with that in mind.
+*   benches/pd.sp (the deck signoff reads), the `.ci/run` sign-off of commit b13faa8, typical, 30
+*     fixed-seed mismatch samples: offset magnitude 0.055 to 1.31 ps.
 .subckt bbpd clk d bb bbb vdd vss
 * ---- d path: dn = d inverted, dp = dn inverted; Xl1 dummy on dp, Xl2 offset trim on dn ----
 Xd1n dn d vss vss sg13_lv_nmos w=4u l=0.13u ng=2

@@ -22,7 +22,7 @@ import math
 import numpy as np
 
 from . import meas, raw
-from .ngspice import ROOT, Run, SimulationFailed, measures
+from .ngspice import ROOT, Run, measures
 
 F_REF = 125e6
 T_REF = 1 / F_REF

@@ -66,6 +66,18 @@ def _finite(name: str, value) -> float:
     return v
 
 
+def _bisect(below, lo: float, hi: float, steps: int) -> float:
+    """The point between lo and hi where the predicate below(x) turns from False (at lo) to True
+    (at hi), by bisection."""
+    for _ in range(steps):
+        mid = 0.5 * (lo + hi)
+        if below(mid):
+            hi = mid
+        else:
+            lo = mid
+    return 0.5 * (lo + hi)
+
+
 def _array(name: str, values, length: int | None = None) -> np.ndarray:
     try:
         a = np.asarray(values, dtype=float)
@@ -172,13 +184,7 @@ class PullCurve:
         if not plo <= d <= phi:
             raise NoLock(f"drift {d * 1e12:.3g} ps a cycle is outside the pull range "
                          f"{plo * 1e12:.3g} to {phi * 1e12:.3g} ps")
-        for _ in range(80):
-            mid = 0.5 * (lo + hi)
-            if self(mid) < d:
-                lo = mid
-            else:
-                hi = mid
-        return 0.5 * (lo + hi)
+        return _bisect(lambda x: self(x) >= d, lo, hi, 80)
 
     def to_dict(self) -> dict:
         return {"e_s": self.e.tolist(), "p_s": self.p.tolist(), "period_s": self.period}
@@ -386,14 +392,7 @@ def bandwidth_from_step(response, f_max: float = F_REF / 2, settle_tol: float = 
         raise ValueError("|H| stays above -3 dB up to f_max")
     if below[0] == 0:
         raise ValueError("|H| is below -3 dB at the lowest frequency of the search")
-    lo, hi = grid[below[0] - 1], grid[below[0]]
-    for _ in range(60):
-        mid = 0.5 * (lo + hi)
-        if mag(mid) < target:
-            hi = mid
-        else:
-            lo = mid
-    return 0.5 * (lo + hi)
+    return _bisect(lambda f: mag(f) < target, grid[below[0] - 1], grid[below[0]], 60)
 
 
 def step_response(params: Params, bank: int, dac: float, cycles: int = 400, step_s: float = 1e-12,

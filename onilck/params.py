@@ -53,7 +53,6 @@ from __future__ import annotations
 import concurrent.futures
 import dataclasses
 import math
-import os
 import re
 import time
 from pathlib import Path
