@@ -9,7 +9,7 @@ SPICE := SPICE_USERINIT_DIR=build/spiceinit PDK=ihp-sg13g2 ngspice -b
 BLOCKS := $(patsubst benches/blocks/%.sp,%,$(wildcard benches/blocks/*.sp))
 CORNER ?= typical
 
-.PHONY: all venv spiceinit cosim test loop model logic tuning signoff check pending clean $(addprefix bench-,$(BLOCKS))
+.PHONY: all venv spiceinit cosim test loop model logic tuning temperature signoff check pending clean $(addprefix bench-,$(BLOCKS))
 
 all: venv spiceinit cosim
 
@@ -45,6 +45,11 @@ model: all
 # default), printing its lock, spur, power and agreement figures.
 loop: all
 	PATH=$(VENV)/bin:$$PATH $(PY) benches/model.py --loop --corner $(CORNER)
+
+# The free-running frequency at 0, 27 and 100 C at fixed codes (the typical corner's devices and
+# supply): the drift the tracker must follow after calibration (the logic bench's ramp cases).
+temperature: all
+	PATH=$(VENV)/bin:$$PATH $(PY) tools/temperature_drift.py
 
 # The logic's self-checking bench around the model (cocotb, Icarus).
 logic: all

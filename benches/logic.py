@@ -16,6 +16,7 @@ Under signoff it works in $SIGNOFF_DIR, by hand in build/run/logic.
 from __future__ import annotations
 
 import argparse
+import concurrent.futures
 import json
 import os
 import sys
@@ -27,6 +28,7 @@ sys.path.insert(0, str(ROOT))
 from onilck import closedloop, model  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
+WORKERS = 2          # cases run at once, one Icarus process each
 
 
 def load_case(path: Path) -> dict:
@@ -149,17 +151,25 @@ def main(argv=None) -> int:
     work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "run" / "logic")) / "logic"
     work.mkdir(parents=True, exist_ok=True)
     closedloop.build(work)          # cannot run (no cocotb, no Icarus): raises, exit 1
-    failures = unknowns = 0
-    for name, case in cases:
+    def one(item):
+        name, case = item
         scenario = dict(case["scenario"], name=name)
-        res = {}
         try:
-            res = closedloop.run(case["params"], scenario, work)
+            return closedloop.run(case["params"], scenario, work), None
+        except RuntimeError as exc:
+            return {}, exc
+
+    failures = unknowns = 0
+    # the cases are independent runs (each its own files in work): WORKERS at once, reported in order
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        outcomes = list(pool.map(one, cases))
+    for (name, case), (res, exc) in zip(cases, outcomes):
+        if exc is None:
             miss = evaluate(case["checks"], res)
             unknowns += int(res.get("reset_unknowns", 0))
             if res.get("reset_unknowns"):
                 miss.append(f"{res['reset_unknowns']} unknown output bits after reset")
-        except RuntimeError as exc:
+        else:
             miss = [f"the run failed: {exc}"]
         res_short = {k: v for k, v in res.items()
                      if k not in ("trace", "code_response", "phase_response_ps", "checks")}

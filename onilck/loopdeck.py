@@ -9,7 +9,7 @@ its bridges' thresholds, delays and edges set. The logic holds the divider's res
 reset and releases it after the first reference edge; the analog retimes the release to the next
 reference edge (the divider's alignment), so div's edge falls in the slot that the detector
 samples. The run starts from preset voltages: the tank at a zero crossing with about its steady
-amplitude, vtune at the DAC's own output for the preset code, the bank's plates where the preset
+amplitude, vtune at its settled value under the tank's swing, the bank's plates where the preset
 code holds them, and the divider in its reset state; the reference's first edge is placed so that
 the first pulse meets the tank a set phase error away from the lock point that the model predicts.
 """
@@ -31,6 +31,8 @@ LAST = 16              # the cycles the lock figures are taken over
 SOURCE_TO_PORT_S = 50e-12   # the reference source's start to its 50 % point at pulse_gen's ref port:
                             # half its 100 ps edge (the 50 ohm and the port's 9 fF add under 1 ps)
 TSTEP_MAX = 2.5e-12    # 200 steps a 2 GHz cycle
+LOGIC_DELAY_S = 200e-12   # d_cosim's delay from the logic's event to its outputs
+START_RUN_S = 4e-9     # the start run: the deck's first 4 ns with no reference edge
 VVP = ROOT / "build" / "cosim" / "loop_logic.vvp"
 SAVED = ["v(ref)", "v(clk_out)", "i(vdd)", "v(div)", "v(bb)", "v(xtop.refd)", "v(xtop.outp)",
          "v(xtop.outn)", "v(xtop.vtune)", "v(inj_en)", "v(div_rst)", "v(xtop.inj)"] + [f"v(d{b})" for b in range(7)]
@@ -60,11 +62,13 @@ class Codes:
     dac_frac: int = 0      # the drift tracker's fractional part, in 1/2^F LSB
 
 
-def body(run: Run, codes: Codes, cycles: int, ic: dict[str, float], t_ref0: float) -> str:
+def body(run: Run, codes: Codes, cycles: int, ic: dict[str, float], t_ref0: float,
+         tstop: float | None = None) -> str:
     """The deck's body for onilck's loop at this run's corner; the reference's first rising edge
-    starts at t_ref0 (its 50 % point 50 ps later)."""
+    starts at t_ref0 (its 50 % point 50 ps later). The run ends 0.5 ns after the last of `cycles`
+    reference cycles, or at tstop when given."""
     vdd = run.vdd
-    tstop = cycles * T_REF + t_ref0 + 0.5e-9
+    tstop = cycles * T_REF + t_ref0 + 0.5e-9 if tstop is None else tstop
     vvp = run.folder / "loop_logic.vvp"    # ngspice lowers the case of sim_args: a link in the run folder
     if not VVP.is_file():
         raise FileNotFoundError(f"{VVP.relative_to(ROOT)} is missing: run `make cosim` first")
@@ -100,12 +104,15 @@ xload clk_out 0 cap_cmim w=18.25u l=18.25u
 * preset codes (d_cosim's outputs are unknown until its first input event)
 .model dbr0 dac_bridge(out_low=0 out_high={vdd} out_undef=0 input_load=1f t_rise=20p t_fall=20p)
 .model dbr1 dac_bridge(out_low=0 out_high={vdd} out_undef={vdd} input_load=1f t_rise=20p t_fall=20p)
-* reset: a short high at 20 ps gives the logic its first event (its outputs appear), its fall at
-* 50 ps resets the logic, and its release at 110 ps is the event at which d_cosim hands the preset
-* codes to the bridges (it passes an output change on only at the next input event)
-vrst rst 0 PWL(0 0 20p 0 30p {vdd} 50p {vdd} 60p 0 100p 0 110p {vdd})
+* reset: a short high from 1 ps gives the logic its first event, at which the wrapper shows the
+* preset codes; its fall at 50 ps resets the logic, and its release at 110 ps writes the presets
+* into the logic's registers (benches/cosim/loop_logic.sv)
+vrst rst 0 PWL(0 0 1p 0 2p {vdd} 50p {vdd} 60p 0 100p 0 110p {vdd})
 ain [ref div bb rst] [dref ddiv dbb drst] abr
-.model logic d_cosim simulation="ivlng" sim_args=["./loop_logic.vvp" {plus}]
+* d_cosim's output delay: {LOGIC_DELAY_S * 1e12:.0f} ps, about the kit's flip-flop's clock-to-output
+* (sg13g2_dfrbp_1, CLK to Q rising, 0.19 to 0.25 ns at typical with light loads); left at its
+* default, every output came 1 ns after the logic's event
+.model logic d_cosim simulation="ivlng" delay={LOGIC_DELAY_S:.4g} sim_args=["./loop_logic.vvp" {plus}]
 alogic [dref ddiv dbb drst] [q6 q5 q4 q3 q2 q1 q0 p5 p4 p3 p2 p1 p0 y4 y3 y2 y1 y0 qen qdr] logic
 {OUT_BRIDGES}
 * the logic's outputs reach the analog through a kit resistor each (about 500 ohm, a standard
@@ -146,9 +153,9 @@ def start_ic(run: Run, codes: Codes, vtune: float) -> dict[str, float]:
     DC resistance, so at t = 0 the tank holds an inductor current of some tens of mA and almost no
     voltage: it starts at a differential zero crossing with about its steady amplitude. The bank's
     plates start where the preset code holds them (an on bit's at vss, an off bit's at vdd: they
-    settle through 10 kohm otherwise, for tens of ns), vtune at the DAC's own output for the preset
-    code (vtune_dc; the logic's outputs are unknown at the operating point and valid from its first
-    event), and the divider's nodes in its reset state (DIVIDER_RESET_IC)."""
+    settle through 10 kohm otherwise, for tens of ns), vtune at the value given (the loop bench: its
+    settled value under the tank's swing, which lies below the DAC's DC output, vtune_dc), and the
+    divider's nodes in its reset state (DIVIDER_RESET_IC)."""
     ic = {"xtop.outp": run.vdd + 0.025, "xtop.outn": run.vdd - 0.025, "xtop.vtune": vtune}
     for k in range(6):
         level = 0.0 if (codes.bank >> k) & 1 else run.vdd
@@ -175,12 +182,12 @@ def figures(r, vdd: float) -> dict[str, float]:
     }
 
 
-def injection_offset(t, v_outp, v_outn, v_inj, vdd: float, arrival0: float, last: int = LAST) -> np.ndarray:
-    """The injection phase offset of each of the last `last` pulses (s): how much later in the tank's
-    cycle the pulse's centre (the mean of inj's rising and falling vdd/2 crossings) lands than the
-    zero-pull point, i.e. arrival - arrival0, arrival being the centre's time after the tank's last
-    rising differential zero crossing before it. In the model's terms it is the tank's advance e over
-    the zero-pull point that the pulse meets."""
+def injection_offset(t, v_outp, v_outn, v_inj, vdd: float, arrival0: float, last: int | None = LAST) -> np.ndarray:
+    """The injection phase offset of each of the last `last` pulses (of every whole pulse if last is
+    None), in s: how much later in the tank's cycle the pulse's centre (the mean of inj's rising and
+    falling vdd/2 crossings) lands than the zero-pull point, i.e. arrival - arrival0, arrival being
+    the centre's time after the tank's last rising differential zero crossing before it. In the
+    model's terms it is the tank's advance e over the zero-pull point that the pulse meets."""
     t = np.asarray(t, dtype=float)
     vd = np.asarray(v_outp, dtype=float) - np.asarray(v_outn, dtype=float)
     rises = meas.crossings(t, v_inj, vdd / 2, "rise")
@@ -192,8 +199,10 @@ def injection_offset(t, v_outp, v_outn, v_inj, vdd: float, arrival0: float, last
         if k < falls.size and falls[k] - r0 < 0.5e-9:
             centres.append(0.5 * (r0 + falls[k]))
     centres = np.asarray(centres)
-    if centres.size < last:
-        raise ValueError(f"{centres.size} whole pulses in the run, fewer than {last}")
+    if last is None:                  # every whole pulse
+        last = centres.size
+    if last < 1 or centres.size < last:
+        raise ValueError(f"{centres.size} whole pulses in the run, fewer than {max(last, 1)}")
     centres = centres[-last:]
     before = np.searchsorted(zc, centres) - 1
     if (before < 0).any():
@@ -256,9 +265,27 @@ def first_ref_edge(t_cross0: float, f_free: float, arrival0: float, centre: floa
     return base + k * period
 
 
-def simulate(run: Run, codes: Codes, cycles: int, ic: dict[str, float], t_ref0: float, name: str = "loop"):
+def simulate(run: Run, codes: Codes, cycles: int, ic: dict[str, float], t_ref0: float, name: str = "loop",
+             tstop: float | None = None):
     """Run the loop deck in run.folder/name and return its raw data."""
     sub = dataclasses.replace(run, folder=run.folder / name)
     sub.folder.mkdir(parents=True, exist_ok=True)
-    sub.simulate(name, body(sub, codes, cycles, ic, t_ref0))
+    sub.simulate(name, body(sub, codes, cycles, ic, t_ref0, tstop))
     return raw.read(sub.folder / "loop.raw")
+
+
+def start_crossing(r, t_from: float = START_RUN_S / 2) -> float:
+    """The last rising differential zero crossing of the tank in a start run (the loop deck from the
+    same preset codes and voltages with no reference edge), at or after t_from: the tank's phase
+    after its start, as the loop run itself starts. Fails with fewer than 3 crossings after t_from
+    (the tank not running) or a period among them more than 10 % from their mean."""
+    vd = np.asarray(r["v(xtop.outp)"], dtype=float) - np.asarray(r["v(xtop.outn)"], dtype=float)
+    zc = meas.crossings(r["time"], vd, 0.0, "rise")
+    zc = zc[zc >= t_from]
+    if zc.size < 3:
+        raise ValueError(f"{zc.size} rising zero crossings of the tank after {t_from:.3g} s in the start run")
+    periods = np.diff(zc)
+    if np.max(np.abs(periods / periods.mean() - 1)) > 0.1:
+        raise ValueError(f"the tank's periods in the start run after {t_from:.3g} s are not settled: "
+                         f"{np.round(periods * 1e12, 1).tolist()} ps")
+    return float(zc[-1])

@@ -3,13 +3,16 @@ transistor loop deck with a phase step, its figures, and the model on the same s
 
 1. The frequency law's scale is calibrated once more at the calibrated codes by one transient of the
    tank (onilck.tank's deck, at the loop deck's 2.5 ps steps: trap's frequency error depends on the
-   step), and the DAC's fractional code is set where the model's drift tracking settles: the
-   injection phase offset at the detector's zero z, i.e. a drift d = P(z) a reference cycle. The same
-   transient gives the tank's first rising zero crossing after its preset start.
+   step; 150 ns, so that vtune settles under the tank's swing), and the DAC's fractional code is set
+   where the model's drift tracking settles: the injection phase offset at the detector's zero z,
+   i.e. a drift d = P(z) a reference cycle. vtune starts at the DAC's DC output for that code,
+   moved by what the tank's swing moves it at the check's code.
 2. The reference's first edge is placed so that the first pulse meets the tank ERROR_S early (or
-   late, whichever the model pulls in more slowly) against that lock point, and the run's length is
-   what the model needs to settle from there to within SETTLE_TOL_S, plus the LAST cycles of the
-   figures.
+   late, whichever the model pulls in more slowly) against that lock point: the tank's phase comes
+   from the start run (the loop deck's first 4 ns from the same presets, with no reference edge),
+   carried on at the check's frequency. The run's length is what the model needs to settle from
+   there to within SETTLE_TOL_S, plus the LAST cycles of the figures. The run reports the start's
+   error as it met it (start_from_lock_ps: the first pulse's offset from the settled one).
 3. The deck runs (onilck.loopdeck), and its figures are taken over the last LAST cycles; the
    transistors' phase response (the tank's advance over its settled phase at each reference edge) is
    compared with the model's, run from the same first error with the DAC codes the logic drove.
@@ -31,6 +34,15 @@ ERROR_S = 120e-12        # the start's phase error: at least 100 ps from the loc
 SETTLE_TOL_S = 0.5e-12   # settled: within this of the final phase, for good
 MARGIN = 4               # cycles beyond the model's settling, before the LAST of the figures
 MAX_CYCLES = 60
+# the check transient of the tank at the calibrated codes, at the loop deck's time step: 200 cycles
+# settled, then 90 measured. After the tank's start vtune settles through the DAC's filter (about
+# 33 ns) for about 100 ns, and under the tank's swing it settles away from the DAC's DC output (at
+# typical 0.5 mV above it at code 79, 27 mV at code 95); the frequency follows
+# (notes/loop-vtune-preset.md). The check's mean vtune over its last 40 % is the settled value that
+# the loop deck starts from.
+CHECK_SETTLE = 200
+CHECK_CYCLES = 90
+CHECK_TSTOP_NS = 150.0
 
 
 def settle_cycles(params: m.Params, bank: int, dac: float, e_ss: float, error: float) -> int:
@@ -83,13 +95,15 @@ def run(run_: Run, params: m.Params, centre_s: float, codes: loopdeck.Codes, fra
     way (printed on stderr by the bench)."""
     found = {}
     check = tank.point(dataclasses.replace(run_, folder=run_.folder / "loop_tank"), codes.bank, codes.dac,
-                       tstop_ns=20.0, step_ps=loopdeck.TSTEP_MAX * 1e12, settle=10, cycles=28)
+                       tstop_ns=CHECK_TSTOP_NS, step_ps=loopdeck.TSTEP_MAX * 1e12, settle=CHECK_SETTLE,
+                       cycles=CHECK_CYCLES)
     f_meas = check["fghz"] * 1e9
     found["f_tank_ghz"] = check["fghz"]
     found["f_law_ghz"] = params.law.f_hz(codes.bank, codes.dac) / 1e9
     law = dataclasses.replace(params.law, scale=params.law.scale * f_meas / params.law.f_hz(codes.bank, codes.dac))
     params = dataclasses.replace(params, law=law)
     whole, frac, code = fractional_code(params, codes.bank, codes.dac, f_meas, codes.ztrim, frac_bits)
+    check_dac = codes.dac
     codes = dataclasses.replace(codes, dac=whole, dac_frac=frac)
     found["dac_settled"] = code
     d = params.drift_s(params.law.f_hz(codes.bank, code))
@@ -105,15 +119,23 @@ def run(run_: Run, params: m.Params, centre_s: float, codes: loopdeck.Codes, fra
                          f"more than the deck's {MAX_CYCLES}")
     found["cycles"] = cycles
     arrival0 = params.pull.arrival0_s / (m.T0 * f_meas)   # the zero-pull arrival in the tank's own period
-    # the first pulse is the second reference edge's (loopdeck.DIVIDER_RESET_IC); the tank's phase
-    # there comes from the check's crossing that opens its frequency window (after its start)
-    t_ref0 = loopdeck.first_ref_edge(check["t_a_ns"] * 1e-9, f_meas, arrival0, centre_s + m.T_REF,
-                                     e_ss + sign * ERROR_S)
-    found["t_ref0_ns"] = t_ref0 * 1e9
-    vt = loopdeck.vtune_dc(run_, whole)
+    # vtune's preset: the DAC's DC output at the run's code (whole and fraction), moved by what the
+    # tank's swing moves it at the check's code (the check's settled mean against the DC output there)
+    v_dc = loopdeck.vtune_dc(run_, whole)
+    swing_shift = check["vtune_v"] - loopdeck.vtune_dc(run_, check_dac)
+    vt = v_dc + swing_shift
     if frac:
-        vt += frac / 2 ** frac_bits * (loopdeck.vtune_dc(run_, whole + 1) - vt)
+        vt += frac / 2 ** frac_bits * (loopdeck.vtune_dc(run_, whole + 1) - v_dc)
+    found["vtune_dc_v"], found["vtune_swing_shift_v"], found["vtune_preset_v"] = v_dc, swing_shift, vt
     ic = loopdeck.start_ic(run_, codes, vt)
+    # the tank's phase after its start: the deck's own first ns with no reference edge (the start
+    # run), its last rising zero crossing carried on at the check's frequency
+    start = loopdeck.simulate(run_, codes, 0, ic, t_ref0=1.0, name="loop_start", tstop=loopdeck.START_RUN_S)
+    t_cross = loopdeck.start_crossing(start)
+    found["start_crossing_ns"] = t_cross * 1e9
+    # the first pulse is the second reference edge's (loopdeck.DIVIDER_RESET_IC)
+    t_ref0 = loopdeck.first_ref_edge(t_cross, f_meas, arrival0, centre_s + m.T_REF, e_ss + sign * ERROR_S)
+    found["t_ref0_ns"] = t_ref0 * 1e9
     r = loopdeck.simulate(run_, codes, cycles, ic, t_ref0)
     figures = loopdeck.figures(r, run_.vdd)
     # the phase response from the first pulse on (the second reference edge): the first edge's delay
@@ -127,6 +149,10 @@ def run(run_: Run, params: m.Params, centre_s: float, codes: loopdeck.Codes, fra
     offset = loopdeck.injection_offset(r["time"], r["v(xtop.outp)"], r["v(xtop.outn)"], r["v(xtop.inj)"],
                                        run_.vdd, arrival0)
     figures["inj_offset_ps"] = float(np.mean(offset)) * 1e12
+    pulses = loopdeck.injection_offset(r["time"], r["v(xtop.outp)"], r["v(xtop.outn)"], r["v(xtop.inj)"],
+                                       run_.vdd, arrival0, last=None)
+    # the start's phase error as the run met it: the first pulse's offset from the settled one
+    found["start_from_lock_ps"] = float(pulses[0] - np.mean(offset)) * 1e12
     found["inj_offset_pp_ps"] = float(np.ptp(offset)) * 1e12
     found["adv_tr_ps"] = np.round(adv_tr * 1e12, 2).tolist()
     found["adv_model_ps"] = np.round(adv_model * 1e12, 2).tolist()

@@ -69,7 +69,9 @@ F_CAP = 2.0e9                                   # the frequency the capacitances
 COIL_FREQS = (1.9e9, 2.1e9)                     # the coil's pi model from its admittance at these
 AC_FREQS = (1.9e9, 2.0e9, 2.1e9)                # the caps deck's AC points (F_CAP among them)
 PULSES = 8                                      # reference edges in each of the two pulsed runs
-SPACING = 10                                    # tank periods between pulses (about)
+SPACING = 16                                    # tank periods between pulses (about): the loop's own,
+                                                # so that a pulse's whole aftermath (the amplitude and
+                                                # phase relax over more than ten periods) is in its shift
 T_FIRST = 5e-9                                  # the first reference edge of the pulsed runs
 STEP_PULL = 5e-12                               # 100 steps a tank period (see docs/model.md)
 STEP_FREQ = 5e-12                               # as STEP_PULL: trap's frequency warping is alike
@@ -912,22 +914,3 @@ def measure(run: Run, processes: int = 2, log=None) -> tuple[m.Params, dict]:
     say(f"params at {run.corner}: {wall:.1f} s wall, {sum(cpu.values()):.1f} s of ngspice and reduction")
     return params, record
 
-
-# =================================================================================================
-# The free-running frequency over temperature (by hand, for docs/model.md)
-# =================================================================================================
-
-def temperature_drift(corner: str, bank: int, dac: int, temps=(0.0, 100.0)) -> dict[float, float]:
-    """f_free at (bank, dac) at each temperature, the corner's header with its .temp replaced (a
-    copy in build/run/CORNER_temp); by hand only."""
-    base = Run.here(corner)
-    out = {}
-    for temp in temps:
-        folder = base.folder.parent / f"{corner}_temp" / f"t{temp:g}"
-        folder.mkdir(parents=True, exist_ok=True)
-        header = folder / "header.spice"
-        header.write_text(re.sub(r"(?m)^\.temp .*$", f".temp {temp:g}", base.header.read_text()))
-        sub = dataclasses.replace(base, header=header, folder=folder, temp=temp)
-        sub.simulate("freq", freq_body(sub, bank, dac), levels=["osc"], cells=TANK_CELLS)
-        out[temp] = reduce_freq(folder / "freq.raw")
-    return out

@@ -4,21 +4,23 @@
 //   0 IDLE    sequencer disabled (CTRL.seq_en = 0): injection off, codes held
 //   1 BIAS    from reset: BIAS_N cycles for the bias to settle; the divider held in reset
 //   2 INJOFF  injection off, the divider released; INJOFF_N cycles for the tank to run free
-//   3 BANK    bank search (bank_search), the DAC at SEARCH_DAC (80). The search ends on the largest
+//   3 BANK    bank search (bank_search), the DAC at SEARCH_DAC (96). The search ends on the largest
 //             bank code whose frequency at SEARCH_DAC is at or above the target, so the DAC then
-//             lowers the frequency by up to one bank step. From code 64 the varactor's capacitance
-//             to code 0 is less than one bank step at every corner of the model bench's measured
-//             laws (a target just above the next bank's frequency was out of the DAC's reach);
-//             from 80 one bank step lands the DAC at codes 53 to 80 (the three corners' measured
-//             laws, banks near the target): at the lowest landing code 0.6 to 0.8 of a bank step
-//             of reach is left downward and 2 to 3 bank steps upward from 80.
+//             lowers the frequency by up to one bank step. SEARCH_DAC sets the tracking room left
+//             after calibration both ways: the free-running frequency falls 0.735 % of f from 0 to
+//             100 C at fixed codes (the temperature run, typical), and a calibration at either end
+//             of the range must follow the whole swing. From 96, at the three corners' measured laws
+//             (the model bench's runs by hand of 2026-12-19), one bank step below leaves 0.90 to
+//             1.13 % of reach downward and 96 leaves 0.84 to 1.17 % upward
+//             (notes/logic-search-dac-temperature.md).
 //   4 PULLIN  injection on, a divider reset at once and every 16 cycles (so that div's advance stays
 //             within a few tank periods of the tank's phase and the detector reads the direction
 //             the tank slips, or, locked, the sign of the phase), the pull-in gear (GAIN_PULL),
 //             until the decisions alternate (PULL_CHANGES sign changes within 64 cycles)
 //   5 ALIGN   a div_rst pulse of two cycles with the tank locked (the analog retimes its release to
 //             the next reference edge): div's edge falls in the detector's slot; tracker held
-//   6 FAST    drift tracking, fast gear (GAIN_FAST), FAST_N cycles
+//   6 FAST    drift tracking, fast gear (GAIN_FAST), FAST_N cycles at least, then until the
+//             decisions alternate (as PULLIN's rule; at most PULL_MAX cycles)
 //   7 ZCAL    detector-zero calibration (zero_cal): its DAC loop steps the tracker's code (the
 //             bang-bang tracker held), its zero loop moves ztrim; inj_en follows its skips
 //   8 SLOW    drift tracking: SLOW_FAST_N cycles in GAIN_MED (to centre the phase that the
@@ -41,7 +43,7 @@ module ctrl_seq #(
     parameter int PULL_CHANGES = 4,
     parameter int PULL_MAX     = 1023,
     parameter int SLOW_FAST_N  = 256,
-    parameter int SEARCH_DAC   = 80
+    parameter int SEARCH_DAC   = 96
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -260,13 +262,22 @@ module ctrl_seq #(
             if (t == 10'd1) div_rst_q <= 1'b0;
             if (t == 10'd6) begin
               t <= '0;
+              wcnt    <= '0;
+              changes <= '0;
               if (relocking) state <= S_SLOW;
               else state <= S_FAST;
               relocking <= 1'b0;
             end
           end
           S_FAST: begin
-            if (t == 10'(FAST_N - 1)) begin
+            // at least FAST_N cycles, then until the decisions alternate (PULL_CHANGES sign
+            // changes within a 64-cycle window) or PULL_MAX: a tank held far from the detector's
+            // zero by the injection at a large frequency error reads one sign, and the fast gear
+            // walks the DAC on until it reaches the zero (notes/logic-false-lock-pullin.md)
+            wcnt <= wcnt + 6'd1;
+            if (wcnt == '1) changes <= '0;
+            else if (bb != last_bb && changes != '1) changes <= changes + 4'd1;
+            if ((t >= 10'(FAST_N - 1) && changes >= 4'(PULL_CHANGES)) || t == 10'(PULL_MAX)) begin
               t <= '0;
               if (zcal_en) begin
                 state    <= S_ZCAL;

@@ -81,3 +81,30 @@ def test_unknown_corner_and_bad_scale_fail(tmp_path):
     shutil.rmtree(cases)
     cases.mkdir()
     assert logic_cases.main(["--run", str(run), "--cases", str(cases)]) != 0   # no case files
+
+
+def test_landing_scale_places_the_target_inside_a_bank_step():
+    from onilck import model
+    params = json.loads(CASE.read_text())["params"]
+    dac = logic_cases.search_dac()
+    law = model.Params.from_dict(params).law
+    b = [k for k in range(64) if law.f_hz(k, dac) >= model.F0][-1]
+    hi = logic_cases.law_landing_scale(params, "highest", dac)
+    lo = logic_cases.law_landing_scale(params, "lowest", dac)
+    # highest: the searched bank 0.1 % above the target; lowest: the next bank 0.1 % below it
+    assert law.f_hz(b, dac) * hi == pytest.approx(model.F0 * 1.001, rel=1e-9)
+    assert law.f_hz(b + 1, dac) * lo == pytest.approx(model.F0 * 0.999, rel=1e-9)
+    assert lo > hi      # the lowest landing moves the whole law up by almost a step more
+    with pytest.raises(ValueError):
+        logic_cases.law_landing_scale(params, "middle", dac)
+    with pytest.raises(ValueError):                      # both ways of scaling in one case
+        logic_cases.case_params(params, {"law_scale": 1.0, "landing": "lowest"})
+
+
+def test_search_dac_read_from_the_sequencer(tmp_path):
+    text = (ROOT / "rtl" / "ctrl_seq.sv").read_text()
+    assert logic_cases.search_dac() == int(text.split("SEARCH_DAC   = ")[1].split()[0])
+    bad = tmp_path / "ctrl_seq.sv"
+    bad.write_text("module x; endmodule\n")
+    with pytest.raises(ValueError):
+        logic_cases.search_dac(bad)

@@ -124,6 +124,39 @@ class InjectionOffset(unittest.TestCase):
         with self.assertRaises(ValueError):
             loopdeck.injection_offset(t, p, n, inj, VDD, 300e-12)
 
+    def test_every_pulse_first_one_first(self):
+        t, p, n, inj = self.run_of(310e-12, pulses=10)
+        inj = np.where(np.abs(t - (0.5e-9 + 310e-12)) < 50e-12, 0.0, inj)    # the first pulse moved:
+        inj = np.where(np.abs(t - (0.5e-9 + 250e-12)) < 50e-12, VDD, inj)    # 60 ps earlier
+        off = loopdeck.injection_offset(t, p, n, inj, VDD, 300e-12, last=None)
+        self.assertEqual(off.size, 10)
+        self.assertAlmostEqual(off[0], -50e-12, delta=1.5e-12)
+        self.assertTrue(np.allclose(off[1:], 10e-12, atol=1.5e-12), off)
+
+
+class StartCrossing(unittest.TestCase):
+    def run_of(self, f_late, f_early=2.6e9, t_switch=1e-9, t_end=4e-9):
+        """A tank at f_early until t_switch, then at f_late (phase continuous)."""
+        t = np.arange(0, t_end, 1e-12)
+        phase = np.where(t < t_switch, f_early * t, f_early * t_switch + f_late * (t - t_switch))
+        vd = 0.4 * np.sin(2 * np.pi * phase)
+        return {"time": t, "v(xtop.outp)": VDD + vd / 2, "v(xtop.outn)": VDD - vd / 2}
+
+    def test_last_crossing_of_the_settled_tank(self):
+        r = self.run_of(2.0e9)
+        # rising crossings where the phase is whole: 2.6 cycles by 1 ns, then one every 500 ps
+        # from 1 ns + 0.4/2e9 = 1.2 ns: the last before 4 ns is 3.7 ns
+        self.assertAlmostEqual(loopdeck.start_crossing(r), 3.7e-9, delta=2e-12)
+
+    def test_unsettled_or_stopped_tank_fails(self):
+        with self.assertRaises(ValueError):       # the frequency still changing after 2 ns
+            loopdeck.start_crossing(self.run_of(2.0e9, t_switch=3e-9))
+        r = self.run_of(2.0e9)
+        r["v(xtop.outp)"] = np.full_like(r["time"], VDD)
+        r["v(xtop.outn)"] = np.full_like(r["time"], VDD)
+        with self.assertRaises(ValueError):
+            loopdeck.start_crossing(r)
+
 
 class FirstReferenceEdge(unittest.TestCase):
     def test_pulse_lands_error_after_the_zero_pull_point(self):

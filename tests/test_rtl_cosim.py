@@ -22,14 +22,16 @@ def test_cosim_smoke():
     log = run.stdout + run.stderr
     assert run.returncode == 0, log
     got = {m[1]: float(m[2]) for m in re.finditer(r"^(\w+)\s*=\s*(\S+)", log, re.M)}
-    # Until the first edge's outputs are handed over the wrapper shows the presets: divider held,
-    # injection on (benches/cosim/loop_logic.sv, before_ref). The first
-    # edge (1 ns) takes track_start (written by the wrapper's own pulses at rst_n's rise): presets,
-    # injection on, div_rst released; d_cosim hands them over at div's edge at 2.3 ns. bb = 1 from
-    # the edge at 9 ns lowers the code by 1/16 LSB every 4 decisions: after 64 decisions (the edge at
-    # 513 ns) it is 65 exactly, dac 65 from 521 to 553 ns. 74 decisions bb = 1 in all (64 + 14/16,
-    # accumulator +2); then bb = 0: 74 decisions (the edge at 1185 ns) bring it back to 66 exactly.
-    want = {"div_rst_1n5": 1.2, "inj_en_1n5": 1.2, "code_3n": 66, "bank_3n": 33, "ztrim_3n": 20,
+    # Before the first edge the wrapper shows the presets (benches/cosim/loop_logic.sv, from rst_n's
+    # first rise): bank, DAC, divider held, injection on. The first edge (1 ns) takes track_start
+    # (written by the wrapper's own pulses at rst_n's rise): presets, injection on, div_rst released,
+    # 200 ps later (d_cosim's delay). bb = 1 from the edge at 9 ns lowers the code by 1/16 LSB every 4
+    # decisions: after 64 decisions (the edge at 513 ns) it is 65 exactly, dac 65 from 521 to 553 ns.
+    # 74 decisions bb = 1 in all (64 + 14/16, accumulator +2); then bb = 0: 74 decisions (the edge at
+    # 1185 ns) bring it back to 66 exactly.
+    want = {"code_0n5": 66, "bank_0n5": 33, "inj_en_0n5": 1.2, "div_rst_0n5": 1.2,
+            "div_rst_1n1": 1.2, "inj_en_1n1": 1.2, "div_rst_1n5": 0.0, "code_1n5": 66, "bank_1n5": 33,
+            "inj_en_1n5": 1.2, "code_3n": 66, "bank_3n": 33, "ztrim_3n": 20,
             "inj_en_3n": 1.2, "div_rst_3n": 0.0, "code_30n": 66, "code_530n": 65,
             "code_1200n": 66, "bank_1200n": 33, "inj_en_1200n": 1.2}
     for name, value in want.items():

@@ -32,6 +32,7 @@ module loop_logic (
   logic       clk, div, bb, rst_n;
   logic       clk_i, sclk, own;
   logic       before_ref;   // from time 0 until the reference's first rising edge
+  logic       shown;        // from rst_n's first rise on
   logic       reg_we;
   logic [4:0] reg_addr;
   logic [7:0] reg_wdata;
@@ -48,6 +49,7 @@ module loop_logic (
   initial begin : presets
     own = 1'b0;
     before_ref = 1'b1;
+    shown = 1'b0;
     sclk = 1'b0;
     reg_we = 1'b0;
     reg_addr = 5'h00;
@@ -89,17 +91,21 @@ module loop_logic (
   end
 
   // Until the reference's first rising edge the outputs show the presets (inj_en and div_rst high),
-  // as the deck's preset voltages do: onilck_ctrl itself takes them at that edge (track_start), and
-  // d_cosim hands an output change over only at an input event, so without this the analog side
-  // saw all-zero codes (an empty bank) from the operating point to the first edge.
+  // as the deck's preset voltages do: onilck_ctrl itself takes them at that edge (track_start).
+  // d_cosim hands over only outputs that change, and only at an input event, and its bridges start
+  // from all-zero codes: so the outputs read zero until rst_n's first rise (the deck's first input
+  // event, at about 25 ps) and change to the presets there. Shown from time 0 instead, they never
+  // changed before the first edge, and the analog side saw all-zero codes (an empty bank) until then.
   always @(posedge clk) before_ref <= 1'b0;
+  always @(posedge rst_n) shown <= 1'b1;
 
   onilck_ctrl u_ctrl (
       .clk(clk_i), .rst_n(rst_n), .div(div), .bb(bb), .bank(bank), .dac(dac), .ztrim(ztrim),
       .inj_en(inj_en), .div_rst(div_rst), .locked(locked), .ref_lost(ref_lost), .cal_fail(cal_fail),
       .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata));
 
-  assign out_bits = before_ref ? {7'(p_dac), 6'(p_bank), 5'(p_ztrim), 1'b1, 1'b1}
+  assign out_bits = !shown     ? 20'd0
+                  : before_ref ? {7'(p_dac), 6'(p_bank), 5'(p_ztrim), 1'b1, 1'b1}
                                : {dac, bank, ztrim, inj_en, div_rst};
 
 endmodule

@@ -8,11 +8,11 @@
 vclk clk 0 PULSE(0 1.2 1n 20p 20p 3.98n 8n)
 vdiv div 0 PULSE(0 1.2 2.3n 20p 20p 3.98n 8n)
 vbb bb 0 DC 1.2
-vrst rst 0 PWL(0 0 20p 0 30p 1.2 50p 1.2 60p 0 100p 0 110p 1.2)
+vrst rst 0 PWL(0 0 1p 0 2p 1.2 50p 1.2 60p 0 100p 0 110p 1.2)
 .model abr adc_bridge(in_low=0.6 in_high=0.6 rise_delay=10p fall_delay=10p)
 .model dbr dac_bridge(out_low=0 out_high=1.2 out_undef=0.6 t_rise=20p t_fall=20p input_load=1f)
 aadc [clk div bb rst] [dclk ddiv dbb drst] abr
-.model logic d_cosim simulation="ivlng"
+.model logic d_cosim simulation="ivlng" delay=200p
 + sim_args=["build/cosim/loop_logic.vvp" "+bank=33" "+dac=66" "+dac_frac=128" "+ztrim=20" "+gain_med=127" "+gain_slow=127"]
 alog [dclk ddiv dbb drst] [d6 d5 d4 d3 d2 d1 d0 b5 b4 b3 b2 b1 b0 z4 z3 z2 z1 z0 ien drs] logic
 adac [d6 d5 d4 d3 d2 d1 d0 b5 b4 b3 b2 b1 b0 z4 z3 z2 z1 z0 ien drs]

@@ -30,7 +30,7 @@ the model of the pulled oscillator is Python.
 
 1. Reset and bias settling; injection off.
 2. Bank search: a counter frequency detector counts div against the reference (div's edges in div's
-   own domain, the window crossed by synchronisers) with injection off and the DAC at code 80; a
+   own domain, the window crossed by synchronisers) with injection off and the DAC at code 96; a
    binary search over the six bank bits with windows widening from 32 to 128 reference cycles. A
    target outside the bank's range raises cal_fail and parks the codes (bank 32, DAC 64, trim 16).
 3. Injection on and pull-in (the DAC steered by the detector's slip direction).
@@ -76,19 +76,23 @@ The datasheet (not written yet: signoff/pending, key datasheet) will carry the s
   of sg13_lv_nmos (gate on the tank, source and drain at vtune). The kit's own MOS varactor
   (svaricap) stops a transient above 50 °C, and the range runs to 100 °C; no accumulation-mode
   device of the kit served (circuits/varactor.sp, notes/tank-varactor-rfmode.md). Its gain moves
-  about 17 times over the DAC's range, so the bank search runs with the DAC at code 80, where the
-  DAC lands in codes 53 to 80 with tracking room both ways, and the drift loop's bandwidth is
-  measured at the steepest gain.
+  about 17 times over the DAC's range, so the bank search runs with the DAC at code 96, in the
+  steep part, where the landing leaves room both ways for the 0.735 % drift of the free-running
+  frequency over 0 to 100 C (notes/logic-search-dac-temperature.md), and the drift loop's bandwidth
+  is measured at the steepest gain.
 - Injection: current injection by a pulsed-tail NMOS pair (the tank's common mode is vdd, so an
   NMOS across the tank has no gate drive at the zero crossing; notes/tank-injection-nmos.md).
 
 ## Results
 
-Every row of the specification's locked limits, from the sign-off run of commit b13faa8 (`.ci/run`
-on a fresh clone with an empty HOME, which runs `signoff run signoff/onilck.toml`; verdict SIGNOFF
-OPEN: not signed off). The transistor figures are from the schematic (estimated wire loads; nothing
-is drawn yet); the model's figures are estimates from the model, whose parameters the model bench
-measures from schematic simulations at the corner.
+Every row of the specification's locked limits. The model, loop and logic figures are from the
+benches run by hand at each corner on 2026-12-19 (model and loop benches 14:42 to 15:22 UTC, the
+logic bench after them) on this revision's code; the tuning and pd figures from the sign-off run of
+commit b13faa8 (`.ci/run` on a fresh clone), whose circuits and benches for them are unchanged since.
+The benches are deterministic. Verdict of sign-off: SIGNOFF OPEN, not signed off. The transistor
+figures are from the schematic (estimated wire loads; nothing is drawn yet); the model's figures are
+estimates from the model, whose parameters the model bench measures from schematic simulations at
+the corner.
 
 | row | limit | typical | slow | fast | from |
 |---|---|---|---|---|---|
@@ -96,30 +100,38 @@ measures from schematic simulations at the corner.
 | range_high | f_highest_ghz ≥ 2.04 | 2.639 | 2.601 | 2.655 GHz | schematic, tuning bench |
 | bank_overlap | overlap_pct ≥ 30 | 283 | 243 | 314 % | schematic, tuning bench |
 | varactor_span | span_steps ≥ 2 | 3.83 | | | schematic, tuning bench |
-| jitter (stretch ≤ 1.0) | ≤ 1.5 ps | 0.383 | 0.343 | 0.499 ps | model estimate |
-| spur | ≤ −40 dBc | −35.3 | −37.0 | −33.9 dBc: unmet | schematic, loop bench |
+| jitter (stretch ≤ 1.0) | ≤ 1.5 ps | 0.383 | 0.342 | 0.499 ps | model estimate |
+| spur | ≤ −40 dBc | −33.8 | −36.4 | −33.6 dBc: unmet | schematic, loop bench |
 | duty | 47 to 53 % | not measured: the specification's buffer bench is not written (the buffer's own bench with a sine source: 49.25 to 50.56 % over 270 mismatch cases, docs/buffer.md) | | | schematic |
 | pd_offset | ≤ 3 ps | 1.31 ps (worst of 30 samples) | | | schematic, pd deck |
-| track_bw | 5 to 12 MHz | 10.9 | 9.77 | 11.9 MHz | model |
-| drift_bw | ≤ 100 kHz | 61.0 | 62.8 | 53.8 kHz | model with onilck_ctrl |
-| cold_start | ≤ 20 µs | 12.9 | 14.1 | 14.0 µs | model with onilck_ctrl |
+| track_bw | 5 to 12 MHz | 10.8 | 9.66 | 11.9 MHz | model |
+| drift_bw | ≤ 100 kHz | 54.9 | 62.1 | 49.3 kHz | model with onilck_ctrl |
+| cold_start | ≤ 20 µs | 12.7 | 14.1 | 13.7 µs | model with onilck_ctrl |
 | relock | ≤ 24 cycles | 15 | 21 | 17 | model with onilck_ctrl |
 | power | ≤ 18 mW (typical) | 10.8 mW | 9.51 | 12.9 (printed) | schematic, loop bench |
-| lock_typical, lock_corners | wander ≤ 3 ps | 1.37 | 1.84 | 1.48 ps: locked | schematic, loop bench |
-| agreement | ≤ 20 % | 7.6 | 4.5 | 11.6 % | model and schematic, loop bench |
-| logic_bench, logic_cases, logic_reset | 0, ≥ 5, 0 | 0 failures, 13 cases, 0 unknown bits | | | RTL (Icarus, cocotb) |
+| lock_typical, lock_corners | wander ≤ 3 ps | 0.87 | 1.29 | 1.79 ps: locked | schematic, loop bench |
+| agreement | ≤ 20 % | 2.7 | 2.3 | 7.1 % | model and schematic, loop bench |
+| logic_bench, logic_cases, logic_reset | 0, ≥ 5, 0 | 0 failures, 14 cases, 0 unknown bits | | | RTL (Icarus, cocotb) |
 | slack_setup, slack_hold, route_clean | ≥ 0, ≥ 0, 0 | not built (the logic's OpenROAD flow) | | | OpenROAD flow |
 
-The detector's zero: after the logic's calibration in the model, the pulses meet the tank +0.2 /
-+0.9 / +2.4 ps from the zero-pull point (typical / slow / fast; the model bench's cold start); in
-the transistor loop from the codes that calibration reached, −2.8 / −1.4 / −7.4 ps (inj_offset_ps of
-the loop bench): the fast corner is outside the ±5 ps asked for (signoff/pending, key
-detector-zero). The loop runs start 73 / 94 / 45 ps from the lock point, short of the 100 ps asked
-for (key loop-start-error). docs/lock_transient.png is the typical corner's lock transient from the same
-sign-off run (its raw file through docs/plot_lock.py): the delay from each reference edge to
-clk_out, cycle 0 before the first pulse. Three faults are planted (tests/faults/): pulse_gen's
-pulse-width resistor at twice its length (caught by track_bw), bbpd's offset trim ten times too wide
-(caught by pd_offset), and the bank search's decision sign swapped (caught by the logic bench).
+The spur: three attempts are recorded (notes/loop-spur-attempts.md). A PMOS switch across the tank
+gave −45 to −49 dBc in a deck of the tank and pulse generator alone, but it pulls the tank to either
+zero crossing, so the tank can lock in either polarity and the divider and detector would need a
+polarity select; it is not in the product. The detector's zero: after the logic's calibration in
+the model, the pulses meet the tank +1.46 / +1.14 / +1.49 ps from the zero-pull point (typical /
+slow / fast; the logic bench's cold starts); in the transistor loop from the codes that
+calibration reached, −4.5 / −2.1 / −5.8 ps (inj_offset_ps of the loop bench): the fast corner is
+outside the ±5 ps asked for (signoff/pending, key detector-zero). The loop runs start 120.8 /
+118.5 / 120.2 ps from the lock point (start_from_lock_ps: the first pulse's offset from the settled
+one) and settle within the run. docs/lock_transient.png is the typical corner's lock transient from
+the loop bench by hand (its raw file through docs/plot_lock.py): the delay from each reference edge
+to clk_out, cycle 0 before the first pulse. The free-running frequency falls 0.735 % of f from 0 to
+100 °C at fixed codes (tools/temperature_drift.py at typical); the logic bench's two ramp cases
+follow that swing each way in 2.56 ms with lock held, and the bank search runs at DAC 96 so that
+the landing leaves the room for it (notes/logic-search-dac-temperature.md). Three faults are planted
+(tests/faults/): pulse_gen's pulse-width resistor at twice its length (caught by track_bw), bbpd's
+offset trim ten times too wide (caught by pd_offset), and the bank search's decision sign swapped
+(caught by the logic bench).
 
 Open items, each with its reason, are in signoff/pending; CI prints them.
 
@@ -146,7 +158,7 @@ filter, the divider's alignment and the detector (its zero against the trim code
 Every parameter is measured at the corner by the model bench itself (onilck/params.py: the tank's
 capacitances from one AC deck, the varactor's large-signal law from nine transients, the pull curve
 from pulse_gen's own pulses at 16 phases, the block delays that set the detector's zero, the
-detector's bisection, the DAC's time constant; about 260 core-seconds a corner) and the noise
+detector's bisection, the DAC's time constant; about 670 core-seconds a corner) and the noise
 sources (onilck/noise.py: an impulse-sensitivity transient with 24 charge kicks and .noise at 16
 bias points of the cycle, the pulse generator's and the buffer's timing noise; about 100
 core-seconds). The logic around the model is onilck_ctrl itself, in Icarus through cocotb
@@ -168,6 +180,7 @@ estimate.
     make loop     # the main job: the model bench continued into the whole transistor loop at the typical corner
     make model    # the model bench alone at one corner (CORNER=slow ...)
     make logic    # the logic's self-checking bench around the model
+    make temperature  # the free-running frequency at 0, 27 and 100 C at fixed codes (the ramp cases' size)
     make check    # the tests: builds everything, runs the project's tests, `signoff run` on each configuration, prints signoff/pending
 
 `.ci/run` (CI) checks that the tools are there (and installs them from Debian where not) and calls
@@ -194,4 +207,4 @@ that is about 71 minutes of wall time at full use of both cores.
 | docs/ | block notes, conventions, plots and their generators |
 | notes/ | design failures met, each with its cause and fix |
 | tests/ | the project's own tests (cases written here in tests/cases/, planted faults in tests/faults/) |
-| tools/ | the spice start-up writer and the logic cases' generator |
+| tools/ | the spice start-up writer, the logic cases' generator and the temperature run |

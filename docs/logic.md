@@ -54,9 +54,10 @@ A gear {k_log2, step_log2} makes the drift tracker step its code by 2^step_log2 
 ## States (ctrl_seq, STATUS[3:0])
 
 0 IDLE (seq_en = 0), 1 BIAS (32 cycles, divider held), 2 INJOFF (injection off, divider released,
-16 cycles), 3 BANK (bank search, DAC at 80), 4 PULLIN (injection on, a divider reset at once and every
+16 cycles), 3 BANK (bank search, DAC at 96), 4 PULLIN (injection on, a divider reset at once and every
 16 cycles, GAIN_PULL, until 4 sign changes of bb within 64 cycles), 5 ALIGN (a two-cycle div_rst with
-the tank locked), 6 FAST (64 cycles, GAIN_FAST), 7 ZCAL (detector-zero calibration: its DAC loop and zero loop, the bang-bang tracker held), 8 SLOW
+the tank locked), 6 FAST (GAIN_FAST: 64 cycles at least, then until the decisions alternate as in
+PULLIN, at most 1023), 7 ZCAL (detector-zero calibration: its DAC loop and zero loop, the bang-bang tracker held), 8 SLOW
 (256 cycles in GAIN_MED, then GAIN_SLOW, until lock), 9 LOCKED, 10 RELOCK (after a reference loss:
 injection on from the first returning edge, codes and tracker held 12 cycles, then ALIGN and SLOW), 11 FAIL (cal_fail; parked at
 bank 32, DAC 64, ztrim 16, injection off, divider running; left by reset or CTRL.restart). Loss of
@@ -74,16 +75,13 @@ has the details.
   0.8 % and the search stops on it. Bits 1 and 0 are decided on their 128-cycle count by its sign (a
   count equal to the window keeps the bit, the slower code): at most about one step off, which the
   pull-in and the tracking cover with the DAC. Fails (cal_fail) at code 63 still fast, at code 0
-  slow, or with div dead; codes parked as above. The search runs with the DAC at 80 (SEARCH_DAC of
+  slow, or with div dead; codes parked as above. The search runs with the DAC at 96 (SEARCH_DAC of
   ctrl_seq): it ends on the largest code at or above the target there, so the DAC then lowers f by
-  up to one bank step. From 64 (the first cut) the varactor's capacitance down to code 0 was less
-  than one bank step at every corner of the measured laws, so a target just above the next bank's
-  frequency lay out of reach (at fast the DAC had to go to code 26, and the pull-in and calibration
-  slewed there at the varactor's flat end); from 80 one bank step ends at codes 53 to 80 at the
-  three measured laws, in the steeper part; at the lowest landing code 0.6 to 0.8 of a bank step of
-  reach is left downward, and 2 to 3 bank steps upward from 80. (With 88, 1.1 steps or more both
-  ways, the fast law's target fell near three trials of the search at seed 1: three 256-cycle
-  recounts, 1535 cycles, cold start 19.4 us; kept at 80.)
+  up to one bank step. 96 leaves room for the temperature drift after calibration both ways: the
+  free-running frequency falls 0.735 % of f from 0 to 100 C at fixed codes (tools/temperature_drift.py,
+  typical), and from one bank step below 96 the DAC still reaches 0.90 to 1.13 % downward, from 96
+  0.84 to 1.17 % upward (the three corners' measured laws). The earlier cuts (64, 80, 88) and why
+  they were left are in notes/logic-search-dac-temperature.md.
 - drift_track: the bang-bang decisions into a fractional code (7 + 8 bits) with a first-order
   sigma-delta on the DAC's LSB; gear (threshold and step) at run time; load (with a fraction preset)
   and hold; a nudge input steps the code at once (the zero calibration's DAC loop). Its own unit
@@ -119,10 +117,10 @@ asynchronous reset or set; `stat` after synth). The flow (OpenROAD) is not run.
 
 - Final gear GAIN_SLOW 0x50: 1/8192 LSB a cycle at most. drift_bw from the drift_step scenario at
   the steepest varactor gain with the model bench's measured parameters (model; the logic bench's
-  cases below): 61.0 kHz typical, 62.8 kHz slow, 49.1 kHz fast (seed 1); over seeds 1 to 4 (by hand,
-  this change) 57.8 to 61.0, 61.4 to 65.0 and 44.4 to 49.1 kHz, against the specification's 100
-  kHz. The slew also bounds the ramp the loop follows: the 0.3 % ramp over 1.28 ms was followed
-  (below); a faster ramp of that size would not be.
+  cases below): 54.9 kHz typical, 62.1 kHz slow, 49.3 kHz fast, against the specification's 100
+  kHz. The slew also bounds the ramp the loop follows: 0.735 % of f (the temperature run's 0 to
+  100 C) needs about 155000 cycles at the steep part of the varactor; the ramp cases take 322000
+  (below).
 - GAIN_MED 0x24 (1/16 LSB each 4 net decisions): fast enough to follow a 4 ps move of the zero in
   48 cycles, with a dither of about one step; GAIN_PULL 0x06 and GAIN_FAST 0x04 for pull-in.
 - GAIN_ZCAL 0x74 (the DAC loop's first step 1/2 LSB, final 1/16 LSB): at the operating codes now
@@ -157,26 +155,35 @@ Command bench (no corners): runs every tests/cases/logic_NAME.json, prints `fail
 `reset_unknowns = N` on stdout, one line a case on stderr (drift_bw_hz on the drift_step cases'
 lines); a failing case counts, a run that cannot start exits non-zero. Every case's parameters are
 the model bench's, measured at a corner (schematic, estimated wire loads, through the model), written
-into the case by tools/logic_cases.py (below); the ramp case's 0.3 % drift is still a stand-in.
-Results of `python3 benches/logic.py` by hand on this change (model, the parameter files of the
-model bench's runs by hand of 2026-12-19: fast 08:46, typical 08:51, slow 08:57 UTC): failures = 0,
-cases = 13, reset_unknowns = 0 (three runs, the same figures, 2 min 4 s to 2 min 22 s each).
+into the case by tools/logic_cases.py (below). The ramp cases take their size from the temperature
+run (tools/temperature_drift.py: 0.735 % of f over 0 to 100 C at typical). The bench runs two cases
+at once (WORKERS), one Icarus process each.
+Results of `python3 benches/logic.py` by hand on this change (model; the cases written by
+tools/logic_cases.py from the parameter files of the model bench's runs by hand of 2026-12-19, about
+14:42 UTC, at each corner): failures = 0, cases = 14, reset_unknowns = 0 (5 min 55 s of wall time,
+11.8 core-minutes, two cases at once).
 
 | case | result |
 |---|---|
-| coldstart_typical | pass: locked at 12.93 us, bank 34, ztrim 16, injection phase offset -0.01 ps (spread 0.30 ps) |
-| coldstart_slow | pass: locked at 14.10 us, bank 30, ztrim 20, offset +0.85 ps (spread 0.18 ps) |
-| coldstart_fast | pass: locked at 13.96 us, bank 39, ztrim 10, offset +2.01 ps (spread 0.36 ps) |
+| coldstart_typical | pass: locked at 12.71 us, bank 35, DAC 98, ztrim 16, injection phase offset +1.46 ps (spread 0.28 ps) |
+| coldstart_slow | pass: locked at 14.07 us, bank 30, DAC 89, ztrim 20, offset +1.14 ps (spread 0.24 ps) |
+| coldstart_fast | pass: locked at 13.72 us, bank 40, DAC 105, ztrim 11, offset +1.49 ps (spread 0.31 ps) |
 | calfail | pass (the typical law scaled by 1.45): cal_fail, FAIL, parked bank 32, DAC 64, ztrim 16, injection off, FLAGS.fail_low |
-| drift_step_typical | pass: drift_bw 61.0 kHz (limit 100 kHz) at bank 33, code 93.5 (0.80 MHz/LSB); settled at 1.04 of the cancelling code change (steps 0.98 to 1.10); locked throughout |
-| drift_step_slow | pass: 62.8 kHz at bank 29, code 93.5 (0.73 MHz/LSB); settled at 1.02 (0.98 to 1.07) |
-| drift_step_fast | pass: 49.1 kHz at bank 38, code 107.5 (0.79 MHz/LSB); settled at 0.97 (0.91 to 1.04) |
+| drift_step_typical | pass: drift_bw 54.9 kHz (limit 100 kHz) at bank 33, code 93.5 (0.80 MHz/LSB); settled at 1.00 of the cancelling code change; locked throughout |
+| drift_step_slow | pass: 62.1 kHz at bank 29, code 93.5 (0.73 MHz/LSB); settled at 0.99 |
+| drift_step_fast | pass: 49.3 kHz at bank 38, code 107.5 (0.79 MHz/LSB); settled at 1.04 |
 | lossoflock | pass: a 2 % step: locked fell after 841 cycles, FLAGS.lock_lost_seen |
-| ramp | pass: 0.3 % of f (stand-in) over 162000 cycles, lock held, worst phase excursion 0.95 ps, DAC code 82.16 to 74.07 |
-| relock_typical | pass: 16 returning phases, worst 15 cycles (limit 24), locked again after every loss |
-| relock_slow | pass: worst 20 cycles |
-| relock_fast | pass: worst 15 cycles |
+| ramp_heating | pass: -0.735 % of f over 322000 cycles (the temperature run's 0 to 100 C), lock held, worst phase excursion 1.10 ps, DAC code 93.0 to 113.9 |
+| ramp_cooling | pass: +0.735 % of f over 322000 cycles, lock held, worst excursion 0.94 ps, DAC code 98.8 to 79.5 |
+| relock_typical | pass: 16 returning phases, worst 16 cycles (limit 24), locked again after every loss |
+| relock_slow | pass: worst 21 cycles |
+| relock_fast | pass: worst 18 cycles |
 | registers | pass: reset values (DAC_FRAC, GAIN_ZCAL 0x74 and an unmapped address too), two patterns on each rw register, ID read-only, overrides, the fraction preset through track_start (FRAC_RD), inj_off, restart, commands read 0 |
+
+Found on the way (the same bench, before the FAST rule of notes/logic-false-lock-pullin.md):
+relock_typical (seed 4) missed with 474 cycles, the loop falsely locked 59 ps off its zero; a
+stricter pull-in rule (12 sign changes in 64 cycles) mended that but took every cold start over
+20 us (20.07 / 20.71 / 20.48 us), and was not kept.
 
 The model bench's own closed-loop calls (coldstart seed 1 with 3000 cycles after lock, relock seed 1,
 drift_step seed 1), repeated by hand with the same parameter files on this change (model):
@@ -231,24 +238,24 @@ cases always their own) that corner's parameters from build/run/CORNER/model_par
 bench run by hand with `--corner CORNER`), with "law_scale" where a case asks for it (calfail: 1.45),
 and a "source" that says so, with the file's date. It fails with nothing written when a file is
 missing, not JSON or incomplete, or a case names an unknown corner (tests/test_logic_cases.py). Run
-on this change once the three files were there: all 13 cases written (typical: calfail, coldstart,
-drift_step, lossoflock, ramp, registers, relock; slow and fast: coldstart, drift_step, relock).
+on this change once the three files were there: all 14 cases written (typical: calfail, coldstart,
+drift_step, lossoflock, ramp_heating, ramp_cooling, registers, relock; slow and fast: coldstart,
+drift_step, relock).
 The relock and drift_step cases are now one a corner (logic_relock_CORNER.json,
 logic_drift_step_CORNER.json) in place of the single typical-like stand-in each.
 
 ## Not done or not working
 
-- The ramp case's 0.3 % change of the free-running frequency over 0 to 100 C is a stand-in: the model
-  bench does not measure that change yet.
 - Cold start: the bank search (1010 cycles at every corner here) is the largest part, and it
   depends on where the target falls among the trials' frequencies: three unsure counts (bits 5, 3
   and 2) make 1535 cycles, and with the longest calibration seen (580 cycles) that is about 2420
   cycles, 19.4 us, inside the limit of 20 us without margin (seen at fast with the search at DAC 88;
   not seen at 80 with these laws). A search that reads the size of a 256-cycle count's error, not only its
   sign, could skip trials; not done.
-- The DAC's reach downward at the lowest landing code after the search (0.6 to 0.8 of a bank step,
-  0.35 to 0.5 % of f) bounds a rise of the free-running frequency after calibration; the ramp case's
-  stand-in (+0.3 %) was followed from code 82 at typical, not from the worst landing code.
+- The ramp cases run from the landing that the typical corner's cold start reaches (their landing
+  option aims the search at its highest or lowest landing, but the counter's coarse counts can end
+  the search a code off its rule); the reach from the extreme landings at every corner is the law
+  table's (above), not a closed-loop run. The temperature drift is measured at typical only.
 - The freeze rule's choice is weak in the DAC loop's dead zone: either code is then within about one
   trim step.
 - The relock figure is the pull curve's (the circuit's): the worst phases return near the tank's

@@ -10,14 +10,18 @@ every leaf block in cell). At one corner it
    tracking; the codes it reaches (bank, DAC with its fraction, refd's trim) are the transistor
    run's presets;
 3. calibrates the law's scale once more at those codes with one transient of the tank
-   (onilck/tank.py's deck at the loop deck's 2.5 ps steps) and sets the DAC's fraction where drift
-   tracking settles in the model (the detector's zero on the pull curve): onilck/looprun.py;
+   (onilck/tank.py's deck at the loop deck's 2.5 ps steps, 150 ns: 200 cycles settled and 90
+   measured) and sets the DAC's fraction where drift tracking settles in the model (the detector's
+   zero on the pull curve): onilck/looprun.py;
 4. places the reference's first edge so that the first pulse meets the tank 120 ps from that lock
    point (the side on which the model pulls in more slowly), and sets the run's length from the
    model: one cycle, the cycles it takes from there to within 0.5 ps, plus 4, plus the 16 of the
    figures. The first pulse is the second reference edge's: pulse_gen's inj_en flip-flop starts at
-   0, so the first edge, which comes while the tank is still settling from its start, gives none;
-   the tank's phase at the second edge comes from the check transient's crossing after its start;
+   0, so the first edge, which comes while the tank is still settling from its start, gives none.
+   The tank's phase comes from a start run, the loop deck's first 4 ns from the same presets with
+   no reference edge (its last rising crossing, carried on at the check's frequency); the bench
+   reports the start as the run met it, start_from_lock_ps (the first pulse's injection offset
+   from the settled one; notes/loop-start-error.md);
 5. runs the whole transistor loop deck (onilck/loopdeck.py; circuits/onilck.sp with every analog
    block) with onilck_ctrl itself acting through d_cosim, started in drift tracking from the
    presets; the divider starts in its reset state and the logic releases it at the first reference
@@ -34,13 +38,18 @@ every leaf block in cell). At one corner it
 - Load: 0.5 pF of cap_cmim on clk_out.
 - Logic: rtl/onilck_ctrl.sv wrapped by benches/cosim/loop_logic.sv (which writes the presets through
   the register port at reset and starts drift tracking), compiled for Icarus; adc_bridge in
-  (threshold vdd/2, 10 ps), dac_bridge out (0 to vdd, 20 ps edges). The DAC bits, the trim bits,
+  (threshold vdd/2, 10 ps), dac_bridge out (0 to vdd, 20 ps edges); d_cosim's output delay 200 ps
+  (about the kit's flip-flop's clock-to-output). The wrapper's outputs read zero until the deck's
+  first input event (rst_n high at 1 ps) and show the presets from there until the first reference
+  edge: the bank, DAC and trim codes are on the analog side from about 0.22 ns. The DAC bits, the trim bits,
   inj_en and div_rst reach the analog through a 500 ohm rppd each; the bank bits straight from the
   bridge (notes/loop-bank-gate-drive.md).
 - Preset voltages (loopdeck.start_ic): the tank 50 mV apart at the operating point (it starts at a
   zero crossing with about its steady amplitude), the bank's plates where the preset code holds
-  them, vtune at the DAC's own DC output for the preset code (loopdeck.vtune_dc, an operating point
-  of dac_r2r and the varactor), the divider in its reset state, pulse_gen's latches holding the
-  reset and inj_en = 0 (the first edge gives no pulse).
+  them, vtune at its settled value under the tank's swing (the DAC's DC output at the run's code,
+  whole and fraction, plus the shift that the swing gives at the check's code: the check's mean
+  vtune over 90 to 150 ns against the DC output there; notes/loop-vtune-preset.md), the divider in
+  its reset state, pulse_gen's latches holding the reset and inj_en = 0 (the first edge gives no
+  pulse).
 - trap, 2.5 ps steps at most (200 a 2 GHz cycle); about 24 s of one core a reference cycle at
   typical.

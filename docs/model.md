@@ -15,7 +15,7 @@ model bench prints is an estimate from the model, not a transistor measurement.
 | law: c_var(code) | the varactor alone, vtune from dac_r2r at DAC codes 0, 4, ..., 124, 127 (the .op of each code sets vtune) | caps (AC, alter) |
 | law: c_var(code), large-signal | nine transients of the tank at the pull point's bank (DAC codes 0, 40, 60, 70, 78, 86, 94, 108, 127; tank, bias, DAC, buffer into 0.5 pF, divide-by-2; 50 mV start at the operating point, 5 ps steps; frequency over the whole cycles after 6 ns of 16 ns): at each code the capacitance that L and the small-signal fixed and bank capacitances leave for the varactor (params.large_signal_varactor), scale 1; the small-signal table is kept only for the caps deck's record. The tank's swing averages the varactor's C-V curve, so the small-signal table's gain was up to 3 times too steep (2.8 against 0.8 MHz/LSB at the steepest code, typical) | 9 freq runs |
 | law: error | the law against transients at bank 0 and bank 63 (DAC 64) and at the divider run's point | 2 freq runs and the divider run |
-| pull curve | two runs of 8 pulses from pulse_gen itself (the reference through about 50 ohm of rppd, 100 ps edges) into bank_inj's tail, about 10 tank periods apart, each placed while the run is stopped so that its centre lands on a uniform grid of arrivals over the period (notes/model-pull-scan-clustering.md); the shift of the tank's rising zero crossings against a free run of the same length, from the window 4 to 1 periods before a pulse to the same window before the next | pull0, pull1, free (transient, 5 ps) |
+| pull curve | two runs of 8 pulses from pulse_gen itself (the reference through about 50 ohm of rppd, 100 ps edges) into bank_inj's tail, about 16 tank periods apart (the loop's spacing), each placed while the run is stopped so that its centre lands on a uniform grid of arrivals over the period (notes/model-pull-scan-clustering.md); the shift of the tank's rising zero crossings against a free run of the same length, from the window 4 to 1 periods before a pulse to the same window before the next | pull0, pull1, free (transient, 5 ps) |
 | z0_s | offset + D_pc - a0 + h + D_buf + D_div - D_refd, wrapped to half a tank period (below) | all of the above, trim, pd |
 | ztrim_step_s | refd's delay at trim codes 0, 16, 31: (d31 - d0)/31, and the middle code's bow | trim (transient) |
 | det_sigma_s | the final bracket of benches/pd.sp's bisection at the corner (one nominal sample): the resolution the bisection reached; the latch's own noise is not simulated | pd |
@@ -36,50 +36,53 @@ Parallel: two ngspice processes (a ThreadPoolExecutor of two), one thread each.
 
 measure() runs its decks on two threads, one ngspice process each; the noise sources add about 100
 to 120 core-seconds, the logic around the model (cold start, relock at 16 phases, the drift step)
-about 60 s of one core. At typical by hand: measure() 256 s (the sum of the decks' wall times),
-140 s wall; in the sign-off run (the corners side by side with the other benches) the decks' wall
-times add up to 610 to 644 s. The cost's history is in notes/model-params-cost.md.
+about 60 s of one core. With the pull scan's pulses 16 tank periods apart, measure() took 345 to
+359 s of wall time and 667 to 671 s of ngspice and reduction at each corner (by hand, 2026-12-19
+about 14:42 UTC, the three corners and the logic bench side by side on 8 cores). The cost's history
+is in notes/model-params-cost.md.
 
 ## The Params and the model's lock (schematic; estimates from the model)
 
-Typical: benches/model.py --loop --corner typical by hand on 2026-12-19; slow and fast: the model
-bench of the working-tree sign-off run of 2026-12-19 (the same cells). The loop bench recalibrates
-the law's scale at the calibrated codes with one transient at 2.5 ps steps; the tables' law is the
-model bench's.
+The loop benches by hand at each corner on 2026-12-19 (benches/model.py --loop --corner CORNER,
+about 14:42 UTC, the three corners side by side): the model's part of each. The loop bench
+recalibrates the law's scale at the calibrated codes with one transient at 2.5 ps steps; the table's
+law is the model bench's.
 
 | | typical | slow | fast |
 |---|---|---|---|
-| core seconds of measure() (wall) | 256 (140 s) | 644 (358 s) | 610 (325 s) |
+| core seconds of measure() (wall) | 667 (357 s) | 671 (359 s) | 668 (345 s) |
 | pull point (bank, DAC) | 32, 71 | 28, 72 | 37, 64 |
 | L_eff | 2.420 nH | 2.420 nH | 2.420 nH |
 | c_fixed | 1.395 pF | 1.452 pF | 1.341 pF |
 | c_bits (bank0, bank5) | 32.1, 1062 fF | 35.6, 1175 fF | 28.5, 948 fF |
 | c_var large-signal (codes 0 / 78 / 127) | 159.5 / 102.9 / 16.2 fF | 151.2 / 88.3 / 11.9 fF | 190.1 / 144.3 / 49.7 fF |
 | law error at bank 0 / bank 63 (DAC 64) | +2.00 / -0.29 % | +1.82 / -0.15 % | +2.13 / -0.33 % |
-| pull curve: range; slope at the zero-pull point | -72 to +25 ps; 0.414 | -53 to +21 ps; 0.382 | -82 to +21 ps; 0.441 |
-| a0 (zero-pull arrival after the rising crossing) | 291.7 ps | 294.6 ps | 290.1 ps |
+| pull curve: range; slope at the zero-pull point | -73 to +36 ps; 0.412 | -52 to +25 ps; 0.379 | -83 to +39 ps; 0.441 |
+| a0 (zero-pull arrival after the rising crossing) | 291.0 ps | 294.1 ps | 288.5 ps |
 | D_pc, pulse width | 315.2, 89.0 ps | 423.7, 106.7 ps | 244.0, 72.4 ps |
 | h, D_buf, D_div | 247.9, 235.3, 629.2 ps | 248.0, 330.0, 883.9 ps | 249.2, 166.5, 466.7 ps |
 | D_refd (trim 16); ztrim_step_s | 1135.8 ps; 3.67 ps | 1569.7 ps; 5.03 ps | 851.3 ps; 2.65 ps |
 | detector offset; det_sigma_s | +0.18 ps; 0.15 ps | -0.27 ps; 0.15 ps | +1.47 ps; 0.15 ps |
-| z0_s (trim 16) | +0.3 ps | +21.0 ps | -13.5 ps |
+| z0_s (trim 16) | +1.0 ps | +21.6 ps | -11.9 ps |
 | dac_tau_s | 37.4 ns | 44.4 ns | 31.3 ns |
 | walk_s | 22.3 fs | 24.7 fs | 18.7 fs |
 | noise: L_osc white W; q_max | 4.62e-23 A2/Hz; 1.53 pC | 5.55e-23 A2/Hz; 1.52 pC | 3.61e-23 A2/Hz; 1.62 pC |
-| noise core seconds | 100 | 122 | 111 |
-| calibrated: bank, DAC, trim | 34, 82.15, 16 | 30, 89.14, 20 | 39, 88.96, 10 |
-| injection phase offset after tracking | +0.19 ps | +0.88 ps | +2.35 ps |
-| beta at the lock point | 0.414 | 0.382 | 0.441 |
-| jitter terms ref / pulse / osc / buf | 230 / 145 / 147 / 226 fs | 219 / 173 / 156 / 123 fs | 239 / 144 / 131 / 392 fs |
+| noise core seconds | 189 | 186 | 164 |
+| calibrated: bank, DAC, trim | 35, 98.26, 16 | 30, 89.21, 20 | 40, 104.90, 11 |
+| injection phase offset after tracking | +1.18 ps | +1.32 ps | +1.40 ps |
+| beta at the lock point | 0.412 | 0.379 | 0.441 |
+| jitter terms ref / pulse / osc / buf | 229 / 144 / 149 / 226 fs | 218 / 173 / 158 / 123 fs | 239 / 144 / 131 / 392 fs |
 
 The model bench's figures from these runs (jitter_ps, track_bw_mhz, drift_bw_khz, coldstart_us,
 relock_cycles) are in the README's results table with their runs.
 
 ## Temperature
 
-Not measured: `onilck.params.temperature_drift` (two transients with the typical header at .temp 0
-and 100) is written for it and was not run; the logic bench's ramp case takes a stand-in size
-(0.3 % of f, docs/logic.md).
+tools/temperature_drift.py (`make temperature`, by hand) runs the tank deck at fixed codes with the
+typical corner's devices and supply at 0, 27 and 100 C: at bank 34, DAC 82 (2026-12-19) 2.005300,
+2.001830 and 1.990590 GHz, a fall of 0.735 % of f over the range. The logic bench's two ramp cases
+take that size, one each way (docs/logic.md). The model's own parameters are measured at each
+corner's single temperature; the drift at the slow and fast corners' processes was not run.
 
 ## What is not measured, or not right yet
 
