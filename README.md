@@ -85,14 +85,12 @@ The datasheet (not written yet: signoff/pending, key datasheet) will carry the s
 
 ## Results
 
-Every row of the specification's locked limits. The model, loop and logic figures are from the
-benches run by hand at each corner on 2026-12-19 (model and loop benches 14:42 to 15:22 UTC, the
-logic bench after them) on this revision's code; the tuning and pd figures from the sign-off run of
-commit b13faa8 (`.ci/run` on a fresh clone), whose circuits and benches for them are unchanged since.
-The benches are deterministic. Verdict of sign-off: SIGNOFF OPEN, not signed off. The transistor
-figures are from the schematic (estimated wire loads; nothing is drawn yet); the model's figures are
-estimates from the model, whose parameters the model bench measures from schematic simulations at
-the corner.
+Every row of the specification's locked limits, from the sign-off run of commit 162b37a (`.ci/run`
+on a fresh clone with an empty HOME, which runs `signoff run signoff/onilck.toml`; verdict SIGNOFF
+OPEN: not signed off). The model, loop and logic benches run by hand on the same code at each corner
+(2026-12-19, 14:42 to 15:22 UTC) gave the same figures to every digit. The transistor figures are
+from the schematic (estimated wire loads; nothing is drawn yet); the model's figures are estimates
+from the model, whose parameters the model bench measures from schematic simulations at the corner.
 
 | row | limit | typical | slow | fast | from |
 |---|---|---|---|---|---|
@@ -187,10 +185,17 @@ estimate.
 `make check`. Both do all their set-up on a fresh machine (the venv, the spice start-up file, the
 logic compiled for d_cosim).
 
-CI time: `.ci/run` on a fresh clone of commit b13faa8 with an empty HOME took 34 minutes on 8 cores
-and 141 core-minutes (user plus sys of `time .ci/run`: 139.7 + 1.4 min), SIGNOFF OPEN; the loop
-bench's three corners are the longest part (about 20 minutes each, side by side). On a 2-core machine
-that is about 71 minutes of wall time at full use of both cores.
+CI time: `.ci/run` on a fresh clone of commit 162b37a with an empty HOME took 67 minutes on 8 cores
+and 291 core-minutes (user plus sys of `time .ci/run`: 288.9 + 2.2 min), SIGNOFF OPEN. That is over
+the project's budget of 200 core-minutes (and over the hour on 8 cores): on a 2-core machine it
+would take about two and a half hours. It stands in signoff/pending (key ci-budget). Where it goes:
+the loop bench's three corners (each measures the model's parameters again, about 21 minutes of
+ngspice in that run against 11 by hand, the machine being fully loaded, then the loop deck, about 28
+core-minutes), the model bench's three corners, the track_bw fault's model bench at three corners
+(19 minutes of wall time after the rest), and the logic bench twice (its two temperature ramps of
+322000 cycles, once for the row and once for the logic fault). The run of b13faa8 before took 34
+minutes and 141 core-minutes; this revision added the pull scan at the loop's 16-period spacing,
+the 150 ns check transient and the two ramp cases.
 
 ## Layout of the project
 
