@@ -17,3 +17,14 @@
   the codes the calibration reaches (bank 35, DAC 95.5 at typical), where the varactor's vtune, and
   with it the tank's amplitude-to-phase conversion that sets a0, differ. The next step is to scan
   the pull curve at the codes the search lands on, and to compare a0 there.
+- A first look (scratch pull scans by hand, 2026-12-19, typical, onilck.params' pulsed and free
+  decks at the loop's spacing): at the pull point (bank 32, DAC 71; free period 495.77 ps) the
+  zero-pull arrival is 291.13 ps and the slope 0.419; at the landing codes (bank 35, DAC 95; free
+  period 500.15 ps) 289.87 ps and 0.456. The model maps a0 onto T0 in proportion to the period, so
+  the loop deck measures its offsets against about 293.5 ps, 3.6 ps later than the landing's own
+  a0: against that, the typical run's pulses sit at about -0.9 ps, not -4.5, and the miss against
+  the model's lock point (+1.05 ps) falls from 5.6 to about 2 ps. Neither slow nor fast was
+  scanned. If it holds, the pull curve should be scanned at the codes the search lands on (or its
+  phase kept in time rather than in proportion), and the tracking bandwidth then rises with the
+  slope (0.456 against 0.419 at typical): the fast corner's 11.9 MHz against the 12 MHz bound
+  would need the injection's charge looked at again.

@@ -20,3 +20,4 @@
 - Still open: the first pulse meets the tank 73 / 94 / 45 ps from its lock point, not the 120 ps the
   bench aims at, nor the 100 ps asked for (signoff/pending, key loop-start-error): the tank's phase
   after its start is not yet predicted within 75 ps.
+- Later: the start's miss was traced and fixed (notes/loop-start-error.md).
