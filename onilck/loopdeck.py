@@ -153,9 +153,9 @@ def start_ic(run: Run, codes: Codes, vtune: float) -> dict[str, float]:
     DC resistance, so at t = 0 the tank holds an inductor current of some tens of mA and almost no
     voltage: it starts at a differential zero crossing with about its steady amplitude. The bank's
     plates start where the preset code holds them (an on bit's at vss, an off bit's at vdd: they
-    settle through 10 kohm otherwise, for tens of ns), vtune at the value given (the loop bench: its
-    settled value under the tank's swing, which lies below the DAC's DC output, vtune_dc), and the
-    divider's nodes in its reset state (DIVIDER_RESET_IC)."""
+    settle through 10 kohm otherwise, for tens of ns), vtune at the value given (the loop bench: the
+    DAC's DC output, vtune_dc, moved by the shift that the tank's swing gives), and the divider's
+    nodes in its reset state (DIVIDER_RESET_IC)."""
     ic = {"xtop.outp": run.vdd + 0.025, "xtop.outn": run.vdd - 0.025, "xtop.vtune": vtune}
     for k in range(6):
         level = 0.0 if (codes.bank >> k) & 1 else run.vdd

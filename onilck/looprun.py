@@ -36,10 +36,9 @@ MARGIN = 4               # cycles beyond the model's settling, before the LAST o
 MAX_CYCLES = 60
 # the check transient of the tank at the calibrated codes, at the loop deck's time step: 200 cycles
 # settled, then 90 measured. After the tank's start vtune settles through the DAC's filter (about
-# 33 ns) for about 100 ns, and under the tank's swing it settles away from the DAC's DC output (at
-# typical 0.5 mV above it at code 79, 27 mV at code 95); the frequency follows
-# (notes/loop-vtune-preset.md). The check's mean vtune over its last 40 % is the settled value that
-# the loop deck starts from.
+# 33 ns) for about 100 ns, and the frequency with it (notes/loop-vtune-preset.md). The check's mean
+# vtune over its last 40 % against the DAC's DC output at its code is the shift under the tank's
+# swing that the loop deck's preset carries (0.2 to 0.7 mV in the sign-off run of 162b37a).
 CHECK_SETTLE = 200
 CHECK_CYCLES = 90
 CHECK_TSTOP_NS = 150.0
@@ -128,7 +127,7 @@ def run(run_: Run, params: m.Params, centre_s: float, codes: loopdeck.Codes, fra
         vt += frac / 2 ** frac_bits * (loopdeck.vtune_dc(run_, whole + 1) - v_dc)
     found["vtune_dc_v"], found["vtune_swing_shift_v"], found["vtune_preset_v"] = v_dc, swing_shift, vt
     ic = loopdeck.start_ic(run_, codes, vt)
-    # the tank's phase after its start: the deck's own first ns with no reference edge (the start
+    # the tank's phase after its start: the deck's own first 4 ns with no reference edge (the start
     # run), its last rising zero crossing carried on at the check's frequency
     start = loopdeck.simulate(run_, codes, 0, ic, t_ref0=1.0, name="loop_start", tstop=loopdeck.START_RUN_S)
     t_cross = loopdeck.start_crossing(start)
@@ -146,11 +145,12 @@ def run(run_: Run, params: m.Params, centre_s: float, codes: loopdeck.Codes, fra
     found["first_error_ps"] = -adv_tr[0] * 1e12
     adv_model = model_response(params, codes.bank, dacs, e_ss, adv_tr[0])   # the sigma-delta codes as driven
     figures["agree_pct"] = loopdeck.agreement_pct(adv_tr, adv_model[:adv_tr.size])
-    offset = loopdeck.injection_offset(r["time"], r["v(xtop.outp)"], r["v(xtop.outn)"], r["v(xtop.inj)"],
-                                       run_.vdd, arrival0)
-    figures["inj_offset_ps"] = float(np.mean(offset)) * 1e12
     pulses = loopdeck.injection_offset(r["time"], r["v(xtop.outp)"], r["v(xtop.outn)"], r["v(xtop.inj)"],
                                        run_.vdd, arrival0, last=None)
+    if pulses.size < loopdeck.LAST:
+        raise ValueError(f"{pulses.size} whole pulses in the run, fewer than {loopdeck.LAST}")
+    offset = pulses[-loopdeck.LAST:]
+    figures["inj_offset_ps"] = float(np.mean(offset)) * 1e12
     # the start's phase error as the run met it: the first pulse's offset from the settled one
     found["start_from_lock_ps"] = float(pulses[0] - np.mean(offset)) * 1e12
     found["inj_offset_pp_ps"] = float(np.ptp(offset)) * 1e12

@@ -160,6 +160,13 @@ module ctrl_seq #(
       zc_park   <= 1'b0;
       last_bb   <= bb;
       t         <= (t == '1) ? t : t + 10'd1;
+      // PULLIN's and FAST's exit rule: bb's sign changes within a 64-cycle window (both states
+      // clear the window on entry)
+      if ((state == S_PULLIN && t >= 10'd6) || state == S_FAST) begin
+        wcnt <= wcnt + 6'd1;
+        if (wcnt == '1) changes <= '0;
+        else if (bb != last_bb && changes != '1) changes <= changes + 4'd1;
+      end
       if (restart) begin
         state       <= S_BIAS;
         t           <= '0;
@@ -239,11 +246,6 @@ module ctrl_seq #(
             // tank periods of the tank's phase, so bb reads the direction the tank slips
             if (t[3:0] == 4'd1) div_rst_q <= 1'b0;
             if (t[3:0] == 4'd15 && t >= 10'd6) div_rst_q <= 1'b1;
-            if (t >= 10'd6) begin
-              wcnt <= wcnt + 6'd1;
-              if (wcnt == '1) changes <= '0;
-              else if (bb != last_bb && changes != '1) changes <= changes + 4'd1;
-            end
             if (rail && t >= 10'd6) begin
               state       <= S_FAIL;
               t           <= '0;
@@ -274,9 +276,6 @@ module ctrl_seq #(
             // changes within a 64-cycle window) or PULL_MAX: a tank held far from the detector's
             // zero by the injection at a large frequency error reads one sign, and the fast gear
             // walks the DAC on until it reaches the zero (notes/logic-false-lock-pullin.md)
-            wcnt <= wcnt + 6'd1;
-            if (wcnt == '1) changes <= '0;
-            else if (bb != last_bb && changes != '1) changes <= changes + 4'd1;
             if ((t >= 10'(FAST_N - 1) && changes >= 4'(PULL_CHANGES)) || t == 10'(PULL_MAX)) begin
               t <= '0;
               if (zcal_en) begin

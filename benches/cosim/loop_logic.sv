@@ -12,14 +12,15 @@
 // +hold=1 (the DAC held at the preset: CTRL.dac_ovr), +inj_en=0 (injection off: CTRL.inj_off).
 // +dac_init=N is taken as +dac=N.
 //
-// How the presets arrive: the deck gives rst_n a short high at 20 ps, low at 50 ps and high again
+// How the presets arrive: the deck gives rst_n a short high from 1 ps, low at 50 ps and high again
 // at 110 ps, before the reference's first edge. At rst_n's rise this bench wrapper writes the
 // registers through onilck_ctrl's register port with clock pulses of its own, 1 ps apart (BANK,
 // DAC, DAC_FRAC, ZTRIM, GAIN_MED, GAIN_SLOW, then CTRL with track_start), and then hands the clock over to
 // the reference (clk is low then, so no edge is lost or added). The command acts at the first
 // rising clk edge: from that edge the outputs show the presets with inj_en = 1, and div_rst (high
-// from reset) falls there; the analog releases the divider at the next edge. d_cosim passes output
-// changes on at the logic's next input event, which the reset edges and the first clk edge give.
+// from reset) falls there; the analog releases the divider at the next edge. d_cosim passes an
+// output change on at an input event (the reset edges and the clock give them), after its delay
+// (200 ps in the loop deck).
 // The wrapper only drives the register port and selects the clock during those pulses; the
 // product is onilck_ctrl unchanged.
 
@@ -94,7 +95,7 @@ module loop_logic (
   // as the deck's preset voltages do: onilck_ctrl itself takes them at that edge (track_start).
   // d_cosim hands over only outputs that change, and only at an input event, and its bridges start
   // from all-zero codes: so the outputs read zero until rst_n's first rise (the deck's first input
-  // event, at about 25 ps) and change to the presets there. Shown from time 0 instead, they never
+  // event, at about 12 ps) and change to the presets there. Shown from time 0 instead, they never
   // changed before the first edge, and the analog side saw all-zero codes (an empty bank) until then.
   always @(posedge clk) before_ref <= 1'b0;
   always @(posedge rst_n) shown <= 1'b1;
