@@ -4,11 +4,10 @@ with the project's logic, and (with --loop) the corner's whole transistor loop d
 Under signoff this is a command bench (it reads $SIGNOFF_HEADER, $SIGNOFF_NETLIST and works in
 $SIGNOFF_DIR); by hand, `python3 benches/model.py [--loop] --corner typical` (build/run/CORNER/). It
 
-1. measures the Params at the corner from short block runs (onilck/params.py: nothing cached, no
-   figure of another run read), and the noise sources (onilck/noise.py) at the pull point's codes;
-   the tank's phase walk a reference cycle comes from their white part; the Params and the record
-   of what was measured go to model_params.json in the run folder (for the record; nothing reads
-   it back);
+1. measures the Params at the corner from short block runs (onilck/params.py: no figure of another
+   design's run read), and the noise sources (onilck/noise.py) at the pull point's codes; the
+   tank's phase walk a reference cycle comes from their white part; the Params and the record of
+   what was measured go to model_params.json in the run folder (for the record);
 2. runs the project's logic (onilck_ctrl in Icarus through cocotb) closed around the model
    (onilck/closedloop.py): cold start (coldstart_us; the codes and the injection phase offset it
    reaches), reference loss and relock at 16 returning phases (relock_cycles, the worst), and a
@@ -22,6 +21,10 @@ $SIGNOFF_DIR); by hand, `python3 benches/model.py [--loop] --corner typical` (bu
 Every model figure is an estimate from the model, whose parameters come from schematic
 simulations. Only `name = value` lines go to stdout; any failed simulation or measurement exits
 non-zero.
+
+Steps 1 to 3 are the same work for the model bench and the loop bench at a corner: onilck/shared.py
+does them once for both (the first bench to arrive computes, under a lock, and the other reads the
+result), keyed by a hash of the corner's header and netlist and of every source they run.
 """
 
 from __future__ import annotations
@@ -37,9 +40,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from onilck import model as m  # noqa: E402
-from onilck import closedloop, loopdeck, looprun, noise  # noqa: E402
+from onilck import closedloop, loopdeck, looprun, noise, shared  # noqa: E402
 from onilck import params as measure_params  # noqa: E402
-from onilck.ngspice import Run, SimulationFailed  # noqa: E402
+from onilck.ngspice import ROOT, Run, SimulationFailed  # noqa: E402
 
 RELOCK_PHASES_S = [k * m.T_REF / 16 + k * m.T0 / 16 for k in range(16)]   # every divider slot and
                                                                       # 16 fine phases over a tank period
@@ -92,6 +95,34 @@ def jitter_figures(params: m.Params, src: dict, beta: float) -> tuple[dict[str, 
     return {"jitter_ps": j["total_s"] * 1e12}, found
 
 
+def model_part(run: Run) -> dict:
+    """Steps 1 to 3 at the run's corner: {"params", "record", "figures", "folder"} (JSON-able)."""
+    params, record = measure_params.measure(run, log=lambda s: print(s, file=sys.stderr))
+    # the noise sources at the pull curve's point (the codes the calibration lands near)
+    point = record["pull_point"]
+    src = noise.sources(run, point["bank"], point["dac"])
+    params = dataclasses.replace(params, walk_s=walk_from(src["figures"]["white_a2_per_hz"],
+                                                           src["figures"]["q_max_c"]))
+    record["noise"] = {k: v for k, v in src["figures"].items() if np.isscalar(v)}
+    record["walk_s"] = params.walk_s
+    record.get("placeholders", {}).pop("walk_s", None)
+    run.folder.mkdir(parents=True, exist_ok=True)
+    (run.folder / "model_params.json").write_text(     # the Params, before the closed loop
+        json.dumps({"params": params.to_dict(), "record": record}, indent=1, default=float))
+    # the logic around the model: cold start, relock, drift step
+    figures, record["closed_loop"] = closed_loop_figures(params, run.folder / "closedloop")
+    cl_found = record["closed_loop"]
+    e_lock = float(cl_found["offset_mean_ps"]) * 1e-12
+    beta = params.pull.slope(e_lock)
+    response = m.step_response(params, cl_found["bank"], cl_found["code"])
+    figures["track_bw_mhz"] = m.bandwidth_from_step(response) / 1e6
+    j_figures, record["jitter"] = jitter_figures(params, src, beta)
+    figures |= j_figures
+    record["lock"] = {"beta": beta, "e_lock_s": e_lock}
+    return {"params": params.to_dict(), "record": record, "figures": figures,
+            "folder": str(run.folder.relative_to(ROOT)) if ROOT in run.folder.parents else run.folder.name}
+
+
 def main() -> int:
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--corner", default="typical", help="by hand: the corner file's name")
@@ -101,35 +132,20 @@ def main() -> int:
     run = Run.from_env(args.corner)
     figures: dict[str, float] = {}
     try:
-        params, record = measure_params.measure(run, log=lambda s: print(s, file=sys.stderr))
-        # the noise sources at the pull curve's point (the bank and DAC code nearest 2 GHz)
-        point = record["pull_point"]
-        src = noise.sources(run, point["bank"], point["dac"])
-        params = dataclasses.replace(params, walk_s=walk_from(src["figures"]["white_a2_per_hz"],
-                                                               src["figures"]["q_max_c"]))
-        record["noise"] = {k: v for k, v in src["figures"].items() if np.isscalar(v)}
-        record["walk_s"] = params.walk_s
-        record.get("placeholders", {}).pop("walk_s", None)
-        run.folder.mkdir(parents=True, exist_ok=True)
-        (run.folder / "model_params.json").write_text(     # the Params, before the closed loop
-            json.dumps({"params": params.to_dict(), "record": record}, indent=1, default=float))
-        # the logic around the model: cold start, relock, drift step
-        cl_figures, cl_found = closed_loop_figures(params, run.folder / "closedloop")
-        record["closed_loop"] = cl_found
-        e_lock = float(cl_found["offset_mean_ps"]) * 1e-12
-        beta = params.pull.slope(e_lock)
-        response = m.step_response(params, cl_found["bank"], cl_found["code"])
-        figures["track_bw_mhz"] = m.bandwidth_from_step(response) / 1e6
-        j_figures, record["jitter"] = jitter_figures(params, src, beta)
-        figures |= j_figures | cl_figures
-        record["lock"] = {"beta": beta, "e_lock_s": e_lock}
+        # the model bench's part, computed once for the model and loop benches at this corner
+        result, here = shared.once("model", run, lambda: model_part(run))
+        params = m.Params.from_dict(result["params"])
+        record, figures, cl_found = result["record"], result["figures"], result["record"]["closed_loop"]
+        if not here:
+            print(f"model bench: its result at this corner read from {result['folder']} (computed there, "
+                  "same key)", file=sys.stderr)
         run.folder.mkdir(parents=True, exist_ok=True)
         (run.folder / "model_params.json").write_text(
-            json.dumps({"params": params.to_dict(), "record": record, "figures": figures}, indent=1,
+            json.dumps({"params": result["params"], "record": record, "figures": figures}, indent=1,
                        default=float))
         print(f"model bench: calibrated to bank {cl_found['bank']}, DAC {cl_found['code']:.3f}, trim "
-              f"{cl_found['ztrim']}, injection phase offset {e_lock * 1e12:+.2f} ps, beta {beta:.3f}; "
-              f"walk {params.walk_s * 1e15:.1f} fs a cycle", file=sys.stderr)
+              f"{cl_found['ztrim']}, injection phase offset {record['lock']['e_lock_s'] * 1e12:+.2f} ps, "
+              f"beta {record['lock']['beta']:.3f}; walk {params.walk_s * 1e15:.1f} fs a cycle", file=sys.stderr)
         if args.loop:
             codes = loopdeck.Codes(int(cl_found["bank"]), int(cl_found["dac"]), int(cl_found["ztrim"]))
             out = looprun.run(run, params, record["d_pc_s"] + loopdeck.SOURCE_TO_PORT_S, codes,

@@ -2,10 +2,12 @@
 * d comes from div8's output stage, clk from pulse_gen's refd output stage, both kit inverters fed by
 * PWL sources with 60 ps edges. Each trial is one transient (with a reset) with the d edge moved; the
 * flip point of bb is bisected until the bracket of the d-to-clk time difference, measured at the
-* ports' vdd/2 crossings, is under 0.25 ps. Prints offset_ps, the magnitude of the bracket's centre
+* ports' vdd/2 crossings, is under 0.25 ps. Each transient runs 0.9 ns at 1 ps steps, clk rising at
+* 0.3 ns: at 0.5 ps steps the nominal devices at typical flipped within 0.01 ps of it (0.177 against
+* 0.183 ps), and with clk at 0.6 ns in a 1.2 ns run at the same 0.183 ps (by hand, 2026-12-19). Prints offset_ps, the magnitude of the bracket's centre
 * (and offset_signed_ps, positive when bb flips with d early). signoff supplies models, seed and cell.
 .param tdl=0
-.param tclk=0.6n
+.param tclk=0.3n
 .option method=trap
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -42,7 +44,7 @@ while n < 24
   let mid = (lo + hi) / 2
   alterparam tdl = $&mid
   reset
-  tran 0.5p 1.2n 0 1p
+  tran 1p 0.9n 0 1p
   let vh = v(vdd)[0] / 2
   meas tran tdx when v(dd)=$&vh rise=1
   meas tran tcx when v(cc)=$&vh rise=1

@@ -15,20 +15,21 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from onilck.ngspice import Run  # noqa: E402
+from onilck.ngspice import Run, processes  # noqa: E402
 from onilck.tank import sweep, tuning_figures  # noqa: E402
 
 
 def main() -> int:
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corner", default=None, help="corner file by hand (typical, slow, fast)")
-    parser.add_argument("--processes", type=int, default=2)
+    parser.add_argument("--processes", type=int, default=None,
+                        help="ngspice runs at once (default: 2 by hand, 1 under signoff)")
     args = parser.parse_args()
     try:
         run = Run.from_env(args.corner)
         run = dataclasses.replace(run, folder=run.folder / "tuning")
         points = [(bank, dac) for bank in range(64) for dac in (0, 127)]
-        figures = tuning_figures(sweep(run, points, processes=args.processes))
+        figures = tuning_figures(sweep(run, points, processes=args.processes or processes(2)))
     except Exception as error:  # any failed simulation or measurement fails the bench
         print(f"tuning: {error}", file=sys.stderr)
         return 1

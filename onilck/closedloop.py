@@ -288,6 +288,7 @@ class Loop:
         self.reg_ops = []          # (cycle, 'w'|'r', addr, data, callback)
         self.reads = {}
         self.bb = 0
+        self._handles = {name: getattr(dut, name) for name in OUTPUTS}
 
     def _advance_ps(self) -> float:
         return (self.osc.theta - self.osc.k_div * m.T0) * 1e12
@@ -305,11 +306,9 @@ class Loop:
         self.t = 2000
         await Timer(1000, "ps")
 
-    def check_unknowns(self):
-        for name in OUTPUTS:
-            v = getattr(self.dut, name).value
-            if not v.is_resolvable:
-                self.unknowns += 1
+    def outputs(self) -> dict:
+        """{name: value} of every output, None where any bit is X or Z."""
+        return {name: _int(self._handles[name]) for name in OUTPUTS}
 
     async def cycle(self, phase_s: float | None = None):
         """One reference cycle from edge n (at self.t) to edge n + 1. phase_s: the reference
@@ -321,14 +320,13 @@ class Loop:
         if self.ref_on:
             d.clk.value = 1
         await Timer(1, "ps")
+        out = self.outputs()              # every output once, 1 ps after the edge
         if self.released:
-            self.check_unknowns()
-        bank = _int(d.bank) or 0
-        dac = _int(d.dac) or 0
-        ztrim = _int(d.ztrim)
-        ztrim = m.ZMID if ztrim is None else ztrim
-        div_rst = _int(d.div_rst)
-        div_rst = 1 if div_rst is None else div_rst
+            self.unknowns += sum(v is None for v in out.values())
+        bank = out["bank"] or 0
+        dac = out["dac"] or 0
+        ztrim = m.ZMID if out["ztrim"] is None else out["ztrim"]
+        div_rst = 1 if out["div_rst"] is None else out["div_rst"]
         if phase_s is not None:
             self.osc.shift_reference(phase_s)
         if self.ref_on and self.align_next:
@@ -339,7 +337,7 @@ class Loop:
             self.align_next = True          # the analog releases the divider at the next edge
         self.div_rst_prev = div_rst if self.ref_on else self.div_rst_prev
         for op in [o for o in self.reg_ops if o[0] == self.n and o[1] == "r"]:
-            self.reads[op[2]] = _int(d.reg_rdata)
+            self.reads[op[2]] = out["reg_rdata"]
         if self.ref_on:
             self.bb = self.osc.bb(ztrim)
         e_before = self.osc.e
@@ -352,7 +350,7 @@ class Loop:
             state, code = -1, float("nan")
         self.trace.append({"n": self.n, "state": state, "bank": bank, "dac": dac, "code": code,
                            "ztrim": ztrim, "inj": int(bool(inj)) if self.ref_on else 0,
-                           "bb": self.bb, "locked": _int(d.locked) or 0, "ref": int(self.ref_on),
+                           "bb": self.bb, "locked": out["locked"] or 0, "ref": int(self.ref_on),
                            "e_ps": e_before * 1e12, "advance_ps": advance})
         # events of this cycle: bb, clk low, register port set-up for the next edge, div edges
         events = []

@@ -2,7 +2,7 @@
 transistor loop deck with a phase step, its figures, and the model on the same step.
 
 1. The frequency law's scale is calibrated once more at the calibrated codes by one transient of the
-   tank (onilck.tank's deck, at the loop deck's 2.5 ps steps: trap's frequency error depends on the
+   tank (onilck.tank's deck, at the loop deck's 5 ps steps: trap's frequency error depends on the
    step; 150 ns, so that vtune settles under the tank's swing), and the DAC's fractional code is set
    where the model's drift tracking settles: the injection phase offset at the detector's zero z,
    i.e. a drift d = P(z) a reference cycle. vtune starts at the DAC's DC output for that code,

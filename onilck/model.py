@@ -187,11 +187,17 @@ class PullCurve:
         return _bisect(lambda x: self(x) >= d, lo, hi, 80)
 
     def to_dict(self) -> dict:
-        return {"e_s": self.e.tolist(), "p_s": self.p.tolist(), "period_s": self.period}
+        d = {"e_s": self.e.tolist(), "p_s": self.p.tolist(), "period_s": self.period}
+        if hasattr(self, "arrival0_s"):      # the zero-pull arrival of a measured scan
+            d["arrival0_s"] = float(self.arrival0_s)
+        return d
 
     @classmethod
     def from_dict(cls, d: dict) -> "PullCurve":
-        return cls(d["e_s"], d["p_s"], d.get("period_s", T0))
+        curve = cls(d["e_s"], d["p_s"], d.get("period_s", T0))
+        if "arrival0_s" in d:
+            curve.arrival0_s = float(d["arrival0_s"])
+        return curve
 
 
 def wrap_array(x, period: float) -> np.ndarray:

@@ -2,7 +2,9 @@
 
 Every number comes from a short simulation made here, at the run's corner, of the cells as the run
 reads them (by hand circuits/*.sp and benches/corners/CORNER.spice; under signoff $SIGNOFF_NETLIST
-and $SIGNOFF_HEADER). Nothing is cached and nothing is copied from another run. The decks:
+and $SIGNOFF_HEADER). Nothing is cached here and nothing is copied from another run (benches/model.py
+shares one whole measurement between its two benches at a corner, keyed by the netlist and the
+sources: onilck/shared.py). The decks:
 
 - caps (one deck, AC with alter): the tank without its coil (osc_core, bank_inj with inj held low,
   buf_cml2cmos into 0.5 pF and div2_tspc) driven differentially by two sources at vdd, with each bank
@@ -62,6 +64,7 @@ import numpy as np
 from . import meas, raw
 from . import model as m
 from .ngspice import ROOT, Run, SimulationFailed
+from .ngspice import processes as ngspice_processes
 
 # ---- what is measured, and how finely ------------------------------------------------------------
 DAC_TABLE = tuple(range(0, 128, 4)) + (127,)   # DAC codes of the varactor's table
@@ -797,7 +800,7 @@ def choose_point(law: m.CapLaw, f_target: float = m.F0, dac_range=(16, 112)) -> 
     return bank, dac
 
 
-def measure(run: Run, processes: int = 2, log=None) -> tuple[m.Params, dict]:
+def measure(run: Run, processes: int | None = None, log=None) -> tuple[m.Params, dict]:
     """The model's Params at the run's corner, and a record of everything measured (for the JSON).
     Raises SimulationFailed (or MeasurementFailed) if any deck or reduction fails."""
     say = log or (lambda *a: None)
@@ -812,39 +815,40 @@ def measure(run: Run, processes: int = 2, log=None) -> tuple[m.Params, dict]:
 
     def caps():
         sub = _sub(run, "caps")
-        text = sub.simulate("caps", caps_body(run), levels=[], cells=CAPS_CELLS)
+        text = sub.simulate("caps", caps_body(run), levels=[], cells=CAPS_CELLS, reuse=True)
         return reduce_caps(caps_states(), raw.read_all(sub.folder / "caps.raw"), text,
                            _read(sub.folder / "tau.raw", ["v(vt4)"]))
 
     def pd():
         sub = _sub(run, "pd")
-        return bisection(sub.simulate("pd", pd_body(), cells=["bbpd"], levels=[]))
+        return bisection(sub.simulate("pd", pd_body(), cells=["bbpd"], levels=[], reuse=True))
 
     def freq(point):
         sub = _sub(run, f"freq_b{point[0]}_d{point[1]}")
-        sub.simulate("freq", freq_body(run, *point), levels=["osc"], cells=TANK_CELLS)
+        sub.simulate("freq", freq_body(run, *point), levels=["osc"], cells=TANK_CELLS, reuse=True)
         return reduce_freq(sub.folder / "freq.raw")
 
     def pulsed(name, point, deck, period_est, tstop):
         sub = _sub(run, name)
-        sub.simulate("pull", pulsed_body(run, *point, deck, period_est, tstop), levels=["osc"], cells=LOOP_CELLS)
+        sub.simulate("pull", pulsed_body(run, *point, deck, period_est, tstop), levels=["osc"], cells=LOOP_CELLS,
+                     reuse=True)
         return sub.folder / "pull.raw"
 
     def free_run(point, tstop):
         sub = _sub(run, "free")
-        sub.simulate("pull", free_body(run, *point, tstop), levels=["osc"], cells=TANK_CELLS)
+        sub.simulate("pull", free_body(run, *point, tstop), levels=["osc"], cells=TANK_CELLS, reuse=True)
         return reduce_free(sub.folder / "pull.raw", run.vdd)
 
     def divider(point):
         sub = _sub(run, "div")
-        sub.simulate("div", div_body(run, *point), levels=["osc"], cells=LOOP_CELLS)
+        sub.simulate("div", div_body(run, *point), levels=["osc"], cells=LOOP_CELLS, reuse=True)
         return reduce_div(sub.folder / "div.raw", run.vdd)
 
     has_trim = all(f"z{k}" in subckt_ports(_netlist_text(run, "pulse_gen"), "pulse_gen") for k in range(5))
 
     def trim():
         sub = _sub(run, "trim")
-        sub.simulate("trim", trim_body(run), levels=[], cells=["pulse_gen", "bbpd"])
+        sub.simulate("trim", trim_body(run), levels=[], cells=["pulse_gen", "bbpd"], reuse=True)
         return reduce_trim(sub.folder / "trim.raw", run.vdd, has_trim)
 
     # a stale raw file must never be read as this run's
@@ -852,7 +856,7 @@ def measure(run: Run, processes: int = 2, log=None) -> tuple[m.Params, dict]:
                  "trim/trim.raw", "div/div.raw"):
         (run.folder / name).unlink(missing_ok=True)
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=processes) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=processes or ngspice_processes()) as pool:
         f_pd = pool.submit(timed, "pd", pd)
         caps_out = timed("caps", caps)
         law0 = caps_out["law"]

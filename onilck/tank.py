@@ -95,17 +95,54 @@ def free_running_ghz(run: Run, bank: int, dac: int, tstop_ns: float = TSTOP_NS) 
     return point(run, bank, dac, tstop_ns)["fghz"]
 
 
+def tstop_for(f_low_ghz: float | None) -> float:
+    """The transient's length (ns) that holds SETTLE + CYCLES + 1 rising crossings, with 0.4 ns to
+    spare, for a tank no slower than f_low_ghz; TSTOP_NS (the lowest frequency, 1.6 GHz) if None."""
+    if f_low_ghz is None:
+        return TSTOP_NS
+    if not f_low_ghz > 0:
+        raise ValueError(f"a frequency bound of {f_low_ghz!r} GHz")
+    return min(TSTOP_NS, (SETTLE + CYCLES + 1) / f_low_ghz + 0.4)
+
+
 def sweep(run: Run, points, processes: int = 3, tstop_ns: float = TSTOP_NS) -> dict[tuple[int, int], float]:
-    """{(bank, dac): f in GHz} over points, processes ngspice runs at once, each in its own folder
-    run.folder / f'b{bank}_d{dac}'. Raises SimulationFailed if any run fails."""
+    """{(bank, dac): f in GHz} over points, each in its own folder run.folder / f'b{bank}_d{dac}'.
+    Raises SimulationFailed if any run fails.
+
+    The points of one DAC code run in falling bank code order, one after another, and the DAC codes
+    side by side (at most `processes` runs at once): a higher bank code adds capacitance, so the
+    frequency just measured at bank code b + 1, less 1 %, bounds the one at b from below, and the
+    transient at b is cut to the length that bound needs (tstop_for); the frequency window (crossings
+    SETTLE to SETTLE + CYCLES) is the same as in a run of tstop_ns. A run that then holds too few
+    crossings (a bank that is not monotone) is run again at tstop_ns."""
     points = list(dict.fromkeys((int(b), int(d)) for b, d in points))
+    chains: dict[int, list[int]] = {}
+    for b, d in points:
+        chains.setdefault(d, []).append(b)
 
-    def one(p):
-        sub = dataclasses.replace(run, folder=run.folder / f"b{p[0]}_d{p[1]}")
-        return p, free_running_ghz(sub, p[0], p[1], tstop_ns)
+    def one(bank, dac, tstop):
+        sub = dataclasses.replace(run, folder=run.folder / f"b{bank}_d{dac}")
+        return free_running_ghz(sub, bank, dac, tstop)
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=processes) as pool:
-        return dict(pool.map(one, points))
+    def chain(dac):
+        found, bound = {}, None
+        for bank in sorted(chains[dac], reverse=True):
+            tstop = min(tstop_ns, tstop_for(bound))
+            try:
+                f = one(bank, dac, tstop)
+            except SimulationFailed:
+                if tstop >= tstop_ns:
+                    raise
+                f = one(bank, dac, tstop_ns)
+            found[(bank, dac)] = f
+            bound = 0.99 * f
+        return found
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, processes)) as pool:
+        out = {}
+        for part in pool.map(chain, sorted(chains)):
+            out |= part
+    return {p: out[p] for p in points}
 
 
 def tuning_figures(freqs: dict[tuple[int, int], float], banks: int = 64, dac_low: int = 0,

@@ -1,5 +1,6 @@
 """Known answers of the pulled oscillator's model (onilck/model.py)."""
 
+import json
 import math
 
 import numpy as np
@@ -138,3 +139,18 @@ def test_garbled_and_missing_parameters_fail():
         m.jitter(0.3, [1, 2, 3], [0, 0, 0], [0, 0, 0], [0, 0, 0])   # grid does not cover the band
     with pytest.raises(ValueError):
         m.bandwidth_hz(0.9)
+
+
+def test_measured_curve_keeps_its_zero_pull_arrival_through_a_dict():
+    # a scan's zero-pull arrival (the loop deck places its pulses from it) survives to_dict/from_dict,
+    # and the whole Params come back equal
+    a = np.linspace(0, m.T0, 16, endpoint=False)
+    curve = m.PullCurve.from_scan(a, 20e-12 * np.sin(2 * np.pi * (a - 300e-12) / m.T0), m.T0)
+    assert curve.arrival0_s == pytest.approx(300e-12, abs=15e-12)
+    p = params(curve)
+    back = m.Params.from_dict(json.loads(json.dumps(p.to_dict())))
+    assert back.pull.arrival0_s == curve.arrival0_s
+    assert back.to_dict() == p.to_dict()
+    plain = p.to_dict()["pull"]
+    del plain["arrival0_s"]                        # a curve given by its samples has none
+    assert not hasattr(m.PullCurve.from_dict(plain), "arrival0_s")

@@ -332,3 +332,4 @@ def test_large_signal_varactor_reproduces_transient_frequencies():
         P.large_signal_varactor(law, 32, {0: freqs[0], 40: freqs[40]})
     with pytest.raises(P.MeasurementFailed):      # a frequency the fixed capacitance alone cannot reach
         P.large_signal_varactor(law, 32, {0: freqs[0], 40: freqs[40], 80: 3.5e9})
+

@@ -46,12 +46,23 @@ divider reset request) and `div_rstb` (the request retimed to the reference, act
 - A block bench, `benches/blocks/NAME.sp`, `.include`s `benches/corners/typical.spice` and the cells it
   needs by path from the root, drives its block through a real source impedance (a kit resistor or the
   previous stage's transistors) with real edges, loads it with its next stage, and prints its figures
-  as `name = value` lines. `set num_threads=1`, trap, at most 2.5 ps steps at 2 GHz (200 a cycle).
+  as `name = value` lines. `set num_threads=1`, trap, at most 2.5 ps steps at 2 GHz (200 a cycle) in a block bench; the
+  model's pull runs and the loop deck run at 5 ps (100 a cycle), the same step in both, so that trap's
+  phase error is alike in the model's parameters and in the loop compared with it.
 - A command bench (run by signoff) writes its own decks into `$SIGNOFF_DIR`, `.include`s
   `$SIGNOFF_HEADER` (models, temperature, vdd) and `$SIGNOFF_NETLIST` (the cells) in place of the corner
   file and the cell files, prints only its figures on stdout as `name = value`, sends ngspice's output
   to files, and exits non-zero when any simulation fails. The same script runs by hand with
   `--corner typical`, when it writes `build/run/...` and includes the corner file and the cells itself.
+- Work done once for several benches (build/shared/, never committed): the model's parameters and the
+  logic around the model at a corner serve both the model bench and the loop bench (onilck/shared.py,
+  keyed by the corner's header and netlist and every source the work runs); and a self-contained
+  block deck of the model bench (its parameters' and noise decks: `reuse=True` in
+  onilck/ngspice.py) is simulated once for every run with the same content: its name and body, the
+  corner's header without comments, the cells it holds (under signoff the subset of the netlist
+  with those cells, which the deck then includes), the levels and ngspice's start-up file. So a
+  fault planted in one cell reruns only the decks that hold that cell. The first run takes a lock
+  and simulates; the others wait and copy its log and the files its `write` lines name.
 
 ## Scripts and measurements
 - Python 3.11, numpy only (matplotlib for plots), under `onilck/`. Measurements live in

@@ -3,14 +3,17 @@
 The loop bench is the model bench's script continued (signoff's bench `loop`, a command bench with
 every leaf block in cell). At one corner it
 
-1. measures the model's parameters at the corner (onilck/params.py) and the noise sources
-   (onilck/noise.py), exactly as the model bench does (benches share no results);
+1. takes the model's parameters at the corner (onilck/params.py), the noise sources
+   (onilck/noise.py) and the logic's calibration around the model (step 2) from the model bench's
+   own work at the same corner: onilck/shared.py lets whichever of the two benches comes first do it,
+   under a lock, and the other read its result, keyed by a hash of the corner's header and netlist
+   and of every source the work runs (a changed cell or a planted fault is a new key);
 2. runs the logic around the model from cold start (onilck/closedloop.py: onilck_ctrl in Icarus
    through cocotb): bank search, pull-in, divider alignment, the detector-zero calibration and drift
    tracking; the codes it reaches (bank, DAC with its fraction, refd's trim) are the transistor
    run's presets;
 3. calibrates the law's scale once more at those codes with one transient of the tank
-   (onilck/tank.py's deck at the loop deck's 2.5 ps steps, 150 ns: 200 cycles settled and 90
+   (onilck/tank.py's deck at the loop deck's 5 ps steps, 150 ns: 200 cycles settled and 90
    measured) and sets the DAC's fraction where drift tracking settles in the model (the detector's
    zero on the pull curve): onilck/looprun.py;
 4. places the reference's first edge so that the first pulse meets the tank 120 ps from that lock
@@ -51,5 +54,6 @@ every leaf block in cell). At one corner it
   vtune over 90 to 150 ns against the DC output there; notes/loop-vtune-preset.md), the divider in
   its reset state, pulse_gen's latches holding the reset and inj_en = 0 (the first edge gives no
   pulse).
-- trap, 2.5 ps steps at most (200 a 2 GHz cycle); about 24 s of one core a reference cycle at
-  typical.
+- trap, 5 ps steps at most (100 a 2 GHz cycle), the step of the model's pull runs; ngspice takes
+  shorter steps at the pulses and the logic's edges. About 22 s of one core a reference cycle at
+  typical on a loaded machine (about 37 s at 2.5 ps).

@@ -45,8 +45,8 @@ is in notes/model-params-cost.md.
 
 The loop benches by hand at each corner on 2026-12-19 (benches/model.py --loop --corner CORNER,
 about 14:42 UTC, the three corners side by side): the model's part of each. The loop bench
-recalibrates the law's scale at the calibrated codes with one transient at 2.5 ps steps; the table's
-law is the model bench's.
+recalibrates the law's scale at the calibrated codes with one transient at the loop deck's step
+(2.5 ps in these runs, 5 ps since); the table's law is the model bench's.
 
 | | typical | slow | fast |
 |---|---|---|---|
@@ -73,8 +73,13 @@ law is the model bench's.
 | beta at the lock point | 0.412 | 0.379 | 0.441 |
 | jitter terms ref / pulse / osc / buf | 229 / 144 / 149 / 226 fs | 218 / 173 / 158 / 123 fs | 239 / 144 / 131 / 392 fs |
 
-The model bench's figures from these runs (jitter_ps, track_bw_mhz, drift_bw_khz, coldstart_us,
-relock_cycles) are in the README's results table with their runs.
+With the pd deck at 1 ps steps (since the runs above: notes/ci-budget.md), the detector's offset at
+fast reads +1.62 ps (z0_s -11.8 ps) and the fast corner's calibration reaches bank 40, DAC 104.54,
+trim 12, with the injection phase offset after tracking at -1.29 ps (beta 0.441); typical and slow
+give the same calibration and figures as above (the loop benches by hand of 2026-12-19, 19:08 UTC).
+
+The model bench's figures (jitter_ps, track_bw_mhz, drift_bw_khz, coldstart_us, relock_cycles) are
+in the README's results table with their runs.
 
 ## Temperature
 

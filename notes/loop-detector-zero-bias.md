@@ -28,3 +28,40 @@
   phase kept in time rather than in proportion), and the tracking bandwidth then rises with the
   slope (0.456 against 0.419 at typical): the fast corner's 11.9 MHz against the 12 MHz bound
   would need the injection's charge looked at again.
+
+## The pull scan at the landing codes: the injection's strength there, and why it is not in the product yet
+
+- Tried (model bench by hand at each corner, 2026-12-19, about 18:20 UTC, the schematic with the 144u
+  tail): the pull point chosen as the codes the calibration lands near (of the banks that reach
+  2 GHz, the one whose DAC code for it lies nearest SEARCH_DAC), in place of the bank nearest 2 GHz at
+  DAC 64. Pull points and what the scan gave: typical bank 35, DAC 92 (free period 500.74 ps, a0
+  291.32 ps, slope at the zero 0.457); slow 30, 89 (499.52 ps, 294.55 ps, 0.408); fast 41, 96
+  (503.74 ps, 289.66 ps, 0.519). The model bench from those: track_bw 12.5 / 10.7 / 15.3 MHz
+  (typical / slow / fast), relock 14 / 18 / 14 cycles, cold start 13.8 / 14.9 / 10.9 us. At the codes
+  the loop runs at, the injection is stronger than at the middle of the DAC (0.457 against 0.412 at
+  typical), and the tracking bandwidth is over 12 MHz at typical and fast.
+- The loop runs of that trial stopped after their check transient: the model bench's result, passed
+  to the loop bench through JSON, had lost the pull curve's zero-pull arrival (an attribute that
+  PullCurve.to_dict did not write). Fixed before it landed: to_dict and from_dict carry it, with a
+  test of the round trip.
+- The tail swept at the landing codes (the scan alone, slope at the zero; fast unless named): XJt
+  144u 0.519, 120u 0.494, 104u 0.479, 88u 0.451 (slow 0.328, typical 0.387), 76u 0.427, 72u 0.415;
+  XJp and XJn 150u (tail 144u) 0.502. The slope falls far slower than the tail's width. The model
+  bench with a 76u tail: track_bw 9.04 / 7.15 / 8.30 MHz, but relock 26 / 30 / 22 cycles, over the 24
+  allowed at typical and slow.
+- Why no tail width serves: relock within 24 cycles needs a slope near 0.36 or more at slow (18
+  cycles at 0.408, 30 at 0.299), and a tracking bandwidth under 12 MHz needs about 0.43 or less at
+  fast; the injection's strength spreads 1.27 times from slow to fast at 144u (1.38 at 88u). The
+  tail is a switch with its gate at vdd: its peak current follows the corner (the charge a pulse
+  moves is 1.87 pC at slow and 2.96 pC at fast at 144u), although the RC-set pulse is about 1.5
+  times wider at slow (107 against 72 ps). A tail whose current a reference sets (the switch as a
+  cascode over a device mirrored from bias_beta's vbn, whose unit current moves -8 to +25 % over 0
+  to 100 C) would narrow the spread; it changes bank_inj's ports and comes with the drawn cell.
+- Until then the model bench keeps its pull scan at the middle of the DAC, where the product's
+  figures were measured, and this note and the README say plainly that at the landing codes the
+  tracking bandwidth read over 12 MHz at typical and fast.
+- Seen on the way: the model's slope at a lock point is the chord between the scan's two samples
+  around it. With the 76u tail at fast a sample fell 0.8 ps from the zero, and the lock point at
+  +2.1 ps read 0.338 (the chord to the next sample, 26 ps on) against 0.427 on the other side of the
+  zero, so track_bw read 8.3 MHz. A smooth interpolant of the pull curve would make that figure
+  depend less on where the samples fall.

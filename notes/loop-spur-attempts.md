@@ -58,7 +58,9 @@ After the three attempts, the loop bench of this revision (runs by hand at each 
 loop's spacing) gives -33.8 dBc typical, -36.4 slow, -33.6 fast, with the pulses -4.5, -2.1 and
 -5.8 ps from the model's zero-pull point (a sawtooth of 1.9, 0.8 and 2.6 ps a cycle by the pull
 slope). The row stays pending with those figures; attempt 1's run (-35.3 / -37.0 / -33.9 dBc) is
-the best the product's design has given.
+the best the product's design has given. With the loop deck at 5 ps steps (the step of the
+model's pull runs, taken for the CI budget: notes/ci-budget.md; runs by hand at each corner,
+2026-12-19, 19:08 UTC) the same design reads -33.6 / -36.5 / -33.0 dBc.
 
 Why the current injection of this design cannot reach -40 dBc: an injected charge at its stable
 lock point adds energy to the tank (its current is in phase with the node's voltage there), so each

@@ -1,0 +1,36 @@
+# CI over its budget: 291 core-minutes, and what was cut
+
+- Seen: `.ci/run` on a fresh clone of 162b37a took 67 minutes on 8 cores and 291 core-minutes (user
+  plus sys), over the project's 200.
+- Where it went (core-minutes, from runs by hand on a loaded machine on 2026-12-19, which add up to
+  the 291 measured): the tuning bench 48 (128 transients a corner, about 7.5 s each); the model
+  bench 39 (13 a corner: the parameters' decks 9.5, the noise decks 2, the logic around the model
+  0.7); the loop bench 3 x 37: its own second copy of the model bench's work (13) and the loop deck at
+  2.5 ps (about 20, 37 s of one core a reference cycle) with its check transient (2.3); the logic
+  bench 12; the pd deck 18.5 (30 samples of a bisection, 11 transients each at 0.5 ps); the tests 2;
+  and the faults 60: the pulse-width fault's model bench at three corners 39, the bbpd fault's pd
+  deck 18.5, the logic fault 3.
+- Cuts:
+  1. The model bench's work at a corner is done once for both benches (onilck/shared.py): -39.
+  2. A self-contained block deck is simulated once for every run with the same content
+     (onilck/ngspice.py, reuse): in a fault's copy only the decks that hold the changed cell run
+     again (about 7 of the 13 minutes a corner for a fault in pulse_gen): -18.
+  3. The pd deck's transients at 1 ps steps (tstep 0.5 ps had halved ngspice's steps below the
+     1 ps maximum) and 0.9 ns long with clk at 0.3 ns: the nominal flip point moved from 0.177 to
+     0.183 ps, and not at all with the shorter run: -10 and -10 in its fault.
+  4. The tuning bench cuts each transient to what the frequency of the next bank code bounds
+     (onilck/tank.sweep): the same figures to every printed digit at typical (1.69831, 2.63899,
+     282.959 %, 3.82959), 10.6 core-minutes a corner on an idle machine: about -9.
+  5. The loop deck at 5 ps steps, the step of the model's pull runs: about 17 instead of 24 core-minutes
+     a corner: -21. Its figures moved (loop benches by hand, 2026-12-19; typical, slow, fast at 2.5 ps
+     then 5 ps): wander 0.87 / 1.29 / 1.79 then 1.36 / 1.23 / 1.11 ps; spur -33.8 / -36.4 / -33.6
+     then -33.6 / -36.5 / -33.0 dBc; agreement 2.7 / 2.3 / 7.1 then 4.0 / 1.8 / 9.1 %; injection
+     phase offset -4.5 / -2.1 / -5.8 then -5.5 / -2.1 / -7.8 ps (the fast corner's model calibration
+     also moved, from trim code 11 to 12, with the pd deck's new step). The project's note on
+     ngspice asks for 200 steps a cycle for jitter; the loop's figures are deterministic timing, not
+     random jitter, but the 5 ps figures carry that step's error, about 0.5 ps at typical by the
+     wander.
+  6. Under signoff each bench runs one ngspice at a time (onilck/ngspice.processes), as signoff runs
+     as many benches at once as there are cores.
+- Expected from those figures: about 185 core-minutes. The sign-off run's own figure is in the
+  README.
