@@ -133,7 +133,7 @@ def check_log(text: str, deck: Path, needs: tuple[str, ...] = (), returncode: in
 # although a fault in one cell leaves the decks without that cell as they were.
 # -------------------------------------------------------------------------------------------------
 
-def _no_comments(text: str) -> str:
+def no_comments(text: str) -> str:
     return "\n".join(line for line in text.splitlines() if line.strip() and not line.lstrip().startswith("*"))
 
 
@@ -186,7 +186,7 @@ def reused_run(run: "Run", name: str, body: str, needs, levels, cells, timeout_s
     A failed run stores nothing."""
     folder = run.folder
     header = Path(run.header).read_text(errors="replace")
-    parts = [("name", name.encode()), ("body", body.encode()), ("header", _no_comments(header).encode())]
+    parts = [("name", name.encode()), ("body", body.encode()), ("header", no_comments(header).encode())]
     lines = [f'.include "{run.header}"']
     if run.netlist is not None:
         subset = netlist_subset(Path(run.netlist).read_text(errors="replace"), cells)

@@ -5,9 +5,10 @@ measured from block runs, the noise sources and the logic closed around the mode
 Under signoff they run side by side, each in its own folder. once(key_parts, compute) lets the first
 of them to arrive compute the result, under a lock, and write it to build/shared/NAME-KEY/result.json;
 the other waits for the lock and reads it. The key is a SHA-256 of everything the result depends
-on: the corner's header and netlist as the run reads them (by hand, the cell files), its supply and
-temperature, ngspice's start-up file, and the text of every source the computation runs (the
-project's Python package, the RTL, the co-simulation wrapper, the bench script). A changed cell, a
+on: the corner's header and netlist as the run reads them, without their comments (by hand, the
+cell files), its supply and temperature, ngspice's start-up file, and the text of every source the
+computation runs (the project's Python package, the RTL, the co-simulation wrapper, the bench
+script). A changed cell, a
 planted fault or an edited source gives a new key, so nothing of another design is ever read. A
 result that cannot be read, or a computation that failed in the other bench, is computed again here.
 """
@@ -21,7 +22,7 @@ import os
 from pathlib import Path
 from typing import Callable
 
-from .ngspice import ROOT, Run
+from .ngspice import ROOT, Run, no_comments
 
 SOURCES = ("onilck/*.py", "rtl/*.sv", "benches/cosim/*.sv", "benches/model.py")
 
@@ -35,9 +36,10 @@ def key(run: Run, sources: tuple[str, ...] = SOURCES, root: Path = ROOT) -> str:
         h.update(data)
 
     add("corner", f"{run.corner} {run.vdd!r} {run.temp!r}".encode())
-    add("header", Path(run.header).read_bytes())
+    # comments left out: signoff's netlist names the bench that asked for it in its first line
+    add("header", no_comments(Path(run.header).read_text(errors="replace")).encode())
     if run.netlist is not None:
-        add("netlist", Path(run.netlist).read_bytes())
+        add("netlist", no_comments(Path(run.netlist).read_text(errors="replace")).encode())
     else:
         for path in sorted((root / "circuits").glob("*.sp")):
             add(str(path.relative_to(root)), path.read_bytes())

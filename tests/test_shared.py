@@ -40,10 +40,19 @@ def test_a_changed_cell_source_or_corner_is_a_new_key(tmp_path):
     k3 = shared.key(Run("typical", run.header, None, run.folder, 1.14, 27.0), root=tmp_path,
                     sources=("onilck/*.py",))
     netlist = tmp_path / "netlist.spice"
-    netlist.write_text("* cells\n")
+    netlist.write_text("* The cells of bench model\n.subckt tank a b\n.ends tank\n")
     k4 = shared.key(Run("typical", run.header, netlist, run.folder, 1.14, 27.0), root=tmp_path,
                     sources=("onilck/*.py",))
     assert len({k0, k1, k2, k3, k4}) == 5
+    # signoff's netlist for another bench differs in its first comment line only: the same key
+    netlist.write_text("* The cells of bench loop\n.subckt tank a b\n.ends tank\n")
+    k5 = shared.key(Run("typical", run.header, netlist, run.folder, 1.14, 27.0), root=tmp_path,
+                    sources=("onilck/*.py",))
+    assert k5 == k4
+    netlist.write_text("* The cells of bench loop\n.subckt tank a b c\n.ends tank\n")
+    k6 = shared.key(Run("typical", run.header, netlist, run.folder, 1.14, 27.0), root=tmp_path,
+                    sources=("onilck/*.py",))
+    assert k6 != k4
 
 
 def test_no_sources_fails(tmp_path):

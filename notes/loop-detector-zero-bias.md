@@ -1,5 +1,19 @@
 # The detector's zero in the transistor loop: the pulses land 3.6 to 7.2 ps below the model's point
 
+The attempts, each with its figures (the injection phase offset in the transistor loop against the
+model's zero-pull point, typical / slow / fast; the row asks for +-5 ps):
+1. The zero calibrated by the logic against the counter (pulse skipping), the loop run from the
+   model's calibrated codes (sign-off run of b13faa8): -2.8 / -1.4 / -7.4 ps.
+2. The bank search at DAC 96, the start's phase error and vtune's preset as aimed, the pull scan at
+   the loop's 16-period spacing (loop benches by hand, 2026-12-19, 15:22 UTC): -4.5 / -2.1 / -5.8 ps;
+   with the loop deck at 5 ps steps since (19:08 UTC): -5.5 / -2.1 / -7.8 ps.
+3. The pull curve scanned at the codes the calibration lands near (below): the offsets were not
+   reached, because at those codes the injection is stronger and the tracking bandwidth reads over
+   12 MHz at typical and fast; no tail width meets both that and relock. Not in the product.
+What is left is a tail current that a reference sets, which narrows the injection's spread over
+corners (below), and then the scan at the landing codes.
+
+
 - Seen (loop benches by hand at each corner, 2026-12-19, 15:22 UTC; the code of the revision that
   moved the search to DAC 96): the model's lock point at the codes its calibration reached is
   +1.05 / +1.46 / +1.39 ps from the zero-pull point (typical / slow / fast), and the transistor loop
