@@ -85,12 +85,12 @@ The datasheet (not written yet: signoff/pending, key datasheet) will carry the s
 
 ## Results
 
-Every row of the specification's locked limits, from the sign-off run of commit 162b37a (`.ci/run`
+Every row of the specification's locked limits, from the sign-off run of commit 6fb2507 (`.ci/run`
 on a fresh clone with an empty HOME, which runs `signoff run signoff/onilck.toml`; verdict SIGNOFF
-OPEN: not signed off). The model, loop and logic benches run by hand on the same code at each corner
-(2026-12-19, 14:42 to 15:22 UTC) gave the same figures to every digit. The transistor figures are
-from the schematic (estimated wire loads; nothing is drawn yet); the model's figures are estimates
-from the model, whose parameters the model bench measures from schematic simulations at the corner.
+OPEN: not signed off). The transistor figures are from the schematic (estimated wire loads; nothing
+is drawn yet); the model's figures are estimates from the model, whose parameters the model bench
+measures from schematic simulations at the corner. The loop deck runs at 5 ps steps since 18ac549
+(notes/ci-budget.md); the figures of the earlier 2.5 ps runs are in that note.
 
 | row | limit | typical | slow | fast | from |
 |---|---|---|---|---|---|
@@ -99,16 +99,16 @@ from the model, whose parameters the model bench measures from schematic simulat
 | bank_overlap | overlap_pct ≥ 30 | 283 | 243 | 314 % | schematic, tuning bench |
 | varactor_span | span_steps ≥ 2 | 3.83 | | | schematic, tuning bench |
 | jitter (stretch ≤ 1.0) | ≤ 1.5 ps | 0.383 | 0.342 | 0.499 ps | model estimate |
-| spur | ≤ −40 dBc | −33.8 | −36.4 | −33.6 dBc: unmet | schematic, loop bench |
+| spur | ≤ −40 dBc | −33.6 | −36.5 | −34.0 dBc: unmet | schematic, loop bench |
 | duty | 47 to 53 % | not measured: the specification's buffer bench is not written (the buffer's own bench with a sine source: 49.25 to 50.56 % over 270 mismatch cases, docs/buffer.md) | | | schematic |
 | pd_offset | ≤ 3 ps | 1.31 ps (worst of 30 samples) | | | schematic, pd deck |
-| track_bw | 5 to 12 MHz | 10.8 | 9.66 | 11.9 MHz | model |
-| drift_bw | ≤ 100 kHz | 54.9 | 62.1 | 49.3 kHz | model with onilck_ctrl |
-| cold_start | ≤ 20 µs | 12.7 | 14.1 | 13.7 µs | model with onilck_ctrl |
+| track_bw | 5 to 12 MHz | 10.8 | 9.66 | 11.9 MHz (the pull curve scanned at the middle of the DAC; at the landing codes 12.5 / 10.7 / 15.3 MHz by hand: below) | model |
+| drift_bw | ≤ 100 kHz | 54.9 | 62.1 | 50.4 kHz | model with onilck_ctrl |
+| cold_start | ≤ 20 µs | 12.7 | 14.1 | 13.2 µs | model with onilck_ctrl |
 | relock | ≤ 24 cycles | 15 | 21 | 17 | model with onilck_ctrl |
 | power | ≤ 18 mW (typical) | 10.8 mW | 9.51 | 12.9 (printed) | schematic, loop bench |
-| lock_typical, lock_corners | wander ≤ 3 ps | 0.87 | 1.29 | 1.79 ps: locked | schematic, loop bench |
-| agreement | ≤ 20 % | 2.7 | 2.3 | 7.1 % | model and schematic, loop bench |
+| lock_typical, lock_corners | wander ≤ 3 ps | 1.36 | 1.23 | 1.23 ps: locked | schematic, loop bench |
+| agreement | ≤ 20 % | 4.0 | 1.8 | 7.8 % | model and schematic, loop bench |
 | logic_bench, logic_cases, logic_reset | 0, ≥ 5, 0 | 0 failures, 14 cases, 0 unknown bits | | | RTL (Icarus, cocotb) |
 | slack_setup, slack_hold, route_clean | ≥ 0, ≥ 0, 0 | not built (the logic's OpenROAD flow) | | | OpenROAD flow |
 
@@ -116,20 +116,28 @@ The spur: three attempts are recorded (notes/loop-spur-attempts.md). A PMOS swit
 gave −45 to −49 dBc in a deck of the tank and pulse generator alone, but it pulls the tank to either
 zero crossing, so the tank can lock in either polarity and the divider and detector would need a
 polarity select; it is not in the product. The detector's zero: after the logic's calibration in
-the model, the pulses meet the tank +1.46 / +1.14 / +1.49 ps from the zero-pull point (typical /
-slow / fast; the logic bench's cold starts); in the transistor loop from the codes that
-calibration reached, −4.5 / −2.1 / −5.8 ps (inj_offset_ps of the loop bench): the fast corner is
-outside the ±5 ps asked for (signoff/pending, key detector-zero). The loop runs start 120.8 /
-118.5 / 120.2 ps from the lock point (start_from_lock_ps: the first pulse's offset from the settled
-one) and settle within the run. docs/lock_transient.png is the typical corner's lock transient from
-the loop bench by hand (its raw file through docs/plot_lock.py): the delay from each reference edge
-to clk_out, cycle 0 before the first pulse. The free-running frequency falls 0.735 % of f from 0 to
-100 °C at fixed codes (tools/temperature_drift.py at typical); the logic bench's two ramp cases
-follow that swing each way in 2.56 ms with lock held, and the bank search runs at DAC 96 so that
-the landing leaves the room for it (notes/logic-search-dac-temperature.md). Three faults are planted
-(tests/faults/): pulse_gen's pulse-width resistor at twice its length (caught by track_bw), bbpd's
-offset trim ten times too wide (caught by pd_offset), and the bank search's decision sign swapped
-(caught by the logic bench).
+the model, the pulses meet the tank +1.18 / +1.32 / +2.00 ps from the zero-pull point (typical /
+slow / fast, the model bench's long run); in the transistor loop from the codes that calibration
+reached, −5.5 / −2.1 / −5.0 ps (inj_offset_ps of the loop bench): typical and fast are just
+outside the ±5 ps asked for (signoff/pending, key detector-zero; three attempts in
+notes/loop-detector-zero-bias.md). The model bench scans the pull curve at the middle of the DAC
+(bank 32, DAC 71 at typical), not at the codes the calibration lands on (bank 35, DAC 98): scanned
+there by hand, the injection is stronger (slope 0.457 / 0.408 / 0.519 against 0.412 / 0.379 /
+0.441), and the tracking bandwidth would read 12.5 / 10.7 / 15.3 MHz, over the 12 MHz allowed at
+typical and fast. No width of the injection tail meets both that and relock within 24 cycles (a
+76u tail: 9.0 / 7.1 / 8.3 MHz but relock 26 / 30 / 22 cycles), because the switched tail's current
+follows the corner; a tail current set by a reference is the fix, and it comes with the drawn
+bank_inj. Until then the track_bw row's figure is the middle-DAC one above. The loop runs start
+123.3 / 120.1 / 122.0 ps from the lock point (start_from_lock_ps: the first pulse's offset from
+the settled one) and settle within the run. docs/lock_transient.png is the typical corner's lock
+transient from the loop bench by hand (its raw file through docs/plot_lock.py; 2.5 ps steps, before
+18ac549): the delay from each reference edge to clk_out, cycle 0 before the first pulse. The
+free-running frequency falls 0.735 % of f from 0 to 100 °C at fixed codes
+(tools/temperature_drift.py at typical); the logic bench's two ramp cases follow that swing each way
+in 2.56 ms with lock held, and the bank search runs at DAC 96 so that the landing leaves the room for
+it (notes/logic-search-dac-temperature.md). Three faults are planted (tests/faults/): pulse_gen's
+pulse-width resistor at twice its length (caught by track_bw), bbpd's offset trim ten times too
+wide (caught by pd_offset), and the bank search's decision sign swapped (caught by the logic bench).
 
 Open items, each with its reason, are in signoff/pending; CI prints them.
 
@@ -160,7 +168,10 @@ detector's bisection, the DAC's time constant; about 670 core-seconds a corner) 
 sources (onilck/noise.py: an impulse-sensitivity transient with 24 charge kicks and .noise at 16
 bias points of the cycle, the pulse generator's and the buffer's timing noise; about 100
 core-seconds). The logic around the model is onilck_ctrl itself, in Icarus through cocotb
-(onilck/closedloop.py). docs/model.md and docs/noise.md give the method; docs/phase_noise.png is the
+(onilck/closedloop.py). That work is done once a corner for the model bench and the loop bench
+(onilck/shared.py), and a block deck already simulated with the same content is not simulated
+again (onilck/ngspice.py), so a planted fault's copy reruns only the decks that hold the changed
+cell (docs/conventions.md). docs/model.md and docs/noise.md give the method; docs/phase_noise.png is the
 phase noise by source from one run (its generator is docs/plot_noise.py). Every model figure is an
 estimate.
 
@@ -185,17 +196,17 @@ estimate.
 `make check`. Both do all their set-up on a fresh machine (the venv, the spice start-up file, the
 logic compiled for d_cosim).
 
-CI time: `.ci/run` on a fresh clone of commit 162b37a with an empty HOME took 67 minutes on 8 cores
-and 291 core-minutes (user plus sys of `time .ci/run`: 288.9 + 2.2 min), SIGNOFF OPEN. That is over
-the project's budget of 200 core-minutes (and over the hour on 8 cores): on a 2-core machine it
-would take about two and a half hours. It stands in signoff/pending (key ci-budget). Where it goes:
-the loop bench's three corners (each measures the model's parameters again, about 21 minutes of
-ngspice in that run against 11 by hand, the machine being fully loaded, then the loop deck, about 28
-core-minutes), the model bench's three corners, the track_bw fault's model bench at three corners
-(19 minutes of wall time after the rest), and the logic bench twice (its two temperature ramps of
-322000 cycles, once for the row and once for the logic fault). The run of b13faa8 before took 34
-minutes and 141 core-minutes; this revision added the pull scan at the loop's 16-period spacing,
-the 150 ns check transient and the two ramp cases.
+CI time: `.ci/run` on a fresh clone of commit 6fb2507 with an empty HOME took 44 min 53 s on 8
+cores and 181.9 core-minutes (user plus sys of `time .ci/run`: 180.2 + 1.7 min), SIGNOFF OPEN
+(the spec check 1994 s, the three faults 627 s after it). The run of 18ac549 before it, with the
+same figures, took 42 min 53 s and 169.7 core-minutes. Both are under the project's budget of 200
+core-minutes; on a 2-core machine that is about an hour and a half. Where it goes (runs by hand,
+notes/ci-budget.md): the tuning bench's 384 transients (about 13 core-minutes a corner), the model
+bench's work at each corner, done once for it and the loop bench (about 13), the loop deck (about
+17 a corner at 5 ps steps), the logic bench (12), the pd deck's 30 samples, and the faults, whose
+copies rerun only the block decks that hold the changed cell. The run of 162b37a took 67 minutes
+and 291 core-minutes, when the loop bench measured the model's parameters again, the loop deck ran
+at 2.5 ps and the pd deck at 0.5 ps.
 
 ## Layout of the project
 

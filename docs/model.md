@@ -73,10 +73,11 @@ recalibrates the law's scale at the calibrated codes with one transient at the l
 | beta at the lock point | 0.412 | 0.379 | 0.441 |
 | jitter terms ref / pulse / osc / buf | 229 / 144 / 149 / 226 fs | 218 / 173 / 158 / 123 fs | 239 / 144 / 131 / 392 fs |
 
-With the pd deck at 1 ps steps (since the runs above: notes/ci-budget.md), the detector's offset at
-fast reads +1.62 ps (z0_s -11.8 ps) and the fast corner's calibration reaches bank 40, DAC 104.54,
-trim 12, with the injection phase offset after tracking at -1.29 ps (beta 0.441); typical and slow
-give the same calibration and figures as above (the loop benches by hand of 2026-12-19, 19:08 UTC).
+With the pd deck at 1 ps steps and 0.9 ns (since the runs above: notes/ci-budget.md), the sign-off
+run of 6fb2507 reads the detector's offset at fast as +2.21 ps (z0_s -11.2 ps), and the fast
+corner's calibration reaches bank 40, DAC 105.01, trim 11, with the injection phase offset after
+tracking at +2.00 ps (beta 0.441); typical and slow give the same calibration and figures as
+above.
 
 The model bench's figures (jitter_ps, track_bw_mhz, drift_bw_khz, coldstart_us, relock_cycles) are
 in the README's results table with their runs.

@@ -32,5 +32,10 @@
      wander.
   6. Under signoff each bench runs one ngspice at a time (onilck/ngspice.processes), as signoff runs
      as many benches at once as there are cores.
-- Expected from those figures: about 185 core-minutes. The sign-off run's own figure is in the
-  README.
+- Expected from those figures: about 185 core-minutes. Measured: the sign-off run of 18ac549 took
+  42 min 53 s and 169.7 core-minutes (there the model bench's shared result was keyed with
+  signoff's netlist comment, which names the bench, so the model and loop benches each did that
+  work, sharing only its decks); that of 6fb2507, with the key fixed, 44 min 53 s and 181.9
+  core-minutes, with the same figures. The second does less work (the logic around the model once
+  a corner, not twice), so the 12 core-minutes between them come from the machine (its load or
+  speed at the time), which was not measured.
