@@ -165,6 +165,19 @@ def _ngspice_version() -> str:
     return version[0]
 
 
+def included_files(text: str, base: Path) -> list[Path]:
+    """The files that a netlist's .include and .lib lines name (relative ones from base); a named
+    file that does not exist raises SimulationFailed, so that no key is made without its content."""
+    found = []
+    for match in re.finditer(r"(?im)^\s*\.(?:include|inc|lib)\s+(?:\"([^\"]+)\"|\'([^\']+)\'|(\S+))", text):
+        path = Path(os.path.expandvars(next(g for g in match.groups() if g)))
+        path = path if path.is_absolute() else base / path
+        if not path.is_file():
+            raise SimulationFailed(f"the netlist includes {path}, which is not there")
+        found.append(path)
+    return found
+
+
 def deck_key(parts: list[tuple[str, bytes]]) -> str:
     h = hashlib.sha256()
     for label, data in parts:
@@ -179,8 +192,9 @@ def reused_run(run: "Run", name: str, body: str, needs, levels, cells, timeout_s
     The key is a SHA-256 of the deck's name and body, the corner header without its comments, the
     cells it includes (by hand their files; under signoff the subset of $SIGNOFF_NETLIST that holds
     them, which the deck then includes in place of the whole netlist), the levels' files and
-    ngspice's start-up file (with the project's root, which names the copy, as $ROOT) and ngspice's
-    version. A changed cell, level, body or corner is a new key. The first run to
+    ngspice's start-up file (with the project's root, which names the copy, as $ROOT), ngspice's
+    version, and the content of any file the netlist includes (an extracted view). The kit's model
+    files, which the header names by path, are not read into the key: the kit is installed once. A changed cell, level, body or corner is a new key. The first run to
     come simulates under a lock and stores its log and the files its `write` lines name in
     build/shared/decks/KEY/; a later one, or one waiting on the lock, copies them into its own folder.
     A failed run stores nothing."""
@@ -194,6 +208,8 @@ def reused_run(run: "Run", name: str, body: str, needs, levels, cells, timeout_s
         cells_file.write_text(subset)
         lines.append(f'.include "{cells_file}"')
         parts.append(("cells", subset.encode()))
+        for path in included_files(subset, Path(run.netlist).parent):   # an extracted view, say
+            parts.append((f"included {path.name}", path.read_bytes()))
     else:
         for cell in cells:
             path = ROOT / "circuits" / (cell + ".sp")

@@ -155,3 +155,20 @@ def test_a_copy_of_the_project_reuses_the_runs_of_the_original(tmp_path, monkeyp
     (copy / "build" / "spiceinit" / ".spiceinit").write_text("set num_threads=2\n")   # a real change
     other.simulate("d", BODY, cells=["coil"], levels=[], reuse=True)
     assert len(calls) == 2
+
+
+def test_a_file_the_netlist_includes_is_part_of_the_key(tmp_path, monkeypatch):
+    # an extracted view that signoff's netlist includes by path: a change in it is a new run
+    run, calls = _project(tmp_path, monkeypatch, signoff=True)
+    view = tmp_path / "bank_rc.spice"
+    view.write_text(".subckt bank_rc a b\nC1 a b 1f\n.ends bank_rc\n")
+    run.netlist.write_text(NETLIST + f'.include "{view}"\n')
+    run.simulate("d", BODY, cells=["coil"], levels=[], reuse=True)
+    run.simulate("d", BODY, cells=["coil"], levels=[], reuse=True)
+    assert len(calls) == 1
+    view.write_text(".subckt bank_rc a b\nC1 a b 2f\n.ends bank_rc\n")
+    run.simulate("d", BODY, cells=["coil"], levels=[], reuse=True)
+    assert len(calls) == 2
+    view.unlink()                                     # a missing include fails, no key is made
+    with pytest.raises(SimulationFailed):
+        run.simulate("d", BODY, cells=["coil"], levels=[], reuse=True)
