@@ -194,10 +194,10 @@ def reused_run(run: "Run", name: str, body: str, needs, levels, cells, timeout_s
     them, which the deck then includes in place of the whole netlist), the levels' files and
     ngspice's start-up file (with the project's root, which names the copy, as $ROOT), ngspice's
     version, and the content of any file the netlist includes (an extracted view). The kit's model
-    files, which the header names by path, are not read into the key: the kit is installed once. A changed cell, level, body or corner is a new key. The first run to
-    come simulates under a lock and stores its log and the files its `write` lines name in
-    build/shared/decks/KEY/; a later one, or one waiting on the lock, copies them into its own folder.
-    A failed run stores nothing."""
+    files, which the header names by path, are not read into the key: the kit is installed once. A
+    changed cell, level, body or corner is a new key. The first run to come simulates under a lock
+    and stores its log and the files its `write` lines name in build/shared/decks/KEY/; a later
+    one, or one waiting on the lock, copies them into its own folder. A failed run stores nothing."""
     folder = run.folder
     header = Path(run.header).read_text(errors="replace")
     parts = [("name", name.encode()), ("body", body.encode()), ("header", no_comments(header).encode())]

@@ -85,7 +85,7 @@ The datasheet (not written yet: signoff/pending, key datasheet) will carry the s
 
 ## Results
 
-Every row of the specification's locked limits, from the sign-off run of commit 6fb2507 (`.ci/run`
+Every row of the specification's locked limits, from the sign-off run of commit 80d0295 (`.ci/run`
 on a fresh clone with an empty HOME, which runs `signoff run signoff/onilck.toml`; verdict SIGNOFF
 OPEN: not signed off). The transistor figures are from the schematic (estimated wire loads; nothing
 is drawn yet); the model's figures are estimates from the model, whose parameters the model bench
@@ -196,17 +196,18 @@ estimate.
 `make check`. Both do all their set-up on a fresh machine (the venv, the spice start-up file, the
 logic compiled for d_cosim).
 
-CI time: `.ci/run` on a fresh clone of commit 6fb2507 with an empty HOME took 44 min 53 s on 8
-cores and 181.9 core-minutes (user plus sys of `time .ci/run`: 180.2 + 1.7 min), SIGNOFF OPEN
-(the spec check 1994 s, the three faults 627 s after it). The run of 18ac549 before it, with the
-same figures, took 42 min 53 s and 169.7 core-minutes. Both are under the project's budget of 200
-core-minutes; on a 2-core machine that is about an hour and a half. Where it goes (runs by hand,
-notes/ci-budget.md): the tuning bench's 384 transients (about 13 core-minutes a corner), the model
-bench's work at each corner, done once for it and the loop bench (about 13), the loop deck (about
-17 a corner at 5 ps steps), the logic bench (12), the pd deck's 30 samples, and the faults, whose
-copies rerun only the block decks that hold the changed cell. The run of 162b37a took 67 minutes
-and 291 core-minutes, when the loop bench measured the model's parameters again, the loop deck ran
-at 2.5 ps and the pd deck at 0.5 ps.
+CI time: `.ci/run` on a fresh clone of commit 80d0295 with an empty HOME took 37 min 56 s on 8
+cores and 154.8 core-minutes (user plus sys of `time .ci/run`: 153.6 + 1.3 min), SIGNOFF OPEN
+(the spec check 1658 s, the three faults 554 s after it). The runs of 6fb2507 and 18ac549 before
+it, with the same figures, took 44 min 53 s and 181.9 core-minutes, and 42 min 53 s and 169.7
+core-minutes: the same work varied by about 15 % with the machine. All are under the project's
+budget of 200 core-minutes; on a 2-core machine that is about an hour and a half. Where it goes
+(runs by hand, notes/ci-budget.md): the tuning bench's 384 transients (about 13 core-minutes a
+corner), the model bench's work at each corner, done once for it and the loop bench (about 13),
+the loop deck (about 17 a corner at 5 ps steps), the logic bench (12), the pd deck's 30 samples,
+and the faults, whose copies rerun only the block decks that hold the changed cell. The run of
+162b37a took 67 minutes and 291 core-minutes, when the loop bench measured the model's parameters
+again, the loop deck ran at 2.5 ps and the pd deck at 0.5 ps.
 
 ## Layout of the project
 

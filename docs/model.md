@@ -74,7 +74,7 @@ recalibrates the law's scale at the calibrated codes with one transient at the l
 | jitter terms ref / pulse / osc / buf | 229 / 144 / 149 / 226 fs | 218 / 173 / 158 / 123 fs | 239 / 144 / 131 / 392 fs |
 
 With the pd deck at 1 ps steps and 0.9 ns (since the runs above: notes/ci-budget.md), the sign-off
-run of 6fb2507 reads the detector's offset at fast as +2.21 ps (z0_s -11.2 ps), and the fast
+run of 80d0295 reads the detector's offset at fast as +2.21 ps (z0_s -11.2 ps), and the fast
 corner's calibration reaches bank 40, DAC 105.01, trim 11, with the injection phase offset after
 tracking at +2.00 ps (beta 0.441); typical and slow give the same calibration and figures as
 above.

@@ -38,4 +38,5 @@
   work, sharing only its decks); that of 6fb2507, with the key fixed, 44 min 53 s and 181.9
   core-minutes, with the same figures. The second does less work (the logic around the model once
   a corner, not twice), so the 12 core-minutes between them come from the machine (its load or
-  speed at the time), which was not measured.
+  speed at the time), which was not measured. The run of 80d0295 (the same work) took 37 min 56 s
+  and 154.8 core-minutes.
