@@ -2,9 +2,12 @@
 
 Every number comes from a short simulation made here, at the run's corner, of the cells as the run
 reads them (by hand circuits/*.sp and benches/corners/CORNER.spice; under signoff $SIGNOFF_NETLIST
-and $SIGNOFF_HEADER). Nothing is cached here and nothing is copied from another run (benches/model.py
-shares one whole measurement between its two benches at a corner, keyed by the netlist and the
-sources: onilck/shared.py). The decks:
+and $SIGNOFF_HEADER). No constant is taken from another run: each deck below is run with reuse
+(onilck/ngspice.py), so a deck whose content (its body, the corner's header, the cells and levels it
+includes, ngspice's start-up file) equals one already simulated, in this project or in a copy of it
+such as a planted fault's, gives that run's log and files in place of a new run of the same
+content; and benches/model.py shares one whole measurement between its two benches at a corner
+(onilck/shared.py, keyed by the header, the netlist and the sources). The decks:
 
 - caps (one deck, AC with alter): the tank without its coil (osc_core, bank_inj with inj held low,
   buf_cml2cmos into 0.5 pF and div2_tspc) driven differentially by two sources at vdd, with each bank
