@@ -10,6 +10,7 @@ error, or a measure a caller needs that failed, raises SimulationFailed.
 
 from __future__ import annotations
 
+import contextlib
 import dataclasses
 import fcntl
 import functools
@@ -178,6 +179,28 @@ def included_files(text: str, base: Path) -> list[Path]:
     return found
 
 
+def startup_file_text(run: "Run", root: Path) -> str:
+    """ngspice's start-up file as the run uses it, with the project's root written $ROOT: the root on
+    ngspice's sourcepath names this copy of the project, and the decks include every file by its
+    full path, so the root's name does not bear on a run. Empty if there is none."""
+    init = Path(run.environment().get("SPICE_USERINIT_DIR", root / "build" / "spiceinit")) / ".spiceinit"
+    text = init.read_text(errors="replace") if init.is_file() else ""
+    return text.replace(str(root), "$ROOT")
+
+
+@contextlib.contextmanager
+def held(folder: Path):
+    """An exclusive lock on folder/lock (made if need be) for the with block; other processes that
+    ask for it wait."""
+    folder.mkdir(parents=True, exist_ok=True)
+    with open(folder / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        try:
+            yield
+        finally:
+            fcntl.flock(lock, fcntl.LOCK_UN)
+
+
 def deck_key(parts: list[tuple[str, bytes]]) -> str:
     h = hashlib.sha256()
     for label, data in parts:
@@ -219,11 +242,7 @@ def reused_run(run: "Run", name: str, body: str, needs, levels, cells, timeout_s
         path = ROOT / "circuits" / (level + ".sp")
         lines.append(f'.include "{path}"')
         parts.append((f"level {level}", path.read_bytes()))
-    init = Path(run.environment().get("SPICE_USERINIT_DIR", ROOT / "build" / "spiceinit")) / ".spiceinit"
-    init_text = init.read_text(errors="replace") if init.is_file() else ""
-    # the project's root on ngspice's sourcepath names this copy of the project; the decks include
-    # every file by its full path, so the root's name does not bear on the run
-    parts.append(("spiceinit", init_text.replace(str(ROOT), "$ROOT").encode()))
+    parts.append(("spiceinit", startup_file_text(run, ROOT).encode()))
     parts.append(("ngspice", _ngspice_version().encode()))
     deck = folder / f"{name}.sp"
     deck.write_text(f"* onilck {name} at {run.corner}\n" + "\n".join(lines) + f"\n{body}\n.end\n")
@@ -231,32 +250,27 @@ def reused_run(run: "Run", name: str, body: str, needs, levels, cells, timeout_s
     if any("/" in o or o.startswith(".") for o in outputs):
         raise SimulationFailed(f"deck {name} writes outside its folder: {outputs}")
     store = ROOT / "build" / "shared" / "decks" / deck_key(parts)[:24]
-    store.mkdir(parents=True, exist_ok=True)
-    with open(store / "lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        try:
-            if (store / "done").is_file() and all((store / o).is_file() for o in outputs):
-                text = (store / "log").read_text(errors="replace")
-                for o in outputs:
-                    shutil.copyfile(store / o, folder / o)
-                deck.with_suffix(".log").write_text(text)
-                check_log(text, deck, needs)
-                return text
-            for o in outputs:                      # a stale output must never be read as this run's
-                (folder / o).unlink(missing_ok=True)
-            text = run._run(deck, needs, timeout_s)
-            missing = [o for o in outputs if not (folder / o).is_file()]
-            if missing:
-                raise SimulationFailed(f"deck {name} wrote no {missing}")
-            store.mkdir(parents=True, exist_ok=True)
-            (store / "done").unlink(missing_ok=True)
+    with held(store):
+        if (store / "done").is_file() and all((store / o).is_file() for o in outputs):
+            text = (store / "log").read_text(errors="replace")
             for o in outputs:
-                shutil.copyfile(folder / o, store / o)
-            (store / "log").write_text(text)
-            (store / "done").write_text(name + "\n")
+                shutil.copyfile(store / o, folder / o)
+            deck.with_suffix(".log").write_text(text)
+            check_log(text, deck, needs)
             return text
-        finally:
-            fcntl.flock(lock, fcntl.LOCK_UN)
+        for o in outputs:                      # a stale output must never be read as this run's
+            (folder / o).unlink(missing_ok=True)
+        text = run._run(deck, needs, timeout_s)
+        missing = [o for o in outputs if not (folder / o).is_file()]
+        if missing:
+            raise SimulationFailed(f"deck {name} wrote no {missing}")
+        store.mkdir(parents=True, exist_ok=True)
+        (store / "done").unlink(missing_ok=True)
+        for o in outputs:
+            shutil.copyfile(folder / o, store / o)
+        (store / "log").write_text(text)
+        (store / "done").write_text(name + "\n")
+        return text
 
 
 def measures(text: str) -> dict[str, float]:
