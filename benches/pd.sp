@@ -3,8 +3,7 @@
 * PWL sources with 60 ps edges. Each trial is one transient (with a reset) with the d edge moved; the
 * flip point of bb is bisected until the bracket of the d-to-clk time difference, measured at the
 * ports' vdd/2 crossings, is under 0.25 ps. Each transient runs 0.9 ns at 1 ps steps, clk rising at
-* 0.3 ns: at 0.5 ps steps the nominal devices at typical flipped within 0.01 ps of it (0.177 against
-* 0.183 ps), and with clk at 0.6 ns in a 1.2 ns run at the same 0.183 ps (by hand, 2026-12-19). Prints offset_ps, the magnitude of the bracket's centre
+* 0.3 ns (the comparison with 0.5 ps steps and a 1.2 ns run is in notes/ci-budget.md). Prints offset_ps, the magnitude of the bracket's centre
 * (and offset_signed_ps, positive when bb flips with d early). signoff supplies models, seed and cell.
 .param tdl=0
 .param tclk=0.3n
