@@ -2,29 +2,28 @@
 with the project's logic, and (with --loop) the corner's whole transistor loop deck.
 
 Under signoff this is a command bench (it reads $SIGNOFF_HEADER, $SIGNOFF_NETLIST and works in
-$SIGNOFF_DIR); by hand, `python3 benches/model.py [--loop] --corner typical` (build/run/CORNER/). It
+$SIGNOFF_DIR); by hand, `python3 benches/model.py [--loop] --corner typical` (build/run/CORNER/). Each
+bench measures everything it uses in its own run folder, and reads no other bench's result. It
 
-1. measures the Params at the corner from short block runs (onilck/params.py: no figure of another
-   design's run read), and the noise sources (onilck/noise.py) at the pull point's codes; the
-   tank's phase walk a reference cycle comes from their white part; the Params and the record of
-   what was measured go to model_params.json in the run folder (for the record);
+1. measures the Params at the corner from short block runs (onilck/params.py); the model bench also
+   measures the noise sources (onilck/noise.py) at the pull point's codes, and the tank's phase walk
+   a reference cycle comes from their white part; the loop bench, which prints no jitter, runs its
+   calibration without that walk (walk_s = 0; the detector's own resolution still dithers it). The
+   Params and the record of what was measured go to model_params.json in the run folder;
 2. runs the project's logic (onilck_ctrl in Icarus through cocotb) closed around the model
-   (onilck/closedloop.py): cold start (coldstart_us; the codes and the injection phase offset it
-   reaches), reference loss and relock at 16 returning phases (relock_cycles, the worst), and a
-   step of free-running frequency at the steepest varactor gain (drift_bw_khz);
-3. prints track_bw_mhz (the -3 dB frequency of the model's reference-to-output phase transfer at the
-   lock point the calibration reached: model.step_response, model.bandwidth_from_step) and
-   jitter_ps (model.jitter with beta there and the noise sources: an estimate);
-4. with --loop, goes on to the transistor loop (onilck/looprun.py) from the calibrated codes and
-   prints wander_ps, spur_dbc, power_mw, agree_pct and inj_offset_ps instead (docs/loop.md).
+   (onilck/closedloop.py) from cold start (coldstart_us; the codes and the injection phase offset it
+   reaches); the model bench goes on with reference loss and relock at 16 returning phases
+   (relock_cycles, the worst) and a step of free-running frequency at the steepest varactor gain
+   (drift_bw_khz);
+3. the model bench prints track_bw_mhz (the -3 dB frequency of the model's reference-to-output phase
+   transfer at the lock point the calibration reached: model.step_response, model.bandwidth_from_step)
+   and jitter_ps (model.jitter with beta there and the noise sources: an estimate);
+4. the loop bench (--loop) goes on to the transistor loop (onilck/looprun.py) from the calibrated codes
+   and prints wander_ps, spur_dbc, power_mw, agree_pct and inj_offset_ps (docs/loop.md).
 
 Every model figure is an estimate from the model, whose parameters come from schematic
 simulations. Only `name = value` lines go to stdout; any failed simulation or measurement exits
 non-zero.
-
-Steps 1 to 3 are the same work for the model bench and the loop bench at a corner: onilck/shared.py
-does them once for both (the first bench to arrive computes, under a lock, and the other reads the
-result), keyed by a hash of the corner's header and netlist and of every source they run.
 """
 
 from __future__ import annotations
@@ -40,9 +39,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from onilck import model as m  # noqa: E402
-from onilck import closedloop, loopdeck, looprun, noise, shared  # noqa: E402
+from onilck import closedloop, loopdeck, looprun, noise  # noqa: E402
 from onilck import params as measure_params  # noqa: E402
-from onilck.ngspice import ROOT, Run, SimulationFailed  # noqa: E402
+from onilck.ngspice import Run, SimulationFailed  # noqa: E402
 
 RELOCK_PHASES_S = [k * m.T_REF / 16 + k * m.T0 / 16 for k in range(16)]   # every divider slot and
                                                                       # 16 fine phases over a tank period
@@ -59,11 +58,10 @@ def walk_from(white_a2_per_hz: float, q_max_c: float) -> float:
     return float(np.sqrt(c * m.T_REF))
 
 
-def closed_loop_figures(params: m.Params, work: Path) -> tuple[dict[str, float], dict]:
-    """coldstart_us, relock_cycles and drift_bw_khz from the project's logic (onilck_ctrl in Icarus
-    through cocotb) closed around the model (onilck/closedloop.py); and the lock the calibration
-    reached (bank, DAC code with its fraction, trim code, the injection phase offset after drift
-    tracking)."""
+def cold_start(params: m.Params, work: Path) -> tuple[dict[str, float], dict]:
+    """coldstart_us from the project's logic (onilck_ctrl in Icarus through cocotb) closed around the
+    model (onilck/closedloop.py), and the lock the calibration reached (bank, DAC code with its
+    fraction, trim code, the injection phase offset after drift tracking)."""
     figures: dict[str, float] = {}
     cold = closedloop.run(params, {"kind": "coldstart", "seed": 1, "after": 3000}, work)
     found = {k: cold.get(k) for k in ("coldstart_us", "locked", "cal_fail", "bank", "dac", "ztrim",
@@ -72,8 +70,15 @@ def closed_loop_figures(params: m.Params, work: Path) -> tuple[dict[str, float],
         figures["coldstart_us"] = float(cold["coldstart_us"])
     if not cold.get("locked"):
         raise m.NoLock(f"the logic around the model did not lock from cold start: {found}")
-    last = cold["trace"][-1]
-    found["code"] = float(last["code"])
+    found["code"] = float(cold["trace"][-1]["code"])
+    return figures, found
+
+
+def relock_and_drift(params: m.Params, work: Path) -> tuple[dict[str, float], dict]:
+    """relock_cycles (the worst of 16 returning phases) and drift_bw_khz, from the logic around the
+    model."""
+    figures: dict[str, float] = {}
+    found: dict = {}
     relock = closedloop.run(params, {"kind": "relock", "seed": 1, "phases_s": RELOCK_PHASES_S,
                                      "loss_cycles": 50}, work)
     figures["relock_cycles"] = float(relock["worst"])
@@ -95,32 +100,48 @@ def jitter_figures(params: m.Params, src: dict, beta: float) -> tuple[dict[str, 
     return {"jitter_ps": j["total_s"] * 1e12}, found
 
 
-def model_part(run: Run) -> dict:
-    """Steps 1 to 3 at the run's corner: {"params", "record", "figures", "folder"} (JSON-able)."""
+def model_part(run: Run, loop: bool) -> tuple[m.Params, dict, dict[str, float]]:
+    """Steps 1 to 3 at the run's corner (the loop bench: step 1 without the noise, and the cold start
+    of step 2): (params, record, figures)."""
     params, record = measure_params.measure(run, log=lambda s: print(s, file=sys.stderr))
-    # the noise sources at the pull curve's point (the codes the calibration lands near)
     point = record["pull_point"]
-    src = noise.sources(run, point["bank"], point["dac"])
-    params = dataclasses.replace(params, walk_s=walk_from(src["figures"]["white_a2_per_hz"],
-                                                           src["figures"]["q_max_c"]))
-    record["noise"] = {k: v for k, v in src["figures"].items() if np.isscalar(v)}
-    record["walk_s"] = params.walk_s
+    if loop:
+        # the loop bench prints no jitter: its calibration runs without the tank's phase walk
+        params = dataclasses.replace(params, walk_s=0.0)
+        record["walk_s"] = "0: the loop bench measures no noise; its calibration runs without the phase walk"
+        src = None
+    else:
+        # the noise sources at the pull curve's point (the codes the calibration lands near)
+        src = noise.sources(run, point["bank"], point["dac"])
+        params = dataclasses.replace(params, walk_s=walk_from(src["figures"]["white_a2_per_hz"],
+                                                               src["figures"]["q_max_c"]))
+        record["noise"] = {k: v for k, v in src["figures"].items() if np.isscalar(v)}
+        record["walk_s"] = params.walk_s
     record.get("placeholders", {}).pop("walk_s", None)
     run.folder.mkdir(parents=True, exist_ok=True)
     (run.folder / "model_params.json").write_text(     # the Params, before the closed loop
         json.dumps({"params": params.to_dict(), "record": record}, indent=1, default=float))
-    # the logic around the model: cold start, relock, drift step
-    figures, record["closed_loop"] = closed_loop_figures(params, run.folder / "closedloop")
+    work = run.folder / "closedloop"
+    figures, record["closed_loop"] = cold_start(params, work)
     cl_found = record["closed_loop"]
     e_lock = float(cl_found["offset_mean_ps"]) * 1e-12
     beta = params.pull.slope(e_lock)
-    response = m.step_response(params, cl_found["bank"], cl_found["code"])
-    figures["track_bw_mhz"] = m.bandwidth_from_step(response) / 1e6
-    j_figures, record["jitter"] = jitter_figures(params, src, beta)
-    figures |= j_figures
     record["lock"] = {"beta": beta, "e_lock_s": e_lock}
-    return {"params": params.to_dict(), "record": record, "figures": figures,
-            "folder": str(run.folder.relative_to(ROOT)) if ROOT in run.folder.parents else run.folder.name}
+    if not loop:
+        more, found = relock_and_drift(params, work)
+        figures |= more
+        cl_found |= found
+        response = m.step_response(params, cl_found["bank"], cl_found["code"])
+        figures["track_bw_mhz"] = m.bandwidth_from_step(response) / 1e6
+        j_figures, record["jitter"] = jitter_figures(params, src, beta)
+        figures |= j_figures
+    (run.folder / "model_params.json").write_text(
+        json.dumps({"params": params.to_dict(), "record": record, "figures": figures}, indent=1,
+                   default=float))
+    print(f"model bench: calibrated to bank {cl_found['bank']}, DAC {cl_found['code']:.3f}, trim "
+          f"{cl_found['ztrim']}, injection phase offset {e_lock * 1e12:+.2f} ps, beta {beta:.3f}; "
+          f"walk {params.walk_s * 1e15:.1f} fs a cycle", file=sys.stderr)
+    return params, record, figures
 
 
 def main() -> int:
@@ -130,23 +151,10 @@ def main() -> int:
                         help="go on to the corner's transistor loop deck and the comparison (the loop bench)")
     args = parser.parse_args()
     run = Run.from_env(args.corner)
-    figures: dict[str, float] = {}
     try:
-        # the model bench's part, computed once for the model and loop benches at this corner
-        result, here = shared.once("model", run, lambda: model_part(run))
-        params = m.Params.from_dict(result["params"])
-        record, figures, cl_found = result["record"], result["figures"], result["record"]["closed_loop"]
-        if not here:
-            print(f"model bench: its result at this corner read from {result['folder']} (computed there, "
-                  "same key)", file=sys.stderr)
-        run.folder.mkdir(parents=True, exist_ok=True)
-        (run.folder / "model_params.json").write_text(
-            json.dumps({"params": result["params"], "record": record, "figures": figures}, indent=1,
-                       default=float))
-        print(f"model bench: calibrated to bank {cl_found['bank']}, DAC {cl_found['code']:.3f}, trim "
-              f"{cl_found['ztrim']}, injection phase offset {record['lock']['e_lock_s'] * 1e12:+.2f} ps, "
-              f"beta {record['lock']['beta']:.3f}; walk {params.walk_s * 1e15:.1f} fs a cycle", file=sys.stderr)
+        params, record, figures = model_part(run, args.loop)
         if args.loop:
+            cl_found = record["closed_loop"]
             codes = loopdeck.Codes(int(cl_found["bank"]), int(cl_found["dac"]), int(cl_found["ztrim"]))
             out = looprun.run(run, params, record["d_pc_s"] + loopdeck.SOURCE_TO_PORT_S, codes,
                               frac_bits=closedloop.F_BITS)

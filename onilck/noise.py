@@ -380,8 +380,7 @@ def isf(run: Run, bank: int, dac: int, kicks: int = KICKS, dq: float = DQ) -> di
     period, the reference copy's waveform over its last whole cycle (t, v(outp), v(outn)), its
     single-ended peak, and the slew of clk_out at vdd/2 (rising) for l_buf."""
     times, nodes = kick_schedule(kicks)
-    run.simulate("isf", isf_deck(bank, dac, times, nodes, dq), levels=["osc"], cells=tank.TANK_CELLS,
-                 reuse=True)
+    run.simulate("isf", isf_deck(bank, dac, times, nodes, dq), levels=["osc"], cells=tank.TANK_CELLS)
     r = raw.read(run.folder / "isf.raw", ["v(outpa)", "v(outna)", "v(outpb)", "v(outnb)", "v(clk_outb)"])
     t = r["time"]
     vda, vdb = r["v(outpa)"] - r["v(outna)"], r["v(outpb)"] - r["v(outnb)"]
@@ -419,7 +418,7 @@ def bias_noise(run: Run, bank: int, dac: int, vp, vn) -> dict:
     target = run.folder / "bias_noise.raw"
     target.unlink(missing_ok=True)
     log = run.simulate("bias_noise", "\n".join(lines), needs=("y_f1", "y_f2"), levels=["osc"],
-                       cells=tank.TANK_CELLS, reuse=True)
+                       cells=tank.TANK_CELLS)
     found = measures(log)
     yim = [found["y_f1"], found["y_f2"]]
     w1 = 2 * np.pi * 2e9
@@ -467,7 +466,7 @@ def pulse_edge(run: Run) -> dict:
         "dc vsrc 0 1.2 0.002", "write pulse_edge.raw v(xpg.r) v(inj)",
         "tran 2p 18n 0 2p", "write pulse_edge.raw v(xpg.r) v(inj)", ".endc"]
     (run.folder / "pulse_edge.raw").unlink(missing_ok=True)
-    run.simulate("pulse_edge", "\n".join(lines), levels=[], cells=["pulse_gen"], reuse=True)
+    run.simulate("pulse_edge", "\n".join(lines), levels=[], cells=["pulse_gen"])
     plots = raw.read_all(run.folder / "pulse_edge.raw")
     if len(plots) != 2:
         raise SimulationFailed("pulse_edge: expected a DC and a transient plot")
@@ -487,7 +486,7 @@ def pulse_edge(run: Run) -> dict:
     lines = _pulse_lines(run, f"Vsrc src 0 dc {v_m:.6f} ac 1") + [
         ".control", "set num_threads=1", f"noise v(xpg.r) vsrc {NOISE_SWEEP}", "setplot noise1",
         "write pulse_noise.raw onoise_spectrum", ".endc"]
-    run.simulate("pulse_noise", "\n".join(lines), levels=[], cells=["pulse_gen"], reuse=True)
+    run.simulate("pulse_noise", "\n".join(lines), levels=[], cells=["pulse_gen"])
     (s,), f = _noise_raws(run.folder / "pulse_noise.raw", 1)
     return {"f": f, "s_v": s ** 2, "slew": slew, "v_switch": float(v_m)}
 
@@ -503,7 +502,7 @@ def buf_noise(run: Run, bank: int, dac: int) -> dict:
              ".control", "set num_threads=1", "op", "let v_out_dc = v(clk_out)", "print v_out_dc",
              f"noise v(clk_out) vin {NOISE_SWEEP}", "setplot noise1", "write buf_noise.raw onoise_spectrum", ".endc"]
     log = run.simulate("buf_noise", "\n".join(lines), needs=("v_out_dc",), levels=[],
-                       cells=["buf_cml2cmos", "div2_tspc"], reuse=True)
+                       cells=["buf_cml2cmos", "div2_tspc"])
     v_dc = measures(log)["v_out_dc"]
     if not 0.05 * run.vdd < v_dc < 0.95 * run.vdd:
         raise SimulationFailed(f"buf_noise: clk_out sits at {v_dc:.3f} V at the DC point, not in the buffer's active range")

@@ -2,12 +2,8 @@
 
 Every number comes from a short simulation made here, at the run's corner, of the cells as the run
 reads them (by hand circuits/*.sp and benches/corners/CORNER.spice; under signoff $SIGNOFF_NETLIST
-and $SIGNOFF_HEADER). No constant is taken from another run: each deck below is run with reuse
-(onilck/ngspice.py), so a deck whose content (its body, the corner's header, the cells and levels it
-includes, ngspice's start-up file) equals one already simulated, in this project or in a copy of it
-such as a planted fault's, gives that run's log and files in place of a new run of the same
-content; and benches/model.py shares one whole measurement between its two benches at a corner
-(onilck/shared.py, keyed by the header, the netlist and the sources). The decks:
+and $SIGNOFF_HEADER). No constant is taken from another run, and nothing is kept for one: every
+deck below is a new ngspice run in this run's folder. The decks:
 
 - caps (one deck, AC with alter): the tank without its coil (osc_core, bank_inj with inj held low,
   buf_cml2cmos into 0.5 pF and div2_tspc) driven differentially by two sources at vdd, with each bank
@@ -818,40 +814,39 @@ def measure(run: Run, processes: int | None = None, log=None) -> tuple[m.Params,
 
     def caps():
         sub = _sub(run, "caps")
-        text = sub.simulate("caps", caps_body(run), levels=[], cells=CAPS_CELLS, reuse=True)
+        text = sub.simulate("caps", caps_body(run), levels=[], cells=CAPS_CELLS)
         return reduce_caps(caps_states(), raw.read_all(sub.folder / "caps.raw"), text,
                            _read(sub.folder / "tau.raw", ["v(vt4)"]))
 
     def pd():
         sub = _sub(run, "pd")
-        return bisection(sub.simulate("pd", pd_body(), cells=["bbpd"], levels=[], reuse=True))
+        return bisection(sub.simulate("pd", pd_body(), cells=["bbpd"], levels=[]))
 
     def freq(point):
         sub = _sub(run, f"freq_b{point[0]}_d{point[1]}")
-        sub.simulate("freq", freq_body(run, *point), levels=["osc"], cells=TANK_CELLS, reuse=True)
+        sub.simulate("freq", freq_body(run, *point), levels=["osc"], cells=TANK_CELLS)
         return reduce_freq(sub.folder / "freq.raw")
 
     def pulsed(name, point, deck, period_est, tstop):
         sub = _sub(run, name)
-        sub.simulate("pull", pulsed_body(run, *point, deck, period_est, tstop), levels=["osc"], cells=LOOP_CELLS,
-                     reuse=True)
+        sub.simulate("pull", pulsed_body(run, *point, deck, period_est, tstop), levels=["osc"], cells=LOOP_CELLS)
         return sub.folder / "pull.raw"
 
     def free_run(point, tstop):
         sub = _sub(run, "free")
-        sub.simulate("pull", free_body(run, *point, tstop), levels=["osc"], cells=TANK_CELLS, reuse=True)
+        sub.simulate("pull", free_body(run, *point, tstop), levels=["osc"], cells=TANK_CELLS)
         return reduce_free(sub.folder / "pull.raw", run.vdd)
 
     def divider(point):
         sub = _sub(run, "div")
-        sub.simulate("div", div_body(run, *point), levels=["osc"], cells=LOOP_CELLS, reuse=True)
+        sub.simulate("div", div_body(run, *point), levels=["osc"], cells=LOOP_CELLS)
         return reduce_div(sub.folder / "div.raw", run.vdd)
 
     has_trim = all(f"z{k}" in subckt_ports(_netlist_text(run, "pulse_gen"), "pulse_gen") for k in range(5))
 
     def trim():
         sub = _sub(run, "trim")
-        sub.simulate("trim", trim_body(run), levels=[], cells=["pulse_gen", "bbpd"], reuse=True)
+        sub.simulate("trim", trim_body(run), levels=[], cells=["pulse_gen", "bbpd"])
         return reduce_trim(sub.folder / "trim.raw", run.vdd, has_trim)
 
     # a stale raw file must never be read as this run's

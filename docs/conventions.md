@@ -54,15 +54,10 @@ divider reset request) and `div_rstb` (the request retimed to the reference, act
   file and the cell files, prints only its figures on stdout as `name = value`, sends ngspice's output
   to files, and exits non-zero when any simulation fails. The same script runs by hand with
   `--corner typical`, when it writes `build/run/...` and includes the corner file and the cells itself.
-- Work done once for several benches (build/shared/, never committed): the model's parameters and the
-  logic around the model at a corner serve both the model bench and the loop bench (onilck/shared.py,
-  keyed by the corner's header and netlist and every source the work runs); and a self-contained
-  block deck of the model bench (its parameters' and noise decks: `reuse=True` in
-  onilck/ngspice.py) is simulated once for every run with the same content: its name and body, the
-  corner's header without comments, the cells it holds (under signoff the subset of the netlist
-  with those cells, which the deck then includes), the levels and ngspice's start-up file. So a
-  fault planted in one cell reruns only the decks that hold that cell. The first run takes a lock
-  and simulates; the others wait and copy its log and the files its `write` lines name.
+- Benches share no results and write no cache: each bench run measures everything it uses, in its own
+  run folder, and every deck is a new ngspice run there. The loop bench is the model bench's
+  script continued, so it measures the model's parameters and runs the model's calibration itself
+  before its transistor deck.
 
 ## Scripts and measurements
 - Python 3.11, numpy only (matplotlib for plots), under `onilck/`. Measurements live in
