@@ -10,7 +10,7 @@ what failed). A failing case counts in failures; the script exits non-zero only 
 
     python3 benches/logic.py [--only NAME ...] [--skip NAME ...]
 
-Under signoff it works in $SIGNOFF_DIR, by hand in build/run/logic.
+Under signoff it works in $SIGNOFF_DIR, outside signoff in build/run/logic.
 """
 
 from __future__ import annotations

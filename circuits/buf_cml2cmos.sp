@@ -57,7 +57,8 @@
 *
 * Measured (schematic; benches/blocks/buf_cml2cmos.sp, 2.0 GHz, two antiphase sines at vdd through
 * about 100 ohm of rppd each, 0.5 pF cap_cmim plus a 1u/2u inverter; corner by the bench's include;
-* run by hand at typical, slow and fast after the change of stages 3 to 5):
+* run with ngspice outside signoff at typical, slow and fast on the tree of commit a9031bd, after the
+* change of stages 3 to 5):
 * delay_rise_ps (v(inp)-v(inn) crossing to out at vdd/2) at 0.2 / 0.4 / 0.6 V a side: typical
 *   245.4 / 233.6 / 230.3 (delay_span_ps 15.08), slow 342.4 / 330.1 / 326.8 (15.53), fast 177.0 /
 *   167.4 / 164.4 (12.68): the target of about 5 ps is NOT met (the cell before: 34 / 52 / 19 ps);

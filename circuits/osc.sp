@@ -12,10 +12,10 @@
 * `.ci/run` sign-off of commit a9031bd: f 1.698 to 2.639 GHz at typical, 1.637 to 2.601 slow, 1.759
 * to 2.655 fast; adjacent codes overlap by at least 283 / 243 / 314 % of a step; the varactor spans
 * at least 3.83 steps at typical. (Earlier configurations' figures: notes/tank-header-figures.md.)
-* benches/blocks/tank.sp, bank 35 DAC 75 (schematic, 25 fF placeholders; rerun by hand on the tree of
-* commit caee1c9, cells of the tank unchanged): start-up margin 3.75 (typical), 3.15 (slow); total
-* differential capacitance 2.74 pF (typical, small-signal; 2.90 pF slow), Rp 282 ohm differential
-* (typical; 258 ohm slow), small-signal f0 1.964 GHz (typical).
+* benches/blocks/tank.sp, bank 35 DAC 75 (schematic, 25 fF placeholders; rerun with ngspice outside
+* signoff on the tree of commit caee1c9, cells of the tank unchanged): start-up margin 3.75 (typical),
+* 3.15 (slow); total differential capacitance 2.74 pF (typical, small-signal; 2.90 pF slow), Rp 282
+* ohm differential (typical; 258 ohm slow), small-signal f0 1.964 GHz (typical).
 .subckt osc outp outn bank5 bank4 bank3 bank2 bank1 bank0 inj vtune vbn vdd vss
 Xcoil outp outn vdd vss coil
 Xcore outp outn vbn vss osc_core

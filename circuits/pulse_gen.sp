@@ -45,8 +45,9 @@
 *   stages' fan-out sets code 16 so that the detector's zero at the three corners sits inside the
 *   trim's range with room both ways: the model bench's measured zero (benches/model.py, from the
 *   block delays of onilck/params.py) at code 16 is +0.3 / +21.1 / -13.5 ps at typical / slow / fast
-*   (runs by hand at each corner, 2026-12-19), so the logic's calibration moves the trim by a few
-*   codes either way (notes/timing-refd-retune.md). What a fixed chain cannot follow the trim takes.
+*   (`python3 benches/model.py --corner C` at each corner on the tree of commit a9031bd, 2026-12-19),
+*   so the logic's calibration moves the trim by a few codes either way
+*   (notes/timing-refd-retune.md). What a fixed chain cannot follow the trim takes.
 *   Trim stage: p7 -> driver (2u/4u) -> rppd (0.5u x 3.2u, about 1.8 kohm) -> node tt -> receiver
 *   (1u/2u) -> u0 -> inverter -> u1. On tt, five binary cap_cmim (1.6 fF x 2^k: 0.98u .. 4.08u square,
 *   sized so area and perimeter terms double) each to vss through an NMOS switch (0.25u x 2^k, ng=1,

@@ -2,7 +2,7 @@
 
 Two steps, so that the plot comes from the arrays that onilck.noise.sources() returned:
     build/venv/bin/python docs/plot_noise.py measure --corner typical --bank 32 --dac 28
-        runs sources() by hand (benches/corners/CORNER.spice and circuits/) and writes
+        runs sources() outside signoff (benches/corners/CORNER.spice and circuits/) and writes
         build/noise/CORNER.json (the offsets, L_osc, L_pulse, L_buf and the figures);
     build/venv/bin/python docs/plot_noise.py plot build/noise/typical.json --run "NAME OF THE RUN"
         writes docs/phase_noise.png.

@@ -1,11 +1,11 @@
-"""Running ngspice on onilck's decks, by hand or under signoff.
+"""Running ngspice on onilck's decks, from the command line or under signoff.
 
 Under signoff (a command bench) the environment names the corner's header ($SIGNOFF_HEADER: the kit's
 models, .temp and .param vdd), the cells as signoff simulates them ($SIGNOFF_NETLIST) and a run
-folder ($SIGNOFF_DIR). By hand, `Run.here(corner)` takes benches/corners/CORNER.spice, the cell files
-in circuits/ and build/run/CORNER/. Either way a deck's body is written into the run folder with the
-header, the cells and the levels above them, run in batch mode, and its log is checked: any ngspice
-error, or a measure a caller needs that failed, raises SimulationFailed.
+folder ($SIGNOFF_DIR). Outside signoff, `Run.here(corner)` takes benches/corners/CORNER.spice, the
+cell files in circuits/ and build/run/CORNER/. Either way a deck's body is written into the run
+folder with the header, the cells and the levels above them, run in batch mode, and its log is
+checked: any ngspice error, or a measure a caller needs that failed, raises SimulationFailed.
 """
 
 from __future__ import annotations
@@ -49,7 +49,7 @@ class Run:
 
     @classmethod
     def from_env(cls, corner: str | None = None) -> "Run":
-        """signoff's run when its variables are set, else the named corner by hand."""
+        """signoff's run when its variables are set, else the named corner outside signoff."""
         if os.environ.get("SIGNOFF_HEADER"):
             return cls(os.environ.get("SIGNOFF_CORNER", "signoff"), Path(os.environ["SIGNOFF_HEADER"]),
                        Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]),
@@ -90,8 +90,8 @@ class Run:
         """Write NAME.sp (title, includes, body, .end) into the run folder, run it, return its log.
         Every call is a new ngspice run in this run's folder: nothing is kept for another run.
 
-        needs: measure names whose failure voids the run. cells and levels: what to include by hand
-        (under signoff every cell comes from $SIGNOFF_NETLIST)."""
+        needs: measure names whose failure voids the run. cells and levels: what to include outside
+        signoff (under signoff every cell comes from $SIGNOFF_NETLIST)."""
         self.folder.mkdir(parents=True, exist_ok=True)
         deck = self.folder / f"{name}.sp"
         deck.write_text(f"* onilck {name} at {self.corner}\n{self.includes(levels, cells)}\n{body}\n.end\n")

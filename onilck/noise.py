@@ -578,7 +578,7 @@ def _at_f(a, f_noise, freq):
 def sources(run: Run, bank: int, dac: int, f=None) -> dict:
     """All three sources on the offsets f (default: 200 log points over 10 kHz to 62.5 MHz), in
     rad^2/Hz, with the intermediate figures. Runs the ISF transient and the pulse generator's decks
-    side by side (2 ngspice processes by hand, one after the other under signoff), then the
+    side by side (2 ngspice processes outside signoff, one after the other under signoff), then the
     bias-point noise and the buffer's noise. Every simulation writes into run.folder / 'noise'."""
     f = default_grid() if f is None else np.asarray(f, dtype=float)
     if f.ndim != 1 or f.size < 2 or np.any(np.diff(f) <= 0) or f[0] <= 0:

@@ -10,7 +10,8 @@
 //             after calibration both ways: the free-running frequency falls 0.735 % of f from 0 to
 //             100 C at fixed codes (the temperature run, typical), and a calibration at either end
 //             of the range must follow the whole swing. From 96, at the three corners' measured laws
-//             (the model bench's runs by hand of 2026-12-19), one bank step below leaves 0.90 to
+//             (the model bench's runs, python3 benches/model.py --corner C at each corner,
+//             2026-12-19, in the logic cases of commit 162b37a), one bank step below leaves 0.90 to
 //             1.13 % of reach downward and 96 leaves 0.84 to 1.17 % upward
 //             (notes/logic-search-dac-temperature.md).
 //   4 PULLIN  injection on, a divider reset at once and every 16 cycles (so that div's advance stays

@@ -37,11 +37,11 @@ its decision threshold sits at zero injection phase offset; `pulse_gen`'s `div_r
 divider reset request) and `div_rstb` (the request retimed to the reference, active low), which
 `div2_tspc` and `div8` take as `rstb` (docs/timing.md).
 
-## Corners and running ngspice by hand
+## Corners and running ngspice outside signoff
 - `benches/corners/{typical,slow,fast}.spice` hold the kit's model sections, `.temp` and `.param vdd`
   of each corner of the specification's limits, found through ngspice's sourcepath.
 - `tools/spiceinit.sh` writes `build/spiceinit/.spiceinit` (the kit's OSDI models, the model folder and
-  the project root on the sourcepath, one thread). Every run made by hand or by make uses
+  the project root on the sourcepath, one thread). Every run from the command line or by make uses
   `SPICE_USERINIT_DIR=build/spiceinit PDK=ihp-sg13g2 ngspice -b DECK` from the project root.
 - A block bench, `benches/blocks/NAME.sp`, `.include`s `benches/corners/typical.spice` and the cells it
   needs by path from the root, drives its block through a real source impedance (a kit resistor or the
@@ -52,7 +52,7 @@ divider reset request) and `div_rstb` (the request retimed to the reference, act
 - A command bench (run by signoff) writes its own decks into `$SIGNOFF_DIR`, `.include`s
   `$SIGNOFF_HEADER` (models, temperature, vdd) and `$SIGNOFF_NETLIST` (the cells) in place of the corner
   file and the cell files, prints only its figures on stdout as `name = value`, sends ngspice's output
-  to files, and exits non-zero when any simulation fails. The same script runs by hand with
+  to files, and exits non-zero when any simulation fails. The same script runs outside signoff with
   `--corner typical`, when it writes `build/run/...` and includes the corner file and the cells itself.
 - Benches share no results and write no cache: each bench run measures everything it uses, in its own
   run folder, and every deck is a new ngspice run there. The loop bench is the model bench's

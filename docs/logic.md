@@ -158,10 +158,10 @@ the model bench's, measured at a corner (schematic, estimated wire loads, throug
 into the case by tools/logic_cases.py (below). The ramp cases take their size from the temperature
 run (tools/temperature_drift.py: 0.735 % of f over 0 to 100 C at typical). The bench runs two cases
 at once (WORKERS), one Icarus process each.
-Results of `python3 benches/logic.py` by hand on this change (model; the cases written by
-tools/logic_cases.py from the parameter files of the model bench's runs by hand of 2026-12-19, about
-14:42 UTC, at each corner): failures = 0, cases = 14, reset_unknowns = 0 (5 min 55 s of wall time,
-11.8 core-minutes, two cases at once).
+Results of `python3 benches/logic.py` on the tree of commit 162b37a (model; the cases written by
+tools/logic_cases.py from the parameter files of the model bench's runs,
+`python3 benches/model.py --corner C` at each corner, 2026-12-19, about 14:42 UTC): failures = 0,
+cases = 14, reset_unknowns = 0 (5 min 55 s of wall time, 11.8 core-minutes, two cases at once).
 
 | case | result |
 |---|---|
@@ -186,7 +186,8 @@ stricter pull-in rule (12 sign changes in 64 cycles) mended that but took every 
 20 us (20.07 / 20.71 / 20.48 us), and was not kept.
 
 The model bench's own closed-loop calls (coldstart seed 1 with 3000 cycles after lock, relock seed 1,
-drift_step seed 1), repeated by hand with the same parameter files on this change (model):
+drift_step seed 1), repeated from the command line with the same parameter files on the tree of
+commit a9031bd (model):
 
 | corner | cold start | injection phase offset | relock worst | drift_bw |
 |---|---|---|---|---|
@@ -194,9 +195,10 @@ drift_step seed 1), repeated by hand with the same parameter files on this chang
 | slow | 14.10 us | +0.88 ps | 21 cycles | 62.8 kHz |
 | fast | 13.96 us | +2.21 ps | 18 cycles | 49.1 kHz |
 
-Spread over seeds 1 to 8 of coldstart (by hand, same files, this change): cold start 12.4 to 14.0 us
-typical, 13.6 to 15.0 us slow, 13.8 to 15.0 us fast; injection phase offset within -0.8 to +1.8 ps at
-every corner. Cold start was 14.7 / 13.2 / 21.5 us (typical / slow / fast) before this change. Where
+Spread over seeds 1 to 8 of coldstart (from the command line, same files, the tree of commit
+a9031bd): cold start 12.4 to 14.0 us typical, 13.6 to 15.0 us slow, 13.8 to 15.0 us fast;
+injection phase offset within -0.8 to +1.8 ps at every corner. Cold start was 14.7 / 13.2 /
+21.5 us (typical / slow / fast) before this change. Where
 the time goes now (typical, seed 1, cycles): bank search 1010, pull-in 132, detector-zero
 calibration 227, SLOW to lock 129, the rest 50. The bank search's 1010 cycles (two 256-cycle
 recounts: the target lies near trial 32 and near one of the bit-2 trials at every corner) is the
@@ -211,9 +213,9 @@ carries kick the tank one way every few tens of cycles, near 1 the other way; th
 phase's distribution, the decisions hold its median at the zero, so its mean, and with it the pull,
 moves with the fraction. A step across an integer code changed that skew, and the code settled at
 1.26 to 1.34 (typical) or 0.82 (fast) of the cancelling change (the model bench's runs before this
-change, and a Python copy of the tracker around the model, by hand); from the middle of the LSB the
-steps settle at 0.91 to 1.10 of it. drift_bw over seeds 1 to 4: 57.8 to 61.0 kHz typical, 61.4 to
-65.0 slow, 44.4 to 49.1 fast.
+change, and a Python copy of the tracker around the model run from the command line, both in the
+work committed as a9031bd); from the middle of the LSB the steps settle at 0.91 to 1.10 of it.
+drift_bw over seeds 1 to 4: 57.8 to 61.0 kHz typical, 61.4 to 65.0 slow, 44.4 to 49.1 fast.
 
 The detector-zero calibration: the DAC loop's dead zone (with the trim step s and the wide skip's
 excursion NSKIP_F d, a d below about s / NSKIP_F gives no flip at either neighbouring code) lets the
@@ -228,16 +230,18 @@ cancel_lsb on known answers (a first-order response gives model.bandwidth_hz exa
 that settles at 0.5 or 1.3 of the step, a short or garbled one, fails).
 
 The fault tests/faults/logic_bank_sign.patch applies to a copy (`patch -p1`); with it the cases
-coldstart_typical and coldstart_fast, run by hand through closedloop.run on the patched copy, miss
-(no lock). The whole bench was not run on the patched copy.
+coldstart_typical and coldstart_fast, run from the command line through closedloop.run on a
+patched copy of the tree of commit a9031bd, miss (no lock). The whole bench was not run on the
+patched copy.
 
 ## Measured parameters (tools/logic_cases.py)
 
 `python3 tools/logic_cases.py` gives every case that names a corner in "params_from" (the cold-start
 cases always their own) that corner's parameters from build/run/CORNER/model_params.json (the model
-bench run by hand with `--corner CORNER`), with "law_scale" where a case asks for it (calfail: 1.45),
-and a "source" that says so, with the file's date. It fails with nothing written when a file is
-missing, not JSON or incomplete, or a case names an unknown corner (tests/test_logic_cases.py). Run
+bench run outside signoff as `python3 benches/model.py --corner CORNER`), with "law_scale" where a
+case asks for it (calfail: 1.45), and a "source" that says so, with the file's date. It fails with
+nothing written when a file is missing, not JSON or incomplete, or a case names an unknown corner
+(tests/test_logic_cases.py). Run
 on this change once the three files were there: all 14 cases written (typical: calfail, coldstart,
 drift_step, lossoflock, ramp_heating, ramp_cooling, registers, relock; slow and fast: coldstart,
 drift_step, relock).

@@ -42,8 +42,10 @@ L = (2π f0)² σ² T_s).
 
 ## Figures (schematic, estimated wire loads; an estimate)
 
-One run by hand at the typical corner, bank 32, DAC 28 (the loop bench's preset for 2 GHz at
-typical), `onilck.noise.sources` on 2026-12-19 with the working tree's cells of that day, whose
+One run at the typical corner, bank 32, DAC 28 (the loop bench's preset for 2 GHz at typical), of
+`onilck.noise.sources` through
+`python3 docs/plot_noise.py measure --corner typical --bank 32 --dac 28`
+on 2026-12-19, in the work committed as a9031bd, with the working tree's cells of that day, whose
 divide-by-2 had gained a reset port that onilck/tank.py's deck did not yet connect: the run tied it
 to vdd. Not rerun since; slow and fast were not run.
 
@@ -67,7 +69,9 @@ beta = 0.3 as a stand-in (not the model bench's), onilck.model.jitter integrates
 to 323 fs rms (reference 189, oscillator 220, pulse generator 119, buffer 78 fs): docs/phase_noise.png,
 made by docs/plot_noise.py from build/noise/typical.json of this run.
 
-## Checks made on the method (by hand, typical, bank 32, DAC 28, six kicks of a first schedule)
+## Checks made on the method (typical, bank 32, DAC 28, six kicks of a first schedule)
+
+Run from the command line in the work committed as a9031bd.
 
 - 80 fC against 40 fC: the first kick's shift scaled by 1.98 (linear within 1 %).
 - 2.5 ps steps against 5 ps: the first kick's shift 3.5 % larger (the kicks' phases also moved, as the

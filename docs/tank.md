@@ -23,8 +23,8 @@ centre tap at vdd, osc_core, bank_inj, varactor). All figures below are schemati
 - inj: gate of the injection tail XJt (144u x 0.13u NMOS, ng=72), about 430 fF scaled from the 190 fF
   charge-equivalent measured for the first cut's 64u tail (not measured at 144u). pulse_gen's NOR
   output stage (300u PMOS stack, 80u NMOS) drives it: 90.9 ps at vdd/2, 35.1/34.9 ps 10-90 % edges,
-  2.53 pC through the tail a pulse at typical (benches/blocks/pulse_gen.sp, first pulse, by hand on
-  2026-12-19, docs/timing.md).
+  2.53 pC through the tail a pulse at typical (benches/blocks/pulse_gen.sp, first pulse, run with
+  ngspice outside signoff on the tree of commit a9031bd, 2026-12-19, docs/timing.md).
 - vbn: from bias_beta (unit device 5u/0.5u, 58 uA at typical); osc_core's tail is 60 units (4.2 mA).
   vbp: PMOS mirror gate (unit 10u/0.5u, ng=2, 54 uA).
 

@@ -2,9 +2,10 @@
 
 All four are schematics of sg13_lv devices at vdd (1.2 V nominal), CMOS levels, with junction areas from
 the kit's formula and estimated wire loads (cap_cmim sized to the estimate). Every figure below is from
-the schematic: the block benches in benches/blocks/ and benches/pd.sp, run by hand at the corners of
-benches/corners/ (slow and fast: the same deck with the corner's include swapped). Nothing here is from
-an extracted layout, and none of it is from the model.
+the schematic: the block benches in benches/blocks/ and benches/pd.sp, run with ngspice outside
+signoff at the corners of benches/corners/ (slow and fast: the same deck with the corner's include
+swapped; the pulse_gen and divider runs' commit under Measured figures). Nothing here is from an
+extracted layout, and none of it is from the model.
 
 ## Ports and what connects where
 
@@ -29,8 +30,9 @@ bb clk_out vdd vss; div_rstb is internal (pulse_gen to the two divider cells).
   rising ref edge, while that edge's pulse is being formed; the flip-flop takes it 4 ns later and holds
   it through the next rising edge, so a change after edge n acts on edge n+1 as a whole pulse or none.
   A latch transparent while r is low alone was not enough: it closes at r's rise, which at typical
-  already comes about 0.1 ns after ref's (105 ps in a scratch deck of pulse_gen run by hand), later at
-  slow: inside the window in which inj_en may change (notes/timing-latch-hold.md).
+  already comes about 0.1 ns after ref's (105 ps in a scratch deck of pulse_gen run with ngspice
+  outside signoff, in the work committed as a9031bd), later at slow: inside the window in which
+  inj_en may change (notes/timing-latch-hold.md).
 - div_rstb: div_rst through a flip-flop on r's falling edge and a latch transparent while r is high,
   then two inverters: it changes only at a fixed delay after a rising ref edge (258.9 ps at
   typical, 359.5 slow, 195.8 fast, at vdd/2 into one divider's reset gates), one
@@ -56,8 +58,9 @@ bb clk_out vdd vss; div_rstb is internal (pulse_gen to the two divider cells).
 
 ## Measured figures
 
-The pulse_gen rows are from benches/blocks/pulse_gen.sp run by hand at each corner on 2026-12-19 with
-the 144u tail and refd's 4.2u fan-out (the divider rows from their own benches, same day).
+The pulse_gen rows are from benches/blocks/pulse_gen.sp run with ngspice and the project's start-up
+file at each corner on 2026-12-19, on the tree of commit a9031bd, with the 144u tail and refd's
+4.2u fan-out (the divider rows from their own benches, same day and tree).
 
 | figure | typical | slow | fast | bench |
 |---|---|---|---|---|
@@ -172,18 +175,18 @@ falling clock edge (half a period), without which no single chain length fits th
 The history (a 6-stage first cut whose zero moved by about 300 ps, a 28-stage chain too slow to
 simulate) is in notes/timing-refd-corners.md.
 
-## benches/pd.sp (signoff's detector deck) and running it by hand
+## benches/pd.sp (signoff's detector deck) and running it outside signoff
 
 The deck has a title line and no includes: signoff supplies models, temperature, seed and the cell. It
 builds the loop's drivers (div8's and refd's output stages from PWL sources), bisects the d edge against
 clk with one reset transient per trial until the bracket of the port-measured d-to-clk difference is
 under 0.25 ps, and prints `offset_ps` (and `offset_signed_ps`). A run keeps its mismatch across
-alterparam and reset, so one run is one sample. By hand, from the project root:
+alterparam and reset, so one run is one sample. Outside signoff, from the project root:
 
 ```
 bash tools/spiceinit.sh
 mkdir -p build/pd
-printf '* pd by hand\n.include benches/corners/typical.spice\n.include circuits/bbpd.sp\n.include benches/pd.sp\n' > build/pd/hand.sp
+printf '* pd outside signoff\n.include benches/corners/typical.spice\n.include circuits/bbpd.sp\n.include benches/pd.sp\n' > build/pd/hand.sp
 SPICE_USERINIT_DIR=build/spiceinit PDK=ihp-sg13g2 ngspice -b build/pd/hand.sp | grep offset
 ```
 

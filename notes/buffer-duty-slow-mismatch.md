@@ -5,13 +5,14 @@
 - Seen (benches/blocks/buf_cml2cmos_mc.sp, slow, 0.2 V a side, seeds 1 to 30, schematic): duty_pct
   49.28 to 53.13 % (seed 7), mean 51.04, sd 0.88; nominal (no mismatch) 50.98 %. Moving stage 2's
   tail from 8u to 12u had brought the nominal figure from 53.4 to 50.98 % but left seed 7 at 53.13 %.
-- Cause, from the internal nodes of the same bench (slow, 0.2 V, by hand): stages 3 and 4 gain only
-  about 1.7 and 1.2 there (a3 0.33 V peak to peak, stage 3's output 0.58 V, stage 4's output 0.67 V,
-  about 5 V/ns at its mid level), so stage 5 slices a slow, not yet square edge at its own trip
-  point. Its mismatch against stage 4's self-bias point and the unequal rise and fall of a weak
-  stage moved the duty there: stage 4's output 50.11 % -> stage 5's 51.02 % nominal, 50.65 % ->
-  52.69 % at seed 7. The pairs' own offsets came next (51.50 % at stage 2's differential output at
-  seed 7), but the AC coupling into stage 3 takes part of that back.
+- Cause, from the internal nodes of the same bench (slow, 0.2 V, run with ngspice outside signoff in
+  the work committed as a9031bd): stages 3 and 4 gain only about 1.7 and 1.2 there (a3 0.33 V peak
+  to peak, stage 3's output 0.58 V, stage 4's output 0.67 V, about 5 V/ns at its mid level), so
+  stage 5 slices a slow, not yet square edge at its own trip point. Its mismatch against stage 4's
+  self-bias point and the unequal rise and fall of a weak stage moved the duty there: stage 4's
+  output 50.11 % -> stage 5's 51.02 % nominal, 50.65 % -> 52.69 % at seed 7. The pairs' own offsets
+  came next (51.50 % at stage 2's differential output at seed 7), but the AC coupling into stage 3
+  takes part of that back.
 - Tried (slow, 0.2 V, 30 seeds; then the block bench's delay spread over 0.2 to 0.6 V at typical /
   slow / fast, against 15.05 / 16.07 / 12.82 ps before):
   - stage 5 AC coupled and self-biased (cap_cmim 12u x 12u, rppd 21 kohm): 49.04 to 50.31 %,

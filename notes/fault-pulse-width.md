@@ -8,5 +8,6 @@
   the R narrows it by less than half, and the pull falls more slowly than the charge; at slow the
   shorter pulse no longer reached the tail's threshold at all.
 - Fix: the fault is the same resistor at twice its length (tests/faults/pulse_width_double.patch):
-  the model bench gave 16.9 / 15.5 / 14.6 MHz at typical / slow / fast with it (runs by hand on a
-  patched copy), over the 12 MHz at every corner.
+  the model bench gave 16.9 / 15.5 / 14.6 MHz at typical / slow / fast with it (`python3
+  benches/model.py --corner C` at each corner on a copy of the tree of commit a9031bd with the patch
+  applied), over the 12 MHz at every corner.

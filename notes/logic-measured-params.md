@@ -1,8 +1,9 @@
 # The logic with the model bench's measured parameters: failures met and their fixes
 
 All runs: onilck/closedloop.py (cocotb 2.1, Icarus 13) with the parameter files of the model bench's
-runs by hand of 2026-12-19 (build/run/CORNER/model_params.json; schematic, estimated wire loads,
-through the model), by hand.
+runs of 2026-12-19, `python3 benches/model.py --corner C` at each corner
+(build/run/CORNER/model_params.json; schematic, estimated wire loads, through the model), run from
+the command line in the work committed as a9031bd.
 
 - Cold start 21.5 us at fast (limit 20). Seen (trace, seed 1): bank search 1272 cycles, pull-in 255
   (DAC 64 to 26), detector-zero calibration 851, SLOW 193. Causes: (1) the bank search ran with the

@@ -15,8 +15,9 @@
   first reference edge; pulse_gen's inj_en flip-flop starts at 0, so the first edge gives no pulse
   and the first pulse is the second edge's; the bench aims that pulse from the check transient's
   crossing after the tank's start, and compares from it on.
-- Figures after the fix (the loop bench's transistor part by hand, 2026-12-19, from the sign-off
-  run's model parameters at each corner): agree_pct 7.6 / 4.5 / 11.6 %, met at every corner.
+- Figures after the fix (the loop bench's transistor part, onilck/looprun.py, run outside signoff on
+  the tree of commit b13faa8, 2026-12-19, from the sign-off run's model parameters at each corner):
+  agree_pct 7.6 / 4.5 / 11.6 %, met at every corner.
 - Still open: the first pulse meets the tank 73 / 94 / 45 ps from its lock point, not the 120 ps the
   bench aims at, nor the 100 ps asked for (signoff/pending, key loop-start-error): the tank's phase
   after its start is not yet predicted within 75 ps.

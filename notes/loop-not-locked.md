@@ -1,8 +1,8 @@
 # The transistor loop at typical did not lock (first attempt)
 
-- Run: benches/loop.py at typical by hand (preset bank 33, DAC 38 at 1.99986 GHz free-running;
-  probe 5 cycles; 30 reference cycles with the drift tracker at K = 4, F = 4). Figures over the last
-  16 cycles: wander_ps 39.4, spur_dbc -33.1, power_mw 8.93.
+- Run: `python3 benches/loop.py --corner typical` on the tree of commit 9c7db82 (preset bank 33, DAC
+  38 at 1.99986 GHz free-running; probe 5 cycles; 30 reference cycles with the drift tracker at K =
+  4, F = 4). Figures over the last 16 cycles: wander_ps 39.4, spur_dbc -33.1, power_mw 8.93.
 - Seen: the delay from each reference edge to clk_out fell from 115.3 to 52.1 ps over the 30
   cycles, 1.5 ps a cycle at first and 3.5 at the end: the tank's phase slides under the pulses
   instead of holding. The DAC code stayed at 37/38 (the sigma-delta dither), so the drift tracker

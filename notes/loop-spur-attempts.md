@@ -4,26 +4,28 @@ The specification's limit is -40 dBc (largest +-125 MHz sideband of clk_out, aft
 locked). Each attempt names its run and whether it is the loop bench (the whole transistor loop with
 the logic) or the injection deck below; all are schematic.
 
-The injection deck (run by hand for attempts 2 and 3, not a bench of the project): the tank at bank
-34 with its loads (circuits/osc.sp, buf_cml2cmos into 0.5 pF of cap_cmim, div2_tspc's clock input),
-pulse_gen driven by the reference (100 ps edges behind about 50 ohm of rppd, inj_en high, trim code
-16), vtune from an ideal source set where two 24 ns free runs put the tank at 2.000 GHz (linear
-interpolation), 30 reference cycles at 2.5 ps steps, trap, typical; the spur by onilck.meas.spur_dbc
-over the last 16 reference cycles. The tank locks with the offset that its residual frequency error
-leaves (no drift tracking), so the deck compares injections with each other, not with the limit.
+The injection deck (a deck run with ngspice outside signoff for attempts 2 and 3, not a bench of the
+project): the tank at bank 34 with its loads (circuits/osc.sp, buf_cml2cmos into 0.5 pF of cap_cmim,
+div2_tspc's clock input), pulse_gen driven by the reference (100 ps edges behind about 50 ohm of
+rppd, inj_en high, trim code 16), vtune from an ideal source set where two 24 ns free runs put the
+tank at 2.000 GHz (linear interpolation), 30 reference cycles at 2.5 ps steps, trap, typical; the
+spur by onilck.meas.spur_dbc over the last 16 reference cycles. The tank locks with the offset that
+its residual frequency error leaves (no drift tracking), so the deck compares injections with each
+other, not with the limit.
 
 - Before (sign-off run of commit 8a0f6f1): -31.7 typical, -33.9 slow, -30.3 fast (loop bench).
 - Attempt 1 (commit b13faa8): the buffer slices the tank's differential crossing; the detector's
   zero calibrated by pulse skipping; the run from the codes the model's calibration reached; the
-  injection tail 144u. Loop bench by hand, 2026-12-19: -35.3 dBc typical, -37.0 slow, -33.9 fast.
-  What is left, read off the typical run's last 16 cycles: each pulse lifts the tank's differential
-  amplitude from 0.815 to 1.013 V (+24 %), and it relaxes over about ten cycles; the tank's rising
-  crossings move -12.8 ps in the cycle after the pulse and then lag back by about 15 ps over the
-  next fourteen (the amplitude's excess turns into phase: a longer period while it is high), 15.2 ps
-  peak to peak by position; the buffer takes that to 6.6 ps at clk_out, whose 125 MHz part (2.26 ps)
-  alone gives -36.9 dBc. The pulse also drops the tank's common mode from 1.2 to 0.65 V and rings it
-  up to 1.85 V (outp falls to 0.25 V and outn rises to 2.25 V in the cycle after the pulse): the
-  current is drawn from outp alone.
+  injection tail 144u. The loop bench's transistor part (onilck/looprun.py), run outside signoff on
+  the tree of commit b13faa8 from the sign-off run's model parameters, 2026-12-19: -35.3 dBc
+  typical, -37.0 slow, -33.9 fast. What is left, read off the typical run's last 16 cycles: each
+  pulse lifts the tank's differential amplitude from 0.815 to 1.013 V (+24 %), and it relaxes over
+  about ten cycles; the tank's rising crossings move -12.8 ps in the cycle after the pulse and then
+  lag back by about 15 ps over the next fourteen (the amplitude's excess turns into phase: a longer
+  period while it is high), 15.2 ps peak to peak by position; the buffer takes that to 6.6 ps at
+  clk_out, whose 125 MHz part (2.26 ps) alone gives -36.9 dBc. The pulse also drops the tank's
+  common mode from 1.2 to 0.65 V and rings it up to 1.85 V (outp falls to 0.25 V and outn rises to
+  2.25 V in the cycle after the pulse): the current is drawn from outp alone.
 - Attempt 2 (injection deck, 2026-12-19): the common mode stiffened. The fixed capacitor XCf
   (0.66 pF across the tank) replaced by two cap_cmim of twice its area from outp and from outn to vss
   (the same differential capacitance, about 2.6 pF more common-mode). The common mode then moved
@@ -53,14 +55,15 @@ leaves (no drift tracking), so the deck compares injections with each other, not
   reference for attempts 2 and 3 only. The model bench puts relock at the slow corner at 21 cycles
   against 24 with 144u, so the charge can fall by about an eighth at most, about 1.2 dB of spur.
 
-After the three attempts, the loop bench of this revision (runs by hand at each corner, 2026-12-19,
-15:22 UTC; the search at DAC 96, the start 118 to 121 ps from the lock point, the pull scan at the
-loop's spacing) gives -33.8 dBc typical, -36.4 slow, -33.6 fast, with the pulses -4.5, -2.1 and
--5.8 ps from the model's zero-pull point (a sawtooth of 1.9, 0.8 and 2.6 ps a cycle by the pull
-slope). The row stays pending with those figures; attempt 1's run (-35.3 / -37.0 / -33.9 dBc) is
-the best the product's design has given. With the loop deck at 5 ps steps (the step of the
-model's pull runs, taken for the CI budget: notes/ci-budget.md; runs by hand at each corner,
-2026-12-19, 19:08 UTC) the same design reads -33.6 / -36.5 / -33.0 dBc.
+After the three attempts, the loop bench of this revision (`python3 benches/model.py --loop --corner
+C` at each corner on the tree of commit 162b37a, 2026-12-19, 15:22 UTC; the search at DAC 96, the
+start 118 to 121 ps from the lock point, the pull scan at the loop's spacing) gives -33.8 dBc
+typical, -36.4 slow, -33.6 fast, with the pulses -4.5, -2.1 and -5.8 ps from the model's zero-pull
+point (a sawtooth of 1.9, 0.8 and 2.6 ps a cycle by the pull slope). The row stays pending with
+those figures; attempt 1's run (-35.3 / -37.0 / -33.9 dBc) is the best the product's design has
+given. With the loop deck at 5 ps steps (the step of the model's pull runs, taken for the CI budget:
+notes/ci-budget.md; `python3 benches/model.py --loop --corner C` at each corner on the tree of
+commit 18ac549, 2026-12-19, 19:08 UTC) the same design reads -33.6 / -36.5 / -33.0 dBc.
 
 Why the current injection of this design cannot reach -40 dBc: an injected charge at its stable
 lock point adds energy to the tank (its current is in phase with the node's voltage there), so each

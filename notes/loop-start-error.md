@@ -1,11 +1,12 @@
 # Loop deck: the start's phase error missed its aim by a third of a period
 
-- Seen (loop bench at typical by hand, 2026-12-19, the code of 82dbe29): the bench aimed the first
-  pulse 120 ps early against the lock point and reported a start 73 ps from it; the pulses' own
-  offsets (injection_offset over every pulse) put the first pulse 73.5 ps *late*: the aim missed by
-  about 194 ps, not by the 25 to 75 ps thought before. The tank's first periods in the loop deck were
-  382, 381 and 484 ps, against about 500 ps in the check transient that the aim was taken from: its
-  10th rising crossing came 309 ps earlier than the check's.
+- Seen (`python3 benches/model.py --loop --corner typical` on the tree of commit 82dbe29,
+  2026-12-19): the bench aimed the first pulse 120 ps early against the lock point and reported a
+  start 73 ps from it; the pulses' own offsets (injection_offset over every pulse) put the first
+  pulse 73.5 ps *late*: the aim missed by about 194 ps, not by the 25 to 75 ps thought before. The
+  tank's first periods in the loop deck were 382, 381 and 484 ps, against about 500 ps in the check
+  transient that the aim was taken from: its 10th rising crossing came 309 ps earlier than the
+  check's.
 - Cause: every output of the logic read zero for the first 1.01 ns: bank 0 (the bank empty, the tank
   near 2.6 GHz), DAC 0, inj_en and div_rst low. Two things made it. d_cosim's output delay was left
   at its default, so each output came 1 ns after the logic's event. And the wrapper showed the

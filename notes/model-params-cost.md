@@ -1,9 +1,9 @@
 # Model parameters: the first pull decks cost four times the budget
 
-- Seen (typical, by hand, two ngspice runs side by side on a shared 8-core machine): one pulsed run
-  with the whole loop's blocks around the tank (pulse_gen, div8, bbpd, the logic's input) and nine
-  pulses 16 periods apart at 2.5 ps steps took 232 s; the free run beside it 247 s. The budget of
-  the whole measure() is about 240 core-seconds a corner.
+- Seen (typical, outside signoff in the work committed as a9031bd, two ngspice runs side by side on
+  a shared 8-core machine): one pulsed run with the whole loop's blocks around the tank (pulse_gen,
+  div8, bbpd, the logic's input) and nine pulses 16 periods apart at 2.5 ps steps took 232 s; the
+  free run beside it 247 s. The budget of the whole measure() is about 240 core-seconds a corner.
 - Cause: about 7 ms a time point with pulse_gen, div8 and bbpd in the deck (the tank with its loads
   alone is about 2 ms), and 32000 points at 2.5 ps over 80 ns.
 - Fix: 5 ps steps (100 a period; both the pulsed and the free runs, so trap's phase error is alike

@@ -16,6 +16,7 @@ Measured with benches/pd.sp at typical; spreads over the kit's mos_tt_mismatch w
 - The driver in front of d sets the flip point: moving benches/pd.sp's d driver from a 4u/8u to div8's
   real 6u/12u output stage moved the offset from +0.3 ps to -2.2 ps; the trim (Xl2) was re-set to 3.8u.
 - Not solved: at the fast corner (no mismatch) the offset is +3.10 ps, just over 3 ps.
-- benches/blocks/bbpd.sp without the SR latch's preset (.ic) gave an offset of -1.27 ps, 90.0 ps
-  clk to bbb and 29.6 uA (by hand, 2026-12-19): the latch's unset start state spoiled the clk to bb
-  measurement. With the preset the bench gives +0.77 ps; the preset moved the flip point by 2 ps.
+- benches/blocks/bbpd.sp without the SR latch's preset (.ic) gave an offset of -1.27 ps, 90.0 ps clk
+  to bbb and 29.6 uA (the deck run with ngspice outside signoff, 2026-12-19, in the work committed
+  as a9031bd, before the bench's preset went in): the latch's unset start state spoiled the clk to
+  bb measurement. With the preset the bench gives +0.77 ps; the preset moved the flip point by 2 ps.

@@ -1,9 +1,10 @@
 # refd: the detector's zero moved by about 300 ps between corners
 
-- Seen (loop bench by hand, 30 cycles, with the 6-stage refd of 311 ps): the locked div edge came
-  2.8 ps after refd at typical, 203.4 ps before it at slow and 216.6 ps before it at fast. bb held
-  one value at slow and fast, so the drift tracker would have walked the code to a rail over a long
-  run (the 30-cycle lock rows did not show it).
+- Seen (`python3 benches/loop.py --corner C` at each corner on the tree of commit 49f7388, 30
+  cycles, with its 6-stage refd of 311 ps): the locked div edge came 2.8 ps after refd at typical,
+  203.4 ps before it at slow and 216.6 ps before it at fast. bb held one value at slow and fast, so
+  the drift tracker would have walked the code to a rail over a long run (the 30-cycle lock rows did
+  not show it).
 - Cause: refd replicated only the pulse generator's delay; the buffer (about 226 ps) and the
   divider (about 588 ps) scale with the corner (slow/typical about 1.39, fast about 0.74) and had no
   replica, so their +323 / -215 ps fell on the detector's zero.

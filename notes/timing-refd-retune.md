@@ -9,7 +9,8 @@
   zero-pull point (the drift was not tracked out), and the buffer changed since. A positive z0 is a
   refd that comes too early against div's position at the zero-pull point.
 - Fix: the p stages' fan-out to 4.2u (p7 4.07u), about +36 ps at typical (a scratch run of refd
-  alone gave +54 ps for 4.4u). The zero at code 16 is now +0.3 / +21.1 / -13.5 ps (model bench runs
-  by hand at each corner on 2026-12-19), 0, +4 and -5 codes from the middle.
+  alone gave +54 ps for 4.4u). The zero at code 16 is now +0.3 / +21.1 / -13.5 ps (`python3
+  benches/model.py --corner C` at each corner on the tree of commit a9031bd, 2026-12-19), 0, +4 and
+  -5 codes from the middle.
 - The trim's step still scales with the corner (3.7 / 5.1 / 2.7 ps); the calibration measures it
   in place, so that costs range, not accuracy.
