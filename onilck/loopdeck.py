@@ -88,8 +88,7 @@ def body(run: Run, codes: Codes, cycles: int, ic: dict[str, float], t_ref0: floa
     digital = ([f"q{b}" for b in range(6, -1, -1)] + [f"p{b}" for b in range(5, -1, -1)]
                + [f"y{b}" for b in range(4, -1, -1)] + ["qen", "qdr"])
     OUT_BRIDGES = "\n".join(f"aout_{n} [{q}] [l_{n}] dbr{v}" for q, n, v in zip(digital, outputs, presets))
-    LOGIC_OUT_R = "\n".join(f"xr_{n} l_{n} {n} 0 rppd w=1u l=2u" if not n.startswith("bank") else
-                            f"vr_{n} l_{n} {n} 0" for n in outputs)
+    LOGIC_OUT_R = "\n".join(f"xr_{n} l_{n} {n} 0 rppd w=1u l=2u" for n in outputs)
     return f"""
 * supply and the reference: 125 MHz, 100 ps edges, behind a kit resistor of about 50 ohm
 vdd vdd 0 {vdd}
@@ -119,7 +118,8 @@ ain [ref div bb rst] [dref ddiv dbb drst] abr
 alogic [dref ddiv dbb drst] [q6 q5 q4 q3 q2 q1 q0 p5 p4 p3 p2 p1 p0 y4 y3 y2 y1 y0 qen qdr] logic
 {OUT_BRIDGES}
 * the logic's outputs reach the analog through a kit resistor each (about 500 ohm, a standard
-* cell's output resistance), not straight from the bridges' ideal sources
+* cell's output resistance), not straight from the bridges' ideal sources; bank5..bank0 too, as a
+* real logic output would: bank_inj drives its switches' gates from inverters of its own
 {LOGIC_OUT_R}
 * preset voltages
 .ic {ics}
