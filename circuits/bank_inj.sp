@@ -65,8 +65,8 @@
 XCa0 outp a0 cap_cmim w=7u l=7u
 XCb0 outn b0 cap_cmim w=7u l=7u
 XS0 a0 g0 b0 vss sg13_lv_nmos w=16u l=0.13u ng=8
-XIp0 nb0 bank0 vdd vdd sg13_lv_pmos w=1u l=0.13u
-XIn0 nb0 bank0 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XIp0 nb0 bank0 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+XIn0 nb0 bank0 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 XRa0 a0 nb0 vss rppd w=0.5u l=20u
 XRb0 b0 nb0 vss rppd w=0.5u l=20u
 XDp0 g0 nb0 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8
@@ -79,8 +79,8 @@ XWnb0 nb0 vss cap_cmim w=1.103u l=1.103u
 XCa1 outp a1 cap_cmim w=7u l=14u
 XCb1 outn b1 cap_cmim w=7u l=14u
 XS1 a1 g1 b1 vss sg13_lv_nmos w=32u l=0.13u ng=16
-XIp1 nb1 bank1 vdd vdd sg13_lv_pmos w=1u l=0.13u
-XIn1 nb1 bank1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XIp1 nb1 bank1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+XIn1 nb1 bank1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 XRa1 a1 nb1 vss rppd w=0.5u l=20u
 XRb1 b1 nb1 vss rppd w=0.5u l=20u
 XDp1 g1 nb1 vdd vdd sg13_lv_pmos w=32u l=0.13u ng=16
@@ -93,8 +93,8 @@ XWnb1 nb1 vss cap_cmim w=1.103u l=1.103u
 XCa2 outp a2 cap_cmim w=14u l=14u
 XCb2 outn b2 cap_cmim w=14u l=14u
 XS2 a2 g2 b2 vss sg13_lv_nmos w=64u l=0.13u ng=32
-XIp2 nb2 bank2 vdd vdd sg13_lv_pmos w=1u l=0.13u
-XIn2 nb2 bank2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XIp2 nb2 bank2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+XIn2 nb2 bank2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 XRa2 a2 nb2 vss rppd w=0.5u l=20u
 XRb2 b2 nb2 vss rppd w=0.5u l=20u
 XDp2 g2 nb2 vdd vdd sg13_lv_pmos w=64u l=0.13u ng=32
@@ -107,8 +107,8 @@ XWnb2 nb2 vss cap_cmim w=1.103u l=1.103u
 XCa3 outp a3 cap_cmim w=14u l=28u
 XCb3 outn b3 cap_cmim w=14u l=28u
 XS3 a3 g3 b3 vss sg13_lv_nmos w=128u l=0.13u ng=64
-XIp3 nb3 bank3 vdd vdd sg13_lv_pmos w=1u l=0.13u
-XIn3 nb3 bank3 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XIp3 nb3 bank3 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+XIn3 nb3 bank3 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 XRa3 a3 nb3 vss rppd w=0.5u l=20u
 XRb3 b3 nb3 vss rppd w=0.5u l=20u
 XDp3 g3 nb3 vdd vdd sg13_lv_pmos w=128u l=0.13u ng=64
@@ -121,8 +121,8 @@ XWnb3 nb3 vss cap_cmim w=1.103u l=1.103u
 XCa4 outp a4 cap_cmim w=28u l=28u
 XCb4 outn b4 cap_cmim w=28u l=28u
 XS4 a4 g4 b4 vss sg13_lv_nmos w=256u l=0.13u ng=128
-XIp4 nb4 bank4 vdd vdd sg13_lv_pmos w=1u l=0.13u
-XIn4 nb4 bank4 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XIp4 nb4 bank4 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+XIn4 nb4 bank4 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 XRa4 a4 nb4 vss rppd w=0.5u l=20u
 XRb4 b4 nb4 vss rppd w=0.5u l=20u
 XDp4 g4 nb4 vdd vdd sg13_lv_pmos w=256u l=0.13u ng=128
@@ -135,8 +135,8 @@ XWnb4 nb4 vss cap_cmim w=1.103u l=1.103u
 XCa5 outp a5 cap_cmim w=28u l=56u
 XCb5 outn b5 cap_cmim w=28u l=56u
 XS5 a5 g5 b5 vss sg13_lv_nmos w=512u l=0.13u ng=256
-XIp5 nb5 bank5 vdd vdd sg13_lv_pmos w=1u l=0.13u
-XIn5 nb5 bank5 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XIp5 nb5 bank5 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+XIn5 nb5 bank5 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 XRa5 a5 nb5 vss rppd w=0.5u l=20u
 XRb5 b5 nb5 vss rppd w=0.5u l=20u
 XDp5 g5 nb5 vdd vdd sg13_lv_pmos w=512u l=0.13u ng=256
