@@ -1,65 +1,93 @@
-* bank_inj: 6-bit binary switched cap_cmim bank and the NMOS injection pair with its pulsed tail.
+* bank_inj: 6-bit binary switched cap_cmim bank with its switches' gate drivers, and the NMOS
+* injection pair with its pulsed tail.
 * Ports: outp outn bank5 bank4 bank3 bank2 bank1 bank0 inj vdd vss (bank5 the MSB; bank bit 1 adds
-* capacitance, so code 63 is the lowest frequency).
-* Topology of bit k: cap_cmim outp-ak, NMOS switch ak-bk (gate bankk), cap_cmim bk-outn. The floating
-* plates ak and bk are held at DC by an rppd of 20u x 0.5u (about 10 kohm) from each plate to the
-* bit's inverted control nbk (a small kit inverter in the cell): when the bit is on, nbk = vss holds
-* the plates at vss (switch Vgs = vdd); when off, nbk = vdd holds them at vdd, so the switch is off
-* with Vgs = -vdd and its junctions reverse biased. No static current in either state.
+* capacitance, so code 63 is the lowest frequency). bank5..bank0 are logic inputs: each drives only
+* its bit's first inverter (6u of gate, about 10 fF), so a standard cell's output may drive it.
+* Topology of bit k: cap_cmim outp-ak, NMOS switch XSk ak-bk (gate gk), cap_cmim bk-outn. Each bit has
+* two inverters in series: the first (XIpk/XInk) takes bankk and gives nbk; the second, the gate
+* driver (XDpk/XDnk), takes nbk and drives gk, so gk = bankk. The floating plates ak and bk are held
+* at DC by an rppd of 20u x 0.5u (about 10 kohm) from each plate to nbk: when the bit is on, nbk = vss
+* holds the plates at vss and gk = vdd (switch Vgs = vdd); when off, nbk = vdd holds them at vdd and
+* gk = vss, so the switch is off with Vgs = -vdd and its junctions reverse biased. Every path is a
+* CMOS inverter or a resistor into a gate or a plate: no static current in either state (leakage
+* only: below).
 * Sizes: plate area of bit k is 2^k times 49 um2 (7u x 7u, 73.5 fF at typical, the kit's smallest
 * cap_cmim): on, a bit adds half its plate capacitance differentially (36.8 fF for bit 0), off it
 * leaves the plate in series with the switch's junctions. Switch W = 16u x 2^k (L 0.13u, 2u fingers):
-* Ron about 35 ohm at bit 0 against 2.2 kohm of reactance, a switch Q about 60, scaled with the
-* capacitance so every bit has the same Q (8u x 2^k cost Rp: notes/tank-startup-margin.md).
+* sized for Ron about 35 ohm at bit 0 against 2.2 kohm of reactance (a switch Q about 60; design
+* estimates, not rerun), scaled with the capacitance so every bit has the same Q (8u x 2^k cost Rp:
+* notes/tank-startup-margin.md).
+* Gate drivers, sized from the switch's gate capacitance (benches/blocks/bank_switch_gate.sp, an AC
+* run of the switch alone with drain and source at the plates' DC level): 26.4 fF on and 12.8 fF off
+* at bit 0, 819 fF on and 385 fF off at bit 5 (about 1.6 and 0.75 fF per um of width). A gate must
+* be an AC ground against what the plates carry: an on bit's plates carry the tank's common-mode
+* swing at twice the frequency (0.14 V peak to peak on bit 5's plates at bank 35, DAC 98, typical:
+* bank_gate.sp below), an off bit's plates nearly the tank's whole single-ended swing (0.81 V peak
+* to peak on bit 4's). The driver's output resistance in series with the gate's capacitance is a
+* loss on the tank, so the rule is an output impedance at most a tenth of the gate's reactance at
+* 4 GHz (a twentieth at 2 GHz), each bit scaled with its switch:
+* XDpk PMOS 16u x 2^k (2u fingers) holds an on gate at vdd: 123 ohm at bit 0, 3.84 ohm at bit 5 (the
+* same bench: the inverter's |Z| at 2 GHz), against 1.51 kohm and 48.6 ohm of the on gate at 4 GHz
+* (ratio 12.3 and 12.7; 24.6 and 25.3 at 2 GHz). The loss falls as the driver's resistance and its
+* area grows as the inverse: half this width doubled the driver's effect on the tank's frequency and
+* swing (notes/loop-bank-gate-drive.md has those runs); at this width bit 5's driver is as wide as
+* its switch.
+* XDnk NMOS 4u x 2^k holds an off gate at vss: 165 ohm at bit 0, 5.16 ohm at bit 5, against 3.11 kohm
+* and 104 ohm of the off gate at 4 GHz (ratio 18.9 and 20.1). The NMOS is three times the PMOS's
+* strength a micron, so a quarter of its width meets the rule with room.
+* XIpk/XInk 4u/2u at every bit: the first inverter feeds the driver's input (20u x 2^k of gate, about
+* 1 pF at bit 5) and the plates' rppd, whose bias current (up to 0.24 mA while the plates settle after
+* a change of the bit) is the same at every bit; at 4u/2u it holds nbk near its rail against that
+* current, so the driver's input does not dwell at mid-rail with crowbar current in the driver
+* (1u/0.5u did not: notes/loop-bank-gate-drive.md): bank5 through 500 ohm reaches g5 in under 1 ns
+* (bank_drive.sp below), short against the plates' own settling through 10 kohm (about 24 ns at
+* bit 5).
 * Fixed capacitor XCf, cap_cmim 21u x 21u (0.66 pF) across outp-outn: places 2.000 GHz near the
 * middle codes (bank 35 at typical) with a step near 0.6 % there.
 * Injection: current injection by an NMOS differential pair with a pulsed tail. XJp (drain outp) and
 * XJn (drain outn) have their sources joined at js; the tail XJt runs from js to vss with its gate at
 * inj (pulse_gen's ~100 ps CMOS pulse). XJp's gate is tied to vdd: while inj is high it steers the
-* tail current out of outp, a charge q of about 1.3 pC a pulse. XJn's gate is tied to vss: it stays
-* off and only mirrors XJp's drain junction and overlap capacitance on outn, so the tank stays
-* symmetric. A differential short (both gates at inj) cannot be an NMOS pair here: the tank's common
-* mode is vdd (coil centre tap), so at the zero crossing the pair sees Vgs = 0 and barely conducts
-* (beta 0.008: notes/tank-injection-nmos.md); the specification describes current pulses in any case.
-* Sizes from q: a charge q out of one tank node moves the differential voltage by q/(2*Cd) (Cd about
-* 2.7 pF differential, so one node has 2*Cd), and at the stable point beta is about q/(2*Cd*A) with A
-* the differential amplitude; the closed loop wants a pull of about 0.35 to 0.45 a reference cycle,
-* for relock within 24 cycles with the tracking bandwidth under 12 MHz at every corner
-* (notes/loop-not-locked.md, notes/loop-injection-tail-144.md):
+* tail current out of outp. XJn's gate is tied to vss: it stays off and only mirrors XJp's drain
+* junction and overlap capacitance on outn, so the tank stays symmetric. A differential short (both
+* gates at inj) cannot be an NMOS pair here: the tank's common mode is vdd (coil centre tap), so at
+* the zero crossing the pair sees Vgs = 0 and barely conducts (notes/tank-injection-nmos.md); the
+* specification describes current pulses in any case.
+* Sizes from q, the charge a pulse: a charge q out of one tank node moves the differential voltage by
+* q/(2*Cd) (Cd about 2.7 pF differential, so one node has 2*Cd), and at the stable point the pull a
+* pulse (beta) is about q/(2*Cd*A) with A the differential amplitude; the closed loop wants a pull of
+* about 0.35 to 0.45 a reference cycle, for relock within 24 cycles with the tracking bandwidth under
+* 12 MHz at every corner (notes/loop-not-locked.md, notes/loop-injection-tail-144.md):
 * XJt 144u/0.13u (ng=72): about 0.27 mA/um with Vgs = vdd and Vds near 0.3 V; its width sets the
-* strength: the model bench's pull slope at the zero-pull point is then 0.41 / 0.38 / 0.44 at typical
-* / slow / fast (benches/model.py runs by hand, 2026-12-19), and the tracking bandwidth 10.9 / 9.8 /
-* 11.9 MHz. XJp and XJn 200u/0.13u (ng=100): XJp's Vgs = vdd - v(js) carries the tail current with js
-* low enough to keep XJt strong. q = 2.53 pC a pulse at typical, 1.87 slow, 2.96 fast
-* (benches/blocks/pulse_gen.sp into this tail, first pulse; runs by hand, 2026-12-19). L minimum
-* everywhere for speed. Idle, js floats near vdd less a threshold (subthreshold through XJp); XJn's
-* Vgs is -v(js), off at every point of the swing.
-* inj's load: XJt's gate, about 430 fF (scaled from the 190 fF charge-equivalent measured for a 64u
-* tail; not measured at 144u); pulse_gen's NOR output stage (300u PMOS stack, 80u NMOS) drives it.
-* The switch gates bank5..bank0 are the inputs themselves: they must be driven from a low
-* impedance. Through 500 ohm they follow the tank's swing and the bank's capacitance falls by about
-* 15 fF (the loop deck at typical ran 0.28 % fast: notes/loop-bank-gate-drive.md); a local driver in
-* the cell is to come with its layout.
-* Junction areas: left at 0, the kit's formula gives as/ad/ps/pd from w and ng.
+* strength. XJp and XJn 200u/0.13u (ng=100): XJp's Vgs = vdd - v(js) carries the tail current with js
+* low enough to keep XJt strong. L minimum everywhere for speed. Idle, js floats near vdd less a
+* threshold (subthreshold through XJp); XJn's Vgs is -v(js), off at every point of the swing.
+* inj's load: XJt's gate (pulse_gen's NOR output stage, 300u PMOS stack and 80u NMOS, drives it).
+* Layout room: each gate driver sits at its switch's end on the side away from the injection pair,
+* so the space beside XJp/XJn stays free for a switch across the tank that may be added there; the
+* drivers and first inverters add nothing on outp and outn.
+* Junction areas: left at 0, the kit's formula gives as/ad/ps/pd from w and ng (drivers included).
 * Wire loads: plate nodes ak, bk: (2+k) fF each (20 um + 10 um per bit of plate routing at 0.1 fF/um);
-* js: 3 fF (30 um from the pair to the tail at 0.1 fF/um); inj: 3 fF (30 um to XJt's gate at
-* 0.1 fF/um); outp and outn: 10 fF each (the bank's 100 um spine at 0.1 fF/um).
-* Benches: benches/tuning.py (the real buffer and divide-by-2 as the tank's loads) in the `.ci/run`
-* sign-off of commit a9031bd: f 1.698 to 2.639 GHz over the bank at typical (1.637 to 2.601 slow,
-* 1.759 to 2.655 fast), overlap at least 283 % (243 % slow), span at least 3.83 steps. The model
-* bench's caps deck (onilck/params.py, typical, by hand, 2026-12-19): 32.1 fF differential for bit 0
-* and 1062 fF for bit 5, binary within the deck's resolution, and 1.395 pF fixed with the tank's
-* other cells; the law from them is 2.0 % high at bank 0 (notes/model-law-error.md).
-* benches/blocks/inj_pull.sp (schematic), driven by pulse_gen itself (its NOR stage into XJt, trim
-* code 16), bank 35, DAC 75 with the 25 fF buffer placeholders, free-run period 505.4 ps, typical, run
-* by hand on 2026-12-19 with XJt 144u: one pulse of 89.3 ps (vdd/2), tail peak 36.7 mA; beta 0.482 per
-* pulse at the stable point, 297.2 ps after a rising zero crossing of v(outp)-v(outn); largest shift
-* of one pulse (dmax) 70.6 ps; amplitude +21.0 % in the cycle after a pulse there; q 2.18 pC through
-* XJt at that phase. Trains of 10 pulses, one every 16 free-run periods, from 100 ps early and 100 ps
-* late, end at -15.3 and -14.2 ps: a lock point under the train 312.0 ps after the rising zero
-* crossing, with the amplitude 5.2 % below the free run's. The slow corner was run with XJt 160u only
-* (beta 0.411, dmax 52.8 ps, q 1.87 pC: notes/loop-injection-tail-144.md); fast not run.
-* The first cut's figures (64u tail, 80u pair, a stand-in driver) are in notes/tank-inj-pull-first-cut.md.
+* gate nodes gk: (2+k) fF each (the gate strap along the switch and its run to the driver beside it,
+* as long as the plates' routing); nbk: 2 fF each (20 um from the first inverter to the driver's
+* input and the two rppd); js: 3 fF (30 um from the pair to the tail); inj: 3 fF (30 um to XJt's
+* gate); outp and outn: 10 fF each (the bank's 100 um spine at 0.1 fF/um). Each is a cap_cmim to vss
+* (1.5 fF/um2 and 0.04 fF/um of edge).
+* Figures rerun on this cell at typical, each on the devices of commit 6b627a1 (the later commits
+* change this header and add benches, not the devices):
+* benches/blocks/bank_switch_gate.sp (`make bench-bank_switch_gate`): the gate capacitances and the
+* drivers' impedances above.
+* benches/blocks/bank_drive.sp (`make bench-bank_drive`, commit 892135c): leakage 59 nA with every
+* bit on and 53 nA with every bit off (most of it the drivers' off devices); bank5 through 500 ohm
+* to g5 in 0.76 ns on and 0.93 ns off, 8.6 pC from the supply for both edges.
+* benches/blocks/bank_gate.sp (`make bench-bank_gate`), bank 35, DAC 98, the tuning decks' loads:
+* free-running 1.99990 GHz with the bank bits from ideal sources and 1.99990 GHz with them through
+* 500 ohm of rppd (6e-7 % apart), swing 0.451 V single-ended peak in both.
+* The tuning bench (`signoff sim signoff/onilck.toml tuning --corner typical` on commit 6b627a1;
+* benches/tuning.py, the real buffer and divide-by-2 as loads): f 1.6984 to 2.6395 GHz over the bank,
+* overlap at least 283.5 %, span at least 3.835 steps. The slow and fast corners were not rerun.
+* Figures not rerun on this cell (the injection's charge, pull and tail sizing runs, the model
+* bench's caps deck, and the earlier tuning figures) are in notes/bank-inj-header-figures.md with the
+* runs that made them; notes/loop-bank-gate-drive.md has the cell before its gate drivers.
 .subckt bank_inj outp outn bank5 bank4 bank3 bank2 bank1 bank0 inj vdd vss
 * bit 0: plates 7u x 7u (73.5 fF typical), switch W=16u, gate driver 16u / 4u
 XCa0 outp a0 cap_cmim w=7u l=7u
