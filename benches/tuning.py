@@ -1,8 +1,11 @@
 """tuning: command bench of the tank's tuning range.
 
 Runs every bank code 0..63 at DAC codes 0 (largest capacitance) and 127 (smallest) with the tank,
-dac_r2r, bias_beta and the tank's loads (onilck.tank), and prints exactly four lines:
-f_lowest_ghz, f_highest_ghz, overlap_pct, span_steps (definitions in onilck.tank.tuning_figures).
+dac_r2r, bias_beta and the tank's loads (onilck.tank.sweep: each DAC code's bank codes one after
+another from 63 down, every run started from the amplitude and tail presets that the run before it
+measured, a pilot run at bank 63 to learn them, and a run repeated where it did not start near its
+steady state), and prints exactly four lines: f_lowest_ghz, f_highest_ghz, overlap_pct, span_steps
+(definitions in onilck.tank.tuning_figures).
 Under signoff the corner's header and the cells come from $SIGNOFF_HEADER and $SIGNOFF_NETLIST; by
 hand, `python3 benches/tuning.py --corner typical` includes the corner file and the cells itself and
 writes build/run/CORNER/tuning/. ngspice's output goes to files; any failed run exits non-zero.

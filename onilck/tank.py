@@ -4,29 +4,45 @@ Each deck holds the tank (circuits/osc.sp: coil, osc_core, bank_inj, varactor), 
 its bits from DC sources that stand in for the logic, through the DAC's own input inverters), the
 bias (bias_beta) and the tank's loads: the CML-to-CMOS buffer (buf_cml2cmos) into the 0.5 pF
 distribution load (cap_cmim) and the divide-by-2's clock input (div2_tspc). The injection gate is
-held low by a kit inverter. The tank starts with its nodes 50 mV apart at the operating point, which
-drives the coil's DC resistance: at t = 0 the coil holds some tens of mA and the tank almost no
-voltage, so it starts at a zero crossing with about its steady amplitude and without the charge kick
-that a large voltage .ic gives the varactor's vtune node (whose filter settles in about 30 ns). It
-runs SETTLE cycles, and the frequency is measured over CYCLES whole cycles between rising
-differential zero crossings, at 50 time steps a cycle (10 ps). At bank 32, DAC 0, typical, that
-reads 0.05 % below the frequency of cycles 30 to 40 of a 20 ns run (1.99785 against 1.99880 GHz):
-the amplitude still relaxes by about 2 % over those cycles (run by hand, 2026-12-19).
+held low by a kit inverter. The tank starts with its nodes kick_mv above and below vdd at the
+operating point, which drives the coil's DC resistance: at t = 0 the coil holds some tens of mA and
+the tank almost no voltage, so it starts at a zero crossing, without the charge kick that a large
+voltage .ic gives the varactor's vtune node (whose filter settles in about 30 ns). The frequency is
+measured over `cycles` whole cycles between rising differential zero crossings, after `settle`
+crossings, at 50 time steps a cycle (10 ps).
+
+From the default start (KICK_MV, no tail preset) the tank is far from its oscillating state: its
+amplitude settles in about 1 ns (the first cycles run up to 2.6 % fast at bank 0, DAC 127) and the
+tail's step kicks the bias, which takes some 15 ns to recover; 4 settling and 12 measured cycles then
+read up to 0.23 % of f (a quarter of a bank step) above the frequency of a 40 ns run's last 16
+cycles. sweep() therefore starts each run from presets that the run before it measured (the
+amplitude and the tail's mean) and needs only SETTLE and CYCLES; notes/tuning-bench-cost.md has the
+comparison.
 """
 
 from __future__ import annotations
 
 import concurrent.futures
 import dataclasses
+import math
+import sys
 
 from onilck.ngspice import Run, SimulationFailed, measures
 
 TANK_CELLS = ["coil", "osc_core", "bank_inj", "varactor", "dac_r2r", "bias_beta", "buf_cml2cmos",
               "div2_tspc"]
-SETTLE = 4
-CYCLES = 12
-TSTOP_NS = 11.0   # 17 rising crossings at the lowest frequency (1.6 GHz) with 0.4 ns to spare
+SETTLE = 3        # sweep(): the window starts at this rising crossing (the start is near the steady state)
+CYCLES = 6        # sweep(): whole cycles in the window
+PLAIN_SETTLE = 4  # deck() and point() by default, from the default start
+PLAIN_CYCLES = 12
 STEP_PS = 10.0
+KICK_MV = 25.0    # the start: outp and outn this far above and below vdd at the operating point
+F_FLOOR_GHZ = 1.6  # the lowest frequency a run is sized for when nothing bounds it
+MARGIN_NS = 0.15
+TSTOP_NS = 11.0   # the length other callers of point() get by default (17 crossings at 1.6 GHz)
+KICK_LIMITS_MV = (5.0, 100.0)
+AMPLITUDE_TOL = 0.03  # a sweep run starting further than this from its end amplitude is run again,
+VBN_TOL_V = 1e-3      # or whose bias ends further than this from where it started
 
 
 def _bits(prefix: str, code: int, width: int) -> list[str]:
@@ -36,12 +52,36 @@ def _bits(prefix: str, code: int, width: int) -> list[str]:
 
 
 def deck(bank: int, dac: int, tstop_ns: float = TSTOP_NS, step_ps: float = STEP_PS,
-         settle: int | None = None, cycles: int | None = None) -> str:
+         settle: int | None = None, cycles: int | None = None, kick_mv: float = KICK_MV,
+         period_max_ns: float | None = None, source_stepping: bool = False,
+         tail_v: float | None = None) -> str:
     """The deck body for one (bank, DAC) point; prints fghz (over cycles whole cycles after settle),
     t_first_ns (the first rising differential zero crossing), swing_se_v (single-ended peak) and
-    idd_ma (mean supply current of tank, bias and DAC)."""
-    settle = SETTLE if settle is None else settle
-    cycles = CYCLES if cycles is None else cycles
+    idd_ma (mean supply current of tank, bias and DAC).
+
+    kick_mv: the start's half difference (outp at vdd + kick_mv, outn at vdd - kick_mv while the
+    operating point is found). period_max_ns (an upper bound on the tank's period): the deck also
+    prints a_first_v, the magnitude of the first differential peak (the negative one a quarter
+    cycle after the start, the only peak before half that period), and a_end_v, the positive
+    differential peak in the last period_max_ns of the run, tail_end_v, the mean of osc_core's tail
+    node (xosc.xcore.tail) over that last stretch, and vbn_start_v and vbn_end_v, the bias at t = 0
+    and its mean over that stretch. tail_v: the tail node is held there too while the operating
+    point is found (its mean in the oscillating state: from a start at the operating point alone it
+    steps up by about 0.1 V as the tank swings and kicks vbn up by some 8 mV through the tail
+    device's gate-drain capacitance, which the bias takes some 15 ns to recover from, the tank's
+    frequency with it). source_stepping: the operating point is found by source stepping at once
+    (ngspice's noopiter, gminsteps=0) instead of after a failed direct Newton run and gmin stepping:
+    the same solution (within 12 uV at bank 32, DAC 0, typical) in 125 iterations instead of 628."""
+    settle = PLAIN_SETTLE if settle is None else settle
+    cycles = PLAIN_CYCLES if cycles is None else cycles
+    if not 0 < kick_mv < 500:
+        raise ValueError(f"a start of {kick_mv!r} mV")
+    kick = f"{kick_mv / 1000:.6g}"
+    ic = f".ic v(outp)={{vdd+{kick}}} v(outn)={{vdd-{kick}}}"
+    if tail_v is not None:
+        if not 0 < tail_v < 2.0:
+            raise ValueError(f"a tail preset of {tail_v!r} V")
+        ic += f" v(xosc.xcore.tail)={tail_v:.6g}"
     lines = [
         "Vdd vdd 0 {vdd}",
         "Xbias vbn vbp vdd 0 bias_beta",
@@ -56,8 +96,8 @@ def deck(bank: int, dac: int, tstop_ns: float = TSTOP_NS, step_ps: float = STEP_
         "Xbuf outp outn clk_out vdd 0 buf_cml2cmos",
         "Xload clk_out 0 cap_cmim w=18.25u l=18.25u",
         "Xd2 clk_out vdd q2 q2b vdd 0 div2_tspc",   # rstb at vdd: the divide-by-2 runs
-        ".ic v(outp)={vdd+0.025} v(outn)={vdd-0.025}",
-        ".options method=trap",
+        ic,
+        ".options method=trap" + (" noopiter gminsteps=0" if source_stepping else ""),
         f".tran {step_ps}p {tstop_ns}n 0 {step_ps}p",
         ".meas tran t_first when v(outp)=v(outn) rise=1",
         ".meas tran t_first_ns param='t_first*1e9'",
@@ -71,71 +111,150 @@ def deck(bank: int, dac: int, tstop_ns: float = TSTOP_NS, step_ps: float = STEP_
         f".meas tran idd avg i(vdd) from={0.6 * tstop_ns}n to={tstop_ns}n",
         ".meas tran idd_ma param='-idd*1e3'",
         f".meas tran vtune_v avg v(vtune) from={0.6 * tstop_ns}n to={tstop_ns}n",
-        ".control\nset num_threads=1\n.endc",
     ]
+    if period_max_ns is not None:
+        lines += start_measures(tstop_ns, period_max_ns)
+    lines.append(".control\nset num_threads=1\n.endc")
     return "\n".join(lines)
+
+
+def start_measures(tstop_ns: float, period_max_ns: float) -> list[str]:
+    """The .meas lines of a_first_v, a_end_v, tail_end_v, vbn_start_v and vbn_end_v (deck's
+    docstring) for a run of tstop_ns whose period is at most period_max_ns."""
+    if not 0 < period_max_ns < tstop_ns:
+        raise ValueError(f"a period bound of {period_max_ns!r} ns in a {tstop_ns!r} ns run")
+    end = f"from={tstop_ns - period_max_ns:.6g}n to={tstop_ns:.6g}n"
+    return [
+        f".meas tran a_neg min par('v(outp)-v(outn)') from=0 to={0.5 * period_max_ns:.6g}n",
+        ".meas tran a_first_v param='-a_neg'",
+        f".meas tran a_end_v max par('v(outp)-v(outn)') {end}",
+        f".meas tran tail_end_v avg v(xosc.xcore.tail) {end}",
+        ".meas tran vbn_start_v find v(vbn) at=0",
+        f".meas tran vbn_end_v avg v(vbn) {end}",
+    ]
+
+
+POINT_KEYS = ("fghz", "swing_se_v", "idd_ma", "vtune_v", "t_first_ns", "t_a_ns")
+START_KEYS = ("a_first_v", "a_end_v", "tail_end_v", "vbn_start_v", "vbn_end_v")
 
 
 def point(run: Run, bank: int, dac: int, tstop_ns: float = TSTOP_NS, **kw) -> dict[str, float]:
     """{fghz, swing_se_v, idd_ma, vtune_v, t_first_ns, t_a_ns} at one point, in run.folder (t_a_ns:
-    the rising crossing that starts the frequency window); raises SimulationFailed. kw: deck's
-    step_ps, settle, cycles."""
-    log = run.simulate(f"tank_b{bank}_d{dac}", deck(bank, dac, tstop_ns, **kw),
-                       needs=("fghz", "swing_se_v", "idd_ma", "vtune_v", "t_first_ns", "t_a_ns"),
+    the rising crossing that starts the frequency window), with a_first_v and a_end_v if kw gives
+    period_max_ns; raises SimulationFailed. kw: deck's step_ps, settle, cycles, kick_mv,
+    period_max_ns, source_stepping."""
+    keys = POINT_KEYS + (START_KEYS if kw.get("period_max_ns") is not None else ())
+    log = run.simulate(f"tank_b{bank}_d{dac}", deck(bank, dac, tstop_ns, **kw), needs=keys,
                        levels=["osc"], cells=TANK_CELLS)
     found = measures(log)
     f = found["fghz"]
     if not 0.5 < f < 5.0:
         raise SimulationFailed(f"implausible frequency {f} GHz at bank {bank} DAC {dac}")
-    return {k: found[k] for k in ("fghz", "swing_se_v", "idd_ma", "vtune_v", "t_first_ns", "t_a_ns")}
+    return {k: found[k] for k in keys}
 
 
 def free_running_ghz(run: Run, bank: int, dac: int, tstop_ns: float = TSTOP_NS) -> float:
-    """Steady-state free-running frequency in GHz at one (bank code, DAC code)."""
+    """Free-running frequency in GHz at one (bank code, DAC code) from the default start (KICK_MV,
+    no tail preset) over cycles 4 to 16: up to 0.23 % off the steady state at typical (module
+    docstring); sweep() is closer."""
     return point(run, bank, dac, tstop_ns)["fghz"]
 
 
 def tstop_for(f_low_ghz: float | None) -> float:
-    """The transient's length (ns) that holds SETTLE + CYCLES + 1 rising crossings, with 0.4 ns to
-    spare, for a tank no slower than f_low_ghz; TSTOP_NS (the lowest frequency, 1.6 GHz) if None."""
-    if f_low_ghz is None:
-        return TSTOP_NS
-    if not f_low_ghz > 0:
+    """The sweep's transient length (ns): SETTLE + CYCLES periods of a tank no slower than
+    f_low_ghz (F_FLOOR_GHZ if None), which hold SETTLE + CYCLES rising crossings whatever the phase
+    of the first one (it comes half a period after the start), and MARGIN_NS to spare."""
+    f = F_FLOOR_GHZ if f_low_ghz is None else f_low_ghz
+    if not f > 0:
         raise ValueError(f"a frequency bound of {f_low_ghz!r} GHz")
-    return min(TSTOP_NS, (SETTLE + CYCLES + 1) / f_low_ghz + 0.4)
+    return (SETTLE + CYCLES) / min(f, 1e3) + MARGIN_NS
 
 
-def sweep(run: Run, points, processes: int = 3, tstop_ns: float = TSTOP_NS) -> dict[tuple[int, int], float]:
+def next_kick(kick_mv: float, a_first_v: float, a_end_v: float) -> float:
+    """The start for the next run: kick_mv scaled by the amplitude the run ended at over the one
+    it began with (the first peak grows in proportion to the start), kept within KICK_LIMITS_MV.
+    A peak that is not a positive finite voltage is an error."""
+    for name, a in (("first", a_first_v), ("end", a_end_v)):
+        if not (isinstance(a, (int, float)) and math.isfinite(a) and a > 0):
+            raise SimulationFailed(f"the {name} peak is {a!r} V")
+    if not (math.isfinite(kick_mv) and kick_mv > 0):
+        raise ValueError(f"a start of {kick_mv!r} mV")
+    low, high = KICK_LIMITS_MV
+    return min(high, max(low, kick_mv * a_end_v / a_first_v))
+
+
+def mismatch(found: dict[str, float]) -> float:
+    """How far a run began from the amplitude it ended at: a_first_v / a_end_v - 1."""
+    return found["a_first_v"] / found["a_end_v"] - 1.0
+
+
+def started_steady(found: dict[str, float]) -> bool:
+    """Whether a run began near the state it ended in: its first peak within AMPLITUDE_TOL of its
+    end amplitude, and its bias within VBN_TOL_V of where the operating point put it."""
+    return abs(mismatch(found)) <= AMPLITUDE_TOL and abs(found["vbn_end_v"] - found["vbn_start_v"]) <= VBN_TOL_V
+
+
+def next_tail(found: dict[str, float]) -> float:
+    """The tail preset for the next run: this run's tail_end_v, which must lie between 0 and 2 V."""
+    v = found["tail_end_v"]
+    if not (isinstance(v, (int, float)) and math.isfinite(v) and 0 < v < 2.0):
+        raise SimulationFailed(f"the tail's mean is {v!r} V")
+    return v
+
+
+def sweep(run: Run, points, processes: int = 3) -> dict[tuple[int, int], float]:
     """{(bank, dac): f in GHz} over points, each in its own folder run.folder / f'b{bank}_d{dac}'.
     Raises SimulationFailed if any run fails.
 
     The points of one DAC code run in falling bank code order, one after another, and the DAC codes
-    side by side (at most `processes` runs at once): a higher bank code adds capacitance, so the
-    frequency just measured at bank code b + 1, less 1 %, bounds the one at b from below, and the
-    transient at b is cut to the length that bound needs (tstop_for); the frequency window (crossings
-    SETTLE to SETTLE + CYCLES) is the same as in a run of tstop_ns. A run that then holds too few
-    crossings (a bank that is not monotone) is run again at tstop_ns."""
+    side by side (at most `processes` runs at once). Each run starts the tank near its oscillating
+    state, so that a few settling cycles do: its start (kick_mv) is the run before it's, scaled by
+    that run's end amplitude over its first peak (next_kick), and its tail preset (tail_v) is that
+    run's mean tail voltage at its end (next_tail); the chain's first code is run once from KICK_MV
+    without a tail preset to learn them (its folder's pilot/ subfolder). A run that did not start
+    near the state it ended in (started_steady) is run again from the presets it gives (at most
+    twice, in subfolders again1/ and again2/; the last one counts, with a line on stderr if it
+    still did not). A higher bank code adds capacitance, so the frequency just measured at bank code
+    b + 1, less 1 %, bounds the one at b from below: it sizes the transient (tstop_for) and the
+    start measures' windows. The operating
+    point is found by source stepping; a run that fails (too few crossings where the bank is not
+    monotone, or no operating point) is run again at the floor's length (tstop_for(None)) with the
+    default operating-point search."""
     points = list(dict.fromkeys((int(b), int(d)) for b, d in points))
     chains: dict[int, list[int]] = {}
     for b, d in points:
         chains.setdefault(d, []).append(b)
 
-    def one(bank, dac, tstop):
-        sub = dataclasses.replace(run, folder=run.folder / f"b{bank}_d{dac}")
-        return free_running_ghz(sub, bank, dac, tstop)
+    def one(bank, dac, bound, kick, tail, sub=""):
+        sub_run = dataclasses.replace(run, folder=run.folder / f"b{bank}_d{dac}" / sub)
+        try:
+            return point(sub_run, bank, dac, tstop_for(bound), settle=SETTLE, cycles=CYCLES, kick_mv=kick,
+                         tail_v=tail, period_max_ns=1.0 / (bound or F_FLOOR_GHZ), source_stepping=True)
+        except SimulationFailed:
+            if bound is None:
+                raise
+            return point(sub_run, bank, dac, tstop_for(None), settle=SETTLE, cycles=CYCLES, kick_mv=kick,
+                         tail_v=tail, period_max_ns=1.0 / F_FLOOR_GHZ)
 
     def chain(dac):
-        found, bound = {}, None
+        found, bound, kick, tail = {}, None, None, None
         for bank in sorted(chains[dac], reverse=True):
-            tstop = min(tstop_ns, tstop_for(bound))
-            try:
-                f = one(bank, dac, tstop)
-            except SimulationFailed:
-                if tstop >= tstop_ns:
-                    raise
-                f = one(bank, dac, tstop_ns)
-            found[(bank, dac)] = f
-            bound = 0.99 * f
+            if kick is None:
+                pilot = one(bank, dac, None, KICK_MV, None, "pilot")
+                kick, tail = next_kick(KICK_MV, pilot["a_first_v"], pilot["a_end_v"]), next_tail(pilot)
+                bound = 0.99 * pilot["fghz"]
+            for attempt in range(3):
+                got = one(bank, dac, bound, kick, tail, f"again{attempt}" if attempt else "")
+                kick, tail = next_kick(kick, got["a_first_v"], got["a_end_v"]), next_tail(got)
+                if started_steady(got):
+                    break
+            else:
+                print(f"tank.sweep: bank {bank} DAC {dac} did not start near its steady state in three runs "
+                      f"(first peak {mismatch(got):+.1%} off its end amplitude, vbn moved "
+                      f"{1e3 * (got['vbn_end_v'] - got['vbn_start_v']):+.2f} mV); the last run counts",
+                      file=sys.stderr)
+            found[(bank, dac)] = got["fghz"]
+            bound = 0.99 * got["fghz"]
         return found
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, processes)) as pool:
@@ -168,3 +287,42 @@ def tuning_figures(freqs: dict[tuple[int, int], float], banks: int = 64, dac_low
         span.append((fmax[k] - fmin[k]) / step)
     return {"f_lowest_ghz": fmin[banks - 1], "f_highest_ghz": fmax[0],
             "overlap_pct": min(overlap), "span_steps": min(span)}
+
+
+def main(argv: list[str] | None = None) -> int:
+    """`python3 -m onilck.tank --corner C [--tstop NS --settle N --cycles N] BANK,DAC ...`: point()
+    from the default start at each point (folders build/run/C/tank_points/bBANK_dDAC), one line each:
+    bank, DAC and fghz. The defaults, a 40 ns run measured over crossings 45 to 61 (17 to 38 ns
+    from 2.6 down to 1.6 GHz), give the steady state that the sweep's short runs are compared
+    with (notes/tuning-bench-cost.md)."""
+    import argparse
+    parser = argparse.ArgumentParser(description=main.__doc__.splitlines()[0])
+    parser.add_argument("--corner", default="typical")
+    parser.add_argument("--tstop", type=float, default=40.0)
+    parser.add_argument("--settle", type=int, default=45)
+    parser.add_argument("--cycles", type=int, default=16)
+    parser.add_argument("--processes", type=int, default=2)
+    parser.add_argument("points", nargs="+")
+    args = parser.parse_args(argv)
+    try:
+        pts = [tuple(int(x) for x in p.split(",")) for p in args.points]
+        if any(len(p) != 2 for p in pts):
+            raise ValueError("a point is BANK,DAC")
+        base = Run.here(args.corner)
+        base = dataclasses.replace(base, folder=base.folder / "tank_points")
+
+        def one(p):
+            sub = dataclasses.replace(base, folder=base.folder / f"b{p[0]}_d{p[1]}")
+            return p, point(sub, p[0], p[1], args.tstop, settle=args.settle, cycles=args.cycles)["fghz"]
+        with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, args.processes)) as pool:
+            found = list(pool.map(one, pts))
+    except (SimulationFailed, ValueError) as error:
+        print(f"tank: {error}", file=sys.stderr)
+        return 1
+    for (bank, dac), f in found:
+        print(f"bank {bank} dac {dac} fghz {f:.6f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
