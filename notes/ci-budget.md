@@ -40,3 +40,15 @@
   a corner, not twice), so the 12 core-minutes between them come from the machine (its load or
   speed at the time), which was not measured. The run of 80d0295 (the same work) took 37 min 56 s
   and 154.8 core-minutes.
+
+## The tuning bench (since b9bc5e7)
+
+- Before: 128 transients a corner from a plain start, 4 settling and 12 measured cycles each: 653
+  core-seconds at typical with two ngspice runs at once (commit 97c8ac0), 537 at slow and 617 at
+  fast one at a time: about 30 core-minutes over the three corners.
+- After: each run starts near the tank's oscillating state (the amplitude and osc_core's tail
+  voltage from the run before), 3 settling and 6 measured cycles, the operating point by source
+  stepping: 334, 281 and 357 core-seconds (typical two at once, slow and fast one at a time): 16
+  core-minutes over the three corners, about 14 off CI. The figures moved toward the steady state
+  of 40 ns runs (by up to 22, 16 and 44 % of a bank step at the low banks' DAC 127 end); the
+  step-based figures by at most 1.7 % of a step. notes/tuning-bench-cost.md has the comparison.

@@ -1,0 +1,121 @@
+# The tuning bench at half its core time, and the start bias it had
+
+- Seen: the tuning bench cost about 10.9 core-minutes a corner (653 core-seconds, user plus sys of
+  `python3 benches/tuning.py --corner typical --processes 2` at commit 97c8ac0), about a sixth of
+  the project's 200 core-minute budget over three corners. One run (bank 32, DAC 0, a 9 ns
+  transient; ngspice's `.options acct`) took 5.7 s: 0.86 s to read and expand the netlist (the
+  kit's libraries), 0.79 s for the operating point (the direct Newton run fails, then dynamic gmin
+  stepping: 628 iterations in all) and about 0.48 s a nanosecond of transient (3.6 iterations a
+  time step, nearly all of it in the PSP models' load).
+- Found on the way: the figures were not steady-state frequencies to within a bank step. From the
+  old start (outp and outn 25 mV above and below vdd at the operating point) the tank's amplitude
+  settles in about 1 ns, and as the tank swings, osc_core's tail node steps up by about 0.1 V
+  (0.636 V at the operating point, 0.742 V in the oscillating state, bank 32, DAC 127), which kicks
+  vbn up by 8 mV through the tail device's gate-drain capacitance; the bias takes about 15 ns to
+  recover, and the tank's amplitude and frequency move with it. Cycles 4 to 16 then read up to
+  0.23 % of f above the steady state at bank 0 (the amplitude still low, the tank fast) and up to
+  0.05 % below it in the middle of the bank (the bias still kicked). The steady state here is the
+  frequency over rising crossings 45 to 61 of a 40 ns run from the old start (17 to 23 ns at
+  2.6 GHz, 28 to 38 ns at 1.6 GHz; `python3 -m onilck.tank --corner C BANK,DAC ...` at commit
+  b9bc5e7), where the frequency has stopped moving to within 0.003 %.
+- Cuts (onilck/tank.py, sweep and deck; every one compared at the same corner with the run before):
+  1. The start near the oscillating state: each run's start (kick_mv) is the run before's scaled
+     by that run's end amplitude over its first peak, and osc_core's tail node is held at the run
+     before's mean tail voltage while the operating point is found. Each chain (one DAC code, bank
+     63 down to 0) begins with a pilot run of bank 63 from the old start to learn both. A run whose
+     first peak misses its end amplitude by more than 3 %, or whose vbn moves by more than 1 mV, is
+     run again from the presets it gives (at most twice): banks 31 and 15 at both DAC ends at every
+     corner (the bank's two largest bits change there), and bank 63 at fast, each run once more.
+  2. 3 settling and 6 measured cycles instead of 4 and 12, and the transient only as long as that
+     needs: (SETTLE + CYCLES) periods at the bound from bank b + 1 (its frequency less 1 %) and
+     0.15 ns, instead of 17 periods and 0.4 ns.
+  3. The operating point by source stepping at once (`.options noopiter gminsteps=0`): the same
+     solution (within 12 uV on every node at bank 32, DAC 0, typical) in 125 iterations instead of
+     628, 0.16 s instead of 0.86 s. A run that fails is run again with the default search.
+  A first version had cuts 1 (amplitude only), 2 and 3 without the tail preset (typical:
+  1.69816 / 2.63123 GHz, 280.278 %, 3.80278 steps, 386 core-seconds): its short window sat in the
+  bias's kick, up to 24 % of a step below the steady state (bank 16, DAC 127), worse than the
+  bench before it in the middle of the bank; it was not kept. The tail preset took that away.
+- Judged: against the runs before, the step-based figures moved by 0.2 % (typical), 1.7 % (slow)
+  and 0.7 % (fast) of a step; against the steady state, every point checked (30 at three corners)
+  is within 5.1 % of its step after, and was up to 25 % (typical), 20 % (slow) and 46 % (fast)
+  before. The largest single-point moves (22, 16 and 44 % of a step, all at the low banks' DAC 127
+  end) are the old start's bias going away, so the cuts are kept. What is left is a slow
+  drift at the high banks' DAC 127 end (bank 1: +4.2 % of a step at typical after 3.5 ns, still
+  +2.6 % over cycles 8 to 16 of the preset start), most likely vtune's 30 ns filter; a longer
+  window would buy little of it.
+- A caveat on the figures themselves: overlap_pct and span_steps are least at k = 0 at every
+  corner, where a step is 26 MHz and a 1 MHz error at one point moves span_steps by 0.15 steps.
+  From the 40 ns runs, span(0) is 3.726 steps and overlap(0) 272.6 % at typical (3.371 and 237.1 %
+  at slow, 3.959 and 295.9 % at fast); both bench versions read 0.08 to 0.17 step higher there
+  (before: from the correlated bias of banks 0 and 1; after: from residuals of under 1 MHz, the
+  drift above among them). The limits (2 steps, 30 %) are far away.
+
+## Figures (`python3 benches/tuning.py --corner C`, commit 97c8ac0 before, b9bc5e7 after)
+
+| corner | f_lowest_ghz | f_highest_ghz | overlap_pct | span_steps | worst single point (share of its step) |
+|---|---|---|---|---|---|
+| typical before | 1.69831 | 2.63899 | 282.959 | 3.82959 | |
+| typical after | 1.69867 | 2.63332 | 282.781 | 3.82781 | bank 0, DAC 127: −5.67 MHz (−21.6 %) |
+| slow before | 1.63746 | 2.60121 | 243.278 | 3.43278 | |
+| slow after | 1.63753 | 2.59685 | 244.972 | 3.44972 | bank 0, DAC 127: −4.36 MHz (−16.1 %) |
+| fast before | 1.75939 | 2.65511 | 313.605 | 4.13605 | |
+| fast after | 1.75982 | 2.64451 | 312.865 | 4.12865 | bank 4, DAC 127: −8.68 MHz (−43.6 %) |
+
+The share of a step is the point's difference over the smaller of the bank steps beside it (at DAC
+127, from the run before). At typical, 90 of the 128 points moved by more than 5 % of a step and 16
+by more than 10 %: banks 0 to 7 by −6 to −22 %, banks 32 to 63 by +4 to +9 %, toward the steady
+state in both cases; at fast, 47 by more than 10 % and 27 by more than 20 % (banks 0 to 9 by −20
+to −44 %).
+
+Against the steady state (40 ns runs; in brackets the share of the point's step):
+
+| corner, bank, DAC | steady GHz | before − steady | after − steady |
+|---|---|---|---|
+| typical 0, 0 | 2.535010 | +3.30 MHz (+12.6 %) | +0.05 MHz (+0.2 %) |
+| typical 0, 127 | 2.632900 | +6.09 MHz (+23.2 %) | +0.42 MHz (+1.6 %) |
+| typical 1, 0 | 2.511270 | +3.29 MHz (+13.6 %) | +0.36 MHz (+1.5 %) |
+| typical 1, 127 | 2.606630 | +6.07 MHz (+25.1 %) | +1.02 MHz (+4.2 %) |
+| typical 16, 0 | 2.227110 | +0.39 MHz (+2.4 %) | +0.22 MHz (+1.4 %) |
+| typical 16, 127 | 2.301530 | +0.23 MHz (+1.4 %) | −0.19 MHz (−1.2 %) |
+| typical 32, 0 | 1.998880 | −0.93 MHz (−7.3 %) | −0.18 MHz (−1.4 %) |
+| typical 32, 127 | 2.055880 | −0.93 MHz (−7.3 %) | +0.00 MHz (+0.0 %) |
+| typical 48, 0 | 1.825990 | −0.58 MHz (−5.8 %) | +0.00 MHz (+0.0 %) |
+| typical 48, 127 | 1.872500 | −0.75 MHz (−7.6 %) | −0.06 MHz (−0.6 %) |
+| typical 63, 0 | 1.698660 | −0.35 MHz (−4.3 %) | +0.01 MHz (+0.1 %) |
+| typical 63, 127 | 1.736110 | −0.43 MHz (−5.3 %) | −0.05 MHz (−0.6 %) |
+| slow 0, 0 | 2.504930 | +3.08 MHz (+11.3 %) | +0.33 MHz (+1.2 %) |
+| slow 0, 127 | 2.596020 | +5.19 MHz (+19.1 %) | +0.83 MHz (+3.1 %) |
+| slow 1, 0 | 2.480250 | +2.89 MHz (+11.4 %) | +0.46 MHz (+1.8 %) |
+| slow 1, 127 | 2.569000 | +5.06 MHz (+19.9 %) | +1.30 MHz (+5.1 %) |
+| slow 32, 0 | 1.941230 | −0.57 MHz (−4.4 %) | +0.10 MHz (+0.8 %) |
+| slow 32, 127 | 1.994180 | −0.78 MHz (−6.0 %) | +0.00 MHz (+0.0 %) |
+| slow 63, 0 | 1.637540 | −0.08 MHz (−1.0 %) | −0.01 MHz (−0.1 %) |
+| slow 63, 127 | 1.669130 | −0.09 MHz (−1.1 %) | +0.00 MHz (+0.0 %) |
+| fast 0, 0 | 2.547650 | +5.92 MHz (+24.1 %) | −0.70 MHz (−2.9 %) |
+| fast 0, 127 | 2.644920 | +10.19 MHz (+41.5 %) | −0.41 MHz (−1.7 %) |
+| fast 1, 0 | 2.525710 | +5.88 MHz (+26.2 %) | −0.22 MHz (−1.0 %) |
+| fast 1, 127 | 2.620350 | +10.21 MHz (+45.5 %) | +0.53 MHz (+2.4 %) |
+| fast 4, 127 | 2.556240 | +8.71 MHz (+43.8 %) | +0.03 MHz (+0.2 %) |
+| fast 5, 127 | 2.534120 | +8.65 MHz (+42.5 %) | +0.66 MHz (+3.2 %) |
+| fast 32, 0 | 2.052300 | −0.03 MHz (−0.3 %) | −0.23 MHz (−2.1 %) |
+| fast 32, 127 | 2.112000 | +0.09 MHz (+0.8 %) | −0.20 MHz (−1.8 %) |
+| fast 63, 0 | 1.759790 | −0.40 MHz (−5.0 %) | +0.03 MHz (+0.4 %) |
+| fast 63, 127 | 1.801450 | −0.36 MHz (−4.5 %) | +0.04 MHz (+0.5 %) |
+
+## Core time a corner (user plus sys of the whole command; the machine shared with other work)
+
+| corner, ngspice runs at once | before (97c8ac0) | after (b9bc5e7) |
+|---|---|---|
+| typical, 2 | 653 s | 334 s (51 %; 134 runs: 128, 2 pilots, 4 repeated) |
+| slow, 1 | 537 s | 281 s (52 %; 134 runs) |
+| fast, 1 | 617 s | 357 s (58 %; 136 runs: 128, 2 pilots, 6 repeated) |
+| typical under signoff, 1 (`signoff sim signoff/onilck.toml tuning --corner typical`) | | 306 s, 5 min 5 s wall; the same four figures as by hand |
+
+Each pair ran with the same number of ngspice runs at once, as two at a time may cost more core time
+than one on a shared machine.
+
+- Not done: the 0.86 s of netlist reading a run (about 115 core-seconds a corner now, a third of
+  what is left) would go if each chain ran in one ngspice process (`alter` of the bank sources and
+  a `tran` a code in a control loop), with the presets, the bound and the repeated runs computed in
+  ngspice's control language; that is a larger change to review than this one.
