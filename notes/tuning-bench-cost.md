@@ -2,22 +2,23 @@
 
 - Seen: the tuning bench cost about 10.9 core-minutes a corner (653 core-seconds, user plus sys of
   `python3 benches/tuning.py --corner typical --processes 2` at commit 97c8ac0), about a sixth of
-  the project's 200 core-minute budget over three corners. One run (bank 32, DAC 0, a 9 ns
-  transient; ngspice's `.options acct`) took 5.7 s: 0.86 s to read and expand the netlist (the
-  kit's libraries), 0.79 s for the operating point (the direct Newton run fails, then dynamic gmin
-  stepping: 628 iterations in all) and about 0.48 s a nanosecond of transient (3.6 iterations a
-  time step, nearly all of it in the PSP models' load).
-- Found on the way: the figures were not steady-state frequencies to within a bank step. From the
-  old start (outp and outn 25 mV above and below vdd at the operating point) the tank's amplitude
-  settles in about 1 ns, and as the tank swings, osc_core's tail node steps up by about 0.1 V
-  (0.636 V at the operating point, 0.742 V in the oscillating state, bank 32, DAC 127), which kicks
-  vbn up by 8 mV through the tail device's gate-drain capacitance; the bias takes about 15 ns to
-  recover, and the tank's amplitude and frequency move with it. Cycles 4 to 16 then read up to
-  0.23 % of f above the steady state at bank 0 (the amplitude still low, the tank fast) and up to
-  0.05 % below it in the middle of the bank (the bias still kicked). The steady state here is the
-  frequency over rising crossings 45 to 61 of a 40 ns run from the old start (17 to 23 ns at
-  2.6 GHz, 28 to 38 ns at 1.6 GHz; `python3 -m onilck.tank --corner C BANK,DAC ...` at commit
-  b9bc5e7), where the frequency has stopped moving to within 0.003 %.
+  the project's 200 core-minute budget over three corners. One run (the bench's deck of bank 32, DAC
+  0, a 9 ns transient, with acct added to its .options) took 5.7 s: 0.86 s to read and expand the
+  netlist (the kit's libraries), 0.79 s for the operating point (the direct Newton run fails, then
+  dynamic gmin stepping: 628 iterations in all) and about 0.48 s a nanosecond of transient (3.6
+  iterations a time step, nearly all of it in the PSP models' load).
+- Found on the way: the figures were not steady-state frequencies to within a bank step. From the old
+  start (outp and outn 25 mV above and below vdd at the operating point) the tank's amplitude
+  settles in about 1 ns, and as the tank swings, osc_core's tail node steps up by about 0.1 V (0.636
+  V at the operating point, 0.742 V in the oscillating state, bank 32, DAC 127: the bench's deck run
+  for 30 ns with the tail and vbn averaged over each nanosecond), which kicks vbn up by 8 mV through
+  the tail device's gate-drain capacitance; the bias takes about 15 ns to recover, and the tank's
+  amplitude and frequency move with it. Cycles 4 to 16 then read up to 0.23 % of f above the steady
+  state at bank 0 (the amplitude still low, the tank fast) and up to 0.05 % below it in the middle
+  of the bank (the bias still kicked), at typical; 0.39 % above at fast. The steady state here is
+  the frequency over rising crossings 45 to 61 of a 40 ns run from the old start (17 to 23 ns at 2.6
+  GHz, 28 to 38 ns at 1.6 GHz; `python3 -m onilck.tank --corner C BANK,DAC ...` at commit b9bc5e7),
+  where the frequency has stopped moving to within 0.003 %.
 - Cuts (onilck/tank.py, sweep and deck; every one compared at the same corner with the run before):
   1. The start near the oscillating state: each run's start (kick_mv) is the run before's scaled
      by that run's end amplitude over its first peak, and osc_core's tail node is held at the run
@@ -110,7 +111,7 @@ Against the steady state (40 ns runs; in brackets the share of the point's step)
 | typical, 2 | 653 s | 334 s (51 %; 134 runs: 128, 2 pilots, 4 repeated) |
 | slow, 1 | 537 s | 281 s (52 %; 134 runs) |
 | fast, 1 | 617 s | 357 s (58 %; 136 runs: 128, 2 pilots, 6 repeated) |
-| typical under signoff, 1 (`signoff sim signoff/onilck.toml tuning --corner typical`) | | 306 s, 5 min 5 s wall; the same four figures as by hand |
+| typical under signoff, 1 (`signoff sim signoff/onilck.toml tuning --corner typical`) | | 306 s, 5 min 5 s wall; the same four figures as `python3 benches/tuning.py --corner typical` |
 
 Each pair ran with the same number of ngspice runs at once, as two at a time may cost more core time
 than one on a shared machine.
