@@ -103,7 +103,12 @@ def jitter_figures(params: m.Params, src: dict, beta: float) -> tuple[dict[str, 
 def model_part(run: Run, loop: bool) -> tuple[m.Params, dict, dict[str, float]]:
     """Steps 1 to 3 at the run's corner (the loop bench: step 1 without the noise, and the cold start
     of step 2): (params, record, figures)."""
-    params, record = measure_params.measure(run, log=lambda s: print(s, file=sys.stderr))
+    def locate(provisional: m.Params) -> tuple[int, float]:
+        """Where the logic's calibration lands on the measured law (the pull decks run there)."""
+        _, found = cold_start(provisional, run.folder / "closedloop_locate")
+        return found["bank"], found["code"]
+
+    params, record = measure_params.measure(run, log=lambda s: print(s, file=sys.stderr), locate=locate)
     point = record["pull_point"]
     if loop:
         # the loop bench prints no jitter: its calibration runs without the tank's phase walk
@@ -111,7 +116,7 @@ def model_part(run: Run, loop: bool) -> tuple[m.Params, dict, dict[str, float]]:
         record["walk_s"] = "0: the loop bench measures no noise; its calibration runs without the phase walk"
         src = None
     else:
-        # the noise sources at the pull curve's point (the codes the calibration lands near)
+        # the noise sources at the pull curve's point (the codes the calibration is predicted to land on)
         src = noise.sources(run, point["bank"], point["dac"])
         params = dataclasses.replace(params, walk_s=walk_from(src["figures"]["white_a2_per_hz"],
                                                                src["figures"]["q_max_c"]))
@@ -124,6 +129,25 @@ def model_part(run: Run, loop: bool) -> tuple[m.Params, dict, dict[str, float]]:
     work = run.folder / "closedloop"
     figures, record["closed_loop"] = cold_start(params, work)
     cl_found = record["closed_loop"]
+    scanned = (point["bank"], point["dac"])
+    record["landing_check"] = {"scanned": list(scanned), "landed": [cl_found["bank"], cl_found["code"]],
+                               "tolerance_codes": measure_params.DAC_TOL, "rescanned": False}
+    if measure_params.landing_differs(scanned, cl_found["bank"], cl_found["code"]):
+        # the calibration landed away from the scanned point: the pull once more at its landing,
+        # and the model's figures from there (the noise sources stay those of the first point)
+        params, record = measure_params.remeasure_pull(run, params, record, cl_found["bank"], cl_found["code"],
+                                                       log=lambda s: print(s, file=sys.stderr))
+        record["landing_check"]["rescanned"] = True
+        record["landing_check"]["noise_at"] = list(scanned)
+        (run.folder / "model_params.json").write_text(
+            json.dumps({"params": params.to_dict(), "record": record}, indent=1, default=float))
+        figures, record["closed_loop"] = cold_start(params, work)
+        cl_found = record["closed_loop"]
+        record["landing_check"]["landed_after"] = [cl_found["bank"], cl_found["code"]]
+    else:
+        print(f"model bench: the calibration landed at bank {cl_found['bank']}, DAC {cl_found['code']:.2f}, "
+              f"within {measure_params.DAC_TOL} codes of the scanned bank {scanned[0]}, DAC {scanned[1]}: "
+              "one scan", file=sys.stderr)
     e_lock = float(cl_found["offset_mean_ps"]) * 1e-12
     beta = params.pull.slope(e_lock)
     record["lock"] = {"beta": beta, "e_lock_s": e_lock}
@@ -140,7 +164,9 @@ def model_part(run: Run, loop: bool) -> tuple[m.Params, dict, dict[str, float]]:
                    default=float))
     print(f"model bench: calibrated to bank {cl_found['bank']}, DAC {cl_found['code']:.3f}, trim "
           f"{cl_found['ztrim']}, injection phase offset {e_lock * 1e12:+.2f} ps, beta {beta:.3f}; "
-          f"walk {params.walk_s * 1e15:.1f} fs a cycle", file=sys.stderr)
+          f"walk {params.walk_s * 1e15:.1f} fs a cycle; pull scanned at bank {record['pull_point']['bank']}, "
+          f"DAC {record['pull_point']['dac']} (a0 {record['a0_s'] * 1e12:.2f} ps, slope at the zero "
+          f"{params.pull.slope(0.0):.3f}, z0 {params.z0_s * 1e12:+.2f} ps)", file=sys.stderr)
     return params, record, figures
 
 

@@ -45,6 +45,9 @@ T0 = 1 / F0
 ZMID = 16          # the detector-zero trim code at which refd has its nominal delay
 L_REF_DBC = -150.0  # the specification's reference floor, dBc/Hz
 JITTER_BAND = (10e3, 62.5e6)
+PS = 1e-12          # the pull curve's fit works in picoseconds
+FIT_DEGREE = 3      # the pull curve's least-squares polynomial near its zero (PullCurve.from_scan)
+FIT_STEP_S = 0.25e-12   # the fit tabulated at this step in the curve's samples
 
 
 class NoLock(ValueError):
@@ -97,7 +100,9 @@ def _array(name: str, values, length: int | None = None) -> np.ndarray:
 class PullCurve:
     """P(e): how much one injection pulse retards the tank's edge when it arrives with the tank e
     early (seconds), periodic in T_0, with P(0) = 0 and P'(0) > 0 (e = 0 is the zero-pull point on
-    the stable branch). Linear interpolation between the samples, which cover one period."""
+    the stable branch). Linear interpolation between the samples, which cover one period; a curve
+    made by from_scan with a fit carries, near its zero, a least-squares polynomial (self.fit), which
+    gives P and P' there."""
 
     def __init__(self, e_s, p_s, period: float = T0):
         e = _array("pull curve phases", e_s)
@@ -105,6 +110,7 @@ class PullCurve:
         if e.size < 6:
             raise ValueError(f"a pull curve needs at least 6 samples over the period, not {e.size}")
         self.period = _finite("period", period)
+        self.fit = None
         order = np.argsort(wrap_array(e, self.period))
         self.e = wrap_array(e, self.period)[order]
         self.p = p[order]
@@ -115,13 +121,11 @@ class PullCurve:
         if not self.slope(0.0) > 0:
             raise ValueError("P'(0) is not positive: e = 0 is not the stable zero")
 
-    @classmethod
-    def from_scan(cls, arrival_s, shift_s, period: float = T0) -> "PullCurve":
-        """From a scan of single pulses on the free tank: arrival_s, the pulse centre's time after a
-        rising zero crossing of the tank; shift_s, how much the pulse delayed the tank's later edges
-        (positive = delayed). A tank that is e early sees its pulse e later in its cycle, so
-        P(e) = shift(a0 + e), where a0 is the arrival at which the shift rises through zero (the
-        stable zero; the one with the steepest rise if there are several)."""
+    @staticmethod
+    def chord_zero(arrival_s, shift_s, period: float = T0) -> tuple[float, float]:
+        """(a0, slope) of the rising zero of a scan between its samples: the arrival where the
+        straight line between two neighbouring samples rises through zero (the steepest such rise if
+        there are several), with that chord's slope. NoLock if the shift never rises through zero."""
         a = _array("arrivals", arrival_s)
         s = _array("shifts", shift_s, a.size)
         order = np.argsort(a % period)
@@ -130,30 +134,108 @@ class PullCurve:
         for k in range(a.size):
             k1 = (k + 1) % a.size
             a1 = a[k1] + (period if k1 == 0 else 0.0)
-            if s[k] < 0 <= s[k1]:
+            if s[k] < 0 <= s[k1] and a1 > a[k]:
                 slope = (s[k1] - s[k]) / (a1 - a[k])
                 zero = a[k] - s[k] / slope
                 if best is None or slope > best[1]:
-                    best = (zero, slope)
+                    best = (zero % period, slope)
         if best is None:
             raise NoLock("the scan's shift never rises through zero: no stable point")
-        a0 = best[0]
-        e = wrap_array(a - a0, period)
-        p = np.asarray(s, dtype=float)
-        away = np.abs(e) > 1e-15            # the zero itself goes in exactly, so that P(0) = 0
-        e = np.append(e[away], 0.0)
-        p = np.append(p[away], 0.0)
-        curve = cls(e, p, period)
+        return best
+
+    @classmethod
+    def from_scan(cls, arrival_s, shift_s, period: float = T0, fit_half_s: float | None = None,
+                  degree: int = FIT_DEGREE) -> "PullCurve":
+        """From a scan of single pulses on the free tank: arrival_s, the pulse centre's time after a
+        rising zero crossing of the tank; shift_s, how much the pulse delayed the tank's later edges
+        (positive = delayed). A tank that is e early sees its pulse e later in its cycle, so
+        P(e) = shift(a0 + e), where a0 is the arrival at which the shift rises through zero (the
+        stable zero; the one with the steepest rise if there are several).
+
+        Without fit_half_s, a0 is where the chord between the two samples around it crosses zero,
+        and the curve is the samples, linearly interpolated (its slope near the zero is that chord).
+
+        With fit_half_s (the product's measurement, onilck/params.py), the samples within fit_half_s
+        of the chord's zero are replaced by a least-squares polynomial of `degree` through them: a0
+        is the polynomial's rising root there, and P and P' within the fitted samples' span come
+        from the polynomial (self.fit; tabulated every FIT_STEP_S in the samples too). The lock
+        point, the slope there and the model's small-signal step then follow a smooth curve through
+        the scan's dense samples near the zero, not a chord between two of them, so that they do not
+        move with where the samples fell. Why a local polynomial rather than a periodic (Fourier)
+        fit over the whole period: the large-signal curve is not sinusoidal (a 100 ps pulse, the
+        amplitude moving; the measured curves are asymmetric, -73 to +36 ps), so a few harmonics
+        would smear the region near the zero with the curve's far features, while a cubic over
+        +-20 ps follows the curve there and leaves the far part, which relock uses, as measured
+        (linearly interpolated). The fit needs degree + 3 samples within fit_half_s, at least two
+        on each side of the zero; fewer raise ValueError (a chord is not taken in its place)."""
+        a = _array("arrivals", arrival_s)
+        s = _array("shifts", shift_s, a.size)
+        a0, _ = cls.chord_zero(a, s, period)
+        if fit_half_s is None:
+            e = wrap_array(a - a0, period)
+            away = np.abs(e) > 1e-15            # the zero itself goes in exactly, so that P(0) = 0
+            curve = cls(np.append(e[away], 0.0), np.append(s[away], 0.0), period)
+            curve.arrival0_s = a0
+            return curve
+        half = _finite("fit_half_s", fit_half_s)
+        if not 0 < half < period / 4 or int(degree) != degree or not 1 <= degree <= 5:
+            raise ValueError(f"a fit over +-{half:g} s of degree {degree} is not a local fit")
+        x = wrap_array(a - a0, period)
+        near = np.abs(x) <= half
+        need = int(degree) + 3
+        if near.sum() < need or (x[near] < 0).sum() < 2 or (x[near] > 0).sum() < 2:
+            raise ValueError(f"{int(near.sum())} scan samples within {half * 1e12:.0f} ps of the zero "
+                             f"({int((x[near] < 0).sum())} before, {int((x[near] > 0).sum())} after it); "
+                             f"the fit needs {need}, two on each side")
+        xs, ss = x[near] / PS, s[near] / PS              # picoseconds: a well-conditioned fit
+        poly = np.polynomial.Polynomial.fit(xs, ss, int(degree)).convert()
+        lo, hi = float(xs.min()), float(xs.max())
+        roots = [r.real for r in poly.roots() if abs(r.imag) < 1e-9 and lo <= r.real <= hi
+                 and poly.deriv()(r.real) > 0]
+        if not roots:
+            raise NoLock("the fit near the scan's zero has no rising root within its samples")
+        r = min(roots, key=abs)                          # the root nearest the chord's zero
+        q = poly(np.polynomial.Polynomial([r, 1.0]))     # the fit in e (ps) about the new zero
+        q = np.polynomial.Polynomial(np.append(0.0, q.coef[1:]))   # P(0) = 0 exactly
+        lo, hi = lo - r, hi - r
+        a0 = (a0 + r * PS) % period
+        e_all = wrap_array(a - a0, period) / PS
+        outside = ~near                                  # the samples the fit did not take stand
+        grid = np.unique(np.concatenate((np.arange(0.0, lo, -FIT_STEP_S / PS), np.arange(0.0, hi, FIT_STEP_S / PS),
+                                         [lo, hi])))
+        table_e = np.concatenate((e_all[outside], grid)) * PS
+        table_p = np.concatenate((s[outside] / PS, q(grid))) * PS
+        table_p[np.abs(table_e) == 0.0] = 0.0
+        curve = cls(table_e, table_p, period)
+        curve._set_fit(q.coef.tolist(), lo, hi)
         curve.arrival0_s = a0
+        if not curve.slope(0.0) > 0:
+            raise ValueError("the fit's slope at its zero is not positive")
         return curve
+
+    def _set_fit(self, coef_ps, lo_ps: float, hi_ps: float) -> None:
+        coef = _array("the fit's coefficients", coef_ps)
+        lo, hi = _finite("the fit's lower end", lo_ps), _finite("the fit's upper end", hi_ps)
+        if not lo < 0 < hi or coef.size < 2 or abs(coef[0]) > 1e-9:
+            raise ValueError("a pull curve's fit must span its zero, with P(0) = 0")
+        self.fit = {"coef_ps": coef.tolist(), "lo_ps": lo, "hi_ps": hi}
+        self._poly = np.polynomial.Polynomial(coef)
+        self._dpoly = self._poly.deriv()
+
+    def _in_fit(self, x: float) -> bool:
+        return self.fit is not None and self.fit["lo_ps"] <= x / PS <= self.fit["hi_ps"]
 
     def __call__(self, e: float) -> float:
         x = wrap(float(e), self.period)
+        if self._in_fit(x):
+            return float(self._poly(x / PS)) * PS
         return float(np.interp(x, self.e, self.p, period=self.period))
 
     def slope(self, e: float) -> float:
-        """dP/de at e, from the two samples around e."""
+        """dP/de at e: the fit's derivative within its span, else from the two samples around e."""
         x = wrap(float(e), self.period)
+        if self._in_fit(x):
+            return float(self._dpoly(x / PS))
         ee = np.concatenate((self.e - self.period, self.e, self.e + self.period))
         pp = np.concatenate((self.p, self.p, self.p))
         k = int(np.searchsorted(ee, x, side="right")) - 1
@@ -190,6 +272,8 @@ class PullCurve:
         d = {"e_s": self.e.tolist(), "p_s": self.p.tolist(), "period_s": self.period}
         if hasattr(self, "arrival0_s"):      # the zero-pull arrival of a measured scan
             d["arrival0_s"] = float(self.arrival0_s)
+        if self.fit is not None:
+            d["fit"] = dict(self.fit)
         return d
 
     @classmethod
@@ -197,6 +281,11 @@ class PullCurve:
         curve = cls(d["e_s"], d["p_s"], d.get("period_s", T0))
         if "arrival0_s" in d:
             curve.arrival0_s = float(d["arrival0_s"])
+        if d.get("fit") is not None:
+            fit = d["fit"]
+            if not isinstance(fit, dict) or any(k not in fit for k in ("coef_ps", "lo_ps", "hi_ps")):
+                raise ValueError("a pull curve's fit needs coef_ps, lo_ps and hi_ps")
+            curve._set_fit(fit["coef_ps"], fit["lo_ps"], fit["hi_ps"])
         return curve
 
 

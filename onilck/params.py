@@ -12,22 +12,31 @@ deck below is a new ngspice run in this run's folder. The decks:
   load and a test current into vtune for the output filter's time constant. The differential
   admittance Y = (I_p - I_n) / 2 at 1 V differential gives C = Im(Y) / (2 pi f) at F_CAP; the coil's
   pi model (L, R, shunt C) comes from its admittance at two frequencies.
-- frequency (three transients, and the divider run below): the tank with its real loads (bias, DAC,
+- frequency (len(VAR_CODES) transients at one bank): the tank with its real loads (bias, DAC,
   buffer into 0.5 pF, divide-by-2), started 50 mV apart at the operating point as onilck/tank.py's
-  deck is, at STEP_FREQ; the free-running frequency over the whole cycles after FREQ_FROM. With the
-  divider run's frequency they calibrate the law's scale and give its error.
-- pull (three transients of one length): the tank with its loads and its injection driven by
-  pulse_gen from the reference (about 50 ohm of rppd, 100 ps edges, inj_en high, trim at ZMID), in
-  two runs of PULSES pulses about SPACING tank periods apart, and the free run (pulse_gen replaced by
-  a kit inverter holding inj low, as its output does between pulses). A pulsed run stops before each
-  reference edge and places it from the tank's own last zero crossing, period and
-  reference-to-centre delay, so that the pulse centre lands at its target arrival (a uniform grid
-  over the period, the two runs interleaved; each run's first pulse lands where it may). A pulse's
-  shift is the change, from the window before it to the window before the next pulse, of the pulsed
-  tank's rising zero crossings against the free run's at the same count; its arrival is its centre's
-  time after the (shifted) free run's rising zero crossing. The free run also gives the period, h
-  and the buffer's delay from the tank's falling crossing to clk_out's falling edge; the pulsed runs
-  give ref to the pulse centre.
+  deck is, at STEP_FREQ; the free-running frequency over the whole cycles after FREQ_FROM, and its
+  resolution (the two halves of that window). They give the varactor's large-signal law at the bank
+  the logic's bank search would end on at SEARCH_DAC (search_bank on the caps deck's law).
+- where the pull is measured: the logic's calibration on that law (the benches pass `locate`,
+  which runs the logic's cold start around the model with provisional_params), else the law's
+  prediction (predict_landing); the pull, free and divider decks run at that bank and the nearest
+  whole DAC code. The benches compare it with the calibration on the measured Params and scan once
+  more at the landing if it differs (remeasure_pull).
+- pull (three transients): the tank with its loads and its injection driven by pulse_gen from the
+  reference (about 50 ohm of rppd, 100 ps edges, inj_en high, trim at ZMID), in two runs of pulses
+  about SPACING tank periods apart, and the free run (pulse_gen replaced by a kit inverter holding
+  inj low, as its output does between pulses), as long as the longer pulsed run. A pulsed run stops
+  before each reference edge and places it from the tank's own last zero crossing, period and
+  reference-to-centre delay, so that the pulse centre lands at its target arrival. The coarse run
+  (COARSE_PULSES, the first unplaced, the rest on a uniform grid over the period) gives a first
+  zero-pull arrival and the placement's fixed offset (placement_offset); the dense run
+  (DENSE_PULSES, every one placed, the first from the coarse run's delay) spreads over
+  +-DENSE_HALF_S of that estimate. A pulse's shift is the change, from the window before it to the
+  window before the next pulse, of the pulsed tank's rising zero crossings against the free run's at
+  the same count; its arrival is its centre's time after the (shifted) free run's rising zero
+  crossing. The curve is model.PullCurve.from_scan with a cubic fit over +-FIT_HALF_S of the zero.
+  The free run also gives the period, h and the buffer's delay from the tank's falling crossing to
+  clk_out's falling edge; the pulsed runs give ref to the pulse centre.
 - divider (one transient): the tank at the pull point with div2_tspc, div8 and div's loads (bbpd, the
   logic's input): the divider's delay from clk_out's falling edge to div's rise, and a frequency.
 - trim (one transient): three pulse_gen at trim codes 0, ZMID and 31, refd loaded by bbpd;
@@ -70,15 +79,23 @@ DAC_TABLE = tuple(range(0, 128, 4)) + (127,)   # DAC codes of the varactor's tab
 F_CAP = 2.0e9                                   # the frequency the capacitances are read at
 COIL_FREQS = (1.9e9, 2.1e9)                     # the coil's pi model from its admittance at these
 AC_FREQS = (1.9e9, 2.0e9, 2.1e9)                # the caps deck's AC points (F_CAP among them)
-PULSES = 8                                      # reference edges in each of the two pulsed runs
+COARSE_PULSES = 8                               # reference edges of the coarse pulsed run (over the period)
+DENSE_PULSES = 7                                # and of the dense one (near the zero-pull arrival)
+DENSE_HALF_S = 20e-12                           # the dense run's pulses over a0_est +- this
+FIT_HALF_S = 25e-12                             # the pull curve's fit takes the samples within this
+                                                # of the zero (the dense run's, and its placement error)
+PROVISIONAL_PULL_S = 40e-12                     # provisional_params' sine (slope 0.50 at its zero)
+DAC_TOL = 4                                     # the model's landing within this many DAC codes of the
+                                                # scanned point (same bank): no second scan
 SPACING = 16                                    # tank periods between pulses (about): the loop's own,
                                                 # so that a pulse's whole aftermath (the amplitude and
                                                 # phase relax over more than ten periods) is in its shift
 T_FIRST = 5e-9                                  # the first reference edge of the pulsed runs
 STEP_PULL = 5e-12                               # 100 steps a tank period (see docs/model.md)
 STEP_FREQ = 5e-12                               # as STEP_PULL: trap's frequency warping is alike
-FREQ_TSTOP = 16e-9                              # frequency runs: cycles from FREQ_FROM to the end
+FREQ_TSTOP = 12e-9                              # frequency runs: cycles from FREQ_FROM to the end
 FREQ_FROM = 6e-9
+DIV_TSTOP = 16e-9                               # the divider run: div edges after 3 ns, and a frequency
 WINDOW = (4, 1)                                 # phase window: crossings from 4 to 1 periods before a pulse
 TRIM_CODES = (0, m.ZMID, 31)
 
@@ -247,6 +264,20 @@ def frequency_from_crossings(rises, t_from: float, min_cycles: int = 8) -> float
     return (r.size - 1) / (r[-1] - r[0])
 
 
+def frequency_and_resolution(rises, t_from: float, min_cycles: int = 8) -> tuple[float, float]:
+    """The mean frequency over whole cycles after t_from (frequency_from_crossings) and its
+    resolution: the difference between the mean frequencies over the first and the second half of
+    those cycles (by count), the amount by which the deck's frequency still moves within its window,
+    so that the settled frequency is resolved no finer than that."""
+    f = frequency_from_crossings(rises, t_from, min_cycles)
+    r = np.asarray(rises, dtype=float)
+    r = r[r >= t_from]
+    mid = (r.size - 1) // 2
+    first = mid / (r[mid] - r[0])
+    second = (r.size - 1 - mid) / (r[-1] - r[mid])
+    return f, float(abs(second - first))
+
+
 def next_after(starts, ends, max_delay: float) -> np.ndarray:
     """For each time in starts, the delay to the first time in ends after it; each must lie in
     (0, max_delay], else MeasurementFailed (a missing or extra edge)."""
@@ -396,38 +427,76 @@ def fit_scale(law: m.CapLaw, points: dict[tuple[int, int], float]) -> tuple[m.Ca
     return scaled, errors
 
 
-VAR_CODES = (0, 40, 60, 70, 78, 86, 94, 108, 127)   # large-signal varactor points, dense where it turns
+VAR_CODES = (0, 60, 78, 94, 108, 127)   # large-signal varactor points, dense where it turns and
+                                        # where the calibration lands (notes/ci-budget.md)
+LAW_CHECK_BANKS = ()                    # banks whose law error at DAC 64 is measured (none since
+                                        # the cut of notes/ci-budget.md: a record, not a parameter)
 
 
-def large_signal_varactor(law: m.CapLaw, bank: int, freqs: dict[int, float]) -> m.CapLaw:
+def c_var_resolution(law: m.CapLaw, f_hz: float, df_hz: float) -> float:
+    """The capacitance that a frequency resolution df_hz resolves at f_hz on the law's inductance:
+    C = 1 / (L (2 pi f)^2), so dC = 2 C df / f."""
+    for name, v in (("frequency", f_hz), ("frequency resolution", df_hz)):
+        if not (isinstance(v, (int, float)) and math.isfinite(v)):
+            raise MeasurementFailed(f"the {name} is {v!r}")
+    if not f_hz > 0 or df_hz < 0:
+        raise MeasurementFailed(f"a frequency of {f_hz:g} Hz with a resolution of {df_hz:g} Hz")
+    return 2.0 / (law.l_h * (2 * math.pi * f_hz) ** 2) * df_hz / f_hz
+
+
+def large_signal_varactor(law: m.CapLaw, bank: int, freqs: dict[int, float],
+                          resolution_hz: dict[int, float] | None = None) -> m.CapLaw:
     """The law with its varactor table replaced by the large-signal one: at each DAC code of freqs
     ({code: transient f_hz} at one bank), the capacitance that the law's L and the small-signal fixed
     and bank capacitances leave for the varactor to give that frequency,
         c_var(code) = 1 / (L (2 pi f)^2) - c_fixed - sum of bank's on bits,
     and scale 1: the law then gives the transient frequency exactly at those codes of that bank
-    (the tank's swing averages the varactor's C-V curve, which the small-signal table does not)."""
+    (the tank's swing averages the varactor's C-V curve, which the small-signal table does not).
+
+    The law needs only the tank's whole capacitance positive; c_var is what is left of it after the
+    small-signal rest, and near the varactor's smallest-capacitance end that rest can take nearly
+    all. A c_var at or below zero is accepted down to minus the deck's resolution there,
+    c_var_resolution(f, resolution_hz[code]) (the capacitance its frequency's resolution resolves),
+    and kept as measured; below that, or with no resolution given (resolution_hz None: none
+    accepted), MeasurementFailed. A missing or non-finite frequency or resolution fails too."""
     if len(freqs) < 3:
         raise MeasurementFailed("the large-signal varactor needs at least three DAC codes")
+    if resolution_hz is not None and set(resolution_hz) != set(freqs):
+        raise MeasurementFailed(f"frequency resolutions for codes {sorted(resolution_hz)}, "
+                                f"frequencies for {sorted(freqs)}")
     base = dataclasses.replace(law, scale=1.0)
     fixed = base.capacitance(bank, base.dac_codes[0]) - float(np.interp(base.dac_codes[0], base.dac_codes, base.c_var_f))
-    codes, c_var = [], []
+    codes, c_var, floor = [], [], []
     for code in sorted(freqs):
         f = freqs[code]
-        if not (math.isfinite(f) and f > 0):
+        if not (isinstance(f, (int, float)) and math.isfinite(f) and f > 0):
             raise MeasurementFailed(f"transient frequency at bank {bank}, DAC {code} is {f}")
         codes.append(int(code))
         c_var.append(1.0 / (law.l_h * (2 * math.pi * f) ** 2) - fixed)
-    if any(c <= 0 for c in c_var):
-        raise MeasurementFailed(f"the large-signal varactor capacitance is not positive: {c_var}")
-    table = varactor_table(codes, c_var)
+        floor.append(-c_var_resolution(law, f, resolution_hz[code]) if resolution_hz is not None else 0.0)
+    if any(c < lo or (lo == 0.0 and c <= 0) for c, lo in zip(c_var, floor)):
+        raise MeasurementFailed("the large-signal varactor capacitance is not positive (beyond the "
+                                f"deck's resolution): {c_var} against the floors {floor}")
+    table = varactor_table(codes, c_var, floor)
     return dataclasses.replace(base, dac_codes=table[0], c_var_f=table[1])
 
 
-def varactor_table(codes, c_var) -> tuple[tuple, tuple]:
+def law_resolution(law: m.CapLaw, bank: int, resolution_hz: dict[int, float], freqs: dict) -> dict:
+    """{code: the capacitance each varactor code's frequency resolution resolves} (for the record)."""
+    return {str(c): c_var_resolution(law, freqs[(bank, c)], r) for c, r in resolution_hz.items()}
+
+
+def varactor_table(codes, c_var, floor=None) -> tuple[tuple, tuple]:
+    """The varactor's table (codes, capacitances). Every value finite and positive, or, where floor
+    gives a negative bound for it, at or above that bound (large_signal_varactor)."""
     codes = tuple(int(c) for c in codes)
     c = tuple(float(x) for x in c_var)
-    if len(codes) != len(c) or len(codes) < 2 or any(not math.isfinite(x) or x <= 0 for x in c):
-        raise MeasurementFailed("the varactor's table is missing values or has non-positive ones")
+    lows = tuple(float(x) for x in floor) if floor is not None else (0.0,) * len(c)
+    if len(codes) != len(c) or len(lows) != len(c) or len(codes) < 2:
+        raise MeasurementFailed("the varactor's table is missing values")
+    if any(not math.isfinite(x) or not math.isfinite(lo) or lo > 0 or x < lo or (lo == 0.0 and x <= 0)
+           for x, lo in zip(c, lows)):
+        raise MeasurementFailed("the varactor's table has non-positive values (beyond the deck's resolution)")
     return codes, c
 
 
@@ -560,20 +629,51 @@ def freq_body(run: Run, bank: int, dac: int) -> str:
                      + _tran(STEP_FREQ, FREQ_TSTOP, "freq.raw v(outp) v(outn)"))
 
 
-def targets(deck: int) -> list[float]:
-    """Arrival targets (share of a period after a rising zero crossing) of pulsed run `deck`'s
-    placed pulses: the two runs interleave PULSES - 1 each on a uniform grid of 2 (PULSES - 1)."""
-    n = 2 * (PULSES - 1)
-    return [(2 * j + deck + 0.5) / n for j in range(PULSES - 1)]
+def coarse_targets(period: float, pulses: int = COARSE_PULSES) -> list[float]:
+    """Arrival targets (s after a rising zero crossing) of the coarse run: its first pulse unplaced
+    (target 0: with no delay known yet it lands where it may), the rest on a uniform grid over the
+    period."""
+    n = pulses - 1
+    return [0.0] + [(j + 0.5) / n * period for j in range(n)]
 
 
-def pulsed_body(run: Run, bank: int, dac: int, deck: int, period_est: float, tstop: float) -> str:
+def dense_targets(a0_est: float, period: float, pulses: int = DENSE_PULSES,
+                  half: float = DENSE_HALF_S) -> list[float]:
+    """Arrival targets of the dense run: `pulses` evenly over a0_est +- half (every pulse placed,
+    the first from the coarse run's delay), wrapped into the period."""
+    if not (math.isfinite(a0_est) and pulses >= 2):
+        raise MeasurementFailed(f"no zero-pull estimate to place the dense run on: {a0_est!r}")
+    return [float((a0_est + x) % period) for x in np.linspace(-half, half, pulses)]
+
+
+def placement_offset(arrivals, targets_s, period: float, max_spread: float = 10e-12) -> float:
+    """How much later than its target a placed pulse lands, as the reduction reads its arrival: the
+    mean of (arrival - target), wrapped to half a period, over the placed pulses (both lists without
+    the run's unplaced first pulse). The deck places each pulse from the pulsed tank's last zero
+    crossing and a delay measured at the reference's and inj's vdd/2 points, which differs from the
+    arrival's reference (the free run's crossing shifted) by a fixed amount; the dense run's targets
+    are corrected by it. MeasurementFailed if the offsets spread by more than max_spread."""
+    a = np.asarray(arrivals, dtype=float)
+    t = np.asarray(targets_s, dtype=float)
+    if a.size != t.size or a.size < 2 or not (np.isfinite(a).all() and np.isfinite(t).all()):
+        raise MeasurementFailed("placement offset: arrivals and targets missing or of unequal length")
+    d = m.wrap_array(a - t, period)
+    if np.ptp(d) > max_spread:
+        raise MeasurementFailed(f"the placed pulses landed {d.min() * 1e12:.1f} to {d.max() * 1e12:.1f} ps "
+                                "from their targets: the placement is not a fixed offset")
+    return float(np.mean(d))
+
+
+def pulsed_body(run: Run, bank: int, dac: int, targets_s: list[float], period_est: float, tstop: float,
+                dpc0: float | None = None) -> str:
     """The tank with its loads, its injection driven by pulse_gen from the reference (100 ps edges
     behind about 50 ohm of rppd; inj_en high, trim at ZMID, no divider reset). The run stops before
     each reference edge and places the edge from the tank's own last rising zero crossing and
-    period, and from the reference-to-pulse-centre delay of the pulse before, so that the pulse's
-    centre lands at its target arrival (the first pulse, placed without a delay, lands where it
-    may); then it goes on. PULSES edges, about SPACING periods apart. Writes pull.raw."""
+    period, and from the reference-to-pulse-centre delay (the pulse before's, or dpc0 for the first
+    pulse: without it the first pulse, placed without a delay, lands where it may), so that the
+    pulse's centre lands at its target arrival targets_s[k] (s after a rising zero crossing); then it
+    goes on. len(targets_s) edges, about SPACING periods apart. Writes pull.raw."""
+    pulses = len(targets_s)
     vdd = run.vdd
     pg = subckt_ports(_netlist_text(run, "pulse_gen"), "pulse_gen")
     zn, zsrc = trim_nets(m.ZMID)
@@ -592,16 +692,17 @@ def pulsed_body(run: Run, bank: int, dac: int, deck: int, period_est: float, tst
                                           "vdd": "vdd", "vss": "0", **zn}),
         _div2(run, "drstb" if "div_rstb" in pg else "vdd"),
         ".ic v(outp)={vdd+0.025} v(outn)={vdd-0.025}", ".options method=trap"]
-    tg = [0.5 * deck] + targets(deck)     # the first: unplaced, the two runs' half a period apart
     half = vdd / 2
     ctl = [".control", "set num_threads=1"]
     names = ["k", "per", "dpc", "tnow", "cb", "tg", "n", "tr", "t1", "t2", "t3", "t4", "tnext", "vv"]
     ctl += [f"let {v} = 0" for v in names]
-    ctl += [f"let per = {period_est:.6g}", f"let vv = {vdd:g}", f"let tgt = vector({PULSES})"]
-    ctl += [f"let tgt[{k}] = {x * period_est:.6g}" for k, x in enumerate(tg)]
+    ctl += [f"let per = {period_est:.6g}", f"let vv = {vdd:g}", f"let tgt = vector({pulses})"]
+    ctl += [f"let tgt[{k}] = {x:.6g}" for k, x in enumerate(targets_s)]
+    if dpc0 is not None:
+        ctl += [f"let dpc = {dpc0:.6g}"]
     ctl += [f"stop when time > {T_FIRST - 0.3e-9:.6g}",
             f"tran {STEP_PULL:g} {tstop:.6g} 0 {STEP_PULL:g}",
-            f"while const.k < {PULSES}",
+            f"while const.k < {pulses}",
             "  let vd = v(outp) - v(outn)",
             "  meas tran mx when vd=0 rise=LAST",
             "  let const.cb = mx - 4.5*const.per",
@@ -626,7 +727,7 @@ def pulsed_body(run: Run, bank: int, dac: int, deck: int, period_est: float, tst
             '  echo "placed $&const.k at $&const.tr period $&const.per delay $&const.dpc"',
             f"  let const.tnext = const.tr + {SPACING - 0.5}*const.per - 0.2n",
             "  delete all",
-            f"  if const.k < {PULSES - 1}",
+            f"  if const.k < {pulses - 1}",
             "    stop when time > $&const.tnext",
             "  end",
             "  let const.k = const.k + 1",
@@ -655,7 +756,7 @@ def div_body(run: Run, bank: int, dac: int) -> str:
         "* the logic's input on div (about 5 fF)",
         "Xlgn lg div 0 0 sg13_lv_nmos w=1u l=0.13u",
         "Xlgp lg div vdd vdd sg13_lv_pmos w=2u l=0.13u"]
-    return "\n".join(lines + _tran(STEP_FREQ, FREQ_TSTOP, "div.raw v(outp) v(outn) v(clk_out) v(q2) v(div)"))
+    return "\n".join(lines + _tran(STEP_FREQ, DIV_TSTOP, "div.raw v(outp) v(outn) v(clk_out) v(q2) v(div)"))
 
 
 def trim_body(run: Run) -> str:
@@ -696,12 +797,18 @@ def _read(path: Path, names) -> raw.Raw:
 
 
 def reduce_freq(path: Path) -> float:
+    return reduce_freq_resolved(path)["f_hz"]
+
+
+def reduce_freq_resolved(path: Path) -> dict:
+    """A frequency run's frequency over the whole cycles after FREQ_FROM, and its resolution
+    (frequency_and_resolution)."""
     r = _read(path, ["v(outp)", "v(outn)"])
     rises = meas.crossings(r["time"], r["v(outp)"] - r["v(outn)"], 0.0, "rise")
-    f = frequency_from_crossings(rises, FREQ_FROM)
+    f, df = frequency_and_resolution(rises, FREQ_FROM)
     if not 0.5e9 < f < 5e9:
         raise MeasurementFailed(f"implausible free-running frequency {f:g} Hz")
-    return f
+    return {"f_hz": f, "resolution": df}
 
 
 def reduce_free(path: Path, vdd: float) -> dict:
@@ -740,13 +847,13 @@ def reduce_div(path: Path, vdd: float) -> dict:
     return {"f_hz": f, "d_div_s": float(np.mean(d_div)), "div_edges": int(div_rise.size)}
 
 
-def reduce_pulsed(path: Path, vdd: float, free_rise, period: float) -> dict:
+def reduce_pulsed(path: Path, vdd: float, free_rise, period: float, pulses: int) -> dict:
     r = _read(path, ["v(outp)", "v(outn)", "v(inj)", "v(ref)"])
     t = r["time"]
     rise = meas.crossings(t, r["v(outp)"] - r["v(outn)"], 0.0, "rise")
     ref = meas.crossings(t, r["v(ref)"], vdd / 2, "rise")
-    if ref.size != PULSES:
-        raise MeasurementFailed(f"the pulsed run holds {ref.size} reference edges, not {PULSES}")
+    if ref.size != pulses:
+        raise MeasurementFailed(f"the pulsed run holds {ref.size} reference edges, not {pulses}")
     centres, widths = pulse_centres(ref, meas.crossings(t, r["v(inj)"], vdd / 2, "rise"),
                                     meas.crossings(t, r["v(inj)"], vdd / 2, "fall"))
     arrivals, shifts, s0 = pull_scan(free_rise, rise, centres, period)
@@ -793,15 +900,197 @@ def _sub(run: Run, name: str) -> Run:
 
 
 def choose_point(law: m.CapLaw, f_target: float = m.F0, dac_range=(16, 112)) -> tuple[int, int]:
-    """The bank nearest f_target at DAC 64, and the DAC code there nearest f_target (in dac_range)."""
+    """The bank nearest f_target at DAC 64, and the DAC code there nearest f_target (in dac_range):
+    the middle-DAC point that the pull was scanned at before the landing (kept for the record)."""
     bank = min(range(64), key=lambda b: abs(law.f_hz(b, 64) - f_target))
     dac = min(range(dac_range[0], dac_range[1] + 1), key=lambda d: abs(law.f_hz(bank, d) - f_target))
     return bank, dac
 
 
-def measure(run: Run, processes: int | None = None, log=None) -> tuple[m.Params, dict]:
+def search_dac(path: Path = ROOT / "rtl" / "ctrl_seq.sv") -> int:
+    """SEARCH_DAC, the DAC code the logic's bank search runs at, read from the sequencer's parameter."""
+    try:
+        found = re.findall(r"parameter\s+int\s+SEARCH_DAC\s*=\s*(\d+)", Path(path).read_text())
+    except OSError as error:
+        raise MeasurementFailed(f"cannot read the sequencer's SEARCH_DAC: {error}") from None
+    if len(found) != 1 or not 0 <= int(found[0]) <= 127:
+        raise MeasurementFailed("the sequencer has no single SEARCH_DAC parameter in 0..127")
+    return int(found[0])
+
+
+def _search_window(bit: int) -> int:
+    """The bank search's first counting window for a bit (rtl/bank_search.sv's wbase)."""
+    return 32 if bit >= 4 else 64 if bit >= 2 else 128
+
+
+def search_bank(law: m.CapLaw, dac: int, f_target: float = m.F0) -> int:
+    """The bank code the logic's bank search (rtl/bank_search.sv) ends on at DAC code dac, on the
+    law, with each window's count of div edges taken as its likeliest value, the nearest whole number
+    to W f / f_target: the successive approximation from bit 5 down, a trial kept when its count is
+    at least the window W (a count of exactly W keeps it); a count within 1 of W is unsure, and for
+    bits 5 to 2 it is counted again over 256 cycles, the trial taken as the code if still within 1
+    of 256 (about 0.4 to 0.8 % of f). MeasurementFailed where the logic reports a failure (the target
+    outside the bank's range at that DAC code)."""
+    def diff(code: int, window: int) -> int:
+        return int(math.floor(window * law.f_hz(code, dac) / f_target + 0.5)) - window
+
+    code = 0
+    for bit in range(5, -1, -1):
+        trial = code | (1 << bit)
+        d = diff(trial, _search_window(bit))
+        if abs(d) < 2 and bit >= 2:
+            d = diff(trial, 256)
+            if abs(d) < 2:
+                return trial
+        if d >= 0:
+            code = trial
+    if code == 63 and diff(63, 128) >= 0:
+        raise MeasurementFailed(f"the law is at or above {f_target:g} Hz at bank 63, DAC {dac}: "
+                                "the search fails low")
+    if code == 0 and diff(0, 256) < 0:
+        raise MeasurementFailed(f"the law is below {f_target:g} Hz at bank 0, DAC {dac}: the search fails high")
+    return code
+
+
+def landing_code(law: m.CapLaw, bank: int, f_target: float = m.F0, near: float = 64.0) -> float:
+    """The DAC code (0..127, to 1/64) where the law gives f_target at that bank: of the crossings,
+    the one nearest `near`; the nearer end of the range if the bank does not reach f_target."""
+    grid = np.linspace(0.0, 127.0, 127 * 64 + 1)
+    err = np.array([law.f_hz(bank, x) for x in grid]) - f_target
+    cross = np.flatnonzero(np.sign(err[:-1]) != np.sign(err[1:]))
+    if cross.size == 0:
+        return float(grid[int(np.argmin(np.abs(err)))])
+    k = cross[int(np.argmin(np.abs(grid[cross] - near)))]
+    return float(grid[k] - err[k] * (grid[k + 1] - grid[k]) / (err[k + 1] - err[k]))
+
+
+def predict_landing(law: m.CapLaw, dac_search: int, f_target: float = m.F0) -> dict:
+    """Where the logic's calibration lands on the law: the bank the search ends on at dac_search,
+    and the DAC code where the law gives f_target there (the detector-zero calibration steps the DAC
+    until the free-running frequency is 16 f_ref). Returns bank, dac (the code, a fraction) and
+    point (bank, the nearest whole code: where the decks run)."""
+    bank = search_bank(law, dac_search, f_target)
+    code = landing_code(law, bank, f_target, near=dac_search)
+    return {"bank": bank, "dac": code, "point": (bank, int(round(code)))}
+
+
+def landing_differs(point: tuple[int, int], bank: int, code: float, tol: float = DAC_TOL) -> bool:
+    """True when the calibration's landing (bank, code) is not the scanned point: another bank, or
+    the DAC more than tol codes off."""
+    return int(bank) != int(point[0]) or not abs(float(code) - float(point[1])) <= tol
+
+
+def _run_pull(run: Run, submit, law: m.CapLaw, point: tuple[int, int], tag: str = "") -> dict:
+    """The point's decks: the free run and the coarse pulsed run side by side, then the dense run
+    (placed from the coarse run's zero-pull estimate and delay) beside the divider run. submit(name,
+    fn, *args) starts one on the pool and returns its future. Returns their reductions."""
+    period_est = 1 / law.f_hz(*point)
+
+    def length(pulses: int) -> float:
+        return T_FIRST + (pulses + 0.5) * (SPACING + 1) * period_est
+
+    tstop = length(max(COARSE_PULSES, DENSE_PULSES))     # the free run covers both pulsed runs
+
+    def pulsed(name, targets_s, dpc0):
+        sub = _sub(run, name)
+        (sub.folder / "pull.raw").unlink(missing_ok=True)
+        sub.simulate("pull", pulsed_body(run, *point, targets_s, period_est, length(len(targets_s)), dpc0),
+                     levels=["osc"], cells=LOOP_CELLS)
+        return sub.folder / "pull.raw"
+
+    def divider():
+        sub = _sub(run, "div" + tag)
+        (sub.folder / "div.raw").unlink(missing_ok=True)
+        sub.simulate("div", div_body(run, *point), levels=["osc"], cells=LOOP_CELLS)
+        return reduce_div(sub.folder / "div.raw", run.vdd)
+
+    def free_run():
+        sub = _sub(run, "free" + tag)
+        (sub.folder / "pull.raw").unlink(missing_ok=True)
+        sub.simulate("pull", free_body(run, *point, tstop), levels=["osc"], cells=TANK_CELLS)
+        return reduce_free(sub.folder / "pull.raw", run.vdd)
+
+    coarse_tg = coarse_targets(period_est)
+    f_free = submit("free" + tag, free_run)
+    f_coarse = submit("pull_coarse" + tag, pulsed, "pull_coarse" + tag, coarse_tg, None)
+    free = f_free.result()
+    period = free["period_s"]
+    coarse = reduce_pulsed(f_coarse.result(), run.vdd, free["rise"], period, COARSE_PULSES)
+    a0_est, _ = m.PullCurve.chord_zero(coarse["arrivals"], coarse["shifts"], period)
+    offset = placement_offset(coarse["arrivals"][1:], coarse_tg[1:], period)
+    dpc0 = float(np.mean(coarse["d_pc"][1:] if coarse["d_pc"].size > 1 else coarse["d_pc"]))
+    f_div = submit("div" + tag, divider)
+    f_dense = submit("pull_dense" + tag, pulsed, "pull_dense" + tag, dense_targets(a0_est - offset, period), dpc0)
+    dense = reduce_pulsed(f_dense.result(), run.vdd, free["rise"], period, DENSE_PULSES)
+    div_out = f_div.result()
+    scans = [coarse, dense]
+    for sc in scans:
+        if abs(sc["s0"]) > 1e-12:
+            raise MeasurementFailed(f"the pulsed run differs from the free run by {sc['s0']:.3g} s "
+                                    "before its first pulse")
+    arrivals = np.concatenate([sc["arrivals"] for sc in scans])
+    shifts = np.concatenate([sc["shifts"] for sc in scans])
+    # phases in the tank's own period, mapped onto T0 (the model's period) in proportion
+    curve = m.PullCurve.from_scan(arrivals * m.T0 / period, shifts, m.T0, fit_half_s=FIT_HALF_S * m.T0 / period)
+    a0 = curve.arrival0_s * period / m.T0
+    return {"free": free, "div": div_out, "scans": scans, "arrivals": arrivals, "shifts": shifts,
+            "curve": curve, "a0": a0, "a0_est": a0_est, "placement_offset": offset, "period": period,
+            "d_pc": float(np.mean(np.concatenate([sc["d_pc"] for sc in scans]))),
+            "width": float(np.mean(np.concatenate([sc["width"] for sc in scans])))}
+
+
+def _pull_record(point: tuple[int, int], pull: dict) -> dict:
+    curve = pull["curve"]
+    return {"bank": point[0], "dac": point[1], "free_period_s": pull["period"], "a0_s": pull["a0"],
+            "a0_coarse_estimate_s": pull["a0_est"], "placement_offset_s": pull["placement_offset"], "d_pc_s": pull["d_pc"], "pulse_width_s": pull["width"],
+            "half_s": pull["free"]["half_s"], "d_buf_s": pull["free"]["d_buf_s"],
+            "d_div_s": pull["div"]["d_div_s"], "div_edges": pull["div"]["div_edges"],
+            "f_div_run_hz": pull["div"]["f_hz"],
+            "scan": {"arrival_s": pull["arrivals"].tolist(), "shift_s": pull["shifts"].tolist()},
+            "curve": {"beta_at_zero": curve.slope(0.0), "pull_range_s": list(curve.pull_range()),
+                      "fit": curve.fit}}
+
+
+def _assemble(law: m.CapLaw, pull: dict, trim_out: dict, pd_out: dict, dac_tau_s: float, corner: str):
+    z0 = detector_zero(pull["d_pc"], trim_out["d_refd_s"], pull["a0"], pull["free"]["half_s"],
+                       pull["free"]["d_buf_s"], pull["div"]["d_div_s"], pd_out["offset_s"])
+    return m.Params(law=law, pull=pull["curve"], z0_s=z0, ztrim_step_s=trim_out["ztrim_step_s"],
+                    det_sigma_s=pd_out["bracket_s"], walk_s=WALK_PLACEHOLDER_S, dac_tau_s=dac_tau_s,
+                    corner=corner)
+
+
+def _flat(record: dict, point: tuple[int, int], pull: dict, params: m.Params) -> None:
+    """The scanned point's figures at the record's top level (what the benches and the notes read)."""
+    pr = _pull_record(point, pull)
+    record["pull_point"] = {"bank": point[0], "dac": point[1]}
+    for key in ("free_period_s", "half_s", "d_buf_s", "d_div_s", "div_edges", "d_pc_s", "a0_s",
+                "pulse_width_s", "scan", "curve"):
+        record[key] = pr[key]
+    record["z0_s"] = params.z0_s
+
+
+def provisional_params(law: m.CapLaw, trim_out: dict, pd_out: dict, dac_tau_s: float, corner: str) -> m.Params:
+    """Params for finding where the logic's calibration lands on the measured law before the pull is
+    measured: the law, the trim step, the detector's resolution and the DAC's time constant as
+    measured, and in place of the pull curve a sine of PROVISIONAL_PULL_S (slope near 0.5 at its
+    zero, the measured curves' order) with the detector's zero at the zero-pull point. The bank the
+    search ends on comes from the law alone (injection off); the DAC code, where the free-running
+    frequency is 16 f_ref, moves with the drift P(z) at the settled phase, about a code for the zero's
+    measured spread. No figure comes from these Params: they only locate the pull decks."""
+    e = np.linspace(-m.T0 / 2, m.T0 / 2, 200, endpoint=False)
+    curve = m.PullCurve(e, PROVISIONAL_PULL_S * np.sin(2 * np.pi * e / m.T0))
+    return m.Params(law=law, pull=curve, z0_s=0.0, ztrim_step_s=trim_out["ztrim_step_s"],
+                    det_sigma_s=pd_out["bracket_s"], walk_s=0.0, dac_tau_s=dac_tau_s, corner=corner)
+
+
+def measure(run: Run, processes: int | None = None, log=None, locate=None) -> tuple[m.Params, dict]:
     """The model's Params at the run's corner, and a record of everything measured (for the JSON).
-    Raises SimulationFailed (or MeasurementFailed) if any deck or reduction fails."""
+    Raises SimulationFailed (or MeasurementFailed) if any deck or reduction fails.
+
+    Order: the caps deck gives the small-signal law; the bank the logic's search would end on at
+    SEARCH_DAC on that law is where the varactor's large-signal law is measured (VAR_CODES); on the
+    large-signal law the landing is predicted (predict_landing), and the pull, free and divider decks
+    run there. The benches compare it with the model's own calibration (remeasure_pull)."""
     say = log or (lambda *a: None)
     started = time.monotonic()
     cpu = {}
@@ -825,22 +1114,7 @@ def measure(run: Run, processes: int | None = None, log=None) -> tuple[m.Params,
     def freq(point):
         sub = _sub(run, f"freq_b{point[0]}_d{point[1]}")
         sub.simulate("freq", freq_body(run, *point), levels=["osc"], cells=TANK_CELLS)
-        return reduce_freq(sub.folder / "freq.raw")
-
-    def pulsed(name, point, deck, period_est, tstop):
-        sub = _sub(run, name)
-        sub.simulate("pull", pulsed_body(run, *point, deck, period_est, tstop), levels=["osc"], cells=LOOP_CELLS)
-        return sub.folder / "pull.raw"
-
-    def free_run(point, tstop):
-        sub = _sub(run, "free")
-        sub.simulate("pull", free_body(run, *point, tstop), levels=["osc"], cells=TANK_CELLS)
-        return reduce_free(sub.folder / "pull.raw", run.vdd)
-
-    def divider(point):
-        sub = _sub(run, "div")
-        sub.simulate("div", div_body(run, *point), levels=["osc"], cells=LOOP_CELLS)
-        return reduce_div(sub.folder / "div.raw", run.vdd)
+        return reduce_freq_resolved(sub.folder / "freq.raw")
 
     has_trim = all(f"z{k}" in subckt_ports(_netlist_text(run, "pulse_gen"), "pulse_gen") for k in range(5))
 
@@ -850,50 +1124,46 @@ def measure(run: Run, processes: int | None = None, log=None) -> tuple[m.Params,
         return reduce_trim(sub.folder / "trim.raw", run.vdd, has_trim)
 
     # a stale raw file must never be read as this run's
-    for name in ("caps/caps.raw", "caps/tau.raw", "free/pull.raw", "pull0/pull.raw", "pull1/pull.raw",
-                 "trim/trim.raw", "div/div.raw"):
+    for name in ("caps/caps.raw", "caps/tau.raw", "trim/trim.raw"):
         (run.folder / name).unlink(missing_ok=True)
+    for old in list(run.folder.glob("freq_b*/freq.raw")):
+        old.unlink()
+    dac_search = search_dac()
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=processes or ngspice_processes()) as pool:
-        f_pd = pool.submit(timed, "pd", pd)
-        caps_out = timed("caps", caps)
-        law0 = caps_out["law"]
-        point = choose_point(law0)
-        period_est = 1 / law0.f_hz(*point)
-        tstop = T_FIRST + (PULSES + 0.5) * (SPACING + 1) * period_est
-        f_pull = [pool.submit(timed, f"pull{k}", pulsed, f"pull{k}", point, k, period_est, tstop) for k in (0, 1)]
-        f_free = pool.submit(timed, "free", free_run, point, tstop)
-        f_div = pool.submit(timed, "div", divider, point)
-        cal_points = [(0, 64), (63, 64)] + [(point[0], c) for c in VAR_CODES]
-        f_cal = {p: pool.submit(timed, f"freq_b{p[0]}_d{p[1]}", freq, p) for p in cal_points}
-        f_trim = pool.submit(timed, "trim", trim)
-        pd_out = f_pd.result()
-        free = f_free.result()
-        pull_paths = [f.result() for f in f_pull]
-        div_out = f_div.result()
-        cal = {p: f.result() for p, f in f_cal.items()}
-        cal[point] = div_out["f_hz"]
-        trim_out = f_trim.result()
+        def submit(name, fn, *args):
+            return pool.submit(timed, name, fn, *args)
 
-    law = large_signal_varactor(law0, point[0], {d: f for (b, d), f in cal.items() if b == point[0] and d in VAR_CODES})
-    law_errors = {f"{b},{d}": law.f_hz(b, d) / f - 1 for (b, d), f in cal.items()}
-    period = free["period_s"]
-    scans = [reduce_pulsed(p, run.vdd, free["rise"], period) for p in pull_paths]
-    for s in scans:
-        if abs(s["s0"]) > 1e-12:
-            raise MeasurementFailed(f"the pulsed run differs from the free run by {s['s0']:.3g} s "
-                                    "before its first pulse")
-    arrivals = np.concatenate([s["arrivals"] for s in scans])
-    shifts = np.concatenate([s["shifts"] for s in scans])
-    # phases in the tank's own period, mapped onto T0 (the model's period) in proportion
-    curve = m.PullCurve.from_scan(arrivals * m.T0 / period, shifts, m.T0)
-    a0 = curve.arrival0_s * period / m.T0
-    d_pc = float(np.mean(np.concatenate([s["d_pc"] for s in scans])))
-    d_refd = trim_out["d_refd_s"]
-    z0 = detector_zero(d_pc, d_refd, a0, free["half_s"], free["d_buf_s"], div_out["d_div_s"], pd_out["offset_s"])
-    params = m.Params(law=law, pull=curve, z0_s=z0, ztrim_step_s=trim_out["ztrim_step_s"],
-                      det_sigma_s=pd_out["bracket_s"], walk_s=WALK_PLACEHOLDER_S,
-                      dac_tau_s=caps_out["dac_tau_s"], corner=run.corner)
+        f_pd = submit("pd", pd)
+        caps_out = submit("caps", caps).result()     # on the pool: one ngspice at a time under signoff
+        law0 = caps_out["law"]
+        var_bank = search_bank(law0, dac_search)
+        cal_points = [(b, 64) for b in LAW_CHECK_BANKS] + [(var_bank, c) for c in VAR_CODES]
+        f_cal = {p: submit(f"freq_b{p[0]}_d{p[1]}", freq, p) for p in cal_points}
+        f_trim = submit("trim", trim)
+        cal_res = {p: f.result() for p, f in f_cal.items()}
+        cal = {p: r["f_hz"] for p, r in cal_res.items()}
+        law = large_signal_varactor(law0, var_bank, {d: f for (b, d), f in cal.items() if b == var_bank},
+                                    {d: r["resolution"] for (b, d), r in cal_res.items() if b == var_bank})
+        say(f"params at {run.corner}: large-signal varactor at bank {var_bank}: " + ", ".join(
+            f"{c} {v * 1e15:.2f} fF" for c, v in zip(law.dac_codes, law.c_var_f)) + " (resolution " + ", ".join(
+            f"{c_var_resolution(law, cal[(var_bank, c)], cal_res[(var_bank, c)]['resolution']) * 1e15:.2f}"
+            for c in law.dac_codes) + " fF)")
+        landing = predict_landing(law, dac_search)
+        pd_out = f_pd.result()
+        trim_out = f_trim.result()
+        if locate is not None:
+            # where the logic's own calibration lands on the law (locate runs it, provisional_params)
+            bank, code = locate(provisional_params(law, trim_out, pd_out, caps_out["dac_tau_s"], run.corner))
+            landing["located"] = {"bank": int(bank), "dac": float(code)}
+            landing["point"] = (int(bank), int(round(float(code))))
+        point = landing["point"]
+        pull = _run_pull(run, submit, law, point)
+
+    cal_all = dict(cal)
+    cal_all[point] = pull["div"]["f_hz"]
+    law_errors = {f"{b},{d}": law.f_hz(b, d) / f - 1 for (b, d), f in cal_all.items()}
+    params = _assemble(law, pull, trim_out, pd_out, caps_out["dac_tau_s"], run.corner)
     placeholders = dict(PLACEHOLDERS)
     if not has_trim:
         placeholders["ztrim_step_s"] = ("pulse_gen has no trim ports z4..z0: ztrim_step_s is "
@@ -901,18 +1171,58 @@ def measure(run: Run, processes: int | None = None, log=None) -> tuple[m.Params,
     wall = time.monotonic() - started
     record = {
         "corner": run.corner, "vdd": run.vdd, "temp": run.temp,
-        "pull_point": {"bank": point[0], "dac": point[1]},
-        "law_errors": law_errors, "calibration_hz": {f"{b},{d}": f for (b, d), f in cal.items()},
+        "search_dac": dac_search, "varactor_bank": var_bank,
+        "landing_predicted": {"bank": landing["bank"], "dac": landing["dac"]},
+        "landing_located": landing.get("located"),
+        "middle_point": dict(zip(("bank", "dac"), choose_point(law))),
+        "law_errors": law_errors, "calibration_hz": {f"{b},{d}": f for (b, d), f in cal_all.items()},
+        "freq_resolution_hz": {f"{b},{d}": r["resolution"] for (b, d), r in cal_res.items()},
+        "c_var_resolution_f": law_resolution(law, var_bank, {d: r["resolution"] for (b, d), r in cal_res.items()
+                                                             if b == var_bank}, cal),
         "coil": caps_out["coil"], "bank_additivity": caps_out["bank_additivity"],
-        "dac_rout_ohm": caps_out["dac_rout_ohm"],
-        "free_period_s": period, "half_s": free["half_s"], "d_buf_s": free["d_buf_s"],
-        "d_div_s": div_out["d_div_s"], "div_edges": div_out["div_edges"], "d_pc_s": d_pc, "d_refd_s": d_refd, "a0_s": a0,
-        "pulse_width_s": float(np.mean(np.concatenate([s["width"] for s in scans]))),
-        "scan": {"arrival_s": arrivals.tolist(), "shift_s": shifts.tolist()},
+        "dac_rout_ohm": caps_out["dac_rout_ohm"], "d_refd_s": trim_out["d_refd_s"],
         "pd": pd_out, "trim": trim_out, "placeholders": placeholders,
-        "curve": {"beta_at_zero": curve.slope(0.0), "pull_range_s": list(curve.pull_range())},
+        "pull_points": [_pull_record(point, pull)],
         "seconds": {"wall": wall, **cpu}, "core_seconds": sum(cpu.values()),
     }
-    say(f"params at {run.corner}: {wall:.1f} s wall, {sum(cpu.values()):.1f} s of ngspice and reduction")
+    _flat(record, point, pull, params)
+    say(f"params at {run.corner}: {wall:.1f} s wall, {sum(cpu.values()):.1f} s of ngspice and reduction; "
+        f"pull scanned at bank {point[0]}, DAC {point[1]} ("
+        + (f"the logic's calibration on the law: bank {landing['located']['bank']}, DAC {landing['located']['dac']:.2f}; "
+           if landing.get("located") else "") +
+        f"the law's prediction: bank {landing['bank']}, DAC {landing['dac']:.2f}; varactor's law at bank {var_bank})")
     return params, record
 
+
+def remeasure_pull(run: Run, params: m.Params, record: dict, bank: int, code: float,
+                   processes: int | None = None, log=None) -> tuple[m.Params, dict]:
+    """The pull, free and divider decks again at the calibration's landing (bank, the nearest whole
+    code), once: the Params with the new curve and detector zero, and the record with both points
+    (record["pull_points"], the second the one in use). The law, the trim, the detector's offset and
+    the DAC's time constant are the first measurement's."""
+    say = log or (lambda *a: None)
+    point = (int(bank), int(round(float(code))))
+    cpu = record.setdefault("seconds", {})
+    started = time.monotonic()
+
+    def timed(name, fn, *args):
+        t = time.monotonic()
+        out = fn(*args)
+        cpu[name] = time.monotonic() - t
+        return out
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=processes or ngspice_processes()) as pool:
+        pull = _run_pull(run, lambda name, fn, *a: pool.submit(timed, name, fn, *a), params.law, point,
+                         tag="_landing")
+    new = _assemble(params.law, pull, record["trim"], record["pd"], params.dac_tau_s, params.corner)
+    new = dataclasses.replace(new, walk_s=params.walk_s)
+    first = record["pull_points"][0]
+    record["pull_points"].append(_pull_record(point, pull))
+    record["law_errors"][f"{point[0]},{point[1]}"] = params.law.f_hz(*point) / pull["div"]["f_hz"] - 1
+    _flat(record, point, pull, new)
+    record["core_seconds"] = sum(v for k, v in cpu.items() if k != "wall")
+    say(f"params at {run.corner}: the calibration landed at bank {bank}, DAC {float(code):.2f}, not near the "
+        f"scanned bank {first['bank']}, DAC {first['dac']}: the pull scanned again there "
+        f"({time.monotonic() - started:.1f} s); a0 {first['a0_s'] * 1e12:.2f} -> {pull['a0'] * 1e12:.2f} ps, "
+        f"slope at the zero {first['curve']['beta_at_zero']:.3f} -> {pull['curve'].slope(0.0):.3f}")
+    return new, record

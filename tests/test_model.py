@@ -154,3 +154,94 @@ def test_measured_curve_keeps_its_zero_pull_arrival_through_a_dict():
     plain = p.to_dict()["pull"]
     del plain["arrival0_s"]                        # a curve given by its samples has none
     assert not hasattr(m.PullCurve.from_dict(plain), "arrival0_s")
+
+
+# ---- the pull curve's fit near its zero (PullCurve.from_scan with fit_half_s) ------------------
+
+def skewed_shift(a, a0=291e-12):
+    """A known, non-sinusoidal scan: its zero at a0 (rising), slope there 0.5026 + 0.1508 = 0.6534."""
+    x = 2 * np.pi * (np.asarray(a) - a0) / m.T0
+    return 40e-12 * np.sin(x) + 12e-12 * (np.cos(x) - 1) + 6e-12 * np.sin(2 * x)
+
+
+def skewed_slope(e):
+    x = 2 * np.pi * e / m.T0
+    return 2 * np.pi / m.T0 * (40e-12 * np.cos(x) - 12e-12 * np.sin(x) + 12e-12 * np.cos(2 * x))
+
+
+def two_run_scan(a0=291e-12, offset=2.5e-12):
+    """A coarse run over the period (8 pulses) and a dense one (8 within +-20 ps of an estimate that
+    is offset from the true zero)."""
+    coarse = np.arange(8) * m.T0 / 8 + 3e-12
+    dense = a0 + offset + np.linspace(-20e-12, 20e-12, 8)
+    return np.concatenate([coarse, dense])
+
+
+def test_fit_gives_the_zero_and_the_slope_of_a_known_curve_in_both_orders():
+    a = two_run_scan()
+    s = skewed_shift(a)
+    want = skewed_slope(0.0)
+    assert want == pytest.approx(0.6534, abs=1e-4)
+    for order in (slice(None), slice(None, None, -1)):
+        curve = m.PullCurve.from_scan(a[order], s[order], m.T0, fit_half_s=25e-12)
+        assert curve.arrival0_s == pytest.approx(291e-12, abs=0.02e-12)
+        assert curve.slope(0.0) == pytest.approx(want, rel=2e-3)
+        assert curve(0.0) == 0.0
+        # off the zero, inside the fit: value and slope of the known curve
+        assert curve.slope(8e-12) == pytest.approx(skewed_slope(8e-12), rel=5e-3)
+        assert curve(-10e-12) == pytest.approx(skewed_shift(291e-12 - 10e-12), abs=0.02e-12)
+        # far from the zero the samples stand, linearly interpolated
+        far = a[3] - curve.arrival0_s
+        assert curve(far) == pytest.approx(s[3] if order == slice(None) else skewed_shift(a[3]), abs=1e-18)
+    # the chord between two samples, as before, reads the slope wrong by more than the fit does
+    chord = m.PullCurve.from_scan(a[:8], s[:8], m.T0)
+    fitted = m.PullCurve.from_scan(a, s, m.T0, fit_half_s=25e-12)
+    assert abs(chord.slope(0.0) / want - 1) > 5 * abs(fitted.slope(0.0) / want - 1)
+    # a curve twice as strong has twice the slope; a reversed sign moves the zero half a period
+    twice = m.PullCurve.from_scan(a, 2 * s, m.T0, fit_half_s=25e-12)
+    assert twice.slope(0.0) == pytest.approx(2 * want, rel=2e-3)
+
+
+def test_fit_averages_noise_and_the_lock_point_follows_the_fit():
+    a = two_run_scan()
+    rng = np.random.default_rng(7)
+    s = skewed_shift(a) + rng.normal(0.0, 0.1e-12, a.size)      # 0.1 ps rms on each shift
+    curve = m.PullCurve.from_scan(a, s, m.T0, fit_half_s=25e-12)
+    assert curve.arrival0_s == pytest.approx(291e-12, abs=0.3e-12)
+    assert curve.slope(0.0) == pytest.approx(skewed_slope(0.0), rel=0.05)
+    # the lock point for a drift of 2 ps: where the fitted P is 2 ps
+    e = curve.lock_point(2e-12)
+    assert curve(e) == pytest.approx(2e-12, abs=1e-16)
+    assert e == pytest.approx(2e-12 / skewed_slope(0.0), rel=0.08)
+
+
+def test_fit_fails_on_too_few_samples_near_the_zero_and_on_garbled_input():
+    a = np.arange(16) * m.T0 / 16 + 3e-12                         # 31 ps apart: two within 25 ps
+    s = skewed_shift(a)
+    with pytest.raises(ValueError, match="within"):
+        m.PullCurve.from_scan(a, s, m.T0, fit_half_s=25e-12)
+    dense_one_side = np.concatenate([a, 291e-12 + np.linspace(1e-12, 20e-12, 6)])
+    with pytest.raises(ValueError, match="two on each side"):
+        m.PullCurve.from_scan(dense_one_side, skewed_shift(dense_one_side), m.T0, fit_half_s=25e-12)
+    good = two_run_scan()
+    bad = skewed_shift(good)
+    bad[10] = float("nan")
+    with pytest.raises(ValueError):
+        m.PullCurve.from_scan(good, bad, m.T0, fit_half_s=25e-12)
+    with pytest.raises(ValueError):
+        m.PullCurve.from_scan(good, skewed_shift(good)[:-1], m.T0, fit_half_s=25e-12)
+    with pytest.raises(ValueError):
+        m.PullCurve.from_scan(good, skewed_shift(good), m.T0, fit_half_s=float("nan"))
+
+
+def test_fitted_curve_comes_back_equal_through_a_dict():
+    a = two_run_scan()
+    curve = m.PullCurve.from_scan(a, skewed_shift(a), m.T0, fit_half_s=25e-12)
+    back = m.PullCurve.from_dict(json.loads(json.dumps(curve.to_dict())))
+    for e in (-15e-12, 0.0, 3e-12, 12e-12, 100e-12):
+        assert back(e) == curve(e) and back.slope(e) == curve.slope(e)
+    assert back.fit == curve.fit and back.arrival0_s == curve.arrival0_s
+    d = curve.to_dict()
+    del d["fit"]["coef_ps"]
+    with pytest.raises(ValueError):
+        m.PullCurve.from_dict(d)

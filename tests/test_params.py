@@ -333,3 +333,150 @@ def test_large_signal_varactor_reproduces_transient_frequencies():
     with pytest.raises(P.MeasurementFailed):      # a frequency the fixed capacitance alone cannot reach
         P.large_signal_varactor(law, 32, {0: freqs[0], 40: freqs[40], 80: 3.5e9})
 
+
+
+# ---- the landing: the bank search's end and the DAC code of 16 f_ref ---------------------------
+
+def landing_law(step_f: float = 32e-15):
+    """A law whose frequency falls about step_f / 5.2 pF a bank code (0.6 % at 32 fF, 3 % at 156 fF)
+    and rises with the DAC code."""
+    c_bits = tuple(step_f * 2 ** k for k in range(6))
+    return m.CapLaw(2.42e-9, 1.40e-12, c_bits, (0, 64, 96, 127), (160e-15, 120e-15, 80e-15, 20e-15))
+
+
+def test_search_bank_ends_on_the_largest_code_at_or_above_the_target():
+    law = landing_law(156e-15)           # 3 % steps: no trial comes within 0.8 % of the target
+    fs = [law.f_hz(b, 96) for b in range(64)]
+    for target in (fs[35] * 0.999, fs[20] * 0.98, fs[50] * 0.999):
+        want = max(b for b in range(64) if fs[b] >= target)
+        assert P.search_bank(law, 96, target) == want
+    assert P.search_bank(law, 96, fs[35] * 0.999) == 35
+    # a target a little lower ends on a higher bank code, a little higher on a lower one
+    assert P.search_bank(law, 96, fs[36] * 0.999) == 36 and P.search_bank(law, 96, fs[35] * 1.005) == 34
+    # the logic's early stop: a trial of bits 5..2 within 2 counts of 256 (0.78 %) is taken as the
+    # code, even if the tank is slow there (the DAC then raises the frequency)
+    fine = landing_law()
+    f36 = fine.f_hz(36, 96)
+    assert P.search_bank(fine, 96, f36 * (1 + 1.4 / 256)) == 36      # 36 slow by 0.55 %: kept anyway
+    # 36 slow by 0.62 % (its likeliest count over 256 cycles 254.4: 254, sure): bit 2 dropped, and
+    # 35 (0.65 % above 36) is then 0.03 % fast: 35
+    assert P.search_bank(fine, 96, f36 * (1 + 1.6 / 256)) == 35
+    # 36 slow by 1.2 %: 35 is slow too, 34
+    assert P.search_bank(fine, 96, f36 * (1 + 3 / 256)) == 34
+    with pytest.raises(P.MeasurementFailed):
+        P.search_bank(law, 96, 1.5 * fs[0])            # above the range: the search fails high
+    with pytest.raises(P.MeasurementFailed):
+        P.search_bank(law, 96, 0.5 * fs[63])           # below it: fails low
+
+
+def test_landing_code_and_the_prediction():
+    law = landing_law()
+    fs = [law.f_hz(b, 96) for b in range(64)]
+    target = fs[33] * (1 - 0.002)
+    bank = P.search_bank(law, 96, target)
+    code = P.landing_code(law, bank, target, near=96)
+    assert law.f_hz(bank, code) == pytest.approx(target, rel=1e-7)
+    # at or above the target at DAC 96, and a higher code a higher frequency here: the DAC lands
+    # at or below 96
+    assert bank == 33 and code < 96
+    pred = P.predict_landing(law, 96, target)
+    assert (pred["bank"], pred["point"]) == (bank, (bank, int(round(code))))
+    assert pred["dac"] == pytest.approx(code)
+    assert P.landing_code(law, bank, 3 * m.F0) == 127.0   # out of reach: the nearer end
+    assert P.search_dac() == 96                          # rtl/ctrl_seq.sv's parameter
+
+
+def test_landing_tolerance():
+    assert not P.landing_differs((35, 98), 35, 98.26)
+    assert not P.landing_differs((35, 98), 35, 98 + P.DAC_TOL)
+    assert P.landing_differs((35, 98), 35, 98 + P.DAC_TOL + 0.01)
+    assert P.landing_differs((35, 98), 35, 98 - P.DAC_TOL - 0.01)
+    assert P.landing_differs((35, 98), 34, 98.0)
+    assert P.landing_differs((35, 98), 35, float("nan"))
+
+
+def test_scan_targets():
+    per = 500e-12
+    c = P.coarse_targets(per, 8)
+    assert c[0] == 0.0 and len(c) == 8
+    assert np.diff(c[1:]) == pytest.approx(np.full(6, per / 7))
+    d = P.dense_targets(290e-12, per, 8, 20e-12)
+    assert d[0] == pytest.approx(270e-12) and d[-1] == pytest.approx(310e-12) and len(d) == 8
+    assert P.dense_targets(10e-12, per, 3, 20e-12)[0] == pytest.approx(490e-12)    # wrapped
+    with pytest.raises(P.MeasurementFailed):
+        P.dense_targets(float("nan"), per)
+
+
+def test_varactor_near_zero_is_accepted_within_the_decks_resolution():
+    law = m.CapLaw(2.4e-9, 1.4e-12, (35e-15, 70e-15, 140e-15, 280e-15, 560e-15, 1120e-15),
+                   (0, 64, 127), (300e-15, 200e-15, 60e-15))
+    # the large-signal varactor falls to -0.23 fF at code 127 (the rest takes it all)
+    true = m.CapLaw(2.4e-9, 1.4e-12, law.c_bits_f, (0, 40, 80, 127), (146e-15, 90e-15, 30e-15, -0.23e-15))
+    freqs = {c: true.f_hz(32, c) for c in (0, 40, 80, 127)}
+    f127 = freqs[127]
+    # the capacitance a frequency resolution resolves: dC = 2 C df / f, C = 1 / (L w^2)
+    c_tot = 1 / (2.4e-9 * (2 * math.pi * f127) ** 2)
+    assert P.c_var_resolution(law, f127, 1e-4 * f127) == pytest.approx(2e-4 * c_tot, rel=1e-12)
+    df_enough = 0.3e-15 / (2 * c_tot) * f127            # resolves 0.3 fF
+    df_short = 0.2e-15 / (2 * c_tot) * f127             # resolves 0.2 fF only
+    res = {c: df_enough for c in freqs}
+    got = P.large_signal_varactor(law, 32, freqs, res)
+    assert got.c_var_f[-1] == pytest.approx(-0.23e-15, abs=1e-19)      # kept as measured
+    assert got.f_hz(32, 127) == pytest.approx(f127, rel=1e-12)
+    with pytest.raises(P.MeasurementFailed, match="not positive"):
+        P.large_signal_varactor(law, 32, freqs, {c: df_short for c in freqs})
+    with pytest.raises(P.MeasurementFailed, match="not positive"):
+        P.large_signal_varactor(law, 32, freqs)        # no resolution given: none accepted
+    with pytest.raises(P.MeasurementFailed):
+        P.large_signal_varactor(law, 32, freqs, {0: df_enough, 40: df_enough, 80: df_enough})  # one missing
+    with pytest.raises(P.MeasurementFailed):
+        P.large_signal_varactor(law, 32, freqs, {**res, 127: float("nan")})
+    with pytest.raises(P.MeasurementFailed):
+        P.large_signal_varactor(law, 32, {**freqs, 127: "1.9e9"}, res)
+    # far below zero (a frequency no varactor can give) still fails with a resolution
+    with pytest.raises(P.MeasurementFailed):
+        P.large_signal_varactor(law, 32, {**freqs, 127: 1.02 * f127}, res)
+
+
+def test_frequency_resolution_is_the_drift_within_the_window():
+    # a tank whose period falls from 500 to 499 ps over 41 cycles (linearly): the halves' mean
+    # frequencies differ by about half of that swing
+    periods = np.linspace(500e-12, 499e-12, 40)
+    rises = np.concatenate(([0.0], np.cumsum(periods)))
+    f, df = P.frequency_and_resolution(rises, 0.0)
+    assert f == pytest.approx(40 / rises[-1], rel=1e-12)
+    first, second = 20 / rises[20], 20 / (rises[-1] - rises[20])
+    assert df == pytest.approx(second - first, rel=1e-9)
+    assert df / f == pytest.approx(0.5 / 499.5, rel=0.05)
+    # the same drift the other way round reads the same resolution
+    rev = np.concatenate(([0.0], np.cumsum(periods[::-1])))
+    assert P.frequency_and_resolution(rev, 0.0)[1] == pytest.approx(df, rel=1e-6)
+    # a steady tank resolves to zero
+    assert P.frequency_and_resolution(np.arange(30) * 500e-12, 0.0)[1] == pytest.approx(0.0, abs=1e-3)
+    with pytest.raises(P.MeasurementFailed):
+        P.frequency_and_resolution(rises[:5], 0.0)
+
+
+def test_placement_offset_is_the_mean_landing_error():
+    per = 500e-12
+    tg = P.coarse_targets(per, 8)[1:]
+    # the deck's run of the typical corner: each placed pulse 50.9 ps after its target
+    arr = np.array(tg) + 50.9e-12 + np.array([0.2, -0.1, 0.0, 0.1, -0.2, 0.0, 0.0]) * 1e-12
+    arr[-1] -= per                                    # the last wrapped into the next period
+    assert P.placement_offset(arr, tg, per) == pytest.approx(50.9e-12, abs=1e-15)
+    assert P.placement_offset(np.array(tg) - 20e-12, tg, per) == pytest.approx(-20e-12, abs=1e-15)
+    with pytest.raises(P.MeasurementFailed):          # not a fixed offset
+        P.placement_offset(np.array(tg) + np.linspace(0, 40e-12, 7), tg, per)
+    with pytest.raises(P.MeasurementFailed):
+        P.placement_offset(arr[:-1], tg, per)
+
+
+def test_provisional_params_are_a_plain_sine_with_the_measured_rest():
+    law = landing_law()
+    p = P.provisional_params(law, {"ztrim_step_s": 3.7e-12}, {"bracket_s": 0.15e-12}, 37e-9, "typical")
+    assert p.pull.slope(0.0) == pytest.approx(2 * math.pi * P.PROVISIONAL_PULL_S / m.T0, rel=1e-3)
+    assert p.pull.slope(0.0) == pytest.approx(0.50, abs=0.01)
+    assert p.pull(0.0) == 0.0 and p.z0_s == 0.0 and p.walk_s == 0.0
+    assert (p.ztrim_step_s, p.det_sigma_s, p.dac_tau_s, p.law) == (3.7e-12, 0.15e-12, 37e-9, law)
+    with pytest.raises(KeyError):
+        P.provisional_params(law, {}, {"bracket_s": 0.15e-12}, 37e-9, "typical")

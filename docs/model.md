@@ -13,10 +13,10 @@ model bench prints is an estimate from the model, not a transistor measurement.
 | law: L | the coil's differential admittance at 1.9 and 2.1 GHz fitted to its pi model (L, R, shunt C); L_eff = L + R^2/(w^2 L) at 2 GHz, the inductance that resonates the tank with the series loss counted | caps (AC) |
 | law: c_fixed, c_bits | the tank without coil and varactor (osc_core, bank_inj with inj held low, buf_cml2cmos into 0.5 pF and div2_tspc) driven by two sources at vdd, +-0.5 V AC: C = Im(Y)/(2 pi f) at 2 GHz, Y = (I_p - I_n)/2; all bits off, each bit alone, all on (the sum's check); c_fixed adds the coil's shunt C | caps (AC, alter) |
 | law: c_var(code) | the varactor alone, vtune from dac_r2r at DAC codes 0, 4, ..., 124, 127 (the .op of each code sets vtune) | caps (AC, alter) |
-| law: c_var(code), large-signal | nine transients of the tank at the pull point's bank (DAC codes 0, 40, 60, 70, 78, 86, 94, 108, 127; tank, bias, DAC, buffer into 0.5 pF, divide-by-2; 50 mV start at the operating point, 5 ps steps; frequency over the whole cycles after 6 ns of 16 ns): at each code the capacitance that L and the small-signal fixed and bank capacitances leave for the varactor (params.large_signal_varactor), scale 1; the small-signal table is kept only for the caps deck's record. The tank's swing averages the varactor's C-V curve, so the small-signal table's gain was up to 3 times too steep (2.8 against 0.8 MHz/LSB at the steepest code, typical) | 9 freq runs |
-| law: error | the law against transients at bank 0 and bank 63 (DAC 64) and at the divider run's point | 2 freq runs and the divider run |
-| pull curve | two runs of 8 pulses from pulse_gen itself (the reference through about 50 ohm of rppd, 100 ps edges) into bank_inj's tail, about 16 tank periods apart (the loop's spacing), each placed while the run is stopped so that its centre lands on a uniform grid of arrivals over the period (notes/model-pull-scan-clustering.md); the shift of the tank's rising zero crossings against a free run of the same length, from the window 4 to 1 periods before a pulse to the same window before the next | pull0, pull1, free (transient, 5 ps) |
-| z0_s | offset + D_pc - a0 + h + D_buf + D_div - D_refd, wrapped to half a tank period (below) | all of the above, trim, pd |
+| law: c_var(code), large-signal | six transients of the tank at the bank the logic's search would end on at SEARCH_DAC on the small-signal law (params.search_bank; DAC codes 0, 60, 78, 94, 108, 127; tank, bias, DAC, buffer into 0.5 pF, divide-by-2; 50 mV start at the operating point, 5 ps steps; frequency over the whole cycles after 6 ns of 12 ns): at each code the capacitance that L and the small-signal fixed and bank capacitances leave for the varactor (params.large_signal_varactor), scale 1; the small-signal table is kept only for the caps deck's record. The tank's swing averages the varactor's C-V curve, so the small-signal table's gain was up to 3 times too steep (2.8 against 0.8 MHz/LSB at the steepest code, typical). A c_var at or a little below zero (the small-signal rest takes nearly all of the tank's capacitance near the varactor's smallest end) is kept as measured down to minus the deck's resolution there: dC = 2 C df / f, df the difference between the frequencies of the two halves of the window (the frequency still moving as the deck settles); below that, or with a frequency missing or not finite, the measurement fails | 6 freq runs |
+| law: error | the law against the free run at the pull point (its frequency over 5 to 77 ns); the bank-0 and bank-63 runs at DAC 64 were cut (notes/ci-budget.md) | the free run |
+| pull curve | at the predicted landing (below): two runs from pulse_gen itself (the reference through about 50 ohm of rppd, 100 ps edges) into bank_inj's tail, about 16 tank periods apart (the loop's spacing), each pulse placed while the run is stopped (notes/model-pull-scan-clustering.md). The coarse run's 8 pulses (the first unplaced, 7 on a uniform grid over the period) give a first zero-pull arrival (the chord's zero); the dense run's 7 pulses, all placed (the first from the coarse run's reference-to-centre delay), lie evenly within +-20 ps of it. The shift of the tank's rising zero crossings against a free run of the same tank and loads (the whole divider included), from the window 4 to 1 periods before a pulse to the same window before the next. In model.PullCurve the samples within 25 ps of the zero are replaced by a least-squares cubic through them (a0 its rising root; P and P' there from the cubic), the rest linearly interpolated (notes/model-pull-landing-scan.md) | pull_coarse, pull_dense, free (transient, 5 ps) |
+| z0_s | offset + D_pc - a0 + h + D_buf + D_div - D_refd, wrapped to half a tank period (below); D_div from the free run's divider | all of the above, trim, pd |
 | ztrim_step_s | refd's delay at trim codes 0, 16, 31: (d31 - d0)/31, and the middle code's bow | trim (transient) |
 | det_sigma_s | the final bracket of benches/pd.sp's bisection at the corner (one nominal sample): the resolution the bisection reached; the latch's own noise is not simulated | pd |
 | walk_s | benches/model.py: from the white part of the oscillator's noise (onilck/noise.py's W and q_max): c = W / (8 pi^2 q_max^2 f0^2), walk = sqrt(c T_ref) ("Jitter and Phase Noise in Ring Oscillators", IEEE JSSC 1999, its 1/f^2 relation); the flicker part is left to the jitter estimate | noise (the ISF transient and .noise) |
@@ -30,7 +30,23 @@ walked back through q); refd rises D_refd after the reference, and bb flips with
 detector's own offset (benches/pd.sp's bisection). The divider's alignment is assumed to put div in
 the slot nearest refd, so z0 is taken within half a tank period.
 
-Parallel: two ngspice processes (a ThreadPoolExecutor of two), one thread each.
+Where the pull is scanned. The caps deck's small-signal law gives the bank the logic's bank search
+would end on at SEARCH_DAC (96, read from rtl/ctrl_seq.sv; params.search_bank follows
+rtl/bank_search.sv with each window's likeliest count), and the varactor's large-signal law is
+measured at that bank. On the large-signal law the landing is predicted again (params.predict_landing:
+the bank the search ends on, and the DAC code where the law gives 16 f_ref there, which the
+detector-zero calibration steps to), and the pull, free and noise decks run at that bank and the
+nearest whole code. After the model's cold start the bench compares the calibration's landing with
+that point: another bank, or the DAC more than DAC_TOL = 4 codes off, and the pull, free and divider
+decks run once more at the landing (params.remeasure_pull), the model's figures come from there and
+the record holds both points (pull_points; stderr says so). The tolerance: over the 24 codes and 3
+banks between the middle-DAC point and the landing at typical, a0 moved by 1.3 ps and the slope at
+the zero by 9 %; 4 codes is a sixth of that, about 0.2 ps and 1.5 %. Before this, the pull was
+scanned at the bank nearest 2 GHz at DAC 64 (bank 32, DAC 71 at typical), and the model's lock
+point, track_bw, relock and the detector's zero were read 3 banks and about 27 codes from where the
+loop runs (notes/loop-detector-zero-bias.md).
+
+Parallel: two ngspice processes (a ThreadPoolExecutor of two), one thread each; under signoff one.
 
 ## Cost
 
@@ -57,7 +73,7 @@ recalibrates the law's scale at the calibrated codes with one transient at the l
 | c_bits (bank0, bank5) | 32.1, 1062 fF | 35.6, 1175 fF | 28.5, 948 fF |
 | c_var large-signal (codes 0 / 78 / 127) | 159.5 / 102.9 / 16.2 fF | 151.2 / 88.3 / 11.9 fF | 190.1 / 144.3 / 49.7 fF |
 | law error at bank 0 / bank 63 (DAC 64) | +2.00 / -0.29 % | +1.82 / -0.15 % | +2.13 / -0.33 % |
-| pull curve: range; slope at the zero-pull point | -73 to +36 ps; 0.412 | -52 to +25 ps; 0.379 | -83 to +39 ps; 0.441 |
+| pull curve | at the predicted landing (below): two runs from pulse_gen itself (the reference through about 50 ohm of rppd, 100 ps edges) into bank_inj's tail, about 16 tank periods apart (the loop's spacing), each pulse placed while the run is stopped (notes/model-pull-scan-clustering.md). The coarse run's 8 pulses (the first unplaced, 7 on a uniform grid over the period) give a first zero-pull arrival (the chord's zero); the dense run's 7 pulses, all placed (the first from the coarse run's reference-to-centre delay), lie evenly within +-20 ps of it. The shift of the tank's rising zero crossings against a free run of the same tank and loads (the whole divider included), from the window 4 to 1 periods before a pulse to the same window before the next. In model.PullCurve the samples within 25 ps of the zero are replaced by a least-squares cubic through them (a0 its rising root; P and P' there from the cubic), the rest linearly interpolated (notes/model-pull-landing-scan.md) | pull_coarse, pull_dense, free (transient, 5 ps) |
 | a0 (zero-pull arrival after the rising crossing) | 291.0 ps | 294.1 ps | 288.5 ps |
 | D_pc, pulse width | 315.2, 89.0 ps | 423.7, 106.7 ps | 244.0, 72.4 ps |
 | h, D_buf, D_div | 247.9, 235.3, 629.2 ps | 248.0, 330.0, 883.9 ps | 249.2, 166.5, 466.7 ps |

@@ -40,3 +40,43 @@
   a corner, not twice), so the 12 core-minutes between them come from the machine (its load or
   speed at the time), which was not measured. The run of 80d0295 (the same work) took 37 min 56 s
   and 154.8 core-minutes.
+
+## The model's parameter decks: the landing scan and its cuts
+
+- The parameter decks run 9 times a CI (the model bench and the loop bench at three corners, and the
+  pulse-width fault's model bench at three). Before (the model bench of 97c8ac0 at typical,
+  `signoff sim signoff/onilck.toml model --corner typical` on this machine, shared with other
+  work): 546 core-seconds (the sign-off machine's runs gave 704): caps 36, pd 15, trim 28, the
+  free run 53, the divider run 25, the two pulsed runs 113 and 136, and eleven frequency runs of
+  16 ns, 9 to 16 s each, 139 in all.
+- The landing scan adds no deck when the scanned point is where the calibration lands: the law is
+  measured first, the logic's calibration on it (a cold start of the model, about 40 s of one core
+  of Python and Icarus, no ngspice) locates the point, and the pull, free and divider decks run
+  there once (notes/model-pull-landing-scan.md). Scanning at the law's prediction instead, the
+  typical corner mispredicted the bank and scanned twice: 707 and 761 core-seconds.
+- Cuts, each against the figures before it. The frequency cuts were measured by rebuilding the law
+  from the 16 ns runs of 97c8ac0's model bench at typical (bank 32; a 12 ns run is the first 12 ns of
+  a 16 ns one, the time step being fixed at 5 ps) and running the model's logic (cold start, relock,
+  drift step) and step response on it with the landing scan's curve:
+  1. VAR_CODES 9 -> 6 (0, 60, 78, 94, 108, 127; 40, 70 and 86 dropped): the calibrated code 98.312
+     and trim 17 unchanged, cold start 13.54 us, relock 14 and track_bw 13.93 MHz unchanged;
+     drift_bw 50.23 -> 51.09 kHz (+1.7 %: the steepest gain 0.7679 -> 0.7627 MHz/LSB). -3 runs.
+  2. FREQ_TSTOP 16 -> 12 ns (the window 6 to 12 ns): the calibrated code 98.312 -> 98.578,
+     cold start 13.54 -> 13.71 us, relock 14 -> 16 cycles, drift_bw 51.09 -> 48.66 kHz (-4.8 %),
+     track_bw 13.925 -> 13.924 MHz. The 12 ns window reads 70 to 80 ppm below the 16 ns one at
+     bank 32 (the tank still settling); the deck's resolution (notes/model-varactor-near-zero.md)
+     reports that.
+  3. The law's check runs at bank 0 and bank 63 (DAC 64) dropped (LAW_CHECK_BANKS): a record only,
+     no parameter; no figure moves. The law's error is still read at the scanned point (the divider
+     run). -2 runs.
+  4. The dense pulsed run has 7 pulses (the coarse 8): its transient 7.5 against 8.5 pulse spacings.
+  5. Tried and undone: div8, bbpd and the logic's input in the free and pulsed runs, so that the
+     free run gives the divider's delay and the divider run goes. The free run took 92 s and the
+     pulsed ones 150 and 132 (53, 113 and 136 before): the divider's edges cost more than its run
+     saves (as in notes/model-params-cost.md).
+- After (the model bench of this change at typical, this machine; the version that scanned at the
+  prediction, its first point): 442.6 core-seconds, caps 34, pd 14, trim 29, free 51, divider 26,
+  coarse run 122, dense run 111, six frequency runs of 12 ns 56 in all; the loop bench's run beside
+  it 458.0. About 17 to 19 % lighter, not the 35 % aimed at: what is left is the pull decks (284 of
+  443 s). Their cost is the pulse count times the 16-period spacing (the loop's own); fewer coarse
+  pulses would leave relock's large-signal curve 80 ps or more between samples.

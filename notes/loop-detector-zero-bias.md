@@ -79,3 +79,14 @@ corners (below), and then the scan at the landing codes.
   +2.1 ps read 0.338 (the chord to the next sample, 26 ps on) against 0.427 on the other side of the
   zero, so track_bw read 8.3 MHz. A smooth interpolant of the pull curve would make that figure
   depend less on where the samples fall.
+
+## The pull scanned where the loop runs (notes/model-pull-landing-scan.md)
+
+4. The pull, free and divider decks run at the codes the logic's calibration lands on (located by
+   the logic's cold start on the measured law, before the pull decks), the zero and the slope from a
+   cubic fit of a dense scan near the zero: the loop bench at typical (`signoff sim
+   signoff/onilck.toml loop --corner typical`, the working tree of that change) reads
+   inj_offset_ps -1.08 ps (a0 285.66 ps at bank 36, DAC 114, against 291.0 at the middle-DAC
+   point), within the +-5 ps. Slow and fast were not run through the loop bench. The tracking
+   bandwidth there reads 15.75 MHz (model) and about 12.9 MHz by the transistors' decay
+   (notes/loop-model-step-comparison.md), over the 12 MHz limit.
