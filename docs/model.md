@@ -57,6 +57,26 @@ about 60 s of one core. With the pull scan's pulses 16 tank periods apart, measu
 about 14:42 UTC, the three corners and the logic bench side by side on 8 cores). The cost's history
 is in notes/model-params-cost.md.
 
+## The landing scan: where each corner's pull was measured (schematic; estimates from the model)
+
+`signoff sim signoff/onilck.toml model --corner CORNER` at commit 1be0ed8 (the typical run's
+docstrings aside), one run a corner; the loop bench at typical only (notes/loop-model-step-comparison.md).
+The table below the next heading is the earlier middle-DAC scan's, kept for comparison.
+
+| | typical | slow | fast |
+|---|---|---|---|
+| varactor's law at bank; its resolution | 36; 0.65 to 1.14 fF | 31; 0.52 to 0.96 fF | 40; 0.39 to 0.81 fF |
+| c_var large-signal (codes 0 / 94 / 127) | 158.7 / 63.5 / 11.7 fF | 150.6 / 53.0 / 9.0 fF | 186.6 / 106.2 / 43.7 fF |
+| the law's prediction; the logic's calibration on the law | 35, 94.41; 36, 114.11 | 31, 106.20; 31, 106.20 | 40, 101.06; 40, 101.07 |
+| pull scanned at (bank, DAC); free period | 36, 114; 499.57 ps | 31, 106; 499.84 ps | 40, 101; 500.05 ps |
+| a0; slope at the zero (cubic fit) | 285.66 ps; 0.539 | 290.93 ps; 0.451 | 283.72 ps; 0.487 |
+| pull range | -77.3 to +33.3 ps | -47.9 to +25.0 ps | -86.2 to +27.8 ps |
+| z0_s (trim 16) | +6.92 ps | +26.03 ps | -5.48 ps |
+| calibrated: bank, DAC, trim; lock point; beta there | 36, 114.98, 17; +3.25 ps; 0.530 | 31, 106.35, 21; +0.82 ps; 0.451 | 40, 101.05, 14; -0.15 ps; 0.488 |
+| track_bw (limit 5 to 12 MHz) | 15.75 MHz: over | 12.29 MHz: over | 13.74 MHz: over |
+| relock, cold start, drift_bw, jitter | 15, 12.07 us, 47.56 kHz, 0.412 ps | 18, 13.78 us, 55.11 kHz, 0.372 ps | 15, 11.64 us, 42.97 kHz, 0.515 ps |
+| parameter decks' core seconds (machine shared) | 517.7 | 361.0 | 553.2 |
+
 ## The Params and the model's lock (schematic; estimates from the model)
 
 The loop benches by hand at each corner on 2026-12-19 (benches/model.py --loop --corner CORNER,

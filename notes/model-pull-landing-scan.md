@@ -40,10 +40,10 @@
 ## How the figures moved at typical (the middle-DAC scan, then the landing scan)
 
 Before: the sign-off run of 80d0295 (README, docs/model.md). After: `signoff sim
-signoff/onilck.toml model --corner typical` and `... loop --corner typical` on the working tree of
-this change (the version that scanned at the law's prediction and then again at the landing; the
-landing scan and the figures are those of the committed version, which scans there at once). All
-model figures are estimates from the model.
+signoff/onilck.toml model --corner typical` at commit 1be0ed8 (its docstrings aside: the run
+started before their last edit), and `... loop --corner typical` on the working tree before it (the
+version that scanned at the law's prediction, then again at the landing: the same landing scan, to
+the digit, as 1be0ed8's single one). All model figures are estimates from the model.
 
 | | middle-DAC scan | landing scan |
 |---|---|---|
@@ -57,10 +57,31 @@ model figures are estimates from the model.
 | track_bw | 10.8 MHz | 15.75 MHz: over the 12 MHz limit |
 | relock | 15 cycles | 15 cycles |
 | cold start | 12.7 us | 12.07 us |
-| drift_bw | 54.9 kHz | 46.05 kHz |
-| jitter | 0.383 ps | 0.408 ps |
-| inj_offset (loop bench) | -5.5 ps | see notes/loop-model-step-comparison.md |
-| agree (loop bench) | 4.0 % | see notes/loop-model-step-comparison.md |
+| drift_bw | 54.9 kHz | 47.56 kHz |
+| jitter | 0.383 ps | 0.412 ps |
+| inj_offset (loop bench) | -5.5 ps | -1.08 ps |
+| agree (loop bench) | 4.0 % | 1.71 % |
+
+Slow and fast (`signoff sim signoff/onilck.toml model --corner slow` and `--corner fast` at
+1be0ed8; before: the sign-off run of 80d0295):
+
+| | slow before | slow after | fast before | fast after |
+|---|---|---|---|---|
+| scanned point | 28, 72 | 31, 106 | 37, 64 | 40, 101 |
+| calibration (bank, DAC, trim) | 30, 89.21, 20 | 31, 106.35, 21 | 40, 105.01, 11 | 40, 101.05, 14 |
+| a0 | 294.1 ps | 290.93 ps | 288.5 ps | 283.72 ps |
+| slope at the zero; beta at the lock point | 0.379; 0.379 | 0.451; 0.451 | 0.441; 0.441 | 0.487; 0.488 |
+| z0 (trim 16) | +21.6 ps | +26.03 ps | -11.2 ps | -5.48 ps |
+| model's lock point | +1.32 ps | +0.82 ps | +2.00 ps | -0.15 ps |
+| track_bw | 9.66 MHz | 12.29 MHz: over | 11.9 MHz | 13.74 MHz: over |
+| relock | 21 | 18 | 17 | 15 |
+| cold start | 14.1 us | 13.78 us | 13.2 us | 11.64 us |
+| drift_bw | 62.1 kHz | 55.11 kHz | 50.4 kHz | 42.97 kHz |
+| jitter | 0.342 ps | 0.372 ps | 0.499 ps | 0.515 ps |
+| inj_offset, agree (loop bench) | -2.1 ps, 1.8 % | not run | -5.0 ps, 7.8 % | not run |
+
+track_bw misses the 5 to 12 MHz at every corner with the landing scan: 15.75 (typical), 12.29
+(slow) and 13.74 MHz (fast).
 
 At (35, 94), the law's prediction, the scan read a0 288.79 ps and a slope of 0.494 at the zero; at
 (36, 114) 285.66 ps and 0.539: over one bank and 20 codes a0 moved 3.1 ps and the slope 9 %.

@@ -20,3 +20,22 @@
   94, 108, 127). The 16 ns runs before (the model bench of 97c8ac0 at typical, bank 32) gave 176 to
   291 ppm, 0.91 to 1.46 fF: the tank's frequency is still settling in these runs (the 6 to 12 ns
   window reads 70 to 80 ppm below the 6 to 16 ns one at bank 32), which this resolution reports.
+- Where it stands at the supply and temperature ends (`signoff sim signoff/onilck.toml model
+  --corner CORNER --at vdd=V --at temp=T` at commit 1be0ed8, its parameter part; c_var at codes 0
+  and 127, the floor at 127, at the bank the search would end on):
+  1. typical, 1.14 V, 0 C (bank 36): 146.7 fF falling to -4.48 fF, floor -1.16 fF: stops. This is
+     the reported point by its first value (146 fF); its last value read -0.23 fF there at another
+     bank (the middle-DAC point's), while at the search's bank the small-signal bank bits leave
+     4.5 fF less. Not fixed: -4.48 fF is beyond the deck's resolution.
+  2. slow, 1.14 V, 0 C (bank 31): 129.8 fF to -16.8 (code 108) and -25.4 fF (127): stops.
+  3. slow, 1.26 V, 0 C (bank 31): 131.1 fF to -7.8 (108) and -21.4 fF (127): stops.
+  4. typical, 1.26 V, 0 C (bank 36): 153.4 to 3.67 fF: passes.
+  5. slow, 1.26 V, 100 C: 158.4 to 18.7 fF; typical, 1.26 V, 100 C: 189.5 to 56.3 fF; fast, 1.26 V,
+     100 C: 225.6 to 100.6 fF: pass.
+- So at 0 C with the slow or typical process the law's decomposition, not the frequency's
+  resolution, goes below zero by 4 to 25 fF: the tank's large-signal capacitance at the varactor's
+  smallest end is that much below the small-signal rest (c_fixed and the bank's bits at the tank's
+  operating point). The law itself still reproduces each transient frequency and its total stays
+  near 2.6 pF. What would make it hold there is a check on what the law needs, the total
+  capacitance at every code of the bank, with c_var free to go below zero; that relaxes the
+  varactor's own plausibility check beyond the deck's resolution, and is left for a decision.
