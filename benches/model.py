@@ -2,14 +2,15 @@
 with the project's logic, and (with --loop) the corner's whole transistor loop deck.
 
 Under signoff this is a command bench (it reads $SIGNOFF_HEADER, $SIGNOFF_NETLIST and works in
-$SIGNOFF_DIR); by hand, `python3 benches/model.py [--loop] --corner typical` (build/run/CORNER/). Each
+$SIGNOFF_DIR); outside signoff, `python3 benches/model.py [--loop] --corner typical` (build/run/CORNER/). Each
 bench measures everything it uses in its own run folder, and reads no other bench's result. It
 
 1. measures the Params at the corner from short block runs (onilck/params.py); the model bench also
    measures the noise sources (onilck/noise.py) at the pull point's codes, and the tank's phase walk
    a reference cycle comes from their white part; the loop bench, which prints no jitter, runs its
    calibration without that walk (walk_s = 0; the detector's own resolution still dithers it). The
-   Params and the record of what was measured go to model_params.json in the run folder;
+   Params and the record of what was measured go to model_params.json in the run folder, the noise
+   sources' arrays to noise.json;
 2. runs the project's logic (onilck_ctrl in Icarus through cocotb) closed around the model
    (onilck/closedloop.py) from cold start (coldstart_us; the codes and the injection phase offset it
    reaches); the model bench goes on with reference loss and relock at 16 returning phases
@@ -121,6 +122,9 @@ def model_part(run: Run, loop: bool) -> tuple[m.Params, dict, dict[str, float]]:
         params = dataclasses.replace(params, walk_s=walk_from(src["figures"]["white_a2_per_hz"],
                                                                src["figures"]["q_max_c"]))
         record["noise"] = {k: v for k, v in src["figures"].items() if np.isscalar(v)}
+        run.folder.mkdir(parents=True, exist_ok=True)
+        (run.folder / "noise.json").write_text(json.dumps(     # the arrays, for docs/plot_noise.py
+            {k: (v.tolist() if isinstance(v, np.ndarray) else v) for k, v in src.items()}, default=float))
         record["walk_s"] = params.walk_s
     record.get("placeholders", {}).pop("walk_s", None)
     run.folder.mkdir(parents=True, exist_ok=True)
@@ -172,7 +176,7 @@ def model_part(run: Run, loop: bool) -> tuple[m.Params, dict, dict[str, float]]:
 
 def main() -> int:
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("--corner", default="typical", help="by hand: the corner file's name")
+    parser.add_argument("--corner", default="typical", help="outside signoff: the corner file's name")
     parser.add_argument("--loop", action="store_true",
                         help="go on to the corner's transistor loop deck and the comparison (the loop bench)")
     args = parser.parse_args()

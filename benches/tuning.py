@@ -24,9 +24,9 @@ from onilck.tank import sweep, tuning_figures  # noqa: E402
 
 def main() -> int:
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--corner", default=None, help="corner file by hand (typical, slow, fast)")
+    parser.add_argument("--corner", default=None, help="outside signoff: the corner file (typical, slow, fast)")
     parser.add_argument("--processes", type=int, default=None,
-                        help="ngspice runs at once (default: 2 by hand, 1 under signoff)")
+                        help="ngspice runs at once (default: 2 outside signoff, 1 under signoff)")
     args = parser.parse_args()
     try:
         run = Run.from_env(args.corner)

@@ -1,7 +1,7 @@
 """The model's parameters measured at one corner: measure(run) -> onilck.model.Params.
 
 Every number comes from a short simulation made here, at the run's corner, of the cells as the run
-reads them (by hand circuits/*.sp and benches/corners/CORNER.spice; under signoff $SIGNOFF_NETLIST
+reads them (outside signoff circuits/*.sp and benches/corners/CORNER.spice; under signoff $SIGNOFF_NETLIST
 and $SIGNOFF_HEADER). No constant is taken from another run, and nothing is kept for one: every
 deck below is a new ngspice run in this run's folder. The decks:
 
@@ -15,7 +15,7 @@ deck below is a new ngspice run in this run's folder. The decks:
 - frequency (len(VAR_CODES) transients at one bank): the tank with its real loads (bias, DAC,
   buffer into 0.5 pF, divide-by-2), started 50 mV apart at the operating point as onilck/tank.py's
   deck is, at STEP_FREQ; the free-running frequency over the whole cycles after FREQ_FROM, and its
-  resolution (the two halves of that window). They give the varactor's large-signal law at the bank
+  resolution (the two halves of that window, for the record). They give the varactor's large-signal law at the bank
   the logic's bank search would end on at SEARCH_DAC (search_bank on the caps deck's law).
 - where the pull is measured: the logic's calibration on that law (the benches pass `locate`,
   which runs the logic's cold start around the model with provisional_params), else the law's
@@ -110,7 +110,7 @@ ZTRIM_PLACEHOLDER_S = 2.5e-12  # PLACEHOLDER for ztrim_step_s, used only when pu
 PLACEHOLDERS = {"walk_s": "no oscillator noise simulated yet (onilck/noise.py): walk_s is "
                           f"WALK_PLACEHOLDER_S = {WALK_PLACEHOLDER_S:g} s"}
 
-# The cells these decks instantiate (by hand: circuits/CELL.sp; under signoff the netlist has all)
+# The cells these decks instantiate (outside signoff: circuits/CELL.sp; under signoff the netlist has all)
 CAPS_CELLS = ["coil", "osc_core", "bank_inj", "varactor", "dac_r2r", "bias_beta", "buf_cml2cmos",
               "div2_tspc"]
 TANK_CELLS = CAPS_CELLS
@@ -444,41 +444,47 @@ def c_var_resolution(law: m.CapLaw, f_hz: float, df_hz: float) -> float:
     return 2.0 / (law.l_h * (2 * math.pi * f_hz) ** 2) * df_hz / f_hz
 
 
-def large_signal_varactor(law: m.CapLaw, bank: int, freqs: dict[int, float],
-                          resolution_hz: dict[int, float] | None = None) -> m.CapLaw:
-    """The law with its varactor table replaced by the large-signal one: at each DAC code of freqs
-    ({code: transient f_hz} at one bank), the capacitance that the law's L and the small-signal fixed
-    and bank capacitances leave for the varactor to give that frequency,
-        c_var(code) = 1 / (L (2 pi f)^2) - c_fixed - sum of bank's on bits,
+SPLIT_SHIFT_MAX = 0.05   # the most of the law's fixed capacitance that large_signal_varactor moves
+
+
+def large_signal_varactor(law: m.CapLaw, bank: int, freqs: dict[int, float]) -> tuple[m.CapLaw, float]:
+    """The law with its varactor table replaced by the large-signal one, and the capacitance moved
+    between the varactor's table and the fixed part (below). At each DAC code of freqs ({code:
+    transient f_hz} at one bank), the capacitance that the law's L and the small-signal fixed and
+    bank capacitances leave for the varactor to give that frequency,
+        c_ls(code) = 1 / (L (2 pi f)^2) - c_fixed - sum of bank's on bits,
     and scale 1: the law then gives the transient frequency exactly at those codes of that bank
     (the tank's swing averages the varactor's C-V curve, which the small-signal table does not).
 
-    The law needs only the tank's whole capacitance positive; c_var is what is left of it after the
-    small-signal rest, and near the varactor's smallest-capacitance end that rest can take nearly
-    all. A c_var at or below zero is accepted down to minus the deck's resolution there,
-    c_var_resolution(f, resolution_hz[code]) (the capacitance its frequency's resolution resolves),
-    and kept as measured; below that, or with no resolution given (resolution_hz None: none
-    accepted), MeasurementFailed. A missing or non-finite frequency or resolution fails too."""
+    The split between the fixed part and the varactor is the small-signal one, and the tank's swing
+    moves the fixed part's capacitance too (the buffer's and the switches' junctions): near the
+    varactor's smallest-capacitance end c_ls can come out at or below zero (-0.23 fF, and -4.5 to
+    -25 fF at the supply and temperature ends of 0 C: notes/model-varactor-near-zero.md) although the
+    tank's whole capacitance is the transient's. Then the least c_ls is moved into the fixed part:
+    c_fixed + min(c_ls) and the table c_ls - min(c_ls) (its least value zero). The whole capacitance at
+    every code and bank, and so every frequency of the law, is unchanged. The move is bounded: more
+    than SPLIT_SHIFT_MAX of the fixed capacitance is not a split's error but a frequency that the
+    fixed part cannot give (MeasurementFailed), as is a missing or non-finite frequency. Returns
+    (law, the capacitance moved, 0 or negative)."""
     if len(freqs) < 3:
         raise MeasurementFailed("the large-signal varactor needs at least three DAC codes")
-    if resolution_hz is not None and set(resolution_hz) != set(freqs):
-        raise MeasurementFailed(f"frequency resolutions for codes {sorted(resolution_hz)}, "
-                                f"frequencies for {sorted(freqs)}")
     base = dataclasses.replace(law, scale=1.0)
     fixed = base.capacitance(bank, base.dac_codes[0]) - float(np.interp(base.dac_codes[0], base.dac_codes, base.c_var_f))
-    codes, c_var, floor = [], [], []
+    codes, c_ls = [], []
     for code in sorted(freqs):
         f = freqs[code]
         if not (isinstance(f, (int, float)) and math.isfinite(f) and f > 0):
             raise MeasurementFailed(f"transient frequency at bank {bank}, DAC {code} is {f}")
         codes.append(int(code))
-        c_var.append(1.0 / (law.l_h * (2 * math.pi * f) ** 2) - fixed)
-        floor.append(-c_var_resolution(law, f, resolution_hz[code]) if resolution_hz is not None else 0.0)
-    if any(c < lo or (lo == 0.0 and c <= 0) for c, lo in zip(c_var, floor)):
-        raise MeasurementFailed("the large-signal varactor capacitance is not positive (beyond the "
-                                f"deck's resolution): {c_var} against the floors {floor}")
-    table = varactor_table(codes, c_var, floor)
-    return dataclasses.replace(base, dac_codes=table[0], c_var_f=table[1])
+        c_ls.append(1.0 / (law.l_h * (2 * math.pi * f) ** 2) - fixed)
+    shift = min(0.0, min(c_ls))
+    if shift < -SPLIT_SHIFT_MAX * base.c_fixed_f:
+        raise MeasurementFailed(f"the large-signal varactor capacitance falls to {shift * 1e15:.1f} fF, more "
+                                f"than {SPLIT_SHIFT_MAX:.0%} of the fixed {base.c_fixed_f * 1e15:.0f} fF: "
+                                f"{[round(c * 1e15, 2) for c in c_ls]} fF")
+    table = varactor_table(codes, [c - shift for c in c_ls], least=0.0)
+    return dataclasses.replace(base, c_fixed_f=base.c_fixed_f + shift, dac_codes=table[0],
+                               c_var_f=table[1]), shift
 
 
 def law_resolution(law: m.CapLaw, bank: int, resolution_hz: dict[int, float], freqs: dict) -> dict:
@@ -486,17 +492,15 @@ def law_resolution(law: m.CapLaw, bank: int, resolution_hz: dict[int, float], fr
     return {str(c): c_var_resolution(law, freqs[(bank, c)], r) for c, r in resolution_hz.items()}
 
 
-def varactor_table(codes, c_var, floor=None) -> tuple[tuple, tuple]:
-    """The varactor's table (codes, capacitances). Every value finite and positive, or, where floor
-    gives a negative bound for it, at or above that bound (large_signal_varactor)."""
+def varactor_table(codes, c_var, least: float | None = None) -> tuple[tuple, tuple]:
+    """The varactor's table (codes, capacitances): every value finite and positive, or, with least
+    given, at or above it (the large-signal table, whose least value is zero)."""
     codes = tuple(int(c) for c in codes)
     c = tuple(float(x) for x in c_var)
-    lows = tuple(float(x) for x in floor) if floor is not None else (0.0,) * len(c)
-    if len(codes) != len(c) or len(lows) != len(c) or len(codes) < 2:
+    if len(codes) != len(c) or len(codes) < 2:
         raise MeasurementFailed("the varactor's table is missing values")
-    if any(not math.isfinite(x) or not math.isfinite(lo) or lo > 0 or x < lo or (lo == 0.0 and x <= 0)
-           for x, lo in zip(c, lows)):
-        raise MeasurementFailed("the varactor's table has non-positive values (beyond the deck's resolution)")
+    if any(not math.isfinite(x) or (x <= 0 if least is None else x < least) for x in c):
+        raise MeasurementFailed(f"the varactor's table has values out of range: {c}")
     return codes, c
 
 
@@ -1143,8 +1147,8 @@ def measure(run: Run, processes: int | None = None, log=None, locate=None) -> tu
         f_trim = submit("trim", trim)
         cal_res = {p: f.result() for p, f in f_cal.items()}
         cal = {p: r["f_hz"] for p, r in cal_res.items()}
-        law = large_signal_varactor(law0, var_bank, {d: f for (b, d), f in cal.items() if b == var_bank},
-                                    {d: r["resolution"] for (b, d), r in cal_res.items() if b == var_bank})
+        law, split_shift = large_signal_varactor(law0, var_bank,
+                                                 {d: f for (b, d), f in cal.items() if b == var_bank})
         say(f"params at {run.corner}: large-signal varactor at bank {var_bank}: " + ", ".join(
             f"{c} {v * 1e15:.2f} fF" for c, v in zip(law.dac_codes, law.c_var_f)) + " (resolution " + ", ".join(
             f"{c_var_resolution(law, cal[(var_bank, c)], cal_res[(var_bank, c)]['resolution']) * 1e15:.2f}"
@@ -1171,7 +1175,7 @@ def measure(run: Run, processes: int | None = None, log=None, locate=None) -> tu
     wall = time.monotonic() - started
     record = {
         "corner": run.corner, "vdd": run.vdd, "temp": run.temp,
-        "search_dac": dac_search, "varactor_bank": var_bank,
+        "search_dac": dac_search, "varactor_bank": var_bank, "split_shift_f": split_shift,
         "landing_predicted": {"bank": landing["bank"], "dac": landing["dac"]},
         "landing_located": landing.get("located"),
         "middle_point": dict(zip(("bank", "dac"), choose_point(law))),

@@ -320,7 +320,8 @@ def test_large_signal_varactor_reproduces_transient_frequencies():
     # transient frequencies from a different (large-signal) varactor at bank 32
     true = m.CapLaw(2.4e-9, 1.4e-12, law.c_bits_f, (0, 40, 80, 127), (280e-15, 240e-15, 120e-15, 70e-15))
     freqs = {c: true.f_hz(32, c) for c in (0, 40, 80, 127)}
-    got = P.large_signal_varactor(law, 32, freqs)
+    got, shift = P.large_signal_varactor(law, 32, freqs)
+    assert shift == 0.0
     for c in (0, 40, 80, 127):
         assert got.f_hz(32, c) == pytest.approx(freqs[c], rel=1e-12)
     assert got.c_var_f[2] == pytest.approx(120e-15, rel=1e-9)
@@ -407,35 +408,33 @@ def test_scan_targets():
         P.dense_targets(float("nan"), per)
 
 
-def test_varactor_near_zero_is_accepted_within_the_decks_resolution():
+def test_varactor_at_or_below_zero_moves_into_the_fixed_part():
     law = m.CapLaw(2.4e-9, 1.4e-12, (35e-15, 70e-15, 140e-15, 280e-15, 560e-15, 1120e-15),
                    (0, 64, 127), (300e-15, 200e-15, 60e-15))
-    # the large-signal varactor falls to -0.23 fF at code 127 (the rest takes it all)
-    true = m.CapLaw(2.4e-9, 1.4e-12, law.c_bits_f, (0, 40, 80, 127), (146e-15, 90e-15, 30e-15, -0.23e-15))
-    freqs = {c: true.f_hz(32, c) for c in (0, 40, 80, 127)}
-    f127 = freqs[127]
-    # the capacitance a frequency resolution resolves: dC = 2 C df / f, C = 1 / (L w^2)
-    c_tot = 1 / (2.4e-9 * (2 * math.pi * f127) ** 2)
-    assert P.c_var_resolution(law, f127, 1e-4 * f127) == pytest.approx(2e-4 * c_tot, rel=1e-12)
-    df_enough = 0.3e-15 / (2 * c_tot) * f127            # resolves 0.3 fF
-    df_short = 0.2e-15 / (2 * c_tot) * f127             # resolves 0.2 fF only
-    res = {c: df_enough for c in freqs}
-    got = P.large_signal_varactor(law, 32, freqs, res)
-    assert got.c_var_f[-1] == pytest.approx(-0.23e-15, abs=1e-19)      # kept as measured
-    assert got.f_hz(32, 127) == pytest.approx(f127, rel=1e-12)
-    with pytest.raises(P.MeasurementFailed, match="not positive"):
-        P.large_signal_varactor(law, 32, freqs, {c: df_short for c in freqs})
-    with pytest.raises(P.MeasurementFailed, match="not positive"):
-        P.large_signal_varactor(law, 32, freqs)        # no resolution given: none accepted
+    for low in (-0.23e-15, -25e-15, 0.0):
+        # the large-signal split leaves `low` at code 127 (the rest takes it all, or more)
+        true = m.CapLaw(2.4e-9, 1.4e-12, law.c_bits_f, (0, 40, 80, 127), (146e-15, 90e-15, 30e-15, low))
+        freqs = {c: true.f_hz(32, c) for c in (0, 40, 80, 127)}
+        got, shift = P.large_signal_varactor(law, 32, freqs)
+        assert shift == pytest.approx(min(low, 0.0), abs=1e-20)
+        assert got.c_fixed_f == pytest.approx(1.4e-12 + min(low, 0.0), rel=1e-12)
+        assert min(got.c_var_f) == pytest.approx(0.0, abs=1e-20)
+        assert got.c_var_f[0] == pytest.approx(146e-15 - min(low, 0.0), rel=1e-9)
+        for c in freqs:                      # every frequency of the law as measured, at every bank
+            assert got.f_hz(32, c) == pytest.approx(freqs[c], rel=1e-12)
+            assert got.f_hz(5, c) == pytest.approx(true.f_hz(5, c), rel=1e-12)
+    # the unsorted order of the codes gives the same law
+    rev = dict(reversed(list(freqs.items())))
+    assert P.large_signal_varactor(law, 32, rev)[0] == got
+    # more than SPLIT_SHIFT_MAX of the fixed capacitance (a frequency the fixed part cannot give)
+    with pytest.raises(P.MeasurementFailed, match="falls to"):
+        P.large_signal_varactor(law, 32, {**freqs, 127: 1.05 * freqs[127]})
+    with pytest.raises(P.MeasurementFailed):          # garbled: a string, a nan, a code missing
+        P.large_signal_varactor(law, 32, {**freqs, 127: "1.9e9"})
     with pytest.raises(P.MeasurementFailed):
-        P.large_signal_varactor(law, 32, freqs, {0: df_enough, 40: df_enough, 80: df_enough})  # one missing
+        P.large_signal_varactor(law, 32, {**freqs, 127: float("nan")})
     with pytest.raises(P.MeasurementFailed):
-        P.large_signal_varactor(law, 32, freqs, {**res, 127: float("nan")})
-    with pytest.raises(P.MeasurementFailed):
-        P.large_signal_varactor(law, 32, {**freqs, 127: "1.9e9"}, res)
-    # far below zero (a frequency no varactor can give) still fails with a resolution
-    with pytest.raises(P.MeasurementFailed):
-        P.large_signal_varactor(law, 32, {**freqs, 127: 1.02 * f127}, res)
+        P.large_signal_varactor(law, 32, {0: freqs[0], 127: freqs[127]})
 
 
 def test_frequency_resolution_is_the_drift_within_the_window():

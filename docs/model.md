@@ -53,8 +53,8 @@ Parallel: two ngspice processes (a ThreadPoolExecutor of two), one thread each; 
 measure() runs its decks on two threads, one ngspice process each; the noise sources add about 100
 to 120 core-seconds, the logic around the model (cold start, relock at 16 phases, the drift step)
 about 60 s of one core. With the pull scan's pulses 16 tank periods apart, measure() took 345 to
-359 s of wall time and 667 to 671 s of ngspice and reduction at each corner (by hand, 2026-12-19
-about 14:42 UTC, the three corners and the logic bench side by side on 8 cores). The cost's history
+359 s of wall time and 667 to 671 s of ngspice and reduction at each corner (`python3 benches/model.py --corner CORNER` on the tree of
+162b37a, 2026-12-19 about 14:42 UTC, the three corners and the logic bench side by side on 8 cores). The cost's history
 is in notes/model-params-cost.md.
 
 ## The landing scan: where each corner's pull was measured (schematic; estimates from the model)
@@ -79,7 +79,7 @@ The table below the next heading is the earlier middle-DAC scan's, kept for comp
 
 ## The Params and the model's lock (schematic; estimates from the model)
 
-The loop benches by hand at each corner on 2026-12-19 (benches/model.py --loop --corner CORNER,
+The loop benches at each corner on 2026-12-19 (`python3 benches/model.py --loop --corner CORNER` on the tree of 162b37a,
 about 14:42 UTC, the three corners side by side): the model's part of each. The loop bench
 recalibrates the law's scale at the calibrated codes with one transient at the loop deck's step
 (2.5 ps in these runs, 5 ps since); the table's law is the model bench's.
@@ -120,7 +120,7 @@ in the README's results table with their runs.
 
 ## Temperature
 
-tools/temperature_drift.py (`make temperature`, by hand) runs the tank deck at fixed codes with the
+tools/temperature_drift.py (`make temperature`, run outside CI on the tree of 162b37a) runs the tank deck at fixed codes with the
 typical corner's devices and supply at 0, 27 and 100 C: at bank 34, DAC 82 (2026-12-19) 2.005300,
 2.001830 and 1.990590 GHz, a fall of 0.735 % of f over the range. The logic bench's two ramp cases
 take that size, one each way (docs/logic.md). The model's own parameters are measured at each

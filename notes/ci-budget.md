@@ -2,7 +2,8 @@
 
 - Seen: `.ci/run` on a fresh clone of 162b37a took 67 minutes on 8 cores and 291 core-minutes (user
   plus sys), over the project's 200.
-- Where it went (core-minutes, from runs by hand on a loaded machine on 2026-12-19, which add up to
+- Where it went (core-minutes, from the benches run outside signoff with `--corner CORNER` on the tree of
+  162b37a on a loaded machine on 2026-12-19, which add up to
   the 291 measured): the tuning bench 48 (128 transients a corner, about 7.5 s each); the model
   bench 39 (13 a corner: the parameters' decks 9.5, the noise decks 2, the logic around the model
   0.7); the loop bench 3 x 37: its own second copy of the model bench's work (13) and the loop deck at
@@ -22,7 +23,7 @@
      (onilck/tank.sweep): the same figures to every printed digit at typical (1.69831, 2.63899,
      282.959 %, 3.82959), 10.6 core-minutes a corner on an idle machine: about -9.
   5. The loop deck at 5 ps steps, the step of the model's pull runs: about 17 instead of 24 core-minutes
-     a corner: -21. Its figures moved (loop benches by hand, 2026-12-19; typical, slow, fast at 2.5 ps
+     a corner: -21. Its figures moved (`python3 benches/model.py --loop --corner CORNER` in the work committed as 18ac549, 2026-12-19; typical, slow, fast at 2.5 ps
      then 5 ps): wander 0.87 / 1.29 / 1.79 then 1.36 / 1.23 / 1.11 ps; spur -33.8 / -36.4 / -33.6
      then -33.6 / -36.5 / -33.0 dBc; agreement 2.7 / 2.3 / 7.1 then 4.0 / 1.8 / 9.1 %; injection
      phase offset -4.5 / -2.1 / -5.8 then -5.5 / -2.1 / -7.8 ps (the fast corner's model calibration

@@ -5,8 +5,8 @@ model's zero-pull point, typical / slow / fast; the row asks for +-5 ps):
 1. The zero calibrated by the logic against the counter (pulse skipping), the loop run from the
    model's calibrated codes (sign-off run of b13faa8): -2.8 / -1.4 / -7.4 ps.
 2. The bank search at DAC 96, the start's phase error and vtune's preset as aimed, the pull scan at
-   the loop's 16-period spacing (loop benches by hand, 2026-12-19, 15:22 UTC): -4.5 / -2.1 / -5.8 ps;
-   with the loop deck at 5 ps steps since (19:08 UTC): -5.5 / -2.1 / -7.8 ps.
+   the loop's 16-period spacing (`python3 benches/model.py --loop --corner CORNER` on the tree of 162b37a, 2026-12-19, 15:22 UTC): -4.5 / -2.1 / -5.8 ps;
+   with the loop deck at 5 ps steps since (the same command on the tree of 18ac549, 19:08 UTC): -5.5 / -2.1 / -7.8 ps.
 3. The pull curve scanned at the codes the calibration lands near (below): the offsets were not
    reached, because at those codes the injection is stronger and the tracking bandwidth reads over
    12 MHz at typical and fast; no tail width meets both that and relock. Not in the product.
@@ -14,7 +14,8 @@ What is left is a tail current that a reference sets, which narrows the injectio
 corners (below), and then the scan at the landing codes.
 
 
-- Seen (loop benches by hand at each corner, 2026-12-19, 15:22 UTC; the code of the revision that
+- Seen (`python3 benches/model.py --loop --corner CORNER` at each corner on the tree of 162b37a,
+  2026-12-19, 15:22 UTC; the code of the revision that
   moved the search to DAC 96): the model's lock point at the codes its calibration reached is
   +1.05 / +1.46 / +1.39 ps from the zero-pull point (typical / slow / fast), and the transistor loop
   from those codes settles at -4.5 / -2.1 / -5.8 ps (inj_offset_ps): 5.6, 3.6 and 7.2 ps lower. The
@@ -31,7 +32,7 @@ corners (below), and then the scan at the landing codes.
   the codes the calibration reaches (bank 35, DAC 95.5 at typical), where the varactor's vtune, and
   with it the tank's amplitude-to-phase conversion that sets a0, differ. The next step is to scan
   the pull curve at the codes the search lands on, and to compare a0 there.
-- A first look (scratch pull scans by hand, 2026-12-19, typical, onilck.params' pulsed and free
+- A first look (scratch pull scans run outside CI in the work committed as 41a597c, 2026-12-19, typical, onilck.params' pulsed and free
   decks at the loop's spacing): at the pull point (bank 32, DAC 71; free period 495.77 ps) the
   zero-pull arrival is 291.13 ps and the slope 0.419; at the landing codes (bank 35, DAC 95; free
   period 500.15 ps) 289.87 ps and 0.456. The model maps a0 onto T0 in proportion to the period, so
@@ -45,7 +46,8 @@ corners (below), and then the scan at the landing codes.
 
 ## The pull scan at the landing codes: the injection's strength there, and why it is not in the product yet
 
-- Tried (model bench by hand at each corner, 2026-12-19, about 18:20 UTC, the schematic with the 144u
+- Tried (`python3 benches/model.py --corner CORNER` at each corner in the work committed as 18ac549,
+  2026-12-19, about 18:20 UTC, the schematic with the 144u
   tail): the pull point chosen as the codes the calibration lands near (of the banks that reach
   2 GHz, the one whose DAC code for it lies nearest SEARCH_DAC), in place of the bank nearest 2 GHz at
   DAC 64. Pull points and what the scan gave: typical bank 35, DAC 92 (free period 500.74 ps, a0

@@ -6,15 +6,9 @@
   the small-signal rest (c_fixed and the bank's bits) leave of the tank's capacitance at the
   transient's frequency; near the varactor's smallest end the rest takes nearly all of it, and the
   frequency's own resolution then decides the sign.
-- Fix (onilck/params.py): a c_var at or below zero is accepted, and kept as measured, down to minus
-  the deck's resolution at that code, dC = 2 C df / f with C = 1 / (L (2 pi f)^2); df is the
-  frequency run's resolution (params.frequency_and_resolution): the difference between the
-  frequencies over the first and the second half of the whole cycles after FREQ_FROM, the amount by
-  which the deck's frequency still moves within its window. The law only needs the tank's whole
-  capacitance positive, which c_var above minus a femtofarad leaves by three orders of magnitude. A
-  frequency or a resolution that is missing or not finite, a code without a resolution, or a value
-  below the floor still fails (tests/test_params.py: test_varactor_near_zero_is_accepted_within_
-  the_decks_resolution, test_frequency_resolution_is_the_drift_within_the_window).
+- First fix (commit 1be0ed8, onilck/params.py): a c_var at or below zero accepted down to minus the
+  deck's resolution at that code, dC = 2 C df / f, df from the drift of the frequency between the
+  two halves of the run's window. It did not make the reported point hold (below).
 - The resolution the decks give (model bench of this change at typical, bank 36, 12 ns runs):
   118 to 217 ppm of f, 0.65 to 1.14 fF (0.75, 0.65, 0.72, 0.93, 1.14, 1.09 fF at codes 0, 60, 78,
   94, 108, 127). The 16 ns runs before (the model bench of 97c8ac0 at typical, bank 32) gave 176 to
@@ -39,3 +33,15 @@
   near 2.6 pF. What would make it hold there is a check on what the law needs, the total
   capacitance at every code of the bank, with c_var free to go below zero; that relaxes the
   varactor's own plausibility check beyond the deck's resolution, and is left for a decision.
+- Cause: the split of the tank's capacitance into a fixed part and the varactor's table is the
+  small-signal one, and the tank's swing moves the fixed part's capacitance too (the buffer's and
+  the switches' junctions, the core's). At 0 C with the slow or typical process the large-signal
+  fixed part is 4 to 25 fF below the small-signal one, and the varactor's smallest end shows it.
+- Fix (onilck/params.large_signal_varactor, after 1be0ed8): when the least c_var is at or below
+  zero, that amount moves into the fixed part (c_fixed + min c_var, the table c_var - min c_var, its
+  least value zero). The whole capacitance at every code and bank, and so every frequency of the
+  law, is unchanged; the record gives the move (split_shift_f). A move of more than 5 % of the
+  fixed capacitance (about 70 fF) is a frequency that the fixed part cannot give and still fails,
+  as does a missing, non-finite or garbled frequency (tests/test_params.py:
+  test_varactor_at_or_below_zero_moves_into_the_fixed_part). The resolution is kept in the record
+  (c_var_resolution_f) and bounds nothing.
