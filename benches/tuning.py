@@ -6,8 +6,8 @@ another from 63 down, every run started from the amplitude and tail presets that
 measured, a pilot run at bank 63 to learn them, and a run repeated where it did not start near its
 steady state), and prints exactly four lines: f_lowest_ghz, f_highest_ghz, overlap_pct, span_steps
 (definitions in onilck.tank.tuning_figures).
-Under signoff the corner's header and the cells come from $SIGNOFF_HEADER and $SIGNOFF_NETLIST; by
-hand, `python3 benches/tuning.py --corner typical` includes the corner file and the cells itself and
+Under signoff the corner's header and the cells come from $SIGNOFF_HEADER and $SIGNOFF_NETLIST; outside
+signoff, `python3 benches/tuning.py --corner typical` includes the corner file and the cells itself and
 writes build/run/CORNER/tuning/. ngspice's output goes to files; any failed run exits non-zero.
 """
 

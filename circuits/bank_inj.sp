@@ -56,9 +56,17 @@
 * q/(2*Cd) (Cd about 2.7 pF differential, so one node has 2*Cd), and at the stable point the pull a
 * pulse (beta) is about q/(2*Cd*A) with A the differential amplitude; the closed loop wants a pull of
 * about 0.35 to 0.45 a reference cycle, for relock within 24 cycles with the tracking bandwidth under
-* 12 MHz at every corner (notes/loop-not-locked.md, notes/loop-injection-tail-144.md):
-* XJt 144u/0.13u (ng=72): about 0.27 mA/um with Vgs = vdd and Vds near 0.3 V; its width sets the
-* strength. XJp and XJn 200u/0.13u (ng=100): XJp's Vgs = vdd - v(js) carries the tail current with js
+* 12 MHz at every corner (notes/loop-not-locked.md, notes/loop-track-bw-tail-width.md):
+* XJt 92u/0.13u (ng=46): its width sets the strength, less than in proportion (144u to 108u took
+* the pull's slope at typical from 0.530 to 0.460):
+* with the pull scanned where the calibration lands, 144u put the model's tracking bandwidth at
+* 15.75 / 12.29 / 13.74 MHz (typical / slow / fast), over 12 at every corner; in the sweep of
+* notes/loop-track-bw-tail-width.md 92u is the width with room on both sides at the two binding
+* corners: track_bw 11.22 MHz at typical (the strongest pull: the calibration lands at DAC 113 there)
+* and relock 22 cycles at slow (the weakest), where 100u gave 11.81 MHz and 24 cycles and 84u
+* 10.55 MHz and 27 cycles (`signoff sim signoff/onilck.toml model --corner typical,slow` on the tree
+* of commit 187b15d with only XJt's width changed).
+* XJp and XJn 200u/0.13u (ng=100): XJp's Vgs = vdd - v(js) carries the tail current with js
 * low enough to keep XJt strong. L minimum everywhere for speed. Idle, js floats near vdd less a
 * threshold (subthreshold through XJp); XJn's Vgs is -v(js), off at every point of the swing.
 * inj's load: XJt's gate (pulse_gen's NOR output stage, 300u PMOS stack and 80u NMOS, drives it).
@@ -179,7 +187,7 @@ XCf outp outn cap_cmim w=21u l=21u
 * and XJn (gate vss, held off: the balancing dummy on outn)
 XJp outp vdd js vss sg13_lv_nmos w=200u l=0.13u ng=100
 XJn outn vss js vss sg13_lv_nmos w=200u l=0.13u ng=100
-XJt js inj vss vss sg13_lv_nmos w=144u l=0.13u ng=72
+XJt js inj vss vss sg13_lv_nmos w=92u l=0.13u ng=46
 XWj js vss cap_cmim w=1.362u l=1.362u
 XWi inj vss cap_cmim w=1.362u l=1.362u
 XWp outp vss cap_cmim w=2.529u l=2.529u

@@ -61,7 +61,7 @@
 *   bit's bottom plate is then pushed up (its switch's junction reverse biased) and never below vss,
 *   so an off bit stays off with no diode clamping. All switches at ng=1 keep each bit's junction
 *   2^k times the LSB's, so the bits stay binary (monotone at every corner, below).
-* Sizes: the NOR2 drives the injection tail's gate in bank_inj (XJt 144u/0.13u): its two series PMOS
+* Sizes: the NOR2 drives the injection tail's gate in bank_inj (XJt; sized for 144u/0.13u, now 92u): its two series PMOS
 *   are 300u each (ng=100; the stack acts as a 150u PMOS, near a 75u NMOS), its two parallel NMOS 80u
 *   each, for 10-90 % edges near 35 ps at typical. Each NOR input is about 0.6 pF (a 300u PMOS and an
 *   80u NMOS); the 64u/128u last inverter of each path drives it at a fan-out near 2, the 16u/32u
@@ -79,8 +79,9 @@
 *   5 fF (50 um to the divider) are in the benches' loads. tt's wire is within the trim stage (a few um).
 * Measured (benches/blocks/pulse_gen.sp: inj into bank_inj's tail XJt 144u/0.13u under XJp 200u/0.13u
 * and 3 fF of wire, refd into bbpd and 3 fF, div_rstb into the divider's reset gates and 5 fF; inj_en,
-* div_rst and z from kit inverters; ref port at vdd/2 to inj at vdd/2; edges 10-90 %; schematic; run by
-* hand at each corner on 2026-12-19 with the 4.2u fan-out and the 144u tail):
+* div_rst and z from kit inverters; ref port at vdd/2 to inj at vdd/2; edges 10-90 %; schematic; `make bench-pulse_gen`
+* at each corner on the tree of commit a9031bd, 2026-12-19, with the 4.2u fan-out and the 144u tail;
+* bank_inj's tail is now 92u, a lighter load, and these figures were not rerun with it):
 *   typical: inj peak 1.21 V, width 90.9 ps, delay to rise 269.9 ps, to pulse centre 315.3 ps, edges
 *            35.1/34.9 ps, tail charge 2.53 pC (first pulse), supply 525 uA; refd at code 16 1136.6 ps
 *            (33.4 ps a q stage), code 0 1073.1, code 31 1188.0 ps (-63.5 / +51.4 ps about code 16),

@@ -147,7 +147,7 @@ Open items, each with its reason, are in signoff/pending; CI prints them.
 |---|---|
 | coil | differential pi model, 2.4 nH, Q 10.9 at 2 GHz, centre tap at vdd |
 | osc_core | NMOS cross-coupled pair, NMOS tail of 60 units mirrored from vbn (about 4.2 mA) |
-| bank_inj | 6-bit binary cap_cmim bank (step near 0.65 %) and current injection: an NMOS pair (200u, gates at vdd and vss) over a 144u tail pulsed by inj, about 2.5 pC a pulse at typical |
+| bank_inj | 6-bit binary cap_cmim bank (step near 0.65 %) whose switch gates are driven by two inverters a bit inside the cell (sized from each switch's gate capacitance; bank5..bank0 are logic inputs), and current injection: an NMOS pair (200u, gates at vdd and vss) over a 92u tail pulsed by inj (the width from a sweep: notes/loop-track-bw-tail-width.md) |
 | varactor | inversion-mode NMOS pair (above) |
 | dac_r2r | 7-bit R-2R in rppd with CMOS switches, 3 pF output filter (the logic dithers the LSB) |
 | pulse_gen | delay-and-AND with the AND in the output stage (a NOR2 of two full-swing steps), about 91 ps at typical; static latches that take inj_en and div_rst a half cycle from any change (whole pulses only; the divider released at a fixed delay after a reference edge); refd: an 18-inversion replica of the path to div with a 5-bit RC trim (3.7 / 5.1 / 2.7 ps a code at typical / slow / fast) |
@@ -161,19 +161,23 @@ Open items, each with its reason, are in signoff/pending; CI prints them.
 onilck/model.py is a time-step model of the pulled oscillator, one step a reference cycle:
 e[n+1] = e[n] − P(e[n]) + d, with the pull curve P, the frequency law f_free(bank, DAC), the DAC's
 filter, the divider's alignment and the detector (its zero against the trim code, its resolution).
-Every parameter is measured at the corner by the model bench itself (onilck/params.py: the tank's
-capacitances from one AC deck, the varactor's large-signal law from nine transients, the pull curve
-from pulse_gen's own pulses at 16 phases, the block delays that set the detector's zero, the
-detector's bisection, the DAC's time constant; about 670 core-seconds a corner) and the noise
-sources (onilck/noise.py: an impulse-sensitivity transient with 24 charge kicks and .noise at 16
-bias points of the cycle, the pulse generator's and the buffer's timing noise; about 100
-core-seconds). The logic around the model is onilck_ctrl itself, in Icarus through cocotb
-(onilck/closedloop.py). That work is done once a corner for the model bench and the loop bench
-(onilck/shared.py), and a block deck already simulated with the same content is not simulated
-again (onilck/ngspice.py), so a planted fault's copy reruns only the decks that hold the changed
-cell (docs/conventions.md). docs/model.md and docs/noise.md give the method; docs/phase_noise.png is the
-phase noise by source from one run (its generator is docs/plot_noise.py). Every model figure is an
-estimate.
+Every parameter is measured at the corner by the bench itself (onilck/params.py): the tank's
+capacitances from one AC deck; the varactor's large-signal law from six transients at the bank the
+bank search ends on; then the logic's own calibration on that law locates the codes where the loop
+will run, and the pull curve is scanned there (a coarse run of pulse_gen's own pulses over the
+period and a dense run within 20 ps of its zero; near the zero a least-squares cubic gives the
+zero-pull arrival, the slope and the model's small-signal step), with the free run, the divider's
+delay, refd's trim step, the detector's bisection and the DAC's time constant. After the model's
+cold start the bench compares where it landed with the scanned codes, and scans once more at the
+landing if it is another bank or more than 4 DAC codes away. The noise sources (onilck/noise.py:
+an impulse-sensitivity transient with 24 charge kicks and .noise at 16 bias points of the cycle,
+the pulse generator's and the buffer's timing noise) are measured by the model bench only, which
+prints the jitter. The logic around the model is onilck_ctrl itself, in Icarus through cocotb
+(onilck/closedloop.py). Benches share no results and keep no cache: the model bench and the loop
+bench each measure everything they use in their own run folder, every deck a new ngspice run
+(docs/conventions.md). docs/model.md and docs/noise.md give the method; docs/phase_noise.png is the
+phase noise by source from one model bench run (its generator is docs/plot_noise.py, which reads
+that run's folder). Every model figure is an estimate.
 
 ## What it needs
 

@@ -40,8 +40,8 @@ a side, then the common mode at vdd -+ 0.1 V, then the injection's amplitude pat
 ends with exit code 1 when a measurement fails. `benches/blocks/buf_cml2cmos_mc.sp` is the same
 source and load with the kit's mismatch sections and `.option seed`, three amplitudes a run. Source:
 a stand-in for the tank, antiphase sines at vdd through about 100 ohm of rppd each; load: 0.5 pF of
-cap_cmim and a 1u/2u inverter. All figures are from the schematic with estimated wire loads, run by
-hand with the cell as it is now (both benches, typical, slow and fast).
+cap_cmim and a 1u/2u inverter. All figures are from the schematic with estimated wire loads, from both
+benches run outside CI at typical, slow and fast on the tree of commit a9031bd.
 
 | corner | amp (V) | delay_rise_ps | duty_pct nominal | duty_pct, 30 mismatch seeds | trise / tfall (ps) | power_mw | cin_ff |
 |---|---|---|---|---|---|---|---|

@@ -145,8 +145,8 @@ shrink toward the high codes. Over the corners the step moves by +37 % (slow) an
 typical, about as a gate delay does: the driver's and switches' resistance and the receiver's
 threshold on tt's slow edge weigh as much as the rppd. A larger rppd against a stronger driver would
 weigh the passive part more; not tried. The model bench's measured detector zero at code 16 (from
-the block delays, onilck/params.py) is +0.3 / +21.1 / -13.5 ps at typical / slow / fast (runs by
-hand, 2026-12-19), inside the range at every corner; the logic's calibration finds the code
+the block delays, onilck/params.py) is +0.3 / +21.1 / -13.5 ps at typical / slow / fast (the model bench outside
+signoff on the tree of commit a9031bd, 2026-12-19), inside the range at every corner; the logic's calibration finds the code
 (notes/timing-refd-retune.md has how code 16 was set).
 The sweep reads refd's first edge after the operating point, which comes 0.8 ps (typical) before
 the steady edges at every code alike; the steps and the monotonicity are from it, the delays at codes 0, 16

@@ -1,7 +1,7 @@
 # Charge kicks that alternate nodes need their own phase steps
 
-Seen: the first ISF run (24 kicks every 5.618 nominal periods, alternately into outp and outn, by
-hand at typical, bank 32, DAC 28) put each node's 12 kicks at only four phases of the cycle.
+Seen: the first ISF run (24 kicks every 5.618 nominal periods, alternately into outp and outn, in the
+work committed as a9031bd, before the fix below, at typical, bank 32, DAC 28) put each node's 12 kicks at only four phases of the cycle.
 Cause: every second kick lands on one node, so that node's phase step is 2 × 0.618 = 1.236 periods,
 whose fraction 0.236 is close to 1/4.
 Fix: onilck.noise.kick_schedule places kick k on a whole-period grid plus
