@@ -59,6 +59,11 @@ logic: all
 docs/lock_transient.png: docs/plot_lock.py
 	$(PY) docs/plot_lock.py $(RAW) --vdd 1.2 --out $@ --run "$(RUN)"
 
+# The phase noise by source from a model bench's run folder (its noise.json and model_params.json):
+# make docs/phase_noise.png MODEL_RUN=FOLDER RUN="the run's name".
+docs/phase_noise.png: docs/plot_noise.py
+	$(PY) docs/plot_noise.py $(MODEL_RUN) --out $@ --run "$(RUN)"
+
 test: all
 	$(PY) -m pytest -q tests
 

@@ -90,9 +90,13 @@
 * benches/blocks/bank_gate.sp (`make bench-bank_gate`), bank 35, DAC 98, the tuning decks' loads:
 * free-running 1.99990 GHz with the bank bits from ideal sources and 1.99990 GHz with them through
 * 500 ohm of rppd (6e-7 % apart), swing 0.451 V single-ended peak in both.
-* The tuning bench (`signoff sim signoff/onilck.toml tuning --corner typical` on commit 6b627a1;
-* benches/tuning.py, the real buffer and divide-by-2 as loads): f 1.6984 to 2.6395 GHz over the bank,
-* overlap at least 283.5 %, span at least 3.835 steps. The slow and fast corners were not rerun.
+* The tuning bench in the sign-off run of commit 1b60ef2 (`.ci/run`; benches/tuning.py, the real
+* buffer and divide-by-2 as loads): f 1.699 to 2.634 GHz over the bank at typical, 1.637 to 2.597
+* slow, 1.760 to 2.645 fast; overlap at least 284 / 246 / 312 % of a step; span at least 3.84 steps
+* at typical.
+* The model bench in that run (the pull scanned where the calibration lands, with this tail): the
+* pull's slope at the lock point 0.423 / 0.344 / 0.395 at typical / slow / fast, track_bw 11.22 /
+* 8.51 / 10.17 MHz, relock 19 / 22 / 17 cycles.
 * Figures not rerun on this cell (the injection's charge, pull and tail sizing runs, the model
 * bench's caps deck, and the earlier tuning figures) are in notes/bank-inj-header-figures.md with the
 * runs that made them; notes/loop-bank-gate-drive.md has the cell before its gate drivers.

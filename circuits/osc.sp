@@ -8,10 +8,11 @@
 * cap_cmim and the divide-by-2's clock input (div2_tspc); benches/blocks/tank.sp and
 * benches/blocks/inj_pull.sp still use a 25 fF cap_cmim from each node as the buffer's stand-in.
 * Figures (schematic, estimated wire loads): benches/tuning.py (the real buffer and divide-by-2 as
-* loads; each bank code at DAC 0 and 127; 4 settling and 12 measured cycles at 10 ps steps) in the
-* `.ci/run` sign-off of commit a9031bd: f 1.698 to 2.639 GHz at typical, 1.637 to 2.601 slow, 1.759
-* to 2.655 fast; adjacent codes overlap by at least 283 / 243 / 314 % of a step; the varactor spans
-* at least 3.83 steps at typical. (Earlier configurations' figures: notes/tank-header-figures.md.)
+* loads; each bank code at DAC 0 and 127, each run started near the oscillating state of the run
+* before; 3 settling and 6 measured cycles at 10 ps steps: notes/tuning-bench-cost.md) in the
+* `.ci/run` sign-off of commit 1b60ef2: f 1.699 to 2.634 GHz at typical, 1.637 to 2.597 slow, 1.760
+* to 2.645 fast; adjacent codes overlap by at least 284 / 246 / 312 % of a step; the varactor spans
+* at least 3.84 steps at typical. (Earlier configurations' figures: notes/tank-header-figures.md.)
 * benches/blocks/tank.sp, bank 35 DAC 75 (schematic, 25 fF placeholders; rerun with ngspice outside
 * signoff on the tree of commit caee1c9, cells of the tank unchanged): start-up margin 3.75 (typical),
 * 3.15 (slow); total differential capacitance 2.74 pF (typical, small-signal; 2.90 pF slow), Rp 282

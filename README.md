@@ -85,59 +85,66 @@ The datasheet (not written yet: signoff/pending, key datasheet) will carry the s
 
 ## Results
 
-Every row of the specification's locked limits, from the sign-off run of commit 80d0295 (`.ci/run`
+Every row of the specification's locked limits, from the sign-off run of commit 1b60ef2 (`.ci/run`
 on a fresh clone with an empty HOME, which runs `signoff run signoff/onilck.toml`; verdict SIGNOFF
 OPEN: not signed off). The transistor figures are from the schematic (estimated wire loads; nothing
-is drawn yet); the model's figures are estimates from the model, whose parameters the model bench
-measures from schematic simulations at the corner. The loop deck runs at 5 ps steps since 18ac549
-(notes/ci-budget.md); the figures of the earlier 2.5 ps runs are in that note.
+is drawn yet, so no figure here is from an extracted layout); the model's figures are estimates
+from the model, whose parameters each bench measures from schematic simulations at the corner.
 
 | row | limit | typical | slow | fast | from |
 |---|---|---|---|---|---|
-| range_low | f_lowest_ghz ≤ 1.96 | 1.698 | 1.637 | 1.759 GHz | schematic, tuning bench |
-| range_high | f_highest_ghz ≥ 2.04 | 2.639 | 2.601 | 2.655 GHz | schematic, tuning bench |
-| bank_overlap | overlap_pct ≥ 30 | 283 | 243 | 314 % | schematic, tuning bench |
-| varactor_span | span_steps ≥ 2 | 3.83 | | | schematic, tuning bench |
-| jitter (stretch ≤ 1.0) | ≤ 1.5 ps | 0.383 | 0.342 | 0.499 ps | model estimate |
-| spur | ≤ −40 dBc | −33.6 | −36.5 | −34.0 dBc: unmet | schematic, loop bench |
+| range_low | f_lowest_ghz ≤ 1.96 | 1.699 | 1.637 | 1.760 GHz | schematic, tuning bench |
+| range_high | f_highest_ghz ≥ 2.04 | 2.634 | 2.597 | 2.645 GHz | schematic, tuning bench |
+| bank_overlap | overlap_pct ≥ 30 | 284 | 246 | 312 % | schematic, tuning bench |
+| varactor_span | span_steps ≥ 2 | 3.84 | (3.46) | (4.12) | schematic, tuning bench |
+| jitter (stretch ≤ 1.0) | ≤ 1.5 ps | 0.404 | 0.381 | 0.517 ps | model estimate |
+| spur | ≤ −40 dBc | −32.8 | −35.8 | −35.3 dBc: unmet | schematic, loop bench |
 | duty | 47 to 53 % | not measured: the specification's buffer bench is not written (the buffer's own bench with a sine source: 49.25 to 50.56 % over 270 mismatch cases, docs/buffer.md) | | | schematic |
 | pd_offset | ≤ 3 ps | 1.31 ps (worst of 30 samples) | | | schematic, pd deck |
-| track_bw | 5 to 12 MHz | 10.8 | 9.66 | 11.9 MHz (the pull curve scanned at the middle of the DAC; at the landing codes 12.5 / 10.7 / 15.3 MHz by hand: below) | model |
-| drift_bw | ≤ 100 kHz | 54.9 | 62.1 | 50.4 kHz | model with onilck_ctrl |
-| cold_start | ≤ 20 µs | 12.7 | 14.1 | 13.2 µs | model with onilck_ctrl |
-| relock | ≤ 24 cycles | 15 | 21 | 17 | model with onilck_ctrl |
-| power | ≤ 18 mW (typical) | 10.8 mW | 9.51 | 12.9 (printed) | schematic, loop bench |
-| lock_typical, lock_corners | wander ≤ 3 ps | 1.36 | 1.23 | 1.23 ps: locked | schematic, loop bench |
-| agreement | ≤ 20 % | 4.0 | 1.8 | 7.8 % | model and schematic, loop bench |
+| track_bw | 5 to 12 MHz | 11.22 | 8.51 | 10.17 MHz | model (the pull scanned where the calibration lands) |
+| drift_bw | ≤ 100 kHz | 58.2 | 64.9 | 52.0 kHz | model with onilck_ctrl |
+| cold_start | ≤ 20 µs | 11.4 | 15.6 | 11.4 µs | model with onilck_ctrl |
+| relock | ≤ 24 cycles | 19 | 22 | 17 | model with onilck_ctrl |
+| power | ≤ 18 mW (typical) | 10.74 mW | 9.42 | 12.84 (printed) | schematic, loop bench |
+| lock_typical, lock_corners | wander ≤ 3 ps | 1.36 | 0.81 | 1.29 ps: locked | schematic, loop bench |
+| agreement | ≤ 20 % | 1.45 | 1.36 | 15.8 % | model and schematic, loop bench |
 | logic_bench, logic_cases, logic_reset | 0, ≥ 5, 0 | 0 failures, 14 cases, 0 unknown bits | | | RTL (Icarus, cocotb) |
 | slack_setup, slack_hold, route_clean | ≥ 0, ≥ 0, 0 | not built (the logic's OpenROAD flow) | | | OpenROAD flow |
 
-The spur: three attempts are recorded (notes/loop-spur-attempts.md). A PMOS switch across the tank
-gave −45 to −49 dBc in a deck of the tank and pulse generator alone, but it pulls the tank to either
-zero crossing, so the tank can lock in either polarity and the divider and detector would need a
-polarity select; it is not in the product. The detector's zero: after the logic's calibration in
-the model, the pulses meet the tank +1.18 / +1.32 / +2.00 ps from the zero-pull point (typical /
-slow / fast, the model bench's long run); in the transistor loop from the codes that calibration
-reached, −5.5 / −2.1 / −5.0 ps (inj_offset_ps of the loop bench): typical and fast are just
-outside the ±5 ps asked for (signoff/pending, key detector-zero; three attempts in
-notes/loop-detector-zero-bias.md). The model bench scans the pull curve at the middle of the DAC
-(bank 32, DAC 71 at typical), not at the codes the calibration lands on (bank 35, DAC 98): scanned
-there by hand, the injection is stronger (slope 0.457 / 0.408 / 0.519 against 0.412 / 0.379 /
-0.441), and the tracking bandwidth would read 12.5 / 10.7 / 15.3 MHz, over the 12 MHz allowed at
-typical and fast. No width of the injection tail meets both that and relock within 24 cycles (a
-76u tail: 9.0 / 7.1 / 8.3 MHz but relock 26 / 30 / 22 cycles), because the switched tail's current
-follows the corner; a tail current set by a reference is the fix, and it comes with the drawn
-bank_inj. Until then the track_bw row's figure is the middle-DAC one above. The loop runs start
-123.3 / 120.1 / 122.0 ps from the lock point (start_from_lock_ps: the first pulse's offset from
-the settled one) and settle within the run. docs/lock_transient.png is the typical corner's lock
-transient from the loop bench by hand (its raw file through docs/plot_lock.py; 2.5 ps steps, before
-18ac549): the delay from each reference edge to clk_out, cycle 0 before the first pulse. The
-free-running frequency falls 0.735 % of f from 0 to 100 °C at fixed codes
-(tools/temperature_drift.py at typical); the logic bench's two ramp cases follow that swing each way
-in 2.56 ms with lock held, and the bank search runs at DAC 96 so that the landing leaves the room for
-it (notes/logic-search-dac-temperature.md). Three faults are planted (tests/faults/): pulse_gen's
-pulse-width resistor at twice its length (caught by track_bw), bbpd's offset trim ten times too
-wide (caught by pd_offset), and the bank search's decision sign swapped (caught by the logic bench).
+Where the loop runs: each bench measures the pull curve at the codes the logic's calibration lands
+on (bank 36, DAC 113 at typical; bank 31, DAC 105 at slow; bank 40, DAC 100 at fast), with its zero
+and slope from a fit to dense samples near the zero (notes/model-pull-landing-scan.md). Scanned
+there, the injection was stronger than at the middle of the DAC, where it used to be scanned, and
+the 144u tail put track_bw at 15.75 / 12.29 / 13.74 MHz, over the 12 MHz allowed at every corner.
+A sweep of the tail's width set it at 92u, which leaves room on both binding sides: track_bw at
+typical (the strongest pull) and relock at slow (the weakest) (notes/loop-track-bw-tail-width.md).
+The transistor loop bears the model out: its phase error decays by a median 0.598 a cycle at
+typical and 0.705 at slow (the loop bench's adv_tr_ps from 50 to 2 ps), a pull slope near 0.402 and
+0.295 against the model's 0.423 and 0.344 (notes/loop-model-step-comparison.md). At fast the
+transistors' first pulse pulls about 6 ps where the model pulls 22 ps, and the later cycles decay
+alike; that one cycle is most of the 15.8 % agreement figure there. The detector's zero: in the
+transistor loop from the model's calibrated codes the pulses sit −3.6 / −0.6 / +0.2 ps from the
+model's zero-pull point (inj_offset_ps), within the ±5 ps asked for at every corner, now that the
+zero-pull arrival is read where the loop runs (notes/loop-detector-zero-bias.md). The spur: three
+attempts are recorded (notes/loop-spur-attempts.md); a PMOS switch across the tank gave −45 to −49
+dBc in a deck of the tank and pulse generator alone, but it pulls the tank to either zero crossing,
+so the tank can lock in either polarity and the divider and detector would need a polarity select;
+it is not in the product. The loop runs start 118 to 120 ps from the lock point (the first pulse's
+offset from the settled one) and settle within the run. docs/lock_transient.png is the typical
+corner's lock transient from that sign-off run (its loop deck's raw file through docs/plot_lock.py):
+the delay from each reference edge to clk_out, cycle 0 before the first pulse. The free-running
+frequency falls 0.735 % of f from 0 to 100 °C at fixed codes (tools/temperature_drift.py at
+typical, on the tree of 162b37a); the logic bench's two ramp cases follow that swing each way in
+2.56 ms with lock held, and the bank search runs at DAC 96 so that the landing leaves room for it
+(notes/logic-search-dac-temperature.md). The logic bench's cases carry the model's parameters from
+the model bench runs of 2026-12-19 (tests/cases/, generated by tools/logic_cases.py from runs with
+the pull at the middle of the DAC and the 144u tail); they were not regenerated from this design's
+parameters. The model bench also holds at the supply and temperature ends where its varactor law
+used to stop (slow and typical at 1.14 V, 0 °C: `signoff sim signoff/onilck.toml model --corner C
+--at vdd=1.14 --at temp=0` on commit 187b15d, with the 144u tail; notes/model-varactor-near-zero.md).
+Three faults are planted (tests/faults/): pulse_gen's pulse-width resistor at twice its length
+(caught by track_bw), bbpd's offset trim ten times too wide (caught by pd_offset), and the bank
+search's decision sign swapped (caught by the logic bench).
 
 Open items, each with its reason, are in signoff/pending; CI prints them.
 
@@ -176,8 +183,8 @@ prints the jitter. The logic around the model is onilck_ctrl itself, in Icarus t
 (onilck/closedloop.py). Benches share no results and keep no cache: the model bench and the loop
 bench each measure everything they use in their own run folder, every deck a new ngspice run
 (docs/conventions.md). docs/model.md and docs/noise.md give the method; docs/phase_noise.png is the
-phase noise by source from one model bench run (its generator is docs/plot_noise.py, which reads
-that run's folder). Every model figure is an estimate.
+phase noise by source from the model bench at typical in the sign-off run of 1b60ef2 (its generator
+is docs/plot_noise.py, which reads that bench's run folder). Every model figure is an estimate.
 
 ## What it needs
 
@@ -200,18 +207,17 @@ that run's folder). Every model figure is an estimate.
 `make check`. Both do all their set-up on a fresh machine (the venv, the spice start-up file, the
 logic compiled for d_cosim).
 
-CI time: `.ci/run` on a fresh clone of commit 80d0295 with an empty HOME took 37 min 56 s on 8
-cores and 154.8 core-minutes (user plus sys of `time .ci/run`: 153.6 + 1.3 min), SIGNOFF OPEN
-(the spec check 1658 s, the three faults 554 s after it). The runs of 6fb2507 and 18ac549 before
-it, with the same figures, took 44 min 53 s and 181.9 core-minutes, and 42 min 53 s and 169.7
-core-minutes: the same work varied by about 15 % with the machine. All are under the project's
-budget of 200 core-minutes; on a 2-core machine that is about an hour and a half. Where it goes
-(runs by hand, notes/ci-budget.md): the tuning bench's 384 transients (about 13 core-minutes a
-corner), the model bench's work at each corner, done once for it and the loop bench (about 13),
-the loop deck (about 17 a corner at 5 ps steps), the logic bench (12), the pd deck's 30 samples,
-and the faults, whose copies rerun only the block decks that hold the changed cell. The run of
-162b37a took 67 minutes and 291 core-minutes, when the loop bench measured the model's parameters
-again, the loop deck ran at 2.5 ps and the pd deck at 0.5 ps.
+CI time: `.ci/run` on a fresh clone of commit 1b60ef2 with an empty HOME took 58 min 23 s on 8
+cores and 202.6 core-minutes (user plus sys of `/usr/bin/time -v .ci/run`: 200.9 + 1.7 min),
+SIGNOFF OPEN (the spec check 2104 s, the three faults 1326 s after it). That is over the project's
+budget of 200 core-minutes (signoff/pending, key ci-budget), and on a 2-core machine about an hour
+and forty minutes. Since benches share no results, each of the model bench at three corners, the
+loop bench at three and the pulse-width fault's model bench at three measures the model's
+parameters itself: about 9 core-minutes each (535 to 558 s of ngspice and reduction in that run),
+about 82 of the 203. The rest: the loop deck and its check transient (about 11 a corner), the
+tuning bench (about 5 to 8 a corner since b9bc5e7), the noise decks (about 2 a corner, the model
+bench only), the logic bench (12), the pd deck's 30 samples (about 8.5, and again for its fault),
+the tests (1). notes/ci-budget.md has the cuts made and the ones left.
 
 ## Layout of the project
 

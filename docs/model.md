@@ -61,7 +61,9 @@ is in notes/model-params-cost.md.
 
 `signoff sim signoff/onilck.toml model --corner CORNER` at commit 1be0ed8 (the typical run's
 docstrings aside), one run a corner; the loop bench at typical only (notes/loop-model-step-comparison.md).
-The table below the next heading is the earlier middle-DAC scan's, kept for comparison.
+The table below the next heading is the earlier middle-DAC scan's, kept for comparison. These runs had the
+144u injection tail; the tail is 92u since commit 1b60ef2 (notes/loop-track-bw-tail-width.md),
+and the README gives the figures of that commit's sign-off run.
 
 | | typical | slow | fast |
 |---|---|---|---|

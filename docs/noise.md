@@ -42,9 +42,8 @@ L = (2π f0)² σ² T_s).
 
 ## Figures (schematic, estimated wire loads; an estimate)
 
-One run at the typical corner, bank 32, DAC 28 (the loop bench's preset for 2 GHz at typical), of
-`onilck.noise.sources` through
-`python3 docs/plot_noise.py measure --corner typical --bank 32 --dac 28`
+The table: one run at the typical corner, bank 32, DAC 28 (the loop bench's preset for 2 GHz at
+typical then), of `onilck.noise.sources` through docs/plot_noise.py's former `measure` command
 on 2026-12-19, in the work committed as a9031bd, with the working tree's cells of that day, whose
 divide-by-2 had gained a reset port that onilck/tank.py's deck did not yet connect: the run tied it
 to vdd. Not rerun since; slow and fast were not run.
@@ -65,9 +64,15 @@ to vdd. Not rerun since; slow and fast were not run.
 | cost of sources() | 83.3 core-seconds of ngspice (68 s wall, 2 processes) |
 
 At typical the low-frequency excess through the dc term sets L_osc below about 10 MHz. With
-beta = 0.3 as a stand-in (not the model bench's), onilck.model.jitter integrates 10 kHz to 62.5 MHz
-to 323 fs rms (reference 189, oscillator 220, pulse generator 119, buffer 78 fs): docs/phase_noise.png,
-made by docs/plot_noise.py from build/noise/typical.json of this run.
+beta = 0.3 as a stand-in (not the model bench's), onilck.model.jitter integrated that run's
+sources from 10 kHz to 62.5 MHz to 323 fs rms (reference 189, oscillator 220, pulse generator 119,
+buffer 78 fs).
+
+docs/phase_noise.png is from the model bench at typical in the sign-off run of commit 1b60ef2
+(`.ci/run`; the noise sources at bank 36, DAC 113, where the calibration lands, and beta 0.423 at
+its lock point): 404 fs rms in all (reference 233, buffer 224, oscillator 193, pulse generator
+147 fs), made by `python3 docs/plot_noise.py RUN_FOLDER --run "..."` from that bench's noise.json
+and model_params.json.
 
 ## Checks made on the method (typical, bank 32, DAC 28, six kicks of a first schedule)
 

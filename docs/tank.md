@@ -3,7 +3,10 @@
 Cells: `coil`, `osc_core`, `bank_inj`, `varactor`, `dac_r2r`, `bias_beta`; level `circuits/osc.sp`
 (`.subckt osc outp outn bank5 bank4 bank3 bank2 bank1 bank0 inj vtune vbn vdd vss`: coil with its
 centre tap at vdd, osc_core, bank_inj, varactor). All figures below are schematic simulations
-(junction areas from the kit's formula, estimated wire loads), not an extracted layout.
+(junction areas from the kit's formula, estimated wire loads), not an extracted layout. They are of
+the cells before bank_inj got its switches' gate drivers and its 92u tail (the 144u tail, each run
+named); the current tuning, pull and loop figures are the README's, from the sign-off run of commit
+1b60ef2, and the cells' headers carry their own.
 
 ## Interface
 - Tank nodes outp/outn: common mode vdd (centre tap), single-ended swing 0.41 V peak at 2.000 GHz,

@@ -93,3 +93,26 @@
   it 458.0. About 17 to 19 % lighter, not the 35 % aimed at: what is left is the pull decks (284 of
   443 s). Their cost is the pulse count times the 16-period spacing (the loop's own); fewer coarse
   pulses would leave relock's large-signal curve 80 ps or more between samples.
+
+## Without any sharing: the sign-off run of 1b60ef2
+
+- `.ci/run` on a fresh clone of commit 1b60ef2 with an empty HOME, timed by `/usr/bin/time -v`:
+  58 min 23 s on 8 cores, 202.6 core-minutes (user 200.9 + sys 1.7), SIGNOFF OPEN, 3 of 3 faults
+  caught. The spec check took 2104 s of wall time and the faults 1326 s: the pulse-width fault's
+  model bench ran its typical and slow corners side by side and its fast corner after them, alone.
+- Over the budget by 2.6 core-minutes. Where it went, from the run's own logs: the parameter decks
+  nine times (535 to 558 s a run, about 82 core-minutes: the pull decks about half of each), the loop
+  decks with their check transients (about 11 a corner), the tuning bench (5 to 8 a corner), the
+  noise decks (about 2 a corner, the model bench only), the logic bench (12), the pd deck twice
+  (about 8.5 each), the tests (1).
+- Cuts not yet made, each to be measured against the figures before it:
+  1. The tuning bench's runs of one DAC chain in one ngspice process (about 0.9 s of netlist
+     reading a run, a third of what is left there: notes/tuning-bench-cost.md).
+  2. The loop bench's check transient (150 ns at 5 ps) started with vtune at its settled value, so
+     that it can be shorter.
+  3. The pull decks: the coarse and dense runs and the free run are 20 to 25 % of every bench that
+     measures the parameters.
+  4. The pd deck's bisection from a narrower bracket (it starts at +-150 ps for an offset of about
+     1 ps; the planted fault's is 53 ps).
+  5. The logic's calibration on the provisional Params that locates the pull decks (about 40 s of
+     one core in each of the nine runs).

@@ -92,3 +92,8 @@ corners (below), and then the scan at the landing codes.
    point), within the +-5 ps. Slow and fast were not run through the loop bench. The tracking
    bandwidth there reads 15.75 MHz (model) and about 12.9 MHz by the transistors' decay
    (notes/loop-model-step-comparison.md), over the 12 MHz limit.
+5. With the 92u tail (notes/loop-track-bw-tail-width.md), the sign-off run of commit 1b60ef2
+   (`.ci/run` on a fresh clone, every corner): inj_offset_ps -3.62 / -0.57 / +0.15 ps at typical /
+   slow / fast, within the +-5 ps at every corner, against -5.5 / -2.1 / -5.0 ps with the pull
+   scanned at the middle of the DAC. The model's calibration put the lock point at +2.66 / +1.70 /
+   +1.19 ps (e_ss_ps of the loop bench). The pending item is closed.

@@ -32,3 +32,24 @@ from the model's calibrated codes (bank 36, DAC 114, the fraction where the trac
   the target at DAC 96, at the edge of the search's near-enough window), so which of the two the
   product lands on is decided by a count of 254 or 255.
 - Not compared: slow and fast (the loop bench was run at typical only).
+
+## With the 92u tail, at every corner (the sign-off run of commit 1b60ef2)
+
+The loop bench of `.ci/run` on a fresh clone of 1b60ef2. The ratios of successive advances
+(adv_tr_ps) while the advance lay 2 to 50 ps, and what they imply by H(z), against the model's beta
+at its lock point (model bench of the same run) and its track_bw:
+
+| corner | transistor decay (median) | slope; bandwidth implied | model's beta; track_bw | agree_pct |
+|---|---|---|---|---|
+| typical | 0.598 | 0.402; 10.45 MHz | 0.423; 11.22 MHz | 1.45 % |
+| slow | 0.705 | 0.295; 7.01 MHz | 0.344; 8.51 MHz | 1.36 % |
+| fast | 0.643 | 0.357; 8.92 MHz | 0.395; 10.17 MHz | 15.75 % |
+
+- The model's small-signal slope is 5 % (typical), 17 % (slow) and 11 % (fast) steeper than the
+  transistors' decay; both say the tracking bandwidth is within 5 to 12 MHz.
+- At fast the transistors' first pulse pulled 6.3 ps (110.75 to 104.43 ps) where the model's pulled
+  22.3 ps (110.93 to 88.62); from the second cycle the two decay alike (the transistors' 104.43,
+  84.12, 64.41, 46.83 ps against the model's 88.62, 66.68, 48.60, 34.32, one cycle behind). That one
+  cycle is most of the 15.75 % (7.8 % with the 144u tail in the sign-off run of 80d0295). Why the
+  first pulse at fast is weak was not found in this run; the first pulse comes one reference cycle
+  after the preset start, so the tank's amplitude or the tail's source node may not have settled.

@@ -72,3 +72,11 @@ current that would flow into the upper node cannot come from vdd: the charge is 
 alone, which kicks the common mode as well. The tracking bandwidth (at least 5 MHz at every corner)
 and relock (at most 24 cycles) fix the charge within about an eighth. So what the pulse leaves is
 set by the tank's amplitude-to-phase conversion, which attempt 2 did not lower.
+
+## Re-measured after the pull was scanned where the loop runs
+
+The sign-off run of commit 1b60ef2 (`.ci/run` on a fresh clone; the 92u tail, the pulses at the
+detector's zero read at the landing codes): spur_dbc -32.8 / -35.8 / -35.3 dBc at typical / slow /
+fast, against -33.6 / -36.5 / -34.0 with the 144u tail and the middle-DAC scan (the sign-off run of
+80d0295). A weaker tail did not lower the spur: what the pulse leaves is still the amplitude kick
+turned into phase. The row stays unmet with its three attempts above.

@@ -12,3 +12,7 @@
   onilck/tank.py); and benches/tuning.py at typical with the first current injection: 1.706 to
   2.656 GHz, overlap at least 273 %, span at least 3.73 steps, bank 35 from 1.973 GHz at DAC 0 to
   2.029 GHz at DAC 127. They moved here; the header now holds the sign-off run's tuning figures.
+- circuits/osc.sp's tuning figures before the tuning bench's start near the oscillating state
+  (b9bc5e7) and bank_inj's gate drivers: the `.ci/run` sign-off of commit a9031bd (4 settling and 12
+  measured cycles from a plain start): f 1.698 to 2.639 GHz at typical, 1.637 to 2.601 slow, 1.759 to
+  2.655 fast; overlap at least 283 / 243 / 314 % of a step; span at least 3.83 steps at typical.
