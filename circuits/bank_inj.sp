@@ -80,11 +80,11 @@
 * input and the two rppd); js: 3 fF (30 um from the pair to the tail); inj: 3 fF (30 um to XJt's
 * gate); outp and outn: 10 fF each (the bank's 100 um spine at 0.1 fF/um). Each is a cap_cmim to vss
 * (1.5 fF/um2 and 0.04 fF/um of edge).
-* Figures rerun on this cell at typical, each on the devices of commit 6b627a1 (the later commits
-* change this header and add benches, not the devices):
+* Figures rerun on this cell at typical, each on the devices of commit 1b60ef2 (the 92u tail; the
+* same figures to every printed digit as on the 144u tail):
 * benches/blocks/bank_switch_gate.sp (`make bench-bank_switch_gate`): the gate capacitances and the
 * drivers' impedances above.
-* benches/blocks/bank_drive.sp (`make bench-bank_drive`, commit 892135c): leakage 59 nA with every
+* benches/blocks/bank_drive.sp (`make bench-bank_drive`): leakage 59 nA with every
 * bit on and 53 nA with every bit off (most of it the drivers' off devices); bank5 through 500 ohm
 * to g5 in 0.76 ns on and 0.93 ns off, 8.6 pC from the supply for both edges.
 * benches/blocks/bank_gate.sp (`make bench-bank_gate`), bank 35, DAC 98, the tuning decks' loads:
