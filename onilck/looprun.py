@@ -1,9 +1,12 @@
 """The loop bench's continuation: from the codes the model's calibration reached, the corner's whole
 transistor loop deck with a phase step, its figures, and the model on the same step.
 
-1. The frequency law's scale is calibrated once more at the calibrated codes by one transient of the
+1. The frequency law's scale is calibrated once more at the calibrated codes by a transient of the
    tank (onilck.tank's deck, at the loop deck's 5 ps steps: trap's frequency error depends on the
-   step; 150 ns, so that vtune settles under the tank's swing), and the DAC's fractional code is set
+   step) started near its steady state: a start run of 8 ns measures the tail's level and the
+   charge that the tank's start pumps into vtune, and the check starts with the tail there and
+   vtune that much below where it starts, so that it lands where the DAC holds it, and the frequency
+   is settled within 10 ns (58 ns in all); the DAC's fractional code is set
    where the model's drift tracking settles: the injection phase offset at the detector's zero z,
    i.e. a drift d = P(z) a reference cycle. vtune starts at the DAC's DC output for that code,
    moved by what the tank's swing moves it at the check's code.
@@ -34,14 +37,20 @@ ERROR_S = 120e-12        # the start's phase error: at least 100 ps from the loc
 SETTLE_TOL_S = 0.5e-12   # settled: within this of the final phase, for good
 MARGIN = 4               # cycles beyond the model's settling, before the LAST of the figures
 MAX_CYCLES = 60
-# the check transient of the tank at the calibrated codes, at the loop deck's time step: 200 cycles
-# settled, then 90 measured. After the tank's start vtune settles through the DAC's filter (about
-# 33 ns) for about 100 ns, and the frequency with it (notes/loop-vtune-preset.md). The check's mean
-# vtune over its last 40 % against the DAC's DC output at its code is the shift under the tank's
-# swing that the loop deck's preset carries (0.2 to 0.7 mV in the sign-off run of 162b37a).
-CHECK_SETTLE = 200
+# the check transient of the tank at the calibrated codes, at the loop deck's time step. From a
+# plain start the tank's first cycles pump some mV into vtune (3.4 mV at typical) and kick the bias
+# through the tail, and vtune takes about 100 ns to settle back through the DAC's filter, the
+# frequency with it (notes/loop-vtune-preset.md): the check ran 150 ns (200 cycles settled, 90
+# measured). Now a start run (CHECK_START_NS, from the plain start) measures the tail's level at its
+# end and vtune's rise (its mean over the run's last 40 % against its value at t = 0), and the check
+# starts with the tail preset there and vtune preset that rise below its start: within 10 ns the
+# frequency is within 5 ppm of its settled value, and the check measures cycles 20 to 110
+# (notes/loop-check-start.md). The check's mean vtune over its last 40 % against the DAC's DC output
+# at its code is the shift under the tank's swing that the loop deck's preset carries.
+CHECK_START_NS = 8.0
+CHECK_SETTLE = 20
 CHECK_CYCLES = 90
-CHECK_TSTOP_NS = 150.0
+CHECK_TSTOP_NS = 58.0
 
 
 def settle_cycles(params: m.Params, bank: int, dac: float, e_ss: float, error: float) -> int:
@@ -93,9 +102,16 @@ def run(run_: Run, params: m.Params, centre_s: float, codes: loopdeck.Codes, fra
     """The loop bench's transistor run and comparison. Returns the figures and what was found on the
     way (printed on stderr by the bench)."""
     found = {}
-    check = tank.point(dataclasses.replace(run_, folder=run_.folder / "loop_tank"), codes.bank, codes.dac,
-                       tstop_ns=CHECK_TSTOP_NS, step_ps=loopdeck.TSTEP_MAX * 1e12, settle=CHECK_SETTLE,
-                       cycles=CHECK_CYCLES)
+    tank_run = dataclasses.replace(run_, folder=run_.folder / "loop_tank")
+    step_ps = loopdeck.TSTEP_MAX * 1e12
+    pre = tank.point(tank_run, codes.bank, codes.dac, tstop_ns=CHECK_START_NS, step_ps=step_ps,
+                     period_max_ns=1.0 / tank.F_FLOOR_GHZ, name=f"start_b{codes.bank}_d{codes.dac}")
+    rise = pre["vtune_v"] - pre["vtune_start_v"]
+    found["check_vtune_rise_mv"] = rise * 1e3
+    found["check_tail_v"] = pre["tail_end_v"]
+    check = tank.point(tank_run, codes.bank, codes.dac, tstop_ns=CHECK_TSTOP_NS, step_ps=step_ps,
+                       settle=CHECK_SETTLE, cycles=CHECK_CYCLES, tail_v=pre["tail_end_v"],
+                       vtune_ic=pre["vtune_start_v"] - rise)
     f_meas = check["fghz"] * 1e9
     found["f_tank_ghz"] = check["fghz"]
     found["f_law_ghz"] = params.law.f_hz(codes.bank, codes.dac) / 1e9

@@ -75,12 +75,16 @@ from .ngspice import ROOT, Run, SimulationFailed
 from .ngspice import processes as ngspice_processes
 
 # ---- what is measured, and how finely ------------------------------------------------------------
-DAC_TABLE = tuple(range(0, 128, 4)) + (127,)   # DAC codes of the varactor's table
+DAC_TABLE = tuple(range(0, 128, 16)) + (127,)  # DAC codes of the varactor's small-signal table: the
+                                                # search's bank is read from it at SEARCH_DAC (96, on
+                                                # the grid) and the fixed part at code 0; the law the
+                                                # model runs on is the large-signal one (VAR_CODES)
 F_CAP = 2.0e9                                   # the frequency the capacitances are read at
 COIL_FREQS = (1.9e9, 2.1e9)                     # the coil's pi model from its admittance at these
 AC_FREQS = (1.9e9, 2.0e9, 2.1e9)                # the caps deck's AC points (F_CAP among them)
 COARSE_PULSES = 8                               # reference edges of the coarse pulsed run (over the period)
-DENSE_PULSES = 7                                # and of the dense one (near the zero-pull arrival)
+DENSE_PULSES = 6                                # and of the dense one (near the zero-pull arrival;
+                                                # the fit needs degree + 3 = 6 near the zero)
 DENSE_HALF_S = 20e-12                           # the dense run's pulses over a0_est +- this
 FIT_HALF_S = 25e-12                             # the pull curve's fit takes the samples within this
                                                 # of the zero (the dense run's, and its placement error)

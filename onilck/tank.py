@@ -54,7 +54,7 @@ def _bits(prefix: str, code: int, width: int) -> list[str]:
 def deck(bank: int, dac: int, tstop_ns: float = TSTOP_NS, step_ps: float = STEP_PS,
          settle: int | None = None, cycles: int | None = None, kick_mv: float = KICK_MV,
          period_max_ns: float | None = None, source_stepping: bool = False,
-         tail_v: float | None = None) -> str:
+         tail_v: float | None = None, vtune_ic: float | None = None) -> str:
     """The deck body for one (bank, DAC) point; prints fghz (over cycles whole cycles after settle),
     t_first_ns (the first rising differential zero crossing), swing_se_v (single-ended peak) and
     idd_ma (mean supply current of tank, bias and DAC).
@@ -64,14 +64,17 @@ def deck(bank: int, dac: int, tstop_ns: float = TSTOP_NS, step_ps: float = STEP_
     prints a_first_v, the magnitude of the first differential peak (the negative one a quarter
     cycle after the start, the only peak before half that period), and a_end_v, the positive
     differential peak in the last period_max_ns of the run, tail_end_v, the mean of osc_core's tail
-    node (xosc.xcore.tail) over that last stretch, and vbn_start_v and vbn_end_v, the bias at t = 0
-    and its mean over that stretch. tail_v: the tail node is held there too while the operating
-    point is found (its mean in the oscillating state: from a start at the operating point alone it
-    steps up by about 0.1 V as the tank swings and kicks vbn up by some 8 mV through the tail
-    device's gate-drain capacitance, which the bias takes some 15 ns to recover from, the tank's
-    frequency with it). source_stepping: the operating point is found by source stepping at once
+    node (xosc.xcore.tail) over that last stretch, vbn_start_v and vbn_end_v, the bias at t = 0
+    and its mean over that stretch, and vtune_start_v, vtune at t = 0. tail_v: the tail node is
+    held there too while the operating point is found (its mean in the oscillating state: from a
+    start at the operating point alone it steps up by about 0.1 V as the tank swings and kicks vbn
+    up by some 8 mV through the tail device's gate-drain capacitance, which the bias takes some
+    15 ns to recover from, the tank's frequency with it). source_stepping: the operating point is found by source stepping at once
     (ngspice's noopiter, gminsteps=0) instead of after a failed direct Newton run and gmin stepping:
-    the same solution (within 12 uV at bank 32, DAC 0, typical) in 125 iterations instead of 628."""
+    the same solution (within 12 uV at bank 32, DAC 0, typical) in 125 iterations instead of 628.
+    vtune_ic: vtune is held there while the operating point is found (in place of the DAC's own
+    output), so that the charge the tank's start pumps into it (some mV, which the DAC's filter
+    takes about 100 ns to let go of) can be taken off in advance."""
     settle = PLAIN_SETTLE if settle is None else settle
     cycles = PLAIN_CYCLES if cycles is None else cycles
     if not 0 < kick_mv < 500:
@@ -82,6 +85,10 @@ def deck(bank: int, dac: int, tstop_ns: float = TSTOP_NS, step_ps: float = STEP_
         if not 0 < tail_v < 2.0:
             raise ValueError(f"a tail preset of {tail_v!r} V")
         ic += f" v(xosc.xcore.tail)={tail_v:.6g}"
+    if vtune_ic is not None:
+        if not 0 <= vtune_ic < 2.0:
+            raise ValueError(f"a vtune preset of {vtune_ic!r} V")
+        ic += f" v(vtune)={vtune_ic:.6g}"
     lines = [
         "Vdd vdd 0 {vdd}",
         "Xbias vbn vbp vdd 0 bias_beta",
@@ -131,20 +138,23 @@ def start_measures(tstop_ns: float, period_max_ns: float) -> list[str]:
         f".meas tran tail_end_v avg v(xosc.xcore.tail) {end}",
         ".meas tran vbn_start_v find v(vbn) at=0",
         f".meas tran vbn_end_v avg v(vbn) {end}",
+        ".meas tran vtune_start_v find v(vtune) at=0",
     ]
 
 
 POINT_KEYS = ("fghz", "swing_se_v", "idd_ma", "vtune_v", "t_first_ns", "t_a_ns")
-START_KEYS = ("a_first_v", "a_end_v", "tail_end_v", "vbn_start_v", "vbn_end_v")
+START_KEYS = ("a_first_v", "a_end_v", "tail_end_v", "vbn_start_v", "vbn_end_v", "vtune_start_v")
 
 
-def point(run: Run, bank: int, dac: int, tstop_ns: float = TSTOP_NS, **kw) -> dict[str, float]:
+def point(run: Run, bank: int, dac: int, tstop_ns: float = TSTOP_NS, name: str | None = None,
+          **kw) -> dict[str, float]:
     """{fghz, swing_se_v, idd_ma, vtune_v, t_first_ns, t_a_ns} at one point, in run.folder (t_a_ns:
     the rising crossing that starts the frequency window), with a_first_v and a_end_v if kw gives
     period_max_ns; raises SimulationFailed. kw: deck's step_ps, settle, cycles, kick_mv,
-    period_max_ns, source_stepping."""
+    period_max_ns, source_stepping, tail_v, vtune_ic. name: the deck's name (default
+    tank_bBANK_dDAC)."""
     keys = POINT_KEYS + (START_KEYS if kw.get("period_max_ns") is not None else ())
-    log = run.simulate(f"tank_b{bank}_d{dac}", deck(bank, dac, tstop_ns, **kw), needs=keys,
+    log = run.simulate(name or f"tank_b{bank}_d{dac}", deck(bank, dac, tstop_ns, **kw), needs=keys,
                        levels=["osc"], cells=TANK_CELLS)
     found = measures(log)
     f = found["fghz"]

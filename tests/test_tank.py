@@ -116,7 +116,11 @@ def test_deck_start_lines():
     assert ".options method=trap noopiter gminsteps=0" in d
     assert "min par('v(outp)-v(outn)') from=0 to=0.25n" in d
     assert "max par('v(outp)-v(outn)') from=3.5n to=4n" in d
-    for bad in ({"kick_mv": 0.0}, {"kick_mv": -25.0}, {"tail_v": -0.1}, {"period_max_ns": 5.0}):
+    assert "v(vtune)=" not in d.split("\n.options")[0]   # no vtune preset unless asked
+    v = tank.deck(32, 0, tail_v=0.7, vtune_ic=1.0642)
+    assert ".ic v(outp)={vdd+0.025} v(outn)={vdd-0.025} v(xosc.xcore.tail)=0.7 v(vtune)=1.0642" in v
+    for bad in ({"kick_mv": 0.0}, {"kick_mv": -25.0}, {"tail_v": -0.1}, {"period_max_ns": 5.0},
+                {"vtune_ic": -0.01}, {"vtune_ic": 2.5}):
         with pytest.raises(ValueError):
             tank.deck(32, 0, tstop_ns=4.0, **({"period_max_ns": 0.5} | bad))
 
@@ -133,6 +137,7 @@ Xosc 0 osc_t
 Vp outp 0 sin(1.2 0.3 2g 0 2e8 180)
 Vn outn 0 sin(1.2 -0.3 2g 0 2e8 180)
 Vb vbn 0 pwl(0 0.45 4n 0.46)
+Vv vtune 0 pwl(0 1.05 4n 1.06)
 .tran 1p 4n 0 1p
 {measures}
 .control
@@ -161,6 +166,7 @@ def test_start_measures_known_answer(tmp_path):
     assert got["tail_end_v"] == pytest.approx(0.5 + 0.2 * 3.75 / 4, abs=1e-4)        # mean over 3.5..4 ns
     assert got["vbn_start_v"] == pytest.approx(0.45, abs=1e-6)
     assert got["vbn_end_v"] == pytest.approx(0.45 + 0.01 * 3.75 / 4, abs=1e-5)
+    assert got["vtune_start_v"] == pytest.approx(1.05, abs=1e-6)                    # at t = 0, not the end
     # a deck without the tail node fails: the measures name it
     deck.write_text(START_DECK.replace("Xosc 0 osc_t", "").format(measures="\n".join(lines)))
     done = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True)
@@ -173,7 +179,8 @@ def test_point_needs_the_start_measures(monkeypatch, tmp_path):
     from onilck.ngspice import Run, SimulationFailed
     base = ("fghz = 2.0\nswing_se_v = 0.4\nidd_ma = 8.0\nvtune_v = 0.001\nt_first_ns = 0.25\n"
             "t_a_ns = 1.25\n")
-    start = "a_first_v = 1.2\na_end_v = 1.3\ntail_end_v = 0.7\nvbn_start_v = 0.45\nvbn_end_v = 0.4502\n"
+    start = ("a_first_v = 1.2\na_end_v = 1.3\ntail_end_v = 0.7\nvbn_start_v = 0.45\nvbn_end_v = 0.4502\n"
+             "vtune_start_v = 1.06\n")
     run = Run("typical", tmp_path / "h.spice", None, tmp_path, 1.2, 27.0)
     for log, kw, ok in ((base, {}, True), (base, {"period_max_ns": 0.6}, False),
                         (base + start, {"period_max_ns": 0.6}, True),

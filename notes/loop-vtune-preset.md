@@ -15,7 +15,8 @@
   settled tank, and the loop, whose figures come from its last 16 cycles (after 130 ns), locked off
   the model's point.
 - Fix: the check transient runs 150 ns (200 cycles settled, 90 measured); the loop deck's vtune
-  starts at its settled value under the tank's swing (below).
+  starts at its settled value under the tank's swing (below). (Since then the check starts near its
+  steady state and runs 58 ns: notes/loop-check-start.md.)
 - Not changed: the model's laws (the model bench's nine varactor transients) come from short runs;
   the check carries their scale to the settled tank at the calibrated codes only.
 - A slip in the first version of the fix (`python3 benches/model.py --loop --corner C` at each
