@@ -1,9 +1,22 @@
-* onilck pd: bbpd timing offset by bisection of the d edge against clk
+* onilck pd: bbpd timing offset by a bracketed bisection of the d edge against clk
 * d comes from div8's output stage, clk from pulse_gen's refd output stage, both kit inverters fed by
-* PWL sources with 60 ps edges. Each trial is one transient (with a reset) with the d edge moved; the
-* flip point of bb is bisected until the bracket of the d-to-clk time difference, measured at the
-* ports' vdd/2 crossings, is under 0.25 ps. Each transient runs 0.9 ns at 1 ps steps, clk rising at
-* 0.3 ns (the comparison with 0.5 ps steps and a 1.2 ns run is in notes/ci-budget.md). Prints offset_ps, the magnitude of the bracket's centre
+* PWL sources with 60 ps edges. Each trial is one transient (with a reset) with the d edge moved by
+* tdl (the sources' delay, d early positive); bb's level at the end is the decision. The search:
+* the first trial at tdl = 0 says on which side the flip point lies, the next is 150/32 = 4.6875 ps
+* out on that side, and while the flip point is still beyond the trials that side's trial moves out
+* x4 (18.75, 75, then 150 ps). Once two trials straddle the flip point it is bisected until the
+* bracket of the d-to-clk time difference, measured at the ports' vdd/2 crossings, is under
+* 0.25 ps. A flip point not bracketed within +-150 ps prints no figure, so the run fails.
+* Why: a bisection from +-150 ps spent its first trials narrowing to a few ps around tdl = 0, where
+* the mismatch samples' flip points lie. The trials here are points that bisection also tried (0,
+* +-150/32 ps and the halvings between), so a flip point within +-4.6875 ps ends in the same final
+* bracket, and prints the same figures, as the bisection from +-150 ps did: 7 trials (0, 4.6875 ps
+* and five halvings, to 0.146 ps of tdl) in place of 11. Further out the x4 steps leave that grid
+* and the bracket ends anywhere under 0.25 ps: 9 trials for a flip point 4.6875 to 18.75 ps out,
+* 12 to 75 ps, 14 to 150 ps, and 5 to fail. The model bench runs this deck too (onilck/params.py:
+* the last bracket stands as det_sigma_s).
+* Each transient runs 0.9 ns at 1 ps steps, clk rising at 0.3 ns (the comparison with 0.5 ps steps
+* and a 1.2 ns run is in notes/ci-budget.md). Prints offset_ps, the magnitude of the bracket's centre
 * (and offset_signed_ps, positive when bb flips with d early). signoff supplies models, seed and cell.
 .param tdl=0
 .param tclk=0.3n
@@ -32,16 +45,20 @@ Xwc cc vss cap_cmim w=1.103u l=1.103u
 Xdut cc dd bb bbb vdd vss bbpd
 .control
 set num_threads=1
-let lo = -150e-12
-let hi = 150e-12
+* tlim: the search range; tstart: the first step out from tdl = 0 (150/32 ps, on the grid of a
+* bisection from +-150 ps)
+let tlim = 150e-12
+let tstart = 150e-12 / 32
+let t = 0
+let lo = 0
+let hi = 0
 let dtlo = 0
 let dthi = 0
 let gotlo = 0
 let gothi = 0
 let n = 0
 while n < 24
-  let mid = (lo + hi) / 2
-  alterparam tdl = $&mid
+  alterparam tdl = $&t
   reset
   tran 1p 0.9n 0 1p
   let vh = v(vdd)[0] / 2
@@ -50,13 +67,13 @@ while n < 24
   let dt = tcx - tdx
   let last = length(v(bb)) - 1
   let dec = v(bb)[last] gt vh
-  echo trial $&n tdl $&mid dt $&dt bb $&dec
+  echo trial $&n tdl $&t dt $&dt bb $&dec
   if dec
-    let hi = mid
+    let hi = t
     let dthi = dt
     let gothi = 1
   else
-    let lo = mid
+    let lo = t
     let dtlo = dt
     let gotlo = 1
   end
@@ -64,6 +81,28 @@ while n < 24
   if gotlo * gothi gt 0
     if abs(dthi - dtlo) lt 0.25e-12
       break
+    end
+    let t = (lo + hi) / 2
+  else
+    * every trial so far on one side: the next further out on the side the last decision points to
+    * (bb high: the flip point lies at a smaller tdl), none beyond +-tlim
+    if abs(t) ge tlim
+      break
+    end
+    if n eq 1
+      if dec
+        let t = -tstart
+      else
+        let t = tstart
+      end
+    else
+      let t = 4 * t
+    end
+    if t gt tlim
+      let t = tlim
+    end
+    if t lt -tlim
+      let t = -tlim
     end
   end
 end

@@ -178,9 +178,10 @@ simulate) is in notes/timing-refd-corners.md.
 ## benches/pd.sp (signoff's detector deck) and running it outside signoff
 
 The deck has a title line and no includes: signoff supplies models, temperature, seed and the cell. It
-builds the loop's drivers (div8's and refd's output stages from PWL sources), bisects the d edge against
-clk with one reset transient per trial until the bracket of the port-measured d-to-clk difference is
-under 0.25 ps, and prints `offset_ps` (and `offset_signed_ps`). A run keeps its mismatch across
+builds the loop's drivers (div8's and refd's output stages from PWL sources), brackets the d edge's
+flip point against clk from tdl = 0 outward (4.6875 ps, then x4 up to 150 ps, on one side only) and
+bisects it, one reset transient per trial, until the bracket of the port-measured d-to-clk difference
+is under 0.25 ps, and prints `offset_ps` (and `offset_signed_ps`). A run keeps its mismatch across
 alterparam and reset, so one run is one sample. Outside signoff, from the project root:
 
 ```
