@@ -14,7 +14,11 @@
 * and five halvings, to 0.146 ps of tdl) in place of 11. Further out the x4 steps leave that grid
 * and the bracket ends anywhere under 0.25 ps: 9 trials for a flip point 4.6875 to 18.75 ps out,
 * 12 to 75 ps, 14 to 150 ps, and 5 to fail. The model bench runs this deck too (onilck/params.py:
-* the last bracket stands as det_sigma_s).
+* the last bracket stands as det_sigma_s). Cost (`signoff sim signoff/onilck.toml pd --corner typical
+* -j 2` under /usr/bin/time, 30 samples, this search as committed in 95d01f5 against the bisection
+* from +-150 ps of 91fd487): 218 trials and 305 core-seconds against 330 and 427, the same offsets
+* in 26 samples and within 0.038 ps in the other 4; the planted trim fault (about 53 ps) 12 trials
+* a sample against 11. The runs and figures are in notes/ci-budget.md.
 * Each transient runs 0.9 ns at 1 ps steps, clk rising at 0.3 ns (the comparison with 0.5 ps steps
 * and a 1.2 ns run is in notes/ci-budget.md). Prints offset_ps, the magnitude of the bracket's centre
 * (and offset_signed_ps, positive when bb flips with d early). signoff supplies models, seed and cell.

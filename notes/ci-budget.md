@@ -113,6 +113,47 @@
   3. The pull decks: the coarse and dense runs and the free run are 20 to 25 % of every bench that
      measures the parameters.
   4. The pd deck's bisection from a narrower bracket (it starts at +-150 ps for an offset of about
-     1 ps; the planted fault's is 53 ps).
+     1 ps; the planted fault's is 53 ps). Made: the next section.
   5. The logic's calibration on the provisional Params that locates the pull decks (about 40 s of
      one core in each of the nine runs).
+
+## Cut: the pd deck's bracket (commit 95d01f5)
+
+- The change: benches/pd.sp's first trial is at tdl = 0 (the d edge's source delay), the next
+  4.6875 ps (150/32) out on the side its decision points to, then x4 (18.75, 75, 150 ps) on that
+  side only while the flip point is still beyond the trials; then the same bisection to a bracket
+  under 0.25 ps of the port-measured d-to-clk difference. A flip point not bracketed within +-150 ps
+  prints no figure, as before. Within +-4.6875 ps the trials are points the bisection from +-150 ps
+  also tried, so the final bracket and the figures are the same, in 7 trials instead of 11.
+- Measured with `env PATH=$PWD/build/venv/bin:$PATH signoff sim signoff/onilck.toml pd --corner
+  typical -j 2 --out build/pd_before` under `/usr/bin/time -v` on the clean tree of 91fd487 (before),
+  and the same with `--out build/pd_after` on the clean tree of 95d01f5 (after), this machine,
+  2026-12-20, shared with other work (load average 1.2 at the start of the before run, 3.2 at the
+  after run's), `make all` run first:
+  - offsets of the 30 samples: 26 the same to every printed digit; the other 4 (samples 6, 8, 13
+    and 27, whose flip points lie at tdl -4.7 to -5.7 ps, beyond the first step) by at most
+    0.038 ps, inside the 0.25 ps resolution (their final brackets 0.222 to 0.225 ps wide instead of
+    0.148 to 0.150). Worst magnitude 1.31375 ps before, 1.27615 ps after, both at sample 13; the
+    30 flip points lay at tdl -5.71 to +1.46 ps (the before run's final brackets).
+  - trials: 11 in every sample before (330); after 7 in 26 samples and 9 in 4 (218).
+  - core time (user + sys): 427.2 s before (423.8 + 3.4; 3 min 36 s of wall time), 305.0 s after
+    (302.1 + 2.9; 2 min 37 s): -122 s, -29 %.
+- The planted fault (tests/faults/bbpd_trim_tenfold.patch applied with `git apply` to a scratch
+  worktree of each commit, outside the project's tree; the same command with `--out build/pd_fault`
+  there): the row still misses its 3 ps limit in all 30 samples, offsets 50.35 to 56.22 ps after
+  (50.24 to 56.18 before; the largest change of a sample 0.11 ps, final brackets up to 0.221 ps);
+  12 trials a sample after (0, 4.6875, 18.75 and 75 ps, then eight halvings of the 56.25 ps
+  bracket) against 11 before; core time 463.8 s after (460.1 + 3.7) against 455.1 s before
+  (451.2 + 3.9; load average 3.6 at the after run's start, 5.7 at the before run's). Its flip
+  points lie far out, where a search that starts narrow pays one trial more: a twelfth of its run,
+  more than the 9 s these two runs on a shared machine show.
+- Net for a CI (the deck at typical plus the fault's copy): -113 core-seconds, about 1.9
+  core-minutes, from these two pairs of runs; with the fault's extra trial costed at a twelfth of
+  its run after (39 s), about -83 core-seconds, 1.4 core-minutes.
+- The model bench runs the same deck at each corner with no mismatch (onilck/params.py; its
+  det_sigma_s is the final bracket). Run outside signoff with the wrapper of docs/timing.md
+  (benches/corners/CORNER.spice, not signoff's header, so not the model bench's own figures),
+  ngspice under `/usr/bin/time`, the decks of 91fd487 and 95d01f5: the flip points lie within
+  +-4.6875 ps at typical, slow and fast, so the offsets (+0.18265, -0.26545, +2.20525 ps) and the
+  final brackets are the same, in 7 trials instead of 11: 10.4, 10.8 and 10.8 core-seconds a run
+  against 17.0, 15.8 and 15.4.
