@@ -109,13 +109,20 @@
   1. The tuning bench's runs of one DAC chain in one ngspice process (about 0.9 s of netlist
      reading a run, a third of what is left there: notes/tuning-bench-cost.md).
   2. The loop bench's check transient (150 ns at 5 ps) started with vtune at its settled value, so
-     that it can be shorter.
+     that it can be shorter. Made: the section after next.
   3. The pull decks: the coarse and dense runs and the free run are 20 to 25 % of every bench that
      measures the parameters.
   4. The pd deck's bisection from a narrower bracket (it starts at +-150 ps for an offset of about
      1 ps; the planted fault's is 53 ps). Made: the next section.
   5. The logic's calibration on the provisional Params that locates the pull decks (about 40 s of
-     one core in each of the nine runs).
+     one core in each of the nine runs). Not so: that run's folder (closedloop_locate) took 4 to 5 s
+     in each bench of the sign-off run of 1b60ef2; the 40 s is the model bench's own closed-loop
+     run after the scan (cold start, relock and the drift step), which no cut here touches.
+- Where a loop bench's time went in that run (typical, from its run folder's file times): the
+  parameter decks 535 s (caps 39, pd 12, six frequency runs 64, trim 24, the locating cold start 5,
+  free 64, coarse pulsed 155, divider 34, dense pulsed 136), the model's cold start 5, the check
+  transient 130, the start run 16 and the loop deck 840 s; the model bench beside it 786 s (the same
+  parameter decks, the noise decks 208 and the model's closed-loop runs 40).
 
 ## Cut: the pd deck's bracket (commit 95d01f5)
 
@@ -157,3 +164,46 @@
   +-4.6875 ps at typical, slow and fast, so the offsets (+0.18265, -0.26545, +2.20525 ps) and the
   final brackets are the same, in 7 trials instead of 11: 10.4, 10.8 and 10.8 core-seconds a run
   against 17.0, 15.8 and 15.4.
+
+## Cut: the caps deck's varactor table, the dense run, the loop bench's check (commit d817333)
+
+- The changes:
+  1. The caps deck's small-signal varactor table at every 16th DAC code and 127 (9 AC states instead
+     of 33). That table gives the search's bank at SEARCH_DAC (96, on the grid: the same value) and
+     the fixed capacitance at code 0 (on the grid); the law the model runs on is the large-signal
+     one from the six frequency runs, which is unchanged.
+  2. The dense pulsed run with 6 pulses over a0 +- 20 ps instead of 7 (6 is the least the local
+     cubic takes: degree + 3). Leaving each of the 7 dense samples out of the scans of the sign-off
+     run of 1b60ef2 in turn (model.PullCurve.from_scan on the record's arrivals and shifts) moved
+     the slope at the zero by -1.6 to +1.1 % at typical (0.4208 to 0.4323 against 0.4275), -2.0 to
+     +0.8 % at slow and -2.0 to +0.1 % at fast, and a0 by at most 0.2 ps.
+  3. The loop bench's check transient from a start near its steady state: an 8 ns start run, then
+     58 ns with the tail and vtune preset, instead of 150 ns (notes/loop-check-start.md).
+- Measured with `env PATH=$PWD/build/venv/bin:$PATH signoff sim signoff/onilck.toml model --corner
+  typical --out build/cut_model` and the same with `loop` and `--out build/cut_loop`, the two side by
+  side under `/usr/bin/time -v` on the tree of d817333 (before the pd deck's cut above was merged),
+  this machine, 2026-12-20, shared with other work (load average about 5), against the same benches
+  in the sign-off run of 1b60ef2 (8 benches at once on this machine):
+  - the parameter decks: 446 s in the loop bench (caps 13 instead of 39, dense run 100 instead of
+    136) against 535; 481 s in the model bench against 538. The check transient and its start run
+    53 s against 130.
+  - core time: the model bench 725 s (12.1 core-minutes; 786 s of wall time in the sign-off run),
+    the loop bench 1437 s (24.0; 1529 s of wall time there; its loop deck took 921 s here against
+    840 there, the machine's load).
+  - the model's figures at typical, before and after: track_bw 11.22 -> 11.11 MHz, relock 19 -> 19
+    cycles, cold start 11.4 -> 11.7 us, drift_bw 58.2 -> 54.3 kHz, jitter 0.404 -> 0.405 ps; the
+    pull's slope at the zero 0.428 -> 0.424, beta at the lock point 0.423 -> 0.420, a0 288.51 ->
+    288.53 ps, the detector's zero z0 +2.63 -> +2.60 ps; the calibration's landing bank 36, DAC
+    113.73 -> 113.72. drift_bw moves most: the logic's drift step on the model dithers between codes
+    (its ten steps in the logic bench spread by 6 %), so it moves with any small change of the
+    parameters.
+  - the loop's figures at typical, before and after: wander 1.36 -> 0.92 ps, spur -32.77 -> -32.70
+    dBc, power 10.74 -> 10.74 mW, agree_pct 1.45 -> 1.48 %, inj_offset -3.62 -> -3.82 ps; the check's
+    frequency 2.00232 GHz in both (the six digits that ngspice's .meas prints), the swing shift of
+    vtune 0.089 -> 0.110 mV. Wander is the peak-to-peak of the last 16 cycles' phase: the two runs'
+    transistor phase responses (adv_tr) agree within 0.2 ps up to cycle 25, and after it the old run
+    drifted up steadily (0.17 to 0.71 ps over its last 7 cycles) where the new one turned back
+    (0.47 to -0.01 and up to 0.36 ps), the drift tracker's DAC steps falling on other cycles. The
+    cause of that difference was not traced further.
+- The slow and fast corners' figures of this change are those of the next sign-off run, compared
+  with 1b60ef2's in the README.
