@@ -87,6 +87,7 @@ import math
 import os
 import shutil
 import sys
+import types
 from pathlib import Path
 
 import numpy as np
@@ -105,6 +106,7 @@ RESET_CYCLES = 3
 KINDS = ("coldstart", "relock", "drift_step", "ramp", "lossoflock", "registers")
 DRIFT_SETTLE_TOL = 0.15   # the drift step's response must settle within this of the full cancellation
 OUTPUTS = ("bank", "dac", "ztrim", "inj_en", "div_rst", "locked", "ref_lost", "cal_fail", "reg_rdata")
+INPUTS = ("clk", "rst_n", "div", "bb", "reg_we", "reg_addr", "reg_wdata")
 
 # Register addresses (docs/logic.md)
 CTRL, BANK, DAC, ZTRIM, GAIN_PULL, GAIN_FAST, GAIN_MED, GAIN_SLOW = range(8)
@@ -265,6 +267,25 @@ def _int(sig) -> int | None:
     return int(v)
 
 
+def _reader(sig):
+    """A function of no argument that reads sig as _int(sig) does, for the signals read every
+    cycle: the simulator's bit string taken straight from the handle (cocotb's own get() wraps it
+    in a Logic or LogicArray first, which costs more than the rest of the read), converted when it
+    holds only 0 and 1 (int(bits, 2), what to_unsigned gives); any other string goes through
+    _int(sig). Without that handle (another cocotb) it is _int(sig)."""
+    try:
+        raw = sig._handle.get_signal_val_binstr
+    except AttributeError:
+        return lambda: _int(sig)
+
+    def read():
+        bits = raw()
+        if not bits.strip("01"):
+            return int(bits, 2)
+        return _int(sig)
+    return read
+
+
 class Loop:
     """The reference, the model and the logic's inputs, one reference cycle a step."""
 
@@ -285,10 +306,31 @@ class Loop:
         self.next_j = None         # index of the next div edge to emit
         self.div_rst_prev = 1
         self.align_next = False
-        self.reg_ops = []          # (cycle, 'w'|'r', addr, data, callback)
+        self.reg_ops = []          # (cycle, 'w'|'r'|'a', addr, data)
+        self._ops_at = {}          # the same ops by cycle, in the order made
         self.reads = {}
         self.bb = 0
         self._handles = {name: getattr(dut, name) for name in OUTPUTS}
+        self._inputs = types.SimpleNamespace(**{name: getattr(dut, name) for name in INPUTS})
+        self._readers = [(name, _reader(self._handles[name])) for name in OUTPUTS]
+        self._read_inj = _reader(self._handles["inj_en"])
+        try:
+            self._read_state = _reader(dut.u_seq.state)
+            self._read_code = _reader(dut.u_trk.code)
+        except AttributeError:
+            self._read_state = self._read_code = None
+        self._timers = {}          # one Timer a delay in ps, awaited again and again
+        # what the harness last drove on bb and reg_we: a write of the same value changes no
+        # input of the logic, and is left out (with the wait for its time, if nothing else is then)
+        self._bb_driven = None
+        self._we_driven = None
+
+    def _wait(self, ps: int):
+        """Timer(ps, "ps"), made once for each delay."""
+        timer = self._timers.get(ps)
+        if timer is None:
+            timer = self._timers[ps] = Timer(ps, "ps")
+        return timer
 
     def _advance_ps(self) -> float:
         return (self.osc.theta - self.osc.k_div * m.T0) * 1e12
@@ -302,24 +344,25 @@ class Loop:
         d.reg_we.value = 0
         d.reg_addr.value = 0
         d.reg_wdata.value = 0
+        self._bb_driven = self._we_driven = 0
         await Timer(1000, "ps")
         self.t = 2000
         await Timer(1000, "ps")
 
     def outputs(self) -> dict:
         """{name: value} of every output, None where any bit is X or Z."""
-        return {name: _int(self._handles[name]) for name in OUTPUTS}
+        return {name: read() for name, read in self._readers}
 
     async def cycle(self, phase_s: float | None = None):
         """One reference cycle from edge n (at self.t) to edge n + 1. phase_s: the reference
         returns at this edge, phase_s later than the old one would have come."""
-        d = self.dut
+        d = self._inputs                  # the logic's inputs (handles looked up once)
         now = self.t
         # register port: ops for this edge were set up at the previous falling edge
-        inj = _int(d.inj_en) if self.ref_on else 0
+        inj = self._read_inj() if self.ref_on else 0
         if self.ref_on:
             d.clk.value = 1
-        await Timer(1, "ps")
+        await self._wait(1)
         out = self.outputs()              # every output once, 1 ps after the edge
         if self.released:
             self.unknowns += sum(v is None for v in out.values())
@@ -336,28 +379,35 @@ class Loop:
         if self.ref_on and self.div_rst_prev == 1 and div_rst == 0:
             self.align_next = True          # the analog releases the divider at the next edge
         self.div_rst_prev = div_rst if self.ref_on else self.div_rst_prev
-        for op in [o for o in self.reg_ops if o[0] == self.n and o[1] == "r"]:
-            self.reads[op[2]] = out["reg_rdata"]
+        for op in self._ops_at.get(self.n, ()):
+            if op[1] == "r":
+                self.reads[op[2]] = out["reg_rdata"]
         if self.ref_on:
             self.bb = self.osc.bb(ztrim)
         e_before = self.osc.e
         advance = self._advance_ps()
         self.osc.step(bool(inj) and self.ref_on, bank, dac, ref=self.ref_on)
-        try:
-            state = int(d.u_seq.state.value)
-            code = int(d.u_trk.code.value) / 2 ** F_BITS
-        except (ValueError, AttributeError):
+        state = self._read_state() if self._read_state else None
+        code = self._read_code() if self._read_code else None
+        if state is None or code is None:
             state, code = -1, float("nan")
+        else:
+            code = code / 2 ** F_BITS
         self.trace.append({"n": self.n, "state": state, "bank": bank, "dac": dac, "code": code,
                            "ztrim": ztrim, "inj": int(bool(inj)) if self.ref_on else 0,
                            "bb": self.bb, "locked": out["locked"] or 0, "ref": int(self.ref_on),
                            "e_ps": e_before * 1e12, "advance_ps": advance})
         # events of this cycle: bb, clk low, register port set-up for the next edge, div edges
+        # (a write of the value an input already has is left out: bb unchanged, reg_we low with no
+        # port operation for the next edge)
         events = []
         if self.ref_on:
-            events.append((now + BB_DELAY_PS, "bb", self.bb))
+            if self.bb != self._bb_driven:
+                events.append((now + BB_DELAY_PS, "bb", self.bb))
             events.append((now + T_REF_PS // 2, "clk", 0))
-        events.append((now + T_REF_PS // 2 + 1, "regs", None))
+        ops = self._ops_at.get(self.n + 1, ())
+        if ops or self._we_driven != 0:
+            events.append((now + T_REF_PS // 2 + 1, "regs", ops))
         if self.n == RESET_CYCLES - 1:
             events.append((now + T_REF_PS // 2 + 2, "rst", 1))
         # div edges up to the next reference edge, from the advance after this step
@@ -381,10 +431,11 @@ class Loop:
         for te, what, val in events:
             te = max(te, at)
             if te > at:
-                await Timer(te - at, "ps")
+                await self._wait(te - at)
                 at = te
             if what == "bb":
                 d.bb.value = val
+                self._bb_driven = val
             elif what == "clk":
                 d.clk.value = 0
             elif what == "div":
@@ -394,21 +445,27 @@ class Loop:
                 self.released = True
             elif what == "regs":
                 d.reg_we.value = 0
-                for op in [o for o in self.reg_ops if o[0] == self.n + 1]:
+                self._we_driven = 0
+                for op in val:
                     d.reg_addr.value = op[2]
                     if op[1] == "w":
                         d.reg_we.value = 1
+                        self._we_driven = 1
                         d.reg_wdata.value = op[3]
         if end > at:
-            await Timer(end - at, "ps")
+            await self._wait(end - at)
         self.t = end
         self.n += 1
 
     def write(self, cycle: int, addr: int, data: int):
         """Write data to the register at addr on edge `cycle` (at the earliest the next edge)."""
         cycle = self._free(max(cycle, self.n + 1), 1)
-        self.reg_ops.append((cycle, "w", addr, data))
+        self._op((cycle, "w", addr, data))
         return cycle
+
+    def _op(self, op: tuple) -> None:
+        self.reg_ops.append(op)
+        self._ops_at.setdefault(op[0], []).append(op)
 
     def _free(self, cycle: int, span: int) -> int:
         """The first edge from `cycle` on with no port operation in the `span` edges from it."""
@@ -421,8 +478,8 @@ class Loop:
         """The address is set for edge `cycle` (at the earliest the next edge); the register's
         value is in self.reads[addr] once edge cycle + 1 has passed. Returns that edge."""
         cycle = self._free(max(cycle, self.n + 1), 2)
-        self.reg_ops.append((cycle, "a", addr, 0))
-        self.reg_ops.append((cycle + 1, "r", addr, 0))
+        self._op((cycle, "a", addr, 0))
+        self._op((cycle + 1, "r", addr, 0))
         return cycle + 1
 
 

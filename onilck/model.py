@@ -32,6 +32,7 @@ rad^2/Hz, and sigma_t = sqrt(2 * integral of L_out from 10 kHz to 62.5 MHz) / (2
 
 from __future__ import annotations
 
+import bisect
 import dataclasses
 import math
 
@@ -81,6 +82,31 @@ def _bisect(below, lo: float, hi: float, steps: int) -> float:
     return 0.5 * (lo + hi)
 
 
+def _interp(x: float, xp: list, fp: list) -> float:
+    """np.interp(x, xp, fp) at one point, in plain floats (the model's step calls it every
+    reference cycle, where numpy's call on a scalar costs more than the arithmetic), xp increasing.
+    The same arithmetic as numpy's, so the same result to the last bit: fp[0] below xp[0], fp[-1]
+    above xp[-1], fp[j] at a sample xp[j], and between samples j and j + 1
+        slope * (x - xp[j]) + fp[j],   slope = (fp[j+1] - fp[j]) / (xp[j+1] - xp[j])
+    (taken from sample j + 1 where that gives NaN)."""
+    if x != x:
+        return x
+    if x < xp[0]:
+        return fp[0]
+    if x > xp[-1]:
+        return fp[-1]
+    j = bisect.bisect_right(xp, x) - 1
+    if xp[j] == x:
+        return fp[j]
+    slope = (fp[j + 1] - fp[j]) / (xp[j + 1] - xp[j])
+    y = slope * (x - xp[j]) + fp[j]
+    if y != y:
+        y = slope * (x - xp[j + 1]) + fp[j + 1]
+        if y != y and fp[j] == fp[j + 1]:
+            y = fp[j]
+    return y
+
+
 def _array(name: str, values, length: int | None = None) -> np.ndarray:
     try:
         a = np.asarray(values, dtype=float)
@@ -116,6 +142,13 @@ class PullCurve:
         self.p = p[order]
         if np.any(np.diff(self.e) <= 0):
             raise ValueError("two pull curve samples at one phase")
+        # the samples over one period from 0, with the neighbours across its ends, as np.interp
+        # with period= builds them on every call: __call__ interpolates in them with _interp
+        xp = self.e % self.period
+        order = np.argsort(xp)
+        xp, fp = xp[order], self.p[order]
+        self._xp = np.concatenate((xp[-1:] - self.period, xp, xp[0:1] + self.period)).tolist()
+        self._fp = np.concatenate((fp[-1:], fp, fp[0:1])).tolist()
         if abs(self(0.0)) > 1e-15 + 1e-6 * np.max(np.abs(self.p)):
             raise ValueError(f"P(0) = {self(0.0):.3g} s: e = 0 must be the zero-pull point")
         if not self.slope(0.0) > 0:
@@ -221,6 +254,7 @@ class PullCurve:
         self.fit = {"coef_ps": coef.tolist(), "lo_ps": lo, "hi_ps": hi}
         self._poly = np.polynomial.Polynomial(coef)
         self._dpoly = self._poly.deriv()
+        self._coef = coef.tolist()
 
     def _in_fit(self, x: float) -> bool:
         return self.fit is not None and self.fit["lo_ps"] <= x / PS <= self.fit["hi_ps"]
@@ -228,8 +262,13 @@ class PullCurve:
     def __call__(self, e: float) -> float:
         x = wrap(float(e), self.period)
         if self._in_fit(x):
-            return float(self._poly(x / PS)) * PS
-        return float(np.interp(x, self.e, self.p, period=self.period))
+            # the fit's polynomial in e (ps) by Horner's rule, as numpy's Polynomial evaluates it
+            # (its default domain and window map the argument to itself)
+            u, v = x / PS, 0.0
+            for c in reversed(self._coef):
+                v = c + v * u
+            return v * PS
+        return _interp(x % self.period, self._xp, self._fp)   # np.interp(x, e, p, period=period)
 
     def slope(self, e: float) -> float:
         """dP/de at e: the fit's derivative within its span, else from the two samples around e."""
@@ -321,13 +360,22 @@ class CapLaw:
             raise ValueError("L, scale and the bank's capacitances must be positive")
         if codes.size < 2 or np.any(np.diff(codes) <= 0):
             raise ValueError("dac_codes must increase, with at least two codes")
+        # the tables capacitance() reads every reference cycle, as plain floats: the fixed part
+        # plus the on bits' capacitances for each bank code, and the varactor's table
+        banks = tuple(self.c_fixed_f + sum(self.c_bits_f[k] for k in range(6) if (bank >> k) & 1)
+                      for bank in range(64))
+        object.__setattr__(self, "_c_bank", banks)
+        object.__setattr__(self, "_codes", codes.tolist())
+        object.__setattr__(self, "_c_var", _array("c_var_f", self.c_var_f).tolist())
 
     def capacitance(self, bank: int, dac: float) -> float:
+        """C = c_fixed + the on bits' c_bits (self._c_bank[bank]) + c_var(dac), c_var interpolated
+        over dac_codes (np.interp's arithmetic, _interp)."""
         bank = int(bank)
         if not 0 <= bank < 64:
             raise ValueError(f"bank code {bank} outside 0..63")
-        c = self.c_fixed_f + sum(self.c_bits_f[k] for k in range(6) if (bank >> k) & 1)
-        return c + float(np.interp(float(dac), self.dac_codes, self.c_var_f))
+        c = self._c_bank[bank]
+        return c + _interp(float(dac), self._codes, self._c_var)
 
     def f_hz(self, bank: int, dac: float) -> float:
         return self.scale / (2 * math.pi * math.sqrt(self.l_h * self.capacitance(bank, dac)))

@@ -245,3 +245,29 @@ def test_fitted_curve_comes_back_equal_through_a_dict():
     del d["fit"]["coef_ps"]
     with pytest.raises(ValueError):
         m.PullCurve.from_dict(d)
+
+
+def test_pull_and_law_in_plain_floats_equal_numpys_to_the_last_bit():
+    """The step's pull curve and frequency law evaluate in plain floats (model._interp, Horner's
+    rule for the fit): every value equals np.interp's, or the fit's Polynomial's, bit for bit."""
+    rng = np.random.default_rng(5)
+    a = np.sort(rng.uniform(0, m.T0, 120))
+    s = 40e-12 * np.sin(2 * np.pi * (a - 0.2e-9) / m.T0) + 5e-12 * np.sin(4 * np.pi * a / m.T0)
+    fitted = m.PullCurve.from_scan(a, s, fit_half_s=20e-12)
+    for curve in (sine_curve(20e-12, 17), fitted, m.PullCurve.from_scan(a, s)):
+        pts = np.concatenate((rng.uniform(-2 * m.T0, 2 * m.T0, 4000), rng.normal(0, 5e-12, 2000),
+                              curve.e, np.nextafter(curve.e, 1.0), [0.0, -m.T0 / 2, m.T0 / 2, -1e-30]))
+        for e in pts:
+            x = m.wrap(float(e), curve.period)
+            if curve._in_fit(x):
+                want = float(curve._poly(x / m.PS)) * m.PS
+            else:
+                want = float(np.interp(x, curve.e, curve.p, period=curve.period))
+            assert curve(e) == want, e
+    assert any(fitted._in_fit(x) for x in rng.normal(0, 5e-12, 10))
+    law = m.CapLaw(2.4e-9, 1.4e-12, (3e-14, 6e-14, 1.3e-13, 2.6e-13, 5.3e-13, 1.06e-12),
+                   (0, 40, 60, 78, 94, 108, 127), (1.6e-13, 1.5e-13, 1.3e-13, 1.0e-13, 7e-14, 4e-14, 1.6e-14))
+    for dac in np.concatenate((rng.uniform(-3, 130, 400), law.dac_codes, np.arange(0, 128, 0.5))):
+        for bank in (0, 21, 42, 63):
+            c = law.c_fixed_f + sum(law.c_bits_f[k] for k in range(6) if (bank >> k) & 1)
+            assert law.capacitance(bank, dac) == c + float(np.interp(float(dac), law.dac_codes, law.c_var_f))
