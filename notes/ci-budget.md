@@ -116,3 +116,51 @@
      1 ps; the planted fault's is 53 ps).
   5. The logic's calibration on the provisional Params that locates the pull decks (about 40 s of
      one core in each of the nine runs).
+
+## Cut: the logic bench's per-cycle cost (since cf97782)
+
+- Measured with `/usr/bin/time -v env PATH=$PWD/build/venv/bin:$PATH python3 benches/logic.py`
+  after `make all`, two cases at once (the bench's default), on this machine shared with other
+  work (load average 2 to 5), on 2026-12-20. Core time is user plus sys; a ramp case's time a
+  cycle is the REAL TIME of its log (build/run/logic/logic/ramp_*.log) over its cycles (324169
+  cooling, 324247 heating).
+
+  | tree | wall | core-seconds | ramp_cooling | ramp_heating |
+  | --- | --- | --- | --- | --- |
+  | 91fd487, first run | 5 min 04 s | 610.8 (608.9 + 1.9) | 0.68 ms a cycle | 0.78 ms |
+  | 91fd487, second run | 5 min 25 s | 645.5 (643.4 + 2.1) | 0.75 ms | 0.72 ms |
+  | cf97782, first run | 2 min 16 s | 276.7 (274.7 + 2.0) | 0.29 ms | 0.31 ms |
+
+  About 10.5 core-minutes before and 4.6 after: about 6 less a run of the bench, 2.3 times cheaper. The
+  model bench's logic (the calibration, relock and drift runs at each corner) and the logic fault
+  run through the same harness and model step, so they are cut too (not measured here).
+- Where the time went: cProfile through cocotb
+  (`COCOTB_ENABLE_PROFILING=1 python3 benches/logic.py --cases DIR` on 91fd487, DIR holding
+  logic_ramp_cooling.json with ramp_cycles 40000, 44169 cycles): seven Timer waits and six writes
+  a cycle, each time step with a write also costing cocotb a ReadWrite callback; twelve signal
+  reads a cycle through cocotb's Logic and LogicArray objects (17.8 of the profile's 74.2 s);
+  np.interp on a scalar in the pull curve (with period=, which sorts and pads the table on every
+  call) and in the frequency law (5.5 s); the handles of the logic's inputs looked up by name at
+  every write; the register port's operations filtered by list comprehension twice a cycle. The
+  same profile on cf97782: 22.1 s, five waits and four writes a cycle.
+- What changed, in onilck/closedloop.py: the outputs, the sequencer's state and the tracker's code
+  are read from the simulator's bit string (converted with int(bits, 2) when it holds only 0 and 1,
+  through cocotb's get() otherwise, as before); the input handles are looked up once; one Timer is
+  made for each delay and awaited again; the register port's operations are kept by cycle; a write
+  of the value an input already has is left out with its wait (bb unchanged, reg_we low with no
+  operation for the next edge): five waits and four writes a cycle, the logic's input events at the
+  same times and in the same order. In onilck/model.py: the pull curve and the frequency law
+  evaluate in plain floats, np.interp's arithmetic (model._interp) on tables made once (the
+  pull curve's periodic table as np.interp builds it on each call), the fit's polynomial by
+  Horner's rule as numpy evaluates it, the bank's capacitance sum once a bank code; a test
+  (tests/test_model.py) checks these against numpy bit for bit. The RTL and the cases are
+  unchanged.
+- The results are identical: every case's result file (build/run/logic/logic/NAME.result.json, the
+  whole result dict with its trace where the case keeps one) is byte for byte the same from
+  91fd487 and cf97782, and so are the bench's stdout and stderr. The nine cases whose files turn
+  the trace off (the ramps, relock, drift steps, loss of lock) were also run from a copy of their
+  files with the trace on (the last 4096 cycles of the ramps and the drift steps, every cycle of
+  relock and loss of lock): the same bytes from both trees.
+- What is left a cycle is mostly cocotb's scheduling: the five waits, and the ReadWrite phase in
+  which it applies the four writes. cocotb's COCOTB_TRUST_INERTIAL_WRITES would leave that phase
+  out, but it changes how every write reaches Icarus; it is not taken.
