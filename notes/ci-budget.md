@@ -255,3 +255,17 @@
 - What is left a cycle is mostly cocotb's scheduling: the five waits, and the ReadWrite phase in
   which it applies the four writes. cocotb's COCOTB_TRUST_INERTIAL_WRITES would leave that phase
   out, but it changes how every write reaches Icarus; it is not taken.
+
+## The sign-off run of c73aa2a, beside other work
+
+- `.ci/run` on a fresh clone of c73aa2a (the cuts above) with an empty HOME, timed by
+  `/usr/bin/time -v`: SIGNOFF OPEN (17 of 22 spec items, 3 of 3 faults caught), 71 min 45 s and
+  218.5 core-minutes (user 216.4 + sys 2.0), 304 % of a core on average. The machine was not
+  quiet: a sign-off of the drawn bank_inj (its DRC, LVS, extraction, bank bench and faults), an
+  OpenROAD run of the logic and tank transients of the extracted bank (one of 392 s) ran beside it,
+  up to 12 runnable processes on the 8 cores.
+- The same work ran slower in core time, not only in wall time: the parameter decks took 705 to 803
+  s of ngspice and reduction a run in its six spec benches (446 s for the loop bench at typical
+  alone with about five other runs beside it, 529 to 552 s in the sign-off run of 1b60ef2) and 569
+  to 621 s in the fault's three. That run's 218.5 therefore does not measure the cuts; the next
+  sign-off run, with nothing beside it, does.
