@@ -85,7 +85,7 @@ The datasheet (not written yet: signoff/pending, key datasheet) will carry the s
 
 ## Results
 
-Every row of the specification's locked limits, from the sign-off run of commit 1b60ef2 (`.ci/run`
+Every row of the specification's locked limits, from the sign-off run of commit 6821533 (`.ci/run`
 on a fresh clone with an empty HOME, which runs `signoff run signoff/onilck.toml`; verdict SIGNOFF
 OPEN: not signed off). The transistor figures are from the schematic (estimated wire loads; nothing
 is drawn yet, so no figure here is from an extracted layout); the model's figures are estimates
@@ -97,17 +97,17 @@ from the model, whose parameters each bench measures from schematic simulations 
 | range_high | f_highest_ghz ≥ 2.04 | 2.634 | 2.597 | 2.645 GHz | schematic, tuning bench |
 | bank_overlap | overlap_pct ≥ 30 | 284 | 246 | 312 % | schematic, tuning bench |
 | varactor_span | span_steps ≥ 2 | 3.84 | (3.46) | (4.12) | schematic, tuning bench |
-| jitter (stretch ≤ 1.0) | ≤ 1.5 ps | 0.404 | 0.381 | 0.517 ps | model estimate |
-| spur | ≤ −40 dBc | −32.8 | −35.8 | −35.3 dBc: unmet | schematic, loop bench |
+| jitter (stretch ≤ 1.0) | ≤ 1.5 ps | 0.405 | 0.382 | 0.517 ps | model estimate |
+| spur | ≤ −40 dBc | −32.7 | −35.8 | −34.9 dBc: unmet | schematic, loop bench |
 | duty | 47 to 53 % | not measured: the specification's buffer bench is not written (the buffer's own bench with a sine source: 49.25 to 50.56 % over 270 mismatch cases, docs/buffer.md) | | | schematic |
-| pd_offset | ≤ 3 ps | 1.31 ps (worst of 30 samples) | | | schematic, pd deck |
-| track_bw | 5 to 12 MHz | 11.22 | 8.51 | 10.17 MHz | model (the pull scanned where the calibration lands) |
-| drift_bw | ≤ 100 kHz | 58.2 | 64.9 | 52.0 kHz | model with onilck_ctrl |
-| cold_start | ≤ 20 µs | 11.4 | 15.6 | 11.4 µs | model with onilck_ctrl |
-| relock | ≤ 24 cycles | 19 | 22 | 17 | model with onilck_ctrl |
+| pd_offset | ≤ 3 ps | 1.28 ps (worst of 30 samples) | | | schematic, pd deck |
+| track_bw | 5 to 12 MHz | 11.11 | 8.45 | 10.15 MHz | model (the pull scanned where the calibration lands) |
+| drift_bw | ≤ 100 kHz | 54.3 | 69.1 | 52.9 kHz | model with onilck_ctrl |
+| cold_start | ≤ 20 µs | 11.7 | 15.2 | 11.4 µs | model with onilck_ctrl |
+| relock | ≤ 24 cycles | 19 | 19 | 20 | model with onilck_ctrl |
 | power | ≤ 18 mW (typical) | 10.74 mW | 9.42 | 12.84 (printed) | schematic, loop bench |
-| lock_typical, lock_corners | wander ≤ 3 ps | 1.36 | 0.81 | 1.29 ps: locked | schematic, loop bench |
-| agreement | ≤ 20 % | 1.45 | 1.36 | 15.8 % | model and schematic, loop bench |
+| lock_typical, lock_corners | wander ≤ 3 ps | 0.92 | 0.71 | 1.18 ps: locked | schematic, loop bench |
+| agreement | ≤ 20 % | 1.48 | 1.31 | 14.5 % | model and schematic, loop bench |
 | logic_bench, logic_cases, logic_reset | 0, ≥ 5, 0 | 0 failures, 14 cases, 0 unknown bits | | | RTL (Icarus, cocotb) |
 | slack_setup, slack_hold, route_clean | ≥ 0, ≥ 0, 0 | not built (the logic's OpenROAD flow) | | | OpenROAD flow |
 
@@ -118,20 +118,22 @@ there, the injection was stronger than at the middle of the DAC, where it used t
 the 144u tail put track_bw at 15.75 / 12.29 / 13.74 MHz, over the 12 MHz allowed at every corner.
 A sweep of the tail's width set it at 92u, which leaves room on both binding sides: track_bw at
 typical (the strongest pull) and relock at slow (the weakest) (notes/loop-track-bw-tail-width.md).
-The transistor loop bears the model out: its phase error decays by a median 0.598 a cycle at
-typical and 0.705 at slow (the loop bench's adv_tr_ps from 50 to 2 ps), a pull slope near 0.402 and
-0.295 against the model's 0.423 and 0.344 (notes/loop-model-step-comparison.md). At fast the
-transistors' first pulse pulls about 6 ps where the model pulls 22 ps, and the later cycles decay
-alike; that one cycle is most of the 15.8 % agreement figure there. The detector's zero: in the
-transistor loop from the model's calibrated codes the pulses sit −3.6 / −0.6 / +0.2 ps from the
-model's zero-pull point (inj_offset_ps), within the ±5 ps asked for at every corner, now that the
+The transistor loop bears the model out: in the sign-off run of 1b60ef2 its phase error decayed by
+a median 0.598 a cycle at typical and 0.705 at slow (the loop bench's adv_tr_ps from 50 to 2 ps), a
+pull slope near 0.402 and 0.295 against the model's 0.423 and 0.344
+(notes/loop-model-step-comparison.md). At fast the transistors' first pulse pulls about 6 ps where
+the model pulls 22 ps, and the later cycles decay alike; that one cycle is most of the 14.5 %
+agreement figure there (15.8 % in 1b60ef2's run). The detector's zero: in the transistor loop from
+the model's calibrated codes the pulses sit −3.8 / −0.6 / −1.1 ps from the model's zero-pull point
+(inj_offset_ps), within the ±5 ps asked for at every corner, now that the
 zero-pull arrival is read where the loop runs (notes/loop-detector-zero-bias.md). The spur: three
 attempts are recorded (notes/loop-spur-attempts.md); a PMOS switch across the tank gave −45 to −49
 dBc in a deck of the tank and pulse generator alone, but it pulls the tank to either zero crossing,
 so the tank can lock in either polarity and the divider and detector would need a polarity select;
 it is not in the product. The loop runs start 118 to 120 ps from the lock point (the first pulse's
 offset from the settled one) and settle within the run. docs/lock_transient.png is the typical
-corner's lock transient from that sign-off run (its loop deck's raw file through docs/plot_lock.py):
+corner's lock transient from the sign-off run of 1b60ef2 (its loop deck's raw file through
+docs/plot_lock.py; the loop deck has not changed since, the check transient before it has):
 the delay from each reference edge to clk_out, cycle 0 before the first pulse. The free-running
 frequency falls 0.735 % of f from 0 to 100 °C at fixed codes (tools/temperature_drift.py at
 typical, on the tree of 162b37a); the logic bench's two ramp cases follow that swing each way in
@@ -207,17 +209,18 @@ is docs/plot_noise.py, which reads that bench's run folder). Every model figure 
 `make check`. Both do all their set-up on a fresh machine (the venv, the spice start-up file, the
 logic compiled for d_cosim).
 
-CI time: `.ci/run` on a fresh clone of commit 1b60ef2 with an empty HOME took 58 min 23 s on 8
-cores and 202.6 core-minutes (user plus sys of `/usr/bin/time -v .ci/run`: 200.9 + 1.7 min),
-SIGNOFF OPEN (the spec check 2104 s, the three faults 1326 s after it). That is over the project's
-budget of 200 core-minutes (signoff/pending, key ci-budget), and on a 2-core machine about an hour
-and forty minutes. Since benches share no results, each of the model bench at three corners, the
-loop bench at three and the pulse-width fault's model bench at three measures the model's
-parameters itself: about 9 core-minutes each (535 to 558 s of ngspice and reduction in that run),
-about 82 of the 203. The rest: the loop deck and its check transient (about 11 a corner), the
-tuning bench (about 5 to 8 a corner since b9bc5e7), the noise decks (about 2 a corner, the model
-bench only), the logic bench (12), the pd deck's 30 samples (about 8.5, and again for its fault),
-the tests (1). notes/ci-budget.md has the cuts made and the ones left.
+CI time: `.ci/run` on a fresh clone of commit 6821533 with an empty HOME, with nothing else running
+on the machine, took 56 min 6 s on 8 cores and 186.9 core-minutes (user plus sys of `/usr/bin/time
+-v .ci/run`: 185.3 + 1.6 min), SIGNOFF OPEN (lock passed, the spec check 1932 s, the three faults
+1360 s after it), exit 0; on a 2-core machine that is about an hour and a half. Since benches share
+no results, each of the model bench at three corners, the loop bench at three and the pulse-width
+fault's model bench at three measures the model's parameters itself: 510 to 531 s of ngspice and
+reduction each in that run, about 78 core-minutes of the 187. The rest: the loop deck and its check
+transient (about 15 a corner), the tuning bench (5 to 8 a corner), the noise decks (about 3.5 a
+corner, the model bench only), the logic bench (about 5), the pd deck's 30 samples (about 5, and
+again for its fault), the tests (1). The same tree's run beside other work (a layout sign-off, an
+OpenROAD run and tank transients, up to 12 runnable processes) took 218.5 core-minutes: the figure
+depends on what else the machine runs. notes/ci-budget.md has the cuts made and the ones left.
 
 ## Layout of the project
 

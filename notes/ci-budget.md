@@ -269,3 +269,22 @@
   alone with about five other runs beside it, 529 to 552 s in the sign-off run of 1b60ef2) and 569
   to 621 s in the fault's three. That run's 218.5 therefore does not measure the cuts; the next
   sign-off run, with nothing beside it, does.
+
+## The sign-off run of 6821533, alone on the machine
+
+- `.ci/run` on a fresh clone of commit 6821533 (the tree of c73aa2a and this note's section before)
+  with an empty HOME, timed by `/usr/bin/time -v`, nothing else running: SIGNOFF OPEN (lock passed;
+  17 of 22 spec items, the same figures to every printed digit as the run of c73aa2a beside other
+  work; 3 of 3 faults caught), exit 0, 56 min 6 s and 186.9 core-minutes (user 185.3 + sys 1.6),
+  333 % of a core on average. The spec check took 1932 s of wall time (2104 in the run of 1b60ef2)
+  and the faults 1360 s (1326).
+- Against the run of 1b60ef2 (202.6): 15.7 core-minutes less. The parameter decks took 510 to 531
+  s a run in the six spec benches (529 to 552 before): the caps deck's and the dense run's cuts,
+  measured at 89 s a run alone, came out at about 20 s a run with eight benches side by side, where
+  every ngspice run is slower; the rest came from the check transient, the pd deck and the logic
+  bench.
+- Under the 200 core-minutes allowed by 13, and within the 60 minutes on 8 cores (not the 30 aimed
+  at). The pending row ci-budget is removed. What will add to it: the logic's OpenROAD flow (about
+  28 core-minutes in its first runs, most of it detailed routing), the buffer bench, and the drawn
+  bank_inj's sign-off and extraction; the cuts left above (the tuning bench in one ngspice process
+  a chain) and the flow's routing time are where room can come from.
