@@ -7,18 +7,14 @@
 * x4 (18.75, 75, then 150 ps). Once two trials straddle the flip point it is bisected until the
 * bracket of the d-to-clk time difference, measured at the ports' vdd/2 crossings, is under
 * 0.25 ps. A flip point not bracketed within +-150 ps prints no figure, so the run fails.
-* Why: a bisection from +-150 ps spent its first trials narrowing to a few ps around tdl = 0, where
-* the mismatch samples' flip points lie. The trials here are points that bisection also tried (0,
-* +-150/32 ps and the halvings between), so a flip point within +-4.6875 ps ends in the same final
-* bracket, and prints the same figures, as the bisection from +-150 ps did: 7 trials (0, 4.6875 ps
-* and five halvings, to 0.146 ps of tdl) in place of 11. Further out the x4 steps leave that grid
-* and the bracket ends anywhere under 0.25 ps: 9 trials for a flip point 4.6875 to 18.75 ps out,
-* 12 to 75 ps, 14 to 150 ps, and 5 to fail. The model bench runs this deck too (onilck/params.py:
-* the last bracket stands as det_sigma_s). Cost (`signoff sim signoff/onilck.toml pd --corner typical
-* -j 2` under /usr/bin/time, 30 samples, this search as committed in 95d01f5 against the bisection
-* from +-150 ps of 91fd487): 218 trials and 305 core-seconds against 330 and 427, the same offsets
-* in 26 samples and within 0.038 ps in the other 4; the planted trim fault (about 53 ps) 12 trials
-* a sample against 11. The runs and figures are in notes/ci-budget.md.
+* The trials are points of a bisection from +-150 ps (0, +-150/32 ps and the halvings between), so
+* a flip point within +-4.6875 ps takes 7 trials (0, 4.6875 ps and five halvings, to 0.146 ps of
+* tdl); further out the x4 steps leave that grid and the bracket ends anywhere under 0.25 ps: 9
+* trials for a flip point 4.6875 to 18.75 ps out, 12 to 75 ps, 14 to 150 ps, and 5 to fail. The
+* model bench runs this deck too (onilck/params.py: the last bracket stands as det_sigma_s).
+* Cost: 218 trials and 305 core-seconds for the 30 samples at typical (`signoff sim
+* signoff/onilck.toml pd --corner typical -j 2` under /usr/bin/time on 95d01f5); the planted trim
+* fault (about 53 ps) 12 trials a sample. notes/ci-budget.md has the runs and the search before.
 * Each transient runs 0.9 ns at 1 ps steps, clk rising at 0.3 ns (the comparison with 0.5 ps steps
 * and a 1.2 ns run is in notes/ci-budget.md). Prints offset_ps, the magnitude of the bracket's centre
 * (and offset_signed_ps, positive when bb flips with d early). signoff supplies models, seed and cell.

@@ -69,8 +69,9 @@ def deck(bank: int, dac: int, tstop_ns: float = TSTOP_NS, step_ps: float = STEP_
     held there too while the operating point is found (its mean in the oscillating state: from a
     start at the operating point alone it steps up by about 0.1 V as the tank swings and kicks vbn
     up by some 8 mV through the tail device's gate-drain capacitance, which the bias takes some
-    15 ns to recover from, the tank's frequency with it). source_stepping: the operating point is found by source stepping at once
-    (ngspice's noopiter, gminsteps=0) instead of after a failed direct Newton run and gmin stepping:
+    15 ns to recover from, the tank's frequency with it). source_stepping: the operating point is
+    found by source stepping at once (ngspice's noopiter, gminsteps=0) instead of after a failed
+    direct Newton run and gmin stepping:
     the same solution (within 12 uV at bank 32, DAC 0, typical) in 125 iterations instead of 628.
     vtune_ic: vtune is held there while the operating point is found (in place of the DAC's own
     output), so that the charge the tank's start pumps into it (some mV, which the DAC's filter
