@@ -300,6 +300,56 @@ def tuning_figures(freqs: dict[tuple[int, int], float], banks: int = 64, dac_low
             "overlap_pct": min(overlap), "span_steps": min(span)}
 
 
+POINTS_FILE = "tuning_points.csv"   # the tuning bench's per-code table, in its run folder
+POINTS_HEADER = ("bank", "dac", "f_ghz")
+
+
+def write_points(freqs: dict[tuple[int, int], float], path) -> None:
+    """The tuning bench's per-code table: one line a (bank, dac) point, bank then DAC rising, with
+    its frequency in GHz (as measured: the bench's figures come from the same values). Every value
+    must be finite and positive."""
+    from pathlib import Path
+    rows = []
+    for (bank, dac), f in sorted(freqs.items()):
+        f = float(f)
+        if not (math.isfinite(f) and f > 0):
+            raise ValueError(f"bank {bank} DAC {dac}: frequency {f!r}")
+        rows.append(f"{int(bank)},{int(dac)},{f:.9g}")
+    if not rows:
+        raise ValueError("no tuning points to write")
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text(",".join(POINTS_HEADER) + "\n" + "\n".join(rows) + "\n")
+
+
+def read_points(path) -> dict[tuple[int, int], float]:
+    """{(bank, dac): f in GHz} from a table write_points wrote. A missing file, another header, a
+    short or non-numeric line, a repeated point or a frequency that is not finite and positive is
+    an error."""
+    from pathlib import Path
+    lines = Path(path).read_text().splitlines()
+    if not lines or tuple(c.strip() for c in lines[0].split(",")) != POINTS_HEADER:
+        raise ValueError(f"{path}: the header is not {','.join(POINTS_HEADER)}")
+    out: dict[tuple[int, int], float] = {}
+    for n, line in enumerate(lines[1:], start=2):
+        cells = [c.strip() for c in line.split(",")]
+        if len(cells) != 3:
+            raise ValueError(f"{path}:{n}: {len(cells)} fields, not 3")
+        try:
+            bank, dac, f = int(cells[0]), int(cells[1]), float(cells[2])
+        except ValueError as error:
+            raise ValueError(f"{path}:{n}: {error}") from None
+        if not (0 <= bank < 64 and 0 <= dac < 128):
+            raise ValueError(f"{path}:{n}: bank {bank} or DAC {dac} out of range")
+        if not (math.isfinite(f) and f > 0):
+            raise ValueError(f"{path}:{n}: frequency {f!r}")
+        if (bank, dac) in out:
+            raise ValueError(f"{path}:{n}: bank {bank} DAC {dac} repeated")
+        out[(bank, dac)] = f
+    if not out:
+        raise ValueError(f"{path}: no points")
+    return out
+
+
 def main(argv: list[str] | None = None) -> int:
     """`python3 -m onilck.tank --corner C [--tstop NS --settle N --cycles N] BANK,DAC ...`: point()
     from the default start at each point (folders build/run/C/tank_points/bBANK_dDAC), one line each:
