@@ -9,7 +9,7 @@ SPICE := SPICE_USERINIT_DIR=build/spiceinit PDK=ihp-sg13g2 ngspice -b
 BLOCKS := $(patsubst benches/blocks/%.sp,%,$(wildcard benches/blocks/*.sp))
 CORNER ?= typical
 
-.PHONY: all venv spiceinit cosim test loop model logic tuning temperature signoff check pending clean $(addprefix bench-,$(BLOCKS))
+.PHONY: all venv spiceinit cosim test loop model logic tuning temperature signoff check pending clean datasheet-table $(addprefix bench-,$(BLOCKS))
 
 all: venv spiceinit cosim
 
@@ -63,6 +63,24 @@ docs/lock_transient.png: docs/plot_lock.py
 # make docs/phase_noise.png MODEL_RUN=FOLDER RUN="the run's name".
 docs/phase_noise.png: docs/plot_noise.py
 	$(PY) docs/plot_noise.py $(MODEL_RUN) --out $@ --run "$(RUN)"
+
+# The block diagram (docs/block_diagram.png), drawn by its generator.
+docs/block_diagram.png: docs/plot_blocks.py
+	$(PY) docs/plot_blocks.py --out $@
+
+# The tuning curves from a tuning and a model bench run folder at each corner (the final sign-off
+# run's, e.g. under build/signoff/onilck/): make docs/tuning_curves.png RUN="the run's name"
+# TUNING_TYPICAL=FOLDER MODEL_TYPICAL=FOLDER TUNING_SLOW=... MODEL_SLOW=... TUNING_FAST=... MODEL_FAST=...
+docs/tuning_curves.png: docs/plot_tuning.py
+	$(PY) docs/plot_tuning.py --run "$(RUN)" --out $@ \
+	  --corner typical $(TUNING_TYPICAL) $(MODEL_TYPICAL) \
+	  --corner slow $(TUNING_SLOW) $(MODEL_SLOW) \
+	  --corner fast $(TUNING_FAST) $(MODEL_FAST)
+
+# The datasheet's results table from the last `make signoff` (build/signoff/onilck and
+# build/signoff/bank_inj): make datasheet-table RUN="the sign-off run of commit ... (its command)".
+datasheet-table:
+	$(PY) docs/datasheet_table.py --run "$(RUN)"
 
 test: all
 	$(PY) -m pytest -q tests

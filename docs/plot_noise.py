@@ -6,7 +6,11 @@ arrays L_osc, L_pulse and L_buf that onilck.noise.sources() returned, with its f
 model_params.json (its record holds beta at the lock point the model's calibration reached, and
 the codes). This script plots from those two files only:
     build/venv/bin/python docs/plot_noise.py RUN_FOLDER --run "NAME OF THE RUN"
-writes docs/phase_noise.png. Every curve is an estimate (docs/noise.md).
+writes docs/phase_noise.png. Every curve is an estimate (docs/noise.md): the plot shows the four terms
+(the reference floor of the specification, -150 dBc/Hz times 16 squared, through the injection's
+low-pass H; the pulse generator through H; the oscillator through 1 - H; the buffer), the floor
+before H, their sum, and the integrated jitter over 10 kHz to 62.5 MHz (shaded), marked as an
+estimate.
 """
 
 from __future__ import annotations
@@ -38,12 +42,18 @@ def plot(args) -> None:
     j = model.jitter(beta, f, data["l_pulse"], data["l_osc"], data["l_buf"])
     terms = j["terms"]
     fig, ax = plt.subplots(figsize=(7.0, 4.4), dpi=90)
-    names = {"ref": "reference ×N² through H", "pulse": "pulse generator through H",
-             "osc": "oscillator through 1 − H", "buf": "buffer"}
+    names = {"ref": f"reference floor ({model.L_REF_DBC:g} dBc/Hz × {model.N}²) through H",
+             "pulse": "pulse generator through H", "osc": "oscillator through 1 − H",
+             "buf": "buffer (its own timing noise)"}
     for key, label in names.items():
         ax.semilogx(f, 10 * np.log10(terms[key]), label=f"{label}: {j[key + '_s'] * 1e15:.0f} fs")
+    floor = model.L_REF_DBC + 20 * np.log10(model.N)
+    ax.semilogx(f, np.full(f.size, floor), color="C0", ls=":", lw=1,
+                label=f"reference floor × {model.N}², before H: {floor:.1f} dBc/Hz")
     ax.semilogx(f, 10 * np.log10(sum(terms.values())), "k", lw=2,
-                label=f"L_out: {j['total_s'] * 1e15:.0f} fs rms (10 kHz to 62.5 MHz)")
+                label=f"L_out; integrated jitter {j['total_s'] * 1e15:.0f} fs rms, 10 kHz to 62.5 MHz "
+                      "(an estimate)")
+    ax.axvspan(model.JITTER_BAND[0], model.JITTER_BAND[1], color="0.93", zorder=0)
     ax.set_xlabel("offset from 2 GHz (Hz)")
     ax.set_ylabel("L (dBc/Hz)")
     ax.set_ylim(-190, -90)
@@ -52,8 +62,9 @@ def plot(args) -> None:
     ax.set_title(f"Phase-noise estimate (schematic, model), {record['corner']}, bank {cl['bank']}, "
                  f"DAC {cl['code']:.1f}, beta = {beta:.3f}\n{args.run}", fontsize=9)
     ax.legend(fontsize=7, loc="lower left")
+    fig.text(0.995, 0.005, "docs/plot_noise.py", ha="right", fontsize=6, color="0.5")
     fig.tight_layout()
-    fig.savefig(args.out)
+    fig.savefig(args.out, metadata={"Software": "docs/plot_noise.py (matplotlib)"})
     print(f"wrote {args.out}; total {j['total_s'] * 1e15:.1f} fs rms")
 
 

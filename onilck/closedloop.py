@@ -7,8 +7,8 @@ steps the model once a reference cycle and drives the logic's inputs from it:
   (the analog takes inj_en while the reference is low), with the bank and DAC codes the logic drives
   after edge n;
 - bb for the phase before pulse n (Oscillator.bb at the ztrim driven after edge n) is driven 1.3 ns
-  after edge n (the analog samples it at refd, 1.1 to 1.6 ns after the edge) and held until the next
-  decision, so the logic reads it at edge n + 1;
+  after edge n (the analog samples it at refd, 0.81 to 1.64 ns after the edge over the trim codes
+  and corners) and held until the next decision, so the logic reads it at edge n + 1;
 - div's rising edges come from the model's div advance L (Oscillator.div_advance unwrapped: theta minus
   the divider's alignment): edge j at j T_ref + 1.3 ns - L. Edges are emitted by index, so that when L
   drifts over a whole reference cycle (injection off) edges slip and none is lost or doubled. While

@@ -68,7 +68,9 @@ the model of the pulled oscillator is Python.
 | onilck (level) | ref bank5..bank0 d6..d0 z4..z0 inj_en div_rst div bb clk_out vdd vss | adds z4..z0 and div_rst |
 | onilck_ctrl (logic) | clk (the reference) rst_n div bb → bank[5:0] dac[6:0] ztrim[4:0] inj_en div_rst locked ref_lost cal_fail; register port reg_we reg_addr[4:0] reg_wdata[7:0] → reg_rdata[7:0] | adds ztrim, div_rst and the 5-bit register address |
 
-The datasheet (not written yet: signoff/pending, key datasheet) will carry the same table.
+docs/datasheet.md carries the same ports with their directions, levels and loads (where the cells'
+headers state them), the register map, the start-up sequence and the modes; its results table is
+written from the final sign-off run (signoff/pending, key datasheet).
 
 ## Deviations from the specification's text, and why
 
@@ -103,7 +105,7 @@ from the model, whose parameters each bench measures from schematic simulations 
 | pd_offset | ≤ 3 ps | 1.28 ps (worst of 30 samples) | | | schematic, pd deck |
 | track_bw | 5 to 12 MHz | 11.11 | 8.45 | 10.15 MHz | model (the pull scanned where the calibration lands) |
 | drift_bw | ≤ 100 kHz | 54.3 | 69.1 | 52.9 kHz | model with onilck_ctrl |
-| cold_start | ≤ 20 µs | 11.7 | 15.2 | 11.4 µs | model with onilck_ctrl |
+| cold_start | ≤ 20 µs | 11.7 | 15.2 | 11.4 µs (from the release of rst_n, not from the supply) | model with onilck_ctrl |
 | relock | ≤ 24 cycles | 19 | 19 | 20 | model with onilck_ctrl |
 | power | ≤ 18 mW (typical) | 10.74 mW | 9.42 | 12.84 (printed) | schematic, loop bench |
 | lock_typical, lock_corners | wander ≤ 3 ps | 0.92 | 0.71 | 1.18 ps: locked | schematic, loop bench |
@@ -162,7 +164,7 @@ Open items, each with its reason, are in signoff/pending; CI prints them.
 | pulse_gen | delay-and-AND with the AND in the output stage (a NOR2 of two full-swing steps), about 91 ps at typical; static latches that take inj_en and div_rst a half cycle from any change (whole pulses only; the divider released at a fixed delay after a reference edge); refd: an 18-inversion replica of the path to div with a 5-bit RC trim (3.7 / 5.1 / 2.7 ps a code at typical / slow / fast) |
 | div2_tspc, div8 | TSPC divide-by-2 on the falling clock edge and a static ripple divide-by-8, both with a reset (state 0000, div low) |
 | bbpd | StrongARM latch with an SR latch, d against its own complement |
-| bias_beta | beta multiplier with start-up |
+| bias_beta | beta multiplier with start-up; vbn biases osc_core's tail, vbp (its PMOS mirror gate) is unused |
 | buf_cml2cmos | two NMOS differential pairs slicing the tank's differential crossing, then AC-coupled self-biased inverters and a tapered driver into 0.5 pF |
 
 ## The model

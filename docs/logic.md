@@ -10,7 +10,7 @@ Synthesisable SystemVerilog in rtl/, one module a file, clocked by the 125 MHz r
 | clk | in | the reference, 125 MHz |
 | rst_n | in | asynchronous, active low |
 | div | in | the divided tank clock (125 MHz in lock), asynchronous to clk |
-| bb | in | the detector's decision, sampled by the analog at refd (1.1 to 1.6 ns after clk), valid before the next edge; 1 = div early = tank fast |
+| bb | in | the detector's decision, sampled by the analog at refd (at trim code 16 0.85 / 1.14 / 1.57 ns after clk at fast / typical / slow, 0.81 to 1.64 ns over the trim's codes and the corners: pulse_gen's bench, docs/timing.md), valid before the next edge; 1 = div early = tank fast |
 | bank[5:0] | out | cap bank, 1 adds capacitance (63 = lowest f) |
 | dac[6:0] | out | varactor DAC, 0 = largest capacitance (lowest f) |
 | ztrim[4:0] | out | detector-zero trim (refd's delay), 16 nominal, higher = refd later = the zero at a smaller div advance |
@@ -32,7 +32,7 @@ Synthesisable SystemVerilog in rtl/, one module a file, clocked by the 125 MHz r
 | 0x3 | ZTRIM | rw | [4:0] override and preset ztrim | 16 |
 | 0x4 | GAIN_PULL | rw | pull-in gear {k_log2[7:4], step_log2[3:0]} | 0x06 |
 | 0x5 | GAIN_FAST | rw | fast gear | 0x04 |
-| 0x6 | GAIN_MED | rw | gear of the zero calibration and of the first 256 cycles of SLOW | 0x24 |
+| 0x6 | GAIN_MED | rw | gear of the first 256 cycles of SLOW (SLOW_FAST_N), after the zero calibration; the calibration itself holds the bang-bang tracker and steps the DAC by GAIN_ZCAL | 0x24 |
 | 0x7 | GAIN_SLOW | rw | final gear | 0x50 |
 | 0x8 | STATUS | ro | [3:0] state, [4] locked, [5] ref_lost, [6] cal_fail, [7] zcal_done | |
 | 0x9 | BANK_RD | ro | bank applied | |
@@ -119,7 +119,7 @@ asynchronous reset or set; `stat` after synth). The flow (OpenROAD) is not run.
   the steepest varactor gain with the model bench's measured parameters (model; the logic bench's
   cases below): 54.9 kHz typical, 62.1 kHz slow, 49.3 kHz fast, against the specification's 100
   kHz. The slew also bounds the ramp the loop follows: 0.735 % of f (the temperature run's 0 to
-  100 C) needs about 155000 cycles at the steep part of the varactor; the ramp cases take 322000
+  100 C) needs about 155000 cycles at the steep part of the varactor; the ramp cases take 320000
   (below).
 - GAIN_MED 0x24 (1/16 LSB each 4 net decisions): fast enough to follow a 4 ps move of the zero in
   48 cycles, with a dither of about one step; GAIN_PULL 0x06 and GAIN_FAST 0x04 for pull-in.
@@ -173,8 +173,8 @@ cases = 14, reset_unknowns = 0 (5 min 55 s of wall time, 11.8 core-minutes, two 
 | drift_step_slow | pass: 62.1 kHz at bank 29, code 93.5 (0.73 MHz/LSB); settled at 0.99 |
 | drift_step_fast | pass: 49.3 kHz at bank 38, code 107.5 (0.79 MHz/LSB); settled at 1.04 |
 | lossoflock | pass: a 2 % step: locked fell after 841 cycles, FLAGS.lock_lost_seen |
-| ramp_heating | pass: -0.735 % of f over 322000 cycles (the temperature run's 0 to 100 C), lock held, worst phase excursion 1.10 ps, DAC code 93.0 to 113.9 |
-| ramp_cooling | pass: +0.735 % of f over 322000 cycles, lock held, worst excursion 0.94 ps, DAC code 98.8 to 79.5 |
+| ramp_heating | pass: -0.735 % of f over 320000 cycles (the temperature run's 0 to 100 C), lock held, worst phase excursion 1.10 ps, DAC code 93.0 to 113.9 |
+| ramp_cooling | pass: +0.735 % of f over 320000 cycles, lock held, worst excursion 0.94 ps, DAC code 98.8 to 79.5 |
 | relock_typical | pass: 16 returning phases, worst 16 cycles (limit 24), locked again after every loss |
 | relock_slow | pass: worst 21 cycles |
 | relock_fast | pass: worst 18 cycles |
@@ -268,6 +268,16 @@ logic_drift_step_CORNER.json) in place of the single typical-like stand-in each.
   change: the wrapper and its presets are unchanged, but the logic under them changed (DAC 80 during
   BIAS and the search, inj_en, the zero calibration).
 - The OpenROAD flow is a later step.
+- Modes the bench does not exercise: every case runs with CTRL at its reset value 0x03 or with
+  overrides on top of it, so IDLE (CTRL.seq_en = 0) and a start-up with the detector-zero
+  calibration off (CTRL.zcal_en = 0: FAST goes straight to SLOW and ztrim keeps its value, 16
+  after reset) are never run. The gears run in closed loop at their reset values only (the
+  registers case sets GAIN_SLOW 0x7F and GAIN_MED 0x70 only to hold the code while it reads it).
+- Cold start is counted from the release of rst_n (onilck/closedloop.py: reset release to `locked`
+  rising), not from the supply: the model has no supply ramp, and the bias is taken as settled
+  when the logic leaves BIAS after 32 cycles (256 ns). bias_beta's own bench starts it from a 1 us
+  supply ramp (58.4 uA at 5 us, circuits/bias_beta.sp); the supply's ramp and the bias's start with
+  the logic were not simulated, so rst_n must be held low until both have settled.
 
 ## d_cosim with Icarus (ngspice 45)
 - ngspice's Icarus shim is `ivlng.so` with its VPI module `ivlng.vpi` and Icarus's `libvvp.so`, all

@@ -3,18 +3,18 @@
 The loop bench is the model bench's script continued (signoff's bench `loop`, a command bench with
 every leaf block in cell). At one corner it
 
-1. takes the model's parameters at the corner (onilck/params.py), the noise sources
-   (onilck/noise.py) and the logic's calibration around the model (step 2) from the model bench's
-   own work at the same corner: onilck/shared.py lets whichever of the two benches comes first do it,
-   under a lock, and the other read its result, keyed by a hash of the corner's header and netlist
-   and of every source the work runs (a changed cell or a planted fault is a new key);
+1. measures the model's parameters at the corner itself (onilck/params.py), in its own run folder:
+   benches share no results and keep no cache, so the loop bench repeats the model bench's
+   parameter decks (without the noise decks, which only the model bench's jitter needs; its
+   calibration runs without the tank's phase walk, walk_s = 0);
 2. runs the logic around the model from cold start (onilck/closedloop.py: onilck_ctrl in Icarus
    through cocotb): bank search, pull-in, divider alignment, the detector-zero calibration and drift
    tracking; the codes it reaches (bank, DAC with its fraction, refd's trim) are the transistor
    run's presets;
 3. calibrates the law's scale once more at those codes with one transient of the tank
-   (onilck/tank.py's deck at the loop deck's 5 ps steps, 150 ns: 200 cycles settled and 90
-   measured) and sets the DAC's fraction where drift tracking settles in the model (the detector's
+   (onilck/tank.py's deck at the loop deck's 5 ps steps, started near its steady state: an 8 ns
+   start run gives the tail's level and vtune's rise, and the 58 ns check then measures cycles 20
+   to 110; notes/loop-check-start.md) and sets the DAC's fraction where drift tracking settles in the model (the detector's
    zero on the pull curve): onilck/looprun.py;
 4. places the reference's first edge so that the first pulse meets the tank 120 ps from that lock
    point (the side on which the model pulls in more slowly), and sets the run's length from the
@@ -44,9 +44,11 @@ every leaf block in cell). At one corner it
   (threshold vdd/2, 10 ps), dac_bridge out (0 to vdd, 20 ps edges); d_cosim's output delay 200 ps
   (about the kit's flip-flop's clock-to-output). The wrapper's outputs read zero until the deck's
   first input event (rst_n high at 1 ps) and show the presets from there until the first reference
-  edge: the bank, DAC and trim codes are on the analog side from about 0.22 ns. The DAC bits, the trim bits,
-  inj_en and div_rst reach the analog through a 500 ohm rppd each; the bank bits straight from the
-  bridge (notes/loop-bank-gate-drive.md).
+  edge: the bank, DAC and trim codes are on the analog side from about 0.22 ns. Every output bit of the logic (the DAC
+  bits, the bank bits, the trim bits, inj_en and div_rst) reaches the analog through an rppd of
+  about 500 ohm (w = 1u, l = 2u), about a standard cell's output resistance; bank5..bank0 drive
+  only bank_inj's own first inverters, which drive the switches' gates
+  (notes/loop-bank-gate-drive.md).
 - Preset voltages (loopdeck.start_ic): the tank 50 mV apart at the operating point (it starts at a
   zero crossing with about its steady amplitude), the bank's plates where the preset code holds
   them, vtune at its settled value under the tank's swing (the DAC's DC output at the run's code,

@@ -23,13 +23,15 @@ named); the current tuning, pull and loop figures are the README's, from the sig
   capacitor to vss inside dac_r2r (time constant about 30 ns, 33 ns with the varactor), which
   averages the drift tracker's sigma-delta dither of the LSB; code 0 is the largest capacitance
   (lowest f). Full-scale step settles to 0.5 LSB in 181 ns.
-- inj: gate of the injection tail XJt (144u x 0.13u NMOS, ng=72), about 430 fF scaled from the 190 fF
+- inj: gate of the injection tail XJt (its width now in circuits/bank_inj.sp's header; these
+  figures are of the 144u x 0.13u tail, ng=72), about 430 fF scaled from the 190 fF
   charge-equivalent measured for the first cut's 64u tail (not measured at 144u). pulse_gen's NOR
   output stage (300u PMOS stack, 80u NMOS) drives it: 90.9 ps at vdd/2, 35.1/34.9 ps 10-90 % edges,
   2.53 pC through the tail a pulse at typical (benches/blocks/pulse_gen.sp, first pulse, run with
   ngspice outside signoff on the tree of commit a9031bd, 2026-12-19, docs/timing.md).
 - vbn: from bias_beta (unit device 5u/0.5u, 58 uA at typical); osc_core's tail is 60 units (4.2 mA).
-  vbp: PMOS mirror gate (unit 10u/0.5u, ng=2, 54 uA).
+  vbp: PMOS mirror gate (unit 10u/0.5u, ng=2, 54 uA); no block uses it (circuits/onilck.sp leaves
+  it on bias_beta alone, with its 10 fF wire estimate).
 
 ## Figures (bench, corner, value)
 | figure | bench | corner | value |

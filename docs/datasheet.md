@@ -1,0 +1,298 @@
+# onilck datasheet: a 2.0 GHz pulse-injection-locked LC clock generator in IHP SG13G2
+
+onilck turns a 125 MHz reference into the 2.000 GHz CMOS clock of a processor die's global clock
+distribution, driving 0.5 pF. An LC oscillator (a lumped differential tank with a 6-bit cap_cmim
+bank and a MOS varactor set by a 7-bit R-2R DAC) receives a short current pulse (about 90 ps) once
+every 16 of its cycles, on each rising reference edge; each pulse pulls the oscillator's phase to
+the reference and suppresses its noise inside the injection bandwidth. Its logic, onilck_ctrl
+(synthesisable SystemVerilog at 125 MHz), calibrates the bank at start, sets the detector's zero,
+keeps the free-running frequency at 16 times the reference with a bang-bang drift-tracking loop,
+and watches for loss of lock and of the reference. Supply 1.2 V ±5 %, 0 to 100 °C. The circuits are
+hand-written SPICE subcircuits of the kit's devices; one block, bank_inj (the bank with its
+injection pair), is drawn; the others are schematics with estimated wire loads.
+
+Every figure below names the run that made it and whether it comes from the model, the schematic
+or an extracted layout. "Model" figures are estimates from the Python model of the pulled
+oscillator (onilck/model.py), whose parameters the bench measures at the corner from transistor
+runs of the blocks.
+
+## Features
+
+- 2.000 GHz = 16 × 125 MHz; the bank and varactor cover the specification's 1.96 to 2.04 GHz at
+  every corner with hundreds of MHz to spare (tuning bench; the results table).
+- Sub-harmonic current injection: pulse_gen's delay-and-AND pulse into a pulsed-tail NMOS pair in
+  bank_inj, once a reference cycle; injection tracking bandwidth 5 to 12 MHz (model).
+- Self-calibrating: a counter frequency detector and a binary bank search with widening windows
+  (injection off), pull-in, divider alignment, a detector-zero calibration by pulse skipping, and
+  drift tracking of at most 100 kHz bandwidth that follows the 0.735 % drift of the free-running
+  frequency over 0 to 100 °C.
+- Reference-loss detection from the oscillator's own divided clock, codes held, relock within 24
+  reference cycles (model); loss-of-lock detection and a new calibration; a calibration that can't
+  succeed raises cal_fail and parks the codes.
+- A 19-register port (control, presets and overrides, loop gears, status, the frequency count).
+- CML-to-CMOS output buffer that slices the tank's differential crossing, into 0.5 pF.
+- Power 10.74 mW at typical, the buffer and its 0.5 pF load included (the loop bench in the
+  sign-off run of commit 6821533, transistors, schematic; the results table has the final run's).
+
+## Block diagram
+
+![onilck's blocks](block_diagram.png)
+
+docs/block_diagram.png, drawn by docs/plot_blocks.py (`make docs/block_diagram.png`). The levels:
+circuits/osc.sp (the tank: coil, osc_core, bank_inj, varactor) and circuits/onilck.sp (every
+analog block); onilck_ctrl (rtl/onilck_ctrl.sv) sits beside the analog level, its outputs on the
+analog level's inputs.
+
+## Pinout
+
+### onilck, the analog level (circuits/onilck.sp), in SPICE order
+
+Levels: CMOS means rail-to-rail at vdd (1.14 to 1.26 V). Loads are the capacitance the port
+presents (inputs) or what the port drives in the benches (outputs); "charge/vdd" figures are the
+charge drawn over a rising edge divided by vdd, at typical, from pulse_gen's block bench
+(`make bench-pulse_gen` on the tree of commit a9031bd, schematic). Where no figure is given, the
+load was not measured and none is stated.
+
+| port | dir | level | load / drive (source of the figure) | notes |
+|---|---|---|---|---|
+| ref | in | CMOS, 125 MHz | 12.0 fF charge/vdd into pulse_gen's input inverter (2u/4u); the same reference also clocks onilck_ctrl (its clk pin: a standard cell's input, not stated, the logic's flow not being built) | the benches drive it from a source with 100 ps edges behind about 50 ohm of rppd |
+| bank5..bank0 | in | CMOS, static | each into its bit's first inverter in bank_inj, 6u of gate, about 10 fF (circuits/bank_inj.sp, an estimate from the gate area, not simulated) | 1 adds capacitance (63 = lowest f); bank5 reaches its switch's gate in 0.76 / 0.93 ns through 500 ohm (on / off, typical, `make bench-bank_drive`, schematic) |
+| d6..d0 | in | CMOS, static (the LSB dithered at up to 62.5 MHz) | each into dac_r2r's input inverter (PMOS 1u, NMOS 0.5u, L 0.13u); capacitance not stated | the DAC code; 0 = largest capacitance (lowest f) |
+| z4..z0 | in | CMOS, static | each into the gate of one NMOS switch of refd's trim (0.25u × 2^k, L 0.13u); capacitance not stated | refd's trim code, 16 nominal, a higher code is later |
+| inj_en | in | CMOS | 13.3 fF charge/vdd | taken at the reference's falling edge: a change 0.1 to 0.5 ns after rising edge n acts on edge n + 1, as a whole pulse or none |
+| div_rst | in | CMOS, active high | 12.2 fF charge/vdd | retimed by pulse_gen: the dividers are released at a fixed delay (258.9 / 359.5 / 195.8 ps at typical / slow / fast) after the next rising reference edge |
+| div | out | CMOS, 125 MHz in lock | div8's output inverter (6u/12u, L 0.13u); inside it drives bbpd's d (18.0 fF at 0 V, 15.8 fF at vdd); sized for the logic's input (about 5 fF, an estimate) and 5 fF of wire; edges 42.2 / 36.9 ps (10-90 %, typical, div8's bench with that load, schematic) | the loop deck loads it with a bridge only (no capacitance) |
+| bb | out | CMOS | bbpd's NAND SR latch (1u devices); clk to bb 147.5 ps (d 20 ps early, typical, `make bench-bbpd`, schematic); load not stated: no bench loads it with the logic's input | set at refd (0.85 / 1.14 / 1.57 ns after the reference edge at fast / typical / slow, trim code 16) plus clk to bb (147.5 ps at typical; not measured at the other corners); the logic reads it at the next edge |
+| clk_out | out | CMOS, 2.0 GHz | buf_cml2cmos's last stage (36u NMOS, 68u PMOS) into the 0.5 pF distribution load (outside the IP; cap_cmim in every bench) and div2_tspc's clock input (8.6 / 7.5 fF); rise / fall 46.5 / 41.3 ps (20-80 %, typical, the buffer's own bench with a sine source, schematic) | in phase with v(outp) − v(outn) |
+| vdd | supply | 1.2 V ±5 % | power: the results table (loop bench, 0.5 pF included) | every bench uses one ideal source |
+| vss | supply | 0 V | | |
+
+Nets inside the level, not ports: inj (pulse_gen to bank_inj's tail gate), refd (pulse_gen to
+bbpd's clock), div_rstb (pulse_gen to both dividers' reset), vtune (dac_r2r to the varactor, 3 pF
+filter inside dac_r2r), vbn (bias_beta to osc_core's tail), outp / outn (the tank). bias_beta's
+vbp (its PMOS mirror gate) is unused: no block takes it, and circuits/onilck.sp leaves it on
+bias_beta alone.
+
+### onilck_ctrl, the logic (rtl/onilck_ctrl.sv)
+
+Every port is a 1.2 V CMOS logic signal, to be built of the kit's standard cells. The logic has
+been linted (Verilator) and synthesised (Yosys) but not placed and routed: no drive strength,
+input capacitance or output delay is stated for any port. In the loop deck each output reaches the
+analog through about 500 ohm of rppd (a standard cell's output resistance) with 20 ps edges, 200
+ps after the clock edge (d_cosim's delay, about the kit's flip-flop's clock to output).
+
+| port | dir | connects to | notes |
+|---|---|---|---|
+| clk | in | ref | the reference, 125 MHz (`ref` is a SystemVerilog keyword) |
+| rst_n | in | system | asynchronous, active low; hold it low until the supply and the bias are up (below) |
+| div | in | div | asynchronous to clk; the frequency detector and the reference-loss detector run in its domain |
+| bb | in | bb | sampled at the next clk edge; 1 = div early = the tank fast |
+| bank[5:0] | out | bank5..bank0 | register (through the override mux) |
+| dac[6:0] | out | d6..d0 | register; the LSB carries the tracker's first-order sigma-delta |
+| ztrim[4:0] | out | z4..z0 | register (through the override mux); 16 after reset |
+| inj_en | out | inj_en | register; the analog expects a change 0.1 to 0.5 ns after a clk edge (the loop deck: 200 ps) |
+| div_rst | out | div_rst | register, high from reset |
+| locked | out | system | 0 while ref_lost |
+| ref_lost | out | system | from the div domain (4 div cycles without a reference edge) |
+| cal_fail | out | system | calibration failed, codes parked |
+| reg_we, reg_addr[4:0], reg_wdata[7:0] | in | system | a write takes effect at the clk edge where reg_we is high |
+| reg_rdata[7:0] | out | system | registered: the register at the reg_addr of the previous edge |
+
+## Register map
+
+| addr | name | access | bits | reset |
+|---|---|---|---|---|
+| 0x0 | CTRL | rw | [0] seq_en, [1] zcal_en, [2] bank_ovr, [3] dac_ovr, [4] ztrim_ovr, [5] inj_off, [6] track_start (command: to SLOW with BANK, DAC, ZTRIM, injection on, divider released; reads 0), [7] restart (command: to BIAS; reads 0) | 0x03 |
+| 0x1 | BANK | rw | [5:0] override and preset bank code | 32 |
+| 0x2 | DAC | rw | [6:0] override (dac_ovr holds the DAC there) and preset DAC code | 64 |
+| 0x3 | ZTRIM | rw | [4:0] override and preset ztrim | 16 |
+| 0x4 | GAIN_PULL | rw | pull-in gear {k_log2[7:4], step_log2[3:0]} | 0x06 |
+| 0x5 | GAIN_FAST | rw | gear of FAST | 0x04 |
+| 0x6 | GAIN_MED | rw | gear of the first 256 cycles of SLOW, after the zero calibration (the calibration itself holds the bang-bang tracker and steps the DAC by GAIN_ZCAL) | 0x24 |
+| 0x7 | GAIN_SLOW | rw | final gear (SLOW after its first 256 cycles, LOCKED) | 0x50 |
+| 0x8 | STATUS | ro | [3:0] state, [4] locked, [5] ref_lost, [6] cal_fail, [7] zcal_done | |
+| 0x9 | BANK_RD | ro | bank applied | |
+| 0xA | DAC_RD | ro | DAC code applied | |
+| 0xB | ZTRIM_RD | ro | ztrim applied | |
+| 0xC | FLAGS | ro | [0] fail_low (target below the bank's range), [1] fail_high (above), [2] fail_dead (div not running), [3] fail_rail (DAC rail in pull-in), [4] ztrim_rail, [5] lock_lost_seen, [6] ref_loss_seen, [7] zcal_timeout | |
+| 0xD, 0xE | FCOUNT_LO, FCOUNT_HI | ro | the frequency detector's last count, [7:0] and [12:8] | |
+| 0xF | ID | ro | 0x6C | |
+| 0x10 | DAC_FRAC | rw | [7:0] the tracker's fractional code (1/256 LSB) that track_start takes with DAC | 0 |
+| 0x11 | GAIN_ZCAL | rw | the zero calibration's DAC-loop steps {first[7:4], final[3:0]}, 2^n/256 LSB | 0x74 |
+| 0x12 | FRAC_RD | ro | the tracker's fractional code [7:0] | |
+
+Other addresses read 0. A gear {k_log2, step_log2} steps the tracker's code by 2^step_log2 / 256
+LSB each 2^k_log2 net decisions (k_log2 at most 7): 0x06 1/4 LSB a decision, 0x04 1/16 LSB, 0x24
+1/16 LSB each 4, 0x50 1/256 LSB each 32. docs/logic.md has the states and the blocks in full.
+
+## Start-up sequence and timing
+
+From the release of rst_n (STATUS[3:0] shows the state):
+
+| state | what | length |
+|---|---|---|
+| 1 BIAS | injection off, the dividers held | 32 cycles (256 ns) |
+| 2 INJOFF | the dividers released, the tank free-running | 16 cycles (128 ns) |
+| 3 BANK | bank search, the DAC at 96, injection off: six bits, windows of 32, 32, 64, 64, 128, 128 cycles; an unsure count of bits 5 to 2 is counted again over 256 | 448 cycles and more; 1010 at every corner in the runs of docs/logic.md |
+| 4 PULLIN | injection on, a divider reset every 16 cycles, the pull-in gear | until 4 sign changes of bb within 64 cycles (at most 1023) |
+| 5 ALIGN | one two-cycle div_rst with the tank locked: div's edge lands in the detector's slot | 7 cycles |
+| 6 FAST | drift tracking, fast gear | 64 cycles at least, then until the decisions alternate (at most 1023) |
+| 7 ZCAL | the detector-zero calibration (pulses skipped, ztrim and the DAC stepped) | at most 80 periods of 16 cycles |
+| 8 SLOW | drift tracking: 256 cycles in GAIN_MED, then GAIN_SLOW | until the lock detector passes (two 64-cycle windows) |
+| 9 LOCKED | locked = 1 | |
+
+Cold start (the results table's row cold_start) is the model bench's: the logic itself (Icarus,
+through cocotb) around the model, with the parameters measured at the corner, counted from the
+release of rst_n to `locked` rising. It is not counted from the supply: the model has no supply
+ramp and takes the bias as settled when the logic leaves BIAS, 256 ns after the reset's release.
+bias_beta's own bench starts it from a 1 us supply ramp (58.4 uA at 5 us, circuits/bias_beta.sp);
+the supply's ramp and the bias's start were never simulated with the logic, so the system must
+hold rst_n low until the supply and the bias have settled, and the datasheet's cold start figure
+adds to that time. In the sign-off run of commit 6821533 (`.ci/run`) cold start was 11.7 / 15.2 /
+11.4 µs at typical / slow / fast (model), against the specification's 20 µs. Where the time went in
+one earlier run (typical, seed 1, the model bench's parameters on the tree of a9031bd, model;
+docs/logic.md): bank search 1010 cycles, pull-in 132, detector-zero calibration 227, SLOW to lock
+129, the rest 50. The bank search depends on where the target falls among its trials: three unsure
+counts and the longest calibration seen would make about 19.4 µs (docs/logic.md, "Not done").
+
+## Modes
+
+| mode | how | exercised by the logic bench (benches/logic.py, RTL around the model)? |
+|---|---|---|
+| automatic calibration and lock | reset, CTRL 0x03 (the reset value) | yes: coldstart at three corners' parameters, drift steps, the two temperature ramps (320000 cycles each), loss of lock |
+| reference loss and relock | automatic (RELOCK: injection on from the first returning edge, codes held 12 cycles, then ALIGN and SLOW) | yes: relock at three corners' parameters, 16 returning phases each |
+| calibration failure | automatic (FAIL: cal_fail, bank 32, DAC 64, ztrim 16, injection off; left by reset or CTRL.restart) | yes: calfail (a target below the bank's range); fail_high, fail_dead and fail_rail are not run |
+| overrides (bank_ovr, dac_ovr, ztrim_ovr) | CTRL[2..4] with BANK, DAC, ZTRIM | only that the codes reach the outputs (registers case); no closed loop with an override |
+| start in tracking (track_start) | CTRL[6] with BANK, DAC, DAC_FRAC, ZTRIM | yes: the drift-step cases start this way; the transistor loop deck starts its wrapper this way too |
+| injection off (inj_off) | CTRL[5] | only that inj_en falls (registers case) |
+| restart | CTRL[7] | only that the state returns to BIAS (registers case) |
+| IDLE (sequencer off) | CTRL.seq_en = 0 | no: never run |
+| calibration without the detector-zero calibration | CTRL.zcal_en = 0 (FAST goes to SLOW, ztrim stays) | no: never run |
+| other gears | GAIN_* registers | no: the closed loops run the reset gears only |
+
+## Results
+
+Every row of both locked limits files (signoff/onilck.limits.toml, signoff/bank_inj.limits.toml),
+from the final sign-off run. The table is generated: `make datasheet-table RUN="..."` after `make
+signoff` (docs/datasheet_table.py reads signoff's spec/values.csv, spec/table.md and report.json of
+each configuration and writes only between the two markers below; the verdict of each row is
+signoff's, copied).
+
+<!-- results table: begin (written by docs/datasheet_table.py from a sign-off run; do not edit) -->
+
+Not filled yet: this block is written from the final sign-off run's own output by
+docs/datasheet_table.py. Until then, the README's results table has the figures of the sign-off run
+of commit 6821533 (kind models only; bank_inj not yet drawn there).
+
+<!-- results table: end -->
+
+Where each row's figure comes from: a row of the model bench is the model, its parameters measured
+from transistor runs of the blocks at the corner (with the extracted bank once bank_inj's layout is
+in onilck's configuration); the tuning, loop and buffer rows are transistors (the drawn bank
+extracted, the other blocks schematic with estimated wire loads); pd is the schematic of bbpd
+alone with its drivers; bank_dnl is bank_inj's extracted layout alone; the logic rows are the RTL
+(Icarus through cocotb), the flow rows the routed netlist (the OpenROAD flow).
+
+## Plots
+
+- Tuning curves: docs/tuning_curves.png, drawn by docs/plot_tuning.py (`make docs/tuning_curves.png`
+  with the tuning and model benches' run folders of each corner). The lines are the model's
+  frequency law f(bank, DAC) for every bank code, from the model bench's capacitances at the corner
+  (the tank's AC runs and six varactor transients at the bank the search lands on); the markers are
+  the tuning bench's measured frequencies at DAC 0 and 127 (transistors), the only DAC codes it
+  runs. Each panel prints the largest difference between the law and the measured ends.
+
+  ![tuning curves](tuning_curves.png)
+
+  The PNG now in docs/ is from `signoff sim signoff/onilck.toml tuning --corner typical` and
+  `signoff sim signoff/onilck.toml model --corner typical` on the tree of commit TUNING_COMMIT
+  (typical only, schematic: bank_inj's layout not in this configuration); the three corners come
+  with the final sign-off run.
+- Lock transient: docs/lock_transient.png (docs/plot_lock.py from the loop deck's raw file): the
+  delay from each reference edge to clk_out at typical in the sign-off run of 1b60ef2
+  (transistors, schematic).
+
+  ![lock transient](lock_transient.png)
+- Phase noise by source: docs/phase_noise.png (docs/plot_noise.py from a model bench's run folder):
+  the reference floor (−150 dBc/Hz × 16²) through the injection's low-pass, the pulse generator,
+  the oscillator through the high-pass and the buffer, their sum and the integrated jitter, an
+  estimate.
+
+  ![phase noise](phase_noise.png)
+- Layout of bank_inj: docs/bank_inj_layout.png, drawn with the layout (layout/bank_inj.py).
+
+  ![bank_inj layout](bank_inj_layout.png)
+
+## Deviations from the specification's wording, and why
+
+- Varactor: the specification names an accumulation-MOS pair. The varactor is an inversion-mode
+  pair of sg13_lv_nmos (gate on the tank, source and drain at vtune, plain model rfmode=0): the
+  kit's MOS varactor svaricap stops a transient above 50 °C and the range runs to 100 °C, and the
+  RF form of the NMOS model (rfmode=1) aborted the tank's transient (circuits/varactor.sp,
+  notes/tank-varactor-rfmode.md). Its gain moves about 17 times over the DAC's range, so the bank
+  search runs with the DAC at 96, in the steep part, and the drift loop's bandwidth is held at the
+  steepest gain. The plain model has no gate resistance: the varactor's loss is underestimated.
+- Injection: the specification names a differential NMOS injection pair across the tank. The
+  tank's common mode is vdd, so an NMOS pair across the tank has no gate drive at the zero
+  crossing (a differential short reached a pull of 0.008 a pulse: notes/tank-injection-nmos.md).
+  The injection is a current pulse by a pulsed-tail pair: XJp (gate at vdd) steers the tail's
+  current out of outp while inj is high, XJn (gate at vss) is an off dummy that keeps the tank
+  symmetric, and the tail XJt's gate is pulse_gen's pulse.
+- Pulse width: about 90 ps at typical (73.9 ps fast, 108.8 ps slow: pulse_gen's bench on the tree
+  of a9031bd, schematic), where the specification says about 100 ps. The pulse's strength is set by
+  the injection tail's width, swept against the tracking bandwidth and relock
+  (notes/loop-track-bw-tail-width.md); the width itself was not moved to 100 ps.
+- The detector is clocked by refd, the reference delayed through pulse_gen's replica of the path
+  from the reference to div's locked edge and trimmed by z4..z0, not by ref: in lock its threshold
+  then sits at zero injection phase offset, and the detector-zero calibration sets the trim.
+- Added ports (the plan's interface is extended; this datasheet is the reference): pulse_gen's
+  div_rst, z4..z0, refd and div_rstb; div2_tspc's and div8's rstb; the onilck level's z4..z0 and
+  div_rst; onilck_ctrl's ztrim[4:0], div_rst and a 5-bit register address. The logic's reference
+  input is named clk (`ref` is a keyword).
+- Bias: the plan shows vbn and vbp feeding several blocks. Only osc_core's tail takes bias_beta's
+  vbn; the buffer biases itself (an rppd and a diode inside the cell), pulse_gen and the dividers
+  are plain CMOS, and vbp is unused.
+- The dividers are clocked by the buffer's CMOS output, not by the tank, and div2_tspc toggles on
+  the falling edge of clk_out (so that refd's replica chain meets div's locked edge at all three
+  corners: docs/timing.md).
+
+## What was not simulated
+
+- Supply: every bench has one ideal supply source; supply noise, supply ramps, IR drop and the
+  start-up from the supply with the logic were not simulated (cold start counts from rst_n).
+- Temperature: each corner is one temperature (27, 100 and 0 °C). The drift of the free-running
+  frequency over 0 to 100 °C was measured at fixed codes with the typical devices and supply only
+  (tools/temperature_drift.py); the ramp cases that follow it are the model's. No transistor run
+  holds lock through a temperature change.
+- Process: tt, ss and ff with the resistor and capacitor corners (typ, wcs, bcs); no sf or fs
+  corner.
+- Mismatch: only the detector (the pd deck's 30 fixed-seed samples at typical) and the buffer's own
+  bench (30 seeds at each corner and three amplitudes, docs/buffer.md) run with the kit's
+  mismatch models; the tuning, model and loop benches do not.
+- Noise: every jitter and phase-noise figure is an estimate (ngspice has no periodic noise
+  analysis, and its devices are silent in transient); the detector's own noise is not simulated
+  (its model parameter is the bisection's resolution), nor the later stages of the pulse generator
+  and the buffer, nor flicker in their timing.
+- The closed loop on transistors runs at most 60 reference cycles (onilck/looprun.py) from preset
+  codes and voltages; the cold start, the calibrations, reference loss and relock and the long
+  runs are the model's with the RTL. The logic was never simulated as a gate netlist, and its flow (placement, routing,
+  timing) is not built.
+- Layout: only bank_inj is drawn and extracted; the other blocks are schematics
+  with estimated wire loads; there is no top-level layout, so no coupling between blocks, no
+  substrate and no supply network.
+- The coil is a pi model (ideal L, R and C, Q 10.9 at 2 GHz): no layout, no electromagnetic
+  simulation, no coupling to its surroundings.
+- Not checked at all: aging, ESD and latch-up, device voltage stress (the tank's peaks reach 1.8 to
+  2.1 V at the fast corner's highest frequencies: docs/tank.md), leakage and standby power.
+- The reference is an ideal pulse source behind about 50 ohm with 100 ps edges: its jitter enters
+  only the estimate (the specification's −150 dBc/Hz floor).
+- The modes of the table above that say "no": IDLE, zcal_en = 0, the other gears, a closed loop
+  with an override.
+
+## Regenerating this datasheet's parts
+
+    make docs/block_diagram.png
+    make signoff                      # the sign-off run on each configuration
+    make datasheet-table RUN="the sign-off run of commit ... (make signoff)"
+    make docs/tuning_curves.png RUN="..."     # folders default to build/signoff/onilck/
+    make docs/phase_noise.png MODEL_RUN=build/signoff/onilck/spec/model/typical RUN="..."
