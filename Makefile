@@ -69,8 +69,15 @@ docs/block_diagram.png: docs/plot_blocks.py
 	$(PY) docs/plot_blocks.py --out $@
 
 # The tuning curves from a tuning and a model bench run folder at each corner (the final sign-off
-# run's, e.g. under build/signoff/onilck/): make docs/tuning_curves.png RUN="the run's name"
-# TUNING_TYPICAL=FOLDER MODEL_TYPICAL=FOLDER TUNING_SLOW=... MODEL_SLOW=... TUNING_FAST=... MODEL_FAST=...
+# run's by default, under build/signoff/onilck/spec/): make docs/tuning_curves.png RUN="the run's name"
+# [TUNING_TYPICAL=FOLDER MODEL_TYPICAL=FOLDER TUNING_SLOW=... MODEL_SLOW=... TUNING_FAST=... MODEL_FAST=...]
+SIGNOFF_SPEC := build/signoff/onilck/spec
+TUNING_TYPICAL ?= $(SIGNOFF_SPEC)/tuning/typical
+TUNING_SLOW ?= $(SIGNOFF_SPEC)/tuning/slow
+TUNING_FAST ?= $(SIGNOFF_SPEC)/tuning/fast
+MODEL_TYPICAL ?= $(SIGNOFF_SPEC)/model/typical
+MODEL_SLOW ?= $(SIGNOFF_SPEC)/model/slow
+MODEL_FAST ?= $(SIGNOFF_SPEC)/model/fast
 docs/tuning_curves.png: docs/plot_tuning.py
 	$(PY) docs/plot_tuning.py --run "$(RUN)" --out $@ \
 	  --corner typical $(TUNING_TYPICAL) $(MODEL_TYPICAL) \

@@ -9,14 +9,14 @@ the codes). This script plots from those two files only:
 writes docs/phase_noise.png. Every curve is an estimate (docs/noise.md): the plot shows the four terms
 (the reference floor of the specification, -150 dBc/Hz times 16 squared, through the injection's
 low-pass H; the pulse generator through H; the oscillator through 1 - H; the buffer), the floor
-before H, their sum, and the integrated jitter over 10 kHz to 62.5 MHz (shaded), marked as an
-estimate.
+before H, their sum, and the integrated jitter over 10 kHz to 62.5 MHz, marked as an estimate.
 """
 
 from __future__ import annotations
 
 import argparse
 import json
+import textwrap
 import sys
 from pathlib import Path
 
@@ -53,14 +53,13 @@ def plot(args) -> None:
     ax.semilogx(f, 10 * np.log10(sum(terms.values())), "k", lw=2,
                 label=f"L_out; integrated jitter {j['total_s'] * 1e15:.0f} fs rms, 10 kHz to 62.5 MHz "
                       "(an estimate)")
-    ax.axvspan(model.JITTER_BAND[0], model.JITTER_BAND[1], color="0.93", zorder=0)
     ax.set_xlabel("offset from 2 GHz (Hz)")
     ax.set_ylabel("L (dBc/Hz)")
     ax.set_ylim(-190, -90)
     ax.grid(True, which="both", alpha=0.3)
     cl = record["closed_loop"]
     ax.set_title(f"Phase-noise estimate (schematic, model), {record['corner']}, bank {cl['bank']}, "
-                 f"DAC {cl['code']:.1f}, beta = {beta:.3f}\n{args.run}", fontsize=9)
+                 f"DAC {cl['code']:.1f}, beta = {beta:.3f}\n" + "\n".join(textwrap.wrap(args.run, 100)), fontsize=9)
     ax.legend(fontsize=7, loc="lower left")
     fig.text(0.995, 0.005, "docs/plot_noise.py", ha="right", fontsize=6, color="0.5")
     fig.tight_layout()

@@ -33,7 +33,7 @@ from onilck import model, tank  # noqa: E402
 BANKS = 64
 DAC_ENDS = (0, 127)
 CODES = np.arange(128)
-MAX_BYTES = 150_000
+MAX_BYTES = 200_000
 BAND_GHZ = (1.96, 2.04)   # the specification's output range
 
 
@@ -84,6 +84,12 @@ def law_error(curves: np.ndarray, points: dict[tuple[int, int], float]) -> tuple
     return worst, where
 
 
+def band_banks(points: dict[tuple[int, int], float], band=BAND_GHZ) -> list[int]:
+    """The bank codes whose measured range (DAC 0 to 127) reaches into the band."""
+    return [b for b in range(BANKS)
+            if min(points[(b, 0)], points[(b, 127)]) <= band[1] and max(points[(b, 0)], points[(b, 127)]) >= band[0]]
+
+
 def plot(corners: list[tuple[str, Path, Path]], out: Path, run: str) -> None:
     import matplotlib
     matplotlib.use("Agg")
@@ -95,15 +101,16 @@ def plot(corners: list[tuple[str, Path, Path]], out: Path, run: str) -> None:
         law, law_corner = read_law(model_dir)
         if law_corner and law_corner != name:
             raise ValueError(f"{model_dir}: the model bench ran at {law_corner}, not {name}")
-        data.append((name, points, law_curves(law)))
-    fig, axes = plt.subplots(1, len(data), figsize=(3.6 * len(data) + 0.6, 4.6), dpi=80, sharey=True,
-                             squeeze=False)
+        data.append((name, points, law_curves(law), law.dac_codes))
+    fig, axes = plt.subplots(1, len(data), figsize=(max(6.4, 3.6 * len(data) + 0.8), 5.6), dpi=72,
+                             sharey=True, squeeze=False, layout="constrained")
     cmap = plt.get_cmap("viridis")
-    for ax, (name, points, curves) in zip(axes[0], data):
+    for ax, (name, points, curves, table) in zip(axes[0], data):
         ax.axhspan(*BAND_GHZ, color="0.85", zorder=0)
         for b in range(BANKS):
             ax.plot(CODES, curves[b], color=cmap(b / (BANKS - 1)), lw=0.6,
-                    label="law f(bank, DAC), model bench" if b == 0 else None)
+                    label=(f"law f(bank, DAC), model bench (varactor at DAC {', '.join(map(str, table))},"
+                           " linear between)") if b == 0 else None)
         for d in DAC_ENDS:
             banks = np.arange(BANKS)
             f = np.array([points[(b, d)] for b in banks])
@@ -111,16 +118,21 @@ def plot(corners: list[tuple[str, Path, Path]], out: Path, run: str) -> None:
                        edgecolors="k", linewidths=0.3, zorder=3,
                        label="measured ends, tuning bench" if d == DAC_ENDS[0] else None)
         worst, where = law_error(curves, points)
-        ax.set_title(f"{name}: law vs measured ends, worst {100 * worst:.2f} %\n"
-                     f"(bank {where[0]}, DAC {where[1]})", fontsize=8)
+        near = band_banks(points)
+        worst_near, where_near = law_error(curves, {k: v for k, v in points.items() if k[0] in near})
+        ax.set_title(f"{name}: law against the measured ends: at most {100 * worst:.2f} %\n"
+                     f"(bank {where[0]}, DAC {where[1]}); {100 * worst_near:.2f} % over banks "
+                     f"{near[0]} to {near[-1]},\nwhich reach 1.96 to 2.04 GHz", fontsize=7.5)
         ax.set_xlabel("DAC code (0 = largest capacitance)")
         ax.set_xlim(-4, 131)
         ax.grid(True, alpha=0.3)
     axes[0][0].set_ylabel("free-running frequency (GHz)")
-    axes[0][0].legend(fontsize=7, loc="upper left")
+    fig.legend(*axes[0][0].get_legend_handles_labels(), fontsize=7, loc="outside lower center", ncols=2)
     sm = plt.cm.ScalarMappable(cmap=cmap, norm=plt.Normalize(0, BANKS - 1))
-    fig.colorbar(sm, ax=list(axes[0]), pad=0.01, fraction=0.03, label="bank code (63 = lowest f)")
-    fig.suptitle(f"Tuning curves, every bank code; grey: 1.96 to 2.04 GHz. {run}", fontsize=8)
+    fig.colorbar(sm, ax=list(axes[0]), fraction=0.04, label="bank code (63 = lowest f)")
+    import textwrap
+    fig.suptitle("Tuning curves, every bank code (grey: 1.96 to 2.04 GHz)\n"
+                 + "\n".join(textwrap.wrap(run, 40 * len(data) + 50)), fontsize=8)
     fig.text(0.995, 0.005, "docs/plot_tuning.py", ha="right", fontsize=6, color="0.5")
     fig.savefig(out, metadata={"Software": "docs/plot_tuning.py (matplotlib)"})
     plt.close(fig)

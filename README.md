@@ -187,8 +187,9 @@ prints the jitter. The logic around the model is onilck_ctrl itself, in Icarus t
 (onilck/closedloop.py). Benches share no results and keep no cache: the model bench and the loop
 bench each measure everything they use in their own run folder, every deck a new ngspice run
 (docs/conventions.md). docs/model.md and docs/noise.md give the method; docs/phase_noise.png is the
-phase noise by source from the model bench at typical in the sign-off run of 1b60ef2 (its generator
-is docs/plot_noise.py, which reads that bench's run folder). Every model figure is an estimate.
+phase noise by source from the model bench at typical (`signoff sim signoff/onilck.toml model
+--corner typical` on the tree of commit b0c59f2; its generator is docs/plot_noise.py, which reads
+that bench's run folder). Every model figure is an estimate.
 
 ## What it needs
 

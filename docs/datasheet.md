@@ -149,11 +149,14 @@ bias_beta's own bench starts it from a 1 us supply ramp (58.4 uA at 5 us, circui
 the supply's ramp and the bias's start were never simulated with the logic, so the system must
 hold rst_n low until the supply and the bias have settled, and the datasheet's cold start figure
 adds to that time. In the sign-off run of commit 6821533 (`.ci/run`) cold start was 11.7 / 15.2 /
-11.4 µs at typical / slow / fast (model), against the specification's 20 µs. Where the time went in
-one earlier run (typical, seed 1, the model bench's parameters on the tree of a9031bd, model;
-docs/logic.md): bank search 1010 cycles, pull-in 132, detector-zero calibration 227, SLOW to lock
-129, the rest 50. The bank search depends on where the target falls among its trials: three unsure
-counts and the longest calibration seen would make about 19.4 µs (docs/logic.md, "Not done").
+11.4 µs at typical / slow / fast (model), against the specification's 20 µs. Where the time went at
+typical (`signoff sim signoff/onilck.toml model --corner typical` on the tree of commit b0c59f2,
+seed 1, model: 11.692 µs, 1464 cycles, read from the run's coldstart trace, one entry a cycle):
+BIAS 34 cycles (with the reset's), INJOFF 16, BANK 745, PULLIN 195, ALIGN 7, FAST 111, ZCAL 227,
+SLOW 129; it landed at bank 36, DAC 114, ztrim 16, the injection phase offset +2.5 ps after
+tracking (spread 0.16 ps). The bank search depends on where the target falls among its trials:
+three unsure counts and the longest calibration seen would make about 19.4 µs (docs/logic.md,
+"Not done").
 
 ## Modes
 
@@ -200,12 +203,15 @@ alone with its drivers; bank_dnl is bank_inj's extracted layout alone; the logic
   frequency law f(bank, DAC) for every bank code, from the model bench's capacitances at the corner
   (the tank's AC runs and six varactor transients at the bank the search lands on); the markers are
   the tuning bench's measured frequencies at DAC 0 and 127 (transistors), the only DAC codes it
-  runs. Each panel prints the largest difference between the law and the measured ends.
+  runs. Each panel prints the largest difference between the law and the measured ends: at typical
+  (the runs below) 0.39 % over banks 29 to 39, the codes that reach 1.96 to 2.04 GHz, and 3.59 % at
+  worst (bank 0, DAC 127), where the law's small-signal bank capacitances are furthest from the
+  tank's swing (notes/model-law-error.md).
 
   ![tuning curves](tuning_curves.png)
 
   The PNG now in docs/ is from `signoff sim signoff/onilck.toml tuning --corner typical` and
-  `signoff sim signoff/onilck.toml model --corner typical` on the tree of commit TUNING_COMMIT
+  `signoff sim signoff/onilck.toml model --corner typical` on the tree of commit b0c59f2
   (typical only, schematic: bank_inj's layout not in this configuration); the three corners come
   with the final sign-off run.
 - Lock transient: docs/lock_transient.png (docs/plot_lock.py from the loop deck's raw file): the
@@ -216,7 +222,9 @@ alone with its drivers; bank_dnl is bank_inj's extracted layout alone; the logic
 - Phase noise by source: docs/phase_noise.png (docs/plot_noise.py from a model bench's run folder):
   the reference floor (−150 dBc/Hz × 16²) through the injection's low-pass, the pulse generator,
   the oscillator through the high-pass and the buffer, their sum and the integrated jitter, an
-  estimate.
+  estimate: 405 fs rms at typical (reference 232, buffer 224, oscillator 195, pulse generator 146
+  fs; model, schematic) from `signoff sim signoff/onilck.toml model --corner typical` on the tree
+  of commit b0c59f2.
 
   ![phase noise](phase_noise.png)
 - Layout of bank_inj: docs/bank_inj_layout.png, drawn with the layout (layout/bank_inj.py).

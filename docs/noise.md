@@ -68,11 +68,15 @@ beta = 0.3 as a stand-in (not the model bench's), onilck.model.jitter integrated
 sources from 10 kHz to 62.5 MHz to 323 fs rms (reference 189, oscillator 220, pulse generator 119,
 buffer 78 fs).
 
-docs/phase_noise.png is from the model bench at typical in the sign-off run of commit 1b60ef2
-(`.ci/run`; the noise sources at bank 36, DAC 113, where the calibration lands, and beta 0.423 at
-its lock point): 404 fs rms in all (reference 233, buffer 224, oscillator 193, pulse generator
-147 fs), made by `python3 docs/plot_noise.py RUN_FOLDER --run "..."` from that bench's noise.json
-and model_params.json.
+docs/phase_noise.png is from the model bench at typical, `signoff sim signoff/onilck.toml model
+--corner typical` on the tree of commit b0c59f2 (the noise sources at bank 36, DAC 113, where the
+calibration lands, and beta 0.421 at its lock point): 405 fs rms in all (reference 232, buffer
+224, oscillator 195, pulse generator 146 fs; model, schematic), made by `python3
+docs/plot_noise.py RUN_FOLDER --run "..."` from that bench's noise.json and model_params.json. The
+plot shows the four terms, the reference floor before the injection's low-pass (−150 dBc/Hz ×
+16², −125.9 dBc/Hz), their sum and the integrated jitter, marked as an estimate. The sign-off run
+of commit 1b60ef2 gave 404 fs (reference 233, buffer 224, oscillator 193, pulse generator 147 fs,
+beta 0.423).
 
 ## Checks made on the method (typical, bank 32, DAC 28, six kicks of a first schedule)
 
