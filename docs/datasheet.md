@@ -56,14 +56,14 @@ load was not measured and none is stated.
 | port | dir | level | load / drive (source of the figure) | notes |
 |---|---|---|---|---|
 | ref | in | CMOS, 125 MHz | 12.0 fF charge/vdd into pulse_gen's input inverter (2u/4u); the same reference also clocks onilck_ctrl (its clk pin: a standard cell's input, not stated, the logic's flow not being built) | the benches drive it from a source with 100 ps edges behind about 50 ohm of rppd |
-| bank5..bank0 | in | CMOS, static | each into its bit's first inverter in bank_inj, 6u of gate, about 10 fF (circuits/bank_inj.sp, an estimate from the gate area, not simulated) | 1 adds capacitance (63 = lowest f); bank5 reaches its switch's gate in 0.76 / 0.93 ns through 500 ohm (on / off, typical, `make bench-bank_drive`, schematic) |
+| bank5..bank0 | in | CMOS, static | each into its bit's first inverter in bank_inj, 6u of gate, about 10 fF (circuits/bank_inj.sp's header) | 1 adds capacitance (63 = lowest f); bank5 reaches its switch's gate in 0.76 / 0.93 ns through 500 ohm (on / off, typical, `make bench-bank_drive` on the devices of commit 1b60ef2, schematic) |
 | d6..d0 | in | CMOS, static (the LSB dithered at up to 62.5 MHz) | each into dac_r2r's input inverter (PMOS 1u, NMOS 0.5u, L 0.13u); capacitance not stated | the DAC code; 0 = largest capacitance (lowest f) |
 | z4..z0 | in | CMOS, static | each into the gate of one NMOS switch of refd's trim (0.25u × 2^k, L 0.13u); capacitance not stated | refd's trim code, 16 nominal, a higher code is later |
 | inj_en | in | CMOS | 13.3 fF charge/vdd | taken at the reference's falling edge: a change 0.1 to 0.5 ns after rising edge n acts on edge n + 1, as a whole pulse or none |
 | div_rst | in | CMOS, active high | 12.2 fF charge/vdd | retimed by pulse_gen: the dividers are released at a fixed delay (258.9 / 359.5 / 195.8 ps at typical / slow / fast) after the next rising reference edge |
-| div | out | CMOS, 125 MHz in lock | div8's output inverter (6u/12u, L 0.13u); inside it drives bbpd's d (18.0 fF at 0 V, 15.8 fF at vdd); sized for the logic's input (about 5 fF, an estimate) and 5 fF of wire; edges 42.2 / 36.9 ps (10-90 %, typical, div8's bench with that load, schematic) | the loop deck loads it with a bridge only (no capacitance) |
+| div | out | CMOS, 125 MHz in lock | div8's output inverter (6u/12u, L 0.13u); inside it drives bbpd's d (18.0 fF at 0 V, 15.8 fF at vdd); sized for the logic's input (about 5 fF, an estimate) and 5 fF of wire; edges 42.2 / 36.9 ps (10-90 %, typical, div8's bench with that load on the tree of commit a9031bd, schematic) | the loop deck loads it with a bridge only (no capacitance) |
 | bb | out | CMOS | bbpd's NAND SR latch (1u devices); clk to bb 147.5 ps (d 20 ps early, typical, `make bench-bbpd`, schematic); load not stated: no bench loads it with the logic's input | set at refd (0.85 / 1.14 / 1.57 ns after the reference edge at fast / typical / slow, trim code 16) plus clk to bb (147.5 ps at typical; not measured at the other corners); the logic reads it at the next edge |
-| clk_out | out | CMOS, 2.0 GHz | buf_cml2cmos's last stage (36u NMOS, 68u PMOS) into the 0.5 pF distribution load (outside the IP; cap_cmim in every bench) and div2_tspc's clock input (8.6 / 7.5 fF); rise / fall 46.5 / 41.3 ps (20-80 %, typical, the buffer's own bench with a sine source, schematic) | in phase with v(outp) − v(outn) |
+| clk_out | out | CMOS, 2.0 GHz | buf_cml2cmos's last stage (36u NMOS, 68u PMOS) into the 0.5 pF distribution load (outside the IP; cap_cmim in every bench) and div2_tspc's clock input (8.6 / 7.5 fF); rise / fall 46.5 / 41.3 ps (20-80 %, typical, 0.4 V a side, the buffer's own bench with a sine source on the tree of commit a9031bd, schematic) | in phase with v(outp) − v(outn) |
 | vdd | supply | 1.2 V ±5 % | power: the results table (loop bench, 0.5 pF included) | every bench uses one ideal source |
 | vss | supply | 0 V | | |
 
@@ -133,7 +133,7 @@ From the release of rst_n (STATUS[3:0] shows the state):
 |---|---|---|
 | 1 BIAS | injection off, the dividers held | 32 cycles (256 ns) |
 | 2 INJOFF | the dividers released, the tank free-running | 16 cycles (128 ns) |
-| 3 BANK | bank search, the DAC at 96, injection off: six bits, windows of 32, 32, 64, 64, 128, 128 cycles; an unsure count of bits 5 to 2 is counted again over 256 | 448 cycles and more; 1010 at every corner in the runs of docs/logic.md |
+| 3 BANK | bank search, the DAC at 96, injection off: six bits, windows of 32, 32, 64, 64, 128, 128 cycles; an unsure count of bits 5 to 2 is counted again over 256 | 448 cycles and more: 745 at typical in the run below, 1010 at every corner in the earlier runs of docs/logic.md |
 | 4 PULLIN | injection on, a divider reset every 16 cycles, the pull-in gear | until 4 sign changes of bb within 64 cycles (at most 1023) |
 | 5 ALIGN | one two-cycle div_rst with the tank locked: div's edge lands in the detector's slot | 7 cycles |
 | 6 FAST | drift tracking, fast gear | 64 cycles at least, then until the decisions alternate (at most 1023) |
@@ -171,7 +171,7 @@ three unsure counts and the longest calibration seen would make about 19.4 µs (
 | restart | CTRL[7] | only that the state returns to BIAS (registers case) |
 | IDLE (sequencer off) | CTRL.seq_en = 0 | no: never run |
 | calibration without the detector-zero calibration | CTRL.zcal_en = 0 (FAST goes to SLOW, ztrim stays) | no: never run |
-| other gears | GAIN_* registers | no: the closed loops run the reset gears only |
+| other gears | GAIN_* registers | no: the closed loops (the logic bench's, the model bench's and the transistor loop deck's) run the reset gears only |
 
 ## Results
 
@@ -192,7 +192,8 @@ of commit 6821533 (kind models only; bank_inj not yet drawn there).
 Where each row's figure comes from: a row of the model bench is the model, its parameters measured
 from transistor runs of the blocks at the corner (with the extracted bank once bank_inj's layout is
 in onilck's configuration); the tuning, loop and buffer rows are transistors (the drawn bank
-extracted, the other blocks schematic with estimated wire loads); pd is the schematic of bbpd
+extracted once its layout is in onilck's configuration, the other blocks schematic with estimated
+wire loads); pd is the schematic of bbpd
 alone with its drivers; bank_dnl is bank_inj's extracted layout alone; the logic rows are the RTL
 (Icarus through cocotb), the flow rows the routed netlist (the OpenROAD flow).
 
@@ -250,6 +251,11 @@ alone with its drivers; bank_dnl is bank_inj's extracted layout alone; the logic
   of a9031bd, schematic), where the specification says about 100 ps. The pulse's strength is set by
   the injection tail's width, swept against the tracking bandwidth and relock
   (notes/loop-track-bw-tail-width.md); the width itself was not moved to 100 ps.
+- Bank step: the specification asks for a step near 0.6 %. The step at DAC 127 is 0.58 to 0.66 %
+  of f over banks 29 to 39, the codes that reach 1.96 to 2.04 GHz, 0.636 % at code 32, and 0.47
+  to 0.97 % over all 63 steps (the binary bank's fixed capacitances weigh less at low codes): the
+  tuning run above (`signoff sim signoff/onilck.toml tuning --corner typical`, b0c59f2,
+  transistors, schematic; its tuning_points.csv).
 - The detector is clocked by refd, the reference delayed through pulse_gen's replica of the path
   from the reference to div's locked edge and trimmed by z4..z0, not by ref: in lock its threshold
   then sits at zero injection phase offset, and the detector-zero calibration sets the trim.
@@ -283,10 +289,10 @@ alone with its drivers; bank_dnl is bank_inj's extracted layout alone; the logic
   and the buffer, nor flicker in their timing.
 - The closed loop on transistors runs at most 60 reference cycles (onilck/looprun.py) from preset
   codes and voltages; the cold start, the calibrations, reference loss and relock and the long
-  runs are the model's with the RTL. The logic was never simulated as a gate netlist, and its flow (placement, routing,
-  timing) is not built.
-- Layout: only bank_inj is drawn and extracted; the other blocks are schematics
-  with estimated wire loads; there is no top-level layout, so no coupling between blocks, no
+  runs are the model's with the RTL. The logic was never simulated as a gate netlist, and its flow
+  (placement, routing, timing) is not built.
+- Layout: only bank_inj is drawn and extracted; the other blocks are schematics with estimated wire
+  loads; there is no top-level layout, so no coupling between blocks, no
   substrate and no supply network.
 - The coil is a pi model (ideal L, R and C, Q 10.9 at 2 GHz): no layout, no electromagnetic
   simulation, no coupling to its surroundings.
