@@ -253,7 +253,7 @@ alone with its drivers; bank_dnl is bank_inj's extracted layout alone; the logic
   (notes/loop-track-bw-tail-width.md); the width itself was not moved to 100 ps.
 - Bank step: the specification asks for a step near 0.6 %. The step at DAC 127 is 0.58 to 0.66 %
   of f over banks 29 to 39, the codes that reach 1.96 to 2.04 GHz, 0.636 % at code 32, and 0.47
-  to 0.97 % over all 63 steps (the binary bank's fixed capacitances weigh less at low codes): the
+  to 0.97 % over all 63 steps (the same step of capacitance is a larger share of the smaller total at low codes): the
   tuning run above (`signoff sim signoff/onilck.toml tuning --corner typical`, b0c59f2,
   transistors, schematic; its tuning_points.csv).
 - The detector is clocked by refd, the reference delayed through pulse_gen's replica of the path
