@@ -42,9 +42,10 @@ every leaf block in cell). At one corner it
 - Logic: rtl/onilck_ctrl.sv wrapped by benches/cosim/loop_logic.sv (which writes the presets through
   the register port at reset and starts drift tracking), compiled for Icarus; adc_bridge in
   (threshold vdd/2, 10 ps), dac_bridge out (0 to vdd, 20 ps edges); d_cosim's output delay 200 ps
-  (about the kit's flip-flop's clock-to-output). The wrapper's outputs read zero until the deck's
-  first input event (rst_n high at 1 ps) and show the presets from there until the first reference
-  edge: the bank, DAC and trim codes are on the analog side from about 0.22 ns. Every output bit of the logic (the DAC
+  (about the kit's flip-flop's clock-to-output). d_cosim's outputs are unknown until the deck's
+  first input event (rst_n high at 1 ps); each output bridge holds its bit's preset level until
+  then (out_undef), so the operating point already sees the preset codes, and the wrapper shows the
+  presets from that event until the first reference edge. Every output bit of the logic (the DAC
   bits, the bank bits, the trim bits, inj_en and div_rst) reaches the analog through an rppd of
   about 500 ohm (w = 1u, l = 2u), about a standard cell's output resistance; bank5..bank0 drive
   only bank_inj's own first inverters, which drive the switches' gates
