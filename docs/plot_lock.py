@@ -55,9 +55,10 @@ def plot(delays_ps: np.ndarray, out: Path, title: str) -> float:
     ax.set_title(title, fontsize=9)
     ax.grid(True, linewidth=0.3)
     ax.legend(loc="best", fontsize=8)
+    fig.text(0.995, 0.005, "docs/plot_lock.py", ha="right", fontsize=6, color="0.5")
     fig.tight_layout()
     out.parent.mkdir(parents=True, exist_ok=True)
-    fig.savefig(out, dpi=100, metadata={"Software": None})
+    fig.savefig(out, dpi=100, metadata={"Software": "docs/plot_lock.py (matplotlib)"})
     plt.close(fig)
     if out.stat().st_size > MAX_BYTES:
         raise SystemExit(f"{out} is {out.stat().st_size} bytes, over {MAX_BYTES}")
