@@ -34,6 +34,17 @@ runs of the blocks.
 - Power 10.74 mW at typical, the buffer and its 0.5 pF load included (the loop bench in the
   sign-off run of commit 6821533, transistors, schematic; the results table has the final run's).
 
+## Operating conditions (the specification's, as every bench runs them)
+
+| quantity | value |
+|---|---|
+| supply vdd | 1.2 V ±5 % (1.14 V at the slow corner, 1.26 V at the fast) |
+| temperature | 0 to 100 °C (27 °C typical, 100 °C slow, 0 °C fast) |
+| process | IHP SG13G2, sg13_lv devices, cap_cmim and rppd; corners tt, ss (wcs resistors and capacitors), ff (bcs) |
+| reference | 125 MHz CMOS; the benches' source has 100 ps edges behind about 50 ohm |
+| output load | 0.5 pF on clk_out (the distribution's, outside the IP) |
+| coil | outside the drawn block: a 2.4 nH differential pi model, Q 10.9 at 2 GHz |
+
 ## Block diagram
 
 ![onilck's blocks](block_diagram.png)
