@@ -237,7 +237,7 @@ depends on what else the machine runs. notes/ci-budget.md has the cuts made and 
 | rtl/ | the logic, SystemVerilog, one module a file (top onilck_ctrl) |
 | onilck/ | the Python: ngspice runs, raw files, measurements, the tank sweep, the model, its parameters and noise, the closed-loop harness, the loop deck |
 | signoff/ | the configuration, the locked limits (equal copies) and the pending list |
-| docs/ | block notes, conventions, plots and their generators |
+| docs/ | the datasheet (docs/datasheet.md) and its table's formatter, block notes, conventions, plots and their generators |
 | notes/ | design failures met, each with its cause and fix |
 | tests/ | the project's own tests (cases written here in tests/cases/, planted faults in tests/faults/) |
 | tools/ | the spice start-up writer, the logic cases' generator and the temperature run |
