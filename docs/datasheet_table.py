@@ -9,7 +9,8 @@ For each configuration NAME it reads the locked limits (signoff/NAME.limits.toml
 figure, limits, unit and corners), the configuration (signoff/NAME.toml: which cells have a layout
 key) and, from the run's folder, spec/values.csv (row, where, value, unit, netlist: one line for
 each corner and sample that a bench measured), spec/table.md (signoff's status of each row) and
-report.json (its spec check's item for each row: pass, fail, error, or open under a pending row).
+report.json (its spec check's item for each row: pass, fail, error, or open under a pending row), as
+signoff 1.4 writes them.
 
 It is a formatter: min, typ and max are the least, the typical corner's and the greatest of the
 values signoff wrote (typ of a row with mismatch samples: the median of the typical corner's
@@ -118,9 +119,12 @@ def drawn_cells(path: Path) -> set[str]:
     return {c["name"] for c in data.get("cell", []) if c.get("layout")}
 
 
-def source(bench: str, drawn: set[str], netlists: set[str]) -> str:
-    """Where a row's figure comes from, by its bench (the datasheet's rule)."""
+def source(bench: str, drawn: set[str], netlists: set[str], figure: str = "") -> str:
+    """Where a row's figure comes from, by its bench (the datasheet's rule); the loop bench's
+    agreement figure compares the model with the transistors."""
     bank = "bank_inj" in drawn
+    if figure == "loop.agree_pct":
+        return "model against " + source("loop", drawn, netlists)
     if bench == "model":
         return ("model (parameters from transistor runs of the extracted bank)" if bank
                 else "model (parameters from schematic transistor runs)")
@@ -162,8 +166,9 @@ def verdict(row: dict, items: dict[str, dict], statuses: dict[str, str]) -> str:
     if item is None:
         raise TableError(f"the run gave row {name} no verdict (no spec item {name!r} in report.json)")
     if "pending" in item:
-        reason = " ".join(str(item["pending"]).split()[:12])
-        return f"open (pending: {reason} …)"
+        words = str(item["pending"]).split()
+        reason = " ".join(words[:12]) + (" …" if len(words) > 12 else "")
+        return f"open (pending: {reason})"
     if item.get("status") not in VERDICTS:
         raise TableError(f"row {name}: unknown status {item.get('status')!r}")
     text = VERDICTS[item["status"]]
@@ -193,7 +198,7 @@ def rows_for(name: str, folder: Path, limits: Path, config: Path) -> tuple[str, 
         out.append([f"{name}: {row['name']}", f"`{row['figure']}`", f"{limit_text(row)} {row.get('unit', '')}".strip(),
                     number(min(numbers) if numbers else None), number(typ), number(max(numbers) if numbers else None),
                     (", ".join(where) + samples) if where else "not measured",
-                    verdict(row, items, statuses), source(bench, drawn, {n for _, _, n in got})])
+                    verdict(row, items, statuses), source(bench, drawn, {n for _, _, n in got}, row["figure"])])
     return run_verdict, out
 
 

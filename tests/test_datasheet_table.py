@@ -135,7 +135,7 @@ def test_known_table(tmp_path):
     assert cells(text, "jitter_stretch")[7] == "stretch, gates nothing: met on the schematic (stretch)"
     row = cells(text, "slack_setup")
     assert row[3:7] == ["—", "—", "—", "not measured"]
-    assert row[7].startswith("open (pending: the flow script is not built yet")
+    assert row[7] == "open (pending: the flow script is not built yet)"
     assert row[8] == "routed netlist (OpenROAD flow)"
 
 
@@ -147,6 +147,8 @@ def test_the_drawn_bank_changes_the_source(tmp_path):
     assert cells(text, "track_bw")[8] == "model (parameters from transistor runs of the extracted bank)"
     assert mod.source("bank", set(), {"layout"}) == "extracted layout (bank_inj alone)"
     assert mod.source("bank", set(), {"schematic"}) == "schematic (bank_inj alone)"
+    assert mod.source("loop", set(), set(), "loop.agree_pct") == \
+        "model against transistors, schematic (estimated wire loads)"
     with pytest.raises(mod.TableError):
         mod.source("nobench", set(), set())
 
