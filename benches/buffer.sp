@@ -45,8 +45,8 @@
 .param ic_clk = {cs == 1 ? -0.0160 : (cs == 2 ? 1.2560 : 0.6906)}
 * The window and the step (the bench's settings; a reference run sets them with --at).
 .param tstep = 20p
-.param tstop = {cs == 1 ? 16.1e-9 : 11.9e-9}
-.param nset = {cs == 1 ? 12 : 3}
+.param tstop = {cs == 1 ? 15.0e-9 : 11.9e-9}
+.param nset = {cs == 1 ? 10 : 3}
 .param ncyc = 20
 .option method=trap reltol=3e-3 noopiter gminsteps=0
 Vdd vdd 0 {vdd}
