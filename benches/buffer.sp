@@ -3,19 +3,40 @@
 * Topology: the tank as the loop has it (circuits/osc.sp: coil, osc_core, bank_inj, varactor), its
 * tail biased from bias_beta's vbn, the varactor from dac_r2r (its bits from DC sources through the
 * DAC's own input inverters), the injection off (bank_inj's inj held low by a kit inverter, as in
-* onilck.tank's decks). The tank's loads as in the loop: buf_cml2cmos on outp/outn, its out (clk_out)
-* into 0.5 pF of cap_cmim and div2_tspc's clock input (the divider running, rstb at vdd).
+* onilck.tank's decks; the specification allows it off or on). The tank's loads as in the loop:
+* buf_cml2cmos on outp/outn, its out (clk_out) into 0.5 pF of cap_cmim and div2_tspc's clock input
+* (the divider running, rstb at vdd). signoff supplies the models, the mismatch seed and the cells.
 *
 * Codes: the corner is told by {vdd} (1.2 typical, 1.14 slow, 1.26 fast), and each corner runs at
 * the bank and DAC codes where the model's calibration lands on the schematic bank (model bench,
 * sign-off run of 6821533: bank 36 DAC 113.7, bank 31 DAC 105.6, bank 40 DAC 100.6), the DAC code
-* rounded to the nearest integer. When the drawn bank replaces the schematic one, the table below
-* takes the new landings (and their f_ghz is checked again).
+* rounded to the nearest integer. When the drawn bank replaces the schematic one, the table takes
+* the new landings, and the frequency is checked again by the reference run below.
 *
-*   corner   vdd    bank  dac
-*   typical  1.20   36    114
-*   slow     1.14   31    106
-*   fast     1.26   40    101
+*   corner   vdd    bank  dac   f (GHz), 1 ps reference, seeds 1 / 2
+*   typical  1.20   36    114   1.99892 / 2.0016
+*   slow     1.14   31    106   1.99865 / 2.00105
+*   fast     1.26   40    101   1.99645 / 1.99945
+*   (`signoff sim signoff/onilck.toml buffer --corner C --samples 2 -j 2 --at tstep=1p --at
+*   tstop=31n --at nset=20 --at ncyc=40` on baf0263, schematic; notes/buffer-bench-step.md)
+*
+* Figures: duty_pct, the high time over the period of clk_out at vdd/2, summed over 20 whole cycles
+* from rising edge nset (3, at slow 10: notes/buffer-bench-start.md), and f_ghz, 20 over the same
+* window. f_ghz at the bench's 20 ps steps reads 0.4 to 0.6 % below the 1 ps figures above (trap's
+* phase error): it shows a wrong code table, not the tank's frequency. A missing or out-of-order
+* edge, or a cycle more than 10 % off the window's mean period, prints neither figure and ends
+* the run with exit code 1 (the run is void).
+* Step: 20 ps, reltol 3e-3. Against the 1 ps reference (notes/buffer-bench-step.md): -0.046 to
+* +0.016 points at seeds 1 and 2 at every corner; at the worst samples -0.115 (typical 23, whose
+* cycles still climb from the presets through the window), -0.075 (slow 23), +0.008 (fast 12).
+*
+* Measured (schematic, estimated wire loads; `signoff sim signoff/onilck.toml buffer --corner C -j 2`
+* at typical, slow and fast on 7c6ad0a, 30 fixed-seed mismatch samples each):
+*   typical  49.090 to 50.540 %, mean 49.972, sd 0.319; worst sample 23 (49.090)
+*   slow     48.754 to 50.255 %, mean 49.623, sd 0.330; worst sample 23 (48.754)
+*   fast     49.415 to 50.614 %, mean 50.034, sd 0.254; worst sample 12 (50.614)
+* Cost: 539 core-seconds for the 90 runs under /usr/bin/time (typical 178.7, slow 192.8, fast
+* 167.5), about 6.0 s a run, most of it the devices' load at 20 ps over the 20 cycles.
 .include "circuits/osc.sp"
 .param cs = {vdd < 1.17 ? 1 : (vdd > 1.23 ? 2 : 0)}
 .param bank = {cs == 1 ? 31 : (cs == 2 ? 40 : 36)}
@@ -24,8 +45,9 @@
 * coil holds the current of the steady amplitude and the tank starts near a falling zero crossing,
 * as onilck.tank's decks start), and the buffer's nodes, osc_core's tail and vtune held at the
 * values they pass through at that same point of the steady cycle, so that the AC-coupled stages'
-* capacitors start with their steady charge (from the operating point alone, every stage sits at
-* its trip point and the duty reads 53.5 % in the second cycle and takes some 4 ns to settle). The
+* capacitors start with their steady charge (from the operating point alone every stage sits at its
+* trip point, and the duty read 52.8 % in the second cycle and came within 0.05 points of its
+* settled figure only after some 8 ns). The
 * values: the mean over the last 10 ns of two 30 ns runs (seeds 1 and 2, 2 ps steps, a plain start)
 * of each node at the instants the tank's difference falls through 2*kick (notes/buffer-bench-start.md).
 *   node              typical  slow     fast
@@ -43,7 +65,8 @@
 .param ic_a5 = {cs == 1 ? 0.9112 : (cs == 2 ? 1.0778 : 1.0466)}
 .param ic_d = {cs == 1 ? 0.6647 : (cs == 2 ? 0.0066 : 0.0678)}
 .param ic_clk = {cs == 1 ? -0.0160 : (cs == 2 ? 1.2560 : 0.6906)}
-* The window and the step (the bench's settings; a reference run sets them with --at).
+* The window and the step (a reference run sets them with --at): 20 cycles from rising edge nset,
+* the run long enough for edge nset + 20 with about 0.3 ns to spare.
 .param tstep = 20p
 .param tstop = {cs == 1 ? 15.0e-9 : 11.9e-9}
 .param nset = {cs == 1 ? 10 : 3}

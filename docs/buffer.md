@@ -66,8 +66,46 @@ fast 0.18 points. Before stages 3 to 5 were changed (stages 3 and 4 at 2u/4u and
 coupled): slow 0.2 V 49.28 to 53.13 % (sd 0.88), and the spread of the delay 15.05 / 16.07 / 12.82
 ps at typical / slow / fast.
 
+## The buffer bench (benches/buffer.sp, row duty)
+The specification's bench: the oscillator as the loop has it drives this cell into its load, 30
+fixed-seed mismatch samples at each corner, duty_pct judged at 47 to 53 %.
+- Topology: the tank of circuits/osc.sp (coil, osc_core biased from bias_beta, bank_inj, varactor
+  driven by dac_r2r through its own input inverters), free running with the injection off
+  (bank_inj's inj held low); this cell on outp/outn, its out (clk_out) into 0.5 pF of cap_cmim and
+  div2_tspc's clock input, the divider running, as in the loop.
+- Codes, by corner (from {vdd}): bank 36 DAC 114 (typical), 31 / 106 (slow), 40 / 101 (fast), where
+  the model's calibration lands on the schematic bank (the sign-off run of 6821533: DAC 113.7,
+  105.6, 100.6, rounded). The deck's table takes the drawn bank's landings when it comes.
+  Frequency at these codes (1 ps reference, seeds 1 / 2): typical 1.99892 / 2.0016, slow 1.99865 /
+  2.00105, fast 1.99645 / 1.99945 GHz (`signoff sim signoff/onilck.toml buffer --corner C
+  --samples 2 -j 2 --at tstep=1p --at tstop=31n --at nset=20 --at ncyc=40` on baf0263).
+- Start and window: the tank kicked at the operating point, the cell's internal nodes, clk_out,
+  the tail and vtune preset at their values at that point of the steady cycle
+  (notes/buffer-bench-start.md); duty_pct over 20 whole cycles of clk_out from rising edge 3
+  (typical, fast) or 10 (slow), at 20 ps steps, reltol 3e-3: -0.046 to +0.016 points off the 1 ps
+  reference at seeds 1 and 2 at every corner, -0.115 at worst (below; notes/buffer-bench-step.md).
+  A missing edge voids the run.
+- Figures (schematic, estimated wire loads; `signoff sim signoff/onilck.toml buffer --corner C -j
+  2` at each corner on 7c6ad0a):
+
+| corner | duty_pct min | max | mean | sd | worst sample | f_ghz at 20 ps steps |
+|---|---|---|---|---|---|---|
+| typical | 49.090 | 50.540 | 49.972 | 0.319 | 23: 49.090 | 1.9866 to 1.9966 |
+| slow | 48.754 | 50.255 | 49.623 | 0.330 | 23: 48.754 | 1.9859 to 1.9943 |
+| fast | 49.415 | 50.614 | 50.034 | 0.254 | 12: 50.614 | 1.9840 to 1.9952 |
+
+  Every sample at every corner lies within 47 to 53 %; the least margin is slow sample 23, 1.75
+  points above 47. The worst samples at 1 ps steps (ngspice -b on the decks signoff wrote for them,
+  31 ns, 40 cycles from edge 20, outside signoff): typical 23 49.2054 % (the bench 0.115 lower:
+  its cycles still climb from 49.07 to 49.17 % through the window), slow 23 48.8295 (0.075 lower),
+  fast 12 50.6057 (0.008 higher). The spread is wider than the cell's own
+  bench with a sine source (sd 0.18 to 0.26 there): here the tank's own mismatch (its pair, bank
+  and coupling into both pins) adds to the cell's.
+- Cost: 539 core-seconds for the 90 runs (typical 178.7, slow 192.8, fast 167.5 under
+  /usr/bin/time), about 6.0 s a run (notes/buffer-bench-step.md).
+
 ## Open
 - The delay's spread over 0.2 to 0.6 V, 12.7 to 15.5 ps, is over the ~5 ps aimed for.
-- Not run: the specification's buffer bench (the oscillator into this cell, whose common mode is
-  kicked by the one-sided injection current as well), the loop with this cell, sf/fs corners,
-  1.96 and 2.04 GHz, supply noise, layout.
+- Not run: the buffer bench with the injection on (its common mode kicked by the one-sided
+  injection current as well), the loop with this cell, sf/fs corners, 1.96 and 2.04 GHz, supply
+  noise, layout.
