@@ -11,9 +11,10 @@
     its mean in the oscillating state (0.9676 against 0.8898 V), so stage 3's coupling capacitor
     XC3 starts with a charge some 70 mV off, which XR3 (21 kohm) lets go of over a few ns;
   - every AC-coupled stage starts at its own trip point, mid-rail, where its output swings square
-    rail to rail once the tank runs: the means of a3, a4 and a5 move by 10 to 13 mV, and over the
-    first half nanosecond the stages' outputs average far from their steady means (stage 4's
-    output c 0.43 V against 0.59 V), which recharges XC4 and XC5 as well.
+    rail to rail once the tank runs: the means of a3, a4 and a5 settle 10 to 12 mV below their
+    operating points, and over the first half nanosecond the stages' outputs average far from
+    their steady means (stage 4's output c 0.43 V against 0.59 V, in the run with op2 preset
+    below, 5 ps steps), which recharges XC4 and XC5 as well.
 - Tried: op2 alone held at its steady mean (0.8974 V at typical): cycle 2 still at 53.5 %, within
   0.02 points of the settled duty only after cycle 10; op2 held 10 to 30 mV higher or lower moved
   the slower part of the settling only (typical, seed 1, 20 ps steps, outside signoff).
@@ -22,8 +23,9 @@
   start's point of the steady cycle: the instants where the tank's difference falls through
   2*kick, averaged over the last 10 ns of 30 ns runs of seeds 1 and 2 at each corner (2 ps steps,
   the plain start above). The capacitors then start with their steady charges and the stages on
-  their steady waveforms: at typical, 20 ps steps, cycles 2 and 3 read 50.13 and 49.87 % (seed 1)
-  and 49.40 and 49.56 % (seed 2), and the following cycles within 0.1 point of the settled duty.
+  their steady waveforms: in the bench as it stands (`signoff sim signoff/onilck.toml buffer
+  --corner typical --samples 2 -j 2` on baf0263, 20 ps steps) single cycles 3 to 22 read 49.60
+  to 49.89 % (seed 1; 49.78 % at 1 ps) and 49.60 to 49.72 % (seed 2; 49.66 %).
 - What is left: the presets are the mean of two samples, and a sample's own charges differ from
   them by some mV (its stages' trip points move under mismatch). At slow the stages are weakest and
   pull such an offset back most slowly: seeds 1 to 4 (20 ps steps, `signoff sim
