@@ -24,7 +24,7 @@
   2*kick, averaged over the last 10 ns of 30 ns runs of seeds 1 and 2 at each corner (2 ps steps,
   the plain start above). The capacitors then start with their steady charges and the stages on
   their steady waveforms: in the bench as it stands (`signoff sim signoff/onilck.toml buffer
-  --corner typical --samples 2 -j 2` on baf0263, 20 ps steps) single cycles 3 to 22 read 49.60
+  --corner typical --samples 2 -j 2`, the typical settings as at baf0263 and since, 20 ps steps) single cycles 3 to 22 read 49.60
   to 49.89 % (seed 1; 49.78 % at 1 ps) and 49.60 to 49.72 % (seed 2; 49.66 %).
 - What is left: the presets are the mean of two samples, and a sample's own charges differ from
   them by some mV (its stages' trip points move under mismatch). At slow the stages are weakest and

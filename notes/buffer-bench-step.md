@@ -65,8 +65,8 @@ and the settling, not the step, is most of its 0.115 points. Every corner's leas
 limits is 1.75 points or more, so no verdict turns on it; a window from a later edge at typical
 would cost about 0.5 ns of transient an edge.
 
-At slow with the window from edge 3 (on baf0263) the same seeds read 49.241 and 49.479
-(-0.138 / +0.151).
+With the slow corner's window from edge 3, as every corner's was just before baf0263 (the same
+command, --samples 2), the same seeds read 49.241 and 49.479 (-0.138 / +0.151).
 
 The bench's f_ghz reads 0.4 to 0.6 % below the reference (typical seed 1: 1.98781 at 20 ps,
 1.9954 at 10 ps, 1.99795 at 2 ps, 1.99892 at 1 ps): trap's phase error at 25 steps a cycle. It is
