@@ -288,3 +288,13 @@
   28 core-minutes in its first runs, most of it detailed routing), the buffer bench, and the drawn
   bank_inj's sign-off and extraction; the cuts left above (the tuning bench in one ngspice process
   a chain) and the flow's routing time are where room can come from.
+
+## The buffer bench (since 7c6ad0a)
+
+- benches/buffer.sp, 30 samples at each of the three corners: 539 core-seconds, 9.0 core-minutes
+  (`/usr/bin/time` on `signoff sim signoff/onilck.toml buffer --corner C -j 2`, one corner after
+  another on 7c6ad0a, on a shared machine: typical 178.7, slow 192.8, fast 167.5), about 6.0 s a
+  run. Not yet in a sign-off run; with the run of 6821533's 186.9 it comes to about 196.
+- Where a run goes (notes/buffer-bench-step.md): 1.3 s reading the kit's libraries, 0.2 s for the
+  operating point, about 3.5 s of device load over the 20 cycles at 20 ps steps (2700 iterations),
+  some 0.6 s in signoff around it. The slow corner's later window is about 45 of the 539 seconds.
