@@ -47,10 +47,10 @@
 * values they pass through at that same point of the steady cycle, so that the AC-coupled stages'
 * capacitors start with their steady charge (from the operating point alone every stage sits at its
 * trip point, and the duty read 52.8 % in the second cycle and came within 0.05 points of its
-* settled figure only after some 8 ns). The
-* values: the mean over the last 10 ns of two 30 ns runs (seeds 1 and 2, 2 ps steps, a plain start)
-* of each node at the instants the tank's difference falls through 2*kick (notes/buffer-bench-start.md).
-*   node              typical  slow     fast
+* settled figure only after some 8 ns). The values (V): the mean over the last 10 ns of two 30 ns
+* runs (seeds 1 and 2, 2 ps steps, a plain start) of each node at the instants the tank's
+* difference falls through 2*kick (notes/buffer-bench-start.md); each line gives slow, then fast,
+* then typical.
 .param kick = {cs == 1 ? 0.037 : (cs == 2 ? 0.043 : 0.038)}
 .param ic_tail = {cs == 1 ? 0.6001 : (cs == 2 ? 0.7424 : 0.6695)}
 .param ic_vtune = {cs == 1 ? 0.9397 : (cs == 2 ? 0.9813 : 1.0655)}
