@@ -9,9 +9,29 @@ SPICE := SPICE_USERINIT_DIR=build/spiceinit PDK=ihp-sg13g2 ngspice -b
 BLOCKS := $(patsubst benches/blocks/%.sp,%,$(wildcard benches/blocks/*.sp))
 CORNER ?= typical
 
-.PHONY: all venv spiceinit cosim test loop model logic tuning temperature signoff check pending clean $(addprefix bench-,$(BLOCKS))
+.PHONY: all venv spiceinit cosim layout extracted layout-png test loop model logic tuning temperature signoff check pending clean $(addprefix bench-,$(BLOCKS))
 
-all: venv spiceinit cosim
+all: venv spiceinit cosim layout extracted
+
+# The drawn bank_inj (the kit's KLayout Python, $$PYTHON_EXE, which has the klayout module).
+layout: build/layout/bank_inj.gds
+build/layout/bank_inj.gds: layout/bank_inj.py
+	@test -n "$$PYTHON_EXE" || { echo "make layout: PYTHON_EXE is not set (the kit's KLayout Python)"; exit 1; }
+	@test -n "$$PDK_ROOT" || { echo "make layout: PDK_ROOT is not set"; exit 1; }
+	mkdir -p build/layout
+	$$PYTHON_EXE layout/bank_inj.py $@
+
+# Its extraction by signoff (Magic, capacitance only), then one device with m = N for each set of
+# identical fingers: the netlist the loop's benches simulate.
+extracted: build/layout/bank_inj_merged.spice
+build/layout/bank_inj_merged.spice: build/layout/bank_inj.gds circuits/bank_inj.sp layout/merge_fingers.py
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff extract signoff/bank_inj.toml bank_inj
+	python3 layout/merge_fingers.py build/extracted/bank_inj.spice circuits/bank_inj.sp $@
+
+# The layout's picture (docs/bank_inj_layout.png) from the built GDS.
+layout-png: build/layout/bank_inj.gds
+	@test -n "$$PYTHON_EXE" || { echo "make layout-png: PYTHON_EXE is not set"; exit 1; }
+	$$PYTHON_EXE layout/plot_layout.py build/layout/bank_inj.gds docs/bank_inj_layout.png
 
 venv: $(VENV)/.done
 $(VENV)/.done: requirements.txt

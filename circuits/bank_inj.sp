@@ -111,10 +111,6 @@ XRa0 a0 nb0 vss rppd w=0.5u l=20u
 XRb0 b0 nb0 vss rppd w=0.5u l=20u
 XDp0 g0 nb0 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8
 XDn0 g0 nb0 vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-XWa0 a0 vss cap_cmim w=1.103u l=1.103u
-XWb0 b0 vss cap_cmim w=1.103u l=1.103u
-XWg0 g0 vss cap_cmim w=1.103u l=1.103u
-XWnb0 nb0 vss cap_cmim w=1.103u l=1.103u
 * bit 1: plates 7u x 14u (147.0 fF typical), switch W=32u, gate driver 32u / 8u
 XCa1 outp a1 cap_cmim w=7u l=14u
 XCb1 outn b1 cap_cmim w=7u l=14u
@@ -125,10 +121,6 @@ XRa1 a1 nb1 vss rppd w=0.5u l=20u
 XRb1 b1 nb1 vss rppd w=0.5u l=20u
 XDp1 g1 nb1 vdd vdd sg13_lv_pmos w=32u l=0.13u ng=16
 XDn1 g1 nb1 vss vss sg13_lv_nmos w=8u l=0.13u ng=4
-XWa1 a1 vss cap_cmim w=1.362u l=1.362u
-XWb1 b1 vss cap_cmim w=1.362u l=1.362u
-XWg1 g1 vss cap_cmim w=1.362u l=1.362u
-XWnb1 nb1 vss cap_cmim w=1.103u l=1.103u
 * bit 2: plates 14u x 14u (294.0 fF typical), switch W=64u, gate driver 64u / 16u
 XCa2 outp a2 cap_cmim w=14u l=14u
 XCb2 outn b2 cap_cmim w=14u l=14u
@@ -139,10 +131,6 @@ XRa2 a2 nb2 vss rppd w=0.5u l=20u
 XRb2 b2 nb2 vss rppd w=0.5u l=20u
 XDp2 g2 nb2 vdd vdd sg13_lv_pmos w=64u l=0.13u ng=32
 XDn2 g2 nb2 vss vss sg13_lv_nmos w=16u l=0.13u ng=8
-XWa2 a2 vss cap_cmim w=1.581u l=1.581u
-XWb2 b2 vss cap_cmim w=1.581u l=1.581u
-XWg2 g2 vss cap_cmim w=1.581u l=1.581u
-XWnb2 nb2 vss cap_cmim w=1.103u l=1.103u
 * bit 3: plates 14u x 28u (588.0 fF typical), switch W=128u, gate driver 128u / 32u
 XCa3 outp a3 cap_cmim w=14u l=28u
 XCb3 outn b3 cap_cmim w=14u l=28u
@@ -153,10 +141,6 @@ XRa3 a3 nb3 vss rppd w=0.5u l=20u
 XRb3 b3 nb3 vss rppd w=0.5u l=20u
 XDp3 g3 nb3 vdd vdd sg13_lv_pmos w=128u l=0.13u ng=64
 XDn3 g3 nb3 vss vss sg13_lv_nmos w=32u l=0.13u ng=16
-XWa3 a3 vss cap_cmim w=1.773u l=1.773u
-XWb3 b3 vss cap_cmim w=1.773u l=1.773u
-XWg3 g3 vss cap_cmim w=1.773u l=1.773u
-XWnb3 nb3 vss cap_cmim w=1.103u l=1.103u
 * bit 4: plates 28u x 28u (1176.0 fF typical), switch W=256u, gate driver 256u / 64u
 XCa4 outp a4 cap_cmim w=28u l=28u
 XCb4 outn b4 cap_cmim w=28u l=28u
@@ -167,10 +151,6 @@ XRa4 a4 nb4 vss rppd w=0.5u l=20u
 XRb4 b4 nb4 vss rppd w=0.5u l=20u
 XDp4 g4 nb4 vdd vdd sg13_lv_pmos w=256u l=0.13u ng=128
 XDn4 g4 nb4 vss vss sg13_lv_nmos w=64u l=0.13u ng=32
-XWa4 a4 vss cap_cmim w=1.947u l=1.947u
-XWb4 b4 vss cap_cmim w=1.947u l=1.947u
-XWg4 g4 vss cap_cmim w=1.947u l=1.947u
-XWnb4 nb4 vss cap_cmim w=1.103u l=1.103u
 * bit 5: plates 28u x 56u (2352.0 fF typical), switch W=512u, gate driver 512u / 128u
 XCa5 outp a5 cap_cmim w=28u l=56u
 XCb5 outn b5 cap_cmim w=28u l=56u
@@ -181,19 +161,11 @@ XRa5 a5 nb5 vss rppd w=0.5u l=20u
 XRb5 b5 nb5 vss rppd w=0.5u l=20u
 XDp5 g5 nb5 vdd vdd sg13_lv_pmos w=512u l=0.13u ng=256
 XDn5 g5 nb5 vss vss sg13_lv_nmos w=128u l=0.13u ng=64
-XWa5 a5 vss cap_cmim w=2.108u l=2.108u
-XWb5 b5 vss cap_cmim w=2.108u l=2.108u
-XWg5 g5 vss cap_cmim w=2.108u l=2.108u
-XWnb5 nb5 vss cap_cmim w=1.103u l=1.103u
 * fixed differential capacitor (sets the middle code at 2.0 GHz with a 0.6 % step)
-XCf outp outn cap_cmim w=21u l=21u
+XCf outp outn cap_cmim w=19.95u l=19.95u
 * injection: pulsed tail XJt (gate inj) under the pair XJp (gate vdd, steers the current out of outp)
 * and XJn (gate vss, held off: the balancing dummy on outn)
 XJp outp vdd js vss sg13_lv_nmos w=200u l=0.13u ng=100
 XJn outn vss js vss sg13_lv_nmos w=200u l=0.13u ng=100
-XJt js inj vss vss sg13_lv_nmos w=92u l=0.13u ng=46
-XWj js vss cap_cmim w=1.362u l=1.362u
-XWi inj vss cap_cmim w=1.362u l=1.362u
-XWp outp vss cap_cmim w=2.529u l=2.529u
-XWn outn vss cap_cmim w=2.529u l=2.529u
+XJt js inj vss vss sg13_lv_nmos w=112u l=0.13u ng=56
 .ends bank_inj

@@ -1,0 +1,350 @@
+"""bank_inj, drawn: the 6-bit switched MIM bank and the injection pair of circuits/bank_inj.sp.
+
+Run by the kit's KLayout Python ($PYTHON_EXE): writes build/layout/bank_inj.gds (top cell bank_inj).
+Devices are the kit's PCells (library SG13_dev: cmim, nmos, pmos, rppd, ntap1, ptap1); the wires,
+straps and vias are drawn here. Units are um; the cell's origin is the middle of the device band.
+
+Floorplan (x to the right, y up):
+- Three rows. The top row holds the outp-side plates (XCak: top plate TopMetal1 = outp, bottom
+  plate Metal5 = ak), the bottom row their mirror images (XCbk: top plate outn, bottom plate bk),
+  and the device band between them holds each bit's switch and drivers. outp and outn are two
+  TopMetal1 spines along the cell's top and bottom edges; each plate reaches its spine through
+  3 um TopMetal1 strips (no TopMetal1 wider than 30 um, so no slits). The two rows are mirror
+  images about y = 0: the same plate, strip and lead lengths on the outp and the outn side.
+- Every plate's bottom edge lies 16.5 um from the band's middle, so each bottom-plate lead (Metal5,
+  13.5 to 16 um) has the same length at every bit and on both sides; the plates differ only in how
+  far their top-plate strips run to the spine, and those strips are on outp or outn, which the
+  fixed capacitor sums up anyway. Plates of bit k: 2^k x 49 um2, long side along x (7x7, 14x7,
+  14x14, 28x14, 28x28, 56x28).
+- Bit slices from the left, MSB first, so the widest plates sit next to the injection pair. In each
+  slice, from the left: the switch XSk (drain strap to ak on its left, source strap to bk on its
+  right, so its drain leads up and its source leads down by the same length), its substrate tap,
+  the NMOS gate driver XDnk, the PMOS gate driver XDpk in its NWell with an NWell tap on its right
+  (within 20 um of every PMOS finger, LU.a), the first inverter XIpk/XInk (XIpk in the NWell's
+  upper part, XInk below it), and the two rppd XRak/XRbk, whose plate ends reach ak and bk by
+  Metal4 wires 1.5 um outside the band and whose other ends meet nbk.
+- Every MOS is drawn with 2 um fingers (the schematic's w/ng) in rows of 3 um pitch; a row's
+  sources and drains are strapped by Metal2 bars over the active area and its gates by a poly bar
+  with a contact on every finger under a Metal1/Metal2 bar; Metal3 straps beside each array collect
+  the rows. Rows of 8 fingers for bits 0 to 3 (1, 2, 4 and 8 rows), 16 and 32 for bits 4 and 5
+  (8 rows): every array at most 24 um tall, centred on the band.
+- Metal4 runs along the band: vdd at +11.5 um, vss at -11.5 um, and in each slice gk at +3 um
+  and nbk at -3 um.
+- Injection block at the left end, next to both spines: XJp (4 rows of 25 fingers) just under the
+  outp spine's end, XJn (4 rows of 25) just over the outn spine's end, the tail XJt (2 rows of 28,
+  112u) between them on the shared js strap; the drains reach the spines by a Metal3 to
+  TopMetal1 via stack at each array's outer end. A substrate tap runs beside the block.
+- The fixed capacitor XCf (19.95 um square) at the right end in the band's height: its top plate
+  rises to the outp spine in TopMetal1 and its bottom plate falls to the outn spine in Metal5.
+- Ports are labelled on metal in the top cell: outp, outn on TopMetal1; bank5..bank0 on the first
+  inverters' gate straps (Metal3); inj on the tail's gate strap (Metal3); vdd, vss on the Metal4
+  rails.
+"""
+import os
+import sys
+
+PDK = os.environ.get("PDK_ROOT")
+if not PDK:
+    sys.exit("bank_inj.py: PDK_ROOT is not set")
+KPY = os.path.join(PDK, "ihp-sg13g2", "libs.tech", "klayout", "python")
+sys.path.insert(0, KPY)
+sys.path.insert(0, os.path.join(KPY, "pycell4klayout-api", "source", "python"))
+
+import klayout.db as db  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev PCell library)
+
+OUT = sys.argv[1] if len(sys.argv) > 1 else "build/layout/bank_inj.gds"
+
+LY = db.Layout()
+LY.dbu = 0.001
+TOP = LY.create_cell("bank_inj")
+
+LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "pSD": (14, 0),
+          "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "NWell": (31, 0),
+          "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+          "TopVia1": (125, 0), "TopMetal1": (126, 0)}
+LABEL = {"Metal3": (30, 25), "Metal4": (50, 25), "TopMetal1": (126, 25)}
+L = {k: LY.layer(*v) for k, v in LAYERS.items()}
+
+PITCH = 0.51   # finger pitch of the kit's MOS PCell (0.16 contact column, 0.13 gate, 2 x 0.11)
+ROW = 3.0      # row pitch: 2 um active, 0.18 poly end cap, 0.34 gate bar, 0.3 to the next row
+STRAP = 0.5    # Metal3 strap width
+NM = 1000.0
+
+
+def box(layer, x1, y1, x2, y2):
+    TOP.shapes(L[layer]).insert(db.Box(grid(min(x1, x2)), grid(min(y1, y2)), grid(max(x1, x2)), grid(max(y1, y2))))
+
+
+def grid(v):
+    """um to database units on the kit's 5 nm drawing grid."""
+    return 5 * round(v * NM / 5)
+
+
+def hwire(layer, x1, x2, y, w=0.5):
+    box(layer, x1, y - w / 2, x2, y + w / 2)
+
+
+def vwire(layer, x, y1, y2, w=STRAP):
+    box(layer, x - w / 2, y1, x + w / 2, y2)
+
+
+STACK = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+VIAS = {("Metal1", "Metal2"): "Via1", ("Metal2", "Metal3"): "Via2", ("Metal3", "Metal4"): "Via3",
+        ("Metal4", "Metal5"): "Via4"}
+
+
+def via(lo, hi, x, y, nx=1, ny=1):
+    """Vias (0.19 um, 0.22 apart) from metal lo up to metal hi at (x, y); pads 0.105 um over (M2.d area)."""
+    i, j = STACK.index(lo), STACK.index(hi)
+    sx, sy = (nx - 1) * 0.41 / 2, (ny - 1) * 0.41 / 2
+    for k in range(i, j + 1):
+        box(STACK[k], x - sx - 0.2, y - sy - 0.2, x + sx + 0.2, y + sy + 0.2)
+    for k in range(i, j):
+        v = VIAS[(STACK[k], STACK[k + 1])]
+        for a in range(nx):
+            for b in range(ny):
+                cx, cy = x - sx + a * 0.41, y - sy + b * 0.41
+                box(v, cx - 0.095, cy - 0.095, cx + 0.095, cy + 0.095)
+
+
+def top_via(x, y, n=2):
+    """Metal5 to TopMetal1: n x n TopVia1 (0.42 um, 0.42 apart), Metal5 pad 0.1 and TopMetal1 0.42 over."""
+    s = (n - 1) * 0.84 / 2
+    box("Metal5", x - s - 0.31, y - s - 0.31, x + s + 0.31, y + s + 0.31)
+    box("TopMetal1", x - s - 0.82, y - s - 0.82, x + s + 0.82, y + s + 0.82)
+    for a in range(n):
+        for b in range(n):
+            cx, cy = x - s + a * 0.84, y - s + b * 0.84
+            box("TopVia1", cx - 0.21, cy - 0.21, cx + 0.21, cy + 0.21)
+
+
+def pcell(name, x, y, **params):
+    cell = LY.create_cell(name, "SG13_dev", {k: v for k, v in params.items()})
+    if cell is None:
+        sys.exit(f"bank_inj.py: the kit has no PCell {name}")
+    TOP.insert(db.CellInstArray(cell.cell_index(), db.Trans(round(x * NM), round(y * NM))))
+    return cell
+
+
+def mos_array(kind, nf, x0, row_y, straps):
+    """rows x nf fingers of 2 um (one PCell a row) with the bottom-left of the first row's active area
+    at (x0, row_y[0]); straps = {'S': x, 'D': x, 'G': x}: the Metal3 strap's centre for each terminal,
+    which the row's Metal2 bar reaches with a via. Returns the array's right edge."""
+    width = PITCH * nf + 0.3
+    for y0 in row_y:
+        pcell(kind, x0, y0, w=f"{2 * nf}u", l="0.13u", ng=nf)
+        for i in range(nf + 1):                      # sources on even columns, drains on odd ones
+            cx = x0 + 0.15 + PITCH * i
+            cy = y0 + (0.5 if i % 2 == 0 else 1.5)
+            box("Metal1", cx - 0.145, cy - 0.145, cx + 0.145, cy + 0.145)
+            box("Via1", cx - 0.095, cy - 0.095, cx + 0.095, cy + 0.095)
+        gx = [x0 + 0.405 + PITCH * j for j in range(nf)]
+        box("GatPoly", gx[0] - 0.15, y0 + 2.18, gx[-1] + 0.15, y0 + 2.52)
+        box("Metal1", gx[0] - 0.2, y0 + 2.22, gx[-1] + 0.2, y0 + 2.48)
+        for j, g in enumerate(gx):
+            box("Cont", g - 0.08, y0 + 2.27, g + 0.08, y0 + 2.43)
+            if j % 2 == 0 or j == nf - 1:
+                box("Via1", g - 0.095, y0 + 2.255, g + 0.095, y0 + 2.445)
+        for term, (ylo, yhi) in (("S", (0.15, 0.85)), ("D", (1.15, 1.85)), ("G", (2.20, 2.50))):
+            sx = straps[term]
+            box("Metal2", min(x0, sx - 0.25), y0 + ylo, max(x0 + width, sx + 0.25), y0 + yhi)
+            box("Via2", sx - 0.095, y0 + (ylo + yhi) / 2 - 0.095, sx + 0.095, y0 + (ylo + yhi) / 2 + 0.095)
+    return x0 + width
+
+
+def rows_centred(rows):
+    return [-1.5 * rows + 0.33 + ROW * r for r in range(rows)]
+
+
+def tap(kind, x, y1, y2, rail_y):
+    """A substrate (ptap1) or NWell (ntap1, 1 um wide for NBL.a) tap strip from y1 to y2, tied to the
+    Metal4 rail at rail_y by a via stack."""
+    w = 0.78 if kind == "ptap1" else 1.0
+    pcell(kind, x, y1, w=f"{w}u", l=f"{y2 - y1:.3f}u")
+    via("Metal1", "Metal4", x + w / 2, rail_y)
+    return x + w
+
+
+def label(layer, text, x, y):
+    TOP.shapes(LY.layer(*LABEL[layer])).insert(db.Text(text, db.Trans(round(x * NM), round(y * NM))))
+
+
+Y_VDD, Y_VSS, Y_G, Y_NB, Y_AK, Y_BK = 11.5, -11.5, 3.0, -3.0, 14.0, -14.0
+Y_BAND = 12.0          # every driver strap runs from -Y_BAND to +Y_BAND
+Y_PLATE = 16.5         # MIM edge nearest the band, both rows
+Y_SPINE = 46.0         # inner edge of the TopMetal1 spines
+SPINE_W = 3.0
+
+
+def plate_strips(x1, x2, y_from, y_to):
+    """TopMetal1 strips (3 um wide, 8 um pitch) from a plate's top plate to its spine."""
+    n = max(1, int((x2 - x1 - 3.0) // 8.0) + 1)
+    step = (x2 - x1 - 3.0) / (n - 1) if n > 1 else 0.0
+    for i in range(n):
+        xs = x1 + i * step
+        box("TopMetal1", xs, y_from, xs + 3.0, y_to)
+
+
+def plates(px, w, h):
+    """The bit's two plates, mirror images: XCa (outp over ak) above, XCb (outn over bk) below."""
+    pcell("cmim", px, Y_PLATE, w=f"{w}u", l=f"{h}u")
+    pcell("cmim", px, -Y_PLATE - h, w=f"{w}u", l=f"{h}u")
+    plate_strips(px + 0.35, px + w - 0.35, Y_PLATE + h - 1.0, Y_SPINE + 0.5)
+    plate_strips(px + 0.35, px + w - 0.35, -Y_SPINE - 0.5, -Y_PLATE - h + 1.0)
+
+
+def bit_slice(k, xs):
+    """Bit k from x = xs; returns the slice's right edge."""
+    nf_row = 8 if k <= 3 else 8 * 2 ** (k - 3)
+    rows = min(8, 2 ** k)
+    nfn_row = nf_row // 4
+    ry = rows_centred(rows)
+    ryn = ry
+    xd = xs + 0.5                                    # ak strap
+    x_sw = xs + 1.2
+    sw_w = PITCH * nf_row + 0.3
+    xsb, xg = x_sw + sw_w + 0.7, x_sw + sw_w + 1.7   # bk strap, gk strap
+    mos_array("nmos", nf_row, x_sw, ry, {"D": xd, "S": xsb, "G": xg})
+    vwire("Metal3", xd, ry[0], Y_AK + 0.5)
+    vwire("Metal3", xsb, Y_BK - 0.5, ry[-1] + 2.0)
+    vwire("Metal3", xg, -Y_BAND, Y_BAND)
+    # ptap between the switch and the NMOS driver
+    xt = xg + 0.75
+    xt_end = tap("ptap1", xt, -Y_BAND, Y_BAND, Y_VSS)
+    # NMOS driver: drain gk, gate nbk, source vss
+    x_dn = xt_end + 1.0
+    dn_w = PITCH * nfn_row + 0.3
+    s_dn = {"D": x_dn + dn_w + 0.7, "G": x_dn + dn_w + 1.7, "S": x_dn + dn_w + 2.7}
+    mos_array("nmos", nfn_row, x_dn, ryn, s_dn)
+    # PMOS driver in its NWell: drain gk, gate nbk, source vdd
+    x_dp = s_dn["S"] + 2.2
+    tap("ntap1", x_dp - 1.7, -Y_BAND, Y_BAND, Y_VDD)
+    s_dp = {"D": x_dp + sw_w + 0.7, "G": x_dp + sw_w + 1.7, "S": x_dp + sw_w + 2.7}
+    mos_array("pmos", nf_row, x_dp, ry, s_dp)
+    xnt = s_dp["S"] + 0.75
+    xnt_end = tap("ntap1", xnt, -Y_BAND, Y_BAND, Y_VDD)
+    # first inverter: XIp (4u, 2 fingers) above, XIn (2u, 1 finger) below; shared nbk and bank straps
+    x_i = xnt_end + 0.9
+    s_ip = {"D": x_i + PITCH * 2 + 0.3 + 0.7, "G": x_i + PITCH * 2 + 0.3 + 1.7,
+            "S": x_i + PITCH * 2 + 0.3 + 2.7}
+    mos_array("pmos", 2, x_i, [5.0], s_ip)
+    mos_array("nmos", 1, x_i, [-8.0], s_ip)
+    box("NWell", x_dp - 2.0, -Y_BAND - 0.4, xnt_end + 0.4, Y_BAND + 0.4)
+    box("NWell", xnt, 4.0, x_i + PITCH * 2 + 0.3 + 0.5, Y_BAND + 0.4)
+    box("pSD", x_dp - 0.3, ry[0] - 0.3, x_dp + sw_w + 0.3, ry[-1] + 2.6)
+    box("pSD", x_i - 0.3, 4.7, x_i + PITCH * 2 + 0.6, 7.6)
+    vwire("Metal3", s_ip["D"], -8.0, 7.8)
+    vwire("Metal3", s_ip["G"], -8.0, 7.8)
+    vwire("Metal3", s_ip["S"], 5.0, Y_BAND)
+    vwire("Metal3", s_ip["S"], -Y_BAND, -6.0)
+    label("Metal3", f"bank{k}", s_ip["G"], 0.0)
+    # a substrate tap under XIn (LU.b), on XIn's source strap
+    pcell("ptap1", x_i, -11.0, w=f"{s_ip['S'] + 0.5 - x_i:.3f}u", l="0.78u")
+    via("Metal1", "Metal3", s_ip["S"], -10.61)
+    for s in (s_dn, s_dp):
+        for t in "DGS":
+            vwire("Metal3", s[t], -Y_BAND, Y_BAND)
+    # rppd: XRa from ak (top end at Y_AK) to nbk, XRb from bk (bottom end at Y_BK) to nbk
+    xra = s_ip["S"] + 1.5
+    xrb = xra + 2.5
+    pcell("rppd", xra, Y_AK - 20.28, w="0.5u", l="20u", b=0)
+    pcell("rppd", xrb, Y_BK + 0.28, w="0.5u", l="20u", b=0)
+    via("Metal1", "Metal4", xra + 0.25, Y_AK)
+    via("Metal1", "Metal4", xrb + 0.25, Y_BK)
+    via("Metal1", "Metal3", xra + 0.25, Y_AK - 20.56)
+    via("Metal1", "Metal3", xrb + 0.25, Y_BK + 20.56)
+    vwire("Metal3", xra + 0.25, Y_AK - 20.56, Y_NB)
+    vwire("Metal3", xrb + 0.25, Y_NB, Y_BK + 20.56)
+    # Metal4: ak and bk to the resistors, gk and nbk across the slice
+    hwire("Metal4", xd - 0.3, xra + 0.6, Y_AK)
+    hwire("Metal4", xsb - 0.3, xrb + 0.6, Y_BK)
+    via("Metal3", "Metal4", xd, Y_AK)
+    via("Metal3", "Metal4", xsb, Y_BK)
+    hwire("Metal4", xg - 0.3, s_dp["D"] + 0.3, Y_G)
+    for x in (xg, s_dn["D"], s_dp["D"]):
+        via("Metal3", "Metal4", x, Y_G)
+    hwire("Metal4", s_dn["G"] - 0.3, xrb + 0.55, Y_NB)
+    for x in (s_dn["G"], s_dp["G"], s_ip["D"], xra + 0.25, xrb + 0.25):
+        via("Metal3", "Metal4", x, Y_NB)
+    via("Metal3", "Metal4", s_dn["S"], Y_VSS)
+    via("Metal3", "Metal4", s_dp["S"], Y_VDD)
+    via("Metal3", "Metal4", s_ip["S"], Y_VDD)
+    via("Metal3", "Metal4", s_ip["S"], Y_VSS)
+    # the plates: Metal5 leads from both bottom plates to the switch's straps
+    w, h = [(7, 7), (14, 7), (14, 14), (28, 14), (28, 28), (56, 28)][k]
+    px = xd - 0.5
+    plates(px, w, h)
+    via("Metal4", "Metal5", xd, Y_AK, 2, 2)
+    via("Metal4", "Metal5", xsb, Y_BK, 2, 2)
+    box("Metal5", xd - 0.5, Y_AK - 0.5, xd + 0.5, Y_PLATE)
+    box("Metal5", xsb - 0.5, -Y_PLATE, xsb + 0.5, Y_BK + 0.5)
+    return max(xrb + 2.0, px + w + 2.0)
+
+
+def injection(x0):
+    """XJp over XJn with the tail XJt between them; returns the block's right edge."""
+    ryp = [4.5 + ROW * r for r in range(4)]
+    ryt = rows_centred(2)
+    ryn = [-15.84 + ROW * r for r in range(4)]
+    right = x0 + PITCH * 28 + 0.3
+    xjs, xg, xs = right + 0.7, right + 1.7, right + 2.7
+    xdp = x0 - 0.7
+    mos_array("nmos", 25, x0, ryp, {"D": xdp, "S": xjs, "G": xg})
+    mos_array("nmos", 28, x0, ryt, {"D": xjs, "S": xs, "G": xg})
+    mos_array("nmos", 25, x0, ryn, {"D": xdp, "S": xjs, "G": xg})
+    vwire("Metal3", xjs, ryn[0], ryp[-1] + 2.0)
+    vwire("Metal3", xg, ryt[0], ryt[-1] + 2.6)
+    vwire("Metal3", xg, ryp[0], ryp[-1] + 2.6)
+    vwire("Metal3", xg, ryn[0], ryn[-1] + 2.6)
+    vwire("Metal3", xs, Y_VSS - 0.5, ryt[-1] + 2.0)
+    via("Metal3", "Metal4", xg, Y_VDD)
+    via("Metal3", "Metal4", xg, Y_VSS)
+    via("Metal3", "Metal4", xs, Y_VSS)
+    label("Metal3", "inj", xg, 0.0)
+    # drains to the spines: Metal3 strap, stack to TopMetal1, TopMetal1 lead to the spine
+    for sign, ry, name in ((1, ryp, "outp"), (-1, ryn, "outn")):
+        lo, hi = (ry[0], ry[-1] + 2.0)
+        y_end = (hi + 1.5) if sign > 0 else (lo - 1.5)
+        vwire("Metal3", xdp, min(lo, y_end), max(hi, y_end))
+        via("Metal3", "Metal5", xdp, y_end, 2, 2)
+        top_via(xdp, y_end)
+        box("TopMetal1", xdp - 1.5, y_end, xdp + 1.5, sign * (Y_SPINE + 0.5))
+    xt = xs + 0.75
+    return tap("ptap1", xt, -16.0, 16.0, Y_VSS) + 1.5
+
+
+def fixed_cap(x0):
+    """XCf across outp (top plate, up to the spine in TopMetal1) and outn (bottom plate, down in Metal5)."""
+    s = 19.95
+    pcell("cmim", x0, -s / 2, w=f"{s}u", l=f"{s}u")
+    plate_strips(x0 + 0.525, x0 + s - 0.525, s / 2 - 1.0, Y_SPINE + 0.5)
+    ylo = -Y_SPINE - SPINE_W / 2
+    box("Metal5", x0 + 2.0, ylo - 1.0, x0 + s - 2.0, -s / 2)
+    for i in range(4):
+        top_via(x0 + 4.0 + i * 4.0, ylo)
+    return x0 + s + 0.6
+
+
+def main():
+    x_left = -3.0
+    x = injection(x_left + 2.0)
+    for k in (5, 4, 3, 2, 1, 0):
+        x = bit_slice(k, x)
+    rail_end = x
+    x = fixed_cap(x + 1.0)
+    hwire("Metal4", x_left, rail_end, Y_VDD, 0.8)
+    hwire("Metal4", x_left, rail_end, Y_VSS, 0.8)
+    label("Metal4", "vdd", x_left + 0.5, Y_VDD)
+    label("Metal4", "vss", x_left + 0.5, Y_VSS)
+    box("TopMetal1", x_left, Y_SPINE, x, Y_SPINE + SPINE_W)
+    box("TopMetal1", x_left, -Y_SPINE - SPINE_W, x, -Y_SPINE)
+    label("TopMetal1", "outp", x_left + 1.0, Y_SPINE + SPINE_W / 2)
+    label("TopMetal1", "outn", x_left + 1.0, -Y_SPINE - SPINE_W / 2)
+    os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
+    LY.write(OUT)
+    bb = TOP.dbbox()
+    print(f"bank_inj: {bb.width():.2f} x {bb.height():.2f} um, {bb.width() * bb.height():.0f} um2 -> {OUT}")
+
+
+main()
