@@ -1,0 +1,97 @@
+"""layout/merge_fingers.py: identical fingers become one device with m = N (and a finger drawn
+source-for-drain joins them), fingers of other sizes or nets stay apart, the other lines are kept,
+the ports follow the schematic, and a garbled line fails."""
+
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "layout"))
+
+import merge_fingers  # noqa: E402  (layout/merge_fingers.py)
+
+P = "pre_layout=0"
+EXTRACTED = f"""* test cell
+.subckt cell a b g vss
+X1 a g b vss sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=0.13u {P}
+X2 a g b vss sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=0.13u {P}
+X3 b g a vss sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=0.13u {P}
+X4 a g b vss sg13_lv_nmos ad=0.68p pd=4.68u as=0.38p ps=2.38u w=2u l=0.13u {P}
+X5 b g a vss sg13_lv_nmos ad=0.38p pd=2.38u as=0.68p ps=4.68u w=2u l=0.13u {P}
+X6 a g b vss sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=1u l=0.13u {P}
+X7 a g b vss sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=0.26u {P}
+X8 a b b vss sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=0.13u {P}
+X9 a g b vss sg13_lv_pmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=0.13u {P}
+X10 a g b vss sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=0.13u {P} m=3
+X11 a b cap_cmim l=7u w=7u
+Cw0 a b 1.5e-15
+.ends
+"""
+
+
+def _devices(text):
+    return [line.split() for line in text.splitlines() if line.startswith("X") and "sg13_" in line]
+
+
+def test_known_answer():
+    merged, (fingers, devices) = merge_fingers.merge(EXTRACTED, ["g", "a", "b", "vss"])
+    assert (fingers, devices) == (12, 6)
+    rows = {" ".join(d[:5] + [d[6]]): d for d in _devices(merged)}
+    # X1, X2, X3 (reversed) and X10 (m=3): six fingers of 2u, the first one's orientation
+    x1 = next(d for d in _devices(merged) if d[0] == "X1")
+    assert x1[-1] == "m=6" and x1[1:4] == ["a", "g", "b"]
+    # X4 and X5 are the same end finger drawn either way round: two, with X4's areas
+    x4 = next(d for d in _devices(merged) if d[0] == "X4")
+    assert x4[-1] == "m=2" and "ad=0.68p" in x4 and "as=0.38p" in x4
+    for name in ("X6", "X7", "X8", "X9"):       # other w, other l, other nets, other model
+        assert next(d for d in _devices(merged) if d[0] == name)[-1] == "m=1"
+    assert len(rows) == 6
+    assert "X11 a b cap_cmim l=7u w=7u" in merged and "Cw0 a b 1.5e-15" in merged
+    assert ".subckt cell g a b vss" in merged
+    assert merged.index(".ends") > merged.index("X9 ")
+
+
+def test_different_areas_do_not_merge():
+    text = EXTRACTED.replace("X2 a g b vss sg13_lv_nmos ad=0.38p", "X2 a g b vss sg13_lv_nmos ad=0.39p")
+    merged, (fingers, devices) = merge_fingers.merge(text)
+    assert devices == 7
+    assert next(d for d in _devices(merged) if d[0] == "X1")[-1] == "m=5"
+
+
+def test_continuation_lines():
+    text = EXTRACTED.replace(" w=2u l=0.13u pre_layout=0\nX2", "\n+ w=2u l=0.13u pre_layout=0\nX2", 1)
+    assert merge_fingers.merge(text)[1] == (12, 6)
+
+
+@pytest.mark.parametrize("bad", [
+    "X12 a g b sg13_lv_nmos w=2u l=0.13u",              # three nets
+    "X12 a g b vss sg13_lv_nmos w= l=0.13u",            # a parameter without a value
+    "X12 a g b vss sg13_lv_nmos w=2u l=0.13u m=1.5",    # m not an integer
+    "X12 a g b vss sg13_lv_nmos w=2u l=0.13u m=0",      # m not positive
+])
+def test_garbled_line_fails(bad):
+    with pytest.raises(merge_fingers.NetlistError):
+        merge_fingers.merge(EXTRACTED.replace(".ends", bad + "\n.ends"))
+
+
+def test_ports_must_be_the_schematics():
+    with pytest.raises(merge_fingers.NetlistError):
+        merge_fingers.merge(EXTRACTED, ["a", "b", "g", "vdd"])
+
+
+def test_command_line(tmp_path):
+    (tmp_path / "x.spice").write_text(EXTRACTED)
+    (tmp_path / "s.sp").write_text(".subckt cell vss g b a\nR1 a b 1\n.ends\n")
+    out = tmp_path / "m.spice"
+    script = str(ROOT / "layout" / "merge_fingers.py")
+    done = subprocess.run([sys.executable, script, str(tmp_path / "x.spice"), str(tmp_path / "s.sp"), str(out)],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert ".subckt cell vss g b a" in out.read_text()
+    (tmp_path / "bad.spice").write_text(EXTRACTED.replace("X2 a g b vss", "X2 a g b vss w"))
+    done = subprocess.run([sys.executable, script, str(tmp_path / "bad.spice"), str(tmp_path / "s.sp"),
+                           str(tmp_path / "m2.spice")], capture_output=True, text=True)
+    assert done.returncode != 0 and not (tmp_path / "m2.spice").exists()
