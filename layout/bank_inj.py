@@ -201,10 +201,13 @@ def bit_slice(k, xs):
     nfn_row = nf_row // 4
     ry = rows_centred(rows)
     ryn = ry
-    xd = xs + 0.5                                    # ak strap
-    x_sw = xs + 1.2
+    xra = xs + 0.3                                   # XRa, left of the ak strap
+    xd = xra + 1.5                                   # ak strap
+    x_sw = xd + 0.7
     sw_w = PITCH * nf_row + 0.3
-    xsb, xg = x_sw + sw_w + 0.7, x_sw + sw_w + 1.7   # bk strap, gk strap
+    xsb = x_sw + sw_w + 0.7                          # bk strap
+    xrb = xsb + 0.7                                  # XRb, right of the bk strap
+    xg = xrb + 1.5                                   # gk strap
     mos_array("nmos", nf_row, x_sw, ry, {"D": xd, "S": xsb, "G": xg})
     vwire("Metal3", xd, ry[0], Y_AK + 0.5)
     vwire("Metal3", xsb, Y_BK - 0.5, ry[-1] + 2.0)
@@ -245,9 +248,7 @@ def bit_slice(k, xs):
     for s in (s_dn, s_dp):
         for t in "DGS":
             vwire("Metal3", s[t], -Y_BAND, Y_BAND)
-    # rppd: XRa from ak (top end at Y_AK) to nbk, XRb from bk (bottom end at Y_BK) to nbk
-    xra = s_ip["S"] + 1.5
-    xrb = xra + 2.5
+    # rppd beside the straps: XRa from ak (top end at Y_AK) to nbk, XRb from bk (bottom end at Y_BK)
     pcell("rppd", xra, Y_AK - 20.28, w="0.5u", l="20u", b=0)
     pcell("rppd", xrb, Y_BK + 0.28, w="0.5u", l="20u", b=0)
     via("Metal1", "Metal4", xra + 0.25, Y_AK)
@@ -256,15 +257,15 @@ def bit_slice(k, xs):
     via("Metal1", "Metal3", xrb + 0.25, Y_BK + 20.56)
     vwire("Metal3", xra + 0.25, Y_AK - 20.56, Y_NB)
     vwire("Metal3", xrb + 0.25, Y_NB, Y_BK + 20.56)
-    # Metal4: ak and bk to the resistors, gk and nbk across the slice
-    hwire("Metal4", xd - 0.3, xra + 0.6, Y_AK)
-    hwire("Metal4", xsb - 0.3, xrb + 0.6, Y_BK)
+    # Metal4: ak and bk to the resistors beside them, gk and nbk across the slice
+    hwire("Metal4", xra + 0.05, xd + 0.3, Y_AK)
+    hwire("Metal4", xsb - 0.3, xrb + 0.45, Y_BK)
     via("Metal3", "Metal4", xd, Y_AK)
     via("Metal3", "Metal4", xsb, Y_BK)
     hwire("Metal4", xg - 0.3, s_dp["D"] + 0.3, Y_G)
     for x in (xg, s_dn["D"], s_dp["D"]):
         via("Metal3", "Metal4", x, Y_G)
-    hwire("Metal4", s_dn["G"] - 0.3, xrb + 0.55, Y_NB)
+    hwire("Metal4", xra + 0.05, s_ip["D"] + 0.3, Y_NB)
     for x in (s_dn["G"], s_dp["G"], s_ip["D"], xra + 0.25, xrb + 0.25):
         via("Metal3", "Metal4", x, Y_NB)
     via("Metal3", "Metal4", s_dn["S"], Y_VSS)
@@ -279,7 +280,7 @@ def bit_slice(k, xs):
     via("Metal4", "Metal5", xsb, Y_BK, 2, 2)
     box("Metal5", xd - 0.5, Y_AK - 0.5, xd + 0.5, Y_PLATE)
     box("Metal5", xsb - 0.5, -Y_PLATE, xsb + 0.5, Y_BK + 0.5)
-    return max(xrb + 2.0, px + w + 2.0)
+    return max(s_ip["S"] + 1.5, px + w + 2.0)
 
 
 def injection(x0):
