@@ -21,11 +21,12 @@ build/layout/bank_inj.gds: layout/bank_inj.py
 	mkdir -p build/layout
 	$$PYTHON_EXE layout/bank_inj.py $@
 
-# Its extraction by signoff (Magic, capacitance only), then one device with m = N for each set of
+# Its extraction by signoff (Magic, capacitance only: extracted_view= sets aside the view made here),
+# then one device with m = N for each set of
 # identical fingers: the netlist the loop's benches simulate.
 extracted: build/layout/bank_inj_merged.spice
 build/layout/bank_inj_merged.spice: build/layout/bank_inj.gds circuits/bank_inj.sp layout/merge_fingers.py
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff extract signoff/bank_inj.toml bank_inj
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff extract -D extracted_view= signoff/bank_inj.toml bank_inj
 	python3 layout/merge_fingers.py build/extracted/bank_inj.spice circuits/bank_inj.sp $@
 
 # The layout's picture (docs/bank_inj_layout.png) from the built GDS.

@@ -196,21 +196,27 @@ def plates(px, w, h):
 
 def bit_slice(k, xs):
     """Bit k from x = xs; returns the slice's right edge."""
-    nf_row = 8 if k <= 3 else 8 * 2 ** (k - 3)
-    rows = min(8, 2 ** k)
+    nf_row = 8 if k <= 3 else 8 * 2 ** (k - 3)      # the drivers: rows of 8, 16, 32 fingers
     nfn_row = nf_row // 4
-    ry = rows_centred(rows)
+    ry = rows_centred(min(8, 2 ** k))
     ryn = ry
     xra = xs + 0.3                                   # XRa, left of the ak strap
-    xd = xra + 1.5                                   # ak strap
-    x_sw = xd + 0.7
-    sw_w = PITCH * nf_row + 0.3
-    xsb = x_sw + sw_w + 0.7                          # bk strap
-    xrb = xsb + 0.7                                  # XRb, right of the bk strap
+    # the switch: groups of (ak strap, array of rows of 8 fingers, bk strap), one group for bits 0 to
+    # 3 (1, 2, 4, 8 rows) and 2 and 4 groups of 8 x 8 for bits 4 and 5
+    groups = 2 ** max(0, k - 3)
+    sw_w = PITCH * 8 + 0.3
+    # (every other group mirrored, so that neighbouring straps of two groups are one net's)
+    lefts = [xra + 1.5 + g * (sw_w + 2.4) for g in range(groups)]
+    xds = [x if g % 2 == 0 else x + sw_w + 1.4 for g, x in enumerate(lefts)]
+    xsbs = [x + sw_w + 1.4 if g % 2 == 0 else x for g, x in enumerate(lefts)]
+    xd, xsb = xds[0], xsbs[-1]
+    xrb = lefts[-1] + sw_w + 2.1                     # XRb, right of the last group's strap
     xg = xrb + 1.5                                   # gk strap
-    mos_array("nmos", nf_row, x_sw, ry, {"D": xd, "S": xsb, "G": xg})
-    vwire("Metal3", xd, ry[0], Y_AK + 0.5)
-    vwire("Metal3", xsb, Y_BK - 0.5, ry[-1] + 2.0)
+    sw_ry = rows_centred(min(8, 2 ** k))
+    for x_d, x_s, x_l in zip(xds, xsbs, lefts):
+        mos_array("nmos", 8, x_l + 0.7, sw_ry, {"D": x_d, "S": x_s, "G": xg})
+        vwire("Metal3", x_d, sw_ry[0], Y_AK + 0.5)
+        vwire("Metal3", x_s, Y_BK - 0.5, sw_ry[-1] + 2.0)
     vwire("Metal3", xg, -Y_BAND, Y_BAND)
     # ptap between the switch and the NMOS driver
     xt = xg + 0.75
@@ -223,7 +229,8 @@ def bit_slice(k, xs):
     # PMOS driver in its NWell: drain gk, gate nbk, source vdd
     x_dp = s_dn["S"] + 2.2
     tap("ntap1", x_dp - 1.7, -Y_BAND, Y_BAND, Y_VDD)
-    s_dp = {"D": x_dp + sw_w + 0.7, "G": x_dp + sw_w + 1.7, "S": x_dp + sw_w + 2.7}
+    dp_w = PITCH * nf_row + 0.3
+    s_dp = {"D": x_dp + dp_w + 0.7, "G": x_dp + dp_w + 1.7, "S": x_dp + dp_w + 2.7}
     mos_array("pmos", nf_row, x_dp, ry, s_dp)
     xnt = s_dp["S"] + 0.75
     xnt_end = tap("ntap1", xnt, -Y_BAND, Y_BAND, Y_VDD)
@@ -235,7 +242,7 @@ def bit_slice(k, xs):
     mos_array("nmos", 1, x_i, [-8.0], s_ip)
     box("NWell", x_dp - 2.0, -Y_BAND - 0.4, xnt_end + 0.4, Y_BAND + 0.4)
     box("NWell", xnt, 4.0, x_i + PITCH * 2 + 0.3 + 0.5, Y_BAND + 0.4)
-    box("pSD", x_dp - 0.3, ry[0] - 0.3, x_dp + sw_w + 0.3, ry[-1] + 2.6)
+    box("pSD", x_dp - 0.3, ry[0] - 0.3, x_dp + dp_w + 0.3, ry[-1] + 2.6)
     box("pSD", x_i - 0.3, 4.7, x_i + PITCH * 2 + 0.6, 7.6)
     vwire("Metal3", s_ip["D"], -8.0, 7.8)
     vwire("Metal3", s_ip["G"], -8.0, 7.8)
@@ -258,10 +265,8 @@ def bit_slice(k, xs):
     vwire("Metal3", xra + 0.25, Y_AK - 20.56, Y_NB)
     vwire("Metal3", xrb + 0.25, Y_NB, Y_BK + 20.56)
     # Metal4: ak and bk to the resistors beside them, gk and nbk across the slice
-    hwire("Metal4", xra + 0.05, xd + 0.3, Y_AK)
-    hwire("Metal4", xsb - 0.3, xrb + 0.45, Y_BK)
-    via("Metal3", "Metal4", xd, Y_AK)
-    via("Metal3", "Metal4", xsb, Y_BK)
+    hwire("Metal4", xra + 0.05, max(xds) + 0.45, Y_AK, 0.9)
+    hwire("Metal4", min(xsbs) - 0.45, xrb + 0.45, Y_BK, 0.9)
     hwire("Metal4", xg - 0.3, s_dp["D"] + 0.3, Y_G)
     for x in (xg, s_dn["D"], s_dp["D"]):
         via("Metal3", "Metal4", x, Y_G)
@@ -276,10 +281,13 @@ def bit_slice(k, xs):
     w, h = [(7, 7), (14, 7), (14, 14), (28, 14), (28, 28), (56, 28)][k]
     px = xd - 0.5
     plates(px, w, h)
-    via("Metal4", "Metal5", xd, Y_AK, 2, 2)
-    via("Metal4", "Metal5", xsb, Y_BK, 2, 2)
-    box("Metal5", xd - 0.5, Y_AK - 0.5, xd + 0.5, Y_PLATE)
-    box("Metal5", xsb - 0.5, -Y_PLATE, xsb + 0.5, Y_BK + 0.5)
+    for x_d, x_s in zip(xds, xsbs):
+        via("Metal3", "Metal4", x_d, Y_AK)
+        via("Metal3", "Metal4", x_s, Y_BK)
+        via("Metal4", "Metal5", x_d, Y_AK, 2, 2)
+        via("Metal4", "Metal5", x_s, Y_BK, 2, 2)
+        box("Metal5", x_d - 0.5, Y_AK - 0.5, x_d + 0.5, Y_PLATE)
+        box("Metal5", x_s - 0.5, -Y_PLATE, x_s + 0.5, Y_BK + 0.5)
     return max(s_ip["S"] + 1.5, px + w + 2.0)
 
 
