@@ -42,8 +42,10 @@
 * (1u/0.5u did not: notes/loop-bank-gate-drive.md): bank5 through 500 ohm reaches g5 in under 1 ns
 * (bank_drive.sp below), short against the plates' own settling through 10 kohm (about 24 ns at
 * bit 5).
-* Fixed capacitor XCf, cap_cmim 21u x 21u (0.66 pF) across outp-outn: places 2.000 GHz near the
-* middle codes (bank 35 at typical) with a step near 0.6 % there.
+* Fixed capacitor XCf, cap_cmim 19.95u x 19.95u (0.60 pF) across outp-outn, with what the drawn
+* cell's wiring adds (its extraction holds 277 fF more than this schematic between outp and outn at
+* bank code 0: 1159.27 against 881.71 fF, typical, benches/bank_dnl.sp below): the extracted tank at
+* bank 35, DAC 98 runs at 1.968 GHz (benches/blocks/bank_tank_tran.sp below).
 * Injection: current injection by an NMOS differential pair with a pulsed tail. XJp (drain outp) and
 * XJn (drain outn) have their sources joined at js; the tail XJt runs from js to vss with its gate at
 * inj (pulse_gen's ~100 ps CMOS pulse). XJp's gate is tied to vdd: while inj is high it steers the
@@ -57,49 +59,49 @@
 * pulse (beta) is about q/(2*Cd*A) with A the differential amplitude; the closed loop wants a pull of
 * about 0.35 to 0.45 a reference cycle, for relock within 24 cycles with the tracking bandwidth under
 * 12 MHz at every corner (notes/loop-not-locked.md, notes/loop-track-bw-tail-width.md):
-* XJt 92u/0.13u (ng=46): its width sets the strength, less than in proportion (144u to 108u took
-* the pull's slope at typical from 0.530 to 0.460):
-* with the pull scanned where the calibration lands, 144u put the model's tracking bandwidth at
-* 15.75 / 12.29 / 13.74 MHz (typical / slow / fast), over 12 at every corner; in the sweep of
-* notes/loop-track-bw-tail-width.md 92u is the width with room on both sides at the two binding
-* corners: track_bw 11.22 MHz at typical (the strongest pull: the calibration lands at DAC 113 there)
-* and relock 22 cycles at slow (the weakest), where 100u gave 11.81 MHz and 24 cycles and 84u
-* 10.55 MHz and 27 cycles (`signoff sim signoff/onilck.toml model --corner typical,slow` on the tree
-* of commit 187b15d with only XJt's width changed).
+* XJt 112u/0.13u (ng=56): its width sets the strength, less than in proportion. It is wider than
+* the 92u that the sweep of notes/loop-track-bw-tail-width.md chose on the schematic with estimated
+* wire loads, since the drawn cell puts more capacitance on the tank and a pulse's charge moves a
+* larger capacitance less; its pull, tracking bandwidth and relock on the extracted cell are the
+* loop benches' (onilck's configuration), not rerun here (the 92u figures:
+* notes/bank-inj-header-figures.md).
 * XJp and XJn 200u/0.13u (ng=100): XJp's Vgs = vdd - v(js) carries the tail current with js
 * low enough to keep XJt strong. L minimum everywhere for speed. Idle, js floats near vdd less a
 * threshold (subthreshold through XJp); XJn's Vgs is -v(js), off at every point of the swing.
 * inj's load: XJt's gate (pulse_gen's NOR output stage, 300u PMOS stack and 80u NMOS, drives it).
-* Layout room: each gate driver sits at its switch's end on the side away from the injection pair,
-* so the space beside XJp/XJn stays free for a switch across the tank that may be added there; the
-* drivers and first inverters add nothing on outp and outn.
 * Junction areas: left at 0, the kit's formula gives as/ad/ps/pd from w and ng (drivers included).
-* Wire loads: plate nodes ak, bk: (2+k) fF each (20 um + 10 um per bit of plate routing at 0.1 fF/um);
-* gate nodes gk: (2+k) fF each (the gate strap along the switch and its run to the driver beside it,
-* as long as the plates' routing); nbk: 2 fF each (20 um from the first inverter to the driver's
-* input and the two rppd); js: 3 fF (30 um from the pair to the tail); inj: 3 fF (30 um to XJt's
-* gate); outp and outn: 10 fF each (the bank's 100 um spine at 0.1 fF/um). Each is a cap_cmim to vss
-* (1.5 fF/um2 and 0.04 fF/um of edge).
-* Figures rerun on this cell at typical, each on the devices of commit 1b60ef2 (the 92u tail; the
-* same figures to every printed digit as on the 144u tail):
-* benches/blocks/bank_switch_gate.sp (`make bench-bank_switch_gate`): the gate capacitances and the
-* drivers' impedances above.
-* benches/blocks/bank_drive.sp (`make bench-bank_drive`): leakage 59 nA with every
-* bit on and 53 nA with every bit off (most of it the drivers' off devices); bank5 through 500 ohm
-* to g5 in 0.76 ns on and 0.93 ns off, 8.6 pC from the supply for both edges.
-* benches/blocks/bank_gate.sp (`make bench-bank_gate`), bank 35, DAC 98, the tuning decks' loads:
-* free-running 1.99990 GHz with the bank bits from ideal sources and 1.99990 GHz with them through
-* 500 ohm of rppd (6e-7 % apart), swing 0.451 V single-ended peak in both.
-* The tuning bench in the sign-off run of commit 1b60ef2 (`.ci/run`; benches/tuning.py, the real
-* buffer and divide-by-2 as loads): f 1.699 to 2.634 GHz over the bank at typical, 1.637 to 2.597
-* slow, 1.760 to 2.645 fast; overlap at least 284 / 246 / 312 % of a step; span at least 3.84 steps
-* at typical.
-* The model bench in that run (the pull scanned where the calibration lands, with this tail): the
-* pull's slope at the lock point 0.423 / 0.344 / 0.395 at typical / slow / fast, track_bw 11.22 /
-* 8.51 / 10.17 MHz, relock 19 / 22 / 17 cycles.
-* Figures not rerun on this cell (the injection's charge, pull and tail sizing runs, the model
-* bench's caps deck, and the earlier tuning figures) are in notes/bank-inj-header-figures.md with the
-* runs that made them; notes/loop-bank-gate-drive.md has the cell before its gate drivers.
+* Layout: drawn by layout/bank_inj.py (its header gives the floorplan and its reasons; picture
+* docs/bank_inj_layout.png), 294.3 x 98.0 um: the outp plates in a row above the device band, the
+* outn plates their mirror image below it, the injection pair and tail at the left end between the
+* spines' ends, XCf at the right end; each gate driver beside its switch, on the side away from the
+* injection pair. Every MOS is drawn in 2 um fingers; the switches in rows of 8, bits 4 and 5 as 2
+* and 4 groups of 8 x 8 fingers, each group like bit 3's, so that each plate's wiring scales with its
+* bit. This schematic has no wire loads: the extracted netlist (capacitance only, make extracted:
+* build/layout/bank_inj_merged.spice, Magic's extraction with identical fingers as one device with
+* m = N) carries the wiring: 1436 fF of wiring capacitance in all (signoff's bank_inj.wiring_fF).
+* Figures rerun on this cell, each at commit b76f485 (this header's sizes; "schematic" is this
+* file, "extracted" the layout's netlist):
+* benches/bank_dnl.sp (signoff/bank_inj.toml's bench; `signoff run signoff/bank_inj.toml -j 2`,
+* extracted; `signoff sim signoff/bank_inj.toml bank --schematic --corner typical,slow,fast`):
+* bank.dnl_lsb 0.040 / 0.036 / 0.046 extracted at typical / slow / fast (the worst step 7 to 8),
+* 0.026 / 0.022 / 0.033 on the schematic; mean step 29.99 fF extracted at typical (33.27 schematic),
+* C(0) 1159.27 fF and C(63) 3048.52 fF extracted at typical. Magic's own extraction (every finger
+* a device, -D extracted_view=) gives the same 64 capacitances to every printed digit at each
+* corner.
+* benches/blocks/bank_tank_tran.sp (one tank with the tuning decks' loads, bank 35, DAC 98, typical,
+* ngspice outside signoff, notes/bank-inj-extracted-cost.md): 1.968 GHz and 0.427 V single-ended
+* peak extracted, 2.028 GHz and 0.459 V on the schematic.
+* benches/blocks/bank_switch_gate.sp (`make bench-bank_switch_gate`, schematic): the gate
+* capacitances and the drivers' impedances above.
+* benches/blocks/bank_drive.sp (`make bench-bank_drive`, schematic): leakage 59 nA with every bit
+* on and 53 nA with every bit off (most of it the drivers' off devices); bank5 through 500 ohm to g5
+* in 0.75 ns on and 0.93 ns off, 8.6 pC from the supply for both edges.
+* benches/blocks/bank_gate.sp (`make bench-bank_gate`, schematic), bank 35, DAC 98, the tuning
+* decks' loads: free-running 2.02817 GHz with the bank bits from ideal sources and the same through
+* 500 ohm of rppd (6e-7 % apart), swing 0.459 V single-ended peak in both.
+* Figures not rerun on this cell (the tuning and model benches, the injection's charge, pull and tail
+* sizing runs, the model bench's caps deck) are in notes/bank-inj-header-figures.md with the runs
+* that made them; notes/loop-bank-gate-drive.md has the cell before its gate drivers.
 .subckt bank_inj outp outn bank5 bank4 bank3 bank2 bank1 bank0 inj vdd vss
 * bit 0: plates 7u x 7u (73.5 fF typical), switch W=16u, gate driver 16u / 4u
 XCa0 outp a0 cap_cmim w=7u l=7u

@@ -34,3 +34,29 @@ named in the header.
   dmax 52.8 ps, q 1.87 pC: notes/loop-injection-tail-144.md); fast not run.
 - The first cut's figures (64u tail, 80u pair, a stand-in driver) are in
   notes/tank-inj-pull-first-cut.md.
+
+## Figures taken out of the header with the layout
+
+With the drawn cell (layout/bank_inj.py) the schematic lost its estimated wire loads, XCf went from
+21u to 19.95u square and XJt from 92u (ng=46) to 112u (ng=56). The following figures were made on
+the cell before those changes and were not rerun on it; the loop's configuration reruns them on the
+extracted cell.
+
+- XJt 92u: its width sets the strength, less than in proportion (144u to 108u took the pull's slope
+  at typical from 0.530 to 0.460). With the pull scanned where the calibration lands, 144u put the
+  model's tracking bandwidth at 15.75 / 12.29 / 13.74 MHz (typical / slow / fast), over 12 at every
+  corner; in the sweep of notes/loop-track-bw-tail-width.md 92u was the width with room on both sides
+  at the two binding corners: track_bw 11.22 MHz at typical and relock 22 cycles at slow, where 100u
+  gave 11.81 MHz and 24 cycles and 84u 10.55 MHz and 27 cycles (`signoff sim signoff/onilck.toml
+  model --corner typical,slow` on the tree of commit 187b15d with only XJt's width changed).
+- XCf 21u x 21u (0.66 pF) placed 2.000 GHz near the middle codes (bank 35 at typical) with a step
+  near 0.6 % there (schematic with the estimated wire loads).
+- The estimated wire loads themselves: plate nodes ak, bk (2+k) fF each, gate nodes gk (2+k) fF
+  each, nbk 2 fF each, js 3 fF, inj 3 fF, outp and outn 10 fF each, each a cap_cmim to vss.
+- benches/blocks/bank_gate.sp, bank 35, DAC 98 (commit 1b60ef2's devices, the 92u tail, wire
+  loads): free-running 1.99990 GHz with ideal bank bits and through 500 ohm, swing 0.451 V.
+- The tuning bench in the sign-off run of commit 1b60ef2 (`.ci/run`; benches/tuning.py): f 1.699
+  to 2.634 GHz over the bank at typical, 1.637 to 2.597 slow, 1.760 to 2.645 fast; overlap at least
+  284 / 246 / 312 % of a step; span at least 3.84 steps at typical.
+- The model bench in that run: the pull's slope at the lock point 0.423 / 0.344 / 0.395 at typical /
+  slow / fast, track_bw 11.22 / 8.51 / 10.17 MHz, relock 19 / 22 / 17 cycles.

@@ -1,0 +1,41 @@
+# bank_inj's extracted netlist: cost and sameness of the merged fingers
+
+Magic's extraction of the drawn bank_inj (`signoff extract -D extracted_view= signoff/bank_inj.toml
+bank_inj`, build/extracted/bank_inj.spice) lists every 2 um finger as its own device: 1408 MOS
+fingers, with 12 rppd, 13 cap_cmim and 288 wiring capacitors. layout/merge_fingers.py (`make
+extracted`) writes build/layout/bank_inj_merged.spice with each set of identical fingers (same
+model, nets, w, l, as/ad/ps/pd; a finger drawn source-for-drain counts as the same) as one device
+with m = N: 52 devices, every other line unchanged. The runs below are of the tree of commit
+b76f485 (layout and schematic as committed there), at typical, one ngspice thread each, CPU times
+from /usr/bin/time.
+
+## A short tank transient
+
+benches/blocks/bank_tank_tran.sp: one tank with the tuning decks' loads (buf_cml2cmos into 0.5 pF,
+div2_tspc), bank 35, DAC 98, 18 ns at 10 ps steps (trap). The extracted runs replace its include of
+circuits/bank_inj.sp:
+
+    for v in schematic magic merged; do ... sed "s|^.include circuits/bank_inj.sp|.include NETLIST|" \
+      benches/blocks/bank_tank_tran.sp > build/cost/tank_$v.sp
+    SPICE_USERINIT_DIR=build/spiceinit PDK=ihp-sg13g2 /usr/bin/time ngspice -b build/cost/tank_$v.sp
+
+| bank_inj netlist | devices | CPU s (user) | fghz | swing_v |
+|---|---|---|---|---|
+| schematic (circuits/bank_inj.sp, no wire loads) | 58 | 12.6 | 2.02817 | 0.458859 |
+| Magic's extraction | 1408 fingers + 25 | 154.1 | 1.96793 | 0.427325 |
+| merged (m = N) | 52 + 25 | 15.5 | 1.96793 | 0.427325 |
+
+The merged netlist gives the same frequency and swing as Magic's to every printed digit, at a tenth
+of its cost and 1.23 times the schematic's.
+
+## The bank bench (bank.dnl_lsb)
+
+benches/bank_dnl.sp, 64 operating points and AC points in one run:
+
+- merged: 2.2 to 2.6 s of CPU at typical (ngspice alone); `signoff run signoff/bank_inj.toml -j 2`,
+  the whole configuration (DRC, LVS, extraction, the bench at three corners, the fault), 1 min 6 s,
+  91.2 core-seconds (85.9 user + 5.3 system).
+- Magic's: 54 s of CPU at typical (ngspice alone); `signoff sim signoff/bank_inj.toml bank -D
+  extracted_view= --corner typical,slow,fast -j 2`, 140.7 s wall, 205 core-seconds.
+- The 64 capacitances C(k) are the same to every printed digit (6 significant) at each of the three
+  corners, so bank.dnl_lsb is too: 0.040079 / 0.035557 / 0.045911 at typical / slow / fast, both ways.

@@ -1,0 +1,57 @@
+# bank_inj's layout: what the checks found, and why the switches are drawn in groups
+
+layout/bank_inj.py draws the cell with the kit's PCells (SG13_dev: nmos, pmos, cmim, rppd, ntap1,
+ptap1) and its own straps and vias. Each item: what was seen, its cause, its fix.
+
+## DRC (the kit's KLayout deck, `signoff run signoff/bank_inj.toml --only drc,lvs`)
+
+The first GDS matched its schematic at once and failed six DRC rules:
+
+- Cnt.g (230): the last gate contact of every row stood 15 nm out of the poly bar, which ended at
+  the last finger's edge. Fix: the poly bar runs 0.15 um past the first and last fingers' centres.
+- V1.c1 (224) and M1.d (6): the Metal1 bar over the gate contacts ended 0.035 um past the last
+  Via1, less than the 0.05 um endcap, and on a one-finger device (XInk) it was only 0.26 x 0.26 um
+  (0.068 um2, under 0.09). Fix: the bar runs 0.2 um past the outer contacts.
+- LU.a (8): the PMOS drivers of bit 5 (rows of 32 fingers, 16.6 um) had their NWell tap on one side
+  only, just over 20 um from the far fingers. Fix: a tap on each side.
+- LU.b (1): the first inverter's NMOS (XInk) had no substrate tap within 20 um. Fix: a ptap1 under
+  each XInk, on its source strap.
+- topmetal1_drw_Offgrid (32): the plates' TopMetal1 strips were spaced by a width / count that is
+  no multiple of 5 nm. Fix: every coordinate is snapped to the 5 nm drawing grid.
+
+Later, M4.b (4): the 2 x 2 via pads of two neighbouring straps of one net, 1.0 um apart, left a
+0.19 um notch. Fix: one Metal4 bar 0.9 um tall over the pads.
+
+The kit traps of `signoff help drawn` did not bite here: every finger is 2 um (a multiple of 10 nm),
+the rppd PCell's default b = 0 is kept (and given), the MIM's top plate (TopMetal1) is outp or outn
+and comes first in the schematic, the rppd PCell draws EXTBlock itself in the GDS (no Magic .mag is
+involved), and each ntap1 is 1 um wide (NBL.a).
+
+## The step error of the first layout
+
+The first clean layout (commit 5382ae4: every switch in rows of 8, 16 or 32 fingers with one drain
+and one source strap, the rppd at the slice's far end) gave bank.dnl_lsb 0.253 at typical on its
+extraction (`signoff sim signoff/bank_inj.toml bank --corner typical`; 0.026 on the schematic), at the step from code 31 to 32. Each bit's
+weight, C(2^k) - C(0) in mean steps, was 0.957 / 0.983 / 0.992 / 0.996 / 1.001 / 1.004 for bits 0
+to 5. Cause: a bit's capacitance falls as its plate nodes' capacitance to ground (and across the
+switch) grows, and that load did not scale with the bit: a fixed part (the plate-end resistor's
+Metal4 run across the slice, about 20 um) weighed most on bit 0, and bits 4 and 5, with longer
+rows, had less junction area at row ends and less strap per finger than bits 0 to 3.
+
+- The rppd moved beside the switch's straps (XRa left of the ak strap, XRb right of the bk strap):
+  0.178 at typical, 0.169 to 0.189 over the corners (commit deb372f's sign-off run; bit weights
+  0.975 / 0.991 / 0.995 / 0.996 / 1.001 / 1.003).
+- Bits 4 and 5 drawn as 2 and 4 groups of 8 rows x 8 fingers, each with its own ak and bk straps
+  and bottom-plate leads, like bit 3's: 0.071, with neighbouring groups' ak and bk straps 1 um apart
+  coupling ak to bk. Every other group mirrored, so that neighbouring straps are one net's: 0.040 /
+  0.036 / 0.046 at typical / slow / fast (`signoff run signoff/bank_inj.toml -j 2` at commit b76f485),
+  bit weights 0.981 / 0.996 / 1.001 / 1.002 / 1.000 / 1.000. What is left is mostly bit 0's fixed
+  share of strap, lead and resistor.
+
+## Extraction that read its own output
+
+With `extracted = "build/layout/bank_inj_merged.spice"` in signoff/bank_inj.toml, `signoff extract`
+copies that view to build/extracted/bank_inj.spice instead of running Magic, so `make extracted`
+merged its own previous output: a changed layout kept the old netlist (seen as bank figures equal to
+the digit after a layout change). Fix: the view is a [vars] entry, and `make extracted` runs
+`signoff extract -D extracted_view= ...`, which extracts with Magic.
