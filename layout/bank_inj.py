@@ -33,7 +33,8 @@ Floorplan (x to the right, y up):
 - Injection block at the left end, next to both spines: XJp (4 rows of 25 fingers) just under the
   outp spine's end, XJn (4 rows of 25) just over the outn spine's end, the tail XJt (2 rows of 28,
   112u) between them on the shared js strap; the drains reach the spines by a Metal3 to
-  TopMetal1 via stack at each array's outer end. A substrate tap runs beside the block.
+  TopMetal1 via stack at each array's outer end. A substrate guard ring (ptap1 strips on vss)
+  surrounds the block.
 - The fixed capacitor XCf (19.95 um square) at the right end in the band's height: its top plate
   rises to the outp spine in TopMetal1 and its bottom plate falls to the outn spine in Metal5.
 - Ports are labelled on metal in the top cell: outp, outn on TopMetal1; bank5..bank0 on the first
@@ -319,8 +320,16 @@ def injection(x0):
         via("Metal3", "Metal5", xdp, y_end, 2, 2)
         top_via(xdp, y_end)
         box("TopMetal1", xdp - 1.5, y_end, xdp + 1.5, sign * (Y_SPINE + 0.5))
+    # a substrate guard ring around the pair and its tail (four abutting ptap1 strips, on vss): it
+    # holds the substrate under the pair at vss against the tail's current pulses and the bank's
+    # drivers beside it
     xt = xs + 0.75
-    return tap("ptap1", xt, -16.0, 16.0, Y_VSS) + 1.5
+    g_in, g_out = 16.3, 17.08
+    xl = x0 - 1.6
+    pcell("ptap1", xl, -g_out, w="0.78u", l=f"{2 * g_out:.3f}u")
+    pcell("ptap1", xl + 0.78, g_in, w=f"{xt - xl - 0.78:.3f}u", l="0.78u")
+    pcell("ptap1", xl + 0.78, -g_out, w=f"{xt - xl - 0.78:.3f}u", l="0.78u")
+    return tap("ptap1", xt, -g_out, g_out, Y_VSS) + 1.5
 
 
 def fixed_cap(x0):
