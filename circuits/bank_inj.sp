@@ -43,8 +43,8 @@
 * (bank_drive.sp below), short against the plates' own settling through 10 kohm (about 24 ns at
 * bit 5).
 * Fixed capacitor XCf, cap_cmim 19.95u x 19.95u (0.60 pF) across outp-outn, with what the drawn
-* cell's wiring adds (its extraction holds 277 fF more than this schematic between outp and outn at
-* bank code 0: 1159.27 against 881.71 fF, typical, benches/bank_dnl.sp below): the extracted tank at
+* cell's wiring adds (its extraction holds 278 fF more than this schematic between outp and outn at
+* bank code 0: 1159.40 against 881.71 fF, typical, benches/bank_dnl.sp below): the extracted tank at
 * bank 35, DAC 98 runs at 1.968 GHz (benches/blocks/bank_tank_tran.sp below).
 * Injection: current injection by an NMOS differential pair with a pulsed tail. XJp (drain outp) and
 * XJn (drain outn) have their sources joined at js; the tail XJt runs from js to vss with its gate at
@@ -78,19 +78,23 @@
 * and 4 groups of 8 x 8 fingers, each group like bit 3's, so that each plate's wiring scales with its
 * bit. This schematic has no wire loads: the extracted netlist (capacitance only, make extracted:
 * build/layout/bank_inj_merged.spice, Magic's extraction with identical fingers as one device with
-* m = N) carries the wiring: 1436 fF of wiring capacitance in all (signoff's bank_inj.wiring_fF).
-* Figures rerun on this cell, each at commit b76f485 (this header's sizes; "schematic" is this
-* file, "extracted" the layout's netlist):
-* benches/bank_dnl.sp (signoff/bank_inj.toml's bench; `signoff run signoff/bank_inj.toml -j 2`,
+* m = N) carries the wiring: 1438 fF of wiring capacitance in all (signoff's bank_inj.wiring_fF).
+* Figures rerun on this cell, each on the tree of commit addaea4 (this header's sizes and layout;
+* "schematic" is this file, "extracted" the layout's netlist):
+* benches/bank_dnl.sp (signoff/bank_inj.toml's bench; `signoff run signoff/bank_inj.toml -j 1`,
 * extracted; `signoff sim signoff/bank_inj.toml bank --schematic --corner typical,slow,fast`):
-* bank.dnl_lsb 0.040 / 0.036 / 0.046 extracted at typical / slow / fast (the worst step 7 to 8),
-* 0.026 / 0.022 / 0.033 on the schematic; mean step 29.99 fF extracted at typical (33.27 schematic),
-* C(0) 1159.27 fF and C(63) 3048.52 fF extracted at typical. Magic's own extraction (every finger
-* a device, -D extracted_view=) gives the same 64 capacitances to every printed digit at each
-* corner.
+* bank.dnl_lsb 0.040 / 0.036 / 0.046 extracted at typical / slow / fast (the worst steps 55 to 56,
+* 39 to 40 and 23 to 24, each one that sets bit 3 and clears bits 0 to 2), 0.026 / 0.022 / 0.033 on
+* the schematic; mean step 29.99 fF extracted at typical (33.27 schematic), C(0) 1159.40 fF and
+* C(63) 3048.65 fF extracted at typical. Magic's own extraction (every finger a device,
+* -D extracted_view=) gives the same 64 capacitances to every printed digit at each corner.
 * benches/blocks/bank_tank_tran.sp (one tank with the tuning decks' loads, bank 35, DAC 98, typical,
 * ngspice outside signoff, notes/bank-inj-extracted-cost.md): 1.968 GHz and 0.427 V single-ended
 * peak extracted, 2.028 GHz and 0.459 V on the schematic.
+* benches/tuning.py (`signoff sim` of onilck's configuration with bank_inj given this layout and
+* its merged extraction, typical; notes/bank-inj-extracted-cost.md, at commit 966daa0 before the
+* guard ring, which adds 0.13 fF at code 0): f 1.697 to 2.488 GHz over the bank, overlap at least
+* 334 % of a step, span 4.34 steps.
 * benches/blocks/bank_switch_gate.sp (`make bench-bank_switch_gate`, schematic): the gate
 * capacitances and the drivers' impedances above.
 * benches/blocks/bank_drive.sp (`make bench-bank_drive`, schematic): leakage 59 nA with every bit
@@ -99,9 +103,10 @@
 * benches/blocks/bank_gate.sp (`make bench-bank_gate`, schematic), bank 35, DAC 98, the tuning
 * decks' loads: free-running 2.02817 GHz with the bank bits from ideal sources and the same through
 * 500 ohm of rppd (6e-7 % apart), swing 0.459 V single-ended peak in both.
-* Figures not rerun on this cell (the tuning and model benches, the injection's charge, pull and tail
-* sizing runs, the model bench's caps deck) are in notes/bank-inj-header-figures.md with the runs
-* that made them; notes/loop-bank-gate-drive.md has the cell before its gate drivers.
+* Figures not rerun on this cell (the model bench, the tuning bench at slow and fast, the
+* injection's charge, pull and tail sizing runs, the model bench's caps deck) are in
+* notes/bank-inj-header-figures.md with the runs that made them; notes/loop-bank-gate-drive.md has
+* the cell before its gate drivers.
 .subckt bank_inj outp outn bank5 bank4 bank3 bank2 bank1 bank0 inj vdd vss
 * bit 0: plates 7u x 7u (73.5 fF typical), switch W=16u, gate driver 16u / 4u
 XCa0 outp a0 cap_cmim w=7u l=7u

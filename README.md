@@ -156,7 +156,7 @@ Open items, each with its reason, are in signoff/pending; CI prints them.
 |---|---|
 | coil | differential pi model, 2.4 nH, Q 10.9 at 2 GHz, centre tap at vdd |
 | osc_core | NMOS cross-coupled pair, NMOS tail of 60 units mirrored from vbn (about 4.2 mA) |
-| bank_inj | 6-bit binary cap_cmim bank (step near 0.65 %) whose switch gates are driven by two inverters a bit inside the cell (sized from each switch's gate capacitance; bank5..bank0 are logic inputs), and current injection: an NMOS pair (200u, gates at vdd and vss) over a 92u tail pulsed by inj (the width from a sweep: notes/loop-track-bw-tail-width.md) |
+| bank_inj | drawn (layout/bank_inj.py, docs/bank_inj_layout.png; its own sign-off, signoff/bank_inj.toml: DRC, LVS and the bank's step error on the extraction). 6-bit binary cap_cmim bank whose switch gates are driven by two inverters a bit inside the cell (sized from each switch's gate capacitance; bank5..bank0 are logic inputs), and current injection: an NMOS pair (200u, gates at vdd and vss) over a 112u tail pulsed by inj; no wire loads in the schematic, the extraction carries them (build/layout/bank_inj_merged.spice, make extracted) |
 | varactor | inversion-mode NMOS pair (above) |
 | dac_r2r | 7-bit R-2R in rppd with CMOS switches, 3 pF output filter (the logic dithers the LSB) |
 | pulse_gen | delay-and-AND with the AND in the output stage (a NOR2 of two full-swing steps), about 91 ps at typical; static latches that take inj_en and div_rst a half cycle from any change (whole pulses only; the divider released at a fixed delay after a reference edge); refd: an 18-inversion replica of the path to div with a 5-bit RC trim (3.7 / 5.1 / 2.7 ps a code at typical / slow / fast) |
@@ -203,6 +203,7 @@ is docs/plot_noise.py, which reads that bench's run folder). Every model figure 
     make model    # the model bench alone at one corner (CORNER=slow ...)
     make logic    # the logic's self-checking bench around the model
     make temperature  # the free-running frequency at 0, 27 and 100 C at fixed codes (the ramp cases' size)
+    make layout extracted  # the drawn bank_inj (GDS, with $PYTHON_EXE) and its extracted netlist with merged fingers
     make check    # the tests: builds everything, runs the project's tests, `signoff run` on each configuration, prints signoff/pending
 
 `.ci/run` (CI) checks that the tools are there (and installs them from Debian where not) and calls
@@ -227,13 +228,14 @@ depends on what else the machine runs. notes/ci-budget.md has the cuts made and 
 | folder | holds |
 |---|---|
 | circuits/ | one SPICE subcircuit a file (the eleven leaf blocks), and osc.sp and onilck.sp above them |
+| layout/ | the drawn block's klayout.db script (bank_inj.py), its picture's generator, and the extracted netlist's finger merge |
 | benches/blocks/ | a plain ngspice bench for each block (`make bench-NAME`) |
 | benches/ | the command benches that signoff runs (tuning.py, model.py for the model and loop benches, logic.py) and the decks |
 | benches/cosim/ | the logic wrapped for d_cosim, and its build |
 | benches/behavioural/ | the behavioural stand-ins that proved the loop deck first (never in circuits/) |
 | rtl/ | the logic, SystemVerilog, one module a file (top onilck_ctrl) |
 | onilck/ | the Python: ngspice runs, raw files, measurements, the tank sweep, the model, its parameters and noise, the closed-loop harness, the loop deck |
-| signoff/ | the configuration, the locked limits (equal copies) and the pending list |
+| signoff/ | the configurations (onilck.toml, and bank_inj.toml for the drawn block), the locked limits (equal copies) and the pending list |
 | docs/ | block notes, conventions, plots and their generators |
 | notes/ | design failures met, each with its cause and fix |
 | tests/ | the project's own tests (cases written here in tests/cases/, planted faults in tests/faults/) |

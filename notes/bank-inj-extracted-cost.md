@@ -39,3 +39,29 @@ benches/bank_dnl.sp, 64 operating points and AC points in one run:
   extracted_view= --corner typical,slow,fast -j 2`, 140.7 s wall, 205 core-seconds.
 - The 64 capacitances C(k) are the same to every printed digit (6 significant) at each of the three
   corners, so bank.dnl_lsb is too: 0.040079 / 0.035557 / 0.045911 at typical / slow / fast, both ways.
+
+## The tuning bench
+
+benches/tuning.py at typical (134 transients, one ngspice run at a time), `signoff sim CONFIG tuning
+--corner typical -j 1`, with CONFIG signoff/onilck.toml (bank_inj's schematic) or a copy of it in
+build/ with one more entry, [[cell]] name = "bank_inj", layout = "build/layout/bank_inj.gds",
+extracted = "build/layout/bank_inj_merged.spice" (the layout of commit 966daa0; signoff/onilck.toml
+itself is unchanged). Both ran beside other work on the machine, so the times are a guide:
+
+| bank_inj | CPU s (user + sys) | f_lowest_ghz | f_highest_ghz | overlap_pct | span_steps |
+|---|---|---|---|---|---|
+| schematic (no wire loads) | 440.0 | 1.7154 | 2.6993 | 269.6 | 3.696 |
+| extracted, merged fingers | 524.0 | 1.6973 | 2.4884 | 333.6 | 4.336 |
+
+The merged extraction costs the tuning bench 1.19 times the schematic's. The drawn bank's wiring
+lowers the top of the range most (2.488 against 2.699 GHz at bank 0, where the bank's own
+capacitance is least), and every row that the tuning bench judges is still met at typical.
+
+## On the final layout
+
+After the guard ring around the injection pair (commit e176d60; the tree of addaea4), the same
+checks: `signoff run signoff/bank_inj.toml -j 1` SIGNOFF PASS in 1 min 4 s, 64.2 core-seconds
+(60.5 user + 3.7 system), bank.dnl_lsb 0.039746 / 0.035557 / 0.045911; `signoff sim
+signoff/bank_inj.toml bank -D extracted_view= --corner typical,slow,fast -j 1` (Magic's
+extraction, 189.4 s wall, 186.3 core-seconds) gives the same 64 capacitances at each corner; the
+tank transient with the merged netlist 1.96789 GHz and 0.427257 V (13.6 s of CPU).
