@@ -17,17 +17,24 @@ Floorplan (x to the right, y up):
   fixed capacitor sums up anyway. Plates of bit k: 2^k x 49 um2, long side along x (7x7, 14x7,
   14x14, 28x14, 28x28, 56x28).
 - Bit slices from the left, MSB first, so the widest plates sit next to the injection pair. In each
-  slice, from the left: the switch XSk (drain strap to ak on its left, source strap to bk on its
-  right, so its drain leads up and its source leads down by the same length), its substrate tap,
-  the NMOS gate driver XDnk, the PMOS gate driver XDpk in its NWell with an NWell tap on its right
-  (within 20 um of every PMOS finger, LU.a), the first inverter XIpk/XInk (XIpk in the NWell's
-  upper part, XInk below it), and the two rppd XRak/XRbk, whose plate ends reach ak and bk by
-  Metal4 wires 1.5 um outside the band and whose other ends meet nbk.
+  slice, from the left: the rppd XRak (its top end on ak), the switch XSk (drain strap to ak on
+  its left, source strap to bk on its right, so its drain leads up and its source leads down by
+  the same length), the rppd XRbk (its bottom end on bk), the gate strap gk, a substrate tap, the
+  NMOS gate driver XDnk, the PMOS gate driver XDpk in its NWell between two NWell taps (every PMOS
+  finger within 20 um of one, LU.a), and the first inverter XIpk/XInk (XIpk in the NWell's upper
+  part, XInk below it over a substrate tap). The resistors sit against the plate straps so that
+  ak and bk carry no wire across the slice; their other ends meet nbk.
+- The switches are what sets the bits' weights, so every bit's switch is made of the same piece:
+  a group of rows of 8 fingers with its own ak strap, bk strap and bottom-plate leads, 1, 2, 4 and
+  8 rows for bits 0 to 3, and 2 and 4 groups of 8 x 8 for bits 4 and 5, every other group
+  mirrored so that neighbouring straps are one net's. The plate nodes' load then grows with the
+  bit (longer rows had less row-end junction and strap per finger, and weighed bits 4 and 5 up:
+  notes/bank-inj-layout.md). The drivers, whose load is only the gates, use rows of 8, 16 and 32
+  fingers (8 rows for bits 3 to 5).
 - Every MOS is drawn with 2 um fingers (the schematic's w/ng) in rows of 3 um pitch; a row's
   sources and drains are strapped by Metal2 bars over the active area and its gates by a poly bar
   with a contact on every finger under a Metal1/Metal2 bar; Metal3 straps beside each array collect
-  the rows. Rows of 8 fingers for bits 0 to 3 (1, 2, 4 and 8 rows), 16 and 32 for bits 4 and 5
-  (8 rows): every array at most 24 um tall, centred on the band.
+  the rows. Every array is at most 24 um tall, centred on the band.
 - Metal4 runs along the band: vdd at +11.5 um, vss at -11.5 um, and in each slice gk at +3 um
   and nbk at -3 um.
 - Injection block at the left end, next to both spines: XJp (4 rows of 25 fingers) just under the
