@@ -10,22 +10,22 @@ Floorplan (x to the right, y up):
   and the device band between them holds each bit's switch and drivers. outp and outn are two
   TopMetal1 spines along the cell's top and bottom edges; each plate reaches its spine through
   3 um TopMetal1 strips (no TopMetal1 wider than 30 um, so no slits). The two rows are mirror
-  images about y = 0: the same plate, strip and lead lengths on the outp and the outn side.
-- Every plate's bottom edge lies 16.5 um from the band's middle, so each bottom-plate lead (Metal5,
+  images about y = 0: the same plate, strip and tab lengths on the outp and the outn side.
+- Every plate's bottom edge lies 16.5 um from the band's middle, so each bottom-plate tab (Metal5,
   13.5 to 16 um) has the same length at every bit and on both sides; the plates differ only in how
   far their top-plate strips run to the spine, and those strips are on outp or outn, which the
   fixed capacitor sums up anyway. Plates of bit k: 2^k x 49 um2, long side along x (7x7, 14x7,
   14x14, 28x14, 28x28, 56x28).
 - Bit slices from the left, MSB first, so the widest plates sit next to the injection pair. In each
   slice, from the left: the rppd XRak (its top end on ak), the switch XSk (drain strap to ak on
-  its left, source strap to bk on its right, so its drain leads up and its source leads down by
+  its left, source strap to bk on its right, so its drain runs up and its source runs down by
   the same length), the rppd XRbk (its bottom end on bk), the gate strap gk, a substrate tap, the
   NMOS gate driver XDnk, the PMOS gate driver XDpk in its NWell between two NWell taps (every PMOS
   finger within 20 um of one, LU.a), and the first inverter XIpk/XInk (XIpk in the NWell's upper
   part, XInk below it over a substrate tap). The resistors sit against the plate straps so that
   ak and bk carry no wire across the slice; their other ends meet nbk.
 - The switches are what sets the bits' weights, so every bit's switch is made of the same piece:
-  a group of rows of 8 fingers with its own ak strap, bk strap and bottom-plate leads, 1, 2, 4 and
+  a group of rows of 8 fingers with its own ak strap, bk strap and bottom-plate tabs, 1, 2, 4 and
   8 rows for bits 0 to 3, and 2 and 4 groups of 8 x 8 for bits 4 and 5, every other group
   mirrored so that neighbouring straps are one net's. The plate nodes' load then grows with the
   bit (longer rows had less row-end junction and strap per finger, and weighed bits 4 and 5 up:
@@ -285,7 +285,7 @@ def bit_slice(k, xs):
     via("Metal3", "Metal4", s_dp["S"], Y_VDD)
     via("Metal3", "Metal4", s_ip["S"], Y_VDD)
     via("Metal3", "Metal4", s_ip["S"], Y_VSS)
-    # the plates: Metal5 leads from both bottom plates to the switch's straps
+    # the plates: Metal5 tabs from both bottom plates to the switch's straps
     w, h = [(7, 7), (14, 7), (14, 14), (28, 14), (28, 28), (56, 28)][k]
     px = xd - 0.5
     plates(px, w, h)
@@ -319,7 +319,7 @@ def injection(x0):
     via("Metal3", "Metal4", xg, Y_VSS)
     via("Metal3", "Metal4", xs, Y_VSS)
     label("Metal3", "inj", xg, 0.0)
-    # drains to the spines: Metal3 strap, stack to TopMetal1, TopMetal1 lead to the spine
+    # drains to the spines: Metal3 strap, stack to TopMetal1, TopMetal1 strip to the spine
     for sign, ry, name in ((1, ryp, "outp"), (-1, ryn, "outn")):
         lo, hi = (ry[0], ry[-1] + 2.0)
         y_end = (hi + 1.5) if sign > 0 else (lo - 1.5)

@@ -42,13 +42,13 @@ rows, had less junction area at row ends and less strap per finger than bits 0 t
   0.178 at typical, 0.169 to 0.189 over the corners (commit deb372f's sign-off run; bit weights
   0.975 / 0.991 / 0.995 / 0.996 / 1.001 / 1.003).
 - Bits 4 and 5 drawn as 2 and 4 groups of 8 rows x 8 fingers, each with its own ak and bk straps
-  and bottom-plate leads, like bit 3's: 0.071 at typical (a working tree between deb372f and
+  and bottom-plate tabs, like bit 3's: 0.071 at typical (a working tree between deb372f and
   b76f485, not committed; the same bench), with neighbouring groups' ak and bk straps 1 um apart
   coupling ak to bk. Every other group mirrored, so that neighbouring straps are one net's: 0.040 /
   0.036 / 0.046 at typical / slow / fast (`signoff run signoff/bank_inj.toml -j 2` at commit b76f485;
   the same to three digits after the guard ring, commit addaea4),
   bit weights 0.981 / 0.996 / 1.001 / 1.002 / 1.000 / 1.000. What is left is mostly bit 0's fixed
-  share of strap, lead and resistor.
+  share of strap, tab and resistor.
 
 ## Extraction that read its own output
 
