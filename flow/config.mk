@@ -22,11 +22,16 @@ export HOLD_SLACK_MARGIN = 0.1
 # place and route).
 export ABC_AREA = 1
 
-# Floorplan and placement: a sparse core, so that the detailed router meets little congestion.
-export CORE_UTILIZATION = 30
-export PLACE_DENSITY    = 0.45
-# Tracks on the cells' grid (site 0.48 um, row 3.78 um = 9 x 0.42 um), and the global router's
-# capacity lowered by 0.3 on Metal2..Metal5.
+# Floorplan and placement: a sparse core, and a free site each side of every cell, so that
+# neighbouring cells' pin-access vias do not meet (notes/flow-routing-cost.md). Placement is not
+# timing-driven: the slack at 125 MHz is wide.
+export CORE_UTILIZATION = 15
+export PLACE_DENSITY    = 0.27
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+export GPL_TIMING_DRIVEN = 0
+# Tracks on the cells' grid (site 0.48 um, row 3.78 um = 9 x 0.42 um), none on TopMetal1/2, and
+# the global router's capacity lowered by 0.3 on Metal2..Metal5.
 export MAKE_TRACKS   = $(ONILCK_ROOT)/flow/make_tracks.tcl
 export FASTROUTE_TCL = $(ONILCK_ROOT)/flow/fastroute.tcl
 export MIN_ROUTING_LAYER = Metal2
@@ -39,7 +44,12 @@ export CTS_BUF_DISTANCE = 100
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(ONILCK_ROOT)/flow/post_cts.tcl
 
-# Fillers without decap cells, placed before detailed routing (pre_route.tcl).
+# Routing: Via1_YY as the default Via1 from pin access on (pre_grt.tcl); the detailed router takes
+# the access points that the global-routing stage stored instead of computing them again.
+export PRE_GLOBAL_ROUTE_TCL = $(ONILCK_ROOT)/flow/pre_grt.tcl
+export DETAILED_ROUTE_ARGS  = -no_pin_access -droute_end_iter 64 -verbose 1
+# Fillers without decap cells, placed before detailed routing, and the detailed router's layer
+# settings (pre_route.tcl).
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2 sg13g2_fill_4 sg13g2_fill_8
 export PRE_DETAIL_ROUTE_TCL = $(ONILCK_ROOT)/flow/pre_route.tcl
 # The unrouted-net count after detailed routing (5_route_unrouted.rpt).

@@ -71,8 +71,9 @@ def parse_timing(text: str, corner: str, where: str = "timing report") -> dict:
         m = _WORST.match(line)
         if m and section in found:
             value = float(m.group(1))
-            if not math.isfinite(value):
-                raise FlowReportError(f"{where}:{n}: slack {m.group(1)} is not a number")
+            if not math.isfinite(value) or abs(value) > 1e6:
+                # OpenSTA gives about 1e30 when no path is constrained
+                raise FlowReportError(f"{where}:{n}: slack {m.group(1)}: no constrained path")
             found[section].append(value)
             continue
         raise FlowReportError(f"{where}:{n}: unparsed line {line!r}")

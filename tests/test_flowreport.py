@@ -106,6 +106,7 @@ def test_missing_report_fails_from_command_line(tmp_path):
     "corner: fast\n== setup ==\nworst slack 1.0\n== hold ==\nworst slack 0.1\n",  # wrong corner
     "corner: slow\n== setup ==\nworst slack 1.0\nworst slack 0.5\n== hold ==\nworst slack 0.1\n",
     "corner: slow\n== setup ==\nworst slack INF\n== hold ==\nworst slack 0.1\n",  # no number
+    "corner: slow\n== setup ==\nworst slack 1.0\n== hold ==\nworst slack 1e+30\n",  # no path
     "corner: slow\n== setup ==\nworst slack 1.0 ns\n== hold ==\nworst slack 0.1\n",
     "corner: slow\n== setup ==\nwrost slack 1.0\n== hold ==\nworst slack 0.1\n",
     "",
