@@ -4,7 +4,7 @@
 # extraction and timing, all in WORKDIR (the flow's WORK_HOME). Needs FLOW_HOME (ORFS's flow folder).
 # Settings: flow/config.mk. Reports the flow bench reads, under WORKDIR/reports/ihp-sg13g2/onilck_ctrl/base:
 # 6_timing_slow.rpt, 6_timing_fast.rpt, 5_route_drc.rpt, 5_route_unrouted.rpt.
-# Threads: FLOW_THREADS (default 2, at most 2). VAR=VALUE arguments go to the flow's make (they
+# Threads: FLOW_THREADS (default 1, at most 2: two threads cost more CPU in all, for less wall time). VAR=VALUE arguments go to the flow's make (they
 # override flow/config.mk; for trials only: the bench passes none).
 set -euo pipefail
 
@@ -20,7 +20,7 @@ if [ $# -lt 1 ]; then
   echo "usage: flow/run.sh WORKDIR [VAR=VALUE ...]" >&2
   exit 2
 fi
-threads=${FLOW_THREADS:-2}
+threads=${FLOW_THREADS:-1}
 case "$threads" in 1|2) ;; *) echo "flow/run.sh: FLOW_THREADS must be 1 or 2" >&2; exit 2 ;; esac
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
