@@ -57,9 +57,8 @@ export POST_DETAIL_ROUTE_TCL = $(ONILCK_ROOT)/flow/post_route.tcl
 # The routed timing at each corner on the extracted parasitics (6_timing_slow.rpt, 6_timing_fast.rpt).
 export POST_FINAL_REPORT_TCL = $(ONILCK_ROOT)/flow/final_timing.tcl
 
-# The global-routing stage's repair is left out: after the tree's repair (post_cts.tcl) it found
-# nothing in every trial, and with no change after pin access the stored access points stay whole.
-export SKIP_INCREMENTAL_REPAIR = 1
+# The global-routing stage's repair stays: with the global routes' parasitics it mends a few setup
+# misses of the slow corner (10 endpoints, -0.243 ns, in the flow bench's run of commit c3c1828).
 
 # Cost: no per-stage metrics reports (the bench reads the hooks' reports), no drop analysis.
 export SKIP_REPORT_METRICS = 1
