@@ -111,7 +111,77 @@ has the details.
 Checked on this change: `verilator --lint-only -Wall` on rtl/*.sv with top onilck_ctrl: clean;
 `yosys -p 'read_slang <rtl files>; synth -top onilck_ctrl'`: 0 errors, 0 warnings from read_slang,
 no latch (tests/test_rtl_logic.py asserts both), 2821 cells of which 368 flip-flops (all with
-asynchronous reset or set; `stat` after synth). The flow (OpenROAD) is not run.
+asynchronous reset or set; `stat` after synth). The flow (OpenROAD): "The flow" below.
+
+## The flow
+
+flow/run.sh WORKDIR takes onilck_ctrl through OpenROAD-flow-scripts (ORFS, $FLOW_HOME, platform
+ihp-sg13g2, IHP SG13G2's stock cells): synthesis (Yosys with read_slang), floorplan, placement,
+clock tree, global and detailed routing, fillers, and the final stage's extraction (OpenRCX) and
+timing, all in WORKDIR (the flow's WORK_HOME); nothing is written under $FLOW_HOME. Its settings are
+flow/config.mk, its constraints flow/onilck_ctrl.sdc, and small hooks: post_cts.tcl, pre_grt.tcl,
+pre_route.tcl, post_route.tcl, final_timing.tcl, make_tracks.tcl, fastroute.tcl. The flow bench
+(benches/flow.py, command bench `flow`, no corners) runs it in its own folder and prints
+setup_slack_ns, hold_slack_ns and violations from the flow's reports (onilck/flowreport.py,
+tests/test_flowreport.py).
+
+### Settings and why
+
+- Timing at both corners in every stage: CORNERS = slow fast with the kit's
+  sg13g2_stdcell_slow_1p08V_125C and sg13g2_stdcell_fast_1p32V_m40C Liberty; HOLD_SLACK_MARGIN
+  0.1 ns. The SDC derates cells and nets by 5 % early and late.
+- The SDC: clk at 125 MHz; div a clock of its own (6.0 ns, the highest free-running frequency over
+  16), asynchronous to clk by set_clock_groups. bb's input delay from pulse_gen's refd and bbpd's
+  clk-to-bb (1.782 ns late, slow; 0.956 ns early, fast; the SDC's comments give the benches and
+  runs); the register port and rst_n 2.4 / 0 ns; inj_en and div_rst are taken by pulse_gen's
+  flip-flop on the reference's falling edge (output delay against clk's fall, 0.2 ns); the other
+  outputs 2.0 / 0 ns; 10 fF on every output (a bank bit drives 6u of gate).
+- Clock tree: CTS_CLUSTER_SIZE 8 (Liberty's fanout limit of 8 binds the tree too), CTS_BUF_DISTANCE
+  100 um; SKIP_CTS_REPAIR_TIMING 1 with POST_CTS_TCL (post_cts.tcl): ::clock_tree_built set, the
+  SDC read again (clocks propagated), repair_timing at both corners, detailed_placement.
+- Synthesis maps for area (ABC_AREA 1): 125 MHz leaves over 1 ns of setup slack at the slow corner.
+  Placement is not timing-driven (GPL_TIMING_DRIVEN 0).
+- Routing cost (notes/flow-routing-cost.md has each trial): CORE_UTILIZATION 15, PLACE_DENSITY
+  0.27, one free site each side of every cell (CELL_PAD_IN_SITES_GLOBAL_PLACEMENT 2,
+  _DETAIL_PLACEMENT 1); tracks at 0.48 um in x and 0.42 um in y on Metal1 to Metal5 (the cells'
+  site and a ninth of the row), none on TopMetal1/2 (power grid only); global routing on Metal2 to
+  Metal5 with each layer's capacity lowered by 0.3; Via1_YY as Via1's default from pin access on;
+  the detailed router takes the access points stored by the global-routing stage
+  (`-no_pin_access`) and routes Metal2 to Metal5 without wrong-way jogs.
+- FILL_CELLS sg13g2_fill_1/2/4/8, no decap cells, placed before detailed routing (pre_route.tcl).
+- Reports: SKIP_REPORT_METRICS 1 and REPORT_CLOCK_SKEW 0 (no per-stage metric reports), no drop
+  analysis (PWR_NETS_VOLTAGES empty). The bench reads 6_timing_slow.rpt and 6_timing_fast.rpt
+  (final_timing.tcl: OpenSTA's worst_slack at each corner on the extracted parasitics, then each
+  path group's worst endpoints and paths), 5_route_drc.rpt (the detailed router's markers) and
+  5_route_unrouted.rpt (post_route.tcl: signal nets of two or more pins with no wire).
+
+### Results
+
+From `env PATH=$PWD/build/venv/bin:$PATH /usr/bin/time -v signoff sim signoff/onilck.toml flow
+--out build/flowsim3` on the tree of commit 93679ba (one thread; the layout is the flow's own
+routed and extracted database, timed with the slow and fast Liberty):
+
+| figure | value |
+|---|---|
+| cells after synthesis | 3253 (368 flip-flops), 42622 um2 |
+| cells placed and routed, fillers aside | 3711: 2251 combinational, 439 inverters, 368 flip-flops, 196 buffers from synthesis, 212 buffers from the flow (41 at the ports, 131 from repair_design for fanout and slew, 38 for hold after the tree, 2 for setup after global routing), 181 clock buffers and 64 clock inverters |
+| cell area, core, die | 53095 um2; core 281958 um2 (531 um square); die 568 x 568 um |
+| utilisation | 15 % set, 19 % after buffering; the rest 19604 fillers |
+| clock tree | clk: 342 sinks, 167 buffers, 5 levels; div: 26 sinks, 5 buffers, 2 levels |
+| setup slack | 1.0745 ns (slow; fast 2.9781 ns), the worst over both: 1.0745 ns |
+| hold slack | 0.1168 ns (fast; slow 0.2754 ns), the worst over both: 0.1168 ns |
+| violations | 0 (0 DRC markers, 0 unrouted nets); the detailed router's passes left 988, 33, 16, 0 markers |
+| wire length | 168 mm (detailed routes) |
+| cost | 7.01 core-minutes (user + sys of the bench's processes), 7.1 min of wall time; /usr/bin/time -v on signoff sim: 402.2 s user, 21.3 s sys |
+
+Where the 7 core-minutes go (the flow's stage logs, same run, seconds of CPU): synthesis 12,
+floorplan 6, placement 19, clock tree 13, global routing 61 (pin access about 30 of it), detailed
+routing 250, fillers and the final stage 14; the rest, about 45 s, is ORFS's make and Python around
+each stage. The same tree with two threads (build/flowsim, one run before on the tree of commit
+c3c1828, which differs only in the default thread count): 6.75 core-minutes and 4.35 min of wall
+time, the same figures to every digit. Both runs shared the 8-core machine with other work (a load of
+8 to 9), which slows each core; the first cut (a1) spent about 11 core-minutes before its second
+detailed-routing pass and would have gone on.
 
 ## Gains and why
 
@@ -267,7 +337,7 @@ logic_drift_step_CORNER.json) in place of the single typical-like stand-in each.
 - benches/cosim/smoke.sp and smoke_frac.sp (tests/test_rtl_cosim.py, ngspice) were not run on this
   change: the wrapper and its presets are unchanged, but the logic under them changed (DAC 80 during
   BIAS and the search, inj_en, the zero calibration).
-- The OpenROAD flow is a later step.
+- The flow's cost is about 7 core-minutes a run, over the 6 aimed at (The flow, below).
 
 ## d_cosim with Icarus (ngspice 45)
 - ngspice's Icarus shim is `ivlng.so` with its VPI module `ivlng.vpi` and Icarus's `libvvp.so`, all
