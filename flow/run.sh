@@ -1,11 +1,13 @@
 #!/usr/bin/env bash
-# flow/run.sh WORKDIR [VAR=VALUE ...]: onilck_ctrl through OpenROAD-flow-scripts (ORFS) on IHP SG13G2's stock cells:
-# synthesis, floorplan, placement, clock tree, global and detailed routing, and the final stage's
-# extraction and timing, all in WORKDIR (the flow's WORK_HOME). Needs FLOW_HOME (ORFS's flow folder).
-# Settings: flow/config.mk. Reports the flow bench reads, under WORKDIR/reports/ihp-sg13g2/onilck_ctrl/base:
-# 6_timing_slow.rpt, 6_timing_fast.rpt, 5_route_drc.rpt, 5_route_unrouted.rpt.
-# Threads: FLOW_THREADS (default 1, at most 2: two threads cost more CPU in all, for less wall time). VAR=VALUE arguments go to the flow's make (they
-# override flow/config.mk; for trials only: the bench passes none).
+# flow/run.sh WORKDIR [VAR=VALUE ...]: onilck_ctrl through OpenROAD-flow-scripts (ORFS) on IHP
+# SG13G2's stock cells: synthesis, floorplan, placement, clock tree, global and detailed routing,
+# fillers, and the final stage's extraction and timing, all in WORKDIR (the flow's WORK_HOME).
+# Needs FLOW_HOME (ORFS's flow folder). Settings: flow/config.mk. The reports the flow bench reads,
+# under WORKDIR/reports/ihp-sg13g2/onilck_ctrl/base: 6_timing_slow.rpt, 6_timing_fast.rpt,
+# 5_route_drc.rpt, 5_route_unrouted.rpt.
+# Threads: FLOW_THREADS, 1 (the default) or 2 (less wall time, a little more CPU in all).
+# VAR=VALUE arguments go to the flow's make and override flow/config.mk (for trials; the bench
+# passes none).
 set -euo pipefail
 
 if [ -z "${FLOW_HOME:-}" ]; then
