@@ -17,8 +17,8 @@ set_clock_groups -asynchronous -group [get_clocks clk] -group [get_clocks div]
 # div's edges come the whole divider's steady delay after the counted tank edge: 627.6 ps typical,
 # 879.5 ps slow (run1_clk_to_div_ps of benches/blocks/div8.sp, run with ngspice on the tree of
 # commit d379e78, the deck's corner include swapped for slow; schematic, estimated wire loads);
-# 466.0 ps fast (docs/timing.md "Measured figures", the tree of commit a9031bd). The slow figure:
-# every path of the div domain is launched and captured by div, so this latency moves no slack; it
+# 466.0 ps fast (docs/timing.md "Measured figures", the tree of commit a9031bd). The slow one is
+# taken: every path of the div domain is launched and captured by div, so this latency moves no slack; it
 # places div's edges as the analog makes them.
 set_clock_latency -source 0.880 [get_clocks div]
 
