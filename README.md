@@ -109,7 +109,7 @@ from the model, whose parameters each bench measures from schematic simulations 
 | lock_typical, lock_corners | wander ≤ 3 ps | 0.92 | 0.71 | 1.18 ps: locked | schematic, loop bench |
 | agreement | ≤ 20 % | 1.48 | 1.31 | 14.5 % | model and schematic, loop bench |
 | logic_bench, logic_cases, logic_reset | 0, ≥ 5, 0 | 0 failures, 14 cases, 0 unknown bits | | | RTL (Icarus, cocotb) |
-| slack_setup, slack_hold, route_clean | ≥ 0, ≥ 0, 0 | 1.0745 ns, 0.1168 ns, 0 (worst of the slow and fast Liberty; `signoff sim` of the flow bench on commit 93679ba, not the sign-off run above) | | | OpenROAD flow, routed and extracted (docs/logic.md, The flow) |
+| slack_setup, slack_hold, route_clean | ≥ 0, ≥ 0, 0 | 1.0745 ns, 0.1168 ns, 0 (worst of the slow and fast Liberty; `signoff sim` of the flow bench on commit 1ac6de3, not the sign-off run above) | | | OpenROAD flow, routed and extracted (docs/logic.md, The flow) |
 
 Where the loop runs: each bench measures the pull curve at the codes the logic's calibration lands
 on (bank 36, DAC 113 at typical; bank 31, DAC 105 at slow; bank 40, DAC 100 at fast), with its zero

@@ -158,8 +158,8 @@ tests/test_flowreport.py).
 ### Results
 
 From `env PATH=$PWD/build/venv/bin:$PATH /usr/bin/time -v signoff sim signoff/onilck.toml flow
---out build/flowsim3` on the tree of commit 93679ba (one thread; the layout is the flow's own
-routed and extracted database, timed with the slow and fast Liberty):
+--out build/flowsim4` on the tree of commit 1ac6de3, 2026-12-20 (one thread; the layout is the
+flow's own routed and extracted database, timed with the slow and fast Liberty):
 
 | figure | value |
 |---|---|
@@ -172,16 +172,18 @@ routed and extracted database, timed with the slow and fast Liberty):
 | hold slack | 0.1168 ns (fast; slow 0.2754 ns), the worst over both: 0.1168 ns |
 | violations | 0 (0 DRC markers, 0 unrouted nets); the detailed router's passes left 988, 33, 16, 0 markers |
 | wire length | 168 mm (detailed routes) |
-| cost | 7.01 core-minutes (user + sys of the bench's processes), 7.1 min of wall time; /usr/bin/time -v on signoff sim: 402.2 s user, 21.3 s sys |
+| cost | 6.85 core-minutes (user + sys of the bench's processes), 6.9 min of wall time; /usr/bin/time -v on signoff sim: 388.0 s user, 26.0 s sys (6.90 core-minutes) |
 
-Where the 7 core-minutes go (the flow's stage logs, same run, seconds of CPU): synthesis 12,
-floorplan 6, placement 19, clock tree 13, global routing 61 (pin access about 30 of it), detailed
-routing 250, fillers and the final stage 14; the rest, about 45 s, is ORFS's make and Python around
-each stage. The same tree with two threads (build/flowsim, one run before on the tree of commit
-c3c1828, which differs only in the default thread count): 6.75 core-minutes and 4.35 min of wall
-time, the same figures to every digit. Both runs shared the 8-core machine with other work (a load of
-8 to 9), which slows each core; the first cut (a1) spent about 11 core-minutes before its second
-detailed-routing pass and would have gone on.
+Where the 6.9 core-minutes go (the flow's stage logs, same run, seconds of CPU): synthesis 11,
+floorplan 6, placement 14, clock tree 11, global routing 62 (pin access about 30 of it), detailed
+routing 240 (four passes: 988, 33, 16, 0 markers), fillers and the final stage 15; the rest, about
+55 s, is ORFS's make and Python around each stage and the bench. The same settings with two threads
+(build/flowsim, the tree of commit c3c1828, which differs in the default thread count and comments):
+6.75 core-minutes and 4.35 min of wall time; with one thread on 93679ba (build/flowsim3): 7.01
+core-minutes; every figure the same to the last digit in the three runs. All shared the 8-core
+machine with other work (a load of 8 to 9), which slows each core. The first cut (a1) had spent
+about 11 core-minutes when it was stopped in its second detailed-routing pass. The 6.9 is over the
+6 core-minutes aimed at; notes/flow-routing-cost.md has where the rest would have to come from.
 
 ## Gains and why
 
@@ -337,7 +339,7 @@ logic_drift_step_CORNER.json) in place of the single typical-like stand-in each.
 - benches/cosim/smoke.sp and smoke_frac.sp (tests/test_rtl_cosim.py, ngspice) were not run on this
   change: the wrapper and its presets are unchanged, but the logic under them changed (DAC 80 during
   BIAS and the search, inj_en, the zero calibration).
-- The flow's cost is about 7 core-minutes a run, over the 6 aimed at (The flow, below).
+- The flow's cost is about 7 core-minutes a run, over the 6 aimed at (The flow, above).
 
 ## d_cosim with Icarus (ngspice 45)
 - ngspice's Icarus shim is `ivlng.so` with its VPI module `ivlng.vpi` and Icarus's `libvvp.so`, all

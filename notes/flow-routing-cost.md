@@ -1,7 +1,7 @@
 # The flow's cost: where onilck_ctrl's routing time went, and what cut it
 
 Trials of flow/run.sh (OpenROAD-flow-scripts, platform ihp-sg13g2, one thread each, two at a time
-on a shared 8-core machine), 2026-12-20, the trees of commits 8161827 to 93679ba with the settings
+on a shared 8-core machine), 2026-12-20, the trees of commits 8161827 to 1ac6de3 with the settings
 named (by make variables on flow/run.sh's command line for the trials); CPU is
 user + sys from the flow's own per-stage logs ("Elapsed time ... CPU time"), layout from the flow's
 logs. A trial stopped early is marked so; its figures are those of the stages it finished.
@@ -67,6 +67,7 @@ Not effective: raising Metal2's layer adjustment to 0.6 (its demand is pin acces
 | a11 | 15 % / 0.27, pads 2/1, Via1_YY, unidirectional | stopped in pass 2: pass 1 90 s (938) |
 | flowsim | a11's settings as committed (c3c1828), placement not timing-driven, two threads | clean: passes 988, 33, 16, 0; 6.75 core-minutes, 4.35 min wall |
 | flowsim3 | the same, one thread (93679ba) | clean, the same figures; 7.01 core-minutes, 7.1 min wall |
+| flowsim4 | the same (1ac6de3, the SDC's comments only changed), one thread | clean, the same figures; 6.85 core-minutes, 6.9 min wall |
 | e1 | flowsim3 at 20 % / 0.35 | clean: passes 1036, 45, 26, 0; 8.13 core-minutes |
 | e3 | flowsim3 with pads 3/2, density 0.35 | clean: passes 837, 26, 12, 0; 7.15 core-minutes |
 
@@ -78,7 +79,7 @@ patch 0.72 um long, and patches meet their neighbours. Pads made long enough fro
 ## Where it stands
 
 The committed settings route clean in four passes and cost about 7 core-minutes a run (6.75 with
-two threads, 7.01 with one, on a machine loaded 8 to 9 of 8 cores; e1 and e3 ran two at once
+two threads, 7.01 and 6.85 with one, on a machine loaded 8 to 9 of 8 cores; e1 and e3 ran two at once
 beside other work): synthesis to clock tree about 0.8, global routing 1.0 (pin access about
 0.5 of it), detailed routing 3.7 to 4.2 (two full passes of about 1.6 each), the final stage 0.2,
 and ORFS's make and Python around the stages about 0.8. That is over the 6 aimed at. The two full
