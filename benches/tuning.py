@@ -2,9 +2,9 @@
 
 Runs every bank code 0..63 at DAC codes 0 (largest capacitance) and 127 (smallest) with the tank,
 dac_r2r, bias_beta and the tank's loads (onilck.tank.sweep: each DAC code's bank codes one after
-another from 63 down, every run started from the amplitude and tail presets that the run before it
-measured, a pilot run at bank 63 to learn them, and a run repeated where it did not start near its
-steady state), and prints exactly four lines: f_lowest_ghz, f_highest_ghz, overlap_pct, span_steps
+another from 63 down in one ngspice process, every run started from the amplitude and tail presets
+that the run before it measured, a pilot run at bank 63 to learn them, and a run repeated where it
+did not start near its steady state), and prints exactly four lines: f_lowest_ghz, f_highest_ghz, overlap_pct, span_steps
 (definitions in onilck.tank.tuning_figures). It also writes the measured frequency of every point as
 a table (bank, dac, f_ghz) to tuning_points.csv in its run folder (onilck.tank.write_points), from
 the same values, for the datasheet's tuning plot (docs/plot_tuning.py).
@@ -28,7 +28,7 @@ def main() -> int:
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corner", default=None, help="outside signoff: the corner file (typical, slow, fast)")
     parser.add_argument("--processes", type=int, default=None,
-                        help="ngspice runs at once (default: 2 outside signoff, 1 under signoff)")
+                        help="DAC codes (ngspice processes) at once (default: 2 outside signoff, 1 under signoff)")
     args = parser.parse_args()
     try:
         run = Run.from_env(args.corner)

@@ -125,3 +125,85 @@ def measures(text: str) -> dict[str, float]:
     for match in re.finditer(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b", text):
         found[match[1].lower()] = float(match[2])
     return found
+
+
+class Session:
+    """One ngspice process in pipe mode (`ngspice -p`) on one deck, given runs one after another as
+    control commands: the deck (title, includes, body, .end) is read and its kit libraries expanded
+    once, where every Run.simulate call reads them again. The deck is NAME.sp in the run folder;
+    ngspice's whole output, with the commands it echoes, goes to NAME.log.
+
+    command() sends its lines and a closing `echo` of a numbered marker, and returns ngspice's output
+    up to the marker, checked as check_log checks a log (any error, a needed measure failed or
+    missing). A process that ends before the marker (a crash, a bad deck) raises SimulationFailed.
+    A run that fails leaves the process as it is: a caller that wants a clean state starts another."""
+
+    MARKER = "@@onilck-done"
+
+    def __init__(self, run: Run, name: str, body: str, levels: list[str] = LEVELS,
+                 cells: list[str] = CELLS, program: str = "ngspice"):
+        run.folder.mkdir(parents=True, exist_ok=True)
+        self.deck = run.folder / f"{name}.sp"
+        self.deck.write_text(f"* onilck {name} at {run.corner}\n{run.includes(levels, cells)}\n{body}\n.end\n")
+        self.log = open(self.deck.with_suffix(".log"), "w")
+        self.count = 0
+        try:
+            self.proc = subprocess.Popen([program, "-p", str(self.deck)], cwd=self.deck.parent,
+                                         env=run.environment(), stdin=subprocess.PIPE,
+                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                                         bufsize=1)
+        except OSError as error:
+            self.log.close()
+            raise SimulationFailed(f"ngspice did not start on {self.deck}: {error}") from None
+        try:
+            self.command(["set num_threads=1"])   # the deck's own reading and its errors
+        except BaseException:
+            self.close()
+            raise
+
+    def command(self, lines: list[str], needs: tuple[str, ...] = ()) -> str:
+        if self.proc.poll() is not None or self.proc.stdin is None:
+            raise SimulationFailed(f"ngspice on {self.deck} is not running")
+        self.count += 1
+        marker = f"{self.MARKER} {self.count}"
+        try:
+            self.proc.stdin.write("\n".join([*lines, f"echo {marker}"]) + "\n")
+            self.proc.stdin.flush()
+        except OSError:
+            raise SimulationFailed(f"ngspice on {self.deck} ended (exit {self.proc.wait()})") from None
+        out = []
+        for line in self.proc.stdout:
+            self.log.write(line)
+            if line.strip() == marker:
+                break
+            out.append(line)
+        else:
+            self.log.flush()
+            raise SimulationFailed(f"ngspice on {self.deck} ended before its output was complete "
+                                   f"(exit {self.proc.wait()})")
+        self.log.flush()
+        text = "".join(out)
+        check_log(text, self.deck, needs)
+        return text
+
+    def close(self) -> None:
+        if self.proc.poll() is None:
+            try:
+                self.proc.stdin.write("quit\n")
+                self.proc.stdin.close()
+            except OSError:
+                pass
+            try:
+                self.proc.wait(timeout=60)
+            except subprocess.TimeoutExpired:
+                self.proc.kill()
+                self.proc.wait()
+        for line in self.proc.stdout or ():
+            self.log.write(line)
+        self.log.close()
+
+    def __enter__(self) -> "Session":
+        return self
+
+    def __exit__(self, *exc) -> None:
+        self.close()

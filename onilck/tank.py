@@ -25,9 +25,10 @@ from __future__ import annotations
 import concurrent.futures
 import dataclasses
 import math
+import re
 import sys
 
-from onilck.ngspice import Run, SimulationFailed, measures
+from onilck.ngspice import Run, Session, SimulationFailed, measures
 
 TANK_CELLS = ["coil", "osc_core", "bank_inj", "varactor", "dac_r2r", "bias_beta", "buf_cml2cmos",
               "div2_tspc"]
@@ -49,6 +50,39 @@ def _bits(prefix: str, code: int, width: int) -> list[str]:
     if not 0 <= code < 2 ** width:
         raise ValueError(f"{prefix} code {code} out of range")
     return [f"V{prefix}{k} {prefix}{k} 0 {{vdd*{(code >> k) & 1}}}" for k in range(width - 1, -1, -1)]
+
+
+def _circuit(dac: int, bank_sources: list[str]) -> list[str]:
+    """The tank, its DAC (its bits at dac), bias and loads, with the bank bits from bank_sources."""
+    return [
+        "Vdd vdd 0 {vdd}",
+        "Xbias vbn vbp vdd 0 bias_beta",
+        "Xdac d6 d5 d4 d3 d2 d1 d0 vtune vdd 0 dac_r2r",
+        *_bits("d", dac, 7),
+        *bank_sources,
+        "Xosc outp outn bk5 bk4 bk3 bk2 bk1 bk0 inj vtune vbn vdd 0 osc",
+        "* injection gate held low by a kit inverter",
+        "XIp inj vdd vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4",
+        "XIn inj vdd 0 0 sg13_lv_nmos w=4u l=0.13u ng=2",
+        "* the tank's loads: the buffer into 0.5 pF of cap_cmim and the divide-by-2's clock input",
+        "Xbuf outp outn clk_out vdd 0 buf_cml2cmos",
+        "Xload clk_out 0 cap_cmim w=18.25u l=18.25u",
+        "Xd2 clk_out vdd q2 q2b vdd 0 div2_tspc",   # rstb at vdd: the divide-by-2 runs
+    ]
+
+
+def _kick_v(kick_mv: float) -> str:
+    """The start's half difference in volts as the decks write it (6 digits)."""
+    if not 0 < kick_mv < 500:
+        raise ValueError(f"a start of {kick_mv!r} mV")
+    return f"{kick_mv / 1000:.6g}"
+
+
+def _tail_v(tail_v: float) -> str:
+    """The tail preset in volts as the decks write it (6 digits)."""
+    if not 0 < tail_v < 2.0:
+        raise ValueError(f"a tail preset of {tail_v!r} V")
+    return f"{tail_v:.6g}"
 
 
 def deck(bank: int, dac: int, tstop_ns: float = TSTOP_NS, step_ps: float = STEP_PS,
@@ -78,32 +112,16 @@ def deck(bank: int, dac: int, tstop_ns: float = TSTOP_NS, step_ps: float = STEP_
     takes about 100 ns to let go of) can be taken off in advance."""
     settle = PLAIN_SETTLE if settle is None else settle
     cycles = PLAIN_CYCLES if cycles is None else cycles
-    if not 0 < kick_mv < 500:
-        raise ValueError(f"a start of {kick_mv!r} mV")
-    kick = f"{kick_mv / 1000:.6g}"
+    kick = _kick_v(kick_mv)
     ic = f".ic v(outp)={{vdd+{kick}}} v(outn)={{vdd-{kick}}}"
     if tail_v is not None:
-        if not 0 < tail_v < 2.0:
-            raise ValueError(f"a tail preset of {tail_v!r} V")
-        ic += f" v(xosc.xcore.tail)={tail_v:.6g}"
+        ic += f" v(xosc.xcore.tail)={_tail_v(tail_v)}"
     if vtune_ic is not None:
         if not 0 <= vtune_ic < 2.0:
             raise ValueError(f"a vtune preset of {vtune_ic!r} V")
         ic += f" v(vtune)={vtune_ic:.6g}"
     lines = [
-        "Vdd vdd 0 {vdd}",
-        "Xbias vbn vbp vdd 0 bias_beta",
-        "Xdac d6 d5 d4 d3 d2 d1 d0 vtune vdd 0 dac_r2r",
-        *_bits("d", dac, 7),
-        *_bits("bk", bank, 6),
-        "Xosc outp outn bk5 bk4 bk3 bk2 bk1 bk0 inj vtune vbn vdd 0 osc",
-        "* injection gate held low by a kit inverter",
-        "XIp inj vdd vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4",
-        "XIn inj vdd 0 0 sg13_lv_nmos w=4u l=0.13u ng=2",
-        "* the tank's loads: the buffer into 0.5 pF of cap_cmim and the divide-by-2's clock input",
-        "Xbuf outp outn clk_out vdd 0 buf_cml2cmos",
-        "Xload clk_out 0 cap_cmim w=18.25u l=18.25u",
-        "Xd2 clk_out vdd q2 q2b vdd 0 div2_tspc",   # rstb at vdd: the divide-by-2 runs
+        *_circuit(dac, _bits("bk", bank, 6)),
         ic,
         ".options method=trap" + (" noopiter gminsteps=0" if source_stepping else ""),
         f".tran {step_ps}p {tstop_ns}n 0 {step_ps}p",
@@ -157,11 +175,114 @@ def point(run: Run, bank: int, dac: int, tstop_ns: float = TSTOP_NS, name: str |
     keys = POINT_KEYS + (START_KEYS if kw.get("period_max_ns") is not None else ())
     log = run.simulate(name or f"tank_b{bank}_d{dac}", deck(bank, dac, tstop_ns, **kw), needs=keys,
                        levels=["osc"], cells=TANK_CELLS)
-    found = measures(log)
+    return _plausible(measures(log), keys, bank, dac)
+
+
+def _plausible(found: dict[str, float], keys: tuple[str, ...], bank: int, dac: int) -> dict[str, float]:
     f = found["fghz"]
     if not 0.5 < f < 5.0:
         raise SimulationFailed(f"implausible frequency {f} GHz at bank {bank} DAC {dac}")
     return {k: found[k] for k in keys}
+
+
+def chain_deck(dac: int) -> str:
+    """The deck body of one DAC code's sweep runs in one ngspice process (TankChain): deck()'s
+    circuit with the bank bits and the start's presets held by sources that chain_commands sets
+    with `alter` before each run, so that no run reads the netlist again.
+
+    deck()'s .ic holds a node at its preset while the operating point is found by a 1e10 S
+    conductance to it (its target scaled with the sources while they are stepped) and lets it go in
+    the transient; here each preset is a B source of the same conductance to a DC source
+    (stepped with the others) for time = 0, the operating point, and no current after it. Every
+    run then has a start preset and a tail preset; a run without them (the chain's pilot) or with
+    the default operating-point search is a deck() of its own."""
+    presets = [
+        "* the start's presets (chain_commands sets the sources): outp, outn and osc_core's tail",
+        "* pulled to them while the operating point is found, as .ic does, and let go after it",
+        "Vicp icp 0 dc=0",
+        "Vicn icn 0 dc=0",
+        "Vict ict 0 dc=0",
+        "Bicp outp 0 i = (time > 0) ? 0 : 1e10*(v(outp)-v(icp))",
+        "Bicn outn 0 i = (time > 0) ? 0 : 1e10*(v(outn)-v(icn))",
+        "Bict xosc.xcore.tail 0 i = (time > 0) ? 0 : 1e10*(v(xosc.xcore.tail)-v(ict))",
+    ]
+    bank_sources = [f"Vbk{k} bk{k} 0 dc=0" for k in range(5, -1, -1)]
+    return "\n".join([*_circuit(dac, bank_sources), *presets, ".options method=trap noopiter gminsteps=0"])
+
+
+def chain_commands(bank: int, vdd: float, tstop_ns: float, kick_mv: float, tail_v: float,
+                   period_max_ns: float, step_ps: float = STEP_PS, settle: int = SETTLE,
+                   cycles: int = CYCLES) -> list[str]:
+    """ngspice's control commands for one run of a chain_deck at bank code `bank`: the bank bits
+    (vdd or 0) and the presets set by alter, the transient, and the measures of deck() with
+    period_max_ns, over the same windows, printed as a deck's log prints them (the derived figures
+    to 6 digits, as .meas param prints them). The run's vectors are destroyed after it."""
+    if not 0 <= bank < 64:
+        raise ValueError(f"bk code {bank} out of range")
+    if not 0 < period_max_ns < tstop_ns:
+        raise ValueError(f"a period bound of {period_max_ns!r} ns in a {tstop_ns!r} ns run")
+    kick = float(_kick_v(kick_mv))
+    late = f"from={0.6 * tstop_ns}n to={tstop_ns}n"
+    end = f"from={tstop_ns - period_max_ns:.6g}n to={tstop_ns:.6g}n"
+    derived = {"fghz": f"{cycles}/(t_b-t_a)/1e9", "t_first_ns": "t_first*1e9", "t_a_ns": "t_a*1e9",
+               "swing_se_v": "(vmax-vmin)/2", "idd_ma": "-idd*1e3", "a_first_v": "-a_neg"}
+    return [
+        *[f"alter vbk{k} dc={vdd * ((bank >> k) & 1)!r}" for k in range(5, -1, -1)],
+        f"alter vicp dc={vdd + kick!r}",
+        f"alter vicn dc={vdd - kick!r}",
+        f"alter vict dc={_tail_v(tail_v)}",
+        f"tran {step_ps}p {tstop_ns}n 0 {step_ps}p",
+        "meas tran t_first when v(outp)=v(outn) rise=1",
+        f"meas tran t_a when v(outp)=v(outn) rise={settle}",
+        f"meas tran t_b when v(outp)=v(outn) rise={settle + cycles}",
+        f"meas tran vmax max v(outp) {late}",
+        f"meas tran vmin min v(outp) {late}",
+        f"meas tran idd avg i(vdd) {late}",
+        f"meas tran vtune_v avg v(vtune) {late}",
+        "let vd = v(outp)-v(outn)",
+        f"meas tran a_neg min vd from=0 to={0.5 * period_max_ns:.6g}n",
+        f"meas tran a_end_v max vd {end}",
+        f"meas tran tail_end_v avg v(xosc.xcore.tail) {end}",
+        "meas tran vbn_start_v find v(vbn) at=0",
+        f"meas tran vbn_end_v avg v(vbn) {end}",
+        "meas tran vtune_start_v find v(vtune) at=0",
+        *[f"let {name} = {expr}" for name, expr in derived.items()],
+        "set numdgt=5",
+        *[f"print {name}" for name in derived],
+        "destroy all",
+    ]
+
+
+def chain_found(text: str, bank: int, dac: int) -> dict[str, float]:
+    """What point() with period_max_ns returns, from a chain run's output (checked by the session).
+    A singular matrix fails the run: a preset's node that nothing else connects to (a node renamed
+    in the cells) would be held and let go by its B source alone, and no .ic would tell."""
+    if re.search(r"singular matrix", text, re.I):
+        raise SimulationFailed(f"a singular matrix at bank {bank} DAC {dac}: "
+                               f"{re.search(r'(?im)^.*singular matrix.*$', text)[0].strip()}")
+    return _plausible(measures(text), POINT_KEYS + START_KEYS, bank, dac)
+
+
+class TankChain:
+    """One DAC code's sweep runs in one ngspice process (ngspice.Session on chain_deck), its log
+    NAME.log in run.folder. point() runs one bank code from the presets given and returns what
+    point() with period_max_ns returns; raises SimulationFailed (the process is then best closed:
+    a failed run may leave it anywhere)."""
+
+    def __init__(self, run: Run, dac: int, name: str | None = None):
+        self.run, self.dac = run, dac
+        self.session = Session(run, name or f"tank_chain_d{dac}", chain_deck(dac), levels=["osc"],
+                               cells=TANK_CELLS)
+
+    def point(self, bank: int, tstop_ns: float, kick_mv: float, tail_v: float,
+              period_max_ns: float) -> dict[str, float]:
+        keys = POINT_KEYS + START_KEYS
+        text = self.session.command(chain_commands(bank, self.run.vdd, tstop_ns, kick_mv, tail_v,
+                                                   period_max_ns), needs=keys)
+        return chain_found(text, bank, self.dac)
+
+    def close(self) -> None:
+        self.session.close()
 
 
 def free_running_ghz(run: Run, bank: int, dac: int, tstop_ns: float = TSTOP_NS) -> float:
@@ -214,58 +335,66 @@ def next_tail(found: dict[str, float]) -> float:
 
 
 def sweep(run: Run, points, processes: int = 3) -> dict[tuple[int, int], float]:
-    """{(bank, dac): f in GHz} over points, each in its own folder run.folder / f'b{bank}_d{dac}'.
+    """{(bank, dac): f in GHz} over points, each DAC code's runs in folder run.folder / f'd{dac}'.
     Raises SimulationFailed if any run fails.
 
-    The points of one DAC code run in falling bank code order, one after another, and the DAC codes
-    side by side (at most `processes` runs at once). Each run starts the tank near its oscillating
-    state, so that a few settling cycles do: its start (kick_mv) is the run before it's, scaled by
-    that run's end amplitude over its first peak (next_kick), and its tail preset (tail_v) is that
-    run's mean tail voltage at its end (next_tail); the chain's first code is run once from KICK_MV
-    without a tail preset to learn them (its folder's pilot/ subfolder). A run that did not start
-    near the state it ended in (started_steady) is run again from the presets it gives (at most
-    twice, in subfolders again1/ and again2/; the last one counts, with a line on stderr if it
-    still did not). A higher bank code adds capacitance, so the frequency just measured at bank code
-    b + 1, less 1 %, bounds the one at b from below: it sizes the transient (tstop_for) and the
-    start measures' windows. The operating
-    point is found by source stepping; a run that fails (too few crossings where the bank is not
-    monotone, or no operating point) is run again at the floor's length (tstop_for(None)) with the
-    default operating-point search."""
+    The points of one DAC code (a chain) run in falling bank code order, one after another, and the
+    DAC codes side by side (at most `processes` chains at once). Each run starts the tank near its
+    oscillating state, so that a few settling cycles do: its start (kick_mv) is the run before it's,
+    scaled by that run's end amplitude over its first peak (next_kick), and its tail preset (tail_v)
+    is that run's mean tail voltage at its end (next_tail); the chain's first code is run once from
+    KICK_MV without a tail preset to learn them (a deck of its own, in the chain's pilot/ subfolder).
+    The chain's runs after it go to one ngspice process (TankChain, log tank_chain_dDAC.log), which
+    reads the netlist once. A run that did not start near the state it ended in (started_steady) is
+    run again from the presets it gives (at most twice; the last one counts, with a line on stderr
+    if it still did not). A higher bank code adds capacitance, so the frequency just measured at
+    bank code b + 1, less 1 %, bounds the one at b from below: it sizes the transient (tstop_for)
+    and the start measures' windows. The operating point is found by source stepping; a run that
+    fails (too few crossings where the bank is not monotone, or no operating point) is run again as
+    a deck of its own (subfolder bBANK/, again1/ and again2/ below it for repeats) at the floor's
+    length (tstop_for(None)) with the default operating-point search, and the chain goes on in a new
+    process (log tank_chain_dDAC_N.log)."""
     points = list(dict.fromkeys((int(b), int(d)) for b, d in points))
     chains: dict[int, list[int]] = {}
     for b, d in points:
         chains.setdefault(d, []).append(b)
 
-    def one(bank, dac, bound, kick, tail, sub=""):
-        sub_run = dataclasses.replace(run, folder=run.folder / f"b{bank}_d{dac}" / sub)
-        try:
-            return point(sub_run, bank, dac, tstop_for(bound), settle=SETTLE, cycles=CYCLES, kick_mv=kick,
-                         tail_v=tail, period_max_ns=1.0 / (bound or F_FLOOR_GHZ), source_stepping=True)
-        except SimulationFailed:
-            if bound is None:
-                raise
-            return point(sub_run, bank, dac, tstop_for(None), settle=SETTLE, cycles=CYCLES, kick_mv=kick,
-                         tail_v=tail, period_max_ns=1.0 / F_FLOOR_GHZ)
-
     def chain(dac):
-        found, bound, kick, tail = {}, None, None, None
-        for bank in sorted(chains[dac], reverse=True):
-            if kick is None:
-                pilot = one(bank, dac, None, KICK_MV, None, "pilot")
-                kick, tail = next_kick(KICK_MV, pilot["a_first_v"], pilot["a_end_v"]), next_tail(pilot)
-                bound = 0.99 * pilot["fghz"]
-            for attempt in range(3):
-                got = one(bank, dac, bound, kick, tail, f"again{attempt}" if attempt else "")
-                kick, tail = next_kick(kick, got["a_first_v"], got["a_end_v"]), next_tail(got)
-                if started_steady(got):
-                    break
-            else:
-                print(f"tank.sweep: bank {bank} DAC {dac} did not start near its steady state in three runs "
-                      f"(first peak {mismatch(got):+.1%} off its end amplitude, vbn moved "
-                      f"{1e3 * (got['vbn_end_v'] - got['vbn_start_v']):+.2f} mV); the last run counts",
-                      file=sys.stderr)
-            found[(bank, dac)] = got["fghz"]
-            bound = 0.99 * got["fghz"]
+        banks = sorted(chains[dac], reverse=True)
+        chain_run = dataclasses.replace(run, folder=run.folder / f"d{dac}")
+        pilot = point(dataclasses.replace(chain_run, folder=chain_run.folder / "pilot"), banks[0], dac,
+                      tstop_for(None), settle=SETTLE, cycles=CYCLES, kick_mv=KICK_MV,
+                      period_max_ns=1.0 / F_FLOOR_GHZ, source_stepping=True)
+        kick, tail = next_kick(KICK_MV, pilot["a_first_v"], pilot["a_end_v"]), next_tail(pilot)
+        bound = 0.99 * pilot["fghz"]
+        found, tank, restarts = {}, None, 0
+        try:
+            for bank in banks:
+                for attempt in range(3):
+                    if tank is None:
+                        tank = TankChain(chain_run, dac, f"tank_chain_d{dac}" + (f"_{restarts}" if restarts else ""))
+                    try:
+                        got = tank.point(bank, tstop_for(bound), kick, tail, 1.0 / bound)
+                    except SimulationFailed:
+                        tank.close()
+                        tank, restarts = None, restarts + 1
+                        sub = chain_run.folder / f"b{bank}" / (f"again{attempt}" if attempt else "")
+                        got = point(dataclasses.replace(chain_run, folder=sub), bank, dac, tstop_for(None),
+                                    settle=SETTLE, cycles=CYCLES, kick_mv=kick, tail_v=tail,
+                                    period_max_ns=1.0 / F_FLOOR_GHZ)
+                    kick, tail = next_kick(kick, got["a_first_v"], got["a_end_v"]), next_tail(got)
+                    if started_steady(got):
+                        break
+                else:
+                    print(f"tank.sweep: bank {bank} DAC {dac} did not start near its steady state in three runs "
+                          f"(first peak {mismatch(got):+.1%} off its end amplitude, vbn moved "
+                          f"{1e3 * (got['vbn_end_v'] - got['vbn_start_v']):+.2f} mV); the last run counts",
+                          file=sys.stderr)
+                found[(bank, dac)] = got["fghz"]
+                bound = 0.99 * got["fghz"]
+        finally:
+            if tank is not None:
+                tank.close()
         return found
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, processes)) as pool:
