@@ -17,7 +17,8 @@ tail's step kicks the bias, which takes some 15 ns to recover; 4 settling and 12
 read up to 0.23 % of f (a quarter of a bank step) above the frequency of a 40 ns run's last 16
 cycles. sweep() therefore starts each run from presets that the run before it measured (the
 amplitude and the tail's mean) and needs only SETTLE and CYCLES; notes/tuning-bench-cost.md has the
-comparison.
+comparison. It gives each DAC code's runs after the first to one ngspice process (TankChain on
+chain_deck), which reads and expands the kit's libraries once instead of once a run.
 """
 
 from __future__ import annotations

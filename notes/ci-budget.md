@@ -53,6 +53,12 @@
   core-minutes over the three corners, about 14 off CI. The figures moved toward the steady state
   of 40 ns runs (by up to 22, 16 and 44 % of a bank step at the low banks' DAC 127 end); the
   step-based figures by at most 1.7 % of a step. notes/tuning-bench-cost.md has the comparison.
+- Since ee3f18f each DAC chain's runs after its pilot go to one ngspice process, which reads the
+  kit's libraries once: 4 processes a corner instead of 134, about 1 s of CPU less a run (3.1 to 3.5
+  s a run in the process against 3.8 to 4.4 s as decks of their own). Under signoff at typical, on
+  a machine shared with other work: 394.6 and 453.3 core-seconds against 450.7 and 547.0 (two
+  pairs run one after the other), about 14 % less, 3 to 4 core-minutes over the three corners; the
+  figures within 0.19 % of a step (notes/tuning-bench-cost.md).
 
 ## The model's parameter decks: the landing scan and its cuts
 

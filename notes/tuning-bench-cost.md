@@ -120,3 +120,65 @@ than one on a shared machine.
   what is left) would go if each chain ran in one ngspice process (`alter` of the bank sources and
   a `tran` a code in a control loop), with the presets, the bound and the repeated runs computed in
   ngspice's control language; that is a larger change to review than this one.
+
+## Each DAC chain in one ngspice process (since ee3f18f)
+
+- The change: tank.sweep runs each chain (one DAC code, bank 63 down to 0) after its pilot in one
+  ngspice process in pipe mode (onilck/ngspice.Session, onilck/tank.TankChain): the deck
+  (tank.chain_deck) is read and the kit's libraries expanded once, and every run is a set of
+  control commands (tank.chain_commands): `alter` of the six bank-bit sources and of the presets,
+  `tran`, the deck's measures over the same windows with `meas`, the derived figures by `let`,
+  printed to the 6 digits that .meas param printed, then `destroy all`. Python keeps the per-point
+  logic as it was (next_kick, next_tail, started_steady, at most two repeats, the bound from the
+  bank before). The pilot (no tail preset) and a run that fails in the process (run again at the
+  floor's length with the default operating-point search) are decks of their own, as before; after
+  such a failure the chain goes on in a new process. 4 ngspice processes a corner (2 pilots, 2
+  chains) instead of 134; the per-point folders are now one folder a chain (tuning/d0, tuning/d127:
+  the chain's deck and log, pilot/), and tuning_points.csv is written as before.
+- The presets without .ic: .ic values can change only by `alterparam` and `reset`, and reset
+  builds the circuit again: 0.5 s of CPU each (four resets in one process: 2.9 s against 0.9 s for
+  reading the deck alone, this machine, the deck of bank 62, DAC 0), more than half of the 0.9 to
+  1.0 s that reading the deck costs; that would have saved about 0.4 s a run. Instead each preset is
+  a B source that pulls its node to a DC source with 1e10 S while time = 0 (the operating point)
+  and gives no current after it, which is how .ic holds a node while the operating point is found,
+  with the target stepped with the other sources; `alter` sets the DC sources. Checked against the
+  decks of the bench of 9c61686 at typical (bank 62 from its own presets, then bank 61 in the same
+  process): t_a, t_b, the first and end peaks, tail_end_v and vbn_start_v the same to the 7 digits
+  printed. A preset's node that nothing else connects to (a renamed tail node) leaves the matrix
+  singular; tank.chain_found fails such a run (a .ic on a missing node gave no warning either).
+- Measured: `/usr/bin/time -v env PATH=$PWD/build/venv/bin:$PATH signoff sim signoff/onilck.toml
+  tuning --corner typical --out build/tun_X`, after `make all`, on the clean tree of 9c61686 (before)
+  and of ee3f18f (after), this machine, 2026-12-20, shared with other work (load average 7 to 10 on
+  8 cores), in two pairs, each one run after the other:
+
+  | run | f_lowest_ghz | f_highest_ghz | overlap_pct | span_steps | core-seconds (user + sys) | wall |
+  |---|---|---|---|---|---|---|
+  | pair 1, before (9c61686) | 1.69873 | 2.63363 | 284.042 | 3.84042 | 450.7 (444.0 + 6.7) | 7 min 35 s |
+  | pair 1, after (ee3f18f) | 1.69873 | 2.63364 | 284.231 | 3.84231 | 394.6 (391.4 + 3.2) | 6 min 36 s |
+  | pair 2, after (ee3f18f) | 1.69873 | 2.63364 | 284.231 | 3.84231 | 453.3 (450.0 + 3.4) | 7 min 37 s |
+  | pair 2, before (9c61686) | 1.69873 | 2.63363 | 284.042 | 3.84042 | 547.0 (538.1 + 8.9) | 9 min 27 s |
+
+  Core time down by 12 % and 17 % in the two pairs: about 14 %, 1 to 1.5 core-minutes a corner, 3
+  to 4 over the three corners. The same-load runs vary by 20 % between pairs; the direct
+  measures below show where the saving is. The figures (from the schematic) are each bench's own,
+  the same in both of its runs.
+- Where the time goes now (the tree of ee3f18f, signoff's header and cells of the runs above, bank
+  62, DAC 0, from its presets): the chain's process spends 0.86 to 1.0 s of CPU reading the deck,
+  then 3.1 to 3.5 s a run (five runs in one process, the process's own CPU time after each); the same
+  run as a deck of its own (the bench of 9c61686) took 3.8 to 4.4 s (three runs), on the same load.
+  Two chains of DAC 0, banks 63 to 48 (17 runs), by tank.sweep of 9c61686 and of ee3f18f, one after
+  the other, twice: 57.5 and 73.7 core-seconds before, 53.7 and 62.4 after. What is left a run is
+  the operating point and the transient itself.
+- The figures: f_lowest the same; f_highest +10 kHz (0.04 % of the bank 0 step); overlap_pct
+  +0.189 (its unit is already % of a step) and span_steps +0.00189 steps: 0.19 % of a step, inside
+  the 0.2 % allowed. Point by point (tuning_points.csv of the two pair 1 runs): 103 of the 128 the
+  same, 25 apart by 10 to 60 kHz (0.04 to 0.31 % of the smaller step beside the point), of both
+  signs; 21 of them at DAC 127 (banks 0 to 22 and 43 to 48), 3 at DAC 0 (banks 28, 40 and 52) by
+  10 kHz, the last printed digit. In the DAC 127 chain the first 15 runs agree to every printed
+  digit; at bank 45 tail_end_v moves by 0.44 mV with f and the end peak unchanged, goes back within
+  0.1 uV by bank 39, and moves again from bank 21 on (up to 1.1 mV). tail_end_v is the mean over
+  the last period of a node with a large ripple at twice the tank's frequency, so it moves with the
+  transient's time points, which a different matrix (3 B sources and 3 sources added, the 2 B
+  sources of .meas par() gone) and a different .ic solution within the Newton tolerance can move;
+  the next run's tail preset carries it on to the bias and the frequency. The spread is a small
+  part of the bench's error against the steady state (up to 5.1 % of a step, above).
