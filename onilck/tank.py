@@ -191,10 +191,11 @@ def chain_deck(dac: int) -> str:
     circuit with the bank bits and the start's presets held by sources that chain_commands sets
     with `alter` before each run, so that no run reads the netlist again.
 
-    deck()'s .ic holds a node at its preset while the operating point is found by a 1e10 S
-    conductance to it (its target scaled with the sources while they are stepped) and lets it go in
-    the transient; here each preset is a B source of the same conductance to a DC source
-    (stepped with the others) for time = 0, the operating point, and no current after it. Every
+    deck()'s .ic holds a node at its preset while the operating point is found (ngspice adds 1e10 S
+    to the target, or puts the target in the node's row, the target scaled with the sources while
+    they are stepped) and lets it go in the transient; here each preset is a B source that pulls
+    its node with 1e10 S to a DC source (stepped with the others) at time = 0, the operating point,
+    and gives no current after it. Every
     run then has a start preset and a tail preset; a run without them (the chain's pilot) or with
     the default operating-point search is a deck() of its own."""
     presets = [
@@ -219,7 +220,7 @@ def chain_commands(bank: int, vdd: float, tstop_ns: float, kick_mv: float, tail_
     period_max_ns, over the same windows, printed as a deck's log prints them (the derived figures
     to 6 digits, as .meas param prints them). The run's vectors are destroyed after it."""
     if not 0 <= bank < 64:
-        raise ValueError(f"bk code {bank} out of range")
+        raise ValueError(f"bank code {bank} out of range")
     if not 0 < period_max_ns < tstop_ns:
         raise ValueError(f"a period bound of {period_max_ns!r} ns in a {tstop_ns!r} ns run")
     kick = float(_kick_v(kick_mv))
@@ -257,7 +258,8 @@ def chain_commands(bank: int, vdd: float, tstop_ns: float, kick_mv: float, tail_
 def chain_found(text: str, bank: int, dac: int) -> dict[str, float]:
     """What point() with period_max_ns returns, from a chain run's output (checked by the session).
     A singular matrix fails the run: a preset's node that nothing else connects to (a node renamed
-    in the cells) would be held and let go by its B source alone, and no .ic would tell."""
+    in the cells) is made anew by its B source, held and let go by it alone, where .ic warns that
+    the node is missing."""
     if re.search(r"singular matrix", text, re.I):
         raise SimulationFailed(f"a singular matrix at bank {bank} DAC {dac}: "
                                f"{re.search(r'(?im)^.*singular matrix.*$', text)[0].strip()}")

@@ -416,7 +416,7 @@ def test_chain_session_fails_without_the_tail_node_or_ngspice(tmp_path):
     with pytest.raises(SimulationFailed):   # a process that ends at once
         Session(run, "gone", chain_body(), levels=[], cells=[], program="false")
     with pytest.raises(SimulationFailed):   # no such program
-        Session(run, "none", chain_body(), levels=[], cells=[], program=str(tmp_path / "nokit-ngspice"))
+        Session(run, "none", chain_body(), levels=[], cells=[], program=str(tmp_path / "no-such-ngspice"))
 
 
 def test_chain_point_needs_every_figure(monkeypatch, tmp_path):

@@ -140,12 +140,14 @@ than one on a shared machine.
   reading the deck alone, this machine, the deck of bank 62, DAC 0), more than half of the 0.9 to
   1.0 s that reading the deck costs; that would have saved about 0.4 s a run. Instead each preset is
   a B source that pulls its node to a DC source with 1e10 S while time = 0 (the operating point)
-  and gives no current after it, which is how .ic holds a node while the operating point is found,
-  with the target stepped with the other sources; `alter` sets the DC sources. Checked against the
+  and gives no current after it, as .ic holds a node while the operating point is found (1e10 S to
+  its target, or the target in the node's row), the target stepped with the other sources; `alter`
+  sets the DC sources. Checked against the
   decks of the bench of 9c61686 at typical (bank 62 from its own presets, then bank 61 in the same
   process): t_a, t_b, the first and end peaks, tail_end_v and vbn_start_v the same to the 7 digits
   printed. A preset's node that nothing else connects to (a renamed tail node) leaves the matrix
-  singular; tank.chain_found fails such a run (a .ic on a missing node gave no warning either).
+  singular; tank.chain_found fails such a run (.ic warns of a missing node and ignores it; the B
+  source makes the node anew).
 - Measured: `/usr/bin/time -v env PATH=$PWD/build/venv/bin:$PATH signoff sim signoff/onilck.toml
   tuning --corner typical --out build/tun_X`, after `make all`, on the clean tree of 9c61686 (before)
   and of ee3f18f (after), this machine, 2026-12-20, shared with other work (load average 7 to 10 on
