@@ -184,3 +184,18 @@ than one on a shared machine.
   sources of .meas par() gone) and a different .ic solution within the Newton tolerance can move;
   the next run's tail preset carries it on to the bias and the frequency. The spread is a small
   part of the bench's error against the steady state (up to 5.1 % of a step, above).
+- Slow and fast: the same command with `--corner slow` and `--corner fast` and `--out
+  build/tun_after_C` (ee3f18f's bench, on the tree of d0bcf66, whose bench code is the same), the
+  two corners side by side, then the two of 9c61686 side by side (load average 8.7 at the start,
+  falling to 4 in the before pair):
+
+  | corner | f_lowest_ghz | f_highest_ghz | overlap_pct | span_steps | core-seconds | runs |
+  |---|---|---|---|---|---|---|
+  | slow before | 1.63749 | 2.59733 | 246.363 | 3.46363 | 487.5 | 133 decks |
+  | slow after | 1.63749 | 2.59733 | 246.4 | 3.464 | 438.8 | 2 pilots, 131 runs in 2 processes |
+  | fast before | 1.76001 | 2.64513 | 312.442 | 4.12442 | 535.0 | 136 decks |
+  | fast after | 1.76001 | 2.64513 | 312.442 | 4.12442 | 462.3 | 2 pilots, 134 runs in 2 processes |
+
+  At slow span_steps moved by 0.037 % of a step (3 points by 10 kHz, the last digit, at most
+  0.074 % of a step); at fast the figures are the same (3 points by 10 kHz, at most 0.12 % of a
+  step). Core time 10 % and 14 % less, the before pair on the lighter load.
