@@ -126,8 +126,12 @@ Xa1p a1 na vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8
 Xa2n xa a1 vss vss sg13_lv_nmos w=64u l=0.13u ng=16
 Xa2p xa a1 vdd vdd sg13_lv_pmos w=128u l=0.13u ng=32
 * ---- path B: xb = r delayed by the rppd-cap_cmim RC ----
-Xrd rb nr vss rppd w=0.5u l=3.0u b=0
-Xcd nr vss cap_cmim w=3.2u l=3.2u
+Xrd rb nr0 vss rppd w=0.5u l=1.3u b=0
+Xcd nr0 vss cap_cmim w=3.2u l=3.2u
+Xd1n nd nr0 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1
+Xd1p nd nr0 vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1
+Xd2n nr nd vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1
+Xd2p nr nd vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1
 Xb1n b1 nr vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 Xb1p b1 nr vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
 Xb2n b2 b1 vss vss sg13_lv_nmos w=12u l=0.13u ng=3
@@ -166,6 +170,7 @@ Xtrn u0 tt vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 Xtrp u0 tt vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 Xu1n u1 u0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 Xu1p u1 u0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+Xcn tt vss cap_cmim w=2.33u l=2.33u
 Xc0 tt k0 cap_cmim w=0.981u l=0.981u
 Xc1 tt k1 cap_cmim w=1.408u l=1.408u
 Xc2 tt k2 cap_cmim w=2.013u l=2.013u
@@ -196,4 +201,5 @@ Xw1 r  vss cap_cmim w=1.103u l=1.103u
 Xw2 na vss cap_cmim w=0.765u l=0.765u
 Xw3 xa vss cap_cmim w=1.362u l=1.362u
 Xw4 xb vss cap_cmim w=1.362u l=1.362u
+Xw5 nd vss cap_cmim w=0.765u l=0.765u
 .ends pulse_gen
