@@ -10,30 +10,38 @@ Floorplan (x to the right, y up):
   and the device band between them holds each bit's switch and drivers. outp and outn are two
   TopMetal1 spines along the cell's top and bottom edges; each plate reaches its spine through
   3 um TopMetal1 strips (no TopMetal1 wider than 30 um, so no slits). The two rows are mirror
-  images about y = 0: the same plate, strip and lead lengths on the outp and the outn side.
-- Every plate's bottom edge lies 16.5 um from the band's middle, so each bottom-plate lead (Metal5,
+  images about y = 0: the same plate, strip and tab lengths on the outp and the outn side.
+- Every plate's bottom edge lies 16.5 um from the band's middle, so each bottom-plate tab (Metal5,
   13.5 to 16 um) has the same length at every bit and on both sides; the plates differ only in how
   far their top-plate strips run to the spine, and those strips are on outp or outn, which the
   fixed capacitor sums up anyway. Plates of bit k: 2^k x 49 um2, long side along x (7x7, 14x7,
   14x14, 28x14, 28x28, 56x28).
 - Bit slices from the left, MSB first, so the widest plates sit next to the injection pair. In each
-  slice, from the left: the switch XSk (drain strap to ak on its left, source strap to bk on its
-  right, so its drain leads up and its source leads down by the same length), its substrate tap,
-  the NMOS gate driver XDnk, the PMOS gate driver XDpk in its NWell with an NWell tap on its right
-  (within 20 um of every PMOS finger, LU.a), the first inverter XIpk/XInk (XIpk in the NWell's
-  upper part, XInk below it), and the two rppd XRak/XRbk, whose plate ends reach ak and bk by
-  Metal4 wires 1.5 um outside the band and whose other ends meet nbk.
+  slice, from the left: the rppd XRak (its top end on ak), the switch XSk (drain strap to ak on
+  its left, source strap to bk on its right, so its drain runs up and its source runs down by
+  the same length), the rppd XRbk (its bottom end on bk), the gate strap gk, a substrate tap, the
+  NMOS gate driver XDnk, the PMOS gate driver XDpk in its NWell between two NWell taps (every PMOS
+  finger within 20 um of one, LU.a), and the first inverter XIpk/XInk (XIpk in the NWell's upper
+  part, XInk below it over a substrate tap). The resistors sit against the plate straps so that
+  ak and bk carry no wire across the slice; their other ends meet nbk.
+- The switches are what sets the bits' weights, so every bit's switch is made of the same piece:
+  a group of rows of 8 fingers with its own ak strap, bk strap and bottom-plate tabs, 1, 2, 4 and
+  8 rows for bits 0 to 3, and 2 and 4 groups of 8 x 8 for bits 4 and 5, every other group
+  mirrored so that neighbouring straps are one net's. The plate nodes' load then grows with the
+  bit (longer rows had less row-end junction and strap per finger, and weighed bits 4 and 5 up:
+  notes/bank-inj-layout.md). The drivers, whose load is only the gates, use rows of 8, 16 and 32
+  fingers (8 rows for bits 3 to 5).
 - Every MOS is drawn with 2 um fingers (the schematic's w/ng) in rows of 3 um pitch; a row's
   sources and drains are strapped by Metal2 bars over the active area and its gates by a poly bar
   with a contact on every finger under a Metal1/Metal2 bar; Metal3 straps beside each array collect
-  the rows. Rows of 8 fingers for bits 0 to 3 (1, 2, 4 and 8 rows), 16 and 32 for bits 4 and 5
-  (8 rows): every array at most 24 um tall, centred on the band.
+  the rows. Every array is at most 24 um tall, centred on the band.
 - Metal4 runs along the band: vdd at +11.5 um, vss at -11.5 um, and in each slice gk at +3 um
   and nbk at -3 um.
 - Injection block at the left end, next to both spines: XJp (4 rows of 25 fingers) just under the
   outp spine's end, XJn (4 rows of 25) just over the outn spine's end, the tail XJt (2 rows of 28,
   112u) between them on the shared js strap; the drains reach the spines by a Metal3 to
-  TopMetal1 via stack at each array's outer end. A substrate tap runs beside the block.
+  TopMetal1 via stack at each array's outer end. A substrate guard ring (ptap1 strips on vss)
+  surrounds the block.
 - The fixed capacitor XCf (19.95 um square) at the right end in the band's height: its top plate
   rises to the outp spine in TopMetal1 and its bottom plate falls to the outn spine in Metal5.
 - Ports are labelled on metal in the top cell: outp, outn on TopMetal1; bank5..bank0 on the first
@@ -277,7 +285,7 @@ def bit_slice(k, xs):
     via("Metal3", "Metal4", s_dp["S"], Y_VDD)
     via("Metal3", "Metal4", s_ip["S"], Y_VDD)
     via("Metal3", "Metal4", s_ip["S"], Y_VSS)
-    # the plates: Metal5 leads from both bottom plates to the switch's straps
+    # the plates: Metal5 tabs from both bottom plates to the switch's straps
     w, h = [(7, 7), (14, 7), (14, 14), (28, 14), (28, 28), (56, 28)][k]
     px = xd - 0.5
     plates(px, w, h)
@@ -311,7 +319,7 @@ def injection(x0):
     via("Metal3", "Metal4", xg, Y_VSS)
     via("Metal3", "Metal4", xs, Y_VSS)
     label("Metal3", "inj", xg, 0.0)
-    # drains to the spines: Metal3 strap, stack to TopMetal1, TopMetal1 lead to the spine
+    # drains to the spines: Metal3 strap, stack to TopMetal1, TopMetal1 strip to the spine
     for sign, ry, name in ((1, ryp, "outp"), (-1, ryn, "outn")):
         lo, hi = (ry[0], ry[-1] + 2.0)
         y_end = (hi + 1.5) if sign > 0 else (lo - 1.5)
@@ -319,8 +327,16 @@ def injection(x0):
         via("Metal3", "Metal5", xdp, y_end, 2, 2)
         top_via(xdp, y_end)
         box("TopMetal1", xdp - 1.5, y_end, xdp + 1.5, sign * (Y_SPINE + 0.5))
+    # a substrate guard ring around the pair and its tail (four abutting ptap1 strips, on vss): it
+    # holds the substrate under the pair at vss against the tail's current pulses and the bank's
+    # drivers beside it
     xt = xs + 0.75
-    return tap("ptap1", xt, -16.0, 16.0, Y_VSS) + 1.5
+    g_in, g_out = 16.3, 17.08
+    xl = x0 - 1.6
+    pcell("ptap1", xl, -g_out, w="0.78u", l=f"{2 * g_out:.3f}u")
+    pcell("ptap1", xl + 0.78, g_in, w=f"{xt - xl - 0.78:.3f}u", l="0.78u")
+    pcell("ptap1", xl + 0.78, -g_out, w=f"{xt - xl - 0.78:.3f}u", l="0.78u")
+    return tap("ptap1", xt, -g_out, g_out, Y_VSS) + 1.5
 
 
 def fixed_cap(x0):

@@ -68,7 +68,9 @@ the model of the pulled oscillator is Python.
 | onilck (level) | ref bank5..bank0 d6..d0 z4..z0 inj_en div_rst div bb clk_out vdd vss | adds z4..z0 and div_rst |
 | onilck_ctrl (logic) | clk (the reference) rst_n div bb → bank[5:0] dac[6:0] ztrim[4:0] inj_en div_rst locked ref_lost cal_fail; register port reg_we reg_addr[4:0] reg_wdata[7:0] → reg_rdata[7:0] | adds ztrim, div_rst and the 5-bit register address |
 
-The datasheet (not written yet: signoff/pending, key datasheet) will carry the same table.
+docs/datasheet.md carries the same ports with their directions, levels and loads (where the cells'
+headers state them), the register map, the start-up sequence and the modes; its results table is
+written from the final sign-off run (signoff/pending, key datasheet).
 
 ## Deviations from the specification's text, and why
 
@@ -103,7 +105,7 @@ from the model, whose parameters each bench measures from schematic simulations 
 | pd_offset | ≤ 3 ps | 1.28 ps (worst of 30 samples) | | | schematic, pd deck |
 | track_bw | 5 to 12 MHz | 11.11 | 8.45 | 10.15 MHz | model (the pull scanned where the calibration lands) |
 | drift_bw | ≤ 100 kHz | 54.3 | 69.1 | 52.9 kHz | model with onilck_ctrl |
-| cold_start | ≤ 20 µs | 11.7 | 15.2 | 11.4 µs | model with onilck_ctrl |
+| cold_start | ≤ 20 µs | 11.7 | 15.2 | 11.4 µs (from the release of rst_n, not from the supply) | model with onilck_ctrl |
 | relock | ≤ 24 cycles | 19 | 19 | 20 | model with onilck_ctrl |
 | power | ≤ 18 mW (typical) | 10.74 mW | 9.42 | 12.84 (printed) | schematic, loop bench |
 | lock_typical, lock_corners | wander ≤ 3 ps | 0.92 | 0.71 | 1.18 ps: locked | schematic, loop bench |
@@ -156,13 +158,13 @@ Open items, each with its reason, are in signoff/pending; CI prints them.
 |---|---|
 | coil | differential pi model, 2.4 nH, Q 10.9 at 2 GHz, centre tap at vdd |
 | osc_core | NMOS cross-coupled pair, NMOS tail of 60 units mirrored from vbn (about 4.2 mA) |
-| bank_inj | 6-bit binary cap_cmim bank (step near 0.65 %) whose switch gates are driven by two inverters a bit inside the cell (sized from each switch's gate capacitance; bank5..bank0 are logic inputs), and current injection: an NMOS pair (200u, gates at vdd and vss) over a 92u tail pulsed by inj (the width from a sweep: notes/loop-track-bw-tail-width.md) |
+| bank_inj | drawn (layout/bank_inj.py, docs/bank_inj_layout.png; its own sign-off, signoff/bank_inj.toml: DRC, LVS and the bank's step error on the extraction). 6-bit binary cap_cmim bank whose switch gates are driven by two inverters a bit inside the cell (sized from each switch's gate capacitance; bank5..bank0 are logic inputs), and current injection: an NMOS pair (200u, gates at vdd and vss) over a 112u tail pulsed by inj; no wire loads in the schematic, the extraction carries them (build/layout/bank_inj_merged.spice, make extracted) |
 | varactor | inversion-mode NMOS pair (above) |
 | dac_r2r | 7-bit R-2R in rppd with CMOS switches, 3 pF output filter (the logic dithers the LSB) |
 | pulse_gen | delay-and-AND with the AND in the output stage (a NOR2 of two full-swing steps), about 91 ps at typical; static latches that take inj_en and div_rst a half cycle from any change (whole pulses only; the divider released at a fixed delay after a reference edge); refd: an 18-inversion replica of the path to div with a 5-bit RC trim (3.7 / 5.1 / 2.7 ps a code at typical / slow / fast) |
 | div2_tspc, div8 | TSPC divide-by-2 on the falling clock edge and a static ripple divide-by-8, both with a reset (state 0000, div low) |
 | bbpd | StrongARM latch with an SR latch, d against its own complement |
-| bias_beta | beta multiplier with start-up |
+| bias_beta | beta multiplier with start-up; vbn biases osc_core's tail, vbp (its PMOS mirror gate) is unused |
 | buf_cml2cmos | two NMOS differential pairs slicing the tank's differential crossing, then AC-coupled self-biased inverters and a tapered driver into 0.5 pF |
 
 ## The model
@@ -185,8 +187,9 @@ prints the jitter. The logic around the model is onilck_ctrl itself, in Icarus t
 (onilck/closedloop.py). Benches share no results and keep no cache: the model bench and the loop
 bench each measure everything they use in their own run folder, every deck a new ngspice run
 (docs/conventions.md). docs/model.md and docs/noise.md give the method; docs/phase_noise.png is the
-phase noise by source from the model bench at typical in the sign-off run of 1b60ef2 (its generator
-is docs/plot_noise.py, which reads that bench's run folder). Every model figure is an estimate.
+phase noise by source from the model bench at typical (`signoff sim signoff/onilck.toml model
+--corner typical` on the tree of commit b0c59f2; its generator is docs/plot_noise.py, which reads
+that bench's run folder). Every model figure is an estimate.
 
 ## What it needs
 
@@ -203,6 +206,7 @@ is docs/plot_noise.py, which reads that bench's run folder). Every model figure 
     make model    # the model bench alone at one corner (CORNER=slow ...)
     make logic    # the logic's self-checking bench around the model
     make temperature  # the free-running frequency at 0, 27 and 100 C at fixed codes (the ramp cases' size)
+    make layout extracted  # the drawn bank_inj (GDS, with $PYTHON_EXE) and its extracted netlist with merged fingers
     make check    # the tests: builds everything, runs the project's tests, `signoff run` on each configuration, prints signoff/pending
 
 `.ci/run` (CI) checks that the tools are there (and installs them from Debian where not) and calls
@@ -227,14 +231,15 @@ depends on what else the machine runs. notes/ci-budget.md has the cuts made and 
 | folder | holds |
 |---|---|
 | circuits/ | one SPICE subcircuit a file (the eleven leaf blocks), and osc.sp and onilck.sp above them |
+| layout/ | the drawn block's klayout.db script (bank_inj.py), its picture's generator, and the extracted netlist's finger merge |
 | benches/blocks/ | a plain ngspice bench for each block (`make bench-NAME`) |
 | benches/ | the command benches that signoff runs (tuning.py, model.py for the model and loop benches, logic.py) and the decks |
 | benches/cosim/ | the logic wrapped for d_cosim, and its build |
 | benches/behavioural/ | the behavioural stand-ins that proved the loop deck first (never in circuits/) |
 | rtl/ | the logic, SystemVerilog, one module a file (top onilck_ctrl) |
 | onilck/ | the Python: ngspice runs, raw files, measurements, the tank sweep, the model, its parameters and noise, the closed-loop harness, the loop deck |
-| signoff/ | the configuration, the locked limits (equal copies) and the pending list |
-| docs/ | block notes, conventions, plots and their generators |
+| signoff/ | the configurations (onilck.toml, and bank_inj.toml for the drawn block), the locked limits (equal copies) and the pending list |
+| docs/ | the datasheet (docs/datasheet.md) and its table's formatter, block notes, conventions, plots and their generators |
 | notes/ | design failures met, each with its cause and fix |
 | tests/ | the project's own tests (cases written here in tests/cases/, planted faults in tests/faults/) |
 | tools/ | the spice start-up writer, the logic cases' generator and the temperature run |
