@@ -12,15 +12,20 @@
 *   edges through the source's 50 ohm in the bench). r and rb also clock the five latches below.
 *   Delay-and-AND with the AND in the output stage: inj = NOR(xa, xb), where
 *     xa = NOT(r AND en): NAND2(r, en) and two inverters (16u/32u, 64u/128u), a plain step;
-*     xb = r delayed: rb -> rppd (0.5u x 3.0u, about 1.6 kohm) -> cap_cmim (3.2u x 3.2u) -> three
-*     inverters (2u/4u, 12u/24u, 64u/128u), a plain step.
-*   inj rises when xa falls (r's rising edge) and falls when xb rises (the RC's delay later): one pulse
+*     xb = r delayed: rb -> rppd (0.5u x 1.3u, about 0.7 kohm) -> cap_cmim (3.2u x 3.2u) -> two
+*     inverters (2.5u/5u, nd and nr) -> three inverters (2u/4u, 12u/24u, 64u/128u), a plain step.
+*   inj rises when xa falls (r's rising edge) and falls when xb rises (path B's delay later): one pulse
 *   on each rising ref edge, none on the falling edge (xa is high again before xb falls) and none with
 *   en low (xa stays high). Both edges of the pulse come from full-swing steps through their own
 *   driver chains, so no stage in the chain has to pass a 100 ps pulse into a large load (the first
 *   cut's NAND3 and driver gave only a runt at the slow corner: notes/timing-pulse-slow-corner.md).
-*   The RC sets the width with passive parts; rppd's and cap_cmim's corners widen the pulse at the
-*   slow corner, where the tail is weakest, so the charge a pulse moves less than the width does.
+*   The width is path B's delay less path A's: part RC (rppd and cap_cmim, which widen it by their
+*   own corners) and part the two inverters' gate delays, which slow down at the slow corner as the
+*   tail does, so the charge a pulse moves less over the corners than with either alone. The
+*   split is chosen for the pull a pulse, not the width: the tank swings about 19 % more at fast, so
+*   fast needs some 8 % more charge than typical and slow some 15 % less (its tank swings no less
+*   than typical's): an RC alone gave 0.75 and 1.16 times typical's charge at slow and fast, two
+*   inverters alone 0.93 and 1.01, this split 0.85 and 1.08 (notes/loop-drawn-bank-pulse-width.md).
 *   en: inj_en through a flip-flop on r's falling edge (latch la transparent while r is high, lb while
 *   r is low). inj_en changes while rising edge n's pulse is being formed; la passes it while r is
 *   high, lb takes it at r's fall and holds it through edge n+1, so each edge gives a whole pulse or
@@ -42,61 +47,65 @@
 *   u1 (1u/2u), u2, u3 (like q1), q5 1.5u/3u and q6 4u/8u ng=2 (for bbpd's clk input, about 32 fF).
 *   It is a replica, in CMOS gate delays, of the path from ref to div's locked edge: the pulse
 *   generator, the buffer and the divider, all gate delays that scale alike over corners. The p
-*   stages' fan-out sets code 16 so that the detector's zero at the three corners sits inside the
-*   trim's range with room both ways: the model bench's measured zero (benches/model.py, from the
-*   block delays of onilck/params.py) at code 16 is +0.3 / +21.1 / -13.5 ps at typical / slow / fast
-*   (`python3 benches/model.py --corner C` at each corner on the tree of commit a9031bd, 2026-12-19),
-*   so the logic's calibration moves the trim by a few codes either way
-*   (notes/timing-refd-retune.md). What a fixed chain cannot follow the trim takes.
+*   stages' fan-out and a fixed capacitor on the trim node (Xcn, below) set code 16 so that the
+*   detector's zero at the three corners sits inside the trim's range with room both ways: the model
+*   bench's measured zero (benches/model.py, from the block delays of onilck/params.py; the drawn
+*   bank extracted) at code 16 is -1.7 / +22.1 / -13.1 ps at typical / slow / fast, and the
+*   calibration sets trim 15 / 20 / 11 (`signoff sim signoff/onilck.toml model --corner C`, and loop
+*   at typical, on the tree of commit LOOPCOMMIT). What a fixed chain cannot follow the trim takes.
 *   Trim stage: p7 -> driver (2u/4u) -> rppd (0.5u x 3.2u, about 1.8 kohm) -> node tt -> receiver
-*   (1u/2u) -> u0 -> inverter -> u1. On tt, five binary cap_cmim (1.6 fF x 2^k: 0.98u .. 4.08u square,
+*   (1u/2u) -> u0 -> inverter -> u1. On tt a fixed cap_cmim Xcn (2.33u square, about 8.5 fF, 5.3 of
+*   the trim's steps) makes refd some 30 ps later at typical, for the drawn bank's later lock point
+*   after the pulse (notes/loop-drawn-bank-pulse-width.md). On tt, five binary cap_cmim (1.6 fF x 2^k: 0.98u .. 4.08u square,
 *   sized so area and perimeter terms double) each to vss through an NMOS switch (0.25u x 2^k, ng=1,
 *   gate z_k): a bit on adds its capacitance to the RC, a higher code is later. A passive RC was chosen
 *   over switched loads on an inverter's output in the hope that rppd and cap_cmim (+-10 % each at the
 *   corners) would set the step rather than a gate's drive; measured, the step still moves nearly as
-*   a gate delay does (3.70 / 5.07 / 2.66 ps at typical / slow / fast, below): the driver's and the
+*   a gate delay does (3.51 / 4.79 / 2.55 ps at typical / slow / fast, below): the driver's and the
 *   switches' resistance and the receiver's threshold on tt's slow edge weigh as much as the rppd. A
 *   larger rppd against a stronger driver would weigh the passive part more (not tried). Five switches
 *   and five capacitors are few devices. tt rises on refd's rising edge: an off
 *   bit's bottom plate is then pushed up (its switch's junction reverse biased) and never below vss,
 *   so an off bit stays off with no diode clamping. All switches at ng=1 keep each bit's junction
 *   2^k times the LSB's, so the bits stay binary (monotone at every corner, below).
-* Sizes: the NOR2 drives the injection tail's gate in bank_inj (XJt; sized for 144u/0.13u, now 92u): its two series PMOS
+* Sizes: the NOR2 drives the injection tail's gate in bank_inj (XJt, 112u/0.13u; the stage was sized
+*   for 144u): its two series PMOS
 *   are 300u each (ng=100; the stack acts as a 150u PMOS, near a 75u NMOS), its two parallel NMOS 80u
 *   each, for 10-90 % edges near 35 ps at typical. Each NOR input is about 0.6 pF (a 300u PMOS and an
 *   80u NMOS); the 64u/128u last inverter of each path drives it at a fan-out near 2, the 16u/32u
 *   (path A) and 12u/24u (path B) before it at 4 to 5. The series PMOS at the output node takes xa
 *   (the edge that starts the pulse arrives last there), the one at vdd takes xb. NAND2: NMOS 8u
 *   (ng=4) in series, PMOS 6u; lb's output inverter (1u/2u) drives its en input (about 20 fF) within
-*   the half cycle it has. Path B's first inverter (2u/4u) is the RC's only load. The tail and this
+*   the half cycle it has. The inverter after path B's RC (2.5u/5u) is its only load. The tail and this
 *   stage were sized together from the loop (notes/loop-not-locked.md). Latch TGs 1u against 0.15u
 *   keepers of 0.65u length: the TG's driver (the logic's output or the previous latch) overturns the
 *   keeper. rc's inverter 0.5u/1u, then 0.5u/1u and 1u/2u: div_rstb drives 2u + 1u in div2_tspc,
 *   3 x 1u in div8 and about 5 fF of wire at a 63 ps edge (typical).
 * Junction areas: as/ad/ps/pd left 0, the kit's formula computes them from w and ng.
 * Wire loads (cap_cmim sized to the estimate, 0.1 fF/um): r 2 fF (20 um to the NAND, RC and refd chain),
-*   na 1 fF, xa 3 fF and xb 3 fF (30 um to the output stage); inj's 3 fF, refd's 3 fF and div_rstb's
-*   5 fF (50 um to the divider) are in the benches' loads. tt's wire is within the trim stage (a few um).
-* Measured (benches/blocks/pulse_gen.sp: inj into bank_inj's tail XJt 144u/0.13u under XJp 200u/0.13u
+*   na 1 fF, nd 1 fF (10 um between path B's inverters), xa 3 fF and xb 3 fF (30 um to the output
+*   stage); inj's 3 fF, refd's 3 fF and div_rstb's
+*   5 fF (50 um to the divider) are in the benches' loads. tt's wire is within the trim stage (a few
+*   um).
+* Measured (benches/blocks/pulse_gen.sp: inj into bank_inj's tail XJt 112u/0.13u under XJp 200u/0.13u
 * and 3 fF of wire, refd into bbpd and 3 fF, div_rstb into the divider's reset gates and 5 fF; inj_en,
-* div_rst and z from kit inverters; ref port at vdd/2 to inj at vdd/2; edges 10-90 %; schematic; `make bench-pulse_gen`
-* at each corner on the tree of commit a9031bd, 2026-12-19, with the 4.2u fan-out and the 144u tail;
-* bank_inj's tail is now 92u, a lighter load, and these figures were not rerun with it):
-*   typical: inj peak 1.21 V, width 90.9 ps, delay to rise 269.9 ps, to pulse centre 315.3 ps, edges
-*            35.1/34.9 ps, tail charge 2.53 pC (first pulse), supply 525 uA; refd at code 16 1136.6 ps
-*            (33.4 ps a q stage), code 0 1073.1, code 31 1188.0 ps (-63.5 / +51.4 ps about code 16),
-*            step 3.71 ps mean (3.28 to 4.51), monotone over the 32 codes; skip test passed;
-*            on ref's fall 0.030 V at most; div_rstb rises 258.9 ps after its ref edge (62.6 ps
+* div_rst and z from kit inverters; ref port at vdd/2 to inj at vdd/2; edges 10-90 %; schematic; the
+* bench at each corner (its first .include changed) on the tree of commit LOOPCOMMIT):
+*   typical: inj peak 1.23 V, width 97.5 ps, delay to rise 277.1 ps, to pulse centre 325.9 ps, edges
+*            33.2/33.3 ps, tail charge 2.36 pC (first pulse), supply 528 uA; refd at code 16 1165.9 ps
+*            (33.4 ps a q stage), code 0 1106.9, code 31 1215.8 ps (-59.0 / +49.8 ps about code 16),
+*            step 3.51 ps mean (3.19 to 3.96), monotone over the 32 codes; skip test passed;
+*            on ref's fall 0.030 V at most; div_rstb rises 266.8 ps after its ref edge (62.5 ps
 *            rise); input charge over a rising edge / vdd: ref 12.0, inj_en 13.3, div_rst 12.2 fF.
-*   slow:    inj peak 1.13 V, width 108.8 ps, delay 369.9 ps, centre 424.3 ps, edges 46.3/47.3 ps,
-*            tail charge 1.87 pC, supply 477 uA; refd at code 16 1571.4 ps (46.7 ps a q stage), code 0
-*            1483.7, code 31 1641.2 ps (-87.7 / +69.8 ps), step 5.08 ps mean (4.40 to 6.25),
-*            monotone; skip test passed; div_rstb rises 359.5 ps after its ref edge.
-*   fast:    inj peak 1.27 V, width 73.9 ps, delay 207.0 ps, centre 244.0 ps, edges 27.6/29.0 ps,
-*            tail charge 2.96 pC, supply 581 uA; refd at code 16 851.9 ps (24.7 ps a q stage), code 0
-*            806.5, code 31 889.3 ps (-45.4 / +37.4 ps), step 2.67 ps mean (2.42 to 3.21), monotone;
-*            skip test passed; div_rstb rises 195.8 ps after its ref edge.
-*   inj_en changed 0.10 to 0.53 ns after its ref edge in the skip test, div_rst 0.10 and 0.51 ns (ports).
+*   slow:    inj peak 1.16 V, width 127.7 ps, delay 380.4 ps, centre 444.2 ps, edges 43.6/44.4 ps,
+*            tail charge 2.00 pC, supply 483 uA; refd at code 16 1611.7 ps (46.7 ps a q stage), code 0
+*            1530.8, code 31 1679.3 ps (-81.0 / +67.6 ps), step 4.79 ps mean (4.29 to 5.46),
+*            monotone; skip test passed; div_rstb rises 371.0 ps after its ref edge.
+*   fast:    inj peak 1.28 V, width 75.0 ps, delay 211.9 ps, centre 249.4 ps, edges 25.9/27.8 ps,
+*            tail charge 2.54 pC, supply 583 uA; refd at code 16 873.2 ps (24.7 ps a q stage), code 0
+*            830.7, code 31 909.6 ps (-42.5 / +36.5 ps), step 2.55 ps mean (2.37 to 2.84), monotone;
+*            skip test passed; div_rstb rises 201.4 ps after its ref edge.
+*   inj_en changed 0.10 to 0.53 ns after its ref edge in the skip test (ports).
 .subckt pulse_gen ref inj_en div_rst z4 z3 z2 z1 z0 inj refd div_rstb vdd vss
 * ---- input buffer: sharpens the off-chip edge ----
 Xi1n rb ref vss vss sg13_lv_nmos w=2u l=0.13u ng=1
@@ -125,7 +134,7 @@ Xa1n a1 na vss vss sg13_lv_nmos w=16u l=0.13u ng=4
 Xa1p a1 na vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8
 Xa2n xa a1 vss vss sg13_lv_nmos w=64u l=0.13u ng=16
 Xa2p xa a1 vdd vdd sg13_lv_pmos w=128u l=0.13u ng=32
-* ---- path B: xb = r delayed by the rppd-cap_cmim RC ----
+* ---- path B: xb = r delayed by the rppd-cap_cmim RC and two inverters ----
 Xrd rb nr0 vss rppd w=0.5u l=1.3u b=0
 Xcd nr0 vss cap_cmim w=3.2u l=3.2u
 Xd1n nd nr0 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1

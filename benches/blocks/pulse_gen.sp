@@ -1,6 +1,6 @@
 * onilck block bench: pulse_gen
 * ref: 125 MHz PULSE with 100 ps edges through a 50-ohm rppd (the off-chip source impedance).
-* inj: loaded with what it drives in bank_inj: the injection tail XJt (sg13_lv_nmos 144u/0.13u ng=72,
+* inj: loaded with what it drives in bank_inj: the injection tail XJt (sg13_lv_nmos 112u/0.13u ng=56,
 * gate inj, source vss, drain js) under the pair device XJp (200u/0.13u ng=100, gate vdd, drain on the
 * vdd-level node tank, source js) as in the cell, js's 3 fF and inj's 3 fF of wire (cap_cmim sized to
 * the estimate); the tail current comes from Vtank, not from the block's supply. refd: loaded with the
@@ -69,7 +69,7 @@ Xz0p z0 zb0 vdd vdd sg13_lv_pmos w=1u l=0.13u
 Vdut vddd 0 {vdd}
 Xdut ref en drst z4 z3 z2 z1 z0 inj refd rstb vddd vss pulse_gen
 * loads
-Xjt js inj vss vss sg13_lv_nmos w=144u l=0.13u ng=72
+Xjt js inj vss vss sg13_lv_nmos w=112u l=0.13u ng=56
 Xjp tank vdd js vss sg13_lv_nmos w=200u l=0.13u ng=100
 Xwj js vss cap_cmim w=1.362u l=1.362u
 Xwi inj vss cap_cmim w=1.362u l=1.362u
