@@ -52,7 +52,8 @@
 *   bench's measured zero (benches/model.py, from the block delays of onilck/params.py; the drawn
 *   bank extracted) at code 16 is -1.7 / +22.1 / -13.1 ps at typical / slow / fast, and the
 *   calibration sets trim 15 / 20 / 11 (`signoff sim signoff/onilck.toml model --corner C`, and loop
-*   at typical, on the tree of commit LOOPCOMMIT). What a fixed chain cannot follow the trim takes.
+*   at typical, on the devices and benches of commit e555f08). What a fixed chain cannot follow the
+*   trim takes.
 *   Trim stage: p7 -> driver (2u/4u) -> rppd (0.5u x 3.2u, about 1.8 kohm) -> node tt -> receiver
 *   (1u/2u) -> u0 -> inverter -> u1. On tt a fixed cap_cmim Xcn (2.33u square, about 8.5 fF, 5.3 of
 *   the trim's steps) makes refd some 30 ps later at typical, for the drawn bank's later lock point
@@ -90,7 +91,7 @@
 * Measured (benches/blocks/pulse_gen.sp: inj into bank_inj's tail XJt 112u/0.13u under XJp 200u/0.13u
 * and 3 fF of wire, refd into bbpd and 3 fF, div_rstb into the divider's reset gates and 5 fF; inj_en,
 * div_rst and z from kit inverters; ref port at vdd/2 to inj at vdd/2; edges 10-90 %; schematic; the
-* bench at each corner (its first .include changed) on the tree of commit LOOPCOMMIT):
+* bench at each corner (its first .include changed) on the devices and benches of commit e555f08):
 *   typical: inj peak 1.23 V, width 97.5 ps, delay to rise 277.1 ps, to pulse centre 325.9 ps, edges
 *            33.2/33.3 ps, tail charge 2.36 pC (first pulse), supply 528 uA; refd at code 16 1165.9 ps
 *            (33.4 ps a q stage), code 0 1106.9, code 31 1215.8 ps (-59.0 / +49.8 ps about code 16),

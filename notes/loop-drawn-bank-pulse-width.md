@@ -1,8 +1,8 @@
 # The drawn bank in the loop: cold start at slow over 20 us, and the pulse's width set by gate delays
 
 - Seen (`signoff sim signoff/onilck.toml model --corner slow` with bank_inj's extracted netlist
-  in onilck.toml, on the tree of the drawn bank's merge 925cc6c's parent branch at 966daa0, the
-  injection pulse's width still set by pulse_gen's RC alone, XCf 19.95u, XJt 112u): cold start
+  in onilck.toml, on the tree of commit 966daa0 (the drawn bank, XCf 19.95u, XJt 112u) with the
+  injection pulse's width still set by pulse_gen's RC alone): cold start
   26.7 us (at most 20), relock 24 cycles (at most 24, on the limit), track_bw 8.26 MHz; the
   calibration landed at bank 28, DAC 106.9, trim 24, beta 0.336. The sequencer's trace
   (closedloop/coldstart.result.json) shows PULLIN and FAST each running to their 1023-cycle limit
@@ -25,8 +25,8 @@
   1.01, which would have left fast the weakest corner: its tank swings about 19 % more (the pull
   a pulse per pC was lowest there on the RC alone: beta / q 0.157 at fast against 0.187 at typical
   and 0.182 at slow), so fast keeps some of the RC's widening.
-  Model bench with it (the same command at each corner on the tree of commit 1526dec's parent, the
-  trim node as before): typical track_bw 9.96 MHz, relock 19, cold start 8.6 us, beta 0.388 (bank
+  Model bench with it (the same command at each corner on the tree of commit 966daa0 with this
+  change and the drawn bank in onilck.toml, the trim node as before): typical track_bw 9.96 MHz, relock 19, cold start 8.6 us, beta 0.388 (bank
   32, DAC 94.1, trim 21); slow 10.15 MHz, relock 19, cold start 27.7 us, beta 0.393 (bank 28, DAC
   106.8, trim 26, z0 +50.8 ps); fast 9.04 MHz, relock 21, cold start 15.3 us, beta 0.361 (bank 36,
   DAC 87.5, trim 16, z0 +2.7 ps). Relock is now met at every corner with room; cold start at slow
@@ -35,3 +35,12 @@
   about 5.4 of the trim's 1.6 fF steps, makes refd about 20 ps later at typical (27 at slow, 14 at
   fast, as a gate delay scales), so that the zero at code 16 sits near +0 / +23 / -12 ps at
   typical / slow / fast, inside the trim's range with room both ways.
+  Model bench with both (`signoff sim signoff/onilck.toml model --corner C` at slow and fast, and
+  the loop bench at typical, on the tree of commit 1669aa7, whose devices are those of e555f08):
+  typical trim 15, beta 0.387, zero at code 16 -1.7 ps; slow cold start 13.6 us, relock 20,
+  track_bw 10.05 MHz, trim 20 (z0 +22.1 ps), beta 0.391, bank 28, DAC 107.25; fast cold start
+  14.0 us, relock 20, track_bw 9.62 MHz, trim 11 (z0 -13.1 ps), beta 0.379, bank 36, DAC 87.19.
+  Every model row is met at slow and fast.
+- The planted pulse-width fault follows the change: the resistor it doubles is now 1.3u long, so
+  the patch draws it at 2.6u (the charge a pulse in the deck above: 3.17 / 2.67 / 3.43 pC at
+  typical / slow / fast, about a third more at each corner).
