@@ -11,6 +11,14 @@ written in the orientation of the first one met. Fingers that differ in any size
 Every other line (capacitors, resistors, MIM caps, comments) is kept as it is. The subcircuit's
 ports are written in the schematic's order (the same set, or an error).
 
+Then the devices that differ only in their junction sizes (as/ad/ps/pd: a group's end fingers,
+whose outer diffusion is wider) are one device as well, with m their total and, at each of its two
+diffusion nets, the m-weighted mean of their areas and perimeters. The kit's MOS model takes as,
+ad, ps and pd as given and its junctions are linear in them, so the total junction area and
+perimeter at each net, and with them the junctions' charge and current, are those of the fingers.
+It halves the devices that the simulator evaluates (a tank transient's device load is most of its
+time): notes/bank-inj-extracted-cost.md.
+
 A line that can't be read (a MOS line without its four nets and model, a parameter without a
 value, m that is not a positive integer) is an error: exit 1 and no output.
 """
@@ -79,6 +87,59 @@ def canonical(nets, model, params):
     return min(forward, backward), m
 
 
+JUNCTION = ("ad", "as", "pd", "ps")
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+
+
+def number(text):
+    """A SPICE number (2.38u, 0.38p, 1e-6)."""
+    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([fpnum]?)", text.strip().lower())
+    if not found:
+        raise NetlistError(f"{text!r} is not a number")
+    return float(found[1]) * SUFFIX[found[2]]
+
+
+def oriented(nets, params):
+    """nets and params with drain and source in a fixed order (the lesser net name as drain)."""
+    d, g, s, b = nets
+    if s < d:
+        params = dict(params)
+        for one, other in (("ad", "as"), ("pd", "ps")):
+            params[one], params[other] = params.get(other), params.get(one)
+        params = {k: v for k, v in params.items() if v is not None}
+        return [s, g, d, b], params
+    return list(nets), dict(params)
+
+
+def by_junctions(groups):
+    """The groups of identical fingers gathered into sets that differ only in junction sizes."""
+    sets, order = {}, []
+    for name, nets, model, params, m in groups:
+        nets, params = oriented(nets, params)
+        rest = tuple(sorted((k, v) for k, v in params.items() if k not in JUNCTION and k != "m"))
+        key = (tuple(nets), model.lower(), rest)
+        if key not in sets:
+            sets[key] = []
+            order.append(key)
+        sets[key].append((name, nets, model, params, m))
+    return [sets[key] for key in order]
+
+
+def junction_merged(members):
+    """One device line for members (name, nets, model, params, m) alike but for their junctions."""
+    name, nets, model, params, _ = members[0]
+    total = sum(m for *_, m in members)
+    params = {k: v for k, v in params.items() if k != "m"}
+    for size in JUNCTION:
+        if any(size in p for _, _, _, p, _ in members):
+            if not all(size in p for _, _, _, p, _ in members):
+                raise NetlistError(f"{size} given for some fingers of {name} and not for others")
+            mean = sum(number(p[size]) * m for _, _, _, p, m in members) / total
+            params[size] = f"{mean:.6g}"
+    text_params = " ".join(f"{k}={v}" for k, v in params.items())
+    return f"{name} {' '.join(nets)} {model} {text_params} m={total}"
+
+
 def schematic_ports(text, cell):
     for line in logical_lines(text):
         words = line.split()
@@ -121,11 +182,7 @@ def merge(text, ports=None):
         groups[key][4] += m
     if subckt_at is None or ends_at is None:
         raise NetlistError("no .subckt ... .ends")
-    devices = []
-    for key in order:
-        name, nets, model, params, m = groups[key]
-        text_params = " ".join(f"{k}={v}" for k, v in params.items() if k != "m")
-        devices.append(f"{name} {' '.join(nets)} {model} {text_params} m={m}")
+    devices = [junction_merged(members) for members in by_junctions(groups[key] for key in order)]
     merged = out[:ends_at] + devices + out[ends_at:]
     return "\n".join(merged) + "\n", (fingers, len(devices))
 

@@ -1,6 +1,7 @@
 """layout/merge_fingers.py: identical fingers become one device with m = N (and a finger drawn
-source-for-drain joins them), fingers of other sizes or nets stay apart, the other lines are kept,
-the ports follow the schematic, and a garbled line fails."""
+source-for-drain joins them), fingers that differ only in junction sizes join with the m-weighted
+mean sizes at each net, fingers of other sizes or nets stay apart, the other lines are kept, the
+ports follow the schematic, and a garbled line fails."""
 
 import subprocess
 import sys
@@ -38,32 +39,54 @@ def _devices(text):
 
 def test_known_answer():
     merged, (fingers, devices) = merge_fingers.merge(EXTRACTED, ["g", "a", "b", "vss"])
-    assert (fingers, devices) == (12, 6)
-    rows = {" ".join(d[:5] + [d[6]]): d for d in _devices(merged)}
-    # X1, X2, X3 (reversed) and X10 (m=3): six fingers of 2u, the first one's orientation
+    assert (fingers, devices) == (12, 5)
+    # X1, X2, X3 (reversed), X10 (m=3) and the end fingers X4 and X5 (X5 drawn the other way
+    # round): eight fingers of 2u between a and b, one device, with the m-weighted mean areas at
+    # each net: at a 6 x 0.38p and 2 x 0.68p, at b 8 x 0.38p
     x1 = next(d for d in _devices(merged) if d[0] == "X1")
-    assert x1[-1] == "m=6" and x1[1:4] == ["a", "g", "b"]
-    # X4 and X5 are the same end finger drawn either way round: two, with X4's areas
-    x4 = next(d for d in _devices(merged) if d[0] == "X4")
-    assert x4[-1] == "m=2" and "ad=0.68p" in x4 and "as=0.38p" in x4
+    assert x1[1:4] == ["a", "g", "b"] and x1[-1] == "m=8"
+    sizes = {w.split("=")[0]: merge_fingers.number(w.split("=")[1]) for w in x1 if "=" in w}
+    assert sizes["ad"] == pytest.approx((6 * 0.38e-12 + 2 * 0.68e-12) / 8, rel=1e-5)
+    assert sizes["as"] == pytest.approx(0.38e-12, rel=1e-5)
+    assert sizes["pd"] == pytest.approx((6 * 2.38e-6 + 2 * 4.68e-6) / 8, rel=1e-5)
+    assert sizes["ps"] == pytest.approx(2.38e-6, rel=1e-5)
+    assert not any(d[0] in ("X4", "X5") for d in _devices(merged))
     for name in ("X6", "X7", "X8", "X9"):       # other w, other l, other nets, other model
         assert next(d for d in _devices(merged) if d[0] == name)[-1] == "m=1"
-    assert len(rows) == 6
     assert "X11 a b cap_cmim l=7u w=7u" in merged and "Cw0 a b 1.5e-15" in merged
     assert ".subckt cell g a b vss" in merged
     assert merged.index(".ends") > merged.index("X9 ")
 
 
-def test_different_areas_do_not_merge():
-    text = EXTRACTED.replace("X2 a g b vss sg13_lv_nmos ad=0.38p", "X2 a g b vss sg13_lv_nmos ad=0.39p")
+def test_junction_sums_kept_either_way_round():
+    # the end finger drawn the other way round puts its wide diffusion on the same net
+    text = EXTRACTED.replace("X5 b g a vss sg13_lv_nmos ad=0.38p pd=2.38u as=0.68p ps=4.68u",
+                             "X5 a g b vss sg13_lv_nmos ad=0.38p pd=2.38u as=0.68p ps=4.68u")
+    merged, _ = merge_fingers.merge(text)
+    x1 = next(d for d in _devices(merged) if d[0] == "X1")
+    sizes = {w.split("=")[0]: merge_fingers.number(w.split("=")[1]) for w in x1 if "=" in w}
+    assert sizes["ad"] == pytest.approx((7 * 0.38e-12 + 0.68e-12) / 8, rel=1e-5)
+    assert sizes["as"] == pytest.approx((7 * 0.38e-12 + 0.68e-12) / 8, rel=1e-5)
+
+
+def test_other_sizes_do_not_merge():
+    text = EXTRACTED.replace("X2 a g b vss sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u",
+                             "X2 a g b vss sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2.5u")
     merged, (fingers, devices) = merge_fingers.merge(text)
-    assert devices == 7
-    assert next(d for d in _devices(merged) if d[0] == "X1")[-1] == "m=5"
+    assert devices == 6
+    assert next(d for d in _devices(merged) if d[0] == "X1")[-1] == "m=7"
+
+
+def test_junction_given_for_some_fingers_only_fails():
+    text = EXTRACTED.replace("X2 a g b vss sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u",
+                             "X2 a g b vss sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p")
+    with pytest.raises(merge_fingers.NetlistError):
+        merge_fingers.merge(text)
 
 
 def test_continuation_lines():
     text = EXTRACTED.replace(" w=2u l=0.13u pre_layout=0\nX2", "\n+ w=2u l=0.13u pre_layout=0\nX2", 1)
-    assert merge_fingers.merge(text)[1] == (12, 6)
+    assert merge_fingers.merge(text)[1] == (12, 5)
 
 
 @pytest.mark.parametrize("bad", [

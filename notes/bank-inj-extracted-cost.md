@@ -65,3 +65,21 @@ checks: `signoff run signoff/bank_inj.toml -j 1` SIGNOFF PASS in 1 min 4 s, 64.2
 signoff/bank_inj.toml bank -D extracted_view= --corner typical,slow,fast -j 1` (Magic's
 extraction, 189.4 s wall, 186.3 core-seconds) gives the same 64 capacitances at each corner; the
 tank transient with the merged netlist 1.96789 GHz and 0.427257 V (13.6 s of CPU).
+
+## The end fingers joined: 33 devices, and the extracted tank as cheap as the schematic
+
+- Seen: with the 52 merged devices a tank transient still cost about 20 % more than with the
+  schematic bank (benches/blocks/bank_tank_tran.sp at typical with `.options acct`, three runs side by
+  side on a loaded machine on the tree of commit 63183fa: the same 6671 iterations and 1842 time
+  points, but a transient load time of 20.6 s against 16.9 s): the merge kept each group's end
+  fingers (their outer diffusion wider, ad or as 0.68p against 0.38p) as devices of their own, so
+  the bank had 52 MOS instances for the schematic's 33, and the device load is most of a run.
+- Fix (layout/merge_fingers.py): devices that differ only in as/ad/ps/pd become one, with m their
+  total and the m-weighted mean of each size at each diffusion net. The kit's sg13_lv_nmos/pmos
+  pass given as/ad/ps/pd straight to the model, whose junctions are linear in area and perimeter,
+  so each net keeps the fingers' total junction area and perimeter.
+- After (the same bench, the tree of commit 63183fa with this change, runs side by side): 33
+  devices; fghz 1.96789 GHz and swing 0.427257 V, the same to every printed digit as with the 52
+  devices, with the same iterations and time points; analysis 22.9 s against 24.4 s with the 52
+  (runs side by side), and 14.9 s against 15.5 s for the schematic bank in a second pair of runs
+  side by side (transient load time 11.1 against 12.0 s).
