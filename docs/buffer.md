@@ -73,36 +73,39 @@ fixed-seed mismatch samples at each corner, duty_pct judged at 47 to 53 %.
   driven by dac_r2r through its own input inverters), free running with the injection off
   (bank_inj's inj held low); this cell on outp/outn, its out (clk_out) into 0.5 pF of cap_cmim and
   div2_tspc's clock input, the divider running, as in the loop.
-- Codes, by corner (from {vdd}): bank 36 DAC 114 (typical), 31 / 106 (slow), 40 / 101 (fast), where
-  the model's calibration lands on the schematic bank (the sign-off run of 6821533: DAC 113.7,
-  105.6, 100.6, rounded). The deck's table takes the drawn bank's landings when it comes.
-  Frequency at these codes (1 ps reference, seeds 1 / 2): typical 1.99892 / 2.0016, slow 1.99865 /
-  2.00105, fast 1.99645 / 1.99945 GHz (`signoff sim signoff/onilck.toml buffer --corner C
-  --samples 2 -j 2 --at tstep=1p --at tstop=31n --at nset=20 --at ncyc=40` on baf0263).
+- Codes, by corner (from {vdd}): bank 32 DAC 94 (typical), 28 / 107 (slow), 36 / 88 (fast), where
+  the model's calibration lands on the drawn (extracted) bank (model bench on the tree of 1669aa7,
+  2026-12-20). Frequency at these codes (1 ps reference, seeds 1 / 2, extracted bank): typical
+  1.99715 / 2.00021, slow 1.99779 / 2.00074, fast 1.9963 / 1.99974 GHz, -0.19 to +0.04 % off 2.000
+  GHz (`signoff sim signoff/onilck.toml buffer --corner typical,slow,fast --samples 2 -j 2 --at
+  tstep=1p --at tstop=31n --at nset=20 --at ncyc=40` on b91e456).
 - Start and window: the tank kicked at the operating point, the cell's internal nodes, clk_out,
   the tail and vtune preset at their values at that point of the steady cycle
-  (notes/buffer-bench-start.md); duty_pct over 20 whole cycles of clk_out from rising edge 3
-  (typical, fast) or 10 (slow), at 20 ps steps, reltol 3e-3: -0.046 to +0.016 points off the 1 ps
-  reference at seeds 1 and 2 at every corner, -0.115 at worst (below; notes/buffer-bench-step.md).
-  A missing edge voids the run.
-- Figures (schematic, estimated wire loads; `signoff sim signoff/onilck.toml buffer --corner C -j
-  2` at each corner on 7c6ad0a):
+  (notes/buffer-bench-start.md), generated for the drawn bank by `python3 tools/buffer_presets.py
+  --write` (plain-start runs of samples 1 and 2 at each corner; its tests in
+  tests/test_buffer_presets.py); duty_pct over 20 whole cycles of clk_out from rising edge 3
+  (typical, fast) or 10 (slow), at 20 ps steps, reltol 3e-3: -0.060 to +0.001 points off the 1 ps
+  reference at seeds 1 and 2 at every corner, -0.060 at the worst samples (below;
+  notes/buffer-bench-drawn-bank.md). A missing edge voids the run.
+- Figures (extracted bank_inj, the other cells schematics with estimated wire loads; `signoff sim
+  signoff/onilck.toml buffer --corner C -j 2` at each corner on b91e456; mean and sd of the 30
+  values):
 
 | corner | duty_pct min | max | mean | sd | worst sample | f_ghz at 20 ps steps |
 |---|---|---|---|---|---|---|
-| typical | 49.090 | 50.540 | 49.972 | 0.319 | 23: 49.090 | 1.9866 to 1.9966 |
-| slow | 48.754 | 50.255 | 49.623 | 0.330 | 23: 48.754 | 1.9859 to 1.9943 |
-| fast | 49.415 | 50.614 | 50.034 | 0.254 | 12: 50.614 | 1.9840 to 1.9952 |
+| typical | 49.643 | 50.366 | 49.986 | 0.187 | 1: 50.366 | 1.9877 to 1.9975 |
+| slow | 49.157 | 50.236 | 49.743 | 0.228 | 28: 49.157 | 1.9880 to 1.9967 |
+| fast | 49.759 | 50.331 | 50.040 | 0.151 | 1: 50.331 | 1.9859 to 1.9978 |
 
-  Every sample at every corner lies within 47 to 53 %; the least margin is slow sample 23, 1.75
-  points above 47. The worst samples at 1 ps steps (ngspice -b on the decks signoff wrote for them,
-  31 ns, 40 cycles from edge 20, outside signoff): typical 23 49.2054 % (the bench 0.115 lower:
-  its cycles still climb from 49.07 to 49.17 % through the window), slow 23 48.8295 (0.075 lower),
-  fast 12 50.6057 (0.008 higher). The spread is wider than the cell's own
-  bench with a sine source (sd 0.18 to 0.26 there): here the tank's own mismatch (its pair, bank
-  and coupling into both pins) adds to the cell's.
-- Cost: 539 core-seconds for the 90 runs (typical 178.7, slow 192.8, fast 167.5 under
-  /usr/bin/time), about 6.0 s a run (notes/buffer-bench-step.md).
+  Every sample at every corner lies within 47 to 53 %; the least margin is slow sample 28, 2.16
+  points above 47. The worst samples at 1 ps steps: typical 1 50.4189 % and fast 1 50.3908 (seed 1
+  of the reference; the bench 0.053 and 0.060 lower), slow 28 49.1985 (ngspice -b on the deck
+  signoff wrote for it, 31 ns, 40 cycles from edge 20, outside signoff; the bench 0.041 lower, its
+  cycles still climbing through the window). On the schematic bank (7c6ad0a) the bench read 49.090
+  to 50.540 (typical), 48.754 to 50.255 (slow) and 49.415 to 50.614 % (fast), sd 0.25 to 0.33.
+- Cost: 721 core-seconds for the 90 runs (typical 235.8, slow 247.9, fast 237.6 under
+  /usr/bin/time, on a machine loaded at 8 of 8 cores), about 8.0 s a run; the presets' generator
+  626 core-seconds for the three corners (notes/buffer-bench-drawn-bank.md).
 
 ## Open
 - The delay's spread over 0.2 to 0.6 V, 12.7 to 15.5 ps, is over the ~5 ps aimed for.
