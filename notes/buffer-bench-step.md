@@ -1,7 +1,8 @@
 # Buffer bench: the step, the window and the cost
 
 All runs here are of the schematic (estimated wire loads), with the kit's mismatch sections and
-fixed seeds, on the cells of 98df45d (unchanged on this branch).
+fixed seeds, on the cells of 98df45d, the bank at its schematic codes. The same figures with the
+drawn (extracted) bank and its codes are in notes/buffer-bench-drawn-bank.md.
 
 ## The reference
 The bench's own deck at 1 ps steps, a 31 ns run and a 40-cycle window from rising edge 20 (about
