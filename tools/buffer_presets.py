@@ -12,12 +12,13 @@ out. The preset of a node is its value at each falling crossing of 2*kick in the
 (linear interpolation between time points), averaged over the crossings of a run, then over the
 two runs. kick is the deck's own, per corner.
 
-    python3 tools/buffer_presets.py [--corner typical,slow,fast] [-j 2] [--write]
+    python3 tools/buffer_presets.py [--corner typical,slow,fast] [-j 2] [--write] [--schematic]
 
 Prints the .param lines (each gives slow, then fast, then typical, as the deck's switch does);
 --write (all three corners) puts them into benches/buffer.sp between its marker comments. Runs in
-build/buffer_presets/CORNER/. A failed signoff or ngspice run, a missing or garbled waveform file,
-or too few crossings ends it with an exception (non-zero exit).
+build/buffer_presets/CORNER/ (CORNER_schematic/ with --schematic: the schematic bank, printed only,
+never written). A failed signoff or ngspice run, a missing or garbled waveform file, or too few
+crossings ends it with an exception (non-zero exit).
 """
 
 from __future__ import annotations
@@ -160,12 +161,13 @@ def rewrite(deck_text: str, lines: list[str], command: str) -> str:
     return deck_text[:begin] + head + "\n".join(lines) + "\n" + deck_text[end:]
 
 
-def _signoff_decks(corner: str, folder: Path, jobs: int) -> list[Path]:
+def _signoff_decks(corner: str, folder: Path, jobs: int, schematic: bool = False) -> list[Path]:
     """signoff's own decks for samples 1 and 2 at the corner, from a short run of the bench (3 ns,
     2 cycles from rising edge 1: just the deck written and run once)."""
     out = folder / "signoff"
     cmd = ["signoff", "sim", CONFIG, "buffer", "--corner", corner, "--samples", str(len(SAMPLES)),
            "-j", str(jobs), "--at", "tstop=3n", "--at", "nset=1", "--at", "ncyc=2", "--out", str(out)]
+    cmd += ["--schematic"] if schematic else []
     done = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
     if done.returncode != 0:
         raise SimulationFailed(f"{' '.join(cmd)} failed:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
@@ -197,9 +199,9 @@ def _run_plain(run_sp: Path, init: Path, kick: float) -> dict[str, float]:
     return values_at_falls(cols, kick, NODES)
 
 
-def corner_presets(corner: str, kick: float, jobs: int) -> dict[str, float]:
-    folder = ROOT / "build" / "buffer_presets" / corner
-    decks = _signoff_decks(corner, folder, jobs)
+def corner_presets(corner: str, kick: float, jobs: int, schematic: bool = False) -> dict[str, float]:
+    folder = ROOT / "build" / "buffer_presets" / (corner + ("_schematic" if schematic else ""))
+    decks = _signoff_decks(corner, folder, jobs, schematic)
     init = folder / "signoff" / "spice"
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
         runs = list(pool.map(lambda d: _run_plain(d, init, kick), decks))
@@ -214,15 +216,17 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--corner", default=",".join(CORNERS))
     ap.add_argument("-j", type=int, default=2, help="ngspice runs at once (one thread each)")
     ap.add_argument("--write", action="store_true", help="rewrite the presets in benches/buffer.sp")
+    ap.add_argument("--schematic", action="store_true",
+                    help="every cell as its schematic (signoff sim --schematic); not with --write")
     args = ap.parse_args(argv)
     corners = args.corner.split(",")
     if any(c not in CORNERS for c in corners) or args.j < 1:
         ap.error(f"corners are {', '.join(CORNERS)}; -j at least 1")
-    if args.write and sorted(corners) != sorted(CORNERS):
-        ap.error("--write needs all three corners")
+    if args.write and (sorted(corners) != sorted(CORNERS) or args.schematic):
+        ap.error("--write needs all three corners and the drawn bank")
     text = DECK.read_text()
     kick = corner_values(text, "kick")
-    presets = {c: corner_presets(c, kick[c], args.j) for c in corners}
+    presets = {c: corner_presets(c, kick[c], args.j, args.schematic) for c in corners}
     if sorted(corners) == sorted(CORNERS):
         lines = param_lines(presets)
         print("\n".join(lines))

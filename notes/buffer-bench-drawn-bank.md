@@ -32,6 +32,16 @@ codes; the buffer's nodes and clk_out move by 9.7 mV or less from the schematic 
 except d at slow (+13 mV, a node mid-edge there). The two seeds differ most where a node is mid-edge at the start's
 instant (clk_out at typical, d at slow).
 
+The generator against the schematic bank's presets (which came from runs outside signoff by the
+same procedure, on earlier cells and at reltol 1e-3): `python3 tools/buffer_presets.py --corner
+typical --schematic` with the typical codes set back to bank 36 DAC 114 in a copy of the deck not
+committed (tool as at b5e94d4 with --schematic added). Mean of seeds 1 and 2: tail 0.6694 (the
+committed schematic preset 0.6695), vtune 1.0652 (1.0655), stages 3 to 6 and clk_out within 3.4 mV
+(a3 0.7580, b 0.0738, a4 0.1715, c 1.1711, a5 1.0458, d 0.0707, clk_out 0.6874), the pairs' outputs
+op1 1.1553 (1.1491), on1 0.9683 (0.9704), op2 1.0940 (1.1007), on2 0.6874 (0.6728). The pairs'
+outputs are DC coupled and move fast at the start's instant (on2 reads 0.6966 and 0.6782 at the
+two seeds), so they differ most; they hold no slow charge.
+
 ## The reference (1 ps)
 `signoff sim signoff/onilck.toml buffer --corner typical,slow,fast --samples 2 -j 2 --at tstep=1p
 --at tstop=31n --at nset=20 --at ncyc=40` on b91e456 (1204.4 core-seconds, 10 min 19 s wall):
