@@ -16,7 +16,9 @@ writes the bench's decks for samples 1 and 2 in a short run (3 ns, 2 cycles), an
 each of them from the plain start of notes/buffer-bench-start.md (only the kick in .ic), 30 ns at
 2 ps, and averages each node at the falling crossings of 2*kick in the last 10 ns. 626.2
 core-seconds (621.09 user + 5.10 system, 5 min 33 s wall, two runs at once). The values printed
-went into benches/buffer.sp between its markers (`--write` does the same).
+went into benches/buffer.sp between its markers. `python3 tools/buffer_presets.py --write` on
+6e3e03c (584.9 core-seconds, 5 min 8 s wall) printed the same values for every sample and left the
+deck unchanged.
 
 | node (V) | typical s1 / s2 | slow s1 / s2 | fast s1 / s2 | schematic bank, mean (typ / slow / fast) |
 |---|---|---|---|---|
@@ -35,7 +37,7 @@ instant (clk_out at typical, d at slow).
 The generator against the schematic bank's presets (which came from runs outside signoff by the
 same procedure, on earlier cells and at reltol 1e-3): `python3 tools/buffer_presets.py --corner
 typical --schematic` with the typical codes set back to bank 36 DAC 114 in a copy of the deck not
-committed (tool as at b5e94d4 with --schematic added). Mean of seeds 1 and 2: tail 0.6694 (the
+committed (the tool as at 6e3e03c). Mean of seeds 1 and 2: tail 0.6694 (the
 committed schematic preset 0.6695), vtune 1.0652 (1.0655), stages 3 to 6 and clk_out within 3.4 mV
 (a3 0.7580, b 0.0738, a4 0.1715, c 1.1711, a5 1.0458, d 0.0707, clk_out 0.6874), the pairs' outputs
 op1 1.1553 (1.1491), on1 0.9683 (0.9704), op2 1.0940 (1.1007), on2 0.6874 (0.6728). The pairs'
