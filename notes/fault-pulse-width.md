@@ -11,3 +11,12 @@
   the model bench gave 16.9 / 15.5 / 14.6 MHz at typical / slow / fast with it (`python3
   benches/model.py --corner C` at each corner on a copy of the tree of commit a9031bd with the patch
   applied), over the 12 MHz at every corner.
+
+## With the pulse's width from an RC and two inverters
+
+- Since pulse_gen's path B became a shorter RC (rppd 0.5u x 1.3u) followed by two inverters
+  (notes/loop-drawn-bank-pulse-width.md), the planted fault draws that resistor at twice its
+  length, 2.6u (tests/faults/pulse_width_double.patch). Only the RC part of the width doubles; in
+  the deck of that note (pulse_gen into the injection pair and tail, outp and outn held at vdd) the
+  charge a pulse rose from 2.36 / 2.02 / 2.54 to 3.17 / 2.67 / 3.43 pC at typical / slow / fast,
+  about a third more at each corner, against the 10 to 15 % that moves track_bw by about as much.
