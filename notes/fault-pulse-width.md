@@ -19,4 +19,6 @@
   length, 2.6u (tests/faults/pulse_width_double.patch). Only the RC part of the width doubles; in
   the deck of that note (pulse_gen into the injection pair and tail, outp and outn held at vdd) the
   charge a pulse rose from 2.36 / 2.02 / 2.54 to 3.17 / 2.67 / 3.43 pC at typical / slow / fast,
-  about a third more at each corner, against the 10 to 15 % that moves track_bw by about as much.
+  about a third more at each corner. The clean design's track_bw is 9.6 to 10.1 MHz (model bench
+  on the tree of commit 1669aa7); the sign-off run's fault check says whether the fault takes it
+  over 12 MHz.
