@@ -2,7 +2,7 @@
 
 onilck is a 2.0 GHz sub-harmonically pulse-injection-locked LC clock generator for the global clock
 of a processor die, at transistor level in IHP SG13G2, 1.2 V (±5 %), 0 to 100 °C. A 125 MHz
-reference becomes short (about 90 ps) current pulses injected into the LC tank once every 16 output
+reference becomes short (about 100 ps) current pulses injected into the LC tank once every 16 output
 cycles (125 MHz × 16 = 2.000 GHz), pulling the oscillator's phase to the reference and suppressing
 its noise inside the injection bandwidth. A drift-tracking loop (a bang-bang detector on the divided
 output, integrated into a 7-bit varactor DAC code) keeps the free-running frequency centred, so the
@@ -89,9 +89,10 @@ written from the final sign-off run (signoff/pending, key datasheet).
 
 Every row of the specification's locked limits, from the sign-off run of commit 6821533 (`.ci/run`
 on a fresh clone with an empty HOME, which runs `signoff run signoff/onilck.toml`; verdict SIGNOFF
-OPEN: not signed off). The transistor figures are from the schematic (estimated wire loads; nothing
-is drawn yet, so no figure here is from an extracted layout); the model's figures are estimates
-from the model, whose parameters each bench measures from schematic simulations at the corner.
+OPEN: not signed off). The transistor figures are from the schematic (estimated wire loads; bank_inj
+was not yet drawn in that run, so no figure here is from an extracted layout); the model's figures
+are estimates from the model, whose parameters each bench measures from schematic simulations at
+the corner.
 
 | row | limit | typical | slow | fast | from |
 |---|---|---|---|---|---|
@@ -114,19 +115,33 @@ from the model, whose parameters each bench measures from schematic simulations 
 | slack_setup, slack_hold, route_clean | ≥ 0, ≥ 0, 0 | not built (the logic's OpenROAD flow) | | | OpenROAD flow |
 
 Where the loop runs: each bench measures the pull curve at the codes the logic's calibration lands
-on (bank 36, DAC 113 at typical; bank 31, DAC 105 at slow; bank 40, DAC 100 at fast), with its zero
-and slope from a fit to dense samples near the zero (notes/model-pull-landing-scan.md). Scanned
-there, the injection was stronger than at the middle of the DAC, where it used to be scanned, and
-the 144u tail put track_bw at 15.75 / 12.29 / 13.74 MHz, over the 12 MHz allowed at every corner.
-A sweep of the tail's width set it at 92u, which leaves room on both binding sides: track_bw at
-typical (the strongest pull) and relock at slow (the weakest) (notes/loop-track-bw-tail-width.md).
+on, with its zero and slope from a fit to dense samples near the zero
+(notes/model-pull-landing-scan.md). In the run of 6821533 (bank_inj's schematic) those were bank
+36, DAC 113 at typical; bank 31, DAC 105 at slow; bank 40, DAC 100 at fast. Scanned there, the
+injection was stronger than at the middle of the DAC, where it used to be scanned, and the 144u
+tail put track_bw at 15.75 / 12.29 / 13.74 MHz, over the 12 MHz allowed at every corner. A sweep of
+the tail's width on the schematic bank set it at 92u, which left room on both binding sides:
+track_bw at typical (the strongest pull) and relock at slow (the weakest)
+(notes/loop-track-bw-tail-width.md). The drawn bank puts more capacitance on the tank, so its tail
+is 112u, and pulse_gen's pulse width is now part RC, part gate delay, so that the charge a pulse
+follows the tank's swing over the corners (notes/loop-drawn-bank-pulse-width.md). With both, on the
+drawn bank (extracted; `signoff sim signoff/onilck.toml model --corner C` at slow and fast and
+`signoff sim signoff/onilck.toml loop --corner typical`, on the tree of commit 1669aa7, whose
+devices are those of e555f08; model estimates, the loop's figures transistors): the calibration
+lands at bank 32, DAC 94.24, trim 15 (beta 0.387) at typical, bank 28, DAC 107.25, trim 20 (beta
+0.391) at slow and bank 36, DAC 87.19, trim 11 (beta 0.379) at fast; cold start 13.6 / 14.0 us,
+relock 20 / 20 cycles and track_bw 10.05 / 9.62 MHz at slow / fast; the detector's zero at trim
+code 16 is -1.7 / +22.1 / -13.1 ps at typical / slow / fast; the loop at typical: wander 1.21 ps,
+spur -34.0 dBc (unmet), power 10.84 mW, agreement 10.4 %, injection phase offset +0.06 ps. The final
+sign-off run's figures will replace those of 6821533 in the table above.
 The transistor loop bears the model out: in the sign-off run of 1b60ef2 its phase error decayed by
 a median 0.598 a cycle at typical and 0.705 at slow (the loop bench's adv_tr_ps from 50 to 2 ps), a
 pull slope near 0.402 and 0.295 against the model's 0.423 and 0.344
 (notes/loop-model-step-comparison.md). At fast the transistors' first pulse pulls about 6 ps where
 the model pulls 22 ps, and the later cycles decay alike; that one cycle is most of the 14.5 %
 agreement figure there (15.8 % in 1b60ef2's run). The detector's zero: in the transistor loop from
-the model's calibrated codes the pulses sit −3.8 / −0.6 / −1.1 ps from the model's zero-pull point
+the model's calibrated codes (the run of 6821533) the pulses sit −3.8 / −0.6 / −1.1 ps from the
+model's zero-pull point
 (inj_offset_ps), within the ±5 ps asked for at every corner, now that the
 zero-pull arrival is read where the loop runs (notes/loop-detector-zero-bias.md). The spur: three
 attempts are recorded (notes/loop-spur-attempts.md); a PMOS switch across the tank gave −45 to −49
@@ -135,15 +150,16 @@ so the tank can lock in either polarity and the divider and detector would need 
 it is not in the product. The loop runs start 118 to 120 ps from the lock point (the first pulse's
 offset from the settled one) and settle within the run. docs/lock_transient.png is the typical
 corner's lock transient from the sign-off run of 1b60ef2 (its loop deck's raw file through
-docs/plot_lock.py; the loop deck has not changed since, the check transient before it has):
-the delay from each reference edge to clk_out, cycle 0 before the first pulse. The free-running
+docs/plot_lock.py; bank_inj's schematic with its estimated wire loads, the 92u tail and
+pulse_gen's former RC-only pulse width, not redrawn since): the delay from each reference edge to
+clk_out, cycle 0 before the first pulse. The free-running
 frequency falls 0.735 % of f from 0 to 100 °C at fixed codes (tools/temperature_drift.py at
 typical, on the tree of 162b37a); the logic bench's two ramp cases follow that swing each way in
 2.56 ms with lock held, and the bank search runs at DAC 96 so that the landing leaves room for it
 (notes/logic-search-dac-temperature.md). The logic bench's cases carry the model's parameters from
 the model bench runs of 2026-12-19 (tests/cases/, generated by tools/logic_cases.py from runs with
-the pull at the middle of the DAC and the 144u tail); they were not regenerated from this design's
-parameters. The model bench also holds at the supply and temperature ends where its varactor law
+the pull at the middle of the DAC, bank_inj's schematic and the 144u tail); they were not
+regenerated from this design's parameters. The model bench also holds at the supply and temperature ends where its varactor law
 used to stop (slow and typical at 1.14 V, 0 °C: `signoff sim signoff/onilck.toml model --corner C
 --at vdd=1.14 --at temp=0` on commit 187b15d, with the 144u tail; notes/model-varactor-near-zero.md).
 Three faults are planted (tests/faults/): pulse_gen's pulse-width resistor at twice its length
@@ -154,14 +170,14 @@ Open items, each with its reason, are in signoff/pending; CI prints them.
 
 ## The design, block by block
 
-| block | now (schematic, estimated wire loads; each cell's header has its figures and bench) |
+| block | now (schematics with estimated wire loads, bank_inj drawn; each cell's header has its figures and bench) |
 |---|---|
 | coil | differential pi model, 2.4 nH, Q 10.9 at 2 GHz, centre tap at vdd |
 | osc_core | NMOS cross-coupled pair, NMOS tail of 60 units mirrored from vbn (about 4.2 mA) |
 | bank_inj | drawn (layout/bank_inj.py, docs/bank_inj_layout.png; its own sign-off, signoff/bank_inj.toml: DRC, LVS and the bank's step error on the extraction). 6-bit binary cap_cmim bank whose switch gates are driven by two inverters a bit inside the cell (sized from each switch's gate capacitance; bank5..bank0 are logic inputs), and current injection: an NMOS pair (200u, gates at vdd and vss) over a 112u tail pulsed by inj; no wire loads in the schematic, the extraction carries them (build/layout/bank_inj_merged.spice, make extracted) |
 | varactor | inversion-mode NMOS pair (above) |
 | dac_r2r | 7-bit R-2R in rppd with CMOS switches, 3 pF output filter (the logic dithers the LSB) |
-| pulse_gen | delay-and-AND with the AND in the output stage (a NOR2 of two full-swing steps), about 91 ps at typical; static latches that take inj_en and div_rst a half cycle from any change (whole pulses only; the divider released at a fixed delay after a reference edge); refd: an 18-inversion replica of the path to div with a 5-bit RC trim (3.7 / 5.1 / 2.7 ps a code at typical / slow / fast) |
+| pulse_gen | delay-and-AND with the AND in the output stage (a NOR2 of two full-swing steps); the delay a short RC and two inverters, so the width (97.5 / 127.7 / 75.0 ps at typical / slow / fast) slows with the tail at the slow corner; static latches that take inj_en and div_rst a half cycle from any change (whole pulses only; the divider released at a fixed delay after a reference edge); refd: an 18-inversion replica of the path to div with a 5-bit RC trim (3.51 / 4.79 / 2.55 ps a code) and a fixed 8.5 fF on the trim node (figures: its block bench on the devices of commit e555f08, schematic) |
 | div2_tspc, div8 | TSPC divide-by-2 on the falling clock edge and a static ripple divide-by-8, both with a reset (state 0000, div low) |
 | bbpd | StrongARM latch with an SR latch, d against its own complement |
 | bias_beta | beta multiplier with start-up; vbn biases osc_core's tail, vbp (its PMOS mirror gate) is unused |
@@ -188,8 +204,9 @@ prints the jitter. The logic around the model is onilck_ctrl itself, in Icarus t
 bench each measure everything they use in their own run folder, every deck a new ngspice run
 (docs/conventions.md). docs/model.md and docs/noise.md give the method; docs/phase_noise.png is the
 phase noise by source from the model bench at typical (`signoff sim signoff/onilck.toml model
---corner typical` on the tree of commit b0c59f2; its generator is docs/plot_noise.py, which reads
-that bench's run folder). Every model figure is an estimate.
+--corner typical` on the tree of commit b0c59f2, bank_inj's schematic, before the drawn bank; its
+generator is docs/plot_noise.py, which reads that bench's run folder). Every model figure is an
+estimate.
 
 ## What it needs
 
