@@ -2,7 +2,7 @@
 
 onilck turns a 125 MHz reference into the 2.000 GHz CMOS clock of a processor die's global clock
 distribution, driving 0.5 pF. An LC oscillator (a lumped differential tank with a 6-bit cap_cmim
-bank and a MOS varactor set by a 7-bit R-2R DAC) receives a short current pulse (about 90 ps) once
+bank and a MOS varactor set by a 7-bit R-2R DAC) receives a short current pulse (about 100 ps) once
 every 16 of its cycles, on each rising reference edge; each pulse pulls the oscillator's phase to
 the reference and suppresses its noise inside the injection bandwidth. Its logic, onilck_ctrl
 (synthesisable SystemVerilog at 125 MHz), calibrates the bank at start, sets the detector's zero,
@@ -31,8 +31,9 @@ runs of the blocks.
   succeed raises cal_fail and parks the codes.
 - A 19-register port (control, presets and overrides, loop gears, status, the frequency count).
 - CML-to-CMOS output buffer that slices the tank's differential crossing, into 0.5 pF.
-- Power 10.74 mW at typical, the buffer and its 0.5 pF load included (the loop bench in the
-  sign-off run of commit 6821533, transistors, schematic; the results table has the final run's).
+- Power 10.84 mW at typical, the buffer and its 0.5 pF load included (`signoff sim
+  signoff/onilck.toml loop --corner typical` on the tree of commit 1669aa7, transistors, bank_inj
+  extracted; the results table has the final run's).
 
 ## Operating conditions (the specification's, as every bench runs them)
 
@@ -61,19 +62,20 @@ analog level's inputs.
 Levels: CMOS means rail-to-rail at vdd (1.14 to 1.26 V). Loads are the capacitance the port
 presents (inputs) or what the port drives in the benches (outputs); "charge/vdd" figures are the
 charge drawn over a rising edge divided by vdd, at typical, from pulse_gen's block bench
-(`make bench-pulse_gen` on the tree of commit a9031bd, schematic). Where no figure is given, the
-load was not measured and none is stated.
+(benches/blocks/pulse_gen.sp, `make bench-pulse_gen`, on the devices and benches of commit e555f08,
+schematic; its header's Measured block). Where no figure is given, the load was not measured and
+none is stated.
 
 | port | dir | level | load / drive (source of the figure) | notes |
 |---|---|---|---|---|
-| ref | in | CMOS, 125 MHz | 12.0 fF charge/vdd into pulse_gen's input inverter (2u/4u); the same reference also clocks onilck_ctrl (its clk pin: a standard cell's input, not stated, the logic's flow not being built) | the benches drive it from a source with 100 ps edges behind about 50 ohm of rppd |
-| bank5..bank0 | in | CMOS, static | each into its bit's first inverter in bank_inj, 6u of gate, about 10 fF (circuits/bank_inj.sp's header) | 1 adds capacitance (63 = lowest f); bank5 reaches its switch's gate in 0.76 / 0.93 ns through 500 ohm (on / off, typical, `make bench-bank_drive` on the devices of commit 1b60ef2, schematic) |
+| ref | in | CMOS, 125 MHz | 12.0 fF charge/vdd into pulse_gen's input inverter (2u/4u); the same reference also clocks onilck_ctrl (its clk pin: a standard cell's input in the layout of the logic's OpenROAD flow, docs/logic.md "The flow"; its capacitance is not stated) | the benches drive it from a source with 100 ps edges behind about 50 ohm of rppd |
+| bank5..bank0 | in | CMOS, static | each into its bit's first inverter in bank_inj, 6u of gate, about 10 fF (circuits/bank_inj.sp's header) | 1 adds capacitance (63 = lowest f); bank5 reaches its switch's gate in 0.75 / 0.93 ns through 500 ohm (on / off, typical, `make bench-bank_drive` on the tree of commit addaea4, schematic) |
 | d6..d0 | in | CMOS, static (the LSB dithered at up to 62.5 MHz) | each into dac_r2r's input inverter (PMOS 1u, NMOS 0.5u, L 0.13u); capacitance not stated | the DAC code; 0 = largest capacitance (lowest f) |
 | z4..z0 | in | CMOS, static | each into the gate of one NMOS switch of refd's trim (0.25u × 2^k, L 0.13u); capacitance not stated | refd's trim code, 16 nominal, a higher code is later |
 | inj_en | in | CMOS | 13.3 fF charge/vdd | taken at the reference's falling edge: a change 0.1 to 0.5 ns after rising edge n acts on edge n + 1, as a whole pulse or none |
-| div_rst | in | CMOS, active high | 12.2 fF charge/vdd | retimed by pulse_gen: the dividers are released at a fixed delay (258.9 / 359.5 / 195.8 ps at typical / slow / fast) after the next rising reference edge |
+| div_rst | in | CMOS, active high | 12.2 fF charge/vdd | retimed by pulse_gen: the dividers are released at a fixed delay (266.8 / 371.0 / 201.4 ps at typical / slow / fast, pulse_gen's bench at each corner as above) after the next rising reference edge |
 | div | out | CMOS, 125 MHz in lock | div8's output inverter (6u/12u, L 0.13u); inside it drives bbpd's d (18.0 fF at 0 V, 15.8 fF at vdd); sized for the logic's input (about 5 fF, an estimate) and 5 fF of wire; edges 42.2 / 36.9 ps (10-90 %, typical, div8's bench with that load on the tree of commit a9031bd, schematic) | the loop deck loads it with a bridge only (no capacitance) |
-| bb | out | CMOS | bbpd's NAND SR latch (1u devices); clk to bb 147.5 ps (d 20 ps early, typical, `make bench-bbpd`, schematic); load not stated: no bench loads it with the logic's input | set at refd (0.85 / 1.14 / 1.57 ns after the reference edge at fast / typical / slow, trim code 16) plus clk to bb (147.5 ps at typical; not measured at the other corners); the logic reads it at the next edge |
+| bb | out | CMOS | bbpd's NAND SR latch (1u devices); clk to bb 147.5 ps (d 20 ps early, typical, `make bench-bbpd`, schematic); load not stated: no bench loads it with the logic's input | set at refd (0.873 / 1.166 / 1.612 ns after the reference edge at fast / typical / slow, trim code 16, pulse_gen's bench at each corner as above) plus clk to bb (147.5 ps at typical; not measured at the other corners); the logic reads it at the next edge |
 | clk_out | out | CMOS, 2.0 GHz | buf_cml2cmos's last stage (36u NMOS, 68u PMOS) into the 0.5 pF distribution load (outside the IP; cap_cmim in every bench) and div2_tspc's clock input (8.6 / 7.5 fF); rise / fall 46.5 / 41.3 ps (20-80 %, typical, 0.4 V a side, the buffer's own bench with a sine source on the tree of commit a9031bd, schematic) | in phase with v(outp) − v(outn) |
 | vdd | supply | 1.2 V ±5 % | power: the results table (loop bench, 0.5 pF included) | every bench uses one ideal source |
 | vss | supply | 0 V | | |
@@ -86,9 +88,11 @@ bias_beta alone.
 
 ### onilck_ctrl, the logic (rtl/onilck_ctrl.sv)
 
-Every port is a 1.2 V CMOS logic signal, to be built of the kit's standard cells. The logic has
-been linted (Verilator) and synthesised (Yosys) but not placed and routed: no drive strength,
-input capacitance or output delay is stated for any port. In the loop deck each output reaches the
+Every port is a 1.2 V CMOS logic signal, built of the kit's standard cells. The logic has been
+linted (Verilator), synthesised (Yosys) and placed, routed and timed by the kit's stock OpenROAD
+flow on its own (docs/logic.md, "The flow": its constraints take 10 fF on every output and bb's
+arrival from refd and bbpd's clock-to-bb); no drive strength, input capacitance or output delay is
+stated for any port. In the loop deck each output reaches the
 analog through about 500 ohm of rppd (a standard cell's output resistance) with 20 ps edges, 200
 ps after the clock edge (d_cosim's delay, about the kit's flip-flop's clock to output).
 
@@ -159,10 +163,13 @@ ramp and takes the bias as settled when the logic leaves BIAS, 256 ns after the 
 bias_beta's own bench starts it from a 1 us supply ramp (58.4 uA at 5 us, circuits/bias_beta.sp);
 the supply's ramp and the bias's start were never simulated with the logic, so the system must
 hold rst_n low until the supply and the bias have settled, and the datasheet's cold start figure
-adds to that time. In the sign-off run of commit 6821533 (`.ci/run`) cold start was 11.7 / 15.2 /
-11.4 µs at typical / slow / fast (model), against the specification's 20 µs. Where the time went at
-typical (`signoff sim signoff/onilck.toml model --corner typical` on the tree of commit b0c59f2,
-seed 1, model: 11.692 µs, 1464 cycles, read from the run's coldstart trace, one entry a cycle):
+adds to that time. In the sign-off run of commit 6821533 (`.ci/run`, bank_inj's schematic) cold
+start was 11.7 / 15.2 / 11.4 µs at typical / slow / fast (model), against the specification's 20
+µs; on the drawn bank (extracted) it was 13.6 µs at slow and 14.0 µs at fast (`signoff sim
+signoff/onilck.toml model --corner C` on the tree of commit 1669aa7, model). Where the time went at
+typical on the schematic bank (`signoff sim signoff/onilck.toml model --corner typical` on the tree
+of commit b0c59f2, seed 1, model: 11.692 µs, 1464 cycles, read from the run's coldstart trace, one
+entry a cycle):
 BIAS 34 cycles (with the reset's), INJOFF 16, BANK 745, PULLIN 195, ALIGN 7, FAST 111, ZCAL 227,
 SLOW 129; it landed at bank 36, DAC 114, ztrim 16, the injection phase offset +2.5 ps after
 tracking (spread 0.16 ps). The bank search depends on where the target falls among its trials:
@@ -201,10 +208,9 @@ of commit 6821533 (kind models only; bank_inj not yet drawn there).
 <!-- results table: end -->
 
 Where each row's figure comes from: a row of the model bench is the model, its parameters measured
-from transistor runs of the blocks at the corner (with the extracted bank once bank_inj's layout is
-in onilck's configuration); the tuning, loop and buffer rows are transistors (the drawn bank
-extracted once its layout is in onilck's configuration, the other blocks schematic with estimated
-wire loads); pd is the schematic of bbpd
+from transistor runs of the blocks at the corner (bank_inj as its extracted netlist); the tuning,
+loop and buffer rows are transistors (the drawn bank extracted, the other blocks schematics with
+estimated wire loads); pd is the schematic of bbpd
 alone with its drivers; bank_dnl is bank_inj's extracted layout alone; the logic rows are the RTL
 (Icarus through cocotb), the flow rows the routed netlist (the OpenROAD flow).
 
@@ -222,21 +228,23 @@ alone with its drivers; bank_dnl is bank_inj's extracted layout alone; the logic
 
   ![tuning curves](tuning_curves.png)
 
-  The PNG now in docs/ is from `signoff sim signoff/onilck.toml tuning --corner typical` and
-  `signoff sim signoff/onilck.toml model --corner typical` on the tree of commit b0c59f2
-  (typical only, schematic: bank_inj's layout not in this configuration); the three corners come
-  with the final sign-off run.
+  The PNG now in docs/ and the figures above are from `signoff sim signoff/onilck.toml tuning
+  --corner typical` and `signoff sim signoff/onilck.toml model --corner typical` on the tree of
+  commit b0c59f2 (typical only, bank_inj's schematic with its estimated wire loads, before the drawn
+  bank was in onilck's configuration); the final sign-off run redraws it on the extracted bank at
+  the three corners.
 - Lock transient: docs/lock_transient.png (docs/plot_lock.py from the loop deck's raw file): the
   delay from each reference edge to clk_out at typical in the sign-off run of 1b60ef2
-  (transistors, schematic).
+  (transistors, schematic: bank_inj's schematic with its estimated wire loads, the 92u tail and
+  pulse_gen's former RC-only pulse width).
 
   ![lock transient](lock_transient.png)
 - Phase noise by source: docs/phase_noise.png (docs/plot_noise.py from a model bench's run folder):
   the reference floor (−150 dBc/Hz × 16²) through the injection's low-pass, the pulse generator,
   the oscillator through the high-pass and the buffer, their sum and the integrated jitter, an
   estimate: 405 fs rms at typical (reference 232, buffer 224, oscillator 195, pulse generator 146
-  fs; model, schematic) from `signoff sim signoff/onilck.toml model --corner typical` on the tree
-  of commit b0c59f2.
+  fs; model, bank_inj's schematic) from `signoff sim signoff/onilck.toml model --corner typical`
+  on the tree of commit b0c59f2.
 
   ![phase noise](phase_noise.png)
 - Layout of bank_inj: docs/bank_inj_layout.png, drawn with the layout (layout/bank_inj.py).
@@ -258,15 +266,22 @@ alone with its drivers; bank_dnl is bank_inj's extracted layout alone; the logic
   The injection is a current pulse by a pulsed-tail pair: XJp (gate at vdd) steers the tail's
   current out of outp while inj is high, XJn (gate at vss) is an off dummy that keeps the tank
   symmetric, and the tail XJt's gate is pulse_gen's pulse.
-- Pulse width: about 90 ps at typical (73.9 ps fast, 108.8 ps slow: pulse_gen's bench on the tree
-  of a9031bd, schematic), where the specification says about 100 ps. The pulse's strength is set by
-  the injection tail's width, swept against the tracking bandwidth and relock
-  (notes/loop-track-bw-tail-width.md); the width itself was not moved to 100 ps.
+- Pulse width: 97.5 ps at typical, 127.7 ps slow, 75.0 ps fast (pulse_gen's block bench at each
+  corner on the devices of commit e555f08, schematic), where the specification says about 100 ps.
+  The delay that sets it is split for the charge a pulse over the corners, not for the width:
+  part of it is two inverters' delay, which slows at the slow corner as the tail weakens, so the charge moves
+  less over the corners (2.36 / 2.00 / 2.54 pC at typical / slow / fast, the same bench) and the
+  fast corner, whose tank swings most, keeps the most (notes/loop-drawn-bank-pulse-width.md). The
+  pulse's strength is set by the injection tail's width (112u on the drawn bank; the sweep of
+  notes/loop-track-bw-tail-width.md set 92u on the schematic bank).
 - Bank step: the specification asks for a step near 0.6 %. The step at DAC 127 is 0.58 to 0.66 %
   of f over banks 29 to 39, the codes that reach 1.96 to 2.04 GHz, 0.636 % at code 32, and 0.47
   to 0.97 % over all 63 steps (the same step of capacitance is a larger share of the smaller total at low codes): the
   tuning run above (`signoff sim signoff/onilck.toml tuning --corner typical`, b0c59f2,
-  transistors, schematic; its tuning_points.csv).
+  transistors, bank_inj's schematic with its estimated wire loads and XCf 21u; its
+  tuning_points.csv). The drawn bank's steps were not read out of its tuning run; its range at
+  typical is 1.697 to 2.488 GHz with adjacent codes overlapping by at least 334 % of a step
+  (notes/bank-inj-extracted-cost.md, the layout of commit 966daa0, extracted).
 - The detector is clocked by refd, the reference delayed through pulse_gen's replica of the path
   from the reference to div's locked edge and trimmed by z4..z0, not by ref: in lock its threshold
   then sits at zero injection phase offset, and the detector-zero calibration sets the trim.
@@ -291,20 +306,23 @@ alone with its drivers; bank_dnl is bank_inj's extracted layout alone; the logic
   holds lock through a temperature change.
 - Process: tt, ss and ff with the resistor and capacitor corners (typ, wcs, bcs); no sf or fs
   corner.
-- Mismatch: only the detector (the pd deck's 30 fixed-seed samples at typical) and the buffer's own
-  bench (30 seeds at each corner and three amplitudes, docs/buffer.md) run with the kit's
-  mismatch models; the tuning, model and loop benches do not.
+- Mismatch: only the detector (the pd deck's 30 fixed-seed samples at typical), the buffer bench
+  (benches/buffer.sp, 30 samples at each corner) and the buffer's own block bench (30 seeds at each
+  corner and three amplitudes, docs/buffer.md) run with the kit's mismatch models; the tuning,
+  model and loop benches do not.
 - Noise: every jitter and phase-noise figure is an estimate (ngspice has no periodic noise
   analysis, and its devices are silent in transient); the detector's own noise is not simulated
   (its model parameter is the bisection's resolution), nor the later stages of the pulse generator
   and the buffer, nor flicker in their timing.
 - The closed loop on transistors runs at most 60 reference cycles (onilck/looprun.py) from preset
   codes and voltages; the cold start, the calibrations, reference loss and relock and the long
-  runs are the model's with the RTL. The logic was never simulated as a gate netlist, and its flow
-  (placement, routing, timing) is not built.
-- Layout: only bank_inj is drawn and extracted; the other blocks are schematics with estimated wire
-  loads; there is no top-level layout, so no coupling between blocks, no
-  substrate and no supply network.
+  runs are the model's with the RTL. The logic was never simulated as a gate netlist: its flow
+  (docs/logic.md, "The flow") places, routes and times it by static timing only.
+- Layout: of the analog blocks only bank_inj is drawn and extracted (capacitance only: its
+  wiring's resistance is not in the netlist); the other blocks are schematics with estimated wire
+  loads; onilck_ctrl's layout is the flow's own, timed on its own extraction and not simulated with
+  the analog; there is no top-level layout, so no coupling between blocks, no substrate and no
+  supply network.
 - The coil is a pi model (ideal L, R and C, Q 10.9 at 2 GHz): no layout, no electromagnetic
   simulation, no coupling to its surroundings.
 - Not checked at all: aging, ESD and latch-up, device voltage stress (the tank's peaks reach 1.8 to
