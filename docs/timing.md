@@ -4,14 +4,15 @@ All four are schematics of sg13_lv devices at vdd (1.2 V nominal), CMOS levels, 
 the kit's formula and estimated wire loads (cap_cmim sized to the estimate). Every figure below is from
 the schematic: the block benches in benches/blocks/ and benches/pd.sp, run with ngspice outside
 signoff at the corners of benches/corners/ (slow and fast: the same deck with the corner's include
-swapped; the pulse_gen and divider runs' commit under Measured figures). Nothing here is from an
-extracted layout, and none of it is from the model.
+swapped; the pulse_gen and divider runs' commits under Measured figures). Nothing here is from an
+extracted layout, and none of it is from the model, except the detector's zero that the model bench
+reads from the block delays (below), which runs on the extracted bank.
 
 ## Ports and what connects where
 
 | cell | ports | inputs | drives |
 |---|---|---|---|
-| pulse_gen | ref inj_en div_rst z4 z3 z2 z1 z0 inj refd div_rstb vdd vss | ref, inj_en, div_rst: 12.0 / 13.3 / 12.2 fF (charge over a rising edge over vdd, typical); z4..z0: static gates (NMOS switches 0.25u x 2^k) | inj: bank_inj's injection tail XJt (144u/0.13u in the runs below; its width now in circuits/bank_inj.sp) + 3 fF wire; refd: bbpd clk (about 32 fF); div_rstb: div2_tspc and div8's reset gates (2u + 1u + 3 x 1u) + about 5 fF wire |
+| pulse_gen | ref inj_en div_rst z4 z3 z2 z1 z0 inj refd div_rstb vdd vss | ref, inj_en, div_rst: 12.0 / 13.3 / 12.2 fF (charge over a rising edge over vdd, typical); z4..z0: static gates (NMOS switches 0.25u x 2^k) | inj: bank_inj's injection tail XJt (112u/0.13u, ng=56) + 3 fF wire; refd: bbpd clk (about 32 fF); div_rstb: div2_tspc and div8's reset gates (2u + 1u + 3 x 1u) + about 5 fF wire |
 | div2_tspc | clk rstb q qb vdd vss | clk 8.6 / 7.5 fF (AC at 1 GHz, at 0 V / at vdd), rstb 2u NMOS + 1u PMOS gates | q: div8 clk (4.5 / 4.0 fF); qb: spare |
 | div8 | clk rstb div vdd vss | clk 4.5 / 4.0 fF, rstb three 1u PMOS gates | div: bbpd d (18.0 / 15.8 fF) and the logic's input (about 5 fF) |
 | bbpd | clk d bb bbb vdd vss | d 18.0 / 15.8 fF, clk 20.2 / 31.7 fF | bb, bbb: the logic (1u NAND outputs) |
@@ -22,10 +23,15 @@ bb clk_out vdd vss; div_rstb is internal (pulse_gen to the two divider cells).
 ## The cells
 
 - pulse_gen: inj = r AND NOT(r delayed) AND en, one pulse a rising ref edge. The AND is the output
-  stage, a NOR2 of two full-swing steps, xa = NOT(r AND en) and xb = r delayed by an rppd-cap_cmim RC,
-  each through its own inverter chain (the first cut, a NAND3 and three drivers, gave a runt at the
-  slow corner: notes/timing-pulse-slow-corner.md). r is ref squared by two inverters; it and its
-  complement rb clock five static latches (a TG, an inverter and a weak keeper each).
+  stage, a NOR2 of two full-swing steps, xa = NOT(r AND en) and xb = r delayed by an rppd-cap_cmim RC
+  (rppd 0.5u x 1.3u, cap_cmim 3.2u square) and two 2.5u/5u inverters, each through its own inverter
+  chain (the first cut, a NAND3 and three drivers, gave a runt at the slow corner:
+  notes/timing-pulse-slow-corner.md). The width is part RC, part the two inverters' gate delay,
+  which slows at the slow corner as the injection tail weakens, so the charge a pulse moves less
+  over the corners than with an RC alone (0.85 and 1.08 times typical's at slow and fast, against
+  0.75 and 1.16 with the RC alone: notes/loop-drawn-bank-pulse-width.md). r is ref squared by two
+  inverters; it and its complement rb clock five static latches (a TG, an inverter and a weak keeper
+  each).
 - en: inj_en through a flip-flop on r's falling edge. The logic changes inj_en 0.1 to 0.5 ns after a
   rising ref edge, while that edge's pulse is being formed; the flip-flop takes it 4 ns later and holds
   it through the next rising edge, so a change after edge n acts on edge n+1 as a whole pulse or none.
@@ -34,16 +40,18 @@ bb clk_out vdd vss; div_rstb is internal (pulse_gen to the two divider cells).
   outside signoff, in the work committed as a9031bd), later at slow: inside the window in which
   inj_en may change (notes/timing-latch-hold.md).
 - div_rstb: div_rst through a flip-flop on r's falling edge and a latch transparent while r is high,
-  then two inverters: it changes only at a fixed delay after a rising ref edge (258.9 ps at
-  typical, 359.5 slow, 195.8 fast, at vdd/2 into one divider's reset gates), one
+  then two inverters: it changes only at a fixed delay after a rising ref edge (its release 266.8
+  ps at typical, 371.0 slow, 201.4 fast, at vdd/2 into the dividers' reset gates), one
   reference cycle after the logic's change (a full cycle of set-up either way).
 - refd: ref delayed through 18 inversions from r (q1..q4 and u2, u3: 1u/2u with a 0.5u/1u idle gate;
   p1..p7: 1u/2u with a 4.2u/8.4u idle gate (p7 4.07u/8.14u), about 80 ps each; the trim stage; u1; q5 1.5u/3u and q6
   4u/8u for bbpd's clk). It replicates in gate delays the path from ref to div's locked edge.
 - The detector-zero trim (z4..z0): in refd's chain, a 2u/4u driver into rppd (0.5u x 3.2u, about
-  1.8 kohm) into node tt, which carries five binary cap_cmim (1.6 fF x 2^k) each to vss through an NMOS
-  switch (0.25u x 2^k, gate z_k), then a 1u/2u receiver. Code 16 is the chain's former delay; a higher
-  code is later. The RC was meant to make the step follow rppd and cap_cmim (+-10 % each at the
+  1.8 kohm) into node tt, which carries a fixed cap_cmim Xcn (2.33u square, about 8.5 fF) and five
+  binary cap_cmim (1.6 fF x 2^k) each to vss through an NMOS switch (0.25u x 2^k, gate z_k), then a
+  1u/2u receiver. Xcn is there for the drawn bank's later lock point after the pulse: with it refd
+  at code 16 comes 29.3 ps later at typical than on a9031bd's pulse_gen (1165.9 against 1136.6 ps,
+  the block bench; notes/loop-drawn-bank-pulse-width.md). A higher code is later. The RC was meant to make the step follow rppd and cap_cmim (+-10 % each at the
   corners) rather than a gate's drive; measured, it moves nearly as a gate delay does (below). tt
   rises on refd's rising edge, so an off bit's floating plate is pushed up (reverse biased) and never
   clamps (notes/timing-trim-clamp.md).
@@ -59,41 +67,46 @@ bb clk_out vdd vss; div_rstb is internal (pulse_gen to the two divider cells).
 ## Measured figures
 
 The pulse_gen rows are from benches/blocks/pulse_gen.sp run with ngspice and the project's start-up
-file at each corner on 2026-12-19, on the tree of commit a9031bd, with the 144u tail and refd's
-4.2u fan-out (the divider rows from their own benches, same day and tree).
+file at each corner (its first .include changed), on the devices and benches of commit e555f08
+(pulse_gen with the shorter RC, the two inverters and Xcn; inj into the 112u tail XJt under XJp
+200u and 3 fF of wire), schematic; circuits/pulse_gen.sp's header carries the same figures. The
+divider rows are from their own benches on 2026-12-19, on the tree of commit a9031bd, whose
+pulse_gen (the RC-only width, no Xcn) gave the div8 bench its div_rstb and refd: the rows that
+measure against refd or the release (marked "a9031bd's pulse_gen") were not rerun with the
+present pulse_gen.
 
 | figure | typical | slow | fast | bench |
 |---|---|---|---|---|
-| inj peak (into the 144u tail) | 1.21 V | 1.13 V | 1.27 V | blocks/pulse_gen |
-| pulse width at vdd/2 | 90.9 ps | 108.8 ps | 73.9 ps | blocks/pulse_gen |
-| ref (port, vdd/2) to inj rise | 269.9 ps | 369.9 ps | 207.0 ps | blocks/pulse_gen |
-| ref to pulse centre | 315.3 ps | 424.3 ps | 244.0 ps | blocks/pulse_gen |
-| inj edges 10-90 % (rise/fall) | 35.1/34.9 ps | 46.3/47.3 ps | 27.6/29.0 ps | blocks/pulse_gen |
-| charge of the first pulse through the tail | 2.53 pC | 1.87 pC | 2.96 pC | blocks/pulse_gen |
-| skip test (whole pulses within 2 ps and 2 %, skipped pulses under 50 mV) | passed (skipped 0.0082 V) | passed (0.0073 V) | passed (0.0098 V) | blocks/pulse_gen |
-| whole pulses' widths after a skip or an inj_en change (pulses 3, 5, 7) | 89.4, 89.6, 89.6 ps | 107.4, 107.3, 107.3 ps | 72.9, 73.0, 73.0 ps | blocks/pulse_gen |
-| ref to refd, code 16 (steady: second edge) | 1136.6 ps | 1571.4 ps | 851.9 ps | blocks/pulse_gen |
-| ref to refd, code 0 / code 31 | 1073.1 / 1188.0 ps | 1483.7 / 1641.2 ps | 806.5 / 889.3 ps | blocks/pulse_gen |
-| trim range around code 16 (below / above) | -63.5 / +51.4 ps | -87.7 / +69.8 ps | -45.4 / +37.4 ps | blocks/pulse_gen |
-| trim step: mean (0 to 31), least, largest; monotone | 3.71, 3.28, 4.51 ps; yes | 5.08, 4.40, 6.25 ps; yes | 2.67, 2.42, 3.21 ps; yes | blocks/pulse_gen |
-| refd per q stage | 33.4 ps | 46.6 ps | 24.7 ps | blocks/pulse_gen |
-| div_rstb after its ref edge: fall (assert) / rise (release), one divider's load | 268.5 / 258.9 ps | 369.7 / 359.5 ps | 201.6 / 195.8 ps | blocks/pulse_gen |
-| pulse_gen supply current (125 MHz, into the tail's gate) | 524.9 uA | 477.0 uA | 581.2 uA | blocks/pulse_gen |
+| inj peak (into the 112u tail) | 1.23 V | 1.16 V | 1.28 V | blocks/pulse_gen |
+| pulse width at vdd/2 | 97.5 ps | 127.7 ps | 75.0 ps | blocks/pulse_gen |
+| ref (port, vdd/2) to inj rise | 277.1 ps | 380.4 ps | 211.9 ps | blocks/pulse_gen |
+| ref to pulse centre | 325.9 ps | 444.2 ps | 249.4 ps | blocks/pulse_gen |
+| inj edges 10-90 % (rise/fall) | 33.2/33.3 ps | 43.6/44.4 ps | 25.9/27.8 ps | blocks/pulse_gen |
+| charge of the first pulse through the tail | 2.36 pC | 2.00 pC | 2.54 pC | blocks/pulse_gen |
+| skip test (whole pulses within 2 ps and 2 %, skipped pulses under 50 mV) | passed | passed | passed | blocks/pulse_gen |
+| inj on ref's falling edge (highest level) | 0.030 V | | | blocks/pulse_gen |
+| ref to refd, code 16 (steady: second edge) | 1165.9 ps | 1611.7 ps | 873.2 ps | blocks/pulse_gen |
+| ref to refd, code 0 / code 31 | 1106.9 / 1215.8 ps | 1530.8 / 1679.3 ps | 830.7 / 909.6 ps | blocks/pulse_gen |
+| trim range around code 16 (below / above) | -59.0 / +49.8 ps | -81.0 / +67.6 ps | -42.5 / +36.5 ps | blocks/pulse_gen |
+| trim step: mean (0 to 31), least, largest; monotone | 3.51, 3.19, 3.96 ps; yes | 4.79, 4.29, 5.46 ps; yes | 2.55, 2.37, 2.84 ps; yes | blocks/pulse_gen |
+| refd per q stage | 33.4 ps | 46.7 ps | 24.7 ps | blocks/pulse_gen |
+| div_rstb's rise (release) after its ref edge, the dividers' load | 266.8 ps | 371.0 ps | 201.4 ps | blocks/pulse_gen |
+| pulse_gen supply current (125 MHz, into the tail's gate) | 528 uA | 483 uA | 583 uA | blocks/pulse_gen |
 | div2_tspc top speed | 6.5 GHz | 4.5 GHz | at least 8.5 GHz (the sweep's end) | blocks/div2_tspc |
 | 2 GHz clk fall to q rise / q fall | 101.1 / 158.8 ps | 139.8 / 220.0 ps | 76.3 / 117.8 ps | blocks/div2_tspc |
 | div2_tspc held q (highest level in reset) | 0.023 V | 0.019 V | 0.032 V | blocks/div2_tspc |
 | release set-up against a falling clk edge (negative: rstb may rise that much after it and the edge still counts) | -7.9 ps | -8.3 ps | -8.9 ps | blocks/div2_tspc |
 | q rise to div rise (div8, steady) | 523.9 ps | 736.4 ps | 387.7 ps | blocks/div8 |
 | counted clk fall to div rise (whole divider, steady) | 627.6 ps | 879.9 ps | 466.0 ps | blocks/div8 |
-| the same, first div edge after a release | 620.5 ps | 878.8 ps | 459.8 ps | blocks/div8 |
-| div period / clk period (steady; first period after a release) | 16.000 (16.014) | 16.000 (16.002) | 16.000 (16.012) | blocks/div8 |
+| the same, first div edge after a release (a9031bd's pulse_gen) | 620.5 ps | 878.8 ps | 459.8 ps | blocks/div8 |
+| div period / clk period (steady; first period after a release, a9031bd's pulse_gen) | 16.000 (16.014) | 16.000 (16.002) | 16.000 (16.012) | blocks/div8 |
 | div edges 10-90 % (rise/fall) | 42.2/36.9 ps | 56.8/49.9 ps | 33.1/29.6 ps | blocks/div8 |
 | div8 supply current (1 GHz in) | 107.6 uA | 100.3 uA | 117.6 uA | blocks/div8 |
 | held in reset: q, div, copy B (highest level) | 0.022, 0.001, 0.022 V | 0.019, 0.004, 0.019 V | 0.031, 0.001, 0.031 V | blocks/div8 |
 | div A against div B before the reset (different start states) | 5134.5 ps | 5597.9 ps | 5395.9 ps | blocks/div8 |
-| div's first rise after the release against refd: copy A / copy B; A's next rise | -7.4 / -7.2; 0.1 ps | -1.3 / -8.7; 0.1 ps | -6.5 / -6.4; -0.1 ps | blocks/div8 |
-| the detector's slot: its counted clk fall after ref (mod 500 ps) | 472.7 ps | 641.6 ps | 358.3 ps | blocks/div8 |
-| release margin at the slot: the locked edges may come earlier / later by | 223.6 / 276.4 ps | 292.0 / 208.0 ps | 170.9 / 329.1 ps | blocks/div8 |
+| div's first rise after the release against refd: copy A / copy B; A's next rise (a9031bd's pulse_gen) | -7.4 / -7.2; 0.1 ps | -1.3 / -8.7; 0.1 ps | -6.5 / -6.4; -0.1 ps | blocks/div8 |
+| the detector's slot: its counted clk fall after ref (mod 500 ps; a9031bd's pulse_gen) | 472.7 ps | 641.6 ps | 358.3 ps | blocks/div8 |
+| release margin at the slot: the locked edges may come earlier / later by (a9031bd's pulse_gen) | 223.6 / 276.4 ps | 292.0 / 208.0 ps | 170.9 / 329.1 ps | blocks/div8 |
 | bbpd offset, no mismatch (signed) | +0.18 ps | -0.26 ps | +3.10 ps | pd (not rerun) |
 | bbpd offset, 30 seeds of mos_tt_mismatch | mean +0.18, sigma 0.41, worst +1.14 ps | | | pd (not rerun) |
 | bbpd offset (search to 0.01 ps), resolution | +0.77 ps (with the SR latch preset; -1.27 ps without), 0.007 ps | | | blocks/bbpd |
@@ -125,12 +138,21 @@ earlier or later and the slot edge is still the first counted) are 223.6 / 276.4
 292.0 / 208.0 (slow) and 170.9 / 329.1 ps (fast). With the tank 100 ps off its lock point either way (the loop starts
 100 ps or so from lock) the least of them is 70.9 ps (fast, the edges earlier).
 
+These slot and margin figures are the div8 bench's with a9031bd's pulse_gen. In the present
+pulse_gen refd at code 16 comes 29.3 / 40.3 / 21.3 ps later and div_rstb's release 7.9 / 11.5 /
+5.6 ps later (typical / slow / fast; its block bench on e555f08 against the one on a9031bd); the
+slot moves with refd and the release point with div_rstb, and the div8 bench was not rerun with
+them.
+
 The lock in the loop is not exactly at the slot: at the end of the sign-off run of commit 8a0f6f1 the
 locked div edge came +25.8 / +10.8 / -34.7 ps after refd (typical / slow / fast), so the locked edges
 sat that much later than the slot, and the drift tracker moves them toward it over a long run. Taken
-there, the margins (earlier / later) are 249.4 / 250.6, 302.8 / 197.2 and 136.2 / 363.8 ps. This revision's pulse
-centre is 10.4 ps later at typical than in that run (the latches load r), which moves the lock point by about
-as much; the loop has not been rerun with it.
+there, the margins (earlier / later) are 249.4 / 250.6, 302.8 / 197.2 and 136.2 / 363.8 ps. The pulse
+centre of a9031bd's pulse_gen was 10.4 ps later at typical than in that run (the latches load r), and
+the present one's is 10.6 ps later again (325.9 against 315.3 ps). The loop bench has since run on
+the drawn bank with the present pulse_gen (`signoff sim signoff/onilck.toml loop --corner typical`
+on the tree of commit 1669aa7: injection phase offset +0.06 ps after the calibration set trim 15),
+but the locked div edge against refd was not read from that run.
 
 These derive from the block benches' own figures (refd, D_div, the release point) and the loop's zero
 from the sign-off run above; the earlier figures (locked div at ref + 1126 / 1534 / 791 ps, D_div 612.6
@@ -138,19 +160,23 @@ from the sign-off run above; the earlier figures (locked div at ref + 1126 / 153
 
 ## The detector-zero trim
 
-refd at code 16 is 1136.6 ps at typical; the step is 3.71 ps on average (3.28 to 4.51) at typical, 5.08
-(4.40 to 6.25) slow and 2.67 (2.42 to 3.21) fast, monotone over the 32 codes at each corner; the range
-around code 16 is -63.5 / +51.4 ps (typical), -87.7 / +69.8 (slow), -45.4 / +37.4 (fast). The steps
-shrink toward the high codes. Over the corners the step moves by +37 % (slow) and -28 % (fast) against
+refd at code 16 is 1165.9 ps at typical; the step is 3.51 ps on average (3.19 to 3.96) at typical, 4.79
+(4.29 to 5.46) slow and 2.55 (2.37 to 2.84) fast, monotone over the 32 codes at each corner; the range
+around code 16 is -59.0 / +49.8 ps (typical), -81.0 / +67.6 (slow), -42.5 / +36.5 (fast) (the block
+bench on e555f08, above). Over the corners the step moves by +36 % (slow) and -27 % (fast) against
 typical, about as a gate delay does: the driver's and switches' resistance and the receiver's
 threshold on tt's slow edge weigh as much as the rppd. A larger rppd against a stronger driver would
 weigh the passive part more; not tried. The model bench's measured detector zero at code 16 (from
-the block delays, onilck/params.py) is +0.3 / +21.1 / -13.5 ps at typical / slow / fast (the model bench outside
-signoff on the tree of commit a9031bd, 2026-12-19), inside the range at every corner; the logic's calibration finds the code
-(notes/timing-refd-retune.md has how code 16 was set).
-The sweep reads refd's first edge after the operating point, which comes 0.8 ps (typical) before
-the steady edges at every code alike; the steps and the monotonicity are from it, the delays at codes 0, 16
-and 31 from second edges.
+the block delays, onilck/params.py; bank_inj extracted) is -1.7 / +22.1 / -13.1 ps at typical / slow
+/ fast, and the logic's calibration around the model sets trim 15 / 20 / 11 (`signoff sim
+signoff/onilck.toml model --corner C` at slow and fast and the loop bench at typical, on the tree of
+commit 1669aa7, whose devices are those of e555f08; model): inside the range at every corner.
+On a9031bd's pulse_gen (no Xcn) and the schematic bank it was +0.3 / +21.1 / -13.5 ps
+(notes/timing-refd-retune.md has how the chain's code 16 was set; notes/loop-drawn-bank-pulse-width.md
+why the drawn bank needed Xcn).
+The sweep reads refd's first edge after the operating point, which came 0.8 ps (typical, the bench
+on a9031bd) before the steady edges at every code alike; the steps and the monotonicity are from it,
+the delays at codes 0, 16 and 31 from second edges.
 
 ## What a loop deck must preset
 
@@ -197,14 +223,18 @@ add `.option seed=N` to the wrapper. That was run for seeds 1 to 30 (the figures
 ## Not done
 - bbpd's offset at the fast corner without mismatch is +3.10 ps (pd deck, not rerun), above the 3 ps
   limit if the row is read at every corner; at typical all 30 samples are within 1.2 ps.
-- The loop has not been run with this revision's pulse_gen, dividers and reset (onilck/loopdeck.py);
-  the lock positions used above are from the sign-off run of commit 8a0f6f1.
-- The pulse is 5.4 ps narrower and moves 2.70 pC against 2.96 pC before the latches (typical; 1.99
-  against 2.27 pC slow): the latches' clock gates load r and rb (notes/timing-pulse-latch-load.md).
-  Not restored here.
-- The trim's step moves with the corner about as a gate delay does (+37 % / -28 %); the fast corner's
-  range below code 16 (45.2 ps) holds the sign-off run's -34.7 ps with about 10 ps to spare.
-- The loop deck gains 38 MOS devices (pulse_gen 90 -> 123, div2_tspc 15 -> 17, div8 64 -> 67): the five
+- The loop bench has run with the present pulse_gen, dividers and reset on the drawn bank at
+  typical only (1669aa7, above); the lock positions used above are from the sign-off run of commit
+  8a0f6f1, and the div8 bench's slot and margins from a9031bd's pulse_gen.
+- The latches' clock gates load r and rb, which made the RC-only pulse 5.4 ps narrower
+  (notes/timing-pulse-latch-load.md); the present width and charge (above) include that load, and
+  path B's split between RC and gate delay was set for the charge a pulse over the corners on the
+  drawn bank (notes/loop-drawn-bank-pulse-width.md).
+- The trim's step moves with the corner about as a gate delay does (+36 % / -27 %); the fast corner's
+  range below code 16 (42.5 ps) holds the model bench's zero of -13.1 ps there (1669aa7) with about
+  29 ps to spare.
+- The loop deck gained 38 MOS devices with the latches and resets (pulse_gen 90 -> 123, now 127 with
+  path B's two inverters; div2_tspc 15 -> 17, div8 64 -> 67): the five
   static latches are 30 of them. refd's idle fan-out gates (26 MOS) could become cap_cmim loads to win
   them back; not tried (it changes the chain's corner behaviour).
 - Supply current at slow and fast is measured for pulse_gen, div2_tspc and div8 only.
