@@ -3,8 +3,13 @@
 The model (onilck/model.py) is a time-step model of the pulled oscillator, one step a reference
 cycle. Its parameters (model.Params) are measured at each corner from short block simulations
 (onilck/params.py, `measure(run)`), and the model bench (benches/model.py) runs the model from them.
-Every figure here is from the schematic (estimated wire loads, nothing drawn); every figure the
-model bench prints is an estimate from the model, not a transistor measurement.
+Under signoff the decks simulate bank_inj as the netlist extracted from its layout (onilck.toml's
+[[cell]] bank_inj: capacitance only, fingers merged, `make extracted`), the other blocks as
+schematics with estimated wire loads; outside signoff (`python3 benches/model.py`) they include
+circuits/bank_inj.sp, the schematic, which carries no wiring. The tables of the landing scan and the
+Params below are of older runs on bank_inj's schematic with its estimated wire loads, each with its
+commit; the drawn bank's figures are under "On the drawn bank". Every figure the model bench prints
+is an estimate from the model, not a transistor measurement.
 
 ## What is measured, and how
 
@@ -57,13 +62,15 @@ about 60 s of one core. With the pull scan's pulses 16 tank periods apart, measu
 162b37a, 2026-12-19 about 14:42 UTC, the three corners and the logic bench side by side on 8 cores). The cost's history
 is in notes/model-params-cost.md.
 
-## The landing scan: where each corner's pull was measured (schematic; estimates from the model)
+## The landing scan: where each corner's pull was measured (bank_inj's schematic; estimates from the model)
 
 `signoff sim signoff/onilck.toml model --corner CORNER` at commit 1be0ed8 (the typical run's
 docstrings aside), one run a corner; the loop bench at typical only (notes/loop-model-step-comparison.md).
-The table below the next heading is the earlier middle-DAC scan's, kept for comparison. These runs had the
-144u injection tail; the tail is 92u since commit 1b60ef2 (notes/loop-track-bw-tail-width.md),
-and the README gives the figures of that commit's sign-off run.
+The table below the next heading is the earlier middle-DAC scan's, kept for comparison. These runs had
+bank_inj's schematic with its estimated wire loads and XCf 21u, the 144u injection tail and
+pulse_gen's RC-only pulse width without the fixed capacitor on refd's trim node. The tail was 92u
+from commit 1b60ef2 (notes/loop-track-bw-tail-width.md) and is 112u on the drawn bank; the tables
+are a record of those runs, not of the present design.
 
 | | typical | slow | fast |
 |---|---|---|---|
@@ -79,10 +86,12 @@ and the README gives the figures of that commit's sign-off run.
 | relock, cold start, drift_bw, jitter | 15, 12.07 us, 47.56 kHz, 0.412 ps | 18, 13.78 us, 55.11 kHz, 0.372 ps | 15, 11.64 us, 42.97 kHz, 0.515 ps |
 | parameter decks' core seconds (machine shared) | 517.7 | 361.0 | 553.2 |
 
-## The Params and the model's lock (schematic; estimates from the model)
+## The Params and the model's lock (bank_inj's schematic; estimates from the model)
 
 The loop benches at each corner on 2026-12-19 (`python3 benches/model.py --loop --corner CORNER` on the tree of 162b37a,
-about 14:42 UTC, the three corners side by side): the model's part of each. The loop bench
+about 14:42 UTC, the three corners side by side; bank_inj's schematic with its estimated wire
+loads, the 144u tail, pulse_gen's RC-only width; not rerun on the present design): the model's
+part of each. The loop bench
 recalibrates the law's scale at the calibrated codes with one transient at the loop deck's step
 (2.5 ps in these runs, 5 ps since); the table's law is the model bench's.
 
@@ -95,7 +104,7 @@ recalibrates the law's scale at the calibrated codes with one transient at the l
 | c_bits (bank0, bank5) | 32.1, 1062 fF | 35.6, 1175 fF | 28.5, 948 fF |
 | c_var large-signal (codes 0 / 78 / 127) | 159.5 / 102.9 / 16.2 fF | 151.2 / 88.3 / 11.9 fF | 190.1 / 144.3 / 49.7 fF |
 | law error at bank 0 / bank 63 (DAC 64) | +2.00 / -0.29 % | +1.82 / -0.15 % | +2.13 / -0.33 % |
-| pull curve | at the predicted landing (below): two runs from pulse_gen itself (the reference through about 50 ohm of rppd, 100 ps edges) into bank_inj's tail, about 16 tank periods apart (the loop's spacing), each pulse placed while the run is stopped (notes/model-pull-scan-clustering.md). The coarse run's 8 pulses (the first unplaced, 7 on a uniform grid over the period) give a first zero-pull arrival (the chord's zero); the dense run's 7 pulses, all placed (the first from the coarse run's reference-to-centre delay), lie evenly within +-20 ps of it. The shift of the tank's rising zero crossings against a free run of the same tank and loads (the whole divider included), from the window 4 to 1 periods before a pulse to the same window before the next. In model.PullCurve the samples within 25 ps of the zero are replaced by a least-squares cubic through them (a0 its rising root; P and P' there from the cubic), the rest linearly interpolated (notes/model-pull-landing-scan.md) | pull_coarse, pull_dense, free (transient, 5 ps) |
+| pull curve: range; slope at the zero-pull point | -73 to +36 ps; 0.412 | -52 to +25 ps; 0.379 | -83 to +39 ps; 0.441 |
 | a0 (zero-pull arrival after the rising crossing) | 291.0 ps | 294.1 ps | 288.5 ps |
 | D_pc, pulse width | 315.2, 89.0 ps | 423.7, 106.7 ps | 244.0, 72.4 ps |
 | h, D_buf, D_div | 247.9, 235.3, 629.2 ps | 248.0, 330.0, 883.9 ps | 249.2, 166.5, 466.7 ps |
@@ -112,7 +121,7 @@ recalibrates the law's scale at the calibrated codes with one transient at the l
 | jitter terms ref / pulse / osc / buf | 229 / 144 / 149 / 226 fs | 218 / 173 / 158 / 123 fs | 239 / 144 / 131 / 392 fs |
 
 With the pd deck at 1 ps steps and 0.9 ns (since the runs above: notes/ci-budget.md), the sign-off
-run of 80d0295 reads the detector's offset at fast as +2.21 ps (z0_s -11.2 ps), and the fast
+run of 80d0295 (bank_inj's schematic) reads the detector's offset at fast as +2.21 ps (z0_s -11.2 ps), and the fast
 corner's calibration reaches bank 40, DAC 105.01, trim 11, with the injection phase offset after
 tracking at +2.00 ps (beta 0.441); typical and slow give the same calibration and figures as
 above.
@@ -120,10 +129,32 @@ above.
 The model bench's figures (jitter_ps, track_bw_mhz, drift_bw_khz, coldstart_us, relock_cycles) are
 in the README's results table with their runs.
 
+## On the drawn bank
+
+`signoff sim signoff/onilck.toml model --corner C` at slow and fast and `signoff sim
+signoff/onilck.toml loop --corner typical`, on the tree of commit 1669aa7, whose devices are those
+of commit e555f08 (bank_inj extracted, XJt 112u; pulse_gen with the shorter RC, two inverters and
+the fixed 8.5 fF on refd's trim node; model estimates):
+
+| | typical | slow | fast |
+|---|---|---|---|
+| calibrated: bank, DAC, trim | 32, 94.24, 15 | 28, 107.25, 20 | 36, 87.19, 11 |
+| beta at the lock point | 0.387 | 0.391 | 0.379 |
+| detector's zero at trim code 16 (z0_s) | -1.7 ps | +22.1 ps | -13.1 ps |
+| cold start, relock, track_bw | (the loop bench prints the loop's figures only) | 13.6 us, 20 cycles, 10.05 MHz | 14.0 us, 20 cycles, 9.62 MHz |
+
+The loop bench at typical in the same tree: wander 1.21 ps, spur -34.0 dBc, power 10.84 mW,
+agreement 10.4 %, injection phase offset +0.06 ps (transistors, the model for agreement). The other
+Params of these runs (c_fixed, c_bits, the law's error, a0, the delays) are not recorded in this
+file.
+notes/loop-drawn-bank-pulse-width.md has the runs before pulse_gen's and refd's changes on the drawn
+bank (cold start 26.7 us at slow with the RC-only width).
+
 ## Temperature
 
 tools/temperature_drift.py (`make temperature`, run outside CI on the tree of 162b37a) runs the tank deck at fixed codes with the
-typical corner's devices and supply at 0, 27 and 100 C: at bank 34, DAC 82 (2026-12-19) 2.005300,
+typical corner's devices and supply at 0, 27 and 100 C (outside signoff, so bank_inj's schematic, then
+with its estimated wire loads): at bank 34, DAC 82 (2026-12-19) 2.005300,
 2.001830 and 1.990590 GHz, a fall of 0.735 % of f over the range. The logic bench's two ramp cases
 take that size, one each way (docs/logic.md). The model's own parameters are measured at each
 corner's single temperature; the drift at the slow and fast corners' processes was not run.
