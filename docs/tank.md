@@ -2,11 +2,15 @@
 
 Cells: `coil`, `osc_core`, `bank_inj`, `varactor`, `dac_r2r`, `bias_beta`; level `circuits/osc.sp`
 (`.subckt osc outp outn bank5 bank4 bank3 bank2 bank1 bank0 inj vtune vbn vdd vss`: coil with its
-centre tap at vdd, osc_core, bank_inj, varactor). All figures below are schematic simulations
-(junction areas from the kit's formula, estimated wire loads), not an extracted layout. They are of
-the cells before bank_inj got its switches' gate drivers and its 92u tail (the 144u tail, each run
-named); the current tuning, pull and loop figures are the README's, from the sign-off run of commit
-1b60ef2, and the cells' headers carry their own.
+centre tap at vdd, osc_core, bank_inj, varactor). bank_inj is drawn (layout/bank_inj.py): its
+schematic carries no wire loads, XCf is 19.95u square and the injection tail XJt 112u, and every
+bench under signoff simulates its extracted netlist (capacitance only, fingers merged). All figures
+below are schematic simulations (junction areas from the kit's formula, estimated wire loads), not
+an extracted layout, of the cells before that and before bank_inj got its switches' gate drivers
+(bank_inj with its estimated wire loads, XCf 21u, the 144u tail; each run named). The drawn bank's
+own figures (its step error, the tank transient and the tuning bench at typical on the extracted
+cell) are in circuits/bank_inj.sp's header; the model's and the loop's on the drawn bank in
+docs/model.md, "On the drawn bank".
 
 ## Interface
 - Tank nodes outp/outn: common mode vdd (centre tap), single-ended swing 0.41 V peak at 2.000 GHz,
@@ -23,12 +27,12 @@ named); the current tuning, pull and loop figures are the README's, from the sig
   capacitor to vss inside dac_r2r (time constant about 30 ns, 33 ns with the varactor), which
   averages the drift tracker's sigma-delta dither of the LSB; code 0 is the largest capacitance
   (lowest f). Full-scale step settles to 0.5 LSB in 181 ns.
-- inj: gate of the injection tail XJt (its width now in circuits/bank_inj.sp's header; these
-  figures are of the 144u x 0.13u tail, ng=72), about 430 fF scaled from the 190 fF
-  charge-equivalent measured for the first cut's 64u tail (not measured at 144u). pulse_gen's NOR
-  output stage (300u PMOS stack, 80u NMOS) drives it: 90.9 ps at vdd/2, 35.1/34.9 ps 10-90 % edges,
-  2.53 pC through the tail a pulse at typical (benches/blocks/pulse_gen.sp, first pulse, run with
-  ngspice outside signoff on the tree of commit a9031bd, 2026-12-19, docs/timing.md).
+- inj: gate of the injection tail XJt, 112u x 0.13u (ng=56); its capacitance was not measured at
+  this width (about 430 fF at 144u, scaled from the 190 fF charge-equivalent measured for the first
+  cut's 64u tail). pulse_gen's NOR output stage (300u PMOS stack, 80u NMOS) drives it: 97.5 ps at
+  vdd/2, 33.2/33.3 ps 10-90 % edges, 2.36 pC through the tail a pulse at typical
+  (benches/blocks/pulse_gen.sp, first pulse, on the devices and benches of commit e555f08,
+  schematic, docs/timing.md).
 - vbn: from bias_beta (unit device 5u/0.5u, 58 uA at typical); osc_core's tail is 60 units (4.2 mA).
   vbp: PMOS mirror gate (unit 10u/0.5u, ng=2, 54 uA); no block uses it (circuits/onilck.sp leaves
   it on bias_beta alone, with its 10 fF wire estimate).
@@ -63,10 +67,13 @@ named); the current tuning, pull and loop figures are the README's, from the sig
 | the pulse in this bench (vdd/2 width) | benches/blocks/inj_pull.sp | typical / slow (160u) | 89.3 ps / 107.0 ps |
 | bias current over 1.14-1.26 V, 0/100 C | benches/blocks/bias_beta.sp | typical models | 56.1-60.5 uA; 53.7 / 72.7 uA |
 
-2.000 GHz at typical: the logic's calibration around the model reaches bank 34, DAC 82.15, trim 16
-(the model bench, README). The range 1.96 to 2.04 GHz is inside the bank's range at every corner
-(the `.ci/run` sign-off of commit a9031bd: typical 1.698 to 2.639 GHz, slow 1.637 to 2.601, fast
-1.759 to 2.655) with at least 200 MHz to spare.
+2.000 GHz on the drawn bank: the logic's calibration around the model reaches bank 32, DAC 94.24,
+trim 15 at typical, bank 28, DAC 107.25 at slow and bank 36, DAC 87.19 at fast (the runs of 1669aa7
+in docs/model.md, "On the drawn bank"; model). The range 1.96 to 2.04 GHz is inside the bank's
+range: on the drawn bank 1.697 to 2.488 GHz at typical (the tuning bench on the extracted cell,
+the layout of commit 966daa0; notes/bank-inj-extracted-cost.md), on the schematic bank at every
+corner (the `.ci/run` sign-off of commit a9031bd: typical 1.698 to 2.639 GHz, slow 1.637 to 2.601,
+fast 1.759 to 2.655); the drawn bank's slow and fast ranges come with the final sign-off run.
 
 ## Not done / not met
 - Injection (circuits/bank_inj.sp): current injection, an NMOS pair with a pulsed tail: XJp (drain
@@ -85,6 +92,7 @@ named); the current tuning, pull and loop figures are the README's, from the sig
   tuning bench runs DAC 0 and 127 only); bank 35, DAC 75 is from the 25 fF placeholders.
 - The varactor uses sg13_lv_nmos with rfmode=0: rfmode=1 aborted the transient
   (notes/tank-varactor-rfmode.md); its gate resistance, and so some loss, is missing.
-- The tuning bench runs at all three corners in sign-off; no mismatch run. The start-up margin is small-signal (AC at the DC operating point).
+- The tuning bench runs at all three corners in sign-off (the drawn bank's tuning run recorded here is at typical only); no mismatch run. The start-up margin is small-signal (AC at the DC operating point).
 - benches/blocks/tank.sp and benches/blocks/inj_pull.sp still load the tank with 25 fF placeholders
-  for the buffer, not the real buffer.
+  for the buffer, not the real buffer, and include bank_inj's schematic (no wiring), not its
+  extraction.
