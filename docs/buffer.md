@@ -110,5 +110,5 @@ fixed-seed mismatch samples at each corner, duty_pct judged at 47 to 53 %.
 ## Open
 - The delay's spread over 0.2 to 0.6 V, 12.7 to 15.5 ps, is over the ~5 ps aimed for.
 - Not run: the buffer bench with the injection on (its common mode kicked by the one-sided
-  injection current as well), the loop with this cell, sf/fs corners, 1.96 and 2.04 GHz, supply
-  noise, layout.
+  injection current as well; the loop deck has it, with no mismatch), sf/fs corners, 1.96 and
+  2.04 GHz, supply noise, the buffer's layout.

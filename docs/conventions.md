@@ -10,7 +10,9 @@
   leave them so, and say in the header that the kit's formula gives them. Every internal net that will
   run more than a few microns carries an estimated wire load as a `cap_cmim` to vss, sized so its area and perimeter terms
   give the estimate (signoff reads the kit's devices, not the extraction model cparasitic), with the estimate
-  (length and fF/um) in a comment.
+  (length and fF/um) in a comment. A drawn cell (bank_inj, layout/bank_inj.py) carries none: its
+  schematic is what LVS compares with the layout, the netlist extracted from the layout carries the
+  wiring, and signoff/onilck.toml gives that netlist to every bench in the cell's place.
 - The header comment of each file gives: the topology, the ports, the reason for each size, the
   junction and wire estimates, and what its block bench measured (bench name, corner, figure).
 - Levels above the cells: `circuits/osc.sp` (the tank) and `circuits/onilck.sp` (every analog block).
@@ -53,7 +55,8 @@ divider reset request) and `div_rstb` (the request retimed to the reference, act
   `$SIGNOFF_HEADER` (models, temperature, vdd) and `$SIGNOFF_NETLIST` (the cells) in place of the corner
   file and the cell files, prints only its figures on stdout as `name = value`, sends ngspice's output
   to files, and exits non-zero when any simulation fails. The same script runs outside signoff with
-  `--corner typical`, when it writes `build/run/...` and includes the corner file and the cells itself.
+  `--corner typical`, when it writes `build/run/...` and includes the corner file and the cells itself
+  (circuits/CELL.sp: bank_inj's schematic, without wiring, not its extraction).
 - Benches share no results and write no cache: each bench run measures everything it uses, in its own
   run folder, and every deck is a new ngspice run there. The loop bench is the model bench's
   script continued, so it measures the model's parameters and runs the model's calibration itself

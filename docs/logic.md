@@ -128,7 +128,9 @@ asynchronous reset or set; `stat` after synth). The flow (OpenROAD) is not run.
   7 ps, two to three trim steps; the first cut's 2 LSB (0x93) overshot by several trim steps at
   fast and the zero loop, one code a period, walked after it (fast, seed 1, search at DAC 80 in
   both: 643 cycles of ZCAL with 0x93 and 6 wide-skip pulses, 355 with 0x74 and 8). A final step of
-  1/16 LSB moves the phase by about 0.45 ps, a fifth of the smallest trim step (2.6 ps, fast).
+  1/16 LSB moves the phase by about 0.45 ps, a fifth of the smallest trim step (2.65 ps at
+  fast in these cases' parameters, a9031bd's pulse_gen; 2.55 ps in pulse_gen's block bench on the
+  devices of commit e555f08).
 
 ## The closed-loop harness: onilck/closedloop.py
 
@@ -154,7 +156,8 @@ at a given phase. Every output bit is checked for X or Z at every cycle after re
 Command bench (no corners): runs every tests/cases/logic_NAME.json, prints `failures = N`, `cases = N`,
 `reset_unknowns = N` on stdout, one line a case on stderr (drift_bw_hz on the drift_step cases'
 lines); a failing case counts, a run that cannot start exits non-zero. Every case's parameters are
-the model bench's, measured at a corner (schematic, estimated wire loads, through the model), written
+the model bench's, measured at a corner (bank_inj's schematic with its estimated wire loads and the
+144u tail, before the drawn bank; through the model), written
 into the case by tools/logic_cases.py (below). The ramp cases take their size from the temperature
 run (tools/temperature_drift.py: 0.735 % of f over 0 to 100 C at typical). The bench runs two cases
 at once (WORKERS), one Icarus process each.
@@ -221,7 +224,9 @@ The detector-zero calibration: the DAC loop's dead zone (with the trim step s an
 excursion NSKIP_F d, a d below about s / NSKIP_F gives no flip at either neighbouring code) lets the
 pulses settle up to about s / (NSKIP_F beta) from the zero-pull point, 1.7 ps at slow with 8 pulses;
 the freeze rule then has no evidence to choose between the two codes around the phase, so the
-offset is within about one trim step (2.6 / 3.7 / 5.0 ps at fast / typical / slow) of zero; the
+offset is within about one trim step (2.65 / 3.67 / 5.03 ps at fast / typical / slow in these
+cases' parameters, a9031bd's pulse_gen; 2.55 / 3.51 / 4.79 ps in pulse_gen's block bench on
+e555f08) of zero; the
 measured figures above are within -0.8 to +2.2 ps (the note "The logic with the model bench's measured parameters").
 
 tests/test_rtl_logic.py runs the lint and synthesis checks, the bench's registers and calfail cases,

@@ -26,7 +26,7 @@ every leaf block in cell). At one corner it
    reports the start as the run met it, start_from_lock_ps (the first pulse's injection offset
    from the settled one; notes/loop-start-error.md);
 5. runs the whole transistor loop deck (onilck/loopdeck.py; circuits/onilck.sp with every analog
-   block) with onilck_ctrl itself acting through d_cosim, started in drift tracking from the
+   block, bank_inj as its extracted netlist under signoff) with onilck_ctrl itself acting through d_cosim, started in drift tracking from the
    presets; the divider starts in its reset state and the logic releases it at the first reference
    edge, the analog at the next (the alignment), so there is no reference shift and no probe run;
 6. prints wander_ps, spur_dbc and power_mw over the last 16 reference cycles, agree_pct (the model
@@ -59,4 +59,13 @@ every leaf block in cell). At one corner it
   pulse).
 - trap, 5 ps steps at most (100 a 2 GHz cycle), the step of the model's pull runs; ngspice takes
   shorter steps at the pulses and the logic's edges. About 22 s of one core a reference cycle at
-  typical on a loaded machine (about 37 s at 2.5 ps).
+  typical on a loaded machine (about 37 s at 2.5 ps; both from runs on bank_inj's schematic).
+
+## Figures on the drawn bank
+
+`signoff sim signoff/onilck.toml loop --corner typical` on the tree of commit 1669aa7 (bank_inj
+extracted, the other blocks schematics with estimated wire loads; the devices of commit e555f08):
+the calibration's codes bank 32, DAC 94.24, trim 15; wander 1.21 ps, spur -34.0 dBc (the limit is
+-40: unmet), power 10.84 mW, agreement 10.4 % (the model against the transistors), injection phase
+offset +0.06 ps. Slow and fast come with the final sign-off run; the README's results table has
+the sign-off run of 6821533 on bank_inj's schematic.

@@ -40,7 +40,7 @@ L = (2π f0)² σ² T_s).
   reference copy. The DC point is not a moving edge's crossing (clk_out sat at 1.13 V in the run
   below), so this too is a rough figure.
 
-## Figures (schematic, estimated wire loads; an estimate)
+## Figures (schematic, estimated wire loads, bank_inj before it was drawn; an estimate)
 
 The table: one run at the typical corner, bank 32, DAC 28 (the loop bench's preset for 2 GHz at
 typical then), of `onilck.noise.sources` through docs/plot_noise.py's former `measure` command
@@ -70,8 +70,9 @@ buffer 78 fs).
 
 docs/phase_noise.png is from the model bench at typical, `signoff sim signoff/onilck.toml model
 --corner typical` on the tree of commit b0c59f2 (the noise sources at bank 36, DAC 113, where the
-calibration lands, and beta 0.421 at its lock point): 405 fs rms in all (reference 232, buffer
-224, oscillator 195, pulse generator 146 fs; model, schematic), made by `python3
+calibration lands, and beta 0.421 at its lock point; bank_inj's schematic with its estimated wire
+loads, pulse_gen's RC-only pulse width): 405 fs rms in all (reference 232, buffer 224, oscillator
+195, pulse generator 146 fs; model, schematic), made by `python3
 docs/plot_noise.py RUN_FOLDER --run "..."` from that bench's noise.json and model_params.json. The
 plot shows the four terms, the reference floor before the injection's low-pass (−150 dBc/Hz ×
 16², −125.9 dBc/Hz), their sum and the integrated jitter, marked as an estimate. The sign-off run
