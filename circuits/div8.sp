@@ -27,34 +27,25 @@
 * Wire loads (cap_cmim sized to the estimate, 0.1 fF/um): q1, q2, q3 1 fF each (10 um between stages).
 * Measured (benches/blocks/div8.sp: a 2 GHz clock stand-in -> two copies of div2_tspc -> div8 (A and
 * B, different start states), div_rstb from pulse_gen's retiming, div into bbpd's d and the logic's
-* input; delays from the clock's falling edge, on which div2_tspc toggles, at vdd/2):
-*   typical: div period 16.000 clk periods steady (16.014 the first after a release), swing
-*            1.28 V, q rise -> div rise 523.9 ps, counted clk fall -> div rise 627.6 ps steady
-*            (620.5 ps for the first div edge after a release), div edges 42.2/36.9 ps, div8
-*            supply 108 uA; held in reset: q, div, copy B below 0.022, 0.001, 0.022 V;
-*            first div rise after the release -7.4 (A) / -7.2 (B) ps from refd, the next 0.1 ps;
-*            the slot's counted edge 472.7 ps after ref; release margins 223.6 ps earlier /
-*            276.4 ps later.
-*   slow:    div period 16.000 clk periods steady (16.002 the first after a release), swing
-*            1.22 V, q rise -> div rise 736.4 ps, counted clk fall -> div rise 879.9 ps steady
-*            (878.8 ps for the first div edge after a release), div edges 56.8/49.9 ps, div8
-*            supply 100 uA; held in reset: q, div, copy B below 0.019, 0.004, 0.019 V;
-*            first div rise after the release -1.3 (A) / -8.7 (B) ps from refd, the next 0.1 ps;
-*            the slot's counted edge 641.6 ps after ref; release margins 292.0 ps earlier /
-*            208.0 ps later.
-*   fast:    div period 16.000 clk periods steady (16.012 the first after a release), swing
-*            1.34 V, q rise -> div rise 387.7 ps, counted clk fall -> div rise 466.0 ps steady
-*            (459.8 ps for the first div edge after a release), div edges 33.1/29.6 ps, div8
-*            supply 118 uA; held in reset: q, div, copy B below 0.031, 0.001, 0.031 V;
-*            first div rise after the release -6.5 (A) / -6.4 (B) ps from refd, the next -0.1 ps;
-*            the slot's counted edge 358.3 ps after ref; release margins 170.9 ps earlier /
-*            329.1 ps later.
+* input; delays from the clock's falling edge, on which div2_tspc toggles, at vdd/2; ngspice outside
+* signoff at each corner, its first .include changed, on the tree of commit a9031bd, 2026-12-19,
+* schematic; div2_tspc and div8 unchanged since):
+*   typical: div period 16.000 clk periods steady, swing 1.28 V, q rise -> div rise 523.9 ps,
+*            counted clk fall -> div rise 627.6 ps steady, div edges 42.2/36.9 ps, div8 supply
+*            108 uA; held in reset: q, div, copy B below 0.022, 0.001, 0.022 V.
+*   slow:    div period 16.000 clk periods steady, swing 1.22 V, q rise -> div rise 736.4 ps,
+*            counted clk fall -> div rise 879.9 ps steady, div edges 56.8/49.9 ps, div8 supply
+*            100 uA; held in reset: q, div, copy B below 0.019, 0.004, 0.019 V.
+*   fast:    div period 16.000 clk periods steady, swing 1.34 V, q rise -> div rise 387.7 ps,
+*            counted clk fall -> div rise 466.0 ps steady, div edges 33.1/29.6 ps, div8 supply
+*            118 uA; held in reset: q, div, copy B below 0.031, 0.001, 0.031 V.
 *   clk input capacitance (AC at 1 GHz, idle copy): 4.5 fF at 0 V, 4.0 fF at vdd (typical).
 *   The slow run's q -> div walk-back picked the q edge after the one that caused div's rise (a bench
-*   bug since fixed); the 736.4 ps above is its raw -263.6 ps plus q's 1 ns period. Copy B's release
-*   comes about 40 ps after A's (bench inverters): its first div edge then differs from A's by up to
-*   7.4 ps (slow), the first edge after a release depending by some ps on how long before the counted
-*   edge the release came; the steady edges agree.
+*   bug since fixed); the 736.4 ps above is its raw -263.6 ps plus q's 1 ns period.
+*   The bench's figures that depend on pulse_gen's refd and div_rstb (the first div edge after a
+*   release, div against refd, the detector's slot and the release margins) were made with the
+*   pulse_gen of that tree, before its refd trim node got a fixed capacitor and its pulse width a
+*   new element; they are in notes/div8-header-figures.md, not rerun.
 .subckt div8 clk rstb div vdd vss
 * ---- toggle stage 1: clocked by clk ----
 Xc1an cb1 clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1

@@ -7,16 +7,20 @@
 * (onilck/tank.py, benches/tuning.py) load the tank with the real buffer (buf_cml2cmos) into 0.5 pF of
 * cap_cmim and the divide-by-2's clock input (div2_tspc); benches/blocks/tank.sp and
 * benches/blocks/inj_pull.sp still use a 25 fF cap_cmim from each node as the buffer's stand-in.
-* Figures (schematic, estimated wire loads): benches/tuning.py (the real buffer and divide-by-2 as
+* bank_inj is drawn: every bench under signoff simulates its extracted netlist (capacitance only,
+* fingers merged: signoff/onilck.toml's [[cell]] bank_inj); the other cells are schematics with
+* estimated wire loads.
+* Figures with the drawn bank (extracted): benches/tuning.py (the real buffer and divide-by-2 as
 * loads; each bank code at DAC 0 and 127, each run started near the oscillating state of the run
-* before; 3 settling and 6 measured cycles at 10 ps steps: notes/tuning-bench-cost.md) in the
-* `.ci/run` sign-off of commit 1b60ef2: f 1.699 to 2.634 GHz at typical, 1.637 to 2.597 slow, 1.760
-* to 2.645 fast; adjacent codes overlap by at least 284 / 246 / 312 % of a step; the varactor spans
-* at least 3.84 steps at typical. (Earlier configurations' figures: notes/tank-header-figures.md.)
-* benches/blocks/tank.sp, bank 35 DAC 75 (schematic, 25 fF placeholders; rerun with ngspice outside
-* signoff on the tree of commit caee1c9, cells of the tank unchanged): start-up margin 3.75 (typical),
-* 3.15 (slow); total differential capacitance 2.74 pF (typical, small-signal; 2.90 pF slow), Rp 282
-* ohm differential (typical; 258 ohm slow), small-signal f0 1.964 GHz (typical).
+* before; 3 settling and 6 measured cycles at 10 ps steps: notes/tuning-bench-cost.md), `signoff sim
+* CONFIG tuning --corner typical` with onilck's configuration given bank_inj's layout and merged
+* extraction, the layout of commit 966daa0 (before the guard ring, which adds 0.13 fF at code 0;
+* notes/bank-inj-extracted-cost.md): f 1.697 to 2.488 GHz at typical; adjacent codes overlap by at
+* least 334 % of a step; the varactor spans 4.34 steps. benches/blocks/bank_tank_tran.sp (bank 35,
+* DAC 98, the tuning decks' loads, typical, ngspice outside signoff on the tree of commit addaea4
+* with the merged extraction in place of the schematic): 1.968 GHz, 0.427 V single-ended peak. Slow
+* and fast on the drawn bank: the sign-off run's. The figures of the tank with bank_inj's former
+* schematic (estimated wire loads, XCf 21u) are in notes/tank-header-figures.md.
 .subckt osc outp outn bank5 bank4 bank3 bank2 bank1 bank0 inj vtune vbn vdd vss
 Xcoil outp outn vdd vss coil
 Xcore outp outn vbn vss osc_core

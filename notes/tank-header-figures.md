@@ -16,3 +16,18 @@
   (b9bc5e7) and bank_inj's gate drivers: the `.ci/run` sign-off of commit a9031bd (4 settling and 12
   measured cycles from a plain start): f 1.698 to 2.639 GHz at typical, 1.637 to 2.601 slow, 1.759 to
   2.655 fast; overlap at least 283 / 243 / 314 % of a step; span at least 3.83 steps at typical.
+
+## osc.sp's figures of bank_inj's former schematic
+
+With bank_inj drawn (its schematic without wire loads, XCf 19.95u, XJt 112u, and its extraction in
+every bench of onilck.toml) circuits/osc.sp's header carries the drawn bank's figures. These, of the
+tank with bank_inj's former schematic (estimated wire loads, XCf 21u, the 92u tail), were not rerun
+on the drawn cell and moved here:
+
+- benches/tuning.py in the `.ci/run` sign-off of commit 1b60ef2: f 1.699 to 2.634 GHz at typical,
+  1.637 to 2.597 slow, 1.760 to 2.645 fast; adjacent codes overlap by at least 284 / 246 / 312 % of
+  a step; the varactor spans at least 3.84 steps at typical.
+- benches/blocks/tank.sp, bank 35 DAC 75 (schematic, 25 fF placeholders; ngspice outside signoff on
+  the tree of commit caee1c9, before bank_inj's gate drivers): start-up margin 3.75 (typical), 3.15
+  (slow); total differential capacitance 2.74 pF (typical, small-signal; 2.90 pF slow), Rp 282 ohm
+  differential (typical; 258 ohm slow), small-signal f0 1.964 GHz (typical).
