@@ -162,9 +162,12 @@ the pull at the middle of the DAC, bank_inj's schematic and the 144u tail); they
 regenerated from this design's parameters. The model bench also holds at the supply and temperature ends where its varactor law
 used to stop (slow and typical at 1.14 V, 0 °C: `signoff sim signoff/onilck.toml model --corner C
 --at vdd=1.14 --at temp=0` on commit 187b15d, with the 144u tail; notes/model-varactor-near-zero.md).
-Three faults are planted (tests/faults/): pulse_gen's pulse-width resistor at twice its length
-(caught by track_bw), bbpd's offset trim ten times too wide (caught by pd_offset), and the bank
-search's decision sign swapped (caught by the logic bench).
+Three faults are planted in onilck's configuration (tests/faults/): pulse_gen's pulse-width
+resistor at twice its length (caught by track_bw in the run of 6821533; the patch now draws the
+shorter RC's 1.3u at 2.6u, a third more charge a pulse, and its catch on the present pulse_gen
+comes with the final sign-off run), bbpd's offset trim ten times too wide (caught by pd_offset),
+and the bank search's decision sign swapped (caught by the logic bench). bank_inj's configuration
+plants a fourth, bit 2's Via4 pair left out of the layout (caught by LVS).
 
 Open items, each with its reason, are in signoff/pending; CI prints them.
 
