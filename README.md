@@ -116,8 +116,8 @@ the corner.
 
 Where the loop runs: each bench measures the pull curve at the codes the logic's calibration lands
 on, with its zero and slope from a fit to dense samples near the zero
-(notes/model-pull-landing-scan.md). In the run of 6821533 (bank_inj's schematic) those were bank
-36, DAC 113 at typical; bank 31, DAC 105 at slow; bank 40, DAC 100 at fast. Scanned there, the
+(notes/model-pull-landing-scan.md). In the sign-off run of 1b60ef2 (bank_inj's schematic) those
+were bank 36, DAC 113 at typical; bank 31, DAC 105 at slow; bank 40, DAC 100 at fast. Scanned there, the
 injection was stronger than at the middle of the DAC, where it used to be scanned, and the 144u
 tail put track_bw at 15.75 / 12.29 / 13.74 MHz, over the 12 MHz allowed at every corner. A sweep of
 the tail's width on the schematic bank set it at 92u, which left room on both binding sides:
