@@ -40,14 +40,15 @@ set_driving_cell -lib_cell sg13g2_buf_2 -pin X [get_ports {rst_n reg_we reg_addr
 
 # bb: bbpd samples div at refd, the reference delayed in pulse_gen, and its SR latch gives bb
 # clk-to-bb later; the logic takes it at the next clk edge. Arrival after clk at the logic's port:
-#   refd (ref to refd, code 16, benches/blocks/pulse_gen.sp, docs/timing.md "Measured figures",
-#     schematic, the tree of commit a9031bd): 1136.6 / 1571.4 / 851.9 ps (typical / slow / fast)
+#   refd (ref to refd, code 16, benches/blocks/pulse_gen.sp at each corner, its header's Measured
+#     figures, schematic, the devices of commit e555f08): 1165.9 / 1611.7 / 873.2 ps (typical / slow /
+#     fast)
 #   clk-to-bb, d 20 ps early (clk_to_bb_early_ps of benches/blocks/bbpd.sp, run with ngspice at
 #     each corner on the tree of commit 98df45d, the deck's corner include swapped for slow and
 #     fast; schematic, estimated wire loads): 147.5 / 210.4 / 103.9 ps
-#   max: slow, 1571.4 + 210.4 = 1781.8 ps; min: fast, 851.9 + 103.9 = 955.8 ps.
-set_input_delay -clock clk -max 1.782 [get_ports bb]
-set_input_delay -clock clk -min 0.956 [get_ports bb]
+#   max: slow, 1611.7 + 210.4 = 1822.1 ps; min: fast, 873.2 + 103.9 = 977.1 ps.
+set_input_delay -clock clk -max 1.822 [get_ports bb]
+set_input_delay -clock clk -min 0.977 [get_ports bb]
 
 # Register port and reset: from a host clocked by the reference, 30 % of the period at the latest,
 # and with no delay at the earliest (a host's flop beside the port). rst_n is released through the

@@ -132,7 +132,7 @@ tests/test_flowreport.py).
   0.1 ns. The SDC derates cells and nets by 5 % early and late.
 - The SDC: clk at 125 MHz; div a clock of its own (6.0 ns, the highest free-running frequency over
   16), asynchronous to clk by set_clock_groups. bb's input delay from pulse_gen's refd and bbpd's
-  clk-to-bb (1.782 ns late, slow; 0.956 ns early, fast; the SDC's comments give the benches and
+  clk-to-bb (1.822 ns late, slow; 0.977 ns early, fast; the SDC's comments give the benches and
   runs); the register port and rst_n 2.4 / 0 ns; inj_en and div_rst are taken by pulse_gen's
   flip-flop on the reference's falling edge (output delay against clk's fall, 0.2 ns); the other
   outputs 2.0 / 0 ns; 10 fF on every output (a bank bit drives 6u of gate).

@@ -32,9 +32,13 @@
   DAC 87.5, trim 16, z0 +2.7 ps). Relock is now met at every corner with room; cold start at slow
   is not, with the zero 50.8 ps out.
 - Fix, part 2 (pulse_gen, refd): a fixed 8.5 fF (cap_cmim 2.33u square, Xcn) on the trim node tt,
-  about 5.4 of the trim's 1.6 fF steps, makes refd about 20 ps later at typical (27 at slow, 14 at
-  fast, as a gate delay scales), so that the zero at code 16 sits near +0 / +23 / -12 ps at
-  typical / slow / fast, inside the trim's range with room both ways.
+  about 5.3 of the trim's 1.6 fF steps, chosen to move the zero at code 16 by about 20 ps at
+  typical (27 at slow, 14 at fast, as a gate delay scales), so that it sits near 0 / +23 / -12 ps at
+  typical / slow / fast, inside the trim's range with room both ways. Measured after it
+  (benches/blocks/pulse_gen.sp at each corner on the devices of commit e555f08): refd at code 16
+  1165.9 / 1611.7 / 873.2 ps, 29.3 / 40.3 / 21.3 ps later than the header's figures of commit
+  a9031bd (which had other cells around it: those runs are not this change alone); the model
+  bench's zero at code 16 came out at -1.7 / +22.1 / -13.1 ps (below).
   Model bench with both (`signoff sim signoff/onilck.toml model --corner C` at slow and fast, and
   the loop bench at typical, on the tree of commit 1669aa7, whose devices are those of e555f08):
   typical trim 15, beta 0.387, zero at code 16 -1.7 ps; slow cold start 13.6 us, relock 20,
