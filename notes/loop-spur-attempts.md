@@ -80,3 +80,14 @@ detector's zero read at the landing codes): spur_dbc -32.8 / -35.8 / -35.3 dBc a
 fast, against -33.6 / -36.5 / -34.0 with the 144u tail and the middle-DAC scan (the sign-off run of
 80d0295). A weaker tail did not lower the spur: what the pulse leaves is still the amplitude kick
 turned into phase. The row stays unmet with its three attempts above.
+
+## Re-measured on the drawn bank
+
+With bank_inj's extracted netlist in the tank, the 112u tail and pulse_gen's width from an RC and
+two inverters (notes/loop-drawn-bank-pulse-width.md): spur_dbc -34.0 / -34.0 / -33.4 dBc at
+typical / slow / fast (`signoff sim signoff/onilck.toml loop --corner C` at each corner on the tree
+of commit 1669aa7, whose devices are those of e555f08; the pulses at +0.06 / +1.11 / -2.54 ps from
+the model's zero-pull point). The drawn bank moved the spur by about 1 dB at typical and 2 dB at
+slow, in opposite directions; nothing in it touches the amplitude kick that sets the spur, and the
+row stays unmet with its three attempts above. The sign-off run's figures stand in
+signoff/pending.
