@@ -219,6 +219,11 @@ estimate.
 - ngspice 45 with its d_cosim Icarus shim, Icarus Verilog 13, Verilator and Yosys (the logic's lint
   and synthesis tests), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 (a venv under build/ with
   the pinned packages of requirements.txt: numpy, matplotlib, pytest, cocotb), GNU make.
+- KLayout's Python module in the kit's Python, `$PYTHON_EXE` (the layout script), and Magic and
+  netgen (signoff's extraction and LVS of the drawn bank).
+- OpenROAD-flow-scripts with its ihp-sg13g2 platform under `$FLOW_HOME` (the logic's flow, bench
+  flow), with OpenROAD and Yosys (read_slang built in). `.ci/run` stops at once when `$PYTHON_EXE`
+  or `$FLOW_HOME` is not set.
 
 ## Commands
 
