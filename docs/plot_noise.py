@@ -58,7 +58,7 @@ def plot(args) -> None:
     ax.set_ylim(-190, -90)
     ax.grid(True, which="both", alpha=0.3)
     cl = record["closed_loop"]
-    ax.set_title(f"Phase-noise estimate (schematic, model), {record['corner']}, bank {cl['bank']}, "
+    ax.set_title(f"Phase-noise estimate (model), {record['corner']}, bank {cl['bank']}, "
                  f"DAC {cl['code']:.1f}, beta = {beta:.3f}\n" + "\n".join(textwrap.wrap(args.run, 100)), fontsize=9)
     ax.legend(fontsize=7, loc="lower left")
     fig.text(0.995, 0.005, "docs/plot_noise.py", ha="right", fontsize=6, color="0.5")

@@ -87,87 +87,74 @@ written from the final sign-off run (signoff/pending, key datasheet).
 
 ## Results
 
-Every row of the specification's locked limits, from the sign-off run of commit 6821533 (`.ci/run`
-on a fresh clone with an empty HOME, which runs `signoff run signoff/onilck.toml`; verdict SIGNOFF
-OPEN: not signed off). The transistor figures are from the schematic (estimated wire loads; bank_inj
-was not yet drawn in that run, so no figure here is from an extracted layout); the model's figures
-are estimates from the model, whose parameters each bench measures from schematic simulations at
-the corner.
+Every row of both locked limits files, from the sign-off run of commit 4337c58 (`.ci/run` on a
+fresh clone with an empty HOME, which runs `signoff run` on signoff/bank_inj.toml and
+signoff/onilck.toml). Verdicts: bank_inj SIGNOFF PASS; onilck SIGNOFF OPEN (the spur row unmet,
+pending with its three attempts): not signed off. "Extracted" means bank_inj's extracted netlist
+(Magic, capacitance only, fingers merged: make extracted) inside a tank whose other blocks are
+schematics with estimated wire loads; the model's figures are estimates from the model, whose
+parameters each bench measures at the corner from transistor runs of the blocks with the extracted
+bank.
 
 | row | limit | typical | slow | fast | from |
 |---|---|---|---|---|---|
-| range_low | f_lowest_ghz ≤ 1.96 | 1.699 | 1.637 | 1.760 GHz | schematic, tuning bench |
-| range_high | f_highest_ghz ≥ 2.04 | 2.634 | 2.597 | 2.645 GHz | schematic, tuning bench |
-| bank_overlap | overlap_pct ≥ 30 | 284 | 246 | 312 % | schematic, tuning bench |
-| varactor_span | span_steps ≥ 2 | 3.84 | (3.46) | (4.12) | schematic, tuning bench |
-| jitter (stretch ≤ 1.0) | ≤ 1.5 ps | 0.405 | 0.382 | 0.517 ps | model estimate |
-| spur | ≤ −40 dBc | −32.7 | −35.8 | −34.9 dBc: unmet | schematic, loop bench |
-| duty | 47 to 53 % | not measured: the specification's buffer bench is not written (the buffer's own bench with a sine source: 49.25 to 50.56 % over 270 mismatch cases, docs/buffer.md) | | | schematic |
-| pd_offset | ≤ 3 ps | 1.28 ps (worst of 30 samples) | | | schematic, pd deck |
-| track_bw | 5 to 12 MHz | 11.11 | 8.45 | 10.15 MHz | model (the pull scanned where the calibration lands) |
-| drift_bw | ≤ 100 kHz | 54.3 | 69.1 | 52.9 kHz | model with onilck_ctrl |
-| cold_start | ≤ 20 µs | 11.7 | 15.2 | 11.4 µs (from the release of rst_n, not from the supply) | model with onilck_ctrl |
-| relock | ≤ 24 cycles | 19 | 19 | 20 | model with onilck_ctrl |
-| power | ≤ 18 mW (typical) | 10.74 mW | 9.42 | 12.84 (printed) | schematic, loop bench |
-| lock_typical, lock_corners | wander ≤ 3 ps | 0.92 | 0.71 | 1.18 ps: locked | schematic, loop bench |
-| agreement | ≤ 20 % | 1.48 | 1.31 | 14.5 % | model and schematic, loop bench |
+| range_low | f_lowest_ghz ≤ 1.96 | 1.697 | 1.638 | 1.758 GHz | transistors, extracted bank, tuning bench |
+| range_high | f_highest_ghz ≥ 2.04 | 2.488 | 2.457 | 2.495 GHz | transistors, extracted bank, tuning bench |
+| bank_overlap | overlap_pct ≥ 30 | 334 | 282 | 372 % | transistors, extracted bank, tuning bench |
+| varactor_span | span_steps ≥ 2 | 4.34 | (3.82) | (4.72) | transistors, extracted bank, tuning bench |
+| jitter (stretch ≤ 1.0) | ≤ 1.5 ps | 0.411 | 0.358 | 0.523 ps | model estimate |
+| spur | ≤ −40 dBc | −33.9 | −34.0 | −33.4 dBc: unmet | transistors, extracted bank, loop bench |
+| duty | 47 to 53 % | 49.54 to 50.40 | 49.29 to 50.33 | 49.67 to 50.45 % (30 samples a corner) | transistors, extracted bank, buffer bench |
+| pd_offset | ≤ 3 ps | 1.28 ps (worst of 30 samples) | | | schematic (bbpd alone), pd deck |
+| track_bw | 5 to 12 MHz | 10.15 | 10.05 | 9.62 MHz | model |
+| drift_bw | ≤ 100 kHz | 63.4 | 61.3 | 60.4 kHz | model with onilck_ctrl |
+| cold_start | ≤ 20 µs | 7.35 | 13.64 | 13.99 µs (from the release of rst_n, not from the supply) | model with onilck_ctrl |
+| relock | ≤ 24 cycles | 16 | 20 | 19 | model with onilck_ctrl |
+| power | ≤ 18 mW (typical) | 10.84 mW | 9.54 | 12.90 (printed) | transistors, extracted bank, loop bench |
+| lock_typical, lock_corners | wander ≤ 3 ps | 1.05 | 1.60 | 1.59 ps: locked | transistors, extracted bank, loop bench |
+| agreement | ≤ 20 % | 9.44 | 4.46 | 9.77 % | model against transistors (extracted bank), loop bench |
 | logic_bench, logic_cases, logic_reset | 0, ≥ 5, 0 | 0 failures, 14 cases, 0 unknown bits | | | RTL (Icarus, cocotb) |
-| slack_setup, slack_hold, route_clean | ≥ 0, ≥ 0, 0 | 1.0745 ns, 0.1168 ns, 0 (worst of the slow and fast Liberty; `signoff sim` of the flow bench on commit 1ac6de3, not the sign-off run above) | | | OpenROAD flow, routed and extracted (docs/logic.md, The flow) |
+| slack_setup, slack_hold, route_clean | ≥ 0, ≥ 0, 0 | 1.182 ns, 0.117 ns, 0 violations (worst of the slow and fast Liberty, 5 % derate) | | | OpenROAD flow, routed (docs/logic.md, The flow) |
+| bank_dnl (signoff/bank_inj.toml) | ≤ 0.5 LSB | 0.040 | 0.036 | 0.046 LSB | extracted layout of bank_inj alone, bank bench |
 
-Where the loop runs: each bench measures the pull curve at the codes the logic's calibration lands
-on, with its zero and slope from a fit to dense samples near the zero
-(notes/model-pull-landing-scan.md). In the sign-off run of 1b60ef2 (bank_inj's schematic) those
-were bank 36, DAC 113 at typical; bank 31, DAC 105 at slow; bank 40, DAC 100 at fast. Scanned there, the
-injection was stronger than at the middle of the DAC, where it used to be scanned, and the 144u
-tail put track_bw at 15.75 / 12.29 / 13.74 MHz, over the 12 MHz allowed at every corner. A sweep of
-the tail's width on the schematic bank set it at 92u, which left room on both binding sides:
-track_bw at typical (the strongest pull) and relock at slow (the weakest)
-(notes/loop-track-bw-tail-width.md). The drawn bank puts more capacitance on the tank, so its tail
-is 112u, and pulse_gen's pulse width is now part RC, part gate delay, so that the charge a pulse
-follows the tank's swing over the corners (notes/loop-drawn-bank-pulse-width.md). With both, on the
-drawn bank (extracted; `signoff sim signoff/onilck.toml model --corner C` at slow and fast and
-`signoff sim signoff/onilck.toml loop --corner typical`, on the tree of commit 1669aa7, whose
-devices are those of e555f08; model estimates, the loop's figures transistors): the calibration
-lands at bank 32, DAC 94.24, trim 15 (beta 0.387) at typical, bank 28, DAC 107.25, trim 20 (beta
-0.391) at slow and bank 36, DAC 87.19, trim 11 (beta 0.379) at fast; cold start 13.6 / 14.0 us,
-relock 20 / 20 cycles and track_bw 10.05 / 9.62 MHz at slow / fast; the detector's zero at trim
-code 16 is -1.7 / +22.1 / -13.1 ps at typical / slow / fast; the loop at typical: wander 1.21 ps,
-spur -34.0 dBc (unmet), power 10.84 mW, agreement 10.4 %, injection phase offset +0.06 ps. The final
-sign-off run's figures will replace those of 6821533 in the table above.
-The transistor loop bears the model out: in the sign-off run of 1b60ef2 its phase error decayed by
-a median 0.598 a cycle at typical and 0.705 at slow (the loop bench's adv_tr_ps from 50 to 2 ps), a
-pull slope near 0.402 and 0.295 against the model's 0.423 and 0.344
-(notes/loop-model-step-comparison.md). At fast the transistors' first pulse pulls about 6 ps where
-the model pulls 22 ps, and the later cycles decay alike; that one cycle is most of the 14.5 %
-agreement figure there (15.8 % in 1b60ef2's run). The detector's zero: in the transistor loop from
-the model's calibrated codes (the run of 6821533) the pulses sit −3.8 / −0.6 / −1.1 ps from the
-model's zero-pull point
-(inj_offset_ps), within the ±5 ps asked for at every corner, now that the
-zero-pull arrival is read where the loop runs (notes/loop-detector-zero-bias.md). The spur: three
-attempts are recorded (notes/loop-spur-attempts.md); a PMOS switch across the tank gave −45 to −49
-dBc in a deck of the tank and pulse generator alone, but it pulls the tank to either zero crossing,
-so the tank can lock in either polarity and the divider and detector would need a polarity select;
-it is not in the product. The loop runs start 118 to 120 ps from the lock point (the first pulse's
-offset from the settled one) and settle within the run. docs/lock_transient.png is the typical
-corner's lock transient from the sign-off run of 1b60ef2 (its loop deck's raw file through
-docs/plot_lock.py; bank_inj's schematic with its estimated wire loads, the 92u tail and
-pulse_gen's former RC-only pulse width, not redrawn since): the delay from each reference edge to
-clk_out, cycle 0 before the first pulse. The free-running
-frequency falls 0.735 % of f from 0 to 100 °C at fixed codes (tools/temperature_drift.py at
-typical, on the tree of 162b37a); the logic bench's two ramp cases follow that swing each way in
-2.56 ms with lock held, and the bank search runs at DAC 96 so that the landing leaves room for it
-(notes/logic-search-dac-temperature.md). The logic bench's cases carry the model's parameters from
-the model bench runs of 2026-12-19 (tests/cases/, generated by tools/logic_cases.py from runs with
-the pull at the middle of the DAC, bank_inj's schematic and the 144u tail); they were not
-regenerated from this design's parameters. The model bench also holds at the supply and temperature ends where its varactor law
-used to stop (slow and typical at 1.14 V, 0 °C: `signoff sim signoff/onilck.toml model --corner C
---at vdd=1.14 --at temp=0` on commit 187b15d, with the 144u tail; notes/model-varactor-near-zero.md).
-Three faults are planted in onilck's configuration (tests/faults/): pulse_gen's pulse-width
-resistor at twice its length (caught by track_bw in the run of 6821533; the patch now draws the
-shorter RC's 1.3u at 2.6u, a third more charge a pulse, and its catch on the present pulse_gen
-comes with the final sign-off run), bbpd's offset trim ten times too wide (caught by pd_offset),
-and the bank search's decision sign swapped (caught by the logic bench). bank_inj's configuration
-plants a fourth, bit 2's Via4 pair left out of the layout (caught by LVS).
+bank_inj's drawn cell: 294.3 × 98.0 µm, 28837 µm², 1437.5 fF of extracted wiring capacitance; zero
+DRC errors in the kit's KLayout deck and an LVS match (the same run). The datasheet
+(docs/datasheet.md) has the same rows from the same run, with min, typ and max.
+
+Where the loop runs (the same run): the calibration lands at bank 32, DAC 93.8, trim 16 at
+typical (the model bench; the loop bench's own calibration: DAC 94.2, trim 15), bank 28, DAC
+107.25, trim 20 at slow and bank 36, DAC 87.19, trim 11 at fast; the pull's slope at its zero is
+0.391 / 0.393 / 0.377, and the detector's zero at trim code 16 −1.7 / +22.1 / −13.1 ps. The pulses
+in the transistor loop sit −0.17 / +1.12 / −2.53 ps from the model's zero-pull point
+(inj_offset_ps). Each bench measures the pull curve at the codes the logic's calibration lands on
+(notes/model-pull-landing-scan.md). The drawn bank puts more capacitance on the tank
+(notes/bank-inj-extraction-moves.md has what extraction moved against the schematic at typical),
+so the injection tail is 112u, and pulse_gen's pulse width is part RC, part gate delay, so that the
+charge a pulse follows the tank's swing over the corners; without that, the drawn bank gave 26.7
+µs of cold start and 24 cycles of relock at slow (notes/loop-drawn-bank-pulse-width.md).
+
+The spur: three attempts are recorded (notes/loop-spur-attempts.md); a PMOS switch across the tank
+gave −45 to −49 dBc in a deck of the tank and pulse generator alone, but it pulls the tank to
+either zero crossing, so the tank can lock in either polarity and the divider and detector would
+need a polarity select; it is not in the product. On the drawn bank the spur is −33.4 to −34.0 dBc,
+against −32.7 to −35.8 on the schematic bank (the sign-off run of 6821533).
+
+docs/lock_transient.png, docs/phase_noise.png and docs/tuning_curves.png are drawn from this run's
+loop, model and tuning benches (their titles name it). Not rerun on this design: the logic bench's
+cases carry the
+model's parameters from the model bench runs of 2026-12-19 (tests/cases/, generated by
+tools/logic_cases.py from runs with the pull at the middle of the DAC, bank_inj's schematic and the
+144u tail), not regenerated from this design's parameters. The free-running frequency falls 0.735
+% of f from 0 to 100 °C at fixed codes (tools/temperature_drift.py at typical, on the tree of
+162b37a, the schematic bank); the logic bench's two ramp cases follow that swing each way in 2.56
+ms with lock held, and the bank search runs at DAC 96 so that the landing leaves room for it
+(notes/logic-search-dac-temperature.md).
+
+Four faults are planted (tests/faults/), each caught in the same run: pulse_gen's pulse-width
+resistor at twice its length (1.3u drawn at 2.6u: about a third more charge a pulse; caught by
+track_bw), bbpd's offset trim ten times too wide (caught by pd_offset), the bank search's decision
+sign swapped (caught by the logic bench), and in signoff/bank_inj.toml the layout's missing via
+between bit 2's switch and its outn-side plate (caught by LVS).
 
 Open items, each with its reason, are in signoff/pending; CI prints them.
 
@@ -238,18 +225,20 @@ estimate.
 `make check`. Both do all their set-up on a fresh machine (the venv, the spice start-up file, the
 logic compiled for d_cosim).
 
-CI time: `.ci/run` on a fresh clone of commit 6821533 with an empty HOME, with nothing else running
-on the machine, took 56 min 6 s on 8 cores and 186.9 core-minutes (user plus sys of `/usr/bin/time
--v .ci/run`: 185.3 + 1.6 min), SIGNOFF OPEN (lock passed, the spec check 1932 s, the three faults
-1360 s after it), exit 0; on a 2-core machine that is about an hour and a half. Since benches share
-no results, each of the model bench at three corners, the loop bench at three and the pulse-width
-fault's model bench at three measures the model's parameters itself: 510 to 531 s of ngspice and
-reduction each in that run, about 78 core-minutes of the 187. The rest: the loop deck and its check
-transient (about 15 a corner), the tuning bench (5 to 8 a corner), the noise decks (about 3.5 a
-corner, the model bench only), the logic bench (about 5), the pd deck's 30 samples (about 5, and
-again for its fault), the tests (1). The same tree's run beside other work (a layout sign-off, an
-OpenROAD run and tank transients, up to 12 runnable processes) took 218.5 core-minutes: the figure
-depends on what else the machine runs. notes/ci-budget.md has the cuts made and the ones left.
+CI time: `.ci/run` on a fresh clone of commit 4337c58 with an empty HOME, with nothing else running
+on the machine, took 60 min 33 s on 8 cores and 213.2 core-minutes (user plus sys of `/usr/bin/time
+-v .ci/run`: 211.0 + 2.2 min), bank_inj SIGNOFF PASS and onilck SIGNOFF OPEN (lock passed; onilck's
+spec check 2051 s, its three faults 1415 s after it), exit 0. **Both are over the project's
+limits**: the 200 core-minutes (by 13.2) and the 60 minutes on 8 cores (by 33 s); on a 2-core
+machine it would take about an hour and three quarters. The pending row ci-budget holds it. Where
+it went (from the run's logs): the model's parameter decks nine times (the model and loop benches
+at three corners and the pulse-width fault's model bench at three; 474 to 605 s each), about 80
+core-minutes; the three loop decks with their check transients, about 45 (the fast corner's deck
+ran 17 minutes of wall time at the end of the spec check, alone); the tuning bench, about 18; the
+noise decks (the model bench and its fault's copy), about 20; the pd deck's 30 samples and its
+fault, about 13; the buffer bench's 90 samples, about 9; the logic bench and its fault, about 8;
+the flow, about 7; the build, the tests and bank_inj's sign-off, about 6. The cuts still open are
+in notes/ci-budget.md.
 
 ## Layout of the project
 

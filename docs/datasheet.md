@@ -31,9 +31,8 @@ runs of the blocks.
   succeed raises cal_fail and parks the codes.
 - A 19-register port (control, presets and overrides, loop gears, status, the frequency count).
 - CML-to-CMOS output buffer that slices the tank's differential crossing, into 0.5 pF.
-- Power 10.84 mW at typical, the buffer and its 0.5 pF load included (`signoff sim
-  signoff/onilck.toml loop --corner typical` on the tree of commit 1669aa7, transistors, bank_inj
-  extracted; the results table has the final run's).
+- Power 10.84 mW at typical, the buffer and its 0.5 pF load included (the loop bench in the
+  sign-off run of commit 4337c58; transistors, bank_inj extracted).
 
 ## Operating conditions (the specification's, as every bench runs them)
 
@@ -163,18 +162,22 @@ ramp and takes the bias as settled when the logic leaves BIAS, 256 ns after the 
 bias_beta's own bench starts it from a 1 us supply ramp (58.4 uA at 5 us, circuits/bias_beta.sp);
 the supply's ramp and the bias's start were never simulated with the logic, so the system must
 hold rst_n low until the supply and the bias have settled, and the datasheet's cold start figure
-adds to that time. In the sign-off run of commit 6821533 (`.ci/run`, bank_inj's schematic) cold
-start was 11.7 / 15.2 / 11.4 µs at typical / slow / fast (model), against the specification's 20
-µs; on the drawn bank (extracted) it was 13.6 µs at slow and 14.0 µs at fast (`signoff sim
-signoff/onilck.toml model --corner C` on the tree of commit 1669aa7, model). Where the time went at
-typical on the schematic bank (`signoff sim signoff/onilck.toml model --corner typical` on the tree
-of commit b0c59f2, seed 1, model: 11.692 µs, 1464 cycles, read from the run's coldstart trace, one
-entry a cycle):
-BIAS 34 cycles (with the reset's), INJOFF 16, BANK 745, PULLIN 195, ALIGN 7, FAST 111, ZCAL 227,
-SLOW 129; it landed at bank 36, DAC 114, ztrim 16, the injection phase offset +2.5 ps after
-tracking (spread 0.16 ps). The bank search depends on where the target falls among its trials:
-three unsure counts and the longest calibration seen would make about 19.4 µs (docs/logic.md,
-"Not done").
+adds to that time. In the sign-off run of commit 4337c58 (`.ci/run`; model, its parameters from
+transistor runs with the drawn bank extracted) cold start was 7.35 / 13.64 / 13.99 µs at typical /
+slow / fast, against the specification's 20 µs. Where the time went, in reference cycles (8 ns),
+read from each corner's coldstart trace in that run (one entry a cycle):
+
+| corner | BIAS (with the reset's) | INJOFF | BANK | PULLIN | ALIGN | FAST | ZCAL | SLOW | landed at |
+|---|---|---|---|---|---|---|---|---|---|
+| typical | 34 | 16 | 302 | 131 | 7 | 123 | 179 | 129 | bank 32, DAC 93, ztrim 16, offset -1.78 ps (spread 0.27) |
+| slow | 34 | 25 | 742 | 195 | 7 | 189 | 387 | 129 | bank 28, DAC 108, ztrim 20, offset +2.88 ps (spread 0.28) |
+| fast | 34 | 16 | 1005 | 109 | 7 | 64 | 387 | 129 | bank 36, DAC 87, ztrim 11, offset -0.59 ps (spread 0.25) |
+
+(typical's search stopped at bit 3 on a count within one of 256, the trial within about 0.8 % of
+the target, which the DAC reaches.) The bank search depends on where the target falls among its
+trials: the longest seen, 1005 cycles at fast, with the longest zero calibration is about 14 µs;
+three unsure counts and the longest calibration seen on the schematic bank made about 19.4 µs
+(docs/logic.md, "Not done").
 
 ## Modes
 
@@ -201,9 +204,36 @@ signoff's, copied).
 
 <!-- results table: begin (written by docs/datasheet_table.py from a sign-off run; do not edit) -->
 
-Not filled yet: this block is written from the final sign-off run's own output by
-docs/datasheet_table.py. Until then, the README's results table has the figures of the sign-off run
-of commit 6821533 (kind models only; bank_inj not yet drawn there).
+From the sign-off run of commit 4337c58 (.ci/run on a fresh clone with an empty HOME, 2026-12-20): signoff's spec/values.csv, spec/table.md and report.json of each configuration (written by docs/datasheet_table.py). min and max are over every corner (and mismatch sample) measured; typ is the typical corner's value (with mismatch samples: their median). — : no value in the run.
+
+Verdicts of the run: onilck: SIGNOFF OPEN; bank_inj: SIGNOFF PASS.
+
+| row | figure | limit | min | typ | max | corners measured | verdict (signoff's) | from |
+|---|---|---|---|---|---|---|---|---|
+| onilck: range_low | `tuning.f_lowest_ghz` | ≤ 1.96 GHz | 1.638 | 1.697 | 1.758 | typical, slow, fast | met | transistors, the drawn bank extracted (other blocks schematic) |
+| onilck: range_high | `tuning.f_highest_ghz` | ≥ 2.04 GHz | 2.457 | 2.488 | 2.495 | typical, slow, fast | met | transistors, the drawn bank extracted (other blocks schematic) |
+| onilck: bank_overlap | `tuning.overlap_pct` | ≥ 30 % | 281.8 | 334 | 372 | typical, slow, fast | met | transistors, the drawn bank extracted (other blocks schematic) |
+| onilck: varactor_span | `tuning.span_steps` | ≥ 2 steps | 4.34 | 4.34 | 4.34 | typical | met | transistors, the drawn bank extracted (other blocks schematic) |
+| onilck: jitter | `model.jitter_ps` | ≤ 1.5 ps | 0.3583 | 0.4111 | 0.5233 | typical, slow, fast | met | model (parameters from transistor runs of the extracted bank) |
+| onilck: jitter_stretch | `model.jitter_ps` | ≤ 1 ps | 0.3583 | 0.4111 | 0.5233 | typical, slow, fast | stretch, gates nothing: met on the schematic (stretch) | model (parameters from transistor runs of the extracted bank) |
+| onilck: spur | `loop.spur_dbc` | ≤ -40 dBc | -33.97 | -33.91 | -33.38 | typical, slow, fast | open (pending: spur_dbc -32.7 typical, -35.8 slow, -34.9 fast (the sign-off run of 6821533: …) | transistors, the drawn bank extracted (other blocks schematic) |
+| onilck: duty | `buffer.duty_pct` | 47 to 53 % | 49.29 | 49.95 | 50.45 | typical, slow, fast, 90 values | met | transistors, the drawn bank extracted (other blocks schematic) |
+| onilck: pd_offset | `pd.offset_ps` | ≤ 3 ps | 0.07845 | 0.3939 | 1.276 | typical, 30 values | met | schematic (bbpd alone) |
+| onilck: track_bw | `model.track_bw_mhz` | 5 to 12 MHz | 9.62 | 10.15 | 10.15 | typical, slow, fast | met | model (parameters from transistor runs of the extracted bank) |
+| onilck: drift_bw | `model.drift_bw_khz` | ≤ 100 kHz | 60.45 | 63.38 | 63.38 | typical, slow, fast | met | model (parameters from transistor runs of the extracted bank) |
+| onilck: cold_start | `model.coldstart_us` | ≤ 20 us | 7.348 | 7.348 | 13.99 | typical, slow, fast | met | model (parameters from transistor runs of the extracted bank) |
+| onilck: relock | `model.relock_cycles` | ≤ 24 cycles | 16 | 16 | 20 | typical, slow, fast | met | model (parameters from transistor runs of the extracted bank) |
+| onilck: power | `loop.power_mw` | ≤ 18 mW | 10.84 | 10.84 | 10.84 | typical | met | transistors, the drawn bank extracted (other blocks schematic) |
+| onilck: lock_typical | `loop.wander_ps` | ≤ 3 ps | 1.051 | 1.051 | 1.051 | typical | met | transistors, the drawn bank extracted (other blocks schematic) |
+| onilck: lock_corners | `loop.wander_ps` | ≤ 3 ps | 1.051 | 1.051 | 1.605 | typical, slow, fast | met | transistors, the drawn bank extracted (other blocks schematic) |
+| onilck: agreement | `loop.agree_pct` | ≤ 20 % | 4.458 | 9.435 | 9.771 | typical, slow, fast | met | model against transistors, the drawn bank extracted (other blocks schematic) |
+| onilck: logic_bench | `logic.failures` | ≤ 0 checks | 0 | 0 | 0 | typical | met | RTL (Icarus, cocotb) |
+| onilck: logic_cases | `logic.cases` | ≥ 5 cases | 14 | 14 | 14 | typical | met | RTL (Icarus, cocotb) |
+| onilck: logic_reset | `logic.reset_unknowns` | ≤ 0 bits | 0 | 0 | 0 | typical | met | RTL (Icarus, cocotb) |
+| onilck: slack_setup | `flow.setup_slack_ns` | ≥ 0 ns | 1.182 | 1.182 | 1.182 | typical | met | routed netlist (OpenROAD flow) |
+| onilck: slack_hold | `flow.hold_slack_ns` | ≥ 0 ns | 0.1169 | 0.1169 | 0.1169 | typical | met | routed netlist (OpenROAD flow) |
+| onilck: route_clean | `flow.violations` | ≤ 0 violations | 0 | 0 | 0 | typical | met | routed netlist (OpenROAD flow) |
+| bank_inj: bank_dnl | `bank.dnl_lsb` | ≤ 0.5 LSB | 0.03556 | 0.03975 | 0.04591 | typical, slow, fast | met | extracted layout (bank_inj alone) |
 
 <!-- results table: end -->
 
@@ -216,38 +246,36 @@ alone with its drivers; bank_dnl is bank_inj's extracted layout alone; the logic
 
 ## Plots
 
+Each drawn from the sign-off run of commit 4337c58 (`.ci/run` on a fresh clone), from its benches'
+run folders.
+
 - Tuning curves: docs/tuning_curves.png, drawn by docs/plot_tuning.py (`make docs/tuning_curves.png`
   with the tuning and model benches' run folders of each corner). The lines are the model's
   frequency law f(bank, DAC) for every bank code, from the model bench's capacitances at the corner
   (the tank's AC runs and six varactor transients at the bank the search lands on); the markers are
-  the tuning bench's measured frequencies at DAC 0 and 127 (transistors), the only DAC codes it
-  runs. Each panel prints the largest difference between the law and the measured ends: at typical
-  (the runs below) 0.39 % over banks 29 to 39, the codes that reach 1.96 to 2.04 GHz, and 3.59 % at
-  worst (bank 0, DAC 127), where the law's small-signal bank capacitances are furthest from the
-  tank's swing (notes/model-law-error.md).
+  the tuning bench's measured frequencies at DAC 0 and 127 (transistors, the drawn bank extracted),
+  the only DAC codes it runs. Each panel prints the largest difference between the law and the
+  measured ends: 0.29 / 0.19 / 0.47 % at typical / slow / fast over the banks that reach 1.96 to
+  2.04 GHz (26 to 37, 22 to 31, 29 to 43), and 2.62 / 2.28 / 2.98 % at worst (bank 0, DAC 127),
+  where the law's small-signal bank capacitances are furthest from the tank's swing
+  (notes/model-law-error.md).
 
   ![tuning curves](tuning_curves.png)
-
-  The PNG now in docs/ and the figures above are from `signoff sim signoff/onilck.toml tuning
-  --corner typical` and `signoff sim signoff/onilck.toml model --corner typical` on the tree of
-  commit b0c59f2 (typical only, bank_inj's schematic with its estimated wire loads, before the drawn
-  bank was in onilck's configuration); the final sign-off run redraws it on the extracted bank at
-  the three corners.
 - Lock transient: docs/lock_transient.png (docs/plot_lock.py from the loop deck's raw file): the
-  delay from each reference edge to clk_out at typical in the sign-off run of 1b60ef2
-  (transistors, schematic: bank_inj's schematic with its estimated wire loads, the 92u tail and
-  pulse_gen's former RC-only pulse width).
+  delay from each reference edge to clk_out at typical, from the preset codes with a phase error of
+  about 120 ps to lock (transistors, the drawn bank extracted; wander 1.05 ps over the last 16
+  cycles).
 
   ![lock transient](lock_transient.png)
-- Phase noise by source: docs/phase_noise.png (docs/plot_noise.py from a model bench's run folder):
-  the reference floor (−150 dBc/Hz × 16²) through the injection's low-pass, the pulse generator,
-  the oscillator through the high-pass and the buffer, their sum and the integrated jitter, an
-  estimate: 405 fs rms at typical (reference 232, buffer 224, oscillator 195, pulse generator 146
-  fs; model, bank_inj's schematic) from `signoff sim signoff/onilck.toml model --corner typical`
-  on the tree of commit b0c59f2.
+- Phase noise by source: docs/phase_noise.png (docs/plot_noise.py from the model bench's run folder
+  at typical): the reference floor (−150 dBc/Hz × 16²) through the injection's low-pass, the pulse
+  generator, the oscillator through the high-pass and the buffer, their sum and the integrated
+  jitter, an estimate: 411 fs rms at typical (reference 223, buffer 226, oscillator 227, pulse
+  generator 129 fs; model, its parameters from transistor runs with the drawn bank extracted).
 
   ![phase noise](phase_noise.png)
-- Layout of bank_inj: docs/bank_inj_layout.png, drawn with the layout (layout/bank_inj.py).
+- Layout of bank_inj: docs/bank_inj_layout.png, drawn from the GDS that layout/bank_inj.py writes
+  (layout/plot_layout.py, `make layout-png`).
 
   ![bank_inj layout](bank_inj_layout.png)
 
@@ -274,14 +302,14 @@ alone with its drivers; bank_dnl is bank_inj's extracted layout alone; the logic
   fast corner, whose tank swings most, keeps the most (notes/loop-drawn-bank-pulse-width.md). The
   pulse's strength is set by the injection tail's width (112u on the drawn bank; the sweep of
   notes/loop-track-bw-tail-width.md set 92u on the schematic bank).
-- Bank step: the specification asks for a step near 0.6 %. The step at DAC 127 is 0.58 to 0.66 %
-  of f over banks 29 to 39, the codes that reach 1.96 to 2.04 GHz, 0.636 % at code 32, and 0.47
-  to 0.97 % over all 63 steps (the same step of capacitance is a larger share of the smaller total at low codes): the
-  tuning run above (`signoff sim signoff/onilck.toml tuning --corner typical`, b0c59f2,
-  transistors, bank_inj's schematic with its estimated wire loads and XCf 21u; its
-  tuning_points.csv). The drawn bank's steps were not read out of its tuning run; its range at
-  typical is 1.697 to 2.488 GHz with adjacent codes overlapping by at least 334 % of a step
-  (notes/bank-inj-extracted-cost.md, the layout of commit 966daa0, extracted).
+- Bank step: the specification asks for a step near 0.6 %. The step at DAC 127 (f_max(k) -
+  f_max(k+1) over f_max(k)), over the bank codes that reach 1.96 to 2.04 GHz: 0.46 to 0.60 % at
+  typical (banks 26 to 37; 0.571 % at code 32), 0.55 to 0.66 % at slow (22 to 31) and 0.33 to 0.53
+  % at fast (29 to 43); 0.33 to 0.86 % over all 63 steps at the three corners (the same step of
+  capacitance is a larger share of the smaller total at low codes). From each corner's
+  tuning_points.csv in the sign-off run of commit 4337c58 (transistors, the drawn bank extracted).
+  The extraction's fixed capacitance makes the step a smaller share of f than on the schematic
+  (notes/bank-inj-extraction-moves.md); the varactor still spans 3.8 to 4.7 steps.
 - The detector is clocked by refd, the reference delayed through pulse_gen's replica of the path
   from the reference to div's locked edge and trimmed by z4..z0, not by ref: in lock its threshold
   then sits at zero injection phase offset, and the detector-zero calibration sets the trim.

@@ -304,3 +304,32 @@
 - Where a run goes (notes/buffer-bench-step.md): 1.3 s reading the kit's libraries, 0.2 s for the
   operating point, about 3.5 s of device load over the 20 cycles at 20 ps steps (2700 iterations),
   some 0.6 s in signoff around it. The slow corner's later window is about 45 of the 539 seconds.
+
+## The sign-off run of 4337c58: the drawn bank, the flow and the buffer bench in CI, over the budget
+
+- `.ci/run` on a fresh clone of commit 4337c58 with an empty HOME, timed by `/usr/bin/time -v`,
+  nothing else running: bank_inj SIGNOFF PASS, onilck SIGNOFF OPEN (21 of 22 spec items, the spur
+  open; 3 of 3 faults caught; bank_inj's layout fault caught), exit 0, 60 min 33 s and 213.2
+  core-minutes (user 211.0 + sys 2.2): over the 200 core-minutes by 13.2 and over the 60 minutes on
+  8 cores by 33 s.
+- Against the run of 6821533 (186.9): the buffer bench (about 9), the flow (about 7), bank_inj's
+  sign-off (about 1.3) and more tests are new; the tuning bench's chains in one process took about
+  3 to 4 off. The parameter decks took 474 to 605 s a run (510 to 531 before): the drawn bank costs
+  a tank transient about what the schematic bank did once its end fingers are joined
+  (notes/bank-inj-extracted-cost.md), so most of that is the run's load and the new pulse_gen's
+  two inverters.
+- Wall time: the spec check ended with the fast corner's loop deck running alone for 17 minutes,
+  and the faults' check ran the pulse-width fault's fast corner after its typical and slow ones
+  (12 minutes alone).
+- Cuts not made, each to be measured against this run:
+  1. The coarse pull run at 7 pulses instead of 8 (the free run, which covers both pulsed runs,
+     shortens with it): about 8 % of each parameter run, about 7 core-minutes over the nine; relock's
+     large-signal curve sampled more coarsely.
+  2. The loop deck's MARGIN of 4 cycles beyond the model's settling (onilck/looprun.py) cut to 1:
+     3 of about 37 cycles, about 3.5 core-minutes, and 1.4 minutes off the fast corner's wall time.
+  3. The pd deck's trials by `alter` of the d source in place of `alterparam` and `reset`: tried
+     on 3 samples at typical (31.3 against 35.5 core-seconds, 12 % less), the offsets moved in
+     their fourth digit (0.59875 against 0.59885 ps), not kept; about 1.5 core-minutes with its
+     fault.
+  4. The model bench's six frequency runs in one ngspice process, as the tuning bench's chains:
+     about 1 s of library reading each, about 1 core-minute over the nine parameter runs.
