@@ -56,8 +56,9 @@
 *   trim takes.
 *   Trim stage: p7 -> driver (2u/4u) -> rppd (0.5u x 3.2u, about 1.8 kohm) -> node tt -> receiver
 *   (1u/2u) -> u0 -> inverter -> u1. On tt a fixed cap_cmim Xcn (2.33u square, about 8.5 fF, 5.3 of
-*   the trim's steps) makes refd some 30 ps later at typical, for the drawn bank's later lock point
-*   after the pulse (notes/loop-drawn-bank-pulse-width.md). On tt, five binary cap_cmim (1.6 fF x 2^k: 0.98u .. 4.08u square,
+*   the trim's steps, about 20 ps at typical) moves the detector's zero at code 16 to the drawn
+*   bank's earlier zero-pull point after the tank's crossing (notes/loop-drawn-bank-pulse-width.md). On tt, five binary cap_cmim (1.6 fF x
+*   2^k: 0.98u .. 4.08u square,
 *   sized so area and perimeter terms double) each to vss through an NMOS switch (0.25u x 2^k, ng=1,
 *   gate z_k): a bit on adds its capacitance to the RC, a higher code is later. A passive RC was chosen
 *   over switched loads on an inverter's output in the hope that rppd and cap_cmim (+-10 % each at the
@@ -69,13 +70,13 @@
 *   bit's bottom plate is then pushed up (its switch's junction reverse biased) and never below vss,
 *   so an off bit stays off with no diode clamping. All switches at ng=1 keep each bit's junction
 *   2^k times the LSB's, so the bits stay binary (monotone at every corner, below).
-* Sizes: the NOR2 drives the injection tail's gate in bank_inj (XJt, 112u/0.13u; the stage was sized
-*   for 144u): its two series PMOS
-*   are 300u each (ng=100; the stack acts as a 150u PMOS, near a 75u NMOS), its two parallel NMOS 80u
-*   each, for 10-90 % edges near 35 ps at typical. Each NOR input is about 0.6 pF (a 300u PMOS and an
-*   80u NMOS); the 64u/128u last inverter of each path drives it at a fan-out near 2, the 16u/32u
-*   (path A) and 12u/24u (path B) before it at 4 to 5. The series PMOS at the output node takes xa
-*   (the edge that starts the pulse arrives last there), the one at vdd takes xb. NAND2: NMOS 8u
+* Sizes: the NOR2 drives the injection tail's gate in bank_inj (XJt, 112u/0.13u; the stage is sized
+*   for a 144u tail, which leaves room): its two series PMOS are 300u each (ng=100; the stack acts
+*   as a 150u PMOS, near a 75u NMOS), its two parallel NMOS 80u each, for 10-90 % edges near 35 ps
+*   at typical. Each NOR input is about 0.6 pF (a 300u PMOS and an 80u NMOS); the 64u/128u last
+*   inverter of each path drives it at a fan-out near 2, the 16u/32u (path A) and 12u/24u (path B)
+*   before it at 4 to 5. The series PMOS at the output node takes xa (the edge that starts the pulse
+*   arrives last there), the one at vdd takes xb. NAND2: NMOS 8u
 *   (ng=4) in series, PMOS 6u; lb's output inverter (1u/2u) drives its en input (about 20 fF) within
 *   the half cycle it has. The inverter after path B's RC (2.5u/5u) is its only load. The tail and this
 *   stage were sized together from the loop (notes/loop-not-locked.md). Latch TGs 1u against 0.15u

@@ -3,21 +3,18 @@
     python3 layout/merge_fingers.py EXTRACTED.spice SCHEMATIC.sp OUT.spice
 
 Magic lists every finger as its own device (about 1,400 in bank_inj). Fingers with the same model,
-the same four nets, the same w and l and the same as/ad/ps/pd (and every other parameter alike)
-are one device with m = N: each finger keeps its own junction areas, only m multiplies (never ng or
-summed areas). A finger drawn source-for-drain (its nets d and s exchanged together with ad/as and
-pd/ps) is the same device, since the kit's MOS model is symmetric in drain and source; it is
-written in the orientation of the first one met. Fingers that differ in any size stay apart.
-Every other line (capacitors, resistors, MIM caps, comments) is kept as it is. The subcircuit's
-ports are written in the schematic's order (the same set, or an error).
-
-Then the devices that differ only in their junction sizes (as/ad/ps/pd: a group's end fingers,
-whose outer diffusion is wider) are one device as well, with m their total and, at each of its two
-diffusion nets, the m-weighted mean of their areas and perimeters. The kit's MOS model takes as,
-ad, ps and pd as given and its junctions are linear in them, so the total junction area and
-perimeter at each net, and with them the junctions' charge and current, are those of the fingers.
-It halves the devices that the simulator evaluates (a tank transient's device load is most of its
-time): notes/bank-inj-extracted-cost.md.
+the same four nets, the same w and l and every other parameter alike but for their junction sizes
+(as/ad/ps/pd: a group's end fingers have a wider outer diffusion) are one device, with m their
+total (only m multiplies: never ng) and, at each of its two diffusion nets, the m-weighted mean of
+their areas and perimeters. The kit's MOS model takes as, ad, ps and pd as given and its junctions
+are linear in them, so each net keeps the fingers' total junction area and perimeter, and with it
+the junctions' charge and current. A finger drawn source-for-drain (d and s exchanged together with
+ad/as and pd/ps) is the same device, since the kit's MOS model is symmetric in drain and source;
+every device is written with the lesser of its diffusion nets' names as drain. Fingers that differ
+in any other size stay apart. Every other line (capacitors, resistors, MIM caps, comments) is kept
+as it is. The subcircuit's ports are written in the schematic's order (the same set, or an error).
+The simulator then evaluates as many devices as the schematic has (a tank transient's device load
+is most of its time): notes/bank-inj-extracted-cost.md.
 
 A line that can't be read (a MOS line without its four nets and model, a parameter without a
 value, m that is not a positive integer) is an error: exit 1 and no output.
@@ -66,25 +63,16 @@ def parse_mos(line):
     return words[0], positional[:4], positional[4], params
 
 
-def canonical(nets, model, params):
-    """A key equal for identical fingers, drawn either way round; and the finger's m."""
-    params = dict(params)
-    m_text = params.pop("m", "1")
+def multiplicity(params):
+    """The finger's m (1 when not given); an error unless a positive integer."""
+    m_text = params.get("m", "1")
     try:
         m = int(m_text)
     except ValueError:
         raise NetlistError(f"m={m_text} is not an integer") from None
     if m < 1:
         raise NetlistError(f"m={m_text} is not positive")
-    d, g, s, b = nets
-    swapped = dict(params)
-    for one, other in (("ad", "as"), ("pd", "ps")):
-        if one in params or other in params:
-            swapped[one], swapped[other] = params.get(other), params.get(one)
-            swapped = {k: v for k, v in swapped.items() if v is not None}
-    forward = (d, g, s, b, model.lower(), tuple(sorted(params.items())))
-    backward = (s, g, d, b, model.lower(), tuple(sorted(swapped.items())))
-    return min(forward, backward), m
+    return m
 
 
 JUNCTION = ("ad", "as", "pd", "ps")
@@ -111,10 +99,11 @@ def oriented(nets, params):
     return list(nets), dict(params)
 
 
-def by_junctions(groups):
-    """The groups of identical fingers gathered into sets that differ only in junction sizes."""
+def by_junctions(fingers):
+    """The fingers (name, nets, model, params, m) gathered into sets alike but for junction sizes,
+    each drawn with the lesser of its diffusion nets as drain, in the order first met."""
     sets, order = {}, []
-    for name, nets, model, params, m in groups:
+    for name, nets, model, params, m in fingers:
         nets, params = oriented(nets, params)
         rest = tuple(sorted((k, v) for k, v in params.items() if k not in JUNCTION and k != "m"))
         key = (tuple(nets), model.lower(), rest)
@@ -151,7 +140,7 @@ def schematic_ports(text, cell):
 def merge(text, ports=None):
     """The merged netlist text and (fingers in, devices out)."""
     lines = logical_lines(text)
-    out, groups, order, fingers = [], {}, [], 0
+    out, found, fingers = [], [], 0
     subckt_at = ends_at = None
     for line in lines:
         words = line.split()
@@ -174,15 +163,12 @@ def merge(text, ports=None):
             out.append(line)
             continue
         name, nets, model, params = mos
-        key, m = canonical(nets, model, params)
+        m = multiplicity(params)
         fingers += m
-        if key not in groups:
-            groups[key] = [name, nets, model, params, 0]
-            order.append(key)
-        groups[key][4] += m
+        found.append((name, nets, model, params, m))
     if subckt_at is None or ends_at is None:
         raise NetlistError("no .subckt ... .ends")
-    devices = [junction_merged(members) for members in by_junctions(groups[key] for key in order)]
+    devices = [junction_merged(members) for members in by_junctions(found)]
     merged = out[:ends_at] + devices + out[ends_at:]
     return "\n".join(merged) + "\n", (fingers, len(devices))
 

@@ -126,18 +126,7 @@ def deck(bank: int, dac: int, tstop_ns: float = TSTOP_NS, step_ps: float = STEP_
         ic,
         ".options method=trap" + (" noopiter gminsteps=0" if source_stepping else ""),
         f".tran {step_ps}p {tstop_ns}n 0 {step_ps}p",
-        ".meas tran t_first when v(outp)=v(outn) rise=1",
-        ".meas tran t_first_ns param='t_first*1e9'",
-        f".meas tran t_a when v(outp)=v(outn) rise={settle}",
-        f".meas tran t_b when v(outp)=v(outn) rise={settle + cycles}",
-        ".meas tran t_a_ns param='t_a*1e9'",
-        f".meas tran fghz param='{cycles}/(t_b-t_a)/1e9'",
-        f".meas tran vmax max v(outp) from={0.6 * tstop_ns}n to={tstop_ns}n",
-        f".meas tran vmin min v(outp) from={0.6 * tstop_ns}n to={tstop_ns}n",
-        ".meas tran swing_se_v param='(vmax-vmin)/2'",
-        f".meas tran idd avg i(vdd) from={0.6 * tstop_ns}n to={tstop_ns}n",
-        ".meas tran idd_ma param='-idd*1e3'",
-        f".meas tran vtune_v avg v(vtune) from={0.6 * tstop_ns}n to={tstop_ns}n",
+        *_as_meas_lines(_point_measures(tstop_ns, settle, cycles)),
     ]
     if period_max_ns is not None:
         lines += start_measures(tstop_ns, period_max_ns)
@@ -148,18 +137,48 @@ def deck(bank: int, dac: int, tstop_ns: float = TSTOP_NS, step_ps: float = STEP_
 def start_measures(tstop_ns: float, period_max_ns: float) -> list[str]:
     """The .meas lines of a_first_v, a_end_v, tail_end_v, vbn_start_v and vbn_end_v (deck's
     docstring) for a run of tstop_ns whose period is at most period_max_ns."""
+    return _as_meas_lines(_start_measures(tstop_ns, period_max_ns, "par('v(outp)-v(outn)')"))
+
+
+# Each measure once, as (name, None, measure) or (name, expression, None) for one derived from those
+# before it: deck() writes them as .meas lines, chain_commands() as control commands.
+def _point_measures(tstop_ns: float, settle: int, cycles: int) -> list[tuple]:
+    late = f"from={0.6 * tstop_ns}n to={tstop_ns}n"
+    return [
+        ("t_first", None, "when v(outp)=v(outn) rise=1"),
+        ("t_first_ns", "t_first*1e9", None),
+        ("t_a", None, f"when v(outp)=v(outn) rise={settle}"),
+        ("t_b", None, f"when v(outp)=v(outn) rise={settle + cycles}"),
+        ("t_a_ns", "t_a*1e9", None),
+        ("fghz", f"{cycles}/(t_b-t_a)/1e9", None),
+        ("vmax", None, f"max v(outp) {late}"),
+        ("vmin", None, f"min v(outp) {late}"),
+        ("swing_se_v", "(vmax-vmin)/2", None),
+        ("idd", None, f"avg i(vdd) {late}"),
+        ("idd_ma", "-idd*1e3", None),
+        ("vtune_v", None, f"avg v(vtune) {late}"),
+    ]
+
+
+def _start_measures(tstop_ns: float, period_max_ns: float, diff: str) -> list[tuple]:
+    """diff: the differential voltage as the measure reads it (a .meas's par(), a control vector)."""
     if not 0 < period_max_ns < tstop_ns:
         raise ValueError(f"a period bound of {period_max_ns!r} ns in a {tstop_ns!r} ns run")
     end = f"from={tstop_ns - period_max_ns:.6g}n to={tstop_ns:.6g}n"
     return [
-        f".meas tran a_neg min par('v(outp)-v(outn)') from=0 to={0.5 * period_max_ns:.6g}n",
-        ".meas tran a_first_v param='-a_neg'",
-        f".meas tran a_end_v max par('v(outp)-v(outn)') {end}",
-        f".meas tran tail_end_v avg v(xosc.xcore.tail) {end}",
-        ".meas tran vbn_start_v find v(vbn) at=0",
-        f".meas tran vbn_end_v avg v(vbn) {end}",
-        ".meas tran vtune_start_v find v(vtune) at=0",
+        ("a_neg", None, f"min {diff} from=0 to={0.5 * period_max_ns:.6g}n"),
+        ("a_first_v", "-a_neg", None),
+        ("a_end_v", None, f"max {diff} {end}"),
+        ("tail_end_v", None, f"avg v(xosc.xcore.tail) {end}"),
+        ("vbn_start_v", None, "find v(vbn) at=0"),
+        ("vbn_end_v", None, f"avg v(vbn) {end}"),
+        ("vtune_start_v", None, "find v(vtune) at=0"),
     ]
+
+
+def _as_meas_lines(measures_: list[tuple]) -> list[str]:
+    return [f".meas tran {name} " + (f"param='{expr}'" if expr is not None else measure)
+            for name, expr, measure in measures_]
 
 
 POINT_KEYS = ("fghz", "swing_se_v", "idd_ma", "vtune_v", "t_first_ns", "t_a_ns")
@@ -221,36 +240,20 @@ def chain_commands(bank: int, vdd: float, tstop_ns: float, kick_mv: float, tail_
     to 6 digits, as .meas param prints them). The run's vectors are destroyed after it."""
     if not 0 <= bank < 64:
         raise ValueError(f"bank code {bank} out of range")
-    if not 0 < period_max_ns < tstop_ns:
-        raise ValueError(f"a period bound of {period_max_ns!r} ns in a {tstop_ns!r} ns run")
     kick = float(_kick_v(kick_mv))
-    late = f"from={0.6 * tstop_ns}n to={tstop_ns}n"
-    end = f"from={tstop_ns - period_max_ns:.6g}n to={tstop_ns:.6g}n"
-    derived = {"fghz": f"{cycles}/(t_b-t_a)/1e9", "t_first_ns": "t_first*1e9", "t_a_ns": "t_a*1e9",
-               "swing_se_v": "(vmax-vmin)/2", "idd_ma": "-idd*1e3", "a_first_v": "-a_neg"}
+    all_ = _point_measures(tstop_ns, settle, cycles) + _start_measures(tstop_ns, period_max_ns, "vd")
+    derived = [(name, expr) for name, expr, _ in all_ if expr is not None]
     return [
         *[f"alter vbk{k} dc={vdd * ((bank >> k) & 1)!r}" for k in range(5, -1, -1)],
         f"alter vicp dc={vdd + kick!r}",
         f"alter vicn dc={vdd - kick!r}",
         f"alter vict dc={_tail_v(tail_v)}",
         f"tran {step_ps}p {tstop_ns}n 0 {step_ps}p",
-        "meas tran t_first when v(outp)=v(outn) rise=1",
-        f"meas tran t_a when v(outp)=v(outn) rise={settle}",
-        f"meas tran t_b when v(outp)=v(outn) rise={settle + cycles}",
-        f"meas tran vmax max v(outp) {late}",
-        f"meas tran vmin min v(outp) {late}",
-        f"meas tran idd avg i(vdd) {late}",
-        f"meas tran vtune_v avg v(vtune) {late}",
         "let vd = v(outp)-v(outn)",
-        f"meas tran a_neg min vd from=0 to={0.5 * period_max_ns:.6g}n",
-        f"meas tran a_end_v max vd {end}",
-        f"meas tran tail_end_v avg v(xosc.xcore.tail) {end}",
-        "meas tran vbn_start_v find v(vbn) at=0",
-        f"meas tran vbn_end_v avg v(vbn) {end}",
-        "meas tran vtune_start_v find v(vtune) at=0",
-        *[f"let {name} = {expr}" for name, expr in derived.items()],
+        *[f"meas tran {name} {measure}" for name, expr, measure in all_ if expr is None],
+        *[f"let {name} = {expr}" for name, expr in derived],
         "set numdgt=5",
-        *[f"print {name}" for name in derived],
+        *[f"print {name}" for name, _ in derived],
         "destroy all",
     ]
 

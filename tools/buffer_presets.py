@@ -36,6 +36,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from onilck import meas  # noqa: E402
 from onilck.ngspice import SimulationFailed, check_log  # noqa: E402
 
 DECK = ROOT / "benches" / "buffer.sp"
@@ -106,19 +107,13 @@ def values_at_falls(cols: dict[str, np.ndarray], kick: float, nodes: dict[str, s
     """{param: mean of its node at the instants where outp - outn falls through 2*kick in the last
     `window` of the run}. Raises ValueError with fewer than min_crossings such instants."""
     t = cols["time"]
-    diff = _column(cols, "outp") - _column(cols, "outn")
     level = 2 * kick
-    start = t[-1] - window
-    idx = np.nonzero((diff[:-1] > level) & (diff[1:] <= level) & (t[:-1] >= start))[0]
-    if len(idx) < min_crossings:
-        raise ValueError(f"{len(idx)} falling crossings of 2*kick = {level:g} V in the last "
+    falls = meas.crossings(t, _column(cols, "outp") - _column(cols, "outn"), level, "fall")
+    falls = falls[falls >= t[-1] - window]
+    if len(falls) < min_crossings:
+        raise ValueError(f"{len(falls)} falling crossings of 2*kick = {level:g} V in the last "
                          f"{window * 1e9:g} ns, fewer than {min_crossings}")
-    frac = (diff[idx] - level) / (diff[idx] - diff[idx + 1])
-    out = {}
-    for param, node in nodes.items():
-        v = _column(cols, node)
-        out[param] = float(np.mean(v[idx] + frac * (v[idx + 1] - v[idx])))
-    return out
+    return {param: float(np.mean(np.interp(falls, t, _column(cols, node)))) for param, node in nodes.items()}
 
 
 def plain_deck(run_sp: str, data_file: str) -> str:
