@@ -35,7 +35,9 @@ from .ngspice import Run
 
 ERROR_S = 120e-12        # the start's phase error: at least 100 ps from the lock point
 SETTLE_TOL_S = 0.5e-12   # settled: within this of the final phase, for good
-MARGIN = 4               # cycles beyond the model's settling, before the LAST of the figures
+MARGIN = 1               # cycles beyond the model's settling (to within SETTLE_TOL_S of its final
+                         # phase), before the LAST of the figures: the transistor loop settles as the
+                         # model does to within the agreement row's 10 % (notes/ci-budget.md)
 MAX_CYCLES = 60
 # the check transient of the tank at the calibrated codes, at the loop deck's time step. From a
 # plain start the tank's first cycles pump some mV into vtune (3.4 mV at typical) and kick the bias

@@ -327,6 +327,9 @@
      large-signal curve sampled more coarsely.
   2. The loop deck's MARGIN of 4 cycles beyond the model's settling (onilck/looprun.py) cut to 1:
      3 of about 37 cycles, about 3.5 core-minutes, and 1.4 minutes off the fast corner's wall time.
+     Made after this run (the model settles to within 0.5 ps; the transistor loop's phase step
+     agrees with it to within 10 % in this run, and its lock transient at typical is flat from
+     cycle 17 of 37); the next section's run measures it.
   3. The pd deck's trials by `alter` of the d source in place of `alterparam` and `reset`: tried
      on 3 samples at typical (31.3 against 35.5 core-seconds, 12 % less), the offsets moved in
      their fourth digit (0.59875 against 0.59885 ps), not kept; about 1.5 core-minutes with its
