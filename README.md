@@ -87,7 +87,7 @@ written from the final sign-off run (signoff/pending, key datasheet).
 
 ## Results
 
-Every row of both locked limits files, from the sign-off run of commit 4337c58 (`.ci/run` on a
+Every row of both locked limits files, from the sign-off run of commit 15ec7a7 (`.ci/run` on a
 fresh clone with an empty HOME, which runs `signoff run` on signoff/bank_inj.toml and
 signoff/onilck.toml). Verdicts: bank_inj SIGNOFF PASS; onilck SIGNOFF OPEN (the spur row unmet,
 pending with its three attempts): not signed off. "Extracted" means bank_inj's extracted netlist
@@ -103,7 +103,7 @@ bank.
 | bank_overlap | overlap_pct ≥ 30 | 334 | 282 | 372 % | transistors, extracted bank, tuning bench |
 | varactor_span | span_steps ≥ 2 | 4.34 | (3.82) | (4.72) | transistors, extracted bank, tuning bench |
 | jitter (stretch ≤ 1.0) | ≤ 1.5 ps | 0.411 | 0.358 | 0.523 ps | model estimate |
-| spur | ≤ −40 dBc | −33.9 | −34.0 | −33.4 dBc: unmet | transistors, extracted bank, loop bench |
+| spur | ≤ −40 dBc | −33.9 | −34.1 | −33.3 dBc: unmet | transistors, extracted bank, loop bench |
 | duty | 47 to 53 % | 49.54 to 50.40 | 49.29 to 50.33 | 49.67 to 50.45 % (30 samples a corner) | transistors, extracted bank, buffer bench |
 | pd_offset | ≤ 3 ps | 1.28 ps (worst of 30 samples) | | | schematic (bbpd alone), pd deck |
 | track_bw | 5 to 12 MHz | 10.15 | 10.05 | 9.62 MHz | model |
@@ -111,8 +111,8 @@ bank.
 | cold_start | ≤ 20 µs | 7.35 | 13.64 | 13.99 µs (from the release of rst_n, not from the supply) | model with onilck_ctrl |
 | relock | ≤ 24 cycles | 16 | 20 | 19 | model with onilck_ctrl |
 | power | ≤ 18 mW (typical) | 10.84 mW | 9.54 | 12.90 (printed) | transistors, extracted bank, loop bench |
-| lock_typical, lock_corners | wander ≤ 3 ps | 1.05 | 1.60 | 1.59 ps: locked | transistors, extracted bank, loop bench |
-| agreement | ≤ 20 % | 9.44 | 4.46 | 9.77 % | model against transistors (extracted bank), loop bench |
+| lock_typical, lock_corners | wander ≤ 3 ps | 0.94 | 1.50 | 1.41 ps: locked | transistors, extracted bank, loop bench |
+| agreement | ≤ 20 % | 9.30 | 4.63 | 9.58 % | model against transistors (extracted bank), loop bench |
 | logic_bench, logic_cases, logic_reset | 0, ≥ 5, 0 | 0 failures, 14 cases, 0 unknown bits | | | RTL (Icarus, cocotb) |
 | slack_setup, slack_hold, route_clean | ≥ 0, ≥ 0, 0 | 1.182 ns, 0.117 ns, 0 violations (worst of the slow and fast Liberty, 5 % derate) | | | OpenROAD flow, routed (docs/logic.md, The flow) |
 | bank_dnl (signoff/bank_inj.toml) | ≤ 0.5 LSB | 0.040 | 0.036 | 0.046 LSB | extracted layout of bank_inj alone, bank bench |
@@ -125,7 +125,7 @@ Where the loop runs (the same run): the calibration lands at bank 32, DAC 93.8, 
 typical (the model bench; the loop bench's own calibration: DAC 94.2, trim 15), bank 28, DAC
 107.25, trim 20 at slow and bank 36, DAC 87.19, trim 11 at fast; the pull's slope at its zero is
 0.391 / 0.393 / 0.377, and the detector's zero at trim code 16 −1.7 / +22.1 / −13.1 ps. The pulses
-in the transistor loop sit −0.17 / +1.12 / −2.53 ps from the model's zero-pull point
+in the transistor loop sit −0.30 / +1.44 / −2.79 ps from the model's zero-pull point
 (inj_offset_ps). Each bench measures the pull curve at the codes the logic's calibration lands on
 (notes/model-pull-landing-scan.md). The drawn bank puts more capacitance on the tank
 (notes/bank-inj-extraction-moves.md has what extraction moved against the schematic at typical),
@@ -136,7 +136,7 @@ charge a pulse follows the tank's swing over the corners; without that, the draw
 The spur: three attempts are recorded (notes/loop-spur-attempts.md); a PMOS switch across the tank
 gave −45 to −49 dBc in a deck of the tank and pulse generator alone, but it pulls the tank to
 either zero crossing, so the tank can lock in either polarity and the divider and detector would
-need a polarity select; it is not in the product. On the drawn bank the spur is −33.4 to −34.0 dBc,
+need a polarity select; it is not in the product. On the drawn bank the spur is −33.3 to −34.1 dBc,
 against −32.7 to −35.8 on the schematic bank (the sign-off run of 6821533).
 
 docs/lock_transient.png, docs/phase_noise.png and docs/tuning_curves.png are drawn from this run's
@@ -225,20 +225,19 @@ estimate.
 `make check`. Both do all their set-up on a fresh machine (the venv, the spice start-up file, the
 logic compiled for d_cosim).
 
-CI time: `.ci/run` on a fresh clone of commit 4337c58 with an empty HOME, with nothing else running
-on the machine, took 60 min 33 s on 8 cores and 213.2 core-minutes (user plus sys of `/usr/bin/time
--v .ci/run`: 211.0 + 2.2 min), bank_inj SIGNOFF PASS and onilck SIGNOFF OPEN (lock passed; onilck's
-spec check 2051 s, its three faults 1415 s after it), exit 0. **Both are over the project's
-limits**: the 200 core-minutes (by 13.2) and the 60 minutes on 8 cores (by 33 s); on a 2-core
-machine it would take about an hour and three quarters. The pending row ci-budget holds it. Where
-it went (from the run's logs): the model's parameter decks nine times (the model and loop benches
-at three corners and the pulse-width fault's model bench at three; 474 to 605 s each), about 80
-core-minutes; the three loop decks with their check transients, about 45 (the fast corner's deck
-ran 17 minutes of wall time at the end of the spec check, alone); the tuning bench, about 18; the
-noise decks (the model bench and its fault's copy), about 20; the pd deck's 30 samples and its
-fault, about 13; the buffer bench's 90 samples, about 9; the logic bench and its fault, about 8;
-the flow, about 7; the build, the tests and bank_inj's sign-off, about 6. The cuts still open are
-in notes/ci-budget.md.
+CI time: `.ci/run` on a fresh clone of commit 15ec7a7 with an empty HOME, with nothing else running
+on the machine, took 52 min 54 s on 8 cores and 201.1 core-minutes (user plus sys of `/usr/bin/time
+-v .ci/run`: 199.1 + 1.9 min), bank_inj SIGNOFF PASS and onilck SIGNOFF OPEN (lock passed; onilck's
+spec check 1866 s, its three faults 1216 s after it), exit 0. Within the 60 minutes on 8 cores, but
+**over the project's 200 core-minutes by 1.1**; on a 2-core machine it would take about an hour and
+forty minutes. The pending row ci-budget holds it. Where it went (from the run's logs): the model's
+parameter decks nine times (the model and loop benches at three corners and the pulse-width
+fault's model bench at three), about 80 core-minutes; the three loop decks with their check
+transients, about 40; the tuning bench, about 18; the noise decks (the model bench and its fault's
+copy), about 20; the pd deck's 30 samples and its fault, about 13; the buffer bench's 90 samples,
+about 9; the logic bench and its fault, about 8; the flow, about 7; the build, the tests and
+bank_inj's sign-off, about 6. The run of 4337c58 (the loop deck's margin 4 cycles, not 1) took 60
+min 33 s and 213.2 core-minutes; the cuts still open are in notes/ci-budget.md.
 
 ## Layout of the project
 

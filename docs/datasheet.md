@@ -32,7 +32,7 @@ runs of the blocks.
 - A 19-register port (control, presets and overrides, loop gears, status, the frequency count).
 - CML-to-CMOS output buffer that slices the tank's differential crossing, into 0.5 pF.
 - Power 10.84 mW at typical, the buffer and its 0.5 pF load included (the loop bench in the
-  sign-off run of commit 4337c58; transistors, bank_inj extracted).
+  sign-off run of commit 15ec7a7; transistors, bank_inj extracted).
 
 ## Operating conditions (the specification's, as every bench runs them)
 
@@ -162,7 +162,7 @@ ramp and takes the bias as settled when the logic leaves BIAS, 256 ns after the 
 bias_beta's own bench starts it from a 1 us supply ramp (58.4 uA at 5 us, circuits/bias_beta.sp);
 the supply's ramp and the bias's start were never simulated with the logic, so the system must
 hold rst_n low until the supply and the bias have settled, and the datasheet's cold start figure
-adds to that time. In the sign-off run of commit 4337c58 (`.ci/run`; model, its parameters from
+adds to that time. In the sign-off run of commit 15ec7a7 (`.ci/run`; model, its parameters from
 transistor runs with the drawn bank extracted) cold start was 7.35 / 13.64 / 13.99 µs at typical /
 slow / fast, against the specification's 20 µs. Where the time went, in reference cycles (8 ns),
 read from each corner's coldstart trace in that run (one entry a cycle):
@@ -204,7 +204,7 @@ signoff's, copied).
 
 <!-- results table: begin (written by docs/datasheet_table.py from a sign-off run; do not edit) -->
 
-From the sign-off run of commit 4337c58 (.ci/run on a fresh clone with an empty HOME, 2026-12-20): signoff's spec/values.csv, spec/table.md and report.json of each configuration (written by docs/datasheet_table.py). min and max are over every corner (and mismatch sample) measured; typ is the typical corner's value (with mismatch samples: their median). — : no value in the run.
+From the sign-off run of commit 15ec7a7 (.ci/run on a fresh clone with an empty HOME, 2026-12-20): signoff's spec/values.csv, spec/table.md and report.json of each configuration (written by docs/datasheet_table.py). min and max are over every corner (and mismatch sample) measured; typ is the typical corner's value (with mismatch samples: their median). — : no value in the run.
 
 Verdicts of the run: onilck: SIGNOFF OPEN; bank_inj: SIGNOFF PASS.
 
@@ -216,7 +216,7 @@ Verdicts of the run: onilck: SIGNOFF OPEN; bank_inj: SIGNOFF PASS.
 | onilck: varactor_span | `tuning.span_steps` | ≥ 2 steps | 4.34 | 4.34 | 4.34 | typical | met | transistors, the drawn bank extracted (other blocks schematic) |
 | onilck: jitter | `model.jitter_ps` | ≤ 1.5 ps | 0.3583 | 0.4111 | 0.5233 | typical, slow, fast | met | model (parameters from transistor runs of the extracted bank) |
 | onilck: jitter_stretch | `model.jitter_ps` | ≤ 1 ps | 0.3583 | 0.4111 | 0.5233 | typical, slow, fast | stretch, gates nothing: met on the schematic (stretch) | model (parameters from transistor runs of the extracted bank) |
-| onilck: spur | `loop.spur_dbc` | ≤ -40 dBc | -33.97 | -33.91 | -33.38 | typical, slow, fast | open (pending: spur_dbc -32.7 typical, -35.8 slow, -34.9 fast (the sign-off run of 6821533: …) | transistors, the drawn bank extracted (other blocks schematic) |
+| onilck: spur | `loop.spur_dbc` | ≤ -40 dBc | -34.06 | -33.85 | -33.3 | typical, slow, fast | open (pending: spur_dbc -33.9 typical, -34.0 slow, -33.4 fast (the sign-off run of 4337c58: …) | transistors, the drawn bank extracted (other blocks schematic) |
 | onilck: duty | `buffer.duty_pct` | 47 to 53 % | 49.29 | 49.95 | 50.45 | typical, slow, fast, 90 values | met | transistors, the drawn bank extracted (other blocks schematic) |
 | onilck: pd_offset | `pd.offset_ps` | ≤ 3 ps | 0.07845 | 0.3939 | 1.276 | typical, 30 values | met | schematic (bbpd alone) |
 | onilck: track_bw | `model.track_bw_mhz` | 5 to 12 MHz | 9.62 | 10.15 | 10.15 | typical, slow, fast | met | model (parameters from transistor runs of the extracted bank) |
@@ -224,9 +224,9 @@ Verdicts of the run: onilck: SIGNOFF OPEN; bank_inj: SIGNOFF PASS.
 | onilck: cold_start | `model.coldstart_us` | ≤ 20 us | 7.348 | 7.348 | 13.99 | typical, slow, fast | met | model (parameters from transistor runs of the extracted bank) |
 | onilck: relock | `model.relock_cycles` | ≤ 24 cycles | 16 | 16 | 20 | typical, slow, fast | met | model (parameters from transistor runs of the extracted bank) |
 | onilck: power | `loop.power_mw` | ≤ 18 mW | 10.84 | 10.84 | 10.84 | typical | met | transistors, the drawn bank extracted (other blocks schematic) |
-| onilck: lock_typical | `loop.wander_ps` | ≤ 3 ps | 1.051 | 1.051 | 1.051 | typical | met | transistors, the drawn bank extracted (other blocks schematic) |
-| onilck: lock_corners | `loop.wander_ps` | ≤ 3 ps | 1.051 | 1.051 | 1.605 | typical, slow, fast | met | transistors, the drawn bank extracted (other blocks schematic) |
-| onilck: agreement | `loop.agree_pct` | ≤ 20 % | 4.458 | 9.435 | 9.771 | typical, slow, fast | met | model against transistors, the drawn bank extracted (other blocks schematic) |
+| onilck: lock_typical | `loop.wander_ps` | ≤ 3 ps | 0.9417 | 0.9417 | 0.9417 | typical | met | transistors, the drawn bank extracted (other blocks schematic) |
+| onilck: lock_corners | `loop.wander_ps` | ≤ 3 ps | 0.9417 | 0.9417 | 1.504 | typical, slow, fast | met | transistors, the drawn bank extracted (other blocks schematic) |
+| onilck: agreement | `loop.agree_pct` | ≤ 20 % | 4.625 | 9.3 | 9.582 | typical, slow, fast | met | model against transistors, the drawn bank extracted (other blocks schematic) |
 | onilck: logic_bench | `logic.failures` | ≤ 0 checks | 0 | 0 | 0 | typical | met | RTL (Icarus, cocotb) |
 | onilck: logic_cases | `logic.cases` | ≥ 5 cases | 14 | 14 | 14 | typical | met | RTL (Icarus, cocotb) |
 | onilck: logic_reset | `logic.reset_unknowns` | ≤ 0 bits | 0 | 0 | 0 | typical | met | RTL (Icarus, cocotb) |
@@ -246,7 +246,7 @@ alone with its drivers; bank_dnl is bank_inj's extracted layout alone; the logic
 
 ## Plots
 
-Each drawn from the sign-off run of commit 4337c58 (`.ci/run` on a fresh clone), from its benches'
+Each drawn from the sign-off run of commit 15ec7a7 (`.ci/run` on a fresh clone), from its benches'
 run folders.
 
 - Tuning curves: docs/tuning_curves.png, drawn by docs/plot_tuning.py (`make docs/tuning_curves.png`
@@ -263,7 +263,7 @@ run folders.
   ![tuning curves](tuning_curves.png)
 - Lock transient: docs/lock_transient.png (docs/plot_lock.py from the loop deck's raw file): the
   delay from each reference edge to clk_out at typical, from the preset codes with a phase error of
-  about 120 ps to lock (transistors, the drawn bank extracted; wander 1.05 ps over the last 16
+  about 120 ps to lock (transistors, the drawn bank extracted; wander 0.94 ps over the last 16
   cycles).
 
   ![lock transient](lock_transient.png)
@@ -307,7 +307,7 @@ run folders.
   typical (banks 26 to 37; 0.571 % at code 32), 0.55 to 0.66 % at slow (22 to 31) and 0.33 to 0.53
   % at fast (29 to 43); 0.33 to 0.86 % over all 63 steps at the three corners (the same step of
   capacitance is a larger share of the smaller total at low codes). From each corner's
-  tuning_points.csv in the sign-off run of commit 4337c58 (transistors, the drawn bank extracted).
+  tuning_points.csv in the sign-off run of commit 15ec7a7 (transistors, the drawn bank extracted).
   The extraction's fixed capacitance makes the step a smaller share of f than on the schematic
   (notes/bank-inj-extraction-moves.md); the varactor still spans 3.8 to 4.7 steps.
 - The detector is clocked by refd, the reference delayed through pulse_gen's replica of the path

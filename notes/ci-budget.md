@@ -336,3 +336,19 @@
      fault.
   4. The model bench's six frequency runs in one ngspice process, as the tuning bench's chains:
      about 1 s of library reading each, about 1 core-minute over the nine parameter runs.
+
+## The sign-off run of 15ec7a7: the loop deck's margin at 1 cycle
+
+- `.ci/run` on a fresh clone of commit 15ec7a7 (4337c58 with the loop deck's MARGIN at 1 cycle
+  and the review's refactors, whose outputs were checked equal: the tank deck's text, the merged
+  netlist, the tuning bench at typical to every printed digit) with an empty HOME, nothing else
+  running: bank_inj SIGNOFF PASS, onilck SIGNOFF OPEN (21 of 22 spec items, the spur open; 3 of 3
+  faults caught; bank_inj's layout fault caught), exit 0, 52 min 54 s and 201.1 core-minutes (user
+  199.1 + sys 1.9): within the 60 minutes on 8 cores, over the 200 core-minutes by 1.1.
+- Against 4337c58 (213.2, 60 min 33 s): 12.1 core-minutes and 7.7 minutes of wall time less. The
+  spec check took 1866 s (2051) and the faults 1216 s (1415). The model's, tuning's and the other
+  benches' figures are the same to every printed digit; the loop's moved with its shorter run
+  (wander 1.05 / 1.60 / 1.59 to 0.94 / 1.50 / 1.41 ps, spur -33.91 / -33.97 / -33.38 to -33.85 /
+  -34.06 / -33.30 dBc, agreement 9.44 / 4.46 / 9.77 to 9.30 / 4.63 / 9.58 %, power the same to 0.01
+  mW).
+- Left: cuts 1, 3 and 4 of the section before (about 9.5 core-minutes together).

@@ -19,7 +19,7 @@
   length, 2.6u (tests/faults/pulse_width_double.patch). Only the RC part of the width doubles; in
   the deck of that note (pulse_gen into the injection pair and tail, outp and outn held at vdd) the
   charge a pulse rose from 2.36 / 2.02 / 2.54 to 3.17 / 2.67 / 3.43 pC at typical / slow / fast,
-  about a third more at each corner. In the sign-off run of commit 4337c58 the fault's model bench
+  about a third more at each corner. In the sign-off runs of commits 4337c58 and 15ec7a7 the fault's model bench
   read track_bw 12.43 / 11.71 / 11.71 MHz at typical / slow / fast (the clean design 10.15 / 10.05 /
   9.62): caught at typical only, by 0.43 MHz. The pull grows less than the charge (the slope at
   the zero 0.455 against 0.391 at typical), so the catch is narrow; a slip that widens the pulse
