@@ -168,7 +168,9 @@ def start_ic(run: Run, codes: Codes, vtune: float) -> dict[str, float]:
 
 
 def figures(r, vdd: float) -> dict[str, float]:
-    """wander_ps, spur_dbc and power_mw over the last LAST reference cycles of a loop run."""
+    """wander_ps, spur_dbc, period_pp_ps and power_mw over the last LAST reference cycles of a loop
+    run (period_pp_ps: the spread of clk_out's periods between its rising vdd/2 crossings in that
+    window)."""
     t = r["time"]
     delays = meas.phase_offsets(t, r["v(ref)"], r["v(clk_out)"], vdd / 2)
     ref_edges = meas.crossings(t, r["v(ref)"], vdd / 2, "rise")
@@ -181,6 +183,8 @@ def figures(r, vdd: float) -> dict[str, float]:
     return {
         "wander_ps": meas.wander_pp(delays, last=LAST) * 1e12,
         "spur_dbc": meas.spur_dbc(t, r["v(clk_out)"], F_REF, t_from, LAST),
+        "period_pp_ps": meas.period_pp(t, r["v(clk_out)"], vdd / 2, t_from, t_to,
+                                       min_periods=16 * LAST - 1) * 1e12,
         "power_mw": meas.power_mw(t, r["i(vdd)"], vdd, t_from, t_to),
     }
 

@@ -19,7 +19,8 @@ from __future__ import annotations
 
 import numpy as np
 
-__all__ = ["crossings", "frequency", "phase_offsets", "wander_pp", "spur_dbc", "power_mw", "duty_pct"]
+__all__ = ["crossings", "frequency", "phase_offsets", "wander_pp", "period_pp", "spur_dbc", "power_mw",
+           "duty_pct"]
 
 
 def _waveform(t, v, name: str = "v") -> tuple[np.ndarray, np.ndarray]:
@@ -89,6 +90,22 @@ def wander_pp(delays, last: int = 16, period: float | None = None) -> float:
         centre = angle / (2 * np.pi) * period
         d = (d - centre + period / 2) % period - period / 2
     return float(d.max() - d.min())
+
+
+def period_pp(t, v, level: float, t_from: float, t_to: float, min_periods: int = 16) -> float:
+    """Peak-to-peak spread (s) of the periods of v between t_from and t_to: the times between
+    successive rising crossings of level that both lie in [t_from, t_to]. Fails with fewer than
+    min_periods periods in the window, or a window that does not lie inside the record."""
+    t, v = _waveform(t, v)
+    if not t[0] <= t_from < t_to <= t[-1]:
+        raise ValueError(f"the window {t_from:g} to {t_to:g} s does not lie inside the record "
+                         f"({t[0]:g} to {t[-1]:g} s)")
+    rises = crossings(t, v, level, "rise")
+    rises = rises[(rises >= t_from) & (rises <= t_to)]
+    periods = np.diff(rises)
+    if periods.size < max(int(min_periods), 2):
+        raise ValueError(f"{periods.size} periods in the window; need {max(int(min_periods), 2)}")
+    return float(periods.max() - periods.min())
 
 
 def spur_dbc(t, v, f_ref: float, t_from: float, n_ref_cycles: int, harmonic: int = 16,

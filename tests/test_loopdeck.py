@@ -38,7 +38,18 @@ class Figures(unittest.TestCase):
     def test_locked(self):
         f = loopdeck.figures(self.run_of(20, 0.0), VDD)
         self.assertLess(f["wander_ps"], 0.05)
+        self.assertLess(f["period_pp_ps"], 0.05)
         self.assertAlmostEqual(f["power_mw"], 6.0, delta=1e-6)
+
+    def test_period_error_of_one_late_edge_a_reference_cycle(self):
+        # every 16th rising edge of clk_out 2 ps late: its period 2 ps longer, the next 2 ps shorter
+        r = self.run_of(20, 0.0)
+        t = r["time"]
+        late = (((t - 1.1e-9) // PERIOD) % 16 == 3)
+        r["v(clk_out)"] = np.where(late, square(t - 2e-12, PERIOD, 1.1e-9), r["v(clk_out)"])
+        f = loopdeck.figures(r, VDD)
+        self.assertAlmostEqual(f["period_pp_ps"], 4.0, delta=0.05)
+        self.assertLess(f["wander_ps"], 0.05)
 
     def test_slip_over_the_last_16(self):
         # the delay grows 0.5 ps a cycle: 15 steps between the first and the last of the 16 cycles

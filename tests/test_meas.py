@@ -167,6 +167,57 @@ class Wander(unittest.TestCase):
             meas.wander_pp(bad)
 
 
+class PeriodPP(unittest.TestCase):
+    """A clock whose rising vdd/2 crossings are placed exactly (linear 20 ps edges), with falling
+    edges that move on their own, sampled at non-uniform steps."""
+
+    @staticmethod
+    def clock(rises, falls):
+        pts = []
+        for r, f in zip(rises, falls):
+            pts += [(r - 10 * PS, 0.0), (r + 10 * PS, VDD), (f - 10 * PS, VDD), (f + 10 * PS, 0.0)]
+        tp, vp = np.array(pts).T
+        t = times(rises[-1] + 400 * PS, seed=7)
+        return t, np.interp(t, tp, vp)
+
+    def setUp(self):
+        periods = np.full(40, 500 * PS)
+        periods[5] = 520 * PS            # before the window: not counted
+        periods[20] = 503 * PS           # the longest in the window
+        periods[31] = 498.5 * PS         # the shortest
+        self.rises = 1 * NS + np.concatenate(([0.0], np.cumsum(periods)))
+        rng = np.random.default_rng(3)
+        self.falls = self.rises + 250 * PS + rng.uniform(-8, 8, self.rises.size) * PS
+        self.t, self.v = self.clock(self.rises, self.falls)
+        self.t_from = self.rises[10] - 100 * PS
+
+    def test_spread_of_rising_periods_in_the_window(self):
+        pp = meas.period_pp(self.t, self.v, VDD / 2, self.t_from, self.rises[-1] + 50 * PS)
+        self.assertAlmostEqual(pp / PS, 503 - 498.5, places=6)
+
+    def test_window_start_moves_the_answer(self):
+        pp = meas.period_pp(self.t, self.v, VDD / 2, self.rises[2], self.rises[-1] + 50 * PS)
+        self.assertAlmostEqual(pp / PS, 520 - 498.5, places=6)
+
+    def test_falling_edges_are_not_used(self):
+        # the falls wander by +-8 ps: a fall-based spread would be near 16 ps, not 4.5
+        inverted = VDD - self.v
+        pp = meas.period_pp(self.t, inverted, VDD / 2, self.t_from, self.rises[-1] + 50 * PS)
+        self.assertGreater(pp / PS, 8.0)
+
+    def test_too_few_periods_or_a_bad_window_raise(self):
+        with self.assertRaises(ValueError):
+            meas.period_pp(self.t, self.v, VDD / 2, self.rises[30], self.rises[-1] + 50 * PS)
+        with self.assertRaises(ValueError):
+            meas.period_pp(self.t, self.v, VDD / 2, self.t_from, self.t[-1] + 1 * NS)
+        with self.assertRaises(ValueError):
+            meas.period_pp(self.t, self.v[:-1], VDD / 2, self.t_from, self.rises[-1])
+        bad = self.v.copy()
+        bad[100] = np.nan
+        with self.assertRaises(ValueError):
+            meas.period_pp(self.t, bad, VDD / 2, self.t_from, self.rises[-1])
+
+
 class Spur(unittest.TestCase):
     @classmethod
     def setUpClass(cls):
