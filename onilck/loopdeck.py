@@ -214,7 +214,35 @@ def injection_offset(t, v_outp, v_outn, v_inj, vdd: float, arrival0: float, last
     before = np.searchsorted(zc, centres) - 1
     if (before < 0).any():
         raise ValueError("a pulse comes before the tank's first rising zero crossing")
-    return centres - zc[before] - arrival0
+    offset = centres - zc[before] - arrival0
+    return (offset + T0 / 2) % T0 - T0 / 2      # the offset within half a tank period either way
+
+
+def largest_difference(r, pairs, t_from: float, t_to: float, signed: bool = False) -> tuple[float, str]:
+    """The largest difference v(a) - v(b) over the pairs (a, b) of saved node names (a name "0" is
+    ground) between t_from and t_to: |v(a) - v(b)| (signed False: the voltage across a device's
+    oxide or channel, either way) or v(a) - v(b) itself (signed True: a junction's forward bias, a the
+    p side). Returns the value and the pair that gave it ("a-b"). Fails on a missing node, an empty
+    window or a window outside the run."""
+    t = np.asarray(r["time"], dtype=float)
+    if not t[0] <= t_from < t_to <= t[-1]:
+        raise ValueError(f"the window {t_from:g} to {t_to:g} s does not lie inside the run")
+    k = (t >= t_from) & (t <= t_to)
+    if k.sum() < 2:
+        raise ValueError("fewer than 2 time points in the window")
+    if not pairs:
+        raise ValueError("no node pairs")
+    best, which = -math.inf, ""
+    for a, b in pairs:
+        va = 0.0 if a == "0" else np.asarray(r[f"v({a})"], dtype=float)[k]
+        vb = 0.0 if b == "0" else np.asarray(r[f"v({b})"], dtype=float)[k]
+        diff = np.asarray(va - vb, dtype=float)
+        if not np.isfinite(diff).all():
+            raise ValueError(f"v({a}) - v({b}) holds NaN or infinite values")
+        value = float(diff.max() if signed else np.abs(diff).max())
+        if value > best:
+            best, which = value, f"{a}-{b}"
+    return best, which
 
 
 def dac_codes(r, vdd: float) -> np.ndarray:

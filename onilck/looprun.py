@@ -33,7 +33,9 @@ from . import loopdeck, meas, tank
 from . import model as m
 from .ngspice import Run
 
-ERROR_S = 120e-12        # the start's phase error: at least 100 ps from the lock point
+ERROR_S = 100e-12        # the start's phase error: 100 ps from the lock point, inside the quarter
+                         # tank period (125 ps) within which the switch pulls the tank back to the
+                         # zero it started from rather than on to the other one
 SETTLE_TOL_S = 0.5e-12   # settled: within this of the final phase, for good
 MARGIN = 1               # cycles beyond the model's settling (to within SETTLE_TOL_S of its final
                          # phase), before the LAST of the figures: the transistor loop settles as the
