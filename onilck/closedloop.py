@@ -16,6 +16,9 @@ steps the model once a reference cycle and drives the logic's inputs from it:
 - div_rst's release is retimed to the next rising reference edge: when the logic drives div_rst low
   after edge n, the model's divider aligns (Oscillator.align_divider) at edge n + 1, before that
   edge's decision;
+- pol, as the logic drives it after edge n, is the model's Oscillator.pol from edge n on: the
+  divider's alignment at that edge, its decision and div's edges (the advance less pol/2 tank
+  periods) use it;
 - reference loss: clk stops (held low) for L cycles while the model steps on with ref=False (no
   pulse, the tank free-running) and div goes on; the reference comes back phase_s later than the old
   one would have (Oscillator.shift_reference).
@@ -29,22 +32,35 @@ Python API (usable from another script, e.g. the model bench at each corner):
 params is an onilck.model.Params; scenario a dict with "kind" and its inputs (below); workdir a
 folder for the build and the run (the logic is compiled once per workdir; one vvp run per scenario).
 Every scenario takes "seed" (default 1: the model's noise and the start phase) and "max_cycles".
-Returned dicts always hold "reset_unknowns", "cycles" and "trace" (one entry a reference cycle:
-n, state, bank, dac, code (the tracker's fractional code in LSB), ztrim, inj, bb, locked, e_ps (the
-phase the next pulse meets, against the zero-pull point), advance_ps (div's advance)).
+Every scenario also takes "kicks" (kick_list: the tank's phase moved by a given amount at the nth
+visit of a state, a stand-in for the tank slipping to the other zero of a switch's pull curve; a kick
+that never comes is an error) and, for a cold start from the other polarity, "pol" (written into the
+POL register's value bit during BIAS, which takes it).
+Returned dicts always hold "reset_unknowns", "cycles", "kicked" (the kicks applied), "pol" (the last
+cycle's) and "trace" (one entry a reference cycle: n, state, bank, dac, code (the tracker's
+fractional code in LSB), ztrim, pol, inj, bb, locked, e_ps (the phase the next pulse meets, against
+the pol = 0 zero-pull point, wrapped into +-T0/2), advance_ps (div's advance)).
 
 Scenarios:
 - coldstart: reset to locked. Inputs: max_cycles (default 5000), after (cycles run on after lock for
   the phase statistics, default 1500). Returns coldstart_us (reset release to `locked` rising, None if
-  never), cal_fail, locked, state, bank, dac, ztrim, flags (register FLAGS), offset_mean_ps and
-  offset_spread_ps (mean and standard deviation of e over the `after` cycles past lock: the
-  injection phase offset after calibration and drift tracking).
+  never), cal_fail, locked, state, bank, dac, ztrim, flags (register FLAGS), pol_rd (register
+  POL_RD), offset_mean_ps and offset_spread_ps (mean and standard deviation of e over the `after`
+  cycles past lock, against zero_ps, the zero-pull point of the zero the tank sits at (zero_of: 0, or
+  a switch curve's other zero near T0/2): the injection phase offset after calibration and drift
+  tracking).
 - relock: cold start to lock, settle, then for each phase of "phases_s" (at least 16 for the
-  specification's row) a reference loss of "loss_cycles" cycles and the return at that phase; the
-  next loss comes after "between" cycles (default 600) once locked again. Returns relock_cycles (one
-  a phase: the reference cycles from the first returning edge until |e - e_before| <= 3 ps for good,
-  e_before the mean of e over the 32 cycles before the loss; over the `between` cycles after the
-  return), worst, relocked (the logic's `locked` back within between + 2000 cycles, one a phase),
+  specification's row; 32 over a tank period for a switch's two zeros) a reference loss of
+  "loss_cycles" cycles and the return at that phase; the next loss comes after "between" cycles
+  (default 600) once locked again. Returns relock_cycles (one a phase, relock_measure over the
+  `between` cycles after the return: the reference cycles from the first returning edge until
+  |e - e_final| <= 3 ps for good, e_final the mean of e over the window's last 32 cycles; e_final
+  must lie within 5 ps (RELOCK_POINT_TOL_PS) of e_before, the mean of e over the 32 cycles before
+  the loss, or of the lock point on the pull curve's other stable branch (other_zero_ps: where
+  P(e) = P(e_before), the codes held, nearest e_before + T0/2), and the window's last 32 cycles must
+  be within 3 ps of it: otherwise the result is an error, which run() raises), zero ("same" or
+  "other", one a phase), e_final_ps, pol_after (the logic's pol at the window's end), worst,
+  relocked (the logic's `locked` back within between + 2000 cycles, one a phase),
   lock_again_cycles (cycles from the first returning edge to `locked`).
 - drift_step: starts straight in drift tracking (CTRL.track_start) at "bank" and "dac" (default: the
   bank nearest f_0 at DAC 64 and the DAC code of the steepest varactor gain there), with the
@@ -75,8 +91,9 @@ Scenarios:
   past the pull range) held for "hold" cycles (default 3000). Returns lost (locked fell),
   lost_at_cycle, flags, state_after.
 - registers: reset, then the register port: reset values, write and read back of every read-write
-  register, the read-only ones, a bank, DAC and ztrim override reaching the outputs. Returns a
-  list of (check, ok, detail) in "checks".
+  register, the read-only ones, a bank, DAC, ztrim and pol override reaching the outputs (and
+  POL_RD), track_start taking the DAC fraction and POL's value bit. Returns a list of
+  (check, ok, detail) in "checks".
 """
 
 from __future__ import annotations

@@ -16,6 +16,7 @@ Synthesisable SystemVerilog in rtl/, one module a file, clocked by the 125 MHz r
 | ztrim[4:0] | out | detector-zero trim (refd's delay), 16 nominal, higher = refd later = the zero at a smaller div advance |
 | inj_en | out | injection on (the analog takes it while ref is low: a change after an edge acts on the next edge's pulse) |
 | div_rst | out | divider reset request, active high (high from reset; the analog retimes its release to the next edge) |
+| pol | out | divider clock polarity select: 0 = div counts the tank edge it always did, 1 = the opposite edge, half a tank period (250 ps) away (0 from reset; the sequencer changes it only with div_rst high, or at track_start; POL.pol_ovr drives it from the register) |
 | locked | out | lock (0 while ref_lost) |
 | ref_lost | out | reference loss, from the div domain |
 | cal_fail | out | calibration failed, codes parked |
@@ -34,7 +35,7 @@ Synthesisable SystemVerilog in rtl/, one module a file, clocked by the 125 MHz r
 | 0x5 | GAIN_FAST | rw | fast gear | 0x04 |
 | 0x6 | GAIN_MED | rw | gear of the first 256 cycles of SLOW (SLOW_FAST_N), after the zero calibration; the calibration itself holds the bang-bang tracker and steps the DAC by GAIN_ZCAL | 0x24 |
 | 0x7 | GAIN_SLOW | rw | final gear | 0x50 |
-| 0x8 | STATUS | ro | [3:0] state, [4] locked, [5] ref_lost, [6] cal_fail, [7] zcal_done | |
+| 0x8 | STATUS | ro | [3:0] state (0 to 12: 13 of its 16 codes used), [4] locked, [5] ref_lost, [6] cal_fail, [7] zcal_done | |
 | 0x9 | BANK_RD | ro | bank applied | |
 | 0xA | DAC_RD | ro | DAC code applied | |
 | 0xB | ZTRIM_RD | ro | ztrim applied | |
@@ -44,6 +45,8 @@ Synthesisable SystemVerilog in rtl/, one module a file, clocked by the 125 MHz r
 | 0x10 | DAC_FRAC | rw | [7:0] the tracker's fractional code (1/256 LSB) that track_start takes with DAC | 0 |
 | 0x11 | GAIN_ZCAL | rw | the zero calibration's DAC-loop steps {first[7:4], final[3:0]}, 2^n/256 LSB (0x74: 1/2 LSB first, 1/16 LSB final) | 0x74 |
 | 0x12 | FRAC_RD | ro | the tracker's fractional code [7:0] | |
+| 0x13 | POL | rw | [0] pol_ovr (override enable: the output pol is [1], the polarity test is skipped and no catch flips it), [1] pol_val (the override's value, and the polarity the select starts from: BIAS and track_start take it) | 0 |
+| 0x14 | POL_RD | ro | the polarity select's state: [0] pol applied, [1] the last polarity test's clear majority at trim code 0 was 1, [2] at trim code 31, [3] a catch (FAST or ZCAL) flipped pol since the last start, [6:4] flips since the last start (test and catches, saturating at 7) | |
 
 Other addresses read 0. FLAGS[7] is zcal_timeout (the calibration stopped at its period limit).
 
@@ -56,13 +59,45 @@ A gear {k_log2, step_log2} makes the drift tracker step its code by 2^step_log2 
 0 IDLE (seq_en = 0), 1 BIAS (32 cycles, divider held), 2 INJOFF (injection off, divider released,
 16 cycles), 3 BANK (bank search, DAC at 96), 4 PULLIN (injection on, a divider reset at once and every
 16 cycles, GAIN_PULL, until 4 sign changes of bb within 64 cycles), 5 ALIGN (a two-cycle div_rst with
-the tank locked), 6 FAST (GAIN_FAST: 64 cycles at least, then until the decisions alternate as in
+the tank locked; then POL), 6 FAST (GAIN_FAST: 64 cycles at least, then until the decisions alternate as in
 PULLIN, at most 1023), 7 ZCAL (detector-zero calibration: its DAC loop and zero loop, the bang-bang tracker held), 8 SLOW
 (256 cycles in GAIN_MED, then GAIN_SLOW, until lock), 9 LOCKED, 10 RELOCK (after a reference loss:
-injection on from the first returning edge, codes and tracker held 12 cycles, then ALIGN and SLOW), 11 FAIL (cal_fail; parked at
-bank 32, DAC 64, ztrim 16, injection off, divider running; left by reset or CTRL.restart). Loss of
-lock in SLOW or LOCKED goes to INJOFF (a new bank search, ztrim kept). The header of rtl/ctrl_seq.sv
-has the details.
+injection on from the first returning edge, codes and tracker held 12 cycles, then ALIGN, POL and SLOW), 11 FAIL (cal_fail; parked at
+bank 32, DAC 64, ztrim 16, injection off, divider running; left by reset or CTRL.restart), 12 POL
+(the polarity test, 18 cycles, codes and tracker held, injection on; then FAST, or SLOW after a
+reference loss, or with the polarity found wrong pol flipped and ALIGN again; numbered 12 so that
+0 to 11 keep their numbers). Loss of
+lock in SLOW or LOCKED goes to INJOFF (a new bank search, ztrim kept; its POL decides the polarity
+again). The header of rtl/ctrl_seq.sv has the details.
+
+### The polarity select
+
+A switch across the tank locks it at either of two zero crossings, 250 ps apart; pol picks the
+tank edge the divide-by-2 counts, so that div comes back into the detector's slot at either. In the
+wrong polarity div sits about 250 ps from refd, beyond the trim's reach (+-57 ps at typical,
++-40 ps at fast), and bb reads one sign at every trim code.
+
+- The test (POL, after every ALIGN: after pull-in, after a reference loss, after a flip): the trim
+  code forced to 0 (refd earliest) for 9 cycles, then to 31 (latest) for 9; the first decision at
+  each code is dropped, bb's ones over the other 8 counted. A majority is clear above or below 4.
+  Both clear and equal (one sign at both ends of the trim): wrong, pol flips, ALIGN realigns the
+  divider and POL tests again, at most 3 tests in a row (a divider aligned while the tank still moved
+  can be a whole tank period off and read wrong in both polarities until it is aligned again);
+  after the third the sequence goes on with the last test's polarity. Anything else (0 at code 0
+  and 1 at code 31, or a tie, or the reversed order) keeps pol. The tracker is held through ALIGN and
+  POL: nothing moves the DAC before the polarity is right. With CTRL.ztrim_ovr or POL.pol_ovr the
+  test is skipped (POL lasts one cycle).
+- Catches (a wrong first decision, or the tank moved to the other zero after the test), at most 2
+  since the last start, each flipping pol, parking ztrim at 16 and going to ALIGN, POL and FAST
+  again: FAST reading a run of 64 or more equal decisions followed by one of 64 or more of the
+  other sign (in the wrong polarity the decisions give the loop the wrong sign: the phase runs to
+  the pull range's end, the tank slips, the run turns, again and again; in the right one the fast
+  gear walks to the zero in one run and the decisions then alternate); FAST at 1023 cycles with the
+  decisions not alternating; ZCAL stopped at a trim rail. A loss of lock goes through the bank
+  search and its POL.
+- Cost: 18 cycles (0.14 us) of cold start when the first test reads right; after a reference loss
+  the codes stay held 12 + 7 + 18 cycles (RELOCK, ALIGN, POL), 25 more for each flip, while the
+  tank's phase settles through the pulses alone.
 
 ## Blocks
 
@@ -223,6 +258,25 @@ makes div's edges from the model's div advance by index (edges slip when the adv
 model's divider at the edge after div_rst falls, stops clk for a reference loss and brings it back
 at a given phase. Every output bit is checked for X or Z at every cycle after reset.
 
+The polarity select in the harness: the logic's pol, as driven after each edge, is the model's
+Oscillator.pol from that edge on (the divider's alignment at that edge, the decision and div's
+edges use it), and the trace carries it. A scenario's "kicks" move the tank's phase by a given
+amount at the nth visit of a state (a stand-in for the tank slipping to a switch's other zero); a
+kick that never comes is an error. The cold start's injection phase offset is taken against the
+zero-pull point of the zero the tank sits at (0, or the switch curve's other zero near T0/2).
+
+The relock measure (relock_measure; tests/test_relock_measure.py): over the window after the
+return (600 cycles), e_final is the mean of e over its last 32 cycles (a circular mean: e wraps at
++-T0/2, where the other zero sits); relock_cycles is the cycles from the first returning edge until
+|e - e_final| <= 3 ps for good. e_final must lie within 5 ps of e_before (the mean over the 32
+cycles before the loss) or of the lock point on the pull curve's other stable branch (other_zero_ps:
+the rising crossing of P(e) = P(e_before), the codes held, nearest e_before + T0/2, with a slope of
+0.05 or more; a one-zero curve has none), and the window's last 32 cycles must lie within 3 ps of
+it; otherwise the run's result is an error, which closedloop.run raises (the model bench and the
+logic bench then fail). The 5 ps covers the drift tracker's moves in the window's SLOW cycles after
+a return to the other zero (it holds the phase at the detector's zero, not the drift), which the
+held-codes lock point does not include.
+
 ## The logic bench: benches/logic.py
 
 Command bench (no corners): runs every tests/cases/logic_NAME.json, prints `failures = N`, `cases = N`,
@@ -363,13 +417,15 @@ logic_drift_step_CORNER.json) in place of the single typical-like stand-in each.
 - `sim_args` are the vvp's command line: the first is the compiled `.vvp` (a path relative to
   ngspice's working folder, or absolute), the others reach `$value$plusargs`. Plusargs work: the
   wrapper reads `+bank=`, `+dac=` (or `+dac_init=`), `+ztrim=`, `+gain_med=`, `+gain_slow=`,
-  `+inj_en=` and `+hold=`.
+  `+inj_en=`, `+hold=` and `+pol=` (0 or 1: the polarity select's preset, written into POL's
+  value bit, which track_start takes; the select is not held).
 - The vvp must be compiled by the Icarus whose libvvp ngspice loads (here 13.0); a vvp of another
   version stops with "VVP input file 12.0 can not be run with run time version 13.0" and the logic
   never runs. benches/cosim/build.sh takes the iverilog beside ngspice and checks the version.
 - Ports: d_cosim maps the top module's input ports in declaration order, each vector MSB first, to
   the instance's input list, and the outputs likewise. One input and one output vector:
-  `in_bits = {clk, div, bb, rst_n}`, `out_bits = {dac[6:0], bank[5:0], ztrim[4:0], inj_en, div_rst}`
+  `in_bits = {clk, div, bb, rst_n}`, `out_bits = {dac[6:0], bank[5:0], ztrim[4:0], inj_en, div_rst, pol}`
+  (21 bits: pol is the last, out_bits[0], after div_rst; the 20 before it keep their places)
   (benches/cosim/loop_logic.sv, onilck_ctrl in a wrapper; its header says how the presets arrive).
   Until the reference's first rising edge the wrapper's outputs show the presets (with inj_en and
   div_rst high), as the deck's preset voltages do; from that edge they are onilck_ctrl's own. Without
@@ -387,8 +443,8 @@ Build and model line (from the project root):
 
     bash benches/cosim/build.sh          # -> build/cosim/loop_logic.vvp
     .model logic d_cosim simulation="ivlng"
-    + sim_args=["build/cosim/loop_logic.vvp" "+bank=32" "+dac=66" "+ztrim=16"]
-    alogic [dref ddiv dbb drst] [d6 .. d0 b5 .. b0 z4 .. z0 ien drs] logic
+    + sim_args=["build/cosim/loop_logic.vvp" "+bank=32" "+dac=66" "+ztrim=16" "+pol=0"]
+    alogic [dref ddiv dbb drst] [d6 .. d0 b5 .. b0 z4 .. z0 ien drs pol] logic
 
 Under signoff a deck runs in its own folder; a command bench that writes the deck puts the vvp's
 path as `$ROOT/build/cosim/loop_logic.vvp` resolved to the project's root. benches/cosim/smoke.sp,
