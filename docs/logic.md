@@ -147,6 +147,8 @@ Checked on this change: `verilator --lint-only -Wall` on rtl/*.sv with top onilc
 `yosys -p 'read_slang <rtl files>; synth -top onilck_ctrl'`: 0 errors, 0 warnings from read_slang,
 no latch (tests/test_rtl_logic.py asserts both), 2821 cells of which 368 flip-flops (all with
 asynchronous reset or set; `stat` after synth). The flow (OpenROAD): "The flow" below.
+With the polarity select (commit b354ba9): the lint clean and the synthesis with 0 errors, 0
+warnings and no latch (tests/test_rtl_logic.py); the cell count above is from before it.
 
 ## The flow
 
@@ -191,6 +193,11 @@ tests/test_flowreport.py).
   5_route_unrouted.rpt (post_route.tcl: signal nets of two or more pins with no wire).
 
 ### Results
+
+With the polarity select, `env PATH=$PWD/build/venv/bin:$PATH signoff sim signoff/onilck.toml flow
+--out build/sim_flow` on the tree of commit b354ba9: setup slack 1.1731 ns (slow; fast 2.9960 ns),
+hold slack 0.0878 ns (fast; slow 0.2709 ns), 0 violations; 3558 cells after synthesis (399
+flip-flops), 46146 um2. The table below is the run before it (commit 1ac6de3).
 
 From `env PATH=$PWD/build/venv/bin:$PATH /usr/bin/time -v signoff sim signoff/onilck.toml flow
 --out build/flowsim4` on the tree of commit 1ac6de3, 2026-12-20 (one thread; the layout is the
@@ -287,27 +294,45 @@ the model bench's, measured at a corner (bank_inj's schematic with its estimated
 into the case by tools/logic_cases.py (below). The ramp cases take their size from the temperature
 run (tools/temperature_drift.py: 0.735 % of f over 0 to 100 C at typical). The bench runs two cases
 at once (WORKERS), one Icarus process each.
-Results of `python3 benches/logic.py` on the tree of commit 162b37a (model; the cases written by
-tools/logic_cases.py from the parameter files of the model bench's runs,
-`python3 benches/model.py --corner C` at each corner, 2026-12-19, about 14:42 UTC): failures = 0,
-cases = 14, reset_unknowns = 0 (5 min 55 s of wall time, 11.8 core-minutes, two cases at once).
+Results of `env PATH=$PWD/build/venv/bin:$PATH signoff sim signoff/onilck.toml logic --out
+build/sim_logic` (that is, `python3 benches/logic.py`) on the tree of commit d69cfa2 (the
+commit after it, b354ba9, changes the harness's docstrings, tests, docs and the d_cosim wrapper
+only): failures = 0, cases = 23, reset_unknowns = 0. The 14 cases of before keep the parameters
+tools/logic_cases.py wrote from the model bench's runs (`python3 benches/model.py --corner C` at each
+corner, 2026-12-19, about 14:42 UTC; one-zero current-injection pull curves); the 9 switch_ cases
+take a corner's case's parameters (params_like) with the pull curve replaced by the stated two-zero
+switch shape (tools/logic_cases.py, switch_pull: slope 0.33 for 90 ps either side of the zeros at
+e = 0 and T0/2, falling linearly through zero halfway between, the second half 0.97 times the
+first), not a measured curve. Offsets are against the zero-pull point of the zero the tank sits at.
 
 | case | result |
 |---|---|
-| coldstart_typical | pass: locked at 12.71 us, bank 35, DAC 98, ztrim 16, injection phase offset +1.46 ps (spread 0.28 ps) |
-| coldstart_slow | pass: locked at 14.07 us, bank 30, DAC 89, ztrim 20, offset +1.14 ps (spread 0.24 ps) |
-| coldstart_fast | pass: locked at 13.72 us, bank 40, DAC 105, ztrim 11, offset +1.49 ps (spread 0.31 ps) |
+| coldstart_typical | pass: locked at 12.54 us, bank 35, DAC 98, ztrim 16, pol 0, injection phase offset +1.00 ps (spread 0.16 ps) |
+| coldstart_slow | pass: locked at 13.86 us, bank 30, DAC 90, ztrim 20, pol 0, offset +1.51 ps (spread 0.17 ps) |
+| coldstart_fast | pass: locked at 13.73 us, bank 40, DAC 104, ztrim 12, pol 0, offset -1.56 ps (spread 0.24 ps) |
 | calfail | pass (the typical law scaled by 1.45): cal_fail, FAIL, parked bank 32, DAC 64, ztrim 16, injection off, FLAGS.fail_low |
-| drift_step_typical | pass: drift_bw 54.9 kHz (limit 100 kHz) at bank 33, code 93.5 (0.80 MHz/LSB); settled at 1.00 of the cancelling code change; locked throughout |
-| drift_step_slow | pass: 62.1 kHz at bank 29, code 93.5 (0.73 MHz/LSB); settled at 0.99 |
-| drift_step_fast | pass: 49.3 kHz at bank 38, code 107.5 (0.79 MHz/LSB); settled at 1.04 |
+| drift_step_typical | pass: drift_bw 54.9 kHz (limit 100 kHz) at bank 33, code 93.5; settled at 1.00 of the cancelling code change; locked throughout |
+| drift_step_slow | pass: 62.1 kHz at bank 29, code 93.5; settled at 0.99 |
+| drift_step_fast | pass: 49.3 kHz at bank 38, code 107.5; settled at 1.04 |
 | lossoflock | pass: a 2 % step: locked fell after 841 cycles, FLAGS.lock_lost_seen |
-| ramp_heating | pass: -0.735 % of f over 320000 cycles (the temperature run's 0 to 100 C), lock held, worst phase excursion 1.10 ps, DAC code 93.0 to 113.9 |
-| ramp_cooling | pass: +0.735 % of f over 320000 cycles, lock held, worst excursion 0.94 ps, DAC code 98.8 to 79.5 |
-| relock_typical | pass: 16 returning phases, worst 16 cycles (limit 24), locked again after every loss |
+| ramp_heating | pass: -0.735 % of f over 320000 cycles (the temperature run's 0 to 100 C), lock held, worst phase excursion 1.42 ps, DAC code 93.6 to 114.6 |
+| ramp_cooling | pass: +0.735 % of f over 320000 cycles, lock held, worst excursion 1.03 ps, DAC code 98.8 to 79.5 |
+| relock_typical | pass: 16 returning phases, worst 16 cycles (limit 24), every return to the same zero, locked again after every loss |
 | relock_slow | pass: worst 21 cycles |
 | relock_fast | pass: worst 18 cycles |
-| registers | pass: reset values (DAC_FRAC, GAIN_ZCAL 0x74 and an unmapped address too), two patterns on each rw register, ID read-only, overrides, the fraction preset through track_start (FRAC_RD), inj_off, restart, commands read 0 |
+| registers | pass (53 checks): reset values (DAC_FRAC, GAIN_ZCAL 0x74, POL, POL_RD and an unmapped address too), two patterns on each rw register (POL too), ID read-only, overrides (bank, DAC, ztrim, pol, with POL_RD[0]), the fraction and POL's value bit taken by track_start, inj_off, restart, commands read 0 |
+| switch_coldstart | pass: locked at 13.63 us, pol 0 (the test read 0 at trim 0 and 1 at 31), offset +1.32 ps |
+| switch_coldstart_pol1 | pass: POL.pol_val = 1 from BIAS: locked at 13.86 us at the zero near T0/2, pol 1, offset +1.36 ps |
+| switch_kick_align | pass: the tank moved to the other zero at ALIGN's entry: the test read wrong, one flip, locked at 14.82 us, pol 1, offset -2.22 ps |
+| switch_misread | pass: the tank moved in the middle of the test's second half (the first decision wrong): FAST's runs catch, locked at 16.56 us, pol 1, 3 flips, offset +0.56 ps |
+| switch_slip_fast | pass: the tank moved to the other zero 40 cycles into FAST: FAST's runs catch, locked at 18.24 us, pol 1, 3 flips, offset -2.52 ps |
+| switch_slip_zcal | pass: moved 60 cycles into ZCAL: the zero loop railed, ZCAL's catch, locked at 16.79 us, pol 1, offset +0.91 ps |
+| switch_relock_typical | pass: 32 returning phases over a tank period, worst 14 cycles, 14 returns to the other zero, locked again after every loss, relocks ending in pol 0 and pol 1 |
+| switch_relock_slow | pass: worst 15 cycles, 15 returns to the other zero |
+| switch_relock_fast | pass: worst 15 cycles, 15 returns to the other zero |
+
+No case missed. benches/logic.py has no list of expected misses: a case that fails counts in
+failures (the row logic_bench), with its MISS line on stderr.
 
 Found on the way (the same bench, before the FAST rule of notes/logic-false-lock-pullin.md):
 relock_typical (seed 4) missed with 474 cycles, the loop falsely locked 59 ps off its zero; a
@@ -381,6 +406,17 @@ logic_drift_step_CORNER.json) in place of the single typical-like stand-in each.
 
 ## Not done or not working
 
+- The polarity select is exercised on a stated two-zero pull curve (tools/logic_cases.py,
+  switch_pull), not a measured one, and on the typical corner's parameters for the cold starts and
+  catches (the relocks at all three). A loss of lock with the switch curve (the full restart's POL)
+  is not a case. The model's pol = 1 divider is exactly half a tank period from pol = 0; the
+  analog's opposite edge also carries the output buffer's duty error, which the model leaves out.
+- The polarity test reads only signs at the trim's two ends: a tank held beyond the trim's reach
+  in the right polarity (the codes far off, e.g. after a catch's runaway) reads wrong in both, and
+  the sequence then goes on with the last test's polarity (notes/logic-polarity-catch.md).
+- The loop deck (onilck/loopdeck.py) still instantiates the wrapper with 20 outputs: with the
+  21-bit output vector (pol last) it must add the node and its bridge, and the analog level's pol
+  port, before the loop bench runs again (the integrator's part).
 - Cold start: the bank search (1010 cycles at every corner here) is the largest part, and it
   depends on where the target falls among the trials' frequencies: three unsure counts (bits 5, 3
   and 2) make 1535 cycles, and with the longest calibration seen (580 cycles) that is about 2420
