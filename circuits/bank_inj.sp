@@ -71,14 +71,22 @@
 * inj's load: XJt's gate (pulse_gen's NOR output stage, 300u PMOS stack and 80u NMOS, drives it).
 * Junction areas: left at 0, the kit's formula gives as/ad/ps/pd from w and ng (drivers included).
 * Layout: drawn by layout/bank_inj.py (its header gives the floorplan and its reasons; picture
-* docs/bank_inj_layout.png), 294.3 x 98.0 um: the outp plates in a row above the device band, the
-* outn plates their mirror image below it, the injection pair and tail at the left end between the
-* spines' ends, XCf at the right end; each gate driver beside its switch, on the side away from the
-* injection pair. Every MOS is drawn in 2 um fingers; the switches in rows of 8, bits 4 and 5 as 2
-* and 4 groups of 8 x 8 fingers, each group like bit 3's, so that each plate's wiring scales with its
-* bit. This schematic has no wire loads: the extracted netlist (capacitance only, make extracted:
+* docs/bank_inj_layout.png), 296.72 x 98.00 um (29079 um2, signoff's bank_inj.area_um2): the outp
+* plates in a row above the device band, the outn plates their mirror image below it, the injection
+* block at the left end between the spines' ends, XCf at the right end; each gate driver beside its
+* switch, on the side away from the injection block. The injection block, in a substrate guard
+* ring: XSW in its own NWell inside an n-well tie ring on vdd (its bulk), a substrate tap, then the
+* driver XDIp/XDIn; XSW's rows of 5 fingers (every other row source-for-drain) between outp's strap,
+* which runs up, and outn's, which runs down, to equal TopMetal1 strips to the spines. Every MOS is
+* drawn in 2 um fingers; the switches in rows of 8, bits 4 and 5 as 2 and 4 groups of 8 x 8
+* fingers, each group like bit 3's, so that each plate's wiring scales with its bit. This
+* schematic has no wire loads: the extracted netlist (capacitance only, make extracted:
 * build/layout/bank_inj_merged.spice, Magic's extraction with identical fingers as one device with
-* m = N) carries the wiring: 1438 fF of wiring capacitance in all (signoff's bank_inj.wiring_fF).
+* m = N) carries the wiring: 1309 fF of wiring capacitance in all (signoff's bank_inj.wiring_fF;
+* injb to outp 3.59 fF and to outn 3.71 fF). On this layout (`signoff run signoff/bank_inj.toml
+* -j 2`, extracted, at commit LAYOUT_COMMIT): bank.dnl_lsb 0.040 / 0.036 / 0.046 at typical / slow
+* / fast, mean step 29.99 / 33.44 / 26.53 fF, C(0) 1095.60 fF and C(63) 2984.84 fF at typical
+* (63.8 fF less at code 0 than the cell with the NMOS pair and its tail, whose figures follow).
 * Figures rerun on this cell, each on the tree of commit addaea4 (this header's sizes and layout;
 * "schematic" is this file, "extracted" the layout's netlist):
 * benches/bank_dnl.sp (signoff/bank_inj.toml's bench; `signoff run signoff/bank_inj.toml -j 1`,
@@ -170,9 +178,8 @@ XDp5 g5 nb5 vdd vdd sg13_lv_pmos w=512u l=0.13u ng=256
 XDn5 g5 nb5 vss vss sg13_lv_nmos w=128u l=0.13u ng=64
 * fixed differential capacitor (sets the middle code at 2.0 GHz with a 0.6 % step)
 XCf outp outn cap_cmim w=19.95u l=19.95u
-* injection: pulsed tail XJt (gate inj) under the pair XJp (gate vdd, steers the current out of outp)
-* and XJn (gate vss, held off: the balancing dummy on outn)
-XJp outp vdd js vss sg13_lv_nmos w=200u l=0.13u ng=100
-XJn outn vss js vss sg13_lv_nmos w=200u l=0.13u ng=100
-XJt js inj vss vss sg13_lv_nmos w=112u l=0.13u ng=56
+* injection: the PMOS switch XSW across the tank (gate injb), driven by the inverter XDIp/XDIn from inj
+XSW outp injb outn vdd sg13_lv_pmos w=40u l=0.13u ng=20
+XDIp injb inj vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8
+XDIn injb inj vss vss sg13_lv_nmos w=8u l=0.13u ng=4
 .ends bank_inj

@@ -1,8 +1,10 @@
-"""bank_inj, drawn: the 6-bit switched MIM bank and the injection pair of circuits/bank_inj.sp.
+"""bank_inj, drawn: the 6-bit switched MIM bank and the injection switch of circuits/bank_inj.sp.
 
 Run by the kit's KLayout Python ($PYTHON_EXE): writes build/layout/bank_inj.gds (top cell bank_inj).
 Devices are the kit's PCells (library SG13_dev: cmim, nmos, pmos, rppd, ntap1, ptap1); the wires,
 straps and vias are drawn here. Units are um; the cell's origin is the middle of the device band.
+The injection switch's and its driver's sizes are named below the imports (SW_*, DIP_*, DIN_*),
+with the schematic lines they must match.
 
 Floorplan (x to the right, y up):
 - Three rows. The top row holds the outp-side plates (XCak: top plate TopMetal1 = outp, bottom
@@ -16,7 +18,7 @@ Floorplan (x to the right, y up):
   far their top-plate strips run to the spine, and those strips are on outp or outn, which the
   fixed capacitor sums up anyway. Plates of bit k: 2^k x 49 um2, long side along x (7x7, 14x7,
   14x14, 28x14, 28x28, 56x28).
-- Bit slices from the left, MSB first, so the widest plates sit next to the injection pair. In each
+- Bit slices from the left, MSB first, so the widest plates sit next to the injection block. In each
   slice, from the left: the rppd XRak (its top end on ak), the switch XSk (drain strap to ak on
   its left, source strap to bk on its right, so its drain runs up and its source runs down by
   the same length), the rppd XRbk (its bottom end on bk), the gate strap gk, a substrate tap, the
@@ -37,15 +39,25 @@ Floorplan (x to the right, y up):
   the rows. Every array is at most 24 um tall, centred on the band.
 - Metal4 runs along the band: vdd at +11.5 um, vss at -11.5 um, and in each slice gk at +3 um
   and nbk at -3 um.
-- Injection block at the left end, next to both spines: XJp (4 rows of 25 fingers) just under the
-  outp spine's end, XJn (4 rows of 25) just over the outn spine's end, the tail XJt (2 rows of 28,
-  112u) between them on the shared js strap; the drains reach the spines by a Metal3 to
-  TopMetal1 via stack at each array's outer end. A substrate guard ring (ptap1 strips on vss)
-  surrounds the block.
+- Injection block at the left end, between the spines' ends, 23.1 um wide with its substrate guard
+  ring (four abutting ptap1 strips on vss, y = +-17.08 um) around it: from the left, the PMOS switch
+  XSW in its own NWell with an n-well tie ring around it (four abutting ntap1 strips, 1 um wide, on
+  vdd through Metal3 stubs to the vdd rail at both top corners; the ring holds the switch's bulk at
+  vdd and keeps the driver's and the bank's substrate currents out of its well), a ptap1 strip on
+  vss, and the driver inverter (XDIp, one row of 8 fingers, in its own NWell with an ntap1 tie above
+  it; XDIn, one row of 4 fingers, over a ptap1 tie). The switch's rows, centred on the band's
+  middle, have an odd number of fingers (SW_ROW_NF = 5), so that each of outp and outn has half of a
+  row's diffusion columns, and every other row has its diffusions exchanged, so that outp and outn
+  are each the drain of half the rows. outp's Metal3 strap on the rows' left runs up and outn's on
+  their right runs down, each to a Metal3 to TopMetal1 via stack 14.5 um from the band's middle and
+  a TopMetal1 strip of the same length to its spine: the tank sees the same wire on both sides. The
+  gate bars reach a Metal3 strap on each side, outside the outp and the outn strap, and injb joins
+  both to the driver's output in Metal4 at y = 0, crossing outp and outn once each (injb's coupling
+  to outp and to outn, 3.59 and 3.71 fF extracted).
 - The fixed capacitor XCf (19.95 um square) at the right end in the band's height: its top plate
   rises to the outp spine in TopMetal1 and its bottom plate falls to the outn spine in Metal5.
 - Ports are labelled on metal in the top cell: outp, outn on TopMetal1; bank5..bank0 on the first
-  inverters' gate straps (Metal3); inj on the tail's gate strap (Metal3); vdd, vss on the Metal4
+  inverters' gate straps (Metal3); inj on the driver's gate strap (Metal3); vdd, vss on the Metal4
   rails.
 """
 import os
@@ -62,6 +74,25 @@ import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev PCell library)
 
 OUT = sys.argv[1] if len(sys.argv) > 1 else "build/layout/bank_inj.gds"
+
+# ---- Sizes of the injection switch and its driver: they must match circuits/bank_inj.sp ----
+#   XSW outp injb outn vdd sg13_lv_pmos w=40u l=0.13u ng=20
+#   XDIp injb inj vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8
+#   XDIn injb inj vss vss sg13_lv_nmos w=8u l=0.13u ng=4
+SW_W, SW_L, SW_NG = 40.0, 0.13, 20          # the switch XSW (outp to outn, gate injb, bulk vdd)
+SW_ROW_NF = 5                               # its fingers a row: odd, so that outp and outn each
+                                            # get half of a row's diffusion columns
+DIP_W, DIP_L, DIP_NG = 16.0, 0.13, 8        # the driver's PMOS XDIp (injb from inj, to vdd)
+DIN_W, DIN_L, DIN_NG = 8.0, 0.13, 4         # the driver's NMOS XDIn (injb from inj, to vss)
+FINGER_W, GATE_L = 2.0, 0.13                # what every row of this script is drawn for
+
+for _name, _w, _l, _ng in (("XSW", SW_W, SW_L, SW_NG), ("XDIp", DIP_W, DIP_L, DIP_NG),
+                           ("XDIn", DIN_W, DIN_L, DIN_NG)):
+    if abs(_w / _ng - FINGER_W) > 1e-9 or abs(_l - GATE_L) > 1e-9:
+        sys.exit(f"bank_inj.py: {_name} w={_w}u ng={_ng} l={_l}u: rows are drawn for {FINGER_W}u "
+                 f"fingers of l={GATE_L}u only")
+if SW_NG % SW_ROW_NF or SW_ROW_NF % 2 == 0:
+    sys.exit(f"bank_inj.py: SW_NG={SW_NG} must be whole rows of an odd SW_ROW_NF={SW_ROW_NF}")
 
 LY = db.Layout()
 LY.dbu = 0.001
@@ -137,8 +168,9 @@ def pcell(name, x, y, **params):
 
 def mos_array(kind, nf, x0, row_y, straps):
     """rows x nf fingers of 2 um (one PCell a row) with the bottom-left of the first row's active area
-    at (x0, row_y[0]); straps = {'S': x, 'D': x, 'G': x}: the Metal3 strap's centre for each terminal,
-    which the row's Metal2 bar reaches with a via. Returns the array's right edge."""
+    at (x0, row_y[0]); straps = {'S': x, 'D': x, 'G': x}: the Metal3 strap's centre for each terminal
+    (or a list of centres), which the row's Metal2 bar reaches with a via. Returns the array's right
+    edge."""
     width = PITCH * nf + 0.3
     for y0 in row_y:
         pcell(kind, x0, y0, w=f"{2 * nf}u", l="0.13u", ng=nf)
@@ -155,9 +187,10 @@ def mos_array(kind, nf, x0, row_y, straps):
             if j % 2 == 0 or j == nf - 1:
                 box("Via1", g - 0.095, y0 + 2.255, g + 0.095, y0 + 2.445)
         for term, (ylo, yhi) in (("S", (0.15, 0.85)), ("D", (1.15, 1.85)), ("G", (2.20, 2.50))):
-            sx = straps[term]
-            box("Metal2", min(x0, sx - 0.25), y0 + ylo, max(x0 + width, sx + 0.25), y0 + yhi)
-            box("Via2", sx - 0.095, y0 + (ylo + yhi) / 2 - 0.095, sx + 0.095, y0 + (ylo + yhi) / 2 + 0.095)
+            xs = straps[term] if isinstance(straps[term], (list, tuple)) else [straps[term]]
+            box("Metal2", min(x0, min(xs) - 0.25), y0 + ylo, max(x0 + width, max(xs) + 0.25), y0 + yhi)
+            for sx in xs:
+                box("Via2", sx - 0.095, y0 + (ylo + yhi) / 2 - 0.095, sx + 0.095, y0 + (ylo + yhi) / 2 + 0.095)
     return x0 + width
 
 
@@ -300,39 +333,84 @@ def bit_slice(k, xs):
 
 
 def injection(x0):
-    """XJp over XJn with the tail XJt between them; returns the block's right edge."""
-    ryp = [4.5 + ROW * r for r in range(4)]
-    ryt = rows_centred(2)
-    ryn = [-15.84 + ROW * r for r in range(4)]
-    right = x0 + PITCH * 28 + 0.3
-    xjs, xg, xs = right + 0.7, right + 1.7, right + 2.7
-    xdp = x0 - 0.7
-    mos_array("nmos", 25, x0, ryp, {"D": xdp, "S": xjs, "G": xg})
-    mos_array("nmos", 28, x0, ryt, {"D": xjs, "S": xs, "G": xg})
-    mos_array("nmos", 25, x0, ryn, {"D": xdp, "S": xjs, "G": xg})
-    vwire("Metal3", xjs, ryn[0], ryp[-1] + 2.0)
-    vwire("Metal3", xg, ryt[0], ryt[-1] + 2.6)
-    vwire("Metal3", xg, ryp[0], ryp[-1] + 2.6)
-    vwire("Metal3", xg, ryn[0], ryn[-1] + 2.6)
-    vwire("Metal3", xs, Y_VSS - 0.5, ryt[-1] + 2.0)
-    via("Metal3", "Metal4", xg, Y_VDD)
-    via("Metal3", "Metal4", xg, Y_VSS)
-    via("Metal3", "Metal4", xs, Y_VSS)
-    label("Metal3", "inj", xg, 0.0)
-    # drains to the spines: Metal3 strap, stack to TopMetal1, TopMetal1 strip to the spine
-    for sign, ry, name in ((1, ryp, "outp"), (-1, ryn, "outn")):
-        lo, hi = (ry[0], ry[-1] + 2.0)
-        y_end = (hi + 1.5) if sign > 0 else (lo - 1.5)
-        vwire("Metal3", xdp, min(lo, y_end), max(hi, y_end))
-        via("Metal3", "Metal5", xdp, y_end, 2, 2)
-        top_via(xdp, y_end)
-        box("TopMetal1", xdp - 1.5, y_end, xdp + 1.5, sign * (Y_SPINE + 0.5))
-    # a substrate guard ring around the pair and its tail (four abutting ptap1 strips, on vss): it
-    # holds the substrate under the pair at vss against the tail's current pulses and the bank's
-    # drivers beside it
-    xt = xs + 0.75
-    g_in, g_out = 16.3, 17.08
+    """The switch XSW in its NWell ring, a substrate tap, and its driver XDIp/XDIn, inside a
+    substrate guard ring; returns the block's right edge."""
+    nf = SW_ROW_NF
+    rows = SW_NG // nf
+    ry = rows_centred(rows)
+    aw = PITCH * nf + 0.3
+    y_lo, y_hi = ry[0], ry[-1] + 2.6             # the switch's rows, poly bars included
+    # x from the left: guard strip, ring strip, gate strap, outp strap, rows, outn strap, gate
+    # strap, ring strip: the same distances on the outp and the outn side
     xl = x0 - 1.6
+    xa = xl + 0.78 + 1.0                          # the ring's outer left edge
+    gl = xa + 1.0 + 0.7
+    xp_ = gl + 1.0                               # outp strap
+    xsw = xp_ + 0.7
+    xn_ = xsw + aw + 0.7                          # outn strap
+    gr = xn_ + 1.0
+    xb = gr + 0.7 + 1.0                           # the ring's outer right edge
+    r_in, r_out = y_hi + 1.1, y_hi + 2.1          # the ring's inner and outer edge, +-y
+    for r in range(rows):
+        # every other row with its diffusions exchanged: each of outp and outn is the drain of
+        # half the rows, next to their gate bars (outn in the bottom row: of the orders tried, the
+        # one with the least difference between injb's coupling to outp and to outn)
+        d, s = (xn_, xp_) if r % 2 == 0 else (xp_, xn_)
+        mos_array("pmos", nf, xsw, [ry[r]], {"D": d, "S": s, "G": [gl, gr]})
+    box("pSD", xsw - 0.3, ry[0] - 0.3, xsw + aw + 0.3, ry[-1] + 2.6)
+    vwire("Metal3", gl, ry[0], y_hi)
+    vwire("Metal3", gr, ry[0], y_hi)
+    # the n-well tie ring (four abutting ntap1 strips, 1 um wide for NBL.a) on vdd, and the well
+    # under it all
+    pcell("ntap1", xa, -r_out, w="1.0u", l=f"{2 * r_out:.3f}u")
+    pcell("ntap1", xb - 1.0, -r_out, w="1.0u", l=f"{2 * r_out:.3f}u")
+    pcell("ntap1", xa + 1.0, r_in, w=f"{xb - xa - 2.0:.3f}u", l="1.0u")
+    pcell("ntap1", xa + 1.0, -r_out, w=f"{xb - xa - 2.0:.3f}u", l="1.0u")
+    box("NWell", xa, -r_out, xb, r_out)
+    for x in (xa + 0.5, xb - 0.5):               # the ring to the vdd rail at both top corners
+        via("Metal1", "Metal3", x, r_in + 0.5)
+        vwire("Metal3", x, r_in + 0.5, Y_VDD)
+        via("Metal3", "Metal4", x, Y_VDD)
+    # outp up and outn down: equal Metal3 straps, a via stack to TopMetal1 at the same distance
+    # from the band's middle, and equal TopMetal1 strips to the spines
+    y_end = 14.5
+    vwire("Metal3", xp_, ry[0], y_end)
+    vwire("Metal3", xn_, -y_end, ry[-1] + 2.0)
+    for x, sign in ((xp_, 1), (xn_, -1)):
+        via("Metal3", "Metal5", x, sign * y_end, 2, 2)
+        top_via(x, sign * y_end)
+        box("TopMetal1", x - 1.5, sign * y_end, x + 1.5, sign * (Y_SPINE + 0.5))
+    # a substrate tap strip on vss between the switch's well and the driver
+    xt1 = tap("ptap1", xb + 1.0, -Y_BAND, Y_BAND, Y_VSS)
+    # the driver: XDIp (one row) above, XDIn (one row) below; injb strap on the switch's side
+    xdd = xt1 + 1.0
+    x_dr = xdd + 0.7
+    dw = PITCH * max(DIP_NG, DIN_NG) + 0.3
+    xdg, xds = x_dr + dw + 0.7, x_dr + dw + 1.7
+    y_p, y_n = 3.5, -6.0
+    mos_array("pmos", DIP_NG, x_dr, [y_p], {"D": xdd, "G": xdg, "S": xds})
+    mos_array("nmos", DIN_NG, x_dr, [y_n], {"D": xdd, "G": xdg, "S": xds})
+    for x in (xdd, xdg):
+        vwire("Metal3", x, y_n, y_p + 2.6)
+    vwire("Metal3", xds, y_p, Y_BAND)             # XDIp's source to vdd
+    vwire("Metal3", xds, -Y_BAND, y_n + 2.0)      # XDIn's source to vss
+    via("Metal3", "Metal4", xds, Y_VDD)
+    via("Metal3", "Metal4", xds, Y_VSS)
+    label("Metal3", "inj", xdg, 0.0)
+    # XDIp's well with its tie above it; XDIn's substrate tap below it, both on the source strap
+    pcell("ntap1", x_dr - 0.3, 7.0, w=f"{xds + 0.5 - x_dr + 0.3:.3f}u", l="1.0u")
+    box("NWell", x_dr - 0.6, y_p - 0.5, xds + 0.8, 8.3)
+    via("Metal1", "Metal3", xds, 7.5)
+    pcell("ptap1", x_dr - 0.3, -8.5, w=f"{xds + 0.5 - x_dr + 0.3:.3f}u", l="0.78u")
+    via("Metal1", "Metal3", xds, -8.11)
+    # injb: Metal4 from the switch's gate straps (both sides) to the driver's output
+    hwire("Metal4", gl - 0.3, xdd + 0.3, 0.0)
+    for x in (gl, gr, xdd):
+        via("Metal3", "Metal4", x, 0.0)
+    # a substrate guard ring around the block (four abutting ptap1 strips, on vss): it holds the
+    # substrate at vss around the switch's well, against the driver's edges and the bank's drivers
+    xt = xds + 1.3
+    g_in, g_out = 16.3, 17.08
     pcell("ptap1", xl, -g_out, w="0.78u", l=f"{2 * g_out:.3f}u")
     pcell("ptap1", xl + 0.78, g_in, w=f"{xt - xl - 0.78:.3f}u", l="0.78u")
     pcell("ptap1", xl + 0.78, -g_out, w=f"{xt - xl - 0.78:.3f}u", l="0.78u")

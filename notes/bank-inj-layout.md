@@ -1,7 +1,9 @@
 # bank_inj's layout: what the checks found, and why the switches are drawn in groups
 
 layout/bank_inj.py draws the cell with the kit's PCells (SG13_dev: nmos, pmos, cmim, rppd, ntap1,
-ptap1) and its own straps and vias. Each item: what was seen, its cause, its fix.
+ptap1) and its own straps and vias. Each item: what was seen, its cause, its fix. The sections up to
+"Extraction that read its own output" are of the cell with the NMOS injection pair and its tail; the
+last section is the PMOS injection switch drawn in their place.
 
 ## DRC (the kit's KLayout deck, `signoff run signoff/bank_inj.toml --only drc,lvs`)
 
@@ -57,3 +59,43 @@ copies that view to build/extracted/bank_inj.spice instead of running Magic, so 
 merged its own previous output: a changed layout kept the old netlist (seen as bank figures equal to
 the digit after a layout change). Fix: the view is a [vars] entry, and `make extracted` runs
 `signoff extract -D extracted_view= ...`, which extracts with Magic.
+
+## The injection switch in place of the NMOS pair
+
+The injection pair and its tail (XJp, XJn 200u, XJt 112u) gave way to a PMOS switch from outp to
+outn, XSW (provisional 40u/0.13u, ng=20, bulk vdd), and its driver inverter XDIp/XDIn (16u and 8u,
+input inj, output injb), the sizes named at the script's top. The block: XSW in its own NWell inside
+an n-well tie ring on vdd, a substrate tap strip, the driver, and the substrate guard ring around
+them all (the floorplan and its reasons: the script's header). The first GDS passed DRC and LVS at
+once (`signoff run signoff/bank_inj.toml --only drc,lvs -j 2`). `make extracted` merges the 20
+switch fingers into one device (m=20, the same junction sizes on outp and outn: 0.44 um2 a finger,
+none wider, since the rows have an odd number of fingers) and the driver into m=8 and m=4;
+tests/test_merge_fingers.py has a case of this shape (PMOS fingers, every other one source-for-drain,
+bulk vdd).
+
+injb's extracted coupling to outp and to outn, in fF, for the orders of the switch's rows tried (P: a
+row with outp as drain, N: outn as drain; bottom row first; outp's strap from the bottom row to its
+via stack and outn's from its via stack to the top row's drain bar, unless said):
+
+| rows | injb-outp | injb-outn |
+|------|-----------|-----------|
+| PNPN | 3.806 | 3.493 |
+| NPNP | 3.590 | 3.709 |
+| PNNP | 3.822 | 3.477 |
+| NPPN | 3.574 | 3.725 |
+| NPNP, outp, outn and gate straps mirror images about y = 0 | 3.607 | 3.807 |
+| PNPN, the same straps | 3.822 | 3.592 |
+
+With four rows the gate bars have four neighbours below (their own row's drain bar) and three above
+(the next row's source bar), so no order of the rows balances them; NPNP with the plain straps has
+the least difference (0.12 fF, against about 3.6 fF each) and is drawn.
+
+Figures of the drawn switch (`signoff run signoff/bank_inj.toml -j 2`, SIGNOFF PASS, at the commit
+that drew it; the sign-off's fault run caught the planted missing Via4 by lvs): cell 296.72 x 98.00
+um (29079 um2; the pair's cell was 294.3 x 98.0), 1309 fF of wiring capacitance (1438 with the
+pair), bank.dnl_lsb 0.040 / 0.036 / 0.046 at typical / slow / fast (the same to three digits as with
+the pair), mean step 29.99 / 33.44 / 26.53 fF, C(0) 1095.60 / 1169.21 / 1022.08 fF and C(63) 2984.84
+/ 3275.99 / 2693.59 fF. C(0) at typical is 63.8 fF less than with the pair (1159.40 fF): the off
+switch and its straps load the tank less than the pair's 400u of drain and its straps did, so the
+tank runs higher at a given code unless XCf or the bank takes that back; the tuning bench was not
+rerun on this layout.
