@@ -84,7 +84,7 @@
 * build/layout/bank_inj_merged.spice, Magic's extraction with identical fingers as one device with
 * m = N) carries the wiring: 1309 fF of wiring capacitance in all (signoff's bank_inj.wiring_fF;
 * injb to outp 3.59 fF and to outn 3.71 fF). On this layout (`signoff run signoff/bank_inj.toml
-* -j 2`, extracted, at commit LAYOUT_COMMIT): bank.dnl_lsb 0.040 / 0.036 / 0.046 at typical / slow
+* -j 2`, extracted, at commit 8f166e2): bank.dnl_lsb 0.040 / 0.036 / 0.046 at typical / slow
 * / fast, mean step 29.99 / 33.44 / 26.53 fF, C(0) 1095.60 fF and C(63) 2984.84 fF at typical
 * (63.8 fF less at code 0 than the cell with the NMOS pair and its tail, whose figures follow).
 * Figures rerun on this cell, each on the tree of commit addaea4 (this header's sizes and layout;

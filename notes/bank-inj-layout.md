@@ -90,8 +90,8 @@ With four rows the gate bars have four neighbours below (their own row's drain b
 (the next row's source bar), so no order of the rows balances them; NPNP with the plain straps has
 the least difference (0.12 fF, against about 3.6 fF each) and is drawn.
 
-Figures of the drawn switch (`signoff run signoff/bank_inj.toml -j 2`, SIGNOFF PASS, at the commit
-that drew it; the sign-off's fault run caught the planted missing Via4 by lvs): cell 296.72 x 98.00
+Figures of the drawn switch (`signoff run signoff/bank_inj.toml -j 2`, SIGNOFF PASS, at commit
+8f166e2, run twice with the same figures; the fault run caught the planted missing Via4 by lvs): cell 296.72 x 98.00
 um (29079 um2; the pair's cell was 294.3 x 98.0), 1309 fF of wiring capacitance (1438 with the
 pair), bank.dnl_lsb 0.040 / 0.036 / 0.046 at typical / slow / fast (the same to three digits as with
 the pair), mean step 29.99 / 33.44 / 26.53 fF, C(0) 1095.60 / 1169.21 / 1022.08 fF and C(63) 2984.84
