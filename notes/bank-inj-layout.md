@@ -91,11 +91,11 @@ With four rows the gate bars have four neighbours below (their own row's drain b
 the least difference (0.12 fF, against about 3.6 fF each) and is drawn.
 
 Figures of the drawn switch (`signoff run signoff/bank_inj.toml -j 2`, SIGNOFF PASS, at commit
-8f166e2, run twice with the same figures; the fault run caught the planted missing Via4 by lvs): cell 296.72 x 98.00
-um (29079 um2; the pair's cell was 294.3 x 98.0), 1309 fF of wiring capacitance (1438 with the
-pair), bank.dnl_lsb 0.040 / 0.036 / 0.046 at typical / slow / fast (the same to three digits as with
-the pair), mean step 29.99 / 33.44 / 26.53 fF, C(0) 1095.60 / 1169.21 / 1022.08 fF and C(63) 2984.84
-/ 3275.99 / 2693.59 fF. C(0) at typical is 63.8 fF less than with the pair (1159.40 fF): the off
-switch and its straps load the tank less than the pair's 400u of drain and its straps did, so the
-tank runs higher at a given code unless XCf or the bank takes that back; the tuning bench was not
-rerun on this layout.
+8f166e2, and before it on the same drawing with older comments, with the same figures; the fault run
+caught the planted missing Via4 by lvs): cell 296.72 x 98.00 um (29079 um2; the pair's cell was
+294.3 x 98.0), 1309 fF of wiring capacitance (1438 with the pair), bank.dnl_lsb 0.040 / 0.036 /
+0.046 at typical / slow / fast (the same to three digits as with the pair), mean step 29.99 / 33.44
+/ 26.53 fF, C(0) 1095.60 / 1169.21 / 1022.08 fF and C(63) 2984.84 / 3275.99 / 2693.59 fF. C(0) at
+typical is 63.8 fF less than with the pair (1159.40 fF): the off switch and its straps load the tank
+less than the pair's 400u of drain and its straps did, so the tank runs higher at a given code
+unless XCf or the bank takes that back; the tuning bench was not rerun on this layout.
