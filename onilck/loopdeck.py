@@ -39,6 +39,21 @@ START_RUN_S = 4e-9     # the start run: the deck's first 4 ns with no reference 
 VVP = ROOT / "build" / "cosim" / "loop_logic.vvp"
 SAVED = ["v(ref)", "v(clk_out)", "i(vdd)", "v(div)", "v(bb)", "v(xtop.refd)", "v(xtop.outp)",
          "v(xtop.outn)", "v(xtop.vtune)", "v(inj_en)", "v(div_rst)", "v(xtop.inj)"] + [f"v(d{b})" for b in range(7)]
+# the tank's device nodes for its stress figures (stress below): the switch's gate, osc_core's tail,
+# and each bank bit's plates and switch gate
+BANK = "xtop.xosc.xbank"
+STRESS_NODES = [f"{BANK}.injb", "xtop.xosc.xcore.tail", "vdd"] + [f"{BANK}.{n}{k}" for k in range(6) for n in "abg"]
+SAVED += [f"v({n})" for n in STRESS_NODES if f"v({n})" not in SAVED]
+# the pairs across each thin-oxide device of the tank (gate to drain, gate to source, drain to source;
+# the varactor's gate to its source and drain at vtune), and the p+/n-well junctions of the switch
+# (its well at vdd: forward biased when outp or outn rises above vdd) and the n+/p-substrate
+# junctions of the bank switches (forward biased when a plate falls below vss)
+OXIDE_PAIRS = ([("xtop.outp", "xtop.outn"), ("xtop.outp", f"{BANK}.injb"), ("xtop.outn", f"{BANK}.injb"),
+                ("xtop.outp", "xtop.xosc.xcore.tail"), ("xtop.outn", "xtop.xosc.xcore.tail"),
+                ("xtop.outp", "xtop.vtune"), ("xtop.outn", "xtop.vtune")]
+               + [(f"{BANK}.{x}{k}", f"{BANK}.{y}{k}") for k in range(6) for x, y in (("a", "g"), ("b", "g"), ("a", "b"))])
+JUNCTION_PAIRS = ([("xtop.outp", "vdd"), ("xtop.outn", "vdd")]
+                  + [("0", f"{BANK}.{x}{k}") for k in range(6) for x in "ab"])
 
 
 # Preset states as shares of vdd (the cells' headers and docs/timing.md): the divider held in its
@@ -187,6 +202,15 @@ def figures(r, vdd: float) -> dict[str, float]:
                                        min_periods=16 * LAST - 1) * 1e12,
         "power_mw": meas.power_mw(t, r["i(vdd)"], vdd, t_from, t_to),
     }
+
+
+def stress(r, t_from: float, t_to: float) -> dict:
+    """The tank's device stress between t_from and t_to: oxide_max_v, the largest voltage across any
+    thin-oxide device (OXIDE_PAIRS), and junction_fwd_v, the largest forward bias of the switch's and
+    the bank switches' junctions (JUNCTION_PAIRS), each with the pair that gave it."""
+    ox, ox_pair = largest_difference(r, OXIDE_PAIRS, t_from, t_to)
+    jn, jn_pair = largest_difference(r, JUNCTION_PAIRS, t_from, t_to, signed=True)
+    return {"oxide_max_v": ox, "oxide_pair": ox_pair, "junction_fwd_v": jn, "junction_pair": jn_pair}
 
 
 def injection_offset(t, v_outp, v_outn, v_inj, vdd: float, arrival0: float, last: int | None = LAST) -> np.ndarray:

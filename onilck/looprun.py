@@ -157,6 +157,16 @@ def run(run_: Run, params: m.Params, centre_s: float, codes: loopdeck.Codes, fra
     found["t_ref0_ns"] = t_ref0 * 1e9
     r = loopdeck.simulate(run_, codes, cycles, ic, t_ref0)
     figures = loopdeck.figures(r, run_.vdd)
+    # the tank's device stress: over the locked window (the figures) and over the whole run after
+    # its first reference edge (found)
+    ref_edges = meas.crossings(r["time"], r["v(ref)"], run_.vdd / 2, "rise")
+    locked = loopdeck.stress(r, ref_edges[-(loopdeck.LAST + 1)], ref_edges[-(loopdeck.LAST + 1)] + loopdeck.LAST * m.T_REF)
+    whole = loopdeck.stress(r, ref_edges[0], r["time"][-1])
+    figures["oxide_max_v"], figures["junction_fwd_v"] = locked["oxide_max_v"], locked["junction_fwd_v"]
+    found["oxide_locked"] = f"{locked['oxide_max_v']:.4f} V ({locked['oxide_pair']})"
+    found["junction_locked"] = f"{locked['junction_fwd_v']:.4f} V ({locked['junction_pair']})"
+    found["oxide_whole_run"] = f"{whole['oxide_max_v']:.4f} V ({whole['oxide_pair']})"
+    found["junction_whole_run"] = f"{whole['junction_fwd_v']:.4f} V ({whole['junction_pair']})"
     # the phase response from the first pulse on (the second reference edge): the first edge's delay
     # belongs to the tank's start, before any pulse
     delays = meas.phase_offsets(r["time"], r["v(ref)"], r["v(clk_out)"], run_.vdd / 2)[1:]

@@ -186,6 +186,32 @@ class LargestDifference(unittest.TestCase):
             loopdeck.largest_difference(self.r, [], 1e-9, 4e-9)
 
 
+class Stress(unittest.TestCase):
+    def test_the_tank_pairs(self):
+        t = np.linspace(0, 4e-9, 4001)
+        sine = 0.43 * np.sin(2 * np.pi * 2e9 * t)
+        r = {"time": t, "v(xtop.outp)": 1.2 + sine, "v(xtop.outn)": 1.2 - sine, "v(xtop.vtune)": np.full_like(t, 0.6)}
+        for n in loopdeck.STRESS_NODES:
+            r[f"v({n})"] = np.full_like(t, 1.2)
+        r["v(xtop.xosc.xcore.tail)"] = np.full_like(t, 0.25)
+        for k in range(6):                                  # an on bit: plates and gate
+            r[f"v(xtop.xosc.xbank.a{k})"] = np.full_like(t, 0.0)
+            r[f"v(xtop.xosc.xbank.b{k})"] = np.full_like(t, 0.0)
+        r["v(xtop.xosc.xbank.a3)"] = -0.05 + 0 * t          # one plate 50 mV below vss
+        s = loopdeck.stress(r, 0.5e-9, 3.5e-9)
+        self.assertAlmostEqual(s["oxide_max_v"], 1.63 - 0.25, delta=2e-3)   # outp to the tail
+        self.assertIn("tail", s["oxide_pair"])
+        self.assertAlmostEqual(s["junction_fwd_v"], 0.43, delta=2e-3)        # outp above the well
+        r["v(xtop.outp)"] = 1.2 + 0.02 + 0 * t
+        r["v(xtop.outn)"] = 1.2 - 0.02 + 0 * t
+        s = loopdeck.stress(r, 0.5e-9, 3.5e-9)
+        self.assertAlmostEqual(s["junction_fwd_v"], 0.05, delta=1e-6)        # then the plate below vss
+        self.assertEqual(s["junction_pair"], "0-xtop.xosc.xbank.a3")
+        del r["v(xtop.xosc.xcore.tail)"]
+        with self.assertRaises(KeyError):
+            loopdeck.stress(r, 0.5e-9, 3.5e-9)
+
+
 class StartCrossing(unittest.TestCase):
     def run_of(self, f_late, f_early=2.6e9, t_switch=1e-9, t_end=4e-9):
         """A tank at f_early until t_switch, then at f_late (phase continuous)."""
