@@ -95,8 +95,11 @@ vdd vdd 0 {vdd}
 vrefs refs 0 PULSE(0 {vdd} {t_ref0:.6g} 100p 100p {T_REF / 2 - 100e-12:.6g} {T_REF:.6g})
 xrs refs ref 0 rppd w=4u l=0.6u
 * every analog block as transistors
-xtop ref bank5 bank4 bank3 bank2 bank1 bank0 d6 d5 d4 d3 d2 d1 d0 z4 z3 z2 z1 z0 inj_en div_rst div bb
-+ clk_out vdd 0 onilck
+xtop ref bank5 bank4 bank3 bank2 bank1 bank0 d6 d5 d4 d3 d2 d1 d0 z4 z3 z2 z1 z0 inj_en div_rst pol div
++ bb clk_out vdd 0 onilck
+* the divider's polarity select held at 0 (div2_tspc counts clk_out's falling edges) for now: the
+* logic's output pol will drive this net
+Vpol pol 0 0
 * the distribution load: 0.5 pF of cap_cmim (1.5 fF/um2 at typical)
 xload clk_out 0 cap_cmim w=18.25u l=18.25u
 * the logic, onilck_ctrl through d_cosim; its bridges' thresholds, delays and edges set here

@@ -534,7 +534,7 @@ def caps_body(run: Run) -> str:
              "XIn injlow vdd 0 0 sg13_lv_nmos w=4u l=0.13u ng=2",
              "Xbuf p1 n1 clk1 vdd 0 buf_cml2cmos",
              "Xload clk1 0 cap_cmim w=18.25u l=18.25u",
-             instance("Xd2", "div2_tspc", d2, {"clk": "clk1", "rstb": "vdd", "q": "q1x", "qb": "q1y",
+             instance("Xd2", "div2_tspc", d2, {"clk": "clk1", "pol": "0", "rstb": "vdd", "q": "q1x", "qb": "q1y",
                                                "vdd": "vdd", "vss": "0"}),
              *_bits("bk", 0, 6, vdd),
              "* N2: the varactor alone, vtune from dac_r2r",
@@ -621,7 +621,7 @@ INJ_LOW = ["* the injection gate held low by a kit inverter",
 
 def _div2(run: Run, rstb: str) -> str:
     d2 = subckt_ports(_netlist_text(run, "div2_tspc"), "div2_tspc")
-    return instance("Xd2", "div2_tspc", d2, {"clk": "clk_out", "rstb": rstb, "q": "q2", "qb": "q2b",
+    return instance("Xd2", "div2_tspc", d2, {"clk": "clk_out", "pol": "0", "rstb": rstb, "q": "q2", "qb": "q2b",
                                              "vdd": "vdd", "vss": "0"})
 
 

@@ -27,7 +27,7 @@
 | varactor | outp outn vtune vss |
 | dac_r2r | d6 d5 d4 d3 d2 d1 d0 vtune vdd vss |
 | pulse_gen | ref inj_en div_rst z4 z3 z2 z1 z0 inj refd div_rstb vdd vss |
-| div2_tspc | clk rstb q qb vdd vss |
+| div2_tspc | clk pol rstb q qb vdd vss |
 | div8 | clk rstb div vdd vss |
 | bbpd | clk d bb bbb vdd vss |
 | bias_beta | vbn vbp vdd vss |

@@ -13,12 +13,12 @@ reads from the block delays (below), which runs on the extracted bank.
 | cell | ports | inputs | drives |
 |---|---|---|---|
 | pulse_gen | ref inj_en div_rst z4 z3 z2 z1 z0 inj refd div_rstb vdd vss | ref, inj_en, div_rst: 12.0 / 13.3 / 12.2 fF (charge over a rising edge over vdd, typical); z4..z0: static gates (NMOS switches 0.25u x 2^k) | inj: bank_inj's injection tail XJt (112u/0.13u, ng=56) + 3 fF wire; refd: bbpd clk (about 32 fF); div_rstb: div2_tspc and div8's reset gates (2u + 1u + 3 x 1u) + about 5 fF wire |
-| div2_tspc | clk rstb q qb vdd vss | clk 8.6 / 7.5 fF (AC at 1 GHz, at 0 V / at vdd), rstb 2u NMOS + 1u PMOS gates | q: div8 clk (4.5 / 4.0 fF); qb: spare |
+| div2_tspc | clk pol rstb q qb vdd vss | clk 8.6 / 7.5 fF (AC at 1 GHz, at 0 V / at vdd), rstb 2u NMOS + 1u PMOS gates | q: div8 clk (4.5 / 4.0 fF); qb: spare |
 | div8 | clk rstb div vdd vss | clk 4.5 / 4.0 fF, rstb three 1u PMOS gates | div: bbpd d (18.0 / 15.8 fF) and the logic's input (about 5 fF) |
 | bbpd | clk d bb bbb vdd vss | d 18.0 / 15.8 fF, clk 20.2 / 31.7 fF | bb, bbb: the logic (1u NAND outputs) |
 
-The level onilck (circuits/onilck.sp) has the ports ref bank5..bank0 d6..d0 z4..z0 inj_en div_rst div
-bb clk_out vdd vss; div_rstb is internal (pulse_gen to the two divider cells).
+The level onilck (circuits/onilck.sp) has the ports ref bank5..bank0 d6..d0 z4..z0 inj_en div_rst pol
+div bb clk_out vdd vss (pol: the divider's polarity select, div2_tspc's pol); div_rstb is internal (pulse_gen to the two divider cells).
 
 ## The cells
 
