@@ -12,7 +12,8 @@ deck below is a new ngspice run in this run's folder. The decks:
   load and a test current into vtune for the output filter's time constant. The differential
   admittance Y = (I_p - I_n) / 2 at 1 V differential gives C = Im(Y) / (2 pi f) at F_CAP; the coil's
   pi model (L, R, shunt C) comes from its admittance at two frequencies.
-- frequency (len(VAR_CODES) transients at one bank): the tank with its real loads (bias, DAC,
+- frequency (len(VAR_CODES) transients at one bank, in one ngspice process a worker: freq_chain,
+  the DAC's bits set by alter between runs): the tank with its real loads (bias, DAC,
   buffer into 0.5 pF, divide-by-2), started 50 mV apart at the operating point as onilck/tank.py's
   deck is, at STEP_FREQ; the free-running frequency over the whole cycles after FREQ_FROM, and its
   resolution (the two halves of that window, for the record). They give the varactor's large-signal law at the bank
@@ -76,7 +77,7 @@ import numpy as np
 
 from . import meas, raw
 from . import model as m
-from .ngspice import ROOT, Run, SimulationFailed
+from .ngspice import ROOT, Run, Session, SimulationFailed
 from .ngspice import processes as ngspice_processes
 
 # ---- what is measured, and how finely ------------------------------------------------------------
@@ -93,8 +94,11 @@ DENSE_PULSES = 6                                # the dense run's near the pol =
                                                 # needs degree + 3 = 6 near the zero)
 OTHER_PULSES = 1                                # and its at the other stable zero's coarse estimate
 DENSE_HALF_S = 20e-12                           # the dense run's pulses over a0_est +- this
-FIT_HALF_S = 25e-12                             # the pull curve's fit takes the samples within this
-                                                # of the zero (the dense run's, and its placement error)
+FIT_HALF_S = 30e-12                             # the pull curve's fit takes the samples within this
+                                                # of the zero: the dense run's, placed +-DENSE_HALF_S
+                                                # about the coarse chord's zero, which the curve's
+                                                # bend puts up to about 10 ps off (8.4 ps at typical,
+                                                # the 7-pulse grid on 59474e0's circuit)
 PROVISIONAL_PULL_S = 40e-12                     # provisional_params' sine (slope 0.50 at its zero)
 DAC_TOL = 4                                     # the model's landing within this many DAC codes of the
                                                 # scanned point (same bank): no second scan
@@ -644,6 +648,38 @@ def freq_body(run: Run, bank: int, dac: int) -> str:
                      + _tran(STEP_FREQ, FREQ_TSTOP, "freq.raw v(outp) v(outn)"))
 
 
+def freq_chain_body(run: Run, bank: int) -> str:
+    """freq_body's circuit for one ngspice process that runs a bank's frequency runs one after
+    another (freq_chain): the DAC's bits on DC sources Vd6 .. Vd0 that freq_chain_commands sets with
+    alter before each run; the same .ic, method and loads. No .control: the session gives the runs."""
+    return "\n".join(tank_nets(bank, 0, run.vdd) + INJ_LOW + [_div2(run, "vdd")]
+                     + [".ic v(outp)={vdd+0.025} v(outn)={vdd-0.025}", ".options method=trap"])
+
+
+def freq_chain_commands(dac: int, vdd: float, raw_name: str) -> list[str]:
+    """One frequency run of a freq_chain_body session at DAC code dac: the bits by alter, freq_body's
+    transient, its raw file (raw_name, in the session's folder), and the run's vectors destroyed."""
+    if not 0 <= int(dac) < 128 or int(dac) != dac:
+        raise ValueError(f"DAC code {dac!r} out of range")
+    return ([f"alter vd{k} dc={vdd * ((int(dac) >> k) & 1)!r}" for k in range(6, -1, -1)]
+            + [f"tran {STEP_FREQ:g} {FREQ_TSTOP:.6g} 0 {STEP_FREQ:g}", f"write {raw_name} v(outp) v(outn)",
+               "destroy all"])
+
+
+def freq_chain(run: Run, bank: int, codes) -> dict[int, dict]:
+    """The frequency runs of one bank at the DAC codes given, in one ngspice process (ngspice.Session
+    on freq_chain_body: the kit's libraries read once, not once a run), each reduced as a deck of
+    its own (reduce_freq_resolved on its raw file freq_dCODE.raw in run.folder)."""
+    out = {}
+    with Session(run, f"freq_b{bank}", freq_chain_body(run, bank), levels=["osc"], cells=TANK_CELLS) as sess:
+        for dac in codes:
+            path = run.folder / f"freq_d{int(dac)}.raw"
+            path.unlink(missing_ok=True)
+            sess.command(freq_chain_commands(dac, run.vdd, path.name))
+            out[int(dac)] = reduce_freq_resolved(path)
+    return out
+
+
 def coarse_targets(period: float, pulses: int = COARSE_PULSES) -> list[float]:
     """The coarse run's targets, placed relative to its first pulse (pulsed_body with
     relative=True): the first's target 0 (s after a rising zero crossing; with no delay known yet it
@@ -1181,6 +1217,9 @@ def measure(run: Run, processes: int | None = None, log=None, locate=None) -> tu
         sub.simulate("freq", freq_body(run, *point), levels=["osc"], cells=TANK_CELLS)
         return reduce_freq_resolved(sub.folder / "freq.raw")
 
+    def chain(bank, codes, k):
+        return freq_chain(_sub(run, f"freq_chain_{k}"), bank, codes)
+
     has_trim = all(f"z{k}" in subckt_ports(_netlist_text(run, "pulse_gen"), "pulse_gen") for k in range(5))
 
     def trim():
@@ -1191,7 +1230,7 @@ def measure(run: Run, processes: int | None = None, log=None, locate=None) -> tu
     # a stale raw file must never be read as this run's
     for name in ("caps/caps.raw", "caps/tau.raw", "trim/trim.raw"):
         (run.folder / name).unlink(missing_ok=True)
-    for old in list(run.folder.glob("freq_b*/freq.raw")):
+    for old in list(run.folder.glob("freq_b*/freq.raw")) + list(run.folder.glob("freq_chain_*/freq_d*.raw")):
         old.unlink()
     dac_search = search_dac()
 
@@ -1203,10 +1242,16 @@ def measure(run: Run, processes: int | None = None, log=None, locate=None) -> tu
         caps_out = submit("caps", caps).result()     # on the pool: one ngspice at a time under signoff
         law0 = caps_out["law"]
         var_bank = search_bank(law0, dac_search)
-        cal_points = [(b, 64) for b in LAW_CHECK_BANKS] + [(var_bank, c) for c in VAR_CODES]
-        f_cal = {p: submit(f"freq_b{p[0]}_d{p[1]}", freq, p) for p in cal_points}
+        # the varactor's runs in one ngspice process a worker (freq_chain), the law's checks as decks
+        workers = processes or ngspice_processes()
+        parts = [VAR_CODES[k::workers] for k in range(min(workers, len(VAR_CODES)))]
+        f_chains = [submit(f"freq_chain_b{var_bank}_{k}", chain, var_bank, part, k) for k, part in enumerate(parts)]
+        f_cal = {(b, 64): submit(f"freq_b{b}_d64", freq, (b, 64)) for b in LAW_CHECK_BANKS}
         f_trim = submit("trim", trim)
         cal_res = {p: f.result() for p, f in f_cal.items()}
+        for f in f_chains:
+            cal_res |= {(var_bank, c): r for c, r in f.result().items()}
+        cal_res = {p: cal_res[p] for p in [(b, 64) for b in LAW_CHECK_BANKS] + [(var_bank, c) for c in VAR_CODES]}
         cal = {p: r["f_hz"] for p, r in cal_res.items()}
         law, split_shift = large_signal_varactor(law0, var_bank,
                                                  {d: f for (b, d), f in cal.items() if b == var_bank})

@@ -530,3 +530,17 @@ def test_provisional_params_are_a_plain_sine_with_the_measured_rest():
     assert (p.ztrim_step_s, p.det_sigma_s, p.dac_tau_s, p.law) == (3.7e-12, 0.15e-12, 37e-9, law)
     with pytest.raises(KeyError):
         P.provisional_params(law, {}, {"bracket_s": 0.15e-12}, 37e-9, "typical")
+
+
+def test_frequency_chain_commands_set_the_dac_bits():
+    cmds = P.freq_chain_commands(94, 1.2, "freq_d94.raw")        # 94 = 1011110
+    alters = [c for c in cmds if c.startswith("alter")]
+    assert alters == ["alter vd6 dc=1.2", "alter vd5 dc=0.0", "alter vd4 dc=1.2", "alter vd3 dc=1.2",
+                      "alter vd2 dc=1.2", "alter vd1 dc=1.2", "alter vd0 dc=0.0"]
+    assert f"tran {P.STEP_FREQ:g} {P.FREQ_TSTOP:.6g} 0 {P.STEP_FREQ:g}" in cmds
+    assert "write freq_d94.raw v(outp) v(outn)" in cmds and cmds[-1] == "destroy all"
+    for bad in (128, -1, 3.5):
+        with pytest.raises(ValueError):
+            P.freq_chain_commands(bad, 1.2, "x.raw")
+    # the chain's deck holds the sources the commands alter (freq_body's bits, at DAC code 0)
+    assert P._bits("d", 0, 7, 1.2) == [f"Vd{k} d{k} 0 0" for k in range(6, -1, -1)]

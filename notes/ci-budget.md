@@ -352,3 +352,27 @@
   -34.06 / -33.30 dBc, agreement 9.44 / 4.46 / 9.77 to 9.30 / 4.63 / 9.58 %, power the same to 0.01
   mW).
 - Left: cuts 1, 3 and 4 of the section before (about 9.5 core-minutes together).
+
+## Cuts 1 and 4 of the run of 4337c58, with the two-zero scan
+
+- Made: the coarse pull run at 7 pulses (all on a uniform grid, placed after the first pulse's
+  landing), with one dense pulse more at the pull curve's other stable zero (7 in the dense run), so
+  the free run covers 7 spacings instead of 8 (the note 'The pull curve with two stable zeros'); and
+  the six frequency runs in one ngspice process a worker (params.freq_chain, the DAC's bits by
+  alter between runs; one process under signoff).
+- The frequency chain gives the separate decks' frequencies to within 6e-14 of each (the same
+  extracted netlist and header, the typical corner: 1967547720, 1976956418, 1988014722,
+  1999998454, 2010278217, 2020099883 Hz at codes 0, 60, 78, 94, 108, 127 from both). Its cost, the
+  six decks and the chain run one after the other twice in alternating order, one process at a time
+  (resource usage of the children; this machine, load average 3 to 4 from other work): decks 60.9
+  and 52.9 core-seconds, the chain 55.7 and 53.2. About 2.4 s less in 57, against the 6 s that
+  notes on the tuning bench's chains led to expect, and within this machine's noise.
+- The parameter decks at typical, the model bench under `/usr/bin/time -v` (this machine, shared):
+  443.5 core-seconds on 59474e0 (copy of its tree), 440.7 with these changes; the pulsed and free
+  runs -13.9 (free), -16.8 (coarse), +19.8 (dense). The same decks moved by up to a third between
+  the two runs (caps 13.6 and 17.9 s), so these figures do not separate the cuts from the load; by
+  the pulse spacings the change is 8 + 6 + 8.5 spacings before against 7 + 7 + 7.5 after in the
+  coarse, dense and free runs (the free run's about half as dear a spacing), about 3 % of a
+  parameter run, 1.5 to 2 core-minutes over the nine. The whole bench cost 644.2 and 675.3
+  core-seconds: relock at 32 phases (16 before) and the track bandwidth at each zero add about half
+  a core-minute a model bench (three a CI; the loop bench does neither).
