@@ -100,11 +100,13 @@ worst; onilck/closedloop.py judges each return against the zero the tank comes b
 
 How well 7 coarse pulses resolve a two-zero curve (the other zero is sampled by the coarse run's
 chords and one dense pulse): on three synthetic two-zero curves, scanned as the decks scan them and
-relocked by the model's step alone, the other zero came within 0.2 to 3.7 ps of the curve's and its
-slope within -30 to +6 %, where 8 coarse pulses with no dense pulse there gave 4 to 28 ps and -97 to
-+9 %; the far curve between the zeros, which a relock from far crosses, is 71 ps chords either way,
-and the model's relock from it read up to 1.3 to 6.6 times the synthetic curve's own worst (the
-note 'The pull curve with two stable zeros' has the method and the figures).
+relocked by the model's step alone, the other zero came within 0.2 to 3.6 ps of the curve's and its
+slope within -27 to +6 %, where 8 coarse pulses with no dense pulse there gave 4.4 to 27.7 ps and
+-97 to +9 %. The far curve between the zeros, which a relock from far crosses, is 71 ps chords
+either way, and the model's relock from it read up to 2.2 times the synthetic curve's own worst
+(6.5 times for a strongly asymmetric curve): on a two-zero curve relock_cycles is an estimate on
+the pessimistic side (the note 'The pull curve with two stable zeros' has the method and the
+figures).
 
 ## Cost
 
@@ -202,6 +204,28 @@ Params of these runs (c_fixed, c_bits, the law's error, a0, the delays) are not 
 file.
 notes/loop-drawn-bank-pulse-width.md has the runs before pulse_gen's and refd's changes on the drawn
 bank (cold start 26.7 us at slow with the RC-only width).
+
+## The two-zero scan on the current injection
+
+`signoff sim signoff/onilck.toml model --corner typical -j 1` on the tree of 59474e0 (a copy, the
+8-pulse coarse run, the fit over +-25 ps, relock at 16 phases) and on the tree of d485d05 (this
+scan: 7 + 7 pulses, the fit over +-30 ps, the frequency runs in one process, relock at 32 phases),
+both with bank_inj's current injection (one stable zero; the switch not yet in), the extracted bank,
+this machine shared with other work (model estimates):
+
+| | 59474e0 | d485d05 |
+|---|---|---|
+| pull scanned at; calibrated: bank, DAC, trim | 32, 94; 32, 93.79, 16 | 32, 94; 32, 93.82, 16 |
+| a0; slope at the zero (cubic fit); pull range | 278.16 ps; 0.391 | 278.04 ps; 0.375; -64.4 to +40.8 ps |
+| z0_s (trim 16); injection phase offset; beta there | -1.66 ps; -1.78 ps; 0.394 | -1.53 ps; -1.33 ps; 0.377 |
+| track_bw, relock, cold start | 10.15 MHz, 16 cycles (16 phases), 7.35 us | 9.60 MHz, 19 cycles (32 phases), 8.40 us |
+| drift_bw, jitter | 63.38 kHz, 0.411 ps | 61.79 kHz, 0.415 ps |
+| parameter decks; the whole bench (core-seconds) | 443.5; 644.2 | 440.7; 675.3 |
+
+The slope at the zero moved mostly with the fit's window: on 59474e0's own samples the cubic over
++-30 ps reads 0.372 (notes/model-pull-fit-window.md). The 32 relock phases' cycles at d485d05: 2, 8,
+7, 8, 9, 10, 11, 7, 12, 13, 13, 5, 14, 15, 15, 15, 16, 16, 17, 17, 18, 19, 8, 7, 6, 15, 6, 5, 5, 5,
+18, 2 (RELOCK_PHASES_S in order; the worst at phase 21, 335.9 ps after the lock, slot 5).
 
 ## Temperature
 
