@@ -1177,7 +1177,10 @@ def provisional_params(law: m.CapLaw, trim_out: dict, pd_out: dict, dac_tau_s: f
     zero, the measured curves' order) with the detector's zero at the zero-pull point. The bank the
     search ends on comes from the law alone (injection off); the DAC code, where the free-running
     frequency is 16 f_ref, moves with the drift P(z) at the settled phase, about a code for the zero's
-    measured spread. No figure comes from these Params: they only locate the pull decks."""
+    measured spread. No figure comes from these Params: they only locate the pull decks. One
+    stable zero even for a switch's two-zero curve: the codes the calibration lands on do not depend
+    on which zero the tank sits at (the drift there is P(z) either way), and with one zero the logic's
+    polarity select has nothing to decide, so the location does not wait on it."""
     e = np.linspace(-m.T0 / 2, m.T0 / 2, 200, endpoint=False)
     curve = m.PullCurve(e, PROVISIONAL_PULL_S * np.sin(2 * np.pi * e / m.T0))
     return m.Params(law=law, pull=curve, z0_s=0.0, ztrim_step_s=trim_out["ztrim_step_s"],
