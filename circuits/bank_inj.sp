@@ -170,9 +170,11 @@ XDp5 g5 nb5 vdd vdd sg13_lv_pmos w=512u l=0.13u ng=256
 XDn5 g5 nb5 vss vss sg13_lv_nmos w=128u l=0.13u ng=64
 * fixed differential capacitor (sets the middle code at 2.0 GHz with a 0.6 % step)
 XCf outp outn cap_cmim w=19.95u l=19.95u
-* injection: pulsed tail XJt (gate inj) under the pair XJp (gate vdd, steers the current out of outp)
-* and XJn (gate vss, held off: the balancing dummy on outn)
-XJp outp vdd js vss sg13_lv_nmos w=200u l=0.13u ng=100
-XJn outn vss js vss sg13_lv_nmos w=200u l=0.13u ng=100
-XJt js inj vss vss sg13_lv_nmos w=112u l=0.13u ng=56
+* injection: PMOS switch XSW across the tank (gate injb), its well nw held at the higher of outp and
+* outn by XWp/XWn, and the driver inverter XDIp/XDIn (input inj, output injb)
+XSW outp injb outn nw sg13_lv_pmos w=34u l=0.13u ng=17
+XWp nw outn outp nw sg13_lv_pmos w=2u l=0.13u ng=1
+XWn nw outp outn nw sg13_lv_pmos w=2u l=0.13u ng=1
+XDIp injb inj vdd vdd sg13_lv_pmos w=20u l=0.13u ng=10
+XDIn injb inj vss vss sg13_lv_nmos w=10u l=0.13u ng=5
 .ends bank_inj

@@ -134,11 +134,11 @@ Xg1p na r vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
 Xg2p na en vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
 Xa1n a1 na vss vss sg13_lv_nmos w=16u l=0.13u ng=4
 Xa1p a1 na vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8
-Xa2n xa a1 vss vss sg13_lv_nmos w=64u l=0.13u ng=16
-Xa2p xa a1 vdd vdd sg13_lv_pmos w=128u l=0.13u ng=32
+Xa2n xa a1 vss vss sg13_lv_nmos w=16u l=0.13u ng=4
+Xa2p xa a1 vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8
 * ---- path B: xb = r delayed by the rppd-cap_cmim RC and two inverters ----
 Xrd rb nr0 vss rppd w=0.5u l=1.3u b=0
-Xcd nr0 vss cap_cmim w=3.2u l=3.2u
+Xcd nr0 vss cap_cmim w=4.1u l=4.1u
 Xd1n nd nr0 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1
 Xd1p nd nr0 vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1
 Xd2n nr nd vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1
@@ -147,13 +147,13 @@ Xb1n b1 nr vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 Xb1p b1 nr vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
 Xb2n b2 b1 vss vss sg13_lv_nmos w=12u l=0.13u ng=3
 Xb2p b2 b1 vdd vdd sg13_lv_pmos w=24u l=0.13u ng=6
-Xb3n xb b2 vss vss sg13_lv_nmos w=64u l=0.13u ng=16
-Xb3p xb b2 vdd vdd sg13_lv_pmos w=128u l=0.13u ng=32
+Xb3n xb b2 vss vss sg13_lv_nmos w=16u l=0.13u ng=4
+Xb3p xb b2 vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8
 * ---- output stage: inj = NOR(xa, xb) ----
-Xotp ot xb vdd vdd sg13_lv_pmos w=300u l=0.13u ng=100
-Xobp inj xa ot vdd sg13_lv_pmos w=300u l=0.13u ng=100
-Xoan inj xa vss vss sg13_lv_nmos w=80u l=0.13u ng=20
-Xobn inj xb vss vss sg13_lv_nmos w=80u l=0.13u ng=20
+Xotp ot xb vdd vdd sg13_lv_pmos w=60u l=0.13u ng=20
+Xobp inj xa ot vdd sg13_lv_pmos w=60u l=0.13u ng=20
+Xoan inj xa vss vss sg13_lv_nmos w=16u l=0.13u ng=4
+Xobn inj xb vss vss sg13_lv_nmos w=16u l=0.13u ng=4
 * ---- refd: replica delay chain of 18 inverter stages from r ----
 * dstage: a 1u/2u inverter loaded by an idle inverter gate of fw (NMOS) / 2*fw (PMOS), as a fan-out
 .subckt dstage a y vdd vss fw=0.5
