@@ -196,7 +196,7 @@ let const.k = 0
 while const.k < const.ntot
   if const.k = const.nk
     * ---- the stable zeros: d rises through 0 (cyclic over the period); at most two kept ----
-    let const.dmax_ps = 1e12*maximum(abs(const.dvec))
+    let const.dmax_ps = 1e12*maximum(abs(const.dvec[0,const.nk - 1]))
     let const.kz = 0
     while const.kz < const.nk
       let const.kn = const.kz + 1
