@@ -166,7 +166,9 @@ Xq1 r q1 vdd vss dstage
 Xq2 q1 q2 vdd vss dstage
 Xq3 q2 q3 vdd vss dstage
 Xq4 q3 q4 vdd vss dstage
-Xp1 q4 p1 vdd vss dstage fw=4.2
+Xq7 q4 q7 vdd vss dstage
+Xq8 q7 q8 vdd vss dstage
+Xp1 q8 p1 vdd vss dstage fw=4.2
 Xp2 p1 p2 vdd vss dstage fw=4.2
 Xp3 p2 p3 vdd vss dstage fw=4.2
 Xp4 p3 p4 vdd vss dstage fw=4.2
@@ -181,7 +183,7 @@ Xtrn u0 tt vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 Xtrp u0 tt vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 Xu1n u1 u0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 Xu1p u1 u0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-Xcn tt vss cap_cmim w=2.33u l=2.33u
+Xcn tt vss cap_cmim w=1.41u l=1.41u
 Xc0 tt k0 cap_cmim w=0.981u l=0.981u
 Xc1 tt k1 cap_cmim w=1.408u l=1.408u
 Xc2 tt k2 cap_cmim w=2.013u l=2.013u
