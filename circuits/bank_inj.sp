@@ -71,14 +71,18 @@
 * inj's load: XJt's gate (pulse_gen's NOR output stage, 300u PMOS stack and 80u NMOS, drives it).
 * Junction areas: left at 0, the kit's formula gives as/ad/ps/pd from w and ng (drivers included).
 * Layout: drawn by layout/bank_inj.py (its header gives the floorplan and its reasons; picture
-* docs/bank_inj_layout.png), 294.3 x 98.0 um: the outp plates in a row above the device band, the
-* outn plates their mirror image below it, the injection pair and tail at the left end between the
-* spines' ends, XCf at the right end; each gate driver beside its switch, on the side away from the
-* injection pair. Every MOS is drawn in 2 um fingers; the switches in rows of 8, bits 4 and 5 as 2
-* and 4 groups of 8 x 8 fingers, each group like bit 3's, so that each plate's wiring scales with its
-* bit. This schematic has no wire loads: the extracted netlist (capacitance only, make extracted:
-* build/layout/bank_inj_merged.spice, Magic's extraction with identical fingers as one device with
-* m = N) carries the wiring: 1438 fF of wiring capacitance in all (signoff's bank_inj.wiring_fF).
+* docs/bank_inj_layout.png), 299.21 x 98.00 um: the outp plates in a row above the device band, the
+* outn plates their mirror image below it, the injection block at the left end between the spines'
+* ends (the switch XSW in rows of 6, 5 and 6 fingers with XWp above and XWn below, in their own
+* n-well inside a tie ring on nw, drawn as their own image under a half turn with outp and outn
+* exchanged so that both tank nodes see the same wiring; then the driver XDIp/XDIn; a substrate guard
+* ring around them), XCf at the right end; each gate driver beside its switch, on the side away from
+* the injection block. Every MOS is drawn in 2 um fingers; the bank's switches in rows of 8, bits 4
+* and 5 as 2 and 4 groups of 8 x 8 fingers, each group like bit 3's, so that each plate's wiring
+* scales with its bit. This schematic has no wire loads: the extracted netlist (capacitance only,
+* make extracted: build/layout/bank_inj_merged.spice, Magic's extraction with identical fingers as
+* one device with m = N) carries the wiring: 1312 fF of wiring capacitance in all (signoff's
+* bank_inj.wiring_fF, `signoff run signoff/bank_inj.toml -j 2` on this layout).
 * Figures rerun on this cell, each on the tree of commit addaea4 (this header's sizes and layout;
 * "schematic" is this file, "extracted" the layout's netlist):
 * benches/bank_dnl.sp (signoff/bank_inj.toml's bench; `signoff run signoff/bank_inj.toml -j 1`,

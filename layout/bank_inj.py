@@ -3,8 +3,8 @@
 Run by the kit's KLayout Python ($PYTHON_EXE): writes build/layout/bank_inj.gds (top cell bank_inj).
 Devices are the kit's PCells (library SG13_dev: cmim, nmos, pmos, rppd, ntap1, ptap1); the wires,
 straps and vias are drawn here. Units are um; the cell's origin is the middle of the device band.
-The injection switch's and its driver's sizes are named below the imports (SW_*, DIP_*, DIN_*),
-with the schematic lines they must match.
+The injection switch's, its well ties' and its driver's sizes are named below the imports (SW_*,
+WT_*, DIP_*, DIN_*), with the schematic lines they must match.
 
 Floorplan (x to the right, y up):
 - Three rows. The top row holds the outp-side plates (XCak: top plate TopMetal1 = outp, bottom
@@ -39,21 +39,32 @@ Floorplan (x to the right, y up):
   the rows. Every array is at most 24 um tall, centred on the band.
 - Metal4 runs along the band: vdd at +11.5 um, vss at -11.5 um, and in each slice gk at +3 um
   and nbk at -3 um.
-- Injection block at the left end, between the spines' ends, 23.1 um wide with its substrate guard
+- Injection block at the left end, between the spines' ends, 25.6 um wide with its substrate guard
   ring (four abutting ptap1 strips on vss, y = +-17.08 um) around it: from the left, the PMOS switch
-  XSW in its own NWell with an n-well tie ring around it (four abutting ntap1 strips, 1 um wide, on
-  vdd through Metal3 stubs to the vdd rail at both top corners; the ring holds the switch's bulk at
-  vdd and keeps the driver's and the bank's substrate currents out of its well), a ptap1 strip on
-  vss, and the driver inverter (XDIp, one row of 8 fingers, in its own NWell with an ntap1 tie above
-  it; XDIn, one row of 4 fingers, over a ptap1 tie). The switch's rows, centred on the band's
-  middle, have an odd number of fingers (SW_ROW_NF = 5), so that each of outp and outn has half of a
-  row's diffusion columns, and every other row has its diffusions exchanged, so that outp and outn
-  are each the drain of half the rows. outp's Metal3 strap on the rows' left runs up and outn's on
-  their right runs down, each to a Metal3 to TopMetal1 via stack 14.5 um from the band's middle and
-  a TopMetal1 strip of the same length to its spine: the tank sees the same wire on both sides. The
-  gate bars reach a Metal3 strap on each side, outside the outp and the outn strap, and injb joins
-  both to the driver's output in Metal4 at y = 0, crossing outp and outn once each (injb's coupling
-  to outp and to outn, 3.59 and 3.71 fF extracted).
+  XSW and its well ties XWp/XWn in their own NWell with an n-well tie ring around them (four
+  abutting ntap1 strips, 1 um wide, on nw: the ring and the well are the net nw, which XWp and XWn
+  hold at the higher of outp and outn, and the ring keeps the driver's and the bank's substrate
+  currents out of the well), a ptap1 strip on vss, and the driver inverter (XDIp, one row of 10
+  fingers, in its own NWell on vdd with an ntap1 tie above it; XDIn, one row of 5 fingers, over a
+  ptap1 tie). The two wells are 3.3 um apart (NBL.c wants 3.2 um of p-well between n-wells of two
+  nets), and the substrate strips on both sides of the ring are 1.3 um from it.
+- The switch and its ties are drawn as their own image under a half turn about the switch's centre
+  (x = the rows' middle, y = 0) with outp and outn exchanged: the lower half is the upper half drawn
+  again turned by 180 degrees (sw_half under HALF_TURN), so every shape on outp has its twin on
+  outn at the same distances from injb, nw, vdd and vss. outp's Metal3 strap on the rows' left runs
+  up and outn's on their right runs down, each to a Metal3 to TopMetal1 via stack 14.5 um from the
+  band's middle and a TopMetal1 strip of the same length to its spine; the gate bars reach a Metal3
+  strap on each side, outside the outp and the outn strap, and injb joins both to the driver's output
+  in Metal4 at y = 0, crossing outp and outn once each. XWp (source outp, gate outn) sits above the
+  rows with its drain strapped up to the ring's top strip, XWn (source outn, gate outp) is its image
+  below them. Extracted: injb to outp 3.724 fF and to outn 3.745 fF, nw to each 2.165 fF, and the
+  switch's merged junctions equal on both (the drawn half turn's remainder is the injb rail's run
+  to the driver, which has no image).
+- The switch's rows for any finger count SW_NG, at most SW_ROW_NF a row (sw_rows): the fewest rows,
+  as even as they go, in pairs mirrored about y = 0, and with an odd SW_NG one odd row on y = 0,
+  which is its own image (an odd count has as many outp as outn diffusion columns; its gate bar runs
+  both above and below it). Each row is centred on x, so a shorter row keeps equal Metal2 runs to
+  the outp and the outn strap. 17 fingers, 6 a row: 6 / 5 / 6; 20 and 5: 5 / 5 / 5 / 5.
 - The fixed capacitor XCf (19.95 um square) at the right end in the band's height: its top plate
   rises to the outp spine in TopMetal1 and its bottom plate falls to the outn spine in Metal5.
 - Ports are labelled on metal in the top cell: outp, outn on TopMetal1; bank5..bank0 on the first

@@ -99,3 +99,40 @@ caught the planted missing Via4 by lvs): cell 296.72 x 98.00 um (29079 um2; the 
 typical is 63.8 fF less than with the pair (1159.40 fF): the off switch and its straps load the tank
 less than the pair's 400u of drain and its straps did, so the tank runs higher at a given code
 unless XCf or the bank takes that back; the tuning bench was not rerun on this layout.
+
+## The switch in its own well, drawn as its own half-turn image
+
+The switch's schematic then gave XSW 34u/0.13u (ng=17) with its bulk on its own net nw, two well
+ties XWp and XWn (2u each, nw to outp with gate outn and nw to outn with gate outp: the well follows
+the higher tank node, so the switch's p+ junctions are never forward biased), and the driver
+XDIp/XDIn 20u and 10u. 17 fingers are no whole number of rows of 5, and the four rows of the cell
+above left injb closer to outn than to outp (3.59 against 3.71 fF) whatever their order.
+
+- Floorplan: the switch and its ties are drawn as their own image under a half turn about the
+  switch's centre, with outp and outn exchanged (the script's sw_half, drawn twice, the second time
+  turned by 180 degrees). An odd finger count gets one odd row on y = 0 (an odd row is its own image
+  when its gate bar runs on both sides of it), the rest in pairs of rows mirrored above and below;
+  the rows are centred on x so that a shorter row has equal Metal2 runs to the outp and the outn
+  strap. 17 fingers at most 6 a row: 6 / 5 / 6. XWp sits above the rows, its drain strapped up to
+  the ring's top strip; XWn is its image below. The tie ring is on nw and no longer reaches the
+  vdd rail. A geometric XOR of the ring's inside against its half-turn image leaves only injb's
+  Metal4 run to the driver and the kit PCell's Substrate marker of the middle row.
+- DRC on the first GDS (`signoff run signoff/bank_inj.toml --only drc,lvs -j 2`; LVS matched at
+  once): NBL.c (1), the switch's ring (now nw) and the driver's well (vdd) 2.70 um apart at their
+  nBuLay, under the 3.2 um of p-well that wells of two nets need (they were one net before). Fix:
+  the substrate strips on both sides of the ring 1.3 um from it instead of 1.0, and the driver 1.3
+  um from its strip: 3.30 um. Cnt.b (12) and M1.b (4) at the ring's four corners: the ntap1 PCell
+  centres as many contacts as fit 0.08 um in from a strip's ends, so how far the top and bottom
+  strips' first contacts sit from the side strips' depends on their length; at 8.16 um it was 0.09
+  um, 0.17 um from the side strips' contacts. Fix: the strips padded (the same on both sides) until
+  that margin is at least 0.12 um (the script's tap_margin); then DRC was clean.
+- Figures (`signoff run signoff/bank_inj.toml -j 2`, SIGNOFF PASS, on the drawing of commit 6ff2c0e;
+  the fault run caught the planted missing Via4 by lvs): cell 299.21 x 98.00 um (29323 um2; 296.72
+  x 98.00 before), 1312 fF of wiring capacitance (1309 before), bank.dnl_lsb 0.040 / 0.036 / 0.046
+  at typical / slow / fast (0.039746 / 0.035557 / 0.045911, worst steps 7 to 8, 7 to 8 and 55 to
+  56), mean step 29.99 / 33.44 / 26.53 fF, C(0) 1095.59 / 1169.12 / 1022.14 fF, C(63) 2984.84 /
+  3275.90 / 2693.65 fF, each within 0.1 fF of the provisional switch's: the 17 fingers and their
+  ties load the tank as the 20 provisional fingers did. Extracted (make extracted, merged: 1186
+  fingers as 35 devices): XSW as one device of m=17 with the same junctions on outp and outn, XWp
+  and XWn as two devices of m=1 with the same junctions, XDIp m=10 and XDIn m=5; injb couples
+  3.724 fF to outp and 3.745 fF to outn, nw 2.165 fF to each, outp to outn 8.00 fF in all.
