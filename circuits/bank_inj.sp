@@ -71,9 +71,9 @@
 * inj's load: XJt's gate (pulse_gen's NOR output stage, 300u PMOS stack and 80u NMOS, drives it).
 * Junction areas: left at 0, the kit's formula gives as/ad/ps/pd from w and ng (drivers included).
 * Layout: drawn by layout/bank_inj.py (its header gives the floorplan and its reasons; picture
-* docs/bank_inj_layout.png), 299.21 x 98.00 um: the outp plates in a row above the device band, the
+* docs/bank_inj_layout.png), 300.68 x 98.00 um: the outp plates in a row above the device band, the
 * outn plates their mirror image below it, the injection block at the left end between the spines'
-* ends (the switch XSW in rows of 6, 5 and 6 fingers with XWp above and XWn below, in their own
+* ends (the switch XSW in three rows of 7 fingers with XWp above and XWn below, in their own
 * n-well inside a tie ring on nw, drawn as their own image under a half turn with outp and outn
 * exchanged so that both tank nodes see the same wiring; then the driver XDIp/XDIn; a substrate guard
 * ring around them), XCf at the right end; each gate driver beside its switch, on the side away from
@@ -81,7 +81,7 @@
 * and 5 as 2 and 4 groups of 8 x 8 fingers, each group like bit 3's, so that each plate's wiring
 * scales with its bit. This schematic has no wire loads: the extracted netlist (capacitance only,
 * make extracted: build/layout/bank_inj_merged.spice, Magic's extraction with identical fingers as
-* one device with m = N) carries the wiring: 1312 fF of wiring capacitance in all (signoff's
+* one device with m = N) carries the wiring: 1317 fF of wiring capacitance in all (signoff's
 * bank_inj.wiring_fF, `signoff run signoff/bank_inj.toml -j 2` on this layout).
 * Figures rerun on this cell, each on the tree of commit addaea4 (this header's sizes and layout;
 * "schematic" is this file, "extracted" the layout's netlist):
@@ -176,9 +176,9 @@ XDn5 g5 nb5 vss vss sg13_lv_nmos w=128u l=0.13u ng=64
 XCf outp outn cap_cmim w=19.95u l=19.95u
 * injection: PMOS switch XSW across the tank (gate injb), its well nw held at the higher of outp and
 * outn by XWp/XWn, and the driver inverter XDIp/XDIn (input inj, output injb)
-XSW outp injb outn nw sg13_lv_pmos w=34u l=0.13u ng=17
+XSW outp injb outn nw sg13_lv_pmos w=42u l=0.13u ng=21
 XWp nw outn outp nw sg13_lv_pmos w=2u l=0.13u ng=1
 XWn nw outp outn nw sg13_lv_pmos w=2u l=0.13u ng=1
-XDIp injb inj vdd vdd sg13_lv_pmos w=20u l=0.13u ng=10
-XDIn injb inj vss vss sg13_lv_nmos w=10u l=0.13u ng=5
+XDIp injb inj vdd vdd sg13_lv_pmos w=24u l=0.13u ng=12
+XDIn injb inj vss vss sg13_lv_nmos w=12u l=0.13u ng=6
 .ends bank_inj

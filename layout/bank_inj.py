@@ -39,32 +39,34 @@ Floorplan (x to the right, y up):
   the rows. Every array is at most 24 um tall, centred on the band.
 - Metal4 runs along the band: vdd at +11.5 um, vss at -11.5 um, and in each slice gk at +3 um
   and nbk at -3 um.
-- Injection block at the left end, between the spines' ends, 25.6 um wide with its substrate guard
+- Injection block at the left end, between the spines' ends, 27.0 um wide with its substrate guard
   ring (four abutting ptap1 strips on vss, y = +-17.08 um) around it: from the left, the PMOS switch
   XSW and its well ties XWp/XWn in their own NWell with an n-well tie ring around them (four
   abutting ntap1 strips, 1 um wide, on nw: the ring and the well are the net nw, which XWp and XWn
   hold at the higher of outp and outn, and the ring keeps the driver's and the bank's substrate
-  currents out of the well), a ptap1 strip on vss, and the driver inverter (XDIp, one row of 10
-  fingers, in its own NWell on vdd with an ntap1 tie above it; XDIn, one row of 5 fingers, over a
-  ptap1 tie). The two wells are 3.3 um apart (NBL.c wants 3.2 um of p-well between n-wells of two
-  nets), and the substrate strips on both sides of the ring are 1.3 um from it.
+  currents out of the well), a ptap1 strip on vss, and the driver inverter (XDIp, one row of 12
+  fingers, in its own NWell on vdd with an ntap1 tie above it; XDIn, one row of 6 fingers, over a
+  ptap1 tie). The ring's and the driver's tie strips (nBuLay) are 3.3 um apart (NBL.c wants 3.2 um
+  of p-well between those of two nets), and the substrate strips on both sides of the ring are 1.3
+  um from it.
 - The switch and its ties are drawn as their own image under a half turn about the switch's centre
   (x = the rows' middle, y = 0) with outp and outn exchanged: the lower half is the upper half drawn
-  again turned by 180 degrees (sw_half under HALF_TURN), so every shape on outp has its twin on
-  outn at the same distances from injb, nw, vdd and vss. outp's Metal3 strap on the rows' left runs
-  up and outn's on their right runs down, each to a Metal3 to TopMetal1 via stack 14.5 um from the
+  again turned by 180 degrees (sw_half under HALF_TURN), so every shape on outp has its twin on outn
+  at the same distances from injb, nw, vdd and vss. outp's Metal3 strap on the rows' left runs up
+  and outn's on their right runs down, each to a Metal3 to TopMetal1 via stack 14.5 um from the
   band's middle and a TopMetal1 strip of the same length to its spine; the gate bars reach a Metal3
-  strap on each side, outside the outp and the outn strap, and injb joins both to the driver's output
-  in Metal4 at y = 0, crossing outp and outn once each. XWp (source outp, gate outn) sits above the
-  rows with its drain strapped up to the ring's top strip, XWn (source outn, gate outp) is its image
-  below them. Extracted: injb to outp 3.724 fF and to outn 3.745 fF, nw to each 2.165 fF, and the
-  switch's merged junctions equal on both (the drawn half turn's remainder is the injb rail's run
-  to the driver, which has no image).
+  strap on each side, outside the outp and the outn strap, and injb joins both to the driver's
+  output in Metal4 at y = 0, crossing outp and outn once each. XWp (source outp, gate outn) sits
+  above the rows with its drain strapped up to the ring's top strip, XWn (source outn, gate outp) is
+  its image below them. Extracted (make extracted): injb to outp 4.179 fF and to outn 4.201 fF, nw
+  to each 2.193 fF, and the switch's merged junctions equal on both (the drawn half turn's remainder
+  is the injb rail's run to the driver, which has no image).
 - The switch's rows for any finger count SW_NG, at most SW_ROW_NF a row (sw_rows): the fewest rows,
   as even as they go, in pairs mirrored about y = 0, and with an odd SW_NG one odd row on y = 0,
   which is its own image (an odd count has as many outp as outn diffusion columns; its gate bar runs
   both above and below it). Each row is centred on x, so a shorter row keeps equal Metal2 runs to
-  the outp and the outn strap. 17 fingers, 6 a row: 6 / 5 / 6; 20 and 5: 5 / 5 / 5 / 5.
+  the outp and the outn strap. 21 fingers, 7 a row (drawn): 7 / 7 / 7; 17 and 6: 6 / 5 / 6; 20 and
+  5: 5 / 5 / 5 / 5.
 - The fixed capacitor XCf (19.95 um square) at the right end in the band's height: its top plate
   rises to the outp spine in TopMetal1 and its bottom plate falls to the outn spine in Metal5.
 - Ports are labelled on metal in the top cell: outp, outn on TopMetal1; bank5..bank0 on the first
@@ -86,19 +88,19 @@ import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev PCell libra
 
 OUT = sys.argv[1] if len(sys.argv) > 1 else "build/layout/bank_inj.gds"
 
-# ---- Sizes of the injection switch, its well ties and its driver: they must match circuits/bank_inj.sp ----
-#   XSW outp injb outn nw sg13_lv_pmos w=34u l=0.13u ng=17
+# ---- Sizes of the switch, its well ties and its driver: they must match circuits/bank_inj.sp ----
+#   XSW outp injb outn nw sg13_lv_pmos w=42u l=0.13u ng=21
 #   XWp nw outn outp nw sg13_lv_pmos w=2u l=0.13u ng=1
 #   XWn nw outp outn nw sg13_lv_pmos w=2u l=0.13u ng=1
-#   XDIp injb inj vdd vdd sg13_lv_pmos w=20u l=0.13u ng=10
-#   XDIn injb inj vss vss sg13_lv_nmos w=10u l=0.13u ng=5
-SW_W, SW_L, SW_NG = 34.0, 0.13, 17          # the switch XSW (outp to outn, gate injb, bulk nw)
-SW_ROW_NF = 6                               # the most fingers in one of its rows (the rows:
+#   XDIp injb inj vdd vdd sg13_lv_pmos w=24u l=0.13u ng=12
+#   XDIn injb inj vss vss sg13_lv_nmos w=12u l=0.13u ng=6
+SW_W, SW_L, SW_NG = 42.0, 0.13, 21          # the switch XSW (outp to outn, gate injb, bulk nw)
+SW_ROW_NF = 7                               # the most fingers in one of its rows (the rows:
                                             # sw_rows() below, for any SW_NG)
 WT_W, WT_L, WT_NG = 2.0, 0.13, 1            # each well tie, XWp (nw to outp, gate outn) and XWn
                                             # (nw to outn, gate outp)
-DIP_W, DIP_L, DIP_NG = 20.0, 0.13, 10       # the driver's PMOS XDIp (injb from inj, to vdd)
-DIN_W, DIN_L, DIN_NG = 10.0, 0.13, 5        # the driver's NMOS XDIn (injb from inj, to vss)
+DIP_W, DIP_L, DIP_NG = 24.0, 0.13, 12       # the driver's PMOS XDIp (injb from inj, to vdd)
+DIN_W, DIN_L, DIN_NG = 12.0, 0.13, 6        # the driver's NMOS XDIn (injb from inj, to vss)
 FINGER_W, GATE_L = 2.0, 0.13                # what every row of this script is drawn for
 SW_GAP = 0.5                                # with an even SW_NG (no middle row), the inner rows'
                                             # active areas lie this far above and below y = 0

@@ -105,34 +105,43 @@ unless XCf or the bank takes that back; the tuning bench was not rerun on this l
 The switch's schematic then gave XSW 34u/0.13u (ng=17) with its bulk on its own net nw, two well
 ties XWp and XWn (2u each, nw to outp with gate outn and nw to outn with gate outp: the well follows
 the higher tank node, so the switch's p+ junctions are never forward biased), and the driver
-XDIp/XDIn 20u and 10u. 17 fingers are no whole number of rows of 5, and the four rows of the cell
-above left injb closer to outn than to outp (3.59 against 3.71 fF) whatever their order.
+XDIp/XDIn 20u and 10u; the switch's next sizes (its branch's commit bfc85d5, from its pull bench)
+are XSW 42u (ng=21) and the driver 24u/12u (ng=12 and 6), which are drawn. Neither 17 nor 21
+fingers is a whole number of rows of 5, and the four rows of the cell above left injb closer to
+outn than to outp (3.59 against 3.71 fF) whatever their order.
 
 - Floorplan: the switch and its ties are drawn as their own image under a half turn about the
   switch's centre, with outp and outn exchanged (the script's sw_half, drawn twice, the second time
   turned by 180 degrees). An odd finger count gets one odd row on y = 0 (an odd row is its own image
   when its gate bar runs on both sides of it), the rest in pairs of rows mirrored above and below;
   the rows are centred on x so that a shorter row has equal Metal2 runs to the outp and the outn
-  strap. 17 fingers at most 6 a row: 6 / 5 / 6. XWp sits above the rows, its drain strapped up to
-  the ring's top strip; XWn is its image below. The tie ring is on nw and no longer reaches the
-  vdd rail. A geometric XOR of the ring's inside against its half-turn image leaves only injb's
-  Metal4 run to the driver and the kit PCell's Substrate marker of the middle row.
-- DRC on the first GDS (`signoff run signoff/bank_inj.toml --only drc,lvs -j 2`; LVS matched at
-  once): NBL.c (1), the switch's ring (now nw) and the driver's well (vdd) 2.70 um apart at their
-  nBuLay, under the 3.2 um of p-well that wells of two nets need (they were one net before). Fix:
-  the substrate strips on both sides of the ring 1.3 um from it instead of 1.0, and the driver 1.3
-  um from its strip: 3.30 um. Cnt.b (12) and M1.b (4) at the ring's four corners: the ntap1 PCell
-  centres as many contacts as fit 0.08 um in from a strip's ends, so how far the top and bottom
-  strips' first contacts sit from the side strips' depends on their length; at 8.16 um it was 0.09
-  um, 0.17 um from the side strips' contacts. Fix: the strips padded (the same on both sides) until
-  that margin is at least 0.12 um (the script's tap_margin); then DRC was clean.
-- Figures (`signoff run signoff/bank_inj.toml -j 2`, SIGNOFF PASS, on the drawing of commit 6ff2c0e;
-  the fault run caught the planted missing Via4 by lvs): cell 299.21 x 98.00 um (29323 um2; 296.72
-  x 98.00 before), 1312 fF of wiring capacitance (1309 before), bank.dnl_lsb 0.040 / 0.036 / 0.046
-  at typical / slow / fast (0.039746 / 0.035557 / 0.045911, worst steps 7 to 8, 7 to 8 and 55 to
-  56), mean step 29.99 / 33.44 / 26.53 fF, C(0) 1095.59 / 1169.12 / 1022.14 fF, C(63) 2984.84 /
-  3275.90 / 2693.65 fF, each within 0.1 fF of the provisional switch's: the 17 fingers and their
-  ties load the tank as the 20 provisional fingers did. Extracted (make extracted, merged: 1186
-  fingers as 35 devices): XSW as one device of m=17 with the same junctions on outp and outn, XWp
-  and XWn as two devices of m=1 with the same junctions, XDIp m=10 and XDIn m=5; injb couples
-  3.724 fF to outp and 3.745 fF to outn, nw 2.165 fF to each, outp to outn 8.00 fF in all.
+  strap. 21 fingers at most 7 a row: 7 / 7 / 7 (17 at most 6: 6 / 5 / 6). XWp sits above the rows,
+  its drain strapped up to the ring's top strip; XWn is its image below. The tie ring is on nw and
+  no longer reaches the vdd rail. A geometric XOR of the ring's inside against its half-turn image
+  leaves only injb's Metal4 run to the driver and the kit PCell's Substrate marker of the middle
+  row. The rows for 20 fingers at most 5 (5 / 5 / 5 / 5, no middle row), 21 at most 5 (4 / 4 / 5 /
+  4 / 4) and 1 were drawn once each and are DRC clean (`signoff run signoff/bank_inj.toml --only
+  drc`, the script's sizes edited in a copy); LVS was not run on them (the schematic has 21).
+- DRC on the first GDS (17 fingers, `signoff run signoff/bank_inj.toml --only drc,lvs -j 2`; LVS
+  matched at once): NBL.c (1), the switch's ring (now nw) and the driver's well tie (vdd) 2.70 um
+  apart at their nBuLay, under the 3.2 um of p-well that those of two nets need (they were one net
+  before). Fix: the substrate strips on both sides of the ring 1.3 um from it instead of 1.0, and
+  the driver 1.3 um from its strip: 3.30 um. Cnt.b (12) and M1.b (4) at the ring's four corners:
+  the ntap1 PCell centres as many contacts as fit 0.08 um in from a strip's ends, so how far the
+  top and bottom strips' first contacts sit from the side strips' depends on their length; at 8.16
+  um it was 0.09 um, 0.17 um from the side strips' contacts. Fix: the strips padded (the same on
+  both sides) until that margin is at least 0.12 um (the script's tap_margin); then DRC was clean.
+- Figures with 17 fingers (commit fb2bcfe, `signoff run signoff/bank_inj.toml -j 2`, SIGNOFF PASS):
+  299.21 x 98.00 um, 1312 fF of wiring, bank.dnl_lsb 0.039746 / 0.035557 / 0.045911 at typical /
+  slow / fast, C(0) 1095.59 fF at typical; injb 3.724 fF to outp and 3.745 fF to outn.
+- Figures with 21 fingers and the driver 24u/12u (`signoff run signoff/bank_inj.toml -j 2`, SIGNOFF
+  PASS; the fault run caught the planted missing Via4 by lvs): cell 300.68 x 98.00 um (29467 um2;
+  296.72 x 98.00 with the provisional 20 fingers), 1317 fF of wiring capacitance (1309 then),
+  bank.dnl_lsb 0.039751 / 0.035557 / 0.045911 at typical / slow / fast (worst steps 39 to 40, 23 to
+  24 and 7 to 8), mean step 29.99 / 33.44 / 26.53 fF, C(0) 1099.46 / 1173.06 / 1025.97 fF, C(63)
+  2988.70 / 3279.84 / 2697.48 fF: C(0) 3.9 fF above the provisional 20 fingers' (1095.60 fF at
+  typical; 1095.59 fF with 17 fingers and the ties), the wider switch's load on the tank. Extracted (make extracted, merged:
+  1193 fingers as 35 devices): XSW as one device of m=21 with the same junctions on outp and outn
+  (a finger's mean: ad = as = 0.423 um2, pd = ps = 2.71 um), XWp and XWn as two devices of
+  m=1 with the same junctions, XDIp m=12 and XDIn m=6; injb couples 4.179 fF to outp and 4.201 fF
+  to outn, nw 2.193 fF to each, outp to outn 9.34 fF in all.
