@@ -70,10 +70,10 @@ Xpbn polb polt vss vss sg13_lv_nmos w=8u l=0.13u ng=4
 Xpbp polb polt vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8
 * ---- the select, ck = XNOR(clkb, pol): pol = 0 passes clkb (ck = NOT clk, as before),
 *      pol = 1 inverts it (ck = clk) ----
-Xsn ck clkb polb vss sg13_lv_nmos w=2u l=0.13u ng=1
-Xsp ck clkb polt vdd sg13_lv_pmos w=4u l=0.13u ng=2
-Xtn ck polb clkb vss sg13_lv_nmos w=3u l=0.13u ng=1
-Xtp ck polt clkb vdd sg13_lv_pmos w=3u l=0.13u ng=1
+Xsn ck clkb polt vss sg13_lv_nmos w=2u l=0.13u ng=1
+Xsp ck clkb polb vdd sg13_lv_pmos w=4u l=0.13u ng=2
+Xtn ck polt clkb vss sg13_lv_nmos w=3u l=0.13u ng=1
+Xtp ck polb clkb vdd sg13_lv_pmos w=3u l=0.13u ng=1
 * ---- TSPC flip-flop, D = x (its own inverted output) ----
 Xp1 n1 x vdd vdd sg13_lv_pmos w=2u l=0.13u
 Xp2 a ck n1 vdd sg13_lv_pmos w=2u l=0.13u
