@@ -28,8 +28,8 @@
 *   the inverter, or the switched-rail inverter) -> the TSPC's one clocked evaluation. A mux at ck
 *   that passes clk for one state and its complement for the other has one inverter's delay more in
 *   one state by parity; here both states have the same stage count ahead of ck.
-*   The cost is one stage: clk to q rises by about 50 ps against the cell before the select (101.1
-*   ps at typical before it), the same in both states.
+*   The cost is one stage: clk to q is about 47 ps longer at typical than in the cell before the
+*   select (101.1 ps then), alike in both states.
 *   Reset, on the p-latch only (the one stage whose output is not precharged): Xnr (2u) in series with
 *   the p-latch's pull-down Xn1, and Xpr (1u) from a to vdd, both gated by rstb. With rstb low, a is
 *   held high and cannot be pulled low, so each rising ck discharges b and x is pulled high (q low);
@@ -56,7 +56,29 @@
 * Junction areas: as/ad/ps/pd left 0, the kit's formula computes them from w and ng.
 * Wire loads (cap_cmim sized to the estimate, 0.1 fF/um): x 0.5 fF (internal, 5 um). rstb's wire from
 *   pulse_gen (about 50 um, 5 fF) is in the benches.
-* Measured: not yet rerun with the select (the figures before it are in notes/div2-polarity-select.md).
+* Measured (benches/blocks/div2_tspc.sp on commit 2a7ce72, schematic: `make bench-div2_tspc` at
+*   typical, ngspice -b on a copy with benches/corners/slow.spice or fast.spice in place of the
+*   typical include for the others; clk from two kit inverters fed by 30 ps edges, q into div8, pol and
+*   rstb from kit inverters; delays at vdd/2 from the counted clk edge: the falling one with pol = 0,
+*   the rising one with pol = 1; mismatch = (pol = 1: clk rise -> q rise) - (pol = 0: clk fall -> q
+*   rise), nothing else subtracted):
+*   corner   clk -> q rise at 2 GHz       mismatch  q fall (pol 0 / 1)  top speed (pol 0 / 1)  supply (pol 0 / 1)
+*   typical  148.2 ps (0) / 146.9 ps (1)  -1.35 ps  204.8 / 203.9 ps    5.0 / 6.5 GHz          186 / 213 uA
+*   slow     206.3 ps (0) / 204.7 ps (1)  -1.58 ps  286.1 / 283.9 ps    3.5 / 4.5 GHz          173 / 198 uA
+*   fast     108.6 ps (0) / 109.8 ps (1)  +1.18 ps  148.6 / 150.7 ps    7.5 / >= 8.5 GHz (the  199 / 228 uA
+*                                                                       sweep's end)
+*   Top speed: divides correctly from 2 GHz up to it in 0.5 GHz steps. The clk -> q rise is the edge
+*   div8 uses; about 47 / 66 / 32 ps longer than the cell before the select (typical / slow / fast).
+*   Reset (pol = 0 only; not measured with pol = 1): in reset q stays below 0.019 / 0.017 / 0.024 V
+*   (typical / slow / fast); release set-up -48.3 / -61.3 / -36.7 ps (rstb may rise at vdd/2 up to
+*   that long after a falling clk edge and that edge is still the first counted; q then rises
+*   216.0 / 246.8 / 161.7 ps after it). The set-up moved by about the select's added delay: the
+*   flip-flop sees the edge later.
+*   clk input capacitance (AC at 1 GHz, idle copy): typical 8.64 fF at 0 V and 7.54 fF at vdd with
+*   pol = 0, 8.64 / 7.54 fF with pol = 1 (8.6 / 7.5 fF before the select); slow 8.33 / 7.29 fF,
+*   fast 8.91 / 7.78 fF, in both states alike to 0.01 fF.
+*   The buffer bench with this cell as clk_out's load (signoff sim signoff/onilck.toml buffer --corner
+*   typical on commit 2a7ce72, 30 mismatch samples): duty 49.53 to 50.40 % (row duty, 47 to 53 %, met).
 .subckt div2_tspc clk pol rstb q qb vdd vss
 * ---- clock input: the inverter of today's sizes, the only load on clk ----
 Xcin clkb clk vss vss sg13_lv_nmos w=2u l=0.13u ng=1

@@ -55,7 +55,9 @@ div bb clk_out vdd vss (pol: the divider's polarity select, div2_tspc's pol); di
   corners) rather than a gate's drive; measured, it moves nearly as a gate delay does (below). tt
   rises on refd's rising edge, so an off bit's floating plate is pushed up (reverse biased) and never
   clamps (notes/timing-trim-clamp.md).
-- div2_tspc: toggles on the falling clk edge (a clock inverter ahead of the TSPC flip-flop). Reset
+- div2_tspc: toggles on the falling clk edge with pol = 0, on the rising one with pol = 1 (a clock
+  inverter, then ck = XNOR(clkb, pol) from a switched-rail inverter and a pass gate, ahead of the TSPC
+  flip-flop; the two states' clk -> q delays within 1.6 ps at every corner). Reset
   (rstb low): a series NMOS in the p-latch's pull-down and a PMOS holding its node a high, so x is
   high and q low; nothing fights in the held state. It is dynamic and needs a running clock.
 - div8: a ripple of three toggle flip-flops (transmission-gate master-slave, QB fed back to D). Reset:
@@ -73,7 +75,9 @@ file at each corner (its first .include changed), on the devices and benches of 
 divider rows are from their own benches on 2026-12-19, on the tree of commit a9031bd, whose
 pulse_gen (the RC-only width, no Xcn) gave the div8 bench its div_rstb and refd: the rows that
 measure against refd or the release (marked "a9031bd's pulse_gen") were not rerun with the
-present pulse_gen.
+present pulse_gen. The div2_tspc rows are from its bench on commit 2a7ce72 (the cell with
+the polarity select pol), at each corner, schematic; the div8 rows were not rerun with it (its clk
+-> q is about 47 / 66 / 32 ps longer at typical / slow / fast than in the cell they were made with).
 
 | figure | typical | slow | fast | bench |
 |---|---|---|---|---|
@@ -92,10 +96,12 @@ present pulse_gen.
 | refd per q stage | 33.4 ps | 46.7 ps | 24.7 ps | blocks/pulse_gen |
 | div_rstb's rise (release) after its ref edge, the dividers' load | 266.8 ps | 371.0 ps | 201.4 ps | blocks/pulse_gen |
 | pulse_gen supply current (125 MHz, into the tail's gate) | 528 uA | 483 uA | 583 uA | blocks/pulse_gen |
-| div2_tspc top speed | 6.5 GHz | 4.5 GHz | at least 8.5 GHz (the sweep's end) | blocks/div2_tspc |
-| 2 GHz clk fall to q rise / q fall | 101.1 / 158.8 ps | 139.8 / 220.0 ps | 76.3 / 117.8 ps | blocks/div2_tspc |
-| div2_tspc held q (highest level in reset) | 0.023 V | 0.019 V | 0.032 V | blocks/div2_tspc |
-| release set-up against a falling clk edge (negative: rstb may rise that much after it and the edge still counts) | -7.9 ps | -8.3 ps | -8.9 ps | blocks/div2_tspc |
+| div2_tspc top speed, pol = 0 / pol = 1 | 5.0 / 6.5 GHz | 3.5 / 4.5 GHz | 7.5 / at least 8.5 GHz (the sweep's end) | blocks/div2_tspc |
+| 2 GHz clk fall to q rise / q fall (pol = 0) | 148.2 / 204.8 ps | 206.3 / 286.1 ps | 108.6 / 148.6 ps | blocks/div2_tspc |
+| 2 GHz clk rise to q rise / q fall (pol = 1) | 146.9 / 203.9 ps | 204.7 / 283.9 ps | 109.8 / 150.7 ps | blocks/div2_tspc |
+| pol_mismatch_ps (pol = 1 clk rise to q rise, less pol = 0 clk fall to q rise) | -1.35 ps | -1.58 ps | +1.18 ps | blocks/div2_tspc |
+| div2_tspc held q (highest level in reset, pol = 0) | 0.019 V | 0.017 V | 0.024 V | blocks/div2_tspc |
+| release set-up against a falling clk edge, pol = 0 (negative: rstb may rise that much after it and the edge still counts) | -48.3 ps | -61.3 ps | -36.7 ps | blocks/div2_tspc |
 | q rise to div rise (div8, steady) | 523.9 ps | 736.4 ps | 387.7 ps | blocks/div8 |
 | counted clk fall to div rise (whole divider, steady) | 627.6 ps | 879.9 ps | 466.0 ps | blocks/div8 |
 | the same, first div edge after a release (a9031bd's pulse_gen) | 620.5 ps | 878.8 ps | 459.8 ps | blocks/div8 |
