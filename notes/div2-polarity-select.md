@@ -33,3 +33,16 @@
     at typical / slow / fast with pass gate 2u and rail buffers 4u/8u; -0.2 / 0.0 / 2.1 ps with pass
     gate 3u and rail buffers 8u/16u (kept), 1.9 ps at typical with 62 ps clk edges; the delay about
     150 ps at typical, about 50 ps longer than the cell before the select, in both states.
+- What the kept form costs the timing (not yet acted on): its clk -> q rise is 148.2 / 206.3 / 108.6
+  ps (typical / slow / fast, pol = 0; benches/blocks/div2_tspc.sp on 2a7ce72) against 101.1 / 139.8 /
+  76.3 ps before, so div's locked edge comes about 47 / 66 / 32 ps later. refd's trim reaches only
+  +49.8 / +67.6 / +36.5 ps above code 16 (pulse_gen's bench, docs/timing.md "Measured figures"), so
+  at code 16 refd now sits about that far early and the trim's upper range is nearly used up: refd's
+  replica chain wants lengthening by about that delay (a pulse_gen change). The div8 bench and the
+  loop were not rerun with this cell.
+- A slip met on the way: the bench's first run with the pol = 1 sweep printed no pol = 1 delays and
+  equal input capacitances in both states. Cause: in an ngspice control block, a vector first made
+  with `let` after an analysis lives in that analysis's plot and is gone after the next one, and
+  `let const.name = v(node)[0]` makes nothing; the AC runs' `alter ... = $&const.vsup` then had no
+  value. Fix: every result vector defined before the first analysis, and the AC points set by
+  parameters (alterparam cdc, cpol) and reset.
