@@ -136,9 +136,10 @@ Xa1n a1 na vss vss sg13_lv_nmos w=16u l=0.13u ng=4
 Xa1p a1 na vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8
 Xa2n xa a1 vss vss sg13_lv_nmos w=16u l=0.13u ng=4
 Xa2p xa a1 vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8
-* ---- path B: xb = r delayed by the rppd-cap_cmim RC and two inverters ----
-Xrd rb nr0 vss rppd w=0.5u l=1.3u b=0
-Xcd nr0 vss cap_cmim w=4.1u l=4.1u
+* ---- path B: xb = r delayed by a pass gate into cap_cmim (an RC whose R is a channel) and two inverters ----
+Xrdn rb vdd nr0 vss sg13_lv_nmos w=1u l=0.13u
+Xrdp rb vss nr0 vdd sg13_lv_pmos w=2u l=0.13u
+Xcd nr0 vss cap_cmim w=2.5u l=2.5u
 Xd1n nd nr0 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1
 Xd1p nd nr0 vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1
 Xd2n nr nd vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1
@@ -166,8 +167,8 @@ Xq1 r q1 vdd vss dstage
 Xq2 q1 q2 vdd vss dstage
 Xq3 q2 q3 vdd vss dstage
 Xq4 q3 q4 vdd vss dstage
-Xq7 q4 q7 vdd vss dstage
-Xq8 q7 q8 vdd vss dstage
+Xq7 q4 q7 vdd vss dstage fw=1.5
+Xq8 q7 q8 vdd vss dstage fw=1.5
 Xp1 q8 p1 vdd vss dstage fw=4.2
 Xp2 p1 p2 vdd vss dstage fw=4.2
 Xp3 p2 p3 vdd vss dstage fw=4.2
@@ -183,7 +184,7 @@ Xtrn u0 tt vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 Xtrp u0 tt vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 Xu1n u1 u0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 Xu1p u1 u0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-Xcn tt vss cap_cmim w=1.41u l=1.41u
+Xcn tt vss cap_cmim w=2.2u l=2.2u
 Xc0 tt k0 cap_cmim w=0.981u l=0.981u
 Xc1 tt k1 cap_cmim w=1.408u l=1.408u
 Xc2 tt k2 cap_cmim w=2.013u l=2.013u
