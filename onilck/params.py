@@ -93,12 +93,15 @@ COARSE_PULSES = 7                               # reference edges of the coarse 
 DENSE_PULSES = 6                                # the dense run's near the pol = 0 zero (the fit
                                                 # needs degree + 3 = 6 near the zero)
 OTHER_PULSES = 1                                # and its at the other stable zero's coarse estimate
-DENSE_HALF_S = 20e-12                           # the dense run's pulses over a0_est +- this
-FIT_HALF_S = 30e-12                             # the pull curve's fit takes the samples within this
+DENSE_HALF_S = 25e-12                           # the dense run's pulses over a0_est +- this
+FIT_HALF_S = 40e-12                             # the pull curve's fit takes the samples within this
                                                 # of the zero: the dense run's, placed +-DENSE_HALF_S
                                                 # about the coarse chord's zero, which the curve's
-                                                # bend puts up to about 10 ps off (8.4 ps at typical,
-                                                # the 7-pulse grid on 59474e0's circuit)
+                                                # bend puts up to about 15 ps off (8.4 ps at typical,
+                                                # the 7-pulse grid on 59474e0's circuit; at slow with
+                                                # the switch's wider pulse a +-20 ps run and a +-30 ps
+                                                # fit left one sample below the zero:
+                                                # notes/model-pull-fit-window.md)
 PROVISIONAL_PULL_S = 40e-12                     # provisional_params' sine (slope 0.50 at its zero)
 DAC_TOL = 4                                     # the model's landing within this many DAC codes of the
                                                 # scanned point (same bank): no second scan

@@ -24,3 +24,13 @@
   the scan. A coarse and a dense sample 0.9 ps apart in arrival differed by 0.6 ps of shift (8.39
   and 9.00 ps), about 0.35 ps more than the curve's slope there gives: the two runs' pulse histories
   differ, and the fit takes both. The slope at the zero is therefore read to about 4 % by this scan.
+
+## With the switch's wider pulse at slow
+
+- Seen: the model bench at slow (`signoff sim signoff/onilck.toml model --corner slow`, the switch at
+  34u, pulse_gen's width from a pass gate into Xcd, 177 ps at slow) stopped with "5 scan samples
+  within 30 ps of the zero (1 before, 4 after it); the fit needs 6, two on each side".
+- Cause: the coarse run's chord zero (71 ps between its samples) sat about 15 ps from the curve's
+  zero, so the dense run's +-20 ps left one sample on one side of it within the fit's +-30 ps.
+- Fix: the dense run over +-25 ps (its six pulses 10 ps apart) and the fit over +-40 ps
+  (params.DENSE_HALF_S, FIT_HALF_S).
