@@ -46,3 +46,47 @@
   `let const.name = v(node)[0]` makes nothing; the AC runs' `alter ... = $&const.vsup` then had no
   value. Fix: every result vector defined before the first analysis, and the AC points set by
   parameters (alterparam cdc, cpol) and reset.
+
+## The select's sense swapped (commit 12ace53)
+
+- What changed: in the four select devices Xsn/Xsp/Xtn/Xtp the rails and gates polt and polb were
+  exchanged, nothing else. Now pol = 0 counts clk's rising edge (the switched-rail inverter drives
+  ck = clk) and pol = 1 the falling edge (the pass gate passes clkb); before, pol = 0 counted the
+  falling edge through the pass gate and pol = 1 the rising edge through the switched-rail inverter.
+- Why: with the switch injection the tank locks near its rising differential zero crossing (about
+  19 ps before it), a quarter period from where the former current injection locked. With the
+  counted edge on clk_out's rising edge the detector's zero (refd) and the divider's release both
+  sit where they were designed for pol = 0. With the former sense the model bench's detector zero
+  at trim code 16 was -245.6 / -231.6 / +245.9 ps at typical / slow / fast, half a tank period off.
+- The bench (benches/blocks/div2_tspc.sp) follows: pol = 0 is timed from clk's rising edge, pol = 1
+  from its falling edge, mismatch = pol 1 less pol 0 as before (so its sign now reads the other way
+  round: it was switched-rail path less pass-gate path, now pass-gate path less switched-rail path).
+  The reset's held level and release set-up are now measured in both states, each against its own
+  counted edge.
+- Figures before (commit 2a7ce72, the former sense) and after (commit 04a94db, the bench of the
+  present sense on the same devices; `make bench-div2_tspc` at typical, ngspice -b on a copy with
+  the slow or fast corner's include), schematic. Each state of the former sense is the same circuit
+  as the other state of the present one, so the figures nearly trade places:
+  | figure (typical / slow / fast) | former sense, 2a7ce72 | present sense, 04a94db |
+  |---|---|---|
+  | counted edge, pol = 0 / pol = 1 | clk fall / clk rise | clk rise / clk fall |
+  | clk -> q rise, pol = 0 | 148.2 / 206.3 / 108.6 ps | 146.96 / 204.85 / 109.84 ps |
+  | clk -> q rise, pol = 1 | 146.9 / 204.7 / 109.8 ps | 148.20 / 206.28 / 108.58 ps |
+  | mismatch (pol 1 less pol 0) | -1.35 / -1.58 / +1.18 ps | +1.24 / +1.43 / -1.26 ps |
+  | q fall, pol = 0 / pol = 1, typical | 204.8 / 203.9 ps | 204.1 / 204.7 ps |
+  | top speed, pol = 0 | 5.0 / 3.5 / 7.5 GHz | 6.5 / 4.5 / at least 8.5 GHz |
+  | top speed, pol = 1 | 6.5 / 4.5 / at least 8.5 GHz | 5.0 / 3.5 / 7.5 GHz |
+  | supply at 2 GHz, pol = 0 / pol = 1, typical | 186 / 213 uA | 213 / 186 uA |
+  | held q in reset, pol = 0 | 0.019 / 0.017 / 0.024 V | 0.021 / 0.018 / 0.028 V |
+  | held q in reset, pol = 1 | not measured | 0.019 / 0.017 / 0.024 V |
+  | release set-up, pol = 0 (q after the edge) | -48.3 / -61.3 / -36.7 ps (216.0 / 246.8 / 161.7 ps), against clk fall | -53.6 / -72.6 / -41.9 ps (214.5 / 299.2 / 149.2 ps), against clk rise |
+  | release set-up, pol = 1 (q after the edge) | not measured | -49.0 / -66.1 / -36.7 ps (257.0 / 326.4 / 162.8 ps), against clk fall |
+  | clk input capacitance at 0 V / vdd, both states | 8.64 / 7.54, 8.33 / 7.29, 8.91 / 7.78 fF | the same to 0.01 fF |
+- A slip met in the bench: the release bisection counted the edge as the first counted one only
+  when q rose within 250 ps of it. Near the boundary the flip-flop resolves slowly, and q's rise
+  then comes later than the steady clk -> q: 257.0 ps at typical and 326.4 ps at slow after the
+  edge with pol = 1 (the pass gate), so the 250 ps window had cut the set-up short in that circuit
+  state (pol = 0 of the former sense): -48.3 against -49.0 ps now at typical, -61.3 against -66.1 ps
+  at slow, -36.7 ps at fast in both. Fix: the window is 400 ps (the
+  next counted edge's q rise comes 500 ps plus a clk -> q delay after it), and a run with no q rise,
+  no counted edge or no release fails or counts as late instead of keeping a stale measurement.
