@@ -67,7 +67,7 @@ the model of the pulled oscillator is Python.
 | varactor | outp outn vtune vss | |
 | dac_r2r | d6 d5 d4 d3 d2 d1 d0 vtune vdd vss | |
 | pulse_gen | ref inj_en div_rst z4 z3 z2 z1 z0 inj refd div_rstb vdd vss | adds div_rst (the logic's divider reset), z4..z0 (refd's trim), refd (the detector's clock) and div_rstb (the retimed reset to the dividers) |
-| div2_tspc | clk pol rstb q qb vdd vss | adds pol (the polarity select: with pol = 1 it counts clk's rising edges, half a tank period from the falling ones) and rstb |
+| div2_tspc | clk pol rstb q qb vdd vss | adds pol (the polarity select: with pol = 0 it counts clk's rising edges, with pol = 1 the falling ones, half a tank period away) and rstb |
 | div8 | clk rstb div vdd vss | adds rstb |
 | bbpd | clk d bb bbb vdd vss | |
 | bias_beta | vbn vbp vdd vss | |

@@ -16,7 +16,7 @@ Synthesisable SystemVerilog in rtl/, one module a file, clocked by the 125 MHz r
 | ztrim[4:0] | out | detector-zero trim (refd's delay), 16 nominal, higher = refd later = the zero at a smaller div advance |
 | inj_en | out | injection on (the analog takes it while ref is low: a change after an edge acts on the next edge's pulse) |
 | div_rst | out | divider reset request, active high (high from reset; the analog retimes its release to the next edge) |
-| pol | out | divider clock polarity select: 0 = div counts the tank edge it always did, 1 = the opposite edge, half a tank period (250 ps) away (0 from reset; the sequencer changes it only with div_rst high, or at track_start; POL.pol_ovr drives it from the register) |
+| pol | out | divider clock polarity select: 0 = div2_tspc counts clk_out's rising edges (the tank's lock at its rising zero crossing puts div in the detector's slot), 1 = the falling edges, half a tank period (250 ps) away (0 from reset; the sequencer changes it only with div_rst high, or at track_start; POL.pol_ovr drives it from the register) |
 | locked | out | lock (0 while ref_lost) |
 | ref_lost | out | reference loss, from the div domain |
 | cal_fail | out | calibration failed, codes parked |
