@@ -42,17 +42,18 @@ SAVED = ["v(ref)", "v(clk_out)", "i(vdd)", "v(div)", "v(bb)", "v(xtop.refd)", "v
 # the tank's device nodes for its stress figures (stress below): the switch's gate, osc_core's tail,
 # and each bank bit's plates and switch gate
 BANK = "xtop.xosc.xbank"
-STRESS_NODES = [f"{BANK}.injb", "xtop.xosc.xcore.tail", "vdd"] + [f"{BANK}.{n}{k}" for k in range(6) for n in "abg"]
+STRESS_NODES = [f"{BANK}.injb", f"{BANK}.nw", "xtop.xosc.xcore.tail", "vdd"] + [f"{BANK}.{n}{k}" for k in range(6) for n in "abg"]
 SAVED += [f"v({n})" for n in STRESS_NODES if f"v({n})" not in SAVED]
 # the pairs across each thin-oxide device of the tank (gate to drain, gate to source, drain to source;
-# the varactor's gate to its source and drain at vtune), and the p+/n-well junctions of the switch
-# (its well at vdd: forward biased when outp or outn rises above vdd) and the n+/p-substrate
-# junctions of the bank switches (forward biased when a plate falls below vss)
+# the varactor's gate to its source and drain at vtune), and the junctions: the switch's p+ drain
+# and source to its n-well nw (which XWp/XWn hold at the higher tank node), the well to the
+# substrate, and the n+/p-substrate junctions of the bank switches (forward biased when a plate
+# falls below vss)
 OXIDE_PAIRS = ([("xtop.outp", "xtop.outn"), ("xtop.outp", f"{BANK}.injb"), ("xtop.outn", f"{BANK}.injb"),
                 ("xtop.outp", "xtop.xosc.xcore.tail"), ("xtop.outn", "xtop.xosc.xcore.tail"),
                 ("xtop.outp", "xtop.vtune"), ("xtop.outn", "xtop.vtune")]
                + [(f"{BANK}.{x}{k}", f"{BANK}.{y}{k}") for k in range(6) for x, y in (("a", "g"), ("b", "g"), ("a", "b"))])
-JUNCTION_PAIRS = ([("xtop.outp", "vdd"), ("xtop.outn", "vdd")]
+JUNCTION_PAIRS = ([("xtop.outp", f"{BANK}.nw"), ("xtop.outn", f"{BANK}.nw"), ("0", f"{BANK}.nw")]
                   + [("0", f"{BANK}.{x}{k}") for k in range(6) for x in "ab"])
 
 

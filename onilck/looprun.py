@@ -57,8 +57,9 @@ CHECK_CYCLES = 90
 CHECK_TSTOP_NS = 58.0
 
 
-def settle_cycles(params: m.Params, bank: int, dac: float, e_ss: float, error: float) -> int:
-    """Reference cycles the model takes from e_ss + error to within SETTLE_TOL_S of e_ss for good."""
+def settle_cycles(params: m.Params, bank: int, dac: float, e_ss: float, error: float) -> int | None:
+    """Reference cycles the model takes from e_ss + error to within SETTLE_TOL_S of e_ss for good;
+    None when it settles elsewhere (beyond the unstable zero, at the pull curve's other stable zero)."""
     quiet = dataclasses.replace(params, det_sigma_s=0.0, walk_s=0.0)
     osc = m.Oscillator(quiet, bank, dac, theta_s=e_ss + error)
     track = []
@@ -66,6 +67,8 @@ def settle_cycles(params: m.Params, bank: int, dac: float, e_ss: float, error: f
         track.append(osc.e)
         osc.step(True, bank, dac)
     final = track[-1]
+    if abs(m.wrap(final - e_ss, m.T0)) > 10 * SETTLE_TOL_S:
+        return None
     outside = [n for n, e in enumerate(track) if abs(m.wrap(e - final, m.T0)) > SETTLE_TOL_S]
     return (outside[-1] + 1) if outside else 0
 
@@ -128,7 +131,12 @@ def run(run_: Run, params: m.Params, centre_s: float, codes: loopdeck.Codes, fra
     d = params.drift_s(params.law.f_hz(codes.bank, code))
     e_ss = params.pull.lock_point(d)
     found["e_ss_ps"] = e_ss * 1e12
-    slow = [(settle_cycles(params, codes.bank, code, e_ss, s * ERROR_S), s) for s in (1, -1)]
+    # the start's error on the side the model pulls in more slowly, of those from which it comes
+    # back to the zero it left (the switch's curve is not symmetric: at typical its unstable zeros
+    # lie about 95 ps above and 165 ps below the stable one)
+    slow = [(n, s) for s in (1, -1) if (n := settle_cycles(params, codes.bank, code, e_ss, s * ERROR_S)) is not None]
+    if not slow:
+        raise ValueError(f"from {ERROR_S * 1e12:.0f} ps either way the model settles at another zero")
     n_settle, sign = max(slow)
     found["start_error_ps"] = sign * ERROR_S * 1e12
     found["settle_cycles_model"] = n_settle

@@ -202,8 +202,12 @@ class Stress(unittest.TestCase):
         self.assertAlmostEqual(s["oxide_max_v"], 1.63 - 0.25, delta=2e-3)   # outp to the tail
         self.assertIn("tail", s["oxide_pair"])
         self.assertAlmostEqual(s["junction_fwd_v"], 0.43, delta=2e-3)        # outp above the well
+        r["v(xtop.xosc.xbank.nw)"] = np.maximum(r["v(xtop.outp)"], r["v(xtop.outn)"]) - 0.05
+        s = loopdeck.stress(r, 0.5e-9, 3.5e-9)
+        self.assertAlmostEqual(s["junction_fwd_v"], 0.05, delta=2e-3)        # the well 50 mV below
         r["v(xtop.outp)"] = 1.2 + 0.02 + 0 * t
         r["v(xtop.outn)"] = 1.2 - 0.02 + 0 * t
+        r["v(xtop.xosc.xbank.nw)"] = 1.22 + 0 * t
         s = loopdeck.stress(r, 0.5e-9, 3.5e-9)
         self.assertAlmostEqual(s["junction_fwd_v"], 0.05, delta=1e-6)        # then the plate below vss
         self.assertEqual(s["junction_pair"], "0-xtop.xosc.xbank.a3")
