@@ -136,10 +136,9 @@ Xa1n a1 na vss vss sg13_lv_nmos w=16u l=0.13u ng=4
 Xa1p a1 na vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8
 Xa2n xa a1 vss vss sg13_lv_nmos w=16u l=0.13u ng=4
 Xa2p xa a1 vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8
-* ---- path B: xb = r delayed by a pass gate into cap_cmim (an RC whose R is a channel) and two inverters ----
-Xrdn rb vdd nr0 vss sg13_lv_nmos w=1u l=0.13u
-Xrdp rb vss nr0 vdd sg13_lv_pmos w=2u l=0.13u
-Xcd nr0 vss cap_cmim w=2.5u l=2.5u
+* ---- path B: xb = r delayed by the rppd-cap_cmim RC and two inverters ----
+Xrd rb nr0 vss rppd w=0.5u l=1.3u b=0
+Xcd nr0 vss cap_cmim w=4.1u l=4.1u
 Xd1n nd nr0 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1
 Xd1p nd nr0 vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1
 Xd2n nr nd vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1
