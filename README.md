@@ -89,8 +89,18 @@ written from the final sign-off run (signoff/pending, key datasheet).
   steep part, where the landing leaves room both ways for the 0.735 % drift of the free-running
   frequency over 0 to 100 C (notes/logic-search-dac-temperature.md), and the drift loop's bandwidth
   is measured at the steepest gain.
-- Injection: current injection by a pulsed-tail NMOS pair (the tank's common mode is vdd, so an
-  NMOS across the tank has no gate drive at the zero crossing; notes/tank-injection-nmos.md).
+- Injection: the specification names a differential NMOS injection pair across the tank. The
+  tank's common mode is vdd (the coil's centre tap), so an NMOS across the tank has no gate drive
+  at the zero crossing (notes/tank-injection-nmos.md). The injection is a PMOS switch across the
+  tank (bank_inj's XSW, outp to outn), its gate pulsed low (Vgs = -vdd) by a driver inverter inside
+  bank_inj from pulse_gen's pulse. A switch pulls the tank's differential voltage towards zero, so
+  it locks the tank at a zero crossing, where it moves the amplitude only to second order and draws
+  no common-mode charge: the reference spur of the current injection it replaced (-33.3 to -34.1
+  dBc, unmet: notes/loop-spur-attempts.md) is gone. Its cost is that it can lock the tank at either
+  of two crossings half a tank period apart: div2_tspc's polarity select (pol, driven by the
+  logic's polarity test) puts div back in the detector's slot at either one. The switch's n-well
+  follows the higher tank node through two small PMOS (XWp, XWn), so its junctions are never
+  forward biased by the tank's swing above vdd.
 
 ## Results
 

@@ -291,9 +291,13 @@ run folders.
 - Injection: the specification names a differential NMOS injection pair across the tank. The
   tank's common mode is vdd, so an NMOS pair across the tank has no gate drive at the zero
   crossing (a differential short reached a pull of 0.008 a pulse: notes/tank-injection-nmos.md).
-  The injection is a current pulse by a pulsed-tail pair: XJp (gate at vdd) steers the tail's
-  current out of outp while inj is high, XJn (gate at vss) is an off dummy that keeps the tank
-  symmetric, and the tail XJt's gate is pulse_gen's pulse.
+  The injection is a PMOS switch across the tank (XSW, outp to outn, its gate pulsed low by a
+  driver inverter inside bank_inj), in place of the current injection by a pulsed-tail pair that
+  came before it: a current pulse at its stable point adds energy and kicks the common mode, and
+  left a spur of -33.3 to -34.1 dBc against the -40 (the sign-off run of 15ec7a7;
+  notes/loop-spur-attempts.md). The switch locks the tank at a zero crossing, either of two half
+  a tank period apart; the divider's polarity select (pol) and the logic's polarity test take
+  either. The switch's n-well follows the higher tank node (XWp, XWn).
 - Pulse width: 97.5 ps at typical, 127.7 ps slow, 75.0 ps fast (pulse_gen's block bench at each
   corner on the devices of commit e555f08, schematic), where the specification says about 100 ps.
   The delay that sets it is split for the charge a pulse over the corners, not for the width:
