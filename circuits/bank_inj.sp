@@ -176,7 +176,7 @@ XDn5 g5 nb5 vss vss sg13_lv_nmos w=128u l=0.13u ng=64
 XCf outp outn cap_cmim w=19.95u l=19.95u
 * injection: PMOS switch XSW across the tank (gate injb), its well nw held at the higher of outp and
 * outn by XWp/XWn, and the driver inverter XDIp/XDIn (input inj, output injb)
-XSW outp injb outn nw sg13_lv_pmos w=48u l=0.13u ng=24
+XSW outp injb outn nw sg13_lv_pmos w=40u l=0.13u ng=20
 XWp nw outn outp nw sg13_lv_pmos w=2u l=0.13u ng=1
 XWn nw outp outn nw sg13_lv_pmos w=2u l=0.13u ng=1
 XDIp injb inj vdd vdd sg13_lv_pmos w=24u l=0.13u ng=12

@@ -89,13 +89,13 @@ import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev PCell libra
 OUT = sys.argv[1] if len(sys.argv) > 1 else "build/layout/bank_inj.gds"
 
 # ---- Sizes of the switch, its well ties and its driver: they must match circuits/bank_inj.sp ----
-#   XSW outp injb outn nw sg13_lv_pmos w=48u l=0.13u ng=24
+#   XSW outp injb outn nw sg13_lv_pmos w=40u l=0.13u ng=20
 #   XWp nw outn outp nw sg13_lv_pmos w=2u l=0.13u ng=1
 #   XWn nw outp outn nw sg13_lv_pmos w=2u l=0.13u ng=1
 #   XDIp injb inj vdd vdd sg13_lv_pmos w=24u l=0.13u ng=12
 #   XDIn injb inj vss vss sg13_lv_nmos w=12u l=0.13u ng=6
-SW_W, SW_L, SW_NG = 48.0, 0.13, 24          # the switch XSW (outp to outn, gate injb, bulk nw)
-SW_ROW_NF = 6                               # the most fingers in one of its rows (the rows:
+SW_W, SW_L, SW_NG = 40.0, 0.13, 20          # the switch XSW (outp to outn, gate injb, bulk nw)
+SW_ROW_NF = 5                               # the most fingers in one of its rows (the rows:
                                             # sw_rows() below, for any SW_NG)
 WT_W, WT_L, WT_NG = 2.0, 0.13, 1            # each well tie, XWp (nw to outp, gate outn) and XWn
                                             # (nw to outn, gate outp)

@@ -30,7 +30,7 @@ deck below is a new ngspice run in this run's folder. The decks:
   before each reference edge and places it from the tank's own last zero crossing, period and
   reference-to-centre delay, so that the pulse centre lands at its target arrival. The coarse run
   (COARSE_PULSES on a uniform grid over the period: the first lands where it may, with no delay
-  known yet, and the rest are placed at whole sevenths of the period after it; an odd count, so that
+  known yet, and the rest are placed at whole elevenths of the period after it; an odd count, so that
   folded by half a period, as a switch's two zeros about half a period apart see them, no two fall
   on one phase) gives the stable zeros' first arrivals (the chords' zeros: the pol = 0 zero, nearest
   the tank's rising zero crossing, and any other) and the placement's fixed offset
@@ -88,8 +88,10 @@ DAC_TABLE = tuple(range(0, 128, 16)) + (127,)  # DAC codes of the varactor's sma
 F_CAP = 2.0e9                                   # the frequency the capacitances are read at
 COIL_FREQS = (1.9e9, 2.1e9)                     # the coil's pi model from its admittance at these
 AC_FREQS = (1.9e9, 2.0e9, 2.1e9)                # the caps deck's AC points (F_CAP among them)
-COARSE_PULSES = 7                               # reference edges of the coarse pulsed run (over the
-                                                # period; odd: folded by half a period no two coincide)
+COARSE_PULSES = 11                              # reference edges of the coarse pulsed run (over the
+                                                # period; odd: folded by half a period no two coincide).
+                                                # 7 read relock 34 cycles at slow where 11 read 18 on
+                                                # the same circuit (notes/model-pull-two-zeros.md)
 DENSE_PULSES = 6                                # the dense run's near the pol = 0 zero (the fit
                                                 # needs degree + 3 = 6 near the zero)
 OTHER_PULSES = 1                                # and its at the other stable zero's coarse estimate

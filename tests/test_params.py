@@ -457,7 +457,7 @@ def test_relative_placement_in_the_pulsed_deck():
     assert "let const.base = const.tgt[0] + const.dpc - const.dpci" in rel
     assert "const.base" in ab and "let const.base = " not in ab        # absolute: base stays 0
     assert "let dpci = 3e-10" in ab
-    assert rel.count("let tgt[") == 7
+    assert rel.count("let tgt[") == P.COARSE_PULSES
 
 def test_varactor_at_or_below_zero_moves_into_the_fixed_part():
     law = m.CapLaw(2.4e-9, 1.4e-12, (35e-15, 70e-15, 140e-15, 280e-15, 560e-15, 1120e-15),

@@ -56,3 +56,18 @@
   bench (the relock at 32 phases instead of 16 and the track bandwidth at each zero, in Python and
   Icarus). The caps deck, the same in both, took 13.6 and 17.9 s: the load moves a deck by about a
   third, so the difference of 2.8 s between the two parameter runs is within it.
+
+## Seven coarse pulses against eleven, on the switch
+
+- Seen: the model bench with the switch at 48u (`signoff sim signoff/onilck.toml model --corner C`
+  on the tree of commit ccc29bc, the drawn bank extracted) read relock_cycles 19 / 34 at typical /
+  slow with the coarse run at 7 pulses, and 14 / 18 with 11 (the same tree with COARSE_PULSES = 11;
+  the same landing codes, slope at the zero 0.395 / 0.398 at typical, 0.329 / 0.329 at slow). The
+  worst phases with 7 pulses lay near the unstable zeros, where the curve is a chord between coarse
+  samples 71 ps apart; cold start 30.5 us at typical with 7 (the polarity test read a tank that was
+  still slipping) against 16.7 with 11.
+- Cause: relock's worst returning phases sit near the unstable zeros, whose position and slope set
+  how long the tank takes to leave them; 7 coarse samples over the period leave them to linear
+  interpolation over 71 ps (45 ps with 11).
+- Fix: COARSE_PULSES = 11. Cost: the parameter decks 580 to 632 s a run against 412 to 459 s with 7
+  (the same runs), about 25 core-minutes more over a CI's nine parameter runs (notes/ci-budget.md).
