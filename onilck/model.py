@@ -275,8 +275,11 @@ class PullCurve:
         outside = ~near                                  # the samples the fit did not take stand
         grid = np.unique(np.concatenate((np.arange(0.0, lo, -FIT_STEP_S / PS), np.arange(0.0, hi, FIT_STEP_S / PS),
                                          [lo, hi])))
-        table_e = np.concatenate((e_all[outside], grid)) * PS
-        table_p = np.concatenate((s[outside] / PS, q(grid))) * PS
+        other_e, other_p, other_used = cls._other_zero_fit(e_all, s / PS, outside, half / PS, int(degree),
+                                                           period / PS)
+        outside = outside & ~other_used
+        table_e = np.concatenate((e_all[outside], grid, other_e)) * PS
+        table_p = np.concatenate((s[outside] / PS, q(grid), other_p)) * PS
         table_p[np.abs(table_e) == 0.0] = 0.0
         curve = cls(table_e, table_p, period)
         curve._set_fit(q.coef.tolist(), lo, hi)
@@ -284,6 +287,43 @@ class PullCurve:
         if not curve.slope(0.0) > 0:
             raise ValueError("the fit's slope at its zero is not positive")
         return curve
+
+    @staticmethod
+    def _other_zero_fit(e_ps, p_ps, free, half_ps: float, degree: int, period_ps: float):
+        """The other stable zero's local fit, tabulated (a switch's second zero, about half a period
+        from e = 0): among the samples not in the pol = 0 fit (free), the rising chord zero farthest
+        from e = 0; if at least degree + 3 samples lie within half_ps of it, two on each side, a
+        least-squares polynomial through them, tabulated every FIT_STEP_S over their span, stands in
+        for them (so that the lock point, the slope and the small-signal step there follow a smooth
+        curve through that zero's dense samples, as at e = 0). Returns the table's phases and pulls
+        (ps) and the mask of the samples it replaces; empty arrays and no samples when there is no
+        such zero or too few samples about it (the samples then stand, linearly interpolated)."""
+        none = (np.array([]), np.array([]), np.zeros(e_ps.size, dtype=bool))
+        idx = np.flatnonzero(free)
+        if idx.size < degree + 3:
+            return none
+        order = idx[np.argsort(e_ps[idx])]
+        ee, pp = e_ps[order], p_ps[order]
+        best = None
+        for k in range(ee.size):
+            k1 = (k + 1) % ee.size
+            x1 = ee[k1] + (period_ps if k1 == 0 else 0.0)
+            if pp[k] < 0 <= pp[k1] and x1 > ee[k]:
+                z = ee[k] - pp[k] * (x1 - ee[k]) / (pp[k1] - pp[k])
+                z = (z + period_ps / 2) % period_ps - period_ps / 2
+                if abs(z) > period_ps / 4 and (best is None or abs(z) > abs(best)):
+                    best = z
+        if best is None:
+            return none
+        x = (e_ps - best + period_ps / 2) % period_ps - period_ps / 2
+        near = free & (np.abs(x) <= half_ps)
+        if near.sum() < degree + 3 or (x[near] < 0).sum() < 2 or (x[near] > 0).sum() < 2:
+            return none
+        poly = np.polynomial.Polynomial.fit(x[near], p_ps[near], degree).convert()
+        lo, hi = float(x[near].min()), float(x[near].max())
+        grid = np.unique(np.concatenate((np.arange(lo, hi, FIT_STEP_S / PS), [hi])))
+        phases = (grid + best + period_ps / 2) % period_ps - period_ps / 2
+        return phases, poly(grid), near
 
     def _set_fit(self, coef_ps, lo_ps: float, hi_ps: float) -> None:
         coef = _array("the fit's coefficients", coef_ps)

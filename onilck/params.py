@@ -94,7 +94,12 @@ COARSE_PULSES = 11                              # reference edges of the coarse 
                                                 # the same circuit (notes/model-pull-two-zeros.md)
 DENSE_PULSES = 6                                # the dense run's near the pol = 0 zero (the fit
                                                 # needs degree + 3 = 6 near the zero)
-OTHER_PULSES = 1                                # and its at the other stable zero's coarse estimate
+OTHER_PULSES = 6                                # and its over +-DENSE_HALF_S of the other stable
+                                                # zero's coarse estimate (a local fit there too: with
+                                                # one pulse the other zero's slope was a chord's, 0.452
+                                                # against 0.391 at e = 0 at fast, 0.310 against 0.273 at
+                                                # slow; the switch's two zeros' slopes agree within
+                                                # 0.002 in pulse scans of 10 runs a zero)
 DENSE_HALF_S = 25e-12                           # the dense run's pulses over a0_est +- this
 FIT_HALF_S = 40e-12                             # the pull curve's fit takes the samples within this
                                                 # of the zero: the dense run's, placed +-DENSE_HALF_S
@@ -1116,7 +1121,7 @@ def _run_pull(run: Run, submit, law: m.CapLaw, point: tuple[int, int], tag: str 
     offset = placement_offset(coarse["arrivals"], aimed, period)
     dpc0 = float(np.mean(coarse["d_pc"]))
     f_div = submit("div" + tag, divider)
-    dense_tg = dense_targets(a0_est - offset, period) + [float((other_est - offset) % period)] * OTHER_PULSES
+    dense_tg = dense_targets(a0_est - offset, period) + dense_targets(other_est - offset, period, OTHER_PULSES)
     f_dense = submit("pull_dense" + tag, pulsed, "pull_dense" + tag, dense_tg, dpc0)
     dense = reduce_pulsed(f_dense.result(), run.vdd, free["rise"], period, len(dense_tg))
     div_out = f_div.result()

@@ -444,3 +444,31 @@ def test_garbled_two_zero_scans_fail():
     bad[3] = float("inf")
     with pytest.raises(ValueError):
         m.PullCurve.from_scan(a, bad, fit_half_s=25e-12)
+
+
+def test_the_other_zero_gets_its_own_fit_from_its_dense_samples():
+    # the known two-zero scan with six dense samples about each stable zero (as params' dense run)
+    for a0 in (20e-12, 480e-12):
+        a = np.concatenate([two_zero_scan(a0, n_coarse=11),
+                            (a0 + 235e-12 + np.linspace(-25e-12, 25e-12, 6)) % m.T0])
+        s = two_zero_shift(a, a0)
+        for order in (slice(None), slice(None, None, -1)):
+            curve = m.PullCurve.from_scan(a[order], s[order], m.T0, fit_half_s=40e-12)
+            other = [z for z in curve.stable_zeros() if z != 0.0]
+            assert len(other) == 1
+            assert abs(m.wrap(other[0] - 235e-12, m.T0)) < 0.05e-12
+            # the slope there from the fit's table, not a chord over the coarse samples
+            assert curve.slope(other[0]) == pytest.approx(two_zero_slopes()[1], rel=1e-2)
+            assert curve.slope(0.0) == pytest.approx(two_zero_slopes()[0], rel=5e-3)
+    # one sample at the other zero: no fit there, the samples stand (a chord's slope)
+    a = np.concatenate([two_zero_scan(20e-12, n_coarse=11), [(20e-12 + 235e-12) % m.T0]])
+    s = two_zero_shift(a, 20e-12)
+    curve = m.PullCurve.from_scan(a, s, m.T0, fit_half_s=40e-12)
+    other = [z for z in curve.stable_zeros() if z != 0.0][0]
+    assert np.sum(np.abs(m.wrap_array(curve.e - other, m.T0)) < 25e-12) < 5      # no table there
+    with_fit = m.PullCurve.from_scan(np.concatenate([two_zero_scan(20e-12, n_coarse=11),
+                                                     (255e-12 + np.linspace(-25e-12, 25e-12, 6)) % m.T0]),
+                                     two_zero_shift(np.concatenate([two_zero_scan(20e-12, n_coarse=11),
+                                                     (255e-12 + np.linspace(-25e-12, 25e-12, 6)) % m.T0]), 20e-12),
+                                     m.T0, fit_half_s=40e-12)
+    assert np.sum(np.abs(m.wrap_array(with_fit.e - other, m.T0)) < 25e-12) > 100     # the fit's table
