@@ -120,8 +120,11 @@
 * benches/blocks/bank_drive.sp (`make bench-bank_drive`, schematic, typical, on this tree): leakage
 * 59.8 nA with every bit on and 53.4 nA with every bit off (inj at vss: injb at vdd, XSW off);
 * bank5 through 500 ohm to g5 in 0.75 ns on and 0.93 ns off, 8.6 pC from the supply for both edges.
-* Not rerun on this cell: benches/blocks/bank_gate.sp and bank_tank_tran.sp (the free-running tank
-* with this cell), the tuning bench, and onilck's model and loop benches (pull slope, track
+* benches/blocks/bank_gate.sp (`make bench-bank_gate`, schematic, on this tree), bank 35, DAC 98,
+* the tuning decks' loads: free-running 2.04609 GHz with the bank bits from ideal sources and the
+* same through 500 ohm of rppd (5.6e-7 % apart), swing 0.453 V single-ended peak in both.
+* Not rerun on this cell: benches/blocks/bank_tank_tran.sp (the free-running tank with this cell
+* extracted), the tuning bench, and onilck's model and loop benches (pull slope, track
 * bandwidth, relock, detector zero, spur: the sign-off run's, README). Their last figures, on the
 * cell with the NMOS pair and on the switch branch's 42u cell, are in
 * notes/bank-inj-header-figures.md with the runs that made them.
