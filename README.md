@@ -139,10 +139,10 @@ either zero crossing, so the tank can lock in either polarity and the divider an
 need a polarity select; it is not in the product. On the drawn bank the spur is −33.3 to −34.1 dBc,
 against −32.7 to −35.8 on the schematic bank (the sign-off run of 6821533). The switch with its
 polarity select has since been carried through the whole design (the drawn bank, div2_tspc's
-select, the logic's polarity test, the model's two stable zeros) on the branch switch-injection:
+select, the logic's polarity test, the model's two stable zeros) in the commits up to 908a60e (in main's history, not in its tree):
 its transistor loop gave −55.0 / −48.9 / −52.4 dBc at typical / slow / fast, but at its last sizes
 it missed rows that this design meets (cold start 22.5 µs at typical, agreement 23.6 % at fast), so
-it is not merged; notes/switch-injection-trial.md has its figures, its runs and what is left.
+it is not in the product's tree; notes/switch-injection-trial.md has its figures, its runs and what is left.
 
 docs/lock_transient.png, docs/phase_noise.png and docs/tuning_curves.png are drawn from this run's
 loop, model and tuning benches (their titles name it). Not rerun on this design: the logic bench's

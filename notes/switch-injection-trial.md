@@ -1,7 +1,8 @@
 # The switch injection: built and run, not yet in the product
 
 The PMOS switch across the tank (the spur's third attempt, notes/loop-spur-attempts.md) was carried
-through the whole design on the branch switch-injection (its last commit 908a60e): bank_inj's switch
+through the whole design in commits that main's history holds (their last tree is commit 908a60e,
+merged with main's tree unchanged): bank_inj's switch
 XSW with its well following the higher tank node (XWp, XWn) and a driver inverter, drawn
 (layout/bank_inj.py, SIGNOFF PASS of signoff/bank_inj.toml at 40u); div2_tspc's polarity select
 pol (pol = 0 counts clk_out's rising edge, pol = 1 the falling one); onilck_ctrl's polarity test
@@ -9,7 +10,7 @@ pol (pol = 0 counts clk_out's rising edge, pol = 1 the falling one); onilck_ctrl
 at 11 coarse pulses and a dense run and local fit at each zero, relock at 32 returning phases); the
 loop deck with the logic's pol, the tank's oxide and junction figures. It is not in the product
 because, at the last sizes run, rows that the product meets today were missed. The figures below are
-from `signoff sim signoff/onilck.toml BENCH --corner C` on that branch (the drawn bank extracted),
+from `signoff sim signoff/onilck.toml BENCH --corner C` on those trees (the drawn bank extracted),
 2026-12-20.
 
 - What it gives (loop bench, transistors): spur -55.0 dBc at typical (the switch at 42u, tree
@@ -24,8 +25,8 @@ from `signoff sim signoff/onilck.toml BENCH --corner C` on that branch (the draw
   agreement 23.6 % at fast in the loop bench (tree e1c13b1); and its model-moving fault (the
   varactor at twice its width, the model bench at typical on 82161de with the patch applied)
   raised drift_bw only to 73 kHz, though relock then read 313 cycles (not traced).
-- Causes found on the way, each with its fix on the branch: the lock moved a quarter tank period
-  against refd (notes there: loop-switch-detector-slot.md; the select's sense swapped and refd two
+- Causes found on the way, each with its fix in those commits: the lock moved a quarter tank period
+  against refd (notes/loop-switch-detector-slot.md in 908a60e; the select's sense swapped and refd two
   stages later); the coarse run's 7 pulses read relock 34 cycles at slow where 11 read 18; the other
   zero's slope from one pulse was a chord's (0.452 against 0.391 at e = 0 at fast); a pass-gate width
   element gave the pull +2.6 ps at most on the early side at slow (the amplitude's kick grows faster
