@@ -87,10 +87,12 @@ written from the final sign-off run (signoff/pending, key datasheet).
 
 ## Results
 
-Every row of both locked limits files, from the sign-off run of commit 15ec7a7 (`.ci/run` on a
+Every row of both locked limits files, from the sign-off run of commit 4c123a5 (`.ci/run` on a
 fresh clone with an empty HOME, which runs `signoff run` on signoff/bank_inj.toml and
-signoff/onilck.toml). Verdicts: bank_inj SIGNOFF PASS; onilck SIGNOFF OPEN (the spur row unmet,
-pending with its three attempts): not signed off. "Extracted" means bank_inj's extracted netlist
+signoff/onilck.toml; the design of commit 15ec7a7, whose sign-off run gave the same figures to every
+printed digit, with the new row period_error). Verdicts: bank_inj SIGNOFF PASS; onilck SIGNOFF OPEN
+(the spur row unmet, pending with its three attempts, and period_error unmet, pending): not signed
+off. "Extracted" means bank_inj's extracted netlist
 (Magic, capacitance only, fingers merged: make extracted) inside a tank whose other blocks are
 schematics with estimated wire loads; the model's figures are estimates from the model, whose
 parameters each bench measures at the corner from transistor runs of the blocks with the extracted
@@ -104,6 +106,7 @@ bank.
 | varactor_span | span_steps ≥ 2 | 4.34 | (3.82) | (4.72) | transistors, extracted bank, tuning bench |
 | jitter (stretch ≤ 1.0) | ≤ 1.5 ps | 0.411 | 0.358 | 0.523 ps | model estimate |
 | spur | ≤ −40 dBc | −33.9 | −34.1 | −33.3 dBc: unmet | transistors, extracted bank, loop bench |
+| period_error (stretch ≤ 2) | ≤ 5 ps | 20.18 | 21.29 | 22.62 ps: unmet | transistors, extracted bank, loop bench |
 | duty | 47 to 53 % | 49.54 to 50.40 | 49.29 to 50.33 | 49.67 to 50.45 % (30 samples a corner) | transistors, extracted bank, buffer bench |
 | pd_offset | ≤ 3 ps | 1.28 ps (worst of 30 samples) | | | schematic (bbpd alone), pd deck |
 | track_bw | 5 to 12 MHz | 10.15 | 10.05 | 9.62 MHz | model |
@@ -230,19 +233,22 @@ estimate.
 `make check`. Both do all their set-up on a fresh machine (the venv, the spice start-up file, the
 logic compiled for d_cosim).
 
-CI time: `.ci/run` on a fresh clone of commit 15ec7a7 with an empty HOME, with nothing else running
-on the machine, took 52 min 54 s on 8 cores and 201.1 core-minutes (user plus sys of `/usr/bin/time
--v .ci/run`: 199.1 + 1.9 min), bank_inj SIGNOFF PASS and onilck SIGNOFF OPEN (lock passed; onilck's
-spec check 1866 s, its three faults 1216 s after it), exit 0. Within the 60 minutes on 8 cores, but
-**over the project's 200 core-minutes by 1.1**; on a 2-core machine it would take about an hour and
-forty minutes. The pending row ci-budget holds it. Where it went (from the run's logs): the model's
-parameter decks nine times (the model and loop benches at three corners and the pulse-width
-fault's model bench at three), about 80 core-minutes; the three loop decks with their check
-transients, about 40; the tuning bench, about 18; the noise decks (the model bench and its fault's
-copy), about 20; the pd deck's 30 samples and its fault, about 13; the buffer bench's 90 samples,
-about 9; the logic bench and its fault, about 8; the flow, about 7; the build, the tests and
-bank_inj's sign-off, about 6. The run of 4337c58 (the loop deck's margin 4 cycles, not 1) took 60
-min 33 s and 213.2 core-minutes; the cuts still open are in notes/ci-budget.md.
+CI time: `.ci/run` on a fresh clone of commit 4c123a5 with an empty HOME, with nothing else running
+on the machine, took 58 min 32 s on 8 cores and 200.5 core-minutes (user plus sys of `/usr/bin/time
+-v .ci/run`: 198.6 + 1.9 min), bank_inj SIGNOFF PASS and onilck SIGNOFF OPEN (onilck's spec check
+1945 s, its three faults 1426 s after it), exit 0. That clone had no shared lock beside it, so
+signoff's lock check read N/A there; `signoff lock` in the project's checkout gives LOCK PASS. Within
+the 60 minutes on 8 cores, but **over the project's 200 core-minutes by 0.5**; on a 2-core machine it
+would take about an hour and forty minutes. The pending row ci-budget holds it. The run of 15ec7a7
+(the same design, without period_error) took 52 min 54 s and 201.1 core-minutes: the two differ by
+the machine's speed at the time more than by the work (period_error's figure is a few milliseconds
+of reduction). Where it went (from the run of 15ec7a7's logs): the model's parameter decks nine
+times (the model and loop benches at three corners and the pulse-width fault's model bench at
+three), about 80 core-minutes; the three loop decks with their check transients, about 40; the
+tuning bench, about 18; the noise decks (the model bench and its fault's copy), about 20; the pd
+deck's 30 samples and its fault, about 13; the buffer bench's 90 samples, about 9; the logic bench
+and its fault, about 8; the flow, about 7; the build, the tests and bank_inj's sign-off, about 6.
+The cuts still open are in notes/ci-budget.md.
 
 ## Layout of the project
 

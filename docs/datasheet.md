@@ -204,7 +204,7 @@ signoff's, copied).
 
 <!-- results table: begin (written by docs/datasheet_table.py from a sign-off run; do not edit) -->
 
-From the sign-off run of commit 15ec7a7 (.ci/run on a fresh clone with an empty HOME, 2026-12-20): signoff's spec/values.csv, spec/table.md and report.json of each configuration (written by docs/datasheet_table.py). min and max are over every corner (and mismatch sample) measured; typ is the typical corner's value (with mismatch samples: their median). — : no value in the run.
+From the sign-off run of commit 4c123a5 (.ci/run on a fresh clone with an empty HOME, 2026-12-20): signoff's spec/values.csv, spec/table.md and report.json of each configuration (written by docs/datasheet_table.py). min and max are over every corner (and mismatch sample) measured; typ is the typical corner's value (with mismatch samples: their median). — : no value in the run.
 
 Verdicts of the run: onilck: SIGNOFF OPEN; bank_inj: SIGNOFF PASS.
 
@@ -216,7 +216,9 @@ Verdicts of the run: onilck: SIGNOFF OPEN; bank_inj: SIGNOFF PASS.
 | onilck: varactor_span | `tuning.span_steps` | ≥ 2 steps | 4.34 | 4.34 | 4.34 | typical | met | transistors, the drawn bank extracted (other blocks schematic) |
 | onilck: jitter | `model.jitter_ps` | ≤ 1.5 ps | 0.3583 | 0.4111 | 0.5233 | typical, slow, fast | met | model (parameters from transistor runs of the extracted bank) |
 | onilck: jitter_stretch | `model.jitter_ps` | ≤ 1 ps | 0.3583 | 0.4111 | 0.5233 | typical, slow, fast | stretch, gates nothing: met on the schematic (stretch) | model (parameters from transistor runs of the extracted bank) |
-| onilck: spur | `loop.spur_dbc` | ≤ -40 dBc | -34.06 | -33.85 | -33.3 | typical, slow, fast | open (pending: spur_dbc -33.9 typical, -34.0 slow, -33.4 fast (the sign-off run of 4337c58: …) | transistors, the drawn bank extracted (other blocks schematic) |
+| onilck: spur | `loop.spur_dbc` | ≤ -40 dBc | -34.06 | -33.85 | -33.3 | typical, slow, fast | open (pending: spur_dbc -33.9 typical, -34.1 slow, -33.3 fast (the sign-off run of 15ec7a7: …) | transistors, the drawn bank extracted (other blocks schematic) |
+| onilck: period_error | `loop.period_pp_ps` | ≤ 5 ps | 20.18 | 20.18 | 22.62 | typical, slow, fast | open (pending: period_pp_ps 21.29 at slow (`signoff sim signoff/onilck.toml loop --corner slow` on the …) | transistors, the drawn bank extracted (other blocks schematic) |
+| onilck: period_error_stretch | `loop.period_pp_ps` | ≤ 2 ps | 20.18 | 20.18 | 22.62 | typical, slow, fast | stretch, gates nothing: missed on the schematic (stretch) | transistors, the drawn bank extracted (other blocks schematic) |
 | onilck: duty | `buffer.duty_pct` | 47 to 53 % | 49.29 | 49.95 | 50.45 | typical, slow, fast, 90 values | met | transistors, the drawn bank extracted (other blocks schematic) |
 | onilck: pd_offset | `pd.offset_ps` | ≤ 3 ps | 0.07845 | 0.3939 | 1.276 | typical, 30 values | met | schematic (bbpd alone) |
 | onilck: track_bw | `model.track_bw_mhz` | 5 to 12 MHz | 9.62 | 10.15 | 10.15 | typical, slow, fast | met | model (parameters from transistor runs of the extracted bank) |

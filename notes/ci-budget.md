@@ -352,3 +352,17 @@
   -34.06 / -33.30 dBc, agreement 9.44 / 4.46 / 9.77 to 9.30 / 4.63 / 9.58 %, power the same to 0.01
   mW).
 - Left: cuts 1, 3 and 4 of the section before (about 9.5 core-minutes together).
+
+## The sign-off run of 4c123a5: the design of 15ec7a7 with period_error
+
+- `.ci/run` on a fresh clone of commit 4c123a5 (15ec7a7's design; the loop bench also prints
+  period_pp_ps, the locked limits' new row) with an empty HOME, nothing else running: bank_inj
+  SIGNOFF PASS, onilck SIGNOFF OPEN (21 of 23 spec items: the spur and period_error open; 3 of 3
+  faults caught; bank_inj's layout fault caught), exit 0, 58 min 32 s and 200.5 core-minutes (user
+  198.6 + sys 1.9): over the 200 by 0.5. The spec check took 1945 s (1866) and the faults 1426 s
+  (1216); every figure but the new one is the same to the printed digit as 15ec7a7's, so the extra
+  wall time is the machine's, not the work's.
+- The switch injection's trial (notes/switch-injection-trial.md) would add to it: the pull scan at
+  11 coarse pulses and 6 more dense ones took 580 to 632 s a parameter run against 412 to 459 s with
+  7 + 7 (`signoff sim` of the model bench at each corner on its trees), about 25 core-minutes over a
+  CI's nine parameter runs, and its logic bench 23 cases against 14.
