@@ -8,11 +8,7 @@ State, in seconds of the 2 GHz tank:
   (positive = the tank's edges early). Unwrapped: a free-running tank gains whole periods.
 - e = wrap(theta, T_0): the phase error that the next pulse sees, in [-T_0/2, T_0/2).
 - k_div: the divider's alignment, the whole tank periods that div's edge is counted from. The
-  divider's reset, released with the tank locked, sets k_div = round(theta / T_0 - pol / 2).
-- pol: the polarity select of the divider's clock (the logic's output): 0 counts the tank's edges
-  as designed, 1 counts the opposite edges, half a tank period away. A switch across the tank locks
-  it at either of two zero crossings half a period apart; pol = 1 puts div back in the detector's
-  slot when the tank sits at the other one.
+  divider's reset, released with the tank locked, sets k_div = round(theta / T_0).
 
 One reference cycle:
     e[n+1] = e[n] - P(e[n]) + d,     d = N/f_0 - N/f_free
@@ -21,7 +17,7 @@ pull curve measured at the corner (PullCurve); f_free comes from the frequency l
 bank code and at the DAC code seen through the DAC's output filter (a first-order lag of time
 constant dac_tau_s). Without a pulse (injection off, or the reference absent) P is 0.
 
-The detector: div's advance over its designed position is wrap(theta - (k_div + pol/2) T_0, T_ref); the bang-bang
+The detector: div's advance over its designed position is wrap(theta - k_div T_0, T_ref); the bang-bang
 decision is bb = 1 (div early) when that advance, plus the detector's noise, exceeds its zero z. The
 zero is z(code) = z0_s - (code - ZMID) * ztrim_step_s: a higher trim code makes refd later.
 
@@ -454,7 +450,6 @@ class Oscillator:
         self.dac_eff = float(dac)     # the code as the varactor sees it, through the DAC's filter
         self.theta = float(theta_s)
         self.k_div = 0
-        self.pol = 0                  # the divider clock's polarity select (the logic drives it)
         self.rng = np.random.default_rng(seed)
 
     @property
@@ -467,9 +462,8 @@ class Oscillator:
         return wrap(self.theta, T0)
 
     def div_advance(self) -> float:
-        """div's edge advance over its designed position, within half a reference cycle; with
-        pol = 1 div counts the edges half a tank period from those of pol = 0."""
-        return wrap(self.theta - (self.k_div + 0.5 * self.pol) * T0, T_REF)
+        """div's edge advance over its designed position, within half a reference cycle."""
+        return wrap(self.theta - self.k_div * T0, T_REF)
 
     def bb(self, ztrim: int) -> int:
         """The detector's decision: 1 when div is early against the zero."""
@@ -477,9 +471,8 @@ class Oscillator:
         return int(self.div_advance() + noise > self.p.zero_s(ztrim))
 
     def align_divider(self) -> None:
-        """The divider's reset released with the tank locked: div counts from the nearest slot of
-        the edges that the polarity select passes."""
-        self.k_div = int(round(self.theta / T0 - 0.5 * self.pol))
+        """The divider's reset released with the tank locked: div counts from the nearest slot."""
+        self.k_div = int(round(self.theta / T0))
 
     def step(self, inj: bool, bank: int, dac: int, ref: bool = True) -> None:
         """One reference cycle: the pulse (if injection is on and the reference is there) pulls,
