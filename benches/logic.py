@@ -117,6 +117,18 @@ def evaluate(checks: dict, res: dict) -> list[str]:
             got = need("flags")
             if got is not None and bool(got & 0x20) != bool(want):
                 miss.append(f"FLAGS = {got:#x}: lock_lost_seen is not {want}")
+        elif name == "pol":
+            got = need("pol")
+            if got is not None and got != want:
+                miss.append(f"pol = {got}, expected {want}")
+        elif name == "pol_flips_min":
+            got = need("pol_rd")
+            if got is not None and not (got >> 4) & 7 >= want:
+                miss.append(f"POL_RD = {got:#x}: {(got >> 4) & 7} polarity flips, expected {want} or more")
+        elif name == "pols_seen":
+            got = need("pol_after")
+            if got is not None and not set(want) <= set(got):
+                miss.append(f"the relocks ended in polarities {sorted(set(got))}, expected {sorted(set(want))} at least")
         elif name == "all_checks":
             got = need("checks")
             if got is not None:

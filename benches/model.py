@@ -13,12 +13,14 @@ bench measures everything it uses in its own run folder, and reads no other benc
    sources' arrays to noise.json;
 2. runs the project's logic (onilck_ctrl in Icarus through cocotb) closed around the model
    (onilck/closedloop.py) from cold start (coldstart_us; the codes and the injection phase offset it
-   reaches); the model bench goes on with reference loss and relock at 16 returning phases
-   (relock_cycles, the worst) and a step of free-running frequency at the steepest varactor gain
-   (drift_bw_khz);
+   reaches, and the stable zero of the pull curve it sits at: a switch's curve has two, about half a
+   tank period apart); the model bench goes on with reference loss and relock at 32 returning phases
+   over one tank period, 16 about each zero (RELOCK_PHASES_S; relock_cycles, the worst) and a step
+   of free-running frequency at the steepest varactor gain (drift_bw_khz);
 3. the model bench prints track_bw_mhz (the -3 dB frequency of the model's reference-to-output phase
-   transfer at the lock point the calibration reached: model.step_response, model.bandwidth_from_step)
-   and jitter_ps (model.jitter with beta there and the noise sources: an estimate);
+   transfer at the lock point the calibration reached, on the branch of the zero it sits at:
+   model.step_response, model.bandwidth_from_step) and jitter_ps (model.jitter with beta there and
+   the noise sources: an estimate);
 4. the loop bench (--loop) goes on to the transistor loop (onilck/looprun.py) from the calibrated codes
    and prints wander_ps, spur_dbc, power_mw, agree_pct and inj_offset_ps (docs/loop.md).
 
@@ -44,8 +46,28 @@ from onilck import closedloop, loopdeck, looprun, noise  # noqa: E402
 from onilck import params as measure_params  # noqa: E402
 from onilck.ngspice import Run, SimulationFailed  # noqa: E402
 
-RELOCK_PHASES_S = [k * m.T_REF / 16 + k * m.T0 / 16 for k in range(16)]   # every divider slot and
-                                                                      # 16 fine phases over a tank period
+# The reference returns k whole tank periods (the divider slot k mod 16: T_REF = 16 T0) and
+# (k + 1/2)/32 of a period later, k = 0 .. 31: 32 phases over one tank period, T0/32 apart and
+# none on the half or quarter periods where a two-zero curve's unstable zeros lie nominally; with
+# the unstable zeros a quarter period from the stable ones, 16 return the tank to the zero it left
+# and 16 to the other, and phases k and k + 16 meet the same divider slot at the same phase against
+# each zero.
+RELOCK_PHASES_S = [k * m.T0 + (k + 0.5) * m.T0 / 32 for k in range(32)]
+
+
+def lock_phase(curve: m.PullCurve, trace: list[dict], after: int) -> dict:
+    """Where the cold start's lock sits on the pull curve: the phases the pulses met (e_ps) over the
+    `after` cycles past the first locked one, against the stable zero nearest them
+    (PullCurve.settled_phase: zero_s, offset_s, e_s). A lock at a zero near half a tank period,
+    whose phases straddle the wrap, reads its offset from that zero, not a mean across the wrap."""
+    first = next((i for i, r in enumerate(trace) if r.get("locked")), None)
+    if first is None:
+        raise m.NoLock("the cold start's trace holds no locked cycle")
+    e = [r["e_ps"] * 1e-12 for r in trace[first + 1: first + 1 + after]]
+    if len(e) < min(after, 32):
+        raise ValueError(f"the cold start's trace holds {len(e)} cycles past lock, not {after}")
+    return curve.settled_phase(e)
+
 def walk_from(white_a2_per_hz: float, q_max_c: float) -> float:
     """The tank's rms phase random walk over one reference cycle (s), from the white part of the
     oscillator's noise (onilck/noise.py): L(f) = W / (8 pi^2 q_max^2 f^2) = f0^2 c / f^2, so
@@ -66,24 +88,35 @@ def cold_start(params: m.Params, work: Path) -> tuple[dict[str, float], dict]:
     figures: dict[str, float] = {}
     cold = closedloop.run(params, {"kind": "coldstart", "seed": 1, "after": 3000}, work)
     found = {k: cold.get(k) for k in ("coldstart_us", "locked", "cal_fail", "bank", "dac", "ztrim",
-                                      "offset_mean_ps", "offset_spread_ps", "flags")}
+                                      "offset_mean_ps", "offset_spread_ps", "flags", "pol_rd", "zero_ps")}
     if cold.get("coldstart_us") is not None:
         figures["coldstart_us"] = float(cold["coldstart_us"])
     if not cold.get("locked"):
         raise m.NoLock(f"the logic around the model did not lock from cold start: {found}")
     found["code"] = float(cold["trace"][-1]["code"])
+    found["pol"] = cold["trace"][-1].get("pol")
+    at = lock_phase(params.pull, cold["trace"], 3000)
+    found["lock_zero_ps"] = at["zero_s"] * 1e12
+    found["offset_from_zero_ps"] = at["offset_s"] * 1e12
+    found["e_lock_ps"] = at["e_s"] * 1e12
     return figures, found
 
 
 def relock_and_drift(params: m.Params, work: Path) -> tuple[dict[str, float], dict]:
-    """relock_cycles (the worst of 16 returning phases) and drift_bw_khz, from the logic around the
-    model."""
+    """relock_cycles (the worst of the 32 returning phases of RELOCK_PHASES_S) and drift_bw_khz,
+    from the logic around the model."""
     figures: dict[str, float] = {}
     found: dict = {}
     relock = closedloop.run(params, {"kind": "relock", "seed": 1, "phases_s": RELOCK_PHASES_S,
                                      "loss_cycles": 50}, work)
+    if relock.get("error") or "worst" not in relock:
+        raise RuntimeError(f"the relock run gave no figure: {relock.get('error')}; cycles so far "
+                           f"{relock.get('relock_cycles')}")
     figures["relock_cycles"] = float(relock["worst"])
     found["relock_cycles"] = relock["relock_cycles"]
+    found["relock_phases_ps"] = [p * 1e12 for p in RELOCK_PHASES_S]
+    found["relock_zero"] = relock.get("zero")             # "same" or "other", where the harness says
+    found["relock_pol_after"] = relock.get("pol_after")
     found["relocked"] = all(relock["relocked"])
     drift = closedloop.run(params, {"kind": "drift_step", "seed": 1, "step_lsb": 0.0625}, work)
     if drift.get("drift_bw_hz") is not None:
@@ -152,25 +185,44 @@ def model_part(run: Run, loop: bool) -> tuple[m.Params, dict, dict[str, float]]:
         print(f"model bench: the calibration landed at bank {cl_found['bank']}, DAC {cl_found['code']:.2f}, "
               f"within {measure_params.DAC_TOL} codes of the scanned bank {scanned[0]}, DAC {scanned[1]}: "
               "one scan", file=sys.stderr)
-    e_lock = float(cl_found["offset_mean_ps"]) * 1e-12
+    e_lock = float(cl_found["e_lock_ps"]) * 1e-12
+    zero = float(cl_found["lock_zero_ps"]) * 1e-12
     beta = params.pull.slope(e_lock)
-    record["lock"] = {"beta": beta, "e_lock_s": e_lock}
+    record["lock"] = {"beta": beta, "e_lock_s": e_lock, "zero_s": zero,
+                      "offset_from_zero_s": float(cl_found["offset_from_zero_ps"]) * 1e-12,
+                      "zeros": measure_params.zeros_record(params.pull)}
     if not loop:
         more, found = relock_and_drift(params, work)
         figures |= more
         cl_found |= found
-        response = m.step_response(params, cl_found["bank"], cl_found["code"])
+        response = m.step_response(params, cl_found["bank"], cl_found["code"], near=zero)
         figures["track_bw_mhz"] = m.bandwidth_from_step(response) / 1e6
+        # the track bandwidth on each zero's branch, for the record (the figure is the lock's)
+        record["lock"]["track_bw_mhz_at_zeros"] = {}
+        for z in params.pull.stable_zeros():
+            try:
+                y = m.step_response(params, cl_found["bank"], cl_found["code"], near=z)
+                record["lock"]["track_bw_mhz_at_zeros"][f"{z * 1e12:+.2f}"] = m.bandwidth_from_step(y) / 1e6
+            except (m.NoLock, ValueError) as error:
+                record["lock"]["track_bw_mhz_at_zeros"][f"{z * 1e12:+.2f}"] = f"none: {error}"
         j_figures, record["jitter"] = jitter_figures(params, src, beta)
         figures |= j_figures
     (run.folder / "model_params.json").write_text(
         json.dumps({"params": params.to_dict(), "record": record, "figures": figures}, indent=1,
                    default=float))
+    zeros = "; ".join(f"e {z['e_s'] * 1e12:+.2f} ps slope {z['slope']:.3f} range "
+                      f"{z['pull_range_s'][0] * 1e12:+.1f} to {z['pull_range_s'][1] * 1e12:+.1f} ps"
+                      for z in record["lock"]["zeros"])
     print(f"model bench: calibrated to bank {cl_found['bank']}, DAC {cl_found['code']:.3f}, trim "
-          f"{cl_found['ztrim']}, injection phase offset {e_lock * 1e12:+.2f} ps, beta {beta:.3f}; "
+          f"{cl_found['ztrim']}, pol {cl_found.get('pol')}, locked at the zero e {zero * 1e12:+.2f} ps, "
+          f"injection phase offset {float(cl_found['offset_from_zero_ps']):+.2f} ps from it "
+          f"(e {e_lock * 1e12:+.2f} ps), beta {beta:.3f}; "
           f"walk {params.walk_s * 1e15:.1f} fs a cycle; pull scanned at bank {record['pull_point']['bank']}, "
-          f"DAC {record['pull_point']['dac']} (a0 {record['a0_s'] * 1e12:.2f} ps, slope at the zero "
-          f"{params.pull.slope(0.0):.3f}, z0 {params.z0_s * 1e12:+.2f} ps)", file=sys.stderr)
+          f"DAC {record['pull_point']['dac']} (a0 {record['a0_s'] * 1e12:.2f} ps, z0 {params.z0_s * 1e12:+.2f} ps; "
+          f"stable zeros: {zeros})", file=sys.stderr)
+    if not loop:
+        print(f"model bench: relock cycles at the {len(RELOCK_PHASES_S)} phases: {cl_found['relock_cycles']}; "
+              f"track_bw at each zero: {record['lock']['track_bw_mhz_at_zeros']}", file=sys.stderr)
     return params, record, figures
 
 

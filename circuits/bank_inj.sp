@@ -1,8 +1,10 @@
-* bank_inj: 6-bit binary switched cap_cmim bank with its switches' gate drivers, and the NMOS
-* injection pair with its pulsed tail.
+* bank_inj: 6-bit binary switched cap_cmim bank with its switches' gate drivers, and the injection:
+* a PMOS switch across the tank with its well switches and its gate's driver inverter.
 * Ports: outp outn bank5 bank4 bank3 bank2 bank1 bank0 inj vdd vss (bank5 the MSB; bank bit 1 adds
 * capacitance, so code 63 is the lowest frequency). bank5..bank0 are logic inputs: each drives only
-* its bit's first inverter (6u of gate, about 10 fF), so a standard cell's output may drive it.
+* its bit's first inverter (6u of gate, about 10 fF), so a standard cell's output may drive it. inj
+* (active high, pulse_gen's pulse of about 100 ps once a reference cycle) drives only the injection
+* driver's gate (XDIp 24u and XDIn 12u, 36u of gate).
 * Topology of bit k: cap_cmim outp-ak, NMOS switch XSk ak-bk (gate gk), cap_cmim bk-outn. Each bit has
 * two inverters in series: the first (XIpk/XInk) takes bankk and gives nbk; the second, the gate
 * driver (XDpk/XDnk), takes nbk and drives gk, so gk = bankk. The floating plates ak and bk are held
@@ -22,8 +24,8 @@
 * at bit 0, 819 fF on and 385 fF off at bit 5 (about 1.6 and 0.75 fF per um of width). A gate must
 * be an AC ground against what the plates carry: an on bit's plates carry the tank's common-mode
 * swing at twice the frequency (0.14 V peak to peak on bit 5's plates at bank 35, DAC 98, typical:
-* bank_gate.sp below), an off bit's plates nearly the tank's whole single-ended swing (0.81 V peak
-* to peak on bit 4's). The driver's output resistance in series with the gate's capacitance is a
+* bank_gate.sp on the cell with the NMOS pair: notes/bank-inj-header-figures.md), an off bit's
+* plates nearly the tank's whole single-ended swing (0.81 V peak to peak on bit 4's). The driver's output resistance in series with the gate's capacitance is a
 * loss on the tank, so the rule is an output impedance at most a tenth of the gate's reactance at
 * 4 GHz (a twentieth at 2 GHz), each bit scaled with its switch:
 * XDpk PMOS 16u x 2^k (2u fingers) holds an on gate at vdd: 123 ohm at bit 0, 3.84 ohm at bit 5 (the
@@ -42,71 +44,90 @@
 * (1u/0.5u did not: notes/loop-bank-gate-drive.md): bank5 through 500 ohm reaches g5 in under 1 ns
 * (bank_drive.sp below), short against the plates' own settling through 10 kohm (about 24 ns at
 * bit 5).
-* Fixed capacitor XCf, cap_cmim 19.95u x 19.95u (0.60 pF) across outp-outn, with what the drawn
-* cell's wiring adds (its extraction holds 278 fF more than this schematic between outp and outn at
-* bank code 0: 1159.40 against 881.71 fF, typical, benches/bank_dnl.sp below): the extracted tank at
-* bank 35, DAC 98 runs at 1.968 GHz (benches/blocks/bank_tank_tran.sp below).
-* Injection: current injection by an NMOS differential pair with a pulsed tail. XJp (drain outp) and
-* XJn (drain outn) have their sources joined at js; the tail XJt runs from js to vss with its gate at
-* inj (pulse_gen's ~100 ps CMOS pulse). XJp's gate is tied to vdd: while inj is high it steers the
-* tail current out of outp. XJn's gate is tied to vss: it stays off and only mirrors XJp's drain
-* junction and overlap capacitance on outn, so the tank stays symmetric. A differential short (both
-* gates at inj) cannot be an NMOS pair here: the tank's common mode is vdd (coil centre tap), so at
-* the zero crossing the pair sees Vgs = 0 and barely conducts (notes/tank-injection-nmos.md); the
-* specification describes current pulses in any case.
-* Sizes from q, the charge a pulse: a charge q out of one tank node moves the differential voltage by
-* q/(2*Cd) (Cd about 2.7 pF differential, so one node has 2*Cd), and at the stable point the pull a
-* pulse (beta) is about q/(2*Cd*A) with A the differential amplitude; the closed loop wants a pull of
-* about 0.35 to 0.45 a reference cycle, for relock within 24 cycles with the tracking bandwidth under
-* 12 MHz at every corner (notes/loop-not-locked.md, notes/loop-track-bw-tail-width.md):
-* XJt 112u/0.13u (ng=56): its width sets the strength, less than in proportion. It is wider than
-* the 92u that the sweep of notes/loop-track-bw-tail-width.md chose on the schematic with estimated
-* wire loads, since the drawn cell puts more capacitance on the tank and a pulse's charge moves a
-* larger capacitance less; its pull, tracking bandwidth and relock on the extracted cell are the
-* loop benches' (onilck's configuration), not rerun here (the 92u figures:
-* notes/bank-inj-header-figures.md).
-* XJp and XJn 200u/0.13u (ng=100): XJp's Vgs = vdd - v(js) carries the tail current with js
-* low enough to keep XJt strong. L minimum everywhere for speed. Idle, js floats near vdd less a
-* threshold (subthreshold through XJp); XJn's Vgs is -v(js), off at every point of the swing.
-* inj's load: XJt's gate (pulse_gen's NOR output stage, 300u PMOS stack and 80u NMOS, drives it).
-* Junction areas: left at 0, the kit's formula gives as/ad/ps/pd from w and ng (drivers included).
-* Layout: drawn by layout/bank_inj.py (its header gives the floorplan and its reasons; picture
-* docs/bank_inj_layout.png), 294.3 x 98.0 um: the outp plates in a row above the device band, the
-* outn plates their mirror image below it, the injection pair and tail at the left end between the
-* spines' ends, XCf at the right end; each gate driver beside its switch, on the side away from the
-* injection pair. Every MOS is drawn in 2 um fingers; the switches in rows of 8, bits 4 and 5 as 2
-* and 4 groups of 8 x 8 fingers, each group like bit 3's, so that each plate's wiring scales with its
-* bit. This schematic has no wire loads: the extracted netlist (capacitance only, make extracted:
+* Fixed capacitor XCf, cap_cmim 19.95u x 19.95u (0.60 pF) across outp-outn: with the bank and what
+* the drawn cell's wiring adds, it places the tuning range about 2.0 GHz (19.95u from 21u when the
+* drawn cell's wiring came in). The tuning bench has not been run on the cell with the switch; its
+* last figures (the cell with the NMOS pair) are in notes/bank-inj-header-figures.md.
+* Injection: a PMOS switch XSW (sg13_lv_pmos, outp to outn, gate injb, bulk nw) across the tank. The
+* driver inverter XDIp/XDIn (input inj, output injb) turns pulse_gen's active-high pulse into an
+* active-low one on the switch's gate: injb low turns XSW on (Vgs about -vdd, since the tank's common
+* mode is vdd at the coil's centre tap) and it pulls the tank's differential voltage toward zero.
+* Why a PMOS switch: the tank's common mode is vdd, so an NMOS across the tank or an NMOS pair from a
+* gate at vdd sees Vgs near 0 at the zero crossing and barely conducts (notes/tank-injection-nmos.md);
+* a switch locks the tank at a zero crossing, where it moves the amplitude only to second order, and
+* it draws no common-mode charge (notes/loop-spur-attempts.md, attempt 3 and "The switch in the
+* product"). A switch across the symmetric tank pulls to either of two zero crossings half a tank
+* period apart; div2_tspc's polarity select (pol) takes the one the tank sits at.
+* The well nw: XWp (nw to outp, gate outn) and XWn (nw to outn, gate outp), 2u/0.13u each with their
+* bulk on nw, connect the well to whichever tank node is the higher: the node above the other by
+* more than a threshold turns on the tie whose gate is at the lower node. The tank's nodes swing
+* above vdd, so a well at vdd would forward bias XSW's p+ junctions on the high node; on nw they are
+* not forward biased by that swing, and nw follows the tank's upper envelope (the switch branch's
+* runs at 42u read at most 0.097 V forward under pulses, at typical, the ties' threshold aside: notes/
+* bank-inj-header-figures.md; not rerun at 40u). The ties only charge the well's own capacitance
+* (junctions and ring), so one 2u finger each serves.
+* XSW 40u/0.13u (ng=20, 2u fingers): the width sets the injection's strength. The sizing figure is
+* the model bench's pull slope at the lock point (benches/model.py, onilck's configuration), whose
+* spread over the corners sets track_bw (under 12 MHz at every corner) and relock (within 24 cycles):
+* the slope grows with the switch's width and with the pulse's on-time; its spread over the corners
+* comes from the switch's on-resistance, high at slow (ss, 100 C, 1.14 V) and low at fast, and from
+* the pulse's width, which widens at slow (pulse_gen's header), so the two partly offset. 34u, 42u
+* and 48u were run before 40u; those runs are in the commit messages of main (`git log --oneline --
+* circuits/bank_inj.sp`: 48u read a fast track_bw of 12.5 / 14.0 MHz at the two zeros, over the 12;
+* notes/model-pull-two-zeros.md has the 48u relock with 7 and 11 coarse pulses). The final figures
+* of the pull slope, track bandwidth and relock at each corner are the sign-off run's model bench
+* (README), not rerun here. L minimum for the on-resistance a micron of width.
+* XDIp 24u/0.13u (ng=12), XDIn 12u/0.13u (ng=6): they drive injb, XSW's gate (40u of PMOS gate plus
+* its overlaps to outp and outn) and injb's wiring; XDIn pulls injb down to start the on-time and
+* XDIp pulls it back up to end it, so both edges set the on-time; PMOS twice the NMOS as in the
+* project's other inverters. injb's edges and the on-time are measured in pulse_gen's block bench
+* (it loads inj with this cell): pulse_gen's header. pulse_gen's NOR stage drives this inverter's
+* 36u of gate. Idle (inj low) injb is at vdd and XSW is off; the cell draws leakage only.
+* Junction areas: left at 0 in this schematic: the kit's formula gives as/ad/ps/pd from w and ng
+* (every device, the drivers and the injection included). The extracted netlist carries the drawn
+* junctions (make extracted, below): XSW's merged device (m=20) has ad = as = 0.44 um2 and pd = ps =
+* 2.84 um a finger, the same on outp and outn; XWp and XWn 0.68 um2 and 4.68 um on each side; XDIp
+* and XDIn 0.38 um2 on injb.
+* Layout: drawn by layout/bank_inj.py (its header gives the floorplan and its reasons;
+* notes/bank-inj-layout.md gives the checks' findings and the switch's drawing; picture
+* docs/bank_inj_layout.png): the outp plates in a row above the device band, the outn plates their
+* mirror image below it, the injection block at the left end between the spines' ends (the switch
+* XSW in four rows of 5 fingers with XWp above and XWn below, in their own n-well inside a tie ring on
+* nw, drawn as their own image under a half turn with outp and outn exchanged so that both tank nodes
+* see the same wiring; then the driver XDIp/XDIn; a substrate guard ring around them), XCf at the
+* right end; each gate driver beside its switch, on the side away from the injection block. Every
+* MOS is drawn in 2 um fingers; the bank's switches in rows of 8, bits 4 and 5 as 2 and 4 groups of
+* 8 x 8 fingers, each group like bit 3's, so that each plate's wiring scales with its bit. This
+* schematic has no wire loads: the extracted netlist (capacitance only, make extracted:
 * build/layout/bank_inj_merged.spice, Magic's extraction with identical fingers as one device with
-* m = N) carries the wiring: 1438 fF of wiring capacitance in all (signoff's bank_inj.wiring_fF).
-* Figures rerun on this cell, each on the tree of commit addaea4 (this header's sizes and layout;
-* "schematic" is this file, "extracted" the layout's netlist):
-* benches/bank_dnl.sp (signoff/bank_inj.toml's bench; `signoff run signoff/bank_inj.toml -j 1`,
-* extracted; `signoff sim signoff/bank_inj.toml bank --schematic --corner typical,slow,fast`):
-* bank.dnl_lsb 0.040 / 0.036 / 0.046 extracted at typical / slow / fast (the worst steps 55 to 56,
-* 39 to 40 and 23 to 24, each one that sets bit 3 and clears bits 0 to 2), 0.026 / 0.022 / 0.033 on
-* the schematic; mean step 29.99 fF extracted at typical (33.27 schematic), C(0) 1159.40 fF and
-* C(63) 3048.65 fF extracted at typical. Magic's own extraction (every finger a device,
-* -D extracted_view=) gives the same 64 capacitances to every printed digit at each corner.
-* benches/blocks/bank_tank_tran.sp (one tank with the tuning decks' loads, bank 35, DAC 98, typical,
-* ngspice outside signoff, notes/bank-inj-extracted-cost.md): 1.968 GHz and 0.427 V single-ended
-* peak extracted, 2.028 GHz and 0.459 V on the schematic.
-* benches/tuning.py (`signoff sim` of onilck's configuration with bank_inj given this layout and
-* its merged extraction, typical; notes/bank-inj-extracted-cost.md, at commit 966daa0 before the
-* guard ring, which adds 0.13 fF at code 0): f 1.697 to 2.488 GHz over the bank, overlap at least
-* 334 % of a step, span 4.34 steps.
-* benches/blocks/bank_switch_gate.sp (`make bench-bank_switch_gate`, schematic): the gate
-* capacitances and the drivers' impedances above.
-* benches/blocks/bank_drive.sp (`make bench-bank_drive`, schematic): leakage 59 nA with every bit
-* on and 53 nA with every bit off (most of it the drivers' off devices); bank5 through 500 ohm to g5
-* in 0.75 ns on and 0.93 ns off, 8.6 pC from the supply for both edges.
-* benches/blocks/bank_gate.sp (`make bench-bank_gate`, schematic), bank 35, DAC 98, the tuning
-* decks' loads: free-running 2.02817 GHz with the bank bits from ideal sources and the same through
-* 500 ohm of rppd (6e-7 % apart), swing 0.459 V single-ended peak in both.
-* Figures not rerun on this cell (the model bench, the tuning bench at slow and fast, the
-* injection's charge, pull and tail sizing runs, the model bench's caps deck) are in
-* notes/bank-inj-header-figures.md with the runs that made them; notes/loop-bank-gate-drive.md has
-* the cell before its gate drivers.
+* m = N) carries the wiring.
+* Figures of this cell (the tree of commit e1c13b1, this header's devices):
+* make layout (layout/bank_inj.py with SW_NG = 20, SW_ROW_NF = 5): 299.66 x 98.00 um, 29367 um2
+* (300.68 x 98.00 um with 21 fingers in rows of 7: notes/bank-inj-layout.md).
+* make extracted (signoff extract -D extracted_view= signoff/bank_inj.toml bank_inj, then
+* layout/merge_fingers.py): 1192 fingers as 35 devices; 1316.6 fF of capacitors in the merged
+* netlist in all; injb couples 3.801 fF to outp and 3.807 fF to outn, nw 2.385 fF to each, outp to
+* outn 9.285 fF of wiring.
+* benches/bank_dnl.sp (signoff/bank_inj.toml's bench, extracted: `signoff sim signoff/bank_inj.toml
+* bank --corner typical,slow,fast -j 1` on this layout's merged extraction): bank.dnl_lsb 0.039746 /
+* 0.035557 / 0.045911 at typical / slow / fast (dnl_code 7 at each), mean step 29.99 / 33.44 /
+* 26.53 fF, C(0) 1098.83 / 1172.44 / 1025.34 fF, C(63) 2988.08 / 3279.22 / 2696.85 fF. The full
+* `signoff run signoff/bank_inj.toml` (DRC, LVS, the fault) was not run on the 20-finger layout;
+* its last run, with 21 fingers, is in notes/bank-inj-layout.md.
+* benches/blocks/bank_switch_gate.sp (`make bench-bank_switch_gate`, on the tree of commit addaea4;
+* a bit's switch and driver alone, which the injection does not touch): the gate capacitances and
+* the drivers' impedances above.
+* benches/blocks/bank_drive.sp (`make bench-bank_drive`, schematic, typical, on this tree): leakage
+* 59.8 nA with every bit on and 53.4 nA with every bit off (inj at vss: injb at vdd, XSW off);
+* bank5 through 500 ohm to g5 in 0.75 ns on and 0.93 ns off, 8.6 pC from the supply for both edges.
+* benches/blocks/bank_gate.sp (`make bench-bank_gate`, schematic, on this tree), bank 35, DAC 98,
+* the tuning decks' loads: free-running 2.04609 GHz with the bank bits from ideal sources and the
+* same through 500 ohm of rppd (5.6e-7 % apart), swing 0.453 V single-ended peak in both.
+* Not rerun on this cell: benches/blocks/bank_tank_tran.sp (the free-running tank with this cell
+* extracted), the tuning bench, and onilck's model and loop benches (pull slope, track
+* bandwidth, relock, detector zero, spur: the sign-off run's, README). Their last figures, on the
+* cell with the NMOS pair and on the switch branch's 42u cell, are in
+* notes/bank-inj-header-figures.md with the runs that made them.
 .subckt bank_inj outp outn bank5 bank4 bank3 bank2 bank1 bank0 inj vdd vss
 * bit 0: plates 7u x 7u (73.5 fF typical), switch W=16u, gate driver 16u / 4u
 XCa0 outp a0 cap_cmim w=7u l=7u
@@ -170,9 +191,11 @@ XDp5 g5 nb5 vdd vdd sg13_lv_pmos w=512u l=0.13u ng=256
 XDn5 g5 nb5 vss vss sg13_lv_nmos w=128u l=0.13u ng=64
 * fixed differential capacitor (sets the middle code at 2.0 GHz with a 0.6 % step)
 XCf outp outn cap_cmim w=19.95u l=19.95u
-* injection: pulsed tail XJt (gate inj) under the pair XJp (gate vdd, steers the current out of outp)
-* and XJn (gate vss, held off: the balancing dummy on outn)
-XJp outp vdd js vss sg13_lv_nmos w=200u l=0.13u ng=100
-XJn outn vss js vss sg13_lv_nmos w=200u l=0.13u ng=100
-XJt js inj vss vss sg13_lv_nmos w=112u l=0.13u ng=56
+* injection: PMOS switch XSW across the tank (gate injb), its well nw held at the higher of outp and
+* outn by XWp/XWn, and the driver inverter XDIp/XDIn (input inj, output injb)
+XSW outp injb outn nw sg13_lv_pmos w=40u l=0.13u ng=20
+XWp nw outn outp nw sg13_lv_pmos w=2u l=0.13u ng=1
+XWn nw outp outn nw sg13_lv_pmos w=2u l=0.13u ng=1
+XDIp injb inj vdd vdd sg13_lv_pmos w=24u l=0.13u ng=12
+XDIn injb inj vss vss sg13_lv_nmos w=12u l=0.13u ng=6
 .ends bank_inj

@@ -5,27 +5,33 @@
 *        z4..z0 (detector-zero trim code, z4 the MSB; code 16 nominal, a higher code makes refd later),
 *        all CMOS levels; the logic (clocked by ref) changes inj_en and div_rst 0.1 to 0.5 ns after a
 *        rising ref edge.
-*   out: inj (the injection tail's gate in bank_inj), refd (bbpd's clk), div_rstb (the retimed divider
-*        reset, active low, to div2_tspc and div8).
+*   out: inj (active high, into bank_inj's injection driver inverter XDIp/XDIn, whose output injb is
+*        the switch's gate), refd (bbpd's clk), div_rstb (the retimed divider reset, active low, to
+*        div2_tspc and div8).
 * Topology:
 *   ref -> input inverters i1 (2u/4u), i2 (4u/8u) -> rb (inverted), r: squares the off-chip edge (100 ps
 *   edges through the source's 50 ohm in the bench). r and rb also clock the five latches below.
 *   Delay-and-AND with the AND in the output stage: inj = NOR(xa, xb), where
-*     xa = NOT(r AND en): NAND2(r, en) and two inverters (16u/32u, 64u/128u), a plain step;
-*     xb = r delayed: rb -> rppd (0.5u x 1.3u, about 0.7 kohm) -> cap_cmim (3.2u x 3.2u) -> two
-*     inverters (2.5u/5u, nd and nr) -> three inverters (2u/4u, 12u/24u, 64u/128u), a plain step.
+*     xa = NOT(r AND en): NAND2(r, en) and two inverters (16u/32u, 16u/32u), a plain step;
+*     xb = r delayed: rb -> rppd Xrd (0.5u x 1.3u, about 0.7 kohm) -> cap_cmim Xcd (4.1u x 4.1u)
+*     -> two inverters (2.5u/5u, nd and nr) -> three inverters (2u/4u, 12u/24u, 16u/32u), a plain
+*     step.
 *   inj rises when xa falls (r's rising edge) and falls when xb rises (path B's delay later): one pulse
 *   on each rising ref edge, none on the falling edge (xa is high again before xb falls) and none with
 *   en low (xa stays high). Both edges of the pulse come from full-swing steps through their own
 *   driver chains, so no stage in the chain has to pass a 100 ps pulse into a large load (the first
 *   cut's NAND3 and driver gave only a runt at the slow corner: notes/timing-pulse-slow-corner.md).
-*   The width is path B's delay less path A's: part RC (rppd and cap_cmim, which widen it by their
-*   own corners) and part the two inverters' gate delays, which slow down at the slow corner as the
-*   tail does, so the charge a pulse moves less over the corners than with either alone. The
-*   split is chosen for the pull a pulse, not the width: the tank swings about 19 % more at fast, so
-*   fast needs some 8 % more charge than typical and slow some 15 % less (its tank swings no less
-*   than typical's): an RC alone gave 0.75 and 1.16 times typical's charge at slow and fast, two
-*   inverters alone 0.93 and 1.01, this split 0.85 and 1.08 (notes/loop-drawn-bank-pulse-width.md).
+*   The width is path B's delay less path A's: part RC (Xrd and Xcd, which widen it by their own
+*   corners) and part the two inverters' gate delays, which slow down at the slow corner. In
+*   bank_inj the pulse becomes the switch's on-time (injb low), and the pull a pulse grows with that
+*   on-time and with the switch's width; the switch's on-resistance is high at slow and low at fast,
+*   so the width, which widens at slow and narrows at fast, works against the switch's spread. Xcd
+*   4.1u square set the width near 97 ps at typical (96.6 ps, below) with the switch's driver as
+*   the load (Xcd was
+*   3.2u with the former injection tail as the load). The rppd is the width's R: a pass gate in its
+*   place (the on-time following the switch's own on-resistance) was run and taken back (commits
+*   4e9daf2 and ccc29bc of main: its wider pulse at slow gave a pull of +2.6 ps at most on the early
+*   side; the amplitude's kick grows faster than the pull with the on-time).
 *   en: inj_en through a flip-flop on r's falling edge (latch la transparent while r is high, lb while
 *   r is low). inj_en changes while rising edge n's pulse is being formed; la passes it while r is
 *   high, lb takes it at r's fall and holds it through edge n+1, so each edge gives a whole pulse or
@@ -34,80 +40,99 @@
 *   div_rstb: div_rst through a flip-flop on r's falling edge (ra, rb_: taken 4 ns after it changed,
 *   the same hold-free reason) and a latch transparent while r is high (rc), then two inverters: it
 *   changes only at a fixed delay after a rising ref edge, one reference cycle after the logic asked
-*   (a full cycle of set-up). The release must land far from the counted (falling) clk_out edges at
+*   (a full cycle of set-up). The release must land far from the counted clk_out edges at
 *   every corner, with the tank locked and 100 ps either way of lock; the two inverters after rc set
 *   that delay (docs/timing.md, "The divider's reset").
 *   The latch (plat): a TG (1u/1u), an inverter and a weak inverter keeper (0.15u/0.65u NMOS,
 *   0.3u/0.65u PMOS), static: each holds for a whole half cycle, and without a reference (its loss)
 *   it holds for as long as the reference is gone, where a dynamic node would drift and release or
 *   reset the divider, or give a runt at the reference's return.
-*   refd: the detector's sampling edge, ref delayed through a chain of 18 inversions from r: q1..q4
-*   (1u/2u, each with an idle 0.5u/1u gate as fan-out load), p1..p7 (1u/2u with a 4.2u/8.4u idle gate,
-*   about 80 ps a stage; p7's 4.07u/8.14u), the trim stage,
-*   u1 (1u/2u), u2, u3 (like q1), q5 1.5u/3u and q6 4u/8u ng=2 (for bbpd's clk input, about 32 fF).
+*   refd: the detector's sampling edge, ref delayed through a chain of 20 inversions from r: q1..q4
+*   (1u/2u, each with an idle 0.5u/1u gate as fan-out load), q7, q8 (1u/2u with an idle 1.5u/3u
+*   gate), p1..p7 (1u/2u with a 4.2u/8.4u idle gate, about 80 ps a stage; p7's 4.07u/8.14u), the
+*   trim stage (three inversions: its driver, its receiver and u1), u2, u3 (like q1), q5 1.5u/3u and
+*   q6 4u/8u ng=2 (for bbpd's clk input, about 32 fF).
 *   It is a replica, in CMOS gate delays, of the path from ref to div's locked edge: the pulse
-*   generator, the buffer and the divider, all gate delays that scale alike over corners. The p
-*   stages' fan-out and a fixed capacitor on the trim node (Xcn, below) set code 16 so that the
-*   detector's zero at the three corners sits inside the trim's range with room both ways: the model
-*   bench's measured zero (benches/model.py, from the block delays of onilck/params.py; the drawn
-*   bank extracted) at code 16 is -1.7 / +22.1 / -13.1 ps at typical / slow / fast, and the
-*   calibration sets trim 15 / 20 / 11 (`signoff sim signoff/onilck.toml model --corner C`, and loop
-*   at typical, on the devices and benches of commit e555f08). What a fixed chain cannot follow the
-*   trim takes.
+*   generator, the buffer and the divider, all gate delays that scale alike over corners. The chain's
+*   length and fan-outs and the fixed capacitor on the trim node (Xcn, below) set code 16 so that the
+*   detector's zero at the three corners sits inside the trim's range: with the switch the tank locks
+*   at a zero crossing, a quarter tank period from where the current injection locked, and q7, q8
+*   and Xcn 2.2u square moved refd for it (notes/loop-switch-detector-slot.md; commit 4e9daf2 of
+*   main: the detector's zero toward the pull's strong side). The detector's zero at code 16 and the
+*   trim the calibration sets at each corner are the sign-off run's model bench (README), not rerun
+*   here. What a fixed chain cannot follow the trim takes.
 *   Trim stage: p7 -> driver (2u/4u) -> rppd (0.5u x 3.2u, about 1.8 kohm) -> node tt -> receiver
-*   (1u/2u) -> u0 -> inverter -> u1. On tt a fixed cap_cmim Xcn (2.33u square, about 8.5 fF, 5.3 of
-*   the trim's steps, about 20 ps at typical) moves the detector's zero at code 16 to the drawn
-*   bank's earlier zero-pull point after the tank's crossing (notes/loop-drawn-bank-pulse-width.md). On tt, five binary cap_cmim (1.6 fF x
-*   2^k: 0.98u .. 4.08u square,
+*   (1u/2u) -> u0 -> inverter -> u1. On tt a fixed cap_cmim Xcn (2.2u square, 4.84 um2, five times
+*   the area of the trim's LSB capacitor) sets where code 16 sits (above). On tt, five binary
+*   cap_cmim (1.6 fF x 2^k: 0.98u .. 4.08u square,
 *   sized so area and perimeter terms double) each to vss through an NMOS switch (0.25u x 2^k, ng=1,
 *   gate z_k): a bit on adds its capacitance to the RC, a higher code is later. A passive RC was chosen
 *   over switched loads on an inverter's output in the hope that rppd and cap_cmim (+-10 % each at the
 *   corners) would set the step rather than a gate's drive; measured, the step still moves nearly as
-*   a gate delay does (3.51 / 4.79 / 2.55 ps at typical / slow / fast, below): the driver's and the
+*   a gate delay does (3.53 / 4.82 / 2.56 ps at typical / slow / fast, below): the driver's and the
 *   switches' resistance and the receiver's threshold on tt's slow edge weigh as much as the rppd. A
 *   larger rppd against a stronger driver would weigh the passive part more (not tried). Five switches
 *   and five capacitors are few devices. tt rises on refd's rising edge: an off
 *   bit's bottom plate is then pushed up (its switch's junction reverse biased) and never below vss,
 *   so an off bit stays off with no diode clamping. All switches at ng=1 keep each bit's junction
 *   2^k times the LSB's, so the bits stay binary (monotone at every corner, below).
-* Sizes: the NOR2 drives the injection tail's gate in bank_inj (XJt, 112u/0.13u; the stage is sized
-*   for a 144u tail, which leaves room): its two series PMOS are 300u each (ng=100; the stack acts
-*   as a 150u PMOS, near a 75u NMOS), its two parallel NMOS 80u each, for 10-90 % edges near 35 ps
-*   at typical. Each NOR input is about 0.6 pF (a 300u PMOS and an 80u NMOS); the 64u/128u last
-*   inverter of each path drives it at a fan-out near 2, the 16u/32u (path A) and 12u/24u (path B)
-*   before it at 4 to 5. The series PMOS at the output node takes xa (the edge that starts the pulse
-*   arrives last there), the one at vdd takes xb. NAND2: NMOS 8u
-*   (ng=4) in series, PMOS 6u; lb's output inverter (1u/2u) drives its en input (about 20 fF) within
-*   the half cycle it has. The inverter after path B's RC (2.5u/5u) is its only load. The tail and this
-*   stage were sized together from the loop (notes/loop-not-locked.md). Latch TGs 1u against 0.15u
-*   keepers of 0.65u length: the TG's driver (the logic's output or the previous latch) overturns the
-*   keeper. rc's inverter 0.5u/1u, then 0.5u/1u and 1u/2u: div_rstb drives 2u + 1u in div2_tspc,
-*   3 x 1u in div8 and about 5 fF of wire at a 63 ps edge (typical).
+* Sizes: the NOR2 drives bank_inj's injection driver inverter (XDIp 24u, XDIn 12u: 36u of gate and
+*   its Miller overlap to injb) and inj's wire: its two series PMOS are 60u each (ng=20; the stack
+*   acts as a 30u PMOS), its two parallel NMOS 16u each (ng=4), so inj's rise, through the stack,
+*   and its fall are near equal (figures below). Each NOR input is 76u of gate (a 60u PMOS and a 16u
+*   NMOS); the last inverter of each path (Xa2, Xb3: 16u/32u) drives it at a fan-out near 1.6 and
+*   takes its input from Xa1 (16u/32u, path A) or Xb2 (12u/24u, path B). The series PMOS at the
+*   output node takes xa (the edge that starts the pulse arrives last there), the one at vdd takes
+*   xb. NAND2: NMOS 8u (ng=4) in series, PMOS 6u; lb's output inverter (1u/2u) drives its en input
+*   (about 20 fF) within the half cycle it has. The inverter after path B's RC (2.5u/5u) is its only
+*   load. Latch TGs 1u against 0.15u keepers of 0.65u length: the TG's driver (the logic's output
+*   or the previous latch) overturns the keeper. rc's inverter 0.5u/1u, then 0.5u/1u and 1u/2u:
+*   div_rstb drives 2u + 1u in div2_tspc, 3 x 1u in div8 and about 5 fF of wire at a 63 ps edge
+*   (typical).
 * Junction areas: as/ad/ps/pd left 0, the kit's formula computes them from w and ng.
 * Wire loads (cap_cmim sized to the estimate, 0.1 fF/um): r 2 fF (20 um to the NAND, RC and refd chain),
 *   na 1 fF, nd 1 fF (10 um between path B's inverters), xa 3 fF and xb 3 fF (30 um to the output
 *   stage); inj's 3 fF, refd's 3 fF and div_rstb's
 *   5 fF (50 um to the divider) are in the benches' loads. tt's wire is within the trim stage (a few
 *   um).
-* Measured (benches/blocks/pulse_gen.sp: inj into bank_inj's tail XJt 112u/0.13u under XJp 200u/0.13u
-* and 3 fF of wire, refd into bbpd and 3 fF, div_rstb into the divider's reset gates and 5 fF; inj_en,
-* div_rst and z from kit inverters; ref port at vdd/2 to inj at vdd/2; edges 10-90 %; schematic; the
-* bench at each corner (its first .include changed) on the devices and benches of commit e555f08):
-*   typical: inj peak 1.23 V, width 97.5 ps, delay to rise 277.1 ps, to pulse centre 325.9 ps, edges
-*            33.2/33.3 ps, tail charge 2.36 pC (first pulse), supply 528 uA; refd at code 16 1165.9 ps
-*            (33.4 ps a q stage), code 0 1106.9, code 31 1215.8 ps (-59.0 / +49.8 ps about code 16),
-*            step 3.51 ps mean (3.19 to 3.96), monotone over the 32 codes; skip test passed;
-*            on ref's fall 0.030 V at most; div_rstb rises 266.8 ps after its ref edge (62.5 ps
-*            rise); input charge over a rising edge / vdd: ref 12.0, inj_en 13.3, div_rst 12.2 fF.
-*   slow:    inj peak 1.16 V, width 127.7 ps, delay 380.4 ps, centre 444.2 ps, edges 43.6/44.4 ps,
-*            tail charge 2.00 pC, supply 483 uA; refd at code 16 1611.7 ps (46.7 ps a q stage), code 0
-*            1530.8, code 31 1679.3 ps (-81.0 / +67.6 ps), step 4.79 ps mean (4.29 to 5.46),
-*            monotone; skip test passed; div_rstb rises 371.0 ps after its ref edge.
-*   fast:    inj peak 1.28 V, width 75.0 ps, delay 211.9 ps, centre 249.4 ps, edges 25.9/27.8 ps,
-*            tail charge 2.54 pC, supply 583 uA; refd at code 16 873.2 ps (24.7 ps a q stage), code 0
-*            830.7, code 31 909.6 ps (-42.5 / +36.5 ps), step 2.55 ps mean (2.37 to 2.84), monotone;
-*            skip test passed; div_rstb rises 201.4 ps after its ref edge.
-*   inj_en changed 0.10 to 0.53 ns after its ref edge in the skip test (ports).
+* Measured (benches/blocks/pulse_gen.sp: inj into bank_inj itself, i.e. its driver inverter
+* XDIp/XDIn and on injb the switch XSW, with outp and outn both held at vdd and bank code 0, and 3 fF
+* of wire; refd into bbpd and 3 fF; div_rstb into the divider's reset gates and 5 fF; inj_en, div_rst
+* and z from kit inverters; ref port at vdd/2 to inj at vdd/2; edges 10-90 %; supply is pulse_gen's
+* own, bank_inj's driver being on the bench's vdd; schematic). Run on the tree of commit e1c13b1 from
+* the repository root: `SPICE_USERINIT_DIR=build/spiceinit PDK=ihp-sg13g2 ngspice -b FILE`, FILE a
+* copy of the bench with its first .include swapped for benches/corners/C.spice (C typical, slow,
+* fast). At fast the copy was split in two runs side by side: one with the trim sweep and the runs at
+* codes 0 and 31 (stopped after them), one with the main run at code 16 (the sweep loops cut to no
+* pass); each figure is taken from the run that measures it.
+*   typical: inj peak 1.25 V, width 96.6 ps, delay to rise 248.5 ps, to pulse centre 296.8 ps, edges
+*            36.1/34.8 ps; injb (the switch's gate) down to -0.049 V, below vdd/2 for 97.2 ps and
+*            below vdd - 0.35 V for 108.6 ps (from 266.6 ps after ref), its centre at vdd/2 320.9 ps
+*            after ref, edges 24.5/24.3 ps (fall/rise); supply 228 uA; refd at code 16 1264.2 ps
+*            (33.3 ps a q stage), code 0 1204.8, code 31 1314.2 ps (-59.4 / +50.0 ps about code 16),
+*            step 3.53 ps mean (3.23 to 4.00), monotone over the 32 codes; skip test passed; on
+*            ref's fall 0.047 V at most; div_rstb falls 285.4 and rises 273.9 ps after its ref edge
+*            (62.5 ps rise); input charge over a rising edge / vdd: ref 12.0, inj_en 13.3, div_rst
+*            12.1 fF.
+*   slow:    inj peak 1.18 V, width 123.8 ps, delay to rise 345.6 ps, to pulse centre 407.6 ps,
+*            edges 47.3/46.5 ps; injb (the switch's gate) down to -0.050 V, below vdd/2 for 124.8 ps
+*            and below vdd - 0.35 V for 138.6 ps (from 371.2 ps after ref), its centre at vdd/2
+*            440.6 ps after ref, edges 32.8/31.9 ps (fall/rise); supply 209 uA; refd at code 16
+*            1751.5 ps (46.6 ps a q stage), code 0 1670.0, code 31 1819.3 ps (-81.5 / +67.8 ps about
+*            code 16), step 4.82 ps mean (4.32 to 5.51), monotone over the 32 codes; skip test
+*            passed; on ref's fall 0.041 V at most; div_rstb falls 396.8 and rises 384.2 ps after
+*            its ref edge (86.7 ps rise); input charge over a rising edge / vdd: ref 11.4, inj_en
+*            12.1, div_rst 8.9 fF.
+*   fast:    inj peak 1.30 V, width 74.0 ps, delay to rise 189.1 ps, to pulse centre 226.1 ps, edges
+*            27.8/29.5 ps; injb (the switch's gate) down to -0.044 V, below vdd/2 for 74.7 ps and
+*            below vdd - 0.35 V for 84.4 ps (from 202.1 ps after ref), its centre at vdd/2 244.3 ps
+*            after ref, edges 19.7/19.6 ps (fall/rise); supply 249 uA; refd at code 16 945.2 ps
+*            (24.7 ps a q stage), code 0 902.5, code 31 981.8 ps (-42.7 / +36.6 ps about code 16),
+*            step 2.56 ps mean (2.37 to 2.87), monotone over the 32 codes; skip test passed; on
+*            ref's fall 0.057 V at most; div_rstb falls 212.6 and rises 205.4 ps after its ref edge
+*            (46.5 ps rise); input charge over a rising edge / vdd: ref 12.5, inj_en 13.8, div_rst
+*            13.0 fF.
+*   inj_en changed 0.10 to 0.53 ns after its ref edge in the skip test (ports), at the three corners.
 .subckt pulse_gen ref inj_en div_rst z4 z3 z2 z1 z0 inj refd div_rstb vdd vss
 * ---- input buffer: sharpens the off-chip edge ----
 Xi1n rb ref vss vss sg13_lv_nmos w=2u l=0.13u ng=1
@@ -134,11 +159,11 @@ Xg1p na r vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
 Xg2p na en vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
 Xa1n a1 na vss vss sg13_lv_nmos w=16u l=0.13u ng=4
 Xa1p a1 na vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8
-Xa2n xa a1 vss vss sg13_lv_nmos w=64u l=0.13u ng=16
-Xa2p xa a1 vdd vdd sg13_lv_pmos w=128u l=0.13u ng=32
+Xa2n xa a1 vss vss sg13_lv_nmos w=16u l=0.13u ng=4
+Xa2p xa a1 vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8
 * ---- path B: xb = r delayed by the rppd-cap_cmim RC and two inverters ----
 Xrd rb nr0 vss rppd w=0.5u l=1.3u b=0
-Xcd nr0 vss cap_cmim w=3.2u l=3.2u
+Xcd nr0 vss cap_cmim w=4.1u l=4.1u
 Xd1n nd nr0 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1
 Xd1p nd nr0 vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1
 Xd2n nr nd vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1
@@ -147,13 +172,13 @@ Xb1n b1 nr vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 Xb1p b1 nr vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
 Xb2n b2 b1 vss vss sg13_lv_nmos w=12u l=0.13u ng=3
 Xb2p b2 b1 vdd vdd sg13_lv_pmos w=24u l=0.13u ng=6
-Xb3n xb b2 vss vss sg13_lv_nmos w=64u l=0.13u ng=16
-Xb3p xb b2 vdd vdd sg13_lv_pmos w=128u l=0.13u ng=32
+Xb3n xb b2 vss vss sg13_lv_nmos w=16u l=0.13u ng=4
+Xb3p xb b2 vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8
 * ---- output stage: inj = NOR(xa, xb) ----
-Xotp ot xb vdd vdd sg13_lv_pmos w=300u l=0.13u ng=100
-Xobp inj xa ot vdd sg13_lv_pmos w=300u l=0.13u ng=100
-Xoan inj xa vss vss sg13_lv_nmos w=80u l=0.13u ng=20
-Xobn inj xb vss vss sg13_lv_nmos w=80u l=0.13u ng=20
+Xotp ot xb vdd vdd sg13_lv_pmos w=60u l=0.13u ng=20
+Xobp inj xa ot vdd sg13_lv_pmos w=60u l=0.13u ng=20
+Xoan inj xa vss vss sg13_lv_nmos w=16u l=0.13u ng=4
+Xobn inj xb vss vss sg13_lv_nmos w=16u l=0.13u ng=4
 * ---- refd: replica delay chain of 18 inverter stages from r ----
 * dstage: a 1u/2u inverter loaded by an idle inverter gate of fw (NMOS) / 2*fw (PMOS), as a fan-out
 .subckt dstage a y vdd vss fw=0.5
@@ -166,7 +191,9 @@ Xq1 r q1 vdd vss dstage
 Xq2 q1 q2 vdd vss dstage
 Xq3 q2 q3 vdd vss dstage
 Xq4 q3 q4 vdd vss dstage
-Xp1 q4 p1 vdd vss dstage fw=4.2
+Xq7 q4 q7 vdd vss dstage fw=1.5
+Xq8 q7 q8 vdd vss dstage fw=1.5
+Xp1 q8 p1 vdd vss dstage fw=4.2
 Xp2 p1 p2 vdd vss dstage fw=4.2
 Xp3 p2 p3 vdd vss dstage fw=4.2
 Xp4 p3 p4 vdd vss dstage fw=4.2
@@ -181,7 +208,7 @@ Xtrn u0 tt vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 Xtrp u0 tt vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 Xu1n u1 u0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 Xu1p u1 u0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-Xcn tt vss cap_cmim w=2.33u l=2.33u
+Xcn tt vss cap_cmim w=2.2u l=2.2u
 Xc0 tt k0 cap_cmim w=0.981u l=0.981u
 Xc1 tt k1 cap_cmim w=1.408u l=1.408u
 Xc2 tt k2 cap_cmim w=2.013u l=2.013u

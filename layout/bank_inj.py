@@ -1,8 +1,10 @@
-"""bank_inj, drawn: the 6-bit switched MIM bank and the injection pair of circuits/bank_inj.sp.
+"""bank_inj, drawn: the 6-bit switched MIM bank and the injection switch of circuits/bank_inj.sp.
 
 Run by the kit's KLayout Python ($PYTHON_EXE): writes build/layout/bank_inj.gds (top cell bank_inj).
 Devices are the kit's PCells (library SG13_dev: cmim, nmos, pmos, rppd, ntap1, ptap1); the wires,
 straps and vias are drawn here. Units are um; the cell's origin is the middle of the device band.
+The injection switch's, its well ties' and its driver's sizes are named below the imports (SW_*,
+WT_*, DIP_*, DIN_*), with the schematic lines they must match.
 
 Floorplan (x to the right, y up):
 - Three rows. The top row holds the outp-side plates (XCak: top plate TopMetal1 = outp, bottom
@@ -16,7 +18,7 @@ Floorplan (x to the right, y up):
   far their top-plate strips run to the spine, and those strips are on outp or outn, which the
   fixed capacitor sums up anyway. Plates of bit k: 2^k x 49 um2, long side along x (7x7, 14x7,
   14x14, 28x14, 28x28, 56x28).
-- Bit slices from the left, MSB first, so the widest plates sit next to the injection pair. In each
+- Bit slices from the left, MSB first, so the widest plates sit next to the injection block. In each
   slice, from the left: the rppd XRak (its top end on ak), the switch XSk (drain strap to ak on
   its left, source strap to bk on its right, so its drain runs up and its source runs down by
   the same length), the rppd XRbk (its bottom end on bk), the gate strap gk, a substrate tap, the
@@ -37,15 +39,38 @@ Floorplan (x to the right, y up):
   the rows. Every array is at most 24 um tall, centred on the band.
 - Metal4 runs along the band: vdd at +11.5 um, vss at -11.5 um, and in each slice gk at +3 um
   and nbk at -3 um.
-- Injection block at the left end, next to both spines: XJp (4 rows of 25 fingers) just under the
-  outp spine's end, XJn (4 rows of 25) just over the outn spine's end, the tail XJt (2 rows of 28,
-  112u) between them on the shared js strap; the drains reach the spines by a Metal3 to
-  TopMetal1 via stack at each array's outer end. A substrate guard ring (ptap1 strips on vss)
-  surrounds the block.
+- Injection block at the left end, between the spines' ends, 27.0 um wide with its substrate guard
+  ring (four abutting ptap1 strips on vss, y = +-17.08 um) around it: from the left, the PMOS switch
+  XSW and its well ties XWp/XWn in their own NWell with an n-well tie ring around them (four
+  abutting ntap1 strips, 1 um wide, on nw: the ring and the well are the net nw, which XWp and XWn
+  hold at the higher of outp and outn, and the ring keeps the driver's and the bank's substrate
+  currents out of the well), a ptap1 strip on vss, and the driver inverter (XDIp, one row of 12
+  fingers, in its own NWell on vdd with an ntap1 tie above it; XDIn, one row of 6 fingers, over a
+  ptap1 tie). The ring's and the driver's tie strips (nBuLay) are 3.3 um apart (NBL.c wants 3.2 um
+  of p-well between those of two nets), and the substrate strips on both sides of the ring are 1.3
+  um from it.
+- The switch and its ties are drawn as their own image under a half turn about the switch's centre
+  (x = the rows' middle, y = 0) with outp and outn exchanged: the lower half is the upper half drawn
+  again turned by 180 degrees (sw_half under HALF_TURN), so every shape on outp has its twin on outn
+  at the same distances from injb, nw, vdd and vss. outp's Metal3 strap on the rows' left runs up
+  and outn's on their right runs down, each to a Metal3 to TopMetal1 via stack 14.5 um from the
+  band's middle and a TopMetal1 strip of the same length to its spine; the gate bars reach a Metal3
+  strap on each side, outside the outp and the outn strap, and injb joins both to the driver's
+  output in Metal4 at y = 0, crossing outp and outn once each. XWp (source outp, gate outn) sits
+  above the rows with its drain strapped up to the ring's top strip, XWn (source outn, gate outp) is
+  its image below them. Extracted (make extracted): injb to outp 4.179 fF and to outn 4.201 fF, nw
+  to each 2.193 fF, and the switch's merged junctions equal on both (the drawn half turn's remainder
+  is the injb rail's run to the driver, which has no image).
+- The switch's rows for any finger count SW_NG, at most SW_ROW_NF a row (sw_rows): the fewest rows,
+  as even as they go, in pairs mirrored about y = 0, and with an odd SW_NG one odd row on y = 0,
+  which is its own image (an odd count has as many outp as outn diffusion columns; its gate bar runs
+  both above and below it). Each row is centred on x, so a shorter row keeps equal Metal2 runs to
+  the outp and the outn strap. 21 fingers, 7 a row (drawn): 7 / 7 / 7; 17 and 6: 6 / 5 / 6; 20 and
+  5: 5 / 5 / 5 / 5.
 - The fixed capacitor XCf (19.95 um square) at the right end in the band's height: its top plate
   rises to the outp spine in TopMetal1 and its bottom plate falls to the outn spine in Metal5.
 - Ports are labelled on metal in the top cell: outp, outn on TopMetal1; bank5..bank0 on the first
-  inverters' gate straps (Metal3); inj on the tail's gate strap (Metal3); vdd, vss on the Metal4
+  inverters' gate straps (Metal3); inj on the driver's gate strap (Metal3); vdd, vss on the Metal4
   rails.
 """
 import os
@@ -62,6 +87,59 @@ import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev PCell library)
 
 OUT = sys.argv[1] if len(sys.argv) > 1 else "build/layout/bank_inj.gds"
+
+# ---- Sizes of the switch, its well ties and its driver: they must match circuits/bank_inj.sp ----
+#   XSW outp injb outn nw sg13_lv_pmos w=40u l=0.13u ng=20
+#   XWp nw outn outp nw sg13_lv_pmos w=2u l=0.13u ng=1
+#   XWn nw outp outn nw sg13_lv_pmos w=2u l=0.13u ng=1
+#   XDIp injb inj vdd vdd sg13_lv_pmos w=24u l=0.13u ng=12
+#   XDIn injb inj vss vss sg13_lv_nmos w=12u l=0.13u ng=6
+SW_W, SW_L, SW_NG = 40.0, 0.13, 20          # the switch XSW (outp to outn, gate injb, bulk nw)
+SW_ROW_NF = 5                               # the most fingers in one of its rows (the rows:
+                                            # sw_rows() below, for any SW_NG)
+WT_W, WT_L, WT_NG = 2.0, 0.13, 1            # each well tie, XWp (nw to outp, gate outn) and XWn
+                                            # (nw to outn, gate outp)
+DIP_W, DIP_L, DIP_NG = 24.0, 0.13, 12       # the driver's PMOS XDIp (injb from inj, to vdd)
+DIN_W, DIN_L, DIN_NG = 12.0, 0.13, 6        # the driver's NMOS XDIn (injb from inj, to vss)
+FINGER_W, GATE_L = 2.0, 0.13                # what every row of this script is drawn for
+SW_GAP = 0.5                                # with an even SW_NG (no middle row), the inner rows'
+                                            # active areas lie this far above and below y = 0
+
+for _name, _w, _l, _ng in (("XSW", SW_W, SW_L, SW_NG), ("XWp/XWn", WT_W, WT_L, WT_NG),
+                           ("XDIp", DIP_W, DIP_L, DIP_NG), ("XDIn", DIN_W, DIN_L, DIN_NG)):
+    if abs(_w / _ng - FINGER_W) > 1e-9 or abs(_l - GATE_L) > 1e-9:
+        sys.exit(f"bank_inj.py: {_name} w={_w}u ng={_ng} l={_l}u: rows are drawn for {FINGER_W}u "
+                 f"fingers of l={GATE_L}u only")
+
+
+def sw_rows(ng, most):
+    """The switch's rows for ng fingers, at most `most` a row: (middle, half). The switch is drawn
+    as its own image under a half turn about its centre with outp and outn exchanged, so that the
+    two nodes see the same wiring: the rows above y = 0 (half, from the middle outward) have their
+    images below it. An odd ng needs one row of its own on y = 0 (middle: an odd count, which makes
+    a row its own image, with gate bars on both sides); an even ng has none (middle = 0). The fewest
+    rows, then lengths as even as they go (17 fingers, 6 a row: 6, 5, 6)."""
+    if ng < 1 or most < 1:
+        raise ValueError(f"sw_rows: {ng} fingers, {most} a row")
+    rows = -(-ng // most)
+    if rows % 2 != ng % 2:
+        rows += 1
+    while True:
+        pairs = rows // 2
+        middle = 0
+        if ng % 2:
+            middle = 2 * round((ng / rows - 1) / 2) + 1       # the odd count nearest the mean
+            middle = max(1, min(middle, ng - 2 * pairs))      # every pair row keeps a finger
+        rest = (ng - middle) // 2
+        half = [rest // pairs + (1 if i < rest % pairs else 0) for i in range(pairs)]
+        if max(half + [middle]) <= most:
+            return middle, half
+        rows += 2
+
+
+SW_MIDDLE, SW_HALF = sw_rows(SW_NG, SW_ROW_NF)
+if SW_MIDDLE + 2 * sum(SW_HALF) != SW_NG or (SW_MIDDLE and SW_MIDDLE % 2 == 0):
+    sys.exit(f"bank_inj.py: sw_rows({SW_NG}, {SW_ROW_NF}) gave {SW_MIDDLE} and {SW_HALF}")
 
 LY = db.Layout()
 LY.dbu = 0.001
@@ -80,7 +158,17 @@ STRAP = 0.5    # Metal3 strap width
 NM = 1000.0
 
 
+# While HALF_TURN is a number c (um), every shape and PCell is drawn turned by 180 degrees about
+# (c, 0): the switch's lower half is its upper half drawn again so.
+HALF_TURN = None
+
+
+def turned(x, y):
+    return (x, y) if HALF_TURN is None else (2 * HALF_TURN - x, -y)
+
+
 def box(layer, x1, y1, x2, y2):
+    (x1, y1), (x2, y2) = turned(x1, y1), turned(x2, y2)
     TOP.shapes(L[layer]).insert(db.Box(grid(min(x1, x2)), grid(min(y1, y2)), grid(max(x1, x2)), grid(max(y1, y2))))
 
 
@@ -131,14 +219,18 @@ def pcell(name, x, y, **params):
     cell = LY.create_cell(name, "SG13_dev", {k: v for k, v in params.items()})
     if cell is None:
         sys.exit(f"bank_inj.py: the kit has no PCell {name}")
-    TOP.insert(db.CellInstArray(cell.cell_index(), db.Trans(round(x * NM), round(y * NM))))
+    x, y = turned(x, y)
+    rot = 0 if HALF_TURN is None else 2
+    TOP.insert(db.CellInstArray(cell.cell_index(), db.Trans(rot, False, round(x * NM), round(y * NM))))
     return cell
 
 
-def mos_array(kind, nf, x0, row_y, straps):
+def mos_array(kind, nf, x0, row_y, straps, both_gates=False):
     """rows x nf fingers of 2 um (one PCell a row) with the bottom-left of the first row's active area
-    at (x0, row_y[0]); straps = {'S': x, 'D': x, 'G': x}: the Metal3 strap's centre for each terminal,
-    which the row's Metal2 bar reaches with a via. Returns the array's right edge."""
+    at (x0, row_y[0]); straps = {'S': x, 'D': x, 'G': x}: the Metal3 strap's centre for each terminal
+    (or a list of centres), which the row's Metal2 bar reaches with a via. The gate bar (poly, contacts,
+    Metal1 and Metal2) runs above the row, and with both_gates also below it. Returns the array's right
+    edge."""
     width = PITCH * nf + 0.3
     for y0 in row_y:
         pcell(kind, x0, y0, w=f"{2 * nf}u", l="0.13u", ng=nf)
@@ -148,16 +240,20 @@ def mos_array(kind, nf, x0, row_y, straps):
             box("Metal1", cx - 0.145, cy - 0.145, cx + 0.145, cy + 0.145)
             box("Via1", cx - 0.095, cy - 0.095, cx + 0.095, cy + 0.095)
         gx = [x0 + 0.405 + PITCH * j for j in range(nf)]
-        box("GatPoly", gx[0] - 0.15, y0 + 2.18, gx[-1] + 0.15, y0 + 2.52)
-        box("Metal1", gx[0] - 0.2, y0 + 2.22, gx[-1] + 0.2, y0 + 2.48)
-        for j, g in enumerate(gx):
-            box("Cont", g - 0.08, y0 + 2.27, g + 0.08, y0 + 2.43)
-            if j % 2 == 0 or j == nf - 1:
-                box("Via1", g - 0.095, y0 + 2.255, g + 0.095, y0 + 2.445)
-        for term, (ylo, yhi) in (("S", (0.15, 0.85)), ("D", (1.15, 1.85)), ("G", (2.20, 2.50))):
-            sx = straps[term]
-            box("Metal2", min(x0, sx - 0.25), y0 + ylo, max(x0 + width, sx + 0.25), y0 + yhi)
-            box("Via2", sx - 0.095, y0 + (ylo + yhi) / 2 - 0.095, sx + 0.095, y0 + (ylo + yhi) / 2 + 0.095)
+        bars = [("G", 2.18)] + ([("G", -0.52)] if both_gates else [])
+        for _, yb in bars:                           # poly bar 0.34 tall from yb
+            box("GatPoly", gx[0] - 0.15, y0 + yb, gx[-1] + 0.15, y0 + yb + 0.34)
+            box("Metal1", gx[0] - 0.2, y0 + yb + 0.04, gx[-1] + 0.2, y0 + yb + 0.30)
+            for j, g in enumerate(gx):
+                box("Cont", g - 0.08, y0 + yb + 0.09, g + 0.08, y0 + yb + 0.25)
+                if j % 2 == 0 or j == nf - 1:
+                    box("Via1", g - 0.095, y0 + yb + 0.075, g + 0.095, y0 + yb + 0.265)
+        bands = [("S", (0.15, 0.85)), ("D", (1.15, 1.85))] + [("G", (yb + 0.02, yb + 0.32)) for _, yb in bars]
+        for term, (ylo, yhi) in bands:
+            xs = straps[term] if isinstance(straps[term], (list, tuple)) else [straps[term]]
+            box("Metal2", min(x0, min(xs) - 0.25), y0 + ylo, max(x0 + width, max(xs) + 0.25), y0 + yhi)
+            for sx in xs:
+                box("Via2", sx - 0.095, y0 + (ylo + yhi) / 2 - 0.095, sx + 0.095, y0 + (ylo + yhi) / 2 + 0.095)
     return x0 + width
 
 
@@ -175,6 +271,7 @@ def tap(kind, x, y1, y2, rail_y):
 
 
 def label(layer, text, x, y):
+    x, y = turned(x, y)
     TOP.shapes(LY.layer(*LABEL[layer])).insert(db.Text(text, db.Trans(round(x * NM), round(y * NM))))
 
 
@@ -299,40 +396,119 @@ def bit_slice(k, xs):
     return max(s_ip["S"] + 1.5, px + w + 2.0)
 
 
+def sw_half(cx, rows_y, xp_, xn_, gl, gr, y_top, r_in, y_end):
+    """The switch's upper half (drawn a second time turned by 180 degrees about (cx, 0) for the lower
+    half, where every outp shape here stands for outn and the reverse): its rows above y = 0, the
+    well tie XWp above them, the straps from y = 0 up, and outp's via stack and TopMetal1 strip to
+    its spine."""
+    for r, (nf, y0) in enumerate(zip(SW_HALF, rows_y)):
+        # every other row with its diffusions exchanged, the row next to the middle one (or to the
+        # lower half's first row) with outp as drain
+        d, s = (xp_, xn_) if r % 2 == 0 else (xn_, xp_)
+        mos_array("pmos", nf, cx - (PITCH * nf + 0.3) / 2, [y0], {"D": d, "S": s, "G": [gl, gr]})
+    # XWp: source outp, gate outn, drain nw, up to the well's tie ring at its top strip
+    y_wt = rows_y[-1] + ROW if rows_y else (2.0 if SW_MIDDLE else SW_GAP)
+    mos_array("pmos", WT_NG, cx - (PITCH * WT_NG + 0.3) / 2, [y_wt], {"S": xp_, "D": cx, "G": xn_})
+    vwire("Metal3", cx, y_wt + 1.25, r_in + 0.5)
+    via("Metal1", "Metal3", cx, r_in + 0.5)
+    # the straps from y = 0 up (their images continue them down): the gate straps to the last
+    # row's gate bar, outn to XWp's gate, outp to its via stack
+    for x in (gl, gr):
+        vwire("Metal3", x, -0.25, y_top)
+    vwire("Metal3", xn_, -0.25, y_wt + 2.5)
+    vwire("Metal3", xp_, -0.25, y_end)
+    via("Metal3", "Metal5", xp_, y_end, 2, 2)
+    top_via(xp_, y_end)
+    box("TopMetal1", xp_ - 1.5, y_end, xp_ + 1.5, Y_SPINE + 0.5)
+    return y_wt + 2.6
+
+
+TIE_GAP = 1.3    # from the switch's tie ring to the substrate ties on its left and right
+
+
+def tap_margin(length):
+    """How far in from a tap strip's ends the ntap1 and ptap1 PCells put their first contact (0.16 um
+    contacts at 0.34 um pitch, as many as fit 0.08 um from the ends, centred)."""
+    n = int((length + 0.02 + 1e-9) // 0.34)
+    return (length + 0.18 - 0.34 * n) / 2
+
+
 def injection(x0):
-    """XJp over XJn with the tail XJt between them; returns the block's right edge."""
-    ryp = [4.5 + ROW * r for r in range(4)]
-    ryt = rows_centred(2)
-    ryn = [-15.84 + ROW * r for r in range(4)]
-    right = x0 + PITCH * 28 + 0.3
-    xjs, xg, xs = right + 0.7, right + 1.7, right + 2.7
-    xdp = x0 - 0.7
-    mos_array("nmos", 25, x0, ryp, {"D": xdp, "S": xjs, "G": xg})
-    mos_array("nmos", 28, x0, ryt, {"D": xjs, "S": xs, "G": xg})
-    mos_array("nmos", 25, x0, ryn, {"D": xdp, "S": xjs, "G": xg})
-    vwire("Metal3", xjs, ryn[0], ryp[-1] + 2.0)
-    vwire("Metal3", xg, ryt[0], ryt[-1] + 2.6)
-    vwire("Metal3", xg, ryp[0], ryp[-1] + 2.6)
-    vwire("Metal3", xg, ryn[0], ryn[-1] + 2.6)
-    vwire("Metal3", xs, Y_VSS - 0.5, ryt[-1] + 2.0)
-    via("Metal3", "Metal4", xg, Y_VDD)
-    via("Metal3", "Metal4", xg, Y_VSS)
-    via("Metal3", "Metal4", xs, Y_VSS)
-    label("Metal3", "inj", xg, 0.0)
-    # drains to the spines: Metal3 strap, stack to TopMetal1, TopMetal1 strip to the spine
-    for sign, ry, name in ((1, ryp, "outp"), (-1, ryn, "outn")):
-        lo, hi = (ry[0], ry[-1] + 2.0)
-        y_end = (hi + 1.5) if sign > 0 else (lo - 1.5)
-        vwire("Metal3", xdp, min(lo, y_end), max(hi, y_end))
-        via("Metal3", "Metal5", xdp, y_end, 2, 2)
-        top_via(xdp, y_end)
-        box("TopMetal1", xdp - 1.5, y_end, xdp + 1.5, sign * (Y_SPINE + 0.5))
-    # a substrate guard ring around the pair and its tail (four abutting ptap1 strips, on vss): it
-    # holds the substrate under the pair at vss against the tail's current pulses and the bank's
-    # drivers beside it
-    xt = xs + 0.75
-    g_in, g_out = 16.3, 17.08
+    """The switch XSW and its well ties XWp/XWn in their NWell ring, a substrate tap, and the driver
+    XDIp/XDIn, inside a substrate guard ring; returns the block's right edge."""
+    global HALF_TURN
+    aw = PITCH * max(SW_HALF + [SW_MIDDLE, WT_NG]) + 0.3   # the widest row
+    # x from the left: guard strip, ring strip, gate strap, outp strap, rows, outn strap, gate
+    # strap, ring strip: the same distances on the outp and the outn side
+    # (the ring's top and bottom strips, 4.8 um + aw + 2 pad long, padded so that the ntap1 PCell's
+    # contacts end at least 0.12 um in from the strips' ends, 0.2 um from the side strips' contacts:
+    # Cnt.b, M1.b)
+    pad = 0.0
+    while tap_margin(4.8 + aw + 2 * pad) < 0.12:
+        pad += 0.005
     xl = x0 - 1.6
+    xa = xl + 0.78 + TIE_GAP                      # the ring's outer left edge
+    gl = xa + 1.0 + 0.7 + pad
+    xp_ = gl + 1.0                               # outp strap
+    xsw = xp_ + 0.7
+    cx = xsw + aw / 2                            # the switch's centre (x), on y = 0
+    xn_ = xsw + aw + 0.7                          # outn strap
+    gr = xn_ + 1.0
+    xb = gr + 0.7 + pad + 1.0                     # the ring's outer right edge
+    base = 2.0 if SW_MIDDLE else SW_GAP           # the first row above y = 0
+    rows_y = [base + ROW * r for r in range(len(SW_HALF))]
+    y_top = (rows_y[-1] if rows_y else -1.0) + 2.5  # the last row's gate bar (Metal2 top)
+    y_hi = (rows_y[-1] + ROW if rows_y else base) + 2.6   # XWp's gate bar, the half's top
+    r_in, r_out = y_hi + 1.1, y_hi + 2.1          # the ring's inner and outer edge, +-y
+    y_end = 14.5                                  # outp's and outn's via stacks, +-y
+    # the middle row (odd ng), its own image: outp as source, outn as drain, gate bars on both sides
+    if SW_MIDDLE:
+        mos_array("pmos", SW_MIDDLE, cx - (PITCH * SW_MIDDLE + 0.3) / 2, [-1.0],
+                  {"S": xp_, "D": xn_, "G": [gl, gr]}, both_gates=True)
+    for turn in (None, cx):
+        HALF_TURN = turn
+        sw_half(cx, rows_y, xp_, xn_, gl, gr, y_top, r_in, y_end)
+    HALF_TURN = None
+    box("pSD", xsw - 0.3, -y_hi, xsw + aw + 0.3, y_hi)
+    # the n-well tie ring (four abutting ntap1 strips, 1 um wide for NBL.a) on nw, and the well
+    # under it all
+    pcell("ntap1", xa, -r_out, w="1.0u", l=f"{2 * r_out:.3f}u")
+    pcell("ntap1", xb - 1.0, -r_out, w="1.0u", l=f"{2 * r_out:.3f}u")
+    pcell("ntap1", xa + 1.0, r_in, w=f"{xb - xa - 2.0:.3f}u", l="1.0u")
+    pcell("ntap1", xa + 1.0, -r_out, w=f"{xb - xa - 2.0:.3f}u", l="1.0u")
+    box("NWell", xa, -r_out, xb, r_out)
+    # a substrate tap strip on vss between the switch's well and the driver
+    xt1 = tap("ptap1", xb + TIE_GAP, -Y_BAND, Y_BAND, Y_VSS)
+    # the driver: XDIp (one row) above, XDIn (one row) below; injb strap on the switch's side (its
+    # well, on vdd, at least 3.2 um of p-well from the switch's ring on nw: NBL.c)
+    xdd = xt1 + TIE_GAP
+    x_dr = xdd + 0.7
+    dw = PITCH * max(DIP_NG, DIN_NG) + 0.3
+    xdg, xds = x_dr + dw + 0.7, x_dr + dw + 1.7
+    y_p, y_n = 3.5, -6.0
+    mos_array("pmos", DIP_NG, x_dr, [y_p], {"D": xdd, "G": xdg, "S": xds})
+    mos_array("nmos", DIN_NG, x_dr, [y_n], {"D": xdd, "G": xdg, "S": xds})
+    for x in (xdd, xdg):
+        vwire("Metal3", x, y_n, y_p + 2.6)
+    vwire("Metal3", xds, y_p, Y_BAND)             # XDIp's source to vdd
+    vwire("Metal3", xds, -Y_BAND, y_n + 2.0)      # XDIn's source to vss
+    via("Metal3", "Metal4", xds, Y_VDD)
+    via("Metal3", "Metal4", xds, Y_VSS)
+    label("Metal3", "inj", xdg, 0.0)
+    # XDIp's well with its tie above it; XDIn's substrate tap below it, both on the source strap
+    pcell("ntap1", x_dr - 0.3, 7.0, w=f"{xds + 0.5 - x_dr + 0.3:.3f}u", l="1.0u")
+    box("NWell", x_dr - 0.6, y_p - 0.5, xds + 0.8, 8.3)
+    via("Metal1", "Metal3", xds, 7.5)
+    pcell("ptap1", x_dr - 0.3, -8.5, w=f"{xds + 0.5 - x_dr + 0.3:.3f}u", l="0.78u")
+    via("Metal1", "Metal3", xds, -8.11)
+    # injb: Metal4 from the switch's gate straps (both sides) to the driver's output
+    hwire("Metal4", gl - 0.3, xdd + 0.3, 0.0)
+    for x in (gl, gr, xdd):
+        via("Metal3", "Metal4", x, 0.0)
+    # a substrate guard ring around the block (four abutting ptap1 strips, on vss): it holds the
+    # substrate at vss around the switch's well, against the driver's edges and the bank's drivers
+    xt = xds + 1.3
+    g_in, g_out = 16.3, 17.08
     pcell("ptap1", xl, -g_out, w="0.78u", l=f"{2 * g_out:.3f}u")
     pcell("ptap1", xl + 0.78, g_in, w=f"{xt - xl - 0.78:.3f}u", l="0.78u")
     pcell("ptap1", xl + 0.78, -g_out, w=f"{xt - xl - 0.78:.3f}u", l="0.78u")

@@ -16,6 +16,9 @@ steps the model once a reference cycle and drives the logic's inputs from it:
 - div_rst's release is retimed to the next rising reference edge: when the logic drives div_rst low
   after edge n, the model's divider aligns (Oscillator.align_divider) at edge n + 1, before that
   edge's decision;
+- pol, as the logic drives it after edge n, is the model's Oscillator.pol from edge n on: the
+  divider's alignment at that edge, its decision and div's edges (the advance less pol/2 tank
+  periods) use it;
 - reference loss: clk stops (held low) for L cycles while the model steps on with ref=False (no
   pulse, the tank free-running) and div goes on; the reference comes back phase_s later than the old
   one would have (Oscillator.shift_reference).
@@ -29,22 +32,35 @@ Python API (usable from another script, e.g. the model bench at each corner):
 params is an onilck.model.Params; scenario a dict with "kind" and its inputs (below); workdir a
 folder for the build and the run (the logic is compiled once per workdir; one vvp run per scenario).
 Every scenario takes "seed" (default 1: the model's noise and the start phase) and "max_cycles".
-Returned dicts always hold "reset_unknowns", "cycles" and "trace" (one entry a reference cycle:
-n, state, bank, dac, code (the tracker's fractional code in LSB), ztrim, inj, bb, locked, e_ps (the
-phase the next pulse meets, against the zero-pull point), advance_ps (div's advance)).
+Every scenario also takes "kicks" (kick_list: the tank's phase moved by a given amount at the nth
+visit of a state, a stand-in for the tank slipping to the other zero of a switch's pull curve; a kick
+that never comes is an error) and, for a cold start from the other polarity, "pol" (written into the
+POL register's value bit during BIAS, which takes it).
+Returned dicts always hold "reset_unknowns", "cycles", "kicked" (the kicks applied), "pol" (the last
+cycle's) and "trace" (one entry a reference cycle: n, state, bank, dac, code (the tracker's
+fractional code in LSB), ztrim, pol, inj, bb, locked, e_ps (the phase the next pulse meets, against
+the pol = 0 zero-pull point, wrapped into +-T0/2), advance_ps (div's advance)).
 
 Scenarios:
 - coldstart: reset to locked. Inputs: max_cycles (default 5000), after (cycles run on after lock for
   the phase statistics, default 1500). Returns coldstart_us (reset release to `locked` rising, None if
-  never), cal_fail, locked, state, bank, dac, ztrim, flags (register FLAGS), offset_mean_ps and
-  offset_spread_ps (mean and standard deviation of e over the `after` cycles past lock: the
-  injection phase offset after calibration and drift tracking).
+  never), cal_fail, locked, state, bank, dac, ztrim, flags (register FLAGS), pol_rd (register
+  POL_RD), offset_mean_ps and offset_spread_ps (mean and standard deviation of e over the `after`
+  cycles past lock, against zero_ps, the zero-pull point of the zero the tank sits at (zero_of: 0, or
+  a switch curve's other zero near T0/2): the injection phase offset after calibration and drift
+  tracking).
 - relock: cold start to lock, settle, then for each phase of "phases_s" (at least 16 for the
-  specification's row) a reference loss of "loss_cycles" cycles and the return at that phase; the
-  next loss comes after "between" cycles (default 600) once locked again. Returns relock_cycles (one
-  a phase: the reference cycles from the first returning edge until |e - e_before| <= 3 ps for good,
-  e_before the mean of e over the 32 cycles before the loss; over the `between` cycles after the
-  return), worst, relocked (the logic's `locked` back within between + 2000 cycles, one a phase),
+  specification's row; 32 over a tank period for a switch's two zeros) a reference loss of
+  "loss_cycles" cycles and the return at that phase; the next loss comes after "between" cycles
+  (default 600) once locked again. Returns relock_cycles (one a phase, relock_measure over the
+  `between` cycles after the return: the reference cycles from the first returning edge until
+  |e - e_final| <= 3 ps for good, e_final the mean of e over the window's last 32 cycles; e_final
+  must lie within 5 ps (RELOCK_POINT_TOL_PS) of e_before, the mean of e over the 32 cycles before
+  the loss, or of the lock point on the pull curve's other stable branch (other_zero_ps: where
+  P(e) = P(e_before), the codes held, nearest e_before + T0/2), and the window's last 32 cycles must
+  be within 3 ps of it: otherwise the result is an error, which run() raises), zero ("same" or
+  "other", one a phase), e_final_ps, pol_after (the logic's pol at the window's end), worst,
+  relocked (the logic's `locked` back within between + 2000 cycles, one a phase),
   lock_again_cycles (cycles from the first returning edge to `locked`).
 - drift_step: starts straight in drift tracking (CTRL.track_start) at "bank" and "dac" (default: the
   bank nearest f_0 at DAC 64 and the DAC code of the steepest varactor gain there), with the
@@ -75,8 +91,9 @@ Scenarios:
   past the pull range) held for "hold" cycles (default 3000). Returns lost (locked fell),
   lost_at_cycle, flags, state_after.
 - registers: reset, then the register port: reset values, write and read back of every read-write
-  register, the read-only ones, a bank, DAC and ztrim override reaching the outputs. Returns a
-  list of (check, ok, detail) in "checks".
+  register, the read-only ones, a bank, DAC, ztrim and pol override reaching the outputs (and
+  POL_RD), track_start taking the DAC fraction and POL's value bit. Returns a list of
+  (check, ok, detail) in "checks".
 """
 
 from __future__ import annotations
@@ -105,14 +122,101 @@ F_BITS = 8              # onilck_ctrl's F
 RESET_CYCLES = 3
 KINDS = ("coldstart", "relock", "drift_step", "ramp", "lossoflock", "registers")
 DRIFT_SETTLE_TOL = 0.15   # the drift step's response must settle within this of the full cancellation
-OUTPUTS = ("bank", "dac", "ztrim", "inj_en", "div_rst", "locked", "ref_lost", "cal_fail", "reg_rdata")
+OUTPUTS = ("bank", "dac", "ztrim", "inj_en", "div_rst", "pol", "locked", "ref_lost", "cal_fail",
+           "reg_rdata")
 INPUTS = ("clk", "rst_n", "div", "bb", "reg_we", "reg_addr", "reg_wdata")
 
 # Register addresses (docs/logic.md)
 CTRL, BANK, DAC, ZTRIM, GAIN_PULL, GAIN_FAST, GAIN_MED, GAIN_SLOW = range(8)
 STATUS, BANK_RD, DAC_RD, ZTRIM_RD, FLAGS, FCOUNT_LO, FCOUNT_HI, ID = range(8, 16)
-DAC_FRAC, GAIN_ZCAL, FRAC_RD = 0x10, 0x11, 0x12
-S_LOCKED = 9
+DAC_FRAC, GAIN_ZCAL, FRAC_RD, POL, POL_RD = 0x10, 0x11, 0x12, 0x13, 0x14
+S_ALIGN, S_FAST, S_LOCKED, S_POL = 5, 6, 9, 12
+T0_PS = m.T0 * 1e12
+RELOCK_TOL_PS = 3.0        # the relock measure: |e - e_final| within this for good
+RELOCK_TAIL = 32           # e_final: the mean of e over this many cycles at the end of the window
+RELOCK_POINT_TOL_PS = 5.0  # e_final must lie this near e_before or the other zero's lock point
+OTHER_ZERO_MIN_SLOPE = 0.05   # a rising zero of P with at least this slope is a stable zero
+
+
+def circ_mean(e_ps, period_ps: float = T0_PS) -> float:
+    """The mean of phases e (ps) that may straddle the wrap at +-period/2: the last value plus the
+    mean of each one's wrapped distance from it, wrapped into [-period/2, period/2)."""
+    e = np.asarray(e_ps, dtype=float)
+    if e.ndim != 1 or e.size == 0 or not np.isfinite(e).all():
+        raise ValueError("phases must be a non-empty 1-D array of finite numbers")
+    ref = e[-1]
+    return float(m.wrap(ref + float(np.mean(m.wrap_array(e - ref, period_ps))), period_ps))
+
+
+def other_zero_ps(pull: m.PullCurve, e_ps: float) -> float | None:
+    """The lock point on the pull curve's other stable branch, for a tank now locked at e_ps: the
+    rising crossing of P(e) = P(e_ps) (the same drift: the codes held) nearest e_ps + T0/2, within
+    T0/4 of it, with a slope of at least OTHER_ZERO_MIN_SLOPE (a stable zero, not a wiggle of a
+    plateau); None when the curve has no such branch (the current injection's one-zero curve).
+    Sampled every 0.25 ps, the crossing interpolated between samples."""
+    e0 = float(e_ps) * 1e-12
+    d = pull(e0)
+    x = e0 + m.T0 / 2 + np.arange(-m.T0 / 4, m.T0 / 4 + 1e-16, 0.25e-12)
+    y = np.array([pull(v) for v in x]) - d
+    best = None
+    for k in np.flatnonzero((y[:-1] < 0) & (y[1:] >= 0)):
+        slope = (y[k + 1] - y[k]) / (x[k + 1] - x[k])
+        if slope < OTHER_ZERO_MIN_SLOPE:
+            continue
+        z = x[k] - y[k] / slope
+        if best is None or abs(z - (e0 + m.T0 / 2)) < abs(best - (e0 + m.T0 / 2)):
+            best = z
+    return None if best is None else float(m.wrap(best, m.T0) * 1e12)
+
+
+def relock_measure(e_ps, e_before_ps: float, other_ps: float | None, tol_ps: float = RELOCK_TOL_PS,
+                   tail: int = RELOCK_TAIL, point_tol_ps: float = RELOCK_POINT_TOL_PS) -> dict:
+    """The relock of one return. e_ps: the phase e (ps) the pulses meet, one a cycle from the first
+    returning edge over the window; e_before_ps: its locked value before the loss; other_ps: the
+    lock point on the pull curve's other stable branch (other_zero_ps), or None.
+    e_final is the mean of e over the window's last `tail` cycles (circ_mean: e wraps at +-T0/2, and
+    the other zero sits near there). Returns {"cycles": the cycles from the first returning edge
+    until |e - e_final| <= tol_ps for good (0 if it never left), "e_final_ps", "zero": "same" (e_final
+    within point_tol_ps of e_before) or "other" (within point_tol_ps of other_ps)}. ValueError: a
+    garbled input, a window shorter than 2 tail, a tail not settled (a sample of the last `tail` off
+    e_final by more than tol_ps), or e_final near neither lock point (the tank came back somewhere
+    that is not a lock of this curve)."""
+    e = np.asarray(e_ps, dtype=float) if not isinstance(e_ps, str) else np.array([])
+    if e.ndim != 1 or not np.isfinite(e).all() or e.size < 2 * tail or tail < 1:
+        raise ValueError(f"the relock window must be at least {2 * tail} finite phases")
+    for name, v in (("e_before", e_before_ps), ("tol", tol_ps), ("point_tol", point_tol_ps)):
+        if not isinstance(v, (int, float)) or not math.isfinite(v):
+            raise ValueError(f"{name} is not a finite number: {v!r}")
+    if other_ps is not None and not (isinstance(other_ps, (int, float)) and math.isfinite(other_ps)):
+        raise ValueError(f"the other zero's lock point is not a finite number: {other_ps!r}")
+    e_final = circ_mean(e[-tail:])
+    off = np.abs(m.wrap_array(e - e_final, T0_PS))
+    if np.any(off[-tail:] > tol_ps):
+        raise ValueError(f"the phase did not settle within the window: {off[-tail:].max():.1f} ps "
+                         f"off its mean in the last {tail} cycles")
+    bad = np.flatnonzero(off > tol_ps)
+    cycles = int(bad[-1] + 1) if bad.size else 0
+    d_same = abs(m.wrap(e_final - e_before_ps, T0_PS))
+    d_other = abs(m.wrap(e_final - other_ps, T0_PS)) if other_ps is not None else math.inf
+    if d_same <= point_tol_ps and d_same <= d_other:
+        zero = "same"
+    elif d_other <= point_tol_ps:
+        zero = "other"
+    else:
+        where = f"{d_other:.1f} ps from the other zero's lock point {other_ps:.1f} ps" \
+            if other_ps is not None else "the curve has no other stable zero"
+        raise ValueError(f"the tank settled at e = {e_final:.1f} ps, {d_same:.1f} ps from its lock "
+                         f"point before the loss ({e_before_ps:.1f} ps; {where}): neither lock point")
+    return {"cycles": cycles, "e_final_ps": e_final, "zero": zero}
+
+
+def zero_of(params: m.Params, e_ps: float) -> float:
+    """The zero-pull point (ps) of the stable zero that a tank at e_ps sits at: 0 within T0/4 of it,
+    else the other stable branch's zero (other_zero_ps at no drift), T0/2 if the curve has none."""
+    if abs(m.wrap(e_ps, T0_PS)) <= T0_PS / 4:
+        return 0.0
+    z = other_zero_ps(params.pull, 0.0)
+    return float(z) if z is not None else -T0_PS / 2
 
 
 class ShiftedLaw:
@@ -310,6 +414,11 @@ class Loop:
         self._ops_at = {}          # the same ops by cycle, in the order made
         self.reads = {}
         self.bb = 0
+        self.kicks = []            # the scenario's kicks (kick_list), each applied once
+        self.kicked = []           # the kicks applied: {"n", "state", "by_s"}
+        self._entries = {}         # state -> times entered so far
+        self._state_prev = None
+        self._in_state = 0         # cycles in the present state
         self._handles = {name: getattr(dut, name) for name in OUTPUTS}
         self._inputs = types.SimpleNamespace(**{name: getattr(dut, name) for name in INPUTS})
         self._readers = [(name, _reader(self._handles[name])) for name in OUTPUTS]
@@ -333,7 +442,9 @@ class Loop:
         return timer
 
     def _advance_ps(self) -> float:
-        return (self.osc.theta - self.osc.k_div * m.T0) * 1e12
+        """div's advance, unwrapped: theta minus the divider's alignment and the polarity's half
+        period (Oscillator.div_advance before its wrap)."""
+        return (self.osc.theta - (self.osc.k_div + 0.5 * self.osc.pol) * m.T0) * 1e12
 
     async def start(self):
         d = self.dut
@@ -348,6 +459,23 @@ class Loop:
         await Timer(1000, "ps")
         self.t = 2000
         await Timer(1000, "ps")
+
+    def _kick(self, state: int) -> None:
+        """The scenario's kicks: the tank's phase moved by by_s (a stand-in for the tank slipping to
+        the other zero) after this cycle's step, at the nth entry into the state, `after` cycles
+        into it."""
+        if state != self._state_prev:
+            self._entries[state] = self._entries.get(state, 0) + 1
+            self._state_prev = state
+            self._in_state = 0
+        else:
+            self._in_state += 1
+        for k in self.kicks:
+            if (not k["done"] and state == k["state"] and self._entries[state] == k["nth"]
+                    and self._in_state == k["after"]):
+                self.osc.theta += k["by_s"]
+                k["done"] = True
+                self.kicked.append({"n": self.n, "state": state, "by_s": k["by_s"]})
 
     def outputs(self) -> dict:
         """{name: value} of every output, None where any bit is X or Z."""
@@ -370,6 +498,10 @@ class Loop:
         dac = out["dac"] or 0
         ztrim = m.ZMID if out["ztrim"] is None else out["ztrim"]
         div_rst = 1 if out["div_rst"] is None else out["div_rst"]
+        # the polarity as the logic drives it after this edge: the divider's alignment at this edge
+        # and this cycle's decision use it (an unknown pol keeps the last one; it counts in unknowns)
+        if out["pol"] is not None:
+            self.osc.pol = out["pol"]
         if phase_s is not None:
             self.osc.shift_reference(phase_s)
         if self.ref_on and self.align_next:
@@ -394,9 +526,11 @@ class Loop:
         else:
             code = code / 2 ** F_BITS
         self.trace.append({"n": self.n, "state": state, "bank": bank, "dac": dac, "code": code,
-                           "ztrim": ztrim, "inj": int(bool(inj)) if self.ref_on else 0,
+                           "ztrim": ztrim, "pol": self.osc.pol,
+                           "inj": int(bool(inj)) if self.ref_on else 0,
                            "bb": self.bb, "locked": out["locked"] or 0, "ref": int(self.ref_on),
                            "e_ps": e_before * 1e12, "advance_ps": advance})
+        self._kick(state)
         # events of this cycle: bb, clk low, register port set-up for the next edge, div edges
         # (a write of the value an input already has is left out: bb unchanged, reg_we low with no
         # port operation for the next edge)
@@ -483,6 +617,27 @@ class Loop:
         return cycle + 1
 
 
+def kick_list(sc: dict) -> list[dict]:
+    """The scenario's "kicks": a list of {"state": S, "by_s": x, "nth": k (default 1), "after": c
+    (default 0)}: the tank's phase moves by x seconds after the step of the cycle that is c cycles
+    into the kth visit of state S (STATUS[3:0]'s numbers). ValueError when garbled."""
+    out = []
+    kicks = sc.get("kicks", [])
+    if not isinstance(kicks, list):
+        raise ValueError(f"kicks must be a list: {kicks!r}")
+    for k in kicks:
+        try:
+            item = {"state": int(k["state"]), "by_s": float(k["by_s"]), "nth": int(k.get("nth", 1)),
+                    "after": int(k.get("after", 0)), "done": False}
+        except (KeyError, TypeError, ValueError):
+            raise ValueError(f"a kick needs state and by_s (numbers), nth and after optional: {k!r}") from None
+        if not (0 <= item["state"] < 16 and item["nth"] >= 1 and item["after"] >= 0
+                and math.isfinite(item["by_s"]) and abs(item["by_s"]) < m.T0):
+            raise ValueError(f"a kick out of range: {k!r}")
+        out.append(item)
+    return out
+
+
 async def _until_locked(loop: Loop, max_cycles: int) -> int | None:
     while loop.n < max_cycles:
         await loop.cycle()
@@ -515,10 +670,14 @@ async def _coldstart(loop: Loop, sc: dict) -> dict:
         for _ in range(after):
             await loop.cycle()
         e = _e(loop, at + 1, at + 1 + after)
-        res["offset_mean_ps"] = float(np.mean(e))
-        res["offset_spread_ps"] = float(np.std(e))
+        zero = zero_of(loop.p, circ_mean(e))
+        rel = m.wrap_array(e - zero, T0_PS)       # against the zero-pull point of its own zero
+        res["offset_mean_ps"] = float(np.mean(rel))
+        res["offset_spread_ps"] = float(np.std(rel))
+        res["zero_ps"] = zero
         res["locked"] = bool(loop.trace[-1]["locked"])
     res["flags"] = await _read_reg(loop, FLAGS)
+    res["pol_rd"] = await _read_reg(loop, POL_RD)
     last = loop.trace[-1]
     res.update(cal_fail=_int(loop.dut.cal_fail), state=last["state"], bank=last["bank"],
                dac=last["dac"], ztrim=last["ztrim"], inj=last["inj"])
@@ -534,9 +693,10 @@ async def _relock(loop: Loop, sc: dict) -> dict:
         return {"error": "no lock before the reference losses"}
     for _ in range(int(sc.get("settle", 1000))):
         await loop.cycle()
-    cycles, relocked, lock_again = [], [], []
+    cycles, relocked, lock_again, zeros, finals, pols = [], [], [], [], [], []
     for ph in phases:
-        e_before = float(np.mean(_e(loop, loop.n - 32, loop.n)))
+        e_before = circ_mean(_e(loop, loop.n - 32, loop.n))
+        other = other_zero_ps(loop.p.pull, e_before)
         loop.ref_on = False
         for _ in range(loss):
             await loop.cycle()
@@ -546,8 +706,15 @@ async def _relock(loop: Loop, sc: dict) -> dict:
         for _ in range(between - 1):
             await loop.cycle()
         e = _e(loop, first, loop.n)
-        bad = np.flatnonzero(np.abs(e - e_before) > 3.0)
-        cycles.append(int(bad[-1] + 1) if bad.size else 0)
+        try:
+            got = relock_measure(e, e_before, other)
+        except ValueError as exc:
+            return {"error": f"relock at phase {ph * 1e12:.2f} ps: {exc}", "relock_cycles": cycles,
+                    "phases_s": phases}
+        cycles.append(got["cycles"])
+        zeros.append(got["zero"])
+        finals.append(got["e_final_ps"])
+        pols.append(loop.trace[-1]["pol"])
         k = 0
         while not loop.trace[-1]["locked"] and k < 2000:   # wait for lock before the next loss
             await loop.cycle()
@@ -557,7 +724,8 @@ async def _relock(loop: Loop, sc: dict) -> dict:
         for _ in range(64):
             await loop.cycle()
     return {"relock_cycles": cycles, "worst": max(cycles), "relocked": relocked,
-            "lock_again_cycles": lock_again, "phases_s": phases}
+            "lock_again_cycles": lock_again, "phases_s": phases, "zero": zeros,
+            "e_final_ps": finals, "pol_after": pols}
 
 
 async def _drift_step(loop: Loop, sc: dict, bank: int, dac: int) -> dict:
@@ -592,7 +760,7 @@ async def _drift_step(loop: Loop, sc: dict, bank: int, dac: int) -> dict:
     for k in range(2 * periods):
         sign = 1 if k % 2 == 0 else -1
         before = float(np.mean([r["code"] for r in loop.trace[-256:]]))
-        e0 = float(np.mean([r["e_ps"] for r in loop.trace[-64:]]))
+        e0 = circ_mean([r["e_ps"] for r in loop.trace[-64:]])
         cancel = cancel_lsb(loop.law.base, bank, before, loop.law.rel, sign * step_rel)
         loop.law.rel += sign * step_rel
         if len(loop.trace) > 4096:          # keep the trace short (indices below are the trace's)
@@ -604,7 +772,7 @@ async def _drift_step(loop: Loop, sc: dict, bank: int, dac: int) -> dict:
         seg = loop.trace[k0:]
         codes.append((np.array([r["code"] for r in seg]) - before) / cancel)
         cancels.append(sign * cancel)
-        phases.append(sign * (np.array([r["e_ps"] for r in seg]) - e0))
+        phases.append(sign * m.wrap_array(np.array([r["e_ps"] for r in seg]) - e0, T0_PS))
     y = np.mean(codes, axis=0)
     tail = max(half // 10, 8)
     res = {"code_response": y.tolist(), "phase_response_ps": np.mean(phases, axis=0).tolist(),
@@ -627,7 +795,7 @@ async def _ramp(loop: Loop, sc: dict) -> dict:
         return {"error": "no lock before the ramp"}
     for _ in range(int(sc.get("settle", 500))):
         await loop.cycle()
-    e_lock = float(np.mean(_e(loop, loop.n - 64, loop.n)))
+    e_lock = circ_mean(_e(loop, loop.n - 64, loop.n))
     rel = float(sc.get("ramp_rel", 0.003))
     n_ramp = int(sc.get("ramp_cycles", 250000))
     after = int(sc.get("after", 2000))
@@ -641,7 +809,7 @@ async def _ramp(loop: Loop, sc: dict) -> dict:
         await loop.cycle()
         r = loop.trace[-1]
         kept = kept and bool(r["locked"])
-        worst = max(worst, abs(r["e_ps"] - e_lock))
+        worst = max(worst, abs(m.wrap(r["e_ps"] - e_lock, T0_PS)))
         if len(loop.trace) > 4096:          # keep the trace short on long ramps
             del loop.trace[: len(loop.trace) - 4096]
     return {"kept_lock": kept, "worst_offset_ps": worst, "dac_before": dac_before,
@@ -675,12 +843,13 @@ async def _registers(loop: Loop, sc: dict) -> dict:
     for _ in range(RESET_CYCLES + 1):
         await loop.cycle()
     resets = {CTRL: 0x03, BANK: 32, DAC: 64, ZTRIM: 16, GAIN_PULL: 0x06, GAIN_FAST: 0x04,
-              GAIN_MED: 0x24, GAIN_SLOW: 0x50, ID: 0x6C, DAC_FRAC: 0x00, GAIN_ZCAL: 0x74, 0x1F: 0x00}
+              GAIN_MED: 0x24, GAIN_SLOW: 0x50, ID: 0x6C, DAC_FRAC: 0x00, GAIN_ZCAL: 0x74, POL: 0x00,
+              POL_RD: 0x00, 0x1F: 0x00}
     for addr, want in resets.items():
         got = await _read_reg(loop, addr)
         check(f"reset value of register {addr:#x}", got == want, f"read {got}, expected {want}")
     widths = {BANK: 0x3F, DAC: 0x7F, ZTRIM: 0x1F, GAIN_PULL: 0xFF, GAIN_FAST: 0xFF, GAIN_MED: 0xFF,
-              GAIN_SLOW: 0xFF, DAC_FRAC: 0xFF, GAIN_ZCAL: 0xFF}
+              GAIN_SLOW: 0xFF, DAC_FRAC: 0xFF, GAIN_ZCAL: 0xFF, POL: 0x03}
     for addr, mask in widths.items():
         for pattern in (0xA5, 0x5A):
             loop.write(loop.n, addr, pattern)
@@ -710,6 +879,18 @@ async def _registers(loop: Loop, sc: dict) -> dict:
     check("ZTRIM_RD reads the applied ztrim", got == 0x07, f"read {got}")
     got = await _read_reg(loop, CTRL)
     check("CTRL reads back", got == 0x1F, f"read {got}")
+    # the polarity override: POL = {pol_val, pol_ovr}; the output and POL_RD[0] follow it
+    for val, want in ((0x03, 1), (0x01, 0), (0x03, 1)):
+        loop.write(loop.n, POL, val)
+        for _ in range(3):
+            await loop.cycle()
+        r = loop.trace[-1]
+        check(f"pol override {val:#x}", r["pol"] == want and _int(loop.dut.pol) == want, f"pol {r['pol']}")
+        got = await _read_reg(loop, POL_RD)
+        check(f"POL_RD[0] reads the applied pol ({val:#x})", got is not None and (got & 1) == want,
+              f"read {got}")
+    loop.write(loop.n, POL, 0x00)
+    await loop.cycle()
     # track_start takes DAC and DAC_FRAC into the tracker's code (FRAC_RD reads its fraction)
     loop.write(loop.n, CTRL, 0x03)
     await loop.cycle()
@@ -717,9 +898,11 @@ async def _registers(loop: Loop, sc: dict) -> dict:
     loop.write(loop.n, DAC_FRAC, 0xB7)
     loop.write(loop.n, GAIN_SLOW, 0x7F)       # the slowest gear: the code stays put while read
     loop.write(loop.n, GAIN_MED, 0x70)
+    loop.write(loop.n, POL, 0x02)             # track_start takes pol_val as the polarity
     loop.write(loop.n, CTRL, 0x03 | 0x40)
     for _ in range(8):
         await loop.cycle()
+    check("track_start takes POL's value bit", loop.trace[-1]["pol"] == 1, f"pol {loop.trace[-1]['pol']}")
     got = await _read_reg(loop, FRAC_RD)
     check("track_start presets the fraction (FRAC_RD)", got == 0xB7, f"read {got}")
     code = loop.trace[-1]["code"]
@@ -759,6 +942,9 @@ if cocotb is not None:
                             bank=bank, dac=dac)
             else:
                 loop = Loop(dut, params, seed, law_rel=float(sc.get("law_rel", 0.0)))
+            loop.kicks = kick_list(sc)
+            if "pol" in sc:                  # a cold start from a given polarity (POL.pol_val)
+                loop.write(RESET_CYCLES + 1, POL, 0x02 if int(sc["pol"]) else 0x00)
             await loop.start()
             if kind == "coldstart":
                 res = await _coldstart(loop, sc)
@@ -772,6 +958,11 @@ if cocotb is not None:
                 res = await _lossoflock(loop, sc)
             else:
                 res = await _registers(loop, sc)
+            missed = [k for k in loop.kicks if not k["done"]]
+            if missed and "error" not in res:
+                res["error"] = f"a kick of the scenario never came: {missed}"
+            res["kicked"] = loop.kicked
+            res["pol"] = loop.trace[-1]["pol"] if loop.trace else None
             res["reset_unknowns"] = loop.unknowns
             res["cycles"] = loop.n
             res["trace"] = loop.trace if sc.get("trace", True) else []

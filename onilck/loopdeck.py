@@ -39,6 +39,22 @@ START_RUN_S = 4e-9     # the start run: the deck's first 4 ns with no reference 
 VVP = ROOT / "build" / "cosim" / "loop_logic.vvp"
 SAVED = ["v(ref)", "v(clk_out)", "i(vdd)", "v(div)", "v(bb)", "v(xtop.refd)", "v(xtop.outp)",
          "v(xtop.outn)", "v(xtop.vtune)", "v(inj_en)", "v(div_rst)", "v(xtop.inj)"] + [f"v(d{b})" for b in range(7)]
+# the tank's device nodes for its stress figures (stress below): the switch's gate, osc_core's tail,
+# and each bank bit's plates and switch gate
+BANK = "xtop.xosc.xbank"
+STRESS_NODES = [f"{BANK}.injb", f"{BANK}.nw", "xtop.xosc.xcore.tail", "vdd"] + [f"{BANK}.{n}{k}" for k in range(6) for n in "abg"]
+SAVED += [f"v({n})" for n in STRESS_NODES if f"v({n})" not in SAVED]
+# the pairs across each thin-oxide device of the tank (gate to drain, gate to source, drain to source;
+# the varactor's gate to its source and drain at vtune), and the junctions: the switch's p+ drain
+# and source to its n-well nw (which XWp/XWn hold at the higher tank node), the well to the
+# substrate, and the n+/p-substrate junctions of the bank switches (forward biased when a plate
+# falls below vss)
+OXIDE_PAIRS = ([("xtop.outp", "xtop.outn"), ("xtop.outp", f"{BANK}.injb"), ("xtop.outn", f"{BANK}.injb"),
+                ("xtop.outp", "xtop.xosc.xcore.tail"), ("xtop.outn", "xtop.xosc.xcore.tail"),
+                ("xtop.outp", "xtop.vtune"), ("xtop.outn", "xtop.vtune")]
+               + [(f"{BANK}.{x}{k}", f"{BANK}.{y}{k}") for k in range(6) for x, y in (("a", "g"), ("b", "g"), ("a", "b"))])
+JUNCTION_PAIRS = ([("xtop.outp", f"{BANK}.nw"), ("xtop.outn", f"{BANK}.nw"), ("0", f"{BANK}.nw")]
+                  + [("0", f"{BANK}.{x}{k}") for k in range(6) for x in "ab"])
 
 
 # Preset states as shares of vdd (the cells' headers and docs/timing.md): the divider held in its
@@ -63,6 +79,7 @@ class Codes:
     dac: int
     ztrim: int
     dac_frac: int = 0      # the drift tracker's fractional part, in 1/2^F LSB
+    pol: int = 0           # the divider clock's polarity select (POL's value, which track_start takes)
 
 
 def body(run: Run, codes: Codes, cycles: int, ic: dict[str, float], t_ref0: float,
@@ -79,14 +96,14 @@ def body(run: Run, codes: Codes, cycles: int, ic: dict[str, float], t_ref0: floa
     vvp.symlink_to(VVP)
     ics = " ".join(f"v({node})={value:.6g}" for node, value in ic.items())
     plus = (f'"+bank={codes.bank}" "+dac={codes.dac}" "+dac_frac={codes.dac_frac}" '
-            f'"+ztrim={codes.ztrim}"')
+            f'"+ztrim={codes.ztrim}" "+pol={codes.pol}"')
     saved = " ".join(SAVED)
     outputs = ([f"d{b}" for b in range(6, -1, -1)] + [f"bank{b}" for b in range(5, -1, -1)]
-               + [f"z{b}" for b in range(4, -1, -1)] + ["inj_en", "div_rst"])
+               + [f"z{b}" for b in range(4, -1, -1)] + ["inj_en", "div_rst", "pol"])
     presets = ([(codes.dac >> b) & 1 for b in range(6, -1, -1)] + [(codes.bank >> b) & 1 for b in range(5, -1, -1)]
-               + [(codes.ztrim >> b) & 1 for b in range(4, -1, -1)] + [1, 1])      # inj_en and div_rst high
+               + [(codes.ztrim >> b) & 1 for b in range(4, -1, -1)] + [1, 1, codes.pol])   # inj_en and div_rst high
     digital = ([f"q{b}" for b in range(6, -1, -1)] + [f"p{b}" for b in range(5, -1, -1)]
-               + [f"y{b}" for b in range(4, -1, -1)] + ["qen", "qdr"])
+               + [f"y{b}" for b in range(4, -1, -1)] + ["qen", "qdr", "qpol"])
     OUT_BRIDGES = "\n".join(f"aout_{n} [{q}] [l_{n}] dbr{v}" for q, n, v in zip(digital, outputs, presets))
     LOGIC_OUT_R = "\n".join(f"xr_{n} l_{n} {n} 0 rppd w=1u l=2u" for n in outputs)
     return f"""
@@ -95,8 +112,8 @@ vdd vdd 0 {vdd}
 vrefs refs 0 PULSE(0 {vdd} {t_ref0:.6g} 100p 100p {T_REF / 2 - 100e-12:.6g} {T_REF:.6g})
 xrs refs ref 0 rppd w=4u l=0.6u
 * every analog block as transistors
-xtop ref bank5 bank4 bank3 bank2 bank1 bank0 d6 d5 d4 d3 d2 d1 d0 z4 z3 z2 z1 z0 inj_en div_rst div bb
-+ clk_out vdd 0 onilck
+xtop ref bank5 bank4 bank3 bank2 bank1 bank0 d6 d5 d4 d3 d2 d1 d0 z4 z3 z2 z1 z0 inj_en div_rst pol div
++ bb clk_out vdd 0 onilck
 * the distribution load: 0.5 pF of cap_cmim (1.5 fF/um2 at typical)
 xload clk_out 0 cap_cmim w=18.25u l=18.25u
 * the logic, onilck_ctrl through d_cosim; its bridges' thresholds, delays and edges set here
@@ -115,7 +132,7 @@ ain [ref div bb rst] [dref ddiv dbb drst] abr
 * (sg13g2_dfrbp_1, CLK to Q rising, 0.19 to 0.25 ns at typical with light loads); left at its
 * default, every output came 1 ns after the logic's event
 .model logic d_cosim simulation="ivlng" delay={LOGIC_DELAY_S:.4g} sim_args=["./loop_logic.vvp" {plus}]
-alogic [dref ddiv dbb drst] [q6 q5 q4 q3 q2 q1 q0 p5 p4 p3 p2 p1 p0 y4 y3 y2 y1 y0 qen qdr] logic
+alogic [dref ddiv dbb drst] [q6 q5 q4 q3 q2 q1 q0 p5 p4 p3 p2 p1 p0 y4 y3 y2 y1 y0 qen qdr qpol] logic
 {OUT_BRIDGES}
 * the logic's outputs reach the analog through a kit resistor each (about 500 ohm, a standard
 * cell's output resistance), not straight from the bridges' ideal sources; bank5..bank0 too, as a
@@ -189,6 +206,15 @@ def figures(r, vdd: float) -> dict[str, float]:
     }
 
 
+def stress(r, t_from: float, t_to: float) -> dict:
+    """The tank's device stress between t_from and t_to: oxide_max_v, the largest voltage across any
+    thin-oxide device (OXIDE_PAIRS), and junction_fwd_v, the largest forward bias of the switch's and
+    the bank switches' junctions (JUNCTION_PAIRS), each with the pair that gave it."""
+    ox, ox_pair = largest_difference(r, OXIDE_PAIRS, t_from, t_to)
+    jn, jn_pair = largest_difference(r, JUNCTION_PAIRS, t_from, t_to, signed=True)
+    return {"oxide_max_v": ox, "oxide_pair": ox_pair, "junction_fwd_v": jn, "junction_pair": jn_pair}
+
+
 def injection_offset(t, v_outp, v_outn, v_inj, vdd: float, arrival0: float, last: int | None = LAST) -> np.ndarray:
     """The injection phase offset of each of the last `last` pulses (of every whole pulse if last is
     None), in s: how much later in the tank's cycle the pulse's centre (the mean of inj's rising and
@@ -214,7 +240,35 @@ def injection_offset(t, v_outp, v_outn, v_inj, vdd: float, arrival0: float, last
     before = np.searchsorted(zc, centres) - 1
     if (before < 0).any():
         raise ValueError("a pulse comes before the tank's first rising zero crossing")
-    return centres - zc[before] - arrival0
+    offset = centres - zc[before] - arrival0
+    return (offset + T0 / 2) % T0 - T0 / 2      # the offset within half a tank period either way
+
+
+def largest_difference(r, pairs, t_from: float, t_to: float, signed: bool = False) -> tuple[float, str]:
+    """The largest difference v(a) - v(b) over the pairs (a, b) of saved node names (a name "0" is
+    ground) between t_from and t_to: |v(a) - v(b)| (signed False: the voltage across a device's
+    oxide or channel, either way) or v(a) - v(b) itself (signed True: a junction's forward bias, a the
+    p side). Returns the value and the pair that gave it ("a-b"). Fails on a missing node, an empty
+    window or a window outside the run."""
+    t = np.asarray(r["time"], dtype=float)
+    if not t[0] <= t_from < t_to <= t[-1]:
+        raise ValueError(f"the window {t_from:g} to {t_to:g} s does not lie inside the run")
+    k = (t >= t_from) & (t <= t_to)
+    if k.sum() < 2:
+        raise ValueError("fewer than 2 time points in the window")
+    if not pairs:
+        raise ValueError("no node pairs")
+    best, which = -math.inf, ""
+    for a, b in pairs:
+        va = 0.0 if a == "0" else np.asarray(r[f"v({a})"], dtype=float)[k]
+        vb = 0.0 if b == "0" else np.asarray(r[f"v({b})"], dtype=float)[k]
+        diff = np.asarray(va - vb, dtype=float)
+        if not np.isfinite(diff).all():
+            raise ValueError(f"v({a}) - v({b}) holds NaN or infinite values")
+        value = float(diff.max() if signed else np.abs(diff).max())
+        if value > best:
+            best, which = value, f"{a}-{b}"
+    return best, which
 
 
 def dac_codes(r, vdd: float) -> np.ndarray:

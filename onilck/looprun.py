@@ -33,7 +33,9 @@ from . import loopdeck, meas, tank
 from . import model as m
 from .ngspice import Run
 
-ERROR_S = 120e-12        # the start's phase error: at least 100 ps from the lock point
+ERROR_S = 100e-12        # the start's phase error: 100 ps from the lock point, inside the quarter
+                         # tank period (125 ps) within which the switch pulls the tank back to the
+                         # zero it started from rather than on to the other one
 SETTLE_TOL_S = 0.5e-12   # settled: within this of the final phase, for good
 MARGIN = 1               # cycles beyond the model's settling (to within SETTLE_TOL_S of its final
                          # phase), before the LAST of the figures: the transistor loop settles as the
@@ -55,8 +57,9 @@ CHECK_CYCLES = 90
 CHECK_TSTOP_NS = 58.0
 
 
-def settle_cycles(params: m.Params, bank: int, dac: float, e_ss: float, error: float) -> int:
-    """Reference cycles the model takes from e_ss + error to within SETTLE_TOL_S of e_ss for good."""
+def settle_cycles(params: m.Params, bank: int, dac: float, e_ss: float, error: float) -> int | None:
+    """Reference cycles the model takes from e_ss + error to within SETTLE_TOL_S of e_ss for good;
+    None when it settles elsewhere (beyond the unstable zero, at the pull curve's other stable zero)."""
     quiet = dataclasses.replace(params, det_sigma_s=0.0, walk_s=0.0)
     osc = m.Oscillator(quiet, bank, dac, theta_s=e_ss + error)
     track = []
@@ -64,6 +67,8 @@ def settle_cycles(params: m.Params, bank: int, dac: float, e_ss: float, error: f
         track.append(osc.e)
         osc.step(True, bank, dac)
     final = track[-1]
+    if abs(m.wrap(final - e_ss, m.T0)) > 10 * SETTLE_TOL_S:
+        return None
     outside = [n for n, e in enumerate(track) if abs(m.wrap(e - final, m.T0)) > SETTLE_TOL_S]
     return (outside[-1] + 1) if outside else 0
 
@@ -126,7 +131,12 @@ def run(run_: Run, params: m.Params, centre_s: float, codes: loopdeck.Codes, fra
     d = params.drift_s(params.law.f_hz(codes.bank, code))
     e_ss = params.pull.lock_point(d)
     found["e_ss_ps"] = e_ss * 1e12
-    slow = [(settle_cycles(params, codes.bank, code, e_ss, s * ERROR_S), s) for s in (1, -1)]
+    # the start's error on the side the model pulls in more slowly, of those from which it comes
+    # back to the zero it left (the switch's curve is not symmetric: at typical its unstable zeros
+    # lie about 95 ps above and 165 ps below the stable one)
+    slow = [(n, s) for s in (1, -1) if (n := settle_cycles(params, codes.bank, code, e_ss, s * ERROR_S)) is not None]
+    if not slow:
+        raise ValueError(f"from {ERROR_S * 1e12:.0f} ps either way the model settles at another zero")
     n_settle, sign = max(slow)
     found["start_error_ps"] = sign * ERROR_S * 1e12
     found["settle_cycles_model"] = n_settle
@@ -155,6 +165,16 @@ def run(run_: Run, params: m.Params, centre_s: float, codes: loopdeck.Codes, fra
     found["t_ref0_ns"] = t_ref0 * 1e9
     r = loopdeck.simulate(run_, codes, cycles, ic, t_ref0)
     figures = loopdeck.figures(r, run_.vdd)
+    # the tank's device stress: over the locked window (the figures) and over the whole run after
+    # its first reference edge (found)
+    ref_edges = meas.crossings(r["time"], r["v(ref)"], run_.vdd / 2, "rise")
+    locked = loopdeck.stress(r, ref_edges[-(loopdeck.LAST + 1)], ref_edges[-(loopdeck.LAST + 1)] + loopdeck.LAST * m.T_REF)
+    whole = loopdeck.stress(r, ref_edges[0], r["time"][-1])
+    figures["oxide_max_v"], figures["junction_fwd_v"] = locked["oxide_max_v"], locked["junction_fwd_v"]
+    found["oxide_locked"] = f"{locked['oxide_max_v']:.4f} V ({locked['oxide_pair']})"
+    found["junction_locked"] = f"{locked['junction_fwd_v']:.4f} V ({locked['junction_pair']})"
+    found["oxide_whole_run"] = f"{whole['oxide_max_v']:.4f} V ({whole['oxide_pair']})"
+    found["junction_whole_run"] = f"{whole['junction_fwd_v']:.4f} V ({whole['junction_pair']})"
     # the phase response from the first pulse on (the second reference edge): the first edge's delay
     # belongs to the tank's start, before any pulse
     delays = meas.phase_offsets(r["time"], r["v(ref)"], r["v(clk_out)"], run_.vdd / 2)[1:]

@@ -8,7 +8,11 @@ State, in seconds of the 2 GHz tank:
   (positive = the tank's edges early). Unwrapped: a free-running tank gains whole periods.
 - e = wrap(theta, T_0): the phase error that the next pulse sees, in [-T_0/2, T_0/2).
 - k_div: the divider's alignment, the whole tank periods that div's edge is counted from. The
-  divider's reset, released with the tank locked, sets k_div = round(theta / T_0).
+  divider's reset, released with the tank locked, sets k_div = round(theta / T_0 - pol / 2).
+- pol: the polarity select of the divider's clock (the logic's output): 0 counts the tank's edges
+  as designed, 1 counts the opposite edges, half a tank period away. A switch across the tank locks
+  it at either of two zero crossings half a period apart; pol = 1 puts div back in the detector's
+  slot when the tank sits at the other one.
 
 One reference cycle:
     e[n+1] = e[n] - P(e[n]) + d,     d = N/f_0 - N/f_free
@@ -17,7 +21,20 @@ pull curve measured at the corner (PullCurve); f_free comes from the frequency l
 bank code and at the DAC code seen through the DAC's output filter (a first-order lag of time
 constant dac_tau_s). Without a pulse (injection off, or the reference absent) P is 0.
 
-The detector: div's advance over its designed position is wrap(theta - k_div T_0, T_ref); the bang-bang
+Two stable zeros: a switch across the tank pulls its differential voltage toward zero, so the tank
+locks with a zero crossing at the pulse, rising or falling: P rises through zero twice a period,
+about half a period apart. e = 0 is the pol = 0 zero, the one at which the pulse's centre lands
+nearest the tank's rising differential zero crossing; the other, e_1, lies near +-T_0/2 (as
+measured: the curve is not folded, the two branches need not be alike). A lock at e_1 has
+theta = e_1 + k T_0; with pol = 0 div's advance is then e_1 (wrapped), about half a tank period
+off the detector's zero, and with pol = 1 it is e_1 - T_0/2 (wrapped), within a few ps of the
+pol = 0 zero's. So the detector's zero z, which sets the lock at e_ss = z (+ k T_0) with pol = 0,
+sets it at e_ss = T_0/2 + z with pol = 1; the zero-pull point there is e_1, so the injection phase
+offset that the zero's trim must cancel is z against 0 with pol = 0, and z - (e_1 - T_0/2) with
+pol = 1. The curve's branch, pull range and lock point are taken about either zero
+(PullCurve.stable_branch and lock_point with near=).
+
+The detector: div's advance over its designed position is wrap(theta - (k_div + pol/2) T_0, T_ref); the bang-bang
 decision is bb = 1 (div early) when that advance, plus the detector's noise, exceeds its zero z. The
 zero is z(code) = z0_s - (code - ZMID) * ztrim_step_s: a higher trim code makes refd later.
 
@@ -125,10 +142,15 @@ def _array(name: str, values, length: int | None = None) -> np.ndarray:
 
 class PullCurve:
     """P(e): how much one injection pulse retards the tank's edge when it arrives with the tank e
-    early (seconds), periodic in T_0, with P(0) = 0 and P'(0) > 0 (e = 0 is the zero-pull point on
-    the stable branch). Linear interpolation between the samples, which cover one period; a curve
-    made by from_scan with a fit carries, near its zero, a least-squares polynomial (self.fit), which
-    gives P and P' there."""
+    early (seconds), periodic in T_0, with P(0) = 0 and P'(0) > 0: e = 0 is a zero-pull point on a
+    stable branch, the pol = 0 zero. The samples cover the whole period as measured (no folding, no
+    symmetry assumed), linearly interpolated; a curve made by from_scan with a fit carries, near its
+    zero, a least-squares polynomial (self.fit), which gives P and P' there.
+
+    A curve may have more than one stable zero (stable_zeros): a switch across the tank pulls it
+    toward either of its zero crossings, so its curve has two, about half a period apart. The
+    branch, the pull range and the lock point are those around a given zero (near=, default the
+    pol = 0 zero at e = 0)."""
 
     def __init__(self, e_s, p_s, period: float = T0):
         e = _array("pull curve phases", e_s)
@@ -154,27 +176,42 @@ class PullCurve:
         if not self.slope(0.0) > 0:
             raise ValueError("P'(0) is not positive: e = 0 is not the stable zero")
 
+    MAX_ZEROS = 2      # stable zeros a period: one for a current pulse, two for a switch
+
     @staticmethod
-    def chord_zero(arrival_s, shift_s, period: float = T0) -> tuple[float, float]:
-        """(a0, slope) of the rising zero of a scan between its samples: the arrival where the
-        straight line between two neighbouring samples rises through zero (the steepest such rise if
-        there are several), with that chord's slope. NoLock if the shift never rises through zero."""
+    def chord_zeros(arrival_s, shift_s, period: float = T0) -> list[tuple[float, float]]:
+        """Every rising zero of a scan between its samples, in arrival order: (arrival, slope), the
+        arrival in [0, period) where the straight line between two neighbouring samples (over the
+        period's end too) rises through zero, and that chord's slope."""
         a = _array("arrivals", arrival_s)
         s = _array("shifts", shift_s, a.size)
         order = np.argsort(a % period)
         a, s = a[order] % period, s[order]
-        best = None
+        found = []
         for k in range(a.size):
             k1 = (k + 1) % a.size
             a1 = a[k1] + (period if k1 == 0 else 0.0)
             if s[k] < 0 <= s[k1] and a1 > a[k]:
                 slope = (s[k1] - s[k]) / (a1 - a[k])
-                zero = a[k] - s[k] / slope
-                if best is None or slope > best[1]:
-                    best = (zero % period, slope)
-        if best is None:
+                found.append(((a[k] - s[k] / slope) % period, slope))
+        return sorted(found)
+
+    @classmethod
+    def chord_zero(cls, arrival_s, shift_s, period: float = T0) -> tuple[float, float]:
+        """(a0, slope) of the pol = 0 zero of a scan between its samples: of the rising zeros
+        (chord_zeros), the one whose arrival lies nearest the tank's rising zero crossing (arrival
+        0, modulo the period), with its chord's slope. Not the steepest: with a switch across the
+        tank the two zeros pull about equally, and which is steeper is a matter of the scan's
+        samples. NoLock if the shift never rises through zero; ValueError if it does so more than
+        MAX_ZEROS times (a garbled scan: noise or mismatched counts, not a pull)."""
+        zeros = cls.chord_zeros(arrival_s, shift_s, period)
+        if not zeros:
             raise NoLock("the scan's shift never rises through zero: no stable point")
-        return best
+        if len(zeros) > cls.MAX_ZEROS:
+            raise ValueError(f"the scan's shift rises through zero {len(zeros)} times (at "
+                             + ", ".join(f"{z * 1e12:.1f}" for z, _ in zeros)
+                             + f" ps): more than {cls.MAX_ZEROS} stable zeros, a garbled scan")
+        return min(zeros, key=lambda z: (abs(wrap(z[0], period)), -z[1]))
 
     @classmethod
     def from_scan(cls, arrival_s, shift_s, period: float = T0, fit_half_s: float | None = None,
@@ -182,14 +219,16 @@ class PullCurve:
         """From a scan of single pulses on the free tank: arrival_s, the pulse centre's time after a
         rising zero crossing of the tank; shift_s, how much the pulse delayed the tank's later edges
         (positive = delayed). A tank that is e early sees its pulse e later in its cycle, so
-        P(e) = shift(a0 + e), where a0 is the arrival at which the shift rises through zero (the
-        stable zero; the one with the steepest rise if there are several).
+        P(e) = shift(a0 + e), where a0 is the arrival at which the shift rises through zero: the
+        pol = 0 zero, of the stable zeros the one nearest the tank's rising zero crossing
+        (chord_zero). Any other stable zero (a switch's, about half a period away) stays as the
+        samples around it give it, linearly interpolated.
 
         Without fit_half_s, a0 is where the chord between the two samples around it crosses zero,
         and the curve is the samples, linearly interpolated (its slope near the zero is that chord).
 
         With fit_half_s (the product's measurement, onilck/params.py), the samples within fit_half_s
-        of the chord's zero are replaced by a least-squares polynomial of `degree` through them: a0
+        of the pol = 0 chord's zero are replaced by a least-squares polynomial of `degree` through them: a0
         is the polynomial's rising root there, and P and P' within the fitted samples' span come
         from the polynomial (self.fit; tabulated every FIT_STEP_S in the samples too). The lock
         point, the slope there and the model's small-signal step then follow a smooth curve through
@@ -236,8 +275,11 @@ class PullCurve:
         outside = ~near                                  # the samples the fit did not take stand
         grid = np.unique(np.concatenate((np.arange(0.0, lo, -FIT_STEP_S / PS), np.arange(0.0, hi, FIT_STEP_S / PS),
                                          [lo, hi])))
-        table_e = np.concatenate((e_all[outside], grid)) * PS
-        table_p = np.concatenate((s[outside] / PS, q(grid))) * PS
+        other_e, other_p, other_used = cls._other_zero_fit(e_all, s / PS, outside, half / PS, int(degree),
+                                                           period / PS)
+        outside = outside & ~other_used
+        table_e = np.concatenate((e_all[outside], grid, other_e)) * PS
+        table_p = np.concatenate((s[outside] / PS, q(grid), other_p)) * PS
         table_p[np.abs(table_e) == 0.0] = 0.0
         curve = cls(table_e, table_p, period)
         curve._set_fit(q.coef.tolist(), lo, hi)
@@ -245,6 +287,43 @@ class PullCurve:
         if not curve.slope(0.0) > 0:
             raise ValueError("the fit's slope at its zero is not positive")
         return curve
+
+    @staticmethod
+    def _other_zero_fit(e_ps, p_ps, free, half_ps: float, degree: int, period_ps: float):
+        """The other stable zero's local fit, tabulated (a switch's second zero, about half a period
+        from e = 0): among the samples not in the pol = 0 fit (free), the rising chord zero farthest
+        from e = 0; if at least degree + 3 samples lie within half_ps of it, two on each side, a
+        least-squares polynomial through them, tabulated every FIT_STEP_S over their span, stands in
+        for them (so that the lock point, the slope and the small-signal step there follow a smooth
+        curve through that zero's dense samples, as at e = 0). Returns the table's phases and pulls
+        (ps) and the mask of the samples it replaces; empty arrays and no samples when there is no
+        such zero or too few samples about it (the samples then stand, linearly interpolated)."""
+        none = (np.array([]), np.array([]), np.zeros(e_ps.size, dtype=bool))
+        idx = np.flatnonzero(free)
+        if idx.size < degree + 3:
+            return none
+        order = idx[np.argsort(e_ps[idx])]
+        ee, pp = e_ps[order], p_ps[order]
+        best = None
+        for k in range(ee.size):
+            k1 = (k + 1) % ee.size
+            x1 = ee[k1] + (period_ps if k1 == 0 else 0.0)
+            if pp[k] < 0 <= pp[k1] and x1 > ee[k]:
+                z = ee[k] - pp[k] * (x1 - ee[k]) / (pp[k1] - pp[k])
+                z = (z + period_ps / 2) % period_ps - period_ps / 2
+                if abs(z) > period_ps / 4 and (best is None or abs(z) > abs(best)):
+                    best = z
+        if best is None:
+            return none
+        x = (e_ps - best + period_ps / 2) % period_ps - period_ps / 2
+        near = free & (np.abs(x) <= half_ps)
+        if near.sum() < degree + 3 or (x[near] < 0).sum() < 2 or (x[near] > 0).sum() < 2:
+            return none
+        poly = np.polynomial.Polynomial.fit(x[near], p_ps[near], degree).convert()
+        lo, hi = float(x[near].min()), float(x[near].max())
+        grid = np.unique(np.concatenate((np.arange(lo, hi, FIT_STEP_S / PS), [hi])))
+        phases = (grid + best + period_ps / 2) % period_ps - period_ps / 2
+        return phases, poly(grid), near
 
     def _set_fit(self, coef_ps, lo_ps: float, hi_ps: float) -> None:
         coef = _array("the fit's coefficients", coef_ps)
@@ -280,12 +359,40 @@ class PullCurve:
         k = int(np.searchsorted(ee, x, side="right")) - 1
         return float((pp[k + 1] - pp[k]) / (ee[k + 1] - ee[k]))
 
-    def stable_branch(self) -> tuple[float, float]:
-        """(e_low, e_high): the phases of the least and the largest pull around e = 0, between which
-        P rises through zero; a lock point exists for every drift between P(e_low) and P(e_high)."""
-        grid = np.linspace(-self.period / 2, self.period / 2, 2001)
+    def stable_zeros(self) -> list[float]:
+        """The phases in [-T_0/2, T_0/2) where P rises through zero, increasing; e = 0 among them.
+        Each is bracketed by two neighbouring samples (P below zero at the first, at or above it at
+        the second) and found by bisection on P as the model evaluates it (the fit within its span)."""
+        e, p, period = self.e, self.p, self.period
+        n = e.size
+        zeros = []
+        for k in range(n):
+            k1, k2 = (k + 1) % n, (k + 2) % n
+            if not (p[k] < 0 <= p[k1]) or (p[k1] == 0 and not p[k2] > 0):
+                continue
+            x0 = float(e[k])
+            x1 = float(e[k1]) + (period if k1 == 0 else 0.0)
+            z = x1 if p[k1] == 0 else _bisect(lambda x: self(x) >= 0, x0, x1, 80)
+            z = wrap(z, period)
+            zeros.append(0.0 if abs(z) < 1e-14 else z)
+        if not any(z == 0.0 for z in zeros):       # P(0) = 0 within the constructor's tolerance
+            zeros.append(0.0)
+        return sorted(set(zeros))
+
+    def nearest_zero(self, e: float) -> float:
+        """The stable zero nearest the phase e (over the period's end too)."""
+        x = _finite("phase", e)
+        return min(self.stable_zeros(), key=lambda z: abs(wrap(x - z, self.period)))
+
+    def stable_branch(self, near: float = 0.0) -> tuple[float, float]:
+        """(e_low, e_high): the phases of the least and the largest pull around the stable zero
+        nearest `near` (default the pol = 0 zero at e = 0), between which P rises through that zero;
+        a lock point exists there for every drift between P(e_low) and P(e_high). e_low < zero <
+        e_high, unwrapped about the zero (a branch about a zero near T_0/2 may pass T_0/2)."""
+        z = self.nearest_zero(near)
+        grid = z + np.linspace(-self.period / 2, self.period / 2, 2001)
         p = np.array([self(x) for x in grid])
-        k0 = int(np.argmin(np.abs(grid)))
+        k0 = 1000                                  # the zero itself
         lo = k0
         while lo > 0 and p[lo - 1] < p[lo]:
             lo -= 1
@@ -294,18 +401,31 @@ class PullCurve:
             hi += 1
         return float(grid[lo]), float(grid[hi])
 
-    def pull_range(self) -> tuple[float, float]:
-        lo, hi = self.stable_branch()
+    def pull_range(self, near: float = 0.0) -> tuple[float, float]:
+        lo, hi = self.stable_branch(near)
         return self(lo), self(hi)
 
-    def lock_point(self, d: float) -> float:
-        """e_ss on the stable branch with P(e_ss) = d (bisection); NoLock outside the pull range."""
-        lo, hi = self.stable_branch()
+    def lock_point(self, d: float, near: float = 0.0) -> float:
+        """e_ss with P(e_ss) = d on the stable branch around the zero nearest `near` (default the
+        pol = 0 zero), by bisection, within [-T_0/2, T_0/2); NoLock outside that branch's pull range."""
+        lo, hi = self.stable_branch(near)
         plo, phi = self(lo), self(hi)
         if not plo <= d <= phi:
             raise NoLock(f"drift {d * 1e12:.3g} ps a cycle is outside the pull range "
                          f"{plo * 1e12:.3g} to {phi * 1e12:.3g} ps")
-        return _bisect(lambda x: self(x) >= d, lo, hi, 80)
+        x = _bisect(lambda x: self(x) >= d, lo, hi, 80)
+        return x if -self.period / 2 <= x < self.period / 2 else wrap(x, self.period)
+
+    def settled_phase(self, e_s) -> dict:
+        """Where a train of phases e_s (the phases the pulses met, wrapped) sits against the stable
+        zeros: the zero nearest their circular mean (zero_s), their mean offset from it (offset_s,
+        each phase wrapped about the zero first, so that a lock near T_0/2 is not split across the
+        wrap), and the phase itself (e_s = zero_s + offset_s, wrapped)."""
+        e = _array("settled phases", e_s)
+        angle = np.angle(np.mean(np.exp(2j * np.pi * e / self.period)))
+        z = self.nearest_zero(float(angle * self.period / (2 * np.pi)))
+        offset = float(np.mean(wrap_array(e - z, self.period)))
+        return {"zero_s": z, "offset_s": offset, "e_s": wrap(z + offset, self.period)}
 
     def to_dict(self) -> dict:
         d = {"e_s": self.e.tolist(), "p_s": self.p.tolist(), "period_s": self.period}
@@ -450,6 +570,7 @@ class Oscillator:
         self.dac_eff = float(dac)     # the code as the varactor sees it, through the DAC's filter
         self.theta = float(theta_s)
         self.k_div = 0
+        self.pol = 0                  # the divider clock's polarity select (the logic drives it)
         self.rng = np.random.default_rng(seed)
 
     @property
@@ -462,8 +583,9 @@ class Oscillator:
         return wrap(self.theta, T0)
 
     def div_advance(self) -> float:
-        """div's edge advance over its designed position, within half a reference cycle."""
-        return wrap(self.theta - self.k_div * T0, T_REF)
+        """div's edge advance over its designed position, within half a reference cycle; with
+        pol = 1 div counts the edges half a tank period from those of pol = 0."""
+        return wrap(self.theta - (self.k_div + 0.5 * self.pol) * T0, T_REF)
 
     def bb(self, ztrim: int) -> int:
         """The detector's decision: 1 when div is early against the zero."""
@@ -471,8 +593,9 @@ class Oscillator:
         return int(self.div_advance() + noise > self.p.zero_s(ztrim))
 
     def align_divider(self) -> None:
-        """The divider's reset released with the tank locked: div counts from the nearest slot."""
-        self.k_div = int(round(self.theta / T0))
+        """The divider's reset released with the tank locked: div counts from the nearest slot of
+        the edges that the polarity select passes."""
+        self.k_div = int(round(self.theta / T0 - 0.5 * self.pol))
 
     def step(self, inj: bool, bank: int, dac: int, ref: bool = True) -> None:
         """One reference cycle: the pulse (if injection is on and the reference is there) pulls,
@@ -539,12 +662,13 @@ def bandwidth_from_step(response, f_max: float = F_REF / 2, settle_tol: float = 
 
 
 def step_response(params: Params, bank: int, dac: float, cycles: int = 400, step_s: float = 1e-12,
-                  settle: int = 300) -> np.ndarray:
+                  settle: int = 300, near: float = 0.0) -> np.ndarray:
     """The model's output phase after a small step of the reference phase: lock (no noise) at the
-    codes, then move the reference by step_s; returns the tank's phase change over the step, per
-    cycle, normalised to 1."""
+    codes on the branch of the stable zero nearest `near` (default the pol = 0 zero), then move the
+    reference by step_s; returns the tank's phase change over the step, per cycle, normalised to 1."""
     quiet = dataclasses.replace(params, det_sigma_s=0.0, walk_s=0.0)
-    osc = Oscillator(quiet, bank, dac, theta_s=quiet.pull.lock_point(quiet.drift_s(quiet.law.f_hz(bank, dac))))
+    e_ss = quiet.pull.lock_point(quiet.drift_s(quiet.law.f_hz(bank, dac)), near=near)
+    osc = Oscillator(quiet, bank, dac, theta_s=e_ss)
     for _ in range(settle):
         osc.step(True, bank, dac)
     before = osc.theta

@@ -12,7 +12,8 @@ deck below is a new ngspice run in this run's folder. The decks:
   load and a test current into vtune for the output filter's time constant. The differential
   admittance Y = (I_p - I_n) / 2 at 1 V differential gives C = Im(Y) / (2 pi f) at F_CAP; the coil's
   pi model (L, R, shunt C) comes from its admittance at two frequencies.
-- frequency (len(VAR_CODES) transients at one bank): the tank with its real loads (bias, DAC,
+- frequency (len(VAR_CODES) transients at one bank, in one ngspice process a worker: freq_chain,
+  the DAC's bits set by alter between runs): the tank with its real loads (bias, DAC,
   buffer into 0.5 pF, divide-by-2), started 50 mV apart at the operating point as onilck/tank.py's
   deck is, at STEP_FREQ; the free-running frequency over the whole cycles after FREQ_FROM, and its
   resolution (the two halves of that window, for the record). They give the varactor's large-signal law at the bank
@@ -28,13 +29,18 @@ deck below is a new ngspice run in this run's folder. The decks:
   inj low, as its output does between pulses), as long as the longer pulsed run. A pulsed run stops
   before each reference edge and places it from the tank's own last zero crossing, period and
   reference-to-centre delay, so that the pulse centre lands at its target arrival. The coarse run
-  (COARSE_PULSES, the first unplaced, the rest on a uniform grid over the period) gives a first
-  zero-pull arrival and the placement's fixed offset (placement_offset); the dense run
-  (DENSE_PULSES, every one placed, the first from the coarse run's delay) spreads over
-  +-DENSE_HALF_S of that estimate. A pulse's shift is the change, from the window before it to the
+  (COARSE_PULSES on a uniform grid over the period: the first lands where it may, with no delay
+  known yet, and the rest are placed at whole elevenths of the period after it; an odd count, so that
+  folded by half a period, as a switch's two zeros about half a period apart see them, no two fall
+  on one phase) gives the stable zeros' first arrivals (the chords' zeros: the pol = 0 zero, nearest
+  the tank's rising zero crossing, and any other) and the placement's fixed offset
+  (placement_offset); the dense run (every pulse placed, the first from the coarse run's delay)
+  spreads DENSE_PULSES over +-DENSE_HALF_S of the pol = 0 estimate and puts OTHER_PULSES at the
+  other zero's (coarse_other_zero). A pulse's shift is the change, from the window before it to the
   window before the next pulse, of the pulsed tank's rising zero crossings against the free run's at
   the same count; its arrival is its centre's time after the (shifted) free run's rising zero
-  crossing. The curve is model.PullCurve.from_scan with a cubic fit over +-FIT_HALF_S of the zero.
+  crossing. The curve is model.PullCurve.from_scan with a cubic fit over +-FIT_HALF_S of the pol = 0
+  zero; the rest of the period, the other zero with it, stands as sampled.
   The free run also gives the period, h and the buffer's delay from the tank's falling crossing to
   clk_out's falling edge; the pulsed runs give ref to the pulse centre.
 - divider (one transient): the tank at the pull point with div2_tspc, div8 and div's loads (bbpd, the
@@ -71,7 +77,7 @@ import numpy as np
 
 from . import meas, raw
 from . import model as m
-from .ngspice import ROOT, Run, SimulationFailed
+from .ngspice import ROOT, Run, Session, SimulationFailed
 from .ngspice import processes as ngspice_processes
 
 # ---- what is measured, and how finely ------------------------------------------------------------
@@ -82,12 +88,27 @@ DAC_TABLE = tuple(range(0, 128, 16)) + (127,)  # DAC codes of the varactor's sma
 F_CAP = 2.0e9                                   # the frequency the capacitances are read at
 COIL_FREQS = (1.9e9, 2.1e9)                     # the coil's pi model from its admittance at these
 AC_FREQS = (1.9e9, 2.0e9, 2.1e9)                # the caps deck's AC points (F_CAP among them)
-COARSE_PULSES = 8                               # reference edges of the coarse pulsed run (over the period)
-DENSE_PULSES = 6                                # and of the dense one (near the zero-pull arrival;
-                                                # the fit needs degree + 3 = 6 near the zero)
-DENSE_HALF_S = 20e-12                           # the dense run's pulses over a0_est +- this
-FIT_HALF_S = 25e-12                             # the pull curve's fit takes the samples within this
-                                                # of the zero (the dense run's, and its placement error)
+COARSE_PULSES = 11                              # reference edges of the coarse pulsed run (over the
+                                                # period; odd: folded by half a period no two coincide).
+                                                # 7 read relock 34 cycles at slow where 11 read 18 on
+                                                # the same circuit (notes/model-pull-two-zeros.md)
+DENSE_PULSES = 6                                # the dense run's near the pol = 0 zero (the fit
+                                                # needs degree + 3 = 6 near the zero)
+OTHER_PULSES = 6                                # and its over +-DENSE_HALF_S of the other stable
+                                                # zero's coarse estimate (a local fit there too: with
+                                                # one pulse the other zero's slope was a chord's, 0.452
+                                                # against 0.391 at e = 0 at fast, 0.310 against 0.273 at
+                                                # slow; the switch's two zeros' slopes agree within
+                                                # 0.002 in pulse scans of 10 runs a zero)
+DENSE_HALF_S = 25e-12                           # the dense run's pulses over a0_est +- this
+FIT_HALF_S = 40e-12                             # the pull curve's fit takes the samples within this
+                                                # of the zero: the dense run's, placed +-DENSE_HALF_S
+                                                # about the coarse chord's zero, which the curve's
+                                                # bend puts up to about 15 ps off (8.4 ps at typical,
+                                                # the 7-pulse grid on 59474e0's circuit; at slow with
+                                                # the switch's wider pulse a +-20 ps run and a +-30 ps
+                                                # fit left one sample below the zero:
+                                                # notes/model-pull-fit-window.md)
 PROVISIONAL_PULL_S = 40e-12                     # provisional_params' sine (slope 0.50 at its zero)
 DAC_TOL = 4                                     # the model's landing within this many DAC codes of the
                                                 # scanned point (same bank): no second scan
@@ -534,7 +555,7 @@ def caps_body(run: Run) -> str:
              "XIn injlow vdd 0 0 sg13_lv_nmos w=4u l=0.13u ng=2",
              "Xbuf p1 n1 clk1 vdd 0 buf_cml2cmos",
              "Xload clk1 0 cap_cmim w=18.25u l=18.25u",
-             instance("Xd2", "div2_tspc", d2, {"clk": "clk1", "rstb": "vdd", "q": "q1x", "qb": "q1y",
+             instance("Xd2", "div2_tspc", d2, {"clk": "clk1", "pol": "0", "rstb": "vdd", "q": "q1x", "qb": "q1y",
                                                "vdd": "vdd", "vss": "0"}),
              *_bits("bk", 0, 6, vdd),
              "* N2: the varactor alone, vtune from dac_r2r",
@@ -621,7 +642,7 @@ INJ_LOW = ["* the injection gate held low by a kit inverter",
 
 def _div2(run: Run, rstb: str) -> str:
     d2 = subckt_ports(_netlist_text(run, "div2_tspc"), "div2_tspc")
-    return instance("Xd2", "div2_tspc", d2, {"clk": "clk_out", "rstb": rstb, "q": "q2", "qb": "q2b",
+    return instance("Xd2", "div2_tspc", d2, {"clk": "clk_out", "pol": "0", "rstb": rstb, "q": "q2", "qb": "q2b",
                                              "vdd": "vdd", "vss": "0"})
 
 
@@ -637,12 +658,75 @@ def freq_body(run: Run, bank: int, dac: int) -> str:
                      + _tran(STEP_FREQ, FREQ_TSTOP, "freq.raw v(outp) v(outn)"))
 
 
+def freq_chain_body(run: Run, bank: int) -> str:
+    """freq_body's circuit for one ngspice process that runs a bank's frequency runs one after
+    another (freq_chain): the DAC's bits on DC sources Vd6 .. Vd0 that freq_chain_commands sets with
+    alter before each run; the same .ic, method and loads. No .control: the session gives the runs."""
+    return "\n".join(tank_nets(bank, 0, run.vdd) + INJ_LOW + [_div2(run, "vdd")]
+                     + [".ic v(outp)={vdd+0.025} v(outn)={vdd-0.025}", ".options method=trap"])
+
+
+def freq_chain_commands(dac: int, vdd: float, raw_name: str) -> list[str]:
+    """One frequency run of a freq_chain_body session at DAC code dac: the bits by alter, freq_body's
+    transient, its raw file (raw_name, in the session's folder), and the run's vectors destroyed."""
+    if not 0 <= int(dac) < 128 or int(dac) != dac:
+        raise ValueError(f"DAC code {dac!r} out of range")
+    return ([f"alter vd{k} dc={vdd * ((int(dac) >> k) & 1)!r}" for k in range(6, -1, -1)]
+            + [f"tran {STEP_FREQ:g} {FREQ_TSTOP:.6g} 0 {STEP_FREQ:g}", f"write {raw_name} v(outp) v(outn)",
+               "destroy all"])
+
+
+def freq_chain(run: Run, bank: int, codes) -> dict[int, dict]:
+    """The frequency runs of one bank at the DAC codes given, in one ngspice process (ngspice.Session
+    on freq_chain_body: the kit's libraries read once, not once a run), each reduced as a deck of
+    its own (reduce_freq_resolved on its raw file freq_dCODE.raw in run.folder)."""
+    out = {}
+    with Session(run, f"freq_b{bank}", freq_chain_body(run, bank), levels=["osc"], cells=TANK_CELLS) as sess:
+        for dac in codes:
+            path = run.folder / f"freq_d{int(dac)}.raw"
+            path.unlink(missing_ok=True)
+            sess.command(freq_chain_commands(dac, run.vdd, path.name))
+            out[int(dac)] = reduce_freq_resolved(path)
+    return out
+
+
 def coarse_targets(period: float, pulses: int = COARSE_PULSES) -> list[float]:
-    """Arrival targets (s after a rising zero crossing) of the coarse run: its first pulse unplaced
-    (target 0: with no delay known yet it lands where it may), the rest on a uniform grid over the
-    period."""
-    n = pulses - 1
-    return [0.0] + [(j + 0.5) / n * period for j in range(n)]
+    """The coarse run's targets, placed relative to its first pulse (pulsed_body with
+    relative=True): the first's target 0 (s after a rising zero crossing; with no delay known yet it
+    lands where it may, its delay later), the others' offsets after the first's landing, j/pulses of
+    the period (j = 1 ..): the run's pulses on a uniform grid over the whole period, wherever the
+    first lands. An odd count: folded by half a period the grid falls on 2 x pulses distinct
+    phases (a switch's two zeros about half a period apart are sampled at different phases)."""
+    if int(pulses) != pulses or pulses < 3:
+        raise MeasurementFailed(f"a coarse run needs at least 3 pulses, not {pulses!r}")
+    return [0.0] + [j / pulses * period for j in range(1, int(pulses))]
+
+
+def landed_targets(targets_s, first_delay_s: float, period: float, dpc_init: float = 0.0) -> list[float]:
+    """Where the pulses of a relative run (pulsed_body with relative=True) were aimed, as absolute
+    arrivals (s after a rising zero crossing, in the deck's frame, within the period): the first
+    pulse lands its measured reference-to-centre delay first_delay_s after its target, less the
+    delay it was placed with (dpc_init), and the others targets_s[j] after it."""
+    t = [float(x) for x in targets_s]
+    for name, v in (("the first pulse's delay", first_delay_s), ("period", period), ("dpc_init", dpc_init)):
+        if not math.isfinite(v):
+            raise MeasurementFailed(f"{name} is not finite")
+    if len(t) < 2 or not all(math.isfinite(x) for x in t):
+        raise MeasurementFailed("a relative run's targets are missing or not finite")
+    base = t[0] + first_delay_s - dpc_init
+    return [base % period] + [(base + x) % period for x in t[1:]]
+
+
+def coarse_other_zero(arrival_s, shift_s, a0_est: float, period: float) -> float:
+    """The other stable zero's arrival for the dense run's OTHER_PULSES: of the coarse scan's rising
+    chords other than the pol = 0 one (at a0_est), the one nearest half a period from it; half a
+    period from a0_est if there is none (a curve with one stable zero: the sample then lies far
+    from the zero, where relock's large-signal curve is)."""
+    zeros = [z for z, _ in m.PullCurve.chord_zeros(arrival_s, shift_s, period)
+             if abs(m.wrap(z - a0_est, period)) > 1e-15]
+    if not zeros:
+        return float((a0_est + period / 2) % period)
+    return float(min(zeros, key=lambda z: abs(abs(m.wrap(z - a0_est, period)) - period / 2)))
 
 
 def dense_targets(a0_est: float, period: float, pulses: int = DENSE_PULSES,
@@ -673,14 +757,16 @@ def placement_offset(arrivals, targets_s, period: float, max_spread: float = 10e
 
 
 def pulsed_body(run: Run, bank: int, dac: int, targets_s: list[float], period_est: float, tstop: float,
-                dpc0: float | None = None) -> str:
+                dpc0: float | None = None, relative: bool = False) -> str:
     """The tank with its loads, its injection driven by pulse_gen from the reference (100 ps edges
     behind about 50 ohm of rppd; inj_en high, trim at ZMID, no divider reset). The run stops before
     each reference edge and places the edge from the tank's own last rising zero crossing and
     period, and from the reference-to-pulse-centre delay (the pulse before's, or dpc0 for the first
     pulse: without it the first pulse, placed without a delay, lands where it may), so that the
     pulse's centre lands at its target arrival targets_s[k] (s after a rising zero crossing); then it
-    goes on. len(targets_s) edges, about SPACING periods apart. Writes pull.raw."""
+    goes on. With relative, targets_s[k] for k >= 1 are offsets after the first pulse's landing
+    (targets_s[0] plus its measured delay less the one it was placed with: landed_targets).
+    len(targets_s) edges, about SPACING periods apart. Writes pull.raw."""
     pulses = len(targets_s)
     vdd = run.vdd
     pg = subckt_ports(_netlist_text(run, "pulse_gen"), "pulse_gen")
@@ -702,12 +788,13 @@ def pulsed_body(run: Run, bank: int, dac: int, targets_s: list[float], period_es
         ".ic v(outp)={vdd+0.025} v(outn)={vdd-0.025}", ".options method=trap"]
     half = vdd / 2
     ctl = [".control", "set num_threads=1"]
-    names = ["k", "per", "dpc", "tnow", "cb", "tg", "n", "tr", "t1", "t2", "t3", "t4", "tnext", "vv"]
+    names = ["k", "per", "dpc", "tnow", "cb", "tg", "n", "tr", "t1", "t2", "t3", "t4", "tnext", "vv",
+             "base", "bset", "dpci"]
     ctl += [f"let {v} = 0" for v in names]
     ctl += [f"let per = {period_est:.6g}", f"let vv = {vdd:g}", f"let tgt = vector({pulses})"]
     ctl += [f"let tgt[{k}] = {x:.6g}" for k, x in enumerate(targets_s)]
     if dpc0 is not None:
-        ctl += [f"let dpc = {dpc0:.6g}"]
+        ctl += [f"let dpc = {dpc0:.6g}", f"let dpci = {dpc0:.6g}"]
     ctl += [f"stop when time > {T_FIRST - 0.3e-9:.6g}",
             f"tran {STEP_PULL:g} {tstop:.6g} 0 {STEP_PULL:g}",
             f"while const.k < {pulses}",
@@ -721,9 +808,13 @@ def pulsed_body(run: Run, bank: int, dac: int, targets_s: list[float], period_es
             f"    meas tran mi when v(inj)={half:g} rise=LAST",
             f"    meas tran mf when v(inj)={half:g} fall=LAST",
             "    let const.dpc = (mi + mf)/2 - mr",
+            *(["    if const.bset < 1",
+               "      let const.base = const.tgt[0] + const.dpc - const.dpci",
+               "      let const.bset = 1",
+               "    end"] if relative else []),
             "  end",
             "  let const.tnow = time[length(time)-1]",
-            "  let const.tg = mx + const.tgt[const.k] - const.dpc",
+            "  let const.tg = mx + const.base + const.tgt[const.k] - const.dpc",
             "  let const.n = ceil((const.tnow + 0.2n - const.tg)/const.per)",
             "  let const.tr = const.tg + const.n*const.per",
             "  let const.t1 = const.tr + 100p",
@@ -997,13 +1088,13 @@ def _run_pull(run: Run, submit, law: m.CapLaw, point: tuple[int, int], tag: str 
     def length(pulses: int) -> float:
         return T_FIRST + (pulses + 0.5) * (SPACING + 1) * period_est
 
-    tstop = length(max(COARSE_PULSES, DENSE_PULSES))     # the free run covers both pulsed runs
+    tstop = length(max(COARSE_PULSES, DENSE_PULSES + OTHER_PULSES))   # the free run covers both pulsed runs
 
-    def pulsed(name, targets_s, dpc0):
+    def pulsed(name, targets_s, dpc0, relative=False):
         sub = _sub(run, name)
         (sub.folder / "pull.raw").unlink(missing_ok=True)
-        sub.simulate("pull", pulsed_body(run, *point, targets_s, period_est, length(len(targets_s)), dpc0),
-                     levels=["osc"], cells=LOOP_CELLS)
+        sub.simulate("pull", pulsed_body(run, *point, targets_s, period_est, length(len(targets_s)), dpc0,
+                                         relative), levels=["osc"], cells=LOOP_CELLS)
         return sub.folder / "pull.raw"
 
     def divider():
@@ -1020,16 +1111,19 @@ def _run_pull(run: Run, submit, law: m.CapLaw, point: tuple[int, int], tag: str 
 
     coarse_tg = coarse_targets(period_est)
     f_free = submit("free" + tag, free_run)
-    f_coarse = submit("pull_coarse" + tag, pulsed, "pull_coarse" + tag, coarse_tg, None)
+    f_coarse = submit("pull_coarse" + tag, pulsed, "pull_coarse" + tag, coarse_tg, None, True)
     free = f_free.result()
     period = free["period_s"]
     coarse = reduce_pulsed(f_coarse.result(), run.vdd, free["rise"], period, COARSE_PULSES)
     a0_est, _ = m.PullCurve.chord_zero(coarse["arrivals"], coarse["shifts"], period)
-    offset = placement_offset(coarse["arrivals"][1:], coarse_tg[1:], period)
-    dpc0 = float(np.mean(coarse["d_pc"][1:] if coarse["d_pc"].size > 1 else coarse["d_pc"]))
+    other_est = coarse_other_zero(coarse["arrivals"], coarse["shifts"], a0_est, period)
+    aimed = landed_targets(coarse_tg, float(coarse["d_pc"][0]), period)
+    offset = placement_offset(coarse["arrivals"], aimed, period)
+    dpc0 = float(np.mean(coarse["d_pc"]))
     f_div = submit("div" + tag, divider)
-    f_dense = submit("pull_dense" + tag, pulsed, "pull_dense" + tag, dense_targets(a0_est - offset, period), dpc0)
-    dense = reduce_pulsed(f_dense.result(), run.vdd, free["rise"], period, DENSE_PULSES)
+    dense_tg = dense_targets(a0_est - offset, period) + dense_targets(other_est - offset, period, OTHER_PULSES)
+    f_dense = submit("pull_dense" + tag, pulsed, "pull_dense" + tag, dense_tg, dpc0)
+    dense = reduce_pulsed(f_dense.result(), run.vdd, free["rise"], period, len(dense_tg))
     div_out = f_div.result()
     scans = [coarse, dense]
     for sc in scans:
@@ -1042,7 +1136,8 @@ def _run_pull(run: Run, submit, law: m.CapLaw, point: tuple[int, int], tag: str 
     curve = m.PullCurve.from_scan(arrivals * m.T0 / period, shifts, m.T0, fit_half_s=FIT_HALF_S * m.T0 / period)
     a0 = curve.arrival0_s * period / m.T0
     return {"free": free, "div": div_out, "scans": scans, "arrivals": arrivals, "shifts": shifts,
-            "curve": curve, "a0": a0, "a0_est": a0_est, "placement_offset": offset, "period": period,
+            "curve": curve, "a0": a0, "a0_est": a0_est, "other_est": other_est, "placement_offset": offset,
+            "period": period,
             "d_pc": float(np.mean(np.concatenate([sc["d_pc"] for sc in scans]))),
             "width": float(np.mean(np.concatenate([sc["width"] for sc in scans])))}
 
@@ -1055,8 +1150,16 @@ def _pull_record(point: tuple[int, int], pull: dict) -> dict:
             "d_div_s": pull["div"]["d_div_s"], "div_edges": pull["div"]["div_edges"],
             "f_div_run_hz": pull["div"]["f_hz"],
             "scan": {"arrival_s": pull["arrivals"].tolist(), "shift_s": pull["shifts"].tolist()},
+            "other_zero_coarse_estimate_s": pull["other_est"],
             "curve": {"beta_at_zero": curve.slope(0.0), "pull_range_s": list(curve.pull_range()),
-                      "fit": curve.fit}}
+                      "fit": curve.fit, "zeros": zeros_record(curve)}}
+
+
+def zeros_record(curve: m.PullCurve) -> list[dict]:
+    """Each stable zero of the curve: its phase (e, s; 0 the pol = 0 zero), the slope there, and its
+    branch's pull range (s)."""
+    return [{"e_s": z, "slope": curve.slope(z), "pull_range_s": list(curve.pull_range(near=z))}
+            for z in curve.stable_zeros()]
 
 
 def _assemble(law: m.CapLaw, pull: dict, trim_out: dict, pd_out: dict, dac_tau_s: float, corner: str):
@@ -1084,7 +1187,10 @@ def provisional_params(law: m.CapLaw, trim_out: dict, pd_out: dict, dac_tau_s: f
     zero, the measured curves' order) with the detector's zero at the zero-pull point. The bank the
     search ends on comes from the law alone (injection off); the DAC code, where the free-running
     frequency is 16 f_ref, moves with the drift P(z) at the settled phase, about a code for the zero's
-    measured spread. No figure comes from these Params: they only locate the pull decks."""
+    measured spread. No figure comes from these Params: they only locate the pull decks. One
+    stable zero even for a switch's two-zero curve: the codes the calibration lands on do not depend
+    on which zero the tank sits at (the drift there is P(z) either way), and with one zero the logic's
+    polarity select has nothing to decide, so the location does not wait on it."""
     e = np.linspace(-m.T0 / 2, m.T0 / 2, 200, endpoint=False)
     curve = m.PullCurve(e, PROVISIONAL_PULL_S * np.sin(2 * np.pi * e / m.T0))
     return m.Params(law=law, pull=curve, z0_s=0.0, ztrim_step_s=trim_out["ztrim_step_s"],
@@ -1124,6 +1230,9 @@ def measure(run: Run, processes: int | None = None, log=None, locate=None) -> tu
         sub.simulate("freq", freq_body(run, *point), levels=["osc"], cells=TANK_CELLS)
         return reduce_freq_resolved(sub.folder / "freq.raw")
 
+    def chain(bank, codes, k):
+        return freq_chain(_sub(run, f"freq_chain_{k}"), bank, codes)
+
     has_trim = all(f"z{k}" in subckt_ports(_netlist_text(run, "pulse_gen"), "pulse_gen") for k in range(5))
 
     def trim():
@@ -1134,7 +1243,7 @@ def measure(run: Run, processes: int | None = None, log=None, locate=None) -> tu
     # a stale raw file must never be read as this run's
     for name in ("caps/caps.raw", "caps/tau.raw", "trim/trim.raw"):
         (run.folder / name).unlink(missing_ok=True)
-    for old in list(run.folder.glob("freq_b*/freq.raw")):
+    for old in list(run.folder.glob("freq_b*/freq.raw")) + list(run.folder.glob("freq_chain_*/freq_d*.raw")):
         old.unlink()
     dac_search = search_dac()
 
@@ -1146,10 +1255,16 @@ def measure(run: Run, processes: int | None = None, log=None, locate=None) -> tu
         caps_out = submit("caps", caps).result()     # on the pool: one ngspice at a time under signoff
         law0 = caps_out["law"]
         var_bank = search_bank(law0, dac_search)
-        cal_points = [(b, 64) for b in LAW_CHECK_BANKS] + [(var_bank, c) for c in VAR_CODES]
-        f_cal = {p: submit(f"freq_b{p[0]}_d{p[1]}", freq, p) for p in cal_points}
+        # the varactor's runs in one ngspice process a worker (freq_chain), the law's checks as decks
+        workers = processes or ngspice_processes()
+        parts = [VAR_CODES[k::workers] for k in range(min(workers, len(VAR_CODES)))]
+        f_chains = [submit(f"freq_chain_b{var_bank}_{k}", chain, var_bank, part, k) for k, part in enumerate(parts)]
+        f_cal = {(b, 64): submit(f"freq_b{b}_d64", freq, (b, 64)) for b in LAW_CHECK_BANKS}
         f_trim = submit("trim", trim)
         cal_res = {p: f.result() for p, f in f_cal.items()}
+        for f in f_chains:
+            cal_res |= {(var_bank, c): r for c, r in f.result().items()}
+        cal_res = {p: cal_res[p] for p in [(b, 64) for b in LAW_CHECK_BANKS] + [(var_bank, c) for c in VAR_CODES]}
         cal = {p: r["f_hz"] for p, r in cal_res.items()}
         law, split_shift = large_signal_varactor(law0, var_bank,
                                                  {d: f for (b, d), f in cal.items() if b == var_bank})

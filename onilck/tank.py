@@ -68,7 +68,7 @@ def _circuit(dac: int, bank_sources: list[str]) -> list[str]:
         "* the tank's loads: the buffer into 0.5 pF of cap_cmim and the divide-by-2's clock input",
         "Xbuf outp outn clk_out vdd 0 buf_cml2cmos",
         "Xload clk_out 0 cap_cmim w=18.25u l=18.25u",
-        "Xd2 clk_out vdd q2 q2b vdd 0 div2_tspc",   # rstb at vdd: the divide-by-2 runs
+        "Xd2 clk_out 0 vdd q2 q2b vdd 0 div2_tspc",   # pol at 0 (a load only), rstb at vdd: it runs
     ]
 
 

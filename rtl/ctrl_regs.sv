@@ -25,6 +25,12 @@
 //   0x11 GAIN_ZCAL rw  the zero calibration's DAC-loop steps {first[7:4], final[3:0]} (2^n/256 LSB),
 //                      reset 0x74
 //   0x12 FRAC_RD   ro  the tracker's fractional code [7:0]
+//   0x13 POL       rw  [0] pol_ovr (the output pol is [1], the sequencer's polarity select held)
+//                      [1] pol_val (the override's value, and the polarity that BIAS and track_start
+//                      take); reset 0
+//   0x14 POL_RD    ro  [0] pol applied [1] the last polarity test's majority at trim 0 was 1 [2] at
+//                      trim 31 [3] a catch flipped pol since the last start [6:4] flips since the
+//                      last start (saturating at 7)
 //   other addresses read 0
 `timescale 1ps / 1ps
 
@@ -46,6 +52,7 @@ module ctrl_regs (
     output logic [7:0]  gain_fast,
     output logic [7:0]  gain_med,
     output logic [7:0]  gain_slow,
+    output logic [1:0]  pol_reg,
     // status
     input  logic [7:0]  status,
     input  logic [5:0]  bank_rd,
@@ -53,7 +60,8 @@ module ctrl_regs (
     input  logic [4:0]  ztrim_rd,
     input  logic [7:0]  flags,
     input  logic [12:0] fcount,
-    input  logic [7:0]  frac_rd
+    input  logic [7:0]  frac_rd,
+    input  logic [7:0]  pol_rd
 );
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -67,6 +75,7 @@ module ctrl_regs (
       gain_slow <= 8'h50;
       dac_frac_reg <= 8'h00;
       gain_zcal <= 8'h74;
+      pol_reg   <= 2'b00;
       reg_rdata <= 8'h00;
     end else begin
       ctrl[7:6] <= 2'b00;   // commands last one cycle
@@ -82,6 +91,7 @@ module ctrl_regs (
           5'h07: gain_slow <= reg_wdata;
           5'h10: dac_frac_reg <= reg_wdata;
           5'h11: gain_zcal <= reg_wdata;
+          5'h13: pol_reg   <= reg_wdata[1:0];
           default: ;
         endcase
       end
@@ -105,6 +115,8 @@ module ctrl_regs (
         5'h10: reg_rdata <= dac_frac_reg;
         5'h11: reg_rdata <= gain_zcal;
         5'h12: reg_rdata <= frac_rd;
+        5'h13: reg_rdata <= {6'd0, pol_reg};
+        5'h14: reg_rdata <= pol_rd;
         default: reg_rdata <= 8'h00;
       endcase
     end

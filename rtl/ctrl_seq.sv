@@ -19,7 +19,8 @@
 //             the tank slips, or, locked, the sign of the phase), the pull-in gear (GAIN_PULL),
 //             until the decisions alternate (PULL_CHANGES sign changes within 64 cycles)
 //   5 ALIGN   a div_rst pulse of two cycles with the tank locked (the analog retimes its release to
-//             the next reference edge): div's edge falls in the detector's slot; tracker held
+//             the next reference edge): div's edge falls in the detector's slot; tracker held; then
+//             POL
 //   6 FAST    drift tracking, fast gear (GAIN_FAST), FAST_N cycles at least, then until the
 //             decisions alternate (as PULLIN's rule; at most PULL_MAX cycles)
 //   7 ZCAL    detector-zero calibration (zero_cal): its DAC loop steps the tracker's code (the
@@ -29,11 +30,61 @@
 //   9 LOCKED  locked = 1, the final gear; loss of lock goes back to INJOFF (a new bank search)
 //  10 RELOCK  after a reference loss: injection on (inj_q kept its value while clk was stopped, and
 //             inj_en is not gated by ref_lost, so the first returning edge pulls), codes and tracker
-//             held RELOCK_N cycles, then ALIGN and SLOW
+//             held RELOCK_N cycles, then ALIGN, POL and SLOW
 //  11 FAIL    calibration failed: cal_fail = 1, codes parked (bank 32, DAC 64, ztrim 16, injection
 //             off, the divider running); left only by reset or CTRL.restart
-// CTRL.track_start jumps to SLOW with the preset codes (BANK, DAC, ZTRIM registers), injection on and
-// the divider released at that edge; CTRL.restart goes to BIAS.
+//  12 POL     the polarity select's test (below), codes and tracker held, injection on; then FAST
+//             (SLOW after a reference loss), or, the polarity found wrong, pol flipped and ALIGN
+// (POL is numbered 12 so that the states 0 to 11 keep their numbers: 13 of the 16 codes of
+// STATUS[3:0] are used.)
+// CTRL.track_start jumps to SLOW with the preset codes (BANK, DAC, ZTRIM registers) and the preset
+// polarity (POL register's value bit), injection on and the divider released at that edge;
+// CTRL.restart goes to BIAS.
+//
+// The polarity select (pol_q, the output pol). A switch across the tank locks it at either of two
+// zero crossings half a tank period (250 ps) apart; pol = 1 makes the divide-by-2 count the opposite
+// edge of the tank, so that div returns to the detector's slot at the other zero. In the wrong
+// polarity div sits about 250 ps from refd, far beyond the trim's reach (+-57 ps at typical, +-40 ps
+// at fast), so bb reads one sign whatever the trim code; in the right one div's advance lies within
+// the trim's reach of the zero (PULLIN and a relock leave it at the zero, a few ps off).
+// The test (POL): the trim code forced to 0 (refd earliest: the zero at its largest advance) for
+// POL_M + 1 cycles, then to 31 (latest: the smallest) for POL_M + 1; the first decision at each code
+// is dropped (the trim settling), the other POL_M are counted (ones). Each code's majority is
+// clear when its ones are above or below POL_M/2 (a tie is not). The polarity is wrong when both
+// majorities are clear and equal (one sign at both ends of the trim: div out of the trim's reach);
+// anything else keeps it (the right polarity reads 0 at code 0 and 1 at code 31; the reversed order
+// or a tie is noise at a zero near one end of the trim, not a tank 250 ps away). Wrong: pol flips
+// and ALIGN realigns the divider (its reset released with the tank locked counts from the nearest
+// slot of the edges pol now passes), and POL tests again; at most POL_TRIES tests in a row (three:
+// a divider aligned while the tank still moved after a reference loss can be a whole tank period
+// off, which reads wrong in both polarities until it is aligned again), after which the sequence goes
+// on with the polarity of the last test and the catches below. The tracker is held through ALIGN
+// and POL (nothing moves the DAC before the polarity is right: in the wrong polarity the detector's
+// decisions have the wrong sign for the loop), and POL lasts 2 POL_M + 2 cycles (18): after a
+// reference loss the tank's phase settles through the pulses alone while the codes are held, so
+// the test only needs the tank settled, and RELOCK's 12 cycles and ALIGN's 7 give it that.
+// Catches (a wrong first decision, or the tank moved to the other zero after the test), at most
+// POL_REDO since the last start, each one flips pol, parks ztrim at 16 and goes to ALIGN and POL
+// (which tests the flipped polarity and may flip back), then FAST again:
+//   - FAST reads a run of at least FAST_RUN equal decisions followed by one of at least FAST_RUN of
+//     the other sign. In the wrong polarity the decisions give the loop the wrong sign (div's
+//     advance is the tank's phase minus half a tank period, wrapped: a tank early of its zero reads
+//     late), so the fast gear drives the phase away from the zero to the pull range's end, the tank
+//     slips, and the run turns into one of the other sign, again and again (model, the switch
+//     curve of the logic bench's cases: runs of 200 to 360 cycles). In the right polarity the fast
+//     gear walks the phase to the zero in one run (a tank held far off by the injection at a large
+//     frequency error: notes/logic-false-lock-pullin.md), and the decisions then alternate; the
+//     DAC filter's lag overshoots by a few cycles, not FAST_RUN (64).
+//   - FAST at PULL_MAX with the decisions not alternating (one sign all along, the walk failed).
+//   - ZCAL stopped at a trim rail: in the right polarity, and with FAST's rule met, the zero loop
+//     settles within the trim's range; a rail means one sign at every code (div out of reach).
+// Loss of lock in SLOW or LOCKED (the phase ran away, e.g. after a slip to the other zero) goes to
+// INJOFF as before: the full restart through the bank search decides the polarity again at its
+// POL; so does a reference loss (RELOCK -> ALIGN -> POL). Beyond POL_REDO catches FAST and ZCAL go
+// on as without the select, so the sequence always ends (lock, a loss of lock, or FAIL).
+// pol resets to 0; BIAS (from reset or CTRL.restart) and track_start take the POL register's value
+// bit; with POL.pol_ovr (pol_hold) the output is that bit, the test is skipped and nothing flips;
+// with CTRL.ztrim_ovr the trim cannot be moved, and the test is skipped too.
 `timescale 1ps / 1ps
 
 module ctrl_seq #(
@@ -44,7 +95,11 @@ module ctrl_seq #(
     parameter int PULL_CHANGES = 4,
     parameter int PULL_MAX     = 1023,
     parameter int SLOW_FAST_N  = 256,
-    parameter int SEARCH_DAC   = 96
+    parameter int SEARCH_DAC   = 96,
+    parameter int POL_M        = 8,
+    parameter int POL_TRIES    = 3,
+    parameter int POL_REDO     = 2,
+    parameter int FAST_RUN     = 64
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -64,6 +119,10 @@ module ctrl_seq #(
     input  logic       ref_event,   // a reference loss was seen (one-cycle pulse, clk domain)
     input  logic       bb,
     input  logic [6:0] dac,
+    input  logic       zc_rail,     // the last calibration stopped at a trim rail
+    input  logic       pol_preset,  // POL register's value bit: taken at BIAS and by track_start
+    input  logic       pol_hold,    // POL.pol_ovr: the output is pol_preset, nothing flips
+    input  logic       ztrim_hold,  // CTRL.ztrim_ovr: the trim cannot be moved, the test is skipped
     output logic [3:0] state,
     output logic       bs_start,
     output logic       zc_start,
@@ -80,11 +139,22 @@ module ctrl_seq #(
     output logic       trk_load,
     output logic [6:0] trk_val,
     output logic       trk_hold,
-    output logic [1:0] gear        // 0 pull-in, 1 fast, 2 medium, 3 slow
+    output logic [1:0] gear,       // 0 pull-in, 1 fast, 2 medium, 3 slow
+    output logic       pol_q,       // the polarity select
+    output logic       probe,       // the polarity test drives the trim code
+    output logic       probe_hi,    // with probe: code 31 (else 0)
+    output logic       pol_b0_q,    // the last test's clear majority at code 0 was 1
+    output logic       pol_b31_q,   // and at code 31
+    output logic       pol_caught_q,  // a catch (FAST or ZCAL) flipped pol since the last start
+    output logic [2:0] pol_flips_q  // flips since the last start (saturating)
 );
   localparam logic [3:0] S_IDLE = 4'd0, S_BIAS = 4'd1, S_INJOFF = 4'd2, S_BANK = 4'd3,
                          S_PULLIN = 4'd4, S_ALIGN = 4'd5, S_FAST = 4'd6, S_ZCAL = 4'd7,
-                         S_SLOW = 4'd8, S_LOCKED = 4'd9, S_RELOCK = 4'd10, S_FAIL = 4'd11;
+                         S_SLOW = 4'd8, S_LOCKED = 4'd9, S_RELOCK = 4'd10, S_FAIL = 4'd11,
+                         S_POL = 4'd12;
+  localparam int PM = POL_M;
+  localparam logic [9:0] T_HI0 = 10'(PM + 1);       // first cycle at code 31
+  localparam logic [9:0] T_END = 10'(2 * PM + 1);   // the last decision, and the verdict
 
   logic [9:0] t;          // cycles in the state
   logic       relocking;
@@ -93,11 +163,29 @@ module ctrl_seq #(
   logic       last_bb;
   logic       rail;
   logic       tracking;   // the states where ref_event advances to RELOCK
+  logic [4:0] cnt0, cnt1; // the polarity test's ones at code 0 and at code 31
+  logic [4:0] cnt1_fin;
+  logic [1:0] tries;      // tests in a row that read wrong
+  logic [1:0] redo;       // catches since the last start
+  logic       clear0, clear1, one0, one1, pol_wrong, can_catch;
+  logic [6:0] run_len;    // FAST: the present run of equal decisions (saturating)
+  logic       long_prev;  // FAST: the run before it was at least FAST_RUN long
+  logic       runs_flip;  // FAST: two long runs of opposite signs in a row
 
   assign rail     = (dac == 7'd0) || (dac == 7'd127);
   assign tracking = (state == S_PULLIN) || (state == S_ALIGN) || (state == S_FAST) ||
                     (state == S_ZCAL) || (state == S_SLOW) || (state == S_LOCKED) ||
-                    (state == S_RELOCK);
+                    (state == S_RELOCK) || (state == S_POL);
+  assign probe     = (state == S_POL) && !ztrim_hold && !pol_hold;
+  assign probe_hi  = (t >= T_HI0);
+  assign cnt1_fin  = cnt1 + {4'd0, bb};
+  assign clear0    = (cnt0 != 5'(PM / 2)) || (PM % 2 == 1);
+  assign clear1    = (cnt1_fin != 5'(PM / 2)) || (PM % 2 == 1);
+  assign one0      = cnt0 > 5'(PM / 2);
+  assign one1      = cnt1_fin > 5'(PM / 2);
+  assign pol_wrong = clear0 && clear1 && (one0 == one1);
+  assign can_catch = !pol_hold && (redo != 2'(POL_REDO));
+  assign runs_flip = long_prev && (run_len >= 7'(FAST_RUN));
 
   // Combinational controls of the blocks, from the state.
   always_comb begin
@@ -129,7 +217,7 @@ module ctrl_seq #(
         gear     = (t < 10'(SLOW_FAST_N)) ? 2'd2 : 2'd3;
       end
       S_LOCKED: trk_hold = 1'b0;
-      default:  trk_hold = 1'b1;   // RELOCK
+      default:  trk_hold = 1'b1;   // RELOCK, POL
     endcase
     if (track_start) begin
       trk_load = 1'b1;
@@ -155,12 +243,43 @@ module ctrl_seq #(
       fail_rail_q <= 1'b0;
       lost_seen_q <= 1'b0;
       bank_q      <= 6'd32;
+      pol_q       <= 1'b0;
+      cnt0        <= '0;
+      cnt1        <= '0;
+      tries       <= '0;
+      redo        <= '0;
+      pol_b0_q    <= 1'b0;
+      pol_b31_q   <= 1'b0;
+      pol_caught_q <= 1'b0;
+      pol_flips_q <= '0;
+      run_len     <= '0;
+      long_prev   <= 1'b0;
     end else begin
       bs_start  <= 1'b0;
       zc_start  <= 1'b0;
       zc_park   <= 1'b0;
       last_bb   <= bb;
       t         <= (t == '1) ? t : t + 10'd1;
+      if (pol_hold) pol_q <= pol_preset;
+      if (state != S_POL && state != S_ALIGN) tries <= '0;
+      // FAST's runs (cleared outside FAST)
+      if (state != S_FAST) begin
+        run_len   <= '0;
+        long_prev <= 1'b0;
+      end else if (run_len == '0 || bb == last_bb) begin
+        if (run_len != '1) run_len <= run_len + 7'd1;
+      end else begin
+        long_prev <= run_len >= 7'(FAST_RUN);
+        run_len   <= 7'd1;
+      end
+      // the polarity test's counts (cleared on ALIGN, which always comes before POL)
+      if (state == S_ALIGN) begin
+        cnt0 <= '0;
+        cnt1 <= '0;
+      end else if (state == S_POL) begin
+        if (t >= 10'd1 && t <= 10'(PM)) cnt0 <= cnt0 + {4'd0, bb};
+        if (t >= T_HI0 + 10'd1 && t <= T_END) cnt1 <= cnt1_fin;
+      end
       // PULLIN's and FAST's exit rule: bb's sign changes within a 64-cycle window (both states
       // clear the window on entry)
       if ((state == S_PULLIN && t >= 10'd6) || state == S_FAST) begin
@@ -178,6 +297,9 @@ module ctrl_seq #(
         cal_fail_q  <= 1'b0;
         fail_rail_q <= 1'b0;
         bank_q      <= 6'd32;
+        redo        <= '0;
+        pol_caught_q <= 1'b0;
+        pol_flips_q <= '0;
       end else if (track_start) begin
         state      <= S_SLOW;
         t          <= '0;
@@ -187,6 +309,8 @@ module ctrl_seq #(
         locked_q   <= 1'b0;
         cal_fail_q <= 1'b0;
         bank_q     <= reg_bank;
+        pol_q      <= pol_preset;
+        redo       <= '0;
       end else if (ref_event && tracking) begin
         state     <= S_RELOCK;
         t         <= '0;
@@ -209,6 +333,8 @@ module ctrl_seq #(
           S_BIAS: begin
             inj_q     <= 1'b0;
             div_rst_q <= 1'b1;
+            pol_q     <= pol_preset;
+            redo      <= '0;
             if (!seq_en) state <= S_IDLE;
             else if (t == 10'(BIAS_N - 1)) begin
               state     <= S_INJOFF;
@@ -264,12 +390,31 @@ module ctrl_seq #(
           S_ALIGN: begin
             if (t == 10'd1) div_rst_q <= 1'b0;
             if (t == 10'd6) begin
+              t     <= '0;
+              state <= S_POL;
+            end
+          end
+          S_POL: begin
+            inj_q <= 1'b1;
+            if (!probe || t == T_END) begin
               t <= '0;
-              wcnt    <= '0;
-              changes <= '0;
-              if (relocking) state <= S_SLOW;
-              else state <= S_FAST;
-              relocking <= 1'b0;
+              if (probe) begin
+                pol_b0_q  <= clear0 && one0;
+                pol_b31_q <= clear1 && one1;
+              end
+              if (probe && pol_wrong && tries != 2'(POL_TRIES - 1)) begin
+                state     <= S_ALIGN;      // flip, realign, test again
+                div_rst_q <= 1'b1;
+                pol_q     <= ~pol_q;
+                tries     <= tries + 2'd1;
+                if (pol_flips_q != '1) pol_flips_q <= pol_flips_q + 3'd1;
+              end else begin
+                wcnt      <= '0;
+                changes   <= '0;
+                relocking <= 1'b0;
+                if (relocking) state <= S_SLOW;
+                else state <= S_FAST;
+              end
             end
           end
           S_FAST: begin
@@ -277,7 +422,17 @@ module ctrl_seq #(
             // changes within a 64-cycle window) or PULL_MAX: a tank held far from the detector's
             // zero by the injection at a large frequency error reads one sign, and the fast gear
             // walks the DAC on until it reaches the zero (notes/logic-false-lock-pullin.md)
-            if ((t >= 10'(FAST_N - 1) && changes >= 4'(PULL_CHANGES)) || t == 10'(PULL_MAX)) begin
+            if ((runs_flip || (t == 10'(PULL_MAX) && changes < 4'(PULL_CHANGES))) && can_catch) begin
+              // the catch: the runs of the wrong polarity, or one sign for PULL_MAX cycles
+              t            <= '0;
+              state        <= S_ALIGN;
+              div_rst_q    <= 1'b1;
+              pol_q        <= ~pol_q;
+              redo         <= redo + 2'd1;
+              pol_caught_q <= 1'b1;
+              zc_park      <= 1'b1;
+              if (pol_flips_q != '1) pol_flips_q <= pol_flips_q + 3'd1;
+            end else if ((t >= 10'(FAST_N - 1) && changes >= 4'(PULL_CHANGES)) || t == 10'(PULL_MAX)) begin
               t <= '0;
               if (zcal_en) begin
                 state    <= S_ZCAL;
@@ -287,7 +442,18 @@ module ctrl_seq #(
           end
           S_ZCAL: begin
             inj_q <= ~zc_skip;
-            if (zc_done) begin
+            if (zc_done && zc_rail && can_catch) begin
+              // the catch: the zero loop railed, the other polarity
+              t            <= '0;
+              state        <= S_ALIGN;
+              div_rst_q    <= 1'b1;
+              inj_q        <= 1'b1;
+              pol_q        <= ~pol_q;
+              redo         <= redo + 2'd1;
+              pol_caught_q <= 1'b1;
+              zc_park      <= 1'b1;
+              if (pol_flips_q != '1) pol_flips_q <= pol_flips_q + 3'd1;
+            end else if (zc_done) begin
               state <= S_SLOW;
               t     <= '0;
               inj_q <= 1'b1;

@@ -13,8 +13,9 @@
 // stable), ref_lost (an output from the div domain, and two flops into clk), loss_tog (a toggle,
 // two flops and an edge detector).
 //
-// Outputs: bank, dac, ztrim, div_rst, locked and cal_fail are registers of the clk domain (bank and
-// ztrim pass a mux whose select is a register bit of CTRL); inj_en is the clk domain's register
+// Outputs: bank, dac, ztrim, div_rst, pol, locked and cal_fail are registers of the clk domain (bank
+// and ztrim pass a mux whose select is a register bit of CTRL, ztrim also the polarity test's mux of
+// codes 0 and 31, whose select is the sequencer's state; pol a mux whose select is POL.pol_ovr); inj_en is the clk domain's register
 // (with CTRL.inj_off). It is not gated by ref_lost: without the reference there is no edge and so no
 // pulse, and while clk is stopped the register keeps its value, so the first returning edge already
 // pulls the tank (the sequencer's RELOCK keeps injection on). Gated by ref_lost, as in the first cut,
@@ -34,6 +35,7 @@ module onilck_ctrl #(
     output logic [4:0] ztrim,      // detector-zero trim, 16 nominal, higher = refd later
     output logic       inj_en,     // injection on
     output logic       div_rst,    // divider reset request, active high
+    output logic       pol,        // divider clock polarity: 1 = div counts the opposite tank edge
     output logic       locked,
     output logic       ref_lost,
     output logic       cal_fail,
@@ -48,6 +50,8 @@ module onilck_ctrl #(
 
   // ---- registers
   logic [7:0] ctrl, gain_pull, gain_fast, gain_med, gain_slow, gain_zcal, dac_frac_reg, status, flags;
+  logic [1:0] pol_reg;   // POL register: {pol_val, pol_ovr}
+  logic [7:0] pol_rd;
   logic [5:0] bank_reg;
   logic [6:0] dac_reg;
   logic [4:0] ztrim_reg;
@@ -112,6 +116,8 @@ module onilck_ctrl #(
   logic [6:0] trk_val, dac_trk;
   logic [1:0] gear;
   logic       zcal_done;
+  logic       pol_q, probe, probe_hi, pol_b0, pol_b31, pol_caught;
+  logic [2:0] pol_flips;
 
   ctrl_seq u_seq (
       .clk(clk), .rst_n(rst_n), .seq_en(seq_en), .zcal_en(zcal_en), .track_start(track_start),
@@ -122,7 +128,10 @@ module onilck_ctrl #(
       .zc_park(zc_park), .lock_en(lock_en), .inj_q(inj_q),
       .div_rst_q(div_rst_q), .locked_q(locked_q), .cal_fail_q(cal_fail_q),
       .fail_rail_q(fail_rail), .lost_seen_q(lost_seen), .bank_q(bank_q), .trk_load(trk_load),
-      .trk_val(trk_val), .trk_hold(trk_hold), .gear(gear));
+      .trk_val(trk_val), .trk_hold(trk_hold), .gear(gear), .zc_rail(zc_rail),
+      .pol_preset(pol_reg[1]), .pol_hold(pol_reg[0]), .ztrim_hold(ztrim_ovr), .pol_q(pol_q),
+      .probe(probe), .probe_hi(probe_hi), .pol_b0_q(pol_b0), .pol_b31_q(pol_b31),
+      .pol_caught_q(pol_caught), .pol_flips_q(pol_flips));
 
   // ---- drift tracking
   logic [7:0] gsel;
@@ -176,7 +185,8 @@ module onilck_ctrl #(
   // ---- outputs
   assign bank     = bank_ovr ? bank_reg : bank_q;
   assign dac      = dac_trk;
-  assign ztrim    = ztrim_ovr ? ztrim_reg : ztrim_cal;
+  assign ztrim    = ztrim_ovr ? ztrim_reg : (probe ? (probe_hi ? 5'd31 : 5'd0) : ztrim_cal);
+  assign pol      = pol_reg[0] ? pol_reg[1] : pol_q;
   assign inj_en   = inj_q && !inj_off;
   assign div_rst  = div_rst_q;
   assign locked   = locked_q && !ref_lost_d;
@@ -184,6 +194,7 @@ module onilck_ctrl #(
   assign cal_fail = cal_fail_q;
 
   assign status = {zcal_done, cal_fail_q, ref_lost_s, locked_q, state};
+  assign pol_rd = {1'b0, pol_flips, pol_caught, pol_b31, pol_b0, pol};
   assign flags  = {zc_timeout, refloss_seen, lost_seen, zc_rail, fail_rail, fail_dead, fail_high,
                    fail_low};
 
@@ -192,5 +203,6 @@ module onilck_ctrl #(
       .reg_rdata(reg_rdata), .ctrl(ctrl), .bank_reg(bank_reg), .dac_reg(dac_reg),
       .ztrim_reg(ztrim_reg), .dac_frac_reg(dac_frac_reg), .gain_zcal(gain_zcal), .gain_pull(gain_pull), .gain_fast(gain_fast), .gain_med(gain_med),
       .gain_slow(gain_slow), .status(status), .bank_rd(bank), .dac_rd(dac), .ztrim_rd(ztrim),
-      .flags(flags), .fcount(fc_count), .frac_rd(trk_code[F-1:0]));
+      .flags(flags), .fcount(fc_count), .frac_rd(trk_code[F-1:0]), .pol_reg(pol_reg),
+      .pol_rd(pol_rd));
 endmodule

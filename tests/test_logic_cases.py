@@ -103,8 +103,54 @@ def test_landing_scale_places_the_target_inside_a_bank_step():
 
 def test_search_dac_read_from_the_sequencer(tmp_path):
     text = (ROOT / "rtl" / "ctrl_seq.sv").read_text()
-    assert logic_cases.search_dac() == int(text.split("SEARCH_DAC   = ")[1].split()[0])
+    assert logic_cases.search_dac() == int(text.split("SEARCH_DAC   = ")[1].split()[0].rstrip(","))
     bad = tmp_path / "ctrl_seq.sv"
     bad.write_text("module x; endmodule\n")
     with pytest.raises(ValueError):
         logic_cases.search_dac(bad)
+
+
+def test_switch_pull_shape():
+    d = logic_cases.switch_pull()
+    curve = logic_cases.model.PullCurve.from_dict(d)
+    T0 = logic_cases.model.T0
+    assert curve.slope(0.0) == pytest.approx(0.33, rel=1e-6)
+    assert curve.slope(T0 / 2 - 1e-13) == pytest.approx(0.97 * 0.33, rel=1e-6)
+    for e_ps in (-120, -90, -40, 10, 60, 90, 120):
+        e = e_ps * 1e-12
+        assert curve(e + T0 / 2) == pytest.approx(0.97 * curve(e), abs=1e-16)   # B = 0.97 A
+    assert curve(90e-12) == pytest.approx(0.33 * 90e-12, rel=1e-9)               # the pull range's top
+    assert curve(T0 / 4) == pytest.approx(0.0, abs=1e-16)                        # the unstable point
+    assert curve(100e-12) < curve(90e-12)                                        # falling past it
+    for bad in ({"beta": -0.3}, {"rise_ps": 130.0}, {"b_scale": "x"}):
+        with pytest.raises(ValueError):
+            logic_cases.switch_pull(**bad)
+    with pytest.raises(ValueError):
+        logic_cases.pull_shape_params({"kind": "switch", "slope": 0.3})        # an unknown key
+    with pytest.raises(ValueError):
+        logic_cases.pull_shape_params({"kind": "sine"})
+
+
+def test_params_like_and_only(tmp_path):
+    run, cases = _setup(tmp_path)
+    base = json.loads(CASE.read_text())
+    like = {k: v for k, v in base.items() if k != "params_from"}
+    like.update(params_like="coldstart_fast", pull_shape={"kind": "switch"}, params={})
+    (cases / "logic_sw.json").write_text(json.dumps(like))
+    before = (cases / "logic_calfail.json").read_text()
+    # --only: the named case alone; the parameter files are not needed for it
+    (run / "slow" / "model_params.json").unlink()
+    assert logic_cases.main(["--run", str(run), "--cases", str(cases), "--only", "sw"]) == 0
+    sw = json.loads((cases / "logic_sw.json").read_text())
+    fast = json.loads((cases / "logic_coldstart_fast.json").read_text())
+    assert sw["params"]["z0_s"] == fast["params"]["z0_s"]                      # the named case's own
+    assert sw["params"]["pull"] == logic_cases.switch_pull()
+    assert "coldstart_fast" in sw["source"] and "switch" in sw["source"]
+    assert (cases / "logic_calfail.json").read_text() == before                # not written
+    assert logic_cases.main(["--run", str(run), "--cases", str(cases), "--only", "nosuch"]) != 0
+    bad = dict(like, params_like="calfail")             # a case with a scaled law: not its corner's own
+    (cases / "logic_sw.json").write_text(json.dumps(bad))
+    assert logic_cases.main(["--run", str(run), "--cases", str(cases), "--only", "sw"]) != 0
+    bad = dict(like, pull_shape={"kind": "switch", "beta": 0})
+    (cases / "logic_sw.json").write_text(json.dumps(bad))
+    assert logic_cases.main(["--run", str(run), "--cases", str(cases), "--only", "sw"]) != 0

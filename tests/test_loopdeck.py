@@ -130,6 +130,16 @@ class InjectionOffset(unittest.TestCase):
         t, p, n, inj = self.run_of(280e-12)
         self.assertTrue(np.allclose(loopdeck.injection_offset(t, p, n, inj, VDD, 300e-12), -20e-12, atol=1.5e-12))
 
+    def test_offset_across_the_zero_crossing(self):
+        # a zero-pull point just before a rising crossing (495 ps after the one before) and pulses
+        # 3 ps after the crossing: +8 ps, not -492
+        t, p, n, inj = self.run_of(3e-12)
+        off = loopdeck.injection_offset(t, p, n, inj, VDD, arrival0=495e-12)
+        self.assertTrue(np.allclose(off, 8e-12, atol=1.5e-12), off)
+        t, p, n, inj = self.run_of(490e-12)
+        off = loopdeck.injection_offset(t, p, n, inj, VDD, arrival0=5e-12)
+        self.assertTrue(np.allclose(off, -15e-12, atol=1.5e-12), off)
+
     def test_too_few_pulses(self):
         t, p, n, inj = self.run_of(300e-12, pulses=10)
         with self.assertRaises(ValueError):
@@ -143,6 +153,67 @@ class InjectionOffset(unittest.TestCase):
         self.assertEqual(off.size, 10)
         self.assertAlmostEqual(off[0], -50e-12, delta=1.5e-12)
         self.assertTrue(np.allclose(off[1:], 10e-12, atol=1.5e-12), off)
+
+
+class LargestDifference(unittest.TestCase):
+    def setUp(self):
+        t = np.linspace(0, 10e-9, 10001)
+        self.r = {"time": t, "v(a)": 1.2 + 0.4 * np.sin(2 * np.pi * 2e9 * t),
+                  "v(b)": 1.2 - 0.4 * np.sin(2 * np.pi * 2e9 * t), "v(g)": np.where(t > 5e-9, 0.0, 1.2)}
+
+    def test_across_either_way_and_the_worst_pair(self):
+        v, which = loopdeck.largest_difference(self.r, [("a", "b"), ("a", "g")], 1e-9, 4e-9)
+        self.assertAlmostEqual(v, 0.8, delta=1e-3)
+        self.assertEqual(which, "a-b")
+        # with the gate low, a to g reaches 1.6 V: the other pair, in both orders
+        for pairs in ([("a", "b"), ("a", "g")], [("a", "g"), ("a", "b")]):
+            v, which = loopdeck.largest_difference(self.r, pairs, 6e-9, 9e-9)
+            self.assertAlmostEqual(v, 1.6, delta=1e-3)
+            self.assertEqual(which, "a-g")
+
+    def test_signed_forward_bias(self):
+        v, which = loopdeck.largest_difference(self.r, [("a", "0")], 1e-9, 4e-9, signed=True)
+        self.assertAlmostEqual(v, 1.6, delta=1e-3)
+        v, _ = loopdeck.largest_difference(self.r, [("g", "a")], 6e-9, 9e-9, signed=True)
+        self.assertAlmostEqual(v, -0.8, delta=1e-3)       # never forward: the least reverse bias
+
+    def test_missing_node_or_bad_window_fails(self):
+        with self.assertRaises(KeyError):
+            loopdeck.largest_difference(self.r, [("a", "x")], 1e-9, 4e-9)
+        with self.assertRaises(ValueError):
+            loopdeck.largest_difference(self.r, [("a", "b")], 1e-9, 20e-9)
+        with self.assertRaises(ValueError):
+            loopdeck.largest_difference(self.r, [], 1e-9, 4e-9)
+
+
+class Stress(unittest.TestCase):
+    def test_the_tank_pairs(self):
+        t = np.linspace(0, 4e-9, 4001)
+        sine = 0.43 * np.sin(2 * np.pi * 2e9 * t)
+        r = {"time": t, "v(xtop.outp)": 1.2 + sine, "v(xtop.outn)": 1.2 - sine, "v(xtop.vtune)": np.full_like(t, 0.6)}
+        for n in loopdeck.STRESS_NODES:
+            r[f"v({n})"] = np.full_like(t, 1.2)
+        r["v(xtop.xosc.xcore.tail)"] = np.full_like(t, 0.25)
+        for k in range(6):                                  # an on bit: plates and gate
+            r[f"v(xtop.xosc.xbank.a{k})"] = np.full_like(t, 0.0)
+            r[f"v(xtop.xosc.xbank.b{k})"] = np.full_like(t, 0.0)
+        r["v(xtop.xosc.xbank.a3)"] = -0.05 + 0 * t          # one plate 50 mV below vss
+        s = loopdeck.stress(r, 0.5e-9, 3.5e-9)
+        self.assertAlmostEqual(s["oxide_max_v"], 1.63 - 0.25, delta=2e-3)   # outp to the tail
+        self.assertIn("tail", s["oxide_pair"])
+        self.assertAlmostEqual(s["junction_fwd_v"], 0.43, delta=2e-3)        # outp above the well
+        r["v(xtop.xosc.xbank.nw)"] = np.maximum(r["v(xtop.outp)"], r["v(xtop.outn)"]) - 0.05
+        s = loopdeck.stress(r, 0.5e-9, 3.5e-9)
+        self.assertAlmostEqual(s["junction_fwd_v"], 0.05, delta=2e-3)        # the well 50 mV below
+        r["v(xtop.outp)"] = 1.2 + 0.02 + 0 * t
+        r["v(xtop.outn)"] = 1.2 - 0.02 + 0 * t
+        r["v(xtop.xosc.xbank.nw)"] = 1.22 + 0 * t
+        s = loopdeck.stress(r, 0.5e-9, 3.5e-9)
+        self.assertAlmostEqual(s["junction_fwd_v"], 0.05, delta=1e-6)        # then the plate below vss
+        self.assertEqual(s["junction_pair"], "0-xtop.xosc.xbank.a3")
+        del r["v(xtop.xosc.xcore.tail)"]
+        with self.assertRaises(KeyError):
+            loopdeck.stress(r, 0.5e-9, 3.5e-9)
 
 
 class StartCrossing(unittest.TestCase):

@@ -118,3 +118,35 @@ def test_command_line(tmp_path):
     done = subprocess.run([sys.executable, script, str(tmp_path / "bad.spice"), str(tmp_path / "s.sp"),
                            str(tmp_path / "m2.spice")], capture_output=True, text=True)
     assert done.returncode != 0 and not (tmp_path / "m2.spice").exists()
+
+
+SWITCH = f"""* the injection switch's shape: PMOS fingers between outp and outn, bulk at the well nw, every
+* other row drawn source-for-drain; the well ties XWp/XWn (nw to outp and to outn, gates crossed)
+* share model, size, bulk and a diffusion net with each other but not gate and source; the driver's
+* PMOS fingers share gate net and bulk but not the diffusions
+.subckt cell outp outn injb inj vdd
+X1 outp injb outn nw sg13_lv_pmos ad=0.44p pd=2.84u as=0.44p ps=2.84u w=2u l=0.13u {P}
+X2 outn injb outp nw sg13_lv_pmos ad=0.44p pd=2.84u as=0.44p ps=2.84u w=2u l=0.13u {P}
+X3 outp injb outn nw sg13_lv_pmos ad=0.68p pd=4.68u as=0.44p ps=2.84u w=2u l=0.13u {P}
+X4 injb inj vdd vdd sg13_lv_pmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=0.13u {P}
+X5 injb inj vdd vdd sg13_lv_pmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=0.13u {P}
+X6 nw outn outp nw sg13_lv_pmos ad=0.68p pd=4.68u as=0.68p ps=4.68u w=2u l=0.13u {P}
+X7 outn outp nw nw sg13_lv_pmos ad=0.68p pd=4.68u as=0.68p ps=4.68u w=2u l=0.13u {P}
+.ends
+"""
+
+
+def test_pmos_switch_fingers():
+    merged, (fingers, devices) = merge_fingers.merge(SWITCH)
+    assert (fingers, devices) == (7, 4)
+    sw = next(d for d in _devices(merged) if d[0] == "X1")
+    # outn < outp: the lesser net is written as drain; X3's wide diffusion is on outp, its source
+    assert sw[1:6] == ["outn", "injb", "outp", "nw", "sg13_lv_pmos"] and sw[-1] == "m=3"
+    sizes = {w.split("=")[0]: merge_fingers.number(w.split("=")[1]) for w in sw if "=" in w}
+    assert sizes["ad"] == pytest.approx(0.44e-12, rel=1e-5)
+    assert sizes["as"] == pytest.approx((2 * 0.44e-12 + 0.68e-12) / 3, rel=1e-5)
+    drv = next(d for d in _devices(merged) if d[0] == "X4")
+    assert drv[1:6] == ["injb", "inj", "vdd", "vdd", "sg13_lv_pmos"] and drv[-1] == "m=2"
+    # the well ties stay two devices, each with its own gate (X7 written with nw as drain)
+    ties = {d[0]: d[1:5] + [d[-1]] for d in _devices(merged) if d[0] in ("X6", "X7")}
+    assert ties == {"X6": ["nw", "outn", "outp", "nw", "m=1"], "X7": ["nw", "outp", "outn", "nw", "m=1"]}

@@ -271,3 +271,204 @@ def test_pull_and_law_in_plain_floats_equal_numpys_to_the_last_bit():
         for bank in (0, 21, 42, 63):
             c = law.c_fixed_f + sum(law.c_bits_f[k] for k in range(6) if (bank >> k) & 1)
             assert law.capacitance(bank, dac) == c + float(np.interp(float(dac), law.dac_codes, law.c_var_f))
+
+
+# ---- two stable zeros (a switch across the tank) ----------------------------------------------
+
+def four_root(x, roots, a):
+    """a * prod sin((x - r) / 2) over four roots: 2 pi periodic, a simple zero at each root."""
+    out = a
+    for r in roots:
+        out = out * np.sin((np.asarray(x) - r) / 2)
+    return out
+
+
+def four_root_slope(r, roots, a):
+    return a / 2 * np.prod([np.sin((r - q) / 2) for q in roots if q != r])
+
+
+# the zeros as phases after the pol = 0 zero (s): stable at 0 and 235 ps, unstable at 105 and 380
+ZEROS = (0.0, 105e-12, 235e-12, 380e-12)
+
+
+def two_zero_shift(a, a0, amp=-130e-12, zeros=ZEROS):
+    """A known scan with two stable zeros: at a0 (the pol = 0 one, near the rising crossing) and at
+    a0 + 235 ps (the steeper one), unstable ones between."""
+    roots = [2 * np.pi * z / m.T0 for z in zeros]
+    return four_root(2 * np.pi * (np.asarray(a) - a0) / m.T0, roots, amp)
+
+
+def two_zero_slopes(amp=-130e-12, zeros=ZEROS):
+    roots = [2 * np.pi * z / m.T0 for z in zeros]
+    return [four_root_slope(r, roots, amp) * 2 * np.pi / m.T0 for r in (roots[0], roots[2])]
+
+
+def two_zero_scan(a0, n_coarse=7, first=315e-12):
+    coarse = (first + np.arange(n_coarse) * m.T0 / n_coarse) % m.T0
+    dense = (a0 + np.linspace(-20e-12, 20e-12, 6)) % m.T0
+    return np.concatenate([coarse, dense])
+
+
+def test_two_zero_known_answers():
+    s0, s1 = two_zero_slopes()
+    # the other zero is the steeper: the rule must not pick it
+    assert s0 == pytest.approx(0.3412, abs=1e-4) and s1 == pytest.approx(0.4684, abs=1e-4)
+    assert s1 > 1.2 * s0
+
+
+def test_from_scan_picks_the_pol0_zero_not_the_steeper_in_both_orders():
+    for a0 in (20e-12, 480e-12):                  # 20 ps after the rising crossing, and 20 ps before
+        a = two_zero_scan(a0)
+        s = two_zero_shift(a, a0)
+        zeros = m.PullCurve.chord_zeros(a, s)
+        assert len(zeros) == 2
+        steepest = max(zeros, key=lambda z: z[1])       # the other zero's chord is the steeper too
+        assert abs(m.wrap(steepest[0] - a0, m.T0)) > 200e-12
+        for order in (slice(None), slice(None, None, -1)):
+            chord = m.PullCurve.chord_zero(a[order], s[order])
+            assert abs(m.wrap(chord[0] - a0, m.T0)) < 3e-12
+            curve = m.PullCurve.from_scan(a[order], s[order], m.T0, fit_half_s=25e-12)
+            assert curve.arrival0_s == pytest.approx(a0 % m.T0, abs=0.05e-12)
+            assert curve.slope(0.0) == pytest.approx(two_zero_slopes()[0], rel=5e-3)
+            zs = curve.stable_zeros()
+            assert len(zs) == 2 and 0.0 in zs
+            other = [z for z in zs if z != 0.0]
+            assert len(other) == 1
+            # the other zero as the coarse samples around it give it (a chord), within a few ps
+            assert abs(m.wrap(other[0] - 235e-12, m.T0)) < 8e-12
+            # its chord's slope is the right order (a chord over 71 ps reads it low)
+            assert 0.5 * two_zero_slopes()[1] < curve.slope(other[0]) < 1.2 * two_zero_slopes()[1]
+    # the zero nearest the rising crossing wins whichever the steeper: the same curve negated in
+    # amplitude is not a pull curve of this kind, but one shifted by half a period puts the steeper
+    # zero nearest the crossing, and then it is taken
+    a0 = 20e-12 - 235e-12
+    a = two_zero_scan(a0 % m.T0)
+    s = two_zero_shift(a, a0)
+    assert abs(m.wrap(m.PullCurve.chord_zero(a, s)[0] - 20e-12, m.T0)) < 8e-12
+
+
+def test_lock_points_on_both_branches():
+    e = np.linspace(-m.T0 / 2, m.T0 / 2, 2000, endpoint=False)
+    curve = m.PullCurve(e, two_zero_shift(e, 0.0))
+    s0, s1 = two_zero_slopes()
+    zs = curve.stable_zeros()
+    assert len(zs) == 2 and zs[0] == 0.0
+    e1 = zs[1]
+    assert e1 == pytest.approx(235e-12, abs=0.01e-12)
+    assert curve.slope(0.0) == pytest.approx(s0, rel=2e-3)
+    assert curve.slope(e1) == pytest.approx(s1, rel=2e-3)
+    assert curve.nearest_zero(-200e-12) == e1 and curve.nearest_zero(200e-12) == e1
+    assert curve.nearest_zero(e1 + m.T0) == e1
+    assert curve.nearest_zero(40e-12) == 0.0
+    d = 1.5e-12
+    x0 = curve.lock_point(d)
+    x1 = curve.lock_point(d, near=e1)
+    assert curve(x0) == pytest.approx(d, abs=1e-16) and curve(x1) == pytest.approx(d, abs=1e-16)
+    assert x0 == pytest.approx(d / s0, rel=0.05)
+    assert m.wrap(x1 - e1, m.T0) == pytest.approx(d / s1, rel=0.05)
+    # a branch about a zero near T0/2 is unwrapped about it: this one passes T0/2
+    lo, hi = curve.stable_branch(near=e1)
+    assert lo < e1 < m.T0 / 2 < hi
+    assert curve(lo) == pytest.approx(min(curve(x) for x in np.linspace(105e-12, 380e-12, 2000)), abs=0.05e-12)
+    assert curve(hi) == pytest.approx(max(curve(x) for x in np.linspace(105e-12, 380e-12, 2000)), abs=0.05e-12)
+    plo, phi = curve.pull_range(near=e1)
+    assert plo < 0 < phi
+    assert curve.pull_range() != (plo, phi)
+    with pytest.raises(m.NoLock):
+        curve.lock_point(phi * 1.01, near=e1)
+    # the oscillator, started in the other zero's basin, settles there; pol = 1 then puts div
+    # about half a period from e1, back at the detector's zero
+    law = flat_law(m.F0 / (1 - d / (m.N * m.T0)))             # drift d a cycle
+    p = params(curve, law)
+    assert p.drift_s(law.f_hz(0, 64)) == pytest.approx(d, rel=1e-9)
+    osc = m.Oscillator(p, 0, 64, theta_s=e1 + 40e-12 + 3 * m.T0)
+    for _ in range(300):
+        osc.step(True, 0, 64)
+    assert osc.e == pytest.approx(x1, abs=1e-14)
+    osc.pol = 1
+    osc.align_divider()
+    assert osc.div_advance() == pytest.approx(m.wrap(x1 - m.T0 / 2, m.T0), abs=1e-15)
+    osc.pol = 0
+    osc.align_divider()
+    assert abs(osc.div_advance()) > 200e-12
+    # the step response on either branch decays by 1 - beta there
+    y0 = m.step_response(p, 0, 64, cycles=40, step_s=1e-13)
+    y1 = m.step_response(p, 0, 64, cycles=40, step_s=1e-13, near=e1)
+    assert ((1 - y0)[1:6] / (1 - y0)[:5]) == pytest.approx(np.full(5, 1 - curve.slope(x0)), abs=3e-3)
+    assert ((1 - y1)[1:6] / (1 - y1)[:5]) == pytest.approx(np.full(5, 1 - curve.slope(x1)), abs=3e-3)
+
+
+def test_settled_phase_against_either_zero():
+    e = np.linspace(-m.T0 / 2, m.T0 / 2, 2000, endpoint=False)
+    near_half = (0.0, 125e-12, 248e-12, 375e-12)          # the other zero 2 ps from T0/2
+    curve = m.PullCurve(e, two_zero_shift(e, 0.0, zeros=near_half))
+    # a lock 2 ps after the pol = 0 zero
+    rng = np.random.default_rng(3)
+    train = 2e-12 + rng.normal(0, 1e-12, 500)
+    got = curve.settled_phase(train)
+    assert got["zero_s"] == 0.0 and got["offset_s"] == pytest.approx(np.mean(train), abs=1e-18)
+    # a lock about a zero near -T0/2 whose phases straddle the wrap: the plain mean would be near 0
+    zs = curve.stable_zeros()
+    assert len(zs) == 2 and zs[1] == pytest.approx(248e-12, abs=0.01e-12)
+    e1 = zs[1]
+    train = m.wrap_array(e1 + 1e-12 + rng.normal(0, 3e-12, 500), m.T0)
+    assert (train < 0).sum() > 100 and (train > 0).sum() > 100     # split across the wrap
+    assert abs(np.mean(train)) < 150e-12                            # the plain mean: nowhere
+    got = curve.settled_phase(train)
+    assert got["zero_s"] == e1
+    assert got["offset_s"] == pytest.approx(1e-12, abs=0.5e-12)
+    assert got["e_s"] == pytest.approx(m.wrap(e1 + 1e-12, m.T0), abs=0.5e-12)
+    with pytest.raises(ValueError):
+        curve.settled_phase([])
+
+
+def test_garbled_two_zero_scans_fail():
+    a = two_zero_scan(20e-12)
+    s = two_zero_shift(a, 20e-12)
+    # shifts that flip sign from sample to sample (noise, or counts mismatched): many rising zeros
+    a16 = np.arange(16) * m.T0 / 16
+    noise = 5e-12 * (-1.0) ** np.arange(16)
+    with pytest.raises(ValueError, match="garbled"):
+        m.PullCurve.chord_zero(a16, noise)
+    with pytest.raises(ValueError, match="garbled"):
+        m.PullCurve.from_scan(a16, noise)
+    # a shift that never rises through zero
+    with pytest.raises(m.NoLock):
+        m.PullCurve.from_scan(a, np.abs(s) + 1e-12, fit_half_s=25e-12)
+    # the dense samples at the other zero, none at the pol = 0 one: the fit refuses
+    coarse = (315e-12 + np.arange(7) * m.T0 / 7) % m.T0
+    wrong = np.concatenate([coarse, 255e-12 + np.linspace(-20e-12, 20e-12, 6)])
+    with pytest.raises(ValueError, match="within"):
+        m.PullCurve.from_scan(wrong, two_zero_shift(wrong, 20e-12), fit_half_s=25e-12)
+    bad = s.copy()
+    bad[3] = float("inf")
+    with pytest.raises(ValueError):
+        m.PullCurve.from_scan(a, bad, fit_half_s=25e-12)
+
+
+def test_the_other_zero_gets_its_own_fit_from_its_dense_samples():
+    # the known two-zero scan with six dense samples about each stable zero (as params' dense run)
+    for a0 in (20e-12, 480e-12):
+        a = np.concatenate([two_zero_scan(a0, n_coarse=11),
+                            (a0 + 235e-12 + np.linspace(-25e-12, 25e-12, 6)) % m.T0])
+        s = two_zero_shift(a, a0)
+        for order in (slice(None), slice(None, None, -1)):
+            curve = m.PullCurve.from_scan(a[order], s[order], m.T0, fit_half_s=40e-12)
+            other = [z for z in curve.stable_zeros() if z != 0.0]
+            assert len(other) == 1
+            assert abs(m.wrap(other[0] - 235e-12, m.T0)) < 0.05e-12
+            # the slope there from the fit's table, not a chord over the coarse samples
+            assert curve.slope(other[0]) == pytest.approx(two_zero_slopes()[1], rel=1e-2)
+            assert curve.slope(0.0) == pytest.approx(two_zero_slopes()[0], rel=5e-3)
+    # one sample at the other zero: no fit there, the samples stand (a chord's slope)
+    a = np.concatenate([two_zero_scan(20e-12, n_coarse=11), [(20e-12 + 235e-12) % m.T0]])
+    s = two_zero_shift(a, 20e-12)
+    curve = m.PullCurve.from_scan(a, s, m.T0, fit_half_s=40e-12)
+    other = [z for z in curve.stable_zeros() if z != 0.0][0]
+    assert np.sum(np.abs(m.wrap_array(curve.e - other, m.T0)) < 25e-12) < 5      # no table there
+    with_fit = m.PullCurve.from_scan(np.concatenate([two_zero_scan(20e-12, n_coarse=11),
+                                                     (255e-12 + np.linspace(-25e-12, 25e-12, 6)) % m.T0]),
+                                     two_zero_shift(np.concatenate([two_zero_scan(20e-12, n_coarse=11),
+                                                     (255e-12 + np.linspace(-25e-12, 25e-12, 6)) % m.T0]), 20e-12),
+                                     m.T0, fit_half_s=40e-12)
+    assert np.sum(np.abs(m.wrap_array(with_fit.e - other, m.T0)) < 25e-12) > 100     # the fit's table

@@ -398,15 +398,66 @@ def test_landing_tolerance():
 
 def test_scan_targets():
     per = 500e-12
-    c = P.coarse_targets(per, 8)
-    assert c[0] == 0.0 and len(c) == 8
-    assert np.diff(c[1:]) == pytest.approx(np.full(6, per / 7))
+    c = P.coarse_targets(per, 7)
+    assert c[0] == 0.0 and len(c) == 7
+    assert c[1:] == pytest.approx([j * per / 7 for j in range(1, 7)], abs=1e-24)
+    # aimed relative to the first pulse's landing: a uniform grid over the period wherever it lands
+    # (its delay 315 ps, placed with none: it lands 315 ps after its target)
+    aimed = np.array(P.landed_targets(c, 315e-12, per))
+    assert aimed[0] == pytest.approx(315e-12, abs=1e-24)
+    assert np.sort(aimed) == pytest.approx(np.sort((315e-12 + np.arange(7) * per / 7) % per), abs=1e-22)
+    # folded by half a period, an odd grid's 7 pulses fall on 7 phases, T0/14 apart: none twice
+    folded = np.sort(aimed % (per / 2))
+    assert np.diff(folded) == pytest.approx(np.full(6, per / 14), abs=1e-22)
+    # an even one would fall on half as many
+    even = np.array(P.landed_targets(P.coarse_targets(per, 6), 0.0, per)) % (per / 2)
+    assert np.unique(np.round(even * 1e15)).size == 3
+    # a first pulse placed with a delay lands by the difference
+    assert P.landed_targets([20e-12, 100e-12], 310e-12, per, 300e-12) == pytest.approx([30e-12, 130e-12])
+    with pytest.raises(P.MeasurementFailed):
+        P.landed_targets(c, float("nan"), per)
+    with pytest.raises(P.MeasurementFailed):
+        P.landed_targets(c[:1], 315e-12, per)
+    with pytest.raises(P.MeasurementFailed):
+        P.coarse_targets(per, 2)
     d = P.dense_targets(290e-12, per, 8, 20e-12)
     assert d[0] == pytest.approx(270e-12) and d[-1] == pytest.approx(310e-12) and len(d) == 8
     assert P.dense_targets(10e-12, per, 3, 20e-12)[0] == pytest.approx(490e-12)    # wrapped
     with pytest.raises(P.MeasurementFailed):
         P.dense_targets(float("nan"), per)
 
+
+def test_the_other_zero_from_the_coarse_chords():
+    per = 500e-12
+    a = (315e-12 + np.arange(7) * per / 7) % per
+    # two zeros: the pol = 0 one at 20 ps, the other at 262 ps (the steeper)
+    x = 2 * np.pi * (a - 20e-12) / per
+    s = 16e-12 * np.sin(2 * x) - 6e-12 * np.sin(x)
+    zeros = m.PullCurve.chord_zeros(a, s, per)
+    assert len(zeros) == 2
+    a0, _ = m.PullCurve.chord_zero(a, s, per)
+    other = P.coarse_other_zero(a, s, a0, per)
+    assert abs(m.wrap(a0 - 20e-12, per)) < 15e-12
+    assert abs(m.wrap(other - 270e-12, per)) < 30e-12 and abs(m.wrap(other - a0, per)) > 200e-12
+    # in either order of the samples
+    assert P.coarse_other_zero(a[::-1], s[::-1], a0, per) == other
+    # one zero: half a period from it
+    one = 20e-12 * np.sin(2 * np.pi * (a - 290e-12) / per)
+    a1, _ = m.PullCurve.chord_zero(a, one, per)
+    assert P.coarse_other_zero(a, one, a1, per) == pytest.approx((a1 + per / 2) % per, abs=1e-24)
+
+
+def test_relative_placement_in_the_pulsed_deck():
+    class R:
+        vdd = 1.2
+    import unittest.mock as um
+    with um.patch.object(P, "_netlist_text", return_value=".subckt pulse_gen ref inj_en div_rst inj refd div_rstb z4 z3 z2 z1 z0 vdd vss\n.ends\n.subckt div2_tspc clk rstb q qb vdd vss\n.ends"):
+        rel = P.pulsed_body(R(), 32, 94, P.coarse_targets(500e-12), 500e-12, 70e-9, None, True)
+        ab = P.pulsed_body(R(), 32, 94, [10e-12, 20e-12], 500e-12, 70e-9, 300e-12)
+    assert "let const.base = const.tgt[0] + const.dpc - const.dpci" in rel
+    assert "const.base" in ab and "let const.base = " not in ab        # absolute: base stays 0
+    assert "let dpci = 3e-10" in ab
+    assert rel.count("let tgt[") == P.COARSE_PULSES
 
 def test_varactor_at_or_below_zero_moves_into_the_fixed_part():
     law = m.CapLaw(2.4e-9, 1.4e-12, (35e-15, 70e-15, 140e-15, 280e-15, 560e-15, 1120e-15),
@@ -458,10 +509,10 @@ def test_frequency_resolution_is_the_drift_within_the_window():
 
 def test_placement_offset_is_the_mean_landing_error():
     per = 500e-12
-    tg = P.coarse_targets(per, 8)[1:]
+    tg = P.landed_targets(P.coarse_targets(per, 7), 315e-12, per)
     # the deck's run of the typical corner: each placed pulse 50.9 ps after its target
-    arr = np.array(tg) + 50.9e-12 + np.array([0.2, -0.1, 0.0, 0.1, -0.2, 0.0, 0.0]) * 1e-12
-    arr[-1] -= per                                    # the last wrapped into the next period
+    arr = np.array(tg) + 50.9e-12 + np.array([0.0, 0.2, -0.1, 0.0, 0.1, -0.2, 0.0]) * 1e-12
+    arr[arr >= per] -= per                            # wrapped into the period
     assert P.placement_offset(arr, tg, per) == pytest.approx(50.9e-12, abs=1e-15)
     assert P.placement_offset(np.array(tg) - 20e-12, tg, per) == pytest.approx(-20e-12, abs=1e-15)
     with pytest.raises(P.MeasurementFailed):          # not a fixed offset
@@ -479,3 +530,17 @@ def test_provisional_params_are_a_plain_sine_with_the_measured_rest():
     assert (p.ztrim_step_s, p.det_sigma_s, p.dac_tau_s, p.law) == (3.7e-12, 0.15e-12, 37e-9, law)
     with pytest.raises(KeyError):
         P.provisional_params(law, {}, {"bracket_s": 0.15e-12}, 37e-9, "typical")
+
+
+def test_frequency_chain_commands_set_the_dac_bits():
+    cmds = P.freq_chain_commands(94, 1.2, "freq_d94.raw")        # 94 = 1011110
+    alters = [c for c in cmds if c.startswith("alter")]
+    assert alters == ["alter vd6 dc=1.2", "alter vd5 dc=0.0", "alter vd4 dc=1.2", "alter vd3 dc=1.2",
+                      "alter vd2 dc=1.2", "alter vd1 dc=1.2", "alter vd0 dc=0.0"]
+    assert f"tran {P.STEP_FREQ:g} {P.FREQ_TSTOP:.6g} 0 {P.STEP_FREQ:g}" in cmds
+    assert "write freq_d94.raw v(outp) v(outn)" in cmds and cmds[-1] == "destroy all"
+    for bad in (128, -1, 3.5):
+        with pytest.raises(ValueError):
+            P.freq_chain_commands(bad, 1.2, "x.raw")
+    # the chain's deck holds the sources the commands alter (freq_body's bits, at DAC code 0)
+    assert P._bits("d", 0, 7, 1.2) == [f"Vd{k} d{k} 0 0" for k in range(6, -1, -1)]

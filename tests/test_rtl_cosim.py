@@ -23,7 +23,8 @@ def test_cosim_smoke():
     assert run.returncode == 0, log
     got = {m[1]: float(m[2]) for m in re.finditer(r"^(\w+)\s*=\s*(\S+)", log, re.M)}
     # Before the first edge the wrapper shows the presets (benches/cosim/loop_logic.sv, from rst_n's
-    # first rise): bank, DAC, divider held, injection on. The first edge (1 ns) takes track_start
+    # first rise): bank, DAC, pol (+pol=1), divider held, injection on; pol stays 1 from the first
+    # edge on (track_start takes the POL register's value bit), the last bit of the output vector. The first edge (1 ns) takes track_start
     # (written by the wrapper's own pulses at rst_n's rise): presets, injection on, div_rst released,
     # 200 ps later (d_cosim's delay). bb = 1 from the edge at 9 ns lowers the code by 1/16 LSB every 4
     # decisions: after 64 decisions (the edge at 513 ns) it is 65 exactly, dac 65 from 521 to 553 ns.
@@ -33,7 +34,8 @@ def test_cosim_smoke():
             "div_rst_1n1": 1.2, "inj_en_1n1": 1.2, "div_rst_1n5": 0.0, "code_1n5": 66, "bank_1n5": 33,
             "inj_en_1n5": 1.2, "code_3n": 66, "bank_3n": 33, "ztrim_3n": 20,
             "inj_en_3n": 1.2, "div_rst_3n": 0.0, "code_30n": 66, "code_530n": 65,
-            "code_1200n": 66, "bank_1200n": 33, "inj_en_1200n": 1.2}
+            "code_1200n": 66, "bank_1200n": 33, "inj_en_1200n": 1.2,
+            "pol_0n5": 1.2, "pol_3n": 1.2, "pol_1200n": 1.2}
     for name, value in want.items():
         assert name in got, f"{name} missing from the log:\n{log}"
         assert abs(got[name] - value) < 0.01, f"{name} = {got[name]}, expected {value}"

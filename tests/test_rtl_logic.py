@@ -61,6 +61,17 @@ def test_evaluate_known_answers():
     assert logic.evaluate(rc, {"relock_cycles": cyc[::-1]})
     assert logic.evaluate(rc, {"relock_cycles": [10] * 16}) == []
     assert logic.evaluate(rc, {"relock_cycles": [10] * 15})       # fewer than 16 phases
+    # the polarity checks: the final pol, the flips counted in POL_RD[6:4], both polarities seen
+    assert logic.evaluate({"pol": 1}, {"pol": 1}) == []
+    assert logic.evaluate({"pol": 1}, {"pol": 0})
+    assert logic.evaluate({"pol": 0}, {"pol": 1})
+    assert logic.evaluate({"pol_flips_min": 1}, {"pol_rd": 0x15}) == []      # one flip, pol 1
+    assert logic.evaluate({"pol_flips_min": 1}, {"pol_rd": 0x05})            # no flip
+    assert logic.evaluate({"pol_flips_min": 2}, {"pol_rd": 0x15})
+    assert logic.evaluate({"pols_seen": [0, 1]}, {"pol_after": [0, 1, 1, 0]}) == []
+    assert logic.evaluate({"pols_seen": [0, 1]}, {"pol_after": [0, 0, 0]})
+    assert logic.evaluate({"pols_seen": [0, 1]}, {"pol_after": [1, 1]})
+    assert logic.evaluate({"pol": 0}, {})
     # missing results and unknown checks fail
     assert logic.evaluate(checks, {"locked": True})
     assert logic.evaluate({"no_such_check": 1}, good)

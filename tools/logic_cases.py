@@ -15,10 +15,19 @@ law_scale_from_landing. Each case keeps its reason, scenario and checks; its "so
 says that it is generated, by this script, from which file, the model bench's run outside signoff at
 that corner, and that run's date (the parameter file's modification time, UTC).
 
-    python3 tools/logic_cases.py [--run build/run] [--cases tests/cases] [--made-by "RUN"]
+A case may instead name another case in "params_like" (e.g. "coldstart_typical"): it then takes
+that case's parameters as they stand in its file (or as this run writes them), and its source says
+so, quoting that case's source. Either kind may carry "pull_shape": the pull curve is then replaced
+by a stated shape built here (switch_pull: the two-zero curve of a switch across the tank, a stand-in
+until the model bench measures one), and the source says that too.
 
+    python3 tools/logic_cases.py [--run build/run] [--cases tests/cases] [--made-by "RUN"]
+                                 [--only NAME ...]
+
+--only writes only the named cases (logic_NAME.json) and reads only the parameter files they need.
 Fails (non-zero, with the reason on stderr) when a corner's parameter file is missing, is not JSON or
-does not hold complete parameters, or when a case names an unknown corner: nothing is written then.
+does not hold complete parameters, when a case names an unknown corner or case, or when a pull shape
+is garbled: nothing is written then.
 """
 
 from __future__ import annotations
@@ -29,6 +38,8 @@ import json
 import re
 import sys
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -91,6 +102,64 @@ def law_landing_scale(params: dict, where: str, dac: int) -> float:
     raise ValueError(f"landing must be 'lowest' or 'highest', not {where!r}")
 
 
+SWITCH_DEFAULT = {"kind": "switch", "beta": 0.33, "rise_ps": 90.0, "b_scale": 0.97, "step_ps": 2.5}
+
+
+def switch_pull(beta: float = 0.33, rise_ps: float = 90.0, b_scale: float = 0.97,
+                step_ps: float = 2.5) -> dict:
+    """The pull curve of a switch across the tank, as a stated shape (onilck.model.PullCurve's dict):
+    periodic in T0/2 but for the amplitude, with a stable zero at e = 0 (A) and at e = T0/2 (B).
+    About each zero (u = e, or e - T0/2 wrapped into +-T0/4): P rises with slope beta for
+    |u| <= rise_ps (the pull range +-beta rise_ps), then falls linearly back through zero at
+    u = +-T0/4 (the unstable points, halfway between the zeros). B's half is A's times b_scale:
+    P(e + T0/2) = b_scale P(e) (within 3 % with 0.97), slope beta at A and b_scale beta at B (0.33
+    and 0.32). Sampled every step_ps over one period, the zeros and the kinks included."""
+    for name, v in (("beta", beta), ("rise_ps", rise_ps), ("b_scale", b_scale), ("step_ps", step_ps)):
+        if not isinstance(v, (int, float)) or not v > 0:
+            raise ValueError(f"switch_pull: {name} must be a positive number, not {v!r}")
+    q = round(model.T0 / 4 * 1e12, 9)                        # 125 ps
+    if not rise_ps < q or not b_scale <= 1.5 or not step_ps <= 10:
+        raise ValueError("switch_pull: rise_ps must stay below T0/4, b_scale near 1, step_ps <= 10")
+
+    def half(u):                                             # about one zero, u in [-T0/4, T0/4]
+        if abs(u) <= rise_ps:
+            return beta * u
+        return beta * rise_ps * (q - abs(u)) / (q - rise_ps) * (1 if u > 0 else -1)
+
+    grid = set(np.round(np.arange(-2 * q, 2 * q, step_ps), 9).tolist())
+    grid |= {0.0, rise_ps, -rise_ps, q, -q, -2 * q, 2 * q - rise_ps, -2 * q + rise_ps}
+    e_ps, p_ps = [], []
+    for e in sorted(x for x in grid if -2 * q <= x < 2 * q):
+        if abs(e) <= q:
+            v = half(e)
+        else:
+            u = e - 2 * q if e > 0 else e + 2 * q            # about B (e = +-T0/2)
+            v = b_scale * half(u)
+        e_ps.append(e)
+        p_ps.append(v)
+    curve = model.PullCurve(np.array(e_ps) * 1e-12, np.array(p_ps) * 1e-12)
+    return curve.to_dict()
+
+
+def pull_shape_params(shape) -> dict:
+    """A case's "pull_shape" (a dict with kind "switch" and switch_pull's arguments) as a curve."""
+    if not isinstance(shape, dict) or shape.get("kind") != "switch":
+        raise ValueError(f"pull_shape must be a dict of kind 'switch': {shape!r}")
+    args = {k: v for k, v in dict(SWITCH_DEFAULT, **shape).items() if k != "kind"}
+    unknown = set(args) - set(SWITCH_DEFAULT)
+    if unknown:
+        raise ValueError(f"pull_shape has unknown keys {sorted(unknown)}")
+    return switch_pull(**args)
+
+
+def shape_text(shape: dict) -> str:
+    a = dict(SWITCH_DEFAULT, **shape)
+    return (f" The pull curve is replaced by the stated two-zero shape of a switch across the tank "
+            f"(tools/logic_cases.py, switch_pull: slope {a['beta']:g} for {a['rise_ps']:g} ps either side of "
+            f"the zeros at e = 0 and T0/2, falling linearly through zero halfway between them; the "
+            f"second zero's half {a['b_scale']:g} times the first's), not a measured curve.")
+
+
 def case_params(params: dict, case: dict) -> dict:
     """The corner's parameters for one case, with its law_scale (given, or from its landing) if it
     has one."""
@@ -104,6 +173,9 @@ def case_params(params: dict, case: dict) -> dict:
         if not isinstance(scale, (int, float)) or not scale > 0:
             raise ValueError(f"law_scale {scale!r} is not a positive number")
         out["law"]["scale"] = float(out["law"].get("scale", 1.0)) * float(scale)
+        model.Params.from_dict(out)
+    if "pull_shape" in case:
+        out["pull"] = pull_shape_params(case["pull_shape"])
         model.Params.from_dict(out)
     return out
 
@@ -129,29 +201,49 @@ def main(argv=None) -> int:
     ap.add_argument("--made-by", default=None,
                     help="the run that wrote the parameter files, CORNER for the corner (default: the "
                          "model bench outside signoff, python3 benches/model.py --corner CORNER)")
+    ap.add_argument("--only", nargs="*", default=None, help="case names (logic_NAME.json) to write")
     args = ap.parse_args(argv)
     try:
         measured = {}
-        for c in CORNERS:
-            path = args.run / c / "model_params.json"
-            measured[c] = (path,) + load_params(path)
+
+        def corner_params(c):
+            if c not in measured:
+                path = args.run / c / "model_params.json"
+                measured[c] = (path,) + load_params(path)
+            return measured[c]
+
         plan = []
         files = sorted(Path(args.cases).glob("logic_*.json"))
         if not files:
             raise ValueError(f"no case files in {args.cases}")
-        for f in files:
+        names = [f.stem[len("logic_"):] for f in files]
+        if args.only is not None:
+            unknown = set(args.only) - set(names)
+            if unknown:
+                raise ValueError(f"no case {sorted(unknown)}")
+        if args.only is None:                      # every corner's file, as before, even if unused
+            for c in CORNERS:
+                corner_params(c)
+        written = {}                               # name -> the case as this run writes it
+        derived = []
+        for f, name in zip(files, names):
             try:
                 case = json.loads(f.read_text())
             except json.JSONDecodeError as exc:
                 raise ValueError(f"{f}: not JSON: {exc}") from None
+            if args.only is not None and name not in args.only:
+                continue
+            if "params_like" in case:
+                derived.append((f, name, case))
+                continue
             corner = case.get("params_from")
             if f.stem.startswith("logic_coldstart_"):
                 corner = f.stem[len("logic_coldstart_"):]
             if corner is None:
                 continue
-            if corner not in measured:
+            if corner not in CORNERS:
                 raise ValueError(f"{f}: params_from names no measured corner: {corner!r}")
-            path, params, record = measured[corner]
+            path, params, record = corner_params(corner)
             case["params"] = case_params(params, case)
             case["params_from"] = corner
             if "landing" in case:
@@ -161,7 +253,33 @@ def main(argv=None) -> int:
             else:
                 case["source"] = source_text(corner, path, record, case.get("law_scale"),
                                              made_by=args.made_by)
+            if "pull_shape" in case:
+                case["source"] += shape_text(case["pull_shape"])
             plan.append((f, case, corner))
+            written[name] = case
+        for f, name, case in derived:
+            like = case["params_like"]
+            if like in written:
+                base = written[like]
+            elif like in names and "params_like" not in json.loads((Path(args.cases) / f"logic_{like}.json").read_text()):
+                base = json.loads((Path(args.cases) / f"logic_{like}.json").read_text())
+            else:
+                raise ValueError(f"{f}: params_like names no case with its own parameters: {like!r}")
+            if "law_scale" in base or "landing" in base or "pull_shape" in base:
+                raise ValueError(f"{f}: params_like names a case whose parameters are not its corner's own")
+            try:
+                model.Params.from_dict(base["params"])
+            except (ValueError, KeyError, TypeError) as exc:
+                raise ValueError(f"{f}: the parameters of case {like} are not complete: {exc}") from None
+            case["params"] = case_params(base["params"], case)
+            case["source"] = (f"Generated by tools/logic_cases.py (do not edit by hand: rerun it) from "
+                              f"the parameters of the case {like} (tests/cases/logic_{like}.json), "
+                              f"whose source reads: \"{base.get('source', '')}\"")
+            if "law_scale" in case:
+                case["source"] += f" The law's scale is multiplied by {case['law_scale']:.6g} (law_scale)."
+            if "pull_shape" in case:
+                case["source"] += shape_text(case["pull_shape"])
+            plan.append((f, case, like))
     except ValueError as exc:
         print(f"logic_cases: {exc}; nothing written", file=sys.stderr)
         return 1

@@ -46,7 +46,7 @@ XIpa inja vdd vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
 XIna inja vdd 0 0 sg13_lv_nmos w=4u l=0.13u ng=2
 Xbufa outpa outna clka vdd 0 buf_cml2cmos
 Xla clka 0 cap_cmim w=18.25u l=18.25u
-Xd2a clka vdd q2a q2ba vdd 0 div2_tspc
+Xd2a clka 0 vdd q2a q2ba vdd 0 div2_tspc
 * tank b: bank bits through about 500 ohm of rppd each
 XR5 bk5 rb5 0 rppd w=1u l=2u
 XR4 bk4 rb4 0 rppd w=1u l=2u
@@ -61,7 +61,7 @@ XIpb injb vdd vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
 XInb injb vdd 0 0 sg13_lv_nmos w=4u l=0.13u ng=2
 Xbufb outpb outnb clkb vdd 0 buf_cml2cmos
 Xlb clkb 0 cap_cmim w=18.25u l=18.25u
-Xd2b clkb vdd q2b q2bb vdd 0 div2_tspc
+Xd2b clkb 0 vdd q2b q2bb vdd 0 div2_tspc
 .ic v(outpa)={vdd+0.025} v(outna)={vdd-0.025} v(outpb)={vdd+0.025} v(outnb)={vdd-0.025}
 .options method=trap
 .tran 10p 18n 0 10p

@@ -42,7 +42,7 @@ XIp inj vdd vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
 XIn inj vdd 0 0 sg13_lv_nmos w=4u l=0.13u ng=2
 Xbuf outp outn clk vdd 0 buf_cml2cmos
 Xl clk 0 cap_cmim w=18.25u l=18.25u
-Xd2 clk vdd q2 q2b vdd 0 div2_tspc
+Xd2 clk 0 vdd q2 q2b vdd 0 div2_tspc
 .ic v(outp)={vdd+0.025} v(outn)={vdd-0.025}
 .options method=trap
 .tran 10p 18n 0 10p

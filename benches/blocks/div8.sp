@@ -55,7 +55,7 @@ Xa2n clk ck1 vss vss sg13_lv_nmos w=4u l=0.13u
 Xa2p clk ck1 vdd vdd sg13_lv_pmos w=8u l=0.13u
 Xwc clk vss cap_cmim w=1.103u l=1.103u
 * copy A (its div8 on its own supply, for the current)
-Xd2a clk rstb qa qba vdd vss div2_tspc
+Xd2a clk vss rstb qa qba vdd vss div2_tspc
 Xwqa qa vss cap_cmim w=1.103u l=1.103u
 Xdut qa rstb diva vddd vss div8
 Xwda diva vss cap_cmim w=1.773u l=1.773u
@@ -67,7 +67,7 @@ Xbi1n rsb1 rstb vss vss sg13_lv_nmos w=0.5u l=0.13u
 Xbi1p rsb1 rstb vdd vdd sg13_lv_pmos w=1u l=0.13u
 Xbi2n rstbb rsb1 vss vss sg13_lv_nmos w=1u l=0.13u
 Xbi2p rstbb rsb1 vdd vdd sg13_lv_pmos w=2u l=0.13u
-Xd2b clk rstbb qb qbb vdd vss div2_tspc
+Xd2b clk vss rstbb qb qbb vdd vss div2_tspc
 Xwqb qb vss cap_cmim w=1.103u l=1.103u
 Xd8b qb rstbb divb vdd vss div8
 Xwdb divb vss cap_cmim w=1.773u l=1.773u

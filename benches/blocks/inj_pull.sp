@@ -1,35 +1,44 @@
-* inj_pull: phase response of bank_inj's current injection on the free tank, and a 10-pulse pull-in.
+* inj_pull: phase response of bank_inj's injection switch on the free tank, and a 10-pulse pull-in.
 * The tank (circuits/osc.sp) at bank BK, DAC DK with dac_r2r, bias_beta and the buffer-input
 * placeholders (cap_cmim about 25 fF from outp and from outn to vss) runs free. A rising zero crossing
 * tz of the differential voltage vd = v(outp) - v(outn) (the 12th) is the time origin.
-* Scan: 20 runs, one pulse each, its centre (the mean of inj's vdd/2 crossings) at e = tz + 0, 25, ..
-* 475 ps (one tank period); the shift d of the 26th rising zero crossing (14 cycles after the pulse)
-* against the free run (d > 0: the tank is delayed). Phase error x is the tank's lateness against the
-* lock point: a tank late by x sees its pulse at e0 - x, so after a pulse x' = x + d(e0 - x), about
-* (1 - beta) x with beta = dd/de at the stable zero e0 (= -dd/dx, the zero where d rises through 0).
-* e0 and beta come from the linear interpolation between the two scan points around that zero.
+* Scan: 20 runs, one pulse each, its centre (the mean of inj's vdd/2 crossings at bank_inj's inj
+* port) at e = tz + 0, 25, .. 475 ps (one tank period); the shift d of the 26th rising zero crossing
+* (14 cycles after the pulse) against the free run (d > 0: the tank is delayed). Phase error x is the
+* tank's lateness against a lock point: a tank late by x sees its pulse at e0 - x, so after a pulse
+* x' = x + d(e0 - x), about (1 - beta) x with beta = dd/de at a stable zero e0 (= -dd/dx, a zero
+* where d rises through 0). A switch across the tank pulls vd towards 0 at either crossing, so the
+* curve has two stable zeros half a period apart: zero a, the one nearest the rising crossing (the
+* model's pol = 0 zero, e = 0), and zero b, the next one (near the falling crossing). Each zero's e0
+* and beta come from the linear interpolation between the two scan points around it.
 * Prints (name = value): period_ps (free run), amp_v (differential peak before the pulse), tpk_ps
 * (the peak's offset after tz); per scan run a line "scan K e_ps d_ps am_pct q_pc" (am: differential
-* peak in the cycle after the pulse against the peak before; q: the tail device XJt's charge over the
-* pulse, the integral of its ids); lock_e_ps (e0, the stable point's offset after the rising zero
-* crossing), beta, dmax_ps (largest |d|: the most one pulse can pull, the lock range per reference
-* cycle), am_lock_pct and q_pc (interpolated at e0), inj_width_ps (at vdd/2), inj_rise_ps and
-* inj_fall_ps (20-80 %), ipk_ma (peak tail current), tpd_ps (reference edge to pulse centre),
+* peak in the cycle after the pulse against the peak before; q: the charge through the switch XSW
+* over the pulse, the integral of |ids|); lock_e_ps and beta (zero a), lock_e_b_ps and beta_b (zero
+* b), zero_gap_ps (lock_e_b_ps - lock_e_ps: half a period for a symmetric pull), nzeros (stable
+* zeros found: 2 expected), dmax_ps (largest |d|: the most one pulse can pull), am_lock_pct and
+* q_pc (interpolated at zero a), inj_width_ps (at vdd/2), inj_rise_ps and inj_fall_ps (20-80 %),
+* sw_on_ps (the switch's gate injb below vdd/2), sw_on_vth_ps (injb below vdd - 0.35 V, about the
+* switch's |Vth|), ipk_ma (the switch's peak current), tpd_ps (reference edge to pulse centre),
 * pg_charge_pc (pulse_gen's supply charge over one pulse, 0.4 ns before to 0.6 ns after inj's rise).
-* Trains: 10 pulses each, one every 16 free-run periods (so no frequency error), train a from the tank
-* 100 ps early (first pulse at tz + e0 + 100 ps), train b from 100 ps late. xa_ps_N, xb_ps_N: the phase
-* error after pulse N (N = 1..10; N = 0 before the first): the rising zero crossing 2 periods before
-* the next pulse against its place in lock (pulse centre - e0 - 2 periods). train_amp_a_pct,
-* train_amp_b_pct: differential peak in the cycle before the 10th pulse against the free run;
-* train_lock_e_ps: e0 minus the mean of the two trains' last errors, the lock point under a train.
-* Pulse source: pulse_gen itself (the real driver, its NOR output stage into the tail XJt), fed from a
-* reference source behind the 50-ohm rppd of the other benches: a PWL (0 V idle, one rising edge of
-* 100 ps for a scan run) plus a PULSE in series (the trains); inj_en high, div_rst low, trim code 16;
-* refd loaded with bbpd's clk input (an idle bbpd) and 3 fF of wire. The scan places the reference
-* edge so that the pulse centre lands at tz + 25k ps: the delay from the edge to the pulse centre is
-* taken as 300 ps for the first run, then as the mean measured so far (tpd); the printed e_ps are the
-* measured pulse centres.
-* trap, 2.5 ps maximum step. 23 transients. Other corners: swap the corner include.
+* Trains (when dotrains = 1 in the control block): 10 pulses each, one every 16 free-run periods (so
+* no frequency error), train a from the tank 100 ps early (first pulse at tz + e0 + 100 ps), train b
+* from 100 ps late, both about zero a. xa_ps_N, xb_ps_N: the phase error after pulse N (N = 1..10;
+* N = 0 before the first): the rising zero crossing 2 periods before the next pulse against its place
+* in lock (pulse centre - e0 - 2 periods). train_amp_a_pct, train_amp_b_pct: differential peak in
+* the cycle before the 10th pulse against the free run; train_lock_e_ps: e0 minus the mean of the two
+* trains' last errors, the lock point under a train.
+* Pulse source: pulse_gen itself (its NOR output stage into bank_inj's inj port, whose driver
+* inverter XDIp/XDIn drives the switch's gate), fed from a reference source behind the 50-ohm rppd
+* of the other benches: a PWL (0 V idle, one rising edge of 100 ps for a scan run) plus a PULSE in
+* series (the trains); inj_en high, div_rst low, trim code 16; refd loaded with bbpd's clk input (an
+* idle bbpd) and 3 fF of wire. The scan places the reference edge so that the pulse centre lands at
+* tz + 25k ps: the delay from the edge to the pulse centre is taken as 300 ps for the first run, then
+* as the mean measured so far (tpd); the printed e_ps are the measured pulse centres.
+* Measurement checks: the run stops with an error (no beta printed) when the scan finds no stable
+* zero or more than two.
+* trap, 2.5 ps maximum step. 21 transients (23 with the trains). Other corners: swap the corner
+* include; other codes: the .param line.
 .include benches/corners/typical.spice
 .include circuits/coil.sp
 .include circuits/osc_core.sp
@@ -40,7 +49,7 @@
 .include circuits/osc.sp
 .include circuits/pulse_gen.sp
 .include circuits/bbpd.sp
-.param bk=35 dk=75
+.param bk=38 dk=96
 Vdd vdd 0 {vdd}
 Xbias vbn vbp vdd 0 bias_beta
 Xdac d6 d5 d4 d3 d2 d1 d0 vtune vdd 0 dac_r2r
@@ -74,6 +83,9 @@ Xpd refd 0 bbx bbbx vdd 0 bbpd
 set num_threads=1
 * every vector that outlives an analysis lives in the const plot, declared here
 let nk = 20
+let ntot = nk + 4
+let tgt = vector(44)
+let retry = 0
 let tzc = 0
 let trefc = 0
 let per = 0
@@ -84,11 +96,11 @@ let vv = 0
 let half = 0
 let lo20 = 0
 let hi80 = 0
-let evec = vector(20)
-let dvec = vector(20)
-let amvec = vector(20)
-let qvec = vector(20)
-let tpdv = vector(20)
+let evec = vector(44)
+let dvec = vector(44)
+let amvec = vector(44)
+let qvec = vector(44)
+let tpdv = vector(44)
 let tpd = 300p
 let ntp = 0
 let k = 0
@@ -106,6 +118,21 @@ let inj_rise_ps = 0
 let inj_fall_ps = 0
 let ipk_ma = 0
 let inj_cload_ff = 0
+let gvth = 0
+let sw_on_ps = 0
+let sw_on_vth_ps = 0
+let nz = 0
+let zwrap = 0
+let zev = vector(2)
+let zbv = vector(2)
+let zamv = vector(2)
+let zqv = vector(2)
+let lock_e_b_ps = 0
+let beta_b = 0
+let zero_gap_ps = 0
+let ia = 0
+let ib = 1
+let dotrains = 1
 let found = 0
 let kn = 0
 let ea = 0
@@ -132,7 +159,8 @@ let train_amp_a_pct = 0
 let train_amp_b_pct = 0
 let train_lock_e_ps = 0
 let kk = 0
-save v(outp) v(outn) v(inj) v(vdd) i(vdrv) @n.xosc.xbank.xjt.nsg13_lv_nmos[ids]
+let kz = 0
+save v(outp) v(outn) v(inj) v(xosc.xbank.injb) v(vdd) i(vdrv) @n.xosc.xbank.xsw.nsg13_lv_pmos[ids]
 * ---- free run ----
 tran 2.5p 14n 0 2.5p
 let vd = v(outp) - v(outn)
@@ -152,18 +180,95 @@ let const.vv = v(vdd)[0]
 let const.half = const.vv/2
 let const.lo20 = 0.2*const.vv
 let const.hi80 = 0.8*const.vv
+let const.gvth = const.vv - 0.35
 print period_ps
 print amp_v
 print tpk_ps
-* ---- scan of the pulse centre over one period ----
+* ---- scan of the pulse centre over one period (runs 0 .. nk-1, targets k*period/nk after tz; run 0
+* repeated once when its centre misses its target by more than 3 ps, the delay then measured), then
+* the refinement: two runs about each of the two stable zeros, 10 ps either side (runs nk .. nk+3) ----
 let const.k = 0
 while const.k < const.nk
-  let const.tc = const.tzc + const.k*25p - const.tpd
+  let const.tgt[const.k] = const.k*const.per/const.nk
+  let const.k = const.k + 1
+end
+let const.k = 0
+while const.k < const.ntot
+  if const.k = const.nk
+    * ---- the stable zeros: d rises through 0 (cyclic over the period); at most two kept ----
+    let const.dmax_ps = 1e12*maximum(abs(const.dvec[0,const.nk - 1]))
+    let const.kz = 0
+    while const.kz < const.nk
+      let const.kn = const.kz + 1
+      let const.ea = const.evec[const.kz]
+      let const.da = const.dvec[const.kz]
+      if const.kn = const.nk
+        let const.kn = 0
+        let const.eb = const.evec[0] + const.per
+      else
+        let const.eb = const.evec[const.kn]
+      end
+      let const.db = const.dvec[const.kn]
+      if const.da < 0
+        if const.db >= 0
+          if const.nz < 2
+            let const.fr = -const.da/(const.db - const.da)
+            let const.zev[const.nz] = const.ea + const.fr*(const.eb - const.ea)
+            let const.zbv[const.nz] = (const.db - const.da)/(const.eb - const.ea)
+            let const.zamv[const.nz] = 100*(const.amvec[const.kz] + const.fr*(const.amvec[const.kn] - const.amvec[const.kz]))
+            let const.zqv[const.nz] = 1e12*(const.qvec[const.kz] + const.fr*(const.qvec[const.kn] - const.qvec[const.kz]))
+          end
+          let const.nz = const.nz + 1
+        end
+      end
+      let const.kz = const.kz + 1
+    end
+    let nzeros = const.nz
+    print nzeros
+    if const.nz <> 2
+      echo "inj_pull: error: $&const.nz stable zeros in the scan, 2 expected"
+      quit 1
+    end
+    * zero a: the one nearest the rising crossing (its offset wrapped into -period/2 .. period/2)
+    let const.zwrap = const.zev[0]
+    if const.zwrap > const.per/2
+      let const.zwrap = const.zwrap - const.per
+    end
+    let const.ea = abs(const.zwrap)
+    let const.zwrap = const.zev[1]
+    if const.zwrap > const.per/2
+      let const.zwrap = const.zwrap - const.per
+    end
+    if abs(const.zwrap) < const.ea
+      let const.ia = 1
+      let const.ib = 0
+    end
+    let const.lock_e = const.zev[const.ia]
+    if const.lock_e > const.per/2
+      let const.lock_e = const.lock_e - const.per
+    end
+    let const.beta = const.zbv[const.ia]
+    let const.am_lock_pct = const.zamv[const.ia]
+    let const.q_pc = const.zqv[const.ia]
+    let const.eb = const.zev[const.ib]
+    if const.eb < const.lock_e
+      let const.eb = const.eb + const.per
+    end
+    let const.lock_e_b_ps = const.eb*1e12
+    let const.beta_b = const.zbv[const.ib]
+    let const.zero_gap_ps = (const.eb - const.lock_e)*1e12
+    let const.tgt[const.nk] = const.lock_e - 10p
+    let const.tgt[const.nk + 1] = const.lock_e + 10p
+    let const.tgt[const.nk + 2] = const.eb - 10p
+    let const.tgt[const.nk + 3] = const.eb + 10p
+  end
+  let const.tc = const.tzc + const.tgt[const.k] - const.tpd
   let const.t1 = const.tc - 50p
   let const.t2 = const.tc + 50p
   alter @vpw[pwl] = [ 0 0 $&t1 0 $&t2 $&vv 100n $&vv ]
   tran 2.5p 14n 0 2.5p
   let vd = v(outp) - v(outn)
+  let isw = abs(@n.xosc.xbank.xsw.nsg13_lv_pmos[ids])
   let const.tlo = const.tzc - const.per
   meas tran tir when v(inj)=$&half rise=1 from=$&tlo
   meas tran tif when v(inj)=$&half fall=1 from=$&tlo
@@ -179,7 +284,7 @@ while const.k < const.nk
   let const.amvec[const.k] = amp_after/const.amp - 1
   let const.t1 = tir - 100p
   let const.t2 = tif + 200p
-  meas tran qk integ @n.xosc.xbank.xjt.nsg13_lv_nmos[ids] from=$&t1 to=$&t2
+  meas tran qk integ isw from=$&t1 to=$&t2
   let const.qvec[const.k] = qk
   if const.k = 0
     meas tran t20 when v(inj)=$&lo20 rise=1 from=$&tlo
@@ -190,64 +295,66 @@ while const.k < const.nk
     let const.t4 = tir + 600p
     meas tran qdrv integ i(vdrv) from=$&t3 to=$&t4
     let const.inj_cload_ff = -1e12*qdrv
-    meas tran ipk max @n.xosc.xbank.xjt.nsg13_lv_nmos[ids] from=$&t1 to=$&t2
+    meas tran ipk max isw from=$&t1 to=$&t2
     let const.inj_width_ps = (tif - tir)*1e12
     let const.inj_rise_ps = (t80 - t20)*1e12
     let const.inj_fall_ps = (f20 - f80)*1e12
     let const.ipk_ma = ipk*1e3
+    meas tran tgf when v(xosc.xbank.injb)=$&half fall=1 from=$&tlo
+    meas tran tgr when v(xosc.xbank.injb)=$&half rise=1 from=$&tlo
+    meas tran tvf when v(xosc.xbank.injb)=$&gvth fall=1 from=$&tlo
+    meas tran tvr when v(xosc.xbank.injb)=$&gvth rise=1 from=$&tlo
+    let const.sw_on_ps = (tgr - tgf)*1e12
+    let const.sw_on_vth_ps = (tvr - tvf)*1e12
   end
   let const.t1 = const.evec[const.k]*1e12
   let const.t2 = const.dvec[const.k]*1e12
   let const.t3 = const.amvec[const.k]*100
   let const.t4 = const.qvec[const.k]*1e12
   echo "scan $&const.k e_ps = $&const.t1 d_ps = $&const.t2 am_pct = $&const.t3 q_pc = $&const.t4"
-  let const.k = const.k + 1
-end
-* ---- the stable zero: d rises through 0 (cyclic over the period) ----
-let const.dmax_ps = 1e12*maximum(abs(const.dvec))
-let const.k = 0
-while const.k < const.nk
-  let const.kn = const.k + 1
-  let const.ea = const.evec[const.k]
-  let const.da = const.dvec[const.k]
-  if const.kn = const.nk
-    let const.kn = 0
-    let const.eb = const.evec[0] + const.per
-  else
-    let const.eb = const.evec[const.kn]
-  end
-  let const.db = const.dvec[const.kn]
-  if const.found = 0
-    if const.da < 0
-      if const.db >= 0
-        let const.found = 1
-        let const.fr = -const.da/(const.db - const.da)
-        let const.lock_e = const.ea + const.fr*(const.eb - const.ea)
-        let const.beta = (const.db - const.da)/(const.eb - const.ea)
-        let const.am_lock_pct = 100*(const.amvec[const.k] + const.fr*(const.amvec[const.kn] - const.amvec[const.k]))
-        let const.q_pc = 1e12*(const.qvec[const.k] + const.fr*(const.qvec[const.kn] - const.qvec[const.k]))
+  let const.kk = 1
+  if const.k = 0
+    if const.retry = 0
+      if abs(const.evec[0] - const.tgt[0]) > 3p
+        let const.retry = 1
+        let const.kk = 0
+        let const.ntp = 0
+        echo "scan 0 repeated: centre $&const.t1 ps, delay now measured"
       end
     end
   end
-  let const.k = const.k + 1
+  let const.k = const.k + const.kk
 end
+* ---- the refinement: each zero's slope from its two runs, its place where their chord crosses 0 ----
+let const.beta = (const.dvec[const.nk + 1] - const.dvec[const.nk])/(const.evec[const.nk + 1] - const.evec[const.nk])
+let const.lock_e = const.evec[const.nk] - const.dvec[const.nk]/const.beta
+let const.beta_b = (const.dvec[const.nk + 3] - const.dvec[const.nk + 2])/(const.evec[const.nk + 3] - const.evec[const.nk + 2])
+let const.eb = const.evec[const.nk + 2] - const.dvec[const.nk + 2]/const.beta_b
+let const.lock_e_b_ps = const.eb*1e12
+let const.zero_gap_ps = (const.eb - const.lock_e)*1e12
 let const.lock_e_ps = const.lock_e*1e12
-let const.tpd = mean(const.tpdv)
+let const.tpd = mean(const.tpdv[0,const.ntot - 1])
 let tpd_ps = const.tpd*1e12
 print tpd_ps
 print lock_e_ps
 print beta
+print lock_e_b_ps
+print beta_b
+print zero_gap_ps
 print dmax_ps
 print am_lock_pct
 print q_pc
 print inj_width_ps
 print inj_rise_ps
 print inj_fall_ps
+print sw_on_ps
+print sw_on_vth_ps
 print ipk_ma
 let pg_charge_pc = const.inj_cload_ff
 print pg_charge_pc
 * ---- trains: 10 pulses each, one every 16 free-run periods (8.02 ns at typical, no frequency
 * error), train a from the tank 100 ps early (x_0 = -100 ps), train b from 100 ps late ----
+if const.dotrains = 1
 let const.nvv = -const.vv
 alter @vpw[pwl] = [ 0 0 100n 0 ]
 let const.tper = 16*const.per
@@ -298,5 +405,6 @@ print train_period_ps
 print train_amp_a_pct
 print train_amp_b_pct
 print train_lock_e_ps
+end
 .endc
 .end

@@ -32,6 +32,7 @@
 .include benches/corners/typical.spice
 .include circuits/pulse_gen.sp
 .include circuits/bbpd.sp
+.include circuits/bank_inj.sp
 .param code=16
 .option method=trap
 Vdd vdd 0 {vdd}
@@ -69,9 +70,7 @@ Xz0p z0 zb0 vdd vdd sg13_lv_pmos w=1u l=0.13u
 Vdut vddd 0 {vdd}
 Xdut ref en drst z4 z3 z2 z1 z0 inj refd rstb vddd vss pulse_gen
 * loads
-Xjt js inj vss vss sg13_lv_nmos w=112u l=0.13u ng=56
-Xjp tank vdd js vss sg13_lv_nmos w=200u l=0.13u ng=100
-Xwj js vss cap_cmim w=1.362u l=1.362u
+Xbk tank tank vss vss vss vss vss vss inj vdd vss bank_inj
 Xwi inj vss cap_cmim w=1.362u l=1.362u
 Xwr refd vss cap_cmim w=1.362u l=1.362u
 Xpd refd vss bbx bbbx vdd vss bbpd
@@ -163,7 +162,16 @@ meas tran trefd2 when v(refd)=$&vh rise=2
 meas tran tq2 when v(xdut.q2)=$&vh rise=2
 meas tran tq4 when v(xdut.q4)=$&vh rise=2
 meas tran iavg avg i(vdut) from=0.9n to=8.9n
-meas tran qt integ i(vtank) from=0.9n to=1.6n
+let vgt = vv - 0.35
+meas tran tgf when v(xbk.injb)=$&vh fall=1
+meas tran tgr when v(xbk.injb)=$&vh rise=1
+meas tran tvf when v(xbk.injb)=$&vgt fall=1
+meas tran tvr when v(xbk.injb)=$&vgt rise=1
+meas tran tg90f when v(xbk.injb)=$&v90 fall=1
+meas tran tg10f when v(xbk.injb)=$&v10 fall=1
+meas tran tg10r when v(xbk.injb)=$&v10 rise=1
+meas tran tg90r when v(xbk.injb)=$&v90 rise=1
+meas tran vgmin min v(xbk.injb) from=0.9n to=1.9n
 meas tran vmaxfall max v(inj) from=5n to=8.5n
 let width_ps = (tinf - tinr) * 1e12
 let delay_ps = (tinr - tref) * 1e12
@@ -185,7 +193,12 @@ echo range_above_c16_ps = $&rhi
 echo first_edge_offset_ps = $&foff
 let stage_ps = (tq4 - tq2) / 2 * 1e12
 let idd_ua = -iavg * 1e6
-let q_pc = -qt * 1e12
+let on_half_ps = (tgr - tgf) * 1e12
+let on_vth_ps = (tvr - tvf) * 1e12
+let on_start_ps = (tvf - tref) * 1e12
+let on_centre_ps = ((tgf + tgr) / 2 - tref) * 1e12
+let injb_fall_ps = (tg10f - tg90f) * 1e12
+let injb_rise_ps = (tg90r - tg10r) * 1e12
 echo inj_peak_v = $&vpk
 echo pulse_width_ps = $&width_ps
 echo pulse_delay_ps = $&delay_ps
@@ -195,7 +208,13 @@ echo inj_fall_ps = $&fall_ps
 echo refd_stage_ps = $&stage_ps
 echo inj_at_ref_fall_max_v = $&vmaxfall
 echo idd_ua = $&idd_ua
-echo q_pc = $&q_pc
+echo injb_min_v = $&vgmin
+echo sw_on_half_ps = $&on_half_ps
+echo sw_on_vth_ps = $&on_vth_ps
+echo sw_on_start_ps = $&on_start_ps
+echo sw_on_centre_ps = $&on_centre_ps
+echo injb_fall_ps = $&injb_fall_ps
+echo injb_rise_ps = $&injb_rise_ps
 * every pulse: peak and width, in the 1 ns after its ref edge
 let pk = vector(7)
 let wd = vector(7)

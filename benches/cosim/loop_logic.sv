@@ -2,22 +2,27 @@
 // simulation="ivlng"). One input vector and one output vector, bits MSB first as d_cosim maps them:
 //
 //   in_bits[3:0]   = {clk, div, bb, rst_n}                          -> instance inputs [clk div bb rst]
-//   out_bits[19:0] = {dac[6:0], bank[5:0], ztrim[4:0], inj_en, div_rst}
+//   out_bits[20:0] = {dac[6:0], bank[5:0], ztrim[4:0], inj_en, div_rst, pol}
+//
+// pol (the divider clock's polarity select) is the last bit, out_bits[0]: the instance's output list
+// gains one node at its end, after div_rst's; the 20 before it keep their places.
 //
 // The transistor loop run starts in drift tracking from preset codes, read from plusargs in
 // d_cosim's sim_args: +bank=N +dac=N +ztrim=N (defaults 32, 64, 16), +dac_frac=N (the tracker's
 // fractional code in 1/2^F LSB, F = 8, default 0: onilck_ctrl's register DAC_FRAC, which track_start
 // takes with DAC into the tracker's code), +gain_med=N and +gain_slow=N
 // (the register values of GAIN_MED and GAIN_SLOW; the first 256 cycles of tracking use GAIN_MED),
-// +hold=1 (the DAC held at the preset: CTRL.dac_ovr), +inj_en=0 (injection off: CTRL.inj_off).
-// +dac_init=N is taken as +dac=N.
+// +hold=1 (the DAC held at the preset: CTRL.dac_ovr), +inj_en=0 (injection off: CTRL.inj_off),
+// +pol=N (0 or 1, default 0: the polarity select's preset, written into the POL register's value
+// bit, which track_start takes; the select is not held, so a reference loss in the run decides it
+// again). +dac_init=N is taken as +dac=N.
 //
 // How the presets arrive: the deck gives rst_n a short high from 1 ps, low at 50 ps and high again
 // at 110 ps, before the reference's first edge. At rst_n's rise this bench wrapper writes the
 // registers through onilck_ctrl's register port with clock pulses of its own, 1 ps apart (BANK,
-// DAC, DAC_FRAC, ZTRIM, GAIN_MED, GAIN_SLOW, then CTRL with track_start), and then hands the clock over to
+// DAC, DAC_FRAC, ZTRIM, GAIN_MED, GAIN_SLOW, POL, then CTRL with track_start), and then hands the clock over to
 // the reference (clk is low then, so no edge is lost or added). The command acts at the first
-// rising clk edge: from that edge the outputs show the presets with inj_en = 1, and div_rst (high
+// rising clk edge: from that edge the outputs show the presets (pol too) with inj_en = 1, and div_rst (high
 // from reset) falls there; the analog releases the divider at the next edge. d_cosim passes an
 // output change on at an input event (the reset edges and the clock give them), after its delay
 // (200 ps in the loop deck).
@@ -28,7 +33,7 @@
 
 module loop_logic (
     input  logic [3:0]  in_bits,
-    output logic [19:0] out_bits
+    output logic [20:0] out_bits
 );
   logic       clk, div, bb, rst_n;
   logic       clk_i, sclk, own;
@@ -41,8 +46,8 @@ module loop_logic (
   logic [5:0] bank;
   logic [6:0] dac;
   logic [4:0] ztrim;
-  logic       inj_en, div_rst, locked, ref_lost, cal_fail;
-  int         p_bank, p_dac, p_frac, p_ztrim, p_med, p_slow, p_hold, p_inj;
+  logic       inj_en, div_rst, pol, locked, ref_lost, cal_fail;
+  int         p_bank, p_dac, p_frac, p_ztrim, p_med, p_slow, p_hold, p_inj, p_pol;
 
   assign {clk, div, bb, rst_n} = in_bits;
   assign clk_i = own ? sclk : clk;
@@ -55,7 +60,7 @@ module loop_logic (
     reg_we = 1'b0;
     reg_addr = 5'h00;
     reg_wdata = 8'h00;
-    p_bank = 32; p_dac = 64; p_frac = 0; p_ztrim = 16; p_med = 8'h24; p_slow = 8'h50; p_hold = 0; p_inj = 1;
+    p_bank = 32; p_dac = 64; p_frac = 0; p_ztrim = 16; p_med = 8'h24; p_slow = 8'h50; p_hold = 0; p_inj = 1; p_pol = 0;
     void'($value$plusargs("bank=%d", p_bank));
     void'($value$plusargs("dac_init=%d", p_dac));
     void'($value$plusargs("dac=%d", p_dac));
@@ -65,8 +70,9 @@ module loop_logic (
     void'($value$plusargs("gain_slow=%d", p_slow));
     void'($value$plusargs("hold=%d", p_hold));
     void'($value$plusargs("inj_en=%d", p_inj));
-    $display("loop_logic: bank=%0d dac=%0d dac_frac=%0d ztrim=%0d gain_med=0x%02x gain_slow=0x%02x hold=%0d inj_en=%0d",
-             p_bank, p_dac, p_frac, p_ztrim, p_med, p_slow, p_hold, p_inj);
+    void'($value$plusargs("pol=%d", p_pol));
+    $display("loop_logic: bank=%0d dac=%0d dac_frac=%0d ztrim=%0d gain_med=0x%02x gain_slow=0x%02x hold=%0d inj_en=%0d pol=%0d",
+             p_bank, p_dac, p_frac, p_ztrim, p_med, p_slow, p_hold, p_inj, p_pol);
   end
 
   task automatic pulse_write(input logic [4:0] addr, input logic [7:0] data);
@@ -86,6 +92,7 @@ module loop_logic (
     pulse_write(5'h03, 8'(p_ztrim));
     pulse_write(5'h06, 8'(p_med));
     pulse_write(5'h07, 8'(p_slow));
+    pulse_write(5'h13, (p_pol != 0) ? 8'h02 : 8'h00);   // POL: pol_val, not held
     // CTRL: seq_en, zcal_en, dac_ovr if held, inj_off if off, track_start
     pulse_write(5'h00, 8'h43 | (p_hold != 0 ? 8'h08 : 8'h00) | (p_inj == 0 ? 8'h20 : 8'h00));
     own = 1'b0;
@@ -102,11 +109,11 @@ module loop_logic (
 
   onilck_ctrl u_ctrl (
       .clk(clk_i), .rst_n(rst_n), .div(div), .bb(bb), .bank(bank), .dac(dac), .ztrim(ztrim),
-      .inj_en(inj_en), .div_rst(div_rst), .locked(locked), .ref_lost(ref_lost), .cal_fail(cal_fail),
+      .inj_en(inj_en), .div_rst(div_rst), .pol(pol), .locked(locked), .ref_lost(ref_lost), .cal_fail(cal_fail),
       .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata));
 
-  assign out_bits = !shown     ? 20'd0
-                  : before_ref ? {7'(p_dac), 6'(p_bank), 5'(p_ztrim), 1'b1, 1'b1}
-                               : {dac, bank, ztrim, inj_en, div_rst};
+  assign out_bits = !shown     ? 21'd0
+                  : before_ref ? {7'(p_dac), 6'(p_bank), 5'(p_ztrim), 1'b1, 1'b1, p_pol != 0}
+                               : {dac, bank, ztrim, inj_en, div_rst, pol};
 
 endmodule

@@ -27,7 +27,7 @@
 | varactor | outp outn vtune vss |
 | dac_r2r | d6 d5 d4 d3 d2 d1 d0 vtune vdd vss |
 | pulse_gen | ref inj_en div_rst z4 z3 z2 z1 z0 inj refd div_rstb vdd vss |
-| div2_tspc | clk rstb q qb vdd vss |
+| div2_tspc | clk pol rstb q qb vdd vss |
 | div8 | clk rstb div vdd vss |
 | bbpd | clk d bb bbb vdd vss |
 | bias_beta | vbn vbp vdd vss |
@@ -37,7 +37,10 @@ Ports beyond the plan: `pulse_gen`'s `refd`, the reference delayed through a rep
 injection-to-divider path (trimmed by the code `z4..z0`), which clocks the detector so that in lock
 its decision threshold sits at zero injection phase offset; `pulse_gen`'s `div_rst` (the logic's
 divider reset request) and `div_rstb` (the request retimed to the reference, active low), which
-`div2_tspc` and `div8` take as `rstb` (docs/timing.md).
+`div2_tspc` and `div8` take as `rstb` (docs/timing.md); `div2_tspc`'s `pol`, the polarity select
+from the logic (a port of the level `onilck` too): pol = 0 counts clk's rising edges, pol = 1 its
+falling edges, half a tank period away (the sense the switch injection wants: with pol = 0 the
+detector's zero and the divider's release sit where the timing sets them).
 
 ## Corners and running ngspice outside signoff
 - `benches/corners/{typical,slow,fast}.spice` hold the kit's model sections, `.temp` and `.param vdd`

@@ -16,6 +16,7 @@ Synthesisable SystemVerilog in rtl/, one module a file, clocked by the 125 MHz r
 | ztrim[4:0] | out | detector-zero trim (refd's delay), 16 nominal, higher = refd later = the zero at a smaller div advance |
 | inj_en | out | injection on (the analog takes it while ref is low: a change after an edge acts on the next edge's pulse) |
 | div_rst | out | divider reset request, active high (high from reset; the analog retimes its release to the next edge) |
+| pol | out | divider clock polarity select: 0 = div2_tspc counts clk_out's rising edges (the tank's lock at its rising zero crossing puts div in the detector's slot), 1 = the falling edges, half a tank period (250 ps) away (0 from reset; the sequencer changes it only with div_rst high, or at track_start; POL.pol_ovr drives it from the register) |
 | locked | out | lock (0 while ref_lost) |
 | ref_lost | out | reference loss, from the div domain |
 | cal_fail | out | calibration failed, codes parked |
@@ -34,7 +35,7 @@ Synthesisable SystemVerilog in rtl/, one module a file, clocked by the 125 MHz r
 | 0x5 | GAIN_FAST | rw | fast gear | 0x04 |
 | 0x6 | GAIN_MED | rw | gear of the first 256 cycles of SLOW (SLOW_FAST_N), after the zero calibration; the calibration itself holds the bang-bang tracker and steps the DAC by GAIN_ZCAL | 0x24 |
 | 0x7 | GAIN_SLOW | rw | final gear | 0x50 |
-| 0x8 | STATUS | ro | [3:0] state, [4] locked, [5] ref_lost, [6] cal_fail, [7] zcal_done | |
+| 0x8 | STATUS | ro | [3:0] state (0 to 12: 13 of its 16 codes used), [4] locked, [5] ref_lost, [6] cal_fail, [7] zcal_done | |
 | 0x9 | BANK_RD | ro | bank applied | |
 | 0xA | DAC_RD | ro | DAC code applied | |
 | 0xB | ZTRIM_RD | ro | ztrim applied | |
@@ -44,6 +45,8 @@ Synthesisable SystemVerilog in rtl/, one module a file, clocked by the 125 MHz r
 | 0x10 | DAC_FRAC | rw | [7:0] the tracker's fractional code (1/256 LSB) that track_start takes with DAC | 0 |
 | 0x11 | GAIN_ZCAL | rw | the zero calibration's DAC-loop steps {first[7:4], final[3:0]}, 2^n/256 LSB (0x74: 1/2 LSB first, 1/16 LSB final) | 0x74 |
 | 0x12 | FRAC_RD | ro | the tracker's fractional code [7:0] | |
+| 0x13 | POL | rw | [0] pol_ovr (override enable: the output pol is [1], the polarity test is skipped and no catch flips it), [1] pol_val (the override's value, and the polarity the select starts from: BIAS and track_start take it) | 0 |
+| 0x14 | POL_RD | ro | the polarity select's state: [0] pol applied, [1] the last polarity test's clear majority at trim code 0 was 1, [2] at trim code 31, [3] a catch (FAST or ZCAL) flipped pol since the last start, [6:4] flips since the last start (test and catches, saturating at 7) | |
 
 Other addresses read 0. FLAGS[7] is zcal_timeout (the calibration stopped at its period limit).
 
@@ -56,13 +59,45 @@ A gear {k_log2, step_log2} makes the drift tracker step its code by 2^step_log2 
 0 IDLE (seq_en = 0), 1 BIAS (32 cycles, divider held), 2 INJOFF (injection off, divider released,
 16 cycles), 3 BANK (bank search, DAC at 96), 4 PULLIN (injection on, a divider reset at once and every
 16 cycles, GAIN_PULL, until 4 sign changes of bb within 64 cycles), 5 ALIGN (a two-cycle div_rst with
-the tank locked), 6 FAST (GAIN_FAST: 64 cycles at least, then until the decisions alternate as in
+the tank locked; then POL), 6 FAST (GAIN_FAST: 64 cycles at least, then until the decisions alternate as in
 PULLIN, at most 1023), 7 ZCAL (detector-zero calibration: its DAC loop and zero loop, the bang-bang tracker held), 8 SLOW
 (256 cycles in GAIN_MED, then GAIN_SLOW, until lock), 9 LOCKED, 10 RELOCK (after a reference loss:
-injection on from the first returning edge, codes and tracker held 12 cycles, then ALIGN and SLOW), 11 FAIL (cal_fail; parked at
-bank 32, DAC 64, ztrim 16, injection off, divider running; left by reset or CTRL.restart). Loss of
-lock in SLOW or LOCKED goes to INJOFF (a new bank search, ztrim kept). The header of rtl/ctrl_seq.sv
-has the details.
+injection on from the first returning edge, codes and tracker held 12 cycles, then ALIGN, POL and SLOW), 11 FAIL (cal_fail; parked at
+bank 32, DAC 64, ztrim 16, injection off, divider running; left by reset or CTRL.restart), 12 POL
+(the polarity test, 18 cycles, codes and tracker held, injection on; then FAST, or SLOW after a
+reference loss, or with the polarity found wrong pol flipped and ALIGN again; numbered 12 so that
+0 to 11 keep their numbers). Loss of
+lock in SLOW or LOCKED goes to INJOFF (a new bank search, ztrim kept; its POL decides the polarity
+again). The header of rtl/ctrl_seq.sv has the details.
+
+### The polarity select
+
+A switch across the tank locks it at either of two zero crossings, 250 ps apart; pol picks the
+tank edge the divide-by-2 counts, so that div comes back into the detector's slot at either. In the
+wrong polarity div sits about 250 ps from refd, beyond the trim's reach (+-57 ps at typical,
++-40 ps at fast), and bb reads one sign at every trim code.
+
+- The test (POL, after every ALIGN: after pull-in, after a reference loss, after a flip): the trim
+  code forced to 0 (refd earliest) for 9 cycles, then to 31 (latest) for 9; the first decision at
+  each code is dropped, bb's ones over the other 8 counted. A majority is clear above or below 4.
+  Both clear and equal (one sign at both ends of the trim): wrong, pol flips, ALIGN realigns the
+  divider and POL tests again, at most 3 tests in a row (a divider aligned while the tank still moved
+  can be a whole tank period off and read wrong in both polarities until it is aligned again);
+  after the third the sequence goes on with the last test's polarity. Anything else (0 at code 0
+  and 1 at code 31, or a tie, or the reversed order) keeps pol. The tracker is held through ALIGN and
+  POL: nothing moves the DAC before the polarity is right. With CTRL.ztrim_ovr or POL.pol_ovr the
+  test is skipped (POL lasts one cycle).
+- Catches (a wrong first decision, or the tank moved to the other zero after the test), at most 2
+  since the last start, each flipping pol, parking ztrim at 16 and going to ALIGN, POL and FAST
+  again: FAST reading a run of 64 or more equal decisions followed by one of 64 or more of the
+  other sign (in the wrong polarity the decisions give the loop the wrong sign: the phase runs to
+  the pull range's end, the tank slips, the run turns, again and again; in the right one the fast
+  gear walks to the zero in one run and the decisions then alternate); FAST at 1023 cycles with the
+  decisions not alternating; ZCAL stopped at a trim rail. A loss of lock goes through the bank
+  search and its POL.
+- Cost: 18 cycles (0.14 us) of cold start when the first test reads right; after a reference loss
+  the codes stay held 12 + 7 + 18 cycles (RELOCK, ALIGN, POL), 25 more for each flip, while the
+  tank's phase settles through the pulses alone.
 
 ## Blocks
 
@@ -112,6 +147,8 @@ Checked on this change: `verilator --lint-only -Wall` on rtl/*.sv with top onilc
 `yosys -p 'read_slang <rtl files>; synth -top onilck_ctrl'`: 0 errors, 0 warnings from read_slang,
 no latch (tests/test_rtl_logic.py asserts both), 2821 cells of which 368 flip-flops (all with
 asynchronous reset or set; `stat` after synth). The flow (OpenROAD): "The flow" below.
+With the polarity select (commit b354ba9): the lint clean and the synthesis with 0 errors, 0
+warnings and no latch (tests/test_rtl_logic.py); the cell count above is from before it.
 
 ## The flow
 
@@ -156,6 +193,11 @@ tests/test_flowreport.py).
   5_route_unrouted.rpt (post_route.tcl: signal nets of two or more pins with no wire).
 
 ### Results
+
+With the polarity select, `env PATH=$PWD/build/venv/bin:$PATH signoff sim signoff/onilck.toml flow
+--out build/sim_flow` on the tree of commit b354ba9: setup slack 1.1731 ns (slow; fast 2.9960 ns),
+hold slack 0.0878 ns (fast; slow 0.2709 ns), 0 violations; 3558 cells after synthesis (399
+flip-flops), 46146 um2. The table below is the run before it (commit 1ac6de3).
 
 From `env PATH=$PWD/build/venv/bin:$PATH /usr/bin/time -v signoff sim signoff/onilck.toml flow
 --out build/flowsim4` on the tree of commit 1ac6de3, 2026-12-20 (one thread; the layout is the
@@ -223,6 +265,25 @@ makes div's edges from the model's div advance by index (edges slip when the adv
 model's divider at the edge after div_rst falls, stops clk for a reference loss and brings it back
 at a given phase. Every output bit is checked for X or Z at every cycle after reset.
 
+The polarity select in the harness: the logic's pol, as driven after each edge, is the model's
+Oscillator.pol from that edge on (the divider's alignment at that edge, the decision and div's
+edges use it), and the trace carries it. A scenario's "kicks" move the tank's phase by a given
+amount at the nth visit of a state (a stand-in for the tank slipping to a switch's other zero); a
+kick that never comes is an error. The cold start's injection phase offset is taken against the
+zero-pull point of the zero the tank sits at (0, or the switch curve's other zero near T0/2).
+
+The relock measure (relock_measure; tests/test_relock_measure.py): over the window after the
+return (600 cycles), e_final is the mean of e over its last 32 cycles (a circular mean: e wraps at
++-T0/2, where the other zero sits); relock_cycles is the cycles from the first returning edge until
+|e - e_final| <= 3 ps for good. e_final must lie within 5 ps of e_before (the mean over the 32
+cycles before the loss) or of the lock point on the pull curve's other stable branch (other_zero_ps:
+the rising crossing of P(e) = P(e_before), the codes held, nearest e_before + T0/2, with a slope of
+0.05 or more; a one-zero curve has none), and the window's last 32 cycles must lie within 3 ps of
+it; otherwise the run's result is an error, which closedloop.run raises (the model bench and the
+logic bench then fail). The 5 ps covers the drift tracker's moves in the window's SLOW cycles after
+a return to the other zero (it holds the phase at the detector's zero, not the drift), which the
+held-codes lock point does not include.
+
 ## The logic bench: benches/logic.py
 
 Command bench (no corners): runs every tests/cases/logic_NAME.json, prints `failures = N`, `cases = N`,
@@ -233,27 +294,45 @@ the model bench's, measured at a corner (bank_inj's schematic with its estimated
 into the case by tools/logic_cases.py (below). The ramp cases take their size from the temperature
 run (tools/temperature_drift.py: 0.735 % of f over 0 to 100 C at typical). The bench runs two cases
 at once (WORKERS), one Icarus process each.
-Results of `python3 benches/logic.py` on the tree of commit 162b37a (model; the cases written by
-tools/logic_cases.py from the parameter files of the model bench's runs,
-`python3 benches/model.py --corner C` at each corner, 2026-12-19, about 14:42 UTC): failures = 0,
-cases = 14, reset_unknowns = 0 (5 min 55 s of wall time, 11.8 core-minutes, two cases at once).
+Results of `env PATH=$PWD/build/venv/bin:$PATH signoff sim signoff/onilck.toml logic --out
+build/sim_logic` (that is, `python3 benches/logic.py`) on the tree of commit d69cfa2 (the
+commit after it, b354ba9, changes the harness's docstrings, tests, docs and the d_cosim wrapper
+only): failures = 0, cases = 23, reset_unknowns = 0. The 14 cases of before keep the parameters
+tools/logic_cases.py wrote from the model bench's runs (`python3 benches/model.py --corner C` at each
+corner, 2026-12-19, about 14:42 UTC; one-zero current-injection pull curves); the 9 switch_ cases
+take a corner's case's parameters (params_like) with the pull curve replaced by the stated two-zero
+switch shape (tools/logic_cases.py, switch_pull: slope 0.33 for 90 ps either side of the zeros at
+e = 0 and T0/2, falling linearly through zero halfway between, the second half 0.97 times the
+first), not a measured curve. Offsets are against the zero-pull point of the zero the tank sits at.
 
 | case | result |
 |---|---|
-| coldstart_typical | pass: locked at 12.71 us, bank 35, DAC 98, ztrim 16, injection phase offset +1.46 ps (spread 0.28 ps) |
-| coldstart_slow | pass: locked at 14.07 us, bank 30, DAC 89, ztrim 20, offset +1.14 ps (spread 0.24 ps) |
-| coldstart_fast | pass: locked at 13.72 us, bank 40, DAC 105, ztrim 11, offset +1.49 ps (spread 0.31 ps) |
+| coldstart_typical | pass: locked at 12.54 us, bank 35, DAC 98, ztrim 16, pol 0, injection phase offset +1.00 ps (spread 0.16 ps) |
+| coldstart_slow | pass: locked at 13.86 us, bank 30, DAC 90, ztrim 20, pol 0, offset +1.51 ps (spread 0.17 ps) |
+| coldstart_fast | pass: locked at 13.73 us, bank 40, DAC 104, ztrim 12, pol 0, offset -1.56 ps (spread 0.24 ps) |
 | calfail | pass (the typical law scaled by 1.45): cal_fail, FAIL, parked bank 32, DAC 64, ztrim 16, injection off, FLAGS.fail_low |
-| drift_step_typical | pass: drift_bw 54.9 kHz (limit 100 kHz) at bank 33, code 93.5 (0.80 MHz/LSB); settled at 1.00 of the cancelling code change; locked throughout |
-| drift_step_slow | pass: 62.1 kHz at bank 29, code 93.5 (0.73 MHz/LSB); settled at 0.99 |
-| drift_step_fast | pass: 49.3 kHz at bank 38, code 107.5 (0.79 MHz/LSB); settled at 1.04 |
+| drift_step_typical | pass: drift_bw 54.9 kHz (limit 100 kHz) at bank 33, code 93.5; settled at 1.00 of the cancelling code change; locked throughout |
+| drift_step_slow | pass: 62.1 kHz at bank 29, code 93.5; settled at 0.99 |
+| drift_step_fast | pass: 49.3 kHz at bank 38, code 107.5; settled at 1.04 |
 | lossoflock | pass: a 2 % step: locked fell after 841 cycles, FLAGS.lock_lost_seen |
-| ramp_heating | pass: -0.735 % of f over 320000 cycles (the temperature run's 0 to 100 C), lock held, worst phase excursion 1.10 ps, DAC code 93.0 to 113.9 |
-| ramp_cooling | pass: +0.735 % of f over 320000 cycles, lock held, worst excursion 0.94 ps, DAC code 98.8 to 79.5 |
-| relock_typical | pass: 16 returning phases, worst 16 cycles (limit 24), locked again after every loss |
+| ramp_heating | pass: -0.735 % of f over 320000 cycles (the temperature run's 0 to 100 C), lock held, worst phase excursion 1.42 ps, DAC code 93.6 to 114.6 |
+| ramp_cooling | pass: +0.735 % of f over 320000 cycles, lock held, worst excursion 1.03 ps, DAC code 98.8 to 79.5 |
+| relock_typical | pass: 16 returning phases, worst 16 cycles (limit 24), every return to the same zero, locked again after every loss |
 | relock_slow | pass: worst 21 cycles |
 | relock_fast | pass: worst 18 cycles |
-| registers | pass: reset values (DAC_FRAC, GAIN_ZCAL 0x74 and an unmapped address too), two patterns on each rw register, ID read-only, overrides, the fraction preset through track_start (FRAC_RD), inj_off, restart, commands read 0 |
+| registers | pass (53 checks): reset values (DAC_FRAC, GAIN_ZCAL 0x74, POL, POL_RD and an unmapped address too), two patterns on each rw register (POL too), ID read-only, overrides (bank, DAC, ztrim, pol, with POL_RD[0]), the fraction and POL's value bit taken by track_start, inj_off, restart, commands read 0 |
+| switch_coldstart | pass: locked at 13.63 us, pol 0 (the test read 0 at trim 0 and 1 at 31), offset +1.32 ps |
+| switch_coldstart_pol1 | pass: POL.pol_val = 1 from BIAS: locked at 13.86 us at the zero near T0/2, pol 1, offset +1.36 ps |
+| switch_kick_align | pass: the tank moved to the other zero at ALIGN's entry: the test read wrong, one flip, locked at 14.82 us, pol 1, offset -2.22 ps |
+| switch_misread | pass: the tank moved in the middle of the test's second half (the first decision wrong): FAST's runs catch, locked at 16.56 us, pol 1, 3 flips, offset +0.56 ps |
+| switch_slip_fast | pass: the tank moved to the other zero 40 cycles into FAST: FAST's runs catch, locked at 18.24 us, pol 1, 3 flips, offset -2.52 ps |
+| switch_slip_zcal | pass: moved 60 cycles into ZCAL: the zero loop railed, ZCAL's catch, locked at 16.79 us, pol 1, offset +0.91 ps |
+| switch_relock_typical | pass: 32 returning phases over a tank period, worst 14 cycles, 14 returns to the other zero, locked again after every loss, relocks ending in pol 0 and pol 1 |
+| switch_relock_slow | pass: worst 15 cycles, 15 returns to the other zero |
+| switch_relock_fast | pass: worst 15 cycles, 15 returns to the other zero |
+
+No case missed. benches/logic.py has no list of expected misses: a case that fails counts in
+failures (the row logic_bench), with its MISS line on stderr.
 
 Found on the way (the same bench, before the FAST rule of notes/logic-false-lock-pullin.md):
 relock_typical (seed 4) missed with 474 cycles, the loop falsely locked 59 ps off its zero; a
@@ -327,6 +406,17 @@ logic_drift_step_CORNER.json) in place of the single typical-like stand-in each.
 
 ## Not done or not working
 
+- The polarity select is exercised on a stated two-zero pull curve (tools/logic_cases.py,
+  switch_pull), not a measured one, and on the typical corner's parameters for the cold starts and
+  catches (the relocks at all three). A loss of lock with the switch curve (the full restart's POL)
+  is not a case. The model's pol = 1 divider is exactly half a tank period from pol = 0; the
+  analog's opposite edge also carries the output buffer's duty error, which the model leaves out.
+- The polarity test reads only signs at the trim's two ends: a tank held beyond the trim's reach
+  in the right polarity (the codes far off, e.g. after a catch's runaway) reads wrong in both, and
+  the sequence then goes on with the last test's polarity (notes/logic-polarity-catch.md).
+- The loop deck (onilck/loopdeck.py) still instantiates the wrapper with 20 outputs: with the
+  21-bit output vector (pol last) it must add the node and its bridge, and the analog level's pol
+  port, before the loop bench runs again (the integrator's part).
 - Cold start: the bank search (1010 cycles at every corner here) is the largest part, and it
   depends on where the target falls among the trials' frequencies: three unsure counts (bits 5, 3
   and 2) make 1535 cycles, and with the longest calibration seen (580 cycles) that is about 2420
@@ -363,13 +453,15 @@ logic_drift_step_CORNER.json) in place of the single typical-like stand-in each.
 - `sim_args` are the vvp's command line: the first is the compiled `.vvp` (a path relative to
   ngspice's working folder, or absolute), the others reach `$value$plusargs`. Plusargs work: the
   wrapper reads `+bank=`, `+dac=` (or `+dac_init=`), `+ztrim=`, `+gain_med=`, `+gain_slow=`,
-  `+inj_en=` and `+hold=`.
+  `+inj_en=`, `+hold=` and `+pol=` (0 or 1: the polarity select's preset, written into POL's
+  value bit, which track_start takes; the select is not held).
 - The vvp must be compiled by the Icarus whose libvvp ngspice loads (here 13.0); a vvp of another
   version stops with "VVP input file 12.0 can not be run with run time version 13.0" and the logic
   never runs. benches/cosim/build.sh takes the iverilog beside ngspice and checks the version.
 - Ports: d_cosim maps the top module's input ports in declaration order, each vector MSB first, to
   the instance's input list, and the outputs likewise. One input and one output vector:
-  `in_bits = {clk, div, bb, rst_n}`, `out_bits = {dac[6:0], bank[5:0], ztrim[4:0], inj_en, div_rst}`
+  `in_bits = {clk, div, bb, rst_n}`, `out_bits = {dac[6:0], bank[5:0], ztrim[4:0], inj_en, div_rst, pol}`
+  (21 bits: pol is the last, out_bits[0], after div_rst; the 20 before it keep their places)
   (benches/cosim/loop_logic.sv, onilck_ctrl in a wrapper; its header says how the presets arrive).
   Until the reference's first rising edge the wrapper's outputs show the presets (with inj_en and
   div_rst high), as the deck's preset voltages do; from that edge they are onilck_ctrl's own. Without
@@ -387,8 +479,8 @@ Build and model line (from the project root):
 
     bash benches/cosim/build.sh          # -> build/cosim/loop_logic.vvp
     .model logic d_cosim simulation="ivlng"
-    + sim_args=["build/cosim/loop_logic.vvp" "+bank=32" "+dac=66" "+ztrim=16"]
-    alogic [dref ddiv dbb drst] [d6 .. d0 b5 .. b0 z4 .. z0 ien drs] logic
+    + sim_args=["build/cosim/loop_logic.vvp" "+bank=32" "+dac=66" "+ztrim=16" "+pol=0"]
+    alogic [dref ddiv dbb drst] [d6 .. d0 b5 .. b0 z4 .. z0 ien drs pol] logic
 
 Under signoff a deck runs in its own folder; a command bench that writes the deck puts the vvp's
 path as `$ROOT/build/cosim/loop_logic.vvp` resolved to the project's root. benches/cosim/smoke.sp,

@@ -20,7 +20,7 @@ is an estimate from the model, not a transistor measurement.
 | law: c_var(code) | the varactor alone, vtune from dac_r2r at DAC codes 0, 4, ..., 124, 127 (the .op of each code sets vtune) | caps (AC, alter) |
 | law: c_var(code), large-signal | six transients of the tank at the bank the logic's search would end on at SEARCH_DAC on the small-signal law (params.search_bank; DAC codes 0, 60, 78, 94, 108, 127; tank, bias, DAC, buffer into 0.5 pF, divide-by-2; 50 mV start at the operating point, 5 ps steps; frequency over the whole cycles after 6 ns of 12 ns): at each code the capacitance that L and the small-signal fixed and bank capacitances leave for the varactor (params.large_signal_varactor), scale 1; the small-signal table is kept only for the caps deck's record. The tank's swing averages the varactor's C-V curve, so the small-signal table's gain was up to 3 times too steep (2.8 against 0.8 MHz/LSB at the steepest code, typical). A c_var at or a little below zero (the small-signal rest takes nearly all of the tank's capacitance near the varactor's smallest end) is kept as measured down to minus the deck's resolution there: dC = 2 C df / f, df the difference between the frequencies of the two halves of the window (the frequency still moving as the deck settles); below that, or with a frequency missing or not finite, the measurement fails | 6 freq runs |
 | law: error | the law against the free run at the pull point (its frequency over 5 to 77 ns); the bank-0 and bank-63 runs at DAC 64 were cut (notes/ci-budget.md) | the free run |
-| pull curve | at the predicted landing (below): two runs from pulse_gen itself (the reference through about 50 ohm of rppd, 100 ps edges) into bank_inj's tail, about 16 tank periods apart (the loop's spacing), each pulse placed while the run is stopped (notes/model-pull-scan-clustering.md). The coarse run's 8 pulses (the first unplaced, 7 on a uniform grid over the period) give a first zero-pull arrival (the chord's zero); the dense run's 7 pulses, all placed (the first from the coarse run's reference-to-centre delay), lie evenly within +-20 ps of it. The shift of the tank's rising zero crossings against a free run of the same tank and loads (the whole divider included), from the window 4 to 1 periods before a pulse to the same window before the next. In model.PullCurve the samples within 25 ps of the zero are replaced by a least-squares cubic through them (a0 its rising root; P and P' there from the cubic), the rest linearly interpolated (notes/model-pull-landing-scan.md) | pull_coarse, pull_dense, free (transient, 5 ps) |
+| pull curve | at the predicted landing (below): two runs from pulse_gen itself (the reference through about 50 ohm of rppd, 100 ps edges) into bank_inj's injection input, about 16 tank periods apart (the loop's spacing), each pulse placed while the run is stopped (notes/model-pull-scan-clustering.md). The coarse run's 11 pulses (7 before the switch's runs showed that relock needs the curve near its unstable zeros better: notes/model-pull-two-zeros.md) lie on a uniform grid over the whole period: the first lands where it may (no delay known yet) and the others are placed at whole elevenths of the period after its landing (an odd count: folded by half a period the 11 fall on 11 phases, T0/22 apart, so a switch's two zeros are not sampled at the same phases); its chords give the stable zeros' first arrivals (the pol = 0 zero: of the rising zeros, the one nearest the tank's rising zero crossing) and the placement's fixed offset. The dense run's 7 pulses, all placed (the first from the coarse run's reference-to-centre delay): 6 evenly within +-25 ps of the pol = 0 estimate and 1 at the other stable zero's coarse estimate (half a period from the first if the coarse run shows none). The shift of the tank's rising zero crossings against a free run of the same tank and loads (the whole divider included), from the window 4 to 1 periods before a pulse to the same window before the next. In model.PullCurve the samples within 40 ps of the pol = 0 zero (25 ps before the two-zero scan, then 30; the dense run sits +-25 ps about the coarse chord's zero, which the bend of the curve put 8.4 ps off at typical and about 15 ps at slow with a wider pulse: notes/model-pull-fit-window.md) are replaced by a least-squares cubic through them (a0 its rising root; P and P' there from the cubic), the rest of the whole period, the other zero with it, linearly interpolated as sampled: not folded, no symmetry assumed (notes/model-pull-landing-scan.md, and the note 'The pull curve with two stable zeros') | pull_coarse, pull_dense, free (transient, 5 ps) |
 | z0_s | offset + D_pc - a0 + h + D_buf + D_div - D_refd, wrapped to half a tank period (below); D_div from the free run's divider | all of the above, trim, pd |
 | ztrim_step_s | refd's delay at trim codes 0, 16, 31: (d31 - d0)/31, and the middle code's bow | trim (transient) |
 | det_sigma_s | the final bracket of benches/pd.sp's bisection at the corner (one nominal sample): the resolution the bisection reached; the latch's own noise is not simulated | pd |
@@ -53,10 +53,65 @@ loop runs (notes/loop-detector-zero-bias.md).
 
 Parallel: two ngspice processes (a ThreadPoolExecutor of two), one thread each; under signoff one.
 
+## Two stable zeros: the switch's pull in the model's terms
+
+The model's step (the project's model equations, "Phase-domain pulse injection"):
+e[n+1] = e[n] - P(e[n]) + d, with P the pull curve, periodic in T0 = 500 ps, and d the drift of
+the free-running tank over one reference cycle. A lock is a point e_ss with P(e_ss) = d on a branch
+where 0 < P'(e_ss) < 2, and a phase step about it decays by 1 - beta a reference cycle, beta =
+P'(e_ss).
+
+A switch across the tank (bank_inj's PMOS from outp to outn, its gate pulsed low) pulls the tank's
+differential voltage toward zero, so the tank is pulled toward a zero crossing at the pulse, rising
+or falling: P rises through zero twice a period, about half a period apart, with a falling
+(unstable) zero between them on each side. In the model:
+
+- e = 0 is the pol = 0 zero: the stable zero at which the pulse's centre lands nearest the tank's
+  rising differential zero crossing (outp - outn rising). The other stable zero, e_1, lies near
+  +-T0/2. The two need not be alike (the curve is kept as measured over the whole period): each has
+  its own slope, P'(0) = beta_0 and P'(e_1) = beta_1, and its own pull range (the least and largest
+  pull on its branch, PullCurve.pull_range(near=zero)); model.PullCurve.stable_zeros lists them.
+- A lock can sit on either branch: P(e_ss) = d near 0 or near e_1 (PullCurve.lock_point(d,
+  near=zero)); the tracking bandwidth follows the slope of the branch the tank sits at
+  (model.step_response(..., near=zero)). Which zero the tank reaches depends on where the pulses
+  first meet it: the unstable zeros bound the two basins, so a reference returning after a loss
+  brings the tank back to the zero whose basin its phase falls in, within a few cycles of
+  (1 - beta) decay once near it.
+- The detector sees div's advance, which the polarity select moves by half a tank period: with the
+  tank at e (plus whole periods) and the divider aligned to the nearest slot, div's advance is e with
+  pol = 0 and e - T0/2 with pol = 1 (each wrapped to within half a tank period;
+  Oscillator.div_advance). With the detector's zero z (trim code ztrim) the decisions hold div's
+  advance at z, so a lock sits at e_ss = z with pol = 0 and at e_ss = T0/2 + z with pol = 1. At the
+  pol = 0 zero the injection phase offset is z; at e_1 with pol = 1 it is z - (e_1 - T0/2), so the
+  two zeros' trims differ by the asymmetry e_1 - T0/2 over ztrim_step_s. With the wrong pol, div
+  sits about half a tank period from the detector's zero and bb reads one sign: the logic's
+  polarity decision (docs/logic.md) is what finds the right one.
+
+How the bench takes them: the cold start's lock is read against the zero it sits at (the phases the
+pulses met over the 3000 cycles past lock, each wrapped about the stable zero nearest their circular
+mean: benches/model.py lock_phase), so a lock at a zero near +-T0/2, whose phases straddle the wrap,
+reads its own offset; beta and the jitter estimate are taken there, and track_bw is that branch's
+(the record, model_params.json's lock, holds track_bw on each zero's branch). Relock returns the
+reference at 32 phases over one tank period, T0/32 apart, (k + 1/2)/32 of a period after the lock
+and in the divider slot k mod 16 for k = 0 .. 31 (RELOCK_PHASES_S): with the unstable zeros a
+quarter period from the stable ones, 16 return the tank to the zero it left and 16 to the other, and
+phases k and k + 16 meet the same slot at the same phase against each zero. relock_cycles is the
+worst; onilck/closedloop.py judges each return against the zero the tank comes back to.
+
+How well 7 coarse pulses resolve a two-zero curve (the other zero is sampled by the coarse run's
+chords and one dense pulse): on three synthetic two-zero curves, scanned as the decks scan them and
+relocked by the model's step alone, the other zero came within 0.2 to 3.6 ps of the curve's and its
+slope within -27 to +6 %, where 8 coarse pulses with no dense pulse there gave 4.4 to 27.7 ps and
+-97 to +9 %. The far curve between the zeros, which a relock from far crosses, is 71 ps chords
+either way, and the model's relock from it read up to 2.2 times the synthetic curve's own worst
+(6.5 times for a strongly asymmetric curve): on a two-zero curve relock_cycles is an estimate on
+the pessimistic side (the note 'The pull curve with two stable zeros' has the method and the
+figures).
+
 ## Cost
 
 measure() runs its decks on two threads, one ngspice process each; the noise sources add about 100
-to 120 core-seconds, the logic around the model (cold start, relock at 16 phases, the drift step)
+to 120 core-seconds, the logic around the model (cold start, relock at 16 phases (32 since the two-zero curve), the drift step)
 about 60 s of one core. With the pull scan's pulses 16 tank periods apart, measure() took 345 to
 359 s of wall time and 667 to 671 s of ngspice and reduction at each corner (`python3 benches/model.py --corner CORNER` on the tree of
 162b37a, 2026-12-19 about 14:42 UTC, the three corners and the logic bench side by side on 8 cores). The cost's history
@@ -149,6 +204,28 @@ Params of these runs (c_fixed, c_bits, the law's error, a0, the delays) are not 
 file.
 notes/loop-drawn-bank-pulse-width.md has the runs before pulse_gen's and refd's changes on the drawn
 bank (cold start 26.7 us at slow with the RC-only width).
+
+## The two-zero scan on the current injection
+
+`signoff sim signoff/onilck.toml model --corner typical -j 1` on the tree of 59474e0 (a copy, the
+8-pulse coarse run, the fit over +-25 ps, relock at 16 phases) and on the tree of d485d05 (this
+scan: 7 + 7 pulses, the fit over +-30 ps, the frequency runs in one process, relock at 32 phases),
+both with bank_inj's current injection (one stable zero; the switch not yet in), the extracted bank,
+this machine shared with other work (model estimates):
+
+| | 59474e0 | d485d05 |
+|---|---|---|
+| pull scanned at; calibrated: bank, DAC, trim | 32, 94; 32, 93.79, 16 | 32, 94; 32, 93.82, 16 |
+| a0; slope at the zero (cubic fit); pull range | 278.16 ps; 0.391 | 278.04 ps; 0.375; -64.4 to +40.8 ps |
+| z0_s (trim 16); injection phase offset; beta there | -1.66 ps; -1.78 ps; 0.394 | -1.53 ps; -1.33 ps; 0.377 |
+| track_bw, relock, cold start | 10.15 MHz, 16 cycles (16 phases), 7.35 us | 9.60 MHz, 19 cycles (32 phases), 8.40 us |
+| drift_bw, jitter | 63.38 kHz, 0.411 ps | 61.79 kHz, 0.415 ps |
+| parameter decks; the whole bench (core-seconds) | 443.5; 644.2 | 440.7; 675.3 |
+
+The slope at the zero moved mostly with the fit's window: on 59474e0's own samples the cubic over
++-30 ps reads 0.372 (notes/model-pull-fit-window.md). The 32 relock phases' cycles at d485d05: 2, 8,
+7, 8, 9, 10, 11, 7, 12, 13, 13, 5, 14, 15, 15, 15, 16, 16, 17, 17, 18, 19, 8, 7, 6, 15, 6, 5, 5, 5,
+18, 2 (RELOCK_PHASES_S in order; the worst at phase 21, 335.9 ps after the lock, slot 5).
 
 ## Temperature
 

@@ -13,12 +13,12 @@ reads from the block delays (below), which runs on the extracted bank.
 | cell | ports | inputs | drives |
 |---|---|---|---|
 | pulse_gen | ref inj_en div_rst z4 z3 z2 z1 z0 inj refd div_rstb vdd vss | ref, inj_en, div_rst: 12.0 / 13.3 / 12.2 fF (charge over a rising edge over vdd, typical); z4..z0: static gates (NMOS switches 0.25u x 2^k) | inj: bank_inj's injection tail XJt (112u/0.13u, ng=56) + 3 fF wire; refd: bbpd clk (about 32 fF); div_rstb: div2_tspc and div8's reset gates (2u + 1u + 3 x 1u) + about 5 fF wire |
-| div2_tspc | clk rstb q qb vdd vss | clk 8.6 / 7.5 fF (AC at 1 GHz, at 0 V / at vdd), rstb 2u NMOS + 1u PMOS gates | q: div8 clk (4.5 / 4.0 fF); qb: spare |
+| div2_tspc | clk pol rstb q qb vdd vss | clk 8.6 / 7.5 fF (AC at 1 GHz, at 0 V / at vdd), rstb 2u NMOS + 1u PMOS gates | q: div8 clk (4.5 / 4.0 fF); qb: spare |
 | div8 | clk rstb div vdd vss | clk 4.5 / 4.0 fF, rstb three 1u PMOS gates | div: bbpd d (18.0 / 15.8 fF) and the logic's input (about 5 fF) |
 | bbpd | clk d bb bbb vdd vss | d 18.0 / 15.8 fF, clk 20.2 / 31.7 fF | bb, bbb: the logic (1u NAND outputs) |
 
-The level onilck (circuits/onilck.sp) has the ports ref bank5..bank0 d6..d0 z4..z0 inj_en div_rst div
-bb clk_out vdd vss; div_rstb is internal (pulse_gen to the two divider cells).
+The level onilck (circuits/onilck.sp) has the ports ref bank5..bank0 d6..d0 z4..z0 inj_en div_rst pol
+div bb clk_out vdd vss (pol: the divider's polarity select, div2_tspc's pol); div_rstb is internal (pulse_gen to the two divider cells).
 
 ## The cells
 
@@ -55,7 +55,14 @@ bb clk_out vdd vss; div_rstb is internal (pulse_gen to the two divider cells).
   corners) rather than a gate's drive; measured, it moves nearly as a gate delay does (below). tt
   rises on refd's rising edge, so an off bit's floating plate is pushed up (reverse biased) and never
   clamps (notes/timing-trim-clamp.md).
-- div2_tspc: toggles on the falling clk edge (a clock inverter ahead of the TSPC flip-flop). Reset
+- div2_tspc: toggles on the rising clk edge with pol = 0, on the falling one with pol = 1 (a clock
+  inverter, then ck = XNOR(clkb, pol) from a switched-rail inverter, which drives ck with pol = 0,
+  and a pass gate, which passes clkb with pol = 1, ahead of the TSPC flip-flop; the two states' clk
+  -> q delays within 1.5 ps at every corner). The sense was swapped for the switch injection (commit
+  12ace53): the tank now locks near its rising differential zero crossing, and with clk_out's
+  rising edge counted at pol = 0 the detector's zero (refd) and the divider's release sit where
+  they were designed; with the former sense the model bench's detector zero at code 16 came half a
+  tank period off (-245.6 / -231.6 / +245.9 ps at typical / slow / fast). Reset
   (rstb low): a series NMOS in the p-latch's pull-down and a PMOS holding its node a high, so x is
   high and q low; nothing fights in the held state. It is dynamic and needs a running clock.
 - div8: a ripple of three toggle flip-flops (transmission-gate master-slave, QB fed back to D). Reset:
@@ -73,7 +80,10 @@ file at each corner (its first .include changed), on the devices and benches of 
 divider rows are from their own benches on 2026-12-19, on the tree of commit a9031bd, whose
 pulse_gen (the RC-only width, no Xcn) gave the div8 bench its div_rstb and refd: the rows that
 measure against refd or the release (marked "a9031bd's pulse_gen") were not rerun with the
-present pulse_gen.
+present pulse_gen. The div2_tspc rows are from its bench on commit 04a94db (the cell with
+the polarity select pol in its present sense: pol = 0 counts the rising clk edge), at each corner,
+schematic; the div8 rows were not rerun with it (its clk -> q is about 46 / 65 / 33 ps longer at
+typical / slow / fast than in the cell they were made with, and that cell counted the falling edge).
 
 | figure | typical | slow | fast | bench |
 |---|---|---|---|---|
@@ -92,10 +102,15 @@ present pulse_gen.
 | refd per q stage | 33.4 ps | 46.7 ps | 24.7 ps | blocks/pulse_gen |
 | div_rstb's rise (release) after its ref edge, the dividers' load | 266.8 ps | 371.0 ps | 201.4 ps | blocks/pulse_gen |
 | pulse_gen supply current (125 MHz, into the tail's gate) | 528 uA | 483 uA | 583 uA | blocks/pulse_gen |
-| div2_tspc top speed | 6.5 GHz | 4.5 GHz | at least 8.5 GHz (the sweep's end) | blocks/div2_tspc |
-| 2 GHz clk fall to q rise / q fall | 101.1 / 158.8 ps | 139.8 / 220.0 ps | 76.3 / 117.8 ps | blocks/div2_tspc |
-| div2_tspc held q (highest level in reset) | 0.023 V | 0.019 V | 0.032 V | blocks/div2_tspc |
-| release set-up against a falling clk edge (negative: rstb may rise that much after it and the edge still counts) | -7.9 ps | -8.3 ps | -8.9 ps | blocks/div2_tspc |
+| div2_tspc top speed, pol = 0 / pol = 1 | 6.5 / 5.0 GHz | 4.5 / 3.5 GHz | at least 8.5 (the sweep's end) / 7.5 GHz | blocks/div2_tspc |
+| 2 GHz clk rise to q rise / q fall (pol = 0) | 146.96 / 204.1 ps | 204.85 / 284.1 ps | 109.84 / 150.9 ps | blocks/div2_tspc |
+| 2 GHz clk fall to q rise / q fall (pol = 1) | 148.20 / 204.7 ps | 206.28 / 286.0 ps | 108.58 / 148.6 ps | blocks/div2_tspc |
+| pol_mismatch_ps (pol = 1 clk fall to q rise, less pol = 0 clk rise to q rise) | +1.24 ps | +1.43 ps | -1.26 ps | blocks/div2_tspc |
+| div2_tspc supply current at 2 GHz, pol = 0 / pol = 1 | 213 / 186 uA | 198 / 173 uA | 229 / 199 uA | blocks/div2_tspc |
+| div2_tspc held q (highest level in reset), pol = 0 / pol = 1 | 0.021 / 0.019 V | 0.018 / 0.017 V | 0.028 / 0.024 V | blocks/div2_tspc |
+| release set-up against the counted edge, pol = 0 (clk rise) / pol = 1 (clk fall) (negative: rstb may rise that much after it and the edge still counts) | -53.6 / -49.0 ps | -72.6 / -66.1 ps | -41.9 / -36.7 ps | blocks/div2_tspc |
+| q's rise after that edge at the set-up's boundary, pol = 0 / pol = 1 | 214.5 / 257.0 ps | 299.2 / 326.4 ps | 149.2 / 162.8 ps | blocks/div2_tspc |
+| div2_tspc clk input capacitance at 0 V / at vdd (AC at 1 GHz, both states alike to 0.01 fF) | 8.64 / 7.54 fF | 8.33 / 7.29 fF | 8.91 / 7.78 fF | blocks/div2_tspc |
 | q rise to div rise (div8, steady) | 523.9 ps | 736.4 ps | 387.7 ps | blocks/div8 |
 | counted clk fall to div rise (whole divider, steady) | 627.6 ps | 879.9 ps | 466.0 ps | blocks/div8 |
 | the same, first div edge after a release (a9031bd's pulse_gen) | 620.5 ps | 878.8 ps | 459.8 ps | blocks/div8 |
@@ -124,7 +139,8 @@ decision after a release sees div that much early. The steady edges of A and B a
 The logic asks for a reset with div_rst (active high) 0.1 to 0.5 ns after a rising ref edge; pulse_gen
 takes it at r's fall 4 ns later and passes it on after the next rising edge, so div_rstb changes at a
 fixed delay after a rising reference edge. While it is low the divider holds (q, q1, q2, q3) = 0000 and
-div low. The divider counts down one a counted (falling) clk_out edge and div rises at the wrap from
+div low. The divider counts down one a counted clk_out edge (rising with pol = 0, falling with
+pol = 1: div2_tspc's select) and div rises at the wrap from
 0000 to 1111, so the first counted edge after the release makes div's first rising edge, one whole
 divider delay later, and the following ones come 16 clk periods apart.
 
@@ -132,8 +148,11 @@ For div's edges to meet refd, that first counted edge must be the one whose div 
 lock: the detector's slot, at ref + refd - D_div (D_div the whole divider's steady delay from its
 counted edge), 472.7 / 641.6 / 358.3 ps after ref (mod 500 ps) at typical / slow / fast in the div8 bench, where
 div then comes 0.1 / 0.1 / -0.1 ps from refd (steady edges). The release sits before it: the first counted edge is
-the first falling clk edge after the release point, which the div8 bench finds by moving the clk stand-in
-later until the first counted edge changes. The margins at the slot (how far the locked edges may move
+the first counted clk edge after the release point, which the div8 bench finds by moving the clk stand-in
+later until the first counted edge changes. The div8 bench's slot and margins below were made with
+the cell before the select, which counted the falling edge, and with the current injection; they
+were not rerun with the switch and the present sense (pol = 0: rising edge). div2_tspc's own
+release set-up is measured against each state's counted edge (Measured figures). The margins at the slot (how far the locked edges may move
 earlier or later and the slot edge is still the first counted) are 223.6 / 276.4 ps (typical),
 292.0 / 208.0 (slow) and 170.9 / 329.1 ps (fast). With the tank 100 ps off its lock point either way (the loop starts
 100 ps or so from lock) the least of them is 70.9 ps (fast, the edges earlier).
@@ -196,8 +215,11 @@ The detector's zero sits at d and clk crossing vdd/2 together at its ports. In l
 delay is the delay from ref to div's locked edge modulo the 500 ps tank period: the pulse generator's
 delay to the pulse centre, the tank's lock point after the pulse, the buffer's delay and the whole
 divider's. All but the lock point are CMOS gate delays, which scale alike over corners, so refd is a
-chain of gate delays of about the same total, now with an RC trim inside it. div2_tspc toggles on the
-falling clock edge (half a period), without which no single chain length fits the three corners.
+chain of gate delays of about the same total, now with an RC trim inside it. With the current
+injection div2_tspc counted the falling clock edge (half a period), without which no single chain
+length fitted the three corners; with the switch the tank locks near its rising differential zero
+crossing, about a quarter period from the current injection's lock, and pol = 0 counts the rising
+edge (div2_tspc under The cells).
 The history (a 6-stage first cut whose zero moved by about 300 ps, a 28-stage chain too slow to
 simulate) is in notes/timing-refd-corners.md.
 

@@ -60,3 +60,142 @@ extracted cell.
   284 / 246 / 312 % of a step; span at least 3.84 steps at typical.
 - The model bench in that run: the pull's slope at the lock point 0.423 / 0.344 / 0.395 at typical /
   slow / fast, track_bw 11.22 / 8.51 / 10.17 MHz, relock 19 / 22 / 17 cycles.
+
+
+## The cell with the NMOS pair and tail: paragraphs taken out with the switch
+
+bank_inj's injection became a PMOS switch across the tank (XSW, its well ties XWp/XWn and the
+driver inverter XDIp/XDIn) in commit 4ea0626; the header kept the former injection's paragraphs and
+the former cell's figures until the rewrite on the tree of commit e1c13b1 (the switch at 40u,
+ng=20). They are kept here as they stood; none was rerun with the switch. The bank's bits are
+unchanged, so the bits' own figures (the gate drivers' impedances from bank_switch_gate.sp, the
+bits' DNL) should hold to about what the switch's smaller junctions move; the fixed capacitance at
+code 0, the frequencies and the leakage moved with the injection's devices (the two 200u NMOS drains
+are gone). Where they were run again on a switch cell, the runs are named in the sections below.
+
+The fixed capacitor's and the injection's paragraphs (the cell of commit addaea4):
+
+Fixed capacitor XCf, cap_cmim 19.95u x 19.95u (0.60 pF) across outp-outn, with what the drawn
+cell's wiring adds (its extraction holds 278 fF more than this schematic between outp and outn at
+bank code 0: 1159.40 against 881.71 fF, typical, benches/bank_dnl.sp below): the extracted tank at
+bank 35, DAC 98 runs at 1.968 GHz (benches/blocks/bank_tank_tran.sp below).
+Injection: current injection by an NMOS differential pair with a pulsed tail. XJp (drain outp) and
+XJn (drain outn) have their sources joined at js; the tail XJt runs from js to vss with its gate at
+inj (pulse_gen's ~100 ps CMOS pulse). XJp's gate is tied to vdd: while inj is high it steers the
+tail current out of outp. XJn's gate is tied to vss: it stays off and only mirrors XJp's drain
+junction and overlap capacitance on outn, so the tank stays symmetric. A differential short (both
+gates at inj) cannot be an NMOS pair here: the tank's common mode is vdd (coil centre tap), so at
+the zero crossing the pair sees Vgs = 0 and barely conducts (notes/tank-injection-nmos.md); the
+specification describes current pulses in any case.
+Sizes from q, the charge a pulse: a charge q out of one tank node moves the differential voltage by
+q/(2*Cd) (Cd about 2.7 pF differential, so one node has 2*Cd), and at the stable point the pull a
+pulse (beta) is about q/(2*Cd*A) with A the differential amplitude; the closed loop wants a pull of
+about 0.35 to 0.45 a reference cycle, for relock within 24 cycles with the tracking bandwidth under
+12 MHz at every corner (notes/loop-not-locked.md, notes/loop-track-bw-tail-width.md):
+XJt 112u/0.13u (ng=56): its width sets the strength, less than in proportion. It is wider than
+the 92u that the sweep of notes/loop-track-bw-tail-width.md chose on the schematic with estimated
+wire loads, since the drawn cell puts more capacitance on the tank and a pulse's charge moves a
+larger capacitance less; its pull, tracking bandwidth and relock on the extracted cell are the
+loop benches' (onilck's configuration), not rerun here (the 92u figures:
+notes/bank-inj-header-figures.md).
+XJp and XJn 200u/0.13u (ng=100): XJp's Vgs = vdd - v(js) carries the tail current with js
+low enough to keep XJt strong. L minimum everywhere for speed. Idle, js floats near vdd less a
+threshold (subthreshold through XJp); XJn's Vgs is -v(js), off at every point of the swing.
+inj's load: XJt's gate (pulse_gen's NOR output stage, 300u PMOS stack and 80u NMOS, drives it).
+
+The layout and figures paragraphs (the drawn cell of commit addaea4, with the pair and tail; the
+layout sentence had been updated for the 21-finger switch in commit 95cd116):
+
+Layout: drawn by layout/bank_inj.py (its header gives the floorplan and its reasons; picture
+docs/bank_inj_layout.png), 300.68 x 98.00 um: the outp plates in a row above the device band, the
+outn plates their mirror image below it, the injection block at the left end between the spines'
+ends (the switch XSW in three rows of 7 fingers with XWp above and XWn below, in their own
+n-well inside a tie ring on nw, drawn as their own image under a half turn with outp and outn
+exchanged so that both tank nodes see the same wiring; then the driver XDIp/XDIn; a substrate guard
+ring around them), XCf at the right end; each gate driver beside its switch, on the side away from
+the injection block. Every MOS is drawn in 2 um fingers; the bank's switches in rows of 8, bits 4
+and 5 as 2 and 4 groups of 8 x 8 fingers, each group like bit 3's, so that each plate's wiring
+scales with its bit. This schematic has no wire loads: the extracted netlist (capacitance only,
+make extracted: build/layout/bank_inj_merged.spice, Magic's extraction with identical fingers as
+one device with m = N) carries the wiring: 1317 fF of wiring capacitance in all (signoff's
+bank_inj.wiring_fF, `signoff run signoff/bank_inj.toml -j 2` on this layout).
+Figures rerun on this cell, each on the tree of commit addaea4 (this header's sizes and layout;
+"schematic" is this file, "extracted" the layout's netlist):
+benches/bank_dnl.sp (signoff/bank_inj.toml's bench; `signoff run signoff/bank_inj.toml -j 1`,
+extracted; `signoff sim signoff/bank_inj.toml bank --schematic --corner typical,slow,fast`):
+bank.dnl_lsb 0.040 / 0.036 / 0.046 extracted at typical / slow / fast (the worst steps 55 to 56,
+39 to 40 and 23 to 24, each one that sets bit 3 and clears bits 0 to 2), 0.026 / 0.022 / 0.033 on
+the schematic; mean step 29.99 fF extracted at typical (33.27 schematic), C(0) 1159.40 fF and
+C(63) 3048.65 fF extracted at typical. Magic's own extraction (every finger a device,
+-D extracted_view=) gives the same 64 capacitances to every printed digit at each corner.
+benches/blocks/bank_tank_tran.sp (one tank with the tuning decks' loads, bank 35, DAC 98, typical,
+ngspice outside signoff, notes/bank-inj-extracted-cost.md): 1.968 GHz and 0.427 V single-ended
+peak extracted, 2.028 GHz and 0.459 V on the schematic.
+benches/tuning.py (`signoff sim` of onilck's configuration with bank_inj given this layout and
+its merged extraction, typical; notes/bank-inj-extracted-cost.md, at commit 966daa0 before the
+guard ring, which adds 0.13 fF at code 0): f 1.697 to 2.488 GHz over the bank, overlap at least
+334 % of a step, span 4.34 steps.
+benches/blocks/bank_switch_gate.sp (`make bench-bank_switch_gate`, schematic): the gate
+capacitances and the drivers' impedances above.
+benches/blocks/bank_drive.sp (`make bench-bank_drive`, schematic): leakage 59 nA with every bit
+on and 53 nA with every bit off (most of it the drivers' off devices); bank5 through 500 ohm to g5
+in 0.75 ns on and 0.93 ns off, 8.6 pC from the supply for both edges.
+benches/blocks/bank_gate.sp (`make bench-bank_gate`, schematic), bank 35, DAC 98, the tuning
+decks' loads: free-running 2.02817 GHz with the bank bits from ideal sources and the same through
+500 ohm of rppd (6e-7 % apart), swing 0.459 V single-ended peak in both.
+Figures not rerun on this cell (the model bench, the tuning bench at slow and fast, the
+injection's charge, pull and tail sizing runs, the model bench's caps deck) are in
+notes/bank-inj-header-figures.md with the runs that made them; notes/loop-bank-gate-drive.md has
+the cell before its gate drivers.
+## The switch's widths before 40u, and the 21-finger cell
+
+The switch's width went 34u (ng=17, commit 4ea0626 and the layout of fb2bcfe), 42u (ng=21, the
+switch branch's commit bfc85d5, drawn in 95cd116), 34u again (4e9daf2, with pulse_gen's pass-gate
+width element), 48u (ng=24, ccc29bc, back to the rppd width element) and 40u (ng=20, e1c13b1). The
+runs behind each step are in those commit messages (`git log -- circuits/bank_inj.sp`): among them,
+the 48u circuit's fast corner read track_bw 12.5 / 14.0 MHz at its two zeros, over the 12, and
+relock 18 cycles at slow with 11 coarse pulses (notes/model-pull-two-zeros.md has the 48u relock
+with 7 and 11 coarse pulses). The pull slope, track bandwidth and relock of the 40u cell are the
+sign-off run's model bench (README).
+
+The drawn 21-finger cell (XSW 42u, driver 24u/12u; commit 95cd116, `signoff run
+signoff/bank_inj.toml -j 2`, SIGNOFF PASS; notes/bank-inj-layout.md has the whole list): 300.68 x
+98.00 um, 1317 fF of wiring capacitance, bank.dnl_lsb 0.039751 / 0.035557 / 0.045911 at typical /
+slow / fast, C(0) 1099.46 fF at typical; make extracted: injb 4.179 fF to outp and 4.201 fF to
+outn, nw 2.193 fF to each, XSW's merged finger ad = as = 0.423 um2, pd = ps = 2.71 um.
+
+## The switch branch's runs at 42u (schematic)
+
+The worker who put the switch in ran these on the devices of its branch's commit bfc85d5 (XSW 42u
+ng=21, XWp/XWn 2u, XDIp/XDIn 24u/12u; the schematic, ngspice outside signoff; build copies of the
+benches named with only the corner include, the .param line or the injection's lines changed).
+They are that cell's figures, not the present 40u cell's, and were not rerun here.
+
+- The well's choice (benches/blocks/bank_tank_tran.sp, bank 35, DAC 98, 36 ns runs, single-ended
+  swing over the last 8 ns, typical / fast): the well at vdd 0.4433 / 0.4886 V; at vdd through 21
+  kohm of rppd 0.4438 / 0.4904 V; at the higher node (the cell's XWp/XWn) 0.4506 / 0.5067 V
+  (2.0459 / 2.1012 GHz); two 84u switches in series 0.4504 / 0.5069 V; no injection device 0.4567
+  / 0.5347 V; the former pair and tail 0.4558 / 0.5219 V. With the gate held at 2.2 V (channel
+  off) and the well at vdd the swing was 0.4580 / 0.5359 V though each p+ junction was forward
+  biased by up to 0.48 / 0.57 V: that worker reads the cost between pulses as the channel's
+  conduction at the peaks (gate at vdd, the upper node 0.46 to 0.57 V above it), 1.3 % of the
+  swing at typical and 5.2 % at fast against no injection device, and the well at the higher node
+  as what takes away the forward body bias at the peak.
+- Start-up margin (benches/blocks/tank.sp, bank 35, DAC 75, small signal with the switch off at
+  Vgs = 0): 3.87 at typical and 4.78 at fast (Rp 291.4 / 313.1 ohm), against 3.89 / 4.80 with no
+  injection device and 3.83 / 4.72 with the former pair and tail.
+- Junctions and oxide under pulses (the pull bench's netlist with a pulse every reference cycle
+  from the free-running state, 32 to 64 ns, bank 38 / 34 / 43 at typical / slow / fast): each p+
+  junction of XSW and XWp/XWn against nw at most 0.097 V forward at typical (0.055 slow, 0.057
+  fast), nw within 1.34 to 1.76 V; XSW gate to outp 1.58 / 1.42 / 1.48 V, gate to nw 1.60 / 1.44 /
+  1.45 V; the driver 1.29 / 1.24 / 1.34 V; the bank switches' off gates against their plates 1.62
+  / 1.54 / 1.72 V, the largest.
+- The pull (`make bench-inj_pull`, typical, bank 38, DAC 96, 2.004 GHz): zero a 20.19 ps before the
+  rising zero crossing with beta 0.349, zero b 229.28 ps after it with beta 0.350 (249.47 ps
+  apart); 0.375 pC through the switch, 7.9 mA at its peak; inj 95.4 ps wide, injb below vdd/2 for
+  95.4 ps. With 10 coarse runs at the codes on which 1.96, 2.0 and 2.04 GHz land: beta 0.260 to
+  0.287 at slow, 0.340 to 0.349 at typical, 0.390 to 0.404 at fast. Beta went 0.250 at 30u and
+  0.279 at 34u with a 20u/10u driver.
+- benches/blocks/bank_drive.sp (`make bench-bank_drive`): leakage 59.8 nA with every bit on and
+  53.4 nA with every bit off; bank5 through 500 ohm to g5 in 0.75 ns on and 0.93 ns off, 8.6 pC.
+  bank_gate.sp: 2.04592 GHz with ideal and 500-ohm bank bits, swing 0.453 V.

@@ -24,3 +24,16 @@
   9.62): caught at typical only, by 0.43 MHz. The pull grows less than the charge (the slope at
   the zero 0.455 against 0.391 at typical), so the catch is narrow; a slip that widens the pulse
   less than this one would pass at every corner.
+
+## With the switch injection: the fault replaced
+
+- Seen: with the PMOS switch across the tank in place of the current injection, pulse_gen's width
+  resistor at twice its length moved the pull's slope only from 0.349 to 0.366 at typical
+  (benches/blocks/inj_pull.sp at bank 38, DAC 96, schematic, outside signoff, the switch at 42u):
+  track_bw about 9.2 MHz, inside 5 to 12, so the fault would not be caught.
+- Cause: the switch's pull goes as (1/Ron) sin(omega t_on): at a 97 ps on-time (typical) the
+  sine is at 0.94 of its top, so a wider pulse adds almost nothing. The design no longer feels this
+  slip, which is a strength of it, not a fault to catch.
+- Fix: the model-moving circuit fault is now the varactor pair drawn at twice its width
+  (tests/faults/varactor_width_double.patch): the varactor's gain a DAC code about doubles and
+  drift_bw must rise over its 100 kHz. The pulse-width patch is removed.

@@ -91,3 +91,16 @@ the model's zero-pull point). The drawn bank moved the spur by about 1 dB at typ
 slow, in opposite directions; nothing in it touches the amplitude kick that sets the spur, and the
 row stays unmet with its three attempts above. The sign-off run's figures stand in
 signoff/pending.
+
+## The switch in the product
+
+The third attempt's PMOS switch became the product's injection (bank_inj's XSW, its well following
+the higher tank node, a driver inverter inside bank_inj; div2_tspc's polarity select and the
+logic's polarity test for the two lock points). The first transistor loop with it (`signoff sim
+signoff/onilck.toml loop --corner typical` on the tree of commit 3e1af40: the switch at 42u, the
+drawn bank extracted, pulse_gen's rppd width element, refd two q stages later than before): spur
+-55.0 dBc, period_pp_ps 1.62 ps, wander 2.19 ps, power 10.25 mW, agreement 13.7 %. That run's
+start (100 ps early of the lock point) lay beyond the switch's unstable zero on that side (about
+95 ps at typical), so the tank locked at the other zero, half a period away (inj_offset_ps 244 ps);
+the loop bench now takes the start on the side from which the tank comes back to the zero it left
+(onilck/looprun.py). The spur's figures at the three corners are the sign-off run's (README).
