@@ -11,10 +11,12 @@
 * Junction areas: left at 0, the kit's formula gives as/ad/ps/pd from w and ng.
 * Wire loads: tail node, 20 um at 0.1 fF/um = 2 fF; the cross connections, 30 um each at
 * 0.1 fF/um = 3 fF on outp and on outn.
-* Bench: benches/blocks/tank.sp at bank 35, DAC 75 (schematic; rerun with ngspice outside signoff on
-* the tree of commit caee1c9, whose bank_inj was its schematic with estimated wire loads, XCf 21u and
-* no gate drivers; not rerun with the drawn bank): differential conductance -13.3 mS, start-up margin
-* 3.75, tail 4.17 mA (typical); -12.2 mS, margin 3.15, tail 4.03 mA (slow: ss, 1.14 V, 100 C).
+* Bench: benches/blocks/tank.sp at bank 35, DAC 75 with the drawn bank (bank_inj's extracted netlist,
+* build/layout/bank_inj_merged.spice from make extracted, in place of circuits/bank_inj.sp; the other
+* cells schematics), run with ngspice -b outside signoff on copies of the bench with that include and
+* each corner's file, on the tree of commit 6a0c2be (the switch injection's bank_inj): differential
+* conductance -13.28 mS, start-up margin 3.74, tail 4.17 mA (typical); -12.21 mS, margin 3.15, tail
+* 4.03 mA (slow: ss, 1.14 V, 100 C).
 * Core power 5.0 mW at typical (4.17 mA x 1.2 V).
 .subckt osc_core outp outn vbn vss
 XMp outp outn tail vss sg13_lv_nmos w=320u l=0.13u ng=160

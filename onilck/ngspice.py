@@ -3,7 +3,8 @@
 Under signoff (a command bench) the environment names the corner's header ($SIGNOFF_HEADER: the kit's
 models, .temp and .param vdd), the cells as signoff simulates them ($SIGNOFF_NETLIST) and a run
 folder ($SIGNOFF_DIR). Outside signoff, `Run.here(corner)` takes benches/corners/CORNER.spice, the
-cell files in circuits/ and build/run/CORNER/. Either way a deck's body is written into the run
+cells as signoff simulates them (circuits/CELL.sp, or the extracted netlist that signoff/onilck.toml
+names for a drawn cell: cell_files) and build/run/CORNER/. Either way a deck's body is written into the run
 folder with the header, the cells and the levels above them, run in batch mode, and its log is
 checked: any ngspice error, or a measure a caller needs that failed, raises SimulationFailed.
 """
@@ -14,6 +15,7 @@ import dataclasses
 import os
 import re
 import subprocess
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -32,6 +34,29 @@ class SimulationFailed(RuntimeError):
     pass
 
 
+CONFIG = ROOT / "signoff" / "onilck.toml"
+
+
+def cell_files(cells: list[str] = CELLS, config: Path = CONFIG) -> list[Path]:
+    """The file each cell is simulated from outside signoff, as signoff simulates it: the extracted
+    netlist that the configuration's [[cell]] entry names for a drawn cell (its `extracted` key),
+    else circuits/CELL.sp. SimulationFailed if a named extracted netlist has not been built (make
+    extracted) or the configuration cannot be read."""
+    try:
+        entries = tomllib.loads(config.read_text()).get("cell", [])
+    except (OSError, tomllib.TOMLDecodeError) as err:
+        raise SimulationFailed(f"cannot read {config.name}: {err}") from err
+    extracted = {e["name"]: ROOT / e["extracted"] for e in entries if "extracted" in e}
+    files = []
+    for cell in cells:
+        path = extracted.get(cell, ROOT / "circuits" / f"{cell}.sp")
+        if not path.is_file():
+            shown = path.relative_to(ROOT) if path.is_relative_to(ROOT) else path.name
+            raise SimulationFailed(f"{cell}: {shown} is missing (make all builds it)")
+        files.append(path)
+    return files
+
+
 def processes(by_hand: int = 2) -> int:
     """ngspice runs a bench may have at once: one under signoff, which runs as many benches side by
     side as the machine has cores and gives each one of them; by_hand otherwise."""
@@ -42,7 +67,7 @@ def processes(by_hand: int = 2) -> int:
 class Run:
     corner: str
     header: Path
-    netlist: Path | None   # None: include circuits/CELL.sp for every cell
+    netlist: Path | None   # None: include each cell's file (cell_files)
     folder: Path
     vdd: float
     temp: float
@@ -72,7 +97,7 @@ class Run:
         if self.netlist is not None:
             lines.append(f'.include "{self.netlist}"')
         else:
-            lines += [f'.include "{ROOT / "circuits" / (cell + ".sp")}"' for cell in cells]
+            lines += [f'.include "{path}"' for path in cell_files(cells)]
         lines += [f'.include "{ROOT / "circuits" / (level + ".sp")}"' for level in levels]
         return "\n".join(lines)
 
@@ -91,7 +116,7 @@ class Run:
         Every call is a new ngspice run in this run's folder: nothing is kept for another run.
 
         needs: measure names whose failure voids the run. cells and levels: what to include outside
-        signoff (under signoff every cell comes from $SIGNOFF_NETLIST)."""
+        signoff (cell_files; under signoff every cell comes from $SIGNOFF_NETLIST)."""
         self.folder.mkdir(parents=True, exist_ok=True)
         deck = self.folder / f"{name}.sp"
         deck.write_text(f"* onilck {name} at {self.corner}\n{self.includes(levels, cells)}\n{body}\n.end\n")

@@ -7,3 +7,5 @@
 .lib cornerDIO.lib dio_ff
 .temp 0
 .param vdd=1.26
+* as signoff's header for its runs: the seed of any random source
+.option seed=1

@@ -7,3 +7,5 @@
 .lib cornerDIO.lib dio_ss
 .temp 100
 .param vdd=1.14
+* as signoff's header for its runs: the seed of any random source
+.option seed=1

@@ -8,3 +8,5 @@
 .lib cornerDIO.lib dio_tt
 .temp 27
 .param vdd=1.2
+* as signoff's header for its runs: the seed of any random source
+.option seed=1

@@ -31,3 +31,9 @@ on the drawn cell and moved here:
   the tree of commit caee1c9, before bank_inj's gate drivers): start-up margin 3.75 (typical), 3.15
   (slow); total differential capacitance 2.74 pF (typical, small-signal; 2.90 pF slow), Rp 282 ohm
   differential (typical; 258 ohm slow), small-signal f0 1.964 GHz (typical).
+- osc_core's header figures before the drawn bank (benches/blocks/tank.sp on the schematic bank,
+  ngspice outside signoff on the tree of commit caee1c9): -13.3 mS, margin 3.75, tail 4.17 mA
+  (typical); -12.2 mS, margin 3.15, tail 4.03 mA (slow). The same bench with the drawn bank
+  (bank_inj's extracted netlist with the switch, the tree of 6a0c2be) gives -13.28 mS, 3.74, 4.17 mA
+  and -12.21 mS, 3.15, 4.03 mA: the drawn bank's wiring moves f0 (1.954 GHz at typical, 2.764 pF
+  differential, Rp 281 ohm) but not the core's figures.
