@@ -12,12 +12,12 @@ SPICE subcircuits of the kit's devices, the logic is synthesisable SystemVerilog
 the model of the pulled oscillator is Python.
 
 ```
- ref 125 MHz ─┬─► pulse_gen ──inj──► bank_inj: 6-bit cap_cmim bank + NMOS injection pair ─┐
+ ref 125 MHz ─┬─► pulse_gen ──inj──► bank_inj: 6-bit cap_cmim bank + PMOS switch across ──┐
  (source R,   │    ▲ inj_en  │refd(z) ▲ bank5..0                                         │
   real edges) │    ▲ div_rst ▼div_rstb│                 coil (pi model, Q 10-12) ════════╡ tank outp/outn
               │  ┌─┴──────────────────┴──┐              osc_core: NMOS pair + tail ══════╡
               │  │ onilck_ctrl (System-  │ dac6..0 ─► dac_r2r (rppd) ─vtune─► varactor ═══╡
-              │  │ Verilog, 125 MHz):    │ z4..0 (refd's trim)                           │
+              │  │ Verilog, 125 MHz):    │ z4..0 (refd's trim), pol (divider's polarity) │
               │  │ sequencer, bank search│◄── div ◄── div8 ◄── div2_tspc ◄──┐ (div_rstb)  │
               │  │ zero cal., drift trk, │◄── bb ◄─┐                        │            │
               │  │ lock, ref loss, regs  │         │                 buf_cml2cmos ◄──────┘
@@ -37,6 +37,12 @@ the model of the pulled oscillator is Python.
 4. Divider alignment: with the tank injection-locked, the logic pulses div_rst; pulse_gen retimes its
    release to a rising reference edge, so div's first edge after release falls in the slot that the
    detector samples, whatever the divider's start state.
+4a. Polarity: the switch locks the tank at either of two zero crossings, half a tank period apart,
+   and in the wrong one div sits 250 ps from refd, beyond the trim's reach. The logic reads the
+   detector with the trim at its two ends (8 decisions at each): one clear sign at both means the
+   wrong polarity, and it flips pol (div2_tspc then counts the opposite clk_out edge) and realigns
+   the divider, then tests again. Catches later in the sequence (opposite runs of decisions in the
+   fast gear, the zero calibration at a trim rail) flip it back if the first test was wrong.
 5. Drift tracking in a fast gear, then the detector-zero calibration: every 16 cycles two pulses are
    dropped (eight once settled), and the detector's decision before and after the skip is compared.
    A flip says which way the free tank drifts when it is not pulled: the DAC steps against it until
@@ -47,7 +53,8 @@ the model of the pulled oscillator is Python.
    (the detector's statistics and the frequency count).
 7. Reference loss is seen from div (the oscillator's own clock): ref_lost, codes and trackers held;
    on the reference's return the first edge pulls (no pulse can form without a reference edge, so
-   inj_en stays set), then the divider is realigned and tracking resumes. Loss of lock (a long run of
+   inj_en stays set), then the divider is realigned, the polarity tested again (the returning phase
+   chooses the zero the tank locks at) and tracking resumes. Loss of lock (a long run of
    one decision, a DAC rail, or a wrong frequency count) restarts the calibration.
 
 ## Ports (the plan's table as built; blocks.md names four cells and the figures)
@@ -60,13 +67,13 @@ the model of the pulled oscillator is Python.
 | varactor | outp outn vtune vss | |
 | dac_r2r | d6 d5 d4 d3 d2 d1 d0 vtune vdd vss | |
 | pulse_gen | ref inj_en div_rst z4 z3 z2 z1 z0 inj refd div_rstb vdd vss | adds div_rst (the logic's divider reset), z4..z0 (refd's trim), refd (the detector's clock) and div_rstb (the retimed reset to the dividers) |
-| div2_tspc | clk rstb q qb vdd vss | adds rstb |
+| div2_tspc | clk pol rstb q qb vdd vss | adds pol (the polarity select: with pol = 0 it counts clk's rising edges, with pol = 1 the falling ones, half a tank period away) and rstb |
 | div8 | clk rstb div vdd vss | adds rstb |
 | bbpd | clk d bb bbb vdd vss | |
 | bias_beta | vbn vbp vdd vss | |
 | buf_cml2cmos | inp inn out vdd vss | |
-| onilck (level) | ref bank5..bank0 d6..d0 z4..z0 inj_en div_rst div bb clk_out vdd vss | adds z4..z0 and div_rst |
-| onilck_ctrl (logic) | clk (the reference) rst_n div bb → bank[5:0] dac[6:0] ztrim[4:0] inj_en div_rst locked ref_lost cal_fail; register port reg_we reg_addr[4:0] reg_wdata[7:0] → reg_rdata[7:0] | adds ztrim, div_rst and the 5-bit register address |
+| onilck (level) | ref bank5..bank0 d6..d0 z4..z0 inj_en div_rst pol div bb clk_out vdd vss | adds z4..z0, div_rst and pol |
+| onilck_ctrl (logic) | clk (the reference) rst_n div bb → bank[5:0] dac[6:0] ztrim[4:0] inj_en div_rst pol locked ref_lost cal_fail; register port reg_we reg_addr[4:0] reg_wdata[7:0] → reg_rdata[7:0] | adds ztrim, div_rst, pol and the 5-bit register address |
 
 docs/datasheet.md carries the same ports with their directions, levels and loads (where the cells'
 headers state them), the register map, the start-up sequence and the modes; its results table is
@@ -82,8 +89,18 @@ written from the final sign-off run (signoff/pending, key datasheet).
   steep part, where the landing leaves room both ways for the 0.735 % drift of the free-running
   frequency over 0 to 100 C (notes/logic-search-dac-temperature.md), and the drift loop's bandwidth
   is measured at the steepest gain.
-- Injection: current injection by a pulsed-tail NMOS pair (the tank's common mode is vdd, so an
-  NMOS across the tank has no gate drive at the zero crossing; notes/tank-injection-nmos.md).
+- Injection: the specification names a differential NMOS injection pair across the tank. The
+  tank's common mode is vdd (the coil's centre tap), so an NMOS across the tank has no gate drive
+  at the zero crossing (notes/tank-injection-nmos.md). The injection is a PMOS switch across the
+  tank (bank_inj's XSW, outp to outn), its gate pulsed low (Vgs = -vdd) by a driver inverter inside
+  bank_inj from pulse_gen's pulse. A switch pulls the tank's differential voltage towards zero, so
+  it locks the tank at a zero crossing, where it moves the amplitude only to second order and draws
+  no common-mode charge: the reference spur of the current injection it replaced (-33.3 to -34.1
+  dBc, unmet: notes/loop-spur-attempts.md) is gone. Its cost is that it can lock the tank at either
+  of two crossings half a tank period apart: div2_tspc's polarity select (pol, driven by the
+  logic's polarity test) puts div back in the detector's slot at either one. The switch's n-well
+  follows the higher tank node through two small PMOS (XWp, XWn), so its junctions are never
+  forward biased by the tank's swing above vdd.
 
 ## Results
 
