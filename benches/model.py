@@ -13,8 +13,8 @@ bench measures everything it uses in its own run folder, and reads no other benc
    sources' arrays to noise.json;
 2. runs the project's logic (onilck_ctrl in Icarus through cocotb) closed around the model
    (onilck/closedloop.py) from cold start (coldstart_us; the codes and the injection phase offset it
-   reaches, and the stable zero of the pull curve it sits at: a switch's curve has two, about half a
-   tank period apart); the model bench goes on with reference loss and relock at 32 returning phases
+   reaches, and the stable zero of the pull curve it sits at: a switch's curve has two, half a tank
+   period apart, the measured curve being folded by half a period); the model bench goes on with reference loss and relock at 32 returning phases
    over one tank period, 16 about each zero (RELOCK_PHASES_S; relock_cycles, the worst) and a step
    of free-running frequency at the steepest varactor gain (drift_bw_khz);
 3. the model bench prints track_bw_mhz (the -3 dB frequency of the model's reference-to-output phase

@@ -22,17 +22,21 @@ bank code and at the DAC code seen through the DAC's output filter (a first-orde
 constant dac_tau_s). Without a pulse (injection off, or the reference absent) P is 0.
 
 Two stable zeros: a switch across the tank pulls its differential voltage toward zero, so the tank
-locks with a zero crossing at the pulse, rising or falling: P rises through zero twice a period,
-about half a period apart. e = 0 is the pol = 0 zero, the one at which the pulse's centre lands
-nearest the tank's rising differential zero crossing; the other, e_1, lies near +-T_0/2 (as
-measured: the curve is not folded, the two branches need not be alike). A lock at e_1 has
-theta = e_1 + k T_0; with pol = 0 div's advance is then e_1 (wrapped), about half a tank period
-off the detector's zero, and with pol = 1 it is e_1 - T_0/2 (wrapped), within a few ps of the
-pol = 0 zero's. So the detector's zero z, which sets the lock at e_ss = z (+ k T_0) with pol = 0,
-sets it at e_ss = T_0/2 + z with pol = 1; the zero-pull point there is e_1, so the injection phase
-offset that the zero's trim must cancel is z against 0 with pol = 0, and z - (e_1 - T_0/2) with
-pol = 1. The curve's branch, pull range and lock point are taken about either zero
-(PullCurve.stable_branch and lock_point with near=).
+locks with a zero crossing at the pulse, rising or falling: P rises through zero twice a period.
+e = 0 is the pol = 0 zero, the one at which the pulse's centre lands nearest the tank's rising
+differential zero crossing; the other, e_1, lies at -T_0/2: the measured curve is folded by half a
+period (PullCurve.fold: the switch and the tank are differential and symmetric, so the pull at a
+phase is the pull half a period on, and every scan sample counts for both halves), and the two
+zeros have one slope and one pull range. A lock at e_1 has
+theta = e_1 + k T_0; with pol = 0 div's advance is then e_1 (wrapped), half a tank period off the
+detector's zero, and with pol = 1 it is e_1 - T_0/2 (wrapped), the pol = 0 zero's (0 on a folded
+curve). So the detector's zero z, which sets the lock at e_ss = z (+ k T_0) with pol = 0, sets it
+at e_ss = T_0/2 + z with pol = 1; the zero-pull point there is e_1, so the injection phase offset
+that the zero's trim must cancel is z against 0 with pol = 0, and z - (e_1 - T_0/2) with pol = 1
+(z again on a folded curve: one trim for both zeros). The curve's branch, pull range and lock
+point are taken about either zero (PullCurve.stable_branch and lock_point with near=); the model
+itself (Oscillator, the logic around it) does not assume the fold, so a curve given by its samples
+(PullCurve(e, p)) may still have two unlike zeros.
 
 The detector: div's advance over its designed position is wrap(theta - (k_div + pol/2) T_0, T_ref); the bang-bang
 decision is bb = 1 (div early) when that advance, plus the detector's noise, exceeds its zero z. The
@@ -66,6 +70,8 @@ JITTER_BAND = (10e3, 62.5e6)
 PS = 1e-12          # the pull curve's fit works in picoseconds
 FIT_DEGREE = 3      # the pull curve's least-squares polynomial near its zero (PullCurve.from_scan)
 FIT_STEP_S = 0.25e-12   # the fit tabulated at this step in the curve's samples
+FOLD_TOL_S = 1e-18      # a folded curve's pairs of samples lie half a period apart to within this
+FOLD_MERGE_S = 1e-15    # folded samples closer than this are one phase measured twice: merged
 
 
 class NoLock(ValueError):
@@ -143,27 +149,39 @@ def _array(name: str, values, length: int | None = None) -> np.ndarray:
 class PullCurve:
     """P(e): how much one injection pulse retards the tank's edge when it arrives with the tank e
     early (seconds), periodic in T_0, with P(0) = 0 and P'(0) > 0: e = 0 is a zero-pull point on a
-    stable branch, the pol = 0 zero. The samples cover the whole period as measured (no folding, no
-    symmetry assumed), linearly interpolated; a curve made by from_scan with a fit carries, near its
-    zero, a least-squares polynomial (self.fit), which gives P and P' there.
+    stable branch, the pol = 0 zero. The samples are linearly interpolated; a curve made by
+    from_scan with a fit carries, near its zero, a least-squares polynomial (self.fit), which gives
+    P and P' there.
 
-    A curve may have more than one stable zero (stable_zeros): a switch across the tank pulls it
-    toward either of its zero crossings, so its curve has two, about half a period apart. The
-    branch, the pull range and the lock point are those around a given zero (near=, default the
-    pol = 0 zero at e = 0)."""
+    A switch across the tank pulls it toward either of its zero crossings, so its curve has two
+    stable zeros half a period apart (stable_zeros). A folded curve (folded=True; from_scan makes
+    every measured curve so) is periodic in T_0/2 too: its samples come in pairs half a period apart
+    with equal pulls (the constructor checks it), and its fit stands at both zeros, e = 0 and
+    e = -T_0/2. The branch, the pull range and the lock point are those around a given zero (near=,
+    default the pol = 0 zero at e = 0); on a folded curve those about the other zero are the ones
+    about e = 0 moved by half a period, so the two zeros have one slope and one pull range."""
 
-    def __init__(self, e_s, p_s, period: float = T0):
+    def __init__(self, e_s, p_s, period: float = T0, folded: bool = False):
         e = _array("pull curve phases", e_s)
         p = _array("pull curve shifts", p_s, e.size)
         if e.size < 6:
             raise ValueError(f"a pull curve needs at least 6 samples over the period, not {e.size}")
+        if folded not in (True, False):
+            raise ValueError(f"folded must be True or False, not {folded!r}")
         self.period = _finite("period", period)
+        self.folded = bool(folded)
         self.fit = None
         order = np.argsort(wrap_array(e, self.period))
         self.e = wrap_array(e, self.period)[order]
         self.p = p[order]
         if np.any(np.diff(self.e) <= 0):
             raise ValueError("two pull curve samples at one phase")
+        if self.folded:
+            n = self.e.size // 2
+            if (self.e.size % 2 or np.any(np.abs(self.e[n:] - self.e[:n] - self.period / 2) > FOLD_TOL_S)
+                    or not np.array_equal(self.p[n:], self.p[:n])):
+                raise ValueError("a folded pull curve's samples must come in pairs half a period apart "
+                                 "with equal pulls")
         # the samples over one period from 0, with the neighbours across its ends, as np.interp
         # with period= builds them on every call: __call__ interpolates in them with _interp
         xp = self.e % self.period
@@ -176,13 +194,38 @@ class PullCurve:
         if not self.slope(0.0) > 0:
             raise ValueError("P'(0) is not positive: e = 0 is not the stable zero")
 
-    MAX_ZEROS = 2      # stable zeros a period: one for a current pulse, two for a switch
+    MAX_ZEROS = 2      # stable zeros a period: a switch's two, half a period apart
+
+    @staticmethod
+    def fold(arrival_s, shift_s, period: float = T0) -> tuple[np.ndarray, np.ndarray]:
+        """A scan folded by half a period: each sample (arrival, shift) and its copy half a period
+        on, the arrivals in [0, period).
+
+        Why: a switch across the tank pulls its differential voltage toward zero alike at either of
+        its zero crossings. The switch, its driver's gate coupling, the well ties, the core and the
+        bank are differential and symmetric (outp and outn trade places half a period on); only the
+        loads break the symmetry, slightly. So the pull at arrival a is the pull at a + T_0/2, and
+        every sample counts for both halves: the coarse run's odd count of pulses falls on twice as
+        many phases, and the dense run at one zero resolves the other too. The model bench's scans
+        with a dense run and a fit at each zero read the two zeros' slopes alike to within 0.011
+        (3 %, about the scan's own resolution of the slope) and the ends of their pull ranges to
+        within 2.6 ps, at three corners (docs/model.md, "The fold").
+
+        Why copies rather than arrivals modulo T_0/2 on a curve of period T_0/2: the model's curve
+        stays a function over the whole tank period, with its two stable zeros where the tank and
+        the divider's polarity select see them (stable_zeros, lock_point near either zero), and
+        nothing downstream changes."""
+        a = _array("arrivals", arrival_s)
+        s = _array("shifts", shift_s, a.size)
+        a = a % period
+        return np.concatenate((a, (a + period / 2) % period)), np.concatenate((s, s))
 
     @staticmethod
     def chord_zeros(arrival_s, shift_s, period: float = T0) -> list[tuple[float, float]]:
         """Every rising zero of a scan between its samples, in arrival order: (arrival, slope), the
         arrival in [0, period) where the straight line between two neighbouring samples (over the
-        period's end too) rises through zero, and that chord's slope."""
+        period's end too) rises through zero, and that chord's slope. The scan as given (chord_zero
+        folds it first)."""
         a = _array("arrivals", arrival_s)
         s = _array("shifts", shift_s, a.size)
         order = np.argsort(a % period)
@@ -198,20 +241,44 @@ class PullCurve:
 
     @classmethod
     def chord_zero(cls, arrival_s, shift_s, period: float = T0) -> tuple[float, float]:
-        """(a0, slope) of the pol = 0 zero of a scan between its samples: of the rising zeros
-        (chord_zeros), the one whose arrival lies nearest the tank's rising zero crossing (arrival
-        0, modulo the period), with its chord's slope. Not the steepest: with a switch across the
-        tank the two zeros pull about equally, and which is steeper is a matter of the scan's
-        samples. NoLock if the shift never rises through zero; ValueError if it does so more than
-        MAX_ZEROS times (a garbled scan: noise or mismatched counts, not a pull)."""
-        zeros = cls.chord_zeros(arrival_s, shift_s, period)
+        """(a0, slope) of the pol = 0 zero of a scan folded by half a period (fold), between its
+        samples: the folded scan's rising zeros (chord_zeros) come in pairs half a period apart with
+        one slope; of them, the one whose arrival lies nearest the tank's rising zero crossing
+        (arrival 0, modulo the period). NoLock if the shift never rises through zero; ValueError if
+        the folded scan does so more than MAX_ZEROS times a period (more than once a half period: a
+        garbled scan, noise or mismatched counts, or a curve that is not a switch's)."""
+        zeros = cls.chord_zeros(*cls.fold(arrival_s, shift_s, period), period)
         if not zeros:
             raise NoLock("the scan's shift never rises through zero: no stable point")
         if len(zeros) > cls.MAX_ZEROS:
-            raise ValueError(f"the scan's shift rises through zero {len(zeros)} times (at "
-                             + ", ".join(f"{z * 1e12:.1f}" for z, _ in zeros)
+            raise ValueError(f"the scan folded by half a period rises through zero {len(zeros)} times a "
+                             "period (at " + ", ".join(f"{z * 1e12:.1f}" for z, _ in zeros)
                              + f" ps): more than {cls.MAX_ZEROS} stable zeros, a garbled scan")
         return min(zeros, key=lambda z: (abs(wrap(z[0], period)), -z[1]))
+
+    @classmethod
+    def fit_window(cls, arrival_s, shift_s, period: float, half_s: float, degree: int = FIT_DEGREE) -> dict:
+        """The acceptance rule of the local fit at the pol = 0 zero (from_scan applies it; the scan
+        in onilck/params.py tests it before it adds samples): the folded scan's chord zero a0
+        (chord_zero), every sample's phase from it folded to within a quarter period (x_s: a sample
+        near the other zero counts at this one), those within half_s of it (near), and how many lie
+        before and after it. The fit needs degree + 3 of them, at least two on each side (ok);
+        message says what is short."""
+        a = _array("arrivals", arrival_s)
+        s = _array("shifts", shift_s, a.size)
+        half = _finite("the fit's half-width", half_s)
+        if not 0 < half < period / 4 or int(degree) != degree or not 1 <= degree <= 5:
+            raise ValueError(f"a fit over +-{half:g} s of degree {degree} is not a local fit")
+        a0, _ = cls.chord_zero(a, s, period)
+        x = wrap_array(a - a0, period / 2)
+        near = np.abs(x) <= half
+        before, after = int((x[near] < 0).sum()), int((x[near] > 0).sum())
+        need = int(degree) + 3
+        ok = bool(near.sum() >= need and before >= 2 and after >= 2)
+        message = (f"{int(near.sum())} scan samples within {half * 1e12:.0f} ps of the zero ({before} before, "
+                   f"{after} after it); the fit needs {need}, two on each side")
+        return {"a0_s": float(a0), "x_s": x, "near": near, "before": before, "after": after, "need": need,
+                "ok": ok, "message": message}
 
     @classmethod
     def from_scan(cls, arrival_s, shift_s, period: float = T0, fit_half_s: float | None = None,
@@ -221,44 +288,41 @@ class PullCurve:
         (positive = delayed). A tank that is e early sees its pulse e later in its cycle, so
         P(e) = shift(a0 + e), where a0 is the arrival at which the shift rises through zero: the
         pol = 0 zero, of the stable zeros the one nearest the tank's rising zero crossing
-        (chord_zero). Any other stable zero (a switch's, about half a period away) stays as the
-        samples around it give it, linearly interpolated.
+        (chord_zero). The scan is folded by half a period (fold): the curve is a folded one, each
+        sample standing at its phase and half a period on, so the other stable zero lies at exactly
+        e = -T_0/2 with the same curve about it.
 
-        Without fit_half_s, a0 is where the chord between the two samples around it crosses zero,
-        and the curve is the samples, linearly interpolated (its slope near the zero is that chord).
+        Without fit_half_s, a0 is where the chord between the two folded samples around it crosses
+        zero, and the curve is the folded samples, linearly interpolated.
 
         With fit_half_s (the product's measurement, onilck/params.py), the samples within fit_half_s
-        of the pol = 0 chord's zero are replaced by a least-squares polynomial of `degree` through them: a0
-        is the polynomial's rising root there, and P and P' within the fitted samples' span come
-        from the polynomial (self.fit; tabulated every FIT_STEP_S in the samples too). The lock
-        point, the slope there and the model's small-signal step then follow a smooth curve through
-        the scan's dense samples near the zero, not a chord between two of them, so that they do not
-        move with where the samples fell. Why a local polynomial rather than a periodic (Fourier)
-        fit over the whole period: the large-signal curve is not sinusoidal (a 100 ps pulse, the
-        amplitude moving; the measured curves are asymmetric, -73 to +36 ps), so a few harmonics
-        would smear the region near the zero with the curve's far features, while a cubic over
-        +-20 ps follows the curve there and leaves the far part, which relock uses, as measured
-        (linearly interpolated). The fit needs degree + 3 samples within fit_half_s, at least two
-        on each side of the zero; fewer raise ValueError (a chord is not taken in its place)."""
+        of the pol = 0 chord's zero after folding (fit_window) are replaced by a least-squares
+        polynomial of `degree` through them: a0 is the polynomial's rising root there, and P and P'
+        within the fitted samples' span come from the polynomial (self.fit, at both zeros; tabulated
+        every FIT_STEP_S in the samples too). The lock point, the slope there and the model's
+        small-signal step then follow a smooth curve through the scan's dense samples near the zero,
+        not a chord between two of them, so that they do not move with where the samples fell. Why
+        a local polynomial rather than a periodic (Fourier) fit over the whole period: the
+        large-signal curve is not sinusoidal (the pulse's on-time, the amplitude moving), so a few
+        harmonics would smear the region near the zero with the curve's far features, while a cubic
+        over a few tens of ps follows the curve there and leaves the far part, which relock uses, as
+        measured (linearly interpolated). The fit needs degree + 3 samples within fit_half_s, at
+        least two on each side of the zero; fewer raise ValueError (a chord is not taken in its
+        place)."""
         a = _array("arrivals", arrival_s)
         s = _array("shifts", shift_s, a.size)
-        a0, _ = cls.chord_zero(a, s, period)
         if fit_half_s is None:
-            e = wrap_array(a - a0, period)
-            away = np.abs(e) > 1e-15            # the zero itself goes in exactly, so that P(0) = 0
-            curve = cls(np.append(e[away], 0.0), np.append(s[away], 0.0), period)
+            a0, _ = cls.chord_zero(a, s, period)
+            x = wrap_array(a - a0, period / 2)
+            away = np.abs(x) > 1e-15            # the zero itself goes in exactly, so that P(0) = 0
+            curve = cls._folded(np.append(x[away], 0.0), np.append(s[away], 0.0), period)
             curve.arrival0_s = a0
             return curve
-        half = _finite("fit_half_s", fit_half_s)
-        if not 0 < half < period / 4 or int(degree) != degree or not 1 <= degree <= 5:
-            raise ValueError(f"a fit over +-{half:g} s of degree {degree} is not a local fit")
-        x = wrap_array(a - a0, period)
-        near = np.abs(x) <= half
-        need = int(degree) + 3
-        if near.sum() < need or (x[near] < 0).sum() < 2 or (x[near] > 0).sum() < 2:
-            raise ValueError(f"{int(near.sum())} scan samples within {half * 1e12:.0f} ps of the zero "
-                             f"({int((x[near] < 0).sum())} before, {int((x[near] > 0).sum())} after it); "
-                             f"the fit needs {need}, two on each side")
+        window = cls.fit_window(a, s, period, fit_half_s, degree)
+        if not window["ok"]:
+            raise ValueError(window["message"])
+        a0, near = window["a0_s"], window["near"]
+        x = window["x_s"]
         xs, ss = x[near] / PS, s[near] / PS              # picoseconds: a well-conditioned fit
         poly = np.polynomial.Polynomial.fit(xs, ss, int(degree)).convert()
         lo, hi = float(xs.min()), float(xs.max())
@@ -271,79 +335,72 @@ class PullCurve:
         q = np.polynomial.Polynomial(np.append(0.0, q.coef[1:]))   # P(0) = 0 exactly
         lo, hi = lo - r, hi - r
         a0 = (a0 + r * PS) % period
-        e_all = wrap_array(a - a0, period) / PS
+        e_all = wrap_array(a - a0, period / 2) / PS
         outside = ~near                                  # the samples the fit did not take stand
         grid = np.unique(np.concatenate((np.arange(0.0, lo, -FIT_STEP_S / PS), np.arange(0.0, hi, FIT_STEP_S / PS),
                                          [lo, hi])))
-        other_e, other_p, other_used = cls._other_zero_fit(e_all, s / PS, outside, half / PS, int(degree),
-                                                           period / PS)
-        outside = outside & ~other_used
-        table_e = np.concatenate((e_all[outside], grid, other_e)) * PS
-        table_p = np.concatenate((s[outside] / PS, q(grid), other_p)) * PS
-        table_p[np.abs(table_e) == 0.0] = 0.0
-        curve = cls(table_e, table_p, period)
+        curve = cls._folded(np.concatenate((e_all[outside], grid)) * PS,
+                            np.concatenate((s[outside] / PS, q(grid))) * PS, period)
         curve._set_fit(q.coef.tolist(), lo, hi)
         curve.arrival0_s = a0
         if not curve.slope(0.0) > 0:
             raise ValueError("the fit's slope at its zero is not positive")
         return curve
 
-    @staticmethod
-    def _other_zero_fit(e_ps, p_ps, free, half_ps: float, degree: int, period_ps: float):
-        """The other stable zero's local fit, tabulated (a switch's second zero, about half a period
-        from e = 0): among the samples not in the pol = 0 fit (free), the rising chord zero farthest
-        from e = 0; if at least degree + 3 samples lie within half_ps of it, two on each side, a
-        least-squares polynomial through them, tabulated every FIT_STEP_S over their span, stands in
-        for them (so that the lock point, the slope and the small-signal step there follow a smooth
-        curve through that zero's dense samples, as at e = 0). Returns the table's phases and pulls
-        (ps) and the mask of the samples it replaces; empty arrays and no samples when there is no
-        such zero or too few samples about it (the samples then stand, linearly interpolated)."""
-        none = (np.array([]), np.array([]), np.zeros(e_ps.size, dtype=bool))
-        idx = np.flatnonzero(free)
-        if idx.size < degree + 3:
-            return none
-        order = idx[np.argsort(e_ps[idx])]
-        ee, pp = e_ps[order], p_ps[order]
-        best = None
-        for k in range(ee.size):
-            k1 = (k + 1) % ee.size
-            x1 = ee[k1] + (period_ps if k1 == 0 else 0.0)
-            if pp[k] < 0 <= pp[k1] and x1 > ee[k]:
-                z = ee[k] - pp[k] * (x1 - ee[k]) / (pp[k1] - pp[k])
-                z = (z + period_ps / 2) % period_ps - period_ps / 2
-                if abs(z) > period_ps / 4 and (best is None or abs(z) > abs(best)):
-                    best = z
-        if best is None:
-            return none
-        x = (e_ps - best + period_ps / 2) % period_ps - period_ps / 2
-        near = free & (np.abs(x) <= half_ps)
-        if near.sum() < degree + 3 or (x[near] < 0).sum() < 2 or (x[near] > 0).sum() < 2:
-            return none
-        poly = np.polynomial.Polynomial.fit(x[near], p_ps[near], degree).convert()
-        lo, hi = float(x[near].min()), float(x[near].max())
-        grid = np.unique(np.concatenate((np.arange(lo, hi, FIT_STEP_S / PS), [hi])))
-        phases = (grid + best + period_ps / 2) % period_ps - period_ps / 2
-        return phases, poly(grid), near
+    @classmethod
+    def _folded(cls, e_s, p_s, period: float) -> "PullCurve":
+        """A folded curve from samples of half a period (e = 0 the zero): each phase folded to within
+        a quarter period of e = 0, samples closer than FOLD_MERGE_S merged into their mean (a sample
+        and one half a period from it, measured twice), the pull at e = 0 exactly 0, and each sample
+        with its copy half a period on."""
+        x = wrap_array(e_s, period / 2)
+        p = np.asarray(p_s, dtype=float)
+        order = np.argsort(x)
+        x, p = x[order], p[order]
+        group = np.concatenate(([0], np.cumsum(np.diff(x) > FOLD_MERGE_S)))
+        if group[-1] + 1 < x.size:
+            x = np.array([x[group == g].mean() for g in range(group[-1] + 1)])
+            p = np.array([p[group == g].mean() for g in range(group[-1] + 1)])
+        p[x == 0.0] = 0.0
+        return cls(np.concatenate((x, wrap_array(x + period / 2, period))), np.concatenate((p, p)), period,
+                   folded=True)
 
     def _set_fit(self, coef_ps, lo_ps: float, hi_ps: float) -> None:
         coef = _array("the fit's coefficients", coef_ps)
         lo, hi = _finite("the fit's lower end", lo_ps), _finite("the fit's upper end", hi_ps)
         if not lo < 0 < hi or coef.size < 2 or abs(coef[0]) > 1e-9:
             raise ValueError("a pull curve's fit must span its zero, with P(0) = 0")
+        if self.folded and not -self.period / 4 < lo * PS and hi * PS < self.period / 4:
+            raise ValueError("a folded pull curve's fit must lie within a quarter period of its zero")
         self.fit = {"coef_ps": coef.tolist(), "lo_ps": lo, "hi_ps": hi}
         self._poly = np.polynomial.Polynomial(coef)
         self._dpoly = self._poly.deriv()
         self._coef = coef.tolist()
 
+    def _twin(self, x: float) -> float:
+        """On a folded curve, the phase half a period from x when that lies nearer e = 0 (x itself
+        within a quarter period of it): where the curve's fit and its branch about e = 0 stand for
+        x's. x itself on a curve that is not folded."""
+        return wrap(x, self.period / 2) if self.folded else x
+
+    def _fit_phase(self, x: float) -> float | None:
+        """The phase (s) at which the fit gives P(x), x wrapped into the period: x, or its twin on a
+        folded curve; None outside the fit's span."""
+        if self.fit is None:
+            return None
+        u = self._twin(x)
+        return u if self.fit["lo_ps"] <= u / PS <= self.fit["hi_ps"] else None
+
     def _in_fit(self, x: float) -> bool:
-        return self.fit is not None and self.fit["lo_ps"] <= x / PS <= self.fit["hi_ps"]
+        return self._fit_phase(x) is not None
 
     def __call__(self, e: float) -> float:
         x = wrap(float(e), self.period)
-        if self._in_fit(x):
+        u = self._fit_phase(x)
+        if u is not None:
             # the fit's polynomial in e (ps) by Horner's rule, as numpy's Polynomial evaluates it
             # (its default domain and window map the argument to itself)
-            u, v = x / PS, 0.0
+            u, v = u / PS, 0.0
             for c in reversed(self._coef):
                 v = c + v * u
             return v * PS
@@ -352,8 +409,9 @@ class PullCurve:
     def slope(self, e: float) -> float:
         """dP/de at e: the fit's derivative within its span, else from the two samples around e."""
         x = wrap(float(e), self.period)
-        if self._in_fit(x):
-            return float(self._dpoly(x / PS))
+        u = self._fit_phase(x)
+        if u is not None:
+            return float(self._dpoly(u / PS))
         ee = np.concatenate((self.e - self.period, self.e, self.e + self.period))
         pp = np.concatenate((self.p, self.p, self.p))
         k = int(np.searchsorted(ee, x, side="right")) - 1
@@ -362,7 +420,9 @@ class PullCurve:
     def stable_zeros(self) -> list[float]:
         """The phases in [-T_0/2, T_0/2) where P rises through zero, increasing; e = 0 among them.
         Each is bracketed by two neighbouring samples (P below zero at the first, at or above it at
-        the second) and found by bisection on P as the model evaluates it (the fit within its span)."""
+        the second) and found by bisection on P as the model evaluates it (the fit within its span).
+        On a folded curve, those within a quarter period of e = 0 and each one's copy half a period
+        on (e = 0 and exactly -T_0/2 for a switch)."""
         e, p, period = self.e, self.p, self.period
         n = e.size
         zeros = []
@@ -377,6 +437,9 @@ class PullCurve:
             zeros.append(0.0 if abs(z) < 1e-14 else z)
         if not any(z == 0.0 for z in zeros):       # P(0) = 0 within the constructor's tolerance
             zeros.append(0.0)
+        if self.folded:
+            zeros = [z for z in zeros if -period / 4 <= z < period / 4]
+            zeros += [wrap(z + period / 2, period) for z in zeros]
         return sorted(set(zeros))
 
     def nearest_zero(self, e: float) -> float:
@@ -388,9 +451,11 @@ class PullCurve:
         """(e_low, e_high): the phases of the least and the largest pull around the stable zero
         nearest `near` (default the pol = 0 zero at e = 0), between which P rises through that zero;
         a lock point exists there for every drift between P(e_low) and P(e_high). e_low < zero <
-        e_high, unwrapped about the zero (a branch about a zero near T_0/2 may pass T_0/2)."""
+        e_high, unwrapped about the zero (a branch about a zero near T_0/2 may pass T_0/2). On a
+        folded curve, the branch about the zero's twin nearest e = 0 (_twin), moved to the zero."""
         z = self.nearest_zero(near)
-        grid = z + np.linspace(-self.period / 2, self.period / 2, 2001)
+        shift = z - self._twin(z)                  # 0, or -+T_0/2 for a folded curve's other zero
+        grid = (z - shift) + np.linspace(-self.period / 2, self.period / 2, 2001)
         p = np.array([self(x) for x in grid])
         k0 = 1000                                  # the zero itself
         lo = k0
@@ -399,21 +464,26 @@ class PullCurve:
         hi = k0
         while hi < grid.size - 1 and p[hi + 1] > p[hi]:
             hi += 1
-        return float(grid[lo]), float(grid[hi])
+        return float(grid[lo]) + shift, float(grid[hi]) + shift
 
     def pull_range(self, near: float = 0.0) -> tuple[float, float]:
-        lo, hi = self.stable_branch(near)
+        """(least, largest) pull on the branch about the stable zero nearest `near` (stable_branch);
+        on a folded curve, its twin's nearest e = 0: one range for both zeros."""
+        lo, hi = self.stable_branch(self._twin(self.nearest_zero(near)))
         return self(lo), self(hi)
 
     def lock_point(self, d: float, near: float = 0.0) -> float:
         """e_ss with P(e_ss) = d on the stable branch around the zero nearest `near` (default the
-        pol = 0 zero), by bisection, within [-T_0/2, T_0/2); NoLock outside that branch's pull range."""
-        lo, hi = self.stable_branch(near)
+        pol = 0 zero), by bisection, within [-T_0/2, T_0/2); NoLock outside that branch's pull range.
+        On a folded curve the other zero's lock point is the pol = 0 zero's moved by half a period."""
+        z = self.nearest_zero(near)
+        shift = z - self._twin(z)
+        lo, hi = self.stable_branch(z - shift)
         plo, phi = self(lo), self(hi)
         if not plo <= d <= phi:
             raise NoLock(f"drift {d * 1e12:.3g} ps a cycle is outside the pull range "
                          f"{plo * 1e12:.3g} to {phi * 1e12:.3g} ps")
-        x = _bisect(lambda x: self(x) >= d, lo, hi, 80)
+        x = _bisect(lambda x: self(x) >= d, lo, hi, 80) + shift
         return x if -self.period / 2 <= x < self.period / 2 else wrap(x, self.period)
 
     def settled_phase(self, e_s) -> dict:
@@ -429,6 +499,8 @@ class PullCurve:
 
     def to_dict(self) -> dict:
         d = {"e_s": self.e.tolist(), "p_s": self.p.tolist(), "period_s": self.period}
+        if self.folded:
+            d["folded"] = True
         if hasattr(self, "arrival0_s"):      # the zero-pull arrival of a measured scan
             d["arrival0_s"] = float(self.arrival0_s)
         if self.fit is not None:
@@ -437,7 +509,7 @@ class PullCurve:
 
     @classmethod
     def from_dict(cls, d: dict) -> "PullCurve":
-        curve = cls(d["e_s"], d["p_s"], d.get("period_s", T0))
+        curve = cls(d["e_s"], d["p_s"], d.get("period_s", T0), d.get("folded", False))
         if "arrival0_s" in d:
             curve.arrival0_s = float(d["arrival0_s"])
         if d.get("fit") is not None:

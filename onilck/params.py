@@ -23,24 +23,29 @@ deck below is a new ngspice run in this run's folder. The decks:
   prediction (predict_landing); the pull, free and divider decks run at that bank and the nearest
   whole DAC code. The benches compare it with the calibration on the measured Params and scan once
   more at the landing if it differs (remeasure_pull).
-- pull (three transients): the tank with its loads and its injection driven by pulse_gen from the
-  reference (about 50 ohm of rppd, 100 ps edges, inj_en high, trim at ZMID), in two runs of pulses
-  about SPACING tank periods apart, and the free run (pulse_gen replaced by a kit inverter holding
-  inj low, as its output does between pulses), as long as the longer pulsed run. A pulsed run stops
-  before each reference edge and places it from the tank's own last zero crossing, period and
-  reference-to-centre delay, so that the pulse centre lands at its target arrival. The coarse run
-  (COARSE_PULSES on a uniform grid over the period: the first lands where it may, with no delay
-  known yet, and the rest are placed at whole elevenths of the period after it; an odd count, so that
-  folded by half a period, as a switch's two zeros about half a period apart see them, no two fall
-  on one phase) gives the stable zeros' first arrivals (the chords' zeros: the pol = 0 zero, nearest
-  the tank's rising zero crossing, and any other) and the placement's fixed offset
+- pull (three transients, up to EXTRA_RUNS more): the tank with its loads and its injection driven
+  by pulse_gen from the reference (about 50 ohm of rppd, 100 ps edges, inj_en high, trim at ZMID),
+  in runs of pulses about SPACING tank periods apart, and the free run (pulse_gen replaced by a kit
+  inverter holding inj low, as its output does between pulses), as long as the longest pulsed run
+  (the coarse one's COARSE_PULSES). A pulsed run stops before each reference edge and places it from
+  the tank's own last zero crossing, period and reference-to-centre delay, so that the pulse centre
+  lands at its target arrival. The switch's pull is taken as periodic in half a tank period
+  (model.PullCurve.fold): every sample counts at its phase and half a period on. The coarse run
+  (COARSE_PULSES = 7 on a uniform grid over the period: the first lands where it may, with no delay
+  known yet, and the rest are placed at whole sevenths of the period after it; an odd count, so
+  that folded the 7 fall on 7 phases T0/14 apart) gives the pol = 0 zero's first arrival (the
+  folded chords' zero nearest the tank's rising zero crossing) and the placement's fixed offset
   (placement_offset); the dense run (every pulse placed, the first from the coarse run's delay)
-  spreads DENSE_PULSES over +-DENSE_HALF_S of the pol = 0 estimate and puts OTHER_PULSES at the
-  other zero's (coarse_other_zero). A pulse's shift is the change, from the window before it to the
-  window before the next pulse, of the pulsed tank's rising zero crossings against the free run's at
-  the same count; its arrival is its centre's time after the (shifted) free run's rising zero
-  crossing. The curve is model.PullCurve.from_scan with a cubic fit over +-FIT_HALF_S of the pol = 0
-  zero; the rest of the period, the other zero with it, stands as sampled.
+  spreads DENSE_PULSES = 6 over +-DENSE_HALF_S of that estimate. If the zero fell where the fit's
+  window (+-FIT_HALF_S of the folded scan's zero: model.PullCurve.fit_window) holds fewer than two
+  samples on a side or fewer than six in all, a further dense run of EXTRA_PULSES goes on the short
+  side of the zero as the scan so far gives it (extra_targets), at most EXTRA_RUNS times; still
+  short, the fit fails. A pulse's shift is the change, from the window before it to the window
+  before the next pulse, of the pulsed tank's rising zero crossings against the free run's at the
+  same count; its arrival is its centre's time after the (shifted) free run's rising zero crossing.
+  The curve is model.PullCurve.from_scan, folded, with a cubic fit over +-FIT_HALF_S of the pol = 0
+  zero, which stands at the other zero, exactly half a period away, too; the rest of the period
+  stands as sampled (linearly interpolated).
   The free run also gives the period, h and the buffer's delay from the tank's falling crossing to
   clk_out's falling edge; the pulsed runs give ref to the pulse centre.
 - divider (one transient): the tank at the pull point with div2_tspc, div8 and div's loads (bbpd, the
@@ -88,18 +93,17 @@ DAC_TABLE = tuple(range(0, 128, 16)) + (127,)  # DAC codes of the varactor's sma
 F_CAP = 2.0e9                                   # the frequency the capacitances are read at
 COIL_FREQS = (1.9e9, 2.1e9)                     # the coil's pi model from its admittance at these
 AC_FREQS = (1.9e9, 2.0e9, 2.1e9)                # the caps deck's AC points (F_CAP among them)
-COARSE_PULSES = 11                              # reference edges of the coarse pulsed run (over the
-                                                # period; odd: folded by half a period no two coincide).
-                                                # 7 read relock 34 cycles at slow where 11 read 18 on
-                                                # the same circuit (notes/model-pull-two-zeros.md)
-DENSE_PULSES = 6                                # the dense run's near the pol = 0 zero (the fit
-                                                # needs degree + 3 = 6 near the zero)
-OTHER_PULSES = 6                                # and its over +-DENSE_HALF_S of the other stable
-                                                # zero's coarse estimate (a local fit there too: with
-                                                # one pulse the other zero's slope was a chord's, 0.452
-                                                # against 0.391 at e = 0 at fast, 0.310 against 0.273 at
-                                                # slow; the switch's two zeros' slopes agree within
-                                                # 0.002 in pulse scans of 10 runs a zero)
+COARSE_PULSES = 7                               # reference edges of the coarse pulsed run, on a
+                                                # uniform grid over the period; odd: folded by half a
+                                                # period (model.PullCurve.fold) the 7 fall on 7
+                                                # phases T0/14 = 35.7 ps apart (11 unfolded were 45 ps
+                                                # apart: notes/model-pull-fold.md)
+DENSE_PULSES = 6                                # the dense run's, about the pol = 0 zero only (the
+                                                # fit needs degree + 3 = 6 near the zero; folded, they
+                                                # stand at the other zero too)
+EXTRA_RUNS = 2                                  # further dense runs at most, when the fit's window
+                                                # is short of samples on a side (extra_targets)
+EXTRA_PULSES = 3                                # the pulses of each, on the short side
 DENSE_HALF_S = 25e-12                           # the dense run's pulses over a0_est +- this
 FIT_HALF_S = 40e-12                             # the pull curve's fit takes the samples within this
                                                 # of the zero: the dense run's, placed +-DENSE_HALF_S
@@ -695,8 +699,9 @@ def coarse_targets(period: float, pulses: int = COARSE_PULSES) -> list[float]:
     relative=True): the first's target 0 (s after a rising zero crossing; with no delay known yet it
     lands where it may, its delay later), the others' offsets after the first's landing, j/pulses of
     the period (j = 1 ..): the run's pulses on a uniform grid over the whole period, wherever the
-    first lands. An odd count: folded by half a period the grid falls on 2 x pulses distinct
-    phases (a switch's two zeros about half a period apart are sampled at different phases)."""
+    first lands. An odd count: folded by half a period (model.PullCurve.fold) the grid falls on
+    `pulses` distinct phases, period / (2 pulses) apart, twice as dense as unfolded; an even count
+    would fold onto half as many."""
     if int(pulses) != pulses or pulses < 3:
         raise MeasurementFailed(f"a coarse run needs at least 3 pulses, not {pulses!r}")
     return [0.0] + [j / pulses * period for j in range(1, int(pulses))]
@@ -717,16 +722,33 @@ def landed_targets(targets_s, first_delay_s: float, period: float, dpc_init: flo
     return [base % period] + [(base + x) % period for x in t[1:]]
 
 
-def coarse_other_zero(arrival_s, shift_s, a0_est: float, period: float) -> float:
-    """The other stable zero's arrival for the dense run's OTHER_PULSES: of the coarse scan's rising
-    chords other than the pol = 0 one (at a0_est), the one nearest half a period from it; half a
-    period from a0_est if there is none (a curve with one stable zero: the sample then lies far
-    from the zero, where relock's large-signal curve is)."""
-    zeros = [z for z, _ in m.PullCurve.chord_zeros(arrival_s, shift_s, period)
-             if abs(m.wrap(z - a0_est, period)) > 1e-15]
-    if not zeros:
-        return float((a0_est + period / 2) % period)
-    return float(min(zeros, key=lambda z: abs(abs(m.wrap(z - a0_est, period)) - period / 2)))
+def extra_targets(window: dict, period: float, pulses: int = EXTRA_PULSES, half: float = FIT_HALF_S) -> list[float]:
+    """Arrival targets (s after a rising zero crossing, in [0, period)) of a further dense run when
+    the fit's window is short (window: model.PullCurve.fit_window of the scan so far, not ok): the
+    zero fell where the dense run left one side of it short. `pulses` on the short side of the
+    refined zero estimate window["a0_s"] (the folded scan's chord zero, which the dense samples
+    around it now give), at 0.2 to 0.7 of half from it: inside the fit's window with 0.3 half to
+    spare for the placement's error. The short side: the one with fewer than two samples (before
+    first), else, with two on each side and fewer than the fit needs in all, the side with fewer
+    (before on a tie). MeasurementFailed on a window that is not short, or garbled."""
+    try:
+        a0, before, after, need = (float(window["a0_s"]), int(window["before"]), int(window["after"]),
+                                   int(window["need"]))
+    except (KeyError, TypeError, ValueError):
+        raise MeasurementFailed(f"a fit window without its zero and counts: {window!r}") from None
+    if not math.isfinite(a0) or min(before, after) < 0 or need < 4:
+        raise MeasurementFailed(f"a garbled fit window: {window!r}")
+    if before >= 2 and after >= 2 and before + after >= need:
+        raise MeasurementFailed("the fit's window is not short: no further run to place")
+    if int(pulses) != pulses or pulses < 1:
+        raise MeasurementFailed(f"a further dense run needs at least one pulse, not {pulses!r}")
+    if before < 2:
+        side = -1.0
+    elif after < 2:
+        side = 1.0
+    else:
+        side = -1.0 if before <= after else 1.0
+    return [float((a0 + side * x * half) % period) for x in np.linspace(0.2, 0.7, int(pulses))]
 
 
 def dense_targets(a0_est: float, period: float, pulses: int = DENSE_PULSES,
@@ -1079,16 +1101,20 @@ def landing_differs(point: tuple[int, int], bank: int, code: float, tol: float =
     return int(bank) != int(point[0]) or not abs(float(code) - float(point[1])) <= tol
 
 
-def _run_pull(run: Run, submit, law: m.CapLaw, point: tuple[int, int], tag: str = "") -> dict:
+def _run_pull(run: Run, submit, law: m.CapLaw, point: tuple[int, int], tag: str = "", log=None) -> dict:
     """The point's decks: the free run and the coarse pulsed run side by side, then the dense run
-    (placed from the coarse run's zero-pull estimate and delay) beside the divider run. submit(name,
-    fn, *args) starts one on the pool and returns its future. Returns their reductions."""
+    (placed from the folded coarse run's zero-pull estimate and delay) beside the divider run, and
+    while the fit's window is short of samples (model.PullCurve.fit_window) up to EXTRA_RUNS further
+    dense runs on its short side (extra_targets). submit(name, fn, *args) starts one on the pool and
+    returns its future. Returns their reductions."""
+    say = log or (lambda *a: None)
     period_est = 1 / law.f_hz(*point)
 
     def length(pulses: int) -> float:
         return T_FIRST + (pulses + 0.5) * (SPACING + 1) * period_est
 
-    tstop = length(max(COARSE_PULSES, DENSE_PULSES + OTHER_PULSES))   # the free run covers both pulsed runs
+    # the free run covers the longest pulsed run
+    tstop = length(max(COARSE_PULSES, DENSE_PULSES, EXTRA_PULSES))
 
     def pulsed(name, targets_s, dpc0, relative=False):
         sub = _sub(run, name)
@@ -1115,29 +1141,39 @@ def _run_pull(run: Run, submit, law: m.CapLaw, point: tuple[int, int], tag: str 
     free = f_free.result()
     period = free["period_s"]
     coarse = reduce_pulsed(f_coarse.result(), run.vdd, free["rise"], period, COARSE_PULSES)
-    a0_est, _ = m.PullCurve.chord_zero(coarse["arrivals"], coarse["shifts"], period)
-    other_est = coarse_other_zero(coarse["arrivals"], coarse["shifts"], a0_est, period)
+    a0_est, _ = m.PullCurve.chord_zero(coarse["arrivals"], coarse["shifts"], period)   # folded
     aimed = landed_targets(coarse_tg, float(coarse["d_pc"][0]), period)
     offset = placement_offset(coarse["arrivals"], aimed, period)
     dpc0 = float(np.mean(coarse["d_pc"]))
     f_div = submit("div" + tag, divider)
-    dense_tg = dense_targets(a0_est - offset, period) + dense_targets(other_est - offset, period, OTHER_PULSES)
+    dense_tg = dense_targets(a0_est - offset, period)
     f_dense = submit("pull_dense" + tag, pulsed, "pull_dense" + tag, dense_tg, dpc0)
-    dense = reduce_pulsed(f_dense.result(), run.vdd, free["rise"], period, len(dense_tg))
+    scans = [coarse, reduce_pulsed(f_dense.result(), run.vdd, free["rise"], period, len(dense_tg))]
+    windows = []
+    for k in range(EXTRA_RUNS + 1):
+        arrivals = np.concatenate([sc["arrivals"] for sc in scans])
+        shifts = np.concatenate([sc["shifts"] for sc in scans])
+        window = m.PullCurve.fit_window(arrivals, shifts, period, FIT_HALF_S)
+        windows.append({key: window[key] for key in ("a0_s", "before", "after", "ok")})
+        if window["ok"] or k == EXTRA_RUNS:
+            break      # short after EXTRA_RUNS: from_scan fails with the window's message
+        extra_tg = [(t - offset) % period for t in extra_targets(window, period)]
+        say(f"params: {window['message']}: a further dense run of {len(extra_tg)} pulses on the short "
+            f"side of the zero estimate {window['a0_s'] * 1e12:.2f} ps")
+        name = f"pull_extra{k + 1}" + tag
+        f_extra = submit(name, pulsed, name, extra_tg, dpc0)
+        scans.append(reduce_pulsed(f_extra.result(), run.vdd, free["rise"], period, len(extra_tg)))
     div_out = f_div.result()
-    scans = [coarse, dense]
     for sc in scans:
         if abs(sc["s0"]) > 1e-12:
             raise MeasurementFailed(f"the pulsed run differs from the free run by {sc['s0']:.3g} s "
                                     "before its first pulse")
-    arrivals = np.concatenate([sc["arrivals"] for sc in scans])
-    shifts = np.concatenate([sc["shifts"] for sc in scans])
     # phases in the tank's own period, mapped onto T0 (the model's period) in proportion
     curve = m.PullCurve.from_scan(arrivals * m.T0 / period, shifts, m.T0, fit_half_s=FIT_HALF_S * m.T0 / period)
     a0 = curve.arrival0_s * period / m.T0
     return {"free": free, "div": div_out, "scans": scans, "arrivals": arrivals, "shifts": shifts,
-            "curve": curve, "a0": a0, "a0_est": a0_est, "other_est": other_est, "placement_offset": offset,
-            "period": period,
+            "curve": curve, "a0": a0, "a0_est": a0_est, "placement_offset": offset, "period": period,
+            "fit_windows": windows,
             "d_pc": float(np.mean(np.concatenate([sc["d_pc"] for sc in scans]))),
             "width": float(np.mean(np.concatenate([sc["width"] for sc in scans])))}
 
@@ -1150,7 +1186,7 @@ def _pull_record(point: tuple[int, int], pull: dict) -> dict:
             "d_div_s": pull["div"]["d_div_s"], "div_edges": pull["div"]["div_edges"],
             "f_div_run_hz": pull["div"]["f_hz"],
             "scan": {"arrival_s": pull["arrivals"].tolist(), "shift_s": pull["shifts"].tolist()},
-            "other_zero_coarse_estimate_s": pull["other_est"],
+            "fit_windows": pull["fit_windows"], "extra_runs": len(pull["scans"]) - 2,
             "curve": {"beta_at_zero": curve.slope(0.0), "pull_range_s": list(curve.pull_range()),
                       "fit": curve.fit, "zeros": zeros_record(curve)}}
 
@@ -1281,7 +1317,7 @@ def measure(run: Run, processes: int | None = None, log=None, locate=None) -> tu
             landing["located"] = {"bank": int(bank), "dac": float(code)}
             landing["point"] = (int(bank), int(round(float(code))))
         point = landing["point"]
-        pull = _run_pull(run, submit, law, point)
+        pull = _run_pull(run, submit, law, point, log=say)
 
     cal_all = dict(cal)
     cal_all[point] = pull["div"]["f_hz"]
@@ -1336,7 +1372,7 @@ def remeasure_pull(run: Run, params: m.Params, record: dict, bank: int, code: fl
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=processes or ngspice_processes()) as pool:
         pull = _run_pull(run, lambda name, fn, *a: pool.submit(timed, name, fn, *a), params.law, point,
-                         tag="_landing")
+                         tag="_landing", log=say)
     new = _assemble(params.law, pull, record["trim"], record["pd"], params.dac_tau_s, params.corner)
     new = dataclasses.replace(new, walk_s=params.walk_s)
     first = record["pull_points"][0]

@@ -81,16 +81,19 @@ def test_oscillator_settles_at_lock_point_and_detector_reads_sign():
 
 def test_from_scan_finds_the_stable_zero():
     period = m.T0
-    a = np.linspace(0, period, 20, endpoint=False)
-    a0 = 370e-12
-    shift = 15e-12 * np.sin(2 * np.pi * (a - a0) / period)      # rises through zero at a0
+    a = np.linspace(0, period, 21, endpoint=False)
+    # a switch's curve, periodic in half a period: rising zeros at 370 ps and 120 ps
+    shift = 15e-12 * np.sin(4 * np.pi * (a - 370e-12) / period)
     curve = m.PullCurve.from_scan(a, shift)
-    assert curve.arrival0_s == pytest.approx(a0, abs=3e-12)
-    assert curve(0.0) == 0.0
+    # the pol = 0 zero: the rising zero nearest the tank's rising crossing (120 ps, not 370 ps)
+    assert curve.arrival0_s == pytest.approx(120e-12, abs=3e-12)
+    assert curve(0.0) == 0.0 and curve(-period / 2) == 0.0
     assert curve.slope(0.0) > 0
-    # the unstable zero (shift falling through zero) is not taken
+    assert curve.stable_zeros() == [-period / 2, 0.0]
+    # the unstable zeros (shift falling through zero) are not taken: negated, the rising zeros are
+    # a quarter period on (245 ps and 495 ps), and 495 ps is nearest the crossing
     curve_neg = m.PullCurve.from_scan(a, -shift)
-    assert curve_neg.arrival0_s == pytest.approx((a0 + period / 2) % period, abs=3e-12)
+    assert curve_neg.arrival0_s == pytest.approx(495e-12, abs=3e-12)
 
 
 def test_jitter_integral_of_a_known_density():
@@ -143,36 +146,49 @@ def test_garbled_and_missing_parameters_fail():
 
 def test_measured_curve_keeps_its_zero_pull_arrival_through_a_dict():
     # a scan's zero-pull arrival (the loop deck places its pulses from it) survives to_dict/from_dict,
-    # and the whole Params come back equal
-    a = np.linspace(0, m.T0, 16, endpoint=False)
-    curve = m.PullCurve.from_scan(a, 20e-12 * np.sin(2 * np.pi * (a - 300e-12) / m.T0), m.T0)
-    assert curve.arrival0_s == pytest.approx(300e-12, abs=15e-12)
+    # and the whole Params come back equal, the fold with them
+    a = np.linspace(0, m.T0, 15, endpoint=False)
+    curve = m.PullCurve.from_scan(a, 20e-12 * np.sin(4 * np.pi * (a - 50e-12) / m.T0), m.T0)
+    assert curve.arrival0_s == pytest.approx(50e-12, abs=15e-12)
     p = params(curve)
     back = m.Params.from_dict(json.loads(json.dumps(p.to_dict())))
-    assert back.pull.arrival0_s == curve.arrival0_s
+    assert back.pull.arrival0_s == curve.arrival0_s and back.pull.folded
     assert back.to_dict() == p.to_dict()
     plain = p.to_dict()["pull"]
     del plain["arrival0_s"]                        # a curve given by its samples has none
     assert not hasattr(m.PullCurve.from_dict(plain), "arrival0_s")
+    # a folded curve whose table is not symmetric (garbled) fails; so does a folded flag not a bool
+    bad = p.to_dict()["pull"]
+    bad["p_s"][3] += 1e-12
+    with pytest.raises(ValueError, match="pairs half a period apart"):
+        m.PullCurve.from_dict(bad)
+    bad = p.to_dict()["pull"]
+    bad["e_s"] = bad["e_s"][1:]
+    bad["p_s"] = bad["p_s"][1:]
+    with pytest.raises(ValueError, match="pairs half a period apart"):
+        m.PullCurve.from_dict(bad)
+    with pytest.raises(ValueError):
+        m.PullCurve.from_dict(dict(p.to_dict()["pull"], folded="yes"))
 
 
 # ---- the pull curve's fit near its zero (PullCurve.from_scan with fit_half_s) ------------------
 
 def skewed_shift(a, a0=291e-12):
-    """A known, non-sinusoidal scan: its zero at a0 (rising), slope there 0.5026 + 0.1508 = 0.6534."""
-    x = 2 * np.pi * (np.asarray(a) - a0) / m.T0
-    return 40e-12 * np.sin(x) + 12e-12 * (np.cos(x) - 1) + 6e-12 * np.sin(2 * x)
+    """A known, non-sinusoidal scan, periodic in half a period: its rising zeros at a0 and a0 - T0/2,
+    slope there 4 pi / T0 (20 + 6) ps = 0.6535."""
+    x = 4 * np.pi * (np.asarray(a) - a0) / m.T0
+    return 20e-12 * np.sin(x) + 6e-12 * (np.cos(x) - 1) + 3e-12 * np.sin(2 * x)
 
 
 def skewed_slope(e):
-    x = 2 * np.pi * e / m.T0
-    return 2 * np.pi / m.T0 * (40e-12 * np.cos(x) - 12e-12 * np.sin(x) + 12e-12 * np.cos(2 * x))
+    x = 4 * np.pi * e / m.T0
+    return 4 * np.pi / m.T0 * (20e-12 * np.cos(x) - 6e-12 * np.sin(x) + 6e-12 * np.cos(2 * x))
 
 
 def two_run_scan(a0=291e-12, offset=2.5e-12):
-    """A coarse run over the period (8 pulses) and a dense one (8 within +-20 ps of an estimate that
-    is offset from the true zero)."""
-    coarse = np.arange(8) * m.T0 / 8 + 3e-12
+    """A coarse run over the period (7 pulses, on 7 phases folded) and a dense one (8 within +-20 ps
+    of an estimate that is offset from the true zero)."""
+    coarse = np.arange(7) * m.T0 / 7 + 3e-12
     dense = a0 + offset + np.linspace(-20e-12, 20e-12, 8)
     return np.concatenate([coarse, dense])
 
@@ -181,20 +197,26 @@ def test_fit_gives_the_zero_and_the_slope_of_a_known_curve_in_both_orders():
     a = two_run_scan()
     s = skewed_shift(a)
     want = skewed_slope(0.0)
-    assert want == pytest.approx(0.6534, abs=1e-4)
+    assert want == pytest.approx(0.6535, abs=1e-4)
     for order in (slice(None), slice(None, None, -1)):
         curve = m.PullCurve.from_scan(a[order], s[order], m.T0, fit_half_s=25e-12)
-        assert curve.arrival0_s == pytest.approx(291e-12, abs=0.02e-12)
+        # the rising zero nearest the crossing: 291 - 250 = 41 ps
+        assert curve.arrival0_s == pytest.approx(41e-12, abs=0.02e-12)
         assert curve.slope(0.0) == pytest.approx(want, rel=2e-3)
         assert curve(0.0) == 0.0
         # off the zero, inside the fit: value and slope of the known curve
         assert curve.slope(8e-12) == pytest.approx(skewed_slope(8e-12), rel=5e-3)
         assert curve(-10e-12) == pytest.approx(skewed_shift(291e-12 - 10e-12), abs=0.02e-12)
-        # far from the zero the samples stand, linearly interpolated
+        # the same at the other zero, half a period on: the fit stands there too
+        assert curve.slope(-m.T0 / 2) == curve.slope(0.0)
+        assert curve(-m.T0 / 2 - 10e-12) == pytest.approx(curve(-10e-12), abs=1e-24)
+        # far from the zero the samples stand, linearly interpolated, at their phase and half a
+        # period on
         far = a[3] - curve.arrival0_s
-        assert curve(far) == pytest.approx(s[3] if order == slice(None) else skewed_shift(a[3]), abs=1e-18)
+        assert curve(far) == pytest.approx(skewed_shift(a[3]), abs=1e-18)
+        assert curve(far + m.T0 / 2) == pytest.approx(skewed_shift(a[3]), abs=1e-18)
     # the chord between two samples, as before, reads the slope wrong by more than the fit does
-    chord = m.PullCurve.from_scan(a[:8], s[:8], m.T0)
+    chord = m.PullCurve.from_scan(a[:7], s[:7], m.T0)
     fitted = m.PullCurve.from_scan(a, s, m.T0, fit_half_s=25e-12)
     assert abs(chord.slope(0.0) / want - 1) > 5 * abs(fitted.slope(0.0) / want - 1)
     # a curve twice as strong has twice the slope; a reversed sign moves the zero half a period
@@ -207,7 +229,7 @@ def test_fit_averages_noise_and_the_lock_point_follows_the_fit():
     rng = np.random.default_rng(7)
     s = skewed_shift(a) + rng.normal(0.0, 0.1e-12, a.size)      # 0.1 ps rms on each shift
     curve = m.PullCurve.from_scan(a, s, m.T0, fit_half_s=25e-12)
-    assert curve.arrival0_s == pytest.approx(291e-12, abs=0.3e-12)
+    assert curve.arrival0_s == pytest.approx(41e-12, abs=0.3e-12)
     assert curve.slope(0.0) == pytest.approx(skewed_slope(0.0), rel=0.05)
     # the lock point for a drift of 2 ps: where the fitted P is 2 ps
     e = curve.lock_point(2e-12)
@@ -216,7 +238,7 @@ def test_fit_averages_noise_and_the_lock_point_follows_the_fit():
 
 
 def test_fit_fails_on_too_few_samples_near_the_zero_and_on_garbled_input():
-    a = np.arange(16) * m.T0 / 16 + 3e-12                         # 31 ps apart: two within 25 ps
+    a = np.arange(7) * m.T0 / 7 + 3e-12                           # folded 36 ps apart: two within 25 ps
     s = skewed_shift(a)
     with pytest.raises(ValueError, match="within"):
         m.PullCurve.from_scan(a, s, m.T0, fit_half_s=25e-12)
@@ -252,19 +274,20 @@ def test_pull_and_law_in_plain_floats_equal_numpys_to_the_last_bit():
     rule for the fit): every value equals np.interp's, or the fit's Polynomial's, bit for bit."""
     rng = np.random.default_rng(5)
     a = np.sort(rng.uniform(0, m.T0, 120))
-    s = 40e-12 * np.sin(2 * np.pi * (a - 0.2e-9) / m.T0) + 5e-12 * np.sin(4 * np.pi * a / m.T0)
+    s = 20e-12 * np.sin(4 * np.pi * (a - 0.2e-9) / m.T0) + 3e-12 * np.sin(8 * np.pi * a / m.T0)
     fitted = m.PullCurve.from_scan(a, s, fit_half_s=20e-12)
     for curve in (sine_curve(20e-12, 17), fitted, m.PullCurve.from_scan(a, s)):
         pts = np.concatenate((rng.uniform(-2 * m.T0, 2 * m.T0, 4000), rng.normal(0, 5e-12, 2000),
                               curve.e, np.nextafter(curve.e, 1.0), [0.0, -m.T0 / 2, m.T0 / 2, -1e-30]))
         for e in pts:
             x = m.wrap(float(e), curve.period)
-            if curve._in_fit(x):
-                want = float(curve._poly(x / m.PS)) * m.PS
+            if curve._in_fit(x):                 # at the folded phase, near either zero
+                want = float(curve._poly(curve._fit_phase(x) / m.PS)) * m.PS
             else:
                 want = float(np.interp(x, curve.e, curve.p, period=curve.period))
             assert curve(e) == want, e
     assert any(fitted._in_fit(x) for x in rng.normal(0, 5e-12, 10))
+    assert any(fitted._in_fit(x) for x in rng.normal(m.T0 / 2, 5e-12, 10))
     law = m.CapLaw(2.4e-9, 1.4e-12, (3e-14, 6e-14, 1.3e-13, 2.6e-13, 5.3e-13, 1.06e-12),
                    (0, 40, 60, 78, 94, 108, 127), (1.6e-13, 1.5e-13, 1.3e-13, 1.0e-13, 7e-14, 4e-14, 1.6e-14))
     for dac in np.concatenate((rng.uniform(-3, 130, 400), law.dac_codes, np.arange(0, 128, 0.5))):
@@ -316,35 +339,118 @@ def test_two_zero_known_answers():
     assert s1 > 1.2 * s0
 
 
-def test_from_scan_picks_the_pol0_zero_not_the_steeper_in_both_orders():
-    for a0 in (20e-12, 480e-12):                  # 20 ps after the rising crossing, and 20 ps before
-        a = two_zero_scan(a0)
-        s = two_zero_shift(a, a0)
-        zeros = m.PullCurve.chord_zeros(a, s)
-        assert len(zeros) == 2
-        steepest = max(zeros, key=lambda z: z[1])       # the other zero's chord is the steeper too
-        assert abs(m.wrap(steepest[0] - a0, m.T0)) > 200e-12
-        for order in (slice(None), slice(None, None, -1)):
-            chord = m.PullCurve.chord_zero(a[order], s[order])
-            assert abs(m.wrap(chord[0] - a0, m.T0)) < 3e-12
-            curve = m.PullCurve.from_scan(a[order], s[order], m.T0, fit_half_s=25e-12)
-            assert curve.arrival0_s == pytest.approx(a0 % m.T0, abs=0.05e-12)
-            assert curve.slope(0.0) == pytest.approx(two_zero_slopes()[0], rel=5e-3)
-            zs = curve.stable_zeros()
-            assert len(zs) == 2 and 0.0 in zs
-            other = [z for z in zs if z != 0.0]
-            assert len(other) == 1
-            # the other zero as the coarse samples around it give it (a chord), within a few ps
-            assert abs(m.wrap(other[0] - 235e-12, m.T0)) < 8e-12
-            # its chord's slope is the right order (a chord over 71 ps reads it low)
-            assert 0.5 * two_zero_slopes()[1] < curve.slope(other[0]) < 1.2 * two_zero_slopes()[1]
-    # the zero nearest the rising crossing wins whichever the steeper: the same curve negated in
-    # amplitude is not a pull curve of this kind, but one shifted by half a period puts the steeper
-    # zero nearest the crossing, and then it is taken
-    a0 = 20e-12 - 235e-12
-    a = two_zero_scan(a0 % m.T0)
-    s = two_zero_shift(a, a0)
-    assert abs(m.wrap(m.PullCurve.chord_zero(a, s)[0] - 20e-12, m.T0)) < 8e-12
+def sym_shift(a, a0, slope=0.40, bend=4e-12):
+    """A switch's curve, periodic in half a period: A sin 2x + bend (cos 2x - 1), x = 2 pi (a - a0)/T0,
+    A = slope T0 / (4 pi): rising zeros at a0 and a0 + T0/2 with that slope, its pull range
+    -sqrt(A^2 + bend^2) - bend to sqrt(A^2 + bend^2) - bend."""
+    x = 2 * np.pi * (np.asarray(a) - a0) / m.T0
+    amp = slope * m.T0 / (4 * np.pi)
+    return amp * np.sin(2 * x) + bend * (np.cos(2 * x) - 1)
+
+
+def sym_range(slope=0.40, bend=4e-12):
+    amp = slope * m.T0 / (4 * np.pi)
+    r = math.hypot(amp, bend)
+    return -r - bend, r - bend
+
+
+def product_scan(a0, first=315e-12, n_coarse=7, dense_at=None):
+    """The product's scan: 7 coarse pulses on a grid over the period from `first`, 6 dense within
+    +-25 ps of dense_at (default a0)."""
+    coarse = (first + np.arange(n_coarse) * m.T0 / n_coarse) % m.T0
+    dense = ((a0 if dense_at is None else dense_at) + np.linspace(-25e-12, 25e-12, 6)) % m.T0
+    return np.concatenate([coarse, dense])
+
+
+def test_folded_scan_recovers_a_half_period_curve():
+    # known answers: the zeros at 0 and exactly -T0/2, one slope, one pull range
+    lo_want, hi_want = sym_range()
+    for a0 in (20e-12, 480e-12, 140e-12):         # after the rising crossing, before it, and far
+        for n_coarse in (7, 31):
+            a = product_scan(a0, n_coarse=n_coarse)
+            s = sym_shift(a, a0)
+            for order in (slice(None), slice(None, None, -1)):
+                curve = m.PullCurve.from_scan(a[order], s[order], m.T0, fit_half_s=40e-12)
+                assert curve.folded
+                # the pol = 0 zero: of a0 and a0 + T0/2 the one nearest the rising crossing
+                want = min((a0 % m.T0, (a0 + m.T0 / 2) % m.T0), key=lambda z: abs(m.wrap(z, m.T0)))
+                assert curve.arrival0_s == pytest.approx(want, abs=0.05e-12)
+                assert curve.stable_zeros() == [-m.T0 / 2, 0.0]
+                assert curve.slope(0.0) == pytest.approx(0.40, rel=5e-3)
+                assert curve.slope(-m.T0 / 2) == curve.slope(0.0)
+                assert curve.pull_range(near=-m.T0 / 2) == curve.pull_range()
+                if n_coarse == 31:                   # folded 8 ps apart: the range's ends to 0.3 ps
+                    lo, hi = curve.pull_range()
+                    assert lo == pytest.approx(lo_want, abs=0.3e-12)
+                    assert hi == pytest.approx(hi_want, abs=0.3e-12)
+    # twice the pull is twice the slope; the sign swapped, the zeros a quarter period on
+    a = product_scan(20e-12)
+    assert m.PullCurve.from_scan(a, 2 * sym_shift(a, 20e-12), fit_half_s=40e-12).slope(0.0) == \
+        pytest.approx(0.80, rel=5e-3)
+    # negated (no bend), the rising zeros are a quarter period on: 145 and 395 ps, and 395 ps is
+    # nearest the rising crossing
+    b = product_scan(145e-12)
+    neg = m.PullCurve.from_scan(b, -sym_shift(b, 20e-12, bend=0.0), fit_half_s=40e-12)
+    assert neg.arrival0_s == pytest.approx(395e-12, abs=0.05e-12)
+    with pytest.raises(ValueError, match="within"):          # the dense run is at the falling zero
+        m.PullCurve.from_scan(a, -sym_shift(a, 20e-12), fit_half_s=40e-12)
+
+
+def test_the_dense_run_at_the_other_zero_stands_for_the_pol0_one():
+    a0 = 20e-12
+    here = product_scan(a0)
+    there = product_scan(a0, dense_at=a0 + m.T0 / 2)
+    c0 = m.PullCurve.from_scan(here, sym_shift(here, a0), fit_half_s=40e-12)
+    c1 = m.PullCurve.from_scan(there, sym_shift(there, a0), fit_half_s=40e-12)
+    assert c1.arrival0_s == pytest.approx(c0.arrival0_s, abs=1e-18)
+    assert c1.slope(0.0) == pytest.approx(c0.slope(0.0), rel=1e-9)
+
+
+def test_an_asymmetric_curve_folded_has_zeros_half_a_period_apart_with_one_slope():
+    zeros = (0.0, 100e-12, 243e-12, 390e-12)      # the other zero 7 ps early, the two slopes unlike
+    s0, s1 = two_zero_slopes(zeros=zeros)
+    assert s0 == pytest.approx(0.3057, abs=1e-4) and s1 == pytest.approx(0.5094, abs=1e-4)
+    for a0 in (20e-12, 480e-12):
+        a = product_scan(a0)
+        s = two_zero_shift(a, a0, zeros=zeros)
+        curves = [m.PullCurve.from_scan(a[o], s[o], m.T0, fit_half_s=40e-12)
+                  for o in (slice(None), slice(None, None, -1))]
+        for curve in curves:
+            assert curve.stable_zeros() == [-m.T0 / 2, 0.0]
+            assert curve.slope(-m.T0 / 2) == curve.slope(0.0)
+            assert curve.pull_range(near=-m.T0 / 2) == curve.pull_range()
+            # the folded zero between the pol = 0 zero and the other one folded onto it (7 ps
+            # early), the slope between the two
+            assert -7.5e-12 < m.wrap(curve.arrival0_s - a0, m.T0) < 0.5e-12
+            assert 0.9 * min(s0, s1) < curve.slope(0.0) < 1.1 * max(s0, s1)
+        assert curves[1].arrival0_s == pytest.approx(curves[0].arrival0_s, abs=1e-18)
+        assert curves[1].slope(0.0) == pytest.approx(curves[0].slope(0.0), rel=1e-9)
+
+
+def test_fit_window_counts_the_folded_samples_in_both_orders():
+    a0 = 20e-12
+    a = product_scan(a0)
+    s = sym_shift(a, a0)
+    for order in (slice(None), slice(None, None, -1)):
+        w = m.PullCurve.fit_window(a[order], s[order], m.T0, 40e-12)
+        assert w["ok"] and w["need"] == 6
+        assert w["before"] + w["after"] == int(w["near"].sum())
+        assert w["before"] >= 3 and w["after"] >= 3
+        assert abs(m.wrap(w["a0_s"] - a0, m.T0)) < 1e-12
+    # the zero between two samples with one of them alone on its side: short, and said so
+    b = np.concatenate([(315e-12 + np.arange(7) * m.T0 / 7) % m.T0, a0 + np.array([-4, 6, 16, 26, 36, 46]) * 1e-12])
+    for order in (slice(None), slice(None, None, -1)):
+        w = m.PullCurve.fit_window(b[order], sym_shift(b[order], a0), m.T0, 25e-12)
+        assert not w["ok"] and w["before"] == 1 and w["after"] == 3
+        assert "two on each side" in w["message"]
+    with pytest.raises(ValueError, match="1 before, 3 after"):
+        m.PullCurve.from_scan(b, sym_shift(b, a0), m.T0, fit_half_s=25e-12)
+    # the same samples with a wider window hold enough
+    assert m.PullCurve.fit_window(b, sym_shift(b, a0), m.T0, 30e-12)["ok"]
+    with pytest.raises(ValueError):
+        m.PullCurve.fit_window(b, sym_shift(b, a0), m.T0, float("nan"))
+    with pytest.raises(ValueError):
+        m.PullCurve.fit_window(b, sym_shift(b, a0)[:-1], m.T0, 30e-12)
 
 
 def test_lock_points_on_both_branches():
@@ -422,53 +528,54 @@ def test_settled_phase_against_either_zero():
         curve.settled_phase([])
 
 
+def test_folded_lock_points_and_tracking_at_the_two_zeros_agree():
+    a = product_scan(20e-12)
+    curve = m.PullCurve.from_scan(a, sym_shift(a, 20e-12), fit_half_s=40e-12)
+    d = 1.5e-12
+    x0 = curve.lock_point(d)
+    x1 = curve.lock_point(d, near=-m.T0 / 2)
+    assert curve(x0) == pytest.approx(d, abs=1e-16)
+    assert x0 == pytest.approx(d / 0.40, rel=0.05)
+    assert abs(m.wrap(x1 - x0 - m.T0 / 2, m.T0)) < 1e-24
+    assert curve.lock_point(d, near=240e-12) == x1           # the zero nearest 240 ps: -T0/2
+    law = flat_law(m.F0 / (1 - d / (m.N * m.T0)))
+    p = params(curve, law)
+    b0 = m.bandwidth_from_step(m.step_response(p, 0, 64))
+    b1 = m.bandwidth_from_step(m.step_response(p, 0, 64, near=-m.T0 / 2))
+    assert b1 == pytest.approx(b0, rel=1e-6)
+    assert b0 == pytest.approx(m.bandwidth_hz(curve.slope(x0)), rel=0.02)
+
+
 def test_garbled_two_zero_scans_fail():
-    a = two_zero_scan(20e-12)
-    s = two_zero_shift(a, 20e-12)
+    a = product_scan(20e-12)
+    s = sym_shift(a, 20e-12)
     # shifts that flip sign from sample to sample (noise, or counts mismatched): many rising zeros
-    a16 = np.arange(16) * m.T0 / 16
-    noise = 5e-12 * (-1.0) ** np.arange(16)
+    a15 = np.arange(15) * m.T0 / 15
+    noise = 5e-12 * (-1.0) ** np.arange(15)
     with pytest.raises(ValueError, match="garbled"):
-        m.PullCurve.chord_zero(a16, noise)
+        m.PullCurve.chord_zero(a15, noise)
     with pytest.raises(ValueError, match="garbled"):
-        m.PullCurve.from_scan(a16, noise)
+        m.PullCurve.from_scan(a15, noise)
+    # a curve with one stable zero a period (not a switch's) folds into a garbled scan
+    one = 20e-12 * np.sin(2 * np.pi * (a - 290e-12) / m.T0)
+    with pytest.raises(ValueError, match="garbled"):
+        m.PullCurve.from_scan(a, one, fit_half_s=40e-12)
     # a shift that never rises through zero
     with pytest.raises(m.NoLock):
-        m.PullCurve.from_scan(a, np.abs(s) + 1e-12, fit_half_s=25e-12)
-    # the dense samples at the other zero, none at the pol = 0 one: the fit refuses
-    coarse = (315e-12 + np.arange(7) * m.T0 / 7) % m.T0
-    wrong = np.concatenate([coarse, 255e-12 + np.linspace(-20e-12, 20e-12, 6)])
+        m.PullCurve.from_scan(a, np.abs(s) + 1e-12, fit_half_s=40e-12)
+    # the dense samples a quarter period off, at the unstable zero: the fit refuses
+    wrong = product_scan(20e-12, dense_at=145e-12)
     with pytest.raises(ValueError, match="within"):
-        m.PullCurve.from_scan(wrong, two_zero_shift(wrong, 20e-12), fit_half_s=25e-12)
+        m.PullCurve.from_scan(wrong, sym_shift(wrong, 20e-12), fit_half_s=40e-12)
     bad = s.copy()
     bad[3] = float("inf")
     with pytest.raises(ValueError):
-        m.PullCurve.from_scan(a, bad, fit_half_s=25e-12)
-
-
-def test_the_other_zero_gets_its_own_fit_from_its_dense_samples():
-    # the known two-zero scan with six dense samples about each stable zero (as params' dense run)
-    for a0 in (20e-12, 480e-12):
-        a = np.concatenate([two_zero_scan(a0, n_coarse=11),
-                            (a0 + 235e-12 + np.linspace(-25e-12, 25e-12, 6)) % m.T0])
-        s = two_zero_shift(a, a0)
-        for order in (slice(None), slice(None, None, -1)):
-            curve = m.PullCurve.from_scan(a[order], s[order], m.T0, fit_half_s=40e-12)
-            other = [z for z in curve.stable_zeros() if z != 0.0]
-            assert len(other) == 1
-            assert abs(m.wrap(other[0] - 235e-12, m.T0)) < 0.05e-12
-            # the slope there from the fit's table, not a chord over the coarse samples
-            assert curve.slope(other[0]) == pytest.approx(two_zero_slopes()[1], rel=1e-2)
-            assert curve.slope(0.0) == pytest.approx(two_zero_slopes()[0], rel=5e-3)
-    # one sample at the other zero: no fit there, the samples stand (a chord's slope)
-    a = np.concatenate([two_zero_scan(20e-12, n_coarse=11), [(20e-12 + 235e-12) % m.T0]])
-    s = two_zero_shift(a, 20e-12)
-    curve = m.PullCurve.from_scan(a, s, m.T0, fit_half_s=40e-12)
-    other = [z for z in curve.stable_zeros() if z != 0.0][0]
-    assert np.sum(np.abs(m.wrap_array(curve.e - other, m.T0)) < 25e-12) < 5      # no table there
-    with_fit = m.PullCurve.from_scan(np.concatenate([two_zero_scan(20e-12, n_coarse=11),
-                                                     (255e-12 + np.linspace(-25e-12, 25e-12, 6)) % m.T0]),
-                                     two_zero_shift(np.concatenate([two_zero_scan(20e-12, n_coarse=11),
-                                                     (255e-12 + np.linspace(-25e-12, 25e-12, 6)) % m.T0]), 20e-12),
-                                     m.T0, fit_half_s=40e-12)
-    assert np.sum(np.abs(m.wrap_array(with_fit.e - other, m.T0)) < 25e-12) > 100     # the fit's table
+        m.PullCurve.from_scan(a, bad, fit_half_s=40e-12)
+    with pytest.raises(ValueError):
+        m.PullCurve.from_scan(a, s[:-1], fit_half_s=40e-12)
+    with pytest.raises(ValueError):
+        m.PullCurve.fold(a, "garbled")
+    # a folded curve's samples repeated at one phase are merged, not refused
+    twice = np.concatenate([a, a[:1] + m.T0 / 2])
+    curve = m.PullCurve.from_scan(twice, sym_shift(twice, 20e-12), fit_half_s=40e-12)
+    assert curve.slope(0.0) == pytest.approx(0.40, rel=5e-3)

@@ -145,12 +145,12 @@ def test_pull_scan_fails_on_too_few_crossings():
 
 
 def test_scan_to_pull_curve_puts_the_zero_where_the_shift_rises():
-    a = np.linspace(0, T, 16, endpoint=False) + 5e-12
-    a0 = 290e-12
-    shift = 30e-12 * np.sin(2 * np.pi * (a - a0) / T)
+    a = np.linspace(0, T, 15, endpoint=False) + 5e-12
+    a0 = 490e-12                                    # and 240 ps: 490 is nearest the crossing
+    shift = 15e-12 * np.sin(4 * np.pi * (a - a0) / T)
     curve = m.PullCurve.from_scan(a, shift)
     assert curve.arrival0_s == pytest.approx(a0, abs=2e-12)
-    assert curve.slope(0.0) == pytest.approx(2 * np.pi * 30e-12 / T, rel=0.05)
+    assert curve.slope(0.0) == pytest.approx(4 * np.pi * 15e-12 / T, rel=0.05)
 
 
 # ---- the detector's zero ---------------------------------------------------------------------
@@ -427,24 +427,61 @@ def test_scan_targets():
         P.dense_targets(float("nan"), per)
 
 
-def test_the_other_zero_from_the_coarse_chords():
-    per = 500e-12
-    a = (315e-12 + np.arange(7) * per / 7) % per
-    # two zeros: the pol = 0 one at 20 ps, the other at 262 ps (the steeper)
-    x = 2 * np.pi * (a - 20e-12) / per
-    s = 16e-12 * np.sin(2 * x) - 6e-12 * np.sin(x)
-    zeros = m.PullCurve.chord_zeros(a, s, per)
-    assert len(zeros) == 2
-    a0, _ = m.PullCurve.chord_zero(a, s, per)
-    other = P.coarse_other_zero(a, s, a0, per)
-    assert abs(m.wrap(a0 - 20e-12, per)) < 15e-12
-    assert abs(m.wrap(other - 270e-12, per)) < 30e-12 and abs(m.wrap(other - a0, per)) > 200e-12
-    # in either order of the samples
-    assert P.coarse_other_zero(a[::-1], s[::-1], a0, per) == other
-    # one zero: half a period from it
-    one = 20e-12 * np.sin(2 * np.pi * (a - 290e-12) / per)
-    a1, _ = m.PullCurve.chord_zero(a, one, per)
-    assert P.coarse_other_zero(a, one, a1, per) == pytest.approx((a1 + per / 2) % per, abs=1e-24)
+def switch_shift(a, a0, slope=0.35, bend=4e-12, per=T):
+    """A switch's pull, periodic in half a period: rising zeros at a0 and a0 + per/2 with `slope`."""
+    x = 4 * np.pi * (np.asarray(a) - a0) / per
+    return slope * per / (4 * np.pi) * np.sin(x) + bend * (np.cos(x) - 1)
+
+
+def test_a_zero_the_dense_run_missed_gets_further_samples_on_its_short_side():
+    per = T
+    a0 = 478e-12
+    coarse = (315e-12 + np.arange(P.COARSE_PULSES) * per / P.COARSE_PULSES) % per
+    # the dense run placed about an estimate 33 ps late: the zero falls between a coarse sample
+    # 20 ps before it (folded) and the dense run's first, 8 ps after it, and the window's before
+    # side holds that one sample alone
+    dense = np.array(P.dense_targets(a0 + 33e-12, per))
+    scan = np.concatenate([coarse, dense])
+    for order in (slice(None), slice(None, None, -1)):
+        w = m.PullCurve.fit_window(scan[order], switch_shift(scan[order], a0), per, P.FIT_HALF_S)
+        assert not w["ok"] and (w["before"], w["after"]) == (1, 5)
+        tg = P.extra_targets(w, per)
+        assert len(tg) == P.EXTRA_PULSES
+        # all before the zero estimate, inside the window with 0.3 of it to spare
+        off = m.wrap_array(np.array(tg) - w["a0_s"], per)
+        assert off == pytest.approx(-np.linspace(0.2, 0.7, P.EXTRA_PULSES) * P.FIT_HALF_S, abs=1e-22)
+        more = np.concatenate([scan[order], tg])
+        w2 = m.PullCurve.fit_window(more, switch_shift(more, a0), per, P.FIT_HALF_S)
+        assert w2["ok"] and w2["before"] == 4
+        curve = m.PullCurve.from_scan(more, switch_shift(more, a0), per, fit_half_s=P.FIT_HALF_S)
+        assert curve.arrival0_s == pytest.approx(a0, abs=0.05e-12)
+        assert curve.slope(0.0) == pytest.approx(0.35, rel=5e-3)
+    # the mirror image: short after the zero, the further run after it
+    late = np.concatenate([coarse, P.dense_targets(a0 - 33e-12, per)])
+    w = m.PullCurve.fit_window(late, switch_shift(late, a0), per, P.FIT_HALF_S)
+    assert not w["ok"] and (w["before"], w["after"]) == (5, 1)
+    off = m.wrap_array(np.array(P.extra_targets(w, per)) - w["a0_s"], per)
+    assert (off > 0).all() and off.max() < 0.75 * P.FIT_HALF_S
+
+
+def test_extra_targets_take_the_short_side_and_refuse_a_window_that_is_not_short():
+    base = {"a0_s": 20e-12, "need": 6}
+    side = lambda w: np.sign(m.wrap_array(np.array(P.extra_targets(w, T)) - 20e-12, T))
+    assert (side(dict(base, before=1, after=4)) < 0).all()
+    assert (side(dict(base, before=4, after=1)) > 0).all()
+    assert (side(dict(base, before=1, after=1)) < 0).all()       # both short: before first
+    assert (side(dict(base, before=2, after=3)) < 0).all()       # two a side, five in all: fewer
+    assert (side(dict(base, before=3, after=2)) > 0).all()
+    assert (side(dict(base, before=2, after=2)) < 0).all()       # a tie: before
+    assert P.extra_targets(dict(base, a0_s=5e-12, before=0, after=6), T)[-1] == pytest.approx(477e-12)  # wrapped
+    with pytest.raises(P.MeasurementFailed, match="not short"):
+        P.extra_targets(dict(base, before=3, after=3), T)
+    for bad in ({"a0_s": 20e-12}, dict(base, a0_s=float("nan"), before=1, after=4),
+                dict(base, a0_s="x", before=1, after=4), dict(base, before=-1, after=4), None):
+        with pytest.raises(P.MeasurementFailed):
+            P.extra_targets(bad, T)
+    with pytest.raises(P.MeasurementFailed):
+        P.extra_targets(dict(base, before=1, after=4), T, pulses=0)
 
 
 def test_relative_placement_in_the_pulsed_deck():
