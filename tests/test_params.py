@@ -484,6 +484,103 @@ def test_extra_targets_take_the_short_side_and_refuse_a_window_that_is_not_short
         P.extra_targets(dict(base, before=1, after=4), T, pulses=0)
 
 
+class FakeRun:
+    """A run whose decks are not simulated (the scan's loop with its reductions patched): each
+    deck's text, which the patched bodies make a key of `decks`, is filed under the run's folder
+    name in `runs`."""
+
+    def __init__(self, folder, decks, runs, vdd=1.2):
+        self.folder, self.decks, self.runs, self.vdd = folder, decks, runs, vdd
+
+    def simulate(self, name, text, **kwargs):
+        self.runs[self.folder.name] = self.decks[text]
+        return ""
+
+
+def fake_scan(monkeypatch, tmp_path, a0, miss_extra=0.0, runs=None):
+    """_run_pull with its decks patched: each placed pulse lands 50 ps after its target (the coarse
+    run's first 300 ps after the reference, placed with no delay), and pulls as switch_shift at a0;
+    the further dense runs land miss_extra later still. Returns (pull, the targets of each run, in
+    runs if given)."""
+    import concurrent.futures
+    runs, decks = {} if runs is None else runs, {}
+    monkeypatch.setattr(P, "_sub", lambda run, name: FakeRun(run.folder / name, decks, runs, run.vdd))
+
+    def deck(value):
+        key = f"deck {len(decks)}"
+        decks[key] = value
+        return key
+
+    def body(run, bank, dac, targets, period_est, tstop, dpc0=None, relative=False):
+        return deck((list(targets), relative, tstop))
+
+    def reduce_pulsed(path, vdd, free_rise, period, pulses):
+        targets, relative, _ = runs[path.parent.name]
+        assert len(targets) == pulses
+        t = np.array(P.landed_targets(targets, 300e-12, period)) if relative else np.array(targets)
+        late = miss_extra if "extra" in path.parent.name else 0.0
+        arr = (t + 50e-12 + late) % period
+        return {"arrivals": arr, "shifts": switch_shift(arr, a0, per=period), "s0": 0.0,
+                "d_pc": np.full(arr.size, 300e-12), "width": np.full(arr.size, 90e-12)}
+
+    monkeypatch.setattr(P, "pulsed_body", body)
+    monkeypatch.setattr(P, "free_body", lambda run, bank, dac, tstop: deck(tstop))
+    monkeypatch.setattr(P, "div_body", lambda run, bank, dac: deck(None))
+    monkeypatch.setattr(P, "reduce_pulsed", reduce_pulsed)
+    monkeypatch.setattr(P, "reduce_free", lambda path, vdd: {"rise": np.arange(400) * T, "period_s": T,
+                                                             "half_s": T / 2, "d_buf_s": 200e-12})
+    monkeypatch.setattr(P, "reduce_div", lambda path, vdd: {"f_hz": 1 / T, "d_div_s": 600e-12, "div_edges": 8})
+
+    def submit(name, fn, *args):
+        f = concurrent.futures.Future()
+        f.set_result(fn(*args))
+        return f
+
+    c = 1 / ((2 * math.pi / T) ** 2 * 2.4e-9)
+    law = m.CapLaw(2.4e-9, c, (0.0,) * 6, (0, 127), (0.0, 0.0))
+    pull = P._run_pull(FakeRun(tmp_path, decks, runs), submit, law, (32, 94))
+    return pull, runs
+
+
+def test_the_scan_adds_a_run_on_the_short_side_and_no_more_than_it_needs(monkeypatch, tmp_path):
+    # the zero where the coarse run's folded chord lands the dense run well: one coarse and one
+    # dense run, the free run as long as the coarse one
+    pull, runs = fake_scan(monkeypatch, tmp_path, 478e-12)
+    assert sorted(k for k in runs if k.startswith("pull")) == ["pull_coarse", "pull_dense"]
+    assert len(runs["pull_coarse"][0]) == P.COARSE_PULSES == 7 and len(runs["pull_dense"][0]) == P.DENSE_PULSES
+    assert runs["free"] == runs["pull_coarse"][2] > runs["pull_dense"][2]
+    assert pull["curve"].arrival0_s == pytest.approx(478e-12, abs=0.05e-12)
+    assert pull["curve"].slope(0.0) == pytest.approx(0.35, rel=5e-3)
+    assert pull["placement_offset"] == pytest.approx(50e-12, abs=1e-15)
+    assert [w["ok"] for w in pull["fit_windows"]] == [True]
+
+
+def test_the_scan_repairs_a_window_short_on_one_side(monkeypatch, tmp_path):
+    # a pull whose coarse chord puts the dense run late: the repair's one further run of 3 before
+    # the zero, after which the fit holds
+    monkeypatch.setattr(P, "dense_targets", lambda a, per, pulses=6, half=25e-12: [
+        float((a + x) % per) for x in np.linspace(-half, half, pulses) + 33e-12])
+    pull, runs = fake_scan(monkeypatch, tmp_path, 478e-12)
+    assert [k for k in sorted(runs) if k.startswith("pull_extra")] == ["pull_extra1"]
+    assert len(runs["pull_extra1"][0]) == P.EXTRA_PULSES
+    assert [w["ok"] for w in pull["fit_windows"]] == [False, True]
+    assert pull["fit_windows"][0]["before"] == 1
+    assert pull["curve"].arrival0_s == pytest.approx(478e-12, abs=0.05e-12)
+    assert pull["curve"].slope(0.0) == pytest.approx(0.35, rel=5e-3)
+
+
+def test_the_scan_stops_after_two_further_runs_and_fails_as_before(monkeypatch, tmp_path):
+    # the further runs land 60 ps off their targets (a placement gone wrong): two of them, then the
+    # fit's own failure
+    monkeypatch.setattr(P, "dense_targets", lambda a, per, pulses=6, half=25e-12: [
+        float((a + x) % per) for x in np.linspace(-half, half, pulses) + 33e-12])
+    runs = {}
+    with pytest.raises(ValueError, match="two on each side"):
+        fake_scan(monkeypatch, tmp_path, 478e-12, miss_extra=60e-12, runs=runs)
+    assert sorted(k for k in runs if k.startswith("pull")) == ["pull_coarse", "pull_dense", "pull_extra1",
+                                                              "pull_extra2"]
+
+
 def test_relative_placement_in_the_pulsed_deck():
     class R:
         vdd = 1.2
