@@ -190,8 +190,9 @@ Every parameter is measured at the corner by the bench itself (onilck/params.py)
 capacitances from one AC deck; the varactor's large-signal law from six transients at the bank the
 bank search ends on; then the logic's own calibration on that law locates the codes where the loop
 will run, and the pull curve is scanned there (a coarse run of pulse_gen's own pulses over the
-period and a dense run within 20 ps of its zero; near the zero a least-squares cubic gives the
-zero-pull arrival, the slope and the model's small-signal step), with the free run, the divider's
+period and a dense run within 25 ps of its zero, the switch's curve folded by half a period; near
+the zero a least-squares cubic gives the zero-pull arrival, the slope and the model's small-signal
+step, at both zeros), with the free run, the divider's
 delay, refd's trim step, the detector's bisection and the DAC's time constant. After the model's
 cold start the bench compares where it landed with the scanned codes, and scans once more at the
 landing if it is another bank or more than 4 DAC codes away. The noise sources (onilck/noise.py:

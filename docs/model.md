@@ -20,7 +20,7 @@ is an estimate from the model, not a transistor measurement.
 | law: c_var(code) | the varactor alone, vtune from dac_r2r at DAC codes 0, 4, ..., 124, 127 (the .op of each code sets vtune) | caps (AC, alter) |
 | law: c_var(code), large-signal | six transients of the tank at the bank the logic's search would end on at SEARCH_DAC on the small-signal law (params.search_bank; DAC codes 0, 60, 78, 94, 108, 127; tank, bias, DAC, buffer into 0.5 pF, divide-by-2; 50 mV start at the operating point, 5 ps steps; frequency over the whole cycles after 6 ns of 12 ns): at each code the capacitance that L and the small-signal fixed and bank capacitances leave for the varactor (params.large_signal_varactor), scale 1; the small-signal table is kept only for the caps deck's record. The tank's swing averages the varactor's C-V curve, so the small-signal table's gain was up to 3 times too steep (2.8 against 0.8 MHz/LSB at the steepest code, typical). A c_var at or a little below zero (the small-signal rest takes nearly all of the tank's capacitance near the varactor's smallest end) is kept as measured down to minus the deck's resolution there: dC = 2 C df / f, df the difference between the frequencies of the two halves of the window (the frequency still moving as the deck settles); below that, or with a frequency missing or not finite, the measurement fails | 6 freq runs |
 | law: error | the law against the free run at the pull point (its frequency over 5 to 77 ns); the bank-0 and bank-63 runs at DAC 64 were cut (notes/ci-budget.md) | the free run |
-| pull curve | at the predicted landing (below): two runs from pulse_gen itself (the reference through about 50 ohm of rppd, 100 ps edges) into bank_inj's injection input, about 16 tank periods apart (the loop's spacing), each pulse placed while the run is stopped (notes/model-pull-scan-clustering.md). The coarse run's 11 pulses (7 before the switch's runs showed that relock needs the curve near its unstable zeros better: notes/model-pull-two-zeros.md) lie on a uniform grid over the whole period: the first lands where it may (no delay known yet) and the others are placed at whole elevenths of the period after its landing (an odd count: folded by half a period the 11 fall on 11 phases, T0/22 apart, so a switch's two zeros are not sampled at the same phases); its chords give the stable zeros' first arrivals (the pol = 0 zero: of the rising zeros, the one nearest the tank's rising zero crossing) and the placement's fixed offset. The dense run's 7 pulses, all placed (the first from the coarse run's reference-to-centre delay): 6 evenly within +-25 ps of the pol = 0 estimate and 1 at the other stable zero's coarse estimate (half a period from the first if the coarse run shows none). The shift of the tank's rising zero crossings against a free run of the same tank and loads (the whole divider included), from the window 4 to 1 periods before a pulse to the same window before the next. In model.PullCurve the samples within 40 ps of the pol = 0 zero (25 ps before the two-zero scan, then 30; the dense run sits +-25 ps about the coarse chord's zero, which the bend of the curve put 8.4 ps off at typical and about 15 ps at slow with a wider pulse: notes/model-pull-fit-window.md) are replaced by a least-squares cubic through them (a0 its rising root; P and P' there from the cubic), the rest of the whole period, the other zero with it, linearly interpolated as sampled: not folded, no symmetry assumed (notes/model-pull-landing-scan.md, and the note 'The pull curve with two stable zeros') | pull_coarse, pull_dense, free (transient, 5 ps) |
+| pull curve | at the predicted landing (below): runs from pulse_gen itself (the reference through about 50 ohm of rppd, 100 ps edges) into bank_inj's injection input, about 16 tank periods apart (the loop's spacing), each pulse placed while the run is stopped (notes/model-pull-scan-clustering.md). The switch's pull is taken as periodic in half a tank period (model.PullCurve.fold; below, "The fold"): every sample counts at its phase and half a period on. The coarse run's 7 pulses lie on a uniform grid over the whole period: the first lands where it may (no delay known yet) and the others are placed at whole sevenths of the period after its landing (an odd count: folded, the 7 fall on 7 phases T0/14 = 35.7 ps apart, where the 11 unfolded of the scan before were 45 ps apart); the folded chords give the pol = 0 zero's first arrival (of the rising zeros, the one nearest the tank's rising zero crossing) and the placement's fixed offset. The dense run's 6 pulses, all placed (the first from the coarse run's reference-to-centre delay), evenly within +-25 ps of the pol = 0 estimate only. If the zero falls where the fit's window holds fewer than two samples on a side or fewer than six in all (model.PullCurve.fit_window), a further dense run of 3 pulses goes on the short side, at 0.2 to 0.7 of the window from the zero as the scan so far gives it (params.extra_targets), at most twice; still short, the measurement fails. The shift of the tank's rising zero crossings against a free run of the same tank and loads (the whole divider included; as long as the coarse run, the longest), from the window 4 to 1 periods before a pulse to the same window before the next. In model.PullCurve the samples within 40 ps of the pol = 0 zero after folding (25 ps before the two-zero scan, then 30; the dense run sits +-25 ps about the coarse chord's zero, which the bend of the curve put 8.4 ps off at typical and about 15 ps at slow with a wider pulse, on 71 ps chords: notes/model-pull-fit-window.md) are replaced by a least-squares cubic through them (a0 its rising root; P and P' there from the cubic), which stands at the other zero, exactly -T0/2, too; the rest of the period is the folded samples, linearly interpolated (notes/model-pull-landing-scan.md, notes/model-pull-two-zeros.md, notes/model-pull-fold.md) | pull_coarse, pull_dense (pull_extra1, 2 when the window is short), free (transient, 5 ps) |
 | z0_s | offset + D_pc - a0 + h + D_buf + D_div - D_refd, wrapped to half a tank period (below); D_div from the free run's divider | all of the above, trim, pd |
 | ztrim_step_s | refd's delay at trim codes 0, 16, 31: (d31 - d0)/31, and the middle code's bow | trim (transient) |
 | det_sigma_s | the final bracket of benches/pd.sp's bisection at the corner (one nominal sample): the resolution the bisection reached; the latch's own noise is not simulated | pd |
@@ -63,14 +63,16 @@ P'(e_ss).
 
 A switch across the tank (bank_inj's PMOS from outp to outn, its gate pulsed low) pulls the tank's
 differential voltage toward zero, so the tank is pulled toward a zero crossing at the pulse, rising
-or falling: P rises through zero twice a period, about half a period apart, with a falling
-(unstable) zero between them on each side. In the model:
+or falling: P rises through zero twice a period, half a period apart, with a falling (unstable)
+zero between them on each side. In the model:
 
 - e = 0 is the pol = 0 zero: the stable zero at which the pulse's centre lands nearest the tank's
-  rising differential zero crossing (outp - outn rising). The other stable zero, e_1, lies near
-  +-T0/2. The two need not be alike (the curve is kept as measured over the whole period): each has
-  its own slope, P'(0) = beta_0 and P'(e_1) = beta_1, and its own pull range (the least and largest
-  pull on its branch, PullCurve.pull_range(near=zero)); model.PullCurve.stable_zeros lists them.
+  rising differential zero crossing (outp - outn rising). The other stable zero, e_1, is at
+  -T0/2: the measured curve is folded by half a period (below, "The fold"), so the two have one
+  slope, P'(0) = P'(e_1) = beta_0, and one pull range (the least and largest pull on a branch,
+  PullCurve.pull_range(near=zero)); model.PullCurve.stable_zeros lists them. The model itself does
+  not assume the fold: a curve given by its samples (the logic's cases, tools/logic_cases.py) may
+  have two unlike zeros, and every function below takes the zero it works about.
 - A lock can sit on either branch: P(e_ss) = d near 0 or near e_1 (PullCurve.lock_point(d,
   near=zero)); the tracking bandwidth follows the slope of the branch the tank sits at
   (model.step_response(..., near=zero)). Which zero the tank reaches depends on where the pulses
@@ -83,7 +85,9 @@ or falling: P rises through zero twice a period, about half a period apart, with
   Oscillator.div_advance). With the detector's zero z (trim code ztrim) the decisions hold div's
   advance at z, so a lock sits at e_ss = z with pol = 0 and at e_ss = T0/2 + z with pol = 1. At the
   pol = 0 zero the injection phase offset is z; at e_1 with pol = 1 it is z - (e_1 - T0/2), so the
-  two zeros' trims differ by the asymmetry e_1 - T0/2 over ztrim_step_s. With the wrong pol, div
+  two zeros' trims differ by the asymmetry e_1 - T0/2 over ztrim_step_s (none on the folded curve:
+  the real asymmetry, a few tenths of a ps in the scans with a fit at each zero, is the model's
+  error there). With the wrong pol, div
   sits about half a tank period from the detector's zero and bb reads one sign: the logic's
   polarity decision (docs/logic.md) is what finds the right one.
 
@@ -98,15 +102,76 @@ quarter period from the stable ones, 16 return the tank to the zero it left and 
 phases k and k + 16 meet the same slot at the same phase against each zero. relock_cycles is the
 worst; onilck/closedloop.py judges each return against the zero the tank comes back to.
 
-How well 7 coarse pulses resolve a two-zero curve (the other zero is sampled by the coarse run's
-chords and one dense pulse): on three synthetic two-zero curves, scanned as the decks scan them and
-relocked by the model's step alone, the other zero came within 0.2 to 3.6 ps of the curve's and its
-slope within -27 to +6 %, where 8 coarse pulses with no dense pulse there gave 4.4 to 27.7 ps and
--97 to +9 %. The far curve between the zeros, which a relock from far crosses, is 71 ps chords
-either way, and the model's relock from it read up to 2.2 times the synthetic curve's own worst
-(6.5 times for a strongly asymmetric curve): on a two-zero curve relock_cycles is an estimate on
-the pessimistic side (the note 'The pull curve with two stable zeros' has the method and the
-figures).
+How well the scan resolves the curve between the zeros, which a relock from far crosses: linear
+interpolation between the folded coarse samples, 35.7 ps apart (7 pulses; before the fold, 11
+pulses unfolded, 45 ps, and before those 7 unfolded, 71 ps, with which the model's relock read up
+to 2.2 times a synthetic curve's own worst: notes/model-pull-two-zeros.md). relock_cycles on a
+two-zero curve is an estimate on the pessimistic side.
+
+## The fold
+
+Why. The switch (XSW, between outp and outn), its driver's gate coupling to both nodes, the well
+ties XWp and XWn, osc_core and the bank are differential and symmetric: half a tank period on,
+outp and outn have traded places and the circuit sees the same thing. Only the loads break the
+symmetry, slightly; the scans below measure how much. So the pull at a
+pulse's arrival a is taken to be the pull at a + T0/2 (model.PullCurve.fold): every scan sample
+counts at both, the coarse run's 7 pulses fall on 7 phases 35.7 ps apart, and the dense run at the
+pol = 0 zero gives the other zero's fit too (exactly -T0/2, one slope, one pull range). The fold is
+made by copying each sample half a period on, not by a curve of period T0/2: the model's curve stays
+one over the whole tank period, with its two zeros where the tank and the polarity select see them,
+and nothing downstream changes.
+
+The evidence: the model bench on the tree of 82161de (`signoff sim signoff/onilck.toml model
+--corner CORNER -j 1`; a dense run of 6 pulses and a local cubic at each zero, so each zero measured
+on its own; the drawn bank extracted, XSW 40u; model estimates):
+
+| | typical | slow | fast |
+|---|---|---|---|
+| the other zero: e; slope; pull range | -249.97 ps; 0.344; -23.9 to +7.6 ps | -249.95 ps; 0.271; -21.8 to +6.6 ps | -249.62 ps; 0.402; -30.9 to +10.9 ps |
+| the pol = 0 zero: slope; pull range | 0.341; -26.5 to +9.3 ps | 0.273; -19.9 to +5.9 ps | 0.391; -29.5 to +9.5 ps |
+| track_bw at the two zeros | 8.80 / 8.71 MHz | 6.19 / 6.23 MHz | 10.33 / 9.90 MHz |
+
+The other zero lies 0.03 to 0.38 ps from half a period; the slopes differ by 0.002 to 0.011 (up to
+3 %, within the 4 % to which this scan reads a slope: notes/model-pull-fit-window.md), the ends of
+the pull ranges by up to 2.6 ps (linear interpolation between coarse samples 45 ps apart, whose
+extremes fall where the samples fell), track_bw by up to 4.3 %. What the fold takes as the model's
+error: the asymmetry of a few tenths of a ps in the zero's position (it would move the other zero's
+trim by about a tenth of a code) and of up to 3 % in the slope.
+
+The scan's counts: the coarse run 7 pulses (11 before), the dense run 6 at the pol = 0 zero (12
+before: 6 at each zero), the free run as long as the coarse run (12 pulse spacings before, the
+dense run's); a run of n pulses lasts T_FIRST + (n + 1/2) 17 tank periods, so the three transients
+simulate 21.5 pulse spacings against 36.5. The repair (further dense runs of 3 on a short side of
+the zero, at most two) runs only when the dense run leaves the fit's window short; in the runs
+below it did not run (4 samples on each side of the zero at every corner).
+
+The model bench with the fold, `env PATH=$PWD/build/venv/bin:$PATH /usr/bin/time -v signoff sim
+signoff/onilck.toml model --corner CORNER --out build/sim_model_CORNER -j 1` on the tree of
+b851ac2, the three corners side by side on this machine (shared with other work; bank_inj
+extracted, the other cells schematics); in brackets the runs of 82161de above (model estimates):
+
+| | typical | slow | fast |
+|---|---|---|---|
+| calibrated: bank, DAC, trim, pol | 34, 93.410, 7, 1 (34, 93.395, 7, 1) | 30, 109.352, 10, 1 (30, 110.141, 9, 1) | 40, 105.277, 4, 0 (40, 105.582, 3, 1) |
+| the stable zeros (e 0 and -250.00 ps): slope; pull range | 0.339; -25.2 to +9.3 ps | 0.274; -21.9 to +6.3 ps | 0.389; -29.4 to +10.9 ps |
+| lock: the zero; offset from it; beta | -250.00 ps; -2.32 ps; 0.349 | -250.00 ps; -3.69 ps; 0.287 | 0.00 ps; -1.66 ps; 0.397 |
+| coldstart_us | 17.732 (22.548) | 15.34 (15.444) | 9.66 (14.892) |
+| relock_cycles (32 phases) | 17 (20) | 20 (23) | 15 (15) |
+| track_bw_mhz (the same at both zeros) | 8.659 (8.798 / 8.710) | 6.762 (6.191 / 6.234) | 10.226 (10.327 / 9.903) |
+| drift_bw_khz | 68.70 (65.17) | 79.83 (75.69) | 58.08 (58.45) |
+| jitter_ps | 0.404 (0.403) | 0.425 (0.446) | 0.516 (0.515) |
+| parameter decks: wall; ngspice and reduction | 524.0 s; 520.3 s (867.3; 863.4) | 507.8 s; 504.8 s (843.7; 840.6) | 540.8 s; 538.4 s (895.3; 891.8) |
+| of which free + coarse + dense | 57.5 + 167.5 + 125.9 = 350.9 s (655) | 60.2 + 153.9 + 127.5 = 341.6 s (629) | 66.8 + 159.1 + 130.1 = 356.0 s (658) |
+| the other decks (pd, caps, frequency chain, trim, divider) | 169.3 s (208.6) | 163.1 s (212.2) | 182.3 s (233.5) |
+| the whole bench, user + sys | 756.9 s | 760.2 s | 800.2 s |
+
+The other decks are the same in both trees and took 20 to 22 % less here: the machine's load
+differed between the two sets of runs, so the raw difference of the pull decks (about 300 s a run)
+overstates the fold's saving. Scaled by the other decks' ratio, the 82161de pull decks would have
+taken 483 to 531 s under this load, against 342 to 356 s: about 140 to 180 s a parameter run, some
+21 to 27 core-minutes over a CI's nine (an estimate by that scaling, not a run of both trees side by
+side). The bench's user + sys for the 82161de runs was not recorded. notes/model-pull-fold.md has
+the 32-phase relock lists and the scans.
 
 ## Cost
 
@@ -114,8 +179,10 @@ measure() runs its decks on two threads, one ngspice process each; the noise sou
 to 120 core-seconds, the logic around the model (cold start, relock at 16 phases (32 since the two-zero curve), the drift step)
 about 60 s of one core. With the pull scan's pulses 16 tank periods apart, measure() took 345 to
 359 s of wall time and 667 to 671 s of ngspice and reduction at each corner (`python3 benches/model.py --corner CORNER` on the tree of
-162b37a, 2026-12-19 about 14:42 UTC, the three corners and the logic bench side by side on 8 cores). The cost's history
-is in notes/model-params-cost.md.
+162b37a, 2026-12-19 about 14:42 UTC, the three corners and the logic bench side by side on 8 cores). With the
+switch, the fold and its 7 + 6 pulses (one ngspice process under signoff's -j 1), 505 to 538 s of
+ngspice and reduction a corner on the tree of b851ac2 ("The fold", above). The cost's history is in
+notes/model-params-cost.md.
 
 ## The landing scan: where each corner's pull was measured (bank_inj's schematic; estimates from the model)
 

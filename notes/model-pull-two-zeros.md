@@ -71,3 +71,9 @@
   interpolation over 71 ps (45 ps with 11).
 - Fix: COARSE_PULSES = 11. Cost: the parameter decks 580 to 632 s a run against 412 to 459 s with 7
   (the same runs), about 25 core-minutes more over a CI's nine parameter runs (notes/ci-budget.md).
+
+## Since: the fold
+
+- The curve is now folded by half a period (notes/model-pull-fold.md): the two zeros carry one fit,
+  the coarse run is back at 7 pulses (folded on 7 phases 35.7 ps apart) and the dense run has 6,
+  at the pol = 0 zero only. The figures above are of the unfolded scans.
