@@ -396,6 +396,16 @@ def test_folded_scan_recovers_a_half_period_curve():
         m.PullCurve.from_scan(a, -sym_shift(a, 20e-12), fit_half_s=40e-12)
 
 
+def test_fold_copies_each_sample_half_a_period_on():
+    a, s = m.PullCurve.fold([10e-12, 490e-12, 510e-12], [1e-12, -2e-12, 3e-12])
+    assert a == pytest.approx([10e-12, 490e-12, 10e-12, 260e-12, 240e-12, 260e-12], abs=1e-24)
+    assert s.tolist() == [1e-12, -2e-12, 3e-12, 1e-12, -2e-12, 3e-12]
+    with pytest.raises(ValueError):
+        m.PullCurve.fold([10e-12, float("nan")], [1e-12, 2e-12])
+    with pytest.raises(ValueError):
+        m.PullCurve.fold([10e-12, 20e-12], [1e-12])
+
+
 def test_the_dense_run_at_the_other_zero_stands_for_the_pol0_one():
     a0 = 20e-12
     here = product_scan(a0)

@@ -305,6 +305,10 @@ corner's single temperature; the drift at the slow and fast corners' processes w
 
 ## What is not measured, or not right yet
 
+- The switch's curve is taken as periodic in half a period (the fold): the real asymmetry between
+  its two zeros (a few tenths of a ps in position, up to 3 % in slope in the scans of 82161de) is
+  the model's error at the other zero.
+
 - det_sigma_s is the bisection's resolution, not the latch's own noise.
 - The law's bank capacitances are small-signal: 1.8 to 2.1 % high at bank 0, 0.2 to 0.3 % low at
   bank 63 (notes/model-law-error.md); near the pull point it is exact at the nine varactor codes.
