@@ -237,9 +237,11 @@ def main() -> int:
         params, record, figures = model_part(run, args.loop)
         if args.loop:
             cl_found = record["closed_loop"]
-            codes = loopdeck.Codes(int(cl_found["bank"]), int(cl_found["dac"]), int(cl_found["ztrim"]))
+            # the transistor loop at the codes, polarity and zero that the model's calibration reached
+            codes = loopdeck.Codes(int(cl_found["bank"]), int(cl_found["dac"]), int(cl_found["ztrim"]),
+                                   pol=int(cl_found["pol"]))
             out = looprun.run(run, params, record["d_pc_s"] + loopdeck.SOURCE_TO_PORT_S, codes,
-                              frac_bits=closedloop.F_BITS)
+                              frac_bits=closedloop.F_BITS, zero_s=record["lock"]["zero_s"])
             looprun.report(out["found"])
             figures = out["figures"]
     except (SimulationFailed, ValueError, OSError, RuntimeError) as error:

@@ -223,15 +223,8 @@ def injection_offset(t, v_outp, v_outn, v_inj, vdd: float, arrival0: float, last
     model's terms it is the tank's advance e over the zero-pull point that the pulse meets."""
     t = np.asarray(t, dtype=float)
     vd = np.asarray(v_outp, dtype=float) - np.asarray(v_outn, dtype=float)
-    rises = meas.crossings(t, v_inj, vdd / 2, "rise")
-    falls = meas.crossings(t, v_inj, vdd / 2, "fall")
     zc = meas.crossings(t, vd, 0.0, "rise")
-    centres = []
-    for r0 in rises:
-        k = np.searchsorted(falls, r0)
-        if k < falls.size and falls[k] - r0 < 0.5e-9:
-            centres.append(0.5 * (r0 + falls[k]))
-    centres = np.asarray(centres)
+    centres = pulse_centres(t, v_inj, vdd)
     if last is None:                  # every whole pulse
         last = centres.size
     if last < 1 or centres.size < last:
@@ -242,6 +235,54 @@ def injection_offset(t, v_outp, v_outn, v_inj, vdd: float, arrival0: float, last
         raise ValueError("a pulse comes before the tank's first rising zero crossing")
     offset = centres - zc[before] - arrival0
     return (offset + T0 / 2) % T0 - T0 / 2      # the offset within half a tank period either way
+
+
+def pulse_centres(t, v_inj, vdd: float) -> np.ndarray:
+    """The centre (the mean of inj's rising and falling vdd/2 crossings) of every whole pulse of inj
+    (a rise with its fall within 0.5 ns)."""
+    rises = meas.crossings(t, v_inj, vdd / 2, "rise")
+    falls = meas.crossings(t, v_inj, vdd / 2, "fall")
+    centres = []
+    for r0 in rises:
+        k = np.searchsorted(falls, r0)
+        if k < falls.size and falls[k] - r0 < 0.5e-9:
+            centres.append(0.5 * (r0 + falls[k]))
+    return np.asarray(centres)
+
+
+def delays_before_pulses(t, v_ref, v_outp, v_outn, centres, vdd: float, period: float,
+                         window: tuple[int, int] = (4, 1)) -> np.ndarray:
+    """The tank's phase before each pulse, as the model's pull scan reads it (onilck/params.py,
+    WINDOW): for the pulse centred at c, the tank's rising differential zero crossings from window[0]
+    to window[1] tank periods before c (those within [c - (w0 + 1/2) T, c - (w1 - 1/2) T)), each
+    carried on to the period nearest c at the tank's period T, their mean less the last rising
+    reference edge before c. One delay a pulse, in s. The crossing under a pulse (the pulse moves it
+    and its neighbours by more than the net shift that the model's step gives) is not read; the
+    aftermath of the pulse before has settled by then (15 periods on). Fails on a window without a
+    crossing, a pulse before the first reference edge, or a window that reaches before the run."""
+    t = np.asarray(t, dtype=float)
+    c = np.asarray(centres, dtype=float)
+    w0, w1 = window
+    if not (period > 0 and math.isfinite(period)) or not w0 >= w1 >= 1 or c.ndim != 1 or c.size == 0:
+        raise ValueError("delays_before_pulses needs pulses, a positive period and a window w0 >= w1 >= 1")
+    vd = np.asarray(v_outp, dtype=float) - np.asarray(v_outn, dtype=float)
+    zc = meas.crossings(t, vd, 0.0, "rise")
+    refs = meas.crossings(t, v_ref, vdd / 2, "rise")
+    out = []
+    for centre in c:
+        lo, hi = centre - (w0 + 0.5) * period, centre - (w1 - 0.5) * period
+        if lo < t[0]:
+            raise ValueError(f"the phase window before the pulse at {centre * 1e9:.3f} ns starts before the run")
+        k = (zc >= lo) & (zc < hi)
+        if not k.any():
+            raise ValueError(f"no rising zero crossing of the tank within the window before the pulse at "
+                             f"{centre * 1e9:.3f} ns")
+        carried = zc[k] + np.round((centre - zc[k]) / period) * period
+        before = refs[refs < centre]
+        if before.size == 0:
+            raise ValueError(f"the pulse at {centre * 1e9:.3f} ns comes before the first reference edge")
+        out.append(float(np.mean(carried)) - before[-1])
+    return np.asarray(out)
 
 
 def largest_difference(r, pairs, t_from: float, t_to: float, signed: bool = False) -> tuple[float, str]:

@@ -32,6 +32,7 @@ import numpy as np
 from . import loopdeck, meas, tank
 from . import model as m
 from .ngspice import Run
+from .params import WINDOW
 
 ERROR_S = 100e-12        # the start's phase error: 100 ps from the lock point, inside the quarter
                          # tank period (125 ps) within which the switch pulls the tank back to the
@@ -105,9 +106,11 @@ def fractional_code(params: m.Params, bank: int, dac: int, f_meas: float, ztrim:
     return whole, frac, code
 
 
-def run(run_: Run, params: m.Params, centre_s: float, codes: loopdeck.Codes, frac_bits: int = 8) -> dict:
-    """The loop bench's transistor run and comparison. Returns the figures and what was found on the
-    way (printed on stderr by the bench)."""
+def run(run_: Run, params: m.Params, centre_s: float, codes: loopdeck.Codes, frac_bits: int = 8,
+        zero_s: float = 0.0) -> dict:
+    """The loop bench's transistor run and comparison, about the stable zero zero_s of the pull curve
+    (the one the model's calibration locked at, with codes.pol its polarity select). Returns the
+    figures and what was found on the way (printed on stderr by the bench)."""
     found = {}
     tank_run = dataclasses.replace(run_, folder=run_.folder / "loop_tank")
     step_ps = loopdeck.TSTEP_MAX * 1e12
@@ -129,7 +132,8 @@ def run(run_: Run, params: m.Params, centre_s: float, codes: loopdeck.Codes, fra
     codes = dataclasses.replace(codes, dac=whole, dac_frac=frac)
     found["dac_settled"] = code
     d = params.drift_s(params.law.f_hz(codes.bank, code))
-    e_ss = params.pull.lock_point(d)
+    e_ss = params.pull.lock_point(d, near=zero_s)
+    found["zero_ps"] = zero_s * 1e12
     found["e_ss_ps"] = e_ss * 1e12
     # the start's error on the side the model pulls in more slowly, of those from which it comes
     # back to the zero it left (the switch's curve is not symmetric: at typical its unstable zeros
@@ -145,7 +149,10 @@ def run(run_: Run, params: m.Params, centre_s: float, codes: loopdeck.Codes, fra
         raise ValueError(f"the model needs {n_settle} cycles to settle from {ERROR_S * 1e12:.0f} ps: "
                          f"more than the deck's {MAX_CYCLES}")
     found["cycles"] = cycles
-    arrival0 = params.pull.arrival0_s / (m.T0 * f_meas)   # the zero-pull arrival in the tank's own period
+    # the zero-pull arrival of the pol = 0 zero in the tank's own period (first_ref_edge takes the
+    # lock zero through e_ss), and that of the zero the run locks at (injection_offset)
+    arrival0 = params.pull.arrival0_s / (m.T0 * f_meas)
+    arrival_lock = (params.pull.arrival0_s + zero_s) / (m.T0 * f_meas)
     # vtune's preset: the DAC's DC output at the run's code (whole and fraction), moved by what the
     # tank's swing moves it at the check's code (the check's settled mean against the DC output there)
     v_dc = loopdeck.vtune_dc(run_, whole)
@@ -175,16 +182,22 @@ def run(run_: Run, params: m.Params, centre_s: float, codes: loopdeck.Codes, fra
     found["junction_locked"] = f"{locked['junction_fwd_v']:.4f} V ({locked['junction_pair']})"
     found["oxide_whole_run"] = f"{whole['oxide_max_v']:.4f} V ({whole['oxide_pair']})"
     found["junction_whole_run"] = f"{whole['junction_fwd_v']:.4f} V ({whole['junction_pair']})"
-    # the phase response from the first pulse on (the second reference edge): the first edge's delay
-    # belongs to the tank's start, before any pulse
-    delays = meas.phase_offsets(r["time"], r["v(ref)"], r["v(clk_out)"], run_.vdd / 2)[1:]
+    # the phase response from the first pulse on (the second reference edge's), the tank's phase read
+    # before each pulse as the pull scan reads it (params.WINDOW: the crossings 4 to 1 periods
+    # before it), the model's e; the crossing under a pulse, which the pulse moves by more than its
+    # net shift, is not read (notes/loop-agreement-phase-window.md)
+    centres = loopdeck.pulse_centres(r["time"], r["v(xtop.inj)"], run_.vdd)
+    delays = loopdeck.delays_before_pulses(r["time"], r["v(ref)"], r["v(xtop.outp)"], r["v(xtop.outn)"],
+                                           centres, run_.vdd, 1 / f_meas, WINDOW)
     adv_tr = loopdeck.advance_steps(delays)
     dacs = loopdeck.dac_codes(r, run_.vdd)[1:1 + adv_tr.size]
+    if dacs.size != adv_tr.size:
+        raise ValueError(f"{adv_tr.size} pulses but {dacs.size} DAC codes after the first reference edge")
     found["first_error_ps"] = -adv_tr[0] * 1e12
     adv_model = model_response(params, codes.bank, dacs, e_ss, adv_tr[0])   # the sigma-delta codes as driven
     figures["agree_pct"] = loopdeck.agreement_pct(adv_tr, adv_model[:adv_tr.size])
     pulses = loopdeck.injection_offset(r["time"], r["v(xtop.outp)"], r["v(xtop.outn)"], r["v(xtop.inj)"],
-                                       run_.vdd, arrival0, last=None)
+                                       run_.vdd, arrival_lock, last=None)
     if pulses.size < loopdeck.LAST:
         raise ValueError(f"{pulses.size} whole pulses in the run, fewer than {loopdeck.LAST}")
     offset = pulses[-loopdeck.LAST:]

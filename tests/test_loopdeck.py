@@ -262,3 +262,52 @@ class FirstReferenceEdge(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class DelaysBeforePulses(unittest.TestCase):
+    """The tank's phase before each pulse (the crossings 4 to 1 periods before it), not the crossing
+    under it."""
+
+    def tank(self, shifts, kick=0.0):
+        """ref rising at 1 ns + 8 ns k; the tank's differential voltage a 2 GHz sine rising through
+        zero at 1.2 ns + 0.5 ns j, each crossing late by the sum of the shifts of the pulses before it;
+        the crossing nearest each pulse (the one under it) moved `kick` more; a pulse 0.21 ns after
+        each ref edge k >= 1."""
+        t = np.arange(0, 1e-9 + 8e-9 * (len(shifts) + 1), 1e-12)
+        ref = square(t, 8e-9, 1e-9)
+        centres = 1e-9 + 8e-9 * np.arange(1, len(shifts) + 1) + 0.21e-9
+        zc = 1.2e-9 + PERIOD * np.arange(0, int(t[-1] / PERIOD) + 2)
+        late = np.array([sum(s for c, s in zip(centres, shifts) if c < z) for z in zc])
+        under = np.array([np.any(np.abs(centres - z) < 0.1e-9) for z in zc])
+        zc_moved = zc + late + kick * under
+        # a piecewise sine through the crossings: phase 2 pi between neighbouring rising crossings
+        k = np.searchsorted(zc_moved, t, side="right") - 1
+        k = np.clip(k, 0, zc_moved.size - 2)
+        frac = (t - zc_moved[k]) / (zc_moved[k + 1] - zc_moved[k])
+        vd = 0.4 * np.sin(2 * np.pi * frac)
+        return t, ref, vd, centres
+
+    def test_known_shifts_and_the_kick_under_the_pulse_unread(self):
+        shifts = [20e-12, -10e-12, 5e-12, 0.0]
+        for kick in (0.0, 15e-12, -15e-12):
+            t, ref, vd, centres = self.tank(shifts, kick)
+            d = loopdeck.delays_before_pulses(t, ref, vd + VDD, np.full_like(t, VDD), centres, VDD, PERIOD)
+            # before pulse n the tank is late by the shifts of pulses 0..n-1; the delay is measured
+            # from each pulse's own reference edge (its vdd/2 point 5 ps into its 10 ps edge) to the
+            # crossing carried to the one at 1.2 + k ns
+            expect = 0.195e-9 + np.concatenate(([0.0], np.cumsum(shifts)[:-1]))
+            np.testing.assert_allclose(d, expect, atol=0.05e-12)
+
+    def test_bad_input_fails(self):
+        t, ref, vd, centres = self.tank([10e-12, 0.0])
+        flat = np.full_like(t, VDD)
+        with self.assertRaises(ValueError):          # a window before the run
+            loopdeck.delays_before_pulses(t, ref, vd + VDD, flat, [0.5e-9], VDD, PERIOD)
+        with self.assertRaises(ValueError):          # no crossing (the tank stopped)
+            loopdeck.delays_before_pulses(t, ref, flat, flat, centres, VDD, PERIOD)
+        with self.assertRaises(ValueError):          # no pulses
+            loopdeck.delays_before_pulses(t, ref, vd + VDD, flat, [], VDD, PERIOD)
+        with self.assertRaises(ValueError):          # a bad window or period
+            loopdeck.delays_before_pulses(t, ref, vd + VDD, flat, centres, VDD, PERIOD, (1, 4))
+        with self.assertRaises(ValueError):
+            loopdeck.delays_before_pulses(t, ref, vd + VDD, flat, centres, VDD, -PERIOD)
