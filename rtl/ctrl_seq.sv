@@ -16,8 +16,12 @@
 //             (notes/logic-search-dac-temperature.md).
 //   4 PULLIN  injection on, a divider reset at once and every 16 cycles (so that div's advance stays
 //             within a few tank periods of the tank's phase and the detector reads the direction
-//             the tank slips, or, locked, the sign of the phase), the pull-in gear (GAIN_PULL),
-//             until the decisions alternate (PULL_CHANGES sign changes within 64 cycles)
+//             the tank slips, or, held by the pulses, the sign of its phase), the pull-in gear
+//             (GAIN_PULL). When a run of at least PULL_RUN equal decisions ends, or the decisions
+//             alternate (PULL_CHANGES sign changes within 64 cycles), PULLIN's polarity test (ALIGN
+//             and POL, below): right ends PULLIN (FAST next), wrong flips pol and PULLIN goes on,
+//             anything else goes on as it is. After PULL_TESTS tests in one start, the rule of
+//             before: ALIGN and POL's test when the decisions alternate, or at PULL_MAX cycles
 //   5 ALIGN   a div_rst pulse of two cycles with the tank locked (the analog retimes its release to
 //             the next reference edge): div's edge falls in the detector's slot; tracker held; then
 //             POL
@@ -78,6 +82,51 @@
 //   - FAST at PULL_MAX with the decisions not alternating (one sign all along, the walk failed).
 //   - ZCAL stopped at a trim rail: in the right polarity, and with FAST's rule met, the zero loop
 //     settles within the trim's range; a rail means one sign at every code (div out of reach).
+// PULLIN's polarity test, and why. The pulses hold the tank at whichever of the two zeros it meets
+// first. At the zero of the present polarity the detector reads the sign of the tank's phase against
+// its zero, and the pull-in gear walks the tank there. At the other zero div sits half a tank period
+// off and the detector reads the sign opposite to the tank's offset from that zero: the gear walks
+// the DAC away until the tank leaves the zero at an end of its pull range and slips on to the right
+// zero with the DAC beyond that zero's range (the ranges' ends lie a few ps apart: at typical +7.6 ps
+// at the zero near T0/2 and +9.3 ps at pol 0's; at slow and fast pol 0's range is the narrower at
+// both ends), passes it, and is held at the wrong zero again. The rule of before (leave when the
+// decisions alternate) never met that limit cycle's runs of about 30 decisions each way: at typical
+// (the switch at 40u, the model bench's parameter files of the tree of 82161de) PULLIN ran to
+// PULL_MAX and the cold start took 22.55 us (notes/logic-pullin-two-zeros.md).
+// Where the test comes: at the end of a long run. A long run is the gear's walk: the tank slipping
+// one way beyond the pull range (the reading is the slip's direction, in either polarity), or held
+// at the right zero off the detector's zero (the walk brings it there, where the run ends and the
+// test reads right), or held at the wrong zero (the walk takes it away). A walk ends when the tank
+// is caught: caught at the right zero the reading goes on with the same sign until the detector's
+// zero; caught at the wrong one it turns at once. So a run's end that reads wrong is taken as a tank
+// caught at the wrong zero, on the side of it toward which it slipped; in the other polarity that
+// side reads the walk's sign, so a flip lets the walk go on the same way, now toward the detector's
+// zero of the zero that holds the tank. Why a flip and not a test of the other polarity first:
+// caught at the end of its pull range (it slipped until the range reached it), the tank sits far
+// from the detector's zero (about +50 ps from the pull's zero at typical after a walk from above,
+// where the trim reaches +22 ps: the detector's zero lies 32 to 34 ps late of the pull's zero at
+// every corner), and the other polarity reads out of reach too; a variant that flipped only when the
+// other polarity's test read right was slower (the note has its figures). PULL_RUN = 24: with 16,
+// relock_typical's cold start (a one-zero curve of the current injection) ended a run of 20 with the
+// tank held on that curve's plateau 230 ps off its zero, the test flipped pol, and the sequence went
+// on to FAIL; 24 waits that run out, and the sweep below was no worse (the note has both).
+// The test (PULL_M = 4): codes 0, 31 and 0 again, PULL_M decisions each after one dropped (the
+// trim settling); right is no one at code 0 in all 2 PULL_M and PULL_M ones of PULL_M at code 31,
+// wrong is one sign at all 3 PULL_M (a held tank reads unanimously: the detector's noise is 0.15 ps
+// against trim steps of 2.5 to 4.8 ps). The third phase: a tank slipping up through the trim's
+// reach reads 0 then 1 as a held one does (a right read while the tank moved 220 ps was seen with
+// two phases: the note); at code 0 again it reads 1. A test while the tank slips reads one sign at
+// every code too, and flips: harmless for the walk (a slip's reading does not depend on the
+// polarity) but it decides which zero the tank then meets, and costs 22 cycles (ALIGN's 7 and 15 of
+// POL) with the codes held; PULL_TESTS (6) bounds them. What it costs:
+// switch_coldstart_pol1 (the stand-in curve, pol 1 from BIAS, seed 2) now locks at pol 0, not pol 1
+// as its check asks (a listed miss, docs/logic.md). Figures (python3 tools/coldstart_sweep.py
+// --seeds 16 on the model bench's parameter files of 82161de's tree in build/run/CORNER/: 3 corners x
+// 16 seeds x pol 0 and 1 from BIAS; this file as committed in COMMIT_RTL): mean 13.54 us, worst 20.35
+// us (fast, seed 3, where the bank search took 1273 cycles), 3 runs over 17 us, 1 over 20; per corner
+// typical 14.73 / 16.71, slow 15.19 / 18.27, fast 10.70 / 20.35 us (mean / worst); seed 1 (the model
+// bench's) from pol 0 and 1: typical 14.67 / 14.16, slow 14.54 / 15.57, fast 10.89 / 9.93 us. The
+// same sweep on the RTL of 6a0c2be (--rtl): FIGURES_BEFORE.
 // Loss of lock in SLOW or LOCKED (the phase ran away, e.g. after a slip to the other zero) goes to
 // INJOFF as before: the full restart through the bank search decides the polarity again at its
 // POL; so does a reference loss (RELOCK -> ALIGN -> POL). Beyond POL_REDO catches FAST and ZCAL go
@@ -99,7 +148,10 @@ module ctrl_seq #(
     parameter int POL_M        = 8,
     parameter int POL_TRIES    = 3,
     parameter int POL_REDO     = 2,
-    parameter int FAST_RUN     = 64
+    parameter int FAST_RUN     = 64,
+    parameter int PULL_RUN     = 24,
+    parameter int PULL_TESTS   = 6,
+    parameter int PULL_M       = 4
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -155,6 +207,11 @@ module ctrl_seq #(
   localparam int PM = POL_M;
   localparam logic [9:0] T_HI0 = 10'(PM + 1);       // first cycle at code 31
   localparam logic [9:0] T_END = 10'(2 * PM + 1);   // the last decision, and the verdict
+  localparam int QM = PULL_M;                         // PULLIN's test: decisions a code
+  localparam logic [9:0] Q_HI0 = 10'(QM + 1);       // first cycle at code 31
+  localparam logic [9:0] Q_END = 10'(2 * QM + 1);   // the last decision at code 31
+  localparam logic [9:0] Q_LO2 = 10'(2 * QM + 2);   // first cycle at code 0 again
+  localparam logic [9:0] Q_FIN = 10'(3 * QM + 2);   // the last decision, and the verdict
 
   logic [9:0] t;          // cycles in the state
   logic       relocking;
@@ -164,20 +221,24 @@ module ctrl_seq #(
   logic       rail;
   logic       tracking;   // the states where ref_event advances to RELOCK
   logic [4:0] cnt0, cnt1; // the polarity test's ones at code 0 and at code 31
-  logic [4:0] cnt1_fin;
+  logic [4:0] cnt1_fin, cnt0_fin;
   logic [1:0] tries;      // tests in a row that read wrong
   logic [1:0] redo;       // catches since the last start
   logic       clear0, clear1, one0, one1, pol_wrong, can_catch;
   logic [6:0] run_len;    // FAST: the present run of equal decisions (saturating)
   logic       long_prev;  // FAST: the run before it was at least FAST_RUN long
   logic       runs_flip;  // FAST: two long runs of opposite signs in a row
+  logic       pull_test;  // PULLIN: a run of at least PULL_RUN ended: test the polarity
+  logic       in_test;    // the present ALIGN and POL are PULLIN's test
+  logic [2:0] ptests;     // PULLIN's tests since the last start
+  logic       t_right, t_wrong;   // PULLIN's test: unanimous verdicts
 
   assign rail     = (dac == 7'd0) || (dac == 7'd127);
   assign tracking = (state == S_PULLIN) || (state == S_ALIGN) || (state == S_FAST) ||
                     (state == S_ZCAL) || (state == S_SLOW) || (state == S_LOCKED) ||
                     (state == S_RELOCK) || (state == S_POL);
   assign probe     = (state == S_POL) && !ztrim_hold && !pol_hold;
-  assign probe_hi  = (t >= T_HI0);
+  assign probe_hi  = in_test ? (t >= Q_HI0 && t < Q_LO2) : (t >= T_HI0);
   assign cnt1_fin  = cnt1 + {4'd0, bb};
   assign clear0    = (cnt0 != 5'(PM / 2)) || (PM % 2 == 1);
   assign clear1    = (cnt1_fin != 5'(PM / 2)) || (PM % 2 == 1);
@@ -186,6 +247,14 @@ module ctrl_seq #(
   assign pol_wrong = clear0 && clear1 && (one0 == one1);
   assign can_catch = !pol_hold && (redo != 2'(POL_REDO));
   assign runs_flip = long_prev && (run_len >= 7'(FAST_RUN));
+  assign pull_test = (state == S_PULLIN) && (t >= 10'd6) &&
+                     ((bb != last_bb && run_len >= 7'(PULL_RUN)) ||
+                      changes >= 4'(PULL_CHANGES)) &&
+                     (ptests != 3'(PULL_TESTS)) && !pol_hold && !ztrim_hold;
+  assign cnt0_fin  = cnt0 + {4'd0, bb};
+  assign t_right   = (cnt0_fin == 5'd0) && (cnt1 == 5'(QM));
+  assign t_wrong   = ((cnt0_fin == 5'd0) && (cnt1 == 5'd0)) ||
+                     ((cnt0_fin == 5'(2 * QM)) && (cnt1 == 5'(QM)));
 
   // Combinational controls of the blocks, from the state.
   always_comb begin
@@ -254,6 +323,8 @@ module ctrl_seq #(
       pol_flips_q <= '0;
       run_len     <= '0;
       long_prev   <= 1'b0;
+      in_test     <= 1'b0;
+      ptests      <= '0;
     end else begin
       bs_start  <= 1'b0;
       zc_start  <= 1'b0;
@@ -262,8 +333,8 @@ module ctrl_seq #(
       t         <= (t == '1) ? t : t + 10'd1;
       if (pol_hold) pol_q <= pol_preset;
       if (state != S_POL && state != S_ALIGN) tries <= '0;
-      // FAST's runs (cleared outside FAST)
-      if (state != S_FAST) begin
+      // FAST's and PULLIN's runs (cleared outside them)
+      if (!(state == S_FAST || (state == S_PULLIN && t >= 10'd6))) begin
         run_len   <= '0;
         long_prev <= 1'b0;
       end else if (run_len == '0 || bb == last_bb) begin
@@ -277,8 +348,13 @@ module ctrl_seq #(
         cnt0 <= '0;
         cnt1 <= '0;
       end else if (state == S_POL) begin
-        if (t >= 10'd1 && t <= 10'(PM)) cnt0 <= cnt0 + {4'd0, bb};
-        if (t >= T_HI0 + 10'd1 && t <= T_END) cnt1 <= cnt1_fin;
+        if (in_test) begin
+          if ((t >= 10'd1 && t <= 10'(QM)) || (t > Q_LO2 && t < Q_FIN)) cnt0 <= cnt0_fin;
+          if (t >= Q_HI0 + 10'd1 && t <= Q_END) cnt1 <= cnt1_fin;
+        end else begin
+          if (t >= 10'd1 && t <= 10'(PM)) cnt0 <= cnt0 + {4'd0, bb};
+          if (t >= T_HI0 + 10'd1 && t <= T_END) cnt1 <= cnt1_fin;
+        end
       end
       // PULLIN's and FAST's exit rule: bb's sign changes within a 64-cycle window (both states
       // clear the window on entry)
@@ -300,6 +376,8 @@ module ctrl_seq #(
         redo        <= '0;
         pol_caught_q <= 1'b0;
         pol_flips_q <= '0;
+        in_test     <= 1'b0;
+        ptests      <= '0;
       end else if (track_start) begin
         state      <= S_SLOW;
         t          <= '0;
@@ -311,10 +389,12 @@ module ctrl_seq #(
         bank_q     <= reg_bank;
         pol_q      <= pol_preset;
         redo       <= '0;
+        in_test    <= 1'b0;
       end else if (ref_event && tracking) begin
         state     <= S_RELOCK;
         t         <= '0;
         relocking <= 1'b1;
+        in_test   <= 1'b0;
         inj_q     <= 1'b1;
         locked_q  <= 1'b0;
       end else if (ref_event && (state == S_INJOFF || state == S_BANK)) begin
@@ -335,6 +415,8 @@ module ctrl_seq #(
             div_rst_q <= 1'b1;
             pol_q     <= pol_preset;
             redo      <= '0;
+            ptests    <= '0;
+            in_test   <= 1'b0;
             if (!seq_en) state <= S_IDLE;
             else if (t == 10'(BIAS_N - 1)) begin
               state     <= S_INJOFF;
@@ -343,7 +425,8 @@ module ctrl_seq #(
             end
           end
           S_INJOFF: begin
-            inj_q <= 1'b0;
+            inj_q  <= 1'b0;
+            ptests <= '0;
             if (t == 10'(INJOFF_N - 1)) begin
               state    <= S_BANK;
               t        <= '0;
@@ -381,6 +464,12 @@ module ctrl_seq #(
               inj_q       <= 1'b0;
               bank_q      <= 6'd32;
               zc_park     <= 1'b1;
+            end else if (pull_test) begin
+              state     <= S_ALIGN;
+              t         <= '0;
+              div_rst_q <= 1'b1;
+              in_test   <= 1'b1;
+              ptests    <= ptests + 3'd1;
             end else if (changes >= 4'(PULL_CHANGES) || t == 10'(PULL_MAX)) begin
               state     <= S_ALIGN;
               t         <= '0;
@@ -396,7 +485,30 @@ module ctrl_seq #(
           end
           S_POL: begin
             inj_q <= 1'b1;
-            if (!probe || t == T_END) begin
+            if (in_test && probe && t != Q_FIN) begin
+              // PULLIN's test goes on (three phases: code 0, 31, 0)
+            end else if (in_test && !t_right) begin
+              t         <= '0;
+              in_test   <= 1'b0;
+              pol_b0_q  <= cnt0_fin > 5'(QM);
+              pol_b31_q <= cnt1 > 5'(QM / 2);
+              state     <= S_PULLIN;     // PULLIN's test: back to the pull-in gear
+              div_rst_q <= 1'b1;
+              wcnt      <= '0;
+              changes   <= '0;
+              if (t_wrong && probe) begin
+                pol_q <= ~pol_q;
+                if (pol_flips_q != '1) pol_flips_q <= pol_flips_q + 3'd1;
+              end
+            end else if (in_test) begin
+              t         <= '0;
+              in_test   <= 1'b0;
+              pol_b0_q  <= 1'b0;
+              pol_b31_q <= 1'b1;
+              wcnt      <= '0;
+              changes   <= '0;
+              state     <= S_FAST;
+            end else if (!probe || t == T_END) begin
               t <= '0;
               if (probe) begin
                 pol_b0_q  <= clear0 && one0;

@@ -154,3 +154,40 @@ def test_params_like_and_only(tmp_path):
     bad = dict(like, pull_shape={"kind": "switch", "beta": 0})
     (cases / "logic_sw.json").write_text(json.dumps(bad))
     assert logic_cases.main(["--run", str(run), "--cases", str(cases), "--only", "sw"]) != 0
+
+
+def test_measured_two_zero_curve_replaces_the_stand_in(tmp_path):
+    """A parameter file whose measured curve has two stable zeros: a case with a stand-in
+    pull_shape takes the measured curve (the source says the stand-in is left out), directly
+    (params_from) and through params_like; with pull_shape_keep the stand-in stays, its reason in
+    the source; a garbled pull_shape fails even where it would not be used."""
+    run, cases = _setup(tmp_path)
+    measured = logic_cases.switch_pull(beta=0.3, rise_ps=80.0, b_scale=0.9)     # two zeros, "measured"
+    for corner in logic_cases.CORNERS:
+        f = run / corner / "model_params.json"
+        data = json.loads(f.read_text())
+        data["params"]["pull"] = measured
+        f.write_text(json.dumps(data))
+    base = json.loads(CASE.read_text())
+    direct = dict(base, params_from="slow", pull_shape={"kind": "switch"})
+    (cases / "logic_direct.json").write_text(json.dumps(direct))
+    like = {k: v for k, v in base.items() if k != "params_from"}
+    like.update(params_like="coldstart_fast", pull_shape={"kind": "switch"}, params={})
+    (cases / "logic_sw.json").write_text(json.dumps(like))
+    kept = dict(like, pull_shape_keep="a shape with a zero the measurement does not give")
+    (cases / "logic_kept.json").write_text(json.dumps(kept))
+    names = ["coldstart_fast", "direct", "sw", "kept"]
+    assert logic_cases.main(["--run", str(run), "--cases", str(cases), "--only"] + names) == 0
+    direct = json.loads((cases / "logic_direct.json").read_text())
+    sw = json.loads((cases / "logic_sw.json").read_text())
+    kept = json.loads((cases / "logic_kept.json").read_text())
+    assert direct["params"]["pull"] == measured and sw["params"]["pull"] == measured
+    assert "left out" in direct["source"] and "left out" in sw["source"]
+    assert kept["params"]["pull"] == logic_cases.switch_pull()
+    assert "does not give" in kept["source"]
+    bad = dict(like, pull_shape={"kind": "switch", "beta": 0})
+    (cases / "logic_sw.json").write_text(json.dumps(bad))
+    assert logic_cases.main(["--run", str(run), "--cases", str(cases), "--only", "sw"]) != 0
+    bad = dict(like, pull_shape_keep="")
+    (cases / "logic_sw.json").write_text(json.dumps(bad))
+    assert logic_cases.main(["--run", str(run), "--cases", str(cases), "--only", "sw"]) != 0

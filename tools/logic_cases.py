@@ -17,9 +17,15 @@ that corner, and that run's date (the parameter file's modification time, UTC).
 
 A case may instead name another case in "params_like" (e.g. "coldstart_typical"): it then takes
 that case's parameters as they stand in its file (or as this run writes them), and its source says
-so, quoting that case's source. Either kind may carry "pull_shape": the pull curve is then replaced
-by a stated shape built here (switch_pull: the two-zero curve of a switch across the tank, a stand-in
-until the model bench measures one), and the source says that too.
+so, quoting that case's source. Either kind may carry "pull_shape": a stated shape built here
+(switch_pull: the two-zero curve of a switch across the tank), a stand-in for a measured two-zero
+curve. It is used only while the measured curve has fewer than two stable zeros (the current
+injection's one-zero curves, onilck.model.PullCurve.stable_zeros): once the parameter file's curve
+has two (the switch injection's model bench), the case takes the measured curve, the stand-in is
+left out, and the source says so. A case that needs a shape the measurement does not give keeps the
+stand-in with "pull_shape_keep": the reason, which the source quotes. Why: the stand-in was there
+only because no measured curve had two zeros; a measured one has the corner's own slopes, ranges
+and the other zero's place, which the stand-in only guessed.
 
     python3 tools/logic_cases.py [--run build/run] [--cases tests/cases] [--made-by "RUN"]
                                  [--only NAME ...]
@@ -160,9 +166,40 @@ def shape_text(shape: dict) -> str:
             f"second zero's half {a['b_scale']:g} times the first's), not a measured curve.")
 
 
+def measured_zeros(params: dict) -> list[float]:
+    """The stable zeros (s) of a parameter set's pull curve."""
+    return model.PullCurve.from_dict(params["pull"]).stable_zeros()
+
+
+def stand_in_used(params: dict, case: dict) -> bool:
+    """Whether a case's pull_shape replaces the measured curve: only while that curve has fewer
+    than two stable zeros, or when the case keeps the stand-in (pull_shape_keep, a reason)."""
+    if "pull_shape" not in case:
+        return False
+    keep = case.get("pull_shape_keep")
+    if keep is not None and not (isinstance(keep, str) and keep.strip()):
+        raise ValueError("pull_shape_keep must be the reason, a non-empty string")
+    return bool(keep) or len(measured_zeros(params)) < 2
+
+
+def shape_source(params: dict, case: dict) -> str:
+    """What a case's source says of its pull_shape: the stand-in used (and why it is kept), or
+    left out for the measured two-zero curve."""
+    if "pull_shape" not in case:
+        return ""
+    if stand_in_used(params, case):
+        text = shape_text(case["pull_shape"])
+        if case.get("pull_shape_keep"):
+            text += f" Kept though the measured curve has two zeros: {case['pull_shape_keep']}"
+        return text
+    zeros = ", ".join(f"{z * 1e12:+.2f}" for z in measured_zeros(params))
+    return (f" The measured pull curve has two stable zeros (at {zeros} ps): it is used, and the "
+            f"case's stand-in pull_shape is left out.")
+
+
 def case_params(params: dict, case: dict) -> dict:
     """The corner's parameters for one case, with its law_scale (given, or from its landing) if it
-    has one."""
+    has one, and its stand-in pull shape where stand_in_used says so."""
     out = json.loads(json.dumps(params))
     if "landing" in case:
         if "law_scale" in case:
@@ -175,8 +212,10 @@ def case_params(params: dict, case: dict) -> dict:
         out["law"]["scale"] = float(out["law"].get("scale", 1.0)) * float(scale)
         model.Params.from_dict(out)
     if "pull_shape" in case:
-        out["pull"] = pull_shape_params(case["pull_shape"])
-        model.Params.from_dict(out)
+        shape = pull_shape_params(case["pull_shape"])        # garbled: raises, used or not
+        if stand_in_used(params, case):
+            out["pull"] = shape
+            model.Params.from_dict(out)
     return out
 
 
@@ -253,8 +292,7 @@ def main(argv=None) -> int:
             else:
                 case["source"] = source_text(corner, path, record, case.get("law_scale"),
                                              made_by=args.made_by)
-            if "pull_shape" in case:
-                case["source"] += shape_text(case["pull_shape"])
+            case["source"] += shape_source(params, case)
             plan.append((f, case, corner))
             written[name] = case
         for f, name, case in derived:
@@ -277,8 +315,7 @@ def main(argv=None) -> int:
                               f"whose source reads: \"{base.get('source', '')}\"")
             if "law_scale" in case:
                 case["source"] += f" The law's scale is multiplied by {case['law_scale']:.6g} (law_scale)."
-            if "pull_shape" in case:
-                case["source"] += shape_text(case["pull_shape"])
+            case["source"] += shape_source(base["params"], case)
             plan.append((f, case, like))
     except ValueError as exc:
         print(f"logic_cases: {exc}; nothing written", file=sys.stderr)
