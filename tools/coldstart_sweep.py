@@ -17,7 +17,7 @@ with the same harness, for a before-and-after comparison.
 
     python3 tools/coldstart_sweep.py [--run build/run] [--corners typical slow fast]
                                      [--seeds 16] [--pols 0 1] [--rtl DIR] [--work DIR]
-                                     [--json FILE]
+                                     [--json FILE] [--threads 3]
 
 Cost: about 1 s of CPU a run of Icarus and the model (5000 cycles at most); 96 runs (3 corners, 16
 seeds, 2 polarities) took 95 s of wall time with THREADS = 3.
@@ -63,6 +63,7 @@ def main(argv=None) -> int:
     ap.add_argument("--rtl", type=Path, default=None, help="the RTL folder to run (default rtl/)")
     ap.add_argument("--work", type=Path, default=ROOT / "build" / "run" / "coldstart_sweep")
     ap.add_argument("--json", type=Path, default=None)
+    ap.add_argument("--threads", type=int, default=THREADS, help="runs at once (one Icarus each)")
     args = ap.parse_args(argv)
     params = {}
     for c in args.corners:
@@ -84,7 +85,7 @@ def main(argv=None) -> int:
                 "pol": r.get("pol"), "zero_ps": r.get("zero_ps"),
                 "offset_ps": r.get("offset_mean_ps"), "states": states(r["trace"])}
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=THREADS) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, args.threads)) as pool:
         out = list(pool.map(one, jobs))
     for r in out:
         us = r["coldstart_us"]

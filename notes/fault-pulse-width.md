@@ -37,3 +37,21 @@
 - Fix: the model-moving circuit fault is now the varactor pair drawn at twice its width
   (tests/faults/varactor_width_double.patch): the varactor's gain a DAC code about doubles and
   drift_bw must rise over its 100 kHz. The pulse-width patch is removed.
+
+## The polarity select's slip in its place
+
+- Seen: the varactor fault above is a tank fault, not the switch injection's; the switch's pull
+  goes as the sine of its on-time over a quarter tank period (omega t_on with t_on = 97 ps at
+  typical, 0.94 of its top), so a wider pulse is not felt and the injection itself offers no
+  pulse-width slip to plant.
+- Fix: the planted slip of the switch injection is now in its polarity select,
+  tests/faults/logic_pol_keep.patch: PULLIN's polarity test (rtl/ctrl_seq.sv) counts a flip but
+  keeps pol instead of inverting it. It replaces tests/faults/varactor_width_double.patch in
+  signoff/onilck.toml (fails = "spec:logic_bench"); that patch file is deleted.
+- Caught by: the logic bench. `patch -p1` on a copy of the tree of commit 16cdd9d outside the
+  repository, then `python3 benches/logic.py` there: failures = 4 of 26 cases
+  (pullin_other_slow_pol1 and switch_kick_align end in the other polarity than their checks ask,
+  switch_coldstart_pol1 takes 22.41 us), against failures = 1 on the tree itself. That one is a
+  listed miss of the design (switch_coldstart_pol1 locks at pol 0 where its check asks for pol 1,
+  notes/logic-pullin-two-zeros.md), so the row logic_bench fails with or without the fault until it
+  is mended: the fault shows in the count (3 more, two more cases), not in the row's verdict.
