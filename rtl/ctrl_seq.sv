@@ -122,11 +122,13 @@
 // switch_coldstart_pol1 (the stand-in curve, pol 1 from BIAS, seed 2) now locks at pol 0, not pol 1
 // as its check asks (a listed miss, docs/logic.md). Figures (python3 tools/coldstart_sweep.py
 // --seeds 16 on the model bench's parameter files of 82161de's tree in build/run/CORNER/: 3 corners x
-// 16 seeds x pol 0 and 1 from BIAS; this file as committed in COMMIT_RTL): mean 13.54 us, worst 20.35
+// 16 seeds x pol 0 and 1 from BIAS; this file as committed in 16cdd9d): mean 13.54 us, worst 20.35
 // us (fast, seed 3, where the bank search took 1273 cycles), 3 runs over 17 us, 1 over 20; per corner
 // typical 14.73 / 16.71, slow 15.19 / 18.27, fast 10.70 / 20.35 us (mean / worst); seed 1 (the model
 // bench's) from pol 0 and 1: typical 14.67 / 14.16, slow 14.54 / 15.57, fast 10.89 / 9.93 us. The
-// same sweep on the RTL of 6a0c2be (--rtl): FIGURES_BEFORE.
+// same sweep on the RTL of 6a0c2be (--rtl, a copy of that commit's tree): mean 14.77 us, worst
+// 31.58 us, 14 runs over 17 us, 9 over 20; per corner typical 15.82 / 23.07, slow 16.97 / 31.58,
+// fast 11.52 / 18.85 us.
 // Loss of lock in SLOW or LOCKED (the phase ran away, e.g. after a slip to the other zero) goes to
 // INJOFF as before: the full restart through the bank search decides the polarity again at its
 // POL; so does a reference loss (RELOCK -> ALIGN -> POL). Beyond POL_REDO catches FAST and ZCAL go

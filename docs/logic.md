@@ -46,7 +46,7 @@ Synthesisable SystemVerilog in rtl/, one module a file, clocked by the 125 MHz r
 | 0x11 | GAIN_ZCAL | rw | the zero calibration's DAC-loop steps {first[7:4], final[3:0]}, 2^n/256 LSB (0x74: 1/2 LSB first, 1/16 LSB final) | 0x74 |
 | 0x12 | FRAC_RD | ro | the tracker's fractional code [7:0] | |
 | 0x13 | POL | rw | [0] pol_ovr (override enable: the output pol is [1], the polarity test is skipped and no catch flips it), [1] pol_val (the override's value, and the polarity the select starts from: BIAS and track_start take it) | 0 |
-| 0x14 | POL_RD | ro | the polarity select's state: [0] pol applied, [1] the last polarity test's clear majority at trim code 0 was 1, [2] at trim code 31, [3] a catch (FAST or ZCAL) flipped pol since the last start, [6:4] flips since the last start (test and catches, saturating at 7) | |
+| 0x14 | POL_RD | ro | the polarity select's state: [0] pol applied, [1] the last polarity test's clear majority at trim code 0 was 1, [2] at trim code 31 (PULLIN's test too: its majority of 8 at code 0 and of 4 at 31), [3] a catch (FAST or ZCAL) flipped pol since the last start, [6:4] flips since the last start (POL's and PULLIN's tests and catches, saturating at 7) | |
 
 Other addresses read 0. FLAGS[7] is zcal_timeout (the calibration stopped at its period limit).
 
@@ -58,7 +58,9 @@ A gear {k_log2, step_log2} makes the drift tracker step its code by 2^step_log2 
 
 0 IDLE (seq_en = 0), 1 BIAS (32 cycles, divider held), 2 INJOFF (injection off, divider released,
 16 cycles), 3 BANK (bank search, DAC at 96), 4 PULLIN (injection on, a divider reset at once and every
-16 cycles, GAIN_PULL, until 4 sign changes of bb within 64 cycles), 5 ALIGN (a two-cycle div_rst with
+16 cycles, GAIN_PULL; PULLIN's polarity test when a run of 24 or more equal decisions ends or bb's sign
+changes 4 times within 64 cycles: right ends PULLIN, wrong flips pol and PULLIN goes on; after 6
+tests, the old exit: 4 sign changes within 64 cycles, or 1023 cycles), 5 ALIGN (a two-cycle div_rst with
 the tank locked; then POL), 6 FAST (GAIN_FAST: 64 cycles at least, then until the decisions alternate as in
 PULLIN, at most 1023), 7 ZCAL (detector-zero calibration: its DAC loop and zero loop, the bang-bang tracker held), 8 SLOW
 (256 cycles in GAIN_MED, then GAIN_SLOW, until lock), 9 LOCKED, 10 RELOCK (after a reference loss:
@@ -87,6 +89,32 @@ wrong polarity div sits about 250 ps from refd, beyond the trim's reach (+-57 ps
   and 1 at code 31, or a tie, or the reversed order) keeps pol. The tracker is held through ALIGN and
   POL: nothing moves the DAC before the polarity is right. With CTRL.ztrim_ovr or POL.pol_ovr the
   test is skipped (POL lasts one cycle).
+- PULLIN's test (the pulses can hold the tank at either zero, and at the one the present polarity
+  does not count the detector reads the sign opposite to the tank's offset: the pull-in gear walks
+  the DAC away, the tank slips round to the other zero past its range and back; before this rule
+  PULLIN then ran to 1023 cycles: notes/logic-pullin-two-zeros.md). When a run of at least 24
+  equal decisions ends (PULL_RUN), or the decisions alternate (4 sign changes within 64 cycles),
+  ALIGN and a test in POL of 15 cycles: trim code 0, 31, then 0 again, 4 decisions each after one
+  dropped. Right (no one at code 0 in 8, 4 ones of 4 at code 31) ends PULLIN: FAST next. Wrong (one
+  sign at all 12) flips pol and PULLIN goes on, its divider reset at once. Anything else (the tank
+  moving through the trim's reach) goes on as it is. At most 6 tests a start (PULL_TESTS), then the
+  old exit (ALIGN and POL's test of up to 3 tries). Why a flip: a walk's run ends when the tank is
+  caught; caught at the zero the polarity counts, the reading goes on until the detector's zero, where
+  the test reads right; caught at the other, it turns at once, and in the flipped polarity the same
+  side of that zero reads the walk's sign, so the walk goes on toward the detector's zero there. A
+  tank caught at the end of its pull range is often beyond the trim's reach in both polarities, so
+  a test of the other polarity first would not decide (tried: slower). Why the third phase: a tank
+  slipping up through the trim's reach reads 0 then 1 like a held one; at code 0 again it reads 1.
+  A test while the tank slips reads one sign and flips too: harmless for the walk (a slip reads its
+  direction in either polarity) but it decides which zero the tank then meets. Cost: 22 cycles a
+  test (ALIGN 7, POL 15), the codes held.
+  Figures, `python3 tools/coldstart_sweep.py --seeds 16` (96 cold starts: 3 corners x 16 seeds x
+  pol 0 and 1 from BIAS, on the model bench's parameter files of the tree of 82161de, the switch at
+  40u, copied to build/run/CORNER/): on 16cdd9d mean 13.54 us, worst 20.35 us, 3 over 17 us, 1
+  over 20 (fast, seed 3: the bank search took 1273 cycles); with 6a0c2be's RTL (`--rtl`) mean
+  14.77 us, worst 31.58 us, 14 over 17 us, 9 over 20. Seed 1 (the model bench's) from pol 0:
+  typical 14.67 us (22.55 before), slow 14.54 (15.44), fast 10.89 (14.89); from pol 1: 14.16
+  (14.67), 15.57 (15.05), 9.93 (10.54). The model bench itself (ngspice) was not run on this change.
 - Catches (a wrong first decision, or the tank moved to the other zero after the test), at most 2
   since the last start, each flipping pol, parking ztrim at 16 and going to ALIGN, POL and FAST
   again: FAST reading a run of 64 or more equal decisions followed by one of 64 or more of the
@@ -194,7 +222,14 @@ tests/test_flowreport.py).
 
 ### Results
 
-With the polarity select, `env PATH=$PWD/build/venv/bin:$PATH signoff sim signoff/onilck.toml flow
+With PULLIN's polarity test, `env PATH=$PWD/build/venv/bin:$PATH /usr/bin/time -v signoff sim
+signoff/onilck.toml flow --out build/sim_flow -j 1` on the tree of commit 16cdd9d (one thread):
+setup slack 0.8307 ns (slow; fast 2.9156 ns), hold slack 0.1007 ns (fast; slow 0.2713 ns), 0
+violations (route_clean met); 3663 cells after synthesis (403 flip-flops), 47028 um2; 350.5 s user
+and 17.2 s sys (6.13 core-minutes), 6 min 15 s of wall time. The setup slack fell from 1.1731 ns
+(the run below): the test's counters and verdict sit on the sequencer's paths.
+
+Before it, with the polarity select, `env PATH=$PWD/build/venv/bin:$PATH signoff sim signoff/onilck.toml flow
 --out build/sim_flow` on the tree of commit b354ba9: setup slack 1.1731 ns (slow; fast 2.9960 ns),
 hold slack 0.0878 ns (fast; slow 0.2709 ns), 0 violations; 3558 cells after synthesis (399
 flip-flops), 46146 um2. The table below is the run before it (commit 1ac6de3).
@@ -294,6 +329,30 @@ the model bench's, measured at a corner (bank_inj's schematic with its estimated
 into the case by tools/logic_cases.py (below). The ramp cases take their size from the temperature
 run (tools/temperature_drift.py: 0.735 % of f over 0 to 100 C at typical). The bench runs two cases
 at once (WORKERS), one Icarus process each.
+With PULLIN's polarity test: `/usr/bin/time -v build/venv/bin/python benches/logic.py` on the tree
+of commit 16cdd9d: failures = 1, cases = 26, reset_unknowns = 0; CPU 345.4 s user + 3.4 s sys
+(5.81 core-minutes), 2 min 55 s of wall time with its two workers. The same on the tree of
+6a0c2be (the commit before it): failures = 0, cases = 23, 295.9 + 2.6 s (4.98 core-minutes), 2 min
+27 s. The miss, a listed one: switch_coldstart_pol1 (the stand-in curve, pol 1 from BIAS, seed 2)
+locks at 14.21 us at pol 0, where its check asks for pol 1 (with 6a0c2be: 13.86 us at pol 1). A
+test of PULLIN while the tank slipped read one sign and flipped pol, and the tank then met the pol
+= 0 zero (notes/logic-pullin-two-zeros.md); the case stays as it is. The three new cases take the
+measured two-zero curves of the model bench's runs on the tree of 82161de (tools/logic_cases.py
+--only, the parameter files copied to build/run/CORNER/):
+
+| case | result on 16cdd9d | with 6a0c2be's RTL |
+|---|---|---|
+| pullin_other_typical (typical, seed 1, pol 0) | pass: 14.67 us, pol 0, offset +0.90 ps, 2 flips (POL_RD 0x24) | 22.55 us: PULLIN to 1023 cycles |
+| pullin_other_slow (slow, seed 1, pol 0) | pass: 14.54 us, pol 1, offset -3.91 ps, 1 flip | 15.44 us, pol 1 |
+| pullin_other_slow_pol1 (slow, seed 10, pol 1) | pass: 13.66 us, pol 0, offset -3.74 ps, 1 flip | 20.13 us, pol 0 |
+
+The other cold starts on 16cdd9d (against 6a0c2be): coldstart_typical 13.39 us (12.54),
+coldstart_slow 13.65 (13.86), coldstart_fast 12.95 (13.73), switch_coldstart 15.12 (13.63),
+switch_kick_align 14.06 (14.82), switch_misread 16.08 (16.56), switch_slip_fast 17.94 (18.24),
+switch_slip_zcal 17.38 (16.79); relock worst 16 / 21 / 17 cycles (16 / 21 / 18), the switch
+relocks 15 / 15 / 18 (14 / 15 / 15); drift_bw unchanged. So three cold starts are slower by 0.6 to
+1.5 us: PULLIN's tests (22 cycles each) come where the rule of before went straight on.
+
 Results of `env PATH=$PWD/build/venv/bin:$PATH signoff sim signoff/onilck.toml logic --out
 build/sim_logic` (that is, `python3 benches/logic.py`) on the tree of commit d69cfa2 (the
 commit after it, b354ba9, changes the harness's docstrings, tests, docs and the d_cosim wrapper
@@ -331,7 +390,7 @@ first), not a measured curve. Offsets are against the zero-pull point of the zer
 | switch_relock_slow | pass: worst 15 cycles, 15 returns to the other zero |
 | switch_relock_fast | pass: worst 15 cycles, 15 returns to the other zero |
 
-No case missed. benches/logic.py has no list of expected misses: a case that fails counts in
+No case missed in that run. benches/logic.py has no list of expected misses: a case that fails counts in
 failures (the row logic_bench), with its MISS line on stderr.
 
 Found on the way (the same bench, before the FAST rule of notes/logic-false-lock-pullin.md):
@@ -411,6 +470,12 @@ logic_drift_step_CORNER.json) in place of the single typical-like stand-in each.
   catches (the relocks at all three). A loss of lock with the switch curve (the full restart's POL)
   is not a case. The model's pol = 1 divider is exactly half a tank period from pol = 0; the
   analog's opposite edge also carries the output buffer's duty error, which the model leaves out.
+- switch_coldstart_pol1 misses on 16cdd9d (pol 0 where its check asks for 1; above). PULLIN's
+  tests also come while the tank slips and then flip pol at random as far as the tank's zero is
+  concerned; the variants that told a slip from a held tank (a realignment inside the test, a new
+  sign held across a realignment) were slower on the sweep (notes/logic-pullin-two-zeros.md).
+  Over 96 cold starts (tools/coldstart_sweep.py --seeds 16 on 82161de's parameter files) the worst
+  is 20.35 us (fast, seed 3, the bank search 1273 cycles long), 3 runs over 17 us.
 - The polarity test reads only signs at the trim's two ends: a tank held beyond the trim's reach
   in the right polarity (the codes far off, e.g. after a catch's runaway) reads wrong in both, and
   the sequence then goes on with the last test's polarity (notes/logic-polarity-catch.md).

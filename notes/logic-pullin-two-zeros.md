@@ -28,7 +28,8 @@
   - with the RTL of 16cdd9d: mean 13.54 us, worst 20.35 us, 3 runs over 17 us, 1 over 20 (fast,
     seed 3, where the bank search took 1273 cycles and PULLIN's six tests all came while the tank
     slipped); seed 1 from pol 0: typical 14.67, slow 14.54, fast 10.89 us.
-  - with the RTL of 6a0c2be (`--rtl`, a checkout of that commit): FIGURES_BEFORE.
+  - with the RTL of 6a0c2be (`--rtl`, a copy of that commit's tree): mean 14.77 us, worst 31.58 us, 14 runs over 17 us, 9 over 20; per corner typical 15.82 / 23.07, slow 16.97 / 31.58, fast 11.52 / 18.85 us; seed 1
+    from pol 0: typical 22.55, slow 15.44, fast 14.89 us.
 - Variants tried on the way (working copies of ctrl_seq.sv, not committed; the same cold starts run
   through closedloop.run from a scratch script equal to the sweep, 8 or 16 seeds):
   - Flip on two long runs of opposite signs in PULLIN (as FAST's catch), then ALIGN, POL and FAST:
