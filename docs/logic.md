@@ -227,7 +227,8 @@ signoff/onilck.toml flow --out build/sim_flow -j 1` on the tree of commit 16cdd9
 setup slack 0.8307 ns (slow; fast 2.9156 ns), hold slack 0.1007 ns (fast; slow 0.2713 ns), 0
 violations (route_clean met); 3663 cells after synthesis (403 flip-flops), 47028 um2; 350.5 s user
 and 17.2 s sys (6.13 core-minutes), 6 min 15 s of wall time. The setup slack fell from 1.1731 ns
-(the run below): the test's counters and verdict sit on the sequencer's paths.
+(the run below); the worst check is now the recovery of u_seq.last_bb's asynchronous reset
+(6_timing_slow.rpt); why it moved was not looked into.
 
 Before it, with the polarity select, `env PATH=$PWD/build/venv/bin:$PATH signoff sim signoff/onilck.toml flow
 --out build/sim_flow` on the tree of commit b354ba9: setup slack 1.1731 ns (slow; fast 2.9960 ns),
