@@ -38,7 +38,8 @@
 //  11 FAIL    calibration failed: cal_fail = 1, codes parked (bank 32, DAC 64, ztrim 16, injection
 //             off, the divider running); left only by reset or CTRL.restart
 //  12 POL     the polarity select's test (below), codes and tracker held, injection on; then FAST
-//             (SLOW after a reference loss), or, the polarity found wrong, pol flipped and ALIGN
+//             (SLOW after a reference loss), or, the polarity found wrong, pol flipped and ALIGN;
+//             for PULLIN's test (15 cycles, below) FAST when right, else PULLIN again
 // (POL is numbered 12 so that the states 0 to 11 keep their numbers: 13 of the 16 codes of
 // STATUS[3:0] are used.)
 // CTRL.track_start jumps to SLOW with the preset codes (BANK, DAC, ZTRIM registers) and the preset

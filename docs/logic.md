@@ -67,7 +67,8 @@ PULLIN, at most 1023), 7 ZCAL (detector-zero calibration: its DAC loop and zero 
 injection on from the first returning edge, codes and tracker held 12 cycles, then ALIGN, POL and SLOW), 11 FAIL (cal_fail; parked at
 bank 32, DAC 64, ztrim 16, injection off, divider running; left by reset or CTRL.restart), 12 POL
 (the polarity test, 18 cycles, codes and tracker held, injection on; then FAST, or SLOW after a
-reference loss, or with the polarity found wrong pol flipped and ALIGN again; numbered 12 so that
+reference loss, or with the polarity found wrong pol flipped and ALIGN again; PULLIN's test there
+lasts 15 cycles and goes on to FAST or back to PULLIN; numbered 12 so that
 0 to 11 keep their numbers). Loss of
 lock in SLOW or LOCKED goes to INJOFF (a new bank search, ztrim kept; its POL decides the polarity
 again). The header of rtl/ctrl_seq.sv has the details.
