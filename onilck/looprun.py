@@ -135,13 +135,16 @@ def run(run_: Run, params: m.Params, centre_s: float, codes: loopdeck.Codes, fra
     e_ss = params.pull.lock_point(d, near=zero_s)
     found["zero_ps"] = zero_s * 1e12
     found["e_ss_ps"] = e_ss * 1e12
-    # the start's error on the side the model pulls in more slowly, of those from which it comes
-    # back to the zero it left (the switch's curve is not symmetric: at typical its unstable zeros
-    # lie about 95 ps above and 165 ps below the stable one)
-    slow = [(n, s) for s in (1, -1) if (n := settle_cycles(params, codes.bank, code, e_ss, s * ERROR_S)) is not None]
-    if not slow:
+    # the start's error on the side from which the model settles sooner, of those from which it
+    # comes back to the zero it left: the switch's curve is not symmetric about its stable zero (its
+    # unstable zeros lie about 85 to 95 ps above it and 150 to 165 ps below), and a start 100 ps on
+    # the near side lies within some 15 ps of the unstable zero there, where the time to leave it
+    # grows without bound as the start nears it: a comparison there reads where the model puts that
+    # zero, not the loop's pull-in (notes/loop-agreement-phase-window.md)
+    sides = [(n, s) for s in (1, -1) if (n := settle_cycles(params, codes.bank, code, e_ss, s * ERROR_S)) is not None]
+    if not sides:
         raise ValueError(f"from {ERROR_S * 1e12:.0f} ps either way the model settles at another zero")
-    n_settle, sign = max(slow)
+    n_settle, sign = min(sides)
     found["start_error_ps"] = sign * ERROR_S * 1e12
     found["settle_cycles_model"] = n_settle
     cycles = 1 + n_settle + MARGIN + loopdeck.LAST    # one unpulsed cycle first

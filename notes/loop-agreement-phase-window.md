@@ -21,3 +21,20 @@
   (23.07 before) and 4.48 % at slow (4.16); the first pulse's step -100.5 to -70.9 ps against the
   model's -101.2 to -77.6 ps. The limit is the same; what is compared is now the same quantity on
   both sides.
+
+## The start's side: 37.5 % at slow next to the unstable zero
+
+- Seen: with the phase read before the pulses and the deck at the zero of the model's calibration
+  (the pol 1 zero at slow), the loop bench at slow read agree_pct 37.54 % (`signoff sim
+  signoff/onilck.toml loop --corner slow` on the tree of commit 40b8a31): the start was +100 ps,
+  the side from which the model settled more slowly (28 cycles), and the model left it at 2.3 to
+  3.5 ps a cycle where the transistors left it at 5.7 to 10 ps (the transistors 99.6, 93.9, 87.0,
+  78.4 ps; the model 100.1, 97.8, 95.0, 91.5 ps), then both settled alike, four cycles apart.
+- Cause: at slow the pull curve's unstable zero on that side lies at about +85 to +110 ps (the
+  folded scan's samples: +3.2 ps at +74.8 ps, -3.8 ps at +97.7 ps, -12.7 ps at +120.1 ps), so the
+  start sat within some 15 ps of it, where the time to leave grows without bound as the start
+  nears it and is set by where a chord between two scan samples 35.7 ps apart puts that zero.
+- Fix: the start's error (still 100 ps) on the side from which the model settles sooner, of those
+  from which it comes back to the zero it left. On the other side, at slow, the same design read
+  4.16 % (the run of 228b4ca, start -100 ps, read on the crossing under the pulse) and 4.48 % read
+  before the pulses.
