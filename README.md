@@ -193,7 +193,7 @@ Open items, each with its reason, are in signoff/pending; CI prints them.
 | varactor | inversion-mode NMOS pair (above) |
 | dac_r2r | 7-bit R-2R in rppd with CMOS switches, 3 pF output filter (the logic dithers the LSB) |
 | pulse_gen | delay-and-AND with the AND in the output stage (a NOR2 of two full-swing steps: two series 60u PMOS, two parallel 16u NMOS, sized to drive the switch's driver inverter, 36u of gate, and inj's wire); the delay a short RC (rppd 0.5u x 1.3u, cap_cmim 4.1u square) and two inverters, so the width widens at the slow corner, against the switch's on-resistance, which is highest there: inj 96.6 / 123.8 / 74.0 ps wide at typical / slow / fast, the switch's gate injb below vdd/2 for 97.2 / 124.8 / 74.7 ps; static latches that take inj_en and div_rst a half cycle from any change (whole pulses only; the divider released at a fixed delay after a reference edge: div_rstb rises 273.9 / 384.2 / 205.4 ps after it); refd: a 20-inversion replica of the path to div with a 5-bit RC trim (3.53 / 4.82 / 2.56 ps a code, monotone) and a fixed cap_cmim of 2.2u square on the trim node (figures: its block bench with inj into bank_inj itself, on the tree of commit e1c13b1, schematic) |
-| div2_tspc, div8 | TSPC divide-by-2 with a polarity select and a static ripple divide-by-8, both with a reset (state 0000, div low). The select: pol = 0 counts clk_out's rising edges, pol = 1 its falling ones (div 250 ps later); a clock inverter, then ck = XNOR(clkb, pol) from a switched-rail inverter (pol = 0) and a pass gate (pol = 1), so clk sees one inverter in both states (8.64 / 7.54 fF at 0 V / vdd, typical, alike in both to 0.01 fF). clk to q rise at 2 GHz 146.96 / 148.20 ps (pol 0 / 1, typical); the states' mismatch (pol = 1's clk fall to q rise less pol = 0's clk rise to q rise) +1.24 / +1.43 / -1.26 ps at typical / slow / fast (div2_tspc's block bench on commit 04a94db, schematic) |
+| div2_tspc, div8 | TSPC divide-by-2 with a polarity select and a static ripple divide-by-8, both with a reset (state 0000, div low). The select: pol = 0 counts clk_out's rising edges, pol = 1 its falling ones (div's edges move by half a tank period, 250 ps); a clock inverter, then ck = XNOR(clkb, pol) from a switched-rail inverter (pol = 0) and a pass gate (pol = 1), so clk sees one inverter in both states (8.64 / 7.54 fF at 0 V / vdd, typical, alike in both to 0.01 fF). clk to q rise at 2 GHz 146.96 / 148.20 ps (pol 0 / 1, typical); the states' mismatch (pol = 1's clk fall to q rise less pol = 0's clk rise to q rise) +1.24 / +1.43 / -1.26 ps at typical / slow / fast (div2_tspc's block bench on commit 04a94db, schematic) |
 | bbpd | StrongARM latch with an SR latch, d against its own complement |
 | bias_beta | beta multiplier with start-up; vbn biases osc_core's tail, vbp (its PMOS mirror gate) is unused |
 | buf_cml2cmos | two NMOS differential pairs slicing the tank's differential crossing, then AC-coupled self-biased inverters and a tapered driver into 0.5 pF |
