@@ -2,14 +2,17 @@
 
 onilck turns a 125 MHz reference into the 2.000 GHz CMOS clock of a processor die's global clock
 distribution, driving 0.5 pF. An LC oscillator (a lumped differential tank with a 6-bit cap_cmim
-bank and a MOS varactor set by a 7-bit R-2R DAC) receives a short current pulse (about 100 ps) once
-every 16 of its cycles, on each rising reference edge; each pulse pulls the oscillator's phase to
-the reference and suppresses its noise inside the injection bandwidth. Its logic, onilck_ctrl
-(synthesisable SystemVerilog at 125 MHz), calibrates the bank at start, sets the detector's zero,
-keeps the free-running frequency at 16 times the reference with a bang-bang drift-tracking loop,
-and watches for loss of lock and of the reference. Supply 1.2 V ±5 %, 0 to 100 °C. The circuits are
-hand-written SPICE subcircuits of the kit's devices; one block, bank_inj (the bank with its
-injection pair), is drawn; the others are schematics with estimated wire loads.
+bank and a MOS varactor set by a 7-bit R-2R DAC) is pulled once every 16 of its cycles, on each
+rising reference edge, by a PMOS switch across its tank that a short pulse (about 100 ps) turns on;
+each pulse pulls the oscillator's phase to the reference and suppresses its noise inside the
+injection bandwidth. The switch locks the tank at a zero crossing, either of two half a tank period
+apart, and a polarity select in the divider (pol) picks the clock edge that brings the divided
+clock back to the detector at either. Its logic, onilck_ctrl (synthesisable SystemVerilog at 125
+MHz), calibrates the bank at start, finds the polarity, sets the detector's zero, keeps the
+free-running frequency at 16 times the reference with a bang-bang drift-tracking loop, and watches
+for loss of lock and of the reference. Supply 1.2 V ±5 %, 0 to 100 °C. The circuits are
+hand-written SPICE subcircuits of the kit's devices; one block, bank_inj (the bank with the
+injection switch and its driver), is drawn; the others are schematics with estimated wire loads.
 
 Every figure below names the run that made it and whether it comes from the model, the schematic
 or an extracted layout. "Model" figures are estimates from the Python model of the pulled
@@ -18,21 +21,30 @@ runs of the blocks.
 
 ## Features
 
-- 2.000 GHz = 16 × 125 MHz; the bank and varactor cover the specification's 1.96 to 2.04 GHz at
-  every corner with hundreds of MHz to spare (tuning bench; the results table).
-- Sub-harmonic current injection: pulse_gen's delay-and-AND pulse into a pulsed-tail NMOS pair in
-  bank_inj, once a reference cycle; injection tracking bandwidth 5 to 12 MHz (model).
+- 2.000 GHz = 16 × 125 MHz; the bank and varactor are to cover the specification's 1.96 to 2.04
+  GHz at every corner (the results table's rows range_low and range_high, from the tuning bench).
+- Sub-harmonic injection by a switch: pulse_gen's delay-and-AND pulse, through a driver inverter in
+  bank_inj, turns on a PMOS switch across the tank (XSW, 40u) once a reference cycle; the switch
+  pulls the tank's differential voltage toward zero, so it locks the tank at a zero crossing and
+  draws no common-mode charge. Injection tracking bandwidth: the specification's 5 to 12 MHz (the
+  results table's row track_bw; model).
+- Polarity select: the switch can hold the tank at either of two zero crossings half a tank period
+  (250 ps) apart; div2_tspc counts clk_out's rising edges (pol = 0) or its falling ones (pol = 1),
+  and the logic's polarity tests choose the one that puts div in the detector's slot.
 - Self-calibrating: a counter frequency detector and a binary bank search with widening windows
-  (injection off), pull-in, divider alignment, a detector-zero calibration by pulse skipping, and
-  drift tracking of at most 100 kHz bandwidth that follows the 0.735 % drift of the free-running
-  frequency over 0 to 100 °C.
-- Reference-loss detection from the oscillator's own divided clock, codes held, relock within 24
-  reference cycles (model); loss-of-lock detection and a new calibration; a calibration that can't
-  succeed raises cal_fail and parks the codes.
-- A 19-register port (control, presets and overrides, loop gears, status, the frequency count).
+  (injection off), pull-in with polarity tests, divider alignment, a polarity test, a
+  detector-zero calibration by pulse skipping, and drift tracking of at most 100 kHz bandwidth that
+  follows the 0.735 % drift of the free-running frequency over 0 to 100 °C (tools/temperature_drift.py
+  at typical, on the tree of commit 162b37a, before the switch).
+- Reference-loss detection from the oscillator's own divided clock, codes held, the polarity tested
+  again on the reference's return, relock within the specification's 24 reference cycles (the
+  results table's row relock; model); loss-of-lock detection and a new calibration; a calibration
+  that can't succeed raises cal_fail and parks the codes.
+- A 21-register port (control, presets and overrides, loop gears, the polarity select, status, the
+  frequency count).
 - CML-to-CMOS output buffer that slices the tank's differential crossing, into 0.5 pF.
-- Power 10.84 mW at typical, the buffer and its 0.5 pF load included (the loop bench in the
-  sign-off run of commit 15ec7a7; transistors, bank_inj extracted).
+- Power: the results table's row power (the loop bench at typical, the buffer and its 0.5 pF load
+  included; transistors, bank_inj extracted).
 
 ## Operating conditions (the specification's, as every bench runs them)
 
@@ -50,9 +62,13 @@ runs of the blocks.
 ![onilck's blocks](block_diagram.png)
 
 docs/block_diagram.png, drawn by docs/plot_blocks.py (`make docs/block_diagram.png`). The levels:
-circuits/osc.sp (the tank: coil, osc_core, bank_inj, varactor) and circuits/onilck.sp (every
-analog block); onilck_ctrl (rtl/onilck_ctrl.sv) sits beside the analog level, its outputs on the
-analog level's inputs.
+circuits/osc.sp (the tank: coil, osc_core, bank_inj with the injection switch, varactor) and
+circuits/onilck.sp (every analog block); onilck_ctrl (rtl/onilck_ctrl.sv) sits beside the analog
+level, its outputs on the analog level's inputs. pulse_gen's pulse inj drives bank_inj's driver
+inverter, whose output is the switch's gate; the logic's pol goes to div2_tspc, which counts the
+clk_out edge it selects. The picture predates the switch: docs/plot_blocks.py still labels
+bank_inj's injection "injection pair" and draws no pol, and it has not been redrawn; README.md's
+diagram shows both.
 
 ## Pinout
 
