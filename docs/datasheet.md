@@ -77,27 +77,31 @@ diagram shows both.
 Levels: CMOS means rail-to-rail at vdd (1.14 to 1.26 V). Loads are the capacitance the port
 presents (inputs) or what the port drives in the benches (outputs); "charge/vdd" figures are the
 charge drawn over a rising edge divided by vdd, at typical, from pulse_gen's block bench
-(benches/blocks/pulse_gen.sp, `make bench-pulse_gen`, on the devices and benches of commit e555f08,
-schematic; its header's Measured block). Where no figure is given, the load was not measured and
-none is stated.
+(benches/blocks/pulse_gen.sp with inj into bank_inj itself, its driver inverter and the switch; on
+the tree of commit e1c13b1, schematic, each corner from a copy of the bench with that corner's file;
+its header's Measured block). Where no figure is given, the load was not measured and none is
+stated.
 
 | port | dir | level | load / drive (source of the figure) | notes |
 |---|---|---|---|---|
 | ref | in | CMOS, 125 MHz | 12.0 fF charge/vdd into pulse_gen's input inverter (2u/4u); the same reference also clocks onilck_ctrl (its clk pin: a standard cell's input in the layout of the logic's OpenROAD flow, docs/logic.md "The flow"; its capacitance is not stated) | the benches drive it from a source with 100 ps edges behind about 50 ohm of rppd |
-| bank5..bank0 | in | CMOS, static | each into its bit's first inverter in bank_inj, 6u of gate, about 10 fF (circuits/bank_inj.sp's header) | 1 adds capacitance (63 = lowest f); bank5 reaches its switch's gate in 0.75 / 0.93 ns through 500 ohm (on / off, typical, `make bench-bank_drive` on the tree of commit addaea4, schematic) |
+| bank5..bank0 | in | CMOS, static | each into its bit's first inverter in bank_inj, 6u of gate, about 10 fF (circuits/bank_inj.sp's header) | 1 adds capacitance (63 = lowest f); bank5 reaches its switch's gate in 0.75 / 0.93 ns through 500 ohm (on / off, typical, `make bench-bank_drive` on the tree of commit e1c13b1, schematic) |
 | d6..d0 | in | CMOS, static (the LSB dithered at up to 62.5 MHz) | each into dac_r2r's input inverter (PMOS 1u, NMOS 0.5u, L 0.13u); capacitance not stated | the DAC code; 0 = largest capacitance (lowest f) |
 | z4..z0 | in | CMOS, static | each into the gate of one NMOS switch of refd's trim (0.25u × 2^k, L 0.13u); capacitance not stated | refd's trim code, 16 nominal, a higher code is later |
 | inj_en | in | CMOS | 13.3 fF charge/vdd | taken at the reference's falling edge: a change 0.1 to 0.5 ns after rising edge n acts on edge n + 1, as a whole pulse or none |
-| div_rst | in | CMOS, active high | 12.2 fF charge/vdd | retimed by pulse_gen: the dividers are released at a fixed delay (266.8 / 371.0 / 201.4 ps at typical / slow / fast, pulse_gen's bench at each corner as above) after the next rising reference edge |
+| div_rst | in | CMOS, active high | 12.1 fF charge/vdd | retimed by pulse_gen: the dividers are released at a fixed delay (div_rstb rises 273.9 / 384.2 / 205.4 ps after the edge at typical / slow / fast, pulse_gen's bench at each corner as above) after the next rising reference edge |
+| pol | in | CMOS, static | into div2_tspc's pol buffer alone (one inverter, 1u/2u, L 0.13u); capacitance not stated | the divider's polarity select (div2_tspc's header): 0, div2_tspc counts clk_out's rising edges (the state the timing is designed for); 1, its falling edges, which moves div's edges by half a tank period (250 ps). The logic changes it only at an edge where it raises div_rst (a realignment follows) or at track_start; with POL.pol_ovr it follows the register at once |
 | div | out | CMOS, 125 MHz in lock | div8's output inverter (6u/12u, L 0.13u); inside it drives bbpd's d (18.0 fF at 0 V, 15.8 fF at vdd); sized for the logic's input (about 5 fF, an estimate) and 5 fF of wire; edges 42.2 / 36.9 ps (10-90 %, typical, div8's bench with that load on the tree of commit a9031bd, schematic) | the loop deck loads it with a bridge only (no capacitance) |
-| bb | out | CMOS | bbpd's NAND SR latch (1u devices); clk to bb 147.5 ps (d 20 ps early, typical, `make bench-bbpd`, schematic); load not stated: no bench loads it with the logic's input | set at refd (0.873 / 1.166 / 1.612 ns after the reference edge at fast / typical / slow, trim code 16, pulse_gen's bench at each corner as above) plus clk to bb (147.5 ps at typical; not measured at the other corners); the logic reads it at the next edge |
-| clk_out | out | CMOS, 2.0 GHz | buf_cml2cmos's last stage (36u NMOS, 68u PMOS) into the 0.5 pF distribution load (outside the IP; cap_cmim in every bench) and div2_tspc's clock input (8.6 / 7.5 fF); rise / fall 46.5 / 41.3 ps (20-80 %, typical, 0.4 V a side, the buffer's own bench with a sine source on the tree of commit a9031bd, schematic) | in phase with v(outp) − v(outn) |
+| bb | out | CMOS | bbpd's NAND SR latch (1u devices); clk to bb 147.5 ps (d 20 ps early, typical, `make bench-bbpd`, schematic); load not stated: no bench loads it with the logic's input | set at refd (0.945 / 1.264 / 1.752 ns after the reference edge at fast / typical / slow, trim code 16, pulse_gen's bench at each corner as above) plus clk to bb (147.5 ps at typical; not measured at the other corners); the logic reads it at the next edge |
+| clk_out | out | CMOS, 2.0 GHz | buf_cml2cmos's last stage (36u NMOS, 68u PMOS) into the 0.5 pF distribution load (outside the IP; cap_cmim in every bench) and div2_tspc's clock input: one inverter in both states of pol, 8.64 / 7.54 fF at 0 V / vdd at typical (8.33 / 7.29 slow, 8.91 / 7.78 fast), the same with pol = 0 and pol = 1 to 0.01 fF (div2_tspc's block bench, AC at 1 GHz on an idle copy, on commit 04a94db, schematic); rise / fall 46.5 / 41.3 ps (20-80 %, typical, 0.4 V a side, the buffer's own bench with a sine source on the tree of commit a9031bd, schematic) | in phase with v(outp) − v(outn) |
 | vdd | supply | 1.2 V ±5 % | power: the results table (loop bench, 0.5 pF included) | every bench uses one ideal source |
 | vss | supply | 0 V | | |
 
-Nets inside the level, not ports: inj (pulse_gen to bank_inj's tail gate), refd (pulse_gen to
-bbpd's clock), div_rstb (pulse_gen to both dividers' reset), vtune (dac_r2r to the varactor, 3 pF
-filter inside dac_r2r), vbn (bias_beta to osc_core's tail), outp / outn (the tank). bias_beta's
+Nets inside the level, not ports: inj (pulse_gen to bank_inj's injection driver inverter XDIp/XDIn,
+36u of gate, whose output injb is the switch XSW's gate inside bank_inj), refd (pulse_gen to bbpd's
+clock), div_rstb (pulse_gen to both dividers' reset), vtune (dac_r2r to the varactor, 3 pF filter
+inside dac_r2r), vbn (bias_beta to osc_core's tail), outp / outn (the tank). Inside bank_inj, nw is
+the switch's n-well, which XWp and XWn tie to the higher of outp and outn. bias_beta's
 vbp (its PMOS mirror gate) is unused: no block takes it, and circuits/onilck.sp leaves it on
 bias_beta alone.
 
@@ -119,9 +123,10 @@ ps after the clock edge (d_cosim's delay, about the kit's flip-flop's clock to o
 | bb | in | bb | sampled at the next clk edge; 1 = div early = the tank fast |
 | bank[5:0] | out | bank5..bank0 | register (through the override mux) |
 | dac[6:0] | out | d6..d0 | register; the LSB carries the tracker's first-order sigma-delta |
-| ztrim[4:0] | out | z4..z0 | register (through the override mux); 16 after reset |
+| ztrim[4:0] | out | z4..z0 | register (through the override mux, and the polarity tests' mux of codes 0 and 31, whose select is the sequencer's state); 16 after reset |
 | inj_en | out | inj_en | register; the analog expects a change 0.1 to 0.5 ns after a clk edge (the loop deck: 200 ps) |
 | div_rst | out | div_rst | register, high from reset |
+| pol | out | pol | register (through the override mux: with POL.pol_ovr the output is POL.pol_val); 0 from reset; BIAS and track_start take POL.pol_val, and the sequencer changes it otherwise only at an edge where it raises div_rst (a test that read the polarity wrong, a catch) |
 | locked | out | system | 0 while ref_lost |
 | ref_lost | out | system | from the div domain (4 div cycles without a reference edge) |
 | cal_fail | out | system | calibration failed, codes parked |
