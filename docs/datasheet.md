@@ -137,7 +137,7 @@ ps after the clock edge (d_cosim's delay, about the kit's flip-flop's clock to o
 
 | addr | name | access | bits | reset |
 |---|---|---|---|---|
-| 0x0 | CTRL | rw | [0] seq_en, [1] zcal_en, [2] bank_ovr, [3] dac_ovr, [4] ztrim_ovr, [5] inj_off, [6] track_start (command: to SLOW with BANK, DAC, ZTRIM, injection on, divider released; reads 0), [7] restart (command: to BIAS; reads 0) | 0x03 |
+| 0x0 | CTRL | rw | [0] seq_en, [1] zcal_en, [2] bank_ovr, [3] dac_ovr, [4] ztrim_ovr (the trim cannot be moved, so the polarity tests are skipped too), [5] inj_off, [6] track_start (command: to SLOW with BANK, DAC, ZTRIM and POL.pol_val as pol, injection on, divider released; reads 0), [7] restart (command: to BIAS, POL_RD[3] and [6:4] cleared; reads 0) | 0x03 |
 | 0x1 | BANK | rw | [5:0] override and preset bank code | 32 |
 | 0x2 | DAC | rw | [6:0] override (dac_ovr holds the DAC there) and preset DAC code | 64 |
 | 0x3 | ZTRIM | rw | [4:0] override and preset ztrim | 16 |
@@ -145,7 +145,7 @@ ps after the clock edge (d_cosim's delay, about the kit's flip-flop's clock to o
 | 0x5 | GAIN_FAST | rw | gear of FAST | 0x04 |
 | 0x6 | GAIN_MED | rw | gear of the first 256 cycles of SLOW, after the zero calibration (the calibration itself holds the bang-bang tracker and steps the DAC by GAIN_ZCAL) | 0x24 |
 | 0x7 | GAIN_SLOW | rw | final gear (SLOW after its first 256 cycles, LOCKED) | 0x50 |
-| 0x8 | STATUS | ro | [3:0] state, [4] locked, [5] ref_lost, [6] cal_fail, [7] zcal_done | |
+| 0x8 | STATUS | ro | [3:0] state (0 to 12, below), [4] locked, [5] ref_lost, [6] cal_fail, [7] zcal_done | |
 | 0x9 | BANK_RD | ro | bank applied | |
 | 0xA | DAC_RD | ro | DAC code applied | |
 | 0xB | ZTRIM_RD | ro | ztrim applied | |
@@ -155,6 +155,8 @@ ps after the clock edge (d_cosim's delay, about the kit's flip-flop's clock to o
 | 0x10 | DAC_FRAC | rw | [7:0] the tracker's fractional code (1/256 LSB) that track_start takes with DAC | 0 |
 | 0x11 | GAIN_ZCAL | rw | the zero calibration's DAC-loop steps {first[7:4], final[3:0]}, 2^n/256 LSB | 0x74 |
 | 0x12 | FRAC_RD | ro | the tracker's fractional code [7:0] | |
+| 0x13 | POL | rw | [0] pol_ovr (the output pol is [1]; the polarity tests are skipped and no catch flips it), [1] pol_val (the override's value, and the polarity that BIAS and track_start take); [7:2] read 0, writes to them are dropped | 0x00 |
+| 0x14 | POL_RD | ro | [0] pol as applied (after the override mux); [1] more than half the last polarity test's decisions at trim code 0 were 1 (8 of them in POL's test and in PULLIN's); [2] the same at trim code 31 (8 in POL's test, 4 in PULLIN's); [3] a catch (FAST or ZCAL) flipped pol; [6:4] pol's flips (by POL's and PULLIN's tests and by the catches), saturating at 7; [3] and [6:4] count from reset or the last CTRL.restart; [7] reads 0 | 0x00 (from reset) |
 
 Other addresses read 0. A gear {k_log2, step_log2} steps the tracker's code by 2^step_log2 / 256
 LSB each 2^k_log2 net decisions (k_log2 at most 7): 0x06 1/4 LSB a decision, 0x04 1/16 LSB, 0x24
