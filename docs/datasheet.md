@@ -164,19 +164,29 @@ LSB each 2^k_log2 net decisions (k_log2 at most 7): 0x06 1/4 LSB a decision, 0x0
 
 ## Start-up sequence and timing
 
-From the release of rst_n (STATUS[3:0] shows the state):
+From the release of rst_n (STATUS[3:0] shows the state; the rows follow the sequence, so POL, 12,
+comes after ALIGN):
 
 | state | what | length |
 |---|---|---|
-| 1 BIAS | injection off, the dividers held | 32 cycles (256 ns) |
+| 1 BIAS | injection off, the dividers held; pol takes POL.pol_val (0 from reset) | 32 cycles (256 ns) |
 | 2 INJOFF | the dividers released, the tank free-running | 16 cycles (128 ns) |
-| 3 BANK | bank search, the DAC at 96, injection off: six bits, windows of 32, 32, 64, 64, 128, 128 cycles; an unsure count of bits 5 to 2 is counted again over 256 | 448 cycles and more: 745 at typical in the run below, 1010 at every corner in the earlier runs of docs/logic.md |
-| 4 PULLIN | injection on, a divider reset every 16 cycles, the pull-in gear | until 4 sign changes of bb within 64 cycles (at most 1023) |
-| 5 ALIGN | one two-cycle div_rst with the tank locked: div's edge lands in the detector's slot | 7 cycles |
-| 6 FAST | drift tracking, fast gear | 64 cycles at least, then until the decisions alternate (at most 1023) |
-| 7 ZCAL | the detector-zero calibration (pulses skipped, ztrim and the DAC stepped) | at most 80 periods of 16 cycles |
+| 3 BANK | bank search, the DAC at 96, injection off: six bits, windows of 32, 32, 64, 64, 128, 128 cycles; an unsure count of bits 5 to 2 is counted again over 256, and a recount still within one of 256 ends the search on its trial | 448 cycles when every count is sure, 256 more for each recount (a search that ends on a recount can be shorter); the longest in the cold-start sweep of docs/logic.md ("The polarity select": `python3 tools/coldstart_sweep.py --seeds 16`, the RTL of commit 16cdd9d on the model bench's parameter files of the tree of 82161de; model) 1273 cycles |
+| 4 PULLIN | injection on, a divider reset at once and every 16 cycles, the pull-in gear (GAIN_PULL), the tracker held around each reset. PULLIN's polarity test, when a run of 24 or more equal decisions ends or bb's sign changes 4 times within 64 cycles: ALIGN, then POL with the trim at codes 0, 31 and 0 again, 4 decisions at each after one dropped. Right (no 1 at code 0 in 8, 4 ones of 4 at code 31): FAST next. Wrong (one sign at all 12): pol flipped and back to PULLIN, its divider reset at once. Anything else: back to PULLIN with pol kept. After 6 tests in a start, and with POL.pol_ovr or CTRL.ztrim_ovr (no tests): 4 sign changes within 64 cycles end PULLIN; so do 1023 cycles in one visit at any time; then ALIGN and POL's own test. The DAC at a rail: FAIL | at most 1023 cycles a visit; each test 22 cycles (ALIGN 7, POL 15), the codes held |
+| 5 ALIGN | one two-cycle div_rst with the tank locked (pulse_gen releases the dividers after the next reference edge): div's edge lands in the detector's slot; the tracker held; then POL. Entered from PULLIN, from POL after a flip, from a catch in FAST or ZCAL, and from RELOCK | 7 cycles |
+| 12 POL | the polarity test, the codes and the tracker held, injection on: the trim at code 0 for 9 cycles, then at 31 for 9; the first decision at each code dropped, bb's ones over the other 8 counted, a majority clear above or below 4. Both clear and equal (one sign at both ends of the trim): wrong, pol flipped, then ALIGN and POL again, at most 3 tests in a row (after the third the sequence goes on with that test's polarity). Anything else keeps pol: FAST next (SLOW after a reference loss). Skipped with POL.pol_ovr or CTRL.ztrim_ovr. PULLIN's test (above) runs in this state too | 18 cycles a test (2 POL_M + 2, POL_M = 8 in rtl/ctrl_seq.sv), 25 more (ALIGN and POL) for each flip; 1 cycle when skipped; PULLIN's test 15 (3 PULL_M + 3, PULL_M = 4) |
+| 6 FAST | drift tracking, fast gear. Catches (at most 2 since the last start, none with POL.pol_ovr): a run of 64 or more equal decisions followed by one of 64 or more of the other sign, or 1023 cycles with the decisions not alternating; each flips pol, parks ztrim at 16 and goes to ALIGN, POL and FAST again | 64 cycles at least, then until the decisions alternate (4 sign changes within 64 cycles; at most 1023) |
+| 7 ZCAL | the detector-zero calibration (pulses skipped, ztrim and the DAC stepped, the bang-bang tracker held). Stopped at a trim rail while catches are left: a catch as in FAST (pol flipped, ztrim parked at 16, ALIGN, POL, FAST) | at most 80 periods of 16 cycles |
 | 8 SLOW | drift tracking: 256 cycles in GAIN_MED, then GAIN_SLOW | until the lock detector passes (two 64-cycle windows) |
 | 9 LOCKED | locked = 1 | |
+
+The other states: 0 IDLE (CTRL.seq_en = 0), 10 RELOCK (after a reference loss: injection on from
+the first returning edge, codes and tracker held 12 cycles, then ALIGN, POL and SLOW), 11 FAIL
+(cal_fail, the codes parked). A loss of lock in SLOW or LOCKED goes to INJOFF: a new bank search,
+whose POL decides the polarity again. The lengths are rtl/ctrl_seq.sv's parameters (BIAS_N 32,
+INJOFF_N 16, PULL_RUN 24, PULL_CHANGES 4, PULL_M 4, PULL_TESTS 6, PULL_MAX 1023, POL_M 8,
+POL_TRIES 3, POL_REDO 2, FAST_N 64, FAST_RUN 64, RELOCK_N 12, SLOW_FAST_N 256); its header and
+docs/logic.md ("States (ctrl_seq, STATUS[3:0])", "The polarity select") have the rules in full.
 
 Cold start (the results table's row cold_start) is the model bench's: the logic itself (Icarus,
 through cocotb) around the model, with the parameters measured at the corner, counted from the
