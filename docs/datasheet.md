@@ -326,40 +326,60 @@ run folders.
   search runs with the DAC at 96, in the steep part, and the drift loop's bandwidth is held at the
   steepest gain. The plain model has no gate resistance: the varactor's loss is underestimated.
 - Injection: the specification names a differential NMOS injection pair across the tank. The
-  tank's common mode is vdd, so an NMOS pair across the tank has no gate drive at the zero
-  crossing (a differential short reached a pull of 0.008 a pulse: notes/tank-injection-nmos.md).
-  The injection is a current pulse by a pulsed-tail pair: XJp (gate at vdd) steers the tail's
-  current out of outp while inj is high, XJn (gate at vss) is an off dummy that keeps the tank
-  symmetric, and the tail XJt's gate is pulse_gen's pulse.
-- Pulse width: 97.5 ps at typical, 127.7 ps slow, 75.0 ps fast (pulse_gen's block bench at each
-  corner on the devices of commit e555f08, schematic), where the specification says about 100 ps.
-  The delay that sets it is split for the charge a pulse over the corners, not for the width:
-  part of it is two inverters' delay, which slows at the slow corner as the tail weakens, so the charge moves
-  less over the corners (2.36 / 2.00 / 2.54 pC at typical / slow / fast, the same bench) and the
-  fast corner, whose tank swings most, keeps the most (notes/loop-drawn-bank-pulse-width.md). The
-  pulse's strength is set by the injection tail's width (112u on the drawn bank; the sweep of
-  notes/loop-track-bw-tail-width.md set 92u on the schematic bank).
+  tank's common mode is vdd (the coil's centre tap), so an NMOS across the tank has no gate drive
+  at the zero crossing (a differential short reached a pull of 0.008 a pulse:
+  notes/tank-injection-nmos.md). The injection is a PMOS switch across the tank (bank_inj's XSW,
+  outp to outn, 40u/0.13u), its gate injb pulled low (Vgs about -vdd) for the pulse by a driver
+  inverter inside bank_inj (XDIp/XDIn) from pulse_gen's pulse. A switch pulls the tank's
+  differential voltage toward zero, so it locks the tank at a zero crossing, where it moves the
+  amplitude only to second order and draws no common-mode charge: the common-mode charge of the
+  current injection it replaced (a pulsed-tail NMOS pair), whose reference spur was -33.3 to -34.1
+  dBc in the sign-off run of commit 4c123a5, unmet (notes/loop-spur-attempts.md), is gone; the
+  spur of this design is the results table's row spur. Its cost is that it can lock the tank at
+  either of two crossings half a tank period apart: div2_tspc's polarity select (pol, driven by the
+  logic's polarity tests) puts div back in the detector's slot at either one (below). The switch's
+  n-well follows the higher tank node through two small PMOS (XWp, XWn, 2u each), so its junctions
+  are not forward biased by the tank's swing above vdd.
+- Pulse width: inj is 96.6 ps wide at typical, 123.8 ps slow, 74.0 ps fast (at vdd/2), and the
+  switch's gate injb is below vdd/2 for 97.2 / 124.8 / 74.7 ps (pulse_gen's block bench with inj
+  into bank_inj itself, at each corner on the tree of commit e1c13b1, schematic), where the
+  specification says about 100 ps. The delay that sets it is part RC (an rppd and a cap_cmim) and
+  part two inverters' gate delays, which slow at the slow corner: the width widens at slow and
+  narrows at fast, against the switch's on-resistance, which is high at slow and low at fast, so
+  the two partly offset in the pull a pulse gives (pulse_gen's and bank_inj's headers). The pulse's
+  strength is set by the switch's width (40u; bank_inj's header names the widths run before it and
+  where their figures are).
 - Bank step: the specification asks for a step near 0.6 %. The step at DAC 127 (f_max(k) -
   f_max(k+1) over f_max(k)), over the bank codes that reach 1.96 to 2.04 GHz: 0.46 to 0.60 % at
   typical (banks 26 to 37; 0.571 % at code 32), 0.55 to 0.66 % at slow (22 to 31) and 0.33 to 0.53
   % at fast (29 to 43); 0.33 to 0.86 % over all 63 steps at the three corners (the same step of
   capacitance is a larger share of the smaller total at low codes). From each corner's
-  tuning_points.csv in the sign-off run of commit 15ec7a7 (transistors, the drawn bank extracted).
-  The extraction's fixed capacitance makes the step a smaller share of f than on the schematic
-  (notes/bank-inj-extraction-moves.md); the varactor still spans 3.8 to 4.7 steps.
+  tuning_points.csv in the sign-off run of commit 15ec7a7 (transistors, the drawn bank extracted),
+  on the cell with the NMOS injection pair, before the switch: the tuning bench has not been run on
+  the cell with the switch (bank_inj's header); the final sign-off run's tuning bench gives this
+  design's step. The extraction's fixed capacitance makes the step a smaller share of f than on
+  the schematic (notes/bank-inj-extraction-moves.md); in that run the varactor spanned 3.8 to 4.7
+  steps.
 - The detector is clocked by refd, the reference delayed through pulse_gen's replica of the path
   from the reference to div's locked edge and trimmed by z4..z0, not by ref: in lock its threshold
   then sits at zero injection phase offset, and the detector-zero calibration sets the trim.
 - Added ports (the plan's interface is extended; this datasheet is the reference): pulse_gen's
-  div_rst, z4..z0, refd and div_rstb; div2_tspc's and div8's rstb; the onilck level's z4..z0 and
-  div_rst; onilck_ctrl's ztrim[4:0], div_rst and a 5-bit register address. The logic's reference
+  div_rst, z4..z0, refd and div_rstb; div2_tspc's pol and rstb; div8's rstb; the onilck level's
+  z4..z0, div_rst and pol; onilck_ctrl's ztrim[4:0], div_rst, pol and a 5-bit register address,
+  with the registers POL and POL_RD and the sequencer's state POL (12). The logic's reference
   input is named clk (`ref` is a keyword).
 - Bias: the plan shows vbn and vbp feeding several blocks. Only osc_core's tail takes bias_beta's
   vbn; the buffer biases itself (an rppd and a diode inside the cell), pulse_gen and the dividers
   are plain CMOS, and vbp is unused.
-- The dividers are clocked by the buffer's CMOS output, not by the tank, and div2_tspc toggles on
-  the falling edge of clk_out (so that refd's replica chain meets div's locked edge at all three
-  corners: docs/timing.md).
+- The dividers are clocked by the buffer's CMOS output, not by the tank, and div2_tspc counts the
+  clk_out edge that pol selects: the rising edge with pol = 0, the falling one with pol = 1, which
+  moves div's edges by half a tank period (250 ps), so that div comes back into the detector's slot
+  whichever of the tank's two zero crossings the switch holds. pol = 0 is the state the timing is
+  designed for: the switch locks the tank near its rising differential zero crossing, and counting
+  clk_out's rising edge then puts the detector's zero (refd) and the divider's release where they
+  were set (div2_tspc's header; docs/timing.md, "The divider's reset"). The two states' clk to q
+  delays differ by +1.24 / +1.43 / -1.26 ps at typical / slow / fast (pol = 1's clk fall to q rise
+  less pol = 0's clk rise to q rise; div2_tspc's block bench on commit 04a94db, schematic).
 
 ## What was not simulated
 
