@@ -394,28 +394,50 @@ run folders.
 - Mismatch: only the detector (the pd deck's 30 fixed-seed samples at typical), the buffer bench
   (benches/buffer.sp, 30 samples at each corner) and the buffer's own block bench (30 seeds at each
   corner and three amplitudes, docs/buffer.md) run with the kit's mismatch models; the tuning,
-  model and loop benches do not.
+  model and loop benches do not, nor any bench of the switch or of div2_tspc's polarity select
+  (the +1.24 / +1.43 / -1.26 ps between its two states at typical / slow / fast is the
+  schematic's, without mismatch).
 - Noise: every jitter and phase-noise figure is an estimate (ngspice has no periodic noise
   analysis, and its devices are silent in transient); the detector's own noise is not simulated
   (its model parameter is the bisection's resolution), nor the later stages of the pulse generator
   and the buffer, nor flicker in their timing.
 - The closed loop on transistors runs at most 60 reference cycles (onilck/looprun.py) from preset
-  codes and voltages; the cold start, the calibrations, reference loss and relock and the long
-  runs are the model's with the RTL. The logic was never simulated as a gate netlist: its flow
-  (docs/logic.md, "The flow") places, routes and times it by static timing only.
+  codes, polarity and voltages; the cold start, the calibrations, reference loss and relock and
+  the long runs are the model's with the RTL. The logic was never simulated as a gate netlist: its
+  flow (docs/logic.md, "The flow") places, routes and times it by static timing only.
+- The polarity select in closed loop: the polarity tests (POL's and PULLIN's) and the catches in
+  FAST and ZCAL run only in the model with the RTL (the logic bench, on a stated two-zero pull
+  curve and on the two-zero curves the model bench measured at typical and slow; the model bench's
+  own cold start and relock). The transistor loop starts at the polarity and zero of the model's
+  landing (track_start) and never changes pol: no transistor run meets the wrong polarity, runs a
+  test, or flips pol and realigns the divider. In the model pol = 1 moves div by exactly half a
+  tank period; on the circuit it also carries the buffer's duty error and the select's delay
+  difference between its states, which the model leaves out (docs/logic.md, "Not done or not
+  working").
+- A change of pol: div2_tspc's bench runs each state with pol static, in reset and out of it; no
+  bench changes pol, neither with the divider held (where the sequencer changes it: at an edge that
+  raises div_rst) nor at track_start or at a write to POL with pol_ovr set, which can come while
+  the divider runs, so what the select's ck does at the change was not simulated.
+- The switch's well nw: its forward bias under the pulses was read only in the switch branch's runs
+  at 42u at typical (at most 0.097 V, bank_inj's header), not at 40u and not at the slow or fast
+  corner; its level at power-up, before the tank swings (then outp = outn = vdd and neither tie
+  conducts, so only the well's junctions and leakage set it), was not simulated: no bench ramps the
+  supply. bank_inj's header also lists its cell's benches not rerun with the switch
+  (benches/blocks/bank_tank_tran.sp among them).
 - Layout: of the analog blocks only bank_inj is drawn and extracted (capacitance only: its
-  wiring's resistance is not in the netlist); the other blocks are schematics with estimated wire
-  loads; onilck_ctrl's layout is the flow's own, timed on its own extraction and not simulated with
-  the analog; there is no top-level layout, so no coupling between blocks, no substrate and no
-  supply network.
+  wiring's resistance, in series with the switch's on-resistance too, is not in the netlist); the
+  other blocks are schematics with estimated wire loads; onilck_ctrl's layout is the flow's own,
+  timed on its own extraction and not simulated with the analog; there is no top-level layout, so
+  no coupling between blocks, no substrate and no supply network.
 - The coil is a pi model (ideal L, R and C, Q 10.9 at 2 GHz): no layout, no electromagnetic
   simulation, no coupling to its surroundings.
 - Not checked at all: aging, ESD and latch-up, device voltage stress (the tank's peaks reach 1.8 to
-  2.1 V at the fast corner's highest frequencies: docs/tank.md), leakage and standby power.
+  2.1 V at the fast corner's highest frequencies: docs/tank.md; the switch XSW and its well ties
+  have their terminals on the tank's nodes), leakage and standby power.
 - The reference is an ideal pulse source behind about 50 ohm with 100 ps edges: its jitter enters
   only the estimate (the specification's −150 dBc/Hz floor).
 - The modes of the table above that say "no": IDLE, zcal_en = 0, the other gears, a closed loop
-  with an override.
+  with an override, the polarity override among them.
 
 ## Regenerating this datasheet's parts
 
