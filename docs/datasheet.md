@@ -452,5 +452,5 @@ run folders.
 tools/coldstart_states.py prints a row of the cold start's per-state table (cycles in each state
 before lock, PULLIN's polarity tests, POL's tests and the catches, where it landed) from the model
 bench's run folder at a corner (its closedloop/coldstart.result.json, which keeps the cold start's
-trace); its test (tests/test_coldstart_states.py) runs it on a made-up trace and garbled files; it has not been run on a sign-off
-run's folders, and the table above has not been written from it.
+trace); its test (tests/test_coldstart_states.py) runs it on a made-up trace and garbled files.
+It has not been run on a sign-off run's folders, and the table above has not been written from it.
