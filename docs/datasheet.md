@@ -332,16 +332,16 @@ run folders.
   outp to outn, 40u/0.13u), its gate injb pulled low (Vgs about -vdd) for the pulse by a driver
   inverter inside bank_inj (XDIp/XDIn) from pulse_gen's pulse. A switch pulls the tank's
   differential voltage toward zero, so it locks the tank at a zero crossing, where it moves the
-  amplitude only to second order and draws no common-mode charge: the common-mode charge of the
-  current injection it replaced (a pulsed-tail NMOS pair), whose reference spur was -33.3 to -34.1
-  dBc in the sign-off run of commit 4c123a5, unmet (notes/loop-spur-attempts.md), is gone; the
-  spur of this design is the results table's row spur. Its cost is that it can lock the tank at
+  amplitude only to second order and draws no common-mode charge. The current injection it
+  replaced (a pulsed-tail NMOS pair) did, and its reference spur was -33.3 to -34.1 dBc in the
+  sign-off run of commit 4c123a5, unmet (notes/loop-spur-attempts.md); the spur of this design is
+  the results table's row spur. Its cost is that it can lock the tank at
   either of two crossings half a tank period apart: div2_tspc's polarity select (pol, driven by the
   logic's polarity tests) puts div back in the detector's slot at either one (below). The switch's
   n-well follows the higher tank node through two small PMOS (XWp, XWn, 2u each), so its junctions
   are not forward biased by the tank's swing above vdd.
-- Pulse width: inj is 96.6 ps wide at typical, 123.8 ps slow, 74.0 ps fast (at vdd/2), and the
-  switch's gate injb is below vdd/2 for 97.2 / 124.8 / 74.7 ps (pulse_gen's block bench with inj
+- Pulse width: inj is 96.6 ps wide at typical, 123.8 ps slow, 74.0 ps fast, and the switch's
+  gate injb is below vdd/2 for 97.2 / 124.8 / 74.7 ps (pulse_gen's block bench with inj
   into bank_inj itself, at each corner on the tree of commit e1c13b1, schematic), where the
   specification says about 100 ps. The delay that sets it is part RC (an rppd and a cap_cmim) and
   part two inverters' gate delays, which slow at the slow corner: the width widens at slow and
