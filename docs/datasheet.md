@@ -2,14 +2,17 @@
 
 onilck turns a 125 MHz reference into the 2.000 GHz CMOS clock of a processor die's global clock
 distribution, driving 0.5 pF. An LC oscillator (a lumped differential tank with a 6-bit cap_cmim
-bank and a MOS varactor set by a 7-bit R-2R DAC) receives a short current pulse (about 100 ps) once
-every 16 of its cycles, on each rising reference edge; each pulse pulls the oscillator's phase to
-the reference and suppresses its noise inside the injection bandwidth. Its logic, onilck_ctrl
-(synthesisable SystemVerilog at 125 MHz), calibrates the bank at start, sets the detector's zero,
-keeps the free-running frequency at 16 times the reference with a bang-bang drift-tracking loop,
-and watches for loss of lock and of the reference. Supply 1.2 V ±5 %, 0 to 100 °C. The circuits are
-hand-written SPICE subcircuits of the kit's devices; one block, bank_inj (the bank with its
-injection pair), is drawn; the others are schematics with estimated wire loads.
+bank and a MOS varactor set by a 7-bit R-2R DAC) is pulled once every 16 of its cycles, on each
+rising reference edge, by a PMOS switch across its tank that a short pulse (about 100 ps) turns on;
+each pulse pulls the oscillator's phase to the reference and suppresses its noise inside the
+injection bandwidth. The switch locks the tank at a zero crossing, either of two half a tank period
+apart, and a polarity select in the divider (pol) picks the clock edge that brings the divided
+clock back to the detector at either. Its logic, onilck_ctrl (synthesisable SystemVerilog at 125
+MHz), calibrates the bank at start, finds the polarity, sets the detector's zero, keeps the
+free-running frequency at 16 times the reference with a bang-bang drift-tracking loop, and watches
+for loss of lock and of the reference. Supply 1.2 V ±5 %, 0 to 100 °C. The circuits are
+hand-written SPICE subcircuits of the kit's devices; one block, bank_inj (the bank with the
+injection switch and its driver), is drawn; the others are schematics with estimated wire loads.
 
 Every figure below names the run that made it and whether it comes from the model, the schematic
 or an extracted layout. "Model" figures are estimates from the Python model of the pulled
@@ -18,21 +21,30 @@ runs of the blocks.
 
 ## Features
 
-- 2.000 GHz = 16 × 125 MHz; the bank and varactor cover the specification's 1.96 to 2.04 GHz at
-  every corner with hundreds of MHz to spare (tuning bench; the results table).
-- Sub-harmonic current injection: pulse_gen's delay-and-AND pulse into a pulsed-tail NMOS pair in
-  bank_inj, once a reference cycle; injection tracking bandwidth 5 to 12 MHz (model).
+- 2.000 GHz = 16 × 125 MHz; the bank and varactor are to cover the specification's 1.96 to 2.04
+  GHz at every corner (the results table's rows range_low and range_high, from the tuning bench).
+- Sub-harmonic injection by a switch: pulse_gen's delay-and-AND pulse, through a driver inverter in
+  bank_inj, turns on a PMOS switch across the tank (XSW, 40u) once a reference cycle; the switch
+  pulls the tank's differential voltage toward zero, so it locks the tank at a zero crossing and
+  draws no common-mode charge. Injection tracking bandwidth: the specification's 5 to 12 MHz (the
+  results table's row track_bw; model).
+- Polarity select: the switch can hold the tank at either of two zero crossings half a tank period
+  (250 ps) apart; div2_tspc counts clk_out's rising edges (pol = 0) or its falling ones (pol = 1),
+  and the logic's polarity tests choose the one that puts div in the detector's slot.
 - Self-calibrating: a counter frequency detector and a binary bank search with widening windows
-  (injection off), pull-in, divider alignment, a detector-zero calibration by pulse skipping, and
-  drift tracking of at most 100 kHz bandwidth that follows the 0.735 % drift of the free-running
-  frequency over 0 to 100 °C.
-- Reference-loss detection from the oscillator's own divided clock, codes held, relock within 24
-  reference cycles (model); loss-of-lock detection and a new calibration; a calibration that can't
-  succeed raises cal_fail and parks the codes.
-- A 19-register port (control, presets and overrides, loop gears, status, the frequency count).
+  (injection off), pull-in with polarity tests, divider alignment, a polarity test, a
+  detector-zero calibration by pulse skipping, and drift tracking of at most 100 kHz bandwidth that
+  follows the 0.735 % drift of the free-running frequency over 0 to 100 °C (tools/temperature_drift.py
+  at typical, on the tree of commit 162b37a, before the switch).
+- Reference-loss detection from the oscillator's own divided clock, codes held, the polarity tested
+  again on the reference's return, relock within the specification's 24 reference cycles (the
+  results table's row relock; model); loss-of-lock detection and a new calibration; a calibration
+  that can't succeed raises cal_fail and parks the codes.
+- A 21-register port (control, presets and overrides, loop gears, the polarity select, status, the
+  frequency count).
 - CML-to-CMOS output buffer that slices the tank's differential crossing, into 0.5 pF.
-- Power 10.84 mW at typical, the buffer and its 0.5 pF load included (the loop bench in the
-  sign-off run of commit 15ec7a7; transistors, bank_inj extracted).
+- Power: the results table's row power (the loop bench at typical, the buffer and its 0.5 pF load
+  included; transistors, bank_inj extracted).
 
 ## Operating conditions (the specification's, as every bench runs them)
 
@@ -50,9 +62,13 @@ runs of the blocks.
 ![onilck's blocks](block_diagram.png)
 
 docs/block_diagram.png, drawn by docs/plot_blocks.py (`make docs/block_diagram.png`). The levels:
-circuits/osc.sp (the tank: coil, osc_core, bank_inj, varactor) and circuits/onilck.sp (every
-analog block); onilck_ctrl (rtl/onilck_ctrl.sv) sits beside the analog level, its outputs on the
-analog level's inputs.
+circuits/osc.sp (the tank: coil, osc_core, bank_inj with the injection switch, varactor) and
+circuits/onilck.sp (every analog block); onilck_ctrl (rtl/onilck_ctrl.sv) sits beside the analog
+level, its outputs on the analog level's inputs. pulse_gen's pulse inj drives bank_inj's driver
+inverter, whose output is the switch's gate; the logic's pol goes to div2_tspc, which counts the
+clk_out edge it selects. The picture predates the switch: docs/plot_blocks.py still labels
+bank_inj's injection "injection pair" and draws no pol, and it has not been redrawn; README.md's
+diagram shows both.
 
 ## Pinout
 
@@ -61,27 +77,31 @@ analog level's inputs.
 Levels: CMOS means rail-to-rail at vdd (1.14 to 1.26 V). Loads are the capacitance the port
 presents (inputs) or what the port drives in the benches (outputs); "charge/vdd" figures are the
 charge drawn over a rising edge divided by vdd, at typical, from pulse_gen's block bench
-(benches/blocks/pulse_gen.sp, `make bench-pulse_gen`, on the devices and benches of commit e555f08,
-schematic; its header's Measured block). Where no figure is given, the load was not measured and
-none is stated.
+(benches/blocks/pulse_gen.sp with inj into bank_inj itself, its driver inverter and the switch; on
+the tree of commit e1c13b1, schematic, each corner from a copy of the bench with that corner's file;
+its header's Measured block). Where no figure is given, the load was not measured and none is
+stated.
 
 | port | dir | level | load / drive (source of the figure) | notes |
 |---|---|---|---|---|
 | ref | in | CMOS, 125 MHz | 12.0 fF charge/vdd into pulse_gen's input inverter (2u/4u); the same reference also clocks onilck_ctrl (its clk pin: a standard cell's input in the layout of the logic's OpenROAD flow, docs/logic.md "The flow"; its capacitance is not stated) | the benches drive it from a source with 100 ps edges behind about 50 ohm of rppd |
-| bank5..bank0 | in | CMOS, static | each into its bit's first inverter in bank_inj, 6u of gate, about 10 fF (circuits/bank_inj.sp's header) | 1 adds capacitance (63 = lowest f); bank5 reaches its switch's gate in 0.75 / 0.93 ns through 500 ohm (on / off, typical, `make bench-bank_drive` on the tree of commit addaea4, schematic) |
+| bank5..bank0 | in | CMOS, static | each into its bit's first inverter in bank_inj, 6u of gate, about 10 fF (circuits/bank_inj.sp's header) | 1 adds capacitance (63 = lowest f); bank5 reaches its switch's gate in 0.75 / 0.93 ns through 500 ohm (on / off, typical, `make bench-bank_drive` on the tree of commit e1c13b1, schematic) |
 | d6..d0 | in | CMOS, static (the LSB dithered at up to 62.5 MHz) | each into dac_r2r's input inverter (PMOS 1u, NMOS 0.5u, L 0.13u); capacitance not stated | the DAC code; 0 = largest capacitance (lowest f) |
 | z4..z0 | in | CMOS, static | each into the gate of one NMOS switch of refd's trim (0.25u × 2^k, L 0.13u); capacitance not stated | refd's trim code, 16 nominal, a higher code is later |
 | inj_en | in | CMOS | 13.3 fF charge/vdd | taken at the reference's falling edge: a change 0.1 to 0.5 ns after rising edge n acts on edge n + 1, as a whole pulse or none |
-| div_rst | in | CMOS, active high | 12.2 fF charge/vdd | retimed by pulse_gen: the dividers are released at a fixed delay (266.8 / 371.0 / 201.4 ps at typical / slow / fast, pulse_gen's bench at each corner as above) after the next rising reference edge |
+| div_rst | in | CMOS, active high | 12.1 fF charge/vdd | retimed by pulse_gen: the dividers are released at a fixed delay (div_rstb rises 273.9 / 384.2 / 205.4 ps after the edge at typical / slow / fast, pulse_gen's bench at each corner as above) after the next rising reference edge |
+| pol | in | CMOS, static | into div2_tspc's pol buffer alone (one inverter, 1u/2u, L 0.13u); capacitance not stated | the divider's polarity select (div2_tspc's header): 0, div2_tspc counts clk_out's rising edges (the state the timing is designed for); 1, its falling edges, which moves div's edges by half a tank period (250 ps). The logic changes it only at an edge where it raises div_rst (a realignment follows) or at track_start; with POL.pol_ovr it follows the register at once |
 | div | out | CMOS, 125 MHz in lock | div8's output inverter (6u/12u, L 0.13u); inside it drives bbpd's d (18.0 fF at 0 V, 15.8 fF at vdd); sized for the logic's input (about 5 fF, an estimate) and 5 fF of wire; edges 42.2 / 36.9 ps (10-90 %, typical, div8's bench with that load on the tree of commit a9031bd, schematic) | the loop deck loads it with a bridge only (no capacitance) |
-| bb | out | CMOS | bbpd's NAND SR latch (1u devices); clk to bb 147.5 ps (d 20 ps early, typical, `make bench-bbpd`, schematic); load not stated: no bench loads it with the logic's input | set at refd (0.873 / 1.166 / 1.612 ns after the reference edge at fast / typical / slow, trim code 16, pulse_gen's bench at each corner as above) plus clk to bb (147.5 ps at typical; not measured at the other corners); the logic reads it at the next edge |
-| clk_out | out | CMOS, 2.0 GHz | buf_cml2cmos's last stage (36u NMOS, 68u PMOS) into the 0.5 pF distribution load (outside the IP; cap_cmim in every bench) and div2_tspc's clock input (8.6 / 7.5 fF); rise / fall 46.5 / 41.3 ps (20-80 %, typical, 0.4 V a side, the buffer's own bench with a sine source on the tree of commit a9031bd, schematic) | in phase with v(outp) − v(outn) |
+| bb | out | CMOS | bbpd's NAND SR latch (1u devices); clk to bb 147.5 ps (d 20 ps early, typical, `make bench-bbpd`, schematic); load not stated: no bench loads it with the logic's input | set at refd (0.945 / 1.264 / 1.752 ns after the reference edge at fast / typical / slow, trim code 16, pulse_gen's bench at each corner as above) plus clk to bb (147.5 ps at typical; not measured at the other corners); the logic reads it at the next edge |
+| clk_out | out | CMOS, 2.0 GHz | buf_cml2cmos's last stage (36u NMOS, 68u PMOS) into the 0.5 pF distribution load (outside the IP; cap_cmim in every bench) and div2_tspc's clock input: one inverter in both states of pol, 8.64 / 7.54 fF at 0 V / vdd at typical (8.33 / 7.29 slow, 8.91 / 7.78 fast), the same with pol = 0 and pol = 1 to 0.01 fF (div2_tspc's block bench, AC at 1 GHz on an idle copy, on commit 04a94db, schematic); rise / fall 46.5 / 41.3 ps (20-80 %, typical, 0.4 V a side, the buffer's own bench with a sine source on the tree of commit a9031bd, schematic) | in phase with v(outp) − v(outn) |
 | vdd | supply | 1.2 V ±5 % | power: the results table (loop bench, 0.5 pF included) | every bench uses one ideal source |
 | vss | supply | 0 V | | |
 
-Nets inside the level, not ports: inj (pulse_gen to bank_inj's tail gate), refd (pulse_gen to
-bbpd's clock), div_rstb (pulse_gen to both dividers' reset), vtune (dac_r2r to the varactor, 3 pF
-filter inside dac_r2r), vbn (bias_beta to osc_core's tail), outp / outn (the tank). bias_beta's
+Nets inside the level, not ports: inj (pulse_gen to bank_inj's injection driver inverter XDIp/XDIn,
+36u of gate, whose output injb is the switch XSW's gate inside bank_inj), refd (pulse_gen to bbpd's
+clock), div_rstb (pulse_gen to both dividers' reset), vtune (dac_r2r to the varactor, 3 pF filter
+inside dac_r2r), vbn (bias_beta to osc_core's tail), outp / outn (the tank). Inside bank_inj, nw is
+the switch's n-well, which XWp and XWn tie to the higher of outp and outn. bias_beta's
 vbp (its PMOS mirror gate) is unused: no block takes it, and circuits/onilck.sp leaves it on
 bias_beta alone.
 
@@ -103,9 +123,10 @@ ps after the clock edge (d_cosim's delay, about the kit's flip-flop's clock to o
 | bb | in | bb | sampled at the next clk edge; 1 = div early = the tank fast |
 | bank[5:0] | out | bank5..bank0 | register (through the override mux) |
 | dac[6:0] | out | d6..d0 | register; the LSB carries the tracker's first-order sigma-delta |
-| ztrim[4:0] | out | z4..z0 | register (through the override mux); 16 after reset |
+| ztrim[4:0] | out | z4..z0 | register (through the override mux, and the polarity tests' mux of codes 0 and 31, whose select is the sequencer's state); 16 after reset |
 | inj_en | out | inj_en | register; the analog expects a change 0.1 to 0.5 ns after a clk edge (the loop deck: 200 ps) |
 | div_rst | out | div_rst | register, high from reset |
+| pol | out | pol | register (through the override mux: with POL.pol_ovr the output is POL.pol_val); 0 from reset; BIAS and track_start take POL.pol_val, and the sequencer changes it otherwise only at an edge where it raises div_rst (a test that read the polarity wrong, a catch) |
 | locked | out | system | 0 while ref_lost |
 | ref_lost | out | system | from the div domain (4 div cycles without a reference edge) |
 | cal_fail | out | system | calibration failed, codes parked |
@@ -116,7 +137,7 @@ ps after the clock edge (d_cosim's delay, about the kit's flip-flop's clock to o
 
 | addr | name | access | bits | reset |
 |---|---|---|---|---|
-| 0x0 | CTRL | rw | [0] seq_en, [1] zcal_en, [2] bank_ovr, [3] dac_ovr, [4] ztrim_ovr, [5] inj_off, [6] track_start (command: to SLOW with BANK, DAC, ZTRIM, injection on, divider released; reads 0), [7] restart (command: to BIAS; reads 0) | 0x03 |
+| 0x0 | CTRL | rw | [0] seq_en, [1] zcal_en, [2] bank_ovr, [3] dac_ovr, [4] ztrim_ovr (the trim cannot be moved, so the polarity tests are skipped too), [5] inj_off, [6] track_start (command: to SLOW with BANK, DAC, ZTRIM and POL.pol_val as pol, injection on, divider released; reads 0), [7] restart (command: to BIAS, POL_RD[3] and [6:4] cleared; reads 0) | 0x03 |
 | 0x1 | BANK | rw | [5:0] override and preset bank code | 32 |
 | 0x2 | DAC | rw | [6:0] override (dac_ovr holds the DAC there) and preset DAC code | 64 |
 | 0x3 | ZTRIM | rw | [4:0] override and preset ztrim | 16 |
@@ -124,7 +145,7 @@ ps after the clock edge (d_cosim's delay, about the kit's flip-flop's clock to o
 | 0x5 | GAIN_FAST | rw | gear of FAST | 0x04 |
 | 0x6 | GAIN_MED | rw | gear of the first 256 cycles of SLOW, after the zero calibration (the calibration itself holds the bang-bang tracker and steps the DAC by GAIN_ZCAL) | 0x24 |
 | 0x7 | GAIN_SLOW | rw | final gear (SLOW after its first 256 cycles, LOCKED) | 0x50 |
-| 0x8 | STATUS | ro | [3:0] state, [4] locked, [5] ref_lost, [6] cal_fail, [7] zcal_done | |
+| 0x8 | STATUS | ro | [3:0] state (0 to 12, below), [4] locked, [5] ref_lost, [6] cal_fail, [7] zcal_done | |
 | 0x9 | BANK_RD | ro | bank applied | |
 | 0xA | DAC_RD | ro | DAC code applied | |
 | 0xB | ZTRIM_RD | ro | ztrim applied | |
@@ -134,6 +155,8 @@ ps after the clock edge (d_cosim's delay, about the kit's flip-flop's clock to o
 | 0x10 | DAC_FRAC | rw | [7:0] the tracker's fractional code (1/256 LSB) that track_start takes with DAC | 0 |
 | 0x11 | GAIN_ZCAL | rw | the zero calibration's DAC-loop steps {first[7:4], final[3:0]}, 2^n/256 LSB | 0x74 |
 | 0x12 | FRAC_RD | ro | the tracker's fractional code [7:0] | |
+| 0x13 | POL | rw | [0] pol_ovr (the output pol is [1]; the polarity tests are skipped and no catch flips it), [1] pol_val (the override's value, and the polarity that BIAS and track_start take); [7:2] read 0, writes to them are dropped | 0x00 |
+| 0x14 | POL_RD | ro | [0] pol as applied (after the override mux); [1] more than half the last polarity test's decisions at trim code 0 were 1 (8 of them in POL's test and in PULLIN's); [2] the same at trim code 31 (8 in POL's test, 4 in PULLIN's); [3] a catch (FAST or ZCAL) flipped pol; [6:4] pol's flips (by POL's and PULLIN's tests and by the catches), saturating at 7; [3] and [6:4] count from reset or the last CTRL.restart; [7] reads 0 | 0x00 (from reset) |
 
 Other addresses read 0. A gear {k_log2, step_log2} steps the tracker's code by 2^step_log2 / 256
 LSB each 2^k_log2 net decisions (k_log2 at most 7): 0x06 1/4 LSB a decision, 0x04 1/16 LSB, 0x24
@@ -141,19 +164,29 @@ LSB each 2^k_log2 net decisions (k_log2 at most 7): 0x06 1/4 LSB a decision, 0x0
 
 ## Start-up sequence and timing
 
-From the release of rst_n (STATUS[3:0] shows the state):
+From the release of rst_n (STATUS[3:0] shows the state; the rows follow the sequence, so POL, 12,
+comes after ALIGN):
 
 | state | what | length |
 |---|---|---|
-| 1 BIAS | injection off, the dividers held | 32 cycles (256 ns) |
+| 1 BIAS | injection off, the dividers held; pol takes POL.pol_val (0 from reset) | 32 cycles (256 ns) |
 | 2 INJOFF | the dividers released, the tank free-running | 16 cycles (128 ns) |
-| 3 BANK | bank search, the DAC at 96, injection off: six bits, windows of 32, 32, 64, 64, 128, 128 cycles; an unsure count of bits 5 to 2 is counted again over 256 | 448 cycles and more: 745 at typical in the run below, 1010 at every corner in the earlier runs of docs/logic.md |
-| 4 PULLIN | injection on, a divider reset every 16 cycles, the pull-in gear | until 4 sign changes of bb within 64 cycles (at most 1023) |
-| 5 ALIGN | one two-cycle div_rst with the tank locked: div's edge lands in the detector's slot | 7 cycles |
-| 6 FAST | drift tracking, fast gear | 64 cycles at least, then until the decisions alternate (at most 1023) |
-| 7 ZCAL | the detector-zero calibration (pulses skipped, ztrim and the DAC stepped) | at most 80 periods of 16 cycles |
+| 3 BANK | bank search, the DAC at 96, injection off: six bits, windows of 32, 32, 64, 64, 128, 128 cycles; an unsure count of bits 5 to 2 is counted again over 256, and a recount still within one of 256 ends the search on its trial | 448 cycles when every count is sure, 256 more for each recount (a search that ends on a recount can be shorter); the longest in the cold-start sweep of docs/logic.md ("The polarity select": `python3 tools/coldstart_sweep.py --seeds 16`, the RTL of commit 16cdd9d on the model bench's parameter files of the tree of 82161de; model) 1273 cycles |
+| 4 PULLIN | injection on, a divider reset at once and every 16 cycles, the pull-in gear (GAIN_PULL), the tracker held around each reset. PULLIN's polarity test, when a run of 24 or more equal decisions ends or bb's sign changes 4 times within 64 cycles: ALIGN, then POL with the trim at codes 0, 31 and 0 again, 4 decisions at each after one dropped. Right (no 1 at code 0 in 8, 4 ones of 4 at code 31): FAST next. Wrong (one sign at all 12): pol flipped and back to PULLIN, its divider reset at once. Anything else: back to PULLIN with pol kept. After 6 tests in a start, and with POL.pol_ovr or CTRL.ztrim_ovr (no tests): 4 sign changes within 64 cycles end PULLIN; so do 1023 cycles in one visit at any time; then ALIGN and POL's own test. The DAC at a rail: FAIL | at most 1023 cycles a visit; each test 22 cycles (ALIGN 7, POL 15), the codes held |
+| 5 ALIGN | one two-cycle div_rst with the tank locked (pulse_gen releases the dividers after the next reference edge): div's edge lands in the detector's slot; the tracker held; then POL. Entered from PULLIN, from POL after a flip, from a catch in FAST or ZCAL, and from RELOCK | 7 cycles |
+| 12 POL | the polarity test, the codes and the tracker held, injection on: the trim at code 0 for 9 cycles, then at 31 for 9; the first decision at each code dropped, bb's ones over the other 8 counted, a majority clear above or below 4. Both clear and equal (one sign at both ends of the trim): wrong, pol flipped, then ALIGN and POL again, at most 3 tests in a row (after the third the sequence goes on with that test's polarity). Anything else keeps pol: FAST next (SLOW after a reference loss). Skipped with POL.pol_ovr or CTRL.ztrim_ovr. PULLIN's test (above) runs in this state too | 18 cycles a test (2 POL_M + 2, POL_M = 8 in rtl/ctrl_seq.sv), 25 more (ALIGN and POL) for each flip; 1 cycle when skipped; PULLIN's test 15 (3 PULL_M + 3, PULL_M = 4) |
+| 6 FAST | drift tracking, fast gear. Catches (at most 2 since the last start, none with POL.pol_ovr): a run of 64 or more equal decisions followed by one of 64 or more of the other sign, or 1023 cycles with the decisions not alternating; each flips pol, parks ztrim at 16 and goes to ALIGN, POL and FAST again | 64 cycles at least, then until the decisions alternate (4 sign changes within 64 cycles; at most 1023) |
+| 7 ZCAL | the detector-zero calibration (pulses skipped, ztrim and the DAC stepped, the bang-bang tracker held). Stopped at a trim rail while catches are left: a catch as in FAST (pol flipped, ztrim parked at 16, ALIGN, POL, FAST) | at most 80 periods of 16 cycles |
 | 8 SLOW | drift tracking: 256 cycles in GAIN_MED, then GAIN_SLOW | until the lock detector passes (two 64-cycle windows) |
 | 9 LOCKED | locked = 1 | |
+
+The other states: 0 IDLE (CTRL.seq_en = 0), 10 RELOCK (after a reference loss: injection on from
+the first returning edge, codes and tracker held 12 cycles, then ALIGN, POL and SLOW), 11 FAIL
+(cal_fail, the codes parked). A loss of lock in SLOW or LOCKED goes to INJOFF: a new bank search,
+whose POL decides the polarity again. The lengths are rtl/ctrl_seq.sv's parameters (BIAS_N 32,
+INJOFF_N 16, PULL_RUN 24, PULL_CHANGES 4, PULL_M 4, PULL_TESTS 6, PULL_MAX 1023, POL_M 8,
+POL_TRIES 3, POL_REDO 2, FAST_N 64, FAST_RUN 64, RELOCK_N 12, SLOW_FAST_N 256); its header and
+docs/logic.md ("States (ctrl_seq, STATUS[3:0])", "The polarity select") have the rules in full.
 
 Cold start (the results table's row cold_start) is the model bench's: the logic itself (Icarus,
 through cocotb) around the model, with the parameters measured at the corner, counted from the
@@ -183,13 +216,15 @@ three unsure counts and the longest calibration seen on the schematic bank made 
 
 | mode | how | exercised by the logic bench (benches/logic.py, RTL around the model)? |
 |---|---|---|
-| automatic calibration and lock | reset, CTRL 0x03 (the reset value) | yes: coldstart at three corners' parameters, drift steps, the two temperature ramps (320000 cycles each), loss of lock |
-| reference loss and relock | automatic (RELOCK: injection on from the first returning edge, codes held 12 cycles, then ALIGN and SLOW) | yes: relock at three corners' parameters, 16 returning phases each |
+| automatic calibration and lock | reset, CTRL 0x03 and POL 0x00 (the reset values) | yes: coldstart at three corners' parameters (the current injection's one-zero pull curves), drift steps, the two temperature ramps (320000 cycles each), loss of lock; the polarity tests and catches in the switch cases (a stated two-zero pull curve on typical's parameters: the tank moved to the other zero at ALIGN, in POL, in FAST and in ZCAL) and in three cold starts on the two-zero curves that the model bench measured at typical and slow on the tree of 82161de (docs/logic.md, "The logic bench": on commit 16cdd9d one listed miss, switch_coldstart_pol1, which locks at pol 0 where its check asks for pol 1) |
+| reference loss and relock | automatic (RELOCK: injection on from the first returning edge, codes held 12 cycles, then ALIGN, POL and SLOW) | yes: relock at three corners' parameters, 16 returning phases each; on the stated two-zero curve at three corners' parameters, 32 returning phases over a tank period each, returns to either zero |
 | calibration failure | automatic (FAIL: cal_fail, bank 32, DAC 64, ztrim 16, injection off; left by reset or CTRL.restart) | yes: calfail (a target below the bank's range); fail_high, fail_dead and fail_rail are not run |
-| overrides (bank_ovr, dac_ovr, ztrim_ovr) | CTRL[2..4] with BANK, DAC, ZTRIM | only that the codes reach the outputs (registers case); no closed loop with an override |
-| start in tracking (track_start) | CTRL[6] with BANK, DAC, DAC_FRAC, ZTRIM | yes: the drift-step cases start this way; the transistor loop deck starts its wrapper this way too |
+| overrides (bank_ovr, dac_ovr, ztrim_ovr) | CTRL[2..4] with BANK, DAC, ZTRIM; ztrim_ovr also skips the polarity tests | only that the codes reach the outputs (registers case); no closed loop with an override |
+| polarity override (pol_ovr) | POL[0] = 1 with the polarity in POL[1]: the output pol is POL[1] from the edge that writes it, the polarity tests are skipped (POL lasts one cycle, PULLIN ends by its old rule) and no catch flips it | only that pol reaches the output and POL_RD[0] (registers case); no closed loop with it |
+| starting polarity | POL[1] with POL[0] = 0: BIAS and track_start take it as pol, and the tests and catches may flip it | yes: two cold starts from pol 1 (switch_coldstart_pol1 on the stated curve, pullin_other_slow_pol1 on slow's measured one) and track_start taking it (registers case); the transistor loop deck presets its wrapper's POL this way |
+| start in tracking (track_start) | CTRL[6] with BANK, DAC, DAC_FRAC, ZTRIM and POL[1] | yes: the drift-step cases start this way; the transistor loop deck starts its wrapper this way too |
 | injection off (inj_off) | CTRL[5] | only that inj_en falls (registers case) |
-| restart | CTRL[7] | only that the state returns to BIAS (registers case) |
+| restart | CTRL[7] (also clears POL_RD's catch flag and flip count) | only that the state returns to BIAS (registers case) |
 | IDLE (sequencer off) | CTRL.seq_en = 0 | no: never run |
 | calibration without the detector-zero calibration | CTRL.zcal_en = 0 (FAST goes to SLOW, ztrim stays) | no: never run |
 | other gears | GAIN_* registers | no: the closed loops (the logic bench's, the model bench's and the transistor loop deck's) run the reset gears only |
@@ -291,40 +326,60 @@ run folders.
   search runs with the DAC at 96, in the steep part, and the drift loop's bandwidth is held at the
   steepest gain. The plain model has no gate resistance: the varactor's loss is underestimated.
 - Injection: the specification names a differential NMOS injection pair across the tank. The
-  tank's common mode is vdd, so an NMOS pair across the tank has no gate drive at the zero
-  crossing (a differential short reached a pull of 0.008 a pulse: notes/tank-injection-nmos.md).
-  The injection is a current pulse by a pulsed-tail pair: XJp (gate at vdd) steers the tail's
-  current out of outp while inj is high, XJn (gate at vss) is an off dummy that keeps the tank
-  symmetric, and the tail XJt's gate is pulse_gen's pulse.
-- Pulse width: 97.5 ps at typical, 127.7 ps slow, 75.0 ps fast (pulse_gen's block bench at each
-  corner on the devices of commit e555f08, schematic), where the specification says about 100 ps.
-  The delay that sets it is split for the charge a pulse over the corners, not for the width:
-  part of it is two inverters' delay, which slows at the slow corner as the tail weakens, so the charge moves
-  less over the corners (2.36 / 2.00 / 2.54 pC at typical / slow / fast, the same bench) and the
-  fast corner, whose tank swings most, keeps the most (notes/loop-drawn-bank-pulse-width.md). The
-  pulse's strength is set by the injection tail's width (112u on the drawn bank; the sweep of
-  notes/loop-track-bw-tail-width.md set 92u on the schematic bank).
+  tank's common mode is vdd (the coil's centre tap), so an NMOS across the tank has no gate drive
+  at the zero crossing (a differential short reached a pull of 0.008 a pulse:
+  notes/tank-injection-nmos.md). The injection is a PMOS switch across the tank (bank_inj's XSW,
+  outp to outn, 40u/0.13u), its gate injb pulled low (Vgs about -vdd) for the pulse by a driver
+  inverter inside bank_inj (XDIp/XDIn) from pulse_gen's pulse. A switch pulls the tank's
+  differential voltage toward zero, so it locks the tank at a zero crossing, where it moves the
+  amplitude only to second order and draws no common-mode charge. The current injection it
+  replaced (a pulsed-tail NMOS pair) did, and its reference spur was -33.3 to -34.1 dBc in the
+  sign-off run of commit 4c123a5, unmet (notes/loop-spur-attempts.md); the spur of this design is
+  the results table's row spur. Its cost is that it can lock the tank at
+  either of two crossings half a tank period apart: div2_tspc's polarity select (pol, driven by the
+  logic's polarity tests) puts div back in the detector's slot at either one (below). The switch's
+  n-well follows the higher tank node through two small PMOS (XWp, XWn, 2u each), so its junctions
+  are not forward biased by the tank's swing above vdd.
+- Pulse width: inj is 96.6 ps wide at typical, 123.8 ps slow, 74.0 ps fast, and the switch's
+  gate injb is below vdd/2 for 97.2 / 124.8 / 74.7 ps (pulse_gen's block bench with inj
+  into bank_inj itself, at each corner on the tree of commit e1c13b1, schematic), where the
+  specification says about 100 ps. The delay that sets it is part RC (an rppd and a cap_cmim) and
+  part two inverters' gate delays, which slow at the slow corner: the width widens at slow and
+  narrows at fast, against the switch's on-resistance, which is high at slow and low at fast, so
+  the two partly offset in the pull a pulse gives (pulse_gen's and bank_inj's headers). The pulse's
+  strength is set by the switch's width (40u; bank_inj's header names the widths run before it and
+  where their figures are).
 - Bank step: the specification asks for a step near 0.6 %. The step at DAC 127 (f_max(k) -
   f_max(k+1) over f_max(k)), over the bank codes that reach 1.96 to 2.04 GHz: 0.46 to 0.60 % at
   typical (banks 26 to 37; 0.571 % at code 32), 0.55 to 0.66 % at slow (22 to 31) and 0.33 to 0.53
   % at fast (29 to 43); 0.33 to 0.86 % over all 63 steps at the three corners (the same step of
   capacitance is a larger share of the smaller total at low codes). From each corner's
-  tuning_points.csv in the sign-off run of commit 15ec7a7 (transistors, the drawn bank extracted).
-  The extraction's fixed capacitance makes the step a smaller share of f than on the schematic
-  (notes/bank-inj-extraction-moves.md); the varactor still spans 3.8 to 4.7 steps.
+  tuning_points.csv in the sign-off run of commit 15ec7a7 (transistors, the drawn bank extracted),
+  on the cell with the NMOS injection pair, before the switch: the tuning bench has not been run on
+  the cell with the switch (bank_inj's header); the final sign-off run's tuning bench gives this
+  design's step. The extraction's fixed capacitance makes the step a smaller share of f than on
+  the schematic (notes/bank-inj-extraction-moves.md); in that run the varactor spanned 3.8 to 4.7
+  steps.
 - The detector is clocked by refd, the reference delayed through pulse_gen's replica of the path
   from the reference to div's locked edge and trimmed by z4..z0, not by ref: in lock its threshold
   then sits at zero injection phase offset, and the detector-zero calibration sets the trim.
 - Added ports (the plan's interface is extended; this datasheet is the reference): pulse_gen's
-  div_rst, z4..z0, refd and div_rstb; div2_tspc's and div8's rstb; the onilck level's z4..z0 and
-  div_rst; onilck_ctrl's ztrim[4:0], div_rst and a 5-bit register address. The logic's reference
+  div_rst, z4..z0, refd and div_rstb; div2_tspc's pol and rstb; div8's rstb; the onilck level's
+  z4..z0, div_rst and pol; onilck_ctrl's ztrim[4:0], div_rst, pol and a 5-bit register address,
+  with the registers POL and POL_RD and the sequencer's state POL (12). The logic's reference
   input is named clk (`ref` is a keyword).
 - Bias: the plan shows vbn and vbp feeding several blocks. Only osc_core's tail takes bias_beta's
   vbn; the buffer biases itself (an rppd and a diode inside the cell), pulse_gen and the dividers
   are plain CMOS, and vbp is unused.
-- The dividers are clocked by the buffer's CMOS output, not by the tank, and div2_tspc toggles on
-  the falling edge of clk_out (so that refd's replica chain meets div's locked edge at all three
-  corners: docs/timing.md).
+- The dividers are clocked by the buffer's CMOS output, not by the tank, and div2_tspc counts the
+  clk_out edge that pol selects: the rising edge with pol = 0, the falling one with pol = 1, which
+  moves div's edges by half a tank period (250 ps), so that div comes back into the detector's slot
+  whichever of the tank's two zero crossings the switch holds. pol = 0 is the state the timing is
+  designed for: the switch locks the tank near its rising differential zero crossing, and counting
+  clk_out's rising edge then puts the detector's zero (refd) and the divider's release where they
+  were set (div2_tspc's header; docs/timing.md, "The divider's reset"). The two states' clk to q
+  delays differ by +1.24 / +1.43 / -1.26 ps at typical / slow / fast (pol = 1's clk fall to q rise
+  less pol = 0's clk rise to q rise; div2_tspc's block bench on commit 04a94db, schematic).
 
 ## What was not simulated
 
@@ -339,28 +394,50 @@ run folders.
 - Mismatch: only the detector (the pd deck's 30 fixed-seed samples at typical), the buffer bench
   (benches/buffer.sp, 30 samples at each corner) and the buffer's own block bench (30 seeds at each
   corner and three amplitudes, docs/buffer.md) run with the kit's mismatch models; the tuning,
-  model and loop benches do not.
+  model and loop benches do not, nor any bench of the switch or of div2_tspc's polarity select
+  (the +1.24 / +1.43 / -1.26 ps between its two states at typical / slow / fast is the
+  schematic's, without mismatch).
 - Noise: every jitter and phase-noise figure is an estimate (ngspice has no periodic noise
   analysis, and its devices are silent in transient); the detector's own noise is not simulated
   (its model parameter is the bisection's resolution), nor the later stages of the pulse generator
   and the buffer, nor flicker in their timing.
 - The closed loop on transistors runs at most 60 reference cycles (onilck/looprun.py) from preset
-  codes and voltages; the cold start, the calibrations, reference loss and relock and the long
-  runs are the model's with the RTL. The logic was never simulated as a gate netlist: its flow
-  (docs/logic.md, "The flow") places, routes and times it by static timing only.
+  codes, polarity and voltages; the cold start, the calibrations, reference loss and relock and
+  the long runs are the model's with the RTL. The logic was never simulated as a gate netlist: its
+  flow (docs/logic.md, "The flow") places, routes and times it by static timing only.
+- The polarity select in closed loop: the polarity tests (POL's and PULLIN's) and the catches in
+  FAST and ZCAL run only in the model with the RTL (the logic bench, on a stated two-zero pull
+  curve and on the two-zero curves the model bench measured at typical and slow; the model bench's
+  own cold start and relock). The transistor loop starts at the polarity and zero of the model's
+  landing (track_start) and never changes pol: no transistor run meets the wrong polarity, runs a
+  test, or flips pol and realigns the divider. In the model pol = 1 moves div by exactly half a
+  tank period; on the circuit it also carries the buffer's duty error and the select's delay
+  difference between its states, which the model leaves out (docs/logic.md, "Not done or not
+  working").
+- A change of pol: div2_tspc's bench runs each state with pol static, in reset and out of it; no
+  bench changes pol, neither with the divider held (where the sequencer changes it: at an edge that
+  raises div_rst) nor at track_start or at a write to POL with pol_ovr set, which can come while
+  the divider runs, so what the select's ck does at the change was not simulated.
+- The switch's well nw: its forward bias under the pulses was read only in the switch branch's runs
+  at 42u at typical (at most 0.097 V, bank_inj's header), not at 40u and not at the slow or fast
+  corner; its level at power-up, before the tank swings (then outp = outn = vdd and neither tie
+  conducts, so only the well's junctions and leakage set it), was not simulated: no bench ramps the
+  supply. bank_inj's header also lists its cell's benches not rerun with the switch
+  (benches/blocks/bank_tank_tran.sp among them).
 - Layout: of the analog blocks only bank_inj is drawn and extracted (capacitance only: its
-  wiring's resistance is not in the netlist); the other blocks are schematics with estimated wire
-  loads; onilck_ctrl's layout is the flow's own, timed on its own extraction and not simulated with
-  the analog; there is no top-level layout, so no coupling between blocks, no substrate and no
-  supply network.
+  wiring's resistance, in series with the switch's on-resistance too, is not in the netlist); the
+  other blocks are schematics with estimated wire loads; onilck_ctrl's layout is the flow's own,
+  timed on its own extraction and not simulated with the analog; there is no top-level layout, so
+  no coupling between blocks, no substrate and no supply network.
 - The coil is a pi model (ideal L, R and C, Q 10.9 at 2 GHz): no layout, no electromagnetic
   simulation, no coupling to its surroundings.
 - Not checked at all: aging, ESD and latch-up, device voltage stress (the tank's peaks reach 1.8 to
-  2.1 V at the fast corner's highest frequencies: docs/tank.md), leakage and standby power.
+  2.1 V at the fast corner's highest frequencies: docs/tank.md; the switch XSW and its well ties
+  have their terminals on the tank's nodes), leakage and standby power.
 - The reference is an ideal pulse source behind about 50 ohm with 100 ps edges: its jitter enters
   only the estimate (the specification's −150 dBc/Hz floor).
 - The modes of the table above that say "no": IDLE, zcal_en = 0, the other gears, a closed loop
-  with an override.
+  with an override, the polarity override among them.
 
 ## Regenerating this datasheet's parts
 
@@ -369,3 +446,11 @@ run folders.
     make datasheet-table RUN="the sign-off run of commit ... (make signoff)"
     make docs/tuning_curves.png RUN="..."     # folders default to build/signoff/onilck/
     make docs/phase_noise.png MODEL_RUN=build/signoff/onilck/spec/model/typical RUN="..."
+    build/venv/bin/python tools/coldstart_states.py build/signoff/onilck/spec/model/typical --header
+    build/venv/bin/python tools/coldstart_states.py build/signoff/onilck/spec/model/slow   # and fast
+
+tools/coldstart_states.py prints a row of the cold start's per-state table (cycles in each state
+before lock, PULLIN's polarity tests, POL's tests and the catches, where it landed) from the model
+bench's run folder at a corner (its closedloop/coldstart.result.json, which keeps the cold start's
+trace); its test (tests/test_coldstart_states.py) runs it on a made-up trace and garbled files.
+It has not been run on a sign-off run's folders, and the table above has not been written from it.
