@@ -13,15 +13,16 @@
 *            and div8 in their reset state (q and div low) and releases them at a fixed delay after a
 *            rising reference edge
 *   pol      the divider's polarity select, from the logic (a static CMOS level, changed only while
-*            the divider is about to be reset and realigned): 0, div2_tspc counts clk_out's falling
-*            edges (as before); 1, its rising edges, which moves div's edges by half a tank period
-*            (250 ps), so that div comes back into the detector's slot whichever of the tank's two
-*            stable zeros the injection holds
+*            the divider is about to be reset and realigned): 0, div2_tspc counts clk_out's rising
+*            edges (the state the timing is designed for); 1, its falling edges, which moves div's
+*            edges by half a tank period (250 ps), so that div comes back into the detector's slot
+*            whichever of the tank's two stable zeros the injection holds
 *   div      the divided output (2 GHz / 16), to the logic
 *   bb       the bang-bang detector's decision, to the logic
 *   clk_out  the CMOS clock into the 0.5 pF distribution load (the load is outside)
 *
-* Signal path: ref -> pulse_gen -> inj -> bank_inj's injection pair across the tank (osc);
+* Signal path: ref -> pulse_gen -> inj -> bank_inj's driver inverter XDIp/XDIn -> injb -> its PMOS
+* switch XSW across the tank (osc);
 * the tank -> buf_cml2cmos -> clk_out -> div2_tspc -> div8 -> div -> bbpd (d), sampled at
 * refd, the reference delayed by pulse_gen's replica of the injection-to-divider path (trimmed by z).
 * pulse_gen's div_rstb resets div2_tspc and div8; pol picks the clk_out edge that div2_tspc counts.
