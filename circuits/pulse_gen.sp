@@ -179,7 +179,7 @@ Xotp ot xb vdd vdd sg13_lv_pmos w=60u l=0.13u ng=20
 Xobp inj xa ot vdd sg13_lv_pmos w=60u l=0.13u ng=20
 Xoan inj xa vss vss sg13_lv_nmos w=16u l=0.13u ng=4
 Xobn inj xb vss vss sg13_lv_nmos w=16u l=0.13u ng=4
-* ---- refd: replica delay chain of 18 inverter stages from r ----
+* ---- refd: a replica delay chain of 20 inversions from r (15 dstage, the trim stage's 3, q5, q6) ----
 * dstage: a 1u/2u inverter loaded by an idle inverter gate of fw (NMOS) / 2*fw (PMOS), as a fan-out
 .subckt dstage a y vdd vss fw=0.5
 Xn y a vss vss sg13_lv_nmos w=1u l=0.13u ng=1
