@@ -9,14 +9,16 @@
 //   0x3 ZTRIM     rw  [4:0] override and preset ztrim code, reset 16
 //   0x4 GAIN_PULL rw  pull-in gear   {k_log2[3:0], step_log2[3:0]}, reset 0x06
 //   0x5 GAIN_FAST rw  fast gear (FAST), reset 0x04
-//   0x6 GAIN_MED  rw  gear of the zero calibration and of the first SLOW_FAST_N cycles of SLOW, reset 0x24
+//   0x6 GAIN_MED  rw  gear of the first SLOW_FAST_N cycles of SLOW, after the zero calibration (ZCAL
+//                     holds the bang-bang tracker and steps the DAC by GAIN_ZCAL), reset 0x24
 //   0x7 GAIN_SLOW rw  final gear, reset 0x50
 //   0x8 STATUS    ro  [3:0] state [4] locked [5] ref_lost [6] cal_fail [7] zcal_done
 //   0x9 BANK_RD   ro  bank code applied
 //   0xA DAC_RD    ro  DAC code applied
 //   0xB ZTRIM_RD  ro  ztrim code applied
 //   0xC FLAGS     ro  [0] fail_low [1] fail_high [2] fail_dead [3] fail_rail [4] ztrim_rail
-//                     [5] lock_lost_seen [6] ref_loss_seen
+//                     [5] lock_lost_seen [6] ref_loss_seen [7] zcal_timeout (the last zero
+//                     calibration stopped at its MAXPER periods)
 //   0xD FCOUNT_LO ro  last frequency count [7:0]
 //   0xE FCOUNT_HI ro  [4:0] last frequency count [12:8]
 //   0xF ID        ro  0x6C
