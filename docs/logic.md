@@ -481,9 +481,6 @@ logic_drift_step_CORNER.json) in place of the single typical-like stand-in each.
 - The polarity test reads only signs at the trim's two ends: a tank held beyond the trim's reach
   in the right polarity (the codes far off, e.g. after a catch's runaway) reads wrong in both, and
   the sequence then goes on with the last test's polarity (notes/logic-polarity-catch.md).
-- The loop deck (onilck/loopdeck.py) still instantiates the wrapper with 20 outputs: with the
-  21-bit output vector (pol last) it must add the node and its bridge, and the analog level's pol
-  port, before the loop bench runs again (the integrator's part).
 - Cold start: the bank search (1010 cycles at every corner here) is the largest part, and it
   depends on where the target falls among the trials' frequencies: three unsure counts (bits 5, 3
   and 2) make 1535 cycles, and with the longest calibration seen (580 cycles) that is about 2420
@@ -530,6 +527,9 @@ logic_drift_step_CORNER.json) in place of the single typical-like stand-in each.
   `in_bits = {clk, div, bb, rst_n}`, `out_bits = {dac[6:0], bank[5:0], ztrim[4:0], inj_en, div_rst, pol}`
   (21 bits: pol is the last, out_bits[0], after div_rst; the 20 before it keep their places)
   (benches/cosim/loop_logic.sv, onilck_ctrl in a wrapper; its header says how the presets arrive).
+  The loop deck (onilck/loopdeck.py) instantiates the wrapper with all 21 outputs: pol's node qpol
+  has its own bridge (preset to the codes' polarity, which also reaches the wrapper as `+pol=`) and
+  kit resistor into onilck's pol port.
   Until the reference's first rising edge the wrapper's outputs show the presets (with inj_en and
   div_rst high), as the deck's preset voltages do; from that edge they are onilck_ctrl's own. Without
   this the analog side saw all-zero codes (an empty bank: the tank at 2.6 GHz) from the operating
