@@ -17,8 +17,8 @@
 *   edge on the one whose div edge meets refd in lock (docs/timing.md, "The divider's reset").
 * Why ripple: each stage needs no logic between flip-flops and only the first runs at 1 GHz, so the
 *   clock load on div2_tspc is one 1u/2u inverter and the power is the lowest; the price is the
-*   three-stage clk-to-div delay (about 520 ps at typical), a CMOS gate delay like refd's 18-stage
-*   replica chain, which carries a replica of it (docs/timing.md).
+*   three-stage clk-to-div delay (about 520 ps at typical), a CMOS gate delay like refd's replica
+*   chain (20 inversions in pulse_gen), which carries a replica of it (docs/timing.md).
 * Sizes: minimum-length 1u/2u data inverters and 1u/1u TGs give clk-to-q well under the 500 ps half
 *   period at the slow corner; weak keepers (0.5u) let the TGs and the reset PMOS overwrite the
 *   latches; the output stage drives bbpd's d input (about 16 fF), the logic's input (about 5 fF) and
@@ -27,9 +27,12 @@
 * Wire loads (cap_cmim sized to the estimate, 0.1 fF/um): q1, q2, q3 1 fF each (10 um between stages).
 * Measured (benches/blocks/div8.sp: a 2 GHz clock stand-in -> two copies of div2_tspc -> div8 (A and
 * B, different start states), div_rstb from pulse_gen's retiming, div into bbpd's d and the logic's
-* input; delays from the clock's falling edge, on which div2_tspc toggles, at vdd/2; ngspice outside
-* signoff at each corner, its first .include changed, on the tree of commit a9031bd, 2026-12-19,
-* schematic; div2_tspc and div8 unchanged since):
+* input; delays at vdd/2 from the clock's falling edge, the edge that the bench times from and on
+* which div2_tspc of that tree, before its polarity select, toggled; ngspice outside signoff at each
+* corner, its first .include changed, on the tree of commit a9031bd, 2026-12-19, schematic; div8
+* unchanged since). div2_tspc now counts clk's rising edge with pol = 0 (the falling one with
+* pol = 1), and its clk -> q is longer (circuits/div2_tspc.sp); the bench ties pol to vss but
+* still times from the falling edge, and the figures below were not rerun with the present cell:
 *   typical: div period 16.000 clk periods steady, swing 1.28 V, q rise -> div rise 523.9 ps,
 *            counted clk fall -> div rise 627.6 ps steady, div edges 42.2/36.9 ps, div8 supply
 *            108 uA; held in reset: q, div, copy B below 0.022, 0.001, 0.022 V.
