@@ -284,4 +284,4 @@ The cuts still open are in notes/ci-budget.md.
 | docs/ | the datasheet (docs/datasheet.md) and its table's formatter, block notes, conventions, plots and their generators |
 | notes/ | design failures met, each with its cause and fix |
 | tests/ | the project's own tests (cases written here in tests/cases/, planted faults in tests/faults/) |
-| tools/ | the spice start-up writer, the logic cases' generator and the temperature run |
+| tools/ | spiceinit.sh (writes build/spiceinit/.spiceinit for the project's own ngspice runs); logic_cases.py (writes the logic bench's cases from the model bench's measured parameters); temperature_drift.py (the free-running frequency's change over the temperature range, at fixed codes); buffer_presets.py (the start presets of the buffer bench, benches/buffer.sp); coldstart_sweep.py (cold starts of the logic around the model over corners, seeds and the starting polarity); coldstart_states.py (where the cold start's time went at one corner: the datasheet's per-state row) |
