@@ -22,7 +22,7 @@ BOXES = {
              "drift tracking\nzero calibration\nlock detect\nreference loss\nregisters", "#e3f0dc"),
     "pulse_gen": (2.4, 6.3, 2.2, 1.0, "pulse_gen\ndelay-and-AND,\nrefd and its trim", "#dde8f5"),
     "dac_r2r": (3.0, 4.7, 1.2, 0.8, "dac_r2r\n7-bit R-2R", "#dde8f5"),
-    "bank_inj": (5.4, 6.3, 2.4, 1.0, "bank_inj (drawn)\n6-bit cap_cmim bank\n+ injection pair", "#f5e3c8"),
+    "bank_inj": (5.4, 6.3, 2.4, 1.0, "bank_inj (drawn)\n6-bit cap_cmim bank\n+ PMOS switch\nacross the tank", "#f5e3c8"),
     "varactor": (5.4, 4.6, 2.4, 1.0, "varactor\ninversion-mode NMOS", "#f5e3c8"),
     "coil": (8.2, 6.3, 1.8, 1.0, "coil\npi model, Q 10.9", "#f5e3c8"),
     "osc_core": (8.2, 4.6, 1.8, 1.0, "osc_core\nNMOS pair + tail", "#f5e3c8"),
@@ -117,6 +117,10 @@ def plot(out: Path) -> None:
     line([(9.1, 1.85), (9.1, 2.6)])
     dot(9.1, 1.85)
     label(8.0, 1.6, "div_rstb (the logic's div_rst retimed to a reference edge)")
+    # pol: the logic's polarity select, into div2_tspc (which clk_out edge it counts)
+    line([(1.6, 1.4), (12.0, 1.4), (12.0, 2.6)])
+    label(1.7, 1.44, "pol", ha="left")
+    label(12.05, 1.44, "pol: 0 counts clk_out's\nrising edge, 1 its falling", ha="left", va="top")
     # the register port and the status outputs
     line([(-0.6, 1.0), (0.2, 1.0), (0.2, 1.2)])
     label(-0.55, 0.65, "rst_n, reg_we, reg_addr[4:0], reg_wdata[7:0]", ha="left")

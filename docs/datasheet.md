@@ -66,9 +66,8 @@ circuits/osc.sp (the tank: coil, osc_core, bank_inj with the injection switch, v
 circuits/onilck.sp (every analog block); onilck_ctrl (rtl/onilck_ctrl.sv) sits beside the analog
 level, its outputs on the analog level's inputs. pulse_gen's pulse inj drives bank_inj's driver
 inverter, whose output is the switch's gate; the logic's pol goes to div2_tspc, which counts the
-clk_out edge it selects. The picture predates the switch: docs/plot_blocks.py still labels
-bank_inj's injection "injection pair" and draws no pol, and it has not been redrawn; README.md's
-diagram shows both.
+clk_out edge it selects. The picture shows both: bank_inj's PMOS switch across the tank and the
+pol line from onilck_ctrl to div2_tspc.
 
 ## Pinout
 
