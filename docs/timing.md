@@ -12,7 +12,7 @@ reads from the block delays (below), which runs on the extracted bank.
 
 | cell | ports | inputs | drives |
 |---|---|---|---|
-| pulse_gen | ref inj_en div_rst z4 z3 z2 z1 z0 inj refd div_rstb vdd vss | ref, inj_en, div_rst: 12.0 / 13.3 / 12.2 fF (charge over a rising edge over vdd, typical); z4..z0: static gates (NMOS switches 0.25u x 2^k) | inj: bank_inj's injection tail XJt (112u/0.13u, ng=56) + 3 fF wire; refd: bbpd clk (about 32 fF); div_rstb: div2_tspc and div8's reset gates (2u + 1u + 3 x 1u) + about 5 fF wire |
+| pulse_gen | ref inj_en div_rst z4 z3 z2 z1 z0 inj refd div_rstb vdd vss | ref, inj_en, div_rst: 12.0 / 13.3 / 12.1 fF (charge over a rising edge over vdd, typical); z4..z0: static gates (NMOS switches 0.25u x 2^k) | inj: bank_inj's driver inverter XDIp/XDIn (24u / 12u, 36u of gate; its output injb is the gate of the switch XSW, 40u) + 3 fF wire; refd: bbpd clk (about 32 fF); div_rstb: div2_tspc and div8's reset gates (2u + 1u + 3 x 1u) + about 5 fF wire |
 | div2_tspc | clk pol rstb q qb vdd vss | clk 8.6 / 7.5 fF (AC at 1 GHz, at 0 V / at vdd), rstb 2u NMOS + 1u PMOS gates | q: div8 clk (4.5 / 4.0 fF); qb: spare |
 | div8 | clk rstb div vdd vss | clk 4.5 / 4.0 fF, rstb three 1u PMOS gates | div: bbpd d (18.0 / 15.8 fF) and the logic's input (about 5 fF) |
 | bbpd | clk d bb bbb vdd vss | d 18.0 / 15.8 fF, clk 20.2 / 31.7 fF | bb, bbb: the logic (1u NAND outputs) |
@@ -24,14 +24,18 @@ div bb clk_out vdd vss (pol: the divider's polarity select, div2_tspc's pol); di
 
 - pulse_gen: inj = r AND NOT(r delayed) AND en, one pulse a rising ref edge. The AND is the output
   stage, a NOR2 of two full-swing steps, xa = NOT(r AND en) and xb = r delayed by an rppd-cap_cmim RC
-  (rppd 0.5u x 1.3u, cap_cmim 3.2u square) and two 2.5u/5u inverters, each through its own inverter
+  (rppd 0.5u x 1.3u, cap_cmim 4.1u square) and two 2.5u/5u inverters, each through its own inverter
   chain (the first cut, a NAND3 and three drivers, gave a runt at the slow corner:
-  notes/timing-pulse-slow-corner.md). The width is part RC, part the two inverters' gate delay,
-  which slows at the slow corner as the injection tail weakens, so the charge a pulse moves less
-  over the corners than with an RC alone (0.85 and 1.08 times typical's at slow and fast, against
-  0.75 and 1.16 with the RC alone: notes/loop-drawn-bank-pulse-width.md). r is ref squared by two
-  inverters; it and its complement rb clock five static latches (a TG, an inverter and a weak keeper
-  each).
+  notes/timing-pulse-slow-corner.md). The NOR2 (two series 60u PMOS, two parallel 16u NMOS) drives
+  bank_inj's driver inverter, whose output injb is the switch's gate, so the pulse becomes the
+  switch's on-time (injb low). The width is part RC, part the two inverters' gate delay, which
+  slows at the slow corner: it widens at slow and narrows at fast, against the switch's
+  on-resistance, which is high at slow and low at fast (circuits/pulse_gen.sp's header). Xcd at 4.1u
+  square sets the width near 97 ps at typical with the switch's driver as the load; it was 3.2u
+  with the former injection tail as the load, for which the split between RC and gate delay was
+  chosen (the tail's charge a pulse over the corners: notes/pulse-gen-header-figures.md,
+  notes/loop-drawn-bank-pulse-width.md). r is ref squared by two inverters; it and its complement rb
+  clock five static latches (a TG, an inverter and a weak keeper each).
 - en: inj_en through a flip-flop on r's falling edge. The logic changes inj_en 0.1 to 0.5 ns after a
   rising ref edge, while that edge's pulse is being formed; the flip-flop takes it 4 ns later and holds
   it through the next rising edge, so a change after edge n acts on edge n+1 as a whole pulse or none.
@@ -40,21 +44,26 @@ div bb clk_out vdd vss (pol: the divider's polarity select, div2_tspc's pol); di
   outside signoff, in the work committed as a9031bd), later at slow: inside the window in which
   inj_en may change (notes/timing-latch-hold.md).
 - div_rstb: div_rst through a flip-flop on r's falling edge and a latch transparent while r is high,
-  then two inverters: it changes only at a fixed delay after a rising ref edge (its release 266.8
-  ps at typical, 371.0 slow, 201.4 fast, at vdd/2 into the dividers' reset gates), one
-  reference cycle after the logic's change (a full cycle of set-up either way).
-- refd: ref delayed through 18 inversions from r (q1..q4 and u2, u3: 1u/2u with a 0.5u/1u idle gate;
-  p1..p7: 1u/2u with a 4.2u/8.4u idle gate (p7 4.07u/8.14u), about 80 ps each; the trim stage; u1; q5 1.5u/3u and q6
-  4u/8u for bbpd's clk). It replicates in gate delays the path from ref to div's locked edge.
+  then two inverters: it changes only at a fixed delay after a rising ref edge (its release 273.9
+  ps at typical, 384.2 slow, 205.4 fast, at vdd/2 into the dividers' reset gates: the block bench
+  on e1c13b1, below), one reference cycle after the logic's change (a full cycle of set-up either
+  way).
+- refd: ref delayed through 20 inversions from r (q1..q4 and u2, u3: 1u/2u with a 0.5u/1u idle gate;
+  q7, q8: 1u/2u with a 1.5u/3u idle gate; p1..p7: 1u/2u with a 4.2u/8.4u idle gate (p7
+  4.07u/8.14u), about 80 ps each; the trim stage, three inversions: its driver, its receiver and
+  u1; q5 1.5u/3u and q6 4u/8u for bbpd's clk). It replicates in gate delays the path from ref to
+  div's locked edge.
 - The detector-zero trim (z4..z0): in refd's chain, a 2u/4u driver into rppd (0.5u x 3.2u, about
-  1.8 kohm) into node tt, which carries a fixed cap_cmim Xcn (2.33u square, about 8.5 fF) and five
-  binary cap_cmim (1.6 fF x 2^k) each to vss through an NMOS switch (0.25u x 2^k, gate z_k), then a
-  1u/2u receiver. Xcn is there for the drawn bank's later lock point after the pulse: with it refd
-  at code 16 comes 29.3 ps later at typical than on a9031bd's pulse_gen (1165.9 against 1136.6 ps,
-  the block bench; notes/loop-drawn-bank-pulse-width.md). A higher code is later. The RC was meant to make the step follow rppd and cap_cmim (+-10 % each at the
-  corners) rather than a gate's drive; measured, it moves nearly as a gate delay does (below). tt
-  rises on refd's rising edge, so an off bit's floating plate is pushed up (reverse biased) and never
-  clamps (notes/timing-trim-clamp.md).
+  1.8 kohm) into node tt, which carries a fixed cap_cmim Xcn (2.2u square, 4.84 um2, five times the
+  area of the trim's LSB capacitor) and five binary cap_cmim (1.6 fF x 2^k) each to vss through an
+  NMOS switch (0.25u x 2^k, gate z_k), then a 1u/2u receiver. The chain's length and fan-outs and
+  Xcn set where code 16 sits: with the switch the tank locks at a zero crossing, a quarter tank
+  period from where the current injection locked, and q7, q8 and Xcn at 2.2u square moved refd for
+  it (notes/loop-switch-detector-slot.md; on e555f08's tree, with the tail, there were no q7 and q8
+  and Xcn was 2.33u square, about 8.5 fF). A higher code is later. The RC was meant to make the
+  step follow rppd and cap_cmim (+-10 % each at the corners) rather than a gate's drive; measured,
+  it moves nearly as a gate delay does (below). tt rises on refd's rising edge, so an off bit's
+  floating plate is pushed up (reverse biased) and never clamps (notes/timing-trim-clamp.md).
 - div2_tspc: toggles on the rising clk edge with pol = 0, on the falling one with pol = 1 (a clock
   inverter, then ck = XNOR(clkb, pol) from a switched-rail inverter, which drives ck with pol = 0,
   and a pass gate, which passes clkb with pol = 1, ahead of the TSPC flip-flop; the two states' clk
@@ -73,10 +82,16 @@ div bb clk_out vdd vss (pol: the divider's polarity select, div2_tspc's pol); di
 
 ## Measured figures
 
-The pulse_gen rows are from benches/blocks/pulse_gen.sp run with ngspice and the project's start-up
-file at each corner (its first .include changed), on the devices and benches of commit e555f08
-(pulse_gen with the shorter RC, the two inverters and Xcn; inj into the 112u tail XJt under XJp
-200u and 3 fF of wire), schematic; circuits/pulse_gen.sp's header carries the same figures. The
+The pulse_gen rows are from benches/blocks/pulse_gen.sp on the tree of commit e1c13b1, run from the
+repository root with ngspice and the project's start-up file
+(`SPICE_USERINIT_DIR=build/spiceinit PDK=ihp-sg13g2 ngspice -b FILE`, FILE a copy of the bench with
+its first .include swapped for benches/corners/C.spice; at fast two copies side by side, each
+figure from the run that measures it), schematic: inj into bank_inj itself (its driver inverter
+XDIp/XDIn and, on injb, the switch XSW, with outp and outn both held at vdd and bank code 0) and
+3 fF of wire; the supply current is pulse_gen's own (bank_inj's driver is on the bench's vdd).
+circuits/pulse_gen.sp's header carries the same figures. The bench measures no charge a pulse (the
+former tail's charge has no counterpart with both tank nodes at vdd); the rows on injb, the
+switch's gate, take its place. The
 divider rows are from their own benches on 2026-12-19, on the tree of commit a9031bd, whose
 pulse_gen (the RC-only width, no Xcn) gave the div8 bench its div_rstb and refd: the rows that
 measure against refd or the release (marked "a9031bd's pulse_gen") were not rerun with the
@@ -87,21 +102,27 @@ typical / slow / fast than in the cell they were made with, and that cell counte
 
 | figure | typical | slow | fast | bench |
 |---|---|---|---|---|
-| inj peak (into the 112u tail) | 1.23 V | 1.16 V | 1.28 V | blocks/pulse_gen |
-| pulse width at vdd/2 | 97.5 ps | 127.7 ps | 75.0 ps | blocks/pulse_gen |
-| ref (port, vdd/2) to inj rise | 277.1 ps | 380.4 ps | 211.9 ps | blocks/pulse_gen |
-| ref to pulse centre | 325.9 ps | 444.2 ps | 249.4 ps | blocks/pulse_gen |
-| inj edges 10-90 % (rise/fall) | 33.2/33.3 ps | 43.6/44.4 ps | 25.9/27.8 ps | blocks/pulse_gen |
-| charge of the first pulse through the tail | 2.36 pC | 2.00 pC | 2.54 pC | blocks/pulse_gen |
+| inj peak (into bank_inj's driver inverter) | 1.25 V | 1.18 V | 1.30 V | blocks/pulse_gen |
+| pulse width at vdd/2 | 96.6 ps | 123.8 ps | 74.0 ps | blocks/pulse_gen |
+| ref (port, vdd/2) to inj rise | 248.5 ps | 345.6 ps | 189.1 ps | blocks/pulse_gen |
+| ref to pulse centre | 296.8 ps | 407.6 ps | 226.1 ps | blocks/pulse_gen |
+| inj edges 10-90 % (rise/fall) | 36.1/34.8 ps | 47.3/46.5 ps | 27.8/29.5 ps | blocks/pulse_gen |
+| injb (the switch's gate): lowest level | -0.049 V | -0.050 V | -0.044 V | blocks/pulse_gen |
+| injb below vdd/2 | 97.2 ps | 124.8 ps | 74.7 ps | blocks/pulse_gen |
+| injb below vdd - 0.35 V, from (after ref) | 108.6 ps, from 266.6 ps | 138.6 ps, from 371.2 ps | 84.4 ps, from 202.1 ps | blocks/pulse_gen |
+| injb's centre at vdd/2 after ref | 320.9 ps | 440.6 ps | 244.3 ps | blocks/pulse_gen |
+| injb edges 10-90 % (fall/rise) | 24.5/24.3 ps | 32.8/31.9 ps | 19.7/19.6 ps | blocks/pulse_gen |
 | skip test (whole pulses within 2 ps and 2 %, skipped pulses under 50 mV) | passed | passed | passed | blocks/pulse_gen |
-| inj on ref's falling edge (highest level) | 0.030 V | | | blocks/pulse_gen |
-| ref to refd, code 16 (steady: second edge) | 1165.9 ps | 1611.7 ps | 873.2 ps | blocks/pulse_gen |
-| ref to refd, code 0 / code 31 | 1106.9 / 1215.8 ps | 1530.8 / 1679.3 ps | 830.7 / 909.6 ps | blocks/pulse_gen |
-| trim range around code 16 (below / above) | -59.0 / +49.8 ps | -81.0 / +67.6 ps | -42.5 / +36.5 ps | blocks/pulse_gen |
-| trim step: mean (0 to 31), least, largest; monotone | 3.51, 3.19, 3.96 ps; yes | 4.79, 4.29, 5.46 ps; yes | 2.55, 2.37, 2.84 ps; yes | blocks/pulse_gen |
-| refd per q stage | 33.4 ps | 46.7 ps | 24.7 ps | blocks/pulse_gen |
-| div_rstb's rise (release) after its ref edge, the dividers' load | 266.8 ps | 371.0 ps | 201.4 ps | blocks/pulse_gen |
-| pulse_gen supply current (125 MHz, into the tail's gate) | 528 uA | 483 uA | 583 uA | blocks/pulse_gen |
+| inj on ref's falling edge (highest level) | 0.047 V | 0.041 V | 0.057 V | blocks/pulse_gen |
+| ref to refd, code 16 (steady: second edge) | 1264.2 ps | 1751.5 ps | 945.2 ps | blocks/pulse_gen |
+| ref to refd, code 0 / code 31 | 1204.8 / 1314.2 ps | 1670.0 / 1819.3 ps | 902.5 / 981.8 ps | blocks/pulse_gen |
+| trim range around code 16 (below / above) | -59.4 / +50.0 ps | -81.5 / +67.8 ps | -42.7 / +36.6 ps | blocks/pulse_gen |
+| trim step: mean (0 to 31), least, largest; monotone | 3.53, 3.23, 4.00 ps; yes | 4.82, 4.32, 5.51 ps; yes | 2.56, 2.37, 2.87 ps; yes | blocks/pulse_gen |
+| refd per q stage | 33.3 ps | 46.6 ps | 24.7 ps | blocks/pulse_gen |
+| div_rstb's fall (hold) / rise (release) after its ref edge, the dividers' load | 285.4 / 273.9 ps | 396.8 / 384.2 ps | 212.6 / 205.4 ps | blocks/pulse_gen |
+| div_rstb's rise 10-90 % | 62.5 ps | 86.7 ps | 46.5 ps | blocks/pulse_gen |
+| input charge over a rising edge / vdd: ref, inj_en, div_rst | 12.0, 13.3, 12.1 fF | 11.4, 12.1, 8.9 fF | 12.5, 13.8, 13.0 fF | blocks/pulse_gen |
+| pulse_gen supply current (125 MHz, its own supply; bank_inj's driver on the bench's) | 228 uA | 209 uA | 249 uA | blocks/pulse_gen |
 | div2_tspc top speed, pol = 0 / pol = 1 | 6.5 / 5.0 GHz | 4.5 / 3.5 GHz | at least 8.5 (the sweep's end) / 7.5 GHz | blocks/div2_tspc |
 | 2 GHz clk rise to q rise / q fall (pol = 0) | 146.96 / 204.1 ps | 204.85 / 284.1 ps | 109.84 / 150.9 ps | blocks/div2_tspc |
 | 2 GHz clk fall to q rise / q fall (pol = 1) | 148.20 / 204.7 ps | 206.28 / 286.0 ps | 108.58 / 148.6 ps | blocks/div2_tspc |
@@ -157,21 +178,30 @@ earlier or later and the slot edge is still the first counted) are 223.6 / 276.4
 292.0 / 208.0 (slow) and 170.9 / 329.1 ps (fast). With the tank 100 ps off its lock point either way (the loop starts
 100 ps or so from lock) the least of them is 70.9 ps (fast, the edges earlier).
 
-These slot and margin figures are the div8 bench's with a9031bd's pulse_gen. In the present
-pulse_gen refd at code 16 comes 29.3 / 40.3 / 21.3 ps later and div_rstb's release 7.9 / 11.5 /
-5.6 ps later (typical / slow / fast; its block bench on e555f08 against the one on a9031bd); the
-slot moves with refd and the release point with div_rstb, and the div8 bench was not rerun with
-them.
+These slot and margin figures are the div8 bench's with a9031bd's pulse_gen, the divider that
+counted the falling edge and the current injection's lock: they are not figures of the present
+design. The present pulse_gen's refd at code 16 is 1264.2 / 1751.5 / 945.2 ps and its release
+273.9 / 384.2 / 205.4 ps after ref (typical / slow / fast; its block bench on e1c13b1, above). On
+e555f08's pulse_gen (the 112u tail's) they were 1165.9 / 1611.7 / 873.2 and 266.8 / 371.0 / 201.4
+ps, and a9031bd's refd at code 16 came 29.3 / 40.3 / 21.3 ps and its release 7.9 / 11.5 / 5.6 ps
+earlier than e555f08's (their block benches). The slot moves with refd and the release point with
+div_rstb; no run of the div8 bench gives the slot and the margins for the present pulse_gen,
+div2_tspc and lock point.
 
-The lock in the loop is not exactly at the slot: at the end of the sign-off run of commit 8a0f6f1 the
+The lock in the loop is not exactly at the slot: at the end of the sign-off run of commit 8a0f6f1 (the
+current injection) the
 locked div edge came +25.8 / +10.8 / -34.7 ps after refd (typical / slow / fast), so the locked edges
 sat that much later than the slot, and the drift tracker moves them toward it over a long run. Taken
 there, the margins (earlier / later) are 249.4 / 250.6, 302.8 / 197.2 and 136.2 / 363.8 ps. The pulse
 centre of a9031bd's pulse_gen was 10.4 ps later at typical than in that run (the latches load r), and
-the present one's is 10.6 ps later again (325.9 against 315.3 ps). The loop bench has since run on
-the drawn bank with the present pulse_gen (`signoff sim signoff/onilck.toml loop --corner typical`
+e555f08's 10.6 ps later again (325.9 against 315.3 ps). The loop bench then ran on the drawn bank
+with e555f08's pulse_gen and the 112u tail (`signoff sim signoff/onilck.toml loop --corner typical`
 on the tree of commit 1669aa7: injection phase offset +0.06 ps after the calibration set trim 15),
-but the locked div edge against refd was not read from that run.
+but the locked div edge against refd was not read from that run. With the switch the tank locks
+near its rising zero crossing, a quarter tank period from the current injection's lock, and the
+present pulse_gen's pulse centre is 296.8 ps after ref at typical (injb's centre at vdd/2 320.9 ps;
+e1c13b1, above): the lock positions and margins of this section belong to the current injection,
+and no run in the tree gives them for the present design.
 
 These derive from the block benches' own figures (refd, D_div, the release point) and the loop's zero
 from the sign-off run above; the earlier figures (locked div at ref + 1126 / 1534 / 791 ps, D_div 612.6
@@ -179,20 +209,23 @@ from the sign-off run above; the earlier figures (locked div at ref + 1126 / 153
 
 ## The detector-zero trim
 
-refd at code 16 is 1165.9 ps at typical; the step is 3.51 ps on average (3.19 to 3.96) at typical, 4.79
-(4.29 to 5.46) slow and 2.55 (2.37 to 2.84) fast, monotone over the 32 codes at each corner; the range
-around code 16 is -59.0 / +49.8 ps (typical), -81.0 / +67.6 (slow), -42.5 / +36.5 (fast) (the block
-bench on e555f08, above). Over the corners the step moves by +36 % (slow) and -27 % (fast) against
-typical, about as a gate delay does: the driver's and switches' resistance and the receiver's
-threshold on tt's slow edge weigh as much as the rppd. A larger rppd against a stronger driver would
-weigh the passive part more; not tried. The model bench's measured detector zero at code 16 (from
-the block delays, onilck/params.py; bank_inj extracted) is -1.7 / +22.1 / -13.1 ps at typical / slow
-/ fast, and the logic's calibration around the model sets trim 15 / 20 / 11 (`signoff sim
-signoff/onilck.toml model --corner C` at slow and fast and the loop bench at typical, on the tree of
-commit 1669aa7, whose devices are those of e555f08; model): inside the range at every corner.
-On a9031bd's pulse_gen (no Xcn) and the schematic bank it was +0.3 / +21.1 / -13.5 ps
-(notes/timing-refd-retune.md has how the chain's code 16 was set; notes/loop-drawn-bank-pulse-width.md
-why the drawn bank needed Xcn).
+refd at code 16 is 1264.2 ps at typical; the step is 3.53 ps on average (3.23 to 4.00) at typical, 4.82
+(4.32 to 5.51) slow and 2.56 (2.37 to 2.87) fast, monotone over the 32 codes at each corner; the range
+around code 16 is -59.4 / +50.0 ps (typical), -81.5 / +67.8 (slow), -42.7 / +36.6 (fast) (the block
+bench on e1c13b1, above). Over the corners the step moves about as a gate delay does: the driver's
+and switches' resistance and the receiver's threshold on tt's slow edge weigh as much as the rppd. A
+larger rppd against a stronger driver would weigh the passive part more; not tried.
+No run in the tree gives the model bench's detector zero at code 16, or the trim that the
+calibration sets, for the present design (the switch, the present refd chain, div2_tspc's select).
+On the tree of commit 1669aa7 (the devices of e555f08: the 112u tail, the chain without q7 and q8,
+Xcn 2.33u square; bank_inj extracted) the model bench's zero at code 16 (from the block delays,
+onilck/params.py) was -1.7 / +22.1 / -13.1 ps at typical / slow / fast, and the logic's calibration
+around the model set trim 15 / 20 / 11 (`signoff sim signoff/onilck.toml model --corner C` at slow
+and fast and the loop bench at typical; model), inside that chain's range at every corner. On
+a9031bd's pulse_gen (no Xcn) and the schematic bank it was +0.3 / +21.1 / -13.5 ps
+(notes/timing-refd-retune.md has how the chain's code 16 was set then;
+notes/loop-drawn-bank-pulse-width.md why the drawn bank needed Xcn;
+notes/loop-switch-detector-slot.md how q7, q8 and Xcn moved refd for the switch).
 The sweep reads refd's first edge after the operating point, which came 0.8 ps (typical, the bench
 on a9031bd) before the steady edges at every code alike; the steps and the monotonicity are from it,
 the delays at codes 0, 16 and 31 from second edges.
@@ -202,6 +235,8 @@ the delays at codes 0, 16 and 31 from second edges.
 - The trim code: z4..z0 = 1 0 0 0 0 (code 16) from the logic or levels.
 - pulse_gen's latches (storage node n of each plat; their operating point is otherwise either state):
   inj_en long high: v(xtop.xpg.xla.n) = vdd (lb follows, transparent while r is low at t = 0);
+  inj_en long low: v(xtop.xpg.xla.n) = 0 (onilck/loopdeck.py presets this, so that the first
+  reference edge gives no pulse);
   div_rst long low (div_rstb high, divider running): v(xtop.xpg.xra.n) = 0, v(xtop.xpg.xrc.n) = 0;
   div_rst long high (div_rstb low, divider held from the start): both at vdd.
 - The divider in its reset state (div_rstb low at t = 0): v(xtop.xd2.x) = vdd, v(xtop.xd2.a) = vdd,
@@ -245,18 +280,23 @@ add `.option seed=N` to the wrapper. That was run for seeds 1 to 30 (the figures
 ## Not done
 - bbpd's offset at the fast corner without mismatch is +3.10 ps (pd deck, not rerun), above the 3 ps
   limit if the row is read at every corner; at typical all 30 samples are within 1.2 ps.
-- The loop bench has run with the present pulse_gen, dividers and reset on the drawn bank at
-  typical only (1669aa7, above); the lock positions used above are from the sign-off run of commit
-  8a0f6f1, and the div8 bench's slot and margins from a9031bd's pulse_gen.
+- The loop bench run named above (1669aa7, typical, the drawn bank) was on e555f08's devices (the
+  112u tail); the lock positions used above are from the sign-off run of commit 8a0f6f1 (the
+  current injection), and the div8 bench's slot and margins from a9031bd's pulse_gen: none of them
+  was rerun with the switch, the present pulse_gen and div2_tspc's select.
 - The latches' clock gates load r and rb, which made the RC-only pulse 5.4 ps narrower
-  (notes/timing-pulse-latch-load.md); the present width and charge (above) include that load, and
-  path B's split between RC and gate delay was set for the charge a pulse over the corners on the
-  drawn bank (notes/loop-drawn-bank-pulse-width.md).
-- The trim's step moves with the corner about as a gate delay does (+36 % / -27 %); the fast corner's
-  range below code 16 (42.5 ps) holds the model bench's zero of -13.1 ps there (1669aa7) with about
-  29 ps to spare.
-- The loop deck gained 38 MOS devices with the latches and resets (pulse_gen 90 -> 123, now 127 with
-  path B's two inverters; div2_tspc 15 -> 17, div8 64 -> 67): the five
-  static latches are 30 of them. refd's idle fan-out gates (26 MOS) could become cap_cmim loads to win
+  (notes/timing-pulse-latch-load.md); the present width (above) includes that load. Path B's split
+  between RC and gate delay was set for the former tail's charge a pulse over the corners on the
+  drawn bank (notes/loop-drawn-bank-pulse-width.md); for the switch Xcd was resized to keep the
+  width near 97 ps, and a pass gate in the rppd's place was run and taken back
+  (circuits/pulse_gen.sp's header).
+- The trim's step moves with the corner about as a gate delay does (3.53 / 4.82 / 2.56 ps); whether
+  the present range (42.7 ps below code 16 at fast, the least) holds the present design's detector
+  zero is not shown by any run in the tree (the model bench's zero of -13.1 ps at fast is
+  1669aa7's, with the tail).
+- The loop deck gained 38 MOS devices with the latches and resets (pulse_gen 90 -> 123, then 127
+  with path B's two inverters, now 135 with q7 and q8; div2_tspc 15 -> 17, now 27 with the
+  polarity select; div8 64 -> 67; the present counts from the netlists in circuits/): the five
+  static latches are 30 of them. refd's idle fan-out gates (30 MOS) could become cap_cmim loads to win
   them back; not tried (it changes the chain's corner behaviour).
 - Supply current at slow and fast is measured for pulse_gen, div2_tspc and div8 only.
