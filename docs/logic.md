@@ -10,7 +10,7 @@ Synthesisable SystemVerilog in rtl/, one module a file, clocked by the 125 MHz r
 | clk | in | the reference, 125 MHz |
 | rst_n | in | asynchronous, active low |
 | div | in | the divided tank clock (125 MHz in lock), asynchronous to clk |
-| bb | in | the detector's decision, sampled by the analog at refd (at trim code 16 0.85 / 1.14 / 1.57 ns after clk at fast / typical / slow, 0.81 to 1.64 ns over the trim's codes and the corners: pulse_gen's bench, docs/timing.md), valid before the next edge; 1 = div early = tank fast |
+| bb | in | the detector's decision, sampled by the analog at refd (at trim code 16 0.95 / 1.26 / 1.75 ns after clk at fast / typical / slow, 0.90 to 1.82 ns over the trim's codes and the corners: pulse_gen's block bench on e1c13b1, docs/timing.md), valid before the next edge; 1 = div early = tank fast |
 | bank[5:0] | out | cap bank, 1 adds capacitance (63 = lowest f) |
 | dac[6:0] | out | varactor DAC, 0 = largest capacitance (lowest f) |
 | ztrim[4:0] | out | detector-zero trim (refd's delay), 16 nominal, higher = refd later = the zero at a smaller div advance |
