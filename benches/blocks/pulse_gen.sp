@@ -1,11 +1,13 @@
 * onilck block bench: pulse_gen
 * ref: 125 MHz PULSE with 100 ps edges through a 50-ohm rppd (the off-chip source impedance).
-* inj: loaded with what it drives in bank_inj: the injection tail XJt (sg13_lv_nmos 112u/0.13u ng=56,
-* gate inj, source vss, drain js) under the pair device XJp (200u/0.13u ng=100, gate vdd, drain on the
-* vdd-level node tank, source js) as in the cell, js's 3 fF and inj's 3 fF of wire (cap_cmim sized to
-* the estimate); the tail current comes from Vtank, not from the block's supply. refd: loaded with the
-* detector (bbpd) and 3 fF of wire. div_rstb: loaded with the divider's reset gates (div2_tspc's 2u
-* NMOS and 1u PMOS, div8's three 1u PMOS, as idle gates) and 5 fF of wire.
+* inj: loaded with bank_inj itself (Xbk, the schematic), whose inj port drives only its injection
+* driver inverter XDIp/XDIn (24u / 12u, 36u of gate); the inverter's output injb is the gate of the
+* switch XSW (40u/0.13u ng=20), with the inverter on the bench's vdd, not on the block's supply. Both
+* tank nodes of Xbk (outp and outn) are the node tank, held at vdd (the tank's common mode) by Vtank,
+* so the switch's channel carries no current, and every bank bit is at vss (code 0); and inj's 3 fF
+* of wire (cap_cmim sized to the estimate). refd: loaded with the detector (bbpd) and 3 fF of wire.
+* div_rstb: loaded with the divider's reset gates (div2_tspc's 2u NMOS and 1u PMOS, div8's three 1u
+* PMOS, as idle gates) and 5 fF of wire.
 * inj_en, div_rst and the trim code z4..z0 each from a kit inverter (0.5u/1u) fed by a PWL or a
 * level, as the logic's outputs would drive them.
 * inj_en (the skip test): high, then low from 0.1 ns after the third rising ref edge, high again from
@@ -15,20 +17,25 @@
 * div_rst: high from 0.1 ns after the first rising edge, low from 0.5 ns after the third: div_rstb
 * falls after the second rising edge and rises after the fourth (a full cycle of set-up either way).
 * Prints: for the first pulse (inj_en high): inj's peak, width at vdd/2, delay ref->inj rise and to
-* the pulse centre, 10-90 % edges, the charge the pulse draws through the tail from the tank node (q_pc);
+* the pulse centre, 10-90 % edges (inj_peak_v, pulse_width_ps, pulse_delay_ps, pulse_centre_ps,
+* inj_rise_ps, inj_fall_ps); the switch's gate injb: its lowest level (injb_min_v), its time below
+* vdd/2 (sw_on_half_ps) and below vdd - 0.35 V (sw_on_vth_ps, from sw_on_start_ps after ref), its
+* centre at vdd/2 after ref (sw_on_centre_ps) and its 10-90 % edges (injb_fall_ps, injb_rise_ps); no
+* charge a pulse (with both tank nodes at vdd the switch carries none); inj's highest level after
+* ref's falling edge (inj_at_ref_fall_max_v);
 * for each pulse k = 1..7 its peak (pk_k_v) and width (w_k_ps, 0 when below vdd/2); skip_ok (1 when
 * pulses 1-3, 5, 7 are within 2 ps of pulse 1's width and 2 % of its peak and 4, 6 peak under 50 mV);
-* refd's delay per q stage; div_rstb's fall and rise after their ref edges and its rising edge (10-90 %);
-* the mean supply current over pulse 1's cycle; the input capacitance of ref, inj_en and div_rst as the
-* charge their drivers deliver over a rising edge over vdd (through 0 V probes).
+* the inj_en changes at the port after their ref edges (inj_en_change_K_ps); refd's delay per q
+* stage; div_rst's changes at the port and div_rstb's fall and rise after their ref edges and its
+* rising edge (10-90 %); the mean supply current of the block over pulse 1's cycle (idd_ua); the input
+* capacitance of ref, inj_en and div_rst as the charge their drivers deliver over a rising edge over
+* vdd (through 0 V probes).
 * Trim sweep: codes 0..31, one short run each, refd's first edge after the operating point (which comes
 * a few ps earlier than the later edges, by the same amount at every code): refd_code_K_ps; step_mean_ps
 * (code 0 to 31 over 31), step_min_ps, step_max_ps, monotone (1 when every step is above 0). Then
 * runs to the second edge at codes 0 and 31 and the main run at 16 give refd's steady delay:
 * refd_c0_ps, refd_c16_ps (the main run's second edge), refd_c31_ps, range_below_c16_ps,
-* range_above_c16_ps, first_edge_offset_ps (steady minus first edge, at code 16).: refd_code_K_ps; refd_c0_ps,
-* refd_c16_ps, refd_c31_ps, step_mean_ps (code 0 to 31 over 31), step_min_ps, step_max_ps and
-* monotone (1 when every step is above 0).
+* range_above_c16_ps, first_edge_offset_ps (steady minus first edge, at code 16).
 .include benches/corners/typical.spice
 .include circuits/pulse_gen.sp
 .include circuits/bbpd.sp
