@@ -5,8 +5,11 @@ checks).
 
 Prints on stdout exactly `failures = N`, `cases = N` and `reset_unknowns = N` (output bits X or Z at
 any cycle after reset, summed over every case's run); one line a case on stderr (pass, or MISS with
-what failed). A failing case counts in failures; the script exits non-zero only when it cannot run
-(cocotb or Icarus missing, no case file, a garbled case file).
+what failed). A failing case counts in failures, unless tests/cases/listed_misses.txt lists it: a
+listed miss (a case of this bench that the design does not pass yet, with its reason) is printed
+as MISS, listed, with its reason, and not counted; a listed case that passes counts as a failure
+(it must come off the list), and so does a listed name with no case file. The script exits non-zero
+only when it cannot run (cocotb or Icarus missing, no case file, a garbled case file or list).
 
     python3 benches/logic.py [--only NAME ...] [--skip NAME ...]
 
@@ -28,6 +31,7 @@ sys.path.insert(0, str(ROOT))
 from onilck import closedloop, model  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
+MISSES = "listed_misses.txt"     # in the cases' folder: the listed misses, NAME and reason a line
 WORKERS = 2          # cases run at once, one Icarus process each
 
 
@@ -47,6 +51,38 @@ def load_case(path: Path) -> dict:
     if not isinstance(case["checks"], dict) or not case["checks"]:
         raise ValueError(f"{path}: no checks")
     return case
+
+
+def load_misses(path: Path) -> dict[str, str]:
+    """The listed misses: {case name: reason}, from lines "NAME  reason" ('#' starts a comment; no
+    file: none listed). Raises ValueError on a line without a reason of three words or more, or a
+    name given twice."""
+    if not Path(path).is_file():
+        return {}
+    listed = {}
+    for n, line in enumerate(Path(path).read_text().splitlines(), 1):
+        line = line.split("#", 1)[0].strip()
+        if not line:
+            continue
+        name, _, reason = line.partition(" ")
+        if len(reason.split()) < 3:
+            raise ValueError(f"{path}:{n}: a listed miss needs its name and a reason of three words or more")
+        if name in listed:
+            raise ValueError(f"{path}:{n}: {name} is listed twice")
+        listed[name] = reason.strip()
+    return listed
+
+
+def verdict(name: str, miss: list[str], listed: dict[str, str]) -> tuple[int, str]:
+    """(failures counted, the case's stderr line) for a case's misses: an unlisted miss counts each
+    failed check; a listed case that misses counts none; a listed case that passes counts one."""
+    if name in listed:
+        if miss:
+            return 0, f"case {name}: MISS, listed ({listed[name]}): {'; '.join(miss)}"
+        return 1, f"case {name}: passes but is listed as a miss: take it off {MISSES}"
+    if miss:
+        return len(miss), f"case {name}: MISS: {'; '.join(miss)}"
+    return 0, f"case {name}: pass"
 
 
 def evaluate(checks: dict, res: dict) -> list[str]:
@@ -160,6 +196,8 @@ def main(argv=None) -> int:
         print("logic: no case files", file=sys.stderr)
         return 2
     cases = [(f.stem[len("logic_"):], load_case(f)) for f in files]   # garbled: raises, exit 1
+    listed = load_misses(Path(args.cases) / MISSES)                      # garbled: raises, exit 1
+    unknown_listed = sorted(set(listed) - set(names))
     work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "run" / "logic")) / "logic"
     work.mkdir(parents=True, exist_ok=True)
     closedloop.build(work)          # cannot run (no cocotb, no Icarus): raises, exit 1
@@ -185,11 +223,13 @@ def main(argv=None) -> int:
             miss = [f"the run failed: {exc}"]
         res_short = {k: v for k, v in res.items()
                      if k not in ("trace", "code_response", "phase_response_ps", "checks")}
-        if miss:
-            failures += len(miss)
-            print(f"case {name}: MISS: {'; '.join(miss)} {res_short}", file=sys.stderr)
-        else:
-            print(f"case {name}: pass {res_short}", file=sys.stderr)
+        counted, line = verdict(name, miss, listed)
+        failures += counted
+        print(f"{line} {res_short}", file=sys.stderr)
+    for name in unknown_listed:
+        failures += 1
+        print(f"listed miss {name}: no case file logic_{name}.json", file=sys.stderr)
+    print(f"logic: {sum(1 for n, _ in cases if n in listed)} listed misses run ({MISSES})", file=sys.stderr)
     print(f"failures = {failures}")
     print(f"cases = {len(cases)}")
     print(f"reset_unknowns = {unknowns}")

@@ -2,9 +2,9 @@
 
 onilck is a 2.0 GHz sub-harmonically pulse-injection-locked LC clock generator for the global clock
 of a processor die, at transistor level in IHP SG13G2, 1.2 V (±5 %), 0 to 100 °C. A 125 MHz
-reference becomes short (about 100 ps) current pulses injected into the LC tank once every 16 output
-cycles (125 MHz × 16 = 2.000 GHz), pulling the oscillator's phase to the reference and suppressing
-its noise inside the injection bandwidth. A drift-tracking loop (a bang-bang detector on the divided
+reference becomes short (about 100 ps) pulses that close a PMOS switch across the LC tank once every
+16 output cycles (125 MHz × 16 = 2.000 GHz), pulling the oscillator's phase to the reference and
+suppressing its noise inside the injection bandwidth. A drift-tracking loop (a bang-bang detector on the divided
 output, integrated into a 7-bit varactor DAC code) keeps the free-running frequency centred, so the
 injection phase offset and the reference spur stay small; a bank search calibrates the 6-bit cap
 bank at start, and a pulse-skipping calibration sets the detector's zero. Circuits are hand-written

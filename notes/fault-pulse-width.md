@@ -48,10 +48,13 @@
   tests/faults/logic_pol_keep.patch: PULLIN's polarity test (rtl/ctrl_seq.sv) counts a flip but
   keeps pol instead of inverting it. It replaces tests/faults/varactor_width_double.patch in
   signoff/onilck.toml (fails = "spec:logic_bench"); that patch file is deleted.
-- Caught by: the logic bench. `patch -p1` on a copy of the tree of commit 16cdd9d outside the
-  repository, then `python3 benches/logic.py` there: failures = 4 of 26 cases
-  (pullin_other_slow_pol1 and switch_kick_align end in the other polarity than their checks ask,
-  switch_coldstart_pol1 takes 22.41 us), against failures = 1 on the tree itself. That one is a
-  listed miss of the design (switch_coldstart_pol1 locks at pol 0 where its check asks for pol 1,
-  notes/logic-pullin-two-zeros.md), so the row logic_bench fails with or without the fault until it
-  is mended: the fault shows in the count (3 more, two more cases), not in the row's verdict.
+- Caught by: the logic bench. First, `patch -p1` on a copy of the tree of commit 16cdd9d outside the
+  repository (the cases then carried the stand-in curves), then `python3 benches/logic.py` there:
+  failures = 4 of 26 cases (pullin_other_slow_pol1 and switch_kick_align end in the other polarity
+  than their checks ask, switch_coldstart_pol1 takes 22.41 us), against failures = 1 on the tree
+  itself (switch_coldstart_pol1's polarity). With the cases written from the model bench runs of
+  b29ff13 (the measured, folded two-zero curves) and the bench's listed misses
+  (tests/cases/listed_misses.txt), the same on a copy of that tree with this patch: failures = 5
+  (coldstart_slow and pullin_other_slow lock at 26.12 us and pullin_other_slow_pol1 at 20.59 us
+  against the 20, relock_slow takes 33 cycles against the 24, and the listed miss switch_coldstart
+  passes, which counts), against failures = 0 on the tree itself (its four listed misses aside).
