@@ -215,12 +215,12 @@ three unsure counts and the longest calibration seen on the schematic bank made 
 
 | mode | how | exercised by the logic bench (benches/logic.py, RTL around the model)? |
 |---|---|---|
-| automatic calibration and lock | reset, CTRL 0x03 and POL 0x00 (the reset values) | yes: coldstart at three corners' parameters (the current injection's one-zero pull curves), drift steps, the two temperature ramps (320000 cycles each), loss of lock; the polarity tests and catches in the switch cases (a stated two-zero pull curve on typical's parameters: the tank moved to the other zero at ALIGN, in POL, in FAST and in ZCAL) and in three cold starts on the two-zero curves that the model bench measured at typical and slow on the tree of 82161de (docs/logic.md, "The logic bench": on commit 16cdd9d one listed miss, switch_coldstart_pol1, which locks at pol 0 where its check asks for pol 1) |
-| reference loss and relock | automatic (RELOCK: injection on from the first returning edge, codes held 12 cycles, then ALIGN, POL and SLOW) | yes: relock at three corners' parameters, 16 returning phases each; on the stated two-zero curve at three corners' parameters, 32 returning phases over a tank period each, returns to either zero |
+| automatic calibration and lock | reset, CTRL 0x03 and POL 0x00 (the reset values) | yes, every case on the switch's measured two-zero pull curves (the model bench runs of commit b29ff13 at each corner, folded by half a tank period): coldstart at three corners' parameters (locked in 15.24 / 14.54 / 9.99 µs at typical / slow / fast), drift steps at three corners, the two temperature ramps (320000 cycles each: ramp_cooling holds lock, ramp_heating loses it, a listed miss), loss of lock; the polarity tests and catches in the switch cases on typical's parameters (the tank moved by half a tank period at ALIGN, in POL, in FAST and in ZCAL; the last two end with a catch, the one at ALIGN brings no flip on this curve: switch_kick_align, a listed miss) and in the pullin_other cold starts at typical and slow. The logic bench on commit bf56084 (docs/logic.md, "The logic bench"; `python3 benches/logic.py`): failures = 0 over 26 cases, with four listed misses not counted (tests/cases/listed_misses.txt: ramp_heating, switch_coldstart, switch_kick_align, switch_relock_slow) |
+| reference loss and relock | automatic (RELOCK: injection on from the first returning edge, codes held 12 cycles, then ALIGN, POL and SLOW) | yes, on the measured two-zero curves at three corners' parameters: relock, 16 returning phases each, worst 14 / 19 / 12 cycles (typical / slow / fast); switch_relock, 32 returning phases over a tank period each, worst 16 / 25 / 14 cycles, switch_relock_slow's 25 against the 24 a listed miss; returns to either zero, locked again after every loss, relocks ending in both polarities (the logic bench on commit bf56084) |
 | calibration failure | automatic (FAIL: cal_fail, bank 32, DAC 64, ztrim 16, injection off; left by reset or CTRL.restart) | yes: calfail (a target below the bank's range); fail_high, fail_dead and fail_rail are not run |
 | overrides (bank_ovr, dac_ovr, ztrim_ovr) | CTRL[2..4] with BANK, DAC, ZTRIM; ztrim_ovr also skips the polarity tests | only that the codes reach the outputs (registers case); no closed loop with an override |
 | polarity override (pol_ovr) | POL[0] = 1 with the polarity in POL[1]: the output pol is POL[1] from the edge that writes it, the polarity tests are skipped (POL lasts one cycle, PULLIN ends by its old rule) and no catch flips it | only that pol reaches the output and POL_RD[0] (registers case); no closed loop with it |
-| starting polarity | POL[1] with POL[0] = 0: BIAS and track_start take it as pol, and the tests and catches may flip it | yes: two cold starts from pol 1 (switch_coldstart_pol1 on the stated curve, pullin_other_slow_pol1 on slow's measured one) and track_start taking it (registers case); the transistor loop deck presets its wrapper's POL this way |
+| starting polarity | POL[1] with POL[0] = 0: BIAS and track_start take it as pol, and the tests and catches may flip it | yes: two cold starts from pol 1 on the measured curves (the logic bench on commit bf56084: switch_coldstart_pol1 on typical's, locked at pol 1 in 16.78 µs; pullin_other_slow_pol1 on slow's, flipped to pol 0, locked in 15.17 µs) and track_start taking it (registers case); the transistor loop deck presets its wrapper's POL this way |
 | start in tracking (track_start) | CTRL[6] with BANK, DAC, DAC_FRAC, ZTRIM and POL[1] | yes: the drift-step cases start this way; the transistor loop deck starts its wrapper this way too |
 | injection off (inj_off) | CTRL[5] | only that inj_en falls (registers case) |
 | restart | CTRL[7] (also clears POL_RD's catch flag and flip count) | only that the state returns to BIAS (registers case) |
