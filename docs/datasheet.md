@@ -405,8 +405,8 @@ run folders.
   the long runs are the model's with the RTL. The logic was never simulated as a gate netlist: its
   flow (docs/logic.md, "The flow") places, routes and times it by static timing only.
 - The polarity select in closed loop: the polarity tests (POL's and PULLIN's) and the catches in
-  FAST and ZCAL run only in the model with the RTL (the logic bench, on a stated two-zero pull
-  curve and on the two-zero curves the model bench measured at typical and slow; the model bench's
+  FAST and ZCAL run only in the model with the RTL (the logic bench, on the two-zero curves
+  the model bench measured at the three corners, folded by half a tank period; the model bench's
   own cold start and relock). The transistor loop starts at the polarity and zero of the model's
   landing (track_start) and never changes pol: no transistor run meets the wrong polarity, runs a
   test, or flips pol and realigns the divider. In the model pol = 1 moves div by exactly half a
