@@ -2,6 +2,7 @@
 garbled parameter file, or a case naming an unknown corner, fails with nothing written."""
 
 import json
+import math
 import shutil
 import sys
 from pathlib import Path
@@ -15,12 +16,15 @@ sys.path.insert(0, str(ROOT))
 import logic_cases  # noqa: E402  (tools/logic_cases.py)
 
 CASE = ROOT / "tests" / "cases" / "logic_registers.json"
+_E = [(k - 100) * 2.5e-12 for k in range(200)]
+ONE_ZERO = {"e_s": _E, "p_s": [20e-12 * math.sin(2 * math.pi * e / 500e-12) for e in _E], "period_s": 500e-12}
 
 
 def _setup(tmp_path):
     """A run folder with three corners' parameter files (the registers case's parameters, each with
-    its own z0 so that a swapped corner shows) and a cases folder with two cases."""
-    params = json.loads(CASE.read_text())["params"]
+    its own z0 so that a swapped corner shows, and a pull curve with one stable zero, a sine 20 ps at
+    its top, so that a case's stand-in shape is used) and a cases folder with two cases."""
+    params = dict(json.loads(CASE.read_text())["params"], pull=ONE_ZERO)
     run = tmp_path / "run"
     for k, corner in enumerate(logic_cases.CORNERS):
         (run / corner).mkdir(parents=True)
@@ -30,6 +34,7 @@ def _setup(tmp_path):
     cases = tmp_path / "cases"
     cases.mkdir()
     base = json.loads(CASE.read_text())
+    base["params"]["pull"] = ONE_ZERO
     (cases / "logic_coldstart_fast.json").write_text(json.dumps(dict(base, params_from="typical")))
     (cases / "logic_calfail.json").write_text(json.dumps(dict(base, params_from="slow", law_scale=1.45)))
     (cases / "logic_other.json").write_text(json.dumps({k: v for k, v in base.items() if k != "params_from"}))

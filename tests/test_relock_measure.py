@@ -112,9 +112,11 @@ def test_other_zero_from_the_curves():
     assert cl.other_zero_ps(switch, 1.0) == pytest.approx(-250.0 + 0.33 / 0.3201, abs=0.02)
     assert cl.other_zero_ps(switch, 0.0) == pytest.approx(-250.0, abs=0.01)
     assert cl.other_zero_ps(switch, -250.0) == pytest.approx(0.0, abs=0.01)      # and back
-    # the current injection's measured curve (one stable zero): none
+    # a curve with one stable zero (as the current injection's was): a sine, 20 ps at its top
     case = json.loads((ROOT / "tests/cases/logic_coldstart_typical.json").read_text())
-    one = m.Params.from_dict(case["params"])
+    e = np.linspace(-m.T0 / 2, m.T0 / 2, 200, endpoint=False)
+    sine = {"e_s": e.tolist(), "p_s": (20e-12 * np.sin(2 * np.pi * e / m.T0)).tolist(), "period_s": m.T0}
+    one = m.Params.from_dict(dict(case["params"], pull=sine))
     assert cl.other_zero_ps(one.pull, 1.0) is None
     assert cl.zero_of(one, 1.0) == 0.0
     p = m.Params.from_dict(dict(case["params"], pull=logic_cases.switch_pull()))
