@@ -46,8 +46,12 @@
 * bit 5).
 * Fixed capacitor XCf, cap_cmim 19.95u x 19.95u (0.60 pF) across outp-outn: with the bank and what
 * the drawn cell's wiring adds, it places the tuning range about 2.0 GHz (19.95u from 21u when the
-* drawn cell's wiring came in). The tuning bench has not been run on the cell with the switch; its
-* last figures (the cell with the NMOS pair) are in notes/bank-inj-header-figures.md.
+* drawn cell's wiring came in). The tuning bench on this cell extracted (the sign-off run of commit
+* 89f5975, `.ci/run`): lowest frequency 1.713 / 1.652 / 1.774 GHz and highest 2.546 / 2.508 / 2.572
+* GHz at typical / slow / fast, overlap of adjacent codes at least 339 / 281 / 394 % of a step, the
+* varactor 4.39 steps at typical; the step at DAC 127 0.48 to 0.60 % at typical over the banks that
+* reach 1.96 to 2.04 GHz (28 to 39). The cell with the NMOS pair's figures are in
+* notes/bank-inj-header-figures.md.
 * Injection: a PMOS switch XSW (sg13_lv_pmos, outp to outn, gate injb, bulk nw) across the tank. The
 * driver inverter XDIp/XDIn (input inj, output injb) turns pulse_gen's active-high pulse into an
 * active-low one on the switch's gate: injb low turns XSW on (Vgs about -vdd, since the tank's common
@@ -123,11 +127,15 @@
 * benches/blocks/bank_gate.sp (`make bench-bank_gate`, schematic, on this tree), bank 35, DAC 98,
 * the tuning decks' loads: free-running 2.04609 GHz with the bank bits from ideal sources and the
 * same through 500 ohm of rppd (5.6e-7 % apart), swing 0.453 V single-ended peak in both.
+* onilck's model and loop benches with this cell extracted (the sign-off run of commit 89f5975):
+* the pull's slope at its zero 0.339 / 0.274 / 0.389 at typical / slow / fast, track_bw 8.66 / 6.76
+* / 10.23 MHz, relock 17 / 21 / 11 cycles (32 returning phases), spur -49.3 / -44.4 / -51.7 dBc,
+* period_pp 1.92 / 4.22 / 6.35 ps, the largest voltage across a thin-oxide device of the tank 1.56 /
+* 1.48 / 1.64 V and the largest forward junction bias 0.097 / 0.073 / 0.073 V while locked (the
+* switch's p+ junctions to nw 0.150 / 0.136 / 0.145 V over the whole run, its start included).
 * Not rerun on this cell: benches/blocks/bank_tank_tran.sp (the free-running tank with this cell
-* extracted), the tuning bench, and onilck's model and loop benches (pull slope, track
-* bandwidth, relock, detector zero, spur: the sign-off run's, README). Their last figures, on the
-* cell with the NMOS pair and on the switch branch's 42u cell, are in
-* notes/bank-inj-header-figures.md with the runs that made them.
+* extracted); its last figures, on the cell with the NMOS pair and on the switch branch's 42u cell,
+* are in notes/bank-inj-header-figures.md with the runs that made them.
 .subckt bank_inj outp outn bank5 bank4 bank3 bank2 bank1 bank0 inj vdd vss
 * bit 0: plates 7u x 7u (73.5 fF typical), switch W=16u, gate driver 16u / 4u
 XCa0 outp a0 cap_cmim w=7u l=7u

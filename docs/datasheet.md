@@ -194,22 +194,25 @@ ramp and takes the bias as settled when the logic leaves BIAS, 256 ns after the 
 bias_beta's own bench starts it from a 1 us supply ramp (58.4 uA at 5 us, circuits/bias_beta.sp);
 the supply's ramp and the bias's start were never simulated with the logic, so the system must
 hold rst_n low until the supply and the bias have settled, and the datasheet's cold start figure
-adds to that time. In the sign-off run of commit 15ec7a7 (`.ci/run`; model, its parameters from
-transistor runs with the drawn bank extracted) cold start was 7.35 / 13.64 / 13.99 µs at typical /
-slow / fast, against the specification's 20 µs. Where the time went, in reference cycles (8 ns),
-read from each corner's coldstart trace in that run (one entry a cycle):
+adds to that time. In the sign-off run of commit 89f5975 (`.ci/run`; model, its parameters from
+transistor runs with the drawn bank extracted, the switch injection) cold start was 15.24 / 14.54 /
+9.99 µs at typical / slow / fast, against the specification's 20 µs. Where the time went, in
+reference cycles (8 ns), from each corner's coldstart trace in that run (`python3
+tools/coldstart_states.py build/signoff/onilck/spec/model/CORNER` on the run's folders; PULLIN's
+polarity tests, each an ALIGN and a three-phase trim test, counted beside it; a test that reads
+right ends PULLIN and goes to FAST, so the POL state is not entered at these cold starts):
 
-| corner | BIAS (with the reset's) | INJOFF | BANK | PULLIN | ALIGN | FAST | ZCAL | SLOW | landed at |
-|---|---|---|---|---|---|---|---|---|---|
-| typical | 34 | 16 | 302 | 131 | 7 | 123 | 179 | 129 | bank 32, DAC 93, ztrim 16, offset -1.78 ps (spread 0.27) |
-| slow | 34 | 25 | 742 | 195 | 7 | 189 | 387 | 129 | bank 28, DAC 108, ztrim 20, offset +2.88 ps (spread 0.28) |
-| fast | 34 | 16 | 1005 | 109 | 7 | 64 | 387 | 129 | bank 36, DAC 87, ztrim 11, offset -0.59 ps (spread 0.25) |
+| corner | BIAS (with the reset's) | INJOFF | BANK | PULLIN + its polarity tests | ALIGN | POL | FAST | ZCAL | SLOW | to lock | landed at |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| typical | 34 | 16 | 1010 | 124 + 44 (2 tests, 1 flip) | 0 | 0 (0 tests, 0 flips) | 116 | 435 | 129 | 1908 (15.24 µs) | bank 34, DAC 94 (code 93.41), ztrim 7, pol 1, offset -2.41 ps (spread 0.17) |
+| slow | 34 | 16 | 1012 | 104 + 44 (2 tests, 1 flip) | 0 | 0 (0 tests, 0 flips) | 126 | 355 | 129 | 1820 (14.54 µs) | bank 30, DAC 110 (code 109.35), ztrim 10, pol 1, offset -3.69 ps (spread 0.18) |
+| fast | 34 | 16 | 410 | 161 + 66 (3 tests, 2 flips) | 0 | 0 (0 tests, 0 flips) | 64 | 371 | 129 | 1251 (9.99 µs) | bank 40, DAC 105 (code 105.28), ztrim 4, pol 0, offset -1.65 ps (spread 0.20) |
 
-(typical's search stopped at bit 3 on a count within one of 256, the trial within about 0.8 % of
-the target, which the DAC reaches.) The bank search depends on where the target falls among its
-trials: the longest seen, 1005 cycles at fast, with the longest zero calibration is about 14 µs;
-three unsure counts and the longest calibration seen on the schematic bank made about 19.4 µs
-(docs/logic.md, "Not done").
+The bank search depends on where the target falls among its trials: 1010 and 1012 cycles at
+typical and slow in this run (410 at fast), against 302 / 742 / 1005 in the sign-off run of
+15ec7a7, the current injection's tank. The bank search and the zero calibration are most of the time
+(1445 of the 1908 cycles at typical); three unsure counts and the longest calibration seen on the
+schematic bank made about 19.4 µs before the switch (docs/logic.md, "Not done").
 
 ## Modes
 
@@ -238,36 +241,36 @@ signoff's, copied).
 
 <!-- results table: begin (written by docs/datasheet_table.py from a sign-off run; do not edit) -->
 
-From the sign-off run of commit 4c123a5 (.ci/run on a fresh clone with an empty HOME, 2026-12-20): signoff's spec/values.csv, spec/table.md and report.json of each configuration (written by docs/datasheet_table.py). min and max are over every corner (and mismatch sample) measured; typ is the typical corner's value (with mismatch samples: their median). — : no value in the run.
+From the sign-off run of commit 89f5975 (.ci/run on a fresh clone with an empty HOME, 2026-12-21): signoff's spec/values.csv, spec/table.md and report.json of each configuration (written by docs/datasheet_table.py). min and max are over every corner (and mismatch sample) measured; typ is the typical corner's value (with mismatch samples: their median). — : no value in the run.
 
 Verdicts of the run: onilck: SIGNOFF OPEN; bank_inj: SIGNOFF PASS.
 
 | row | figure | limit | min | typ | max | corners measured | verdict (signoff's) | from |
 |---|---|---|---|---|---|---|---|---|
-| onilck: range_low | `tuning.f_lowest_ghz` | ≤ 1.96 GHz | 1.638 | 1.697 | 1.758 | typical, slow, fast | met | transistors, the drawn bank extracted (other blocks schematic) |
-| onilck: range_high | `tuning.f_highest_ghz` | ≥ 2.04 GHz | 2.457 | 2.488 | 2.495 | typical, slow, fast | met | transistors, the drawn bank extracted (other blocks schematic) |
-| onilck: bank_overlap | `tuning.overlap_pct` | ≥ 30 % | 281.8 | 334 | 372 | typical, slow, fast | met | transistors, the drawn bank extracted (other blocks schematic) |
-| onilck: varactor_span | `tuning.span_steps` | ≥ 2 steps | 4.34 | 4.34 | 4.34 | typical | met | transistors, the drawn bank extracted (other blocks schematic) |
-| onilck: jitter | `model.jitter_ps` | ≤ 1.5 ps | 0.3583 | 0.4111 | 0.5233 | typical, slow, fast | met | model (parameters from transistor runs of the extracted bank) |
-| onilck: jitter_stretch | `model.jitter_ps` | ≤ 1 ps | 0.3583 | 0.4111 | 0.5233 | typical, slow, fast | stretch, gates nothing: met on the schematic (stretch) | model (parameters from transistor runs of the extracted bank) |
-| onilck: spur | `loop.spur_dbc` | ≤ -40 dBc | -34.06 | -33.85 | -33.3 | typical, slow, fast | open (pending: spur_dbc -33.9 typical, -34.1 slow, -33.3 fast (the sign-off run of 15ec7a7: …) | transistors, the drawn bank extracted (other blocks schematic) |
-| onilck: period_error | `loop.period_pp_ps` | ≤ 5 ps | 20.18 | 20.18 | 22.62 | typical, slow, fast | open (pending: period_pp_ps 21.29 at slow (`signoff sim signoff/onilck.toml loop --corner slow` on the …) | transistors, the drawn bank extracted (other blocks schematic) |
-| onilck: period_error_stretch | `loop.period_pp_ps` | ≤ 2 ps | 20.18 | 20.18 | 22.62 | typical, slow, fast | stretch, gates nothing: missed on the schematic (stretch) | transistors, the drawn bank extracted (other blocks schematic) |
-| onilck: duty | `buffer.duty_pct` | 47 to 53 % | 49.29 | 49.95 | 50.45 | typical, slow, fast, 90 values | met | transistors, the drawn bank extracted (other blocks schematic) |
+| onilck: range_low | `tuning.f_lowest_ghz` | ≤ 1.96 GHz | 1.652 | 1.713 | 1.774 | typical, slow, fast | met | transistors, the drawn bank extracted (other blocks schematic) |
+| onilck: range_high | `tuning.f_highest_ghz` | ≥ 2.04 GHz | 2.508 | 2.546 | 2.572 | typical, slow, fast | met | transistors, the drawn bank extracted (other blocks schematic) |
+| onilck: bank_overlap | `tuning.overlap_pct` | ≥ 30 % | 280.6 | 339.5 | 394.3 | typical, slow, fast | met | transistors, the drawn bank extracted (other blocks schematic) |
+| onilck: varactor_span | `tuning.span_steps` | ≥ 2 steps | 4.395 | 4.395 | 4.395 | typical | met | transistors, the drawn bank extracted (other blocks schematic) |
+| onilck: jitter | `model.jitter_ps` | ≤ 1.5 ps | 0.4036 | 0.4036 | 0.5156 | typical, slow, fast | met | model (parameters from transistor runs of the extracted bank) |
+| onilck: jitter_stretch | `model.jitter_ps` | ≤ 1 ps | 0.4036 | 0.4036 | 0.5156 | typical, slow, fast | stretch, gates nothing: met on the schematic (stretch) | model (parameters from transistor runs of the extracted bank) |
+| onilck: spur | `loop.spur_dbc` | ≤ -40 dBc | -51.73 | -49.27 | -44.35 | typical, slow, fast | met | transistors, the drawn bank extracted (other blocks schematic) |
+| onilck: period_error | `loop.period_pp_ps` | ≤ 5 ps | 1.918 | 1.918 | 6.352 | typical, slow, fast | open (pending: period_pp_ps 6.35 at fast, met at typical (1.92) and slow (4.22) (signoff …) | transistors, the drawn bank extracted (other blocks schematic) |
+| onilck: period_error_stretch | `loop.period_pp_ps` | ≤ 2 ps | 1.918 | 1.918 | 6.352 | typical, slow, fast | stretch, gates nothing: missed on the schematic (stretch) | transistors, the drawn bank extracted (other blocks schematic) |
+| onilck: duty | `buffer.duty_pct` | 47 to 53 % | 49.26 | 49.99 | 50.41 | typical, slow, fast, 90 values | met | transistors, the drawn bank extracted (other blocks schematic) |
 | onilck: pd_offset | `pd.offset_ps` | ≤ 3 ps | 0.07845 | 0.3939 | 1.276 | typical, 30 values | met | schematic (bbpd alone) |
-| onilck: track_bw | `model.track_bw_mhz` | 5 to 12 MHz | 9.62 | 10.15 | 10.15 | typical, slow, fast | met | model (parameters from transistor runs of the extracted bank) |
-| onilck: drift_bw | `model.drift_bw_khz` | ≤ 100 kHz | 60.45 | 63.38 | 63.38 | typical, slow, fast | met | model (parameters from transistor runs of the extracted bank) |
-| onilck: cold_start | `model.coldstart_us` | ≤ 20 us | 7.348 | 7.348 | 13.99 | typical, slow, fast | met | model (parameters from transistor runs of the extracted bank) |
-| onilck: relock | `model.relock_cycles` | ≤ 24 cycles | 16 | 16 | 20 | typical, slow, fast | met | model (parameters from transistor runs of the extracted bank) |
-| onilck: power | `loop.power_mw` | ≤ 18 mW | 10.84 | 10.84 | 10.84 | typical | met | transistors, the drawn bank extracted (other blocks schematic) |
-| onilck: lock_typical | `loop.wander_ps` | ≤ 3 ps | 0.9417 | 0.9417 | 0.9417 | typical | met | transistors, the drawn bank extracted (other blocks schematic) |
-| onilck: lock_corners | `loop.wander_ps` | ≤ 3 ps | 0.9417 | 0.9417 | 1.504 | typical, slow, fast | met | transistors, the drawn bank extracted (other blocks schematic) |
-| onilck: agreement | `loop.agree_pct` | ≤ 20 % | 4.625 | 9.3 | 9.582 | typical, slow, fast | met | model against transistors, the drawn bank extracted (other blocks schematic) |
+| onilck: track_bw | `model.track_bw_mhz` | 5 to 12 MHz | 6.762 | 8.659 | 10.23 | typical, slow, fast | met | model (parameters from transistor runs of the extracted bank) |
+| onilck: drift_bw | `model.drift_bw_khz` | ≤ 100 kHz | 58.08 | 68.7 | 79.83 | typical, slow, fast | met | model (parameters from transistor runs of the extracted bank) |
+| onilck: cold_start | `model.coldstart_us` | ≤ 20 us | 9.988 | 15.24 | 15.24 | typical, slow, fast | met | model (parameters from transistor runs of the extracted bank) |
+| onilck: relock | `model.relock_cycles` | ≤ 24 cycles | 11 | 17 | 21 | typical, slow, fast | met | model (parameters from transistor runs of the extracted bank) |
+| onilck: power | `loop.power_mw` | ≤ 18 mW | 10.2 | 10.2 | 10.2 | typical | met | transistors, the drawn bank extracted (other blocks schematic) |
+| onilck: lock_typical | `loop.wander_ps` | ≤ 3 ps | 1.386 | 1.386 | 1.386 | typical | met | transistors, the drawn bank extracted (other blocks schematic) |
+| onilck: lock_corners | `loop.wander_ps` | ≤ 3 ps | 0.99 | 1.386 | 1.799 | typical, slow, fast | met | transistors, the drawn bank extracted (other blocks schematic) |
+| onilck: agreement | `loop.agree_pct` | ≤ 20 % | 5.004 | 5.825 | 6.615 | typical, slow, fast | met | model against transistors, the drawn bank extracted (other blocks schematic) |
 | onilck: logic_bench | `logic.failures` | ≤ 0 checks | 0 | 0 | 0 | typical | met | RTL (Icarus, cocotb) |
-| onilck: logic_cases | `logic.cases` | ≥ 5 cases | 14 | 14 | 14 | typical | met | RTL (Icarus, cocotb) |
+| onilck: logic_cases | `logic.cases` | ≥ 5 cases | 26 | 26 | 26 | typical | met | RTL (Icarus, cocotb) |
 | onilck: logic_reset | `logic.reset_unknowns` | ≤ 0 bits | 0 | 0 | 0 | typical | met | RTL (Icarus, cocotb) |
-| onilck: slack_setup | `flow.setup_slack_ns` | ≥ 0 ns | 1.182 | 1.182 | 1.182 | typical | met | routed netlist (OpenROAD flow) |
-| onilck: slack_hold | `flow.hold_slack_ns` | ≥ 0 ns | 0.1169 | 0.1169 | 0.1169 | typical | met | routed netlist (OpenROAD flow) |
+| onilck: slack_setup | `flow.setup_slack_ns` | ≥ 0 ns | 0.8307 | 0.8307 | 0.8307 | typical | met | routed netlist (OpenROAD flow) |
+| onilck: slack_hold | `flow.hold_slack_ns` | ≥ 0 ns | 0.1007 | 0.1007 | 0.1007 | typical | met | routed netlist (OpenROAD flow) |
 | onilck: route_clean | `flow.violations` | ≤ 0 violations | 0 | 0 | 0 | typical | met | routed netlist (OpenROAD flow) |
 | bank_inj: bank_dnl | `bank.dnl_lsb` | ≤ 0.5 LSB | 0.03556 | 0.03975 | 0.04591 | typical, slow, fast | met | extracted layout (bank_inj alone) |
 
@@ -282,7 +285,7 @@ alone with its drivers; bank_dnl is bank_inj's extracted layout alone; the logic
 
 ## Plots
 
-Each drawn from the sign-off run of commit 15ec7a7 (`.ci/run` on a fresh clone), from its benches'
+Each drawn from the sign-off run of commit 89f5975 (`.ci/run` on a fresh clone), from its benches'
 run folders.
 
 - Tuning curves: docs/tuning_curves.png, drawn by docs/plot_tuning.py (`make docs/tuning_curves.png`
@@ -291,23 +294,24 @@ run folders.
   (the tank's AC runs and six varactor transients at the bank the search lands on); the markers are
   the tuning bench's measured frequencies at DAC 0 and 127 (transistors, the drawn bank extracted),
   the only DAC codes it runs. Each panel prints the largest difference between the law and the
-  measured ends: 0.29 / 0.19 / 0.47 % at typical / slow / fast over the banks that reach 1.96 to
-  2.04 GHz (26 to 37, 22 to 31, 29 to 43), and 2.62 / 2.28 / 2.98 % at worst (bank 0, DAC 127),
+  measured ends: 0.29 / 0.24 / 0.27 % at typical / slow / fast over the banks that reach 1.96 to
+  2.04 GHz (28 to 39, 24 to 33, 32 to 45), and 2.23 / 2.17 / 2.06 % at worst (bank 0, DAC 127),
   where the law's small-signal bank capacitances are furthest from the tank's swing
   (notes/model-law-error.md).
 
   ![tuning curves](tuning_curves.png)
 - Lock transient: docs/lock_transient.png (docs/plot_lock.py from the loop deck's raw file): the
   delay from each reference edge to clk_out at typical, from the preset codes with a phase error of
-  about 120 ps to lock (transistors, the drawn bank extracted; wander 0.94 ps over the last 16
-  cycles).
+  100 ps to lock (transistors, the drawn bank extracted, the switch injection; wander 1.39 ps over
+  the last 16 cycles).
 
   ![lock transient](lock_transient.png)
 - Phase noise by source: docs/phase_noise.png (docs/plot_noise.py from the model bench's run folder
   at typical): the reference floor (−150 dBc/Hz × 16²) through the injection's low-pass, the pulse
   generator, the oscillator through the high-pass and the buffer, their sum and the integrated
-  jitter, an estimate: 411 fs rms at typical (reference 223, buffer 226, oscillator 227, pulse
-  generator 129 fs; model, its parameters from transistor runs with the drawn bank extracted).
+  jitter, an estimate: 404 fs rms at typical (reference 207, buffer 227, oscillator 231, pulse
+  generator 124 fs; model, its parameters from transistor runs with the drawn bank extracted, the
+  switch injection).
 
   ![phase noise](phase_noise.png)
 - Layout of bank_inj: docs/bank_inj_layout.png, drawn from the GDS that layout/bank_inj.py writes
@@ -349,16 +353,14 @@ run folders.
   strength is set by the switch's width (40u; bank_inj's header names the widths run before it and
   where their figures are).
 - Bank step: the specification asks for a step near 0.6 %. The step at DAC 127 (f_max(k) -
-  f_max(k+1) over f_max(k)), over the bank codes that reach 1.96 to 2.04 GHz: 0.46 to 0.60 % at
-  typical (banks 26 to 37; 0.571 % at code 32), 0.55 to 0.66 % at slow (22 to 31) and 0.33 to 0.53
-  % at fast (29 to 43); 0.33 to 0.86 % over all 63 steps at the three corners (the same step of
+  f_max(k+1) over f_max(k)), over the bank codes that reach 1.96 to 2.04 GHz: 0.48 to 0.60 % at
+  typical (banks 28 to 39; 0.572 % at code 32), 0.54 to 0.66 % at slow (24 to 33) and 0.47 to 0.54
+  % at fast (32 to 45); 0.41 to 0.91 % over all 63 steps at the three corners (the same step of
   capacitance is a larger share of the smaller total at low codes). From each corner's
-  tuning_points.csv in the sign-off run of commit 15ec7a7 (transistors, the drawn bank extracted),
-  on the cell with the NMOS injection pair, before the switch: the tuning bench has not been run on
-  the cell with the switch (bank_inj's header); the final sign-off run's tuning bench gives this
-  design's step. The extraction's fixed capacitance makes the step a smaller share of f than on
-  the schematic (notes/bank-inj-extraction-moves.md); in that run the varactor spanned 3.8 to 4.7
-  steps.
+  tuning_points.csv in the sign-off run of commit 89f5975 (transistors, the drawn bank extracted,
+  the switch injection). The extraction's fixed capacitance makes the step a smaller share of f than
+  on the schematic (notes/bank-inj-extraction-moves.md); in that run the varactor spanned 4.39
+  steps at typical (the row varactor_span).
 - The detector is clocked by refd, the reference delayed through pulse_gen's replica of the path
   from the reference to div's locked edge and trimmed by z4..z0, not by ref: in lock its threshold
   then sits at zero injection phase offset, and the detector-zero calibration sets the trim.

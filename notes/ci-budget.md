@@ -366,3 +366,22 @@
   11 coarse pulses and 6 more dense ones took 580 to 632 s a parameter run against 412 to 459 s with
   7 + 7 (`signoff sim` of the model bench at each corner on its trees), about 25 core-minutes over a
   CI's nine parameter runs, and its logic bench 23 cases against 14.
+
+## The sign-off run of 89f5975: the switch injection, 188.2 core-minutes
+
+- `.ci/run` on a fresh clone of commit 89f5975 with an empty HOME, beside the shared lock, nothing
+  else running: bank_inj SIGNOFF PASS, onilck SIGNOFF OPEN (lock passed; 22 of 23 spec items, the
+  row period_error open at fast; 3 of 3 faults caught; bank_inj's layout fault caught), exit 0, 43
+  min 20 s and 188.2 core-minutes (user 185.9 + sys 2.2): under the 200 by 11.8, and within the 60
+  minutes on 8 cores. The pending row ci-budget is removed. The spec check took 2159 s and the
+  faults 296 s.
+- Against the run of 4c123a5 (200.5, 58 min 32 s; the current injection): the pulse-width fault's
+  model bench at three corners (about 37 core-minutes and some 20 minutes of the faults' wall time)
+  is gone with the fault (the switch no longer feels it; its place is taken by a slip of the
+  polarity select that the logic bench catches, about 6 core-minutes: notes/fault-pulse-width.md).
+  The switch's two-zero pull curve folded by half a period (notes/model-pull-fold.md) kept the scan
+  at 7 coarse and 6 dense pulses: the parameter decks took 504 to 585 s of ngspice and reduction a
+  run in this run's six (the trial's 11 + 12 pulses had taken 841 to 892 s a run in its model bench
+  runs on 82161de, on a shared machine). The logic bench has 26 cases (14 before): 5.8 core-minutes
+  on the tree of bf56084. The loop bench's start on the side from which the model settles sooner
+  runs 29 to 34 cycles a corner (fast, slow, typical: 29, 34, 31).

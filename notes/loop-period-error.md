@@ -35,8 +35,9 @@ the 10.95 ps above:
 
 So the row is met where the calibration lands on the pol = 1 zero and missed where it lands on the
 pol = 0 one; nothing in the design chooses the zero: the tank is caught at whichever it reaches
-in pull-in, and after a reference loss where the returning phase puts it. The sign-off run's figures
-stand in signoff/pending. What is left: a step of the sequencer that moves the tank to the pol = 1
+in pull-in, and after a reference loss where the returning phase puts it. In the sign-off run of commit
+89f5975 (`.ci/run` on a fresh clone) the row read 1.92 / 4.22 / 6.35 ps at typical / slow / fast
+(typical and slow at the pol = 1 zero, fast at the pol = 0 one): unmet at fast, in signoff/pending. What is left: a step of the sequencer that moves the tank to the pol = 1
 zero when it is caught at the other (a half-period slip under injection, for example the DAC
 offset a few codes until the polarity test reads the other zero, then back; after a reference loss
 that slip would move a running clock's phase by half a period over some tens of cycles), or a

@@ -103,4 +103,7 @@ drawn bank extracted, pulse_gen's rppd width element, refd two q stages later th
 start (100 ps early of the lock point) lay beyond the switch's unstable zero on that side (about
 95 ps at typical), so the tank locked at the other zero, half a period away (inj_offset_ps 244 ps);
 the loop bench now takes the start on the side from which the tank comes back to the zero it left
-(onilck/looprun.py). The spur's figures at the three corners are the sign-off run's (README).
+(onilck/looprun.py). In the sign-off run of commit 89f5975 (`.ci/run` on a fresh clone; the
+switch at 40u, the drawn bank extracted, the loop deck at the zero and polarity of the model's
+calibration): spur_dbc -49.3 / -44.4 / -51.7 dBc at typical / slow / fast, the row met, against
+-33.9 / -34.1 / -33.3 dBc with the current injection (the sign-off run of 15ec7a7).
