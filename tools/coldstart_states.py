@@ -79,28 +79,29 @@ def _integer(value, what: str) -> int:
     return value
 
 
+def _json_object(path: Path, what: str) -> dict:
+    """The JSON object in path; Garbled when it is not readable JSON or not an object."""
+    try:
+        value = json.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as exc:
+        raise Garbled(f"{path} is not JSON: {exc}") from None
+    if not isinstance(value, dict):
+        raise Garbled(f"{path} does not hold {what} (a JSON object)")
+    return value
+
+
 def load(folder: Path) -> tuple[dict, dict | None]:
     """The cold start's result and its case (None when the case file is not there)."""
     path = folder / "closedloop" / "coldstart.result.json"
     if not path.is_file():
         raise Garbled(f"no {path} (is {folder} a model bench's run folder?)")
-    try:
-        result = json.loads(path.read_text())
-    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as exc:
-        raise Garbled(f"{path} is not JSON: {exc}") from None
-    if not isinstance(result, dict):
-        raise Garbled(f"{path} does not hold a result (a JSON object)")
+    result = _json_object(path, "a result")
     if "error" in result:
         raise Garbled(f"the cold start failed: {result['error']}")
     case = None
     case_path = folder / "closedloop" / "coldstart.case.json"
     if case_path.is_file():
-        try:
-            case = json.loads(case_path.read_text())
-        except (OSError, UnicodeDecodeError, json.JSONDecodeError) as exc:
-            raise Garbled(f"{case_path} is not JSON: {exc}") from None
-        if not isinstance(case, dict):
-            raise Garbled(f"{case_path} does not hold a case (a JSON object)")
+        case = _json_object(case_path, "a case")
         scenario = case.get("scenario")
         kind = scenario.get("kind") if isinstance(scenario, dict) else None
         if kind != "coldstart":
