@@ -75,12 +75,10 @@
 * spread over the corners sets track_bw (under 12 MHz at every corner) and relock (within 24 cycles):
 * the slope grows with the switch's width and with the pulse's on-time; its spread over the corners
 * comes from the switch's on-resistance, high at slow (ss, 100 C, 1.14 V) and low at fast, and from
-* the pulse's width, which widens at slow (pulse_gen's header), so the two partly offset. 34u, 42u
-* and 48u were run before 40u; those runs are in the commit messages of main (`git log --oneline --
-* circuits/bank_inj.sp`: 48u read a fast track_bw of 12.5 / 14.0 MHz at the two zeros, over the 12;
-* notes/model-pull-two-zeros.md has the 48u relock with 7 and 11 coarse pulses). The final figures
-* of the pull slope, track bandwidth and relock at each corner are the sign-off run's model bench
-* (README), not rerun here. L minimum for the on-resistance a micron of width.
+* the pulse's width, which widens at slow (pulse_gen's header), so the two partly offset; at 40u the
+* sign-off run's slope and track_bw (below) sit inside 5 to 12 MHz at every corner, slow nearest its
+* 5 MHz (the widths run before, notes/bank-inj-header-figures.md). L minimum for the on-resistance a
+* micron of width.
 * XDIp 24u/0.13u (ng=12), XDIn 12u/0.13u (ng=6): they drive injb, XSW's gate (40u of PMOS gate plus
 * its overlaps to outp and outn) and injb's wiring; XDIn pulls injb down to start the on-time and
 * XDIp pulls it back up to end it, so both edges set the on-time; PMOS twice the NMOS as in the

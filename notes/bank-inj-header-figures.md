@@ -199,3 +199,8 @@ They are that cell's figures, not the present 40u cell's, and were not rerun her
 - benches/blocks/bank_drive.sp (`make bench-bank_drive`): leakage 59.8 nA with every bit on and
   53.4 nA with every bit off; bank5 through 500 ohm to g5 in 0.75 ns on and 0.93 ns off, 8.6 pC.
   bank_gate.sp: 2.04592 GHz with ideal and 500-ohm bank bits, swing 0.453 V.
+- The switch's widths before 40u (from bank_inj's header): 34u, 42u and 48u were run before 40u,
+  their runs in the commit messages of main (`git log --oneline -- circuits/bank_inj.sp`): 48u read
+  a fast track_bw of 12.5 / 14.0 MHz at the two zeros, over the 12; notes/model-pull-two-zeros.md
+  has the 48u relock with 7 and 11 coarse pulses. The 32u switch was run at slow as an attempt on
+  period_error (notes/loop-period-error.md).
