@@ -5,10 +5,13 @@ checks).
 
 Prints on stdout exactly `failures = N`, `cases = N` and `reset_unknowns = N` (output bits X or Z at
 any cycle after reset, summed over every case's run); one line a case on stderr (pass, or MISS with
-what failed). A failing case counts in failures, unless tests/cases/listed_misses.txt lists it: a
-listed miss (a case of this bench that the design does not pass yet, with its reason) is printed
-as MISS, listed, with its reason, and not counted; a listed case that passes counts as a failure
-(it must come off the list), and so does a listed name with no case file. The script exits non-zero
+what failed). Each failed check counts one in failures, unless tests/cases/listed_misses.txt lists
+that check of that case: a listed miss (a check of a case of this bench that the design does not
+pass yet, with its reason; load_misses) is printed as listed and not counted, while the case's other
+checks still count. A check with nothing to read (absent, None, empty, of the wrong type) is a miss
+that no listing excuses. Each listed check that the bench ran is printed on its own stderr line with
+its reason; one that passes counts as a failure (it must come off the list), and so do a listed
+check that its case does not have and a listed name with no case file. The script exits non-zero
 only when it cannot run (cocotb or Icarus missing, no case file, a garbled case file or list).
 
     python3 benches/logic.py [--only NAME ...] [--skip NAME ...]
@@ -21,9 +24,11 @@ from __future__ import annotations
 import argparse
 import concurrent.futures
 import json
+import math
 import os
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -31,7 +36,7 @@ sys.path.insert(0, str(ROOT))
 from onilck import closedloop, model  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
-MISSES = "listed_misses.txt"     # in the cases' folder: the listed misses, NAME and reason a line
+MISSES = "listed_misses.txt"     # in the cases' folder: the listed misses, NAME CHECK reason a line
 WORKERS = 2          # cases run at once, one Icarus process each
 
 
@@ -53,128 +58,250 @@ def load_case(path: Path) -> dict:
     return case
 
 
-def load_misses(path: Path) -> dict[str, str]:
-    """The listed misses: {case name: reason}, from lines "NAME  reason" ('#' starts a comment; no
-    file: none listed). Raises ValueError on a line without a reason of three words or more, or a
-    name given twice."""
+class Miss(NamedTuple):
+    """One failed check of a case. check: the key of the case's "checks" it belongs to (None: the
+    run's own, such as a run that failed or unknown output bits after reset); text: what it read;
+    excusable: False when the result (or the case) gave nothing readable for the check (absent,
+    None, empty, or of the wrong type), which no listing excuses, since that is not a reading of
+    the design."""
+    check: str | None
+    text: str
+    excusable: bool = True
+
+
+# the checks a case's "checks" object may hold (evaluate() reads each); a listed miss names one
+CHECKS = ("locked", "kept_lock", "cal_fail", "state", "coldstart_us_max", "offset_abs_max_ps",
+          "worst_offset_max_ps", "drift_bw_max_hz", "parked", "flags_set", "relock_max", "relocked",
+          "lost_within", "flag_lost", "pol", "pol_flips_min", "pols_seen", "all_checks")
+
+
+def load_misses(path: Path) -> dict[str, dict[str, str]]:
+    """The listed misses: {case name: {check: reason}}, from lines "NAME CHECK[,CHECK...] reason"
+    ('#' starts a comment; no file: none listed). CHECK is a key of the case's "checks" object (one
+    of CHECKS); a line may name several checks of its case, comma-separated without spaces, which
+    then share the reason. Raises ValueError on a line without a reason of three words or more, a
+    check name that is no check of this bench, or a case and check given twice.
+
+    A well-formed line that names a case with no case file, or a check that its case does not have,
+    is not rejected here: it counts as one failure when the bench runs (verdict(), main()), like a
+    listed check that passes. Such a line is a stale entry against the case files (a case renamed,
+    a check dropped from it), of the same kind as a check that now passes; counting it shows it on
+    stderr and in failures while every case still runs and counts. A line the bench cannot read
+    (too few fields, a check name no case can have, such as a list in the old one-name-a-line form
+    whose reason's first word takes the check's place, or a repeat) leaves unknown what it excuses,
+    so the list is garbled and the bench stops."""
     if not Path(path).is_file():
         return {}
-    listed = {}
+    listed: dict[str, dict[str, str]] = {}
     for n, line in enumerate(Path(path).read_text().splitlines(), 1):
         line = line.split("#", 1)[0].strip()
         if not line:
             continue
-        name, _, reason = line.partition(" ")
-        if len(reason.split()) < 3:
-            raise ValueError(f"{path}:{n}: a listed miss needs its name and a reason of three words or more")
-        if name in listed:
-            raise ValueError(f"{path}:{n}: {name} is listed twice")
-        listed[name] = reason.strip()
+        fields = line.split(None, 2)
+        if len(fields) < 3 or len(fields[2].split()) < 3:
+            raise ValueError(f"{path}:{n}: a listed miss needs its case's name, the check(s) it "
+                             "excuses and a reason of three words or more")
+        name, checks, reason = fields
+        for check in checks.split(","):
+            if check not in CHECKS:
+                raise ValueError(f"{path}:{n}: {check!r} is no check of this bench (one of {', '.join(CHECKS)})")
+            if check in listed.get(name, {}):
+                raise ValueError(f"{path}:{n}: {name} {check} is listed twice")
+            listed.setdefault(name, {})[check] = reason.strip()
     return listed
 
 
-def verdict(name: str, miss: list[str], listed: dict[str, str]) -> tuple[int, str]:
-    """(failures counted, the case's stderr line) for a case's misses: an unlisted miss counts each
-    failed check; a listed case that misses counts none; a listed case that passes counts one."""
-    if name in listed:
-        if miss:
-            return 0, f"case {name}: MISS, listed ({listed[name]}): {'; '.join(miss)}"
-        return 1, f"case {name}: passes but is listed as a miss: take it off {MISSES}"
-    if miss:
-        return len(miss), f"case {name}: MISS: {'; '.join(miss)}"
-    return 0, f"case {name}: pass"
+def verdict(name: str, case_checks, misses: list[Miss], listed: dict[str, dict[str, str]],
+            ran: bool = True) -> tuple[int, str, list[str]]:
+    """(failures counted, the case's stderr line, one stderr line a listed check of the case) for
+    a case's misses. Each miss counts one, except a miss of a check that the list names for this
+    case (then printed as listed and not counted), unless it is not excusable (nothing readable).
+    Each listed check of the case that does not miss counts one (it must come off the list), and so
+    does a listed check that the case does not have (case_checks: the keys of its "checks"). ran:
+    False when the run failed, so that no check was read (the listed checks then count nothing
+    more: the run's failure is counted)."""
+    mine = listed.get(name, {})
+    counted = [m for m in misses if not (m.check in mine and m.excusable)]
+    excused = [m for m in misses if m.check in mine and m.excusable]
+    lines = []
+    extra = 0
+    for check, reason in mine.items():
+        if check not in case_checks:
+            extra += 1
+            status = f"no such check in case {name}: counts one, take it off {MISSES}"
+        elif not ran:
+            status = "not read, the run failed (counted above)"
+        elif any(m.check == check and m.excusable for m in misses):
+            status = "missed, not counted"
+        elif any(m.check == check for m in misses):
+            status = "nothing to read: the miss counts"
+        else:
+            extra += 1
+            status = f"passes, counts one: take it off {MISSES}"
+        lines.append(f"listed miss {name} {check}: {status} ({reason})")
+    parts = [m.text for m in counted] + [f"{m.text} (listed)" for m in excused]
+    if not misses:
+        line = f"case {name}: pass"
+    elif counted:
+        line = f"case {name}: MISS: {'; '.join(parts)}"
+    else:
+        line = f"case {name}: MISS, listed only: {'; '.join(parts)}"
+    return len(counted) + extra, line, lines
 
 
-def evaluate(checks: dict, res: dict) -> list[str]:
-    """What failed of the case's checks against a scenario's result (empty: the case passes).
-    An unknown check, or a result without what a check reads, is a failure too."""
-    miss = []
+def _number(v) -> bool:
+    return isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v)
 
-    def need(key):
+
+def _integer(v) -> bool:
+    return isinstance(v, int) and not isinstance(v, bool)
+
+
+def _bool(v) -> bool:
+    return isinstance(v, bool)
+
+
+def evaluate_checks(checks: dict, res: dict) -> list[Miss]:
+    """What failed of the case's checks against a scenario's result (empty: the case passes), each
+    miss with the check it belongs to. An unknown check, a result without what a check reads, or
+    with it empty or of the wrong type (a string where a number or a list is expected, None inside a
+    list), and a case's limit of the wrong type, are misses too, never an exception."""
+    miss: list[Miss] = []
+
+    def bad(check, text):
+        miss.append(Miss(check, text, False))
+
+    def want_ok(check, want, ok, what):
+        if not ok(want):
+            bad(check, f"the case's {check} is {want!r:.60}, not {what}")
+            return False
+        return True
+
+    def need(check, key, ok, what):
         if key not in res or res[key] is None:
-            miss.append(f"result has no {key}")
+            bad(check, f"result has no {key}")
+            return None
+        if not ok(res[key]):
+            bad(check, f"result's {key} is {res[key]!r:.60}, not {what}")
             return None
         return res[key]
 
+    def need_list(check, key, ok, what):
+        got = need(check, key, lambda v: isinstance(v, list), "a list")
+        if got is None:
+            return None
+        if not got:
+            bad(check, f"result's {key} is empty: nothing to read")
+            return None
+        wrong = [i for i, v in enumerate(got) if not ok(v)]
+        if wrong:
+            bad(check, f"result's {key}[{wrong[0]}] is {got[wrong[0]]!r:.60}, not {what}")
+            return None
+        return got
+
     for name, want in checks.items():
+        def fail(text, check=name):
+            miss.append(Miss(check, text))
+
         if name in ("locked", "kept_lock"):
-            got = need(name)
-            if got is not None and bool(got) != bool(want):
-                miss.append(f"{name} = {got}, expected {want}")
+            got = need(name, name, _bool, "true or false")
+            if want_ok(name, want, _bool, "true or false") and got is not None and got != want:
+                fail(f"{name} = {got}, expected {want}")
         elif name in ("cal_fail", "state"):
-            got = need(name)
-            if got is not None and got != want:
-                miss.append(f"{name} = {got}, expected {want}")
+            got = need(name, name, _integer, "an integer")
+            if want_ok(name, want, _integer, "an integer") and got is not None and got != want:
+                fail(f"{name} = {got}, expected {want}")
         elif name == "coldstart_us_max":
-            got = need("coldstart_us")
-            if got is not None and not got <= want:
-                miss.append(f"coldstart_us = {got:.2f}, limit {want}")
+            if "coldstart_us" in res and res["coldstart_us"] is None:
+                want_ok(name, want, _number, "a number")
+                fail(f"no lock (coldstart_us None), limit {want} us")
+                continue
+            got = need(name, "coldstart_us", _number, "a number")
+            if want_ok(name, want, _number, "a number") and got is not None and not got <= want:
+                fail(f"coldstart_us = {got:.2f}, limit {want}")
         elif name == "offset_abs_max_ps":
-            got = need("offset_mean_ps")
-            if got is not None and not abs(got) <= want:
-                miss.append(f"injection phase offset {got:.2f} ps, limit +-{want}")
+            got = need(name, "offset_mean_ps", _number, "a number")
+            if want_ok(name, want, _number, "a number") and got is not None and not abs(got) <= want:
+                fail(f"injection phase offset {got:.2f} ps, limit +-{want}")
         elif name == "worst_offset_max_ps":
-            got = need("worst_offset_ps")
-            if got is not None and not got <= want:
-                miss.append(f"worst offset {got:.2f} ps, limit {want}")
+            got = need(name, "worst_offset_ps", _number, "a number")
+            if want_ok(name, want, _number, "a number") and got is not None and not got <= want:
+                fail(f"worst offset {got:.2f} ps, limit {want}")
         elif name == "drift_bw_max_hz":
-            got = need("drift_bw_hz")
-            if got is not None and not 0 < got <= want:
-                miss.append(f"drift_bw = {got / 1e3:.1f} kHz, limit {want / 1e3:g} kHz")
-            elif got is None and res.get("drift_bw_error"):
-                miss[-1] = f"no drift_bw: {res['drift_bw_error']}"
+            if res.get("drift_bw_hz") is None and res.get("drift_bw_error"):
+                want_ok(name, want, _number, "a number")
+                fail(f"no drift_bw: {res['drift_bw_error']}")
+                continue
+            got = need(name, "drift_bw_hz", _number, "a number")
+            if want_ok(name, want, _number, "a number") and got is not None and not 0 < got <= want:
+                fail(f"drift_bw = {got / 1e3:.1f} kHz, limit {want / 1e3:g} kHz")
         elif name == "parked":
-            for key, value in want.items():
-                got = need(key)
-                if got is not None and got != value:
-                    miss.append(f"parked {key} = {got}, expected {value}")
+            if want_ok(name, want, lambda w: isinstance(w, dict) and w and all(map(_integer, w.values())),
+                       "an object of integer codes"):
+                for key, value in want.items():
+                    got = need(name, key, _integer, "an integer")
+                    if got is not None and got != value:
+                        fail(f"parked {key} = {got}, expected {value}")
         elif name == "flags_set":
-            got = need("flags")
-            if got is not None and not (got & want) == want:
-                miss.append(f"FLAGS = {got:#x}, bits {want:#x} not set")
+            got = need(name, "flags", _integer, "an integer")
+            if want_ok(name, want, _integer, "an integer") and got is not None and got & want != want:
+                fail(f"FLAGS = {got:#x}, bits {want:#x} not set")
         elif name == "relock_max":
-            got = need("relock_cycles")
-            if got is not None:
+            got = need_list(name, "relock_cycles", _integer, "an integer")
+            if want_ok(name, want, _number, "a number") and got is not None:
                 if len(got) < 16:
-                    miss.append(f"{len(got)} returning phases, fewer than 16")
+                    fail(f"{len(got)} returning phases, fewer than 16")
                 if max(got) > want:
-                    miss.append(f"relock {max(got)} cycles (worst of {got}), limit {want}")
+                    fail(f"relock {max(got)} cycles (worst of {got}), limit {want}")
         elif name == "relocked":
-            got = need("relocked")
-            if got is not None and not all(got):
-                miss.append(f"not locked again after {got.count(False)} of {len(got)} losses")
+            got = need_list(name, "relocked", _bool, "true or false")
+            if want_ok(name, want, lambda w: w is True, "true") and got is not None and not all(got):
+                fail(f"not locked again after {got.count(False)} of {len(got)} losses")
         elif name == "lost_within":
-            got = need("lost_at_cycle")
-            if got is not None and not got <= want:
-                miss.append(f"lock lost after {got} cycles, limit {want}")
-            elif got is None and "result has no lost_at_cycle" in miss:
-                miss[-1] = "lock never lost"
+            if "lost_at_cycle" in res and res["lost_at_cycle"] is None:
+                want_ok(name, want, _number, "a number")
+                fail("lock never lost")
+                continue
+            got = need(name, "lost_at_cycle", _integer, "an integer")
+            if want_ok(name, want, _number, "a number") and got is not None and not got <= want:
+                fail(f"lock lost after {got} cycles, limit {want}")
         elif name == "flag_lost":
-            got = need("flags")
-            if got is not None and bool(got & 0x20) != bool(want):
-                miss.append(f"FLAGS = {got:#x}: lock_lost_seen is not {want}")
+            got = need(name, "flags", _integer, "an integer")
+            if want_ok(name, want, _bool, "true or false") and got is not None and bool(got & 0x20) != want:
+                fail(f"FLAGS = {got:#x}: lock_lost_seen is not {want}")
         elif name == "pol":
-            got = need("pol")
-            if got is not None and got != want:
-                miss.append(f"pol = {got}, expected {want}")
+            got = need(name, "pol", _integer, "an integer")
+            if want_ok(name, want, lambda w: w in (0, 1) and _integer(w), "0 or 1") and got is not None and got != want:
+                fail(f"pol = {got}, expected {want}")
         elif name == "pol_flips_min":
-            got = need("pol_rd")
-            if got is not None and not (got >> 4) & 7 >= want:
-                miss.append(f"POL_RD = {got:#x}: {(got >> 4) & 7} polarity flips, expected {want} or more")
+            got = need(name, "pol_rd", _integer, "an integer")
+            if want_ok(name, want, _integer, "an integer") and got is not None and not (got >> 4) & 7 >= want:
+                fail(f"POL_RD = {got:#x}: {(got >> 4) & 7} polarity flips, expected {want} or more")
         elif name == "pols_seen":
-            got = need("pol_after")
-            if got is not None and not set(want) <= set(got):
-                miss.append(f"the relocks ended in polarities {sorted(set(got))}, expected {sorted(set(want))} at least")
+            got = need_list(name, "pol_after", _integer, "an integer")
+            if (want_ok(name, want, lambda w: isinstance(w, list) and w and all(map(_integer, w)),
+                        "a list of polarities") and got is not None and not set(want) <= set(got)):
+                fail(f"the relocks ended in polarities {sorted(set(got))}, expected {sorted(set(want))} at least")
         elif name == "all_checks":
-            got = need("checks")
-            if got is not None:
-                bad = [f"{c[0]} ({c[2]})" for c in got if not c[1]]
-                if not got:
-                    miss.append("no register checks ran")
-                miss += bad
+            def triple(c):
+                return isinstance(c, (list, tuple)) and len(c) == 3 and isinstance(c[0], str) and _bool(c[1])
+            if "checks" in res and res["checks"] == []:
+                bad(name, "no register checks ran")
+                continue
+            got = need_list(name, "checks", triple, "a [name, ok, detail] triple")
+            if want_ok(name, want, lambda w: w is True, "true") and got is not None:
+                for c in got:
+                    if not c[1]:
+                        fail(f"{c[0]} ({c[2]})")
         else:
-            miss.append(f"unknown check {name!r}")
+            bad(name, f"unknown check {name!r}")
     return miss
+
+
+def evaluate(checks: dict, res: dict) -> list[str]:
+    """What failed of the case's checks against a scenario's result, as text (empty: the case
+    passes): evaluate_checks() without the checks' names."""
+    return [m.text for m in evaluate_checks(checks, res)]
 
 
 def main(argv=None) -> int:
@@ -215,21 +342,25 @@ def main(argv=None) -> int:
         outcomes = list(pool.map(one, cases))
     for (name, case), (res, exc) in zip(cases, outcomes):
         if exc is None:
-            miss = evaluate(case["checks"], res)
+            miss = evaluate_checks(case["checks"], res)
             unknowns += int(res.get("reset_unknowns", 0))
             if res.get("reset_unknowns"):
-                miss.append(f"{res['reset_unknowns']} unknown output bits after reset")
+                miss.append(Miss(None, f"{res['reset_unknowns']} unknown output bits after reset"))
         else:
-            miss = [f"the run failed: {exc}"]
+            miss = [Miss(None, f"the run failed: {exc}")]
         res_short = {k: v for k, v in res.items()
                      if k not in ("trace", "code_response", "phase_response_ps", "checks")}
-        counted, line = verdict(name, miss, listed)
+        counted, line, listed_lines = verdict(name, case["checks"], miss, listed, ran=exc is None)
         failures += counted
         print(f"{line} {res_short}", file=sys.stderr)
+        for text in listed_lines:
+            print(text, file=sys.stderr)
     for name in unknown_listed:
         failures += 1
         print(f"listed miss {name}: no case file logic_{name}.json", file=sys.stderr)
-    print(f"logic: {sum(1 for n, _ in cases if n in listed)} listed misses run ({MISSES})", file=sys.stderr)
+    run_listed = [n for n, _ in cases if n in listed]
+    print(f"logic: listed misses run: {sum(len(listed[n]) for n in run_listed)} checks of "
+          f"{len(run_listed)} cases ({MISSES})", file=sys.stderr)
     print(f"failures = {failures}")
     print(f"cases = {len(cases)}")
     print(f"reset_unknowns = {unknowns}")

@@ -328,11 +328,17 @@ held-codes lock point does not include.
 Command bench (no corners): runs every tests/cases/logic_NAME.json, prints `failures = N`, `cases = N`,
 `reset_unknowns = N` on stdout, one line a case on stderr (pass, or MISS with what failed, then the
 case's results; drift_bw_hz on the drift_step cases' lines); a run that cannot start exits non-zero.
-A failing case counts in failures, one a failed check, unless tests/cases/listed_misses.txt lists
-it. A listed miss (a case the design does not pass yet, with its reason) is still run and printed as
-`MISS, listed (its reason)`, and is not counted while it misses; a listed case that passes counts as
-one failure (it must then come off the list), and so does a listed name with no case file
-(tests/test_logic_misses.py). The bench runs two cases at once (WORKERS), one Icarus process each.
+Each failed check counts one in failures, unless tests/cases/listed_misses.txt lists that check of
+that case. A listed miss (a line `NAME CHECK[,CHECK...] reason`: a check of a case, a key of its
+"checks" object, that the design does not pass yet, with its reason) is still run; its miss is
+printed with "(listed)" and not counted, while the case's other checks count. Each listed check
+the bench ran gets its own stderr line with its reason. A listed check that passes counts as one
+failure (it must then come off the list), and so do a listed check that its case does not have
+and a listed name with no case file; a line without a check the bench knows, or without a reason
+of three words or more, stops the bench as a garbled list. A check with nothing to read (absent,
+None, an empty list, a string where a number or a list is expected, None inside a list) is a miss
+with a clear message that no listing excuses (tests/test_logic_misses.py). The bench runs two
+cases at once (WORKERS), one Icarus process each.
 
 ### Where the cases' parameters come from
 
@@ -412,22 +418,27 @@ these cases' parameters (ztrim_step_s) is 3.50 / 4.78 / 2.54 ps at typical / slo
 
 ### The listed misses (tests/cases/listed_misses.txt)
 
-Each reason as the list gives it; what the run on bf56084 read is in the table above.
+Each listed check with its reason as the list gives it; what the run on bf56084 read is in the
+table above. The cases' other checks count.
 
-- ramp_heating: lock lost in the heating ramp at the highest landing: worst offset 249.8 ps (the
-  tank went on to the other stable zero), the DAC from 108.69 down to 97.17 where the ramp wants
-  it up; not traced (suspects: the final gear's slew at that code's low varactor gain against the
-  ramp, and the switch's pull range of +9.3 ps on its weak side at typical).
-- switch_coldstart: its check asks for pol 0, which the stand-in curve gave at this seed; on the
-  measured curve (both zeros alike) the cold start ends locked at the zero near T0/2 with pol 1
+- ramp_heating, kept_lock and worst_offset_max_ps: lock lost in the heating ramp at the highest
+  landing: worst offset 249.8 ps (the tank went on to the other stable zero), the DAC from 108.69
+  down to 97.17 where the ramp wants it up; the cause: the bank search ended one bank code off its
+  rule, on bank 35 where the rule asks for 34, because a 128-cycle count equal to the window keeps
+  the bit; from DAC 108.69 the varactor had 0.46 % of f left against the ramp's 0.735 %, the
+  sigma-delta code touched 127 and the rail rule declared loss of lock (being mended in the bank
+  search).
+- switch_coldstart, pol: its check asks for pol 0, which the stand-in curve gave at this seed; on
+  the measured curve (both zeros alike) the cold start ends locked at the zero near T0/2 with pol 1
   (15.24 us, offset -2.37 ps against that zero): the logic follows the zero, the expected polarity
   misses.
-- switch_kick_align: its checks ask for pol 1 after a flip: on the measured curve the kick during
-  ALIGN leaves the tank at its zero, so no flip comes and it locks at pol 0 at the zero near 0
-  (15.24 us); the case no longer exercises the flip (switch_misread and pullin_other_slow_pol1 do).
-- switch_relock_slow: relock 25 cycles at one of its 32 returning phases against the 24 (slow's
-  measured parameters with the case's detector noise; the model bench's relock row at slow reads
-  21 over its own 32 phases).
+- switch_kick_align, pol and pol_flips_min: its checks ask for pol 1 after a flip: on the measured
+  curve the kick during ALIGN leaves the tank at its zero, so no flip comes and it locks at pol 0 at
+  the zero near 0 (15.24 us); the case no longer exercises the flip (switch_misread and
+  pullin_other_slow_pol1 do).
+- switch_relock_slow, relock_max: relock 25 cycles at one of its 32 returning phases against the 24
+  (slow's measured parameters with the case's detector noise; the model bench's relock row at slow
+  reads 21 over its own 32 phases).
 
 ### The planted fault
 
