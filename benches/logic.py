@@ -72,7 +72,8 @@ class Miss(NamedTuple):
 # the checks a case's "checks" object may hold (evaluate() reads each); a listed miss names one
 CHECKS = ("locked", "kept_lock", "cal_fail", "state", "coldstart_us_max", "offset_abs_max_ps",
           "worst_offset_max_ps", "drift_bw_max_hz", "parked", "flags_set", "relock_max", "relocked",
-          "lost_within", "flag_lost", "pol", "pol_flips_min", "pols_seen", "all_checks")
+          "lost_within", "flag_lost", "pol", "pol_flips_min", "pols_seen", "all_checks",
+          "pols_after_all", "zero_after_all", "lock_again_max", "slips_min", "zero_chosen")
 
 
 def load_misses(path: Path) -> dict[str, dict[str, str]]:
@@ -282,6 +283,30 @@ def evaluate_checks(checks: dict, res: dict) -> list[Miss]:
             if (want_ok(name, want, lambda w: isinstance(w, list) and w and all(map(_integer, w)),
                         "a list of polarities") and got is not None and not set(want) <= set(got)):
                 fail(f"the relocks ended in polarities {sorted(set(got))}, expected {sorted(set(want))} at least")
+        elif name == "pols_after_all":
+            got = need_list(name, "pol_after", _integer, "an integer")
+            if (want_ok(name, want, lambda w: w in (0, 1) and _integer(w), "0 or 1") and got is not None
+                    and any(p != want for p in got)):
+                fail(f"{sum(p != want for p in got)} of {len(got)} relocks ended at pol "
+                     f"{1 - want}, expected every one at pol {want}")
+        elif name == "zero_after_all":
+            got = need_list(name, "zero_after", lambda v: v in ("same", "other"), "same or other")
+            if (want_ok(name, want, lambda w: w in ("same", "other"), "same or other") and got is not None
+                    and any(z != want for z in got)):
+                fail(f"{sum(z != want for z in got)} of {len(got)} relocks ended at the "
+                     f"{'other' if want == 'same' else 'same'} zero, expected every one at the {want}")
+        elif name == "lock_again_max":
+            got = need_list(name, "lock_again_cycles", _integer, "an integer (locked came back)")
+            if want_ok(name, want, _number, "a number") and got is not None and max(got) > want:
+                fail(f"locked back after {max(got)} cycles (worst of {len(got)} returns), limit {want}")
+        elif name == "slips_min":
+            got = need(name, "slips", _integer, "an integer")
+            if want_ok(name, want, _integer, "an integer") and got is not None and got < want:
+                fail(f"{got} slips of the zero choice, expected {want} or more")
+        elif name == "zero_chosen":
+            got = need(name, "pol_rd", _integer, "an integer")
+            if want_ok(name, want, _bool, "true or false") and got is not None and (not (got >> 7) & 1) != want:
+                fail(f"POL_RD = {got:#x}: the zero choice's miss bit is {(got >> 7) & 1}")
         elif name == "all_checks":
             def triple(c):
                 return isinstance(c, (list, tuple)) and len(c) == 3 and isinstance(c[0], str) and _bool(c[1])

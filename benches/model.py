@@ -113,7 +113,17 @@ def relock_and_drift(params: m.Params, work: Path) -> tuple[dict[str, float], di
         raise RuntimeError(f"the relock run gave no figure: {relock.get('error')}; cycles so far "
                            f"{relock.get('relock_cycles')}")
     figures["relock_cycles"] = float(relock["worst"])
+    # beside the row: the zero choice's cost (the cycles until the tank is back at the chosen zero
+    # for good, its slip included) and the cycles until `locked` is back, worst of the phases
+    figures["relock_zero_cycles"] = float(max(relock["to_zero_cycles"]))
+    if any(c is None for c in relock["lock_again_cycles"]):
+        raise RuntimeError(f"locked did not come back after every return: {relock['lock_again_cycles']}")
+    figures["relock_locked_cycles"] = float(max(relock["lock_again_cycles"]))
     found["relock_cycles"] = relock["relock_cycles"]
+    found["relock_held_cycles"] = relock["held_cycles"]
+    found["relock_zero_cycles"] = relock["to_zero_cycles"]
+    found["relock_zero_after"] = relock["zero_after"]
+    found["relock_locked_cycles"] = relock["lock_again_cycles"]
     found["relock_phases_ps"] = [p * 1e12 for p in RELOCK_PHASES_S]
     found["relock_zero"] = relock.get("zero")             # "same" or "other", where the harness says
     found["relock_pol_after"] = relock.get("pol_after")
@@ -221,7 +231,11 @@ def model_part(run: Run, loop: bool) -> tuple[m.Params, dict, dict[str, float]]:
           f"DAC {record['pull_point']['dac']} (a0 {record['a0_s'] * 1e12:.2f} ps, z0 {params.z0_s * 1e12:+.2f} ps; "
           f"stable zeros: {zeros})", file=sys.stderr)
     if not loop:
-        print(f"model bench: relock cycles at the {len(RELOCK_PHASES_S)} phases: {cl_found['relock_cycles']}; "
+        print(f"model bench: relock cycles at the {len(RELOCK_PHASES_S)} phases (codes held): "
+              f"{cl_found['relock_cycles']}; where the held codes left the tank: {cl_found['relock_zero']}; "
+              f"cycles back at the chosen zero (the slip included): {cl_found['relock_zero_cycles']} "
+              f"(ending at the {set(cl_found['relock_zero_after'])} zero, pol {set(cl_found['relock_pol_after'])}); "
+              f"cycles to locked: {cl_found['relock_locked_cycles']}; "
               f"track_bw at each zero: {record['lock']['track_bw_mhz_at_zeros']}", file=sys.stderr)
     return params, record, figures
 

@@ -52,14 +52,19 @@ Scenarios:
 - relock: cold start to lock, settle, then for each phase of "phases_s" (at least 16 for the
   specification's row; 32 over a tank period for a switch's two zeros) a reference loss of
   "loss_cycles" cycles and the return at that phase; the next loss comes after "between" cycles
-  (default 600) once locked again. Returns relock_cycles (one a phase, relock_measure over the
-  `between` cycles after the return: the reference cycles from the first returning edge until
-  |e - e_final| <= 3 ps for good, e_final the mean of e over the window's last 32 cycles; e_final
+  (default 600) once locked again. Returns relock_cycles (one a phase: the relock from held codes,
+  relock_measure over the cycles from the first returning edge for which the logic holds the codes
+  (held_span: until it leaves RELOCK, ALIGN and POL, 65 cycles or more with RELOCK_N = 40; the
+  zero choice's slip, or tracking, moves them from there): the reference cycles until
+  |e - e_final| <= 3 ps for good, e_final the mean of e over the span's last 32 cycles; e_final
   must lie within 5 ps (RELOCK_POINT_TOL_PS) of e_before, the mean of e over the 32 cycles before
   the loss, or of the lock point on the pull curve's other stable branch (other_zero_ps: where
-  P(e) = P(e_before), the codes held, nearest e_before + T0/2), and the window's last 32 cycles must
+  P(e) = P(e_before), the codes held, nearest e_before + T0/2), and the span's last 32 cycles must
   be within 3 ps of it: otherwise the result is an error, which run() raises), zero ("same" or
-  "other", one a phase), e_final_ps, pol_after (the logic's pol at the window's end), worst,
+  "other": where the held codes left the tank, one a phase), held_cycles (the spans),
+  to_zero_cycles and zero_after (the same measure over the whole `between` window: the cycles
+  until the tank is back for good at the zero it ends at, the zero choice's slip included, and
+  which zero that is), e_final_ps, pol_after (the logic's pol at the window's end), worst,
   relocked (the logic's `locked` back within between + 2000 cycles, one a phase),
   lock_again_cycles (cycles from the first returning edge to `locked`).
 - drift_step: starts straight in drift tracking (CTRL.track_start) at "bank" and "dac" (default: the
@@ -131,6 +136,8 @@ CTRL, BANK, DAC, ZTRIM, GAIN_PULL, GAIN_FAST, GAIN_MED, GAIN_SLOW = range(8)
 STATUS, BANK_RD, DAC_RD, ZTRIM_RD, FLAGS, FCOUNT_LO, FCOUNT_HI, ID = range(8, 16)
 DAC_FRAC, GAIN_ZCAL, FRAC_RD, POL, POL_RD = 0x10, 0x11, 0x12, 0x13, 0x14
 S_ALIGN, S_FAST, S_LOCKED, S_POL = 5, 6, 9, 12
+S_RELOCK, S_SLIP = 10, 13
+HELD_STATES = (S_RELOCK, S_ALIGN, S_POL)   # after a return the logic holds the codes in these
 T0_PS = m.T0 * 1e12
 RELOCK_TOL_PS = 3.0        # the relock measure: |e - e_final| within this for good
 RELOCK_TAIL = 32           # e_final: the mean of e over this many cycles at the end of the window
@@ -208,6 +215,25 @@ def relock_measure(e_ps, e_before_ps: float, other_ps: float | None, tol_ps: flo
         raise ValueError(f"the tank settled at e = {e_final:.1f} ps, {d_same:.1f} ps from its lock "
                          f"point before the loss ({e_before_ps:.1f} ps; {where}): neither lock point")
     return {"cycles": cycles, "e_final_ps": e_final, "zero": zero}
+
+
+def held_span(states) -> int:
+    """The cycles, from a return's first edge, for which the logic holds the codes it had before the
+    loss: until the first cycle, once RELOCK has been entered, in a state other than RELOCK, ALIGN
+    and POL (HELD_STATES; the slip of the zero choice, or tracking, moves the codes from there). The
+    cycles before RELOCK (the loss's crossing into the logic's domain, two or three) count as held.
+    ValueError: no RELOCK in the states, or the states garbled."""
+    st = list(states) if not isinstance(states, (str, bytes)) else []
+    if not st or not all(isinstance(v, int) for v in st):
+        raise ValueError("the states after a return must be a non-empty list of state numbers")
+    try:
+        k0 = st.index(S_RELOCK)
+    except ValueError:
+        raise ValueError("the logic never entered RELOCK after the return") from None
+    for k in range(k0, len(st)):
+        if st[k] not in HELD_STATES:
+            return k
+    return len(st)
 
 
 def zero_of(params: m.Params, e_ps: float) -> float:
@@ -416,6 +442,10 @@ class Loop:
         self.bb = 0
         self.kicks = []            # the scenario's kicks (kick_list), each applied once
         self.kicked = []           # the kicks applied: {"n", "state", "by_s"}
+        self.losses = []           # the scenario's reference losses at a state (loss_list)
+        self.lost = []             # the losses made: {"n", "state", "cycles"}
+        self._loss_left = None     # cycles of the present loss still to run (None: no loss)
+        self._loss_phase = 0.0
         self._entries = {}         # state -> times entered so far
         self._state_prev = None
         self._in_state = 0         # cycles in the present state
@@ -476,6 +506,13 @@ class Loop:
                 self.osc.theta += k["by_s"]
                 k["done"] = True
                 self.kicked.append({"n": self.n, "state": state, "by_s": k["by_s"]})
+        for k in self.losses:
+            if (not k["done"] and self._loss_left is None and state == k["state"]
+                    and self._entries[state] == k["nth"] and self._in_state == k["after"]):
+                k["done"] = True
+                self._loss_left = k["cycles"]
+                self._loss_phase = k["phase_s"]
+                self.lost.append({"n": self.n + 1, "state": state, "cycles": k["cycles"]})
 
     def outputs(self) -> dict:
         """{name: value} of every output, None where any bit is X or Z."""
@@ -486,6 +523,15 @@ class Loop:
         returns at this edge, phase_s later than the old one would have come."""
         d = self._inputs                  # the logic's inputs (handles looked up once)
         now = self.t
+        if self._loss_left is not None:   # a scenario's reference loss at a state (loss_list)
+            if self._loss_left > 0:
+                self.ref_on = False
+                self._loss_left -= 1
+            else:
+                self.ref_on = True
+                self._loss_left = None
+                if phase_s is None:
+                    phase_s = self._loss_phase
         # register port: ops for this edge were set up at the previous falling edge
         inj = self._read_inj() if self.ref_on else 0
         if self.ref_on:
@@ -638,6 +684,30 @@ def kick_list(sc: dict) -> list[dict]:
     return out
 
 
+def loss_list(sc: dict) -> list[dict]:
+    """The scenario's "losses": a list of {"state": S, "cycles": L, "nth": k (default 1), "after": c
+    (default 0), "phase_s": x (default 0)}: the reference stops for L cycles from the cycle after
+    the one that is c cycles into the kth visit of state S, and returns x later than the old one
+    would have come. ValueError when garbled."""
+    out = []
+    losses = sc.get("losses", [])
+    if not isinstance(losses, list):
+        raise ValueError(f"losses must be a list: {losses!r}")
+    for k in losses:
+        try:
+            item = {"state": int(k["state"]), "cycles": int(k["cycles"]), "nth": int(k.get("nth", 1)),
+                    "after": int(k.get("after", 0)), "phase_s": float(k.get("phase_s", 0.0)),
+                    "done": False}
+        except (KeyError, TypeError, ValueError):
+            raise ValueError(f"a loss needs state and cycles (numbers), nth, after and phase_s optional: {k!r}") from None
+        if not (0 <= item["state"] < 16 and item["nth"] >= 1 and item["after"] >= 0
+                and 1 <= item["cycles"] <= 10000 and math.isfinite(item["phase_s"])
+                and abs(item["phase_s"]) < m.T_REF):
+            raise ValueError(f"a loss out of range: {k!r}")
+        out.append(item)
+    return out
+
+
 async def _until_locked(loop: Loop, max_cycles: int) -> int | None:
     while loop.n < max_cycles:
         await loop.cycle()
@@ -694,6 +764,7 @@ async def _relock(loop: Loop, sc: dict) -> dict:
     for _ in range(int(sc.get("settle", 1000))):
         await loop.cycle()
     cycles, relocked, lock_again, zeros, finals, pols = [], [], [], [], [], []
+    to_chosen, chosen_zero, held = [], [], []
     for ph in phases:
         e_before = circ_mean(_e(loop, loop.n - 32, loop.n))
         other = other_zero_ps(loop.p.pull, e_before)
@@ -707,13 +778,20 @@ async def _relock(loop: Loop, sc: dict) -> dict:
             await loop.cycle()
         e = _e(loop, first, loop.n)
         try:
-            got = relock_measure(e, e_before, other)
+            # the relock from held codes: over the cycles for which the logic holds them
+            span = held_span([r["state"] for r in loop.trace[first:loop.n]])
+            got = relock_measure(e[:span], e_before, other)
+            # and to the zero the tank ends at (the zero choice's slip included): the whole window
+            whole = relock_measure(e, e_before, other)
         except ValueError as exc:
             return {"error": f"relock at phase {ph * 1e12:.2f} ps: {exc}", "relock_cycles": cycles,
                     "phases_s": phases}
         cycles.append(got["cycles"])
+        held.append(span)
         zeros.append(got["zero"])
         finals.append(got["e_final_ps"])
+        to_chosen.append(whole["cycles"])
+        chosen_zero.append(whole["zero"])
         pols.append(loop.trace[-1]["pol"])
         k = 0
         while not loop.trace[-1]["locked"] and k < 2000:   # wait for lock before the next loss
@@ -723,9 +801,12 @@ async def _relock(loop: Loop, sc: dict) -> dict:
         lock_again.append(next((i for i, r in enumerate(loop.trace[first:]) if r["locked"]), None))
         for _ in range(64):
             await loop.cycle()
+    if not cycles:
+        return {"error": "no returning phase was run", "relock_cycles": cycles, "phases_s": phases}
     return {"relock_cycles": cycles, "worst": max(cycles), "relocked": relocked,
             "lock_again_cycles": lock_again, "phases_s": phases, "zero": zeros,
-            "e_final_ps": finals, "pol_after": pols}
+            "e_final_ps": finals, "pol_after": pols, "held_cycles": held,
+            "to_zero_cycles": to_chosen, "zero_after": chosen_zero}
 
 
 async def _drift_step(loop: Loop, sc: dict, bank: int, dac: int) -> dict:
@@ -943,6 +1024,7 @@ if cocotb is not None:
             else:
                 loop = Loop(dut, params, seed, law_rel=float(sc.get("law_rel", 0.0)))
             loop.kicks = kick_list(sc)
+            loop.losses = loss_list(sc)
             if "pol" in sc:                  # a cold start from a given polarity (POL.pol_val)
                 loop.write(RESET_CYCLES + 1, POL, 0x02 if int(sc["pol"]) else 0x00)
             await loop.start()
@@ -961,7 +1043,13 @@ if cocotb is not None:
             missed = [k for k in loop.kicks if not k["done"]]
             if missed and "error" not in res:
                 res["error"] = f"a kick of the scenario never came: {missed}"
+            missed = [k for k in loop.losses if not k["done"]]
+            if missed and "error" not in res:
+                res["error"] = f"a reference loss of the scenario never came: {missed}"
             res["kicked"] = loop.kicked
+            res["lost_refs"] = loop.lost
+            res["slips"] = sum(1 for a, b in zip(loop.trace, loop.trace[1:])
+                               if b["state"] == S_SLIP and a["state"] != S_SLIP)
             res["pol"] = loop.trace[-1]["pol"] if loop.trace else None
             res["reset_unknowns"] = loop.unknowns
             res["cycles"] = loop.n

@@ -143,7 +143,7 @@ module ctrl_seq #(
     parameter int BIAS_N       = 32,
     parameter int INJOFF_N     = 16,
     parameter int FAST_N       = 64,
-    parameter int RELOCK_N     = 12,
+    parameter int RELOCK_N     = 40,
     parameter int PULL_CHANGES = 4,
     parameter int PULL_MAX     = 1023,
     parameter int SLOW_FAST_N  = 256,
@@ -154,7 +154,14 @@ module ctrl_seq #(
     parameter int FAST_RUN     = 64,
     parameter int PULL_RUN     = 24,
     parameter int PULL_TESTS   = 6,
-    parameter int PULL_M       = 4
+    parameter int PULL_M       = 4,
+    parameter bit ZERO_POL     = 1'b1,  // the chosen zero: the polarity at which div is in the slot there
+    parameter int SLIP_K       = 12,    // the slip's DAC offset, codes (doubled once on a time-out)
+    parameter int SLIP_M       = 5,     // decisions read for the slip's direction (odd)
+    parameter int SLIP_MAX     = 192,   // cycles of one offset before it doubles, then gives up
+    parameter int SLIP_TRIES   = 3,     // slips since the last start or return
+    parameter int SLIP_BRAKE   = 3,     // cycles of the reversed offset after the turn
+    parameter int SLOW_MAX     = 4095   // SLOW's time-out, cycles
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -201,12 +208,14 @@ module ctrl_seq #(
     output logic       pol_b0_q,    // the last test's clear majority at code 0 was 1
     output logic       pol_b31_q,   // and at code 31
     output logic       pol_caught_q,  // a catch (FAST or ZCAL) flipped pol since the last start
-    output logic [2:0] pol_flips_q  // flips since the last start (saturating)
+    output logic [2:0] pol_flips_q, // flips since the last start (saturating)
+    output logic signed [7:0] slip_off, // the slip's DAC offset, added to the tracker's code
+    output logic       zero_miss_q  // the sequence went on at the other zero (SLIP_TRIES spent)
 );
   localparam logic [3:0] S_IDLE = 4'd0, S_BIAS = 4'd1, S_INJOFF = 4'd2, S_BANK = 4'd3,
                          S_PULLIN = 4'd4, S_ALIGN = 4'd5, S_FAST = 4'd6, S_ZCAL = 4'd7,
                          S_SLOW = 4'd8, S_LOCKED = 4'd9, S_RELOCK = 4'd10, S_FAIL = 4'd11,
-                         S_POL = 4'd12;
+                         S_POL = 4'd12, S_SLIP = 4'd13;
   localparam int PM = POL_M;
   localparam logic [9:0] T_HI0 = 10'(PM + 1);       // first cycle at code 31
   localparam logic [9:0] T_END = 10'(2 * PM + 1);   // the last decision, and the verdict
@@ -235,13 +244,36 @@ module ctrl_seq #(
   logic       in_test;    // the present ALIGN and POL are PULLIN's test
   logic [2:0] ptests;     // PULLIN's tests since the last start
   logic       t_right, t_wrong;   // PULLIN's test: unanimous verdicts
+  // The calibration's steps finished since the last start (a return redoes those that had not)
+  logic       pull_done, fast_done, zcal_fin;
+  logic       slow_direct;   // SLOW in the final gear from its start (a return with the codes calibrated)
+  logic [11:0] slow_t;       // cycles in SLOW (SLOW's time-out)
+  // The zero choice's slip
+  localparam logic [9:0] S_RD0 = 10'd8;                    // first decision read for the direction
+  localparam logic [9:0] S_MOV = 10'(8 + SLIP_M);          // the offset applied; the move's first cycle
+  localparam logic [9:0] S_END = 10'(8 + SLIP_M + SLIP_MAX);
+  localparam logic signed [7:0] SK1 = 8'(SLIP_K), SK2 = 8'(2 * SLIP_K);
+  logic       choose;        // the zero choice acts (no polarity or trim override)
+  logic       slip_ok;       // a slip may still be made
+  logic       zero_wrong;    // the tank sits at the other zero, and a slip may still be made
+  logic [1:0] slips;         // slips since the last start or return
+  logic       slip_down;     // the slip lowers the frequency (div read early)
+  logic       slip_wide;     // the offset was doubled
+  logic [2:0] sones;         // ones of the direction's decisions
+  logic [1:0] brake;         // the reversed offset's cycles left (0: not braking)
 
   assign rail     = (dac == 7'd0) || (dac == 7'd127);
   assign tracking = (state == S_PULLIN) || (state == S_ALIGN) || (state == S_FAST) ||
                     (state == S_ZCAL) || (state == S_SLOW) || (state == S_LOCKED) ||
-                    (state == S_RELOCK) || (state == S_POL);
-  assign probe     = (state == S_POL) && !ztrim_hold && !pol_hold;
-  assign probe_hi  = in_test ? (t >= Q_HI0 && t < Q_LO2) : (t >= T_HI0);
+                    (state == S_RELOCK) || (state == S_POL) || (state == S_SLIP);
+  assign choose     = !pol_hold && !ztrim_hold;
+  assign slip_ok    = choose && (slips != 2'(SLIP_TRIES));
+  assign zero_wrong = slip_ok && (pol_q != ZERO_POL);
+  // the trim driven to an end: by the polarity test, and by the slip while the tank moves (the
+  // detector's zero put at the end that the tank's counted edge meets first)
+  assign probe     = ((state == S_POL) || (state == S_SLIP && t > S_MOV)) && !ztrim_hold && !pol_hold;
+  assign probe_hi  = (state == S_SLIP) ? !slip_down :
+                     in_test ? (t >= Q_HI0 && t < Q_LO2) : (t >= T_HI0);
   assign cnt1_fin  = cnt1 + {4'd0, bb};
   assign clear0    = (cnt0 != 5'(PM / 2)) || (PM % 2 == 1);
   assign clear1    = (cnt1_fin != 5'(PM / 2)) || (PM % 2 == 1);
@@ -258,6 +290,17 @@ module ctrl_seq #(
   assign t_right   = (cnt0_fin == 5'd0) && (cnt1 == 5'(QM));
   assign t_wrong   = ((cnt0_fin == 5'd0) && (cnt1 == 5'd0)) ||
                      ((cnt0_fin == 5'(2 * QM)) && (cnt1 == 5'(QM)));
+
+  // The step that comes after a polarity verdict (POL right, FAST's end): the slip to the chosen
+  // zero when the tank sits at the other one; else the first calibration step not finished since
+  // the last start (a return after a reference loss redoes those that had not finished); else SLOW.
+  logic [3:0] cont;
+  always_comb begin
+    if (zero_wrong)                cont = S_SLIP;
+    else if (!fast_done)           cont = S_FAST;
+    else if (zcal_en && !zcal_fin) cont = S_ZCAL;
+    else                           cont = S_SLOW;
+  end
 
   // Combinational controls of the blocks, from the state.
   always_comb begin
@@ -286,10 +329,10 @@ module ctrl_seq #(
       S_ZCAL:   trk_hold = 1'b1;   // the DAC moves by zero_cal's DAC loop only (nudges)
       S_SLOW: begin
         trk_hold = 1'b0;
-        gear     = (t < 10'(SLOW_FAST_N)) ? 2'd2 : 2'd3;
+        gear     = (t < 10'(SLOW_FAST_N) && !slow_direct) ? 2'd2 : 2'd3;
       end
       S_LOCKED: trk_hold = 1'b0;
-      default:  trk_hold = 1'b1;   // RELOCK, POL
+      default:  trk_hold = 1'b1;   // RELOCK, POL, SLIP
     endcase
     if (track_start) begin
       trk_load = 1'b1;
@@ -328,6 +371,18 @@ module ctrl_seq #(
       long_prev   <= 1'b0;
       in_test     <= 1'b0;
       ptests      <= '0;
+      pull_done   <= 1'b0;
+      fast_done   <= 1'b0;
+      zcal_fin    <= 1'b0;
+      slow_direct <= 1'b0;
+      slow_t      <= '0;
+      slips       <= '0;
+      slip_down   <= 1'b0;
+      slip_wide   <= 1'b0;
+      sones       <= '0;
+      brake       <= '0;
+      slip_off    <= '0;
+      zero_miss_q <= 1'b0;
     end else begin
       bs_start  <= 1'b0;
       zc_start  <= 1'b0;
@@ -335,6 +390,8 @@ module ctrl_seq #(
       last_bb   <= bb;
       t         <= (t == '1) ? t : t + 10'd1;
       if (pol_hold) pol_q <= pol_preset;
+      slow_t <= (state == S_SLOW) ? ((slow_t == '1) ? slow_t : slow_t + 12'd1) : '0;
+      if (state != S_SLIP) slip_off <= '0;
       if (state != S_POL && state != S_ALIGN) tries <= '0;
       // FAST's and PULLIN's runs (cleared outside them)
       if (!(state == S_FAST || (state == S_PULLIN && t >= 10'd6))) begin
@@ -381,6 +438,12 @@ module ctrl_seq #(
         pol_flips_q <= '0;
         in_test     <= 1'b0;
         ptests      <= '0;
+        pull_done   <= 1'b0;
+        fast_done   <= 1'b0;
+        zcal_fin    <= 1'b0;
+        slips       <= '0;
+        zero_miss_q <= 1'b0;
+        slip_off    <= '0;
       end else if (track_start) begin
         state      <= S_SLOW;
         t          <= '0;
@@ -393,6 +456,13 @@ module ctrl_seq #(
         pol_q      <= pol_preset;
         redo       <= '0;
         in_test    <= 1'b0;
+        // the preset codes stand for a finished calibration: a return goes back to SLOW
+        pull_done  <= 1'b1;
+        fast_done  <= 1'b1;
+        zcal_fin   <= 1'b1;
+        slow_direct <= 1'b0;
+        slips      <= '0;
+        slip_off   <= '0;
       end else if (ref_event && tracking) begin
         state     <= S_RELOCK;
         t         <= '0;
@@ -400,6 +470,10 @@ module ctrl_seq #(
         in_test   <= 1'b0;
         inj_q     <= 1'b1;
         locked_q  <= 1'b0;
+        slips     <= '0;       // each return may slip again
+        slip_off  <= '0;       // the codes held as they were before the slip's offset
+        if (state == S_FAST) fast_done <= 1'b0;
+        if (state == S_ZCAL) zcal_fin  <= 1'b0;
       end else if (ref_event && (state == S_INJOFF || state == S_BANK)) begin
         state <= S_INJOFF;   // the counts were spoilt: search again
         t     <= '0;
@@ -420,6 +494,11 @@ module ctrl_seq #(
             redo      <= '0;
             ptests    <= '0;
             in_test   <= 1'b0;
+            pull_done <= 1'b0;
+            fast_done <= 1'b0;
+            zcal_fin  <= 1'b0;
+            slips     <= '0;
+            zero_miss_q <= 1'b0;
             if (!seq_en) state <= S_IDLE;
             else if (t == 10'(BIAS_N - 1)) begin
               state     <= S_INJOFF;
@@ -430,6 +509,14 @@ module ctrl_seq #(
           S_INJOFF: begin
             inj_q  <= 1'b0;
             ptests <= '0;
+            // a new start (from BIAS, or a loss of lock): the catches re-armed, every step to do
+            redo      <= '0;
+            in_test   <= 1'b0;
+            relocking <= 1'b0;
+            pull_done <= 1'b0;
+            fast_done <= 1'b0;
+            zcal_fin  <= 1'b0;
+            slips     <= '0;
             if (t == 10'(INJOFF_N - 1)) begin
               state    <= S_BANK;
               t        <= '0;
@@ -510,6 +597,7 @@ module ctrl_seq #(
               pol_b31_q <= 1'b1;
               wcnt      <= '0;
               changes   <= '0;
+              pull_done <= 1'b1;
               state     <= S_FAST;
             end else if (!probe || t == T_END) begin
               t <= '0;
@@ -517,18 +605,39 @@ module ctrl_seq #(
                 pol_b0_q  <= clear0 && one0;
                 pol_b31_q <= clear1 && one1;
               end
-              if (probe && pol_wrong && tries != 2'(POL_TRIES - 1)) begin
+              if (probe && pol_wrong && pol_q == ZERO_POL && slip_ok) begin
+                // wrong at the chosen zero's polarity: the tank sits at the other zero; the slip
+                // at once (pol stays), in place of a flip and a test that would only confirm it
+                state     <= S_SLIP;
+                div_rst_q <= 1'b1;
+                slips     <= slips + 2'd1;
+                slip_wide <= 1'b0;
+                sones     <= '0;
+              end else if (probe && pol_wrong && tries != 2'(POL_TRIES - 1)) begin
                 state     <= S_ALIGN;      // flip, realign, test again
                 div_rst_q <= 1'b1;
                 pol_q     <= ~pol_q;
                 tries     <= tries + 2'd1;
                 if (pol_flips_q != '1) pol_flips_q <= pol_flips_q + 3'd1;
               end else begin
+                // the polarity right (or POL_TRIES spent): the slip, or the next step
                 wcnt      <= '0;
                 changes   <= '0;
-                relocking <= 1'b0;
-                if (relocking) state <= S_SLOW;
-                else state <= S_FAST;
+                pull_done <= 1'b1;
+                state     <= cont;
+                if (cont == S_SLIP) begin
+                  pol_q     <= ZERO_POL;
+                  div_rst_q <= 1'b1;
+                  slips     <= slips + 2'd1;
+                  slip_wide <= 1'b0;
+                  sones     <= '0;
+                  if (pol_flips_q != '1) pol_flips_q <= pol_flips_q + 3'd1;
+                end else begin
+                  relocking   <= 1'b0;
+                  if (cont == S_ZCAL) zc_start <= 1'b1;
+                  slow_direct <= relocking && (cont == S_SLOW);
+                  zero_miss_q <= choose && (pol_q != ZERO_POL);
+                end
               end
             end
           end
@@ -548,11 +657,28 @@ module ctrl_seq #(
               zc_park      <= 1'b1;
               if (pol_flips_q != '1) pol_flips_q <= pol_flips_q + 3'd1;
             end else if ((t >= 10'(FAST_N - 1) && changes >= 4'(PULL_CHANGES)) || t == 10'(PULL_MAX)) begin
-              t <= '0;
-              if (zcal_en) begin
-                state    <= S_ZCAL;
-                zc_start <= 1'b1;
-              end else state <= S_SLOW;
+              t         <= '0;
+              fast_done <= 1'b1;
+              if (zero_wrong) begin
+                // the tank at the other zero: the slip first
+                state     <= S_SLIP;
+                pol_q     <= ZERO_POL;
+                div_rst_q <= 1'b1;
+                slips     <= slips + 2'd1;
+                slip_wide <= 1'b0;
+                sones     <= '0;
+                if (pol_flips_q != '1) pol_flips_q <= pol_flips_q + 3'd1;
+              end else begin
+                zero_miss_q <= choose && (pol_q != ZERO_POL);
+                relocking <= 1'b0;
+                if (zcal_en && !zcal_fin) begin
+                  state    <= S_ZCAL;
+                  zc_start <= 1'b1;
+                end else begin
+                  state       <= S_SLOW;
+                  slow_direct <= relocking && zcal_fin;
+                end
+              end
             end
           end
           S_ZCAL: begin
@@ -567,16 +693,19 @@ module ctrl_seq #(
               redo         <= redo + 2'd1;
               pol_caught_q <= 1'b1;
               zc_park      <= 1'b1;
+              fast_done    <= 1'b0;   // FAST again in the flipped polarity
               if (pol_flips_q != '1) pol_flips_q <= pol_flips_q + 3'd1;
             end else if (zc_done) begin
-              state <= S_SLOW;
-              t     <= '0;
-              inj_q <= 1'b1;
+              state       <= S_SLOW;
+              t           <= '0;
+              inj_q       <= 1'b1;
+              zcal_fin    <= 1'b1;
+              slow_direct <= 1'b0;
             end
           end
           S_SLOW: begin
             inj_q <= 1'b1;
-            if (lost) begin
+            if (lost || slow_t == 12'(SLOW_MAX)) begin   // loss of lock, or no lock in SLOW_MAX
               state       <= S_INJOFF;
               t           <= '0;
               inj_q       <= 1'b0;
@@ -599,6 +728,49 @@ module ctrl_seq #(
           S_RELOCK: begin
             inj_q <= 1'b1;
             if (t == 10'(RELOCK_N - 1)) begin
+              t         <= '0;
+              div_rst_q <= 1'b1;
+              if (pull_done) state <= S_ALIGN;
+              else begin
+                // the return came before the pull-in had finished: the pull-in again
+                state     <= S_PULLIN;
+                relocking <= 1'b0;
+                wcnt      <= '0;
+                changes   <= '0;
+              end
+            end
+          end
+          S_SLIP: begin
+            // the zero choice's slip (the header): pol flipped at entry, the divider realigned
+            // (div_rst as ALIGN's), SLIP_M decisions give the side div sits on, then the DAC offset
+            // moves the tank toward the chosen zero until the detector's decision turns
+            inj_q <= 1'b1;
+            if (t == 10'd1) div_rst_q <= 1'b0;
+            if (t >= S_RD0 && t < S_MOV) sones <= sones + {2'd0, bb};
+            if (t == S_MOV) begin
+              slip_down <= sones > 3'(SLIP_M / 2);
+              slip_off  <= (sones > 3'(SLIP_M / 2)) ? -SK1 : SK1;
+              brake     <= '0;
+            end else if (brake == 2'd1) begin
+              // the brake done: the offset off, the divider realigned, the test
+              brake     <= '0;
+              slip_off  <= '0;
+              state     <= S_ALIGN;
+              t         <= '0;
+              div_rst_q <= 1'b1;
+            end else if (brake != '0) begin
+              brake <= brake - 2'd1;
+            end else if (t > S_MOV && bb != slip_down) begin
+              // the decision turned: the tank's counted edge passed the detector's zero; the
+              // offset reversed for SLIP_BRAKE cycles takes back what the DAC's filter still holds
+              slip_off <= -slip_off;
+              brake    <= 2'(SLIP_BRAKE);
+            end else if (t == S_END && !slip_wide) begin
+              slip_wide <= 1'b1;
+              slip_off  <= slip_down ? -SK2 : SK2;
+              t         <= S_MOV + 10'd1;
+            end else if (t == S_END) begin
+              slip_off  <= '0;     // no turn: back to the test, which decides again
               state     <= S_ALIGN;
               t         <= '0;
               div_rst_q <= 1'b1;

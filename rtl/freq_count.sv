@@ -18,6 +18,7 @@ module freq_count (
     input  logic        div,        // divided tank clock
     input  logic        div_rst_n,  // reset synchronised to div
     input  logic        start,      // one-cycle pulse: begin a window (ignored while busy)
+    input  logic        abort,      // drop the count under way: no done for it (busy until drained)
     input  logic [3:0]  win_log2,   // window 2^win_log2 reference cycles, 4..12
     output logic        busy,
     output logic        done,       // one-cycle pulse: count and alive valid from here on
@@ -34,6 +35,7 @@ module freq_count (
   logic        seen;
   logic        ack;
   // div domain
+  logic        quiet;     // the count under way was dropped: its end gives no done
   logic        g1, g2, g3;
   logic [12:0] cnt_d;
 
@@ -67,8 +69,10 @@ module freq_count (
       alive <= 1'b0;
       count <= '0;
       win_q <= '0;
+      quiet <= 1'b0;
     end else begin
       done <= 1'b0;
+      if (abort && st != IDLE) quiet <= 1'b1;
       case (st)
         IDLE: if (start) begin
           gate <= 1'b1;
@@ -79,7 +83,7 @@ module freq_count (
         end
         GATE: begin
           if (ack) seen <= 1'b1;
-          if (left == '0) begin
+          if (left == '0 || abort) begin
             gate <= 1'b0;
             tmo  <= '0;
             st   <= DRAIN;
@@ -88,9 +92,14 @@ module freq_count (
         default: begin  // DRAIN
           tmo <= tmo + 5'd1;
           if (!ack || tmo == 5'd31) begin
-            done  <= 1'b1;
-            alive <= seen && !ack;
-            count <= (seen && !ack) ? cnt_d : '0;
+            // a dropped count ends quietly (count and alive keep the last ones), once the div side
+            // has stopped, so that the next window's gate is seen rising there
+            done  <= !(quiet || abort);
+            if (!(quiet || abort)) begin
+              alive <= seen && !ack;
+              count <= (seen && !ack) ? cnt_d : '0;
+            end
+            quiet <= 1'b0;
             st    <= IDLE;
           end else seen <= 1'b1;
         end

@@ -73,6 +73,7 @@ module lock_detect #(
       if (long_run) run_in_win <= 1'b1;
       freq_bad <= 1'b0;
       if (!en_q && !fc_busy) stale <= 1'b0;   // nothing under way at en's rise
+      else if (stale && !fc_busy && !fc_done) stale <= 1'b0;   // the count under way was dropped
       else if (fc_done && stale) stale <= 1'b0;
       else if (fc_done) begin
         freq_ok  <= (diff <= 15'sd1) && (diff >= -15'sd1);

@@ -68,8 +68,16 @@ module onilck_ctrl #(
   logic [3:0]  state;
   logic        mon_start;
 
+  // A count under way when the lock monitor starts (e.g. a 1024-cycle one of LOCKED across a
+  // reference loss) is dropped, not waited out: locked comes back two 64-cycle windows after SLOW.
+  logic lock_en_q, fc_abort;
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) lock_en_q <= 1'b0;
+    else lock_en_q <= lock_en;
+  end
+  assign fc_abort = lock_en && !lock_en_q;
   freq_count u_fc (
-      .clk(clk), .rst_n(rst_n), .div(div), .div_rst_n(div_rst_n), .start(fc_start),
+      .clk(clk), .rst_n(rst_n), .div(div), .div_rst_n(div_rst_n), .start(fc_start), .abort(fc_abort),
       .win_log2(fc_win), .busy(fc_busy), .done(fc_done), .alive(fc_alive), .count(fc_count),
       .win_q(fc_win_q));
 
@@ -118,6 +126,8 @@ module onilck_ctrl #(
   logic       zcal_done;
   logic       pol_q, probe, probe_hi, pol_b0, pol_b31, pol_caught;
   logic [2:0] pol_flips;
+  logic signed [7:0] slip_off;
+  logic       zero_miss;
 
   ctrl_seq u_seq (
       .clk(clk), .rst_n(rst_n), .seq_en(seq_en), .zcal_en(zcal_en), .track_start(track_start),
@@ -131,7 +141,8 @@ module onilck_ctrl #(
       .trk_val(trk_val), .trk_hold(trk_hold), .gear(gear), .zc_rail(zc_rail),
       .pol_preset(pol_reg[1]), .pol_hold(pol_reg[0]), .ztrim_hold(ztrim_ovr), .pol_q(pol_q),
       .probe(probe), .probe_hi(probe_hi), .pol_b0_q(pol_b0), .pol_b31_q(pol_b31),
-      .pol_caught_q(pol_caught), .pol_flips_q(pol_flips));
+      .pol_caught_q(pol_caught), .pol_flips_q(pol_flips), .slip_off(slip_off),
+      .zero_miss_q(zero_miss));
 
   // ---- drift tracking
   logic [7:0] gsel;
@@ -184,7 +195,10 @@ module onilck_ctrl #(
 
   // ---- outputs
   assign bank     = bank_ovr ? bank_reg : bank_q;
-  assign dac      = dac_trk;
+  // the zero choice's slip offsets the tracker's code (saturating at the DAC's ends); 0 elsewhere
+  logic signed [8:0] dac_slip;
+  assign dac_slip = $signed({2'b00, dac_trk}) + {slip_off[7], slip_off};
+  assign dac      = dac_slip < 0 ? 7'd0 : (dac_slip > 9'sd127 ? 7'd127 : dac_slip[6:0]);
   assign ztrim    = ztrim_ovr ? ztrim_reg : (probe ? (probe_hi ? 5'd31 : 5'd0) : ztrim_cal);
   assign pol      = pol_reg[0] ? pol_reg[1] : pol_q;
   assign inj_en   = inj_q && !inj_off;
@@ -194,7 +208,7 @@ module onilck_ctrl #(
   assign cal_fail = cal_fail_q;
 
   assign status = {zcal_done, cal_fail_q, ref_lost_s, locked_q, state};
-  assign pol_rd = {1'b0, pol_flips, pol_caught, pol_b31, pol_b0, pol};
+  assign pol_rd = {zero_miss, pol_flips, pol_caught, pol_b31, pol_b0, pol};
   assign flags  = {zc_timeout, refloss_seen, lost_seen, zc_rail, fail_rail, fail_dead, fail_high,
                    fail_low};
 
