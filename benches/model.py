@@ -124,6 +124,12 @@ def relock_and_drift(params: m.Params, work: Path) -> tuple[dict[str, float], di
     found["relock_zero_cycles"] = relock["to_zero_cycles"]
     found["relock_zero_after"] = relock["zero_after"]
     found["relock_locked_cycles"] = relock["lock_again_cycles"]
+    # what the zero choice's slips after the returns do to clk_out (the model: one pulse's step in
+    # the tank cycle it acts on, the DAC's step as if it acted at once)
+    steps = closedloop.slip_steps(params.pull, params.law, relock["trace"])
+    figures["slip_pulse_step_ps"] = steps["max_pulse_step_ps"]
+    figures["slip_dac_step_ps"] = steps["max_dac_period_step_ps"]
+    found["slip_steps"] = steps
     found["relock_phases_ps"] = [p * 1e12 for p in RELOCK_PHASES_S]
     found["relock_zero"] = relock.get("zero")             # "same" or "other", where the harness says
     found["relock_pol_after"] = relock.get("pol_after")
@@ -236,6 +242,10 @@ def model_part(run: Run, loop: bool) -> tuple[m.Params, dict, dict[str, float]]:
               f"cycles back at the chosen zero (the slip included): {cl_found['relock_zero_cycles']} "
               f"(ending at the {set(cl_found['relock_zero_after'])} zero, pol {set(cl_found['relock_pol_after'])}); "
               f"cycles to locked: {cl_found['relock_locked_cycles']}; "
+              f"the slips ({cl_found['slip_steps']['slips']}): a pulse's step at most "
+              f"{cl_found['slip_steps']['max_pulse_step_ps']:.2f} ps (in lock "
+              f"{cl_found['slip_steps']['lock_pulse_step_ps']:.2f} ps), the DAC's period step at most "
+              f"{cl_found['slip_steps']['max_dac_period_step_ps']:.2f} ps; "
               f"track_bw at each zero: {record['lock']['track_bw_mhz_at_zeros']}", file=sys.stderr)
     return params, record, figures
 

@@ -236,6 +236,56 @@ def held_span(states) -> int:
     return len(st)
 
 
+SLIP_AFTER = 40   # slip_steps: cycles read after each slip (the tank settling at the chosen zero)
+
+
+def slip_steps(pull: m.PullCurve, law, trace: list[dict], after: int = SLIP_AFTER) -> dict:
+    """What the zero choice's slip does to clk_out, from a trace of the logic around the model: over
+    each slip (the cycles in SLIP) and the `after` cycles past it (ALIGN, POL and the settling),
+    - max_pulse_step_ps: the largest |P(e)| of a pulse (a cycle with the reference and inj_en on):
+      the step that one pulse gives the tank's phase, in the one tank cycle it acts on, so also the
+      largest change of one tank cycle's period against its neighbours from the pulses;
+    - max_dac_period_step_ps: the largest change of the tank period T0 |f(b, d[n]) / f(b, d[n-1]) - 1|
+      between successive cycles at one bank code: the DAC's step, as if it acted at once (the DAC's
+      output filter spreads it over dac_tau, so this bounds it);
+    - lock_pulse_step_ps: |P(e)| of the pulses over the trace's last 32 cycles, their mean (the step
+      each pulse gives in lock, which period_pp_ps reads on transistors), for comparison;
+    - slips: the slips in the trace.
+    ValueError: a garbled trace, or one with no slip."""
+    if not isinstance(trace, list) or len(trace) < 32:
+        raise ValueError("the trace must be a list of at least 32 cycles")
+    try:
+        st = [int(r["state"]) for r in trace]
+        e = np.array([float(r["e_ps"]) for r in trace]) * 1e-12
+        pulse = [bool(r["inj"]) and bool(r.get("ref", 1)) for r in trace]
+        bank = [int(r["bank"]) for r in trace]
+        dac = [int(r["dac"]) for r in trace]
+    except (KeyError, TypeError, ValueError) as exc:
+        raise ValueError(f"a trace cycle lacks state, e_ps, inj, bank or dac: {exc}") from None
+    if not np.isfinite(e).all():
+        raise ValueError("the trace's phases are not all finite")
+    starts = [k for k in range(len(st)) if st[k] == S_SLIP and (k == 0 or st[k - 1] != S_SLIP)]
+    if not starts:
+        raise ValueError("the trace holds no slip of the zero choice")
+    window = set()
+    for k0 in starts:
+        k1 = k0
+        while k1 < len(st) and st[k1] == S_SLIP:
+            k1 += 1
+        window.update(range(k0, min(k1 + after, len(st))))
+    steps = [abs(pull(e[k])) for k in sorted(window) if pulse[k]]
+    if not steps:
+        raise ValueError("no pulse in the slips' windows")
+    dsteps = [m.T0 * abs(law.f_hz(bank[k], dac[k]) / law.f_hz(bank[k - 1], dac[k - 1]) - 1.0)
+              for k in sorted(window) if k > 0 and bank[k] == bank[k - 1]]
+    tail = [abs(pull(e[k])) for k in range(len(st) - 32, len(st)) if pulse[k]]
+    if not tail:
+        raise ValueError("no pulse in the trace's last 32 cycles")
+    return {"slips": len(starts), "max_pulse_step_ps": max(steps) * 1e12,
+            "max_dac_period_step_ps": (max(dsteps) if dsteps else 0.0) * 1e12,
+            "lock_pulse_step_ps": float(np.mean(tail)) * 1e12}
+
+
 def zero_of(params: m.Params, e_ps: float) -> float:
     """The zero-pull point (ps) of the stable zero that a tank at e_ps sits at: 0 within T0/4 of it,
     else the other stable branch's zero (other_zero_ps at no drift), T0/2 if the curve has none."""

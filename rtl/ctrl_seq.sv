@@ -26,22 +26,89 @@
 //             the next reference edge): div's edge falls in the detector's slot; tracker held; then
 //             POL
 //   6 FAST    drift tracking, fast gear (GAIN_FAST), FAST_N cycles at least, then until the
-//             decisions alternate (as PULLIN's rule; at most PULL_MAX cycles)
+//             decisions alternate (as PULLIN's rule; at most PULL_MAX cycles); then SLIP if the tank
+//             sits at the other zero than the chosen one, else ZCAL
 //   7 ZCAL    detector-zero calibration (zero_cal): its DAC loop steps the tracker's code (the
 //             bang-bang tracker held), its zero loop moves ztrim; inj_en follows its skips
 //   8 SLOW    drift tracking: SLOW_FAST_N cycles in GAIN_MED (to centre the phase that the
-//             calibration's gear left), then the final gear (GAIN_SLOW), until lock_detect passes
+//             calibration's gear left), then the final gear (GAIN_SLOW), until lock_detect passes;
+//             after a return with the calibration finished, the final gear from the start (the codes
+//             are the calibrated ones, held through the loss: a gear change at a fixed count would
+//             leave a fraction of an LSB for the final gear to unwind). No lock within SLOW_MAX
+//             cycles (4095) is a loss of lock
 //   9 LOCKED  locked = 1, the final gear; loss of lock goes back to INJOFF (a new bank search)
 //  10 RELOCK  after a reference loss: injection on (inj_q kept its value while clk was stopped, and
 //             inj_en is not gated by ref_lost, so the first returning edge pulls), codes and tracker
-//             held RELOCK_N cycles, then ALIGN, POL and SLOW
+//             held RELOCK_N cycles (40: the tank settles through the pulses alone, and the relock
+//             from held codes is read over this span, below), then ALIGN and POL, then the step that
+//             comes after a polarity verdict (the slip, or the first calibration step not finished);
+//             PULLIN again at once if the loss came before the pull-in had finished
 //  11 FAIL    calibration failed: cal_fail = 1, codes parked (bank 32, DAC 64, ztrim 16, injection
 //             off, the divider running); left only by reset or CTRL.restart
-//  12 POL     the polarity select's test (below), codes and tracker held, injection on; then FAST
-//             (SLOW after a reference loss), or, the polarity found wrong, pol flipped and ALIGN;
-//             for PULLIN's test (15 cycles, below) FAST when right, else PULLIN again
-// (POL is numbered 12 so that the states 0 to 11 keep their numbers: 13 of the 16 codes of
-// STATUS[3:0] are used.)
+//  12 POL     the polarity select's test (below), codes and tracker held, injection on; then the
+//             step after a verdict, or, the polarity found wrong, pol flipped and ALIGN (found wrong
+//             at the chosen zero's polarity: SLIP at once); for PULLIN's test (15 cycles, below)
+//             FAST when right, else PULLIN again
+//  13 SLIP    the zero choice's slip (below): the tank moved by half a tank period to the chosen
+//             zero; then ALIGN and POL
+// (POL and SLIP are numbered 12 and 13 so that the states 0 to 11 keep their numbers: 14 of the 16
+// codes of STATUS[3:0] are used.)
+// The step after a polarity verdict (cont): SLIP when the tank sits at the other zero than the
+// chosen one (pol != ZERO_POL) and a slip is left (SLIP_TRIES since the last start or return); else
+// the first calibration step not finished since the last start (pull_done, fast_done, zcal_fin:
+// FAST, then ZCAL); else SLOW. So a reference loss in any state (PULLIN, ALIGN, POL, FAST, ZCAL,
+// SLIP, SLOW, LOCKED) is followed by every step that had not finished before it, before locked
+// rises again (a loss in FAST or ZCAL used to go on to SLOW with the detector's zero never
+// calibrated: offsets of -34.7 and -37.4 ps in the logic bench's cold start at typical).
+//
+// The zero choice. The switch across the tank locks it at either of two zero crossings half a tank
+// period apart. At the pol = 0 zero the pulse sits on the tank crossing that makes clk_out's rising
+// edge, and the switch moves that crossing (period_pp_ps 6.35 ps at fast there, 10.95 ps at slow:
+// notes/loop-period-error.md); at the pol = 1 zero it sits on the falling edge's crossing and the
+// rising edges, which the processor's flip-flops time, keep their period (1.92 / 4.22 ps at typical
+// and slow in the sign-off run of 89f5975, both at pol 1). Which zero the tank meets is chance:
+// the pull-in's walk, and the phase at which a reference returns. The sequencer reads it from the
+// polarity test (the polarity at which div is in the detector's slot names the zero: 250 ps against
+// the trim's reach of +-40 to +-57 ps, so the reading does not depend on the corner) and moves the
+// tank to the chosen one, ZERO_POL = 1, after pull-in (at FAST's end, with the DAC centred), after
+// a return (at POL's verdict) and after a loss of lock (a new start). Means chosen: a half-period
+// slip of the tank by a DAC offset. It is logic only, and clk_out never sees a runt pulse or a
+// missing edge: the tank's phase moves through its own frequency and the pulses, cycle by cycle.
+// An output polarity select ahead of the buffer was the other way: it needs a changeover retimed
+// in the 2 GHz domain to be glitch-free, in the buffer whose duty and timing noise the rows hold,
+// and it would still step clk_out's phase by half a period in one cycle.
+// The slip (SLIP): pol is set to ZERO_POL and the divider realigned (div_rst as ALIGN's); with the
+// tank still at the other zero, div sits half a tank period from refd, so SLIP_M (5) decisions
+// read one sign: 1 (div early) means the counted edge must come later. The DAC is offset by SLIP_K
+// (12) codes (slip_off, added to the tracker's held code) the way that moves it toward the slot:
+// down (lower frequency) for 1, up for 0. At the landing codes 12 codes are 0.66 to 0.95 % of f, a
+// drift of 53 to 76 ps a reference cycle against a pull of at most 21 to 29 ps a pulse (the model's
+// curves at the three corners), so the tank slips past its pull range and on. While it moves the
+// trim sits at the end that the counted edge meets first (probe: code 0 for a slip down, 31 up), so
+// the decision turns up to the trim's reach before the new zero's detector zero; on the turn the
+// offset is reversed for SLIP_BRAKE (3) cycles, which takes back what the DAC's output filter (a lag
+// of 31 to 44 ns, 4 to 5.5 reference cycles) still holds after the decision's one-cycle latency
+// (without it the tank ran on by up to 98 ps, 27 ps short of slow's unstable zero), then it is
+// removed, and ALIGN and POL test the new zero. No turn in SLIP_MAX (192) cycles doubles the
+// offset once; a second time-out gives up to the test, which decides again (a failed slip leaves
+// the tank at the other zero, the test reads the chosen polarity wrong, and SLIP comes again, up
+// to SLIP_TRIES). Beyond SLIP_TRIES the sequence goes on at the zero it has and POL_RD[7]
+// (zero_miss) says so. With POL.pol_ovr or CTRL.ztrim_ovr there is no choice (no test either).
+// What it costs (the model bench's runs, benches/model.py at each corner on this tree; the
+// logic bench's cases zero_coldstart_C and relock_C): a slip takes 25 to 29 cycles and its ALIGN
+// and POL 25 more; a cold start whose pull-in ends at the other zero takes about 0.4 us longer
+// (fast: 10.42 us against 9.99); a return at the other zero is back at the chosen zero for good
+// 97 to 116 cycles after its first edge (the relock from held codes, the specification's row, is
+// read before the slip: 13 / 22 / 16 cycles at typical / slow / fast over the model bench's 32
+// phases), and locked is back 196 cycles after a return at the same zero and 248 to 260 after one
+// at the other (1064 to 1832 before: the 1024-cycle count that LOCKED had under way across the
+// loss was waited out, and the medium gear left a fraction of an LSB). clk_out during a slip (the
+// model, the relock run's 16 to 18 slips): the largest step one pulse gives the tank's phase, in
+// the one tank cycle it acts on, is 25.0 / 21.5 / 29.3 ps, the pull curve's peak, the same step a
+// relock from a far returning phase gives; the DAC's offset changes the period by at most 4.7 ps,
+// spread by its filter over about 75 tank cycles (0.06 ps a cycle). The model's error there: a
+// pulse's pull is taken as acting within the tank cycle it lands in; the model agrees with the
+// transistors within 5.0 to 6.6 % on the loop's phase step (the sign-off run of 89f5975).
 // CTRL.track_start jumps to SLOW with the preset codes (BANK, DAC, ZTRIM registers) and the preset
 // polarity (POL register's value bit), injection on and the divider released at that edge;
 // CTRL.restart goes to BIAS.
@@ -130,10 +197,12 @@
 // same sweep on the RTL of 6a0c2be (--rtl, a copy of that commit's tree): mean 14.77 us, worst
 // 31.58 us, 14 runs over 17 us, 9 over 20; per corner typical 15.82 / 23.07, slow 16.97 / 31.58,
 // fast 11.52 / 18.85 us.
-// Loss of lock in SLOW or LOCKED (the phase ran away, e.g. after a slip to the other zero) goes to
-// INJOFF as before: the full restart through the bank search decides the polarity again at its
-// POL; so does a reference loss (RELOCK -> ALIGN -> POL). Beyond POL_REDO catches FAST and ZCAL go
-// on as without the select, so the sequence always ends (lock, a loss of lock, or FAIL).
+// Loss of lock in SLOW or LOCKED (the phase ran away, e.g. after a slip to the other zero, or no
+// lock within SLOW_MAX) goes to INJOFF: the full restart through the bank search decides the
+// polarity and the zero again, with every catch re-armed (INJOFF clears the catches, PULLIN's tests,
+// the slips and the steps done); a reference loss goes through RELOCK, ALIGN and POL. Beyond
+// POL_REDO catches FAST and ZCAL go on as without the select, and beyond SLIP_TRIES slips the zero
+// is left as it is, so the sequence always ends (lock, a loss of lock, or FAIL).
 // pol resets to 0; BIAS (from reset or CTRL.restart) and track_start take the POL register's value
 // bit; with POL.pol_ovr (pol_hold) the output is that bit, the test is skipped and nothing flips;
 // with CTRL.ztrim_ovr the trim cannot be moved, and the test is skipped too.

@@ -35,7 +35,7 @@ Synthesisable SystemVerilog in rtl/, one module a file, clocked by the 125 MHz r
 | 0x5 | GAIN_FAST | rw | fast gear | 0x04 |
 | 0x6 | GAIN_MED | rw | gear of the first 256 cycles of SLOW (SLOW_FAST_N), after the zero calibration; the calibration itself holds the bang-bang tracker and steps the DAC by GAIN_ZCAL | 0x24 |
 | 0x7 | GAIN_SLOW | rw | final gear | 0x50 |
-| 0x8 | STATUS | ro | [3:0] state (0 to 12: 13 of its 16 codes used), [4] locked, [5] ref_lost, [6] cal_fail, [7] zcal_done | |
+| 0x8 | STATUS | ro | [3:0] state (0 to 13: 14 of its 16 codes used), [4] locked, [5] ref_lost, [6] cal_fail, [7] zcal_done | |
 | 0x9 | BANK_RD | ro | bank applied | |
 | 0xA | DAC_RD | ro | DAC code applied | |
 | 0xB | ZTRIM_RD | ro | ztrim applied | |
@@ -46,7 +46,7 @@ Synthesisable SystemVerilog in rtl/, one module a file, clocked by the 125 MHz r
 | 0x11 | GAIN_ZCAL | rw | the zero calibration's DAC-loop steps {first[7:4], final[3:0]}, 2^n/256 LSB (0x74: 1/2 LSB first, 1/16 LSB final) | 0x74 |
 | 0x12 | FRAC_RD | ro | the tracker's fractional code [7:0] | |
 | 0x13 | POL | rw | [0] pol_ovr (override enable: the output pol is [1], the polarity test is skipped and no catch flips it), [1] pol_val (the override's value, and the polarity the select starts from: BIAS and track_start take it) | 0 |
-| 0x14 | POL_RD | ro | the polarity select's state: [0] pol applied, [1] the last polarity test's clear majority at trim code 0 was 1, [2] at trim code 31 (PULLIN's test too: its majority of 8 at code 0 and of 4 at 31), [3] a catch (FAST or ZCAL) flipped pol since the last start, [6:4] flips since the last start (POL's and PULLIN's tests and catches, saturating at 7) | |
+| 0x14 | POL_RD | ro | the polarity select's state: [0] pol applied, [1] the last polarity test's clear majority at trim code 0 was 1, [2] at trim code 31 (PULLIN's test too: its majority of 8 at code 0 and of 4 at 31), [3] a catch (FAST or ZCAL) flipped pol since the last start, [6:4] flips since the last start (POL's and PULLIN's tests, catches and slips, saturating at 7), [7] zero_miss: the last step after a polarity verdict went on at the other zero than the chosen one (the slips spent, SLIP_TRIES) | |
 
 Other addresses read 0. FLAGS[7] is zcal_timeout (the calibration stopped at its period limit).
 
@@ -63,15 +63,38 @@ changes 4 times within 64 cycles: right ends PULLIN, wrong flips pol and PULLIN 
 tests, the old exit: 4 sign changes within 64 cycles, or 1023 cycles), 5 ALIGN (a two-cycle div_rst with
 the tank locked; then POL), 6 FAST (GAIN_FAST: 64 cycles at least, then until the decisions alternate as in
 PULLIN, at most 1023), 7 ZCAL (detector-zero calibration: its DAC loop and zero loop, the bang-bang tracker held), 8 SLOW
-(256 cycles in GAIN_MED, then GAIN_SLOW, until lock), 9 LOCKED, 10 RELOCK (after a reference loss:
-injection on from the first returning edge, codes and tracker held 12 cycles, then ALIGN, POL and SLOW), 11 FAIL (cal_fail; parked at
+(256 cycles in GAIN_MED, then GAIN_SLOW, until lock; after a return with the calibration finished
+GAIN_SLOW from the start; no lock within 4095 cycles is a loss of lock), 9 LOCKED, 10 RELOCK (after a
+reference loss: injection on from the first returning edge, codes and tracker held 40 cycles, then
+ALIGN and POL, or PULLIN at once if the pull-in had not finished), 11 FAIL (cal_fail; parked at
 bank 32, DAC 64, ztrim 16, injection off, divider running; left by reset or CTRL.restart), 12 POL
-(the polarity test, 18 cycles, codes and tracker held, injection on; then FAST, or SLOW after a
-reference loss, or with the polarity found wrong pol flipped and ALIGN again; PULLIN's test there
-lasts 15 cycles and goes on to FAST or back to PULLIN; numbered 12 so that
-0 to 11 keep their numbers). Loss of
-lock in SLOW or LOCKED goes to INJOFF (a new bank search, ztrim kept; its POL decides the polarity
-again). The header of rtl/ctrl_seq.sv has the details.
+(the polarity test, 18 cycles, codes and tracker held, injection on; then the step after a verdict,
+or with the polarity found wrong pol flipped and ALIGN again, or, found wrong at the chosen zero's
+polarity, SLIP at once; PULLIN's test there lasts 15 cycles and goes on to FAST or back to PULLIN),
+13 SLIP (the zero choice's slip: the tank moved half a tank period to the chosen zero, then ALIGN and
+POL). POL and SLIP are numbered 12 and 13 so that 0 to 11 keep their numbers. The step after a
+polarity verdict (POL right, FAST's end): SLIP when the tank sits at the other zero than the chosen
+one, else the first calibration step not finished since the last start (FAST, then ZCAL), else
+SLOW; so a reference loss in any state is followed by every step that had not finished before it.
+Loss of lock in SLOW or LOCKED goes to INJOFF (a new bank search, ztrim kept, every catch re-armed;
+its POL decides the polarity and the zero again). The header of rtl/ctrl_seq.sv has the details.
+
+### The zero choice
+
+At the pol = 0 zero the pulse sits on the tank crossing that makes clk_out's rising edge, and the
+switch moves that crossing; at the pol = 1 zero it sits on the falling edge's, and the rising edges,
+which the processor's flip-flops time, keep their period (notes/loop-period-error.md). The sequencer
+reads the zero from the polarity test (the polarity at which div is in the detector's slot names it)
+and moves the tank to the chosen one, pol = 1, after pull-in (at FAST's end), after a return (at
+POL's verdict) and after a loss of lock (a new start): SLIP sets pol to 1, realigns the divider,
+reads the side div sits on (5 decisions), offsets the DAC by 12 codes the way that moves the tank's
+counted edge toward the detector's slot, with the trim at the end that the edge meets first, and on
+the decision's turn reverses the offset for 3 cycles (the DAC's output filter) and removes it; ALIGN
+and POL then test the new zero. A failed slip reads wrong in the test and slips again, at most 3
+times a start or a return; POL_RD[7] says when the sequence went on at the other zero. It is logic
+only: clk_out's phase moves through the tank's own frequency and the pulses, with no runt pulse and
+no missing edge. The header of rtl/ctrl_seq.sv argues the choice against an output polarity select
+and gives its costs, from the model bench's runs.
 
 ### The polarity select
 
@@ -125,14 +148,17 @@ wrong polarity div sits about 250 ps from refd, beyond the trim's reach (+-57 ps
   decisions not alternating; ZCAL stopped at a trim rail. A loss of lock goes through the bank
   search and its POL.
 - Cost: 18 cycles (0.14 us) of cold start when the first test reads right; after a reference loss
-  the codes stay held 12 + 7 + 18 cycles (RELOCK, ALIGN, POL), 25 more for each flip, while the
-  tank's phase settles through the pulses alone.
+  the codes stay held 40 + 7 + 18 cycles (RELOCK, ALIGN, POL), 25 more for each flip, while the
+  tank's phase settles through the pulses alone; the specification's relock, from held codes, is
+  read over that span.
 
 ## Blocks
 
 - freq_count: counts div's edges in the div domain over 2^w clk cycles; the window crosses by two
   flops, its acknowledge back by two, the count is taken only when it is stable. In lock div runs at
-  f_ref, so the count is the window within one.
+  f_ref, so the count is the window within one. abort drops the count under way (no done for it,
+  busy until the div side has stopped): onilck_ctrl drops it when the lock monitor starts, so that a
+  1024-cycle count that LOCKED had under way across a reference loss is not waited out in SLOW.
 - bank_search: binary search over the six bits, windows widening as it narrows (32, 32, 64, 64, 128,
   128 cycles); a decision is sure when the count differs from its window by 2 or more. Bits 5 to 2:
   an unsure count is counted again over 256 cycles, still unsure there the trial is within about
@@ -165,6 +191,8 @@ wrong polarity div sits about 250 ps from refd, beyond the trim's reach (+-57 ps
 - lock_detect: windows of 64 cycles: decisions high 1/8 to 7/8 of the time, no run of 4095 equal
   decisions, the frequency count within one; two windows in a row give lock. Loss: a run of 4095
   equal decisions, the DAC at 0 or 127, a frequency count (1024 cycles in lock) off by two or more.
+  A count under way when en rose is not used (dropped by freq_count's abort, or, if it ends, its
+  result left out).
 - ref_loss (div domain): clk toggles a flop; 4 div cycles without a change raise ref_lost, the first
   change clears it; a toggle crosses to clk so the sequencer relocks. inj_en is the clk domain's
   register alone (not gated by ref_lost): without the reference there is no pulse anyway, and the
@@ -646,7 +674,11 @@ in place of the single typical-like stand-in each.
 - The freeze rule's choice is weak in the DAC loop's dead zone: either code is then within about one
   trim step.
 - The relock figure is the pull curve's (the circuit's): the worst phases return near the tank's
-  unstable point; the logic now only keeps injection on from the first returning edge.
+  unstable point; the logic keeps injection on from the first returning edge and holds the codes
+  65 cycles or more. The row reads the relock from held codes; the returns at the other zero are
+  then slipped to the chosen one, which the model bench prints beside it (relock_zero_cycles).
+- SLOW's time-out (4095 cycles, then a loss of lock) is not exercised by a case: no case keeps
+  SLOW from locking.
 - benches/cosim/smoke.sp and smoke_frac.sp (tests/test_rtl_cosim.py, ngspice) were not run on this
   change: the wrapper and its presets are unchanged, but the logic under them changed (DAC 80 during
   BIAS and the search, inj_en, the zero calibration).
