@@ -19,8 +19,8 @@ from __future__ import annotations
 
 import numpy as np
 
-__all__ = ["crossings", "frequency", "phase_offsets", "wander_pp", "period_pp", "spur_dbc", "power_mw",
-           "duty_pct"]
+__all__ = ["crossings", "frequency", "phase_offsets", "wander_pp", "period_pp", "duty_dev_pct", "spur_dbc",
+           "power_mw", "duty_pct"]
 
 
 def _waveform(t, v, name: str = "v") -> tuple[np.ndarray, np.ndarray]:
@@ -92,20 +92,49 @@ def wander_pp(delays, last: int = 16, period: float | None = None) -> float:
     return float(d.max() - d.min())
 
 
-def period_pp(t, v, level: float, t_from: float, t_to: float, min_periods: int = 16) -> float:
-    """Peak-to-peak spread (s) of the periods of v between t_from and t_to: the times between
-    successive rising crossings of level that both lie in [t_from, t_to]. Fails with fewer than
-    min_periods periods in the window, or a window that does not lie inside the record."""
-    t, v = _waveform(t, v)
+def _window_edges(t, v, level: float, edge: str, t_from: float, t_to: float) -> np.ndarray:
+    """The crossings of level on the given edge that lie in [t_from, t_to], a window that must lie
+    inside the record."""
     if not t[0] <= t_from < t_to <= t[-1]:
         raise ValueError(f"the window {t_from:g} to {t_to:g} s does not lie inside the record "
                          f"({t[0]:g} to {t[-1]:g} s)")
-    rises = crossings(t, v, level, "rise")
-    rises = rises[(rises >= t_from) & (rises <= t_to)]
-    periods = np.diff(rises)
+    edges = crossings(t, v, level, edge)
+    return edges[(edges >= t_from) & (edges <= t_to)]
+
+
+def period_pp(t, v, level: float, t_from: float, t_to: float, min_periods: int = 16,
+              edge: str = "rise") -> float:
+    """Peak-to-peak spread (s) of the periods of v between t_from and t_to: the times between
+    successive crossings of level on the given edge ('rise': period_pp_ps; 'fall': the falling
+    edges' spread, fall_period_pp_ps) that both lie in [t_from, t_to]. Fails with fewer than
+    min_periods periods in the window, or a window that does not lie inside the record."""
+    t, v = _waveform(t, v)
+    periods = np.diff(_window_edges(t, v, level, edge, t_from, t_to))
     if periods.size < max(int(min_periods), 2):
         raise ValueError(f"{periods.size} periods in the window; need {max(int(min_periods), 2)}")
     return float(periods.max() - periods.min())
+
+
+def duty_dev_pct(t, v, level: float, t_from: float, t_to: float, min_periods: int = 16) -> float:
+    """duty_dev_pct: for each period of v between successive rising crossings of level that both lie
+    in [t_from, t_to], |100 * (fall - rise) / period - 50|, fall being the one falling crossing
+    inside the period (after its rising crossing, before the next); the largest (in %). Fails with
+    fewer than min_periods periods in the window, a window that does not lie inside the record, or
+    a period holding no falling crossing or more than one."""
+    t, v = _waveform(t, v)
+    rises = _window_edges(t, v, level, "rise", t_from, t_to)
+    periods = np.diff(rises)
+    if periods.size < max(int(min_periods), 1):
+        raise ValueError(f"{periods.size} periods in the window; need {max(int(min_periods), 1)}")
+    falls = crossings(t, v, level, "fall")
+    first = np.searchsorted(falls, rises[:-1], side="right")   # the first fall after each rise
+    end = np.searchsorted(falls, rises[1:], side="left")       # the falls before the next rise
+    count = end - first
+    if (count != 1).any():
+        k = int(np.flatnonzero(count != 1)[0])
+        raise ValueError(f"the period from {rises[k]:g} s holds {count[k]} falling crossings, not 1")
+    high = falls[first] - rises[:-1]
+    return float(np.max(np.abs(100 * high / periods - 50)))
 
 
 def spur_dbc(t, v, f_ref: float, t_from: float, n_ref_cycles: int, harmonic: int = 16,

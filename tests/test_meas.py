@@ -300,5 +300,131 @@ class Duty(unittest.TestCase):
             meas.duty_pct(t, np.full_like(t, VDD), VDD / 2, 0.0)
 
 
+def edges_clock(rises, falls, t_end=None, seed=7):
+    """A clock whose rising and falling vdd/2 crossings are placed exactly (linear 20 ps edges
+    centred on them), sampled at non-uniform steps."""
+    pts = []
+    for r, f in zip(rises, falls):
+        pts += [(r - 10 * PS, 0.0), (r + 10 * PS, VDD), (f - 10 * PS, VDD), (f + 10 * PS, 0.0)]
+    tp, vp = np.array(pts).T
+    t = times(t_end if t_end is not None else max(rises[-1], falls[-1]) + 400 * PS, seed=seed)
+    return t, np.interp(t, tp, vp)
+
+
+class FallPeriodPP(unittest.TestCase):
+    """period_pp on the falling edges (fall_period_pp_ps): falls placed exactly, rises wandering on
+    their own."""
+
+    def clock(self, long_at, short_at):
+        periods = np.full(40, 500 * PS)
+        periods[3] = 530 * PS            # before the window: not counted
+        periods[long_at] = 503 * PS
+        periods[short_at] = 498.5 * PS
+        falls = 1.25 * NS + np.concatenate(([0.0], np.cumsum(periods)))
+        rng = np.random.default_rng(5)
+        rises = falls - 250 * PS + rng.uniform(-8, 8, falls.size) * PS
+        t, v = edges_clock(rises, falls)
+        return t, v, falls
+
+    def test_spread_of_falling_periods_in_both_orders(self):
+        for long_at, short_at in ((15, 30), (30, 15)):
+            t, v, falls = self.clock(long_at, short_at)
+            pp = meas.period_pp(t, v, VDD / 2, falls[8] - 100 * PS, falls[-1] + 50 * PS, edge="fall")
+            self.assertAlmostEqual(pp / PS, 503 - 498.5, places=6)
+
+    def test_window_start_moves_the_answer(self):
+        t, v, falls = self.clock(15, 30)
+        pp = meas.period_pp(t, v, VDD / 2, falls[1], falls[-1] + 50 * PS, edge="fall")
+        self.assertAlmostEqual(pp / PS, 530 - 498.5, places=6)
+
+    def test_rising_edges_are_not_used(self):
+        # the rises wander by +-8 ps: their spread is near 16 ps, the falls' 4.5
+        t, v, falls = self.clock(15, 30)
+        rise_pp = meas.period_pp(t, v, VDD / 2, falls[8] - 100 * PS, falls[-1] + 50 * PS)
+        self.assertGreater(rise_pp / PS, 8.0)
+
+    def test_too_few_periods_bad_window_or_input_raise(self):
+        t, v, falls = self.clock(15, 30)
+        with self.assertRaises(ValueError):
+            meas.period_pp(t, v, VDD / 2, falls[30], falls[-1] + 50 * PS, edge="fall")
+        with self.assertRaises(ValueError):
+            meas.period_pp(t, v, VDD / 2, falls[8], t[-1] + 1 * NS, edge="fall")
+        with self.assertRaises(ValueError):
+            meas.period_pp(t, v, VDD / 2, falls[8], falls[-1], edge="down")
+        with self.assertRaises(ValueError):
+            meas.period_pp(t, np.full_like(t, VDD), VDD / 2, falls[8], falls[-1], edge="fall")
+        with self.assertRaises(ValueError):
+            meas.period_pp([], [], VDD / 2, 0.0, 1 * NS, edge="fall")
+        bad = v.copy()
+        bad[200] = np.nan
+        with self.assertRaises(ValueError):
+            meas.period_pp(t, bad, VDD / 2, falls[8], falls[-1], edge="fall")
+
+
+class DutyDev(unittest.TestCase):
+    """duty_dev_pct: each period between rising crossings against the falling crossing inside it."""
+
+    WINDOW = (1 * NS - 100 * PS, 1 * NS + 20 * 500 * PS + 50 * PS)   # 20 periods
+
+    def clock(self, duties, rise_shift=None):
+        """Rising crossings at 1 ns + 500 ps k (k = 0 .. 24), each moved by rise_shift[k] if given;
+        cycle k high for duties.get(k, 0.5) of its nominal 500 ps."""
+        n = 25
+        rises = 1 * NS + 500 * PS * np.arange(n)
+        falls = rises + np.array([duties.get(k, 0.5) for k in range(n)]) * 500 * PS
+        if rise_shift is not None:
+            rises = rises + np.array([rise_shift.get(k, 0.0) for k in range(n)])
+        return edges_clock(rises, falls)
+
+    def measured(self, t, v, **kw):
+        return meas.duty_dev_pct(t, v, VDD / 2, *self.WINDOW, **kw)
+
+    def test_one_cycle_at_46_among_50(self):
+        t, v = self.clock({7: 0.46})
+        self.assertAlmostEqual(self.measured(t, v), 4.0, places=6)
+        t, v = self.clock({7: 0.54})                 # the same deviation the other way
+        self.assertAlmostEqual(self.measured(t, v), 4.0, places=6)
+        t, v = self.clock({})
+        self.assertAlmostEqual(self.measured(t, v), 0.0, places=6)
+
+    def test_the_worst_whichever_comes_first(self):
+        for duties in ({4: 0.455, 12: 0.53}, {4: 0.53, 12: 0.455}, {4: 0.47, 12: 0.545}, {4: 0.545, 12: 0.47}):
+            t, v = self.clock(duties)
+            self.assertAlmostEqual(self.measured(t, v), 4.5, places=6, msg=str(duties))
+
+    def test_the_period_is_from_rise_to_rise(self):
+        # rising edge 9 late by 20 ps, every fall on time: cycle 8 is 250 of 520 ps high (48.08 %),
+        # cycle 9 230 of 480 ps (47.92 %): 2.083. The same record read from fall to fall (an edge
+        # swapped) gives 4.0 (cycle 8's low time 270 of 500 ps), and 250 ps over 500 ps periods 0.
+        t, v = self.clock({}, rise_shift={9: 20 * PS})
+        self.assertAlmostEqual(self.measured(t, v), 100 * (1 - 230 / 480) - 50, places=6)
+        self.assertAlmostEqual(self.measured(t, v), 2.0833333, places=5)
+
+    def test_a_cycle_outside_the_window_is_not_read(self):
+        t, v = self.clock({22: 0.40})                 # the 23rd cycle ends after the window
+        self.assertAlmostEqual(self.measured(t, v), 0.0, places=6)
+        t, v = self.clock({19: 0.40})                 # the window's last period
+        self.assertAlmostEqual(self.measured(t, v), 10.0, places=6)
+
+    def test_missing_or_garbled_input_raises(self):
+        t, v = self.clock({7: 0.46})
+        with self.assertRaises(ValueError):           # 20 periods, 21 asked for
+            self.measured(t, v, min_periods=21)
+        with self.assertRaises(ValueError):           # a window with no period
+            meas.duty_dev_pct(t, v, VDD / 2, 1.1 * NS, 1.3 * NS)
+        with self.assertRaises(ValueError):           # a window past the record
+            meas.duty_dev_pct(t, v, VDD / 2, self.WINDOW[0], t[-1] + 1 * NS)
+        with self.assertRaises(ValueError):           # no crossings at all
+            self.measured(t, np.full_like(t, VDD))
+        with self.assertRaises(ValueError):
+            meas.duty_dev_pct([], [], VDD / 2, 0.0, 1 * NS)
+        with self.assertRaises(ValueError):
+            self.measured(t, v[:-1])
+        bad = v.copy()
+        bad[300] = np.nan
+        with self.assertRaises(ValueError):
+            self.measured(t, bad)
+
+
 if __name__ == "__main__":
     unittest.main()
