@@ -39,22 +39,43 @@ START_RUN_S = 4e-9     # the start run: the deck's first 4 ns with no reference 
 VVP = ROOT / "build" / "cosim" / "loop_logic.vvp"
 SAVED = ["v(ref)", "v(clk_out)", "i(vdd)", "v(div)", "v(bb)", "v(xtop.refd)", "v(xtop.outp)",
          "v(xtop.outn)", "v(xtop.vtune)", "v(inj_en)", "v(div_rst)", "v(xtop.inj)"] + [f"v(d{b})" for b in range(7)]
-# the tank's device nodes for its stress figures (stress below): the switch's gate, osc_core's tail,
-# and each bank bit's plates and switch gate
+# the tank's device nodes for its stress figures (stress below): the switch's gate, its well, osc_core's
+# tail, and each bank bit's plates and switch gate (the same node names in circuits/bank_inj.sp and in
+# its extracted netlist, build/layout/bank_inj_merged.spice: injb, nw, ak, bk and gk are nets of the
+# drawn cell; only the devices' names differ, Magic's X30 for XSW, X596 and X979 for XWp and XWn,
+# X192 and X31 for XDIp and XDIn)
 BANK = "xtop.xosc.xbank"
 STRESS_NODES = [f"{BANK}.injb", f"{BANK}.nw", "xtop.xosc.xcore.tail", "vdd"] + [f"{BANK}.{n}{k}" for k in range(6) for n in "abg"]
 SAVED += [f"v({n})" for n in STRESS_NODES if f"v({n})" not in SAVED]
-# the pairs across each thin-oxide device of the tank (gate to drain, gate to source, drain to source;
-# the varactor's gate to its source and drain at vtune), and the junctions: the switch's p+ drain
-# and source to its n-well nw (which XWp/XWn hold at the higher tank node), the well to the
-# substrate, and the n+/p-substrate junctions of the bank switches (forward biased when a plate
-# falls below vss)
-OXIDE_PAIRS = ([("xtop.outp", "xtop.outn"), ("xtop.outp", f"{BANK}.injb"), ("xtop.outn", f"{BANK}.injb"),
-                ("xtop.outp", "xtop.xosc.xcore.tail"), ("xtop.outn", "xtop.xosc.xcore.tail"),
-                ("xtop.outp", "xtop.vtune"), ("xtop.outn", "xtop.vtune")]
-               + [(f"{BANK}.{x}{k}", f"{BANK}.{y}{k}") for k in range(6) for x, y in (("a", "g"), ("b", "g"), ("a", "b"))])
-JUNCTION_PAIRS = ([("xtop.outp", f"{BANK}.nw"), ("xtop.outn", f"{BANK}.nw"), ("0", f"{BANK}.nw")]
-                  + [("0", f"{BANK}.{x}{k}") for k in range(6) for x in "ab"])
+# The pairs across each thin-oxide device of the tank, (a, b, the devices and terminals across a-b):
+# the switch XSW (drain outp, gate injb, source outn, bulk nw), its well ties XWp (drain nw, gate outn,
+# source outp) and XWn (drain nw, gate outp, source outn), the driver XDIp/XDIn (input inj, output
+# injb), osc_core's pair, the varactor's gate to its source and drain at vtune, and each bank bit's
+# switch (plates ak, bk, gate gk).
+_P, _N, _B = "xtop.outp", "xtop.outn", BANK
+OXIDE_PAIRS = ([(_P, _N, "XSW drain-source, osc_core XMp/XMn gate-drain, XWp/XWn gate-source"),
+                (_P, f"{_B}.injb", "XSW gate-drain"), (_N, f"{_B}.injb", "XSW gate-source"),
+                (f"{_B}.injb", f"{_B}.nw", "XSW gate-bulk"),
+                (_N, f"{_B}.nw", "XWp gate-drain, XWn source-drain"),
+                (_P, f"{_B}.nw", "XWn gate-drain, XWp source-drain"),
+                ("xtop.inj", f"{_B}.injb", "XDIp/XDIn gate-drain"), ("xtop.inj", "vdd", "XDIp gate-source"),
+                ("xtop.inj", "0", "XDIn gate-source"), (f"{_B}.injb", "vdd", "XDIp drain-source"),
+                (f"{_B}.injb", "0", "XDIn drain-source"),
+                (_P, "xtop.xosc.xcore.tail", "osc_core XMp drain-source, XMn gate-source"),
+                (_N, "xtop.xosc.xcore.tail", "osc_core XMn drain-source, XMp gate-source"),
+                (_P, "xtop.vtune", "varactor XVp gate-source/drain"), (_N, "xtop.vtune", "varactor XVn gate-source/drain")]
+               + [(f"{_B}.{x}{k}", f"{_B}.{y}{k}", f"bank bit {k}'s switch XS{k} {what}") for k in range(6)
+                  for x, y, what in (("a", "g", "drain-gate"), ("b", "g", "source-gate"), ("a", "b", "drain-source"))])
+# The junctions, (p side, n side, the device and junction): the switch's and the well ties' p+ drains
+# and sources against their n-well nw (which XWp/XWn hold at the higher tank node), the well against
+# the substrate, the driver's output injb (XDIp's p+ drain in its n-well at vdd, XDIn's n+ drain in the
+# substrate), and the n+/p-substrate junctions of the bank switches (forward biased when a plate falls
+# below vss)
+JUNCTION_PAIRS = ([(_P, f"{_B}.nw", "XSW drain, XWp source p+ to nw"), (_N, f"{_B}.nw", "XSW source, XWn source p+ to nw"),
+                   ("0", f"{_B}.nw", "nw to the substrate"), (f"{_B}.injb", "vdd", "XDIp drain p+ to its well at vdd"),
+                   ("0", f"{_B}.injb", "XDIn drain n+ to the substrate")]
+                  + [("0", f"{_B}.{x}{k}", f"bank bit {k}'s switch XS{k} {what} n+ to the substrate")
+                     for k in range(6) for x, what in (("a", "drain"), ("b", "source"))])
 
 
 # Preset states as shares of vdd (the cells' headers and docs/timing.md): the divider held in its
@@ -185,9 +206,10 @@ def start_ic(run: Run, codes: Codes, vtune: float) -> dict[str, float]:
 
 
 def figures(r, vdd: float) -> dict[str, float]:
-    """wander_ps, spur_dbc, period_pp_ps and power_mw over the last LAST reference cycles of a loop
-    run (period_pp_ps: the spread of clk_out's periods between its rising vdd/2 crossings in that
-    window)."""
+    """wander_ps, spur_dbc, period_pp_ps, fall_period_pp_ps, duty_dev_pct and power_mw over the last
+    LAST reference cycles of a loop run (period_pp_ps: the spread of clk_out's periods between its
+    rising vdd/2 crossings in that window; fall_period_pp_ps the same between its falling ones;
+    duty_dev_pct: each of those rising periods' high time against 50 %, the largest deviation)."""
     t = r["time"]
     delays = meas.phase_offsets(t, r["v(ref)"], r["v(clk_out)"], vdd / 2)
     ref_edges = meas.crossings(t, r["v(ref)"], vdd / 2, "rise")
@@ -197,22 +219,30 @@ def figures(r, vdd: float) -> dict[str, float]:
     t_to = t_from + LAST * T_REF
     if t_to > t[-1]:
         raise ValueError(f"the window of the last {LAST} cycles ends at {t_to:.4g} s, after the run")
+    clk = r["v(clk_out)"]
+    periods = 16 * LAST - 1          # clk_out's whole periods that the window holds at least
     return {
         "wander_ps": meas.wander_pp(delays, last=LAST) * 1e12,
-        "spur_dbc": meas.spur_dbc(t, r["v(clk_out)"], F_REF, t_from, LAST),
-        "period_pp_ps": meas.period_pp(t, r["v(clk_out)"], vdd / 2, t_from, t_to,
-                                       min_periods=16 * LAST - 1) * 1e12,
+        "spur_dbc": meas.spur_dbc(t, clk, F_REF, t_from, LAST),
+        "period_pp_ps": meas.period_pp(t, clk, vdd / 2, t_from, t_to, min_periods=periods) * 1e12,
+        "fall_period_pp_ps": meas.period_pp(t, clk, vdd / 2, t_from, t_to, min_periods=periods,
+                                            edge="fall") * 1e12,
+        "duty_dev_pct": meas.duty_dev_pct(t, clk, vdd / 2, t_from, t_to, min_periods=periods),
         "power_mw": meas.power_mw(t, r["i(vdd)"], vdd, t_from, t_to),
     }
 
 
 def stress(r, t_from: float, t_to: float) -> dict:
     """The tank's device stress between t_from and t_to: oxide_max_v, the largest voltage across any
-    thin-oxide device (OXIDE_PAIRS), and junction_fwd_v, the largest forward bias of the switch's and
-    the bank switches' junctions (JUNCTION_PAIRS), each with the pair that gave it."""
-    ox, ox_pair = largest_difference(r, OXIDE_PAIRS, t_from, t_to)
-    jn, jn_pair = largest_difference(r, JUNCTION_PAIRS, t_from, t_to, signed=True)
-    return {"oxide_max_v": ox, "oxide_pair": ox_pair, "junction_fwd_v": jn, "junction_pair": jn_pair}
+    thin-oxide device (OXIDE_PAIRS), and junction_fwd_v, the largest forward bias of the switch's, the
+    well's, the driver's and the bank switches' junctions (JUNCTION_PAIRS), each with the pair
+    ("a-b"), the devices and the time that gave it (oxide_pair, oxide_device, oxide_t; the same for
+    junction_)."""
+    ox = worst_pair(r, OXIDE_PAIRS, t_from, t_to)
+    jn = worst_pair(r, JUNCTION_PAIRS, t_from, t_to, signed=True)
+    return {"oxide_max_v": ox["value"], "oxide_pair": ox["pair"], "oxide_device": ox["device"],
+            "oxide_t": ox["t"], "junction_fwd_v": jn["value"], "junction_pair": jn["pair"],
+            "junction_device": jn["device"], "junction_t": jn["t"]}
 
 
 def injection_offset(t, v_outp, v_outn, v_inj, vdd: float, arrival0: float, last: int | None = LAST) -> np.ndarray:
@@ -285,12 +315,13 @@ def delays_before_pulses(t, v_ref, v_outp, v_outn, centres, vdd: float, period: 
     return np.asarray(out)
 
 
-def largest_difference(r, pairs, t_from: float, t_to: float, signed: bool = False) -> tuple[float, str]:
-    """The largest difference v(a) - v(b) over the pairs (a, b) of saved node names (a name "0" is
-    ground) between t_from and t_to: |v(a) - v(b)| (signed False: the voltage across a device's
-    oxide or channel, either way) or v(a) - v(b) itself (signed True: a junction's forward bias, a the
-    p side). Returns the value and the pair that gave it ("a-b"). Fails on a missing node, an empty
-    window or a window outside the run."""
+def worst_pair(r, pairs, t_from: float, t_to: float, signed: bool = False) -> dict:
+    """The largest difference v(a) - v(b) over the pairs (a, b) or (a, b, device) of saved node names
+    (a name "0" is ground) between t_from and t_to: |v(a) - v(b)| (signed False: the voltage across a
+    device's oxide or channel, either way) or v(a) - v(b) itself (signed True: a junction's forward
+    bias, a the p side). Returns {value, pair ("a-b"), device (the pair's third element, "" if none),
+    t (the time point of the worst)}; the first pair of the list wins a tie. Fails on a missing node,
+    an empty window, a window outside the run or a NaN."""
     t = np.asarray(r["time"], dtype=float)
     if not t[0] <= t_from < t_to <= t[-1]:
         raise ValueError(f"the window {t_from:g} to {t_to:g} s does not lie inside the run")
@@ -299,17 +330,29 @@ def largest_difference(r, pairs, t_from: float, t_to: float, signed: bool = Fals
         raise ValueError("fewer than 2 time points in the window")
     if not pairs:
         raise ValueError("no node pairs")
-    best, which = -math.inf, ""
-    for a, b in pairs:
+    tw = t[k]
+    best = {"value": -math.inf, "pair": "", "device": "", "t": math.nan}
+    for pair in pairs:
+        if len(pair) not in (2, 3):
+            raise ValueError(f"a pair is (a, b) or (a, b, device), not {pair!r}")
+        a, b = pair[0], pair[1]
         va = 0.0 if a == "0" else np.asarray(r[f"v({a})"], dtype=float)[k]
         vb = 0.0 if b == "0" else np.asarray(r[f"v({b})"], dtype=float)[k]
-        diff = np.asarray(va - vb, dtype=float)
+        diff = np.asarray(va - vb, dtype=float) * np.ones(tw.size)
         if not np.isfinite(diff).all():
             raise ValueError(f"v({a}) - v({b}) holds NaN or infinite values")
-        value = float(diff.max() if signed else np.abs(diff).max())
-        if value > best:
-            best, which = value, f"{a}-{b}"
-    return best, which
+        y = diff if signed else np.abs(diff)
+        i = int(np.argmax(y))
+        if y[i] > best["value"]:
+            best = {"value": float(y[i]), "pair": f"{a}-{b}", "device": pair[2] if len(pair) == 3 else "",
+                    "t": float(tw[i])}
+    return best
+
+
+def largest_difference(r, pairs, t_from: float, t_to: float, signed: bool = False) -> tuple[float, str]:
+    """worst_pair's value and pair ("a-b")."""
+    w = worst_pair(r, pairs, t_from, t_to, signed)
+    return w["value"], w["pair"]
 
 
 def dac_codes(r, vdd: float) -> np.ndarray:

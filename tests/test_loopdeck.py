@@ -39,6 +39,8 @@ class Figures(unittest.TestCase):
         f = loopdeck.figures(self.run_of(20, 0.0), VDD)
         self.assertLess(f["wander_ps"], 0.05)
         self.assertLess(f["period_pp_ps"], 0.05)
+        self.assertLess(f["fall_period_pp_ps"], 0.05)
+        self.assertLess(f["duty_dev_pct"], 0.01)
         self.assertAlmostEqual(f["power_mw"], 6.0, delta=1e-6)
 
     def test_period_error_of_one_late_edge_a_reference_cycle(self):
@@ -49,7 +51,22 @@ class Figures(unittest.TestCase):
         r["v(clk_out)"] = np.where(late, square(t - 2e-12, PERIOD, 1.1e-9), r["v(clk_out)"])
         f = loopdeck.figures(r, VDD)
         self.assertAlmostEqual(f["period_pp_ps"], 4.0, delta=0.05)
+        self.assertAlmostEqual(f["fall_period_pp_ps"], 4.0, delta=0.05)    # its fall late with it
+        self.assertAlmostEqual(f["duty_dev_pct"], 100 * 250 / 498 - 50, delta=0.01)
         self.assertLess(f["wander_ps"], 0.05)
+
+    def test_falling_edge_moved_alone(self):
+        # every 16th falling edge of clk_out 3 ps early (a pulse on the falling edge): the rising
+        # periods untouched, the falling ones 3 ps short then long, that cycle 247 of 500 ps high
+        r = self.run_of(20, 0.0)
+        t = r["time"]
+        phase = (t - 1.1e-9) % PERIOD
+        early = ((((t - 1.1e-9) // PERIOD) % 16 == 5) & (phase > 0.3 * PERIOD))
+        r["v(clk_out)"] = np.where(early, square(t + 3e-12, PERIOD, 1.1e-9), r["v(clk_out)"])
+        f = loopdeck.figures(r, VDD)
+        self.assertLess(f["period_pp_ps"], 0.05)
+        self.assertAlmostEqual(f["fall_period_pp_ps"], 6.0, delta=0.05)
+        self.assertAlmostEqual(f["duty_dev_pct"], 0.6, delta=0.01)
 
     def test_slip_over_the_last_16(self):
         # the delay grows 0.5 ps a cycle: 15 steps between the first and the last of the 16 cycles
@@ -194,6 +211,7 @@ class Stress(unittest.TestCase):
         for n in loopdeck.STRESS_NODES:
             r[f"v({n})"] = np.full_like(t, 1.2)
         r["v(xtop.xosc.xcore.tail)"] = np.full_like(t, 0.25)
+        r["v(xtop.inj)"] = np.zeros_like(t)                # idle: injb at vdd, XSW off
         for k in range(6):                                  # an on bit: plates and gate
             r[f"v(xtop.xosc.xbank.a{k})"] = np.full_like(t, 0.0)
             r[f"v(xtop.xosc.xbank.b{k})"] = np.full_like(t, 0.0)
@@ -211,9 +229,100 @@ class Stress(unittest.TestCase):
         s = loopdeck.stress(r, 0.5e-9, 3.5e-9)
         self.assertAlmostEqual(s["junction_fwd_v"], 0.05, delta=1e-6)        # then the plate below vss
         self.assertEqual(s["junction_pair"], "0-xtop.xosc.xbank.a3")
+        self.assertEqual(s["junction_device"], "bank bit 3's switch XS3 drain n+ to the substrate")
         del r["v(xtop.xosc.xcore.tail)"]
         with self.assertRaises(KeyError):
             loopdeck.stress(r, 0.5e-9, 3.5e-9)
+
+    def quiet_tank(self):
+        """Every stress node at 1.2 V but the tail (0.25 V), the bank bits on (plates and gates at 0),
+        the tank's nodes 20 mV either side of vdd with the well at the higher, inj low."""
+        t = np.linspace(0, 4e-9, 4001)
+        r = {"time": t, "v(xtop.outp)": 1.22 + 0 * t, "v(xtop.outn)": 1.18 + 0 * t,
+             "v(xtop.vtune)": np.full_like(t, 0.6), "v(xtop.inj)": np.zeros_like(t)}
+        for n in loopdeck.STRESS_NODES:
+            r[f"v({n})"] = np.full_like(t, 1.2)
+        r["v(xtop.xosc.xbank.nw)"] = 1.22 + 0 * t
+        r["v(xtop.xosc.xcore.tail)"] = np.full_like(t, 0.97)
+        for k in range(6):
+            for x in "abg":
+                r[f"v(xtop.xosc.xbank.{x}{k})"] = np.zeros_like(t)
+        return t, r
+
+    def test_the_switch_gate_to_its_well_and_the_ties(self):
+        t, r = self.quiet_tank()
+        # injb pulled to 0 for 100 ps at 2 ns, the well at 1.62 V then: 1.62 V from XSW's gate to its
+        # bulk, more than its gate to either tank node (1.22 and 1.18 V)
+        pulse = np.abs(t - 2e-9) < 50e-12
+        r["v(xtop.xosc.xbank.injb)"] = np.where(pulse, 0.0, 1.2)
+        r["v(xtop.xosc.xbank.nw)"] = np.where(pulse, 1.62, 1.22)
+        s = loopdeck.stress(r, 0.5e-9, 3.5e-9)
+        self.assertAlmostEqual(s["oxide_max_v"], 1.62, delta=1e-9)
+        self.assertEqual(s["oxide_pair"], "xtop.xosc.xbank.injb-xtop.xosc.xbank.nw")
+        self.assertEqual(s["oxide_device"], "XSW gate-bulk")
+        self.assertTrue(1.95e-9 <= s["oxide_t"] <= 2.05e-9, s["oxide_t"])
+        # outside the pulse the worst is elsewhere
+        self.assertLess(loopdeck.stress(r, 2.5e-9, 3.5e-9)["oxide_max_v"], 1.5)
+        # the well 1.6 V above outn (a tie's gate to its drain), the switch's gate at vdd
+        t, r = self.quiet_tank()
+        r["v(xtop.xosc.xbank.nw)"] = np.where(np.abs(t - 3e-9) < 20e-12, 2.78, 1.22)
+        s = loopdeck.stress(r, 0.5e-9, 3.5e-9)
+        self.assertAlmostEqual(s["oxide_max_v"], 1.60, delta=1e-9)
+        self.assertEqual(s["oxide_device"], "XWp gate-drain, XWn source-drain")
+
+    def test_the_drivers_drain_junctions(self):
+        t, r = self.quiet_tank()
+        # injb undershoots to -49 mV after a pulse: XDIn's n+ drain forward, the largest
+        r["v(xtop.xosc.xbank.injb)"] = np.where(np.abs(t - 2e-9) < 10e-12, -0.049, 1.2)
+        s = loopdeck.stress(r, 0.5e-9, 3.5e-9)
+        self.assertAlmostEqual(s["junction_fwd_v"], 0.049, delta=1e-9)
+        self.assertEqual(s["junction_pair"], "0-xtop.xosc.xbank.injb")
+        self.assertEqual(s["junction_device"], "XDIn drain n+ to the substrate")
+        # and an overshoot of 60 mV above vdd: XDIp's p+ drain in its well
+        r["v(xtop.xosc.xbank.injb)"] = np.where(np.abs(t - 2e-9) < 10e-12, 1.26, 1.2)
+        s = loopdeck.stress(r, 0.5e-9, 3.5e-9)
+        self.assertAlmostEqual(s["junction_fwd_v"], 0.06, delta=1e-9)
+        self.assertEqual(s["junction_pair"], "xtop.xosc.xbank.injb-vdd")
+
+
+class WorstPair(unittest.TestCase):
+    def setUp(self):
+        self.t = np.linspace(0, 10e-9, 10001)
+        t = self.t
+        self.r = {"time": t, "v(a)": np.where(np.abs(t - 3e-9) < 1e-12, 1.5, 1.0),
+                  "v(b)": np.where(np.abs(t - 7e-9) < 1e-12, -0.7, 0.0), "v(c)": np.zeros_like(t)}
+
+    def test_the_worst_its_device_and_time_in_both_orders(self):
+        pairs = [("a", "c", "one"), ("c", "b", "two")]
+        for order in (pairs, pairs[::-1]):
+            w = loopdeck.worst_pair(self.r, order, 1e-9, 9e-9)
+            self.assertAlmostEqual(w["value"], 1.5, delta=1e-12)
+            self.assertEqual((w["pair"], w["device"]), ("a-c", "one"))
+            self.assertAlmostEqual(w["t"], 3e-9, delta=1.5e-12)
+        # a window that leaves out a's peak: b's dip, 0.7 V, at 7 ns
+        w = loopdeck.worst_pair(self.r, pairs, 4e-9, 9e-9)
+        self.assertAlmostEqual(w["value"], 1.0, delta=1e-12)      # a-c's 1.0 V everywhere
+        w = loopdeck.worst_pair(self.r, [("c", "b", "two")], 4e-9, 9e-9, signed=True)
+        self.assertAlmostEqual(w["value"], 0.7, delta=1e-12)
+        self.assertAlmostEqual(w["t"], 7e-9, delta=1.5e-12)
+        # signed: b's dip is forward for c-b and reverse for b-c
+        w = loopdeck.worst_pair(self.r, [("b", "c", "three")], 4e-9, 9e-9, signed=True)
+        self.assertAlmostEqual(w["value"], 0.0, delta=1e-12)
+        self.assertEqual(loopdeck.largest_difference(self.r, pairs, 1e-9, 9e-9), (1.5, "a-c"))
+
+    def test_bad_input_fails(self):
+        with self.assertRaises(ValueError):
+            loopdeck.worst_pair(self.r, [("a",)], 1e-9, 9e-9)
+        with self.assertRaises(ValueError):
+            loopdeck.worst_pair(self.r, [], 1e-9, 9e-9)
+        with self.assertRaises(ValueError):
+            loopdeck.worst_pair(self.r, [("a", "b")], 9e-9, 1e-9)
+        with self.assertRaises(KeyError):
+            loopdeck.worst_pair(self.r, [("a", "x", "none")], 1e-9, 9e-9)
+        r = dict(self.r)
+        r["v(a)"] = np.where(self.t > 5e-9, np.nan, 1.0)
+        with self.assertRaises(ValueError):
+            loopdeck.worst_pair(r, [("a", "c")], 1e-9, 9e-9)
 
 
 class StartCrossing(unittest.TestCase):
