@@ -21,8 +21,13 @@ bench measures everything it uses in its own run folder, and reads no other benc
    transfer at the lock point the calibration reached, on the branch of the zero it sits at:
    model.step_response, model.bandwidth_from_step) and jitter_ps (model.jitter with beta there and
    the noise sources: an estimate);
-4. the loop bench (--loop) goes on to the transistor loop (onilck/looprun.py) from the calibrated codes
-   and prints wander_ps, spur_dbc, power_mw, agree_pct and inj_offset_ps (docs/loop.md).
+4. the loop bench (--loop) goes on to the transistor loop (onilck/looprun.py) from the calibrated bank,
+   trim and polarity with the DAC preset where the transistors' free-running frequency is 16 f_ref,
+   and prints wander_ps, spur_dbc, period_pp_ps, fall_period_pp_ps, duty_dev_pct, power_mw,
+   preset_df_ppm, the tank's stress (oxide_max_v, junction_fwd_v while locked; oxide_max_run_v,
+   junction_fwd_run_v over the whole run), agree_pct, inj_offset_ps, and model_inj_offset_ps (the
+   model's with onilck_ctrl after its zero calibration and tracking: the cold start's
+   offset_mean_ps) (docs/loop.md).
 
 Every model figure is an estimate from the model, whose parameters come from schematic
 simulations. Only `name = value` lines go to stdout; any failed simulation or measurement exits
@@ -244,6 +249,11 @@ def main() -> int:
                               frac_bits=closedloop.F_BITS, zero_s=record["lock"]["zero_s"])
             looprun.report(out["found"])
             figures = out["figures"]
+            # the calibrated product's injection phase offset as the model gives it: the logic
+            # around the model after ZCAL and drift tracking, against the zero-pull point
+            if cl_found.get("offset_mean_ps") is None:
+                raise ValueError("the cold start gave no injection phase offset (offset_mean_ps)")
+            figures["model_inj_offset_ps"] = float(cl_found["offset_mean_ps"])
     except (SimulationFailed, ValueError, OSError, RuntimeError) as error:
         print(f"model bench failed: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
