@@ -66,10 +66,13 @@
 * bulk on nw, connect the well to whichever tank node is the higher: the node above the other by
 * more than a threshold turns on the tie whose gate is at the lower node. The tank's nodes swing
 * above vdd, so a well at vdd would forward bias XSW's p+ junctions on the high node; on nw they are
-* not forward biased by that swing, and nw follows the tank's upper envelope (the switch branch's
-* runs at 42u read at most 0.097 V forward under pulses, at typical, the ties' threshold aside: notes/
-* bank-inj-header-figures.md; not rerun at 40u). The ties only charge the well's own capacitance
-* (junctions and ring), so one 2u finger each serves.
+* not forward biased by that swing, and nw follows the tank's upper envelope to within the ties'
+* drop: at 40u, in the loop bench of the sign-off run of commit 89f5975 (this cell extracted), the
+* switch's p+ junctions to nw reached 0.150 / 0.136 / 0.145 V forward at typical / slow / fast over
+* the whole run, its start included, and the largest forward bias of the junctions that bench read
+* while locked was 0.097 / 0.073 / 0.073 V (the figures below; the 42u runs of the switch branch,
+* schematic, are in notes/bank-inj-header-figures.md). The ties only charge the well's own
+* capacitance (junctions and ring), so one 2u finger each serves.
 * XSW 40u/0.13u (ng=20, 2u fingers): the width sets the injection's strength. The sizing figure is
 * the model bench's pull slope at the lock point (benches/model.py, onilck's configuration), whose
 * spread over the corners sets track_bw (under 12 MHz at every corner) and relock (within 24 cycles):
@@ -114,8 +117,12 @@
 * bank --corner typical,slow,fast -j 1` on this layout's merged extraction): bank.dnl_lsb 0.039746 /
 * 0.035557 / 0.045911 at typical / slow / fast (dnl_code 7 at each), mean step 29.99 / 33.44 /
 * 26.53 fF, C(0) 1098.83 / 1172.44 / 1025.34 fF, C(63) 2988.08 / 3279.22 / 2696.85 fF. The full
-* `signoff run signoff/bank_inj.toml` (DRC, LVS, the fault) was not run on the 20-finger layout;
-* its last run, with 21 fingers, is in notes/bank-inj-layout.md.
+* sign-off of this cell, signoff/bank_inj.toml (DRC, LVS, the bank bench and the planted fault),
+* ran on this 20-finger layout in the sign-off run of commit 89f5975 (`.ci/run`, as CI runs it):
+* SIGNOFF PASS, zero DRC errors in the kit's KLayout deck, an LVS match (60 devices, 11 ports),
+* bank.dnl_lsb 0.040 / 0.036 / 0.046 at typical / slow / fast, and the fault (the missing via
+* between bit 2's switch and its outn-side plate) caught by LVS; the 21-finger cell's run is in
+* notes/bank-inj-layout.md.
 * benches/blocks/bank_switch_gate.sp (`make bench-bank_switch_gate`, on the tree of commit addaea4;
 * a bit's switch and driver alone, which the injection does not touch): the gate capacitances and
 * the drivers' impedances above.
@@ -125,12 +132,24 @@
 * benches/blocks/bank_gate.sp (`make bench-bank_gate`, schematic, on this tree), bank 35, DAC 98,
 * the tuning decks' loads: free-running 2.04609 GHz with the bank bits from ideal sources and the
 * same through 500 ohm of rppd (5.6e-7 % apart), swing 0.453 V single-ended peak in both.
-* onilck's model and loop benches with this cell extracted (the sign-off run of commit 89f5975):
-* the pull's slope at its zero 0.339 / 0.274 / 0.389 at typical / slow / fast, track_bw 8.66 / 6.76
-* / 10.23 MHz, relock 17 / 21 / 11 cycles (32 returning phases), spur -49.3 / -44.4 / -51.7 dBc,
-* period_pp 1.92 / 4.22 / 6.35 ps, the largest voltage across a thin-oxide device of the tank 1.56 /
-* 1.48 / 1.64 V and the largest forward junction bias 0.097 / 0.073 / 0.073 V while locked (the
-* switch's p+ junctions to nw 0.150 / 0.136 / 0.145 V over the whole run, its start included).
+* onilck's model and loop benches with this cell extracted (the sign-off run of commit 89f5975,
+* `.ci/run`; the loop bench of that tree, whose transistor loop started at the model's DAC and whose
+* stress pairs left out XSW's gate to nw, the ties' gates to nw and the driver XDIp/XDIn): the
+* pull's slope at its zero 0.339 / 0.274 / 0.389 at typical / slow / fast, track_bw 8.66 / 6.76 /
+* 10.23 MHz, relock 17 / 21 / 11 cycles (32 returning phases), spur -49.3 / -44.4 / -51.7 dBc,
+* period_pp 1.92 / 4.22 / 6.35 ps (the loop at the pol = 1, 1 and 0 zeros, where the model's
+* calibration landed at typical, slow and fast: at the pol = 0 zero the switch moves the crossing
+* that makes clk_out's rising edge), the largest voltage across a thin-oxide device of the tank
+* 1.56 / 1.48 / 1.64 V (a bank switch's plate to its gate) and the largest forward junction bias
+* 0.097 / 0.073 / 0.073 V while locked (the switch's p+ junctions to nw 0.150 / 0.136 / 0.145 V over
+* the whole run, its start included).
+* onilck's loop bench with this cell extracted, the stress pairs with XSW's gate to nw, the ties and
+* the driver (`build/venv/bin/python benches/model.py --loop --corner typical` outside signoff on the
+* tree of commit 464aac4, pol = 1): oxide_max_v 1.558 V while locked (bank bit 4's plate to its
+* gate) and 1.571 V over the whole run; junction_fwd_v 0.097 V (bank bit 5's plate below vss);
+* read from that run's waveforms with the bench's reduction: XSW's gate to nw 1.542 V at most (1.394
+* V locked), the ties' gates and drains to nw 0.765 V, XDIn's drain 0.061 V forward, the switch's
+* p+ junctions to nw 0.150 V after the first reference edge (docs/loop.md, Figures).
 * Not rerun on this cell: benches/blocks/bank_tank_tran.sp (the free-running tank with this cell
 * extracted); its last figures, on the cell with the NMOS pair and on the switch branch's 42u cell,
 * are in notes/bank-inj-header-figures.md with the runs that made them.

@@ -9,15 +9,43 @@ every leaf block in cell). At one corner it
    calibration runs without the tank's phase walk, walk_s = 0);
 2. runs the logic around the model from cold start (onilck/closedloop.py: onilck_ctrl in Icarus
    through cocotb): bank search, pull-in with its polarity test, divider alignment, the
-   detector-zero calibration and drift tracking; what it reaches (the bank, the DAC with its
-   fraction, refd's trim, the polarity select pol, and the stable zero of the pull curve the model
-   locked at: benches/model.py lock_phase) is the transistor run's start: the deck runs at those
-   codes (loopdeck.Codes, pol as Codes.pol) about that zero (looprun.run's zero_s);
-3. calibrates the law's scale once more at those codes with one transient of the tank
-   (onilck/tank.py's deck at the loop deck's 5 ps steps, started near its steady state: an 8 ns
-   start run gives the tail's level and vtune's rise, and the 58 ns check then measures cycles 20
-   to 110; notes/loop-check-start.md) and sets the DAC's fraction where drift tracking settles in
-   the model (the detector's zero on the pull curve, about that stable zero): onilck/looprun.py;
+   detector-zero calibration and drift tracking; of what it reaches, the bank, refd's trim, the
+   polarity select pol and the stable zero of the pull curve the model locked at
+   (benches/model.py lock_phase) are the transistor run's start: the deck runs at those codes
+   (loopdeck.Codes, pol as Codes.pol) about that zero (looprun.run's zero_s). The model's DAC is
+   not taken (step 3);
+3. sets the preset's DAC where the product's calibration would leave the transistors: the zero
+   calibration's DAC loop (ZCAL, rtl/zero_cal.sv) settles where the pulses gain no phase on the
+   reference when skipped, that is where the tank's free-running frequency is 16 f_ref, so the
+   preset is the code, whole and fraction (DAC and DAC_FRAC, 1/256 LSB), at which the transistors'
+   own tank runs at 16 f_ref at the corner (onilck/looprun.py, step 1 of its docstring). Transients
+   of the tank (onilck/tank.py's deck at the loop deck's 5 ps steps, started near their steady
+   state: an 8 ns start run at the calibration's code gives the tail's level and vtune's rise, and
+   each 58 ns check then measures cycles 20 to 110; notes/loop-check-start.md) measure f_tank at
+   the calibration's code; the law, scaled there, estimates the code of 16 f_ref; and checks at
+   the two whole codes either side of that estimate bracket it (the calibration's code is not run
+   again when it is one of them; at most three more checks). The fraction is read on the line
+   between the two (the logic's sigma-delta dithers the DAC between them, and the tank's mean
+   frequency follows the mean code over one LSB), and preset_df_ppm is that line's frequency at the
+   preset codes less 16 f_ref, relative: the preset's residual, half of 1/256 LSB at most plus the
+   checks' resolution (ngspice's .meas prints 6 digits: 5 ppm, 0.013 LSB at typical). The
+   law is scaled once more to that frequency at the preset code for the model's runs (the start's
+   side, the run's length, the comparison). Why this and not the others: the former preset, the
+   DAC where the model's drift tracking settles (the detector's zero on the model's pull curve,
+   loop: dac_model_tracker on stderr), carries the model's error of the detector's zero into the
+   transistors' frequency: at slow in the sign-off run of 89f5975 it left the pulses 15.78 ps from
+   the zero-pull point (inj_offset_ps), a drift of about 4.3 ps a reference cycle at the pull's
+   slope of 0.274 there (540 ppm of frequency, about one LSB), so the tank's edges walked about
+   0.27 ps a tank cycle between pulses and the pulse put them back, which sets the spur and the
+   period figures; the law's estimate from the one check (loop: dac_law_estimate) rests on the
+   model's law and leaves the residual unmeasured (in the typical run below it was 93.884 against
+   the checks' 93.883, the law's gain 0.3 % below the measured one), for the cost of one more
+   check; ZCAL itself on transistors takes 355 to 435 reference cycles at the model's corners
+   (docs/datasheet.md, the sign-off run of 89f5975's cold-start table), hours of one core in this
+   deck. The cost: one more 58 ns check when the estimate lands next to the calibration's code
+   (two when not, at most three), each with the DAC's two operating points, counted on stderr
+   (loop: preset_checks: the two checks and their operating points took 75.9 core-seconds in the
+   typical run below, about half of it the added check);
 4. places the reference's first edge so that the first pulse meets the tank 100 ps from that lock
    point (looprun.ERROR_S, inside the quarter tank period within which the switch pulls the tank
    back to the zero it started from), on the side from which the model settles sooner, of the
@@ -31,31 +59,60 @@ every leaf block in cell). At one corner it
    reference edge's: pulse_gen's inj_en flip-flop starts at 0, so the first edge, which comes while
    the tank is still settling from its start, gives none. The tank's phase comes from a start run,
    the loop deck's first 4 ns from the same presets with no reference edge (its last rising
-   crossing, carried on at the check's frequency); the bench reports the start as the run met it,
-   start_from_lock_ps (the first pulse's injection offset from the settled one;
+   crossing, carried on at the preset's frequency, step 3); the bench reports the start as the run
+   met it, start_from_lock_ps (the first pulse's injection offset from the settled one;
    notes/loop-start-error.md);
 5. runs the whole transistor loop deck (onilck/loopdeck.py; circuits/onilck.sp with every analog
-   block, bank_inj as its extracted netlist under signoff) with onilck_ctrl itself acting through
-   d_cosim, started in drift tracking from the presets (pol among them: the wrapper writes it into
-   the POL register, which track_start takes; the select is not held); the divider starts in its
-   reset state and the logic releases it at the first reference edge, the analog at the next (the
-   alignment), so there is no reference shift and no probe run;
-6. prints wander_ps, spur_dbc, period_pp_ps (the spread of clk_out's periods between its rising
-   vdd/2 crossings) and power_mw over the last 16 reference cycles; over the same cycles the tank's
-   device stress, oxide_max_v (the largest voltage across a thin-oxide device of the tank: the switch, osc_core's
-   pair, the varactor and each bank bit's switch, loopdeck.OXIDE_PAIRS) and junction_fwd_v (the
-   largest forward bias of the switch's p+ junctions against its well nw, of the well against the
-   substrate and of the bank switches' n+ junctions, loopdeck.JUNCTION_PAIRS), both also over the
-   whole run after the first reference edge on stderr; agree_pct, the model run from the same first
-   phase error with the DAC codes the logic drove, against the transistors' phase response from the
-   first pulse on, the transistors' phase read before each pulse as the pull scan reads it
-   (loopdeck.delays_before_pulses: the tank's rising differential zero crossings 4 to 1 tank
-   periods before each pulse, params.WINDOW, carried on to the pulse's period at the tank's period,
-   their mean less the pulse's reference edge; the crossing under a pulse, which the switch moves
-   by more than the net shift it leaves, is not read: notes/loop-agreement-phase-window.md); and
-   inj_offset_ps (the mean injection phase offset of the last 16 pulses against the zero-pull point
-   of the stable zero the run locks at: how far the pulses land from where the free-running
-   frequency is 16 f_ref).
+   block, bank_inj as its extracted netlist under signoff and outside it) with onilck_ctrl itself
+   acting through d_cosim. The run starts in SLOW (drift tracking, GAIN_MED for its first 256
+   cycles) from the preset codes through CTRL.track_start: the wrapper (benches/cosim/loop_logic.sv)
+   writes BANK, DAC, DAC_FRAC, ZTRIM and POL through the register port at reset and then
+   track_start; pol is not held. The bank search, the pull-in, the polarity tests and the
+   zero calibration do not run on transistors: the preset stands in for where they leave the
+   product (the bank, trim and pol of the model's calibration, the DAC at the transistors' 16
+   f_ref). The divider starts in its reset state and the logic releases it at the first reference
+   edge, the analog at the next (the alignment), so there is no reference shift and no probe run;
+6. prints, over the last 16 reference cycles (from the 17th-last rising reference edge, 16
+   reference periods on): wander_ps, spur_dbc, period_pp_ps (the spread of clk_out's periods
+   between its rising vdd/2 crossings), fall_period_pp_ps (the same between its falling vdd/2
+   crossings: the edge that the pulses move at the pol = 1 zero; printed, no row reads it),
+   duty_dev_pct (for each clk_out period between successive rising vdd/2 crossings in that window,
+   |100 (falling crossing - rising crossing) / period - 50|, the largest: the duty_locked row,
+   meas.duty_dev_pct), power_mw and preset_df_ppm (step 3); the tank's device stress, oxide_max_v
+   (the largest voltage across a thin-oxide device of the tank: the switch XSW's gate to its drain,
+   source and well nw and its drain to source, the well ties XWp/XWn's gates and drains to nw, the
+   driver XDIp/XDIn, osc_core's pair, the varactor and each bank bit's switch, loopdeck.OXIDE_PAIRS)
+   and junction_fwd_v (the largest forward bias of the switch's and the ties' p+ junctions against
+   nw, of the well against the substrate, of the driver's output injb, XDIn's n+ drain in the
+   substrate and XDIp's p+ drain in its well at vdd, and of the bank switches' n+ junctions,
+   loopdeck.JUNCTION_PAIRS), each also over the whole run from t = 0, the start from the presets
+   and the pull-in included (oxide_max_run_v, junction_fwd_run_v), each of the four with a comment
+   line on stderr that names the devices, the node pair and the time of its worst; the node names
+   (injb, nw, the plates ak, bk and the gates gk) are nets of bank_inj's schematic and of its
+   extracted netlist alike (build/layout/bank_inj_merged.spice), where only the devices' names are
+   Magic's; agree_pct, the model run from the same first phase error with the DAC codes the logic
+   drove, against the transistors' phase response from the first pulse on, the transistors' phase
+   read before each pulse as the pull scan reads it (loopdeck.delays_before_pulses: the tank's
+   rising differential zero crossings 4 to 1 tank periods before each pulse, params.WINDOW, carried
+   on to the pulse's period at the tank's period, their mean less the pulse's reference edge; the
+   crossing under a pulse, which the switch moves by more than the net shift it leaves, is not
+   read: notes/loop-agreement-phase-window.md); inj_offset_ps (the mean injection phase offset of
+   the last 16 pulses against the zero-pull point of the stable zero the run locks at: how far the
+   pulses land from where the free-running frequency is 16 f_ref); and model_inj_offset_ps (below).
+
+## The injection phase offset of the calibrated product
+
+The product's injection phase offset is the model's: the logic around the model (onilck_ctrl in
+Icarus through cocotb) runs the whole calibration from cold start, ZCAL included, and then drift
+tracking; the cold start's offset_mean_ps is the mean of the pulses' phase against the zero-pull
+point of the zero it locks at over the 3000 cycles after lock (onilck/closedloop.py). The loop
+bench prints its own calibration's as model_inj_offset_ps (walk_s = 0); the model bench's, with
+the tank's phase walk, is in its cold-start record: in the sign-off run of 89f5975 it was -2.41 /
+-3.69 / -1.65 ps at typical / slow / fast (docs/datasheet.md, the cold-start table, read from
+that run's coldstart traces). The transistors' inj_offset_ps is not that figure: the transistor
+run starts in SLOW from the preset, and over its few tens of cycles it reads the preset's residual
+(preset_df_ppm) and what the tracker moved from it, not where SLOW settles with the trim that
+ZCAL chose.
 
 ## The deck
 - Supply: one ideal source at the corner's vdd; its current is the power figure.
@@ -65,20 +122,22 @@ every leaf block in cell). At one corner it
   the register port at reset and starts drift tracking), compiled for Icarus; adc_bridge in
   (threshold vdd/2, 10 ps), dac_bridge out (0 to vdd, 20 ps edges); d_cosim's output delay 200 ps
   (about the kit's flip-flop's clock-to-output). d_cosim's outputs are unknown until the deck's
-  first input event (rst_n high at 1 ps); each output bridge holds its bit's preset level until
-  then (out_undef), so the operating point already sees the preset codes, and the wrapper shows the
-  presets from that event until the first reference edge. Every output bit of the logic (the DAC
-  bits, the bank bits, the trim bits, inj_en, div_rst and pol) reaches the analog through an rppd of
-  about 500 ohm (w = 1u, l = 2u), about a standard cell's output resistance; bank5..bank0 drive
-  only bank_inj's own first inverters, which drive the switches' gates
+  first input event (rst_n high at 1 ps); each output bridge is given its bit's preset level for
+  then (out_undef), and the wrapper shows the presets from that event until the first reference
+  edge. The operating point does not see those levels, though: every output reads 0 V until the
+  first event's outputs arrive, 0.224 ns into the run, and the on bank bits' gates follow through
+  bank_inj's inverters within 1 ns (notes/loop-start-bank-gates.md). Every output bit of the
+  logic (the DAC bits, the bank bits, the trim bits, inj_en, div_rst and pol) reaches the analog
+  through an rppd of about 500 ohm (w = 1u, l = 2u), about a standard cell's output resistance;
+  bank5..bank0 drive only bank_inj's own first inverters, which drive the switches' gates
   (notes/loop-bank-gate-drive.md).
 - Preset voltages (loopdeck.start_ic): the tank 50 mV apart at the operating point (it starts at a
   zero crossing with about its steady amplitude), the bank's plates where the preset code holds
   them, vtune at its settled value under the tank's swing (the DAC's DC output at the run's code,
-  whole and fraction, plus the shift that the swing gives at the check's code: the check's mean
-  vtune over its last 40 % against the DC output there; notes/loop-vtune-preset.md), the divider in
-  its reset state, pulse_gen's latches holding the reset and inj_en = 0 (the first edge gives no
-  pulse). pol's bridge holds its preset like the other outputs.
+  whole and fraction, plus the shift that the swing gives at the preset's whole code: that code's
+  check's mean vtune over its last 40 % against the DC output there; notes/loop-vtune-preset.md),
+  the divider in its reset state, pulse_gen's latches holding the reset and inj_en = 0 (the first
+  edge gives no pulse). pol's bridge is given its preset like the other outputs.
 - trap, 5 ps steps at most (100 a 2 GHz cycle), the step of the model's pull runs; ngspice takes
   shorter steps at the pulses and the logic's edges. About 22 s of one core a reference cycle at
   typical on a loaded machine (about 37 s at 2.5 ps; both from runs on bank_inj's schematic with the
@@ -86,10 +145,29 @@ every leaf block in cell). At one corner it
 
 ## Figures
 
-The present design's loop figures (the switch XSW 40u, div2_tspc's polarity select, the logic's
-polarity tests) are the sign-off run's: README, Results. The table there now holds the sign-off run
-of commit 4c123a5, whose design had the current injection (the NMOS pair over the pulsed 112u
-tail); the sign-off run on this design replaces it. The switch's first loop runs, each `signoff sim
+`build/venv/bin/python benches/model.py --loop --corner typical` outside signoff on the tree of
+commit 464aac4 (this bench: the DAC preset at the transistors' 16 f_ref, the new figures; every
+analog block as transistors, bank_inj's extracted netlist, the other blocks schematics; 15 min 5 s
+wall, 16.5 core-minutes): the model's calibration bank 34, DAC 93.80, trim 6, pol 1 (the zero at
+-250 ps); the checks 1.99931 GHz at DAC 93 and 2.00009 GHz at 94, the preset DAC 93 + 226/256
+(93.883; the model's tracker would have settled at 94.000), preset_df_ppm -0.70; a 31-cycle run
+from 100 ps below the lock point. Printed: wander_ps 1.497, spur_dbc -48.60, period_pp_ps 1.973,
+fall_period_pp_ps 7.529, duty_dev_pct 0.586, power_mw 10.20, oxide_max_v 1.558 (bank bit 4's
+switch XS4, plate a4 to gate g4), junction_fwd_v 0.0966 (bank bit 5's switch XS5, plate b5 below
+vss), oxide_max_run_v 1.571 (XS4, b4 to g4, at 5.96 ns), junction_fwd_run_v 0.381 (XS5, plate a5
+below vss at 0.49 ns: the deck's start, notes/loop-start-bank-gates.md), agree_pct 10.46,
+inj_offset_ps +1.27, model_inj_offset_ps +0.91. From the same run's raw file (the bench's own
+reductions, loopdeck.worst_pair, run by hand): over the run after the first reference edge the
+largest forward bias is 0.150 V (XSW's drain p+ to nw at 9.18 ns), as the former figure's window
+read it; XSW's gate to its well reaches 1.542 V (9.24 ns; 1.394 V locked), the ties' gates and
+drains to nw 0.765 V, and XDIn's drain junction 0.061 V forward (0.059 V locked). The falling
+edges spread four times as much as the rising ones at this pol = 1 zero, where the pulse sits on
+clk_out's falling edge; their duty stays within 0.6 % of 50 %.
+
+The sign-off run of commit 89f5975 (README, Results) is of the bench before this change: its
+transistor loop started at the DAC where the model's drift tracking settles, and its stress
+figures left out XSW's gate to nw, the ties' gates to nw and the driver, and read the whole run
+from the first reference edge. The switch's first loop runs, each `signoff sim
 signoff/onilck.toml loop --corner C` on a tree named there with the bench as it stood on that tree,
 are in notes/loop-spur-attempts.md ("The switch in the product": typical, the switch at 42u) and
 notes/loop-period-error.md (period_pp_ps at the three corners, and three attempts on it), with the
