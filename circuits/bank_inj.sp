@@ -144,12 +144,15 @@
 * 0.097 / 0.073 / 0.073 V while locked (the switch's p+ junctions to nw 0.150 / 0.136 / 0.145 V over
 * the whole run, its start included).
 * onilck's loop bench with this cell extracted, the stress pairs with XSW's gate to nw, the ties and
-* the driver (`build/venv/bin/python benches/model.py --loop --corner typical` outside signoff on the
-* tree of commit 464aac4, pol = 1): oxide_max_v 1.558 V while locked (bank bit 4's plate to its
-* gate) and 1.571 V over the whole run; junction_fwd_v 0.097 V (bank bit 5's plate below vss);
-* read from that run's waveforms with the bench's reduction: XSW's gate to nw 1.542 V at most (1.394
-* V locked), the ties' gates and drains to nw 0.765 V, XDIn's drain 0.061 V forward, the switch's
-* p+ junctions to nw 0.150 V after the first reference edge (docs/loop.md, Figures).
+* the driver (`build/venv/bin/python benches/model.py --loop --corner C` outside signoff on the tree
+* of commit 464aac4, typical / slow, pol = 1 at both): oxide_max_v 1.558 / 1.480 V while locked (a
+* bank switch's plate to its gate: bit 4, bit 5) and 1.571 / 1.494 V over the whole run;
+* junction_fwd_v 0.097 / 0.095 V (bank bit 5's plate below vss; XDIp's drain above vdd); read from
+* those runs' waveforms with the bench's reduction: XSW's gate to nw 1.542 / 1.468 V at most (1.394
+* / 1.347 V locked), the ties' gates and drains to nw 0.765 / 0.755 V, XDIn's drain 0.061 / 0.062 V
+* forward, the switch's p+ junctions to nw 0.150 / 0.136 V after the first reference edge
+* (docs/loop.md, Figures). The kit's voltage ratings were not read (its process specification,
+* libs.doc, could not be read as text).
 * Not rerun on this cell: benches/blocks/bank_tank_tran.sp (the free-running tank with this cell
 * extracted); its last figures, on the cell with the NMOS pair and on the switch branch's 42u cell,
 * are in notes/bank-inj-header-figures.md with the runs that made them.

@@ -115,9 +115,11 @@ def fractional_code(params: m.Params, bank: int, dac: int, f_meas: float, ztrim:
     return whole, frac, code
 
 
-PRESET_CHECKS_MAX = 3   # check transients beyond the first at most, to bracket 16 f_ref between two
-                        # whole DAC codes (one when the law's estimate is right and lands next to the
-                        # calibration's code)
+PRESET_CHECKS_MAX = 4   # check transients beyond the first at most, to bracket 16 f_ref between two
+                        # whole DAC codes: one when the law's estimate lands next to the calibration's
+                        # code (typical, commit 464aac4), three when the law's gain is a third low
+                        # there and the estimate lands on the far side of a whole code (slow, 464aac4:
+                        # 630 kHz a code measured against the law's 417)
 
 
 def law_code(law: m.CapLaw, bank: int, f_target: float, start: float) -> float:

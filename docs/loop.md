@@ -21,31 +21,34 @@ every leaf block in cell). At one corner it
    own tank runs at 16 f_ref at the corner (onilck/looprun.py, step 1 of its docstring). Transients
    of the tank (onilck/tank.py's deck at the loop deck's 5 ps steps, started near their steady
    state: an 8 ns start run at the calibration's code gives the tail's level and vtune's rise, and
-   each 58 ns check then measures cycles 20 to 110; notes/loop-check-start.md) measure f_tank at
-   the calibration's code; the law, scaled there, estimates the code of 16 f_ref; and checks at
-   the two whole codes either side of that estimate bracket it (the calibration's code is not run
-   again when it is one of them; at most three more checks). The fraction is read on the line
-   between the two (the logic's sigma-delta dithers the DAC between them, and the tank's mean
-   frequency follows the mean code over one LSB), and preset_df_ppm is that line's frequency at the
-   preset codes less 16 f_ref, relative: the preset's residual, half of 1/256 LSB at most plus the
-   checks' resolution (ngspice's .meas prints 6 digits: 5 ppm, 0.013 LSB at typical). The
-   law is scaled once more to that frequency at the preset code for the model's runs (the start's
-   side, the run's length, the comparison). Why this and not the others: the former preset, the
-   DAC where the model's drift tracking settles (the detector's zero on the model's pull curve,
-   loop: dac_model_tracker on stderr), carries the model's error of the detector's zero into the
-   transistors' frequency: at slow in the sign-off run of 89f5975 it left the pulses 15.78 ps from
-   the zero-pull point (inj_offset_ps), a drift of about 4.3 ps a reference cycle at the pull's
-   slope of 0.274 there (540 ppm of frequency, about one LSB), so the tank's edges walked about
-   0.27 ps a tank cycle between pulses and the pulse put them back, which sets the spur and the
-   period figures; the law's estimate from the one check (loop: dac_law_estimate) rests on the
-   model's law and leaves the residual unmeasured (in the typical run below it was 93.884 against
-   the checks' 93.883, the law's gain 0.3 % below the measured one), for the cost of one more
-   check; ZCAL itself on transistors takes 355 to 435 reference cycles at the model's corners
-   (docs/datasheet.md, the sign-off run of 89f5975's cold-start table), hours of one core in this
-   deck. The cost: one more 58 ns check when the estimate lands next to the calibration's code
-   (two when not, at most three), each with the DAC's two operating points, counted on stderr
-   (loop: preset_checks: the two checks and their operating points took 75.9 core-seconds in the
-   typical run below, about half of it the added check);
+   each 58 ns check then measures cycles 20 to 110; notes/loop-check-start.md) measure f_tank at the
+   calibration's code; the law, scaled there, estimates the code of 16 f_ref; and checks at the two
+   whole codes either side of that estimate bracket it (the calibration's code is not run again when
+   it is one of them; at most four more checks). The fraction is read on the line between the two
+   (the logic's sigma-delta dithers the DAC between them, and the tank's mean frequency follows the
+   mean code over one LSB), and preset_df_ppm is that line's frequency at the preset codes less 16
+   f_ref, relative: the preset's residual, half of 1/256 LSB at most plus the checks' resolution
+   (ngspice's .meas prints 6 digits: 5 ppm, 0.013 LSB at typical). The law is scaled once more to
+   that frequency at the preset code for the model's runs (the start's side, the run's length, the
+   comparison). Why this and not the others: the former preset, the DAC where the model's drift
+   tracking settles (the detector's zero on the model's pull curve, loop: dac_model_tracker on
+   stderr), carries the model's error of the detector's zero into the transistors' frequency: at
+   slow in the sign-off run of 89f5975 it left the pulses 15.78 ps from the zero-pull point
+   (inj_offset_ps), a drift of about 4.3 ps a reference cycle at the pull's slope of 0.274 there
+   (540 ppm of frequency, about 1.7 LSB at the 630 kHz a code measured at slow below, where the
+   model's tracker code lies 1.56 LSB below the transistors' 16 f_ref), so the tank's edges walked
+   about 0.27 ps a tank cycle between pulses and the pulse put them back, which sets the spur and
+   the period figures; the law's estimate from the one check (loop: dac_law_estimate) rests on the
+   model's law and leaves the residual unmeasured (in the runs below 93.884 against the checks'
+   93.883 at typical, the law's gain 0.3 % below the measured one, but 107.43 against 108.06 at
+   slow, where the law's gain was a third low: its varactor table is linear between codes 94, 108
+   and 127), for the cost of one to three more checks; ZCAL itself on transistors takes 355 to 435
+   reference cycles at the model's corners (docs/datasheet.md, the sign-off run of 89f5975's
+   cold-start table), hours of one core in this deck. The cost: one more 58 ns check when the
+   estimate lands next to the calibration's code (more when not, at most four), each with the DAC's
+   two operating points, counted on stderr (loop: preset_checks: the checks and their operating
+   points took 75.9 core-seconds in the typical run below with one added check, 167.2 at slow with
+   three);
 4. places the reference's first edge so that the first pulse meets the tank 100 ps from that lock
    point (looprun.ERROR_S, inside the quarter tank period within which the switch pulls the tank
    back to the zero it started from), on the side from which the model settles sooner, of the
@@ -72,33 +75,34 @@ every leaf block in cell). At one corner it
    product (the bank, trim and pol of the model's calibration, the DAC at the transistors' 16
    f_ref). The divider starts in its reset state and the logic releases it at the first reference
    edge, the analog at the next (the alignment), so there is no reference shift and no probe run;
-6. prints, over the last 16 reference cycles (from the 17th-last rising reference edge, 16
-   reference periods on): wander_ps, spur_dbc, period_pp_ps (the spread of clk_out's periods
-   between its rising vdd/2 crossings), fall_period_pp_ps (the same between its falling vdd/2
-   crossings: the edge that the pulses move at the pol = 1 zero; printed, no row reads it),
-   duty_dev_pct (for each clk_out period between successive rising vdd/2 crossings in that window,
-   |100 (falling crossing - rising crossing) / period - 50|, the largest: the duty_locked row,
-   meas.duty_dev_pct), power_mw and preset_df_ppm (step 3); the tank's device stress, oxide_max_v
-   (the largest voltage across a thin-oxide device of the tank: the switch XSW's gate to its drain,
-   source and well nw and its drain to source, the well ties XWp/XWn's gates and drains to nw, the
-   driver XDIp/XDIn, osc_core's pair, the varactor and each bank bit's switch, loopdeck.OXIDE_PAIRS)
-   and junction_fwd_v (the largest forward bias of the switch's and the ties' p+ junctions against
-   nw, of the well against the substrate, of the driver's output injb, XDIn's n+ drain in the
-   substrate and XDIp's p+ drain in its well at vdd, and of the bank switches' n+ junctions,
-   loopdeck.JUNCTION_PAIRS), each also over the whole run from t = 0, the start from the presets
-   and the pull-in included (oxide_max_run_v, junction_fwd_run_v), each of the four with a comment
-   line on stderr that names the devices, the node pair and the time of its worst; the node names
-   (injb, nw, the plates ak, bk and the gates gk) are nets of bank_inj's schematic and of its
-   extracted netlist alike (build/layout/bank_inj_merged.spice), where only the devices' names are
-   Magic's; agree_pct, the model run from the same first phase error with the DAC codes the logic
-   drove, against the transistors' phase response from the first pulse on, the transistors' phase
-   read before each pulse as the pull scan reads it (loopdeck.delays_before_pulses: the tank's
-   rising differential zero crossings 4 to 1 tank periods before each pulse, params.WINDOW, carried
-   on to the pulse's period at the tank's period, their mean less the pulse's reference edge; the
-   crossing under a pulse, which the switch moves by more than the net shift it leaves, is not
-   read: notes/loop-agreement-phase-window.md); inj_offset_ps (the mean injection phase offset of
-   the last 16 pulses against the zero-pull point of the stable zero the run locks at: how far the
-   pulses land from where the free-running frequency is 16 f_ref); and model_inj_offset_ps (below).
+6. prints, over the last 16 reference cycles (from the 17th-last rising reference edge, 16 reference
+   periods on): wander_ps, spur_dbc, period_pp_ps (the spread of clk_out's periods between its
+   rising vdd/2 crossings), fall_period_pp_ps (the same between its falling vdd/2 crossings: the
+   edge that the pulses move at the pol = 1 zero; printed, no row reads it), duty_dev_pct (for each
+   clk_out period between successive rising vdd/2 crossings in that window, |100 (falling crossing -
+   rising crossing) / period - 50|, the largest: the duty_locked row, meas.duty_dev_pct), power_mw
+   and preset_df_ppm (step 3); the tank's device stress, oxide_max_v (the largest voltage across a
+   thin-oxide device of the tank: the switch XSW's gate to its drain, source and well nw and its
+   drain to source, the well ties XWp/XWn's gates and drains to nw, the driver XDIp/XDIn, osc_core's
+   pair, the varactor and each bank bit's switch, loopdeck.OXIDE_PAIRS) and junction_fwd_v (the
+   largest forward bias of the switch's and the ties' p+ junctions against nw, of the well against
+   the substrate, of the driver's output injb, XDIn's n+ drain in the substrate and XDIp's p+ drain
+   in its well at vdd, and of the bank switches' n+ junctions, loopdeck.JUNCTION_PAIRS), each also
+   over the whole run from t = 0, the start from the presets and the pull-in included
+   (oxide_max_run_v, junction_fwd_run_v), each of the four with a comment line on stderr that names
+   the devices, the node pair and the time of its worst; the node names (injb, nw, the plates ak, bk
+   and the gates gk) are nets of bank_inj's schematic and of its extracted netlist alike
+   (build/layout/bank_inj_merged.spice), where only the devices' names are Magic's (the kit's
+   voltage ratings were not read: its process specification, libs.doc, could not be read as text);
+   agree_pct, the model run from the same first phase error with the DAC codes the logic drove,
+   against the transistors' phase response from the first pulse on, the transistors' phase read
+   before each pulse as the pull scan reads it (loopdeck.delays_before_pulses: the tank's rising
+   differential zero crossings 4 to 1 tank periods before each pulse, params.WINDOW, carried on to
+   the pulse's period at the tank's period, their mean less the pulse's reference edge; the crossing
+   under a pulse, which the switch moves by more than the net shift it leaves, is not read:
+   notes/loop-agreement-phase-window.md); inj_offset_ps (the mean injection phase offset of the last
+   16 pulses against the zero-pull point of the stable zero the run locks at: how far the pulses
+   land from where the free-running frequency is 16 f_ref); and model_inj_offset_ps (below).
 
 ## The injection phase offset of the calibrated product
 
@@ -112,7 +116,8 @@ the tank's phase walk, is in its cold-start record: in the sign-off run of 89f59
 that run's coldstart traces). The transistors' inj_offset_ps is not that figure: the transistor
 run starts in SLOW from the preset, and over its few tens of cycles it reads the preset's residual
 (preset_df_ppm) and what the tracker moved from it, not where SLOW settles with the trim that
-ZCAL chose.
+ZCAL chose. In the runs of this bench below, model_inj_offset_ps is +0.91 / -3.62 ps at typical /
+slow, and the transistors' inj_offset_ps from the preset +1.27 / -2.44 ps; fast was not run.
 
 ## The deck
 - Supply: one ideal source at the corner's vdd; its current is the power figure.
@@ -163,6 +168,23 @@ read it; XSW's gate to its well reaches 1.542 V (9.24 ns; 1.394 V locked), the t
 drains to nw 0.765 V, and XDIn's drain junction 0.061 V forward (0.059 V locked). The falling
 edges spread four times as much as the rising ones at this pol = 1 zero, where the pulse sits on
 clk_out's falling edge; their duty stays within 0.6 % of 50 %.
+
+The same at slow (`... --corner slow`, the same tree; 16 min 47 s wall, 18.1 core-minutes): the
+model's calibration bank 30, DAC 109.35, trim 10, pol 1 (the zero at -250 ps), the codes the README
+gives for the sign-off run of 89f5975; the checks 1.99933 / 1.99996 / 2.00059 / 2.00121 GHz at DAC
+107 / 108 / 109 / 110, the preset DAC 108 + 16/256 (108.063; the model's tracker would have settled
+at 106.50, 1.56 LSB below, about 490 ppm), preset_df_ppm -0.31; a 35-cycle run. Printed: wander_ps
+1.511, spur_dbc -50.00, period_pp_ps 3.537, fall_period_pp_ps 9.464, duty_dev_pct 0.979, power_mw
+9.00, oxide_max_v 1.480 (bank bit 5's switch XS5, a5 to g5), junction_fwd_v 0.0952 (XDIp's p+ drain,
+injb above vdd), oxide_max_run_v 1.494 (XS5, b5 to g5, at 6.51 ns), junction_fwd_run_v 0.349 (bank
+bit 4's plate b4 below vss at 0.29 ns, the deck's start), agree_pct 1.96, inj_offset_ps -2.44,
+model_inj_offset_ps -3.62. From the raw file as above: 0.136 V forward after the first reference
+edge (XSW's drain p+ to nw, 9.23 ns); XSW's gate to its well 1.468 V (1.347 V locked), the ties
+0.755 V, XDIn's drain 0.062 V forward. Against the sign-off run of 89f5975 at slow (the same design:
+since then only bank_inj's header comments changed; the same codes, the preset DAC at the model's
+tracker, under signoff): wander 1.80, spur -44.4 dBc, period_pp 4.22 ps, agreement 5.00 %, injection
+phase offset -15.78 ps (notes/loop-dac-preset.md).
+
 
 The sign-off run of commit 89f5975 (README, Results) is of the bench before this change: its
 transistor loop started at the DAC where the model's drift tracking settles, and its stress
