@@ -205,7 +205,7 @@ Open items, each with its reason, are in signoff/pending; CI prints them.
 |---|---|
 | coil | differential pi model, 2.4 nH, Q 10.9 at 2 GHz, centre tap at vdd |
 | osc_core | NMOS cross-coupled pair, NMOS tail of 60 units mirrored from vbn (about 4.2 mA) |
-| bank_inj | drawn (layout/bank_inj.py, docs/bank_inj_layout.png; its own sign-off, signoff/bank_inj.toml: DRC, LVS and the bank's step error on the extraction; the full sign-off was not run on the present layout with the 20-finger switch, as its header says). 6-bit binary cap_cmim bank whose switch gates are driven by two inverters a bit inside the cell (sized from each switch's gate capacitance; bank5..bank0 are logic inputs), and the injection: a PMOS switch XSW across the tank (outp to outn, 40u/0.13u, ng=20; its width sets the injection's strength), its gate injb pulled low for the pulse by a driver inverter inside the cell (XDIp 24u, XDIn 12u) from pulse_gen's inj; its n-well nw tied to the higher tank node by two 2u PMOS (XWp, XWn), so the tank's swing above vdd does not forward bias its junctions (at most 0.097 V forward under pulses, at typical, in the switch branch's runs at 42u; not rerun at 40u). Extracted at typical / slow / fast: bank.dnl_lsb 0.040 / 0.036 / 0.046 (`signoff sim signoff/bank_inj.toml bank --corner typical,slow,fast -j 1` on the merged extraction of the tree of commit e1c13b1); no wire loads in the schematic, the extraction carries them (build/layout/bank_inj_merged.spice, make extracted) |
+| bank_inj | drawn (layout/bank_inj.py, docs/bank_inj_layout.png; its own sign-off, signoff/bank_inj.toml: DRC, LVS and the bank's step error on the extraction, SIGNOFF PASS on this 20-finger layout in the sign-off run of 89f5975). 6-bit binary cap_cmim bank whose switch gates are driven by two inverters a bit inside the cell (sized from each switch's gate capacitance; bank5..bank0 are logic inputs), and the injection: a PMOS switch XSW across the tank (outp to outn, 40u/0.13u, ng=20; its width sets the injection's strength), its gate injb pulled low for the pulse by a driver inverter inside the cell (XDIp 24u, XDIn 12u) from pulse_gen's inj; its n-well nw tied to the higher tank node by two 2u PMOS (XWp, XWn), so the tank's swing above vdd does not forward bias its junctions (the switch's p+ junctions to nw at most 0.150 / 0.136 / 0.145 V forward at typical / slow / fast over the whole loop run, its start included, in the sign-off run of 89f5975). Extracted at typical / slow / fast: bank.dnl_lsb 0.040 / 0.036 / 0.046 (`signoff sim signoff/bank_inj.toml bank --corner typical,slow,fast -j 1` on the merged extraction of the tree of commit e1c13b1); no wire loads in the schematic, the extraction carries them (build/layout/bank_inj_merged.spice, make extracted) |
 | varactor | inversion-mode NMOS pair (above) |
 | dac_r2r | 7-bit R-2R in rppd with CMOS switches, 3 pF output filter (the logic dithers the LSB) |
 | pulse_gen | delay-and-AND with the AND in the output stage (a NOR2 of two full-swing steps: two series 60u PMOS, two parallel 16u NMOS, sized to drive the switch's driver inverter, 36u of gate, and inj's wire); the delay a short RC (rppd 0.5u x 1.3u, cap_cmim 4.1u square) and two inverters, so the width widens at the slow corner, against the switch's on-resistance, which is highest there: inj 96.6 / 123.8 / 74.0 ps wide at typical / slow / fast, the switch's gate injb below vdd/2 for 97.2 / 124.8 / 74.7 ps; static latches that take inj_en and div_rst a half cycle from any change (whole pulses only; the divider released at a fixed delay after a reference edge: div_rstb rises 273.9 / 384.2 / 205.4 ps after it); refd: a 20-inversion replica of the path to div with a 5-bit RC trim (3.53 / 4.82 / 2.56 ps a code, monotone) and a fixed cap_cmim of 2.2u square on the trim node (figures: its block bench with inj into bank_inj itself, on the tree of commit e1c13b1, schematic) |

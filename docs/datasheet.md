@@ -419,9 +419,9 @@ run folders.
   bench changes pol, neither with the divider held (where the sequencer changes it: at an edge that
   raises div_rst) nor at track_start or at a write to POL with pol_ovr set, which can come while
   the divider runs, so what the select's ck does at the change was not simulated.
-- The switch's well nw: its forward bias under the pulses was read only in the switch branch's runs
-  at 42u at typical (at most 0.097 V, bank_inj's header), not at 40u and not at the slow or fast
-  corner; its level at power-up, before the tank swings (then outp = outn = vdd and neither tie
+- The switch's well nw: its p+ junctions to nw reach 0.150 / 0.136 / 0.145 V forward at typical /
+  slow / fast over the whole loop run (the sign-off run of 89f5975, the extracted 40u cell, bank_inj's
+  header); its level at power-up, before the tank swings (then outp = outn = vdd and neither tie
   conducts, so only the well's junctions and leakage set it), was not simulated: no bench ramps the
   supply. bank_inj's header also lists its cell's benches not rerun with the switch
   (benches/blocks/bank_tank_tran.sp among them).
