@@ -54,6 +54,11 @@ export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2 sg13g2_fill_4 sg13g2_fill_8
 export PRE_DETAIL_ROUTE_TCL = $(ONILCK_ROOT)/flow/pre_route.tcl
 # The unrouted-net count after detailed routing (5_route_unrouted.rpt).
 export POST_DETAIL_ROUTE_TCL = $(ONILCK_ROOT)/flow/post_route.tcl
+# Antennas: repaired on the global routes by the flow, then, for what the detailed routes still
+# leave, in post_route.tcl with the fillers removed; the flow's own repair after detailed routing
+# is skipped: it runs with the fillers of pre_route.tcl in place, where the diode it inserts cannot
+# be placed (DPL-0036), and routes it without pin access (-no_pin_access: DRT-0218).
+export SKIP_ANTENNA_REPAIR_POST_DRT = 1
 # The routed timing at each corner on the extracted parasitics (6_timing_slow.rpt, 6_timing_fast.rpt).
 export POST_FINAL_REPORT_TCL = $(ONILCK_ROOT)/flow/final_timing.tcl
 
