@@ -1,25 +1,65 @@
 // bank_search: binary search (successive approximation) over the six bank bits with the counter
-// frequency detector, injection off and the DAC at mid-code (the sequencer holds both).
+// frequency detector, injection off and the DAC at SEARCH_DAC (the sequencer holds both).
 //
-// Bank code: 1 adds capacitance, so a higher code is a lower frequency. The target is div at f_ref:
-// a count of W = 2^win over a window of W reference cycles. For bit b (5 down to 0) the trial code
-// is the code so far with bit b set; a count above W (the tank still fast) keeps the bit. The search
-// ends on the largest code whose frequency is at or above the target (the DAC then lowers it).
+// Bank code: 1 adds capacitance, so a higher code is a lower frequency. The target is div at f_ref.
+// For bit b (5 down to 0) the trial code is the code so far with bit b set; a trial found faster
+// than the target keeps the bit.
 //
-// Windows: each bit has its own window (32, 32, 64, 64, 128, 128 cycles for bits 5 down to 0),
-// widening as the search narrows. The count is the number of div edges in the window within one,
-// and a synchroniser that resolves late can cost one more, so a decision is sure only when the
-// count differs from W by at least MARGIN = 2. For bits 5 to 2 an unsure count is counted again over
-// the longest window, 2^WMAX = 256 cycles; if that count is still within one of 256 the trial lies
-// within about 0.8 % of the target, which the DAC reaches (the varactor spans about 3.8 bank steps):
-// the search stops there with the trial as its code. Bits 1 and 0 (steps of two and one bank codes,
-// 1.3 and 0.65 % of f) are decided on their 128-cycle count alone, by its sign, a count equal to W
-// keeping the bit (the slower code): an unsure decision there leaves the code at most about one step
-// off (0.8 % of f), which the pull-in and the tracking then cover with the DAC.
+// Rule: the search ends on the largest code whose frequency at SEARCH_DAC is at or above the target,
+// except where that code lies less than 1/256 of f (0.39 %) above the target and its last count
+// reads exactly 256: then on the code below it, a step and less than 1/256 above the target. It
+// never ends on a code below the target, nor two codes from the rule's.
 //
-// Failure (the target outside the bank's range at the DAC's mid-code): the search ends at code 63
-// with the tank still fast (fail_low: target below the range), or at code 0 and a final count at
-// code 0 says the tank is slow (fail_high: target above the range), or div does not run
+// Decision: the count of div edges in a window of W reference cycles lies within one of r W (r,
+// div's frequency over the target) at any phase of div against the window: C > r W - 1 and
+// C < r W + 1 (freq_count: the synchroniser's delay is the same at both ends of the window; a flop
+// that resolves late moves an end by its resolution time, picoseconds of the 8 ns cycle). So a
+// count above W says faster, surely, a count below W slower, and a count equal to W only that the
+// trial lies within one count of the target. diff is the count against W + 1/2 in half counts,
+// 2 C - 2 W - 1: odd, it is never zero, and its sign decides (fast is sure_fast: with diff odd the
+// second term of its general form is never true). A count equal to W (diff = -1) is counted again
+// over twice the window (a trial n counts off is 2 n off there), up to the longest, 2^WMAX = 256
+// cycles, where it drops the bit. Why drop: a dropped trial within 1/256 above the target takes at
+// most 1/256 from the DAC's downward room; a kept one up to 1/256 below would take it from the
+// upward room, which at slow is 0.066 % beyond the drift's need (below). To tell 1/1024 would take
+// 1024-cycle counts (8.2 us of a cold start limited to 20 us).
+//
+// Windows: 32 cycles for bits 5 and 4 and 64 for bits 3 and 2, whose trials mostly lie several
+// codes from the target (a 32-cycle count tells 3 % of f, about five codes; a closer trial is
+// counted again); 256 for bits 1 and 0, whose trials lie within two and one codes of the target
+// (1.1 and 0.6 % of f): a 128-cycle count would equal its window on most phases and be counted again
+// at 256 in any case. Each count takes its window and 6 cycles (the start, the gate's synchroniser
+// into div's domain and the acknowledge's back, the drain), so a search without recounts takes
+// 32 + 32 + 64 + 64 + 256 + 256 + 6 x 6 = 740 cycles, and each recount twice its window more.
+// Figures (tests/rtl/tb_bank_search.sv, python3 -m pytest tests/test_rtl_bank_search.py; RTL in
+// Icarus, a stated law of 0.56 % a code, 16 phases of div against the windows a law): the longest
+// search 1208 cycles; the rule's code at +0.085, +0.208 and +0.179 % (typical's, slow's and fast's
+// at 96) is the search's end at 2, 8 and 7 of the 16 phases and the code below at the others; a
+// rule's code 1.2/256 above the target, and the laws with the next code 0.15/128, 0.1/256 or, at
+// bit 2's trial, 0.2/128 below it, end on the rule at every phase.
+//
+// Landing and the DAC's room: the search ends on a code at or above the target at SEARCH_DAC and
+// below it by less than a step and 1/256, so the DAC lands between SEARCH_DAC (the code at the
+// target: the highest landing) and the code that lowers the frequency by a step and 1/256 (the
+// lowest). After calibration the tracker must follow the temperature drift either way: -0.735 % of
+// f from 0 to 100 C at fixed codes (the temperature run, typical: notes/logic-search-dac-
+// temperature.md), so a calibration when cold must raise the frequency by 0.740 % (1/(1 - 0.00735)
+// - 1) from the highest landing and one when hot lower it by 0.730 % (1 - 1/1.00735) from the lowest.
+// At the three corners' laws (the logic cases' parameters, the model bench's files of b29ff13;
+// python3 tools/dac_room.py, figures of the law):
+//            rule's code at 96  step     up, 96 to 127 (to 126)     down, lowest landing to 0 (to 1)
+//   typical  34, +0.085 %       0.561 %  0.924 %: +0.183 (+0.157)   DAC 70.4: 0.865 %: +0.135 (+0.127)
+//   slow     29, +0.208 %       0.646 %  0.807 %: +0.066 (+0.045)   DAC 65.9: 0.786 %: +0.056 (+0.046)
+//   fast     39, +0.179 %       0.531 %  1.059 %: +0.318 (+0.286)   DAC 71.8: 0.807 %: +0.077 (+0.070)
+// (the margins over the need, in % of f; to 126 and 1 for lock_detect's loss-of-lock rule, which
+// reads the dithered DAC code: it touches 127 from a code above 126 and 0 from below 1). The budget
+// holds with one bank code at every corner, by 0.045 % of f at slow counted to 126 and 1 (about two
+// LSB at either end). Downward it spends the step and the 1/256 a dropped trial may leave (a search
+// exactly on its rule would leave 1.250, 1.172 and 1.193 %); upward, nothing of the landing.
+//
+// Failure (the target outside the bank's range at SEARCH_DAC): the search ends at code 63 with the
+// tank still fast (fail_low: target below the range), or at code 0 and a final 256-cycle count at
+// code 0 says the tank is slow (below 256: fail_high, target above the range), or div does not run
 // (fail_dead). The sequencer then parks the codes.
 `timescale 1ps / 1ps
 
@@ -39,8 +79,7 @@ module bank_search (
     output logic        fail_high,
     output logic        fail_dead
 );
-  localparam logic [3:0] WMAX   = 4'd8;
-  localparam int         MARGIN = 2;
+  localparam logic [3:0] WMAX = 4'd8;   // the longest window, 2^8 = 256 cycles
 
   typedef enum logic [1:0] {IDLE, MEAS, VERIFY} st_t;
   st_t        st;
@@ -52,17 +91,18 @@ module bank_search (
     case (b)
       3'd5, 3'd4: wbase = 4'd5;
       3'd3, 3'd2: wbase = 4'd6;
-      default:    wbase = 4'd7;
+      default:    wbase = WMAX;
     endcase
   endfunction
 
+  // diff: the count against W + 1/2, in half counts (2 count - 2W - 1): odd, never zero
   logic signed [14:0] diff;
   logic               sure_fast, sure_slow, fast;
   logic [5:0]         newcode;
   logic [5:0]         nextbit;
-  assign diff      = $signed({2'b00, fc_count}) - $signed(15'(16'd1 << win));
-  assign sure_fast = diff >= 15'(MARGIN);
-  assign sure_slow = diff <= -15'(MARGIN);
+  assign diff      = $signed({1'b0, fc_count, 1'b0}) - $signed(15'((16'd1 << (win + 4'd1)) + 16'd1));
+  assign sure_fast = diff >= 15'sd1;    // a count above W: faster than the target
+  assign sure_slow = diff <= -15'sd3;   // a count below W: slower
   assign fast      = sure_fast || (!sure_slow && diff >= 15'sd0);
   assign newcode   = fast ? trial : code;
   assign nextbit   = 6'd1 << (bitn - 3'd1);
@@ -104,13 +144,9 @@ module bank_search (
             fail      <= 1'b1;
             done      <= 1'b1;
             st        <= IDLE;
-          end else if (!sure_fast && !sure_slow && win < WMAX && bitn >= 3'd2) begin
-            win      <= WMAX;         // cannot tell yet: count again over the longest window
+          end else if (!sure_fast && !sure_slow && win < WMAX) begin
+            win      <= win + 4'd1;   // a count equal to W: count again over twice the window
             fc_start <= 1'b1;
-          end else if (!sure_fast && !sure_slow && bitn >= 3'd2) begin
-            code <= trial;            // within 2/2^WMAX of the target: near enough, stop here
-            done <= 1'b1;
-            st   <= IDLE;
           end else if (bitn != 3'd0) begin
             code     <= newcode;
             trial    <= newcode | nextbit;
@@ -136,7 +172,7 @@ module bank_search (
           end
         end
         default: if (fc_done) begin  // VERIFY: code 0 must not be slow
-          if (!fc_alive || diff < 0) begin
+          if (!fc_alive || sure_slow) begin
             fail_high <= fc_alive;
             fail_dead <= !fc_alive;
             fail      <= 1'b1;

@@ -8,10 +8,19 @@ logic_coldstart_{typical,slow,fast}.json always take their own corner's. A case 
 "law_scale": the measured law's scale is multiplied by it (the calibration-failure case moves the
 whole bank above the target that way), or "landing": "lowest" or "highest", for which the script
 computes the scale that makes the bank search land the DAC at the lowest or the highest code it
-can (law_landing_scale: the target 0.1 % inside one end of a bank's reach at the search's DAC code,
-SEARCH_DAC of rtl/ctrl_seq.sv, for a search that ends where its rule says; the counter's coarse
-counts can end it a code off, which the case's run shows), written into the case as
-law_scale_from_landing. Each case keeps its reason, scenario and checks; its "source"
+can (law_landing_scale, at the search's DAC code, SEARCH_DAC of rtl/ctrl_seq.sv), written into the
+case as law_scale_from_landing. Without "landing_counts" the target lies 0.1 % of f inside one end
+of a bank's reach, for a search that ends exactly on its rule. With "landing_counts": m it lies m
+counts of the search's longest window (W = 256 cycles, WMAX of rtl/bank_search.sv) inside the ends
+that rtl/bank_search.sv's decision allows: highest, the rule's bank m/W above the target (the
+search keeps it where its count reads above W, at some phases of div against the window); lowest,
+the next bank (1 - m)/W above it (the search drops it where its count reads W and ends on the bank
+below, a step and (1 - m)/W above the target). Which one a run reaches depends on the phase; a
+coldstart case at the same parameters and seed checks the bank it ends on. Or "tie": {"bank": B,
+"counts": c, "window": W}, the scale that puts bank B's frequency at SEARCH_DAC c counts of a
+W-cycle window from the target (c/W of f; negative: slower), written as law_scale_from_tie: a bank
+a fraction of a count from a window, where a count's phase decides. Each case keeps its reason,
+scenario and checks; its "source"
 says that it is generated, by this script, from which file, the model bench's run outside signoff at
 that corner, and that run's date (the parameter file's modification time, UTC).
 
@@ -41,6 +50,7 @@ from __future__ import annotations
 import argparse
 import datetime
 import json
+import math
 import re
 import sys
 from pathlib import Path
@@ -90,22 +100,69 @@ def search_dac(path: Path = ROOT / "rtl" / "ctrl_seq.sv") -> int:
     return int(found[0])
 
 
-def law_landing_scale(params: dict, where: str, dac: int) -> float:
-    """The factor on the law's scale that puts the target (16 f_ref) just inside one end of a bank's
-    reach at DAC code `dac`: for "highest", 0.1 % below the frequency of the bank the search ends on
-    (the DAC then barely moves: the highest landing code); for "lowest", 0.1 % above the next
-    bank's (the DAC then lowers the frequency by almost a whole step: the lowest landing code). The
-    bank is the one the search picks at scale 1 (the largest code at or above the target)."""
+def search_window(path: Path = ROOT / "rtl" / "bank_search.sv") -> int:
+    """The bank search's longest count window in reference cycles, 2^WMAX of its parameter."""
+    found = re.findall(r"localparam\s+logic\s*\[3:0\]\s*WMAX\s*=\s*4'd(\d+)\s*;", Path(path).read_text())
+    if len(found) != 1:
+        raise ValueError(f"{_shown(path)}: no single WMAX parameter")
+    return 2 ** int(found[0])
+
+
+def rule_bank(params: dict, dac: int) -> int:
+    """The bank search's rule at scale 1: the largest code whose frequency at `dac` is at or above
+    the target (16 f_ref); ValueError when the target is outside the bank's range there."""
     law = model.Params.from_dict(params).law
     banks = [b for b in range(64) if law.f_hz(b, dac) >= model.F0]
     if not banks or banks[-1] == 63:
         raise ValueError(f"the target is outside the bank's range at DAC {dac}: no landing to place")
-    b = banks[-1]
+    return banks[-1]
+
+
+def law_landing_scale(params: dict, where: str, dac: int, counts: float | None = None,
+                      window: int | None = None) -> float:
+    """The factor on the law's scale that puts the target (16 f_ref) just inside one end of a bank's
+    reach at DAC code `dac`. The bank b is the one the rule picks at scale 1 (rule_bank).
+    counts None: for "highest", b 0.1 % above the target (the DAC then barely moves: the highest
+    landing code); for "lowest", b + 1 0.1 % below it (the DAC then lowers the frequency by almost a
+    whole step: the lowest landing of a search that ends exactly on its rule).
+    counts m (0 < m < 1) of a `window`-cycle count: for "highest", b m/window above the target; for
+    "lowest", b + 1 (1 - m)/window above it, where the search that drops a trial whose count equals
+    the window ends on b, a step and (1 - m)/window above the target (its lowest landing)."""
+    law = model.Params.from_dict(params).law
+    b = rule_bank(params, dac)
+    if counts is None:
+        if where == "highest":
+            return model.F0 / law.f_hz(b, dac) * (1 + LANDING_MARGIN)
+        if where == "lowest":
+            return model.F0 / law.f_hz(b + 1, dac) * (1 - LANDING_MARGIN)
+        raise ValueError(f"landing must be 'lowest' or 'highest', not {where!r}")
+    if not isinstance(counts, (int, float)) or not 0 < counts < 1:
+        raise ValueError(f"landing_counts must be a number between 0 and 1, not {counts!r}")
+    if not isinstance(window, int) or window < 2:
+        raise ValueError(f"the count window must be an integer of 2 cycles or more, not {window!r}")
     if where == "highest":
-        return model.F0 / law.f_hz(b, dac) * (1 + LANDING_MARGIN)
+        return model.F0 / law.f_hz(b, dac) * (1 + counts / window)
     if where == "lowest":
-        return model.F0 / law.f_hz(b + 1, dac) * (1 - LANDING_MARGIN)
+        return model.F0 / law.f_hz(b + 1, dac) * (1 + (1 - counts) / window)
     raise ValueError(f"landing must be 'lowest' or 'highest', not {where!r}")
+
+
+def law_tie_scale(params: dict, tie, dac: int) -> float:
+    """The factor on the law's scale that puts bank tie["bank"]'s frequency at DAC code `dac`
+    tie["counts"] counts of a tie["window"]-cycle window from the target: f = F0 (1 + counts/window).
+    ValueError when garbled (the bank outside 0..63, a count of a whole window or more, a window
+    that is not a power of two of 4 to 4096 cycles)."""
+    if not isinstance(tie, dict) or set(tie) != {"bank", "counts", "window"}:
+        raise ValueError(f"tie must be {{\"bank\", \"counts\", \"window\"}}, not {tie!r}")
+    bank, counts, window = tie["bank"], tie["counts"], tie["window"]
+    if not isinstance(bank, int) or not 0 <= bank < 64:
+        raise ValueError(f"tie's bank must be a code 0..63, not {bank!r}")
+    if not isinstance(window, int) or window not in [2 ** k for k in range(2, 13)]:
+        raise ValueError(f"tie's window must be a power of two of 4 to 4096 cycles, not {window!r}")
+    if not isinstance(counts, (int, float)) or not abs(counts) < window or not math.isfinite(counts):
+        raise ValueError(f"tie's counts must be a number within the window, not {counts!r}")
+    law = model.Params.from_dict(params).law
+    return model.F0 * (1 + counts / window) / law.f_hz(bank, dac)
 
 
 SWITCH_DEFAULT = {"kind": "switch", "beta": 0.33, "rise_ps": 90.0, "b_scale": 0.97, "step_ps": 2.5}
@@ -201,11 +258,17 @@ def case_params(params: dict, case: dict) -> dict:
     """The corner's parameters for one case, with its law_scale (given, or from its landing) if it
     has one, and its stand-in pull shape where stand_in_used says so."""
     out = json.loads(json.dumps(params))
+    if sum(k in case for k in ("law_scale", "landing", "tie")) > 1:
+        raise ValueError("a case gives one of law_scale, landing and tie, not more")
+    if "landing_counts" in case and "landing" not in case:
+        raise ValueError("landing_counts needs a landing")
     if "landing" in case:
-        if "law_scale" in case:
-            raise ValueError("a case gives either law_scale or landing, not both")
-        case["law_scale_from_landing"] = law_landing_scale(params, case["landing"], search_dac())
-    scale = case.get("law_scale", case.get("law_scale_from_landing"))
+        counts = case.get("landing_counts")
+        case["law_scale_from_landing"] = law_landing_scale(
+            params, case["landing"], search_dac(), counts, None if counts is None else search_window())
+    if "tie" in case:
+        case["law_scale_from_tie"] = law_tie_scale(params, case["tie"], search_dac())
+    scale = case.get("law_scale", case.get("law_scale_from_landing", case.get("law_scale_from_tie")))
     if scale is not None:
         if not isinstance(scale, (int, float)) or not scale > 0:
             raise ValueError(f"law_scale {scale!r} is not a positive number")
@@ -217,6 +280,18 @@ def case_params(params: dict, case: dict) -> dict:
             out["pull"] = shape
             model.Params.from_dict(out)
     return out
+
+
+def scale_why(case: dict) -> tuple[float, str]:
+    """The scale a case's landing or tie computed, and what the source says of it."""
+    if "tie" in case:
+        t = case["tie"]
+        return case["law_scale_from_tie"], (f"bank {t['bank']} {t['counts']:+g} counts of a {t['window']}-cycle "
+                                            f"window from the target at SEARCH_DAC, computed by this script")
+    why = f"the bank search's {case['landing']} landing"
+    if "landing_counts" in case:
+        why += f", {case['landing_counts']:g} counts of the search's {search_window()}-cycle window inside it"
+    return case["law_scale_from_landing"], why + ", computed by this script"
 
 
 def source_text(corner: str, path: Path, record: dict, scale=None, why: str = "law_scale",
@@ -285,10 +360,9 @@ def main(argv=None) -> int:
             path, params, record = corner_params(corner)
             case["params"] = case_params(params, case)
             case["params_from"] = corner
-            if "landing" in case:
-                why = f"the bank search's {case['landing']} landing, computed by this script"
-                case["source"] = source_text(corner, path, record, case["law_scale_from_landing"], why,
-                                             made_by=args.made_by)
+            if "landing" in case or "tie" in case:
+                scale, why = scale_why(case)
+                case["source"] = source_text(corner, path, record, scale, why, made_by=args.made_by)
             else:
                 case["source"] = source_text(corner, path, record, case.get("law_scale"),
                                              made_by=args.made_by)
@@ -315,6 +389,9 @@ def main(argv=None) -> int:
                               f"whose source reads: \"{base.get('source', '')}\"")
             if "law_scale" in case:
                 case["source"] += f" The law's scale is multiplied by {case['law_scale']:.6g} (law_scale)."
+            elif "landing" in case or "tie" in case:
+                scale, why = scale_why(case)
+                case["source"] += f" The law's scale is multiplied by {scale:.8g} ({why})."
             case["source"] += shape_source(base["params"], case)
             plan.append((f, case, like))
     except ValueError as exc:
