@@ -12,6 +12,9 @@
 //   0x6 GAIN_MED  rw  gear of the first SLOW_FAST_N cycles of SLOW, after the zero calibration (ZCAL
 //                     holds the bang-bang tracker and steps the DAC by GAIN_ZCAL), reset 0x24
 //   0x7 GAIN_SLOW rw  final gear, reset 0x50
+//                     (in each gear a k_log2 above 7 acts as 7, onilck_ctrl's clamp, and a step_log2
+//                     above 14 as 14, drift_track's clamp to F + 6 = 14: the largest step its 15-bit
+//                     code holds; 15 would shift the step out of the code and give none)
 //   0x8 STATUS    ro  [3:0] state [4] locked [5] ref_lost [6] cal_fail [7] zcal_done
 //   0x9 BANK_RD   ro  bank code applied
 //   0xA DAC_RD    ro  DAC code applied
@@ -24,8 +27,8 @@
 //   0xF ID        ro  0x6C
 //   0x10 DAC_FRAC  rw  [7:0] preset of the tracker's fractional code (1/256 LSB), taken with DAC by
 //                      track_start; reset 0
-//   0x11 GAIN_ZCAL rw  the zero calibration's DAC-loop steps {first[7:4], final[3:0]} (2^n/256 LSB),
-//                      reset 0x74
+//   0x11 GAIN_ZCAL rw  the zero calibration's DAC-loop steps {first[7:4], final[3:0]} (2^n/256 LSB,
+//                      n above 14 acting as 14), reset 0x74
 //   0x12 FRAC_RD   ro  the tracker's fractional code [7:0]
 //   0x13 POL       rw  [0] pol_ovr (the output pol is [1], the sequencer's polarity select held)
 //                      [1] pol_val (the override's value, and the polarity that BIAS and track_start

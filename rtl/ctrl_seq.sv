@@ -173,7 +173,7 @@ module ctrl_seq #(
     input  logic       lost,
     input  logic       ref_event,   // a reference loss was seen (one-cycle pulse, clk domain)
     input  logic       bb,
-    input  logic [6:0] dac,
+    input  logic       trk_end,     // the tracker's integrator at an end (drift_track's at_end)
     input  logic       zc_rail,     // the last calibration stopped at a trim rail
     input  logic       pol_preset,  // POL register's value bit: taken at BIAS and by track_start
     input  logic       pol_hold,    // POL.pol_ovr: the output is pol_preset, nothing flips
@@ -236,7 +236,7 @@ module ctrl_seq #(
   logic [2:0] ptests;     // PULLIN's tests since the last start
   logic       t_right, t_wrong;   // PULLIN's test: unanimous verdicts
 
-  assign rail     = (dac == 7'd0) || (dac == 7'd127);
+  assign rail     = trk_end;
   assign tracking = (state == S_PULLIN) || (state == S_ALIGN) || (state == S_FAST) ||
                     (state == S_ZCAL) || (state == S_SLOW) || (state == S_LOCKED) ||
                     (state == S_RELOCK) || (state == S_POL);

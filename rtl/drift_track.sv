@@ -10,7 +10,14 @@
 // the code steps by 2^gain_step fractional LSBs (1/2^F of a DAC LSB each) and the accumulator
 // clears. The code is 7+F bits, {integer[6:0], fraction[F-1:0]}, and saturates at 0 and at
 // 127 + (2^F-1)/2^F. With gain_step = 0 a whole DAC LSB takes 2^F*T net decisions. gain_k and
-// gain_step are the loop's gear, set at run time by the sequencer (onilck_ctrl).
+// gain_step are the loop's gear, set at run time by the sequencer (onilck_ctrl). gain_step is
+// clamped to F+6 (a step of 64 LSB, the largest the 7+F-bit code holds): 2^gain_step beyond it
+// does not fit the code, and with F = 8 a gain_step of 15 (a register nibble can hold it) would
+// shift the 1 out and give no step at all.
+// at_end: the integrator sits at an end, code 0 or 127 + (2^F-1)/2^F, where decisions that push
+// it further no longer move it. The rail rules read it, not dac: dac is the dithered code, which
+// touches 0 while the code is still below 1 and 127 from a code above 126, one LSB short of the
+// ends.
 // nudge (one-cycle pulse, also under hold) steps the code by 2^gain_step fractional LSBs at once, up
 // when nudge_up, down otherwise, and clears the accumulator: the detector-zero calibration's DAC loop.
 // hold freezes the code and the accumulator (the sigma-delta keeps running, so the DAC's mean
@@ -51,15 +58,17 @@ module drift_track #(
     input  logic         nudge,      // one step at once (see above)
     input  logic         nudge_up,
     input  logic [7:0]   gain_k,     // threshold T (0: the parameter K)
-    input  logic [3:0]   gain_step,  // a step is 2^gain_step fractional LSBs (at most 2^(F+6))
+    input  logic [3:0]   gain_step,  // a step is 2^gain_step fractional LSBs (clamped to F+6)
     output logic [6:0]   dac,        // varactor DAC code, 0 = largest capacitance
-    output logic [6+F:0] code        // the fractional code {integer, fraction}
+    output logic [6+F:0] code,       // the fractional code {integer, fraction}
+    output logic         at_end      // the code at 0 or at 127 + (2^F-1)/2^F
 );
 
   localparam int AW = 10;                       // accumulator: signed, -255..+255
   localparam int CW = 7 + F;
   localparam logic [CW-1:0] CODE_MAX = '1;      // 127 + (2^F-1)/2^F
   localparam logic [7:0] KDEF = 8'(K);
+  localparam logic [3:0] SMAX = (F + 6 > 15) ? 4'd15 : 4'(F + 6);   // the largest step, 2^SMAX
 
   logic signed [AW-1:0] acc;
   logic signed [AW-1:0] acc_next;
@@ -75,7 +84,8 @@ module drift_track #(
   logic                 lower;     // this decision pushes the code down
 
   assign thr       = AW'((gain_k == 8'd0) ? KDEF : gain_k);
-  assign stepv     = CW'(1) << gain_step;
+  assign stepv     = CW'(1) << ((gain_step > SMAX) ? SMAX : gain_step);
+  assign at_end    = (code == '0) || (code == CODE_MAX);
   assign lower     = bb ~^ BB_HIGH_LOWERS_CODE;   // bb == BB_HIGH_LOWERS_CODE
   assign acc_next  = lower ? acc + AW'(1) : acc - AW'(1);
   assign code_int  = code[CW-1:F];

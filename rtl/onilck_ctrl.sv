@@ -114,6 +114,7 @@ module onilck_ctrl #(
   logic [5:0] bank_q;
   logic       trk_load, trk_hold;
   logic [6:0] trk_val, dac_trk;
+  logic       trk_end;     // the tracker's integrator at an end: ctrl_seq's rail
   logic [1:0] gear;
   logic       zcal_done;
   logic       pol_q, probe, probe_hi, pol_b0, pol_b31, pol_caught;
@@ -124,7 +125,7 @@ module onilck_ctrl #(
       .restart(restart), .reg_bank(bank_reg), .reg_dac(dac_reg), .bs_done(bs_done),
       .bs_fail(bs_fail), .bs_bank(bs_bank), .zc_done(zc_done), .zc_skip(zc_skip),
       .lock_ok(lock_ok), .lost(lost), .ref_event(ref_event), .bb(bb),
-      .dac(dac_trk), .state(state), .bs_start(bs_start), .zc_start(zc_start), .zc_en(zc_en),
+      .trk_end(trk_end), .state(state), .bs_start(bs_start), .zc_start(zc_start), .zc_en(zc_en),
       .zc_park(zc_park), .lock_en(lock_en), .inj_q(inj_q),
       .div_rst_q(div_rst_q), .locked_q(locked_q), .cal_fail_q(cal_fail_q),
       .fail_rail_q(fail_rail), .lost_seen_q(lost_seen), .bank_q(bank_q), .trk_load(trk_load),
@@ -160,7 +161,7 @@ module onilck_ctrl #(
       .clk(clk), .rst_n(rst_n), .bb(bb), .hold(trk_hold || ref_lost_s),
       .load(trk_load || dac_ovr), .dac_init(dac_ovr ? dac_reg : trk_val), .frac_init(trk_frac),
       .nudge(zc_move && zc_en && !ref_lost_s), .nudge_up(zc_up), .gain_k(gain_k),
-      .gain_step(zc_en ? zc_step : gsel[3:0]), .dac(dac_trk), .code(trk_code));
+      .gain_step(zc_en ? zc_step : gsel[3:0]), .dac(dac_trk), .code(trk_code), .at_end(trk_end));
 
   // ---- detector-zero calibration
   logic [4:0] ztrim_cal;

@@ -43,3 +43,26 @@ def test_drift_track_wrong_sign_fails(tmp_path):
     m = re.search(CLOSING, log, re.M)
     assert m, f"no closing line from the bench:\n{log}"
     assert rc != 0 and int(m[2]) >= 10, f"the bench passed with the loop's sign flipped:\n{log}"
+
+
+END_CLOSING = r"^tb_drift_end: (\d+) passed, (\d+) failed$"
+
+
+def test_drift_track_gear_clamp_and_at_end(tmp_path):
+    """tests/rtl/tb_drift_end.sv (F = 8, as onilck_ctrl): every gain_step steps the code, 15 like
+    14 (no step of zero), by decisions and by nudge; at_end is 1 at code 0 and at 127 + 255/256
+    only (not where dac already dithers to 127, nor at 127.0)."""
+    iverilog = shutil.which("iverilog")
+    vvp = shutil.which("vvp")
+    assert iverilog and vvp, "Icarus Verilog (iverilog, vvp) is not installed: the RTL test cannot run"
+    out = tmp_path / "tb_drift_end.vvp"
+    comp = subprocess.run([iverilog, "-g2012", "-Wall", "-o", str(out),
+                           str(ROOT / "tests/rtl/tb_drift_end.sv"), str(ROOT / "rtl/drift_track.sv")],
+                          capture_output=True, text=True, timeout=120)
+    assert comp.returncode == 0, f"iverilog failed:\n{comp.stdout}{comp.stderr}"
+    sim = subprocess.run([vvp, "-n", str(out)], capture_output=True, text=True, timeout=120)
+    log = sim.stdout + sim.stderr
+    m = re.search(END_CLOSING, log, re.M)
+    assert m, f"no closing line from the bench:\n{log}"
+    assert int(m[2]) == 0 and sim.returncode == 0 and "FAIL" not in log, log
+    assert int(m[1]) >= 90, f"too few checks ran:\n{log}"
