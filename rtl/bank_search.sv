@@ -36,7 +36,10 @@
 // search 1208 cycles; the rule's code at +0.085, +0.208 and +0.179 % (typical's, slow's and fast's
 // at 96) is the search's end at 2, 8 and 7 of the 16 phases and the code below at the others; a
 // rule's code 1.2/256 above the target, and the laws with the next code 0.15/128, 0.1/256 or, at
-// bit 2's trial, 0.2/128 below it, end on the rule at every phase.
+// bit 2's trial, 0.2/128 below it, end on the rule at every phase. Closed loop around the model
+// (python3 tools/coldstart_sweep.py --seeds 16 --pols 0 on parameter files equal to the logic
+// cases', the model bench's runs of b29ff13; the RTL of e7c0a84): the search took 812 to 947 cycles at typical, 812 to 876 at
+// slow and 876 to 1141 at fast (fast's trial 40 lies 0.35 % below the target: 64, 128 and 256).
 //
 // Landing and the DAC's room: the search ends on a code at or above the target at SEARCH_DAC and
 // below it by less than a step and 1/256, so the DAC lands between SEARCH_DAC (the code at the
@@ -55,7 +58,11 @@
 // reads the dithered DAC code: it touches 127 from a code above 126 and 0 from below 1). The budget
 // holds with one bank code at every corner, by 0.045 % of f at slow counted to 126 and 1 (about two
 // LSB at either end). Downward it spends the step and the 1/256 a dropped trial may leave (a search
-// exactly on its rule would leave 1.250, 1.172 and 1.193 %); upward, nothing of the landing.
+// exactly on its rule would leave 1.250, 1.172 and 1.193 %); upward, nothing of the landing. Closed
+// loop from those landings (the logic bench's cases ramp_heating and ramp_cooling, and their _slow
+// and _fast, python3 benches/logic.py --only ..., the RTL of e7c0a84): heating over 320000 cycles
+// held lock within 1.75, 1.12 and 1.16 ps from DAC 93.9, 94.9 and 95.5; cooling over 1280000 cycles
+// within 1.34, 0.95 and 1.20 ps from 70.7, 66.0 and 73.4, down to 17.4, 6.0 and 19.1.
 //
 // Failure (the target outside the bank's range at SEARCH_DAC): the search ends at code 63 with the
 // tank still fast (fail_low: target below the range), or at code 0 and a final 256-cycle count at

@@ -37,3 +37,39 @@
   253 ps; the DAC climbs from 93 into the varactor's flatter part, where each LSB moves less); at
   320000 cycles (2.56 ms) both held lock with under 1.2 ps of phase excursion. A die's temperature
   moves far more slowly than either.
+- The budget with the landing the search leaves (rtl/bank_search.sv as of bfb3476, whose header
+  has the same table). The search ends on a code at or above the target at SEARCH_DAC and below it
+  by less than a step and 1/256 of f (a trial within 1/256 above the target whose 256-cycle count
+  reads 256 is dropped; no trial below the target is kept: notes/logic-search-tie.md). So the DAC
+  lands between 96 (the highest landing) and the code that lowers the frequency by a step and
+  1/256 (the lowest). The drift's need: calibrated cold, +0.740 % of f upward from the highest
+  landing (1/(1 - 0.00735) - 1); calibrated hot, 0.730 % downward from the lowest (1 - 1/1.00735).
+  At the three corners' laws (the logic cases' parameters, the model bench's files of b29ff13;
+  `python3 tools/dac_room.py`, figures of the law, no simulation):
+
+  | corner | rule's code at 96 | step | up, 96 to 127 | margin (to 126) | lowest landing | down to 0 | margin (to 1) |
+  |---|---|---|---|---|---|---|---|
+  | typical | 34, +0.085 % | 0.561 % | 0.924 % | +0.183 (+0.157) | DAC 70.4 | 0.865 % | +0.135 (+0.127) |
+  | slow | 29, +0.208 % | 0.646 % | 0.807 % | +0.066 (+0.045) | DAC 65.9 | 0.786 % | +0.056 (+0.046) |
+  | fast | 39, +0.179 % | 0.531 % | 1.059 % | +0.318 (+0.286) | DAC 71.8 | 0.807 % | +0.077 (+0.070) |
+
+  The margins to 126 and 1 are what lock_detect's loss-of-lock rule leaves: it reads the dithered
+  DAC code, which touches 127 from a code above 126 and 0 from a code below 1. The budget holds
+  with one bank code at every corner, by 0.045 % of f at slow (about two LSB at either end of the
+  DAC). Its parts: upward, the varactor's reach from 96 alone (the landing spends none of it);
+  downward, the step (0.53 to 0.65 %) and the 1/256 (0.39 %) that a dropped trial may leave: a
+  search exactly on its rule would leave 1.250, 1.172 and 1.193 %. Keeping a trial whose count
+  equals the window instead (the error on the other side) would take up to 0.39 % from the upward
+  room, more than slow's margin there. Thin at slow: a corner whose target falls a few codes
+  higher on the bank, where the varactor's reach upward from 96 is smaller (slow's law at bank 33:
+  0.767 %, +0.027), would not hold; the tracker could then re-centre (a bank step with the DAC
+  jumping by the matching amount), which is not built.
+- Closed loop from those landings (the cases logic_ramp_{heating,cooling}{,_slow,_fast}, each cold
+  start checked by logic_landing_{high,low}_CORNER): heating over 320000 cycles from DAC 93.9 /
+  94.9 / 95.5 (typical / slow / fast) held lock within 1.75 / 1.12 / 1.16 ps; cooling over 320000
+  cycles from 70.7 / 66.0 / 73.4 lost lock at every corner: the DAC runs into the varactor's flat
+  part below code 60 (0.0069 to 0.0099 % of f an LSB at the three laws, against 0.033 to 0.039 %
+  near 96), where the final gear's slew, 1/8192 LSB a cycle, moves the frequency by 8.4 to 12 ppb a
+  cycle at most against the ramp's 23. Over 1280000 cycles (10.24 ms) cooling held lock, the DAC
+  from 70.7 / 66.0 / 73.4 down to 17.4 / 6.0 / 19.1 within 1.34 / 0.95 / 1.20 ps.
+  (`python3 benches/logic.py --only ...` on the tree of e7c0a84.)
