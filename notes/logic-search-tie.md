@@ -63,3 +63,19 @@
   seed, and the phase at a count is set by the law and the search's path. The cases reach a given
   phase by the law's scale (landing_counts in tools/logic_cases.py), and the unit bench sweeps 16
   phases over a whole reference cycle.
+- The whole logic bench on the tree of 3dbf754 (`python3 benches/logic.py`, 7 min 47 s of wall
+  time with two cases at once): failures = 6 of 39 cases, reset_unknowns = 0. Three listed misses
+  now pass and count until they come off tests/cases/listed_misses.txt: ramp_heating,
+  switch_coldstart (pol 0, 12.24 us) and switch_kick_align (pol 1, 12.97 us). Three cases miss:
+  - relock_slow: 304 and 183 cycles at its returning phases k = 3 and 4 of 16 (the rest 5 to 17),
+    against 24. Traced at k = 3: the tank comes back at e = +86 ps, slips to the other zero within
+    30 cycles, POL flips the polarity, SLOW starts at cycle 64 and the phase stays within 1 to 3 ps
+    of its final mean, which moves by about 2 ps when the medium gear hands over to the slow one
+    (256 cycles into SLOW): the relock measure's 3 ps "for good" is met at cycle 304. The cold start
+    now lands on slow's rule bank 29 at DAC 90 (the first cut: bank 30, off its rule, at DAC 110),
+    where an LSB moves the frequency 0.036 % against 0.027 %. Run with the new search alone (the
+    other blocks of a0d5bef) it reads the same 304; with a0d5bef's RTL, 19.
+  - pullin_other_slow_pol1 (pol 1 where it asks for 0) and pullin_other_typical (no polarity flip
+    where it asks for one or more): both lock (14.76 and 12.24 us); the search's new length moves
+    the tank's phase at PULLIN's start, and the pull-in no longer meets the other zero first, which
+    is what these cases were written to exercise.
