@@ -6,7 +6,8 @@
 // lock_ok rises at the end of the second window in a row that passes if the frequency detector's last
 // count (injection on, so div at f_ref: 2^fc_win within one) was within one of its window.
 // lost (a level, while en): a run of RUN_MAX equal decisions (the phase runs one way: a slow slip or
-// a drift the tracker cannot follow), the DAC at a rail (0 or 127), or a frequency count off by two
+// a drift the tracker cannot follow), the tracker's integrator at an end (code 0, or 127 and its
+// whole fraction: not the dithered DAC code, whose carry touches 127 from 126 on), or a frequency count off by two
 // or more (a fast slip). A count that was under way when en rose is not used (it began before, e.g.
 // across a reference loss, when div went on counting with clk stopped).
 `timescale 1ps / 1ps
@@ -19,7 +20,7 @@ module lock_detect #(
     input  logic        rst_n,
     input  logic        en,
     input  logic        bb,
-    input  logic [6:0]  dac,
+    input  logic        rail,     // the tracker's integrator at an end (drift_track's at_end)
     input  logic        fc_busy,
     input  logic        fc_done,
     input  logic [12:0] fc_count,
@@ -40,7 +41,7 @@ module lock_detect #(
 
   assign diff     = $signed({2'b00, fc_count}) - $signed(15'(16'd1 << fc_win));
   assign long_run = run >= 12'(RUN_MAX);
-  assign lost     = en && (long_run || dac == 7'd0 || dac == 7'd127 || freq_bad);
+  assign lost     = en && (long_run || rail || freq_bad);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin

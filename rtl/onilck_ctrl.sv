@@ -151,9 +151,7 @@ module onilck_ctrl #(
   logic [3:0] k_log2;
   // The tracker's fractional code: its fraction reads in FRAC_RD (the benches read the whole code by
   // its hierarchical name).
-  /* verilator lint_off UNUSEDSIGNAL */
   logic [6+F:0] trk_code;
-  /* verilator lint_on UNUSEDSIGNAL */
   logic [F-1:0] trk_frac;
   always_comb begin
     case (gear)
@@ -163,7 +161,24 @@ module onilck_ctrl #(
       default: gsel = gain_slow;
     endcase
   end
-  assign k_log2 = (gsel[7:4] > 4'd7) ? 4'd7 : gsel[7:4];
+  // The final gear in the varactor's flat part: below code FLAT_CODE (60, the knee of the measured
+  // law, whose points are codes 0, 60, 78, 94, 108 and 127) the varactor moves f by 70 to 99 ppm an
+  // LSB at the three corners' laws, 4 to 6 times less than at its steepest (361 to 406 ppm an LSB,
+  // where drift_bw is measured), and the final gear's slew (1/8192 LSB a cycle, 8 to 12 ppb of f a
+  // cycle there) could not follow the temperature ramp of 0.735 % over 320000 cycles (23 ppb a
+  // cycle) that a calibration at the lowest landing cools into: the decisions ran one way for 4095
+  // cycles and lock_detect declared the lock lost (the logic bench's ramp_cooling cases at the three
+  // corners; with the knee at 56 the four codes above it still did). There the gear takes 4 times
+  // the step (k_log2 less 2): a loop gain of 280 to 396 ppm an LSB on the law, so the loop's
+  // bandwidth stays within 1.1 times the steepest point's (drift_bw 58 to 80 kHz there). The law is
+  // linear between its points: what the real varactor does between codes 60 and 78 was not
+  // measured, and just below 60 its gain may lie above the law's, which the boost multiplies.
+  localparam int FLAT_CODE = 60;
+  logic [3:0] k_sel;
+  logic       flat;
+  assign k_sel  = (gsel[7:4] > 4'd7) ? 4'd7 : gsel[7:4];
+  assign flat   = (gear == 2'd3) && (trk_code[6+F:F] < 7'(FLAT_CODE));
+  assign k_log2 = !flat ? k_sel : ((k_sel > 4'd2) ? k_sel - 4'd2 : 4'd0);
   assign gain_k = 8'd1 << k_log2;
 
   // The fraction preset (DAC_FRAC) is taken with the DAC preset by track_start only.
@@ -190,7 +205,7 @@ module onilck_ctrl #(
 
   // ---- lock
   lock_detect u_ld (
-      .clk(clk), .rst_n(rst_n), .en(lock_en), .bb(bb), .dac(dac_trk), .fc_busy(fc_busy),
+      .clk(clk), .rst_n(rst_n), .en(lock_en), .bb(bb), .rail(trk_end), .fc_busy(fc_busy),
       .fc_done(fc_done),
       .fc_count(fc_count), .fc_win(fc_win_q), .lock_ok(lock_ok), .lost(lost));
 
