@@ -4,16 +4,20 @@
 //   0 IDLE    sequencer disabled (CTRL.seq_en = 0): injection off, codes held
 //   1 BIAS    from reset: BIAS_N cycles for the bias to settle; the divider held in reset
 //   2 INJOFF  injection off, the divider released; INJOFF_N cycles for the tank to run free
-//   3 BANK    bank search (bank_search), the DAC at SEARCH_DAC (96). The search ends on the largest
-//             bank code whose frequency at SEARCH_DAC is at or above the target, so the DAC then
-//             lowers the frequency by up to one bank step. SEARCH_DAC sets the tracking room left
-//             after calibration both ways: the free-running frequency falls 0.735 % of f from 0 to
-//             100 C at fixed codes (the temperature run, typical), and a calibration at either end
-//             of the range must follow the whole swing. From 96, at the three corners' measured laws
-//             (the model bench's runs, python3 benches/model.py --corner C at each corner,
-//             2026-12-19, in the logic cases of commit 162b37a), one bank step below leaves 0.90 to
-//             1.13 % of reach downward and 96 leaves 0.84 to 1.17 % upward
-//             (notes/logic-search-dac-temperature.md).
+//   3 BANK    bank search (bank_search), the DAC at SEARCH_DAC (96). The search ends on a code whose
+//             frequency at SEARCH_DAC lies at or above the target and less than a bank step and
+//             1/256 of f above it: the largest code at or above the target, or the one below it
+//             where that code lies within 1/256 above the target and its 256-cycle count reads 256
+//             (bank_search's header). So the DAC then lowers the frequency by up to a step and
+//             1/256. SEARCH_DAC sets the tracking room left after calibration both ways: the
+//             free-running frequency falls 0.735 % of f from 0 to 100 C at fixed codes (the
+//             temperature run, typical), and a calibration at either end of the range must follow
+//             the whole swing, 0.740 % upward from the highest landing (96) and 0.730 % downward
+//             from the lowest. From 96, at the three corners' measured laws (the model bench's
+//             parameter files of b29ff13, in the logic cases; python3 tools/dac_room.py), the
+//             varactor reaches 0.807 to 1.059 % upward to code 127 and, from the lowest landing,
+//             0.786 to 0.865 % downward to code 0: 0.045 % of margin at slow, counted to codes 126
+//             and 1 (bank_search's header, notes/logic-search-dac-temperature.md).
 //   4 PULLIN  injection on, a divider reset at once and every 16 cycles (so that div's advance stays
 //             within a few tank periods of the tank's phase and the detector reads the direction
 //             the tank slips, or, held by the pulses, the sign of its phase), the pull-in gear

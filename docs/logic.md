@@ -159,21 +159,21 @@ wrong polarity div sits about 250 ps from refd, beyond the trim's reach (+-57 ps
   f_ref, so the count is the window within one. abort drops the count under way (no done for it,
   busy until the div side has stopped): onilck_ctrl drops it when the lock monitor starts, so that a
   1024-cycle count that LOCKED had under way across a reference loss is not waited out in SLOW.
-- bank_search: binary search over the six bits, windows widening as it narrows (32, 32, 64, 64, 128,
-  128 cycles); a decision is sure when the count differs from its window by 2 or more. Bits 5 to 2:
-  an unsure count is counted again over 256 cycles, still unsure there the trial is within about
-  0.8 % and the search stops on it. Bits 1 and 0 are decided on their 128-cycle count by its sign (a
-  count equal to the window keeps the bit, the slower code): at most about one step off, which the
-  pull-in and the tracking cover with the DAC. Fails (cal_fail) at code 63 still fast, at code 0
-  slow, or with div dead; codes parked as above. The search runs with the DAC at 96 (SEARCH_DAC of
-  ctrl_seq): it ends on the largest code at or above the target there, so the DAC then lowers f by
-  up to one bank step. 96 leaves room for the temperature drift after calibration both ways: the
-  free-running frequency falls 0.735 % of f from 0 to 100 C at fixed codes (tools/temperature_drift.py,
-  typical), and from one bank step below 96 the DAC still reaches 0.90 to 1.13 % downward, from 96
-  0.84 to 1.17 % upward (the three corners' measured laws). The earlier cuts (64, 80, 88) and why
-  they were left are in notes/logic-search-dac-temperature.md.
+- bank_search: binary search over the six bits, windows widening as it narrows; a count above its
+  window is surely faster and one below surely slower at any phase of div against the window (the
+  count is compared with the window plus one half, in half counts, so it never ties); an equal count
+  is counted again over twice the window, up to 256 cycles, where it drops the bit; bits 1 and 0
+  count 256 cycles at once. The search never ends below the target, and ends one code below its
+  stated rule (the largest code at or above the target at SEARCH_DAC) only where the rule's code lies
+  within 1/256 above the target (rtl/bank_search.sv's header, notes/logic-search-tie.md; 740 cycles
+  with no recount). Fails (cal_fail) at code 63 still fast, at code 0 slow, or with div dead; codes
+  parked as above. The search runs with the DAC at 96 (SEARCH_DAC of ctrl_seq), so the DAC then
+  lowers f by up to a bank step and 1/256; the room this leaves for the temperature drift both ways
+  is in ctrl_seq's header and notes/logic-search-dac-temperature.md (tools/dac_room.py).
 - drift_track: the bang-bang decisions into a fractional code (7 + 8 bits) with a first-order
-  sigma-delta on the DAC's LSB; gear (threshold and step) at run time; load (with a fraction preset)
+  sigma-delta on the DAC's LSB; gear (threshold and step) at run time, the step setting clamped to
+  14 (F + 6: a setting of 15 made no step); at_end (the code at 0, or 127 and its whole fraction)
+  for the rail rules; below code 60 the final gear takes 4 times its step (onilck_ctrl's header); load (with a fraction preset)
   and hold; a nudge input steps the code at once (the zero calibration's DAC loop). Its own unit
   test (tests/rtl/tb_drift_track.sv, F = 4, fixed gear) passes.
 - zero_cal: two loops that run together in ZCAL (the header of rtl/zero_cal.sv has the details).
@@ -190,7 +190,8 @@ wrong polarity div sits about 250 ps from refd, beyond the trim's reach (+-57 ps
   point below the phase: the higher trim code), on a tie the one that held longer.
 - lock_detect: windows of 64 cycles: decisions high 1/8 to 7/8 of the time, no run of 4095 equal
   decisions, the frequency count within one; two windows in a row give lock. Loss: a run of 4095
-  equal decisions, the DAC at 0 or 127, a frequency count (1024 cycles in lock) off by two or more.
+  equal decisions, the tracker's integrator at an end (drift_track's at_end: code 0, or 127 and its
+  whole fraction), a frequency count (1024 cycles in lock) off by two or more.
   A count under way when en rose is not used (dropped by freq_count's abort, or, if it ends, its
   result left out).
 - ref_loss (div domain): clk toggles a flop; 4 div cycles without a change raise ref_lost, the first
