@@ -51,7 +51,8 @@ Synthesisable SystemVerilog in rtl/, one module a file, clocked by the 125 MHz r
 Other addresses read 0. FLAGS[7] is zcal_timeout (the calibration stopped at its period limit).
 
 A gear {k_log2, step_log2} makes the drift tracker step its code by 2^step_log2 / 256 LSB each
-2^k_log2 net decisions (k_log2 at most 7; F = 8 fractional bits). 0x06: 1/4 LSB a decision; 0x04:
+2^k_log2 net decisions (k_log2 at most 7, step_log2 at most 14: a register value of 15 steps as 14;
+F = 8 fractional bits; below code 60 the final gear's k_log2 is 2 less). 0x06: 1/4 LSB a decision; 0x04:
 1/16 LSB a decision; 0x24: 1/16 LSB each 4; 0x50: 1/256 LSB each 32 (1/8192 LSB a cycle at most).
 
 ## States (ctrl_seq, STATUS[3:0])
