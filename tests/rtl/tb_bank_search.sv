@@ -41,7 +41,7 @@ module tb_bank_search;
   logic        done, fail, fail_low, fail_high, fail_dead;
 
   freq_count u_fc (
-      .clk(clk), .rst_n(rst_n), .div(div), .div_rst_n(div_rst_n), .start(fc_start),
+      .clk(clk), .rst_n(rst_n), .div(div), .div_rst_n(div_rst_n), .start(fc_start), .abort(1'b0),
       .win_log2(fc_win), .busy(fc_busy), .done(fc_done), .alive(fc_alive), .count(fc_count),
       .win_q(fc_win_q));
   bank_search u_bs (
