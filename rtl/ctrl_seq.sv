@@ -85,8 +85,8 @@
 // tank still at the other zero, div sits half a tank period from refd, so SLIP_M (5) decisions
 // read one sign: 1 (div early) means the counted edge must come later. The DAC is offset by SLIP_K
 // (12) codes (slip_off, added to the tracker's held code) the way that moves it toward the slot:
-// down (lower frequency) for 1, up for 0. At the landing codes 12 codes are 0.66 to 0.95 % of f, a
-// drift of 53 to 76 ps a reference cycle against a pull of at most 21 to 29 ps a pulse (the model's
+// down (lower frequency) for 1, up for 0. At the landing codes 12 codes are 0.88 to 0.95 % of f, a
+// drift of 70 to 76 ps a reference cycle against a pull of at most 20 to 26 ps a pulse (the model's
 // curves at the three corners), so the tank slips past its pull range and on. While it moves the
 // trim sits at the end that the counted edge meets first (probe: code 0 for a slip down, 31 up), so
 // the decision turns up to the trim's reach before the new zero's detector zero; on the turn the
@@ -98,17 +98,17 @@
 // the tank at the other zero, the test reads the chosen polarity wrong, and SLIP comes again, up
 // to SLIP_TRIES). Beyond SLIP_TRIES the sequence goes on at the zero it has and POL_RD[7]
 // (zero_miss) says so. With POL.pol_ovr or CTRL.ztrim_ovr there is no choice (no test either).
-// What it costs (the model bench's runs, benches/model.py at each corner on this tree; the
-// logic bench's cases zero_coldstart_C and relock_C): a slip takes 25 to 29 cycles and its ALIGN
-// and POL 25 more; a cold start whose pull-in ends at the other zero takes about 0.4 us longer
-// (fast: 10.42 us against 9.99); a return at the other zero is back at the chosen zero for good
-// 97 to 116 cycles after its first edge (the relock from held codes, the specification's row, is
-// read before the slip: 13 / 22 / 16 cycles at typical / slow / fast over the model bench's 32
-// phases), and locked is back 196 cycles after a return at the same zero and 248 to 260 after one
-// at the other (1064 to 1832 before: the 1024-cycle count that LOCKED had under way across the
-// loss was waited out, and the medium gear left a fraction of an LSB). clk_out during a slip (the
-// model, the relock run's 16 to 18 slips): the largest step one pulse gives the tank's phase, in
-// the one tank cycle it acts on, is 25.0 / 21.5 / 29.3 ps, the pull curve's peak, the same step a
+// What it costs (the model bench, `python3 benches/model.py --corner C` outside signoff on the tree
+// of 4737cc4, and the logic bench's cases zero_coldstart_C and relock_C): a slip takes 25 to 29
+// cycles and its ALIGN and POL 25 more, so a cold start whose pull-in ends at the other zero takes
+// about 53 cycles (0.42 us) longer; a return at the other zero is back at the chosen zero for good
+// 107 to 115 cycles after its first edge (the relock from held codes, the specification's row, is
+// read before the slip: 17 / 20 / 16 cycles at typical / slow / fast over the model bench's 32
+// phases), and locked is back 196 cycles after a return at the same zero and 255 / 255 / 260 at
+// most after one at the other (1064 to 1832 before: the 1024-cycle count that LOCKED had under way
+// across the loss was waited out, and the medium gear left a fraction of an LSB). clk_out during a
+// slip (the model, the relock run's slips): the largest step one pulse gives the tank's phase, in
+// the one tank cycle it acts on, is 25.0 / 20.2 / 26.2 ps, the pull curve's peak, the same step a
 // relock from a far returning phase gives; the DAC's offset changes the period by at most 4.7 ps,
 // spread by its filter over about 75 tank cycles (0.06 ps a cycle). The model's error there: a
 // pulse's pull is taken as acting within the tank cycle it lands in; the model agrees with the
