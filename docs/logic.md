@@ -398,7 +398,84 @@ DAC 110 (slow) and bank 40, DAC 105 (fast).
   (ramp_heating, law_scale_from_landing 1.000148) or its lowest (ramp_cooling, 1.003752). calfail
   scales typical's law by 1.45.
 
-### The run on bf56084
+### The run on 846597f
+
+`python3 benches/logic.py` (with the project's venv, outside signoff) on the tree of commit 846597f
+gave failures = 0, cases = 54, reset_unknowns = 0, with one listed check run and not counted
+(relock_fast's relock_max). Cost: 451.9 s user + 6.0 s sys (7.63 core-minutes) and 3 min 38 s of
+wall time with its two workers. The cases' parameters are the model bench's of b29ff13 (their
+source lines); the RTL is this tree's: the zero choice, the search's new decision, the
+integrator's rail rules and the final gear's step below code 60.
+
+Offsets are the injection phase offset's mean against the zero-pull point of the zero the tank sits
+at (every case ends at the chosen zero, pol 1, near T0/2). POL_RD[7] is the zero choice's miss bit,
+[6:4] the flips, [3] a catch. For the relocks: the worst relock from held codes (the row's
+measure), how many returns the held codes left at the other zero, the cycles until every return
+was back at the chosen zero (the slip included), and until locked rose again.
+
+| case | scenario | result on 846597f |
+|---|---|---|
+| calfail | coldstart, seed 2 | pass: cal_fail, state 11, parked at bank 32, DAC 64, ztrim 16 |
+| coldstart_fast | coldstart, seed 1 | pass: 18.08 us, bank 38, DAC 79, ztrim 3, pol 1, POL_RD 0x35, offset +0.54 ps |
+| coldstart_slow | coldstart, seed 1 | pass: 14.27 us, bank 29, DAC 89, ztrim 10, pol 1, POL_RD 0x15, offset -3.33 ps |
+| coldstart_typical | coldstart, seed 1 | pass: 12.66 us, bank 34, DAC 94, ztrim 7, pol 1, POL_RD 0x15, offset -2.53 ps, 1 slip |
+| drift_step_fast | drift_step, seed 1 | pass: drift_bw 58.1 kHz at bank 37, code 93.5 |
+| drift_step_slow | drift_step, seed 1 | pass: drift_bw 79.8 kHz at bank 28, code 93.5 |
+| drift_step_typical | drift_step, seed 1 | pass: drift_bw 68.7 kHz at bank 32, code 93.5 |
+| landing_high_fast | coldstart, seed 2 | pass: 15.05 us, bank 39, DAC 95, ztrim 3, pol 1, POL_RD 0x15, offset +0.99 ps, 1 slip |
+| landing_high_slow | coldstart, seed 2 | pass: 18.55 us, bank 29, DAC 95, ztrim 10, pol 1, POL_RD 0x35, offset -4.44 ps, 1 slip |
+| landing_high_typical | coldstart, seed 3 | pass: 13.91 us, bank 34, DAC 94, ztrim 6, pol 1, POL_RD 0x15, offset -0.33 ps |
+| landing_low_fast | coldstart, seed 1 | pass: 18.83 us, bank 39, DAC 74, ztrim 3, pol 1, POL_RD 0x55, offset +0.45 ps, 1 slip |
+| landing_low_slow | coldstart, seed 1 | pass: 14.31 us, bank 29, DAC 66, ztrim 10, pol 1, POL_RD 0x35, offset -3.54 ps |
+| landing_low_typical | coldstart, seed 2 | pass: 17.10 us, bank 34, DAC 71, ztrim 6, pol 1, POL_RD 0x35, offset +0.33 ps |
+| loss_fast_fast | coldstart, seed 1 | pass: 18.50 us, bank 38, DAC 79, ztrim 3, pol 1, POL_RD 0x35, offset +0.54 ps, 1 slip, reference lost in state 6 |
+| loss_fast_slow | coldstart, seed 1 | pass: 15.09 us, bank 29, DAC 90, ztrim 9, pol 1, POL_RD 0x15, offset +0.33 ps, reference lost in state 6 |
+| loss_fast_typical | coldstart, seed 1 | pass: 14.14 us, bank 34, DAC 93, ztrim 6, pol 1, POL_RD 0x15, offset +1.37 ps, 1 slip, reference lost in state 6 |
+| loss_pol_typical | coldstart, seed 1 | pass: 14.05 us, bank 34, DAC 94, ztrim 7, pol 1, POL_RD 0x15, offset -2.08 ps, 1 slip, reference lost in state 12 |
+| loss_pullin_typical | coldstart, seed 1 | pass: 14.30 us, bank 34, DAC 94, ztrim 6, pol 1, POL_RD 0x15, offset +1.37 ps, 1 slip, reference lost in state 4 |
+| loss_slip_fast | coldstart, seed 4 | pass: 14.32 us, bank 39, DAC 91, ztrim 4, pol 1, POL_RD 0x15, offset -1.87 ps, 3 slips, reference lost in state 13 |
+| loss_zcal_fast | coldstart, seed 1 | pass: 18.28 us, bank 38, DAC 79, ztrim 3, pol 1, POL_RD 0x35, offset +0.82 ps, reference lost in state 7 |
+| loss_zcal_slow | coldstart, seed 1 | pass: 15.50 us, bank 29, DAC 90, ztrim 9, pol 1, POL_RD 0x15, offset +1.34 ps, reference lost in state 7 |
+| loss_zcal_typical | coldstart, seed 1 | pass: 14.06 us, bank 34, DAC 94, ztrim 7, pol 1, POL_RD 0x15, offset -2.09 ps, 2 slips, reference lost in state 7 |
+| lossoflock | lossoflock, seed 6 | pass: locked fell after 841 cycles, FLAGS 0x20, then state 4 |
+| pullin_other_slow | coldstart, seed 1 | pass: 14.27 us, bank 29, DAC 89, ztrim 10, pol 1, POL_RD 0x15, offset -3.33 ps |
+| pullin_other_slow_pol1 | coldstart, seed 10 | pass: 14.76 us, bank 29, DAC 91, ztrim 9, pol 1, POL_RD 0x25, offset +0.88 ps |
+| pullin_other_typical | coldstart, seed 1 | pass: 12.66 us, bank 34, DAC 94, ztrim 7, pol 1, POL_RD 0x15, offset -2.53 ps, 1 slip |
+| ramp_cooling | ramp, seed 2 | pass: lock held: True, worst offset 1.51 ps, DAC code 70.75 to 17.34 |
+| ramp_cooling_fast | ramp, seed 1 | pass: lock held: True, worst offset 1.33 ps, DAC code 73.73 to 20.84 |
+| ramp_cooling_slow | ramp, seed 1 | pass: lock held: True, worst offset 1.01 ps, DAC code 65.98 to 5.99 |
+| ramp_heating | ramp, seed 3 | pass: lock held: True, worst offset 1.75 ps, DAC code 93.87 to 116.95 |
+| ramp_heating_fast | ramp, seed 2 | pass: lock held: True, worst offset 1.22 ps, DAC code 95.49 to 116.52 |
+| ramp_heating_slow | ramp, seed 2 | pass: lock held: True, worst offset 1.09 ps, DAC code 94.87 to 122.20 |
+| registers | registers, seed 5 | pass: all its checks |
+| relock_fast | relock, seed 4 | MISS, listed: worst 25 cycles from held codes over 16 returns (9 to the other zero), back at the chosen zero within 106, locked again within 257, every relock ending at pol [1] |
+| relock_slow | relock, seed 4 | pass: worst 15 cycles from held codes over 16 returns (7 to the other zero), back at the chosen zero within 114, locked again within 255, every relock ending at pol [1] |
+| relock_typical | relock, seed 4 | pass: worst 13 cycles from held codes over 16 returns (7 to the other zero), back at the chosen zero within 108, locked again within 255, every relock ending at pol [1] |
+| search_tie_s12 | coldstart, seed 12 | pass: 13.63 us, bank 34, DAC 85, ztrim 6, pol 1, POL_RD 0x15, offset +1.40 ps |
+| search_tie_s2 | coldstart, seed 2 | pass: 13.33 us, bank 34, DAC 85, ztrim 6, pol 1, POL_RD 0x15, offset +1.97 ps, 1 slip |
+| search_tie_s9 | coldstart, seed 9 | pass: 12.32 us, bank 34, DAC 84, ztrim 7, pol 1, POL_RD 0x15, offset -1.98 ps |
+| switch_coldstart | coldstart, seed 1 | pass: 12.66 us, bank 34, DAC 94, ztrim 7, pol 1, POL_RD 0x15, offset -2.53 ps, 1 slip |
+| switch_coldstart_pol1 | coldstart, seed 2 | pass: 12.48 us, bank 34, DAC 94, ztrim 7, pol 1, POL_RD 0x05, offset -2.53 ps |
+| switch_kick_align | coldstart, seed 1 | pass: 12.97 us, bank 34, DAC 93, ztrim 7, pol 1, POL_RD 0x15, offset -2.36 ps |
+| switch_misread | coldstart, seed 1 | pass: 14.60 us, bank 34, DAC 93, ztrim 7, pol 1, POL_RD 0x35, offset -2.38 ps, 1 slip |
+| switch_relock_fast | relock, seed 4 | pass: worst 20 cycles from held codes over 32 returns (15 to the other zero), back at the chosen zero within 105, locked again within 257, every relock ending at pol [1] |
+| switch_relock_slow | relock, seed 4 | pass: worst 24 cycles from held codes over 32 returns (16 to the other zero), back at the chosen zero within 115, locked again within 255, every relock ending at pol [1] |
+| switch_relock_typical | relock, seed 4 | pass: worst 16 cycles from held codes over 32 returns (16 to the other zero), back at the chosen zero within 108, locked again within 255, every relock ending at pol [1] |
+| switch_slip_fast | coldstart, seed 3 | pass: 17.28 us, bank 34, DAC 93, ztrim 7, pol 1, POL_RD 0x3d, offset -2.83 ps |
+| switch_slip_zcal | coldstart, seed 1 | pass: 16.86 us, bank 34, DAC 94, ztrim 7, pol 1, POL_RD 0x3d, offset -2.54 ps, 2 slips |
+| zero_coldstart_fast | coldstart, seed 4 | pass: 13.03 us, bank 39, DAC 91, ztrim 4, pol 1, POL_RD 0x15, offset -1.67 ps, 1 slip |
+| zero_coldstart_slow | coldstart, seed 2 | pass: 14.44 us, bank 29, DAC 90, ztrim 10, pol 1, POL_RD 0x35, offset -3.75 ps, 1 slip |
+| zero_coldstart_typical | coldstart, seed 1 | pass: 12.66 us, bank 34, DAC 94, ztrim 7, pol 1, POL_RD 0x15, offset -2.53 ps, 1 slip |
+| zero_misread_fast | coldstart, seed 4 | pass: 14.22 us, bank 39, DAC 92, ztrim 3, pol 1, POL_RD 0x15, offset +1.10 ps, 2 slips |
+| zero_misread_slow | coldstart, seed 2 | pass: 14.88 us, bank 29, DAC 90, ztrim 10, pol 1, POL_RD 0x35, offset -3.75 ps, 2 slips |
+| zero_misread_typical | coldstart, seed 1 | pass: 13.08 us, bank 34, DAC 94, ztrim 7, pol 1, POL_RD 0x15, offset -2.08 ps, 2 slips |
+
+The cold starts with no loss lock within 12.32 to 18.83 us (the longest at fast, landing_low_fast
+and coldstart_fast: the search's new decision ends there on the rule's code, bank 38 or 39, with the
+DAC near 79, where the old one stopped two codes off on bank 40 near 105); those with a reference
+loss in a state within 14.05 to 18.50 us. Every relock case ends every return at pol 1.
+
+### The run on bf56084 (history: before the zero choice and the search's new decision)
 
 `/usr/bin/time -v build/venv/bin/python benches/logic.py` (`python3 benches/logic.py` with the
 project's venv) on the tree of commit bf56084 gave failures = 0, cases = 26, reset_unknowns = 0,
@@ -448,27 +525,19 @@ these cases' parameters (ztrim_step_s) is 3.50 / 4.78 / 2.54 ps at typical / slo
 
 ### The listed misses (tests/cases/listed_misses.txt)
 
-Each listed check with its reason as the list gives it; what the run on bf56084 read is in the
-table above. The cases' other checks count.
+Each listed check with its reason as the list gives it; what the run on 846597f read is in its
+table above. The case's other checks count.
 
-- ramp_heating, kept_lock and worst_offset_max_ps: lock lost in the heating ramp at the highest
-  landing: worst offset 249.8 ps (the tank went on to the other stable zero), the DAC from 108.69
-  down to 97.17 where the ramp wants it up; the cause: the bank search ended one bank code off its
-  rule, on bank 35 where the rule asks for 34, because a 128-cycle count equal to the window keeps
-  the bit; from DAC 108.69 the varactor had 0.46 % of f left against the ramp's 0.735 %, the
-  sigma-delta code touched 127 and the rail rule declared loss of lock (being mended in the bank
-  search).
-- switch_coldstart, pol: its check asks for pol 0, which the stand-in curve gave at this seed; on
-  the measured curve (both zeros alike) the cold start ends locked at the zero near T0/2 with pol 1
-  (15.24 us, offset -2.37 ps against that zero): the logic follows the zero, the expected polarity
-  misses.
-- switch_kick_align, pol and pol_flips_min: its checks ask for pol 1 after a flip: on the measured
-  curve the kick during ALIGN leaves the tank at its zero, so no flip comes and it locks at pol 0 at
-  the zero near 0 (15.24 us); the case no longer exercises the flip (switch_misread and
-  pullin_other_slow_pol1 do).
-- switch_relock_slow, relock_max: relock 25 cycles at one of its 32 returning phases against the 24
-  (slow's measured parameters with the case's detector noise; the model bench's relock row at slow
-  reads 21 over its own 32 phases).
+- relock_fast, relock_max: relock 25 cycles at one of its 16 returning phases against the 24 (the
+  fast corner's measured parameters at the landing of the search's new decision, bank 38; the held
+  codes' relock at the other 15 phases 0 to 18 cycles): a return that meets the tank near the pull
+  curve's unstable zero, where the tank leaves it at the rate the pull's slope sets there. The
+  model bench's relock row at fast reads 16 over its own 32 phases (benches/model.py on 4737cc4).
+
+The four misses of bf56084 came off by passing: ramp_heating with the search's new decision (the
+landing on its rule, the rail rule on the integrator), switch_coldstart and switch_kick_align with
+the zero choice (their polarity checks ask for the chosen zero, pol 1), switch_relock_slow with the
+relock read from held codes (23 cycles; 24 is the limit).
 
 ### The planted fault
 
