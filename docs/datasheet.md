@@ -31,15 +31,21 @@ runs of the blocks.
 - Polarity select: the switch can hold the tank at either of two zero crossings half a tank period
   (250 ps) apart; div2_tspc counts clk_out's rising edges (pol = 0) or its falling ones (pol = 1),
   and the logic's polarity tests choose the one that puts div in the detector's slot.
+- Zero choice: the sequencer always ends at the zero where the pulse sits on clk_out's falling
+  edge (pol = 1), so the rising edges, which a processor's flip-flops time, keep their period; a
+  tank at the other zero (after pull-in, after a reference loss) is slipped there by half a tank
+  period with a DAC offset, logic only, with no runt pulse or missing edge on clk_out.
 - Self-calibrating: a counter frequency detector and a binary bank search with widening windows
   (injection off), pull-in with polarity tests, divider alignment, a polarity test, a
   detector-zero calibration by pulse skipping, and drift tracking of at most 100 kHz bandwidth that
   follows the 0.735 % drift of the free-running frequency over 0 to 100 °C (tools/temperature_drift.py
   at typical, on the tree of commit 162b37a, before the switch).
 - Reference-loss detection from the oscillator's own divided clock, codes held, the polarity tested
-  again on the reference's return, relock within the specification's 24 reference cycles (the
-  results table's row relock; model); loss-of-lock detection and a new calibration; a calibration
-  that can't succeed raises cal_fail and parks the codes.
+  again on the reference's return, relock from held codes within the specification's 24 reference
+  cycles (the results table's row relock; model), a return at the other zero slipped back to the
+  chosen one, and every calibration step that had not finished before the loss run again;
+  loss-of-lock detection (and no lock within 4095 cycles of final tracking) and a new calibration;
+  a calibration that can't succeed raises cal_fail and parks the codes.
 - A 21-register port (control, presets and overrides, loop gears, the polarity select, status, the
   frequency count).
 - CML-to-CMOS output buffer that slices the tank's differential crossing, into 0.5 pF.
@@ -155,7 +161,7 @@ ps after the clock edge (d_cosim's delay, about the kit's flip-flop's clock to o
 | 0x11 | GAIN_ZCAL | rw | the zero calibration's DAC-loop steps {first[7:4], final[3:0]}, 2^n/256 LSB | 0x74 |
 | 0x12 | FRAC_RD | ro | the tracker's fractional code [7:0] | |
 | 0x13 | POL | rw | [0] pol_ovr (the output pol is [1]; the polarity tests are skipped and no catch flips it), [1] pol_val (the override's value, and the polarity that BIAS and track_start take); [7:2] read 0, writes to them are dropped | 0x00 |
-| 0x14 | POL_RD | ro | [0] pol as applied (after the override mux); [1] more than half the last polarity test's decisions at trim code 0 were 1 (8 of them in POL's test and in PULLIN's); [2] the same at trim code 31 (8 in POL's test, 4 in PULLIN's); [3] a catch (FAST or ZCAL) flipped pol; [6:4] pol's flips (by POL's and PULLIN's tests and by the catches), saturating at 7; [3] and [6:4] count from reset or the last CTRL.restart; [7] reads 0 | 0x00 (from reset) |
+| 0x14 | POL_RD | ro | [0] pol as applied (after the override mux); [1] more than half the last polarity test's decisions at trim code 0 were 1 (8 of them in POL's test and in PULLIN's); [2] the same at trim code 31 (8 in POL's test, 4 in PULLIN's); [3] a catch (FAST or ZCAL) flipped pol; [6:4] pol's flips (by POL's and PULLIN's tests and by the catches), saturating at 7; [3] and [6:4] count from reset or the last CTRL.restart; [7] zero_miss: the last step after a polarity verdict went on at the other zero than the chosen one (its 3 slips spent) | 0x00 (from reset) |
 
 Other addresses read 0. A gear {k_log2, step_log2} steps the tracker's code by 2^step_log2 / 256
 LSB each 2^k_log2 net decisions (k_log2 at most 7): 0x06 1/4 LSB a decision, 0x04 1/16 LSB, 0x24
@@ -173,18 +179,21 @@ comes after ALIGN):
 | 3 BANK | bank search, the DAC at 96, injection off: six bits, windows of 32, 32, 64, 64, 128, 128 cycles; an unsure count of bits 5 to 2 is counted again over 256, and a recount still within one of 256 ends the search on its trial | 448 cycles when every count is sure, 256 more for each recount (a search that ends on a recount can be shorter); the longest in the cold-start sweep of docs/logic.md ("The polarity select": `python3 tools/coldstart_sweep.py --seeds 16`, the RTL of commit 16cdd9d on the model bench's parameter files of the tree of 82161de; model) 1273 cycles |
 | 4 PULLIN | injection on, a divider reset at once and every 16 cycles, the pull-in gear (GAIN_PULL), the tracker held around each reset. PULLIN's polarity test, when a run of 24 or more equal decisions ends or bb's sign changes 4 times within 64 cycles: ALIGN, then POL with the trim at codes 0, 31 and 0 again, 4 decisions at each after one dropped. Right (no 1 at code 0 in 8, 4 ones of 4 at code 31): FAST next. Wrong (one sign at all 12): pol flipped and back to PULLIN, its divider reset at once. Anything else: back to PULLIN with pol kept. After 6 tests in a start, and with POL.pol_ovr or CTRL.ztrim_ovr (no tests): 4 sign changes within 64 cycles end PULLIN; so do 1023 cycles in one visit at any time; then ALIGN and POL's own test. The DAC at a rail: FAIL | at most 1023 cycles a visit; each test 22 cycles (ALIGN 7, POL 15), the codes held |
 | 5 ALIGN | one two-cycle div_rst with the tank locked (pulse_gen releases the dividers after the next reference edge): div's edge lands in the detector's slot; the tracker held; then POL. Entered from PULLIN, from POL after a flip, from a catch in FAST or ZCAL, and from RELOCK | 7 cycles |
-| 12 POL | the polarity test, the codes and the tracker held, injection on: the trim at code 0 for 9 cycles, then at 31 for 9; the first decision at each code dropped, bb's ones over the other 8 counted, a majority clear above or below 4. Both clear and equal (one sign at both ends of the trim): wrong, pol flipped, then ALIGN and POL again, at most 3 tests in a row (after the third the sequence goes on with that test's polarity). Anything else keeps pol: FAST next (SLOW after a reference loss). Skipped with POL.pol_ovr or CTRL.ztrim_ovr. PULLIN's test (above) runs in this state too | 18 cycles a test (2 POL_M + 2, POL_M = 8 in rtl/ctrl_seq.sv), 25 more (ALIGN and POL) for each flip; 1 cycle when skipped; PULLIN's test 15 (3 PULL_M + 3, PULL_M = 4) |
+| 12 POL | the polarity test, the codes and the tracker held, injection on: the trim at code 0 for 9 cycles, then at 31 for 9; the first decision at each code dropped, bb's ones over the other 8 counted, a majority clear above or below 4. Both clear and equal (one sign at both ends of the trim): wrong, pol flipped, then ALIGN and POL again, at most 3 tests in a row (after the third the sequence goes on with that test's polarity). Anything else keeps pol: the step after a verdict (the slip where the tank sits at the other zero, else the first calibration step not finished since the last start: FAST, then ZCAL; else SLOW). Wrong at pol = 1 (the chosen zero's polarity): SLIP at once. Skipped with POL.pol_ovr or CTRL.ztrim_ovr. PULLIN's test (above) runs in this state too | 18 cycles a test (2 POL_M + 2, POL_M = 8 in rtl/ctrl_seq.sv), 25 more (ALIGN and POL) for each flip; 1 cycle when skipped; PULLIN's test 15 (3 PULL_M + 3, PULL_M = 4) |
 | 6 FAST | drift tracking, fast gear. Catches (at most 2 since the last start, none with POL.pol_ovr): a run of 64 or more equal decisions followed by one of 64 or more of the other sign, or 1023 cycles with the decisions not alternating; each flips pol, parks ztrim at 16 and goes to ALIGN, POL and FAST again | 64 cycles at least, then until the decisions alternate (4 sign changes within 64 cycles; at most 1023) |
 | 7 ZCAL | the detector-zero calibration (pulses skipped, ztrim and the DAC stepped, the bang-bang tracker held). Stopped at a trim rail while catches are left: a catch as in FAST (pol flipped, ztrim parked at 16, ALIGN, POL, FAST) | at most 80 periods of 16 cycles |
-| 8 SLOW | drift tracking: 256 cycles in GAIN_MED, then GAIN_SLOW | until the lock detector passes (two 64-cycle windows) |
+| 8 SLOW | drift tracking: 256 cycles in GAIN_MED, then GAIN_SLOW (GAIN_SLOW from the start after a return with the calibration finished) | until the lock detector passes (two 64-cycle windows); no lock within 4095 cycles is a loss of lock |
 | 9 LOCKED | locked = 1 | |
+| 13 SLIP | the zero choice's slip, after FAST (or POL after a return) with the tank at the other zero: pol set to 1, the divider realigned, 5 decisions read the side div sits on, the DAC offset by 12 codes the way that moves the tank toward the detector's slot (the trim at the end it meets first) until the decision turns, the offset reversed for 3 cycles, removed; then ALIGN and POL. No turn in 192 cycles doubles the offset once, then the test decides again; at most 3 slips a start or a return, beyond which POL_RD[7] is set | 25 to 29 cycles, 25 more for ALIGN and POL |
 
 The other states: 0 IDLE (CTRL.seq_en = 0), 10 RELOCK (after a reference loss: injection on from
-the first returning edge, codes and tracker held 12 cycles, then ALIGN, POL and SLOW), 11 FAIL
-(cal_fail, the codes parked). A loss of lock in SLOW or LOCKED goes to INJOFF: a new bank search,
-whose POL decides the polarity again. The lengths are rtl/ctrl_seq.sv's parameters (BIAS_N 32,
+the first returning edge, codes and tracker held 40 cycles, then ALIGN and POL, or PULLIN at once if
+the pull-in had not finished), 11 FAIL (cal_fail, the codes parked). A loss of lock in SLOW or
+LOCKED goes to INJOFF: a new bank search, every catch re-armed, whose POL decides the polarity and
+the zero again. The lengths are rtl/ctrl_seq.sv's parameters (BIAS_N 32,
 INJOFF_N 16, PULL_RUN 24, PULL_CHANGES 4, PULL_M 4, PULL_TESTS 6, PULL_MAX 1023, POL_M 8,
-POL_TRIES 3, POL_REDO 2, FAST_N 64, FAST_RUN 64, RELOCK_N 12, SLOW_FAST_N 256); its header and
+POL_TRIES 3, POL_REDO 2, FAST_N 64, FAST_RUN 64, RELOCK_N 40, SLOW_FAST_N 256, ZERO_POL 1,
+SLIP_K 12, SLIP_M 5, SLIP_MAX 192, SLIP_TRIES 3, SLIP_BRAKE 3, SLOW_MAX 4095); its header and
 docs/logic.md ("States (ctrl_seq, STATUS[3:0])", "The polarity select") have the rules in full.
 
 Cold start (the results table's row cold_start) is the model bench's: the logic itself (Icarus,
