@@ -227,8 +227,8 @@ schematic bank made about 19.4 µs before the switch (docs/logic.md, "Not done")
 
 | mode | how | exercised by the logic bench (benches/logic.py, RTL around the model)? |
 |---|---|---|
-| automatic calibration and lock | reset, CTRL 0x03 and POL 0x00 (the reset values) | yes, every case on the switch's measured two-zero pull curves (the model bench runs of commit b29ff13 at each corner, folded by half a tank period): coldstart at three corners' parameters (locked in 15.24 / 14.54 / 9.99 µs at typical / slow / fast), drift steps at three corners, the two temperature ramps (320000 cycles each: ramp_cooling holds lock, ramp_heating loses it, a listed miss), loss of lock; the polarity tests and catches in the switch cases on typical's parameters (the tank moved by half a tank period at ALIGN, in POL, in FAST and in ZCAL; the last two end with a catch, the one at ALIGN brings no flip on this curve: switch_kick_align, a listed miss) and in the pullin_other cold starts at typical and slow. The logic bench on commit bf56084 (docs/logic.md, "The logic bench"; `python3 benches/logic.py`): failures = 0 over 26 cases, with four listed misses not counted (tests/cases/listed_misses.txt: ramp_heating, switch_coldstart, switch_kick_align, switch_relock_slow) |
-| reference loss and relock | automatic (RELOCK: injection on from the first returning edge, codes held 12 cycles, then ALIGN, POL and SLOW) | yes, on the measured two-zero curves at three corners' parameters: relock, 16 returning phases each, worst 14 / 19 / 12 cycles (typical / slow / fast); switch_relock, 32 returning phases over a tank period each, worst 16 / 25 / 14 cycles, switch_relock_slow's 25 against the 24 a listed miss; returns to either zero, locked again after every loss, relocks ending in both polarities (the logic bench on commit bf56084) |
+| automatic calibration and lock | reset, CTRL 0x03 and POL 0x00 (the reset values) | yes, every case on the switch's measured two-zero pull curves (the model bench runs of commit b29ff13 at each corner, folded by half a tank period), the logic bench on commit 846597f (docs/logic.md, "The logic bench"; `python3 benches/logic.py`): failures = 0 over 54 cases, one listed check not counted (relock_fast's relock_max, 25 cycles at one phase). Cold starts at three corners' parameters (12.66 / 14.27 / 18.08 µs at typical / slow / fast, every one ending at pol 1), pull-ins that end at the other zero and are slipped to the chosen one at each corner (zero_coldstart), a slip misread and corrected at each corner (zero_misread), a reference loss during PULLIN, POL, FAST, ZCAL and the slip (the loss cases, every step redone, the offset within 5 ps), the search's tie (search_tie, three seeds) and its highest and lowest landings at each corner, drift steps at three corners, the two temperature ramps at each corner from the worst landing (320000 cycles each, lock held, worst offset 1.01 to 1.75 ps), loss of lock; the polarity tests and catches (the tank moved by half a tank period at ALIGN, in POL, in FAST and in ZCAL) |
+| reference loss and relock | automatic (RELOCK: injection on from the first returning edge, codes held 40 cycles, then ALIGN and POL; a return at the other zero slipped to the chosen one; the steps not finished before the loss run again) | yes, on the measured two-zero curves at three corners' parameters: relock, 16 returning phases each, worst from held codes 13 / 15 / 25 cycles (typical / slow / fast: fast's 25 a listed miss); switch_relock, 32 returning phases over a tank period each, worst 16 / 24 / 20 cycles; every return ends at pol 1 (the chosen zero), back there within 105 to 115 cycles of the first returning edge, locked again within 257 cycles (the logic bench on commit 846597f) |
 | calibration failure | automatic (FAIL: cal_fail, bank 32, DAC 64, ztrim 16, injection off; left by reset or CTRL.restart) | yes: calfail (a target below the bank's range); fail_high, fail_dead and fail_rail are not run |
 | overrides (bank_ovr, dac_ovr, ztrim_ovr) | CTRL[2..4] with BANK, DAC, ZTRIM; ztrim_ovr also skips the polarity tests | only that the codes reach the outputs (registers case); no closed loop with an override |
 | polarity override (pol_ovr) | POL[0] = 1 with the polarity in POL[1]: the output pol is POL[1] from the edge that writes it, the polarity tests are skipped (POL lasts one cycle, PULLIN ends by its old rule) and no catch flips it | only that pol reaches the output and POL_RD[0] (registers case); no closed loop with it |

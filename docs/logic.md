@@ -537,7 +537,7 @@ table above. The case's other checks count.
 The four misses of bf56084 came off by passing: ramp_heating with the search's new decision (the
 landing on its rule, the rail rule on the integrator), switch_coldstart and switch_kick_align with
 the zero choice (their polarity checks ask for the chosen zero, pol 1), switch_relock_slow with the
-relock read from held codes (23 cycles; 24 is the limit).
+relock read from held codes (24 cycles, the limit).
 
 ### The planted fault
 
