@@ -53,9 +53,30 @@ def test_made_up_trace_gives_its_row(tmp_path):
     lines = got.stdout.splitlines()
     assert lines[0].startswith("| corner | BIAS (with the reset's) | INJOFF | BANK | PULLIN")
     assert lines[2] == ("| slow | 34 | 16 | 10 | 50 + 44 (2 tests, 1 flip) | 7 | 18 (1 test, 0 flips) "
-                        "| 134 (1 catch) | 40 | 50 | 403 (3.20 µs) | bank 33, DAC 93 (code 93.81), "
+                        "| 134 (1 catch) | 0 | 40 | 50 | 403 (3.20 µs) | bank 33, DAC 93 (code 93.81), "
                         "ztrim 17, pol 0, offset -1.23 ps (spread 0.27) |")
     assert run(tmp_path / "run", "--corner", "fast").stdout.startswith("| fast | 34 |")
+
+
+def test_a_slip_has_its_column(tmp_path):
+    """The made-up start with a slip of 27 cycles (and its ALIGN 7 and POL 18) after FAST: SLIP's
+    cell counts them, the ALIGN and POL after it go to their own columns, and the total still adds."""
+    res = made_up()
+    tr = [r for r in res["trace"] if r["state"] != 9]
+    k = max(i for i, r in enumerate(tr) if r["state"] == 6) + 1
+    extra = [(13, 27, 16, 1), (5, 7, 16, 1), (12, 9, 0, 1), (12, 9, 31, 1)]
+    add = [dict(tr[0], state=st, ztrim=z, pol=p, locked=0) for st, n, z, p in extra for _ in range(n)]
+    rest = [dict(r, pol=1) for r in tr[k:]]                      # at the chosen zero after the slip
+    tr = tr[:k] + add + rest + [dict(tr[0], state=9, locked=1, pol=1) for _ in range(20)]
+    for i, r in enumerate(tr):
+        r["n"] = i
+    at = next(i for i, r in enumerate(tr) if r["locked"])
+    res.update(trace=tr, coldstart_us=(at - 3 + 0.5) * 8e-3)
+    got = run(write(tmp_path / "slip", res))
+    assert got.returncode == 0, got.stderr
+    cells = [c.strip() for c in got.stdout.strip().strip("|").split("|")]
+    assert cells[5] == "14" and cells[6] == "36 (2 tests, 0 flips)"     # ALIGN 7 + 7, POL 18 + 18
+    assert cells[8] == "27 (1 slip)" and cells[11] == f"{at} ({res['coldstart_us']:.2f} µs)"
 
 
 def test_missing_or_garbled_files_fail(tmp_path):

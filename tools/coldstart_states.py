@@ -26,6 +26,7 @@ first cycle of reset to lock, which the script checks against the result's colds
 - ALIGN and POL: the other visits of each (after PULLIN's old exit, after a flip in POL, after a
   catch in FAST or ZCAL); POL with the tests it ran and the flips they made;
 - FAST and ZCAL: with the catches that left them (a visit followed by ALIGN);
+- SLIP: the zero choice's slips (their cycles, and how many);
 - to lock: the cycles from the first cycle of reset to the first locked cycle, and coldstart_us;
 - where it landed: bank, DAC and the tracker's code, ztrim and pol (the result's, as the model bench
   records them: the last cycle of the run, after the cycles it ran on past lock), and the injection
@@ -51,16 +52,16 @@ sys.path.insert(0, str(ROOT))
 from onilck.closedloop import RESET_CYCLES, T_REF_PS  # noqa: E402
 
 # STATUS[3:0] (rtl/ctrl_seq.sv)
-BIAS, INJOFF, BANK, PULLIN, ALIGN, FAST, ZCAL, SLOW, LOCKED, POL = 1, 2, 3, 4, 5, 6, 7, 8, 9, 12
+BIAS, INJOFF, BANK, PULLIN, ALIGN, FAST, ZCAL, SLOW, LOCKED, POL, SLIP = 1, 2, 3, 4, 5, 6, 7, 8, 9, 12, 13
 NAMES = {BIAS: "BIAS", INJOFF: "INJOFF", BANK: "BANK", PULLIN: "PULLIN", ALIGN: "ALIGN",
-         FAST: "FAST", ZCAL: "ZCAL", SLOW: "SLOW", POL: "POL"}
+         FAST: "FAST", ZCAL: "ZCAL", SLOW: "SLOW", POL: "POL", SLIP: "SLIP"}
 COLD_START_STATES = set(NAMES)   # the states a cold start visits before lock
 ZTRIM_LOW, ZTRIM_HIGH = 0, 31    # the polarity tests' trim codes
 FIELDS = ("n", "state", "locked", "ztrim", "pol")
 
 HEADER = ("| corner | BIAS (with the reset's) | INJOFF | BANK | PULLIN + its polarity tests | ALIGN "
-          "| POL | FAST | ZCAL | SLOW | to lock | landed at |\n"
-          "|---|---|---|---|---|---|---|---|---|---|---|---|")
+          "| POL | FAST | SLIP | ZCAL | SLOW | to lock | landed at |\n"
+          "|---|---|---|---|---|---|---|---|---|---|---|---|---|")
 
 
 class Garbled(Exception):
@@ -173,12 +174,13 @@ def tally(segs: list[dict], at: int) -> dict:
     """Cycles a state, PULLIN's tests, POL's tests and the catches."""
     cycles = {s: 0 for s in NAMES}
     t = {"pullin_tests": 0, "pullin_test_cycles": 0, "pullin_flips": 0, "pol_tests": 0, "pol_flips": 0,
-         "fast_catches": 0, "zcal_catches": 0}
+         "fast_catches": 0, "zcal_catches": 0, "slips": 0}
     for k, seg in enumerate(segs):
         s, n = seg["state"], len(seg["entries"])
         prev = segs[k - 1]["state"] if k else None
         nxt = segs[k + 1] if k + 1 < len(segs) else None
         cycles[s] += n
+        t["slips"] += int(s == SLIP)
         if s == ALIGN and prev == PULLIN and nxt is not None and nxt["state"] == POL \
                 and is_pullin_test(nxt["entries"]):
             seg["test"] = nxt["test"] = True
@@ -232,8 +234,9 @@ def row(result: dict, corner: str) -> str:
                            if got["zcal_catches"] else "")
     landed = (f"bank {bank}, DAC {dac} (code {code:.2f}), ztrim {ztrim}, pol {pol}, "
               f"offset {offset:+.2f} ps (spread {spread:.2f})")
+    slip = f"{c[SLIP]}" + (f" ({_plural(got['slips'], 'slip')})" if got["slips"] else "")
     cells = [corner, str(c[BIAS]), str(c[INJOFF]), str(c[BANK]), pullin, str(c[ALIGN]), pol_cell, fast,
-             zcal, str(c[SLOW]), f"{at} ({us:.2f} µs)", landed]
+             slip, zcal, str(c[SLOW]), f"{at} ({us:.2f} µs)", landed]
     return "| " + " | ".join(cells) + " |"
 
 

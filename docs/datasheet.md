@@ -203,25 +203,28 @@ ramp and takes the bias as settled when the logic leaves BIAS, 256 ns after the 
 bias_beta's own bench starts it from a 1 us supply ramp (58.4 uA at 5 us, circuits/bias_beta.sp);
 the supply's ramp and the bias's start were never simulated with the logic, so the system must
 hold rst_n low until the supply and the bias have settled, and the datasheet's cold start figure
-adds to that time. In the sign-off run of commit 89f5975 (`.ci/run`; model, its parameters from
-transistor runs with the drawn bank extracted, the switch injection) cold start was 15.24 / 14.54 /
-9.99 µs at typical / slow / fast, against the specification's 20 µs. Where the time went, in
+adds to that time. In the sign-off run of commit e645b61 (`.ci/run`; model, its parameters from
+transistor runs with the drawn bank extracted, the switch injection) cold start was 12.66 / 13.82 /
+16.24 µs at typical / slow / fast, against the specification's 20 µs. Where the time went, in
 reference cycles (8 ns), from each corner's coldstart trace in that run (`python3
 tools/coldstart_states.py build/signoff/onilck/spec/model/CORNER` on the run's folders; PULLIN's
 polarity tests, each an ALIGN and a three-phase trim test, counted beside it; a test that reads
-right ends PULLIN and goes to FAST, so the POL state is not entered at these cold starts):
+right ends PULLIN and goes to FAST; SLIP is the zero choice's slip, with its ALIGN and POL in their
+columns):
 
-| corner | BIAS (with the reset's) | INJOFF | BANK | PULLIN + its polarity tests | ALIGN | POL | FAST | ZCAL | SLOW | to lock | landed at |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| typical | 34 | 16 | 1010 | 124 + 44 (2 tests, 1 flip) | 0 | 0 (0 tests, 0 flips) | 116 | 435 | 129 | 1908 (15.24 µs) | bank 34, DAC 94 (code 93.41), ztrim 7, pol 1, offset -2.41 ps (spread 0.17) |
-| slow | 34 | 16 | 1012 | 104 + 44 (2 tests, 1 flip) | 0 | 0 (0 tests, 0 flips) | 126 | 355 | 129 | 1820 (14.54 µs) | bank 30, DAC 110 (code 109.35), ztrim 10, pol 1, offset -3.69 ps (spread 0.18) |
-| fast | 34 | 16 | 410 | 161 + 66 (3 tests, 2 flips) | 0 | 0 (0 tests, 0 flips) | 64 | 371 | 129 | 1251 (9.99 µs) | bank 40, DAC 105 (code 105.28), ztrim 4, pol 0, offset -1.65 ps (spread 0.20) |
+| corner | BIAS (with the reset's) | INJOFF | BANK | PULLIN + its polarity tests | ALIGN | POL | FAST | SLIP | ZCAL | SLOW | to lock | landed at |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| typical | 34 | 16 | 812 | 51 + 22 (1 test, 0 flips) | 7 | 18 (1 test, 0 flips) | 113 | 28 (1 slip) | 355 | 129 | 1585 (12.66 µs) | bank 34, DAC 94 (code 93.41), ztrim 7, pol 1, offset -2.47 ps (spread 0.18) |
+| slow | 34 | 16 | 876 | 73 + 44 (2 tests, 1 flip) | 0 | 0 (0 tests, 0 flips) | 123 | 0 | 435 | 129 | 1730 (13.82 µs) | bank 29, DAC 90 (code 89.87), ztrim 10, pol 1, offset -2.22 ps (spread 0.26) |
+| fast | 34 | 16 | 1138 | 146 + 44 (2 tests, 1 flip) | 0 | 0 (0 tests, 0 flips) | 123 | 0 | 403 | 129 | 2033 (16.24 µs) | bank 38, DAC 79 (code 78.90), ztrim 4, pol 1, offset -0.72 ps (spread 0.35) |
 
-The bank search depends on where the target falls among its trials: 1010 and 1012 cycles at
-typical and slow in this run (410 at fast), against 302 / 742 / 1005 in the sign-off run of
-15ec7a7, the current injection's tank. The bank search and the zero calibration are most of the time
-(1445 of the 1908 cycles at typical); three unsure counts and the longest calibration seen on the
-schematic bank made about 19.4 µs before the switch (docs/logic.md, "Not done").
+At typical the pull-in ended at the other zero and the slip moved the tank to the chosen one
+(28 cycles, with ALIGN 7 and POL 18: 53 cycles, 0.42 µs); at slow and fast it ended at the chosen
+zero. The bank search depends on where the target falls among its trials: 812 / 876 / 1138 cycles
+in this run with the search's decision that cannot tie (the equal counts counted again), against
+1010 / 1012 / 410 in the sign-off run of 89f5975, where fast's search stopped two codes off its rule
+(bank 40, DAC 105; here bank 38, DAC 79). The bank search and the zero calibration are most of the
+time (1167 of the 1585 cycles at typical, 1541 of 2033 at fast).
 
 ## Modes
 
@@ -250,9 +253,9 @@ signoff's, copied).
 
 <!-- results table: begin (written by docs/datasheet_table.py from a sign-off run; do not edit) -->
 
-From the sign-off run of commit 89f5975 (.ci/run on a fresh clone with an empty HOME, 2026-12-21): signoff's spec/values.csv, spec/table.md and report.json of each configuration (written by docs/datasheet_table.py). min and max are over every corner (and mismatch sample) measured; typ is the typical corner's value (with mismatch samples: their median). — : no value in the run.
+From the sign-off run of commit e645b61 (.ci/run on a fresh clone, empty HOME, beside the shared lock): signoff's spec/values.csv, spec/table.md and report.json of each configuration (written by docs/datasheet_table.py). min and max are over every corner (and mismatch sample) measured; typ is the typical corner's value (with mismatch samples: their median). — : no value in the run.
 
-Verdicts of the run: onilck: SIGNOFF OPEN; bank_inj: SIGNOFF PASS.
+Verdicts of the run: onilck: SIGNOFF PASS; bank_inj: SIGNOFF PASS.
 
 | row | figure | limit | min | typ | max | corners measured | verdict (signoff's) | from |
 |---|---|---|---|---|---|---|---|---|
@@ -260,26 +263,27 @@ Verdicts of the run: onilck: SIGNOFF OPEN; bank_inj: SIGNOFF PASS.
 | onilck: range_high | `tuning.f_highest_ghz` | ≥ 2.04 GHz | 2.508 | 2.546 | 2.572 | typical, slow, fast | met | transistors, the drawn bank extracted (other blocks schematic) |
 | onilck: bank_overlap | `tuning.overlap_pct` | ≥ 30 % | 280.6 | 339.5 | 394.3 | typical, slow, fast | met | transistors, the drawn bank extracted (other blocks schematic) |
 | onilck: varactor_span | `tuning.span_steps` | ≥ 2 steps | 4.395 | 4.395 | 4.395 | typical | met | transistors, the drawn bank extracted (other blocks schematic) |
-| onilck: jitter | `model.jitter_ps` | ≤ 1.5 ps | 0.4036 | 0.4036 | 0.5156 | typical, slow, fast | met | model (parameters from transistor runs of the extracted bank) |
-| onilck: jitter_stretch | `model.jitter_ps` | ≤ 1 ps | 0.4036 | 0.4036 | 0.5156 | typical, slow, fast | stretch, gates nothing: met on the schematic (stretch) | model (parameters from transistor runs of the extracted bank) |
-| onilck: spur | `loop.spur_dbc` | ≤ -40 dBc | -51.73 | -49.27 | -44.35 | typical, slow, fast | met | transistors, the drawn bank extracted (other blocks schematic) |
-| onilck: period_error | `loop.period_pp_ps` | ≤ 5 ps | 1.918 | 1.918 | 6.352 | typical, slow, fast | open (pending: period_pp_ps 6.35 at fast, met at typical (1.92) and slow (4.22) (signoff …) | transistors, the drawn bank extracted (other blocks schematic) |
-| onilck: period_error_stretch | `loop.period_pp_ps` | ≤ 2 ps | 1.918 | 1.918 | 6.352 | typical, slow, fast | stretch, gates nothing: missed on the schematic (stretch) | transistors, the drawn bank extracted (other blocks schematic) |
+| onilck: jitter | `model.jitter_ps` | ≤ 1.5 ps | 0.379 | 0.4035 | 0.5029 | typical, slow, fast | met | model (parameters from transistor runs of the extracted bank) |
+| onilck: jitter_stretch | `model.jitter_ps` | ≤ 1 ps | 0.379 | 0.4035 | 0.5029 | typical, slow, fast | stretch, gates nothing: met on the schematic (stretch) | model (parameters from transistor runs of the extracted bank) |
+| onilck: spur | `loop.spur_dbc` | ≤ -40 dBc | -65.44 | -53.19 | -53.19 | typical, slow, fast | met | transistors, the drawn bank extracted (other blocks schematic) |
+| onilck: period_error | `loop.period_pp_ps` | ≤ 5 ps | 0.6542 | 1.387 | 2.718 | typical, slow, fast | met | transistors, the drawn bank extracted (other blocks schematic) |
+| onilck: period_error_stretch | `loop.period_pp_ps` | ≤ 2 ps | 0.6542 | 1.387 | 2.718 | typical, slow, fast | stretch, gates nothing: missed on the schematic (stretch) | transistors, the drawn bank extracted (other blocks schematic) |
+| onilck: duty_locked | `loop.duty_dev_pct` | ≤ 3 % | 0.437 | 0.5839 | 0.9795 | typical, slow, fast | met | transistors, the drawn bank extracted (other blocks schematic) |
 | onilck: duty | `buffer.duty_pct` | 47 to 53 % | 49.26 | 49.99 | 50.41 | typical, slow, fast, 90 values | met | transistors, the drawn bank extracted (other blocks schematic) |
 | onilck: pd_offset | `pd.offset_ps` | ≤ 3 ps | 0.07845 | 0.3939 | 1.276 | typical, 30 values | met | schematic (bbpd alone) |
-| onilck: track_bw | `model.track_bw_mhz` | 5 to 12 MHz | 6.762 | 8.659 | 10.23 | typical, slow, fast | met | model (parameters from transistor runs of the extracted bank) |
-| onilck: drift_bw | `model.drift_bw_khz` | ≤ 100 kHz | 58.08 | 68.7 | 79.83 | typical, slow, fast | met | model (parameters from transistor runs of the extracted bank) |
-| onilck: cold_start | `model.coldstart_us` | ≤ 20 us | 9.988 | 15.24 | 15.24 | typical, slow, fast | met | model (parameters from transistor runs of the extracted bank) |
-| onilck: relock | `model.relock_cycles` | ≤ 24 cycles | 11 | 17 | 21 | typical, slow, fast | met | model (parameters from transistor runs of the extracted bank) |
-| onilck: power | `loop.power_mw` | ≤ 18 mW | 10.2 | 10.2 | 10.2 | typical | met | transistors, the drawn bank extracted (other blocks schematic) |
-| onilck: lock_typical | `loop.wander_ps` | ≤ 3 ps | 1.386 | 1.386 | 1.386 | typical | met | transistors, the drawn bank extracted (other blocks schematic) |
-| onilck: lock_corners | `loop.wander_ps` | ≤ 3 ps | 0.99 | 1.386 | 1.799 | typical, slow, fast | met | transistors, the drawn bank extracted (other blocks schematic) |
-| onilck: agreement | `loop.agree_pct` | ≤ 20 % | 5.004 | 5.825 | 6.615 | typical, slow, fast | met | model against transistors, the drawn bank extracted (other blocks schematic) |
+| onilck: track_bw | `model.track_bw_mhz` | 5 to 12 MHz | 6.611 | 8.664 | 10.3 | typical, slow, fast | met | model (parameters from transistor runs of the extracted bank) |
+| onilck: drift_bw | `model.drift_bw_khz` | ≤ 100 kHz | 55.93 | 68.7 | 75.98 | typical, slow, fast | met | model (parameters from transistor runs of the extracted bank) |
+| onilck: cold_start | `model.coldstart_us` | ≤ 20 us | 12.66 | 12.66 | 16.24 | typical, slow, fast | met | model (parameters from transistor runs of the extracted bank) |
+| onilck: relock | `model.relock_cycles` | ≤ 24 cycles | 16 | 17 | 20 | typical, slow, fast | met | model (parameters from transistor runs of the extracted bank) |
+| onilck: power | `loop.power_mw` | ≤ 18 mW | 10.21 | 10.21 | 10.21 | typical | met | transistors, the drawn bank extracted (other blocks schematic) |
+| onilck: lock_typical | `loop.wander_ps` | ≤ 3 ps | 2.184 | 2.184 | 2.184 | typical | met | transistors, the drawn bank extracted (other blocks schematic) |
+| onilck: lock_corners | `loop.wander_ps` | ≤ 3 ps | 1.513 | 2.184 | 2.459 | typical, slow, fast | met | transistors, the drawn bank extracted (other blocks schematic) |
+| onilck: agreement | `loop.agree_pct` | ≤ 20 % | 7.427 | 9.293 | 9.293 | typical, slow, fast | met | model against transistors, the drawn bank extracted (other blocks schematic) |
 | onilck: logic_bench | `logic.failures` | ≤ 0 checks | 0 | 0 | 0 | typical | met | RTL (Icarus, cocotb) |
-| onilck: logic_cases | `logic.cases` | ≥ 5 cases | 26 | 26 | 26 | typical | met | RTL (Icarus, cocotb) |
+| onilck: logic_cases | `logic.cases` | ≥ 5 cases | 54 | 54 | 54 | typical | met | RTL (Icarus, cocotb) |
 | onilck: logic_reset | `logic.reset_unknowns` | ≤ 0 bits | 0 | 0 | 0 | typical | met | RTL (Icarus, cocotb) |
-| onilck: slack_setup | `flow.setup_slack_ns` | ≥ 0 ns | 0.8307 | 0.8307 | 0.8307 | typical | met | routed netlist (OpenROAD flow) |
-| onilck: slack_hold | `flow.hold_slack_ns` | ≥ 0 ns | 0.1007 | 0.1007 | 0.1007 | typical | met | routed netlist (OpenROAD flow) |
+| onilck: slack_setup | `flow.setup_slack_ns` | ≥ 0 ns | 0.7359 | 0.7359 | 0.7359 | typical | met | routed netlist (OpenROAD flow) |
+| onilck: slack_hold | `flow.hold_slack_ns` | ≥ 0 ns | 0.1215 | 0.1215 | 0.1215 | typical | met | routed netlist (OpenROAD flow) |
 | onilck: route_clean | `flow.violations` | ≤ 0 violations | 0 | 0 | 0 | typical | met | routed netlist (OpenROAD flow) |
 | bank_inj: bank_dnl | `bank.dnl_lsb` | ≤ 0.5 LSB | 0.03556 | 0.03975 | 0.04591 | typical, slow, fast | met | extracted layout (bank_inj alone) |
 
