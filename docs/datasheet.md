@@ -298,8 +298,8 @@ alone with its drivers; bank_dnl is bank_inj's extracted layout alone; the logic
 
 ## Plots
 
-Each drawn from the sign-off run of commit 89f5975 (`.ci/run` on a fresh clone), from its benches'
-run folders.
+The tuning curves, lock transient and phase noise are drawn from the sign-off run of commit e645b61
+(`.ci/run` on a fresh clone), from its benches' run folders.
 
 - Tuning curves: docs/tuning_curves.png, drawn by docs/plot_tuning.py (`make docs/tuning_curves.png`
   with the tuning and model benches' run folders of each corner). The lines are the model's
@@ -315,8 +315,9 @@ run folders.
   ![tuning curves](tuning_curves.png)
 - Lock transient: docs/lock_transient.png (docs/plot_lock.py from the loop deck's raw file): the
   delay from each reference edge to clk_out at typical, from the preset codes with a phase error of
-  100 ps to lock (transistors, the drawn bank extracted, the switch injection; wander 1.39 ps over
-  the last 16 cycles).
+  100 ps to lock (transistors, the drawn bank extracted, the switch injection, at the chosen zero,
+  pol 1, from the preset DAC where the transistors' free-running frequency is 16 f_ref; wander
+  2.18 ps over the last 16 cycles).
 
   ![lock transient](lock_transient.png)
 - Phase noise by source: docs/phase_noise.png (docs/plot_noise.py from the model bench's run folder
