@@ -115,15 +115,16 @@ written from the final sign-off run (signoff/pending, key datasheet).
 
 ## Results
 
-Every row of both locked limits files, from the sign-off run of commit 89f5975 (`.ci/run` on a
+Every row of both locked limits files, from the sign-off run of commit e645b61 (`.ci/run` on a
 fresh clone with an empty HOME, beside the shared lock, which runs `signoff run` on
-signoff/bank_inj.toml and signoff/onilck.toml; the commits after it change docs, notes, plots and
-header comments only). Verdicts: bank_inj SIGNOFF PASS; onilck SIGNOFF OPEN (lock passed; 22 of
-23 spec items met; period_error unmet at fast, pending with three attempts; 3 of 3 faults caught):
-not signed off. "Extracted" means bank_inj's extracted netlist (Magic, capacitance only, fingers
-merged: make extracted) inside a tank whose other blocks are schematics with estimated wire loads;
-the model's figures are estimates from the model, whose parameters each bench measures at the
-corner from transistor runs of the blocks with the extracted bank.
+signoff/bank_inj.toml and signoff/onilck.toml; the commits after it change docs, notes, plots,
+header comments and a block bench that no configuration runs). Verdicts: bank_inj SIGNOFF PASS;
+onilck SIGNOFF PASS (lock passed; 24 of 24 spec items met; 3 of 3 faults caught). `signoff` is
+the project's sign-off tool and a tool the project needs; only its last line SIGNOFF PASS is signed
+off. "Extracted" means bank_inj's extracted netlist (Magic, capacitance only, fingers merged: make
+extracted) inside a tank whose other blocks are schematics with estimated wire loads; the model's
+figures are estimates from the model, whose parameters each bench measures at the corner from
+transistor runs of the blocks with the extracted bank.
 
 | row | limit | typical | slow | fast | from |
 |---|---|---|---|---|---|
@@ -131,71 +132,85 @@ corner from transistor runs of the blocks with the extracted bank.
 | range_high | f_highest_ghz ≥ 2.04 | 2.546 | 2.508 | 2.572 GHz | transistors, extracted bank, tuning bench |
 | bank_overlap | overlap_pct ≥ 30 | 339 | 281 | 394 % | transistors, extracted bank, tuning bench |
 | varactor_span | span_steps ≥ 2 | 4.39 | | | transistors, extracted bank, tuning bench |
-| jitter (stretch ≤ 1.0) | ≤ 1.5 ps | 0.404 | 0.425 | 0.516 ps | model estimate |
-| spur | ≤ −40 dBc | −49.3 | −44.4 | −51.7 dBc | transistors, extracted bank, loop bench |
-| period_error (stretch ≤ 2) | ≤ 5 ps | 1.92 | 4.22 | 6.35 ps: unmet | transistors, extracted bank, loop bench |
+| jitter (stretch ≤ 1.0) | ≤ 1.5 ps | 0.404 | 0.379 | 0.503 ps | model estimate |
+| spur | ≤ −40 dBc | −53.2 | −54.7 | −65.4 dBc | transistors, extracted bank, loop bench |
+| period_error (stretch ≤ 2) | ≤ 5 ps | 1.39 | 2.72 | 0.65 ps (stretch missed at slow) | transistors, extracted bank, loop bench |
+| duty_locked | duty_dev_pct ≤ 3 % | 0.58 | 0.98 | 0.44 % | transistors, extracted bank, loop bench |
 | duty | 47 to 53 % | 49.51 to 50.41 | 49.26 to 50.32 | 49.59 to 50.36 % (30 samples a corner) | transistors, extracted bank, buffer bench |
 | pd_offset | ≤ 3 ps | 1.28 ps (worst of 30 samples) | | | schematic (bbpd alone), pd deck |
-| track_bw | 5 to 12 MHz | 8.66 | 6.76 | 10.23 MHz | model |
-| drift_bw | ≤ 100 kHz | 68.7 | 79.8 | 58.1 kHz | model with onilck_ctrl |
-| cold_start | ≤ 20 µs | 15.24 | 14.54 | 9.99 µs (from the release of rst_n, not from the supply) | model with onilck_ctrl |
-| relock | ≤ 24 cycles | 17 | 21 | 11 (worst of 32 returning phases, 16 a polarity) | model with onilck_ctrl |
-| power | ≤ 18 mW (typical) | 10.20 mW | 9.01 | 12.25 (printed) | transistors, extracted bank, loop bench |
-| lock_typical, lock_corners | wander ≤ 3 ps | 1.39 | 1.80 | 0.99 ps: locked | transistors, extracted bank, loop bench |
-| agreement | ≤ 20 % | 5.82 | 5.00 | 6.62 % | model against transistors (extracted bank), loop bench |
-| logic_bench, logic_cases, logic_reset | 0, ≥ 5, 0 | 0 failures (4 listed misses aside), 26 cases, 0 unknown bits | | | RTL (Icarus, cocotb) |
-| slack_setup, slack_hold, route_clean | ≥ 0, ≥ 0, 0 | 0.831 ns, 0.101 ns, 0 violations (worst of the slow and fast Liberty, 5 % derate) | | | OpenROAD flow, routed (docs/logic.md, The flow) |
+| track_bw | 5 to 12 MHz | 8.66 | 6.61 | 10.30 MHz | model |
+| drift_bw | ≤ 100 kHz | 68.7 | 76.0 | 55.9 kHz | model with onilck_ctrl |
+| cold_start | ≤ 20 µs | 12.66 | 13.82 | 16.24 µs (from the release of rst_n, not from the supply) | model with onilck_ctrl |
+| relock | ≤ 24 cycles | 17 | 20 | 16 (from held codes, worst of 32 returning phases) | model with onilck_ctrl |
+| power | ≤ 18 mW (typical) | 10.21 mW | 9.02 | 12.23 (printed) | transistors, extracted bank, loop bench |
+| lock_typical, lock_corners | wander ≤ 3 ps | 2.18 | 2.46 | 1.51 ps: locked | transistors, extracted bank, loop bench |
+| agreement | ≤ 20 % | 9.29 | 7.43 | 7.81 % | model against transistors (extracted bank), loop bench |
+| logic_bench, logic_cases, logic_reset | 0, ≥ 5, 0 | 0 failures (one listed check aside), 54 cases, 0 unknown bits | | | RTL (Icarus, cocotb) |
+| slack_setup, slack_hold, route_clean | ≥ 0, ≥ 0, 0 | 0.736 ns, 0.122 ns, 0 violations (worst of the slow and fast Liberty, 5 % derate) | | | OpenROAD flow, routed (docs/logic.md, The flow) |
 | bank_dnl (signoff/bank_inj.toml) | ≤ 0.5 LSB | 0.040 | 0.036 | 0.046 LSB | extracted layout of bank_inj alone, bank bench |
 
 bank_inj's drawn cell: 299.66 × 98.00 µm, 29367 µm², 1316.6 fF of extracted wiring capacitance;
 zero DRC errors in the kit's KLayout deck and an LVS match, 60 devices and 11 ports (the same run).
-The datasheet (docs/datasheet.md) has the same rows from the same run, with min, typ and max. The
-loop bench also prints the tank's stress while locked: the largest voltage across a thin-oxide
-device 1.56 / 1.48 / 1.64 V (a bank switch's plate to its gate) and the largest forward bias of a
-junction 0.097 / 0.073 / 0.073 V at typical / slow / fast; over the whole run, the start included,
-the switch's p+ junctions to their well reach 0.150 / 0.136 / 0.145 V forward.
+The datasheet (docs/datasheet.md) has the same rows from the same run, with min, typ and max.
 
-Where the loop runs (the same run): the model's calibration lands at bank 34, DAC 93.41, trim 7,
-pol 1 at typical, bank 30, DAC 109.35, trim 10, pol 1 at slow, and bank 40, DAC 105.28, trim 4,
-pol 0 at fast. The switch's pull curve has two stable zeros half a tank period apart (the model
-takes it as periodic in half a period: notes/model-pull-fold.md); its slope at a zero is 0.339 /
-0.274 / 0.389 and its pull range −25.2 to +9.3, −21.9 to +6.3 and −29.4 to +10.9 ps. The
-detector's zero at trim code 16 (z0, from the transistor runs of the blocks) is −33.98 / −32.28 /
-−32.07 ps. In the transistor loop (its own calibration, the same zero and polarity) the pulses sit
-+1.09 / −15.78 / +1.36 ps from the model's zero-pull point (inj_offset_ps).
-notes/switch-injection-trial.md has what the switch changed against the sign-off run of 15ec7a7 (the current
-injection), row by row.
+The loop bench also prints (the same run, typical / slow / fast): the falling edges' period spread
+fall_period_pp_ps 7.59 / 9.47 / 6.47 ps (at the chosen zero the pulse sits on the falling edge's
+crossing, so the rising edges keep their period and the falling ones take the pulse; duty_locked
+holds each cycle's duty to 47 to 53 %); the tank's stress while locked, the largest voltage across
+a thin-oxide device 1.56 / 1.50 / 1.65 V (a bank switch's plate to its gate) and the largest
+forward bias of a junction 0.097 / 0.101 / 0.088 V, now with bank_inj's switch's gate to its well,
+the well ties and the driver among the pairs; over the whole run, the start included, 1.57 / 1.51
+/ 1.66 V and 0.38 / 0.36 / 0.36 V (the deck's first nanosecond, when the logic's bridges still
+read 0 V and the bank's gates are rising: notes/loop-start-bank-gates.md). The kit's voltage
+ratings were not read (its process specification could not be read as text).
 
-The spur is met: the switch locks the tank at a zero crossing, where a pulse moves the amplitude
-only to second order and draws no common-mode charge (−33.3 to −34.1 dBc with the current injection,
-unmet after three attempts: notes/loop-spur-attempts.md). period_error is met where the
-calibration lands on the pol = 1 zero and missed where it lands on the pol = 0 one (fast, 6.35 ps):
-the switch moves the tank crossing it conducts on, and at the pol = 0 zero that crossing makes
-clk_out's rising edge. Nothing in the design chooses the zero (the tank is caught at whichever it
-reaches in pull-in, and after a reference loss where the returning phase puts it), so at the pol =
-0 zero the figure is 6.35 ps at fast and 10.95 ps at slow (notes/loop-period-error.md, with its
-three attempts and what is left).
+Where the loop runs (the same run): the model's calibration lands at bank 34, DAC 93.41, trim 7 at
+typical, bank 29, DAC 89.87, trim 10 at slow and bank 38, DAC 78.90, trim 4 at fast, pol 1 at each
+(the chosen zero: the sequencer slips the tank there where the pull-in leaves it at the other one,
+as at typical here). The transistor loop starts in SLOW through CTRL.track_start from the model's
+bank, trim and pol, with the DAC preset where the transistors' own free-running frequency is
+16 f_ref (what the zero calibration reaches; the zero calibration itself is not run on
+transistors): DAC 93 + 226/256, 90 + 235/256 and 81 + 80/256, a residual of −0.70 / −0.35 / +0.31
+ppm (preset_df_ppm; docs/loop.md). There the pulses sit −0.60 / −2.93 / −0.45 ps from the model's
+zero-pull point (inj_offset_ps); the calibrated product, the model with onilck_ctrl after the zero
+calibration, leaves −2.42 / −2.29 / −0.53 ps (model_inj_offset_ps, the loop bench's own cold
+start). The switch's pull curve has two stable zeros half a tank period apart (the model takes it
+as periodic in half a period: notes/model-pull-fold.md); its slope at a zero is 0.339 / 0.274 /
+0.396 at the landing codes.
+
+period_error is met at every corner with the loop at the chosen zero: the switch moves the tank
+crossing it conducts on, and at the pol = 1 zero that crossing makes clk_out's falling edge, not
+the rising one that the processor's flip-flops time (at the pol = 0 zero it read 6.35 ps at fast
+and 10.95 ps at slow: notes/loop-period-error.md). The zero choice (rtl/ctrl_seq.sv's header) costs
+about 53 cycles (0.42 µs) of cold start where the pull-in ends at the other zero; a return after a
+reference loss at the other zero is back at the chosen zero 108 / 115 / 108 cycles after its
+first edge (relock_zero_cycles; the relock row reads the relock from held codes, before the
+slip); locked rises again within 255 / 255 / 260 cycles of a return (1064 to 1832 before); during
+a slip the largest step one pulse gives clk_out's phase, in the one tank cycle it acts on, is 25.0
+/ 20.2 / 26.2 ps (the pull's peak, as in any relock from a far phase) and the DAC's offset changes
+the period by at most 4.7 ps spread over about 75 tank cycles (the model, slip_pulse_step_ps and
+slip_dac_step_ps). clk_out never has a runt pulse or a missing edge from it: the logic moves the
+tank's phase through its frequency and the pulses, never the output.
 
 docs/lock_transient.png, docs/phase_noise.png and docs/tuning_curves.png are drawn from this run's
 loop, model and tuning benches at typical (the tuning curves at every corner; their titles name the
 run). The logic bench's cases carry the parameters of this design's model bench at each corner
 (tests/cases/, written by tools/logic_cases.py from `signoff sim signoff/onilck.toml model --corner
-C` on the tree of b29ff13, whose model bench gave this run's figures to every printed digit); four
-of its 26 cases are listed misses (tests/cases/listed_misses.txt, printed by the bench and in
-signoff/pending, not counted in its failures): ramp_heating loses lock in the heating ramp at the
-highest landing (not traced), switch_relock_slow relocks in 25 cycles at one of its 32 phases, and
-switch_coldstart and switch_kick_align end locked at the other polarity than their checks ask.
-The free-running frequency falls 0.735 % of f from 0 to 100 °C at fixed codes
-(tools/temperature_drift.py at typical, on the tree of 162b37a, the schematic bank); the logic
-bench's ramp cases follow that swing each way in 2.56 ms (the heating one is the listed miss above),
-and the bank search runs at DAC 96 so that the landing leaves room for it
-(notes/logic-search-dac-temperature.md).
+C` on the tree of b29ff13); of its 54 cases one listed check is not counted
+(tests/cases/listed_misses.txt, printed by the bench and in signoff/pending): relock_fast relocks in
+25 cycles at one of its 16 returning phases. The free-running frequency falls 0.735 % of f from 0
+to 100 °C at fixed codes (tools/temperature_drift.py at typical, on the tree of 162b37a, the
+schematic bank); the logic bench's ramp cases follow that swing each way in 2.56 ms at every
+corner from the worst landing the bank search allows (worst offset 1.01 to 1.75 ps), and the bank
+search runs at DAC 96 so that the landing leaves room for it (ctrl_seq.sv's header, tools/dac_room.py,
+notes/logic-search-dac-temperature.md).
 
 Four faults are planted (tests/faults/), each caught in the same run: PULLIN's polarity test
-keeping pol on a wrong verdict (caught by the logic bench, 5 failures; it stands in for the
-pulse-width resistor at twice its length, which the switch no longer feels: notes/fault-pulse-width.md), bbpd's offset trim ten times too wide (caught by pd_offset, 56.2 ps), the bank search's
-decision sign swapped (caught by the logic bench, 43 failures), and in signoff/bank_inj.toml the
-layout's missing via between bit 2's switch and its outn-side plate (caught by LVS).
+keeping pol on a wrong verdict (caught by the logic bench, 4 failures; it stands in for the
+pulse-width resistor at twice its length, which the switch no longer feels: notes/fault-pulse-width.md),
+bbpd's offset trim ten times too wide (caught by pd_offset, 51.8 ps), the bank search's decision
+sign swapped (caught by the logic bench, 119 failures), and in signoff/bank_inj.toml the layout's
+missing via between bit 2's switch and its outn-side plate (caught by LVS).
 
 Open items, each with its reason, are in signoff/pending; CI prints them.
 
@@ -279,21 +294,18 @@ to every printed digit, in 22 min 14 s and 24.5 core-minutes (user 1460.6 s + sy
 `/usr/bin/time -v make loop`, the build included), with three loop benches running beside it on the
 8 cores.
 
-CI time: `.ci/run` on a fresh clone of commit 89f5975 with an empty HOME, beside the shared lock,
-with nothing else running on the machine, took 43 min 20 s on 8 cores and 188.2 core-minutes (user
-plus sys of `/usr/bin/time -v .ci/run`: 185.9 + 2.2 min), bank_inj SIGNOFF PASS and onilck
-SIGNOFF OPEN (lock passed; onilck's spec check 2159 s, its three faults 296 s after it), exit 0:
-within the 60 minutes on 8 cores and under the project's 200 core-minutes, with 11.8 to spare; on a
-2-core machine that is about 95 minutes of both cores, inside the 2 hours. Where it went (from this run's logs
-and the same benches run on the same design under `signoff sim` before it): the model's parameter
-decks six times (the model and loop benches at three corners), 53.3 core-minutes of ngspice and
-reduction; the three loop decks with their check transients, about 46; the model bench's noise
-decks and closed-loop runs, about 9; then the tuning bench, the buffer bench's 90 samples, the pd
-deck and its fault, the logic bench and its two faults (about 6 each), the flow (about 6), and the
-build, the tests and bank_inj's sign-off. Against the run of 4c123a5 (200.5 core-minutes, 58 min 32
-s; the current injection): the switch's pull curve folded by half a period kept the scan at 7 + 6
-pulses, and the planted fault of the injection is now the logic's (the pulse-width fault's three
-model benches, about 37 core-minutes, are gone); notes/ci-budget.md has the run.
+CI time: `.ci/run` on a fresh clone of commit e645b61 with an empty HOME, beside the shared lock,
+took 30 min 36 s on 8 cores and 137.1 core-minutes (user plus sys of `time .ci/run`: 135.4 + 1.7
+min), bank_inj SIGNOFF PASS and onilck SIGNOFF PASS (onilck's spec check 1493 s, its three faults
+239 s after it), exit 0: within the 60 minutes on 8 cores and under the project's 200
+core-minutes; on a 2-core machine that is about 69 minutes of both cores. One other ngspice
+process (div8's block bench, benches/blocks/div8.sp) ran beside it for part of the time. Against the
+run of 89f5975 (188.2 core-minutes, 43 min 20 s, on the same machine kind) the benches ran the
+same decks plus the loop's preset checks (2 to 3 transients of 58 ns a corner, 63 to 130
+core-seconds), a logic bench of 54 cases (7.6 core-minutes outside signoff, against 5.8 for 26)
+and a flow with one antenna repair after routing (5.3 core-minutes); the 51 core-minutes less were
+not traced to one bench (the machine's speed or load at the time was not measured);
+notes/ci-budget.md has the runs.
 
 ## Layout of the project
 

@@ -385,3 +385,16 @@
   runs on 82161de, on a shared machine). The logic bench has 26 cases (14 before): 5.8 core-minutes
   on the tree of bf56084. The loop bench's start on the side from which the model settles sooner
   runs 29 to 34 cycles a corner (fast, slow, typical: 29, 34, 31).
+
+## The run of e645b61 (the zero choice, the search's new decision)
+
+- `.ci/run` on a fresh clone of e645b61 with an empty HOME, beside the shared lock: 30 min 36 s on 8
+  cores, 137.1 core-minutes (user 135.4 + sys 1.7 min of `time .ci/run`), both configurations
+  SIGNOFF PASS; onilck's spec check 1493 s, its three faults 239 s. One other ngspice process (div8's
+  block bench) ran beside it for part of the time.
+- What changed in the work against 89f5975's run (188.2 core-minutes): the loop bench's preset
+  checks (2 to 3 transients of 58 ns a corner, 63 to 130 core-seconds with their operating points),
+  the logic bench at 54 cases (7.6 core-minutes outside signoff on 846597f, against 5.8 for 26) and
+  its two faults, the flow with one antenna repair after routing (5.3 core-minutes outside
+  signoff). None of these is less work; the 51 core-minutes less were not traced to a bench, and
+  the machine's speed or load at the time of either run was not measured.
