@@ -250,9 +250,9 @@ prints the jitter. The logic around the model is onilck_ctrl itself, in Icarus t
 (onilck/closedloop.py). Benches share no results and keep no cache: the model bench and the loop
 bench each measure everything they use in their own run folder, every deck a new ngspice run
 (docs/conventions.md). docs/model.md and docs/noise.md give the method; docs/phase_noise.png is the
-phase noise by source from the model bench at typical in the sign-off run of 89f5975 (the drawn bank
+phase noise by source from the model bench at typical in the sign-off run of e645b61 (the drawn bank
 extracted, the switch injection; its generator is docs/plot_noise.py, which reads that bench's run
-folder: 403.6 fs rms in all). Every model figure is an estimate.
+folder: 403.5 fs rms in all). Every model figure is an estimate.
 
 ## What it needs
 
@@ -284,15 +284,17 @@ logic compiled for d_cosim).
 `make loop` builds what it needs (the venv, the logic for d_cosim, the drawn bank and its extracted
 netlist) and runs benches/model.py --loop at typical outside signoff: the model bench's measurement
 of its parameters at the corner, the model's calibration from cold start, then the transistor loop
-deck from the codes, polarity and zero it reached, with the model on the same step. Outside signoff
+deck from the bank, trim and polarity it reached and the DAC where the transistors' own
+free-running frequency is 16 f_ref, with the model on the same step. Outside signoff
 every deck simulates the cells as signoff does (onilck/ngspice.cell_files: bank_inj's extracted
 netlist, which signoff/onilck.toml names, and the other cells' schematics), so it prints the
-typical column of the loop bench's rows. On a fresh clone of commit 4a1aa2f with an empty HOME it
-printed wander_ps 1.38639, spur_dbc -49.2658, period_pp_ps 1.91839, power_mw 10.1991 and agree_pct
-5.82467, the typical column of the loop bench in the sign-off run of 89f5975 (the same design)
-to every printed digit, in 22 min 14 s and 24.5 core-minutes (user 1460.6 s + sys 11.4 s of
-`/usr/bin/time -v make loop`, the build included), with three loop benches running beside it on the
-8 cores.
+typical column of the loop bench's rows. That was last checked on the design before the zero
+choice and the DAC preset from the transistors: on a fresh clone of commit 4a1aa2f with an empty
+HOME it printed wander_ps 1.38639, spur_dbc -49.2658, period_pp_ps 1.91839, power_mw 10.1991 and
+agree_pct 5.82467, the typical column of the loop bench in the sign-off run of 89f5975 to every
+printed digit, in 22 min 14 s and 24.5 core-minutes; `make loop` was not run on a fresh clone of
+this design (the loop bench outside signoff on 464aac4 at typical and slow, and on the tree of
+03b7824 at fast, is in docs/loop.md and notes/loop-dac-preset.md).
 
 CI time: `.ci/run` on a fresh clone of commit e645b61 with an empty HOME, beside the shared lock,
 took 30 min 36 s on 8 cores and 137.1 core-minutes (user plus sys of `time .ci/run`: 135.4 + 1.7
