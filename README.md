@@ -293,8 +293,8 @@ choice and the DAC preset from the transistors: on a fresh clone of commit 4a1aa
 HOME it printed wander_ps 1.38639, spur_dbc -49.2658, period_pp_ps 1.91839, power_mw 10.1991 and
 agree_pct 5.82467, the typical column of the loop bench in the sign-off run of 89f5975 to every
 printed digit, in 22 min 14 s and 24.5 core-minutes; `make loop` was not run on a fresh clone of
-this design (the loop bench outside signoff on 464aac4 at typical and slow, and on the tree of
-03b7824 at fast, is in docs/loop.md and notes/loop-dac-preset.md).
+this design (the loop bench outside signoff on 464aac4 at typical and slow is in docs/loop.md and
+notes/loop-dac-preset.md, on 03b7824 at fast in notes/loop-period-error.md).
 
 CI time: `.ci/run` on a fresh clone of commit e645b61 with an empty HOME, beside the shared lock,
 took 30 min 36 s on 8 cores and 137.1 core-minutes (user plus sys of `time .ci/run`: 135.4 + 1.7

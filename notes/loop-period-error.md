@@ -44,3 +44,16 @@ that slip would move a running clock's phase by half a period over some tens of 
 polarity select in buf_cml2cmos so that clk_out's rising edge always comes from the crossing
 without the pulse (a change of that select while the clock runs would need a glitch-free
 changeover).
+
+## The zero chosen by the sequencer (what closed it)
+
+- The sequencer now ends at the pol = 1 zero at every corner (rtl/ctrl_seq.sv, the zero choice:
+  a tank at the other zero is slipped by half a tank period with a DAC offset).
+- `python3 benches/model.py --loop --corner fast` outside signoff on the tree of 03b7824 (the zero
+  choice, the DAC preset from the transistors' f_tank, the search's old decision: bank 40, DAC
+  105.61, trim 3, pol 1): period_pp_ps 1.15, fall_period_pp_ps 6.35, duty_dev_pct 0.45, spur
+  -57.9 dBc, wander 1.25 ps, agree 5.61 % (against 6.35 ps at the pol = 0 zero there).
+- The sign-off run of e645b61 (`.ci/run`, the search's new decision: bank 34 / 29 / 38): period_pp
+  1.39 / 2.72 / 0.65 ps at typical / slow / fast, met; the falling edges take the pulse there
+  (fall_period_pp 7.59 / 9.47 / 6.47 ps), and each cycle's duty stays within 0.44 to 0.98 % of 50 %
+  (duty_locked). The stretch of 2 ps is still missed at slow.
