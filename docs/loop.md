@@ -116,8 +116,10 @@ the tank's phase walk, is in its cold-start record: in the sign-off run of 89f59
 that run's coldstart traces). The transistors' inj_offset_ps is not that figure: the transistor
 run starts in SLOW from the preset, and over its few tens of cycles it reads the preset's residual
 (preset_df_ppm) and what the tracker moved from it, not where SLOW settles with the trim that
-ZCAL chose. In the runs of this bench below, model_inj_offset_ps is +0.91 / -3.62 ps at typical /
-slow, and the transistors' inj_offset_ps from the preset +1.27 / -2.44 ps; fast was not run.
+ZCAL chose. In the sign-off run of e645b61 (`.ci/run`, this design) model_inj_offset_ps is -2.42 /
+-2.29 / -0.53 ps at typical / slow / fast, and the transistors' inj_offset_ps from the preset
+-0.60 / -2.93 / -0.45 ps (the runs on 464aac4 below: +0.91 / -3.62 and +1.27 / -2.44 at typical /
+slow).
 
 ## The deck
 - Supply: one ideal source at the corner's vdd; its current is the power figure.
@@ -186,7 +188,18 @@ tracker, under signoff): wander 1.80, spur -44.4 dBc, period_pp 4.22 ps, agreeme
 phase offset -15.78 ps (notes/loop-dac-preset.md).
 
 
-The sign-off run of commit 89f5975 (README, Results) is of the bench before this change: its
+The sign-off run of commit e645b61 (`.ci/run` on a fresh clone: the zero choice, the search's new
+decision, this bench; transistors, bank_inj extracted) at typical / slow / fast: the model's
+calibration at bank 34, DAC 93.41, trim 7 / bank 29, DAC 89.87, trim 10 / bank 38, DAC 78.90, trim
+4, pol 1 at each; the preset DAC 93 + 226/256, 90 + 235/256, 81 + 80/256 (2, 2 and 3 check
+transients, 72.8 / 63.3 / 130.0 core-seconds), preset_df_ppm -0.70 / -0.35 / +0.31; wander_ps
+2.18 / 2.46 / 1.51, spur_dbc -53.19 / -54.68 / -65.44, period_pp_ps 1.387 / 2.718 / 0.654,
+fall_period_pp_ps 7.59 / 9.47 / 6.47, duty_dev_pct 0.584 / 0.979 / 0.437, power_mw 10.21 / 9.02 /
+12.23, oxide_max_v 1.558 / 1.495 / 1.650, junction_fwd_v 0.097 / 0.101 / 0.088, oxide_max_run_v
+1.571 / 1.509 / 1.663, junction_fwd_run_v 0.381 / 0.357 / 0.362 (the deck's start), agree_pct
+9.29 / 7.43 / 7.81.
+
+The sign-off run of commit 89f5975 is of the bench before this change: its
 transistor loop started at the DAC where the model's drift tracking settles, and its stress
 figures left out XSW's gate to nw, the ties' gates to nw and the driver, and read the whole run
 from the first reference edge. The switch's first loop runs, each `signoff sim
