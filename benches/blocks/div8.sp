@@ -143,10 +143,10 @@ let tfd = -1
 meas tran tr2 when v(ref)=$&vh rise=2
 meas tran trl when v(rstb)=$&vh rise=1 from=8.9n
 meas tran tq when v(qa)=$&vh rise=1 from=$&trl
-* the counted edge: the one of the state's sense in the 450 ps before q's first rise (clk -> q is 150
-* to 210 ps steady, up to about 330 ps when the release sits at the set-up's boundary: div2_tspc's
-* bench; the next counted edge comes 500 ps after it)
-let tb = tq - 450e-12
+* the counted edge: the last one of the state's sense before q's first rise, the one that made it
+* (clk -> q is 150 to 210 ps steady and longer when the release sits near the set-up's boundary,
+* where the flip-flop resolves slowly: 458 ps met at slow; the counted edges are 500 ps apart)
+let tb = tq - 500e-12
 meas tran tcf when v(clk)=$&vh $cedge=1 from=$&tb
 meas tran tdv when v(diva)=$&vh rise=2 from=$&trl
 meas tran tfd when v(refd)=$&vh rise=3
@@ -203,7 +203,7 @@ meas tran tas when v(rstb)=$&vh fall=1 from=8.9n
 meas tran tr2 when v(ref)=$&vh rise=2
 meas tran trl when v(rstb)=$&vh rise=1 from=16.9n
 meas tran tq when v(qa)=$&vh rise=1 from=$&trl
-let tb = tq - 450e-12
+let tb = tq - 500e-12
 meas tran tcf when v(clk)=$&vh $cedge=1 from=$&tb
 meas tran tda1 when v(diva)=$&vh rise=1 from=$&trl
 meas tran tda2 when v(diva)=$&vh rise=2 from=$&trl
@@ -324,7 +324,7 @@ while const.n < 8
   meas tran tr2 when v(ref)=$&vh rise=2
   meas tran trl when v(rstb)=$&vh rise=1 from=8.9n
   meas tran tq when v(qa)=$&vh rise=1 from=$&trl
-  let tb = tq - 450e-12
+  let tb = tq - 500e-12
   meas tran tcf when v(clk)=$&vh $cedge=1 from=$&tb
   let ok = (tr2 gt 0) * (trl gt 0) * (tq gt 0) * (tcf gt 0)
   if ok eq 0
