@@ -32,6 +32,7 @@
 * later and the slot edge is still the first counted), margin_early = 500 - x; to 2 ps.
 * A measurement that finds no crossing stops the bench with exit status 1 ("failed: ...").
 * clk input capacitance: div8 alone (an idle copy, rstb at vdd), AC at 1 GHz, clk at 0 V and at vdd.
+* Cost: 26.5 / 31.0 / 30.7 minutes of one core at typical / slow / fast, both states (on a1811b1).
 .include benches/corners/typical.spice
 .include circuits/pulse_gen.sp
 .include circuits/bank_inj.sp

@@ -1,4 +1,77 @@
-# div8's header: the bench's figures against refd, made with an earlier pulse_gen
+# div8's header: figures that no longer hold
+
+The header's figures are its block bench's run on the tree of commit a1811b1 (circuits/div8.sp, at the
+three corners). What it gave before, and what changed, is kept here.
+
+## The bench before its rerun with the switch's driver and the polarity select
+
+- Seen: circuits/div8.sp gave the bench's run on the tree of commit a9031bd (2026-12-19). Since then
+  div2_tspc got its polarity select (it counts clk's rising edge with pol = 0 and the falling one
+  with pol = 1, and its clk -> q is about 46 / 65 / 33 ps longer at typical / slow / fast), and the
+  injection became bank_inj's PMOS switch with its driver inverter. The bench still loaded inj with
+  the former 144u tail under a 200u pair, tied pol to vss and timed from clk's falling edge, so with
+  the present cell it timed from an edge that pol = 0 does not count: run on a0d5bef (`ngspice -b
+  benches/blocks/div8.sp` at typical, stopped after its first run) it printed run1_clk_to_div_ps =
+  421.3, the falling edge it took coming 103 ps after the q rise it was meant to have caused.
+- Cause: the bench was not moved with its neighbours (pulse_gen's block bench loads inj with
+  bank_inj itself; div2_tspc's bench drives pol and times each state from its own edge).
+- Fix (commits 6dfe049, 02a360d, a1811b1): inj into bank_inj itself (its driver inverter XDIp/XDIn,
+  the switch XSW on injb, both tank nodes at vdd, code 0) and 3 fF, as pulse_gen's bench; pol from a
+  kit inverter a copy; the bench runs with pol = 1 and then pol = 0, each timed from the edge it
+  counts, every figure named by its state; a measurement that finds no crossing stops the bench
+  (exit 1); the idle copy's clk at the corner's vdd for the AC (it was 1.2 V at every corner).
+- A slip of the rerun's own: the counted edge was taken as the first edge of the state's sense in
+  the 250 ps (then 450 ps) before q's first rise after the release. Near the release's boundary the
+  flip-flop resolves slowly: at slow a bisection run met q 458 ps after its edge, and the bench (which
+  checks that the edge comes before q) stopped with "failed" on 02a360d. Fix (a1811b1): the last edge
+  of the state's sense before q's rise, the one that made it (a window of one counted period). The
+  typical run on 6dfe049 (250 ps) finished with every edge under 250 ps before q and gave the same
+  figures as the run on a1811b1 in the header.
+- The header's figures as they stood (a9031bd's bench and cells, schematic), against the rerun
+  (a1811b1, pol = 1, the counted edge clk's fall in both):
+
+  | figure (typical / slow / fast) | a9031bd | a1811b1, pol = 1 |
+  |---|---|---|
+  | counted clk edge -> div rise, steady | 627.6 / 879.9 / 466.0 ps | 674.9 / 946.7 / 498.6 ps |
+  | q rise -> div rise (div8 alone) | 523.9 / 736.4 / 387.7 ps | 524.2 / 736.9 / 387.9 ps |
+  | div edges (rise/fall) | 42.2/36.9, 56.8/49.9, 33.1/29.6 ps | 42.6/36.9, 55.8/49.9, 33.3/29.5 ps |
+  | div8 supply | 108 / 100 / 118 uA | 108 / 100 / 118 uA |
+  | held in reset: q, div, copy B | 0.022, 0.001, 0.022 / 0.019, 0.004, 0.019 / 0.031, 0.001, 0.031 V | 0.019, 0.004, 0.019 / 0.017, 0.004, 0.017 / 0.024, 0.001, 0.024 V |
+  | the slot's counted edge after ref | 472.7 / 641.6 / 358.3 ps | 589.2 / 804.8 / 446.6 ps |
+  | release margins early / late | 223.6/276.4, 292.0/208.0, 170.9/329.1 ps | 366.2/133.8, 491.2/8.8, 278.3/221.7 ps |
+
+  The whole divider's delay grew by div2_tspc's select stage; div8's own figures did not move. The
+  slot moved later (refd later, pulse_gen's chain lengthened for the switch's lock, by more than the
+  divider's delay grew), the release did not: at slow the late margin is 8.8 ps
+  (notes/div8-release-margin-slow.md).
+  The header's paragraph as it stood:
+
+    Measured (benches/blocks/div8.sp: a 2 GHz clock stand-in -> two copies of div2_tspc -> div8 (A and
+    B, different start states), div_rstb from pulse_gen's retiming, div into bbpd's d and the logic's
+    input; delays at vdd/2 from the clock's falling edge, the edge that the bench times from and on
+    which div2_tspc of that tree, before its polarity select, toggled; ngspice outside signoff at each
+    corner, its first .include changed, on the tree of commit a9031bd, 2026-12-19, schematic; div8
+    unchanged since). div2_tspc now counts clk's rising edge with pol = 0 (the falling one with
+    pol = 1), and its clk -> q is longer (circuits/div2_tspc.sp); the bench ties pol to vss but
+    still times from the falling edge, and the figures below were not rerun with the present cell:
+      typical: div period 16.000 clk periods steady, swing 1.28 V, q rise -> div rise 523.9 ps,
+               counted clk fall -> div rise 627.6 ps steady, div edges 42.2/36.9 ps, div8 supply
+               108 uA; held in reset: q, div, copy B below 0.022, 0.001, 0.022 V.
+      slow:    div period 16.000 clk periods steady, swing 1.22 V, q rise -> div rise 736.4 ps,
+               counted clk fall -> div rise 879.9 ps steady, div edges 56.8/49.9 ps, div8 supply
+               100 uA; held in reset: q, div, copy B below 0.019, 0.004, 0.019 V.
+      fast:    div period 16.000 clk periods steady, swing 1.34 V, q rise -> div rise 387.7 ps,
+               counted clk fall -> div rise 466.0 ps steady, div edges 33.1/29.6 ps, div8 supply
+               118 uA; held in reset: q, div, copy B below 0.031, 0.001, 0.031 V.
+      clk input capacitance (AC at 1 GHz, idle copy): 4.5 fF at 0 V, 4.0 fF at vdd (typical).
+      The slow run's q -> div walk-back picked the q edge after the one that caused div's rise (a bench
+      bug since fixed); the 736.4 ps above is its raw -263.6 ps plus q's 1 ns period.
+      The bench's figures that depend on pulse_gen's refd and div_rstb (the first div edge after a
+      release, div against refd, the detector's slot and the release margins) were made with the
+      pulse_gen of that tree, before its refd trim node got a fixed capacitor and its pulse width a
+      new element; they are in notes/div8-header-figures.md, not rerun.
+
+## The bench's figures against refd, made with an earlier pulse_gen
 
 - Seen: circuits/div8.sp's header gave the div8 bench's figures that depend on pulse_gen (its refd
   and its retimed reset div_rstb) from the run on the tree of commit a9031bd (benches/blocks/div8.sp
@@ -20,3 +93,5 @@
     from A's by up to 7.4 ps (slow), the first edge after a release depending by some ps on how long
     before the counted edge the release came; the steady edges agreed.
   docs/timing.md carries the same figures, marked as of a9031bd's pulse_gen.
+- Rerun with this tree's pulse_gen (and the switch's driver as inj's load) on a1811b1: the header's
+  figures, and the table above.
