@@ -132,17 +132,16 @@
 * benches/blocks/bank_gate.sp (`make bench-bank_gate`, schematic, on this tree), bank 35, DAC 98,
 * the tuning decks' loads: free-running 2.04609 GHz with the bank bits from ideal sources and the
 * same through 500 ohm of rppd (5.6e-7 % apart), swing 0.453 V single-ended peak in both.
-* onilck's model and loop benches with this cell extracted (the sign-off run of commit 89f5975,
-* `.ci/run`; the loop bench of that tree, whose transistor loop started at the model's DAC and whose
-* stress pairs left out XSW's gate to nw, the ties' gates to nw and the driver XDIp/XDIn): the
-* pull's slope at its zero 0.339 / 0.274 / 0.389 at typical / slow / fast, track_bw 8.66 / 6.76 /
-* 10.23 MHz, relock 17 / 21 / 11 cycles (32 returning phases), spur -49.3 / -44.4 / -51.7 dBc,
-* period_pp 1.92 / 4.22 / 6.35 ps (the loop at the pol = 1, 1 and 0 zeros, where the model's
-* calibration landed at typical, slow and fast: at the pol = 0 zero the switch moves the crossing
-* that makes clk_out's rising edge), the largest voltage across a thin-oxide device of the tank
-* 1.56 / 1.48 / 1.64 V (a bank switch's plate to its gate) and the largest forward junction bias
-* 0.097 / 0.073 / 0.073 V while locked (the switch's p+ junctions to nw 0.150 / 0.136 / 0.145 V over
-* the whole run, its start included).
+* onilck's model and loop benches with this cell extracted (the sign-off run of commit e645b61,
+* `.ci/run`; the loop at the chosen zero, pol = 1, at every corner, from the preset DAC where the
+* transistors' free-running frequency is 16 f_ref): the pull's slope at its zero 0.339 / 0.274 /
+* 0.396 at typical / slow / fast (at the landing banks 34 / 29 / 38), track_bw 8.66 / 6.61 / 10.30
+* MHz, relock from held codes 17 / 20 / 16 cycles (32 returning phases), spur -53.2 / -54.7 / -65.4
+* dBc, period_pp 1.39 / 2.72 / 0.65 ps, duty_dev 0.58 / 0.98 / 0.44 %, the largest voltage across a
+* thin-oxide device of the tank 1.558 / 1.495 / 1.650 V while locked (a bank switch's plate to its
+* gate) and 1.571 / 1.509 / 1.663 V over the whole run, the largest forward junction bias 0.097 /
+* 0.101 / 0.088 V while locked and 0.381 / 0.357 / 0.362 V over the whole run (the deck's first
+* nanosecond: notes/loop-start-bank-gates.md).
 * onilck's loop bench with this cell extracted, the stress pairs with XSW's gate to nw, the ties and
 * the driver (`build/venv/bin/python benches/model.py --loop --corner C` outside signoff on the tree
 * of commit 464aac4, typical / slow, pol = 1 at both): oxide_max_v 1.558 / 1.480 V while locked (a
@@ -151,8 +150,8 @@
 * those runs' waveforms with the bench's reduction: XSW's gate to nw 1.542 / 1.468 V at most (1.394
 * / 1.347 V locked), the ties' gates and drains to nw 0.765 / 0.755 V, XDIn's drain 0.061 / 0.062 V
 * forward, the switch's p+ junctions to nw 0.150 / 0.136 V after the first reference edge
-* (docs/loop.md, Figures). The kit's voltage ratings were not read (its process specification,
-* libs.doc, could not be read as text).
+* (docs/loop.md, Figures). The kit's voltage ratings were not read (its process specification
+* could not be read as text).
 * Not rerun on this cell: benches/blocks/bank_tank_tran.sp (the free-running tank with this cell
 * extracted); its last figures, on the cell with the NMOS pair and on the switch branch's 42u cell,
 * are in notes/bank-inj-header-figures.md with the runs that made them.

@@ -814,7 +814,7 @@ module ctrl_seq #(
             end
           end
           S_SLIP: begin
-            // the zero choice's slip (the header): pol flipped at entry, the divider realigned
+            // the zero choice's slip (the header): pol set to ZERO_POL at entry, the divider realigned
             // (div_rst as ALIGN's), SLIP_M decisions give the side div sits on, then the DAC offset
             // moves the tank toward the chosen zero until the detector's decision turns
             inj_q <= 1'b1;

@@ -34,8 +34,8 @@ module freq_count (
   logic [4:0]  tmo;
   logic        seen;
   logic        ack;
-  // div domain
   logic        quiet;     // the count under way was dropped: its end gives no done
+  // div domain
   logic        g1, g2, g3;
   logic [12:0] cnt_d;
 

@@ -204,3 +204,7 @@ They are that cell's figures, not the present 40u cell's, and were not rerun her
   a fast track_bw of 12.5 / 14.0 MHz at the two zeros, over the 12; notes/model-pull-two-zeros.md
   has the 48u relock with 7 and 11 coarse pulses. The 32u switch was run at slow as an attempt on
   period_error (notes/loop-period-error.md).
+
+## The loop figures of the sign-off run of 89f5975 (moved from the header)
+
+From bank_inj's header before the zero choice: onilck's model and loop benches with this cell extracted (the sign-off run of commit 89f5975, `.ci/run`; the loop bench of that tree, whose transistor loop started at the model's DAC and whose stress pairs left out XSW's gate to nw, the ties' gates to nw and the driver XDIp/XDIn): the pull's slope at its zero 0.339 / 0.274 / 0.389 at typical / slow / fast, track_bw 8.66 / 6.76 / 10.23 MHz, relock 17 / 21 / 11 cycles (32 returning phases), spur -49.3 / -44.4 / -51.7 dBc, period_pp 1.92 / 4.22 / 6.35 ps (the loop at the pol = 1, 1 and 0 zeros, where the model's calibration landed at typical, slow and fast: at the pol = 0 zero the switch moves the crossing that makes clk_out's rising edge), the largest voltage across a thin-oxide device of the tank 1.56 / 1.48 / 1.64 V (a bank switch's plate to its gate) and the largest forward junction bias 0.097 / 0.073 / 0.073 V while locked (the switch's p+ junctions to nw 0.150 / 0.136 / 0.145 V over the whole run, its start included).
