@@ -19,6 +19,9 @@ cycles. sweep() therefore starts each run from presets that the run before it me
 amplitude and the tail's mean) and needs only SETTLE and CYCLES; notes/tuning-bench-cost.md has the
 comparison. It gives each DAC code's runs after the first to one ngspice process (TankChain on
 chain_deck), which reads and expands the kit's libraries once instead of once a run.
+
+coil_q() measures the coil's Q at the run's corner from the coil alone (a short AC deck through
+the run's header and cells), for the tuning bench's coil_q figure.
 """
 
 from __future__ import annotations
@@ -433,6 +436,67 @@ def tuning_figures(freqs: dict[tuple[int, int], float], banks: int = 64, dac_low
         span.append((fmax[k] - fmin[k]) / step)
     return {"f_lowest_ghz": fmin[banks - 1], "f_highest_ghz": fmax[0],
             "overlap_pct": min(overlap), "span_steps": min(span)}
+
+
+# ---- The coil's Q at the run's corner ----------------------------------------------------------
+# The coil alone (its cell as the run simulates it: circuits/coil.sp, whose R follows the header's
+# .param coil_q), its centre tap at vdd, a 1 A AC current into outp and out of outn: the
+# differential impedance Z = v(outp) - v(outn) at COIL_F_HZ, and Q = Im(Z) / Re(Z). The same
+# measure as benches/blocks/tank.sp's coil_q_2ghz. The shunt capacitance (30 fF an end) is in Z, so
+# Q reads about 0.6 % under w*L/R = coil_q.
+COIL_F_HZ = 2.0e9
+COIL_Q_LIMITS = (1.0, 100.0)   # a Q outside these is not a coil's: a wrong deck or a wrong reading
+COIL_KEYS = ("coil_zr", "coil_zi")
+
+
+def coil_q_body(f_hz: float = COIL_F_HZ) -> str:
+    """The deck's body for coil_q (after the run's header and cells): an AC run of five points
+    from 0.9 f to 1.1 f, Re and Im of the differential impedance at f."""
+    if not 1e8 < f_hz < 1e11:
+        raise ValueError(f"a frequency of {f_hz!r} Hz")
+    f = f"{f_hz:.9g}"
+    return "\n".join([
+        "* the coil alone: centre tap at vdd, 1 A AC into outp and out of outn",
+        "Vdd vdd 0 {vdd}",
+        "Xcoil cp cn vdd 0 coil",
+        "Iq cn cp dc 0 ac 1",
+        ".control",
+        "set num_threads=1",
+        f"ac lin 5 {0.9 * f_hz:.9g} {1.1 * f_hz:.9g}",
+        "let zd = v(cp) - v(cn)",
+        "let zdr = real(zd)",
+        "let zdi = imag(zd)",
+        f"meas ac coil_zr find zdr at={f}",
+        f"meas ac coil_zi find zdi at={f}",
+        ".endc",
+    ])
+
+
+def coil_q_from_log(text: str) -> float:
+    """Q = Im(Z) / Re(Z) from the log of coil_q_body's run. SimulationFailed if either measure is
+    missing, failed or not a number, if Re(Z) or Im(Z) is not positive (not an inductive coil with
+    loss), or if Q falls outside COIL_Q_LIMITS."""
+    for key in COIL_KEYS:
+        if re.search(rf"(?im)^\s*{key}\s*=\s*failed|measure\s+{key}\b.*failed", text):
+            raise SimulationFailed(f"coil: measure {key} failed")
+    found = measures(text)
+    missing = [k for k in COIL_KEYS if k not in found]
+    if missing:
+        raise SimulationFailed(f"coil: no {', '.join(missing)} in the log")
+    zr, zi = found["coil_zr"], found["coil_zi"]
+    if not (math.isfinite(zr) and math.isfinite(zi) and zr > 0 and zi > 0):
+        raise SimulationFailed(f"coil: Z = {zr!r} + j{zi!r} ohm is not an inductor with loss")
+    q = zi / zr
+    if not COIL_Q_LIMITS[0] < q < COIL_Q_LIMITS[1]:
+        raise SimulationFailed(f"coil: Q = {q:.6g} is outside {COIL_Q_LIMITS}")
+    return q
+
+
+def coil_q(run: Run, f_hz: float = COIL_F_HZ, name: str = "coil_q") -> float:
+    """The coil's Q at f_hz, measured in this run (one short AC deck, NAME.sp in the run's folder,
+    through the run's header and cells): coil_q_body, read by coil_q_from_log."""
+    text = run.simulate(name, coil_q_body(f_hz), needs=COIL_KEYS, levels=[], cells=["coil"])
+    return coil_q_from_log(text)
 
 
 POINTS_FILE = "tuning_points.csv"   # the tuning bench's per-code table, in its run folder

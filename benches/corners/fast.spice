@@ -7,5 +7,7 @@
 .lib cornerDIO.lib dio_ff
 .temp 0
 .param vdd=1.26
+* the coil's Q at 2 GHz, read by circuits/coil.sp, as signoff's fast corner sets it (10 to 12 in the specification)
+.param coil_q=12
 * as signoff's header for its runs: the seed of any random source
 .option seed=1

@@ -8,5 +8,7 @@
 .lib cornerDIO.lib dio_tt
 .temp 27
 .param vdd=1.2
+* the coil's Q at 2 GHz, read by circuits/coil.sp, as signoff's typical corner sets it (10 to 12 in the specification)
+.param coil_q=11
 * as signoff's header for its runs: the seed of any random source
 .option seed=1
