@@ -56,7 +56,8 @@ from onilck.ngspice import Run, SimulationFailed  # noqa: E402
 # none on the half or quarter periods where a two-zero curve's unstable zeros lie nominally; with
 # the unstable zeros a quarter period from the stable ones, 16 return the tank to the zero it left
 # and 16 to the other, and phases k and k + 16 meet the same divider slot at the same phase against
-# each zero.
+# each zero. These are the logic's phases spread over the period; relock_and_drift adds the worst
+# two of the model alone's grid of phases 0.5 ps apart (onilck/relock.py, logic_phases).
 RELOCK_PHASES_S = [k * m.T0 + (k + 0.5) * m.T0 / 32 for k in range(32)]
 
 
@@ -108,19 +109,39 @@ def cold_start(params: m.Params, work: Path) -> tuple[dict[str, float], dict]:
 
 
 def relock_and_drift(params: m.Params, work: Path) -> tuple[dict[str, float], dict]:
-    """relock_cycles (the worst of the 32 returning phases of RELOCK_PHASES_S) and drift_bw_khz,
-    from the logic around the model."""
+    """relock_cycles to the blocks page's definition (onilck/relock.py) and drift_bw_khz.
+
+    relock_cycles is the worse of two: the model alone over a grid of returning phases 0.5 ps apart
+    over one tank period with the codes held (relock.held_grid: the worst of those that end at the
+    zero the tank left, those within 1 ps of an unstable zero of the pull curve at the held codes
+    left out; relock_grid_worst), and the logic around the model over the whole sequence after each
+    return (the zero choice's slip, its ALIGN and POL and tracking included) at the 32 phases of
+    RELOCK_PHASES_S and at the grid's worst at the same zero and its slowest to the other
+    (relock.logic_phases; relock_logic_worst). A logic phase that is not back within 3 ps of its
+    phase before the loss for good is an error: no figure. Beside it: relock_share_over_24_pct (the
+    grid's phases over 24 cycles, those that the held codes leave at the other zero among them:
+    they need the logic's slip), relock_grid_phases (the grid's phases kept) and
+    relock_locked_cycles (the logic's cycles to `locked`, worst). The held codes are those of the
+    logic's cold start (the same run, seed 1, as model_part's)."""
+    from onilck import relock as rl
     figures: dict[str, float] = {}
     found: dict = {}
-    relock = closedloop.run(params, {"kind": "relock", "seed": 1, "phases_s": RELOCK_PHASES_S,
-                                     "loss_cycles": 50}, work)
-    if relock.get("error") or "worst" not in relock:
+    loss = 50
+    _, cold = cold_start(params, work)
+    grid = rl.held_grid(params, int(cold["bank"]), float(cold["code"]), float(cold["lock_zero_ps"]) * 1e-12,
+                        loss_cycles=loss)
+    phases, targets = rl.logic_phases(grid, RELOCK_PHASES_S)
+    relock = closedloop.run(params, {"kind": "relock", "seed": 1, "phases_s": phases, "targets_s": targets,
+                                     "loss_cycles": loss}, work)
+    if relock.get("error") or "relock_cycles" not in relock:
         raise RuntimeError(f"the relock run gave no figure: {relock.get('error')}; cycles so far "
                            f"{relock.get('relock_cycles')}")
-    figures["relock_cycles"] = float(relock["worst"])
-    # beside the row: the zero choice's cost (the cycles until the tank is back at the chosen zero
-    # for good, its slip included) and the cycles until `locked` is back, worst of the phases
-    figures["relock_zero_cycles"] = float(max(relock["to_zero_cycles"]))
+    row = rl.row(grid, relock["relock_cycles"])     # ValueError where the logic did not relock
+    figures["relock_cycles"] = float(row["cycles"])
+    figures["relock_share_over_24_pct"] = 100.0 * grid["share_over_limit"]
+    figures["relock_grid_worst"] = float(row["grid_worst"])
+    figures["relock_logic_worst"] = float(row["logic_worst"])
+    figures["relock_grid_phases"] = float(grid["phases"])
     if any(c is None for c in relock["lock_again_cycles"]):
         raise RuntimeError(f"locked did not come back after every return: {relock['lock_again_cycles']}")
     figures["relock_locked_cycles"] = float(max(relock["lock_again_cycles"]))
@@ -129,14 +150,23 @@ def relock_and_drift(params: m.Params, work: Path) -> tuple[dict[str, float], di
     found["relock_zero_cycles"] = relock["to_zero_cycles"]
     found["relock_zero_after"] = relock["zero_after"]
     found["relock_locked_cycles"] = relock["lock_again_cycles"]
+    found["relock_e_return_ps"] = relock["e_return_ps"]
+    found["relock_e_before_ps"] = relock["e_before_ps"]
+    found["relock_targets_ps"] = [None if t is None else t * 1e12 for t in targets]
+    found["relock_row"] = row
+    found["relock_grid"] = {k: v for k, v in grid.items() if k != "rows"}
+    found["relock_grid"]["distribution"] = rl.distribution(grid)
+    found["relock_grid"]["held_codes"] = {"bank": int(cold["bank"]), "code": float(cold["code"]),
+                                          "zero_ps": float(cold["lock_zero_ps"])}
+    found["relock_grid"]["rows"] = {k: [r[k] for r in grid["rows"]] for k in grid["rows"][0]}
     # what the zero choice's slips after the returns do to clk_out (the model: one pulse's step in
     # the tank cycle it acts on, the DAC's step as if it acted at once)
     steps = closedloop.slip_steps(params.pull, params.law, relock["trace"])
     figures["slip_pulse_step_ps"] = steps["max_pulse_step_ps"]
     figures["slip_dac_step_ps"] = steps["max_dac_period_step_ps"]
     found["slip_steps"] = steps
-    found["relock_phases_ps"] = [p * 1e12 for p in RELOCK_PHASES_S]
-    found["relock_zero"] = relock.get("zero")             # "same" or "other", where the harness says
+    found["relock_phases_ps"] = [p * 1e12 for p in relock["return_phases_s"]]
+    found["relock_zero"] = relock.get("zero")             # "same" or "other", where the held codes left it
     found["relock_pol_after"] = relock.get("pol_after")
     found["relocked"] = all(relock["relocked"])
     drift = closedloop.run(params, {"kind": "drift_step", "seed": 1, "step_lsb": 0.0625}, work)
@@ -242,10 +272,22 @@ def model_part(run: Run, loop: bool) -> tuple[m.Params, dict, dict[str, float]]:
           f"DAC {record['pull_point']['dac']} (a0 {record['a0_s'] * 1e12:.2f} ps, z0 {params.z0_s * 1e12:+.2f} ps; "
           f"stable zeros: {zeros})", file=sys.stderr)
     if not loop:
-        print(f"model bench: relock cycles at the {len(RELOCK_PHASES_S)} phases (codes held): "
+        grid = cl_found["relock_grid"]
+        dist = grid["distribution"]
+        print(f"model bench: relock, the model alone with the codes held over {grid['phases']} returning "
+              f"phases {grid['step_s'] * 1e12:g} ps apart ({grid['excluded']} left out within 1 ps of the "
+              f"unstable zeros {[round(u * 1e12, 2) for u in grid['unstable_s']]} ps): {grid['same']} back at the "
+              f"zero they left, worst {grid['worst']} cycles (median {dist['cycles']['median']:g}; within 20 ps "
+              f"by {dist['cycles_20']['max']:g}, within 40 ps by {dist['cycles_40']['max']:g} at worst), "
+              f"{grid['other']} left at the other zero; {grid['over_limit']} over 24 cycles "
+              f"({100 * grid['share_over_limit']:.1f} %); the logic around the model over the whole "
+              f"sequence at {len(cl_found['relock_cycles'])} phases (the grid's worst, targets "
+              f"{[round(t, 2) for t in cl_found['relock_targets_ps'] if t is not None]} ps, met at e "
+              f"{[round(x, 2) for x, t in zip(cl_found['relock_e_return_ps'], cl_found['relock_targets_ps']) if t is not None]}"
+              f" ps): "
               f"{cl_found['relock_cycles']}; where the held codes left the tank: {cl_found['relock_zero']}; "
-              f"cycles back at the chosen zero (the slip included): {cl_found['relock_zero_cycles']} "
-              f"(ending at the {set(cl_found['relock_zero_after'])} zero, pol {set(cl_found['relock_pol_after'])}); "
+              f"ending at the {set(cl_found['relock_zero_after'])} zero, pol {set(cl_found['relock_pol_after'])}; "
+              f"the row {cl_found['relock_row']['cycles']} cycles (from the {cl_found['relock_row']['from']}); "
               f"cycles to locked: {cl_found['relock_locked_cycles']}; "
               f"the slips ({cl_found['slip_steps']['slips']}): a pulse's step at most "
               f"{cl_found['slip_steps']['max_pulse_step_ps']:.2f} ps (in lock "
