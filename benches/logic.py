@@ -14,7 +14,10 @@ its reason; one that passes counts as a failure (it must come off the list), and
 check that its case does not have and a listed name with no case file. The script exits non-zero
 only when it cannot run (cocotb or Icarus missing, no case file, a garbled case file or list).
 
-    python3 benches/logic.py [--only NAME ...] [--skip NAME ...]
+    python3 benches/logic.py [--only NAME ...] [--skip NAME ...] [--cases DIR] [--rtl DIR]
+
+--rtl runs the cases on the RTL of another folder (the same file names as rtl/, e.g. an older
+commit's, from git archive COMMIT rtl), built in a work folder of its own.
 
 Under signoff it works in $SIGNOFF_DIR, outside signoff in build/run/logic.
 """
@@ -23,6 +26,7 @@ from __future__ import annotations
 
 import argparse
 import concurrent.futures
+import hashlib
 import json
 import math
 import os
@@ -73,7 +77,12 @@ class Miss(NamedTuple):
 CHECKS = ("locked", "kept_lock", "cal_fail", "state", "coldstart_us_max", "offset_abs_max_ps",
           "worst_offset_max_ps", "drift_bw_max_hz", "parked", "flags_set", "relock_max", "relocked",
           "lost_within", "flag_lost", "pol", "pol_flips_min", "pols_seen", "all_checks",
-          "pols_after_all", "zero_after_all", "lock_again_max", "slips_min", "zero_chosen")
+          "pols_after_all", "zero_after_all", "lock_again_max", "slips_min", "zero_chosen",
+          # the sequence scenario's (the recovery paths)
+          "bank", "lock_cycles_max", "lock_after_entry_max", "visits_min", "visits_max",
+          "visit_max", "no_lock_within", "unlock_within", "never_locked_at", "reach_within",
+          "states_after", "inj_off_within", "loss_held", "slip_offsets", "pol_caught",
+          "pol_flips_max")
 
 
 def load_misses(path: Path) -> dict[str, dict[str, str]]:
@@ -160,6 +169,36 @@ def _integer(v) -> bool:
 
 def _bool(v) -> bool:
     return isinstance(v, bool)
+
+
+def _state_key(v) -> bool:
+    """A state code as a JSON object's key: "0" to "15" (STATUS[3:0])."""
+    return isinstance(v, str) and v.isdigit() and str(int(v)) == v and int(v) < 16
+
+
+def _event(res: dict, name: str, bad) -> dict | None:
+    """The sequence result's event `name` (closedloop.sequence_summary), or None after bad(text)
+    when there is none or it is garbled: n an integer, first_locked, unlock and inj_off integers or
+    None (None: it never came in the run), first_in an object of state codes and integers, states
+    a non-empty list of integers, locked_banks a list of integers."""
+    events = res.get("events")
+    if not isinstance(events, dict):
+        bad(f"result has no events (read {events!r:.60})")
+        return None
+    ev = events.get(name)
+    if not isinstance(ev, dict):
+        bad(f"result has no event {name!r} (events: {sorted(events)})")
+        return None
+    ok = (_integer(ev.get("n"))
+          and all(k in ev and (ev[k] is None or _integer(ev[k])) for k in ("first_locked", "unlock", "inj_off"))
+          and isinstance(ev.get("first_in"), dict)
+          and all(_state_key(k) and _integer(v) for k, v in ev["first_in"].items())
+          and isinstance(ev.get("states"), list) and ev["states"] and all(map(_integer, ev["states"]))
+          and isinstance(ev.get("locked_banks"), list) and all(map(_integer, ev["locked_banks"])))
+    if not ok:
+        bad(f"result's event {name!r} is garbled: {ev!r:.80}")
+        return None
+    return ev
 
 
 def evaluate_checks(checks: dict, res: dict) -> list[Miss]:
@@ -307,6 +346,149 @@ def evaluate_checks(checks: dict, res: dict) -> list[Miss]:
             got = need(name, "pol_rd", _integer, "an integer")
             if want_ok(name, want, _bool, "true or false") and got is not None and (not (got >> 7) & 1) != want:
                 fail(f"POL_RD = {got:#x}: the zero choice's miss bit is {(got >> 7) & 1}")
+        elif name == "bank":
+            got = need(name, "bank", _integer, "an integer")
+            if want_ok(name, want, _integer, "an integer") and got is not None and got != want:
+                fail(f"bank = {got}, expected {want}")
+        elif name == "lock_cycles_max":
+            if not want_ok(name, want, _number, "a number"):
+                continue
+            if "lock_cycles" in res and res["lock_cycles"] is None:
+                fail(f"not locked at the run's end (lock_cycles None), limit {want} cycles after the last event")
+                continue
+            got = need(name, "lock_cycles", _integer, "an integer")
+            if got is not None and got > want:
+                fail(f"locked {got} cycles after the last event, limit {want}")
+        elif name in ("visits_min", "visits_max", "visit_max"):
+            if not want_ok(name, want, lambda w: isinstance(w, dict) and w and all(
+                    _state_key(k) and _integer(v) for k, v in w.items()),
+                    "an object of state codes (\"0\"..\"15\") and integers"):
+                continue
+            got = need(name, "visit_cycles", lambda v: isinstance(v, dict), "an object")
+            if got is None:
+                continue
+            for state, limit in want.items():
+                visits = got.get(state)
+                if not (isinstance(visits, list) and all(_integer(v) for v in visits)):
+                    bad(name, f"result's visit_cycles[{state!r}] is {visits!r:.60}, not a list of integers")
+                elif name == "visits_min" and len(visits) < limit:
+                    fail(f"{len(visits)} visits of state {state}, expected {limit} or more")
+                elif name == "visits_max" and len(visits) > limit:
+                    fail(f"{len(visits)} visits of state {state}, expected {limit} at most")
+                elif name == "visit_max" and not visits:
+                    bad(name, f"state {state} never visited: no visit's length to read")
+                elif name == "visit_max" and max(visits) > limit:
+                    fail(f"a visit of state {state} lasted {max(visits)} cycles (longest of "
+                         f"{len(visits)}), limit {limit}")
+        elif name in ("no_lock_within", "unlock_within", "inj_off_within", "never_locked_at",
+                      "reach_within", "states_after", "lock_after_entry_max"):
+            spec_keys = {"no_lock_within": ("cycles",), "unlock_within": ("cycles",),
+                         "inj_off_within": ("cycles",), "never_locked_at": ("bank",),
+                         "reach_within": ("state", "cycles"), "states_after": ("seq",),
+                         "lock_after_entry_max": ("state", "cycles")}[name]
+
+            def spec_ok(w, keys=spec_keys):
+                if not (isinstance(w, dict) and set(w) == {"event", *keys} and isinstance(w["event"], str)):
+                    return False
+                if "cycles" in keys and not _number(w["cycles"]):
+                    return False
+                if "bank" in keys and not _integer(w["bank"]):
+                    return False
+                if "state" in keys and not (_integer(w["state"]) and 0 <= w["state"] < 16):
+                    return False
+                return "seq" not in keys or (isinstance(w["seq"], list) and w["seq"]
+                                             and all(map(_integer, w["seq"])))
+            specs = want if isinstance(want, list) else [want]
+            if not want_ok(name, want, lambda ws, s=specs: bool(s) and all(spec_ok(w) for w in s),
+                           "an object of event and " + ", ".join(spec_keys) + ", or a list of them"):
+                continue
+
+            def one(w):
+                ev = _event(res, w["event"], lambda text: bad(name, text))
+                if ev is None:
+                    return
+                what = f"after {w['event']}"
+                if name == "no_lock_within":
+                    got = ev["first_locked"]
+                    if got is not None and got <= w["cycles"]:
+                        fail(f"locked {got} cycles {what}, expected low for more than {w['cycles']}")
+                elif name in ("unlock_within", "inj_off_within"):
+                    got = ev["unlock" if name == "unlock_within" else "inj_off"]
+                    label = "locked fell" if name == "unlock_within" else "injection off"
+                    if got is None:
+                        never = "locked never fell" if name == "unlock_within" else "injection never off"
+                        fail(f"{never} {what}, expected within {w['cycles']} cycles")
+                    elif got > w["cycles"]:
+                        fail(f"{label} {got} cycles {what}, expected within {w['cycles']}")
+                elif name == "never_locked_at":
+                    if w["bank"] in ev["locked_banks"]:
+                        fail(f"locked at bank {w['bank']} {what} (locked at banks {ev['locked_banks']})")
+                elif name == "reach_within":
+                    got = ev["first_in"].get(str(w["state"]))
+                    if got is None:
+                        fail(f"state {w['state']} never entered {what}, expected within {w['cycles']} cycles")
+                    elif got > w["cycles"]:
+                        fail(f"state {w['state']} entered {got} cycles {what}, expected within {w['cycles']}")
+                elif name == "states_after":
+                    got = ev["states"][1:1 + len(w["seq"])]
+                    if got != w["seq"]:
+                        fail(f"the states entered {what} begin {got} (from {ev['states'][:8]}), expected {w['seq']}")
+                else:   # lock_after_entry_max: from the state's first entry after the event to the lock
+                    if "lock_cycles" in res and res["lock_cycles"] is None:
+                        fail(f"not locked at the run's end, limit {w['cycles']} cycles from state "
+                             f"{w['state']}'s entry {what}")
+                        return
+                    lock = need(name, "lock_cycles", _integer, "an integer")
+                    last = need(name, "last_event_n", _integer, "an integer")
+                    if lock is None or last is None:
+                        return
+                    entry = ev["first_in"].get(str(w["state"]))
+                    if entry is None:
+                        fail(f"state {w['state']} never entered {what}")
+                        return
+                    got = last + lock - (ev["n"] + entry)
+                    if got > w["cycles"]:
+                        fail(f"locked {got} cycles after state {w['state']}'s entry {what}, "
+                             f"limit {w['cycles']}")
+            for w in specs:
+                one(w)
+        elif name == "loss_held":
+            got = need_list(name, "loss_held", lambda v: isinstance(v, dict) and _integer(v.get("off"))
+                            and _integer(v.get("n")) and _integer(v.get("cycles")),
+                            "a loss's {n, cycles, off}")
+            if want_ok(name, want, lambda w: w is True, "true") and got is not None:
+                for loss in got:
+                    if loss["off"]:
+                        fail(f"{loss['off']} of the {loss['cycles']} cycles of the loss at cycle "
+                             f"{loss['n']} off the held codes (DAC {loss.get('dac')}, the tracker's "
+                             f"held code {loss.get('dac_trk')}, slip offset {loss.get('slip_off')})")
+        elif name == "slip_offsets":
+            got = need_list(name, "slip_visits", lambda v: isinstance(v, dict) and _integer(v.get("n"))
+                            and _integer(v.get("cycles")) and "to" in v and "offset" in v,
+                            "a slip's {n, cycles, offset, to}")
+            if not want_ok(name, want, lambda w: w is True, "true") or got is None:
+                continue
+            # the slips that ended, other than by a reference loss (RELOCK, 10, cuts a slip short)
+            ended = [s for s in got if s["to"] is not None and s["to"] != 10]
+            if not ended:
+                bad(name, "no slip ended other than by a reference loss: nothing to read")
+                continue
+            unread = [s for s in ended if not _integer(s["offset"])]
+            if unread:
+                bad(name, f"the slip at cycle {unread[0]['n']} has no offset read ({unread[0]['offset']!r})")
+                continue
+            for s in ended:
+                if s["offset"] == 0:
+                    fail(f"the slip at cycle {s['n']} ({s['cycles']} cycles, then state {s['to']}) "
+                         "applied no offset")
+        elif name == "pol_caught":
+            got = need(name, "pol_rd", _integer, "an integer")
+            if want_ok(name, want, _bool, "true or false") and got is not None and bool(got & 0x08) != want:
+                fail(f"POL_RD = {got:#x}: the catch bit (3) is {(got >> 3) & 1}, expected {int(want)}")
+        elif name == "pol_flips_max":
+            got = need(name, "pol_rd", _integer, "an integer")
+            if want_ok(name, want, _integer, "an integer") and got is not None and (got >> 4) & 7 > want:
+                fail(f"POL_RD = {got:#x}: {(got >> 4) & 7} polarity flips, expected {want} at most")
         elif name == "all_checks":
             def triple(c):
                 return isinstance(c, (list, tuple)) and len(c) == 3 and isinstance(c[0], str) and _bool(c[1])
@@ -334,7 +516,12 @@ def main(argv=None) -> int:
     ap.add_argument("--only", nargs="*", default=None, help="case names (logic_NAME.json)")
     ap.add_argument("--skip", nargs="*", default=[], help="case names to leave out")
     ap.add_argument("--cases", type=Path, default=CASES)
+    ap.add_argument("--rtl", type=Path, default=None,
+                    help="the RTL folder to run the cases on (default: the project's rtl/)")
     args = ap.parse_args(argv)
+    if args.rtl is not None and not Path(args.rtl).is_dir():
+        print(f"logic: no RTL folder {args.rtl}", file=sys.stderr)
+        return 2
     files = sorted(Path(args.cases).glob("logic_*.json"))
     names = [f.stem[len("logic_"):] for f in files]
     if args.only is not None:
@@ -351,13 +538,19 @@ def main(argv=None) -> int:
     listed = load_misses(Path(args.cases) / MISSES)                      # garbled: raises, exit 1
     unknown_listed = sorted(set(listed) - set(names))
     work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "run" / "logic")) / "logic"
+    rtl = None
+    if args.rtl is not None:
+        # another RTL folder builds in a work folder of its own (named by its path), so that it
+        # never replaces the build of rtl/ that another run may be using
+        rtl = Path(args.rtl).resolve()
+        work = work.with_name("logic-rtl-" + hashlib.sha256(str(rtl).encode()).hexdigest()[:12])
     work.mkdir(parents=True, exist_ok=True)
-    closedloop.build(work)          # cannot run (no cocotb, no Icarus): raises, exit 1
+    closedloop.build(work, rtl)     # cannot run (no cocotb, no Icarus, an RTL file missing): raises, exit 1
     def one(item):
         name, case = item
         scenario = dict(case["scenario"], name=name)
         try:
-            return closedloop.run(case["params"], scenario, work), None
+            return closedloop.run(case["params"], scenario, work, rtl), None
         except RuntimeError as exc:
             return {}, exc
 
