@@ -1,0 +1,164 @@
+"""onilck/closedloop.py's inputs and summary of the sequence scenario, without the simulator: the
+writes' and law steps' parsers (write_list, law_step_list, preset_of: known answers, and garbled
+input raises) and sequence_summary on stated traces."""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from onilck import closedloop as cl  # noqa: E402
+
+
+def test_write_list_known_answers():
+    got = cl.write_list({"writes": [
+        {"addr": 0, "data": 0x13, "cycle": 4},
+        {"addr": 1, "data": 30, "state": 9, "after": 200},
+        {"addr": 0, "data": 0x03, "after_write": 1, "after": 200},
+        {"addr": 0x13, "data": 1, "state": 3, "nth": 2}]})
+    assert [(w["addr"], w["data"], w["cycle"], w["state"], w["nth"], w["after"], w["after_write"])
+            for w in got] == [(0, 0x13, 4, None, 1, 0, None), (1, 30, None, 9, 1, 200, None),
+                              (0, 3, None, None, 1, 200, 1), (0x13, 1, None, 3, 2, 0, None)]
+    assert all(not w["done"] and w["edge"] is None for w in got)
+    assert cl.write_list({}) == []
+    one = cl.write_list({"writes": [{"addr": 0, "data": 3, "cycle": 9}, {"addr": 0, "data": 1, "after_write": 0}]})
+    assert one[1]["after"] == 1                                      # the next edge by default
+
+
+@pytest.mark.parametrize("writes", [
+    {"addr": 0, "data": 3},                                          # no trigger
+    {"addr": 0, "data": 3, "cycle": 9, "state": 9},                  # two triggers
+    {"addr": 0, "data": 3, "cycle": 3},                              # before the reset's release
+    {"addr": 0, "data": 3, "cycle": 9, "after": 2},                  # a cycle takes no after
+    {"addr": 32, "data": 3, "cycle": 9},                             # no such register
+    {"addr": 0, "data": 256, "cycle": 9},
+    {"addr": 0, "data": -1, "cycle": 9},
+    {"addr": "0", "data": 3, "cycle": 9},                            # a string
+    {"addr": True, "data": 3, "cycle": 9},                           # a bool is no address
+    {"addr": 0, "data": 3.0, "cycle": 9},
+    {"data": 3, "cycle": 9},
+    {"addr": 0, "data": 3, "state": 16},
+    {"addr": 0, "data": 3, "state": 9, "nth": 0},
+    {"addr": 0, "data": 3, "state": 9, "after": -1},
+    {"addr": 0, "data": 3, "after_write": 0},                        # names itself
+    {"addr": 0, "data": 3, "cycle": 9, "bank": 4},                   # an unknown key
+    "CTRL=3",
+])
+def test_write_list_garbled_raises(writes):
+    with pytest.raises(ValueError):
+        cl.write_list({"writes": [writes]})
+
+
+def test_write_list_garbled_lists_and_references():
+    for sc in ({"writes": {"addr": 0, "data": 3, "cycle": 9}}, {"writes": "none"}):
+        with pytest.raises(ValueError):
+            cl.write_list(sc)
+    with pytest.raises(ValueError):     # a later write named
+        cl.write_list({"writes": [{"addr": 0, "data": 3, "after_write": 1}, {"addr": 0, "data": 3, "cycle": 9}]})
+    with pytest.raises(ValueError):     # after 0: the same edge as the write it follows
+        cl.write_list({"writes": [{"addr": 0, "data": 3, "cycle": 9},
+                                  {"addr": 0, "data": 1, "after_write": 0, "after": 0}]})
+
+
+def test_law_step_list():
+    got = cl.law_step_list({"law_steps": [{"state": 9, "nth": 1, "after": 200, "rel": -0.01},
+                                          {"cycle": 500, "rel": 0.002}]})
+    assert [(s["state"], s["nth"], s["after"], s["cycle"], s["rel"]) for s in got] == [
+        (9, 1, 200, None, -0.01), (None, 1, 0, 500, 0.002)]
+    assert cl.law_step_list({}) == []
+    for bad in ({"state": 9, "rel": 0.0}, {"state": 9, "rel": 0.2}, {"state": 9, "rel": "-0.01"},
+                {"state": 9, "rel": float("nan")}, {"state": 9, "rel": True}, {"state": 9},
+                {"rel": -0.01}, {"state": 9, "rel": -0.01, "after_write": 0},
+                {"state": 9, "rel": -0.01, "by_s": 1e-12}, {"cycle": 2, "rel": 0.01}, [9, -0.01]):
+        with pytest.raises(ValueError):
+            cl.law_step_list({"law_steps": [bad]})
+    with pytest.raises(ValueError):
+        cl.law_step_list({"law_steps": {"state": 9, "rel": -0.01}})
+
+
+def test_preset_of():
+    assert cl.preset_of({}) is None
+    assert cl.preset_of({"preset": {"bank": 34, "dac": 17, "free_run": True}}) == {
+        "bank": 34, "dac": 17, "ztrim": None, "frac": 128, "free_run": True}
+    assert cl.preset_of({"preset": {"bank": 30, "dac": 40, "ztrim": 7, "frac": 0}})["free_run"] is False
+    for bad in ({"bank": 64, "dac": 17}, {"bank": 34, "dac": 128}, {"bank": 34}, {"dac": 17},
+                {"bank": 34, "dac": 17, "free_run": 1}, {"bank": 34, "dac": 17, "frac": 256},
+                {"bank": 34, "dac": 17, "ztrim": 32}, {"bank": "34", "dac": 17},
+                {"bank": 34, "dac": 17, "pol": 1}, [34, 17]):
+        with pytest.raises(ValueError):
+            cl.preset_of({"preset": bad})
+
+
+def rows(states, locked=None, bank=None, dac=None, held=None, slip=None, inj=None, ref=None):
+    n = len(states)
+    out = []
+    for k in range(n):
+        out.append({"n": k, "state": states[k], "locked": (locked or [0] * n)[k],
+                    "bank": (bank or [34] * n)[k], "dac": (dac or [90] * n)[k],
+                    "dac_trk": (held or [90] * n)[k], "slip_off": (slip or [0] * n)[k],
+                    "inj_out": (inj or [1] * n)[k], "ref": (ref or [1] * n)[k]})
+    return out
+
+
+def test_sequence_summary_visits_and_lock():
+    #         0  1  2  3  4  5  6  7  8  9
+    states = [1, 1, 2, 3, 3, 3, 8, 9, 9, 9]
+    locked = [0, 0, 0, 0, 0, 0, 0, 1, 1, 1]
+    got = cl.sequence_summary(rows(states, locked), {"write0": 3}, [])
+    assert got["visit_cycles"]["1"] == [2] and got["visit_cycles"]["3"] == [3]
+    assert got["visit_cycles"]["9"] == [3] and got["visit_cycles"]["11"] == []
+    assert sorted(got["visit_cycles"], key=int) == [str(s) for s in range(16)]
+    assert got["lock_cycles"] == 4 and got["last_event_n"] == 3 and got["state"] == 9 and got["locked"]
+    ev = got["events"]["write0"]
+    assert ev["first_in"] == {"8": 3, "9": 4} and ev["states"] == [3, 8, 9]
+    assert ev["first_locked"] == 4 and ev["unlock"] == 0 and ev["locked_banks"] == [34]
+    # unlocked at the end: no lock_cycles; a lock standing across the event: 0
+    assert cl.sequence_summary(rows(states, locked[:-1] + [0]), {"write0": 3}, [])["lock_cycles"] is None
+    assert cl.sequence_summary(rows(states, [1] * 10), {"kick0": 5}, [])["lock_cycles"] == 0
+
+
+def test_sequence_summary_first_locked_skips_the_command_latency():
+    # locked high at the write's edge and the next (the sequencer takes the command one edge late)
+    states = [9, 9, 8, 9, 9, 9]
+    got = cl.sequence_summary(rows(states, [1, 1, 0, 1, 1, 1]), {"write0": 0}, [])["events"]["write0"]
+    assert got["first_locked"] == 3 and got["unlock"] == 2
+    got = cl.sequence_summary(rows(states, [1, 1, 1, 1, 1, 1]), {"write0": 0}, [])["events"]["write0"]
+    assert got["first_locked"] == 2 and got["unlock"] is None and got["inj_off"] is None
+
+
+def test_sequence_summary_losses_and_slips():
+    #         0   1   2   3   4   5   6   7   8   9  10
+    states = [9, 13, 13, 13, 13, 13, 10, 10, 5, 13, 13]
+    dac = [87, 87, 75, 75, 75, 75, 87, 87, 87, 87, 99]
+    held = [87] * 11
+    slip = [0, 0, -12, -12, -12, -12, 0, 0, 0, 0, 12]
+    ref = [1, 1, 1, 0, 0, 0, 1, 1, 1, 1, 1]
+    got = cl.sequence_summary(rows(states, dac=dac, held=held, slip=slip, ref=ref), {"loss0": 6}, [(3, 3)])
+    assert got["loss_held"] == [{"n": 3, "cycles": 3, "off": 3, "dac": 75, "dac_trk": 87, "slip_off": -12}]
+    assert got["slip_visits"] == [{"n": 1, "cycles": 5, "offset": 12, "to": 10},
+                                  {"n": 9, "cycles": 2, "offset": 12, "to": None}]
+    # the bank moving in a loss counts too, and a held code that was not read
+    bank = [34] * 11
+    bank[4] = 35
+    held2 = list(held)
+    held2[5] = None
+    got = cl.sequence_summary(rows(states, bank=bank, dac=[87] * 11, held=held2, ref=ref), {}, [(3, 3)])
+    assert got["loss_held"][0]["off"] == 2 and got["last_event_n"] == 0
+    got = cl.sequence_summary(rows(states, dac=[87] * 11, slip=[None] * 11), {}, [])
+    assert got["slip_visits"][0]["offset"] is None
+
+
+def test_sequence_summary_garbled_raises():
+    good = rows([1, 2, 3])
+    for trace in ([], "trace", [{"n": 0, "state": 1}], None):
+        with pytest.raises(ValueError):
+            cl.sequence_summary(trace, {}, [])
+    for events in ({"write0": 3}, {"write0": -1}, {"write0": 1.0}):
+        with pytest.raises(ValueError):
+            cl.sequence_summary(good, events, [])
+    for losses in ([(0, 2)], [(2, 5)], [(1.0, 1)]):
+        with pytest.raises(ValueError):
+            cl.sequence_summary(good, {}, losses)
