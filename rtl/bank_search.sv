@@ -74,10 +74,12 @@ module bank_search (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        start,      // one-cycle pulse
+    input  logic        abort,      // a level: the search dropped (back to IDLE, no done)
+    input  logic        fc_busy,    // the frequency detector has a count under way or draining
     input  logic        fc_done,
     input  logic        fc_alive,
     input  logic [12:0] fc_count,
-    output logic        fc_start,
+    output logic        fc_start,   // to freq_count: held for the first idle cycle
     output logic [3:0]  fc_win,
     output logic [5:0]  bank,       // the code to apply now (the trial while counting)
     output logic        done,       // one-cycle pulse
@@ -90,6 +92,7 @@ module bank_search (
 
   typedef enum logic [1:0] {IDLE, MEAS, VERIFY} st_t;
   st_t        st;
+  logic       want;        // a count asked for and not yet started (the detector still busy)
   logic [5:0] code, trial;
   logic [2:0] bitn;
   logic [3:0] win;
@@ -115,6 +118,10 @@ module bank_search (
   assign nextbit   = 6'd1 << (bitn - 3'd1);
   assign bank      = (st == IDLE) ? code : trial;
   assign fc_win    = win;
+  // A count starts only on an idle detector: a start while it is busy (a count of the lock monitor
+  // still draining after its abort) would be ignored by freq_count and the search would take the
+  // next done, someone else's count, as its own.
+  assign fc_start  = want && !fc_busy && !abort;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -123,14 +130,20 @@ module bank_search (
       trial     <= 6'd0;
       bitn      <= 3'd5;
       win       <= 4'd5;
-      fc_start  <= 1'b0;
+      want      <= 1'b0;
       done      <= 1'b0;
       fail      <= 1'b0;
       fail_low  <= 1'b0;
       fail_high <= 1'b0;
       fail_dead <= 1'b0;
+    end else if (abort) begin
+      // dropped (the sequencer left BANK: a reference loss, track_start, restart, seq_en cleared,
+      // the time-out): no done; the code so far is kept, the next start begins again
+      st   <= IDLE;
+      want <= 1'b0;
+      done <= 1'b0;
     end else begin
-      fc_start <= 1'b0;
+      if (fc_start) want <= 1'b0;
       done     <= 1'b0;
       case (st)
         IDLE: if (start) begin
@@ -138,14 +151,14 @@ module bank_search (
           trial     <= 6'd32;
           bitn      <= 3'd5;
           win       <= wbase(3'd5);
-          fc_start  <= 1'b1;
+          want      <= 1'b1;
           fail      <= 1'b0;
           fail_low  <= 1'b0;
           fail_high <= 1'b0;
           fail_dead <= 1'b0;
           st        <= MEAS;
         end
-        MEAS: if (fc_done) begin
+        MEAS: if (fc_done && !want) begin
           if (!fc_alive) begin
             fail_dead <= 1'b1;
             fail      <= 1'b1;
@@ -153,13 +166,13 @@ module bank_search (
             st        <= IDLE;
           end else if (!sure_fast && !sure_slow && win < WMAX) begin
             win      <= win + 4'd1;   // a count equal to W: count again over twice the window
-            fc_start <= 1'b1;
+            want     <= 1'b1;
           end else if (bitn != 3'd0) begin
             code     <= newcode;
             trial    <= newcode | nextbit;
             bitn     <= bitn - 3'd1;
             win      <= wbase(bitn - 3'd1);
-            fc_start <= 1'b1;
+            want     <= 1'b1;
           end else if (newcode == 6'd63 && fast) begin
             code     <= newcode;
             fail_low <= 1'b1;
@@ -170,7 +183,7 @@ module bank_search (
             code     <= 6'd0;
             trial    <= 6'd0;
             win      <= WMAX;
-            fc_start <= 1'b1;
+            want     <= 1'b1;
             st       <= VERIFY;
           end else begin
             code <= newcode;
@@ -178,7 +191,7 @@ module bank_search (
             st   <= IDLE;
           end
         end
-        default: if (fc_done) begin  // VERIFY: code 0 must not be slow
+        default: if (fc_done && !want) begin  // VERIFY: code 0 must not be slow
           if (!fc_alive || sure_slow) begin
             fail_high <= fc_alive;
             fail_dead <= !fc_alive;

@@ -22,8 +22,10 @@
 //   0xC FLAGS     ro  [0] fail_low [1] fail_high [2] fail_dead [3] fail_rail [4] ztrim_rail
 //                     [5] lock_lost_seen [6] ref_loss_seen [7] zcal_timeout (the last zero
 //                     calibration stopped at its MAXPER periods)
-//   0xD FCOUNT_LO ro  last frequency count [7:0]
-//   0xE FCOUNT_HI ro  [4:0] last frequency count [12:8]
+//   0xD FCOUNT_LO ro  last frequency count [7:0]; a read takes bits [12:8] of the same count into
+//                     FCOUNT_HI's shadow
+//   0xE FCOUNT_HI ro  [4:0] bits [12:8] of the count whose low byte FCOUNT_LO last read (read LO
+//                     first: the two reads then give one 13-bit count, never halves of two)
 //   0xF ID        ro  0x6C
 //   0x10 DAC_FRAC  rw  [7:0] preset of the tracker's fractional code (1/256 LSB), taken with DAC by
 //                      track_start; reset 0
@@ -35,7 +37,10 @@
 //                      take); reset 0
 //   0x14 POL_RD    ro  [0] pol applied [1] the last polarity test's majority at trim 0 was 1 [2] at
 //                      trim 31 [3] a catch flipped pol since the last start [6:4] flips since the
-//                      last start (saturating at 7)
+//                      last start (saturating at 7) [7] zero_miss: the sequence went on at the other
+//                      zero (SLIP_TRIES spent)
+//   0x15 FLAGS2    ro  [0] bank_timeout (the last bank search stopped at BANK_MAX cycles: FAIL)
+//                      [1] slow_timeout (the last loss of lock was SLOW's time-out, SLOW_MAX cycles)
 //   other addresses read 0
 `timescale 1ps / 1ps
 
@@ -66,8 +71,10 @@ module ctrl_regs (
     input  logic [7:0]  flags,
     input  logic [12:0] fcount,
     input  logic [7:0]  frac_rd,
-    input  logic [7:0]  pol_rd
+    input  logic [7:0]  pol_rd,
+    input  logic [1:0]  flags2
 );
+  logic [4:0] fcount_hi_q;   // FCOUNT_HI's shadow, taken when FCOUNT_LO is read
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       ctrl      <= 8'h03;
@@ -82,7 +89,9 @@ module ctrl_regs (
       gain_zcal <= 8'h74;
       pol_reg   <= 2'b00;
       reg_rdata <= 8'h00;
+      fcount_hi_q <= 5'd0;
     end else begin
+      if (reg_addr == 5'h0D) fcount_hi_q <= fcount[12:8];
       ctrl[7:6] <= 2'b00;   // commands last one cycle
       if (reg_we) begin
         case (reg_addr)
@@ -115,13 +124,14 @@ module ctrl_regs (
         5'h0B: reg_rdata <= {3'b000, ztrim_rd};
         5'h0C: reg_rdata <= flags;
         5'h0D: reg_rdata <= fcount[7:0];
-        5'h0E: reg_rdata <= {3'b000, fcount[12:8]};
+        5'h0E: reg_rdata <= {3'b000, fcount_hi_q};
         5'h0F: reg_rdata <= 8'h6C;
         5'h10: reg_rdata <= dac_frac_reg;
         5'h11: reg_rdata <= gain_zcal;
         5'h12: reg_rdata <= frac_rd;
         5'h13: reg_rdata <= {6'd0, pol_reg};
         5'h14: reg_rdata <= pol_rd;
+        5'h15: reg_rdata <= {6'd0, flags2};
         default: reg_rdata <= 8'h00;
       endcase
     end

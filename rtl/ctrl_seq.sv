@@ -1,7 +1,9 @@
 // ctrl_seq: the start-up sequencer of onilck_ctrl, and lock, loss of lock and relock.
 //
 // States (the register STATUS[3:0] shows them):
-//   0 IDLE    sequencer disabled (CTRL.seq_en = 0): injection off, codes held
+//   0 IDLE    sequencer disabled (CTRL.seq_en = 0; clearing it stops the sequence in any state):
+//             injection off, codes held (the slip's offset and step off), the divider running;
+//             seq_en set again goes to BIAS
 //   1 BIAS    from reset: BIAS_N cycles for the bias to settle; the divider held in reset
 //   2 INJOFF  injection off, the divider released; INJOFF_N cycles for the tank to run free
 //   3 BANK    bank search (bank_search), the DAC at SEARCH_DAC (96). The search ends on a code whose
@@ -17,7 +19,9 @@
 //             parameter files of b29ff13, in the logic cases; python3 tools/dac_room.py), the
 //             varactor reaches 0.807 to 1.059 % upward to code 127 and, from the lowest landing,
 //             0.786 to 0.865 % downward to code 0: 0.045 % of margin at slow, counted to codes 126
-//             and 1 (bank_search's header, notes/logic-search-dac-temperature.md).
+//             and 1 (bank_search's header, notes/logic-search-dac-temperature.md). BANK_MAX
+//             (4095) cycles without the search's end is a failed calibration (FAIL, FLAGS2[0]):
+//             the longest search, every trial counted again up to 256 cycles, is 2726 cycles
 //   4 PULLIN  injection on, a divider reset at once and every 16 cycles (so that div's advance stays
 //             within a few tank periods of the tank's phase and the detector reads the direction
 //             the tank slips, or, held by the pulses, the sign of its phase), the pull-in gear
@@ -39,22 +43,24 @@
 //             after a return with the calibration finished, the final gear from the start (the codes
 //             are the calibrated ones, held through the loss: a gear change at a fixed count would
 //             leave a fraction of an LSB for the final gear to unwind). No lock within SLOW_MAX
-//             cycles (4095) is a loss of lock
+//             cycles (4095) is a loss of lock (INJOFF, FLAGS2[1]). The lock monitor (lock_detect)
+//             is off in SLOW's first cycle, so that every entry (track_start, an override's change
+//             from LOCKED, a return) starts it clean
 //   9 LOCKED  locked = 1, the final gear; loss of lock goes back to INJOFF (a new bank search)
 //  10 RELOCK  after a reference loss: injection on (inj_q kept its value while clk was stopped, and
 //             inj_en is not gated by ref_lost, so the first returning edge pulls), codes and tracker
-//             held RELOCK_N cycles (40: the tank settles through the pulses alone, and the relock
-//             from held codes is read over this span, below), then ALIGN and POL, then the step that
-//             comes after a polarity verdict (the slip, or the first calibration step not finished);
-//             PULLIN again at once if the loss came before the pull-in had finished
+//             held RELOCK_N cycles (the tank settles through the pulses alone: RELOCK_N's reason is
+//             below, "The hold after a return"), then ALIGN and POL, then the step that comes after a
+//             polarity verdict (the slip, or the first calibration step not finished); PULLIN again
+//             at once if the loss came before the pull-in had finished
 //  11 FAIL    calibration failed: cal_fail = 1, codes parked (bank 32, DAC 64, ztrim 16, injection
-//             off, the divider running); left only by reset or CTRL.restart
+//             off, the divider running); left only by reset, CTRL.restart or seq_en cleared (IDLE)
 //  12 POL     the polarity select's test (below), codes and tracker held, injection on; then the
 //             step after a verdict, or, the polarity found wrong, pol flipped and ALIGN (found wrong
 //             at the chosen zero's polarity: SLIP at once); for PULLIN's test (15 cycles, below)
 //             FAST when right, else PULLIN again
 //  13 SLIP    the zero choice's slip (below): the tank moved by half a tank period to the chosen
-//             zero; then ALIGN and POL
+//             zero by a DAC offset, or in the varactor's flat part a bank step; then ALIGN and POL
 // (POL and SLIP are numbered 12 and 13 so that the states 0 to 11 keep their numbers: 14 of the 16
 // codes of STATUS[3:0] are used.)
 // The step after a polarity verdict (cont): SLIP when the tank sits at the other zero than the
@@ -76,43 +82,59 @@
 // the trim's reach of +-40 to +-57 ps, so the reading does not depend on the corner) and moves the
 // tank to the chosen one, ZERO_POL = 1, after pull-in (at FAST's end, with the DAC centred), after
 // a return (at POL's verdict) and after a loss of lock (a new start). Means chosen: a half-period
-// slip of the tank by a DAC offset. It is logic only, and clk_out never sees a runt pulse or a
-// missing edge: the tank's phase moves through its own frequency and the pulses, cycle by cycle.
+// slip of the tank by a frequency offset. It is logic only: the tank's phase moves through its own
+// frequency and the pulses, cycle by cycle, and no output is switched (whether clk_out's buffer
+// keeps every edge through a slip is not read by any bench: the transistor loop starts at the
+// chosen zero).
 // An output polarity select ahead of the buffer was the other way: it needs a changeover retimed
 // in the 2 GHz domain to be glitch-free, in the buffer whose duty and timing noise the rows hold,
 // and it would still step clk_out's phase by half a period in one cycle.
-// The slip (SLIP): pol is set to ZERO_POL and the divider realigned (div_rst as ALIGN's); with the
-// tank still at the other zero, div sits half a tank period from refd, so SLIP_M (5) decisions
-// read one sign: 1 (div early) means the counted edge must come later. The DAC is offset by SLIP_K
-// (12) codes (slip_off, added to the tracker's held code) the way that moves it toward the slot:
-// down (lower frequency) for 1, up for 0. At the landing codes 12 codes are 0.88 to 0.95 % of f, a
-// drift of 70 to 76 ps a reference cycle against a pull of at most 20 to 26 ps a pulse (the model's
-// curves at the three corners), so the tank slips past its pull range and on. While it moves the
-// trim sits at the end that the counted edge meets first (probe: code 0 for a slip down, 31 up), so
-// the decision turns up to the trim's reach before the new zero's detector zero; on the turn the
-// offset is reversed for SLIP_BRAKE (3) cycles, which takes back what the DAC's output filter (a lag
-// of 31 to 44 ns, 4 to 5.5 reference cycles) still holds after the decision's one-cycle latency
-// (without it the tank ran on by up to 98 ps, 27 ps short of slow's unstable zero), then it is
-// removed, and ALIGN and POL test the new zero. No turn in SLIP_MAX (192) cycles doubles the
-// offset once; a second time-out gives up to the test, which decides again (a failed slip leaves
-// the tank at the other zero, the test reads the chosen polarity wrong, and SLIP comes again, up
-// to SLIP_TRIES). Beyond SLIP_TRIES the sequence goes on at the zero it has and POL_RD[7]
-// (zero_miss) says so. With POL.pol_ovr or CTRL.ztrim_ovr there is no choice (no test either).
+// The slip (SLIP): entered in one place (slip_go: POL's verdict wrong at the chosen zero's
+// polarity, POL's verdict right at the other's, FAST's end at the other's), where pol is set to
+// ZERO_POL, the divider realigned (div_rst as ALIGN's) and the slip's state cleared (its count,
+// its brake, its doubling); with the tank still at the other zero, div sits half a tank period
+// from refd, so SLIP_M (5) decisions read one sign: 1 (div early) means the counted edge must come
+// later. The DAC is offset by SLIP_K (12) codes (slip_off, added in drift_track's output register
+// to the tracker's held code) the way that moves it toward the slot: down (lower frequency) for 1,
+// up for 0. At the landing codes (bank 34 DAC 93.4, bank 29 DAC 89.9, bank 38 DAC 78.9 at typical,
+// slow and fast: the sign-off run of e645b61) the measured laws (the logic cases' parameters, the
+// model bench's runs of b29ff13) give 12 codes -0.41 to -0.46 % of f down and +0.41 to +0.48 % up,
+// a drift of 33 to 37 and 33 to 39 ps a reference cycle, against the pull curve's largest pull of
+// 22 to 29 ps one way and 6 to 11 ps the other (the same curves, folded to one half period), so the
+// tank slips past its pull range and on. In the varactor's flat part (the tracker's code below
+// FLAT_CODE, 60: trk_low) 12 codes give 0.06 to 0.10 %, 5 to 8 ps a cycle at codes 17, 6 and 19
+// (the lowest codes the logic bench's cooling ramps reach), inside the pull range: the tank would
+// not move. There the slip steps the bank by one code instead (slip_bk, in bank_q), 0.48 to 0.64 %
+// of f, 39 to 51 ps a cycle at those codes, and no bank code is at an end at any landing (29 to
+// 38); with no room at an end the DAC's offset is used. While it moves the trim sits at the end
+// that the counted edge meets first (probe: code 0 for a slip down, 31 up), so the decision turns
+// up to the trim's reach before the new zero's detector zero; on the turn a DAC offset is reversed
+// for SLIP_BRAKE (3) cycles, which takes back what the DAC's output filter (a lag of 31 to 44 ns, 4
+// to 5.5 reference cycles) still holds after the decision's one-cycle latency (without it the tank
+// ran on by up to 98 ps, 27 ps short of slow's unstable zero), then it is removed; a bank step has
+// no filter and is removed at the turn. ALIGN and POL then test the new zero. No turn in SLIP_MAX
+// (192) cycles doubles the offset (or the step, where the bank has room) once; a second time-out
+// gives up to the test, which decides again (a failed slip leaves the tank at the other zero, the
+// test reads the chosen polarity wrong, and SLIP comes again, up to SLIP_TRIES). Beyond SLIP_TRIES
+// the sequence goes on at the zero it has and POL_RD[7] (zero_miss) says so; no case of the logic
+// bench reads zero_miss. With POL.pol_ovr or CTRL.ztrim_ovr there is no choice (no test either). A
+// reference loss during a slip holds the codes without the offset and the step (onilck_ctrl's
+// ref_hold), and the return goes through RELOCK with both cleared.
 // What it costs (the model bench, `python3 benches/model.py --corner C` outside signoff on the tree
-// of 4737cc4, and the logic bench's cases zero_coldstart_C and relock_C): a slip takes 25 to 29
-// cycles and its ALIGN and POL 25 more, so a cold start whose pull-in ends at the other zero takes
-// about 53 cycles (0.42 us) longer; a return at the other zero is back at the chosen zero for good
-// 107 to 115 cycles after its first edge (the relock from held codes, the specification's row, is
-// read before the slip: 17 / 20 / 16 cycles at typical / slow / fast over the model bench's 32
-// phases), and locked is back 196 cycles after a return at the same zero and 255 / 255 / 260 at
-// most after one at the other (1064 to 1832 before: the 1024-cycle count that LOCKED had under way
-// across the loss was waited out, and the medium gear left a fraction of an LSB). clk_out during a
-// slip (the model, the relock run's slips): the largest step one pulse gives the tank's phase, in
+// of 4737cc4, and the logic bench's cases zero_coldstart_C and relock_C; the slip by the DAC's
+// offset, which this tree keeps outside the flat part): a slip takes 25 to 29 cycles and its ALIGN
+// and POL 25 more, so a cold start whose pull-in ends at the other zero takes about 53 cycles (0.42
+// us) longer; a return at the other zero is back at the chosen zero for good 107 to 115 cycles after
+// its first edge, which the specification's relock row counts (the model bench reads it to its
+// definition: the phase back at the chosen zero, the slip included), and locked is back 196 cycles
+// after a return at the same zero and 255 / 255 / 260 at most after one at the other. clk_out during
+// a slip (the model, the relock run's slips): the largest step one pulse gives the tank's phase, in
 // the one tank cycle it acts on, is 25.0 / 20.2 / 26.2 ps, the pull curve's peak, the same step a
 // relock from a far returning phase gives; the DAC's offset changes the period by at most 4.7 ps,
-// spread by its filter over about 75 tank cycles (0.06 ps a cycle). The model's error there: a
-// pulse's pull is taken as acting within the tank cycle it lands in; the model agrees with the
-// transistors within 5.0 to 6.6 % on the loop's phase step (the sign-off run of 89f5975).
+// spread by its filter over about 75 tank cycles (0.06 ps a cycle); a bank step changes it by 2.4 to
+// 3.2 ps at once (0.48 to 0.64 % of 500 ps). The model's error there: a pulse's pull is taken as
+// acting within the tank cycle it lands in; the model agrees with the transistors within 5.0 to 6.6
+// % on the loop's phase step (the sign-off run of 89f5975).
 // CTRL.track_start jumps to SLOW with the preset codes (BANK, DAC, ZTRIM registers) and the preset
 // polarity (POL register's value bit), injection on and the divider released at that edge;
 // CTRL.restart goes to BIAS.
@@ -138,7 +160,7 @@
 // and POL (nothing moves the DAC before the polarity is right: in the wrong polarity the detector's
 // decisions have the wrong sign for the loop), and POL lasts 2 POL_M + 2 cycles (18): after a
 // reference loss the tank's phase settles through the pulses alone while the codes are held, so
-// the test only needs the tank settled, and RELOCK's 12 cycles and ALIGN's 7 give it that.
+// the test only needs the tank settled, and RELOCK's RELOCK_N cycles and ALIGN's 7 give it that.
 // Catches (a wrong first decision, or the tank moved to the other zero after the test), at most
 // POL_REDO since the last start, each one flips pol, parks ztrim at 16 and goes to ALIGN and POL
 // (which tests the flipped polarity and may flip back), then FAST again:
@@ -208,8 +230,62 @@
 // POL_REDO catches FAST and ZCAL go on as without the select, and beyond SLIP_TRIES slips the zero
 // is left as it is, so the sequence always ends (lock, a loss of lock, or FAIL).
 // pol resets to 0; BIAS (from reset or CTRL.restart) and track_start take the POL register's value
-// bit; with POL.pol_ovr (pol_hold) the output is that bit, the test is skipped and nothing flips;
-// with CTRL.ztrim_ovr the trim cannot be moved, and the test is skipped too.
+// bit; with POL.pol_ovr (pol_hold) pol_q follows that bit (the output is pol_q, a register), the test
+// is skipped and nothing flips, neither a test nor a catch; an override that asks for the other
+// polarity than pol_q while the tank is pulled (PULLIN to LOCKED, INJOFF, BANK) starts again from
+// INJOFF (the search, the pull-in in that polarity), locked falling at once: in the polarity it
+// names, the detector reads the tank half a tank period off until the tank is at that polarity's
+// zero, which the pull-in reaches. With CTRL.ztrim_ovr the trim cannot be moved: the test, the
+// catches and the zero calibration (ZCAL, whose zero loop moves the trim) are skipped.
+//
+// Rules the sequencer keeps (the logic bench's recovery cases read each one: docs/logic.md lists
+// them):
+// - Every state has an exit or a time-out, and a time-out says where it goes. IDLE: seq_en (BIAS).
+//   BIAS: BIAS_N (INJOFF). INJOFF: INJOFF_N (BANK). BANK: the search's end (PULLIN, or FAIL), or
+//   BANK_MAX (FAIL, FLAGS2[0]). PULLIN: its tests, the decisions alternating, or PULL_MAX (ALIGN);
+//   a rail (FAIL). ALIGN: 7 cycles (POL). POL: 2 POL_M + 2 cycles, PULLIN's test 3 PULL_M + 3
+//   (the verdict's step). FAST: PULL_MAX at most (the catch, or the step after it). ZCAL:
+//   zero_cal's stop or its MAXPER time-out (SLOW; a rail: the catch). SLOW: lock (LOCKED), a loss
+//   of lock or SLOW_MAX (INJOFF, FLAGS2[1]). LOCKED: a loss of lock (INJOFF); it is the steady
+//   state and has no time-out. RELOCK: RELOCK_N (ALIGN, or PULLIN). SLIP: a turn, or two SLIP_MAX
+//   time-outs (ALIGN). FAIL: reset, CTRL.restart or seq_en cleared. In any state: restart (BIAS),
+//   seq_en cleared (IDLE), track_start (SLOW), a reference loss (RELOCK from PULLIN on; INJOFF
+//   from INJOFF and BANK), POL's override asking the other polarity (INJOFF).
+// - Every count starts clean, and a count under way is dropped when its state is left: the
+//   frequency detector's count at each change of the lock monitor's enable and when BANK is left
+//   (onilck_ctrl's fc_abort, bank_search's abort), the search starting a count only on an idle
+//   detector; the polarity test's counts cleared in ALIGN, which always comes before POL; PULLIN's
+//   and FAST's windows and runs cleared on entry and outside them; the slip's count, brake and
+//   doubling at its one entry; the lock monitor's windows while it is off (SLOW's first cycle and
+//   every other state); zero_cal started afresh by ZCAL's entry; t and the time-out counter (tmo)
+//   at every entry.
+// - A reference loss holds every code, the slip's offset and step included (onilck_ctrl's
+//   ref_hold: the codes without them from the loss's detection until RELOCK), and spoils no count
+//   that is used after it: a loss in INJOFF or BANK searches again; from PULLIN on it goes to
+//   RELOCK, whose exit starts every count again (the monitor's through SLOW's first cycle, the
+//   test's through ALIGN, the calibration's by the steps not finished).
+// - An override or a preset never raises locked before the lock monitor has checked it: locked
+//   rises only in SLOW, on lock_detect's lock_ok, two passing 64-cycle windows and a frequency count
+//   after the monitor's start; track_start and an override's change (bank, DAC, trim: ovr_chg;
+//   the polarity: a new start) while tracking go through SLOW's first cycle, which clears it.
+// What stands, with its reason:
+// - A reference loss is not seen while div_rst holds the divider (BIAS; ALIGN's and SLIP's first
+//   two cycles; 2 of every 16 PULLIN cycles). ref_loss runs on div, the only clock of the logic
+//   that runs without the reference, and the divider held by div_rst gives none; pulse_gen
+//   releases it only at a reference edge, so with the reference stopped no clock of the logic runs
+//   at all, and the logic, frozen, holds its codes. At the return the divider's release aligns it
+//   to the returning edge and the state goes on: BIAS is not yet pulling; in PULLIN the pull-in
+//   walks on; ALIGN is followed by POL's test, and SLIP by its direction's reading, ALIGN and POL,
+//   as a RELOCK would be, without RELOCK's hold (the logic bench's loss_divrst cases).
+// - bank shows the search's last code (0 after reset) in BANK's first cycle, between the code before
+//   (32 after reset) and the first trial (32): one reference cycle with injection off, before the
+//   first trial's count opens two cycles later; no count reads it, and the tank's phase then is
+//   free in any case (the search reads frequencies). Keeping it keeps the search's phases against
+//   the logic bench's cases, which pick the phases where a decision lies at its rule's edge.
+// - locked = locked_q && !ref_lost (onilck_ctrl): an AND of two registers of two domains, so that
+//   locked falls at a loss, which only the div domain sees (clk is stopped). Each input is
+//   glitch-free; the output changes once at a change of either, and when both change they both
+//   take locked low.
 `timescale 1ps / 1ps
 
 module ctrl_seq #(
@@ -234,7 +310,8 @@ module ctrl_seq #(
     parameter int SLIP_MAX     = 192,   // cycles of one offset before it doubles, then gives up
     parameter int SLIP_TRIES   = 3,     // slips since the last start or return
     parameter int SLIP_BRAKE   = 3,     // cycles of the reversed offset after the turn
-    parameter int SLOW_MAX     = 4095   // SLOW's time-out, cycles
+    parameter int SLOW_MAX     = 4095,  // SLOW's time-out, cycles
+    parameter int BANK_MAX     = 4095   // BANK's time-out, cycles (the longest search is 2726)
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -258,6 +335,8 @@ module ctrl_seq #(
     input  logic       pol_preset,  // POL register's value bit: taken at BIAS and by track_start
     input  logic       pol_hold,    // POL.pol_ovr: the output is pol_preset, nothing flips
     input  logic       ztrim_hold,  // CTRL.ztrim_ovr: the trim cannot be moved, the test is skipped
+    input  logic       trk_low,     // the tracker's code below the varactor law's knee (flat part)
+    input  logic       ovr_chg,     // an override's applied value changed (bank, DAC or trim)
     output logic [3:0] state,
     output logic       bs_start,
     output logic       zc_start,
@@ -270,7 +349,10 @@ module ctrl_seq #(
     output logic       cal_fail_q,
     output logic       fail_rail_q,
     output logic       lost_seen_q,
-    output logic [5:0] bank_q,
+    output logic [5:0] bank_q,      // the bank applied, the slip's step included
+    output logic signed [2:0] slip_bk,  // the slip's bank step now in bank_q (0 outside a slip)
+    output logic       bank_tmo_q,  // the last bank search stopped at BANK_MAX (FLAGS2[0])
+    output logic       slow_tmo_q,  // the last loss of lock was SLOW's time-out (FLAGS2[1])
     output logic       trk_load,
     output logic [6:0] trk_val,
     output logic       trk_hold,
@@ -320,7 +402,7 @@ module ctrl_seq #(
   // The calibration's steps finished since the last start (a return redoes those that had not)
   logic       pull_done, fast_done, zcal_fin;
   logic       slow_direct;   // SLOW in the final gear from its start (a return with the codes calibrated)
-  logic [11:0] slow_t;       // cycles in SLOW (SLOW's time-out)
+  logic [11:0] tmo;          // cycles in BANK or SLOW (their time-outs), 0 at each entry
   // The zero choice's slip
   localparam logic [9:0] S_RD0 = 10'd8;                    // first decision read for the direction
   localparam logic [9:0] S_MOV = 10'(8 + SLIP_M);          // the offset applied; the move's first cycle
@@ -334,6 +416,19 @@ module ctrl_seq #(
   logic       slip_wide;     // the offset was doubled
   logic [2:0] sones;         // ones of the direction's decisions
   logic [1:0] brake;         // the reversed offset's cycles left (0: not braking)
+  logic       slip_go;       // the slip's one entry (below)
+  logic       pol_verdict;   // POL's verdict (not PULLIN's test): this cycle
+  logic       pol_direct;    // the verdict wrong at the chosen zero's polarity: the slip at once
+  logic       pol_flip;      // the verdict wrong otherwise: flip, realign, test again
+  logic       slip_bkm;      // the slip moves the tank by the bank's step (the varactor's flat part)
+  logic       dn_now;        // at S_MOV: the slip lowers the frequency
+  logic signed [2:0] dir1, dir2;   // the bank's step, one and two codes, for the slip's direction
+  logic [5:0] bank_base;     // the bank without the slip's step
+  logic       bk_room1, bk_room2;  // the bank has room for the step (one, two codes)
+  logic       fast_end;      // FAST's exit rule met (no catch)
+  logic       zcal_go;       // the zero calibration runs (zcal_en, the trim not overridden)
+  logic       pol_chg;       // POL's override asks for the other polarity than pol_q
+  logic [3:0] cont_fast;     // the step after FAST's end (cont with FAST done)
 
   assign rail     = trk_end;
   assign tracking = (state == S_PULLIN) || (state == S_ALIGN) || (state == S_FAST) ||
@@ -353,7 +448,9 @@ module ctrl_seq #(
   assign one0      = cnt0 > 5'(PM / 2);
   assign one1      = cnt1_fin > 5'(PM / 2);
   assign pol_wrong = clear0 && clear1 && (one0 == one1);
-  assign can_catch = !pol_hold && (redo != 2'(POL_REDO));
+  assign can_catch = choose && (redo != 2'(POL_REDO));
+  assign zcal_go   = zcal_en && !ztrim_hold;
+  assign pol_chg   = pol_hold && (pol_preset != pol_q);
   assign runs_flip = long_prev && (run_len >= 7'(FAST_RUN));
   assign pull_test = (state == S_PULLIN) && (t >= 10'd6) &&
                      ((bb != last_bb && run_len >= 7'(PULL_RUN)) ||
@@ -371,9 +468,30 @@ module ctrl_seq #(
   always_comb begin
     if (zero_wrong)                cont = S_SLIP;
     else if (!fast_done)           cont = S_FAST;
-    else if (zcal_en && !zcal_fin) cont = S_ZCAL;
+    else if (zcal_go && !zcal_fin) cont = S_ZCAL;
     else                           cont = S_SLOW;
+    if (zero_wrong)                cont_fast = S_SLIP;
+    else if (zcal_go && !zcal_fin) cont_fast = S_ZCAL;
+    else                           cont_fast = S_SLOW;
   end
+  assign fast_end = (state == S_FAST) &&
+                    !((runs_flip || (t == 10'(PULL_MAX) && changes < 4'(PULL_CHANGES))) && can_catch) &&
+                    ((t >= 10'(FAST_N - 1) && changes >= 4'(PULL_CHANGES)) || t == 10'(PULL_MAX));
+  // The slip's one entry: POL's verdict wrong at the chosen zero's polarity (the tank at the other
+  // zero: the slip at once, pol stays), POL's verdict right with the tank at the other zero (cont),
+  // or FAST's end there (cont_fast). Made in one place below, after the states' own assignments.
+  assign dn_now    = sones > 3'(SLIP_M / 2);
+  assign dir1      = dn_now ? 3'sd1 : -3'sd1;       // a higher bank code: more capacitance, lower f
+  assign dir2      = slip_down ? 3'sd2 : -3'sd2;
+  assign bank_base = bank_q - 6'(slip_bk);
+  assign bk_room1  = dn_now ? (bank_q != 6'd63) : (bank_q != 6'd0);
+  assign bk_room2  = slip_down ? (bank_base < 6'd62) : (bank_base > 6'd1);
+  assign pol_verdict = (state == S_POL) && !in_test && (!probe || t == T_END);
+  assign pol_direct  = probe && pol_wrong && pol_q == ZERO_POL && slip_ok;
+  assign pol_flip    = probe && pol_wrong && tries != 2'(POL_TRIES - 1);
+  assign slip_go = (pol_verdict && pol_direct) ||
+                   (pol_verdict && !pol_direct && !pol_flip && cont == S_SLIP) ||
+                   (fast_end && cont_fast == S_SLIP);
 
   // Combinational controls of the blocks, from the state.
   always_comb begin
@@ -382,7 +500,9 @@ module ctrl_seq #(
     trk_hold  = 1'b1;
     gear      = 2'd3;
     zc_en     = (state == S_ZCAL);
-    lock_en   = (state == S_SLOW) || (state == S_LOCKED);
+    // the lock monitor: off in SLOW's first cycle, so that every entry to SLOW (track_start, an
+    // override, a return) clears it and drops its count (onilck_ctrl's abort at each change)
+    lock_en   = (state == S_SLOW && t != '0) || (state == S_LOCKED);
     case (state)
       S_IDLE:   trk_hold = 1'b1;
       S_BIAS, S_INJOFF, S_BANK: begin
@@ -448,10 +568,14 @@ module ctrl_seq #(
       fast_done   <= 1'b0;
       zcal_fin    <= 1'b0;
       slow_direct <= 1'b0;
-      slow_t      <= '0;
+      tmo         <= '0;
+      bank_tmo_q  <= 1'b0;
+      slow_tmo_q  <= 1'b0;
+      slip_bk     <= '0;
       slips       <= '0;
       slip_down   <= 1'b0;
       slip_wide   <= 1'b0;
+      slip_bkm    <= 1'b0;
       sones       <= '0;
       brake       <= '0;
       slip_off    <= '0;
@@ -463,7 +587,8 @@ module ctrl_seq #(
       last_bb   <= bb;
       t         <= (t == '1) ? t : t + 10'd1;
       if (pol_hold) pol_q <= pol_preset;
-      slow_t <= (state == S_SLOW) ? ((slow_t == '1) ? slow_t : slow_t + 12'd1) : '0;
+      tmo <= (t == '0 || !(state == S_SLOW || state == S_BANK)) ? '0 :
+             ((tmo == '1) ? tmo : tmo + 12'd1);
       if (state != S_SLIP) slip_off <= '0;
       if (state != S_POL && state != S_ALIGN) tries <= '0;
       // FAST's and PULLIN's runs (cleared outside them)
@@ -505,7 +630,11 @@ module ctrl_seq #(
         locked_q    <= 1'b0;
         cal_fail_q  <= 1'b0;
         fail_rail_q <= 1'b0;
+        lost_seen_q <= 1'b0;
+        bank_tmo_q  <= 1'b0;
+        slow_tmo_q  <= 1'b0;
         bank_q      <= 6'd32;
+        slip_bk     <= '0;
         redo        <= '0;
         pol_caught_q <= 1'b0;
         pol_flips_q <= '0;
@@ -517,25 +646,44 @@ module ctrl_seq #(
         slips       <= '0;
         zero_miss_q <= 1'b0;
         slip_off    <= '0;
+        brake       <= '0;
+      end else if (!seq_en && state != S_IDLE) begin
+        // CTRL.seq_en cleared: the sequence stops in any state (the search and its count dropped,
+        // onilck_ctrl), injection off, the codes held (the slip's offset and step taken off), the
+        // divider running; setting seq_en again starts from BIAS
+        state       <= S_IDLE;
+        t           <= '0;
+        relocking   <= 1'b0;
+        in_test     <= 1'b0;
+        inj_q       <= 1'b0;
+        div_rst_q   <= 1'b0;
+        locked_q    <= 1'b0;
+        bank_q      <= bank_q - 6'(slip_bk);
+        slip_bk     <= '0;
+        slip_off    <= '0;
+        brake       <= '0;
       end else if (track_start) begin
-        state      <= S_SLOW;
-        t          <= '0;
-        relocking  <= 1'b0;
-        inj_q      <= 1'b1;
-        div_rst_q  <= 1'b0;
-        locked_q   <= 1'b0;
-        cal_fail_q <= 1'b0;
-        bank_q     <= reg_bank;
-        pol_q      <= pol_preset;
-        redo       <= '0;
-        in_test    <= 1'b0;
+        state       <= S_SLOW;
+        t           <= '0;
+        relocking   <= 1'b0;
+        inj_q       <= 1'b1;
+        div_rst_q   <= 1'b0;
+        locked_q    <= 1'b0;
+        cal_fail_q  <= 1'b0;
+        fail_rail_q <= 1'b0;
+        bank_q      <= reg_bank;
+        slip_bk     <= '0;
+        pol_q       <= pol_preset;
+        redo        <= '0;
+        in_test     <= 1'b0;
         // the preset codes stand for a finished calibration: a return goes back to SLOW
-        pull_done  <= 1'b1;
-        fast_done  <= 1'b1;
-        zcal_fin   <= 1'b1;
+        pull_done   <= 1'b1;
+        fast_done   <= 1'b1;
+        zcal_fin    <= 1'b1;
         slow_direct <= 1'b0;
-        slips      <= '0;
-        slip_off   <= '0;
+        slips       <= '0;
+        slip_off    <= '0;
+        brake       <= '0;
       end else if (ref_event && tracking) begin
         state     <= S_RELOCK;
         t         <= '0;
@@ -544,12 +692,34 @@ module ctrl_seq #(
         inj_q     <= 1'b1;
         locked_q  <= 1'b0;
         slips     <= '0;       // each return may slip again
-        slip_off  <= '0;       // the codes held as they were before the slip's offset
-        if (state == S_FAST) fast_done <= 1'b0;
-        if (state == S_ZCAL) zcal_fin  <= 1'b0;
+        slip_off  <= '0;       // the codes held as they were before the slip's offset and step
+        bank_q    <= bank_q - 6'(slip_bk);
+        slip_bk   <= '0;
+        brake     <= '0;
       end else if (ref_event && (state == S_INJOFF || state == S_BANK)) begin
-        state <= S_INJOFF;   // the counts were spoilt: search again
+        state <= S_INJOFF;   // the counts were spoilt: search again (the search dropped, onilck_ctrl)
         t     <= '0;
+      end else if (pol_chg && (tracking || state == S_INJOFF || state == S_BANK)) begin
+        // POL's override asks for the other polarity: a new start (the bank search, the pull-in in
+        // that polarity), as after a loss of lock; locked falls at once
+        state     <= S_INJOFF;
+        t         <= '0;
+        pol_q     <= pol_preset;
+        inj_q     <= 1'b0;
+        locked_q  <= 1'b0;
+        relocking <= 1'b0;
+        in_test   <= 1'b0;
+        bank_q    <= bank_q - 6'(slip_bk);
+        slip_bk   <= '0;
+        slip_off  <= '0;
+        brake     <= '0;
+      end else if (ovr_chg && (state == S_SLOW || state == S_LOCKED)) begin
+        // an override's value changed while tracking: the lock monitor checks again (SLOW's first
+        // cycle clears it), locked falls at once
+        state       <= S_SLOW;
+        t           <= '0;
+        locked_q    <= 1'b0;
+        slow_direct <= 1'b0;
       end else begin
         case (state)
           S_IDLE: begin
@@ -572,8 +742,7 @@ module ctrl_seq #(
             zcal_fin  <= 1'b0;
             slips     <= '0;
             zero_miss_q <= 1'b0;
-            if (!seq_en) state <= S_IDLE;
-            else if (t == 10'(BIAS_N - 1)) begin
+            if (t == 10'(BIAS_N - 1)) begin
               state     <= S_INJOFF;
               t         <= '0;
               div_rst_q <= 1'b0;
@@ -590,15 +759,30 @@ module ctrl_seq #(
             fast_done <= 1'b0;
             zcal_fin  <= 1'b0;
             slips     <= '0;
+            pol_caught_q <= 1'b0;
+            pol_flips_q  <= '0;
+            zero_miss_q  <= 1'b0;
             if (t == 10'(INJOFF_N - 1)) begin
-              state    <= S_BANK;
-              t        <= '0;
-              bs_start <= 1'b1;
+              state      <= S_BANK;
+              t          <= '0;
+              bs_start   <= 1'b1;
+              bank_tmo_q <= 1'b0;
             end
           end
           S_BANK: begin
+            // the search's code (in the cycle of its start the code it last ended on, 0 after
+            // reset: one cycle with injection off, before the first trial's count opens, which no
+            // count reads; the header's "What stands")
             bank_q <= bs_bank;
-            if (bs_done) begin
+            if (tmo == 12'(BANK_MAX)) begin
+              // the search did not end (the longest is 2726 cycles): a failed calibration
+              state      <= S_FAIL;
+              t          <= '0;
+              cal_fail_q <= 1'b1;
+              bank_tmo_q <= 1'b1;
+              bank_q     <= 6'd32;
+              zc_park    <= 1'b1;
+            end else if (bs_done) begin
               t <= '0;
               if (bs_fail) begin
                 state      <= S_FAIL;
@@ -678,15 +862,11 @@ module ctrl_seq #(
                 pol_b0_q  <= clear0 && one0;
                 pol_b31_q <= clear1 && one1;
               end
-              if (probe && pol_wrong && pol_q == ZERO_POL && slip_ok) begin
+              if (pol_direct) begin
                 // wrong at the chosen zero's polarity: the tank sits at the other zero; the slip
-                // at once (pol stays), in place of a flip and a test that would only confirm it
-                state     <= S_SLIP;
-                div_rst_q <= 1'b1;
-                slips     <= slips + 2'd1;
-                slip_wide <= 1'b0;
-                sones     <= '0;
-              end else if (probe && pol_wrong && tries != 2'(POL_TRIES - 1)) begin
+                // at once (pol stays: slip_go), in place of a flip and a test that would only
+                // confirm it
+              end else if (pol_flip) begin
                 state     <= S_ALIGN;      // flip, realign, test again
                 div_rst_q <= 1'b1;
                 pol_q     <= ~pol_q;
@@ -697,15 +877,8 @@ module ctrl_seq #(
                 wcnt      <= '0;
                 changes   <= '0;
                 pull_done <= 1'b1;
-                state     <= cont;
-                if (cont == S_SLIP) begin
-                  pol_q     <= ZERO_POL;
-                  div_rst_q <= 1'b1;
-                  slips     <= slips + 2'd1;
-                  slip_wide <= 1'b0;
-                  sones     <= '0;
-                  if (pol_flips_q != '1) pol_flips_q <= pol_flips_q + 3'd1;
-                end else begin
+                state     <= cont;     // SLIP: slip_go
+                if (cont != S_SLIP) begin
                   relocking   <= 1'b0;
                   if (cont == S_ZCAL) zc_start <= 1'b1;
                   slow_direct <= relocking && (cont == S_SLOW);
@@ -729,28 +902,15 @@ module ctrl_seq #(
               pol_caught_q <= 1'b1;
               zc_park      <= 1'b1;
               if (pol_flips_q != '1) pol_flips_q <= pol_flips_q + 3'd1;
-            end else if ((t >= 10'(FAST_N - 1) && changes >= 4'(PULL_CHANGES)) || t == 10'(PULL_MAX)) begin
+            end else if (fast_end) begin
               t         <= '0;
               fast_done <= 1'b1;
-              if (zero_wrong) begin
-                // the tank at the other zero: the slip first
-                state     <= S_SLIP;
-                pol_q     <= ZERO_POL;
-                div_rst_q <= 1'b1;
-                slips     <= slips + 2'd1;
-                slip_wide <= 1'b0;
-                sones     <= '0;
-                if (pol_flips_q != '1) pol_flips_q <= pol_flips_q + 3'd1;
-              end else begin
+              state     <= cont_fast;   // SLIP (the tank at the other zero): slip_go
+              if (cont_fast != S_SLIP) begin
                 zero_miss_q <= choose && (pol_q != ZERO_POL);
-                relocking <= 1'b0;
-                if (zcal_en && !zcal_fin) begin
-                  state    <= S_ZCAL;
-                  zc_start <= 1'b1;
-                end else begin
-                  state       <= S_SLOW;
-                  slow_direct <= relocking && zcal_fin;
-                end
+                relocking   <= 1'b0;
+                slow_direct <= 1'b0;
+                if (cont_fast == S_ZCAL) zc_start <= 1'b1;
               end
             end
           end
@@ -778,11 +938,12 @@ module ctrl_seq #(
           end
           S_SLOW: begin
             inj_q <= 1'b1;
-            if (lost || slow_t == 12'(SLOW_MAX)) begin   // loss of lock, or no lock in SLOW_MAX
+            if (lost || tmo == 12'(SLOW_MAX)) begin   // loss of lock, or no lock in SLOW_MAX
               state       <= S_INJOFF;
               t           <= '0;
               inj_q       <= 1'b0;
               lost_seen_q <= 1'b1;
+              slow_tmo_q  <= !lost;
             end else if (lock_ok) begin
               state    <= S_LOCKED;
               locked_q <= 1'b1;
@@ -796,6 +957,7 @@ module ctrl_seq #(
               inj_q       <= 1'b0;
               locked_q    <= 1'b0;
               lost_seen_q <= 1'b1;
+              slow_tmo_q  <= 1'b0;
             end
           end
           S_RELOCK: begin
@@ -814,16 +976,23 @@ module ctrl_seq #(
             end
           end
           S_SLIP: begin
-            // the zero choice's slip (the header): pol set to ZERO_POL at entry, the divider realigned
-            // (div_rst as ALIGN's), SLIP_M decisions give the side div sits on, then the DAC offset
-            // moves the tank toward the chosen zero until the detector's decision turns
+            // the zero choice's slip (the header): pol set to ZERO_POL at entry (slip_go), the
+            // divider realigned (div_rst as ALIGN's), SLIP_M decisions give the side div sits on,
+            // then a frequency offset moves the tank toward the chosen zero until the detector's
+            // decision turns: the DAC's offset, or in the varactor's flat part the bank's step
             inj_q <= 1'b1;
             if (t == 10'd1) div_rst_q <= 1'b0;
             if (t >= S_RD0 && t < S_MOV) sones <= sones + {2'd0, bb};
             if (t == S_MOV) begin
-              slip_down <= sones > 3'(SLIP_M / 2);
-              slip_off  <= (sones > 3'(SLIP_M / 2)) ? -SK1 : SK1;
+              slip_down <= dn_now;
               brake     <= '0;
+              slip_bkm  <= trk_low && bk_room1;
+              if (trk_low && bk_room1) begin
+                bank_q  <= bank_q + 6'(dir1);
+                slip_bk <= dir1;
+              end else begin
+                slip_off <= dn_now ? -SK1 : SK1;
+              end
             end else if (brake == 2'd1) begin
               // the brake done: the offset off, the divider realigned, the test
               brake     <= '0;
@@ -833,17 +1002,32 @@ module ctrl_seq #(
               div_rst_q <= 1'b1;
             end else if (brake != '0) begin
               brake <= brake - 2'd1;
+            end else if (t > S_MOV && bb != slip_down && slip_bkm) begin
+              // the decision turned with the bank's step: the step off at once (a bank switch has
+              // no filter to take back), the divider realigned, the test
+              bank_q    <= bank_base;
+              slip_bk   <= '0;
+              state     <= S_ALIGN;
+              t         <= '0;
+              div_rst_q <= 1'b1;
             end else if (t > S_MOV && bb != slip_down) begin
               // the decision turned: the tank's counted edge passed the detector's zero; the
               // offset reversed for SLIP_BRAKE cycles takes back what the DAC's filter still holds
               slip_off <= -slip_off;
               brake    <= 2'(SLIP_BRAKE);
             end else if (t == S_END && !slip_wide) begin
+              // no turn: the offset (or the step, where the bank has room) doubled once
               slip_wide <= 1'b1;
-              slip_off  <= slip_down ? -SK2 : SK2;
               t         <= S_MOV + 10'd1;
+              if (!slip_bkm) slip_off <= slip_down ? -SK2 : SK2;
+              else if (bk_room2) begin
+                bank_q  <= bank_base + 6'(dir2);
+                slip_bk <= dir2;
+              end
             end else if (t == S_END) begin
               slip_off  <= '0;     // no turn: back to the test, which decides again
+              bank_q    <= bank_base;
+              slip_bk   <= '0;
               state     <= S_ALIGN;
               t         <= '0;
               div_rst_q <= 1'b1;
@@ -856,6 +1040,20 @@ module ctrl_seq #(
             bank_q     <= 6'd32;
           end
         endcase
+        if (slip_go) begin
+          // the slip's one entry (POL's two verdicts and FAST's end): pol set to ZERO_POL (a flip
+          // counted where it was the other), the divider realigned, a slip counted, its state clean
+          state     <= S_SLIP;
+          t         <= '0;
+          pol_q     <= ZERO_POL;
+          div_rst_q <= 1'b1;
+          slips     <= slips + 2'd1;
+          slip_wide <= 1'b0;
+          slip_bkm  <= 1'b0;
+          sones     <= '0;
+          brake     <= '0;
+          if (pol_q != ZERO_POL && pol_flips_q != '1) pol_flips_q <= pol_flips_q + 3'd1;
+        end
       end
     end
   end

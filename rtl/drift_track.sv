@@ -31,6 +31,12 @@
 // the fraction, so the mean of dac over 2^F clocks equals the code (below 127; at integer 127 dac
 // stays 127). dac follows the code with one clock of latency.
 //
+// offset (signed codes) is added to dac after the sigma-delta, in the same register, saturating at
+// 0 and 127; it does not touch the code: the zero choice's slip offsets the DAC while the tracker
+// holds its code. dac_held is the same register without the offset (what a reference loss holds:
+// onilck_ctrl). With offset 0 the two are equal. Both are registers, so dac has no adder or clamp
+// after its flip-flops.
+//
 // Sign (parameter BB_HIGH_LOWERS_CODE): bb = 1 means the divided output was early, i.e. the
 // oscillator runs fast. DAC code 0 is the varactor's largest capacitance (lowest frequency), so an
 // early decision must lower the code. With BB_HIGH_LOWERS_CODE = 1 (default), T decisions bb = 1
@@ -59,7 +65,9 @@ module drift_track #(
     input  logic         nudge_up,
     input  logic [7:0]   gain_k,     // threshold T (0: the parameter K)
     input  logic [3:0]   gain_step,  // a step is 2^gain_step fractional LSBs (clamped to F+6)
+    input  logic signed [7:0] offset, // added to dac (not to the code), saturating at 0 and 127
     output logic [6:0]   dac,        // varactor DAC code, 0 = largest capacitance
+    output logic [6:0]   dac_held,   // the same register without the offset
     output logic [6+F:0] code,       // the fractional code {integer, fraction}
     output logic         at_end      // the code at 0 or at 127 + (2^F-1)/2^F
 );
@@ -78,8 +86,11 @@ module drift_track #(
   logic [F-1:0]         code_frac;
   logic [F-1:0]         sd;        // sigma-delta error accumulator
   logic [F:0]           sd_sum;    // {carry, next error}
-  logic [6:0]           dac_q;     // registered DAC code
+  logic [6:0]           dac_q;     // registered DAC code, the offset included
+  logic [6:0]           dac_h;     // registered DAC code without the offset
   logic [6:0]           dac_next;
+  logic signed [8:0]    dac_sum;   // dac_next plus the offset, before saturation
+  logic [6:0]           dac_off;
   logic                 loading;
   logic                 lower;     // this decision pushes the code down
 
@@ -92,7 +103,10 @@ module drift_track #(
   assign code_frac = code[F-1:0];
   assign sd_sum    = {1'b0, sd} + {1'b0, code_frac};
   assign dac_next  = (sd_sum[F] && code_int != 7'd127) ? code_int + 7'd1 : code_int;
+  assign dac_sum   = $signed({2'b00, dac_next}) + $signed({offset[7], offset});
+  assign dac_off   = dac_sum < 0 ? 7'd0 : (dac_sum > 9'sd127 ? 7'd127 : dac_sum[6:0]);
   assign dac       = loading ? dac_init : dac_q;
+  assign dac_held  = loading ? dac_init : dac_h;
 
   // Integrator: decisions -> fractional code.
   always_ff @(posedge clk or negedge rst_n) begin
@@ -129,12 +143,15 @@ module drift_track #(
     if (!rst_n) begin
       sd    <= '0;
       dac_q <= '0;
+      dac_h <= '0;
     end else if (loading || load) begin
       sd    <= '0;
       dac_q <= dac_init;
+      dac_h <= dac_init;
     end else begin
       sd    <= sd_sum[F-1:0];
-      dac_q <= dac_next;
+      dac_q <= dac_off;
+      dac_h <= dac_next;
     end
   end
 

@@ -8,8 +8,10 @@
 // lost (a level, while en): a run of RUN_MAX equal decisions (the phase runs one way: a slow slip or
 // a drift the tracker cannot follow), the tracker's integrator at an end (code 0, or 127 and its
 // whole fraction: not the dithered DAC code, whose carry touches 127 from 126 on), or a frequency count off by two
-// or more (a fast slip). A count that was under way when en rose is not used (it began before, e.g.
-// across a reference loss, when div went on counting with clk stopped).
+// or more (a fast slip). Every count it reads is its own: onilck_ctrl drops (freq_count's abort) a
+// count under way whenever en changes, so no count that began before en rose (e.g. across a
+// reference loss, when div went on counting with clk stopped) ends in a done while en is high; the
+// first enabled cycle reads no done either (en_q), the cycle where the monitor's first count starts.
 `timescale 1ps / 1ps
 
 module lock_detect #(
@@ -21,7 +23,6 @@ module lock_detect #(
     input  logic        en,
     input  logic        bb,
     input  logic        rail,     // the tracker's integrator at an end (drift_track's at_end)
-    input  logic        fc_busy,
     input  logic        fc_done,
     input  logic [12:0] fc_count,
     input  logic [3:0]  fc_win,
@@ -35,7 +36,6 @@ module lock_detect #(
   logic        long_run, run_in_win;
   logic        freq_ok, freq_bad;
   logic [1:0]  passes;
-  logic        stale;    // a count under way when en rose began before it: not used
   logic        en_q;
   logic signed [14:0] diff;
 
@@ -54,10 +54,8 @@ module lock_detect #(
       freq_bad   <= 1'b0;
       passes     <= '0;
       lock_ok    <= 1'b0;
-      stale      <= 1'b1;
       en_q       <= 1'b0;
     end else if (!en) begin
-      stale      <= 1'b1;
       en_q       <= 1'b0;
       n          <= '0;
       ones       <= '0;
@@ -73,10 +71,7 @@ module lock_detect #(
       run     <= (bb == last_bb) ? ((run == '1) ? run : run + 12'd1) : 12'd0;
       if (long_run) run_in_win <= 1'b1;
       freq_bad <= 1'b0;
-      if (!en_q && !fc_busy) stale <= 1'b0;   // nothing under way at en's rise
-      else if (stale && !fc_busy && !fc_done) stale <= 1'b0;   // the count under way was dropped
-      else if (fc_done && stale) stale <= 1'b0;
-      else if (fc_done) begin
+      if (fc_done && en_q) begin
         freq_ok  <= (diff <= 15'sd1) && (diff >= -15'sd1);
         freq_bad <= (diff >= 15'sd2) || (diff <= -15'sd2);
       end

@@ -68,14 +68,19 @@ module onilck_ctrl #(
   logic [3:0]  state;
   logic        mon_start;
 
-  // A count under way when the lock monitor starts (e.g. a 1024-cycle one of LOCKED across a
-  // reference loss) is dropped, not waited out: locked comes back two 64-cycle windows after SLOW.
+  // Every count starts clean, and a count under way is dropped when its user leaves: at each change
+  // of lock_en (the monitor starting, e.g. with a 1024-cycle count of LOCKED under way across a
+  // reference loss, or stopping, e.g. at a loss of lock: the bank search that follows must not take
+  // the monitor's count as its own), and whenever a count is under way with neither the monitor
+  // nor the search (BANK) using it (BANK left by a reference loss, track_start, restart or seq_en).
+  // freq_count drains a dropped count without a done; bank_search starts a count only on an idle
+  // detector.
   logic lock_en_q, fc_abort;
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) lock_en_q <= 1'b0;
     else lock_en_q <= lock_en;
   end
-  assign fc_abort = lock_en && !lock_en_q;
+  assign fc_abort = (lock_en != lock_en_q) || (fc_busy && !lock_en && state != 4'd3);
   freq_count u_fc (
       .clk(clk), .rst_n(rst_n), .div(div), .div_rst_n(div_rst_n), .start(fc_start), .abort(fc_abort),
       .win_log2(fc_win), .busy(fc_busy), .done(fc_done), .alive(fc_alive), .count(fc_count),
@@ -91,7 +96,8 @@ module onilck_ctrl #(
   logic       bs_start, bs_done, bs_fail, fail_low, fail_high, fail_dead;
   logic [5:0] bs_bank;
   bank_search u_bs (
-      .clk(clk), .rst_n(rst_n), .start(bs_start), .fc_done(fc_done && !lock_en),
+      .clk(clk), .rst_n(rst_n), .start(bs_start), .abort(state != 4'd3), .fc_busy(fc_busy),
+      .fc_done(fc_done && !lock_en),
       .fc_alive(fc_alive), .fc_count(fc_count), .fc_start(bs_fc_start), .fc_win(bs_fc_win),
       .bank(bs_bank), .done(bs_done), .fail(bs_fail), .fail_low(fail_low),
       .fail_high(fail_high), .fail_dead(fail_dead));
@@ -121,14 +127,26 @@ module onilck_ctrl #(
   logic       lock_ok, lost, inj_q, div_rst_q, locked_q, cal_fail_q, fail_rail, lost_seen;
   logic [5:0] bank_q;
   logic       trk_load, trk_hold;
-  logic [6:0] trk_val, dac_trk;
+  logic [6:0] trk_val, dac_trk, dac_held;
   logic       trk_end;     // the tracker's integrator at an end: ctrl_seq's rail
   logic [1:0] gear;
   logic       zcal_done;
   logic       pol_q, probe, probe_hi, pol_b0, pol_b31, pol_caught;
   logic [2:0] pol_flips;
   logic signed [7:0] slip_off;
-  logic       zero_miss;
+  logic signed [2:0] slip_bk;
+  logic       zero_miss, bank_tmo, slow_tmo;
+  logic       trk_low;     // the tracker's code below FLAT_CODE (the slip's bank step there)
+  // An override's applied value (ctrl_seq restarts the lock monitor when it changes while tracking)
+  logic [20:0] ovr_v, ovr_q;
+  logic        ovr_chg;
+  assign ovr_v = {bank_ovr, bank_ovr ? bank_reg : 6'd0, dac_ovr, dac_ovr ? dac_reg : 7'd0,
+                  ztrim_ovr, ztrim_ovr ? ztrim_reg : 5'd0};
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) ovr_q <= '0;
+    else ovr_q <= ovr_v;
+  end
+  assign ovr_chg = ovr_v != ovr_q;
 
   ctrl_seq u_seq (
       .clk(clk), .rst_n(rst_n), .seq_en(seq_en), .zcal_en(zcal_en), .track_start(track_start),
@@ -140,7 +158,8 @@ module onilck_ctrl #(
       .div_rst_q(div_rst_q), .locked_q(locked_q), .cal_fail_q(cal_fail_q),
       .fail_rail_q(fail_rail), .lost_seen_q(lost_seen), .bank_q(bank_q), .trk_load(trk_load),
       .trk_val(trk_val), .trk_hold(trk_hold), .gear(gear), .zc_rail(zc_rail),
-      .pol_preset(pol_reg[1]), .pol_hold(pol_reg[0]), .ztrim_hold(ztrim_ovr), .pol_q(pol_q),
+      .pol_preset(pol_reg[1]), .pol_hold(pol_reg[0]), .ztrim_hold(ztrim_ovr), .trk_low(trk_low),
+      .ovr_chg(ovr_chg), .slip_bk(slip_bk), .bank_tmo_q(bank_tmo), .slow_tmo_q(slow_tmo), .pol_q(pol_q),
       .probe(probe), .probe_hi(probe_hi), .pol_b0_q(pol_b0), .pol_b31_q(pol_b31),
       .pol_caught_q(pol_caught), .pol_flips_q(pol_flips), .slip_off(slip_off),
       .zero_miss_q(zero_miss));
@@ -177,7 +196,8 @@ module onilck_ctrl #(
   logic [3:0] k_sel;
   logic       flat;
   assign k_sel  = (gsel[7:4] > 4'd7) ? 4'd7 : gsel[7:4];
-  assign flat   = (gear == 2'd3) && (trk_code[6+F:F] < 7'(FLAT_CODE));
+  assign trk_low = trk_code[6+F:F] < 7'(FLAT_CODE);
+  assign flat    = (gear == 2'd3) && trk_low;
   assign k_log2 = !flat ? k_sel : ((k_sel > 4'd2) ? k_sel - 4'd2 : 4'd0);
   assign gain_k = 8'd1 << k_log2;
 
@@ -187,7 +207,8 @@ module onilck_ctrl #(
       .clk(clk), .rst_n(rst_n), .bb(bb), .hold(trk_hold || ref_lost_s),
       .load(trk_load || dac_ovr), .dac_init(dac_ovr ? dac_reg : trk_val), .frac_init(trk_frac),
       .nudge(zc_move && zc_en && !ref_lost_s), .nudge_up(zc_up), .gain_k(gain_k),
-      .gain_step(zc_en ? zc_step : gsel[3:0]), .dac(dac_trk), .code(trk_code), .at_end(trk_end));
+      .gain_step(zc_en ? zc_step : gsel[3:0]), .offset(ref_event ? 8'sd0 : slip_off),
+      .dac(dac_trk), .dac_held(dac_held), .code(trk_code), .at_end(trk_end));
 
   // ---- detector-zero calibration
   logic [4:0] ztrim_cal;
@@ -205,18 +226,26 @@ module onilck_ctrl #(
 
   // ---- lock
   lock_detect u_ld (
-      .clk(clk), .rst_n(rst_n), .en(lock_en), .bb(bb), .rail(trk_end), .fc_busy(fc_busy),
-      .fc_done(fc_done),
+      .clk(clk), .rst_n(rst_n), .en(lock_en), .bb(bb), .rail(trk_end), .fc_done(fc_done),
       .fc_count(fc_count), .fc_win(fc_win_q), .lock_ok(lock_ok), .lost(lost));
 
   // ---- outputs
-  assign bank     = bank_ovr ? bank_reg : bank_q;
-  // the zero choice's slip offsets the tracker's code (saturating at the DAC's ends); 0 elsewhere
-  logic signed [8:0] dac_slip;
-  assign dac_slip = $signed({2'b00, dac_trk}) + {slip_off[7], slip_off};
-  assign dac      = dac_slip < 0 ? 7'd0 : (dac_slip > 9'sd127 ? 7'd127 : dac_slip[6:0]);
+  // The codes a reference loss holds. A loss stops clk, so no register of the clk domain can take
+  // the slip's offset (DAC) or step (bank) off while it lasts: ref_hold, from the div domain's
+  // ref_lost and the loss's toggle not yet seen by the clk domain (loss_tog against loss_tog_q),
+  // selects the codes without them, from the loss's detection (LOSS_N div cycles) until the edge
+  // at which the sequencer takes the loss (ref_event: RELOCK, the offset and the step cleared in
+  // that edge's registers). Each input of the two muxes is a register and static while clk is
+  // stopped, so the output changes once at the select's change, from one code to the other (a bit
+  // may settle a gate delay after another: the DAC's output filter, 31 to 44 ns, sees none of it).
+  logic ref_hold;
+  assign ref_hold = ref_lost_d || (loss_tog ^ loss_tog_q);
+  assign bank     = bank_ovr ? bank_reg : (ref_hold ? bank_q - 6'(slip_bk) : bank_q);
+  // the zero choice's slip offsets the DAC (drift_track adds it in its output register, saturating
+  // at the DAC's ends); 0 elsewhere
+  assign dac      = ref_hold ? dac_held : dac_trk;
   assign ztrim    = ztrim_ovr ? ztrim_reg : (probe ? (probe_hi ? 5'd31 : 5'd0) : ztrim_cal);
-  assign pol      = pol_reg[0] ? pol_reg[1] : pol_q;
+  assign pol      = pol_q;   // the register; POL's override reaches it through ctrl_seq
   assign inj_en   = inj_q && !inj_off;
   assign div_rst  = div_rst_q;
   assign locked   = locked_q && !ref_lost_d;
@@ -234,5 +263,5 @@ module onilck_ctrl #(
       .ztrim_reg(ztrim_reg), .dac_frac_reg(dac_frac_reg), .gain_zcal(gain_zcal), .gain_pull(gain_pull), .gain_fast(gain_fast), .gain_med(gain_med),
       .gain_slow(gain_slow), .status(status), .bank_rd(bank), .dac_rd(dac), .ztrim_rd(ztrim),
       .flags(flags), .fcount(fc_count), .frac_rd(trk_code[F-1:0]), .pol_reg(pol_reg),
-      .pol_rd(pol_rd));
+      .pol_rd(pol_rd), .flags2({slow_tmo, bank_tmo}));
 endmodule

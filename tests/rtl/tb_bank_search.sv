@@ -45,7 +45,7 @@ module tb_bank_search;
       .win_log2(fc_win), .busy(fc_busy), .done(fc_done), .alive(fc_alive), .count(fc_count),
       .win_q(fc_win_q));
   bank_search u_bs (
-      .clk(clk), .rst_n(rst_n), .start(start), .fc_done(fc_done), .fc_alive(fc_alive),
+      .clk(clk), .rst_n(rst_n), .start(start), .abort(1'b0), .fc_busy(fc_busy), .fc_done(fc_done), .fc_alive(fc_alive),
       .fc_count(fc_count), .fc_start(fc_start), .fc_win(fc_win), .bank(bank), .done(done),
       .fail(fail), .fail_low(fail_low), .fail_high(fail_high), .fail_dead(fail_dead));
 

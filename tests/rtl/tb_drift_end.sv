@@ -39,7 +39,7 @@ module tb_drift_end;
   drift_track #(.K(1), .BB_HIGH_LOWERS_CODE(1'b1), .F(F)) dut (
       .clk(clk), .rst_n(rst_n), .bb(bb), .hold(hold), .load(load), .dac_init(dac_init),
       .frac_init(frac_init), .nudge(nudge), .nudge_up(nudge_up), .gain_k(8'd0),
-      .gain_step(gain_step), .dac(dac), .code(code), .at_end(at_end));
+      .gain_step(gain_step), .offset(8'sd0), .dac(dac), .dac_held(), .code(code), .at_end(at_end));
 
   always #HALF clk = ~clk;
   always @(posedge clk) if (after_reset && ($isunknown(dac) || $isunknown(at_end))) unknowns++;

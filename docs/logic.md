@@ -40,13 +40,14 @@ Synthesisable SystemVerilog in rtl/, one module a file, clocked by the 125 MHz r
 | 0xA | DAC_RD | ro | DAC code applied | |
 | 0xB | ZTRIM_RD | ro | ztrim applied | |
 | 0xC | FLAGS | ro | [0] fail_low (target below the bank's range), [1] fail_high (above), [2] fail_dead (div not running), [3] fail_rail (DAC rail in pull-in), [4] ztrim_rail, [5] lock_lost_seen, [6] ref_loss_seen | |
-| 0xD, 0xE | FCOUNT_LO, FCOUNT_HI | ro | the frequency detector's last count, [7:0] and [12:8] | |
+| 0xD, 0xE | FCOUNT_LO, FCOUNT_HI | ro | the frequency detector's last count, [7:0] and [12:8]; a read of FCOUNT_LO takes [12:8] of the same count into FCOUNT_HI's shadow, so LO then HI give one 13-bit count | |
 | 0xF | ID | ro | 0x6C | |
 | 0x10 | DAC_FRAC | rw | [7:0] the tracker's fractional code (1/256 LSB) that track_start takes with DAC | 0 |
 | 0x11 | GAIN_ZCAL | rw | the zero calibration's DAC-loop steps {first[7:4], final[3:0]}, 2^n/256 LSB (0x74: 1/2 LSB first, 1/16 LSB final) | 0x74 |
 | 0x12 | FRAC_RD | ro | the tracker's fractional code [7:0] | |
-| 0x13 | POL | rw | [0] pol_ovr (override enable: the output pol is [1], the polarity test is skipped and no catch flips it), [1] pol_val (the override's value, and the polarity the select starts from: BIAS and track_start take it) | 0 |
-| 0x14 | POL_RD | ro | the polarity select's state: [0] pol applied, [1] the last polarity test's clear majority at trim code 0 was 1, [2] at trim code 31 (PULLIN's test too: its majority of 8 at code 0 and of 4 at 31), [3] a catch (FAST or ZCAL) flipped pol since the last start, [6:4] flips since the last start (POL's and PULLIN's tests, catches and slips, saturating at 7), [7] zero_miss: the last step after a polarity verdict went on at the other zero than the chosen one (the slips spent, SLIP_TRIES) | |
+| 0x13 | POL | rw | [0] pol_ovr (override enable: the select follows [1] (pol is a register), the polarity test is skipped and no catch flips it; an override asking for the other polarity while the tank is pulled starts again from INJOFF, locked falling at once), [1] pol_val (the override's value, and the polarity the select starts from: BIAS and track_start take it) | 0 |
+| 0x14 | POL_RD | ro | the polarity select's state: [0] pol applied, [1] the last polarity test's clear majority at trim code 0 was 1, [2] at trim code 31 (PULLIN's test too: its majority of 8 at code 0 and of 4 at 31), [3] a catch (FAST or ZCAL) flipped pol since the last start, [6:4] flips since the last start (POL's and PULLIN's tests, catches and slips, saturating at 7), [7] zero_miss: the last step after a polarity verdict went on at the other zero than the chosen one (the slips spent, SLIP_TRIES; no case of the logic bench reads it) | |
+| 0x15 | FLAGS2 | ro | [0] bank_timeout (the last bank search stopped at BANK_MAX, 4095 cycles: FAIL), [1] slow_timeout (the last loss of lock was SLOW's time-out, SLOW_MAX) | |
 
 Other addresses read 0. FLAGS[7] is zcal_timeout (the calibration stopped at its period limit).
 
@@ -57,28 +58,44 @@ F = 8 fractional bits; below code 60 the final gear's k_log2 is 2 less). 0x06: 1
 
 ## States (ctrl_seq, STATUS[3:0])
 
-0 IDLE (seq_en = 0), 1 BIAS (32 cycles, divider held), 2 INJOFF (injection off, divider released,
-16 cycles), 3 BANK (bank search, DAC at 96), 4 PULLIN (injection on, a divider reset at once and every
+0 IDLE (seq_en = 0: clearing it stops the sequence in any state, injection off, codes held; setting it again goes to BIAS), 1 BIAS (32 cycles, divider held), 2 INJOFF (injection off, divider released,
+16 cycles), 3 BANK (bank search, DAC at 96; 4095 cycles without its end is FAIL, FLAGS2[0]; leaving BANK otherwise drops the search and its count), 4 PULLIN (injection on, a divider reset at once and every
 16 cycles, GAIN_PULL; PULLIN's polarity test when a run of 24 or more equal decisions ends or bb's sign
 changes 4 times within 64 cycles: right ends PULLIN, wrong flips pol and PULLIN goes on; after 6
 tests, the old exit: 4 sign changes within 64 cycles, or 1023 cycles), 5 ALIGN (a two-cycle div_rst with
 the tank locked; then POL), 6 FAST (GAIN_FAST: 64 cycles at least, then until the decisions alternate as in
 PULLIN, at most 1023), 7 ZCAL (detector-zero calibration: its DAC loop and zero loop, the bang-bang tracker held), 8 SLOW
 (256 cycles in GAIN_MED, then GAIN_SLOW, until lock; after a return with the calibration finished
-GAIN_SLOW from the start; no lock within 4095 cycles is a loss of lock), 9 LOCKED, 10 RELOCK (after a
-reference loss: injection on from the first returning edge, codes and tracker held 40 cycles, then
+GAIN_SLOW from the start; no lock within 4095 cycles is a loss of lock, FLAGS2[1]; the lock monitor is off in
+SLOW's first cycle, so that track_start, an override's change and a return start it clean), 9 LOCKED, 10 RELOCK (after a
+reference loss: injection on from the first returning edge, codes and tracker held RELOCK_N cycles, then
 ALIGN and POL, or PULLIN at once if the pull-in had not finished), 11 FAIL (cal_fail; parked at
-bank 32, DAC 64, ztrim 16, injection off, divider running; left by reset or CTRL.restart), 12 POL
+bank 32, DAC 64, ztrim 16, injection off, divider running; left by reset, CTRL.restart or seq_en cleared), 12 POL
 (the polarity test, 18 cycles, codes and tracker held, injection on; then the step after a verdict,
 or with the polarity found wrong pol flipped and ALIGN again, or, found wrong at the chosen zero's
 polarity, SLIP at once; PULLIN's test there lasts 15 cycles and goes on to FAST or back to PULLIN),
-13 SLIP (the zero choice's slip: the tank moved half a tank period to the chosen zero, then ALIGN and
-POL). POL and SLIP are numbered 12 and 13 so that 0 to 11 keep their numbers. The step after a
+13 SLIP (the zero choice's slip: the tank moved half a tank period to the chosen zero by a DAC offset, or a
+bank step in the varactor's flat part, then ALIGN and POL). POL and SLIP are numbered 12 and 13 so that 0 to 11 keep their numbers. The step after a
 polarity verdict (POL right, FAST's end): SLIP when the tank sits at the other zero than the chosen
 one, else the first calibration step not finished since the last start (FAST, then ZCAL), else
 SLOW; so a reference loss in any state is followed by every step that had not finished before it.
 Loss of lock in SLOW or LOCKED goes to INJOFF (a new bank search, ztrim kept, every catch re-armed;
-its POL decides the polarity and the zero again). The header of rtl/ctrl_seq.sv has the details.
+its POL decides the polarity and the zero again). The header of rtl/ctrl_seq.sv has the details, and
+the rules the sequencer keeps, each read by a recovery case of the logic bench:
+
+- every state has an exit or a time-out, and a time-out says where it goes;
+- every count starts clean, and a count under way is dropped when its state is left (the frequency
+  detector's count at each change of the lock monitor's enable and when BANK is left; the search
+  starts a count only on an idle detector);
+- a reference loss holds every code, the slip's offset and step included (the codes without them from
+  the loss's detection until RELOCK), and spoils no count that is used after it;
+- an override or a preset never raises locked before the lock monitor has checked it (track_start and
+  an override's change while tracking go through SLOW's first cycle).
+
+What stands, with its reason there: a reference loss is not seen while div_rst holds the divider (no
+clock of the logic runs then; the logic, frozen, holds its codes, and the divider's release at the
+return aligns it); locked is an AND of two registers of two domains; bank shows the search's last code
+for one cycle at BANK's start.
 
 ### The zero choice
 
@@ -87,14 +104,16 @@ switch moves that crossing; at the pol = 1 zero it sits on the falling edge's, a
 which the processor's flip-flops time, keep their period (notes/loop-period-error.md). The sequencer
 reads the zero from the polarity test (the polarity at which div is in the detector's slot names it)
 and moves the tank to the chosen one, pol = 1, after pull-in (at FAST's end), after a return (at
-POL's verdict) and after a loss of lock (a new start): SLIP sets pol to 1, realigns the divider,
-reads the side div sits on (5 decisions), offsets the DAC by 12 codes the way that moves the tank's
-counted edge toward the detector's slot, with the trim at the end that the edge meets first, and on
-the decision's turn reverses the offset for 3 cycles (the DAC's output filter) and removes it; ALIGN
-and POL then test the new zero. A failed slip reads wrong in the test and slips again, at most 3
+POL's verdict) and after a loss of lock (a new start): SLIP (entered in one place) sets pol to 1,
+realigns the divider, reads the side div sits on (5 decisions), offsets the DAC by 12 codes the way
+that moves the tank's counted edge toward the detector's slot, with the trim at the end that the edge
+meets first, and on the decision's turn reverses the offset for 3 cycles (the DAC's output filter) and
+removes it; in the varactor's flat part (the tracker's code below 60, where 12 codes move f by only
+0.06 to 0.10 %) it steps the bank by one code instead (0.48 to 0.64 % of f), removed at the turn;
+ALIGN and POL then test the new zero. A failed slip reads wrong in the test and slips again, at most 3
 times a start or a return; POL_RD[7] says when the sequence went on at the other zero. It is logic
-only: clk_out's phase moves through the tank's own frequency and the pulses, with no runt pulse and
-no missing edge. The header of rtl/ctrl_seq.sv argues the choice against an output polarity select
+only: clk_out's phase moves through the tank's own frequency and the pulses, and no output is switched
+(no bench reads clk_out's edges through a slip). The header of rtl/ctrl_seq.sv argues the choice against an output polarity select
 and gives its costs, from the model bench's runs.
 
 ### The polarity select
