@@ -34,9 +34,14 @@ folder for the build and the run (the logic is compiled once per workdir; one vv
 Every scenario takes "seed" (default 1: the model's noise and the start phase) and "max_cycles".
 Every scenario also takes "kicks" (kick_list: the tank's phase moved by a given amount at the nth
 visit of a state, a stand-in for the tank slipping to the other zero of a switch's pull curve; a kick
-that never comes is an error) and, for a cold start from the other polarity, "pol" (written into the
-POL register's value bit during BIAS, which takes it).
-Returned dicts always hold "reset_unknowns", "cycles", "kicked" (the kicks applied), "pol" (the last
+that never comes is an error), "losses" (loss_list: reference losses at a state's visit), "writes"
+(write_list: register writes during the run, at an edge, at the nth visit of a state c cycles into
+it, or c cycles after an earlier write; a write that never comes is an error), "law_steps"
+(law_step_list: a relative step of the free-running frequency, at a cycle or at a state's visit;
+one that never comes is an error) and, for a cold start from the other polarity, "pol" (written
+into the POL register's value bit during BIAS, which takes it).
+Returned dicts always hold "reset_unknowns", "cycles", "kicked" (the kicks applied), "written" (the
+writes made: the edge that took each), "stepped" (the law steps made), "pol" (the last
 cycle's) and "trace" (one entry a reference cycle: n, state, bank, dac, code (the tracker's
 fractional code in LSB), ztrim, pol, inj, bb, locked, e_ps (the phase the next pulse meets, against
 the pol = 0 zero-pull point, wrapped into +-T0/2), advance_ps (div's advance)).
@@ -52,21 +57,30 @@ Scenarios:
 - relock: cold start to lock, settle, then for each phase of "phases_s" (at least 16 for the
   specification's row; 32 over a tank period for a switch's two zeros) a reference loss of
   "loss_cycles" cycles and the return at that phase; the next loss comes after "between" cycles
-  (default 600) once locked again. Returns relock_cycles (one a phase: the relock from held codes,
-  relock_measure over the cycles from the first returning edge for which the logic holds the codes
-  (held_span: until it leaves RELOCK, ALIGN and POL, 65 cycles or more with RELOCK_N = 40; the
-  zero choice's slip, or tracking, moves them from there): the reference cycles until
-  |e - e_final| <= 3 ps for good, e_final the mean of e over the span's last 32 cycles; e_final
-  must lie within 5 ps (RELOCK_POINT_TOL_PS) of e_before, the mean of e over the 32 cycles before
-  the loss, or of the lock point on the pull curve's other stable branch (other_zero_ps: where
-  P(e) = P(e_before), the codes held, nearest e_before + T0/2), and the span's last 32 cycles must
-  be within 3 ps of it: otherwise the result is an error, which run() raises), zero ("same" or
-  "other": where the held codes left the tank, one a phase), held_cycles (the spans),
-  to_zero_cycles and zero_after (the same measure over the whole `between` window: the cycles
-  until the tank is back for good at the zero it ends at, the zero choice's slip included, and
-  which zero that is), e_final_ps, pol_after (the logic's pol at the window's end), worst,
-  relocked (the logic's `locked` back within between + 2000 cycles, one a phase),
-  lock_again_cycles (cycles from the first returning edge to `locked`).
+  (default 600), once locked again (at most 2000 cycles more) and 64 cycles on. "targets_s"
+  (optional, one a phase, None or a phase within +-T0/2): the return's phase is then chosen, in the
+  divider slot of the phase given (its whole tank periods), so that the first returning pulse
+  meets e = target (the model bench's grid's worst phases: the loss's drift here is that of the
+  DAC code frozen with the clock, so a phase alone would not land there). The window of a return
+  runs from its first edge to the next loss (the whole sequence: RELOCK, ALIGN, POL, the zero
+  choice's slip with its ALIGN and POL, tracking and lock). Returns relock_cycles (one a phase: the
+  blocks page's relock_cycles, onilck.relock.measure over the whole window: the reference cycles
+  from the first returning edge until |e - e_before| <= 3 ps for good, e_before the mean of e over
+  the 32 cycles before the loss, so at the same zero, a slip, realignment or tracking that moves
+  it later counted; None where the window's last 32 cycles are not all within 3 ps of e_before:
+  not relocked, never a pass), worst (their largest, None if any is None), relock_ok (one a phase:
+  relocked so), not_relocked (for those: the phase, the largest distance over the window's tail
+  and where it ended), e_before_ps, e_return_ps (the phase the first returning pulse met),
+  return_phases_s (the phases applied), window_cycles, zero ("same" or "other": where the held
+  codes left the tank, the lock point nearer e over the last 8 cycles of held_span, the cycles for
+  which the logic holds the codes), held_cycles (the spans), to_zero_cycles and zero_after
+  (relock_measure over the whole window: the cycles until the tank is back for good at the zero it
+  ends at, |e - e_final| <= 3 ps, e_final the mean of the window's last 32 cycles within 5 ps of
+  e_before or of the lock point on the pull curve's other stable branch (other_zero_ps), and which
+  zero that is; None where it settled at neither, the reason in not_relocked), e_final_ps,
+  pol_after (the logic's pol at the window's end), relocked (the logic's `locked` back within
+  between + 2000 cycles, one a phase), lock_again_cycles (cycles from the first returning edge to
+  `locked`).
 - drift_step: starts straight in drift tracking (CTRL.track_start) at "bank" and "dac" (default: the
   bank nearest f_0 at DAC 64 and the DAC code of the steepest varactor gain there), with the
   tracker's code preset to the middle of that LSB (dac + 1/2, through DAC_FRAC) and the law offset
@@ -99,11 +113,32 @@ Scenarios:
   register, the read-only ones, a bank, DAC, ztrim and pol override reaching the outputs (and
   POL_RD), track_start taking the DAC fraction and POL's value bit. Returns a list of
   (check, ok, detail) in "checks".
+- sequence: the recovery paths. Reset, then the run with the scenario's kicks, losses, writes and
+  law_steps (their events) until max_cycles (default 8000) or, every event made, until `locked`
+  has risen after the last event (been low at a cycle from its edge on, then high: a lock that
+  stands across it is not counted) and been high for "hold" cycles (default 256); once every event is
+  made, 64 cycles in FAIL (left only by reset or CTRL.restart) end it too. "preset" (preset_of:
+  bank, dac, optional ztrim, frac and free_run) starts straight in drift tracking at those codes
+  through CTRL.track_start, as drift_step does: the presets written from cycle RESET_CYCLES + 1
+  (POL's value bit from "pol" before them), the tank placed at the detector's zero of the preset
+  polarity once the sequencer is in SLOW, and with free_run the law offset so that the tank
+  free-runs at 16 f_ref at the preset code (dac + frac/256) plus "law_rel". The trace holds the
+  tracker's held code (u_trk.dac, dac_trk) and the slip's offset (u_seq.slip_off) too, and is not
+  returned unless "trace" is true. Returns (sequence_summary) state, locked, bank, dac, ztrim,
+  cal_fail, flags, pol_rd, last_event_n, lock_cycles (cycles from the last event to the start of
+  the final stretch of `locked`, 0 if it never fell, None if the run ends unlocked), visit_cycles
+  (each state's visits, their lengths in cycles), events (for each event, by id: its edge, the
+  cycles from it to `locked` high (first_locked), to `locked` low (unlock), to injection off
+  (inj_off), to the first entry into each state (first_in), the states visited from it, the
+  banks at which `locked` was high after it), loss_held (each reference loss: the loss cycles at
+  which the DAC output was not the tracker's held code, or the bank moved) and slip_visits (each
+  visit of SLIP: its length, its largest |offset|, the state after it).
 """
 
 from __future__ import annotations
 
 import dataclasses
+import hashlib
 import json
 import math
 import os
@@ -125,7 +160,7 @@ BB_DELAY_PS = 1300      # bb driven this long after the reference edge
 DIV_DELAY_PS = 1300     # div's designed edge after the reference edge
 F_BITS = 8              # onilck_ctrl's F
 RESET_CYCLES = 3
-KINDS = ("coldstart", "relock", "drift_step", "ramp", "lossoflock", "registers")
+KINDS = ("coldstart", "relock", "drift_step", "ramp", "lossoflock", "registers", "sequence")
 DRIFT_SETTLE_TOL = 0.15   # the drift step's response must settle within this of the full cancellation
 OUTPUTS = ("bank", "dac", "ztrim", "inj_en", "div_rst", "pol", "locked", "ref_lost", "cal_fail",
            "reg_rdata")
@@ -137,6 +172,8 @@ STATUS, BANK_RD, DAC_RD, ZTRIM_RD, FLAGS, FCOUNT_LO, FCOUNT_HI, ID = range(8, 16
 DAC_FRAC, GAIN_ZCAL, FRAC_RD, POL, POL_RD = 0x10, 0x11, 0x12, 0x13, 0x14
 S_ALIGN, S_FAST, S_LOCKED, S_POL = 5, 6, 9, 12
 S_RELOCK, S_SLIP = 10, 13
+S_SLOW, S_FAIL = 8, 11
+N_STATES = 16              # STATUS[3:0]: the sequence scenario counts the visits of each code
 HELD_STATES = (S_RELOCK, S_ALIGN, S_POL)   # after a return the logic holds the codes in these
 T0_PS = m.T0 * 1e12
 RELOCK_TOL_PS = 3.0        # the relock measure: |e - e_final| within this for good
@@ -187,7 +224,9 @@ def relock_measure(e_ps, e_before_ps: float, other_ps: float | None, tol_ps: flo
     within point_tol_ps of e_before) or "other" (within point_tol_ps of other_ps)}. ValueError: a
     garbled input, a window shorter than 2 tail, a tail not settled (a sample of the last `tail` off
     e_final by more than tol_ps), or e_final near neither lock point (the tank came back somewhere
-    that is not a lock of this curve)."""
+    that is not a lock of this curve). Not the relock row's measure (that is onilck.relock.measure,
+    against e_before itself): _relock reads this one for the zero a return ends at (to_zero_cycles,
+    zero_after)."""
     e = np.asarray(e_ps, dtype=float) if not isinstance(e_ps, str) else np.array([])
     if e.ndim != 1 or not np.isfinite(e).all() or e.size < 2 * tail or tail < 1:
         raise ValueError(f"the relock window must be at least {2 * tail} finite phases")
@@ -222,7 +261,8 @@ def held_span(states) -> int:
     loss: until the first cycle, once RELOCK has been entered, in a state other than RELOCK, ALIGN
     and POL (HELD_STATES; the slip of the zero choice, or tracking, moves the codes from there). The
     cycles before RELOCK (the loss's crossing into the logic's domain, two or three) count as held.
-    ValueError: no RELOCK in the states, or the states garbled."""
+    ValueError: no RELOCK in the states, or the states garbled. _relock reads from it where the held
+    codes left the tank (zero); the relock row reads the whole window (onilck.relock.measure)."""
     st = list(states) if not isinstance(states, (str, bytes)) else []
     if not st or not all(isinstance(v, int) for v in st):
         raise ValueError("the states after a return must be a non-empty list of state numbers")
@@ -342,7 +382,8 @@ def _runner():
 
 def build(workdir: Path, rtl_dir: Path | None = None) -> Path:
     """Compile onilck_ctrl for Icarus into workdir/sim_build (once: skipped when it is there and
-    newer than every RTL file)."""
+    was built from the same sources, by content: a stamp in the build folder holds their digest,
+    so that another RTL folder, or files older than the build, are never taken for the built one)."""
     rtl_dir = Path(rtl_dir or ROOT / "rtl")
     workdir = Path(workdir)
     build_dir = workdir / "sim_build"
@@ -350,11 +391,17 @@ def build(workdir: Path, rtl_dir: Path | None = None) -> Path:
     for s in sources:
         if not s.is_file():
             raise FileNotFoundError(f"RTL source missing: {s}")
+    digest = hashlib.sha256()
+    for s in sources:
+        digest.update(s.name.encode() + b"\0" + s.read_bytes() + b"\0")
+    stamp = build_dir / "sources.sha256"
     vvp = build_dir / "sim.vvp"
-    if vvp.is_file() and vvp.stat().st_mtime > max(s.stat().st_mtime for s in sources):
+    if vvp.is_file() and stamp.is_file() and stamp.read_text().strip() == digest.hexdigest():
         return build_dir
+    stamp.unlink(missing_ok=True)
     _runner().build(sources=sources, hdl_toplevel=TOP, build_dir=build_dir, always=True,
                     timescale=("1ps", "1ps"), build_args=["-g2012"], log_file=workdir / "build.log")
+    stamp.write_text(digest.hexdigest() + "\n")
     return build_dir
 
 
@@ -496,6 +543,11 @@ class Loop:
         self.lost = []             # the losses made: {"n", "state", "cycles"}
         self._loss_left = None     # cycles of the present loss still to run (None: no loss)
         self._loss_phase = 0.0
+        self.writes = []           # the scenario's register writes (write_list), each made once
+        self.written = []          # the writes made: {"i", "n" (the edge that takes it), "addr", "data"}
+        self.law_steps = []        # the scenario's steps of the free-running frequency (law_step_list)
+        self.stepped = []          # the steps made: {"i", "n" (the first cycle at the new law), "rel"}
+        self.extra = False         # the trace also holds dac_trk, slip_off, inj_out and div_rst
         self._entries = {}         # state -> times entered so far
         self._state_prev = None
         self._in_state = 0         # cycles in the present state
@@ -508,6 +560,16 @@ class Loop:
             self._read_code = _reader(dut.u_trk.code)
         except AttributeError:
             self._read_state = self._read_code = None
+        # the tracker's held code (the dithered DAC code before the slip's offset) and the slip's
+        # offset, read by name for the sequence scenario (None where the RTL has no such signal)
+        try:
+            self._read_dac_trk = _reader(dut.u_trk.dac)
+        except AttributeError:
+            self._read_dac_trk = None
+        try:
+            self._read_slip = _reader(dut.u_seq.slip_off)
+        except AttributeError:
+            self._read_slip = None
         self._timers = {}          # one Timer a delay in ps, awaited again and again
         # what the harness last drove on bb and reg_we: a write of the same value changes no
         # input of the logic, and is left out (with the wait for its time, if nothing else is then)
@@ -555,14 +617,47 @@ class Loop:
                     and self._in_state == k["after"]):
                 self.osc.theta += k["by_s"]
                 k["done"] = True
+                k["edge"] = self.n + 1          # the first cycle that sees it (an event's edge)
                 self.kicked.append({"n": self.n, "state": state, "by_s": k["by_s"]})
         for k in self.losses:
             if (not k["done"] and self._loss_left is None and state == k["state"]
                     and self._entries[state] == k["nth"] and self._in_state == k["after"]):
                 k["done"] = True
+                k["edge"] = self.n + 1 + k["cycles"]   # the return's first edge
                 self._loss_left = k["cycles"]
                 self._loss_phase = k["phase_s"]
                 self.lost.append({"n": self.n + 1, "state": state, "cycles": k["cycles"]})
+        for i, s in enumerate(self.law_steps):
+            if not s["done"] and self._due(s, state):
+                self.law.rel += s["rel"]
+                s["done"] = True
+                s["edge"] = self.n + 1
+                self.stepped.append({"i": i, "n": self.n + 1, "state": state, "rel": s["rel"]})
+        # the writes: made on the next edge that has the reference (one due while the reference is
+        # away waits for its return: a write on an edge that does not come would be lost)
+        next_ref = self._loss_left == 0 or (self._loss_left is None and self.ref_on)
+        for i, w in enumerate(self.writes):
+            if w["done"]:
+                continue
+            w["due"] = w["due"] or self._due(w, state)
+            if w["due"] and next_ref:
+                edge = self.write(self.n + 1, w["addr"], w["data"])
+                w["done"] = True
+                w["edge"] = edge
+                self.written.append({"i": i, "n": edge, "state": state, "addr": w["addr"],
+                                     "data": w["data"]})
+
+    def _due(self, item: dict, state: int) -> bool:
+        """Whether an event's trigger (write_list, law_step_list) is met in this cycle: its cycle is
+        the next edge, or this cycle is `after` cycles into the nth visit of its state, or the next
+        edge is `after` cycles past the edge of the write it follows."""
+        if item["cycle"] is not None:
+            return self.n + 1 >= item["cycle"]
+        if item.get("after_write") is not None:
+            edge = self.writes[item["after_write"]].get("edge")
+            return edge is not None and self.n + 1 >= edge + item["after"]
+        return (state == item["state"] and self._entries.get(state) == item["nth"]
+                and self._in_state == item["after"])
 
     def outputs(self) -> dict:
         """{name: value} of every output, None where any bit is X or Z."""
@@ -626,6 +721,13 @@ class Loop:
                            "inj": int(bool(inj)) if self.ref_on else 0,
                            "bb": self.bb, "locked": out["locked"] or 0, "ref": int(self.ref_on),
                            "e_ps": e_before * 1e12, "advance_ps": advance})
+        if self.extra:
+            # read 1 ps after the edge, as the outputs: the tracker's held code, the slip's offset
+            # (signed 8 bits), and inj_en and div_rst as driven after this edge
+            held = self._read_dac_trk() if self._read_dac_trk else None
+            off = self._read_slip() if self._read_slip else None
+            self.trace[-1].update(dac_trk=held, slip_off=None if off is None else off - 256 * (off >= 128),
+                                  inj_out=out["inj_en"], div_rst=out["div_rst"])
         self._kick(state)
         # events of this cycle: bb, clk low, register port set-up for the next edge, div edges
         # (a write of the value an input already has is left out: bb unchanged, reg_we low with no
@@ -758,6 +860,235 @@ def loss_list(sc: dict) -> list[dict]:
     return out
 
 
+def _whole(v) -> bool:
+    return isinstance(v, int) and not isinstance(v, bool)
+
+
+def _trigger(k: dict, i: int, what: str, writes: bool) -> dict:
+    """An event's trigger: exactly one of "cycle": c (the event at edge c, c > RESET_CYCLES),
+    "state": S with "nth": k (default 1) and "after": c (default 0) (c cycles into the kth visit of
+    state S, as kick_list's), or, for a write, "after_write": j with "after": c (default 1, at least
+    1): c edges after the edge of the scenario's write j, an earlier one. ValueError when garbled."""
+    kinds = ("cycle", "state", "after_write") if writes else ("cycle", "state")
+    given = [key for key in kinds if key in k]
+    if len(given) != 1:
+        raise ValueError(f"{what} {i} needs exactly one of {', '.join(kinds)}: {k!r}")
+    out = {"cycle": None, "state": None, "after_write": None, "nth": 1, "after": 0}
+    if given[0] == "cycle":
+        if "nth" in k or "after" in k:
+            raise ValueError(f"{what} {i} at a cycle takes no nth or after: {k!r}")
+        if not (_whole(k["cycle"]) and k["cycle"] > RESET_CYCLES):
+            raise ValueError(f"{what} {i}: cycle must be an edge after the reset's release (> {RESET_CYCLES}): {k!r}")
+        out["cycle"] = k["cycle"]
+    elif given[0] == "state":
+        if "nth" in k:
+            out["nth"] = k["nth"]
+        if "after" in k:
+            out["after"] = k["after"]
+        if not (_whole(k["state"]) and 0 <= k["state"] < N_STATES and _whole(out["nth"])
+                and out["nth"] >= 1 and _whole(out["after"]) and out["after"] >= 0):
+            raise ValueError(f"{what} {i}: state 0..15, nth 1 or more and after 0 or more, integers: {k!r}")
+        out["state"] = k["state"]
+    else:
+        if "nth" in k:
+            raise ValueError(f"{what} {i} after a write takes no nth: {k!r}")
+        out["after"] = k.get("after", 1)
+        if not (_whole(k["after_write"]) and 0 <= k["after_write"] < i and _whole(out["after"])
+                and out["after"] >= 1):
+            raise ValueError(f"{what} {i}: after_write names an earlier write (0..{i - 1}) and after "
+                             f"is 1 or more edges: {k!r}")
+        out["after_write"] = k["after_write"]
+    return out
+
+
+def write_list(sc: dict) -> list[dict]:
+    """The scenario's "writes": a list of {"addr": register address (0..31), "data": 0..255, and a
+    trigger (_trigger: "cycle", or "state" with "nth" and "after", or "after_write" with "after")}.
+    Each is made on the edge after its trigger is met (the edge a cycle trigger names), or, the
+    reference away then, on the first edge after its return; writes due together take successive
+    edges in the list's order. ValueError when garbled."""
+    out = []
+    writes = sc.get("writes", [])
+    if not isinstance(writes, list):
+        raise ValueError(f"writes must be a list: {writes!r}")
+    for i, k in enumerate(writes):
+        if not isinstance(k, dict):
+            raise ValueError(f"write {i} is not an object: {k!r}")
+        unknown = set(k) - {"addr", "data", "cycle", "state", "nth", "after", "after_write"}
+        if unknown:
+            raise ValueError(f"write {i} has unknown keys {sorted(unknown)}: {k!r}")
+        if not ("addr" in k and "data" in k and _whole(k["addr"]) and 0 <= k["addr"] < 32
+                and _whole(k["data"]) and 0 <= k["data"] < 256):
+            raise ValueError(f"write {i} needs addr 0..31 and data 0..255, integers: {k!r}")
+        item = _trigger(k, i, "write", writes=True)
+        item.update(addr=k["addr"], data=k["data"], done=False, due=False, edge=None)
+        out.append(item)
+    return out
+
+
+def law_step_list(sc: dict) -> list[dict]:
+    """The scenario's "law_steps": a list of {"rel": r (a relative step of the free-running
+    frequency, 0 < |r| < 0.1), and a trigger (_trigger: "cycle", or "state" with "nth" and
+    "after")}: the law's offset moves by r after the step of the trigger's cycle (a cycle trigger c:
+    cycle c is the first at the new law). ValueError when garbled."""
+    out = []
+    steps = sc.get("law_steps", [])
+    if not isinstance(steps, list):
+        raise ValueError(f"law_steps must be a list: {steps!r}")
+    for i, k in enumerate(steps):
+        if not isinstance(k, dict):
+            raise ValueError(f"law step {i} is not an object: {k!r}")
+        unknown = set(k) - {"rel", "cycle", "state", "nth", "after"}
+        if unknown:
+            raise ValueError(f"law step {i} has unknown keys {sorted(unknown)}: {k!r}")
+        rel = k.get("rel")
+        if not (isinstance(rel, (int, float)) and not isinstance(rel, bool) and math.isfinite(rel)
+                and 0 < abs(rel) < 0.1):
+            raise ValueError(f"law step {i} needs rel, a number with 0 < |rel| < 0.1: {k!r}")
+        item = _trigger(k, i, "law step", writes=False)
+        item.update(rel=float(rel), done=False, edge=None)
+        out.append(item)
+    return out
+
+
+def preset_of(sc: dict) -> dict | None:
+    """The sequence scenario's "preset" (None without one): {"bank": 0..63, "dac": 0..127, "ztrim":
+    0..31 (default: the trim whose detector zero lies nearest the zero of the preset polarity),
+    "frac": 0..255 (DAC_FRAC, default 128: the middle of the LSB, as drift_step), "free_run": true
+    or false (default false: the law offset so that the tank free-runs at 16 f_ref at the preset
+    code)}. ValueError when garbled."""
+    p = sc.get("preset")
+    if p is None:
+        return None
+    if not isinstance(p, dict):
+        raise ValueError(f"preset must be an object: {p!r}")
+    unknown = set(p) - {"bank", "dac", "ztrim", "frac", "free_run"}
+    if unknown:
+        raise ValueError(f"preset has unknown keys {sorted(unknown)}: {p!r}")
+    out = {"ztrim": None, "frac": 128, "free_run": False}
+    out.update(p)
+    ok = ("bank" in p and "dac" in p and _whole(out["bank"]) and 0 <= out["bank"] < 64
+          and _whole(out["dac"]) and 0 <= out["dac"] < 128 and _whole(out["frac"])
+          and 0 <= out["frac"] < 256 and isinstance(out["free_run"], bool)
+          and (out["ztrim"] is None or (_whole(out["ztrim"]) and 0 <= out["ztrim"] < 32)))
+    if not ok:
+        raise ValueError(f"preset needs bank 0..63 and dac 0..127, ztrim 0..31 and frac 0..255 "
+                         f"(integers) and free_run true or false optional: {p!r}")
+    return out
+
+
+def trim_for_pol(params: m.Params, pol: int) -> int:
+    """The trim code whose detector zero lies nearest the zero-pull point of the zero that div sits
+    at with this polarity: pol 0, the zero at e = 0 (nearest_trim); pol 1, the other stable zero
+    (zero_of near T0/2), less half a tank period (div counts the other tank edge)."""
+    if not pol:
+        return nearest_trim(params)
+    z1 = zero_of(params, T0_PS / 2) * 1e-12
+    return int(np.argmin([abs(m.wrap(params.zero_s(c) + m.T0 / 2 - z1, m.T0)) for c in range(32)]))
+
+
+EVENT_STATES_MAX = 48   # sequence_summary: the states listed after an event, at most
+
+
+def sequence_summary(trace: list[dict], events: dict[str, int], losses: list[tuple[int, int]]) -> dict:
+    """What the sequence scenario returns, from its trace (one row a cycle, row k for edge k: state,
+    bank, dac, locked, ref, and dac_trk, slip_off and inj_out where the logic has them), its events
+    ({id: the event's edge, the first cycle that sees it}) and its reference losses ((first edge
+    without the reference, cycles) each):
+    - state, locked, bank, dac of the last row; last_event_n (the latest event's edge, 0 with none);
+    - lock_cycles: cycles from the last event to the first row of the final run of locked rows (0
+      if locked never fell after it), None when the last row is not locked;
+    - visit_cycles: {state code (a string, every one of 0..15): the length of each visit, in rows};
+    - events: {id: {"n", "first_locked" (rows from the edge to the first locked row at least two
+      rows later: the register takes a write at its edge and the sequencer at the next; None if
+      none), "unlock" (to the first row not locked from the edge on, None if none), "inj_off" (to
+      the first row, from the edge on, whose inj_out is 0, None if none or not read), "first_in"
+      ({state: rows from the edge to its first entry after it}), "states" (the states of the rows
+      from the edge, each run once, at most EVENT_STATES_MAX), "locked_banks" (the banks of the
+      locked rows from two rows after the edge on)}};
+    - loss_held: one a loss: {"n", "cycles", "off": the rows of the loss whose DAC output is not
+      the tracker's held code (dac_trk, None if not read) or whose bank is not the bank of the row
+      before the loss, "dac", "dac_trk", "slip_off" (of the loss's first row)};
+    - slip_visits: one a visit of SLIP: {"n" (its first row), "cycles", "offset" (the largest
+      |slip_off| in it, None if not read), "to" (the state after it, None if the run ended in it)}.
+    ValueError: a garbled trace, an event or a loss outside it."""
+    if not isinstance(trace, list) or not trace:
+        raise ValueError("the trace must be a non-empty list of rows")
+    try:
+        st = [int(r["state"]) for r in trace]
+        locked = [bool(r["locked"]) for r in trace]
+        bank = [r["bank"] for r in trace]
+        dac = [r["dac"] for r in trace]
+    except (KeyError, TypeError, ValueError) as exc:
+        raise ValueError(f"a trace row lacks state, locked, bank or dac: {exc}") from None
+    held = [r.get("dac_trk") for r in trace]
+    slip = [r.get("slip_off") for r in trace]
+    inj = [r.get("inj_out") for r in trace]
+    n_rows = len(trace)
+    for name, edge in events.items():
+        if not _whole(edge) or not 0 <= edge < n_rows:
+            raise ValueError(f"event {name} at edge {edge!r} lies outside the trace ({n_rows} rows)")
+    # visits
+    runs = []                                  # (state, first row, length)
+    k = 0
+    while k < n_rows:
+        j = k
+        while j < n_rows and st[j] == st[k]:
+            j += 1
+        runs.append((st[k], k, j - k))
+        k = j
+    visits = {str(s): [] for s in range(N_STATES)}
+    for s, _, length in runs:
+        if 0 <= s < N_STATES:
+            visits[str(s)].append(length)
+    last = max(events.values(), default=0)
+    end_run = 0
+    while end_run < n_rows and locked[n_rows - 1 - end_run]:
+        end_run += 1
+    if not locked[-1]:
+        lock_cycles = None
+    else:
+        lock_cycles = max(0, (n_rows - end_run) - last)
+    ev_out = {}
+    for name, edge in sorted(events.items(), key=lambda x: (x[1], x[0])):
+        first_locked = next((k - edge for k in range(edge + 2, n_rows) if locked[k]), None)
+        unlock = next((k - edge for k in range(edge, n_rows) if not locked[k]), None)
+        inj_off = next((k - edge for k in range(edge, n_rows) if inj[k] == 0), None)
+        first_in = {}
+        for k in range(edge + 1, n_rows):
+            if st[k] != st[k - 1] and str(st[k]) not in first_in:
+                first_in[str(st[k])] = k - edge
+        seq = []
+        for k in range(edge, n_rows):
+            if not seq or st[k] != seq[-1]:
+                if len(seq) == EVENT_STATES_MAX:
+                    break
+                seq.append(st[k])
+        ev_out[name] = {"n": edge, "first_locked": first_locked, "unlock": unlock, "inj_off": inj_off,
+                        "first_in": first_in, "states": seq,
+                        "locked_banks": sorted({bank[k] for k in range(edge + 2, n_rows) if locked[k]})}
+    held_out = []
+    for first, cycles in losses:
+        if not (_whole(first) and _whole(cycles) and 1 <= first and first + cycles <= n_rows):
+            raise ValueError(f"the loss ({first!r}, {cycles!r}) lies outside the trace ({n_rows} rows)")
+        b0 = bank[first - 1]
+        off = sum(1 for k in range(first, first + cycles)
+                  if held[k] is None or dac[k] != held[k] or bank[k] != b0)
+        held_out.append({"n": first, "cycles": cycles, "off": off, "dac": dac[first],
+                         "dac_trk": held[first], "slip_off": slip[first]})
+    slips = []
+    for idx, (s, k0, length) in enumerate(runs):
+        if s != S_SLIP:
+            continue
+        offs = slip[k0:k0 + length]
+        slips.append({"n": k0, "cycles": length,
+                      "offset": None if any(v is None for v in offs) else max(abs(v) for v in offs),
+                      "to": runs[idx + 1][0] if idx + 1 < len(runs) else None})
+    return {"state": st[-1], "locked": locked[-1], "bank": bank[-1], "dac": dac[-1],
+            "last_event_n": last, "lock_cycles": lock_cycles, "visit_cycles": visits,
+            "events": ev_out, "loss_held": held_out, "slip_visits": slips}
+
+
 async def _until_locked(loop: Loop, max_cycles: int) -> int | None:
     while loop.n < max_cycles:
         await loop.cycle()
@@ -805,7 +1136,13 @@ async def _coldstart(loop: Loop, sc: dict) -> dict:
 
 
 async def _relock(loop: Loop, sc: dict) -> dict:
+    from . import relock as rl       # the blocks page's relock measure (onilck/relock.py)
     phases = [float(p) for p in sc["phases_s"]]
+    targets = sc.get("targets_s", [None] * len(phases))
+    if (not isinstance(targets, list) or len(targets) != len(phases)
+            or any(t is not None and (isinstance(t, bool) or not isinstance(t, (int, float))
+                                      or not math.isfinite(t) or abs(t) > m.T0 / 2) for t in targets)):
+        return {"error": f"targets_s must be a list, one a phase, of None or phases within +-T0/2: {targets!r}"}
     loss = int(sc.get("loss_cycles", 50))
     between = int(sc.get("between", 600))
     at = await _until_locked(loop, int(sc.get("max_cycles", 5000)))
@@ -813,9 +1150,9 @@ async def _relock(loop: Loop, sc: dict) -> dict:
         return {"error": "no lock before the reference losses"}
     for _ in range(int(sc.get("settle", 1000))):
         await loop.cycle()
-    cycles, relocked, lock_again, zeros, finals, pols = [], [], [], [], [], []
-    to_chosen, chosen_zero, held = [], [], []
-    for ph in phases:
+    cycles, ok, missed, relocked, lock_again, zeros, finals, pols = [], [], [], [], [], [], [], []
+    to_chosen, chosen_zero, held, befores, returns, applied, windows = [], [], [], [], [], [], []
+    for ph, target in zip(phases, targets):
         e_before = circ_mean(_e(loop, loop.n - 32, loop.n))
         other = other_zero_ps(loop.p.pull, e_before)
         loop.ref_on = False
@@ -823,26 +1160,12 @@ async def _relock(loop: Loop, sc: dict) -> dict:
             await loop.cycle()
         loop.ref_on = True
         first = loop.n
+        if target is not None:
+            # the phase at which the first returning pulse meets e = target, in ph's divider slot
+            ph = math.floor(ph / m.T0 + 1e-9) * m.T0 + (float(target) - loop.osc.e) % m.T0
         await loop.cycle(phase_s=ph)
         for _ in range(between - 1):
             await loop.cycle()
-        e = _e(loop, first, loop.n)
-        try:
-            # the relock from held codes: over the cycles for which the logic holds them
-            span = held_span([r["state"] for r in loop.trace[first:loop.n]])
-            got = relock_measure(e[:span], e_before, other)
-            # and to the zero the tank ends at (the zero choice's slip included): the whole window
-            whole = relock_measure(e, e_before, other)
-        except ValueError as exc:
-            return {"error": f"relock at phase {ph * 1e12:.2f} ps: {exc}", "relock_cycles": cycles,
-                    "phases_s": phases}
-        cycles.append(got["cycles"])
-        held.append(span)
-        zeros.append(got["zero"])
-        finals.append(got["e_final_ps"])
-        to_chosen.append(whole["cycles"])
-        chosen_zero.append(whole["zero"])
-        pols.append(loop.trace[-1]["pol"])
         k = 0
         while not loop.trace[-1]["locked"] and k < 2000:   # wait for lock before the next loss
             await loop.cycle()
@@ -851,10 +1174,42 @@ async def _relock(loop: Loop, sc: dict) -> dict:
         lock_again.append(next((i for i, r in enumerate(loop.trace[first:]) if r["locked"]), None))
         for _ in range(64):
             await loop.cycle()
+        # the window: from the first returning edge to the next loss, the whole sequence
+        e = _e(loop, first, loop.n)
+        try:
+            span = held_span([r["state"] for r in loop.trace[first:loop.n]])
+            got = rl.measure(e, e_before)
+        except ValueError as exc:
+            return {"error": f"relock at phase {ph * 1e12:.2f} ps: {exc}", "relock_cycles": cycles,
+                    "phases_s": phases}
+        try:
+            whole = relock_measure(e, e_before, other)   # the zero the tank ends at, e_final's
+        except ValueError as exc:
+            whole = {"cycles": None, "zero": None, "e_final_ps": got["e_final_ps"], "why": str(exc)}
+        # where the held codes left the tank: the lock point nearer e at the held span's end
+        e_held = circ_mean(e[max(span - 8, 0):max(span, 1)])
+        zeros.append("same" if other is None or abs(m.wrap(e_held - e_before, T0_PS))
+                     <= abs(m.wrap(e_held - other, T0_PS)) else "other")
+        cycles.append(got["cycles"])
+        ok.append(got["relocked"])
+        if not got["relocked"]:
+            missed.append({"phase_s": ph, "tail_off_ps": got["tail_off_ps"], "e_final_ps": got["e_final_ps"],
+                           "settled": whole.get("why", f"at the {whole['zero']} zero")})
+        held.append(span)
+        finals.append(whole["e_final_ps"])
+        to_chosen.append(whole["cycles"])
+        chosen_zero.append(whole["zero"])
+        pols.append(loop.trace[-1]["pol"])
+        befores.append(e_before)
+        returns.append(float(e[0]))
+        applied.append(ph)
+        windows.append(int(e.size))
     if not cycles:
         return {"error": "no returning phase was run", "relock_cycles": cycles, "phases_s": phases}
-    return {"relock_cycles": cycles, "worst": max(cycles), "relocked": relocked,
-            "lock_again_cycles": lock_again, "phases_s": phases, "zero": zeros,
+    return {"relock_cycles": cycles, "worst": None if None in cycles else max(cycles),
+            "relock_ok": ok, "not_relocked": missed, "relocked": relocked,
+            "lock_again_cycles": lock_again, "phases_s": phases, "return_phases_s": applied,
+            "e_before_ps": befores, "e_return_ps": returns, "window_cycles": windows, "zero": zeros,
             "e_final_ps": finals, "pol_after": pols, "held_cycles": held,
             "to_zero_cycles": to_chosen, "zero_after": chosen_zero}
 
@@ -1053,6 +1408,77 @@ async def _registers(loop: Loop, sc: dict) -> dict:
     return {"checks": checks}
 
 
+SEQ_FAIL_END = 64   # the sequence scenario ends after this many cycles in FAIL, every event made
+
+
+def _pending(loop: Loop) -> bool:
+    """An event of the scenario not yet made, or a reference loss still under way."""
+    return (loop._loss_left is not None
+            or any(not k["done"] for k in loop.kicks + loop.losses + loop.writes + loop.law_steps))
+
+
+async def _sequence(loop: Loop, sc: dict, preset: dict | None) -> dict:
+    max_cycles = int(sc.get("max_cycles", 8000))
+    hold = int(sc.get("hold", 256))
+    if max_cycles < 64 or hold < 1:
+        raise ValueError("sequence needs max_cycles >= 64 and hold >= 1")
+    loop.extra = True
+    placed = preset is None
+    if preset is not None:
+        # straight into drift tracking at the preset codes (as drift_step): after POL (the
+        # scenario's pol, written first), the codes, then CTRL.track_start
+        c = RESET_CYCLES + 1
+        for addr, val in ((BANK, preset["bank"]), (DAC, preset["dac"]), (ZTRIM, preset["ztrim"]),
+                          (DAC_FRAC, preset["frac"]), (CTRL, 0x03 | 0x40)):
+            loop.write(c, addr, val)
+    run = fails = 0
+    fell = False
+    while loop.n < max_cycles:
+        await loop.cycle()
+        r = loop.trace[-1]
+        if not placed and r["state"] == S_SLOW:
+            # the preset codes act from here: the tank at them, at the detector's zero of the
+            # preset polarity (div's advance there, whatever tank period the divider aligned on)
+            osc = loop.osc
+            osc.theta = loop.p.zero_s(preset["ztrim"]) + (osc.k_div + 0.5 * osc.pol) * m.T0
+            osc.dac_eff = preset["dac"] + preset["frac"] / 256
+            placed = True
+        if _pending(loop):
+            run = fails = 0
+            fell = False
+            continue
+        last = max([x["edge"] for x in loop.kicks + loop.losses + loop.writes + loop.law_steps],
+                   default=0)
+        # the hold counts a lock that rose after the last event: `locked` low at some cycle from
+        # the event's edge on, then high (a lock standing across the event, e.g. a tank kicked to
+        # the other zero that lock_detect sees only after RUN_MAX cycles, is not taken for one)
+        fell = fell or (r["n"] >= last and not r["locked"])
+        run = run + 1 if r["locked"] and fell else 0
+        fails = fails + 1 if r["state"] == S_FAIL else 0
+        if run >= hold or fails >= SEQ_FAIL_END:
+            break
+    if not placed:
+        raise RuntimeError("track_start did not bring the sequencer to SLOW")
+    events = {}
+    for kind, items in (("kick", loop.kicks), ("loss", loop.losses), ("write", loop.writes),
+                        ("law_step", loop.law_steps)):
+        for i, x in enumerate(items):
+            if x["done"] and x["edge"] < len(loop.trace):
+                events[f"{kind}{i}"] = x["edge"]
+    losses = [(x["n"], x["cycles"]) for x in loop.lost if x["n"] + x["cycles"] <= len(loop.trace)]
+    res = sequence_summary(loop.trace, events, losses)
+    dropped = [w for w in loop.written if not loop.trace[w["n"]]["ref"]] \
+        if all(w["n"] < len(loop.trace) for w in loop.written) else loop.written
+    if dropped:
+        res["error"] = f"a write fell on an edge without the reference, or past the run: {dropped}"
+    last = loop.trace[-1]
+    res.update(ztrim=last["ztrim"], inj=last["inj"], cal_fail=_int(loop.dut.cal_fail),
+               hold_reached=run >= hold, law_rel=loop.law.rel)
+    res["flags"] = await _read_reg(loop, FLAGS)
+    res["pol_rd"] = await _read_reg(loop, POL_RD)
+    return res
+
+
 if cocotb is not None:
     @cocotb.test()
     async def closed_loop(dut):
@@ -1064,6 +1490,7 @@ if cocotb is not None:
             sc = case["scenario"]
             seed = int(sc.get("seed", 1))
             kind = sc["kind"]
+            preset = preset_of(sc) if kind == "sequence" else None
             if kind == "drift_step":
                 bank = int(sc.get("bank", nearest_bank(params.law)))
                 dac = int(sc.get("dac", steepest_code(params.law, bank)))
@@ -1071,10 +1498,22 @@ if cocotb is not None:
                 sc = dict(sc, ztrim=int(sc.get("ztrim", nearest_trim(params))))
                 loop = Loop(dut, params, seed, law_rel=rel0, theta_s=params.zero_s(sc["ztrim"]),
                             bank=bank, dac=dac)
+            elif preset is not None:
+                pol0 = 1 if int(sc.get("pol", 0)) else 0
+                if preset["ztrim"] is None:
+                    preset["ztrim"] = trim_for_pol(params, pol0)
+                code = preset["dac"] + preset["frac"] / 256
+                rel = float(sc.get("law_rel", 0.0))
+                if preset["free_run"]:
+                    rel += m.F0 / params.law.f_hz(preset["bank"], code) - 1.0
+                loop = Loop(dut, params, seed, law_rel=rel, bank=preset["bank"], dac=preset["dac"],
+                            theta_s=params.zero_s(preset["ztrim"]) + 0.5 * pol0 * m.T0)
             else:
                 loop = Loop(dut, params, seed, law_rel=float(sc.get("law_rel", 0.0)))
             loop.kicks = kick_list(sc)
             loop.losses = loss_list(sc)
+            loop.writes = write_list(sc)
+            loop.law_steps = law_step_list(sc)
             if "pol" in sc:                  # a cold start from a given polarity (POL.pol_val)
                 loop.write(RESET_CYCLES + 1, POL, 0x02 if int(sc["pol"]) else 0x00)
             await loop.start()
@@ -1088,6 +1527,8 @@ if cocotb is not None:
                 res = await _ramp(loop, sc)
             elif kind == "lossoflock":
                 res = await _lossoflock(loop, sc)
+            elif kind == "sequence":
+                res = await _sequence(loop, sc, preset)
             else:
                 res = await _registers(loop, sc)
             missed = [k for k in loop.kicks if not k["done"]]
@@ -1096,14 +1537,22 @@ if cocotb is not None:
             missed = [k for k in loop.losses if not k["done"]]
             if missed and "error" not in res:
                 res["error"] = f"a reference loss of the scenario never came: {missed}"
+            missed = [k for k in loop.writes if not k["done"]]
+            if missed and "error" not in res:
+                res["error"] = f"a register write of the scenario never came: {missed}"
+            missed = [k for k in loop.law_steps if not k["done"]]
+            if missed and "error" not in res:
+                res["error"] = f"a law step of the scenario never came: {missed}"
             res["kicked"] = loop.kicked
             res["lost_refs"] = loop.lost
+            res["written"] = loop.written
+            res["stepped"] = loop.stepped
             res["slips"] = sum(1 for a, b in zip(loop.trace, loop.trace[1:])
                                if b["state"] == S_SLIP and a["state"] != S_SLIP)
             res["pol"] = loop.trace[-1]["pol"] if loop.trace else None
             res["reset_unknowns"] = loop.unknowns
             res["cycles"] = loop.n
-            res["trace"] = loop.trace if sc.get("trace", True) else []
+            res["trace"] = loop.trace if sc.get("trace", kind != "sequence") else []
         except Exception as exc:  # written to the result, raised again by run()
             res = {"error": f"{type(exc).__name__}: {exc}"}
             out.write_text(json.dumps(res))
