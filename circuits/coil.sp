@@ -15,6 +15,13 @@
 *   deck that sets none fails in ngspice (undefined parameter coil_q): ngspice has no default
 *   that a definition in the header, before the cells, would override (notes/coil-q-parameter.md).
 * No junctions, no wire loads (the coil is outside the drawn block).
+* Figures (schematic; Q = Im(Z)/Re(Z) of the coil alone at 2.0 GHz, centre tap at vdd, 1 A AC
+*   into outp and out of outn, its 30 fF an end in Z, so 0.6 % under coil_q):
+*   typical 10.937 (coil_q 11), slow 9.943 (10), fast 11.931 (12): `python3 benches/tuning.py
+*   --corner C --coil-only` (onilck.tank.coil_q through benches/corners/C.spice) on b4466fb;
+*   typical 10.937 under signoff too, the tuning bench's coil_q (`signoff sim signoff/onilck.toml
+*   tuning --corner typical` on b4466fb); benches/blocks/tank.sp's coil_q_2ghz, the same measure,
+*   10.937 at typical (`make bench-tank` on b4466fb).
 .subckt coil outp outn ct vss
 L1 outp m1 1.2n
 R1 m1 ct {2*3.14159265358979*2e9*1.2e-9/coil_q}

@@ -24,7 +24,7 @@ BOXES = {
     "dac_r2r": (3.0, 4.7, 1.2, 0.8, "dac_r2r\n7-bit R-2R", "#dde8f5"),
     "bank_inj": (5.4, 6.3, 2.4, 1.0, "bank_inj (drawn)\n6-bit cap_cmim bank\n+ PMOS switch\nacross the tank", "#f5e3c8"),
     "varactor": (5.4, 4.6, 2.4, 1.0, "varactor\ninversion-mode NMOS", "#f5e3c8"),
-    "coil": (8.2, 6.3, 1.8, 1.0, "coil\npi model, Q 10.9", "#f5e3c8"),
+    "coil": (8.2, 6.3, 1.8, 1.0, "coil\npi model, Q 10-12", "#f5e3c8"),
     "osc_core": (8.2, 4.6, 1.8, 1.0, "osc_core\nNMOS pair + tail", "#f5e3c8"),
     "buf": (10.6, 6.3, 1.8, 1.0, "buf_cml2cmos", "#dde8f5"),
     "bias_beta": (10.6, 4.6, 1.8, 1.0, "bias_beta\nbeta multiplier", "#dde8f5"),

@@ -218,7 +218,7 @@ Open items, each with its reason, are in signoff/pending; CI prints them.
 
 | block | now (schematics with estimated wire loads, bank_inj drawn; each cell's header has its figures and bench) |
 |---|---|
-| coil | differential pi model, 2.4 nH, Q 10.9 at 2 GHz, centre tap at vdd |
+| coil | differential pi model, 2.4 nH, centre tap at vdd; its Q from the corner's .param coil_q (11 / 10 / 12 at typical / slow / fast), 10.94 / 9.94 / 11.93 at 2 GHz with its shunt capacitance (`python3 benches/tuning.py --corner C --coil-only` on b4466fb, schematic: circuits/coil.sp) |
 | osc_core | NMOS cross-coupled pair, NMOS tail of 60 units mirrored from vbn (about 4.2 mA) |
 | bank_inj | drawn (layout/bank_inj.py, docs/bank_inj_layout.png; its own sign-off, signoff/bank_inj.toml: DRC, LVS and the bank's step error on the extraction, SIGNOFF PASS on this 20-finger layout in the sign-off run of 89f5975). 6-bit binary cap_cmim bank whose switch gates are driven by two inverters a bit inside the cell (sized from each switch's gate capacitance; bank5..bank0 are logic inputs), and the injection: a PMOS switch XSW across the tank (outp to outn, 40u/0.13u, ng=20; its width sets the injection's strength), its gate injb pulled low for the pulse by a driver inverter inside the cell (XDIp 24u, XDIn 12u) from pulse_gen's inj; its n-well nw tied to the higher tank node by two 2u PMOS (XWp, XWn), so the tank's swing above vdd does not forward bias its junctions (the switch's p+ junctions to nw at most 0.150 / 0.136 / 0.145 V forward at typical / slow / fast over the whole loop run, its start included, in the sign-off run of 89f5975). Extracted at typical / slow / fast: bank.dnl_lsb 0.040 / 0.036 / 0.046 (`signoff sim signoff/bank_inj.toml bank --corner typical,slow,fast -j 1` on the merged extraction of the tree of commit e1c13b1); no wire loads in the schematic, the extraction carries them (build/layout/bank_inj_merged.spice, make extracted) |
 | varactor | inversion-mode NMOS pair (above) |

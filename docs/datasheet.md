@@ -61,7 +61,7 @@ runs of the blocks.
 | process | IHP SG13G2, sg13_lv devices, cap_cmim and rppd; corners tt, ss (wcs resistors and capacitors), ff (bcs) |
 | reference | 125 MHz CMOS; the benches' source has 100 ps edges behind about 50 ohm |
 | output load | 0.5 pF on clk_out (the distribution's, outside the IP) |
-| coil | outside the drawn block: a 2.4 nH differential pi model, Q 10.9 at 2 GHz |
+| coil | outside the drawn block: a 2.4 nH differential pi model, Q 11 / 10 / 12 at typical / slow / fast from the corner's .param coil_q (10.94 / 9.94 / 11.93 at 2 GHz with its shunt capacitance, `python3 benches/tuning.py --corner C --coil-only` on b4466fb, schematic: circuits/coil.sp) |
 
 ## Block diagram
 
@@ -444,7 +444,7 @@ The tuning curves, lock transient and phase noise are drawn from the sign-off ru
   other blocks are schematics with estimated wire loads; onilck_ctrl's layout is the flow's own,
   timed on its own extraction and not simulated with the analog; there is no top-level layout, so
   no coupling between blocks, no substrate and no supply network.
-- The coil is a pi model (ideal L, R and C, Q 10.9 at 2 GHz): no layout, no electromagnetic
+- The coil is a pi model (ideal L, R and C, Q 10 to 12 by corner): no layout, no electromagnetic
   simulation, no coupling to its surroundings.
 - Not checked at all: aging, ESD and latch-up, device voltage stress (the tank's peaks reach 1.8 to
   2.1 V at the fast corner's highest frequencies: docs/tank.md; the switch XSW and its well ties

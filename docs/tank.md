@@ -60,7 +60,7 @@ switch in docs/model.md, "The fold" (with the pair: "On the drawn bank").
 ## Figures (bench, corner, value)
 | figure | bench | corner | value |
 |---|---|---|---|
-| coil Q at 2 GHz | benches/blocks/tank.sp | any | 10.94 (L = 2.4 nH differential) |
+| coil Q at 2 GHz, Im(Z)/Re(Z) of the coil alone (L = 2.4 nH differential, R from the corner's coil_q 11 / 10 / 12, 30 fF an end) | `python3 benches/tuning.py --corner C --coil-only` (onilck.tank.coil_q, the tuning bench's coil_q; tank.sp's coil_q_2ghz is the same measure) on the tree of commit b4466fb, schematic | typical / slow / fast | 10.937 / 9.943 / 11.931 |
 | start-up margin, bank 35 DAC 75 | benches/blocks/tank.sp | typical / slow | 3.75 / 3.15; with the switch at 42u (the switch branch's commit bfc85d5, schematic, the switch off at Vgs = 0) 3.87 at typical and 4.78 at fast (slow not recorded) |
 | start-up margin, bank 63 DAC 0 (1.68 GHz) | benches/blocks/tank.sp (bk, dk edited) | slow | 2.36 |
 | Rp differential at f0 | benches/blocks/tank.sp | typical / slow | 282 / 258 ohm; with the switch at 42u (the same run) 291.4 ohm at typical and 313.1 ohm at fast |
@@ -89,6 +89,11 @@ switch in docs/model.md, "The fold" (with the pair: "On the drawn bank").
 | the pulse in this bench | benches/blocks/inj_pull.sp, the same run | typical | inj 95.4 ps wide at vdd/2, injb below vdd/2 for 95.4 ps |
 | the p+ junctions of XSW, XWp and XWn against nw, most forward, under a pulse every reference cycle from the free-running state | the pull bench's netlist, 32 to 64 ns (the same 42u cell; bank 38 / 34 / 43) | typical / slow / fast | 0.097 / 0.055 / 0.057 V |
 | bias current over 1.14-1.26 V, 0/100 C | benches/blocks/bias_beta.sp | typical models | 56.1-60.5 uA; 53.7 / 72.7 uA |
+
+The coil's Q follows the corner from commit b4466fb on (11 / 10 / 12 at typical / slow / fast:
+circuits/coil.sp). Every other row above, and every figure elsewhere made before that commit, ran
+the coil at Q 11 (R 1.371 ohm a half) at every corner: at slow and fast they are the Q 11 figures
+until rerun.
 
 2.000 GHz with the switch: the logic's calibration around the model reached bank 34, DAC 93.410,
 trim 7, pol 1 at typical, bank 30, DAC 109.352, trim 10, pol 1 at slow and bank 40, DAC 105.277,
