@@ -11,9 +11,11 @@
 *   capacitance is lossless). R is fixed in frequency, so w*L/R goes with f (0.85 coil_q at 1.7 GHz).
 * - Cpar = 30 fF an end (estimate for a 2.4 nH octagon in top metal over substrate).
 * Q: R reads the .param coil_q, which every deck's corner header sets (benches/corners/*.spice:
-*   11 / 10 / 12 at typical / slow / fast, as signoff's corners of signoff/onilck.limits.toml). A
-*   deck that sets none fails in ngspice (undefined parameter coil_q): ngspice has no default
-*   that a definition in the header, before the cells, would override (notes/coil-q-parameter.md).
+*   11 / 10 / 12 at typical / slow / fast, as signoff's corners of signoff/onilck.limits.toml).
+*   ngspice has no default inside the cell that a definition in the header, before the cells,
+*   would override (notes/coil-q-parameter.md), so the default of 11 is the deck writer's: the
+*   project's decks written through onilck.ngspice.Run add `.param coil_q=11` where the header sets
+*   none; a hand-written deck that sets none fails in ngspice (undefined parameter coil_q).
 * No junctions, no wire loads (the coil is outside the drawn block).
 * Figures (schematic; Q = Im(Z)/Re(Z) of the coil alone at 2.0 GHz, centre tap at vdd, 1 A AC
 *   into outp and out of outn, its 30 fF an end in Z, so 0.6 % under coil_q):

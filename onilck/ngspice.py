@@ -34,6 +34,20 @@ class SimulationFailed(RuntimeError):
     pass
 
 
+COIL_Q_DEFAULT = 11   # the coil's Q where a deck's header sets no coil_q (blocks.md: coil)
+
+
+def header_sets(header: Path, name: str) -> bool:
+    """True when the header file holds a `.param` line that sets `name` (case-insensitive, as
+    ngspice reads names). SimulationFailed when the header cannot be read."""
+    try:
+        text = Path(header).read_text()
+    except OSError as err:
+        raise SimulationFailed(f"cannot read the header {Path(header).name}: {err}") from err
+    pattern = re.compile(rf"(?im)^\s*\.param\b[^\n]*?\b{re.escape(name)}\s*=")
+    return bool(pattern.search(text))
+
+
 CONFIG = ROOT / "signoff" / "onilck.toml"
 
 
@@ -94,6 +108,11 @@ class Run:
 
     def includes(self, levels: list[str] = LEVELS, cells: list[str] = CELLS) -> str:
         lines = [f'.include "{self.header}"']
+        # the coil's Q: the corner's .param coil_q, and 11 where the header sets none (no ngspice
+        # construct inside the cell gives a default that a global parameter overrides:
+        # notes/coil-q-parameter.md)
+        if not header_sets(self.header, "coil_q"):
+            lines.append(f".param coil_q={COIL_Q_DEFAULT}")
         if self.netlist is not None:
             lines.append(f'.include "{self.netlist}"')
         else:

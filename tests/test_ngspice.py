@@ -44,3 +44,26 @@ def test_the_project_configuration_names_the_drawn_bank():
     files = ngspice.cell_files()
     assert files[ngspice.CELLS.index("bank_inj")] == ROOT / "build" / "layout" / "bank_inj_merged.spice"
     assert files[ngspice.CELLS.index("osc_core")] == ROOT / "circuits" / "osc_core.sp"
+
+
+def test_header_sets_reads_a_param_line(tmp_path):
+    from onilck import ngspice as ng
+    h = tmp_path / "h.spice"
+    h.write_text(".temp 27\n.param vdd=1.2\n.PARAM   coil_q = 10\n")
+    assert ng.header_sets(h, "coil_q") and ng.header_sets(h, "vdd")
+    h.write_text(".temp 27\n.param vdd=1.2 coil_q=12\n")
+    assert ng.header_sets(h, "coil_q")
+    h.write_text(".temp 27\n.param vdd=1.2\n* .param coil_q=10 (a comment)\n.param my_coil_q=3\n")
+    assert not ng.header_sets(h, "coil_q")
+    with pytest.raises(ng.SimulationFailed):
+        ng.header_sets(tmp_path / "missing.spice", "coil_q")
+
+
+def test_includes_add_the_coil_default_only_where_the_header_sets_none(tmp_path):
+    from onilck import ngspice as ng
+    h = tmp_path / "h.spice"
+    h.write_text(".temp 27\n.param vdd=1.2\n")
+    run = ng.Run("x", h, tmp_path / "cells.spice", tmp_path, 1.2, 27.0)
+    assert ".param coil_q=11" in run.includes().splitlines()
+    h.write_text(".temp 27\n.param vdd=1.2\n.param coil_q=10\n")
+    assert not any("coil_q" in line for line in run.includes().splitlines())

@@ -69,3 +69,10 @@ bench, bank_inj extracted, the other cells schematics) printed coil_q = 10.937 b
 Q reads 0.6 % under coil_q because the 30 fF an end are in Z: each half is (R + jwL) parallel to
 1/(jwC). benches/blocks/tank.sp's coil_q_2ghz is the same measure: 10.937 at typical
 (`make bench-tank` on b4466fb).
+
+## The default of 11, where a deck sets none
+With no construct inside the cell, the default sits in the project's deck writer: onilck.ngspice.Run's
+includes add `.param coil_q=11` after the header where the header holds no `.param` line setting
+coil_q (ngspice.header_sets; tests/test_ngspice.py). signoff's headers and benches/corners/*.spice
+set it, so no deck of the project takes the default today; a hand-written deck with no coil_q still
+fails in ngspice rather than run at a Q nobody chose.
