@@ -74,6 +74,11 @@ class Miss(NamedTuple):
 
 
 # the checks a case's "checks" object may hold (evaluate() reads each); a listed miss names one
+# loss_held: the cycles from a loss's start until the logic has seen it (ref_lost: ref_loss's LOSS_N =
+# 4 cycles of div without a change of the reference's toggle, div running at 100 to 165 MHz over the
+# bank's range, and one more for the row the output is read in)
+LOSS_SEEN_MAX = 6
+
 CHECKS = ("locked", "kept_lock", "cal_fail", "state", "coldstart_us_max", "offset_abs_max_ps",
           "worst_offset_max_ps", "drift_bw_max_hz", "parked", "flags_set", "relock_max", "relocked",
           "lost_within", "flag_lost", "pol", "pol_flips_min", "pols_seen", "all_checks",
@@ -347,8 +352,12 @@ def evaluate_checks(checks: dict, res: dict) -> list[Miss]:
             if want_ok(name, want, _bool, "true or false") and got is not None and (not (got >> 7) & 1) != want:
                 fail(f"POL_RD = {got:#x}: the zero choice's miss bit is {(got >> 7) & 1}")
         elif name == "bank":
+            # one code, or a list of the codes the search's rule allows (its code, and the one below
+            # where that lies within 1/256 above the target: bank_search's header)
             got = need(name, "bank", _integer, "an integer")
-            if want_ok(name, want, _integer, "an integer") and got is not None and got != want:
+            if (want_ok(name, want, lambda w: _integer(w) or (isinstance(w, list) and w and all(map(_integer, w))),
+                        "an integer or a list of integers") and got is not None
+                    and got not in (want if isinstance(want, list) else [want])):
                 fail(f"bank = {got}, expected {want}")
         elif name == "lock_cycles_max":
             if not want_ok(name, want, _number, "a number"):
@@ -458,6 +467,12 @@ def evaluate_checks(checks: dict, res: dict) -> list[Miss]:
                             "a loss's {n, cycles, off}")
             if want_ok(name, want, lambda w: w is True, "true") and got is not None:
                 for loss in got:
+                    if not _integer(loss.get("detect")):
+                        fail(f"the loss at cycle {loss['n']} was never seen (ref_lost) in its "
+                             f"{loss['cycles']} cycles")
+                    elif loss["detect"] > LOSS_SEEN_MAX:
+                        fail(f"the loss at cycle {loss['n']} was seen {loss['detect']} cycles after "
+                             f"it began, limit {LOSS_SEEN_MAX}")
                     if loss["off"]:
                         fail(f"{loss['off']} of the {loss['cycles']} cycles of the loss at cycle "
                              f"{loss['n']} off the held codes (DAC {loss.get('dac')}, the tracker's "
@@ -478,7 +493,12 @@ def evaluate_checks(checks: dict, res: dict) -> list[Miss]:
                 bad(name, f"the slip at cycle {unread[0]['n']} has no offset read ({unread[0]['offset']!r})")
                 continue
             for s in ended:
-                if s["offset"] == 0:
+                # the DAC's offset, or the bank's step (the varactor's flat part; 0 where the logic
+                # has none)
+                step = s.get("bank_step", 0)
+                if step is not None and not _integer(step):
+                    bad(name, f"the slip at cycle {s['n']} has a garbled bank step ({step!r})")
+                elif s["offset"] == 0 and not step:
                     fail(f"the slip at cycle {s['n']} ({s['cycles']} cycles, then state {s['to']}) "
                          "applied no offset")
         elif name == "pol_caught":

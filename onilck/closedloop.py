@@ -562,14 +562,23 @@ class Loop:
             self._read_state = self._read_code = None
         # the tracker's held code (the dithered DAC code before the slip's offset) and the slip's
         # offset, read by name for the sequence scenario (None where the RTL has no such signal)
+        # (u_trk.dac_held where the tracker adds the offset in its own output register, else u_trk.dac,
+        # to which onilck_ctrl added it); and the slip's bank step (u_seq.slip_bk), where there is one
         try:
-            self._read_dac_trk = _reader(dut.u_trk.dac)
+            self._read_dac_trk = _reader(dut.u_trk.dac_held)
         except AttributeError:
-            self._read_dac_trk = None
+            try:
+                self._read_dac_trk = _reader(dut.u_trk.dac)
+            except AttributeError:
+                self._read_dac_trk = None
         try:
             self._read_slip = _reader(dut.u_seq.slip_off)
         except AttributeError:
             self._read_slip = None
+        try:
+            self._read_slip_bk = _reader(dut.u_seq.slip_bk)
+        except AttributeError:
+            self._read_slip_bk = None
         self._timers = {}          # one Timer a delay in ps, awaited again and again
         # what the harness last drove on bb and reg_we: a write of the same value changes no
         # input of the logic, and is left out (with the wait for its time, if nothing else is then)
@@ -726,8 +735,11 @@ class Loop:
             # (signed 8 bits), and inj_en and div_rst as driven after this edge
             held = self._read_dac_trk() if self._read_dac_trk else None
             off = self._read_slip() if self._read_slip else None
+            bk = self._read_slip_bk() if self._read_slip_bk else 0
             self.trace[-1].update(dac_trk=held, slip_off=None if off is None else off - 256 * (off >= 128),
-                                  inj_out=out["inj_en"], div_rst=out["div_rst"])
+                                  slip_bk=None if bk is None else bk - 8 * (bk >= 4),
+                                  inj_out=out["inj_en"], div_rst=out["div_rst"],
+                                  ref_lost=out["ref_lost"])
         self._kick(state)
         # events of this cycle: bb, clk low, register port set-up for the next edge, div edges
         # (a write of the value an input already has is left out: bb unchanged, reg_we low with no
@@ -1006,11 +1018,17 @@ def sequence_summary(trace: list[dict], events: dict[str, int], losses: list[tup
       ({state: rows from the edge to its first entry after it}), "states" (the states of the rows
       from the edge, each run once, at most EVENT_STATES_MAX), "locked_banks" (the banks of the
       locked rows from two rows after the edge on)}};
-    - loss_held: one a loss: {"n", "cycles", "off": the rows of the loss whose DAC output is not
-      the tracker's held code (dac_trk, None if not read) or whose bank is not the bank of the row
-      before the loss, "dac", "dac_trk", "slip_off" (of the loss's first row)};
+    - loss_held: one a loss: {"n", "cycles", "detect": the rows from the loss's first to the first
+      with the logic's ref_lost output high (the loss seen: LOSS_N cycles of div; None if never),
+      "off": the rows of the loss from there on whose DAC output is not the tracker's held code
+      (dac_trk, None if not read) or whose bank is not the bank of the row before the loss less the
+      slip's bank step there (slip_bk, 0 where the logic has none), "dac", "dac_trk", "slip_off"
+      (of the loss's first row)}. No logic can hold a code before it has seen the loss: the rows
+      before detect are not counted in off, and detect is read by the check (loss_held);
     - slip_visits: one a visit of SLIP: {"n" (its first row), "cycles", "offset" (the largest
-      |slip_off| in it, None if not read), "to" (the state after it, None if the run ended in it)}.
+      |slip_off| in it, None if not read), "bank_step" (the largest |slip_bk|, the slip's bank step
+      in the varactor's flat part: 0 where the logic has none, None if not read), "to" (the state
+      after it, None if the run ended in it)}.
     ValueError: a garbled trace, an event or a loss outside it."""
     if not isinstance(trace, list) or not trace:
         raise ValueError("the trace must be a non-empty list of rows")
@@ -1071,18 +1089,23 @@ def sequence_summary(trace: list[dict], events: dict[str, int], losses: list[tup
     for first, cycles in losses:
         if not (_whole(first) and _whole(cycles) and 1 <= first and first + cycles <= n_rows):
             raise ValueError(f"the loss ({first!r}, {cycles!r}) lies outside the trace ({n_rows} rows)")
-        b0 = bank[first - 1]
-        off = sum(1 for k in range(first, first + cycles)
-                  if held[k] is None or dac[k] != held[k] or bank[k] != b0)
-        held_out.append({"n": first, "cycles": cycles, "off": off, "dac": dac[first],
-                         "dac_trk": held[first], "slip_off": slip[first]})
+        bk0 = trace[first - 1].get("slip_bk", 0)
+        b0 = None if bk0 is None else bank[first - 1] - bk0
+        seen = next((k for k in range(first, first + cycles) if trace[k].get("ref_lost") == 1), None)
+        off = 0 if seen is None else sum(
+            1 for k in range(seen, first + cycles)
+            if held[k] is None or b0 is None or dac[k] != held[k] or bank[k] != b0)
+        held_out.append({"n": first, "cycles": cycles, "detect": None if seen is None else seen - first,
+                         "off": off, "dac": dac[first], "dac_trk": held[first], "slip_off": slip[first]})
     slips = []
     for idx, (s, k0, length) in enumerate(runs):
         if s != S_SLIP:
             continue
         offs = slip[k0:k0 + length]
+        steps = [trace[k].get("slip_bk", 0) for k in range(k0, k0 + length)]
         slips.append({"n": k0, "cycles": length,
                       "offset": None if any(v is None for v in offs) else max(abs(v) for v in offs),
+                      "bank_step": None if any(v is None for v in steps) else max(abs(v) for v in steps),
                       "to": runs[idx + 1][0] if idx + 1 < len(runs) else None})
     return {"state": st[-1], "locked": locked[-1], "bank": bank[-1], "dac": dac[-1],
             "last_event_n": last, "lock_cycles": lock_cycles, "visit_cycles": visits,

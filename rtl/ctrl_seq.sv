@@ -267,7 +267,15 @@
 // - An override or a preset never raises locked before the lock monitor has checked it: locked
 //   rises only in SLOW, on lock_detect's lock_ok, two passing 64-cycle windows and a frequency count
 //   after the monitor's start; track_start and an override's change (bank, DAC, trim: ovr_chg;
-//   the polarity: a new start) while tracking go through SLOW's first cycle, which clears it.
+//   the polarity: a new start) while tracking go through SLOW's first cycle, which clears it, and
+//   set mon_long: the monitor's frequency counts are then 1024 cycles long in SLOW too, as in
+//   LOCKED. A 64-cycle count is within one of 64 for any tank within 1.6 % of 16 f_ref, and the
+//   decisions of a tank slipping by hundreds of ps a cycle alternate as a locked one's dither: preset
+//   codes 3 banks off (bank 30 against 33 or 34 at typical, the case track_locked_typical) passed the
+//   64-cycle check and stood locked for 1046 cycles until LOCKED's first 1024-cycle count. 1024
+//   cycles tell 0.1 % (a count off by two is 0.2 %), inside the pull range (the largest pull, 22 to
+//   29 ps a reference cycle, is 0.27 to 0.36 % of f). After a calibration the codes were checked by
+//   it, and the 64-cycle count stays (locked 0.5 us sooner at a cold start or a return).
 // What stands, with its reason:
 // - A reference loss is not seen while div_rst holds the divider (BIAS; ALIGN's and SLIP's first
 //   two cycles; 2 of every 16 PULLIN cycles). ref_loss runs on div, the only clock of the logic
@@ -343,6 +351,7 @@ module ctrl_seq #(
     output logic       zc_en,
     output logic       zc_park,     // load ztrim 16 (park)
     output logic       lock_en,
+    output logic       mon_long,    // the lock monitor's counts 1024 cycles long in SLOW too (presets)
     output logic       inj_q,
     output logic       div_rst_q,
     output logic       locked_q,
@@ -576,6 +585,7 @@ module ctrl_seq #(
       slip_down   <= 1'b0;
       slip_wide   <= 1'b0;
       slip_bkm    <= 1'b0;
+      mon_long    <= 1'b0;
       sones       <= '0;
       brake       <= '0;
       slip_off    <= '0;
@@ -590,6 +600,7 @@ module ctrl_seq #(
       tmo <= (t == '0 || !(state == S_SLOW || state == S_BANK)) ? '0 :
              ((tmo == '1) ? tmo : tmo + 12'd1);
       if (state != S_SLIP) slip_off <= '0;
+      if (state != S_SLOW && state != S_LOCKED) mon_long <= 1'b0;
       if (state != S_POL && state != S_ALIGN) tries <= '0;
       // FAST's and PULLIN's runs (cleared outside them)
       if (!(state == S_FAST || (state == S_PULLIN && t >= 10'd6))) begin
@@ -663,6 +674,7 @@ module ctrl_seq #(
         slip_off    <= '0;
         brake       <= '0;
       end else if (track_start) begin
+        mon_long    <= 1'b1;
         state       <= S_SLOW;
         t           <= '0;
         relocking   <= 1'b0;
@@ -720,6 +732,7 @@ module ctrl_seq #(
         t           <= '0;
         locked_q    <= 1'b0;
         slow_direct <= 1'b0;
+        mon_long    <= 1'b1;
       end else begin
         case (state)
           S_IDLE: begin

@@ -67,6 +67,7 @@ module onilck_ctrl #(
   logic        lock_en;
   logic [3:0]  state;
   logic        mon_start;
+  logic        mon_long;   // ctrl_seq: the monitor's counts 1024 cycles long in SLOW (after presets)
 
   // Every count starts clean, and a count under way is dropped when its user leaves: at each change
   // of lock_en (the monitor starting, e.g. with a 1024-cycle count of LOCKED under way across a
@@ -90,7 +91,7 @@ module onilck_ctrl #(
   // 1024 in lock (a slip of more than 16 ps a cycle shows as two counts).
   assign mon_start = lock_en && !fc_busy && !fc_done;
   assign fc_start  = bs_fc_start | mon_start;
-  assign fc_win    = lock_en ? ((state == 4'd9) ? 4'd10 : 4'd6) : bs_fc_win;
+  assign fc_win    = lock_en ? ((state == 4'd9 || mon_long) ? 4'd10 : 4'd6) : bs_fc_win;
 
   // ---- bank search
   logic       bs_start, bs_done, bs_fail, fail_low, fail_high, fail_dead;
@@ -154,7 +155,7 @@ module onilck_ctrl #(
       .bs_fail(bs_fail), .bs_bank(bs_bank), .zc_done(zc_done), .zc_skip(zc_skip),
       .lock_ok(lock_ok), .lost(lost), .ref_event(ref_event), .bb(bb),
       .trk_end(trk_end), .state(state), .bs_start(bs_start), .zc_start(zc_start), .zc_en(zc_en),
-      .zc_park(zc_park), .lock_en(lock_en), .inj_q(inj_q),
+      .zc_park(zc_park), .lock_en(lock_en), .mon_long(mon_long), .inj_q(inj_q),
       .div_rst_q(div_rst_q), .locked_q(locked_q), .cal_fail_q(cal_fail_q),
       .fail_rail_q(fail_rail), .lost_seen_q(lost_seen), .bank_q(bank_q), .trk_load(trk_load),
       .trk_val(trk_val), .trk_hold(trk_hold), .gear(gear), .zc_rail(zc_rail),

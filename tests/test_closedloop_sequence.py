@@ -92,14 +92,19 @@ def test_preset_of():
             cl.preset_of({"preset": bad})
 
 
-def rows(states, locked=None, bank=None, dac=None, held=None, slip=None, inj=None, ref=None):
+def rows(states, locked=None, bank=None, dac=None, held=None, slip=None, inj=None, ref=None,
+         lost=None, bk=None):
+    """Trace rows; the logic's ref_lost is high where the reference is off unless `lost` is given."""
     n = len(states)
+    ref = ref or [1] * n
     out = []
     for k in range(n):
         out.append({"n": k, "state": states[k], "locked": (locked or [0] * n)[k],
                     "bank": (bank or [34] * n)[k], "dac": (dac or [90] * n)[k],
                     "dac_trk": (held or [90] * n)[k], "slip_off": (slip or [0] * n)[k],
-                    "inj_out": (inj or [1] * n)[k], "ref": (ref or [1] * n)[k]})
+                    "slip_bk": (bk or [0] * n)[k],
+                    "inj_out": (inj or [1] * n)[k], "ref": ref[k],
+                    "ref_lost": (lost or [1 - r for r in ref])[k]})
     return out
 
 
@@ -137,9 +142,29 @@ def test_sequence_summary_losses_and_slips():
     slip = [0, 0, -12, -12, -12, -12, 0, 0, 0, 0, 12]
     ref = [1, 1, 1, 0, 0, 0, 1, 1, 1, 1, 1]
     got = cl.sequence_summary(rows(states, dac=dac, held=held, slip=slip, ref=ref), {"loss0": 6}, [(3, 3)])
-    assert got["loss_held"] == [{"n": 3, "cycles": 3, "off": 3, "dac": 75, "dac_trk": 87, "slip_off": -12}]
-    assert got["slip_visits"] == [{"n": 1, "cycles": 5, "offset": 12, "to": 10},
-                                  {"n": 9, "cycles": 2, "offset": 12, "to": None}]
+    assert got["loss_held"] == [{"n": 3, "cycles": 3, "detect": 0, "off": 3, "dac": 75, "dac_trk": 87,
+                                 "slip_off": -12}]
+    assert got["slip_visits"] == [{"n": 1, "cycles": 5, "offset": 12, "bank_step": 0, "to": 10},
+                                  {"n": 9, "cycles": 2, "offset": 12, "bank_step": 0, "to": None}]
+    # a slip by the bank's step (the varactor's flat part): its step, no DAC offset
+    g3 = cl.sequence_summary(rows(states, dac=[87] * 11, held=held, ref=ref,
+                                  bk=[0, 0, 1, 1, 1, 1, 0, 0, 0, 0, -1]), {}, [])
+    assert [(v["offset"], v["bank_step"]) for v in g3["slip_visits"]] == [(0, 1), (0, 1)]
+    # the loss seen one row late: that row is not counted (no logic holds a code before it sees the
+    # loss), its delay is; never seen: nothing counted, detect None (the check fails it)
+    late = [0, 0, 0, 0, 1, 1, 0, 0, 0, 0, 0]
+    g2 = cl.sequence_summary(rows(states, dac=dac, held=held, slip=slip, ref=ref, lost=late), {}, [(3, 3)])
+    assert g2["loss_held"][0]["detect"] == 1 and g2["loss_held"][0]["off"] == 2
+    g2 = cl.sequence_summary(rows(states, dac=dac, held=held, slip=slip, ref=ref, lost=[0] * 11), {}, [(3, 3)])
+    assert g2["loss_held"][0]["detect"] is None and g2["loss_held"][0]["off"] == 0
+    # a bank step of the slip before the loss: the held bank is the one without it
+    bk = [0, 1, 1, 1, 1, 1, 0, 0, 0, 0, 0]
+    bank_st = [34, 35, 35, 34, 34, 34, 34, 34, 34, 34, 34]
+    g2 = cl.sequence_summary(rows(states, bank=bank_st, dac=[87] * 11, held=held, ref=ref, bk=bk), {}, [(3, 3)])
+    assert g2["loss_held"][0]["off"] == 0
+    g2 = cl.sequence_summary(rows(states, bank=[34, 35, 35, 35, 35, 35] + [34] * 5, dac=[87] * 11,
+                                   held=held, ref=ref, bk=bk), {}, [(3, 3)])
+    assert g2["loss_held"][0]["off"] == 3
     # the bank moving in a loss counts too, and a held code that was not read
     bank = [34] * 11
     bank[4] = 35

@@ -42,9 +42,12 @@ def test_every_new_check_is_listed():
 def test_bank():
     assert misses({"bank": 29}, {"bank": 29}) == []
     assert misses({"bank": 29}, {"bank": 32}) == ["bank = 32, expected 29"]
+    assert misses({"bank": [28, 29]}, {"bank": 28}) == [] == misses({"bank": [29, 28]}, {"bank": 29})
+    assert misses({"bank": [28, 29]}, {"bank": 30}) == ["bank = 30, expected [28, 29]"]
+    assert unexcusable({"bank": []}, {"bank": 29}) == ["the case's bank is [], not an integer or a list of integers"]
     assert unexcusable({"bank": 29}, {}) == ["result has no bank"]
     assert unexcusable({"bank": 29}, {"bank": "29"}) == ["result's bank is '29', not an integer"]
-    assert unexcusable({"bank": 29.0}, {"bank": 29}) == ["the case's bank is 29.0, not an integer"]
+    assert unexcusable({"bank": 29.0}, {"bank": 29}) == ["the case's bank is 29.0, not an integer or a list of integers"]
 
 
 def test_lock_cycles_max():
@@ -146,16 +149,26 @@ def test_reach_within_and_states_after():
         "the case's states_after is")
 
 
-LOSS_OK = {"n": 1095, "cycles": 50, "off": 0, "dac": 87, "dac_trk": 87, "slip_off": 0}
-LOSS_BAD = {"n": 2000, "cycles": 50, "off": 50, "dac": 75, "dac_trk": 87, "slip_off": -12}
+LOSS_OK = {"n": 1095, "cycles": 50, "detect": 4, "off": 0, "dac": 87, "dac_trk": 87, "slip_off": 0}
+LOSS_BAD = {"n": 2000, "cycles": 50, "detect": 4, "off": 46, "dac": 75, "dac_trk": 87, "slip_off": -12}
 
 
 @pytest.mark.parametrize("losses", [[LOSS_OK, LOSS_BAD], [LOSS_BAD, LOSS_OK]])
 def test_loss_held_takes_any_loss_in_either_order(losses):
     assert misses({"loss_held": True}, {"loss_held": [LOSS_OK, dict(LOSS_OK, n=3000)]}) == []
     assert misses({"loss_held": True}, {"loss_held": losses}) == [
-        "50 of the 50 cycles of the loss at cycle 2000 off the held codes (DAC 75, the tracker's held "
+        "46 of the 50 cycles of the loss at cycle 2000 off the held codes (DAC 75, the tracker's held "
         "code 87, slip offset -12)"]
+
+
+@pytest.mark.parametrize("late", [7, 60])
+def test_loss_held_reads_the_loss_seen(late):
+    # seen within LOSS_SEEN_MAX (6) cycles: held; later, or never: a miss
+    assert misses({"loss_held": True}, {"loss_held": [dict(LOSS_OK, detect=6)]}) == []
+    assert misses({"loss_held": True}, {"loss_held": [dict(LOSS_OK, detect=late)]}) == [
+        f"the loss at cycle 1095 was seen {late} cycles after it began, limit 6"]
+    assert misses({"loss_held": True}, {"loss_held": [dict(LOSS_OK, detect=None)]}) == [
+        "the loss at cycle 1095 was never seen (ref_lost) in its 50 cycles"]
 
 
 def test_loss_held_with_nothing_to_read():
@@ -176,6 +189,15 @@ def test_slip_offsets_in_either_order(slips):
     assert misses({"slip_offsets": True}, {"slip_visits": [SLIP_CUT, SLIP_OK]}) == []
     assert misses({"slip_offsets": True}, {"slip_visits": slips}) == [
         "the slip at cycle 1212 (3 cycles, then state 5) applied no offset"]
+
+
+def test_slip_offsets_take_the_bank_step():
+    # the varactor's flat part: a bank step and no DAC offset is a slip that moved the tank
+    assert misses({"slip_offsets": True}, {"slip_visits": [dict(SLIP_BAD, bank_step=1)]}) == []
+    assert misses({"slip_offsets": True}, {"slip_visits": [dict(SLIP_BAD, bank_step=0)]}) == [
+        "the slip at cycle 1212 (3 cycles, then state 5) applied no offset"]
+    assert unexcusable({"slip_offsets": True}, {"slip_visits": [dict(SLIP_BAD, bank_step="1")]}) == [
+        "the slip at cycle 1212 has a garbled bank step ('1')"]
 
 
 def test_slip_offsets_with_nothing_to_read():
