@@ -52,7 +52,8 @@ pull curve's unstable zeros.
 The model bench at typical, `python3 benches/model.py --corner typical` run outside signoff with
 its run folder moved to build/run/typical_relock, on the tree of 239b5cf with this change's
 onilck/closedloop.py (the relock paragraph of its docstring, relock_measure's and held_span's
-docstrings, _relock), RTL as in 239b5cf. Parameters measured in that run at typical from transistor
+docstrings, _relock: as committed later in f1ecc71), RTL and the rest of onilck/closedloop.py as in
+239b5cf. Parameters measured in that run at typical from transistor
 runs of the blocks (bank_inj extracted, the others schematic with estimated wire loads); the
 figures are the model's with onilck_ctrl:
 
