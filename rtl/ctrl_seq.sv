@@ -276,6 +276,21 @@
 //   cycles tell 0.1 % (a count off by two is 0.2 %), inside the pull range (the largest pull, 22 to
 //   29 ps a reference cycle, is 0.27 to 0.36 % of f). After a calibration the codes were checked by
 //   it, and the 64-cycle count stays (locked 0.5 us sooner at a cold start or a return).
+// The hold after a return (RELOCK_N = 16). RELOCK holds the codes while the pulses alone pull the
+// tank back; ALIGN (7 cycles) then realigns the divider and POL reads the polarity from its first
+// kept decision, RELOCK_N + 8 cycles after the first returning edge. ALIGN needs only the tank's
+// edges within a quarter tank period of the lock point they settle at (the divider counts the edge
+// nearest the released reference edge, and the pull moves the tank at most a quarter period to its
+// zero): true from the first pulse. POL needs the tank settled well inside the trim's reach (+-40 to
+// +-57 ps): within 20 ps of its lock point, the worst returning phase of the model alone with the
+// codes held (a grid 0.5 ps apart over a tank period, those within 1 ps of an unstable zero left
+// out: onilck/relock.py's held_grid on the logic cases' parameters of the three corners,
+// notes/relock-definition.md) takes 15 / 22 / 14 cycles at typical / slow / fast, so 16 + 8 = 24
+// covers every corner; a phase slower than that (near an unstable zero, or the DAC frozen at an
+// integer code through the loss: up to 37 at slow) reads a mixed or wrong verdict, which keeps the
+// polarity or flips and tests again (POL_TRIES). RELOCK_N was 40 while the relock row was read over
+// the held span; it is sized to the tank now, and the row reads the whole sequence.
+//
 // What stands, with its reason:
 // - A reference loss is not seen while div_rst holds the divider (BIAS; ALIGN's and SLIP's first
 //   two cycles; 2 of every 16 PULLIN cycles). ref_loss runs on div, the only clock of the logic
@@ -300,7 +315,7 @@ module ctrl_seq #(
     parameter int BIAS_N       = 32,
     parameter int INJOFF_N     = 16,
     parameter int FAST_N       = 64,
-    parameter int RELOCK_N     = 40,
+    parameter int RELOCK_N     = 16,
     parameter int PULL_CHANGES = 4,
     parameter int PULL_MAX     = 1023,
     parameter int SLOW_FAST_N  = 256,

@@ -142,7 +142,7 @@ ps after the clock edge (d_cosim's delay, about the kit's flip-flop's clock to o
 
 | addr | name | access | bits | reset |
 |---|---|---|---|---|
-| 0x0 | CTRL | rw | [0] seq_en, [1] zcal_en, [2] bank_ovr, [3] dac_ovr, [4] ztrim_ovr (the trim cannot be moved, so the polarity tests are skipped too), [5] inj_off, [6] track_start (command: to SLOW with BANK, DAC, ZTRIM and POL.pol_val as pol, injection on, divider released; reads 0), [7] restart (command: to BIAS, POL_RD[3] and [6:4] cleared; reads 0) | 0x03 |
+| 0x0 | CTRL | rw | [0] seq_en (cleared: the sequence stops in any state, IDLE; set again: BIAS), [1] zcal_en, [2] bank_ovr, [3] dac_ovr, [4] ztrim_ovr (the trim cannot be moved, so the polarity tests, the catches and the zero calibration are skipped), [5] inj_off, [6] track_start (command: to SLOW with BANK, DAC, ZTRIM and POL.pol_val as pol, injection on, divider released, the lock monitor's counts 1024 cycles long until lock; reads 0), [7] restart (command: to BIAS, POL_RD[3] and [6:4], FLAGS[5] and FLAGS2 cleared; reads 0). A change of an override's value (bank_ovr, dac_ovr, ztrim_ovr or their registers) in SLOW or LOCKED drops locked and starts the lock monitor again, as track_start does | 0x03 |
 | 0x1 | BANK | rw | [5:0] override and preset bank code | 32 |
 | 0x2 | DAC | rw | [6:0] override (dac_ovr holds the DAC there) and preset DAC code | 64 |
 | 0x3 | ZTRIM | rw | [4:0] override and preset ztrim | 16 |
@@ -155,13 +155,14 @@ ps after the clock edge (d_cosim's delay, about the kit's flip-flop's clock to o
 | 0xA | DAC_RD | ro | DAC code applied | |
 | 0xB | ZTRIM_RD | ro | ztrim applied | |
 | 0xC | FLAGS | ro | [0] fail_low (target below the bank's range), [1] fail_high (above), [2] fail_dead (div not running), [3] fail_rail (DAC rail in pull-in), [4] ztrim_rail, [5] lock_lost_seen, [6] ref_loss_seen, [7] zcal_timeout | |
-| 0xD, 0xE | FCOUNT_LO, FCOUNT_HI | ro | the frequency detector's last count, [7:0] and [12:8] | |
+| 0xD, 0xE | FCOUNT_LO, FCOUNT_HI | ro | the frequency detector's last count, [7:0] and [12:8]; reading FCOUNT_LO takes [12:8] of the same count into FCOUNT_HI's shadow: read LO, then HI | |
 | 0xF | ID | ro | 0x6C | |
 | 0x10 | DAC_FRAC | rw | [7:0] the tracker's fractional code (1/256 LSB) that track_start takes with DAC | 0 |
 | 0x11 | GAIN_ZCAL | rw | the zero calibration's DAC-loop steps {first[7:4], final[3:0]}, 2^n/256 LSB | 0x74 |
 | 0x12 | FRAC_RD | ro | the tracker's fractional code [7:0] | |
-| 0x13 | POL | rw | [0] pol_ovr (the output pol is [1]; the polarity tests are skipped and no catch flips it), [1] pol_val (the override's value, and the polarity that BIAS and track_start take); [7:2] read 0, writes to them are dropped | 0x00 |
-| 0x14 | POL_RD | ro | [0] pol as applied (after the override mux); [1] more than half the last polarity test's decisions at trim code 0 were 1 (8 of them in POL's test and in PULLIN's); [2] the same at trim code 31 (8 in POL's test, 4 in PULLIN's); [3] a catch (FAST or ZCAL) flipped pol; [6:4] pol's flips (by POL's and PULLIN's tests and by the catches), saturating at 7; [3] and [6:4] count from reset or the last CTRL.restart; [7] zero_miss: the last step after a polarity verdict went on at the other zero than the chosen one (its 3 slips spent) | 0x00 (from reset) |
+| 0x13 | POL | rw | [0] pol_ovr (the select follows [1] from the next edge; the polarity tests are skipped and no catch or slip flips it; asking for the other polarity than the select's while the tank is pulled starts again from INJOFF, locked falling at once), [1] pol_val (the override's value, and the polarity that BIAS and track_start take); [7:2] read 0, writes to them are dropped | 0x00 |
+| 0x14 | POL_RD | ro | [0] pol as applied (the select's register); [1] more than half the last polarity test's decisions at trim code 0 were 1 (8 of them in POL's test and in PULLIN's); [2] the same at trim code 31 (8 in POL's test, 4 in PULLIN's); [3] a catch (FAST or ZCAL) flipped pol; [6:4] pol's flips (by POL's and PULLIN's tests and by the catches), saturating at 7; [3], [6:4] and [7] count from the last start (BIAS, or INJOFF after a loss of lock); [7] zero_miss: the last step after a polarity verdict went on at the other zero than the chosen one (its 3 slips spent; no case of the logic bench reads it) | 0x00 (from reset) |
+| 0x15 | FLAGS2 | ro | [0] bank_timeout: the last bank search stopped at BANK_MAX (4095 cycles) and the sequencer went to FAIL; [1] slow_timeout: the last loss of lock was SLOW's time-out (4095 cycles) | 0x00 |
 
 Other addresses read 0. A gear {k_log2, step_log2} steps the tracker's code by 2^step_log2 / 256
 LSB each 2^k_log2 net decisions (k_log2 at most 7): 0x06 1/4 LSB a decision, 0x04 1/16 LSB, 0x24
@@ -176,24 +177,24 @@ comes after ALIGN):
 |---|---|---|
 | 1 BIAS | injection off, the dividers held; pol takes POL.pol_val (0 from reset) | 32 cycles (256 ns) |
 | 2 INJOFF | the dividers released, the tank free-running | 16 cycles (128 ns) |
-| 3 BANK | bank search, the DAC at 96, injection off: six bits, windows of 32, 32, 64, 64, 128, 128 cycles; an unsure count of bits 5 to 2 is counted again over 256, and a recount still within one of 256 ends the search on its trial | 448 cycles when every count is sure, 256 more for each recount (a search that ends on a recount can be shorter); the longest in the cold-start sweep of docs/logic.md ("The polarity select": `python3 tools/coldstart_sweep.py --seeds 16`, the RTL of commit 16cdd9d on the model bench's parameter files of the tree of 82161de; model) 1273 cycles |
+| 3 BANK | bank search, the DAC at 96, injection off: six bits, windows of 32, 32, 64, 64, 256, 256 cycles; a count equal to its window is counted again over twice the window, up to 256 cycles, where the bit is dropped (bank_search's header). Left otherwise (a reference loss: a new search; track_start, restart, seq_en cleared), the search and its count are dropped | 740 cycles when every count is sure (each count its window and 6), each recount twice its window more, 2726 at most; BANK_MAX, 4095 cycles without the search's end, is FAIL (FLAGS2[0]) |
 | 4 PULLIN | injection on, a divider reset at once and every 16 cycles, the pull-in gear (GAIN_PULL), the tracker held around each reset. PULLIN's polarity test, when a run of 24 or more equal decisions ends or bb's sign changes 4 times within 64 cycles: ALIGN, then POL with the trim at codes 0, 31 and 0 again, 4 decisions at each after one dropped. Right (no 1 at code 0 in 8, 4 ones of 4 at code 31): FAST next. Wrong (one sign at all 12): pol flipped and back to PULLIN, its divider reset at once. Anything else: back to PULLIN with pol kept. After 6 tests in a start, and with POL.pol_ovr or CTRL.ztrim_ovr (no tests): 4 sign changes within 64 cycles end PULLIN; so do 1023 cycles in one visit at any time; then ALIGN and POL's own test. The DAC at a rail: FAIL | at most 1023 cycles a visit; each test 22 cycles (ALIGN 7, POL 15), the codes held |
 | 5 ALIGN | one two-cycle div_rst with the tank locked (pulse_gen releases the dividers after the next reference edge): div's edge lands in the detector's slot; the tracker held; then POL. Entered from PULLIN, from POL after a flip, from a catch in FAST or ZCAL, and from RELOCK | 7 cycles |
 | 12 POL | the polarity test, the codes and the tracker held, injection on: the trim at code 0 for 9 cycles, then at 31 for 9; the first decision at each code dropped, bb's ones over the other 8 counted, a majority clear above or below 4. Both clear and equal (one sign at both ends of the trim): wrong, pol flipped, then ALIGN and POL again, at most 3 tests in a row (after the third the sequence goes on with that test's polarity). Anything else keeps pol: the step after a verdict (the slip where the tank sits at the other zero, else the first calibration step not finished since the last start: FAST, then ZCAL; else SLOW). Wrong at pol = 1 (the chosen zero's polarity): SLIP at once. Skipped with POL.pol_ovr or CTRL.ztrim_ovr. PULLIN's test (above) runs in this state too | 18 cycles a test (2 POL_M + 2, POL_M = 8 in rtl/ctrl_seq.sv), 25 more (ALIGN and POL) for each flip; 1 cycle when skipped; PULLIN's test 15 (3 PULL_M + 3, PULL_M = 4) |
 | 6 FAST | drift tracking, fast gear. Catches (at most 2 since the last start, none with POL.pol_ovr): a run of 64 or more equal decisions followed by one of 64 or more of the other sign, or 1023 cycles with the decisions not alternating; each flips pol, parks ztrim at 16 and goes to ALIGN, POL and FAST again | 64 cycles at least, then until the decisions alternate (4 sign changes within 64 cycles; at most 1023) |
 | 7 ZCAL | the detector-zero calibration (pulses skipped, ztrim and the DAC stepped, the bang-bang tracker held). Stopped at a trim rail while catches are left: a catch as in FAST (pol flipped, ztrim parked at 16, ALIGN, POL, FAST) | at most 80 periods of 16 cycles |
-| 8 SLOW | drift tracking: 256 cycles in GAIN_MED, then GAIN_SLOW (GAIN_SLOW from the start after a return with the calibration finished) | until the lock detector passes (two 64-cycle windows); no lock within 4095 cycles is a loss of lock |
+| 8 SLOW | drift tracking: 256 cycles in GAIN_MED, then GAIN_SLOW (GAIN_SLOW from the start after a return with the calibration finished). The lock monitor is off in SLOW's first cycle, so each entry starts it clean | until the lock detector passes (two 64-cycle windows and a frequency count within one: a 64-cycle count, or after track_start or an override's change a 1024-cycle one); no lock within 4095 cycles is a loss of lock (FLAGS2[1]) |
 | 9 LOCKED | locked = 1 | |
-| 13 SLIP | the zero choice's slip, after FAST (or POL after a return) with the tank at the other zero: pol set to 1, the divider realigned, 5 decisions read the side div sits on, the DAC offset by 12 codes the way that moves the tank toward the detector's slot (the trim at the end it meets first) until the decision turns, the offset reversed for 3 cycles, removed; then ALIGN and POL. No turn in 192 cycles doubles the offset once, then the test decides again; at most 3 slips a start or a return, beyond which POL_RD[7] is set | 25 to 29 cycles, 25 more for ALIGN and POL |
+| 13 SLIP | the zero choice's slip, after FAST (or POL after a return) with the tank at the other zero, entered in one place: pol set to 1, the divider realigned, 5 decisions read the side div sits on, the DAC offset by 12 codes the way that moves the tank toward the detector's slot (the trim at the end it meets first) until the decision turns, the offset reversed for 3 cycles, removed; in the varactor's flat part (the tracker's code below 60) a bank step of one code instead, removed at the turn; then ALIGN and POL. A reference loss during a slip holds the codes without the offset and the step. No turn in 192 cycles doubles the offset once, then the test decides again; at most 3 slips a start or a return, beyond which POL_RD[7] is set | 25 to 29 cycles, 25 more for ALIGN and POL |
 
-The other states: 0 IDLE (CTRL.seq_en = 0), 10 RELOCK (after a reference loss: injection on from
-the first returning edge, codes and tracker held 40 cycles, then ALIGN and POL, or PULLIN at once if
-the pull-in had not finished), 11 FAIL (cal_fail, the codes parked). A loss of lock in SLOW or
+The other states: 0 IDLE (CTRL.seq_en = 0, entered from any state: injection off, the codes held, the divider running), 10 RELOCK (after a reference loss: injection on from
+the first returning edge, codes and tracker held 16 cycles (RELOCK_N, sized to the tank: rtl/ctrl_seq.sv), then ALIGN and POL, or PULLIN at once if
+the pull-in had not finished), 11 FAIL (cal_fail, the codes parked; left by reset, CTRL.restart or seq_en cleared). A loss of lock in SLOW or
 LOCKED goes to INJOFF: a new bank search, every catch re-armed, whose POL decides the polarity and
 the zero again. The lengths are rtl/ctrl_seq.sv's parameters (BIAS_N 32,
 INJOFF_N 16, PULL_RUN 24, PULL_CHANGES 4, PULL_M 4, PULL_TESTS 6, PULL_MAX 1023, POL_M 8,
-POL_TRIES 3, POL_REDO 2, FAST_N 64, FAST_RUN 64, RELOCK_N 40, SLOW_FAST_N 256, ZERO_POL 1,
-SLIP_K 12, SLIP_M 5, SLIP_MAX 192, SLIP_TRIES 3, SLIP_BRAKE 3, SLOW_MAX 4095); its header and
+POL_TRIES 3, POL_REDO 2, FAST_N 64, FAST_RUN 64, RELOCK_N 16, SLOW_FAST_N 256, ZERO_POL 1,
+SLIP_K 12, SLIP_M 5, SLIP_MAX 192, SLIP_TRIES 3, SLIP_BRAKE 3, SLOW_MAX 4095, BANK_MAX 4095); its header and
 docs/logic.md ("States (ctrl_seq, STATUS[3:0])", "The polarity select") have the rules in full.
 
 Cold start (the results table's row cold_start) is the model bench's: the logic itself (Icarus,

@@ -68,7 +68,7 @@ PULLIN, at most 1023), 7 ZCAL (detector-zero calibration: its DAC loop and zero 
 (256 cycles in GAIN_MED, then GAIN_SLOW, until lock; after a return with the calibration finished
 GAIN_SLOW from the start; no lock within 4095 cycles is a loss of lock, FLAGS2[1]; the lock monitor is off in
 SLOW's first cycle, so that track_start, an override's change and a return start it clean), 9 LOCKED, 10 RELOCK (after a
-reference loss: injection on from the first returning edge, codes and tracker held RELOCK_N cycles, then
+reference loss: injection on from the first returning edge, codes and tracker held RELOCK_N (16) cycles, then
 ALIGN and POL, or PULLIN at once if the pull-in had not finished), 11 FAIL (cal_fail; parked at
 bank 32, DAC 64, ztrim 16, injection off, divider running; left by reset, CTRL.restart or seq_en cleared), 12 POL
 (the polarity test, 18 cycles, codes and tracker held, injection on; then the step after a verdict,
