@@ -5,6 +5,9 @@ import importlib.util
 import math
 from pathlib import Path
 
+import re
+import subprocess
+
 import pytest
 
 from onilck import tank
@@ -53,11 +56,25 @@ def test_coil_cell_takes_its_q_from_the_header(tmp_path, q):
     assert tank.coil_q(run) == pytest.approx(q_of(W * L_HALF / q, 30e-15), rel=2e-4)
 
 
-def test_coil_cell_without_coil_q_fails(tmp_path):
-    """A deck that sets no coil_q does not run (ngspice: undefined parameter): no Q is made up."""
+def test_coil_cell_without_coil_q_takes_the_default_through_run(tmp_path):
+    """A header that sets no coil_q: the project's deck writer (Run) adds coil_q = 11, the blocks
+    page's default, and the coil reads Q 11 (10.937 with its 30 fF an end)."""
     run = run_with(tmp_path, [".param vdd=1.2"], ROOT / "circuits" / "coil.sp")
-    with pytest.raises(SimulationFailed):
-        tank.coil_q(run)
+    assert tank.coil_q(run) == pytest.approx(10.937, abs=0.002)
+
+
+def test_coil_cell_in_a_hand_written_deck_without_coil_q_fails(tmp_path):
+    """A deck written without Run and with no coil_q does not run (ngspice: undefined parameter):
+    the cell itself makes up no Q."""
+    deck = tmp_path / "bare.sp"
+    deck.write_text("* coil without coil_q\n"
+                    f'.include "{ROOT / "circuits" / "coil.sp"}"\n'
+                    "X1 p n ct 0 coil\nV1 ct 0 1.2\nI1 p n dc 0 ac 1\n"
+                    ".ac lin 1 2e9 2e9\n.control\nrun\nprint v(p)\n.endc\n.end\n")
+    out = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=60,
+                         cwd=tmp_path)
+    log = out.stdout + out.stderr
+    assert re.search(r"undefined parameter", log, re.I), log[-2000:]
 
 
 def test_corner_files_set_the_locked_corners_q():
