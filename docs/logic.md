@@ -360,17 +360,25 @@ amount at the nth visit of a state (a stand-in for the tank slipping to a switch
 kick that never comes is an error. The cold start's injection phase offset is taken against the
 zero-pull point of the zero the tank sits at (0, or the switch curve's other zero near T0/2).
 
-The relock measure (relock_measure; tests/test_relock_measure.py): over the window after the
-return (600 cycles), e_final is the mean of e over its last 32 cycles (a circular mean: e wraps at
-+-T0/2, where the other zero sits); relock_cycles is the cycles from the first returning edge until
-|e - e_final| <= 3 ps for good. e_final must lie within 5 ps of e_before (the mean over the 32
-cycles before the loss) or of the lock point on the pull curve's other stable branch (other_zero_ps:
-the rising crossing of P(e) = P(e_before), the codes held, nearest e_before + T0/2, with a slope of
-0.05 or more; a one-zero curve has none), and the window's last 32 cycles must lie within 3 ps of
-it; otherwise the run's result is an error, which closedloop.run raises (the model bench and the
-logic bench then fail). The 5 ps covers the drift tracker's moves in the window's SLOW cycles after
-a return to the other zero (it holds the phase at the detector's zero, not the drift), which the
-held-codes lock point does not include.
+Register writes and frequency steps during a run: a scenario's "writes" (addr, data, and a cycle,
+the nth visit of a state and cycles into it, or cycles after an earlier write) and "law_steps" (a
+relative step of the free-running frequency at a cycle or a state's visit); an event that never
+comes is an error. The kind "sequence" runs them (with "kicks" and "losses", and a "preset" start
+through track_start) until max_cycles, or until locked has risen after the last event and stood
+"hold" cycles, and returns what the recovery cases' checks read: the final codes and flags, each
+state's visits, for each event the cycles to locked and to its fall, to injection off and to each
+state's entry, the banks it locked at, for each reference loss the cycles until the logic saw it
+(ref_lost) and the cycles after that with a code off the held one (the tracker's code without the
+slip's offset, the bank without its step), and each slip's offset or bank step
+(tests/test_closedloop_sequence.py, tests/test_logic_sequence_checks.py).
+
+The relock measure reads relock_cycles to its definition (onilck/relock.py; notes/relock-definition.md;
+tests/test_relock_grid.py): over the whole window from the first returning edge (RELOCK, ALIGN, POL,
+a slip with its ALIGN and POL, tracking and lock), the cycles until the phase the pulses meet is
+within 3 ps of its value before the loss (the mean of the 32 cycles before it), at the same zero,
+for good; a return that never settles there is not relocked, never a pass. The model bench also runs
+the model alone with the codes held over a grid of 992 returning phases 0.5 ps apart (those within
+1 ps of an unstable zero left out), and the row is the worse of the two.
 
 ## The logic bench: benches/logic.py
 
@@ -388,6 +396,27 @@ of three words or more, stops the bench as a garbled list. A check with nothing 
 None, an empty list, a string where a number or a list is expected, None inside a list) is a miss
 with a clear message that no listing excuses (tests/test_logic_misses.py). The bench runs two
 cases at once (WORKERS), one Icarus process each.
+
+### The recovery cases
+
+Sixteen cases of kind "sequence" run the paths back to lock (each case's "note" gives what it read on
+the RTL of 73f2cf5, before the recovery paths were mended, and on the mended tree of 25372c5):
+
+| case | path | 73f2cf5 | 25372c5 |
+|---|---|---|---|
+| research_lock_typical / _slow / _fast | a 250 ps kick while locked: loss of lock, a new search | pass / FAIL (bank 32) / locked 2696 cycles after INJOFF | pass |
+| research_step_slow | a -1 % step of the free-running frequency while locked | FAIL | pass (bank 27) |
+| research_restart_slow | CTRL.restart while locked | FAIL | pass |
+| loss_bank_typical | a 50-cycle reference loss during bit 4's trial | pass (this placement does not show the spoilt search) | pass |
+| track_in_bank_typical | track_start during BANK, DAC preset 0 | BANK 7829 cycles, never locked | pass |
+| track_locked_typical | track_start while locked, bank 30 and DAC 40 preset | locked 2 cycles after, at bank 30 | pass: never locked at bank 30 |
+| slip_flat_typical / _slow | a return 250 ps away from preset codes in the varactor's flat part (DAC 17 / 6) | a 223-cycle slip / pass | pass (a bank step) |
+| slip_brake_fast | the slip after a return mid-slip | a 3-cycle slip with no offset | pass |
+| loss_slip_held_fast | a reference loss during a slip | 44 of 50 loss cycles at DAC 75 (87 - 12) | pass: held from the loss's detection |
+| ztrim_ovr_typical | a cold start with CTRL.ztrim_ovr and zcal_en | 2 ZCAL visits, 2 flips by catches | pass: no ZCAL, no flip |
+| pol_ovr_locked_typical | POL.pol_ovr to the other polarity while locked | locked fell after 4097 cycles, never relocked | pass: INJOFF at once, locked again at pol 0 |
+| seq_en_off_typical | CTRL.seq_en cleared during the sequence, then set | never in IDLE | pass |
+| loss_divrst_typical | reference losses while div_rst holds the divider (BIAS, ALIGN, PULLIN) | pass | pass (it stands: ctrl_seq's header) |
 
 ### Where the cases' parameters come from
 
@@ -544,14 +573,14 @@ these cases' parameters (ztrim_step_s) is 3.50 / 4.78 / 2.54 ps at typical / slo
 
 ### The listed misses (tests/cases/listed_misses.txt)
 
-Each listed check with its reason as the list gives it; what the run on 846597f read is in its
-table above. The case's other checks count.
-
-- relock_fast, relock_max: relock 25 cycles at one of its 16 returning phases against the 24 (the
-  fast corner's measured parameters at the landing of the search's new decision, bank 38; the held
-  codes' relock at the other 15 phases 0 to 18 cycles): a return that meets the tank near the pull
-  curve's unstable zero, where the tank leaves it at the rate the pull's slope sets there. The
-  model bench's relock row at fast reads 16 over its own 32 phases (benches/model.py on 4737cc4).
+The run on 25372c5 (`python3 benches/logic.py`, outside signoff): failures = 0 over 70 cases, six
+listed checks not counted, reset_unknowns = 0; every other check of every case passes, the 16
+recovery cases among them. The listed checks are the relock cases' relock_max, now read to the
+definition: relock_typical, relock_slow, relock_fast 86 / 85 / 84 cycles, switch_relock_typical,
+_slow, _fast 86 / 85 / 84, at the returns the held codes leave at the other zero (back at the
+chosen zero after the slip, its ALIGN and POL; relock_slow and switch_relock_slow also 32 cycles at
+one return to the same zero). The case's other checks count (the zero after the return, pol 1,
+locked again within 300 cycles: 173 to 235).
 
 The four misses of bf56084 came off by passing: ramp_heating with the search's new decision (the
 landing on its rule, the rail rule on the integrator), switch_coldstart and switch_kick_align with
@@ -572,6 +601,12 @@ swapped), applies to a copy (`patch -p1`). With it the cases coldstart_typical a
 run from the command line through closedloop.run on a patched copy of the tree of commit a9031bd,
 miss (no lock). The whole bench was not run on that patched copy. No run of this fault on the
 cases of bf56084 is given here.
+
+tests/faults/logic_search_abort.patch (bank_search's abort tied low: a search left by a loss or
+track_start goes on, and the next BANK hangs to its time-out) on a patched copy of rtl/ of 5a252b7,
+`python3 benches/logic.py --rtl COPY --only loss_bank_typical track_in_bank_typical
+research_restart_slow seq_en_off_typical`: failures = 13, loss_bank_typical and
+track_in_bank_typical in FAIL after BANK's 4095 cycles; the whole bench was not run on it.
 
 tests/test_rtl_logic.py runs the lint and synthesis checks, the bench's registers and calfail cases,
 the case evaluation on known answers and garbled case files, which must fail, and drift_bw_from and
