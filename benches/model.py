@@ -14,9 +14,12 @@ bench measures everything it uses in its own run folder, and reads no other benc
 2. runs the project's logic (onilck_ctrl in Icarus through cocotb) closed around the model
    (onilck/closedloop.py) from cold start (coldstart_us; the codes and the injection phase offset it
    reaches, and the stable zero of the pull curve it sits at: a switch's curve has two, half a tank
-   period apart, the measured curve being folded by half a period); the model bench goes on with reference loss and relock at 32 returning phases
-   over one tank period, 16 about each zero (RELOCK_PHASES_S; relock_cycles, the worst) and a step
-   of free-running frequency at the steepest varactor gain (drift_bw_khz);
+   period apart, the measured curve being folded by half a period); the model bench goes on with
+   reference loss and relock, read to the blocks page's definition (onilck/relock.py): the model
+   alone with the codes held over a grid of returning phases 0.5 ps apart, and the logic's whole
+   sequence at RELOCK_PHASES_S and the grid's worst (relock_cycles, the worse of the two, with
+   relock_share_over_24_pct beside it), and a step of free-running frequency at the steepest
+   varactor gain (drift_bw_khz);
 3. the model bench prints track_bw_mhz (the -3 dB frequency of the model's reference-to-output phase
    transfer at the lock point the calibration reached, on the branch of the zero it sits at:
    model.step_response, model.bandwidth_from_step) and jitter_ps (model.jitter with beta there and
