@@ -45,13 +45,15 @@ the model of the pulled oscillator is Python.
    fast gear, the zero calibration at a trim rail) flip it back if the first test was wrong.
 4b. The zero choice: the polarity names the zero. At the pol = 0 zero the pulse sits on the tank
    crossing that makes clk_out's rising edge, and the switch moves it; the sequencer always ends at
-   the pol = 1 zero, where the pulse sits on the falling edge's crossing and the rising edges, which
+   the pol = 1 zero (unless its three slips are spent: POL_RD[7]), where the pulse sits on the falling edge's crossing and the rising edges, which
    a processor's flip-flops time, keep their period. Where the tank sits at the other zero (after
    pull-in, at the end of the fast gear; after a reference loss, at its polarity test) the logic
    slips it by half a tank period: pol set to 1, the divider realigned, the DAC offset by 12 codes
    the way the detector reads until its decision turns, the offset reversed for 3 cycles (the DAC's
-   filter) and removed, then the polarity test again. Logic only: clk_out never has a runt pulse or
-   a missing edge (rtl/ctrl_seq.sv's header has the argument and the costs).
+   filter) and removed (in the varactor's flat part, below code 60, a bank step of one code instead,
+   removed at the turn), then the polarity test again. Logic only: no output is switched, the tank's
+   phase moves through its own frequency and the pulses (no bench reads clk_out's edges through a
+   slip; rtl/ctrl_seq.sv's header has the argument and the costs).
 5. Drift tracking in a fast gear, then the detector-zero calibration: every 16 cycles two pulses are
    dropped (eight once settled), and the detector's decision before and after the skip is compared.
    A flip says which way the free tank drifts when it is not pulled: the DAC steps against it until
@@ -60,13 +62,20 @@ the model of the pulled oscillator is Python.
    pulses meet. Both inputs of the comparison share the detector's path, so its fixed offsets cancel.
 6. Drift tracking in the final gear (drift_bw at most 100 kHz at the steepest varactor gain), and lock
    (the detector's statistics and the frequency count).
-7. Reference loss is seen from div (the oscillator's own clock): ref_lost, codes and trackers held;
+7. Reference loss is seen from div (the oscillator's own clock): ref_lost, codes and trackers held
+   (a slip's offset or step taken off from the loss's detection on);
    on the reference's return the first edge pulls (no pulse can form without a reference edge, so
-   inj_en stays set) with the codes held 40 cycles, then the divider is realigned and the polarity
+   inj_en stays set) with the codes held 16 cycles (what the tank needs before the polarity test),
+   then the divider is realigned and the polarity
    tested again; a return at the other zero is slipped to the chosen one, and every calibration
    step that had not finished before the loss runs before locked rises again. Loss of lock (a long
    run of one decision, a DAC rail, a wrong frequency count, or no lock within 4095 cycles of the
-   final tracking) restarts the calibration with every catch re-armed.
+   final tracking) restarts the calibration with every catch re-armed; the new search starts clean
+   (a count under way is dropped whenever its user leaves). Every state has an exit or a time-out
+   (BANK's 4095 cycles to FAIL among them); CTRL.seq_en cleared stops the sequence in any state; an
+   override or a preset (track_start) never raises locked before the lock monitor has checked it
+   (rtl/ctrl_seq.sv's header gives these rules and what stands; the logic bench's recovery cases
+   read each).
 
 ## Ports (the plan's table as built; blocks.md names four cells and the figures)
 
