@@ -232,15 +232,16 @@ time (1167 of the 1585 cycles at typical, 1541 of 2033 at fast).
 | mode | how | exercised by the logic bench (benches/logic.py, RTL around the model)? |
 |---|---|---|
 | automatic calibration and lock | reset, CTRL 0x03 and POL 0x00 (the reset values) | yes, every case on the switch's measured two-zero pull curves (the model bench runs of commit b29ff13 at each corner, folded by half a tank period), the logic bench on commit 846597f (docs/logic.md, "The logic bench"; `python3 benches/logic.py`): failures = 0 over 54 cases, one listed check not counted (relock_fast's relock_max, 25 cycles at one phase). Cold starts at three corners' parameters (12.66 / 14.27 / 18.08 µs at typical / slow / fast, every one ending at pol 1), pull-ins that end at the other zero and are slipped to the chosen one at each corner (zero_coldstart), a slip misread and corrected at each corner (zero_misread), a reference loss during PULLIN, POL, FAST, ZCAL and the slip (the loss cases, every step redone, the offset within 5 ps), the search's tie (search_tie, three seeds) and its highest and lowest landings at each corner, drift steps at three corners, the two temperature ramps at each corner from the worst landing (320000 cycles each, lock held, worst offset 1.01 to 1.75 ps), loss of lock; the polarity tests and catches (the tank moved by half a tank period at ALIGN, in POL, in FAST and in ZCAL) |
-| reference loss and relock | automatic (RELOCK: injection on from the first returning edge, codes held 40 cycles, then ALIGN and POL; a return at the other zero slipped to the chosen one; the steps not finished before the loss run again) | yes, on the measured two-zero curves at three corners' parameters: relock, 16 returning phases each, worst from held codes 13 / 15 / 25 cycles (typical / slow / fast: fast's 25 a listed miss); switch_relock, 32 returning phases over a tank period each, worst 16 / 24 / 20 cycles; every return ends at pol 1 (the chosen zero), back there within 105 to 115 cycles of the first returning edge, locked again within 257 cycles (the logic bench on commit 846597f) |
-| calibration failure | automatic (FAIL: cal_fail, bank 32, DAC 64, ztrim 16, injection off; left by reset or CTRL.restart) | yes: calfail (a target below the bank's range); fail_high, fail_dead and fail_rail are not run |
-| overrides (bank_ovr, dac_ovr, ztrim_ovr) | CTRL[2..4] with BANK, DAC, ZTRIM; ztrim_ovr also skips the polarity tests | only that the codes reach the outputs (registers case); no closed loop with an override |
-| polarity override (pol_ovr) | POL[0] = 1 with the polarity in POL[1]: the output pol is POL[1] from the edge that writes it, the polarity tests are skipped (POL lasts one cycle, PULLIN ends by its old rule) and no catch flips it | only that pol reaches the output and POL_RD[0] (registers case); no closed loop with it |
+| reference loss and relock | automatic (RELOCK: injection on from the first returning edge, codes held 16 cycles, then ALIGN and POL; a return at the other zero slipped to the chosen one; the steps not finished before the loss run again; a loss in BANK searches again; the codes are held without a slip's offset or step from the loss's detection) | yes, on the measured two-zero curves at three corners' parameters (the logic bench on commit 25372c5, `python3 benches/logic.py`: failures = 0 over 70 cases, six listed relock checks): relock, 16 returning phases each, and switch_relock, 32, read to the definition: 86 / 85 / 84 cycles at typical / slow / fast (listed misses: the returns the held codes leave at the other zero are back at the chosen one after the slip), every return ending at pol 1, locked again within 173 to 235 cycles; a loss in BANK, in a slip (the codes held from its detection) and while div_rst holds the divider (the recovery cases) |
+| loss of lock and a new search | automatic (INJOFF: a new bank search, its count started clean, every catch re-armed) | yes: research_lock at three corners (a 250 ps kick while locked), research_step_slow (a -1 % step), research_restart_slow (CTRL.restart while locked): each ends locked on the codes the search's rule allows |
+| calibration failure | automatic (FAIL: cal_fail, bank 32, DAC 64, ztrim 16, injection off; left by reset, CTRL.restart or seq_en cleared) | yes: calfail (a target below the bank's range); fail_high, fail_dead, fail_rail and BANK's time-out (FLAGS2[0]) are not run on the mended tree (the time-out is met on the planted fault logic_search_abort) |
+| overrides (bank_ovr, dac_ovr, ztrim_ovr) | CTRL[2..4] with BANK, DAC, ZTRIM; ztrim_ovr also skips the polarity tests, the catches and the zero calibration; a change of an override's value in SLOW or LOCKED starts the lock monitor again | yes: ztrim_ovr_typical (a cold start under ztrim_ovr: no ZCAL, no flip, locked); that the codes reach the outputs (registers case); no closed loop with bank_ovr or dac_ovr |
+| polarity override (pol_ovr) | POL[0] = 1 with the polarity in POL[1]: the select follows POL[1], the polarity tests are skipped and no catch or slip flips it; the other polarity asked while the tank is pulled starts again from INJOFF | yes: pol_ovr_locked_typical (written while locked: locked falls at once, locked again at pol 0 9041 cycles after the write, after a second start; under the override no test or slip brings the tank to that polarity's zero); pol and POL_RD[0] (registers case) |
 | starting polarity | POL[1] with POL[0] = 0: BIAS and track_start take it as pol, and the tests and catches may flip it | yes: two cold starts from pol 1 on the measured curves (the logic bench on commit bf56084: switch_coldstart_pol1 on typical's, locked at pol 1 in 16.78 µs; pullin_other_slow_pol1 on slow's, flipped to pol 0, locked in 15.17 µs) and track_start taking it (registers case); the transistor loop deck presets its wrapper's POL this way |
-| start in tracking (track_start) | CTRL[6] with BANK, DAC, DAC_FRAC, ZTRIM and POL[1] | yes: the drift-step cases start this way; the transistor loop deck starts its wrapper this way too |
+| start in tracking (track_start) | CTRL[6] with BANK, DAC, DAC_FRAC, ZTRIM and POL[1]; the lock monitor's counts 1024 cycles long until lock | yes: the drift-step cases and slip_flat start this way; track_locked_typical (while locked, wrong codes: never locked at them, a loss of lock and a new search), track_in_bank_typical (during BANK: the search dropped); the transistor loop deck starts its wrapper this way too |
 | injection off (inj_off) | CTRL[5] | only that inj_en falls (registers case) |
-| restart | CTRL[7] (also clears POL_RD's catch flag and flip count) | only that the state returns to BIAS (registers case) |
-| IDLE (sequencer off) | CTRL.seq_en = 0 | no: never run |
+| restart | CTRL[7] (also clears POL_RD's catch flag and flip count, FLAGS[5] and FLAGS2) | yes: research_restart_slow (while locked); the state returns to BIAS (registers case) |
+| IDLE (sequencer off) | CTRL.seq_en = 0, in any state | yes: seq_en_off_typical (cleared during the sequence: IDLE within 2 cycles, injection off; set again: BIAS and lock) |
 | calibration without the detector-zero calibration | CTRL.zcal_en = 0 (FAST goes to SLOW, ztrim stays) | no: never run |
 | other gears | GAIN_* registers | no: the closed loops (the logic bench's, the model bench's and the transistor loop deck's) run the reset gears only |
 
