@@ -29,7 +29,8 @@ deck below is a new ngspice run in this run's folder. The decks:
   inverter holding inj low, as its output does between pulses), as long as the longest pulsed run
   (the coarse one's COARSE_PULSES). A pulsed run stops before each reference edge and places it from
   the tank's own last zero crossing, period and reference-to-centre delay, so that the pulse centre
-  lands at its target arrival. The switch's pull is taken as periodic in half a tank period
+  lands at its target arrival; its stops, its end among them, are on a node that holds the run's
+  time, which sets no breakpoint (placement_control). The switch's pull is taken as periodic in half a tank period
   (model.PullCurve.fold): every sample counts at its phase and half a period on. The coarse run
   (COARSE_PULSES = 7 on a uniform grid over the period: the first lands where it may, with no delay
   known yet, and the rest are placed at whole sevenths of the period after it; an odd count, so
@@ -778,47 +779,59 @@ def placement_offset(arrivals, targets_s, period: float, max_spread: float = 10e
     return float(np.mean(d))
 
 
-def pulsed_body(run: Run, bank: int, dac: int, targets_s: list[float], period_est: float, tstop: float,
-                dpc0: float | None = None, relative: bool = False) -> str:
-    """The tank with its loads, its injection driven by pulse_gen from the reference (100 ps edges
-    behind about 50 ohm of rppd; inj_en high, trim at ZMID, no divider reset). The run stops before
-    each reference edge and places the edge from the tank's own last rising zero crossing and
-    period, and from the reference-to-pulse-centre delay (the pulse before's, or dpc0 for the first
-    pulse: without it the first pulse, placed without a delay, lands where it may), so that the
-    pulse's centre lands at its target arrival targets_s[k] (s after a rising zero crossing); then it
-    goes on. With relative, targets_s[k] for k >= 1 are offsets after the first pulse's landing
-    (targets_s[0] plus its measured delay less the one it was placed with: landed_targets).
-    len(targets_s) edges, about SPACING periods apart. Writes pull.raw."""
-    pulses = len(targets_s)
-    vdd = run.vdd
-    pg = subckt_ports(_netlist_text(run, "pulse_gen"), "pulse_gen")
-    zn, zsrc = trim_nets(m.ZMID)
-    # the reference starts high and falls at 1 ns: pulse_gen takes inj_en on the reference's
-    # falling edge, so the first rising edge needs a falling one before it
-    lines = tank_nets(bank, dac, vdd) + [
-        "* the reference: 100 ps edges behind about 50 ohm of rppd; its rising edges are placed by",
-        "* the .control script below while the run is stopped",
-        f"Vrefs refs 0 PWL(0 {vdd:g} 1n {vdd:g} 1.1n 0 {tstop + 1e-9:.6g} 0)",
-        "Xrs refs ref 0 rppd w=4u l=0.6u",
-        f"Vinj_en inj_en 0 {vdd:g}",
-        "Vdiv_rst div_rst 0 0",
-        *zsrc,
-        instance("Xpg", "pulse_gen", pg, {"ref": "ref", "inj_en": "inj_en", "div_rst": "div_rst",
-                                          "inj": "inj", "refd": "refd", "div_rstb": "drstb",
-                                          "vdd": "vdd", "vss": "0", **zn}),
-        _div2(run, "drstb" if "div_rstb" in pg else "vdd"),
-        ".ic v(outp)={vdd+0.025} v(outn)={vdd-0.025}", ".options method=trap"]
-    half = vdd / 2
+RUN_CLOCK = "Vrun_t run_t 0 PWL(0 0 1 1)"      # the run's time as a voltage (1 V a second, no load)
+END_MARGIN_S = 1e-9                             # tran's stop beyond a pulsed run's end (never reached)
+
+
+def placement_control(targets_s: list[float], period_est: float, tstop: float, vdd: float,
+                      dpc0: float | None = None, relative: bool = False,
+                      write: str = "pull.raw v(outp) v(outn) v(inj) v(ref)") -> list[str]:
+    """The .control script of a pulsed run (pulsed_body): one transient that stops before each
+    reference edge, places the edge by `alter` of Vrefs's PWL from the tank's last rising zero
+    crossing of v(outp) - v(outn), its period and the reference-to-centre delay (v(ref) to the
+    centre of v(inj)), and resumes; after the last pulse it stops at tstop, the run's end, and
+    writes the raw file.
+
+    Every stop is on the value of run_t (RUN_CLOCK, the run's time as a voltage), never on `time`,
+    and the run ends at a stop (its vectors up to the first point past tstop), never at tran's own
+    stop time, END_MARGIN_S later. ngspice makes `stop when time > t` a breakpoint at t (the six
+    digits the script writes); after it the accepted points step 0.5, 1, 2 and 4 ps and then
+    STEP_PULL, on the 0.1 ps lattice of six-digit times less the rounding of the additions (about
+    2e-21 s after 15 ns). A final time of six digits then fell on a point in one run of 50, about
+    2e-21 s after it: ngspice drops a breakpoint that close, but not the final one; it stepped the
+    2e-21 s, where Newton's iteration did not converge, and the run ended "Timestep too small; time
+    = (the final time) ... trouble with node vdiv_rst#branch" (notes/model-pull-scan-range.md). A
+    stop on a node's value sets no breakpoint: the run pauses at the first time point past it,
+    wherever that falls. MeasurementFailed on targets that are missing or not finite, a period or
+    an end that is not finite and positive, an end before the pulses."""
+    try:
+        tg = [float(x) for x in targets_s]
+        per, end, v = float(period_est), float(tstop), float(vdd)
+    except (TypeError, ValueError):
+        raise MeasurementFailed(f"a pulsed run's targets, period, end or supply are garbled: {targets_s!r}, "
+                                f"{period_est!r}, {tstop!r}, {vdd!r}") from None
+    if not tg or not all(math.isfinite(x) for x in tg):
+        raise MeasurementFailed(f"a pulsed run needs finite targets, not {targets_s!r}")
+    for name, x in (("period", per), ("end", end), ("supply", v)):
+        if not (math.isfinite(x) and x > 0):
+            raise MeasurementFailed(f"a pulsed run's {name} is {x!r}")
+    if dpc0 is not None and not math.isfinite(float(dpc0)):
+        raise MeasurementFailed(f"a pulsed run's first delay is {dpc0!r}")
+    pulses = len(tg)
+    if end < T_FIRST + pulses * (SPACING + 1) * per:
+        raise MeasurementFailed(f"a pulsed run of {pulses} pulses {per * 1e12:.1f} ps apart cannot end at "
+                                f"{end:g} s")
+    half = v / 2
     ctl = [".control", "set num_threads=1"]
     names = ["k", "per", "dpc", "tnow", "cb", "tg", "n", "tr", "t1", "t2", "t3", "t4", "tnext", "vv",
              "base", "bset", "dpci"]
-    ctl += [f"let {v} = 0" for v in names]
-    ctl += [f"let per = {period_est:.6g}", f"let vv = {vdd:g}", f"let tgt = vector({pulses})"]
-    ctl += [f"let tgt[{k}] = {x:.6g}" for k, x in enumerate(targets_s)]
+    ctl += [f"let {name} = 0" for name in names]
+    ctl += [f"let per = {per:.6g}", f"let vv = {v:g}", f"let tgt = vector({pulses})"]
+    ctl += [f"let tgt[{k}] = {x:.6g}" for k, x in enumerate(tg)]
     if dpc0 is not None:
-        ctl += [f"let dpc = {dpc0:.6g}", f"let dpci = {dpc0:.6g}"]
-    ctl += [f"stop when time > {T_FIRST - 0.3e-9:.6g}",
-            f"tran {STEP_PULL:g} {tstop:.6g} 0 {STEP_PULL:g}",
+        ctl += [f"let dpc = {float(dpc0):.6g}", f"let dpci = {float(dpc0):.6g}"]
+    ctl += [f"stop when v(run_t) > {T_FIRST - 0.3e-9:.6g}",
+            f"tran {STEP_PULL:g} {end + END_MARGIN_S:.6g} 0 {STEP_PULL:g}",
             f"while const.k < {pulses}",
             "  let vd = v(outp) - v(outn)",
             "  meas tran mx when vd=0 rise=LAST",
@@ -844,17 +857,54 @@ def pulsed_body(run: Run, bank: int, dac: int, targets_s: list[float], period_es
             "  let const.t3 = const.tr + 3.1n",
             "  let const.t4 = const.tnow + 0.1n",
             f"  alter @vrefs[pwl] = [ 0 0 $&const.t4 0 $&const.tr 0 $&const.t1 $&const.vv $&const.t2 $&const.vv "
-            f"$&const.t3 0 {tstop + 1e-9:.6g} 0 ]",
+            f"$&const.t3 0 {end + END_MARGIN_S + 1e-9:.6g} 0 ]",
             '  echo "placed $&const.k at $&const.tr period $&const.per delay $&const.dpc"',
             f"  let const.tnext = const.tr + {SPACING - 0.5}*const.per - 0.2n",
-            "  delete all",
-            f"  if const.k < {pulses - 1}",
-            "    stop when time > $&const.tnext",
+            f"  if const.k > {pulses - 2}",
+            f"    let const.tnext = {end:.6g}",
             "  end",
+            "  delete all",
+            "  stop when v(run_t) > $&const.tnext",
             "  let const.k = const.k + 1",
             "  resume",
             "end",
-            "write pull.raw v(outp) v(outn) v(inj) v(ref)", ".endc"]
+            f"write {write}", ".endc"]
+    return ctl
+
+
+def pulsed_body(run: Run, bank: int, dac: int, targets_s: list[float], period_est: float, tstop: float,
+                dpc0: float | None = None, relative: bool = False) -> str:
+    """The tank with its loads, its injection driven by pulse_gen from the reference (100 ps edges
+    behind about 50 ohm of rppd; inj_en high, trim at ZMID, no divider reset). The run stops before
+    each reference edge and places the edge from the tank's own last rising zero crossing and
+    period, and from the reference-to-pulse-centre delay (the pulse before's, or dpc0 for the first
+    pulse: without it the first pulse, placed without a delay, lands where it may), so that the
+    pulse's centre lands at its target arrival targets_s[k] (s after a rising zero crossing); then it
+    goes on. With relative, targets_s[k] for k >= 1 are offsets after the first pulse's landing
+    (targets_s[0] plus its measured delay less the one it was placed with: landed_targets).
+    len(targets_s) edges, about SPACING periods apart; the run ends at tstop, by a stop
+    (placement_control). Writes pull.raw."""
+    vdd = run.vdd
+    ctl = placement_control(targets_s, period_est, tstop, vdd, dpc0, relative)
+    pg = subckt_ports(_netlist_text(run, "pulse_gen"), "pulse_gen")
+    zn, zsrc = trim_nets(m.ZMID)
+    # the reference starts high and falls at 1 ns: pulse_gen takes inj_en on the reference's
+    # falling edge, so the first rising edge needs a falling one before it
+    lines = tank_nets(bank, dac, vdd) + [
+        "* the reference: 100 ps edges behind about 50 ohm of rppd; its rising edges are placed by",
+        "* the .control script below while the run is stopped",
+        f"Vrefs refs 0 PWL(0 {vdd:g} 1n {vdd:g} 1.1n 0 {tstop + END_MARGIN_S + 1e-9:.6g} 0)",
+        "Xrs refs ref 0 rppd w=4u l=0.6u",
+        f"Vinj_en inj_en 0 {vdd:g}",
+        "Vdiv_rst div_rst 0 0",
+        *zsrc,
+        instance("Xpg", "pulse_gen", pg, {"ref": "ref", "inj_en": "inj_en", "div_rst": "div_rst",
+                                          "inj": "inj", "refd": "refd", "div_rstb": "drstb",
+                                          "vdd": "vdd", "vss": "0", **zn}),
+        _div2(run, "drstb" if "div_rstb" in pg else "vdd"),
+        "* the run's time as a voltage, for the .control script's stops (placement_control)",
+        RUN_CLOCK,
+        ".ic v(outp)={vdd+0.025} v(outn)={vdd-0.025}", ".options method=trap"]
     return "\n".join(lines + ctl)
 
 
