@@ -114,7 +114,7 @@ FIT_HALF_S = 40e-12                             # the pull curve's fit takes the
                                                 # the switch's wider pulse a +-20 ps run and a +-30 ps
                                                 # fit left one sample below the zero:
                                                 # notes/model-pull-fit-window.md)
-PROVISIONAL_PULL_S = 40e-12                     # provisional_params' sine (slope 0.50 at its zero)
+PROVISIONAL_PULL_S = 20e-12                     # provisional_params' sine over half a tank period (slope 0.50 at its zeros)
 DAC_TOL = 4                                     # the model's landing within this many DAC codes of the
                                                 # scanned point (same bank): no second scan
 SPACING = 16                                    # tank periods between pulses (about): the loop's own,
@@ -1273,12 +1273,18 @@ def provisional_params(law: m.CapLaw, trim_out: dict, pd_out: dict, dac_tau_s: f
     zero, the measured curves' order) with the detector's zero at the zero-pull point. The bank the
     search ends on comes from the law alone (injection off); the DAC code, where the free-running
     frequency is 16 f_ref, moves with the drift P(z) at the settled phase, about a code for the zero's
-    measured spread. No figure comes from these Params: they only locate the pull decks. One
-    stable zero even for a switch's two-zero curve: the codes the calibration lands on do not depend
-    on which zero the tank sits at (the drift there is P(z) either way), and with one zero the logic's
-    polarity select has nothing to decide, so the location does not wait on it."""
+    measured spread. No figure comes from these Params: they only locate the pull decks. The sine
+    repeats every half tank period, as the switch's measured curves do (two stable zeros, at 0 and
+    T0/2): the logic's zero choice slips a tank from the other zero to the chosen one, which a curve
+    with one stable zero has not got (a tank slipped half a period there comes back to the same zero,
+    the polarity test reads it wrong again, and the sequence runs its slips, tests and catches out:
+    at slow with the coil at Q 10 the provisional cold start did not lock within its 5000 cycles).
+    Its peak, PROVISIONAL_PULL_S, keeps the zeros' slope near 0.5 and lies below the slip's drift
+    (33 to 39 ps a reference cycle at the landing codes), as the measured curves' peaks (22 to 29 ps)
+    do. The codes the calibration lands on do not depend on which zero the tank sits at (the drift
+    there is P(z) either way)."""
     e = np.linspace(-m.T0 / 2, m.T0 / 2, 200, endpoint=False)
-    curve = m.PullCurve(e, PROVISIONAL_PULL_S * np.sin(2 * np.pi * e / m.T0))
+    curve = m.PullCurve(e, PROVISIONAL_PULL_S * np.sin(4 * np.pi * e / m.T0))
     return m.Params(law=law, pull=curve, z0_s=0.0, ztrim_step_s=trim_out["ztrim_step_s"],
                     det_sigma_s=pd_out["bracket_s"], walk_s=0.0, dac_tau_s=dac_tau_s, corner=corner)
 

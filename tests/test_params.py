@@ -658,7 +658,10 @@ def test_placement_offset_is_the_mean_landing_error():
 def test_provisional_params_are_a_plain_sine_with_the_measured_rest():
     law = landing_law()
     p = P.provisional_params(law, {"ztrim_step_s": 3.7e-12}, {"bracket_s": 0.15e-12}, 37e-9, "typical")
-    assert p.pull.slope(0.0) == pytest.approx(2 * math.pi * P.PROVISIONAL_PULL_S / m.T0, rel=1e-3)
+    assert p.pull.slope(0.0) == pytest.approx(4 * math.pi * P.PROVISIONAL_PULL_S / m.T0, rel=1e-3)
+    # two stable zeros half a tank period apart, as the switch's curves
+    assert p.pull.slope(m.T0 / 2 - 1e-15) == pytest.approx(p.pull.slope(0.0), rel=1e-2)
+    assert p.pull(m.T0 / 4) == pytest.approx(0.0, abs=1e-15) and p.pull(m.T0 / 8) == pytest.approx(P.PROVISIONAL_PULL_S, rel=1e-3)
     assert p.pull.slope(0.0) == pytest.approx(0.50, abs=0.01)
     assert p.pull(0.0) == 0.0 and p.z0_s == 0.0 and p.walk_s == 0.0
     assert (p.ztrim_step_s, p.det_sigma_s, p.dac_tau_s, p.law) == (3.7e-12, 0.15e-12, 37e-9, law)
