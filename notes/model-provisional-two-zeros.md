@@ -16,3 +16,10 @@
   peak, the zeros' slope still 0.5, below the slip's drift. The same provisional cold start at slow
   (closedloop.run on that run's provisional Params with the new curve) locked in 13.70 us at bank 28,
   DAC 71, pol 1. tests/test_params.py checks the curve.
+- After it: `signoff sim signoff/onilck.toml model --corner slow` (and `--corner fast --out
+  build/signoff/model_fast`) on the tree of dd61ddf with this change (as committed in dedd225; the
+  pull scan of 7c85610 not yet in) ran through, the model with onilck_ctrl on parameters measured
+  from the schematic with the extracted bank: at slow / fast jitter 0.309 / 0.492 ps, track_bw
+  7.30 / 10.12 MHz, drift_bw 76.0 / 56.3 kHz, cold start 15.57 / 14.08 us, relock 91 / 87 cycles
+  (missed: the definition's figure, the returns left at the other zero back after the slip; the
+  model alone with the codes held 23 at slow).
