@@ -120,21 +120,20 @@
 // bench reads zero_miss. With POL.pol_ovr or CTRL.ztrim_ovr there is no choice (no test either). A
 // reference loss during a slip holds the codes without the offset and the step (onilck_ctrl's
 // ref_hold), and the return goes through RELOCK with both cleared.
-// What it costs (the model bench, `python3 benches/model.py --corner C` outside signoff on the tree
-// of 4737cc4, and the logic bench's cases zero_coldstart_C and relock_C; the slip by the DAC's
-// offset, which this tree keeps outside the flat part): a slip takes 25 to 29 cycles and its ALIGN
-// and POL 25 more, so a cold start whose pull-in ends at the other zero takes about 53 cycles (0.42
-// us) longer; a return at the other zero is back at the chosen zero for good 107 to 115 cycles after
-// its first edge, which the specification's relock row counts (the model bench reads it to its
-// definition: the phase back at the chosen zero, the slip included), and locked is back 196 cycles
-// after a return at the same zero and 255 / 255 / 260 at most after one at the other. clk_out during
-// a slip (the model, the relock run's slips): the largest step one pulse gives the tank's phase, in
-// the one tank cycle it acts on, is 25.0 / 20.2 / 26.2 ps, the pull curve's peak, the same step a
-// relock from a far returning phase gives; the DAC's offset changes the period by at most 4.7 ps,
-// spread by its filter over about 75 tank cycles (0.06 ps a cycle); a bank step changes it by 2.4 to
-// 3.2 ps at once (0.48 to 0.64 % of 500 ps). The model's error there: a pulse's pull is taken as
-// acting within the tank cycle it lands in; the model agrees with the transistors within 5.0 to 6.6
-// % on the loop's phase step (the sign-off run of 89f5975).
+// What it costs: a slip takes 25 to 29 cycles and its ALIGN and POL 25 more, so a cold start whose
+// pull-in ends at the other zero takes about 53 cycles (0.42 us) longer (the model bench on the
+// tree of 4737cc4, the slip by the DAC's offset as this tree keeps it outside the flat part). A
+// return that the held codes leave at the other zero is back at the chosen zero for good 84 / 85 /
+// 86 cycles after its first edge at fast / slow / typical, the specification's relock row read to
+// its definition (the logic bench's relock cases on 25372c5, RELOCK_N 16; 105 to 115 with RELOCK_N
+// 40), and locked is back 173 cycles after a return at the same zero and 226 to 235 after one at the
+// other. clk_out during a slip (the model, the relock run's slips on 4737cc4): the largest step one
+// pulse gives the tank's phase, in the one tank cycle it acts on, is 25.0 / 20.2 / 26.2 ps, the pull
+// curve's peak, the same step a relock from a far returning phase gives; the DAC's offset changes the
+// period by at most 4.7 ps, spread by its filter over about 75 tank cycles (0.06 ps a cycle); a bank
+// step changes it by 2.4 to 3.2 ps at once (0.48 to 0.64 % of 500 ps). The model's error there: a
+// pulse's pull is taken as acting within the tank cycle it lands in; the model agrees with the
+// transistors within 5.0 to 6.6 % on the loop's phase step (the sign-off run of 89f5975).
 // CTRL.track_start jumps to SLOW with the preset codes (BANK, DAC, ZTRIM registers) and the preset
 // polarity (POL register's value bit), injection on and the divider released at that edge;
 // CTRL.restart goes to BIAS.
