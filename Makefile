@@ -72,6 +72,16 @@ loop: all
 temperature: all
 	PATH=$(VENV)/bin:$$PATH $(PY) tools/temperature_drift.py
 
+# The model bench's pull decks over supply and temperature at typical process (tools/pull_sweep.py:
+# vdd 1.14 / 1.2 / 1.26 V x 0 / 27 / 60 / 100 C, and the points PULL_SWEEP_FLAGS adds): each point's
+# outcome, failures too, and its pull curve's figures in build/run/pullsweep-grid/results.json
+# (notes/model-pull-scan-range.md). About 7 core-minutes a point (26 min wall for the 12 at 3 jobs);
+# not part of check.
+PULL_SWEEP_JOBS ?= 3
+.PHONY: pull-sweep
+pull-sweep: all
+	PATH=$(VENV)/bin:$$PATH $(PY) tools/pull_sweep.py --name grid --jobs $(PULL_SWEEP_JOBS) $(PULL_SWEEP_FLAGS)
+
 # The logic's self-checking bench around the model (cocotb, Icarus).
 logic: all
 	PATH=$(VENV)/bin:$$PATH $(PY) benches/logic.py
