@@ -398,3 +398,20 @@
   its two faults, the flow with one antenna repair after routing (5.3 core-minutes outside
   signoff). None of these is less work; the 51 core-minutes less were not traced to a bench, and
   the machine's speed or load at the time of either run was not measured.
+
+## The run of 03d9149 (the recovery paths), over the budget, and the cut
+
+- `.ci/run` on a fresh clone of 03d9149 with an empty HOME, beside the shared lock: 44 min 19 s on 8
+  cores, 200.5 core-minutes (user 198.2 + sys 2.3 min of `time .ci/run`), exit 0: bank_inj SIGNOFF
+  PASS, onilck SIGNOFF OPEN (relock open in signoff/pending); onilck's spec check 2071 s, its five
+  faults 399 s. Three ngspice processes of the pull sweep (tools/pull_sweep.py) ran beside it for
+  about its first ten minutes.
+- What it ran more than e645b61's run: five faults (three of them the logic bench again, about 12
+  core-minutes each: the logic bench's cases took 741 s of case time in that run, 500 of them the six
+  temperature ramps), 70 logic cases (16 recovery cases, about 40 s in all), the relock grid and the
+  logic at 34 returning phases in the model and loop benches, 517 tests (2 minutes), the coil at Q 10
+  and 12 at slow and fast.
+- The cut: four faults in all, as before this work (the logic's two, the detector's, and the drawn
+  bank's in signoff/bank_inj.toml): the bank search's swapped sign (tests/faults/logic_bank_sign.patch)
+  is no [[fault]] of signoff/onilck.toml any more, about 12 core-minutes; the search's unit test
+  still plants it (tests/test_rtl_bank_search.py).
