@@ -124,90 +124,104 @@ written from the final sign-off run (signoff/pending, key datasheet).
 
 ## Results
 
-Every row of both locked limits files, from the sign-off run of commit e645b61 (`.ci/run` on a
+Every row of both locked limits files, from the sign-off run of commit eb59562 (`.ci/run` on a
 fresh clone with an empty HOME, beside the shared lock, which runs `signoff run` on
-signoff/bank_inj.toml and signoff/onilck.toml; the commits after it change docs, notes, plots,
-header comments and a block bench that no configuration runs). Verdicts: bank_inj SIGNOFF PASS;
-onilck SIGNOFF PASS (lock passed; 24 of 24 spec items met; 3 of 3 faults caught). `signoff` is
-the project's sign-off tool and a tool the project needs; only its last line SIGNOFF PASS is signed
-off. "Extracted" means bank_inj's extracted netlist (Magic, capacitance only, fingers merged: make
-extracted) inside a tank whose other blocks are schematics with estimated wire loads; the model's
-figures are estimates from the model, whose parameters each bench measures at the corner from
-transistor runs of the blocks with the extracted bank.
+signoff/bank_inj.toml and signoff/onilck.toml; the commits after it change docs, notes and pending
+rows' words only). Verdicts: bank_inj SIGNOFF PASS; onilck SIGNOFF OPEN (lock passed; 23 of 24
+spec items met, relock missed and open in signoff/pending; 3 of 3 faults caught): onilck is not
+signed off. `signoff` is the project's sign-off tool and a tool the project needs; only its last
+line SIGNOFF PASS is signed off. "Extracted" means bank_inj's extracted netlist (Magic, capacitance
+only, fingers merged: make extracted) inside a tank whose other blocks are schematics with estimated
+wire loads; the model's figures are estimates from the model, whose parameters each bench measures
+at the corner from transistor runs of the blocks with the extracted bank. The coil runs at its
+corner's Q: 11 / 10 / 12 at typical / slow / fast (the tuning bench's coil_q, the coil alone at 2
+GHz with its shunt capacitance: 10.94 / 9.94 / 11.93).
 
 | row | limit | typical | slow | fast | from |
 |---|---|---|---|---|---|
-| range_low | f_lowest_ghz ≤ 1.96 | 1.713 | 1.652 | 1.774 GHz | transistors, extracted bank, tuning bench |
-| range_high | f_highest_ghz ≥ 2.04 | 2.546 | 2.508 | 2.572 GHz | transistors, extracted bank, tuning bench |
-| bank_overlap | overlap_pct ≥ 30 | 339 | 281 | 394 % | transistors, extracted bank, tuning bench |
+| range_low | f_lowest_ghz ≤ 1.96 | 1.713 | 1.649 | 1.773 GHz | transistors, extracted bank, tuning bench |
+| range_high | f_highest_ghz ≥ 2.04 | 2.546 | 2.515 | 2.568 GHz | transistors, extracted bank, tuning bench |
+| bank_overlap | overlap_pct ≥ 30 | 339 | 285 | 392 % | transistors, extracted bank, tuning bench |
 | varactor_span | span_steps ≥ 2 | 4.39 | | | transistors, extracted bank, tuning bench |
-| jitter (stretch ≤ 1.0) | ≤ 1.5 ps | 0.404 | 0.379 | 0.503 ps | model estimate |
-| spur | ≤ −40 dBc | −53.2 | −54.7 | −65.4 dBc | transistors, extracted bank, loop bench |
-| period_error (stretch ≤ 2) | ≤ 5 ps | 1.39 | 2.72 | 0.65 ps (stretch missed at slow) | transistors, extracted bank, loop bench |
-| duty_locked | duty_dev_pct ≤ 3 % | 0.58 | 0.98 | 0.44 % | transistors, extracted bank, loop bench |
-| duty | 47 to 53 % | 49.51 to 50.41 | 49.26 to 50.32 | 49.59 to 50.36 % (30 samples a corner) | transistors, extracted bank, buffer bench |
+| jitter (stretch ≤ 1.0) | ≤ 1.5 ps | 0.404 | 0.309 | 0.492 ps | model estimate |
+| spur | ≤ −40 dBc | −52.5 | −69.6 | −66.8 dBc | transistors, extracted bank, loop bench |
+| period_error (stretch ≤ 2) | ≤ 5 ps | 1.38 | 2.04 | 0.70 ps (stretch missed at slow) | transistors, extracted bank, loop bench |
+| duty_locked | duty_dev_pct ≤ 3 % | 0.58 | 0.96 | 0.45 % | transistors, extracted bank, loop bench |
+| duty | 47 to 53 % | 49.51 to 50.41 | 49.26 to 50.33 | 49.65 to 50.36 % (30 samples a corner) | transistors, extracted bank, buffer bench |
 | pd_offset | ≤ 3 ps | 1.28 ps (worst of 30 samples) | | | schematic (bbpd alone), pd deck |
-| track_bw | 5 to 12 MHz | 8.66 | 6.61 | 10.30 MHz | model |
-| drift_bw | ≤ 100 kHz | 68.7 | 76.0 | 55.9 kHz | model with onilck_ctrl |
-| cold_start | ≤ 20 µs | 12.66 | 13.82 | 16.24 µs (from the release of rst_n, not from the supply) | model with onilck_ctrl |
-| relock | ≤ 24 cycles | 17 | 20 | 16 (from held codes, worst of 32 returning phases) | model with onilck_ctrl |
-| power | ≤ 18 mW (typical) | 10.21 mW | 9.02 | 12.23 (printed) | transistors, extracted bank, loop bench |
-| lock_typical, lock_corners | wander ≤ 3 ps | 2.18 | 2.46 | 1.51 ps: locked | transistors, extracted bank, loop bench |
-| agreement | ≤ 20 % | 9.29 | 7.43 | 7.81 % | model against transistors (extracted bank), loop bench |
-| logic_bench, logic_cases, logic_reset | 0, ≥ 5, 0 | 0 failures (one listed check aside), 54 cases, 0 unknown bits | | | RTL (Icarus, cocotb) |
-| slack_setup, slack_hold, route_clean | ≥ 0, ≥ 0, 0 | 0.736 ns, 0.122 ns, 0 violations (worst of the slow and fast Liberty, 5 % derate) | | | OpenROAD flow, routed (docs/logic.md, The flow) |
+| track_bw | 5 to 12 MHz | 8.65 | 7.30 | 10.12 MHz | model |
+| drift_bw | ≤ 100 kHz | 68.9 | 76.0 | 56.3 kHz | model with onilck_ctrl |
+| cold_start | ≤ 20 µs | 12.68 | 15.57 | 14.08 µs (from the release of rst_n, not from the supply) | model with onilck_ctrl |
+| relock | ≤ 24 cycles | 86 | 91 | 87: missed (read to its definition, the zero choice's slip included; below) | model with onilck_ctrl |
+| power | ≤ 18 mW (typical) | 10.21 mW | 8.98 | 12.23 (printed) | transistors, extracted bank, loop bench |
+| lock_typical, lock_corners | wander ≤ 3 ps | 1.83 | 2.05 | 1.66 ps: locked | transistors, extracted bank, loop bench |
+| agreement | ≤ 20 % | 9.44 | 6.48 | 8.73 % | model against transistors (extracted bank), loop bench |
+| logic_bench, logic_cases, logic_reset | 0, ≥ 5, 0 | 0 failures (six listed checks aside), 70 cases, 0 unknown bits | | | RTL (Icarus, cocotb) |
+| slack_setup, slack_hold, route_clean | ≥ 0, ≥ 0, 0 | 0.788 ns, 0.105 ns, 0 violations (worst of the slow and fast Liberty, 5 % derate) | | | OpenROAD flow, routed (docs/logic.md, The flow) |
 | bank_dnl (signoff/bank_inj.toml) | ≤ 0.5 LSB | 0.040 | 0.036 | 0.046 LSB | extracted layout of bank_inj alone, bank bench |
+
+The relock row reads relock_cycles to its definition (onilck/relock.py, notes/relock-definition.md):
+from the first returning edge until the tank's phase against the reference is back within 3 ps of
+its value before the loss, at the same zero, for good. The model alone with the codes held, over
+992 returning phases 0.5 ps apart (8 within 1 ps of an unstable zero left out), relocks at the same
+zero within 20 / 23 / 19 cycles, but leaves half the phases (relock_share_over_24_pct 50 at each
+corner) at the other zero of the switch's half-period pull curve; the logic's whole sequence at 34
+of the phases brings those back to the chosen zero through the slip, its ALIGN and its POL, 86 / 91
+/ 87 cycles after the first edge, and the row takes the worse. It stays open until an injection has
+one stable zero while it pulls; locked rises again within 233 / 232 / 238 cycles of a return.
 
 bank_inj's drawn cell: 299.66 × 98.00 µm, 29367 µm², 1316.6 fF of extracted wiring capacitance;
 zero DRC errors in the kit's KLayout deck and an LVS match, 60 devices and 11 ports (the same run).
 The datasheet (docs/datasheet.md) has the same rows from the same run, with min, typ and max.
 
 The loop bench also prints (the same run, typical / slow / fast): the falling edges' period spread
-fall_period_pp_ps 7.59 / 9.47 / 6.47 ps (at the chosen zero the pulse sits on the falling edge's
+fall_period_pp_ps 7.54 / 9.73 / 6.60 ps (at the chosen zero the pulse sits on the falling edge's
 crossing, so the rising edges keep their period and the falling ones take the pulse; duty_locked
 holds each cycle's duty to 47 to 53 %); the tank's stress while locked, the largest voltage across
-a thin-oxide device 1.56 / 1.50 / 1.65 V (a bank switch's plate to its gate) and the largest
-forward bias of a junction 0.097 / 0.101 / 0.088 V, now with bank_inj's switch's gate to its well,
-the well ties and the driver among the pairs; over the whole run, the start included, 1.57 / 1.51
-/ 1.66 V and 0.38 / 0.36 / 0.36 V (the deck's first nanosecond, when the logic's bridges still
-read 0 V and the bank's gates are rising: notes/loop-start-bank-gates.md). The kit's voltage
-ratings were not read (its process specification could not be read as text).
+a thin-oxide device 1.56 / 1.46 / 1.67 V (a bank switch's plate to its gate) and the largest
+forward bias of a junction 0.097 / 0.103 / 0.090 V, bank_inj's switch's gate to its well, the well
+ties and the driver among the pairs; over the whole run, the start included, 1.57 / 1.47 / 1.69 V
+and 0.38 / 0.33 / 0.38 V (the deck's first nanosecond, when the logic's bridges still read 0 V and
+the bank's gates are rising: notes/loop-start-bank-gates.md). The kit's voltage ratings were not
+read (its process specification could not be read as text).
 
 Where the loop runs (the same run): the model's calibration lands at bank 34, DAC 93.41, trim 7 at
-typical, bank 29, DAC 89.87, trim 10 at slow and bank 38, DAC 78.90, trim 4 at fast, pol 1 at each
-(the chosen zero: the sequencer slips the tank there where the pull-in leaves it at the other one,
-as at typical here). The transistor loop starts in SLOW through CTRL.track_start from the model's
-bank, trim and pol, with the DAC preset where the transistors' own free-running frequency is
-16 f_ref (what the zero calibration reaches; the zero calibration itself is not run on
-transistors): DAC 93 + 226/256, 90 + 235/256 and 81 + 80/256, a residual of −0.70 / −0.35 / +0.31
-ppm (preset_df_ppm; docs/loop.md). There the pulses sit −0.60 / −2.93 / −0.45 ps from the model's
-zero-pull point (inj_offset_ps); the calibrated product, the model with onilck_ctrl after the zero
-calibration, leaves −2.42 / −2.29 / −0.53 ps (model_inj_offset_ps, the loop bench's own cold
+typical, bank 28, DAC 71.47, trim 11 at slow and bank 38, DAC 80.60, trim 4 at fast, pol 1 at each
+(the chosen zero). At slow the coil's Q of 10 moved the law, and the search ends on the code below
+its rule's (28; it allows either), with the DAC in the varactor's steep part still. The transistor
+loop starts in SLOW through CTRL.track_start from the model's bank, trim and pol, with the DAC
+preset where the transistors' own free-running frequency is 16 f_ref (what the zero calibration
+reaches; the zero calibration itself is not run on transistors), a residual of −0.12 / +0.31 /
++0.37 ppm (preset_df_ppm). There the pulses sit −0.38 / −2.49 / −0.59 ps from the model's zero-pull
+point (inj_offset_ps); the calibrated product, the model with onilck_ctrl after the zero
+calibration, leaves −2.77 / −0.65 / −1.05 ps (model_inj_offset_ps, the loop bench's own cold
 start). The switch's pull curve has two stable zeros half a tank period apart (the model takes it
-as periodic in half a period: notes/model-pull-fold.md); its slope at a zero is 0.339 / 0.274 /
-0.396 at the landing codes.
+as periodic in half a period: notes/model-pull-fold.md); its slope at a zero is 0.339 / 0.304 /
+0.389 at the landing codes.
 
 period_error is met at every corner with the loop at the chosen zero: the switch moves the tank
 crossing it conducts on, and at the pol = 1 zero that crossing makes clk_out's falling edge, not
 the rising one that the processor's flip-flops time (at the pol = 0 zero it read 6.35 ps at fast
 and 10.95 ps at slow: notes/loop-period-error.md). The zero choice (rtl/ctrl_seq.sv's header) costs
-about 53 cycles (0.42 µs) of cold start where the pull-in ends at the other zero; a return after a
-reference loss at the other zero is back at the chosen zero 108 / 115 / 108 cycles after its
-first edge (relock_zero_cycles; the relock row reads the relock from held codes, before the
-slip); locked rises again within 255 / 255 / 260 cycles of a return (1064 to 1832 before); during
-a slip the largest step one pulse gives clk_out's phase, in the one tank cycle it acts on, is 25.0
-/ 20.2 / 26.2 ps (the pull's peak, as in any relock from a far phase) and the DAC's offset changes
-the period by at most 4.7 ps spread over about 75 tank cycles (the model, slip_pulse_step_ps and
-slip_dac_step_ps). clk_out never has a runt pulse or a missing edge from it: the logic moves the
-tank's phase through its frequency and the pulses, never the output.
+about 53 cycles (0.42 µs) of cold start where the pull-in ends at the other zero, and it is what
+the relock row counts at half the returning phases (above). During a slip the largest step one
+pulse gives clk_out's phase, in the one tank cycle it acts on, is 25.1 / 16.4 / 26.3 ps (the pull's
+peak, as in any relock from a far phase) and the DAC's offset changes the period by at most 4.7 ps
+spread over about 75 tank cycles (the model, slip_pulse_step_ps and slip_dac_step_ps, the relock
+run's slips); in the varactor's flat part the slip steps the bank, 2.4 to 3.2 ps at once. No output
+is switched: the logic moves the tank's phase through its frequency and the pulses (no bench reads
+clk_out's edges through a slip).
 
-docs/lock_transient.png, docs/phase_noise.png and docs/tuning_curves.png are drawn from this run's
-loop, model and tuning benches at typical (the tuning curves at every corner; their titles name the
-run). The logic bench's cases carry the parameters of this design's model bench at each corner
-(tests/cases/, written by tools/logic_cases.py from `signoff sim signoff/onilck.toml model --corner
-C` on the tree of b29ff13); of its 54 cases one listed check is not counted
-(tests/cases/listed_misses.txt, printed by the bench and in signoff/pending): relock_fast relocks in
-25 cycles at one of its 16 returning phases. The free-running frequency falls 0.735 % of f from 0
+docs/lock_transient.png, docs/phase_noise.png and docs/tuning_curves.png are drawn from the loop,
+model and tuning benches of the sign-off run of e645b61 (the coil at Q 11 at every corner; their
+titles name the run), not redrawn from this one. The logic bench's cases carry the parameters of
+this design's model bench at each corner (tests/cases/, written by tools/logic_cases.py from
+`signoff sim signoff/onilck.toml model --corner C` on the tree of b29ff13, the coil at Q 11); 16 of
+its 70 cases run the paths back to lock (docs/logic.md, "The recovery cases": a new search after
+lock at each corner, a loss in BANK and in a slip, track_start in BANK and while locked, the slip in
+the varactor's flat part, the overrides, seq_en), each with what it read before the paths were
+mended; six listed checks are not counted (tests/cases/listed_misses.txt, printed by the bench and
+in signoff/pending): the relock cases' relock_max, read to the definition (84 to 86 cycles). The free-running frequency falls 0.735 % of f from 0
 to 100 °C at fixed codes (tools/temperature_drift.py at typical, on the tree of 162b37a, the
 schematic bank); the logic bench's ramp cases follow that swing each way in 2.56 ms at every
 corner from the worst landing the bank search allows (worst offset 1.01 to 1.75 ps), and the bank
@@ -215,11 +229,13 @@ search runs at DAC 96 so that the landing leaves room for it (ctrl_seq.sv's head
 notes/logic-search-dac-temperature.md).
 
 Four faults are planted (tests/faults/), each caught in the same run: PULLIN's polarity test
-keeping pol on a wrong verdict (caught by the logic bench, 4 failures; it stands in for the
-pulse-width resistor at twice its length, which the switch no longer feels: notes/fault-pulse-width.md),
-bbpd's offset trim ten times too wide (caught by pd_offset, 51.8 ps), the bank search's decision
-sign swapped (caught by the logic bench, 119 failures), and in signoff/bank_inj.toml the layout's
-missing via between bit 2's switch and its outn-side plate (caught by LVS).
+keeping pol on a wrong verdict (caught by the logic bench, 5 failures), bbpd's offset trim ten
+times too wide (caught by pd_offset, over 50 ps), bank_search's abort tied low, a slip on a recovery
+path (caught by the logic bench, 13 failures: loss_bank_typical and track_in_bank_typical end in FAIL
+after BANK's time-out), and in signoff/bank_inj.toml the layout's missing via between bit 2's
+switch and its outn-side plate (caught by LVS). The bank search's swapped sign
+(tests/faults/logic_bank_sign.patch) is no longer a [[fault]] of signoff/onilck.toml (CI's budget:
+notes/ci-budget.md); the search's unit test still plants it.
 
 Open items, each with its reason, are in signoff/pending; CI prints them.
 
@@ -305,18 +321,17 @@ printed digit, in 22 min 14 s and 24.5 core-minutes; `make loop` was not run on 
 this design (the loop bench outside signoff on 464aac4 at typical and slow is in docs/loop.md and
 notes/loop-dac-preset.md, on 03b7824 at fast in notes/loop-period-error.md).
 
-CI time: `.ci/run` on a fresh clone of commit e645b61 with an empty HOME, beside the shared lock,
-took 30 min 36 s on 8 cores and 137.1 core-minutes (user plus sys of `time .ci/run`: 135.4 + 1.7
-min), bank_inj SIGNOFF PASS and onilck SIGNOFF PASS (onilck's spec check 1493 s, its three faults
-239 s after it), exit 0: within the 60 minutes on 8 cores and under the project's 200
-core-minutes; on a 2-core machine that is about 69 minutes of both cores. One other ngspice
-process (div8's block bench, benches/blocks/div8.sp) ran beside it for part of the time. Against the
-run of 89f5975 (188.2 core-minutes, 43 min 20 s, on the same machine kind) the benches ran the
-same decks plus the loop's preset checks (2 to 3 transients of 58 ns a corner, 63 to 130
-core-seconds), a logic bench of 54 cases (7.6 core-minutes outside signoff, against 5.8 for 26)
-and a flow with one antenna repair after routing (5.3 core-minutes); the 51 core-minutes less were
-not traced to one bench (the machine's speed or load at the time was not measured);
-notes/ci-budget.md has the runs.
+CI time: `.ci/run` on a fresh clone of commit eb59562 with an empty HOME, beside the shared lock,
+took 40 min 47 s on 8 cores and 203.5 core-minutes (user plus sys of `time .ci/run`: 201.4 + 2.0
+min), bank_inj SIGNOFF PASS and onilck SIGNOFF OPEN (relock open; onilck's spec check 1865 s, its
+three faults 431 s after it), exit 0: within the 60 minutes on 8 cores, but 3.5 core-minutes over
+the project's 200 (open in signoff/pending, ci-budget); on a 2-core machine that is about 102
+minutes of both cores. The run before it, of 03d9149 with one more logic fault (12 core-minutes),
+took 200.5 core-minutes and 44 min 19 s with three ngspice processes of another run beside it for
+its first ten minutes, so the same work moved by about 15 core-minutes between the two runs;
+against e645b61's run (137.1) the work grew by the coil at its corner's Q, 16 recovery cases, the
+relock grid and the logic at 34 returning phases, and 150 more tests, and the machine's speed was
+not measured (notes/ci-budget.md has the runs).
 
 ## Layout of the project
 

@@ -204,28 +204,27 @@ ramp and takes the bias as settled when the logic leaves BIAS, 256 ns after the 
 bias_beta's own bench starts it from a 1 us supply ramp (58.4 uA at 5 us, circuits/bias_beta.sp);
 the supply's ramp and the bias's start were never simulated with the logic, so the system must
 hold rst_n low until the supply and the bias have settled, and the datasheet's cold start figure
-adds to that time. In the sign-off run of commit e645b61 (`.ci/run`; model, its parameters from
-transistor runs with the drawn bank extracted, the switch injection) cold start was 12.66 / 13.82 /
-16.24 µs at typical / slow / fast, against the specification's 20 µs. Where the time went, in
-reference cycles (8 ns), from each corner's coldstart trace in that run (`python3
-tools/coldstart_states.py build/signoff/onilck/spec/model/CORNER` on the run's folders; PULLIN's
-polarity tests, each an ALIGN and a three-phase trim test, counted beside it; a test that reads
-right ends PULLIN and goes to FAST; SLIP is the zero choice's slip, with its ALIGN and POL in their
-columns):
+adds to that time. In the sign-off run of commit eb59562 (`.ci/run`; model, its parameters from
+transistor runs with the drawn bank extracted, the switch injection, the coil at its corner's Q)
+cold start was 12.68 / 15.57 / 14.08 µs at typical / slow / fast, against the specification's 20
+µs. Where the time went, in reference cycles (8 ns), from each corner's coldstart trace in that run
+(`python3 tools/coldstart_states.py build/signoff/onilck/spec/model/CORNER` on the run's folders;
+PULLIN's polarity tests, each an ALIGN and a three-phase trim test, counted beside it; a test that
+reads right ends PULLIN and goes to FAST; SLIP is the zero choice's slip, with its ALIGN and POL in
+their columns):
 
 | corner | BIAS (with the reset's) | INJOFF | BANK | PULLIN + its polarity tests | ALIGN | POL | FAST | SLIP | ZCAL | SLOW | to lock | landed at |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typical | 34 | 16 | 812 | 51 + 22 (1 test, 0 flips) | 7 | 18 (1 test, 0 flips) | 113 | 28 (1 slip) | 355 | 129 | 1585 (12.66 µs) | bank 34, DAC 94 (code 93.41), ztrim 7, pol 1, offset -2.47 ps (spread 0.18) |
-| slow | 34 | 16 | 876 | 73 + 44 (2 tests, 1 flip) | 0 | 0 (0 tests, 0 flips) | 123 | 0 | 435 | 129 | 1730 (13.82 µs) | bank 29, DAC 90 (code 89.87), ztrim 10, pol 1, offset -2.22 ps (spread 0.26) |
-| fast | 34 | 16 | 1138 | 146 + 44 (2 tests, 1 flip) | 0 | 0 (0 tests, 0 flips) | 123 | 0 | 403 | 129 | 2033 (16.24 µs) | bank 38, DAC 79 (code 78.90), ztrim 4, pol 1, offset -0.72 ps (spread 0.35) |
+| typical | 34 | 16 | 812 | 51 + 22 (1 test, 0 flips) | 7 | 18 (1 test, 0 flips) | 113 | 29 (1 slip) | 355 | 130 | 1587 (12.68 µs) | bank 34, DAC 93 (code 93.41), ztrim 7, pol 1, offset -2.47 ps (spread 0.18) |
+| slow | 34 | 16 | 876 | 236 + 110 (5 tests, 4 flips) | 7 | 18 (1 test, 0 flips) | 122 | 29 (1 slip) | 371 | 130 | 1949 (15.57 µs) | bank 28, DAC 72 (code 71.46), ztrim 11, pol 1, offset -0.66 ps (spread 0.28) |
+| fast | 34 | 16 | 876 | 136 + 44 (2 tests, 1 flip) | 0 | 0 (0 tests, 0 flips) | 123 | 0 | 403 | 130 | 1762 (14.08 µs) | bank 38, DAC 81 (code 80.61), ztrim 4, pol 1, offset -1.15 ps (spread 0.28) |
 
-At typical the pull-in ended at the other zero and the slip moved the tank to the chosen one
-(28 cycles, with ALIGN 7 and POL 18: 53 cycles, 0.42 µs); at slow and fast it ended at the chosen
-zero. The bank search depends on where the target falls among its trials: 812 / 876 / 1138 cycles
-in this run with the search's decision that cannot tie (the equal counts counted again), against
-1010 / 1012 / 410 in the sign-off run of 89f5975, where fast's search stopped two codes off its rule
-(bank 40, DAC 105; here bank 38, DAC 79). The bank search and the zero calibration are most of the
-time (1167 of the 1585 cycles at typical, 1541 of 2033 at fast).
+At typical and slow the pull-in ended at the other zero and the slip moved the tank to the chosen
+one (29 cycles, with ALIGN 7 and POL 18); at fast it ended at the chosen zero. At slow PULLIN took
+five polarity tests and four flips (236 + 110 cycles) before it read right, 2.8 us of its 15.57. The
+bank search and the zero calibration are most of the time (1167 of the 1587 cycles at typical, 1279
+of 1762 at fast). In the sign-off run of e645b61 (the coil at Q 11 at every corner, RELOCK_N 40)
+cold start was 12.66 / 13.82 / 16.24 µs.
 
 ## Modes
 
@@ -255,37 +254,37 @@ signoff's, copied).
 
 <!-- results table: begin (written by docs/datasheet_table.py from a sign-off run; do not edit) -->
 
-From the sign-off run of commit e645b61 (.ci/run on a fresh clone, empty HOME, beside the shared lock): signoff's spec/values.csv, spec/table.md and report.json of each configuration (written by docs/datasheet_table.py). min and max are over every corner (and mismatch sample) measured; typ is the typical corner's value (with mismatch samples: their median). — : no value in the run.
+From the sign-off run of commit eb59562 (.ci/run on a fresh clone with an empty HOME, beside the shared lock): signoff's spec/values.csv, spec/table.md and report.json of each configuration (written by docs/datasheet_table.py). min and max are over every corner (and mismatch sample) measured; typ is the typical corner's value (with mismatch samples: their median). — : no value in the run.
 
-Verdicts of the run: onilck: SIGNOFF PASS; bank_inj: SIGNOFF PASS.
+Verdicts of the run: onilck: SIGNOFF OPEN; bank_inj: SIGNOFF PASS.
 
 | row | figure | limit | min | typ | max | corners measured | verdict (signoff's) | from |
 |---|---|---|---|---|---|---|---|---|
-| onilck: range_low | `tuning.f_lowest_ghz` | ≤ 1.96 GHz | 1.652 | 1.713 | 1.774 | typical, slow, fast | met | transistors, the drawn bank extracted (other blocks schematic) |
-| onilck: range_high | `tuning.f_highest_ghz` | ≥ 2.04 GHz | 2.508 | 2.546 | 2.572 | typical, slow, fast | met | transistors, the drawn bank extracted (other blocks schematic) |
-| onilck: bank_overlap | `tuning.overlap_pct` | ≥ 30 % | 280.6 | 339.5 | 394.3 | typical, slow, fast | met | transistors, the drawn bank extracted (other blocks schematic) |
-| onilck: varactor_span | `tuning.span_steps` | ≥ 2 steps | 4.395 | 4.395 | 4.395 | typical | met | transistors, the drawn bank extracted (other blocks schematic) |
-| onilck: jitter | `model.jitter_ps` | ≤ 1.5 ps | 0.379 | 0.4035 | 0.5029 | typical, slow, fast | met | model (parameters from transistor runs of the extracted bank) |
-| onilck: jitter_stretch | `model.jitter_ps` | ≤ 1 ps | 0.379 | 0.4035 | 0.5029 | typical, slow, fast | stretch, gates nothing: met on the schematic (stretch) | model (parameters from transistor runs of the extracted bank) |
-| onilck: spur | `loop.spur_dbc` | ≤ -40 dBc | -65.44 | -53.19 | -53.19 | typical, slow, fast | met | transistors, the drawn bank extracted (other blocks schematic) |
-| onilck: period_error | `loop.period_pp_ps` | ≤ 5 ps | 0.6542 | 1.387 | 2.718 | typical, slow, fast | met | transistors, the drawn bank extracted (other blocks schematic) |
-| onilck: period_error_stretch | `loop.period_pp_ps` | ≤ 2 ps | 0.6542 | 1.387 | 2.718 | typical, slow, fast | stretch, gates nothing: missed on the schematic (stretch) | transistors, the drawn bank extracted (other blocks schematic) |
-| onilck: duty_locked | `loop.duty_dev_pct` | ≤ 3 % | 0.437 | 0.5839 | 0.9795 | typical, slow, fast | met | transistors, the drawn bank extracted (other blocks schematic) |
+| onilck: range_low | `tuning.f_lowest_ghz` | ≤ 1.96 GHz | 1.649 | 1.713 | 1.773 | typical, slow, fast | met | transistors, the drawn bank extracted (other blocks schematic) |
+| onilck: range_high | `tuning.f_highest_ghz` | ≥ 2.04 GHz | 2.515 | 2.546 | 2.568 | typical, slow, fast | met | transistors, the drawn bank extracted (other blocks schematic) |
+| onilck: bank_overlap | `tuning.overlap_pct` | ≥ 30 % | 285.1 | 338.8 | 392.3 | typical, slow, fast | met | transistors, the drawn bank extracted (other blocks schematic) |
+| onilck: varactor_span | `tuning.span_steps` | ≥ 2 steps | 4.388 | 4.388 | 4.388 | typical | met | transistors, the drawn bank extracted (other blocks schematic) |
+| onilck: jitter | `model.jitter_ps` | ≤ 1.5 ps | 0.3092 | 0.4037 | 0.492 | typical, slow, fast | met | model (parameters from transistor runs of the extracted bank) |
+| onilck: jitter_stretch | `model.jitter_ps` | ≤ 1 ps | 0.3092 | 0.4037 | 0.492 | typical, slow, fast | stretch, gates nothing: met on the schematic (stretch) | model (parameters from transistor runs of the extracted bank) |
+| onilck: spur | `loop.spur_dbc` | ≤ -40 dBc | -69.6 | -52.51 | -52.51 | typical, slow, fast | met | transistors, the drawn bank extracted (other blocks schematic) |
+| onilck: period_error | `loop.period_pp_ps` | ≤ 5 ps | 0.7038 | 1.377 | 2.044 | typical, slow, fast | met | transistors, the drawn bank extracted (other blocks schematic) |
+| onilck: period_error_stretch | `loop.period_pp_ps` | ≤ 2 ps | 0.7038 | 1.377 | 2.044 | typical, slow, fast | stretch, gates nothing: missed on the schematic (stretch) | transistors, the drawn bank extracted (other blocks schematic) |
+| onilck: duty_locked | `loop.duty_dev_pct` | ≤ 3 % | 0.4482 | 0.5839 | 0.9585 | typical, slow, fast | met | transistors, the drawn bank extracted (other blocks schematic) |
 | onilck: duty | `buffer.duty_pct` | 47 to 53 % | 49.26 | 49.99 | 50.41 | typical, slow, fast, 90 values | met | transistors, the drawn bank extracted (other blocks schematic) |
 | onilck: pd_offset | `pd.offset_ps` | ≤ 3 ps | 0.07845 | 0.3939 | 1.276 | typical, 30 values | met | schematic (bbpd alone) |
-| onilck: track_bw | `model.track_bw_mhz` | 5 to 12 MHz | 6.611 | 8.664 | 10.3 | typical, slow, fast | met | model (parameters from transistor runs of the extracted bank) |
-| onilck: drift_bw | `model.drift_bw_khz` | ≤ 100 kHz | 55.93 | 68.7 | 75.98 | typical, slow, fast | met | model (parameters from transistor runs of the extracted bank) |
-| onilck: cold_start | `model.coldstart_us` | ≤ 20 us | 12.66 | 12.66 | 16.24 | typical, slow, fast | met | model (parameters from transistor runs of the extracted bank) |
-| onilck: relock | `model.relock_cycles` | ≤ 24 cycles | 16 | 17 | 20 | typical, slow, fast | met | model (parameters from transistor runs of the extracted bank) |
+| onilck: track_bw | `model.track_bw_mhz` | 5 to 12 MHz | 7.302 | 8.647 | 10.12 | typical, slow, fast | met | model (parameters from transistor runs of the extracted bank) |
+| onilck: drift_bw | `model.drift_bw_khz` | ≤ 100 kHz | 56.27 | 68.9 | 76.03 | typical, slow, fast | met | model (parameters from transistor runs of the extracted bank) |
+| onilck: cold_start | `model.coldstart_us` | ≤ 20 us | 12.68 | 12.68 | 15.57 | typical, slow, fast | met | model (parameters from transistor runs of the extracted bank) |
+| onilck: relock | `model.relock_cycles` | ≤ 24 cycles | 86 | 86 | 91 | typical, slow, fast | open (pending: relock_cycles read to its definition (onilck/relock.py; notes/relock-definition.md): the worse of the model …) | model (parameters from transistor runs of the extracted bank) |
 | onilck: power | `loop.power_mw` | ≤ 18 mW | 10.21 | 10.21 | 10.21 | typical | met | transistors, the drawn bank extracted (other blocks schematic) |
-| onilck: lock_typical | `loop.wander_ps` | ≤ 3 ps | 2.184 | 2.184 | 2.184 | typical | met | transistors, the drawn bank extracted (other blocks schematic) |
-| onilck: lock_corners | `loop.wander_ps` | ≤ 3 ps | 1.513 | 2.184 | 2.459 | typical, slow, fast | met | transistors, the drawn bank extracted (other blocks schematic) |
-| onilck: agreement | `loop.agree_pct` | ≤ 20 % | 7.427 | 9.293 | 9.293 | typical, slow, fast | met | model against transistors, the drawn bank extracted (other blocks schematic) |
+| onilck: lock_typical | `loop.wander_ps` | ≤ 3 ps | 1.826 | 1.826 | 1.826 | typical | met | transistors, the drawn bank extracted (other blocks schematic) |
+| onilck: lock_corners | `loop.wander_ps` | ≤ 3 ps | 1.661 | 1.826 | 2.053 | typical, slow, fast | met | transistors, the drawn bank extracted (other blocks schematic) |
+| onilck: agreement | `loop.agree_pct` | ≤ 20 % | 6.477 | 9.438 | 9.438 | typical, slow, fast | met | model against transistors, the drawn bank extracted (other blocks schematic) |
 | onilck: logic_bench | `logic.failures` | ≤ 0 checks | 0 | 0 | 0 | typical | met | RTL (Icarus, cocotb) |
-| onilck: logic_cases | `logic.cases` | ≥ 5 cases | 54 | 54 | 54 | typical | met | RTL (Icarus, cocotb) |
+| onilck: logic_cases | `logic.cases` | ≥ 5 cases | 70 | 70 | 70 | typical | met | RTL (Icarus, cocotb) |
 | onilck: logic_reset | `logic.reset_unknowns` | ≤ 0 bits | 0 | 0 | 0 | typical | met | RTL (Icarus, cocotb) |
-| onilck: slack_setup | `flow.setup_slack_ns` | ≥ 0 ns | 0.7359 | 0.7359 | 0.7359 | typical | met | routed netlist (OpenROAD flow) |
-| onilck: slack_hold | `flow.hold_slack_ns` | ≥ 0 ns | 0.1215 | 0.1215 | 0.1215 | typical | met | routed netlist (OpenROAD flow) |
+| onilck: slack_setup | `flow.setup_slack_ns` | ≥ 0 ns | 0.7879 | 0.7879 | 0.7879 | typical | met | routed netlist (OpenROAD flow) |
+| onilck: slack_hold | `flow.hold_slack_ns` | ≥ 0 ns | 0.1054 | 0.1054 | 0.1054 | typical | met | routed netlist (OpenROAD flow) |
 | onilck: route_clean | `flow.violations` | ≤ 0 violations | 0 | 0 | 0 | typical | met | routed netlist (OpenROAD flow) |
 | bank_inj: bank_dnl | `bank.dnl_lsb` | ≤ 0.5 LSB | 0.03556 | 0.03975 | 0.04591 | typical, slow, fast | met | extracted layout (bank_inj alone) |
 

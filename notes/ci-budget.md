@@ -415,3 +415,20 @@
   bank's in signoff/bank_inj.toml): the bank search's swapped sign (tests/faults/logic_bank_sign.patch)
   is no [[fault]] of signoff/onilck.toml any more, about 12 core-minutes; the search's unit test
   still plants it (tests/test_rtl_bank_search.py).
+
+## The run of eb59562, with four faults
+
+- `.ci/run` on a fresh clone of eb59562 with an empty HOME, beside the shared lock, nothing else
+  running: 40 min 47 s on 8 cores, 203.5 core-minutes (user 201.4 + sys 2.0 min), exit 0: bank_inj
+  SIGNOFF PASS, onilck SIGNOFF OPEN (relock); onilck's spec check 1865 s, its three faults 431 s.
+  Over the project's 200 core-minutes by 3.5, though it ran one logic bench fewer than 03d9149's run
+  (200.5): the same work's core-minutes moved by about 15 between the two runs, which the machine's
+  speed or load, not measured, must account for. Wall times of the benches in this run (one process
+  each, mostly): the loop bench 1415 / 1474 / 1479 s at typical / slow / fast, the model bench 743 /
+  719 / 759 s, the tuning bench 387 / 381 / 383 s; the logic bench's cases 741 s of case time in
+  CI's first run, 500 of them the six temperature ramps, in each of its three runs (the bench and two
+  faults).
+- Open (signoff/pending, ci-budget): a cut of 10 core-minutes or more that changes no figure. The
+  candidates, none made: the closed loop harness's cost a cycle (about 280 us, most of it cocotb's
+  timer callbacks), which the ramps' 320000 cycles each multiply, six times in each of three logic
+  bench runs; or the logic faults aimed at a bench without the ramps.
