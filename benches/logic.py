@@ -14,7 +14,11 @@ its reason; one that passes counts as a failure (it must come off the list), and
 check that its case does not have and a listed name with no case file. The script exits non-zero
 only when it cannot run (cocotb or Icarus missing, no case file, a garbled case file or list).
 
-    python3 benches/logic.py [--only NAME ...] [--skip NAME ...] [--cases DIR] [--rtl DIR]
+    python3 benches/logic.py [--only NAME ...] [--skip NAME ...] [--cases DIR] [--rtl DIR] [--strict]
+
+--strict also exits 1, printing `logic: N failed checks`, when failures is not 0: a planted fault's
+own test (signoff/onilck.toml), aimed at the few cases that it must fail, passes on the tree and
+fails on the patched copy.
 
 --rtl runs the cases on the RTL of another folder (the same file names as rtl/, e.g. an older
 commit's, from git archive COMMIT rtl), built in a work folder of its own.
@@ -538,6 +542,8 @@ def main(argv=None) -> int:
     ap.add_argument("--cases", type=Path, default=CASES)
     ap.add_argument("--rtl", type=Path, default=None,
                     help="the RTL folder to run the cases on (default: the project's rtl/)")
+    ap.add_argument("--strict", action="store_true",
+                    help="exit 1 when a check fails (counted in failures), for a fault's own test")
     args = ap.parse_args(argv)
     if args.rtl is not None and not Path(args.rtl).is_dir():
         print(f"logic: no RTL folder {args.rtl}", file=sys.stderr)
@@ -602,6 +608,9 @@ def main(argv=None) -> int:
     print(f"failures = {failures}")
     print(f"cases = {len(cases)}")
     print(f"reset_unknowns = {unknowns}")
+    if args.strict and failures:
+        print(f"logic: {failures} failed checks")
+        return 1
     return 0
 
 

@@ -229,13 +229,16 @@ search runs at DAC 96 so that the landing leaves room for it (ctrl_seq.sv's head
 notes/logic-search-dac-temperature.md).
 
 Four faults are planted (tests/faults/), each caught in the same run: PULLIN's polarity test
-keeping pol on a wrong verdict (caught by the logic bench, 5 failures), bbpd's offset trim ten
-times too wide (caught by pd_offset, over 50 ps), bank_search's abort tied low, a slip on a recovery
-path (caught by the logic bench, 13 failures: loss_bank_typical and track_in_bank_typical end in FAIL
-after BANK's time-out), and in signoff/bank_inj.toml the layout's missing via between bit 2's
-switch and its outn-side plate (caught by LVS). The bank search's swapped sign
-(tests/faults/logic_bank_sign.patch) is no longer a [[fault]] of signoff/onilck.toml (CI's budget:
-notes/ci-budget.md); the search's unit test still plants it.
+keeping pol on a wrong verdict and bank_search's abort tied low (a slip on a recovery path), each
+caught by its own test, the logic bench with --strict on the few cases that the fault fails
+(signoff/onilck.toml: switch_slip_fast and zero_misread_slow, 2 failures; loss_bank_typical and
+track_in_bank_typical end in FAIL after BANK's time-out, 13 failures, on patched copies of the tree
+of 552c4b9); bbpd's offset trim ten times too wide (caught by pd_offset, over 50 ps); and in
+signoff/bank_inj.toml the layout's missing via between bit 2's switch and its outn-side plate
+(caught by LVS). The two logic faults ran the whole logic bench through its row until 552c4b9, 13
+core-minutes each (notes/ci-budget.md). The bank search's swapped sign
+(tests/faults/logic_bank_sign.patch) is no [[fault]] of signoff/onilck.toml; the search's unit test
+plants it.
 
 Open items, each with its reason, are in signoff/pending; CI prints them.
 

@@ -432,3 +432,23 @@
   candidates, none made: the closed loop harness's cost a cycle (about 280 us, most of it cocotb's
   timer callbacks), which the ramps' 320000 cycles each multiply, six times in each of three logic
   bench runs; or the logic faults aimed at a bench without the ramps.
+
+## The logic faults on their own tests (since 552c4b9)
+
+- Tried first and taken back: a top level around onilck_ctrl for the closed-loop harness (a
+  module that applied each cycle's bb, clk, div, reset and register events at their times from one
+  packed write, and packed every output into one read), so that the harness woke twice a cycle
+  instead of five times and made two writes and four reads instead of four and thirteen. Every
+  case's result file of the whole logic bench was byte for byte the same as the tree's, but its
+  time was not less: 6 min 50 s and 14.3 core-minutes against 6 min 17 s and 13.3 (the whole
+  bench, one after the other on this machine), and a 34645-cycle ramp took 11.3 and 14.4 s against
+  11.8 and 13.0 s. perf on the running vvp process put 55 % of its time in Python's interpreter,
+  24 % in vvp and 10 % in the C++ runtime's casts under VPI: the cocotb calls that cProfile showed
+  as most of the time are not, once the profiler's own cost a call is gone; the model's step, the
+  trace record and the cycle's arithmetic are what is left.
+- The cut: the two logic faults (tests/faults/logic_pol_keep.patch and logic_search_abort.patch)
+  are caught by their own tests, `python3 benches/logic.py --strict --only CASES` on the cases that
+  each fails (signoff/onilck.toml), in place of the whole logic bench through its row, which cost
+  13 core-minutes a fault. signoff runs each command on a clean copy (where it must pass) and on
+  the patched one (where it must fail and print `failed checks`): about 11 s and 7 s of two cores
+  each.
