@@ -140,3 +140,29 @@ def test_the_projects_list_names_checks_of_its_cases():
     for name, checks in listed.items():
         case = json.loads((ROOT / "tests" / "cases" / f"logic_{name}.json").read_text())
         assert set(checks) <= set(case["checks"])
+
+
+def _bench_with(monkeypatch, tmp_path, coldstart_us):
+    """benches/logic.py's main on one case file whose run (closedloop.run, patched) reads coldstart_us."""
+    case = tmp_path / "cases"
+    case.mkdir(parents=True)
+    src = json.loads((ROOT / "tests" / "cases" / "logic_coldstart_typical.json").read_text())
+    (case / "logic_one.json").write_text(json.dumps({**src, "checks": {"coldstart_us_max": 20.0}}))
+    (case / "listed_misses.txt").write_text("")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.setattr(logic.closedloop, "build", lambda work, rtl=None: work)
+    monkeypatch.setattr(logic.closedloop, "run", lambda params, sc, work, rtl=None: {
+        "coldstart_us": coldstart_us, "reset_unknowns": 0})
+    return ["--cases", str(case), "--only", "one"]
+
+
+def test_strict_exits_one_on_a_failed_check_and_zero_without(monkeypatch, tmp_path, capsys):
+    args = _bench_with(monkeypatch, tmp_path, 21.5)
+    assert logic.main(args) == 0                      # the bench itself: the count, exit 0
+    assert "failures = 1" in capsys.readouterr().out
+    assert logic.main(args + ["--strict"]) == 1       # a fault's own test: exit 1, and it says so
+    out = capsys.readouterr().out
+    assert "failures = 1" in out and "logic: 1 failed checks" in out
+    args = _bench_with(monkeypatch, tmp_path / "b", 12.0)
+    assert logic.main(args + ["--strict"]) == 0
+    assert "failed checks" not in capsys.readouterr().out

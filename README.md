@@ -324,17 +324,15 @@ printed digit, in 22 min 14 s and 24.5 core-minutes; `make loop` was not run on 
 this design (the loop bench outside signoff on 464aac4 at typical and slow is in docs/loop.md and
 notes/loop-dac-preset.md, on 03b7824 at fast in notes/loop-period-error.md).
 
-CI time: `.ci/run` on a fresh clone of commit eb59562 with an empty HOME, beside the shared lock,
-took 40 min 47 s on 8 cores and 203.5 core-minutes (user plus sys of `time .ci/run`: 201.4 + 2.0
-min), bank_inj SIGNOFF PASS and onilck SIGNOFF OPEN (relock open; onilck's spec check 1865 s, its
-three faults 431 s after it), exit 0: within the 60 minutes on 8 cores, but 3.5 core-minutes over
-the project's 200 (open in signoff/pending, ci-budget); on a 2-core machine that is about 102
-minutes of both cores. The run before it, of 03d9149 with one more logic fault (12 core-minutes),
-took 200.5 core-minutes and 44 min 19 s with three ngspice processes of another run beside it for
-its first ten minutes, so the same work moved by about 15 core-minutes between the two runs;
-against e645b61's run (137.1) the work grew by the coil at its corner's Q, 16 recovery cases, the
-relock grid and the logic at 34 returning phases, and 150 more tests, and the machine's speed was
-not measured (notes/ci-budget.md has the runs).
+CI time: `.ci/run` on a fresh clone of commit c2a76e2 with an empty HOME, beside the shared lock,
+took 48 min 29 s on 8 cores and 183.9 core-minutes (user plus sys of `time .ci/run`: 182.0 + 1.9
+min), exit 0: bank_inj SIGNOFF PASS and onilck SIGNOFF OPEN (relock open; onilck's spec check
+2530 s, its three faults 215 s after it); within the 60 minutes on 8 cores and the project's 200
+core-minutes; on a 2-core machine that is about 92 minutes of both cores. Two other runs shared the
+machine with it (up to four ngspice processes of block benches), which lengthened its wall time:
+the run of eb59562 with the same benches alone took 40 min 47 s. Against that run (203.5), the two
+logic faults run their own tests on the cases they fail instead of the whole logic bench, 13
+core-minutes each (notes/ci-budget.md has the runs).
 
 ## Layout of the project
 

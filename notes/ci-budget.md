@@ -452,3 +452,13 @@
   13 core-minutes a fault. signoff runs each command on a clean copy (where it must pass) and on
   the patched one (where it must fail and print `failed checks`): about 11 s and 7 s of two cores
   each.
+
+## The run of c2a76e2, with the logic faults on their own tests
+
+- `.ci/run` on a fresh clone of c2a76e2 with an empty HOME, beside the shared lock: 48 min 29 s on 8
+  cores, 183.9 core-minutes (user 182.0 + sys 1.9 min of `time .ci/run`), exit 0: bank_inj SIGNOFF
+  PASS, onilck SIGNOFF OPEN (relock, 86 / 91 / 87 cycles, the only row open; the other 23 items
+  with the same figures as eb59562's run); onilck's spec check 2530 s, its three faults 215 s (431
+  in eb59562's run). Two block benches of other work (up to four ngspice processes) ran beside it
+  for most of its time, which the wall time shows (the spec check 2530 s against 1865); their own
+  processes are not in its core-minutes. Under the 200 by 16.1; the pending row ci-budget is removed.
