@@ -131,14 +131,31 @@ def relock_and_drift(params: m.Params, work: Path) -> tuple[dict[str, float], di
     found: dict = {}
     loss = 50
     _, cold = cold_start(params, work)
+    # the logic's whole sequence at the spread phases first: which returning pulses are the kick's
+    # (the sequencer's RELOCK, from the edge at which it takes the loss), which the model alone
+    # then gives over the grid
+    spread = closedloop.run(params, {"kind": "relock", "seed": 1, "phases_s": list(RELOCK_PHASES_S),
+                                     "loss_cycles": loss, "name": "relock_spread"}, work)
+    if spread.get("error") or "relock_cycles" not in spread:
+        raise RuntimeError(f"the relock run gave no figure: {spread.get('error')}; cycles so far "
+                           f"{spread.get('relock_cycles')}")
+    spans = {tuple(sp) if sp else None for sp in spread["kick_spans"]}
+    if len(spans) != 1:
+        raise RuntimeError(f"the kick's returning pulses differ between phases: {sorted(map(str, spans))}")
+    span = spans.pop()
+    kick_start, kick_cycles = (span[0], span[1] - span[0]) if span else (0, 0)
     grid = rl.held_grid(params, int(cold["bank"]), float(cold["code"]), float(cold["lock_zero_ps"]) * 1e-12,
-                        loss_cycles=loss)
+                        loss_cycles=loss, kick_start=kick_start, kick_cycles=kick_cycles)
     phases, targets = rl.logic_phases(grid, RELOCK_PHASES_S)
-    relock = closedloop.run(params, {"kind": "relock", "seed": 1, "phases_s": phases, "targets_s": targets,
-                                     "loss_cycles": loss}, work)
-    if relock.get("error") or "relock_cycles" not in relock:
-        raise RuntimeError(f"the relock run gave no figure: {relock.get('error')}; cycles so far "
-                           f"{relock.get('relock_cycles')}")
+    picked = closedloop.run(params, {"kind": "relock", "seed": 1, "phases_s": phases[len(RELOCK_PHASES_S):],
+                                     "targets_s": targets[len(RELOCK_PHASES_S):], "loss_cycles": loss,
+                                     "name": "relock_picked"}, work)
+    if picked.get("error") or "relock_cycles" not in picked:
+        raise RuntimeError(f"the relock run at the grid's worst gave no figure: {picked.get('error')}; "
+                           f"cycles so far {picked.get('relock_cycles')}")
+    relock = {k: spread[k] + picked[k] for k in ("relock_cycles", "held_cycles", "to_zero_cycles", "zero_after",
+                                                 "lock_again_cycles", "e_return_ps", "e_before_ps",
+                                                 "return_phases_s", "zero", "pol_after", "relocked")}
     row = rl.row(grid, relock["relock_cycles"])     # ValueError where the logic did not relock
     figures["relock_cycles"] = float(row["cycles"])
     figures["relock_share_over_24_pct"] = 100.0 * grid["share_over_limit"]
@@ -156,18 +173,20 @@ def relock_and_drift(params: m.Params, work: Path) -> tuple[dict[str, float], di
     found["relock_e_return_ps"] = relock["e_return_ps"]
     found["relock_e_before_ps"] = relock["e_before_ps"]
     found["relock_targets_ps"] = [None if t is None else t * 1e12 for t in targets]
+    found["relock_kick"] = {"start": kick_start, "cycles": kick_cycles}
     found["relock_row"] = row
     found["relock_grid"] = {k: v for k, v in grid.items() if k != "rows"}
     found["relock_grid"]["distribution"] = rl.distribution(grid)
     found["relock_grid"]["held_codes"] = {"bank": int(cold["bank"]), "code": float(cold["code"]),
                                           "zero_ps": float(cold["lock_zero_ps"])}
     found["relock_grid"]["rows"] = {k: [r[k] for r in grid["rows"]] for k in grid["rows"][0]}
-    # what the zero choice's slips after the returns do to clk_out (the model: one pulse's step in
-    # the tank cycle it acts on, the DAC's step as if it acted at once)
-    steps = closedloop.slip_steps(params.pull, params.law, relock["trace"])
-    figures["slip_pulse_step_ps"] = steps["max_pulse_step_ps"]
-    figures["slip_dac_step_ps"] = steps["max_dac_period_step_ps"]
-    found["slip_steps"] = steps
+    # what the zero choice's slips after the returns do to clk_out, where there are any (the model:
+    # one pulse's step in the tank cycle it acts on, the DAC's step as if it acted at once); with the
+    # kick the returns come back at the chosen zero and nothing slips
+    slips = [t for t in (spread["trace"], picked["trace"])
+             if any(r["state"] == closedloop.S_SLIP for r in t)]
+    found["slip_steps"] = [closedloop.slip_steps(params.pull, params.law, t) for t in slips]
+    found["relock_slips"] = sum(x["slips"] for x in found["slip_steps"])
     found["relock_phases_ps"] = [p * 1e12 for p in relock["return_phases_s"]]
     found["relock_zero"] = relock.get("zero")             # "same" or "other", where the held codes left it
     found["relock_pol_after"] = relock.get("pol_after")
@@ -291,11 +310,12 @@ def model_part(run: Run, loop: bool) -> tuple[m.Params, dict, dict[str, float]]:
               f"{cl_found['relock_cycles']}; where the held codes left the tank: {cl_found['relock_zero']}; "
               f"ending at the {set(cl_found['relock_zero_after'])} zero, pol {set(cl_found['relock_pol_after'])}; "
               f"the row {cl_found['relock_row']['cycles']} cycles (from the {cl_found['relock_row']['from']}); "
-              f"cycles to locked: {cl_found['relock_locked_cycles']}; "
-              f"the slips ({cl_found['slip_steps']['slips']}): a pulse's step at most "
-              f"{cl_found['slip_steps']['max_pulse_step_ps']:.2f} ps (in lock "
-              f"{cl_found['slip_steps']['lock_pulse_step_ps']:.2f} ps), the DAC's period step at most "
-              f"{cl_found['slip_steps']['max_dac_period_step_ps']:.2f} ps; "
+              f"cycles to locked: {cl_found['relock_locked_cycles']}; the kick's returning pulses "
+              f"{cl_found['relock_kick']['start']} to {cl_found['relock_kick']['start'] + cl_found['relock_kick']['cycles'] - 1} "
+              f"(the switch's before and after); slips after the returns: {cl_found['relock_slips']}"
+              + "".join(f" (a pulse's step at most {st['max_pulse_step_ps']:.2f} ps, in lock "
+                        f"{st['lock_pulse_step_ps']:.2f} ps, the DAC's period step at most "
+                        f"{st['max_dac_period_step_ps']:.2f} ps)" for st in cl_found['slip_steps']) + "; "
               f"track_bw at each zero: {record['lock']['track_bw_mhz_at_zeros']}", file=sys.stderr)
     return params, record, figures
 

@@ -29,11 +29,11 @@
 * bias_beta biases the oscillator's tail; dac_r2r sets the varactor through vtune.
 * Holds no cell definitions and no includes: decks include the cells (or signoff's netlist).
 .subckt onilck ref bank5 bank4 bank3 bank2 bank1 bank0 d6 d5 d4 d3 d2 d1 d0 z4 z3 z2 z1 z0
-+ inj_en div_rst pol div bb clk_out vdd vss
++ inj_en kick_en div_rst pol div bb clk_out vdd vss
 xbias vbn vbp vdd vss bias_beta
 xdac d6 d5 d4 d3 d2 d1 d0 vtune vdd vss dac_r2r
-xosc outp outn bank5 bank4 bank3 bank2 bank1 bank0 inj vtune vbn vdd vss osc
-xpg ref inj_en div_rst z4 z3 z2 z1 z0 inj refd div_rstb vdd vss pulse_gen
+xosc outp outn bank5 bank4 bank3 bank2 bank1 bank0 inj kick vtune vbn vdd vss osc
+xpg ref inj_en kick_en div_rst z4 z3 z2 z1 z0 inj kick refd div_rstb vdd vss pulse_gen
 xbuf outp outn clk_out vdd vss buf_cml2cmos
 xd2 clk_out pol div_rstb q2 q2b vdd vss div2_tspc
 xd8 q2 div_rstb div vdd vss div8

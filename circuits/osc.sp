@@ -29,9 +29,10 @@
 * notes/bank-inj-header-figures.md), and the final sign-off run's tuning bench gives the range.
 * The figures of the tank with bank_inj's former schematic (estimated wire loads, XCf 21u) are in
 * notes/tank-header-figures.md.
-.subckt osc outp outn bank5 bank4 bank3 bank2 bank1 bank0 inj vtune vbn vdd vss
+.subckt osc outp outn bank5 bank4 bank3 bank2 bank1 bank0 inj kick vtune vbn vdd vss
 Xcoil outp outn vdd vss coil
 Xcore outp outn vbn vss osc_core
 Xbank outp outn bank5 bank4 bank3 bank2 bank1 bank0 inj vdd vss bank_inj
 Xvar outp outn vtune vss varactor
+Xkick outp outn kick vdd vss inj_pair
 .ends osc

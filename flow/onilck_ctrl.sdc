@@ -59,10 +59,10 @@ set_input_delay -clock clk -min 0.0 [get_ports {rst_n reg_we reg_addr[*] reg_wda
 # ---- outputs
 # Loads: the analog blocks' first inverters; a bank bit drives 6u of gate, about 10 fF.
 set_load 0.010 [all_outputs]
-# inj_en and div_rst: pulse_gen takes each in a flip-flop on r's falling edge (ref squared by two
+# inj_en, kick_en and div_rst: pulse_gen takes each in a flip-flop on r's falling edge (ref squared by two
 # inverters, so after clk's fall): set-up allowed 0.2 ns before clk's fall at the port.
-set_output_delay -clock clk -clock_fall -max 0.2 [get_ports {inj_en div_rst}]
-set_output_delay -clock clk -clock_fall -min 0.0 [get_ports {inj_en div_rst}]
+set_output_delay -clock clk -clock_fall -max 0.2 [get_ports {inj_en kick_en div_rst}]
+set_output_delay -clock clk -clock_fall -min 0.0 [get_ports {inj_en kick_en div_rst}]
 # The codes, status and read data: settled 2 ns before the next edge (the DAC and bank are static
 # between changes; reg_rdata goes to the host's flops).
 set_output_delay -clock clk -max 2.0 [get_ports {bank[*] dac[*] ztrim[*] locked cal_fail reg_rdata[*]}]

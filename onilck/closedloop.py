@@ -3,9 +3,10 @@
 cocotb 2.x with Icarus. One coroutine (closed_loop, below) makes the 125 MHz reference (clk, 8 ns),
 steps the model once a reference cycle and drives the logic's inputs from it:
 
-- the pulse at edge n is injected when inj_en, as the logic drove it just before edge n, allows it
-  (the analog takes inj_en while the reference is low), with the bank and DAC codes the logic drives
-  after edge n;
+- the pulse at edge n is injected when inj_en (the switch's) or kick_en (the kick's, inj_pair's
+  pulsed tail: Params.kick_pull), as the logic drove them just before edge n, allow it (the analog
+  takes both while the reference is low; the logic never drives both high), with the bank and DAC
+  codes the logic drives after edge n;
 - bb for the phase before pulse n (Oscillator.bb at the ztrim driven after edge n) is driven 1.3 ns
   after edge n (the analog samples it at refd, 0.81 to 1.64 ns after the edge over the trim codes
   and corners) and held until the next decision, so the logic reads it at edge n + 1;
@@ -31,7 +32,10 @@ Python API (usable from another script, e.g. the model bench at each corner):
 
 params is an onilck.model.Params; scenario a dict with "kind" and its inputs (below); workdir a
 folder for the build and the run (the logic is compiled once per workdir; one vvp run per scenario).
-Every scenario takes "seed" (default 1: the model's noise and the start phase) and "max_cycles".
+Every scenario takes "seed" (default 1: the model's noise and the start phase) and "max_cycles",
+and may take "inj": "switch" or "kick", INJ's override written after reset (the one injection for
+every state: "switch" reaches the zero choice's polarity tests and slip, the path that the kick's
+one stable zero leaves to the override).
 Every scenario also takes "kicks" (kick_list: the tank's phase moved by a given amount at the nth
 visit of a state, a stand-in for the tank slipping to the other zero of a switch's pull curve; a kick
 that never comes is an error), "losses" (loss_list: reference losses at a state's visit), "writes"
@@ -170,6 +174,7 @@ INPUTS = ("clk", "rst_n", "div", "bb", "reg_we", "reg_addr", "reg_wdata")
 CTRL, BANK, DAC, ZTRIM, GAIN_PULL, GAIN_FAST, GAIN_MED, GAIN_SLOW = range(8)
 STATUS, BANK_RD, DAC_RD, ZTRIM_RD, FLAGS, FCOUNT_LO, FCOUNT_HI, ID = range(8, 16)
 DAC_FRAC, GAIN_ZCAL, FRAC_RD, POL, POL_RD = 0x10, 0x11, 0x12, 0x13, 0x14
+FLAGS2, INJ = 0x15, 0x16
 S_ALIGN, S_FAST, S_LOCKED, S_POL = 5, 6, 9, 12
 S_RELOCK, S_SLIP = 10, 13
 S_SLOW, S_FAIL = 8, 11
@@ -555,6 +560,11 @@ class Loop:
         self._inputs = types.SimpleNamespace(**{name: getattr(dut, name) for name in INPUTS})
         self._readers = [(name, _reader(self._handles[name])) for name in OUTPUTS]
         self._read_inj = _reader(self._handles["inj_en"])
+        # the kick's enable (an RTL from before the kick has none: the switch alone)
+        try:
+            self._read_kick = _reader(dut.kick_en)
+        except AttributeError:
+            self._read_kick = None
         try:
             self._read_state = _reader(dut.u_seq.state)
             self._read_code = _reader(dut.u_trk.code)
@@ -688,6 +698,7 @@ class Loop:
                     phase_s = self._loss_phase
         # register port: ops for this edge were set up at the previous falling edge
         inj = self._read_inj() if self.ref_on else 0
+        kick = (self._read_kick() if self._read_kick else 0) if self.ref_on else 0
         if self.ref_on:
             d.clk.value = 1
         await self._wait(1)
@@ -718,7 +729,8 @@ class Loop:
             self.bb = self.osc.bb(ztrim)
         e_before = self.osc.e
         advance = self._advance_ps()
-        self.osc.step(bool(inj) and self.ref_on, bank, dac, ref=self.ref_on)
+        self.osc.step(bool(inj) and self.ref_on, bank, dac, ref=self.ref_on,
+                      kick=bool(kick) and self.ref_on)
         state = self._read_state() if self._read_state else None
         code = self._read_code() if self._read_code else None
         if state is None or code is None:
@@ -728,6 +740,7 @@ class Loop:
         self.trace.append({"n": self.n, "state": state, "bank": bank, "dac": dac, "code": code,
                            "ztrim": ztrim, "pol": self.osc.pol,
                            "inj": int(bool(inj)) if self.ref_on else 0,
+                           "kick": int(bool(kick)) if self.ref_on else 0,
                            "bb": self.bb, "locked": out["locked"] or 0, "ref": int(self.ref_on),
                            "e_ps": e_before * 1e12, "advance_ps": advance})
         if self.extra:
@@ -1175,6 +1188,7 @@ async def _relock(loop: Loop, sc: dict) -> dict:
         await loop.cycle()
     cycles, ok, missed, relocked, lock_again, zeros, finals, pols = [], [], [], [], [], [], [], []
     to_chosen, chosen_zero, held, befores, returns, applied, windows = [], [], [], [], [], [], []
+    kick_spans = []      # per phase: the returning pulses (from the first returning edge) that were the kick's
     for ph, target in zip(phases, targets):
         e_before = circ_mean(_e(loop, loop.n - 32, loop.n))
         other = other_zero_ps(loop.p.pull, e_before)
@@ -1219,6 +1233,11 @@ async def _relock(loop: Loop, sc: dict) -> dict:
             missed.append({"phase_s": ph, "tail_off_ps": got["tail_off_ps"], "e_final_ps": got["e_final_ps"],
                            "settled": whole.get("why", f"at the {whole['zero']} zero")})
         held.append(span)
+        kicks = [i for i, r in enumerate(loop.trace[first:loop.n]) if r.get("kick")]
+        kick_spans.append([kicks[0], kicks[-1] + 1] if kicks else None)
+        if kicks and kicks != list(range(kicks[0], kicks[-1] + 1)):
+            return {"error": f"relock at phase {ph * 1e12:.2f} ps: the kick's pulses are not one run: {kicks}",
+                    "relock_cycles": cycles, "phases_s": phases}
         finals.append(whole["e_final_ps"])
         to_chosen.append(whole["cycles"])
         chosen_zero.append(whole["zero"])
@@ -1234,7 +1253,7 @@ async def _relock(loop: Loop, sc: dict) -> dict:
             "lock_again_cycles": lock_again, "phases_s": phases, "return_phases_s": applied,
             "e_before_ps": befores, "e_return_ps": returns, "window_cycles": windows, "zero": zeros,
             "e_final_ps": finals, "pol_after": pols, "held_cycles": held,
-            "to_zero_cycles": to_chosen, "zero_after": chosen_zero}
+            "to_zero_cycles": to_chosen, "zero_after": chosen_zero, "kick_spans": kick_spans}
 
 
 async def _drift_step(loop: Loop, sc: dict, bank: int, dac: int) -> dict:
@@ -1353,12 +1372,12 @@ async def _registers(loop: Loop, sc: dict) -> dict:
         await loop.cycle()
     resets = {CTRL: 0x03, BANK: 32, DAC: 64, ZTRIM: 16, GAIN_PULL: 0x06, GAIN_FAST: 0x04,
               GAIN_MED: 0x24, GAIN_SLOW: 0x50, ID: 0x6C, DAC_FRAC: 0x00, GAIN_ZCAL: 0x74, POL: 0x00,
-              POL_RD: 0x00, 0x1F: 0x00}
+              POL_RD: 0x00, INJ: 0x00, 0x1F: 0x00}
     for addr, want in resets.items():
         got = await _read_reg(loop, addr)
         check(f"reset value of register {addr:#x}", got == want, f"read {got}, expected {want}")
     widths = {BANK: 0x3F, DAC: 0x7F, ZTRIM: 0x1F, GAIN_PULL: 0xFF, GAIN_FAST: 0xFF, GAIN_MED: 0xFF,
-              GAIN_SLOW: 0xFF, DAC_FRAC: 0xFF, GAIN_ZCAL: 0xFF, POL: 0x03}
+              GAIN_SLOW: 0xFF, DAC_FRAC: 0xFF, GAIN_ZCAL: 0xFF, POL: 0x03, INJ: 0x03}
     for addr, mask in widths.items():
         for pattern in (0xA5, 0x5A):
             loop.write(loop.n, addr, pattern)
@@ -1416,6 +1435,19 @@ async def _registers(loop: Loop, sc: dict) -> dict:
     check("track_start presets the fraction (FRAC_RD)", got == 0xB7, f"read {got}")
     code = loop.trace[-1]["code"]
     check("the tracker's code is DAC + DAC_FRAC/256", abs(code - (70 + 0xB7 / 256)) < 1e-9, f"code {code}")
+    # INJ = {inj_kick, inj_ovr}: in SLOW the sequencer's injection is the switch; the override names
+    # the kick or the switch; INJ[2] reads the kick acting (kick_en)
+    for val, kick, inj, want in ((0x00, 0, 1, 0x00), (0x03, 1, 0, 0x07), (0x01, 0, 1, 0x01), (0x02, 0, 1, 0x02)):
+        loop.write(loop.n, INJ, val)
+        for _ in range(3):
+            await loop.cycle()
+        kick_now, inj_now = _int(loop.dut.kick_en), _int(loop.dut.inj_en)
+        check(f"INJ {val:#x}: kick_en {kick}, inj_en {inj}", (kick_now, inj_now) == (kick, inj),
+              f"kick_en {kick_now}, inj_en {inj_now}")
+        got = await _read_reg(loop, INJ)
+        check(f"INJ {val:#x} reads {want:#x}", got == want, f"read {got}")
+    loop.write(loop.n, INJ, 0x00)
+    await loop.cycle()
     # inj_off forces injection off; restart brings the sequencer back to BIAS (state 1)
     loop.write(loop.n, CTRL, 0x03 | 0x20)
     for _ in range(3):
@@ -1539,6 +1571,10 @@ if cocotb is not None:
             loop.law_steps = law_step_list(sc)
             if "pol" in sc:                  # a cold start from a given polarity (POL.pol_val)
                 loop.write(RESET_CYCLES + 1, POL, 0x02 if int(sc["pol"]) else 0x00)
+            if "inj" in sc:                  # INJ's override: one injection in every state
+                if sc["inj"] not in ("switch", "kick"):
+                    raise ValueError(f"scenario inj is 'switch' or 'kick', not {sc['inj']!r}")
+                loop.write(RESET_CYCLES + 1, INJ, 0x01 if sc["inj"] == "switch" else 0x03)
             await loop.start()
             if kind == "coldstart":
                 res = await _coldstart(loop, sc)

@@ -348,6 +348,68 @@ class PullCurve:
         return curve
 
     @classmethod
+    def from_kick_scan(cls, arrival_s, shift_s, period: float = T0, fit_half_s: float | None = None,
+                       degree: int = FIT_DEGREE) -> "PullCurve":
+        """The kick's curve from a scan of single kick pulses on the free tank (arrival_s after a
+        rising zero crossing, shift_s the later edges' delay), not folded: a current kick pulls the
+        tank's node one way whatever the sign of its differential voltage, so its pull repeats once a
+        tank period and has one stable zero. The curve is about that zero (P(x) = shift(a0 + x), a0
+        the arrival at which the scan rises through zero, arrival0_s); Params.kick_zero_s places it
+        in the switch's phase. With fit_half_s, the samples within fit_half_s of the chord's zero
+        are replaced by a least-squares polynomial of `degree` (degree + 3 of them, two on each
+        side), as from_scan does at the switch's zero. ValueError for a scan that rises through zero
+        more than once a period (two stable zeros: not a kick), NoLock for one that never does."""
+        a = _array("arrivals", arrival_s)
+        s = _array("shifts", shift_s, a.size)
+        zeros = cls.chord_zeros(a, s, period)
+        if not zeros:
+            raise NoLock("the kick's scan never rises through zero: no stable point")
+        if len(zeros) > 1:
+            raise ValueError(f"the kick's scan rises through zero {len(zeros)} times a period (at "
+                             + ", ".join(f"{z * 1e12:.1f}" for z, _ in zeros) + " ps): not one stable zero")
+        a0 = zeros[0][0]
+        x = wrap_array(a - a0, period)
+        if fit_half_s is None:
+            away = np.abs(x) > 1e-15
+            curve = cls(np.append(x[away], 0.0), np.append(s[away], 0.0), period)
+            curve.arrival0_s = a0
+            return curve
+        half = _finite("the fit's half-width", fit_half_s)
+        if not 0 < half < period / 4:
+            raise ValueError(f"a fit over +-{half:g} s is not a local fit")
+        near = np.abs(x) <= half
+        before, after = int((x[near] < 0).sum()), int((x[near] > 0).sum())
+        if near.sum() < int(degree) + 3 or before < 2 or after < 2:
+            raise ValueError(f"{int(near.sum())} kick scan samples within {half * 1e12:.0f} ps of its zero "
+                             f"({before} before, {after} after it); the fit needs {int(degree) + 3}, two on each side")
+        xs, ss = x[near] / PS, s[near] / PS
+        poly = np.polynomial.Polynomial.fit(xs, ss, int(degree)).convert()
+        lo, hi = float(xs.min()), float(xs.max())
+        roots = [r.real for r in poly.roots() if abs(r.imag) < 1e-9 and lo <= r.real <= hi
+                 and poly.deriv()(r.real) > 0]
+        if not roots:
+            raise NoLock("the fit near the kick scan's zero has no rising root within its samples")
+        r = min(roots, key=abs)
+        q = poly(np.polynomial.Polynomial([r, 1.0]))
+        q = np.polynomial.Polynomial(np.append(0.0, q.coef[1:]))
+        lo, hi = lo - r, hi - r
+        a0 = (a0 + r * PS) % period
+        e_all = wrap_array(a - a0, period) / PS
+        grid = np.unique(np.concatenate((np.arange(0.0, lo, -FIT_STEP_S / PS), np.arange(0.0, hi, FIT_STEP_S / PS),
+                                         [lo, hi])))
+        e_k = np.concatenate((e_all[~near], grid))
+        p_k = np.concatenate((s[~near] / PS, q(grid)))
+        order = np.argsort(e_k)
+        e_k, p_k = e_k[order], p_k[order]
+        keep = np.concatenate(([True], np.diff(e_k) > 1e-9))
+        curve = cls(e_k[keep] * PS, p_k[keep] * PS, period)
+        curve._set_fit(q.coef.tolist(), lo, hi)
+        curve.arrival0_s = a0
+        if not curve.slope(0.0) > 0:
+            raise ValueError("the kick fit's slope at its zero is not positive")
+        return curve
+
+    @classmethod
     def _folded(cls, e_s, p_s, period: float) -> "PullCurve":
         """A folded curve from samples of half a period (e = 0 the zero): each phase folded to within
         a quarter period of e = 0, samples closer than FOLD_MERGE_S merged into their mean (a sample
@@ -602,12 +664,26 @@ class Params:
     walk_s: float          # rms random walk of the tank's phase over one reference cycle, s
     dac_tau_s: float       # the DAC output filter's time constant, s
     corner: str = ""
+    # The kick (inj_pair's pulsed tail): its pull curve about its own stable zero (kick(x) with x the
+    # phase from that zero; P(0) = 0, P'(0) > 0, one stable zero a period), and where that zero lies
+    # in the switch's phase e (kick_zero_s: at the pol = 1 zero, -T_0/2, when the kick's pulse is
+    # placed for it). None: a model of the switch alone.
+    kick: PullCurve | None = None
+    kick_zero_s: float = -T0 / 2
 
     def __post_init__(self):
-        for name in ("z0_s", "ztrim_step_s", "det_sigma_s", "walk_s", "dac_tau_s"):
+        for name in ("z0_s", "ztrim_step_s", "det_sigma_s", "walk_s", "dac_tau_s", "kick_zero_s"):
             _finite(name, getattr(self, name))
         if self.ztrim_step_s <= 0 or self.det_sigma_s < 0 or self.walk_s < 0 or self.dac_tau_s < 0:
             raise ValueError("the trim step must be positive; noise and the DAC's time constant not negative")
+        if self.kick is not None and (not isinstance(self.kick, PullCurve) or self.kick.folded):
+            raise ValueError("the kick's pull curve must be an unfolded PullCurve (one stable zero a period)")
+
+    def kick_pull(self, e: float) -> float:
+        """The kick's pull at the switch's phase e: kick(e - kick_zero_s). ValueError without a kick."""
+        if self.kick is None:
+            raise ValueError("these parameters have no kick (inj_pair): the logic asked for it")
+        return self.kick(e - self.kick_zero_s)
 
     def zero_s(self, code: int) -> float:
         if not 0 <= int(code) < 32:
@@ -619,9 +695,13 @@ class Params:
         return N / F0 - N / f_free
 
     def to_dict(self) -> dict:
-        return {"law": self.law.to_dict(), "pull": self.pull.to_dict(), "z0_s": self.z0_s,
-                "ztrim_step_s": self.ztrim_step_s, "det_sigma_s": self.det_sigma_s,
-                "walk_s": self.walk_s, "dac_tau_s": self.dac_tau_s, "corner": self.corner}
+        d = {"law": self.law.to_dict(), "pull": self.pull.to_dict(), "z0_s": self.z0_s,
+             "ztrim_step_s": self.ztrim_step_s, "det_sigma_s": self.det_sigma_s,
+             "walk_s": self.walk_s, "dac_tau_s": self.dac_tau_s, "corner": self.corner}
+        if self.kick is not None:
+            d["kick"] = self.kick.to_dict()
+            d["kick_zero_s"] = self.kick_zero_s
+        return d
 
     @classmethod
     def from_dict(cls, d: dict) -> "Params":
@@ -629,8 +709,10 @@ class Params:
                                "dac_tau_s") if k not in d]
         if missing:
             raise ValueError(f"model parameters missing: {missing}")
+        kick = PullCurve.from_dict(d["kick"]) if d.get("kick") is not None else None
         return cls(CapLaw.from_dict(d["law"]), PullCurve.from_dict(d["pull"]), d["z0_s"],
-                   d["ztrim_step_s"], d["det_sigma_s"], d["walk_s"], d["dac_tau_s"], d.get("corner", ""))
+                   d["ztrim_step_s"], d["det_sigma_s"], d["walk_s"], d["dac_tau_s"], d.get("corner", ""),
+                   kick, d.get("kick_zero_s", -T0 / 2))
 
 
 class Oscillator:
@@ -669,11 +751,16 @@ class Oscillator:
         the edges that the polarity select passes."""
         self.k_div = int(round(self.theta / T0 - 0.5 * self.pol))
 
-    def step(self, inj: bool, bank: int, dac: int, ref: bool = True) -> None:
+    def step(self, inj: bool, bank: int, dac: int, ref: bool = True, kick: bool = False) -> None:
         """One reference cycle: the pulse (if injection is on and the reference is there) pulls,
-        then the tank drifts at its free-running frequency for the codes now applied."""
+        the switch's (inj) or the kick's (kick; never both: the logic enables one), then the tank
+        drifts at its free-running frequency for the codes now applied."""
+        if inj and kick:
+            raise ValueError("the switch and the kick both on: the model holds one injection a cycle")
         if inj and ref:
             self.theta -= self.p.pull(self.e)
+        elif kick and ref:
+            self.theta -= self.p.kick_pull(self.e)
         self.bank = int(bank)
         a = 1.0 - math.exp(-T_REF / self.p.dac_tau_s) if self.p.dac_tau_s > 0 else 1.0
         self.dac_eff += a * (float(dac) - self.dac_eff)

@@ -20,8 +20,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# The eleven leaf blocks (signoff's library.cells) and the levels above them, in include order.
-CELLS = ["coil", "osc_core", "bank_inj", "varactor", "dac_r2r", "pulse_gen", "div2_tspc", "div8",
+# The twelve leaf blocks (signoff's library.cells) and the levels above them, in include order.
+CELLS = ["coil", "osc_core", "bank_inj", "varactor", "inj_pair", "dac_r2r", "pulse_gen", "div2_tspc", "div8",
          "bbpd", "bias_beta", "buf_cml2cmos"]
 LEVELS = ["osc", "onilck"]
 

@@ -106,6 +106,10 @@ EXTRA_RUNS = 2                                  # further dense runs at most, wh
                                                 # is short of samples on a side (extra_targets)
 EXTRA_PULSES = 3                                # the pulses of each, on the short side
 DENSE_HALF_S = 25e-12                           # the dense run's pulses over a0_est +- this
+KICK_COARSE_PULSES = 8                          # the kick's coarse run: a uniform grid over the whole
+                                                # period (its curve is not folded: one stable zero)
+KICK_DENSE_PULSES = 6                           # the kick's dense run, over its zero estimate +- DENSE_HALF_S
+PROVISIONAL_KICK_S = 60e-12                     # provisional_params' kick: a sine over one tank period
 FIT_HALF_S = 40e-12                             # the pull curve's fit takes the samples within this
                                                 # of the zero: the dense run's, placed +-DENSE_HALF_S
                                                 # about the coarse chord's zero, which the curve's
@@ -141,7 +145,7 @@ PLACEHOLDERS = {"walk_s": "no oscillator noise simulated yet (onilck/noise.py): 
                           f"WALK_PLACEHOLDER_S = {WALK_PLACEHOLDER_S:g} s"}
 
 # The cells these decks instantiate (outside signoff: circuits/CELL.sp; under signoff the netlist has all)
-CAPS_CELLS = ["coil", "osc_core", "bank_inj", "varactor", "dac_r2r", "bias_beta", "buf_cml2cmos",
+CAPS_CELLS = ["coil", "osc_core", "bank_inj", "varactor", "inj_pair", "dac_r2r", "bias_beta", "buf_cml2cmos",
               "div2_tspc"]
 TANK_CELLS = CAPS_CELLS
 LOOP_CELLS = CAPS_CELLS + ["pulse_gen", "div8", "bbpd"]
@@ -635,14 +639,16 @@ def reduce_caps(states: list[tuple[int, int]], plots: list, log: str, tau_plot) 
 def tank_nets(bank: int, dac: int, vdd: float) -> list[str]:
     return ["Vdd vdd 0 {vdd}", "Xbias vbn vbp vdd 0 bias_beta",
             "Xdac d6 d5 d4 d3 d2 d1 d0 vtune vdd 0 dac_r2r", *_bits("d", dac, 7, vdd), *_bits("bk", bank, 6, vdd),
-            "Xosc outp outn bk5 bk4 bk3 bk2 bk1 bk0 inj vtune vbn vdd 0 osc",
+            "Xosc outp outn bk5 bk4 bk3 bk2 bk1 bk0 inj kick vtune vbn vdd 0 osc",
             "Xbuf outp outn clk_out vdd 0 buf_cml2cmos",
             "Xload clk_out 0 cap_cmim w=18.25u l=18.25u"]
 
 
-INJ_LOW = ["* the injection gate held low by a kit inverter",
+INJ_LOW = ["* the injection gates (the switch's inj, the kick's kick) held low by kit inverters",
            "XIp inj vdd vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4",
-           "XIn inj vdd 0 0 sg13_lv_nmos w=4u l=0.13u ng=2"]
+           "XIn inj vdd 0 0 sg13_lv_nmos w=4u l=0.13u ng=2",
+           "XKp kick vdd vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4",
+           "XKn kick vdd 0 0 sg13_lv_nmos w=4u l=0.13u ng=2"]
 
 
 def _div2(run: Run, rstb: str) -> str:
@@ -785,7 +791,7 @@ END_MARGIN_S = 1e-9                             # tran's stop beyond a pulsed ru
 
 def placement_control(targets_s: list[float], period_est: float, tstop: float, vdd: float,
                       dpc0: float | None = None, relative: bool = False,
-                      write: str = "pull.raw v(outp) v(outn) v(inj) v(ref)") -> list[str]:
+                      write: str = "pull.raw v(outp) v(outn) v(inj) v(ref)", node: str = "inj") -> list[str]:
     """The .control script of a pulsed run (pulsed_body): one transient that stops before each
     reference edge, places the edge by `alter` of Vrefs's PWL from the tank's last rising zero
     crossing of v(outp) - v(outn), its period and the reference-to-centre delay (v(ref) to the
@@ -803,7 +809,8 @@ def placement_control(targets_s: list[float], period_est: float, tstop: float, v
     = (the final time) ... trouble with node vdiv_rst#branch" (notes/model-pull-scan-range.md). A
     stop on a node's value sets no breakpoint: the run pauses at the first time point past it,
     wherever that falls. MeasurementFailed on targets that are missing or not finite, a period or
-    an end that is not finite and positive, an end before the pulses."""
+    an end that is not finite and positive, an end before the pulses. node: the pulse's node (inj,
+    the switch's; kick, the kick's), whose centre is placed."""
     try:
         tg = [float(x) for x in targets_s]
         per, end, v = float(period_est), float(tstop), float(vdd)
@@ -840,8 +847,8 @@ def placement_control(targets_s: list[float], period_est: float, tstop: float, v
             "  let const.per = (mx - mb)/4",
             "  if const.k > 0",
             f"    meas tran mr when v(ref)={half:g} rise=LAST",
-            f"    meas tran mi when v(inj)={half:g} rise=LAST",
-            f"    meas tran mf when v(inj)={half:g} fall=LAST",
+            f"    meas tran mi when v({node})={half:g} rise=LAST",
+            f"    meas tran mf when v({node})={half:g} fall=LAST",
             "    let const.dpc = (mi + mf)/2 - mr",
             *(["    if const.bset < 1",
                "      let const.base = const.tgt[0] + const.dpc - const.dpci",
@@ -873,7 +880,7 @@ def placement_control(targets_s: list[float], period_est: float, tstop: float, v
 
 
 def pulsed_body(run: Run, bank: int, dac: int, targets_s: list[float], period_est: float, tstop: float,
-                dpc0: float | None = None, relative: bool = False) -> str:
+                dpc0: float | None = None, relative: bool = False, pulse: str = "inj") -> str:
     """The tank with its loads, its injection driven by pulse_gen from the reference (100 ps edges
     behind about 50 ohm of rppd; inj_en high, trim at ZMID, no divider reset). The run stops before
     each reference edge and places the edge from the tank's own last rising zero crossing and
@@ -883,9 +890,14 @@ def pulsed_body(run: Run, bank: int, dac: int, targets_s: list[float], period_es
     goes on. With relative, targets_s[k] for k >= 1 are offsets after the first pulse's landing
     (targets_s[0] plus its measured delay less the one it was placed with: landed_targets).
     len(targets_s) edges, about SPACING periods apart; the run ends at tstop, by a stop
-    (placement_control). Writes pull.raw."""
+    (placement_control). pulse: "inj" (the switch's pulses: inj_en high, kick_en low) or "kick"
+    (the kick's: kick_en high, inj_en low), the node whose pulses are placed and written to the raw
+    file as v(inj) or v(kick). Writes pull.raw."""
     vdd = run.vdd
-    ctl = placement_control(targets_s, period_est, tstop, vdd, dpc0, relative)
+    if pulse not in ("inj", "kick"):
+        raise MeasurementFailed(f"a pulsed run's pulse is inj or kick, not {pulse!r}")
+    ctl = placement_control(targets_s, period_est, tstop, vdd, dpc0, relative,
+                            write=f"pull.raw v(outp) v(outn) v({pulse}) v(ref)", node=pulse)
     pg = subckt_ports(_netlist_text(run, "pulse_gen"), "pulse_gen")
     zn, zsrc = trim_nets(m.ZMID)
     # the reference starts high and falls at 1 ns: pulse_gen takes inj_en on the reference's
@@ -895,11 +907,13 @@ def pulsed_body(run: Run, bank: int, dac: int, targets_s: list[float], period_es
         "* the .control script below while the run is stopped",
         f"Vrefs refs 0 PWL(0 {vdd:g} 1n {vdd:g} 1.1n 0 {tstop + END_MARGIN_S + 1e-9:.6g} 0)",
         "Xrs refs ref 0 rppd w=4u l=0.6u",
-        f"Vinj_en inj_en 0 {vdd:g}",
+        f"Vinj_en inj_en 0 {vdd if pulse == 'inj' else 0:g}",
+        f"Vkick_en kick_en 0 {vdd if pulse == 'kick' else 0:g}",
         "Vdiv_rst div_rst 0 0",
         *zsrc,
-        instance("Xpg", "pulse_gen", pg, {"ref": "ref", "inj_en": "inj_en", "div_rst": "div_rst",
-                                          "inj": "inj", "refd": "refd", "div_rstb": "drstb",
+        instance("Xpg", "pulse_gen", pg, {"ref": "ref", "inj_en": "inj_en", "kick_en": "kick_en",
+                                          "div_rst": "div_rst", "inj": "inj", "kick": "kick",
+                                          "refd": "refd", "div_rstb": "drstb",
                                           "vdd": "vdd", "vss": "0", **zn}),
         _div2(run, "drstb" if "div_rstb" in pg else "vdd"),
         "* the run's time as a voltage, for the .control script's stops (placement_control)",
@@ -941,7 +955,8 @@ def trim_body(run: Run) -> str:
     for code in TRIM_CODES:
         zn, zsrc = trim_nets(code)
         lines += zsrc + [
-            instance(f"Xpg{code}", "pulse_gen", pg, {"ref": "ref", "inj_en": "inj_en", "div_rst": "div_rst",
+            instance(f"Xpg{code}", "pulse_gen", pg, {"ref": "ref", "inj_en": "inj_en", "kick_en": "0",
+                                                     "div_rst": "div_rst", "kick": f"kick{code}",
                                                      "inj": f"inj{code}", "refd": f"refd{code}",
                                                      "div_rstb": f"drstb{code}", "vdd": "vdd", "vss": "0", **zn}),
             f"Xpd{code} refd{code} 0 bbx{code} bbbx{code} vdd 0 bbpd"]
@@ -1018,15 +1033,15 @@ def reduce_div(path: Path, vdd: float) -> dict:
     return {"f_hz": f, "d_div_s": float(np.mean(d_div)), "div_edges": int(div_rise.size)}
 
 
-def reduce_pulsed(path: Path, vdd: float, free_rise, period: float, pulses: int) -> dict:
-    r = _read(path, ["v(outp)", "v(outn)", "v(inj)", "v(ref)"])
+def reduce_pulsed(path: Path, vdd: float, free_rise, period: float, pulses: int, node: str = "inj") -> dict:
+    r = _read(path, ["v(outp)", "v(outn)", f"v({node})", "v(ref)"])
     t = r["time"]
     rise = meas.crossings(t, r["v(outp)"] - r["v(outn)"], 0.0, "rise")
     ref = meas.crossings(t, r["v(ref)"], vdd / 2, "rise")
     if ref.size != pulses:
         raise MeasurementFailed(f"the pulsed run holds {ref.size} reference edges, not {pulses}")
-    centres, widths = pulse_centres(ref, meas.crossings(t, r["v(inj)"], vdd / 2, "rise"),
-                                    meas.crossings(t, r["v(inj)"], vdd / 2, "fall"))
+    centres, widths = pulse_centres(ref, meas.crossings(t, r[f"v({node})"], vdd / 2, "rise"),
+                                    meas.crossings(t, r[f"v({node})"], vdd / 2, "fall"))
     arrivals, shifts, s0 = pull_scan(free_rise, rise, centres, period)
     return {"arrivals": arrivals, "shifts": shifts, "s0": s0, "d_pc": centres - ref,
             "width": widths}
@@ -1164,13 +1179,13 @@ def _run_pull(run: Run, submit, law: m.CapLaw, point: tuple[int, int], tag: str 
         return T_FIRST + (pulses + 0.5) * (SPACING + 1) * period_est
 
     # the free run covers the longest pulsed run
-    tstop = length(max(COARSE_PULSES, DENSE_PULSES, EXTRA_PULSES))
+    tstop = length(max(COARSE_PULSES, DENSE_PULSES, EXTRA_PULSES, KICK_COARSE_PULSES, KICK_DENSE_PULSES))
 
-    def pulsed(name, targets_s, dpc0, relative=False):
+    def pulsed(name, targets_s, dpc0, relative=False, pulse="inj"):
         sub = _sub(run, name)
         (sub.folder / "pull.raw").unlink(missing_ok=True)
         sub.simulate("pull", pulsed_body(run, *point, targets_s, period_est, length(len(targets_s)), dpc0,
-                                         relative), levels=["osc"], cells=LOOP_CELLS)
+                                         relative, pulse), levels=["osc"], cells=LOOP_CELLS)
         return sub.folder / "pull.raw"
 
     def divider():
@@ -1186,8 +1201,10 @@ def _run_pull(run: Run, submit, law: m.CapLaw, point: tuple[int, int], tag: str 
         return reduce_free(sub.folder / "pull.raw", run.vdd)
 
     coarse_tg = coarse_targets(period_est)
+    kick_tg = coarse_targets(period_est, KICK_COARSE_PULSES)
     f_free = submit("free" + tag, free_run)
     f_coarse = submit("pull_coarse" + tag, pulsed, "pull_coarse" + tag, coarse_tg, None, True)
+    f_kick = submit("kick_coarse" + tag, pulsed, "kick_coarse" + tag, kick_tg, None, True, "kick")
     free = f_free.result()
     period = free["period_s"]
     coarse = reduce_pulsed(f_coarse.result(), run.vdd, free["rise"], period, COARSE_PULSES)
@@ -1198,6 +1215,31 @@ def _run_pull(run: Run, submit, law: m.CapLaw, point: tuple[int, int], tag: str 
     f_div = submit("div" + tag, divider)
     dense_tg = dense_targets(a0_est - offset, period)
     f_dense = submit("pull_dense" + tag, pulsed, "pull_dense" + tag, dense_tg, dpc0)
+    # the kick's dense run, placed from its coarse run's zero (one stable zero: the scan unfolded)
+    kick_coarse = reduce_pulsed(f_kick.result(), run.vdd, free["rise"], period, KICK_COARSE_PULSES, "kick")
+    kzeros = m.PullCurve.chord_zeros(kick_coarse["arrivals"], kick_coarse["shifts"], period)
+    if len(kzeros) != 1:
+        raise MeasurementFailed(f"the kick's coarse scan rises through zero {len(kzeros)} times a period, "
+                                "not once")
+    k_aimed = landed_targets(kick_tg, float(kick_coarse["d_pc"][0]), period)
+    k_offset = placement_offset(kick_coarse["arrivals"], k_aimed, period)
+    k_dpc0 = float(np.mean(kick_coarse["d_pc"]))
+    kick_dense_tg = dense_targets(kzeros[0][0] - k_offset, period, KICK_DENSE_PULSES)
+    f_kdense = submit("kick_dense" + tag, pulsed, "kick_dense" + tag, kick_dense_tg, k_dpc0, False, "kick")
+    kick_scans = [kick_coarse, reduce_pulsed(f_kdense.result(), run.vdd, free["rise"], period,
+                                             KICK_DENSE_PULSES, "kick")]
+    # as the switch's: while the kick's fit window is short, further runs on its short side
+    for k in range(EXTRA_RUNS):
+        window = kick_window(np.concatenate([sc["arrivals"] for sc in kick_scans]),
+                             np.concatenate([sc["shifts"] for sc in kick_scans]), period, FIT_HALF_S)
+        if window["ok"]:
+            break
+        extra_tg = [(t - k_offset) % period for t in extra_targets(window, period)]
+        say(f"params: the kick's {window['message']}: a further run of {len(extra_tg)} kick pulses on the "
+            f"short side of its zero estimate {window['a0_s'] * 1e12:.2f} ps")
+        name = f"kick_extra{k + 1}" + tag
+        f_extra = submit(name, pulsed, name, extra_tg, k_dpc0, False, "kick")
+        kick_scans.append(reduce_pulsed(f_extra.result(), run.vdd, free["rise"], period, len(extra_tg), "kick"))
     scans = [coarse, reduce_pulsed(f_dense.result(), run.vdd, free["rise"], period, len(dense_tg))]
     windows = []
     for k in range(EXTRA_RUNS + 1):
@@ -1214,18 +1256,63 @@ def _run_pull(run: Run, submit, law: m.CapLaw, point: tuple[int, int], tag: str 
         f_extra = submit(name, pulsed, name, extra_tg, dpc0)
         scans.append(reduce_pulsed(f_extra.result(), run.vdd, free["rise"], period, len(extra_tg)))
     div_out = f_div.result()
-    for sc in scans:
+    for sc in scans + kick_scans:
         if abs(sc["s0"]) > 1e-12:
             raise MeasurementFailed(f"the pulsed run differs from the free run by {sc['s0']:.3g} s "
                                     "before its first pulse")
     # phases in the tank's own period, mapped onto T0 (the model's period) in proportion
     curve = m.PullCurve.from_scan(arrivals * m.T0 / period, shifts, m.T0, fit_half_s=FIT_HALF_S * m.T0 / period)
     a0 = curve.arrival0_s * period / m.T0
+    d_pc = float(np.mean(np.concatenate([sc["d_pc"] for sc in scans])))
+    kick = kick_from_scans(kick_scans, period, a0, d_pc)
     return {"free": free, "div": div_out, "scans": scans, "arrivals": arrivals, "shifts": shifts,
             "curve": curve, "a0": a0, "a0_est": a0_est, "placement_offset": offset, "period": period,
-            "fit_windows": windows,
-            "d_pc": float(np.mean(np.concatenate([sc["d_pc"] for sc in scans]))),
-            "width": float(np.mean(np.concatenate([sc["width"] for sc in scans])))}
+            "fit_windows": windows, "d_pc": d_pc,
+            "width": float(np.mean(np.concatenate([sc["width"] for sc in scans]))), "kick": kick}
+
+
+def kick_window(arrival_s, shift_s, period: float, half: float = FIT_HALF_S, degree: int = m.FIT_DEGREE) -> dict:
+    """The kick's fit window (model.PullCurve.from_kick_scan's rule: degree + 3 samples within half
+    of the unfolded scan's one chord zero, two on each side), in the form extra_targets takes:
+    {"a0_s", "before", "after", "need", "ok", "message"}. MeasurementFailed unless the scan rises
+    through zero exactly once a period."""
+    a = np.asarray(arrival_s, dtype=float)
+    s = np.asarray(shift_s, dtype=float)
+    zeros = m.PullCurve.chord_zeros(a, s, period)
+    if len(zeros) != 1:
+        raise MeasurementFailed(f"the kick's scan rises through zero {len(zeros)} times a period, not once")
+    a0 = zeros[0][0]
+    x = m.wrap_array(a - a0, period)
+    near = np.abs(x) <= half
+    before, after = int((x[near] < 0).sum()), int((x[near] > 0).sum())
+    need = int(degree) + 3
+    ok = bool(near.sum() >= need and before >= 2 and after >= 2)
+    return {"a0_s": float(a0), "before": before, "after": after, "need": need, "ok": ok,
+            "message": f"{int(near.sum())} scan samples within {half * 1e12:.0f} ps of the zero ({before} before, "
+                       f"{after} after it); the fit needs {need}, two on each side"}
+
+
+def kick_from_scans(kick_scans: list[dict], period: float, a0_s: float, d_pc_s: float) -> dict:
+    """The kick's curve and its zero in the switch's phase, from its scans (reduce_pulsed of the
+    kick's runs: arrivals of the kick's pulse centre after a rising zero crossing, shifts, and each
+    pulse's reference-to-centre delay d_pc) and the switch's zero-pull arrival a0_s and mean delay
+    d_pc_s at the same point. For one reference edge the kick's pulse comes delta = d_pc(kick) -
+    d_pc_s after the switch's, so at the switch's phase e (its pulse at a0 + e) the kick meets the
+    tank at a0 + e + delta and pulls P_kick(e - (a_k0 - a0 - delta)): kick_zero = a_k0 - a0 - delta,
+    wrapped, in the tank's period, mapped onto T0 in proportion as the switch's phases are.
+    Returns {"curve" (model.PullCurve.from_kick_scan on T0, fitted near its zero), "zero_s" (T0),
+    "arrival0_s", "delta_s", "d_pc_s", "width_s" (the tank's own period), "arrivals", "shifts"}."""
+    arrivals = np.concatenate([sc["arrivals"] for sc in kick_scans])
+    shifts = np.concatenate([sc["shifts"] for sc in kick_scans])
+    curve = m.PullCurve.from_kick_scan(arrivals * m.T0 / period, shifts, m.T0,
+                                       fit_half_s=FIT_HALF_S * m.T0 / period)
+    ak0 = curve.arrival0_s * period / m.T0
+    d_pc_k = float(np.mean(np.concatenate([sc["d_pc"] for sc in kick_scans])))
+    delta = d_pc_k - float(d_pc_s)
+    zero = m.wrap((ak0 - float(a0_s) - delta) * m.T0 / period, m.T0)
+    return {"curve": curve, "zero_s": zero, "arrival0_s": ak0, "delta_s": delta, "d_pc_s": d_pc_k,
+            "width_s": float(np.mean(np.concatenate([sc["width"] for sc in kick_scans]))),
+            "arrivals": arrivals, "shifts": shifts}
 
 
 def _pull_record(point: tuple[int, int], pull: dict) -> dict:
@@ -1238,7 +1325,15 @@ def _pull_record(point: tuple[int, int], pull: dict) -> dict:
             "scan": {"arrival_s": pull["arrivals"].tolist(), "shift_s": pull["shifts"].tolist()},
             "fit_windows": pull["fit_windows"], "extra_runs": len(pull["scans"]) - 2,
             "curve": {"beta_at_zero": curve.slope(0.0), "pull_range_s": list(curve.pull_range()),
-                      "fit": curve.fit, "zeros": zeros_record(curve)}}
+                      "fit": curve.fit, "zeros": zeros_record(curve)},
+            "kick": {"zero_s": pull["kick"]["zero_s"], "arrival0_s": pull["kick"]["arrival0_s"],
+                     "delta_s": pull["kick"]["delta_s"], "d_pc_s": pull["kick"]["d_pc_s"],
+                     "pulse_width_s": pull["kick"]["width_s"],
+                     "slope_at_zero": pull["kick"]["curve"].slope(0.0),
+                     "peak_pull_s": [float(pull["kick"]["curve"].p.min()), float(pull["kick"]["curve"].p.max())],
+                     "fit": pull["kick"]["curve"].fit,
+                     "scan": {"arrival_s": pull["kick"]["arrivals"].tolist(),
+                              "shift_s": pull["kick"]["shifts"].tolist()}}}
 
 
 def zeros_record(curve: m.PullCurve) -> list[dict]:
@@ -1253,7 +1348,7 @@ def _assemble(law: m.CapLaw, pull: dict, trim_out: dict, pd_out: dict, dac_tau_s
                        pull["free"]["d_buf_s"], pull["div"]["d_div_s"], pd_out["offset_s"])
     return m.Params(law=law, pull=pull["curve"], z0_s=z0, ztrim_step_s=trim_out["ztrim_step_s"],
                     det_sigma_s=pd_out["bracket_s"], walk_s=WALK_PLACEHOLDER_S, dac_tau_s=dac_tau_s,
-                    corner=corner)
+                    corner=corner, kick=pull["kick"]["curve"], kick_zero_s=pull["kick"]["zero_s"])
 
 
 def _flat(record: dict, point: tuple[int, int], pull: dict, params: m.Params) -> None:
@@ -1261,7 +1356,7 @@ def _flat(record: dict, point: tuple[int, int], pull: dict, params: m.Params) ->
     pr = _pull_record(point, pull)
     record["pull_point"] = {"bank": point[0], "dac": point[1]}
     for key in ("free_period_s", "half_s", "d_buf_s", "d_div_s", "div_edges", "d_pc_s", "a0_s",
-                "pulse_width_s", "scan", "curve"):
+                "pulse_width_s", "scan", "curve", "kick"):
         record[key] = pr[key]
     record["z0_s"] = params.z0_s
 
@@ -1285,8 +1380,10 @@ def provisional_params(law: m.CapLaw, trim_out: dict, pd_out: dict, dac_tau_s: f
     there is P(z) either way)."""
     e = np.linspace(-m.T0 / 2, m.T0 / 2, 200, endpoint=False)
     curve = m.PullCurve(e, PROVISIONAL_PULL_S * np.sin(4 * np.pi * e / m.T0))
+    kick = m.PullCurve(e, PROVISIONAL_KICK_S * np.sin(2 * np.pi * e / m.T0))
     return m.Params(law=law, pull=curve, z0_s=0.0, ztrim_step_s=trim_out["ztrim_step_s"],
-                    det_sigma_s=pd_out["bracket_s"], walk_s=0.0, dac_tau_s=dac_tau_s, corner=corner)
+                    det_sigma_s=pd_out["bracket_s"], walk_s=0.0, dac_tau_s=dac_tau_s, corner=corner,
+                    kick=kick, kick_zero_s=-m.T0 / 2)
 
 
 def measure(run: Run, processes: int | None = None, log=None, locate=None) -> tuple[m.Params, dict]:

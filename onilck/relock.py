@@ -125,8 +125,9 @@ def measure(e_ps, target_ps, tol_ps: float = TOL_PS, tail: int = TAIL) -> dict:
 # The pull curve acting at the return: its zeros at the held codes' drift
 # ---------------------------------------------------------------------------------------------
 
-def pull_zeros(pull: m.PullCurve, d_s: float, scan_s: float = ZERO_SCAN_S) -> list[dict]:
-    """Every phase e in [-T0/2, T0/2) where P(e) = d_s (P as the model evaluates it), increasing:
+def pull_zeros(pull: m.PullCurve, d_s: float, scan_s: float = ZERO_SCAN_S, shift_s: float = 0.0) -> list[dict]:
+    """Every phase e in [-T0/2, T0/2) where P(e - shift_s) = d_s (P as the model evaluates it; shift_s
+    places a curve given about its own zero, the kick's, at its zero in the switch's phase), increasing:
     {"e_s", "slope" (P' there, a central difference over +-SLOPE_H_S), "stable" (0 < P' < 2)}.
     Found where P - d changes sign between neighbouring points of a scan every scan_s that holds
     the curve's samples too (so a piecewise-linear curve's crossing is bracketed within one
@@ -137,6 +138,10 @@ def pull_zeros(pull: m.PullCurve, d_s: float, scan_s: float = ZERO_SCAN_S) -> li
         raise ValueError("pull must be an onilck.model.PullCurve")
     d = _number("the drift", d_s)
     step = _number("the scan step", scan_s)
+    shift = _number("the shift", shift_s)
+    if shift != 0.0:
+        return sorted(({**r, "e_s": float(m.wrap(r["e_s"] + shift, pull.period))}
+                       for r in pull_zeros(pull, d, scan_s)), key=lambda r: r["e_s"])
     period = pull.period
     if not 0 < step <= period / 100:
         raise ValueError(f"the scan step {scan_s!r} s is not a small positive step")
@@ -185,7 +190,8 @@ def excluded(e_s: float, unstable_s, exclude_s: float = EXCLUDE_S, period: float
 
 def held_grid(params: m.Params, bank: int, code: float, zero_s: float, loss_cycles: int = LOSS_CYCLES,
               step_s: float = GRID_STEP_S, exclude_s: float = EXCLUDE_S, window: int = MODEL_WINDOW,
-              tol_ps: float = TOL_PS, limit: int = LIMIT_CYCLES, loss_code: float | None = None) -> dict:
+              tol_ps: float = TOL_PS, limit: int = LIMIT_CYCLES, loss_code: float | None = None,
+              kick_cycles: int = 0, kick_start: int = 0) -> dict:
     """The held-codes relock of the model alone over a grid of returning phases (see the module's
     docstring). bank, code: the codes the logic holds (the tracker's code in LSB, with its
     fraction); zero_s: the stable zero the tank sits at before the loss (its lock point there is
@@ -206,7 +212,13 @@ def held_grid(params: m.Params, bank: int, code: float, zero_s: float, loss_cycl
     (floor or ceil of the held code); the varactor then follows it through the DAC's filter during
     the loss and back to the held code after the return. The unstable zeros (and so the phases left
     out) stay those of the held code's drift, while the phases that a noiseless tank never leaves
-    move with the filter's transient."""
+    move with the filter's transient.
+    kick_start, kick_cycles: the returning pulses (counted from the first, 0) from kick_start on that
+    the kick gives (params.kick, at params.kick_zero_s), kick_cycles of them, before the switch takes
+    over, as the logic's sequence gives them (the pulses before kick_start are the switch's, those
+    before the sequencer has taken the loss; closedloop._relock's kick_spans read them from the
+    logic's run). 0 kick cycles: the switch from the first returning pulse. The pull curve acting at
+    the return, whose unstable zeros leave phases out, is the one of the first returning pulse."""
     if not isinstance(params, m.Params):
         raise ValueError("params must be an onilck.model.Params")
     step = _number("the grid step", step_s)
@@ -222,11 +234,18 @@ def held_grid(params: m.Params, bank: int, code: float, zero_s: float, loss_cycl
         if isinstance(v, bool) or not isinstance(v, (int, np.integer)) or v < least:
             raise ValueError(f"{name} must be an integer of at least {least}: {v!r}")
     during = code if loss_code is None else _number("the DAC code during the loss", loss_code)
+    if isinstance(kick_cycles, bool) or not isinstance(kick_cycles, (int, np.integer)) or kick_cycles < 0:
+        raise ValueError(f"kick_cycles must be a non-negative integer: {kick_cycles!r}")
+    if kick_cycles and params.kick is None:
+        raise ValueError("kick_cycles given, but the parameters have no kick")
+    if isinstance(kick_start, bool) or not isinstance(kick_start, (int, np.integer)) or kick_start < 0:
+        raise ValueError(f"kick_start must be a non-negative integer: {kick_start!r}")
     quiet = dataclasses.replace(params, det_sigma_s=0.0, walk_s=0.0)
     d = quiet.drift_s(quiet.law.f_hz(bank, code))
     e_before = quiet.pull.lock_point(d, near=zero)
     zeros = pull_zeros(quiet.pull, d)
-    unstable = [r["e_s"] for r in zeros if not r["stable"]]
+    acting = pull_zeros(quiet.kick, d, shift_s=quiet.kick_zero_s) if kick_cycles and kick_start == 0 else zeros
+    unstable = [r["e_s"] for r in acting if not r["stable"]]
     stable = [r["e_s"] for r in zeros if r["stable"] and abs(m.wrap(r["e_s"] - e_before, m.T0)) > m.T0 / 4]
     other = min(stable, key=lambda z: abs(m.wrap(z - e_before - m.T0 / 2, m.T0))) if stable else None
     before_ps = e_before * 1e12
@@ -248,9 +267,12 @@ def held_grid(params: m.Params, bank: int, code: float, zero_s: float, loss_cycl
         if row["excluded"]:
             continue
         e = []
-        for _ in range(window):
+        for i in range(window):
             e.append(osc.e * 1e12)                       # the phase this cycle's pulse meets
-            osc.step(True, bank, code)
+            if kick_start <= i < kick_start + kick_cycles:
+                osc.step(False, bank, code, kick=True)   # the kick's pulse (RELOCK)
+            else:
+                osc.step(True, bank, code)
         same = measure(e, before_ps, tol_ps)
         if same["relocked"]:
             row["zero"] = "same"
@@ -275,6 +297,7 @@ def held_grid(params: m.Params, bank: int, code: float, zero_s: float, loss_cycl
                                                              for u in unstable)))
     over = sum(1 for r in kept if r["zero"] == "other" or r["cycles"] > limit)
     out = {"d_s": d, "e_before_s": e_before, "other_s": other, "zeros": zeros, "unstable_s": unstable,
+           "kick_cycles": int(kick_cycles), "kick_start": int(kick_start), "acting_zeros": acting,
            "step_s": step, "loss_cycles": int(loss_cycles), "loss_code": during, "limit": int(limit), "tol_ps": tol_ps,
            "phases": len(kept), "excluded": len(rows) - len(kept), "same": len(same_rows),
            "other": len(other_rows), "worst": worst["cycles"], "worst_phase_s": worst["phase_s"],

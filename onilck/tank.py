@@ -34,7 +34,7 @@ import sys
 
 from onilck.ngspice import Run, Session, SimulationFailed, measures
 
-TANK_CELLS = ["coil", "osc_core", "bank_inj", "varactor", "dac_r2r", "bias_beta", "buf_cml2cmos",
+TANK_CELLS = ["coil", "osc_core", "bank_inj", "varactor", "inj_pair", "dac_r2r", "bias_beta", "buf_cml2cmos",
               "div2_tspc"]
 SETTLE = 3        # sweep(): the window starts at this rising crossing (the start is near the steady state)
 CYCLES = 6        # sweep(): whole cycles in the window
@@ -64,10 +64,12 @@ def _circuit(dac: int, bank_sources: list[str]) -> list[str]:
         "Xdac d6 d5 d4 d3 d2 d1 d0 vtune vdd 0 dac_r2r",
         *_bits("d", dac, 7),
         *bank_sources,
-        "Xosc outp outn bk5 bk4 bk3 bk2 bk1 bk0 inj vtune vbn vdd 0 osc",
-        "* injection gate held low by a kit inverter",
+        "Xosc outp outn bk5 bk4 bk3 bk2 bk1 bk0 inj kick vtune vbn vdd 0 osc",
+        "* the injection gates (the switch's inj, the kick's kick) held low by kit inverters",
         "XIp inj vdd vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4",
         "XIn inj vdd 0 0 sg13_lv_nmos w=4u l=0.13u ng=2",
+        "XKp kick vdd vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4",
+        "XKn kick vdd 0 0 sg13_lv_nmos w=4u l=0.13u ng=2",
         "* the tank's loads: the buffer into 0.5 pF of cap_cmim and the divide-by-2's clock input",
         "Xbuf outp outn clk_out vdd 0 buf_cml2cmos",
         "Xload clk_out 0 cap_cmim w=18.25u l=18.25u",

@@ -41,6 +41,10 @@
 //                      zero (SLIP_TRIES spent)
 //   0x15 FLAGS2    ro  [0] bank_timeout (the last bank search stopped at BANK_MAX cycles: FAIL)
 //                      [1] slow_timeout (the last loss of lock was SLOW's time-out, SLOW_MAX cycles)
+//   0x16 INJ       rw  [0] inj_ovr (the injection that acts is [1] in every state that injects)
+//                      [1] inj_kick (the override's value: 1 the kick, inj_pair's pulsed tail; 0 the
+//                      switch); ro [2] the kick acts now (kick_en); reset 0: the sequencer selects
+//                      (the kick in PULLIN and RELOCK, the switch elsewhere)
 //   other addresses read 0
 `timescale 1ps / 1ps
 
@@ -63,6 +67,7 @@ module ctrl_regs (
     output logic [7:0]  gain_med,
     output logic [7:0]  gain_slow,
     output logic [1:0]  pol_reg,
+    output logic [1:0]  inj_reg,
     // status
     input  logic [7:0]  status,
     input  logic [5:0]  bank_rd,
@@ -72,7 +77,8 @@ module ctrl_regs (
     input  logic [12:0] fcount,
     input  logic [7:0]  frac_rd,
     input  logic [7:0]  pol_rd,
-    input  logic [1:0]  flags2
+    input  logic [1:0]  flags2,
+    input  logic        kick_rd
 );
   logic [4:0] fcount_hi_q;   // FCOUNT_HI's shadow, taken when FCOUNT_LO is read
   always_ff @(posedge clk or negedge rst_n) begin
@@ -88,6 +94,7 @@ module ctrl_regs (
       dac_frac_reg <= 8'h00;
       gain_zcal <= 8'h74;
       pol_reg   <= 2'b00;
+      inj_reg   <= 2'b00;
       reg_rdata <= 8'h00;
       fcount_hi_q <= 5'd0;
     end else begin
@@ -106,6 +113,7 @@ module ctrl_regs (
           5'h10: dac_frac_reg <= reg_wdata;
           5'h11: gain_zcal <= reg_wdata;
           5'h13: pol_reg   <= reg_wdata[1:0];
+          5'h16: inj_reg   <= reg_wdata[1:0];
           default: ;
         endcase
       end
@@ -132,6 +140,7 @@ module ctrl_regs (
         5'h13: reg_rdata <= {6'd0, pol_reg};
         5'h14: reg_rdata <= pol_rd;
         5'h15: reg_rdata <= {6'd0, flags2};
+        5'h16: reg_rdata <= {5'd0, kick_rd, inj_reg};
         default: reg_rdata <= 8'h00;
       endcase
     end

@@ -22,7 +22,9 @@
 //             and 1 (bank_search's header, notes/logic-search-dac-temperature.md). BANK_MAX
 //             (4095) cycles without the search's end is a failed calibration (FAIL, FLAGS2[0]):
 //             the longest search, every trial counted again up to 256 cycles, is 2726 cycles
-//   4 PULLIN  injection on, a divider reset at once and every 16 cycles (so that div's advance stays
+//   4 PULLIN  injection on, the kick's (kick_st; below, "The two injections"), pol set to ZERO_POL at
+//             the entry from BANK (the kick's one stable zero is the chosen one), a divider reset at
+//             once and every 16 cycles (so that div's advance stays
 //             within a few tank periods of the tank's phase and the detector reads the direction
 //             the tank slips, or, held by the pulses, the sign of its phase), the pull-in gear
 //             (GAIN_PULL). When a run of at least PULL_RUN equal decisions ends, or the decisions
@@ -47,8 +49,10 @@
 //             is off in SLOW's first cycle, so that every entry (track_start, an override's change
 //             from LOCKED, a return) starts it clean
 //   9 LOCKED  locked = 1, the final gear; loss of lock goes back to INJOFF (a new bank search)
-//  10 RELOCK  after a reference loss: injection on (inj_q kept its value while clk was stopped, and
-//             inj_en is not gated by ref_lost, so the first returning edge pulls), codes and tracker
+//  10 RELOCK  after a reference loss: injection on, the kick's (the first returning edges, before the
+//             sequencer has taken the loss, pull with the injection of the state the loss came in:
+//             inj_q kept its value while clk was stopped, and the enables are not gated by ref_lost,
+//             so the first returning edge pulls), codes and tracker
 //             held RELOCK_N cycles (the tank settles through the pulses alone: RELOCK_N's reason is
 //             below, "The hold after a return"), then ALIGN and POL, then the step that comes after a
 //             polarity verdict (the slip, or the first calibration step not finished); PULLIN again
@@ -70,6 +74,24 @@
 // SLIP, SLOW, LOCKED) is followed by every step that had not finished before it, before locked
 // rises again (a loss in FAST or ZCAL used to go on to SLOW with the detector's zero never
 // calibrated: offsets of -34.7 and -37.4 ps in the logic bench's cold start at typical).
+//
+// The two injections. The switch across the tank (bank_inj's XSW) pulls the tank's differential
+// voltage toward zero at either of its zero crossings: its pull repeats every half tank period and
+// has two stable zeros, so held codes leave a tank that returns after a reference loss at whichever
+// zero is nearer, half the returning phases at the other one. The kick (inj_pair: the NMOS pair
+// over its pulsed tail, which pulls charge from one tank node whatever the sign of the tank's
+// voltage) repeats once a tank period and has one stable zero; pulse_gen places its pulse so that
+// this zero is the switch's chosen zero (pol = ZERO_POL). The kick pulls where the tank may come
+// from any phase: PULLIN (a cold start, a new search after a loss of lock) and RELOCK (a return);
+// the switch holds the tank everywhere else (ALIGN, POL, FAST, ZCAL, SLOW, LOCKED, SLIP), since
+// the spur and the period error are the switch's (it draws no common-mode charge and moves the
+// tank's edges least at its zero). The hand-over at PULLIN's and RELOCK's end leaves the tank where
+// the kick held it, within the kick's zero's distance from the switch's (pulse_gen's header).
+// INJ.inj_ovr names one injection for every state (onilck_ctrl): with the switch named, PULLIN and
+// RELOCK pull with the switch as before, and the zero choice below brings a tank at the other zero
+// to the chosen one. With the kick the zero choice is a fallback: a pull-in or a return ends at the
+// chosen zero, and SLIP is reached only through INJ's override naming the switch, a polarity
+// verdict that noise makes wrong, or a catch in FAST or ZCAL.
 //
 // The zero choice. The switch across the tank locks it at either of two zero crossings half a tank
 // period apart. At the pol = 0 zero the pulse sits on the tank crossing that makes clk_out's rising
@@ -356,6 +378,7 @@ module ctrl_seq #(
     input  logic       zc_rail,     // the last calibration stopped at a trim rail
     input  logic       pol_preset,  // POL register's value bit: taken at BIAS and by track_start
     input  logic       pol_hold,    // POL.pol_ovr: the output is pol_preset, nothing flips
+    input  logic       kick_pull,   // the kick pulls in PULLIN (INJ's override not naming the switch)
     input  logic       ztrim_hold,  // CTRL.ztrim_ovr: the trim cannot be moved, the test is skipped
     input  logic       trk_low,     // the tracker's code below the varactor law's knee (flat part)
     input  logic       ovr_chg,     // an override's applied value changed (bank, DAC or trim)
@@ -367,6 +390,7 @@ module ctrl_seq #(
     output logic       lock_en,
     output logic       mon_long,    // the lock monitor's counts 1024 cycles long in SLOW too (presets)
     output logic       inj_q,
+    output logic       kick_st,     // the state's injection is the kick (PULLIN, RELOCK)
     output logic       div_rst_q,
     output logic       locked_q,
     output logic       cal_fail_q,
@@ -394,6 +418,10 @@ module ctrl_seq #(
                          S_PULLIN = 4'd4, S_ALIGN = 4'd5, S_FAST = 4'd6, S_ZCAL = 4'd7,
                          S_SLOW = 4'd8, S_LOCKED = 4'd9, S_RELOCK = 4'd10, S_FAIL = 4'd11,
                          S_POL = 4'd12, S_SLIP = 4'd13;
+  // The injection a state uses (onilck_ctrl gates inj_q with it into inj_en and kick_en): the
+  // kick, whose pull has one stable zero a tank period, where the tank is pulled in from any
+  // phase (PULLIN, and RELOCK after a return); the switch wherever the tank is held at its zero.
+  assign kick_st = (state == S_PULLIN) || (state == S_RELOCK);
   localparam int PM = POL_M;
   localparam logic [9:0] T_HI0 = 10'(PM + 1);       // first cycle at code 31
   localparam logic [9:0] T_END = 10'(2 * PM + 1);   // the last decision, and the verdict
@@ -822,6 +850,11 @@ module ctrl_seq #(
                 div_rst_q <= 1'b1;
                 wcnt      <= '0;
                 changes   <= '0;
+                // the kick has one stable zero, placed on the chosen one: the tank is pulled in
+                // there, so the divider counts at the chosen zero's polarity from the start (at
+                // the other polarity div would sit half a tank period from refd, and the pull-in
+                // gear would push the frequency against the kick until the tank slipped)
+                if (kick_pull && !pol_hold) pol_q <= ZERO_POL;
               end
             end
           end

@@ -33,7 +33,8 @@ module onilck_ctrl #(
     output logic [5:0] bank,       // cap bank, 1 adds capacitance
     output logic [6:0] dac,        // varactor DAC, 0 = largest capacitance
     output logic [4:0] ztrim,      // detector-zero trim, 16 nominal, higher = refd later
-    output logic       inj_en,     // injection on
+    output logic       inj_en,     // the switch's injection on
+    output logic       kick_en,    // the kick's injection on (inj_pair's pulsed tail)
     output logic       div_rst,    // divider reset request, active high
     output logic       pol,        // divider clock polarity: 1 = div counts the opposite tank edge
     output logic       locked,
@@ -51,6 +52,8 @@ module onilck_ctrl #(
   // ---- registers
   logic [7:0] ctrl, gain_pull, gain_fast, gain_med, gain_slow, gain_zcal, dac_frac_reg, status, flags;
   logic [1:0] pol_reg;   // POL register: {pol_val, pol_ovr}
+  logic [1:0] inj_reg;   // INJ register: {inj_kick, inj_ovr}
+  logic       kick_st, ksel;
   logic [7:0] pol_rd;
   logic [5:0] bank_reg;
   logic [6:0] dac_reg;
@@ -155,11 +158,11 @@ module onilck_ctrl #(
       .bs_fail(bs_fail), .bs_bank(bs_bank), .zc_done(zc_done), .zc_skip(zc_skip),
       .lock_ok(lock_ok), .lost(lost), .ref_event(ref_event), .bb(bb),
       .trk_end(trk_end), .state(state), .bs_start(bs_start), .zc_start(zc_start), .zc_en(zc_en),
-      .zc_park(zc_park), .lock_en(lock_en), .mon_long(mon_long), .inj_q(inj_q),
+      .zc_park(zc_park), .lock_en(lock_en), .mon_long(mon_long), .inj_q(inj_q), .kick_st(kick_st),
       .div_rst_q(div_rst_q), .locked_q(locked_q), .cal_fail_q(cal_fail_q),
       .fail_rail_q(fail_rail), .lost_seen_q(lost_seen), .bank_q(bank_q), .trk_load(trk_load),
       .trk_val(trk_val), .trk_hold(trk_hold), .gear(gear), .zc_rail(zc_rail),
-      .pol_preset(pol_reg[1]), .pol_hold(pol_reg[0]), .ztrim_hold(ztrim_ovr), .trk_low(trk_low),
+      .pol_preset(pol_reg[1]), .pol_hold(pol_reg[0]), .kick_pull(!inj_reg[0] || inj_reg[1]), .ztrim_hold(ztrim_ovr), .trk_low(trk_low),
       .ovr_chg(ovr_chg), .slip_bk(slip_bk), .bank_tmo_q(bank_tmo), .slow_tmo_q(slow_tmo), .pol_q(pol_q),
       .probe(probe), .probe_hi(probe_hi), .pol_b0_q(pol_b0), .pol_b31_q(pol_b31),
       .pol_caught_q(pol_caught), .pol_flips_q(pol_flips), .slip_off(slip_off),
@@ -247,7 +250,14 @@ module onilck_ctrl #(
   assign dac      = ref_hold ? dac_held : dac_trk;
   assign ztrim    = ztrim_ovr ? ztrim_reg : (probe ? (probe_hi ? 5'd31 : 5'd0) : ztrim_cal);
   assign pol      = pol_q;   // the register; POL's override reaches it through ctrl_seq
-  assign inj_en   = inj_q && !inj_off;
+  // The injection that acts: the kick where the sequencer's state asks for it (kick_st: PULLIN and
+  // RELOCK), the switch elsewhere; INJ.inj_ovr names one for every state that injects. Both
+  // enables are inj_q gated by registers of the clk domain (the state, INJ), so each changes only
+  // just after a clk edge and never are both high; pulse_gen retimes both, as it did inj_en alone,
+  // through latches that take them at the reference's fall, 4 ns after the edge.
+  assign ksel     = inj_reg[0] ? inj_reg[1] : kick_st;
+  assign inj_en   = inj_q && !inj_off && !ksel;
+  assign kick_en  = inj_q && !inj_off && ksel;
   assign div_rst  = div_rst_q;
   assign locked   = locked_q && !ref_lost_d;
   assign ref_lost = ref_lost_d;
@@ -264,5 +274,5 @@ module onilck_ctrl #(
       .ztrim_reg(ztrim_reg), .dac_frac_reg(dac_frac_reg), .gain_zcal(gain_zcal), .gain_pull(gain_pull), .gain_fast(gain_fast), .gain_med(gain_med),
       .gain_slow(gain_slow), .status(status), .bank_rd(bank), .dac_rd(dac), .ztrim_rd(ztrim),
       .flags(flags), .fcount(fc_count), .frac_rd(trk_code[F-1:0]), .pol_reg(pol_reg),
-      .pol_rd(pol_rd), .flags2({slow_tmo, bank_tmo}));
+      .inj_reg(inj_reg), .pol_rd(pol_rd), .flags2({slow_tmo, bank_tmo}), .kick_rd(kick_en));
 endmodule

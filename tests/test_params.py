@@ -497,11 +497,16 @@ class FakeRun:
         return ""
 
 
+KICK_A0_AFTER = 140e-12     # fake_scan's kick: its zero-pull arrival this much after the switch's a0
+KICK_DPC = 420e-12          # and its pulse's delay from the reference (the switch's: 300 ps)
+
+
 def fake_scan(monkeypatch, tmp_path, a0, miss_extra=0.0, runs=None):
     """_run_pull with its decks patched: each placed pulse lands 50 ps after its target (the coarse
     run's first 300 ps after the reference, placed with no delay), and pulls as switch_shift at a0;
-    the further dense runs land miss_extra later still. Returns (pull, the targets of each run, in
-    runs if given)."""
+    the further dense runs land miss_extra later still. The kick's runs pull as a 40 ps sine about
+    a0 + KICK_A0_AFTER, their pulses KICK_DPC after the reference. Returns (pull, the targets of
+    each run, in runs if given)."""
     import concurrent.futures
     runs, decks = {} if runs is None else runs, {}
     monkeypatch.setattr(P, "_sub", lambda run, name: FakeRun(run.folder / name, decks, runs, run.vdd))
@@ -511,15 +516,20 @@ def fake_scan(monkeypatch, tmp_path, a0, miss_extra=0.0, runs=None):
         decks[key] = value
         return key
 
-    def body(run, bank, dac, targets, period_est, tstop, dpc0=None, relative=False):
-        return deck((list(targets), relative, tstop))
+    def body(run, bank, dac, targets, period_est, tstop, dpc0=None, relative=False, pulse="inj"):
+        return deck((list(targets), relative, tstop, pulse))
 
-    def reduce_pulsed(path, vdd, free_rise, period, pulses):
-        targets, relative, _ = runs[path.parent.name]
-        assert len(targets) == pulses
-        t = np.array(P.landed_targets(targets, 300e-12, period)) if relative else np.array(targets)
+    def reduce_pulsed(path, vdd, free_rise, period, pulses, node="inj"):
+        targets, relative, _, pulse = runs[path.parent.name]
+        assert len(targets) == pulses and pulse == node == ("kick" if "kick" in path.parent.name else "inj")
+        first = KICK_DPC if node == "kick" else 300e-12      # the unplaced first pulse's delay
+        t = np.array(P.landed_targets(targets, first, period)) if relative else np.array(targets)
         late = miss_extra if "extra" in path.parent.name else 0.0
         arr = (t + 50e-12 + late) % period
+        if node == "kick":
+            shifts = 40e-12 * np.sin(2 * np.pi * (arr - a0 - KICK_A0_AFTER) / period)
+            return {"arrivals": arr, "shifts": shifts, "s0": 0.0, "d_pc": np.full(arr.size, KICK_DPC),
+                    "width": np.full(arr.size, 95e-12)}
         return {"arrivals": arr, "shifts": switch_shift(arr, a0, per=period), "s0": 0.0,
                 "d_pc": np.full(arr.size, 300e-12), "width": np.full(arr.size, 90e-12)}
 
@@ -548,7 +558,15 @@ def test_the_scan_adds_a_run_on_the_short_side_and_no_more_than_it_needs(monkeyp
     pull, runs = fake_scan(monkeypatch, tmp_path, 478e-12)
     assert sorted(k for k in runs if k.startswith("pull")) == ["pull_coarse", "pull_dense"]
     assert len(runs["pull_coarse"][0]) == P.COARSE_PULSES == 7 and len(runs["pull_dense"][0]) == P.DENSE_PULSES
-    assert runs["free"] == runs["pull_coarse"][2] > runs["pull_dense"][2]
+    assert runs["free"] == runs["kick_coarse"][2] > runs["pull_coarse"][2] > runs["pull_dense"][2]
+    assert len(runs["kick_coarse"][0]) == P.KICK_COARSE_PULSES and len(runs["kick_dense"][0]) == P.KICK_DENSE_PULSES
+    # the kick's zero in the switch's phase: its zero-pull arrival less the switch's a0 less the
+    # later delay of its pulse (140 - (420 - 300) = +20 ps), mapped onto T0; its slope 2 pi 40 / T
+    k = pull["kick"]
+    assert k["delta_s"] == pytest.approx(KICK_DPC - 300e-12, abs=1e-15)
+    assert k["zero_s"] == pytest.approx((KICK_A0_AFTER - (KICK_DPC - 300e-12)) * m.T0 / T, abs=0.05e-12)
+    assert k["curve"].slope(0.0) == pytest.approx(2 * math.pi * 40e-12 / T, rel=5e-3)
+    assert k["curve"].stable_zeros() == [0.0]
     assert pull["curve"].arrival0_s == pytest.approx(478e-12, abs=0.05e-12)
     assert pull["curve"].slope(0.0) == pytest.approx(0.35, rel=5e-3)
     assert pull["placement_offset"] == pytest.approx(50e-12, abs=1e-15)

@@ -41,7 +41,9 @@ Vb0 bk0 0 {vdd*(floor(bk/1)-2*floor(bk/2))}
 * tank a: bank bits straight from the sources
 Xba vbna vbpa vdd 0 bias_beta
 Xda d6 d5 d4 d3 d2 d1 d0 vta vdd 0 dac_r2r
-Xoa outpa outna bk5 bk4 bk3 bk2 bk1 bk0 inja vta vbna vdd 0 osc
+Xoa outpa outna bk5 bk4 bk3 bk2 bk1 bk0 inja kicka vta vbna vdd 0 osc
+* the kick's tail gate held low
+Vka kicka 0 0
 XIpa inja vdd vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
 XIna inja vdd 0 0 sg13_lv_nmos w=4u l=0.13u ng=2
 Xbufa outpa outna clka vdd 0 buf_cml2cmos
@@ -56,7 +58,8 @@ XR1 bk1 rb1 0 rppd w=1u l=2u
 XR0 bk0 rb0 0 rppd w=1u l=2u
 Xbb vbnb vbpb vdd 0 bias_beta
 Xdb d6 d5 d4 d3 d2 d1 d0 vtb vdd 0 dac_r2r
-Xob outpb outnb rb5 rb4 rb3 rb2 rb1 rb0 injb vtb vbnb vdd 0 osc
+Xob outpb outnb rb5 rb4 rb3 rb2 rb1 rb0 injb kickb vtb vbnb vdd 0 osc
+Vkb kickb 0 0
 XIpb injb vdd vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
 XInb injb vdd 0 0 sg13_lv_nmos w=4u l=0.13u ng=2
 Xbufb outpb outnb clkb vdd 0 buf_cml2cmos

@@ -37,7 +37,9 @@ Vb1 bk1 0 {vdd*(floor(bk/2)-2*floor(bk/4))}
 Vb0 bk0 0 {vdd*(floor(bk/1)-2*floor(bk/2))}
 Xb vbn vbp vdd 0 bias_beta
 Xd d6 d5 d4 d3 d2 d1 d0 vt vdd 0 dac_r2r
-Xo outp outn bk5 bk4 bk3 bk2 bk1 bk0 inj vt vbn vdd 0 osc
+Xo outp outn bk5 bk4 bk3 bk2 bk1 bk0 inj kick vt vbn vdd 0 osc
+* the kick's tail gate held low
+Vk kick 0 0
 XIp inj vdd vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
 XIn inj vdd 0 0 sg13_lv_nmos w=4u l=0.13u ng=2
 Xbuf outp outn clk vdd 0 buf_cml2cmos

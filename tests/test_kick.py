@@ -1,0 +1,136 @@
+"""The kick (inj_pair's pulsed tail) in the model: its curve from a scan (one stable zero, not
+folded), its zero in the switch's phase, the oscillator's step with it, the parameters' round trip,
+the held-codes relock with the kick's pulses, and the pulsed deck that scans it."""
+
+import json
+import math
+import sys
+import unittest.mock as um
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from onilck import model as m  # noqa: E402
+from onilck import params as P  # noqa: E402
+from onilck import relock as rl  # noqa: E402
+
+T0 = m.T0
+
+
+def sine_scan(a0, amp, extra=()):
+    a = np.concatenate((np.arange(10) * T0 / 10 + 7e-12, np.asarray(extra, dtype=float)))
+    return a, amp * np.sin(2 * np.pi * (a - a0) / T0)
+
+
+def test_kick_curve_from_a_sine_scan():
+    a, s = sine_scan(330e-12, 50e-12, 330e-12 + np.linspace(-25e-12, 25e-12, 6))
+    c = m.PullCurve.from_kick_scan(a, s, T0, fit_half_s=40e-12)
+    assert c.arrival0_s == pytest.approx(330e-12, abs=0.05e-12)
+    assert c.slope(0.0) == pytest.approx(2 * math.pi * 50e-12 / T0, rel=2e-3)   # not half, not twice
+    assert c.stable_zeros() == [0.0] and not c.folded
+    assert c(125e-12) == pytest.approx(50e-12 * math.sin(2 * math.pi * 125 / 500), rel=0.05)
+    # the other sign of the same scan: its zero half a period on
+    c2 = m.PullCurve.from_kick_scan(a, -s, T0)      # no dense samples there: the chord
+    assert m.wrap(c2.arrival0_s - 80e-12, T0) == pytest.approx(0.0, abs=2e-12)
+
+
+def test_kick_curve_fails_on_a_scan_that_is_not_a_kick():
+    a = np.arange(20) * T0 / 20
+    with pytest.raises(ValueError, match="2 times a period"):        # a switch's: two stable zeros
+        m.PullCurve.from_kick_scan(a, 20e-12 * np.sin(4 * np.pi * a / T0), T0)
+    with pytest.raises(m.NoLock):
+        m.PullCurve.from_kick_scan(a, 5e-12 + 0 * a, T0)
+    a, s = sine_scan(330e-12, 50e-12)                                  # no dense samples: fit short
+    with pytest.raises(ValueError, match="the fit needs"):
+        m.PullCurve.from_kick_scan(a, s, T0, fit_half_s=40e-12)
+    with pytest.raises(ValueError):
+        m.PullCurve.from_kick_scan(a[:4], s[:5], T0)
+
+
+def provisional(kick_zero=-T0 / 2, amp=60e-12):
+    case = json.loads((ROOT / "tests" / "cases" / "logic_relock_typical.json").read_text())
+    p = m.Params.from_dict(case["params"])
+    e = np.linspace(-T0 / 2, T0 / 2, 200, endpoint=False)
+    kick = m.PullCurve(e, amp * np.sin(2 * np.pi * e / T0))
+    return m.Params(p.law, p.pull, p.z0_s, p.ztrim_step_s, p.det_sigma_s, p.walk_s, p.dac_tau_s, p.corner,
+                    kick=kick, kick_zero_s=kick_zero)
+
+
+def test_params_round_trip_and_the_kick_at_its_zero():
+    p = provisional(kick_zero=-240e-12)
+    q = m.Params.from_dict(json.loads(json.dumps(p.to_dict())))
+    assert q.kick_zero_s == -240e-12 and q.kick is not None
+    assert q.kick_pull(-240e-12) == pytest.approx(0.0, abs=1e-18)
+    assert q.kick_pull(-240e-12 + 125e-12) == pytest.approx(60e-12, rel=1e-3)
+    assert q.kick_pull(-240e-12 - 125e-12) == pytest.approx(-60e-12, rel=1e-3)
+    old = {k: v for k, v in p.to_dict().items() if k not in ("kick", "kick_zero_s")}
+    r = m.Params.from_dict(old)
+    assert r.kick is None
+    with pytest.raises(ValueError, match="no kick"):
+        r.kick_pull(0.0)
+    with pytest.raises(ValueError, match="unfolded"):
+        m.Params(p.law, p.pull, p.z0_s, p.ztrim_step_s, 0, 0, 0, kick=p.pull)     # a folded curve
+
+
+def test_the_oscillator_steps_with_one_injection_a_cycle():
+    p = provisional()
+    osc = m.Oscillator(p, 32, 64, theta_s=-125e-12)
+    free = m.Oscillator(p, 32, 64, theta_s=-125e-12)
+    osc.step(False, 32, 64, kick=True)
+    free.step(False, 32, 64)
+    assert osc.theta - free.theta == pytest.approx(-p.kick_pull(-125e-12), abs=1e-18)
+    assert p.kick_pull(-125e-12) == pytest.approx(60e-12, rel=1e-3)
+    with pytest.raises(ValueError, match="both on"):
+        osc.step(True, 32, 64, kick=True)
+
+
+def test_held_grid_with_the_kick_keeps_every_phase_at_its_zero():
+    p = provisional()
+    kw = dict(bank=32, code=62.5, zero_s=-T0 / 2, step_s=1e-12, window=200)
+    switch = rl.held_grid(p, **kw)
+    kicked = rl.held_grid(p, **kw, kick_cycles=16)
+    late = rl.held_grid(p, **kw, kick_cycles=16, kick_start=3)
+    assert switch["other"] > 0 and kicked["other"] == 0 and late["other"] == 0
+    assert kicked["worst"] <= 24 and kicked["share_over_limit"] == 0
+    # the phases left out: those near the kick's one unstable zero (half a period from its stable one)
+    assert len(kicked["unstable_s"]) == 1
+    assert abs(m.wrap(kicked["unstable_s"][0] - 0.0, T0)) < 30e-12
+    assert late["worst"] != kicked["worst"]
+    with pytest.raises(ValueError):
+        rl.held_grid(m.Params.from_dict({k: v for k, v in p.to_dict().items() if k != "kick"}), **kw,
+                     kick_cycles=16)
+    with pytest.raises(ValueError):
+        rl.held_grid(p, **kw, kick_cycles=-1)
+
+
+def test_the_kicks_zero_in_the_switchs_phase():
+    # the kick's pulse 120 ps after the switch's; its zero-pull arrival 140 ps after the switch's a0:
+    # in the switch's phase its zero is at +20 ps (and -20 ps with the delays swapped)
+    a, s = sine_scan(100e-12 + 140e-12, 40e-12, 240e-12 + np.linspace(-25e-12, 25e-12, 6))
+    scan = {"arrivals": a, "shifts": s, "d_pc": np.full(a.size, 420e-12), "width": np.full(a.size, 95e-12)}
+    k = P.kick_from_scans([scan], T0, 100e-12, 300e-12)
+    assert k["zero_s"] == pytest.approx(20e-12, abs=0.05e-12)
+    assert k["delta_s"] == pytest.approx(120e-12)
+    scan2 = dict(scan, d_pc=np.full(a.size, 180e-12))
+    assert P.kick_from_scans([scan2], T0, 100e-12, 300e-12)["zero_s"] == pytest.approx(260e-12 - T0, abs=0.05e-12)
+
+
+def test_the_pulsed_deck_scans_the_kick():
+    class R:
+        vdd = 1.2
+    text = (".subckt pulse_gen ref inj_en kick_en div_rst z4 z3 z2 z1 z0 inj kick refd div_rstb vdd vss\n.ends\n"
+            ".subckt div2_tspc clk pol rstb q qb vdd vss\n.ends")
+    with um.patch.object(P, "_netlist_text", return_value=text):
+        kick = P.pulsed_body(R(), 32, 94, [10e-12, 20e-12], 500e-12, 70e-9, 300e-12, pulse="kick")
+        inj = P.pulsed_body(R(), 32, 94, [10e-12, 20e-12], 500e-12, 70e-9, 300e-12)
+        with pytest.raises(P.MeasurementFailed):
+            P.pulsed_body(R(), 32, 94, [10e-12, 20e-12], 500e-12, 70e-9, 300e-12, pulse="both")
+    assert "Vkick_en kick_en 0 1.2" in kick and "Vinj_en inj_en 0 0" in kick
+    assert "Vkick_en kick_en 0 0" in inj and "Vinj_en inj_en 0 1.2" in inj
+    assert "meas tran mi when v(kick)=0.6 rise=LAST" in kick and "v(inj)=0.6" not in kick
+    assert "write pull.raw v(outp) v(outn) v(kick) v(ref)" in kick
+    assert "Xpg ref inj_en kick_en div_rst" in kick and " inj kick refd " in kick
