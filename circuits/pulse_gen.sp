@@ -193,12 +193,13 @@ Xq3 q2 q3 vdd vss dstage
 Xq4 q3 q4 vdd vss dstage
 Xq7 q4 q7 vdd vss dstage fw=1.5
 Xq8 q7 q8 vdd vss dstage fw=1.5
-Xp1 q8 p1 vdd vss dstage fw=4.2
-Xp2 p1 p2 vdd vss dstage fw=4.2
-Xp3 p2 p3 vdd vss dstage fw=4.2
-Xp4 p3 p4 vdd vss dstage fw=4.2
-Xp5 p4 p5 vdd vss dstage fw=4.2
-Xp6 p5 p6 vdd vss dstage fw=4.2
+Xp1 q8 p1 vdd vss dstage fw=3.0
+Xp2 p1 p2 vdd vss dstage fw=3.0
+Xp3 p2 p3 vdd vss dstage fw=3.0
+Xcp3 p3 vss cap_cmim w=3.85u l=3.85u
+Xp4 p3 p4 vdd vss dstage fw=3.0
+Xp5 p4 p5 vdd vss dstage fw=3.0
+Xp6 p5 p6 vdd vss dstage fw=3.0
 Xp7 p6 p7 vdd vss dstage fw=4.07
 * ---- detector-zero trim: p7 -> driver -> rppd -> tt (binary switched cap_cmim) -> receiver -> u1 ----
 Xtdn td p7 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
