@@ -49,18 +49,31 @@
 *   reset the divider, or give a runt at the reference's return.
 *   refd: the detector's sampling edge, ref delayed through a chain of 20 inversions from r: q1..q4
 *   (1u/2u, each with an idle 0.5u/1u gate as fan-out load), q7, q8 (1u/2u with an idle 1.5u/3u
-*   gate), p1..p7 (1u/2u with a 4.2u/8.4u idle gate, about 80 ps a stage; p7's 4.07u/8.14u), the
-*   trim stage (three inversions: its driver, its receiver and u1), u2, u3 (like q1), q5 1.5u/3u and
-*   q6 4u/8u ng=2 (for bbpd's clk input, about 32 fF).
+*   gate), p1..p6 (1u/2u with a 3u/6u idle gate; p3 also loads a cap_cmim Xcp3, 3.85u square,
+*   about 22.9 fF), p7 (1u/2u with a 4.07u/8.14u idle gate), the trim stage (three inversions: its
+*   driver, its receiver and u1), u2, u3 (like q1), q5 1.5u/3u and q6 4u/8u ng=2 (for bbpd's clk
+*   input, about 32 fF).
 *   It is a replica, in CMOS gate delays, of the path from ref to div's locked edge: the pulse
-*   generator, the buffer and the divider, all gate delays that scale alike over corners. The chain's
-*   length and fan-outs and the fixed capacitor on the trim node (Xcn, below) set code 16 so that the
-*   detector's zero at the three corners sits inside the trim's range: with the switch the tank locks
-*   at a zero crossing, a quarter tank period from where the current injection locked, and q7, q8
-*   and Xcn 2.2u square moved refd for it (notes/loop-switch-detector-slot.md; commit 4e9daf2 of
-*   main: the detector's zero toward the pull's strong side). The detector's zero at code 16 and the
-*   trim the calibration sets at each corner are the sign-off run's model bench (README), not rerun
-*   here. What a fixed chain cannot follow the trim takes.
+*   generator, the buffer and the divider, all gate delays that scale alike over corners. The
+*   chain's length and fan-outs and the fixed capacitor on the trim node (Xcn, below) set code 16 so
+*   that the detector's zero at the three corners sits inside the trim's range: with the switch the
+*   tank locks at a zero crossing, a quarter tank period from where the current injection locked,
+*   and q7, q8 and Xcn 2.2u square moved refd for it (notes/loop-switch-detector-slot.md; commit
+*   4e9daf2 of main: the detector's zero toward the pull's strong side). p1..p6's fan-out (3u/6u,
+*   4.2u/8.4u before) and Xcp3 then moved refd earlier by 34.2 / 31.6 / 31.8 ps at typical / slow /
+*   fast (the block bench, below): the model bench had read the detector's zero at code 16 at -34.0
+*   / -32.3 / -32.1 ps (refd late by about the same time at every corner), and the zero calibration
+*   set the trim at 7 / 11 / 4 (notes/refd-earlier.md). The change must be equal in ps at the three
+*   corners, and neither a change of the gate fan-outs nor one of Xcn gives that: each moves refd as
+*   a gate delay does, 1.35 to 1.37 / 0.73 to 0.76 times its typical move at slow / fast. A cap_cmim
+*   load on a 1u/2u stage spreads more (about 1.6 / 0.66: cap_cmim's own wcs/bcs corner comes on top
+*   of the driver's), so less fan-out and one cap_cmim load together give an equal change: Xcp3's
+*   size sets the balance between slow and fast, the fan-out the amount (the tries: that note). That
+*   balance is a fit to the three corners, in which cap_wcs comes with ss and cap_bcs with ff (as in
+*   the replicated path, whose wire loads are cap_cmim too); at other points of process, supply and
+*   temperature the change differs by a few ps (the note). The detector's zero at code 16 and the
+*   trim the calibration sets at each corner are the model bench's, not rerun here. What a fixed
+*   chain cannot follow the trim takes.
 *   Trim stage: p7 -> driver (2u/4u) -> rppd (0.5u x 3.2u, about 1.8 kohm) -> node tt -> receiver
 *   (1u/2u) -> u0 -> inverter -> u1. On tt a fixed cap_cmim Xcn (2.2u square, 4.84 um2, five times
 *   the area of the trim's LSB capacitor) sets where code 16 sits (above). On tt, five binary
@@ -69,7 +82,7 @@
 *   gate z_k): a bit on adds its capacitance to the RC, a higher code is later. A passive RC was chosen
 *   over switched loads on an inverter's output in the hope that rppd and cap_cmim (+-10 % each at the
 *   corners) would set the step rather than a gate's drive; measured, the step still moves nearly as
-*   a gate delay does (3.53 / 4.82 / 2.56 ps at typical / slow / fast, below): the driver's and the
+*   a gate delay does (3.53 / 4.81 / 2.56 ps at typical / slow / fast, below): the driver's and the
 *   switches' resistance and the receiver's threshold on tt's slow edge weigh as much as the rppd. A
 *   larger rppd against a stronger driver would weigh the passive part more (not tried). Five switches
 *   and five capacitors are few devices. tt rises on refd's rising edge: an off
@@ -99,36 +112,35 @@
 * XDIp/XDIn and on injb the switch XSW, with outp and outn both held at vdd and bank code 0, and 3 fF
 * of wire; refd into bbpd and 3 fF; div_rstb into the divider's reset gates and 5 fF; inj_en, div_rst
 * and z from kit inverters; ref port at vdd/2 to inj at vdd/2; edges 10-90 %; supply is pulse_gen's
-* own, bank_inj's driver being on the bench's vdd; schematic). Run on the tree of commit e1c13b1 from
+* own, bank_inj's driver being on the bench's vdd; schematic). Run on the tree of commit 6fbca82 from
 * the repository root: `SPICE_USERINIT_DIR=build/spiceinit PDK=ihp-sg13g2 ngspice -b FILE`, FILE a
 * copy of the bench with its first .include swapped for benches/corners/C.spice (C typical, slow,
-* fast). At fast the copy was split in two runs side by side: one with the trim sweep and the runs at
-* codes 0 and 31 (stopped after them), one with the main run at code 16 (the sweep loops cut to no
-* pass); each figure is taken from the run that measures it.
+* fast), one whole run at each corner. Every figure but refd's, the trim's and the supply's equals to
+* the printed digit the same bench on the tree before the change (commit c2a76e2).
 *   typical: inj peak 1.25 V, width 96.6 ps, delay to rise 248.5 ps, to pulse centre 296.8 ps, edges
 *            36.1/34.8 ps; injb (the switch's gate) down to -0.049 V, below vdd/2 for 97.2 ps and
 *            below vdd - 0.35 V for 108.6 ps (from 266.6 ps after ref), its centre at vdd/2 320.9 ps
-*            after ref, edges 24.5/24.3 ps (fall/rise); supply 228 uA; refd at code 16 1264.2 ps
-*            (33.3 ps a q stage), code 0 1204.8, code 31 1314.2 ps (-59.4 / +50.0 ps about code 16),
-*            step 3.53 ps mean (3.23 to 4.00), monotone over the 32 codes; skip test passed; on
+*            after ref, edges 24.5/24.3 ps (fall/rise); supply 226 uA; refd at code 16 1230.0 ps
+*            (33.3 ps a q stage), code 0 1170.6, code 31 1279.9 ps (-59.4 / +50.0 ps about code 16),
+*            step 3.53 ps mean (3.22 to 4.02), monotone over the 32 codes; skip test passed; on
 *            ref's fall 0.047 V at most; div_rstb falls 285.4 and rises 273.9 ps after its ref edge
 *            (62.5 ps rise); input charge over a rising edge / vdd: ref 12.0, inj_en 13.3, div_rst
 *            12.1 fF.
 *   slow:    inj peak 1.18 V, width 123.8 ps, delay to rise 345.6 ps, to pulse centre 407.6 ps,
 *            edges 47.3/46.5 ps; injb (the switch's gate) down to -0.050 V, below vdd/2 for 124.8 ps
 *            and below vdd - 0.35 V for 138.6 ps (from 371.2 ps after ref), its centre at vdd/2
-*            440.6 ps after ref, edges 32.8/31.9 ps (fall/rise); supply 209 uA; refd at code 16
-*            1751.5 ps (46.6 ps a q stage), code 0 1670.0, code 31 1819.3 ps (-81.5 / +67.8 ps about
-*            code 16), step 4.82 ps mean (4.32 to 5.51), monotone over the 32 codes; skip test
+*            440.6 ps after ref, edges 32.8/31.9 ps (fall/rise); supply 208 uA; refd at code 16
+*            1719.9 ps (46.6 ps a q stage), code 0 1638.5, code 31 1787.7 ps (-81.5 / +67.8 ps about
+*            code 16), step 4.81 ps mean (4.30 to 5.51), monotone over the 32 codes; skip test
 *            passed; on ref's fall 0.041 V at most; div_rstb falls 396.8 and rises 384.2 ps after
 *            its ref edge (86.7 ps rise); input charge over a rising edge / vdd: ref 11.4, inj_en
 *            12.1, div_rst 8.9 fF.
 *   fast:    inj peak 1.30 V, width 74.0 ps, delay to rise 189.1 ps, to pulse centre 226.1 ps, edges
 *            27.8/29.5 ps; injb (the switch's gate) down to -0.044 V, below vdd/2 for 74.7 ps and
 *            below vdd - 0.35 V for 84.4 ps (from 202.1 ps after ref), its centre at vdd/2 244.3 ps
-*            after ref, edges 19.7/19.6 ps (fall/rise); supply 249 uA; refd at code 16 945.2 ps
-*            (24.7 ps a q stage), code 0 902.5, code 31 981.8 ps (-42.7 / +36.6 ps about code 16),
-*            step 2.56 ps mean (2.37 to 2.87), monotone over the 32 codes; skip test passed; on
+*            after ref, edges 19.7/19.6 ps (fall/rise); supply 247 uA; refd at code 16 913.4 ps
+*            (24.7 ps a q stage), code 0 870.7, code 31 949.9 ps (-42.7 / +36.5 ps about code 16),
+*            step 2.56 ps mean (2.38 to 2.86), monotone over the 32 codes; skip test passed; on
 *            ref's fall 0.057 V at most; div_rstb falls 212.6 and rises 205.4 ps after its ref edge
 *            (46.5 ps rise); input charge over a rising edge / vdd: ref 12.5, inj_en 13.8, div_rst
 *            13.0 fF.
