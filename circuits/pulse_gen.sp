@@ -145,7 +145,7 @@
 *            (46.5 ps rise); input charge over a rising edge / vdd: ref 12.5, inj_en 13.8, div_rst
 *            13.0 fF.
 *   inj_en changed 0.10 to 0.53 ns after its ref edge in the skip test (ports), at the three corners.
-.subckt pulse_gen ref inj_en div_rst z4 z3 z2 z1 z0 inj refd div_rstb vdd vss
+.subckt pulse_gen ref inj_en kick_en div_rst z4 z3 z2 z1 z0 inj kick refd div_rstb vdd vss kel=6u kec=6u kdl=5u kwc=5u
 * ---- input buffer: sharpens the off-chip edge ----
 Xi1n rb ref vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 Xi1p rb ref vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
@@ -247,6 +247,42 @@ Xr2n dr2 dr1 vss vss sg13_lv_nmos w=0.5u l=0.13u
 Xr2p dr2 dr1 vdd vdd sg13_lv_pmos w=1u l=0.13u
 Xr3n div_rstb dr2 vss vss sg13_lv_nmos w=1u l=0.13u
 Xr3p div_rstb dr2 vdd vdd sg13_lv_pmos w=2u l=0.13u
+* ---- kick: its own input inverters from ref (k1, k2), a passive delay (an RC into an inverter: r2,
+* r2b), kick_en through a flip-flop on r2's falling edge (lc, ld), and a second delay-and-AND:
+* kick = NOR(xc, xd) ----
+Xki1n k1 ref vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+Xki1p k1 ref vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+Xki2n k2 k1 vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+Xki2p k2 k1 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
+Xke1n ke k2 vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+Xke1p ke k2 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
+Xker ke kq vss rppd w=0.5u l={kel} b=0
+Xkec kq vss cap_cmim w={kec} l={kec}
+Xke2n r2 kq vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+Xke2p r2 kq vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+Xke3n r2b r2 vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+Xke3p r2b r2 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
+Xlc kick_en r2 r2b kenb vdd vss plat
+Xld kenb r2b r2 ken vdd vss plat
+* path C: xc = NOT(r2 AND ken), the NAND2 itself
+Xh1n xc r2 s2 vss sg13_lv_nmos w=12u l=0.13u ng=3
+Xh2n s2 ken vss vss sg13_lv_nmos w=12u l=0.13u ng=3
+Xh1p xc r2 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
+Xh2p xc ken vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
+* path D: xd = r2 delayed: r2b through an RC and three inverters
+Xrk r2b md0 vss rppd w=0.5u l={kdl} b=0
+Xck md0 vss cap_cmim w={kwc} l={kwc}
+Xm1n m1 md0 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+Xm1p m1 md0 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
+Xm2n m2 m1 vss vss sg13_lv_nmos w=3u l=0.13u ng=1
+Xm2p m2 m1 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
+Xm3n xd m2 vss vss sg13_lv_nmos w=8u l=0.13u ng=2
+Xm3p xd m2 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
+* output stage: kick = NOR(xc, xd)
+Xktp kt xd vdd vdd sg13_lv_pmos w=40u l=0.13u ng=10
+Xkbp kick xc kt vdd sg13_lv_pmos w=40u l=0.13u ng=10
+Xkan kick xc vss vss sg13_lv_nmos w=10u l=0.13u ng=2
+Xkbn kick xd vss vss sg13_lv_nmos w=10u l=0.13u ng=2
 * ---- estimated wire loads (0.1 fF/um) ----
 Xw1 r  vss cap_cmim w=1.103u l=1.103u
 Xw2 na vss cap_cmim w=0.765u l=0.765u
