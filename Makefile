@@ -67,6 +67,15 @@ model: all
 loop: all
 	PATH=$(VENV)/bin:$$PATH $(PY) benches/model.py --loop --corner $(CORNER)
 
+# The loop bench's relock run, once at a corner (typical by default), outside CI and check: the model
+# bench's calibration and the loop bench's presets, then one transistor loop deck with a reference
+# loss of 8 cycles and a return at the model's worst phase at the same zero (onilck/looprelock.py),
+# printing relock_transistor_cycles beside the model's. At typical on the work-in-progress kick: 27 min
+# wall and 33 core-minutes, the 50-cycle deck 18 min of it (the note "The loop bench's relock run: its first run, on the work-in-progress kick").
+.PHONY: loop-relock
+loop-relock: all
+	PATH=$(VENV)/bin:$$PATH $(PY) benches/model.py --loop-relock --corner $(CORNER)
+
 # The free-running frequency at 0, 27 and 100 C at fixed codes (the typical corner's devices and
 # supply): the drift the tracker must follow after calibration (the logic bench's ramp cases).
 temperature: all

@@ -30,7 +30,15 @@ bench measures everything it uses in its own run folder, and reads no other benc
    preset_df_ppm, the tank's stress (oxide_max_v, junction_fwd_v while locked; oxide_max_run_v,
    junction_fwd_run_v over the whole run), agree_pct, inj_offset_ps, and model_inj_offset_ps (the
    model's with onilck_ctrl after its zero calibration and tracking: the cold start's
-   offset_mean_ps) (docs/loop.md).
+   offset_mean_ps) (docs/loop.md);
+5. the loop bench's relock run (--loop-relock, outside CI: one run at a corner, `make loop-relock`;
+   in build/run/CORNER-relock/ outside signoff) goes on from the same calibration and presets to one
+   transistor loop deck with a reference loss and a return at a far phase (onilck/looprelock.py),
+   and prints relock_transistor_cycles beside the model's relock for the same return
+   (relock_model_cycles, the codes held; relock_model_frozen_cycles, the DAC frozen with the
+   reference clock as the deck's logic froze it; relock_logic_model_cycles, the logic around the
+   model), the returning phase (relock_phase_ps) and the phase each first returning pulse met;
+   the kick's pulses and the series go to stderr.
 
 Every model figure is an estimate from the model, whose parameters come from schematic
 simulations. Only `name = value` lines go to stdout; any failed simulation or measurement exits
@@ -42,6 +50,8 @@ from __future__ import annotations
 import argparse
 import dataclasses
 import json
+import os
+import resource
 import sys
 from pathlib import Path
 
@@ -50,7 +60,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from onilck import model as m  # noqa: E402
-from onilck import closedloop, loopdeck, looprun, noise  # noqa: E402
+from onilck import closedloop, loopdeck, looprelock, looprun, noise  # noqa: E402
 from onilck import params as measure_params  # noqa: E402
 from onilck.ngspice import Run, SimulationFailed  # noqa: E402
 
@@ -320,15 +330,94 @@ def model_part(run: Run, loop: bool) -> tuple[m.Params, dict, dict[str, float]]:
     return params, record, figures
 
 
+def given_codes(text: str) -> tuple[int, int, int, int | None]:
+    """--codes BANK,DAC,POL[,ZTRIM]: (bank 0..63, dac 0..127, pol 0 or 1, ztrim 0..31 or None).
+    ValueError when garbled."""
+    try:
+        v = [int(x) for x in text.split(",")]
+    except ValueError:
+        raise ValueError(f"--codes takes BANK,DAC,POL[,ZTRIM] as integers, not {text!r}") from None
+    if len(v) not in (3, 4) or not (0 <= v[0] < 64 and 0 <= v[1] < 128 and v[2] in (0, 1)
+                                    and (len(v) == 3 or 0 <= v[3] < 32)):
+        raise ValueError(f"--codes takes BANK 0..63, DAC 0..127, POL 0 or 1 and ZTRIM 0..31 optional, not {text!r}")
+    return v[0], v[1], v[2], (v[3] if len(v) == 4 else None)
+
+
+def given_part(run: Run, given: tuple[int, int, int, int | None]) -> tuple[m.Params, dict, loopdeck.Codes]:
+    """The relock run from codes given instead of the model's calibration (--codes): the Params
+    measured at the corner with the pull decks at the given bank and DAC (the loop bench's: no phase
+    walk), the zero of the given polarity (closedloop.zero_of), the trim given or the one whose
+    detector zero lies nearest that zero (closedloop.trim_for_pol). For a circuit on which the
+    model's cold start does not lock: the figures are then not the bench's."""
+    bank, dac, pol, ztrim = given
+    params, record = measure_params.measure(run, log=lambda s: print(s, file=sys.stderr),
+                                            locate=lambda provisional: (bank, float(dac)))
+    params = dataclasses.replace(params, walk_s=0.0)
+    record["walk_s"] = "0: the loop bench measures no noise"
+    zero = closedloop.zero_of(params, pol * m.T0 * 1e12 / 2) * 1e-12
+    ztrim = closedloop.trim_for_pol(params, pol) if ztrim is None else ztrim
+    record["lock"] = {"zero_s": zero}
+    record["codes_given"] = {"bank": bank, "dac": dac, "pol": pol, "ztrim": ztrim}
+    run.folder.mkdir(parents=True, exist_ok=True)
+    (run.folder / "model_params.json").write_text(
+        json.dumps({"params": params.to_dict(), "record": record}, indent=1, default=float))
+    print(f"model bench: codes given (not the model's calibration): bank {bank}, DAC {dac}, trim {ztrim}, "
+          f"pol {pol}, the zero e {zero * 1e12:+.2f} ps", file=sys.stderr)
+    return params, record, loopdeck.Codes(bank, dac, ztrim, pol=pol)
+
+
 def main() -> int:
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--corner", default="typical", help="outside signoff: the corner file's name")
     parser.add_argument("--loop", action="store_true",
                         help="go on to the corner's transistor loop deck and the comparison (the loop bench)")
+    parser.add_argument("--loop-relock", action="store_true",
+                        help="go on to one transistor loop deck with a reference loss and a far return, and "
+                             "its relock beside the model's (onilck/looprelock.py; not part of CI)")
+    parser.add_argument("--phase-ps", type=float, default=None,
+                        help="with --loop-relock: the returning phase in ps (default: the model's grid's "
+                             "worst at the same zero, at the deck's codes)")
+    parser.add_argument("--codes", default=None, metavar="BANK,DAC,POL[,ZTRIM]",
+                        help="with --loop-relock: start from these codes instead of the model's calibration "
+                             "(a circuit on which the model's cold start does not lock; not the bench's figures)")
     args = parser.parse_args()
-    run = Run.from_env(args.corner)
+    if args.loop and args.loop_relock:
+        parser.error("--loop and --loop-relock are two benches: give one")
+    if (args.phase_ps is not None or args.codes is not None) and not args.loop_relock:
+        parser.error("--phase-ps and --codes go with --loop-relock")
     try:
-        params, record, figures = model_part(run, args.loop)
+        given = None if args.codes is None else given_codes(args.codes)
+    except ValueError as error:
+        parser.error(str(error))
+    run = Run.from_env(args.corner)
+    if args.loop_relock and not os.environ.get("SIGNOFF_HEADER"):
+        # its own folder: the loop bench's presets and decks are measured again, not taken over
+        run = dataclasses.replace(run, folder=run.folder.with_name(run.folder.name + "-relock"))
+    try:
+        if given is not None:
+            params, record, codes = given_part(run, given)
+        else:
+            params, record, figures = model_part(run, args.loop or args.loop_relock)
+        if args.loop_relock and given is None:
+            cl_found = record["closed_loop"]
+            codes = loopdeck.Codes(int(cl_found["bank"]), int(cl_found["dac"]), int(cl_found["ztrim"]),
+                                   pol=int(cl_found["pol"]))
+        if args.loop_relock:
+            phase = None if args.phase_ps is None else args.phase_ps * 1e-12
+            out = looprelock.run(run, params, record["d_pc_s"] + loopdeck.SOURCE_TO_PORT_S, codes,
+                                 frac_bits=closedloop.F_BITS, zero_s=record["lock"]["zero_s"], phase_s=phase)
+            looprelock.report(out["found"], sys.stderr)
+            usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+            print(f"loop_relock: cpu_children_s = {usage.ru_utime + usage.ru_stime:.0f} (ngspice and the "
+                  f"logic's runs, the model bench's part included)", file=sys.stderr)
+            figures = out["figures"]
+            if "relock_transistor_cycles" not in figures:
+                tr = out["found"]["transistor"]
+                for name, value in figures.items():
+                    print(f"{name} = {value:.6g}")
+                raise ValueError(f"the transistors did not relock within the run's {tr['edges_after']} returning "
+                                 f"cycles (the last {looprelock.TAIL} up to {tr['tail_off_ps']:.2f} ps from "
+                                 "the phase before the loss): no relock_transistor_cycles")
         if args.loop:
             cl_found = record["closed_loop"]
             # the transistor loop at the codes, polarity and zero that the model's calibration reached

@@ -34,11 +34,13 @@ TSTEP_MAX = 5e-12      # 100 steps a 2 GHz cycle: the step of the pull runs that
                        # come from (onilck/params.py), so that trap's phase errors are alike in the
                        # model and in the loop it is compared with (2.5 ps moved a kicked tank's shift
                        # by 3.5 %: docs/noise.md); about 12 s of one core a reference cycle at typical
+REF_EDGE_S = 100e-12   # the reference source's rise and fall
 LOGIC_DELAY_S = 200e-12   # d_cosim's delay from the logic's event to its outputs
 START_RUN_S = 4e-9     # the start run: the deck's first 4 ns with no reference edge
 VVP = ROOT / "build" / "cosim" / "loop_logic.vvp"
 SAVED = ["v(ref)", "v(clk_out)", "i(vdd)", "v(div)", "v(bb)", "v(xtop.refd)", "v(xtop.outp)",
-         "v(xtop.outn)", "v(xtop.vtune)", "v(inj_en)", "v(div_rst)", "v(xtop.inj)"] + [f"v(d{b})" for b in range(7)]
+         "v(xtop.outn)", "v(xtop.vtune)", "v(inj_en)", "v(div_rst)", "v(xtop.inj)", "v(kick_en)",
+         "v(xtop.kick)"] + [f"v(d{b})" for b in range(7)]     # inj: the switch's pulses; kick: the kick's
 # the tank's device nodes for its stress figures (stress below): the switch's gate, its well, osc_core's
 # tail, and each bank bit's plates and switch gate (the same node names in circuits/bank_inj.sp and in
 # its extracted netlist, build/layout/bank_inj_merged.spice: injb, nw, ak, bk and gk are nets of the
@@ -103,12 +105,43 @@ class Codes:
     pol: int = 0           # the divider clock's polarity select (POL's value, which track_start takes)
 
 
+def ref_pwl(edges, vdd: float, edge_s: float = REF_EDGE_S) -> str:
+    """The reference source as a PWL: a pulse at each of the rising edges' start times `edges` (s,
+    increasing, at least a reference cycle apart), shaped as the PULSE source's (edge_s rise, high
+    until half a reference cycle after its start, edge_s fall), held low between them, so that edges
+    left out are a reference loss and an edge moved later comes back at another phase. ValueError
+    on no edges, a time that is not finite or negative, or edges closer than a reference cycle."""
+    try:
+        e = np.asarray(edges, dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError("the reference edges must be numbers") from None
+    if e.ndim != 1 or e.size == 0 or not np.isfinite(e).all() or e[0] < 0:
+        raise ValueError("the reference edges must be a non-empty list of finite times from 0 on")
+    if e.size > 1 and np.min(np.diff(e)) < T_REF * (1 - 1e-6):
+        raise ValueError("the reference edges must be at least a reference cycle apart")
+    points = [] if e[0] == 0 else [(0.0, 0.0)]
+    for t in e:
+        points += [(t, 0.0), (t + edge_s, vdd), (t + T_REF / 2, vdd), (t + T_REF / 2 + edge_s, 0.0)]
+    text = [f"{t:.12g} {v:.6g}" for t, v in points]
+    lines = [" ".join(text[k:k + 8]) for k in range(0, len(text), 8)]
+    return "PWL(" + "\n+ ".join(lines) + ")"
+
+
 def body(run: Run, codes: Codes, cycles: int, ic: dict[str, float], t_ref0: float,
-         tstop: float | None = None) -> str:
+         tstop: float | None = None, ref_edges=None) -> str:
     """The deck's body for onilck's loop at this run's corner; the reference's first rising edge
     starts at t_ref0 (its 50 % point 50 ps later). The run ends 0.5 ns after the last of `cycles`
-    reference cycles, or at tstop when given."""
+    reference cycles, or at tstop when given. ref_edges (optional): the reference as a PWL with a
+    pulse at each of these start times instead (ref_pwl: a loss, a return at another phase); t_ref0
+    is then ignored and tstop must be given."""
     vdd = run.vdd
+    if ref_edges is None:
+        source = f"PULSE(0 {vdd} {t_ref0:.6g} {REF_EDGE_S * 1e12:.0f}p {REF_EDGE_S * 1e12:.0f}p " \
+                 f"{T_REF / 2 - REF_EDGE_S:.6g} {T_REF:.6g})"
+    else:
+        if tstop is None:
+            raise ValueError("a deck with given reference edges needs its tstop")
+        source = ref_pwl(ref_edges, vdd)
     tstop = cycles * T_REF + t_ref0 + 0.5e-9 if tstop is None else tstop
     vvp = run.folder / "loop_logic.vvp"    # ngspice lowers the case of sim_args: a link in the run folder
     if not VVP.is_file():
@@ -130,7 +163,7 @@ def body(run: Run, codes: Codes, cycles: int, ic: dict[str, float], t_ref0: floa
     return f"""
 * supply and the reference: 125 MHz, 100 ps edges, behind a kit resistor of about 50 ohm
 vdd vdd 0 {vdd}
-vrefs refs 0 PULSE(0 {vdd} {t_ref0:.6g} 100p 100p {T_REF / 2 - 100e-12:.6g} {T_REF:.6g})
+vrefs refs 0 {source}
 xrs refs ref 0 rppd w=4u l=0.6u
 * every analog block as transistors
 xtop ref bank5 bank4 bank3 bank2 bank1 bank0 d6 d5 d4 d3 d2 d1 d0 z4 z3 z2 z1 z0 inj_en kick_en div_rst pol div
@@ -411,11 +444,11 @@ def first_ref_edge(t_cross0: float, f_free: float, arrival0: float, centre: floa
 
 
 def simulate(run: Run, codes: Codes, cycles: int, ic: dict[str, float], t_ref0: float, name: str = "loop",
-             tstop: float | None = None):
-    """Run the loop deck in run.folder/name and return its raw data."""
+             tstop: float | None = None, ref_edges=None):
+    """Run the loop deck in run.folder/name and return its raw data (ref_edges: body's)."""
     sub = dataclasses.replace(run, folder=run.folder / name)
     sub.folder.mkdir(parents=True, exist_ok=True)
-    sub.simulate(name, body(sub, codes, cycles, ic, t_ref0, tstop))
+    sub.simulate(name, body(sub, codes, cycles, ic, t_ref0, tstop, ref_edges))
     return raw.read(sub.folder / "loop.raw")
 
 

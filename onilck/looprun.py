@@ -23,6 +23,8 @@ transistor loop deck with a phase step, its figures, and the model on the same s
    carried on at the preset's frequency. The run's length is what the model needs to settle from
    there to within SETTLE_TOL_S, plus the LAST cycles of the figures. The run reports the start's
    error as it met it (start_from_lock_ps: the first pulse's offset from the settled one).
+   Steps 1 and 2's presets and start run are prepare's (a Preset), which the loop bench's relock
+   run (onilck/looprelock.py) starts from too.
 3. The deck runs (onilck.loopdeck), and its figures are taken over the last LAST cycles (the tank's
    stress also over the whole run, the start included); the
    transistors' phase response (the tank's advance over its settled phase at each reference edge) is
@@ -189,11 +191,36 @@ def preset_fraction(w: int, f_w: float, f_w1: float, target: float, bits: int) -
     return w, frac, f_preset
 
 
-def run(run_: Run, params: m.Params, centre_s: float, codes: loopdeck.Codes, frac_bits: int = 8,
-        zero_s: float = 0.0) -> dict:
-    """The loop bench's transistor run and comparison, about the stable zero zero_s of the pull curve
-    (the one the model's calibration locked at, with codes.pol its polarity select). Returns the
-    figures and what was found on the way (printed on stderr by the bench)."""
+@dataclasses.dataclass
+class Preset:
+    """What the loop deck starts from (prepare): the model's params with the law scaled to the
+    transistors' frequency at the preset code, the codes (the DAC's whole code and fraction), the
+    preset code in LSB, the transistors' frequency there, the lock point e_ss at the zero, the
+    zero-pull arrivals (of the pol = 0 zero for first_ref_edge, of the lock's zero for
+    injection_offset), the preset voltages, the tank's last rising zero crossing in the start run,
+    the check transient whose vtune gives the swing shift, and what was found on the way."""
+    params: m.Params
+    codes: loopdeck.Codes
+    code: float
+    f_preset: float
+    preset_df_ppm: float
+    e_ss: float
+    zero_s: float
+    arrival0: float
+    arrival_lock: float
+    ic: dict
+    t_cross: float
+    check: dict
+    found: dict
+
+
+def prepare(run_: Run, params: m.Params, codes: loopdeck.Codes, frac_bits: int = 8,
+            zero_s: float = 0.0) -> Preset:
+    """Steps 1 and the start of 2 of the module's docstring: the preset's DAC from the transistors'
+    free-running frequency (the check transients), the law scaled to it, the lock point at the zero
+    zero_s (with codes.pol its polarity select), the preset voltages and the start run (the tank's
+    phase after its start). Shared by the loop bench's step (run) and its relock run
+    (onilck/looprelock.py)."""
     found = {}
     tank_run = dataclasses.replace(run_, folder=run_.folder / "loop_tank")
     step_ps = loopdeck.TSTEP_MAX * 1e12
@@ -251,23 +278,6 @@ def run(run_: Run, params: m.Params, centre_s: float, codes: loopdeck.Codes, fra
     e_ss = params.pull.lock_point(d, near=zero_s)
     found["zero_ps"] = zero_s * 1e12
     found["e_ss_ps"] = e_ss * 1e12
-    # the start's error on the side from which the model settles sooner, of those from which it
-    # comes back to the zero it left: the switch's curve is not symmetric about its stable zero (its
-    # unstable zeros lie about 85 to 95 ps above it and 150 to 165 ps below), and a start 100 ps on
-    # the near side lies within some 15 ps of the unstable zero there, where the time to leave it
-    # grows without bound as the start nears it: a comparison there reads where the model puts that
-    # zero, not the loop's pull-in (notes/loop-agreement-phase-window.md)
-    sides = [(n, s) for s in (1, -1) if (n := settle_cycles(params, codes.bank, code, e_ss, s * ERROR_S)) is not None]
-    if not sides:
-        raise ValueError(f"from {ERROR_S * 1e12:.0f} ps either way the model settles at another zero")
-    n_settle, sign = min(sides)
-    found["start_error_ps"] = sign * ERROR_S * 1e12
-    found["settle_cycles_model"] = n_settle
-    cycles = 1 + n_settle + MARGIN + loopdeck.LAST    # one unpulsed cycle first
-    if cycles > MAX_CYCLES:
-        raise ValueError(f"the model needs {n_settle} cycles to settle from {ERROR_S * 1e12:.0f} ps: "
-                         f"more than the deck's {MAX_CYCLES}")
-    found["cycles"] = cycles
     # the zero-pull arrival of the pol = 0 zero in the tank's own period (first_ref_edge takes the
     # lock zero through e_ss), and that of the zero the run locks at (injection_offset)
     arrival0 = params.pull.arrival0_s / (m.T0 * f_preset)
@@ -286,6 +296,37 @@ def run(run_: Run, params: m.Params, centre_s: float, codes: loopdeck.Codes, fra
     start = loopdeck.simulate(run_, codes, 0, ic, t_ref0=1.0, name="loop_start", tstop=loopdeck.START_RUN_S)
     t_cross = loopdeck.start_crossing(start)
     found["start_crossing_ns"] = t_cross * 1e9
+    return Preset(params=params, codes=codes, code=code, f_preset=f_preset, preset_df_ppm=preset_df_ppm,
+                  e_ss=e_ss, zero_s=zero_s, arrival0=arrival0, arrival_lock=arrival_lock, ic=ic,
+                  t_cross=t_cross, check=check, found=found)
+
+
+def run(run_: Run, params: m.Params, centre_s: float, codes: loopdeck.Codes, frac_bits: int = 8,
+        zero_s: float = 0.0) -> dict:
+    """The loop bench's transistor run and comparison, about the stable zero zero_s of the pull curve
+    (the one the model's calibration locked at, with codes.pol its polarity select). Returns the
+    figures and what was found on the way (printed on stderr by the bench)."""
+    pre = prepare(run_, params, codes, frac_bits, zero_s)
+    found, params, codes, code = pre.found, pre.params, pre.codes, pre.code
+    f_preset, preset_df_ppm, e_ss, ic = pre.f_preset, pre.preset_df_ppm, pre.e_ss, pre.ic
+    arrival0, arrival_lock, t_cross = pre.arrival0, pre.arrival_lock, pre.t_cross
+    # the start's error on the side from which the model settles sooner, of those from which it
+    # comes back to the zero it left: the switch's curve is not symmetric about its stable zero (its
+    # unstable zeros lie about 85 to 95 ps above it and 150 to 165 ps below), and a start 100 ps on
+    # the near side lies within some 15 ps of the unstable zero there, where the time to leave it
+    # grows without bound as the start nears it: a comparison there reads where the model puts that
+    # zero, not the loop's pull-in (notes/loop-agreement-phase-window.md)
+    sides = [(n, s) for s in (1, -1) if (n := settle_cycles(params, codes.bank, code, e_ss, s * ERROR_S)) is not None]
+    if not sides:
+        raise ValueError(f"from {ERROR_S * 1e12:.0f} ps either way the model settles at another zero")
+    n_settle, sign = min(sides)
+    found["start_error_ps"] = sign * ERROR_S * 1e12
+    found["settle_cycles_model"] = n_settle
+    cycles = 1 + n_settle + MARGIN + loopdeck.LAST    # one unpulsed cycle first
+    if cycles > MAX_CYCLES:
+        raise ValueError(f"the model needs {n_settle} cycles to settle from {ERROR_S * 1e12:.0f} ps: "
+                         f"more than the deck's {MAX_CYCLES}")
+    found["cycles"] = cycles
     # the first pulse is the second reference edge's (loopdeck.DIVIDER_RESET_IC)
     t_ref0 = loopdeck.first_ref_edge(t_cross, f_preset, arrival0, centre_s + m.T_REF, e_ss + sign * ERROR_S)
     found["t_ref0_ns"] = t_ref0 * 1e9

@@ -34,6 +34,10 @@ This module holds the three parts and the row:
   within 3 ps of e_before for good (the same zero), or the other zero's lock point (the held codes
   leave the tank there: not relocked by held codes, it needs the logic's zero choice), and, for the
   same zero, the cycles to within 20 and 40 ps of it (NEAR_PS, to size the sequencer's hold).
+- held_phase(params, bank, code, zero_s, phase_s, loss_cycles, schedule): held_grid's loop at one
+  returning phase with the returning pulses given one a cycle (the switch's, the kick's, none; the
+  switch's after them), for a run whose pulses are known (the loop bench's relock run,
+  onilck/looprelock.py: the pulses its transistors got).
 - logic_phases(grid, spread_s): the logic's returning phases: spread_s (the model bench's 32 over a
   tank period) plus the grid's worst at the same zero and its slowest to the other zero, each at a
   divider slot of its own and with the phase the first returning pulse must meet (targets_s, which
@@ -310,6 +314,62 @@ def held_grid(params: m.Params, bank: int, code: float, zero_s: float, loss_cycl
         out.update(slowest_other_phase_s=slow["phase_s"], slowest_other_e_return_s=slow["e_return_s"],
                    slowest_other_cycles=slow["cycles_other"])
     return out
+
+
+INJECTIONS = ("inj", "kick", None)   # held_phase's schedule: the switch's pulse, the kick's, none
+
+
+def held_phase(params: m.Params, bank: int, code: float, zero_s: float, phase_s: float,
+               loss_cycles: int = LOSS_CYCLES, schedule=(), window: int = MODEL_WINDOW,
+               loss_code: float | None = None) -> dict:
+    """One returning phase of held_grid's loop, with the returning pulses given one a cycle: the
+    model alone (noise off) locked at the zero zero_s with the codes held (bank, code), a locked
+    cycle, loss_cycles cycles with no reference, the reference back phase_s later, then `window`
+    cycles whose pulses are schedule[i] ("inj" the switch's, "kick" the kick's, None no pulse) for
+    i < len(schedule) and the switch's after it (the sequencer's SLOW). loss_code: as held_grid's
+    (the DAC code during the loss; None: the held code). held_grid's kick_start and kick_cycles are
+    the schedule ["inj"] * kick_start + ["kick"] * kick_cycles.
+    Returns {"e_ps" (the phase each pulse meets, from the first returning one, ps), "e_before_s",
+    "e_return_s", "d_s"}. ValueError: a garbled input, a schedule entry outside INJECTIONS, a kick
+    without params.kick, or a tank that does not hold its lock at the held codes."""
+    if not isinstance(params, m.Params):
+        raise ValueError("params must be an onilck.model.Params")
+    if isinstance(bank, bool) or int(bank) != bank or not 0 <= int(bank) < 64:
+        raise ValueError(f"the bank code must be an integer 0..63: {bank!r}")
+    bank = int(bank)
+    code = _number("the DAC code", code)
+    zero = _number("the zero", zero_s)
+    phase = _number("the returning phase", phase_s)
+    during = code if loss_code is None else _number("the DAC code during the loss", loss_code)
+    for name, v, least in (("loss_cycles", loss_cycles, 0), ("window", window, 1)):
+        if isinstance(v, bool) or not isinstance(v, (int, np.integer)) or v < least:
+            raise ValueError(f"{name} must be an integer of at least {least}: {v!r}")
+    if isinstance(schedule, (str, bytes)) or not hasattr(schedule, "__iter__"):
+        raise ValueError(f"the schedule must be a list of {INJECTIONS}: {schedule!r}")
+    schedule = list(schedule)
+    if any(k not in INJECTIONS for k in schedule):
+        raise ValueError(f"a schedule entry is not one of {INJECTIONS}: {schedule!r}")
+    if "kick" in schedule and params.kick is None:
+        raise ValueError("the schedule has the kick's pulses, but the parameters have no kick")
+    if len(schedule) > window:
+        raise ValueError(f"the schedule ({len(schedule)} cycles) is longer than the window ({window})")
+    quiet = dataclasses.replace(params, det_sigma_s=0.0, walk_s=0.0)
+    d = quiet.drift_s(quiet.law.f_hz(bank, code))
+    e_before = quiet.pull.lock_point(d, near=zero)
+    osc = m.Oscillator(quiet, bank, code, theta_s=e_before)
+    osc.step(True, bank, code)                           # a cycle in lock before the loss
+    if abs(m.wrap(osc.e - e_before, m.T0)) > 1e-15:
+        raise ValueError(f"the tank does not hold its lock at e_before = {e_before * 1e12:.2f} ps at the held codes")
+    for _ in range(loss_cycles):
+        osc.step(False, bank, during, ref=False)         # the reference lost: no pulse, free-running
+    osc.shift_reference(phase)                           # the reference back `phase` later
+    e_return = osc.e
+    e = []
+    for i in range(window):
+        e.append(osc.e * 1e12)                           # the phase this cycle's pulse meets
+        kind = schedule[i] if i < len(schedule) else "inj"
+        osc.step(kind == "inj", bank, code, kick=kind == "kick")
+    return {"e_ps": e, "e_before_s": e_before, "e_return_s": e_return, "d_s": d}
 
 
 def distribution(grid: dict) -> dict:

@@ -300,6 +300,7 @@ folder: 403.5 fs rms in all). Every model figure is an estimate.
 
     make loop     # the main job: the model bench continued into the whole transistor loop at the typical corner
     make model    # the model bench alone at one corner (CORNER=slow ...)
+    make loop-relock  # once, outside CI: one transistor loop deck with a reference loss and a far return, its relock beside the model's
     make logic    # the logic's self-checking bench around the model
     make temperature  # the free-running frequency at 0, 27 and 100 C at fixed codes (the ramp cases' size)
     make layout extracted  # the drawn bank_inj (GDS, with $PYTHON_EXE) and its extracted netlist with merged fingers

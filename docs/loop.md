@@ -222,3 +222,45 @@ calibration's codes bank 32, DAC 94.24, trim 15; wander 1.21 ps, spur -34.0 dBc 
 unmet), power 10.84 mW, agreement 10.4 % (the model against the transistors), injection phase
 offset +0.06 ps. The sign-off run of commit 4c123a5 (README, Results) is of the same injection at
 the three corners; the sign-off run of 6821533 had bank_inj's schematic.
+
+## The relock run (benches/model.py --loop-relock)
+
+One transistor loop deck from held codes at a far returning phase, whose relock is printed beside
+the model's for the same return; outside CI and sign-off, run once at a corner (`make loop-relock`,
+typical by default; onilck/looprelock.py):
+
+- The model bench's part as the loop bench runs it (its Params at the corner, the model's
+  calibration from cold start), then the loop bench's own presets (looprun.prepare: the check
+  transients for the DAC preset, the preset voltages, the start run) and the reference's first
+  edge placed so that the first pulse meets the tank at the lock point (no start error). The logic
+  starts in SLOW by CTRL.track_start with the calibration flags set.
+- The reference is a PWL (loopdeck.ref_pwl): 12 cycles, then 8 edges left out (held low; ref_loss
+  raises ref_lost after LOSS_N = 4 div cycles without a change, which its three div flops see 2 to
+  3 div cycles after the last edge), then the edges again `phase` later than the old ones would
+  have come, for 30 cycles or more (the model's relock there plus 12, at most 60). The sequencer
+  then goes RELOCK (the kick's pulses), ALIGN, POL and SLOW (the switch's); the first returning
+  edges pull with SLOW's switch, before the clk domain has taken the loss.
+- The phase: the worst returning phase at the same zero of relock.held_grid at the deck's own
+  codes (the bank, the preset code and fraction, the law scaled to the transistors' frequency
+  there, the 8-cycle loss), with the kick's returning pulses where the logic around the model gives
+  them for this return (closedloop's sequence scenario from the same presets, the loss in SLOW);
+  or `--phase-ps`.
+- The transistors' relock: the tank's phase before each pulse as the loop bench reads it
+  (loopdeck.delays_before_pulses), the pulses of both injections (v(xtop.inj) and v(xtop.kick),
+  one a reference cycle), against the mean phase before the last 4 pulses before the loss,
+  relock.measure over the returning cycles with a tail of 8 (the definition's 32 would need a run
+  twice as long).
+- The model's: relock.held_phase (held_grid's loop at one phase) with the returning pulses as the
+  transistors got them, the codes held through the loss (relock_model_cycles) or the DAC at the
+  integer code that the deck's logic froze with the reference clock (relock_model_frozen_cycles),
+  each also over the transistors' window and tail (..._window_cycles); and the logic around the
+  model at the same phase (relock_logic_model_cycles).
+
+It prints relock_transistor_cycles, the model's figures and the phase each first returning pulse
+met (relock_*_e_return_ps, against the phase before the loss); the phases a cycle, the kick's
+pulses and the codes go to stderr, and everything to loop_relock.json in the run folder
+(build/run/CORNER-relock/ outside signoff). A transistor run not back within 3 ps for its last 8
+cycles gives no relock_transistor_cycles and exits non-zero. `--codes BANK,DAC,POL[,ZTRIM]` starts
+from given codes instead of the model's calibration, for a circuit on which the model's cold start
+does not lock; its figures are then not the bench's. The run on the work-in-progress kick is in
+the note "The loop bench's relock run: its first run, on the work-in-progress kick".
