@@ -40,3 +40,20 @@ RTL of this work before each fix. These are runs of the model, not of transistor
   relock 13 / 13 / 14 cycles, every coldstart, landing and relock case passing.
 - The figures with the kick measured on transistors and the new refd are the model bench's and the
   logic bench's (the datasheet and the sign-off run).
+
+## Found on the way, open: track_locked_typical with the detector's zero at the injection's
+
+- Seen: the logic bench's cases with the provisional kick and each case's z0 moved by +33 ps (the
+  refd change emulated in the model), on this work's RTL and on the RTL of main's 5fb516f alike
+  (`python3 benches/logic.py --cases DIR --rtl DIR --only track_locked_typical`): after
+  CTRL.track_start while locked, with preset codes three banks off (bank 30, DAC 40), SLOW lasted
+  one cycle and locked stood again two cycles after the write, at bank 30; the case asks for locked
+  low for more than 128 cycles. With the cases' own z0 (-34 ps at trim code 16) both pass.
+- Not yet traced: the lock monitor's restart after track_start (ctrl_seq's mon_long and lock_en in
+  SLOW's first cycle, lock_detect's lock_ok) passes the preset codes at once when the detector's
+  zero sits on the injection's.
+- The zero-choice cases (zero_coldstart_*, zero_misread_*, slip_*, pullin_other_*, loss_slip_*) run
+  with INJ's override naming the switch (their scenario's inj); on the provisional kick 11 of those
+  14 pass, zero_coldstart_slow and zero_misread_slow read no slip (the switch's pull-in ended at the
+  chosen zero with the moved z0) and slip_brake_fast no slip ended by a turn; their parameters are
+  to be generated again from the model bench's runs on the final kick (tools/logic_cases.py).
