@@ -1004,7 +1004,10 @@ module ctrl_seq #(
               inj_q       <= 1'b0;
               lost_seen_q <= 1'b1;
               slow_tmo_q  <= !lost;
-            end else if (lock_ok) begin
+            end else if (lock_ok && t != '0) begin
+              // not in SLOW's first cycle: the lock monitor is off then (lock_en) and clears
+              // lock_ok at that cycle's end, so lock_ok there is still the verdict from before the
+              // entry (from LOCKED, at track_start or an override's change: preset codes unchecked)
               state    <= S_LOCKED;
               locked_q <= 1'b1;
             end
