@@ -324,15 +324,16 @@ printed digit, in 22 min 14 s and 24.5 core-minutes; `make loop` was not run on 
 this design (the loop bench outside signoff on 464aac4 at typical and slow is in docs/loop.md and
 notes/loop-dac-preset.md, on 03b7824 at fast in notes/loop-period-error.md).
 
-CI time: `.ci/run` on a fresh clone of commit c2a76e2 with an empty HOME, beside the shared lock,
-took 48 min 29 s on 8 cores and 183.9 core-minutes (user plus sys of `time .ci/run`: 182.0 + 1.9
+CI time: `.ci/run` on a fresh clone of commit 5fb516f with an empty HOME, beside the shared lock,
+took 38 min 3 s on 8 cores and 162.5 core-minutes (user plus sys of `time .ci/run`: 160.8 + 1.7
 min), exit 0: bank_inj SIGNOFF PASS and onilck SIGNOFF OPEN (relock open; onilck's spec check
-2530 s, its three faults 215 s after it); within the 60 minutes on 8 cores and the project's 200
-core-minutes; on a 2-core machine that is about 92 minutes of both cores. Two other runs shared the
-machine with it (up to four ngspice processes of block benches), which lengthened its wall time:
-the run of eb59562 with the same benches alone took 40 min 47 s. Against that run (203.5), the two
-logic faults run their own tests on the cases they fail instead of the whole logic bench, 13
-core-minutes each (notes/ci-budget.md has the runs).
+1931 s, its three faults 208 s after it; 533 tests); within the 60 minutes on 8 cores and the
+project's 200 core-minutes; on a 2-core machine that is about 81 minutes of both cores. One block
+bench of other work (two ngspice processes) shared the machine with it. The run before it, of
+c2a76e2 (the same work less one test), took 48 min 29 s and 183.9 core-minutes with more work
+beside it, so the same work moved by about 21 core-minutes between the two runs; against the run
+of eb59562 (203.5), the two logic faults run their own tests on the cases they fail instead of the
+whole logic bench, 13 core-minutes each (notes/ci-budget.md has the runs).
 
 ## Layout of the project
 

@@ -462,3 +462,13 @@
   in eb59562's run). Two block benches of other work (up to four ngspice processes) ran beside it
   for most of its time, which the wall time shows (the spec check 2530 s against 1865); their own
   processes are not in its core-minutes. Under the 200 by 16.1; the pending row ci-budget is removed.
+
+## The run of 5fb516f
+
+- `.ci/run` on a fresh clone of 5fb516f (c2a76e2's work, one more test) with an empty HOME, beside
+  the shared lock: 38 min 3 s on 8 cores, 162.5 core-minutes (user 160.8 + sys 1.7 min), exit 0:
+  bank_inj SIGNOFF PASS, onilck SIGNOFF OPEN (relock 86 / 91 / 87 cycles, open; 23 of 24 spec
+  items); onilck's spec check 1931 s, its three faults 208 s. One block bench of other work (two
+  ngspice processes) ran beside it. The same work took 183.9 core-minutes in the run of c2a76e2 with
+  more beside it: about 21 core-minutes between two runs, which the machine's load, not measured in
+  either, must account for.
