@@ -45,7 +45,8 @@
 //             leave a fraction of an LSB for the final gear to unwind). No lock within SLOW_MAX
 //             cycles (4095) is a loss of lock (INJOFF, FLAGS2[1]). The lock monitor (lock_detect)
 //             is off in SLOW's first cycle, so that every entry (track_start, an override's change
-//             from LOCKED, a return) starts it clean
+//             from LOCKED, a return) starts it clean, and SLOW takes its verdict only after that
+//             cycle (lock_ok there still holds the verdict from before the entry)
 //   9 LOCKED  locked = 1, the final gear; loss of lock goes back to INJOFF (a new bank search)
 //  10 RELOCK  after a reference loss: injection on (inj_q kept its value while clk was stopped, and
 //             inj_en is not gated by ref_lost, so the first returning edge pulls), codes and tracker
@@ -971,7 +972,10 @@ module ctrl_seq #(
               inj_q       <= 1'b0;
               lost_seen_q <= 1'b1;
               slow_tmo_q  <= !lost;
-            end else if (lock_ok) begin
+            end else if (lock_ok && t != '0) begin
+              // not in SLOW's first cycle: the lock monitor is off then (lock_en) and clears
+              // lock_ok at that cycle's end, so lock_ok there is still the verdict from before the
+              // entry (from LOCKED, at track_start or an override's change: preset codes unchecked)
               state    <= S_LOCKED;
               locked_q <= 1'b1;
             end

@@ -410,6 +410,7 @@ the RTL of 73f2cf5, before the recovery paths were mended, and on the mended tre
 | loss_bank_typical | a 50-cycle reference loss during bit 4's trial | pass (this placement does not show the spoilt search) | pass |
 | track_in_bank_typical | track_start during BANK, DAC preset 0 | BANK 7829 cycles, never locked | pass |
 | track_locked_typical | track_start while locked, bank 30 and DAC 40 preset | locked 2 cycles after, at bank 30 | pass: never locked at bank 30 |
+| track_locked_late_typical | the same, 1000 cycles into LOCKED | (not run on 73f2cf5; on 5fb516f: locked 2 cycles after, at bank 30) | pass after SLOW's fix (lock_ok not taken in SLOW's first cycle): locked again 3080 cycles after, at bank 33 |
 | slip_flat_typical / _slow | a return 250 ps away from preset codes in the varactor's flat part (DAC 17 / 6) | a 223-cycle slip / pass | pass (a bank step) |
 | slip_brake_fast | the slip after a return mid-slip | a 3-cycle slip with no offset | pass |
 | loss_slip_held_fast | a reference loss during a slip | 44 of 50 loss cycles at DAC 75 (87 - 12) | pass: held from the loss's detection |
