@@ -47,7 +47,8 @@
 //             leave a fraction of an LSB for the final gear to unwind). No lock within SLOW_MAX
 //             cycles (4095) is a loss of lock (INJOFF, FLAGS2[1]). The lock monitor (lock_detect)
 //             is off in SLOW's first cycle, so that every entry (track_start, an override's change
-//             from LOCKED, a return) starts it clean
+//             from LOCKED, a return) starts it clean, and SLOW takes its verdict only after that
+//             cycle (lock_ok there still holds the verdict from before the entry)
 //   9 LOCKED  locked = 1, the final gear; loss of lock goes back to INJOFF (a new bank search)
 //  10 RELOCK  after a reference loss: injection on, the kick's (the first returning edges, before the
 //             sequencer has taken the loss, pull with the injection of the state the loss came in:
