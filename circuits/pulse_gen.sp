@@ -1,13 +1,16 @@
-* pulse_gen: injection pulse generator, the detector's delayed and trimmed reference (refd), and the
-* retiming of the logic's level inputs (inj_en, div_rst) to the reference.
-* Ports: ref inj_en div_rst z4 z3 z2 z1 z0 inj refd div_rstb vdd vss.
-*   in:  ref (125 MHz reference), inj_en (high: inject), div_rst (divider reset request, active high),
-*        z4..z0 (detector-zero trim code, z4 the MSB; code 16 nominal, a higher code makes refd later),
-*        all CMOS levels; the logic (clocked by ref) changes inj_en and div_rst 0.1 to 0.5 ns after a
-*        rising ref edge.
+* pulse_gen: injection pulse generator, the current kick's pulse generator, the detector's delayed and
+* trimmed reference (refd), and the retiming of the logic's level inputs (inj_en, kick_en, div_rst) to
+* the reference.
+* Ports: ref inj_en kick_en div_rst z4 z3 z2 z1 z0 inj kick refd div_rstb vdd vss.
+*   in:  ref (125 MHz reference), inj_en (high: inject through the switch), kick_en (high: kick
+*        through inj_pair), div_rst (divider reset request, active high), z4..z0 (detector-zero trim
+*        code, z4 the MSB; code 16 nominal, a higher code makes refd later), all CMOS levels; the
+*        logic (clocked by ref) changes inj_en, kick_en and div_rst 0.1 to 0.5 ns after a rising ref
+*        edge.
 *   out: inj (active high, into bank_inj's injection driver inverter XDIp/XDIn, whose output injb is
-*        the switch's gate), refd (bbpd's clk), div_rstb (the retimed divider reset, active low, to
-*        div2_tspc and div8).
+*        the switch's gate), kick (active high, about 100 ps, into inj_pair's driver, whose output kg
+*        is the kick's tail gate), refd (bbpd's clk), div_rstb (the retimed divider reset, active low,
+*        to div2_tspc and div8).
 * Topology:
 *   ref -> input inverters i1 (2u/4u), i2 (4u/8u) -> rb (inverted), r: squares the off-chip edge (100 ps
 *   edges through the source's 50 ohm in the bench). r and rb also clock the five latches below.
@@ -37,6 +40,29 @@
 *   high, lb takes it at r's fall and holds it through edge n+1, so each edge gives a whole pulse or
 *   none, never a runt. A latch transparent while r is low alone would close at r's rise, 0.1 ns or
 *   more after ref's at the slow corner, inside the window in which inj_en may change.
+*   kick: a second delay-and-AND from its own input inverter Xki1 (2u/4u, on ref beside i1): kr1 ->
+*   rppd Xker (0.5u x 7.05u) -> node kq, on which a cap_cmim Xkec (2u square) and the receiver Xke2's
+*   gate -> kr (ref, delayed) -> Xke3 -> krb. kick = NOR(xc, xd), where xc = NAND2(kr, ken) itself
+*   and xd = kr delayed: krb -> rppd Xrk (0.5u x 1.6u) -> kd0 with cap_cmim Xck (2.5u square) ->
+*   inverter Xm1 -> xd. kick rises when xc falls and falls when xd rises, one kick on each rising
+*   ref edge while ken is high, none on the falling edge (xc is high again before xd falls). kick_en
+*   goes through its own flip-flop on kr's falling edge (lc transparent while kr is high, ld while
+*   it is low; ken steady through each rising edge of kr), for the same reason as inj_en: each edge
+*   gives a whole kick or none. inj, refd and div_rstb do not see the kick's path: it has its own
+*   input inverter (its gate on ref is the only load shared) and nets.
+*   Where the kick sits: inj_pair's stable zero falls on the switch's zero b when the kick's tail
+*   gate (kg) follows the switch's gate (injb) by P, measured 52 / 52 / 67 ps at typical / slow /
+*   fast (kick_pull.sp's kick alone against inj_pull.sp's zero b, with each gate's timing from
+*   this cell: the note "inj_pair and pulse_gen's kick: the sizing attempts", attempts 2 to 5); P
+*   is the tank's, not this cell's: the kick moves the amplitude most where its pull is zero, and
+*   the amplitude's return turns into phase differently at fast. With inj_pair's driver after it, the kick's centre then comes about 10 ps after inj's
+*   at the ports at typical. kg's lag behind injb is a difference of two paths from ref: inj's
+*   gates (which scale 0.76 to 1.37 of typical over the corners) and the kick's, mostly the RC
+*   kr1-kq, which scales less (a picosecond of it 0.84 at fast, 1.19 at slow). A lag of gates
+*   beside inj's would miss P by about +19 ps at slow and -28 ps at fast once placed at typical;
+*   with the RC the lag shrinks less at fast and grows less at slow. What is left: P asks for a lag
+*   that grows at fast against typical, which no kit delay does, and the RC's share is set where the
+*   misses at typical and fast balance (near +/-10 ps; figures below).
 *   div_rstb: div_rst through a flip-flop on r's falling edge (ra, rb_: taken 4 ns after it changed,
 *   the same hold-free reason) and a latch transparent while r is high (rc), then two inverters: it
 *   changes only at a fixed delay after a rising ref edge, one reference cycle after the logic asked
@@ -89,13 +115,27 @@
 *   or the previous latch) overturns the keeper. rc's inverter 0.5u/1u, then 0.5u/1u and 1u/2u:
 *   div_rstb drives 2u + 1u in div2_tspc, 3 x 1u in div8 and about 5 fF of wire at a 63 ps edge
 *   (typical).
+*   Kick path: Xker 0.5u x 7.05u and Xkec 2u square place kg P after injb (above); its length is
+*   the trim of that place (a picosecond of it moves kg 1.19 ps at slow, 0.84 at fast). Path D's
+*   RC (Xrk 0.5u x 1.6u, Xck 2.5u square) sets the kick's width, about 100 ps at typical; it widens
+*   at slow (about 1.28 of typical) against the tail's lower current there (inj_pair's header). The
+*   NOR2's two series PMOS are 56u each (ng=28) and its two NMOS 14u each (ng=7): they drive inj_pair's
+*   first inverter (30u of gate) and the kick's wire with whole kicks at slow (40u / 10u let the kick
+*   peak at 1.02 V there). The NAND2 (NMOS 16u in series, PMOS 10u) drives the NOR2's xc input
+*   (70u of gate) straight, and Xm1 (6u/12u) its xd input, so that the kick's path holds few gate
+*   delays beside its RC. Xki1 2u/4u: 6u of gate on ref, which doubles ref's input charge and moves
+*   every edge after ref by about 0.5 ps (1u/2u halved that and moved the kick's misses apart: the
+*   sizing note, attempt 5); Xke2 4u/8u (its gate part of kq's capacitance), Xke3 4u/8u (krb drives Xrk and the latches).
+*   Latches lc, ld as la, lb.
 * Junction areas: as/ad/ps/pd left 0, the kit's formula computes them from w and ng.
 * Wire loads (cap_cmim sized to the estimate, 0.1 fF/um): r 2 fF (20 um to the NAND, RC and refd chain),
 *   na 1 fF, nd 1 fF (10 um between path B's inverters), xa 3 fF and xb 3 fF (30 um to the output
-*   stage); inj's 3 fF, refd's 3 fF and div_rstb's
+*   stage); kr 1 fF (10 um to the NAND2, the latches and Xke3), xc 3 fF and xd 3 fF (30 um to the
+*   kick's NOR2); inj's 3 fF, kick's 3 fF, refd's 3 fF and div_rstb's
 *   5 fF (50 um to the divider) are in the benches' loads. tt's wire is within the trim stage (a few
 *   um).
-* Measured (benches/blocks/pulse_gen.sp: inj into bank_inj itself, i.e. its driver inverter
+* Measured, on the cell before the kick's path (its figures rerun with the kick follow in a later
+* commit; benches/blocks/pulse_gen.sp: inj into bank_inj itself, i.e. its driver inverter
 * XDIp/XDIn and on injb the switch XSW, with outp and outn both held at vdd and bank code 0, and 3 fF
 * of wire; refd into bbpd and 3 fF; div_rstb into the divider's reset gates and 5 fF; inj_en, div_rst
 * and z from kit inverters; ref port at vdd/2 to inj at vdd/2; edges 10-90 %; supply is pulse_gen's
@@ -133,7 +173,7 @@
 *            (46.5 ps rise); input charge over a rising edge / vdd: ref 12.5, inj_en 13.8, div_rst
 *            13.0 fF.
 *   inj_en changed 0.10 to 0.53 ns after its ref edge in the skip test (ports), at the three corners.
-.subckt pulse_gen ref inj_en div_rst z4 z3 z2 z1 z0 inj refd div_rstb vdd vss
+.subckt pulse_gen ref inj_en kick_en div_rst z4 z3 z2 z1 z0 inj kick refd div_rstb vdd vss
 * ---- input buffer: sharpens the off-chip edge ----
 Xi1n rb ref vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 Xi1p rb ref vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
@@ -234,10 +274,41 @@ Xr2n dr2 dr1 vss vss sg13_lv_nmos w=0.5u l=0.13u
 Xr2p dr2 dr1 vdd vdd sg13_lv_pmos w=1u l=0.13u
 Xr3n div_rstb dr2 vss vss sg13_lv_nmos w=1u l=0.13u
 Xr3p div_rstb dr2 vdd vdd sg13_lv_pmos w=2u l=0.13u
+* ---- kick: its own input inverter from ref (kr1), a passive delay (an RC into an inverter: kr, then
+* krb), kick_en through a flip-flop on kr's falling edge (lc, ld), and a second delay-and-AND:
+* kick = NOR(xc, xd) ----
+Xki1n kr1 ref vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+Xki1p kr1 ref vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+Xker kr1 kq vss rppd w=0.5u l=7.05u b=0
+Xkec kq vss cap_cmim w=2u l=2u
+Xke2n kr kq vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+Xke2p kr kq vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
+Xke3n krb kr vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+Xke3p krb kr vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
+Xlc kick_en kr krb kenb vdd vss plat
+Xld kenb krb kr ken vdd vss plat
+* path C: xc = NOT(kr AND ken), the NAND2 itself
+Xh1n xc kr ks vss sg13_lv_nmos w=16u l=0.13u ng=8
+Xh2n ks ken vss vss sg13_lv_nmos w=16u l=0.13u ng=8
+Xh1p xc kr vdd vdd sg13_lv_pmos w=10u l=0.13u ng=5
+Xh2p xc ken vdd vdd sg13_lv_pmos w=10u l=0.13u ng=5
+* path D: xd = kr delayed: krb through an RC and one inverter
+Xrk krb kd0 vss rppd w=0.5u l=1.6u b=0
+Xck kd0 vss cap_cmim w=2.5u l=2.5u
+Xm1n xd kd0 vss vss sg13_lv_nmos w=6u l=0.13u ng=3
+Xm1p xd kd0 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6
+* output stage: kick = NOR(xc, xd)
+Xktp kt xd vdd vdd sg13_lv_pmos w=56u l=0.13u ng=28
+Xkbp kick xc kt vdd sg13_lv_pmos w=56u l=0.13u ng=28
+Xkan kick xc vss vss sg13_lv_nmos w=14u l=0.13u ng=7
+Xkbn kick xd vss vss sg13_lv_nmos w=14u l=0.13u ng=7
 * ---- estimated wire loads (0.1 fF/um) ----
 Xw1 r  vss cap_cmim w=1.103u l=1.103u
 Xw2 na vss cap_cmim w=0.765u l=0.765u
 Xw3 xa vss cap_cmim w=1.362u l=1.362u
 Xw4 xb vss cap_cmim w=1.362u l=1.362u
 Xw5 nd vss cap_cmim w=0.765u l=0.765u
+Xw6 kr vss cap_cmim w=0.765u l=0.765u
+Xw7 xc vss cap_cmim w=1.362u l=1.362u
+Xw8 xd vss cap_cmim w=1.362u l=1.362u
 .ends pulse_gen

@@ -8,12 +8,17 @@
 * of wire (cap_cmim sized to the estimate). refd: loaded with the detector (bbpd) and 3 fF of wire.
 * div_rstb: loaded with the divider's reset gates (div2_tspc's 2u NMOS and 1u PMOS, div8's three 1u
 * PMOS, as idle gates) and 5 fF of wire.
-* inj_en, div_rst and the trim code z4..z0 each from a kit inverter (0.5u/1u) fed by a PWL or a
-* level, as the logic's outputs would drive them.
+* kick: loaded with inj_pair itself (Xkp, the schematic), whose kick port drives only its driver's
+* first inverter, and 3 fF of wire; its tank nodes are the node tank, at vdd, so the pair's XJp
+* carries the tail's current from Vtank during a kick.
+* inj_en, kick_en, div_rst and the trim code z4..z0 each from a kit inverter (0.5u/1u) fed by a PWL
+* or a level, as the logic's outputs would drive them; kick_en follows the same PWL as inj_en
+* through its own inverter.
 * inj_en (the skip test): high, then low from 0.1 ns after the third rising ref edge, high again from
 * 0.5 ns after the fourth, low from 0.5 ns after the fifth, high from 0.1 ns after the sixth (each time
 * at the source; the port's crossing is printed). Each change acts on the next rising edge as a whole
-* pulse or none: pulses 1-3, 5 and 7 whole, 4 and 6 absent.
+* pulse or none: pulses 1-3, 5 and 7 whole, 4 and 6 absent. kick_en makes the same changes: kicks
+* 1-3, 5 and 7 whole, 4 and 6 absent.
 * div_rst: high from 0.1 ns after the first rising edge, low from 0.5 ns after the third: div_rstb
 * falls after the second rising edge and rises after the fourth (a full cycle of set-up either way).
 * Prints: for the first pulse (inj_en high): inj's peak, width at vdd/2, delay ref->inj rise and to
@@ -28,8 +33,15 @@
 * the inj_en changes at the port after their ref edges (inj_en_change_K_ps); refd's delay per q
 * stage; div_rst's changes at the port and div_rstb's fall and rise after their ref edges and its
 * rising edge (10-90 %); the mean supply current of the block over pulse 1's cycle (idd_ua); the input
-* capacitance of ref, inj_en and div_rst as the charge their drivers deliver over a rising edge over
-* vdd (through 0 V probes).
+* capacitance of ref, inj_en, kick_en and div_rst as the charge their drivers deliver over a rising
+* edge over vdd (through 0 V probes).
+* kick, for the first pulse: its peak, width at vdd/2, delay ref->kick rise and to its centre, 10-90 %
+* edges (kick_peak_v, kick_width_ps, kick_delay_ps, kick_centre_ps, kick_rise_ps, kick_fall_ps),
+* kick_after_inj_ps (the kick's centre less inj's), the tail's gate kg in inj_pair: its peak
+* (kg_peak_v), its time above vdd/2 (kg_width_ps) and its centre after ref (kg_centre_ps); for each
+* kick k = 1..7 its peak and width (kpk_k_v, kw_k_ps); kick_skip_ok (as skip_ok, for the kicks); the
+* kick_en changes at the port (kick_en_change_K_ps); kick's highest level after ref's falling edge
+* (kick_at_ref_fall_max_v).
 * Trim sweep: codes 0..31, one short run each, refd's first edge after the operating point (which comes
 * a few ps earlier than the later edges, by the same amount at every code): refd_code_K_ps; step_mean_ps
 * (code 0 to 31 over 31), step_min_ps, step_max_ps, monotone (1 when every step is above 0). Then
@@ -40,6 +52,7 @@
 .include circuits/pulse_gen.sp
 .include circuits/bbpd.sp
 .include circuits/bank_inj.sp
+.include circuits/inj_pair.sp
 .param code=16
 .option method=trap
 Vdd vdd 0 {vdd}
@@ -54,6 +67,9 @@ Ven enb vss PWL(0 0 17.125n 0 17.145n {vdd} 25.525n {vdd} 25.545n 0 33.525n 0 33
 Xenn ens enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 Xenp ens enb vdd vdd sg13_lv_pmos w=1u l=0.13u
 Vpen ens en 0
+Xkenn kens enb vss vss sg13_lv_nmos w=0.5u l=0.13u
+Xkenp kens enb vdd vdd sg13_lv_pmos w=1u l=0.13u
+Vpken kens ken 0
 Vrs rsb vss PWL(0 {vdd} 1.125n {vdd} 1.145n 0 17.525n 0 17.545n {vdd})
 Xrsn drsts rsb vss vss sg13_lv_nmos w=0.5u l=0.13u
 Xrsp drsts rsb vdd vdd sg13_lv_pmos w=1u l=0.13u
@@ -75,17 +91,20 @@ Xz1p z1 zb1 vdd vdd sg13_lv_pmos w=1u l=0.13u
 Xz0n z0 zb0 vss vss sg13_lv_nmos w=0.5u l=0.13u
 Xz0p z0 zb0 vdd vdd sg13_lv_pmos w=1u l=0.13u
 Vdut vddd 0 {vdd}
-Xdut ref en drst z4 z3 z2 z1 z0 inj refd rstb vddd vss pulse_gen
+Xdut ref en ken drst z4 z3 z2 z1 z0 inj kick refd rstb vddd vss pulse_gen
 * loads
 Xbk tank tank vss vss vss vss vss vss inj vdd vss bank_inj
 Xwi inj vss cap_cmim w=1.362u l=1.362u
+Xkp tank tank kick vdd vss inj_pair
+Xwk kick vss cap_cmim w=1.362u l=1.362u
 Xwr refd vss cap_cmim w=1.362u l=1.362u
 Xpd refd vss bbx bbbx vdd vss bbpd
 Xlrn vss rstb vss vss sg13_lv_nmos w=2u l=0.13u
 Xlrp vdd rstb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4
 Xwrs rstb vss cap_cmim w=1.773u l=1.773u
-* the latches start as if div_rst and inj_en had long been low and high (div_rstb high, en high)
-.ic v(xdut.xra.n)=0 v(xdut.xrc.n)=0 v(xdut.xla.n)={vdd}
+* the latches start as if div_rst had long been low and inj_en and kick_en high (div_rstb high, en
+* and ken high)
+.ic v(xdut.xra.n)=0 v(xdut.xrc.n)=0 v(xdut.xla.n)={vdd} v(xdut.xlc.n)={vdd}
 .control
 set num_threads=1
 let nc = 32
@@ -222,6 +241,37 @@ echo sw_on_start_ps = $&on_start_ps
 echo sw_on_centre_ps = $&on_centre_ps
 echo injb_fall_ps = $&injb_fall_ps
 echo injb_rise_ps = $&injb_rise_ps
+* the kick: its first pulse, and the tail's gate in inj_pair
+meas tran kpk max v(kick) from=0.9n to=1.9n
+meas tran tkr when v(kick)=$&vh rise=1
+meas tran tkf when v(kick)=$&vh fall=1
+meas tran tk10 when v(kick)=$&v10 rise=1
+meas tran tk90 when v(kick)=$&v90 rise=1
+meas tran tkf90 when v(kick)=$&v90 fall=1
+meas tran tkf10 when v(kick)=$&v10 fall=1
+meas tran gpk max v(xkp.kg) from=0.9n to=1.9n
+meas tran tkgr when v(xkp.kg)=$&vh rise=1
+meas tran tkgf when v(xkp.kg)=$&vh fall=1
+meas tran kmaxfall max v(kick) from=5n to=8.5n
+let kwidth_ps = (tkf - tkr) * 1e12
+let kdelay_ps = (tkr - tref) * 1e12
+let kcentre_ps = ((tkr + tkf) / 2 - tref) * 1e12
+let krise_ps = (tk90 - tk10) * 1e12
+let kfall_ps = (tkf10 - tkf90) * 1e12
+let kafter_ps = kcentre_ps - centre_ps
+let kgw_ps = (tkgf - tkgr) * 1e12
+let kgc_ps = ((tkgr + tkgf) / 2 - tref) * 1e12
+echo kick_peak_v = $&kpk
+echo kick_width_ps = $&kwidth_ps
+echo kick_delay_ps = $&kdelay_ps
+echo kick_centre_ps = $&kcentre_ps
+echo kick_rise_ps = $&krise_ps
+echo kick_fall_ps = $&kfall_ps
+echo kick_after_inj_ps = $&kafter_ps
+echo kg_peak_v = $&gpk
+echo kg_width_ps = $&kgw_ps
+echo kg_centre_ps = $&kgc_ps
+echo kick_at_ref_fall_max_v = $&kmaxfall
 * every pulse: peak and width, in the 1 ns after its ref edge
 let pk = vector(7)
 let wd = vector(7)
@@ -268,6 +318,52 @@ while k < 7
   let k = k + 1
 end
 echo skip_ok = $&ok
+* every kick: peak and width, and the same skip check
+let kp = vector(7)
+let kw = vector(7)
+let k = 0
+while k < 7
+  let ta = 0.9e-9 + k * 8e-9
+  let tb = ta + 1e-9
+  meas tran pkk max v(kick) from=$&ta to=$&tb
+  let kp[k] = pkk
+  let kw[k] = 0
+  if pkk gt vh
+    meas tran ta1 when v(kick)=$&vh rise=1 from=$&ta
+    meas tran tb1 when v(kick)=$&vh fall=1 from=$&ta
+    let kw[k] = (tb1 - ta1) * 1e12
+  end
+  let kk = k + 1
+  let pv = kp[k]
+  let wv = kw[k]
+  echo kpk_$&kk""_v = $&pv
+  echo kw_$&kk""_ps = $&wv
+  let k = k + 1
+end
+let kok = 1
+let k = 0
+while k < 7
+  if k eq 3
+    if kp[k] gt 0.05
+      let kok = 0
+    end
+  else
+    if k eq 5
+      if kp[k] gt 0.05
+        let kok = 0
+      end
+    else
+      if abs(kw[k] - kw[0]) gt 2
+        let kok = 0
+      end
+      if abs(kp[k] - kp[0]) gt 0.02 * kp[0]
+        let kok = 0
+      end
+    end
+  end
+  let k = k + 1
+end
+echo kick_skip_ok = $&kok
 * the inj_en changes at the port against their ref edges
 meas tran te1 when v(en)=$&vh fall=1
 meas tran te2 when v(en)=$&vh rise=1
@@ -285,6 +381,18 @@ echo inj_en_change_3_ps = $&e1
 echo inj_en_change_4_ps = $&e2
 echo inj_en_change_5_ps = $&e3
 echo inj_en_change_6_ps = $&e4
+meas tran tk1 when v(ken)=$&vh fall=1
+meas tran tk2 when v(ken)=$&vh rise=1
+meas tran tk3 when v(ken)=$&vh fall=2
+meas tran tk4 when v(ken)=$&vh rise=2
+let g1 = (tk1 - tr3) * 1e12
+let g2 = (tk2 - tr4) * 1e12
+let g3 = (tk3 - tr5) * 1e12
+let g4 = (tk4 - tr6) * 1e12
+echo kick_en_change_3_ps = $&g1
+echo kick_en_change_4_ps = $&g2
+echo kick_en_change_5_ps = $&g3
+echo kick_en_change_6_ps = $&g4
 * div_rst's retiming: changes at the port, div_rstb's edges after their ref edges
 meas tran tdr1 when v(drst)=$&vh rise=1
 meas tran tdr2 when v(drst)=$&vh fall=1
@@ -315,12 +423,18 @@ meas tran tie when v(en)=$&vh rise=1
 let t1 = tie - 0.1e-9
 let t2 = tie + 0.2e-9
 meas tran qen integ i(vpen) from=$&t1 to=$&t2
+meas tran tike when v(ken)=$&vh rise=1
+let t1 = tike - 0.1e-9
+let t2 = tike + 0.2e-9
+meas tran qken integ i(vpken) from=$&t1 to=$&t2
+let c_ken = qken / vv * 1e15
 let c_ref = qref / vv * 1e15
 let c_rst = qrs / vv * 1e15
 let c_en = qen / vv * 1e15
 echo cin_ref_ff = $&c_ref
 echo cin_div_rst_ff = $&c_rst
 echo cin_inj_en_ff = $&c_en
+echo cin_kick_en_ff = $&c_ken
 quit
 .endc
 .end

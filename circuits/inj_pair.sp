@@ -1,0 +1,63 @@
+* inj_pair: the current kick, an NMOS injection pair across the tank with a pulsed tail, and the
+* tail's driver.
+* Ports: outp outn kick vdd vss. outp, outn: the tank's nodes (bank_inj's, the coil's). kick: pulse_gen's
+* kick (active high, about 100 ps once a reference cycle while the logic holds kick_en high), a CMOS
+* level; it drives only the first inverter of the driver (XK1, 30u of gate).
+* Use: pull-in and relock. The switch across the tank (bank_inj's XSW) pulls the differential voltage
+* toward zero, so its pull curve repeats every half tank period and has two stable zeros (zero a near
+* the rising crossing, zero b near the falling one, the pol 1 zero); this kick pulls charge out of
+* one tank node, so its curve repeats once a tank period and has one stable zero, placed on the
+* switch's zero b, so that the hand-over from the kick to the switch leaves the tank where it is.
+* Topology: XJp (drain outp, gate vdd) and XJn (drain outn, gate vss) share their source js; the tail
+* XJt (js to vss, gate kg) is the switch that pulses the current. While kg is high XJt pulls js low
+* and XJp carries the tail's current out of outp; XJn stays off at every point of the swing (Vgs =
+* -v(js)) and only mirrors XJp's drain junction and overlap on outn, so both tank nodes see the same
+* load and the switch's two zeros stay half a period apart. Idle (kg low) js floats near vdd less a
+* threshold and the cell draws leakage only. The driver XK1/XK2 (two inverters, kick -> kb -> kg)
+* keeps kick a light net (30u of gate, like bank_inj's inj port) and gives the tail's 96u of gate
+* edges of about 20 ps.
+* Why outp, and where the kick sits: an ideal current kick's stable zero sits at the differential
+* voltage's extremum, a quarter period from the switch's; this one changes the amplitude by about
+* 20 % there, and the amplitude's return over the following cycles turns into phase, which moves its
+* zero by about 0.14 of a period, so that with the charge taken from outp the zero falls about 52 ps
+* (typical) after the switch's zero b when the tail's gate and the switch's gate are at the same
+* time (benches/blocks/kick_pull.sp against benches/blocks/inj_pull.sp, and the timing of both
+* gates: the note "inj_pair and pulse_gen's kick: the sizing attempts"). pulse_gen's kick path
+* places kg that much after the switch's gate; from outn the zero would sit half a period away,
+* 190 ps before zero b.
+* Sizes (L 0.13u everywhere, for speed and the on-resistance a micron):
+*   XJt 96u (ng=48): sets the kick's strength, the peak pull of one kick 50 to 70 ps at the three
+*   corners (figures below). The tail's current falls to about 0.68 of typical's at slow (ss, 100 C,
+*   1.14 V) while the kick widens only to about 1.28, so slow's peak pull is about 0.77 of typical's:
+*   the window leaves about 2 ps on each side (104u put typical at 72.3 ps, 116u more; 104u's slow
+*   55.4 ps: the sizing note, attempts 4 and 5).
+*   XJp, XJn 200u (ng=100): XJp's Vgs = vdd - v(js) carries the tail's 20 to 40 mA peak with js low
+*   enough to keep XJt strong (the pair of commit 15ec7a7's bank_inj). Their drains load the tank:
+*   the free-running frequency falls by about 1.1 % with them (below).
+*   XK2 32u / 64u (NMOS / PMOS, ng=16 / 32): drives kg (XJt's 96u of gate, its own drains and the
+*   wire) with edges near the kick's own, so that kg's width follows the kick's at slow, where
+*   24u / 48u and a weaker kick port left kg narrower than the kick; XK1 10u / 20u drives XK2 (96u
+*   of gate) at a fan-out near 3.
+* Junction areas: as/ad/ps/pd left 0, the kit's formula computes them from w and ng.
+* Wire loads (cap_cmim sized to the estimate, 0.1 fF/um): kb 2 fF (20 um), kg 5 fF (50 um along the
+* tail's fingers), js 3 fF (30 um from the pair to the tail), outp and outn 2 fF each (20 um to the
+* tank's wiring); the kick port's wire (3 fF) is in the benches.
+* Figures: below (kick_pull.sp, inj_pull.sp and pulse_gen.sp's bench).
+.subckt inj_pair outp outn kick vdd vss
+* driver: kick -> kb -> kg
+XK1n kb kick vss vss sg13_lv_nmos w=10u l=0.13u ng=5
+XK1p kb kick vdd vdd sg13_lv_pmos w=20u l=0.13u ng=10
+XK2n kg kb vss vss sg13_lv_nmos w=32u l=0.13u ng=16
+XK2p kg kb vdd vdd sg13_lv_pmos w=64u l=0.13u ng=32
+* the pair: XJp steers the tail's current out of outp, XJn (gate vss) is its held-off dummy on outn
+XJp outp vdd js vss sg13_lv_nmos w=200u l=0.13u ng=100
+XJn outn vss js vss sg13_lv_nmos w=200u l=0.13u ng=100
+* the pulsed tail
+XJt js kg vss vss sg13_lv_nmos w=96u l=0.13u ng=48
+* estimated wire loads (0.1 fF/um)
+XWb kb vss cap_cmim w=1.103u l=1.103u
+XWg kg vss cap_cmim w=1.773u l=1.773u
+XWs js vss cap_cmim w=1.362u l=1.362u
+XWp outp vss cap_cmim w=1.103u l=1.103u
+XWn outn vss cap_cmim w=1.103u l=1.103u
+.ends inj_pair
