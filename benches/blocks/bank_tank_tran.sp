@@ -19,6 +19,7 @@
 .include circuits/bias_beta.sp
 .include circuits/buf_cml2cmos.sp
 .include circuits/div2_tspc.sp
+.include circuits/inj_pair.sp
 .include circuits/osc.sp
 .param bk=35 dk=98
 Vdd vdd 0 {vdd}

@@ -46,6 +46,7 @@
 .include circuits/varactor.sp
 .include circuits/dac_r2r.sp
 .include circuits/bias_beta.sp
+.include circuits/inj_pair.sp
 .include circuits/osc.sp
 .include circuits/pulse_gen.sp
 .include circuits/bbpd.sp
@@ -66,7 +67,7 @@ Vb3 bk3 0 {vdd*(floor(bk/8)-2*floor(bk/16))}
 Vb2 bk2 0 {vdd*(floor(bk/4)-2*floor(bk/8))}
 Vb1 bk1 0 {vdd*(floor(bk/2)-2*floor(bk/4))}
 Vb0 bk0 0 {vdd*(floor(bk/1)-2*floor(bk/2))}
-Xosc outp outn bk5 bk4 bk3 bk2 bk1 bk0 inj vtune vbn vdd 0 osc
+Xosc outp outn bk5 bk4 bk3 bk2 bk1 bk0 inj kick vtune vbn vdd 0 osc
 XLp outp 0 cap_cmim w=4.08u l=4.08u
 XLn outn 0 cap_cmim w=4.08u l=4.08u
 * pulse_gen, driven from the reference source
@@ -74,7 +75,7 @@ Vpw pw 0 pwl(0 0 100n 0)
 Vtr pw2 pw pulse(0 0 1n 100p 100p 3.9n 8n)
 XRs pw2 ref 0 rppd w=2u l=0.4u b=0
 Vdrv vdrv 0 {vdd}
-Xpg ref vdrv 0 vdrv 0 0 0 0 inj refd rstb vdrv 0 pulse_gen
+Xpg ref vdrv 0 0 vdrv 0 0 0 0 inj kick refd rstb vdrv 0 pulse_gen
 Xwr refd 0 cap_cmim w=1.362u l=1.362u
 Xpd refd 0 bbx bbbx vdd 0 bbpd
 .ic v(outp)={vdd+0.4} v(outn)={vdd-0.4} v(xpg.xra.n)=0 v(xpg.xrc.n)=0 v(xpg.xla.n)={vdd}
