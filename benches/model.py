@@ -154,8 +154,18 @@ def relock_and_drift(params: m.Params, work: Path) -> tuple[dict[str, float], di
         raise RuntimeError(f"the kick's returning pulses differ between phases: {sorted(map(str, spans))}")
     span = spans.pop()
     kick_start, kick_cycles = (span[0], span[1] - span[0]) if span else (0, 0)
+    # the returning edges before the kick's: the switch's pulses, or none where pulse_gen's hold
+    # keeps the switch off until the sequencer takes the loss
+    before = set(spread.get("switch_before") or [])
+    if len(before) != 1:
+        raise RuntimeError(f"the switch's pulses before the kick's differ between phases: {sorted(before)}")
+    switch_before = before.pop()
+    if switch_before not in (0, kick_start):
+        raise RuntimeError(f"{switch_before} of the {kick_start} returning edges before the kick's carry the "
+                           "switch's pulse: neither all nor none")
+    quiet = bool(kick_cycles) and kick_start > 0 and switch_before == 0
     grid = rl.held_grid(params, int(cold["bank"]), float(cold["code"]), float(cold["lock_zero_ps"]) * 1e-12,
-                        loss_cycles=loss, kick_start=kick_start, kick_cycles=kick_cycles)
+                        loss_cycles=loss, kick_start=kick_start, kick_cycles=kick_cycles, quiet_start=quiet)
     phases, targets = rl.logic_phases(grid, RELOCK_PHASES_S)
     picked = closedloop.run(params, {"kind": "relock", "seed": 1, "phases_s": phases[len(RELOCK_PHASES_S):],
                                      "targets_s": targets[len(RELOCK_PHASES_S):], "loss_cycles": loss,
@@ -183,7 +193,7 @@ def relock_and_drift(params: m.Params, work: Path) -> tuple[dict[str, float], di
     found["relock_e_return_ps"] = relock["e_return_ps"]
     found["relock_e_before_ps"] = relock["e_before_ps"]
     found["relock_targets_ps"] = [None if t is None else t * 1e12 for t in targets]
-    found["relock_kick"] = {"start": kick_start, "cycles": kick_cycles}
+    found["relock_kick"] = {"start": kick_start, "cycles": kick_cycles, "quiet_before": quiet}
     found["relock_row"] = row
     found["relock_grid"] = {k: v for k, v in grid.items() if k != "rows"}
     found["relock_grid"]["distribution"] = rl.distribution(grid)
@@ -322,7 +332,8 @@ def model_part(run: Run, loop: bool) -> tuple[m.Params, dict, dict[str, float]]:
               f"the row {cl_found['relock_row']['cycles']} cycles (from the {cl_found['relock_row']['from']}); "
               f"cycles to locked: {cl_found['relock_locked_cycles']}; the kick's returning pulses "
               f"{cl_found['relock_kick']['start']} to {cl_found['relock_kick']['start'] + cl_found['relock_kick']['cycles'] - 1} "
-              f"(the switch's before and after); slips after the returns: {cl_found['relock_slips']}"
+              f"(counted from 0; {'no pulse' if cl_found['relock_kick'].get('quiet_before') else 'the switch'}"
+              f" before, the switch after); slips after the returns: {cl_found['relock_slips']}"
               + "".join(f" (a pulse's step at most {st['max_pulse_step_ps']:.2f} ps, in lock "
                         f"{st['lock_pulse_step_ps']:.2f} ps, the DAC's period step at most "
                         f"{st['max_dac_period_step_ps']:.2f} ps)" for st in cl_found['slip_steps']) + "; "

@@ -1,12 +1,13 @@
 * pulse_gen: injection pulse generator, the current kick's pulse generator, the detector's delayed and
 * trimmed reference (refd), and the retiming of the logic's level inputs (inj_en, kick_en, div_rst) to
 * the reference.
-* Ports: ref inj_en kick_en div_rst z4 z3 z2 z1 z0 inj kick refd div_rstb vdd vss.
+* Ports: ref inj_en kick_en inj_hold div_rst z4 z3 z2 z1 z0 inj kick refd div_rstb vdd vss.
 *   in:  ref (125 MHz reference), inj_en (high: inject through the switch), kick_en (high: kick
 *        through inj_pair), div_rst (divider reset request, active high), z4..z0 (detector-zero trim
 *        code, z4 the MSB; code 16 nominal, a higher code makes refd later), all CMOS levels; the
 *        logic (clocked by ref) changes inj_en, kick_en and div_rst 0.1 to 0.5 ns after a rising ref
-*        edge.
+*        edge. inj_hold (high: no switch pulse), a CMOS level from the logic's div domain, high only
+*        while a reference loss is held with the kick selected (onilck_ctrl), asynchronous to ref.
 *   out: inj (active high, into bank_inj's injection driver inverter XDIp/XDIn, whose output injb is
 *        the switch's gate), kick (active high, about 100 ps, into inj_pair's driver, whose output kg
 *        is the kick's tail gate), refd (bbpd's clk), div_rstb (the retimed divider reset, active low,
@@ -36,10 +37,16 @@
 *   4e9daf2 and ccc29bc of main: its wider pulse at slow gave a pull of +2.6 ps at most on the early
 *   side; the amplitude's kick grows faster than the pull with the on-time).
 *   en: inj_en through a flip-flop on r's falling edge (latch la transparent while r is high, lb while
-*   r is low). inj_en changes while rising edge n's pulse is being formed; la passes it while r is
-*   high, lb takes it at r's fall and holds it through edge n+1, so each edge gives a whole pulse or
-*   none, never a runt. A latch transparent while r is low alone would close at r's rise, 0.1 ns or
-*   more after ref's at the slow corner, inside the window in which inj_en may change.
+*   r is low; its output enl), then en = enl AND NOT inj_hold (an inverter 0.5u/1u and a NOR2, two
+*   series PMOS 4u and two NMOS 1u, which drives the NAND2's en input as lb's own inverter did).
+*   inj_hold: a reference that stops low leaves la closed on inj_en as it stood before the loss, so
+*   without the hold the first returning edge gave the switch's pulse whatever the logic asked for
+*   during the loss; the hold changes only while no edge comes or just after the edge at which the
+*   logic takes the loss, when enl is already low (onilck_ctrl), so it cuts no pulse short.
+*   inj_en changes while rising edge n's pulse is being formed; la passes it while r is high, lb
+*   takes it at r's fall and holds it through edge n+1, so each edge gives a whole pulse or none,
+*   never a runt. A latch transparent while r is low alone would close at r's rise, 0.1 ns or more
+*   after ref's at the slow corner, inside the window in which inj_en may change.
 *   kick: a second delay-and-AND from its own input inverter Xki1 (2u/4u, on ref beside i1): kr1 ->
 *   rppd Xker (0.5u x 7.05u) -> node kq, on which a cap_cmim Xkec (2u square) and the receiver Xke2's
 *   gate -> kr (ref, delayed) -> Xke3 -> krb. kick = NOR(xc, xd), where xc = NAND2(kr, ken) itself
@@ -185,7 +192,7 @@
 *            (46.5 ps rise); input charge over a rising edge / vdd: ref 12.5, inj_en 13.8, div_rst
 *            13.0 fF.
 *   inj_en changed 0.10 to 0.53 ns after its ref edge in the skip test (ports), at the three corners.
-.subckt pulse_gen ref inj_en kick_en div_rst z4 z3 z2 z1 z0 inj kick refd div_rstb vdd vss
+.subckt pulse_gen ref inj_en kick_en inj_hold div_rst z4 z3 z2 z1 z0 inj kick refd div_rstb vdd vss
 * ---- input buffer: sharpens the off-chip edge ----
 Xi1n rb ref vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 Xi1p rb ref vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
@@ -203,7 +210,14 @@ Xkp n nb vdd vdd sg13_lv_pmos w=0.3u l=0.65u
 * ---- inj_en: a flip-flop on r's falling edge (la transparent while r is high, lb while r is low);
 * en is inj_en as it stood when r last fell, steady through each rising edge and its pulse ----
 Xla inj_en r rb enb vdd vss plat
-Xlb enb rb r en vdd vss plat
+Xlb enb rb r enl vdd vss plat
+* ---- the hold: en = enl AND NOT inj_hold (an inverter and a NOR2; en is static through each pulse) ----
+Xhin enq enl vss vss sg13_lv_nmos w=0.5u l=0.13u
+Xhip enq enl vdd vdd sg13_lv_pmos w=1u l=0.13u
+Xh1p eh1 enq vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+Xh2p en inj_hold eh1 vdd sg13_lv_pmos w=4u l=0.13u ng=2
+Xh1n en enq vss vss sg13_lv_nmos w=1u l=0.13u
+Xh2n en inj_hold vss vss sg13_lv_nmos w=1u l=0.13u
 * ---- path A: xa = NOT(r AND en) ----
 Xg1n na r s1 vss sg13_lv_nmos w=8u l=0.13u ng=4
 Xg2n s1 en vss vss sg13_lv_nmos w=8u l=0.13u ng=4

@@ -64,9 +64,12 @@ set_load 0.010 [all_outputs]
 set_output_delay -clock clk -clock_fall -max 0.2 [get_ports {inj_en kick_en div_rst}]
 set_output_delay -clock clk -clock_fall -min 0.0 [get_ports {inj_en kick_en div_rst}]
 # The codes, status and read data: settled 2 ns before the next edge (the DAC and bank are static
-# between changes; reg_rdata goes to the host's flops).
-set_output_delay -clock clk -max 2.0 [get_ports {bank[*] dac[*] ztrim[*] locked cal_fail reg_rdata[*]}]
-set_output_delay -clock clk -min 0.0 [get_ports {bank[*] dac[*] ztrim[*] locked cal_fail reg_rdata[*]}]
+# between changes; reg_rdata goes to the host's flops). inj_hold, like locked, also takes a register
+# of the div domain (ref_lost, and the loss's toggle): it changes while clk is stopped, or just
+# after the edge at which the sequencer takes a loss, when pulse_gen's flip-flop already holds the
+# switch off, so only its clk-domain paths are timed, as the codes'.
+set_output_delay -clock clk -max 2.0 [get_ports {bank[*] dac[*] ztrim[*] locked cal_fail inj_hold reg_rdata[*]}]
+set_output_delay -clock clk -min 0.0 [get_ports {bank[*] dac[*] ztrim[*] locked cal_fail inj_hold reg_rdata[*]}]
 # ref_lost is a register of the div domain.
 set_output_delay -clock div -max 2.0 [get_ports ref_lost]
 set_output_delay -clock div -min 0.0 [get_ports ref_lost]

@@ -6,7 +6,10 @@ steps the model once a reference cycle and drives the logic's inputs from it:
 - the pulse at edge n is injected when inj_en (the switch's) or kick_en (the kick's, inj_pair's
   pulsed tail: Params.kick_pull), as the logic drove them just before edge n, allow it (the analog
   takes both while the reference is low; the logic never drives both high), with the bank and DAC
-  codes the logic drives after edge n;
+  codes the logic drives after edge n; at the first edge after a reference loss the enables are
+  those driven before the loss (pulse_gen's flip-flops took them at the last fall, and clk stopped
+  low), and the switch's pulse is held off while inj_hold is high (pulse_gen's hold, after its
+  flip-flop);
 - bb for the phase before pulse n (Oscillator.bb at the ztrim driven after edge n) is driven 1.3 ns
   after edge n (the analog samples it at refd, 0.81 to 1.64 ns after the edge over the trim codes
   and corners) and held until the next decision, so the logic reads it at edge n + 1;
@@ -560,11 +563,19 @@ class Loop:
         self._inputs = types.SimpleNamespace(**{name: getattr(dut, name) for name in INPUTS})
         self._readers = [(name, _reader(self._handles[name])) for name in OUTPUTS]
         self._read_inj = _reader(self._handles["inj_en"])
-        # the kick's enable (an RTL from before the kick has none: the switch alone)
+        # the kick's enable (an RTL from before the kick has none: the switch alone), and the
+        # switch's hold (inj_hold: none before it, never held)
         try:
             self._read_kick = _reader(dut.kick_en)
         except AttributeError:
             self._read_kick = None
+        try:
+            self._read_hold = _reader(dut.inj_hold)
+        except AttributeError:
+            self._read_hold = None
+        # the enables pulse_gen's flip-flops took at the last falling edge of the reference: after
+        # a loss (clk held low) the first returning edge still pulses with them
+        self._taken = None
         try:
             self._read_state = _reader(dut.u_seq.state)
             self._read_code = _reader(dut.u_trk.code)
@@ -697,14 +708,28 @@ class Loop:
                 if phase_s is None:
                     phase_s = self._loss_phase
         # register port: ops for this edge were set up at the previous falling edge
-        inj = self._read_inj() if self.ref_on else 0
-        kick = (self._read_kick() if self._read_kick else 0) if self.ref_on else 0
+        # the enables at this edge: as the logic drove them before it, which pulse_gen's flip-flops
+        # took at the reference's last fall; at the first edge after a loss, as they stood at the
+        # fall before the loss (clk stopped low, the flip-flop's first latch closed through it).
+        # The switch's pulse is then held off while inj_hold is high (pulse_gen's NOR2 after the
+        # flip-flop, asynchronous).
+        inj = kick = 0
+        if self.ref_on:
+            if self._taken is not None and self.trace and not self.trace[-1]["ref"]:
+                inj, kick = self._taken
+            else:
+                inj = self._read_inj()
+                kick = self._read_kick() if self._read_kick else 0
+            if self._read_hold and self._read_hold():
+                inj = 0
         if self.ref_on:
             d.clk.value = 1
         await self._wait(1)
         out = self.outputs()              # every output once, 1 ps after the edge
         if self.released:
             self.unknowns += sum(v is None for v in out.values())
+        if self.ref_on:
+            self._taken = (out["inj_en"] or 0, (self._read_kick() or 0) if self._read_kick else 0)
         bank = out["bank"] or 0
         dac = out["dac"] or 0
         ztrim = m.ZMID if out["ztrim"] is None else out["ztrim"]
@@ -1189,6 +1214,7 @@ async def _relock(loop: Loop, sc: dict) -> dict:
     cycles, ok, missed, relocked, lock_again, zeros, finals, pols = [], [], [], [], [], [], [], []
     to_chosen, chosen_zero, held, befores, returns, applied, windows = [], [], [], [], [], [], []
     kick_spans = []      # per phase: the returning pulses (from the first returning edge) that were the kick's
+    switch_before = []   # per phase: the switch's pulses among the returning edges before the kick's
     for ph, target in zip(phases, targets):
         e_before = circ_mean(_e(loop, loop.n - 32, loop.n))
         other = other_zero_ps(loop.p.pull, e_before)
@@ -1235,6 +1261,8 @@ async def _relock(loop: Loop, sc: dict) -> dict:
         held.append(span)
         kicks = [i for i, r in enumerate(loop.trace[first:loop.n]) if r.get("kick")]
         kick_spans.append([kicks[0], kicks[-1] + 1] if kicks else None)
+        # the switch's pulses before the kick's first (0 where the hold keeps them off)
+        switch_before.append(sum(1 for r in loop.trace[first:first + (kicks[0] if kicks else 0)] if r.get("inj")))
         if kicks and kicks != list(range(kicks[0], kicks[-1] + 1)):
             return {"error": f"relock at phase {ph * 1e12:.2f} ps: the kick's pulses are not one run: {kicks}",
                     "relock_cycles": cycles, "phases_s": phases}
@@ -1253,7 +1281,8 @@ async def _relock(loop: Loop, sc: dict) -> dict:
             "lock_again_cycles": lock_again, "phases_s": phases, "return_phases_s": applied,
             "e_before_ps": befores, "e_return_ps": returns, "window_cycles": windows, "zero": zeros,
             "e_final_ps": finals, "pol_after": pols, "held_cycles": held,
-            "to_zero_cycles": to_chosen, "zero_after": chosen_zero, "kick_spans": kick_spans}
+            "to_zero_cycles": to_chosen, "zero_after": chosen_zero, "kick_spans": kick_spans,
+            "switch_before": switch_before}
 
 
 async def _drift_step(loop: Loop, sc: dict, bank: int, dac: int) -> dict:

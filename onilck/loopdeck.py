@@ -153,11 +153,11 @@ def body(run: Run, codes: Codes, cycles: int, ic: dict[str, float], t_ref0: floa
             f'"+ztrim={codes.ztrim}" "+pol={codes.pol}"')
     saved = " ".join(SAVED)
     outputs = ([f"d{b}" for b in range(6, -1, -1)] + [f"bank{b}" for b in range(5, -1, -1)]
-               + [f"z{b}" for b in range(4, -1, -1)] + ["inj_en", "kick_en", "div_rst", "pol"])
+               + [f"z{b}" for b in range(4, -1, -1)] + ["inj_en", "kick_en", "inj_hold", "div_rst", "pol"])
     presets = ([(codes.dac >> b) & 1 for b in range(6, -1, -1)] + [(codes.bank >> b) & 1 for b in range(5, -1, -1)]
-               + [(codes.ztrim >> b) & 1 for b in range(4, -1, -1)] + [1, 0, 1, codes.pol])   # inj_en and div_rst high
+               + [(codes.ztrim >> b) & 1 for b in range(4, -1, -1)] + [1, 0, 0, 1, codes.pol])   # inj_en and div_rst high
     digital = ([f"q{b}" for b in range(6, -1, -1)] + [f"p{b}" for b in range(5, -1, -1)]
-               + [f"y{b}" for b in range(4, -1, -1)] + ["qen", "qkick", "qdr", "qpol"])
+               + [f"y{b}" for b in range(4, -1, -1)] + ["qen", "qkick", "qhold", "qdr", "qpol"])
     OUT_BRIDGES = "\n".join(f"aout_{n} [{q}] [l_{n}] dbr{v}" for q, n, v in zip(digital, outputs, presets))
     LOGIC_OUT_R = "\n".join(f"xr_{n} l_{n} {n} 0 rppd w=1u l=2u" for n in outputs)
     return f"""
@@ -166,7 +166,7 @@ vdd vdd 0 {vdd}
 vrefs refs 0 {source}
 xrs refs ref 0 rppd w=4u l=0.6u
 * every analog block as transistors
-xtop ref bank5 bank4 bank3 bank2 bank1 bank0 d6 d5 d4 d3 d2 d1 d0 z4 z3 z2 z1 z0 inj_en kick_en div_rst pol div
+xtop ref bank5 bank4 bank3 bank2 bank1 bank0 d6 d5 d4 d3 d2 d1 d0 z4 z3 z2 z1 z0 inj_en kick_en inj_hold div_rst pol div
 + bb clk_out vdd 0 onilck
 * the distribution load: 0.5 pF of cap_cmim (1.5 fF/um2 at typical)
 xload clk_out 0 cap_cmim w=18.25u l=18.25u
@@ -186,7 +186,7 @@ ain [ref div bb rst] [dref ddiv dbb drst] abr
 * (sg13g2_dfrbp_1, CLK to Q rising, 0.19 to 0.25 ns at typical with light loads); left at its
 * default, every output came 1 ns after the logic's event
 .model logic d_cosim simulation="ivlng" delay={LOGIC_DELAY_S:.4g} sim_args=["./loop_logic.vvp" {plus}]
-alogic [dref ddiv dbb drst] [q6 q5 q4 q3 q2 q1 q0 p5 p4 p3 p2 p1 p0 y4 y3 y2 y1 y0 qen qkick qdr qpol] logic
+alogic [dref ddiv dbb drst] [q6 q5 q4 q3 q2 q1 q0 p5 p4 p3 p2 p1 p0 y4 y3 y2 y1 y0 qen qkick qhold qdr qpol] logic
 {OUT_BRIDGES}
 * the logic's outputs reach the analog through a kit resistor each (about 500 ohm, a standard
 * cell's output resistance), not straight from the bridges' ideal sources; bank5..bank0 too, as a

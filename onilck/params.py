@@ -912,7 +912,7 @@ def pulsed_body(run: Run, bank: int, dac: int, targets_s: list[float], period_es
         "Vdiv_rst div_rst 0 0",
         *zsrc,
         instance("Xpg", "pulse_gen", pg, {"ref": "ref", "inj_en": "inj_en", "kick_en": "kick_en",
-                                          "div_rst": "div_rst", "inj": "inj", "kick": "kick",
+                                          "inj_hold": "0", "div_rst": "div_rst", "inj": "inj", "kick": "kick",
                                           "refd": "refd", "div_rstb": "drstb",
                                           "vdd": "vdd", "vss": "0", **zn}),
         _div2(run, "drstb" if "div_rstb" in pg else "vdd"),
@@ -956,7 +956,7 @@ def trim_body(run: Run) -> str:
         zn, zsrc = trim_nets(code)
         lines += zsrc + [
             instance(f"Xpg{code}", "pulse_gen", pg, {"ref": "ref", "inj_en": "inj_en", "kick_en": "0",
-                                                     "div_rst": "div_rst", "kick": f"kick{code}",
+                                                     "inj_hold": "0", "div_rst": "div_rst", "kick": f"kick{code}",
                                                      "inj": f"inj{code}", "refd": f"refd{code}",
                                                      "div_rstb": f"drstb{code}", "vdd": "vdd", "vss": "0", **zn}),
             f"Xpd{code} refd{code} 0 bbx{code} bbbx{code} vdd 0 bbpd"]

@@ -49,6 +49,7 @@ This module holds the three parts and the row:
 
 from __future__ import annotations
 
+import copy
 import dataclasses
 import math
 
@@ -195,7 +196,7 @@ def excluded(e_s: float, unstable_s, exclude_s: float = EXCLUDE_S, period: float
 def held_grid(params: m.Params, bank: int, code: float, zero_s: float, loss_cycles: int = LOSS_CYCLES,
               step_s: float = GRID_STEP_S, exclude_s: float = EXCLUDE_S, window: int = MODEL_WINDOW,
               tol_ps: float = TOL_PS, limit: int = LIMIT_CYCLES, loss_code: float | None = None,
-              kick_cycles: int = 0, kick_start: int = 0) -> dict:
+              kick_cycles: int = 0, kick_start: int = 0, quiet_start: bool = False) -> dict:
     """The held-codes relock of the model alone over a grid of returning phases (see the module's
     docstring). bank, code: the codes the logic holds (the tracker's code in LSB, with its
     fraction); zero_s: the stable zero the tank sits at before the loss (its lock point there is
@@ -221,8 +222,11 @@ def held_grid(params: m.Params, bank: int, code: float, zero_s: float, loss_cycl
     the kick gives (params.kick, at params.kick_zero_s), kick_cycles of them, before the switch takes
     over, as the logic's sequence gives them (the pulses before kick_start are the switch's, those
     before the sequencer has taken the loss; closedloop._relock's kick_spans read them from the
-    logic's run). 0 kick cycles: the switch from the first returning pulse. The pull curve acting at
-    the return, whose unstable zeros leave phases out, is the one of the first returning pulse."""
+    logic's run). 0 kick cycles: the switch from the first returning pulse. quiet_start: the
+    returning edges before kick_start give no pulse instead of the switch's (pulse_gen's inj_hold
+    holds the switch off until the sequencer takes the loss). The pull curve acting at the return,
+    whose unstable zeros leave phases out, is the one of the first returning pulse (with
+    quiet_start, the kick's, at the phase its first pulse meets)."""
     if not isinstance(params, m.Params):
         raise ValueError("params must be an onilck.model.Params")
     step = _number("the grid step", step_s)
@@ -248,7 +252,10 @@ def held_grid(params: m.Params, bank: int, code: float, zero_s: float, loss_cycl
     d = quiet.drift_s(quiet.law.f_hz(bank, code))
     e_before = quiet.pull.lock_point(d, near=zero)
     zeros = pull_zeros(quiet.pull, d)
-    acting = pull_zeros(quiet.kick, d, shift_s=quiet.kick_zero_s) if kick_cycles and kick_start == 0 else zeros
+    if not isinstance(quiet_start, bool):
+        raise ValueError(f"quiet_start must be True or False: {quiet_start!r}")
+    kick_acts = bool(kick_cycles) and (kick_start == 0 or quiet_start)
+    acting = pull_zeros(quiet.kick, d, shift_s=quiet.kick_zero_s) if kick_acts else zeros
     unstable = [r["e_s"] for r in acting if not r["stable"]]
     stable = [r["e_s"] for r in zeros if r["stable"] and abs(m.wrap(r["e_s"] - e_before, m.T0)) > m.T0 / 4]
     other = min(stable, key=lambda z: abs(m.wrap(z - e_before - m.T0 / 2, m.T0))) if stable else None
@@ -265,7 +272,13 @@ def held_grid(params: m.Params, bank: int, code: float, zero_s: float, loss_cycl
         for _ in range(loss_cycles):
             osc.step(False, bank, during, ref=False)     # the reference lost: no pulse, free-running
         osc.shift_reference(phase)                       # the reference back `phase` later
-        row = {"phase_s": phase, "e_return_s": osc.e, "excluded": excluded(osc.e, unstable, ex),
+        e_acting = osc.e
+        if quiet_start and kick_cycles:
+            ahead = copy.deepcopy(osc)
+            for _ in range(kick_start):
+                ahead.step(False, bank, code)            # the edges the hold leaves without a pulse
+            e_acting = ahead.e
+        row = {"phase_s": phase, "e_return_s": osc.e, "excluded": excluded(e_acting, unstable, ex),
                "zero": None, "cycles": None, "cycles_20": None, "cycles_40": None, "cycles_other": None}
         rows.append(row)
         if row["excluded"]:
@@ -275,6 +288,8 @@ def held_grid(params: m.Params, bank: int, code: float, zero_s: float, loss_cycl
             e.append(osc.e * 1e12)                       # the phase this cycle's pulse meets
             if kick_start <= i < kick_start + kick_cycles:
                 osc.step(False, bank, code, kick=True)   # the kick's pulse (RELOCK)
+            elif quiet_start and kick_cycles and i < kick_start:
+                osc.step(False, bank, code)              # no pulse: the switch held off
             else:
                 osc.step(True, bank, code)
         same = measure(e, before_ps, tol_ps)
@@ -301,7 +316,8 @@ def held_grid(params: m.Params, bank: int, code: float, zero_s: float, loss_cycl
                                                              for u in unstable)))
     over = sum(1 for r in kept if r["zero"] == "other" or r["cycles"] > limit)
     out = {"d_s": d, "e_before_s": e_before, "other_s": other, "zeros": zeros, "unstable_s": unstable,
-           "kick_cycles": int(kick_cycles), "kick_start": int(kick_start), "acting_zeros": acting,
+           "kick_cycles": int(kick_cycles), "kick_start": int(kick_start), "quiet_start": quiet_start,
+           "acting_zeros": acting,
            "step_s": step, "loss_cycles": int(loss_cycles), "loss_code": during, "limit": int(limit), "tol_ps": tol_ps,
            "phases": len(kept), "excluded": len(rows) - len(kept), "same": len(same_rows),
            "other": len(other_rows), "worst": worst["cycles"], "worst_phase_s": worst["phase_s"],

@@ -337,7 +337,7 @@ module ctrl_seq #(
     parameter int BIAS_N       = 32,
     parameter int INJOFF_N     = 16,
     parameter int FAST_N       = 64,
-    parameter int RELOCK_N     = 16,
+    parameter int RELOCK_N     = 14,
     parameter int PULL_CHANGES = 4,
     parameter int PULL_MAX     = 1023,
     parameter int SLOW_FAST_N  = 256,
@@ -392,6 +392,7 @@ module ctrl_seq #(
     output logic       mon_long,    // the lock monitor's counts 1024 cycles long in SLOW too (presets)
     output logic       inj_q,
     output logic       kick_st,     // the state's injection is the kick (PULLIN, RELOCK)
+    output logic       loss_kick,   // a loss here returns through RELOCK: the kick while it is held
     output logic       div_rst_q,
     output logic       locked_q,
     output logic       cal_fail_q,
@@ -486,6 +487,10 @@ module ctrl_seq #(
   assign tracking = (state == S_PULLIN) || (state == S_ALIGN) || (state == S_FAST) ||
                     (state == S_ZCAL) || (state == S_SLOW) || (state == S_LOCKED) ||
                     (state == S_RELOCK) || (state == S_POL) || (state == S_SLIP);
+  // the states whose loss the sequencer takes to RELOCK; onilck_ctrl selects the kick in them from
+  // the loss's detection (ref_hold, the div domain) until the sequencer takes it, so that the
+  // returning tank meets no pulse of the switch (onilck_ctrl, "The injection that acts")
+  assign loss_kick  = tracking;
   assign choose     = !pol_hold && !ztrim_hold;
   assign slip_ok    = choose && (slips != 2'(SLIP_TRIES));
   assign zero_wrong = slip_ok && (pol_q != ZERO_POL);

@@ -35,6 +35,7 @@ module onilck_ctrl #(
     output logic [4:0] ztrim,      // detector-zero trim, 16 nominal, higher = refd later
     output logic       inj_en,     // the switch's injection on
     output logic       kick_en,    // the kick's injection on (inj_pair's pulsed tail)
+    output logic       inj_hold,   // the switch held off in pulse_gen while a loss is held (async)
     output logic       div_rst,    // divider reset request, active high
     output logic       pol,        // divider clock polarity: 1 = div counts the opposite tank edge
     output logic       locked,
@@ -53,7 +54,7 @@ module onilck_ctrl #(
   logic [7:0] ctrl, gain_pull, gain_fast, gain_med, gain_slow, gain_zcal, dac_frac_reg, status, flags;
   logic [1:0] pol_reg;   // POL register: {pol_val, pol_ovr}
   logic [1:0] inj_reg;   // INJ register: {inj_kick, inj_ovr}
-  logic       kick_st, ksel;
+  logic       kick_st, loss_kick, ksel;
   logic [7:0] pol_rd;
   logic [5:0] bank_reg;
   logic [6:0] dac_reg;
@@ -158,7 +159,7 @@ module onilck_ctrl #(
       .bs_fail(bs_fail), .bs_bank(bs_bank), .zc_done(zc_done), .zc_skip(zc_skip),
       .lock_ok(lock_ok), .lost(lost), .ref_event(ref_event), .bb(bb),
       .trk_end(trk_end), .state(state), .bs_start(bs_start), .zc_start(zc_start), .zc_en(zc_en),
-      .zc_park(zc_park), .lock_en(lock_en), .mon_long(mon_long), .inj_q(inj_q), .kick_st(kick_st),
+      .zc_park(zc_park), .lock_en(lock_en), .mon_long(mon_long), .inj_q(inj_q), .kick_st(kick_st), .loss_kick(loss_kick),
       .div_rst_q(div_rst_q), .locked_q(locked_q), .cal_fail_q(cal_fail_q),
       .fail_rail_q(fail_rail), .lost_seen_q(lost_seen), .bank_q(bank_q), .trk_load(trk_load),
       .trk_val(trk_val), .trk_hold(trk_hold), .gear(gear), .zc_rail(zc_rail),
@@ -255,9 +256,21 @@ module onilck_ctrl #(
   // enables are inj_q gated by registers of the clk domain (the state, INJ), so each changes only
   // just after a clk edge and never are both high; pulse_gen retimes both, as it did inj_en alone,
   // through latches that take them at the reference's fall, 4 ns after the edge.
-  assign ksel     = inj_reg[0] ? inj_reg[1] : kick_st;
+  // A loss in a state that returns through RELOCK (loss_kick) selects the kick from its detection
+  // (ref_hold) on, so that the tank meets the kick's pull, with its one stable zero, from the first
+  // returning edge: the switch's pulses before the sequencer takes the loss (two or three edges)
+  // would first move the tank toward the switch's other zero, where the kick's unstable zero lies.
+  // ref_hold changes only while clk is stopped or just after the edge at which the sequencer takes
+  // the loss (RELOCK's kick_st rises at that edge), and pulse_gen takes the enables at the
+  // reference's fall. That flip-flop still holds the switch's enable from before a loss in which
+  // the reference stopped low, so inj_hold (ref_hold with the kick selected) holds the switch off
+  // after it, asynchronously (pulse_gen's NOR2 on en): the first returning edge then gives no
+  // pulse, the kick follows from the second. inj_hold falls at the edge at which the sequencer
+  // takes the loss, when that flip-flop has held inj_en low since the first returning fall.
+  assign ksel     = inj_reg[0] ? inj_reg[1] : (kick_st || (ref_hold && loss_kick));
   assign inj_en   = inj_q && !inj_off && !ksel;
   assign kick_en  = inj_q && !inj_off && ksel;
+  assign inj_hold = ref_hold && ksel;
   assign div_rst  = div_rst_q;
   assign locked   = locked_q && !ref_lost_d;
   assign ref_lost = ref_lost_d;

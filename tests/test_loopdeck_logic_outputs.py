@@ -14,7 +14,7 @@ from onilck import loopdeck  # noqa: E402
 from onilck.ngspice import Run  # noqa: E402
 
 OUTPUTS = ([f"d{b}" for b in range(7)] + [f"bank{b}" for b in range(6)] + [f"z{b}" for b in range(5)]
-           + ["inj_en", "kick_en", "div_rst", "pol"])
+           + ["inj_en", "kick_en", "inj_hold", "div_rst", "pol"])
 
 
 @pytest.mark.skipif(not loopdeck.VVP.is_file(), reason="the co-simulation build is missing (make cosim)")

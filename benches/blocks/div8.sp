@@ -51,7 +51,7 @@ Xrs src ref vss rppd w=2u l=0.4u b=0
 Vrst rsrc vss PWL(0 {vdd} {tsa} {vdd} {tsa+20p} 0 {tsr} 0 {tsr+20p} {vdd})
 Xrsn drst rsrc vss vss sg13_lv_nmos w=0.5u l=0.13u
 Xrsp drst rsrc vdd vdd sg13_lv_pmos w=1u l=0.13u
-Xpg ref vdd vss drst vdd vss vss vss vss inj kick refd rstb vdd vss pulse_gen
+Xpg ref vdd vss vss drst vdd vss vss vss vss inj kick refd rstb vdd vss pulse_gen
 * inj's load: bank_inj (its driver inverter, and on injb the switch), tank nodes at vdd, code 0
 Xbk tank tank vss vss vss vss vss vss inj vdd vss bank_inj
 Xwi inj vss cap_cmim w=1.362u l=1.362u

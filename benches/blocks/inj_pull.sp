@@ -75,7 +75,7 @@ Vpw pw 0 pwl(0 0 100n 0)
 Vtr pw2 pw pulse(0 0 1n 100p 100p 3.9n 8n)
 XRs pw2 ref 0 rppd w=2u l=0.4u b=0
 Vdrv vdrv 0 {vdd}
-Xpg ref vdrv 0 0 vdrv 0 0 0 0 inj kick refd rstb vdrv 0 pulse_gen
+Xpg ref vdrv 0 0 0 vdrv 0 0 0 0 inj kick refd rstb vdrv 0 pulse_gen
 Xwr refd 0 cap_cmim w=1.362u l=1.362u
 Xpd refd 0 bbx bbbx vdd 0 bbpd
 .ic v(outp)={vdd+0.4} v(outn)={vdd-0.4} v(xpg.xra.n)=0 v(xpg.xrc.n)=0 v(xpg.xla.n)={vdd}

@@ -84,7 +84,7 @@ XRs pw ref 0 rppd w=2u l=0.4u b=0
 Vdrv vdrv 0 {vdd}
 Vien ien 0 {ien*vdd}
 Vken ken 0 {ken*vdd}
-Xpg ref ien ken 0 vdrv 0 0 0 0 inj kick refd rstb vdrv 0 pulse_gen
+Xpg ref ien ken 0 0 vdrv 0 0 0 0 inj kick refd rstb vdrv 0 pulse_gen
 Xwi inj 0 cap_cmim w=1.362u l=1.362u
 Xwr refd 0 cap_cmim w=1.362u l=1.362u
 Xpd refd 0 bbx bbbx vdd 0 bbpd

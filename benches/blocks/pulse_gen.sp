@@ -13,7 +13,8 @@
 * carries the tail's current from Vtank during a kick.
 * inj_en, kick_en, div_rst and the trim code z4..z0 each from a kit inverter (0.5u/1u) fed by a PWL
 * or a level, as the logic's outputs would drive them; kick_en follows the same PWL as inj_en
-* through its own inverter.
+* through its own inverter. inj_hold tied to vss (the switch's pulses not held; its NOR2 is in the
+* path, its hold not exercised here).
 * inj_en (the skip test): high, then low from 0.1 ns after the third rising ref edge, high again from
 * 0.5 ns after the fourth, low from 0.5 ns after the fifth, high from 0.1 ns after the sixth (each time
 * at the source; the port's crossing is printed). Each change acts on the next rising edge as a whole
@@ -91,7 +92,7 @@ Xz1p z1 zb1 vdd vdd sg13_lv_pmos w=1u l=0.13u
 Xz0n z0 zb0 vss vss sg13_lv_nmos w=0.5u l=0.13u
 Xz0p z0 zb0 vdd vdd sg13_lv_pmos w=1u l=0.13u
 Vdut vddd 0 {vdd}
-Xdut ref en ken drst z4 z3 z2 z1 z0 inj kick refd rstb vddd vss pulse_gen
+Xdut ref en ken vss drst z4 z3 z2 z1 z0 inj kick refd rstb vddd vss pulse_gen
 * loads
 Xbk tank tank vss vss vss vss vss vss inj vdd vss bank_inj
 Xwi inj vss cap_cmim w=1.362u l=1.362u

@@ -2,7 +2,7 @@
 // simulation="ivlng"). One input vector and one output vector, bits MSB first as d_cosim maps them:
 //
 //   in_bits[3:0]   = {clk, div, bb, rst_n}                          -> instance inputs [clk div bb rst]
-//   out_bits[20:0] = {dac[6:0], bank[5:0], ztrim[4:0], inj_en, div_rst, pol}
+//   out_bits[22:0] = {dac[6:0], bank[5:0], ztrim[4:0], inj_en, kick_en, inj_hold, div_rst, pol}
 //
 // pol (the divider clock's polarity select) is the last bit, out_bits[0]: the instance's output list
 // gains one node at its end, after div_rst's; the 20 before it keep their places.
@@ -33,7 +33,7 @@
 
 module loop_logic (
     input  logic [3:0]  in_bits,
-    output logic [21:0] out_bits
+    output logic [22:0] out_bits
 );
   logic       clk, div, bb, rst_n;
   logic       clk_i, sclk, own;
@@ -46,7 +46,7 @@ module loop_logic (
   logic [5:0] bank;
   logic [6:0] dac;
   logic [4:0] ztrim;
-  logic       inj_en, kick_en, div_rst, pol, locked, ref_lost, cal_fail;
+  logic       inj_en, kick_en, inj_hold, div_rst, pol, locked, ref_lost, cal_fail;
   int         p_bank, p_dac, p_frac, p_ztrim, p_med, p_slow, p_hold, p_inj, p_pol;
 
   assign {clk, div, bb, rst_n} = in_bits;
@@ -109,11 +109,11 @@ module loop_logic (
 
   onilck_ctrl u_ctrl (
       .clk(clk_i), .rst_n(rst_n), .div(div), .bb(bb), .bank(bank), .dac(dac), .ztrim(ztrim),
-      .inj_en(inj_en), .kick_en(kick_en), .div_rst(div_rst), .pol(pol), .locked(locked), .ref_lost(ref_lost), .cal_fail(cal_fail),
+      .inj_en(inj_en), .kick_en(kick_en), .inj_hold(inj_hold), .div_rst(div_rst), .pol(pol), .locked(locked), .ref_lost(ref_lost), .cal_fail(cal_fail),
       .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata));
 
-  assign out_bits = !shown     ? 22'd0
-                  : before_ref ? {7'(p_dac), 6'(p_bank), 5'(p_ztrim), 1'b1, 1'b0, 1'b1, p_pol != 0}
-                               : {dac, bank, ztrim, inj_en, kick_en, div_rst, pol};
+  assign out_bits = !shown     ? 23'd0
+                  : before_ref ? {7'(p_dac), 6'(p_bank), 5'(p_ztrim), 1'b1, 1'b0, 1'b0, 1'b1, p_pol != 0}
+                               : {dac, bank, ztrim, inj_en, kick_en, inj_hold, div_rst, pol};
 
 endmodule

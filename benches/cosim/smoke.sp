@@ -19,9 +19,9 @@ vrst rst 0 PWL(0 0 1p 0 2p 1.2 50p 1.2 60p 0 100p 0 110p 1.2)
 aadc [clk div bb rst] [dclk ddiv dbb drst] abr
 .model logic d_cosim simulation="ivlng" delay=200p
 + sim_args=["build/cosim/loop_logic.vvp" "+bank=33" "+dac=66" "+dac_frac=0" "+ztrim=20" "+pol=1"]
-alog [dclk ddiv dbb drst] [d6 d5 d4 d3 d2 d1 d0 b5 b4 b3 b2 b1 b0 z4 z3 z2 z1 z0 ien kic drs pol] logic
-adac [d6 d5 d4 d3 d2 d1 d0 b5 b4 b3 b2 b1 b0 z4 z3 z2 z1 z0 ien kic drs pol]
-+ [a6 a5 a4 a3 a2 a1 a0 ab5 ab4 ab3 ab2 ab1 ab0 az4 az3 az2 az1 az0 aien akic adrs apol] dbr
+alog [dclk ddiv dbb drst] [d6 d5 d4 d3 d2 d1 d0 b5 b4 b3 b2 b1 b0 z4 z3 z2 z1 z0 ien kic hol drs pol] logic
+adac [d6 d5 d4 d3 d2 d1 d0 b5 b4 b3 b2 b1 b0 z4 z3 z2 z1 z0 ien kic hol drs pol]
++ [a6 a5 a4 a3 a2 a1 a0 ab5 ab4 ab3 ab2 ab1 ab0 az4 az3 az2 az1 az0 aien akic ahol adrs apol] dbr
 .control
 set num_threads=1
 tran 100p 1210n
