@@ -212,12 +212,12 @@ Xkp n nb vdd vdd sg13_lv_pmos w=0.3u l=0.65u
 Xla inj_en r rb enb vdd vss plat
 Xlb enb rb r enl vdd vss plat
 * ---- the hold: en = enl AND NOT inj_hold (an inverter and a NOR2; en is static through each pulse) ----
-Xhin enq enl vss vss sg13_lv_nmos w=0.5u l=0.13u
-Xhip enq enl vdd vdd sg13_lv_pmos w=1u l=0.13u
-Xh1p eh1 enq vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-Xh2p en inj_hold eh1 vdd sg13_lv_pmos w=4u l=0.13u ng=2
-Xh1n en enq vss vss sg13_lv_nmos w=1u l=0.13u
-Xh2n en inj_hold vss vss sg13_lv_nmos w=1u l=0.13u
+Xhdin enq enl vss vss sg13_lv_nmos w=0.5u l=0.13u
+Xhdip enq enl vdd vdd sg13_lv_pmos w=1u l=0.13u
+Xhd1p eh1 enq vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+Xhd2p en inj_hold eh1 vdd sg13_lv_pmos w=4u l=0.13u ng=2
+Xhd1n en enq vss vss sg13_lv_nmos w=1u l=0.13u
+Xhd2n en inj_hold vss vss sg13_lv_nmos w=1u l=0.13u
 * ---- path A: xa = NOT(r AND en) ----
 Xg1n na r s1 vss sg13_lv_nmos w=8u l=0.13u ng=4
 Xg2n s1 en vss vss sg13_lv_nmos w=8u l=0.13u ng=4

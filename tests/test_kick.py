@@ -107,6 +107,31 @@ def test_held_grid_with_the_kick_keeps_every_phase_at_its_zero():
         rl.held_grid(p, **kw, kick_cycles=-1)
 
 
+def test_held_grid_with_the_switch_held_off_before_the_kick():
+    # quiet_start: the returning edges before kick_start give no pulse. Each kept phase then takes
+    # the cycles of the kick from the first edge (kick_start 0) at the phase its first kick meets,
+    # plus the quiet edges; the phases left out are those near the kick's unstable zero there
+    p = provisional()
+    kw = dict(bank=32, code=62.5, zero_s=-T0 / 2, step_s=1e-12, window=200)
+    first = rl.held_grid(p, **kw, kick_cycles=16)
+    quiet = rl.held_grid(p, **kw, kick_cycles=16, kick_start=2, quiet_start=True)
+    switch = rl.held_grid(p, **kw, kick_cycles=16, kick_start=2)
+    assert quiet["other"] == 0 and quiet["excluded"] > 0
+    assert len(quiet["acting_zeros"]) == len(first["acting_zeros"])
+    assert [z["stable"] for z in quiet["acting_zeros"]] == [z["stable"] for z in first["acting_zeros"]]
+    assert quiet["worst"] in (first["worst"] + 1, first["worst"] + 2, first["worst"] + 3)
+    assert quiet["worst"] != switch["worst"] or quiet["excluded"] != switch["excluded"]
+    # each row against held_phase with the same schedule (two edges without a pulse, 16 kicks)
+    sched = [None, None] + ["kick"] * 16
+    kept = [r for r in quiet["rows"] if not r["excluded"]]
+    for r in kept[:: max(1, len(kept) // 6)]:
+        one = rl.held_phase(p, 32, 62.5, -T0 / 2, r["phase_s"], schedule=sched, window=200)
+        got = rl.measure(np.asarray(one["e_ps"]), quiet["e_before_s"] * 1e12, rl.TOL_PS)
+        assert got["relocked"] and got["cycles"] == r["cycles"]
+    with pytest.raises(ValueError):
+        rl.held_grid(p, **kw, kick_cycles=16, kick_start=2, quiet_start="yes")
+
+
 def test_the_kicks_zero_in_the_switchs_phase():
     # the kick's pulse 120 ps after the switch's; its zero-pull arrival 140 ps after the switch's a0:
     # in the switch's phase its zero is at +20 ps (and -20 ps with the delays swapped)
