@@ -11,8 +11,9 @@
 *   kick_en  the kick's enable (inj_pair's pulsed tail), from the logic, taken as inj_en is; never
 *            high with inj_en
 *   inj_hold from the logic, asynchronous (its div domain): high while a reference loss is held with
-*            the kick selected; pulse_gen holds the switch's pulse off with it, after its flip-flop,
-*            so the first edge after a loss in which the reference stopped low gives no switch pulse
+*            the kick acting; pulse_gen holds the switch's pulse off and the kick's on with it, after
+*            their flip-flops, so the first edge after a loss in which the reference stopped low
+*            gives the kick
 *   div_rst  divider reset request (active high), from the logic; pulse_gen retimes it (taken at r's
 *            falling edge, passed on after the next rising edge) into div_rstb, which holds div2_tspc
 *            and div8 in their reset state (q and div low) and releases them at a fixed delay after a

@@ -6,7 +6,7 @@
 *        through inj_pair), div_rst (divider reset request, active high), z4..z0 (detector-zero trim
 *        code, z4 the MSB; code 16 nominal, a higher code makes refd later), all CMOS levels; the
 *        logic (clocked by ref) changes inj_en, kick_en and div_rst 0.1 to 0.5 ns after a rising ref
-*        edge. inj_hold (high: no switch pulse), a CMOS level from the logic's div domain, high only
+*        edge. inj_hold (high: no switch pulse, the kick's), a CMOS level from the logic's div domain, high only
 *        while a reference loss is held with the kick selected (onilck_ctrl), asynchronous to ref.
 *   out: inj (active high, into bank_inj's injection driver inverter XDIp/XDIn, whose output injb is
 *        the switch's gate), kick (active high, about 100 ps, into inj_pair's driver, whose output kg
@@ -39,10 +39,13 @@
 *   en: inj_en through a flip-flop on r's falling edge (latch la transparent while r is high, lb while
 *   r is low; its output enl), then en = enl AND NOT inj_hold (an inverter 0.5u/1u and a NOR2, two
 *   series PMOS 4u and two NMOS 1u, which drives the NAND2's en input as lb's own inverter did).
-*   inj_hold: a reference that stops low leaves la closed on inj_en as it stood before the loss, so
-*   without the hold the first returning edge gave the switch's pulse whatever the logic asked for
-*   during the loss; the hold changes only while no edge comes or just after the edge at which the
-*   logic takes the loss, when enl is already low (onilck_ctrl), so it cuts no pulse short.
+*   inj_hold: a reference that stops low leaves la (and the kick's lc) closed on the enables as they
+*   stood before the loss, so without the hold the first returning edge gave the switch's pulse
+*   whatever the logic asked for during the loss. With it the switch's pulse is off and the kick's
+*   on (ken = kenl OR inj_hold, below) from the first returning edge. The hold changes only while no
+*   edge comes or just after the edge at which the logic takes the loss, when enl is already low and
+*   kenl high (the flip-flops took the logic's enables, the kick's, at the first returning fall:
+*   onilck_ctrl), so it cuts no pulse short.
 *   inj_en changes while rising edge n's pulse is being formed; la passes it while r is high, lb
 *   takes it at r's fall and holds it through edge n+1, so each edge gives a whole pulse or none,
 *   never a runt. A latch transparent while r is low alone would close at r's rise, 0.1 ns or more
@@ -313,7 +316,14 @@ Xke2p kr kq vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
 Xke3n krb kr vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 Xke3p krb kr vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
 Xlc kick_en kr krb kenb vdd vss plat
-Xld kenb krb kr ken vdd vss plat
+Xld kenb krb kr kenl vdd vss plat
+* the hold: ken = kenl OR inj_hold (a NOR2 and an inverter; ken is static through each kick)
+Xhk1p ekh kenl vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+Xhk2p kno inj_hold ekh vdd sg13_lv_pmos w=4u l=0.13u ng=2
+Xhk1n kno kenl vss vss sg13_lv_nmos w=1u l=0.13u
+Xhk2n kno inj_hold vss vss sg13_lv_nmos w=1u l=0.13u
+Xhkin ken kno vss vss sg13_lv_nmos w=2u l=0.13u
+Xhkip ken kno vdd vdd sg13_lv_pmos w=4u l=0.13u
 * path C: xc = NOT(kr AND ken), the NAND2 itself
 Xh1n xc kr ks vss sg13_lv_nmos w=16u l=0.13u ng=8
 Xh2n ks ken vss vss sg13_lv_nmos w=16u l=0.13u ng=8

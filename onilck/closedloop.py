@@ -8,8 +8,8 @@ steps the model once a reference cycle and drives the logic's inputs from it:
   takes both while the reference is low; the logic never drives both high), with the bank and DAC
   codes the logic drives after edge n; at the first edge after a reference loss the enables are
   those driven before the loss (pulse_gen's flip-flops took them at the last fall, and clk stopped
-  low), and the switch's pulse is held off while inj_hold is high (pulse_gen's hold, after its
-  flip-flop);
+  low), and while inj_hold is high the switch's pulse is held off and the kick's on (pulse_gen's
+  hold, after its flip-flops);
 - bb for the phase before pulse n (Oscillator.bb at the ztrim driven after edge n) is driven 1.3 ns
   after edge n (the analog samples it at refd, 0.81 to 1.64 ns after the edge over the trim codes
   and corners) and held until the next decision, so the logic reads it at edge n + 1;
@@ -564,7 +564,7 @@ class Loop:
         self._readers = [(name, _reader(self._handles[name])) for name in OUTPUTS]
         self._read_inj = _reader(self._handles["inj_en"])
         # the kick's enable (an RTL from before the kick has none: the switch alone), and the
-        # switch's hold (inj_hold: none before it, never held)
+        # hold (inj_hold: none before it, never held)
         try:
             self._read_kick = _reader(dut.kick_en)
         except AttributeError:
@@ -711,8 +711,8 @@ class Loop:
         # the enables at this edge: as the logic drove them before it, which pulse_gen's flip-flops
         # took at the reference's last fall; at the first edge after a loss, as they stood at the
         # fall before the loss (clk stopped low, the flip-flop's first latch closed through it).
-        # The switch's pulse is then held off while inj_hold is high (pulse_gen's NOR2 after the
-        # flip-flop, asynchronous).
+        # While inj_hold is high the switch's pulse is held off and the kick's on (pulse_gen's NOR2s
+        # after the flip-flops, asynchronous).
         inj = kick = 0
         if self.ref_on:
             if self._taken is not None and self.trace and not self.trace[-1]["ref"]:
@@ -721,7 +721,7 @@ class Loop:
                 inj = self._read_inj()
                 kick = self._read_kick() if self._read_kick else 0
             if self._read_hold and self._read_hold():
-                inj = 0
+                inj, kick = 0, 1
         if self.ref_on:
             d.clk.value = 1
         await self._wait(1)

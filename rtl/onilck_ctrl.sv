@@ -35,7 +35,7 @@ module onilck_ctrl #(
     output logic [4:0] ztrim,      // detector-zero trim, 16 nominal, higher = refd later
     output logic       inj_en,     // the switch's injection on
     output logic       kick_en,    // the kick's injection on (inj_pair's pulsed tail)
-    output logic       inj_hold,   // the switch held off in pulse_gen while a loss is held (async)
+    output logic       inj_hold,   // pulse_gen: switch off, kick on, while a loss is held (async)
     output logic       div_rst,    // divider reset request, active high
     output logic       pol,        // divider clock polarity: 1 = div counts the opposite tank edge
     output logic       locked,
@@ -262,15 +262,15 @@ module onilck_ctrl #(
   // would first move the tank toward the switch's other zero, where the kick's unstable zero lies.
   // ref_hold changes only while clk is stopped or just after the edge at which the sequencer takes
   // the loss (RELOCK's kick_st rises at that edge), and pulse_gen takes the enables at the
-  // reference's fall. That flip-flop still holds the switch's enable from before a loss in which
-  // the reference stopped low, so inj_hold (ref_hold with the kick selected) holds the switch off
-  // after it, asynchronously (pulse_gen's NOR2 on en): the first returning edge then gives no
-  // pulse, the kick follows from the second. inj_hold falls at the edge at which the sequencer
-  // takes the loss, when that flip-flop has held inj_en low since the first returning fall.
+  // reference's fall. Those flip-flops still hold the enables from before a loss in which the
+  // reference stopped low, so inj_hold (ref_hold with the kick acting) holds the switch off and the
+  // kick on after them, asynchronously (pulse_gen's NOR2s on en and ken): the first returning edge
+  // gives the kick. inj_hold falls at the edge at which the sequencer takes the loss, when those
+  // flip-flops have held inj_en low and kick_en high since the first returning fall.
   assign ksel     = inj_reg[0] ? inj_reg[1] : (kick_st || (ref_hold && loss_kick));
   assign inj_en   = inj_q && !inj_off && !ksel;
   assign kick_en  = inj_q && !inj_off && ksel;
-  assign inj_hold = ref_hold && ksel;
+  assign inj_hold = ref_hold && kick_en;
   assign div_rst  = div_rst_q;
   assign locked   = locked_q && !ref_lost_d;
   assign ref_lost = ref_lost_d;
