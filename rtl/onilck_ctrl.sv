@@ -15,12 +15,11 @@
 //
 // Outputs: bank, dac, ztrim, div_rst, pol, locked and cal_fail are registers of the clk domain (bank
 // and ztrim pass a mux whose select is a register bit of CTRL, ztrim also the polarity test's mux of
-// codes 0 and 31, whose select is the sequencer's state; pol a mux whose select is POL.pol_ovr); inj_en is the clk domain's register
-// (with CTRL.inj_off). It is not gated by ref_lost: without the reference there is no edge and so no
-// pulse, and while clk is stopped the register keeps its value, so the first returning edge already
-// pulls the tank (the sequencer's RELOCK keeps injection on). Gated by ref_lost, as in the first cut,
-// the first two to three returning edges had no pulse, until div had seen the reference again
-// (3 of the 24 cycles of the worst relock at slow, model bench's measured parameters).
+// codes 0 and 31, whose select is the sequencer's state; pol a mux whose select is POL.pol_ovr);
+// inj_en and kick_en are inj_q (a register of the clk domain, with CTRL.inj_off) gated by the
+// injection's select, in which ref_hold (from the div domain) picks the kick while a loss is held;
+// inj_hold is ref_hold with the kick acting ("The injection that acts", below). Without the
+// reference there is no edge and so no pulse, and the first returning edge gives the kick.
 `timescale 1ps / 1ps
 
 module onilck_ctrl #(

@@ -130,7 +130,8 @@ ps after the clock edge (d_cosim's delay, about the kit's flip-flop's clock to o
 | dac[6:0] | out | d6..d0 | register; the LSB carries the tracker's first-order sigma-delta |
 | ztrim[4:0] | out | z4..z0 | register (through the override mux, and the polarity tests' mux of codes 0 and 31, whose select is the sequencer's state); 16 after reset |
 | inj_en | out | inj_en | the switch's enable: inj_q gated by the injection's select (the sequencer's state and INJ, registers of clk's domain); the analog expects a change 0.1 to 0.5 ns after a clk edge (the loop deck: 200 ps) |
-| kick_en | out | kick_en | the kick's enable (inj_pair's pulsed tail), as inj_en: high in PULLIN and RELOCK, or wherever INJ's override names the kick; never high with inj_en |
+| kick_en | out | kick_en | the kick's enable (inj_pair's pulsed tail), as inj_en: high in PULLIN and RELOCK, from a reference loss's detection in the states that return through RELOCK, or wherever INJ's override names the kick; never high with inj_en |
+| inj_hold | out | inj_hold | high while a reference loss is held (ref_lost, or the loss not yet taken by the sequencer) with the kick acting: pulse_gen holds the switch's pulse off and the kick's on after their flip-flops, so the first returning edge gives the kick even where the reference stopped low; from both domains, asynchronous; changes only while clk is stopped or just after the edge at which the sequencer takes the loss |
 | div_rst | out | div_rst | register, high from reset |
 | pol | out | pol | register (through the override mux: with POL.pol_ovr the output is POL.pol_val); 0 from reset; BIAS and track_start take POL.pol_val, and the sequencer changes it otherwise only at an edge where it raises div_rst (a test that read the polarity wrong, a catch) |
 | locked | out | system | 0 while ref_lost |
@@ -189,13 +190,13 @@ comes after ALIGN):
 | 9 LOCKED | locked = 1 | |
 | 13 SLIP | the zero choice's slip, after FAST (or POL after a return) with the tank at the other zero, entered in one place: pol set to 1, the divider realigned, 5 decisions read the side div sits on, the DAC offset by 12 codes the way that moves the tank toward the detector's slot (the trim at the end it meets first) until the decision turns, the offset reversed for 3 cycles, removed; in the varactor's flat part (the tracker's code below 60) a bank step of one code instead, removed at the turn; then ALIGN and POL. A reference loss during a slip holds the codes without the offset and the step. No turn in 192 cycles doubles the offset once, then the test decides again; at most 3 slips a start or a return, beyond which POL_RD[7] is set | 25 to 29 cycles, 25 more for ALIGN and POL |
 
-The other states: 0 IDLE (CTRL.seq_en = 0, entered from any state: injection off, the codes held, the divider running), 10 RELOCK (after a reference loss: injection on from
-the first returning edge, codes and tracker held 16 cycles (RELOCK_N, sized to the tank: rtl/ctrl_seq.sv), then ALIGN and POL, or PULLIN at once if
+The other states: 0 IDLE (CTRL.seq_en = 0, entered from any state: injection off, the codes held, the divider running), 10 RELOCK (after a reference loss: the kick from the
+first returning edge, codes and tracker held 14 cycles (RELOCK_N, sized to the tank: rtl/ctrl_seq.sv), then ALIGN and POL, or PULLIN at once if
 the pull-in had not finished), 11 FAIL (cal_fail, the codes parked; left by reset, CTRL.restart or seq_en cleared). A loss of lock in SLOW or
 LOCKED goes to INJOFF: a new bank search, every catch re-armed, whose POL decides the polarity and
 the zero again. The lengths are rtl/ctrl_seq.sv's parameters (BIAS_N 32,
 INJOFF_N 16, PULL_RUN 24, PULL_CHANGES 4, PULL_M 4, PULL_TESTS 6, PULL_MAX 1023, POL_M 8,
-POL_TRIES 3, POL_REDO 2, FAST_N 64, FAST_RUN 64, RELOCK_N 16, SLOW_FAST_N 256, ZERO_POL 1,
+POL_TRIES 3, POL_REDO 2, FAST_N 64, FAST_RUN 64, RELOCK_N 14, SLOW_FAST_N 256, ZERO_POL 1,
 SLIP_K 12, SLIP_M 5, SLIP_MAX 192, SLIP_TRIES 3, SLIP_BRAKE 3, SLOW_MAX 4095, BANK_MAX 4095); its header and
 docs/logic.md ("States (ctrl_seq, STATUS[3:0])", "The polarity select") have the rules in full.
 
@@ -233,7 +234,7 @@ cold start was 12.66 / 13.82 / 16.24 µs.
 | mode | how | exercised by the logic bench (benches/logic.py, RTL around the model)? |
 |---|---|---|
 | automatic calibration and lock | reset, CTRL 0x03 and POL 0x00 (the reset values) | yes, every case on the switch's measured two-zero pull curves (the model bench runs of commit b29ff13 at each corner, folded by half a tank period), the logic bench on commit 846597f (docs/logic.md, "The logic bench"; `python3 benches/logic.py`): failures = 0 over 54 cases, one listed check not counted (relock_fast's relock_max, 25 cycles at one phase). Cold starts at three corners' parameters (12.66 / 14.27 / 18.08 µs at typical / slow / fast, every one ending at pol 1), pull-ins that end at the other zero and are slipped to the chosen one at each corner (zero_coldstart), a slip misread and corrected at each corner (zero_misread), a reference loss during PULLIN, POL, FAST, ZCAL and the slip (the loss cases, every step redone, the offset within 5 ps), the search's tie (search_tie, three seeds) and its highest and lowest landings at each corner, drift steps at three corners, the two temperature ramps at each corner from the worst landing (320000 cycles each, lock held, worst offset 1.01 to 1.75 ps), loss of lock; the polarity tests and catches (the tank moved by half a tank period at ALIGN, in POL, in FAST and in ZCAL) |
-| reference loss and relock | automatic (RELOCK: injection on from the first returning edge, codes held 16 cycles, then ALIGN and POL; a return at the other zero slipped to the chosen one; the steps not finished before the loss run again; a loss in BANK searches again; the codes are held without a slip's offset or step from the loss's detection) | yes, on the measured two-zero curves at three corners' parameters (the logic bench on commit 25372c5, `python3 benches/logic.py`: failures = 0 over 70 cases, six listed relock checks): relock, 16 returning phases each, and switch_relock, 32, read to the definition: 86 / 85 / 84 cycles at typical / slow / fast (listed misses: the returns the held codes leave at the other zero are back at the chosen one after the slip), every return ending at pol 1, locked again within 173 to 235 cycles; a loss in BANK, in a slip (the codes held from its detection) and while div_rst holds the divider (the recovery cases) |
+| reference loss and relock | automatic (RELOCK: the kick from the first returning edge, codes held 14 cycles, then ALIGN and POL; a return at the other zero slipped to the chosen one; the steps not finished before the loss run again; a loss in BANK searches again; the codes are held without a slip's offset or step from the loss's detection) | yes, on the measured two-zero curves at three corners' parameters (the logic bench on commit 25372c5, `python3 benches/logic.py`: failures = 0 over 70 cases, six listed relock checks): relock, 16 returning phases each, and switch_relock, 32, read to the definition: 86 / 85 / 84 cycles at typical / slow / fast (listed misses: the returns the held codes leave at the other zero are back at the chosen one after the slip), every return ending at pol 1, locked again within 173 to 235 cycles; a loss in BANK, in a slip (the codes held from its detection) and while div_rst holds the divider (the recovery cases) |
 | loss of lock and a new search | automatic (INJOFF: a new bank search, its count started clean, every catch re-armed) | yes: research_lock at three corners (a 250 ps kick while locked), research_step_slow (a -1 % step), research_restart_slow (CTRL.restart while locked): each ends locked on the codes the search's rule allows |
 | calibration failure | automatic (FAIL: cal_fail, bank 32, DAC 64, ztrim 16, injection off; left by reset, CTRL.restart or seq_en cleared) | yes: calfail (a target below the bank's range); fail_high, fail_dead, fail_rail and BANK's time-out (FLAGS2[0]) are not run on the mended tree (the time-out is met on the planted fault logic_search_abort) |
 | overrides (bank_ovr, dac_ovr, ztrim_ovr) | CTRL[2..4] with BANK, DAC, ZTRIM; ztrim_ovr also skips the polarity tests, the catches and the zero calibration; a change of an override's value in SLOW or LOCKED starts the lock monitor again | yes: ztrim_ovr_typical (a cold start under ztrim_ovr: no ZCAL, no flip, locked); that the codes reach the outputs (registers case); no closed loop with bank_ovr or dac_ovr |

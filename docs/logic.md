@@ -15,7 +15,8 @@ Synthesisable SystemVerilog in rtl/, one module a file, clocked by the 125 MHz r
 | dac[6:0] | out | varactor DAC, 0 = largest capacitance (lowest f) |
 | ztrim[4:0] | out | detector-zero trim (refd's delay), 16 nominal, higher = refd later = the zero at a smaller div advance |
 | inj_en | out | the switch's injection on (the analog takes it while ref is low: a change after an edge acts on the next edge's pulse) |
-| kick_en | out | the kick's injection on (inj_pair's pulsed tail; taken as inj_en is): in PULLIN and RELOCK, or wherever INJ's override names the kick; never high with inj_en |
+| kick_en | out | the kick's injection on (inj_pair's pulsed tail; taken as inj_en is): in PULLIN and RELOCK, from a reference loss's detection in the states that return through RELOCK, or wherever INJ's override names the kick; never high with inj_en |
+| inj_hold | out | ref_hold with the kick acting (asynchronous, both domains): pulse_gen holds the switch's pulse off and the kick's on after their flip-flops, so the first edge after a loss gives the kick even where the reference stopped low |
 | div_rst | out | divider reset request, active high (high from reset; the analog retimes its release to the next edge) |
 | pol | out | divider clock polarity select: 0 = div2_tspc counts clk_out's rising edges (the tank's lock at its rising zero crossing puts div in the detector's slot), 1 = the falling edges, half a tank period (250 ps) away (0 from reset; the sequencer changes it only with div_rst high, or at track_start; POL.pol_ovr drives it from the register) |
 | locked | out | lock (0 while ref_lost) |
@@ -70,7 +71,7 @@ PULLIN, at most 1023), 7 ZCAL (detector-zero calibration: its DAC loop and zero 
 (256 cycles in GAIN_MED, then GAIN_SLOW, until lock; after a return with the calibration finished
 GAIN_SLOW from the start; no lock within 4095 cycles is a loss of lock, FLAGS2[1]; the lock monitor is off in
 SLOW's first cycle, so that track_start, an override's change and a return start it clean), 9 LOCKED, 10 RELOCK (after a
-reference loss: injection on from the first returning edge, codes and tracker held RELOCK_N (16) cycles, then
+reference loss: the kick from the first returning edge (onilck_ctrl's inj_hold), codes and tracker held RELOCK_N (14) cycles, then
 ALIGN and POL, or PULLIN at once if the pull-in had not finished), 11 FAIL (cal_fail; parked at
 bank 32, DAC 64, ztrim 16, injection off, divider running; left by reset, CTRL.restart or seq_en cleared), 12 POL
 (the polarity test, 18 cycles, codes and tracker held, injection on; then the step after a verdict,
@@ -217,10 +218,13 @@ wrong polarity div sits about 250 ps from refd, beyond the trim's reach (+-57 ps
   A count under way when en rose is not used (dropped by freq_count's abort, or, if it ends, its
   result left out).
 - ref_loss (div domain): clk toggles a flop; 4 div cycles without a change raise ref_lost, the first
-  change clears it; a toggle crosses to clk so the sequencer relocks. inj_en is the clk domain's
-  register alone (not gated by ref_lost): without the reference there is no pulse anyway, and the
-  register holds its value while clk is stopped, so the first returning edge pulls. Gated (the first
-  cut), the first two to three returning edges had no pulse; `locked` stays gated by ref_lost.
+  change clears it; a toggle crosses to clk so the sequencer relocks. From the loss's detection
+  until the sequencer takes it (ref_hold), in the states that return through RELOCK, the injection
+  selected is the kick, and inj_hold holds pulse_gen's switch off and its kick on after their
+  flip-flops (which a reference stopped low leaves on the enables from before the loss), so the
+  first returning edge gives the kick: with the switch's pulses first (the sequencer takes the loss
+  two to three edges after the return) the tank was moved toward the switch's other zero, where
+  the kick's unstable zero lies (notes/relock-kick-attempts.md). `locked` stays gated by ref_lost.
 - ctrl_regs, sync2.
 
 Checked on this change: `verilator --lint-only -Wall` on rtl/*.sv with top onilck_ctrl: clean;
@@ -349,8 +353,9 @@ once per workdir; one vvp run a scenario; fixed seeds. Example:
     r = closedloop.run(p, {"kind": "coldstart", "seed": 1}, Path("build/run/cl"))
     r["coldstart_us"], r["offset_mean_ps"], r["reset_unknowns"]
 
-It makes clk (8 ns) and steps the model once a cycle (the pulse at edge n when inj_en just before
-it allows it, the bank and DAC after it), gives bb for the phase before pulse n 1.3 ns after edge n,
+It makes clk (8 ns) and steps the model once a cycle (the pulse at edge n when inj_en or kick_en
+just before it allows it, at the first edge after a loss as they stood before it, the switch off
+and the kick on while inj_hold is high; the bank and DAC after it), gives bb for the phase before pulse n 1.3 ns after edge n,
 makes div's edges from the model's div advance by index (edges slip when the advance wraps), aligns the
 model's divider at the edge after div_rst falls, stops clk for a reference loss and brings it back
 at a given phase. Every output bit is checked for X or Z at every cycle after reset.
