@@ -26,15 +26,18 @@
 * places kg that much after the switch's gate; from outn the zero would sit half a period away,
 * 190 ps before zero b.
 * Sizes (L 0.13u everywhere, for speed and the on-resistance a micron):
-*   XJt 96u (ng=48): sets the kick's strength, the peak pull of one kick 50 to 70 ps at the three
-*   corners (figures below). The tail's current falls to about 0.68 of typical's at slow (ss, 100 C,
-*   1.14 V) while the kick widens only to about 1.28, so slow's peak pull is about 0.77 of typical's:
-*   the window leaves about 2 ps on each side (104u put typical at 72.3 ps, 116u more; 104u's slow
-*   55.4 ps: the sizing note, attempts 4 and 5).
-*   XJp, XJn 200u (ng=100): XJp's Vgs = vdd - v(js) carries the tail's 20 to 40 mA peak with js low
+*   XJt 120u (ng=60): sets the kick's strength. The tail's current falls to about 0.68 of typical's
+*   at slow (ss, 100 C, 1.14 V) while the kick widens only to about 1.28, so slow's pull is the
+*   weakest, and slow's relock sets the size: the kick's curve is not a sine (its lobe that delays
+*   the tank is the weaker, +41 ps at slow against -60 ps), and a tank that returns next to the
+*   kick's unstable zero on that side travels about 310 ps through it. 96u (peaks 50 to 70 ps, the
+*   window first aimed at) left slow's relock at 26 cycles; 120u gives 23 (notes/relock-kick-attempts.md,
+*   attempts 2 and 3; the sizing note, attempts 1 to 6).
+*   XJp, XJn 200u (ng=100): XJp's Vgs = vdd - v(js) carries the tail's peak current (tens of mA) with js low
 *   enough to keep XJt strong (the pair of commit 15ec7a7's bank_inj). Their drains load the tank:
-*   the free-running frequency falls by about 1.1 % with them (below).
-*   XK2 32u / 64u (NMOS / PMOS, ng=16 / 32): drives kg (XJt's 96u of gate, its own drains and the
+*   the free-running frequency falls by about 1.1 % with them (kick_pull.sp with and without them,
+*   attempt 1 of the sizing note; the tuning and model benches measure the tank with them).
+*   XK2 32u / 64u (NMOS / PMOS, ng=16 / 32): drives kg (XJt's 120u of gate, its own drains and the
 *   wire) with edges near the kick's own, so that kg's width follows the kick's at slow, where
 *   24u / 48u and a weaker kick port left kg narrower than the kick; XK1 10u / 20u drives XK2 (96u
 *   of gate) at a fan-out near 3.
@@ -42,7 +45,15 @@
 * Wire loads (cap_cmim sized to the estimate, 0.1 fF/um): kb 2 fF (20 um), kg 5 fF (50 um along the
 * tail's fingers), js 3 fF (30 um from the pair to the tail), outp and outn 2 fF each (20 um to the
 * tank's wiring); the kick port's wire (3 fF) is in the benches.
-* Figures: below (kick_pull.sp, inj_pull.sp and pulse_gen.sp's bench).
+* Figures, the kick's pull curve on the tank at the landing codes (the model bench's kick scan:
+* pulse_gen's kick into this cell on osc, one kick a run, 8 coarse and 6 dense runs, the shift of the
+* tank 14 cycles on), run outside signoff as `python3 benches/model.py --corner C` on the tree of
+* db26136 (schematic, estimated wire loads; bank_inj extracted):
+*   typical (bank 32, DAC 91): one stable zero 16.9 ps before the switch's chosen zero (pol 1),
+*            slope 0.409 there, peak pull +47.2 / -65.5 ps, the kick 102.6 ps wide at its port
+*   slow    (bank 27, DAC 83): 1.1 ps before it, slope 0.336, +41.4 / -60.3 ps, 131.8 ps wide
+*   fast    (bank 36, DAC 82): 3.5 ps after it, slope 0.395, +34.6 / -77.8 ps, 81.4 ps wide
+* The switch's own curve at the same codes peaks at -26.3 / -18.8 / -29.2 ps.
 .subckt inj_pair outp outn kick vdd vss
 * driver: kick -> kb -> kg
 XK1n kb kick vss vss sg13_lv_nmos w=10u l=0.13u ng=5

@@ -65,14 +65,17 @@
 *   fast (kick_pull.sp's kick alone against inj_pull.sp's zero b, with each gate's timing from
 *   this cell: the note "inj_pair and pulse_gen's kick: the sizing attempts", attempts 2 to 5); P
 *   is the tank's, not this cell's: the kick moves the amplitude most where its pull is zero, and
-*   the amplitude's return turns into phase differently at fast. With inj_pair's driver after it, the kick's centre then comes about 10 ps after inj's
-*   at the ports at typical. kg's lag behind injb is a difference of two paths from ref: inj's
+*   the amplitude's return turns into phase differently at fast. The kick's centre comes 20.1 /
+*   -6.4 / 26.5 ps after inj's at the ports, kg's 64.4 / 52.9 / 60.1 ps after injb's (figures
+*   below). kg's lag behind injb is a difference of two paths from ref: inj's
 *   gates (which scale 0.76 to 1.37 of typical over the corners) and the kick's, mostly the RC
 *   kr1-kq, which scales less (a picosecond of it 0.84 at fast, 1.19 at slow). A lag of gates
 *   beside inj's would miss P by about +19 ps at slow and -28 ps at fast once placed at typical;
 *   with the RC the lag shrinks less at fast and grows less at slow. What is left: P asks for a lag
 *   that grows at fast against typical, which no kit delay does, and the RC's share is set where the
-*   misses at typical and fast balance (near +/-10 ps; figures below).
+*   misses at typical and fast balance (near +/-10 ps in the block benches; on the tank at the
+*   landing codes the model bench reads the kick's zero 16.9 ps before the switch's chosen zero at
+*   typical, 1.1 ps before it at slow and 3.5 ps after it at fast: inj_pair's header).
 *   div_rstb: div_rst through a flip-flop on r's falling edge (ra, rb_: taken 4 ns after it changed,
 *   the same hold-free reason) and a latch transparent while r is high (rc), then two inverters: it
 *   changes only at a fixed delay after a rising ref edge, one reference cycle after the logic asked
@@ -157,44 +160,49 @@
 *   kick's NOR2); inj's 3 fF, kick's 3 fF, refd's 3 fF and div_rstb's
 *   5 fF (50 um to the divider) are in the benches' loads. tt's wire is within the trim stage (a few
 *   um).
-* Measured, on the cell before the kick's path (its figures rerun with the kick follow in a later
-* commit; benches/blocks/pulse_gen.sp: inj into bank_inj itself, i.e. its driver inverter
-* XDIp/XDIn and on injb the switch XSW, with outp and outn both held at vdd and bank code 0, and 3 fF
-* of wire; refd into bbpd and 3 fF; div_rstb into the divider's reset gates and 5 fF; inj_en, div_rst
-* and z from kit inverters; ref port at vdd/2 to inj at vdd/2; edges 10-90 %; supply is pulse_gen's
-* own, bank_inj's driver being on the bench's vdd; schematic). Run on the tree of commit 6fbca82 from
-* the repository root: `SPICE_USERINIT_DIR=build/spiceinit PDK=ihp-sg13g2 ngspice -b FILE`, FILE a
-* copy of the bench with its first .include swapped for benches/corners/C.spice (C typical, slow,
-* fast), one whole run at each corner. Every figure but refd's, the trim's and the supply's equals to
-* the printed digit the same bench on the tree before the change (commit c2a76e2).
-*   typical: inj peak 1.25 V, width 96.6 ps, delay to rise 248.5 ps, to pulse centre 296.8 ps, edges
-*            36.1/34.8 ps; injb (the switch's gate) down to -0.049 V, below vdd/2 for 97.2 ps and
-*            below vdd - 0.35 V for 108.6 ps (from 266.6 ps after ref), its centre at vdd/2 320.9 ps
-*            after ref, edges 24.5/24.3 ps (fall/rise); supply 226 uA; refd at code 16 1230.0 ps
-*            (33.3 ps a q stage), code 0 1170.6, code 31 1279.9 ps (-59.4 / +50.0 ps about code 16),
-*            step 3.53 ps mean (3.22 to 4.02), monotone over the 32 codes; skip test passed; on
-*            ref's fall 0.047 V at most; div_rstb falls 285.4 and rises 273.9 ps after its ref edge
-*            (62.5 ps rise); input charge over a rising edge / vdd: ref 12.0, inj_en 13.3, div_rst
-*            12.1 fF.
-*   slow:    inj peak 1.18 V, width 123.8 ps, delay to rise 345.6 ps, to pulse centre 407.6 ps,
-*            edges 47.3/46.5 ps; injb (the switch's gate) down to -0.050 V, below vdd/2 for 124.8 ps
-*            and below vdd - 0.35 V for 138.6 ps (from 371.2 ps after ref), its centre at vdd/2
-*            440.6 ps after ref, edges 32.8/31.9 ps (fall/rise); supply 208 uA; refd at code 16
-*            1719.9 ps (46.6 ps a q stage), code 0 1638.5, code 31 1787.7 ps (-81.5 / +67.8 ps about
-*            code 16), step 4.81 ps mean (4.30 to 5.51), monotone over the 32 codes; skip test
-*            passed; on ref's fall 0.041 V at most; div_rstb falls 396.8 and rises 384.2 ps after
-*            its ref edge (86.7 ps rise); input charge over a rising edge / vdd: ref 11.4, inj_en
-*            12.1, div_rst 8.9 fF.
-*   fast:    inj peak 1.30 V, width 74.0 ps, delay to rise 189.1 ps, to pulse centre 226.1 ps, edges
-*            27.8/29.5 ps; injb (the switch's gate) down to -0.044 V, below vdd/2 for 74.7 ps and
-*            below vdd - 0.35 V for 84.4 ps (from 202.1 ps after ref), its centre at vdd/2 244.3 ps
-*            after ref, edges 19.7/19.6 ps (fall/rise); supply 247 uA; refd at code 16 913.4 ps
-*            (24.7 ps a q stage), code 0 870.7, code 31 949.9 ps (-42.7 / +36.5 ps about code 16),
-*            step 2.56 ps mean (2.38 to 2.86), monotone over the 32 codes; skip test passed; on
-*            ref's fall 0.057 V at most; div_rstb falls 212.6 and rises 205.4 ps after its ref edge
-*            (46.5 ps rise); input charge over a rising edge / vdd: ref 12.5, inj_en 13.8, div_rst
-*            13.0 fF.
-*   inj_en changed 0.10 to 0.53 ns after its ref edge in the skip test (ports), at the three corners.
+* Measured (benches/blocks/pulse_gen.sp: inj into bank_inj itself, i.e. its driver inverter XDIp/XDIn
+* and on injb the switch XSW, with outp and outn both held at vdd and bank code 0, and 3 fF of wire;
+* kick into inj_pair itself (its tank nodes at vdd) and 3 fF; refd into bbpd and 3 fF; div_rstb into
+* the divider's reset gates and 5 fF; inj_en, kick_en, div_rst and z from kit inverters, inj_hold at
+* vss; ref port at vdd/2 to inj at vdd/2; edges 10-90 %; supply is pulse_gen's own, bank_inj's and
+* inj_pair's drivers being on the bench's vdd; schematic). Run on the tree of commit db26136 from the
+* repository root: `SPICE_USERINIT_DIR=build/spiceinit PDK=ihp-sg13g2 ngspice -b FILE`, FILE a copy of
+* the bench with its first .include swapped for benches/corners/C.spice (C typical, slow, fast), one
+* whole run at each corner.
+*   typical: inj peak 1.25 V, width 96.5 ps, delay to rise 249.0 ps, to pulse centre 297.2 ps, edges
+*            36.2/34.9 ps; injb (the switch's gate) down to -0.049 V, below vdd/2 for 97.2 ps and
+*            below vdd - 0.35 V for 108.6 ps (from 267.0 ps after ref), its centre at vdd/2 321.4 ps
+*            after ref, edges 24.5/24.4 ps (fall/rise); kick peak 1.16 V, width 102.5 ps, centre
+*            317.4 ps after ref (20.1 ps after inj's), edges 39.4/52.1 ps, kg (the tail's gate) 108.7
+*            ps wide, its centre 385.8 ps after ref; supply 309 uA; refd at code 16 1230.4 ps (33.3 ps
+*            a q stage), code 0 1171.1, code 31 1280.4 ps (-59.4 / +50.0 ps about code 16), step 3.53
+*            ps mean (3.22 to 4.00), monotone over the 32 codes; skip test passed for inj and kick; on
+*            ref's fall inj 0.046 V and kick 0.018 V at most; div_rstb falls 285.9 and rises 274.3 ps
+*            after its ref edge (62.6 ps rise); input charge over a rising edge / vdd: ref 23.9, inj_en
+*            13.3, kick_en 13.3, div_rst 12.1 fF.
+*   slow:    inj peak 1.18 V, width 123.8 ps, delay to rise 346.2 ps, to pulse centre 408.1 ps,
+*            edges 47.3/46.5 ps; injb down to -0.051 V, below vdd/2 for 124.8 ps and below vdd - 0.35 V
+*            for 138.6 ps (from 371.7 ps after ref), its centre 441.2 ps after ref, edges 32.7/32.0 ps;
+*            kick peak 1.10 V, width 131.5 ps, centre 401.7 ps after ref (6.4 ps before inj's), edges
+*            51.2/69.0 ps, kg 134.8 ps wide, centre 494.1 ps after ref; supply 284 uA; refd at code 16
+*            1720.5 ps (46.6 ps a q stage), code 0 1639.0, code 31 1788.3 ps (-81.5 / +67.8 ps about
+*            code 16), step 4.82 ps mean (4.30 to 5.49), monotone; skip test passed for inj and kick;
+*            on ref's fall inj 0.041 V and kick 0.016 V at most; div_rstb falls 397.3 and rises 384.7
+*            ps after its ref edge (86.7 ps rise); input charge: ref 22.8, inj_en 12.1, kick_en 12.1,
+*            div_rst 8.9 fF.
+*   fast:    inj peak 1.30 V, width 74.1 ps, delay to rise 189.4 ps, to pulse centre 226.4 ps, edges
+*            27.9/29.4 ps; injb down to -0.045 V, below vdd/2 for 74.7 ps and below vdd - 0.35 V for
+*            84.5 ps (from 202.4 ps after ref), its centre 244.6 ps after ref, edges 19.9/19.5 ps; kick
+*            peak 1.22 V, width 81.3 ps, centre 252.8 ps after ref (26.5 ps after inj's), edges
+*            31.5/43.1 ps, kg 86.3 ps wide, centre 304.7 ps after ref; supply 339 uA; refd at code 16
+*            913.7 ps (24.7 ps a q stage), code 0 871.0, code 31 950.3 ps (-42.7 / +36.5 ps about code
+*            16), step 2.55 ps mean (2.37 to 2.88), monotone; skip test passed for inj and kick; on
+*            ref's fall inj 0.057 V and kick 0.022 V at most; div_rstb falls 212.9 and rises 205.8 ps
+*            after its ref edge (46.5 ps rise); input charge: ref 25.1, inj_en 13.8, kick_en 13.8,
+*            div_rst 13.0 fF.
+*   inj_en and kick_en changed 0.10 to 0.53 ns after their ref edge in the skip test (ports), at the
+*   three corners. The hold (inj_hold) is not exercised by this bench (held at vss); the loop bench's
+*   relock run (`make loop-relock`, one transistor deck with a reference loss) runs it.
 .subckt pulse_gen ref inj_en kick_en inj_hold div_rst z4 z3 z2 z1 z0 inj kick refd div_rstb vdd vss
 * ---- input buffer: sharpens the off-chip edge ----
 Xi1n rb ref vss vss sg13_lv_nmos w=2u l=0.13u ng=1

@@ -83,7 +83,10 @@
 // over its pulsed tail, which pulls charge from one tank node whatever the sign of the tank's
 // voltage) repeats once a tank period and has one stable zero; pulse_gen places its pulse so that
 // this zero is the switch's chosen zero (pol = ZERO_POL). The kick pulls where the tank may come
-// from any phase: PULLIN (a cold start, a new search after a loss of lock) and RELOCK (a return);
+// from any phase: PULLIN (a cold start, a new search after a loss of lock) and RELOCK (a return,
+// from its first edge: onilck_ctrl selects the kick from the loss's detection in the states whose
+// loss comes to RELOCK, loss_kick, since a switch's pulse before the kick's first moves the tank
+// toward the switch's other zero, where the kick's unstable zero lies);
 // the switch holds the tank everywhere else (ALIGN, POL, FAST, ZCAL, SLOW, LOCKED, SLIP), since
 // the spur and the period error are the switch's (it draws no common-mode charge and moves the
 // tank's edges least at its zero). The hand-over at PULLIN's and RELOCK's end leaves the tank where
@@ -145,12 +148,12 @@
 // ref_hold), and the return goes through RELOCK with both cleared.
 // What it costs: a slip takes 25 to 29 cycles and its ALIGN and POL 25 more, so a cold start whose
 // pull-in ends at the other zero takes about 53 cycles (0.42 us) longer (the model bench on the
-// tree of 4737cc4, the slip by the DAC's offset as this tree keeps it outside the flat part). A
-// return that the held codes leave at the other zero is back at the chosen zero for good 84 / 85 /
-// 86 cycles after its first edge at fast / slow / typical, the specification's relock row read to
-// its definition (the logic bench's relock cases on 25372c5, RELOCK_N 16; 105 to 115 with RELOCK_N
-// 40), and locked is back 173 cycles after a return at the same zero and 226 to 235 after one at the
-// other. clk_out during a slip (the model, the relock run's slips on 4737cc4): the largest step one
+// tree of 4737cc4, the slip by the DAC's offset as this tree keeps it outside the flat part). With
+// the switch pulling in RELOCK (INJ's override naming it), a return that the held codes leave at
+// the other zero is back at the chosen zero for good 84 / 85 / 86 cycles after its first edge at
+// fast / slow / typical (the logic bench's relock cases on 25372c5, RELOCK_N 16). With the kick no
+// return is left at the other zero (the model bench on db26136: relock 21 / 23 / 20 cycles at
+// typical / slow / fast, no slip), and locked is back 171 cycles after a return. clk_out during a slip (the model, the relock run's slips on 4737cc4): the largest step one
 // pulse gives the tank's phase, in the one tank cycle it acts on, is 25.0 / 20.2 / 26.2 ps, the pull
 // curve's peak, the same step a relock from a far returning phase gives; the DAC's offset changes the
 // period by at most 4.7 ps, spread by its filter over about 75 tank cycles (0.06 ps a cycle); a bank
@@ -298,20 +301,27 @@
 //   cycles tell 0.1 % (a count off by two is 0.2 %), inside the pull range (the largest pull, 22 to
 //   29 ps a reference cycle, is 0.27 to 0.36 % of f). After a calibration the codes were checked by
 //   it, and the 64-cycle count stays (locked 0.5 us sooner at a cold start or a return).
-// The hold after a return (RELOCK_N = 16). RELOCK holds the codes while the pulses alone pull the
-// tank back; ALIGN (7 cycles) then realigns the divider and POL reads the polarity from its first
-// kept decision, RELOCK_N + 8 cycles after the first returning edge. ALIGN needs only the tank's
+// The hold after a return (RELOCK_N = 14). RELOCK holds the codes while the kick alone pulls the
+// tank back (from the first returning edge: onilck_ctrl selects it while the loss is held, before
+// this state is entered two to three edges after the return, so 17 kicks in all); ALIGN (7 cycles)
+// then realigns the divider with the switch pulling, and POL reads the polarity from its first kept
+// decision, about RELOCK_N + 10 cycles after the first returning edge. ALIGN needs only the tank's
 // edges within a quarter tank period of the lock point they settle at (the divider counts the edge
-// nearest the released reference edge, and the pull moves the tank at most a quarter period to its
-// zero): true from the first pulse. POL needs the tank settled well inside the trim's reach (+-40 to
-// +-57 ps): within 20 ps of its lock point, the worst returning phase of the model alone with the
-// codes held (a grid 0.5 ps apart over a tank period, those within 1 ps of an unstable zero left
-// out: onilck/relock.py's held_grid on the logic cases' parameters of the three corners,
-// notes/relock-definition.md) takes 15 / 22 / 14 cycles at typical / slow / fast, so 16 + 8 = 24
-// covers every corner; a phase slower than that (near an unstable zero, or the DAC frozen at an
-// integer code through the loss: up to 37 at slow) reads a mixed or wrong verdict, which keeps the
-// polarity or flips and tests again (POL_TRIES). RELOCK_N was 40 while the relock row was read over
-// the held span; it is sized to the tank now, and the row reads the whole sequence.
+// nearest the released reference edge): the worst returning phase of the model alone with the
+// codes held is within 40 ps of it 10 / 15 / 14 cycles after the first edge at typical / slow /
+// fast, and within 20 ps (inside the trim's reach of +-40 to +-57 ps, which POL needs) after 11 /
+// 17 / 15 (onilck/relock.py's held_grid: a grid 0.5 ps apart over a tank period, those within 1 ps
+// of the kick's unstable zero left out; the model bench outside signoff on the tree of db26136).
+// The kick's span sets the relock row at typical, where the kick's zero lies 16.9 ps before the
+// switch's and the switch finishes the last of it after the hand-over: the grid with 13 / 15 / 17 /
+// 19 kicks gives 17 / 19 / 21 / 23 cycles at typical, 23 / 22 / 22 / 22 at slow (the slow returns
+// are those next to the kick's unstable zero, which a short span hands to the switch farther out)
+// and 19 / 19 / 20 / 21 at fast (the same runs' parameters, held_grid alone). 17 kicks meet the 24 at
+// every corner with the POL margin above; the row with the logic: 21 / 23 / 20. A return slower
+// than the hold (the DAC frozen at an integer code through the loss, not the definition's held
+// code) reads a mixed or wrong verdict, which keeps the polarity or flips and tests again
+// (POL_TRIES). RELOCK_N was 40 while the relock row was read over the held span, and 16 with the
+// switch pulling in RELOCK.
 //
 // What stands, with its reason:
 // - A reference loss is not seen while div_rst holds the divider (BIAS; ALIGN's and SLIP's first
@@ -423,7 +433,11 @@ module ctrl_seq #(
   // The injection a state uses (onilck_ctrl gates inj_q with it into inj_en and kick_en): the
   // kick, whose pull has one stable zero a tank period, where the tank is pulled in from any
   // phase (PULLIN, and RELOCK after a return); the switch wherever the tank is held at its zero.
-  assign kick_st = (state == S_PULLIN) || (state == S_RELOCK);
+  // POL's override holding the other polarity than ZERO_POL leaves the kick out everywhere: its one
+  // stable zero is ZERO_POL's, where div sits half a tank period from refd in the held polarity.
+  logic kick_ok;
+  assign kick_ok = !(pol_hold && (pol_preset != ZERO_POL));
+  assign kick_st = kick_ok && ((state == S_PULLIN) || (state == S_RELOCK));
   localparam int PM = POL_M;
   localparam logic [9:0] T_HI0 = 10'(PM + 1);       // first cycle at code 31
   localparam logic [9:0] T_END = 10'(2 * PM + 1);   // the last decision, and the verdict
@@ -490,7 +504,7 @@ module ctrl_seq #(
   // the states whose loss the sequencer takes to RELOCK; onilck_ctrl selects the kick in them from
   // the loss's detection (ref_hold, the div domain) until the sequencer takes it, so that the
   // returning tank meets no pulse of the switch (onilck_ctrl, "The injection that acts")
-  assign loss_kick  = tracking;
+  assign loss_kick  = kick_ok && tracking;
   assign choose     = !pol_hold && !ztrim_hold;
   assign slip_ok    = choose && (slips != 2'(SLIP_TRIES));
   assign zero_wrong = slip_ok && (pol_q != ZERO_POL);

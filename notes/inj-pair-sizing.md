@@ -107,3 +107,15 @@ header.
   after ref about 0.46 ps later (inj's delay, div_rstb's edges): the kick's 2u/4u input inverter on
   ref doubled ref's input charge (23.9 against 12.0 fF) and slowed the pin's edge behind its 50 ohm.
   Within the 0.5 ps asked, by 0.04 ps.
+
+## Attempt 6: the tail at 120u, for slow's relock
+
+- Tried: attempt 5 with XJt 120u (ng=60), after the relock row read 26 cycles at slow with 96u
+  (notes/relock-kick-attempts.md, attempt 2: the worst returns start next to the kick's unstable
+  zero on the side of its weaker lobe).
+- Gave (the model bench's kick scan at the landing codes, `python3 benches/model.py --corner C` on
+  the tree of db26136, not the block bench): typical one stable zero 16.9 ps before the switch's
+  chosen zero, slope 0.409, peak pull +47.2 / -65.5 ps, the kick 102.6 ps wide; slow 1.1 ps before
+  it, 0.336, +41.4 / -60.3 ps, 131.8 ps; fast 3.5 ps after it, 0.395, +34.6 / -77.8 ps, 81.4 ps.
+  Relock 21 / 23 / 20 cycles at typical / slow / fast. The block bench kick_pull.sp was not rerun
+  on this size.
