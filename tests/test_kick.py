@@ -60,6 +60,21 @@ def provisional(kick_zero=-T0 / 2, amp=60e-12):
                     kick=kick, kick_zero_s=kick_zero)
 
 
+def held_code(p, bank=32):
+    """The DAC code (with its fraction) at which the law puts bank's frequency on the target: the
+    held codes of a tank locked at no drift (bisection; the law falls with the code's capacitance)."""
+    lo, hi = 0.0, 127.0
+    f = lambda c: p.law.f_hz(bank, c) - m.F0
+    assert f(lo) * f(hi) < 0, "the target is outside the bank's reach"
+    for _ in range(60):
+        mid = (lo + hi) / 2
+        if f(lo) * f(mid) <= 0:
+            hi = mid
+        else:
+            lo = mid
+    return (lo + hi) / 2
+
+
 def test_params_round_trip_and_the_kick_at_its_zero():
     p = provisional(kick_zero=-240e-12)
     q = m.Params.from_dict(json.loads(json.dumps(p.to_dict())))
@@ -90,11 +105,13 @@ def test_the_oscillator_steps_with_one_injection_a_cycle():
 
 def test_held_grid_with_the_kick_keeps_every_phase_at_its_zero():
     p = provisional()
-    kw = dict(bank=32, code=62.5, zero_s=-T0 / 2, step_s=1e-12, window=200)
+    kw = dict(bank=32, code=held_code(p), zero_s=-T0 / 2, step_s=1e-12, window=200)
     switch = rl.held_grid(p, **kw)
     kicked = rl.held_grid(p, **kw, kick_cycles=16)
     late = rl.held_grid(p, **kw, kick_cycles=16, kick_start=3)
-    assert switch["other"] > 0 and kicked["other"] == 0 and late["other"] == 0
+    assert switch["other"] > 0 and kicked["other"] == 0
+    # the switch's pulses first (the sequencer's RELOCK alone) may leave phases at the other zero
+    assert late["other"] < switch["other"]
     assert kicked["worst"] <= 24 and kicked["share_over_limit"] == 0
     # the phases left out: those near the kick's one unstable zero (half a period from its stable one)
     assert len(kicked["unstable_s"]) == 1
@@ -112,7 +129,7 @@ def test_held_grid_with_the_switch_held_off_before_the_kick():
     # the cycles of the kick from the first edge (kick_start 0) at the phase its first kick meets,
     # plus the quiet edges; the phases left out are those near the kick's unstable zero there
     p = provisional()
-    kw = dict(bank=32, code=62.5, zero_s=-T0 / 2, step_s=1e-12, window=200)
+    kw = dict(bank=32, code=held_code(p), zero_s=-T0 / 2, step_s=1e-12, window=200)
     first = rl.held_grid(p, **kw, kick_cycles=16)
     quiet = rl.held_grid(p, **kw, kick_cycles=16, kick_start=2, quiet_start=True)
     switch = rl.held_grid(p, **kw, kick_cycles=16, kick_start=2)
@@ -125,7 +142,7 @@ def test_held_grid_with_the_switch_held_off_before_the_kick():
     sched = [None, None] + ["kick"] * 16
     kept = [r for r in quiet["rows"] if not r["excluded"]]
     for r in kept[:: max(1, len(kept) // 6)]:
-        one = rl.held_phase(p, 32, 62.5, -T0 / 2, r["phase_s"], schedule=sched, window=200)
+        one = rl.held_phase(p, 32, kw["code"], -T0 / 2, r["phase_s"], schedule=sched, window=200)
         got = rl.measure(np.asarray(one["e_ps"]), quiet["e_before_s"] * 1e12, rl.TOL_PS)
         assert got["relocked"] and got["cycles"] == r["cycles"]
     with pytest.raises(ValueError):

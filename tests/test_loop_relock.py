@@ -24,7 +24,7 @@ T_REF = m.T_REF
 VDD = 1.2
 LAG = 0.6e-9          # each pulse's centre after its reference edge
 CASE = json.loads((ROOT / "tests/cases/logic_relock_typical.json").read_text())
-BANK, CODE = 34, 93.40625
+BANK, CODE = 32, 90.73046875
 
 
 # ---------------------------------------------------------------------------------------------
@@ -274,7 +274,8 @@ def test_model_relock_on_a_tent_decays_by_one_minus_beta():
     with pytest.raises(ValueError):
         relock.held_phase(p, BANK, CODE, 0.0, phase, 8, ["both"])
     with pytest.raises(ValueError):
-        relock.held_phase(m.Params.from_dict(CASE["params"]), BANK, CODE, 0.0, phase, 8, ["kick"])
+        relock.held_phase(m.Params.from_dict({k: v for k, v in CASE["params"].items()
+                                              if k not in ("kick", "kick_zero_s")}), BANK, CODE, 0.0, phase, 8, ["kick"])
     with pytest.raises(ValueError):
         relock.held_phase(p, BANK, CODE, 0.0, float("nan"), 8, [])
     with pytest.raises(ValueError):

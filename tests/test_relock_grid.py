@@ -22,7 +22,7 @@ from onilck import closedloop as cl, model as m, relock  # noqa: E402
 
 T0_PS = m.T0 * 1e12
 CASE = json.loads((ROOT / "tests/cases/logic_relock_typical.json").read_text())
-BANK, CODE = 34, 93.40625       # codes at which the typical case's law gives a drift of -0.85 ps
+BANK, CODE = 32, 90.73046875     # codes at which the typical case's law gives a drift of -0.82 ps
 
 
 def decay(e0, beta, n=200, target=0.0):

@@ -57,3 +57,17 @@ RTL of this work before each fix. These are runs of the model, not of transistor
   14 pass, zero_coldstart_slow and zero_misread_slow read no slip (the switch's pull-in ended at the
   chosen zero with the moved z0) and slip_brake_fast no slip ended by a turn; their parameters are
   to be generated again from the model bench's runs on the final kick (tools/logic_cases.py).
+
+## 3. POL's override at the other polarity: the kick pulls to the zero it cannot lock at
+
+- Seen: the logic bench's pol_ovr_locked_typical on the cases written from the model bench runs of
+  db26136 (`python3 benches/logic.py`, the RTL of db26136): POL written 0x01 while locked (pol_ovr
+  with pol_val 0) started again from INJOFF, and every pull-in ended at the kick's one zero, the
+  pol = 1 zero, where div sits half a tank period from refd at the held pol 0; the sequence started
+  again four times and ended in FAST, not locked, at max_cycles.
+- Cause: the kick's zero is ZERO_POL's; with the polarity held at the other value no zero of the
+  kick can lock, while the switch's other zero can.
+- Fix: ctrl_seq's kick_ok: with POL.pol_ovr holding the polarity other than ZERO_POL the kick is
+  left out of PULLIN, RELOCK and the loss's selection (kick_st, loss_kick), and the switch pulls
+  everywhere, as before the kick. pol_ovr_locked_typical passes on the fixed RTL (the logic bench
+  on a50cc98).

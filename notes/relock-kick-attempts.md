@@ -37,3 +37,18 @@ worse of the held-codes grid of 0.5 ps and the logic around the model at 33 phas
   lobe (+34 ps at most, against -49 ps on the other side: the kick's curve is not a sine), and
   travel about 310 ps to the stable zero through it; the hand-over to the switch then finishes the
   last tens of ps at the switch's slope (0.29 at slow).
+
+## Attempt 3: the kick from the first returning edge, its tail at 120u (tree of db26136)
+
+- Tried: inj_hold also holds pulse_gen's kick on after its flip-flop (ken = kenl OR inj_hold), so the
+  first returning edge gives the kick even where the reference stopped low (returning pulses 0 to
+  16, counted from 0); inj_pair's tail 96u -> 120u for slow's weaker lobe; RELOCK_N 14.
+- Gave: relock 21 / 23 / 20 cycles at typical / slow / fast (the logic's worst 21 / 23 / 20, the
+  grid's 21 / 22 / 20; share over 24: 0 at each), the unstable zero left out at 20.9 / 57.0 / 49.3
+  ps; no phase left at the other zero, no slip; locked again 171 cycles after each return; cold
+  start 15.43 / 14.13 / 12.28 us. The kick's zero lies 16.9 ps before the switch's chosen zero at
+  typical (1.1 ps before it at slow, 3.5 ps after it at fast), so typical's row is the hand-over:
+  the switch takes the last 17 ps after the kick's 17 pulses.
+- The row is met at every corner on the model bench. The kick's span against the row (held_grid
+  alone on the same parameters, 13 to 19 kicks): rtl/ctrl_seq.sv's header, "The hold after a
+  return".
