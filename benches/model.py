@@ -100,12 +100,14 @@ def walk_from(white_a2_per_hz: float, q_max_c: float) -> float:
     return float(np.sqrt(c * m.T_REF))
 
 
-def cold_start(params: m.Params, work: Path) -> tuple[dict[str, float], dict]:
+def cold_start(params: m.Params, work: Path, inj: str | None = None) -> tuple[dict[str, float], dict]:
     """coldstart_us from the project's logic (onilck_ctrl in Icarus through cocotb) closed around the
     model (onilck/closedloop.py), and the lock the calibration reached (bank, DAC code with its
-    fraction, trim code, the injection phase offset after drift tracking)."""
+    fraction, trim code, the injection phase offset after drift tracking). inj: INJ's override
+    written after reset ("switch": the switch in every state; None: the sequencer's selection)."""
     figures: dict[str, float] = {}
-    cold = closedloop.run(params, {"kind": "coldstart", "seed": 1, "after": 3000}, work)
+    scenario = {"kind": "coldstart", "seed": 1, "after": 3000} | ({"inj": inj} if inj else {})
+    cold = closedloop.run(params, scenario, work)
     found = {k: cold.get(k) for k in ("coldstart_us", "locked", "cal_fail", "bank", "dac", "ztrim",
                                       "offset_mean_ps", "offset_spread_ps", "flags", "pol_rd", "zero_ps")}
     if cold.get("coldstart_us") is not None:
@@ -230,12 +232,20 @@ def jitter_figures(params: m.Params, src: dict, beta: float) -> tuple[dict[str, 
 def model_part(run: Run, loop: bool) -> tuple[m.Params, dict, dict[str, float]]:
     """Steps 1 to 3 at the run's corner (the loop bench: step 1 without the noise, and the cold start
     of step 2): (params, record, figures)."""
+    # The loop bench's logic runs with INJ's override naming the switch: its transistor loop starts in
+    # SLOW from the calibration's codes, which the switch's pull-in and zero choice reach as the kick's
+    # does, and it measures no kick (the model bench measures it, for the cold start and relock rows)
+    inj = "switch" if loop else None
+
     def locate(provisional: m.Params) -> tuple[int, float]:
         """Where the logic's calibration lands on the measured law (the pull decks run there)."""
-        _, found = cold_start(provisional, run.folder / "closedloop_locate")
+        if loop:
+            provisional = dataclasses.replace(provisional, kick=None)
+        _, found = cold_start(provisional, run.folder / "closedloop_locate", inj=inj)
         return found["bank"], found["code"]
 
-    params, record = measure_params.measure(run, log=lambda s: print(s, file=sys.stderr), locate=locate)
+    params, record = measure_params.measure(run, log=lambda s: print(s, file=sys.stderr), locate=locate,
+                                            with_kick=not loop)
     point = record["pull_point"]
     if loop:
         # the loop bench prints no jitter: its calibration runs without the tank's phase walk
@@ -257,7 +267,7 @@ def model_part(run: Run, loop: bool) -> tuple[m.Params, dict, dict[str, float]]:
     (run.folder / "model_params.json").write_text(     # the Params, before the closed loop
         json.dumps({"params": params.to_dict(), "record": record}, indent=1, default=float))
     work = run.folder / "closedloop"
-    figures, record["closed_loop"] = cold_start(params, work)
+    figures, record["closed_loop"] = cold_start(params, work, inj=inj)
     cl_found = record["closed_loop"]
     scanned = (point["bank"], point["dac"])
     record["landing_check"] = {"scanned": list(scanned), "landed": [cl_found["bank"], cl_found["code"]],
@@ -266,12 +276,13 @@ def model_part(run: Run, loop: bool) -> tuple[m.Params, dict, dict[str, float]]:
         # the calibration landed away from the scanned point: the pull once more at its landing,
         # and the model's figures from there (the noise sources stay those of the first point)
         params, record = measure_params.remeasure_pull(run, params, record, cl_found["bank"], cl_found["code"],
-                                                       log=lambda s: print(s, file=sys.stderr))
+                                                       log=lambda s: print(s, file=sys.stderr),
+                                                       with_kick=not loop)
         record["landing_check"]["rescanned"] = True
         record["landing_check"]["noise_at"] = list(scanned)
         (run.folder / "model_params.json").write_text(
             json.dumps({"params": params.to_dict(), "record": record}, indent=1, default=float))
-        figures, record["closed_loop"] = cold_start(params, work)
+        figures, record["closed_loop"] = cold_start(params, work, inj=inj)
         cl_found = record["closed_loop"]
         record["landing_check"]["landed_after"] = [cl_found["bank"], cl_found["code"]]
     else:
@@ -385,6 +396,9 @@ def main() -> int:
     parser.add_argument("--loop-relock", action="store_true",
                         help="go on to one transistor loop deck with a reference loss and a far return, and "
                              "its relock beside the model's (onilck/looprelock.py; not part of CI)")
+    parser.add_argument("--after-cycles", type=int, default=None,
+                        help="with --loop-relock: the returning cycles the transistor deck runs "
+                             f"({looprelock.N_AFTER_MIN} to {looprelock.N_AFTER_MAX}; default: from the model's relock)")
     parser.add_argument("--phase-ps", type=float, default=None,
                         help="with --loop-relock: the returning phase in ps (default: the model's grid's "
                              "worst at the same zero, at the deck's codes)")
@@ -394,8 +408,8 @@ def main() -> int:
     args = parser.parse_args()
     if args.loop and args.loop_relock:
         parser.error("--loop and --loop-relock are two benches: give one")
-    if (args.phase_ps is not None or args.codes is not None) and not args.loop_relock:
-        parser.error("--phase-ps and --codes go with --loop-relock")
+    if (args.phase_ps is not None or args.codes is not None or args.after_cycles is not None) and not args.loop_relock:
+        parser.error("--phase-ps, --codes and --after-cycles go with --loop-relock")
     try:
         given = None if args.codes is None else given_codes(args.codes)
     except ValueError as error:
@@ -416,7 +430,8 @@ def main() -> int:
         if args.loop_relock:
             phase = None if args.phase_ps is None else args.phase_ps * 1e-12
             out = looprelock.run(run, params, record["d_pc_s"] + loopdeck.SOURCE_TO_PORT_S, codes,
-                                 frac_bits=closedloop.F_BITS, zero_s=record["lock"]["zero_s"], phase_s=phase)
+                                 frac_bits=closedloop.F_BITS, zero_s=record["lock"]["zero_s"], phase_s=phase,
+                                 n_after=args.after_cycles)
             looprelock.report(out["found"], sys.stderr)
             usage = resource.getrusage(resource.RUSAGE_CHILDREN)
             print(f"loop_relock: cpu_children_s = {usage.ru_utime + usage.ru_stime:.0f} (ngspice and the "

@@ -247,9 +247,10 @@ def logic_relock(result: dict, before: int = BEFORE_PULSES) -> dict:
 
 
 def run(run_: Run, params: m.Params, centre_s: float, codes: loopdeck.Codes, frac_bits: int = 8,
-        zero_s: float = 0.0, phase_s: float | None = None) -> dict:
+        zero_s: float = 0.0, phase_s: float | None = None, n_after: int | None = None) -> dict:
     """The relock run (the module's docstring) about the zero zero_s the model's calibration locked
-    at. phase_s: the returning phase; None: the grid's worst at the same zero (3). Returns
+    at. phase_s: the returning phase; None: the grid's worst at the same zero (3). n_after: the
+    returning cycles to run (N_AFTER_MIN to N_AFTER_MAX); None: from the model's relock (4). Returns
     {"figures", "found"}; figures lacks relock_transistor_cycles when the transistors did not
     relock within the run (found["transistor"] says how far they were)."""
     pre = looprun.prepare(run_, params, codes, frac_bits, zero_s)
@@ -277,7 +278,10 @@ def run(run_: Run, params: m.Params, centre_s: float, codes: loopdeck.Codes, fra
     schedule = ["inj"] * span[0] + ["kick"] * span[1]
     predicted = model_relock(p, c.bank, pre.code, zero_s, phase_s, schedule + ["inj"] * (N_AFTER_MAX - len(schedule)))
     found["model_predicted_cycles"] = predicted["cycles"]
-    if predicted["cycles"] is None:       # the model alone not back at the same zero: the shortest run
+    if n_after is not None:
+        if isinstance(n_after, bool) or not isinstance(n_after, int) or not N_AFTER_MIN <= n_after <= N_AFTER_MAX:
+            raise ValueError(f"n_after must be an integer {N_AFTER_MIN} to {N_AFTER_MAX}: {n_after!r}")
+    elif predicted["cycles"] is None:     # the model alone not back at the same zero: the shortest run
         n_after = N_AFTER_MIN
     else:
         n_after = int(min(max(N_AFTER_MIN, predicted["cycles"] + TAIL + MARGIN), N_AFTER_MAX))

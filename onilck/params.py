@@ -1166,7 +1166,8 @@ def landing_differs(point: tuple[int, int], bank: int, code: float, tol: float =
     return int(bank) != int(point[0]) or not abs(float(code) - float(point[1])) <= tol
 
 
-def _run_pull(run: Run, submit, law: m.CapLaw, point: tuple[int, int], tag: str = "", log=None) -> dict:
+def _run_pull(run: Run, submit, law: m.CapLaw, point: tuple[int, int], tag: str = "", log=None,
+              with_kick: bool = True) -> dict:
     """The point's decks: the free run and the coarse pulsed run side by side, then the dense run
     (placed from the folded coarse run's zero-pull estimate and delay) beside the divider run, and
     while the fit's window is short of samples (model.PullCurve.fit_window) up to EXTRA_RUNS further
@@ -1204,7 +1205,7 @@ def _run_pull(run: Run, submit, law: m.CapLaw, point: tuple[int, int], tag: str 
     kick_tg = coarse_targets(period_est, KICK_COARSE_PULSES)
     f_free = submit("free" + tag, free_run)
     f_coarse = submit("pull_coarse" + tag, pulsed, "pull_coarse" + tag, coarse_tg, None, True)
-    f_kick = submit("kick_coarse" + tag, pulsed, "kick_coarse" + tag, kick_tg, None, True, "kick")
+    f_kick = submit("kick_coarse" + tag, pulsed, "kick_coarse" + tag, kick_tg, None, True, "kick") if with_kick else None
     free = f_free.result()
     period = free["period_s"]
     coarse = reduce_pulsed(f_coarse.result(), run.vdd, free["rise"], period, COARSE_PULSES)
@@ -1215,31 +1216,33 @@ def _run_pull(run: Run, submit, law: m.CapLaw, point: tuple[int, int], tag: str 
     f_div = submit("div" + tag, divider)
     dense_tg = dense_targets(a0_est - offset, period)
     f_dense = submit("pull_dense" + tag, pulsed, "pull_dense" + tag, dense_tg, dpc0)
-    # the kick's dense run, placed from its coarse run's zero (one stable zero: the scan unfolded)
-    kick_coarse = reduce_pulsed(f_kick.result(), run.vdd, free["rise"], period, KICK_COARSE_PULSES, "kick")
-    kzeros = m.PullCurve.chord_zeros(kick_coarse["arrivals"], kick_coarse["shifts"], period)
-    if len(kzeros) != 1:
-        raise MeasurementFailed(f"the kick's coarse scan rises through zero {len(kzeros)} times a period, "
-                                "not once")
-    k_aimed = landed_targets(kick_tg, float(kick_coarse["d_pc"][0]), period)
-    k_offset = placement_offset(kick_coarse["arrivals"], k_aimed, period)
-    k_dpc0 = float(np.mean(kick_coarse["d_pc"]))
-    kick_dense_tg = dense_targets(kzeros[0][0] - k_offset, period, KICK_DENSE_PULSES)
-    f_kdense = submit("kick_dense" + tag, pulsed, "kick_dense" + tag, kick_dense_tg, k_dpc0, False, "kick")
-    kick_scans = [kick_coarse, reduce_pulsed(f_kdense.result(), run.vdd, free["rise"], period,
-                                             KICK_DENSE_PULSES, "kick")]
-    # as the switch's: while the kick's fit window is short, further runs on its short side
-    for k in range(EXTRA_RUNS):
-        window = kick_window(np.concatenate([sc["arrivals"] for sc in kick_scans]),
-                             np.concatenate([sc["shifts"] for sc in kick_scans]), period, FIT_HALF_S)
-        if window["ok"]:
-            break
-        extra_tg = [(t - k_offset) % period for t in extra_targets(window, period)]
-        say(f"params: the kick's {window['message']}: a further run of {len(extra_tg)} kick pulses on the "
-            f"short side of its zero estimate {window['a0_s'] * 1e12:.2f} ps")
-        name = f"kick_extra{k + 1}" + tag
-        f_extra = submit(name, pulsed, name, extra_tg, k_dpc0, False, "kick")
-        kick_scans.append(reduce_pulsed(f_extra.result(), run.vdd, free["rise"], period, len(extra_tg), "kick"))
+    kick_scans = []
+    if with_kick:
+        # the kick's dense run, placed from its coarse run's zero (one stable zero: the scan unfolded)
+        kick_coarse = reduce_pulsed(f_kick.result(), run.vdd, free["rise"], period, KICK_COARSE_PULSES, "kick")
+        kzeros = m.PullCurve.chord_zeros(kick_coarse["arrivals"], kick_coarse["shifts"], period)
+        if len(kzeros) != 1:
+            raise MeasurementFailed(f"the kick's coarse scan rises through zero {len(kzeros)} times a period, "
+                                    "not once")
+        k_aimed = landed_targets(kick_tg, float(kick_coarse["d_pc"][0]), period)
+        k_offset = placement_offset(kick_coarse["arrivals"], k_aimed, period)
+        k_dpc0 = float(np.mean(kick_coarse["d_pc"]))
+        kick_dense_tg = dense_targets(kzeros[0][0] - k_offset, period, KICK_DENSE_PULSES)
+        f_kdense = submit("kick_dense" + tag, pulsed, "kick_dense" + tag, kick_dense_tg, k_dpc0, False, "kick")
+        kick_scans = [kick_coarse, reduce_pulsed(f_kdense.result(), run.vdd, free["rise"], period,
+                                                 KICK_DENSE_PULSES, "kick")]
+        # as the switch's: while the kick's fit window is short, further runs on its short side
+        for k in range(EXTRA_RUNS):
+            window = kick_window(np.concatenate([sc["arrivals"] for sc in kick_scans]),
+                                 np.concatenate([sc["shifts"] for sc in kick_scans]), period, FIT_HALF_S)
+            if window["ok"]:
+                break
+            extra_tg = [(t - k_offset) % period for t in extra_targets(window, period)]
+            say(f"params: the kick's {window['message']}: a further run of {len(extra_tg)} kick pulses on the "
+                f"short side of its zero estimate {window['a0_s'] * 1e12:.2f} ps")
+            name = f"kick_extra{k + 1}" + tag
+            f_extra = submit(name, pulsed, name, extra_tg, k_dpc0, False, "kick")
+            kick_scans.append(reduce_pulsed(f_extra.result(), run.vdd, free["rise"], period, len(extra_tg), "kick"))
     scans = [coarse, reduce_pulsed(f_dense.result(), run.vdd, free["rise"], period, len(dense_tg))]
     windows = []
     for k in range(EXTRA_RUNS + 1):
@@ -1264,7 +1267,7 @@ def _run_pull(run: Run, submit, law: m.CapLaw, point: tuple[int, int], tag: str 
     curve = m.PullCurve.from_scan(arrivals * m.T0 / period, shifts, m.T0, fit_half_s=FIT_HALF_S * m.T0 / period)
     a0 = curve.arrival0_s * period / m.T0
     d_pc = float(np.mean(np.concatenate([sc["d_pc"] for sc in scans])))
-    kick = kick_from_scans(kick_scans, period, a0, d_pc)
+    kick = kick_from_scans(kick_scans, period, a0, d_pc) if with_kick else None
     return {"free": free, "div": div_out, "scans": scans, "arrivals": arrivals, "shifts": shifts,
             "curve": curve, "a0": a0, "a0_est": a0_est, "placement_offset": offset, "period": period,
             "fit_windows": windows, "d_pc": d_pc,
@@ -1326,7 +1329,7 @@ def _pull_record(point: tuple[int, int], pull: dict) -> dict:
             "fit_windows": pull["fit_windows"], "extra_runs": len(pull["scans"]) - 2,
             "curve": {"beta_at_zero": curve.slope(0.0), "pull_range_s": list(curve.pull_range()),
                       "fit": curve.fit, "zeros": zeros_record(curve)},
-            "kick": {"zero_s": pull["kick"]["zero_s"], "arrival0_s": pull["kick"]["arrival0_s"],
+            "kick": None if pull["kick"] is None else {"zero_s": pull["kick"]["zero_s"], "arrival0_s": pull["kick"]["arrival0_s"],
                      "delta_s": pull["kick"]["delta_s"], "d_pc_s": pull["kick"]["d_pc_s"],
                      "pulse_width_s": pull["kick"]["width_s"],
                      "slope_at_zero": pull["kick"]["curve"].slope(0.0),
@@ -1348,7 +1351,8 @@ def _assemble(law: m.CapLaw, pull: dict, trim_out: dict, pd_out: dict, dac_tau_s
                        pull["free"]["d_buf_s"], pull["div"]["d_div_s"], pd_out["offset_s"])
     return m.Params(law=law, pull=pull["curve"], z0_s=z0, ztrim_step_s=trim_out["ztrim_step_s"],
                     det_sigma_s=pd_out["bracket_s"], walk_s=WALK_PLACEHOLDER_S, dac_tau_s=dac_tau_s,
-                    corner=corner, kick=pull["kick"]["curve"], kick_zero_s=pull["kick"]["zero_s"])
+                    corner=corner, kick=pull["kick"]["curve"] if pull["kick"] else None,
+                    kick_zero_s=pull["kick"]["zero_s"] if pull["kick"] else -m.T0 / 2)
 
 
 def _flat(record: dict, point: tuple[int, int], pull: dict, params: m.Params) -> None:
@@ -1386,14 +1390,17 @@ def provisional_params(law: m.CapLaw, trim_out: dict, pd_out: dict, dac_tau_s: f
                     kick=kick, kick_zero_s=-m.T0 / 2)
 
 
-def measure(run: Run, processes: int | None = None, log=None, locate=None) -> tuple[m.Params, dict]:
+def measure(run: Run, processes: int | None = None, log=None, locate=None,
+            with_kick: bool = True) -> tuple[m.Params, dict]:
     """The model's Params at the run's corner, and a record of everything measured (for the JSON).
     Raises SimulationFailed (or MeasurementFailed) if any deck or reduction fails.
 
     Order: the caps deck gives the small-signal law; the bank the logic's search would end on at
     SEARCH_DAC on that law is where the varactor's large-signal law is measured (VAR_CODES); on the
     large-signal law the landing is predicted (predict_landing), and the pull, free and divider decks
-    run there. The benches compare it with the model's own calibration (remeasure_pull)."""
+    run there. The benches compare it with the model's own calibration (remeasure_pull).
+    with_kick False: the kick's scans left out (Params.kick None), for a bench whose logic runs with
+    INJ's override naming the switch (the loop bench)."""
     say = log or (lambda *a: None)
     started = time.monotonic()
     cpu = {}
@@ -1470,7 +1477,7 @@ def measure(run: Run, processes: int | None = None, log=None, locate=None) -> tu
             landing["located"] = {"bank": int(bank), "dac": float(code)}
             landing["point"] = (int(bank), int(round(float(code))))
         point = landing["point"]
-        pull = _run_pull(run, submit, law, point, log=say)
+        pull = _run_pull(run, submit, law, point, log=say, with_kick=with_kick)
 
     cal_all = dict(cal)
     cal_all[point] = pull["div"]["f_hz"]
@@ -1507,7 +1514,7 @@ def measure(run: Run, processes: int | None = None, log=None, locate=None) -> tu
 
 
 def remeasure_pull(run: Run, params: m.Params, record: dict, bank: int, code: float,
-                   processes: int | None = None, log=None) -> tuple[m.Params, dict]:
+                   processes: int | None = None, log=None, with_kick: bool = True) -> tuple[m.Params, dict]:
     """The pull, free and divider decks again at the calibration's landing (bank, the nearest whole
     code), once: the Params with the new curve and detector zero, and the record with both points
     (record["pull_points"], the second the one in use). The law, the trim, the detector's offset and
@@ -1525,7 +1532,7 @@ def remeasure_pull(run: Run, params: m.Params, record: dict, bank: int, code: fl
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=processes or ngspice_processes()) as pool:
         pull = _run_pull(run, lambda name, fn, *a: pool.submit(timed, name, fn, *a), params.law, point,
-                         tag="_landing", log=say)
+                         tag="_landing", log=say, with_kick=with_kick)
     new = _assemble(params.law, pull, record["trim"], record["pd"], params.dac_tau_s, params.corner)
     new = dataclasses.replace(new, walk_s=params.walk_s)
     first = record["pull_points"][0]

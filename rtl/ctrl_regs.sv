@@ -44,7 +44,9 @@
 //   0x16 INJ       rw  [0] inj_ovr (the injection that acts is [1] in every state that injects)
 //                      [1] inj_kick (the override's value: 1 the kick, inj_pair's pulsed tail; 0 the
 //                      switch); ro [2] the kick acts now (kick_en); reset 0: the sequencer selects
-//                      (the kick in PULLIN and RELOCK, the switch elsewhere)
+//                      (the kick in PULLIN and RELOCK and while a loss is held in the states that
+//                      return through RELOCK, the switch elsewhere; the switch everywhere while
+//                      POL's override holds the polarity other than ZERO_POL)
 //   other addresses read 0
 `timescale 1ps / 1ps
 

@@ -165,7 +165,7 @@ ps after the clock edge (d_cosim's delay, about the kit's flip-flop's clock to o
 | 0x13 | POL | rw | [0] pol_ovr (the select follows [1] from the next edge; the polarity tests are skipped and no catch or slip flips it; asking for the other polarity than the select's while the tank is pulled starts again from INJOFF, locked falling at once), [1] pol_val (the override's value, and the polarity that BIAS and track_start take); [7:2] read 0, writes to them are dropped | 0x00 |
 | 0x14 | POL_RD | ro | [0] pol as applied (the select's register); [1] more than half the last polarity test's decisions at trim code 0 were 1 (8 of them in POL's test and in PULLIN's); [2] the same at trim code 31 (8 in POL's test, 4 in PULLIN's); [3] a catch (FAST or ZCAL) flipped pol; [6:4] pol's flips (by POL's and PULLIN's tests and by the catches), saturating at 7; [3], [6:4] and [7] count from the last start (BIAS, or INJOFF after a loss of lock); [7] zero_miss: the last step after a polarity verdict went on at the other zero than the chosen one (its 3 slips spent; no case of the logic bench reads it) | 0x00 (from reset) |
 | 0x15 | FLAGS2 | ro | [0] bank_timeout: the last bank search stopped at BANK_MAX (4095 cycles) and the sequencer went to FAIL; [1] slow_timeout: the last loss of lock was SLOW's time-out (4095 cycles) | 0x00 |
-| 0x16 | INJ | rw [1:0], ro [2] | [0] inj_ovr: one injection in every state that injects, the one [1] names; [1] inj_kick: 1 the kick, 0 the switch (with the switch named, PULLIN and RELOCK pull with the switch, and the zero choice's polarity tests and slip bring a tank at the other zero to the chosen one); [2] the kick acts now (kick_en). From reset the sequencer selects: the kick in PULLIN and RELOCK, the switch elsewhere | 0x00 |
+| 0x16 | INJ | rw [1:0], ro [2] | [0] inj_ovr: one injection in every state that injects, the one [1] names; [1] inj_kick: 1 the kick, 0 the switch (with the switch named, PULLIN and RELOCK pull with the switch, and the zero choice's polarity tests and slip bring a tank at the other zero to the chosen one); [2] the kick acts now (kick_en). From reset the sequencer selects: the kick in PULLIN and RELOCK (and from a reference loss's detection in the states that return through RELOCK), the switch elsewhere; with POL's override holding pol 0 (not the kick's zero), the switch everywhere | 0x00 |
 
 Other addresses read 0. A gear {k_log2, step_log2} steps the tracker's code by 2^step_log2 / 256
 LSB each 2^k_log2 net decisions (k_log2 at most 7): 0x06 1/4 LSB a decision, 0x04 1/16 LSB, 0x24

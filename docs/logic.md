@@ -50,7 +50,7 @@ Synthesisable SystemVerilog in rtl/, one module a file, clocked by the 125 MHz r
 | 0x13 | POL | rw | [0] pol_ovr (override enable: the select follows [1] (pol is a register), the polarity test is skipped and no catch flips it; an override asking for the other polarity while the tank is pulled starts again from INJOFF, locked falling at once), [1] pol_val (the override's value, and the polarity the select starts from: BIAS and track_start take it) | 0 |
 | 0x14 | POL_RD | ro | the polarity select's state: [0] pol applied, [1] the last polarity test's clear majority at trim code 0 was 1, [2] at trim code 31 (PULLIN's test too: its majority of 8 at code 0 and of 4 at 31), [3] a catch (FAST or ZCAL) flipped pol since the last start, [6:4] flips since the last start (POL's and PULLIN's tests, catches and slips, saturating at 7), [7] zero_miss: the last step after a polarity verdict went on at the other zero than the chosen one (the slips spent, SLIP_TRIES; no case of the logic bench reads it) | |
 | 0x15 | FLAGS2 | ro | [0] bank_timeout (the last bank search stopped at BANK_MAX, 4095 cycles: FAIL), [1] slow_timeout (the last loss of lock was SLOW's time-out, SLOW_MAX) | |
-| 0x16 | INJ | rw [1:0], ro [2] | [0] inj_ovr (override enable: the injection that acts in every state that injects is [1]), [1] inj_kick (the override's value: 1 the kick, 0 the switch; with the switch named, PULLIN and RELOCK pull with the switch and the zero choice's polarity tests and slip bring a tank at the other zero to the chosen one), [2] the kick acts now (kick_en) | 0 |
+| 0x16 | INJ | rw [1:0], ro [2] | [0] inj_ovr (override enable: the injection that acts in every state that injects is [1]), [1] inj_kick (the override's value: 1 the kick, 0 the switch; with the switch named, PULLIN and RELOCK pull with the switch and the zero choice's polarity tests and slip bring a tank at the other zero to the chosen one), [2] the kick acts now (kick_en). Without the override, the kick acts in PULLIN and RELOCK and from a reference loss's detection in the states that return through RELOCK, unless POL's override holds pol 0 (the kick's one zero is pol 1's): then the switch acts everywhere | 0 |
 
 Other addresses read 0. FLAGS[7] is zcal_timeout (the calibration stopped at its period limit).
 
