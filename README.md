@@ -33,7 +33,11 @@ the model of the pulled oscillator is Python.
    own domain, the window crossed by synchronisers) with injection off and the DAC at code 96; a
    binary search over the six bank bits with windows widening from 32 to 128 reference cycles. A
    target outside the bank's range raises cal_fail and parks the codes (bank 32, DAC 64, trim 16).
-3. Injection on and pull-in (the DAC steered by the detector's slip direction).
+3. Injection on and pull-in, with the kick (inj_pair: an NMOS pair over a pulsed tail that pulls
+   charge from one tank node, so its pull repeats once a tank period and has one stable zero, which
+   pulse_gen places on the switch's chosen zero); the DAC steered by the detector's slip direction.
+   The switch takes over at the pull-in's end and holds the tank everywhere else (rtl/ctrl_seq.sv,
+   "The two injections"; INJ's override names one injection for every state).
 4. Divider alignment: with the tank injection-locked, the logic pulses div_rst; pulse_gen retimes its
    release to a rising reference edge, so div's first edge after release falls in the slot that the
    detector samples, whatever the divider's start state.
@@ -64,10 +68,11 @@ the model of the pulled oscillator is Python.
    (the detector's statistics and the frequency count).
 7. Reference loss is seen from div (the oscillator's own clock): ref_lost, codes and trackers held
    (a slip's offset or step taken off from the loss's detection on);
-   on the reference's return the first edge pulls (no pulse can form without a reference edge, so
-   inj_en stays set) with the codes held 16 cycles (what the tank needs before the polarity test),
-   then the divider is realigned and the polarity
-   tested again; a return at the other zero is slipped to the chosen one, and every calibration
+   on the reference's return the kick pulls from the first edge (selected from the loss's
+   detection; inj_hold holds pulse_gen's switch off and its kick on until the sequencer takes the
+   loss) with the codes held 14 cycles, so that a return at any phase comes back at the chosen
+   zero, then the divider is realigned and the polarity tested again; a return at the other zero
+   (with INJ's override naming the switch) is slipped to the chosen one, and every calibration
    step that had not finished before the loss runs before locked rises again. Loss of lock (a long
    run of one decision, a DAC rail, a wrong frequency count, or no lock within 4095 cycles of the
    final tracking) restarts the calibration with every catch re-armed; the new search starts clean
@@ -86,14 +91,15 @@ the model of the pulled oscillator is Python.
 | bank_inj | outp outn bank5 bank4 bank3 bank2 bank1 bank0 inj vdd vss | |
 | varactor | outp outn vtune vss | |
 | dac_r2r | d6 d5 d4 d3 d2 d1 d0 vtune vdd vss | |
-| pulse_gen | ref inj_en div_rst z4 z3 z2 z1 z0 inj refd div_rstb vdd vss | adds div_rst (the logic's divider reset), z4..z0 (refd's trim), refd (the detector's clock) and div_rstb (the retimed reset to the dividers) |
+| inj_pair | outp outn kick vdd vss | the kick: the NMOS injection pair over a pulsed tail with its driver; pull-in and relock only |
+| pulse_gen | ref inj_en kick_en inj_hold div_rst z4 z3 z2 z1 z0 inj kick refd div_rstb vdd vss | adds kick_en, inj_hold and kick (the kick's enable, the loss's hold and its pulse), div_rst (the logic's divider reset), z4..z0 (refd's trim), refd (the detector's clock) and div_rstb (the retimed reset to the dividers) |
 | div2_tspc | clk pol rstb q qb vdd vss | adds pol (the polarity select: with pol = 0 it counts clk's rising edges, with pol = 1 the falling ones, half a tank period away) and rstb |
 | div8 | clk rstb div vdd vss | adds rstb |
 | bbpd | clk d bb bbb vdd vss | |
 | bias_beta | vbn vbp vdd vss | |
 | buf_cml2cmos | inp inn out vdd vss | |
-| onilck (level) | ref bank5..bank0 d6..d0 z4..z0 inj_en div_rst pol div bb clk_out vdd vss | adds z4..z0, div_rst and pol |
-| onilck_ctrl (logic) | clk (the reference) rst_n div bb → bank[5:0] dac[6:0] ztrim[4:0] inj_en div_rst pol locked ref_lost cal_fail; register port reg_we reg_addr[4:0] reg_wdata[7:0] → reg_rdata[7:0] | adds ztrim, div_rst, pol and the 5-bit register address |
+| onilck (level) | ref bank5..bank0 d6..d0 z4..z0 inj_en kick_en inj_hold div_rst pol div bb clk_out vdd vss | adds z4..z0, kick_en, inj_hold, div_rst and pol |
+| onilck_ctrl (logic) | clk (the reference) rst_n div bb → bank[5:0] dac[6:0] ztrim[4:0] inj_en kick_en inj_hold div_rst pol locked ref_lost cal_fail; register port reg_we reg_addr[4:0] reg_wdata[7:0] → reg_rdata[7:0] | adds ztrim, kick_en, inj_hold, div_rst, pol and the 5-bit register address |
 
 docs/datasheet.md carries the same ports with their directions, levels and loads (where the cells'
 headers state them), the register map, the start-up sequence and the modes; its results table is
@@ -120,7 +126,12 @@ written from the final sign-off run (signoff/pending, key datasheet).
   of two crossings half a tank period apart: div2_tspc's polarity select (pol, driven by the
   logic's polarity test) puts div back in the detector's slot at either one. The switch's n-well
   follows the higher tank node through two small PMOS (XWp, XWn), so its junctions are never
-  forward biased by the tank's swing above vdd.
+  forward biased by the tank's swing above vdd. The specification's NMOS pair is back as the kick
+  for pull-in and relock (inj_pair), as a current injection from one tank node over a pulsed tail
+  (the pair's gates at vdd and vss, its sources pulled low by the tail while the kick lasts): its
+  pull has one stable zero a tank period, where the switch's two zeros leave a returning tank at
+  whichever is nearer. Its common-mode charge does not matter there: the switch holds the locked
+  tank, and the spur is the switch's.
 
 ## Results
 

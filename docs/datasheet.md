@@ -28,6 +28,11 @@ runs of the blocks.
   pulls the tank's differential voltage toward zero, so it locks the tank at a zero crossing and
   draws no common-mode charge. Injection tracking bandwidth: the specification's 5 to 12 MHz (the
   results table's row track_bw; model).
+- A second injection for pull-in and relock, the kick (inj_pair: an NMOS pair over a pulsed tail,
+  charge out of one tank node): its pull repeats once a tank period, so it has one stable zero,
+  which pulse_gen places on the switch's chosen zero. The sequencer selects it in PULLIN and RELOCK
+  (from the first edge after a reference loss), the switch everywhere else; INJ's override names
+  one for every state.
 - Polarity select: the switch can hold the tank at either of two zero crossings half a tank period
   (250 ps) apart; div2_tspc counts clk_out's rising edges (pol = 0) or its falling ones (pol = 1),
   and the logic's polarity tests choose the one that puts div in the detector's slot.
@@ -40,9 +45,10 @@ runs of the blocks.
   detector-zero calibration by pulse skipping, and drift tracking of at most 100 kHz bandwidth that
   follows the 0.735 % drift of the free-running frequency over 0 to 100 °C (tools/temperature_drift.py
   at typical, on the tree of commit 162b37a, before the switch).
-- Reference-loss detection from the oscillator's own divided clock, codes held, the polarity tested
-  again on the reference's return, relock from held codes within the specification's 24 reference
-  cycles (the results table's row relock; model), a return at the other zero slipped back to the
+- Reference-loss detection from the oscillator's own divided clock, codes held, the kick from the
+  first returning edge, the polarity tested again, relock from held codes within the
+  specification's 24 reference cycles from every returning phase (the results table's row relock;
+  model), a return at the other zero (with the switch named by INJ's override) slipped back to the
   chosen one, and every calibration step that had not finished before the loss run again;
   loss-of-lock detection (and no lock within 4095 cycles of final tracking) and a new calibration;
   a calibration that can't succeed raises cal_fail and parks the codes.
