@@ -237,9 +237,10 @@ typical by default; onilck/looprelock.py):
 - The reference is a PWL (loopdeck.ref_pwl): 12 cycles, then 8 edges left out (held low; ref_loss
   raises ref_lost after LOSS_N = 4 div cycles without a change, which its three div flops see 2 to
   3 div cycles after the last edge), then the edges again `phase` later than the old ones would
-  have come, for 30 cycles or more (the model's relock there plus 12, at most 60). The sequencer
-  then goes RELOCK (the kick's pulses), ALIGN, POL and SLOW (the switch's); the first returning
-  edges pull with SLOW's switch, before the clk domain has taken the loss.
+  have come, for 30 cycles or more (the model's relock there plus 12, at most 60; `--after-cycles
+  N` sets it). The logic selects the kick from the loss's detection and holds pulse_gen's switch
+  off and its kick on (inj_hold) until the sequencer takes the loss, so the kick pulls from the
+  first returning edge; then RELOCK (the kick's pulses), ALIGN, POL and SLOW (the switch's).
 - The phase: the worst returning phase at the same zero of relock.held_grid at the deck's own
   codes (the bank, the preset code and fraction, the law scaled to the transistors' frequency
   there, the 8-cycle loss), with the kick's returning pulses where the logic around the model gives
@@ -264,3 +265,29 @@ cycles gives no relock_transistor_cycles and exits non-zero. `--codes BANK,DAC,P
 from given codes instead of the model's calibration, for a circuit on which the model's cold start
 does not lock; its figures are then not the bench's. The run on the work-in-progress kick is in
 the note "The loop bench's relock run: its first run, on the work-in-progress kick".
+
+The run on this design, `python3 benches/model.py --loop-relock --corner typical --after-cycles 60`
+outside signoff on the tree of f973cfe (transistors, bank_inj extracted, the other cells schematic;
+the model's parameters measured in the same run): from bank 32, DAC 91 + 13/256 (the transistors'
+own 16 f_ref), trim 16, pol 1, a loss of 8 cycles and a return 270 ps later (the grid's worst at
+the deck's codes, its first pulse 233.4 ps from the phase before the loss on transistors, 230.0 ps
+in the model). The transistors took the kick from the first returning edge for 17 edges, as the
+logic around the model gives them, and then the switch's pulses. The phase a cycle, against the
+phase before the loss, transistors / model (codes held):
+
+| returning pulse | 0 | 3 | 6 | 9 | 12 | 16 (last kick) | 17 (first switch) | 20 | 25 | 30 | 40 | 59 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| transistors (ps) | -233.4 | -360.9 | -451.8 | -0.4 | -15.5 | -19.3 | -20.1 | -8.0 | -3.4 | -2.9 | -2.7 | -3.4 |
+| model (ps) | -230.0 | -250.7 | -364.6 | -449.1 | -496.1 | -14.0 | -15.2 | -3.4 | -0.3 | | | |
+
+(the phase before each pulse; -500 ps is the next tank period's 0, where both wrap: the
+transistors' kick carried the tank round faster than the model's, 3 pulses sooner.) The model relocks (within 3 ps
+for good) 21 cycles after the first edge with the codes held, 21 with the DAC frozen at 91, and
+the logic around the model 20; the transistors came within 3.4 ps by cycle 25 and stayed 2.6 to
+3.4 ps from the phase before the loss to the run's last cycle, a 14-cycle pattern of dips of about
+0.8 ps on top of it (SLOW's tracker, the DAC's sigma-delta stepping), so the run gives no
+relock_transistor_cycles (its last 8 cycles up to 3.36 ps off) and exits non-zero. The
+transistors' kick held the tank 20 ps from the switch's zero where the model's held it 15 ps; the
+3 ps that the transistors keep after the return is not in the model, and its cause was not traced
+(signoff/pending, relock-transistor-offset). 2478 s of CPU for the run, the model bench's part
+included.

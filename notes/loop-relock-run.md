@@ -68,3 +68,21 @@ through RELOCK with the kick and back to the switch as the logic around the mode
 reduction reads the pulses of both injections and the phase before each; the model alone given the
 transistors' pulses follows the transistors' phase within a few ps. On this circuit the kick's zero
 is 156 ps from the switch's, so no return relocks at the same zero within the run.
+
+## The run on the kick from the first returning edge (tree of f973cfe)
+
+- Run: `python3 benches/model.py --loop-relock --corner typical --after-cycles 60` outside signoff
+  (transistors, bank_inj extracted, the other cells schematic; the model's parameters measured in
+  the same run). A first run on the same design with the default window (33 returning cycles,
+  the model's 21 plus the tail and margin) ended with the transistors 2.73 to 3.44 ps from the
+  phase before the loss; the 60-cycle run was made to see whether they come back within 3 ps.
+- Gave: the kick from the first returning edge for 17 edges on transistors (inj_hold), then the
+  switch; the transistors' phase crossed the tank period 3 pulses before the model's and the kick
+  held it 20 ps from the phase before the loss (the model's 15 ps); after the hand-over the
+  transistors came within 3.4 ps by cycle 25 and stayed 2.6 to 3.4 ps off to cycle 59, with dips of
+  about 0.8 ps every 14 cycles. No relock_transistor_cycles (the last 8 cycles up to 3.36 ps off);
+  relock_model_cycles 21, relock_model_frozen_cycles 21, relock_logic_model_cycles 20. docs/loop.md
+  has the phases a cycle.
+- Open: the 3 ps that the transistors keep after the return is not in the model. Not traced; the
+  DAC frozen at 91 against the preset 91 + 13/256 accounts for about 0.4 ps (0.05 LSB of 780 kHz,
+  over the switch's slope 0.37), not 3. signoff/pending, relock-transistor-offset.
