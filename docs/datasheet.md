@@ -213,34 +213,33 @@ ramp and takes the bias as settled when the logic leaves BIAS, 256 ns after the 
 bias_beta's own bench starts it from a 1 us supply ramp (58.4 uA at 5 us, circuits/bias_beta.sp);
 the supply's ramp and the bias's start were never simulated with the logic, so the system must
 hold rst_n low until the supply and the bias have settled, and the datasheet's cold start figure
-adds to that time. In the sign-off run of commit eb59562 (`.ci/run`; model, its parameters from
-transistor runs with the drawn bank extracted, the switch injection, the coil at its corner's Q)
-cold start was 12.68 / 15.57 / 14.08 µs at typical / slow / fast, against the specification's 20
-µs. Where the time went, in reference cycles (8 ns), from each corner's coldstart trace in that run
-(`python3 tools/coldstart_states.py build/signoff/onilck/spec/model/CORNER` on the run's folders;
-PULLIN's polarity tests, each an ALIGN and a three-phase trim test, counted beside it; a test that
-reads right ends PULLIN and goes to FAST; SLIP is the zero choice's slip, with its ALIGN and POL in
-their columns):
+adds to that time. In the sign-off run of commit 01044ee (`.ci/run`; model, its parameters from
+transistor runs with the drawn bank extracted, the switch and the kick measured at the landing
+codes, the coil at its corner's Q) cold start was 15.43 / 14.13 / 12.28 µs at typical / slow /
+fast, against the specification's 20 µs. Where the time went, in reference cycles (8 ns), from each
+corner's coldstart trace in that run (`python3 tools/coldstart_states.py
+build/signoff/onilck/spec/model/CORNER` on the run's folders; PULLIN's polarity tests, each an
+ALIGN and a three-phase trim test, counted beside it; a test that reads right ends PULLIN and goes
+to FAST; SLIP is the zero choice's slip, with its ALIGN and POL in their columns):
 
 | corner | BIAS (with the reset's) | INJOFF | BANK | PULLIN + its polarity tests | ALIGN | POL | FAST | SLIP | ZCAL | SLOW | to lock | landed at |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typical | 34 | 16 | 812 | 51 + 22 (1 test, 0 flips) | 7 | 18 (1 test, 0 flips) | 113 | 29 (1 slip) | 355 | 130 | 1587 (12.68 µs) | bank 34, DAC 93 (code 93.41), ztrim 7, pol 1, offset -2.47 ps (spread 0.18) |
-| slow | 34 | 16 | 876 | 236 + 110 (5 tests, 4 flips) | 7 | 18 (1 test, 0 flips) | 122 | 29 (1 slip) | 371 | 130 | 1949 (15.57 µs) | bank 28, DAC 72 (code 71.46), ztrim 11, pol 1, offset -0.66 ps (spread 0.28) |
-| fast | 34 | 16 | 876 | 136 + 44 (2 tests, 1 flip) | 0 | 0 (0 tests, 0 flips) | 123 | 0 | 403 | 130 | 1762 (14.08 µs) | bank 38, DAC 81 (code 80.61), ztrim 4, pol 1, offset -1.15 ps (spread 0.28) |
+| typical | 34 | 16 | 1208 | 134 + 22 (1 test, 0 flips) | 0 | 0 (0 tests, 0 flips) | 64 | 0 | 323 | 130 | 1931 (15.43 µs) | bank 32, DAC 91 (code 91.11), ztrim 16, pol 1, offset +1.02 ps (spread 0.31) |
+| slow | 34 | 16 | 1138 | 90 + 22 (1 test, 0 flips) | 0 | 0 (0 tests, 0 flips) | 128 | 0 | 211 | 130 | 1769 (14.13 µs) | bank 27, DAC 83 (code 82.91), ztrim 16, pol 1, offset +1.76 ps (spread 0.34) |
+| fast | 34 | 16 | 876 | 96 + 22 (1 test, 0 flips) | 0 | 0 (0 tests, 0 flips) | 120 | 0 | 243 | 130 | 1537 (12.28 µs) | bank 36, DAC 82 (code 82.05), ztrim 16, pol 1, offset -0.59 ps (spread 0.33) |
 
-At typical and slow the pull-in ended at the other zero and the slip moved the tank to the chosen
-one (29 cycles, with ALIGN 7 and POL 18); at fast it ended at the chosen zero. At slow PULLIN took
-five polarity tests and four flips (236 + 110 cycles) before it read right, 2.8 us of its 15.57. The
-bank search and the zero calibration are most of the time (1167 of the 1587 cycles at typical, 1279
-of 1762 at fast). In the sign-off run of e645b61 (the coil at Q 11 at every corner, RELOCK_N 40)
-cold start was 12.66 / 13.82 / 16.24 µs.
+With the kick in PULLIN every pull-in ended at the chosen zero with one polarity test and no flip,
+and no slip came (pol set to ZERO_POL at PULLIN's entry). The bank search is most of the time
+(1208 of the 1931 cycles at typical: its windows widen where a trial lies near the target), then
+the zero calibration. In the sign-off run of eb59562 (the switch pulling in PULLIN) cold start was
+12.68 / 15.57 / 14.08 µs.
 
 ## Modes
 
 | mode | how | exercised by the logic bench (benches/logic.py, RTL around the model)? |
 |---|---|---|
 | automatic calibration and lock | reset, CTRL 0x03 and POL 0x00 (the reset values) | yes, every case on the switch's measured two-zero pull curves (the model bench runs of commit b29ff13 at each corner, folded by half a tank period), the logic bench on commit 846597f (docs/logic.md, "The logic bench"; `python3 benches/logic.py`): failures = 0 over 54 cases, one listed check not counted (relock_fast's relock_max, 25 cycles at one phase). Cold starts at three corners' parameters (12.66 / 14.27 / 18.08 µs at typical / slow / fast, every one ending at pol 1), pull-ins that end at the other zero and are slipped to the chosen one at each corner (zero_coldstart), a slip misread and corrected at each corner (zero_misread), a reference loss during PULLIN, POL, FAST, ZCAL and the slip (the loss cases, every step redone, the offset within 5 ps), the search's tie (search_tie, three seeds) and its highest and lowest landings at each corner, drift steps at three corners, the two temperature ramps at each corner from the worst landing (320000 cycles each, lock held, worst offset 1.01 to 1.75 ps), loss of lock; the polarity tests and catches (the tank moved by half a tank period at ALIGN, in POL, in FAST and in ZCAL) |
-| reference loss and relock | automatic (RELOCK: the kick from the first returning edge, codes held 14 cycles, then ALIGN and POL; a return at the other zero slipped to the chosen one; the steps not finished before the loss run again; a loss in BANK searches again; the codes are held without a slip's offset or step from the loss's detection) | yes, on the measured two-zero curves at three corners' parameters (the logic bench on commit 25372c5, `python3 benches/logic.py`: failures = 0 over 70 cases, six listed relock checks): relock, 16 returning phases each, and switch_relock, 32, read to the definition: 86 / 85 / 84 cycles at typical / slow / fast (listed misses: the returns the held codes leave at the other zero are back at the chosen one after the slip), every return ending at pol 1, locked again within 173 to 235 cycles; a loss in BANK, in a slip (the codes held from its detection) and while div_rst holds the divider (the recovery cases) |
+| reference loss and relock | automatic (RELOCK: the kick from the first returning edge, codes held 14 cycles, then ALIGN and POL; a return at the other zero slipped to the chosen one; the steps not finished before the loss run again; a loss in BANK searches again; the codes are held without a slip's offset or step from the loss's detection) | yes, on the model bench's measured curves of both injections at three corners' parameters (the logic bench in the sign-off run of 01044ee: failures = 0 over 71 cases, twelve listed checks of nine cases, none of them a relock check): relock, 16 returning phases each, and switch_relock, 32, read to the definition: 21 / 18 / 19 cycles at typical / slow / fast at worst, every return at the chosen zero (pol 1), locked again 171 cycles after each return; with INJ's override naming the switch, a return at the other zero slipped to the chosen one (loss_slip, slip_brake); a loss in BANK, in a slip (the codes held from its detection) and while div_rst holds the divider (the recovery cases) |
 | loss of lock and a new search | automatic (INJOFF: a new bank search, its count started clean, every catch re-armed) | yes: research_lock at three corners (a 250 ps kick while locked), research_step_slow (a -1 % step), research_restart_slow (CTRL.restart while locked): each ends locked on the codes the search's rule allows |
 | calibration failure | automatic (FAIL: cal_fail, bank 32, DAC 64, ztrim 16, injection off; left by reset, CTRL.restart or seq_en cleared) | yes: calfail (a target below the bank's range); fail_high, fail_dead, fail_rail and BANK's time-out (FLAGS2[0]) are not run on the mended tree (the time-out is met on the planted fault logic_search_abort) |
 | overrides (bank_ovr, dac_ovr, ztrim_ovr) | CTRL[2..4] with BANK, DAC, ZTRIM; ztrim_ovr also skips the polarity tests, the catches and the zero calibration; a change of an override's value in SLOW or LOCKED starts the lock monitor again | yes: ztrim_ovr_typical (a cold start under ztrim_ovr: no ZCAL, no flip, locked); that the codes reach the outputs (registers case); no closed loop with bank_ovr or dac_ovr |
@@ -263,37 +262,37 @@ signoff's, copied).
 
 <!-- results table: begin (written by docs/datasheet_table.py from a sign-off run; do not edit) -->
 
-From the sign-off run of commit eb59562 (.ci/run on a fresh clone with an empty HOME, beside the shared lock): signoff's spec/values.csv, spec/table.md and report.json of each configuration (written by docs/datasheet_table.py). min and max are over every corner (and mismatch sample) measured; typ is the typical corner's value (with mismatch samples: their median). — : no value in the run.
+From the sign-off run of commit 01044ee (.ci/run on a fresh clone with an empty HOME): signoff's spec/values.csv, spec/table.md and report.json of each configuration (written by docs/datasheet_table.py). min and max are over every corner (and mismatch sample) measured; typ is the typical corner's value (with mismatch samples: their median). — : no value in the run.
 
-Verdicts of the run: onilck: SIGNOFF OPEN; bank_inj: SIGNOFF PASS.
+Verdicts of the run: onilck: SIGNOFF PASS; bank_inj: SIGNOFF PASS.
 
 | row | figure | limit | min | typ | max | corners measured | verdict (signoff's) | from |
 |---|---|---|---|---|---|---|---|---|
-| onilck: range_low | `tuning.f_lowest_ghz` | ≤ 1.96 GHz | 1.649 | 1.713 | 1.773 | typical, slow, fast | met | transistors, the drawn bank extracted (other blocks schematic) |
-| onilck: range_high | `tuning.f_highest_ghz` | ≥ 2.04 GHz | 2.515 | 2.546 | 2.568 | typical, slow, fast | met | transistors, the drawn bank extracted (other blocks schematic) |
-| onilck: bank_overlap | `tuning.overlap_pct` | ≥ 30 % | 285.1 | 338.8 | 392.3 | typical, slow, fast | met | transistors, the drawn bank extracted (other blocks schematic) |
-| onilck: varactor_span | `tuning.span_steps` | ≥ 2 steps | 4.388 | 4.388 | 4.388 | typical | met | transistors, the drawn bank extracted (other blocks schematic) |
-| onilck: jitter | `model.jitter_ps` | ≤ 1.5 ps | 0.3092 | 0.4037 | 0.492 | typical, slow, fast | met | model (parameters from transistor runs of the extracted bank) |
-| onilck: jitter_stretch | `model.jitter_ps` | ≤ 1 ps | 0.3092 | 0.4037 | 0.492 | typical, slow, fast | stretch, gates nothing: met on the schematic (stretch) | model (parameters from transistor runs of the extracted bank) |
-| onilck: spur | `loop.spur_dbc` | ≤ -40 dBc | -69.6 | -52.51 | -52.51 | typical, slow, fast | met | transistors, the drawn bank extracted (other blocks schematic) |
-| onilck: period_error | `loop.period_pp_ps` | ≤ 5 ps | 0.7038 | 1.377 | 2.044 | typical, slow, fast | met | transistors, the drawn bank extracted (other blocks schematic) |
-| onilck: period_error_stretch | `loop.period_pp_ps` | ≤ 2 ps | 0.7038 | 1.377 | 2.044 | typical, slow, fast | stretch, gates nothing: missed on the schematic (stretch) | transistors, the drawn bank extracted (other blocks schematic) |
-| onilck: duty_locked | `loop.duty_dev_pct` | ≤ 3 % | 0.4482 | 0.5839 | 0.9585 | typical, slow, fast | met | transistors, the drawn bank extracted (other blocks schematic) |
-| onilck: duty | `buffer.duty_pct` | 47 to 53 % | 49.26 | 49.99 | 50.41 | typical, slow, fast, 90 values | met | transistors, the drawn bank extracted (other blocks schematic) |
+| onilck: range_low | `tuning.f_lowest_ghz` | ≤ 1.96 GHz | 1.637 | 1.699 | 1.759 | typical, slow, fast | met | transistors, the drawn bank extracted (other blocks schematic) |
+| onilck: range_high | `tuning.f_highest_ghz` | ≥ 2.04 GHz | 2.478 | 2.508 | 2.528 | typical, slow, fast | met | transistors, the drawn bank extracted (other blocks schematic) |
+| onilck: bank_overlap | `tuning.overlap_pct` | ≥ 30 % | 283.1 | 343.4 | 394.5 | typical, slow, fast | met | transistors, the drawn bank extracted (other blocks schematic) |
+| onilck: varactor_span | `tuning.span_steps` | ≥ 2 steps | 4.434 | 4.434 | 4.434 | typical | met | transistors, the drawn bank extracted (other blocks schematic) |
+| onilck: jitter | `model.jitter_ps` | ≤ 1.5 ps | 0.3269 | 0.3989 | 0.5015 | typical, slow, fast | met | model (parameters from transistor runs of the extracted bank) |
+| onilck: jitter_stretch | `model.jitter_ps` | ≤ 1 ps | 0.3269 | 0.3989 | 0.5015 | typical, slow, fast | stretch, gates nothing: met on the schematic (stretch) | model (parameters from transistor runs of the extracted bank) |
+| onilck: spur | `loop.spur_dbc` | ≤ -40 dBc | -66.36 | -49.99 | -49.99 | typical, slow, fast | met | transistors, the drawn bank extracted (other blocks schematic) |
+| onilck: period_error | `loop.period_pp_ps` | ≤ 5 ps | 0.9568 | 1.75 | 2.343 | typical, slow, fast | met | transistors, the drawn bank extracted (other blocks schematic) |
+| onilck: period_error_stretch | `loop.period_pp_ps` | ≤ 2 ps | 0.9568 | 1.75 | 2.343 | typical, slow, fast | stretch, gates nothing: missed on the schematic (stretch) | transistors, the drawn bank extracted (other blocks schematic) |
+| onilck: duty_locked | `loop.duty_dev_pct` | ≤ 3 % | 0.4523 | 0.5783 | 0.9554 | typical, slow, fast | met | transistors, the drawn bank extracted (other blocks schematic) |
+| onilck: duty | `buffer.duty_pct` | 47 to 53 % | 48.92 | 49.95 | 50.5 | typical, slow, fast, 90 values | met | transistors, the drawn bank extracted (other blocks schematic) |
 | onilck: pd_offset | `pd.offset_ps` | ≤ 3 ps | 0.07845 | 0.3939 | 1.276 | typical, 30 values | met | schematic (bbpd alone) |
-| onilck: track_bw | `model.track_bw_mhz` | 5 to 12 MHz | 7.302 | 8.647 | 10.12 | typical, slow, fast | met | model (parameters from transistor runs of the extracted bank) |
-| onilck: drift_bw | `model.drift_bw_khz` | ≤ 100 kHz | 56.27 | 68.9 | 76.03 | typical, slow, fast | met | model (parameters from transistor runs of the extracted bank) |
-| onilck: cold_start | `model.coldstart_us` | ≤ 20 us | 12.68 | 12.68 | 15.57 | typical, slow, fast | met | model (parameters from transistor runs of the extracted bank) |
-| onilck: relock | `model.relock_cycles` | ≤ 24 cycles | 86 | 86 | 91 | typical, slow, fast | open (pending: relock_cycles read to its definition (onilck/relock.py; notes/relock-definition.md): the worse of the model …) | model (parameters from transistor runs of the extracted bank) |
-| onilck: power | `loop.power_mw` | ≤ 18 mW | 10.21 | 10.21 | 10.21 | typical | met | transistors, the drawn bank extracted (other blocks schematic) |
-| onilck: lock_typical | `loop.wander_ps` | ≤ 3 ps | 1.826 | 1.826 | 1.826 | typical | met | transistors, the drawn bank extracted (other blocks schematic) |
-| onilck: lock_corners | `loop.wander_ps` | ≤ 3 ps | 1.661 | 1.826 | 2.053 | typical, slow, fast | met | transistors, the drawn bank extracted (other blocks schematic) |
-| onilck: agreement | `loop.agree_pct` | ≤ 20 % | 6.477 | 9.438 | 9.438 | typical, slow, fast | met | model against transistors, the drawn bank extracted (other blocks schematic) |
+| onilck: track_bw | `model.track_bw_mhz` | 5 to 12 MHz | 7.767 | 9.238 | 10.72 | typical, slow, fast | met | model (parameters from transistor runs of the extracted bank) |
+| onilck: drift_bw | `model.drift_bw_khz` | ≤ 100 kHz | 52.6 | 61.74 | 70.09 | typical, slow, fast | met | model (parameters from transistor runs of the extracted bank) |
+| onilck: cold_start | `model.coldstart_us` | ≤ 20 us | 12.28 | 15.43 | 15.43 | typical, slow, fast | met | model (parameters from transistor runs of the extracted bank) |
+| onilck: relock | `model.relock_cycles` | ≤ 24 cycles | 20 | 21 | 23 | typical, slow, fast | met | model (parameters from transistor runs of the extracted bank) |
+| onilck: power | `loop.power_mw` | ≤ 18 mW | 10.28 | 10.28 | 10.28 | typical | met | transistors, the drawn bank extracted (other blocks schematic) |
+| onilck: lock_typical | `loop.wander_ps` | ≤ 3 ps | 1.342 | 1.342 | 1.342 | typical | met | transistors, the drawn bank extracted (other blocks schematic) |
+| onilck: lock_corners | `loop.wander_ps` | ≤ 3 ps | 1.342 | 1.342 | 2.028 | typical, slow, fast | met | transistors, the drawn bank extracted (other blocks schematic) |
+| onilck: agreement | `loop.agree_pct` | ≤ 20 % | 3.843 | 6.386 | 6.97 | typical, slow, fast | met | model against transistors, the drawn bank extracted (other blocks schematic) |
 | onilck: logic_bench | `logic.failures` | ≤ 0 checks | 0 | 0 | 0 | typical | met | RTL (Icarus, cocotb) |
-| onilck: logic_cases | `logic.cases` | ≥ 5 cases | 70 | 70 | 70 | typical | met | RTL (Icarus, cocotb) |
+| onilck: logic_cases | `logic.cases` | ≥ 5 cases | 71 | 71 | 71 | typical | met | RTL (Icarus, cocotb) |
 | onilck: logic_reset | `logic.reset_unknowns` | ≤ 0 bits | 0 | 0 | 0 | typical | met | RTL (Icarus, cocotb) |
-| onilck: slack_setup | `flow.setup_slack_ns` | ≥ 0 ns | 0.7879 | 0.7879 | 0.7879 | typical | met | routed netlist (OpenROAD flow) |
-| onilck: slack_hold | `flow.hold_slack_ns` | ≥ 0 ns | 0.1054 | 0.1054 | 0.1054 | typical | met | routed netlist (OpenROAD flow) |
+| onilck: slack_setup | `flow.setup_slack_ns` | ≥ 0 ns | 0.4329 | 0.4329 | 0.4329 | typical | met | routed netlist (OpenROAD flow) |
+| onilck: slack_hold | `flow.hold_slack_ns` | ≥ 0 ns | 0.1037 | 0.1037 | 0.1037 | typical | met | routed netlist (OpenROAD flow) |
 | onilck: route_clean | `flow.violations` | ≤ 0 violations | 0 | 0 | 0 | typical | met | routed netlist (OpenROAD flow) |
 | bank_inj: bank_dnl | `bank.dnl_lsb` | ≤ 0.5 LSB | 0.03556 | 0.03975 | 0.04591 | typical, slow, fast | met | extracted layout (bank_inj alone) |
 

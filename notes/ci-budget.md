@@ -472,3 +472,21 @@
   ngspice processes) ran beside it. The same work took 183.9 core-minutes in the run of c2a76e2 with
   more beside it: about 21 core-minutes between two runs, which the machine's load, not measured in
   either, must account for.
+
+## The run of 01044ee, with the kick
+
+- What the kick adds: the model bench's parameter decks scan the kick's pull curve at the landing
+  codes (8 coarse and 6 dense pulsed runs), 296 s of its 761 s at typical (the model bench outside
+  signoff on db26136: kick_coarse 162.6 s, kick_dense 133.4 s), about 15 core-minutes over the
+  three corners. The loop bench measured it too at first (it runs the model's cold start, whose
+  PULLIN selects the kick): its logic now runs with INJ's override naming the switch, so it scans
+  no kick (benches/model.py, model_part; its loop rows at typical to every printed digit as with the
+  kick: `signoff sim signoff/onilck.toml loop --corner typical` on the tree of f973cfe, 1145
+  core-seconds). The fourth fault (logic_kick_relock) runs the three relock cases, about 10 s of two
+  cores.
+- `.ci/run` on a fresh clone of 01044ee with an empty HOME, beside the shared lock: 38 min 4 s on 8
+  cores, 190.9 core-minutes (user 189.2 + sys 1.7 min), exit 0: bank_inj SIGNOFF PASS, onilck
+  SIGNOFF PASS (24 of 24 spec items, 4 of 4 faults); onilck's spec check 1943 s, its four faults
+  162 s; 555 tests. The transistor relock run (one ngspice process) ran beside it for its first 16
+  minutes. Under the 200 by 9.1; the runs of the same work before the kick spread by about 28
+  core-minutes (162.5 to 190.7), so a busier machine could take this work over the 200.
