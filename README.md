@@ -156,7 +156,7 @@ GHz with its shunt capacitance: 10.94 / 9.94 / 11.93).
 | power | ≤ 18 mW (typical) | 10.21 mW | 8.98 | 12.23 (printed) | transistors, extracted bank, loop bench |
 | lock_typical, lock_corners | wander ≤ 3 ps | 1.83 | 2.05 | 1.66 ps: locked | transistors, extracted bank, loop bench |
 | agreement | ≤ 20 % | 9.44 | 6.48 | 8.73 % | model against transistors (extracted bank), loop bench |
-| logic_bench, logic_cases, logic_reset | 0, ≥ 5, 0 | 0 failures (six listed checks aside), 70 cases, 0 unknown bits | | | RTL (Icarus, cocotb) |
+| logic_bench, logic_cases, logic_reset | 0, ≥ 5, 0 | 0 failures (six listed checks aside), 71 cases, 0 unknown bits | | | RTL (Icarus, cocotb) |
 | slack_setup, slack_hold, route_clean | ≥ 0, ≥ 0, 0 | 0.788 ns, 0.105 ns, 0 violations (worst of the slow and fast Liberty, 5 % derate) | | | OpenROAD flow, routed (docs/logic.md, The flow) |
 | bank_dnl (signoff/bank_inj.toml) | ≤ 0.5 LSB | 0.040 | 0.036 | 0.046 LSB | extracted layout of bank_inj alone, bank bench |
 
@@ -324,16 +324,17 @@ printed digit, in 22 min 14 s and 24.5 core-minutes; `make loop` was not run on 
 this design (the loop bench outside signoff on 464aac4 at typical and slow is in docs/loop.md and
 notes/loop-dac-preset.md, on 03b7824 at fast in notes/loop-period-error.md).
 
-CI time: `.ci/run` on a fresh clone of commit 5fb516f with an empty HOME, beside the shared lock,
-took 38 min 3 s on 8 cores and 162.5 core-minutes (user plus sys of `time .ci/run`: 160.8 + 1.7
+CI time: `.ci/run` on a fresh clone of commit cd85199 with an empty HOME, beside the shared lock,
+took 45 min 32 s on 8 cores and 190.7 core-minutes (user plus sys of `time .ci/run`: 188.8 + 2.0
 min), exit 0: bank_inj SIGNOFF PASS and onilck SIGNOFF OPEN (relock open; onilck's spec check
-1931 s, its three faults 208 s after it; 533 tests); within the 60 minutes on 8 cores and the
-project's 200 core-minutes; on a 2-core machine that is about 81 minutes of both cores. One block
-bench of other work (two ngspice processes) shared the machine with it. The run before it, of
-c2a76e2 (the same work less one test), took 48 min 29 s and 183.9 core-minutes with more work
-beside it, so the same work moved by about 21 core-minutes between the two runs; against the run
-of eb59562 (203.5), the two logic faults run their own tests on the cases they fail instead of the
-whole logic bench, 13 core-minutes each (notes/ci-budget.md has the runs).
+2334 s, its three faults 238 s after it; 533 tests, 71 logic cases with 0 failures); within the 60
+minutes on 8 cores and the project's 200 core-minutes; on a 2-core machine that is about 95 minutes
+of both cores. A block bench of other work (up to three ngspice processes) shared the machine with
+it. The run of 5fb516f (the same work less one logic case and SLOW's lock fix) took 38 min 3 s and
+162.5 core-minutes with less beside it, so the same work moves by more than 20 core-minutes between
+runs on this machine; against the run of eb59562 (203.5), the two logic faults run their own tests
+on the cases they fail instead of the whole logic bench, 13 core-minutes each (notes/ci-budget.md
+has the runs).
 
 ## Layout of the project
 

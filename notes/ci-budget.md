@@ -472,3 +472,13 @@
   ngspice processes) ran beside it. The same work took 183.9 core-minutes in the run of c2a76e2 with
   more beside it: about 21 core-minutes between two runs, which the machine's load, not measured in
   either, must account for.
+
+## The run of cd85199
+
+- `.ci/run` on a fresh clone of cd85199 (5fb516f's work, SLOW's lock fix and one more logic case)
+  with an empty HOME, beside the shared lock: 45 min 32 s on 8 cores, 190.7 core-minutes (user
+  188.8 + sys 2.0 min), exit 0: bank_inj SIGNOFF PASS, onilck SIGNOFF OPEN (relock 86 / 91 / 87
+  cycles, open; 23 of 24 spec items; 71 logic cases, 0 failures); onilck's spec check 2334 s, its
+  three faults 238 s. A block bench of other work (up to three ngspice processes) ran beside it.
+  Three runs of nearly the same work gave 183.9, 162.5 and 190.7 core-minutes: the margin under
+  the 200 is smaller than that spread.
