@@ -217,7 +217,7 @@ model and tuning benches of the sign-off run of e645b61 (the coil at Q 11 at eve
 titles name the run), not redrawn from this one. The logic bench's cases carry the parameters of
 this design's model bench at each corner (tests/cases/, written by tools/logic_cases.py from
 `signoff sim signoff/onilck.toml model --corner C` on the tree of b29ff13, the coil at Q 11); 16 of
-its 70 cases run the paths back to lock (docs/logic.md, "The recovery cases": a new search after
+its 71 cases run the paths back to lock (docs/logic.md, "The recovery cases": a new search after
 lock at each corner, a loss in BANK and in a slip, track_start in BANK and while locked, the slip in
 the varactor's flat part, the overrides, seq_en), each with what it read before the paths were
 mended; six listed checks are not counted (tests/cases/listed_misses.txt, printed by the bench and
