@@ -358,7 +358,10 @@ run (one ngspice process, outside CI) shared the machine with it for its first 1
 the run of cd85199 (190.7 core-minutes), the model bench now scans the kick's pull curve at each
 corner (about 300 core-seconds a corner) and the loop bench measures no kick (its logic runs with
 INJ's override naming the switch), and the fourth fault adds about 10 s of two cores
-(notes/ci-budget.md has the runs).
+(notes/ci-budget.md has the runs). The same on a fresh clone of d071278 (01044ee's design with the
+docs of its run) on an otherwise idle machine: 31 min 34 s and 155.9 core-minutes (154.4 + 1.5),
+exit 0, both SIGNOFF PASS, every figure of both configurations' spec/values.csv the same as in
+01044ee's run.
 
 ## Layout of the project
 

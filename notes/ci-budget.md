@@ -500,3 +500,8 @@
   162 s; 555 tests. The transistor relock run (one ngspice process) ran beside it for its first 16
   minutes. Under the 200 by 9.1; the runs of the same work before the kick spread by about 28
   core-minutes (162.5 to 190.7), so a busier machine could take this work over the 200.
+- `.ci/run` on a fresh clone of d071278 (01044ee's design, the docs of its run merged) with an empty
+  HOME, nothing else on the machine: 31 min 34 s on 8 cores, 155.9 core-minutes (user 154.4 + sys
+  1.5 min), exit 0, bank_inj and onilck SIGNOFF PASS; onilck's spec check 1593 s, its four faults
+  166 s; 555 tests; both configurations' spec/values.csv line for line as in 01044ee's run. The
+  same work took 35 core-minutes more beside one ngspice process (01044ee's run).
