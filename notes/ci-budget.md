@@ -504,4 +504,6 @@
   HOME, nothing else on the machine: 31 min 34 s on 8 cores, 155.9 core-minutes (user 154.4 + sys
   1.5 min), exit 0, bank_inj and onilck SIGNOFF PASS; onilck's spec check 1593 s, its four faults
   166 s; 555 tests; both configurations' spec/values.csv line for line as in 01044ee's run. The
-  same work took 35 core-minutes more beside one ngspice process (01044ee's run).
+  same work took 190.9 core-minutes in 01044ee's run, with one ngspice process beside it for its
+  first 16 minutes: 35 core-minutes between two runs of the same figures, more than the margin
+  under the 200 that the slower one left.
