@@ -31,8 +31,11 @@ the model of the pulled oscillator is Python.
 1. Reset and bias settling; injection off.
 2. Bank search: a counter frequency detector counts div against the reference (div's edges in div's
    own domain, the window crossed by synchronisers) with injection off and the DAC at code 96; a
-   binary search over the six bank bits with windows widening from 32 to 128 reference cycles. A
-   target outside the bank's range raises cal_fail and parks the codes (bank 32, DAC 64, trim 16).
+   binary search over the six bank bits with windows of 32, 32, 64, 64, 256 and 256 reference
+   cycles, a count equal to its window counted again over twice the window up to 256 (740 cycles
+   when every count is sure: rtl/bank_search.sv's header; 876 to 1208 in the cold starts of the
+   sign-off run of 01044ee, docs/datasheet.md). A target below the bank's range raises cal_fail
+   and parks the codes (bank 32, DAC 64, trim 16).
 3. Injection on and pull-in, with the kick (inj_pair: an NMOS pair over a pulsed tail that pulls
    charge from one tank node, so its pull repeats once a tank period and has one stable zero, which
    pulse_gen places on the switch's chosen zero); the DAC steered by the detector's slip direction.
@@ -125,8 +128,10 @@ written from the final sign-off run (signoff/pending, key datasheet).
   dBc, unmet: notes/loop-spur-attempts.md) is gone. Its cost is that it can lock the tank at either
   of two crossings half a tank period apart: div2_tspc's polarity select (pol, driven by the
   logic's polarity test) puts div back in the detector's slot at either one. The switch's n-well
-  follows the higher tank node through two small PMOS (XWp, XWn), so its junctions are never
-  forward biased by the tank's swing above vdd. The specification's NMOS pair is back as the kick
+  follows the higher tank node through two small PMOS (XWp, XWn), so that the tank's swing above
+  vdd forward biases its junctions by at most 0.097 / 0.105 / 0.083 V at typical / slow / fast
+  while locked, and by 0.37 V in the loop deck's first nanosecond (the loop bench's junction_fwd_v
+  and junction_fwd_run_v in the sign-off run of 01044ee). The specification's NMOS pair is back as the kick
   for pull-in and relock (inj_pair), as a current injection from one tank node over a pulsed tail
   (the pair's gates at vdd and vss, its sources pulled low by the tail while the kick lasts): its
   pull has one stable zero a tank period, where the switch's two zeros leave a returning tank at
@@ -259,7 +264,8 @@ test, the logic bench with --strict on the few cases that the fault fails (signo
 zero_misread_slow, 1 failure; loss_bank_typical and track_in_bank_typical end in FAIL after BANK's
 time-out, 11 failures; the three relock cases, 80 to 93 cycles at the returns left at the other
 zero, 3 failures; on patched copies of this design's tree); bbpd's offset trim ten times too wide
-(caught by pd_offset, over 50 ps); and in signoff/bank_inj.toml the layout's missing via between
+(caught by pd_offset, 56.2 ps at typical's sample 7, 50.3 to 56.2 over the 30 samples, in the
+sign-off run of 01044ee); and in signoff/bank_inj.toml the layout's missing via between
 bit 2's switch and its outn-side plate (caught by LVS). The bank search's swapped sign
 (tests/faults/logic_bank_sign.patch) is no [[fault]] of signoff/onilck.toml; the search's unit test
 plants it.

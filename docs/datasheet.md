@@ -39,7 +39,8 @@ runs of the blocks.
 - Zero choice: the sequencer always ends at the zero where the pulse sits on clk_out's falling
   edge (pol = 1), so the rising edges, which a processor's flip-flops time, keep their period; a
   tank at the other zero (after pull-in, after a reference loss) is slipped there by half a tank
-  period with a DAC offset, logic only, with no runt pulse or missing edge on clk_out.
+  period with a DAC offset, logic only: no output is switched (no bench reads clk_out's edges
+  through a slip).
 - Self-calibrating: a counter frequency detector and a binary bank search with widening windows
   (injection off), pull-in with polarity tests, divider alignment, a polarity test, a
   detector-zero calibration by pulse skipping, and drift tracking of at most 100 kHz bandwidth that
@@ -238,7 +239,7 @@ the zero calibration. In the sign-off run of eb59562 (the switch pulling in PULL
 
 | mode | how | exercised by the logic bench (benches/logic.py, RTL around the model)? |
 |---|---|---|
-| automatic calibration and lock | reset, CTRL 0x03 and POL 0x00 (the reset values) | yes, every case on the switch's measured two-zero pull curves (the model bench runs of commit b29ff13 at each corner, folded by half a tank period), the logic bench on commit 846597f (docs/logic.md, "The logic bench"; `python3 benches/logic.py`): failures = 0 over 54 cases, one listed check not counted (relock_fast's relock_max, 25 cycles at one phase). Cold starts at three corners' parameters (12.66 / 14.27 / 18.08 µs at typical / slow / fast, every one ending at pol 1), pull-ins that end at the other zero and are slipped to the chosen one at each corner (zero_coldstart), a slip misread and corrected at each corner (zero_misread), a reference loss during PULLIN, POL, FAST, ZCAL and the slip (the loss cases, every step redone, the offset within 5 ps), the search's tie (search_tie, three seeds) and its highest and lowest landings at each corner, drift steps at three corners, the two temperature ramps at each corner from the worst landing (320000 cycles each, lock held, worst offset 1.01 to 1.75 ps), loss of lock; the polarity tests and catches (the tank moved by half a tank period at ALIGN, in POL, in FAST and in ZCAL) |
+| automatic calibration and lock | reset, CTRL 0x03 and POL 0x00 (the reset values) | yes, on the model bench's measured curves of both injections at three corners' parameters (the logic bench in the sign-off run of 01044ee, `python3 benches/logic.py` under signoff: failures = 0 over 71 cases, twelve listed checks of nine cases not counted). Cold starts at three corners' parameters (15.43 / 14.13 / 12.28 µs at typical / slow / fast, every one ending at pol 1 with no slip); with INJ's override naming the switch, pull-ins at the other zero (the tank moved there as ALIGN is first entered: a stand-in) slipped to the chosen one (zero_coldstart), a slip misread and corrected (zero_misread), a loss in the slip (loss_slip); a reference loss during PULLIN, POL, FAST and ZCAL (the loss cases, every step redone); the search's tie (search_tie, three seeds); its highest and lowest landings at each corner (listed misses: the count read the other side of its edge at the cases' seed, the cold starts locked); drift steps at three corners, the two temperature ramps at each corner from the worst landing, loss of lock; the polarity tests and catches (the tank moved by half a tank period at ALIGN, in POL, in FAST and in ZCAL) |
 | reference loss and relock | automatic (RELOCK: the kick from the first returning edge, codes held 14 cycles, then ALIGN and POL; a return at the other zero slipped to the chosen one; the steps not finished before the loss run again; a loss in BANK searches again; the codes are held without a slip's offset or step from the loss's detection) | yes, on the model bench's measured curves of both injections at three corners' parameters (the logic bench in the sign-off run of 01044ee: failures = 0 over 71 cases, twelve listed checks of nine cases, none of them a relock check): relock, 16 returning phases each, and switch_relock, 32, read to the definition: 21 / 18 / 19 cycles at typical / slow / fast at worst, every return at the chosen zero (pol 1), locked again 171 cycles after each return; with INJ's override naming the switch, a return at the other zero slipped to the chosen one (loss_slip, slip_brake); a loss in BANK, in a slip (the codes held from its detection) and while div_rst holds the divider (the recovery cases) |
 | loss of lock and a new search | automatic (INJOFF: a new bank search, its count started clean, every catch re-armed) | yes: research_lock at three corners (a 250 ps kick while locked), research_step_slow (a -1 % step), research_restart_slow (CTRL.restart while locked): each ends locked on the codes the search's rule allows |
 | calibration failure | automatic (FAIL: cal_fail, bank 32, DAC 64, ztrim 16, injection off; left by reset, CTRL.restart or seq_en cleared) | yes: calfail (a target below the bank's range); fail_high, fail_dead, fail_rail and BANK's time-out (FLAGS2[0]) are not run on the mended tree (the time-out is met on the planted fault logic_search_abort) |
@@ -364,11 +365,14 @@ The tuning curves, lock transient and phase noise are drawn from the sign-off ru
   the results table's row spur. Its cost is that it can lock the tank at
   either of two crossings half a tank period apart: div2_tspc's polarity select (pol, driven by the
   logic's polarity tests) puts div back in the detector's slot at either one (below). The switch's
-  n-well follows the higher tank node through two small PMOS (XWp, XWn, 2u each), so its junctions
-  are not forward biased by the tank's swing above vdd.
-- Pulse width: inj is 96.6 ps wide at typical, 123.8 ps slow, 74.0 ps fast, and the switch's
+  n-well follows the higher tank node through two small PMOS (XWp, XWn, 2u each), so that the
+  tank's swing above vdd forward biases its junctions by at most 0.097 / 0.105 / 0.083 V at typical
+  / slow / fast while locked, 0.37 V in the loop deck's first nanosecond (the loop bench's
+  junction_fwd_v and junction_fwd_run_v in the sign-off run of 01044ee).
+- Pulse width: inj is 96.5 ps wide at typical, 123.8 ps slow, 74.1 ps fast, and the switch's
   gate injb is below vdd/2 for 97.2 / 124.8 / 74.7 ps (pulse_gen's block bench with inj
-  into bank_inj itself, at each corner on the tree of commit e1c13b1, schematic), where the
+  into bank_inj itself, at each corner on the tree of commit db26136, schematic; the kick's pulse
+  102.5 / 131.5 / 81.3 ps wide in the same runs: pulse_gen's header), where the
   specification says about 100 ps. The delay that sets it is part RC (an rppd and a cap_cmim) and
   part two inverters' gate delays, which slow at the slow corner: the width widens at slow and
   narrows at fast, against the switch's on-resistance, which is high at slow and low at fast, so

@@ -757,11 +757,13 @@ stable zeros, or when the case keeps it with "pull_shape_keep" and a reason. The
 nothing written when a file is missing, not JSON or incomplete, a case names an unknown corner or
 case, or a pull shape is garbled (tests/test_logic_cases.py).
 
-The cases of bf56084: all 26 written from the model bench runs `signoff sim signoff/onilck.toml
-model --corner C` at typical, slow and fast on the tree of b29ff13, each run's model_params.json
-copied to build/run/CORNER/ (dated 2026-12-21 00:36 UTC in every case's source). Which case takes
-which corner is under "Where the cases' parameters come from" (above). Every switch_ case's source
-says its measured two-zero curve is used and the stand-in left out; no case has pull_shape_keep.
+The cases of a50cc98 and after: every case written from the model bench runs `python3
+benches/model.py --corner C` outside signoff at typical, slow and fast on the tree of db26136 (the
+tank with inj_pair's drains, the kick's pull curve measured), `--made-by` naming those runs in
+every case's source. The checks and scenarios that the new landing moved (the banks, the stand-in
+kicks of seven zero-choice cases) and the nine cases with listed checks are in
+notes/logic-cases-kick-tank.md. Which case takes which corner is under "Where the cases'
+parameters come from" (above).
 
 History: the first run of the script wrote the 14 cases of that time (typical: calfail, coldstart,
 drift_step, lossoflock, ramp_heating, ramp_cooling, registers, relock; slow and fast: coldstart,
@@ -794,7 +796,9 @@ in place of the single typical-like stand-in each.
 - The polarity test reads only signs at the trim's two ends: a tank held beyond the trim's reach
   in the right polarity (the codes far off, e.g. after a catch's runaway) reads wrong in both, and
   the sequence then goes on with the last test's polarity (notes/logic-polarity-catch.md).
-- Cold start: the bank search (1010 cycles at every corner here) is the largest part, and it
+- Cold start: the bank search (876 / 1138 / 1208 cycles at fast / slow / typical in the cold
+  starts of the sign-off run of 01044ee; 1010 at every corner in the run this bullet was first
+  written from) is the largest part, and it
   depends on where the target falls among the trials' frequencies: three unsure counts (bits 5, 3
   and 2) make 1535 cycles, and with the longest calibration seen (580 cycles) that is about 2420
   cycles, 19.4 us, inside the limit of 20 us without margin (seen at fast with the search at DAC 88;
@@ -806,10 +810,11 @@ in place of the single typical-like stand-in each.
   table's (above), not a closed-loop run. The temperature drift is measured at typical only.
 - The freeze rule's choice is weak in the DAC loop's dead zone: either code is then within about one
   trim step.
-- The relock figure is the pull curve's (the circuit's): the worst phases return near the tank's
-  unstable point; the logic keeps injection on from the first returning edge and holds the codes
-  65 cycles or more. The row reads the relock from held codes; the returns at the other zero are
-  then slipped to the chosen one, which the model bench prints beside it (relock_zero_cycles).
+- The relock figure is the kick's pull curve's (the circuit's): the worst phases return next to
+  the kick's unstable zero; the logic selects the kick from the loss's detection (inj_hold) and
+  holds the codes through RELOCK's 14 cycles, 17 kicks from the first returning edge. With INJ's
+  override naming the switch, the returns at the other zero are slipped to the chosen one, 84 to
+  86 cycles after the first edge (the relock cases on 25372c5, before the kick).
 - SLOW's time-out (4095 cycles, then a loss of lock) is not exercised by a case: no case keeps
   SLOW from locking.
 - benches/cosim/smoke.sp and smoke_frac.sp (tests/test_rtl_cosim.py, ngspice) were not run on this
