@@ -367,7 +367,8 @@ INJ's override naming the switch), and the fourth fault adds about 10 s of two c
 (notes/ci-budget.md has the runs). The same on a fresh clone of d071278 (01044ee's design with the
 docs of its run) on an otherwise idle machine: 31 min 34 s and 155.9 core-minutes (154.4 + 1.5),
 exit 0, both SIGNOFF PASS, every figure of both configurations' spec/values.csv the same as in
-01044ee's run.
+01044ee's run. The last, on a fresh clone of b1b6056 (d071278's design with docs corrected):
+35 min 56 s and 172.1 core-minutes (170.4 + 1.6), exit 0, both SIGNOFF PASS, the same figures.
 
 ## Layout of the project
 
