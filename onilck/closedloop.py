@@ -46,7 +46,12 @@ that never comes is an error), "losses" (loss_list: reference losses at a state'
 it, or c cycles after an earlier write; a write that never comes is an error), "law_steps"
 (law_step_list: a relative step of the free-running frequency, at a cycle or at a state's visit;
 one that never comes is an error) and, for a cold start from the other polarity, "pol" (written
-into the POL register's value bit during BIAS, which takes it).
+into the POL register's value bit during BIAS, which takes it). "div_dead": 0 or 1 (div_dead_of)
+stands for an oscillator that never starts: from time 0 div stays at that level (no edge comes, so
+the logic's div domain stays in its reset and the frequency detector counts nothing) and the
+detector, sampling a static div at refd, reads that level as bb at every edge (1 = div early).
+The coldstart and sequence scenarios also return "flags2" (register FLAGS2, read at the run's end,
+after the other registers).
 Returned dicts always hold "reset_unknowns", "cycles", "kicked" (the kicks applied), "written" (the
 writes made: the edge that took each), "stepped" (the law steps made), "pol" (the last
 cycle's) and "trace" (one entry a reference cycle: n, state, bank, dac, code (the tracker's
@@ -139,7 +144,11 @@ Scenarios:
   (inj_off), to the first entry into each state (first_in), the states visited from it, the
   banks at which `locked` was high after it), loss_held (each reference loss: the loss cycles at
   which the DAC output was not the tracker's held code, or the bank moved) and slip_visits (each
-  visit of SLIP: its length, its largest |offset|, the state after it).
+  visit of SLIP: its length, its largest |offset|, the state after it), and where the run ends
+  (end_offset over the trace's last END_TAIL cycles, the model's phase, not the logic's reading):
+  e_end_ps, zero_end_ps, zero_end_pol (0: the zero at e = 0, the pol = 0 zero; 1: the other, near
+  T0/2, the chosen zero), offset_end_ps and spread_end_ps (as the cold start's offset_mean_ps and
+  offset_spread_ps).
 """
 
 from __future__ import annotations
@@ -343,6 +352,26 @@ def zero_of(params: m.Params, e_ps: float) -> float:
     return float(z) if z is not None else -T0_PS / 2
 
 
+END_TAIL = 256   # end_offset: the sequence scenario reads the phase over its last cycles
+
+
+def end_offset(params: m.Params, e_ps) -> dict:
+    """Where a run ends, from the phases e (ps) the pulses met over its last cycles: e_end_ps (their
+    circular mean), zero_end_ps (zero_of: the zero-pull point of the zero the tank sits at),
+    zero_end_pol (0 for the zero at e = 0, where div is in the detector's slot at pol = 0; 1 for
+    the other, near T0/2, where it is at pol = 1), offset_end_ps and spread_end_ps (the mean and the
+    standard deviation of e against that zero, wrapped). ValueError: no phases, or one not a finite
+    number."""
+    if isinstance(e_ps, (str, bytes)):
+        raise ValueError("the phases must be numbers, not a string")
+    e = np.asarray(e_ps, dtype=float)
+    mean = circ_mean(e)                               # garbled or empty: ValueError
+    zero = zero_of(params, mean)
+    rel = m.wrap_array(e - zero, T0_PS)
+    return {"e_end_ps": mean, "zero_end_ps": zero, "zero_end_pol": 0 if zero == 0.0 else 1,
+            "offset_end_ps": float(np.mean(rel)), "spread_end_ps": float(np.std(rel))}
+
+
 class ShiftedLaw:
     """The corner's frequency law with a relative offset of the free-running frequency (the
     harness's step and ramp): f = law.f_hz(bank, dac) * (1 + rel)."""
@@ -419,6 +448,7 @@ def run(params: m.Params, scenario: dict, workdir: Path, rtl_dir: Path | None = 
         raise TypeError("params must be an onilck.model.Params")
     if not isinstance(scenario, dict) or scenario.get("kind") not in KINDS:
         raise ValueError(f"scenario must be a dict whose kind is one of {KINDS}: {scenario!r}")
+    div_dead_of(scenario)          # garbled: ValueError here, before the simulator starts
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     build_dir = build(workdir, rtl_dir)
@@ -556,6 +586,7 @@ class Loop:
         self.law_steps = []        # the scenario's steps of the free-running frequency (law_step_list)
         self.stepped = []          # the steps made: {"i", "n" (the first cycle at the new law), "rel"}
         self.extra = False         # the trace also holds dac_trk, slip_off, inj_out and div_rst
+        self.div_dead = None       # div_dead_of: div held at this level and bb reading it (None: running)
         self._entries = {}         # state -> times entered so far
         self._state_prev = None
         self._in_state = 0         # cycles in the present state
@@ -622,7 +653,7 @@ class Loop:
         d = self.dut
         d.clk.value = 0
         d.rst_n.value = 0
-        d.div.value = 0
+        d.div.value = 0 if self.div_dead is None else self.div_dead
         d.bb.value = 0
         d.reg_we.value = 0
         d.reg_addr.value = 0
@@ -751,7 +782,8 @@ class Loop:
             if op[1] == "r":
                 self.reads[op[2]] = out["reg_rdata"]
         if self.ref_on:
-            self.bb = self.osc.bb(ztrim)
+            # a dead oscillator's div stands still: the detector reads its level at every refd
+            self.bb = self.osc.bb(ztrim) if self.div_dead is None else self.div_dead
         e_before = self.osc.e
         advance = self._advance_ps()
         self.osc.step(bool(inj) and self.ref_on, bank, dac, ref=self.ref_on,
@@ -794,8 +826,8 @@ class Loop:
             events.append((now + T_REF_PS // 2 + 2, "rst", 1))
         # div edges up to the next reference edge, from the advance after this step
         end = now + T_REF_PS
-        if div_rst and not self.align_next:
-            self.next_j = None
+        if (div_rst and not self.align_next) or self.div_dead is not None:
+            self.next_j = None              # the divider held, or a dead oscillator: no edge
         else:
             advance_ps = self._advance_ps()
             if self.next_j is None:
@@ -863,6 +895,18 @@ class Loop:
         self._op((cycle, "a", addr, 0))
         self._op((cycle + 1, "r", addr, 0))
         return cycle + 1
+
+
+def div_dead_of(sc: dict) -> int | None:
+    """The scenario's "div_dead": None without it (the oscillator runs), else the level, 0 or 1
+    (an integer), at which div stands from time 0 for an oscillator that never starts.
+    ValueError when garbled (a bool, a string, another number)."""
+    v = sc.get("div_dead")
+    if v is None:
+        return None
+    if not (_whole(v) and v in (0, 1)):
+        raise ValueError(f"div_dead must be 0 or 1, the level div stands at: {v!r}")
+    return v
 
 
 def kick_list(sc: dict) -> list[dict]:
@@ -1193,6 +1237,7 @@ async def _coldstart(loop: Loop, sc: dict) -> dict:
     last = loop.trace[-1]
     res.update(cal_fail=_int(loop.dut.cal_fail), state=last["state"], bank=last["bank"],
                dac=last["dac"], ztrim=last["ztrim"], inj=last["inj"])
+    res["flags2"] = await _read_reg(loop, FLAGS2)
     return res
 
 
@@ -1551,6 +1596,7 @@ async def _sequence(loop: Loop, sc: dict, preset: dict | None) -> dict:
                 events[f"{kind}{i}"] = x["edge"]
     losses = [(x["n"], x["cycles"]) for x in loop.lost if x["n"] + x["cycles"] <= len(loop.trace)]
     res = sequence_summary(loop.trace, events, losses)
+    res.update(end_offset(loop.p, [r["e_ps"] for r in loop.trace[-END_TAIL:]]))
     dropped = [w for w in loop.written if not loop.trace[w["n"]]["ref"]] \
         if all(w["n"] < len(loop.trace) for w in loop.written) else loop.written
     if dropped:
@@ -1560,6 +1606,7 @@ async def _sequence(loop: Loop, sc: dict, preset: dict | None) -> dict:
                hold_reached=run >= hold, law_rel=loop.law.rel)
     res["flags"] = await _read_reg(loop, FLAGS)
     res["pol_rd"] = await _read_reg(loop, POL_RD)
+    res["flags2"] = await _read_reg(loop, FLAGS2)
     return res
 
 
@@ -1594,6 +1641,7 @@ if cocotb is not None:
                             theta_s=params.zero_s(preset["ztrim"]) + 0.5 * pol0 * m.T0)
             else:
                 loop = Loop(dut, params, seed, law_rel=float(sc.get("law_rel", 0.0)))
+            loop.div_dead = div_dead_of(sc)
             loop.kicks = kick_list(sc)
             loop.losses = loss_list(sc)
             loop.writes = write_list(sc)

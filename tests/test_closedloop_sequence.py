@@ -187,3 +187,43 @@ def test_sequence_summary_garbled_raises():
     for losses in ([(0, 2)], [(2, 5)], [(1.0, 1)]):
         with pytest.raises(ValueError):
             cl.sequence_summary(good, {}, losses)
+
+
+def test_div_dead_of():
+    assert cl.div_dead_of({}) is None and cl.div_dead_of({"div_dead": None}) is None
+    assert cl.div_dead_of({"div_dead": 0}) == 0 and cl.div_dead_of({"div_dead": 1}) == 1
+    for bad in (True, False, "0", 2, -1, 0.0, 1.0, [0]):
+        with pytest.raises(ValueError):
+            cl.div_dead_of({"div_dead": bad})
+
+
+def _typical():
+    import json
+    return cl.m.Params.from_dict(json.loads((ROOT / "tests" / "cases" / "logic_coldstart_typical.json")
+                                            .read_text())["params"])
+
+
+def test_end_offset_known_answers():
+    p = _typical()                      # the measured two-zero curve: zeros at 0 and -250.00 ps
+    z1 = cl.zero_of(p, 250.0)
+    assert abs(z1 + 250.0) < 0.05
+    # near the pol 0 zero: the offset is the mean itself, in either sign
+    got = cl.end_offset(p, [1.0, 2.0, 3.0])
+    assert got["zero_end_pol"] == 0 and got["zero_end_ps"] == 0.0
+    assert abs(got["offset_end_ps"] - 2.0) < 1e-9 and abs(got["e_end_ps"] - 2.0) < 1e-9
+    assert abs(got["spread_end_ps"] - (2 / 3) ** 0.5) < 1e-9
+    assert abs(cl.end_offset(p, [-1.0, -2.0, -3.0])["offset_end_ps"] + 2.0) < 1e-9
+    # near the other zero, straddling the wrap at +-T0/2: the chosen zero (pol 1), offset from it
+    e = [z1 + 1.5, z1 + 2.5, z1 + 500.0 + 2.0]          # the last one wrapped once
+    got = cl.end_offset(p, e)
+    assert got["zero_end_pol"] == 1 and abs(got["zero_end_ps"] - z1) < 1e-9
+    assert abs(got["offset_end_ps"] - 2.0) < 1e-6 and got["spread_end_ps"] < 0.5
+    got = cl.end_offset(p, [z1 - 4.0] * 4)
+    assert got["zero_end_pol"] == 1 and abs(got["offset_end_ps"] + 4.0) < 1e-6
+
+
+def test_end_offset_garbled_raises():
+    p = _typical()
+    for bad in ([], [1.0, float("nan")], [1.0, float("inf")], "1.0", [[1.0, 2.0]], None):
+        with pytest.raises(ValueError):
+            cl.end_offset(p, bad)
