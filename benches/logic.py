@@ -91,7 +91,10 @@ CHECKS = ("locked", "kept_lock", "cal_fail", "state", "coldstart_us_max", "offse
           "bank", "lock_cycles_max", "lock_after_entry_max", "visits_min", "visits_max",
           "visit_max", "no_lock_within", "unlock_within", "never_locked_at", "reach_within",
           "states_after", "inj_off_within", "loss_held", "slip_offsets", "pol_caught",
-          "pol_flips_max")
+          "pol_flips_max",
+          # the flags' bits that must be clear, FLAGS2's value, the longest visit's least length,
+          # and the zero and the phase offset a sequence run ends at (the model's phase)
+          "flags_clear", "flags2", "visit_min", "zero_end_pol", "offset_end_abs_max_ps")
 
 
 def load_misses(path: Path) -> dict[str, dict[str, str]]:
@@ -295,6 +298,28 @@ def evaluate_checks(checks: dict, res: dict) -> list[Miss]:
             got = need(name, "flags", _integer, "an integer")
             if want_ok(name, want, _integer, "an integer") and got is not None and got & want != want:
                 fail(f"FLAGS = {got:#x}, bits {want:#x} not set")
+        elif name == "flags_clear":
+            got = need(name, "flags", _integer, "an integer")
+            if (want_ok(name, want, lambda w: _integer(w) and 0 < w < 256, "a mask of FLAGS's bits")
+                    and got is not None and got & want):
+                fail(f"FLAGS = {got:#x}, bits {got & want:#x} of {want:#x} set, expected clear")
+        elif name == "flags2":
+            # FLAGS2 at the run's end: [0] bank_timeout, [1] slow_timeout (both read, so exact)
+            got = need(name, "flags2", _integer, "an integer")
+            if (want_ok(name, want, lambda w: _integer(w) and 0 <= w < 4, "FLAGS2's value (0 to 3)")
+                    and got is not None and got != want):
+                fail(f"FLAGS2 = {got:#x}, expected {want:#x} (bank_timeout {want & 1}, "
+                     f"slow_timeout {want >> 1 & 1})")
+        elif name == "zero_end_pol":
+            got = need(name, "zero_end_pol", _integer, "an integer")
+            if (want_ok(name, want, lambda w: w in (0, 1) and _integer(w), "0 or 1") and got is not None
+                    and got != want):
+                fail(f"the run ended at the pol {got} zero (e = {res.get('e_end_ps', float('nan')):.1f} ps), "
+                     f"expected the pol {want} zero")
+        elif name == "offset_end_abs_max_ps":
+            got = need(name, "offset_end_ps", _number, "a number")
+            if want_ok(name, want, _number, "a number") and got is not None and not abs(got) <= want:
+                fail(f"injection phase offset at the run's end {got:.2f} ps, limit +-{want}")
         elif name == "relock_max":
             got = need_list(name, "relock_cycles", _integer, "an integer")
             if want_ok(name, want, _number, "a number") and got is not None:
@@ -372,7 +397,7 @@ def evaluate_checks(checks: dict, res: dict) -> list[Miss]:
             got = need(name, "lock_cycles", _integer, "an integer")
             if got is not None and got > want:
                 fail(f"locked {got} cycles after the last event, limit {want}")
-        elif name in ("visits_min", "visits_max", "visit_max"):
+        elif name in ("visits_min", "visits_max", "visit_max", "visit_min"):
             if not want_ok(name, want, lambda w: isinstance(w, dict) and w and all(
                     _state_key(k) and _integer(v) for k, v in w.items()),
                     "an object of state codes (\"0\"..\"15\") and integers"):
@@ -393,6 +418,12 @@ def evaluate_checks(checks: dict, res: dict) -> list[Miss]:
                 elif name == "visit_max" and max(visits) > limit:
                     fail(f"a visit of state {state} lasted {max(visits)} cycles (longest of "
                          f"{len(visits)}), limit {limit}")
+                elif name == "visit_min" and not visits:
+                    # a reading: the state never came (e.g. no time-out), not a result with nothing
+                    fail(f"state {state} never visited, expected a visit of {limit} cycles or more")
+                elif name == "visit_min" and max(visits) < limit:
+                    fail(f"the longest visit of state {state} lasted {max(visits)} cycles (of "
+                         f"{len(visits)}), expected {limit} or more")
         elif name in ("no_lock_within", "unlock_within", "inj_off_within", "never_locked_at",
                       "reach_within", "states_after", "lock_after_entry_max"):
             spec_keys = {"no_lock_within": ("cycles",), "unlock_within": ("cycles",),

@@ -35,7 +35,8 @@ def test_every_new_check_is_listed():
     for name in ("bank", "lock_cycles_max", "lock_after_entry_max", "visits_min", "visits_max",
                  "visit_max", "no_lock_within", "unlock_within", "never_locked_at", "reach_within",
                  "states_after", "inj_off_within", "loss_held", "slip_offsets", "pol_caught",
-                 "pol_flips_max"):
+                 "pol_flips_max", "flags_clear", "flags2", "visit_min", "zero_end_pol",
+                 "offset_end_abs_max_ps"):
         assert name in logic.CHECKS
 
 
@@ -232,3 +233,63 @@ def test_an_event_check_takes_a_list_of_events():
     assert unexcusable({"reach_within": []}, res)[0].startswith("the case's reach_within is")
     assert unexcusable({"reach_within": [{"event": "write0", "state": 0}]}, res)[0].startswith(
         "the case's reach_within is")
+
+
+def test_flags_clear_and_flags2():
+    # FLAGS's failure bits: fail_high (1) set, the others asked clear; a swapped bit misses
+    chk = {"flags_set": 0x02, "flags_clear": 0x0D}
+    assert misses(chk, {"flags": 0x02}) == [] == misses(chk, {"flags": 0x22})
+    assert misses(chk, {"flags": 0x01}) == ["FLAGS = 0x1, bits 0x2 not set",
+                                            "FLAGS = 0x1, bits 0x1 of 0xd set, expected clear"]
+    assert misses(chk, {"flags": 0x06}) == ["FLAGS = 0x6, bits 0x4 of 0xd set, expected clear"]
+    # FLAGS2 exact: slow_timeout (2) against bank_timeout (1), either way round, and both
+    assert misses({"flags2": 2}, {"flags2": 2}) == [] == misses({"flags2": 0}, {"flags2": 0})
+    assert misses({"flags2": 2}, {"flags2": 1}) == [
+        "FLAGS2 = 0x1, expected 0x2 (bank_timeout 0, slow_timeout 1)"]
+    assert misses({"flags2": 1}, {"flags2": 2}) == [
+        "FLAGS2 = 0x2, expected 0x1 (bank_timeout 1, slow_timeout 0)"]
+    assert misses({"flags2": 0}, {"flags2": 3})
+    assert misses({"flags2": 2}, {"flags2": 0})
+
+
+def test_flags_clear_and_flags2_with_nothing_to_read():
+    assert unexcusable({"flags_clear": 0x0D}, {}) == ["result has no flags"]
+    assert unexcusable({"flags2": 2}, {"flags2": None}) == ["result has no flags2"]
+    assert unexcusable({"flags2": 2}, {"flags2": "2"}) == ["result's flags2 is '2', not an integer"]
+    assert unexcusable({"flags2": 4}, {"flags2": 0})[0].startswith("the case's flags2 is 4")
+    assert unexcusable({"flags2": True}, {"flags2": 1})[0].startswith("the case's flags2 is True")
+    assert unexcusable({"flags_clear": 0}, {"flags": 0})[0].startswith("the case's flags_clear is 0")
+    assert unexcusable({"flags_clear": 256}, {"flags": 0})[0].startswith("the case's flags_clear is 256")
+
+
+@pytest.mark.parametrize("visits", [[4097, 130], [130, 4097]])
+def test_visit_min_takes_the_longest_in_either_order(visits):
+    res = {"visit_cycles": {"8": visits, "11": []}}
+    assert misses({"visit_min": {"8": 4095}, "visit_max": {"8": 4097}}, res) == []
+    assert misses({"visit_min": {"8": 4098}}, res) == [
+        "the longest visit of state 8 lasted 4097 cycles (of 2), expected 4098 or more"]
+    # a state never entered is a reading (no time-out came), a miss that counts
+    got = logic.evaluate_checks({"visit_min": {"11": 1}}, res)
+    assert [m.text for m in got] == ["state 11 never visited, expected a visit of 1 cycles or more"]
+    assert all(m.excusable for m in got)
+    assert unexcusable({"visit_min": {"8": 4095}}, {}) == ["result has no visit_cycles"]
+    assert unexcusable({"visit_min": {"8": 4095}}, {"visit_cycles": {"8": [4097, None]}}) == [
+        "result's visit_cycles['8'] is [4097, None], not a list of integers"]
+
+
+def test_zero_end_pol_and_offset_end():
+    res = {"zero_end_pol": 1, "e_end_ps": -251.2, "offset_end_ps": -1.2}
+    assert misses({"zero_end_pol": 1, "offset_end_abs_max_ps": 5.0}, res) == []
+    assert misses({"zero_end_pol": 0}, res) == [
+        "the run ended at the pol 1 zero (e = -251.2 ps), expected the pol 0 zero"]
+    assert misses({"zero_end_pol": 1}, dict(res, zero_end_pol=0, e_end_ps=0.4))
+    # the offset's sign does not matter, its size does: a factor of 2 past the limit in either sign
+    assert misses({"offset_end_abs_max_ps": 5.0}, dict(res, offset_end_ps=4.9)) == []
+    assert misses({"offset_end_abs_max_ps": 5.0}, dict(res, offset_end_ps=-4.9)) == []
+    assert misses({"offset_end_abs_max_ps": 5.0}, dict(res, offset_end_ps=9.8)) == [
+        "injection phase offset at the run's end 9.80 ps, limit +-5.0"]
+    assert misses({"offset_end_abs_max_ps": 5.0}, dict(res, offset_end_ps=-9.8))
+    assert unexcusable({"zero_end_pol": 1}, {}) == ["result has no zero_end_pol"]
+    assert unexcusable({"zero_end_pol": 2}, res)[0].startswith("the case's zero_end_pol is 2")
+    assert unexcusable({"offset_end_abs_max_ps": 5.0}, {"offset_end_ps": float("nan")})
+    assert unexcusable({"offset_end_abs_max_ps": "5"}, res)[0].startswith("the case's offset_end_abs_max_ps")
