@@ -19,7 +19,7 @@ steps the model once a reference cycle and drives the logic's inputs from it:
   div_rst is high the divider is held and no edge comes;
 - div_rst's release is retimed to the next rising reference edge: when the logic drives div_rst low
   after edge n, the model's divider aligns (Oscillator.align_divider) at edge n + 1, before that
-  edge's decision;
+  edge's decision, and no div edge comes between edges n and n + 1 (the divider still held);
 - pol, as the logic drives it after edge n, is the model's Oscillator.pol from edge n on: the
   divider's alignment at that edge, its decision and div's edges (the advance less pol/2 tank
   periods) use it;
@@ -56,7 +56,8 @@ Returned dicts always hold "reset_unknowns", "cycles", "kicked" (the kicks appli
 writes made: the edge that took each), "stepped" (the law steps made), "pol" (the last
 cycle's) and "trace" (one entry a reference cycle: n, state, bank, dac, code (the tracker's
 fractional code in LSB), ztrim, pol, inj, bb, locked, e_ps (the phase the next pulse meets, against
-the pol = 0 zero-pull point, wrapped into +-T0/2), advance_ps (div's advance)).
+the pol = 0 zero-pull point, wrapped into +-T0/2), advance_ps (div's advance), div_edges (div's
+rising edges given to the logic between edge n and edge n + 1)).
 
 Scenarios:
 - coldstart: reset to locked. Inputs: max_cycles (default 5000), after (cycles run on after lock for
@@ -826,8 +827,10 @@ class Loop:
             events.append((now + T_REF_PS // 2 + 2, "rst", 1))
         # div edges up to the next reference edge, from the advance after this step
         end = now + T_REF_PS
-        if (div_rst and not self.align_next) or self.div_dead is not None:
-            self.next_j = None              # the divider held, or a dead oscillator: no edge
+        if div_rst or self.align_next or self.div_dead is not None:
+            # the divider held (div_rst high, or its release still waiting for the next reference
+            # edge, which pulse_gen retimes it to), or a dead oscillator: no edge
+            self.next_j = None
         else:
             advance_ps = self._advance_ps()
             if self.next_j is None:
@@ -840,6 +843,7 @@ class Loop:
                 events.append((te, "div", 1))
                 events.append((min(te + T_REF_PS // 2, end - 1), "div", 0))
                 self.next_j += 1
+        self.trace[-1]["div_edges"] = sum(1 for e in events if e[1] == "div" and e[2] == 1)
         events.sort(key=lambda x: x[0])
         at = now + 1
         for te, what, val in events:
