@@ -242,7 +242,7 @@ the zero calibration. In the sign-off run of eb59562 (the switch pulling in PULL
 | automatic calibration and lock | reset, CTRL 0x03 and POL 0x00 (the reset values) | yes, on the model bench's measured curves of both injections at three corners' parameters (the logic bench in the sign-off run of 01044ee, `python3 benches/logic.py` under signoff: failures = 0 over 71 cases, twelve listed checks of nine cases not counted). Cold starts at three corners' parameters (15.43 / 14.13 / 12.28 µs at typical / slow / fast, every one ending at pol 1 with no slip); with INJ's override naming the switch, pull-ins at the other zero (the tank moved there as ALIGN is first entered: a stand-in) slipped to the chosen one (zero_coldstart), a slip misread and corrected (zero_misread), a loss in the slip (loss_slip); a reference loss during PULLIN, POL, FAST and ZCAL (the loss cases, every step redone); the search's tie (search_tie, three seeds); its highest and lowest landings at each corner (listed misses: the count read the other side of its edge at the cases' seed, the cold starts locked); drift steps at three corners, the two temperature ramps at each corner from the worst landing, loss of lock; the polarity tests and catches (the tank moved by half a tank period at ALIGN, in POL, in FAST and in ZCAL) |
 | reference loss and relock | automatic (RELOCK: the kick from the first returning edge, codes held 14 cycles, then ALIGN and POL; a return at the other zero slipped to the chosen one; the steps not finished before the loss run again; a loss in BANK searches again; the codes are held without a slip's offset or step from the loss's detection) | yes, on the model bench's measured curves of both injections at three corners' parameters (the logic bench in the sign-off run of 01044ee: failures = 0 over 71 cases, twelve listed checks of nine cases, none of them a relock check): relock, 16 returning phases each, and switch_relock, 32, read to the definition: 21 / 18 / 19 cycles at typical / slow / fast at worst, every return at the chosen zero (pol 1), locked again 171 cycles after each return; with INJ's override naming the switch, a return at the other zero slipped to the chosen one (loss_slip, slip_brake); a loss in BANK, in a slip (the codes held from its detection) and while div_rst holds the divider (the recovery cases) |
 | loss of lock and a new search | automatic (INJOFF: a new bank search, its count started clean, every catch re-armed) | yes: research_lock at three corners (a 250 ps kick while locked), research_step_slow (a -1 % step), research_restart_slow (CTRL.restart while locked): each ends locked on the codes the search's rule allows |
-| calibration failure | automatic (FAIL: cal_fail, bank 32, DAC 64, ztrim 16, injection off; left by reset, CTRL.restart or seq_en cleared) | yes: calfail (a target below the bank's range); fail_high, fail_dead, fail_rail and BANK's time-out (FLAGS2[0]) are not run on the mended tree (the time-out is met on the planted fault logic_search_abort) |
+| calibration failure | automatic (FAIL: cal_fail, bank 32, DAC 64, ztrim 16, injection off; left by reset, CTRL.restart or seq_en cleared) | yes, at typical's parameters, each case asking for FAIL, the parked codes and no lock: calfail (a target below the bank's range: fail_low set) and, each with its flag alone of FLAGS[3:0] and FLAGS2 0, calfail_high (a target above the whole range: fail_high), calfail_dead (an oscillator that never starts, div static: fail_dead), calfail_rail (a -2 % step of the tank's frequency at PULLIN's entry walks the DAC to code 127: fail_rail; the rail at code 0 is made by no case). BANK's time-out (FLAGS2[0]) is not reached on this tree (a dead div fails the search's first count, the longest search is 2726 cycles): it is met only on the planted fault logic_search_abort |
 | overrides (bank_ovr, dac_ovr, ztrim_ovr) | CTRL[2..4] with BANK, DAC, ZTRIM; ztrim_ovr also skips the polarity tests, the catches and the zero calibration; a change of an override's value in SLOW or LOCKED starts the lock monitor again | yes: ztrim_ovr_typical (a cold start under ztrim_ovr: no ZCAL, no flip, locked); that the codes reach the outputs (registers case); no closed loop with bank_ovr or dac_ovr |
 | polarity override (pol_ovr) | POL[0] = 1 with the polarity in POL[1]: the select follows POL[1], the polarity tests are skipped and no catch or slip flips it; the other polarity asked while the tank is pulled starts again from INJOFF | yes: pol_ovr_locked_typical (written while locked: locked falls at once, locked again at pol 0 9041 cycles after the write, after a second start; under the override no test or slip brings the tank to that polarity's zero); pol and POL_RD[0] (registers case) |
 | starting polarity | POL[1] with POL[0] = 0: BIAS and track_start take it as pol, and the tests and catches may flip it | yes: two cold starts from pol 1 on the measured curves (the logic bench on commit bf56084: switch_coldstart_pol1 on typical's, locked at pol 1 in 16.78 µs; pullin_other_slow_pol1 on slow's, flipped to pol 0, locked in 15.17 µs) and track_start taking it (registers case); the transistor loop deck presets its wrapper's POL this way |

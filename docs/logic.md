@@ -62,18 +62,21 @@ F = 8 fractional bits; below code 60 the final gear's k_log2 is 2 less). 0x06: 1
 ## States (ctrl_seq, STATUS[3:0])
 
 0 IDLE (seq_en = 0: clearing it stops the sequence in any state, injection off, codes held; setting it again goes to BIAS), 1 BIAS (32 cycles, divider held), 2 INJOFF (injection off, divider released,
-16 cycles), 3 BANK (bank search, DAC at 96; 4095 cycles without its end is FAIL, FLAGS2[0]; leaving BANK otherwise drops the search and its count), 4 PULLIN (injection on, a divider reset at once and every
+16 cycles), 3 BANK (bank search, DAC at 96; 4095 cycles without its end is FAIL, FLAGS2[0], met only on the planted fault
+logic_search_abort; leaving BANK otherwise drops the search and its count), 4 PULLIN (injection on, a divider reset at once and every
 16 cycles, GAIN_PULL; PULLIN's polarity test when a run of 24 or more equal decisions ends or bb's sign
 changes 4 times within 64 cycles: right ends PULLIN, wrong flips pol and PULLIN goes on; after 6
 tests, the old exit: 4 sign changes within 64 cycles, or 1023 cycles), 5 ALIGN (a two-cycle div_rst with
 the tank locked; then POL), 6 FAST (GAIN_FAST: 64 cycles at least, then until the decisions alternate as in
 PULLIN, at most 1023), 7 ZCAL (detector-zero calibration: its DAC loop and zero loop, the bang-bang tracker held), 8 SLOW
 (256 cycles in GAIN_MED, then GAIN_SLOW, until lock; after a return with the calibration finished
-GAIN_SLOW from the start; no lock within 4095 cycles is a loss of lock, FLAGS2[1]; the lock monitor is off in
+GAIN_SLOW from the start; no lock within 4095 cycles is a loss of lock, FLAGS2[1] (the case
+slow_timeout_typical); the lock monitor is off in
 SLOW's first cycle, so that track_start, an override's change and a return start it clean), 9 LOCKED, 10 RELOCK (after a
 reference loss: the kick from the first returning edge (onilck_ctrl's inj_hold), codes and tracker held RELOCK_N (14) cycles, then
 ALIGN and POL, or PULLIN at once if the pull-in had not finished), 11 FAIL (cal_fail; parked at
-bank 32, DAC 64, ztrim 16, injection off, divider running; left by reset, CTRL.restart or seq_en cleared), 12 POL
+bank 32, DAC 64, ztrim 16, injection off, divider running; left by reset, CTRL.restart or seq_en cleared;
+the cases calfail, calfail_high, calfail_dead and calfail_rail reach it), 12 POL
 (the polarity test, 18 cycles, codes and tracker held, injection on; then the step after a verdict,
 or with the polarity found wrong pol flipped and ALIGN again, or, found wrong at the chosen zero's
 polarity, SLIP at once; PULLIN's test there lasts 15 cycles and goes on to FAST or back to PULLIN),
@@ -357,7 +360,8 @@ It makes clk (8 ns) and steps the model once a cycle (the pulse at edge n when i
 just before it allows it, at the first edge after a loss as they stood before it, the switch off
 and the kick on while inj_hold is high; the bank and DAC after it), gives bb for the phase before pulse n 1.3 ns after edge n,
 makes div's edges from the model's div advance by index (edges slip when the advance wraps), aligns the
-model's divider at the edge after div_rst falls, stops clk for a reference loss and brings it back
+model's divider at the edge after div_rst falls (no div edge comes before it: pulse_gen retimes the
+release to that edge; notes/logic-harness-div-release.md), stops clk for a reference loss and brings it back
 at a given phase. Every output bit is checked for X or Z at every cycle after reset.
 
 The polarity select in the harness: the logic's pol, as driven after each edge, is the model's
@@ -376,8 +380,14 @@ through track_start) until max_cycles, or until locked has risen after the last 
 state's visits, for each event the cycles to locked and to its fall, to injection off and to each
 state's entry, the banks it locked at, for each reference loss the cycles until the logic saw it
 (ref_lost) and the cycles after that with a code off the held one (the tracker's code without the
-slip's offset, the bank without its step), and each slip's offset or bank step
-(tests/test_closedloop_sequence.py, tests/test_logic_sequence_checks.py).
+slip's offset, the bank without its step), each slip's offset or bank step, and where the run ends
+(end_offset, from the model's phase over its last 256 cycles, not from the logic's reading: the
+zero the tank sits at, pol 0's at e = 0 or pol 1's near T0/2, and the injection phase offset from
+it) (tests/test_closedloop_sequence.py, tests/test_logic_sequence_checks.py). The coldstart and
+sequence kinds also read FLAGS2 at the run's end. A scenario's "div_dead" (0 or 1) stands for an
+oscillator that never starts: div stays at that level from time 0, so the logic's div domain
+stays in its reset and the frequency detector counts nothing, and bb reads that level at every
+edge (the detector sampling a static div; tests/test_closedloop_dead.py).
 
 The relock measure reads relock_cycles to its definition (onilck/relock.py; notes/relock-definition.md;
 tests/test_relock_grid.py): over the whole window from the first returning edge (RELOCK, ALIGN, POL,
@@ -406,8 +416,10 @@ cases at once (WORKERS), one Icarus process each.
 
 ### The recovery cases
 
-Sixteen cases of kind "sequence" run the paths back to lock (each case's "note" gives what it read on
-the RTL of 73f2cf5, before the recovery paths were mended, and on the mended tree of 25372c5):
+Twenty-three cases are of kind "sequence". Seventeen run the paths back to lock (each case's "note"
+gives what it read on the RTL of 73f2cf5, before the recovery paths were mended, and on the mended
+tree of 25372c5; research_step_slow, track_locked_typical and track_locked_late_typical have
+listed checks now, tests/cases/listed_misses.txt):
 
 | case | path | 73f2cf5 | 25372c5 |
 |---|---|---|---|
@@ -425,6 +437,28 @@ the RTL of 73f2cf5, before the recovery paths were mended, and on the mended tre
 | pol_ovr_locked_typical | POL.pol_ovr to the other polarity while locked | locked fell after 4097 cycles, never relocked | pass: INJOFF at once, locked again at pol 0 |
 | seq_en_off_typical | CTRL.seq_en cleared during the sequence, then set | never in IDLE | pass |
 | loss_divrst_typical | reference losses while div_rst holds the divider (BIAS, ALIGN, PULLIN) | pass | pass (it stands: ctrl_seq's header) |
+
+Six more read SLOW's time-out, the restart after a loss of lock to its lock and zero, and the
+calibration's failures other than calfail's (each case's reason says how its scenario is made
+and why it is physically honest; notes/logic-timeout-restart-calfail-cases.md has what their
+checks catch on edited RTL copies):
+
+| case | path | what it asks | result on 9fb46b5 |
+|---|---|---|---|
+| slow_timeout_typical | the tank moved to the switch's other zero (+250 ps) 20 cycles into SLOW's first visit: held there, the detector reads one sign, no catch acts in SLOW, no lock | SLOW's visit 4095 to 4097 cycles, INJOFF within 4080 cycles of the move, FLAGS2 0x2 (slow_timeout), FLAGS.lock_lost_seen; then INJOFF, BANK, PULLIN, the rule's bank [31, 32], no FAIL, lock within 2500 cycles of INJOFF, pol 1, POL_RD[7] clear, the model's phase at the pol 1 zero within 5 ps | pass: SLOW 4097 cycles, INJOFF 4076 cycles after the move, FLAGS2 0x2, FLAGS 0x20; locked again 1800 cycles (14.40 us) after INJOFF at bank 32, DAC 91, ztrim 16, pol 1, POL_RD 0x05, offset +0.93 ps (spread 0.25 ps); 8907 cycles run |
+| lossoflock_restart_typical | lossoflock's +2 % step of the free-running frequency 200 cycles into LOCKED, kept | locked falls within 2000 cycles, FLAGS.lock_lost_seen, FLAGS2 0; then INJOFF, BANK, PULLIN, the rule's bank at the stepped law (35), no FAIL, lock within 2500 cycles of INJOFF, pol 1, POL_RD[7] clear, the model's phase at the pol 1 zero within 5 ps | pass: locked fell 841 cycles after the step; locked again 1706 cycles (13.65 us) after INJOFF at bank 35, DAC 82, ztrim 17, pol 1, POL_RD 0x05, FLAGS 0x20, FLAGS2 0, offset -2.52 ps (0.18 ps); 5854 cycles |
+| lossoflock_restart_slow | the same at slow with a -2 % step | the same, bank 24 | pass: locked fell 841 cycles after the step; locked again 1421 cycles (11.37 us) after INJOFF at bank 24, DAC 85, ztrim 16, pol 1, POL_RD 0x05, FLAGS 0x20, FLAGS2 0, offset +1.60 ps (0.21 ps); 5398 cycles |
+| calfail_high | the typical law scaled (0.769, tools/logic_cases.py's tie: bank 0 at SEARCH_DAC 8 counts of 256 below the target): the target above the whole range, bank 0 at DAC 127 1.65 % below it | FAIL, cal_fail, parked (bank 32, DAC 64, ztrim 16, injection off), FLAGS.fail_high alone of FLAGS[3:0], FLAGS2 0, no PULLIN, no lock | pass: BANK 1004 cycles, then FAIL, FLAGS 0x02, FLAGS2 0; 1127 cycles |
+| calfail_dead | div_dead 0: an oscillator that never starts, div low from time 0 | the same with FLAGS.fail_dead alone, BANK's visit 45 cycles at most (its first count) | pass: BANK 37 cycles, then FAIL, FLAGS 0x04, FLAGS2 0; 160 cycles |
+| calfail_rail | a -2 % step of the free-running frequency at PULLIN's first entry: the target 0.873 % above the landed bank's DAC-127 frequency | the same with FLAGS.fail_rail alone, FAIL within 400 cycles of the step, no FAST, ZCAL or SLOW | pass: FAIL 260 cycles after the step (PULLIN's visits 52, 52 and 113 cycles, two of its polarity tests between), FLAGS 0x08, FLAGS2 0; 1592 cycles |
+
+The results are the logic bench's on the tree of 9fb46b5 (`signoff sim signoff/onilck.toml logic
+--corner typical`, outside a sign-off: failures = 0, cases = 77, reset_unknowns = 0, the twelve
+listed checks of nine cases run and not counted; RTL and model, no transistors). The six cases run
+23038 cycles together; the bench took 3 min 22 s of wall time with its two workers (395.4 s user,
+6.5 s sys) against 2 min 51 s (336.1 s, 5.6 s) for its 71 cases on 03e8b3f, both on a machine
+shared with other work; the six alone, `python3 benches/logic.py --only` on the same cases and
+harness before the last harness change (e75779c), took 5.0 s of wall time (9.2 s user).
 
 ### Where the cases' parameters come from
 
@@ -449,6 +483,11 @@ DAC 110 (slow) and bank 40, DAC 105 (fast).
   them, so no case of this run takes the stand-in: every switch_ case's source says its measured
   curve is used and the stand-in left out. A switch_ case thus runs the same parameters as its
   corner's coldstart case.
+- The six cases of SLOW's time-out, the restart and the calibration's failures take a case's
+  parameters ("params_like"): coldstart_typical (slow_timeout_typical, calfail_high,
+  calfail_dead, calfail_rail), lossoflock (lossoflock_restart_typical: the same as
+  coldstart_typical's) and coldstart_slow (lossoflock_restart_slow); calfail_high also scales the
+  law by its "tie" (0.76857).
 - The ramp cases take their size from the temperature run (tools/temperature_drift.py: 0.735 % of
   f over 0 to 100 C at typical). Their law scale aims the bank search at its highest landing
   (ramp_heating, law_scale_from_landing 1.000148) or its lowest (ramp_cooling, 1.003752). calfail
@@ -750,10 +789,11 @@ cases always their own) that corner's parameters from build/run/CORNER/model_par
 bench writes that file into build/run/CORNER/ when it runs outside signoff (`python3
 benches/model.py --corner CORNER`); a signoff run's file is copied there, and `--made-by "RUN"`
 names that run in the cases' source (CORNER stands for the corner). The script adds "law_scale"
-where a case asks for it (calfail: 1.45) or the scale of a case's "landing" (the ramp cases), and a
-"source" that says so, with the file's date. A case with "params_like" takes another case's
-parameters. A case's stand-in "pull_shape" is used only while the measured curve has fewer than two
-stable zeros, or when the case keeps it with "pull_shape_keep" and a reason. The script fails with
+where a case asks for it (calfail: 1.45) or the scale of a case's "landing" (the ramp cases) or
+"tie" (the search_tie cases, calfail_high), and a "source" that says so, with the file's date. A
+case with "params_like" takes another case's parameters. A case's stand-in "pull_shape" is used
+only while the measured curve has fewer than two stable zeros, or when the case keeps it with
+"pull_shape_keep" and a reason. The script fails with
 nothing written when a file is missing, not JSON or incomplete, a case names an unknown corner or
 case, or a pull shape is garbled (tests/test_logic_cases.py).
 
@@ -776,9 +816,13 @@ in place of the single typical-like stand-in each.
 - The polarity select is exercised on the switch's measured two-zero pull curves (b29ff13's
   model bench, folded by half a tank period: the two zeros alike, so no case has the real asymmetry
   between them), on the typical corner's parameters for the kicked cold starts and catches, and on
-  typical's and slow's for the pullin_other cold starts (the relocks at all three). lossoflock runs
-  on the two-zero curve but checks only the loss (the run goes on to BANK); the full restart's POL
-  and lock after it are not checked by a case. The model's pol = 1 divider is exactly half a tank
+  typical's and slow's for the pullin_other cold starts (the relocks at all three). lossoflock
+  checks only the loss; the full restart after a loss of lock is read to its lock by
+  lossoflock_restart_typical (lossoflock's +2 % step, kept) and lossoflock_restart_slow (-2 %),
+  and after SLOW's time-out by slow_timeout_typical: each asks for INJOFF, BANK and PULLIN after
+  the event, the rule's bank, lock within 2500 cycles of INJOFF, pol 1 with POL_RD[7] clear, and
+  the model's phase at the pol 1 zero within 5 ps of it ("The recovery cases"). The restarts run
+  at typical and slow only, from one seed each. The model's pol = 1 divider is exactly half a tank
   period from pol = 0; the analog's opposite edge also carries the output buffer's duty error,
   which the model leaves out.
 - The listed misses of bf56084 (tests/cases/listed_misses.txt; "The listed misses", above):
@@ -815,8 +859,27 @@ in place of the single typical-like stand-in each.
   holds the codes through RELOCK's 14 cycles, 17 kicks from the first returning edge. With INJ's
   override naming the switch, the returns at the other zero are slipped to the chosen one, 84 to
   86 cycles after the first edge (the relock cases on 25372c5, before the kick).
-- SLOW's time-out (4095 cycles, then a loss of lock) is not exercised by a case: no case keeps
-  SLOW from locking.
+- SLOW's time-out (4095 cycles, then a loss of lock, FLAGS2[1]) is read by slow_timeout_typical
+  only, where a tank moved to the switch's other zero (a stand-in kick, as the zero choice's cases
+  use) keeps SLOW from locking. SLOW_MAX equals lock_detect's RUN_MAX: a SLOW whose every decision
+  from the monitor's first cycle is one sign, and equal to the last one it held, would end by the
+  run in the time-out's cycle, with FLAGS2[1] clear (a reading of the RTL; six runs that moved the
+  tank to the other zero at SLOW's start or just before it all ended by the time-out:
+  notes/logic-timeout-restart-calfail-cases.md).
+  BANK's time-out (FLAGS2[0]) is not reached on this tree: a dead div ends the search's first count
+  as fail_dead (calfail_dead), and the longest search is 2726 cycles; it is met only on the planted
+  fault logic_search_abort.
+- The calibration's failures are read by calfail (fail_low), calfail_high, calfail_dead and
+  calfail_rail, each at typical's parameters and one seed. The DAC's rail at code 0 in the
+  pull-in is made by no case: a step up of 2 or 3 % at PULLIN's entry does not walk the DAC out
+  (PULLIN's polarity tests end its visits first: notes/logic-timeout-restart-calfail-cases.md).
+- locked rose on a tank slipping 1.40 % and 2.27 % off the target after a step of the free-running
+  frequency of +2 and +3 % at PULLIN's entry (closedloop.run from the command line, not a case;
+  notes/logic-timeout-restart-calfail-cases.md): after a calibration the lock monitor's 64-cycle
+  count passes any tank within 1.6 % and a slipping tank's decisions alternate like a locked one's
+  dither, so a step after the search has checked the codes can raise locked for some cycles (12 at
+  +3 %, then INJOFF). Not mended: a 1024-cycle count after every entry to SLOW would tell 0.1 %,
+  at about 0.5 us of each cold start and return.
 - benches/cosim/smoke.sp and smoke_frac.sp (tests/test_rtl_cosim.py, ngspice) were not run on this
   change: the wrapper and its presets are unchanged, but the logic under them changed (DAC 80 during
   BIAS and the search, inj_en, the zero calibration).
