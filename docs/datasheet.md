@@ -159,7 +159,7 @@ ps after the clock edge (d_cosim's delay, about the kit's flip-flop's clock to o
 | 0x5 | GAIN_FAST | rw | gear of FAST | 0x04 |
 | 0x6 | GAIN_MED | rw | gear of the first 256 cycles of SLOW, after the zero calibration (the calibration itself holds the bang-bang tracker and steps the DAC by GAIN_ZCAL) | 0x24 |
 | 0x7 | GAIN_SLOW | rw | final gear (SLOW after its first 256 cycles, LOCKED) | 0x50 |
-| 0x8 | STATUS | ro | [3:0] state (0 to 12, below), [4] locked, [5] ref_lost, [6] cal_fail, [7] zcal_done | |
+| 0x8 | STATUS | ro | [3:0] state (0 to 13, below: 14 of its 16 codes used), [4] locked, [5] ref_lost, [6] cal_fail, [7] zcal_done | |
 | 0x9 | BANK_RD | ro | bank applied | |
 | 0xA | DAC_RD | ro | DAC code applied | |
 | 0xB | ZTRIM_RD | ro | ztrim applied | |

@@ -158,13 +158,23 @@ wrong polarity div sits about 250 ps from refd, beyond the trim's reach (+-57 ps
   A test while the tank slips reads one sign and flips too: harmless for the walk (a slip reads its
   direction in either polarity) but it decides which zero the tank then meets. Cost: 22 cycles a
   test (ALIGN 7, POL 15), the codes held.
-  Figures, `python3 tools/coldstart_sweep.py --seeds 16` (96 cold starts: 3 corners x 16 seeds x
-  pol 0 and 1 from BIAS, on the model bench's parameter files of the tree of 82161de, the switch at
-  40u, copied to build/run/CORNER/): on 16cdd9d mean 13.54 us, worst 20.35 us, 3 over 17 us, 1
-  over 20 (fast, seed 3: the bank search took 1273 cycles); with 6a0c2be's RTL (`--rtl`) mean
+  Figures on this tree, `python3 tools/coldstart_sweep.py --run build/sweep_params --seeds 16
+  --threads 1` on the tree of commit 8ce20c5 (96 cold starts: 3 corners x 16 seeds x pol 0 and 1
+  from BIAS; RTL and model; build/sweep_params/CORNER/model_params.json holds the "params" of the
+  case coldstart_CORNER, this tree's cases' parameters, from db26136's model bench runs): mean
+  13.92 us, worst 16.21 us (slow, seed 16, from pol 1: the bank search 1209 cycles), none over
+  17 us, none unlocked; typical mean 14.60 us, worst 15.43; slow 14.49, worst 16.21; fast 12.67,
+  worst 14.37. Every run locked at pol 1 with no slip (the kick pulls in PULLIN, no override); the
+  bank search took 1208 cycles in every typical run, 1138 to 1210 at slow, 876 to 1138 at fast; the
+  offsets lie within -2.82 to +3.02 ps. Cost: 146.7 s user and 9.7 s sys, 2 min 16 s of wall
+  time (one run at a time, beside another bench on a second core).
+  History, the same sweep (`--seeds 16`) on the model bench's parameter files of the tree of
+  82161de (the switch at 40u, pulling in PULLIN; copied to build/run/CORNER/), not rerun: on
+  16cdd9d mean 13.54 us, worst 20.35 us, 3 over 17 us, 1 over 20 (fast, seed 3: the bank search
+  took 1273 cycles); with 6a0c2be's RTL (`--rtl`) mean
   14.77 us, worst 31.58 us, 14 over 17 us, 9 over 20. Seed 1 (the model bench's) from pol 0:
   typical 14.67 us (22.55 before), slow 14.54 (15.44), fast 10.89 (14.89); from pol 1: 14.16
-  (14.67), 15.57 (15.05), 9.93 (10.54). The model bench itself (ngspice) was not run on this change.
+  (14.67), 15.57 (15.05), 9.93 (10.54). The model bench itself (ngspice) was not run on that change.
 - Catches (a wrong first decision, or the tank moved to the other zero after the test), at most 2
   since the last start, each flipping pol, parking ztrim at 16 and going to ALIGN, POL and FAST
   again: FAST reading a run of 64 or more equal decisions followed by one of 64 or more of the
@@ -174,9 +184,12 @@ wrong polarity div sits about 250 ps from refd, beyond the trim's reach (+-57 ps
   decisions not alternating; ZCAL stopped at a trim rail. A loss of lock goes through the bank
   search and its POL.
 - Cost: 18 cycles (0.14 us) of cold start when the first test reads right; after a reference loss
-  the codes stay held 40 + 7 + 18 cycles (RELOCK, ALIGN, POL), 25 more for each flip, while the
-  tank's phase settles through the pulses alone; the specification's relock, from held codes, is
-  read over that span.
+  the codes stay held 14 + 7 + 18 cycles (RELOCK for RELOCK_N = 14 in rtl/ctrl_seq.sv, ALIGN,
+  POL), 25 more for each flip, while the tank's phase settles through the pulses alone; the
+  specification's relock, from held codes, is read over that span. The relock cases of the
+  logic bench on the tree of commit 8ce20c5 (`signoff sim signoff/onilck.toml logic`; RTL and
+  model) read 41 cycles of held codes from the first returning edge at every return
+  (closedloop's held_cycles), every return back at the chosen zero (pol 1).
 
 ## Blocks
 
@@ -230,12 +243,14 @@ wrong polarity div sits about 250 ps from refd, beyond the trim's reach (+-57 ps
   the kick's unstable zero lies (notes/relock-kick-attempts.md). `locked` stays gated by ref_lost.
 - ctrl_regs, sync2.
 
-Checked on this change: `verilator --lint-only -Wall` on rtl/*.sv with top onilck_ctrl: clean;
-`yosys -p 'read_slang <rtl files>; synth -top onilck_ctrl'`: 0 errors, 0 warnings from read_slang,
-no latch (tests/test_rtl_logic.py asserts both), 2821 cells of which 368 flip-flops (all with
-asynchronous reset or set; `stat` after synth). The flow (OpenROAD): "The flow" below.
-With the polarity select (commit b354ba9): the lint clean and the synthesis with 0 errors, 0
-warnings and no latch (tests/test_rtl_logic.py); the cell count above is from before it.
+On the tree of commit 8ce20c5: `verilator --lint-only -Wall --top-module onilck_ctrl` on the RTL
+files (closedloop.RTL's list): clean (Verilator 5.046); `yosys -p 'read_slang <rtl files>; synth
+-top onilck_ctrl; stat'`: "Build succeeded: 0 errors, 0 warnings" from read_slang, 4261 cells of
+which 479 flip-flops ($_DFFE_PN0P_ 322, $_DFFE_PN1P_ 24, $_DFF_PN0_ 131, $_DFF_PN1_ 2: all with
+asynchronous reset or set), no latch; `build/venv/bin/python -m pytest -q tests/test_rtl_logic.py
+tests/test_logic_misses.py` (which assert the lint and the synthesis without latches): 51 passed.
+The flow (OpenROAD, the stock cells): "The flow" below. (History: 2821 cells of which 368
+flip-flops before the polarity select, commit b354ba9.)
 
 ## The flow
 
@@ -281,12 +296,34 @@ tests/test_flowreport.py).
 
 ### Results
 
-With PULLIN's polarity test, `env PATH=$PWD/build/venv/bin:$PATH /usr/bin/time -v signoff sim
-signoff/onilck.toml flow --out build/sim_flow -j 1` on the tree of commit 16cdd9d (one thread):
+The flow bench on the tree of commit 8ce20c5 (`env PATH=$PWD/build/venv/bin:$PATH /usr/bin/time -v
+signoff sim signoff/onilck.toml flow --out build/sim_flow -j 1`, one thread, no corners; the
+layout is the flow's own routed and extracted database, timed with the slow and fast Liberty):
+
+| figure | value |
+|---|---|
+| setup slack | 0.4329 ns (slow; fast 2.4024 ns): the worst path is the output kick_en (group clk, 6_timing_slow.rpt) |
+| hold slack | 0.1037 ns (fast; slow 0.2394 ns) |
+| violations | 0 (route_clean met: 5_route_drc.rpt empty, 0 unrouted of 5040 signal nets); the detailed router's passes left 1368, 65, 35, 0 markers |
+| cells after synthesis | 4663 (479 flip-flops, sg13g2_dfrbpq_1), 58916 um2 (synth_stat.txt) |
+| cells placed and routed, fillers aside | 5032: 3226 combinational, 644 inverters, 479 flip-flops, 315 buffers, 265 timing repair buffers, 101 clock buffers, 2 clock inverters (6_report.log's cell type report); 65888 um2 of cells, 17 % of the core |
+| core, die | core 390686 um2 (15 % utilisation set); die 661.73 x 661.73 um; 27509 fillers |
+| clock tree | clk 453 sinks, div 26 |
+| wire length | 259 mm (detailed routes) |
+| cost | /usr/bin/time -v on signoff sim: 205.9 s user, 16.7 s sys (3.71 core-minutes), 3 min 40 s of wall time, on a machine shared with other work. The stage logs' CPU (user + sys, s): synthesis 9.9, floorplan 3.5, placement 11.4, clock tree 6.8, global routing 25.9, detailed routing 124.9, fillers and the final stage 7.5; the rest, about 32 s, is ORFS's make and Python around each stage and the bench |
+
+The setup slack, 0.8307 ns on 16cdd9d (below), is 0.4329 ns here, with the worst check on the
+output kick_en, which came with the kick after that run; the sign-off run of 01044ee read the same
+0.433 / 0.104 ns (README's results table). Why the cost fell from about 6 to 7 core-minutes to
+3.7 was not looked into.
+
+Earlier runs (history, not rerun): with PULLIN's polarity test, `env PATH=$PWD/build/venv/bin:$PATH
+/usr/bin/time -v signoff sim signoff/onilck.toml flow --out build/sim_flow -j 1` on the tree of
+commit 16cdd9d (one thread):
 setup slack 0.8307 ns (slow; fast 2.9156 ns), hold slack 0.1007 ns (fast; slow 0.2713 ns), 0
 violations (route_clean met); 3663 cells after synthesis (403 flip-flops), 47028 um2; 350.5 s user
 and 17.2 s sys (6.13 core-minutes), 6 min 15 s of wall time. The setup slack fell from 1.1731 ns
-(the run below); the worst check is now the recovery of u_seq.last_bb's asynchronous reset
+(the run below); the worst check was then the recovery of u_seq.last_bb's asynchronous reset
 (6_timing_slow.rpt); why it moved was not looked into.
 
 Before it, with the polarity select, `env PATH=$PWD/build/venv/bin:$PATH signoff sim signoff/onilck.toml flow
@@ -326,12 +363,14 @@ about 11 core-minutes when it was stopped in its second detailed-routing pass. T
 
 - Final gear GAIN_SLOW 0x50: 1/8192 LSB a cycle at most. drift_bw from the drift_step scenario at
   the steepest varactor gain with the model bench's measured parameters (model; the logic bench's
-  drift_step cases on bf56084, below): 68.7 kHz typical, 79.8 kHz slow, 58.1 kHz fast, against the
-  specification's 100 kHz. On d69cfa2's cases (the current injection's parameters; history) they
-  read 54.9, 62.1 and 49.3 kHz. The slew also bounds the ramp the loop follows: 0.735 % of f (the
-  temperature run's 0 to 100 C) needs about 155000 cycles at the steep part of the varactor; the
-  ramp cases take 320000 (below: on bf56084 ramp_cooling holds lock, ramp_heating loses it, a
-  listed miss).
+  drift_step cases on the tree of commit 8ce20c5, `signoff sim signoff/onilck.toml logic`, "The run
+  on 8ce20c5" below): 61.7 kHz typical, 70.1 kHz slow, 52.6 kHz fast, against the specification's
+  100 kHz; the sign-off run of 01044ee read the same 61.7 / 70.1 / 52.6 kHz (the row drift_bw, model
+  with onilck_ctrl). On bf56084's cases (b29ff13's parameters; history) they read 68.7, 79.8 and
+  58.1 kHz, on d69cfa2's (the current injection's parameters; history) 54.9, 62.1 and 49.3 kHz. The
+  slew also bounds the ramp the loop follows: 0.735 % of f (the temperature run's 0 to 100 C) needs
+  about 155000 cycles at the steep part of the varactor; the ramp cases take 320000 (below: on
+  8ce20c5 all six, both directions at each corner, hold lock).
 - GAIN_MED 0x24 (1/16 LSB each 4 net decisions): fast enough to follow a 4 ps move of the zero in
   48 cycles, with a dither of about one step; GAIN_PULL 0x06 and GAIN_FAST 0x04 for pull-in.
 - GAIN_ZCAL 0x74 (the DAC loop's first step 1/2 LSB, final 1/16 LSB): at the operating codes now
@@ -341,7 +380,8 @@ about 11 core-minutes when it was stopped in its second detailed-routing pass. T
   both: 643 cycles of ZCAL with 0x93 and 6 wide-skip pulses, 355 with 0x74 and 8). A final step of
   1/16 LSB moves the phase by about 0.45 ps, a fifth of the smallest trim step (2.65 ps at
   fast in a9031bd's cases' parameters, that tree's pulse_gen; 2.55 ps in pulse_gen's block bench on
-  the devices of commit e555f08; 2.54 ps in bf56084's cases).
+  the devices of commit e555f08; 2.54 ps in this tree's cases, written from db26136's model bench
+  runs, as in bf56084's).
 
 ## The closed-loop harness: onilck/closedloop.py
 
@@ -418,32 +458,34 @@ cases at once (WORKERS), one Icarus process each.
 
 Twenty-three cases are of kind "sequence". Seventeen run the paths back to lock (each case's "note"
 gives what it read on the RTL of 73f2cf5, before the recovery paths were mended, and on the mended
-tree of 25372c5; research_step_slow, track_locked_typical and track_locked_late_typical have
-listed checks now, tests/cases/listed_misses.txt):
+tree of 25372c5, both on the cases' parameters of that time; the last column is the logic bench on
+the tree of commit 8ce20c5, `signoff sim signoff/onilck.toml logic`, on this tree's cases, whose
+parameters are the model bench runs of db26136: research_step_slow, track_locked_typical and
+track_locked_late_typical have listed checks there, tests/cases/listed_misses.txt):
 
-| case | path | 73f2cf5 | 25372c5 |
-|---|---|---|---|
-| research_lock_typical / _slow / _fast | a 250 ps kick while locked: loss of lock, a new search | pass / FAIL (bank 32) / locked 2696 cycles after INJOFF | pass |
-| research_step_slow | a -1 % step of the free-running frequency while locked | FAIL | pass (bank 27) |
-| research_restart_slow | CTRL.restart while locked | FAIL | pass |
-| loss_bank_typical | a 50-cycle reference loss during bit 4's trial | pass (this placement does not show the spoilt search) | pass |
-| track_in_bank_typical | track_start during BANK, DAC preset 0 | BANK 7829 cycles, never locked | pass |
-| track_locked_typical | track_start while locked, bank 30 and DAC 40 preset | locked 2 cycles after, at bank 30 | pass: never locked at bank 30 |
-| track_locked_late_typical | the same, 1000 cycles into LOCKED | (not run on 73f2cf5; on 5fb516f: locked 2 cycles after, at bank 30) | pass after SLOW's fix (lock_ok not taken in SLOW's first cycle): locked again 3080 cycles after, at bank 33 |
-| slip_flat_typical / _slow | a return 250 ps away from preset codes in the varactor's flat part (DAC 17 / 6) | a 223-cycle slip / pass | pass (a bank step) |
-| slip_brake_fast | the slip after a return mid-slip | a 3-cycle slip with no offset | pass |
-| loss_slip_held_fast | a reference loss during a slip | 44 of 50 loss cycles at DAC 75 (87 - 12) | pass: held from the loss's detection |
-| ztrim_ovr_typical | a cold start with CTRL.ztrim_ovr and zcal_en | 2 ZCAL visits, 2 flips by catches | pass: no ZCAL, no flip |
-| pol_ovr_locked_typical | POL.pol_ovr to the other polarity while locked | locked fell after 4097 cycles, never relocked | pass: INJOFF at once, locked again at pol 0 |
-| seq_en_off_typical | CTRL.seq_en cleared during the sequence, then set | never in IDLE | pass |
-| loss_divrst_typical | reference losses while div_rst holds the divider (BIAS, ALIGN, PULLIN) | pass | pass (it stands: ctrl_seq's header) |
+| case | path | 73f2cf5 | 25372c5 | 8ce20c5 (this tree's cases) |
+|---|---|---|---|---|
+| research_lock_typical / _slow / _fast | a 250 ps kick while locked: loss of lock, a new search | pass / FAIL (bank 32) / locked 2696 cycles after INJOFF | pass | pass: INJOFF 4092 / 4075 / 4097 cycles after the kick, locked again 1768 / 1694 / 1516 cycles after INJOFF at bank 32 / 27 / 36 |
+| research_step_slow | a -1 % step of the free-running frequency while locked | FAIL | pass (bank 27) | MISS, listed (bank): locked fell 841 cycles after the step; locked again 1480 cycles after INJOFF at bank 25, where the rule's code is 26 |
+| research_restart_slow | CTRL.restart while locked | FAIL | pass | pass: BIAS 1 cycle after the write, locked again 1788 cycles after it at bank 27 |
+| loss_bank_typical | a 50-cycle reference loss during bit 4's trial | pass (this placement does not show the spoilt search) | pass | pass: the loss seen (FLAGS 0x40), INJOFF 2 cycles after the return, a new search of 946 cycles, locked again 1422 cycles after the return at bank 32 |
+| track_in_bank_typical | track_start during BANK, DAC preset 0 | BANK 7829 cycles, never locked | pass | pass: SLOW 2 cycles at the preset codes, then INJOFF and a new search of 1208 cycles, locked 1770 cycles after track_start at bank 32 |
+| track_locked_typical | track_start while locked, bank 30 and DAC 40 preset | locked 2 cycles after, at bank 30 | pass: never locked at bank 30 | MISS, listed (locked, state): SLOW 4097 cycles at the preset codes, then INJOFF and a new search; the run ends in SLOW at max_cycles (8009 cycles), bank 32, FLAGS2 0 |
+| track_locked_late_typical | the same, 1000 cycles into LOCKED | (not run on 73f2cf5; on 5fb516f: locked 2 cycles after, at bank 30) | pass after SLOW's fix (lock_ok not taken in SLOW's first cycle): locked again 3080 cycles after, at bank 33 | MISS, listed (locked, state, bank): SLOW 4097 cycles at the preset codes, FLAGS2 0x2 (SLOW's time-out), then INJOFF; the run ends in the new search's BANK at max_cycles (8009 cycles), bank 33 |
+| slip_flat_typical / _slow | a return 250 ps away from preset codes in the varactor's flat part (DAC 17 / 6) | a 223-cycle slip / pass | pass (a bank step) | pass: a bank step of one code, no DAC offset (the slip 20 / 19 cycles); locked again 216 / 215 cycles after the return at bank 34 / 29, DAC 18 / 8 |
+| slip_brake_fast | the slip after a return mid-slip | a 3-cycle slip with no offset | pass | pass: two slips (69 and 48 cycles, DAC offset 12 each); locked again 583 cycles after the return at bank 36 |
+| loss_slip_held_fast | a reference loss during a slip | 44 of 50 loss cycles at DAC 75 (87 - 12) | pass: held from the loss's detection | pass: the loss seen 6 cycles after the reference stopped, no cycle after that with a code off the held one (the tracker's 82; the DAC at 70 with the slip's offset); locked again 510 cycles after the return at bank 36 |
+| ztrim_ovr_typical | a cold start with CTRL.ztrim_ovr and zcal_en | 2 ZCAL visits, 2 flips by catches | pass: no ZCAL, no flip | pass: no ZCAL, no flip (POL_RD 0x01), POL 1 cycle; locked 1647 cycles after the write at bank 32 |
+| pol_ovr_locked_typical | POL.pol_ovr to the other polarity while locked | locked fell after 4097 cycles, never relocked | pass: INJOFF at once, locked again at pol 0 | pass: INJOFF 1 cycle after the write; locked again at pol 0 8736 cycles after it, in the third start (the second's SLOW timed out after 4097 cycles, FLAGS2 0x2), no flip (POL_RD 0x04) |
+| seq_en_off_typical | CTRL.seq_en cleared 200 cycles into LOCKED, set again 200 cycles later | never in IDLE | pass | pass: IDLE and injection off 1 cycle after CTRL 0x02, 200 cycles in IDLE; BIAS 1 cycle after CTRL 0x03, locked 1848 cycles after it at bank 32 |
+| loss_divrst_typical | reference losses while div_rst holds the divider (BIAS, ALIGN, PULLIN) | pass | pass (it stands: ctrl_seq's header) | pass: none of the three losses seen (FLAGS 0x00); locked 784 cycles after the last return at bank 32, pol 1 |
 
 Six more read SLOW's time-out, the restart after a loss of lock to its lock and zero, and the
 calibration's failures other than calfail's (each case's reason says how its scenario is made
 and why it is physically honest; notes/logic-timeout-restart-calfail-cases.md has what their
 checks catch on edited RTL copies):
 
-| case | path | what it asks | result on 9fb46b5 |
+| case | path | what it asks | result on 9fb46b5 and on 8ce20c5 (the same figures) |
 |---|---|---|---|
 | slow_timeout_typical | the tank moved to the switch's other zero (+250 ps) 20 cycles into SLOW's first visit: held there, the detector reads one sign, no catch acts in SLOW, no lock | SLOW's visit 4095 to 4097 cycles, INJOFF within 4080 cycles of the move, FLAGS2 0x2 (slow_timeout), FLAGS.lock_lost_seen; then INJOFF, BANK, PULLIN, the rule's bank [31, 32], no FAIL, lock within 2500 cycles of INJOFF, pol 1, POL_RD[7] clear, the model's phase at the pol 1 zero within 5 ps | pass: SLOW 4097 cycles, INJOFF 4076 cycles after the move, FLAGS2 0x2, FLAGS 0x20; locked again 1800 cycles (14.40 us) after INJOFF at bank 32, DAC 91, ztrim 16, pol 1, POL_RD 0x05, offset +0.93 ps (spread 0.25 ps); 8907 cycles run |
 | lossoflock_restart_typical | lossoflock's +2 % step of the free-running frequency 200 cycles into LOCKED, kept | locked falls within 2000 cycles, FLAGS.lock_lost_seen, FLAGS2 0; then INJOFF, BANK, PULLIN, the rule's bank at the stepped law (35), no FAIL, lock within 2500 cycles of INJOFF, pol 1, POL_RD[7] clear, the model's phase at the pol 1 zero within 5 ps | pass: locked fell 841 cycles after the step; locked again 1706 cycles (13.65 us) after INJOFF at bank 35, DAC 82, ztrim 17, pol 1, POL_RD 0x05, FLAGS 0x20, FLAGS2 0, offset -2.52 ps (0.18 ps); 5854 cycles |
@@ -454,7 +496,9 @@ checks catch on edited RTL copies):
 
 The results are the logic bench's on the tree of 9fb46b5 (`signoff sim signoff/onilck.toml logic
 --corner typical`, outside a sign-off: failures = 0, cases = 77, reset_unknowns = 0, the twelve
-listed checks of nine cases run and not counted; RTL and model, no transistors). The six cases run
+listed checks of nine cases run and not counted; RTL and model, no transistors); the logic bench
+on the tree of commit 8ce20c5 (`signoff sim signoff/onilck.toml logic`, "The run on 8ce20c5"
+below) read every figure of the table the same. The six cases run
 23038 cycles together; the bench took 3 min 22 s of wall time with its two workers (395.4 s user,
 6.5 s sys) against 2 min 51 s (336.1 s, 5.6 s) for its 71 cases on 03e8b3f, both on a machine
 shared with other work; the six alone, `python3 benches/logic.py --only` on the same cases and
@@ -463,44 +507,139 @@ harness before the last harness change (e75779c), took 5.0 s of wall time (9.2 s
 ### Where the cases' parameters come from
 
 Every case's parameters are the model bench's, written into the case by tools/logic_cases.py
-(below, "Measured parameters"). On the tree of commit bf56084 they come from the model bench runs
-`signoff sim signoff/onilck.toml model --corner C` at typical, slow and fast on the tree of commit
-b29ff13, the drawn bank extracted, each run's model_params.json copied to build/run/CORNER/ (dated
-2026-12-21 00:36 UTC); each case's "source" names the run ("Schematic figures with estimated wire
-loads, through the model"). The pull curves are the ones those runs measured for the PMOS switch
-injection, folded by half a tank period (docs/model.md, "The fold"). Every corner's curve has two
-stable zeros, at 0 and -250.00 ps. The curves were measured at bank 34, DAC 94 (typical), bank 30,
-DAC 110 (slow) and bank 40, DAC 105 (fast).
+(below, "Measured parameters"). On this tree they come from the model bench runs `python3
+benches/model.py --corner C` outside signoff at typical, slow and fast on the tree of commit
+db26136 (the tank with inj_pair's drains, the kick's pull curve measured), each run's
+model_params.json in build/run/CORNER/ (dated 2026-12-21 19:38 UTC at typical and slow, 19:39 at
+fast); each case's "source" names the run ("Schematic figures with estimated wire loads, through
+the model"). The switch's pull curves are the ones those runs measured for the PMOS switch
+injection, folded by half a tank period (docs/model.md, "The fold"); every corner's curve has two
+stable zeros, at -250.00 and 0 ps. The curves were measured at bank 32, DAC 91 (typical), bank 27,
+DAC 83 (slow) and bank 36, DAC 82 (fast). The cases also carry the kick's measured pull curve
+(params "kick", placed by "kick_zero_s"), which acts wherever the logic selects the kick.
 
 - Corner cases ("params_from"): typical for calfail, coldstart_typical, drift_step_typical,
-  lossoflock, pullin_other_typical, ramp_heating, ramp_cooling, registers and relock_typical; slow
-  for coldstart_slow, drift_step_slow, pullin_other_slow, pullin_other_slow_pol1 and relock_slow;
-  fast for coldstart_fast, drift_step_fast and relock_fast.
-- The nine switch_ cases take a cold-start case's parameters ("params_like": coldstart_typical,
-  or coldstart_slow for switch_relock_slow and coldstart_fast for switch_relock_fast). They also
-  carry the stand-in two-zero pull shape ("pull_shape": tools/logic_cases.py, switch_pull), which
-  is now used only where the measured curve lacks two stable zeros. None of b29ff13's curves lacks
-  them, so no case of this run takes the stand-in: every switch_ case's source says its measured
-  curve is used and the stand-in left out. A switch_ case thus runs the same parameters as its
-  corner's coldstart case.
-- The six cases of SLOW's time-out, the restart and the calibration's failures take a case's
-  parameters ("params_like"): coldstart_typical (slow_timeout_typical, calfail_high,
-  calfail_dead, calfail_rail), lossoflock (lossoflock_restart_typical: the same as
-  coldstart_typical's) and coldstart_slow (lossoflock_restart_slow); calfail_high also scales the
-  law by its "tie" (0.76857).
+  lossoflock, pullin_other_typical, registers and relock_typical; slow for coldstart_slow,
+  drift_step_slow, pullin_other_slow, pullin_other_slow_pol1 and relock_slow; fast for
+  coldstart_fast, drift_step_fast and relock_fast.
+- Every other case takes a case's parameters ("params_like"): coldstart_typical (34 cases),
+  coldstart_slow (14), coldstart_fast (13) or lossoflock (lossoflock_restart_typical, the same
+  as coldstart_typical's): the corner the case's name ends with, typical's where it names none,
+  and typical's for switch_slip_fast (its "fast" is the state FAST).
+- The nine switch_ cases also carry the stand-in two-zero pull shape ("pull_shape":
+  tools/logic_cases.py, switch_pull), which is used only where the measured curve lacks two
+  stable zeros. None of db26136's curves lacks them, so no case takes the stand-in: every switch_
+  case's source says its measured curve is used and the stand-in left out. A switch_ case thus
+  runs the same parameters as its corner's coldstart case. The cases that pull in with the
+  switch name it through INJ's override (the scenario's "inj": the pullin_other, zero_coldstart,
+  zero_misread, loss_slip, loss_slip_held, slip_brake and slip_flat cases); the others pull in
+  with the kick, as the sequencer selects it from reset.
+- Law scales (tools/logic_cases.py, each case's source says which): calfail 1.45 (the target
+  below the bank's range); calfail_high 0.76857 (its "tie": bank 0 at SEARCH_DAC 8 counts of a
+  256-cycle window below the target); the search_tie cases 1.01381 (bank 35 0.15 counts of a
+  128-cycle window below the target); the landing cases and the ramp cases, which take the same
+  scales, the highest landing (landing_high_*, ramp_heating*: 0.99885 / 0.99524 / 0.99992
+  at typical / slow / fast) or the lowest (landing_low_*, ramp_cooling*: 1.00753 / 1.00534 /
+  1.00810).
 - The ramp cases take their size from the temperature run (tools/temperature_drift.py: 0.735 % of
-  f over 0 to 100 C at typical). Their law scale aims the bank search at its highest landing
-  (ramp_heating, law_scale_from_landing 1.000148) or its lowest (ramp_cooling, 1.003752). calfail
-  scales typical's law by 1.45.
+  f over 0 to 100 C at typical, the same size at every corner).
 
-### The run on 846597f
+### The run on 8ce20c5
+
+The logic bench on the tree of commit 8ce20c5 (`signoff sim signoff/onilck.toml logic`; run as
+`env PATH=$PWD/build/venv/bin:$PATH /usr/bin/time -v signoff sim signoff/onilck.toml logic --out
+build/sim_logic -j 2`, outside a sign-off; RTL in Icarus around the model, no transistors) gave
+failures = 0, cases = 77, reset_unknowns = 0, with twelve listed checks of nine cases run and not
+counted ("logic: listed misses run: 12 checks of 9 cases"; "The listed misses", below). Cost:
+436.7 s user + 7.5 s sys (7.40 core-minutes), 3 min 44 s of wall time with its two workers, on a
+machine shared with other work. The cases' parameters are the model bench runs of db26136 ("Where
+the cases' parameters come from", above). The 23 sequence cases' results are under "The recovery
+cases" (above, the column 8ce20c5); the table below has the other 54.
+
+Offsets are the injection phase offset's mean against the zero-pull point of the zero the tank sits
+at (every cold start ends at the chosen zero, pol 1, near T0/2). POL_RD[7] is the zero choice's miss
+bit, [6:4] the flips, [3] a catch, [2] and [1] the last test's majorities, [0] pol. A listed miss
+gives what it missed. For the relocks: the worst relock from held codes (the row's measure), how
+many returns the held codes left at the other zero, the cycles until every return was back at the
+chosen zero, and until locked rose again. FLAGS 0x40 is ref_loss_seen, 0x20 lock_lost_seen.
+
+| case | scenario | result on 8ce20c5 |
+|---|---|---|
+| calfail | coldstart, seed 2 | pass: cal_fail, state 11, parked at bank 32, DAC 64, ztrim 16, FLAGS 0x01, FLAGS2 0 |
+| coldstart_fast | coldstart, seed 1 | pass: 12.28 us, bank 36, DAC 82, ztrim 16, pol 1, POL_RD 0x05, offset -0.69 ps |
+| coldstart_slow | coldstart, seed 1 | pass: 14.13 us, bank 27, DAC 83, ztrim 16, pol 1, POL_RD 0x05, offset +2.05 ps |
+| coldstart_typical | coldstart, seed 1 | pass: 15.43 us, bank 32, DAC 91, ztrim 16, pol 1, POL_RD 0x05, offset +1.23 ps |
+| drift_step_fast | drift_step, seed 1 | pass: drift_bw 52.6 kHz at bank 35, code 107.5, 791 kHz/LSB, settled at 1.01 (0.97 to 1.09 over the 10 steps) |
+| drift_step_slow | drift_step, seed 1 | pass: drift_bw 70.1 kHz at bank 26, code 93.5, 782 kHz/LSB, settled at 1.00 (0.92 to 1.04 over the 10 steps) |
+| drift_step_typical | drift_step, seed 1 | pass: drift_bw 61.7 kHz at bank 30, code 93.5, 807 kHz/LSB, settled at 1.00 (0.93 to 1.04 over the 10 steps) |
+| landing_high_fast | coldstart, seed 2 | MISS, listed: parked bank = 36, expected 37: 12.00 us, bank 36, DAC 82, ztrim 16, pol 1, POL_RD 0x05, offset -0.25 ps |
+| landing_high_slow | coldstart, seed 2 | MISS, listed: parked bank = 26, expected 27: 12.85 us, bank 26, DAC 79, ztrim 16, pol 1, POL_RD 0x05, offset +0.90 ps |
+| landing_high_typical | coldstart, seed 3 | MISS, listed: parked bank = 31, expected 32: 14.25 us, bank 31, DAC 79, ztrim 16, pol 1, POL_RD 0x05, offset +1.51 ps |
+| landing_low_fast | coldstart, seed 1 | MISS, listed: parked bank = 38, expected 37: 10.86 us, bank 38, DAC 88, ztrim 16, pol 1, POL_RD 0x05, offset -0.87 ps |
+| landing_low_slow | coldstart, seed 1 | MISS, listed: parked bank = 28, expected 27: 12.13 us, bank 28, DAC 86, ztrim 16, pol 1, POL_RD 0x05, offset +1.68 ps |
+| landing_low_typical | coldstart, seed 2 | MISS, listed: parked bank = 33, expected 32: 11.15 us, bank 33, DAC 86, ztrim 16, pol 1, POL_RD 0x05, offset +0.52 ps |
+| loss_fast_fast | coldstart, seed 1 | pass: 12.21 us, bank 36, DAC 82, ztrim 16, pol 1, POL_RD 0x05, offset -0.29 ps, reference lost in state 6, FLAGS 0x40 |
+| loss_fast_slow | coldstart, seed 1 | pass: 14.64 us, bank 27, DAC 83, ztrim 16, pol 1, POL_RD 0x05, offset +1.73 ps, reference lost in state 6, FLAGS 0x40 |
+| loss_fast_typical | coldstart, seed 1 | pass: 15.56 us, bank 32, DAC 92, ztrim 16, pol 1, POL_RD 0x05, offset +1.22 ps, reference lost in state 6, FLAGS 0x40 |
+| loss_pol_typical | coldstart, seed 1 | pass: 15.70 us, bank 32, DAC 91, ztrim 16, pol 1, POL_RD 0x05, offset +1.66 ps, reference lost in state 12, FLAGS 0x40 |
+| loss_pullin_typical | coldstart, seed 1 | pass: 15.04 us, bank 32, DAC 92, ztrim 16, pol 1, POL_RD 0x05, offset +0.98 ps, reference lost in state 4, FLAGS 0x40 |
+| loss_slip_fast | coldstart, seed 4 | pass: 15.40 us, bank 36, DAC 82, ztrim 15, pol 1, POL_RD 0x35, offset +2.09 ps, 1 slip, reference lost in state 13, FLAGS 0x40 |
+| loss_zcal_fast | coldstart, seed 1 | pass: 16.12 us, bank 36, DAC 82, ztrim 16, pol 1, POL_RD 0x05, offset -0.50 ps, reference lost in state 7, FLAGS 0x40 |
+| loss_zcal_slow | coldstart, seed 1 | pass: 14.90 us, bank 27, DAC 82, ztrim 16, pol 1, POL_RD 0x05, offset +1.53 ps, reference lost in state 7, FLAGS 0x40 |
+| loss_zcal_typical | coldstart, seed 1 | pass: 16.71 us, bank 32, DAC 91, ztrim 16, pol 1, POL_RD 0x05, offset +1.23 ps, reference lost in state 7, FLAGS 0x40 |
+| lossoflock | lossoflock, seed 6 | pass: locked fell after 841 cycles, FLAGS 0x20, state 9 3000 cycles after the step |
+| pullin_other_slow | coldstart, seed 1 | pass: 17.75 us, bank 27, DAC 82, ztrim 16, pol 1, POL_RD 0x35, offset +1.71 ps, 1 slip |
+| pullin_other_slow_pol1 | coldstart, seed 10 | pass: 16.76 us, bank 27, DAC 83, ztrim 16, pol 1, POL_RD 0x25, offset +0.71 ps, 1 slip |
+| pullin_other_typical | coldstart, seed 1 | pass: 15.46 us, bank 32, DAC 91, ztrim 16, pol 1, POL_RD 0x15, offset +1.23 ps, 1 slip |
+| ramp_cooling | ramp, seed 2 | pass: lock held: True, FLAGS 0x00, worst offset 1.31 ps, DAC code 86.10 to 64.47 |
+| ramp_cooling_fast | ramp, seed 1 | pass: lock held: True, FLAGS 0x00, worst offset 1.30 ps, DAC code 87.15 to 64.95 |
+| ramp_cooling_slow | ramp, seed 1 | pass: lock held: True, FLAGS 0x00, worst offset 1.03 ps, DAC code 86.11 to 64.07 |
+| ramp_heating | ramp, seed 3 | pass: lock held: True, FLAGS 0x00, worst offset 1.43 ps, DAC code 79.32 to 98.20 |
+| ramp_heating_fast | ramp, seed 2 | pass: lock held: True, FLAGS 0x00, worst offset 1.31 ps, DAC code 82.27 to 101.58 |
+| ramp_heating_slow | ramp, seed 2 | pass: lock held: True, FLAGS 0x00, worst offset 1.01 ps, DAC code 78.80 to 98.21 |
+| registers | registers, seed 5 | pass: all its checks |
+| relock_fast | relock, seed 4 | pass: worst 19 cycles from held codes over 16 returns (0 to the other zero), back at the chosen zero within 19, locked again within 171, every relock ending at pol [1] |
+| relock_slow | relock, seed 4 | pass: worst 18 cycles from held codes over 16 returns (0 to the other zero), back at the chosen zero within 18, locked again within 171, every relock ending at pol [1] |
+| relock_typical | relock, seed 4 | pass: worst 21 cycles from held codes over 16 returns (0 to the other zero), back at the chosen zero within 21, locked again within 171, every relock ending at pol [1] |
+| search_tie_s12 | coldstart, seed 12 | pass: 10.65 us, bank 34, DAC 84, ztrim 17, pol 1, POL_RD 0x05, offset -1.88 ps |
+| search_tie_s2 | coldstart, seed 2 | pass: 10.52 us, bank 34, DAC 84, ztrim 16, pol 1, POL_RD 0x05, offset +1.20 ps |
+| search_tie_s9 | coldstart, seed 9 | pass: 11.16 us, bank 34, DAC 85, ztrim 16, pol 1, POL_RD 0x05, offset +1.20 ps |
+| switch_coldstart | coldstart, seed 1 | pass: 15.43 us, bank 32, DAC 91, ztrim 16, pol 1, POL_RD 0x05, offset +1.23 ps |
+| switch_coldstart_pol1 | coldstart, seed 2 | pass: 14.52 us, bank 32, DAC 91, ztrim 16, pol 1, POL_RD 0x05, offset +1.23 ps |
+| switch_kick_align | coldstart, seed 1 | pass: 17.15 us, bank 32, DAC 91, ztrim 16, pol 1, POL_RD 0x25, offset +1.23 ps |
+| switch_misread | coldstart, seed 1 | pass: 16.15 us, bank 32, DAC 91, ztrim 16, pol 1, POL_RD 0x05, offset +0.99 ps |
+| switch_relock_fast | relock, seed 4 | pass: worst 19 cycles from held codes over 32 returns (0 to the other zero), back at the chosen zero within 19, locked again within 171, every relock ending at pol [1] |
+| switch_relock_slow | relock, seed 4 | pass: worst 18 cycles from held codes over 32 returns (0 to the other zero), back at the chosen zero within 18, locked again within 171, every relock ending at pol [1] |
+| switch_relock_typical | relock, seed 4 | pass: worst 21 cycles from held codes over 32 returns (0 to the other zero), back at the chosen zero within 21, locked again within 171, every relock ending at pol [1] |
+| switch_slip_fast | coldstart, seed 3 | pass: 18.04 us, bank 32, DAC 91, ztrim 16, pol 1, POL_RD 0x2d, offset +1.66 ps, 1 slip |
+| switch_slip_zcal | coldstart, seed 1 | pass: 18.43 us, bank 32, DAC 91, ztrim 16, pol 1, POL_RD 0x2d, offset +0.96 ps, 1 slip |
+| zero_coldstart_fast | coldstart, seed 4 | pass: 15.12 us, bank 36, DAC 82, ztrim 15, pol 1, POL_RD 0x35, offset +1.90 ps, 1 slip |
+| zero_coldstart_slow | coldstart, seed 2 | pass: 19.48 us, bank 27, DAC 83, ztrim 17, pol 1, POL_RD 0x3d, offset -3.06 ps, 1 slip |
+| zero_coldstart_typical | coldstart, seed 1 | pass: 15.46 us, bank 32, DAC 91, ztrim 16, pol 1, POL_RD 0x15, offset +1.23 ps, 1 slip |
+| zero_misread_fast | coldstart, seed 4 | pass: 15.71 us, bank 36, DAC 82, ztrim 15, pol 1, POL_RD 0x35, offset +1.73 ps, 2 slips |
+| zero_misread_slow | coldstart, seed 2 | pass: 19.89 us, bank 27, DAC 82, ztrim 17, pol 1, POL_RD 0x3d, offset -3.05 ps, 2 slips |
+| zero_misread_typical | coldstart, seed 1 | pass: 15.81 us, bank 32, DAC 91, ztrim 16, pol 1, POL_RD 0x15, offset +1.66 ps, 2 slips |
+
+The cold starts with neither a reference loss nor a scenario kick lock within 10.52 to 17.75 us (the
+longest pullin_other_slow, the switch named by INJ's override, one slip), those with a scenario kick
+(the stand-in for a tank at the other zero) within 15.12 to 19.89 us (the longest zero_misread_slow:
+two kicks, two slips), those with a reference loss within 12.21 to 16.71 us; their offsets lie
+within -3.06 to +2.09 ps. Every cold start ends at pol 1; those with the kick pulling in (no
+override) and no stand-in kick read POL_RD 0x05 (no flip, no catch) and no slip. Every relock case
+returns to the same zero at every phase and locks again 171 cycles after the first returning edge.
+The ramp cases run the cold start of the landing case with the same law scale and seed, and those
+cold starts end a bank off the landing they aim at (the landing cases' listed misses); the ramps
+start at DAC 79 to 82 (heating) and 86 to 87 (cooling), the landing cases' locked codes within one
+(the ramp scenario reads no bank): no ramp of this run starts from an extreme landing.
+
+### The run on 846597f (history: the cases of b29ff13's model bench runs)
 
 `python3 benches/logic.py` (with the project's venv, outside signoff) on the tree of commit 846597f
 gave failures = 0, cases = 54, reset_unknowns = 0, with one listed check run and not counted
 (relock_fast's relock_max). Cost: 451.9 s user + 6.0 s sys (7.63 core-minutes) and 3 min 38 s of
-wall time with its two workers. The cases' parameters are the model bench's of b29ff13 (their
-source lines); the RTL is this tree's: the zero choice, the search's new decision, the
-integrator's rail rules and the final gear's step below code 60.
+wall time with its two workers. The cases' parameters were the model bench's of b29ff13 (their
+source lines then); the RTL was that tree's: the zero choice, the search's new decision, the
+integrator's rail rules and the final gear's step below code 60, without the kick.
 
 Offsets are the injection phase offset's mean against the zero-pull point of the zero the tank sits
 at (every case ends at the chosen zero, pol 1, near T0/2). POL_RD[7] is the zero choice's miss bit,
@@ -620,15 +759,31 @@ these cases' parameters (ztrim_step_s) is 3.50 / 4.78 / 2.54 ps at typical / slo
 
 ### The listed misses (tests/cases/listed_misses.txt)
 
-The run on 25372c5 (`python3 benches/logic.py`, outside signoff): failures = 0 over 70 cases, six
-listed checks not counted, reset_unknowns = 0; every other check of every case passes, the 16
-recovery cases among them. The listed checks are the relock cases' relock_max, now read to the
-definition: relock_typical, relock_slow, relock_fast 86 / 85 / 84 cycles, switch_relock_typical,
-_slow, _fast 86 / 85 / 84, at the returns the held codes leave at the other zero (back at the
-chosen zero after the slip, its ALIGN and POL; relock_slow and switch_relock_slow also 32 cycles at
-one return to the same zero). The case's other checks count (the zero after the return, pol 1,
-locked again within 300 cycles: 173 to 235).
+The logic bench on the tree of commit 8ce20c5 (`signoff sim signoff/onilck.toml logic`, "The run
+on 8ce20c5" above): failures = 0 over 77 cases, reset_unknowns = 0, twelve listed checks of nine
+cases run and not counted; every other check of every case passes. None is a relock check. The
+list came with the cases written from db26136's model bench runs (notes/logic-cases-kick-tank.md):
+each check reads what its case was not written for on those parameters.
 
+| case | listed checks | what it read on 8ce20c5 |
+|---|---|---|
+| landing_high_typical | parked | the search ends on bank 31, one below the rule's 32 (the law scaled to the highest landing, 0.2 counts of the search's 256-cycle window inside it: the case's source); locked at 14.25 us, DAC 79 |
+| landing_high_slow | parked | bank 26, one below the rule's 27 (0.06 counts inside it); locked at 12.85 us, DAC 79 |
+| landing_high_fast | parked | bank 36, one below the rule's 37 (0.06 counts inside it); locked at 12.00 us, DAC 82 |
+| landing_low_typical | parked | bank 33 kept where the case asks for the drop to 32, the lowest landing (0.02 counts inside it); locked at 11.15 us, DAC 86 |
+| landing_low_slow | parked | bank 28 kept, the case asks for 27 (0.04 counts inside it); locked at 12.13 us, DAC 86 |
+| landing_low_fast | parked | bank 38 kept, the case asks for 37 (0.16 counts inside it); locked at 10.86 us, DAC 88 |
+| research_step_slow | bank | after the -1 % step the new search ends on bank 25, the rule's code 26 (0.35 counts of the 256-cycle window above the target at the stepped law); locked again 1480 cycles after INJOFF |
+| track_locked_typical | locked, state | the preset codes (BANK 30, DAC 40) free-run 0.10 % of f below the target on these parameters, inside the pull range; SLOW 4097 cycles at them, INJOFF, a new search, and the run ends in SLOW at max_cycles, not locked, FLAGS2 0 |
+| track_locked_late_typical | locked, state, bank | the same presets 1000 cycles into LOCKED: SLOW 4097 cycles (FLAGS2 0x2, the time-out), INJOFF, and the run ends in the new search's BANK at max_cycles, bank 33 |
+
+The landing cases' cold starts all lock at the chosen zero (pol 1, POL_RD 0x05); only the landing
+they ask for is missed. Each reason in the list gives this run's bank and cold-start time.
+
+History: the run on 25372c5 (`python3 benches/logic.py`, outside signoff, on the cases of
+b29ff13's model bench runs and RELOCK_N 16) read failures = 0 over 70 cases with six listed
+checks, all relock_max (relock_typical, relock_slow, relock_fast and switch_relock_typical, _slow,
+_fast: 86 / 85 / 84 cycles at the returns the held codes left at the other zero, before the kick).
 The four misses of bf56084 came off by passing: ramp_heating with the search's new decision (the
 landing on its rule, the rail rule on the integrator), switch_coldstart and switch_kick_align with
 the zero choice (their polarity checks ask for the chosen zero, pol 1), switch_relock_slow with the
@@ -636,18 +791,34 @@ relock read from held codes (24 cycles, the limit).
 
 ### The planted fault
 
-tests/faults/logic_pol_keep.patch (PULLIN's polarity test counts a flip but keeps pol) on a copy of
-the tree of bf56084, then `python3 benches/logic.py` there: failures = 5, against 0 on the tree
+signoff/onilck.toml runs three logic faults, each with its own test: the logic bench with
+--strict on the few cases that the fault fails. Each was run on a patched copy of the tree of
+commit 8ce20c5 (`git archive` of the tree, `patch -p1` with the fault, then the [[fault]]'s command
+with the project's venv, outside signoff; RTL and model):
+
+| fault | command (in the patched copy) | result on 8ce20c5 |
+|---|---|---|
+| tests/faults/logic_pol_keep.patch (PULLIN's polarity test counts a flip but keeps pol) | `python3 benches/logic.py --strict --only switch_slip_fast zero_misread_slow` | exit 1, failures = 1: zero_misread_slow one slip of the zero choice where it asks for two or more; switch_slip_fast passes (18.04 us); 2.9 s of wall time |
+| tests/faults/logic_search_abort.patch (bank_search's abort tied low) | `python3 benches/logic.py --strict --only loss_bank_typical track_in_bank_typical research_restart_slow seq_en_off_typical` | exit 1, failures = 11: loss_bank_typical and track_in_bank_typical end in FAIL (cal_fail) after BANK's time-out (a BANK visit of 4097 cycles), never locked; research_restart_slow and seq_en_off_typical pass; 5.8 s |
+| tests/faults/logic_kick_relock.patch (the kick left out of RELOCK) | `python3 benches/logic.py --strict --only relock_typical relock_slow relock_fast` | exit 1, failures = 3: relock 80 / 85 / 93 cycles at worst at typical / slow / fast (limit 24); 6.3 s |
+
+The tree itself passes those cases (the run on 8ce20c5, above). The figures in signoff/onilck.toml's
+comments (patched copies of f973cfe and a50cc98) are the same.
+
+Earlier runs of the faults (history): tests/faults/logic_pol_keep.patch on a copy of the tree of
+bf56084, then `python3 benches/logic.py` there: failures = 5, against 0 on the tree
 itself (notes/fault-pulse-width.md). coldstart_slow and pullin_other_slow lock at 26.12 us and
 pullin_other_slow_pol1 at 20.59 us, against the limit of 20 us; relock_slow takes 33 cycles, against
 the 24; and the listed miss switch_coldstart passes, which counts. The note gives no cost for that
 run.
 
-The other logic fault, tests/faults/logic_bank_sign.patch (the bank search's decision sign
-swapped), applies to a copy (`patch -p1`). With it the cases coldstart_typical and coldstart_fast,
-run from the command line through closedloop.run on a patched copy of the tree of commit a9031bd,
-miss (no lock). The whole bench was not run on that patched copy. No run of this fault on the
-cases of bf56084 is given here.
+The fourth logic fault, tests/faults/logic_bank_sign.patch (the bank search's decision sign
+swapped), is no [[fault]] of signoff/onilck.toml: tests/test_rtl_bank_search.py plants it in a copy
+of rtl/bank_search.sv and requires the search's own bench to fail (`build/venv/bin/python -m pytest
+-q tests/test_rtl_bank_search.py` on 8ce20c5: 7 passed). It applies to a copy (`patch -p1`). With it
+the cases coldstart_typical and coldstart_fast, run from the command line through closedloop.run on
+a patched copy of the tree of commit a9031bd, miss (no lock). The whole bench was not run on that
+patched copy. No run of this fault on the cases of bf56084 is given here.
 
 tests/faults/logic_search_abort.patch (bank_search's abort tied low: a search left by a loss or
 track_start goes on, and the next BANK hangs to its time-out) on a patched copy of rtl/ of 5a252b7,
@@ -813,59 +984,77 @@ in place of the single typical-like stand-in each.
 
 ## Not done or not working
 
-- The polarity select is exercised on the switch's measured two-zero pull curves (b29ff13's
-  model bench, folded by half a tank period: the two zeros alike, so no case has the real asymmetry
-  between them), on the typical corner's parameters for the kicked cold starts and catches, and on
-  typical's and slow's for the pullin_other cold starts (the relocks at all three). lossoflock
-  checks only the loss; the full restart after a loss of lock is read to its lock by
-  lossoflock_restart_typical (lossoflock's +2 % step, kept) and lossoflock_restart_slow (-2 %),
-  and after SLOW's time-out by slow_timeout_typical: each asks for INJOFF, BANK and PULLIN after
-  the event, the rule's bank, lock within 2500 cycles of INJOFF, pol 1 with POL_RD[7] clear, and
-  the model's phase at the pol 1 zero within 5 ps of it ("The recovery cases"). The restarts run
-  at typical and slow only, from one seed each. The model's pol = 1 divider is exactly half a tank
-  period from pol = 0; the analog's opposite edge also carries the output buffer's duty error,
-  which the model leaves out.
-- The listed misses of bf56084 (tests/cases/listed_misses.txt; "The listed misses", above):
-  ramp_heating loses lock in the heating ramp (not traced); switch_coldstart's and
-  switch_kick_align's checks ask for the polarities the stand-in curve's runs gave (d69cfa2, under
-  "Earlier runs"), and switch_kick_align no longer exercises a flip after ALIGN;
-  switch_relock_slow's worst relock is 25 cycles against the 24. switch_coldstart_pol1, which
-  missed on 16cdd9d (pol 0 where its check asks for 1, on the stand-in curve), passes on bf56084
-  (16.78 us at pol 1). PULLIN's tests also come while the tank slips and then flip pol at random
-  as far as the tank's zero is concerned; the variants that told a slip from a held tank (a
+- The polarity select is exercised on the switch's measured two-zero pull curves (db26136's model
+  bench, folded by half a tank period: the two zeros alike, so no case has the real asymmetry
+  between them). With the kick pulling in (no override) no cold start of the logic bench on 8ce20c5
+  without a stand-in kick met the other zero (POL_RD 0x05, no slip), so the tests' flips, the
+  catches and the slips are exercised by stand-in kicks (the tank moved by half a tank period:
+  switch_kick_align, switch_misread, switch_slip_fast and switch_slip_zcal at typical's parameters;
+  zero_coldstart_slow and _fast, zero_misread at all three corners', loss_slip_fast,
+  loss_slip_held_fast and slip_brake_fast at fast's) and by INJ's override naming the switch (the
+  pullin_other cold starts at typical's and slow's, zero_coldstart_typical, slip_flat; the relocks
+  at all three corners read the kick). lossoflock checks only the loss; the full restart after a
+  loss of lock is read to its lock by lossoflock_restart_typical (lossoflock's +2 % step, kept) and
+  lossoflock_restart_slow (-2 %), and after SLOW's time-out by slow_timeout_typical: each asks for
+  INJOFF, BANK and PULLIN after the event, the rule's bank, lock within 2500 cycles of INJOFF, pol 1
+  with POL_RD[7] clear, and the model's phase at the pol 1 zero within 5 ps of it ("The recovery
+  cases"). The restarts run at typical and slow only, from one seed each. The model's pol = 1
+  divider is exactly half a tank period from pol = 0; the analog's opposite edge also carries the
+  output buffer's duty error, which the model leaves out.
+- The listed misses (tests/cases/listed_misses.txt; "The listed misses", above), twelve checks of
+  nine cases, none analysed further: the six landing cases end a bank off the landing they ask for
+  (the count read the other side of its edge at their seeds; each cold start locks);
+  research_step_slow's new search ends on bank 25 where the rule's code is 26; the preset codes of
+  track_locked_typical and track_locked_late_typical lie 0.10 % of f off the target on these
+  parameters, inside the pull range, and neither case locks again within its max_cycles. PULLIN's
+  tests also come while the tank slips and then flip pol at random as far as the tank's zero is
+  concerned (with the switch pulling in); the variants that told a slip from a held tank (a
   realignment inside the test, a new sign held across a realignment) were slower on the sweep
-  (notes/logic-pullin-two-zeros.md).
-  Over 96 cold starts (tools/coldstart_sweep.py --seeds 16 on 82161de's parameter files) the worst
-  is 20.35 us (fast, seed 3, the bank search 1273 cycles long), 3 runs over 17 us.
+  (notes/logic-pullin-two-zeros.md). Over 96 cold starts (tools/coldstart_sweep.py --seeds 16 on
+  this tree's case parameters, the tree of 8ce20c5: "The polarity select", above) the worst is 16.21
+  us (slow, seed 16, from pol 1), none over 17 us; on 82161de's parameter files (history, the switch
+  pulling in) it was 20.35 us (fast, seed 3, the bank search 1273 cycles long), 3 runs over 17 us.
 - The polarity test reads only signs at the trim's two ends: a tank held beyond the trim's reach
   in the right polarity (the codes far off, e.g. after a catch's runaway) reads wrong in both, and
   the sequence then goes on with the last test's polarity (notes/logic-polarity-catch.md).
 - Cold start: the bank search (876 / 1138 / 1208 cycles at fast / slow / typical in the cold
-  starts of the sign-off run of 01044ee; 1010 at every corner in the run this bullet was first
+  starts of the sign-off run of 01044ee; 1208 in every typical run of the sweep on 8ce20c5, 1138
+  to 1210 at slow, 876 to 1138 at fast; 1010 at every corner in the run this bullet was first
   written from) is the largest part, and it
   depends on where the target falls among the trials' frequencies: three unsure counts (bits 5, 3
   and 2) make 1535 cycles, and with the longest calibration seen (580 cycles) that is about 2420
   cycles, 19.4 us, inside the limit of 20 us without margin (seen at fast with the search at DAC 88;
   not seen at 80 with these laws). A search that reads the size of a 256-cycle count's error, not only its
   sign, could skip trials; not done.
-- The ramp cases run from the landing that the typical corner's cold start reaches (their landing
-  option aims the search at its highest or lowest landing, but the counter's coarse counts can end
-  the search a code off its rule); the reach from the extreme landings at every corner is the law
-  table's (above), not a closed-loop run. The temperature drift is measured at typical only.
+- The ramp cases (ramp_heating and ramp_cooling at each corner's parameters) run the cold start of
+  the landing case with the same law scale and seed; their landing option aims the search at its
+  highest or lowest landing, but the counter's coarse counts can end the search a code off its rule,
+  and on 8ce20c5 every landing case does (listed misses): the ramps start at DAC 79 to 82 (heating)
+  and 86 to 87 (cooling), the landing cases' locked codes within one (the ramp scenario reads no
+  bank), and all six hold lock, but none starts from an extreme landing. The reach from the extreme
+  landings at every corner is the law table's (above), not a closed-loop run. The temperature drift
+  is measured at typical only; the ramps take its size at every corner.
 - The freeze rule's choice is weak in the DAC loop's dead zone: either code is then within about one
   trim step.
 - The relock figure is the kick's pull curve's (the circuit's): the worst phases return next to
   the kick's unstable zero; the logic selects the kick from the loss's detection (inj_hold) and
   holds the codes through RELOCK's 14 cycles, 17 kicks from the first returning edge. With INJ's
   override naming the switch, the returns at the other zero are slipped to the chosen one, 84 to
-  86 cycles after the first edge (the relock cases on 25372c5, before the kick).
+  86 cycles after the first edge (the relock cases on 25372c5, before the kick). On 8ce20c5 the
+  relock cases (the kick) read 21 / 18 / 19 cycles at worst at typical / slow / fast, every return
+  at the same zero.
 - SLOW's time-out (4095 cycles, then a loss of lock, FLAGS2[1]) is read by slow_timeout_typical
   only, where a tank moved to the switch's other zero (a stand-in kick, as the zero choice's cases
   use) keeps SLOW from locking. SLOW_MAX equals lock_detect's RUN_MAX: a SLOW whose every decision
   from the monitor's first cycle is one sign, and equal to the last one it held, would end by the
   run in the time-out's cycle, with FLAGS2[1] clear (a reading of the RTL; six runs that moved the
   tank to the other zero at SLOW's start or just before it all ended by the time-out:
-  notes/logic-timeout-restart-calfail-cases.md).
+  notes/logic-timeout-restart-calfail-cases.md). In the logic bench's run on 8ce20c5 the listed
+  miss track_locked_typical spent 4097 cycles in SLOW at its preset codes, as a time-out's visit
+  lasts, and went to INJOFF with FLAGS2[1] clear at the run's end, so the sequencer took the lock
+  monitor's loss in that cycle (rtl/ctrl_seq.sv: slow_tmo_q takes !lost); which of the monitor's
+  rules raised it was not read. track_locked_late_typical, with the same presets later, read
+  FLAGS2 0x2.
   BANK's time-out (FLAGS2[0]) is not reached on this tree: a dead div ends the search's first count
   as fail_dead (calfail_dead), and the longest search is 2726 cycles; it is met only on the planted
   fault logic_search_abort.
@@ -880,15 +1069,17 @@ in place of the single typical-like stand-in each.
   dither, so a step after the search has checked the codes can raise locked for some cycles (12 at
   +3 %, then INJOFF). Not mended: a 1024-cycle count after every entry to SLOW would tell 0.1 %,
   at about 0.5 us of each cold start and return.
-- benches/cosim/smoke.sp and smoke_frac.sp (tests/test_rtl_cosim.py, ngspice) were not run on this
-  change: the wrapper and its presets are unchanged, but the logic under them changed (DAC 80 during
-  BIAS and the search, inj_en, the zero calibration).
-- The flow's cost is about 7 core-minutes a run, over the 6 aimed at (The flow, above).
-- Modes the bench does not exercise: every case runs with CTRL at its reset value 0x03 or with
-  overrides on top of it, so IDLE (CTRL.seq_en = 0) and a start-up with the detector-zero
-  calibration off (CTRL.zcal_en = 0: FAST goes straight to SLOW and ztrim keeps its value, 16
-  after reset) are never run. The gears run in closed loop at their reset values only (the
-  registers case sets GAIN_SLOW 0x7F and GAIN_MED 0x70 only to hold the code while it reads it).
+- Modes the bench does not exercise: a start-up with the detector-zero calibration off
+  (CTRL.zcal_en = 0: FAST goes straight to SLOW and ztrim keeps its value, 16 after reset) is
+  never run: every case runs with CTRL.zcal_en set (the scenarios write CTRL 0x02, 0x03, 0x13,
+  0x43 and 0x83; the registers case also 0x1F and 0x23 while it reads the outputs). IDLE is run
+  by seq_en_off_typical: CTRL written 0x02 (seq_en cleared) 200 cycles into LOCKED, 0x03 200
+  cycles later; the case asks for IDLE and injection off within 2 cycles of the
+  first write, BIAS within 2 of the second, and lock within 2500 cycles at bank 31 or 32 (on
+  8ce20c5: IDLE and injection off 1 cycle after the first write, BIAS 1 cycle after the second,
+  locked 1848 cycles after it at bank 32). The gears run in closed loop at their reset values only
+  (the registers case sets GAIN_SLOW 0x7F and GAIN_MED 0x70 only to hold the code while it reads
+  it).
 - Cold start is counted from the release of rst_n (onilck/closedloop.py: reset release to `locked`
   rising), not from the supply: the model has no supply ramp, and the bias is taken as settled
   when the logic leaves BIAS after 32 cycles (256 ns). bias_beta's own bench starts it from a 1 us
@@ -939,9 +1130,10 @@ path as `$ROOT/build/cosim/loop_logic.vvp` resolved to the project's root. bench
 run by tests/test_rtl_cosim.py, checks the plumbing in ngspice: the wrapper's preset outputs before the handover (div_rst high,
 inj_en high) at 1.5 ns, the presets with inj_en high and div_rst low from the first edge (handed over
 at div's edge, 2.3 ns), code 65 exactly 64 decisions bb = 1 later (530 ns) and 66 again at 1200 ns
-(GAIN_MED 0x24, 1/16 LSB each 4 net decisions, the old deck's K = 4, F = 4 slew). It passed (pytest,
-this change). d_cosim hands the logic's outputs over at its next input event: the outputs of an edge
-reach the analog at the next div or bb event.
+(GAIN_MED 0x24, 1/16 LSB each 4 net decisions, the old deck's K = 4, F = 4 slew). On the tree of
+commit 8ce20c5, `build/venv/bin/python -m pytest -q tests/test_rtl_cosim.py` (smoke.sp and
+smoke_frac.sp in ngspice): 2 passed. d_cosim hands the logic's outputs over at its next input
+event: the outputs of an edge reach the analog at the next div or bb event.
 
 ## Behavioural closed loop (benches/behavioural/loop_behav.sp)
 These runs were made with the earlier integer code (one DAC LSB every K decisions, no sigma-delta);
