@@ -219,10 +219,12 @@ XDn5 g5 nb5 vss vss sg13_lv_nmos w=128u l=0.13u ng=64
 * fixed differential capacitor (sets the middle code at 2.0 GHz with a 0.6 % step)
 XCf outp outn cap_cmim w=19.95u l=19.95u
 * injection: PMOS switch XSW across the tank (gate injb), its well nw held at the higher of outp and
-* outn by XWp/XWn, and the driver inverter XDIp/XDIn (input inj, output injb)
+* outn by XWp/XWn and by the reservoir XCr, and the driver inverter XDIp/XDIn (input inj, output
+* injb; XDIp's source and well on nw, so that injb idles at nw)
 XSW outp injb outn nw sg13_lv_pmos w=40u l=0.13u ng=20
-XWp nw outn outp nw sg13_lv_pmos w=2u l=0.13u ng=1
-XWn nw outp outn nw sg13_lv_pmos w=2u l=0.13u ng=1
-XDIp injb inj vdd vdd sg13_lv_pmos w=24u l=0.13u ng=12
-XDIn injb inj vss vss sg13_lv_nmos w=12u l=0.13u ng=6
+XWp nw outn outp nw sg13_lv_pmos w=4u l=0.13u ng=2
+XWn nw outp outn nw sg13_lv_pmos w=4u l=0.13u ng=2
+XDIp injb inj nw nw sg13_lv_pmos w=12u l=0.13u ng=6
+XDIn injb inj vss vss sg13_lv_nmos w=24u l=0.13u ng=12
+XCr nw vss cap_cmim w=20u l=80u
 .ends bank_inj
