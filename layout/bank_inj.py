@@ -3,8 +3,8 @@
 Run by the kit's KLayout Python ($PYTHON_EXE): writes build/layout/bank_inj.gds (top cell bank_inj).
 Devices are the kit's PCells (library SG13_dev: cmim, nmos, pmos, rppd, ntap1, ptap1); the wires,
 straps and vias are drawn here. Units are um; the cell's origin is the middle of the device band.
-The injection switch's, its well ties' and its driver's sizes are named below the imports (SW_*,
-WT_*, DIP_*, DIN_*), with the schematic lines they must match.
+The injection switch's, its well ties', its driver's and its reservoir's sizes are named below the
+imports (SW_*, WT_*, DIP_*, DIN_*, RES_*), with the schematic lines they must match.
 
 Floorplan (x to the right, y up):
 - Three rows. The top row holds the outp-side plates (XCak: top plate TopMetal1 = outp, bottom
@@ -39,16 +39,28 @@ Floorplan (x to the right, y up):
   the rows. Every array is at most 24 um tall, centred on the band.
 - Metal4 runs along the band: vdd at +11.5 um, vss at -11.5 um, and in each slice gk at +3 um
   and nbk at -3 um.
-- Injection block at the left end, between the spines' ends, 27.0 um wide with its substrate guard
-  ring (four abutting ptap1 strips on vss, y = +-17.08 um) around it: from the left, the PMOS switch
-  XSW and its well ties XWp/XWn in their own NWell with an n-well tie ring around them (four
-  abutting ntap1 strips, 1 um wide, on nw: the ring and the well are the net nw, which XWp and XWn
-  hold at the higher of outp and outn, and the ring keeps the driver's and the bank's substrate
-  currents out of the well), a ptap1 strip on vss, and the driver inverter (XDIp, one row of 12
-  fingers, in its own NWell on vdd with an ntap1 tie above it; XDIn, one row of 6 fingers, over a
-  ptap1 tie). The ring's and the driver's tie strips (nBuLay) are 3.3 um apart (NBL.c wants 3.2 um
-  of p-well between those of two nets), and the substrate strips on both sides of the ring are 1.3
-  um from it.
+- The reservoir XCr at the left end, between the spines' ends, in a column 26.0 um wide: one cmim of
+  RES_W x RES_L (20 x 80 um, 2.4 pF at typical), its top plate (TopMetal1) on nw and its bottom
+  plate (Metal5) on vss, centred on y = 0 so that it is its own mirror image about the band's
+  middle and sees the outp and the outn spine alike (6 um of each). Its top plate reaches nw by a
+  TopMetal1 tab on its right, two via stacks (TopVia1 to Metal4) at y = +-5 um and two Metal4 runs
+  at those heights into the tie ring's left strip, also mirror images; its bottom plate reaches the
+  vss rail by a Metal5 tab at the rail's height and a Via4 pair. The column makes the cell 26 um
+  wider than without the reservoir (299.66 um): the space above and below the injection block
+  (about 20 x 26 um on each side, crossed by outp's and outn's TopMetal1 strips, which the switch's
+  half turn puts at different x) holds about half of this capacitance.
+- Injection block right of the reservoir, 27.0 um wide with its substrate guard ring (four
+  abutting ptap1 strips on vss, y = +-17.08 um) around it: from the left, the PMOS switch XSW and
+  its well ties XWp/XWn in their own NWell with an n-well tie ring around them (four abutting ntap1
+  strips, 1 um wide, on nw: the ring and the well are the net nw, which XWp, XWn and the reservoir
+  hold near the higher of outp and outn, and the ring keeps the driver's and the bank's substrate
+  currents out of the well), a ptap1 strip on vss, and the driver inverter (XDIp, one row of 6
+  fingers, in its own NWell with an ntap1 tie above it, its source strap and tie on nw; XDIn, one
+  row of 12 fingers, over a ptap1 tie). nw reaches XDIp's source strap by a Metal4 run at y = 9.5
+  um from the ring's right strip (over the substrate strip between them). The ring's and the
+  driver's tie strips (nBuLay) are 3.3 um apart (NBL.c wants 3.2 um of p-well between those of two
+  nets; both are nw now, and the spacing is kept), and the substrate strips on both sides of the
+  ring are 1.3 um from it.
 - The switch and its ties are drawn as their own image under a half turn about the switch's centre
   (x = the rows' middle, y = 0) with outp and outn exchanged: the lower half is the upper half drawn
   again turned by 180 degrees (sw_half under HALF_TURN), so every shape on outp has its twin on outn
@@ -56,17 +68,18 @@ Floorplan (x to the right, y up):
   and outn's on their right runs down, each to a Metal3 to TopMetal1 via stack 14.5 um from the
   band's middle and a TopMetal1 strip of the same length to its spine; the gate bars reach a Metal3
   strap on each side, outside the outp and the outn strap, and injb joins both to the driver's
-  output in Metal4 at y = 0, crossing outp and outn once each. XWp (source outp, gate outn) sits
-  above the rows with its drain strapped up to the ring's top strip, XWn (source outn, gate outp) is
-  its image below them. Extracted (make extracted): injb to outp 4.179 fF and to outn 4.201 fF, nw
-  to each 2.193 fF, and the switch's merged junctions equal on both (the drawn half turn's remainder
-  is the injb rail's run to the driver, which has no image).
+  output in Metal4 at y = 0, crossing outp and outn once each. XWp (source outp, gate outn; two
+  fingers, the drain nw in the middle) sits above the rows with its drain strapped up to the ring's
+  top strip, XWn (source outn, gate outp) is its image below them. Extracted (make extracted on the
+  tree of commit @@LAYOUT@@): injb to outp 3.847 fF and to outn 3.853 fF, nw to outp 3.541 fF
+  and to outn 3.510 fF, and the switch's merged junctions equal on both (the drawn half turn's
+  remainder is the injb rail's run to the driver and nw's run to XDIp, which have no image).
 - The switch's rows for any finger count SW_NG, at most SW_ROW_NF a row (sw_rows): the fewest rows,
   as even as they go, in pairs mirrored about y = 0, and with an odd SW_NG one odd row on y = 0,
   which is its own image (an odd count has as many outp as outn diffusion columns; its gate bar runs
   both above and below it). Each row is centred on x, so a shorter row keeps equal Metal2 runs to
-  the outp and the outn strap. 21 fingers, 7 a row (drawn): 7 / 7 / 7; 17 and 6: 6 / 5 / 6; 20 and
-  5: 5 / 5 / 5 / 5.
+  the outp and the outn strap. 20 fingers, 5 a row (drawn): 5 / 5 / 5 / 5; 21 and 7: 7 / 7 / 7;
+  17 and 6: 6 / 5 / 6.
 - The fixed capacitor XCf (19.95 um square) at the right end in the band's height: its top plate
   rises to the outp spine in TopMetal1 and its bottom plate falls to the outn spine in Metal5.
 - Ports are labelled on metal in the top cell: outp, outn on TopMetal1; bank5..bank0 on the first
@@ -90,17 +103,21 @@ OUT = sys.argv[1] if len(sys.argv) > 1 else "build/layout/bank_inj.gds"
 
 # ---- Sizes of the switch, its well ties and its driver: they must match circuits/bank_inj.sp ----
 #   XSW outp injb outn nw sg13_lv_pmos w=40u l=0.13u ng=20
-#   XWp nw outn outp nw sg13_lv_pmos w=2u l=0.13u ng=1
-#   XWn nw outp outn nw sg13_lv_pmos w=2u l=0.13u ng=1
-#   XDIp injb inj vdd vdd sg13_lv_pmos w=24u l=0.13u ng=12
-#   XDIn injb inj vss vss sg13_lv_nmos w=12u l=0.13u ng=6
+#   XWp nw outn outp nw sg13_lv_pmos w=4u l=0.13u ng=2
+#   XWn nw outp outn nw sg13_lv_pmos w=4u l=0.13u ng=2
+#   XDIp injb inj nw nw sg13_lv_pmos w=12u l=0.13u ng=6
+#   XDIn injb inj vss vss sg13_lv_nmos w=24u l=0.13u ng=12
+#   XCr nw vss cap_cmim w=20u l=80u
 SW_W, SW_L, SW_NG = 40.0, 0.13, 20          # the switch XSW (outp to outn, gate injb, bulk nw)
 SW_ROW_NF = 5                               # the most fingers in one of its rows (the rows:
                                             # sw_rows() below, for any SW_NG)
-WT_W, WT_L, WT_NG = 2.0, 0.13, 1            # each well tie, XWp (nw to outp, gate outn) and XWn
+WT_W, WT_L, WT_NG = 4.0, 0.13, 2            # each well tie, XWp (nw to outp, gate outn) and XWn
                                             # (nw to outn, gate outp)
-DIP_W, DIP_L, DIP_NG = 24.0, 0.13, 12       # the driver's PMOS XDIp (injb from inj, to vdd)
-DIN_W, DIN_L, DIN_NG = 12.0, 0.13, 6        # the driver's NMOS XDIn (injb from inj, to vss)
+DIP_W, DIP_L, DIP_NG = 12.0, 0.13, 6        # the driver's PMOS XDIp (injb from inj, to nw, in a
+                                            # well on nw)
+DIN_W, DIN_L, DIN_NG = 24.0, 0.13, 12       # the driver's NMOS XDIn (injb from inj, to vss)
+RES_W, RES_L = 20.0, 80.0                   # the reservoir XCr, cap_cmim (top plate nw, bottom
+                                            # plate vss): its width (x) and length (y)
 FINGER_W, GATE_L = 2.0, 0.13                # what every row of this script is drawn for
 SW_GAP = 0.5                                # with an even SW_NG (no middle row), the inner rows'
                                             # active areas lie this far above and below y = 0
@@ -424,6 +441,8 @@ def sw_half(cx, rows_y, xp_, xn_, gl, gr, y_top, r_in, y_end):
 
 
 TIE_GAP = 1.3    # from the switch's tie ring to the substrate ties on its left and right
+Y_NWD = 9.5      # the Metal4 run of nw from the ring to XDIp's source (and its well tie)
+Y_NWR = 5.0      # the reservoir's two Metal4 runs of nw to the ring, at +-Y_NWR
 
 
 def tap_margin(length):
@@ -431,6 +450,12 @@ def tap_margin(length):
     contacts at 0.34 um pitch, as many as fit 0.08 um from the ends, centred)."""
     n = int((length + 0.02 + 1e-9) // 0.34)
     return (length + 0.18 - 0.34 * n) / 2
+
+
+def ring_left(x0):
+    """The outer left edge of the switch's tie ring in an injection block drawn from x0: the guard
+    strip (0.78 um from x0 - 1.6) and TIE_GAP."""
+    return x0 - 1.6 + 0.78 + TIE_GAP
 
 
 def injection(x0):
@@ -447,7 +472,7 @@ def injection(x0):
     while tap_margin(4.8 + aw + 2 * pad) < 0.12:
         pad += 0.005
     xl = x0 - 1.6
-    xa = xl + 0.78 + TIE_GAP                      # the ring's outer left edge
+    xa = ring_left(x0)                            # the ring's outer left edge
     gl = xa + 1.0 + 0.7 + pad
     xp_ = gl + 1.0                               # outp strap
     xsw = xp_ + 0.7
@@ -490,10 +515,13 @@ def injection(x0):
     mos_array("nmos", DIN_NG, x_dr, [y_n], {"D": xdd, "G": xdg, "S": xds})
     for x in (xdd, xdg):
         vwire("Metal3", x, y_n, y_p + 2.6)
-    vwire("Metal3", xds, y_p, Y_BAND)             # XDIp's source to vdd
+    vwire("Metal3", xds, y_p, Y_NWD + 0.5)        # XDIp's source to nw (below)
     vwire("Metal3", xds, -Y_BAND, y_n + 2.0)      # XDIn's source to vss
-    via("Metal3", "Metal4", xds, Y_VDD)
     via("Metal3", "Metal4", xds, Y_VSS)
+    # nw from the tie ring's right strip to XDIp's source strap, in Metal4 above the driver's row
+    hwire("Metal4", xb - 0.5, xds, Y_NWD)
+    via("Metal1", "Metal4", xb - 0.5, Y_NWD)
+    via("Metal3", "Metal4", xds, Y_NWD)
     label("Metal3", "inj", xdg, 0.0)
     # XDIp's well with its tie above it; XDIn's substrate tap below it, both on the source strap
     pcell("ntap1", x_dr - 0.3, 7.0, w=f"{xds + 0.5 - x_dr + 0.3:.3f}u", l="1.0u")
@@ -515,6 +543,27 @@ def injection(x0):
     return tap("ptap1", xt, -g_out, g_out, Y_VSS) + 1.5
 
 
+def reservoir(x0, x_ring):
+    """XCr (top plate TopMetal1 on nw, bottom plate Metal5 on vss) from x = x0, centred on y = 0 so
+    that it is its own mirror image about the band's middle (the same to the outp and the outn
+    spine); its top plate reaches nw through a TopMetal1 tab on its right, two via stacks down to
+    Metal4 at y = +-Y_NWR and two Metal4 runs to the ring's left strip (x_ring, its centre); its
+    bottom plate reaches the vss rail through a Metal5 tab. Returns the via stacks' right edge."""
+    xm = x0 + 0.6                                 # the MIM's left edge (Metal5 0.6 um beyond it)
+    pcell("cmim", xm, -RES_L / 2, w=f"{RES_W}u", l=f"{RES_L}u")
+    xr = xm + RES_W                               # the MIM's right edge
+    xv = xr + 2.6                                 # the via stacks (Metal5 pads 2 um from the plate)
+    box("TopMetal1", xr - 2.0, -Y_NWR - 1.5, xv + 1.5, Y_NWR + 1.5)
+    for y in (Y_NWR, -Y_NWR):
+        top_via(xv, y)
+        via("Metal4", "Metal5", xv, y, 2, 2)
+        hwire("Metal4", xv, x_ring, y)
+        via("Metal1", "Metal4", x_ring, y)
+    box("Metal5", xr, Y_VSS - 0.5, xv + 0.5, Y_VSS + 0.5)
+    via("Metal4", "Metal5", xv, Y_VSS, 2, 1)
+    return xv + 1.5
+
+
 def fixed_cap(x0):
     """XCf across outp (top plate, up to the spine in TopMetal1) and outn (bottom plate, down in Metal5)."""
     s = 19.95
@@ -527,9 +576,16 @@ def fixed_cap(x0):
     return x0 + s + 0.6
 
 
+RES_COL = 26.0   # the reservoir's column, left of the injection block
+
+
 def main():
-    x_left = -3.0
-    x = injection(x_left + 2.0)
+    x_left = -3.0 - RES_COL
+    x_inj = -1.0                                  # the injection block from here (its guard ring
+                                                  # from x_inj - 1.6)
+    if reservoir(x_left + 1.0, ring_left(x_inj) + 0.5) > x_inj - 2.1:
+        sys.exit("bank_inj.py: the reservoir's column reaches the injection block")
+    x = injection(x_inj)
     for k in (5, 4, 3, 2, 1, 0):
         x = bit_slice(k, x)
     rail_end = x
