@@ -28,7 +28,8 @@
 *   at DC with injb at its driven low level);
 *   held run: fghz (the free-running frequency), held_swing_v (v(outp)'s (max - min) / 2 over 40 to
 *   48 ns), held_isw_pk_ua and held_isw_mean_ua (the switch's largest |ids| and its mean |ids| over
-*   40 to 48 ns), held_nw_v (nw's mean over 40 to 48 ns), held_nw5_v (nw's mean over the tank
+*   40 to 48 ns), held_nw_v (nw's mean over 40 to 48 ns), held_nw0_v (nw at the operating point
+*   the run starts from), held_nw5_v (nw's mean over the tank
 *   period after 5 ns, the pulsed model decks' first reference edge), held_nw20_v (the same after
 *   20 ns), held_fwd_v (the largest of
 *   max(outp, outn) - nw over 40 to 48 ns: the forward bias of the switch's and the ties' p+ junctions
@@ -140,6 +141,7 @@ let hi = (v(outp) + v(outn) + abs(vd))/2
 let isw = abs(@n.xo.xbank.{$sw}.nsg13_lv_pmos[ids])
 let fwd = hi - v(xo.xbank.nw)
 let gate = v(xo.xbank.injb) - hi
+meas tran held_nw0_v find v(xo.xbank.nw) at=0
 meas tran tz when vd=0 rise=1 from=5n
 let const.t1 = tz
 meas tran tzz when vd=0 rise=2 from=5n
