@@ -2,8 +2,9 @@
 * Ports: outp outn bank5 bank4 bank3 bank2 bank1 bank0 inj vtune vbn vdd vss.
 * Instances: coil (centre tap at vdd, so the tank's common mode is vdd), osc_core (pair and tail from
 * vbn), bank_inj (6-bit bank and the injection: a PMOS switch XSW 40u across the tank, outp to outn,
-* whose gate injb the driver inverter XDIp 24u / XDIn 12u pulls low while pulse_gen's inj is high;
-* its n-well nw held at the higher tank node by XWp/XWn), varactor (vtune from dac_r2r).
+* whose gate injb the driver inverter XDIp 12u / XDIn 24u pulls low while pulse_gen's inj is high
+* and holds at nw between pulses; its n-well nw held near the higher tank node by XWp/XWn and a
+* 2.4 pF reservoir XCr), varactor (vtune from dac_r2r).
 * Loads outside this level: the CML-to-CMOS buffer's inputs on outp and outn. The tuning decks
 * (onilck/tank.py, benches/tuning.py) load the tank with the real buffer (buf_cml2cmos) into 0.5 pF of
 * cap_cmim and the divide-by-2's clock input (div2_tspc); benches/blocks/tank.sp and

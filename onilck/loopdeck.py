@@ -44,7 +44,7 @@ SAVED = ["v(ref)", "v(clk_out)", "i(vdd)", "v(div)", "v(bb)", "v(xtop.refd)", "v
 # the tank's device nodes for its stress figures (stress below): the switch's gate, its well, osc_core's
 # tail, and each bank bit's plates and switch gate (the same node names in circuits/bank_inj.sp and in
 # its extracted netlist, build/layout/bank_inj_merged.spice: injb, nw, ak, bk and gk are nets of the
-# drawn cell; only the devices' names differ, Magic's X30 for XSW, X596 and X979 for XWp and XWn,
+# drawn cell; only the devices' names differ, Magic's X30 for XSW, X596 and X323 for XWp and XWn,
 # X192 and X31 for XDIp and XDIn)
 BANK = "xtop.xosc.xbank"
 STRESS_NODES = [f"{BANK}.injb", f"{BANK}.nw", "xtop.xosc.xcore.tail", "vdd"] + [f"{BANK}.{n}{k}" for k in range(6) for n in "abg"]
@@ -52,16 +52,17 @@ SAVED += [f"v({n})" for n in STRESS_NODES if f"v({n})" not in SAVED]
 # The pairs across each thin-oxide device of the tank, (a, b, the devices and terminals across a-b):
 # the switch XSW (drain outp, gate injb, source outn, bulk nw), its well ties XWp (drain nw, gate outn,
 # source outp) and XWn (drain nw, gate outp, source outn), the driver XDIp/XDIn (input inj, output
-# injb), osc_core's pair, the varactor's gate to its source and drain at vtune, and each bank bit's
-# switch (plates ak, bk, gate gk).
+# injb; XDIp's source and bulk on nw), osc_core's pair, the varactor's gate to its source and drain at
+# vtune, and each bank bit's switch (plates ak, bk, gate gk). The reservoir XCr (nw to vss) is a MIM
+# capacitor, not a thin-oxide device: no pair here.
 _P, _N, _B = "xtop.outp", "xtop.outn", BANK
 OXIDE_PAIRS = ([(_P, _N, "XSW drain-source, osc_core XMp/XMn gate-drain, XWp/XWn gate-source"),
                 (_P, f"{_B}.injb", "XSW gate-drain"), (_N, f"{_B}.injb", "XSW gate-source"),
-                (f"{_B}.injb", f"{_B}.nw", "XSW gate-bulk"),
+                (f"{_B}.injb", f"{_B}.nw", "XSW gate-bulk, XDIp drain-source"),
                 (_N, f"{_B}.nw", "XWp gate-drain, XWn source-drain"),
                 (_P, f"{_B}.nw", "XWn gate-drain, XWp source-drain"),
-                ("xtop.inj", f"{_B}.injb", "XDIp/XDIn gate-drain"), ("xtop.inj", "vdd", "XDIp gate-source"),
-                ("xtop.inj", "0", "XDIn gate-source"), (f"{_B}.injb", "vdd", "XDIp drain-source"),
+                ("xtop.inj", f"{_B}.injb", "XDIp/XDIn gate-drain"), ("xtop.inj", f"{_B}.nw", "XDIp gate-source"),
+                ("xtop.inj", "0", "XDIn gate-source"),
                 (f"{_B}.injb", "0", "XDIn drain-source"),
                 (_P, "xtop.xosc.xcore.tail", "osc_core XMp drain-source, XMn gate-source"),
                 (_N, "xtop.xosc.xcore.tail", "osc_core XMn drain-source, XMp gate-source"),
@@ -69,12 +70,12 @@ OXIDE_PAIRS = ([(_P, _N, "XSW drain-source, osc_core XMp/XMn gate-drain, XWp/XWn
                + [(f"{_B}.{x}{k}", f"{_B}.{y}{k}", f"bank bit {k}'s switch XS{k} {what}") for k in range(6)
                   for x, y, what in (("a", "g", "drain-gate"), ("b", "g", "source-gate"), ("a", "b", "drain-source"))])
 # The junctions, (p side, n side, the device and junction): the switch's and the well ties' p+ drains
-# and sources against their n-well nw (which XWp/XWn hold at the higher tank node), the well against
-# the substrate, the driver's output injb (XDIp's p+ drain in its n-well at vdd, XDIn's n+ drain in the
-# substrate), and the n+/p-substrate junctions of the bank switches (forward biased when a plate falls
-# below vss)
+# and sources against their n-well nw (which XWp/XWn and the reservoir XCr hold near the higher tank
+# node), the well against the substrate, the driver's output injb (XDIp's p+ drain in its n-well, on
+# nw with its source, XDIn's n+ drain in the substrate), and the n+/p-substrate junctions of the bank
+# switches (forward biased when a plate falls below vss)
 JUNCTION_PAIRS = ([(_P, f"{_B}.nw", "XSW drain, XWp source p+ to nw"), (_N, f"{_B}.nw", "XSW source, XWn source p+ to nw"),
-                   ("0", f"{_B}.nw", "nw to the substrate"), (f"{_B}.injb", "vdd", "XDIp drain p+ to its well at vdd"),
+                   ("0", f"{_B}.nw", "nw to the substrate"), (f"{_B}.injb", f"{_B}.nw", "XDIp drain p+ to its well nw"),
                    ("0", f"{_B}.injb", "XDIn drain n+ to the substrate")]
                   + [("0", f"{_B}.{x}{k}", f"bank bit {k}'s switch XS{k} {what} n+ to the substrate")
                      for k in range(6) for x, what in (("a", "drain"), ("b", "source"))])
@@ -87,6 +88,13 @@ JUNCTION_PAIRS = ([(_P, f"{_B}.nw", "XSW drain, XWp source p+ to nw"), (_N, f"{_
 # inj_en flip-flop's master holding inj_en = 0, so that the first reference edge, which comes while
 # the tank is still settling from its start (its first periods are short), gives no pulse: the
 # first pulse is the second edge's, one reference cycle into the run.
+# The switch's well nw and its reservoir XCr (2.4 pF) at the start: nw's level between pulses in
+# benches/blocks/inj_idle.sp (pulsed, the schematic) is vdd + 0.32 / 0.22 / 0.42 V at typical / slow /
+# fast; left to the operating point it starts near vdd - 0.15 V (XDIn's leakage through XDIp) and the
+# ties charge the reservoir over some 20 ns at slow, with XSW's gate below the tank's peaks meanwhile.
+# 0.3 V lies within 0.12 V of the settled level at every corner: below it at fast (the ties charge
+# the rest at the first peaks), above it at slow (the well gives the rest back to the tank).
+NW_PRESET_V = 0.3
 DIVIDER_RESET_IC: dict[str, float] = {
     "xtop.xd2.x": 1.0, "xtop.xd2.a": 1.0,
     "xtop.xd8.s1": 1.0, "xtop.xd8.s2": 1.0, "xtop.xd8.s3": 1.0,
@@ -229,8 +237,10 @@ def start_ic(run: Run, codes: Codes, vtune: float) -> dict[str, float]:
     plates start where the preset code holds them (an on bit's at vss, an off bit's at vdd: they
     settle through 10 kohm otherwise, for tens of ns), vtune at the value given (the loop bench: the
     DAC's DC output, vtune_dc, moved by the shift that the tank's swing gives), and the divider's
-    nodes in its reset state (DIVIDER_RESET_IC)."""
-    ic = {"xtop.outp": run.vdd + 0.025, "xtop.outn": run.vdd - 0.025, "xtop.vtune": vtune}
+    nodes in its reset state (DIVIDER_RESET_IC), and the switch's well nw with its reservoir at
+    NW_PRESET_V above vdd (injb follows it through XDIp)."""
+    ic = {"xtop.outp": run.vdd + 0.025, "xtop.outn": run.vdd - 0.025, "xtop.vtune": vtune,
+          f"{BANK}.nw": run.vdd + NW_PRESET_V}
     for k in range(6):
         level = 0.0 if (codes.bank >> k) & 1 else run.vdd
         ic |= {f"xtop.xosc.xbank.a{k}": level, f"xtop.xosc.xbank.b{k}": level}

@@ -251,20 +251,34 @@ class Stress(unittest.TestCase):
 
     def test_the_switch_gate_to_its_well_and_the_ties(self):
         t, r = self.quiet_tank()
-        # injb pulled to 0 for 100 ps at 2 ns, the well at 1.62 V then: 1.62 V from XSW's gate to its
-        # bulk, more than its gate to either tank node (1.22 and 1.18 V)
+        # inj high and injb pulled to 0 for 100 ps at 2 ns, the well at 1.62 V then: 1.62 V from XSW's
+        # gate to its bulk (XDIp's drain to its source), more than its gate to either tank node (1.22
+        # and 1.18 V) and than XDIp's gate to its source on nw (0.42 V with inj high)
         pulse = np.abs(t - 2e-9) < 50e-12
-        r["v(xtop.xosc.xbank.injb)"] = np.where(pulse, 0.0, 1.2)
+        r["v(xtop.inj)"] = np.where(pulse, 1.2, 0.0)
+        r["v(xtop.xosc.xbank.injb)"] = np.where(pulse, 0.0, 1.22)
         r["v(xtop.xosc.xbank.nw)"] = np.where(pulse, 1.62, 1.22)
         s = loopdeck.stress(r, 0.5e-9, 3.5e-9)
         self.assertAlmostEqual(s["oxide_max_v"], 1.62, delta=1e-9)
         self.assertEqual(s["oxide_pair"], "xtop.xosc.xbank.injb-xtop.xosc.xbank.nw")
-        self.assertEqual(s["oxide_device"], "XSW gate-bulk")
+        self.assertEqual(s["oxide_device"], "XSW gate-bulk, XDIp drain-source")
         self.assertTrue(1.95e-9 <= s["oxide_t"] <= 2.05e-9, s["oxide_t"])
         # outside the pulse the worst is elsewhere
         self.assertLess(loopdeck.stress(r, 2.5e-9, 3.5e-9)["oxide_max_v"], 1.5)
-        # the well 1.6 V above outn (a tie's gate to its drain), the switch's gate at vdd
+        # between pulses (inj low, injb 10 mV below nw) the well at 1.64 V: XDIp's gate to its source,
+        # the largest, ahead of the driver's gates to injb (1.63 V), the tie pairs (1.64 - 1.18 V)
+        # and the switch's gate to outn (1.63 - 1.18 V)
         t, r = self.quiet_tank()
+        r["v(xtop.xosc.xbank.nw)"] = 1.64 + 0 * t
+        r["v(xtop.xosc.xbank.injb)"] = 1.63 + 0 * t
+        s = loopdeck.stress(r, 0.5e-9, 3.5e-9)
+        self.assertAlmostEqual(s["oxide_max_v"], 1.64, delta=1e-9)
+        self.assertEqual(s["oxide_pair"], "xtop.inj-xtop.xosc.xbank.nw")
+        self.assertEqual(s["oxide_device"], "XDIp gate-source")
+        # the well 1.6 V above outn (a tie's gate to its drain) with inj and injb at 1.2 V, so that
+        # neither XDIp pair nor the switch's gate comes near it
+        t, r = self.quiet_tank()
+        r["v(xtop.inj)"] = 1.2 + 0 * t
         r["v(xtop.xosc.xbank.nw)"] = np.where(np.abs(t - 3e-9) < 20e-12, 2.78, 1.22)
         s = loopdeck.stress(r, 0.5e-9, 3.5e-9)
         self.assertAlmostEqual(s["oxide_max_v"], 1.60, delta=1e-9)
@@ -278,11 +292,16 @@ class Stress(unittest.TestCase):
         self.assertAlmostEqual(s["junction_fwd_v"], 0.049, delta=1e-9)
         self.assertEqual(s["junction_pair"], "0-xtop.xosc.xbank.injb")
         self.assertEqual(s["junction_device"], "XDIn drain n+ to the substrate")
-        # and an overshoot of 60 mV above vdd: XDIp's p+ drain in its well
-        r["v(xtop.xosc.xbank.injb)"] = np.where(np.abs(t - 2e-9) < 10e-12, 1.26, 1.2)
+        # and an overshoot of 60 mV above the well (1.22 V): XDIp's p+ drain in its well nw
+        r["v(xtop.xosc.xbank.injb)"] = np.where(np.abs(t - 2e-9) < 10e-12, 1.28, 1.2)
         s = loopdeck.stress(r, 0.5e-9, 3.5e-9)
         self.assertAlmostEqual(s["junction_fwd_v"], 0.06, delta=1e-9)
-        self.assertEqual(s["junction_pair"], "xtop.xosc.xbank.injb-vdd")
+        self.assertEqual(s["junction_pair"], "xtop.xosc.xbank.injb-xtop.xosc.xbank.nw")
+        self.assertEqual(s["junction_device"], "XDIp drain p+ to its well nw")
+        # the same overshoot with the well drooped to 1.20 V: 80 mV (the well, not vdd, is the n side)
+        r["v(xtop.xosc.xbank.nw)"] = np.where(np.abs(t - 2e-9) < 10e-12, 1.20, 1.22)
+        s = loopdeck.stress(r, 0.5e-9, 3.5e-9)
+        self.assertAlmostEqual(s["junction_fwd_v"], 0.08, delta=1e-9)
 
 
 class WorstPair(unittest.TestCase):

@@ -87,7 +87,7 @@ every leaf block in cell). At one corner it
    pair, the varactor and each bank bit's switch, loopdeck.OXIDE_PAIRS) and junction_fwd_v (the
    largest forward bias of the switch's and the ties' p+ junctions against nw, of the well against
    the substrate, of the driver's output injb, XDIn's n+ drain in the substrate and XDIp's p+ drain
-   in its well at vdd, and of the bank switches' n+ junctions, loopdeck.JUNCTION_PAIRS), each also
+   in its well nw, and of the bank switches' n+ junctions, loopdeck.JUNCTION_PAIRS), each also
    over the whole run from t = 0, the start from the presets and the pull-in included
    (oxide_max_run_v, junction_fwd_run_v), each of the four with a comment line on stderr that names
    the devices, the node pair and the time of its worst; the node names (injb, nw, the plates ak, bk

@@ -5,9 +5,10 @@ Cells: `coil`, `osc_core`, `bank_inj`, `varactor`, `dac_r2r`, `bias_beta`; level
 centre tap at vdd, osc_core, bank_inj, varactor). bank_inj is drawn (layout/bank_inj.py): its
 schematic carries no wire loads, XCf is 19.95u square, and every bench under signoff simulates its
 extracted netlist (capacitance only, fingers merged). Its injection is a PMOS switch XSW
-(40u/0.13u, ng=20) across the tank, outp to outn, its n-well nw held at the higher tank node by XWp
-and XWn, its gate injb pulled low for the pulse by the driver inverter XDIp 24u / XDIn 12u from
-pulse_gen's inj (circuits/bank_inj.sp's header). The figures table's rows are schematic simulations
+(40u/0.13u, ng=20) across the tank, outp to outn, its n-well nw held near the higher tank node by
+XWp and XWn and a 2.4 pF reservoir XCr, its gate injb pulled low for the pulse by the driver
+inverter XDIp 12u / XDIn 24u from pulse_gen's inj and held at nw between pulses, XDIp's source and
+well being on nw (circuits/bank_inj.sp's header). The figures table's rows are schematic simulations
 (junction areas from the kit's formula, estimated wire loads), not an extracted layout, of the
 cells before the drawn bank, before bank_inj got its switches' gate drivers and before the switch
 (bank_inj with its estimated wire loads, XCf 21u, its injection an NMOS pair over a 144u pulsed
@@ -42,17 +43,21 @@ switch in docs/model.md, "The fold" (with the pair: "On the drawn bank").
   capacitor to vss inside dac_r2r (time constant about 30 ns, 33 ns with the varactor), which
   averages the drift tracker's sigma-delta dither of the LSB; code 0 is the largest capacitance
   (lowest f). Full-scale step settles to 0.5 LSB in 181 ns.
-- inj: the gate of bank_inj's driver inverter XDIp/XDIn (24u / 12u, L 0.13u: 36u of gate), whose
+- inj: the gate of bank_inj's driver inverter XDIp/XDIn (12u / 24u, L 0.13u: 36u of gate), whose
   output injb drives the switch XSW's gate (40u of PMOS gate and its overlaps to outp and outn) and
-  injb's wiring (3.801 fF to outp and 3.807 fF to outn in the merged extraction of the tree of
-  commit e1c13b1: bank_inj's header). inj's capacitance was not measured (pulse_gen's bench measures
+  injb's wiring (3.847 fF to outp and 3.853 fF to outn in the merged extraction of the cell with
+  XDIp on nw: bank_inj's header). inj's capacitance was not measured (pulse_gen's bench measures
   the input charge of ref, inj_en and div_rst, not of inj). pulse_gen's NOR output stage (two series
   60u PMOS, two parallel 16u NMOS) drives it: inj 96.6 / 123.8 / 74.0 ps wide at vdd/2 at typical /
   slow / fast, edges 36.1/34.8 ps at typical; injb below vdd/2 for 97.2 / 124.8 / 74.7 ps and down
   to -0.049 V at typical (benches/blocks/pulse_gen.sp at each corner on the tree of commit e1c13b1,
-  schematic, inj into bank_inj itself with both tank nodes held at vdd: docs/timing.md). That bench
-  measures no charge a pulse (with both tank nodes at vdd the switch carries none); in the tank, the
-  switch branch's 42u cell drew 0.375 pC a pulse through the switch (below, "With the switch").
+  schematic, inj into bank_inj itself with both tank nodes held at vdd: docs/timing.md), on the cell
+  before XDIp's source moved from vdd to nw (driver 24u / 12u); not rerun since (in that bench, with
+  no tank swing, nw sits where the operating point leaves it). That bench measures no charge a pulse
+  (with both tank nodes at vdd the switch carries none); in the tank, benches/blocks/inj_idle.sp
+  (pulsed, schematic) gives the on-time, the charge a pulse and the switch's on-resistance of the
+  present cell beside those of the cell before it (bank_inj's header and
+  notes/bank-inj-switch-idle.md).
 - vbn: from bias_beta (unit device 5u/0.5u, 58 uA at typical); osc_core's tail is 60 units (4.2 mA).
   vbp: PMOS mirror gate (unit 10u/0.5u, ng=2, 54 uA); no block uses it (circuits/onilck.sp leaves
   it on bias_beta alone, with its 10 fF wire estimate).

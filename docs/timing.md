@@ -12,7 +12,7 @@ reads from the block delays (below), which runs on the extracted bank.
 
 | cell | ports | inputs | drives |
 |---|---|---|---|
-| pulse_gen | ref inj_en div_rst z4 z3 z2 z1 z0 inj refd div_rstb vdd vss | ref, inj_en, div_rst: 12.0 / 13.3 / 12.1 fF (charge over a rising edge over vdd, typical); z4..z0: static gates (NMOS switches 0.25u x 2^k) | inj: bank_inj's driver inverter XDIp/XDIn (24u / 12u, 36u of gate; its output injb is the gate of the switch XSW, 40u) + 3 fF wire; refd: bbpd clk (about 32 fF); div_rstb: div2_tspc and div8's reset gates (2u + 1u + 3 x 1u) + about 5 fF wire |
+| pulse_gen | ref inj_en div_rst z4 z3 z2 z1 z0 inj refd div_rstb vdd vss | ref, inj_en, div_rst: 12.0 / 13.3 / 12.1 fF (charge over a rising edge over vdd, typical); z4..z0: static gates (NMOS switches 0.25u x 2^k) | inj: bank_inj's driver inverter XDIp/XDIn (12u / 24u, 36u of gate, XDIp's source on the well nw; its output injb is the gate of the switch XSW, 40u) + 3 fF wire (the figures of this row's bench were run with the driver at 24u / 12u, XDIp's source on vdd); refd: bbpd clk (about 32 fF); div_rstb: div2_tspc and div8's reset gates (2u + 1u + 3 x 1u) + about 5 fF wire |
 | div2_tspc | clk pol rstb q qb vdd vss | clk 8.6 / 7.5 fF (AC at 1 GHz, at 0 V / at vdd), rstb 2u NMOS + 1u PMOS gates | q: div8 clk (4.5 / 4.0 fF); qb: spare |
 | div8 | clk rstb div vdd vss | clk 4.5 / 4.0 fF, rstb three 1u PMOS gates | div: bbpd d (18.0 / 15.8 fF) and the logic's input (about 5 fF) |
 | bbpd | clk d bb bbb vdd vss | d 18.0 / 15.8 fF, clk 20.2 / 31.7 fF | bb, bbb: the logic (1u NAND outputs) |
