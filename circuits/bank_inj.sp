@@ -1,10 +1,11 @@
 * bank_inj: 6-bit binary switched cap_cmim bank with its switches' gate drivers, and the injection:
-* a PMOS switch across the tank with its well switches and its gate's driver inverter.
+* a PMOS switch across the tank with its well switches, the well's reservoir and its gate's driver
+* inverter.
 * Ports: outp outn bank5 bank4 bank3 bank2 bank1 bank0 inj vdd vss (bank5 the MSB; bank bit 1 adds
 * capacitance, so code 63 is the lowest frequency). bank5..bank0 are logic inputs: each drives only
 * its bit's first inverter (6u of gate, about 10 fF), so a standard cell's output may drive it. inj
 * (active high, pulse_gen's pulse of about 100 ps once a reference cycle) drives only the injection
-* driver's gate (XDIp 24u and XDIn 12u, 36u of gate).
+* driver's gate (XDIp 12u and XDIn 24u, 36u of gate).
 * Topology of bit k: cap_cmim outp-ak, NMOS switch XSk ak-bk (gate gk), cap_cmim bk-outn. Each bit has
 * two inverters in series: the first (XIpk/XInk) takes bankk and gives nbk; the second, the gate
 * driver (XDpk/XDnk), takes nbk and drives gk, so gk = bankk. The floating plates ak and bk are held
@@ -56,105 +57,157 @@
 * driver inverter XDIp/XDIn (input inj, output injb) turns pulse_gen's active-high pulse into an
 * active-low one on the switch's gate: injb low turns XSW on (Vgs about -vdd, since the tank's common
 * mode is vdd at the coil's centre tap) and it pulls the tank's differential voltage toward zero.
+* Between pulses XDIp holds injb at nw (its source and well are on nw, not on vdd), so the switch's
+* gate idles with the well near the tank's upper envelope instead of at the common mode.
 * Why a PMOS switch: the tank's common mode is vdd, so an NMOS across the tank or an NMOS pair from a
 * gate at vdd sees Vgs near 0 at the zero crossing and barely conducts (notes/tank-injection-nmos.md);
 * a switch locks the tank at a zero crossing, where it moves the amplitude only to second order, and
 * it draws no common-mode charge (notes/loop-spur-attempts.md, attempt 3 and "The switch in the
 * product"). A switch across the symmetric tank pulls to either of two zero crossings half a tank
 * period apart; div2_tspc's polarity select (pol) takes the one the tank sits at.
-* The well nw: XWp (nw to outp, gate outn) and XWn (nw to outn, gate outp), 2u/0.13u each with their
-* bulk on nw, connect the well to whichever tank node is the higher: the node above the other by
-* more than a threshold turns on the tie whose gate is at the lower node. The tank's nodes swing
-* above vdd, so a well at vdd would forward bias XSW's p+ junctions on the high node; on nw they are
-* not forward biased by that swing, and nw follows the tank's upper envelope to within the ties'
-* drop: at 40u, in the loop bench of the sign-off run of commit 89f5975 (this cell extracted), the
-* switch's p+ junctions to nw reached 0.150 / 0.136 / 0.145 V forward at typical / slow / fast over
-* the whole run, its start included, and the largest forward bias of the junctions that bench read
-* while locked was 0.097 / 0.073 / 0.073 V (the figures below; the 42u runs of the switch branch,
-* schematic, are in notes/bank-inj-header-figures.md). The ties only charge the well's own
-* capacitance (junctions and ring), so one 2u finger each serves.
+* Why the gate idles at nw: the tank's nodes reach vdd + 0.38 / 0.52 V at their peaks (slow / fast;
+* 0.45 V at typical), so a gate held at vdd turned XSW on at every peak between pulses (Vgs -0.45 /
+* -0.38 / -0.52 V at typical / slow / fast on the cell with XDIp on vdd): 86 / 16 / 505 uA at its
+* peak and 18 / 3.2 / 135 uA on average through the switch between pulses. With the gate on nw the
+* switch carries 0.055 / 0.20 / 0.27 uA at its peak and 0.008 / 0.037 / 0.030 uA on average there,
+* and the tank's swing is 0.450 / 0.375 / 0.536 V against 0.451 / 0.376 / 0.519 V (the same at
+* typical and slow, 3.3 % more at fast; the ties' own loss, below, takes back at typical what the
+* switch no longer costs). These are benches/blocks/inj_idle.sp's figures, pulsed once a reference
+* cycle as the loop does (the runs below; inj held low gives the same to 0.2 %).
+* The well nw: XWp (nw to outp, gate outn) and XWn (nw to outn, gate outp), 4u/0.13u each (ng=2)
+* with their bulk on nw, connect the well to whichever tank node is the higher (the node above the
+* other by more than a threshold turns on the tie whose gate is at the lower node), and the reservoir
+* XCr holds it between the peaks. A tie conducts both ways while it is on, so it both charges the
+* reservoir near the peak and takes charge back while its node falls from it: nw settles below the
+* peak, at a mean of the higher node over the ties' on-time, and the pulses' draw (below) sets it a
+* little lower: between pulses nw is at 1.516 / 1.355 / 1.675 V (vdd + 0.32 / 0.22 / 0.42 V), 1.487 to
+* 1.541, 1.310 to 1.378 and 1.622 to 1.697 V over four reference cycles, so the gate idles 0.13 /
+* 0.16 / 0.14 V below the higher node at its peak (inj_idle.sp's gate_v; the switch is then in weak
+* inversion: the currents above). The same offset forward biases the p+ junctions on the higher
+* node, the switch's and the ties', against nw: 0.133 / 0.187 / 0.145 V at most over those cycles,
+* pulses included (0.112 / 0.148 / 0.144 V through the on-time and the first peak after it; the cell
+* with XDIp on vdd, whose well followed the higher node at every instant, read 0.053 / 0.044 / 0.065
+* V). The ties' width is a trade between the charge they bring back and the loss of their two-way
+* conduction: 2u ties left nw 0.3 V below the peaks at slow (1.217 V between pulses, the switch at 9
+* uA at its peak, the junctions 0.34 V forward, with 1.35 pF; 1.158 V, 31 uA and 0.39 V with 2.4 pF:
+* notes/bank-inj-switch-idle.md), 8u ties cost 0.8 % of the swing at typical and 1.4 % at fast
+* against 4u; 4u holds the slow corner (0.187 V) at the cost of the typical gain. At the crossings,
+* where the pulse comes, both ties are off and nw is the reservoir's.
+* XCr cap_cmim 20u x 80u (2.4 pF at typical) from nw to vss: the reservoir. At each pulse's end XDIp
+* recharges injb from about 0 V to nw (XSW's gate and its drivers' drains, about 70 fF) out of nw, and
+* while inj is high XDIp (gate at vdd, source at nw) conducts a little against XDIn; XCr holds that
+* draw to a droop of 40.9 / 31.2 / 51.6 mV a pulse (nw's mean over the period before the pulse less
+* that after it), which the ties bring back from the tank at the next peaks. 1.35 pF droops 69 / 56 mV
+* (typical / slow) and 1.8 pF 54 / 42 / 64 mV (notes/bank-inj-switch-idle.md); with no reservoir (2u
+* ties, the driver 24u / 12u) the well shares its charge with injb at each pulse's end, falls to
+* 0.41 V with the switch's gate, and the tank stops (swing 0.010 V at typical): the reservoir is what
+* makes the driver on nw work at all.
+* A larger reservoir settles more slowly from a start at the operating point, where nw sits at 1.017
+* / 1.026 / 1.114 V (XDIn's leakage through XDIp): 1.177 / 1.089 / 1.498 V after 5 ns and 1.513 /
+* 1.257 / 1.692 V after 20 ns with inj held low; decks that start there run their first tens of ns
+* with the gate below the peaks (onilck/loopdeck.py presets nw; the other decks do not). XCr is a MIM
+* capacitor: no thin-oxide stress; its bottom plate is on vss.
 * XSW 40u/0.13u (ng=20, 2u fingers): the width sets the injection's strength. The sizing figure is
 * the model bench's pull slope at the lock point (benches/model.py, onilck's configuration), whose
 * spread over the corners sets track_bw (under 12 MHz at every corner) and relock (within 24 cycles):
 * the slope grows with the switch's width and with the pulse's on-time; its spread over the corners
 * comes from the switch's on-resistance, high at slow (ss, 100 C, 1.14 V) and low at fast, and from
 * the pulse's width, which widens at slow (pulse_gen's header), so the two partly offset; at 40u the
-* sign-off run's slope and track_bw (below) sit inside 5 to 12 MHz at every corner, slow nearest its
-* 5 MHz (the widths run before, notes/bank-inj-header-figures.md). L minimum for the on-resistance a
-* micron of width.
-* XDIp 24u/0.13u (ng=12), XDIn 12u/0.13u (ng=6): they drive injb, XSW's gate (40u of PMOS gate plus
-* its overlaps to outp and outn) and injb's wiring; XDIn pulls injb down to start the on-time and
-* XDIp pulls it back up to end it, so both edges set the on-time; PMOS twice the NMOS as in the
-* project's other inverters. injb's edges and the on-time are measured in pulse_gen's block bench
-* (it loads inj with this cell): pulse_gen's header. pulse_gen's NOR stage drives this inverter's
-* 36u of gate. Idle (inj low) injb is at vdd and XSW is off; the cell draws leakage only.
+* model bench's slope and track_bw (below) sit inside 5 to 12 MHz at every corner run, slow nearest
+* its 5 MHz (the widths run before, notes/bank-inj-header-figures.md). L minimum for the
+* on-resistance a micron of width.
+* XDIp 12u/0.13u (ng=6) from nw, XDIn 24u/0.13u (ng=12) to vss: they drive injb, XSW's gate (40u of
+* PMOS gate plus its overlaps to outp and outn) and injb's wiring; XDIn pulls injb down to start the
+* on-time and XDIp pulls it back up to end it, so both edges set the on-time. Their sum is the 36u of
+* gate that pulse_gen's NOR stage drove before (24u / 12u with XDIp on vdd), so inj's load stays about
+* the same; the ratio is what keeps the on-time: injb now falls from nw instead of vdd, and XDIp pulls
+* it up with nw - 0 instead of vdd - 0 of gate drive, so 24u / 12u on nw shortened the time injb
+* spends below vdd - 0.35 V from 106.5 to 87.7 ps at typical and the charge a pulse from 0.359 to
+* 0.231 pC (1.35 pF, 2u ties); 16u / 20u gave 99.0 ps and 0.311 pC (1.35 pF, 8u ties); 12u / 24u
+* gives 106.4 / 141.9 / 80.2 ps at typical / slow / fast (injb below vdd - 0.35 V; 106.5 / 135.3 /
+* 82.9 ps on the cell before), injb below vdd/2 for 97.4 / 130.0 / 72.8 ps (95.3 / 121.6 / 73.5),
+* down to -0.018 / -0.023 / -0.012 V, 0.362 / 0.371 / 0.359 pC through the switch a pulse (0.359 /
+* 0.330 / 0.419 pC, which at fast includes the switch's 135 uA between pulses over the 0.4 ns
+* window), 5.73 / 4.73 / 7.61 mA at its peak (5.97 / 4.25 / 7.47) and 57.0 / 75.6 / 41.7 ohm of
+* on-resistance at injb's lowest (54.2 / 72.0 / 39.0: the well, higher at the crossing than before,
+* raises the switch's threshold): the same strength at typical and fast, about 11 % more at slow,
+* where the wider XDIn and the weaker XDIp lengthen the on-time most. XDIp's gate to its source (inj
+* to nw) and XDIn's
+* drain to its gate (injb to inj) now carry nw between pulses (below).
+* Thin-oxide voltages that the driver on nw moves (inj_idle.sp over the last four reference cycles,
+* pulses included): XDIp's gate to source (nw - inj) 1.634 / 1.474 / 1.778 V, XDIn's drain to gate
+* (injb - inj) 1.628 / 1.474 / 1.768 V, XSW's gate to its well (nw - injb, during the pulse) 1.554 /
+* 1.395 / 1.700 V, the largest of these in the driver: XDIp's gate oxide at fast, 1.778 V. On the cell
+* with XDIp on vdd the driver's largest was its drain to gate, 1.290 / 1.237 / 1.334 V, and XSW's gate
+* to its well 1.464 / 1.361 / 1.545 V (during the pulse only); XDIp's and XDIn's now hold about nw
+* (1.52 / 1.36 / 1.68 V) for the whole time between pulses. The largest elsewhere in the tank was a
+* bank switch's plate to its gate, 1.558 / 1.495 / 1.650 V in the loop bench of the sign-off run of
+* commit e645b61 (the cell before; notes/bank-inj-header-figures.md): the driver's 1.634 and 1.778 V
+* at typical and fast lie above it. The kit's voltage ratings were not read (its process
+* specification could not be read as text). Junctions that move: XDIp's p+ drain (injb) against its
+* well nw, 0.082 / 0.088 / 0.071 V forward at most; XDIn's n+ drain, injb 0.018 / 0.023 / 0.012 V
+* below vss at most in the pulse.
 * Junction areas: left at 0 in this schematic: the kit's formula gives as/ad/ps/pd from w and ng
 * (every device, the drivers and the injection included). The extracted netlist carries the drawn
 * junctions (make extracted, below): XSW's merged device (m=20) has ad = as = 0.44 um2 and pd = ps =
-* 2.84 um a finger, the same on outp and outn; XWp and XWn 0.68 um2 and 4.68 um on each side; XDIp
-* and XDIn 0.38 um2 on injb.
+* 2.84 um a finger, the same on outp and outn; XWp and XWn (m=2 each) 0.38 um2 on nw and 0.68 um2 on
+* their tank node; XDIp 0.38 um2 and XDIn 0.38 um2 on injb.
 * Layout: drawn by layout/bank_inj.py (its header gives the floorplan and its reasons;
 * notes/bank-inj-layout.md gives the checks' findings and the switch's drawing; picture
 * docs/bank_inj_layout.png): the outp plates in a row above the device band, the outn plates their
-* mirror image below it, the injection block at the left end between the spines' ends (the switch
-* XSW in four rows of 5 fingers with XWp above and XWn below, in their own n-well inside a tie ring on
-* nw, drawn as their own image under a half turn with outp and outn exchanged so that both tank nodes
-* see the same wiring; then the driver XDIp/XDIn; a substrate guard ring around them), XCf at the
-* right end; each gate driver beside its switch, on the side away from the injection block. Every
-* MOS is drawn in 2 um fingers; the bank's switches in rows of 8, bits 4 and 5 as 2 and 4 groups of
-* 8 x 8 fingers, each group like bit 3's, so that each plate's wiring scales with its bit. This
-* schematic has no wire loads: the extracted netlist (capacitance only, make extracted:
-* build/layout/bank_inj_merged.spice, Magic's extraction with identical fingers as one device with
-* m = N) carries the wiring.
-* Figures of this cell (the tree of commit e1c13b1, this header's devices):
-* make layout (layout/bank_inj.py with SW_NG = 20, SW_ROW_NF = 5): 299.66 x 98.00 um, 29367 um2
-* (300.68 x 98.00 um with 21 fingers in rows of 7: notes/bank-inj-layout.md).
+* mirror image below it, the reservoir XCr in a column at the left end between the spines' ends
+* (its own mirror image about the band's middle), then the injection block (the switch XSW in four
+* rows of 5 fingers with XWp above and XWn below, in their own n-well inside a tie ring on nw, drawn
+* as their own image under a half turn with outp and outn exchanged so that both tank nodes see the
+* same wiring; then the driver XDIp/XDIn, XDIp in a well of its own on nw; a substrate guard ring
+* around them), XCf at the right end; each gate driver beside its switch, on the side away from the
+* injection block. Every MOS is drawn in 2 um fingers; the bank's switches in rows of 8, bits 4 and
+* 5 as 2 and 4 groups of 8 x 8 fingers, each group like bit 3's, so that each plate's wiring scales
+* with its bit. This schematic has no wire loads: the extracted netlist (capacitance only, make
+* extracted: build/layout/bank_inj_merged.spice, Magic's extraction with identical fingers as one
+* device with m = N) carries the wiring.
+* Figures of this cell (this header's devices, commit 7d4adc8; its layout, commit d6fac76):
+* make layout: 325.66 x 98.00 um, 31915 um2 (299.66 x 98.00 um before the reservoir's column).
 * make extracted (signoff extract -D extracted_view= signoff/bank_inj.toml bank_inj, then
-* layout/merge_fingers.py): 1192 fingers as 35 devices; 1316.6 fF of capacitors in the merged
-* netlist in all; injb couples 3.801 fF to outp and 3.807 fF to outn, nw 2.385 fF to each, outp to
-* outn 9.285 fF of wiring.
-* benches/bank_dnl.sp (signoff/bank_inj.toml's bench, extracted: `signoff sim signoff/bank_inj.toml
-* bank --corner typical,slow,fast -j 1` on this layout's merged extraction): bank.dnl_lsb 0.039746 /
-* 0.035557 / 0.045911 at typical / slow / fast (dnl_code 7 at each), mean step 29.99 / 33.44 /
-* 26.53 fF, C(0) 1098.83 / 1172.44 / 1025.34 fF, C(63) 2988.08 / 3279.22 / 2696.85 fF. The full
-* sign-off of this cell, signoff/bank_inj.toml (DRC, LVS, the bank bench and the planted fault),
-* ran on this 20-finger layout in the sign-off run of commit 89f5975 (`.ci/run`, as CI runs it):
-* SIGNOFF PASS, zero DRC errors in the kit's KLayout deck, an LVS match (60 devices, 11 ports),
-* bank.dnl_lsb 0.040 / 0.036 / 0.046 at typical / slow / fast, and the fault (the missing via
-* between bit 2's switch and its outn-side plate) caught by LVS; the 21-finger cell's run is in
-* notes/bank-inj-layout.md.
+* layout/merge_fingers.py, on the tree of commit d6fac76): 1194 fingers as 35 devices; 1338.9 fF of
+* capacitors in the merged netlist in all; injb couples 3.847 fF to outp and 3.853 fF to outn, nw
+* 3.541 fF to outp and 3.510 fF to outn, outp to outn 9.356 fF of wiring.
+* signoff/bank_inj.toml in full (`signoff run signoff/bank_inj.toml -j 1` on the tree of commit
+* 37f1b9a): SIGNOFF PASS, zero DRC errors in the kit's KLayout deck, an LVS match (61 devices, 11
+* ports), 1339 fF of wiring, bank.dnl_lsb 0.040085 / 0.035562 / 0.045911 at typical / slow / fast
+* (dnl_code 23 / 23 / 7) on the merged extraction, mean step 29.99 / 33.44 / 26.53 fF, C(0) 1104.06 /
+* 1177.09 / 1030.24 fF, C(63) 2993.30 / 3283.86 / 2701.75 fF, and the planted fault (the missing via
+* between bit 2's switch and its outn-side plate) caught by LVS.
+* benches/blocks/inj_idle.sp (ngspice outside signoff on the tree of commit cf2f98c; build copies with
+* only the corner include, the bank_inj include and the switch's name changed): the schematic at
+* typical / slow / fast, the figures above; this cell extracted (build/layout/bank_inj_merged.spice,
+* sw = x30) at typical: swing 0.426 V pulsed (0.427 V held), the switch 0.041 uA at its peak and
+* 0.0065 uA on average between pulses, the gate 0.120 V below the higher node, nw 1.462 V between
+* pulses with a droop of 44.3 mV a pulse, the junctions 0.133 V forward at most, injb below vdd -
+* 0.35 V for 109.8 ps, 0.383 pC and 6.83 mA through the switch a pulse, 57.0 ohm, the driver's oxide
+* 1.581 V at most, 1.972 GHz free-running. The cell before (circuits/bank_inj.sp as on commit
+* 03e8b3f, a build copy), the schematic at each corner and its extraction, are in
+* notes/bank-inj-switch-idle.md.
 * benches/blocks/bank_switch_gate.sp (`make bench-bank_switch_gate`, on the tree of commit addaea4;
 * a bit's switch and driver alone, which the injection does not touch): the gate capacitances and
 * the drivers' impedances above.
-* benches/blocks/bank_drive.sp (`make bench-bank_drive`, schematic, typical, on this tree): leakage
-* 59.8 nA with every bit on and 53.4 nA with every bit off (inj at vss: injb at vdd, XSW off);
-* bank5 through 500 ohm to g5 in 0.75 ns on and 0.93 ns off, 8.6 pC from the supply for both edges.
-* benches/blocks/bank_gate.sp (`make bench-bank_gate`, schematic, on this tree), bank 35, DAC 98,
-* the tuning decks' loads: free-running 2.04609 GHz with the bank bits from ideal sources and the
-* same through 500 ohm of rppd (5.6e-7 % apart), swing 0.453 V single-ended peak in both.
-* onilck's model and loop benches with this cell extracted (the sign-off run of commit e645b61,
-* `.ci/run`; the loop at the chosen zero, pol = 1, at every corner, from the preset DAC where the
-* transistors' free-running frequency is 16 f_ref): the pull's slope at its zero 0.339 / 0.274 /
-* 0.396 at typical / slow / fast (at the landing banks 34 / 29 / 38), track_bw 8.66 / 6.61 / 10.30
-* MHz, relock from held codes 17 / 20 / 16 cycles (32 returning phases), spur -53.2 / -54.7 / -65.4
-* dBc, period_pp 1.39 / 2.72 / 0.65 ps, duty_dev 0.58 / 0.98 / 0.44 %, the largest voltage across a
-* thin-oxide device of the tank 1.558 / 1.495 / 1.650 V while locked (a bank switch's plate to its
-* gate) and 1.571 / 1.509 / 1.663 V over the whole run, the largest forward junction bias 0.097 /
-* 0.101 / 0.088 V while locked and 0.381 / 0.357 / 0.362 V over the whole run (the deck's first
-* nanosecond: notes/loop-start-bank-gates.md).
-* onilck's loop bench with this cell extracted, the stress pairs with XSW's gate to nw, the ties and
-* the driver (`build/venv/bin/python benches/model.py --loop --corner C` outside signoff on the tree
-* of commit 464aac4, typical / slow, pol = 1 at both): oxide_max_v 1.558 / 1.480 V while locked (a
-* bank switch's plate to its gate: bit 4, bit 5) and 1.571 / 1.494 V over the whole run;
-* junction_fwd_v 0.097 / 0.095 V (bank bit 5's plate below vss; XDIp's drain above vdd); read from
-* those runs' waveforms with the bench's reduction: XSW's gate to nw 1.542 / 1.468 V at most (1.394
-* / 1.347 V locked), the ties' gates and drains to nw 0.765 / 0.755 V, XDIn's drain 0.061 / 0.062 V
-* forward, the switch's p+ junctions to nw 0.150 / 0.136 V after the first reference edge
-* (docs/loop.md, Figures). The kit's voltage ratings were not read (its process specification
-* could not be read as text).
-* Not rerun on this cell: benches/blocks/bank_tank_tran.sp (the free-running tank with this cell
-* extracted); its last figures, on the cell with the NMOS pair and on the switch branch's 42u cell,
-* are in notes/bank-inj-header-figures.md with the runs that made them.
+* benches/blocks/bank_drive.sp (`make bench-bank_drive`, schematic, typical, on the tree of commit
+* 37f1b9a): leakage 59.0 nA with every bit on and 52.6 nA with every bit off (inj at vss: injb at
+* nw, XSW off; 59.8 and 53.4 nA on the cell before, the same bench on a build copy); bank5 through
+* 500 ohm to g5 in 0.75 ns on and 0.93 ns off, 8.6 pC from the supply for both edges.
+* benches/blocks/bank_gate.sp (`make bench-bank_gate`, schematic, on the tree of commit 37f1b9a),
+* bank 35, DAC 98, the tuning decks' loads: free-running 2.02330 GHz with the bank bits from ideal
+* sources and the same through 500 ohm of rppd (8e-7 % apart), swing 0.450 V single-ended peak in
+* both; the cell before 2.02296 GHz and 0.454 V. Its 18 ns run ends before nw has settled from the
+* operating point: benches/blocks/bank_tank_tran.sp (the same tank, 18 ns) gives 2.02330 GHz and
+* 0.450 V from the operating point and 2.02187 GHz and 0.454 V with nw preset at vdd + 0.32 V (a
+* build copy with the .ic added), the cell before 2.02296 GHz and 0.454 V: a deck that starts the
+* well at its operating point reads the tank 0.07 % faster than it runs once the well has settled.
+* @@MODEL@@
+* Not rerun on this cell: onilck's loop bench (the transistor loop deck and its stress figures, which
+* loopdeck.py's pairs now read with XDIp on nw), the tuning bench and benches/blocks/inj_pull.sp;
+* their last figures, on the cell before, are in notes/bank-inj-header-figures.md with the runs that
+* made them.
 .subckt bank_inj outp outn bank5 bank4 bank3 bank2 bank1 bank0 inj vdd vss
 * bit 0: plates 7u x 7u (73.5 fF typical), switch W=16u, gate driver 16u / 4u
 XCa0 outp a0 cap_cmim w=7u l=7u
@@ -219,12 +272,13 @@ XDn5 g5 nb5 vss vss sg13_lv_nmos w=128u l=0.13u ng=64
 * fixed differential capacitor (sets the middle code at 2.0 GHz with a 0.6 % step)
 XCf outp outn cap_cmim w=19.95u l=19.95u
 * injection: PMOS switch XSW across the tank (gate injb), its well nw held at the higher of outp and
-* outn by XWp/XWn and by the reservoir XCr, and the driver inverter XDIp/XDIn (input inj, output
-* injb; XDIp's source and well on nw, so that injb idles at nw)
+* outn by XWp/XWn and by the reservoir XCr, its operating point set by XRw from vdd, and the driver
+* inverter XDIp/XDIn (input inj, output injb; XDIp's source and well on nw, so that injb idles at nw)
 XSW outp injb outn nw sg13_lv_pmos w=40u l=0.13u ng=20
 XWp nw outn outp nw sg13_lv_pmos w=4u l=0.13u ng=2
 XWn nw outp outn nw sg13_lv_pmos w=4u l=0.13u ng=2
 XDIp injb inj nw nw sg13_lv_pmos w=12u l=0.13u ng=6
 XDIn injb inj vss vss sg13_lv_nmos w=24u l=0.13u ng=12
 XCr nw vss cap_cmim w=20u l=80u
+XRw nw vdd vss rhigh w=0.5u l=30u b=0
 .ends bank_inj

@@ -45,7 +45,10 @@ Floorplan (x to the right, y up):
   middle and sees the outp and the outn spine alike (6 um of each). Its top plate reaches nw by a
   TopMetal1 tab on its right, two via stacks (TopVia1 to Metal4) at y = +-5 um and two Metal4 runs
   at those heights into the tie ring's left strip, also mirror images; its bottom plate reaches the
-  vss rail by a Metal5 tab at the rail's height and a Via4 pair. The column makes the cell 26 um
+  vss rail by a Metal5 tab at the rail's height and a Via4 pair. The well's bias resistor XRw
+  (rhigh, 0.5 x 30 um) stands upright between the reservoir and the injection block above the vdd
+  rail: its lower end reaches the rail in Metal1, its upper end nw by a Metal3 run down to the
+  upper Metal4 run. The column makes the cell 26 um
   wider than without the reservoir (299.66 um): the space above and below the injection block
   (about 20 x 26 um on each side, crossed by outp's and outn's TopMetal1 strips, which the switch's
   half turn puts at different x) holds about half of this capacitance.
@@ -108,6 +111,7 @@ OUT = sys.argv[1] if len(sys.argv) > 1 else "build/layout/bank_inj.gds"
 #   XDIp injb inj nw nw sg13_lv_pmos w=12u l=0.13u ng=6
 #   XDIn injb inj vss vss sg13_lv_nmos w=24u l=0.13u ng=12
 #   XCr nw vss cap_cmim w=20u l=80u
+#   XRw nw vdd vss rhigh w=0.5u l=30u b=0
 SW_W, SW_L, SW_NG = 40.0, 0.13, 20          # the switch XSW (outp to outn, gate injb, bulk nw)
 SW_ROW_NF = 5                               # the most fingers in one of its rows (the rows:
                                             # sw_rows() below, for any SW_NG)
@@ -118,6 +122,8 @@ DIP_W, DIP_L, DIP_NG = 12.0, 0.13, 6        # the driver's PMOS XDIp (injb from 
 DIN_W, DIN_L, DIN_NG = 24.0, 0.13, 12       # the driver's NMOS XDIn (injb from inj, to vss)
 RES_W, RES_L = 20.0, 80.0                   # the reservoir XCr, cap_cmim (top plate nw, bottom
                                             # plate vss): its width (x) and length (y)
+RW_L = 30.0                                 # the well's bias resistor XRw (rhigh, w 0.5 um, nw to
+                                            # vdd): its length
 FINGER_W, GATE_L = 2.0, 0.13                # what every row of this script is drawn for
 SW_GAP = 0.5                                # with an even SW_NG (no middle row), the inner rows'
                                             # active areas lie this far above and below y = 0
@@ -561,6 +567,17 @@ def reservoir(x0, x_ring):
         via("Metal1", "Metal4", x_ring, y)
     box("Metal5", xr, Y_VSS - 0.5, xv + 0.5, Y_VSS + 0.5)
     via("Metal4", "Metal5", xv, Y_VSS, 2, 1)
+    # XRw, upright between the reservoir and the injection block above the vdd rail: its lower end
+    # down to the rail in Metal1, its upper end to nw by a Metal3 run down to the upper nw run
+    xw, yw = xr + 1.6, Y_VDD + 1.5                # the resistor's lower left corner (its body)
+    pcell("rhigh", xw, yw, w="0.5u", l=f"{RW_L}u", b=0)
+    box("Metal1", xw + 0.03, Y_VDD - 0.2, xw + 0.47, yw - 0.15)
+    via("Metal1", "Metal4", xw + 0.25, Y_VDD)
+    x3 = xv + 0.5
+    box("Metal1", xw + 0.03, yw + RW_L + 0.15, x3 + 0.2, yw + RW_L + 0.41)
+    via("Metal1", "Metal3", x3, yw + RW_L + 0.28)
+    vwire("Metal3", x3, Y_NWR, yw + RW_L + 0.28)
+    via("Metal3", "Metal4", x3, Y_NWR)
     return xv + 1.5
 
 

@@ -208,3 +208,116 @@ They are that cell's figures, not the present 40u cell's, and were not rerun her
 ## The loop figures of the sign-off run of 89f5975 (moved from the header)
 
 From bank_inj's header before the zero choice: onilck's model and loop benches with this cell extracted (the sign-off run of commit 89f5975, `.ci/run`; the loop bench of that tree, whose transistor loop started at the model's DAC and whose stress pairs left out XSW's gate to nw, the ties' gates to nw and the driver XDIp/XDIn): the pull's slope at its zero 0.339 / 0.274 / 0.389 at typical / slow / fast, track_bw 8.66 / 6.76 / 10.23 MHz, relock 17 / 21 / 11 cycles (32 returning phases), spur -49.3 / -44.4 / -51.7 dBc, period_pp 1.92 / 4.22 / 6.35 ps (the loop at the pol = 1, 1 and 0 zeros, where the model's calibration landed at typical, slow and fast: at the pol = 0 zero the switch moves the crossing that makes clk_out's rising edge), the largest voltage across a thin-oxide device of the tank 1.56 / 1.48 / 1.64 V (a bank switch's plate to its gate) and the largest forward junction bias 0.097 / 0.073 / 0.073 V while locked (the switch's p+ junctions to nw 0.150 / 0.136 / 0.145 V over the whole run, its start included).
+
+## The cell with XDIp on vdd: the injection paragraphs taken out with the reservoir
+
+bank_inj's driver XDIp moved its source and well from vdd to nw, and the well got a reservoir XCr
+(2.4 pF), the ties 4u and the driver 12u / 24u, in commit 7d4adc8 (notes/bank-inj-switch-idle.md has
+the runs). The header's injection paragraphs and figures of the cell before it (circuits/bank_inj.sp as
+on commit 03e8b3f: XSW 40u, XWp/XWn 2u, XDIp 24u on vdd, XDIn 12u, no reservoir) are kept here as
+they stood; the bank bits' paragraphs did not change. Each figure names its run; none was rerun on
+the cell with the reservoir unless the header names it again.
+
+Injection: a PMOS switch XSW (sg13_lv_pmos, outp to outn, gate injb, bulk nw) across the tank. The
+driver inverter XDIp/XDIn (input inj, output injb) turns pulse_gen's active-high pulse into an
+active-low one on the switch's gate: injb low turns XSW on (Vgs about -vdd, since the tank's common
+mode is vdd at the coil's centre tap) and it pulls the tank's differential voltage toward zero.
+Why a PMOS switch: the tank's common mode is vdd, so an NMOS across the tank or an NMOS pair from a
+gate at vdd sees Vgs near 0 at the zero crossing and barely conducts (notes/tank-injection-nmos.md);
+a switch locks the tank at a zero crossing, where it moves the amplitude only to second order, and
+it draws no common-mode charge (notes/loop-spur-attempts.md, attempt 3 and "The switch in the
+product"). A switch across the symmetric tank pulls to either of two zero crossings half a tank
+period apart; div2_tspc's polarity select (pol) takes the one the tank sits at.
+The well nw: XWp (nw to outp, gate outn) and XWn (nw to outn, gate outp), 2u/0.13u each with their
+bulk on nw, connect the well to whichever tank node is the higher: the node above the other by
+more than a threshold turns on the tie whose gate is at the lower node. The tank's nodes swing
+above vdd, so a well at vdd would forward bias XSW's p+ junctions on the high node; on nw they are
+not forward biased by that swing, and nw follows the tank's upper envelope to within the ties'
+drop: at 40u, in the loop bench of the sign-off run of commit 89f5975 (this cell extracted), the
+switch's p+ junctions to nw reached 0.150 / 0.136 / 0.145 V forward at typical / slow / fast over
+the whole run, its start included, and the largest forward bias of the junctions that bench read
+while locked was 0.097 / 0.073 / 0.073 V (the figures below; the 42u runs of the switch branch,
+schematic, are in notes/bank-inj-header-figures.md). The ties only charge the well's own
+capacitance (junctions and ring), so one 2u finger each serves.
+XSW 40u/0.13u (ng=20, 2u fingers): the width sets the injection's strength. The sizing figure is
+the model bench's pull slope at the lock point (benches/model.py, onilck's configuration), whose
+spread over the corners sets track_bw (under 12 MHz at every corner) and relock (within 24 cycles):
+the slope grows with the switch's width and with the pulse's on-time; its spread over the corners
+comes from the switch's on-resistance, high at slow (ss, 100 C, 1.14 V) and low at fast, and from
+the pulse's width, which widens at slow (pulse_gen's header), so the two partly offset; at 40u the
+sign-off run's slope and track_bw (below) sit inside 5 to 12 MHz at every corner, slow nearest its
+5 MHz (the widths run before, notes/bank-inj-header-figures.md). L minimum for the on-resistance a
+micron of width.
+XDIp 24u/0.13u (ng=12), XDIn 12u/0.13u (ng=6): they drive injb, XSW's gate (40u of PMOS gate plus
+its overlaps to outp and outn) and injb's wiring; XDIn pulls injb down to start the on-time and
+XDIp pulls it back up to end it, so both edges set the on-time; PMOS twice the NMOS as in the
+project's other inverters. injb's edges and the on-time are measured in pulse_gen's block bench
+(it loads inj with this cell): pulse_gen's header. pulse_gen's NOR stage drives this inverter's
+36u of gate. Idle (inj low) injb is at vdd and XSW is off; the cell draws leakage only.
+Junction areas: left at 0 in this schematic: the kit's formula gives as/ad/ps/pd from w and ng
+(every device, the drivers and the injection included). The extracted netlist carries the drawn
+junctions (make extracted, below): XSW's merged device (m=20) has ad = as = 0.44 um2 and pd = ps =
+2.84 um a finger, the same on outp and outn; XWp and XWn 0.68 um2 and 4.68 um on each side; XDIp
+and XDIn 0.38 um2 on injb.
+Layout: drawn by layout/bank_inj.py (its header gives the floorplan and its reasons;
+notes/bank-inj-layout.md gives the checks' findings and the switch's drawing; picture
+docs/bank_inj_layout.png): the outp plates in a row above the device band, the outn plates their
+mirror image below it, the injection block at the left end between the spines' ends (the switch
+XSW in four rows of 5 fingers with XWp above and XWn below, in their own n-well inside a tie ring on
+nw, drawn as their own image under a half turn with outp and outn exchanged so that both tank nodes
+see the same wiring; then the driver XDIp/XDIn; a substrate guard ring around them), XCf at the
+right end; each gate driver beside its switch, on the side away from the injection block. Every
+MOS is drawn in 2 um fingers; the bank's switches in rows of 8, bits 4 and 5 as 2 and 4 groups of
+8 x 8 fingers, each group like bit 3's, so that each plate's wiring scales with its bit. This
+schematic has no wire loads: the extracted netlist (capacitance only, make extracted:
+build/layout/bank_inj_merged.spice, Magic's extraction with identical fingers as one device with
+m = N) carries the wiring.
+Figures of this cell (the tree of commit e1c13b1, this header's devices):
+make layout (layout/bank_inj.py with SW_NG = 20, SW_ROW_NF = 5): 299.66 x 98.00 um, 29367 um2
+(300.68 x 98.00 um with 21 fingers in rows of 7: notes/bank-inj-layout.md).
+make extracted (signoff extract -D extracted_view= signoff/bank_inj.toml bank_inj, then
+layout/merge_fingers.py): 1192 fingers as 35 devices; 1316.6 fF of capacitors in the merged
+netlist in all; injb couples 3.801 fF to outp and 3.807 fF to outn, nw 2.385 fF to each, outp to
+outn 9.285 fF of wiring.
+benches/bank_dnl.sp (signoff/bank_inj.toml's bench, extracted: `signoff sim signoff/bank_inj.toml
+bank --corner typical,slow,fast -j 1` on this layout's merged extraction): bank.dnl_lsb 0.039746 /
+0.035557 / 0.045911 at typical / slow / fast (dnl_code 7 at each), mean step 29.99 / 33.44 /
+26.53 fF, C(0) 1098.83 / 1172.44 / 1025.34 fF, C(63) 2988.08 / 3279.22 / 2696.85 fF. The full
+sign-off of this cell, signoff/bank_inj.toml (DRC, LVS, the bank bench and the planted fault),
+ran on this 20-finger layout in the sign-off run of commit 89f5975 (`.ci/run`, as CI runs it):
+SIGNOFF PASS, zero DRC errors in the kit's KLayout deck, an LVS match (60 devices, 11 ports),
+bank.dnl_lsb 0.040 / 0.036 / 0.046 at typical / slow / fast, and the fault (the missing via
+between bit 2's switch and its outn-side plate) caught by LVS; the 21-finger cell's run is in
+notes/bank-inj-layout.md.
+benches/blocks/bank_switch_gate.sp (`make bench-bank_switch_gate`, on the tree of commit addaea4;
+a bit's switch and driver alone, which the injection does not touch): the gate capacitances and
+the drivers' impedances above.
+benches/blocks/bank_drive.sp (`make bench-bank_drive`, schematic, typical, on this tree): leakage
+59.8 nA with every bit on and 53.4 nA with every bit off (inj at vss: injb at vdd, XSW off);
+bank5 through 500 ohm to g5 in 0.75 ns on and 0.93 ns off, 8.6 pC from the supply for both edges.
+benches/blocks/bank_gate.sp (`make bench-bank_gate`, schematic, on this tree), bank 35, DAC 98,
+the tuning decks' loads: free-running 2.04609 GHz with the bank bits from ideal sources and the
+same through 500 ohm of rppd (5.6e-7 % apart), swing 0.453 V single-ended peak in both.
+onilck's model and loop benches with this cell extracted (the sign-off run of commit e645b61,
+`.ci/run`; the loop at the chosen zero, pol = 1, at every corner, from the preset DAC where the
+transistors' free-running frequency is 16 f_ref): the pull's slope at its zero 0.339 / 0.274 /
+0.396 at typical / slow / fast (at the landing banks 34 / 29 / 38), track_bw 8.66 / 6.61 / 10.30
+MHz, relock from held codes 17 / 20 / 16 cycles (32 returning phases), spur -53.2 / -54.7 / -65.4
+dBc, period_pp 1.39 / 2.72 / 0.65 ps, duty_dev 0.58 / 0.98 / 0.44 %, the largest voltage across a
+thin-oxide device of the tank 1.558 / 1.495 / 1.650 V while locked (a bank switch's plate to its
+gate) and 1.571 / 1.509 / 1.663 V over the whole run, the largest forward junction bias 0.097 /
+0.101 / 0.088 V while locked and 0.381 / 0.357 / 0.362 V over the whole run (the deck's first
+nanosecond: notes/loop-start-bank-gates.md).
+onilck's loop bench with this cell extracted, the stress pairs with XSW's gate to nw, the ties and
+the driver (`build/venv/bin/python benches/model.py --loop --corner C` outside signoff on the tree
+of commit 464aac4, typical / slow, pol = 1 at both): oxide_max_v 1.558 / 1.480 V while locked (a
+bank switch's plate to its gate: bit 4, bit 5) and 1.571 / 1.494 V over the whole run;
+junction_fwd_v 0.097 / 0.095 V (bank bit 5's plate below vss; XDIp's drain above vdd); read from
+those runs' waveforms with the bench's reduction: XSW's gate to nw 1.542 / 1.468 V at most (1.394
+/ 1.347 V locked), the ties' gates and drains to nw 0.765 / 0.755 V, XDIn's drain 0.061 / 0.062 V
+forward, the switch's p+ junctions to nw 0.150 / 0.136 V after the first reference edge
+(docs/loop.md, Figures). The kit's voltage ratings were not read (its process specification
+could not be read as text).
+Not rerun on this cell: benches/blocks/bank_tank_tran.sp (the free-running tank with this cell
+extracted); its last figures, on the cell with the NMOS pair and on the switch branch's 42u cell,
+are in notes/bank-inj-header-figures.md with the runs that made them.
