@@ -14,26 +14,28 @@
 *    calibration's pulses); 48 ns. The free-running period is taken over the cycles from 16 to 40 ns.
 * 2. pulsed: inj_en high and a reference edge every 16 free-running periods (so the tank locks with
 *    no frequency error, at its zero of the pull), the first at 2 ns; 13 pulses (106 ns).
-* The switch's current is the device's own drain current (the PSP instance's ids, which counts every
-* finger of an m = N device: its sign follows the netlist's drain, outp in circuits/bank_inj.sp; the
-* figures below are magnitudes). The switch's name is set once in the .control block (variable sw:
-* xsw in circuits/bank_inj.sp; a copy of this bench on the extracted netlist sets Magic's name) and
-* checked there against a known case: a second bank_inj, Xchk, at DC with inj high (injb low, the
-* switch on), outp at vdd + 0.1 V and outn at vdd - 0.1 V from sources through ammeters: the only DC
-* path from its outp to its outn is the switch, so its ids must equal the current the ammeter reads.
+* The switch's current is the device's own channel current (the PSP instance's ids, which counts
+* every finger of an m = N device; PSP gives it the same sign whichever terminal the netlist names
+* drain, so only its magnitude is used). The switch's name is set once in the .control block
+* (variable sw: xsw in circuits/bank_inj.sp; a copy of this bench on the extracted netlist sets
+* Magic's name) and checked there against a known case: a second bank_inj, Xchk, at DC with inj
+* high (injb low, the switch on), outp at vdd + 0.1 V and outn at vdd - 0.1 V from sources through
+* ammeters: the only DC path from its outp to its outn is the switch (XRw, the well's bias, adds a
+* leak from outp through a tie and nw to vdd: 17 nA of the 3.99 mA at typical), so its ids must
+* equal the current the ammeter reads.
 * Prints (name = value):
-*   chk_ratio (ids of Xchk's switch over the ammeter's current from outp into the cell; +1 when the
-*   drain is outp, -1 when the netlist has it on outn; the run stops with an error unless its
-*   magnitude is within 1 +- 0.02), chk_ron_ohm (0.2 V over that current: the switch's on-resistance
+*   chk_ratio (ids of Xchk's switch over the ammeter's current from outp into the cell: +1 for the
+*   schematic's XSW, drain outp, and for Magic's X30, drain outn; the run stops with an error unless
+*   its magnitude is within 1 +- 0.02, as it is when the name reads another device, whose current
+*   here is far from the switch's), chk_ron_ohm (0.2 V over that current: the switch's on-resistance
 *   at DC with injb at its driven low level);
 *   held run: fghz (the free-running frequency), held_swing_v (v(outp)'s (max - min) / 2 over 40 to
 *   48 ns), held_isw_pk_ua and held_isw_mean_ua (the switch's largest |ids| and its mean |ids| over
 *   40 to 48 ns), held_nw_v (nw's mean over 40 to 48 ns), held_nw0_v (nw at the operating point
-*   the run starts from), held_nw5_v (nw's mean over the tank
-*   period after 5 ns, the pulsed model decks' first reference edge), held_nw20_v (the same after
-*   20 ns), held_fwd_v (the largest of
-*   max(outp, outn) - nw over 40 to 48 ns: the forward bias of the switch's and the ties' p+ junctions
-*   on the higher node), held_gate_v (the least of injb - max(outp, outn) over 40 to 48 ns: the
+*   the run starts from), held_nw5_v (nw's mean over the tank period after 5 ns, the pulsed model
+*   decks' first reference edge), held_nw20_v (the same after 20 ns), held_fwd_v (the largest of
+*   max(outp, outn) - nw over 40 to 48 ns: the forward bias of the switch's and the ties' p+
+*   junctions on the higher node), held_gate_v (the least of injb - max(outp, outn) over 40 to 48 ns: the
 *   switch is off at or above 0, its Vgs from its higher terminal when negative);
 *   pulsed run: the pulses are inj's rising vdd/2 crossings t1 .. t13; between pulses is the window
 *   from t12 + 1 ns to t13 - 0.5 ns; the pulse is pulse 12: swing_v (v(outp)'s (max - min) / 2 from t9
@@ -47,9 +49,10 @@
 *   (injb's least value in it), ipk_ma (the switch's largest |ids| in it), q_pc (the integral of its
 *   |ids| from 100 ps before inj's rise to 300 ps after its fall), ron_ohm (|outp - outn| over |ids|
 *   when injb is at its least), ox_drv_v (the largest of nw - inj, injb - inj and nw - injb from t9 to
-*   t13: the driver's gate oxides and the switch's gate to its well), jdrv_fwd_v (the largest of
-*   injb - nw from t9 to t13: XDIp's p+ drain to its well, where the well is nw; on a cell with
-*   XDIp's well at vdd, read injb - vdd instead, jdrv_vdd_v).
+*   t13: the driver's gate oxides and the switch's gate to its well; on a cell with XDIp's source on
+*   vdd, nw - inj is across no device: read ox_drv_b and ox_drv_c, printed before it), jdrv_fwd_v
+*   (the largest of injb - nw from t9 to t13: XDIp's p+ drain to its well, where the well is nw;
+*   on a cell with XDIp's well at vdd, read injb - vdd instead, jdrv_vdd_v).
 * Run at typical as written (make bench-inj_idle); other corners: swap the corner include; the
 * extracted cell: the include of circuits/bank_inj.sp replaced by build/layout/bank_inj_merged.spice
 * and sw set to the switch's name in it.
