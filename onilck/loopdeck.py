@@ -81,6 +81,15 @@ JUNCTION_PAIRS = ([(_P, f"{_B}.nw", "XSW drain, XWp source p+ to nw"), (_N, f"{_
                      for k in range(6) for x, what in (("a", "drain"), ("b", "source"))])
 
 
+# The switch's well nw and its reservoir XCr (2.4 pF) at the start: nw's level between pulses in
+# benches/blocks/inj_idle.sp (pulsed, the schematic) is vdd + 0.31 / 0.21 / 0.41 V at typical / slow /
+# fast; left to the operating point it starts at vdd (XRw, the well's bias) and the ties charge the
+# reservoir over some 20 ns at typical (vdd + 0.15 V after 5 ns, + 0.33 V after 20 ns) and longer at
+# slow (+ 0.18 V after 20 ns), with XSW's gate below the tank's peaks meanwhile. 0.3 V lies within
+# 0.11 V of the settled level at every corner: below it at fast (the ties charge the rest at the first
+# peaks), above it at slow (the well gives the rest back to the tank).
+NW_PRESET_V = 0.3
+
 # Preset states as shares of vdd (the cells' headers and docs/timing.md): the divider held in its
 # reset state, (q, q1, q2, q3) = 0000 with div low (div2_tspc's x and a high, div8's slave nodes
 # s1..s3 high); pulse_gen's div_rst latches holding the reset (their n nodes high), so that the
@@ -88,13 +97,6 @@ JUNCTION_PAIRS = ([(_P, f"{_B}.nw", "XSW drain, XWp source p+ to nw"), (_N, f"{_
 # inj_en flip-flop's master holding inj_en = 0, so that the first reference edge, which comes while
 # the tank is still settling from its start (its first periods are short), gives no pulse: the
 # first pulse is the second edge's, one reference cycle into the run.
-# The switch's well nw and its reservoir XCr (2.4 pF) at the start: nw's level between pulses in
-# benches/blocks/inj_idle.sp (pulsed, the schematic) is vdd + 0.32 / 0.22 / 0.42 V at typical / slow /
-# fast; left to the operating point it starts near vdd - 0.15 V (XDIn's leakage through XDIp) and the
-# ties charge the reservoir over some 20 ns at slow, with XSW's gate below the tank's peaks meanwhile.
-# 0.3 V lies within 0.12 V of the settled level at every corner: below it at fast (the ties charge
-# the rest at the first peaks), above it at slow (the well gives the rest back to the tank).
-NW_PRESET_V = 0.3
 DIVIDER_RESET_IC: dict[str, float] = {
     "xtop.xd2.x": 1.0, "xtop.xd2.a": 1.0,
     "xtop.xd8.s1": 1.0, "xtop.xd8.s2": 1.0, "xtop.xd8.s3": 1.0,

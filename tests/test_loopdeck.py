@@ -439,3 +439,17 @@ class DelaysBeforePulses(unittest.TestCase):
             loopdeck.delays_before_pulses(t, ref, vd + VDD, flat, centres, VDD, PERIOD, (1, 4))
         with self.assertRaises(ValueError):
             loopdeck.delays_before_pulses(t, ref, vd + VDD, flat, centres, VDD, -PERIOD)
+
+
+class StartPresets(unittest.TestCase):
+    def test_the_well_starts_above_vdd_by_its_preset(self):
+        from onilck.ngspice import Run
+        for vdd in (1.14, 1.26):
+            run = Run("c", Path("h"), None, Path("f"), vdd, 27.0)
+            ic = loopdeck.start_ic(run, loopdeck.Codes(bank=0b101010, dac=64, ztrim=16), 0.6)
+            self.assertAlmostEqual(ic["xtop.xosc.xbank.nw"], vdd + 0.3, delta=1e-12)
+            self.assertAlmostEqual(ic["xtop.outp"] - ic["xtop.outn"], 0.05, delta=1e-12)
+            # an on bit's plates at vss, an off bit's at vdd: the well's preset leaves them alone
+            self.assertEqual(ic["xtop.xosc.xbank.a1"], 0.0)
+            self.assertEqual(ic["xtop.xosc.xbank.a0"], vdd)
+        self.assertIn("xtop.xosc.xbank.nw", loopdeck.STRESS_NODES)
