@@ -65,57 +65,67 @@
 * it draws no common-mode charge (notes/loop-spur-attempts.md, attempt 3 and "The switch in the
 * product"). A switch across the symmetric tank pulls to either of two zero crossings half a tank
 * period apart; div2_tspc's polarity select (pol) takes the one the tank sits at.
-* Why the gate idles at nw: the tank's nodes reach vdd + 0.38 / 0.52 V at their peaks (slow / fast;
-* 0.45 V at typical), so a gate held at vdd turned XSW on at every peak between pulses (Vgs -0.45 /
-* -0.38 / -0.52 V at typical / slow / fast on the cell with XDIp on vdd): 86 / 16 / 505 uA at its
-* peak and 18 / 3.2 / 135 uA on average through the switch between pulses. With the gate on nw the
-* switch carries 0.055 / 0.20 / 0.27 uA at its peak and 0.008 / 0.037 / 0.030 uA on average there,
-* and the tank's swing is 0.450 / 0.375 / 0.536 V against 0.451 / 0.376 / 0.519 V (the same at
-* typical and slow, 3.3 % more at fast; the ties' own loss, below, takes back at typical what the
-* switch no longer costs). These are benches/blocks/inj_idle.sp's figures, pulsed once a reference
-* cycle as the loop does (the runs below; inj held low gives the same to 0.2 %).
+* Why the gate idles at nw: the tank's nodes reach vdd + 0.45 / 0.38 / 0.52 V at their peaks
+* (typical / slow / fast), so a gate held at vdd turned XSW on at every peak between pulses (Vgs
+* -0.45 / -0.38 / -0.52 V on the cell with XDIp on vdd): 86 / 16 / 505 uA at its peak and 18 / 3.2 /
+* 135 uA on average through the switch between pulses. With the gate on nw the switch carries 0.068
+* / 0.26 / 0.30 uA at its peak and 0.010 / 0.048 / 0.034 uA on average there. The tank's swing is
+* 0.450 / 0.375 / 0.535 V against 0.451 / 0.376 / 0.519 V: 0.2 % less at typical and slow, 3.2 %
+* more at fast; the ties' own loss (below) takes back at typical and slow what the switch no longer
+* costs. On the extracted cells: 0.426 / 0.361 / 0.513 V against 0.431 / 0.365 / 0.502 V, 1.2 % and
+* 1.0 % less at typical and slow, 2.0 % more at fast (the runs below). These
+* are benches/blocks/inj_idle.sp's figures, pulsed once a reference cycle as the loop does (inj held
+* low gives the same to 0.2 %).
 * The well nw: XWp (nw to outp, gate outn) and XWn (nw to outn, gate outp), 4u/0.13u each (ng=2)
 * with their bulk on nw, connect the well to whichever tank node is the higher (the node above the
 * other by more than a threshold turns on the tie whose gate is at the lower node), and the reservoir
 * XCr holds it between the peaks. A tie conducts both ways while it is on, so it both charges the
 * reservoir near the peak and takes charge back while its node falls from it: nw settles below the
 * peak, at a mean of the higher node over the ties' on-time, and the pulses' draw (below) sets it a
-* little lower: between pulses nw is at 1.516 / 1.355 / 1.675 V (vdd + 0.32 / 0.22 / 0.42 V), 1.487 to
-* 1.541, 1.310 to 1.378 and 1.622 to 1.697 V over four reference cycles, so the gate idles 0.13 /
-* 0.16 / 0.14 V below the higher node at its peak (inj_idle.sp's gate_v; the switch is then in weak
+* little lower: between pulses nw is at 1.509 / 1.345 / 1.670 V (vdd + 0.31 / 0.21 / 0.41 V), 1.480 to
+* 1.534, 1.314 to 1.367 and 1.617 to 1.692 V over four reference cycles, so the gate idles 0.13 /
+* 0.17 / 0.14 V below the higher node at its peak (inj_idle.sp's gate_v; the switch is then in weak
 * inversion: the currents above). The same offset forward biases the p+ junctions on the higher
-* node, the switch's and the ties', against nw: 0.133 / 0.187 / 0.145 V at most over those cycles,
-* pulses included (0.112 / 0.148 / 0.144 V through the on-time and the first peak after it; the cell
+* node, the switch's and the ties', against nw: 0.140 / 0.185 / 0.149 V at most over those cycles,
+* pulses included (0.118 / 0.156 / 0.148 V through the on-time and the first peak after it; the cell
 * with XDIp on vdd, whose well followed the higher node at every instant, read 0.053 / 0.044 / 0.065
 * V). The ties' width is a trade between the charge they bring back and the loss of their two-way
 * conduction: 2u ties left nw 0.3 V below the peaks at slow (1.217 V between pulses, the switch at 9
 * uA at its peak, the junctions 0.34 V forward, with 1.35 pF; 1.158 V, 31 uA and 0.39 V with 2.4 pF:
 * notes/bank-inj-switch-idle.md), 8u ties cost 0.8 % of the swing at typical and 1.4 % at fast
-* against 4u; 4u holds the slow corner (0.187 V) at the cost of the typical gain. At the crossings,
-* where the pulse comes, both ties are off and nw is the reservoir's.
+* against 4u; 4u holds the slow corner on the schematic at the cost of the typical gain, and on the
+* extracted cell at slow, whose swing is smaller, it leaves nw 0.23 V below the peaks (below). At the
+* crossings, where the pulse comes, both ties are off and nw is the reservoir's.
 * XCr cap_cmim 20u x 80u (2.4 pF at typical) from nw to vss: the reservoir. At each pulse's end XDIp
 * recharges injb from about 0 V to nw (XSW's gate and its drivers' drains, about 70 fF) out of nw, and
 * while inj is high XDIp (gate at vdd, source at nw) conducts a little against XDIn; XCr holds that
-* draw to a droop of 40.9 / 31.2 / 51.6 mV a pulse (nw's mean over the period before the pulse less
+* draw to a droop of 40.7 / 31.5 / 51.3 mV a pulse (nw's mean over the period before the pulse less
 * that after it), which the ties bring back from the tank at the next peaks. 1.35 pF droops 69 / 56 mV
 * (typical / slow) and 1.8 pF 54 / 42 / 64 mV (notes/bank-inj-switch-idle.md); with no reservoir (2u
 * ties, the driver 24u / 12u) the well shares its charge with injb at each pulse's end, falls to
 * 0.41 V with the switch's gate, and the tank stops (swing 0.010 V at typical): the reservoir is what
-* makes the driver on nw work at all.
-* A larger reservoir settles more slowly from a start at the operating point, where nw sits at 1.017
-* / 1.026 / 1.114 V (XDIn's leakage through XDIp): 1.177 / 1.089 / 1.498 V after 5 ns and 1.513 /
-* 1.257 / 1.692 V after 20 ns with inj held low; decks that start there run their first tens of ns
-* with the gate below the peaks (onilck/loopdeck.py presets nw; the other decks do not). XCr is a MIM
-* capacitor: no thin-oxide stress; its bottom plate is on vss.
+* makes the driver on nw work at all. XCr is a MIM capacitor (no thin-oxide stress); its bottom plate
+* is on vss.
+* XRw rhigh 0.5u x 30u (about 100 kohm) from vdd to nw: the well's operating point. With the tank at
+* rest both ties are off, and without XRw nw and injb float at the leakages' balance (1.017 / 1.026 /
+* 1.114 V at typical / slow / fast, XDIn's leakage through XDIp against the ties'): a node that
+* high in impedance made two equal copies of the tank in one deck part by 1.2 uV before their first
+* kick (the model bench's noise deck stopped: notes/bank-inj-switch-idle.md). XRw puts nw at vdd
+* there (1.200 / 1.140 / 1.260 V), and from there the ties charge the reservoir over some 20 ns (nw
+* 1.349 / 1.194 / 1.587 V after 5 ns, 1.532 / 1.323 / 1.688 V after 20 ns with inj held low; 1.177 /
+* 1.089 / 1.498 V and 1.513 / 1.257 / 1.692 V without XRw). Running, it takes (nw - vdd) / R from nw,
+* about 3 uA against the pulses' 12 uA: nw 7 mV lower at typical. Decks that start at the operating
+* point run their first tens of ns with the gate below the peaks (onilck/loopdeck.py presets nw; the
+* other decks do not).
 * XSW 40u/0.13u (ng=20, 2u fingers): the width sets the injection's strength. The sizing figure is
 * the model bench's pull slope at the lock point (benches/model.py, onilck's configuration), whose
 * spread over the corners sets track_bw (under 12 MHz at every corner) and relock (within 24 cycles):
 * the slope grows with the switch's width and with the pulse's on-time; its spread over the corners
 * comes from the switch's on-resistance, high at slow (ss, 100 C, 1.14 V) and low at fast, and from
 * the pulse's width, which widens at slow (pulse_gen's header), so the two partly offset; at 40u the
-* model bench's slope and track_bw (below) sit inside 5 to 12 MHz at every corner run, slow nearest
-* its 5 MHz (the widths run before, notes/bank-inj-header-figures.md). L minimum for the
-* on-resistance a micron of width.
+* model bench's slope and track_bw (below) sit inside 5 to 12 MHz at typical and slow, the corners
+* run, slow nearest its 5 MHz (the widths run before, notes/bank-inj-header-figures.md). L minimum
+* for the on-resistance a micron of width.
 * XDIp 12u/0.13u (ng=6) from nw, XDIn 24u/0.13u (ng=12) to vss: they drive injb, XSW's gate (40u of
 * PMOS gate plus its overlaps to outp and outn) and injb's wiring; XDIn pulls injb down to start the
 * on-time and XDIp pulls it back up to end it, so both edges set the on-time. Their sum is the 36u of
@@ -124,29 +134,30 @@
 * it up with nw - 0 instead of vdd - 0 of gate drive, so 24u / 12u on nw shortened the time injb
 * spends below vdd - 0.35 V from 106.5 to 87.7 ps at typical and the charge a pulse from 0.359 to
 * 0.231 pC (1.35 pF, 2u ties); 16u / 20u gave 99.0 ps and 0.311 pC (1.35 pF, 8u ties); 12u / 24u
-* gives 106.4 / 141.9 / 80.2 ps at typical / slow / fast (injb below vdd - 0.35 V; 106.5 / 135.3 /
-* 82.9 ps on the cell before), injb below vdd/2 for 97.4 / 130.0 / 72.8 ps (95.3 / 121.6 / 73.5),
-* down to -0.018 / -0.023 / -0.012 V, 0.362 / 0.371 / 0.359 pC through the switch a pulse (0.359 /
-* 0.330 / 0.419 pC, which at fast includes the switch's 135 uA between pulses over the 0.4 ns
-* window), 5.73 / 4.73 / 7.61 mA at its peak (5.97 / 4.25 / 7.47) and 57.0 / 75.6 / 41.7 ohm of
-* on-resistance at injb's lowest (54.2 / 72.0 / 39.0: the well, higher at the crossing than before,
-* raises the switch's threshold): the same strength at typical and fast, about 11 % more at slow,
-* where the wider XDIn and the weaker XDIp lengthen the on-time most. XDIp's gate to its source (inj
-* to nw) and XDIn's
-* drain to its gate (injb to inj) now carry nw between pulses (below).
+* gives 106.8 / 142.7 / 80.3 ps at typical / slow / fast (injb below vdd - 0.35 V; 106.5 / 135.3 /
+* 82.9 ps on the cell before), injb below vdd/2 for 97.7 / 130.7 / 73.0 ps (95.3 / 121.6 / 73.5), down
+* to -0.019 / -0.024 / -0.013 V, 0.365 / 0.376 / 0.361 pC through the switch a pulse (0.359 / 0.330 /
+* 0.419 pC, which at fast includes the switch's 135 uA between pulses over the 0.4 ns window), 5.79 /
+* 4.85 / 7.67 mA at its peak (5.97 / 4.25 / 7.47) and 56.9 / 76.2 / 41.6 ohm of on-resistance at
+* injb's lowest (54.2 / 72.0 / 39.0: the well, higher at the crossing than before, raises the
+* switch's threshold): the same charge at typical and fast and about 14 % more at slow, where the
+* wider XDIn and the weaker XDIp lengthen the on-time most. The model bench's pull slope at the
+* landing codes is 0.342 / 0.311 at typical / slow (0.372 / 0.324 on the cell before, the sign-off
+* run of commit 01044ee): its decks start the well at its operating point (first pulse 5 ns in), and
+* the slope at slow was 0.283 before XRw started it at vdd.
 * Thin-oxide voltages that the driver on nw moves (inj_idle.sp over the last four reference cycles,
-* pulses included): XDIp's gate to source (nw - inj) 1.634 / 1.474 / 1.778 V, XDIn's drain to gate
-* (injb - inj) 1.628 / 1.474 / 1.768 V, XSW's gate to its well (nw - injb, during the pulse) 1.554 /
-* 1.395 / 1.700 V, the largest of these in the driver: XDIp's gate oxide at fast, 1.778 V. On the cell
-* with XDIp on vdd the driver's largest was its drain to gate, 1.290 / 1.237 / 1.334 V, and XSW's gate
-* to its well 1.464 / 1.361 / 1.545 V (during the pulse only); XDIp's and XDIn's now hold about nw
-* (1.52 / 1.36 / 1.68 V) for the whole time between pulses. The largest elsewhere in the tank was a
-* bank switch's plate to its gate, 1.558 / 1.495 / 1.650 V in the loop bench of the sign-off run of
-* commit e645b61 (the cell before; notes/bank-inj-header-figures.md): the driver's 1.634 and 1.778 V
-* at typical and fast lie above it. The kit's voltage ratings were not read (its process
-* specification could not be read as text). Junctions that move: XDIp's p+ drain (injb) against its
-* well nw, 0.082 / 0.088 / 0.071 V forward at most; XDIn's n+ drain, injb 0.018 / 0.023 / 0.012 V
-* below vss at most in the pulse.
+* pulses included): XDIp's gate to source (nw - inj) 1.626 / 1.463 / 1.773 V, XDIn's drain to gate
+* (injb - inj) 1.620 / 1.462 / 1.763 V, XSW's gate to its well (nw - injb, during the pulse) 1.547 /
+* 1.387 / 1.696 V; the largest of these, XDIp's gate oxide at fast, 1.773 V. On the cell with XDIp on
+* vdd the driver's largest was its drain to gate, 1.290 / 1.237 / 1.334 V, and XSW's gate to its well
+* 1.464 / 1.361 / 1.545 V (during the pulse only); XDIp's and XDIn's now hold about nw (1.51 / 1.35 /
+* 1.67 V) for the whole time between pulses. The largest elsewhere in the tank was a bank switch's
+* plate to its gate, 1.558 / 1.495 / 1.650 V in the loop bench of the sign-off run of commit e645b61
+* (the cell before; notes/bank-inj-header-figures.md): the driver's 1.626 and 1.773 V at typical and
+* fast lie above it. The kit's voltage ratings were not read (its process specification could not be
+* read as text). Junctions that move: XDIp's p+ drain (injb) against its well nw, 0.083 / 0.088 /
+* 0.071 V forward at most; XDIn's n+ drain, injb 0.019 / 0.024 / 0.013 V below vss at most in the
+* pulse.
 * Junction areas: left at 0 in this schematic: the kit's formula gives as/ad/ps/pd from w and ng
 * (every device, the drivers and the injection included). The extracted netlist carries the drawn
 * junctions (make extracted, below): XSW's merged device (m=20) has ad = as = 0.44 um2 and pd = ps =
@@ -156,58 +167,68 @@
 * notes/bank-inj-layout.md gives the checks' findings and the switch's drawing; picture
 * docs/bank_inj_layout.png): the outp plates in a row above the device band, the outn plates their
 * mirror image below it, the reservoir XCr in a column at the left end between the spines' ends
-* (its own mirror image about the band's middle), then the injection block (the switch XSW in four
-* rows of 5 fingers with XWp above and XWn below, in their own n-well inside a tie ring on nw, drawn
-* as their own image under a half turn with outp and outn exchanged so that both tank nodes see the
-* same wiring; then the driver XDIp/XDIn, XDIp in a well of its own on nw; a substrate guard ring
-* around them), XCf at the right end; each gate driver beside its switch, on the side away from the
-* injection block. Every MOS is drawn in 2 um fingers; the bank's switches in rows of 8, bits 4 and
-* 5 as 2 and 4 groups of 8 x 8 fingers, each group like bit 3's, so that each plate's wiring scales
-* with its bit. This schematic has no wire loads: the extracted netlist (capacitance only, make
-* extracted: build/layout/bank_inj_merged.spice, Magic's extraction with identical fingers as one
-* device with m = N) carries the wiring.
-* Figures of this cell (this header's devices, commit 7d4adc8; its layout, commit d6fac76):
+* (its own mirror image about the band's middle) with XRw beside it, then the injection block (the
+* switch XSW in four rows of 5 fingers with XWp above and XWn below, in their own n-well inside a tie
+* ring on nw, drawn as their own image under a half turn with outp and outn exchanged so that both
+* tank nodes see the same wiring; then the driver XDIp/XDIn, XDIp in a well of its own on nw; a
+* substrate guard ring around them), XCf at the right end; each gate driver beside its switch, on
+* the side away from the injection block. Every MOS is drawn in 2 um fingers; the bank's switches in
+* rows of 8, bits 4 and 5 as 2 and 4 groups of 8 x 8 fingers, each group like bit 3's, so that each
+* plate's wiring scales with its bit. This schematic has no wire loads: the extracted netlist
+* (capacitance only, make extracted: build/layout/bank_inj_merged.spice, Magic's extraction with
+* identical fingers as one device with m = N) carries the wiring.
+* Figures of this cell (this header's devices and layout, commit 19a4ecb):
 * make layout: 325.66 x 98.00 um, 31915 um2 (299.66 x 98.00 um before the reservoir's column).
 * make extracted (signoff extract -D extracted_view= signoff/bank_inj.toml bank_inj, then
-* layout/merge_fingers.py, on the tree of commit d6fac76): 1194 fingers as 35 devices; 1338.9 fF of
+* layout/merge_fingers.py): 1194 fingers as 35 devices; 1346.6 fF of
 * capacitors in the merged netlist in all; injb couples 3.847 fF to outp and 3.853 fF to outn, nw
-* 3.541 fF to outp and 3.510 fF to outn, outp to outn 9.356 fF of wiring.
+* 3.735 fF to outp and 3.510 fF to outn, outp to outn 9.356 fF of wiring.
 * signoff/bank_inj.toml in full (`signoff run signoff/bank_inj.toml -j 1` on the tree of commit
-* 37f1b9a): SIGNOFF PASS, zero DRC errors in the kit's KLayout deck, an LVS match (61 devices, 11
-* ports), 1339 fF of wiring, bank.dnl_lsb 0.040085 / 0.035562 / 0.045911 at typical / slow / fast
-* (dnl_code 23 / 23 / 7) on the merged extraction, mean step 29.99 / 33.44 / 26.53 fF, C(0) 1104.06 /
-* 1177.09 / 1030.24 fF, C(63) 2993.30 / 3283.86 / 2701.75 fF, and the planted fault (the missing via
+* 88f0579): SIGNOFF PASS, zero DRC errors in the kit's KLayout deck, an LVS match (62 devices, 11
+* ports), 1347 fF of wiring, bank.dnl_lsb 0.040085 / 0.035562 / 0.045917 at typical / slow / fast
+* (dnl_code 7 / 55 / 7) on the merged extraction, mean step 29.99 / 33.44 / 26.53 fF, C(0) 1102.68 /
+* 1176.28 / 1029.20 fF, C(63) 2991.92 / 3283.05 / 2700.70 fF, and the planted fault (the missing via
 * between bit 2's switch and its outn-side plate) caught by LVS.
-* benches/blocks/inj_idle.sp (ngspice outside signoff on the tree of commit cf2f98c; build copies with
+* benches/blocks/inj_idle.sp (ngspice outside signoff on the tree of commit 19a4ecb; build copies with
 * only the corner include, the bank_inj include and the switch's name changed): the schematic at
 * typical / slow / fast, the figures above; this cell extracted (build/layout/bank_inj_merged.spice,
-* sw = x30) at typical: swing 0.426 V pulsed (0.427 V held), the switch 0.041 uA at its peak and
-* 0.0065 uA on average between pulses, the gate 0.120 V below the higher node, nw 1.462 V between
-* pulses with a droop of 44.3 mV a pulse, the junctions 0.133 V forward at most, injb below vdd -
-* 0.35 V for 109.8 ps, 0.383 pC and 6.83 mA through the switch a pulse, 57.0 ohm, the driver's oxide
-* 1.581 V at most, 1.972 GHz free-running. The cell before (circuits/bank_inj.sp as on commit
-* 03e8b3f, a build copy), the schematic at each corner and its extraction, are in
-* notes/bank-inj-switch-idle.md.
+* sw = x30) at typical / slow / fast, beside the cell before extracted: swing 0.426 / 0.361 / 0.513 V
+* pulsed (0.431 / 0.365 / 0.502 V: 1.2 % and 1.0 % less, 2.0 % more), the switch 0.051 / 1.5 / 0.16
+* uA at its peak and 0.008 / 0.31 / 0.018 uA on average between pulses (25 / 6.0 / 309 and 5.3 /
+* 1.4 / 84 uA), the gate 0.126 / 0.233 / 0.120 V below the higher node (0.388 / 0.338 / 0.475), nw
+* 1.456 / 1.234 / 1.641 V between pulses with a droop of 44.8 / 34.9 / 55.3 mV a pulse, the junctions
+* 0.135 / 0.264 / 0.143 V forward at most (0.039 / 0.067 / 0.058), injb below vdd - 0.35 V for 110.5 /
+* 158.3 / 81.3 ps (107.0 / 136.0 / 83.4), 0.366 / 0.422 / 0.367 pC and 5.95 / 5.62 / 8.81 mA through
+* the switch a pulse (0.344 / 0.315 / 0.389 and 6.34 / 4.27 / 7.41), 53.0 / 68.2 / 41.3 ohm (51.9 /
+* 66.3 / 37.3), the driver's oxide 1.574 / 1.353 / 1.745 V at most. At slow the extracted tank's
+* smaller swing (0.361 V) leaves the 4u ties short of the pulses' draw: the well sits only 0.09 V
+* above vdd and its junctions reach 0.264 V forward. The cell before (circuits/bank_inj.sp as on commit
+* 03e8b3f and its extraction, build copies), each corner, are in notes/bank-inj-switch-idle.md.
 * benches/blocks/bank_switch_gate.sp (`make bench-bank_switch_gate`, on the tree of commit addaea4;
 * a bit's switch and driver alone, which the injection does not touch): the gate capacitances and
 * the drivers' impedances above.
 * benches/blocks/bank_drive.sp (`make bench-bank_drive`, schematic, typical, on the tree of commit
-* 37f1b9a): leakage 59.0 nA with every bit on and 52.6 nA with every bit off (inj at vss: injb at
+* 88f0579): leakage 60.0 nA with every bit on and 53.6 nA with every bit off (inj at vss: injb at
 * nw, XSW off; 59.8 and 53.4 nA on the cell before, the same bench on a build copy); bank5 through
 * 500 ohm to g5 in 0.75 ns on and 0.93 ns off, 8.6 pC from the supply for both edges.
-* benches/blocks/bank_gate.sp (`make bench-bank_gate`, schematic, on the tree of commit 37f1b9a),
-* bank 35, DAC 98, the tuning decks' loads: free-running 2.02330 GHz with the bank bits from ideal
-* sources and the same through 500 ohm of rppd (8e-7 % apart), swing 0.450 V single-ended peak in
+* benches/blocks/bank_gate.sp (`make bench-bank_gate`, schematic, on the tree of commit 88f0579),
+* bank 35, DAC 98, the tuning decks' loads: free-running 2.02203 GHz with the bank bits from ideal
+* sources and the same through 500 ohm of rppd (5e-7 % apart), swing 0.451 V single-ended peak in
 * both; the cell before 2.02296 GHz and 0.454 V. Its 18 ns run ends before nw has settled from the
-* operating point: benches/blocks/bank_tank_tran.sp (the same tank, 18 ns) gives 2.02330 GHz and
-* 0.450 V from the operating point and 2.02187 GHz and 0.454 V with nw preset at vdd + 0.32 V (a
-* build copy with the .ic added), the cell before 2.02296 GHz and 0.454 V: a deck that starts the
-* well at its operating point reads the tank 0.07 % faster than it runs once the well has settled.
-* @@MODEL@@
+* operating point: benches/blocks/bank_tank_tran.sp (the same tank, 18 ns) gives 2.02203 GHz and
+* 0.451 V from the operating point and 2.02188 GHz and 0.453 V with nw preset at vdd + 0.3 V (a build
+* copy with the .ic added), the cell before 2.02296 GHz and 0.454 V: a deck that starts the well at
+* its operating point reads the tank 0.007 % fast against the settled well (0.07 % before XRw).
+* onilck's model bench with this cell extracted (`signoff sim signoff/onilck.toml model --corner C`,
+* typical and slow, on the tree of commit 19a4ecb): calibrated to bank 32, DAC 91.953, trim 15 /
+* bank 27, DAC 85.031, trim 16, pol 1 at both; the pull's slope at its zero 0.342 / 0.311 (0.372 /
+* 0.324 in the sign-off run of commit 01044ee); track_bw 8.37 / 7.25 MHz (9.24 / 7.77), relock 23 / 23
+* cycles (21 / 23), cold start 14.45 / 13.80 us (15.43 / 14.13), jitter 0.413 / 0.323 ps (0.399 /
+* 0.327), drift_bw 65.0 / 71.1 kHz (61.7 / 70.1). Fast was not run.
 * Not rerun on this cell: onilck's loop bench (the transistor loop deck and its stress figures, which
-* loopdeck.py's pairs now read with XDIp on nw), the tuning bench and benches/blocks/inj_pull.sp;
-* their last figures, on the cell before, are in notes/bank-inj-header-figures.md with the runs that
-* made them.
+* loopdeck.py's pairs now read with XDIp on nw), the tuning bench, the model bench at fast and
+* benches/blocks/inj_pull.sp; their last figures, on the cell before, are in
+* notes/bank-inj-header-figures.md with the runs that made them.
 .subckt bank_inj outp outn bank5 bank4 bank3 bank2 bank1 bank0 inj vdd vss
 * bit 0: plates 7u x 7u (73.5 fF typical), switch W=16u, gate driver 16u / 4u
 XCa0 outp a0 cap_cmim w=7u l=7u

@@ -74,9 +74,10 @@ Floorplan (x to the right, y up):
   output in Metal4 at y = 0, crossing outp and outn once each. XWp (source outp, gate outn; two
   fingers, the drain nw in the middle) sits above the rows with its drain strapped up to the ring's
   top strip, XWn (source outn, gate outp) is its image below them. Extracted (make extracted on the
-  tree of commit @@LAYOUT@@): injb to outp 3.847 fF and to outn 3.853 fF, nw to outp 3.541 fF
-  and to outn 3.510 fF, and the switch's merged junctions equal on both (the drawn half turn's
-  remainder is the injb rail's run to the driver and nw's run to XDIp, which have no image).
+  tree of commit 19a4ecb): injb to outp 3.847 fF and to outn 3.853 fF, nw to outp 3.735 fF and to
+  outn 3.510 fF (XRw and its Metal3 run to nw lie in the upper half, beside the outp spine's end),
+  and the switch's merged junctions equal on both (the drawn half turn's remainder is the injb
+  rail's run to the driver and nw's run to XDIp, which have no image).
 - The switch's rows for any finger count SW_NG, at most SW_ROW_NF a row (sw_rows): the fewest rows,
   as even as they go, in pairs mirrored about y = 0, and with an odd SW_NG one odd row on y = 0,
   which is its own image (an odd count has as many outp as outn diffusion columns; its gate bar runs
