@@ -47,8 +47,9 @@
 * bit 5).
 * Fixed capacitor XCf, cap_cmim 19.95u x 19.95u (0.60 pF) across outp-outn: with the bank and what
 * the drawn cell's wiring adds, it places the tuning range about 2.0 GHz (19.95u from 21u when the
-* drawn cell's wiring came in). The tuning bench on this cell extracted (the sign-off run of commit
-* 89f5975, `.ci/run`): lowest frequency 1.713 / 1.652 / 1.774 GHz and highest 2.546 / 2.508 / 2.572
+* drawn cell's wiring came in). The tuning bench on the cell with XDIp on vdd and no reservoir,
+* extracted, before inj_pair's drains joined the tank (the sign-off run of commit 89f5975, `.ci/run`;
+* not rerun on this cell, whose C(0) is 3.9 fF above that cell's): lowest frequency 1.713 / 1.652 / 1.774 GHz and highest 2.546 / 2.508 / 2.572
 * GHz at typical / slow / fast, overlap of adjacent codes at least 339 / 281 / 394 % of a step, the
 * varactor 4.39 steps at typical; the step at DAC 127 0.48 to 0.60 % at typical over the banks that
 * reach 1.96 to 2.04 GHz (28 to 39). The cell with the NMOS pair's figures are in

@@ -4,7 +4,7 @@
 * vbn), bank_inj (6-bit bank and the injection: a PMOS switch XSW 40u across the tank, outp to outn,
 * whose gate injb the driver inverter XDIp 12u / XDIn 24u pulls low while pulse_gen's inj is high
 * and holds at nw between pulses; its n-well nw held near the higher tank node by XWp/XWn and a
-* 2.4 pF reservoir XCr), varactor (vtune from dac_r2r).
+* 2.4 pF reservoir XCr, at vdd at rest through XRw), varactor (vtune from dac_r2r).
 * Loads outside this level: the CML-to-CMOS buffer's inputs on outp and outn. The tuning decks
 * (onilck/tank.py, benches/tuning.py) load the tank with the real buffer (buf_cml2cmos) into 0.5 pF of
 * cap_cmim and the divide-by-2's clock input (div2_tspc); benches/blocks/tank.sp and

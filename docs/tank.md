@@ -6,7 +6,7 @@ centre tap at vdd, osc_core, bank_inj, varactor). bank_inj is drawn (layout/bank
 schematic carries no wire loads, XCf is 19.95u square, and every bench under signoff simulates its
 extracted netlist (capacitance only, fingers merged). Its injection is a PMOS switch XSW
 (40u/0.13u, ng=20) across the tank, outp to outn, its n-well nw held near the higher tank node by
-XWp and XWn and a 2.4 pF reservoir XCr, its gate injb pulled low for the pulse by the driver
+XWp and XWn and a 2.4 pF reservoir XCr (at vdd at rest through XRw), its gate injb pulled low for the pulse by the driver
 inverter XDIp 12u / XDIn 24u from pulse_gen's inj and held at nw between pulses, XDIp's source and
 well being on nw (circuits/bank_inj.sp's header). The figures table's rows are schematic simulations
 (junction areas from the kit's formula, estimated wire loads), not an extracted layout, of the
