@@ -28,9 +28,10 @@ bench measures everything it uses in its own run folder, and reads no other benc
    trim and polarity with the DAC preset where the transistors' free-running frequency is 16 f_ref,
    and prints wander_ps, spur_dbc, period_pp_ps, fall_period_pp_ps, duty_dev_pct, power_mw,
    preset_df_ppm, the tank's stress (oxide_max_v, junction_fwd_v while locked; oxide_max_run_v,
-   junction_fwd_run_v over the whole run), agree_pct, inj_offset_ps, and model_inj_offset_ps (the
-   model's with onilck_ctrl after its zero calibration and tracking: the cold start's
-   offset_mean_ps) (docs/loop.md);
+   junction_fwd_run_v over the whole run), agree_pct, inj_offset_ps, div_refd_ps (the locked div
+   edge less the refd edge that samples it, positive when div comes later: whether the divider's
+   release took the detector's slot), and model_inj_offset_ps (the model's with onilck_ctrl after
+   its zero calibration and tracking: the cold start's offset_mean_ps) (docs/loop.md);
 5. the loop bench's relock run (--loop-relock, outside CI: one run at a corner, `make loop-relock`;
    in build/run/CORNER-relock/ outside signoff) goes on from the same calibration and presets to one
    transistor loop deck with a reference loss and a return at a far phase (onilck/looprelock.py),

@@ -265,6 +265,52 @@ def figures(r, vdd: float) -> dict[str, float]:
     }
 
 
+DIV_REFD_NODES = ("v(div)", "v(xtop.refd)")   # the divider's output at the top and the detector's clock
+
+
+def div_refd_offsets(t, v_div, v_refd, vdd: float, t_from: float, t_to: float, count: int = LAST) -> np.ndarray:
+    """The locked div edge against refd: for each rising vdd/2 crossing of refd (bbpd's clk, the
+    detector's sampling edge) in [t_from, t_to), the time of div's rising vdd/2 crossing nearest it
+    less refd's own, in s: positive when div comes later. Fails on a window outside the record, a
+    count of refd edges in it other than `count`, or a refd edge with no div rise within half a
+    reference cycle of it."""
+    refd = meas.crossings(t, v_refd, vdd / 2, "rise")    # each checks its waveform (lengths, NaN, order)
+    div = meas.crossings(t, v_div, vdd / 2, "rise")
+    t = np.asarray(t, dtype=float)
+    if not t[0] <= t_from < t_to <= t[-1]:
+        raise ValueError(f"the window {t_from:g} to {t_to:g} s does not lie inside the record "
+                         f"({t[0]:g} to {t[-1]:g} s)")
+    refd = refd[(refd >= t_from) & (refd < t_to)]
+    if refd.size != count:
+        raise ValueError(f"{refd.size} rising edges of refd in the window, not {count}")
+    if div.size == 0:
+        raise ValueError("div has no rising edge in the run")
+    k = np.searchsorted(div, refd)
+    before = div[np.maximum(k - 1, 0)]
+    after = div[np.minimum(k, div.size - 1)]
+    nearest = np.where(np.abs(after - refd) < np.abs(before - refd), after, before)
+    offset = nearest - refd
+    far = np.abs(offset) >= T_REF / 2
+    if far.any():
+        at = refd[np.flatnonzero(far)[0]]
+        raise ValueError(f"no rising edge of div within half a reference cycle of refd's at {at * 1e9:.3f} ns")
+    return offset
+
+
+def div_refd(r, vdd: float) -> np.ndarray:
+    """div_refd_offsets over the window of figures (the last LAST reference cycles of the run), from
+    the run's v(div) and v(xtop.refd). Fails on a missing vector or too few reference edges."""
+    for name in ("time", "v(ref)") + DIV_REFD_NODES:
+        if name not in r:
+            raise ValueError(f"the run holds no vector {name}")
+    t = r["time"]
+    ref_edges = meas.crossings(t, r["v(ref)"], vdd / 2, "rise")
+    if len(ref_edges) < LAST + 1:
+        raise ValueError(f"the run holds {len(ref_edges)} reference edges, fewer than {LAST + 1}")
+    t_from = ref_edges[-(LAST + 1)]
+    return div_refd_offsets(t, r[DIV_REFD_NODES[0]], r[DIV_REFD_NODES[1]], vdd, t_from, t_from + LAST * T_REF)
+
+
 def stress(r, t_from: float, t_to: float) -> dict:
     """The tank's device stress between t_from and t_to: oxide_max_v, the largest voltage across any
     thin-oxide device (OXIDE_PAIRS), and junction_fwd_v, the largest forward bias of the switch's, the

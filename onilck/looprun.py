@@ -26,7 +26,8 @@ transistor loop deck with a phase step, its figures, and the model on the same s
    Steps 1 and 2's presets and start run are prepare's (a Preset), which the loop bench's relock
    run (onilck/looprelock.py) starts from too.
 3. The deck runs (onilck.loopdeck), and its figures are taken over the last LAST cycles (the tank's
-   stress also over the whole run, the start included); the
+   stress also over the whole run, the start included; div_refd_ps, the locked div edge less the
+   refd edge the detector samples it with, their mean over those cycles); the
    transistors' phase response (the tank's advance over its settled phase at each reference edge) is
    compared with the model's, run from the same first error with the DAC codes the logic drove.
 """
@@ -333,6 +334,11 @@ def run(run_: Run, params: m.Params, centre_s: float, codes: loopdeck.Codes, fra
     r = loopdeck.simulate(run_, codes, cycles, ic, t_ref0)
     figures = loopdeck.figures(r, run_.vdd)
     figures["preset_df_ppm"] = preset_df_ppm
+    # the locked div edge against the refd edge that samples it, over the same last cycles (a figure
+    # of the run, not a row: it tells whether the divider's release took the detector's slot)
+    div_refd = loopdeck.div_refd(r, run_.vdd)
+    figures["div_refd_ps"] = float(np.mean(div_refd)) * 1e12
+    found["div_refd_pp_ps"] = float(np.ptp(div_refd)) * 1e12
     # the tank's device stress: over the locked window (oxide_max_v, junction_fwd_v) and over the
     # whole run from t = 0, the start from the presets and the pull-in included (..._run_v); the
     # device, the node pair and the time of each worst go to stderr as comment lines
