@@ -14,8 +14,8 @@
 *   counts down one a counted clk edge and div rises at the wrap from 0000 to 1111, so the first
 *   counted edge after the release ripples through all four stages and makes div's first rising edge;
 *   the next comes 16 clk periods later. The timing of the release (pulse_gen) puts that first counted
-*   edge on the one whose div edge meets refd in lock (docs/timing.md, "The divider's reset"); at
-*   slow it does so with 8.8 ps to spare on the late side (below).
+*   edge on the one whose div edge meets refd in lock (docs/timing.md, "The divider's reset"), with
+*   at least 170.9 ps to spare either way at every corner and in both pol states (below).
 * Why ripple: each stage needs no logic between flip-flops and only the first runs at 1 GHz, so the
 *   clock load on div2_tspc is one 1u/2u inverter and the power is the lowest; the price is the
 *   three-stage q-to-div delay (about 524 ps at typical, below), a CMOS gate delay like refd's replica
@@ -26,26 +26,26 @@
 *   5 fF of wire at 30-56 ps edges (below).
 * Junction areas: as/ad/ps/pd left 0, the kit's formula computes them from w and ng.
 * Wire loads (cap_cmim sized to the estimate, 0.1 fF/um): q1, q2, q3 1 fF each (10 um between stages).
-* Measured (benches/blocks/div8.sp on the tree of commit a1811b1, schematic: `make bench-div8` at
-* typical; at slow and fast `SPICE_USERINIT_DIR=build/spiceinit PDK=ihp-sg13g2 ngspice -b FILE` from
-* the repository root, FILE a copy of the bench with its first .include swapped for
-* benches/corners/slow.spice or fast.spice (100 C and 0 C). A 2 GHz clock stand-in (a PULSE with
+* Measured (benches/blocks/div8.sp on the tree of commit 15b7e2e, schematic, from the repository
+* root: `SPICE_USERINIT_DIR=build/spiceinit PDK=ihp-sg13g2 ngspice -b FILE`, FILE a copy of the bench
+* in build/blocks/ with its first .include swapped for benches/corners/C.spice, C typical (the bench
+* as it is, as `make bench-div8` runs it), slow (100 C) or fast (0 C), one whole run at each corner.
+* A 2 GHz clock stand-in (a PULSE with
 * 30 ps edges through two kit inverters, not clk_out's own edges) -> two copies of div2_tspc -> div8
 * (A and B, different start states), pol from a kit inverter, div_rstb from pulse_gen's retiming with
 * inj into bank_inj (its driver inverter and switch), refd at trim code 16 into bbpd, div into bbpd's
 * d and the logic's input. Delays at vdd/2 from the counted clk edge: the falling one with pol = 1,
-* the state the calibration lands in at typical and slow in the sign-off run (README), the rising one
-* with pol = 0. Figures as pol = 1, then pol = 0 in brackets.)
-*   typical: div period 16.000 clk periods steady [16.000], the first after a release 15.999
-*            [15.999]; swing 1.28 V [1.28]; q rise -> div rise 524.2 ps [524.0]; counted clk edge
-*            -> div rise 674.9 ps steady [674.3], 675.4 ps [674.7] for the first div edge after a
-*            release; div edges 42.6/36.9 ps [42.7/36.9]; div8 supply 108 uA [108]; held in reset:
-*            q, div, copy B below 0.019, 0.004, 0.019 V [0.020, 0.004, 0.020].
-*   slow:    16.000 [16.000], first 16.025 [16.043]; 1.22 V [1.22]; 736.9 ps [736.5]; 946.7 ps
-*            [945.9] steady, 934.3 ps [924.2] first; 55.8/49.9 ps [55.1/50.0]; 100 uA [100];
+* the rising one with pol = 0. Figures as pol = 1, then pol = 0 in brackets.)
+*   typical: div period 16.000 clk periods steady [16.000], the first after a release 16.016
+*            [16.012]; swing 1.28 V [1.28]; q rise -> div rise 524.2 ps [524.0]; counted clk edge
+*            -> div rise 675.0 ps steady [674.3], 666.7 ps [668.5] for the first div edge after a
+*            release; div edges 42.2/36.9 ps [42.4/36.9]; div8 supply 108 uA [108]; held in reset:
+*            q, div, copy B below 0.019, 0.001, 0.019 V [0.020, 0.001, 0.020].
+*   slow:    16.000 [16.000], first 15.999 [15.998]; 1.22 V [1.22]; 736.9 ps [736.5]; 947.5 ps
+*            [945.9] steady, 947.1 ps [947.0] first; 56.8/49.8 ps [56.8/49.9]; 100 uA [100];
 *            0.017, 0.004, 0.017 V [0.018, 0.004, 0.018].
-*   fast:    16.000 [16.000], first 16.003 [16.002]; 1.34 V [1.34]; 387.9 ps [387.7]; 498.6 ps
-*            [499.8] steady, 496.9 ps [499.0] first; 33.3/29.5 ps [33.3/29.5]; 118 uA [117];
+*   fast:    16.000 [16.000], first 16.014 [16.013]; 1.34 V [1.34]; 387.9 ps [387.7]; 498.5 ps
+*            [499.9] steady, 491.5 ps [493.4] first; 33.0/29.6 ps [33.1/29.5]; 117 uA [117];
 *            0.024, 0.001, 0.024 V [0.028, 0.001, 0.028].
 *   clk input capacitance (AC at 1 GHz, an idle copy): 4.53 / 3.98 fF at 0 V / vdd (typical),
 *   4.37 / 3.85 (slow), 4.66 / 4.10 fF (fast).
@@ -55,20 +55,21 @@
 *   the first counted after the release, to 2 ps):
 *   corner   state  release    slot's edge  first div rise - refd:     margins
 *                   after ref  after ref    A / B; A's next            early / late
-*   typical  pol 1  281.2 ps   589.2 ps     +0.3 / -3.3; +0.1 ps       366.2 / 133.8 ps
-*            pol 0  281.2      590.1        +0.4 / -1.4; +0.3          370.1 / 129.9
-*   slow     pol 1  394.8      804.8        -12.9 / +1.7; +0.1         491.2 / 8.8
-*            pol 0  394.4      805.6        -22.3 / +0.9; +0.1         495.1 / 4.9
-*   fast     pol 1  211.3      446.6        -1.7 / -7.5; +0.0          278.3 / 221.7
-*            pol 0  211.2      445.3        -0.9 / -6.7; +0.2          280.3 / 219.7
-*   At slow the late margin is far under the 100 ps either way of lock that the release is placed
-*   for (pulse_gen's header; docs/timing.md, "The divider's reset"): the release comes 90 ps after
-*   the counted edge before the slot's, inside div2_tspc's negative set-up; open, with its cause
-*   and what a fix would take, in notes/div8-release-margin-slow.md. At slow the first div edge
-*   after a release comes 12.4 ps [21.7] before the steady ones: the first edge after a release
-*   depends on how near the release came to a counted edge.
+*   typical  pol 1  378.8 ps   555.4 ps     -8.5 / -7.7; +0.0 ps       235.4 / 264.6 ps
+*            pol 0  379.0      556.9        -5.1 / -6.6; +1.0          239.3 / 260.7
+*   slow     pol 1  529.0      773.0        -0.7 / -9.6; -0.7          325.2 / 174.8
+*            pol 0  529.0      774.5        +0.7 / -9.5; +0.0          329.1 / 170.9
+*   fast     pol 1  283.4      415.1        -7.2 / -6.7; +0.1          174.8 / 325.2
+*            pol 0  283.3      413.7        -6.7 / -6.5; +0.1          176.8 / 323.2
+*   The least is 170.9 ps (slow, pol 0, the late side); the release is placed for at least 150 ps
+*   either way at every corner and in both states (pulse_gen's header; docs/timing.md, "The
+*   divider's reset"; notes/div8-release-centred.md). The first div edge after a release comes
+*   8.3 / 0.4 / 7.0 ps [5.8 / -1.1 / 6.5] before the steady ones at typical / slow / fast (the
+*   first after a release depends on how near the release came to a counted edge), so the
+*   detector's first decision after a release sees div that much early.
 *   The figures of earlier runs (the cell before the polarity select, the former injection tail as
-*   inj's load, earlier pulse_gen) are in notes/div8-header-figures.md.
+*   inj's load, earlier pulse_gen, and the run on a1811b1 before the release was moved) are in
+*   notes/div8-header-figures.md.
 .subckt div8 clk rstb div vdd vss
 * ---- toggle stage 1: clocked by clk ----
 Xc1an cb1 clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1

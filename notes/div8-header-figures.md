@@ -95,3 +95,26 @@ three corners). What it gave before, and what changed, is kept here.
   docs/timing.md carries the same figures, marked as of a9031bd's pulse_gen.
 - Rerun with this tree's pulse_gen (and the switch's driver as inj's load) on a1811b1: the header's
   figures, and the table above.
+
+## The run on a1811b1, before the release was moved
+
+- Seen: the header gave the bench's run on the tree of commit a1811b1 (schematic; `make
+  bench-div8` at typical, copies with the slow and fast corners' includes at the others). Since
+  then refd came about 33 ps earlier at code 16 (commit 6fbca82: the slot's edge with it) and
+  pulse_gen's release went through two more dstages (commits 29d34bd, 15b7e2e:
+  notes/div8-release-centred.md). The divider's own figures did not move (the rerun on 15b7e2e is
+  in the header).
+- The release and the slot in that run (pol = 1, then pol = 0):
+
+  | corner | release after ref | slot's edge after ref | first div rise - refd: A / B; A's next | margins early / late |
+  |---|---|---|---|---|
+  | typical | 281.2 / 281.2 ps | 589.2 / 590.1 ps | +0.3 / -3.3; +0.1 // +0.4 / -1.4; +0.3 ps | 366.2 / 133.8 // 370.1 / 129.9 ps |
+  | slow | 394.8 / 394.4 | 804.8 / 805.6 | -12.9 / +1.7; +0.1 // -22.3 / +0.9; +0.1 | 491.2 / 8.8 // 495.1 / 4.9 |
+  | fast | 211.3 / 211.2 | 446.6 / 445.3 | -1.7 / -7.5; +0.0 // -0.9 / -6.7; +0.2 | 278.3 / 221.7 // 280.3 / 219.7 |
+
+  The divider's own figures of that run (pol = 1 [pol = 0]): the first period after a release
+  15.999 [15.999] / 16.025 [16.043] / 16.003 [16.002] clk periods at typical / slow / fast; the
+  counted edge -> the first div rise after a release 675.4 [674.7] / 934.3 [924.2] / 496.9 [499.0]
+  ps; steady 674.9 [674.3] / 946.7 [945.9] / 498.6 [499.8] ps; held in reset q, div, copy B below
+  0.019, 0.004, 0.019 [0.020, 0.004, 0.020] V at typical; q rise -> div rise 524.2 / 736.9 / 387.9
+  ps (pol = 1); div edges 42.6/36.9, 55.8/49.9, 33.3/29.5 ps; div8 supply 108 / 100 / 118 uA.
