@@ -77,11 +77,19 @@
 *   landing codes the model bench reads the kick's zero 16.9 ps before the switch's chosen zero at
 *   typical, 1.1 ps before it at slow and 3.5 ps after it at fast: inj_pair's header).
 *   div_rstb: div_rst through a flip-flop on r's falling edge (ra, rb_: taken 4 ns after it changed,
-*   the same hold-free reason) and a latch transparent while r is high (rc), then two inverters: it
-*   changes only at a fixed delay after a rising ref edge, one reference cycle after the logic asked
-*   (a full cycle of set-up). The release must land far from the counted clk_out edges at
-*   every corner, with the tank locked and 100 ps either way of lock; the two inverters after rc set
-*   that delay (docs/timing.md, "The divider's reset").
+*   the same hold-free reason) and a latch transparent while r is high (rc), then an inverter (Xr2),
+*   two dstages (Xr4, Xr5) and the output inverter (Xr3): it changes only at a fixed delay after a
+*   rising ref edge, one reference cycle after the logic asked (a full cycle of set-up). The release
+*   must land far from the counted clk_out edges at every corner: the first counted edge after it
+*   must be the detector's slot (the one whose div edge meets refd), with the locked edges free to
+*   sit at least 150 ps earlier or later than the slot (the tank starts 100 ps or so from lock, and
+*   the trim moves refd by tens of ps). The slot moves with refd and the whole divider's delay, both
+*   gate delays that scale alike over corners; so does Xr4 and Xr5's delay, and their fan-out sets it
+*   where the least of div8's block bench's margins at the three corners and both pol states is
+*   largest: 170.9 ps (the late side at slow, pol = 0; the early side at fast, pol = 1, 174.8 ps:
+*   div8's header). With Xr2 and Xr3 alone the release came 96.6 / 134.2 / 71.9 ps earlier at
+*   typical / slow / fast and the late side at slow had 8.8 ps (notes/div8-release-margin-slow.md,
+*   notes/div8-release-centred.md).
 *   The latch (plat): a TG (1u/1u), an inverter and a weak inverter keeper (0.15u/0.65u NMOS,
 *   0.3u/0.65u PMOS), static: each holds for a whole half cycle, and without a reference (its loss)
 *   it holds for as long as the reference is gone, where a dynamic node would drift and release or
@@ -138,9 +146,11 @@
 *   xb. NAND2: NMOS 8u (ng=4) in series, PMOS 6u; lb's output inverter (1u/2u) drives its en input
 *   (about 20 fF) within the half cycle it has. The inverter after path B's RC (2.5u/5u) is its only
 *   load. Latch TGs 1u against 0.15u keepers of 0.65u length: the TG's driver (the logic's output
-*   or the previous latch) overturns the keeper. rc's inverter 0.5u/1u, then 0.5u/1u and 1u/2u:
-*   div_rstb drives 2u + 1u in div2_tspc, 3 x 1u in div8 and about 5 fF of wire at a 63 ps edge
-*   (typical).
+*   or the previous latch) overturns the keeper. rc's inverter 0.5u/1u, then Xr2 0.5u/1u, Xr4 and Xr5
+*   (dstage: 1u/2u, each loaded by an idle 1.6u/3.2u gate, fw = 1.6; the fan-out sets the release's
+*   delay: 0.5 / 1 / 2 / 3 in a scratch copy of the bench moved it about 71 / 85 / 111 / 137 ps at
+*   typical, fw = 1.6 96.6 ps in the bench) and Xr3 1u/2u: div_rstb drives 2u + 1u in div2_tspc,
+*   3 x 1u in div8 and about 5 fF of wire at a 62 ps edge (typical).
 *   Kick path: Xker 0.5u x 7.05u and Xkec 2u square place kg P after injb (above); its length is
 *   the trim of that place (a picosecond of it moves kg 1.19 ps at slow, 0.84 at fast). Path D's
 *   RC (Xrk 0.5u x 1.6u, Xck 2.5u square) sets the kick's width, about 100 ps at typical; it widens
@@ -165,10 +175,11 @@
 * kick into inj_pair itself (its tank nodes at vdd) and 3 fF; refd into bbpd and 3 fF; div_rstb into
 * the divider's reset gates and 5 fF; inj_en, kick_en, div_rst and z from kit inverters, inj_hold at
 * vss; ref port at vdd/2 to inj at vdd/2; edges 10-90 %; supply is pulse_gen's own, bank_inj's and
-* inj_pair's drivers being on the bench's vdd; schematic). Run on the tree of commit db26136 from the
+* inj_pair's drivers being on the bench's vdd; schematic). Run on the tree of commit 15b7e2e from the
 * repository root: `SPICE_USERINIT_DIR=build/spiceinit PDK=ihp-sg13g2 ngspice -b FILE`, FILE a copy of
-* the bench with its first .include swapped for benches/corners/C.spice (C typical, slow, fast), one
-* whole run at each corner.
+* the bench in build/blocks/ with its first .include swapped for benches/corners/C.spice (C typical,
+* slow, fast), one whole run at each corner. Every printed figure but div_rstb's is the same, to the
+* digits below, as in the run on db26136 (before Xr4 and Xr5): inj, kick and refd do not see them.
 *   typical: inj peak 1.25 V, width 96.5 ps, delay to rise 249.0 ps, to pulse centre 297.2 ps, edges
 *            36.2/34.9 ps; injb (the switch's gate) down to -0.049 V, below vdd/2 for 97.2 ps and
 *            below vdd - 0.35 V for 108.6 ps (from 267.0 ps after ref), its centre at vdd/2 321.4 ps
@@ -177,8 +188,8 @@
 *            ps wide, its centre 385.8 ps after ref; supply 309 uA; refd at code 16 1230.4 ps (33.3 ps
 *            a q stage), code 0 1171.1, code 31 1280.4 ps (-59.4 / +50.0 ps about code 16), step 3.53
 *            ps mean (3.22 to 4.00), monotone over the 32 codes; skip test passed for inj and kick; on
-*            ref's fall inj 0.046 V and kick 0.018 V at most; div_rstb falls 285.9 and rises 274.3 ps
-*            after its ref edge (62.6 ps rise); input charge over a rising edge / vdd: ref 23.9, inj_en
+*            ref's fall inj 0.046 V and kick 0.018 V at most; div_rstb falls 382.5 and rises 370.9 ps
+*            after its ref edge (61.5 ps rise); input charge over a rising edge / vdd: ref 23.9, inj_en
 *            13.3, kick_en 13.3, div_rst 12.1 fF.
 *   slow:    inj peak 1.18 V, width 123.8 ps, delay to rise 346.2 ps, to pulse centre 408.1 ps,
 *            edges 47.3/46.5 ps; injb down to -0.051 V, below vdd/2 for 124.8 ps and below vdd - 0.35 V
@@ -187,8 +198,8 @@
 *            51.2/69.0 ps, kg 134.8 ps wide, centre 494.1 ps after ref; supply 284 uA; refd at code 16
 *            1720.5 ps (46.6 ps a q stage), code 0 1639.0, code 31 1788.3 ps (-81.5 / +67.8 ps about
 *            code 16), step 4.82 ps mean (4.30 to 5.49), monotone; skip test passed for inj and kick;
-*            on ref's fall inj 0.041 V and kick 0.016 V at most; div_rstb falls 397.3 and rises 384.7
-*            ps after its ref edge (86.7 ps rise); input charge: ref 22.8, inj_en 12.1, kick_en 12.1,
+*            on ref's fall inj 0.041 V and kick 0.016 V at most; div_rstb falls 531.6 and rises 518.9
+*            ps after its ref edge (84.8 ps rise); input charge: ref 22.8, inj_en 12.1, kick_en 12.1,
 *            div_rst 8.9 fF.
 *   fast:    inj peak 1.30 V, width 74.1 ps, delay to rise 189.4 ps, to pulse centre 226.4 ps, edges
 *            27.9/29.4 ps; injb down to -0.045 V, below vdd/2 for 74.7 ps and below vdd - 0.35 V for
@@ -197,8 +208,8 @@
 *            31.5/43.1 ps, kg 86.3 ps wide, centre 304.7 ps after ref; supply 339 uA; refd at code 16
 *            913.7 ps (24.7 ps a q stage), code 0 871.0, code 31 950.3 ps (-42.7 / +36.5 ps about code
 *            16), step 2.55 ps mean (2.37 to 2.88), monotone; skip test passed for inj and kick; on
-*            ref's fall inj 0.057 V and kick 0.022 V at most; div_rstb falls 212.9 and rises 205.8 ps
-*            after its ref edge (46.5 ps rise); input charge: ref 25.1, inj_en 13.8, kick_en 13.8,
+*            ref's fall inj 0.057 V and kick 0.022 V at most; div_rstb falls 284.8 and rises 277.7 ps
+*            after its ref edge (46.0 ps rise); input charge: ref 25.1, inj_en 13.8, kick_en 13.8,
 *            div_rst 13.0 fF.
 *   inj_en and kick_en changed 0.10 to 0.53 ns after their ref edge in the skip test (ports), at the
 *   three corners. The hold (inj_hold) is not exercised by this bench (held at vss); the loop bench's
@@ -310,7 +321,7 @@ Xrb dra rb r drb vdd vss plat
 Xrc drb r rb dr1 vdd vss plat wo=0.5
 Xr2n dr2 dr1 vss vss sg13_lv_nmos w=0.5u l=0.13u
 Xr2p dr2 dr1 vdd vdd sg13_lv_pmos w=1u l=0.13u
-* the release's delay: two dstages of fan-out 1.6 (about 100 ps at typical), then the output inverter
+* the release's delay: two dstages of fan-out 1.6 (96.6 ps at typical), then the output inverter
 Xr4 dr2 dr3 vdd vss dstage fw=1.6
 Xr5 dr3 dr4 vdd vss dstage fw=1.6
 Xr3n div_rstb dr4 vss vss sg13_lv_nmos w=1u l=0.13u
