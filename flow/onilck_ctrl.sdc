@@ -14,12 +14,14 @@ create_clock -name div -period 6.0 [get_ports div]
 # div has no fixed phase to clk: every crossing between the two is synchronised in the RTL (two
 # flops, or a count taken while it is stable; the header of rtl/onilck_ctrl.sv lists them).
 set_clock_groups -asynchronous -group [get_clocks clk] -group [get_clocks div]
-# div's edges come the whole divider's steady delay after the counted tank edge: 627.6 ps typical,
-# 879.5 ps slow (run1_clk_to_div_ps of benches/blocks/div8.sp, run with ngspice on the tree of
-# commit d379e78, the deck's corner include swapped for slow; schematic, estimated wire loads);
-# 466.0 ps fast (docs/timing.md "Measured figures", the tree of commit a9031bd). The slow one is
-# taken: every path of the div domain is launched and captured by div, so this latency moves no slack; it
-# places div's edges as the analog makes them.
+# div's edges come the whole divider's steady delay after the counted tank edge: 675.0 / 674.3 ps
+# typical, 947.5 / 945.9 ps slow, 498.5 / 499.9 ps fast (pol = 1 / pol = 0: run1_clk_to_div_ps of
+# benches/blocks/div8.sp, run with ngspice on the tree of commit 15b7e2e, the deck's corner include
+# swapped for slow and fast; schematic, estimated wire loads; div2_tspc's select stage made it about
+# 47 / 68 / 33 ps longer than in the runs before it). The latency below is the slow figure of an
+# earlier run (879.5 ps, on the tree of commit d379e78, before the select): every path of the div
+# domain is launched and captured by div, so this latency moves no slack; it places div's edges as
+# the analog makes them.
 set_clock_latency -source 0.880 [get_clocks div]
 
 if { [info exists ::clock_tree_built] && $::clock_tree_built } {

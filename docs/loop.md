@@ -102,7 +102,13 @@ every leaf block in cell). At one corner it
    under a pulse, which the switch moves by more than the net shift it leaves, is not read:
    notes/loop-agreement-phase-window.md); inj_offset_ps (the mean injection phase offset of the last
    16 pulses against the zero-pull point of the stable zero the run locks at: how far the pulses
-   land from where the free-running frequency is 16 f_ref); and model_inj_offset_ps (below).
+   land from where the free-running frequency is 16 f_ref); div_refd_ps (the locked div edge less
+   the refd edge that samples it, div's and refd's rising vdd/2 crossings, each refd edge of the 16
+   cycles paired with the div edge nearest it, their mean; positive when div comes later: near 0
+   when the divider's release took the detector's slot, about 500 ps off when it took a counted
+   edge next to it; printed, no row reads it; loopdeck.div_refd, with the peak to peak on stderr as
+   div_refd_pp_ps; docs/timing.md, "The divider's reset", has the margin in lock from it); and
+   model_inj_offset_ps (below).
 
 ## The injection phase offset of the calibrated product
 

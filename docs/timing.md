@@ -44,10 +44,11 @@ div bb clk_out vdd vss (pol: the divider's polarity select, div2_tspc's pol); di
   outside signoff, in the work committed as a9031bd), later at slow: inside the window in which
   inj_en may change (notes/timing-latch-hold.md).
 - div_rstb: div_rst through a flip-flop on r's falling edge and a latch transparent while r is high,
-  then two inverters: it changes only at a fixed delay after a rising ref edge (its release 273.9
-  ps at typical, 384.2 slow, 205.4 fast, at vdd/2 into the dividers' reset gates: the block bench
-  on e1c13b1, below), one reference cycle after the logic's change (a full cycle of set-up either
-  way).
+  then an inverter, two dstages (1u/2u, each with a 1.6u/3.2u idle gate) and an inverter: it changes
+  only at a fixed delay after a rising ref edge (its release 370.9 ps at typical, 518.9 slow, 277.7
+  fast, at vdd/2 into the dividers' reset gates: the block bench on 15b7e2e, below), one reference
+  cycle after the logic's change (a full cycle of set-up either way). The two dstages place the
+  release between the counted edges (The divider's reset, below).
 - refd: ref delayed through 20 inversions from r (q1..q4 and u2, u3: 1u/2u with a 0.5u/1u idle gate;
   q7, q8: 1u/2u with a 1.5u/3u idle gate; p1..p7: 1u/2u with a 4.2u/8.4u idle gate (p7
   4.07u/8.14u), about 80 ps each; the trim stage, three inversions: its driver, its receiver and
@@ -89,16 +90,16 @@ its first .include swapped for benches/corners/C.spice; at fast two copies side 
 figure from the run that measures it), schematic: inj into bank_inj itself (its driver inverter
 XDIp/XDIn and, on injb, the switch XSW, with outp and outn both held at vdd and bank code 0) and
 3 fF of wire; the supply current is pulse_gen's own (bank_inj's driver is on the bench's vdd).
-circuits/pulse_gen.sp's header carries the same figures. The bench measures no charge a pulse (the
-former tail's charge has no counterpart with both tank nodes at vdd); the rows on injb, the
-switch's gate, take its place. The
-divider rows are from their own benches on 2026-12-19, on the tree of commit a9031bd, whose
-pulse_gen (the RC-only width, no Xcn) gave the div8 bench its div_rstb and refd: the rows that
-measure against refd or the release (marked "a9031bd's pulse_gen") were not rerun with the
-present pulse_gen. The div2_tspc rows are from its bench on commit 04a94db (the cell with
-the polarity select pol in its present sense: pol = 0 counts the rising clk edge), at each corner,
-schematic; the div8 rows were not rerun with it (its clk -> q is about 46 / 65 / 33 ps longer at
-typical / slow / fast than in the cell they were made with, and that cell counted the falling edge).
+The bench measures no charge a pulse (the former tail's charge has no counterpart with both tank
+nodes at vdd); the rows on injb, the switch's gate, take its place. The div_rstb rows are from the
+same bench on the tree of commit 15b7e2e (the release through two more dstages); that run's other
+figures are those of circuits/pulse_gen.sp's header (its run on db26136, after refd came about 33
+ps earlier and the kick's path joined), and the other pulse_gen rows here are e1c13b1's, before
+both. The div2_tspc rows are from its bench on commit 04a94db (the cell
+with the polarity select pol in its present sense: pol = 0 counts the rising clk edge), at each
+corner, schematic. The div8 rows are from its bench on the tree of commit 15b7e2e (this div2_tspc
+and pulse_gen), at each corner, schematic, with both pol states, each timed from the edge it counts
+(pol = 1: clk's fall; pol = 0: its rise).
 
 | figure | typical | slow | fast | bench |
 |---|---|---|---|---|
@@ -119,8 +120,8 @@ typical / slow / fast than in the cell they were made with, and that cell counte
 | trim range around code 16 (below / above) | -59.4 / +50.0 ps | -81.5 / +67.8 ps | -42.7 / +36.6 ps | blocks/pulse_gen |
 | trim step: mean (0 to 31), least, largest; monotone | 3.53, 3.23, 4.00 ps; yes | 4.82, 4.32, 5.51 ps; yes | 2.56, 2.37, 2.87 ps; yes | blocks/pulse_gen |
 | refd per q stage | 33.3 ps | 46.6 ps | 24.7 ps | blocks/pulse_gen |
-| div_rstb's fall (hold) / rise (release) after its ref edge, the dividers' load | 285.4 / 273.9 ps | 396.8 / 384.2 ps | 212.6 / 205.4 ps | blocks/pulse_gen |
-| div_rstb's rise 10-90 % | 62.5 ps | 86.7 ps | 46.5 ps | blocks/pulse_gen |
+| div_rstb's fall (hold) / rise (release) after its ref edge, the dividers' load (15b7e2e) | 382.5 / 370.9 ps | 531.6 / 518.9 ps | 284.8 / 277.7 ps | blocks/pulse_gen |
+| div_rstb's rise 10-90 % (15b7e2e) | 61.5 ps | 84.8 ps | 46.0 ps | blocks/pulse_gen |
 | input charge over a rising edge / vdd: ref, inj_en, div_rst | 12.0, 13.3, 12.1 fF | 11.4, 12.1, 8.9 fF | 12.5, 13.8, 13.0 fF | blocks/pulse_gen |
 | pulse_gen supply current (125 MHz, its own supply; bank_inj's driver on the bench's) | 228 uA | 209 uA | 249 uA | blocks/pulse_gen |
 | div2_tspc top speed, pol = 0 / pol = 1 | 6.5 / 5.0 GHz | 4.5 / 3.5 GHz | at least 8.5 (the sweep's end) / 7.5 GHz | blocks/div2_tspc |
@@ -132,17 +133,18 @@ typical / slow / fast than in the cell they were made with, and that cell counte
 | release set-up against the counted edge, pol = 0 (clk rise) / pol = 1 (clk fall) (negative: rstb may rise that much after it and the edge still counts) | -53.6 / -49.0 ps | -72.6 / -66.1 ps | -41.9 / -36.7 ps | blocks/div2_tspc |
 | q's rise after that edge at the set-up's boundary, pol = 0 / pol = 1 | 214.5 / 257.0 ps | 299.2 / 326.4 ps | 149.2 / 162.8 ps | blocks/div2_tspc |
 | div2_tspc clk input capacitance at 0 V / at vdd (AC at 1 GHz, both states alike to 0.01 fF) | 8.64 / 7.54 fF | 8.33 / 7.29 fF | 8.91 / 7.78 fF | blocks/div2_tspc |
-| q rise to div rise (div8, steady) | 523.9 ps | 736.4 ps | 387.7 ps | blocks/div8 |
-| counted clk fall to div rise (whole divider, steady) | 627.6 ps | 879.9 ps | 466.0 ps | blocks/div8 |
-| the same, first div edge after a release (a9031bd's pulse_gen) | 620.5 ps | 878.8 ps | 459.8 ps | blocks/div8 |
-| div period / clk period (steady; first period after a release, a9031bd's pulse_gen) | 16.000 (16.014) | 16.000 (16.002) | 16.000 (16.012) | blocks/div8 |
-| div edges 10-90 % (rise/fall) | 42.2/36.9 ps | 56.8/49.9 ps | 33.1/29.6 ps | blocks/div8 |
-| div8 supply current (1 GHz in) | 107.6 uA | 100.3 uA | 117.6 uA | blocks/div8 |
-| held in reset: q, div, copy B (highest level) | 0.022, 0.001, 0.022 V | 0.019, 0.004, 0.019 V | 0.031, 0.001, 0.031 V | blocks/div8 |
-| div A against div B before the reset (different start states) | 5134.5 ps | 5597.9 ps | 5395.9 ps | blocks/div8 |
-| div's first rise after the release against refd: copy A / copy B; A's next rise (a9031bd's pulse_gen) | -7.4 / -7.2; 0.1 ps | -1.3 / -8.7; 0.1 ps | -6.5 / -6.4; -0.1 ps | blocks/div8 |
-| the detector's slot: its counted clk fall after ref (mod 500 ps; a9031bd's pulse_gen) | 472.7 ps | 641.6 ps | 358.3 ps | blocks/div8 |
-| release margin at the slot: the locked edges may come earlier / later by (a9031bd's pulse_gen) | 223.6 / 276.4 ps | 292.0 / 208.0 ps | 170.9 / 329.1 ps | blocks/div8 |
+| q rise to div rise (div8, steady), pol = 1 / pol = 0 | 524.2 / 524.0 ps | 736.9 / 736.5 ps | 387.9 / 387.7 ps | blocks/div8 |
+| counted clk edge to div rise (whole divider, steady), pol = 1 / pol = 0 | 675.0 / 674.3 ps | 947.5 / 945.9 ps | 498.5 / 499.9 ps | blocks/div8 |
+| the same, first div edge after a release, pol = 1 / pol = 0 | 666.7 / 668.5 ps | 947.1 / 947.0 ps | 491.5 / 493.4 ps | blocks/div8 |
+| div period / clk period, steady (first period after a release), pol = 1 / pol = 0 | 16.000 (16.016) / 16.000 (16.012) | 16.000 (15.999) / 16.000 (15.998) | 16.000 (16.014) / 16.000 (16.013) | blocks/div8 |
+| div edges 10-90 % (rise/fall), pol = 1 | 42.2/36.9 ps | 56.8/49.8 ps | 33.0/29.6 ps | blocks/div8 |
+| div8 supply current (1 GHz in), pol = 1 / pol = 0 | 108.1 / 107.8 uA | 100.1 / 100.2 uA | 117.4 / 117.5 uA | blocks/div8 |
+| held in reset: q, div, copy B (highest level), pol = 1 | 0.019, 0.001, 0.019 V | 0.017, 0.004, 0.017 V | 0.024, 0.001, 0.024 V | blocks/div8 |
+| div A against div B before the reset (different start states), pol = 1 / pol = 0 | 5359.8 / 5500.6 ps | 5795.8 / 5499.8 ps | 5485.7 / 5500.6 ps | blocks/div8 |
+| div's first rise after the release against refd: copy A / copy B; A's next rise, pol = 1 // pol = 0 | -8.5 / -7.7; +0.0 // -5.1 / -6.6; +1.0 ps | -0.7 / -9.6; -0.7 // +0.7 / -9.5; +0.0 ps | -7.2 / -6.7; +0.1 // -6.7 / -6.5; +0.1 ps | blocks/div8 |
+| div_rstb's release after ref with two dividers on it, pol = 1 / pol = 0 | 378.8 / 379.0 ps | 529.0 / 529.0 ps | 283.4 / 283.3 ps | blocks/div8 |
+| the detector's slot: its counted clk edge after ref (mod 500 ps), refd at code 16, pol = 1 / pol = 0 | 555.4 / 556.9 ps | 773.0 / 774.5 ps | 415.1 / 413.7 ps | blocks/div8 |
+| release margin at the slot: the locked edges may come earlier / later by, pol = 1 // pol = 0 | 235.4 / 264.6 // 239.3 / 260.7 ps | 325.2 / 174.8 // 329.1 / 170.9 ps | 174.8 / 325.2 // 176.8 / 323.2 ps | blocks/div8 |
 | bbpd offset, no mismatch (signed) | +0.18 ps | -0.26 ps | +3.10 ps | pd (not rerun) |
 | bbpd offset, 30 seeds of mos_tt_mismatch | mean +0.18, sigma 0.41, worst +1.14 ps | | | pd (not rerun) |
 | bbpd offset (search to 0.01 ps), resolution | +0.77 ps (with the SR latch preset; -1.27 ps without), 0.007 ps | | | blocks/bbpd |
@@ -150,10 +152,11 @@ typical / slow / fast than in the cell they were made with, and that cell counte
 
 In the div8 bench the copy B's reset comes through two bench inverters (about 40 ps later than A's), so
 that div_rstb carries one divider, as in the loop; its first div edge after the release lands within
-0.2 ps of A's at typical and fast and 7.4 ps from it at slow: the first div edge after a release depends
-by some ps on how long before the counted edge the release came, and it comes 1.4 to 7.5 ps before the
-steady edges (the first period after a release is longer by that much), so the detector's first
-decision after a release sees div that much early. The steady edges of A and B agree.
+0.8 / 1.5 ps of A's at typical (pol = 1 / pol = 0), 0.5 / 0.2 ps at fast and 8.9 / 10.2 ps from it at
+slow: the first div edge after a release depends by some ps on how long before the counted edge the
+release came, and A's comes up to 8.3 ps before the steady edges (typical, pol = 1; 1.1 ps after them
+at slow, pol = 0), so the detector's first decision after a release sees div that much early. The
+steady edges of A and B agree.
 
 ## The divider's reset
 
@@ -166,46 +169,55 @@ pol = 1: div2_tspc's select) and div rises at the wrap from
 divider delay later, and the following ones come 16 clk periods apart.
 
 For div's edges to meet refd, that first counted edge must be the one whose div edge lands on refd in
-lock: the detector's slot, at ref + refd - D_div (D_div the whole divider's steady delay from its
-counted edge), 472.7 / 641.6 / 358.3 ps after ref (mod 500 ps) at typical / slow / fast in the div8 bench, where
-div then comes 0.1 / 0.1 / -0.1 ps from refd (steady edges). The release sits before it: the first counted edge is
-the first counted clk edge after the release point, which the div8 bench finds by moving the clk stand-in
-later until the first counted edge changes. The div8 bench's slot and margins below were made with
-the cell before the select, which counted the falling edge, and with the current injection; they
-were not rerun with the switch and the present sense (pol = 0: rising edge). div2_tspc's own
-release set-up is measured against each state's counted edge (Measured figures). The margins at the slot (how far the locked edges may move
-earlier or later and the slot edge is still the first counted) are 223.6 / 276.4 ps (typical),
-292.0 / 208.0 (slow) and 170.9 / 329.1 ps (fast). With the tank 100 ps off its lock point either way (the loop starts
-100 ps or so from lock) the least of them is 70.9 ps (fast, the edges earlier).
+lock: the detector's slot, at ref + refd - D_div (mod 500 ps; D_div the whole divider's steady delay
+from its counted edge), 555.4 / 773.0 / 415.1 ps after ref at typical / slow / fast with pol = 1 (556.9
+/ 774.5 / 413.7 with pol = 0) in the div8 bench on 15b7e2e, refd at code 16 (1230.4 / 1720.5 / 913.7
+ps: pulse_gen's bench on 15b7e2e). The release sits before it: the first counted edge is the first
+counted clk edge after the release point (div_rstb at vdd/2 less the magnitude of div2_tspc's negative
+set-up, measured against each state's counted edge: Measured figures), which the div8 bench finds by
+moving the clk stand-in later until the first counted edge changes. The margins at the slot (how far
+the locked edges may move earlier or later and the slot edge is still the first counted):
 
-These slot and margin figures are the div8 bench's with a9031bd's pulse_gen, the divider that
-counted the falling edge and the current injection's lock: they are not figures of the present
-design. The present pulse_gen's refd at code 16 is 1264.2 / 1751.5 / 945.2 ps and its release
-273.9 / 384.2 / 205.4 ps after ref (typical / slow / fast; its block bench on e1c13b1, above). On
-e555f08's pulse_gen (the 112u tail's) they were 1165.9 / 1611.7 / 873.2 and 266.8 / 371.0 / 201.4
-ps, and a9031bd's refd at code 16 came 29.3 / 40.3 / 21.3 ps and its release 7.9 / 11.5 / 5.6 ps
-earlier than e555f08's (their block benches). The slot moves with refd and the release point with
-div_rstb; no run of the div8 bench gives the slot and the margins for the present pulse_gen,
-div2_tspc and lock point.
+| corner | pol = 1: earlier / later | pol = 0: earlier / later |
+|---|---|---|
+| typical | 235.4 / 264.6 ps | 239.3 / 260.7 ps |
+| slow | 325.2 / 174.8 ps | 329.1 / 170.9 ps |
+| fast | 174.8 / 325.2 ps | 176.8 / 323.2 ps |
 
-The lock in the loop is not exactly at the slot: at the end of the sign-off run of commit 8a0f6f1 (the
-current injection) the
-locked div edge came +25.8 / +10.8 / -34.7 ps after refd (typical / slow / fast), so the locked edges
-sat that much later than the slot, and the drift tracker moves them toward it over a long run. Taken
-there, the margins (earlier / later) are 249.4 / 250.6, 302.8 / 197.2 and 136.2 / 363.8 ps. The pulse
-centre of a9031bd's pulse_gen was 10.4 ps later at typical than in that run (the latches load r), and
-e555f08's 10.6 ps later again (325.9 against 315.3 ps). The loop bench then ran on the drawn bank
-with e555f08's pulse_gen and the 112u tail (`signoff sim signoff/onilck.toml loop --corner typical`
-on the tree of commit 1669aa7: injection phase offset +0.06 ps after the calibration set trim 15),
-but the locked div edge against refd was not read from that run. With the switch the tank locks
-near its rising zero crossing, a quarter tank period from the current injection's lock, and the
-present pulse_gen's pulse centre is 296.8 ps after ref at typical (injb's centre at vdd/2 320.9 ps;
-e1c13b1, above): the lock positions and margins of this section belong to the current injection,
-and no run in the tree gives them for the present design.
+The least is 170.9 ps (slow, pol = 0, later). The slot and the release are both gate delays after
+ref and scale alike over the corners (the slot 1.39 / 0.75 of its typical delay at slow / fast,
+the release's two dstages 1.39 / 0.74 of theirs), and the dstages' fan-out places the release so
+that the slow corner's late side and the fast corner's early side balance (circuits/pulse_gen.sp's
+header; notes/div8-release-centred.md; the release before them left 8.8 / 4.9 ps on the late side at
+slow: notes/div8-release-margin-slow.md). The margins are the three corners' alone: no other supply
+or temperature, no mismatch. The model's alignment (onilck/model.py, align_divider) takes the nearest
+slot, 250 ps either way.
 
-These derive from the block benches' own figures (refd, D_div, the release point) and the loop's zero
-from the sign-off run above; the earlier figures (locked div at ref + 1126 / 1534 / 791 ps, D_div 612.6
-/ 858.2 / 454.7 ps, from the cells before the reset devices) are superseded.
+The lock is not exactly at the slot: the trim moves refd (3.53 / 4.82 / 2.56 ps a code about code 16)
+and the slot with it, and the locked div edge sits off refd by what is left of the loop's offsets. The
+loop bench prints div_refd_ps, the locked div edge less the refd edge that samples it, the mean over
+the last 16 reference cycles (positive when div comes later; onilck/loopdeck.py, div_refd). The
+margin in lock is a figure of these docs, not of the bench (the loop bench bisects no release, and
+the release point rests on div2_tspc's set-up, another bench's figure): the div8 bench's margins at
+the corner and pol state with the slot moved by the trim's code (refd's steps in pulse_gen's bench)
+and by div_refd_ps. On the tree of commit 15b7e2e (`signoff sim signoff/onilck.toml loop --corner C`,
+the extracted bank):
+
+| corner | the calibration's trim, pol | refd at that code less at code 16 | div_refd_ps (peak to peak over the 16 cycles) | margin in lock: earlier / later |
+|---|---|---|---|---|
+| typical | 16, pol = 1 | 0 | -3.06 ps (0.97) | 232.3 / 267.7 ps |
+| slow | 17, pol = 1 | +4.64 ps | -4.73 ps (1.10) | 325.1 / 174.9 ps |
+| fast | not run | | | |
+
+In both runs the divider's release took the slot (div within 5 ps of refd, not a tank period off).
+The loop deck releases the divider at its start, with the tank 100 ps from its lock point
+(docs/loop.md); the margins in lock are wider than that on either side. These margins combine
+figures of three runs (the loop's, div8's and pulse_gen's block benches, whose clk stand-in is not
+clk_out): an estimate, not a run of the release in the loop.
+
+The figures of earlier designs in this section's place (the current injection's lock positions, the
+div8 bench with a9031bd's and e555f08's pulse_gen, the cells before the reset devices) are in
+notes/div8-header-figures.md.
 
 ## The detector-zero trim
 
@@ -280,10 +292,10 @@ add `.option seed=N` to the wrapper. That was run for seeds 1 to 30 (the figures
 ## Not done
 - bbpd's offset at the fast corner without mismatch is +3.10 ps (pd deck, not rerun), above the 3 ps
   limit if the row is read at every corner; at typical all 30 samples are within 1.2 ps.
-- The loop bench run named above (1669aa7, typical, the drawn bank) was on e555f08's devices (the
-  112u tail); the lock positions used above are from the sign-off run of commit 8a0f6f1 (the
-  current injection), and the div8 bench's slot and margins from a9031bd's pulse_gen: none of them
-  was rerun with the switch, the present pulse_gen and div2_tspc's select.
+- The loop bench run named above under the trim (1669aa7, typical, the drawn bank) was on
+  e555f08's devices (the 112u tail). The pulse_gen rows of Measured figures other than div_rstb's
+  are e1c13b1's (before refd came about 33 ps earlier and before the kick's path; pulse_gen's header
+  has the figures of the present cell).
 - The latches' clock gates load r and rb, which made the RC-only pulse 5.4 ps narrower
   (notes/timing-pulse-latch-load.md); the present width (above) includes that load. Path B's split
   between RC and gate delay was set for the former tail's charge a pulse over the corners on the

@@ -118,3 +118,54 @@ three corners). What it gave before, and what changed, is kept here.
   ps; steady 674.9 [674.3] / 946.7 [945.9] / 498.6 [499.8] ps; held in reset q, div, copy B below
   0.019, 0.004, 0.019 [0.020, 0.004, 0.020] V at typical; q rise -> div rise 524.2 / 736.9 / 387.9
   ps (pol = 1); div edges 42.6/36.9, 55.8/49.9, 33.3/29.5 ps; div8 supply 108 / 100 / 118 uA.
+
+## docs/timing.md's section on the divider's reset, before the rerun on 15b7e2e
+
+- Seen: docs/timing.md ("The divider's reset") gave the div8 bench's slot and margins from the run
+  on a9031bd (the divider that counted the falling edge, the current injection), and the loop's
+  locked div edges against refd from the sign-off run of 8a0f6f1 (the current injection); none was
+  a figure of the design since the switch, the polarity select and the present pulse_gen.
+- Fix: the section now gives the div8 bench on 15b7e2e and the loop bench's div_refd_ps. The
+  section's paragraphs as they stood:
+
+    For div's edges to meet refd, that first counted edge must be the one whose div edge lands on refd in
+    lock: the detector's slot, at ref + refd - D_div (D_div the whole divider's steady delay from its
+    counted edge), 472.7 / 641.6 / 358.3 ps after ref (mod 500 ps) at typical / slow / fast in the div8 bench, where
+    div then comes 0.1 / 0.1 / -0.1 ps from refd (steady edges). The release sits before it: the first counted edge is
+    the first counted clk edge after the release point, which the div8 bench finds by moving the clk stand-in
+    later until the first counted edge changes. The div8 bench's slot and margins below were made with
+    the cell before the select, which counted the falling edge, and with the current injection; they
+    were not rerun with the switch and the present sense (pol = 0: rising edge). div2_tspc's own
+    release set-up is measured against each state's counted edge (Measured figures). The margins at the slot (how far the locked edges may move
+    earlier or later and the slot edge is still the first counted) are 223.6 / 276.4 ps (typical),
+    292.0 / 208.0 (slow) and 170.9 / 329.1 ps (fast). With the tank 100 ps off its lock point either way (the loop starts
+    100 ps or so from lock) the least of them is 70.9 ps (fast, the edges earlier).
+
+    These slot and margin figures are the div8 bench's with a9031bd's pulse_gen, the divider that
+    counted the falling edge and the current injection's lock: they are not figures of the present
+    design. The present pulse_gen's refd at code 16 is 1264.2 / 1751.5 / 945.2 ps and its release
+    273.9 / 384.2 / 205.4 ps after ref (typical / slow / fast; its block bench on e1c13b1, above). On
+    e555f08's pulse_gen (the 112u tail's) they were 1165.9 / 1611.7 / 873.2 and 266.8 / 371.0 / 201.4
+    ps, and a9031bd's refd at code 16 came 29.3 / 40.3 / 21.3 ps and its release 7.9 / 11.5 / 5.6 ps
+    earlier than e555f08's (their block benches). The slot moves with refd and the release point with
+    div_rstb; no run of the div8 bench gives the slot and the margins for the present pulse_gen,
+    div2_tspc and lock point.
+
+    The lock in the loop is not exactly at the slot: at the end of the sign-off run of commit 8a0f6f1 (the
+    current injection) the
+    locked div edge came +25.8 / +10.8 / -34.7 ps after refd (typical / slow / fast), so the locked edges
+    sat that much later than the slot, and the drift tracker moves them toward it over a long run. Taken
+    there, the margins (earlier / later) are 249.4 / 250.6, 302.8 / 197.2 and 136.2 / 363.8 ps. The pulse
+    centre of a9031bd's pulse_gen was 10.4 ps later at typical than in that run (the latches load r), and
+    e555f08's 10.6 ps later again (325.9 against 315.3 ps). The loop bench then ran on the drawn bank
+    with e555f08's pulse_gen and the 112u tail (`signoff sim signoff/onilck.toml loop --corner typical`
+    on the tree of commit 1669aa7: injection phase offset +0.06 ps after the calibration set trim 15),
+    but the locked div edge against refd was not read from that run. With the switch the tank locks
+    near its rising zero crossing, a quarter tank period from the current injection's lock, and the
+    present pulse_gen's pulse centre is 296.8 ps after ref at typical (injb's centre at vdd/2 320.9 ps;
+    e1c13b1, above): the lock positions and margins of this section belong to the current injection,
+    and no run in the tree gives them for the present design.
+
+    These derive from the block benches' own figures (refd, D_div, the release point) and the loop's zero
+    from the sign-off run above; the earlier figures (locked div at ref + 1126 / 1534 / 791 ps, D_div 612.6
+    / 858.2 / 454.7 ps, from the cells before the reset devices) are superseded.

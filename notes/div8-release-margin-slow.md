@@ -1,6 +1,9 @@
 # The divider's release at slow: 9 ps from taking the edge before the slot's
 
-Open: found by div8's block bench, not fixed (the release's timing is pulse_gen's).
+Fixed (commits 29d34bd, 15b7e2e: pulse_gen's release through two more dstages): div8's block bench
+now reads at least 170.9 ps either way of the slot at every corner and in both pol states; the
+fix, its runs and the lock's div edge against refd are in notes/div8-release-centred.md. Below, the
+problem as it was found (the release's timing is pulse_gen's).
 
 - Seen: div8's block bench on the tree of commit a1811b1 (schematic: `make bench-div8` at typical,
   a copy with the slow or fast corner's include at the others; circuits/div8.sp has the run) gives
@@ -43,8 +46,8 @@ Open: found by div8's block bench, not fixed (the release's timing is pulse_gen'
   nor the logic bench can show it. The transistor loop deck releases the divider at its start
   (docs/loop.md), but no run in the tree reads its locked div edge against refd (docs/timing.md),
   so whether the sign-off run's slow loop aligned to the slot is not known.
-- Fix: not made. Centring the release's effective point (the release less the set-up's magnitude)
-  half a tank period before the slot's edge would give 250 ps each way: from this bench's figures
+- Fix (as it was planned here; the one made and run is in notes/div8-release-centred.md): centring
+  the release's effective point (the release less the set-up's magnitude) half a tank period before the slot's edge would give 250 ps each way: from this bench's figures
   the release would come about 107 / 226 / 22 ps later at typical / slow / fast (slot's edge - 250
   ps + |set-up| - release, pol = 1). A later release that scales as a gate delay (about 107 ps at
   typical) would leave, by the same arithmetic, at least about 150 ps either way at each corner
