@@ -136,7 +136,7 @@
 *   bit's bottom plate is then pushed up (its switch's junction reverse biased) and never below vss,
 *   so an off bit stays off with no diode clamping. All switches at ng=1 keep each bit's junction
 *   2^k times the LSB's, so the bits stay binary (monotone at every corner, below).
-* Sizes: the NOR2 drives bank_inj's injection driver inverter (XDIp 24u, XDIn 12u: 36u of gate and
+* Sizes: the NOR2 drives bank_inj's injection driver inverter (XDIp 12u, XDIn 24u: 36u of gate and
 *   its Miller overlap to injb) and inj's wire: its two series PMOS are 60u each (ng=20; the stack
 *   acts as a 30u PMOS), its two parallel NMOS 16u each (ng=4), so inj's rise, through the stack,
 *   and its fall are near equal (figures below). Each NOR input is 76u of gate (a 60u PMOS and a 16u
@@ -175,15 +175,20 @@
 * kick into inj_pair itself (its tank nodes at vdd) and 3 fF; refd into bbpd and 3 fF; div_rstb into
 * the divider's reset gates and 5 fF; inj_en, kick_en, div_rst and z from kit inverters, inj_hold at
 * vss; ref port at vdd/2 to inj at vdd/2; edges 10-90 %; supply is pulse_gen's own, bank_inj's and
-* inj_pair's drivers being on the bench's vdd; schematic). Run on the tree of commit 15b7e2e from the
+* inj_pair's drivers being on the bench's vdd; schematic). Run on the tree of commit 16f824d from the
 * repository root: `SPICE_USERINIT_DIR=build/spiceinit PDK=ihp-sg13g2 ngspice -b FILE`, FILE a copy of
-* the bench in build/blocks/ with its first .include swapped for benches/corners/C.spice (C typical,
-* slow, fast), one whole run at each corner. Every printed figure but div_rstb's is the same, to the
-* digits below, as in the run on db26136 (before Xr4 and Xr5): inj, kick and refd do not see them.
-*   typical: inj peak 1.25 V, width 96.5 ps, delay to rise 249.0 ps, to pulse centre 297.2 ps, edges
-*            36.2/34.9 ps; injb (the switch's gate) down to -0.049 V, below vdd/2 for 97.2 ps and
-*            below vdd - 0.35 V for 108.6 ps (from 267.0 ps after ref), its centre at vdd/2 321.4 ps
-*            after ref, edges 24.5/24.4 ps (fall/rise); kick peak 1.16 V, width 102.5 ps, centre
+* the bench in build/ with its first .include swapped for benches/corners/C.spice (C typical, slow,
+* fast), one whole run at each corner. That tree's bank_inj has its driver XDIp 12u on nw / XDIn 24u
+* (bank_inj's header); on this bench nw rests at vdd (outp and outn are held there), so injb's
+* figures are the driver's with its PMOS source at vdd, not at the locked tank's well: the weaker
+* XDIp lengthens injb's rise here (the on-time on the tank itself is benches/blocks/inj_idle.sp's,
+* bank_inj's header). kick's and refd's figures and div_rstb's are the same, to the digits below, as
+* in the run on 15b7e2e (the former driver 24u / 12u), and every figure but div_rstb's as in the run
+* on db26136 (before Xr4 and Xr5): kick and refd see neither change.
+*   typical: inj peak 1.25 V, width 98.0 ps, delay to rise 248.2 ps, to pulse centre 297.3 ps, edges
+*            39.3/33.8 ps; injb (the switch's gate) down to -0.054 V, below vdd/2 for 120.3 ps and
+*            below vdd - 0.35 V for 135.3 ps (from 260.8 ps after ref), its centre at vdd/2 324.9 ps
+*            after ref, edges 16.8/46.6 ps (fall/rise); kick peak 1.16 V, width 102.5 ps, centre
 *            317.4 ps after ref (20.1 ps after inj's), edges 39.4/52.1 ps, kg (the tail's gate) 108.7
 *            ps wide, its centre 385.8 ps after ref; supply 309 uA; refd at code 16 1230.4 ps (33.3 ps
 *            a q stage), code 0 1171.1, code 31 1280.4 ps (-59.4 / +50.0 ps about code 16), step 3.53
@@ -191,9 +196,9 @@
 *            ref's fall inj 0.046 V and kick 0.018 V at most; div_rstb falls 382.5 and rises 370.9 ps
 *            after its ref edge (61.5 ps rise); input charge over a rising edge / vdd: ref 23.9, inj_en
 *            13.3, kick_en 13.3, div_rst 12.1 fF.
-*   slow:    inj peak 1.18 V, width 123.8 ps, delay to rise 346.2 ps, to pulse centre 408.1 ps,
-*            edges 47.3/46.5 ps; injb down to -0.051 V, below vdd/2 for 124.8 ps and below vdd - 0.35 V
-*            for 138.6 ps (from 371.7 ps after ref), its centre 441.2 ps after ref, edges 32.7/32.0 ps;
+*   slow:    inj peak 1.18 V, width 126.0 ps, delay to rise 345.2 ps, to pulse centre 408.2 ps,
+*            edges 51.9/45.3 ps; injb down to -0.056 V, below vdd/2 for 156.1 ps and below vdd - 0.35 V
+*            for 174.2 ps (from 363.0 ps after ref), its centre 446.0 ps after ref, edges 22.4/61.2 ps;
 *            kick peak 1.10 V, width 131.5 ps, centre 401.7 ps after ref (6.4 ps before inj's), edges
 *            51.2/69.0 ps, kg 134.8 ps wide, centre 494.1 ps after ref; supply 284 uA; refd at code 16
 *            1720.5 ps (46.6 ps a q stage), code 0 1639.0, code 31 1788.3 ps (-81.5 / +67.8 ps about
@@ -201,14 +206,14 @@
 *            on ref's fall inj 0.041 V and kick 0.016 V at most; div_rstb falls 531.6 and rises 518.9
 *            ps after its ref edge (84.8 ps rise); input charge: ref 22.8, inj_en 12.1, kick_en 12.1,
 *            div_rst 8.9 fF.
-*   fast:    inj peak 1.30 V, width 74.1 ps, delay to rise 189.4 ps, to pulse centre 226.4 ps, edges
-*            27.9/29.4 ps; injb down to -0.045 V, below vdd/2 for 74.7 ps and below vdd - 0.35 V for
-*            84.5 ps (from 202.4 ps after ref), its centre 244.6 ps after ref, edges 19.9/19.5 ps; kick
+*   fast:    inj peak 1.30 V, width 75.2 ps, delay to rise 188.8 ps, to pulse centre 226.4 ps, edges
+*            30.2/28.3 ps; injb down to -0.043 V, below vdd/2 for 92.4 ps and below vdd - 0.35 V for
+*            105.2 ps (from 197.6 ps after ref), its centre 247.2 ps after ref, edges 13.6/36.6 ps; kick
 *            peak 1.22 V, width 81.3 ps, centre 252.8 ps after ref (26.5 ps after inj's), edges
 *            31.5/43.1 ps, kg 86.3 ps wide, centre 304.7 ps after ref; supply 339 uA; refd at code 16
 *            913.7 ps (24.7 ps a q stage), code 0 871.0, code 31 950.3 ps (-42.7 / +36.5 ps about code
 *            16), step 2.55 ps mean (2.37 to 2.88), monotone; skip test passed for inj and kick; on
-*            ref's fall inj 0.057 V and kick 0.022 V at most; div_rstb falls 284.8 and rises 277.7 ps
+*            ref's fall inj 0.058 V and kick 0.022 V at most; div_rstb falls 284.8 and rises 277.7 ps
 *            after its ref edge (46.0 ps rise); input charge: ref 25.1, inj_en 13.8, kick_en 13.8,
 *            div_rst 13.0 fF.
 *   inj_en and kick_en changed 0.10 to 0.53 ns after their ref edge in the skip test (ports), at the

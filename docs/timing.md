@@ -12,7 +12,7 @@ reads from the block delays (below), which runs on the extracted bank.
 
 | cell | ports | inputs | drives |
 |---|---|---|---|
-| pulse_gen | ref inj_en div_rst z4 z3 z2 z1 z0 inj refd div_rstb vdd vss | ref, inj_en, div_rst: 12.0 / 13.3 / 12.1 fF (charge over a rising edge over vdd, typical); z4..z0: static gates (NMOS switches 0.25u x 2^k) | inj: bank_inj's driver inverter XDIp/XDIn (12u / 24u, 36u of gate, XDIp's source on the well nw; its output injb is the gate of the switch XSW, 40u) + 3 fF wire (the figures of this row's bench were run with the driver at 24u / 12u, XDIp's source on vdd); refd: bbpd clk (about 32 fF); div_rstb: div2_tspc and div8's reset gates (2u + 1u + 3 x 1u) + about 5 fF wire |
+| pulse_gen | ref inj_en div_rst z4 z3 z2 z1 z0 inj refd div_rstb vdd vss | ref, inj_en, div_rst: 12.0 / 13.3 / 12.1 fF (charge over a rising edge over vdd, typical); z4..z0: static gates (NMOS switches 0.25u x 2^k) | inj: bank_inj's driver inverter XDIp/XDIn (12u / 24u, 36u of gate, XDIp's source on the well nw; its output injb is the gate of the switch XSW, 40u) + 3 fF wire (this row's bench on 16f824d, with this driver); refd: bbpd clk (about 32 fF); div_rstb: div2_tspc and div8's reset gates (2u + 1u + 3 x 1u) + about 5 fF wire |
 | div2_tspc | clk pol rstb q qb vdd vss | clk 8.6 / 7.5 fF (AC at 1 GHz, at 0 V / at vdd), rstb 2u NMOS + 1u PMOS gates | q: div8 clk (4.5 / 4.0 fF); qb: spare |
 | div8 | clk rstb div vdd vss | clk 4.5 / 4.0 fF, rstb three 1u PMOS gates | div: bbpd d (18.0 / 15.8 fF) and the logic's input (about 5 fF) |
 | bbpd | clk d bb bbb vdd vss | d 18.0 / 15.8 fF, clk 20.2 / 31.7 fF | bb, bbb: the logic (1u NAND outputs) |
@@ -91,11 +91,13 @@ figure from the run that measures it), schematic: inj into bank_inj itself (its 
 XDIp/XDIn and, on injb, the switch XSW, with outp and outn both held at vdd and bank code 0) and
 3 fF of wire; the supply current is pulse_gen's own (bank_inj's driver is on the bench's vdd).
 The bench measures no charge a pulse (the former tail's charge has no counterpart with both tank
-nodes at vdd); the rows on injb, the switch's gate, take its place. The div_rstb rows are from the
-same bench on the tree of commit 15b7e2e (the release through two more dstages); that run's other
-figures are those of circuits/pulse_gen.sp's header (its run on db26136, after refd came about 33
-ps earlier and the kick's path joined), and the other pulse_gen rows here are e1c13b1's, before
-both. The div2_tspc rows are from its bench on commit 04a94db (the cell
+nodes at vdd); the rows on injb, the switch's gate, take its place. The inj and injb rows are from
+the same bench on the tree of commit 16f824d (bank_inj's driver XDIp 12u with its source on the well
+nw, XDIn 24u; on this bench nw rests at vdd, so injb's rise is that of the driver's PMOS from vdd,
+slower than on the locked tank, where nw sits above vdd: the on-time on the tank is
+benches/blocks/inj_idle.sp's, in bank_inj's header), and so are circuits/pulse_gen.sp's header's
+figures; the div_rstb rows are from that run and the run on 15b7e2e (the release through two more
+dstages), which read them alike to the digits given; the other pulse_gen rows here are e1c13b1's. The div2_tspc rows are from its bench on commit 04a94db (the cell
 with the polarity select pol in its present sense: pol = 0 counts the rising clk edge), at each
 corner, schematic. The div8 rows are from its bench on the tree of commit 15b7e2e (this div2_tspc
 and pulse_gen), at each corner, schematic, with both pol states, each timed from the edge it counts
@@ -104,17 +106,17 @@ and pulse_gen), at each corner, schematic, with both pol states, each timed from
 | figure | typical | slow | fast | bench |
 |---|---|---|---|---|
 | inj peak (into bank_inj's driver inverter) | 1.25 V | 1.18 V | 1.30 V | blocks/pulse_gen |
-| pulse width at vdd/2 | 96.6 ps | 123.8 ps | 74.0 ps | blocks/pulse_gen |
-| ref (port, vdd/2) to inj rise | 248.5 ps | 345.6 ps | 189.1 ps | blocks/pulse_gen |
-| ref to pulse centre | 296.8 ps | 407.6 ps | 226.1 ps | blocks/pulse_gen |
-| inj edges 10-90 % (rise/fall) | 36.1/34.8 ps | 47.3/46.5 ps | 27.8/29.5 ps | blocks/pulse_gen |
-| injb (the switch's gate): lowest level | -0.049 V | -0.050 V | -0.044 V | blocks/pulse_gen |
-| injb below vdd/2 | 97.2 ps | 124.8 ps | 74.7 ps | blocks/pulse_gen |
-| injb below vdd - 0.35 V, from (after ref) | 108.6 ps, from 266.6 ps | 138.6 ps, from 371.2 ps | 84.4 ps, from 202.1 ps | blocks/pulse_gen |
-| injb's centre at vdd/2 after ref | 320.9 ps | 440.6 ps | 244.3 ps | blocks/pulse_gen |
-| injb edges 10-90 % (fall/rise) | 24.5/24.3 ps | 32.8/31.9 ps | 19.7/19.6 ps | blocks/pulse_gen |
+| pulse width at vdd/2 | 98.0 ps | 126.0 ps | 75.2 ps | blocks/pulse_gen |
+| ref (port, vdd/2) to inj rise | 248.2 ps | 345.2 ps | 188.8 ps | blocks/pulse_gen |
+| ref to pulse centre | 297.3 ps | 408.2 ps | 226.4 ps | blocks/pulse_gen |
+| inj edges 10-90 % (rise/fall) | 39.3/33.8 ps | 51.9/45.3 ps | 30.2/28.3 ps | blocks/pulse_gen |
+| injb (the switch's gate): lowest level | -0.054 V | -0.056 V | -0.043 V | blocks/pulse_gen |
+| injb below vdd/2 | 120.3 ps | 156.1 ps | 92.4 ps | blocks/pulse_gen |
+| injb below vdd - 0.35 V, from (after ref) | 135.3 ps, from 260.8 ps | 174.2 ps, from 363.0 ps | 105.2 ps, from 197.6 ps | blocks/pulse_gen |
+| injb's centre at vdd/2 after ref | 324.9 ps | 446.0 ps | 247.2 ps | blocks/pulse_gen |
+| injb edges 10-90 % (fall/rise) | 16.8/46.6 ps | 22.4/61.2 ps | 13.6/36.6 ps | blocks/pulse_gen |
 | skip test (whole pulses within 2 ps and 2 %, skipped pulses under 50 mV) | passed | passed | passed | blocks/pulse_gen |
-| inj on ref's falling edge (highest level) | 0.047 V | 0.041 V | 0.057 V | blocks/pulse_gen |
+| inj on ref's falling edge (highest level) | 0.047 V | 0.041 V | 0.058 V | blocks/pulse_gen |
 | ref to refd, code 16 (steady: second edge) | 1264.2 ps | 1751.5 ps | 945.2 ps | blocks/pulse_gen |
 | ref to refd, code 0 / code 31 | 1204.8 / 1314.2 ps | 1670.0 / 1819.3 ps | 902.5 / 981.8 ps | blocks/pulse_gen |
 | trim range around code 16 (below / above) | -59.4 / +50.0 ps | -81.5 / +67.8 ps | -42.7 / +36.6 ps | blocks/pulse_gen |
@@ -145,7 +147,7 @@ and pulse_gen), at each corner, schematic, with both pol states, each timed from
 | div_rstb's release after ref with two dividers on it, pol = 1 / pol = 0 | 378.8 / 379.0 ps | 529.0 / 529.0 ps | 283.4 / 283.3 ps | blocks/div8 |
 | the detector's slot: its counted clk edge after ref (mod 500 ps), refd at code 16, pol = 1 / pol = 0 | 555.4 / 556.9 ps | 773.0 / 774.5 ps | 415.1 / 413.7 ps | blocks/div8 |
 | release margin at the slot: the locked edges may come earlier / later by, pol = 1 // pol = 0 | 235.4 / 264.6 // 239.3 / 260.7 ps | 325.2 / 174.8 // 329.1 / 170.9 ps | 174.8 / 325.2 // 176.8 / 323.2 ps | blocks/div8 |
-| bbpd offset, no mismatch (signed) | +0.18 ps | -0.26 ps | +3.10 ps | pd (not rerun) |
+| bbpd offset, no mismatch (signed) | +0.18 ps | -0.27 ps | +2.21 ps | pd, outside signoff on the tree of 03e8b3f (below) |
 | bbpd offset, 30 seeds of mos_tt_mismatch | mean +0.18, sigma 0.41, worst +1.14 ps | | | pd (not rerun) |
 | bbpd offset (search to 0.01 ps), resolution | +0.77 ps (with the SR latch preset; -1.27 ps without), 0.007 ps | | | blocks/bbpd |
 | bbpd clk to bb (d 20 ps early) / to bbb (d 20 ps late) | 147.5 / 90.0 ps | | | blocks/bbpd |
@@ -290,8 +292,10 @@ For a mismatch sample, use a copy of the corner file with `mos_tt_mismatch` in p
 add `.option seed=N` to the wrapper. That was run for seeds 1 to 30 (the figures above).
 
 ## Not done
-- bbpd's offset at the fast corner without mismatch is +3.10 ps (pd deck, not rerun), above the 3 ps
-  limit if the row is read at every corner; at typical all 30 samples are within 1.2 ps.
+- The pd deck without mismatch (outside signoff, the commands above with each corner's file, on the
+  tree of commit 03e8b3f) reads +0.18265 / -0.26545 / +2.20525 ps at typical / slow / fast (the
+  former +3.10 ps at fast was an older bbpd's run); the row pd_offset is read at typical only, over
+  its 30 mismatch samples (signoff/onilck.toml), so slow and fast are not signed with mismatch.
 - The loop bench run named above under the trim (1669aa7, typical, the drawn bank) was on
   e555f08's devices (the 112u tail). The pulse_gen rows of Measured figures other than div_rstb's
   are e1c13b1's (before refd came about 33 ps earlier and before the kick's path; pulse_gen's header
