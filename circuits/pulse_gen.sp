@@ -321,9 +321,11 @@ Xrb dra rb r drb vdd vss plat
 Xrc drb r rb dr1 vdd vss plat wo=0.5
 Xr2n dr2 dr1 vss vss sg13_lv_nmos w=0.5u l=0.13u
 Xr2p dr2 dr1 vdd vdd sg13_lv_pmos w=1u l=0.13u
-* THE RELEASE AS BEFORE 29d34bd, for one diagnostic loop run; the next commit restores Xr4 and Xr5
-Xr3n div_rstb dr2 vss vss sg13_lv_nmos w=1u l=0.13u
-Xr3p div_rstb dr2 vdd vdd sg13_lv_pmos w=2u l=0.13u
+* the release's delay: two dstages of fan-out 1.6 (96.6 ps at typical), then the output inverter
+Xr4 dr2 dr3 vdd vss dstage fw=1.6
+Xr5 dr3 dr4 vdd vss dstage fw=1.6
+Xr3n div_rstb dr4 vss vss sg13_lv_nmos w=1u l=0.13u
+Xr3p div_rstb dr4 vdd vdd sg13_lv_pmos w=2u l=0.13u
 * ---- kick: its own input inverter from ref (kr1), a passive delay (an RC into an inverter: kr, then
 * krb), kick_en through a flip-flop on kr's falling edge (lc, ld), and a second delay-and-AND:
 * kick = NOR(xc, xd) ----
