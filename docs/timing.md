@@ -200,8 +200,8 @@ the last 16 reference cycles (positive when div comes later; onilck/loopdeck.py,
 margin in lock is a figure of these docs, not of the bench (the loop bench bisects no release, and
 the release point rests on div2_tspc's set-up, another bench's figure): the div8 bench's margins at
 the corner and pol state with the slot moved by the trim's code (refd's steps in pulse_gen's bench)
-and by div_refd_ps. On the tree of commit 15b7e2e (`signoff sim signoff/onilck.toml loop --corner C`,
-the extracted bank):
+and by div_refd_ps. From `signoff sim signoff/onilck.toml loop --corner C` (the extracted bank) at
+typical on the tree of commit 15b7e2e and at slow on 1c2f8c3 (the same circuits):
 
 | corner | the calibration's trim, pol | refd at that code less at code 16 | div_refd_ps (peak to peak over the 16 cycles) | margin in lock: earlier / later |
 |---|---|---|---|---|
@@ -210,6 +210,10 @@ the extracted bank):
 | fast | not run | | | |
 
 In both runs the divider's release took the slot (div within 5 ps of refd, not a tank period off).
+With the release as it was before its two dstages, the same slow loop bench (on the diagnostic
+commit f33f33d) read div_refd_ps = -499.3 ps: the divider took the counted edge before the slot, and
+that run gave the slow rows of the sign-off run of 01044ee to their printed digits
+(notes/div8-release-centred.md).
 The loop deck releases the divider at its start, with the tank 100 ps from its lock point
 (docs/loop.md); the margins in lock are wider than that on either side. These margins combine
 figures of three runs (the loop's, div8's and pulse_gen's block benches, whose clk stand-in is not

@@ -75,11 +75,39 @@ reads at least 170.9 ps either way of the detector's slot at every corner and in
   set-up, another bench's figure): the div8 bench's margins at the corner and pol state, with the
   slot moved by the trim's code (refd's code steps, pulse_gen's bench) and by div_refd_ps. At
   typical (trim 16, pol 1): 235.4 - 3.1 = 232.3 ps earlier and 264.6 + 3.1 = 267.7 ps later.
-  At slow (`signoff sim signoff/onilck.toml loop --corner slow`, the same tree): trim 17, pol 1;
-  div_refd_ps = -4.73 ps (1.10 peak to peak); refd at code 17 is 4.64 ps later than at code 16
-  (pulse_gen's bench), so the locked edges sit 0.09 ps before the slot of div8's bench: 325.1 ps
-  earlier and 174.9 ps later. Fast was not run. The typical loop's rows are those of the sign-off run
-  of 01044ee to its printed digits; the slow loop's are not (below).
+  At slow (`signoff sim signoff/onilck.toml loop --corner slow` on the tree of commit 1c2f8c3, the
+  circuits of 15b7e2e): trim 17, pol 1; div_refd_ps = -4.73 ps (1.10 peak to peak); refd at code 17
+  is 4.64 ps later than at code 16 (pulse_gen's bench), so the locked edges sit 0.09 ps before the
+  slot of div8's bench: 325.1 ps earlier and 174.9 ps later. Fast was not run.
+- The loop's rows with the release moved, against the sign-off run of 01044ee (README's results;
+  the commits between 01044ee and this branch's start change no circuit, bench or logic):
+
+  | row's figure | typical, 15b7e2e | typical, 01044ee | slow, 1c2f8c3 | slow, 01044ee | slow, f33f33d (the former release) |
+  |---|---|---|---|---|---|
+  | wander_ps | 1.34 | 1.34 | 1.27 | 1.54 | 1.54 |
+  | spur_dbc | -50.0 | -50.0 | -52.4 | -61.8 | -61.8 |
+  | period_pp_ps | 1.75 | 1.75 | 2.79 | 2.34 | 2.34 |
+  | duty_dev_pct | 0.58 | 0.58 | 0.96 | 0.96 | 0.96 |
+  | power_mw | 10.28 | 10.28 | 9.05 | 9.05 | 9.05 |
+  | agree_pct | 6.39 | 6.39 | 6.83 | 3.84 | 3.84 |
+  | div_refd_ps | -3.06 | (not printed) | -4.73 | (not printed) | -499.3 |
+
+  At typical every row is as in 01044ee's run to its printed digits (the release took the slot
+  before and after). At slow the rows moved: a diagnostic commit (f33f33d, Xr4 and Xr5 taken out,
+  restored in 44e4ea6) ran the same slow loop bench with the former release and gave 01044ee's slow
+  rows to their printed digits and div_refd_ps = -499.3 ps (1.30 peak to peak): with the former
+  release the slow loop's divider took the counted edge before the slot, and div sat a tank period
+  early against refd, as notes/div8-release-margin-slow.md feared. So the slow column of the sign-off
+  run of 01044ee was made with the divider a slot off (an inference from that reproduction: 01044ee's
+  own run printed no div_refd_ps). With the divider in the slot, the slow loop's period_pp_ps, the
+  stretch row's figure, is 2.79 ps (2 ps asked; the row stays in signoff/pending), its spur -52.4 dBc
+  and agree_pct 6.83 %. The two slow runs differ in a second, small way: the model part printed the
+  same calibration (bank 27, DAC 82.391, trim 17, pol 1; the pull scan's a0 468.20 against 468.21
+  ps), but the transistor run's first check transient ran at DAC code 83 with the release moved and
+  at 82 without, and the DAC presets came out 83.242 and 83.246 (preset_df_ppm -0.39 and -0.18). That
+  the rows moved because the detector now sees div at refd (and steers the DAC both ways, where a
+  divider a slot off gives one sign) is the likely reading; it was not separated from the preset's
+  difference, and why the slot-off divider gave the lower period error and spur was not analysed.
 - Not done: the margins are the three signed corners' only (no other supply or temperature, no
   mismatch); the first div edge after a release comes up to 8.3 ps before the steady ones, which
   the detector's first decision sees. The model's align_divider (onilck/model.py) still takes the

@@ -45,7 +45,8 @@ problem as it was found (the release's timing is pulse_gen's).
   (onilck/model.py) takes the nearest slot, a symmetric 250 ps either way, so neither the model bench
   nor the logic bench can show it. The transistor loop deck releases the divider at its start
   (docs/loop.md), but no run in the tree reads its locked div edge against refd (docs/timing.md),
-  so whether the sign-off run's slow loop aligned to the slot is not known.
+  so whether the sign-off run's slow loop aligned to the slot is not known (it did not, by a rerun
+  of that design that reads the locked div edge: notes/div8-release-centred.md).
 - Fix (as it was planned here; the one made and run is in notes/div8-release-centred.md): centring
   the release's effective point (the release less the set-up's magnitude) half a tank period before the slot's edge would give 250 ps each way: from this bench's figures
   the release would come about 107 / 226 / 22 ps later at typical / slow / fast (slot's edge - 250
