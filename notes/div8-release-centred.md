@@ -12,8 +12,8 @@ reads at least 170.9 ps either way of the detector's slot at every corner and in
   less the magnitude of div2_tspc's negative set-up. The slot came later when refd's chain was
   lengthened for the switch's lock, by more than the divider's delay grew with div2_tspc's select;
   the release, two inverters after the latch rc, moved by a few ps only. Since that run refd came
-  about 33 ps earlier at code 16 (commit 6fbca82, notes/refd-earlier.md), and the slot with it (the
-  run below on the tree before the change was not made; the first try's slow run below shows it).
+  about 33 ps earlier at code 16 (commit 6fbca82, notes/refd-earlier.md), and the slot with it (no
+  div8 bench ran on the tree just before the change; the runs below show the slot's move).
 - Fix: two dstages (pulse_gen's delay stage, 1u/2u with an idle gate as fan-out) between Xr2 and the
   output inverter Xr3, fan-out fw = 1.6. The slot and the release are then both gate delays after
   ref: the added delay scales 1.39 / 0.74 of typical at slow / fast as the slot's position does, and
