@@ -47,12 +47,11 @@
 * bit 5).
 * Fixed capacitor XCf, cap_cmim 19.95u x 19.95u (0.60 pF) across outp-outn: with the bank and what
 * the drawn cell's wiring adds, it places the tuning range about 2.0 GHz (19.95u from 21u when the
-* drawn cell's wiring came in). The tuning bench on the cell with XDIp on vdd and no reservoir,
-* extracted, before inj_pair's drains joined the tank (the sign-off run of commit 89f5975, `.ci/run`;
-* not rerun on this cell, whose C(0) is 3.9 fF above that cell's): lowest frequency 1.713 / 1.652 / 1.774 GHz and highest 2.546 / 2.508 / 2.572
-* GHz at typical / slow / fast, overlap of adjacent codes at least 339 / 281 / 394 % of a step, the
-* varactor 4.39 steps at typical; the step at DAC 127 0.48 to 0.60 % at typical over the banks that
-* reach 1.96 to 2.04 GHz (28 to 39). The cell with the NMOS pair's figures are in
+* drawn cell's wiring came in). The tuning bench on this cell extracted (the sign-off run of commit
+* 6c4054e, `.ci/run`): lowest frequency 1.698 / 1.636 / 1.758 GHz and highest 2.506 / 2.479 / 2.510
+* GHz at typical / slow / fast, overlap of adjacent codes at least 346 / 279 / 379 % of a step, the
+* varactor 4.46 steps at typical. The step figures of the cell before and the cell with the NMOS
+* pair's figures are in
 * notes/bank-inj-header-figures.md.
 * Injection: a PMOS switch XSW (sg13_lv_pmos, outp to outn, gate injb, bulk nw) across the tank. The
 * driver inverter XDIp/XDIn (input inj, output injb) turns pulse_gen's active-high pulse into an
@@ -220,16 +219,24 @@
 * 0.451 V from the operating point and 2.02188 GHz and 0.453 V with nw preset at vdd + 0.3 V (a build
 * copy with the .ic added), the cell before 2.02296 GHz and 0.454 V: a deck that starts the well at
 * its operating point reads the tank 0.007 % fast against the settled well (0.07 % before XRw).
-* onilck's model bench with this cell extracted (`signoff sim signoff/onilck.toml model --corner C`,
-* typical and slow, on the tree of commit 19a4ecb): calibrated to bank 32, DAC 91.953, trim 15 /
-* bank 27, DAC 85.031, trim 16, pol 1 at both; the pull's slope at its zero 0.342 / 0.311 (0.372 /
-* 0.324 in the sign-off run of commit 01044ee); track_bw 8.37 / 7.25 MHz (9.24 / 7.77), relock 23 / 23
-* cycles (21 / 23), cold start 14.45 / 13.80 us (15.43 / 14.13), jitter 0.413 / 0.323 ps (0.399 /
-* 0.327), drift_bw 65.0 / 71.1 kHz (61.7 / 70.1). Fast was not run.
-* Not rerun on this cell: onilck's loop bench (the transistor loop deck and its stress figures, which
-* loopdeck.py's pairs now read with XDIp on nw), the tuning bench, the model bench at fast and
-* benches/blocks/inj_pull.sp; their last figures, on the cell before, are in
-* notes/bank-inj-header-figures.md with the runs that made them.
+* onilck's model and loop benches with this cell extracted (the sign-off run of commit 6c4054e,
+* `.ci/run`; the loop at the chosen zero, pol = 1, at every corner): the pull's slope at its zero
+* 0.342 / 0.311 / 0.345 at typical / slow / fast at the landing codes (bank 32, DAC 92 / bank 27,
+* DAC 84 / bank 36, DAC 85; 0.372 / 0.324 / 0.408 on the cell before, the sign-off run of 01044ee),
+* track_bw 8.37 / 7.25 / 8.11 MHz, relock 23 / 23 / 22 cycles, jitter 0.413 / 0.323 / 0.530 ps; spur
+* -50.0 / -52.4 / -46.8 dBc, period_pp 1.81 / 3.06 / 2.51 ps, duty_dev 0.65 / 1.13 / 0.46 %; the largest
+* voltage across a thin-oxide device of the tank while locked 1.567 / 1.421 / 1.738 V (XDIp's gate
+* to its source nw at typical and fast, XDIn's drain at slow) and 1.588 / 1.514 / 1.738 V over the
+* whole run; the largest forward junction bias while locked 0.132 / 0.174 / 0.137 V (XSW's p+ drain
+* or source against nw) and 0.372 / 0.326 / 0.372 V over the whole run (a bank switch's plate in the
+* deck's first nanosecond: notes/loop-start-bank-gates.md). The run on 19a4ecb of the model bench at
+* typical and slow (this cell, before the harness's release was mended) and what each row moved
+* against the cell before are in notes/switch-off-release-rows.md. signoff/bank_inj.toml in the same
+* run: SIGNOFF PASS, zero DRC errors, an LVS match (62 devices, 11 ports), 1346.6 fF of wiring,
+* 325.66 x 98.00 um, bank.dnl_lsb 0.040085 / 0.035562 / 0.045917, the planted missing via caught by
+* LVS.
+* Not rerun on this cell: benches/blocks/inj_pull.sp; its last figures, on the cell before, are in
+* notes/bank-inj-header-figures.md with the run that made them.
 .subckt bank_inj outp outn bank5 bank4 bank3 bank2 bank1 bank0 inj vdd vss
 * bit 0: plates 7u x 7u (73.5 fF typical), switch W=16u, gate driver 16u / 4u
 XCa0 outp a0 cap_cmim w=7u l=7u

@@ -33,9 +33,10 @@ the model of the pulled oscillator is Python.
    own domain, the window crossed by synchronisers) with injection off and the DAC at code 96; a
    binary search over the six bank bits with windows of 32, 32, 64, 64, 256 and 256 reference
    cycles, a count equal to its window counted again over twice the window up to 256 (740 cycles
-   when every count is sure: rtl/bank_search.sv's header; 876 to 1208 in the cold starts of the
-   sign-off run of 01044ee, docs/datasheet.md). A target below the bank's range raises cal_fail
-   and parks the codes (bank 32, DAC 64, trim 16).
+   when every count is sure: rtl/bank_search.sv's header; 876 to 1210 in the cold starts of the
+   sign-off run of 6c4054e, docs/datasheet.md). A target below or above the bank's range, or an
+   oscillator that never starts, raises cal_fail and parks the codes (bank 32, DAC 64, trim 16);
+   so does a DAC rail in pull-in (the logic bench's calfail cases).
 3. Injection on and pull-in, with the kick (inj_pair: an NMOS pair over a pulsed tail that pulls
    charge from one tank node, so its pull repeats once a tank period and has one stable zero, which
    pulse_gen places on the switch's chosen zero); the DAC steered by the detector's slip direction.
@@ -128,11 +129,21 @@ written from the final sign-off run (signoff/pending, key datasheet).
   dBc, unmet: notes/loop-spur-attempts.md) is gone. Its cost is that it can lock the tank at either
   of two crossings half a tank period apart: div2_tspc's polarity select (pol, driven by the
   logic's polarity test) puts div back in the detector's slot at either one. The switch's n-well
-  follows the higher tank node through two small PMOS (XWp, XWn), so that the tank's swing above
-  vdd forward biases its junctions by at most 0.097 / 0.105 / 0.083 V at typical / slow / fast
-  while locked, and by 0.37 V in the loop deck's first nanosecond (the loop bench's junction_fwd_v
-  and junction_fwd_run_v in the sign-off run of 01044ee). The specification's NMOS pair is back as the kick
-  for pull-in and relock (inj_pair), as a current injection from one tank node over a pulsed tail
+  nw follows the higher tank node through two 4u PMOS ties (XWp, XWn) and holds between the peaks
+  on a 2.4 pF MIM reservoir (XCr), its rest level set at vdd by XRw (rhigh, about 100 kohm); the
+  driver's PMOS (XDIp) has its source and well on nw, so between pulses the switch's gate rests at
+  the well, not at vdd, and the switch is off at the tank's peaks: its current between pulses is
+  0.07 / 0.26 / 0.30 uA at its peak, against 86 / 16 / 505 uA with the gate at vdd, and the tank's
+  swing moves by -0.2 / -0.2 / +3.2 % (benches/blocks/inj_idle.sp, schematic, typical / slow /
+  fast, on 19a4ecb against a copy of the cell of 03e8b3f; -1.2 / -1.0 / +2.0 % on the extracted
+  cells). Its costs: the well sits below the peaks by the ties' drop and the droop of each pulse
+  (the gate rests 0.13 / 0.17 / 0.14 V below the higher node), so the switch's p+ junctions to nw
+  are forward biased by at most 0.132 / 0.174 / 0.137 V while locked (0.37 V at most in the loop
+  deck's first nanosecond, a bank switch's plate: junction_fwd_v and junction_fwd_run_v in the
+  sign-off run of 6c4054e), and the driver's thin oxides hold nw against vss between pulses, 1.567 /
+  1.421 / 1.738 V at most (oxide_max_v, the same run), above the bank switches' largest at fast;
+  the kit's voltage ratings were not read (bank_inj's header, notes/bank-inj-switch-idle.md).
+  The specification's NMOS pair is back as the kick for pull-in and relock (inj_pair), as a current injection from one tank node over a pulsed tail
   (the pair's gates at vdd and vss, its sources pulled low by the tail while the kick lasts): its
   pull has one stable zero a tank period, where the switch's two zeros leave a returning tank at
   whichever is nearer. Its common-mode charge does not matter there: the switch holds the locked
@@ -140,7 +151,7 @@ written from the final sign-off run (signoff/pending, key datasheet).
 
 ## Results
 
-Every row of both locked limits files, from the sign-off run of commit 01044ee (`.ci/run` on a
+Every row of both locked limits files, from the sign-off run of commit 6c4054e (`.ci/run` on a
 fresh clone with an empty HOME, beside the shared lock, which runs `signoff run` on
 signoff/bank_inj.toml and signoff/onilck.toml; the commits after it change docs, notes and pending
 rows' words only). Verdicts: bank_inj SIGNOFF PASS; onilck SIGNOFF PASS (lock passed; 24 of 24
@@ -154,76 +165,84 @@ coil_q, the coil alone at 2 GHz with its shunt capacitance: 10.94 / 9.94 / 11.93
 
 | row | limit | typical | slow | fast | from |
 |---|---|---|---|---|---|
-| range_low | f_lowest_ghz ≤ 1.96 | 1.699 | 1.637 | 1.759 GHz | transistors, extracted bank, tuning bench |
-| range_high | f_highest_ghz ≥ 2.04 | 2.508 | 2.478 | 2.528 GHz | transistors, extracted bank, tuning bench |
-| bank_overlap | overlap_pct ≥ 30 | 343 | 283 | 395 % | transistors, extracted bank, tuning bench |
-| varactor_span | span_steps ≥ 2 | 4.43 | | | transistors, extracted bank, tuning bench |
-| jitter (stretch ≤ 1.0) | ≤ 1.5 ps | 0.399 | 0.327 | 0.502 ps | model estimate |
-| spur | ≤ −40 dBc | −50.0 | −61.8 | −66.4 dBc | transistors, extracted bank, loop bench |
-| period_error (stretch ≤ 2) | ≤ 5 ps | 1.75 | 2.34 | 0.96 ps (stretch missed at slow) | transistors, extracted bank, loop bench |
-| duty_locked | duty_dev_pct ≤ 3 % | 0.58 | 0.96 | 0.45 % | transistors, extracted bank, loop bench |
-| duty | 47 to 53 % | 49.23 to 50.50 | 48.92 to 50.25 | 49.55 to 50.45 % (30 samples a corner) | transistors, extracted bank, buffer bench |
+| range_low | f_lowest_ghz ≤ 1.96 | 1.698 | 1.636 | 1.758 GHz | transistors, extracted bank, tuning bench |
+| range_high | f_highest_ghz ≥ 2.04 | 2.506 | 2.479 | 2.510 GHz | transistors, extracted bank, tuning bench |
+| bank_overlap | overlap_pct ≥ 30 | 346 | 279 | 379 % | transistors, extracted bank, tuning bench |
+| varactor_span | span_steps ≥ 2 | 4.46 | | | transistors, extracted bank, tuning bench |
+| jitter (stretch ≤ 1.0) | ≤ 1.5 ps | 0.413 | 0.323 | 0.530 ps | model estimate |
+| spur | ≤ −40 dBc | −50.0 | −52.4 | −46.8 dBc | transistors, extracted bank, loop bench |
+| period_error (stretch ≤ 2) | ≤ 5 ps | 1.81 | 3.06 | 2.51 ps (stretch missed at slow and fast) | transistors, extracted bank, loop bench |
+| duty_locked | duty_dev_pct ≤ 3 % | 0.65 | 1.13 | 0.46 % | transistors, extracted bank, loop bench |
+| duty | 47 to 53 % | 49.39 to 50.58 | 49.24 to 50.36 | 49.53 to 50.54 % (30 samples a corner) | transistors, extracted bank, buffer bench |
 | pd_offset | ≤ 3 ps | 1.28 ps (worst of 30 samples) | | | schematic (bbpd alone), pd deck |
-| track_bw | 5 to 12 MHz | 9.24 | 7.77 | 10.72 MHz | model |
-| drift_bw | ≤ 100 kHz | 61.7 | 70.1 | 52.6 kHz | model with onilck_ctrl |
-| cold_start | ≤ 20 µs | 15.43 | 14.13 | 12.28 µs (from the release of rst_n, not from the supply) | model with onilck_ctrl |
-| relock | ≤ 24 cycles | 21 | 23 | 20 (read to its definition; below) | model with onilck_ctrl |
-| power | ≤ 18 mW (typical) | 10.28 mW | 9.05 | 12.29 (printed) | transistors, extracted bank, loop bench |
-| lock_typical, lock_corners | wander ≤ 3 ps | 1.34 | 1.54 | 2.03 ps: locked | transistors, extracted bank, loop bench |
-| agreement | ≤ 20 % | 6.39 | 3.84 | 6.97 % | model against transistors (extracted bank), loop bench |
-| logic_bench, logic_cases, logic_reset | 0, ≥ 5, 0 | 0 failures (twelve listed checks aside), 71 cases, 0 unknown bits | | | RTL (Icarus, cocotb) |
+| track_bw | 5 to 12 MHz | 8.37 | 7.25 | 8.11 MHz | model |
+| drift_bw | ≤ 100 kHz | 66.8 | 73.5 | 57.2 kHz | model with onilck_ctrl |
+| cold_start | ≤ 20 µs | 14.45 | 11.62 | 12.20 µs (from the release of rst_n, not from the supply) | model with onilck_ctrl |
+| relock | ≤ 24 cycles | 23 | 23 | 22 (read to its definition; below) | model with onilck_ctrl |
+| power | ≤ 18 mW (typical) | 10.26 mW | 9.04 | 12.29 (printed) | transistors, extracted bank, loop bench |
+| lock_typical, lock_corners | wander ≤ 3 ps | 1.86 | 1.38 | 1.26 ps: locked | transistors, extracted bank, loop bench |
+| agreement | ≤ 20 % | 7.60 | 10.27 | 11.11 % | model against transistors (extracted bank), loop bench |
+| logic_bench, logic_cases, logic_reset | 0, ≥ 5, 0 | 0 failures (twelve listed checks aside), 77 cases, 0 unknown bits | | | RTL (Icarus, cocotb) |
 | slack_setup, slack_hold, route_clean | ≥ 0, ≥ 0, 0 | 0.433 ns, 0.104 ns, 0 violations (worst of the slow and fast Liberty, 5 % derate) | | | OpenROAD flow, routed (docs/logic.md, The flow) |
 | bank_dnl (signoff/bank_inj.toml) | ≤ 0.5 LSB | 0.040 | 0.036 | 0.046 LSB | extracted layout of bank_inj alone, bank bench |
+
+What this run changed against the sign-off run of 01044ee, row by row and with its causes (the
+switch held off between pulses, the divider's release centred, the harness's release mended), is
+in notes/switch-off-release-rows.md. Among them: the slow loop of 01044ee ran with div a tank period
+early against refd (its slow column reproduced to every printed digit with the former release,
+div_refd_ps −499.3 ps: notes/div8-release-centred.md); in this run the locked div edge sits
+−6.36 / −8.18 / −3.43 ps from refd (div_refd_ps), in the detector's slot at every corner.
 
 The relock row reads relock_cycles to its definition (onilck/relock.py, notes/relock-definition.md):
 from the first returning edge until the tank's phase against the reference is back within 3 ps of
 its value before the loss, at the same zero, for good. The kick (inj_pair) pulls from the first
 returning edge for 17 edges, then the switch: its pull has one stable zero a tank period, placed
-on the switch's chosen zero (16.9 ps before it at typical, 1.1 ps before at slow, 3.5 ps after at
-fast, on the model bench's scan at the landing codes), so the model alone with the codes held,
+near the switch's chosen zero (32.5 ps before it at typical, 4.2 ps before at slow, 25.4 ps before
+at fast, on the model bench's scan at the landing codes), so the model alone with the codes held,
 over 996 returning phases 0.5 ps apart (4 within 1 ps of the kick's unstable zero left out),
-relocks at the same zero within 21 / 22 / 20 cycles, none at the other zero and none over 24, and
-the logic's whole sequence at 33 of the phases within 21 / 23 / 20 (the row takes the worse);
-locked rises again 171 cycles after each return. Three recorded attempts led there
+relocks at the same zero within 23 / 23 / 22 cycles, none at the other zero and none over 24, and
+the logic's whole sequence at 33 of the phases within 23 / 23 / 22 (the row takes the worse).
+Three recorded attempts led to the kick from the first edge with its tail at 120u
 (notes/relock-kick-attempts.md): the kick where RELOCK selects it (23 / 35 / 27: the switch's
 pulses before the sequencer takes the loss moved returns onto the kick's unstable zero), the switch
-held off until then (21 / 26 / 24), and the kick from the first edge with its tail at 120u. One
-transistor loop deck from held codes with a far return (270 ps, `make loop-relock`, outside CI:
-docs/loop.md) took the kick from the first edge on transistors and came back at the chosen zero,
-but stayed 2.6 to 3.4 ps from its phase before the loss through 60 returning cycles, where the
-model relocks in 21: an offset not in the model, not traced (signoff/pending,
-relock-transistor-offset).
+held off until then (21 / 26 / 24), and the kick from the first edge. One transistor loop deck
+from held codes with a far return (270 ps, `make loop-relock`, outside CI on f973cfe: docs/loop.md)
+took the kick from the first edge on transistors and came back at the chosen zero, but stayed 2.6
+to 3.4 ps from its phase before the loss through 60 returning cycles, where the model relocked in
+21: an offset not in the model, not traced (signoff/pending, relock-transistor-offset).
 
-bank_inj's drawn cell: 299.66 × 98.00 µm, 29367 µm², 1316.6 fF of extracted wiring capacitance;
-zero DRC errors in the kit's KLayout deck and an LVS match, 60 devices and 11 ports (the same run).
+bank_inj's drawn cell: 325.66 × 98.00 µm, 31915 µm², 1346.6 fF of extracted wiring capacitance;
+zero DRC errors in the kit's KLayout deck and an LVS match, 62 devices and 11 ports (the same run).
 The datasheet (docs/datasheet.md) has the same rows from the same run, with min, typ and max.
 
 The loop bench also prints (the same run, typical / slow / fast): the falling edges' period spread
-fall_period_pp_ps 7.75 / 9.81 / 6.60 ps (at the chosen zero the pulse sits on the falling edge's
+fall_period_pp_ps 8.78 / 12.25 / 6.50 ps (at the chosen zero the pulse sits on the falling edge's
 crossing, so the rising edges keep their period and the falling ones take the pulse; duty_locked
 holds each cycle's duty to 47 to 53 %); the tank's stress while locked, the largest voltage across
-a thin-oxide device 1.51 / 1.42 / 1.64 V (a bank switch's plate to its gate) and the largest
-forward bias of a junction 0.097 / 0.105 / 0.083 V, bank_inj's switch's gate to its well, the well
-ties and the driver among the pairs; over the whole run, the start included, 1.52 / 1.44 / 1.65 V
-and 0.37 / 0.33 / 0.37 V (the deck's first nanosecond, when the logic's bridges still read 0 V and
-the bank's gates are rising: notes/loop-start-bank-gates.md). The kit's voltage ratings were not
-read (its process specification could not be read as text).
+a thin-oxide device 1.567 / 1.421 / 1.738 V (bank_inj's injection driver: XDIp's gate to its
+source on the well nw at typical and fast, XDIn's drain at slow) and the largest forward bias of a
+junction 0.132 / 0.174 / 0.137 V (the switch's p+ drain or source against its well nw); over the
+whole run, the start included, 1.588 / 1.514 / 1.738 V and 0.372 / 0.326 / 0.372 V (the deck's
+first nanosecond, a bank switch's plate below the substrate while the bank's gates are rising:
+notes/loop-start-bank-gates.md). The kit's voltage ratings were not read (its process
+specification could not be read as text); the driver's 1.74 V at fast is held between pulses,
+which is most of the time, and is above the bank switches' largest (bank_inj's header).
 
 Where the loop runs (the same run): the model's calibration in the loop bench lands at bank 32, DAC
-91.10 at typical, bank 27, DAC 82.39 at slow and bank 36, DAC 82.05 at fast, trim 16 / 17 / 16 and
+91.57 at typical, bank 27, DAC 84.54 at slow and bank 36, DAC 85.72 at fast, trim 16 / 17 / 12 and
 pol 1 at each (the chosen zero); the loop bench's logic runs with INJ's override naming the switch
 (its transistor loop starts in SLOW, where the switch acts, and it measures no kick), the model
-bench's with the sequencer's kick (bank 32 / 27 / 36, trim 16 at each). The transistor loop starts
+bench's with the sequencer's kick (bank 32 / 27 / 36, trim 15 / 16 / 12). The transistor loop starts
 in SLOW through CTRL.track_start from the model's bank, trim and pol, with the DAC preset where the
 transistors' own free-running frequency is 16 f_ref (what the zero calibration reaches; the zero
-calibration itself is not run on transistors), a residual of −0.20 / −0.18 / +0.64 ppm
-(preset_df_ppm). There the pulses sit +0.29 / −2.40 / −0.65 ps from the model's zero-pull point
+calibration itself is not run on transistors), a residual of +0.59 / −0.55 / −0.45 ppm
+(preset_df_ppm). There the pulses sit −0.64 / +2.50 / −0.17 ps from the model's zero-pull point
 (inj_offset_ps); the calibrated product, the model with onilck_ctrl after the zero calibration,
-leaves +0.86 / −3.01 / −0.52 ps (model_inj_offset_ps, the loop bench's own cold start). The
+leaves −3.02 / +0.94 / +2.45 ps (model_inj_offset_ps, the loop bench's own cold start). The
 switch's pull curve has two stable zeros half a tank period apart (the model takes it as periodic
-in half a period: notes/model-pull-fold.md); its slope at a zero is 0.372 / 0.324 / 0.408 at the
-landing codes. The tank now carries inj_pair's drains, 1.1 % of f lower at fixed codes, so the
-landing is two to three bank codes lower than in the sign-off run of eb59562 (34 / 28 / 38).
+in half a period: notes/model-pull-fold.md); its slope at a zero is 0.342 / 0.311 / 0.345 at the
+landing codes (0.372 / 0.324 / 0.408 in the run of 01044ee: the switch's driver on the well moved
+its on-time, notes/switch-off-release-rows.md).
 
 period_error is met at every corner with the loop at the chosen zero: the switch moves the tank
 crossing it conducts on, and at the pol = 1 zero that crossing makes clk_out's falling edge, not
@@ -238,23 +257,31 @@ at most 4.7 ps spread over about 75 tank cycles; in the varactor's flat part the
 bank, 2.4 to 3.2 ps at once. No output is switched: the logic moves the tank's phase through its
 frequency and the pulses (no bench reads clk_out's edges through a slip).
 
-docs/lock_transient.png, docs/phase_noise.png and docs/tuning_curves.png are drawn from the loop,
-model and tuning benches of the sign-off run of e645b61 (the coil at Q 11 at every corner; their
-titles name the run), not redrawn from this one. The logic bench's cases carry the parameters of
-this design's model bench at each corner (tests/cases/, written by tools/logic_cases.py from
-`python3 benches/model.py --corner C` outside signoff on the tree of db26136, the tank with
-inj_pair and the kick measured); 16 of its 71 cases run the paths back to lock (docs/logic.md,
-"The recovery cases": a new search after lock at each corner, a loss in BANK and in a slip,
-track_start in BANK and while locked, the slip in the varactor's flat part, the overrides, seq_en).
-Twelve listed checks of nine cases are not counted (tests/cases/listed_misses.txt, printed by the
-bench and in signoff/pending): the six landing cases and research_step_slow, where the bank
-search's count read the other side of its edge at the case's seed, and the two track_locked cases,
-whose preset codes now lie inside the pull range (notes/logic-cases-kick-tank.md, which also gives
-the checks and stand-in kicks changed for the new landing). The free-running frequency falls 0.735
-% of f from 0 to 100 °C at fixed codes (tools/temperature_drift.py at typical, on the tree of
-162b37a, the schematic bank); the logic bench's ramp cases follow that swing each way in 2.56 ms
-at every corner from the worst landing the bank search allows, and the bank search runs at DAC 96
-so that the landing leaves room for it (ctrl_seq.sv's header, tools/dac_room.py,
+docs/phase_noise.png is drawn from the model bench at typical of this run (docs/noise.md);
+docs/lock_transient.png and docs/tuning_curves.png are drawn from the loop and tuning benches of
+the sign-off run of e645b61 (the coil at Q 11 at every corner; their titles name the run), not
+redrawn from this one. The logic bench's cases carry the parameters of this design's model bench
+at each corner as it stood on db26136 (tests/cases/, written by tools/logic_cases.py from `python3
+benches/model.py --corner C` outside signoff on the tree of db26136, the tank with inj_pair and the
+kick measured; not rewritten from this run's switch). 23 of its 77 cases are sequence cases, and
+17 of those run the paths back to lock (docs/logic.md, "The recovery cases": a new search after
+lock at each corner, a loss in BANK and in a slip, track_start in BANK and while locked, the slip
+in the varactor's flat part, the overrides, seq_en, SLOW's time-out and the restart after it, the
+restart after a loss of lock at typical and slow). cal_fail is read for each of its causes:
+calfail (a target below the range), calfail_high (above it), calfail_dead (an oscillator that never
+starts) and calfail_rail (a DAC rail in pull-in); BANK's time-out is reached only on the planted
+fault logic_search_abort. Twelve listed checks of nine cases are not counted
+(tests/cases/listed_misses.txt, printed by the bench and in signoff/pending): the six landing cases
+and research_step_slow, where the bank search's count read the other side of its edge at the
+case's seed, and the two track_locked cases, whose preset codes now lie inside the pull range
+(notes/logic-cases-kick-tank.md, which also gives the checks and stand-in kicks changed for the new
+landing). The free-running frequency falls 0.735 % of f from 0 to 100 °C at fixed codes
+(tools/temperature_drift.py at typical, on the tree of 162b37a, the schematic bank); the logic
+bench's ramp cases follow that swing each way in 2.56 ms at every corner, from the landing their
+cases' cold starts reach (the DAC at 79 to 82 before the heating ramps and 86 to 87 before the
+cooling ones; those landing cases are listed misses, a bank off the extreme landing they aim at,
+so the ramps do not start from the worst landing the bank search allows), and the bank search runs
+at DAC 96 so that the landing leaves room for the swing (ctrl_seq.sv's header, tools/dac_room.py,
 notes/logic-search-dac-temperature.md).
 
 Four faults are planted (tests/faults/), each caught in the same run: PULLIN's polarity test
@@ -263,12 +290,11 @@ kick left out of RELOCK (a slip in which injection the sequencer selects), each 
 test, the logic bench with --strict on the few cases that the fault fails (signoff/onilck.toml:
 zero_misread_slow, 1 failure; loss_bank_typical and track_in_bank_typical end in FAIL after BANK's
 time-out, 11 failures; the three relock cases, 80 to 93 cycles at the returns left at the other
-zero, 3 failures; on patched copies of this design's tree); bbpd's offset trim ten times too wide
-(caught by pd_offset, 56.2 ps at typical's sample 7, 50.3 to 56.2 over the 30 samples, in the
-sign-off run of 01044ee); and in signoff/bank_inj.toml the layout's missing via between
-bit 2's switch and its outn-side plate (caught by LVS). The bank search's swapped sign
-(tests/faults/logic_bank_sign.patch) is no [[fault]] of signoff/onilck.toml; the search's unit test
-plants it.
+zero, 3 failures; each read on its patched copy in the sign-off run of 6c4054e); bbpd's offset trim ten times too wide (caught by pd_offset, 56.2 ps at typical's
+sample 7, 50.3 to 56.2 over the 30 samples, in the sign-off run of 6c4054e); and in
+signoff/bank_inj.toml the layout's missing via between bit 2's switch and its outn-side plate
+(caught by LVS in the same run). The bank search's swapped sign (tests/faults/logic_bank_sign.patch)
+is no [[fault]] of signoff/onilck.toml; the search's unit test plants it.
 
 Open items, each with its reason, are in signoff/pending; CI prints them.
 
@@ -278,10 +304,10 @@ Open items, each with its reason, are in signoff/pending; CI prints them.
 |---|---|
 | coil | differential pi model, 2.4 nH, centre tap at vdd; its Q from the corner's .param coil_q (11 / 10 / 12 at typical / slow / fast), 10.94 / 9.94 / 11.93 at 2 GHz with its shunt capacitance (`python3 benches/tuning.py --corner C --coil-only` on b4466fb, schematic: circuits/coil.sp) |
 | osc_core | NMOS cross-coupled pair, NMOS tail of 60 units mirrored from vbn (about 4.2 mA) |
-| bank_inj | drawn (layout/bank_inj.py, docs/bank_inj_layout.png; its own sign-off, signoff/bank_inj.toml: DRC, LVS and the bank's step error on the extraction, SIGNOFF PASS on this 20-finger layout in the sign-off run of 89f5975). 6-bit binary cap_cmim bank whose switch gates are driven by two inverters a bit inside the cell (sized from each switch's gate capacitance; bank5..bank0 are logic inputs), and the injection: a PMOS switch XSW across the tank (outp to outn, 40u/0.13u, ng=20; its width sets the injection's strength), its gate injb pulled low for the pulse by a driver inverter inside the cell (XDIp 24u, XDIn 12u) from pulse_gen's inj; its n-well nw tied to the higher tank node by two 2u PMOS (XWp, XWn), so the tank's swing above vdd does not forward bias its junctions (the switch's p+ junctions to nw at most 0.150 / 0.136 / 0.145 V forward at typical / slow / fast over the whole loop run, its start included, in the sign-off run of 89f5975). Extracted at typical / slow / fast: bank.dnl_lsb 0.040 / 0.036 / 0.046 (`signoff sim signoff/bank_inj.toml bank --corner typical,slow,fast -j 1` on the merged extraction of the tree of commit e1c13b1); no wire loads in the schematic, the extraction carries them (build/layout/bank_inj_merged.spice, make extracted) |
+| bank_inj | drawn (layout/bank_inj.py, docs/bank_inj_layout.png; its own sign-off, signoff/bank_inj.toml: DRC, LVS and the bank's step error on the extraction, SIGNOFF PASS in the sign-off run of 6c4054e: 325.66 x 98.00 um, 62 devices). 6-bit binary cap_cmim bank whose switch gates are driven by two inverters a bit inside the cell (sized from each switch's gate capacitance; bank5..bank0 are logic inputs), and the injection: a PMOS switch XSW across the tank (outp to outn, 40u/0.13u, ng=20; its width sets the injection's strength), its gate injb pulled low for the pulse by a driver inverter inside the cell (XDIp 12u with its source and well on nw, XDIn 24u) from pulse_gen's inj; its n-well nw held near the higher tank node by two 4u PMOS ties (XWp, XWn) and a 2.4 pF MIM reservoir (XCr), at vdd at rest through XRw (rhigh, about 100 kohm), so that the switch's gate rests at the well between pulses and the switch stays off at the tank's peaks (0.07 / 0.26 / 0.30 uA at its peak between pulses at typical / slow / fast, benches/blocks/inj_idle.sp on 19a4ecb, schematic; 86 / 16 / 505 uA with the gate at vdd), the switch's p+ junctions to nw at most 0.132 / 0.174 / 0.137 V forward while locked (the loop bench in the sign-off run of 6c4054e). Extracted at typical / slow / fast: bank.dnl_lsb 0.040 / 0.036 / 0.046 (the sign-off run of 6c4054e); no wire loads in the schematic, the extraction carries them (build/layout/bank_inj_merged.spice, make extracted) |
 | varactor | inversion-mode NMOS pair (above) |
 | dac_r2r | 7-bit R-2R in rppd with CMOS switches, 3 pF output filter (the logic dithers the LSB) |
-| pulse_gen | delay-and-AND with the AND in the output stage (a NOR2 of two full-swing steps: two series 60u PMOS, two parallel 16u NMOS, sized to drive the switch's driver inverter, 36u of gate, and inj's wire); the delay a short RC (rppd 0.5u x 1.3u, cap_cmim 4.1u square) and two inverters, so the width widens at the slow corner, against the switch's on-resistance, which is highest there: inj 96.6 / 123.8 / 74.0 ps wide at typical / slow / fast, the switch's gate injb below vdd/2 for 97.2 / 124.8 / 74.7 ps; static latches that take inj_en and div_rst a half cycle from any change (whole pulses only; the divider released at a fixed delay after a reference edge: div_rstb rises 273.9 / 384.2 / 205.4 ps after it); refd: a 20-inversion replica of the path to div with a 5-bit RC trim (3.53 / 4.82 / 2.56 ps a code, monotone) and a fixed cap_cmim of 2.2u square on the trim node (figures: its block bench with inj into bank_inj itself, on the tree of commit e1c13b1, schematic) |
+| pulse_gen | delay-and-AND with the AND in the output stage (a NOR2 of two full-swing steps: two series 60u PMOS, two parallel 16u NMOS, sized to drive the switch's driver inverter, 36u of gate, and inj's wire); the delay a short RC (rppd 0.5u x 1.3u, cap_cmim 4.1u square) and two inverters, so the width widens at the slow corner, against the switch's on-resistance, which is highest there: inj 98.0 / 126.0 / 75.2 ps wide at typical / slow / fast; static latches that take inj_en and div_rst a half cycle from any change (whole pulses only; the divider released at a fixed delay after a reference edge: div_rstb rises 370.9 / 518.9 / 277.7 ps after it, through two more delay stages that leave at least 170.9 ps either way of the detector's slot in div8's block bench at every corner and pol state, on 15b7e2e); refd: a 20-inversion replica of the path to div with a 5-bit RC trim (3.53 / 4.82 / 2.55 ps a code, monotone) and a fixed cap_cmim of 2.2u square on the trim node (figures: its block bench with inj into bank_inj itself, on the tree of commit 16f824d, schematic) |
 | div2_tspc, div8 | TSPC divide-by-2 with a polarity select and a static ripple divide-by-8, both with a reset (state 0000, div low). The select: pol = 0 counts clk_out's rising edges, pol = 1 its falling ones (div's edges move by half a tank period, 250 ps); a clock inverter, then ck = XNOR(clkb, pol) from a switched-rail inverter (pol = 0) and a pass gate (pol = 1), so clk sees one inverter in both states (8.64 / 7.54 fF at 0 V / vdd, typical, alike in both to 0.01 fF). clk to q rise at 2 GHz 146.96 / 148.20 ps (pol 0 / 1, typical); the states' mismatch (pol = 1's clk fall to q rise less pol = 0's clk rise to q rise) +1.24 / +1.43 / -1.26 ps at typical / slow / fast (div2_tspc's block bench on commit 04a94db, schematic) |
 | bbpd | StrongARM latch with an SR latch, d against its own complement |
 | bias_beta | beta multiplier with start-up; vbn biases osc_core's tail, vbp (its PMOS mirror gate) is unused |
@@ -308,9 +334,9 @@ prints the jitter. The logic around the model is onilck_ctrl itself, in Icarus t
 (onilck/closedloop.py). Benches share no results and keep no cache: the model bench and the loop
 bench each measure everything they use in their own run folder, every deck a new ngspice run
 (docs/conventions.md). docs/model.md and docs/noise.md give the method; docs/phase_noise.png is the
-phase noise by source from the model bench at typical in the sign-off run of e645b61 (the drawn bank
+phase noise by source from the model bench at typical in the sign-off run of 6c4054e (the drawn bank
 extracted, the switch injection; its generator is docs/plot_noise.py, which reads that bench's run
-folder: 403.5 fs rms in all). Every model figure is an estimate.
+folder: 413.1 fs rms in all: reference 204, oscillator 253, buffer 225, pulse generator 122 fs). Every model figure is an estimate.
 
 ## What it needs
 
@@ -355,20 +381,16 @@ printed digit, in 22 min 14 s and 24.5 core-minutes; `make loop` was not run on 
 this design (the loop bench outside signoff on 464aac4 at typical and slow is in docs/loop.md and
 notes/loop-dac-preset.md, on 03b7824 at fast in notes/loop-period-error.md).
 
-CI time: `.ci/run` on a fresh clone of commit 01044ee with an empty HOME, beside the shared lock,
-took 38 min 4 s on 8 cores and 190.9 core-minutes (user plus sys of `time .ci/run`: 189.2 + 1.7
-min), exit 0: bank_inj SIGNOFF PASS and onilck SIGNOFF PASS (onilck's spec check 1943 s, its four
-faults 162 s after it; 555 tests); within the 60 minutes on 8 cores and the project's 200
-core-minutes; on a 2-core machine that is about 95 minutes of both cores. The transistor relock
-run (one ngspice process, outside CI) shared the machine with it for its first 16 minutes. Against
-the run of cd85199 (190.7 core-minutes), the model bench now scans the kick's pull curve at each
-corner (about 300 core-seconds a corner) and the loop bench measures no kick (its logic runs with
-INJ's override naming the switch), and the fourth fault adds about 10 s of two cores
-(notes/ci-budget.md has the runs). The same on a fresh clone of d071278 (01044ee's design with the
-docs of its run) on an otherwise idle machine: 31 min 34 s and 155.9 core-minutes (154.4 + 1.5),
-exit 0, both SIGNOFF PASS, every figure of both configurations' spec/values.csv the same as in
-01044ee's run. The last, on a fresh clone of b1b6056 (d071278's design with docs corrected):
-35 min 56 s and 172.1 core-minutes (170.4 + 1.6), exit 0, both SIGNOFF PASS, the same figures.
+CI time: `.ci/run` on a fresh clone of commit 6c4054e with an empty HOME, beside the shared lock,
+took 20 min 25 s on 8 cores and 97.9 core-minutes (user plus sys, `/usr/bin/time` around `.ci/run`:
+96.7 + 1.2 min), exit 0: bank_inj SIGNOFF PASS and onilck SIGNOFF PASS (onilck's spec check 988 s,
+its four faults 128 s after it; 578 tests); within the 60 minutes on 8 cores and the project's 200
+core-minutes; on a 2-core machine that is about 49 minutes of both cores. The machine ran one
+transistor loop deck outside CI (one ngspice process) beside it for about its first 10 minutes.
+The same kind of run on earlier trees read 155.9 to 190.9 core-minutes (01044ee, d071278, b1b6056:
+notes/ci-budget.md). This run did no less work of its own kind (the same benches, decks and
+counts, six short logic cases more), and why it took about half was not measured; the machine's
+speed and load differ between runs, so the budget is better read from the slower ones.
 
 ## Layout of the project
 

@@ -101,7 +101,7 @@ stated.
 | d6..d0 | in | CMOS, static (the LSB dithered at up to 62.5 MHz) | each into dac_r2r's input inverter (PMOS 1u, NMOS 0.5u, L 0.13u); capacitance not stated | the DAC code; 0 = largest capacitance (lowest f) |
 | z4..z0 | in | CMOS, static | each into the gate of one NMOS switch of refd's trim (0.25u × 2^k, L 0.13u); capacitance not stated | refd's trim code, 16 nominal, a higher code is later |
 | inj_en | in | CMOS | 13.3 fF charge/vdd | taken at the reference's falling edge: a change 0.1 to 0.5 ns after rising edge n acts on edge n + 1, as a whole pulse or none |
-| div_rst | in | CMOS, active high | 12.1 fF charge/vdd | retimed by pulse_gen: the dividers are released at a fixed delay (div_rstb rises 273.9 / 384.2 / 205.4 ps after the edge at typical / slow / fast, pulse_gen's bench at each corner as above) after the next rising reference edge |
+| div_rst | in | CMOS, active high | 12.1 fF charge/vdd | retimed by pulse_gen: the dividers are released at a fixed delay (div_rstb rises 370.9 / 518.9 / 277.7 ps after the edge at typical / slow / fast, pulse_gen's bench at each corner on the tree of commit 16f824d, schematic; div8's block bench then leaves at least 170.9 ps either way of the detector's slot at every corner and pol state, on 15b7e2e) after the next rising reference edge |
 | pol | in | CMOS, static | into div2_tspc's pol buffer alone (one inverter, 1u/2u, L 0.13u); capacitance not stated | the divider's polarity select (div2_tspc's header): 0, div2_tspc counts clk_out's rising edges (the state the timing is designed for); 1, its falling edges, which moves div's edges by half a tank period (250 ps). The logic changes it only at an edge where it raises div_rst (a realignment follows) or at track_start; with POL.pol_ovr it follows the register at once |
 | div | out | CMOS, 125 MHz in lock | div8's output inverter (6u/12u, L 0.13u); inside it drives bbpd's d (18.0 fF at 0 V, 15.8 fF at vdd); sized for the logic's input (about 5 fF, an estimate) and 5 fF of wire; edges 42.2 / 36.9 ps (10-90 %, typical, div8's bench with that load on the tree of commit a9031bd, schematic) | the loop deck loads it with a bridge only (no capacitance) |
 | bb | out | CMOS | bbpd's NAND SR latch (1u devices); clk to bb 147.5 ps (d 20 ps early, typical, `make bench-bbpd`, schematic); load not stated: no bench loads it with the logic's input | set at refd (0.945 / 1.264 / 1.752 ns after the reference edge at fast / typical / slow, trim code 16, pulse_gen's bench at each corner as above) plus clk to bb (147.5 ps at typical; not measured at the other corners); the logic reads it at the next edge |
@@ -214,9 +214,9 @@ ramp and takes the bias as settled when the logic leaves BIAS, 256 ns after the 
 bias_beta's own bench starts it from a 1 us supply ramp (58.4 uA at 5 us, circuits/bias_beta.sp);
 the supply's ramp and the bias's start were never simulated with the logic, so the system must
 hold rst_n low until the supply and the bias have settled, and the datasheet's cold start figure
-adds to that time. In the sign-off run of commit 01044ee (`.ci/run`; model, its parameters from
+adds to that time. In the sign-off run of commit 6c4054e (`.ci/run`; model, its parameters from
 transistor runs with the drawn bank extracted, the switch and the kick measured at the landing
-codes, the coil at its corner's Q) cold start was 15.43 / 14.13 / 12.28 µs at typical / slow /
+codes, the coil at its corner's Q) cold start was 14.45 / 11.62 / 12.20 µs at typical / slow /
 fast, against the specification's 20 µs. Where the time went, in reference cycles (8 ns), from each
 corner's coldstart trace in that run (`python3 tools/coldstart_states.py
 build/signoff/onilck/spec/model/CORNER` on the run's folders; PULLIN's polarity tests, each an
@@ -225,28 +225,30 @@ to FAST; SLIP is the zero choice's slip, with its ALIGN and POL in their columns
 
 | corner | BIAS (with the reset's) | INJOFF | BANK | PULLIN + its polarity tests | ALIGN | POL | FAST | SLIP | ZCAL | SLOW | to lock | landed at |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typical | 34 | 16 | 1208 | 134 + 22 (1 test, 0 flips) | 0 | 0 (0 tests, 0 flips) | 64 | 0 | 323 | 130 | 1931 (15.43 µs) | bank 32, DAC 91 (code 91.11), ztrim 16, pol 1, offset +1.02 ps (spread 0.31) |
-| slow | 34 | 16 | 1138 | 90 + 22 (1 test, 0 flips) | 0 | 0 (0 tests, 0 flips) | 128 | 0 | 211 | 130 | 1769 (14.13 µs) | bank 27, DAC 83 (code 82.91), ztrim 16, pol 1, offset +1.76 ps (spread 0.34) |
-| fast | 34 | 16 | 876 | 96 + 22 (1 test, 0 flips) | 0 | 0 (0 tests, 0 flips) | 120 | 0 | 243 | 130 | 1537 (12.28 µs) | bank 36, DAC 82 (code 82.05), ztrim 16, pol 1, offset -0.59 ps (spread 0.33) |
+| typical | 34 | 16 | 1210 | 54 + 22 (1 test, 0 flips) | 0 | 0 (0 tests, 0 flips) | 116 | 0 | 227 | 130 | 1809 (14.45 µs) | bank 32, DAC 92 (code 91.95), ztrim 15, pol 1, offset +0.41 ps (spread 0.33) |
+| slow | 34 | 16 | 876 | 77 + 22 (1 test, 0 flips) | 0 | 0 (0 tests, 0 flips) | 121 | 0 | 179 | 130 | 1455 (11.62 µs) | bank 27, DAC 85 (code 85.03), ztrim 16, pol 1, offset +6.15 ps (spread 0.30) |
+| fast | 34 | 16 | 876 | 63 + 22 (1 test, 0 flips) | 0 | 0 (0 tests, 0 flips) | 64 | 0 | 323 | 130 | 1528 (12.20 µs) | bank 36, DAC 85 (code 85.72), ztrim 12, pol 1, offset +2.45 ps (spread 0.29) |
 
 With the kick in PULLIN every pull-in ended at the chosen zero with one polarity test and no flip,
 and no slip came (pol set to ZERO_POL at PULLIN's entry). The bank search is most of the time
-(1208 of the 1931 cycles at typical: its windows widen where a trial lies near the target), then
-the zero calibration. In the sign-off run of eb59562 (the switch pulling in PULLIN) cold start was
-12.68 / 15.57 / 14.08 µs.
+(1210 of the 1809 cycles at typical: its windows widen where a trial lies near the target), then
+the zero calibration. Earlier sign-off runs, each on its own design: 15.43 / 14.13 / 12.28 µs in
+that of 01044ee (before the switch was held off between pulses and the harness's release was
+mended: notes/switch-off-release-rows.md), 12.68 / 15.57 / 14.08 µs in that of eb59562 (the switch
+pulling in PULLIN).
 
 ## Modes
 
 | mode | how | exercised by the logic bench (benches/logic.py, RTL around the model)? |
 |---|---|---|
-| automatic calibration and lock | reset, CTRL 0x03 and POL 0x00 (the reset values) | yes, on the model bench's measured curves of both injections at three corners' parameters (the logic bench in the sign-off run of 01044ee, `python3 benches/logic.py` under signoff: failures = 0 over 71 cases, twelve listed checks of nine cases not counted). Cold starts at three corners' parameters (15.43 / 14.13 / 12.28 µs at typical / slow / fast, every one ending at pol 1 with no slip); with INJ's override naming the switch, pull-ins at the other zero (the tank moved there as ALIGN is first entered: a stand-in) slipped to the chosen one (zero_coldstart), a slip misread and corrected (zero_misread), a loss in the slip (loss_slip); a reference loss during PULLIN, POL, FAST and ZCAL (the loss cases, every step redone); the search's tie (search_tie, three seeds); its highest and lowest landings at each corner (listed misses: the count read the other side of its edge at the cases' seed, the cold starts locked); drift steps at three corners, the two temperature ramps at each corner from the worst landing, loss of lock; the polarity tests and catches (the tank moved by half a tank period at ALIGN, in POL, in FAST and in ZCAL) |
-| reference loss and relock | automatic (RELOCK: the kick from the first returning edge, codes held 14 cycles, then ALIGN and POL; a return at the other zero slipped to the chosen one; the steps not finished before the loss run again; a loss in BANK searches again; the codes are held without a slip's offset or step from the loss's detection) | yes, on the model bench's measured curves of both injections at three corners' parameters (the logic bench in the sign-off run of 01044ee: failures = 0 over 71 cases, twelve listed checks of nine cases, none of them a relock check): relock, 16 returning phases each, and switch_relock, 32, read to the definition: 21 / 18 / 19 cycles at typical / slow / fast at worst, every return at the chosen zero (pol 1), locked again 171 cycles after each return; with INJ's override naming the switch, a return at the other zero slipped to the chosen one (loss_slip, slip_brake); a loss in BANK, in a slip (the codes held from its detection) and while div_rst holds the divider (the recovery cases) |
+| automatic calibration and lock | reset, CTRL 0x03 and POL 0x00 (the reset values) | yes, on the model bench's measured curves of both injections at three corners' parameters (the logic bench in the sign-off run of 6c4054e, `python3 benches/logic.py` under signoff: failures = 0 over 77 cases, twelve listed checks of nine cases not counted). Cold starts at three corners' parameters (15.43 / 14.13 / 12.28 µs at typical / slow / fast on the cases' parameters of db26136, every one ending at pol 1 with no slip); with INJ's override naming the switch, pull-ins at the other zero (the tank moved there as ALIGN is first entered: a stand-in) slipped to the chosen one (zero_coldstart), a slip misread and corrected (zero_misread), a loss in the slip (loss_slip); a reference loss during PULLIN, POL, FAST and ZCAL (the loss cases, every step redone); the search's tie (search_tie, three seeds); its highest and lowest landings at each corner (listed misses: the count read the other side of its edge at the cases' seed, the cold starts locked); drift steps at three corners, the two temperature ramps at each corner (from the landing their cases' cold starts reach, not the worst one the search allows: their landing cases are listed misses), loss of lock and the restart after it (lossoflock_restart at typical and slow), SLOW's time-out and its restart (slow_timeout_typical); the polarity tests and catches (the tank moved by half a tank period at ALIGN, in POL, in FAST and in ZCAL) |
+| reference loss and relock | automatic (RELOCK: the kick from the first returning edge, codes held 14 cycles, then ALIGN and POL; a return at the other zero slipped to the chosen one; the steps not finished before the loss run again; a loss in BANK searches again; the codes are held without a slip's offset or step from the loss's detection) | yes, on the model bench's measured curves of both injections at three corners' parameters (the logic bench in the sign-off run of 6c4054e: failures = 0 over 77 cases, twelve listed checks of nine cases, none of them a relock check): relock, 16 returning phases each, and switch_relock, 32, read to the definition: 21 / 18 / 19 cycles at typical / slow / fast at worst, every return at the chosen zero (pol 1), locked again 171 cycles after each return; with INJ's override naming the switch, a return at the other zero slipped to the chosen one (loss_slip, slip_brake); a loss in BANK, in a slip (the codes held from its detection) and while div_rst holds the divider (the recovery cases) |
 | loss of lock and a new search | automatic (INJOFF: a new bank search, its count started clean, every catch re-armed) | yes: research_lock at three corners (a 250 ps kick while locked), research_step_slow (a -1 % step), research_restart_slow (CTRL.restart while locked): each ends locked on the codes the search's rule allows |
 | calibration failure | automatic (FAIL: cal_fail, bank 32, DAC 64, ztrim 16, injection off; left by reset, CTRL.restart or seq_en cleared) | yes, at typical's parameters, each case asking for FAIL, the parked codes and no lock: calfail (a target below the bank's range: fail_low set) and, each with its flag alone of FLAGS[3:0] and FLAGS2 0, calfail_high (a target above the whole range: fail_high), calfail_dead (an oscillator that never starts, div static: fail_dead), calfail_rail (a -2 % step of the tank's frequency at PULLIN's entry walks the DAC to code 127: fail_rail; the rail at code 0 is made by no case). BANK's time-out (FLAGS2[0]) is not reached on this tree (a dead div fails the search's first count, the longest search is 2726 cycles): it is met only on the planted fault logic_search_abort |
 | overrides (bank_ovr, dac_ovr, ztrim_ovr) | CTRL[2..4] with BANK, DAC, ZTRIM; ztrim_ovr also skips the polarity tests, the catches and the zero calibration; a change of an override's value in SLOW or LOCKED starts the lock monitor again | yes: ztrim_ovr_typical (a cold start under ztrim_ovr: no ZCAL, no flip, locked); that the codes reach the outputs (registers case); no closed loop with bank_ovr or dac_ovr |
-| polarity override (pol_ovr) | POL[0] = 1 with the polarity in POL[1]: the select follows POL[1], the polarity tests are skipped and no catch or slip flips it; the other polarity asked while the tank is pulled starts again from INJOFF | yes: pol_ovr_locked_typical (written while locked: locked falls at once, locked again at pol 0 9041 cycles after the write, after a second start; under the override no test or slip brings the tank to that polarity's zero); pol and POL_RD[0] (registers case) |
-| starting polarity | POL[1] with POL[0] = 0: BIAS and track_start take it as pol, and the tests and catches may flip it | yes: two cold starts from pol 1 on the measured curves (the logic bench on commit bf56084: switch_coldstart_pol1 on typical's, locked at pol 1 in 16.78 µs; pullin_other_slow_pol1 on slow's, flipped to pol 0, locked in 15.17 µs) and track_start taking it (registers case); the transistor loop deck presets its wrapper's POL this way |
-| start in tracking (track_start) | CTRL[6] with BANK, DAC, DAC_FRAC, ZTRIM and POL[1]; the lock monitor's counts 1024 cycles long until lock | yes: the drift-step cases and slip_flat start this way; track_locked_typical (while locked, wrong codes: never locked at them, a loss of lock and a new search), track_in_bank_typical (during BANK: the search dropped); the transistor loop deck starts its wrapper this way too |
+| polarity override (pol_ovr) | POL[0] = 1 with the polarity in POL[1]: the select follows POL[1], the polarity tests are skipped and no catch or slip flips it; the other polarity asked while the tank is pulled starts again from INJOFF | yes: pol_ovr_locked_typical (written while locked: locked falls at once, locked again at pol 0 8736 cycles after the write, in the third start, after a SLOW time-out; under the override no test or slip brings the tank to that polarity's zero; the case sets no time limit); pol and POL_RD[0] (registers case) |
+| starting polarity | POL[1] with POL[0] = 0: BIAS and track_start take it as pol, and the tests and catches may flip it | yes: two cold starts from pol 1 on the measured curves (the logic bench on the tree of 8ce20c5, `signoff sim signoff/onilck.toml logic`: switch_coldstart_pol1 on typical's, locked at pol 1 in 14.52 µs; pullin_other_slow_pol1 on slow's, locked at pol 1 after one slip in 16.76 µs) and track_start taking it (registers case); the transistor loop deck presets its wrapper's POL this way |
+| start in tracking (track_start) | CTRL[6] with BANK, DAC, DAC_FRAC, ZTRIM and POL[1]; the lock monitor's counts 1024 cycles long until lock | yes: the drift-step cases and slip_flat start this way; track_locked_typical and track_locked_late_typical (while locked; listed misses: their preset codes lie inside the pull range on the cases' parameters, and the runs end unlocked, in SLOW or after its time-out: tests/cases/listed_misses.txt), track_in_bank_typical (during BANK: the search dropped); the transistor loop deck starts its wrapper this way too |
 | injection off (inj_off) | CTRL[5] | only that inj_en falls (registers case) |
 | restart | CTRL[7] (also clears POL_RD's catch flag and flip count, FLAGS[5] and FLAGS2) | yes: research_restart_slow (while locked); the state returns to BIAS (registers case) |
 | IDLE (sequencer off) | CTRL.seq_en = 0, in any state | yes: seq_en_off_typical (cleared during the sequence: IDLE within 2 cycles, injection off; set again: BIAS and lock) |
@@ -263,39 +265,39 @@ signoff's, copied).
 
 <!-- results table: begin (written by docs/datasheet_table.py from a sign-off run; do not edit) -->
 
-From the sign-off run of commit 01044ee (.ci/run on a fresh clone with an empty HOME): signoff's spec/values.csv, spec/table.md and report.json of each configuration (written by docs/datasheet_table.py). min and max are over every corner (and mismatch sample) measured; typ is the typical corner's value (with mismatch samples: their median). — : no value in the run.
+From the sign-off run of commit 6c4054e (.ci/run on a fresh clone with an empty HOME, beside the shared lock): signoff's spec/values.csv, spec/table.md and report.json of each configuration (written by docs/datasheet_table.py). min and max are over every corner (and mismatch sample) measured; typ is the typical corner's value (with mismatch samples: their median). — : no value in the run.
 
 Verdicts of the run: onilck: SIGNOFF PASS; bank_inj: SIGNOFF PASS.
 
 | row | figure | limit | min | typ | max | corners measured | verdict (signoff's) | from |
 |---|---|---|---|---|---|---|---|---|
-| onilck: range_low | `tuning.f_lowest_ghz` | ≤ 1.96 GHz | 1.637 | 1.699 | 1.759 | typical, slow, fast | met | transistors, the drawn bank extracted (other blocks schematic) |
-| onilck: range_high | `tuning.f_highest_ghz` | ≥ 2.04 GHz | 2.478 | 2.508 | 2.528 | typical, slow, fast | met | transistors, the drawn bank extracted (other blocks schematic) |
-| onilck: bank_overlap | `tuning.overlap_pct` | ≥ 30 % | 283.1 | 343.4 | 394.5 | typical, slow, fast | met | transistors, the drawn bank extracted (other blocks schematic) |
-| onilck: varactor_span | `tuning.span_steps` | ≥ 2 steps | 4.434 | 4.434 | 4.434 | typical | met | transistors, the drawn bank extracted (other blocks schematic) |
-| onilck: jitter | `model.jitter_ps` | ≤ 1.5 ps | 0.3269 | 0.3989 | 0.5015 | typical, slow, fast | met | model (parameters from transistor runs of the extracted bank) |
-| onilck: jitter_stretch | `model.jitter_ps` | ≤ 1 ps | 0.3269 | 0.3989 | 0.5015 | typical, slow, fast | stretch, gates nothing: met on the schematic (stretch) | model (parameters from transistor runs of the extracted bank) |
-| onilck: spur | `loop.spur_dbc` | ≤ -40 dBc | -66.36 | -49.99 | -49.99 | typical, slow, fast | met | transistors, the drawn bank extracted (other blocks schematic) |
-| onilck: period_error | `loop.period_pp_ps` | ≤ 5 ps | 0.9568 | 1.75 | 2.343 | typical, slow, fast | met | transistors, the drawn bank extracted (other blocks schematic) |
-| onilck: period_error_stretch | `loop.period_pp_ps` | ≤ 2 ps | 0.9568 | 1.75 | 2.343 | typical, slow, fast | stretch, gates nothing: missed on the schematic (stretch) | transistors, the drawn bank extracted (other blocks schematic) |
-| onilck: duty_locked | `loop.duty_dev_pct` | ≤ 3 % | 0.4523 | 0.5783 | 0.9554 | typical, slow, fast | met | transistors, the drawn bank extracted (other blocks schematic) |
-| onilck: duty | `buffer.duty_pct` | 47 to 53 % | 48.92 | 49.95 | 50.5 | typical, slow, fast, 90 values | met | transistors, the drawn bank extracted (other blocks schematic) |
+| onilck: range_low | `tuning.f_lowest_ghz` | ≤ 1.96 GHz | 1.636 | 1.698 | 1.758 | typical, slow, fast | met | transistors, the drawn bank extracted (other blocks schematic) |
+| onilck: range_high | `tuning.f_highest_ghz` | ≥ 2.04 GHz | 2.479 | 2.506 | 2.51 | typical, slow, fast | met | transistors, the drawn bank extracted (other blocks schematic) |
+| onilck: bank_overlap | `tuning.overlap_pct` | ≥ 30 % | 279.5 | 346.1 | 379.2 | typical, slow, fast | met | transistors, the drawn bank extracted (other blocks schematic) |
+| onilck: varactor_span | `tuning.span_steps` | ≥ 2 steps | 4.461 | 4.461 | 4.461 | typical | met | transistors, the drawn bank extracted (other blocks schematic) |
+| onilck: jitter | `model.jitter_ps` | ≤ 1.5 ps | 0.3233 | 0.4131 | 0.5297 | typical, slow, fast | met | model (parameters from transistor runs of the extracted bank) |
+| onilck: jitter_stretch | `model.jitter_ps` | ≤ 1 ps | 0.3233 | 0.4131 | 0.5297 | typical, slow, fast | stretch, gates nothing: met on the schematic (stretch) | model (parameters from transistor runs of the extracted bank) |
+| onilck: spur | `loop.spur_dbc` | ≤ -40 dBc | -52.37 | -49.98 | -46.83 | typical, slow, fast | met | transistors, the drawn bank extracted (other blocks schematic) |
+| onilck: period_error | `loop.period_pp_ps` | ≤ 5 ps | 1.813 | 1.813 | 3.062 | typical, slow, fast | met | transistors, the drawn bank extracted (other blocks schematic) |
+| onilck: period_error_stretch | `loop.period_pp_ps` | ≤ 2 ps | 1.813 | 1.813 | 3.062 | typical, slow, fast | stretch, gates nothing: missed on the schematic (stretch) | transistors, the drawn bank extracted (other blocks schematic) |
+| onilck: duty_locked | `loop.duty_dev_pct` | ≤ 3 % | 0.4561 | 0.646 | 1.128 | typical, slow, fast | met | transistors, the drawn bank extracted (other blocks schematic) |
+| onilck: duty | `buffer.duty_pct` | 47 to 53 % | 49.24 | 50.01 | 50.58 | typical, slow, fast, 90 values | met | transistors, the drawn bank extracted (other blocks schematic) |
 | onilck: pd_offset | `pd.offset_ps` | ≤ 3 ps | 0.07845 | 0.3939 | 1.276 | typical, 30 values | met | schematic (bbpd alone) |
-| onilck: track_bw | `model.track_bw_mhz` | 5 to 12 MHz | 7.767 | 9.238 | 10.72 | typical, slow, fast | met | model (parameters from transistor runs of the extracted bank) |
-| onilck: drift_bw | `model.drift_bw_khz` | ≤ 100 kHz | 52.6 | 61.74 | 70.09 | typical, slow, fast | met | model (parameters from transistor runs of the extracted bank) |
-| onilck: cold_start | `model.coldstart_us` | ≤ 20 us | 12.28 | 15.43 | 15.43 | typical, slow, fast | met | model (parameters from transistor runs of the extracted bank) |
-| onilck: relock | `model.relock_cycles` | ≤ 24 cycles | 20 | 21 | 23 | typical, slow, fast | met | model (parameters from transistor runs of the extracted bank) |
-| onilck: power | `loop.power_mw` | ≤ 18 mW | 10.28 | 10.28 | 10.28 | typical | met | transistors, the drawn bank extracted (other blocks schematic) |
-| onilck: lock_typical | `loop.wander_ps` | ≤ 3 ps | 1.342 | 1.342 | 1.342 | typical | met | transistors, the drawn bank extracted (other blocks schematic) |
-| onilck: lock_corners | `loop.wander_ps` | ≤ 3 ps | 1.342 | 1.342 | 2.028 | typical, slow, fast | met | transistors, the drawn bank extracted (other blocks schematic) |
-| onilck: agreement | `loop.agree_pct` | ≤ 20 % | 3.843 | 6.386 | 6.97 | typical, slow, fast | met | model against transistors, the drawn bank extracted (other blocks schematic) |
+| onilck: track_bw | `model.track_bw_mhz` | 5 to 12 MHz | 7.249 | 8.371 | 8.371 | typical, slow, fast | met | model (parameters from transistor runs of the extracted bank) |
+| onilck: drift_bw | `model.drift_bw_khz` | ≤ 100 kHz | 57.19 | 66.78 | 73.46 | typical, slow, fast | met | model (parameters from transistor runs of the extracted bank) |
+| onilck: cold_start | `model.coldstart_us` | ≤ 20 us | 11.62 | 14.45 | 14.45 | typical, slow, fast | met | model (parameters from transistor runs of the extracted bank) |
+| onilck: relock | `model.relock_cycles` | ≤ 24 cycles | 22 | 23 | 23 | typical, slow, fast | met | model (parameters from transistor runs of the extracted bank) |
+| onilck: power | `loop.power_mw` | ≤ 18 mW | 10.26 | 10.26 | 10.26 | typical | met | transistors, the drawn bank extracted (other blocks schematic) |
+| onilck: lock_typical | `loop.wander_ps` | ≤ 3 ps | 1.859 | 1.859 | 1.859 | typical | met | transistors, the drawn bank extracted (other blocks schematic) |
+| onilck: lock_corners | `loop.wander_ps` | ≤ 3 ps | 1.259 | 1.859 | 1.859 | typical, slow, fast | met | transistors, the drawn bank extracted (other blocks schematic) |
+| onilck: agreement | `loop.agree_pct` | ≤ 20 % | 7.602 | 7.602 | 11.11 | typical, slow, fast | met | model against transistors, the drawn bank extracted (other blocks schematic) |
 | onilck: logic_bench | `logic.failures` | ≤ 0 checks | 0 | 0 | 0 | typical | met | RTL (Icarus, cocotb) |
-| onilck: logic_cases | `logic.cases` | ≥ 5 cases | 71 | 71 | 71 | typical | met | RTL (Icarus, cocotb) |
+| onilck: logic_cases | `logic.cases` | ≥ 5 cases | 77 | 77 | 77 | typical | met | RTL (Icarus, cocotb) |
 | onilck: logic_reset | `logic.reset_unknowns` | ≤ 0 bits | 0 | 0 | 0 | typical | met | RTL (Icarus, cocotb) |
 | onilck: slack_setup | `flow.setup_slack_ns` | ≥ 0 ns | 0.4329 | 0.4329 | 0.4329 | typical | met | routed netlist (OpenROAD flow) |
 | onilck: slack_hold | `flow.hold_slack_ns` | ≥ 0 ns | 0.1037 | 0.1037 | 0.1037 | typical | met | routed netlist (OpenROAD flow) |
 | onilck: route_clean | `flow.violations` | ≤ 0 violations | 0 | 0 | 0 | typical | met | routed netlist (OpenROAD flow) |
-| bank_inj: bank_dnl | `bank.dnl_lsb` | ≤ 0.5 LSB | 0.03556 | 0.03975 | 0.04591 | typical, slow, fast | met | extracted layout (bank_inj alone) |
+| bank_inj: bank_dnl | `bank.dnl_lsb` | ≤ 0.5 LSB | 0.03556 | 0.04009 | 0.04592 | typical, slow, fast | met | extracted layout (bank_inj alone) |
 
 <!-- results table: end -->
 
@@ -365,14 +367,22 @@ The tuning curves, lock transient and phase noise are drawn from the sign-off ru
   the results table's row spur. Its cost is that it can lock the tank at
   either of two crossings half a tank period apart: div2_tspc's polarity select (pol, driven by the
   logic's polarity tests) puts div back in the detector's slot at either one (below). The switch's
-  n-well follows the higher tank node through two small PMOS (XWp, XWn, 2u each), so that the
-  tank's swing above vdd forward biases its junctions by at most 0.097 / 0.105 / 0.083 V at typical
-  / slow / fast while locked, 0.37 V in the loop deck's first nanosecond (the loop bench's
-  junction_fwd_v and junction_fwd_run_v in the sign-off run of 01044ee).
-- Pulse width: inj is 96.5 ps wide at typical, 123.8 ps slow, 74.1 ps fast, and the switch's
-  gate injb is below vdd/2 for 97.2 / 124.8 / 74.7 ps (pulse_gen's block bench with inj
-  into bank_inj itself, at each corner on the tree of commit db26136, schematic; the kick's pulse
-  102.5 / 131.5 / 81.3 ps wide in the same runs: pulse_gen's header), where the
+  n-well nw follows the higher tank node through two PMOS ties (XWp, XWn, 4u each) and holds
+  between the peaks on a 2.4 pF MIM reservoir (XCr), at vdd at rest through XRw (about 100 kohm);
+  the switch's driver has its PMOS source and well on nw, so the switch's gate rests at the well
+  between pulses and the switch stays off at the tank's peaks (0.07 / 0.26 / 0.30 uA at its peak
+  between pulses at typical / slow / fast, against 86 / 16 / 505 uA with the gate at vdd:
+  benches/blocks/inj_idle.sp on the tree of 19a4ecb, schematic). The switch's p+ junctions to nw
+  are forward biased by at most 0.132 / 0.174 / 0.137 V while locked, 0.37 V in the loop deck's
+  first nanosecond (a bank switch's plate), and the driver's thin oxides hold nw against vss
+  between pulses, at most 1.567 / 1.421 / 1.738 V (the loop bench's junction_fwd_v,
+  junction_fwd_run_v and oxide_max_v in the sign-off run of 6c4054e); the kit's voltage ratings
+  were not read.
+- Pulse width: inj is 98.0 ps wide at typical, 126.0 ps slow, 75.2 ps fast (pulse_gen's block
+  bench with inj into bank_inj itself, at each corner on the tree of commit 16f824d, schematic; the
+  kick's pulse 102.5 / 131.5 / 81.3 ps wide in the same runs: pulse_gen's header); on the tank the
+  switch's gate injb is below vdd - 0.35 V for 106.8 / 142.7 / 80.3 ps (benches/blocks/inj_idle.sp
+  on 19a4ecb, schematic, the well at its level between pulses), where the
   specification says about 100 ps. The delay that sets it is part RC (an rppd and a cap_cmim) and
   part two inverters' gate delays, which slow at the slow corner: the width widens at slow and
   narrows at fast, against the switch's on-resistance, which is high at slow and low at fast, so

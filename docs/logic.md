@@ -366,7 +366,8 @@ about 11 core-minutes when it was stopped in its second detailed-routing pass. T
   drift_step cases on the tree of commit 8ce20c5, `signoff sim signoff/onilck.toml logic`, "The run
   on 8ce20c5" below): 61.7 kHz typical, 70.1 kHz slow, 52.6 kHz fast, against the specification's
   100 kHz; the sign-off run of 01044ee read the same 61.7 / 70.1 / 52.6 kHz (the row drift_bw, model
-  with onilck_ctrl). On bf56084's cases (b29ff13's parameters; history) they read 68.7, 79.8 and
+  with onilck_ctrl, on its own parameters), and the sign-off run of 6c4054e 66.8 / 73.5 / 57.2 kHz
+  (on the parameters its model bench measured with bank_inj's switch held off between pulses). On bf56084's cases (b29ff13's parameters; history) they read 68.7, 79.8 and
   58.1 kHz, on d69cfa2's (the current injection's parameters; history) 54.9, 62.1 and 49.3 kHz. The
   slew also bounds the ramp the loop follows: 0.735 % of f (the temperature run's 0 to 100 C) needs
   about 155000 cycles at the steep part of the varactor; the ramp cases take 320000 (below: on
@@ -1017,8 +1018,8 @@ in place of the single typical-like stand-in each.
 - The polarity test reads only signs at the trim's two ends: a tank held beyond the trim's reach
   in the right polarity (the codes far off, e.g. after a catch's runaway) reads wrong in both, and
   the sequence then goes on with the last test's polarity (notes/logic-polarity-catch.md).
-- Cold start: the bank search (876 / 1138 / 1208 cycles at fast / slow / typical in the cold
-  starts of the sign-off run of 01044ee; 1208 in every typical run of the sweep on 8ce20c5, 1138
+- Cold start: the bank search (876 / 876 / 1210 cycles at fast / slow / typical in the cold
+  starts of the sign-off run of 6c4054e, 876 / 1138 / 1208 in that of 01044ee; 1208 in every typical run of the sweep on 8ce20c5, 1138
   to 1210 at slow, 876 to 1138 at fast; 1010 at every corner in the run this bullet was first
   written from) is the largest part, and it
   depends on where the target falls among the trials' frequencies: three unsure counts (bits 5, 3

@@ -40,44 +40,46 @@ L = (2π f0)² σ² T_s).
   reference copy. The DC point is not a moving edge's crossing (clk_out sat at 1.13 V in the run
   below), so this too is a rough figure.
 
-## Figures (schematic, estimated wire loads, bank_inj before it was drawn; an estimate)
+## Figures (the sign-off run of 6c4054e; model estimates, parameters from transistor runs)
 
-The table: one run at the typical corner, bank 32, DAC 28 (the loop bench's preset for 2 GHz at
-typical then), of `onilck.noise.sources` through docs/plot_noise.py's former `measure` command
-on 2026-12-19, in the work committed as a9031bd, with the working tree's cells of that day, whose
-divide-by-2 had gained a reset port that onilck/tank.py's deck did not yet connect: the run tied it
-to vdd. Not rerun since; slow and fast were not run.
+The model bench of the sign-off run of commit 6c4054e (`.ci/run` on a fresh clone; `signoff run
+signoff/onilck.toml`, bench model at each corner): the noise sources at the landing codes of each
+corner's calibration (bank 32, DAC 92 / bank 27, DAC 84 / bank 36, DAC 85), bank_inj's extracted
+netlist, the other blocks schematics with estimated wire loads; beta is the pull's small-signal step
+at the lock point that calibration reached. The per-source jitter terms were read from that run's
+noise.json and model_params.json with onilck.model.jitter (docs/plot_noise.py's computation).
 
-| figure | value |
-|---|---|
-| f0 of the free tank | 2.00223 GHz |
-| Γ_rms at outp / outn (fit) | 0.292 / 0.264 |
-| Γ dc term outp / outn | −0.013 / +0.011 |
-| Γ_eff,rms outp / outn (weighted by the white density) | 0.238 / 0.207 |
-| q_max (C_p 3.29 pF × V_peak 0.415 V) | 1.36 pC |
-| white current density at f0, mean over the cycle, outp / outn | 3.78e-22 / 3.81e-22 A²/Hz |
-| current density at 10 kHz, mean, outp / outn | 6.7e-17 / 6.9e-17 A²/Hz |
-| largest Aitken correction of a kick's shift | 49 fs (of shifts up to about 0.6 ps) |
-| L_osc at 1 MHz / 10 MHz | −104.5 / −129.9 dBc/Hz (white part alone −125.6 / −145.6) |
-| L_pulse (σ 283 fs a pulse, r's slew 19.7 V/ns) | −129.9 dBc/Hz |
-| L_buf (σ 312 fs an edge, slew 17.2 V/ns) | −141.1 dBc/Hz |
-| cost of sources() | 83.3 core-seconds of ngspice (68 s wall, 2 processes) |
+| figure | typical | slow | fast |
+|---|---|---|---|
+| f0 of the free tank | 2.00033 GHz | 1.99991 GHz | 1.99702 GHz |
+| Γ_rms at outp / outn (fit) | 0.285 / 0.282 | 0.285 / 0.282 | 0.358 / 0.267 |
+| Γ dc term outp / outn | +0.012 / −0.013 | −0.000 / −0.002 | −0.012 / +0.005 |
+| Γ_eff,rms outp / outn (weighted by the white density) | 0.239 / 0.238 | 0.242 / 0.243 | 0.285 / 0.259 |
+| q_max (C_p × V_peak) | 1.43 pC (3.34 pF × 0.429 V) | 1.32 pC (3.37 pF × 0.393 V) | 1.66 pC (3.36 pF × 0.494 V) |
+| white current density at f0, mean over the cycle, outp / outn | 3.88e-22 / 3.91e-22 A²/Hz | 4.18e-22 / 4.22e-22 A²/Hz | 4.23e-22 / 4.20e-22 A²/Hz |
+| current density at 10 kHz, mean, outp / outn | 6.7e-17 / 6.9e-17 A²/Hz | 6.8e-17 / 6.9e-17 A²/Hz | 7.7e-17 / 7.8e-17 A²/Hz |
+| largest Aitken correction of a kick's shift | 156 fs | 81 fs | 103 fs |
+| L_osc at 1 MHz / 10 MHz | −101.8 / −127.6 dBc/Hz | −105.8 / −131.7 dBc/Hz | −102.0 / −127.8 dBc/Hz |
+| L_pulse (σ a pulse, r's slew) | −130.4 dBc/Hz (269 fs, 17.8 V/ns) | −128.7 dBc/Hz (326 fs, 12.3 V/ns) | −130.4 dBc/Hz (268 fs, 24.2 V/ns) |
+| L_buf (σ an edge, slew) | −132.0 dBc/Hz (899 fs, 16.9 V/ns) | −137.0 dBc/Hz (500 fs, 10.6 V/ns) | −127.0 dBc/Hz (1600 fs, 25.0 V/ns) |
+| beta at the lock point | 0.341 | 0.303 | 0.332 |
+| jitter, 10 kHz to 62.5 MHz: in all (reference, oscillator, buffer, pulse generator) | 413.1 fs (204, 253, 225, 122) | 323.3 fs (190, 184, 125, 138) | 529.7 fs (201, 258, 400, 119) |
 
-At typical the low-frequency excess through the dc term sets L_osc below about 10 MHz. With
-beta = 0.3 as a stand-in (not the model bench's), onilck.model.jitter integrated that run's
-sources from 10 kHz to 62.5 MHz to 323 fs rms (reference 189, oscillator 220, pulse generator 119,
-buffer 78 fs).
+At typical the low-frequency excess through the dc term sets L_osc below about 10 MHz. The buffer's
+term is largest at fast, where its σ an edge is largest; it rests on the buffer's DC point, not a
+moving edge's crossing (Method, above), so it is the roughest of the four. The jitter row is the
+results table's jitter (model estimate).
 
-docs/phase_noise.png is from the model bench at typical, `signoff sim signoff/onilck.toml model
---corner typical` on the tree of commit b0c59f2 (the noise sources at bank 36, DAC 113, where the
-calibration lands, and beta 0.421 at its lock point; bank_inj's schematic with its estimated wire
-loads, pulse_gen's RC-only pulse width): 405 fs rms in all (reference 232, buffer 224, oscillator
-195, pulse generator 146 fs; model, schematic), made by `python3
-docs/plot_noise.py RUN_FOLDER --run "..."` from that bench's noise.json and model_params.json. The
-plot shows the four terms, the reference floor before the injection's low-pass (−150 dBc/Hz ×
-16², −125.9 dBc/Hz), their sum and the integrated jitter, marked as an estimate. The sign-off run
-of commit 1b60ef2 gave 404 fs (reference 233, buffer 224, oscillator 193, pulse generator 147 fs,
-beta 0.423).
+docs/phase_noise.png is from the model bench at typical of that run, made by `python3
+docs/plot_noise.py RUN_FOLDER --out docs/phase_noise.png --run "..."` from the bench's run folder
+(build/signoff/onilck/spec/model/typical: its noise.json and model_params.json): 413 fs rms in all
+(reference 204, oscillator 253, buffer 225, pulse generator 122 fs; model, the drawn bank
+extracted). The plot shows the four terms, the reference floor before the injection's low-pass
+(−150 dBc/Hz × 16², −125.9 dBc/Hz), their sum and the integrated jitter, marked as an estimate.
+
+The earlier table of this section (one run at typical, bank 32, DAC 28, on the work committed as
+a9031bd, with bank_inj's schematic and the former current injection) and the plot of b0c59f2 (405
+fs) are history, kept in this file's git history and not rerun.
 
 ## Checks made on the method (typical, bank 32, DAC 28, six kicks of a first schedule)
 
@@ -89,6 +91,6 @@ Run from the command line in the work committed as a9031bd.
 
 ## Not done
 
-- Slow and fast corners; the ISF with more kicks; the settling of the slow mode (the buffer's
+- The ISF with more kicks (24 a run at every corner); the settling of the slow mode (the buffer's
   coupling, about 2 ns) beyond what four to six periods and the extrapolation give.
 - The pulse generator's and the buffer's later stages, and any flicker in their timing.

@@ -148,7 +148,7 @@ and pulse_gen), at each corner, schematic, with both pol states, each timed from
 | the detector's slot: its counted clk edge after ref (mod 500 ps), refd at code 16, pol = 1 / pol = 0 | 555.4 / 556.9 ps | 773.0 / 774.5 ps | 415.1 / 413.7 ps | blocks/div8 |
 | release margin at the slot: the locked edges may come earlier / later by, pol = 1 // pol = 0 | 235.4 / 264.6 // 239.3 / 260.7 ps | 325.2 / 174.8 // 329.1 / 170.9 ps | 174.8 / 325.2 // 176.8 / 323.2 ps | blocks/div8 |
 | bbpd offset, no mismatch (signed) | +0.18 ps | -0.27 ps | +2.21 ps | pd, outside signoff on the tree of 03e8b3f (below) |
-| bbpd offset, 30 seeds of mos_tt_mismatch | mean +0.18, sigma 0.41, worst +1.14 ps | | | pd (not rerun) |
+| bbpd offset, 30 seeds of mos_tt_mismatch (signed) | mean -0.03, sigma 0.53, worst -1.28 ps (magnitudes 0.08 to 1.28 ps) | | | pd, the sign-off run of 6c4054e (its 30 samples' offset_signed_ps) |
 | bbpd offset (search to 0.01 ps), resolution | +0.77 ps (with the SR latch preset; -1.27 ps without), 0.007 ps | | | blocks/bbpd |
 | bbpd clk to bb (d 20 ps early) / to bbb (d 20 ps late) | 147.5 / 90.0 ps | | | blocks/bbpd |
 
@@ -293,7 +293,8 @@ SPICE_USERINIT_DIR=build/spiceinit PDK=ihp-sg13g2 ngspice -b build/pd/hand.sp | 
 ```
 
 For a mismatch sample, use a copy of the corner file with `mos_tt_mismatch` in place of `mos_tt` and
-add `.option seed=N` to the wrapper. That was run for seeds 1 to 30 (the figures above).
+add `.option seed=N` to the wrapper. The 30 samples above are signoff's own (its fixed seeds, the
+sign-off run of 6c4054e), not this command's.
 
 ## Not done
 - The pd deck without mismatch (outside signoff, the commands above with each corner's file, on the

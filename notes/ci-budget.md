@@ -507,3 +507,18 @@
   same work took 190.9 core-minutes in 01044ee's run, with one ngspice process beside it for its
   first 16 minutes: 35 core-minutes between two runs of the same figures, more than the margin
   under the 200 that the slower one left.
+
+## The run of 6c4054e: the switch off between pulses, the divider's release centred, six cases
+
+- What the work adds: six short logic cases (23038 cycles together, about 5 s of the logic bench),
+  nothing else that runs in CI; the benches' decks and counts are those of 01044ee.
+- `.ci/run` on a fresh clone of 6c4054e with an empty HOME, beside the shared lock, timed by
+  `/usr/bin/time` around it: 20 min 25 s on 8 cores (an AMD EPYC machine), 97.9 core-minutes (user
+  96.7 + sys 1.2 min), exit 0: bank_inj SIGNOFF PASS, onilck SIGNOFF PASS (24 of 24 spec items, 4 of
+  4 faults); onilck's spec check 988 s, its four faults 128 s; 578 tests. One transistor loop deck
+  (one ngspice process, outside CI) ran beside it for about its first 10 minutes.
+- Under signoff the model bench measured its parameters in 416.8 / 404.7 / 426.8 s at typical /
+  slow / fast and the loop bench its own in 279.8 / 275.2 / 277.4 s (their logs). The run took
+  about half the core-minutes of the runs of 01044ee's design (155.9 to 190.9) with no less work;
+  the cause (the machine's speed, its load) was not measured, so the budget is better read from
+  those slower runs: on them this work would stand near 156 to 191 core-minutes, under the 200.
