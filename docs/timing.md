@@ -195,23 +195,27 @@ slow: notes/div8-release-margin-slow.md). The margins are the three corners' alo
 or temperature, no mismatch. The model's alignment (onilck/model.py, align_divider) takes the nearest
 slot, 250 ps either way.
 
-The lock is not exactly at the slot: the trim moves refd (3.53 / 4.82 / 2.56 ps a code about code 16)
+The lock is not exactly at the slot: the trim moves refd (3.53 / 4.82 / 2.55 ps a code about code 16)
 and the slot with it, and the locked div edge sits off refd by what is left of the loop's offsets. The
 loop bench prints div_refd_ps, the locked div edge less the refd edge that samples it, the mean over
 the last 16 reference cycles (positive when div comes later; onilck/loopdeck.py, div_refd). The
 margin in lock is a figure of these docs, not of the bench (the loop bench bisects no release, and
 the release point rests on div2_tspc's set-up, another bench's figure): the div8 bench's margins at
 the corner and pol state with the slot moved by the trim's code (refd's steps in pulse_gen's bench)
-and by div_refd_ps. From `signoff sim signoff/onilck.toml loop --corner C` (the extracted bank) at
-typical on the tree of commit 15b7e2e and at slow on 1c2f8c3 (the same circuits):
+and by div_refd_ps. From the loop bench in the sign-off run of commit 6c4054e (the extracted bank,
+bank_inj's switch off between pulses; refd's code steps from pulse_gen's bench on 16f824d):
 
 | corner | the calibration's trim, pol | refd at that code less at code 16 | div_refd_ps (peak to peak over the 16 cycles) | margin in lock: earlier / later |
 |---|---|---|---|---|
-| typical | 16, pol = 1 | 0 | -3.06 ps (0.97) | 232.3 / 267.7 ps |
-| slow | 17, pol = 1 | +4.64 ps | -4.73 ps (1.10) | 325.1 / 174.9 ps |
-| fast | not run | | | |
+| typical | 16, pol = 1 | 0 | -6.36 ps (1.47) | 229.0 / 271.0 ps |
+| slow | 17, pol = 1 | +4.64 ps | -8.18 ps (1.18) | 321.7 / 178.3 ps |
+| fast | 12, pol = 1 | -10.16 ps | -3.43 ps (0.91) | 161.2 / 338.8 ps |
 
-In both runs the divider's release took the slot (div within 5 ps of refd, not a tank period off).
+Before the switch's change, `signoff sim signoff/onilck.toml loop --corner C` at typical on the tree
+of commit 15b7e2e and at slow on 1c2f8c3 read div_refd_ps -3.06 ps (trim 16) and -4.73 ps (trim 17),
+margins 232.3 / 267.7 and 325.1 / 174.9 ps.
+
+In every one of these runs the divider's release took the slot (div within 9 ps of refd, not a tank period off).
 With the release as it was before its two dstages, the same slow loop bench (on the diagnostic
 commit f33f33d) read div_refd_ps = -499.3 ps: the divider took the counted edge before the slot, and
 that run gave the slow rows of the sign-off run of 01044ee to their printed digits
