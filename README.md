@@ -143,8 +143,8 @@ written from the final sign-off run (signoff/pending, key datasheet).
   sign-off run of 6c4054e), and the driver's thin oxides hold nw against vss between pulses, 1.567 /
   1.421 / 1.738 V at most (oxide_max_v, the same run), above the bank switches' largest at fast;
   the kit's voltage ratings were not read (bank_inj's header, notes/bank-inj-switch-idle.md).
-  The specification's NMOS pair is back as the kick for pull-in and relock (inj_pair), as a current injection from one tank node over a pulsed tail
-  (the pair's gates at vdd and vss, its sources pulled low by the tail while the kick lasts): its
+  The specification's NMOS pair is back as the kick for pull-in and relock (inj_pair), as a
+  current injection from one tank node over a pulsed tail (the pair's gates at vdd and vss, its sources pulled low by the tail while the kick lasts): its
   pull has one stable zero a tank period, where the switch's two zeros leave a returning tank at
   whichever is nearer. Its common-mode charge does not matter there: the switch holds the locked
   tank, and the spur is the switch's.
@@ -153,7 +153,7 @@ written from the final sign-off run (signoff/pending, key datasheet).
 
 Every row of both locked limits files, from the sign-off run of commit 6c4054e (`.ci/run` on a
 fresh clone with an empty HOME, beside the shared lock, which runs `signoff run` on
-signoff/bank_inj.toml and signoff/onilck.toml; the commits after it change docs, notes and pending
+signoff/bank_inj.toml and signoff/onilck.toml; the commits after it change docs, notes, comments and pending
 rows' words only). Verdicts: bank_inj SIGNOFF PASS; onilck SIGNOFF PASS (lock passed; 24 of 24
 spec items met; 4 of 4 faults caught). `signoff` is the project's sign-off tool and a tool the
 project needs; only its last line SIGNOFF PASS is signed off. "Extracted" means bank_inj's extracted
