@@ -250,6 +250,21 @@ def start_ic(run: Run, codes: Codes, vtune: float) -> dict[str, float]:
     return ic
 
 
+def locked_window(r, vdd: float) -> tuple[float, float]:
+    """The window every locked figure of a loop run reads: from the (LAST + 1)-th last rising
+    reference edge, LAST nominal reference cycles long. Fails when the run holds fewer edges or the
+    window ends after the run."""
+    t = r["time"]
+    ref_edges = meas.crossings(t, r["v(ref)"], vdd / 2, "rise")
+    if len(ref_edges) < LAST + 1:
+        raise ValueError(f"the run holds {len(ref_edges)} reference edges, fewer than {LAST + 1}")
+    t_from = float(ref_edges[-(LAST + 1)])
+    t_to = t_from + LAST * T_REF
+    if t_to > t[-1]:
+        raise ValueError(f"the window of the last {LAST} cycles ends at {t_to:.4g} s, after the run")
+    return t_from, t_to
+
+
 def figures(r, vdd: float) -> dict[str, float]:
     """wander_ps, spur_dbc, period_pp_ps, fall_period_pp_ps, duty_dev_pct and power_mw over the last
     LAST reference cycles of a loop run (period_pp_ps: the spread of clk_out's periods between its
@@ -257,13 +272,7 @@ def figures(r, vdd: float) -> dict[str, float]:
     duty_dev_pct: each of those rising periods' high time against 50 %, the largest deviation)."""
     t = r["time"]
     delays = meas.phase_offsets(t, r["v(ref)"], r["v(clk_out)"], vdd / 2)
-    ref_edges = meas.crossings(t, r["v(ref)"], vdd / 2, "rise")
-    if len(ref_edges) < LAST + 1:
-        raise ValueError(f"the run holds {len(ref_edges)} reference edges, fewer than {LAST + 1}")
-    t_from = ref_edges[-(LAST + 1)]
-    t_to = t_from + LAST * T_REF
-    if t_to > t[-1]:
-        raise ValueError(f"the window of the last {LAST} cycles ends at {t_to:.4g} s, after the run")
+    t_from, t_to = locked_window(r, vdd)
     clk = r["v(clk_out)"]
     periods = 16 * LAST - 1          # clk_out's whole periods that the window holds at least
     return {
@@ -315,12 +324,8 @@ def div_refd(r, vdd: float) -> np.ndarray:
     for name in ("time", "v(ref)") + DIV_REFD_NODES:
         if name not in r:
             raise ValueError(f"the run holds no vector {name}")
-    t = r["time"]
-    ref_edges = meas.crossings(t, r["v(ref)"], vdd / 2, "rise")
-    if len(ref_edges) < LAST + 1:
-        raise ValueError(f"the run holds {len(ref_edges)} reference edges, fewer than {LAST + 1}")
-    t_from = ref_edges[-(LAST + 1)]
-    return div_refd_offsets(t, r[DIV_REFD_NODES[0]], r[DIV_REFD_NODES[1]], vdd, t_from, t_from + LAST * T_REF)
+    t_from, t_to = locked_window(r, vdd)
+    return div_refd_offsets(r["time"], r[DIV_REFD_NODES[0]], r[DIV_REFD_NODES[1]], vdd, t_from, t_to)
 
 
 def stress(r, t_from: float, t_to: float) -> dict:

@@ -41,7 +41,7 @@ import sys
 
 import numpy as np
 
-from . import loopdeck, meas, tank
+from . import loopdeck, tank
 from . import model as m
 from .ngspice import Run
 from .params import WINDOW
@@ -342,9 +342,7 @@ def run(run_: Run, params: m.Params, centre_s: float, codes: loopdeck.Codes, fra
     # the tank's device stress: over the locked window (oxide_max_v, junction_fwd_v) and over the
     # whole run from t = 0, the start from the presets and the pull-in included (..._run_v); the
     # device, the node pair and the time of each worst go to stderr as comment lines
-    ref_edges = meas.crossings(r["time"], r["v(ref)"], run_.vdd / 2, "rise")
-    t_lock = ref_edges[-(loopdeck.LAST + 1)]
-    locked = loopdeck.stress(r, t_lock, t_lock + loopdeck.LAST * m.T_REF)
+    locked = loopdeck.stress(r, *loopdeck.locked_window(r, run_.vdd))
     whole_run = loopdeck.stress(r, float(r["time"][0]), float(r["time"][-1]))
     figures["oxide_max_v"], figures["junction_fwd_v"] = locked["oxide_max_v"], locked["junction_fwd_v"]
     figures["oxide_max_run_v"], figures["junction_fwd_run_v"] = whole_run["oxide_max_v"], whole_run["junction_fwd_v"]
