@@ -154,7 +154,9 @@ written from the final sign-off run (signoff/pending, key datasheet).
 Every row of both locked limits files, from the sign-off run of commit 6c4054e (`.ci/run` on a
 fresh clone with an empty HOME, beside the shared lock, which runs `signoff run` on
 signoff/bank_inj.toml and signoff/onilck.toml; the commits after it change docs, notes, comments and pending
-rows' words only). Verdicts: bank_inj SIGNOFF PASS; onilck SIGNOFF PASS (lock passed; 24 of 24
+rows' words, and fd2bd32 moves the loop bench's locked window into one function, loopdeck.locked_window:
+on fd2bd32 `signoff sim signoff/onilck.toml loop --corner typical` printed every figure and stress
+line of this run's typical loop to its printed digits; slow and fast were not rerun on it). Verdicts: bank_inj SIGNOFF PASS; onilck SIGNOFF PASS (lock passed; 24 of 24
 spec items met; 4 of 4 faults caught). `signoff` is the project's sign-off tool and a tool the
 project needs; only its last line SIGNOFF PASS is signed off. "Extracted" means bank_inj's extracted
 netlist (Magic, capacitance only, fingers merged: make extracted) inside a tank whose other blocks
