@@ -13,8 +13,9 @@ the model of the pulled oscillator is Python.
 
 ```
  ref 125 MHz ─┬─► pulse_gen ──inj──► bank_inj: 6-bit cap_cmim bank + PMOS switch across ──┐
- (source R,   │    ▲ inj_en  │refd(z) ▲ bank5..0                                         │
-  real edges) │    ▲ div_rst ▼div_rstb│                 coil (pi model, Q 10-12) ════════╡ tank outp/outn
+ (source R,   │    ▲  └──kick──► inj_pair: NMOS pair on a pulsed tail (pull-in, relock) ═╡
+  real edges) │    ▲ inj_en  │refd(z) ▲ bank5..0                                         │
+              │    ▲ div_rst ▼div_rstb│                 coil (pi model, Q 10-12) ════════╡ tank outp/outn
               │  ┌─┴──────────────────┴──┐              osc_core: NMOS pair + tail ══════╡
               │  │ onilck_ctrl (System-  │ dac6..0 ─► dac_r2r (rppd) ─vtune─► varactor ═══╡
               │  │ Verilog, 125 MHz):    │ z4..0 (refd's trim), pol (divider's polarity) │
@@ -25,6 +26,47 @@ the model of the pulled oscillator is Python.
               │           refd (trimmed) ─────► bbpd (clk=refd, d=div)
  bias_beta ─► vbn to osc_core's tail
 ```
+
+## Results
+
+Every row of both locked limits files, from the sign-off run of commit 6c4054e (`.ci/run` on a
+fresh clone with an empty HOME, beside the shared lock, which runs `signoff run` on
+signoff/bank_inj.toml and signoff/onilck.toml; the commits after it change docs, notes, comments and pending
+rows' words, and fd2bd32 moves the loop bench's locked window into one function, loopdeck.locked_window:
+on fd2bd32 `signoff sim signoff/onilck.toml loop --corner typical` printed every figure and stress
+line of this run's typical loop to its printed digits; slow and fast were not rerun on it). Verdicts: bank_inj SIGNOFF PASS; onilck SIGNOFF PASS (lock passed; 24 of 24
+spec items met; 4 of 4 faults caught). `signoff` is the project's sign-off tool and a tool the
+project needs; only its last line SIGNOFF PASS is signed off. "Extracted" means bank_inj's extracted
+netlist (Magic, capacitance only, fingers merged: make extracted) inside a tank whose other blocks
+are schematics with estimated wire loads; the model's figures are estimates from the model, whose
+parameters each bench measures at the corner from transistor runs of the blocks with the extracted
+bank. The coil runs at its corner's Q: 11 / 10 / 12 at typical / slow / fast (the tuning bench's
+coil_q, the coil alone at 2 GHz with its shunt capacitance: 10.94 / 9.94 / 11.93).
+
+| row | limit | typical | slow | fast | from |
+|---|---|---|---|---|---|
+| range_low | f_lowest_ghz ≤ 1.96 | 1.698 | 1.636 | 1.758 GHz | transistors, extracted bank, tuning bench |
+| range_high | f_highest_ghz ≥ 2.04 | 2.506 | 2.479 | 2.510 GHz | transistors, extracted bank, tuning bench |
+| bank_overlap | overlap_pct ≥ 30 | 346 | 279 | 379 % | transistors, extracted bank, tuning bench |
+| varactor_span | span_steps ≥ 2 | 4.46 | | | transistors, extracted bank, tuning bench |
+| jitter (stretch ≤ 1.0) | ≤ 1.5 ps | 0.413 | 0.323 | 0.530 ps | model estimate |
+| spur | ≤ −40 dBc | −50.0 | −52.4 | −46.8 dBc | transistors, extracted bank, loop bench |
+| period_error (stretch ≤ 2) | ≤ 5 ps | 1.81 | 3.06 | 2.51 ps (stretch missed at slow and fast) | transistors, extracted bank, loop bench |
+| duty_locked | duty_dev_pct ≤ 3 % | 0.65 | 1.13 | 0.46 % | transistors, extracted bank, loop bench |
+| duty | 47 to 53 % | 49.39 to 50.58 | 49.24 to 50.36 | 49.53 to 50.54 % (30 samples a corner) | transistors, extracted bank, buffer bench |
+| pd_offset | ≤ 3 ps | 1.28 ps (worst of 30 samples) | | | schematic (bbpd alone), pd deck |
+| track_bw | 5 to 12 MHz | 8.37 | 7.25 | 8.11 MHz | model |
+| drift_bw | ≤ 100 kHz | 66.8 | 73.5 | 57.2 kHz | model with onilck_ctrl |
+| cold_start | ≤ 20 µs | 14.45 | 11.62 | 12.20 µs (from the release of rst_n, not from the supply) | model with onilck_ctrl |
+| relock | ≤ 24 cycles | 23 | 23 | 22 (read to its definition; below) | model with onilck_ctrl |
+| power | ≤ 18 mW (typical) | 10.26 mW | 9.04 | 12.29 (printed) | transistors, extracted bank, loop bench |
+| lock_typical, lock_corners | wander ≤ 3 ps | 1.86 | 1.38 | 1.26 ps: locked | transistors, extracted bank, loop bench |
+| agreement | ≤ 20 % | 7.60 | 10.27 | 11.11 % | model against transistors (extracted bank), loop bench |
+| logic_bench, logic_cases, logic_reset | 0, ≥ 5, 0 | 0 failures (twelve listed checks aside), 77 cases, 0 unknown bits | | | RTL (Icarus, cocotb) |
+| slack_setup, slack_hold, route_clean | ≥ 0, ≥ 0, 0 | 0.433 ns, 0.104 ns, 0 violations (worst of the slow and fast Liberty, 5 % derate) | | | OpenROAD flow, routed (docs/logic.md, The flow) |
+| bank_dnl (signoff/bank_inj.toml) | ≤ 0.5 LSB | 0.040 | 0.036 | 0.046 LSB | extracted layout of bank_inj alone, bank bench |
+
+Open items, each with its reason, are in signoff/pending; CI prints them.
 
 ## How it calibrates itself (onilck_ctrl; docs/logic.md has the states and the register map)
 
@@ -149,44 +191,7 @@ written from the final sign-off run (signoff/pending, key datasheet).
   whichever is nearer. Its common-mode charge does not matter there: the switch holds the locked
   tank, and the spur is the switch's.
 
-## Results
-
-Every row of both locked limits files, from the sign-off run of commit 6c4054e (`.ci/run` on a
-fresh clone with an empty HOME, beside the shared lock, which runs `signoff run` on
-signoff/bank_inj.toml and signoff/onilck.toml; the commits after it change docs, notes, comments and pending
-rows' words, and fd2bd32 moves the loop bench's locked window into one function, loopdeck.locked_window:
-on fd2bd32 `signoff sim signoff/onilck.toml loop --corner typical` printed every figure and stress
-line of this run's typical loop to its printed digits; slow and fast were not rerun on it). Verdicts: bank_inj SIGNOFF PASS; onilck SIGNOFF PASS (lock passed; 24 of 24
-spec items met; 4 of 4 faults caught). `signoff` is the project's sign-off tool and a tool the
-project needs; only its last line SIGNOFF PASS is signed off. "Extracted" means bank_inj's extracted
-netlist (Magic, capacitance only, fingers merged: make extracted) inside a tank whose other blocks
-are schematics with estimated wire loads; the model's figures are estimates from the model, whose
-parameters each bench measures at the corner from transistor runs of the blocks with the extracted
-bank. The coil runs at its corner's Q: 11 / 10 / 12 at typical / slow / fast (the tuning bench's
-coil_q, the coil alone at 2 GHz with its shunt capacitance: 10.94 / 9.94 / 11.93).
-
-| row | limit | typical | slow | fast | from |
-|---|---|---|---|---|---|
-| range_low | f_lowest_ghz ≤ 1.96 | 1.698 | 1.636 | 1.758 GHz | transistors, extracted bank, tuning bench |
-| range_high | f_highest_ghz ≥ 2.04 | 2.506 | 2.479 | 2.510 GHz | transistors, extracted bank, tuning bench |
-| bank_overlap | overlap_pct ≥ 30 | 346 | 279 | 379 % | transistors, extracted bank, tuning bench |
-| varactor_span | span_steps ≥ 2 | 4.46 | | | transistors, extracted bank, tuning bench |
-| jitter (stretch ≤ 1.0) | ≤ 1.5 ps | 0.413 | 0.323 | 0.530 ps | model estimate |
-| spur | ≤ −40 dBc | −50.0 | −52.4 | −46.8 dBc | transistors, extracted bank, loop bench |
-| period_error (stretch ≤ 2) | ≤ 5 ps | 1.81 | 3.06 | 2.51 ps (stretch missed at slow and fast) | transistors, extracted bank, loop bench |
-| duty_locked | duty_dev_pct ≤ 3 % | 0.65 | 1.13 | 0.46 % | transistors, extracted bank, loop bench |
-| duty | 47 to 53 % | 49.39 to 50.58 | 49.24 to 50.36 | 49.53 to 50.54 % (30 samples a corner) | transistors, extracted bank, buffer bench |
-| pd_offset | ≤ 3 ps | 1.28 ps (worst of 30 samples) | | | schematic (bbpd alone), pd deck |
-| track_bw | 5 to 12 MHz | 8.37 | 7.25 | 8.11 MHz | model |
-| drift_bw | ≤ 100 kHz | 66.8 | 73.5 | 57.2 kHz | model with onilck_ctrl |
-| cold_start | ≤ 20 µs | 14.45 | 11.62 | 12.20 µs (from the release of rst_n, not from the supply) | model with onilck_ctrl |
-| relock | ≤ 24 cycles | 23 | 23 | 22 (read to its definition; below) | model with onilck_ctrl |
-| power | ≤ 18 mW (typical) | 10.26 mW | 9.04 | 12.29 (printed) | transistors, extracted bank, loop bench |
-| lock_typical, lock_corners | wander ≤ 3 ps | 1.86 | 1.38 | 1.26 ps: locked | transistors, extracted bank, loop bench |
-| agreement | ≤ 20 % | 7.60 | 10.27 | 11.11 % | model against transistors (extracted bank), loop bench |
-| logic_bench, logic_cases, logic_reset | 0, ≥ 5, 0 | 0 failures (twelve listed checks aside), 77 cases, 0 unknown bits | | | RTL (Icarus, cocotb) |
-| slack_setup, slack_hold, route_clean | ≥ 0, ≥ 0, 0 | 0.433 ns, 0.104 ns, 0 violations (worst of the slow and fast Liberty, 5 % derate) | | | OpenROAD flow, routed (docs/logic.md, The flow) |
-| bank_dnl (signoff/bank_inj.toml) | ≤ 0.5 LSB | 0.040 | 0.036 | 0.046 LSB | extracted layout of bank_inj alone, bank bench |
+## The results in detail
 
 What this run changed against the sign-off run of 01044ee, row by row and with its causes (the
 switch held off between pulses, the divider's release centred, the harness's release mended), is
@@ -297,8 +302,6 @@ sample 7, 50.3 to 56.2 over the 30 samples, in the sign-off run of 6c4054e); and
 signoff/bank_inj.toml the layout's missing via between bit 2's switch and its outn-side plate
 (caught by LVS in the same run). The bank search's swapped sign (tests/faults/logic_bank_sign.patch)
 is no [[fault]] of signoff/onilck.toml; the search's unit test plants it.
-
-Open items, each with its reason, are in signoff/pending; CI prints them.
 
 ## The design, block by block
 
