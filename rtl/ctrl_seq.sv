@@ -413,6 +413,7 @@ module ctrl_seq #(
     output logic       bank_tmo_q,  // the last bank search stopped at BANK_MAX (FLAGS2[0])
     output logic       slow_tmo_q,  // the last loss of lock was SLOW's time-out (FLAGS2[1])
     output logic       trk_load,
+    output logic       trk_centre,  // the tracker's code to its last two windows' mean (LOCKED's first cycle)
     output logic [6:0] trk_val,
     output logic       trk_hold,
     output logic [1:0] gear,       // 0 pull-in, 1 fast, 2 medium, 3 slow
@@ -435,8 +436,10 @@ module ctrl_seq #(
   // phase (PULLIN, and RELOCK after a return); the switch wherever the tank is held at its zero.
   // POL's override holding the other polarity than ZERO_POL leaves the kick out everywhere: its one
   // stable zero is ZERO_POL's, where div sits half a tank period from refd in the held polarity.
+  logic       pull_own;      // POL's override holds the other polarity than ZERO_POL and the start's
+                             // pull-in is under way: the select is the sequencer's until the slip
   logic kick_ok;
-  assign kick_ok = !(pol_hold && (pol_preset != ZERO_POL));
+  assign kick_ok = !(pol_hold && (pol_preset != ZERO_POL)) || pull_own;
   assign kick_st = kick_ok && ((state == S_PULLIN) || (state == S_RELOCK));
   localparam int PM = POL_M;
   localparam logic [9:0] T_HI0 = 10'(PM + 1);       // first cycle at code 31
@@ -475,7 +478,8 @@ module ctrl_seq #(
   localparam logic [9:0] S_MOV = 10'(8 + SLIP_M);          // the offset applied; the move's first cycle
   localparam logic [9:0] S_END = 10'(8 + SLIP_M + SLIP_MAX);
   localparam logic signed [7:0] SK1 = 8'(SLIP_K), SK2 = 8'(2 * SLIP_K);
-  logic       choose;        // the zero choice acts (no polarity or trim override)
+  logic       choose;        // the zero choice acts (no trim override)
+  logic       chosen;        // the chosen zero's polarity: ZERO_POL, or the one POL's override holds
   logic       slip_ok;       // a slip may still be made
   logic       zero_wrong;    // the tank sits at the other zero, and a slip may still be made
   logic [1:0] slips;         // slips since the last start or return
@@ -487,6 +491,7 @@ module ctrl_seq #(
   logic       pol_verdict;   // POL's verdict (not PULLIN's test): this cycle
   logic       pol_direct;    // the verdict wrong at the chosen zero's polarity: the slip at once
   logic       pol_flip;      // the verdict wrong otherwise: flip, realign, test again
+  logic       sel_held;      // the select follows POL's value bit now
   logic       slip_bkm;      // the slip moves the tank by the bank's step (the varactor's flat part)
   logic       dn_now;        // at S_MOV: the slip lowers the frequency
   logic signed [2:0] dir1, dir2;   // the bank's step, one and two codes, for the slip's direction
@@ -505,12 +510,16 @@ module ctrl_seq #(
   // the loss's detection (ref_hold, the div domain) until the sequencer takes it, so that the
   // returning tank meets no pulse of the switch (onilck_ctrl, "The injection that acts")
   assign loss_kick  = kick_ok && tracking;
-  assign choose     = !pol_hold && !ztrim_hold;
+  // the zero choice: with POL's override the chosen zero is the held polarity's, which the test
+  // reads and the slip reaches as it does ZERO_POL's (the held select never flips)
+  assign choose     = !ztrim_hold;
+  assign chosen     = pol_hold ? pol_preset : ZERO_POL;
+  assign sel_held   = pol_hold && !pull_own;
   assign slip_ok    = choose && (slips != 2'(SLIP_TRIES));
-  assign zero_wrong = slip_ok && (pol_q != ZERO_POL);
+  assign zero_wrong = slip_ok && (pol_q != chosen);
   // the trim driven to an end: by the polarity test, and by the slip while the tank moves (the
   // detector's zero put at the end that the tank's counted edge meets first)
-  assign probe     = ((state == S_POL) || (state == S_SLIP && t > S_MOV)) && !ztrim_hold && !pol_hold;
+  assign probe     = ((state == S_POL) || (state == S_SLIP && t > S_MOV)) && !ztrim_hold;
   assign probe_hi  = (state == S_SLIP) ? !slip_down :
                      in_test ? (t >= Q_HI0 && t < Q_LO2) : (t >= T_HI0);
   assign cnt1_fin  = cnt1 + {4'd0, bb};
@@ -519,14 +528,14 @@ module ctrl_seq #(
   assign one0      = cnt0 > 5'(PM / 2);
   assign one1      = cnt1_fin > 5'(PM / 2);
   assign pol_wrong = clear0 && clear1 && (one0 == one1);
-  assign can_catch = choose && (redo != 2'(POL_REDO));
+  assign can_catch = choose && !sel_held && (redo != 2'(POL_REDO));
   assign zcal_go   = zcal_en && !ztrim_hold;
-  assign pol_chg   = pol_hold && (pol_preset != pol_q);
+  assign pol_chg   = sel_held && (pol_preset != pol_q);
   assign runs_flip = long_prev && (run_len >= 7'(FAST_RUN));
   assign pull_test = (state == S_PULLIN) && (t >= 10'd6) &&
                      ((bb != last_bb && run_len >= 7'(PULL_RUN)) ||
                       changes >= 4'(PULL_CHANGES)) &&
-                     (ptests != 3'(PULL_TESTS)) && !pol_hold && !ztrim_hold;
+                     (ptests != 3'(PULL_TESTS)) && !sel_held && !ztrim_hold;
   assign cnt0_fin  = cnt0 + {4'd0, bb};
   assign t_right   = (cnt0_fin == 5'd0) && (cnt1 == 5'(QM));
   assign t_wrong   = ((cnt0_fin == 5'd0) && (cnt1 == 5'd0)) ||
@@ -558,8 +567,8 @@ module ctrl_seq #(
   assign bk_room1  = dn_now ? (bank_q != 6'd63) : (bank_q != 6'd0);
   assign bk_room2  = slip_down ? (bank_base < 6'd62) : (bank_base > 6'd1);
   assign pol_verdict = (state == S_POL) && !in_test && (!probe || t == T_END);
-  assign pol_direct  = probe && pol_wrong && pol_q == ZERO_POL && slip_ok;
-  assign pol_flip    = probe && pol_wrong && tries != 2'(POL_TRIES - 1);
+  assign pol_direct  = probe && pol_wrong && pol_q == chosen && slip_ok;
+  assign pol_flip    = probe && pol_wrong && tries != 2'(POL_TRIES - 1) && !sel_held;
   assign slip_go = (pol_verdict && pol_direct) ||
                    (pol_verdict && !pol_direct && !pol_flip && cont == S_SLIP) ||
                    (fast_end && cont_fast == S_SLIP);
@@ -615,6 +624,7 @@ module ctrl_seq #(
       bs_start    <= 1'b0;
       zc_start    <= 1'b0;
       zc_park     <= 1'b0;
+      trk_centre  <= 1'b0;
       inj_q       <= 1'b0;
       div_rst_q   <= 1'b1;
       locked_q    <= 1'b0;
@@ -652,17 +662,26 @@ module ctrl_seq #(
       brake       <= '0;
       slip_off    <= '0;
       zero_miss_q <= 1'b0;
+      pull_own    <= 1'b0;
     end else begin
       bs_start  <= 1'b0;
       zc_start  <= 1'b0;
       zc_park   <= 1'b0;
+      trk_centre <= 1'b0;
       last_bb   <= bb;
       t         <= (t == '1) ? t : t + 10'd1;
-      if (pol_hold) pol_q <= pol_preset;
+      if (sel_held) pol_q <= pol_preset;
+      // the pull-in's own select ends with the slip to the held polarity's zero (slip_go), at SLOW,
+      // with the override cleared, and at every new start
+      if (!pol_hold || state == S_SLOW || state == S_LOCKED || state == S_IDLE || state == S_BIAS ||
+          state == S_INJOFF || state == S_FAIL) pull_own <= 1'b0;
       tmo <= (t == '0 || !(state == S_SLOW || state == S_BANK)) ? '0 :
              ((tmo == '1) ? tmo : tmo + 12'd1);
       if (state != S_SLIP) slip_off <= '0;
-      if (state != S_SLOW && state != S_LOCKED) mon_long <= 1'b0;
+      // the long counts of presets and overrides: kept from track_start through its ALIGN, POL and
+      // SLIP to SLOW and LOCKED, dropped in every other state (a return, a new start)
+      if (!(state == S_SLOW || state == S_LOCKED || state == S_ALIGN || state == S_POL ||
+            state == S_SLIP)) mon_long <= 1'b0;
       if (state != S_POL && state != S_ALIGN) tries <= '0;
       // FAST's and PULLIN's runs (cleared outside them)
       if (!(state == S_FAST || (state == S_PULLIN && t >= 10'd6))) begin
@@ -736,18 +755,25 @@ module ctrl_seq #(
         slip_off    <= '0;
         brake       <= '0;
       end else if (track_start) begin
+        // the preset codes, tracked from SLOW after ALIGN and POL: the polarity taken from POL's
+        // value bit may count the other tank edge than the divider counted before (a change of
+        // pol moves div by half a tank period), so the divider is realigned and the polarity tested
+        // (then the slip where the tank sits at the other zero than the chosen one), as after a
+        // return; the lock monitor's long counts (mon_long) kept through them
         mon_long    <= 1'b1;
-        state       <= S_SLOW;
+        state       <= S_ALIGN;
         t           <= '0;
+        tries       <= '0;
         relocking   <= 1'b0;
         inj_q       <= 1'b1;
-        div_rst_q   <= 1'b0;
+        div_rst_q   <= 1'b1;
         locked_q    <= 1'b0;
         cal_fail_q  <= 1'b0;
         fail_rail_q <= 1'b0;
         bank_q      <= reg_bank;
         slip_bk     <= '0;
         pol_q       <= pol_preset;
+        pull_own    <= 1'b0;
         redo        <= '0;
         in_test     <= 1'b0;
         // the preset codes stand for a finished calibration: a return goes back to SLOW
@@ -874,7 +900,14 @@ module ctrl_seq #(
                 // there, so the divider counts at the chosen zero's polarity from the start (at
                 // the other polarity div would sit half a tank period from refd, and the pull-in
                 // gear would push the frequency against the kick until the tank slipped)
-                if (kick_pull && !pol_hold) pol_q <= ZERO_POL;
+                // With POL's override holding the other polarity the pull-in is the same (pull_own:
+                // the kick, the tests, FAST in the polarity that counts the tank's zero), and the
+                // slip then brings the tank to the held polarity's zero (chosen), from which on the
+                // select follows the override: the kick's one zero is ZERO_POL's, and at the held
+                // polarity the detector reads a tank there half a tank period off, one sign at every
+                // trim code (no pull-in could walk it there)
+                if (pol_hold && pol_preset != ZERO_POL) pull_own <= 1'b1;
+                if (kick_pull && (!pol_hold || pol_preset != ZERO_POL)) pol_q <= ZERO_POL;
               end
             end
           end
@@ -962,7 +995,9 @@ module ctrl_seq #(
                   relocking   <= 1'b0;
                   if (cont == S_ZCAL) zc_start <= 1'b1;
                   slow_direct <= relocking && (cont == S_SLOW);
-                  zero_miss_q <= choose && (pol_q != ZERO_POL);
+                  // the other zero: a polarity the chosen zero's is not, or the held polarity
+                  // read wrong with the slips spent
+                  zero_miss_q <= choose && ((pol_q != chosen) || (sel_held && probe && pol_wrong));
                 end
               end
             end
@@ -987,7 +1022,7 @@ module ctrl_seq #(
               fast_done <= 1'b1;
               state     <= cont_fast;   // SLIP (the tank at the other zero): slip_go
               if (cont_fast != S_SLIP) begin
-                zero_miss_q <= choose && (pol_q != ZERO_POL);
+                zero_miss_q <= choose && (pol_q != chosen);
                 relocking   <= 1'b0;
                 slow_direct <= 1'b0;
                 if (cont_fast == S_ZCAL) zc_start <= 1'b1;
@@ -1028,8 +1063,13 @@ module ctrl_seq #(
               // not in SLOW's first cycle: the lock monitor is off then (lock_en) and clears
               // lock_ok at that cycle's end, so lock_ok there is still the verdict from before the
               // entry (from LOCKED, at track_start or an override's change: preset codes unchecked)
-              state    <= S_LOCKED;
-              locked_q <= 1'b1;
+              state      <= S_LOCKED;
+              locked_q   <= 1'b1;
+              // locked means settled: after the medium gear (not after a return in the final gear
+              // from SLOW's start, whose code has no swing to take out), the code to the mean of the
+              // two windows that passed (the medium gear's swing averaged out), from which the final
+              // gear goes on
+              trk_centre <= !slow_direct;
             end
           end
           S_LOCKED: begin
@@ -1128,14 +1168,15 @@ module ctrl_seq #(
           // counted where it was the other), the divider realigned, a slip counted, its state clean
           state     <= S_SLIP;
           t         <= '0;
-          pol_q     <= ZERO_POL;
+          pol_q     <= chosen;
+          pull_own  <= 1'b0;
           div_rst_q <= 1'b1;
           slips     <= slips + 2'd1;
           slip_wide <= 1'b0;
           slip_bkm  <= 1'b0;
           sones     <= '0;
           brake     <= '0;
-          if (pol_q != ZERO_POL && pol_flips_q != '1) pol_flips_q <= pol_flips_q + 3'd1;
+          if (pol_q != chosen && pol_flips_q != '1) pol_flips_q <= pol_flips_q + 3'd1;
         end
       end
     end

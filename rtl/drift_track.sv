@@ -20,6 +20,18 @@
 // ends.
 // nudge (one-cycle pulse, also under hold) steps the code by 2^gain_step fractional LSBs at once, up
 // when nudge_up, down otherwise, and clears the accumulator: the detector-zero calibration's DAC loop.
+// centre (one-cycle pulse) loads the code's mean over the last two windows of the lock monitor
+// (win_run: its windows run; win_end: the last cycle of a window, WIN_LOG2 = 6: 64 cycles) and
+// clears the accumulator: the sequencer gives it at the entry to LOCKED, whose two windows just
+// passed. Why: SLOW's medium gear (1/16 LSB each 4 decisions) holds the code in a limit cycle of
+// +-0.09 to +-0.16 LSB about the detector's zero, 30 to 50 cycles long (the logic bench's relock
+// cases at fast and typical, on the RTL of af31574), and locked rose wherever that swing then stood
+// (0.07 LSB above the later settled code at fast); the final gear, 1/8192 LSB a cycle at most,
+// took 600 cycles and more to unwind it, and a reference loss in that time came back to windows of
+// 57 to 61 ones of 64 against the monitor's 56 (locked 363 cycles after the return, not 171).
+// The two windows' mean (128 cycles, whole periods of the swing to within one) lies within 0.03
+// LSB of the settled code there. The window sums clear while win_run is low, so the first window's
+// sum starts with it; the mean is rounded to the nearest 1/2^F.
 // hold freezes the code and the accumulator (the sigma-delta keeps running, so the DAC's mean
 // stays at the held code). load (a level) loads dac_init into the code with fraction frac_init, clears
 // the accumulator and the sigma-delta and puts dac_init on dac at that same edge, every clock it
@@ -66,6 +78,9 @@ module drift_track #(
     input  logic [7:0]   gain_k,     // threshold T (0: the parameter K)
     input  logic [3:0]   gain_step,  // a step is 2^gain_step fractional LSBs (clamped to F+6)
     input  logic signed [7:0] offset, // added to dac (not to the code), saturating at 0 and 127
+    input  logic         win_run,    // the lock monitor's windows run (its enable)
+    input  logic         win_end,    // the last cycle of one of its windows
+    input  logic         centre,     // load the mean of the last two windows (see above)
     output logic [6:0]   dac,        // varactor DAC code, 0 = largest capacitance
     output logic [6:0]   dac_held,   // the same register without the offset
     output logic [6+F:0] code,       // the fractional code {integer, fraction}
@@ -93,6 +108,13 @@ module drift_track #(
   logic [6:0]           dac_off;
   logic                 loading;
   logic                 lower;     // this decision pushes the code down
+  localparam int WIN_LOG2 = 6;                  // the lock monitor's window, 64 cycles
+  localparam int SW = CW + WIN_LOG2;            // a window's sum of codes
+  logic [SW-1:0]        wsum;      // the present window's sum, its last cycle not yet in
+  logic [SW-1:0]        wprev;     // the last window's sum
+  logic [SW-1:0]        wlast;     // the window ending now, its last cycle included
+  logic [SW:0]          wpair;     // the last two windows' sum, rounded
+  logic [CW-1:0]        wmean;     // their mean, taken at each window's end
 
   assign thr       = AW'((gain_k == 8'd0) ? KDEF : gain_k);
   assign stepv     = CW'(1) << ((gain_step > SMAX) ? SMAX : gain_step);
@@ -107,6 +129,26 @@ module drift_track #(
   assign dac_off   = dac_sum < 0 ? 7'd0 : (dac_sum > 9'sd127 ? 7'd127 : dac_sum[6:0]);
   assign dac       = loading ? dac_init : dac_q;
   assign dac_held  = loading ? dac_init : dac_h;
+  assign wlast     = wsum + SW'(code);
+  assign wpair     = {1'b0, wprev} + {1'b0, wlast} + (SW + 1)'(1 << WIN_LOG2);
+
+  // The last two windows' mean of the code (centre).
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      wsum  <= '0;
+      wprev <= '0;
+      wmean <= '0;
+    end else if (!win_run) begin
+      wsum  <= '0;
+      wprev <= '0;
+    end else if (win_end) begin
+      wsum  <= '0;
+      wprev <= wlast;
+      wmean <= wpair[SW:WIN_LOG2 + 1];
+    end else begin
+      wsum <= wlast;
+    end
+  end
 
   // Integrator: decisions -> fractional code.
   always_ff @(posedge clk or negedge rst_n) begin
@@ -125,6 +167,9 @@ module drift_track #(
       acc  <= '0;
       code <= nudge_up ? ((code > CODE_MAX - stepv) ? CODE_MAX : code + stepv)
                        : ((code < stepv) ? '0 : code - stepv);
+    end else if (centre) begin
+      acc  <= '0;
+      code <= wmean;
     end else if (!hold) begin
       if (acc_next >= thr) begin
         acc  <= '0;

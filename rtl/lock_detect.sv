@@ -27,7 +27,8 @@ module lock_detect #(
     input  logic [12:0] fc_count,
     input  logic [3:0]  fc_win,
     output logic        lock_ok,
-    output logic        lost
+    output logic        lost,
+    output logic        win_end   // the last cycle of a window (drift_track's window mean)
 );
   logic [7:0]  n;        // cycles in the window
   logic [7:0]  ones;
@@ -42,6 +43,7 @@ module lock_detect #(
   assign diff     = $signed({2'b00, fc_count}) - $signed(15'(16'd1 << fc_win));
   assign long_run = run >= 12'(RUN_MAX);
   assign lost     = en && (long_run || rail || freq_bad);
+  assign win_end  = en && (n == 8'(WIN - 1));
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin

@@ -131,6 +131,7 @@ module onilck_ctrl #(
   logic       lock_ok, lost, inj_q, div_rst_q, locked_q, cal_fail_q, fail_rail, lost_seen;
   logic [5:0] bank_q;
   logic       trk_load, trk_hold;
+  logic       trk_centre, win_end;   // the code's mean loaded at LOCKED's entry (drift_track)
   logic [6:0] trk_val, dac_trk, dac_held;
   logic       trk_end;     // the tracker's integrator at an end: ctrl_seq's rail
   logic [1:0] gear;
@@ -160,7 +161,7 @@ module onilck_ctrl #(
       .trk_end(trk_end), .state(state), .bs_start(bs_start), .zc_start(zc_start), .zc_en(zc_en),
       .zc_park(zc_park), .lock_en(lock_en), .mon_long(mon_long), .inj_q(inj_q), .kick_st(kick_st), .loss_kick(loss_kick),
       .div_rst_q(div_rst_q), .locked_q(locked_q), .cal_fail_q(cal_fail_q),
-      .fail_rail_q(fail_rail), .lost_seen_q(lost_seen), .bank_q(bank_q), .trk_load(trk_load),
+      .fail_rail_q(fail_rail), .lost_seen_q(lost_seen), .bank_q(bank_q), .trk_load(trk_load), .trk_centre(trk_centre),
       .trk_val(trk_val), .trk_hold(trk_hold), .gear(gear), .zc_rail(zc_rail),
       .pol_preset(pol_reg[1]), .pol_hold(pol_reg[0]), .kick_pull(!inj_reg[0] || inj_reg[1]), .ztrim_hold(ztrim_ovr), .trk_low(trk_low),
       .ovr_chg(ovr_chg), .slip_bk(slip_bk), .bank_tmo_q(bank_tmo), .slow_tmo_q(slow_tmo), .pol_q(pol_q),
@@ -212,6 +213,7 @@ module onilck_ctrl #(
       .load(trk_load || dac_ovr), .dac_init(dac_ovr ? dac_reg : trk_val), .frac_init(trk_frac),
       .nudge(zc_move && zc_en && !ref_lost_s), .nudge_up(zc_up), .gain_k(gain_k),
       .gain_step(zc_en ? zc_step : gsel[3:0]), .offset(ref_event ? 8'sd0 : slip_off),
+      .win_run(lock_en), .win_end(win_end), .centre(trk_centre && !dac_ovr),
       .dac(dac_trk), .dac_held(dac_held), .code(trk_code), .at_end(trk_end));
 
   // ---- detector-zero calibration
@@ -231,7 +233,7 @@ module onilck_ctrl #(
   // ---- lock
   lock_detect u_ld (
       .clk(clk), .rst_n(rst_n), .en(lock_en), .bb(bb), .rail(trk_end), .fc_done(fc_done),
-      .fc_count(fc_count), .fc_win(fc_win_q), .lock_ok(lock_ok), .lost(lost));
+      .fc_count(fc_count), .fc_win(fc_win_q), .lock_ok(lock_ok), .lost(lost), .win_end(win_end));
 
   // ---- outputs
   // The codes a reference loss holds. A loss stops clk, so no register of the clk domain can take

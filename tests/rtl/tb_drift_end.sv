@@ -5,6 +5,10 @@
 //     by nudge, up and down, and no gain_step gives a step of 0;
 //   - at_end is 1 exactly at code 0 and at 127 + 255/256: not at 0 + 1/256, not at 126 + x where dac
 //     already dithers to 127, not at 127.0 nor at 127 + 254/256, where the code can still move;
+//   - centre loads the mean of the last two windows of the code (win_end the last cycle of each,
+//     64 cycles), rounded to the nearest 1/256: 60 and 62 give 61, 60 + 1/256 and 60 + 2/256 give
+//     60 + 2/256 (1.5/256 rounded up, not truncated), and a third window moves the mean to the last
+//     two (62 and 64 give 63); without centre the windows leave the code alone;
 //   - at_end and dac have no X or Z at any clock after reset.
 // The code is read by its hierarchical name. Prints one line per failed check and a closing
 // "tb_drift_end: N passed, N failed" line; finishes with a non-zero status on any failure.
@@ -26,6 +30,9 @@ module tb_drift_end;
   logic          nudge = 1'b0;
   logic          nudge_up = 1'b0;
   logic [3:0]    gain_step = 4'd0;
+  logic          win_run = 1'b0;
+  logic          win_end = 1'b0;
+  logic          centre = 1'b0;
   logic [6:0]    dac;
   logic [CW-1:0] code;
   logic          at_end;
@@ -39,7 +46,8 @@ module tb_drift_end;
   drift_track #(.K(1), .BB_HIGH_LOWERS_CODE(1'b1), .F(F)) dut (
       .clk(clk), .rst_n(rst_n), .bb(bb), .hold(hold), .load(load), .dac_init(dac_init),
       .frac_init(frac_init), .nudge(nudge), .nudge_up(nudge_up), .gain_k(8'd0),
-      .gain_step(gain_step), .offset(8'sd0), .dac(dac), .dac_held(), .code(code), .at_end(at_end));
+      .gain_step(gain_step), .offset(8'sd0), .win_run(win_run), .win_end(win_end),
+      .centre(centre), .dac(dac), .dac_held(), .code(code), .at_end(at_end));
 
   always #HALF clk = ~clk;
   always @(posedge clk) if (after_reset && ($isunknown(dac) || $isunknown(at_end))) unknowns++;
@@ -75,6 +83,24 @@ module tb_drift_end;
     nudge = 1'b1;
     nudge_up = up;
     @(negedge clk) nudge = 1'b0;
+  endtask
+
+  // One window of 64 cycles (the code held): its last cycle with win_end, and with the code loaded
+  // to {i, f} in that same cycle, so that the next window holds the new code in all its 64 cycles.
+  task automatic window_then(input logic [6:0] i, input logic [F-1:0] f);
+    repeat (63) @(negedge clk);
+    dac_init = i;
+    frac_init = f;
+    load = 1'b1;
+    win_end = 1'b1;
+    @(negedge clk);
+    load = 1'b0;
+    win_end = 1'b0;
+  endtask
+
+  task automatic centre_now();
+    @(negedge clk) centre = 1'b1;
+    @(negedge clk) centre = 1'b0;
   endtask
 
   function automatic int want_step(input int g);
@@ -148,6 +174,35 @@ module tb_drift_end;
             $sformatf("code %0d", code));
     decide(1'b1);                      // early: leaves the top
     pass_if("at_end falls when the code leaves the top", at_end === 1'b0, $sformatf("code %0d", code));
+
+    // centre: the last two windows' mean of the code, rounded
+    gain_step = 4'd0;
+    set_code(7'd60, 8'd0);
+    @(negedge clk) win_run = 1'b1;     // the windows start (their sums clear while win_run is low)
+    window_then(7'd62, 8'd0);          // window 1: 60.0
+    window_then(7'd62, 8'd0);          // window 2: 62.0
+    pass_if("the windows leave the code alone without centre", code === {7'd62, 8'd0},
+            $sformatf("code %0d", code));
+    centre_now();
+    pass_if("centre: 60 and 62 give 61", code === {7'd61, 8'd0}, $sformatf("code %0d/256", code));
+    @(negedge clk) win_run = 1'b0;
+    set_code(7'd60, 8'd0);
+    @(negedge clk) win_run = 1'b1;
+    window_then(7'd62, 8'd0);          // 60.0
+    window_then(7'd64, 8'd0);          // 62.0
+    window_then(7'd64, 8'd0);          // 64.0: the last two are 62 and 64
+    centre_now();
+    pass_if("centre: the last two windows, 62 and 64 give 63", code === {7'd63, 8'd0},
+            $sformatf("code %0d/256", code));
+    @(negedge clk) win_run = 1'b0;
+    set_code(7'd60, 8'd1);
+    @(negedge clk) win_run = 1'b1;
+    window_then(7'd60, 8'd2);          // 60 + 1/256
+    window_then(7'd60, 8'd2);          // 60 + 2/256
+    centre_now();
+    pass_if("centre: 60 + 1/256 and 60 + 2/256 give 60 + 2/256 (rounded)", code === {7'd60, 8'd2},
+            $sformatf("code %0d/256", code));
+    @(negedge clk) win_run = 1'b0;
 
     pass_if("no X or Z on dac or at_end after reset", unknowns == 0, $sformatf("%0d clocks", unknowns));
     $display("tb_drift_end: %0d passed, %0d failed", passed, failed);

@@ -35,7 +35,8 @@ module tb_drift_track;
   drift_track #(.K(K), .BB_HIGH_LOWERS_CODE(SIGN), .F(F)) dut (
       .clk(clk), .rst_n(rst_n), .bb(bb), .hold(hold), .load(1'b0), .dac_init(dac_init),
       .frac_init('0), .nudge(1'b0), .nudge_up(1'b0),
-      .gain_k(8'd0), .gain_step(4'd0), .offset(8'sd0), .dac(dac), .dac_held(), .code());
+      .gain_k(8'd0), .gain_step(4'd0), .offset(8'sd0), .win_run(1'b0), .win_end(1'b0),
+      .centre(1'b0), .dac(dac), .dac_held(), .code());
 
   always #HALF clk = ~clk;
 
