@@ -94,8 +94,7 @@ Scenarios:
   pol_after (the logic's pol at the window's end), relocked (the logic's `locked` back within
   between + 2000 cycles, one a phase), lock_again_cycles (cycles from the first returning edge to
   `locked`).
-- drift_step: starts straight in drift tracking (CTRL.track_start, with POL's override holding pol 0: the
-  tank tracks at the pol 0 zero, no slip; ALIGN and POL come first) at "bank" and "dac" (default: the
+- drift_step: starts straight in drift tracking (CTRL.track_start) at "bank" and "dac" (default: the
   bank nearest f_0 at DAC 64 and the DAC code of the steepest varactor gain there), with the
   tracker's code preset to the middle of that LSB (dac + 1/2, through DAC_FRAC) and the law offset
   so that the tank free-runs at 16 f_ref there; after "settle" cycles (default 3000) a square wave
@@ -135,7 +134,7 @@ Scenarios:
   bank, dac, optional ztrim, frac and free_run) starts straight in drift tracking at those codes
   through CTRL.track_start, as drift_step does: the presets written from cycle RESET_CYCLES + 1
   (POL's value bit from "pol" before them), the tank placed at the detector's zero of the preset
-  polarity once the sequencer takes track_start (its ALIGN, before the test), and with free_run the law offset so that the tank
+  polarity once the sequencer is in SLOW, and with free_run the law offset so that the tank
   free-runs at 16 f_ref at the preset code (dac + frac/256) plus "law_rel". The trace holds the
   tracker's held code (u_trk.dac, dac_trk) and the slip's offset (u_seq.slip_off) too, and is not
   returned unless "trace" is true. Returns (sequence_summary) state, locked, bank, dac, ztrim,
@@ -179,7 +178,6 @@ DIV_DELAY_PS = 1300     # div's designed edge after the reference edge
 F_BITS = 8              # onilck_ctrl's F
 RESET_CYCLES = 3
 KINDS = ("coldstart", "relock", "drift_step", "ramp", "lossoflock", "registers", "sequence")
-DRIFT_SLOW_BY = 64   # drift_step: edges after its writes within which track_start reaches SLOW
 DRIFT_SETTLE_TOL = 0.15   # the drift step's response must settle within this of the full cancellation
 OUTPUTS = ("bank", "dac", "ztrim", "inj_en", "div_rst", "pol", "locked", "ref_lost", "cal_fail",
            "reg_rdata")
@@ -1346,31 +1344,22 @@ async def _drift_step(loop: Loop, sc: dict, bank: int, dac: int) -> dict:
     start = dac + 0.5                      # the middle of the LSB (see the module's docstring)
     gain = loop.law.base.gain_hz_per_lsb(bank, start)
     step_rel = step_lsb * gain / m.F0
-    # straight into drift tracking at the codes, at the pol 0 zero: POL's override holds pol 0
-    # (POL 0x01), so that track_start's polarity test reads the tank there right and no slip moves
-    # it to the chosen zero (track_start realigns the divider and tests the polarity: ALIGN and POL
-    # before SLOW, DRIFT_SLOW_BY edges)
+    # straight into drift tracking at the codes
     c = RESET_CYCLES + 1
     loop.write(c, BANK, bank)
     loop.write(c + 1, DAC, dac)
     loop.write(c + 2, ZTRIM, int(sc["ztrim"]))
     loop.write(c + 3, DAC_FRAC, 128)
-    loop.write(c + 4, POL, 0x01)
     if "gain_slow" in sc:
-        loop.write(c + 5, GAIN_SLOW, int(sc["gain_slow"]))
-    loop.write(c + 6, CTRL, 0x03 | 0x40)
-    placed = False
-    while loop.n < c + DRIFT_SLOW_BY and (not loop.trace or loop.trace[-1]["state"] != 8):
+        loop.write(c + 4, GAIN_SLOW, int(sc["gain_slow"]))
+    loop.write(c + 5, CTRL, 0x03 | 0x40)
+    while loop.n < c + 14 and (not loop.trace or loop.trace[-1]["state"] != 8):
         await loop.cycle()
-        if not placed and loop.trace[-1]["state"] == S_ALIGN:
-            # the preset codes act from track_start's edge: the tank starts at them, at the zero
-            # (as the loop deck does), in the divider's present slot, before ALIGN realigns it and
-            # POL tests the polarity (the tank ran free until then, off the codes by the search's DAC)
-            loop.osc.theta = loop.p.zero_s(int(sc["ztrim"])) + (loop.osc.k_div + 0.5 * loop.osc.pol) * m.T0
-            loop.osc.dac_eff = start
-            placed = True
-    if loop.trace[-1]["state"] != 8 or not placed:
-        raise RuntimeError("track_start did not bring the sequencer to SLOW through ALIGN")
+    if loop.trace[-1]["state"] != 8:
+        raise RuntimeError("track_start did not bring the sequencer to SLOW")
+    # the preset codes act from here: the tank starts at them, at the zero (as the loop deck does)
+    loop.osc.theta = loop.p.zero_s(int(sc["ztrim"]))
+    loop.osc.dac_eff = start
     for _ in range(settle):
         await loop.cycle()
     codes, phases, cancels, lost = [], [], [], False
@@ -1580,10 +1569,9 @@ async def _sequence(loop: Loop, sc: dict, preset: dict | None) -> dict:
     while loop.n < max_cycles:
         await loop.cycle()
         r = loop.trace[-1]
-        if not placed and r["state"] == S_ALIGN:
-            # the preset codes act from track_start's edge (the sequencer's ALIGN, then POL and
-            # SLOW): the tank at them, at the detector's zero of the preset polarity (div's advance
-            # there, in the divider's present slot, before ALIGN realigns it)
+        if not placed and r["state"] == S_SLOW:
+            # the preset codes act from here: the tank at them, at the detector's zero of the
+            # preset polarity (div's advance there, whatever tank period the divider aligned on)
             osc = loop.osc
             osc.theta = loop.p.zero_s(preset["ztrim"]) + (osc.k_div + 0.5 * osc.pol) * m.T0
             osc.dac_eff = preset["dac"] + preset["frac"] / 256
@@ -1603,7 +1591,7 @@ async def _sequence(loop: Loop, sc: dict, preset: dict | None) -> dict:
         if run >= hold or fails >= SEQ_FAIL_END:
             break
     if not placed:
-        raise RuntimeError("track_start did not bring the sequencer to ALIGN")
+        raise RuntimeError("track_start did not bring the sequencer to SLOW")
     events = {}
     for kind, items in (("kick", loop.kicks), ("loss", loop.losses), ("write", loop.writes),
                         ("law_step", loop.law_steps)):

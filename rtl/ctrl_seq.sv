@@ -492,6 +492,7 @@ module ctrl_seq #(
   logic       pol_direct;    // the verdict wrong at the chosen zero's polarity: the slip at once
   logic       pol_flip;      // the verdict wrong otherwise: flip, realign, test again
   logic       sel_held;      // the select follows POL's value bit now
+  logic       ts_align;      // track_start goes through ALIGN and POL (below)
   logic       slip_bkm;      // the slip moves the tank by the bank's step (the varactor's flat part)
   logic       dn_now;        // at S_MOV: the slip lowers the frequency
   logic signed [2:0] dir1, dir2;   // the bank's step, one and two codes, for the slip's direction
@@ -515,6 +516,8 @@ module ctrl_seq #(
   assign choose     = !ztrim_hold;
   assign chosen     = pol_hold ? pol_preset : ZERO_POL;
   assign sel_held   = pol_hold && !pull_own;
+  // track_start realigns and tests: the injection pulls the tank, and the select is not held
+  assign ts_align   = tracking && !sel_held;
   assign slip_ok    = choose && (slips != 2'(SLIP_TRIES));
   assign zero_wrong = slip_ok && (pol_q != chosen);
   // the trim driven to an end: by the polarity test, and by the slip while the tank moves (the
@@ -755,18 +758,22 @@ module ctrl_seq #(
         slip_off    <= '0;
         brake       <= '0;
       end else if (track_start) begin
-        // the preset codes, tracked from SLOW after ALIGN and POL: the polarity taken from POL's
-        // value bit may count the other tank edge than the divider counted before (a change of
-        // pol moves div by half a tank period), so the divider is realigned and the polarity tested
-        // (then the slip where the tank sits at the other zero than the chosen one), as after a
-        // return; the lock monitor's long counts (mon_long) kept through them
+        // the preset codes, tracked from SLOW. While the injection pulls the tank (tracking), after
+        // ALIGN and POL: the polarity taken from POL's value bit may count the other tank edge than
+        // the divider counted (a change of pol moves div by half a tank period), and the tank may sit
+        // at the other zero, so the divider is realigned and the polarity tested (then the slip where
+        // the tank sits at the other zero than the chosen one), as after a return, unless POL's
+        // override holds the select (pol does not change then). From the states without injection
+        // (IDLE, BIAS, INJOFF, BANK, FAIL) there is no lock to realign or read: straight to SLOW, the
+        // presets standing for a prepared start (the loop deck's, the drift_step scenario's). The
+        // lock monitor's long counts (mon_long) kept through ALIGN, POL and SLIP
         mon_long    <= 1'b1;
-        state       <= S_ALIGN;
+        state       <= ts_align ? S_ALIGN : S_SLOW;
         t           <= '0;
         tries       <= '0;
         relocking   <= 1'b0;
         inj_q       <= 1'b1;
-        div_rst_q   <= 1'b1;
+        div_rst_q   <= ts_align;
         locked_q    <= 1'b0;
         cal_fail_q  <= 1'b0;
         fail_rail_q <= 1'b0;

@@ -114,7 +114,8 @@ module drift_track #(
   logic [SW-1:0]        wprev;     // the last window's sum
   logic [SW-1:0]        wlast;     // the window ending now, its last cycle included
   logic [SW:0]          wpair;     // the last two windows' sum, rounded
-  logic [CW-1:0]        wmean;     // their mean, taken at each window's end
+  logic [CW-1:0]        wnext;     // their mean
+  logic [CW-1:0]        wmean;     // the mean, taken at each window's end
 
   assign thr       = AW'((gain_k == 8'd0) ? KDEF : gain_k);
   assign stepv     = CW'(1) << ((gain_step > SMAX) ? SMAX : gain_step);
@@ -131,6 +132,7 @@ module drift_track #(
   assign dac_held  = loading ? dac_init : dac_h;
   assign wlast     = wsum + SW'(code);
   assign wpair     = {1'b0, wprev} + {1'b0, wlast} + (SW + 1)'(1 << WIN_LOG2);
+  assign wnext     = CW'(wpair >> (WIN_LOG2 + 1));
 
   // The last two windows' mean of the code (centre).
   always_ff @(posedge clk or negedge rst_n) begin
@@ -144,7 +146,7 @@ module drift_track #(
     end else if (win_end) begin
       wsum  <= '0;
       wprev <= wlast;
-      wmean <= wpair[SW:WIN_LOG2 + 1];
+      wmean <= wnext;
     end else begin
       wsum <= wlast;
     end
