@@ -49,7 +49,11 @@
 //             is off in SLOW's first cycle, so that every entry (track_start, an override's change
 //             from LOCKED, a return) starts it clean, and SLOW takes its verdict only after that
 //             cycle (lock_ok there still holds the verdict from before the entry)
-//   9 LOCKED  locked = 1, the final gear; loss of lock goes back to INJOFF (a new bank search)
+//   9 LOCKED  locked = 1, the final gear; loss of lock goes back to INJOFF (a new bank search).
+//             Entered after the medium gear (not after a return's final gear from SLOW's start),
+//             the tracker's code is loaded with its mean over the lock monitor's two windows that
+//             passed (trk_centre, drift_track's centre): locked means settled ("Locked means
+//             settled", below)
 //  10 RELOCK  after a reference loss: injection on, the kick's (the first returning edges, before the
 //             sequencer has taken the loss, pull with the injection of the state the loss came in:
 //             inj_q kept its value while clk was stopped, and the enables are not gated by ref_lost,
@@ -143,7 +147,8 @@
 // gives up to the test, which decides again (a failed slip leaves the tank at the other zero, the
 // test reads the chosen polarity wrong, and SLIP comes again, up to SLIP_TRIES). Beyond SLIP_TRIES
 // the sequence goes on at the zero it has and POL_RD[7] (zero_miss) says so; no case of the logic
-// bench reads zero_miss. With POL.pol_ovr or CTRL.ztrim_ovr there is no choice (no test either). A
+// bench reads zero_miss. With CTRL.ztrim_ovr there is no choice (no test either); with POL.pol_ovr
+// the chosen zero is the held polarity's (chosen), and a tank found at the other zero slips to it. A
 // reference loss during a slip holds the codes without the offset and the step (onilck_ctrl's
 // ref_hold), and the return goes through RELOCK with both cleared.
 // What it costs: a slip takes 25 to 29 cycles and its ALIGN and POL 25 more, so a cold start whose
@@ -160,9 +165,19 @@
 // step changes it by 2.4 to 3.2 ps at once (0.48 to 0.64 % of 500 ps). The model's error there: a
 // pulse's pull is taken as acting within the tank cycle it lands in; the model agrees with the
 // transistors within 5.0 to 6.6 % on the loop's phase step (the sign-off run of 89f5975).
-// CTRL.track_start jumps to SLOW with the preset codes (BANK, DAC, ZTRIM registers) and the preset
-// polarity (POL register's value bit), injection on and the divider released at that edge;
-// CTRL.restart goes to BIAS.
+// CTRL.track_start takes the preset codes (BANK, DAC, ZTRIM registers) and the preset polarity (POL
+// register's value bit), injection on, and goes to SLOW. While the injection pulls the tank
+// (tracking: PULLIN to LOCKED, RELOCK, POL, SLIP) and POL's override does not hold the select
+// (ts_align), it goes through ALIGN and POL first, as a return does: the polarity it takes may count
+// the other tank edge than the divider counted (before, 0 from POL's reset value while locked at
+// pol 1 moved div by half a tank period with no realignment and no test, and the run stood in SLOW
+// until SLOW_MAX: the case track_same_typical on the RTL of af31574), so the divider is realigned,
+// the polarity tested (a flip where it reads wrong) and the tank slipped to the chosen zero where it
+// sits at the other; then SLOW (the preset codes stand for a finished calibration). From the states
+// without injection (IDLE, BIAS, INJOFF, BANK, FAIL) there is no lock to realign or read, and
+// under the override pol does not change: straight to SLOW, the divider released at that edge (the
+// prepared starts of the loop deck, benches/cosim/loop_logic.sv, and of the logic bench's drift_step
+// scenario, from BIAS). CTRL.restart goes to BIAS.
 //
 // The polarity select (pol_q, the output pol). A switch across the tank locks it at either of two
 // zero crossings half a tank period (250 ps) apart; pol = 1 makes the divide-by-2 count the opposite
@@ -255,13 +270,23 @@
 // POL_REDO catches FAST and ZCAL go on as without the select, and beyond SLIP_TRIES slips the zero
 // is left as it is, so the sequence always ends (lock, a loss of lock, or FAIL).
 // pol resets to 0; BIAS (from reset or CTRL.restart) and track_start take the POL register's value
-// bit; with POL.pol_ovr (pol_hold) pol_q follows that bit (the output is pol_q, a register), the test
-// is skipped and nothing flips, neither a test nor a catch; an override that asks for the other
-// polarity than pol_q while the tank is pulled (PULLIN to LOCKED, INJOFF, BANK) starts again from
-// INJOFF (the search, the pull-in in that polarity), locked falling at once: in the polarity it
-// names, the detector reads the tank half a tank period off until the tank is at that polarity's
-// zero, which the pull-in reaches. With CTRL.ztrim_ovr the trim cannot be moved: the test, the
-// catches and the zero calibration (ZCAL, whose zero loop moves the trim) are skipped.
+// bit. POL.pol_ovr (pol_hold) names the chosen zero (chosen: the held polarity's) and holds the
+// select there (sel_held: pol_q follows the value bit; the output is pol_q, a register): no test or
+// catch flips it and PULLIN's tests are off, but POL's test runs, and a tank it reads at the other
+// zero is slipped to the held one (pol_direct). One exception: the pull-in of a start while the
+// override holds the other polarity than ZERO_POL (pull_own, from BANK's end to the slip, SLOW or a
+// new start). The kick's one stable zero is ZERO_POL's, and at the held polarity a tank held there
+// reads one sign at every trim code, so no pull-in walk and no FAST could centre the DAC for a slip
+// from it (the switch pulling everywhere instead, as before, left the pull-in at either zero: at
+// the other one FAST ran one sign, ZCAL railed, SLOW timed out, and the case pol_ovr_locked_typical
+// locked only at its third start, 8736 cycles after the write, on the RTL of af31574). So that
+// pull-in runs as without the override (the kick, PULLIN's tests and FAST's catches in whichever
+// polarity counts the tank's zero), and FAST's end slips the tank to the held polarity's zero
+// (cont_fast: zero_wrong), from which the select follows the override (1920 cycles from the write to
+// lock in that case, one slip). An override that asks for the other polarity than pol_q while the
+// select is held and the tank pulled (PULLIN to LOCKED, INJOFF, BANK) starts again from INJOFF,
+// locked falling at once. With CTRL.ztrim_ovr the trim cannot be moved: the test, the catches and
+// the zero calibration (ZCAL, whose zero loop moves the trim) are skipped.
 //
 // Rules the sequencer keeps (the logic bench's recovery cases read each one: docs/logic.md lists
 // them):
@@ -274,7 +299,7 @@
 //   of lock or SLOW_MAX (INJOFF, FLAGS2[1]). LOCKED: a loss of lock (INJOFF); it is the steady
 //   state and has no time-out. RELOCK: RELOCK_N (ALIGN, or PULLIN). SLIP: a turn, or two SLIP_MAX
 //   time-outs (ALIGN). FAIL: reset, CTRL.restart or seq_en cleared. In any state: restart (BIAS),
-//   seq_en cleared (IDLE), track_start (SLOW), a reference loss (RELOCK from PULLIN on; INJOFF
+//   seq_en cleared (IDLE), track_start (SLOW, or ALIGN while tracking), a reference loss (RELOCK from PULLIN on; INJOFF
 //   from INJOFF and BANK), POL's override asking the other polarity (INJOFF).
 // - Every count starts clean, and a count under way is dropped when its state is left: the
 //   frequency detector's count at each change of the lock monitor's enable and when BANK is left
@@ -301,6 +326,29 @@
 //   cycles tell 0.1 % (a count off by two is 0.2 %), inside the pull range (the largest pull, 22 to
 //   29 ps a reference cycle, is 0.27 to 0.36 % of f). After a calibration the codes were checked by
 //   it, and the 64-cycle count stays (locked 0.5 us sooner at a cold start or a return).
+// Locked means settled (trk_centre). SLOW's medium gear (GAIN_MED, 1/16 LSB each 4 decisions, at
+// most 1/64 LSB a cycle) holds the code in a limit cycle about the detector's zero through the DAC
+// filter's lag: on the RTL of af31574 (the logic bench's relock_soon cases, traces of the tracker's
+// code) it swung 81.94 to 82.13 at fast, about 32 cycles a period, and 90.94 to 91.25 at typical,
+// and locked rose wherever the swing then stood: at 82.125 at fast, 0.07 LSB above the code the final
+// gear later settled at (82.05), at 91.06 at typical (settled 91.10). The final gear (at most 1/8192
+// LSB a cycle) took some 800 cycles to unwind it, and a reference loss 200 cycles after lock came
+// back (SLOW in the final gear from its start) to windows of 57 to 61 ones of 64 against the
+// monitor's 56: locked 363 cycles after the return at fast against the project's 300 (171 for every
+// later return, and for every return of the relock cases, whose first loss comes 1000 cycles after
+// lock). At LOCKED's entry after the medium gear the tracker's code is loaded with its mean over the
+// two 64-cycle windows that just passed (82.023 and 91.103 in those traces, within 0.03 LSB of the
+// settled codes): locked then stands on the settled code and the final gear goes on from it. After a
+// return in the final gear from SLOW's start there is no swing to take out and nothing is loaded
+// (loaded there too, the code's trajectory moved by 1/256 LSB and switch_relock_slow's return 17,
+// which meets the kick's unstable zero within 1.0 ps, went the long way round: 25 cycles against its
+// 24; the specification's relock grid leaves such returns out). With it, every return of the
+// relock_soon cases at the three corners is locked again 171 cycles after its first edge (the logic
+// bench on the RTL of 447adee, python3 benches/logic.py; notes/logic-track-start-pol-override-settled-lock.md).
+// The load moves the code by at most the swing's amplitude (0.1 to 0.2 LSB), toward the settled
+// code: at about 0.8 MHz a LSB (the drift_step cases' gain) 0.2 LSB is 8e-5 of f, 0.64 ps a reference
+// cycle of drift, which the pulses take up at the pull curve's slope (0.41 at the zero) with the
+// phase moved by about 1.6 ps at most, back toward the detector's zero that the swing had left.
 // The hold after a return (RELOCK_N = 14). RELOCK holds the codes while the kick alone pulls the
 // tank back (from the first returning edge: onilck_ctrl selects it while the loss is held, before
 // this state is entered two to three edges after the return, so 17 kicks in all); ALIGN (7 cycles)

@@ -29,7 +29,7 @@ Synthesisable SystemVerilog in rtl/, one module a file, clocked by the 125 MHz r
 
 | addr | name | access | bits | reset |
 |---|---|---|---|---|
-| 0x0 | CTRL | rw | [0] seq_en, [1] zcal_en, [2] bank_ovr, [3] dac_ovr, [4] ztrim_ovr, [5] inj_off, [6] track_start (command: to SLOW with BANK, DAC, ZTRIM, injection on, divider released; reads 0), [7] restart (command: to BIAS; reads 0) | 0x03 |
+| 0x0 | CTRL | rw | [0] seq_en, [1] zcal_en, [2] bank_ovr, [3] dac_ovr, [4] ztrim_ovr, [5] inj_off, [6] track_start (command: to SLOW with BANK, DAC, ZTRIM, injection on, divider released; while the injection pulls the tank (PULLIN to LOCKED, RELOCK, POL, SLIP) and POL's override does not hold the select, through ALIGN and POL first (the divider realigned, the polarity tested, the slip where the tank sits at the other zero); reads 0), [7] restart (command: to BIAS; reads 0) | 0x03 |
 | 0x1 | BANK | rw | [5:0] override and preset bank code | 32 |
 | 0x2 | DAC | rw | [6:0] override (dac_ovr holds the DAC there) and preset DAC code | 64 |
 | 0x3 | ZTRIM | rw | [4:0] override and preset ztrim | 16 |
@@ -47,10 +47,10 @@ Synthesisable SystemVerilog in rtl/, one module a file, clocked by the 125 MHz r
 | 0x10 | DAC_FRAC | rw | [7:0] the tracker's fractional code (1/256 LSB) that track_start takes with DAC | 0 |
 | 0x11 | GAIN_ZCAL | rw | the zero calibration's DAC-loop steps {first[7:4], final[3:0]}, 2^n/256 LSB (0x74: 1/2 LSB first, 1/16 LSB final) | 0x74 |
 | 0x12 | FRAC_RD | ro | the tracker's fractional code [7:0] | |
-| 0x13 | POL | rw | [0] pol_ovr (override enable: the select follows [1] (pol is a register), the polarity test is skipped and no catch flips it; an override asking for the other polarity while the tank is pulled starts again from INJOFF, locked falling at once), [1] pol_val (the override's value, and the polarity the select starts from: BIAS and track_start take it) | 0 |
+| 0x13 | POL | rw | [0] pol_ovr (override enable: the chosen zero is [1]'s, and the select follows [1] (pol is a register) and no test or catch flips it, except during the pull-in of a start while [1] is not the kick's zero's polarity (1): that pull-in runs as without the override, the select the sequencer's, and its slip brings the tank to [1]'s zero, from which the select follows [1]; the polarity tests run (a tank found at the other zero is slipped to the held one); an override asking for the other polarity while the tank is pulled starts again from INJOFF, locked falling at once), [1] pol_val (the override's value, and the polarity the select starts from: BIAS and track_start take it) | 0 |
 | 0x14 | POL_RD | ro | the polarity select's state: [0] pol applied, [1] the last polarity test's clear majority at trim code 0 was 1, [2] at trim code 31 (PULLIN's test too: its majority of 8 at code 0 and of 4 at 31), [3] a catch (FAST or ZCAL) flipped pol since the last start, [6:4] flips since the last start (POL's and PULLIN's tests, catches and slips, saturating at 7), [7] zero_miss: the last step after a polarity verdict went on at the other zero than the chosen one (the slips spent, SLIP_TRIES; no case of the logic bench reads it) | |
 | 0x15 | FLAGS2 | ro | [0] bank_timeout (the last bank search stopped at BANK_MAX, 4095 cycles: FAIL), [1] slow_timeout (the last loss of lock was SLOW's time-out, SLOW_MAX) | |
-| 0x16 | INJ | rw [1:0], ro [2] | [0] inj_ovr (override enable: the injection that acts in every state that injects is [1]), [1] inj_kick (the override's value: 1 the kick, 0 the switch; with the switch named, PULLIN and RELOCK pull with the switch and the zero choice's polarity tests and slip bring a tank at the other zero to the chosen one), [2] the kick acts now (kick_en). Without the override, the kick acts in PULLIN and RELOCK and from a reference loss's detection in the states that return through RELOCK, unless POL's override holds pol 0 (the kick's one zero is pol 1's): then the switch acts everywhere | 0 |
+| 0x16 | INJ | rw [1:0], ro [2] | [0] inj_ovr (override enable: the injection that acts in every state that injects is [1]), [1] inj_kick (the override's value: 1 the kick, 0 the switch; with the switch named, PULLIN and RELOCK pull with the switch and the zero choice's polarity tests and slip bring a tank at the other zero to the chosen one), [2] the kick acts now (kick_en). Without the override, the kick acts in PULLIN and RELOCK and from a reference loss's detection in the states that return through RELOCK, unless POL's override holds pol 0 (the kick's one zero is pol 1's): then the switch acts everywhere but in a start's pull-in, whose kick pulls the tank to pol 1's zero before the slip to pol 0's | 0 |
 
 Other addresses read 0. FLAGS[7] is zcal_timeout (the calibration stopped at its period limit).
 
@@ -72,7 +72,9 @@ PULLIN, at most 1023), 7 ZCAL (detector-zero calibration: its DAC loop and zero 
 (256 cycles in GAIN_MED, then GAIN_SLOW, until lock; after a return with the calibration finished
 GAIN_SLOW from the start; no lock within 4095 cycles is a loss of lock, FLAGS2[1] (the case
 slow_timeout_typical); the lock monitor is off in
-SLOW's first cycle, so that track_start, an override's change and a return start it clean), 9 LOCKED, 10 RELOCK (after a
+SLOW's first cycle, so that track_start, an override's change and a return start it clean), 9 LOCKED (entered
+after the medium gear, the tracker's code is loaded with its mean over the lock monitor's two 64-cycle windows that
+passed, so that the final gear starts from the settled code and not from where the medium gear's swing stood), 10 RELOCK (after a
 reference loss: the kick from the first returning edge (onilck_ctrl's inj_hold), codes and tracker held RELOCK_N (14) cycles, then
 ALIGN and POL, or PULLIN at once if the pull-in had not finished), 11 FAIL (cal_fail; parked at
 bank 32, DAC 64, ztrim 16, injection off, divider running; left by reset, CTRL.restart or seq_en cleared;
@@ -96,7 +98,11 @@ the rules the sequencer keeps, each read by a recovery case of the logic bench:
 - a reference loss holds every code, the slip's offset and step included (the codes without them from
   the loss's detection until RELOCK), and spoils no count that is used after it;
 - an override or a preset never raises locked before the lock monitor has checked it (track_start and
-  an override's change while tracking go through SLOW's first cycle).
+  an override's change while tracking go through SLOW's first cycle), and a preset taken while the
+  injection pulls the tank is realigned and tested first (track_start's ALIGN and POL: the polarity
+  it takes from POL's value bit may count the other tank edge);
+- locked means settled: the final gear starts from the medium gear's mean code (LOCKED's entry),
+  so that a reference loss soon after lock returns to the same lock as one long after it.
 
 What stands, with its reason there: a reference loss is not seen while div_rst holds the divider (no
 clock of the logic runs then; the logic, frozen, holds its codes, and the divider's release at the
@@ -137,8 +143,10 @@ wrong polarity div sits about 250 ps from refd, beyond the trim's reach (+-57 ps
   can be a whole tank period off and read wrong in both polarities until it is aligned again);
   after the third the sequence goes on with the last test's polarity. Anything else (0 at code 0
   and 1 at code 31, or a tie, or the reversed order) keeps pol. The tracker is held through ALIGN and
-  POL: nothing moves the DAC before the polarity is right. With CTRL.ztrim_ovr or POL.pol_ovr the
-  test is skipped (POL lasts one cycle).
+  POL: nothing moves the DAC before the polarity is right. With CTRL.ztrim_ovr the test is skipped
+  (POL lasts one cycle). With POL.pol_ovr holding the select the test runs but never flips it: wrong
+  at the held polarity is a tank at the other zero, slipped to the held one (the zero choice's chosen
+  zero is then the held polarity's); PULLIN's tests and the catches are off while the select is held.
 - PULLIN's test (the pulses can hold the tank at either zero, and at the one the present polarity
   does not count the detector reads the sign opposite to the tank's offset: the pull-in gear walks
   the DAC away, the tank slips round to the other zero past its range and back; before this rule
