@@ -768,26 +768,29 @@ these cases' parameters (ztrim_step_s) is 3.50 / 4.78 / 2.54 ps at typical / slo
 
 ### The listed misses (tests/cases/listed_misses.txt)
 
-The logic bench on the tree of commit 8ce20c5 (`signoff sim signoff/onilck.toml logic`, "The run
-on 8ce20c5" above): failures = 0 over 77 cases, reset_unknowns = 0, twelve listed checks of nine
-cases run and not counted; every other check of every case passes. None is a relock check. The
-list came with the cases written from db26136's model bench runs (notes/logic-cases-kick-tank.md):
-each check reads what its case was not written for on those parameters.
+Thirteen listed checks of ten cases, each analysed (notes/logic-listed-misses-analysed.md, with the
+frequency detector's counts and the traces that read them): none is a relock check, and each is one
+whose scenario cannot give it, kept listed with that reading and a check beside it that the scenario
+meets, or (research_step_slow) kept with its cause found. Figures: the logic bench on the tree of
+LOGICRUN ("The runs of the repairs", below).
 
-| case | listed checks | what it read on 8ce20c5 |
-|---|---|---|
-| landing_high_typical | parked | the search ends on bank 31, one below the rule's 32 (the law scaled to the highest landing, 0.2 counts of the search's 256-cycle window inside it: the case's source); locked at 14.25 us, DAC 79 |
-| landing_high_slow | parked | bank 26, one below the rule's 27 (0.06 counts inside it); locked at 12.85 us, DAC 79 |
-| landing_high_fast | parked | bank 36, one below the rule's 37 (0.06 counts inside it); locked at 12.00 us, DAC 82 |
-| landing_low_typical | parked | bank 33 kept where the case asks for the drop to 32, the lowest landing (0.02 counts inside it); locked at 11.15 us, DAC 86 |
-| landing_low_slow | parked | bank 28 kept, the case asks for 27 (0.04 counts inside it); locked at 12.13 us, DAC 86 |
-| landing_low_fast | parked | bank 38 kept, the case asks for 37 (0.16 counts inside it); locked at 10.86 us, DAC 88 |
-| research_step_slow | bank | after the -1 % step the new search ends on bank 25, the rule's code 26 (0.35 counts of the 256-cycle window above the target at the stepped law); locked again 1480 cycles after INJOFF |
-| track_locked_typical | locked, state | the preset codes (BANK 30, DAC 40) free-run 0.10 % of f below the target on these parameters, inside the pull range; SLOW 4097 cycles at them, INJOFF, a new search, and the run ends in SLOW at max_cycles, not locked, FLAGS2 0 |
-| track_locked_late_typical | locked, state, bank | the same presets 1000 cycles into LOCKED: SLOW 4097 cycles (FLAGS2 0x2, the time-out), INJOFF, and the run ends in the new search's BANK at max_cycles, bank 33 |
+| case | listed checks | the reading | beside it |
+|---|---|---|---|
+| landing_high_typical | parked | the rule's code 32 lies 0.2 counts of the 256-cycle window above the target: its trial counted 32, 64, 128 and 256 (each its window) and was dropped, bank 31, as the search's rule says for that count; a count above 256 comes at about 20 % of div's phases | bank [31, 32], cold start within 20 us: met (31, 14.25 us) |
+| landing_high_slow | parked | the rule's 27, 0.06 counts above: 256 in 256, dropped, bank 26 (257 at about 6 % of phases) | [26, 27], 20 us: met (26, 12.85 us) |
+| landing_high_fast | parked | the rule's 37, 0.06 counts above: 256 in 256, dropped, bank 36 (about 6 %) | [36, 37], 20 us: met (36, 12.00 us) |
+| landing_low_typical | parked | 33, 0.98 counts above: 257 in 256, kept, where the drop to 32 needs 256 (about 2 %) | [32, 33], 20 us: met (33, 11.15 us) |
+| landing_low_slow | parked | 28, 0.96 counts above: 65 in 64, kept at once; the drop to 27 needs the window's count at 64, 128 and 256 (about 4 %) | [27, 28], 20 us: met (28, 12.13 us) |
+| landing_low_fast | parked | 38, 0.84 counts above: 257 in 256, kept; the drop to 37 needs 256 (about 16 %) | [37, 38], 20 us: met (38, 10.86 us) |
+| research_step_slow | bank | after the -1 % step the rule's code 26 (0.35 counts above the stepped target) counted 256 in 256 and was dropped, 25 counted 258 and was kept: bank 25, as the rule says for that count (257 at about 35 % of phases) | kept with its cause (the rule's two codes would be this check's key) |
+| track_locked_typical | locked, state | BANK 30 and DAC 40 lie 0.10 % below the target, inside the pull range: after track_start's realignment, test and slip the pulses hold div 20.4 ps from the detector's zero, every decision 0, the gears walk the code 40.0 to 45.9 in the varactor's flat part, SLOW times out (4097 cycles); the new search's lock comes about 85 cycles after max_cycles (8000) | FLAGS2 0x2 and INJOFF within 4600 cycles of the write: met (4168) |
+| track_locked_late_typical | locked, state, bank | the same 1000 cycles into LOCKED; the run ends in the new search's BANK (trial bank 34) at max_cycles | the same: met |
+| pol_ovr_locked_typical | pol_flips_max | the override holding pol 0 pulls in at the kick's zero with the sequencer's select and slips to pol 0's: one flip (POL_RD 0x14); a select held at 0 could not bring the tank there | the lock at the pol 0 zero within 2500 cycles of the write: met (1920) |
 
-The landing cases' cold starts all lock at the chosen zero (pol 1, POL_RD 0x05); only the landing
-they ask for is missed. Each reason in the list gives this run's bank and cold-start time.
+The landing cases' outcomes are each the one the search's rule gives for the count read: which side
+of its edge a count falls is the seed's phase of div against the window, and the cases' seeds were
+chosen on the parameters of their time. A seed that reads the asked side would swap the case for one
+that passes, and is not taken.
 
 History: the run on 25372c5 (`python3 benches/logic.py`, outside signoff, on the cases of
 b29ff13's model bench runs and RELOCK_N 16) read failures = 0 over 70 cases with six listed
@@ -1010,12 +1013,16 @@ in place of the single typical-like stand-in each.
   cases"). The restarts run at typical and slow only, from one seed each. The model's pol = 1
   divider is exactly half a tank period from pol = 0; the analog's opposite edge also carries the
   output buffer's duty error, which the model leaves out.
-- The listed misses (tests/cases/listed_misses.txt; "The listed misses", above), twelve checks of
-  nine cases, none analysed further: the six landing cases end a bank off the landing they ask for
-  (the count read the other side of its edge at their seeds; each cold start locks);
-  research_step_slow's new search ends on bank 25 where the rule's code is 26; the preset codes of
-  track_locked_typical and track_locked_late_typical lie 0.10 % of f off the target on these
-  parameters, inside the pull range, and neither case locks again within its max_cycles. PULLIN's
+- The listed misses (tests/cases/listed_misses.txt; "The listed misses", above), thirteen checks
+  of ten cases, each analysed (notes/logic-listed-misses-analysed.md): the six landing cases and
+  research_step_slow end on the search's other allowed code (the 256-cycle count at the landing's
+  edge read the other side at their seeds; each cold start locks, within the rule's two codes);
+  the preset codes of track_locked_typical and track_locked_late_typical lie 0.10 % of f off the
+  target on these parameters, inside the pull range but beyond what SLOW's gears walk in the
+  varactor's flat part, so SLOW times out and the new search's lock comes after max_cycles;
+  pol_ovr_locked_typical's select changes once, at the slip from the kick's zero to the held pol 0
+  zero. Preset codes that the pulses hold but SLOW cannot centre are given up only by SLOW's time-out
+  (4095 cycles), not tracked: a FAST gear after track_start would take them, and is not done. PULLIN's
   tests also come while the tank slips and then flip pol at random as far as the tank's zero is
   concerned (with the switch pulling in); the variants that told a slip from a held tank (a
   realignment inside the test, a new sign held across a realignment) were slower on the sweep
@@ -1052,18 +1059,18 @@ in place of the single typical-like stand-in each.
   86 cycles after the first edge (the relock cases on 25372c5, before the kick). On 8ce20c5 the
   relock cases (the kick) read 21 / 18 / 19 cycles at worst at typical / slow / fast, every return
   at the same zero.
-- SLOW's time-out (4095 cycles, then a loss of lock, FLAGS2[1]) is read by slow_timeout_typical
-  only, where a tank moved to the switch's other zero (a stand-in kick, as the zero choice's cases
-  use) keeps SLOW from locking. SLOW_MAX equals lock_detect's RUN_MAX: a SLOW whose every decision
+- SLOW's time-out (4095 cycles, then a loss of lock, FLAGS2[1]) is read by slow_timeout_typical,
+  where a tank moved to the switch's other zero (a stand-in kick, as the zero choice's cases use)
+  keeps SLOW from locking, and by track_locked_typical and track_locked_late_typical, whose preset
+  codes SLOW cannot centre (their checks beside the listed ones read FLAGS2 0x2 and INJOFF within
+  4600 cycles of the write). SLOW_MAX equals lock_detect's RUN_MAX: a SLOW whose every decision
   from the monitor's first cycle is one sign, and equal to the last one it held, would end by the
   run in the time-out's cycle, with FLAGS2[1] clear (a reading of the RTL; six runs that moved the
   tank to the other zero at SLOW's start or just before it all ended by the time-out:
-  notes/logic-timeout-restart-calfail-cases.md). In the logic bench's run on 8ce20c5 the listed
-  miss track_locked_typical spent 4097 cycles in SLOW at its preset codes, as a time-out's visit
-  lasts, and went to INJOFF with FLAGS2[1] clear at the run's end, so the sequencer took the lock
-  monitor's loss in that cycle (rtl/ctrl_seq.sv: slow_tmo_q takes !lost); which of the monitor's
-  rules raised it was not read. track_locked_late_typical, with the same presets later, read
-  FLAGS2 0x2.
+  notes/logic-timeout-restart-calfail-cases.md). In the logic bench's run on 8ce20c5 (history, before
+  track_start's realignment) track_locked_typical went to INJOFF after 4097 cycles in SLOW with
+  FLAGS2[1] clear, the monitor's loss taken in the time-out's cycle; on this tree both track_locked
+  cases read FLAGS2 0x2.
   BANK's time-out (FLAGS2[0]) is not reached on this tree: a dead div ends the search's first count
   as fail_dead (calfail_dead), and the longest search is 2726 cycles; it is met only on the planted
   fault logic_search_abort.
