@@ -465,7 +465,10 @@ cases at once (WORKERS), one Icarus process each.
 
 ### The recovery cases
 
-Twenty-three cases are of kind "sequence". Seventeen run the paths back to lock (each case's "note"
+Twenty-five cases are of kind "sequence" (track_same_typical and pol_ovr_coldstart_typical came with
+the repairs of "The run on 456dae8", below, which gives this tree's figures of the rows that moved:
+track_locked_typical, track_locked_late_typical and pol_ovr_locked_typical among these). Seventeen
+run the paths back to lock (each case's "note"
 gives what it read on the RTL of 73f2cf5, before the recovery paths were mended, and on the mended
 tree of 25372c5, both on the cases' parameters of that time; the last column is the logic bench on
 the tree of commit 8ce20c5, `signoff sim signoff/onilck.toml logic`, on this tree's cases, whose
@@ -552,6 +555,48 @@ DAC 83 (slow) and bank 36, DAC 82 (fast). The cases also carry the kick's measur
   1.00810).
 - The ramp cases take their size from the temperature run (tools/temperature_drift.py: 0.735 % of
   f over 0 to 100 C at typical, the same size at every corner).
+
+### The run on 456dae8
+
+The logic bench on the tree of commit 456dae8 (`env PATH=$PWD/build/venv/bin:$PATH /usr/bin/time -v
+signoff sim signoff/onilck.toml logic --out build/sim_logic -j 2`, outside a sign-off; RTL in Icarus
+around the model, no transistors): failures = 0, cases = 82, reset_unknowns = 0, thirteen listed
+checks of ten cases run and not counted ("The listed misses", below). Cost: 462.5 s user + 7.5 s sys
+(7.84 core-minutes), 3 min 59 s of wall time with its two workers, on a machine shared with other
+work. The cases' parameters are those of "The run on 8ce20c5" (the model bench runs of db26136).
+
+The repairs (notes/logic-track-start-pol-override-settled-lock.md), each with its case, `python3
+benches/logic.py --only track_same_typical pol_ovr_locked_typical pol_ovr_coldstart_typical
+relock_soon_typical relock_soon_slow relock_soon_fast` on the tree of 456dae8, before with `--rtl DIR`
+(DIR: `git archive af31574 rtl`): failures = 7 before, 0 after.
+
+| case | before (the RTL of af31574) | after (456dae8) |
+|---|---|---|
+| track_same_typical (track_start while locked at the locked codes, POL at pol_val 0) | MISS: state 7 at the run's end, not locked, a second search (SLOW's time-out at pol 0) | pass: ALIGN, POL (a flip to pol 1), ALIGN, POL, SLOW; locked again 1141 cycles after the write at bank 32, pol 1, no new search |
+| pol_ovr_locked_typical (POL.pol_ovr to pol 0 while locked) | MISS: locked again 8736 cycles after the write (limit 2500), at the third start; its pol_flips_max passed, so its listing counted one | locked again 1920 cycles after the write at the pol 0 zero, one slip (POL_RD 0x14); pol_flips_max listed |
+| pol_ovr_coldstart_typical (the override at pol 0 from reset) | pass: 1797 cycles (this seed's pull-in ends at pol 0's zero) | pass: 1955 cycles, one slip from the kick's zero |
+| relock_soon_fast / _slow / _typical (the first loss 200 cycles after lock) | MISS: locked back 363 cycles after the first return (limit 300) / pass / pass (171) | pass: 171 cycles after every return at the three corners; worst relock 20 / 18 / 21 cycles |
+
+The rows of the tables of "The run on 8ce20c5" that moved (the others read the same): the
+cold starts' offsets, since locked now stands on the medium gear's mean code (the typical
+parameters' cold starts at ztrim 16 read +0.85 to +0.94 ps, against +0.96 to +1.66 ps on 8ce20c5;
+slow's +1.58 to +1.66, against +0.71 to +2.05; fast's -0.69 to -0.54, against -0.87 to -0.25; those at
+ztrim 15 at fast +1.86, against +1.73 to +2.09; at ztrim 17 at slow -3.19 and -3.18, against -3.06
+and -3.05; search_tie_s12 -2.44, against -1.88), none of their cold-start times; a DAC code of one
+more or less at lock in some (coldstart_typical 92); the drift_step cases' drift_bw, 50.6 / 70.0 /
+64.0 kHz at fast / slow / typical (52.6 / 70.1 / 61.7); the ramps' worst offsets, 1.10 to 1.19 ps
+(1.01 to 1.43);
+switch_relock_fast's worst relock 20 cycles (19); seq_en_off_typical's lock at bank 31, DAC 76
+(32, 91; the case allows 31 and 32); lossoflock_restart_typical's lock 2475 cycles after its step
+(2547); research_step_slow two flips in its new start (POL_RD 0x25); track_locked_typical FLAGS2
+0x2 and track_locked_late_typical's run ending at trial bank 34 (33), both with one slip after
+track_start; pol_ovr_locked_typical as above.
+
+The model bench on the same tree (`signoff sim signoff/onilck.toml model --corner typical`, outside a
+sign-off; the model with onilck_ctrl, its parameters measured on the schematic with the extracted
+bank): coldstart_us 14.452, relock_cycles 23 (grid 23, logic 23; locked back 171 cycles after a
+return), drift_bw 67.12 kHz, track_bw 8.366 MHz, jitter 0.413 ps; the sign-off run's figures in
+README are 14.45 us, 23 cycles, 66.8 kHz, 8.37 MHz and 0.413 ps. Slow and fast were not run.
 
 ### The run on 8ce20c5
 
@@ -772,7 +817,7 @@ Thirteen listed checks of ten cases, each analysed (notes/logic-listed-misses-an
 frequency detector's counts and the traces that read them): none is a relock check, and each is one
 whose scenario cannot give it, kept listed with that reading and a check beside it that the scenario
 meets, or (research_step_slow) kept with its cause found. Figures: the logic bench on the tree of
-LOGICRUN ("The runs of the repairs", below).
+456dae8 ("The run on 456dae8", below).
 
 | case | listed checks | the reading | beside it |
 |---|---|---|---|
