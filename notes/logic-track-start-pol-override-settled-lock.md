@@ -94,28 +94,33 @@ and 60 + 2/256 give 60 + 2/256, rounded; a truncating copy fails it).
 
 ## The runs
 
-| case | before: the RTL of af31574 | after |
+| case | before: the RTL of af31574 | after: 456dae8 |
 |---|---|---|
-| track_same_typical | MISS: not locked at the run's end (state 7, ZCAL of a new start), 2 searches | pass |
+| track_same_typical | MISS: not locked at the run's end (state 7, ZCAL of a new start), 2 searches | pass: locked again 1141 cycles after the write, bank 32, pol 1 |
 | pol_ovr_locked_typical | MISS: locked 8736 cycles after the write, limit 2500 | lock 1920 cycles after the write at the pol 0 zero; pol_flips_max listed |
 | pol_ovr_coldstart_typical | pass (this seed's pull-in ends at pol 0's zero: 1797 cycles) | pass (1955 cycles, one slip) |
 | relock_soon_fast | MISS: locked back 363 cycles after the first return, limit 300 | pass: 171 at every return |
 | relock_soon_typical, relock_soon_slow | pass (171) | pass (171) |
 
-Before (first read on the tree of c182faf, whose RTL is af31574's, `python3 benches/logic.py --only
-relock_soon_typical relock_soon_slow relock_soon_fast track_same_typical pol_ovr_coldstart_typical
-pol_ovr_locked_typical`): failures = 6 (track_same_typical 4 checks, pol_ovr_locked_typical 1,
-relock_soon_fast 1). The final figures of both columns are under "The runs of the repairs" in
-docs/logic.md, from the commands given there.
+Both columns: `python3 benches/logic.py --only track_same_typical pol_ovr_locked_typical
+pol_ovr_coldstart_typical relock_soon_typical relock_soon_slow relock_soon_fast` on the tree of
+456dae8, before with `--rtl DIR` (DIR from `git archive af31574 rtl`): failures = 7 before
+(track_same_typical 4 checks, pol_ovr_locked_typical 1 and its listed pol_flips_max, which passed
+there, 1, relock_soon_fast 1), 0 after. The whole bench on 456dae8: docs/logic.md, "The run on
+456dae8".
 
-## What the model bench's closed loop may read
+## What moved elsewhere, and the model bench
 
-The model bench runs the same RTL (closedloop's coldstart, relock and drift_step scenarios). Its
-cold start reaches LOCKED after the medium gear, so the code is loaded with the window mean there:
-coldstart_us does not move (locked rises at the same cycle), and the phase offset after lock moves
-by the swing's share (the logic bench's cold starts read the same offsets to 0.01 ps or within the
-figures of docs/logic.md's run). relock_cycles (the phase back within 3 ps of its value before the
-loss, with the codes held) is read after 1000 cycles of lock, where the code has settled in any case;
-the returns that meet the kick's unstable zero within a ps can move by some cycles either way. The
-drift_step scenario starts by track_start from BIAS (unchanged) and reaches LOCKED after the medium
-gear, so its code is centred at lock and its drift_bw moved by a few kHz in the logic bench (docs).
+The cold starts lock at the same cycle (no cold-start time moved in the logic bench), and their
+offsets after lock now cluster: at typical +0.85 to +0.94 ps over the cold-start cases at ztrim 16,
+against +0.96 to +1.66 ps on af31574, where they read wherever the medium gear's swing stood at lock
+(docs/logic.md has every corner's). drift_step's drift_bw moved by up to 2.3 kHz (its code is centred
+at its LOCKED's entry too). The model bench runs the same RTL: `signoff sim signoff/onilck.toml model
+--corner typical` on 456dae8 read coldstart_us 14.452 (README, the sign-off run: 14.45), relock_cycles
+23 (23), drift_bw 67.12 kHz (66.8), track_bw 8.366 MHz (8.37), jitter 0.413 ps (0.413), locked back
+171 cycles after a return. Slow and fast were not run: their coldstart_us should not move (the lock
+comes at the same cycle), relock_cycles is read after 1000 cycles of lock with the codes held (the
+returns next to the kick's unstable zero can move by some cycles either way), drift_bw by a few kHz.
+The transistor loop deck starts by track_start from BIAS, which goes straight to SLOW as before (the
+d_cosim smoke test reads the same outputs); its run reaches LOCKED after the medium gear, so its
+code is centred there too. The loop bench was not run.
