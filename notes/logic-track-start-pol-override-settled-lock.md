@@ -122,5 +122,5 @@ at its LOCKED's entry too). The model bench runs the same RTL: `signoff sim sign
 comes at the same cycle), relock_cycles is read after 1000 cycles of lock with the codes held (the
 returns next to the kick's unstable zero can move by some cycles either way), drift_bw by a few kHz.
 The transistor loop deck starts by track_start from BIAS, which goes straight to SLOW as before (the
-d_cosim smoke test reads the same outputs); its run reaches LOCKED after the medium gear, so its
+d_cosim smoke test reads the same outputs); where its run reaches LOCKED after the medium gear, its
 code is centred there too. The loop bench was not run.
