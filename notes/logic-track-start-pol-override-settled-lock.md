@@ -109,6 +109,11 @@ pol_ovr_coldstart_typical relock_soon_typical relock_soon_slow relock_soon_fast`
 there, 1, relock_soon_fast 1), 0 after. The whole bench on 456dae8: docs/logic.md, "The run on
 456dae8".
 
+A variant that is no case: relock_soon_fast's scenario with 5000-cycle losses (loss_cycles 5000,
+closedloop.run from the command line with the case's parameters): locked back 171 cycles after every
+return on 456dae8's RTL, 235 after the first return on af31574's (171 after the others); relock_soon's
+typical and slow with the same losses on af31574's: 171 at every return.
+
 ## What moved elsewhere, and the model bench
 
 The cold starts lock at the same cycle (no cold-start time moved in the logic bench), and their
