@@ -304,6 +304,19 @@ tests/test_flowreport.py).
 
 ### Results
 
+The flow bench on the tree of commit 456dae8 (`env PATH=$PWD/build/venv/bin:$PATH /usr/bin/time -v
+signoff sim signoff/onilck.toml flow --out build/sim_flow -j 1`, one thread, no corners; the layout is
+the flow's own routed and extracted database, timed with the slow and fast Liberty): setup slack
+0.3270 ns (slow; fast 2.3247 ns), the worst path the output kick_en again (group clk, 6_timing_slow.rpt),
+whose select now also reads pull_own (POL's override's pull-in); hold slack 0.1152 ns (fast; slow
+0.2728 ns); violations 0 (route_clean met: 5_route_drc.rpt empty, 0 unrouted nets); 5333 cells after
+synthesis (538 flip-flops: the 59 more are drift_track's window sums and mean, 57, pull_own and
+trk_centre), 67175 um2 (synth_stat.txt); placed and routed, fillers aside, 5769 cells (3740
+combinational, 714 inverters, 538 flip-flops, 340 buffers, 326 timing repair buffers, 105 clock
+buffers, 5 clock inverters, 1 antenna cell; 6_report.log) and 31339 fillers. Cost: 325.2 s user,
+13.9 s sys (5.65 core-minutes), 5 min 51 s of wall time, on a machine shared with other work. The
+table below is the run before it (history, not rerun on this tree).
+
 The flow bench on the tree of commit 8ce20c5 (`env PATH=$PWD/build/venv/bin:$PATH /usr/bin/time -v
 signoff sim signoff/onilck.toml flow --out build/sim_flow -j 1`, one thread, no corners; the
 layout is the flow's own routed and extracted database, timed with the slow and fast Liberty):
