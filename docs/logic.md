@@ -863,10 +863,12 @@ relock read from held codes (24 cycles, the limit).
 
 signoff/onilck.toml runs three logic faults, each with its own test: the logic bench with
 --strict on the few cases that the fault fails. Each was run on a patched copy of the tree of
-commit 8ce20c5 (`git archive` of the tree, `patch -p1` with the fault, then the [[fault]]'s command
-with the project's venv, outside signoff; RTL and model):
+commit 3647430 (`git clone` of the worktree, `git apply` with the fault, then the [[fault]]'s command
+with the project's venv, outside signoff; RTL and model), with the same results as on 8ce20c5's copy:
+every command exits 1, failures = 1, 11 and 3 with the misses below (tests/faults/logic_kick_relock.patch
+was written again on 3647430's parent series, e50f4f9, its context having moved; the same fault).
 
-| fault | command (in the patched copy) | result on 8ce20c5 |
+| fault | command (in the patched copy) | result on 8ce20c5 (and 3647430) |
 |---|---|---|
 | tests/faults/logic_pol_keep.patch (PULLIN's polarity test counts a flip but keeps pol) | `python3 benches/logic.py --strict --only switch_slip_fast zero_misread_slow` | exit 1, failures = 1: zero_misread_slow one slip of the zero choice where it asks for two or more; switch_slip_fast passes (18.04 us); 2.9 s of wall time |
 | tests/faults/logic_search_abort.patch (bank_search's abort tied low) | `python3 benches/logic.py --strict --only loss_bank_typical track_in_bank_typical research_restart_slow seq_en_off_typical` | exit 1, failures = 11: loss_bank_typical and track_in_bank_typical end in FAIL (cal_fail) after BANK's time-out (a BANK visit of 4097 cycles), never locked; research_restart_slow and seq_en_off_typical pass; 5.8 s |
