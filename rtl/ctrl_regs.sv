@@ -32,7 +32,9 @@
 //   0x11 GAIN_ZCAL rw  the zero calibration's DAC-loop steps {first[7:4], final[3:0]} (2^n/256 LSB,
 //                      n above 14 acting as 14), reset 0x74
 //   0x12 FRAC_RD   ro  the tracker's fractional code [7:0]
-//   0x13 POL       rw  [0] pol_ovr (the output pol is [1], the sequencer's polarity select held)
+//   0x13 POL       rw  [0] pol_ovr (the chosen zero is [1]'s and the output pol is held at [1],
+//                      but for a start's pull-in while [1] is not the kick's zero's polarity:
+//                      ctrl_seq's pull_own)
 //                      [1] pol_val (the override's value, and the polarity that BIAS and track_start
 //                      take); reset 0
 //   0x14 POL_RD    ro  [0] pol applied [1] the last polarity test's majority at trim 0 was 1 [2] at

@@ -15,7 +15,8 @@
 //
 // Outputs: bank, dac, ztrim, div_rst, pol, locked and cal_fail are registers of the clk domain (bank
 // and ztrim pass a mux whose select is a register bit of CTRL, ztrim also the polarity test's mux of
-// codes 0 and 31, whose select is the sequencer's state; pol a mux whose select is POL.pol_ovr);
+// codes 0 and 31, whose select is the sequencer's state; pol is ctrl_seq's register pol_q, which
+// follows POL's value bit while POL.pol_ovr holds the select);
 // inj_en and kick_en are inj_q (a register of the clk domain, with CTRL.inj_off) gated by the
 // injection's select, in which ref_hold (from the div domain) picks the kick while a loss is held;
 // inj_hold is ref_hold with the kick acting ("The injection that acts", below). Without the
