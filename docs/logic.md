@@ -478,8 +478,8 @@ cases at once (WORKERS), one Icarus process each.
 
 ### The recovery cases
 
-Twenty-five cases are of kind "sequence" (track_same_typical and pol_ovr_coldstart_typical came with
-the repairs of "The run on 456dae8", below, which gives this tree's figures of the rows that moved:
+Twenty-six cases are of kind "sequence" (track_same_typical, pol_ovr_coldstart_typical and
+relock_soon_handover_fast came with the repairs of "The run on ef61565", below, which gives this tree's figures of the rows that moved:
 track_locked_typical, track_locked_late_typical and pol_ovr_locked_typical among these). Seventeen
 run the paths back to lock (each case's "note"
 gives what it read on the RTL of 73f2cf5, before the recovery paths were mended, and on the mended
@@ -569,26 +569,29 @@ DAC 83 (slow) and bank 36, DAC 82 (fast). The cases also carry the kick's measur
 - The ramp cases take their size from the temperature run (tools/temperature_drift.py: 0.735 % of
   f over 0 to 100 C at typical, the same size at every corner).
 
-### The run on 456dae8
+### The run on ef61565
 
-The logic bench on the tree of commit 456dae8 (`env PATH=$PWD/build/venv/bin:$PATH /usr/bin/time -v
+The logic bench on the tree of commit ef61565 (`env PATH=$PWD/build/venv/bin:$PATH /usr/bin/time -v
 signoff sim signoff/onilck.toml logic --out build/sim_logic -j 2`, outside a sign-off; RTL in Icarus
-around the model, no transistors): failures = 0, cases = 82, reset_unknowns = 0, thirteen listed
-checks of ten cases run and not counted ("The listed misses", below). Cost: 462.5 s user + 7.5 s sys
-(7.84 core-minutes), 3 min 59 s of wall time with its two workers, on a machine shared with other
-work. The cases' parameters are those of "The run on 8ce20c5" (the model bench runs of db26136).
+around the model, no transistors): failures = 0, cases = 83, reset_unknowns = 0, thirteen listed
+checks of ten cases run and not counted ("The listed misses", below). Cost: 415.5 s user + 7.0 s sys
+(7.04 core-minutes), 3 min 39 s of wall time with its two workers, on a machine shared with other
+work. The same bench on 456dae8 (the same RTL but for comments, without relock_soon_handover_fast):
+failures = 0, cases = 82, every other case's figures the same. The cases' parameters are those of
+"The run on 8ce20c5" (the model bench runs of db26136).
 
 The repairs (notes/logic-track-start-pol-override-settled-lock.md), each with its case, `python3
 benches/logic.py --only track_same_typical pol_ovr_locked_typical pol_ovr_coldstart_typical
 relock_soon_typical relock_soon_slow relock_soon_fast` on the tree of 456dae8, before with `--rtl DIR`
 (DIR: `git archive af31574 rtl`): failures = 7 before, 0 after.
 
-| case | before (the RTL of af31574) | after (456dae8) |
+| case | before (the RTL of af31574) | after (456dae8; relock_soon_handover_fast on ef61565) |
 |---|---|---|
 | track_same_typical (track_start while locked at the locked codes, POL at pol_val 0) | MISS: state 7 at the run's end, not locked, a second search (SLOW's time-out at pol 0) | pass: ALIGN, POL (a flip to pol 1), ALIGN, POL, SLOW; locked again 1141 cycles after the write at bank 32, pol 1, no new search |
 | pol_ovr_locked_typical (POL.pol_ovr to pol 0 while locked) | MISS: locked again 8736 cycles after the write (limit 2500), at the third start; its pol_flips_max passed, so its listing counted one | locked again 1920 cycles after the write at the pol 0 zero, one slip (POL_RD 0x14); pol_flips_max listed |
 | pol_ovr_coldstart_typical (the override at pol 0 from reset) | pass: 1797 cycles (this seed's pull-in ends at pol 0's zero) | pass: 1955 cycles, one slip from the kick's zero |
 | relock_soon_fast / _slow / _typical (the first loss 200 cycles after lock) | MISS: locked back 363 cycles after the first return (limit 300) / pass / pass (171) | pass: 171 cycles after every return at the three corners; worst relock 20 / 18 / 21 cycles |
+| relock_soon_handover_fast (a second loss just after the first return's hand-over) | MISS: locked 363 cycles after the last return (limit 300); `--only relock_soon_handover_fast` on ef61565 with `--rtl DIR`: failures = 1 | pass: 171 cycles |
 
 The rows of the tables of "The run on 8ce20c5" that moved (the others read the same): the
 cold starts' offsets, since locked now stands on the medium gear's mean code (the typical
@@ -605,7 +608,7 @@ switch_relock_fast's worst relock 20 cycles (19); seq_en_off_typical's lock at b
 0x2 and track_locked_late_typical's run ending at trial bank 34 (33), both with one slip after
 track_start; pol_ovr_locked_typical as above.
 
-The model bench on the same tree (`signoff sim signoff/onilck.toml model --corner typical`, outside a
+The model bench on the tree of 456dae8 (`signoff sim signoff/onilck.toml model --corner typical`, outside a
 sign-off; the model with onilck_ctrl, its parameters measured on the schematic with the extracted
 bank): coldstart_us 14.452, relock_cycles 23 (grid 23, logic 23; locked back 171 cycles after a
 return), drift_bw 67.12 kHz, track_bw 8.366 MHz, jitter 0.413 ps; the sign-off run's figures in
@@ -830,7 +833,7 @@ Thirteen listed checks of ten cases, each analysed (notes/logic-listed-misses-an
 frequency detector's counts and the traces that read them): none is a relock check, and each is one
 whose scenario cannot give it, kept listed with that reading and a check beside it that the scenario
 meets, or (research_step_slow) kept with its cause found. Figures: the logic bench on the tree of
-456dae8 ("The run on 456dae8", below).
+ef61565 ("The run on ef61565", below).
 
 | case | listed checks | the reading | beside it |
 |---|---|---|---|

@@ -101,6 +101,7 @@ and 60 + 2/256 give 60 + 2/256, rounded; a truncating copy fails it).
 | pol_ovr_coldstart_typical | pass (this seed's pull-in ends at pol 0's zero: 1797 cycles) | pass (1955 cycles, one slip) |
 | relock_soon_fast | MISS: locked back 363 cycles after the first return, limit 300 | pass: 171 at every return |
 | relock_soon_typical, relock_soon_slow | pass (171) | pass (171) |
+| relock_soon_handover_fast (a second loss 3 cycles into the ALIGN after the first return) | MISS: locked 363 cycles after the last return | pass: 171 (on ef61565, `--only relock_soon_handover_fast`, failures = 1 before with `--rtl DIR`, 0 after) |
 
 Both columns: `python3 benches/logic.py --only track_same_typical pol_ovr_locked_typical
 pol_ovr_coldstart_typical relock_soon_typical relock_soon_slow relock_soon_fast` on the tree of
@@ -109,7 +110,11 @@ pol_ovr_coldstart_typical relock_soon_typical relock_soon_slow relock_soon_fast`
 there, 1, relock_soon_fast 1), 0 after. The whole bench on 456dae8: docs/logic.md, "The run on
 456dae8".
 
-A variant that is no case: relock_soon_fast's scenario with 5000-cycle losses (loss_cycles 5000,
+Variants run from the command line, not cases (closedloop.run with coldstart_fast's parameters, seed
+4, a first loss of 50 cycles 200 cycles into LOCKED): a second loss 5 cycles into RELOCK, locked
+back 171 cycles after the last event on 456dae8's RTL and 299 on af31574's; a second loss 20 cycles
+into the SLOW after the first return, 171 and 299; the second loss just after the hand-over, 171 and
+363 (made the case relock_soon_handover_fast). And relock_soon_fast's scenario with 5000-cycle losses (loss_cycles 5000,
 closedloop.run from the command line with the case's parameters): locked back 171 cycles after every
 return on 456dae8's RTL, 235 after the first return on af31574's (171 after the others); relock_soon's
 typical and slow with the same losses on af31574's: 171 at every return.
