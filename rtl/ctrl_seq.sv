@@ -49,7 +49,11 @@
 //             is off in SLOW's first cycle, so that every entry (track_start, an override's change
 //             from LOCKED, a return) starts it clean, and SLOW takes its verdict only after that
 //             cycle (lock_ok there still holds the verdict from before the entry)
-//   9 LOCKED  locked = 1, the final gear; loss of lock goes back to INJOFF (a new bank search)
+//   9 LOCKED  locked = 1, the final gear; loss of lock goes back to INJOFF (a new bank search).
+//             Entered after the medium gear (not after a return's final gear from SLOW's start),
+//             the tracker's code is loaded with its mean over the lock monitor's two windows that
+//             passed (trk_centre, drift_track's centre): locked means settled ("Locked means
+//             settled", below)
 //  10 RELOCK  after a reference loss: injection on, the kick's (the first returning edges, before the
 //             sequencer has taken the loss, pull with the injection of the state the loss came in:
 //             inj_q kept its value while clk was stopped, and the enables are not gated by ref_lost,
@@ -143,7 +147,8 @@
 // gives up to the test, which decides again (a failed slip leaves the tank at the other zero, the
 // test reads the chosen polarity wrong, and SLIP comes again, up to SLIP_TRIES). Beyond SLIP_TRIES
 // the sequence goes on at the zero it has and POL_RD[7] (zero_miss) says so; no case of the logic
-// bench reads zero_miss. With POL.pol_ovr or CTRL.ztrim_ovr there is no choice (no test either). A
+// bench reads zero_miss. With CTRL.ztrim_ovr there is no choice (no test either); with POL.pol_ovr
+// the chosen zero is the held polarity's (chosen), and a tank found at the other zero slips to it. A
 // reference loss during a slip holds the codes without the offset and the step (onilck_ctrl's
 // ref_hold), and the return goes through RELOCK with both cleared.
 // What it costs: a slip takes 25 to 29 cycles and its ALIGN and POL 25 more, so a cold start whose
@@ -160,9 +165,19 @@
 // step changes it by 2.4 to 3.2 ps at once (0.48 to 0.64 % of 500 ps). The model's error there: a
 // pulse's pull is taken as acting within the tank cycle it lands in; the model agrees with the
 // transistors within 5.0 to 6.6 % on the loop's phase step (the sign-off run of 89f5975).
-// CTRL.track_start jumps to SLOW with the preset codes (BANK, DAC, ZTRIM registers) and the preset
-// polarity (POL register's value bit), injection on and the divider released at that edge;
-// CTRL.restart goes to BIAS.
+// CTRL.track_start takes the preset codes (BANK, DAC, ZTRIM registers) and the preset polarity (POL
+// register's value bit), injection on, and goes to SLOW. While the injection pulls the tank
+// (tracking: PULLIN to LOCKED, RELOCK, POL, SLIP) and POL's override does not hold the select
+// (ts_align), it goes through ALIGN and POL first, as a return does: the polarity it takes may count
+// the other tank edge than the divider counted (before, 0 from POL's reset value while locked at
+// pol 1 moved div by half a tank period with no realignment and no test, and the run stood in SLOW
+// until SLOW_MAX: the case track_same_typical on the RTL of af31574), so the divider is realigned,
+// the polarity tested (a flip where it reads wrong) and the tank slipped to the chosen zero where it
+// sits at the other; then SLOW (the preset codes stand for a finished calibration). From the states
+// without injection (IDLE, BIAS, INJOFF, BANK, FAIL) there is no lock to realign or read, and
+// under the override pol does not change: straight to SLOW, the divider released at that edge (the
+// prepared starts of the loop deck, benches/cosim/loop_logic.sv, and of the logic bench's drift_step
+// scenario, from BIAS). CTRL.restart goes to BIAS.
 //
 // The polarity select (pol_q, the output pol). A switch across the tank locks it at either of two
 // zero crossings half a tank period (250 ps) apart; pol = 1 makes the divide-by-2 count the opposite
@@ -255,13 +270,23 @@
 // POL_REDO catches FAST and ZCAL go on as without the select, and beyond SLIP_TRIES slips the zero
 // is left as it is, so the sequence always ends (lock, a loss of lock, or FAIL).
 // pol resets to 0; BIAS (from reset or CTRL.restart) and track_start take the POL register's value
-// bit; with POL.pol_ovr (pol_hold) pol_q follows that bit (the output is pol_q, a register), the test
-// is skipped and nothing flips, neither a test nor a catch; an override that asks for the other
-// polarity than pol_q while the tank is pulled (PULLIN to LOCKED, INJOFF, BANK) starts again from
-// INJOFF (the search, the pull-in in that polarity), locked falling at once: in the polarity it
-// names, the detector reads the tank half a tank period off until the tank is at that polarity's
-// zero, which the pull-in reaches. With CTRL.ztrim_ovr the trim cannot be moved: the test, the
-// catches and the zero calibration (ZCAL, whose zero loop moves the trim) are skipped.
+// bit. POL.pol_ovr (pol_hold) names the chosen zero (chosen: the held polarity's) and holds the
+// select there (sel_held: pol_q follows the value bit; the output is pol_q, a register): no test or
+// catch flips it and PULLIN's tests are off, but POL's test runs, and a tank it reads at the other
+// zero is slipped to the held one (pol_direct). One exception: the pull-in of a start while the
+// override holds the other polarity than ZERO_POL (pull_own, from BANK's end to the slip, SLOW or a
+// new start). The kick's one stable zero is ZERO_POL's, and at the held polarity a tank held there
+// reads one sign at every trim code, so no pull-in walk and no FAST could centre the DAC for a slip
+// from it (the switch pulling everywhere instead, as before, left the pull-in at either zero: at
+// the other one FAST ran one sign, ZCAL railed, SLOW timed out, and the case pol_ovr_locked_typical
+// locked only at its third start, 8736 cycles after the write, on the RTL of af31574). So that
+// pull-in runs as without the override (the kick, PULLIN's tests and FAST's catches in whichever
+// polarity counts the tank's zero), and FAST's end slips the tank to the held polarity's zero
+// (cont_fast: zero_wrong), from which the select follows the override (1920 cycles from the write to
+// lock in that case, one slip). An override that asks for the other polarity than pol_q while the
+// select is held and the tank pulled (PULLIN to LOCKED, INJOFF, BANK) starts again from INJOFF,
+// locked falling at once. With CTRL.ztrim_ovr the trim cannot be moved: the test, the catches and
+// the zero calibration (ZCAL, whose zero loop moves the trim) are skipped.
 //
 // Rules the sequencer keeps (the logic bench's recovery cases read each one: docs/logic.md lists
 // them):
@@ -274,7 +299,7 @@
 //   of lock or SLOW_MAX (INJOFF, FLAGS2[1]). LOCKED: a loss of lock (INJOFF); it is the steady
 //   state and has no time-out. RELOCK: RELOCK_N (ALIGN, or PULLIN). SLIP: a turn, or two SLIP_MAX
 //   time-outs (ALIGN). FAIL: reset, CTRL.restart or seq_en cleared. In any state: restart (BIAS),
-//   seq_en cleared (IDLE), track_start (SLOW), a reference loss (RELOCK from PULLIN on; INJOFF
+//   seq_en cleared (IDLE), track_start (SLOW, or ALIGN while tracking), a reference loss (RELOCK from PULLIN on; INJOFF
 //   from INJOFF and BANK), POL's override asking the other polarity (INJOFF).
 // - Every count starts clean, and a count under way is dropped when its state is left: the
 //   frequency detector's count at each change of the lock monitor's enable and when BANK is left
@@ -301,6 +326,29 @@
 //   cycles tell 0.1 % (a count off by two is 0.2 %), inside the pull range (the largest pull, 22 to
 //   29 ps a reference cycle, is 0.27 to 0.36 % of f). After a calibration the codes were checked by
 //   it, and the 64-cycle count stays (locked 0.5 us sooner at a cold start or a return).
+// Locked means settled (trk_centre). SLOW's medium gear (GAIN_MED, 1/16 LSB each 4 decisions, at
+// most 1/64 LSB a cycle) holds the code in a limit cycle about the detector's zero through the DAC
+// filter's lag: on the RTL of af31574 (the logic bench's relock_soon cases, traces of the tracker's
+// code) it swung 81.94 to 82.13 at fast, about 32 cycles a period, and 90.94 to 91.25 at typical,
+// and locked rose wherever the swing then stood: at 82.125 at fast, 0.07 LSB above the code the final
+// gear later settled at (82.05), at 91.06 at typical (settled 91.10). The final gear (at most 1/8192
+// LSB a cycle) took some 800 cycles to unwind it, and a reference loss 200 cycles after lock came
+// back (SLOW in the final gear from its start) to windows of 57 to 61 ones of 64 against the
+// monitor's 56: locked 363 cycles after the return at fast against the project's 300 (171 for every
+// later return, and for every return of the relock cases, whose first loss comes 1000 cycles after
+// lock). At LOCKED's entry after the medium gear the tracker's code is loaded with its mean over the
+// two 64-cycle windows that just passed (82.023 and 91.103 in those traces, within 0.03 LSB of the
+// settled codes): locked then stands on the settled code and the final gear goes on from it. After a
+// return in the final gear from SLOW's start there is no swing to take out and nothing is loaded
+// (loaded there too, the code's trajectory moved by 1/256 LSB and switch_relock_slow's return 17,
+// which meets the kick's unstable zero within 1.0 ps, went the long way round: 25 cycles against its
+// 24; the specification's relock grid leaves such returns out). With it, every return of the
+// relock_soon cases at the three corners is locked again 171 cycles after its first edge (the logic
+// bench on the RTL of 447adee, python3 benches/logic.py; notes/logic-track-start-pol-override-settled-lock.md).
+// The load moves the code by at most the swing's amplitude (0.1 to 0.2 LSB), toward the settled
+// code: at about 0.8 MHz a LSB (the drift_step cases' gain) 0.2 LSB is 8e-5 of f, 0.64 ps a reference
+// cycle of drift, which the pulses take up at the pull curve's slope (0.41 at the zero) with the
+// phase moved by about 1.6 ps at most, back toward the detector's zero that the swing had left.
 // The hold after a return (RELOCK_N = 14). RELOCK holds the codes while the kick alone pulls the
 // tank back (from the first returning edge: onilck_ctrl selects it while the loss is held, before
 // this state is entered two to three edges after the return, so 17 kicks in all); ALIGN (7 cycles)
@@ -413,6 +461,7 @@ module ctrl_seq #(
     output logic       bank_tmo_q,  // the last bank search stopped at BANK_MAX (FLAGS2[0])
     output logic       slow_tmo_q,  // the last loss of lock was SLOW's time-out (FLAGS2[1])
     output logic       trk_load,
+    output logic       trk_centre,  // the tracker's code to its last two windows' mean (LOCKED's first cycle)
     output logic [6:0] trk_val,
     output logic       trk_hold,
     output logic [1:0] gear,       // 0 pull-in, 1 fast, 2 medium, 3 slow
@@ -435,8 +484,10 @@ module ctrl_seq #(
   // phase (PULLIN, and RELOCK after a return); the switch wherever the tank is held at its zero.
   // POL's override holding the other polarity than ZERO_POL leaves the kick out everywhere: its one
   // stable zero is ZERO_POL's, where div sits half a tank period from refd in the held polarity.
+  logic       pull_own;      // POL's override holds the other polarity than ZERO_POL and the start's
+                             // pull-in is under way: the select is the sequencer's until the slip
   logic kick_ok;
-  assign kick_ok = !(pol_hold && (pol_preset != ZERO_POL));
+  assign kick_ok = !(pol_hold && (pol_preset != ZERO_POL)) || pull_own;
   assign kick_st = kick_ok && ((state == S_PULLIN) || (state == S_RELOCK));
   localparam int PM = POL_M;
   localparam logic [9:0] T_HI0 = 10'(PM + 1);       // first cycle at code 31
@@ -475,7 +526,8 @@ module ctrl_seq #(
   localparam logic [9:0] S_MOV = 10'(8 + SLIP_M);          // the offset applied; the move's first cycle
   localparam logic [9:0] S_END = 10'(8 + SLIP_M + SLIP_MAX);
   localparam logic signed [7:0] SK1 = 8'(SLIP_K), SK2 = 8'(2 * SLIP_K);
-  logic       choose;        // the zero choice acts (no polarity or trim override)
+  logic       choose;        // the zero choice acts (no trim override)
+  logic       chosen;        // the chosen zero's polarity: ZERO_POL, or the one POL's override holds
   logic       slip_ok;       // a slip may still be made
   logic       zero_wrong;    // the tank sits at the other zero, and a slip may still be made
   logic [1:0] slips;         // slips since the last start or return
@@ -487,6 +539,8 @@ module ctrl_seq #(
   logic       pol_verdict;   // POL's verdict (not PULLIN's test): this cycle
   logic       pol_direct;    // the verdict wrong at the chosen zero's polarity: the slip at once
   logic       pol_flip;      // the verdict wrong otherwise: flip, realign, test again
+  logic       sel_held;      // the select follows POL's value bit now
+  logic       ts_align;      // track_start goes through ALIGN and POL (below)
   logic       slip_bkm;      // the slip moves the tank by the bank's step (the varactor's flat part)
   logic       dn_now;        // at S_MOV: the slip lowers the frequency
   logic signed [2:0] dir1, dir2;   // the bank's step, one and two codes, for the slip's direction
@@ -505,12 +559,18 @@ module ctrl_seq #(
   // the loss's detection (ref_hold, the div domain) until the sequencer takes it, so that the
   // returning tank meets no pulse of the switch (onilck_ctrl, "The injection that acts")
   assign loss_kick  = kick_ok && tracking;
-  assign choose     = !pol_hold && !ztrim_hold;
+  // the zero choice: with POL's override the chosen zero is the held polarity's, which the test
+  // reads and the slip reaches as it does ZERO_POL's (the held select never flips)
+  assign choose     = !ztrim_hold;
+  assign chosen     = pol_hold ? pol_preset : ZERO_POL;
+  assign sel_held   = pol_hold && !pull_own;
+  // track_start realigns and tests: the injection pulls the tank, and the select is not held
+  assign ts_align   = tracking && !sel_held;
   assign slip_ok    = choose && (slips != 2'(SLIP_TRIES));
-  assign zero_wrong = slip_ok && (pol_q != ZERO_POL);
+  assign zero_wrong = slip_ok && (pol_q != chosen);
   // the trim driven to an end: by the polarity test, and by the slip while the tank moves (the
   // detector's zero put at the end that the tank's counted edge meets first)
-  assign probe     = ((state == S_POL) || (state == S_SLIP && t > S_MOV)) && !ztrim_hold && !pol_hold;
+  assign probe     = ((state == S_POL) || (state == S_SLIP && t > S_MOV)) && !ztrim_hold;
   assign probe_hi  = (state == S_SLIP) ? !slip_down :
                      in_test ? (t >= Q_HI0 && t < Q_LO2) : (t >= T_HI0);
   assign cnt1_fin  = cnt1 + {4'd0, bb};
@@ -519,14 +579,14 @@ module ctrl_seq #(
   assign one0      = cnt0 > 5'(PM / 2);
   assign one1      = cnt1_fin > 5'(PM / 2);
   assign pol_wrong = clear0 && clear1 && (one0 == one1);
-  assign can_catch = choose && (redo != 2'(POL_REDO));
+  assign can_catch = choose && !sel_held && (redo != 2'(POL_REDO));
   assign zcal_go   = zcal_en && !ztrim_hold;
-  assign pol_chg   = pol_hold && (pol_preset != pol_q);
+  assign pol_chg   = sel_held && (pol_preset != pol_q);
   assign runs_flip = long_prev && (run_len >= 7'(FAST_RUN));
   assign pull_test = (state == S_PULLIN) && (t >= 10'd6) &&
                      ((bb != last_bb && run_len >= 7'(PULL_RUN)) ||
                       changes >= 4'(PULL_CHANGES)) &&
-                     (ptests != 3'(PULL_TESTS)) && !pol_hold && !ztrim_hold;
+                     (ptests != 3'(PULL_TESTS)) && !sel_held && !ztrim_hold;
   assign cnt0_fin  = cnt0 + {4'd0, bb};
   assign t_right   = (cnt0_fin == 5'd0) && (cnt1 == 5'(QM));
   assign t_wrong   = ((cnt0_fin == 5'd0) && (cnt1 == 5'd0)) ||
@@ -558,8 +618,8 @@ module ctrl_seq #(
   assign bk_room1  = dn_now ? (bank_q != 6'd63) : (bank_q != 6'd0);
   assign bk_room2  = slip_down ? (bank_base < 6'd62) : (bank_base > 6'd1);
   assign pol_verdict = (state == S_POL) && !in_test && (!probe || t == T_END);
-  assign pol_direct  = probe && pol_wrong && pol_q == ZERO_POL && slip_ok;
-  assign pol_flip    = probe && pol_wrong && tries != 2'(POL_TRIES - 1);
+  assign pol_direct  = probe && pol_wrong && pol_q == chosen && slip_ok;
+  assign pol_flip    = probe && pol_wrong && tries != 2'(POL_TRIES - 1) && !sel_held;
   assign slip_go = (pol_verdict && pol_direct) ||
                    (pol_verdict && !pol_direct && !pol_flip && cont == S_SLIP) ||
                    (fast_end && cont_fast == S_SLIP);
@@ -615,6 +675,7 @@ module ctrl_seq #(
       bs_start    <= 1'b0;
       zc_start    <= 1'b0;
       zc_park     <= 1'b0;
+      trk_centre  <= 1'b0;
       inj_q       <= 1'b0;
       div_rst_q   <= 1'b1;
       locked_q    <= 1'b0;
@@ -652,17 +713,26 @@ module ctrl_seq #(
       brake       <= '0;
       slip_off    <= '0;
       zero_miss_q <= 1'b0;
+      pull_own    <= 1'b0;
     end else begin
       bs_start  <= 1'b0;
       zc_start  <= 1'b0;
       zc_park   <= 1'b0;
+      trk_centre <= 1'b0;
       last_bb   <= bb;
       t         <= (t == '1) ? t : t + 10'd1;
-      if (pol_hold) pol_q <= pol_preset;
+      if (sel_held) pol_q <= pol_preset;
+      // the pull-in's own select ends with the slip to the held polarity's zero (slip_go), at SLOW,
+      // with the override cleared, and at every new start
+      if (!pol_hold || state == S_SLOW || state == S_LOCKED || state == S_IDLE || state == S_BIAS ||
+          state == S_INJOFF || state == S_FAIL) pull_own <= 1'b0;
       tmo <= (t == '0 || !(state == S_SLOW || state == S_BANK)) ? '0 :
              ((tmo == '1) ? tmo : tmo + 12'd1);
       if (state != S_SLIP) slip_off <= '0;
-      if (state != S_SLOW && state != S_LOCKED) mon_long <= 1'b0;
+      // the long counts of presets and overrides: kept from track_start through its ALIGN, POL and
+      // SLIP to SLOW and LOCKED, dropped in every other state (a return, a new start)
+      if (!(state == S_SLOW || state == S_LOCKED || state == S_ALIGN || state == S_POL ||
+            state == S_SLIP)) mon_long <= 1'b0;
       if (state != S_POL && state != S_ALIGN) tries <= '0;
       // FAST's and PULLIN's runs (cleared outside them)
       if (!(state == S_FAST || (state == S_PULLIN && t >= 10'd6))) begin
@@ -736,18 +806,29 @@ module ctrl_seq #(
         slip_off    <= '0;
         brake       <= '0;
       end else if (track_start) begin
+        // the preset codes, tracked from SLOW. While the injection pulls the tank (tracking), after
+        // ALIGN and POL: the polarity taken from POL's value bit may count the other tank edge than
+        // the divider counted (a change of pol moves div by half a tank period), and the tank may sit
+        // at the other zero, so the divider is realigned and the polarity tested (then the slip where
+        // the tank sits at the other zero than the chosen one), as after a return, unless POL's
+        // override holds the select (pol does not change then). From the states without injection
+        // (IDLE, BIAS, INJOFF, BANK, FAIL) there is no lock to realign or read: straight to SLOW, the
+        // presets standing for a prepared start (the loop deck's, the drift_step scenario's). The
+        // lock monitor's long counts (mon_long) kept through ALIGN, POL and SLIP
         mon_long    <= 1'b1;
-        state       <= S_SLOW;
+        state       <= ts_align ? S_ALIGN : S_SLOW;
         t           <= '0;
+        tries       <= '0;
         relocking   <= 1'b0;
         inj_q       <= 1'b1;
-        div_rst_q   <= 1'b0;
+        div_rst_q   <= ts_align;
         locked_q    <= 1'b0;
         cal_fail_q  <= 1'b0;
         fail_rail_q <= 1'b0;
         bank_q      <= reg_bank;
         slip_bk     <= '0;
         pol_q       <= pol_preset;
+        pull_own    <= 1'b0;
         redo        <= '0;
         in_test     <= 1'b0;
         // the preset codes stand for a finished calibration: a return goes back to SLOW
@@ -874,7 +955,14 @@ module ctrl_seq #(
                 // there, so the divider counts at the chosen zero's polarity from the start (at
                 // the other polarity div would sit half a tank period from refd, and the pull-in
                 // gear would push the frequency against the kick until the tank slipped)
-                if (kick_pull && !pol_hold) pol_q <= ZERO_POL;
+                // With POL's override holding the other polarity the pull-in is the same (pull_own:
+                // the kick, the tests, FAST in the polarity that counts the tank's zero), and the
+                // slip then brings the tank to the held polarity's zero (chosen), from which on the
+                // select follows the override: the kick's one zero is ZERO_POL's, and at the held
+                // polarity the detector reads a tank there half a tank period off, one sign at every
+                // trim code (no pull-in could walk it there)
+                if (pol_hold && pol_preset != ZERO_POL) pull_own <= 1'b1;
+                if (kick_pull && (!pol_hold || pol_preset != ZERO_POL)) pol_q <= ZERO_POL;
               end
             end
           end
@@ -962,7 +1050,9 @@ module ctrl_seq #(
                   relocking   <= 1'b0;
                   if (cont == S_ZCAL) zc_start <= 1'b1;
                   slow_direct <= relocking && (cont == S_SLOW);
-                  zero_miss_q <= choose && (pol_q != ZERO_POL);
+                  // the other zero: a polarity the chosen zero's is not, or the held polarity
+                  // read wrong with the slips spent
+                  zero_miss_q <= choose && ((pol_q != chosen) || (sel_held && probe && pol_wrong));
                 end
               end
             end
@@ -987,7 +1077,7 @@ module ctrl_seq #(
               fast_done <= 1'b1;
               state     <= cont_fast;   // SLIP (the tank at the other zero): slip_go
               if (cont_fast != S_SLIP) begin
-                zero_miss_q <= choose && (pol_q != ZERO_POL);
+                zero_miss_q <= choose && (pol_q != chosen);
                 relocking   <= 1'b0;
                 slow_direct <= 1'b0;
                 if (cont_fast == S_ZCAL) zc_start <= 1'b1;
@@ -1028,8 +1118,13 @@ module ctrl_seq #(
               // not in SLOW's first cycle: the lock monitor is off then (lock_en) and clears
               // lock_ok at that cycle's end, so lock_ok there is still the verdict from before the
               // entry (from LOCKED, at track_start or an override's change: preset codes unchecked)
-              state    <= S_LOCKED;
-              locked_q <= 1'b1;
+              state      <= S_LOCKED;
+              locked_q   <= 1'b1;
+              // locked means settled: after the medium gear (not after a return in the final gear
+              // from SLOW's start, whose code has no swing to take out), the code to the mean of the
+              // two windows that passed (the medium gear's swing averaged out), from which the final
+              // gear goes on
+              trk_centre <= !slow_direct;
             end
           end
           S_LOCKED: begin
@@ -1128,14 +1223,15 @@ module ctrl_seq #(
           // counted where it was the other), the divider realigned, a slip counted, its state clean
           state     <= S_SLIP;
           t         <= '0;
-          pol_q     <= ZERO_POL;
+          pol_q     <= chosen;
+          pull_own  <= 1'b0;
           div_rst_q <= 1'b1;
           slips     <= slips + 2'd1;
           slip_wide <= 1'b0;
           slip_bkm  <= 1'b0;
           sones     <= '0;
           brake     <= '0;
-          if (pol_q != ZERO_POL && pol_flips_q != '1) pol_flips_q <= pol_flips_q + 3'd1;
+          if (pol_q != chosen && pol_flips_q != '1) pol_flips_q <= pol_flips_q + 3'd1;
         end
       end
     end

@@ -29,7 +29,7 @@ Synthesisable SystemVerilog in rtl/, one module a file, clocked by the 125 MHz r
 
 | addr | name | access | bits | reset |
 |---|---|---|---|---|
-| 0x0 | CTRL | rw | [0] seq_en, [1] zcal_en, [2] bank_ovr, [3] dac_ovr, [4] ztrim_ovr, [5] inj_off, [6] track_start (command: to SLOW with BANK, DAC, ZTRIM, injection on, divider released; reads 0), [7] restart (command: to BIAS; reads 0) | 0x03 |
+| 0x0 | CTRL | rw | [0] seq_en, [1] zcal_en, [2] bank_ovr, [3] dac_ovr, [4] ztrim_ovr, [5] inj_off, [6] track_start (command: to SLOW with BANK, DAC, ZTRIM, injection on, divider released; while the injection pulls the tank (PULLIN to LOCKED, RELOCK, POL, SLIP) and POL's override does not hold the select, through ALIGN and POL first (the divider realigned, the polarity tested, the slip where the tank sits at the other zero); reads 0), [7] restart (command: to BIAS; reads 0) | 0x03 |
 | 0x1 | BANK | rw | [5:0] override and preset bank code | 32 |
 | 0x2 | DAC | rw | [6:0] override (dac_ovr holds the DAC there) and preset DAC code | 64 |
 | 0x3 | ZTRIM | rw | [4:0] override and preset ztrim | 16 |
@@ -47,10 +47,10 @@ Synthesisable SystemVerilog in rtl/, one module a file, clocked by the 125 MHz r
 | 0x10 | DAC_FRAC | rw | [7:0] the tracker's fractional code (1/256 LSB) that track_start takes with DAC | 0 |
 | 0x11 | GAIN_ZCAL | rw | the zero calibration's DAC-loop steps {first[7:4], final[3:0]}, 2^n/256 LSB (0x74: 1/2 LSB first, 1/16 LSB final) | 0x74 |
 | 0x12 | FRAC_RD | ro | the tracker's fractional code [7:0] | |
-| 0x13 | POL | rw | [0] pol_ovr (override enable: the select follows [1] (pol is a register), the polarity test is skipped and no catch flips it; an override asking for the other polarity while the tank is pulled starts again from INJOFF, locked falling at once), [1] pol_val (the override's value, and the polarity the select starts from: BIAS and track_start take it) | 0 |
+| 0x13 | POL | rw | [0] pol_ovr (override enable: the chosen zero is [1]'s, and the select follows [1] (pol is a register) and no test or catch flips it, except during the pull-in of a start while [1] is not the kick's zero's polarity (1): that pull-in runs as without the override, the select the sequencer's, and its slip brings the tank to [1]'s zero, from which the select follows [1]; the polarity tests run (a tank found at the other zero is slipped to the held one); an override asking for the other polarity while the tank is pulled starts again from INJOFF, locked falling at once), [1] pol_val (the override's value, and the polarity the select starts from: BIAS and track_start take it) | 0 |
 | 0x14 | POL_RD | ro | the polarity select's state: [0] pol applied, [1] the last polarity test's clear majority at trim code 0 was 1, [2] at trim code 31 (PULLIN's test too: its majority of 8 at code 0 and of 4 at 31), [3] a catch (FAST or ZCAL) flipped pol since the last start, [6:4] flips since the last start (POL's and PULLIN's tests, catches and slips, saturating at 7), [7] zero_miss: the last step after a polarity verdict went on at the other zero than the chosen one (the slips spent, SLIP_TRIES; no case of the logic bench reads it) | |
 | 0x15 | FLAGS2 | ro | [0] bank_timeout (the last bank search stopped at BANK_MAX, 4095 cycles: FAIL), [1] slow_timeout (the last loss of lock was SLOW's time-out, SLOW_MAX) | |
-| 0x16 | INJ | rw [1:0], ro [2] | [0] inj_ovr (override enable: the injection that acts in every state that injects is [1]), [1] inj_kick (the override's value: 1 the kick, 0 the switch; with the switch named, PULLIN and RELOCK pull with the switch and the zero choice's polarity tests and slip bring a tank at the other zero to the chosen one), [2] the kick acts now (kick_en). Without the override, the kick acts in PULLIN and RELOCK and from a reference loss's detection in the states that return through RELOCK, unless POL's override holds pol 0 (the kick's one zero is pol 1's): then the switch acts everywhere | 0 |
+| 0x16 | INJ | rw [1:0], ro [2] | [0] inj_ovr (override enable: the injection that acts in every state that injects is [1]), [1] inj_kick (the override's value: 1 the kick, 0 the switch; with the switch named, PULLIN and RELOCK pull with the switch and the zero choice's polarity tests and slip bring a tank at the other zero to the chosen one), [2] the kick acts now (kick_en). Without the override, the kick acts in PULLIN and RELOCK and from a reference loss's detection in the states that return through RELOCK, unless POL's override holds pol 0 (the kick's one zero is pol 1's): then the switch acts everywhere but in a start's pull-in, whose kick pulls the tank to pol 1's zero before the slip to pol 0's | 0 |
 
 Other addresses read 0. FLAGS[7] is zcal_timeout (the calibration stopped at its period limit).
 
@@ -72,7 +72,9 @@ PULLIN, at most 1023), 7 ZCAL (detector-zero calibration: its DAC loop and zero 
 (256 cycles in GAIN_MED, then GAIN_SLOW, until lock; after a return with the calibration finished
 GAIN_SLOW from the start; no lock within 4095 cycles is a loss of lock, FLAGS2[1] (the case
 slow_timeout_typical); the lock monitor is off in
-SLOW's first cycle, so that track_start, an override's change and a return start it clean), 9 LOCKED, 10 RELOCK (after a
+SLOW's first cycle, so that track_start, an override's change and a return start it clean), 9 LOCKED (entered
+after the medium gear, the tracker's code is loaded with its mean over the lock monitor's two 64-cycle windows that
+passed, so that the final gear starts from the settled code and not from where the medium gear's swing stood), 10 RELOCK (after a
 reference loss: the kick from the first returning edge (onilck_ctrl's inj_hold), codes and tracker held RELOCK_N (14) cycles, then
 ALIGN and POL, or PULLIN at once if the pull-in had not finished), 11 FAIL (cal_fail; parked at
 bank 32, DAC 64, ztrim 16, injection off, divider running; left by reset, CTRL.restart or seq_en cleared;
@@ -96,7 +98,11 @@ the rules the sequencer keeps, each read by a recovery case of the logic bench:
 - a reference loss holds every code, the slip's offset and step included (the codes without them from
   the loss's detection until RELOCK), and spoils no count that is used after it;
 - an override or a preset never raises locked before the lock monitor has checked it (track_start and
-  an override's change while tracking go through SLOW's first cycle).
+  an override's change while tracking go through SLOW's first cycle), and a preset taken while the
+  injection pulls the tank is realigned and tested first (track_start's ALIGN and POL: the polarity
+  it takes from POL's value bit may count the other tank edge);
+- locked means settled: the final gear starts from the medium gear's mean code (LOCKED's entry),
+  so that a reference loss soon after lock returns to the same lock as one long after it.
 
 What stands, with its reason there: a reference loss is not seen while div_rst holds the divider (no
 clock of the logic runs then; the logic, frozen, holds its codes, and the divider's release at the
@@ -137,8 +143,10 @@ wrong polarity div sits about 250 ps from refd, beyond the trim's reach (+-57 ps
   can be a whole tank period off and read wrong in both polarities until it is aligned again);
   after the third the sequence goes on with the last test's polarity. Anything else (0 at code 0
   and 1 at code 31, or a tie, or the reversed order) keeps pol. The tracker is held through ALIGN and
-  POL: nothing moves the DAC before the polarity is right. With CTRL.ztrim_ovr or POL.pol_ovr the
-  test is skipped (POL lasts one cycle).
+  POL: nothing moves the DAC before the polarity is right. With CTRL.ztrim_ovr the test is skipped
+  (POL lasts one cycle). With POL.pol_ovr holding the select the test runs but never flips it: wrong
+  at the held polarity is a tank at the other zero, slipped to the held one (the zero choice's chosen
+  zero is then the held polarity's); PULLIN's tests and the catches are off while the select is held.
 - PULLIN's test (the pulses can hold the tank at either zero, and at the one the present polarity
   does not count the detector reads the sign opposite to the tank's offset: the pull-in gear walks
   the DAC away, the tank slips round to the other zero past its range and back; before this rule
@@ -295,6 +303,19 @@ tests/test_flowreport.py).
   5_route_unrouted.rpt (post_route.tcl: signal nets of two or more pins with no wire).
 
 ### Results
+
+The flow bench on the tree of commit 456dae8 (`env PATH=$PWD/build/venv/bin:$PATH /usr/bin/time -v
+signoff sim signoff/onilck.toml flow --out build/sim_flow -j 1`, one thread, no corners; the layout is
+the flow's own routed and extracted database, timed with the slow and fast Liberty): setup slack
+0.3270 ns (slow; fast 2.3247 ns), the worst path the output kick_en again (group clk, 6_timing_slow.rpt),
+whose select now also reads pull_own (POL's override's pull-in); hold slack 0.1152 ns (fast; slow
+0.2728 ns); violations 0 (route_clean met: 5_route_drc.rpt empty, 0 unrouted nets); 5333 cells after
+synthesis (538 flip-flops: the 59 more are drift_track's window sums and mean, 57, pull_own and
+trk_centre), 67175 um2 (synth_stat.txt); placed and routed, fillers aside, 5769 cells (3740
+combinational, 714 inverters, 538 flip-flops, 340 buffers, 326 timing repair buffers, 105 clock
+buffers, 5 clock inverters, 1 antenna cell; 6_report.log) and 31339 fillers. Cost: 325.2 s user,
+13.9 s sys (5.65 core-minutes), 5 min 51 s of wall time, on a machine shared with other work. The
+table below is the run before it (history, not rerun on this tree).
 
 The flow bench on the tree of commit 8ce20c5 (`env PATH=$PWD/build/venv/bin:$PATH /usr/bin/time -v
 signoff sim signoff/onilck.toml flow --out build/sim_flow -j 1`, one thread, no corners; the
@@ -457,7 +478,10 @@ cases at once (WORKERS), one Icarus process each.
 
 ### The recovery cases
 
-Twenty-three cases are of kind "sequence". Seventeen run the paths back to lock (each case's "note"
+Twenty-six cases are of kind "sequence" (track_same_typical, pol_ovr_coldstart_typical and
+relock_soon_handover_fast came with the repairs of "The run on ef61565", below, which gives this tree's figures of the rows that moved:
+track_locked_typical, track_locked_late_typical and pol_ovr_locked_typical among these). Seventeen
+run the paths back to lock (each case's "note"
 gives what it read on the RTL of 73f2cf5, before the recovery paths were mended, and on the mended
 tree of 25372c5, both on the cases' parameters of that time; the last column is the logic bench on
 the tree of commit 8ce20c5, `signoff sim signoff/onilck.toml logic`, on this tree's cases, whose
@@ -544,6 +568,51 @@ DAC 83 (slow) and bank 36, DAC 82 (fast). The cases also carry the kick's measur
   1.00810).
 - The ramp cases take their size from the temperature run (tools/temperature_drift.py: 0.735 % of
   f over 0 to 100 C at typical, the same size at every corner).
+
+### The run on ef61565
+
+The logic bench on the tree of commit ef61565 (`env PATH=$PWD/build/venv/bin:$PATH /usr/bin/time -v
+signoff sim signoff/onilck.toml logic --out build/sim_logic -j 2`, outside a sign-off; RTL in Icarus
+around the model, no transistors): failures = 0, cases = 83, reset_unknowns = 0, thirteen listed
+checks of ten cases run and not counted ("The listed misses", below). Cost: 415.5 s user + 7.0 s sys
+(7.04 core-minutes), 3 min 39 s of wall time with its two workers, on a machine shared with other
+work. The same bench on 456dae8 (the same RTL but for comments, without relock_soon_handover_fast):
+failures = 0, cases = 82, every other case's figures the same. The cases' parameters are those of
+"The run on 8ce20c5" (the model bench runs of db26136).
+
+The repairs (notes/logic-track-start-pol-override-settled-lock.md), each with its case, `python3
+benches/logic.py --only track_same_typical pol_ovr_locked_typical pol_ovr_coldstart_typical
+relock_soon_typical relock_soon_slow relock_soon_fast` on the tree of 456dae8, before with `--rtl DIR`
+(DIR: `git archive af31574 rtl`): failures = 7 before, 0 after.
+
+| case | before (the RTL of af31574) | after (456dae8; relock_soon_handover_fast on ef61565) |
+|---|---|---|
+| track_same_typical (track_start while locked at the locked codes, POL at pol_val 0) | MISS: state 7 at the run's end, not locked, a second search (SLOW's time-out at pol 0) | pass: ALIGN, POL (a flip to pol 1), ALIGN, POL, SLOW; locked again 1141 cycles after the write at bank 32, pol 1, no new search |
+| pol_ovr_locked_typical (POL.pol_ovr to pol 0 while locked) | MISS: locked again 8736 cycles after the write (limit 2500), at the third start; its pol_flips_max passed, so its listing counted one | locked again 1920 cycles after the write at the pol 0 zero, one slip (POL_RD 0x14); pol_flips_max listed |
+| pol_ovr_coldstart_typical (the override at pol 0 from reset) | pass: 1797 cycles (this seed's pull-in ends at pol 0's zero) | pass: 1955 cycles, one slip from the kick's zero |
+| relock_soon_fast / _slow / _typical (the first loss 200 cycles after lock) | MISS: locked back 363 cycles after the first return (limit 300) / pass / pass (171) | pass: 171 cycles after every return at the three corners; worst relock 20 / 18 / 21 cycles |
+| relock_soon_handover_fast (a second loss just after the first return's hand-over) | MISS: locked 363 cycles after the last return (limit 300); `--only relock_soon_handover_fast` on ef61565 with `--rtl DIR`: failures = 1 | pass: 171 cycles |
+
+The rows of the tables of "The run on 8ce20c5" that moved (the others read the same): the
+cold starts' offsets, since locked now stands on the medium gear's mean code (the typical
+parameters' cold starts at ztrim 16 read +0.85 to +0.94 ps, against +0.96 to +1.66 ps on 8ce20c5;
+slow's +1.58 to +1.66, against +0.71 to +2.05; fast's -0.69 to -0.54, against -0.87 to -0.25; those at
+ztrim 15 at fast +1.86, against +1.73 to +2.09; at ztrim 17 at slow -3.19 and -3.18, against -3.06
+and -3.05; search_tie_s12 -2.44, against -1.88), none of their cold-start times; a DAC code of one
+more or less at lock in some (coldstart_typical 92); the drift_step cases' drift_bw, 50.6 / 70.0 /
+64.0 kHz at fast / slow / typical (52.6 / 70.1 / 61.7); the ramps' worst offsets, 1.10 to 1.19 ps
+(1.01 to 1.43);
+switch_relock_fast's worst relock 20 cycles (19); seq_en_off_typical's lock at bank 31, DAC 76
+(32, 91; the case allows 31 and 32); lossoflock_restart_typical's lock 2475 cycles after its step
+(2547); research_step_slow two flips in its new start (POL_RD 0x25); track_locked_typical FLAGS2
+0x2 and track_locked_late_typical's run ending at trial bank 34 (33), both with one slip after
+track_start; pol_ovr_locked_typical as above.
+
+The model bench on the tree of 456dae8 (`signoff sim signoff/onilck.toml model --corner typical`, outside a
+sign-off; the model with onilck_ctrl, its parameters measured on the schematic with the extracted
+bank): coldstart_us 14.452, relock_cycles 23 (grid 23, logic 23; locked back 171 cycles after a
+return), drift_bw 67.12 kHz, track_bw 8.366 MHz, jitter 0.413 ps; the sign-off run's figures in
+README are 14.45 us, 23 cycles, 66.8 kHz, 8.37 MHz and 0.413 ps. Slow and fast were not run.
 
 ### The run on 8ce20c5
 
@@ -760,26 +829,29 @@ these cases' parameters (ztrim_step_s) is 3.50 / 4.78 / 2.54 ps at typical / slo
 
 ### The listed misses (tests/cases/listed_misses.txt)
 
-The logic bench on the tree of commit 8ce20c5 (`signoff sim signoff/onilck.toml logic`, "The run
-on 8ce20c5" above): failures = 0 over 77 cases, reset_unknowns = 0, twelve listed checks of nine
-cases run and not counted; every other check of every case passes. None is a relock check. The
-list came with the cases written from db26136's model bench runs (notes/logic-cases-kick-tank.md):
-each check reads what its case was not written for on those parameters.
+Thirteen listed checks of ten cases, each analysed (notes/logic-listed-misses-analysed.md, with the
+frequency detector's counts and the traces that read them): none is a relock check, and each is one
+whose scenario cannot give it, kept listed with that reading and a check beside it that the scenario
+meets, or (research_step_slow) kept with its cause found. Figures: the logic bench on the tree of
+ef61565 ("The run on ef61565", below).
 
-| case | listed checks | what it read on 8ce20c5 |
-|---|---|---|
-| landing_high_typical | parked | the search ends on bank 31, one below the rule's 32 (the law scaled to the highest landing, 0.2 counts of the search's 256-cycle window inside it: the case's source); locked at 14.25 us, DAC 79 |
-| landing_high_slow | parked | bank 26, one below the rule's 27 (0.06 counts inside it); locked at 12.85 us, DAC 79 |
-| landing_high_fast | parked | bank 36, one below the rule's 37 (0.06 counts inside it); locked at 12.00 us, DAC 82 |
-| landing_low_typical | parked | bank 33 kept where the case asks for the drop to 32, the lowest landing (0.02 counts inside it); locked at 11.15 us, DAC 86 |
-| landing_low_slow | parked | bank 28 kept, the case asks for 27 (0.04 counts inside it); locked at 12.13 us, DAC 86 |
-| landing_low_fast | parked | bank 38 kept, the case asks for 37 (0.16 counts inside it); locked at 10.86 us, DAC 88 |
-| research_step_slow | bank | after the -1 % step the new search ends on bank 25, the rule's code 26 (0.35 counts of the 256-cycle window above the target at the stepped law); locked again 1480 cycles after INJOFF |
-| track_locked_typical | locked, state | the preset codes (BANK 30, DAC 40) free-run 0.10 % of f below the target on these parameters, inside the pull range; SLOW 4097 cycles at them, INJOFF, a new search, and the run ends in SLOW at max_cycles, not locked, FLAGS2 0 |
-| track_locked_late_typical | locked, state, bank | the same presets 1000 cycles into LOCKED: SLOW 4097 cycles (FLAGS2 0x2, the time-out), INJOFF, and the run ends in the new search's BANK at max_cycles, bank 33 |
+| case | listed checks | the reading | beside it |
+|---|---|---|---|
+| landing_high_typical | parked | the rule's code 32 lies 0.2 counts of the 256-cycle window above the target: its trial counted 32, 64, 128 and 256 (each its window) and was dropped, bank 31, as the search's rule says for that count; a count above 256 comes at about 20 % of div's phases | bank [31, 32], cold start within 20 us: met (31, 14.25 us) |
+| landing_high_slow | parked | the rule's 27, 0.06 counts above: 256 in 256, dropped, bank 26 (257 at about 6 % of phases) | [26, 27], 20 us: met (26, 12.85 us) |
+| landing_high_fast | parked | the rule's 37, 0.06 counts above: 256 in 256, dropped, bank 36 (about 6 %) | [36, 37], 20 us: met (36, 12.00 us) |
+| landing_low_typical | parked | 33, 0.98 counts above: 257 in 256, kept, where the drop to 32 needs 256 (about 2 %) | [32, 33], 20 us: met (33, 11.15 us) |
+| landing_low_slow | parked | 28, 0.96 counts above: 65 in 64, kept at once; the drop to 27 needs the window's count at 64, 128 and 256 (about 4 %) | [27, 28], 20 us: met (28, 12.13 us) |
+| landing_low_fast | parked | 38, 0.84 counts above: 257 in 256, kept; the drop to 37 needs 256 (about 16 %) | [37, 38], 20 us: met (38, 10.86 us) |
+| research_step_slow | bank | after the -1 % step the rule's code 26 (0.35 counts above the stepped target) counted 256 in 256 and was dropped, 25 counted 258 and was kept: bank 25, as the rule says for that count (257 at about 35 % of phases) | kept with its cause (the rule's two codes would be this check's key) |
+| track_locked_typical | locked, state | BANK 30 and DAC 40 lie 0.10 % below the target, inside the pull range: after track_start's realignment, test and slip the pulses hold div 20.4 ps from the detector's zero, every decision 0, the gears walk the code 40.0 to 45.9 in the varactor's flat part, SLOW times out (4097 cycles); the new search's lock comes about 85 cycles after max_cycles (8000) | FLAGS2 0x2 and INJOFF within 4600 cycles of the write: met (4168) |
+| track_locked_late_typical | locked, state, bank | the same 1000 cycles into LOCKED; the run ends in the new search's BANK (trial bank 34) at max_cycles | the same: met |
+| pol_ovr_locked_typical | pol_flips_max | the override holding pol 0 pulls in at the kick's zero with the sequencer's select and slips to pol 0's: one flip (POL_RD 0x14); a select held at 0 could not bring the tank there | the lock at the pol 0 zero within 2500 cycles of the write: met (1920) |
 
-The landing cases' cold starts all lock at the chosen zero (pol 1, POL_RD 0x05); only the landing
-they ask for is missed. Each reason in the list gives this run's bank and cold-start time.
+The landing cases' outcomes are each the one the search's rule gives for the count read: which side
+of its edge a count falls is the seed's phase of div against the window, and the cases' seeds were
+chosen on the parameters of their time. A seed that reads the asked side would swap the case for one
+that passes, and is not taken.
 
 History: the run on 25372c5 (`python3 benches/logic.py`, outside signoff, on the cases of
 b29ff13's model bench runs and RELOCK_N 16) read failures = 0 over 70 cases with six listed
@@ -794,10 +866,12 @@ relock read from held codes (24 cycles, the limit).
 
 signoff/onilck.toml runs three logic faults, each with its own test: the logic bench with
 --strict on the few cases that the fault fails. Each was run on a patched copy of the tree of
-commit 8ce20c5 (`git archive` of the tree, `patch -p1` with the fault, then the [[fault]]'s command
-with the project's venv, outside signoff; RTL and model):
+commit 3647430 (`git clone` of the worktree, `git apply` with the fault, then the [[fault]]'s command
+with the project's venv, outside signoff; RTL and model), with the same results as on 8ce20c5's copy:
+every command exits 1, failures = 1, 11 and 3 with the misses below (tests/faults/logic_kick_relock.patch
+was written again on 3647430's parent series, e50f4f9, its context having moved; the same fault).
 
-| fault | command (in the patched copy) | result on 8ce20c5 |
+| fault | command (in the patched copy) | result on 8ce20c5 (and 3647430) |
 |---|---|---|
 | tests/faults/logic_pol_keep.patch (PULLIN's polarity test counts a flip but keeps pol) | `python3 benches/logic.py --strict --only switch_slip_fast zero_misread_slow` | exit 1, failures = 1: zero_misread_slow one slip of the zero choice where it asks for two or more; switch_slip_fast passes (18.04 us); 2.9 s of wall time |
 | tests/faults/logic_search_abort.patch (bank_search's abort tied low) | `python3 benches/logic.py --strict --only loss_bank_typical track_in_bank_typical research_restart_slow seq_en_off_typical` | exit 1, failures = 11: loss_bank_typical and track_in_bank_typical end in FAIL (cal_fail) after BANK's time-out (a BANK visit of 4097 cycles), never locked; research_restart_slow and seq_en_off_typical pass; 5.8 s |
@@ -1002,12 +1076,16 @@ in place of the single typical-like stand-in each.
   cases"). The restarts run at typical and slow only, from one seed each. The model's pol = 1
   divider is exactly half a tank period from pol = 0; the analog's opposite edge also carries the
   output buffer's duty error, which the model leaves out.
-- The listed misses (tests/cases/listed_misses.txt; "The listed misses", above), twelve checks of
-  nine cases, none analysed further: the six landing cases end a bank off the landing they ask for
-  (the count read the other side of its edge at their seeds; each cold start locks);
-  research_step_slow's new search ends on bank 25 where the rule's code is 26; the preset codes of
-  track_locked_typical and track_locked_late_typical lie 0.10 % of f off the target on these
-  parameters, inside the pull range, and neither case locks again within its max_cycles. PULLIN's
+- The listed misses (tests/cases/listed_misses.txt; "The listed misses", above), thirteen checks
+  of ten cases, each analysed (notes/logic-listed-misses-analysed.md): the six landing cases and
+  research_step_slow end on the search's other allowed code (the 256-cycle count at the landing's
+  edge read the other side at their seeds; each cold start locks, within the rule's two codes);
+  the preset codes of track_locked_typical and track_locked_late_typical lie 0.10 % of f off the
+  target on these parameters, inside the pull range but beyond what SLOW's gears walk in the
+  varactor's flat part, so SLOW times out and the new search's lock comes after max_cycles;
+  pol_ovr_locked_typical's select changes once, at the slip from the kick's zero to the held pol 0
+  zero. Preset codes that the pulses hold but SLOW cannot centre are given up only by SLOW's time-out
+  (4095 cycles), not tracked: a FAST gear after track_start would take them, and is not done. PULLIN's
   tests also come while the tank slips and then flip pol at random as far as the tank's zero is
   concerned (with the switch pulling in); the variants that told a slip from a held tank (a
   realignment inside the test, a new sign held across a realignment) were slower on the sweep
@@ -1044,18 +1122,18 @@ in place of the single typical-like stand-in each.
   86 cycles after the first edge (the relock cases on 25372c5, before the kick). On 8ce20c5 the
   relock cases (the kick) read 21 / 18 / 19 cycles at worst at typical / slow / fast, every return
   at the same zero.
-- SLOW's time-out (4095 cycles, then a loss of lock, FLAGS2[1]) is read by slow_timeout_typical
-  only, where a tank moved to the switch's other zero (a stand-in kick, as the zero choice's cases
-  use) keeps SLOW from locking. SLOW_MAX equals lock_detect's RUN_MAX: a SLOW whose every decision
+- SLOW's time-out (4095 cycles, then a loss of lock, FLAGS2[1]) is read by slow_timeout_typical,
+  where a tank moved to the switch's other zero (a stand-in kick, as the zero choice's cases use)
+  keeps SLOW from locking, and by track_locked_typical and track_locked_late_typical, whose preset
+  codes SLOW cannot centre (their checks beside the listed ones read FLAGS2 0x2 and INJOFF within
+  4600 cycles of the write). SLOW_MAX equals lock_detect's RUN_MAX: a SLOW whose every decision
   from the monitor's first cycle is one sign, and equal to the last one it held, would end by the
   run in the time-out's cycle, with FLAGS2[1] clear (a reading of the RTL; six runs that moved the
   tank to the other zero at SLOW's start or just before it all ended by the time-out:
-  notes/logic-timeout-restart-calfail-cases.md). In the logic bench's run on 8ce20c5 the listed
-  miss track_locked_typical spent 4097 cycles in SLOW at its preset codes, as a time-out's visit
-  lasts, and went to INJOFF with FLAGS2[1] clear at the run's end, so the sequencer took the lock
-  monitor's loss in that cycle (rtl/ctrl_seq.sv: slow_tmo_q takes !lost); which of the monitor's
-  rules raised it was not read. track_locked_late_typical, with the same presets later, read
-  FLAGS2 0x2.
+  notes/logic-timeout-restart-calfail-cases.md). In the logic bench's run on 8ce20c5 (history, before
+  track_start's realignment) track_locked_typical went to INJOFF after 4097 cycles in SLOW with
+  FLAGS2[1] clear, the monitor's loss taken in the time-out's cycle; on this tree both track_locked
+  cases read FLAGS2 0x2.
   BANK's time-out (FLAGS2[0]) is not reached on this tree: a dead div ends the search's first count
   as fail_dead (calfail_dead), and the longest search is 2726 cycles; it is met only on the planted
   fault logic_search_abort.
