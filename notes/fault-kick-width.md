@@ -75,8 +75,9 @@ that weakens the kick by more than half is caught by relock and by nothing else.
   0.67 and Xrk at half its length 0.61 / 0.48 / 0.65, too little at typical.
 - Caught: `PATH=$PWD/build/venv/bin:$PATH signoff sim signoff/onilck.toml model --corner C` (slow
   and fast with `--out build/signoff/onilck.sim.model.C`, three at once) on a clone of the tree of
-  a751af6 with the patch applied (git apply). The patch's text lines were reworded after that run;
-  its change is the same.
+  a751af6 with the patch applied (git apply), and again on a clone of 5ed3820 with the patch as
+  committed (its text lines reworded, its change the same): the same figures to every printed
+  digit.
 
 | corner | relock (cycles) | grid worst | share over 24 | kick slope (tree) | cold start (us) | track_bw (MHz) | drift_bw (kHz) | jitter (ps) |
 |---|---|---|---|---|---|---|---|---|
@@ -87,7 +88,10 @@ that weakens the kick by more than half is caught by relock and by nothing else.
   relock missed at every corner (the logic's worst, after returns that the weak kick leaves at the
   other zero and the zero choice's slip brings back); every other row met. The kick's peak pull
   fell from +50.6 / -62.2 ps to +19.3 / -31.8 ps at typical.
-- The fault lives only in the patch: no circuit, block bench, tuning or loop bench changed, and
-  the tree's rows are those of the sign-off run of 6c4054e. Its cost in a sign-off run is the model
-  bench once a corner, about 10 minutes of one core each (10 min 16 s at typical with the three
-  corners running at once on a machine shared with other work).
+- The fault lives only in the patch: no circuit, block bench, tuning or loop bench changed. The
+  model bench on the tree itself (9f39e16, above) gave the figures of the sign-off run of 6c4054e
+  at every corner; no other bench was run. Its cost in a sign-off run is the model
+  bench once a corner: 10.0 / 9.3 / 10.0 minutes of one core (user and system time under
+  /usr/bin/time, the varactor copy's runs above, three at once on a machine shared with other
+  work), about 29 core-minutes over the three corners, which the CI budget (notes/ci-budget.md)
+  has not yet counted.
