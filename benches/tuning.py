@@ -3,8 +3,9 @@
 Runs every bank code 0..63 at DAC codes 0 (largest capacitance) and 127 (smallest) with the tank,
 dac_r2r, bias_beta and the tank's loads (onilck.tank.sweep: each DAC code's bank codes one after
 another from 63 down in one ngspice process, every run started from the amplitude and tail presets
-that the run before it measured, a pilot run at bank 63 to learn them, and a run repeated where it
-did not start near its steady state), and prints exactly five lines: f_lowest_ghz, f_highest_ghz,
+that the run before it measured, a pilot run at bank 63 to learn them, a run repeated where it
+did not start near its steady state, and each run's window and length by its bank code:
+onilck.tank.window), and prints exactly five lines: f_lowest_ghz, f_highest_ghz,
 overlap_pct, span_steps (definitions in onilck.tank.tuning_figures) and coil_q, the coil's Q at
 2.0 GHz at the run's corner, measured in this run from the coil alone (onilck.tank.coil_q: Im(Z)/Re(Z)
 of its differential impedance, one short AC deck through the same header and cells), which shows

@@ -20,6 +20,16 @@ amplitude and the tail's mean) and needs only SETTLE and CYCLES; notes/tuning-be
 comparison. It gives each DAC code's runs after the first to one ngspice process (TankChain on
 chain_deck), which reads and expands the kit's libraries once instead of once a run.
 
+Where bank bit 5 is off (codes 0 to 31) the frequency still drifts through a sweep run: the mean
+period of cycles 17 to 20 lies 0.01 to 0.34 % above that of cycles 5 to 8 (typical, 21-cycle runs
+from the sweep's presets), the amplitude growing with it. A run's reading there is the frequency
+at its window's time, and the next run's presets, taken at its end, carry the run's length into
+the next reading. From code 32 up (bit 5 on) those periods agree within 0.01 % at typical and
+slow (at fast the drift reaches 0.16 % there too). window() gives codes 32 to 63 a window of 2
+cycles from crossing 5, centred on crossing 6 as the 6 cycles from crossing 3 are, and a run that
+ends there, about a quarter shorter; codes 0 to 31 and each chain's pilot keep the 6 cycles from
+crossing 3 and their length, and read as before (notes/tuning-bench-cost.md has the runs).
+
 coil_q() measures the coil's Q at the run's corner from the coil alone (a short AC deck through
 the run's header and cells), for the tuning bench's coil_q figure.
 """
@@ -37,7 +47,11 @@ from onilck.ngspice import Run, Session, SimulationFailed, measures
 TANK_CELLS = ["coil", "osc_core", "bank_inj", "varactor", "inj_pair", "dac_r2r", "bias_beta", "buf_cml2cmos",
               "div2_tspc"]
 SETTLE = 3        # sweep(): the window starts at this rising crossing (the start is near the steady state)
-CYCLES = 6        # sweep(): whole cycles in the window
+CYCLES = 6        # sweep(): whole cycles in the window (crossings 3 to 9: centred on crossing 6)
+SETTLED_BANK_MIN = 32  # sweep(): from this bank code up (bit 5 on) the short window, window()
+SHORT_SETTLE = 5       # the short window: 2 cycles from crossing 5, centred on crossing 6 as the long one
+SHORT_CYCLES = 2
+SHORT_MARGIN_NS = 0.05
 PLAIN_SETTLE = 4  # deck() and point() by default, from the default start
 PLAIN_CYCLES = 12
 STEP_PS = 10.0
@@ -286,10 +300,10 @@ class TankChain:
                                cells=TANK_CELLS)
 
     def point(self, bank: int, tstop_ns: float, kick_mv: float, tail_v: float,
-              period_max_ns: float) -> dict[str, float]:
+              period_max_ns: float, settle: int = SETTLE, cycles: int = CYCLES) -> dict[str, float]:
         keys = POINT_KEYS + START_KEYS
         text = self.session.command(chain_commands(bank, self.run.vdd, tstop_ns, kick_mv, tail_v,
-                                                   period_max_ns), needs=keys)
+                                                   period_max_ns, settle=settle, cycles=cycles), needs=keys)
         return chain_found(text, bank, self.dac)
 
     def close(self) -> None:
@@ -303,14 +317,28 @@ def free_running_ghz(run: Run, bank: int, dac: int, tstop_ns: float = TSTOP_NS) 
     return point(run, bank, dac, tstop_ns)["fghz"]
 
 
-def tstop_for(f_low_ghz: float | None) -> float:
-    """The sweep's transient length (ns): SETTLE + CYCLES periods of a tank no slower than
-    f_low_ghz (F_FLOOR_GHZ if None), which hold SETTLE + CYCLES rising crossings whatever the phase
-    of the first one (it comes half a period after the start), and MARGIN_NS to spare."""
+def window(bank: int) -> tuple[int, int, float]:
+    """(settle, cycles, margin_ns) of a sweep run at bank code `bank`: (SHORT_SETTLE, SHORT_CYCLES,
+    SHORT_MARGIN_NS) from SETTLED_BANK_MIN up, where the frequency has settled by crossing 5, else
+    (SETTLE, CYCLES, MARGIN_NS). Both windows are centred on rising crossing 6."""
+    if not 0 <= bank < 64:
+        raise ValueError(f"bank code {bank} out of range")
+    if bank >= SETTLED_BANK_MIN:
+        return SHORT_SETTLE, SHORT_CYCLES, SHORT_MARGIN_NS
+    return SETTLE, CYCLES, MARGIN_NS
+
+
+def tstop_for(f_low_ghz: float | None, settle: int = SETTLE, cycles: int = CYCLES,
+              margin_ns: float = MARGIN_NS) -> float:
+    """The sweep's transient length (ns): settle + cycles periods of a tank no slower than
+    f_low_ghz (F_FLOOR_GHZ if None), which hold settle + cycles rising crossings whatever the phase
+    of the first one (it comes half a period after the start), and margin_ns to spare."""
     f = F_FLOOR_GHZ if f_low_ghz is None else f_low_ghz
     if not f > 0:
         raise ValueError(f"a frequency bound of {f_low_ghz!r} GHz")
-    return (SETTLE + CYCLES) / min(f, 1e3) + MARGIN_NS
+    if not (settle >= 1 and cycles >= 1 and margin_ns >= 0):
+        raise ValueError(f"a window of {cycles!r} cycles from crossing {settle!r}, {margin_ns!r} ns to spare")
+    return (settle + cycles) / min(f, 1e3) + margin_ns
 
 
 def next_kick(kick_mv: float, a_first_v: float, a_end_v: float) -> float:
@@ -359,7 +387,8 @@ def sweep(run: Run, points, processes: int = 3) -> dict[tuple[int, int], float]:
     reads the netlist once. A run that did not start near the state it ended in (started_steady) is
     run again from the presets it gives (at most twice; the last one counts, with a line on stderr
     if it still did not). A higher bank code adds capacitance, so the frequency just measured at
-    bank code b + 1, less 1 %, bounds the one at b from below: it sizes the transient (tstop_for)
+    bank code b + 1, less 1 %, bounds the one at b from below: it sizes the transient (tstop_for,
+    with the window and margin that window() gives the bank code; the pilot has the long window)
     and the start measures' windows. The operating point is found by source stepping; a run that
     fails (too few crossings where the bank is not monotone, or no operating point) is run again as
     a deck of its own (subfolder bBANK/, again1/ and again2/ below it for repeats) at the floor's
@@ -381,17 +410,20 @@ def sweep(run: Run, points, processes: int = 3) -> dict[tuple[int, int], float]:
         found, tank, restarts = {}, None, 0
         try:
             for bank in banks:
+                settle, cycles, margin = window(bank)
                 for attempt in range(3):
                     if tank is None:
                         tank = TankChain(chain_run, dac, f"tank_chain_d{dac}" + (f"_{restarts}" if restarts else ""))
                     try:
-                        got = tank.point(bank, tstop_for(bound), kick, tail, 1.0 / bound)
+                        got = tank.point(bank, tstop_for(bound, settle, cycles, margin), kick, tail, 1.0 / bound,
+                                         settle=settle, cycles=cycles)
                     except SimulationFailed:
                         tank.close()
                         tank, restarts = None, restarts + 1
                         sub = chain_run.folder / f"b{bank}" / (f"again{attempt}" if attempt else "")
-                        got = point(dataclasses.replace(chain_run, folder=sub), bank, dac, tstop_for(None),
-                                    settle=SETTLE, cycles=CYCLES, kick_mv=kick, tail_v=tail,
+                        got = point(dataclasses.replace(chain_run, folder=sub), bank, dac,
+                                    tstop_for(None, settle, cycles, margin),
+                                    settle=settle, cycles=cycles, kick_mv=kick, tail_v=tail,
                                     period_max_ns=1.0 / F_FLOOR_GHZ)
                     kick, tail = next_kick(kick, got["a_first_v"], got["a_end_v"]), next_tail(got)
                     if started_steady(got):

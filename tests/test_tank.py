@@ -69,6 +69,28 @@ def test_transient_length_from_a_frequency_bound():
         tank.tstop_for(0.0)
     with pytest.raises(ValueError):
         tank.tstop_for(-2.0)
+    # a window given: its own crossings and margin
+    assert tank.tstop_for(2.5, 5, 2, 0.05) == pytest.approx(7 / 2.5 + 0.05)
+    assert tank.tstop_for(None, 5, 2, 0.05) == pytest.approx(7 / tank.F_FLOOR_GHZ + 0.05)
+    for bad in ((0, 2, 0.05), (5, 0, 0.05), (5, 2, -0.1)):
+        with pytest.raises(ValueError):
+            tank.tstop_for(2.5, *bad)
+
+
+def test_window_by_bank_code():
+    """Bit 5 on (codes 32 to 63): the short window; codes 0 to 31: the long one; both centred on the
+    same rising crossing, the short one shorter."""
+    from onilck import tank
+    short = (tank.SHORT_SETTLE, tank.SHORT_CYCLES, tank.SHORT_MARGIN_NS)
+    long_ = (tank.SETTLE, tank.CYCLES, tank.MARGIN_NS)
+    assert short == (5, 2, 0.05) and long_ == (3, 6, 0.15)
+    assert [tank.window(b) for b in (63, 32)] == [short, short]
+    assert [tank.window(b) for b in (31, 0)] == [long_, long_]
+    assert short[0] + short[1] / 2 == long_[0] + long_[1] / 2 == 6
+    assert tank.tstop_for(2.0, *short) < tank.tstop_for(2.0, *long_)
+    for bad in (64, -1):
+        with pytest.raises(ValueError):
+            tank.window(bad)
 
 
 def test_next_kick_scales_the_start_by_the_amplitude_ratio():
@@ -213,11 +235,11 @@ def test_sweep_presets_bounds_and_reruns(monkeypatch, tmp_path):
     asked, chains = [], []
 
     def fake(run, bank, dac, tstop_ns=tank.TSTOP_NS, kick_mv=tank.KICK_MV, period_max_ns=None,
-             source_stepping=False, tail_v=None, how="deck", **_):
+             source_stepping=False, tail_v=None, how="deck", settle=None, cycles=None, **_):
         asked.append(dict(bank=bank, dac=dac, tstop=tstop_ns, kick=kick_mv, tail=tail_v, fast=source_stepping,
-                          folder=run.folder, how=how, period=period_max_ns))
+                          folder=run.folder, how=how, period=period_max_ns, window=(settle, cycles)))
         f = f_true(bank, dac)
-        if tstop_ns < (tank.SETTLE + tank.CYCLES) / f:           # too few crossings in the run
+        if tstop_ns < (settle + cycles) / f:                     # too few crossings in the run
             raise SimulationFailed("measure t_b failed")
         tail = 0.65 + 0.001 * bank
         kicked = 0.0 if tail_v is not None and abs(tail_v - tail) < 0.01 else 0.008
@@ -229,9 +251,10 @@ def test_sweep_presets_bounds_and_reruns(monkeypatch, tmp_path):
             self.run, self.dac, self.name, self.open = run, dac, name, True
             chains.append(self)
 
-        def point(self, bank, tstop_ns, kick_mv, tail_v, period_max_ns):
+        def point(self, bank, tstop_ns, kick_mv, tail_v, period_max_ns, settle, cycles):
             assert self.open
-            return fake(self.run, bank, self.dac, tstop_ns, kick_mv, period_max_ns, True, tail_v, how=self.name)
+            return fake(self.run, bank, self.dac, tstop_ns, kick_mv, period_max_ns, True, tail_v, how=self.name,
+                        settle=settle, cycles=cycles)
 
         def close(self):
             self.open = False
@@ -249,6 +272,7 @@ def test_sweep_presets_bounds_and_reruns(monkeypatch, tmp_path):
         assert (pilot["bank"], pilot["kick"], pilot["tail"], pilot["how"]) == (63, tank.KICK_MV, None, "deck")
         assert pilot["tstop"] == pytest.approx(tank.tstop_for(None)) and pilot["folder"] == tmp_path / f"d{d}" / "pilot"
         assert pilot["fast"] and pilot["period"] == pytest.approx(1 / tank.F_FLOOR_GHZ)
+        assert pilot["window"] == (tank.SETTLE, tank.CYCLES)                  # the pilot: the long window
         first = runs[1]                                           # bank 63 measured from the pilot's presets
         assert first["bank"] == 63 and first["kick"] == pytest.approx(25.0 * 1.1)
         assert first["tail"] == pytest.approx(0.65 + 0.063) and first["fast"]
@@ -256,7 +280,13 @@ def test_sweep_presets_bounds_and_reruns(monkeypatch, tmp_path):
         by_bank = {}
         for a in runs[1:]:
             by_bank.setdefault(a["bank"], []).append(a)
-        assert len(by_bank[62]) == 1 and by_bank[62][0]["tstop"] == pytest.approx(tank.tstop_for(0.99 * f_true(63, d)))
+        assert len(by_bank[62]) == 1 and by_bank[62][0]["tstop"] == pytest.approx(
+            tank.tstop_for(0.99 * f_true(63, d), *tank.window(62)))
+        # bit 5 on: the short window and run; bit 5 off: the long ones
+        assert {a["window"] for b in range(32, 64) for a in by_bank[b]} == {(tank.SHORT_SETTLE, tank.SHORT_CYCLES)}
+        assert {a["window"] for b in range(32) for a in by_bank[b]} == {(tank.SETTLE, tank.CYCLES)}
+        assert by_bank[32][0]["tstop"] == pytest.approx(7 / (0.99 * f_true(33, d)) + 0.05)
+        assert by_bank[31][0]["tstop"] == pytest.approx(9 / (0.99 * f_true(32, d)) + 0.15)
         assert by_bank[62][0]["period"] == pytest.approx(1 / (0.99 * f_true(63, d)))
         assert by_bank[62][0]["tail"] == pytest.approx(0.65 + 0.063)          # the run before's tail
         # bank 31: the amplitude jumps, the run is repeated from the start it gives, in the same process
