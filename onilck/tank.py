@@ -373,7 +373,7 @@ def next_tail(found: dict[str, float]) -> float:
     return v
 
 
-def sweep(run: Run, points, processes: int = 3) -> dict[tuple[int, int], float]:
+def sweep(run: Run, points, processes: int = 3, chain_type=None) -> dict[tuple[int, int], float]:
     """{(bank, dac): f in GHz} over points, each DAC code's runs in folder run.folder / f'd{dac}'.
     Raises SimulationFailed if any run fails.
 
@@ -393,7 +393,9 @@ def sweep(run: Run, points, processes: int = 3) -> dict[tuple[int, int], float]:
     fails (too few crossings where the bank is not monotone, or no operating point) is run again as
     a deck of its own (subfolder bBANK/, again1/ and again2/ below it for repeats) at the floor's
     length (tstop_for(None)) with the default operating-point search, and the chain goes on in a new
-    process (log tank_chain_dDAC_N.log)."""
+    process (log tank_chain_dDAC_N.log). chain_type: the class of the chain's process (TankChain if None;
+    tools/tuning_settling.py gives one whose runs go on longer)."""
+    chain_class = TankChain if chain_type is None else chain_type
     points = list(dict.fromkeys((int(b), int(d)) for b, d in points))
     chains: dict[int, list[int]] = {}
     for b, d in points:
@@ -413,7 +415,8 @@ def sweep(run: Run, points, processes: int = 3) -> dict[tuple[int, int], float]:
                 settle, cycles, margin = window(bank)
                 for attempt in range(3):
                     if tank is None:
-                        tank = TankChain(chain_run, dac, f"tank_chain_d{dac}" + (f"_{restarts}" if restarts else ""))
+                        tank = chain_class(chain_run, dac,
+                                           f"tank_chain_d{dac}" + (f"_{restarts}" if restarts else ""))
                     try:
                         got = tank.point(bank, tstop_for(bound, settle, cycles, margin), kick, tail, 1.0 / bound,
                                          settle=settle, cycles=cycles)
