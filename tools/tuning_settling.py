@@ -2,9 +2,10 @@
 
 Runs the chain of onilck.tank.sweep for one DAC code (the pilot, the presets from the run before,
 the repeats, the bound from the bank code before, each code's window from onilck.tank.window) with
-each run's transient going on EXTRA periods of its bound past the sweep's length. Every measure the
-sweep reads (the frequency and the presets for the next run) is read over the sweep's own windows,
-so the chain runs as in the bench; the waveform goes on after them. From each counted run's
+each run's transient going on EXTRA periods of its bound past the sweep's length (15: at least 20
+periods in every run, the short window's too). Every measure the sweep reads (the frequency and
+the presets for the next run) is read over the sweep's own windows, so the chain runs as in the
+bench; the waveform goes on after them. From each counted run's
 differential voltage (ngspice's wrdata into the chain's folder) it takes every rising zero crossing
 (linear interpolation between time points, as .meas's `when` does) and writes one line a bank code:
 
@@ -15,7 +16,7 @@ differential voltage (ngspice's wrdata into the chain's folder) it takes every r
     drift_pct             the mean period of cycles 17 to 20 over that of cycles 5 to 8, less 1, in %
     periods_ps            every period, crossing 1 on
 
-    python3 tools/tuning_settling.py --corner C --dac D [--banks 63-0] [--extra 12]
+    python3 tools/tuning_settling.py --corner C --dac D [--banks 63-0] [--extra 15]
 
 The table goes to build/run/C/tuning_settling/dD/settling.csv and to stdout; any failed run, or a
 run with too few crossings for a figure, exits non-zero. The pilot is not extended.
@@ -104,7 +105,7 @@ def summary(crossings: list[float], bank: int) -> dict[str, float]:
 class SettlingChain(tank.TankChain):
     """tank.TankChain whose runs go on `extra` periods of their bound past the sweep's length and
     write the differential voltage to FOLDER/waves/bBANK_N.txt; files lists them in run order."""
-    extra = 12.0
+    extra = 15.0
 
     def __init__(self, run: Run, dac: int, name: str | None = None):
         super().__init__(run, dac, name)
@@ -147,7 +148,7 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--corner", default="typical")
     parser.add_argument("--dac", type=int, required=True)
     parser.add_argument("--banks", default="63-0")
-    parser.add_argument("--extra", type=float, default=12.0, help="periods of the bound past the sweep's length")
+    parser.add_argument("--extra", type=float, default=15.0, help="periods of the bound past the sweep's length")
     args = parser.parse_args(argv)
     chains: list[SettlingChain] = []
 
