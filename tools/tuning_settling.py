@@ -123,7 +123,10 @@ class SettlingChain(tank.TankChain):
         waves.mkdir(parents=True, exist_ok=True)
         path = waves / f"b{bank}_{len(self.files)}.txt"
         path.unlink(missing_ok=True)
-        cmds.insert(cmds.index("destroy all"), f"wrdata {path} vd")
+        # wrdata prints numdgt + 1 digits: 11 for it, so that the last time points (as close as 0.01 ps)
+        # stay apart, and back to the chain's 5 for the next run's measures
+        at = cmds.index("destroy all")
+        cmds[at:at] = ["set numdgt=10", f"wrdata {path} vd", "set numdgt=5"]
         text = self.session.command(cmds, needs=tank.POINT_KEYS + tank.START_KEYS)
         self.files.append((bank, path))
         return tank.chain_found(text, bank, self.dac)
