@@ -21,14 +21,14 @@ comparison. It gives each DAC code's runs after the first to one ngspice process
 chain_deck), which reads and expands the kit's libraries once instead of once a run.
 
 Where bank bit 5 is off (codes 0 to 31) the frequency still drifts through a sweep run: the mean
-period of cycles 17 to 20 lies 0.01 to 0.34 % above that of cycles 5 to 8 (typical, 21-cycle runs
-from the sweep's presets), the amplitude growing with it. A run's reading there is the frequency
-at its window's time, and the next run's presets, taken at its end, carry the run's length into
-the next reading. From code 32 up (bit 5 on) those periods agree within 0.01 % at typical and
-slow (at fast the drift reaches 0.16 % there too). window() gives codes 32 to 63 a window of 2
-cycles from crossing 5, centred on crossing 6 as the 6 cycles from crossing 3 are, and a run that
-ends there, about a quarter shorter; codes 0 to 31 and each chain's pilot keep the 6 cycles from
-crossing 3 and their length, and read as before (notes/tuning-bench-cost.md has the runs).
+period of cycles 17 to 20 lies up to 0.37 % above that of cycles 5 to 8 (typical;
+tools/tuning_settling.py). A run's reading there is the frequency at its window's time, and the
+next run's presets, taken at its end, carry the run's length into the next reading. From code 32
+up (bit 5 on) those periods agree within 0.01 % at typical and slow (at fast the drift reaches
+0.16 % there too). window() gives codes 32 to 63 a window of 2 cycles from crossing 5, centred
+on crossing 6 as the 6 cycles from crossing 3 are, and a run that ends there, about a quarter
+shorter; codes 0 to 31 and each chain's pilot keep the 6 cycles from crossing 3 and their length,
+and read as before (notes/tuning-bench-cost.md has the runs).
 
 coil_q() measures the coil's Q at the run's corner from the coil alone (a short AC deck through
 the run's header and cells), for the tuning bench's coil_q figure.

@@ -59,6 +59,15 @@
   a machine shared with other work: 394.6 and 453.3 core-seconds against 450.7 and 547.0 (two
   pairs run one after the other), about 14 % less, 3 to 4 core-minutes over the three corners; the
   figures within 0.19 % of a step (notes/tuning-bench-cost.md).
+- Since a2349af bank codes 32 to 63, where the frequency has settled by crossing 5 at typical and
+  slow, read 2 cycles from crossing 5 in a run about a quarter shorter; codes 0 to 31 and the pilots
+  run as before (onilck.tank.window). Under signoff, each corner side by side with the bench before
+  it (one ngspice each, a shared machine): 176.0 / 154.1 / 198.4 core-seconds at typical / slow /
+  fast against 200.9 / 170.6 / 225.7, 11.5 % less, 1.1 core-minutes over the three corners here
+  (about 2.3 on a machine twice as slow). range_high, bank_overlap, varactor_span and coil_q the same
+  as in the sign-off run of 6c4054e to every printed digit; range_low 10 / 30 / 10 kHz lower
+  (notes/tuning-bench-cost.md). The same short runs at every code would have saved about 22 % of the
+  time points, but moved range_high by 0.4 to 0.8 MHz and bank_overlap by 1 to 2.4 % of a step.
 
 ## The model's parameter decks: the landing scan and its cuts
 

@@ -199,3 +199,119 @@ than one on a shared machine.
   At slow span_steps moved by 0.037 % of a step (3 points by 10 kHz, the last digit, at most
   0.074 % of a step); at fast the figures are the same (3 points by 10 kHz, at most 0.12 % of a
   step). Core time 10 % and 14 % less, the before pair on the lighter load.
+
+## Short runs where the frequency has settled (since a2349af)
+
+- Before (the bench of af31574, `/usr/bin/time -v env PATH=$PWD/build/venv/bin:$PATH signoff sim
+  signoff/onilck.toml tuning --corner C --out build/tun_base_C` after `make all`, one corner after
+  another on 2026-12-22, the machine shared with other work): 211.7 core-seconds (user 209.7 + sys
+  2.0) and 3 min 32 s at typical, 205.7 and 3 min 26 s at slow, 216.3 and 3 min 36 s at fast; 132, 131 and 133 transients (128, 2 pilots, 2, 1 and 3 repeated).
+  Every figure and every point of tuning_points.csv the same as in the sign-off run of 6c4054e.
+- Where a run's time goes (ngspice's `rusage all` sent after the chain's runs of bank 63 and 62, DAC
+  0, typical, by a script outside the repository on af31574's tank.py, outside signoff): 1.9 s a
+  run, of which the transient 1.77 s (570 time points of 10 ps, 3.5 Newton iterations a point, 1.56
+  s of it the devices' load) and the operating point about 0.12 s; the deck's reading 0.54 s once a
+  process. A run costs its time points: (SETTLE + CYCLES) periods of its bound and MARGIN_NS, 5.5
+  ns at bank 63 and 3.9 ns at bank 0 before this change. The step stays 10 ps (tools.md's 50 steps
+  a cycle at 2.0 GHz); a step set from each code's own period would move every reading by the
+  trapezoidal rule's frequency error, about (2 pi f h)^2 / 12 (from the rule, not run): 0.2 % at
+  2.5 GHz and 10 ps.
+- How the runs settle (`python3 tools/tuning_settling.py --corner C --dac D` on e7f5754: the
+  chain as the bench runs it, each run going on 15 periods of its bound past the bench's length,
+  every rising crossing from the run's waveform; drift = the mean period of cycles 17 to 20 over
+  that of cycles 5 to 8, less 1; "late" = the frequency from crossing 9 to the run's last):
+
+  | corner, DAC | codes 32-63: drift | reading - late | codes 0-31: drift | reading - late | bank 0: drift, reading - late | repeated codes |
+  |---|---|---|---|---|---|---|
+  | typical, 0 | -0.008 to +0.008 % | -0.16 to +0.16 MHz | +0.020 to +0.248 % | +0.28 to +5.91 MHz | +0.248 %, +5.91 MHz | 31 |
+  | typical, 127 | -0.007 to +0.001 % | -0.13 to -0.01 MHz | +0.009 to +0.372 % | +0.07 to +9.34 MHz | +0.372 %, +9.34 MHz | 31 |
+  | slow, 0 | -0.006 to -0.000 % | -0.14 to +0.02 MHz | -0.005 to +0.129 % | -0.23 to +2.93 MHz | +0.129 %, +2.93 MHz | 31 |
+  | slow, 127 | -0.005 to -0.000 % | -0.08 to +0.02 MHz | -0.008 to +0.208 % | -0.24 to +5.00 MHz | +0.208 %, +5.00 MHz | none |
+  | fast, 0 | +0.002 to +0.124 % | +0.02 to +2.32 MHz | +0.143 to +0.364 % | +2.91 to +9.73 MHz | +0.364 %, +9.73 MHz | 63, 31 |
+  | fast, 127 | +0.026 to +0.164 % | +0.37 to +3.06 MHz | +0.192 to +0.498 % | +3.90 to +13.88 MHz | +0.498 %, +13.88 MHz | 63, 31 |
+
+  ("reading" is the bench's own window in these runs, which read each point within 0.06 MHz of the
+  bench of a2349af under signoff.) Periods scatter by 0.011 ps (median; at most 0.023) about a line
+  over cycles 5 to 20 at codes 32 to 63, typical: a 2-cycle count resolves about 15 to 25 kHz
+  there, a 6-cycle one 5 to 10 kHz.
+
+  Where bank bit 5 is on (codes 32 to 63) the frequency has settled by crossing 5 at typical and
+  slow; below code 32, and at fast everywhere, it still drifts, the period growing, and the
+  bench's reading is the frequency at its window's time, up to 13.9 MHz above the same run's later
+  cycles (bank 0, DAC 127, fast; 9.3 MHz at typical). A window centred on the same crossing reads
+  the same frequency of a drift that is linear, and a shorter run hands its end presets (the
+  amplitude for the next start, the tail's mean) from an earlier time to the next run.
+- Tried first (a trial, not committed: af31574's tank.py with SETTLE 5, CYCLES 2 and MARGIN_NS 0.15
+  for every run and both pilots, `python3 benches/tuning.py`'s sweep through a script outside the
+  repository, two chains at once, outside signoff): 22.7 / 21.5 / 22.1 % less simulated time in
+  the chains' transients (typical / slow / fast), but the rows moved: f_highest_ghz +0.41 / +0.45
+  / +0.81 MHz, overlap_pct +1.01 / +1.21 / -2.38 (its unit is % of a step), span_steps +0.0101 /
+  +0.0121 / -0.0238, f_lowest_ghz -30 / -40 / 0 kHz at typical / slow / fast, and slow's least k
+  from 21 to 24. The points below code 32 moved by up to 0.43 / 0.45 / 0.81 MHz
+  (3.2 / 2.1 / 10.0 % of their step), most of it from the presets: the same run read over either
+  window differs by -0.18 to +0.19 / -0.28 to +0.19 / -0.46 to +0.17 MHz at any code
+  (tools/tuning_settling.py above), so the rest came from each run's end presets (the amplitude for
+  the next start, the tail's mean) taken two periods earlier in a run whose frequency still moves.
+  The same trial with MARGIN_NS 0.05 at typical: the same to within 0.04 MHz a point. Not kept.
+- The bench's own resolution (a trial, not committed: af31574's bench with MARGIN_NS 0.14 in place
+  of 0.15, which moves each run's preset window by 10 ps and nothing else; the same script): points
+  within 0.03 / 0.03 / 0.06 MHz, f_lowest_ghz the same, f_highest_ghz +20 / +10 / -10 kHz,
+  overlap_pct -0.43 / +0.12 / -0.11 at typical / slow / fast. A chain carries any change of a
+  preset to the codes after it, so a row moves by this much for no change of the design.
+- The change (a2349af, onilck.tank.window): codes 32 to 63 read 2 cycles from crossing 5 (centred
+  on crossing 6, as the 6 cycles from crossing 3 are) in a run of (5 + 2) periods of the bound and
+  0.05 ns; codes 0 to 31 and each chain's pilot keep the 6 cycles from crossing 3, 9 periods and
+  0.15 ns. The repeated runs and their rule are unchanged: a repeat can move its code's reading by
+  more than the bench's resolution (bank 31, DAC 0, fast: 0.37 MHz, below).
+- After (`/usr/bin/time env PATH=$PWD/build/venv/bin:$PATH signoff sim signoff/onilck.toml tuning
+  --corner C --out build/tun_pa_C` on a2349af, each corner side by side with the bench of af31574
+  run the same way from a copy of that commit, one ngspice process each, the machine shared with
+  other work, whose load was not measured):
+
+  | corner | f_lowest_ghz | f_highest_ghz | overlap_pct | span_steps | coil_q | core-seconds | wall | transients |
+  |---|---|---|---|---|---|---|---|---|
+  | typical, before | 1.69782 | 2.50583 | 346.087 | 4.46087 | 10.9369 | 200.9 (199.1 + 1.8) | 3 min 22 s | 132 |
+  | typical, after | 1.69781 | 2.50583 | 346.087 | 4.46087 | 10.9369 | 176.0 (174.1 + 1.9) | 2 min 58 s | 132 |
+  | slow, before | 1.63563 | 2.47872 | 279.484 | 3.79484 | 9.94258 | 170.6 (168.7 + 1.9) | 2 min 50 s | 131 |
+  | slow, after | 1.6356 | 2.47872 | 279.484 | 3.79484 | 9.94258 | 154.1 (152.4 + 1.7) | 2 min 34 s | 131 |
+  | fast, before | 1.75773 | 2.50952 | 379.193 | 4.79193 | 11.9313 | 225.7 (223.7 + 2.0) | 3 min 50 s | 133 |
+  | fast, after | 1.75772 | 2.50952 | 379.193 | 4.79193 | 11.9313 | 198.4 (196.5 + 1.9) | 3 min 23 s | 134 |
+
+  The chains' transients simulate 12.6 / 12.7 / 12.0 % less time (611.8 to 534.9 ns at typical).
+  Core time 12.4 / 9.7 / 12.1 % less, 11.5 % over the three corners (597.1 to 528.5
+  core-seconds, 1.1 core-minutes here, about 2.3 on a machine twice as slow). Each before run's
+  figures and points are those of the sign-off run of 6c4054e; each after run's points are those of
+  `python3 benches/tuning.py --corner C` on the same code (two chains at once, outside signoff).
+- Each row against the sign-off run of 6c4054e (the figures are from the schematic with bank_inj
+  extracted, as there):
+  - range_low (f_lowest_ghz, bank 63, DAC 0): -10 / -30 / -10 kHz at typical / slow / fast. The
+    resolution of a 2-cycle count there is about 15 kHz (above). The reason from runs: in the
+    code's own run (tools/tuning_settling.py) the old window reads 23 kHz below / 15 kHz above /
+    82 kHz above the later cycles at typical / slow / fast, the new one 35 below / 19 below / 52
+    above: the new window is as near the later cycles as the old one, on the other side at slow.
+  - range_high (f_highest_ghz, bank 0, DAC 127), bank_overlap (overlap_pct) and varactor_span
+    (span_steps): the same to every printed digit at the three corners, as is coil_q. Their least k
+    is the same (0 / 21 / 0).
+- Each point: codes 0 to 31 the same at typical and slow (within 10 kHz, the last digit); at fast
+  bank 31, DAC 0 -0.37 MHz (5.0 % of its step), 30 -0.12, 29 -0.02, and 28 to 31 at DAC 127 up to
+  +0.05 MHz: bank 31's first run started 3.86 % off its end amplitude (the presets of bank 32's
+  shorter run) and was run again (1.24 % off), where before it started 2.99 % off and counted, just
+  inside the 3 % rule. Codes 32 to 63: -0.05 to +0.17 MHz (typical), -0.05 to +0.07 (slow), -0.04 to
+  +0.34 (fast), up to 1.5 / 0.6 / 4.6 % of a step. In the same runs (tools/tuning_settling.py) the
+  new window reads -0.07 to +0.16 / -0.05 to +0.07 / -0.08 to +0.17 MHz off the old one at these
+  codes, and stands as near the later cycles: the old window -0.21 to +0.04 / -0.21 to +0.03 /
+  +0.03 to +2.93 MHz from them, the new one -0.16 to +0.16 / -0.14 to +0.02 / +0.02 to +3.06. The
+  rest of the move at fast (up to 0.2 MHz) is the presets of runs whose frequency still drifts.
+- Open: below code 32 (and at fast everywhere) the bench reads a drifting frequency, up to 13.9
+  MHz above the same run's later cycles at bank 0, DAC 127, fast (9.3 MHz at typical), and the
+  period still grows at crossing 20. From the default start (`python3 -m onilck.tank --corner
+  typical 0,127 1,127 0,0`, 40 ns, crossings 45 to 61; and with `--tstop 80 --settle 140 --cycles
+  40`, crossings 140 to 180; on e7f5754, outside signoff) the three points that set bank_overlap at
+  typical read 2.49171 / 2.47129 / 2.40443 GHz and 2.49153 / 2.47112 / 2.40445 GHz: settled to
+  0.2 MHz by 20 ns, and 14.3 / 14.0 / 9.0 MHz below the bench's 2.50583 / 2.48513 / 2.41349. From
+  those three points overlap(0) would read 327 % against the bench's 346 %, and range_high 2.4915
+  GHz against 2.5058. The rows' definitions name the free-running frequency, so the bench's
+  low-code readings, and with them range_high, bank_overlap and varactor_span, carry that start
+  bias; the limits are far (2.04 GHz, 30 %, 2 steps). Taking it away needs longer runs or presets
+  for the nodes that drift (not found here), and would move those rows by far more than their
+  resolution; not done in this change.
