@@ -281,7 +281,9 @@ than one on a shared machine.
   Core time 12.4 / 9.7 / 12.1 % less, 11.5 % over the three corners (597.1 to 528.5
   core-seconds, 1.1 core-minutes here, about 2.3 on a machine twice as slow). Each before run's
   figures and points are those of the sign-off run of 6c4054e; each after run's points are those of
-  `python3 benches/tuning.py --corner C` on the same code (two chains at once, outside signoff).
+  `python3 benches/tuning.py --corner C` on the same code (two chains at once, outside signoff), and
+  of the same signoff command on 0ff291d (sweep's chain_type added, docs): 165.9 / 158.4 / 196.4
+  core-seconds there (typical and slow side by side, then fast alone).
 - Each row against the sign-off run of 6c4054e (the figures are from the schematic with bank_inj
   extracted, as there):
   - range_low (f_lowest_ghz, bank 63, DAC 0): -10 / -30 / -10 kHz at typical / slow / fast. The
