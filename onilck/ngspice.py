@@ -15,6 +15,9 @@ import dataclasses
 import os
 import re
 import subprocess
+import sys
+import threading
+import time
 import tomllib
 from pathlib import Path
 
@@ -32,6 +35,51 @@ _ERROR = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timest
 
 class SimulationFailed(RuntimeError):
     pass
+
+
+# Every ngspice process this Python process ran, in the order they ended: {"deck": the deck's path
+# relative to the run folder's parent folders as far as ROOT or the run's own folder allow, "wall_s",
+# "cpu_s" (user and system of that process alone, from wait4)}; each also goes to stderr as one line.
+DECK_TIMES: list[dict] = []
+_TIMES_LOCK = threading.Lock()
+
+
+def _shown(deck: Path) -> str:
+    """The deck's path as the timing line names it: relative to ROOT where it lies under it, else its
+    last three parts (a signoff run folder's bench/corner/deck folder)."""
+    deck = Path(deck)
+    return str(deck.relative_to(ROOT)) if deck.is_relative_to(ROOT) else str(Path(*deck.parts[-3:]))
+
+
+def _record_time(deck: Path, wall_s: float, cpu_s: float) -> dict:
+    entry = {"deck": _shown(deck), "wall_s": round(wall_s, 2), "cpu_s": round(cpu_s, 2)}
+    with _TIMES_LOCK:
+        DECK_TIMES.append(entry)
+    print(f"deck {entry['deck']}: {wall_s:.1f} s wall, {cpu_s:.1f} s CPU", file=sys.stderr)
+    return entry
+
+
+def deck_times_since(start: int) -> list[dict]:
+    """The DECK_TIMES entries from index start on (a caller takes len(DECK_TIMES) before its decks)."""
+    with _TIMES_LOCK:
+        return list(DECK_TIMES[start:])
+
+
+def _wait_timed(proc: subprocess.Popen, timeout_s: float | None = None) -> tuple[int, float]:
+    """Wait for proc (killed after timeout_s) and return its exit code and its own CPU seconds
+    (user and system, from os.wait4)."""
+    deadline = None if timeout_s is None else time.monotonic() + timeout_s
+    while True:
+        pid, status, usage = os.wait4(proc.pid, 0 if deadline is None else os.WNOHANG)
+        if pid == proc.pid:
+            proc.returncode = os.waitstatus_to_exitcode(status)
+            return proc.returncode, usage.ru_utime + usage.ru_stime
+        if deadline is not None and time.monotonic() > deadline:
+            proc.kill()
+            os.wait4(proc.pid, 0)
+            proc.returncode = -9
+            raise subprocess.TimeoutExpired(proc.args, timeout_s)
+        time.sleep(0.05)
 
 
 COIL_Q_DEFAULT = 11   # the coil's Q where a deck's header sets no coil_q (blocks.md: coil)
@@ -143,11 +191,14 @@ class Run:
 
     def _run(self, deck: Path, needs: tuple[str, ...], timeout_s: float | None) -> str:
         log = deck.with_suffix(".log")
+        started = time.monotonic()
         with open(log, "w") as out:
-            done = subprocess.run(["ngspice", "-b", str(deck)], cwd=deck.parent, env=self.environment(),
-                                  stdout=out, stderr=subprocess.STDOUT, timeout=timeout_s)
+            proc = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=deck.parent, env=self.environment(),
+                                    stdout=out, stderr=subprocess.STDOUT)
+            returncode, cpu_s = _wait_timed(proc, timeout_s)
+        _record_time(deck, time.monotonic() - started, cpu_s)
         text = log.read_text(errors="replace")
-        check_log(text, deck, needs, done.returncode)
+        check_log(text, deck, needs, returncode)
         return text
 
 
@@ -191,6 +242,7 @@ class Session:
         self.deck.write_text(f"* onilck {name} at {run.corner}\n{run.includes(levels, cells)}\n{body}\n.end\n")
         self.log = open(self.deck.with_suffix(".log"), "w")
         self.count = 0
+        self.started = time.monotonic()
         try:
             self.proc = subprocess.Popen([program, "-p", str(self.deck)], cwd=self.deck.parent,
                                          env=run.environment(), stdin=subprocess.PIPE,
@@ -231,17 +283,19 @@ class Session:
         return text
 
     def close(self) -> None:
-        if self.proc.poll() is None:
+        if self.proc.returncode is None:
             try:
                 self.proc.stdin.write("quit\n")
                 self.proc.stdin.close()
             except OSError:
                 pass
+            for line in self.proc.stdout or ():
+                self.log.write(line)
             try:
-                self.proc.wait(timeout=60)
+                _, cpu_s = _wait_timed(self.proc, 60)
             except subprocess.TimeoutExpired:
-                self.proc.kill()
-                self.proc.wait()
+                cpu_s = float("nan")
+            _record_time(self.deck, time.monotonic() - self.started, cpu_s)
         for line in self.proc.stdout or ():
             self.log.write(line)
         self.log.close()

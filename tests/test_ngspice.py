@@ -1,5 +1,9 @@
-"""onilck.ngspice.cell_files: outside signoff each cell is simulated from the file signoff simulates."""
+"""onilck.ngspice: outside signoff each cell is simulated from the file signoff simulates; each deck's own
+wall and CPU seconds."""
 
+import subprocess
+import sys
+import time
 from pathlib import Path
 
 import pytest
@@ -67,3 +71,43 @@ def test_includes_add_the_coil_default_only_where_the_header_sets_none(tmp_path)
     assert ".param coil_q=11" in run.includes().splitlines()
     h.write_text(".temp 27\n.param vdd=1.2\n.param coil_q=10\n")
     assert not any("coil_q" in line for line in run.includes().splitlines())
+
+
+# ---- each deck's own wall and CPU seconds ---------------------------------------------------------
+
+BUSY_THEN_IDLE = ("import time\n"
+                  "t = time.process_time()\n"
+                  "while time.process_time() - t < 0.4:\n"
+                  "    pass\n"
+                  "time.sleep(0.4)\n")
+
+
+def test_a_process_own_cpu_seconds_not_its_wall_time():
+    """0.4 s of CPU then 0.4 s asleep: CPU about 0.4 (not the 0.8 of wall time, nor twice 0.4)."""
+    started = time.monotonic()
+    proc = subprocess.Popen([sys.executable, "-c", BUSY_THEN_IDLE])
+    code, cpu = ngspice._wait_timed(proc)
+    wall = time.monotonic() - started
+    assert code == 0
+    assert 0.35 < cpu < 0.6
+    assert wall > 0.75
+
+
+def test_a_failing_process_returns_its_exit_code_and_a_hung_one_is_killed():
+    code, _ = ngspice._wait_timed(subprocess.Popen([sys.executable, "-c", "raise SystemExit(3)"]))
+    assert code == 3
+    proc = subprocess.Popen([sys.executable, "-c", "import time; time.sleep(30)"])
+    with pytest.raises(subprocess.TimeoutExpired):
+        ngspice._wait_timed(proc, timeout_s=0.3)
+    assert proc.returncode is not None
+
+
+def test_each_deck_time_is_recorded_and_printed(capsys, tmp_path):
+    start = len(ngspice.DECK_TIMES)
+    ngspice._record_time(tmp_path / "caps" / "caps.sp", 5.04, 4.96)
+    ngspice._record_time(tmp_path / "pd" / "pd.sp", 1.0, 0.5)
+    got = ngspice.deck_times_since(start)
+    assert [g["cpu_s"] for g in got] == [4.96, 0.5] and [g["wall_s"] for g in got] == [5.04, 1.0]
+    assert got[0]["deck"].endswith("caps/caps.sp")
+    err = capsys.readouterr().err
+    assert "caps/caps.sp: 5.0 s wall, 5.0 s CPU" in err and "pd/pd.sp: 1.0 s wall, 0.5 s CPU" in err
