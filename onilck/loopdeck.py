@@ -378,7 +378,7 @@ def pulse_centres(t, v_inj, vdd: float) -> np.ndarray:
 
 def delays_before_pulses(t, v_ref, v_outp, v_outn, centres, vdd: float, period: float,
                          window: tuple[int, int] = (4, 1)) -> np.ndarray:
-    """The tank's phase before each pulse, as the model's pull scan reads it (onilck/params.py,
+    """The tank's phase before each pulse, as the model's pull scan reads it (onilck/measure/pull.py,
     WINDOW): for the pulse centred at c, the tank's rising differential zero crossings from window[0]
     to window[1] tank periods before c (those within [c - (w0 + 1/2) T, c - (w1 - 1/2) T)), each
     carried on to the period nearest c at the tank's period T, their mean less the last rising

@@ -51,7 +51,7 @@ from . import closedloop, loopdeck, looprun, meas
 from . import model as m
 from . import relock as rl
 from .ngspice import Run
-from .params import WINDOW
+from .measure.pull import WINDOW
 
 N_BEFORE = 12        # reference cycles before the loss (the first pulse is the second edge's)
 N_LOST = 8           # edges left out: ref_loss raises ref_lost after LOSS_N = 4 div cycles without a

@@ -44,7 +44,7 @@ import numpy as np
 from . import loopdeck, tank
 from . import model as m
 from .ngspice import Run
-from .params import WINDOW
+from .measure.pull import WINDOW
 
 ERROR_S = 100e-12        # the start's phase error: 100 ps from the lock point, inside the quarter
                          # tank period (125 ps) within which the switch pulls the tank back to the

@@ -259,7 +259,7 @@ class PullCurve:
     @classmethod
     def fit_window(cls, arrival_s, shift_s, period: float, half_s: float, degree: int = FIT_DEGREE) -> dict:
         """The acceptance rule of the local fit at the pol = 0 zero (from_scan applies it; the scan
-        in onilck/params.py tests it before it adds samples): the folded scan's chord zero a0
+        in onilck/measure/pull.py tests it before it adds samples): the folded scan's chord zero a0
         (chord_zero), every sample's phase from it folded to within a quarter period (x_s: a sample
         near the other zero counts at this one), those within half_s of it (near), and how many lie
         before and after it. The fit needs degree + 3 of them, at least two on each side (ok);
@@ -295,7 +295,7 @@ class PullCurve:
         Without fit_half_s, a0 is where the chord between the two folded samples around it crosses
         zero, and the curve is the folded samples, linearly interpolated.
 
-        With fit_half_s (the product's measurement, onilck/params.py), the samples within fit_half_s
+        With fit_half_s (the product's measurement, onilck/measure/pull.py), the samples within fit_half_s
         of the pol = 0 chord's zero after folding (fit_window) are replaced by a least-squares
         polynomial of `degree` through them: a0 is the polynomial's rising root there, and P and P'
         within the fitted samples' span come from the polynomial (self.fit, at both zeros; tabulated

@@ -16,6 +16,8 @@ sys.path.insert(0, str(ROOT))
 
 from onilck import model as m  # noqa: E402
 from onilck import params as P  # noqa: E402
+from onilck.measure import common as mcommon  # noqa: E402
+from onilck.measure import pull as mpull  # noqa: E402
 from onilck import relock as rl  # noqa: E402
 
 T0 = m.T0
@@ -154,11 +156,11 @@ def test_the_kicks_zero_in_the_switchs_phase():
     # in the switch's phase its zero is at +20 ps (and -20 ps with the delays swapped)
     a, s = sine_scan(100e-12 + 140e-12, 40e-12, 240e-12 + np.linspace(-25e-12, 25e-12, 6))
     scan = {"arrivals": a, "shifts": s, "d_pc": np.full(a.size, 420e-12), "width": np.full(a.size, 95e-12)}
-    k = P.kick_from_scans([scan], T0, 100e-12, 300e-12)
+    k = mpull.kick_from_scans([scan], T0, 100e-12, 300e-12)
     assert k["zero_s"] == pytest.approx(20e-12, abs=0.05e-12)
     assert k["delta_s"] == pytest.approx(120e-12)
     scan2 = dict(scan, d_pc=np.full(a.size, 180e-12))
-    assert P.kick_from_scans([scan2], T0, 100e-12, 300e-12)["zero_s"] == pytest.approx(260e-12 - T0, abs=0.05e-12)
+    assert mpull.kick_from_scans([scan2], T0, 100e-12, 300e-12)["zero_s"] == pytest.approx(260e-12 - T0, abs=0.05e-12)
 
 
 def test_the_pulsed_deck_scans_the_kick():
@@ -166,11 +168,11 @@ def test_the_pulsed_deck_scans_the_kick():
         vdd = 1.2
     text = (".subckt pulse_gen ref inj_en kick_en div_rst z4 z3 z2 z1 z0 inj kick refd div_rstb vdd vss\n.ends\n"
             ".subckt div2_tspc clk pol rstb q qb vdd vss\n.ends")
-    with um.patch.object(P, "_netlist_text", return_value=text):
-        kick = P.pulsed_body(R(), 32, 94, [10e-12, 20e-12], 500e-12, 70e-9, 300e-12, pulse="kick")
-        inj = P.pulsed_body(R(), 32, 94, [10e-12, 20e-12], 500e-12, 70e-9, 300e-12)
+    with um.patch.object(mcommon, "netlist_text", return_value=text):
+        kick = mpull.pulsed_body(R(), 32, 94, [10e-12, 20e-12], 500e-12, 70e-9, 300e-12, pulse="kick")
+        inj = mpull.pulsed_body(R(), 32, 94, [10e-12, 20e-12], 500e-12, 70e-9, 300e-12)
         with pytest.raises(P.MeasurementFailed):
-            P.pulsed_body(R(), 32, 94, [10e-12, 20e-12], 500e-12, 70e-9, 300e-12, pulse="both")
+            mpull.pulsed_body(R(), 32, 94, [10e-12, 20e-12], 500e-12, 70e-9, 300e-12, pulse="both")
     assert "Vkick_en kick_en 0 1.2" in kick and "Vinj_en inj_en 0 0" in kick
     assert "Vkick_en kick_en 0 0" in inj and "Vinj_en inj_en 0 1.2" in inj
     assert "meas tran mi when v(kick)=0.6 rise=LAST" in kick and "v(inj)=0.6" not in kick

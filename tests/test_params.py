@@ -8,6 +8,13 @@ import pytest
 
 from onilck import model as m
 from onilck import params as P
+from onilck.measure import caps as mcaps
+from onilck.measure import common as mcommon
+from onilck.measure import detector as mdet
+from onilck.measure import divider as mdiv
+from onilck.measure import pull as mpull
+from onilck.measure import trim as mtrim
+from onilck.measure import varactor as mvar
 from onilck import raw
 
 T = 500e-12
@@ -25,15 +32,15 @@ def test_capacitance_from_a_differential_admittance():
     f = np.array([1.9e9, 2.0e9, 2.1e9])
     c = 1.25e-12
     yp, yn = sources_for(1j * 2 * np.pi * f * c + 1e-3)
-    y = P.diff_admittance(yp, yn)
-    assert P.capacitance(f, y) == pytest.approx(c, rel=1e-12)
+    y = mcaps.diff_admittance(yp, yn)
+    assert mcaps.capacitance(f, y) == pytest.approx(c, rel=1e-12)
     # a swapped sign of the sources' currents (or of p and n) reads a negative capacitance
-    assert (P.capacitance(f, P.diff_admittance(yn, yp)) < 0).all()
+    assert (mcaps.capacitance(f, mcaps.diff_admittance(yn, yp)) < 0).all()
     # caps to ground at each node count half differentially
     cg = 0.4e-12
     ip = -(1j * 2 * np.pi * f * cg * 0.5)
     inn = -(1j * 2 * np.pi * f * cg * -0.5)
-    assert P.capacitance(f, P.diff_admittance(ip, inn)) == pytest.approx(cg / 2, rel=1e-12)
+    assert mcaps.capacitance(f, mcaps.diff_admittance(ip, inn)) == pytest.approx(cg / 2, rel=1e-12)
 
 
 def test_coil_pi_model_from_two_frequencies():
@@ -41,28 +48,28 @@ def test_coil_pi_model_from_two_frequencies():
     f = np.array([1.9e9, 2.0e9, 2.1e9])
     w = 2 * np.pi * f
     y = 1j * w * cp + 1 / (r + 1j * w * l)
-    fit = P.coil_fit(f, y)
+    fit = mcaps.coil_fit(f, y)
     assert fit["l_h"] == pytest.approx(l, rel=1e-6)
     assert fit["r_ohm"] == pytest.approx(r, rel=1e-4)
     assert fit["cp_f"] == pytest.approx(cp, rel=1e-4)
-    w0 = 2 * np.pi * P.F_CAP
+    w0 = 2 * np.pi * mcaps.F_CAP
     assert fit["l_eff_h"] == pytest.approx(l + r ** 2 / (w0 ** 2 * l), rel=1e-6)
     # twice the inductance is read as twice, not absorbed in the shunt C
-    assert P.coil_fit(f, 1j * w * cp + 1 / (r + 2j * w * l))["l_h"] == pytest.approx(2 * l, rel=1e-5)
+    assert mcaps.coil_fit(f, 1j * w * cp + 1 / (r + 2j * w * l))["l_h"] == pytest.approx(2 * l, rel=1e-5)
     with pytest.raises(P.MeasurementFailed):
-        P.coil_fit(f[:1], y[:1])
+        mcaps.coil_fit(f[:1], y[:1])
 
 
 def test_dac_time_constant_from_its_output_impedance():
     f = np.logspace(5, 10, 101)
     r, tau = 10e3, 35e-9
     z = r / (1 + 2j * np.pi * f * tau)
-    assert P.tau_from_impedance(f, z) == pytest.approx(tau, rel=0.01)
-    assert P.tau_from_impedance(f, r / (1 + 4j * np.pi * f * tau)) == pytest.approx(2 * tau, rel=0.01)
+    assert mcaps.tau_from_impedance(f, z) == pytest.approx(tau, rel=0.01)
+    assert mcaps.tau_from_impedance(f, r / (1 + 4j * np.pi * f * tau)) == pytest.approx(2 * tau, rel=0.01)
     with pytest.raises(P.MeasurementFailed):      # never falls by 3 dB: no pole in the sweep
-        P.tau_from_impedance(f[:20], z[:20] * 0 + r)
+        mcaps.tau_from_impedance(f[:20], z[:20] * 0 + r)
     with pytest.raises(P.MeasurementFailed):
-        P.tau_from_impedance(f, np.full(f.size, np.nan))
+        mcaps.tau_from_impedance(f, np.full(f.size, np.nan))
 
 
 # ---- delays from crossings ---------------------------------------------------------------------
@@ -70,36 +77,36 @@ def test_dac_time_constant_from_its_output_impedance():
 def test_delays_from_edge_lists():
     starts = np.arange(10) * T + 3e-12
     ends = starts + 247e-12
-    assert P.next_after(starts, ends, T) == pytest.approx(np.full(10, 247e-12))
+    assert mcommon.next_after(starts, ends, T) == pytest.approx(np.full(10, 247e-12))
     # an edge list in the wrong order (ends before starts) reads the other delay, not a negative one
-    assert P.next_after(ends, starts + T, T) == pytest.approx(np.full(10, T - 247e-12))
+    assert mcommon.next_after(ends, starts + T, T) == pytest.approx(np.full(10, T - 247e-12))
     with pytest.raises(P.MeasurementFailed):      # a missing end edge
-        P.next_after(starts, ends[:-1], T)
+        mcommon.next_after(starts, ends[:-1], T)
     with pytest.raises(P.MeasurementFailed):      # a delay beyond the limit
-        P.next_after(starts, ends + T, T)
+        mcommon.next_after(starts, ends + T, T)
 
 
 def test_divider_delay_walked_back_through_the_divide_by_two():
     clk_fall = np.arange(40) * T + 10e-12
     q_rise = clk_fall[::2] + 98e-12                 # q toggles on every other clk fall
     div_rise = q_rise[[3, 11]] + 515e-12             # div8's delay from q, under a q period
-    d = P.divider_delay(clk_fall, q_rise, div_rise, T)
+    d = mdiv.divider_delay(clk_fall, q_rise, div_rise, T)
     assert d == pytest.approx(np.full(2, 613e-12))
     with pytest.raises(P.MeasurementFailed):        # div with no q edge before it
-        P.divider_delay(clk_fall, q_rise, np.array([0.0]), T)
+        mdiv.divider_delay(clk_fall, q_rise, np.array([0.0]), T)
     with pytest.raises(P.MeasurementFailed):        # q far behind its clk edge
-        P.divider_delay(clk_fall[:1], q_rise[5:6], q_rise[5:6] + 1e-12, T)
+        mdiv.divider_delay(clk_fall[:1], q_rise[5:6], q_rise[5:6] + 1e-12, T)
 
 
 def test_pulse_centres_after_reference_edges():
     ref = np.array([1e-9, 9e-9])
     up = ref + 257e-12
     down = up + 96e-12
-    c, w = P.pulse_centres(ref, up, down)
+    c, w = mpull.pulse_centres(ref, up, down)
     assert c - ref == pytest.approx(np.full(2, 257e-12 + 48e-12))
     assert w == pytest.approx(np.full(2, 96e-12))
     with pytest.raises(P.MeasurementFailed):        # a missing pulse
-        P.pulse_centres(ref, up[:1], down[:1])
+        mpull.pulse_centres(ref, up[:1], down[:1])
 
 
 # ---- the pull scan: arrivals and shifts from two crossing lists --------------------------------
@@ -123,25 +130,25 @@ def test_pull_scan_recovers_arrivals_and_shifts():
     arrivals = np.array([30e-12, 170e-12, 320e-12, 470e-12])
     shifts = np.array([-20e-12, 35e-12, 12e-12, -60e-12])
     free, pulsed, centres = scan_case(shifts, arrivals)
-    a, s, s0 = P.pull_scan(free, pulsed, centres, T)
+    a, s, s0 = mpull.pull_scan(free, pulsed, centres, T)
     assert a == pytest.approx(arrivals, abs=1e-15)
     assert s == pytest.approx(shifts, abs=1e-15)
     assert s0 == pytest.approx(0.0, abs=1e-18)
     # a delayed tank reads a positive shift: swapping the runs swaps the sign
-    _, s_swapped, _ = P.pull_scan(pulsed, free, centres, T)
+    _, s_swapped, _ = mpull.pull_scan(pulsed, free, centres, T)
     assert s_swapped[0] == pytest.approx(-shifts[0], abs=1e-15)
     # twice the shift is read as twice
     _, pulsed2, _ = scan_case(2 * shifts, arrivals)
-    assert P.pull_scan(free, pulsed2, centres, T)[1][1] == pytest.approx(2 * shifts[1], abs=1e-15)
+    assert mpull.pull_scan(free, pulsed2, centres, T)[1][1] == pytest.approx(2 * shifts[1], abs=1e-15)
 
 
 def test_pull_scan_fails_on_too_few_crossings():
     arrivals = np.array([30e-12, 170e-12])
     free, pulsed, centres = scan_case(np.array([-20e-12, 5e-12]), arrivals)
     with pytest.raises(P.MeasurementFailed):
-        P.pull_scan(free, pulsed[:25], centres, T)
+        mpull.pull_scan(free, pulsed[:25], centres, T)
     with pytest.raises(P.MeasurementFailed):
-        P.pull_scan(free, pulsed, centres[::-1], T)
+        mpull.pull_scan(free, pulsed, centres[::-1], T)
 
 
 def test_scan_to_pull_curve_puts_the_zero_where_the_shift_rises():
@@ -173,12 +180,12 @@ def test_detector_zero_from_block_delays():
 
 def test_trim_step_and_its_sign():
     d = {0: 1037e-12, 16: 1099.7e-12, 31: 1150.8e-12}
-    out = P.trim_step(d)
+    out = mtrim.trim_step(d)
     assert out["ztrim_step_s"] == pytest.approx((1150.8e-12 - 1037e-12) / 31)
     with pytest.raises(P.MeasurementFailed):      # codes that make refd earlier: a swapped trim
-        P.trim_step({0: 1150.8e-12, 16: 1099.7e-12, 31: 1037e-12})
+        mtrim.trim_step({0: 1150.8e-12, 16: 1099.7e-12, 31: 1037e-12})
     with pytest.raises(P.MeasurementFailed):      # a middle code far off the line
-        P.trim_step({0: 1000e-12, 16: 1200e-12, 31: 1100e-12})
+        mtrim.trim_step({0: 1000e-12, 16: 1200e-12, 31: 1100e-12})
 
 
 # ---- the bisection's log, the caps deck's output and the law's calibration ---------------------
@@ -198,21 +205,21 @@ offset_ps = 0.735
 
 
 def test_bisection_offset_and_bracket():
-    out = P.bisection(BISECTION_LOG)
+    out = mdet.bisection(BISECTION_LOG)
     assert out["offset_s"] == pytest.approx(0.735e-12)
     assert out["bracket_s"] == pytest.approx(1.3e-12 - 0.17e-12)
-    assert P.bisection(BISECTION_LOG.replace("= 0.735\noffset_ps", "= -0.735\noffset_ps"))["offset_s"] < 0
+    assert mdet.bisection(BISECTION_LOG.replace("= 0.735\noffset_ps", "= -0.735\noffset_ps"))["offset_s"] < 0
     with pytest.raises(P.MeasurementFailed):      # no flip point printed
-        P.bisection(BISECTION_LOG.split("offset_signed_ps")[0])
+        mdet.bisection(BISECTION_LOG.split("offset_signed_ps")[0])
     with pytest.raises(P.MeasurementFailed):      # one side of the bracket missing
-        P.bisection("\n".join(l for l in BISECTION_LOG.splitlines() if not l.endswith("bb 0")))
+        mdet.bisection("\n".join(l for l in BISECTION_LOG.splitlines() if not l.endswith("bb 0")))
     with pytest.raises(P.MeasurementFailed):      # garbled value
-        P.bisection(BISECTION_LOG.replace("= 0.735\noffset_ps", "= abc\noffset_ps"))
+        mdet.bisection(BISECTION_LOG.replace("= 0.735\noffset_ps", "= abc\noffset_ps"))
 
 
 def flat_caps_plots(states, c_n1, c_var):
     """Fake AC plots of the caps deck: N1 and N2 pure capacitances, N3 a pi-model coil."""
-    f = np.array(P.AC_FREQS)
+    f = np.array(mcaps.AC_FREQS)
     w = 2 * np.pi * f
     coil = 1j * w * 15e-15 + 1 / (2.742 + 1j * w * 2.4e-9)
     plots = []
@@ -228,12 +235,12 @@ def flat_caps_plots(states, c_n1, c_var):
 
 
 def test_caps_reduction_gives_the_law():
-    states = P.caps_states()
+    states = mcaps.caps_states()
     bits = [37e-15 * 2 ** k for k in range(6)]
     c_n1 = lambda b: 1.4e-12 + sum(bits[k] for k in range(6) if (b >> k) & 1)   # noqa: E731
     c_var = lambda d: 190e-15 - 150e-15 * d / 127                               # noqa: E731
     plots, log, tau = flat_caps_plots(states, c_n1, c_var)
-    out = P.reduce_caps(states, plots, log, tau)
+    out = mcaps.reduce_caps(states, plots, log, tau)
     law = out["law"]
     assert law.c_bits_f == pytest.approx(tuple(bits), rel=1e-9)
     assert law.c_fixed_f == pytest.approx(1.4e-12 + 15e-15, rel=1e-5)
@@ -245,73 +252,73 @@ def test_caps_reduction_gives_the_law():
     assert law.f_hz(1, 64) == pytest.approx(1 / (2 * math.pi * math.sqrt(out["coil"]["l_eff_h"] * c)), rel=1e-6)
     # a plot missing, a state out of order, a vector missing: each fails
     with pytest.raises(P.MeasurementFailed):
-        P.reduce_caps(states, plots[:-1], log, tau)
+        mcaps.reduce_caps(states, plots[:-1], log, tau)
     with pytest.raises(P.MeasurementFailed):
-        P.reduce_caps(states[::-1], plots, log, tau)
+        mcaps.reduce_caps(states[::-1], plots, log, tau)
     broken = plots[:3] + [raw.Raw({"frequency": plots[3]["frequency"]}, "AC", "t", "complex", "fake")] + plots[4:]
     with pytest.raises(raw.RawError):
-        P.reduce_caps(states, broken, log, tau)
+        mcaps.reduce_caps(states, broken, log, tau)
     # ngspice's stderr notes can land inside an echo's line: the state still counts
     lines = log.splitlines()
     b, d = states[5]
     lines[5] = f"state bank {b}Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed"
     lines.insert(9, f" dac {d}")
-    assert P.reduce_caps(states, plots, "\n".join(lines), tau)["law"].c_bits_f == pytest.approx(tuple(bits), rel=1e-9)
+    assert mcaps.reduce_caps(states, plots, "\n".join(lines), tau)["law"].c_bits_f == pytest.approx(tuple(bits), rel=1e-9)
     # a state's echo missing altogether fails
     with pytest.raises(P.MeasurementFailed):
-        P.reduce_caps(states, plots, "\n".join(log.splitlines()[1:]), tau)
+        mcaps.reduce_caps(states, plots, "\n".join(log.splitlines()[1:]), tau)
 
 
 def test_law_scale_and_its_error_in_both_orders():
     law = m.CapLaw(2.4e-9, 1.4e-12, tuple(37e-15 * 2 ** k for k in range(6)), (0, 127), (190e-15, 40e-15))
     f1, f2 = law.f_hz(32, 64), law.f_hz(0, 64)
-    scaled, err = P.fit_scale(law, {(32, 64): 1.01 * f1, (0, 64): 1.01 * f2})
+    scaled, err = mvar.fit_scale(law, {(32, 64): 1.01 * f1, (0, 64): 1.01 * f2})
     assert scaled.scale == pytest.approx(1.01, rel=1e-12)
     assert max(abs(e) for e in err.values()) < 1e-12
     # unequal errors: the geometric mean, and each point's error of the opposite sign, in either order
     for pts in ({(32, 64): 1.02 * f1, (0, 64): 1.00 * f2}, {(0, 64): 1.00 * f2, (32, 64): 1.02 * f1}):
-        scaled, err = P.fit_scale(law, pts)
+        scaled, err = mvar.fit_scale(law, pts)
         assert scaled.scale == pytest.approx(math.sqrt(1.02), rel=1e-12)
         assert err["32,64"] < 0 < err["0,64"]
     with pytest.raises(P.MeasurementFailed):
-        P.fit_scale(law, {(32, 64): f1})
+        mvar.fit_scale(law, {(32, 64): f1})
     with pytest.raises(P.MeasurementFailed):
-        P.fit_scale(law, {(32, 64): f1, (0, 64): float("nan")})
+        mvar.fit_scale(law, {(32, 64): f1, (0, 64): float("nan")})
 
 
 def test_frequency_from_crossings():
     rises = np.arange(30) * 496e-12
-    assert P.frequency_from_crossings(rises, 0.0) == pytest.approx(1 / 496e-12)
+    assert mcommon.frequency_from_crossings(rises, 0.0) == pytest.approx(1 / 496e-12)
     with pytest.raises(P.MeasurementFailed):
-        P.frequency_from_crossings(rises[:5], 0.0)
+        mcommon.frequency_from_crossings(rises[:5], 0.0)
 
 
 def test_missing_and_garbled_raw_files_fail(tmp_path):
     with pytest.raises(P.MeasurementFailed):
-        P.reduce_freq(tmp_path / "absent.raw")
+        mvar.reduce_freq(tmp_path / "absent.raw")
     bad = tmp_path / "bad.raw"
     bad.write_text("Title: x\nDate: y\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 2\n"
                    "No. Points: 5\nVariables:\n\t0\ttime\ttime\n\t1\tv(outp)\tvoltage\nValues:\n0\t0\n\t1\n")
     with pytest.raises(P.MeasurementFailed):
-        P.reduce_freq(bad)
+        mvar.reduce_freq(bad)
 
 
 # ---- ports: cells that gain ports drop in, unknown ports fail -----------------------------------
 
 def test_ports_by_name():
     text = ".subckt pulse_gen ref inj_en div_rst z4 z3 z2\n+ z1 z0 inj refd div_rstb vdd vss ltr=3.4u wo=1\n.ends"
-    ports = P.subckt_ports(text, "pulse_gen")
+    ports = mcommon.subckt_ports(text, "pulse_gen")
     assert ports == ["ref", "inj_en", "div_rst", "z4", "z3", "z2", "z1", "z0", "inj", "refd", "div_rstb",
                      "vdd", "vss"]
-    zn, src = P.trim_nets(16)
+    zn, src = mcommon.trim_nets(16)
     assert zn["z4"] == "zt16_4" and src[4].endswith("{vdd*1}") and src[0].endswith("{vdd*0}")
-    line = P.instance("X1", "div8", ["clk", "div", "vdd", "vss"], {"clk": "q2", "div": "d", "vdd": "vdd",
+    line = mcommon.instance("X1", "div8", ["clk", "div", "vdd", "vss"], {"clk": "q2", "div": "d", "vdd": "vdd",
                                                                    "vss": "0", "rstb": "vdd"})
     assert line == "X1 q2 d vdd 0 div8"
     with pytest.raises(P.MeasurementFailed):
-        P.instance("X1", "div8", ["clk", "new_port"], {"clk": "q2"})
+        mcommon.instance("X1", "div8", ["clk", "new_port"], {"clk": "q2"})
     with pytest.raises(P.MeasurementFailed):
-        P.subckt_ports(text, "div8")
+        mcommon.subckt_ports(text, "div8")
 
 
 def test_large_signal_varactor_reproduces_transient_frequencies():
@@ -320,7 +327,7 @@ def test_large_signal_varactor_reproduces_transient_frequencies():
     # transient frequencies from a different (large-signal) varactor at bank 32
     true = m.CapLaw(2.4e-9, 1.4e-12, law.c_bits_f, (0, 40, 80, 127), (280e-15, 240e-15, 120e-15, 70e-15))
     freqs = {c: true.f_hz(32, c) for c in (0, 40, 80, 127)}
-    got, shift = P.large_signal_varactor(law, 32, freqs)
+    got, shift = mvar.large_signal_varactor(law, 32, freqs)
     assert shift == 0.0
     for c in (0, 40, 80, 127):
         assert got.f_hz(32, c) == pytest.approx(freqs[c], rel=1e-12)
@@ -328,11 +335,11 @@ def test_large_signal_varactor_reproduces_transient_frequencies():
     # the gain follows the large-signal curve, steeper between 40 and 80 than the small-signal one
     assert got.gain_hz_per_lsb(32, 60) == pytest.approx(true.gain_hz_per_lsb(32, 60), rel=1e-6)
     with pytest.raises(P.MeasurementFailed):
-        P.large_signal_varactor(law, 32, {0: freqs[0], 40: float("nan"), 80: freqs[80]})
+        mvar.large_signal_varactor(law, 32, {0: freqs[0], 40: float("nan"), 80: freqs[80]})
     with pytest.raises(P.MeasurementFailed):
-        P.large_signal_varactor(law, 32, {0: freqs[0], 40: freqs[40]})
+        mvar.large_signal_varactor(law, 32, {0: freqs[0], 40: freqs[40]})
     with pytest.raises(P.MeasurementFailed):      # a frequency the fixed capacitance alone cannot reach
-        P.large_signal_varactor(law, 32, {0: freqs[0], 40: freqs[40], 80: 3.5e9})
+        mvar.large_signal_varactor(law, 32, {0: freqs[0], 40: freqs[40], 80: 3.5e9})
 
 
 
@@ -398,33 +405,33 @@ def test_landing_tolerance():
 
 def test_scan_targets():
     per = 500e-12
-    c = P.coarse_targets(per, 7)
+    c = mpull.coarse_targets(per, 7)
     assert c[0] == 0.0 and len(c) == 7
     assert c[1:] == pytest.approx([j * per / 7 for j in range(1, 7)], abs=1e-24)
     # aimed relative to the first pulse's landing: a uniform grid over the period wherever it lands
     # (its delay 315 ps, placed with none: it lands 315 ps after its target)
-    aimed = np.array(P.landed_targets(c, 315e-12, per))
+    aimed = np.array(mpull.landed_targets(c, 315e-12, per))
     assert aimed[0] == pytest.approx(315e-12, abs=1e-24)
     assert np.sort(aimed) == pytest.approx(np.sort((315e-12 + np.arange(7) * per / 7) % per), abs=1e-22)
     # folded by half a period, an odd grid's 7 pulses fall on 7 phases, T0/14 apart: none twice
     folded = np.sort(aimed % (per / 2))
     assert np.diff(folded) == pytest.approx(np.full(6, per / 14), abs=1e-22)
     # an even one would fall on half as many
-    even = np.array(P.landed_targets(P.coarse_targets(per, 6), 0.0, per)) % (per / 2)
+    even = np.array(mpull.landed_targets(mpull.coarse_targets(per, 6), 0.0, per)) % (per / 2)
     assert np.unique(np.round(even * 1e15)).size == 3
     # a first pulse placed with a delay lands by the difference
-    assert P.landed_targets([20e-12, 100e-12], 310e-12, per, 300e-12) == pytest.approx([30e-12, 130e-12])
+    assert mpull.landed_targets([20e-12, 100e-12], 310e-12, per, 300e-12) == pytest.approx([30e-12, 130e-12])
     with pytest.raises(P.MeasurementFailed):
-        P.landed_targets(c, float("nan"), per)
+        mpull.landed_targets(c, float("nan"), per)
     with pytest.raises(P.MeasurementFailed):
-        P.landed_targets(c[:1], 315e-12, per)
+        mpull.landed_targets(c[:1], 315e-12, per)
     with pytest.raises(P.MeasurementFailed):
-        P.coarse_targets(per, 2)
-    d = P.dense_targets(290e-12, per, 8, 20e-12)
+        mpull.coarse_targets(per, 2)
+    d = mpull.dense_targets(290e-12, per, 8, 20e-12)
     assert d[0] == pytest.approx(270e-12) and d[-1] == pytest.approx(310e-12) and len(d) == 8
-    assert P.dense_targets(10e-12, per, 3, 20e-12)[0] == pytest.approx(490e-12)    # wrapped
+    assert mpull.dense_targets(10e-12, per, 3, 20e-12)[0] == pytest.approx(490e-12)    # wrapped
     with pytest.raises(P.MeasurementFailed):
-        P.dense_targets(float("nan"), per)
+        mpull.dense_targets(float("nan"), per)
 
 
 def switch_shift(a, a0, slope=0.35, bend=4e-12, per=T):
@@ -436,52 +443,52 @@ def switch_shift(a, a0, slope=0.35, bend=4e-12, per=T):
 def test_a_zero_the_dense_run_missed_gets_further_samples_on_its_short_side():
     per = T
     a0 = 478e-12
-    coarse = (315e-12 + np.arange(P.COARSE_PULSES) * per / P.COARSE_PULSES) % per
+    coarse = (315e-12 + np.arange(mpull.COARSE_PULSES) * per / mpull.COARSE_PULSES) % per
     # the dense run placed about an estimate 33 ps late: the zero falls between a coarse sample
     # 20 ps before it (folded) and the dense run's first, 8 ps after it, and the window's before
     # side holds that one sample alone
-    dense = np.array(P.dense_targets(a0 + 33e-12, per))
+    dense = np.array(mpull.dense_targets(a0 + 33e-12, per))
     scan = np.concatenate([coarse, dense])
     for order in (slice(None), slice(None, None, -1)):
-        w = m.PullCurve.fit_window(scan[order], switch_shift(scan[order], a0), per, P.FIT_HALF_S)
+        w = m.PullCurve.fit_window(scan[order], switch_shift(scan[order], a0), per, mpull.FIT_HALF_S)
         assert not w["ok"] and (w["before"], w["after"]) == (1, 5)
-        tg = P.extra_targets(w, per)
-        assert len(tg) == P.EXTRA_PULSES
+        tg = mpull.extra_targets(w, per)
+        assert len(tg) == mpull.EXTRA_PULSES
         # all before the zero estimate, inside the window with 0.3 of it to spare
         off = m.wrap_array(np.array(tg) - w["a0_s"], per)
-        assert off == pytest.approx(-np.linspace(0.2, 0.7, P.EXTRA_PULSES) * P.FIT_HALF_S, abs=1e-22)
+        assert off == pytest.approx(-np.linspace(0.2, 0.7, mpull.EXTRA_PULSES) * mpull.FIT_HALF_S, abs=1e-22)
         more = np.concatenate([scan[order], tg])
-        w2 = m.PullCurve.fit_window(more, switch_shift(more, a0), per, P.FIT_HALF_S)
+        w2 = m.PullCurve.fit_window(more, switch_shift(more, a0), per, mpull.FIT_HALF_S)
         assert w2["ok"] and w2["before"] == 4
-        curve = m.PullCurve.from_scan(more, switch_shift(more, a0), per, fit_half_s=P.FIT_HALF_S)
+        curve = m.PullCurve.from_scan(more, switch_shift(more, a0), per, fit_half_s=mpull.FIT_HALF_S)
         assert curve.arrival0_s == pytest.approx(a0, abs=0.05e-12)
         assert curve.slope(0.0) == pytest.approx(0.35, rel=5e-3)
     # the mirror image: short after the zero, the further run after it
-    late = np.concatenate([coarse, P.dense_targets(a0 - 33e-12, per)])
-    w = m.PullCurve.fit_window(late, switch_shift(late, a0), per, P.FIT_HALF_S)
+    late = np.concatenate([coarse, mpull.dense_targets(a0 - 33e-12, per)])
+    w = m.PullCurve.fit_window(late, switch_shift(late, a0), per, mpull.FIT_HALF_S)
     assert not w["ok"] and (w["before"], w["after"]) == (5, 1)
-    off = m.wrap_array(np.array(P.extra_targets(w, per)) - w["a0_s"], per)
-    assert (off > 0).all() and off.max() < 0.75 * P.FIT_HALF_S
+    off = m.wrap_array(np.array(mpull.extra_targets(w, per)) - w["a0_s"], per)
+    assert (off > 0).all() and off.max() < 0.75 * mpull.FIT_HALF_S
 
 
 def test_extra_targets_take_the_short_side_and_refuse_a_window_that_is_not_short():
     base = {"a0_s": 20e-12, "need": 6}
-    side = lambda w: np.sign(m.wrap_array(np.array(P.extra_targets(w, T)) - 20e-12, T))
+    side = lambda w: np.sign(m.wrap_array(np.array(mpull.extra_targets(w, T)) - 20e-12, T))
     assert (side(dict(base, before=1, after=4)) < 0).all()
     assert (side(dict(base, before=4, after=1)) > 0).all()
     assert (side(dict(base, before=1, after=1)) < 0).all()       # both short: before first
     assert (side(dict(base, before=2, after=3)) < 0).all()       # two a side, five in all: fewer
     assert (side(dict(base, before=3, after=2)) > 0).all()
     assert (side(dict(base, before=2, after=2)) < 0).all()       # a tie: before
-    assert P.extra_targets(dict(base, a0_s=5e-12, before=0, after=6), T)[-1] == pytest.approx(477e-12)  # wrapped
+    assert mpull.extra_targets(dict(base, a0_s=5e-12, before=0, after=6), T)[-1] == pytest.approx(477e-12)  # wrapped
     with pytest.raises(P.MeasurementFailed, match="not short"):
-        P.extra_targets(dict(base, before=3, after=3), T)
+        mpull.extra_targets(dict(base, before=3, after=3), T)
     for bad in ({"a0_s": 20e-12}, dict(base, a0_s=float("nan"), before=1, after=4),
                 dict(base, a0_s="x", before=1, after=4), dict(base, before=-1, after=4), None):
         with pytest.raises(P.MeasurementFailed):
-            P.extra_targets(bad, T)
+            mpull.extra_targets(bad, T)
     with pytest.raises(P.MeasurementFailed):
-        P.extra_targets(dict(base, before=1, after=4), T, pulses=0)
+        mpull.extra_targets(dict(base, before=1, after=4), T, pulses=0)
 
 
 class FakeRun:
@@ -509,7 +516,7 @@ def fake_scan(monkeypatch, tmp_path, a0, miss_extra=0.0, runs=None):
     each run, in runs if given)."""
     import concurrent.futures
     runs, decks = {} if runs is None else runs, {}
-    monkeypatch.setattr(P, "_sub", lambda run, name: FakeRun(run.folder / name, decks, runs, run.vdd))
+    monkeypatch.setattr(mcommon, "sub_run", lambda run, name: FakeRun(run.folder / name, decks, runs, run.vdd))
 
     def deck(value):
         key = f"deck {len(decks)}"
@@ -523,7 +530,7 @@ def fake_scan(monkeypatch, tmp_path, a0, miss_extra=0.0, runs=None):
         targets, relative, _, pulse = runs[path.parent.name]
         assert len(targets) == pulses and pulse == node == ("kick" if "kick" in path.parent.name else "inj")
         first = KICK_DPC if node == "kick" else 300e-12      # the unplaced first pulse's delay
-        t = np.array(P.landed_targets(targets, first, period)) if relative else np.array(targets)
+        t = np.array(mpull.landed_targets(targets, first, period)) if relative else np.array(targets)
         late = miss_extra if "extra" in path.parent.name else 0.0
         arr = (t + 50e-12 + late) % period
         if node == "kick":
@@ -533,13 +540,13 @@ def fake_scan(monkeypatch, tmp_path, a0, miss_extra=0.0, runs=None):
         return {"arrivals": arr, "shifts": switch_shift(arr, a0, per=period), "s0": 0.0,
                 "d_pc": np.full(arr.size, 300e-12), "width": np.full(arr.size, 90e-12)}
 
-    monkeypatch.setattr(P, "pulsed_body", body)
-    monkeypatch.setattr(P, "free_body", lambda run, bank, dac, tstop: deck(tstop))
-    monkeypatch.setattr(P, "div_body", lambda run, bank, dac: deck(None))
-    monkeypatch.setattr(P, "reduce_pulsed", reduce_pulsed)
-    monkeypatch.setattr(P, "reduce_free", lambda path, vdd: {"rise": np.arange(400) * T, "period_s": T,
+    monkeypatch.setattr(mpull, "pulsed_body", body)
+    monkeypatch.setattr(mpull, "free_body", lambda run, bank, dac, tstop: deck(tstop))
+    monkeypatch.setattr(mdiv, "div_body", lambda run, bank, dac: deck(None))
+    monkeypatch.setattr(mpull, "reduce_pulsed", reduce_pulsed)
+    monkeypatch.setattr(mpull, "reduce_free", lambda path, vdd: {"rise": np.arange(400) * T, "period_s": T,
                                                              "half_s": T / 2, "d_buf_s": 200e-12})
-    monkeypatch.setattr(P, "reduce_div", lambda path, vdd: {"f_hz": 1 / T, "d_div_s": 600e-12, "div_edges": 8})
+    monkeypatch.setattr(mdiv, "reduce_div", lambda path, vdd: {"f_hz": 1 / T, "d_div_s": 600e-12, "div_edges": 8})
 
     def submit(name, fn, *args):
         f = concurrent.futures.Future()
@@ -548,7 +555,7 @@ def fake_scan(monkeypatch, tmp_path, a0, miss_extra=0.0, runs=None):
 
     c = 1 / ((2 * math.pi / T) ** 2 * 2.4e-9)
     law = m.CapLaw(2.4e-9, c, (0.0,) * 6, (0, 127), (0.0, 0.0))
-    pull = P._run_pull(FakeRun(tmp_path, decks, runs), submit, law, (32, 94))
+    pull = mpull.run_pull(FakeRun(tmp_path, decks, runs), submit, law, (32, 94))
     return pull, runs
 
 
@@ -557,9 +564,9 @@ def test_the_scan_adds_a_run_on_the_short_side_and_no_more_than_it_needs(monkeyp
     # dense run, the free run as long as the coarse one
     pull, runs = fake_scan(monkeypatch, tmp_path, 478e-12)
     assert sorted(k for k in runs if k.startswith("pull")) == ["pull_coarse", "pull_dense"]
-    assert len(runs["pull_coarse"][0]) == P.COARSE_PULSES == 7 and len(runs["pull_dense"][0]) == P.DENSE_PULSES
+    assert len(runs["pull_coarse"][0]) == mpull.COARSE_PULSES == 7 and len(runs["pull_dense"][0]) == mpull.DENSE_PULSES
     assert runs["free"] == runs["kick_coarse"][2] > runs["pull_coarse"][2] > runs["pull_dense"][2]
-    assert len(runs["kick_coarse"][0]) == P.KICK_COARSE_PULSES and len(runs["kick_dense"][0]) == P.KICK_DENSE_PULSES
+    assert len(runs["kick_coarse"][0]) == mpull.KICK_COARSE_PULSES and len(runs["kick_dense"][0]) == mpull.KICK_DENSE_PULSES
     # the kick's zero in the switch's phase: its zero-pull arrival less the switch's a0 less the
     # later delay of its pulse (140 - (420 - 300) = +20 ps), mapped onto T0; its slope 2 pi 40 / T
     k = pull["kick"]
@@ -576,11 +583,11 @@ def test_the_scan_adds_a_run_on_the_short_side_and_no_more_than_it_needs(monkeyp
 def test_the_scan_repairs_a_window_short_on_one_side(monkeypatch, tmp_path):
     # a pull whose coarse chord puts the dense run late: the repair's one further run of 3 before
     # the zero, after which the fit holds
-    monkeypatch.setattr(P, "dense_targets", lambda a, per, pulses=6, half=25e-12: [
+    monkeypatch.setattr(mpull, "dense_targets", lambda a, per, pulses=6, half=25e-12: [
         float((a + x) % per) for x in np.linspace(-half, half, pulses) + 33e-12])
     pull, runs = fake_scan(monkeypatch, tmp_path, 478e-12)
     assert [k for k in sorted(runs) if k.startswith("pull_extra")] == ["pull_extra1"]
-    assert len(runs["pull_extra1"][0]) == P.EXTRA_PULSES
+    assert len(runs["pull_extra1"][0]) == mpull.EXTRA_PULSES
     assert [w["ok"] for w in pull["fit_windows"]] == [False, True]
     assert pull["fit_windows"][0]["before"] == 1
     assert pull["curve"].arrival0_s == pytest.approx(478e-12, abs=0.05e-12)
@@ -590,7 +597,7 @@ def test_the_scan_repairs_a_window_short_on_one_side(monkeypatch, tmp_path):
 def test_the_scan_stops_after_two_further_runs_and_fails_as_before(monkeypatch, tmp_path):
     # the further runs land 60 ps off their targets (a placement gone wrong): two of them, then the
     # fit's own failure
-    monkeypatch.setattr(P, "dense_targets", lambda a, per, pulses=6, half=25e-12: [
+    monkeypatch.setattr(mpull, "dense_targets", lambda a, per, pulses=6, half=25e-12: [
         float((a + x) % per) for x in np.linspace(-half, half, pulses) + 33e-12])
     runs = {}
     with pytest.raises(ValueError, match="two on each side"):
@@ -603,13 +610,13 @@ def test_relative_placement_in_the_pulsed_deck():
     class R:
         vdd = 1.2
     import unittest.mock as um
-    with um.patch.object(P, "_netlist_text", return_value=".subckt pulse_gen ref inj_en div_rst inj refd div_rstb z4 z3 z2 z1 z0 vdd vss\n.ends\n.subckt div2_tspc clk rstb q qb vdd vss\n.ends"):
-        rel = P.pulsed_body(R(), 32, 94, P.coarse_targets(500e-12), 500e-12, 70e-9, None, True)
-        ab = P.pulsed_body(R(), 32, 94, [10e-12, 20e-12], 500e-12, 70e-9, 300e-12)
+    with um.patch.object(mcommon, "netlist_text", return_value=".subckt pulse_gen ref inj_en div_rst inj refd div_rstb z4 z3 z2 z1 z0 vdd vss\n.ends\n.subckt div2_tspc clk rstb q qb vdd vss\n.ends"):
+        rel = mpull.pulsed_body(R(), 32, 94, mpull.coarse_targets(500e-12), 500e-12, 70e-9, None, True)
+        ab = mpull.pulsed_body(R(), 32, 94, [10e-12, 20e-12], 500e-12, 70e-9, 300e-12)
     assert "let const.base = const.tgt[0] + const.dpc - const.dpci" in rel
     assert "const.base" in ab and "let const.base = " not in ab        # absolute: base stays 0
     assert "let dpci = 3e-10" in ab
-    assert rel.count("let tgt[") == P.COARSE_PULSES
+    assert rel.count("let tgt[") == mpull.COARSE_PULSES
 
 def test_varactor_at_or_below_zero_moves_into_the_fixed_part():
     law = m.CapLaw(2.4e-9, 1.4e-12, (35e-15, 70e-15, 140e-15, 280e-15, 560e-15, 1120e-15),
@@ -618,7 +625,7 @@ def test_varactor_at_or_below_zero_moves_into_the_fixed_part():
         # the large-signal split leaves `low` at code 127 (the rest takes it all, or more)
         true = m.CapLaw(2.4e-9, 1.4e-12, law.c_bits_f, (0, 40, 80, 127), (146e-15, 90e-15, 30e-15, low))
         freqs = {c: true.f_hz(32, c) for c in (0, 40, 80, 127)}
-        got, shift = P.large_signal_varactor(law, 32, freqs)
+        got, shift = mvar.large_signal_varactor(law, 32, freqs)
         assert shift == pytest.approx(min(low, 0.0), abs=1e-20)
         assert got.c_fixed_f == pytest.approx(1.4e-12 + min(low, 0.0), rel=1e-12)
         assert min(got.c_var_f) == pytest.approx(0.0, abs=1e-20)
@@ -628,16 +635,16 @@ def test_varactor_at_or_below_zero_moves_into_the_fixed_part():
             assert got.f_hz(5, c) == pytest.approx(true.f_hz(5, c), rel=1e-12)
     # the unsorted order of the codes gives the same law
     rev = dict(reversed(list(freqs.items())))
-    assert P.large_signal_varactor(law, 32, rev)[0] == got
+    assert mvar.large_signal_varactor(law, 32, rev)[0] == got
     # more than SPLIT_SHIFT_MAX of the fixed capacitance (a frequency the fixed part cannot give)
     with pytest.raises(P.MeasurementFailed, match="falls to"):
-        P.large_signal_varactor(law, 32, {**freqs, 127: 1.05 * freqs[127]})
+        mvar.large_signal_varactor(law, 32, {**freqs, 127: 1.05 * freqs[127]})
     with pytest.raises(P.MeasurementFailed):          # garbled: a string, a nan, a code missing
-        P.large_signal_varactor(law, 32, {**freqs, 127: "1.9e9"})
+        mvar.large_signal_varactor(law, 32, {**freqs, 127: "1.9e9"})
     with pytest.raises(P.MeasurementFailed):
-        P.large_signal_varactor(law, 32, {**freqs, 127: float("nan")})
+        mvar.large_signal_varactor(law, 32, {**freqs, 127: float("nan")})
     with pytest.raises(P.MeasurementFailed):
-        P.large_signal_varactor(law, 32, {0: freqs[0], 127: freqs[127]})
+        mvar.large_signal_varactor(law, 32, {0: freqs[0], 127: freqs[127]})
 
 
 def test_frequency_resolution_is_the_drift_within_the_window():
@@ -645,32 +652,32 @@ def test_frequency_resolution_is_the_drift_within_the_window():
     # frequencies differ by about half of that swing
     periods = np.linspace(500e-12, 499e-12, 40)
     rises = np.concatenate(([0.0], np.cumsum(periods)))
-    f, df = P.frequency_and_resolution(rises, 0.0)
+    f, df = mvar.frequency_and_resolution(rises, 0.0)
     assert f == pytest.approx(40 / rises[-1], rel=1e-12)
     first, second = 20 / rises[20], 20 / (rises[-1] - rises[20])
     assert df == pytest.approx(second - first, rel=1e-9)
     assert df / f == pytest.approx(0.5 / 499.5, rel=0.05)
     # the same drift the other way round reads the same resolution
     rev = np.concatenate(([0.0], np.cumsum(periods[::-1])))
-    assert P.frequency_and_resolution(rev, 0.0)[1] == pytest.approx(df, rel=1e-6)
+    assert mvar.frequency_and_resolution(rev, 0.0)[1] == pytest.approx(df, rel=1e-6)
     # a steady tank resolves to zero
-    assert P.frequency_and_resolution(np.arange(30) * 500e-12, 0.0)[1] == pytest.approx(0.0, abs=1e-3)
+    assert mvar.frequency_and_resolution(np.arange(30) * 500e-12, 0.0)[1] == pytest.approx(0.0, abs=1e-3)
     with pytest.raises(P.MeasurementFailed):
-        P.frequency_and_resolution(rises[:5], 0.0)
+        mvar.frequency_and_resolution(rises[:5], 0.0)
 
 
 def test_placement_offset_is_the_mean_landing_error():
     per = 500e-12
-    tg = P.landed_targets(P.coarse_targets(per, 7), 315e-12, per)
+    tg = mpull.landed_targets(mpull.coarse_targets(per, 7), 315e-12, per)
     # the deck's run of the typical corner: each placed pulse 50.9 ps after its target
     arr = np.array(tg) + 50.9e-12 + np.array([0.0, 0.2, -0.1, 0.0, 0.1, -0.2, 0.0]) * 1e-12
     arr[arr >= per] -= per                            # wrapped into the period
-    assert P.placement_offset(arr, tg, per) == pytest.approx(50.9e-12, abs=1e-15)
-    assert P.placement_offset(np.array(tg) - 20e-12, tg, per) == pytest.approx(-20e-12, abs=1e-15)
+    assert mpull.placement_offset(arr, tg, per) == pytest.approx(50.9e-12, abs=1e-15)
+    assert mpull.placement_offset(np.array(tg) - 20e-12, tg, per) == pytest.approx(-20e-12, abs=1e-15)
     with pytest.raises(P.MeasurementFailed):          # not a fixed offset
-        P.placement_offset(np.array(tg) + np.linspace(0, 40e-12, 7), tg, per)
+        mpull.placement_offset(np.array(tg) + np.linspace(0, 40e-12, 7), tg, per)
     with pytest.raises(P.MeasurementFailed):
-        P.placement_offset(arr[:-1], tg, per)
+        mpull.placement_offset(arr[:-1], tg, per)
 
 
 def test_provisional_params_are_a_plain_sine_with_the_measured_rest():
@@ -688,14 +695,28 @@ def test_provisional_params_are_a_plain_sine_with_the_measured_rest():
 
 
 def test_frequency_chain_commands_set_the_dac_bits():
-    cmds = P.freq_chain_commands(94, 1.2, "freq_d94.raw")        # 94 = 1011110
+    cmds = mvar.freq_chain_commands(94, 1.2, "freq_d94.raw")        # 94 = 1011110
     alters = [c for c in cmds if c.startswith("alter")]
     assert alters == ["alter vd6 dc=1.2", "alter vd5 dc=0.0", "alter vd4 dc=1.2", "alter vd3 dc=1.2",
                       "alter vd2 dc=1.2", "alter vd1 dc=1.2", "alter vd0 dc=0.0"]
-    assert f"tran {P.STEP_FREQ:g} {P.FREQ_TSTOP:.6g} 0 {P.STEP_FREQ:g}" in cmds
+    assert f"tran {mvar.STEP_FREQ:g} {mvar.FREQ_TSTOP:.6g} 0 {mvar.STEP_FREQ:g}" in cmds
     assert "write freq_d94.raw v(outp) v(outn)" in cmds and cmds[-1] == "destroy all"
     for bad in (128, -1, 3.5):
         with pytest.raises(ValueError):
-            P.freq_chain_commands(bad, 1.2, "x.raw")
+            mvar.freq_chain_commands(bad, 1.2, "x.raw")
     # the chain's deck holds the sources the commands alter (freq_body's bits, at DAC code 0)
-    assert P._bits("d", 0, 7, 1.2) == [f"Vd{k} d{k} 0 0" for k in range(6, -1, -1)]
+    assert mcommon.bits("d", 0, 7, 1.2) == [f"Vd{k} d{k} 0 0" for k in range(6, -1, -1)]
+
+
+def test_the_record_sums_each_folder_decks_times():
+    """Two decks in one folder add up; a second call (remeasure_pull's decks) adds to the first."""
+    record, said = {}, []
+    decks = [{"deck": "build/run/typical/pull_coarse/pull.sp", "wall_s": 70.0, "cpu_s": 69.0},
+             {"deck": "build/run/typical/free/pull.sp", "wall_s": 30.0, "cpu_s": 29.5},
+             {"deck": "build/run/typical/pull_coarse/pull.sp", "wall_s": 5.0, "cpu_s": 4.0}]
+    P.deck_record(record, decks, said.append, "typical")
+    assert record["cpu_seconds"] == {"pull_coarse": 73.0, "free": 29.5}
+    assert record["deck_wall_seconds"] == {"pull_coarse": 75.0, "free": 30.0}
+    assert len(record["decks"]) == 3 and len(said) == 2 and "pull_coarse: 75.0 s wall, 73.0 s CPU (2 decks)" in said[0]
+    P.deck_record(record, decks[1:2], said.append, "typical")
+    assert record["cpu_seconds"]["free"] == 59.0 and len(record["decks"]) == 4

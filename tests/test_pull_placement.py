@@ -21,6 +21,8 @@ import pytest
 
 from onilck import meas, raw
 from onilck import params as P
+from onilck.measure import common as mcommon
+from onilck.measure import pull as mpull
 
 PER = 500e-12
 VDD = 1.2
@@ -28,13 +30,13 @@ VDD = 1.2
 
 def end_of(pulses: int, per: float = PER) -> float:
     """The end _run_pull gives a run of `pulses` (its length())."""
-    return P.T_FIRST + (pulses + 0.5) * (P.SPACING + 1) * per
+    return mpull.T_FIRST + (pulses + 0.5) * (mpull.SPACING + 1) * per
 
 
 def test_every_stop_is_on_the_run_clock_and_the_run_ends_at_a_stop():
     targets = [100e-12, 150e-12, 200e-12]
     end = end_of(3)
-    ctl = P.placement_control(targets, PER, end, VDD, dpc0=1.5e-9)
+    ctl = mpull.placement_control(targets, PER, end, VDD, dpc0=1.5e-9)
     text = "\n".join(ctl)
     stops = [line.strip() for line in ctl if line.strip().startswith("stop ")]
     assert stops == ["stop when v(run_t) > 4.7e-09", "stop when v(run_t) > $&const.tnext"]
@@ -43,14 +45,14 @@ def test_every_stop_is_on_the_run_clock_and_the_run_ends_at_a_stop():
     tran = [line for line in ctl if line.startswith("tran ")]
     assert len(tran) == 1
     step, tstop = (float(x) for x in tran[0].split()[1:3])
-    assert step == P.STEP_PULL == 5e-12
-    assert tstop == pytest.approx(end + P.END_MARGIN_S, rel=1e-5)
+    assert step == mpull.STEP_PULL == 5e-12
+    assert tstop == pytest.approx(end + mpull.END_MARGIN_S, rel=1e-5)
     assert f"    let const.tnext = {end:.6g}" in ctl
     assert ctl.index(f"  if const.k > {len(targets) - 2}") < ctl.index(f"    let const.tnext = {end:.6g}")
     assert [float(re.search(r"= (\S+)$", line)[1]) for line in ctl if line.startswith("let tgt[")] == \
         pytest.approx(targets, rel=1e-5)
     assert "let dpc = 1.5e-09" in ctl and "let dpci = 1.5e-09" in ctl
-    assert P.RUN_CLOCK.split()[1:3] == ["run_t", "0"] and "PWL(0 0 1 1)" in P.RUN_CLOCK
+    assert mpull.RUN_CLOCK.split()[1:3] == ["run_t", "0"] and "PWL(0 0 1 1)" in mpull.RUN_CLOCK
     assert ctl[-2].startswith("write pull.raw") and ctl[-1] == ".endc"
 
 
@@ -60,11 +62,11 @@ def test_the_pulsed_deck_carries_the_run_clock():
     import unittest.mock as um
     ports = (".subckt pulse_gen ref inj_en div_rst inj refd div_rstb z4 z3 z2 z1 z0 vdd vss\n.ends\n"
              ".subckt div2_tspc clk rstb q qb vdd vss\n.ends")
-    with um.patch.object(P, "_netlist_text", return_value=ports):
-        body = P.pulsed_body(R(), 32, 94, [10e-12, 20e-12], PER, 70e-9, 300e-12)
+    with um.patch.object(mcommon, "netlist_text", return_value=ports):
+        body = mpull.pulsed_body(R(), 32, 94, [10e-12, 20e-12], PER, 70e-9, 300e-12)
     lines = body.splitlines()
-    assert P.RUN_CLOCK in lines
-    assert lines.index(P.RUN_CLOCK) < lines.index(".control")
+    assert mpull.RUN_CLOCK in lines
+    assert lines.index(mpull.RUN_CLOCK) < lines.index(".control")
     assert "stop when time" not in body
     assert "Vrefs refs 0 PWL(0 1.2 1n 1.2 1.1n 0 7.2e-08 0)" in lines
 
@@ -73,12 +75,12 @@ def test_the_pulsed_deck_carries_the_run_clock():
     dict(targets_s=[]), dict(targets_s=None), dict(targets_s=[1e-12, float("nan")]), dict(targets_s=["x"]),
     dict(period_est=0.0), dict(period_est=float("inf")), dict(period_est=None), dict(tstop=-1.0),
     dict(tstop=float("nan")), dict(vdd=0.0), dict(dpc0=float("nan")),
-    dict(tstop=P.T_FIRST + 2 * (P.SPACING + 1) * PER)])       # three pulses cannot end there
+    dict(tstop=mpull.T_FIRST + 2 * (mpull.SPACING + 1) * PER)])       # three pulses cannot end there
 def test_missing_or_garbled_input_fails(bad):
     args = dict(targets_s=[100e-12, 150e-12, 200e-12], period_est=PER, tstop=end_of(3), vdd=VDD, dpc0=None)
     args.update(bad)
     with pytest.raises(P.MeasurementFailed):
-        P.placement_control(**args)
+        mpull.placement_control(**args)
 
 
 # ---- one ngspice run of the script ------------------------------------------------------------
@@ -93,11 +95,11 @@ def ideal_deck(targets, dpc0, end, relative=False) -> str:
     lines = ["* the pulsed runs' control script on ideal elements",
              f"Voutp outp 0 SIN({VDD / 2} 0.3 {1 / PER:g})",
              f"Voutn outn 0 SIN({VDD / 2} -0.3 {1 / PER:g})",
-             f"Vrefs refs 0 PWL(0 {VDD} 1n {VDD} 1.1n 0 {end + P.END_MARGIN_S + 1e-9:.6g} 0)",
+             f"Vrefs refs 0 PWL(0 {VDD} 1n {VDD} 1.1n 0 {end + mpull.END_MARGIN_S + 1e-9:.6g} 0)",
              "Rrs refs ref 50", "Cref ref 0 10f",
              f"Rinj ref inj {TAU / 10e-15:g}", "Cinj inj 0 10f",
-             P.RUN_CLOCK, ".options method=trap"]
-    ctl = P.placement_control(targets, PER, end, VDD, dpc0, relative,
+             mpull.RUN_CLOCK, ".options method=trap"]
+    ctl = mpull.placement_control(targets, PER, end, VDD, dpc0, relative,
                               write="pull.raw v(outp) v(outn) v(inj) v(ref)")
     return "\n".join(lines + ctl + [".end"])
 
@@ -143,7 +145,7 @@ def test_the_ideal_run_places_every_pulse_on_its_target(ideal_run):
     assert phase[0] == pytest.approx(targets[0] + offset[0] + delay[0] - 1.5e-9, abs=0.5e-12)
     assert phase[1:] == pytest.approx(np.array(targets[1:]) + offset[1:], abs=0.5e-12)
     # about SPACING periods apart
-    assert np.diff(ref) / PER == pytest.approx(np.full(len(targets) - 1, P.SPACING + 0.5), abs=1.0)
+    assert np.diff(ref) / PER == pytest.approx(np.full(len(targets) - 1, mpull.SPACING + 0.5), abs=1.0)
 
 
 def test_the_ideal_run_has_no_breakpoint_at_its_stops_and_ends_at_its_last(ideal_run):
@@ -151,18 +153,18 @@ def test_the_ideal_run_has_no_breakpoint_at_its_stops_and_ends_at_its_last(ideal
     t = r["time"]
     placed = [float(x) for x in re.findall(r"(?m)^placed \d+ at (\S+)", log)]
     pers = [float(x) for x in re.findall(r"(?m)^placed \d+ at \S+ period (\S+)", log)]
-    stops = [P.T_FIRST - 0.3e-9] + [tr + (P.SPACING - 0.5) * per - 0.2e-9 for tr, per in zip(placed[:-1], pers[:-1])]
+    stops = [mpull.T_FIRST - 0.3e-9] + [tr + (mpull.SPACING - 0.5) * per - 0.2e-9 for tr, per in zip(placed[:-1], pers[:-1])]
     assert len(stops) == len(targets)
     for s in stops:
         # the run passes each stop on its own full steps: a breakpoint at the stop would land a
         # shortened step on it and restart from there at a tenth of a step
         near = (t > s - 20e-12) & (t < s + 20e-12)
         assert near.sum() >= 7, s
-        assert np.diff(t[near]) == pytest.approx(np.full(near.sum() - 1, P.STEP_PULL), rel=1e-6), s
+        assert np.diff(t[near]) == pytest.approx(np.full(near.sum() - 1, mpull.STEP_PULL), rel=1e-6), s
     # nor anywhere else after the initial PWL's corners at 1 and 1.1 ns: not at the placed edges'
     # corners (alter leaves the source's breakpoints as they were) nor at the end
     late = t[t > 1.2e-9]
-    assert np.diff(late) == pytest.approx(np.full(late.size - 1, P.STEP_PULL), rel=1e-6)
+    assert np.diff(late) == pytest.approx(np.full(late.size - 1, mpull.STEP_PULL), rel=1e-6)
     # the run ends at the first point past the end, short of tran's own stop
-    assert end < t[-1] <= end + P.STEP_PULL * (1 + 1e-6)
-    assert t[-1] < end + P.END_MARGIN_S
+    assert end < t[-1] <= end + mpull.STEP_PULL * (1 + 1e-6)
+    assert t[-1] < end + mpull.END_MARGIN_S

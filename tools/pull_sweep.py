@@ -40,6 +40,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from onilck import params as P  # noqa: E402
+from onilck.measure import caps as mcaps  # noqa: E402
+from onilck.measure import common as mcommon  # noqa: E402
+from onilck.measure import pull as mpull  # noqa: E402
+from onilck.measure import varactor as mvar  # noqa: E402
 from onilck import raw  # noqa: E402
 from onilck.ngspice import Run, SimulationFailed  # noqa: E402
 
@@ -104,27 +108,27 @@ def law_and_point(run: Run, submit) -> dict:
     """measure()'s steps up to where the pull decks run: the caps deck, the search's bank at
     SEARCH_DAC, the large-signal varactor there, the landing the law predicts."""
     def caps():
-        sub = P._sub(run, "caps")
+        sub = mcommon.sub_run(run, "caps")
         for name in ("caps.raw", "tau.raw"):
             (sub.folder / name).unlink(missing_ok=True)
-        text = sub.simulate("caps", P.caps_body(run), levels=[], cells=P.CAPS_CELLS)
-        return P.reduce_caps(P.caps_states(), raw.read_all(sub.folder / "caps.raw"), text,
-                             P._read(sub.folder / "tau.raw", ["v(vt4)"]))
+        text = sub.simulate("caps", mcaps.caps_body(run), levels=[], cells=mcommon.CAPS_CELLS)
+        return mcaps.reduce_caps(mcaps.caps_states(), raw.read_all(sub.folder / "caps.raw"), text,
+                             mcommon.read_raw(sub.folder / "tau.raw", ["v(vt4)"]))
 
     def chain(bank, codes, k):
-        sub = P._sub(run, f"freq_chain_{k}")
+        sub = mcommon.sub_run(run, f"freq_chain_{k}")
         for old in sub.folder.glob("freq_d*.raw"):
             old.unlink()
-        return P.freq_chain(sub, bank, codes)
+        return mvar.freq_chain(sub, bank, codes)
 
     dac_search = P.search_dac()
     law0 = submit("caps", caps).result()["law"]
     var_bank = P.search_bank(law0, dac_search)
-    parts = [P.VAR_CODES[k::2] for k in range(2)]
+    parts = [mvar.VAR_CODES[k::2] for k in range(2)]
     freqs = {}
     for f in [submit(f"freq_chain_{k}", chain, var_bank, part, k) for k, part in enumerate(parts)]:
         freqs |= {c: r["f_hz"] for c, r in f.result().items()}
-    law, _ = P.large_signal_varactor(law0, var_bank, freqs)
+    law, _ = mvar.large_signal_varactor(law0, var_bank, freqs)
     landing = P.predict_landing(law, dac_search)
     return {"law": law, "var_bank": var_bank, "landing": landing}
 
@@ -164,7 +168,7 @@ def run_point(name: str, header: Path, vdd: float, temp: float, folder: Path, ga
             record |= {"var_bank": found["var_bank"], "bank": point[0], "dac": point[1],
                        "landing_dac": found["landing"]["dac"]}
             stage["now"] = "pull"
-            pull = P._run_pull(run, submit, found["law"], point)
+            pull = mpull.run_pull(run, submit, found["law"], point)
             record |= {"ran_through": True, **figures(pull)}
         except (SimulationFailed, ValueError, RuntimeError) as error:
             record |= {"ran_through": False, "failed_at": stage["now"], "error": str(error)[:600]}

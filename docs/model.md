@@ -18,9 +18,9 @@ is an estimate from the model, not a transistor measurement.
 | law: L | the coil's differential admittance at 1.9 and 2.1 GHz fitted to its pi model (L, R, shunt C); L_eff = L + R^2/(w^2 L) at 2 GHz, the inductance that resonates the tank with the series loss counted | caps (AC) |
 | law: c_fixed, c_bits | the tank without coil and varactor (osc_core, bank_inj with inj held low, buf_cml2cmos into 0.5 pF and div2_tspc) driven by two sources at vdd, +-0.5 V AC: C = Im(Y)/(2 pi f) at 2 GHz, Y = (I_p - I_n)/2; all bits off, each bit alone, all on (the sum's check); c_fixed adds the coil's shunt C | caps (AC, alter) |
 | law: c_var(code) | the varactor alone, vtune from dac_r2r at DAC codes 0, 4, ..., 124, 127 (the .op of each code sets vtune) | caps (AC, alter) |
-| law: c_var(code), large-signal | six transients of the tank at the bank the logic's search would end on at SEARCH_DAC on the small-signal law (params.search_bank; DAC codes 0, 60, 78, 94, 108, 127; tank, bias, DAC, buffer into 0.5 pF, divide-by-2; 50 mV start at the operating point, 5 ps steps; frequency over the whole cycles after 6 ns of 12 ns): at each code the capacitance that L and the small-signal fixed and bank capacitances leave for the varactor (params.large_signal_varactor), scale 1; the small-signal table is kept only for the caps deck's record. The tank's swing averages the varactor's C-V curve, so the small-signal table's gain was up to 3 times too steep (2.8 against 0.8 MHz/LSB at the steepest code, typical). A c_var at or a little below zero (the small-signal rest takes nearly all of the tank's capacitance near the varactor's smallest end) is kept as measured down to minus the deck's resolution there: dC = 2 C df / f, df the difference between the frequencies of the two halves of the window (the frequency still moving as the deck settles); below that, or with a frequency missing or not finite, the measurement fails | 6 freq runs |
+| law: c_var(code), large-signal | six transients of the tank at the bank the logic's search would end on at SEARCH_DAC on the small-signal law (params.search_bank; DAC codes 0, 60, 78, 94, 108, 127; tank, bias, DAC, buffer into 0.5 pF, divide-by-2; 50 mV start at the operating point, 5 ps steps; frequency over the whole cycles after 6 ns of 12 ns): at each code the capacitance that L and the small-signal fixed and bank capacitances leave for the varactor (measure/varactor.py's large_signal_varactor), scale 1; the small-signal table is kept only for the caps deck's record. The tank's swing averages the varactor's C-V curve, so the small-signal table's gain was up to 3 times too steep (2.8 against 0.8 MHz/LSB at the steepest code, typical). A c_var at or a little below zero (the small-signal rest takes nearly all of the tank's capacitance near the varactor's smallest end) is kept as measured down to minus the deck's resolution there: dC = 2 C df / f, df the difference between the frequencies of the two halves of the window (the frequency still moving as the deck settles); below that, or with a frequency missing or not finite, the measurement fails | 6 freq runs |
 | law: error | the law against the free run at the pull point (its frequency over 5 to 77 ns); the bank-0 and bank-63 runs at DAC 64 were cut (notes/ci-budget.md) | the free run |
-| pull curve | at the predicted landing (below): runs from pulse_gen itself (the reference through about 50 ohm of rppd, 100 ps edges) into bank_inj's injection input, about 16 tank periods apart (the loop's spacing), each pulse placed while the run is stopped (notes/model-pull-scan-clustering.md). The switch's pull is taken as periodic in half a tank period (model.PullCurve.fold; below, "The fold"): every sample counts at its phase and half a period on. The coarse run's 7 pulses lie on a uniform grid over the whole period: the first lands where it may (no delay known yet) and the others are placed at whole sevenths of the period after its landing (an odd count: folded, the 7 fall on 7 phases T0/14 = 35.7 ps apart, where the 11 unfolded of the scan before were 45 ps apart); the folded chords give the pol = 0 zero's first arrival (of the rising zeros, the one nearest the tank's rising zero crossing) and the placement's fixed offset. The dense run's 6 pulses, all placed (the first from the coarse run's reference-to-centre delay), evenly within +-25 ps of the pol = 0 estimate only. If the zero falls where the fit's window holds fewer than two samples on a side or fewer than six in all (model.PullCurve.fit_window), a further dense run of 3 pulses goes on the short side, at 0.2 to 0.7 of the window from the zero as the scan so far gives it (params.extra_targets), at most twice; still short, the measurement fails. The shift of the tank's rising zero crossings against a free run of the same tank and loads (the whole divider included; as long as the coarse run, the longest), from the window 4 to 1 periods before a pulse to the same window before the next. In model.PullCurve the samples within 40 ps of the pol = 0 zero after folding (25 ps before the two-zero scan, then 30; the dense run sits +-25 ps about the coarse chord's zero, which the bend of the curve put 8.4 ps off at typical and about 15 ps at slow with a wider pulse, on 71 ps chords: notes/model-pull-fit-window.md) are replaced by a least-squares cubic through them (a0 its rising root; P and P' there from the cubic), which stands at the other zero, exactly -T0/2, too; the rest of the period is the folded samples, linearly interpolated (notes/model-pull-landing-scan.md, notes/model-pull-two-zeros.md, notes/model-pull-fold.md) | pull_coarse, pull_dense (pull_extra1, 2 when the window is short), free (transient, 5 ps) |
+| pull curve | at the predicted landing (below): runs from pulse_gen itself (the reference through about 50 ohm of rppd, 100 ps edges) into bank_inj's injection input, about 16 tank periods apart (the loop's spacing), each pulse placed while the run is stopped (notes/model-pull-scan-clustering.md). The switch's pull is taken as periodic in half a tank period (model.PullCurve.fold; below, "The fold"): every sample counts at its phase and half a period on. The coarse run's 7 pulses lie on a uniform grid over the whole period: the first lands where it may (no delay known yet) and the others are placed at whole sevenths of the period after its landing (an odd count: folded, the 7 fall on 7 phases T0/14 = 35.7 ps apart, where the 11 unfolded of the scan before were 45 ps apart); the folded chords give the pol = 0 zero's first arrival (of the rising zeros, the one nearest the tank's rising zero crossing) and the placement's fixed offset. The dense run's 6 pulses, all placed (the first from the coarse run's reference-to-centre delay), evenly within +-25 ps of the pol = 0 estimate only. If the zero falls where the fit's window holds fewer than two samples on a side or fewer than six in all (model.PullCurve.fit_window), a further dense run of 3 pulses goes on the short side, at 0.2 to 0.7 of the window from the zero as the scan so far gives it (measure/pull.py's extra_targets), at most twice; still short, the measurement fails. The shift of the tank's rising zero crossings against a free run of the same tank and loads (the whole divider included; as long as the coarse run, the longest), from the window 4 to 1 periods before a pulse to the same window before the next. In model.PullCurve the samples within 40 ps of the pol = 0 zero after folding (25 ps before the two-zero scan, then 30; the dense run sits +-25 ps about the coarse chord's zero, which the bend of the curve put 8.4 ps off at typical and about 15 ps at slow with a wider pulse, on 71 ps chords: notes/model-pull-fit-window.md) are replaced by a least-squares cubic through them (a0 its rising root; P and P' there from the cubic), which stands at the other zero, exactly -T0/2, too; the rest of the period is the folded samples, linearly interpolated (notes/model-pull-landing-scan.md, notes/model-pull-two-zeros.md, notes/model-pull-fold.md) | pull_coarse, pull_dense (pull_extra1, 2 when the window is short), free (transient, 5 ps) |
 | z0_s | offset + D_pc - a0 + h + D_buf + D_div - D_refd, wrapped to half a tank period (below); D_div from the free run's divider | all of the above, trim, pd |
 | ztrim_step_s | refd's delay at trim codes 0, 16, 31: (d31 - d0)/31, and the middle code's bow | trim (transient) |
 | det_sigma_s | the final bracket of benches/pd.sp's bisection at the corner (one nominal sample): the resolution the bisection reached; the latch's own noise is not simulated | pd |
