@@ -77,6 +77,9 @@ STEP_PS = 5.0            # 100 steps a cycle (2.5 ps moved a shift by 3.5 %, 10 
 HARMONICS = 3
 BIAS_POINTS = 16
 NOISE_SWEEP = "dec 4 1k 100g"
+PULSE_EDGE_TSTOP_NS = 10.5   # pulse_edge's transient: the reference's second rising edge at 9 ns and
+                             # the pulse after it (its centre 0.23 to 0.41 ns later at the three
+                             # corners, about 0.1 ns wide); 18 ns ran a second whole reference period
 SHARED = {"0", "vdd", "vss"}
 
 
@@ -460,11 +463,12 @@ def _pulse_lines(run: Run, ref_dc: str) -> list[str]:
 
 def pulse_edge(run: Run) -> dict:
     """The input buffer's switching point (DC sweep), r's slew (transient) and the noise at r there."""
-    # run 1: DC sweep of ref, and two reference cycles (the second's pulse must be there)
+    # run 1: DC sweep of ref, and the reference's second rising edge (9 ns) with its pulse, which
+    # must be there; the slew is r's at that edge, the transient's last
     lines = _pulse_lines(run, "Vsrc src 0 dc 0 PULSE(0 {vdd} 1n 100p 100p 3.9n 8n)") + [
         ".options method=trap", ".control", "set num_threads=1", "set appendwrite",
         "dc vsrc 0 1.2 0.002", "write pulse_edge.raw v(xpg.r) v(inj)",
-        "tran 2p 18n 0 2p", "write pulse_edge.raw v(xpg.r) v(inj)", ".endc"]
+        f"tran 2p {PULSE_EDGE_TSTOP_NS:g}n 0 2p", "write pulse_edge.raw v(xpg.r) v(inj)", ".endc"]
     (run.folder / "pulse_edge.raw").unlink(missing_ok=True)
     run.simulate("pulse_edge", "\n".join(lines), levels=[], cells=["pulse_gen"])
     plots = raw.read_all(run.folder / "pulse_edge.raw")
