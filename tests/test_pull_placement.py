@@ -29,8 +29,16 @@ VDD = 1.2
 
 
 def end_of(pulses: int, per: float = PER) -> float:
-    """The end _run_pull gives a run of `pulses` (its length())."""
-    return mpull.T_FIRST + (pulses + 0.5) * (mpull.SPACING + 1) * per
+    """The end run_pull gives a run of `pulses` (run_end)."""
+    return mpull.run_end(pulses, per)
+
+
+def test_a_run_ends_a_slack_after_its_pulses_spacings():
+    # 7 pulses 500 ps periods: 5 ns, 7 x 16.5 x 0.5 ns and 1 ns
+    assert mpull.run_end(7, 500e-12) == pytest.approx(5e-9 + 57.75e-9 + 1e-9, rel=1e-12)
+    assert mpull.run_end(8, 500e-12) - mpull.run_end(7, 500e-12) == pytest.approx(8.25e-9, rel=1e-9)
+    assert mpull.run_end(6, 1e-9) - mpull.T_FIRST == pytest.approx(2 * (mpull.run_end(6, 500e-12) - mpull.T_FIRST)
+                                                                   - mpull.RUN_SLACK_S, rel=1e-12)
 
 
 def test_every_stop_is_on_the_run_clock_and_the_run_ends_at_a_stop():
@@ -146,6 +154,11 @@ def test_the_ideal_run_places_every_pulse_on_its_target(ideal_run):
     assert phase[1:] == pytest.approx(np.array(targets[1:]) + offset[1:], abs=0.5e-12)
     # about SPACING periods apart
     assert np.diff(ref) / PER == pytest.approx(np.full(len(targets) - 1, mpull.SPACING + 0.5), abs=1.0)
+    # what run_end rests on: the first edge placed within a period after T_FIRST - 0.1 ns, the next
+    # ones 15.5 to 16.5 periods apart
+    assert mpull.T_FIRST - 0.1e-9 <= placed[0] < mpull.T_FIRST - 0.1e-9 + PER
+    assert ((np.diff(placed) >= (mpull.SPACING - 0.5) * PER - 1e-13) &
+            (np.diff(placed) < (mpull.SPACING + 0.5) * PER)).all()
 
 
 def test_the_ideal_run_has_no_breakpoint_at_its_stops_and_ends_at_its_last(ideal_run):

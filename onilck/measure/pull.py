@@ -216,6 +216,23 @@ def placement_offset(arrivals, targets_s, period: float, max_spread: float = 10e
     return float(np.mean(d))
 
 
+RUN_SLACK_S = 1e-9      # a pulsed run's end beyond the latest its last pulse's shift window can end (run_end)
+
+
+def run_end(pulses: int, period: float) -> float:
+    """The end of a pulsed run of `pulses`, and of the free run for the longest of them. The last
+    pulse's shift is read one pulse spacing after it, up to WINDOW[1] periods before that (pull_scan);
+    placement_control puts the first reference edge within a period after T_FIRST - 0.1 ns and each
+    next edge 15.5 to 16.5 periods after the one before (the first edge at least 0.2 ns after the stop
+    SPACING - 0.5 periods after it), and the pulse's centre comes D_pc (0.23 to 0.41 ns at the three
+    corners) after its edge. So the last window ends before T_FIRST - 0.1 ns + D_pc + pulses
+    (SPACING + 0.5) periods; the run ends RUN_SLACK_S beyond T_FIRST + pulses (SPACING + 0.5)
+    periods, about 1.4 periods after that window. (Until this bound, the runs went on to T_FIRST +
+    (pulses + 0.5) (SPACING + 1) periods, 4.5 to 5.3 ns more, in which nothing was read but the free
+    run's period, h and buffer delay, which are means over the whole run.)"""
+    return T_FIRST + int(pulses) * (SPACING + 0.5) * float(period) + RUN_SLACK_S
+
+
 RUN_CLOCK = "Vrun_t run_t 0 PWL(0 0 1 1)"      # the run's time as a voltage (1 V a second, no load)
 END_MARGIN_S = 1e-9                             # tran's stop beyond a pulsed run's end (never reached)
 
@@ -256,7 +273,7 @@ def placement_control(targets_s: list[float], period_est: float, tstop: float, v
     if dpc0 is not None and not math.isfinite(float(dpc0)):
         raise MeasurementFailed(f"a pulsed run's first delay is {dpc0!r}")
     pulses = len(tg)
-    if end < T_FIRST + pulses * (SPACING + 1) * per:
+    if end < T_FIRST + pulses * (SPACING + 0.5) * per:
         raise MeasurementFailed(f"a pulsed run of {pulses} pulses {per * 1e12:.1f} ps apart cannot end at "
                                 f"{end:g} s")
     half = v / 2
@@ -403,10 +420,11 @@ def run_pull(run: Run, submit, law: m.CapLaw, point: tuple[int, int], tag: str =
     period_est = 1 / law.f_hz(*point)
 
     def length(pulses: int) -> float:
-        return T_FIRST + (pulses + 0.5) * (SPACING + 1) * period_est
+        return run_end(pulses, period_est)
 
-    # the free run covers the longest pulsed run
-    tstop = length(max(COARSE_PULSES, DENSE_PULSES, EXTRA_PULSES, KICK_COARSE_PULSES, KICK_DENSE_PULSES))
+    # the free run covers the longest pulsed run of those this scan runs (the kick's only with_kick)
+    tstop = length(max(COARSE_PULSES, DENSE_PULSES, EXTRA_PULSES,
+                       *((KICK_COARSE_PULSES, KICK_DENSE_PULSES) if with_kick else ())))
 
     def pulsed(name, targets_s, dpc0, relative=False, pulse="inj"):
         sub = c.sub_run(run, name)
