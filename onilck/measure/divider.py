@@ -15,7 +15,10 @@ from .common import (INJ_LOW, LOOP_CELLS, MeasurementFailed, div2_line, frequenc
                      subckt_ports, tank_nets, tran_lines)
 from .varactor import FREQ_FROM, STEP_FREQ
 
-DIV_TSTOP = 16e-9                               # the divider run: div edges after 3 ns, and a frequency
+DIV_TSTOP = 12e-9                               # the divider run: its div edge after 3 ns (at 9.9 to
+                                                # 10.6 ns at the three corners, the next 8 ns later:
+                                                # the run to 16 ns held no other), and a frequency
+                                                # over the cycles after FREQ_FROM (for the record)
 
 
 def divider_delay(clk_fall, q_rise, div_rise, period: float) -> np.ndarray:
