@@ -561,11 +561,13 @@ def fake_scan(monkeypatch, tmp_path, a0, miss_extra=0.0, runs=None):
 
 def test_the_scan_adds_a_run_on_the_short_side_and_no_more_than_it_needs(monkeypatch, tmp_path):
     # the zero where the coarse run's folded chord lands the dense run well: one coarse and one
-    # dense run, the free run as long as the coarse one
+    # dense run, each pulsed run to its run_end, the free run to its own end beyond the longest
     pull, runs = fake_scan(monkeypatch, tmp_path, 478e-12)
     assert sorted(k for k in runs if k.startswith("pull")) == ["pull_coarse", "pull_dense"]
     assert len(runs["pull_coarse"][0]) == mpull.COARSE_PULSES == 7 and len(runs["pull_dense"][0]) == mpull.DENSE_PULSES
-    assert runs["free"] == runs["kick_coarse"][2] > runs["pull_coarse"][2] > runs["pull_dense"][2]
+    assert runs["free"] == pytest.approx(mpull.free_end(T), rel=1e-12)
+    assert runs["free"] > runs["kick_coarse"][2] > runs["pull_coarse"][2] > runs["pull_dense"][2]
+    assert runs["kick_coarse"][2] == pytest.approx(mpull.run_end(mpull.KICK_COARSE_PULSES, T), rel=1e-12)
     assert len(runs["kick_coarse"][0]) == mpull.KICK_COARSE_PULSES and len(runs["kick_dense"][0]) == mpull.KICK_DENSE_PULSES
     # the kick's zero in the switch's phase: its zero-pull arrival less the switch's a0 less the
     # later delay of its pulse (140 - (420 - 300) = +20 ps), mapped onto T0; its slope 2 pi 40 / T

@@ -233,6 +233,22 @@ def run_end(pulses: int, period: float) -> float:
     return T_FIRST + int(pulses) * (SPACING + 0.5) * float(period) + RUN_SLACK_S
 
 
+FREE_SPAN = 8.5   # the free run's length in pulse spacings of SPACING + 1 periods after T_FIRST (free_end)
+
+
+def free_end(period: float) -> float:
+    """The free run's end: T_FIRST + FREE_SPAN (SPACING + 1) periods, 77.2 ns at 2 GHz. Its period, h
+    and buffer delay (reduce_free) are means over the run from T_FIRST / 2 to two periods before its
+    end, so its length is part of what they are: it keeps the length it had when the pulsed runs
+    ran half a spacing and a period a pulse longer and it covered the kick's 8-pulse coarse run
+    (T_FIRST + 8.5 (SPACING + 1) periods), at the loop bench too. A run of 7 ppm shorter period
+    there (the free run cut to the longest pulsed run's run_end, 72 ns) moved no Params figure by
+    more than 0.01 ps or 0.01 % and the logic's cold start around the model by 1.3 us
+    (notes/bench-cost-model-loop.md); it covers every pulsed run's shift windows (run_end) with
+    about 9 ns to spare."""
+    return T_FIRST + FREE_SPAN * (SPACING + 1) * float(period)
+
+
 RUN_CLOCK = "Vrun_t run_t 0 PWL(0 0 1 1)"      # the run's time as a voltage (1 V a second, no load)
 END_MARGIN_S = 1e-9                             # tran's stop beyond a pulsed run's end (never reached)
 
@@ -422,9 +438,9 @@ def run_pull(run: Run, submit, law: m.CapLaw, point: tuple[int, int], tag: str =
     def length(pulses: int) -> float:
         return run_end(pulses, period_est)
 
-    # the free run covers the longest pulsed run of those this scan runs (the kick's only with_kick)
-    tstop = length(max(COARSE_PULSES, DENSE_PULSES, EXTRA_PULSES,
-                       *((KICK_COARSE_PULSES, KICK_DENSE_PULSES) if with_kick else ())))
+    tstop = free_end(period_est)
+    if tstop < length(max(COARSE_PULSES, DENSE_PULSES, EXTRA_PULSES, KICK_COARSE_PULSES, KICK_DENSE_PULSES)):
+        raise MeasurementFailed("the free run ends before the longest pulsed run")
 
     def pulsed(name, targets_s, dpc0, relative=False, pulse="inj"):
         sub = c.sub_run(run, name)
