@@ -63,6 +63,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from onilck import model as m  # noqa: E402
 from onilck import closedloop, loopdeck, looprelock, looprun, noise  # noqa: E402
 from onilck import params as measure_params  # noqa: E402
+from onilck.measure.varactor import LOOP_VAR_CODES, VAR_CODES  # noqa: E402
 from onilck.ngspice import Run, SimulationFailed  # noqa: E402
 
 # The reference returns k whole tank periods (the divider slot k mod 16: T_REF = 16 T0) and
@@ -246,7 +247,8 @@ def model_part(run: Run, loop: bool) -> tuple[m.Params, dict, dict[str, float]]:
         return found["bank"], found["code"]
 
     params, record = measure_params.measure(run, log=lambda s: print(s, file=sys.stderr), locate=locate,
-                                            with_kick=not loop)
+                                            with_kick=not loop,
+                                            var_codes=LOOP_VAR_CODES if loop else VAR_CODES)
     point = record["pull_point"]
     if loop:
         # the loop bench prints no jitter: its calibration runs without the tank's phase walk

@@ -265,7 +265,7 @@ def provisional_params(law: m.CapLaw, trim_out: dict, pd_out: dict, dac_tau_s: f
 
 
 def measure(run: Run, processes: int | None = None, log=None, locate=None,
-            with_kick: bool = True) -> tuple[m.Params, dict]:
+            with_kick: bool = True, var_codes: tuple[int, ...] = VAR_CODES) -> tuple[m.Params, dict]:
     """The model's Params at the run's corner, and a record of everything measured (for the JSON).
     Raises SimulationFailed (or MeasurementFailed) if any deck or reduction fails.
 
@@ -274,7 +274,9 @@ def measure(run: Run, processes: int | None = None, log=None, locate=None,
     large-signal law the landing is predicted (predict_landing), and the pull, free and divider decks
     run there. The benches compare it with the model's own calibration (remeasure_pull).
     with_kick False: the kick's scans left out (Params.kick None), for a bench whose logic runs with
-    INJ's override naming the switch (the loop bench)."""
+    INJ's override naming the switch (the loop bench).
+    var_codes: the DAC codes of the large-signal law's runs (VAR_CODES; the loop bench's
+    LOOP_VAR_CODES, the codes its logic runs at)"""
     say = log or (lambda *a: None)
     started = time.monotonic()
     first_deck = len(ngspice.DECK_TIMES)
@@ -300,14 +302,14 @@ def measure(run: Run, processes: int | None = None, log=None, locate=None,
         var_bank = search_bank(law0, dac_search)
         # the varactor's runs in one ngspice process a worker (freq_chain), the law's checks as decks
         workers = processes or ngspice_processes()
-        parts = [VAR_CODES[k::workers] for k in range(min(workers, len(VAR_CODES)))]
+        parts = [var_codes[k::workers] for k in range(min(workers, len(var_codes)))]
         f_chains = [submit(f"freq_chain_b{var_bank}_{k}", chain, run, var_bank, part, k) for k, part in enumerate(parts)]
         f_cal = {(b, 64): submit(f"freq_b{b}_d64", measure_point, run, (b, 64)) for b in LAW_CHECK_BANKS}
         f_trim = submit("trim", measure_trim, run, trimmed)
         cal_res = {p: f.result() for p, f in f_cal.items()}
         for f in f_chains:
             cal_res |= {(var_bank, c): r for c, r in f.result().items()}
-        cal_res = {p: cal_res[p] for p in [(b, 64) for b in LAW_CHECK_BANKS] + [(var_bank, c) for c in VAR_CODES]}
+        cal_res = {p: cal_res[p] for p in [(b, 64) for b in LAW_CHECK_BANKS] + [(var_bank, c) for c in var_codes]}
         cal = {p: r["f_hz"] for p, r in cal_res.items()}
         law, split_shift = large_signal_varactor(law0, var_bank,
                                                  {d: f for (b, d), f in cal.items() if b == var_bank})
