@@ -345,8 +345,7 @@ def test_large_signal_varactor_reproduces_transient_frequencies():
 
 def test_the_loop_bench_law_is_the_full_law_where_its_logic_runs():
     """LOOP_VAR_CODES against VAR_CODES on the same transient frequencies: the same frequency to the
-    bit at its codes and between 78 and 108 and the same gain from 78.5 to 107.5 (the split shift
-    zero in both), not at 60 or 127."""
+    bit from 0 to 108 and the same gain up to 107.5 (the split shift zero in both), not above 108."""
     law = m.CapLaw(2.4e-9, 1.4e-12, (35e-15, 70e-15, 140e-15, 280e-15, 560e-15, 1120e-15),
                    (0, 64, 127), (300e-15, 200e-15, 60e-15))
     true = m.CapLaw(2.4e-9, 1.4e-12, law.c_bits_f, (0, 40, 80, 100, 127), (280e-15, 240e-15, 150e-15, 90e-15, 70e-15))
@@ -354,12 +353,12 @@ def test_the_loop_bench_law_is_the_full_law_where_its_logic_runs():
     loop, s_loop = mvar.large_signal_varactor(law, 32, {c: true.f_hz(32, c) for c in mvar.LOOP_VAR_CODES})
     assert s_full == s_loop == 0.0
     assert set(mvar.LOOP_VAR_CODES) < set(mvar.VAR_CODES) and 0 in mvar.LOOP_VAR_CODES
-    for code in [0, 78, 80.5, 85.25, 94, 96, 101.75, 108]:
+    for code in [0, 12.5, 50, 60, 70.25, 78, 80.5, 85.25, 94, 96, 101.75, 107.5, 108]:
         for bank in (27, 32, 36):
             assert loop.f_hz(bank, code) == full.f_hz(bank, code)
-            if 78.5 <= code <= 107.5:     # the gain over one LSB about the code
+            if code <= 107.5:     # the gain over one LSB about the code
                 assert loop.gain_hz_per_lsb(bank, code) == full.gain_hz_per_lsb(bank, code)
-    assert loop.f_hz(32, 60) != full.f_hz(32, 60) and loop.f_hz(32, 127) != full.f_hz(32, 127)
+    assert loop.f_hz(32, 115) != full.f_hz(32, 115) and loop.f_hz(32, 127) != full.f_hz(32, 127)
 
 
 # ---- the landing: the bank search's end and the DAC code of 16 f_ref ---------------------------

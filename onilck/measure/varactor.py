@@ -26,11 +26,13 @@ FREQ_TSTOP = 12e-9                              # frequency runs: cycles from FR
 FREQ_FROM = 6e-9
 VAR_CODES = (0, 60, 78, 94, 108, 127)   # large-signal varactor points, dense where it turns and
                                         # where the calibration lands (notes/ci-budget.md)
-LOOP_VAR_CODES = (0, 78, 94, 108)     # the loop bench's: the codes its logic around the model runs at
-                                      # (0 before the bank search, 82 to 97 after it at the three
-                                      # corners) lie at them or between two of them; with the law's
-                                      # split shift zero (at all three corners) the law there is
-                                      # VAR_CODES' to the bit (notes/bench-cost-model-loop.md)
+LOOP_VAR_CODES = (0, 60, 78, 94, 108)  # the loop bench's: the model's vtune runs from code 0 up to the
+                                      # search's 96 through the DAC's filter and the logic's codes
+                                      # after it stay within 73 to 98 at the three corners, all within
+                                      # 0 to 108, where (with the law's split shift zero, as at all
+                                      # three corners) the law is VAR_CODES' to the bit. Without 60 the
+                                      # law from 0 to 78 moved the cold start's first cycles and the
+                                      # loop deck's start at slow (notes/bench-cost-model-loop.md)
 LAW_CHECK_BANKS = ()                    # banks whose law error at DAC 64 is measured (none since
                                         # the cut of notes/ci-budget.md: a record, not a parameter)
 
