@@ -43,7 +43,15 @@ bench measures everything it uses in its own run folder, and reads no other benc
 
 Every model figure is an estimate from the model, whose parameters come from schematic
 simulations. Only `name = value` lines go to stdout; any failed simulation or measurement exits
-non-zero.
+non-zero. Each ngspice deck's wall and CPU seconds go to stderr as it ends, and the parameter decks'
+by folder to model_params.json (record["cpu_seconds"], record["deck_wall_seconds"]).
+
+Cost at typical under signoff (one ngspice at a time; `signoff sim signoff/onilck.toml model
+--corner typical` on a copy of 9a20646 and `loop` on 9b3d1ff, an 8-core machine shared with other
+work, notes/bench-cost-model-loop.md): the model bench about 580 s, of which the parameter decks
+about 410 core-seconds (the pull scans with their free run about 345 of them), the noise decks
+about 95 and the logic around the model about 25; the loop bench about 700 s, its parameter decks
+and DAC preset about 290 core-seconds and its transistor deck about 405.
 """
 
 from __future__ import annotations

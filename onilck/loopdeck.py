@@ -31,7 +31,7 @@ LAST = 16              # the cycles the lock figures are taken over
 SOURCE_TO_PORT_S = 50e-12   # the reference source's start to its 50 % point at pulse_gen's ref port:
                             # half its 100 ps edge (the 50 ohm and the port's 9 fF add under 1 ps)
 TSTEP_MAX = 5e-12      # 100 steps a 2 GHz cycle: the step of the pull runs that the model's parameters
-                       # come from (onilck/params.py), so that trap's phase errors are alike in the
+                       # come from (onilck/measure/pull.py), so that trap's phase errors are alike in the
                        # model and in the loop it is compared with (2.5 ps moved a kicked tank's shift
                        # by 3.5 %: docs/noise.md); about 12 s of one core a reference cycle at typical
 REF_EDGE_S = 100e-12   # the reference source's rise and fall

@@ -522,3 +522,23 @@
   about half the core-minutes of the runs of 01044ee's design (155.9 to 190.9) with no less work;
   the cause (the machine's speed, its load) was not measured, so the budget is better read from
   those slower runs: on them this work would stand near 156 to 191 core-minutes, under the 200.
+
+## The model and loop benches deck by deck (since 9b3d1ff)
+
+- Before, at typical under signoff on a copy of af31574 (this machine, shared with other work, load
+  average 5 to 8): the model bench 584.9 s wall, 577.2 core-seconds; the loop bench 821.0 s and
+  808.1, its transistor deck starting after 357.5 s. Where each deck's time goes, and the CPU of
+  each (the deck timing of 2e98bf3): notes/bench-cost-model-loop.md.
+- Cut, with every figure of both benches the same to the printed digit at the three corners as in
+  the sign-off run of 6c4054e: the pulsed runs end 1 ns past their last shift window (7 to 8 % of
+  each), the divider run at 12 ns, noise.pulse_edge's transient at 10.5 ns, and the loop bench's
+  large-signal law without code 127, which its logic never reaches (9b3d1ff). About 37 core-seconds
+  of the model bench (6 %) and 21 of the loop bench's part before its deck (6 %), from the decks'
+  simulated spans; the runs' own times moved more than that with the machine's load. After: the
+  model bench 578.3 / 563.4 / 607.5 s wall at typical / slow / fast (9a20646), the loop bench
+  702.2 / 742.8 / 797.8 s (9b3d1ff), its transistor deck 405 to 435 s of CPU of it.
+- Not reached: a third. The pull scans and their free run are about 345 core-seconds of each model
+  bench and 190 of each loop bench; any change to what their decks read (a 10 ps step, fewer
+  placements, a shorter spacing, a shorter free run, fewer noise kicks) moved either a figure
+  directly (track_bw +3.5 % at 10 ps) or the logic's dithering figures (drift_bw -2.4 to -3.7 %,
+  cold start +1.3 us for a 7 ppm change of the free run's period). The note says what was tried.
