@@ -10,7 +10,7 @@ cut, and what was tried and why it was not kept.
 All runs: `PATH=$PWD/build/venv/bin:$PATH /usr/bin/time -v signoff sim signoff/onilck.toml BENCH
 --corner CORNER [--out DIR]`, each on a copy of the named commit's tracked files (its own folder, the
 build's venv, spiceinit, cosim and layout linked in), on this machine on 2026-12-22 between 05:13
-and 06:49 UTC. The machine was shared with other work the whole time (load average 5 to 8 on its 8
+and 07:00 UTC. The machine was shared with other work the whole time (load average 5 to 8 on its 8
 cores, up to 7 ngspice processes at once): a deck's time moved by up to 25 % between runs of the
 same deck (kick_coarse 90.2 to 95.3 s of CPU, its wall time 90.5 to 120.6 s), so the times below
 compare the decks' simulated spans as well. Every figure is from the schematic (the drawn bank as
@@ -183,13 +183,15 @@ seeded runs to read.
 - Both injections' scans in one deck: the free run must cover the longest pulsed run. The two
   coarse runs in one deck of 15 pulses and the two dense runs in one of 12 would save two starts
   (about 14 s) and make the free run about 50 ns longer (about 30 s): more, not less.
-- The noise's ISF transient with 16 or 20 kicks instead of 24 (model bench; the isf.raw of the copy
-  of af31574 at typical and of the sign-off run of 6c4054e at slow and fast, cut after the 16th or
-  20th kick and reduced by onilck/noise.py's functions with the same bias noise): jitter
-  +0.30 / +1.28 / +1.01 % with 16, +0.23 / +1.41 / +1.65 % with 20 (typical / slow / fast), the white
-  part of the tank's noise, which sets the phase walk of the calibration, -0.5 / -0.8 / +20 % with
-  16. The transient would be 20 ns of its 67 shorter (about 20 s); not made, since the walk enters
-  the logic's runs and their figures dither (above).
+- The noise's ISF transient with 16 kicks instead of 24 (noise.KICKS; the model bench on a copy of
+  8001e2a with that one change, the three corners at once): the ISF deck 45 ns instead of 67 (42.5
+  to 46.2 s against 68.9 to 75.4 before);
+  jitter 0.419462 / 0.3355 / 0.533579 ps at typical / slow / fast (+1.5 / +3.8 / +0.7 % against
+  0.41309 / 0.323292 / 0.529698), drift_bw 66.7837 / 73.545 / 58.0753 kHz (0 / +0.12 / +1.5 %),
+  track_bw, cold start and relock the same to the digit. The slow corner's jitter is over the 3 %;
+  not kept. (Reduced offline from the 24-kick runs' isf.raw cut after the 16th kick, with the bias
+  points of the longer run, the jitter had moved by +0.3 / +1.3 / +1.0 % only: the shorter
+  transient also moves the reference copy's last whole cycle, where the bias points are taken.)
 - The loop bench's check transients (58 ns each, two a corner) with fewer measured cycles: they set
   the preset's DAC fraction and vtune, which the transistor deck starts from, so its rows would
   change; not tried.

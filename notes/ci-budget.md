@@ -541,4 +541,5 @@
   bench and 190 of each loop bench; any change to what their decks read (a 10 ps step, fewer
   placements, a shorter spacing, a shorter free run, fewer noise kicks) moved either a figure
   directly (track_bw +3.5 % at 10 ps) or the logic's dithering figures (drift_bw -2.4 to -3.7 %,
-  cold start +1.3 us for a 7 ppm change of the free run's period). The note says what was tried.
+  cold start +1.3 us for a 7 ppm change of the free run's period; jitter +3.8 % at slow with 16
+  noise kicks instead of 24). The note says what was tried.
