@@ -43,7 +43,15 @@ bench measures everything it uses in its own run folder, and reads no other benc
 
 Every model figure is an estimate from the model, whose parameters come from schematic
 simulations. Only `name = value` lines go to stdout; any failed simulation or measurement exits
-non-zero.
+non-zero. Each ngspice deck's wall and CPU seconds go to stderr as it ends, and the parameter decks'
+by folder to model_params.json (record["cpu_seconds"], record["deck_wall_seconds"]).
+
+Cost at typical under signoff (one ngspice at a time; `signoff sim signoff/onilck.toml model
+--corner typical` on a copy of 9a20646 and `loop` on 9b3d1ff, an 8-core machine shared with other
+work, notes/bench-cost-model-loop.md): the model bench about 580 s, of which the parameter decks
+about 410 core-seconds (the pull scans with their free run about 345 of them), the noise decks
+about 95 and the logic around the model about 25; the loop bench about 700 s, its parameter decks
+and DAC preset about 290 core-seconds and its transistor deck about 405.
 """
 
 from __future__ import annotations
@@ -63,6 +71,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from onilck import model as m  # noqa: E402
 from onilck import closedloop, loopdeck, looprelock, looprun, noise  # noqa: E402
 from onilck import params as measure_params  # noqa: E402
+from onilck.measure.varactor import LOOP_VAR_CODES, VAR_CODES  # noqa: E402
 from onilck.ngspice import Run, SimulationFailed  # noqa: E402
 
 # The reference returns k whole tank periods (the divider slot k mod 16: T_REF = 16 T0) and
@@ -246,7 +255,8 @@ def model_part(run: Run, loop: bool) -> tuple[m.Params, dict, dict[str, float]]:
         return found["bank"], found["code"]
 
     params, record = measure_params.measure(run, log=lambda s: print(s, file=sys.stderr), locate=locate,
-                                            with_kick=not loop)
+                                            with_kick=not loop,
+                                            var_codes=LOOP_VAR_CODES if loop else VAR_CODES)
     point = record["pull_point"]
     if loop:
         # the loop bench prints no jitter: its calibration runs without the tank's phase walk
