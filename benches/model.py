@@ -57,6 +57,7 @@ and DAC preset about 290 core-seconds and its transistor deck about 405.
 from __future__ import annotations
 
 import argparse
+import concurrent.futures
 import dataclasses
 import json
 import os
@@ -254,18 +255,27 @@ def model_part(run: Run, loop: bool) -> tuple[m.Params, dict, dict[str, float]]:
         _, found = cold_start(provisional, run.folder / "closedloop_locate", inj=inj)
         return found["bank"], found["code"]
 
-    params, record = measure_params.measure(run, log=lambda s: print(s, file=sys.stderr), locate=locate,
-                                            with_kick=not loop,
-                                            var_codes=LOOP_VAR_CODES if loop else VAR_CODES)
+    # the model bench's noise decks run at the pull decks' point, beside them (ngspice.deck_pool)
+    noise_run = concurrent.futures.ThreadPoolExecutor(max_workers=1)
+    noise_job = []
+    with noise_run:
+        params, record = measure_params.measure(
+            run, log=lambda s: print(s, file=sys.stderr), locate=locate, with_kick=not loop,
+            var_codes=LOOP_VAR_CODES if loop else VAR_CODES,
+            at_point=None if loop else lambda p: noise_job.append(noise_run.submit(noise.sources, run, *p)))
+        src = noise_job[0].result() if noise_job else None
     point = record["pull_point"]
+    if noise_job and (point["bank"], point["dac"]) != (src["figures"]["bank"], src["figures"]["dac"]):
+        raise ValueError(f"the noise was measured at bank {src['figures']['bank']}, DAC {src['figures']['dac']}, "
+                       f"not at the pull point {point}")
     if loop:
         # the loop bench prints no jitter: its calibration runs without the tank's phase walk
         params = dataclasses.replace(params, walk_s=0.0)
         record["walk_s"] = "0: the loop bench measures no noise; its calibration runs without the phase walk"
         src = None
     else:
-        # the noise sources at the pull curve's point (the codes the calibration is predicted to land on)
-        src = noise.sources(run, point["bank"], point["dac"])
+        # the noise sources at the pull curve's point (the codes the calibration is predicted to land
+        # on), measured beside the pull decks (above)
         params = dataclasses.replace(params, walk_s=walk_from(src["figures"]["white_a2_per_hz"],
                                                                src["figures"]["q_max_c"]))
         record["noise"] = {k: v for k, v in src["figures"].items() if np.isscalar(v)}

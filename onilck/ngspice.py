@@ -125,6 +125,72 @@ def processes(by_hand: int = 2) -> int:
     return 1 if os.environ.get("SIGNOFF_HEADER") else by_hand
 
 
+SPARE_MOST = 3   # the decks a bench's pool may hold at once under signoff (deck_pool), spare cores allowing
+
+
+def deck_pool(by_hand: int = 2) -> int:
+    """The width of a bench's pool of independent decks (the model and loop benches' measurement):
+    by_hand outside signoff; under signoff SPARE_MOST, of which only the first deck runs at once and
+    each further one waits for a core the machine leaves idle (spare_slot). signoff gives a bench one
+    core and runs as many side by side as the machine has; when fewer are left (the end of a run, a
+    fault's rerun of one bench corner after corner) a bench's further decks take the idle cores. No
+    deck's result depends on how many run at once: each is its own ngspice process and reads nothing
+    of another's run."""
+    return SPARE_MOST if os.environ.get("SIGNOFF_HEADER") else by_hand
+
+
+def runnable_others(loadavg_text: str) -> int:
+    """The tasks the kernel counts runnable now, less the one reading it: /proc/loadavg's fourth
+    field is RUNNABLE/TOTAL. A text that does not parse raises ValueError."""
+    fields = loadavg_text.split()
+    if len(fields) < 4 or "/" not in fields[3]:
+        raise ValueError(f"not a loadavg line: {loadavg_text!r}")
+    running = int(fields[3].split("/")[0])
+    if running < 1:
+        raise ValueError(f"no runnable task in {loadavg_text!r}, not even its reader")
+    return running - 1
+
+
+def core_idle(cores: int | None = None, loadavg: Path = Path("/proc/loadavg")) -> bool:
+    """Whether the machine leaves a core idle for one more process: the other runnable tasks fewer
+    than its cores. A loadavg that can't be read or parsed leaves no core idle (one deck at a time)."""
+    try:
+        return runnable_others(loadavg.read_text()) < (cores or os.cpu_count() or 1)
+    except (OSError, ValueError):
+        return False
+
+
+_SLOTS = threading.Condition()
+_RUNNING = [0]           # ngspice processes of this bench running now (spare_slot)
+SPARE_POLL_S = 0.5       # how often a further deck looks for an idle core
+
+
+class spare_slot:
+    """Held for an ngspice process's life (Run.simulate, Session). Under signoff the first of a bench's
+    processes starts at once (the core signoff gives the bench) and each further one waits until
+    core_idle; outside signoff the caller's pool alone bounds them."""
+
+    def __init__(self, idle=core_idle):
+        self.idle = idle
+        self.held = False
+
+    def __enter__(self) -> "spare_slot":
+        gated = bool(os.environ.get("SIGNOFF_HEADER"))
+        with _SLOTS:
+            while gated and _RUNNING[0] >= 1 and not self.idle():
+                _SLOTS.wait(timeout=SPARE_POLL_S)
+            _RUNNING[0] += 1
+            self.held = True
+        return self
+
+    def __exit__(self, *exc) -> None:
+        if self.held:
+            with _SLOTS:
+                _RUNNING[0] -= 1
+                self.held = False
+                _SLOTS.notify_all()
+
+
 @dataclasses.dataclass
 class Run:
     corner: str
@@ -191,8 +257,8 @@ class Run:
 
     def _run(self, deck: Path, needs: tuple[str, ...], timeout_s: float | None) -> str:
         log = deck.with_suffix(".log")
-        started = time.monotonic()
-        with open(log, "w") as out:
+        with spare_slot(), open(log, "w") as out:
+            started = time.monotonic()
             proc = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=deck.parent, env=self.environment(),
                                     stdout=out, stderr=subprocess.STDOUT)
             returncode, cpu_s = _wait_timed(proc, timeout_s)
@@ -242,6 +308,8 @@ class Session:
         self.deck.write_text(f"* onilck {name} at {run.corner}\n{run.includes(levels, cells)}\n{body}\n.end\n")
         self.log = open(self.deck.with_suffix(".log"), "w")
         self.count = 0
+        self.slot = spare_slot()
+        self.slot.__enter__()
         self.started = time.monotonic()
         try:
             self.proc = subprocess.Popen([program, "-p", str(self.deck)], cwd=self.deck.parent,
@@ -250,6 +318,7 @@ class Session:
                                          bufsize=1)
         except OSError as error:
             self.log.close()
+            self.slot.__exit__()
             raise SimulationFailed(f"ngspice did not start on {self.deck}: {error}") from None
         try:
             self.command(["set num_threads=1"])   # the deck's own reading and its errors
@@ -299,6 +368,7 @@ class Session:
         for line in self.proc.stdout or ():
             self.log.write(line)
         self.log.close()
+        self.slot.__exit__()
 
     def __enter__(self) -> "Session":
         return self

@@ -54,14 +54,14 @@ import concurrent.futures
 import dataclasses
 import math
 import re
-import resource
 import time
 from pathlib import Path
 
 import numpy as np
 
 from onilck import meas, raw, tank
-from onilck.ngspice import ROOT, Run, SimulationFailed, measures, processes
+from onilck import ngspice
+from onilck.ngspice import ROOT, Run, SimulationFailed, deck_pool, measures
 
 F_REF = 125e6
 F0_NOMINAL = 2.0e9
@@ -582,16 +582,17 @@ def _at_f(a, f_noise, freq):
 def sources(run: Run, bank: int, dac: int, f=None) -> dict:
     """All three sources on the offsets f (default: 200 log points over 10 kHz to 62.5 MHz), in
     rad^2/Hz, with the intermediate figures. Runs the ISF transient and the pulse generator's decks
-    side by side (2 ngspice processes outside signoff, one after the other under signoff), then the
+    side by side (2 ngspice processes outside signoff; under signoff the second waits for an idle core:
+    ngspice.deck_pool), then the
     bias-point noise and the buffer's noise. Every simulation writes into run.folder / 'noise'."""
     f = default_grid() if f is None else np.asarray(f, dtype=float)
     if f.ndim != 1 or f.size < 2 or np.any(np.diff(f) <= 0) or f[0] <= 0:
         raise NoiseError("f must be increasing positive offsets")
     sub = dataclasses.replace(run, folder=run.folder / "noise")
     sub.folder.mkdir(parents=True, exist_ok=True)
-    start = resource.getrusage(resource.RUSAGE_CHILDREN)
+    first_deck = len(ngspice.DECK_TIMES)
     wall = time.time()
-    with concurrent.futures.ThreadPoolExecutor(max_workers=processes(2)) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=deck_pool(2)) as pool:
         job_isf = pool.submit(isf, sub, bank, dac)
         job_pulse = pool.submit(pulse_edge, sub)
         k = job_isf.result()
@@ -602,10 +603,10 @@ def sources(run: Run, bank: int, dac: int, f=None) -> dict:
     fig_osc.pop("l_white"), fig_osc.pop("l_low")
     return {"f": f, "l_osc": lo, "l_pulse": lp, "l_buf": lb,
             "figures": {**fig_osc, **fig_p, **fig_b, "bank": bank, "dac": dac, "corner": run.corner,
-                        "wall_s": time.time() - wall, "ngspice_cpu_s": _cpu_since(start)}}
+                        "wall_s": time.time() - wall, "ngspice_cpu_s": _noise_cpu(ngspice.deck_times_since(first_deck))}}
 
 
-def _cpu_since(start) -> float:
-    """CPU seconds (user + system) of the child processes that ended since start."""
-    now = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (now.ru_utime - start.ru_utime) + (now.ru_stime - start.ru_stime)
+def _noise_cpu(decks: list[dict]) -> float:
+    """CPU seconds of the noise folder's own decks among those timed (ngspice.DECK_TIMES entries):
+    the bench's other decks may run beside them."""
+    return float(sum(d["cpu_s"] for d in decks if Path(d["deck"]).parent.name == "noise"))

@@ -62,7 +62,7 @@ from .measure.trim import measure as measure_trim
 from .measure.varactor import (LAW_CHECK_BANKS, VAR_CODES, c_var_resolution, chain, large_signal_varactor,
                                law_resolution, measure_point)
 from .ngspice import ROOT, Run
-from .ngspice import processes as ngspice_processes
+from .ngspice import deck_pool
 
 PROVISIONAL_KICK_S = 60e-12                     # provisional_params' kick: a sine over one tank period
 PROVISIONAL_PULL_S = 20e-12                     # provisional_params' sine over half a tank period (slope 0.50 at its zeros)
@@ -265,7 +265,8 @@ def provisional_params(law: m.CapLaw, trim_out: dict, pd_out: dict, dac_tau_s: f
 
 
 def measure(run: Run, processes: int | None = None, log=None, locate=None,
-            with_kick: bool = True, var_codes: tuple[int, ...] = VAR_CODES) -> tuple[m.Params, dict]:
+            with_kick: bool = True, var_codes: tuple[int, ...] = VAR_CODES,
+            at_point=None) -> tuple[m.Params, dict]:
     """The model's Params at the run's corner, and a record of everything measured (for the JSON).
     Raises SimulationFailed (or MeasurementFailed) if any deck or reduction fails.
 
@@ -276,7 +277,9 @@ def measure(run: Run, processes: int | None = None, log=None, locate=None,
     with_kick False: the kick's scans left out (Params.kick None), for a bench whose logic runs with
     INJ's override naming the switch (the loop bench).
     var_codes: the DAC codes of the large-signal law's runs (VAR_CODES; the loop bench's
-    LOOP_VAR_CODES, the codes its logic runs at)"""
+    LOOP_VAR_CODES, the codes its logic runs at)
+    at_point: called with the pull decks' point (bank, DAC) once it is known, before they run (the
+    model bench starts its noise decks there, beside the pull decks)"""
     say = log or (lambda *a: None)
     started = time.monotonic()
     first_deck = len(ngspice.DECK_TIMES)
@@ -292,16 +295,16 @@ def measure(run: Run, processes: int | None = None, log=None, locate=None,
 
     dac_search = search_dac()
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=processes or ngspice_processes()) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=processes or deck_pool()) as pool:
         def submit(name, fn, *args):
             return pool.submit(timed, name, fn, *args)
 
         f_pd = submit("pd", measure_pd, run)
-        caps_out = submit("caps", measure_caps, run).result()     # on the pool: one ngspice at a time under signoff
+        caps_out = submit("caps", measure_caps, run).result()     # on the pool (spare cores allowing under signoff: ngspice.deck_pool)
         law0 = caps_out["law"]
         var_bank = search_bank(law0, dac_search)
         # the varactor's runs in one ngspice process a worker (freq_chain), the law's checks as decks
-        workers = processes or ngspice_processes()
+        workers = processes or deck_pool()
         parts = [var_codes[k::workers] for k in range(min(workers, len(var_codes)))]
         f_chains = [submit(f"freq_chain_b{var_bank}_{k}", chain, run, var_bank, part, k) for k, part in enumerate(parts)]
         f_cal = {(b, 64): submit(f"freq_b{b}_d64", measure_point, run, (b, 64)) for b in LAW_CHECK_BANKS}
@@ -326,6 +329,8 @@ def measure(run: Run, processes: int | None = None, log=None, locate=None,
             landing["located"] = {"bank": int(bank), "dac": float(code)}
             landing["point"] = (int(bank), int(round(float(code))))
         point = landing["point"]
+        if at_point is not None:
+            at_point(point)
         pull = run_pull(run, submit, law, point, log=say, with_kick=with_kick)
 
     cal_all = dict(cal)
@@ -381,7 +386,7 @@ def remeasure_pull(run: Run, params: m.Params, record: dict, bank: int, code: fl
         cpu[name] = time.monotonic() - t
         return out
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=processes or ngspice_processes()) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=processes or deck_pool()) as pool:
         pull = run_pull(run, lambda name, fn, *a: pool.submit(timed, name, fn, *a), params.law, point,
                          tag="_landing", log=say, with_kick=with_kick)
     new = _assemble(params.law, pull, record["trim"], record["pd"], params.dac_tau_s, params.corner)

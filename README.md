@@ -126,7 +126,15 @@ Open items, each with its reason, are in signoff/pending; CI prints them.
    (BANK's 4095 cycles to FAIL among them); CTRL.seq_en cleared stops the sequence in any state; an
    override or a preset (track_start) never raises locked before the lock monitor has checked it
    (rtl/ctrl_seq.sv's header gives these rules and what stands; the logic bench's recovery cases
-   read each).
+   read each). track_start while the injection holds the tank realigns the divider and tests the
+   polarity (the slip to the chosen zero included) before SLOW, unless POL's override holds pol;
+   POL's override names the zero to lock at: a start pulls in with the sequencer's own select (the
+   kick's zero is pol 1's) and slips to the held polarity's zero, from which the select follows the
+   override. At LOCKED's entry after the medium gear the tracker's code is set to its mean over the
+   lock monitor's two windows that passed, so that locked means settled: after a return it rises
+   171 cycles after the return at each corner, however soon after lock the loss comes (the logic
+   bench's relock_soon cases, the first loss 200 cycles after lock; 363 cycles at fast before:
+   notes/logic-track-start-pol-override-settled-lock.md).
 
 ## Ports (the plan's table as built; blocks.md names four cells and the figures)
 
@@ -323,7 +331,8 @@ is no [[fault]] of signoff/onilck.toml; the search's unit test plants it.
 onilck/model.py is a time-step model of the pulled oscillator, one step a reference cycle:
 e[n+1] = e[n] − P(e[n]) + d, with the pull curve P, the frequency law f_free(bank, DAC), the DAC's
 filter, the divider's alignment and the detector (its zero against the trim code, its resolution).
-Every parameter is measured at the corner by the bench itself (onilck/params.py): the tank's
+Every parameter is measured at the corner by the bench itself (onilck/params.py, one module a
+measured quantity in onilck/measure/, each deck's wall and CPU seconds in the run's record): the tank's
 capacitances from one AC deck; the varactor's large-signal law from six transients at the bank the
 bank search ends on; then the logic's own calibration on that law locates the codes where the loop
 will run, and the pull curve is scanned there (a coarse run of pulse_gen's own pulses over the
@@ -408,7 +417,7 @@ speed and load differ between runs, so the budget is better read from the slower
 | benches/cosim/ | the logic wrapped for d_cosim, and its build |
 | benches/behavioural/ | the behavioural stand-ins that proved the loop deck first (never in circuits/) |
 | rtl/ | the logic, SystemVerilog, one module a file (top onilck_ctrl) |
-| onilck/ | the Python: ngspice runs, raw files, measurements, the tank sweep, the model, its parameters and noise, the closed-loop harness, the loop deck |
+| onilck/ | the Python: ngspice runs, raw files, measurements, the tank sweep, the model, its parameters (onilck/measure/: one module a measured quantity) and noise, the closed-loop harness, the loop deck |
 | signoff/ | the configurations (onilck.toml, and bank_inj.toml for the drawn block), the locked limits (equal copies) and the pending list |
 | docs/ | the datasheet (docs/datasheet.md) and its table's formatter, block notes, conventions, plots and their generators |
 | notes/ | design failures met, each with its cause and fix |
