@@ -29,13 +29,11 @@ the model of the pulled oscillator is Python.
 
 ## Results
 
-Every row of both locked limits files, from the sign-off run of commit 6c4054e (`.ci/run` on a
+Every row of both locked limits files, from the sign-off run of commit f148c19 (`.ci/run` on a
 fresh clone with an empty HOME, beside the shared lock, which runs `signoff run` on
-signoff/bank_inj.toml and signoff/onilck.toml; the commits after it change docs, notes, comments and pending
-rows' words, and fd2bd32 moves the loop bench's locked window into one function, loopdeck.locked_window:
-on fd2bd32 `signoff sim signoff/onilck.toml loop --corner typical` printed every figure and stress
-line of this run's typical loop to its printed digits; slow and fast were not rerun on it). Verdicts: bank_inj SIGNOFF PASS; onilck SIGNOFF PASS (lock passed; 24 of 24
-spec items met; 4 of 4 faults caught). `signoff` is the project's sign-off tool and a tool the
+signoff/bank_inj.toml and signoff/onilck.toml; the commits after it change docs and notes only).
+Verdicts: bank_inj SIGNOFF PASS; onilck SIGNOFF PASS (lock passed; 24 of 24 spec items met; 5 of 5
+faults caught). `signoff` is the project's sign-off tool and a tool the
 project needs; only its last line SIGNOFF PASS is signed off. "Extracted" means bank_inj's extracted
 netlist (Magic, capacitance only, fingers merged: make extracted) inside a tank whose other blocks
 are schematics with estimated wire loads; the model's figures are estimates from the model, whose
@@ -49,21 +47,21 @@ coil_q, the coil alone at 2 GHz with its shunt capacitance: 10.94 / 9.94 / 11.93
 | range_high | f_highest_ghz ≥ 2.04 | 2.506 | 2.479 | 2.510 GHz | transistors, extracted bank, tuning bench |
 | bank_overlap | overlap_pct ≥ 30 | 346 | 279 | 379 % | transistors, extracted bank, tuning bench |
 | varactor_span | span_steps ≥ 2 | 4.46 | | | transistors, extracted bank, tuning bench |
-| jitter (stretch ≤ 1.0) | ≤ 1.5 ps | 0.413 | 0.323 | 0.530 ps | model estimate |
-| spur | ≤ −40 dBc | −50.0 | −52.4 | −46.8 dBc | transistors, extracted bank, loop bench |
-| period_error (stretch ≤ 2) | ≤ 5 ps | 1.81 | 3.06 | 2.51 ps (stretch missed at slow and fast) | transistors, extracted bank, loop bench |
+| jitter (stretch ≤ 1.0) | ≤ 1.5 ps | 0.413 | 0.323 | 0.529 ps | model estimate |
+| spur | ≤ −40 dBc | −50.3 | −52.4 | −46.8 dBc | transistors, extracted bank, loop bench |
+| period_error (stretch ≤ 2) | ≤ 5 ps | 1.79 | 3.06 | 2.51 ps (stretch missed at slow and fast) | transistors, extracted bank, loop bench |
 | duty_locked | duty_dev_pct ≤ 3 % | 0.65 | 1.13 | 0.46 % | transistors, extracted bank, loop bench |
 | duty | 47 to 53 % | 49.39 to 50.58 | 49.24 to 50.36 | 49.53 to 50.54 % (30 samples a corner) | transistors, extracted bank, buffer bench |
 | pd_offset | ≤ 3 ps | 1.28 ps (worst of 30 samples) | | | schematic (bbpd alone), pd deck |
 | track_bw | 5 to 12 MHz | 8.37 | 7.25 | 8.11 MHz | model |
-| drift_bw | ≤ 100 kHz | 66.8 | 73.5 | 57.2 kHz | model with onilck_ctrl |
+| drift_bw | ≤ 100 kHz | 67.1 | 70.8 | 57.3 kHz | model with onilck_ctrl |
 | cold_start | ≤ 20 µs | 14.45 | 11.62 | 12.20 µs (from the release of rst_n, not from the supply) | model with onilck_ctrl |
 | relock | ≤ 24 cycles | 23 | 23 | 22 (read to its definition; below) | model with onilck_ctrl |
 | power | ≤ 18 mW (typical) | 10.26 mW | 9.04 | 12.29 (printed) | transistors, extracted bank, loop bench |
-| lock_typical, lock_corners | wander ≤ 3 ps | 1.86 | 1.38 | 1.26 ps: locked | transistors, extracted bank, loop bench |
-| agreement | ≤ 20 % | 7.60 | 10.27 | 11.11 % | model against transistors (extracted bank), loop bench |
-| logic_bench, logic_cases, logic_reset | 0, ≥ 5, 0 | 0 failures (twelve listed checks aside), 77 cases, 0 unknown bits | | | RTL (Icarus, cocotb) |
-| slack_setup, slack_hold, route_clean | ≥ 0, ≥ 0, 0 | 0.433 ns, 0.104 ns, 0 violations (worst of the slow and fast Liberty, 5 % derate) | | | OpenROAD flow, routed (docs/logic.md, The flow) |
+| lock_typical, lock_corners | wander ≤ 3 ps | 1.89 | 1.38 | 1.26 ps: locked | transistors, extracted bank, loop bench |
+| agreement | ≤ 20 % | 7.53 | 10.27 | 11.11 % | model against transistors (extracted bank), loop bench |
+| logic_bench, logic_cases, logic_reset | 0, ≥ 5, 0 | 0 failures (thirteen listed checks of ten cases aside, each with its cause), 83 cases, 0 unknown bits | | | RTL (Icarus, cocotb) |
+| slack_setup, slack_hold, route_clean | ≥ 0, ≥ 0, 0 | 0.327 ns, 0.115 ns, 0 violations (worst of the slow and fast Liberty, 5 % derate) | | | OpenROAD flow, routed (docs/logic.md, The flow) |
 | bank_dnl (signoff/bank_inj.toml) | ≤ 0.5 LSB | 0.040 | 0.036 | 0.046 LSB | extracted layout of bank_inj alone, bank bench |
 
 Open items, each with its reason, are in signoff/pending; CI prints them.
@@ -76,7 +74,7 @@ Open items, each with its reason, are in signoff/pending; CI prints them.
    binary search over the six bank bits with windows of 32, 32, 64, 64, 256 and 256 reference
    cycles, a count equal to its window counted again over twice the window up to 256 (740 cycles
    when every count is sure: rtl/bank_search.sv's header; 876 to 1210 in the cold starts of the
-   sign-off run of 6c4054e, docs/datasheet.md). A target below or above the bank's range, or an
+   sign-off run of f148c19, docs/datasheet.md). A target below or above the bank's range, or an
    oscillator that never starts, raises cal_fail and parks the codes (bank 32, DAC 64, trim 16);
    so does a DAC rail in pull-in (the logic bench's calfail cases).
 3. Injection on and pull-in, with the kick (inj_pair: an NMOS pair over a pulsed tail that pulls
@@ -201,12 +199,20 @@ written from the final sign-off run (signoff/pending, key datasheet).
 
 ## The results in detail
 
-What this run changed against the sign-off run of 01044ee, row by row and with its causes (the
-switch held off between pulses, the divider's release centred, the harness's release mended), is
-in notes/switch-off-release-rows.md. Among them: the slow loop of 01044ee ran with div a tank period
-early against refd (its slow column reproduced to every printed digit with the former release,
-div_refd_ps −499.3 ps: notes/div8-release-centred.md); in this run the locked div edge sits
-−6.36 / −8.18 / −3.43 ps from refd (div_refd_ps), in the detector's slot at every corner.
+What this run changed against the sign-off run of 6c4054e, row by row and with its causes, is in
+notes/recovery-paths-rows.md. The model's parameters are those of that run to the bit at every corner
+(the benches' cuts end runs only where nothing more is read: notes/bench-cost-model-loop.md); the
+logic's repairs of the paths back to lock move what the logic reads: drift_bw 66.8 → 67.1 / 73.5 →
+70.8 / 57.2 → 57.3 kHz, track_bw at typical and fast in its fourth digit (the lock point the logic's
+calibration reaches), jitter in its fourth, and the typical transistor loop's rows (wander 1.86 → 1.89
+ps, spur −50.0 → −50.3 dBc, period_error 1.81 → 1.79 ps, agreement 7.60 → 7.53 %: the DAC preset's
+search checks first the code that the model's tracker reaches, 91.509 → 91.497 with the new RTL,
+which moved its first check transient from code 91 to 92 and the preset from 91.848 to 91.832, +0.59
+→ −0.51 ppm from 16 f_ref), while slow's and fast's transistor loops, whose checks ran at the same
+codes, read the same to every printed digit; cold start and relock
+are unchanged; the tuning bench's shorter window for bank codes 32 to 63 moves range_low by 10 /
+30 / 10 kHz (notes/tuning-bench-cost.md). The locked div edge sits −6.24 / −8.18 / −3.43 ps from
+refd (div_refd_ps), in the detector's slot at every corner.
 
 The relock row reads relock_cycles to its definition (onilck/relock.py, notes/relock-definition.md):
 from the first returning edge until the tank's phase against the reference is back within 3 ps of
@@ -231,7 +237,7 @@ zero DRC errors in the kit's KLayout deck and an LVS match, 62 devices and 11 po
 The datasheet (docs/datasheet.md) has the same rows from the same run, with min, typ and max.
 
 The loop bench also prints (the same run, typical / slow / fast): the falling edges' period spread
-fall_period_pp_ps 8.78 / 12.25 / 6.50 ps (at the chosen zero the pulse sits on the falling edge's
+fall_period_pp_ps 8.74 / 12.25 / 6.50 ps (at the chosen zero the pulse sits on the falling edge's
 crossing, so the rising edges keep their period and the falling ones take the pulse; duty_locked
 holds each cycle's duty to 47 to 53 %); the tank's stress while locked, the largest voltage across
 a thin-oxide device 1.567 / 1.421 / 1.738 V (bank_inj's injection driver: XDIp's gate to its
@@ -250,10 +256,10 @@ pol 1 at each (the chosen zero); the loop bench's logic runs with INJ's override
 bench's with the sequencer's kick (bank 32 / 27 / 36, trim 15 / 16 / 12). The transistor loop starts
 in SLOW through CTRL.track_start from the model's bank, trim and pol, with the DAC preset where the
 transistors' own free-running frequency is 16 f_ref (what the zero calibration reaches; the zero
-calibration itself is not run on transistors), a residual of +0.59 / −0.55 / −0.45 ppm
-(preset_df_ppm). There the pulses sit −0.64 / +2.50 / −0.17 ps from the model's zero-pull point
+calibration itself is not run on transistors), a residual of −0.51 / −0.55 / −0.45 ppm
+(preset_df_ppm). There the pulses sit −0.79 / +2.50 / −0.17 ps from the model's zero-pull point
 (inj_offset_ps); the calibrated product, the model with onilck_ctrl after the zero calibration,
-leaves −3.02 / +0.94 / +2.45 ps (model_inj_offset_ps, the loop bench's own cold start). The
+leaves −2.99 / +1.32 / +2.32 ps (model_inj_offset_ps, the loop bench's own cold start). The
 switch's pull curve has two stable zeros half a tank period apart (the model takes it as periodic
 in half a period: notes/model-pull-fold.md); its slope at a zero is 0.342 / 0.311 / 0.345 at the
 landing codes (0.372 / 0.324 / 0.408 in the run of 01044ee: the switch's driver on the well moved
@@ -272,25 +278,32 @@ at most 4.7 ps spread over about 75 tank cycles; in the varactor's flat part the
 bank, 2.4 to 3.2 ps at once. No output is switched: the logic moves the tank's phase through its
 frequency and the pulses (no bench reads clk_out's edges through a slip).
 
-docs/phase_noise.png is drawn from the model bench at typical of this run (docs/noise.md);
+docs/phase_noise.png is drawn from the model bench at typical of the sign-off run of 6c4054e
+(docs/noise.md; 0.41309 ps there, 0.41313 ps in this run);
 docs/lock_transient.png and docs/tuning_curves.png are drawn from the loop and tuning benches of
 the sign-off run of e645b61 (the coil at Q 11 at every corner; their titles name the run), not
 redrawn from this one. The logic bench's cases carry the parameters of this design's model bench
 at each corner as it stood on db26136 (tests/cases/, written by tools/logic_cases.py from `python3
 benches/model.py --corner C` outside signoff on the tree of db26136, the tank with inj_pair and the
-kick measured; not rewritten from this run's switch). 23 of its 77 cases are sequence cases, and
-17 of those run the paths back to lock (docs/logic.md, "The recovery cases": a new search after
-lock at each corner, a loss in BANK and in a slip, track_start in BANK and while locked, the slip
-in the varactor's flat part, the overrides, seq_en, SLOW's time-out and the restart after it, the
-restart after a loss of lock at typical and slow). cal_fail is read for each of its causes:
+kick measured; not rewritten from this run's switch). 29 of its 83 cases are sequence cases, and
+23 of those run the paths back to lock (docs/logic.md, "The recovery cases": a new search after
+lock at each corner, a loss in BANK and in a slip, track_start in BANK and while locked (at other
+codes and at the locked ones), the slip in the varactor's flat part, the overrides (POL's from reset
+and while locked), seq_en, SLOW's time-out and the restart after it, the restart after a loss of
+lock at typical and slow, and a loss 200 cycles after lock at each corner, with a second loss just
+after the hand-over at fast). cal_fail is read for each of its causes:
 calfail (a target below the range), calfail_high (above it), calfail_dead (an oscillator that never
 starts) and calfail_rail (a DAC rail in pull-in); BANK's time-out is reached only on the planted
-fault logic_search_abort. Twelve listed checks of nine cases are not counted
-(tests/cases/listed_misses.txt, printed by the bench and in signoff/pending): the six landing cases
-and research_step_slow, where the bank search's count read the other side of its edge at the
-case's seed, and the two track_locked cases, whose preset codes now lie inside the pull range
-(notes/logic-cases-kick-tank.md, which also gives the checks and stand-in kicks changed for the new
-landing). The free-running frequency falls 0.735 % of f from 0 to 100 °C at fixed codes
+fault logic_search_abort. Thirteen listed checks of ten cases are not counted
+(tests/cases/listed_misses.txt, printed by the bench and in signoff/pending), each with its cause
+read from its run (notes/logic-listed-misses-analysed.md): the six landing cases and
+research_step_slow, where bank_search's rule took the side of its count's edge that the case's seed
+gives, the checks asking for the other (beside each landing case the rule's two banks and the cold
+start within 20 µs are checked, and met); the two track_locked cases, whose preset codes lie inside
+the pull range in the varactor's flat part, where SLOW cannot walk the DAC far enough before its
+time-out (beside them the time-out's checks, met); and pol_ovr_locked_typical's pol_flips_max,
+which counts as a flip the slip that brings the tank to the held polarity's zero (its lock within
+2500 cycles of the write, at that zero, is checked and met). The free-running frequency falls 0.735 % of f from 0 to 100 °C at fixed codes
 (tools/temperature_drift.py at typical, on the tree of 162b37a, the schematic bank); the logic
 bench's ramp cases follow that swing each way in 2.56 ms at every corner, from the landing their
 cases' cold starts reach (the DAC at 79 to 82 before the heating ramps and 86 to 87 before the
@@ -299,16 +312,20 @@ so the ramps do not start from the worst landing the bank search allows), and th
 at DAC 96 so that the landing leaves room for the swing (ctrl_seq.sv's header, tools/dac_room.py,
 notes/logic-search-dac-temperature.md).
 
-Four faults are planted (tests/faults/), each caught in the same run: PULLIN's polarity test
-keeping pol on a wrong verdict, bank_search's abort tied low (a slip on a recovery path) and the
-kick left out of RELOCK (a slip in which injection the sequencer selects), each caught by its own
-test, the logic bench with --strict on the few cases that the fault fails (signoff/onilck.toml:
+Five faults are planted (tests/faults/), each caught in the same run. Two are in circuits: bbpd's
+offset trim ten times too wide (caught by pd_offset, 56.2 ps at typical's sample 7, 50.3 to 56.2
+over the 30 samples), and pulse_gen's kick-width resistor drawn square, 0.5u × 0.5u for 0.5u × 1.6u
+(tests/faults/pulse_gen_kick_square_r.patch, notes/fault-kick-width.md), a row of the model: the
+weaker kick leaves returning phases at the switch's other zero, and the model bench's relock reads
+81 / 87 / 269 cycles against the 24 at typical / slow / fast on the patched copy, every other row
+met (cold start 13.94 / 17.77 / 13.19 µs). Three are in the logic: PULLIN's polarity test keeping
+pol on a wrong verdict, bank_search's abort tied low (a slip on a recovery path) and the kick left
+out of RELOCK (a slip in which injection the sequencer selects), each caught by its own test, the
+logic bench with --strict on the few cases that the fault fails (signoff/onilck.toml:
 zero_misread_slow, 1 failure; loss_bank_typical and track_in_bank_typical end in FAIL after BANK's
 time-out, 11 failures; the three relock cases, 80 to 93 cycles at the returns left at the other
-zero, 3 failures; each read on its patched copy in the sign-off run of 6c4054e); bbpd's offset trim ten times too wide (caught by pd_offset, 56.2 ps at typical's
-sample 7, 50.3 to 56.2 over the 30 samples, in the sign-off run of 6c4054e); and in
-signoff/bank_inj.toml the layout's missing via between bit 2's switch and its outn-side plate
-(caught by LVS in the same run). The bank search's swapped sign (tests/faults/logic_bank_sign.patch)
+zero, 3 failures). And in signoff/bank_inj.toml the layout's missing via between bit 2's switch and
+its outn-side plate (caught by LVS in the same run). The bank search's swapped sign (tests/faults/logic_bank_sign.patch)
 is no [[fault]] of signoff/onilck.toml; the search's unit test plants it.
 
 ## The design, block by block
@@ -395,16 +412,19 @@ printed digit, in 22 min 14 s and 24.5 core-minutes; `make loop` was not run on 
 this design (the loop bench outside signoff on 464aac4 at typical and slow is in docs/loop.md and
 notes/loop-dac-preset.md, on 03b7824 at fast in notes/loop-period-error.md).
 
-CI time: `.ci/run` on a fresh clone of commit 6c4054e with an empty HOME, beside the shared lock,
-took 20 min 25 s on 8 cores and 97.9 core-minutes (user plus sys, `/usr/bin/time` around `.ci/run`:
-96.7 + 1.2 min), exit 0: bank_inj SIGNOFF PASS and onilck SIGNOFF PASS (onilck's spec check 988 s,
-its four faults 128 s after it; 578 tests); within the 60 minutes on 8 cores and the project's 200
-core-minutes; on a 2-core machine that is about 49 minutes of both cores. The machine ran one
-transistor loop deck outside CI (one ngspice process) beside it for about its first 10 minutes.
-The same kind of run on earlier trees read 155.9 to 190.9 core-minutes (01044ee, d071278, b1b6056:
-notes/ci-budget.md). This run did no less work of its own kind (the same benches, decks and
-counts, six short logic cases more), and why it took about half was not measured; the machine's
-speed and load differ between runs, so the budget is better read from the slower ones.
+CI time: `.ci/run` on a fresh clone of commit f148c19 with an empty HOME, beside the shared lock,
+took 26 min 54 s on 8 cores and 120.5 core-minutes (user plus sys, `/usr/bin/time` around `.ci/run`:
+119.0 + 1.4 min), exit 0: bank_inj SIGNOFF PASS and onilck SIGNOFF PASS (onilck's spec check 1000 s,
+its five faults 528 s after it; 604 tests); within the 30 minutes on 8 cores and 160 core-minutes
+that the project aims at; on a 2-core machine that is about an hour of both cores. The fault on a
+model row reruns the model bench at every corner (signoff ran two of its corners at once, then the
+third); since f148c19 a bench's further decks take the cores the machine leaves idle
+(ngspice.deck_pool), which took the faults from 1399 s to 528 s of wall time with no change of
+any figure or of the work: the tree before it, 7dd6d7a, took 41 min 26 s and 116.5
+core-minutes, every figure the same to its printed digit. The cost of the model bench itself was
+cut by about 6 % only (runs ended where nothing more is read); the cuts that would reach a third
+moved figures out of their bounds (notes/bench-cost-model-loop.md). Earlier trees' runs and the
+machines' speed: notes/ci-budget.md.
 
 ## Layout of the project
 

@@ -214,7 +214,7 @@ ramp and takes the bias as settled when the logic leaves BIAS, 256 ns after the 
 bias_beta's own bench starts it from a 1 us supply ramp (58.4 uA at 5 us, circuits/bias_beta.sp);
 the supply's ramp and the bias's start were never simulated with the logic, so the system must
 hold rst_n low until the supply and the bias have settled, and the datasheet's cold start figure
-adds to that time. In the sign-off run of commit 6c4054e (`.ci/run`; model, its parameters from
+adds to that time. In the sign-off run of commit f148c19 (`.ci/run`; model, its parameters from
 transistor runs with the drawn bank extracted, the switch and the kick measured at the landing
 codes, the coil at its corner's Q) cold start was 14.45 / 11.62 / 12.20 µs at typical / slow /
 fast, against the specification's 20 µs. Where the time went, in reference cycles (8 ns), from each
@@ -225,9 +225,9 @@ to FAST; SLIP is the zero choice's slip, with its ALIGN and POL in their columns
 
 | corner | BIAS (with the reset's) | INJOFF | BANK | PULLIN + its polarity tests | ALIGN | POL | FAST | SLIP | ZCAL | SLOW | to lock | landed at |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typical | 34 | 16 | 1210 | 54 + 22 (1 test, 0 flips) | 0 | 0 (0 tests, 0 flips) | 116 | 0 | 227 | 130 | 1809 (14.45 µs) | bank 32, DAC 92 (code 91.95), ztrim 15, pol 1, offset +0.41 ps (spread 0.33) |
-| slow | 34 | 16 | 876 | 77 + 22 (1 test, 0 flips) | 0 | 0 (0 tests, 0 flips) | 121 | 0 | 179 | 130 | 1455 (11.62 µs) | bank 27, DAC 85 (code 85.03), ztrim 16, pol 1, offset +6.15 ps (spread 0.30) |
-| fast | 34 | 16 | 876 | 63 + 22 (1 test, 0 flips) | 0 | 0 (0 tests, 0 flips) | 64 | 0 | 323 | 130 | 1528 (12.20 µs) | bank 36, DAC 85 (code 85.72), ztrim 12, pol 1, offset +2.45 ps (spread 0.29) |
+| typical | 34 | 16 | 1210 | 54 + 22 (1 test, 0 flips) | 0 | 0 (0 tests, 0 flips) | 116 | 0 | 227 | 130 | 1809 (14.45 µs) | bank 32, DAC 92 (code 91.96), ztrim 15, pol 1, offset +0.43 ps (spread 0.34) |
+| slow | 34 | 16 | 876 | 77 + 22 (1 test, 0 flips) | 0 | 0 (0 tests, 0 flips) | 121 | 0 | 179 | 130 | 1455 (11.62 µs) | bank 27, DAC 85 (code 85.03), ztrim 16, pol 1, offset +6.10 ps (spread 0.34) |
+| fast | 34 | 16 | 876 | 63 + 22 (1 test, 0 flips) | 0 | 0 (0 tests, 0 flips) | 64 | 0 | 323 | 130 | 1528 (12.20 µs) | bank 36, DAC 85 (code 85.72), ztrim 12, pol 1, offset +2.31 ps (spread 0.19) |
 
 With the kick in PULLIN every pull-in ended at the chosen zero with one polarity test and no flip,
 and no slip came (pol set to ZERO_POL at PULLIN's entry). The bank search is most of the time
@@ -241,14 +241,14 @@ pulling in PULLIN).
 
 | mode | how | exercised by the logic bench (benches/logic.py, RTL around the model)? |
 |---|---|---|
-| automatic calibration and lock | reset, CTRL 0x03 and POL 0x00 (the reset values) | yes, on the model bench's measured curves of both injections at three corners' parameters (the logic bench in the sign-off run of 6c4054e, `python3 benches/logic.py` under signoff: failures = 0 over 77 cases, twelve listed checks of nine cases not counted). Cold starts at three corners' parameters (15.43 / 14.13 / 12.28 µs at typical / slow / fast on the cases' parameters of db26136, every one ending at pol 1 with no slip); with INJ's override naming the switch, pull-ins at the other zero (the tank moved there as ALIGN is first entered: a stand-in) slipped to the chosen one (zero_coldstart), a slip misread and corrected (zero_misread), a loss in the slip (loss_slip); a reference loss during PULLIN, POL, FAST and ZCAL (the loss cases, every step redone); the search's tie (search_tie, three seeds); its highest and lowest landings at each corner (listed misses: the count read the other side of its edge at the cases' seed, the cold starts locked); drift steps at three corners, the two temperature ramps at each corner (from the landing their cases' cold starts reach, not the worst one the search allows: their landing cases are listed misses), loss of lock and the restart after it (lossoflock_restart at typical and slow), SLOW's time-out and its restart (slow_timeout_typical); the polarity tests and catches (the tank moved by half a tank period at ALIGN, in POL, in FAST and in ZCAL) |
-| reference loss and relock | automatic (RELOCK: the kick from the first returning edge, codes held 14 cycles, then ALIGN and POL; a return at the other zero slipped to the chosen one; the steps not finished before the loss run again; a loss in BANK searches again; the codes are held without a slip's offset or step from the loss's detection) | yes, on the model bench's measured curves of both injections at three corners' parameters (the logic bench in the sign-off run of 6c4054e: failures = 0 over 77 cases, twelve listed checks of nine cases, none of them a relock check): relock, 16 returning phases each, and switch_relock, 32, read to the definition: 21 / 18 / 19 cycles at typical / slow / fast at worst, every return at the chosen zero (pol 1), locked again 171 cycles after each return; with INJ's override naming the switch, a return at the other zero slipped to the chosen one (loss_slip, slip_brake); a loss in BANK, in a slip (the codes held from its detection) and while div_rst holds the divider (the recovery cases) |
+| automatic calibration and lock | reset, CTRL 0x03 and POL 0x00 (the reset values) | yes, on the model bench's measured curves of both injections at three corners' parameters (the logic bench in the sign-off run of f148c19, `python3 benches/logic.py` under signoff: failures = 0 over 83 cases, thirteen listed checks of ten cases not counted, each with its cause: notes/logic-listed-misses-analysed.md). Cold starts at three corners' parameters (15.43 / 14.13 / 12.28 µs at typical / slow / fast on the cases' parameters of db26136, every one ending at pol 1 with no slip); with INJ's override naming the switch, pull-ins at the other zero (the tank moved there as ALIGN is first entered: a stand-in) slipped to the chosen one (zero_coldstart), a slip misread and corrected (zero_misread), a loss in the slip (loss_slip); a reference loss during PULLIN, POL, FAST and ZCAL (the loss cases, every step redone); the search's tie (search_tie, three seeds); its highest and lowest landings at each corner (listed misses: the count read the other side of its edge at the cases' seed, the cold starts locked); drift steps at three corners, the two temperature ramps at each corner (from the landing their cases' cold starts reach, not the worst one the search allows: their landing cases are listed misses), loss of lock and the restart after it (lossoflock_restart at typical and slow), SLOW's time-out and its restart (slow_timeout_typical); the polarity tests and catches (the tank moved by half a tank period at ALIGN, in POL, in FAST and in ZCAL) |
+| reference loss and relock | automatic (RELOCK: the kick from the first returning edge, codes held 14 cycles, then ALIGN and POL; a return at the other zero slipped to the chosen one; the steps not finished before the loss run again; a loss in BANK searches again; the codes are held without a slip's offset or step from the loss's detection) | yes, on the model bench's measured curves of both injections at three corners' parameters (the logic bench in the sign-off run of f148c19: failures = 0 over 83 cases, thirteen listed checks of ten cases, none of them a relock check): relock, 16 returning phases each, and switch_relock, 32, read to the definition: 21 / 18 / 19 cycles at typical / slow / fast at worst, every return at the chosen zero (pol 1), locked again 171 cycles after each return, however soon after lock the loss comes (relock_soon at each corner, the first loss 200 cycles after lock, and relock_soon_handover_fast, a second loss just after the hand-over; 363 cycles at fast before locked was set on the medium gear's mean code); with INJ's override naming the switch, a return at the other zero slipped to the chosen one (loss_slip, slip_brake); a loss in BANK, in a slip (the codes held from its detection) and while div_rst holds the divider (the recovery cases) |
 | loss of lock and a new search | automatic (INJOFF: a new bank search, its count started clean, every catch re-armed) | yes: research_lock at three corners (a 250 ps kick while locked), research_step_slow (a -1 % step), research_restart_slow (CTRL.restart while locked): each ends locked on the codes the search's rule allows |
 | calibration failure | automatic (FAIL: cal_fail, bank 32, DAC 64, ztrim 16, injection off; left by reset, CTRL.restart or seq_en cleared) | yes, at typical's parameters, each case asking for FAIL, the parked codes and no lock: calfail (a target below the bank's range: fail_low set) and, each with its flag alone of FLAGS[3:0] and FLAGS2 0, calfail_high (a target above the whole range: fail_high), calfail_dead (an oscillator that never starts, div static: fail_dead), calfail_rail (a -2 % step of the tank's frequency at PULLIN's entry walks the DAC to code 127: fail_rail; the rail at code 0 is made by no case). BANK's time-out (FLAGS2[0]) is not reached on this tree (a dead div fails the search's first count, the longest search is 2726 cycles): it is met only on the planted fault logic_search_abort |
 | overrides (bank_ovr, dac_ovr, ztrim_ovr) | CTRL[2..4] with BANK, DAC, ZTRIM; ztrim_ovr also skips the polarity tests, the catches and the zero calibration; a change of an override's value in SLOW or LOCKED starts the lock monitor again | yes: ztrim_ovr_typical (a cold start under ztrim_ovr: no ZCAL, no flip, locked); that the codes reach the outputs (registers case); no closed loop with bank_ovr or dac_ovr |
-| polarity override (pol_ovr) | POL[0] = 1 with the polarity in POL[1]: the select follows POL[1], the polarity tests are skipped and no catch or slip flips it; the other polarity asked while the tank is pulled starts again from INJOFF | yes: pol_ovr_locked_typical (written while locked: locked falls at once, locked again at pol 0 8736 cycles after the write, in the third start, after a SLOW time-out; under the override no test or slip brings the tank to that polarity's zero; the case sets no time limit); pol and POL_RD[0] (registers case) |
+| polarity override (pol_ovr) | POL[0] = 1 with the polarity in POL[1]: the override names the zero to lock at. A start pulls in with the sequencer's own select (the kick's zero is pol 1's), and where POL[1] names the other polarity FAST's end slips the tank to its zero, from which the select follows POL[1]; the polarity test runs but flips no held select, and no catch flips it; the other polarity asked while the tank is pulled starts again from INJOFF | yes: pol_ovr_locked_typical (written while locked: locked again at the pol 0 zero 1920 cycles after the write, one slip, within the case's 2500; its pol_flips_max 0 is a listed miss, POL_RD counting the slip as a flip), pol_ovr_coldstart_typical (the override at pol 0 from reset: locked at the pol 0 zero after one slip, 1955 cycles); pol and POL_RD[0] (registers case) |
 | starting polarity | POL[1] with POL[0] = 0: BIAS and track_start take it as pol, and the tests and catches may flip it | yes: two cold starts from pol 1 on the measured curves (the logic bench on the tree of 8ce20c5, `signoff sim signoff/onilck.toml logic`: switch_coldstart_pol1 on typical's, locked at pol 1 in 14.52 µs; pullin_other_slow_pol1 on slow's, locked at pol 1 after one slip in 16.76 µs) and track_start taking it (registers case); the transistor loop deck presets its wrapper's POL this way |
-| start in tracking (track_start) | CTRL[6] with BANK, DAC, DAC_FRAC, ZTRIM and POL[1]; the lock monitor's counts 1024 cycles long until lock | yes: the drift-step cases and slip_flat start this way; track_locked_typical and track_locked_late_typical (while locked; listed misses: their preset codes lie inside the pull range on the cases' parameters, and the runs end unlocked, in SLOW or after its time-out: tests/cases/listed_misses.txt), track_in_bank_typical (during BANK: the search dropped); the transistor loop deck starts its wrapper this way too |
+| start in tracking (track_start) | CTRL[6] with BANK, DAC, DAC_FRAC, ZTRIM and POL[1]; while the injection holds the tank (and POL's override does not hold pol) the divider is realigned and the polarity tested, the slip to the chosen zero included, before SLOW; from IDLE, BIAS, INJOFF, BANK or FAIL, or under the override, straight to SLOW; the lock monitor's counts 1024 cycles long until lock | yes: the drift-step cases and slip_flat start this way; track_same_typical (while locked, at the locked codes: realigned, tested, locked again at pol 1 1141 cycles after the write); track_locked_typical and track_locked_late_typical (while locked, at other codes; listed misses: their preset codes lie inside the pull range in the varactor's flat part, where SLOW cannot walk the DAC far enough before its time-out, which their cases check beside: tests/cases/listed_misses.txt), track_in_bank_typical (during BANK: the search dropped); the transistor loop deck starts its wrapper this way too (from IDLE) |
 | injection off (inj_off) | CTRL[5] | only that inj_en falls (registers case) |
 | restart | CTRL[7] (also clears POL_RD's catch flag and flip count, FLAGS[5] and FLAGS2) | yes: research_restart_slow (while locked); the state returns to BIAS (registers case) |
 | IDLE (sequencer off) | CTRL.seq_en = 0, in any state | yes: seq_en_off_typical (cleared during the sequence: IDLE within 2 cycles, injection off; set again: BIAS and lock) |
@@ -265,7 +265,7 @@ signoff's, copied).
 
 <!-- results table: begin (written by docs/datasheet_table.py from a sign-off run; do not edit) -->
 
-From the sign-off run of commit 6c4054e (.ci/run on a fresh clone with an empty HOME, beside the shared lock): signoff's spec/values.csv, spec/table.md and report.json of each configuration (written by docs/datasheet_table.py). min and max are over every corner (and mismatch sample) measured; typ is the typical corner's value (with mismatch samples: their median). — : no value in the run.
+From the sign-off run of commit f148c19 (.ci/run on a fresh clone with an empty HOME, beside the shared lock): signoff's spec/values.csv, spec/table.md and report.json of each configuration (written by docs/datasheet_table.py). min and max are over every corner (and mismatch sample) measured; typ is the typical corner's value (with mismatch samples: their median). — : no value in the run.
 
 Verdicts of the run: onilck: SIGNOFF PASS; bank_inj: SIGNOFF PASS.
 
@@ -275,27 +275,27 @@ Verdicts of the run: onilck: SIGNOFF PASS; bank_inj: SIGNOFF PASS.
 | onilck: range_high | `tuning.f_highest_ghz` | ≥ 2.04 GHz | 2.479 | 2.506 | 2.51 | typical, slow, fast | met | transistors, the drawn bank extracted (other blocks schematic) |
 | onilck: bank_overlap | `tuning.overlap_pct` | ≥ 30 % | 279.5 | 346.1 | 379.2 | typical, slow, fast | met | transistors, the drawn bank extracted (other blocks schematic) |
 | onilck: varactor_span | `tuning.span_steps` | ≥ 2 steps | 4.461 | 4.461 | 4.461 | typical | met | transistors, the drawn bank extracted (other blocks schematic) |
-| onilck: jitter | `model.jitter_ps` | ≤ 1.5 ps | 0.3233 | 0.4131 | 0.5297 | typical, slow, fast | met | model (parameters from transistor runs of the extracted bank) |
-| onilck: jitter_stretch | `model.jitter_ps` | ≤ 1 ps | 0.3233 | 0.4131 | 0.5297 | typical, slow, fast | stretch, gates nothing: met on the schematic (stretch) | model (parameters from transistor runs of the extracted bank) |
-| onilck: spur | `loop.spur_dbc` | ≤ -40 dBc | -52.37 | -49.98 | -46.83 | typical, slow, fast | met | transistors, the drawn bank extracted (other blocks schematic) |
-| onilck: period_error | `loop.period_pp_ps` | ≤ 5 ps | 1.813 | 1.813 | 3.062 | typical, slow, fast | met | transistors, the drawn bank extracted (other blocks schematic) |
-| onilck: period_error_stretch | `loop.period_pp_ps` | ≤ 2 ps | 1.813 | 1.813 | 3.062 | typical, slow, fast | stretch, gates nothing: missed on the schematic (stretch) | transistors, the drawn bank extracted (other blocks schematic) |
+| onilck: jitter | `model.jitter_ps` | ≤ 1.5 ps | 0.3233 | 0.4131 | 0.5295 | typical, slow, fast | met | model (parameters from transistor runs of the extracted bank) |
+| onilck: jitter_stretch | `model.jitter_ps` | ≤ 1 ps | 0.3233 | 0.4131 | 0.5295 | typical, slow, fast | stretch, gates nothing: met on the schematic (stretch) | model (parameters from transistor runs of the extracted bank) |
+| onilck: spur | `loop.spur_dbc` | ≤ -40 dBc | -52.37 | -50.32 | -46.83 | typical, slow, fast | met | transistors, the drawn bank extracted (other blocks schematic) |
+| onilck: period_error | `loop.period_pp_ps` | ≤ 5 ps | 1.789 | 1.789 | 3.062 | typical, slow, fast | met | transistors, the drawn bank extracted (other blocks schematic) |
+| onilck: period_error_stretch | `loop.period_pp_ps` | ≤ 2 ps | 1.789 | 1.789 | 3.062 | typical, slow, fast | stretch, gates nothing: missed on the schematic (stretch) | transistors, the drawn bank extracted (other blocks schematic) |
 | onilck: duty_locked | `loop.duty_dev_pct` | ≤ 3 % | 0.4561 | 0.646 | 1.128 | typical, slow, fast | met | transistors, the drawn bank extracted (other blocks schematic) |
 | onilck: duty | `buffer.duty_pct` | 47 to 53 % | 49.24 | 50.01 | 50.58 | typical, slow, fast, 90 values | met | transistors, the drawn bank extracted (other blocks schematic) |
 | onilck: pd_offset | `pd.offset_ps` | ≤ 3 ps | 0.07845 | 0.3939 | 1.276 | typical, 30 values | met | schematic (bbpd alone) |
-| onilck: track_bw | `model.track_bw_mhz` | 5 to 12 MHz | 7.249 | 8.371 | 8.371 | typical, slow, fast | met | model (parameters from transistor runs of the extracted bank) |
-| onilck: drift_bw | `model.drift_bw_khz` | ≤ 100 kHz | 57.19 | 66.78 | 73.46 | typical, slow, fast | met | model (parameters from transistor runs of the extracted bank) |
+| onilck: track_bw | `model.track_bw_mhz` | 5 to 12 MHz | 7.249 | 8.366 | 8.366 | typical, slow, fast | met | model (parameters from transistor runs of the extracted bank) |
+| onilck: drift_bw | `model.drift_bw_khz` | ≤ 100 kHz | 57.28 | 67.12 | 70.85 | typical, slow, fast | met | model (parameters from transistor runs of the extracted bank) |
 | onilck: cold_start | `model.coldstart_us` | ≤ 20 us | 11.62 | 14.45 | 14.45 | typical, slow, fast | met | model (parameters from transistor runs of the extracted bank) |
 | onilck: relock | `model.relock_cycles` | ≤ 24 cycles | 22 | 23 | 23 | typical, slow, fast | met | model (parameters from transistor runs of the extracted bank) |
 | onilck: power | `loop.power_mw` | ≤ 18 mW | 10.26 | 10.26 | 10.26 | typical | met | transistors, the drawn bank extracted (other blocks schematic) |
-| onilck: lock_typical | `loop.wander_ps` | ≤ 3 ps | 1.859 | 1.859 | 1.859 | typical | met | transistors, the drawn bank extracted (other blocks schematic) |
-| onilck: lock_corners | `loop.wander_ps` | ≤ 3 ps | 1.259 | 1.859 | 1.859 | typical, slow, fast | met | transistors, the drawn bank extracted (other blocks schematic) |
-| onilck: agreement | `loop.agree_pct` | ≤ 20 % | 7.602 | 7.602 | 11.11 | typical, slow, fast | met | model against transistors, the drawn bank extracted (other blocks schematic) |
+| onilck: lock_typical | `loop.wander_ps` | ≤ 3 ps | 1.89 | 1.89 | 1.89 | typical | met | transistors, the drawn bank extracted (other blocks schematic) |
+| onilck: lock_corners | `loop.wander_ps` | ≤ 3 ps | 1.259 | 1.89 | 1.89 | typical, slow, fast | met | transistors, the drawn bank extracted (other blocks schematic) |
+| onilck: agreement | `loop.agree_pct` | ≤ 20 % | 7.533 | 7.533 | 11.11 | typical, slow, fast | met | model against transistors, the drawn bank extracted (other blocks schematic) |
 | onilck: logic_bench | `logic.failures` | ≤ 0 checks | 0 | 0 | 0 | typical | met | RTL (Icarus, cocotb) |
-| onilck: logic_cases | `logic.cases` | ≥ 5 cases | 77 | 77 | 77 | typical | met | RTL (Icarus, cocotb) |
+| onilck: logic_cases | `logic.cases` | ≥ 5 cases | 83 | 83 | 83 | typical | met | RTL (Icarus, cocotb) |
 | onilck: logic_reset | `logic.reset_unknowns` | ≤ 0 bits | 0 | 0 | 0 | typical | met | RTL (Icarus, cocotb) |
-| onilck: slack_setup | `flow.setup_slack_ns` | ≥ 0 ns | 0.4329 | 0.4329 | 0.4329 | typical | met | routed netlist (OpenROAD flow) |
-| onilck: slack_hold | `flow.hold_slack_ns` | ≥ 0 ns | 0.1037 | 0.1037 | 0.1037 | typical | met | routed netlist (OpenROAD flow) |
+| onilck: slack_setup | `flow.setup_slack_ns` | ≥ 0 ns | 0.327 | 0.327 | 0.327 | typical | met | routed netlist (OpenROAD flow) |
+| onilck: slack_hold | `flow.hold_slack_ns` | ≥ 0 ns | 0.1152 | 0.1152 | 0.1152 | typical | met | routed netlist (OpenROAD flow) |
 | onilck: route_clean | `flow.violations` | ≤ 0 violations | 0 | 0 | 0 | typical | met | routed netlist (OpenROAD flow) |
 | bank_inj: bank_dnl | `bank.dnl_lsb` | ≤ 0.5 LSB | 0.03556 | 0.04009 | 0.04592 | typical, slow, fast | met | extracted layout (bank_inj alone) |
 

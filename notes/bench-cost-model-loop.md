@@ -199,11 +199,39 @@ seeded runs to read.
 ## What would reach the third
 
 A pulsed deck costs about twice the free run a simulated ns, and its count of pulses (27 at the
-model bench, 13 at the loop bench) times the loop's spacing is most of both benches. The lever left
-is the pulse generator's cost in the long runs (its 129 instances evaluated at every step, at rest
-between pulses): for example the scan's pulses replayed into the tank's injection input from one
-short pulse_gen run at the same load. That changes how the pulse meets the tank (the source's
-impedance against pulse_gen's output stage, the switch's Miller coupling back into inj), so it
-would need its own comparison of pull curves at the three corners before any figure stands on it;
-and the figures of the logic around the model would then move by their dither (above), which
-needs several seeded runs to judge.
+model bench, 13 at the loop bench) times the loop's spacing is most of both benches; most of a
+pulsed deck's time is device loading, pulse_gen's 129 instances about as much as the tank with its
+loads. Replaying the scan's pulses into bank_inj's and inj_pair's inputs from one short pulse_gen
+run would put an ideal source between two of the IP's analog blocks, which the specification rules
+out for its benches; that lever is not open. No cut of the cost to a third was found that leaves the
+figures within their bounds (3 % for track_bw, drift_bw and jitter, 0.5 us for the cold start):
+the attempts above are the record (a 10 ps step, fewer placements, a shorter spacing, one deck for
+both injections, fewer noise kicks, a shorter free run).
+
+## Further decks on idle cores (f148c19)
+
+The cost stays; the wall time a bench takes when the machine has cores to spare falls. signoff runs
+as many benches side by side as the machine has cores and gives each one; when fewer are left (at
+the end of its spec check, and in a fault's rerun of the model bench, whose corners signoff ran one
+after another in the sign-off run of 7dd6d7a: slow 07:19:47 to 07:27:16, typical to 07:34:58, fast to
+about 07:42, 1399 s for the faults of which those were most) the cores stand idle. Since f148c19 a
+bench's pool of independent decks is up to three wide under signoff (ngspice.deck_pool): its first
+ngspice starts at once, on the core signoff gives it, and each further one waits until the kernel's
+count of runnable tasks (the fourth field of its loadavg) leaves a core idle (ngspice.spare_slot, with tests); the
+model bench's noise decks run beside its pull decks (at the pull point, known once the logic's
+calibration has located it). No deck reads another's run, so the figures do not depend on how many
+run at once: the model bench at typical on f148c19 (`signoff sim signoff/onilck.toml model --corner
+typical`, the machine otherwise about idle) printed every figure of the sign-off run of 7dd6d7a's
+(one deck at a time) to every printed digit, in 187.3 s of wall time and 466.8 core-seconds (463.2
+user, 3.7 sys), against about 580 s one deck at a time. Its critical path is then caps and pd,
+the varactor's chain in three parts, the trim, the logic's locate, the kick's coarse and dense scans
+(75.5 and 54.4 s) and the logic around the model; the noise decks (87.9 s) and the switch's scans
+run beside them. On a 2-core machine nothing changes: no core is idle.
+
+In the sign-off run of f148c19 (`.ci/run` on a fresh clone with an empty HOME) the faults took
+528 s of wall time, against 1399 s in the run of 7dd6d7a, the tree before it, whose decks ran one
+at a time: the model bench's rerun on the patched copy ran slow (08:03:08 to 08:06:01) and typical
+(to 08:08:46) side by side and fast after slow (to 08:11:49), each with its further decks on the
+idle cores. The spec check took 1000 s (999 before); every figure of spec/values.csv, every sample
+included, was the same as in the run of 7dd6d7a. CI: 26 min 54 s and 120.5 core-minutes, against
+41 min 26 s and 116.5 (notes/ci-budget.md).

@@ -552,3 +552,22 @@
   directly (track_bw +3.5 % at 10 ps) or the logic's dithering figures (drift_bw -2.4 to -3.7 %,
   cold start +1.3 us for a 7 ppm change of the free run's period; jitter +3.8 % at slow with 16
   noise kicks instead of 24). The note says what was tried.
+
+## The second circuit fault, and further decks on idle cores (7dd6d7a, f148c19)
+
+- `.ci/run` on a fresh clone of 7dd6d7a with an empty HOME, beside the shared lock (`/usr/bin/time`
+  around it; this machine, 8 cores): 41 min 26 s, 116.5 core-minutes (115.1 user + 1.4 sys), exit 0,
+  both SIGNOFF PASS (24 of 24 spec items, 5 of 5 faults); onilck's spec check 999 s, its faults
+  1399 s. The new fault, pulse_gen's kick-width resistor drawn square (fails = "spec:relock"), reruns
+  the model bench at every corner, and signoff ran them one deck at a time a bench: slow 07:19:47 to
+  07:27:16, typical to 07:34:58, fast to about 07:42, over the 30 minutes.
+- f148c19 lets a bench's further decks take idle cores (ngspice.deck_pool, ngspice.spare_slot;
+  notes/bench-cost-model-loop.md, "Further decks on idle cores") and runs the model bench's noise
+  decks beside its pull decks. `.ci/run` on a fresh clone of f148c19, the same way: 26 min 54 s,
+  120.5 core-minutes (119.0 user + 1.4 sys), exit 0, both SIGNOFF PASS; spec 1000 s, faults 528 s
+  (the model bench's rerun: slow 08:03:08 to 08:06:01 and typical to 08:08:46 side by side, fast
+  08:06:01 to 08:11:49); 604 tests. Every figure of both runs' spec/values.csv the same, every
+  sample included. The order of the benches in signoff/onilck.toml (model and loop before tuning
+  since f148c19) did not change which started first: signoff ran tuning's three corners among its
+  first eight jobs in both runs, and the loop at fast started when the first of them ended (07:49:00
+  in the run of f148c19), so the spec check took as long.
