@@ -31,7 +31,7 @@ the model of the pulled oscillator is Python.
 
 Every row of both locked limits files, from the sign-off run of commit f148c19 (`.ci/run` on a
 fresh clone with an empty HOME, beside the shared lock, which runs `signoff run` on
-signoff/bank_inj.toml and signoff/onilck.toml; the commits after it change docs and notes only).
+signoff/bank_inj.toml and signoff/onilck.toml; the commits after it change docs, notes and comments only).
 Verdicts: bank_inj SIGNOFF PASS; onilck SIGNOFF PASS (lock passed; 24 of 24 spec items met; 5 of 5
 faults caught). `signoff` is the project's sign-off tool and a tool the
 project needs; only its last line SIGNOFF PASS is signed off. "Extracted" means bank_inj's extracted
