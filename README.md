@@ -285,13 +285,16 @@ the sign-off run of e645b61 (the coil at Q 11 at every corner; their titles name
 redrawn from this one. The logic bench's cases carry the parameters of this design's model bench
 at each corner as it stood on db26136 (tests/cases/, written by tools/logic_cases.py from `python3
 benches/model.py --corner C` outside signoff on the tree of db26136, the tank with inj_pair and the
-kick measured; not rewritten from this run's switch). 29 of its 83 cases are sequence cases, and
-23 of those run the paths back to lock (docs/logic.md, "The recovery cases": a new search after
+kick measured; not rewritten from this run's switch). 26 of its 83 cases in this run are sequence cases,
+most of which run the paths back to lock (docs/logic.md, "The recovery cases": a new search after
 lock at each corner, a loss in BANK and in a slip, track_start in BANK and while locked (at other
-codes and at the locked ones), the slip in the varactor's flat part, the overrides (POL's from reset
+codes and at the locked ones; since the run, track_same_loss_typical too, with a loss in the ALIGN
+that track_start enters: `python3 benches/logic.py --only track_same_loss_typical` on 3bf0a16 passed,
+the loss unseen, since ALIGN's divider reset waits for a reference edge, and the lock back at the
+chosen zero 1138 cycles after it), the slip in the varactor's flat part, the overrides (POL's from reset
 and while locked), seq_en, SLOW's time-out and the restart after it, the restart after a loss of
-lock at typical and slow, and a loss 200 cycles after lock at each corner, with a second loss just
-after the hand-over at fast). cal_fail is read for each of its causes:
+lock at typical and slow, and, among the relock cases, a loss 200 cycles after lock at each corner, with a second loss
+just after the hand-over at fast). cal_fail is read for each of its causes:
 calfail (a target below the range), calfail_high (above it), calfail_dead (an oscillator that never
 starts) and calfail_rail (a DAC rail in pull-in); BANK's time-out is reached only on the planted
 fault logic_search_abort. Thirteen listed checks of ten cases are not counted

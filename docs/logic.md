@@ -478,7 +478,7 @@ cases at once (WORKERS), one Icarus process each.
 
 ### The recovery cases
 
-Twenty-six cases are of kind "sequence" (track_same_typical, pol_ovr_coldstart_typical and
+Twenty-seven cases are of kind "sequence" (track_same_typical, pol_ovr_coldstart_typical and
 relock_soon_handover_fast came with the repairs of "The run on ef61565", below, which gives this tree's figures of the rows that moved:
 track_locked_typical, track_locked_late_typical and pol_ovr_locked_typical among these). Seventeen
 run the paths back to lock (each case's "note"
@@ -592,6 +592,7 @@ relock_soon_typical relock_soon_slow relock_soon_fast` on the tree of 456dae8, b
 | pol_ovr_coldstart_typical (the override at pol 0 from reset) | pass: 1797 cycles (this seed's pull-in ends at pol 0's zero) | pass: 1955 cycles, one slip from the kick's zero |
 | relock_soon_fast / _slow / _typical (the first loss 200 cycles after lock) | MISS: locked back 363 cycles after the first return (limit 300) / pass / pass (171) | pass: 171 cycles after every return at the three corners; worst relock 20 / 18 / 21 cycles |
 | relock_soon_handover_fast (a second loss just after the first return's hand-over) | MISS: locked 363 cycles after the last return (limit 300); `--only relock_soon_handover_fast` on ef61565 with `--rtl DIR`: failures = 1 | pass: 171 cycles |
+| track_same_loss_typical (track_same_typical with a 50-cycle loss 1 cycle into the ALIGN that track_start enters; written after the sign-off run of f148c19) | not run | pass (`python3 benches/logic.py --only track_same_loss_typical` on 3bf0a16): the loss is never seen (ref_lost low: ALIGN's divider reset is released only at a reference edge, so div is held and the logic, clocked by the reference, stands still with its codes); at the return ALIGN ends, POL and SLOW follow, locked 1138 cycles after the loss at bank 32, pol 1, no RELOCK, no new search |
 
 The rows of the tables of "The run on 8ce20c5" that moved (the others read the same): the
 cold starts' offsets, since locked now stands on the medium gear's mean code (the typical

@@ -134,3 +134,16 @@ returns next to the kick's unstable zero can move by some cycles either way), dr
 The transistor loop deck starts by track_start from BIAS, which goes straight to SLOW as before (the
 d_cosim smoke test reads the same outputs); where its run reaches LOCKED after the medium gear, its
 code is centred there too. The loop bench was not run.
+
+## A loss in the ALIGN that track_start enters (track_same_loss_typical)
+
+Written after the sign-off run of f148c19, so that the new path from LOCKED through ALIGN has a
+case with a reference loss in it: track_same_typical's writes, and a 50-cycle loss 1 cycle into the
+sequence's second ALIGN. `python3 benches/logic.py --only track_same_loss_typical` on 3bf0a16:
+pass. The loss is never seen (ref_lost stays low through it): ALIGN holds the divider in reset
+until pulse_gen releases it at a reference edge, so div makes no edge for the loss detector to count,
+and the logic, clocked by the reference, stands still with its codes. At the return ALIGN ends, the
+polarity test and SLOW follow, and the sequence locks 1138 cycles after the loss's first cycle at
+bank 32, pol 1, with no RELOCK and no new search. The kick does not act for such a loss; the switch
+and the polarity test bring the tank back, as after track_start without a loss. A loss in the ALIGN
+of a cold start or of a return is the same path and has no case of its own.
