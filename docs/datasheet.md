@@ -265,7 +265,7 @@ signoff's, copied).
 
 <!-- results table: begin (written by docs/datasheet_table.py from a sign-off run; do not edit) -->
 
-From the sign-off run of commit f148c19 (.ci/run on a fresh clone with an empty HOME, beside the shared lock): signoff's spec/values.csv, spec/table.md and report.json of each configuration (written by docs/datasheet_table.py). min and max are over every corner (and mismatch sample) measured; typ is the typical corner's value (with mismatch samples: their median). — : no value in the run.
+From the sign-off run of commit cd8c5ad (.ci/run on a fresh clone with an empty HOME, beside the shared lock): signoff's spec/values.csv, spec/table.md and report.json of each configuration (written by docs/datasheet_table.py). min and max are over every corner (and mismatch sample) measured; typ is the typical corner's value (with mismatch samples: their median). — : no value in the run.
 
 Verdicts of the run: onilck: SIGNOFF PASS; bank_inj: SIGNOFF PASS.
 
@@ -292,7 +292,7 @@ Verdicts of the run: onilck: SIGNOFF PASS; bank_inj: SIGNOFF PASS.
 | onilck: lock_corners | `loop.wander_ps` | ≤ 3 ps | 1.259 | 1.89 | 1.89 | typical, slow, fast | met | transistors, the drawn bank extracted (other blocks schematic) |
 | onilck: agreement | `loop.agree_pct` | ≤ 20 % | 7.533 | 7.533 | 11.11 | typical, slow, fast | met | model against transistors, the drawn bank extracted (other blocks schematic) |
 | onilck: logic_bench | `logic.failures` | ≤ 0 checks | 0 | 0 | 0 | typical | met | RTL (Icarus, cocotb) |
-| onilck: logic_cases | `logic.cases` | ≥ 5 cases | 83 | 83 | 83 | typical | met | RTL (Icarus, cocotb) |
+| onilck: logic_cases | `logic.cases` | ≥ 5 cases | 84 | 84 | 84 | typical | met | RTL (Icarus, cocotb) |
 | onilck: logic_reset | `logic.reset_unknowns` | ≤ 0 bits | 0 | 0 | 0 | typical | met | RTL (Icarus, cocotb) |
 | onilck: slack_setup | `flow.setup_slack_ns` | ≥ 0 ns | 0.327 | 0.327 | 0.327 | typical | met | routed netlist (OpenROAD flow) |
 | onilck: slack_hold | `flow.hold_slack_ns` | ≥ 0 ns | 0.1152 | 0.1152 | 0.1152 | typical | met | routed netlist (OpenROAD flow) |

@@ -571,3 +571,9 @@
   since f148c19) did not change which started first: signoff ran tuning's three corners among its
   first eight jobs in both runs, and the loop at fast started when the first of them ended (07:49:00
   in the run of f148c19), so the spec check took as long.
+- cd8c5ad (f148c19 with one logic case more, track_same_loss_typical; 84 cases): `.ci/run` on a
+  fresh clone with an empty HOME, beside the shared lock, this machine (8 cores): 21 min 25 s,
+  94.2 core-minutes (93.0 user + 1.1 sys), exit 0, both SIGNOFF PASS (24 of 24 spec items, 5 of 5
+  faults); spec 750 s, faults 458 s; 604 tests. Every row of spec/values.csv the same as in the
+  sign-off run of f148c19. The same work took 26 min 54 s and 120.5 core-minutes on f148c19 in an
+  earlier session: the machine's speed, not the tree, moved the time.
