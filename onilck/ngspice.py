@@ -163,6 +163,7 @@ def core_idle(cores: int | None = None, loadavg: Path = Path("/proc/loadavg")) -
 _SLOTS = threading.Condition()
 _RUNNING = [0]           # ngspice processes of this bench running now (spare_slot)
 SPARE_POLL_S = 0.5       # how often a further deck looks for an idle core
+CLOSE_WAIT_S = 60        # how long a Session's process may take to end after its quit
 
 
 class spare_slot:
@@ -351,6 +352,10 @@ class Session:
         check_log(text, self.deck, needs)
         return text
 
+    def _drain(self) -> None:
+        for line in self.proc.stdout or ():
+            self.log.write(line)
+
     def close(self) -> None:
         if self.proc.returncode is None:
             try:
@@ -358,12 +363,15 @@ class Session:
                 self.proc.stdin.close()
             except OSError:
                 pass
-            for line in self.proc.stdout or ():
-                self.log.write(line)
+            # its last output is read beside the wait, so that a process that neither ends nor
+            # closes its output is killed at CLOSE_WAIT_S and does not hold the bench
+            drain = threading.Thread(target=self._drain, daemon=True)
+            drain.start()
             try:
-                _, cpu_s = _wait_timed(self.proc, 60)
+                _, cpu_s = _wait_timed(self.proc, CLOSE_WAIT_S)
             except subprocess.TimeoutExpired:
                 cpu_s = float("nan")
+            drain.join(CLOSE_WAIT_S)
             _record_time(self.deck, time.monotonic() - self.started, cpu_s)
         for line in self.proc.stdout or ():
             self.log.write(line)

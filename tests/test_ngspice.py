@@ -111,3 +111,24 @@ def test_each_deck_time_is_recorded_and_printed(capsys, tmp_path):
     assert got[0]["deck"].endswith("caps/caps.sp")
     err = capsys.readouterr().err
     assert "caps/caps.sp: 5.0 s wall, 5.0 s CPU" in err and "pd/pd.sp: 1.0 s wall, 0.5 s CPU" in err
+
+
+def test_a_session_whose_process_does_not_end_after_quit_is_killed(tmp_path, monkeypatch):
+    # a stand-in for ngspice that answers each echo, then neither ends nor closes its output at quit
+    fake = tmp_path / "stuck-ngspice"
+    fake.write_text(f"#!{sys.executable}\nimport sys, time\n"
+                    "for line in sys.stdin:\n"
+                    "    if line.startswith('echo '):\n"
+                    "        print(line[5:].strip(), flush=True)\n"
+                    "time.sleep(120)\n")
+    fake.chmod(0o755)
+    (tmp_path / "h.spice").write_text("* no kit\n")
+    run = ngspice.Run("typical", tmp_path / "h.spice", None, tmp_path, 1.2, 27.0)
+    monkeypatch.setattr(ngspice, "CLOSE_WAIT_S", 1.0)
+    started = time.monotonic()
+    with ngspice.Session(run, "stuck", "", levels=[], cells=[], program=str(fake)) as s:
+        assert s.command(["echo x"]) == "x\n"
+    assert time.monotonic() - started < 20          # not its 120 s
+    assert s.proc.returncode == -9                  # killed
+    entry = ngspice.DECK_TIMES[-1]
+    assert entry["deck"].endswith("stuck.sp") and entry["cpu_s"] != entry["cpu_s"]   # no CPU figure
