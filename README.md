@@ -415,12 +415,13 @@ printed digit, in 22 min 14 s and 24.5 core-minutes; `make loop` was not run on 
 this design (the loop bench outside signoff on 464aac4 at typical and slow is in docs/loop.md and
 notes/loop-dac-preset.md, on 03b7824 at fast in notes/loop-period-error.md).
 
-CI time: `.ci/run` on a fresh clone of commit cd8c5ad with an empty HOME, beside the shared lock,
-took 21 min 25 s on 8 cores and 94.2 core-minutes (user plus sys, `/usr/bin/time` around `.ci/run`:
-93.0 + 1.1 min), exit 0: bank_inj SIGNOFF PASS and onilck SIGNOFF PASS (onilck's spec check 750 s,
-its five faults 458 s after it; 604 tests; every spec row's figure as in the sign-off run of
-f148c19, 84 logic cases); within the 30 minutes on 8 cores and 160 core-minutes
-that the project aims at; on a 2-core machine that is about 47 minutes of both cores. The same
+CI time: `.ci/run` on a fresh clone of commit 0bf8e79 with an empty HOME, beside the shared lock,
+took 21 min 36 s on 8 cores and 94.7 core-minutes (user plus sys, `/usr/bin/time` around `.ci/run`:
+93.6 + 1.1 min), exit 0: bank_inj SIGNOFF PASS and onilck SIGNOFF PASS (onilck's spec check 752 s,
+its five faults 470 s after it; 605 tests; every row's minimum, typical and maximum as in the
+datasheet's table from the run of cd8c5ad, and as in the sign-off run of f148c19 but the 84 logic
+cases); within the 30 minutes on 8 cores and 160 core-minutes
+that the project aims at; on a 2-core machine that is about 48 minutes of both cores. The same
 work on f148c19 (one logic case fewer) took 26 min 54 s and 120.5 core-minutes on this machine in
 an earlier session, with the same figures: the machine's speed moves these times. The fault on a
 model row reruns the model bench at every corner (signoff ran two of its corners at once, then the

@@ -577,3 +577,7 @@
   faults); spec 750 s, faults 458 s; 604 tests. Every row of spec/values.csv the same as in the
   sign-off run of f148c19. The same work took 26 min 54 s and 120.5 core-minutes on f148c19 in an
   earlier session: the machine's speed, not the tree, moved the time.
+- 0bf8e79 (cd8c5ad with a Session's teardown that kills a process which does not end after quit;
+  605 tests): the same way, 21 min 36 s, 94.7 core-minutes (93.6 user + 1.1 sys), exit 0, both
+  SIGNOFF PASS; spec 752 s, faults 470 s. The datasheet table written from this run is the one
+  written from cd8c5ad's, row for row.
