@@ -37,7 +37,10 @@ ROOT = Path(__file__).resolve().parent.parent
 BEGIN = "<!-- results table: begin (written by docs/datasheet_table.py from a sign-off run; do not edit) -->"
 END = "<!-- results table: end -->"
 COLUMNS = ("row", "where", "value", "unit", "netlist")
-DEFAULT_CONFIGS = {"onilck": "build/signoff/onilck", "bank_inj": "build/signoff/bank_inj"}
+DEFAULT_CONFIGS = {"onilck": "build/signoff/onilck", "bank_inj": "build/signoff/bank_inj",
+                   "inj_pair": "build/signoff/inj_pair"}
+# the benches of a drawn cell judged alone, and their cell
+ALONE = {"bank": "bank_inj", "kick": "inj_pair"}
 VERDICTS = {"pass": "met", "fail": "FAILED", "error": "FAILED (could not run)"}
 
 
@@ -121,20 +124,22 @@ def drawn_cells(path: Path) -> set[str]:
 
 def source(bench: str, drawn: set[str], netlists: set[str], figure: str = "") -> str:
     """Where a row's figure comes from, by its bench (the datasheet's rule); the loop bench's
-    agreement figure compares the model with the transistors."""
-    bank = "bank_inj" in drawn
+    agreement figure compares the model with the transistors. The drawn cells (those the
+    configuration gives a layout key) are named, in a fixed order."""
+    named = " and ".join(sorted(drawn))
     if figure == "loop.agree_pct":
         return "model against " + source("loop", drawn, netlists)
     if bench == "model":
-        return ("model (parameters from transistor runs of the extracted bank)" if bank
+        return (f"model (parameters from transistor runs, {named} extracted)" if drawn
                 else "model (parameters from schematic transistor runs)")
     if bench in ("tuning", "loop", "buffer"):
-        return ("transistors, the drawn bank extracted (other blocks schematic)" if bank
+        return (f"transistors, {named} extracted (other blocks schematic)" if drawn
                 else "transistors, schematic (estimated wire loads)")
     if bench == "pd":
         return "schematic (bbpd alone)"
-    if bench == "bank":
-        return "extracted layout (bank_inj alone)" if netlists <= {"layout"} and netlists else "schematic (bank_inj alone)"
+    if bench in ALONE:
+        cell = ALONE[bench]
+        return f"extracted layout ({cell} alone)" if netlists <= {"layout"} and netlists else f"schematic ({cell} alone)"
     if bench == "logic":
         return "RTL (Icarus, cocotb)"
     if bench == "flow":
@@ -235,7 +240,7 @@ def main(argv: list[str] | None = None) -> int:
     p = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     p.add_argument("--run", required=True, help="names the sign-off run (its command and commit)")
     p.add_argument("--config", action="append", metavar="NAME=FOLDER",
-                   help="a configuration and its run folder (default: onilck and bank_inj under build/signoff/)")
+                   help="a configuration and its run folder (default: onilck, bank_inj and inj_pair under build/signoff/)")
     p.add_argument("--datasheet", default=str(ROOT / "docs" / "datasheet.md"))
     args = p.parse_args(argv)
     try:

@@ -143,10 +143,15 @@ def test_the_drawn_bank_changes_the_source(tmp_path):
     mod = module()
     run = make_run(tmp_path, layout=True)
     text = mod.table("run", {"demo": run}, root=tmp_path)
-    assert cells(text, "range_low")[8] == "transistors, the drawn bank extracted (other blocks schematic)"
-    assert cells(text, "track_bw")[8] == "model (parameters from transistor runs of the extracted bank)"
+    assert cells(text, "range_low")[8] == "transistors, bank_inj extracted (other blocks schematic)"
+    assert cells(text, "track_bw")[8] == "model (parameters from transistor runs, bank_inj extracted)"
     assert mod.source("bank", set(), {"layout"}) == "extracted layout (bank_inj alone)"
     assert mod.source("bank", set(), {"schematic"}) == "schematic (bank_inj alone)"
+    assert mod.source("kick", set(), {"layout"}) == "extracted layout (inj_pair alone)"
+    # two drawn cells, named in one order whatever the order given
+    both = "transistors, bank_inj and inj_pair extracted (other blocks schematic)"
+    assert mod.source("tuning", {"inj_pair", "bank_inj"}, set()) == both
+    assert mod.source("tuning", {"bank_inj", "inj_pair"}, set()) == both
     assert mod.source("loop", set(), set(), "loop.agree_pct") == \
         "model against transistors, schematic (estimated wire loads)"
     with pytest.raises(mod.TableError):
