@@ -76,6 +76,15 @@ loop: all
 loop-relock: all
 	PATH=$(VENV)/bin:$$PATH $(PY) benches/model.py --loop-relock --corner $(CORNER)
 
+# inj_pair's schematic beside its extraction at one corner (benches/pair_views.py): the kick's and the
+# switch's pull as the model bench measures them, both views at the extraction's codes, side by side
+# (2 ngspice a view), in one table (build/run/CORNER-views/table.txt). Fails while the extraction is not
+# built. PAIR_VIEWS_FLAGS="--same-views" tests the command itself (both columns the schematic). Not part of check.
+PAIR_VIEWS_FLAGS ?=
+.PHONY: pair-views
+pair-views: all
+	PATH=$(VENV)/bin:$$PATH $(PY) benches/pair_views.py --corner $(CORNER) $(PAIR_VIEWS_FLAGS)
+
 # The free-running frequency at 0, 27 and 100 C at fixed codes (the typical corner's devices and
 # supply): the drift the tracker must follow after calibration (the logic bench's ramp cases).
 temperature: all

@@ -4,7 +4,9 @@ Under signoff (a command bench) the environment names the corner's header ($SIGN
 models, .temp and .param vdd), the cells as signoff simulates them ($SIGNOFF_NETLIST) and a run
 folder ($SIGNOFF_DIR). Outside signoff, `Run.here(corner)` takes benches/corners/CORNER.spice, the
 cells as signoff simulates them (circuits/CELL.sp, or the extracted netlist that signoff/onilck.toml
-names for a drawn cell: cell_files) and build/run/CORNER/. Either way a deck's body is written into the run
+names for a drawn cell: cell_files) and build/run/CORNER/; a Run's `schematic` names drawn cells to
+take from circuits/CELL.sp all the same (the comparison of a drawn cell's two views,
+benches/pair_views.py; never under signoff). Either way a deck's body is written into the run
 folder with the header, the cells and the levels above them, run in batch mode, and its log is
 checked: any ngspice error, or a measure a caller needs that failed, raises SimulationFailed.
 """
@@ -99,11 +101,16 @@ def header_sets(header: Path, name: str) -> bool:
 CONFIG = ROOT / "signoff" / "onilck.toml"
 
 
-def cell_files(cells: list[str] = CELLS, config: Path = CONFIG) -> list[Path]:
+def cell_files(cells: list[str] = CELLS, config: Path = CONFIG, schematic: tuple[str, ...] = ()) -> list[Path]:
     """The file each cell is simulated from outside signoff, as signoff simulates it: the extracted
     netlist that the configuration's [[cell]] entry names for a drawn cell (its `extracted` key),
-    else circuits/CELL.sp. SimulationFailed if a named extracted netlist has not been built (make
-    extracted) or the configuration cannot be read."""
+    else circuits/CELL.sp. schematic: cells taken from circuits/CELL.sp whatever the configuration
+    says (a drawn cell's schematic beside its extraction: benches/pair_views.py). SimulationFailed if
+    a named extracted netlist has not been built (make extracted), the configuration cannot be read,
+    or schematic names a cell that is not one of CELLS."""
+    unknown = [c for c in schematic if c not in CELLS]
+    if isinstance(schematic, str) or unknown:
+        raise SimulationFailed(f"schematic names {unknown or [schematic]}: not cells of {CELLS}")
     try:
         entries = tomllib.loads(config.read_text()).get("cell", [])
     except (OSError, tomllib.TOMLDecodeError) as err:
@@ -111,7 +118,7 @@ def cell_files(cells: list[str] = CELLS, config: Path = CONFIG) -> list[Path]:
     extracted = {e["name"]: ROOT / e["extracted"] for e in entries if "extracted" in e}
     files = []
     for cell in cells:
-        path = extracted.get(cell, ROOT / "circuits" / f"{cell}.sp")
+        path = ROOT / "circuits" / f"{cell}.sp" if cell in schematic else extracted.get(cell, ROOT / "circuits" / f"{cell}.sp")
         if not path.is_file():
             shown = path.relative_to(ROOT) if path.is_relative_to(ROOT) else path.name
             raise SimulationFailed(f"{cell}: {shown} is missing (make all builds it)")
@@ -200,6 +207,8 @@ class Run:
     folder: Path
     vdd: float
     temp: float
+    config: Path = CONFIG                  # outside signoff: the configuration cell_files reads
+    schematic: tuple[str, ...] = ()        # outside signoff: drawn cells taken from circuits/ (cell_files)
 
     @classmethod
     def from_env(cls, corner: str | None = None) -> "Run":
@@ -229,9 +238,12 @@ class Run:
         if not header_sets(self.header, "coil_q"):
             lines.append(f".param coil_q={COIL_Q_DEFAULT}")
         if self.netlist is not None:
+            if self.schematic:
+                raise SimulationFailed(f"under signoff every cell comes from {self.netlist.name}: "
+                                       f"no cell can be taken from its schematic ({list(self.schematic)})")
             lines.append(f'.include "{self.netlist}"')
         else:
-            lines += [f'.include "{path}"' for path in cell_files(cells)]
+            lines += [f'.include "{path}"' for path in cell_files(cells, self.config, self.schematic)]
         lines += [f'.include "{ROOT / "circuits" / (level + ".sp")}"' for level in levels]
         return "\n".join(lines)
 

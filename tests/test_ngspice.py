@@ -44,6 +44,35 @@ def test_a_garbled_or_missing_configuration_fails(tmp_path):
         ngspice.cell_files(["coil"], tmp_path / "absent.toml")
 
 
+def test_a_drawn_cell_named_schematic_comes_from_circuits_and_the_run_carries_it(tmp_path):
+    built = tmp_path / "bank_extracted.spice"
+    built.write_text(".subckt bank_inj a b\n.ends\n")
+    cfg = config(tmp_path, f'[[cell]]\nname = "bank_inj"\nextracted = "{built}"\n')
+    assert ngspice.cell_files(["coil", "bank_inj"], cfg, schematic=("bank_inj",)) == [
+        ROOT / "circuits" / "coil.sp", ROOT / "circuits" / "bank_inj.sp"]
+    # the Run's field reaches every deck it writes (the Params' decks are Run.simulate's)
+    header = tmp_path / "h.spice"
+    header.write_text(".param vdd=1.2\n.temp 27\n")
+    run = ngspice.Run("t", header, None, tmp_path, 1.2, 27.0, config=cfg)
+    assert f'"{built}"' in run.includes(levels=[], cells=["bank_inj"])
+    import dataclasses
+    sub = dataclasses.replace(run, folder=tmp_path / "sub", schematic=("bank_inj",))
+    text = sub.includes(levels=[], cells=["bank_inj"])
+    assert f'"{ROOT / "circuits" / "bank_inj.sp"}"' in text and str(built) not in text
+
+
+def test_schematic_naming_no_cell_fails_and_under_signoff_it_is_refused(tmp_path):
+    with pytest.raises(SimulationFailed, match="inj_par"):
+        ngspice.cell_files(["coil"], config(tmp_path, ""), schematic=("inj_par",))
+    with pytest.raises(SimulationFailed):
+        ngspice.cell_files(["coil"], config(tmp_path, ""), schematic="inj_pair")
+    header = tmp_path / "h.spice"
+    header.write_text(".param vdd=1.2\n.temp 27\n")
+    run = ngspice.Run("t", header, tmp_path / "cells.spice", tmp_path, 1.2, 27.0, schematic=("inj_pair",))
+    with pytest.raises(SimulationFailed, match="under signoff"):
+        run.includes()
+
+
 def test_the_project_configuration_names_the_drawn_bank():
     files = ngspice.cell_files()
     assert files[ngspice.CELLS.index("bank_inj")] == ROOT / "build" / "layout" / "bank_inj_merged.spice"
