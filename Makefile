@@ -79,7 +79,8 @@ loop-relock: all
 # inj_pair's schematic beside its extraction at one corner (benches/pair_views.py): the kick's and the
 # switch's pull as the model bench measures them, both views at the extraction's codes, side by side
 # (2 ngspice a view), in one table (build/run/CORNER-views/table.txt). Fails while the extraction is not
-# built. PAIR_VIEWS_FLAGS="--same-views" tests the command itself (both columns the schematic). Not part of check.
+# built. PAIR_VIEWS_FLAGS="--same-views" tests the command itself (both columns the schematic): with
+# --processes 1, 298 s wall and 596 core-seconds at typical on ce43e32 (docs/model.md). Not part of check.
 PAIR_VIEWS_FLAGS ?=
 .PHONY: pair-views
 pair-views: all

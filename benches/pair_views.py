@@ -35,7 +35,8 @@ go through the two paths (cell_files' extracted key, and its schematic argument)
 equal; it runs in build/run/C-views-same/.
 
 --processes N: each view's ngspice processes at once (default 2; the two views side by side run up
-to 2 N). Cost at typical with --same-views --processes 1: see docs/model.md ("The pair's two views").
+to 2 N). Cost with --same-views --processes 1 on the tree of ce43e32 (docs/model.md, "The pair's two
+views"): 298 s wall and 596 core-seconds at typical, 298 and 596 at slow, 318 and 636 at fast.
 """
 
 from __future__ import annotations

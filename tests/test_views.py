@@ -147,3 +147,66 @@ def test_a_view_refuses_a_garbled_or_missing_message():
     out = io.StringIO()
     pv.Channel(out, io.StringIO()).send("located", bank=3, code=9.5)
     assert out.getvalue().startswith(pv.MESSAGE) and json.loads(out.getvalue()[len(pv.MESSAGE):])["code"] == 9.5
+
+
+def test_both_views_scan_again_at_the_extractions_landing(tmp_path, monkeypatch):
+    """measure_view with the measurement and the logic faked: the extracted view sends the codes its
+    locate and its cold start found, and a rescan when the cold start lands more than DAC_TOL codes
+    off; the schematic view scans at the codes it is sent, and again where it is told."""
+    import dataclasses
+    sys.path.insert(0, str(ROOT / "benches"))
+    import pair_views as pv
+
+    @dataclasses.dataclass(frozen=True)
+    class FakeParams:
+        walk_s: float
+        pull: object = None
+
+        def to_dict(self):
+            return {"walk_s": self.walk_s}
+
+    calls = []
+
+    def measure(run, processes, log, locate, with_kick, var_codes):
+        bank, code = locate(None)
+        return FakeParams(20e-15), {"pull_point": {"bank": int(bank), "dac": int(round(code))}, "placeholders": {}}
+
+    def remeasure(run, params, record, bank, code, processes, log, with_kick):
+        calls.append((bank, code))
+        return params, dict(record, pull_point={"bank": int(bank), "dac": int(round(code))})
+
+    monkeypatch.setattr(pv.measure_params, "measure", measure)
+    monkeypatch.setattr(pv.measure_params, "remeasure_pull", remeasure)
+    monkeypatch.setattr(pv.measure_params, "zeros_record", lambda pull: [])
+
+    class Bench:
+        def __init__(self, landings):
+            self.landings = list(landings)
+
+        def cold_start(self, params, work):
+            bank, code = self.landings.pop(0)
+            return {}, {"bank": bank, "code": code, "pol": 1, "lock_zero_ps": -250.0, "e_lock_ps": -249.0}
+
+    out = io.StringIO()
+    run = pv.view_run("typical", "extracted", ROOT / "signoff" / "onilck.toml", tmp_path)
+    doc = pv.measure_view(run, "extracted", 1, pv.Channel(out, io.StringIO()),
+                          Bench([(32, 91.9), (32, 97.0), (32, 96.8)]), lambda s: None)
+    sent = [json.loads(line[len(pv.MESSAGE):]) for line in out.getvalue().splitlines()]
+    assert [(m["kind"], m["bank"], m["code"]) for m in sent] == [("located", 32, 91.9), ("final", 32, 97.0)]
+    assert sent[1]["rescan"] is True and calls == [(32, 97.0)]
+    assert doc["record"]["pull_point"] == {"bank": 32, "dac": 97} and doc["params"]["walk_s"] == 0.0
+    assert doc["record"]["landing_check"]["landed_after"] == [32, 96.8]
+    # within DAC_TOL codes: no rescan
+    calls.clear()
+    out = io.StringIO()
+    pv.measure_view(run, "extracted", 1, pv.Channel(out, io.StringIO()), Bench([(32, 91.9), (32, 93.5)]),
+                    lambda s: None)
+    assert json.loads(out.getvalue().splitlines()[1][len(pv.MESSAGE):])["rescan"] is False and calls == []
+    # the schematic view: the codes it is sent, whatever its own cold start finds
+    told = "\n".join(json.dumps(m) for m in ({"kind": "located", "bank": 33, "code": 79.6},
+                                             {"kind": "final", "bank": 33, "code": 80.2, "rescan": True})) + "\n"
+    run = pv.view_run("typical", "schematic", ROOT / "signoff" / "onilck.toml", tmp_path)
+    doc = pv.measure_view(run, "schematic", 1, pv.Channel(io.StringIO(), io.StringIO(told)),
+                          Bench([(30, 60.0), (30, 61.0)]), lambda s: None)
+    assert calls == [(33, 80.2)] and doc["record"]["pull_point"] == {"bank": 33, "dac": 80}
+    assert doc["record"]["view"]["inj_pair"] == "circuits/inj_pair.sp"

@@ -5,8 +5,8 @@ cycle. Its parameters (model.Params) are measured at each corner from short bloc
 (onilck/params.py, `measure(run)`), and the model bench (benches/model.py) runs the model from them.
 Under signoff the decks simulate bank_inj as the netlist extracted from its layout (onilck.toml's
 [[cell]] bank_inj: capacitance only, fingers merged, `make extracted`), the other blocks as
-schematics with estimated wire loads; outside signoff (`python3 benches/model.py`) they include
-circuits/bank_inj.sp, the schematic, which carries no wiring. The tables of the landing scan and the
+schematics with estimated wire loads; outside signoff (`python3 benches/model.py`) the same cells
+(onilck.ngspice.cell_files reads onilck.toml's [[cell]] keys). The tables of the landing scan and the
 Params below are of older runs on bank_inj's schematic with its estimated wire loads, each with its
 commit; the drawn bank's figures are under "On the drawn bank". Every figure the model bench prints
 is an estimate from the model, not a transistor measurement.
@@ -271,6 +271,62 @@ Params of these runs (c_fixed, c_bits, the law's error, a0, the delays) are not 
 file.
 notes/loop-drawn-bank-pulse-width.md has the runs before pulse_gen's and refd's changes on the drawn
 bank (cold start 26.7 us at slow with the RC-only width).
+
+## The pair's two views (benches/pair_views.py)
+
+`make pair-views CORNER=C` (`python3 benches/pair_views.py --corner C`, outside signoff only) prints
+inj_pair's figures of the pull on its schematic beside its extraction at one corner, with the
+difference (extracted less schematic), and writes them to build/run/C-views/table.txt and table.json
+with the command, the commit and each column's source. Each view is its own process and run folder
+(build/run/C-views/schematic, .../extracted) and measures the Params as the model bench does
+(onilck/params.py: caps, the varactor's law, detector, trim, divider, the switch's and the kick's
+scans with the free run), and nothing else: no noise decks, no relock, drift or jitter runs. The
+extracted view simulates every cell as onilck.toml has signoff simulate it, inj_pair from the netlist
+its [[cell]]'s `extracted` key names; the schematic view the same cells but inj_pair from
+circuits/inj_pair.sp (onilck.ngspice.cell_files' `schematic` argument, which a Run carries to every
+deck; under signoff it is refused). Without that key, or with its netlist not built, the command
+fails before any deck: there is no fallback to the schematic.
+
+Both views run their pull decks at the same codes, the extraction's: the extracted view finds where
+the logic's calibration lands on its law (the model bench's locate) and both scan at that bank and
+the nearest whole DAC code; where the extraction's cold start on its measured Params then lands
+another bank or more than DAC_TOL = 4 codes off, both scan once more at that landing. The views
+share those codes only (the command passes them from one process to the other). The cold starts run
+without the phase walk (no noise is measured), as the loop bench's.
+
+The rows (onilck/views.py, read from each view's model_params.json; a missing figure fails): the
+codes and the free-running frequency there (the free run's period); the pol the cold start reached
+and the switch's chosen zero it locked at (e, -250 ps for pol 1); the kick's stable zero in the
+switch's phase and its difference from the chosen zero (negative: before it); the kick's slope at its
+zero and the switch's at the chosen zero; the + and - peak pulls a pulse of the kick and of the switch
+(over the scanned samples); the kick's width at its port (vdd/2 to vdd/2, in the kick's scans).
+
+Until the drawn inj_pair lands, `--same-views` tests the command: the extracted column takes
+inj_pair's schematic through a temporary [[cell]] (extracted = "circuits/inj_pair.sp") in a copy of
+the configuration in build/run/C-views-same/, so the two columns go through the two paths and must
+be equal (the command fails otherwise). `make pair-views CORNER=C PAIR_VIEWS_FLAGS="--same-views
+--processes 1"` on the tree of ce43e32, one ngspice a view, the views side by side on a shared
+8-core machine: every row equal at each corner; 298 s wall and 596 core-seconds at typical (make's
+`/usr/bin/time`), 298 s and 596 at slow, 318 s and 636 at fast. With the default --processes 2 (up
+to four ngspice at once) the wall time is shorter; it was not run. On those runs (schematic, bank_inj
+extracted, the model's cold start for the chosen zero):
+
+| | typical | slow | fast |
+|---|---|---|---|
+| codes (bank, DAC), the calibration's landing | 32, 92 (91.95) | 27, 84 (84.54) | 36, 85 (85.43) |
+| free-running frequency there (GHz) | 2.000280 | 1.999839 | 1.997089 |
+| chosen zero (pol), the kick's zero less it (ps) | 1, -32.50 | 1, -4.23 | 1, -25.45 |
+| the kick's slope at its zero, the switch's at the chosen zero | 0.471, 0.342 | 0.344, 0.311 | 0.424, 0.345 |
+| the kick's peak pulls (ps) | +50.56 / -62.23 | +43.33 / -59.61 | +38.72 / -74.79 |
+| the switch's peak pulls (ps) | +10.31 / -26.83 | +13.41 / -18.25 | +10.19 / -33.37 |
+| the kick's width at its port (ps) | 102.64 | 131.76 | 81.35 |
+
+The model bench's own record at typical (`python3 benches/model.py --corner typical` on the same
+tree, two ngspice at once, its cold start with the measured phase walk) gives every one of these
+figures to the last digit of its JSON (onilck/views.py's figures on its model_params.json): the
+same codes, curves and zeros. The rescan at the extraction's landing did not occur at any of the
+three corners (the landings within 0.6 codes of the scanned point); it is tested with the
+measurement faked (tests/test_views.py).
 
 ## The two-zero scan on the current injection
 
