@@ -13,26 +13,36 @@ CORNER ?= typical
 
 all: venv spiceinit cosim layout extracted
 
-# The drawn bank_inj (the kit's KLayout Python, $$PYTHON_EXE, which has the klayout module).
-layout: build/layout/bank_inj.gds
+# The drawn bank_inj and inj_pair (the kit's KLayout Python, $$PYTHON_EXE, which has the klayout
+# module).
+layout: build/layout/bank_inj.gds build/layout/inj_pair.gds
 build/layout/bank_inj.gds: layout/bank_inj.py
 	@test -n "$$PYTHON_EXE" || { echo "make layout: PYTHON_EXE is not set (the kit's KLayout Python)"; exit 1; }
 	@test -n "$$PDK_ROOT" || { echo "make layout: PDK_ROOT is not set"; exit 1; }
 	mkdir -p build/layout
 	$$PYTHON_EXE layout/bank_inj.py $@
+build/layout/inj_pair.gds: layout/inj_pair.py circuits/inj_pair.sp
+	@test -n "$$PYTHON_EXE" || { echo "make layout: PYTHON_EXE is not set (the kit's KLayout Python)"; exit 1; }
+	@test -n "$$PDK_ROOT" || { echo "make layout: PDK_ROOT is not set"; exit 1; }
+	mkdir -p build/layout
+	$$PYTHON_EXE layout/inj_pair.py $@
 
-# Its extraction by signoff (Magic, capacitance only: extracted_view= sets aside the view made here),
-# then one device with m = N for each set of
-# identical fingers: the netlist the loop's benches simulate.
-extracted: build/layout/bank_inj_merged.spice
+# Their extraction by signoff (Magic, capacitance only: extracted_view= sets aside the view made
+# here), then one device with m = N for each set of
+# identical fingers: the netlists the loop's benches simulate.
+extracted: build/layout/bank_inj_merged.spice build/layout/inj_pair_merged.spice
 build/layout/bank_inj_merged.spice: build/layout/bank_inj.gds circuits/bank_inj.sp layout/merge_fingers.py
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff extract -D extracted_view= signoff/bank_inj.toml bank_inj
 	python3 layout/merge_fingers.py build/extracted/bank_inj.spice circuits/bank_inj.sp $@
+build/layout/inj_pair_merged.spice: build/layout/inj_pair.gds circuits/inj_pair.sp layout/merge_fingers.py
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff extract -D extracted_view= signoff/inj_pair.toml inj_pair
+	python3 layout/merge_fingers.py build/extracted/inj_pair.spice circuits/inj_pair.sp $@
 
-# The layout's picture (docs/bank_inj_layout.png) from the built GDS.
-layout-png: build/layout/bank_inj.gds
+# The layouts' pictures (docs/bank_inj_layout.png, docs/inj_pair_layout.png) from the built GDS.
+layout-png: build/layout/bank_inj.gds build/layout/inj_pair.gds
 	@test -n "$$PYTHON_EXE" || { echo "make layout-png: PYTHON_EXE is not set"; exit 1; }
 	$$PYTHON_EXE layout/plot_layout.py build/layout/bank_inj.gds docs/bank_inj_layout.png
+	$$PYTHON_EXE layout/plot_layout.py build/layout/inj_pair.gds docs/inj_pair_layout.png
 
 venv: $(VENV)/.done
 $(VENV)/.done: requirements.txt

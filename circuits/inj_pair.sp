@@ -65,10 +65,4 @@ XJp outp vdd js vss sg13_lv_nmos w=200u l=0.13u ng=100
 XJn outn vss js vss sg13_lv_nmos w=200u l=0.13u ng=100
 * the pulsed tail
 XJt js kg vss vss sg13_lv_nmos w=120u l=0.13u ng=60
-* estimated wire loads (0.1 fF/um)
-XWb kb vss cap_cmim w=1.103u l=1.103u
-XWg kg vss cap_cmim w=1.773u l=1.773u
-XWs js vss cap_cmim w=1.362u l=1.362u
-XWp outp vss cap_cmim w=1.103u l=1.103u
-XWn outn vss cap_cmim w=1.103u l=1.103u
 .ends inj_pair

@@ -7,6 +7,12 @@ The injection switch's, its well ties', its driver's and its reservoir's sizes a
 imports (SW_*, WT_*, DIP_*, DIN_*, RES_*), with the schematic lines they must match.
 
 Floorplan (x to the right, y up):
+- Beside the bank: inj_pair (layout/inj_pair.py, its own cell and GDS) sits left of this cell, at the
+  spines' left end, where the tank's two nodes meet: its origin (the middle of its right edge) on
+  this cell's left edge (x = -29.0 um) at y = 0, its outp and outn TopMetal1 spine pieces at the
+  spines' heights (y = +46 to +49 and -49 to -46 um) and its vdd and vss Metal4 rails at this
+  cell's rail heights (+-11.5 um), so that they abut. Its drains mirror each other about y = 0, as
+  the plates' rows here do.
 - Three rows. The top row holds the outp-side plates (XCak: top plate TopMetal1 = outp, bottom
   plate Metal5 = ak), the bottom row their mirror images (XCbk: top plate outn, bottom plate bk),
   and the device band between them holds each bit's switch and drivers. outp and outn are two

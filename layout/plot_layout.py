@@ -1,11 +1,11 @@
-"""A small picture of the drawn bank_inj: make layout-png (docs/bank_inj_layout.png).
+"""A small picture of a drawn cell: make layout-png (docs/bank_inj_layout.png, docs/inj_pair_layout.png).
 
     $PYTHON_EXE layout/plot_layout.py build/layout/bank_inj.gds docs/bank_inj_layout.png
 
 Renders the GDS with KLayout's LayoutView (klayout.lay) in the kit's layer colours
 ($PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp), every level of the hierarchy, showing
 the layers that tell the floorplan: Activ, GatPoly, NWell, Metal2 to Metal5, MIM, TopMetal1 and the
-port labels. Exits non-zero if the file, its top cell or the layer file is missing.
+port labels, its longer side 1600 pixels. Exits non-zero if the file, its top cell or the layer file is missing.
 """
 import os
 import sys
@@ -48,8 +48,11 @@ def main(argv):
     view.max_hier()
     view.zoom_fit()
     box = layout.top_cell().dbbox()
-    height = int(WIDTH * box.height() / box.width()) + 20
-    view.save_image(argv[2], WIDTH, height)
+    if box.width() >= box.height():               # the longer side WIDTH pixels (and a margin)
+        width, height = WIDTH, int(WIDTH * box.height() / box.width()) + 20
+    else:
+        width, height = int(WIDTH * box.width() / box.height()) + 20, WIDTH
+    view.save_image(argv[2], width, height)
     return 0
 
 
