@@ -42,9 +42,29 @@
 *   24u / 48u and a weaker kick port left kg narrower than the kick; XK1 10u / 20u drives XK2 (96u
 *   of gate) at a fan-out near 3.
 * Junction areas: as/ad/ps/pd left 0, the kit's formula computes them from w and ng.
-* Wire loads (cap_cmim sized to the estimate, 0.1 fF/um): kb 2 fF (20 um), kg 5 fF (50 um along the
-* tail's fingers), js 3 fF (30 um from the pair to the tail), outp and outn 2 fF each (20 um to the
-* tank's wiring); the kick port's wire (3 fF) is in the benches.
+* Drawn: layout/inj_pair.py (its floorplan in its header: the pair and the tail as an upper half and
+* its mirror image about the tank's axis, js one strap between them, kg one strap from the driver's
+* drains to the tail's strapped gates). This file has no wire loads of its own: the benches simulate
+* the drawn cell's extraction (capacitance only, identical fingers merged: make extracted,
+* build/layout/inj_pair_merged.spice), in place of the estimates this file carried before (cap_cmim
+* at 0.1 fF/um: kb 2 fF, kg 5 fF, js 3 fF, outp and outn 2 fF each).
+* Extracted loads (make extracted on the tree of commit f9f8781; wiring only, the drains' and
+* sources' junctions are in the devices' ad/as/pd/ps): kb 19.42 fF, kg 35.99 fF (3.81 of it to js
+* and 2.60 to kb, both swinging against kg), js 110.09 fF (29.99 to outp and 29.99 to outn), outp
+* 44.37 fF and outn 44.34 fF (0.03 fF apart; XJp's and XJn's merged drains the same, 0.38 um2 and
+* 2.38 um a finger), kick 6.24 fF (the benches' 3 fF of kick wire comes on top). Most of kb's and
+* kg's is the strapped gate bars and the kit PCell's contact columns of XK2's 48 and XJt's 60
+* fingers, not the wires between them (notes/inj-pair-layout.md).
+* The kick's charge, kick.charge_pc of signoff/inj_pair.limits.toml (at least 1.42 pC), at typical /
+* slow / fast: extracted 2.638 / 1.197 / 3.916 pC (`signoff run signoff/inj_pair.toml -j 2` on
+* f9f8781: slow misses the row), this schematic bare 2.832 / 1.515 / 4.073 pC (`signoff sim
+* signoff/inj_pair.toml kick --corner C --schematic` on f9f8781), and 2.81 / 1.48 / 4.06 pC on the
+* schematic of 6ffa0f8 with the estimated wire loads (as the limits file quotes; benches/kick_charge.sp
+* around it gives 2.815 / 1.479 / 4.063). At slow the wiring on kb and kg narrows and lowers kg's
+* pulse (its peak 1.066 V against 1.160 V without the wiring, of 1.14 V) and takes 0.34 pC of the
+* devices' 1.537 pC (notes/inj-pair-layout.md).
+* Every figure above this paragraph but the extracted ones comes from runs on the schematic with its
+* estimated wire loads, before the cell was drawn.
 * Figures, the kick's pull curve on the tank at the landing codes (the model bench's kick scan:
 * pulse_gen's kick into this cell on osc, one kick a run, 8 coarse and 6 dense runs, the shift of the
 * tank 14 cycles on), run outside signoff as `python3 benches/model.py --corner C` on the tree of

@@ -29,7 +29,7 @@ Floorplan (x to the right, y up):
   two nodes see the same drain junctions and the same wiring; the only shapes without an image are
   the vias of the tail's source strap and the tap strip to the vss rail at y = -11.5 um (the vdd
   rail crosses their twins at +11.5 um without a via), which are on vss, and the driver beyond the
-  kg strap. Extracted (make extracted, the run named in circuits/inj_pair.sp's header): outp's
+  kg strap. Extracted (make extracted on the tree of commit f9f8781): outp's
   wiring 44.37 fF and outn's 44.34 fF, and XJp's and XJn's merged drains the same junctions.
 - js is kept short: the pair's sources and the tail's drains share one Metal3 strap (x = -5.0 um,
   y = -20.2 to +20.2 um), the tail's rows lying between XJp's and XJn's. Extracted: 110.1 fF of

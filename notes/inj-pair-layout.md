@@ -1,0 +1,131 @@
+# inj_pair's layout: what was drawn, what the checks found, and the kick's charge on the extraction
+
+layout/inj_pair.py draws the cell with the kit's PCells (SG13_dev: nmos, pmos, ntap1, ptap1) and its
+own straps and vias, in layout/bank_inj.py's style (2 um fingers in rows of 3 um pitch, Metal2 bars
+over each row, Metal3 straps beside each array). Its floorplan is in its header; in short:
+
+- The cell (37.86 x 98.00 um, 3710 um2) sits left of bank_inj with its origin (the middle of its
+  right edge) on bank_inj's left edge (x = -29.0 um there) at y = 0; its outp and outn TopMetal1
+  spine pieces and its vdd and vss Metal4 rails lie at bank_inj's heights and abut bank_inj's.
+  The two GDS placed so in one cell (a throwaway script, not in the tree) passed the kit's KLayout
+  deck (`signoff run` of a scratch configuration with `--only drc`, on the tree of f9f8781 with the
+  final layout).
+- The pair and the tail are an upper half and its mirror image about the tank's axis (y = 0): XJt's
+  60 fingers as 2 rows of 15 on each side of the axis, XJp's 100 fingers as 5 rows of 20 above them
+  and XJn's as their image below. js is one Metal3 strap between the pair's sources and the tail's
+  drains; kg is one Metal3 strap between XK2's drains and the tail's gate bars, 0.7 um from each.
+- The driver (XK1, XK2) is left of the kg strap, PMOS above y = 0 in one NWell, NMOS below.
+
+## DRC and LVS (`signoff run signoff/inj_pair.toml --only drc,lvs -j 2`)
+
+LVS matched on the first GDS. DRC failed two rules there:
+
+- M2.b (2) at the kg strap: the driver's PMOS drain bars (kg) ran 0.15 um above the tail's gate bars
+  (kg too), both reaching the strap from opposite sides, a notch under 0.21 um. V2.b (1): the
+  driver's NMOS drain bar's Via2 and the tail's lower gate bar's Via2 on the same strap were 0.16 um
+  apart. Cause: the driver's rows were placed without regard to where the tail's gate bars meet the
+  strap. Fix: the driver's rows moved so that their drain bars meet the strap between the tail's
+  gate bars (0.65 um and more from them).
+
+With the drain and source pads exchanged (attempt 3 below) a first build failed both checks: the
+straps' ends still followed the old bar heights (M3.c1, Via2 without its Metal3 endcap, 7; LVS found
+the outp strap and a driver source strap short of their rows), and the driver's drain bars, now at
+the rows' bottom, met the tail's gate bars on the kg strap again (V2.a, 2). Fix: the straps' ends
+from the bar heights (D_BAR, S_BAR), and the driver's rows moved up by 1.0 um (PMOS) and 0.5 um
+(NMOS). Then DRC and LVS passed, and have since.
+
+The kit traps of `signoff help drawn` did not bite: every finger is 2 um, no resistor or MIM is
+drawn, the one ntap1 is 1 um tall (NBL.a), and the ports are labelled on metal in the top cell.
+
+## Extracted capacitance against the schematic's estimates
+
+The final layout (`make extracted` on the tree of commit f9f8781: 323 fingers as 7 devices), wiring
+only (the junctions are in the devices' ad/as/pd/ps), against the estimates the schematic carried
+as cap_cmim:
+
+| net | extracted (fF) | estimate (fF) | of it |
+|-----|----------------|---------------|-------|
+| kb | 19.42 | 2 | 9.95 to vdd, 6.16 to vss, 2.60 to kg, 0.71 to kick |
+| kg | 35.99 | 5 | 18.00 to vss, 10.33 to vdd, 3.81 to js, 2.60 to kb |
+| js | 110.09 | 3 | 29.99 to outp, 29.99 to outn, 35.64 to vss, 10.66 to vdd, 3.81 to kg |
+| outp | 44.37 | 2 | 29.99 to js, 9.13 to vdd, 4.59 to vss, 0.66 to kg |
+| outn | 44.34 | 2 | 29.99 to js, 13.75 to vss, 0.60 to kg |
+| kick | 6.24 | (3 in the benches) | 2.86 to vdd, 2.67 to vss, 0.71 to kb |
+
+outp and outn differ by 0.03 fF (kg's coupling: the driver has no image); XJp's and XJn's merged
+drains have the same junctions (0.38 um2 and 2.38 um a finger). The estimates counted only the wires
+between devices. Most of what was extracted lies in the rows themselves: one row of the final style
+(nmos, 2 um fingers, this script's bars and straps, source and substrate on one net) drawn alone and
+extracted at 15 and 30 fingers (a throwaway script, not in the tree; `signoff extract` on a scratch
+configuration) gave per finger 0.224 fF from gate to source and substrate, 0.292 fF from drain to
+source and 0.036 fF from drain to gate: the strapped gate bar (poly over the field, its Metal1 and
+Metal2 bars) and the kit PCell's full-height Metal1 contact columns beside each other. XK2's 48
+fingers put about 11 fF of that on kb and about 14 fF on kg (its drain columns), XJt's 60 about
+13 fF on kg; the pair's and the tail's 260 fingers put most of js's. kg's resistance is not in the
+capacitance-only extraction, so none of the figures below include it.
+
+## The kick's charge
+
+kick.charge_pc (signoff/inj_pair.limits.toml: at least 1.42 pC), benches/kick_charge.sp and .py:
+
+| netlist | typical | slow | fast | run |
+|---------|---------|------|------|-----|
+| extraction, final layout | 2.638 | 1.197 | 3.916 | `signoff run signoff/inj_pair.toml -j 2` on f9f8781 |
+| this schematic, bare (no wire loads) | 2.832 | 1.515 | 4.073 | `signoff sim signoff/inj_pair.toml kick --corner C --schematic` on f9f8781 |
+| schematic of 6ffa0f8, estimated wire loads | 2.81 | 1.48 | 4.06 | the limits file's figures |
+| the same, this bench | 2.815 | 1.479 | 4.063 | ngspice -b on benches/kick_charge.sp with benches/corners/C.spice and 02ac65a's schematic (equal to 6ffa0f8's), outside signoff |
+
+The row is missed at slow on the extraction: 1.197 pC against 1.42 (typical and fast meet it). The
+limits file allows the drawn wiring 4 % of slow's charge; it takes 21 % of the bare schematic's.
+
+What costs it, at slow, on the final extraction (ngspice -b on benches/kick_charge.sp with
+benches/corners/slow.spice around build/layout/inj_pair_merged.spice of f9f8781 with the named
+capacitors removed, outside signoff; the whole netlist run so gives 1.19705, the sign-off figure):
+
+| removed | charge (pC) |
+|---------|-------------|
+| nothing | 1.197 |
+| every wiring capacitor (the extracted devices alone) | 1.537 |
+| kb's | 1.409 |
+| kg's | 1.412 |
+| only kg to js and kg to kb (swinging against kg) | 1.295 |
+| js's | 1.239 |
+| kick's | 1.218 |
+| outp's | 1.198 |
+| every capacitor scaled to 0.5 / 0.4 / 0.3 | 1.394 / 1.426 / 1.457 |
+
+kg's pulse at slow peaks at 1.066 V (of 1.14 V) and is 95.9 ps wide at half swing with the wiring,
+against 1.160 V and 103.5 ps without it: the tail's current follows kg's peak. The row needs the
+wiring at about 40 % of today's, below what the strapped rows of XK2 and XJt carry by themselves
+(about 11 fF on kb and 27 fF on kg by the one-row extraction above). So no floorplan of these sizes
+in this row style reaches the row; what remains is the schematic's (the driver's strength against
+its own gate and drain load, or the tail), which this work did not change.
+
+## The three layout changes tried (slow's charge on each extraction)
+
+Each was extracted with `make extracted` and run with `signoff sim signoff/inj_pair.toml kick
+--corner slow` on working trees between 02ac65a and f9f8781 (only the last, layout 3, is
+committed: f9f8781's); sizes as the schematic's throughout.
+
+| layout | kb | kg | js | outp / outn (fF) | slow (pC) |
+|--------|----|----|----|------------------|-----------|
+| first clean layout (straps left of the rows: kg, the tail's source, the pair's gate; js and outp right of them; S/D bars 0.7 um tall, the source bar under the drain bar) | 22.18 | 45.64 | 118.97 | 51.93 / 51.93 | 1.054 (typical 2.582, fast 3.881) |
+| 1. only kg left of the rows, the tail left-aligned with the pair, so the tail's gate bars reach the kg strap in 0.7 um (the tail's source, js, outp and the pair's gate right of the rows) | 22.17 | 43.00 | 126.30 | 55.44 / 55.43 | 1.066 |
+| 2. and the drain and source bars 0.4 um tall instead of 0.7 (0.6 um apart instead of 0.3, 0.5 um from the gate bar instead of 0.35) | 19.71 | 37.13 | 106.84 | 46.49 / 46.48 | 1.151 |
+| 3. and the drain bar at the row's bottom, the source bar above it, so that the gate bar's neighbour is the source (vss, vdd) and not the drain (js, kg) whose swing opposes the gate's (kg to js 6.74 to 3.81 fF, kb to kg 4.41 to 2.60 fF) | 19.42 | 35.99 | 110.09 | 44.37 / 44.34 | 1.197 (typical 2.638, fast 3.916) |
+
+Layout 3 is drawn. Not tried: the gate contacted through poly pads under each finger in place of
+the poly bar, the Metal2 gate bar left out (Metal1 only over the poly), and other row lengths for
+XK2; by the one-row figures above each would take a part of the 0.22 fF a finger, not the 60 % of
+the wiring that the row needs.
+
+## The loop's benches
+
+signoff/onilck.toml gives inj_pair its layout and extracted keys, so its model, loop, tuning and
+buffer benches now simulate this extraction: the kick at slow is about 0.79 of the bare schematic's
+(1.197 against 1.515 pC; 0.81 of the 1.48 pC at 120u of tail that took slow's relock to 23 cycles in
+the model), and each tank node carries about 42 fF more than the estimates' 2 fF (most of it js's
+coupling). None of those benches was run on it here. No deck or script of onilck/ or of the signoff
+benches probes inj_pair's devices by their schematic names; benches/blocks/kick_pull.sp does
+(@n.xosc.xkick.xjp..., xjt...) but includes circuits/inj_pair.sp itself and is no signoff bench, and
+the benches in benches/blocks/ now simulate the schematic without its former wire loads.
