@@ -2,7 +2,7 @@
 * tail's driver.
 * Ports: outp outn kick vdd vss. outp, outn: the tank's nodes (bank_inj's, the coil's). kick: pulse_gen's
 * kick (active high, about 100 ps once a reference cycle while the logic holds kick_en high), a CMOS
-* level; it drives only the first inverter of the driver (XK1, 30u of gate).
+* level; it drives only the first inverter of the driver (XK1, 48u of gate).
 * Use: pull-in and relock. The switch across the tank (bank_inj's XSW) pulls the differential voltage
 * toward zero, so its pull curve repeats every half tank period and has two stable zeros (zero a near
 * the rising crossing, zero b near the falling one, the pol 1 zero); this kick pulls charge out of
@@ -14,7 +14,7 @@
 * -v(js)) and only mirrors XJp's drain junction and overlap on outn, so both tank nodes see the same
 * load and the switch's two zeros stay half a period apart. Idle (kg low) js floats near vdd less a
 * threshold and the cell draws leakage only. The driver XK1/XK2 (two inverters, kick -> kb -> kg)
-* keeps kick a light net (30u of gate, like bank_inj's inj port) and gives the tail's 96u of gate
+* keeps kick a light net (48u of gate; bank_inj's inj port has 36u) and gives the tail's 120u of gate
 * edges of about 20 ps.
 * Why outp, and where the kick sits: an ideal current kick's stable zero sits at the differential
 * voltage's extremum, a quarter period from the switch's; this one changes the amplitude by about
@@ -39,8 +39,19 @@
 *   attempt 1 of the sizing note; the tuning and model benches measure the tank with them).
 *   XK2 32u / 64u (NMOS / PMOS, ng=16 / 32): drives kg (XJt's 120u of gate, its own drains and the
 *   wire) with edges near the kick's own, so that kg's width follows the kick's at slow, where
-*   24u / 48u and a weaker kick port left kg narrower than the kick; XK1 10u / 20u drives XK2 (96u
-*   of gate) at a fan-out near 3.
+*   24u / 48u and a weaker kick port left kg narrower than the kick.
+*   XK1 16u / 32u (NMOS / PMOS, ng=8 / 16): drives kb, XK2's 96u of gate (a fan-out of 2) and the
+*   drawn wiring of kb. It was 10u / 20u (fan-out near 3) while kb's wire was estimated at 2 fF; the
+*   drawn kb carries 19.4 fF of wiring (most of it XK2's strapped gate bars), and at slow 10u / 20u
+*   no longer switched XK2 within the 100 ps kick: the extracted charge at slow was 1.197 pC against
+*   the row's 1.42. A sizing scan on scratch copies of the tree of 2a063e2 (its merged extraction
+*   with XK1's, XK2's or XJt's finger counts changed and kb's and kg's wiring capacitances scaled by
+*   the gate fingers they carry, the schematic changed alike; `signoff sim signoff/inj_pair.toml kick
+*   --corner C` on each; an estimate, not a drawn cell) gave at slow: XK1 10u / 20u 1.197 pC,
+*   12u / 24u 1.418, 14u / 28u 1.519, 16u / 32u 1.573; XK2 48u / 96u with XK1 10u / 20u 0.420 (kb
+*   slower still); XK1 16u / 32u with XK2 48u / 96u 1.501; and XJt 150u on top 1.665. XK1 16u / 32u
+*   alone gave 2.745 / 1.573 / 3.989 pC at typical / slow / fast, so XK1 grew and XK2 and the tail
+*   did not. The kick port's load is 48u of gate (it was 30u).
 * Junction areas: as/ad/ps/pd left 0, the kit's formula computes them from w and ng.
 * Drawn: layout/inj_pair.py (its floorplan in its header: the pair and the tail as an upper half and
 * its mirror image about the tank's axis, js one strap between them, kg one strap from the driver's
@@ -76,8 +87,8 @@
 * The switch's own curve at the same codes peaks at -26.3 / -18.8 / -29.2 ps.
 .subckt inj_pair outp outn kick vdd vss
 * driver: kick -> kb -> kg
-XK1n kb kick vss vss sg13_lv_nmos w=10u l=0.13u ng=5
-XK1p kb kick vdd vdd sg13_lv_pmos w=20u l=0.13u ng=10
+XK1n kb kick vss vss sg13_lv_nmos w=16u l=0.13u ng=8
+XK1p kb kick vdd vdd sg13_lv_pmos w=32u l=0.13u ng=16
 XK2n kg kb vss vss sg13_lv_nmos w=32u l=0.13u ng=16
 XK2p kg kb vdd vdd sg13_lv_pmos w=64u l=0.13u ng=32
 * the pair: XJp steers the tail's current out of outp, XJn (gate vss) is its held-off dummy on outn

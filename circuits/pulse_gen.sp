@@ -156,8 +156,8 @@
 *   RC (Xrk 0.5u x 1.6u, Xck 2.5u square) sets the kick's width, about 100 ps at typical; it widens
 *   at slow (about 1.28 of typical) against the tail's lower current there (inj_pair's header). The
 *   NOR2's two series PMOS are 56u each (ng=28) and its two NMOS 14u each (ng=7): they drive inj_pair's
-*   first inverter (30u of gate) and the kick's wire with whole kicks at slow (40u / 10u let the kick
-*   peak at 1.02 V there). The NAND2 (NMOS 16u in series, PMOS 10u) drives the NOR2's xc input
+*   first inverter (48u of gate; it was 30u when these sizes were chosen) and the kick's wire with
+*   whole kicks at slow (40u / 10u let the kick peak at 1.02 V there, with 30u). The NAND2 (NMOS 16u in series, PMOS 10u) drives the NOR2's xc input
 *   (70u of gate) straight, and Xm1 (6u/12u) its xd input, so that the kick's path holds few gate
 *   delays beside its RC. Xki1 2u/4u: 6u of gate on ref, which doubles ref's input charge and moves
 *   every edge after ref by about 0.5 ps (1u/2u halved that and moved the kick's misses apart: the

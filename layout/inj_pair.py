@@ -48,8 +48,8 @@ Floorplan (x to the right, y up):
   gate is multiplied by the opposite swing; Metal3 straps beside each array collect the rows.
 - The outp strap rises to a via stack (Metal3 to TopMetal1) at y = +23 um and a 3 um TopMetal1 strip
   up to the outp spine piece; outn's is its image.
-- The driver: XK1p (one row of 10 fingers) and XK2p (two rows of 16) above y = 0 in one NWell with an
-  ntap1 strip on vdd under the vdd rail; XK1n (one row of 5) and XK2n (one row of 16) below y = 0
+- The driver: XK1p (one row of 16 fingers) and XK2p (two rows of 16) above y = 0 in one NWell with an
+  ntap1 strip on vdd under the vdd rail; XK1n (one row of 8) and XK2n (one row of 16) below y = 0
   over a ptap1 strip on vss under the vss rail. Each inverter's source strap is split: its upper part
   (PMOS sources) to the vdd rail, its lower part (NMOS sources) to the vss rail. The driver's rows
   sit where their drain bars meet the kg strap between the tail's gate bars.
@@ -74,8 +74,8 @@ OUT = sys.argv[1] if len(sys.argv) > 1 else "build/layout/inj_pair.gds"
 SCHEMATIC = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "circuits", "inj_pair.sp")
 
 # ---- Sizes: they must match circuits/inj_pair.sp (checked below) ----
-#   XK1n kb kick vss vss sg13_lv_nmos w=10u l=0.13u ng=5
-#   XK1p kb kick vdd vdd sg13_lv_pmos w=20u l=0.13u ng=10
+#   XK1n kb kick vss vss sg13_lv_nmos w=16u l=0.13u ng=8
+#   XK1p kb kick vdd vdd sg13_lv_pmos w=32u l=0.13u ng=16
 #   XK2n kg kb vss vss sg13_lv_nmos w=32u l=0.13u ng=16
 #   XK2p kg kb vdd vdd sg13_lv_pmos w=64u l=0.13u ng=32
 #   XJp outp vdd js vss sg13_lv_nmos w=200u l=0.13u ng=100
@@ -86,8 +86,8 @@ SIZES = {
     "XJp": (200.0, 0.13, 100, 5, 20),    # the pair, upper half (XJn: its image, the same)
     "XJn": (200.0, 0.13, 100, 5, 20),
     "XJt": (120.0, 0.13, 60, 4, 15),     # the tail: 2 rows in each half
-    "XK1n": (10.0, 0.13, 5, 1, 5),
-    "XK1p": (20.0, 0.13, 10, 1, 10),
+    "XK1n": (16.0, 0.13, 8, 1, 8),
+    "XK1p": (32.0, 0.13, 16, 1, 16),
     "XK2n": (32.0, 0.13, 16, 1, 16),
     "XK2p": (64.0, 0.13, 32, 2, 16),
 }
