@@ -51,7 +51,10 @@
 *   12u / 24u 1.418, 14u / 28u 1.519, 16u / 32u 1.573; XK2 48u / 96u with XK1 10u / 20u 0.420 (kb
 *   slower still); XK1 16u / 32u with XK2 48u / 96u 1.501; and XJt 150u on top 1.665. XK1 16u / 32u
 *   alone gave 2.745 / 1.573 / 3.989 pC at typical / slow / fast, so XK1 grew and XK2 and the tail
-*   did not. The kick port's load is 48u of gate (it was 30u).
+*   did not. The kick port's load is 48u of gate (it was 30u): in pulse_gen's bench the kick's
+*   edges slowed by 7 to 14 ps and its peak fell by 33 to 45 mV, and kg came 4.4 to 7.3 ps earlier
+*   after ref over the corners (schematic, the tree of f79bad0 against 2a063e2:
+*   notes/inj-pair-layout.md); the kick's place after the switch's gate was not retrimmed.
 * Junction areas: as/ad/ps/pd left 0, the kit's formula computes them from w and ng.
 * Drawn: layout/inj_pair.py (its floorplan in its header: the pair and the tail as an upper half and
 * its mirror image about the tank's axis, js one strap between them, kg one strap from the driver's
@@ -59,27 +62,32 @@
 * the drawn cell's extraction (capacitance only, identical fingers merged: make extracted,
 * build/layout/inj_pair_merged.spice), in place of the estimates this file carried before (cap_cmim
 * at 0.1 fF/um: kb 2 fF, kg 5 fF, js 3 fF, outp and outn 2 fF each).
-* Extracted loads (make extracted on the tree of commit f9f8781; wiring only, the drains' and
-* sources' junctions are in the devices' ad/as/pd/ps): kb 19.42 fF, kg 35.99 fF (3.81 of it to js
-* and 2.60 to kb, both swinging against kg), js 110.09 fF (29.99 to outp and 29.99 to outn), outp
-* 44.37 fF and outn 44.34 fF (0.03 fF apart; XJp's and XJn's merged drains the same, 0.38 um2 and
-* 2.38 um a finger), kick 6.24 fF (the benches' 3 fF of kick wire comes on top). Most of kb's and
-* kg's is the strapped gate bars and the kit PCell's contact columns of XK2's 48 and XJt's 60
-* fingers, not the wires between them (notes/inj-pair-layout.md).
+* Extracted loads (make extracted on the tree of commit f79bad0; wiring only, the drains' and
+* sources' junctions are in the devices' ad/as/pd/ps): kb 22.44 fF (19.42 with XK1 10u / 20u, on
+* f9f8781), kg 35.99 fF (3.81 of it to js and 2.60 to kb, both swinging against kg), js 110.09 fF
+* (29.99 to outp and 29.99 to outn), outp 44.37 fF and outn 44.34 fF (0.034 fF apart; XJp's and
+* XJn's merged drains the same, 0.38 um2 and 2.38 um a finger), kick 8.81 fF (6.24 on f9f8781; the
+* benches' 3 fF of kick wire comes on top). Most of kb's and kg's is the strapped gate bars and the
+* kit PCell's contact columns of XK2's 48 and XJt's 60 fingers, not the wires between them
+* (notes/inj-pair-layout.md).
 * The kick's charge, kick.charge_pc of signoff/inj_pair.limits.toml (at least 1.42 pC), at typical /
-* slow / fast: extracted 2.638 / 1.197 / 3.916 pC (`signoff run signoff/inj_pair.toml -j 2` on
-* f9f8781: slow misses the row), this schematic bare 2.832 / 1.515 / 4.073 pC (`signoff sim
-* signoff/inj_pair.toml kick --corner C --schematic` on f9f8781), and 2.81 / 1.48 / 4.06 pC on the
-* schematic of 6ffa0f8 with the estimated wire loads (as the limits file quotes; benches/kick_charge.sp
-* around it gives 2.815 / 1.479 / 4.063). At slow the wiring on kb and kg narrows and lowers kg's
-* pulse (its peak 1.066 V against 1.160 V without the wiring, of 1.14 V) and takes 0.34 pC of the
-* devices' 1.537 pC (notes/inj-pair-layout.md).
-* Every figure above this paragraph but the extracted ones comes from runs on the schematic with its
-* estimated wire loads, before the cell was drawn.
+* slow / fast: extracted 2.742 / 1.566 / 3.986 pC (`signoff run signoff/inj_pair.toml -j 1` on
+* f79bad0: SIGNOFF PASS), this schematic bare 2.908 / 1.765 / 4.121 pC (`signoff sim
+* signoff/inj_pair.toml kick --corner C --schematic` on f79bad0). With XK1 10u / 20u (f9f8781):
+* extracted 2.638 / 1.197 / 3.916 pC (slow missed the row), bare 2.832 / 1.515 / 4.073, and 2.81 /
+* 1.48 / 4.06 pC on the schematic of 6ffa0f8 with the estimated wire loads (as the limits file
+* quotes; benches/kick_charge.sp around it gives 2.815 / 1.479 / 4.063). At slow on f79bad0's
+* extraction kg's pulse peaks at 1.163 V (of 1.14 V) and is 104.8 ps wide at half swing, against
+* 1.066 V and 95.9 ps on f9f8781's, where the wiring on kb and kg took 0.34 pC of the devices' 1.537
+* pC (ngspice -b on copies of benches/kick_charge.sp around the extraction, outside signoff:
+* notes/inj-pair-layout.md).
+* Every figure above this paragraph but the extracted ones, XK1's scan and pulse_gen's bench (the
+* kick port's paragraph) comes from runs on the schematic with its estimated wire loads and XK1
+* 10u / 20u, before the cell was drawn.
 * Figures, the kick's pull curve on the tank at the landing codes (the model bench's kick scan:
 * pulse_gen's kick into this cell on osc, one kick a run, 8 coarse and 6 dense runs, the shift of the
 * tank 14 cycles on), run outside signoff as `python3 benches/model.py --corner C` on the tree of
-* db26136 (schematic, estimated wire loads; bank_inj extracted):
+* db26136 (schematic, estimated wire loads, XK1 10u / 20u; bank_inj extracted; not rerun since):
 *   typical (bank 32, DAC 91): one stable zero 16.9 ps before the switch's chosen zero (pol 1),
 *            slope 0.409 there, peak pull +47.2 / -65.5 ps, the kick 102.6 ps wide at its port
 *   slow    (bank 27, DAC 83): 1.1 ps before it, slope 0.336, +41.4 / -60.3 ps, 131.8 ps wide

@@ -216,6 +216,15 @@
 *            ref's fall inj 0.058 V and kick 0.022 V at most; div_rstb falls 284.8 and rises 277.7 ps
 *            after its ref edge (46.0 ps rise); input charge: ref 25.1, inj_en 13.8, kick_en 13.8,
 *            div_rst 13.0 fF.
+*   The kick's and kg's figures above are with inj_pair's XK1 at 10u / 20u (30u of gate on kick).
+*   With XK1 16u / 32u (48u of gate), the same bench and runs on the tree of f79bad0, they moved, at
+*   typical / slow / fast: kick peak 1.12 / 1.05 / 1.19 V, width 100.5 / 128.2 / 80.1 ps, centre
+*   319.7 / 404.3 / 254.8 ps after ref (22.4 / -3.8 / 28.4 ps after inj's), edges 49.3/61.1,
+*   65.0/82.3, 38.6/50.4 ps; kg 107.8 / 135.8 / 86.2 ps wide, its centre 379.2 / 485.7 / 299.8 ps
+*   after ref (kg about 6 ps earlier: the kick's place after the switch's gate was not retrimmed);
+*   supply 313 / 287 / 344 uA; skip test passed for the kicks; every other figure the same to 0.2 %
+*   as on the tree of 2a063e2 (XK1 10u / 20u; notes/inj-pair-layout.md, its pulse_gen section, has
+*   both runs).
 *   inj_en and kick_en changed 0.10 to 0.53 ns after their ref edge in the skip test (ports), at the
 *   three corners. The hold (inj_hold) is not exercised by this bench (held at vss); the loop bench's
 *   relock run (`make loop-relock`, one transistor deck with a reference loss) runs it.

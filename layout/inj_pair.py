@@ -29,17 +29,20 @@ Floorplan (x to the right, y up):
   two nodes see the same drain junctions and the same wiring; the only shapes without an image are
   the vias of the tail's source strap and the tap strip to the vss rail at y = -11.5 um (the vdd
   rail crosses their twins at +11.5 um without a via), which are on vss, and the driver beyond the
-  kg strap. Extracted (make extracted on the tree of commit f9f8781): outp's
+  kg strap. Extracted (make extracted on the tree of commit f79bad0): outp's
   wiring 44.37 fF and outn's 44.34 fF, and XJp's and XJn's merged drains the same junctions.
 - js is kept short: the pair's sources and the tail's drains share one Metal3 strap (x = -5.0 um,
   y = -20.2 to +20.2 um), the tail's rows lying between XJp's and XJn's. Extracted: 110.1 fF of
   wiring on js (the schematic's estimate was 3 fF), most of it the kit PCell's own Metal1 contact
-  columns of the 260 pair and tail fingers beside each other's (js to outp and to outn 35.6 fF each).
+  columns of the 260 pair and tail fingers beside each other's (js to outp and to outn 30.0 fF each, to vss 35.6).
 - kg is strapped: the tail's gate bars are a poly bar over every row with a contact on every finger,
   under a Metal1 bar and a Metal2 bar that reach the kg strap 0.7 um away. Extracted: 36.0 fF of
-  wiring on kg (the estimate was 5 fF) and 19.4 fF on kb (2 fF), most of it the strapped gate bars
+  wiring on kg (the estimate was 5 fF) and 22.4 fF on kb (2 fF), most of it the strapped gate bars
   and the contact columns of XJt's 60 and XK2's 48 fingers (about 0.22 fF a finger from gate to
-  source and substrate on one row drawn alone: notes/inj-pair-layout.md). kg's resistance is not in
+  source and substrate on one row drawn alone: notes/inj-pair-layout.md); kb's was 19.4 fF with
+  XK1 10u / 20u (f9f8781), where the kick's charge at slow missed its row (1.197 pC against 1.42).
+  On this cell (f79bad0) kick.charge_pc is 2.742 / 1.566 / 3.986 pC at typical / slow / fast
+  (`signoff run signoff/inj_pair.toml -j 1`, SIGNOFF PASS). kg's resistance is not in
   the capacitance-only extraction.
 - Every MOS is drawn with 2 um fingers (the schematic's w/ng) in rows of 3 um pitch, one PCell a
   row; a row's drains and sources are strapped by Metal2 bars 0.4 um tall over the active area, the

@@ -1,5 +1,11 @@
 # inj_pair's layout: what was drawn, what the checks found, and the kick's charge on the extraction
 
+Where it stands: the drawn cell of commit f79bad0 (XK1 16u / 32u, attempt 4 below) passes its sign-off
+(`signoff run signoff/inj_pair.toml -j 1` on f79bad0: SIGNOFF PASS; zero DRC errors, LVS match,
+kick.charge_pc 2.742 / 1.566 / 3.986 pC at typical / slow / fast on the extraction against at least
+1.42, the planted layout fault caught by LVS). The sections below up to attempt 3 describe the cell
+of f9f8781 (XK1 10u / 20u), which missed the row at slow.
+
 layout/inj_pair.py draws the cell with the kit's PCells (SG13_dev: nmos, pmos, ntap1, ptap1) and its
 own straps and vias, in layout/bank_inj.py's style (2 um fingers in rows of 3 um pitch, Metal2 bars
 over each row, Metal3 straps beside each array). Its floorplan is in its header; in short:
@@ -9,12 +15,14 @@ over each row, Metal3 straps beside each array). Its floorplan is in its header;
   spine pieces and its vdd and vss Metal4 rails lie at bank_inj's heights and abut bank_inj's.
   The two GDS placed so in one cell (a throwaway script, not in the tree) passed the kit's KLayout
   deck (`signoff run` of a scratch configuration with `--only drc`, on the tree of f9f8781 with the
-  final layout).
+  final layout). Not rerun on f79bad0, whose cell grew only at its left edge, away from bank_inj.
 - The pair and the tail are an upper half and its mirror image about the tank's axis (y = 0): XJt's
   60 fingers as 2 rows of 15 on each side of the axis, XJp's 100 fingers as 5 rows of 20 above them
   and XJn's as their image below. js is one Metal3 strap between the pair's sources and the tail's
   drains; kg is one Metal3 strap between XK2's drains and the tail's gate bars, 0.7 um from each.
 - The driver (XK1, XK2) is left of the kg strap, PMOS above y = 0 in one NWell, NMOS below.
+- Since f79bad0 (XK1 16u / 32u: XK1p one row of 16 fingers, XK1n one row of 8) the cell is
+  40.92 x 98.00 um (4010 um2); only the driver's left part grew (3.06 um), nothing else moved.
 
 ## DRC and LVS (`signoff run signoff/inj_pair.toml --only drc,lvs -j 2`)
 
@@ -39,7 +47,7 @@ drawn, the one ntap1 is 1 um tall (NBL.a), and the ports are labelled on metal i
 
 ## Extracted capacitance against the schematic's estimates
 
-The final layout (`make extracted` on the tree of commit f9f8781: 323 fingers as 7 devices), wiring
+The layout of f9f8781 (`make extracted` on the tree of commit f9f8781: 323 fingers as 7 devices), wiring
 only (the junctions are in the devices' ad/as/pd/ps), against the estimates the schematic carried
 as cap_cmim:
 
@@ -70,15 +78,15 @@ kick.charge_pc (signoff/inj_pair.limits.toml: at least 1.42 pC), benches/kick_ch
 
 | netlist | typical | slow | fast | run |
 |---------|---------|------|------|-----|
-| extraction, final layout | 2.638 | 1.197 | 3.916 | `signoff run signoff/inj_pair.toml -j 2` on f9f8781 |
-| this schematic, bare (no wire loads) | 2.832 | 1.515 | 4.073 | `signoff sim signoff/inj_pair.toml kick --corner C --schematic` on f9f8781 |
+| extraction of f9f8781 | 2.638 | 1.197 | 3.916 | `signoff run signoff/inj_pair.toml -j 2` on f9f8781 |
+| schematic of f9f8781, bare (no wire loads) | 2.832 | 1.515 | 4.073 | `signoff sim signoff/inj_pair.toml kick --corner C --schematic` on f9f8781 |
 | schematic of 6ffa0f8, estimated wire loads | 2.81 | 1.48 | 4.06 | the limits file's figures |
 | the same, this bench | 2.815 | 1.479 | 4.063 | ngspice -b on benches/kick_charge.sp with benches/corners/C.spice and 02ac65a's schematic (equal to 6ffa0f8's), outside signoff |
 
-The row is missed at slow on the extraction: 1.197 pC against 1.42 (typical and fast meet it). The
+On f9f8781's extraction the row is missed at slow: 1.197 pC against 1.42 (typical and fast meet it). The
 limits file allows the drawn wiring 4 % of slow's charge; it takes 21 % of the bare schematic's.
 
-What costs it, at slow, on the final extraction (ngspice -b on benches/kick_charge.sp with
+What costs it, at slow, on the extraction of f9f8781 (ngspice -b on benches/kick_charge.sp with
 benches/corners/slow.spice around build/layout/inj_pair_merged.spice of f9f8781 with the named
 capacitors removed, outside signoff; the whole netlist run so gives 1.19705, the sign-off figure):
 
@@ -114,18 +122,114 @@ committed: f9f8781's); sizes as the schematic's throughout.
 | 2. and the drain and source bars 0.4 um tall instead of 0.7 (0.6 um apart instead of 0.3, 0.5 um from the gate bar instead of 0.35) | 19.71 | 37.13 | 106.84 | 46.49 / 46.48 | 1.151 |
 | 3. and the drain bar at the row's bottom, the source bar above it, so that the gate bar's neighbour is the source (vss, vdd) and not the drain (js, kg) whose swing opposes the gate's (kg to js 6.74 to 3.81 fF, kb to kg 4.41 to 2.60 fF) | 19.42 | 35.99 | 110.09 | 44.37 / 44.34 | 1.197 (typical 2.638, fast 3.916) |
 
-Layout 3 is drawn. Not tried: the gate contacted through poly pads under each finger in place of
+Layout 3 is drawn (with XK1 grown in attempt 4 below). Not tried: the gate contacted through poly pads under each finger in place of
 the poly bar, the Metal2 gate bar left out (Metal1 only over the poly), and other row lengths for
 XK2; by the one-row figures above each would take a part of the 0.22 fF a finger, not the 60 % of
 the wiring that the row needs.
 
+## Attempt 4: the schematic change, XK1 16u / 32u (commit f79bad0)
+
+What was left after attempt 3 was the schematic's: at slow the first inverter XK1 (10u / 20u, sized
+for kb's estimated 2 fF) no longer switched XK2 (96u of gate and kb's 19.4 fF of wiring) within the
+100 ps kick. A sizing scan, on scratch copies of the tree of 2a063e2 outside the project (the merged
+extraction with finger counts changed and kb's and kg's wiring capacitances scaled by the gate
+fingers they carry, the schematic changed alike; `signoff sim signoff/inj_pair.toml kick --corner C`
+on each copy; an estimate, not a drawn cell), gave at slow:
+
+| change (the rest as 2a063e2) | slow (pC) |
+|------------------------------|-----------|
+| none: XK1 10u / 20u | 1.197 |
+| XK1 12u / 24u | 1.418 |
+| XK1 14u / 28u | 1.519 |
+| XK1 16u / 32u | 1.573 (typical 2.745, fast 3.989) |
+| XK2 48u / 96u, XK1 10u / 20u | 0.420 (kb slower still) |
+| XK1 16u / 32u, XK2 48u / 96u | 1.501 |
+| XK1 16u / 32u, XK2 48u / 96u, XJt 150u | 1.665 |
+
+So XK1 became 16u / 32u (NMOS / PMOS, ng 8 / 16) and XK2 and the tail stayed; the kick port's load
+is 48u of gate (30u before). layout/inj_pair.py draws XK1p as one row of 16 fingers and XK1n as one
+row of 8 (the cell 40.92 x 98.00 um); DRC and LVS passed on the first build.
+
+Extracted (`make extracted` on the tree of f79bad0: 332 fingers as 7 devices), wiring only:
+
+| net | f79bad0 (fF) | f9f8781 (fF) | of it, f79bad0 |
+|-----|--------------|--------------|----------------|
+| kb | 22.44 | 19.42 | 11.65 to vdd, 7.15 to vss, 2.60 to kg, 1.03 to kick |
+| kg | 35.99 | 35.99 | 18.00 to vss, 10.33 to vdd, 3.81 to js, 2.60 to kb, 0.66 to outp, 0.60 to outn |
+| js | 110.09 | 110.09 | 35.64 to vss, 29.99 to outp, 29.99 to outn, 10.66 to vdd, 3.81 to kg |
+| outp | 44.37 | 44.37 | 29.99 to js, 9.13 to vdd, 4.59 to vss, 0.66 to kg |
+| outn | 44.34 | 44.34 | 29.99 to js, 13.75 to vss, 0.60 to kg |
+| kick | 8.81 | 6.24 | 4.15 to vdd, 3.63 to vss, 1.03 to kb |
+
+outp less outn: 0.034 fF (as before). kb gained 3.0 fF from XK1's wider drain row (the scan had kept
+kb's wiring, which it scaled by XK2's gate fingers only), kick 2.6 fF from XK1's gate row.
+
+The kick's charge, kick.charge_pc (pC):
+
+| netlist | typical | slow | fast | run |
+|---------|---------|------|------|-----|
+| extraction of f79bad0 | 2.742 | 1.566 | 3.986 | `signoff run signoff/inj_pair.toml -j 1` on f79bad0: SIGNOFF PASS (lock, pex, lvs, drc, spec 2 of 2, faults 1 of 1; lef, rebuilt, goals N/A), 16 s wall |
+| schematic of f79bad0, bare (no wire loads) | 2.908 | 1.765 | 4.121 | `signoff sim signoff/inj_pair.toml kick --corner C --schematic` on f79bad0 |
+| extraction of f9f8781 (XK1 10u / 20u) | 2.638 | 1.197 | 3.916 | as above on f9f8781 |
+
+Slow's charge on the extraction is 1.566 pC against the row's 1.42 (0.007 under the scan's estimate,
+kb's extra 3 fF). The wiring takes 11 % of the bare schematic's slow charge (21 % before), still
+above the 4 % the limits file allows it in its reasoning; the row itself is met. At slow, kg's pulse
+on this extraction (ngspice -b on a copy of benches/kick_charge.sp with benches/corners/slow.spice
+around build/layout/inj_pair_merged.spice of f79bad0, kg and kb probed, outside signoff; its charge
+1.566 pC, the sign-off figure) peaks at 1.163 V and is 104.8 ps wide at half swing, against 1.066 V
+and 95.9 ps on f9f8781's extraction; kb falls to -0.026 V.
+
+## pulse_gen's kick into XK1 16u / 32u (benches/blocks/pulse_gen.sp, schematic)
+
+pulse_gen drives the kick port; its block bench loads kick with inj_pair's schematic
+(circuits/inj_pair.sp, not the extraction) and 3 fF. The bench has no corner option (its first
+.include is benches/corners/typical.spice): typical is `make bench-pulse_gen`, slow and fast are
+copies of the bench with that .include swapped for benches/corners/C.spice, run as
+`SPICE_USERINIT_DIR=build/spiceinit PDK=ihp-sg13g2 ngspice -b FILE` from the root of a copy of the
+tree's circuits/ and benches/ (as pulse_gen's header runs them). Before: the tree of 2a063e2 (XK1
+10u / 20u, no wire loads in the schematic); after: the tree of f79bad0 (XK1 16u / 32u). One whole
+run a corner, about 4 min each. At the kick port (vdd/2 crossings after ref's rising edge at
+vdd/2; edges 10-90 %) and at kg, inside inj_pair:
+
+| figure | typical before / after | slow before / after | fast before / after |
+|--------|------------------------|---------------------|---------------------|
+| kick peak (V) | 1.162 / 1.124 | 1.098 / 1.053 | 1.221 / 1.188 |
+| kick width at vdd/2 (ps) | 102.5 / 100.5 | 131.5 / 128.2 | 81.3 / 80.1 |
+| kick delay ref to rise (ps) | 266.1 / 269.4 | 336.0 / 340.2 | 212.2 / 214.8 |
+| kick centre after ref (ps) | 317.4 / 319.7 | 401.7 / 404.3 | 252.8 / 254.8 |
+| kick after inj's centre (ps) | 20.1 / 22.4 | -6.4 / -3.8 | 26.4 / 28.4 |
+| kick rise / fall (ps) | 39.4 / 52.1 -> 49.3 / 61.1 | 51.3 / 69.0 -> 65.0 / 82.3 | 31.5 / 43.1 -> 38.6 / 50.4 |
+| kg peak (V) | 1.245 / 1.260 | 1.179 / 1.197 | 1.302 / 1.315 |
+| kg width at vdd/2 (ps) | 109.0 / 107.8 | 135.4 / 135.8 | 86.4 / 86.2 |
+| kg centre after ref (ps) | 385.1 / 379.2 | 493.1 / 485.7 | 304.3 / 299.8 |
+| pulse_gen's supply (uA) | 309.3 / 312.7 | 284.4 / 287.1 | 339.7 / 343.6 |
+
+Every kick whole or absent as asked at each corner, before and after (kick_skip_ok 1; the kicks'
+peaks within 0.3 % of the first's). Every other figure of the bench (inj, injb, refd and its trim,
+div_rstb, the input charges) is the same to 0.2 % or better. The heavier port (48u of gate, 30u
+before) slows the kick's edges by 7 to 14 ps and lowers its peak by 33 to 45 mV; XK1's strength
+more than makes up for it at kg, which comes 4.4 to 7.3 ps earlier with its width and peak about
+unchanged. So the kick's tail gate now lands about 6 ps (typical) earlier after the switch's gate
+than pulse_gen's header sizes it for (its Xker and Xkec place kg P after injb); the kick's zero against the switch's zero b was not rerun (the model bench's kick
+scan). pulse_gen was not resized.
+
+circuits/pulse_gen.sp's header quotes, from its run on 16f824d (XK1 10u / 20u with the estimated
+wire loads), kick peak 1.16 / 1.10 / 1.22 V, width 102.5 / 131.5 / 81.3 ps, centre 317.4 / 401.7 /
+252.8 ps, edges 39.4/52.1, 51.2/69.0, 31.5/43.1 ps, kg 108.7 / 134.8 / 86.3 ps wide with centres
+385.8 / 494.1 / 304.7 ps and supply 309 / 284 / 339 uA. All of these moved as in the table above
+(the before column differs from the header by up to 1.0 ps on kg, the wire loads removed in
+f9f8781); the header now says so and gives the f79bad0 figures beside them. Its sizing sentence,
+that the NOR2 drives the kick port with whole kicks at slow (40u / 10u peaked at 1.02 V there),
+still holds at 48u of gate: 1.053 V at slow.
+
 ## The loop's benches
 
 signoff/onilck.toml gives inj_pair its layout and extracted keys, so its model, loop, tuning and
-buffer benches now simulate this extraction: the kick at slow is about 0.79 of the bare schematic's
-(1.197 against 1.515 pC; 0.81 of the 1.48 pC at 120u of tail that took slow's relock to 23 cycles in
+buffer benches now simulate this extraction: the kick at slow is about 0.89 of the bare schematic's
+(1.566 against 1.765 pC; 1.06 of the 1.48 pC at 120u of tail that took slow's relock to 23 cycles in
 the model), and each tank node carries about 42 fF more than the estimates' 2 fF (most of it js's
-coupling). None of those benches was run on it here. No deck or script of onilck/ or of the signoff
+coupling). None of those benches was run on it here (on f9f8781 nor on f79bad0). No deck or script of onilck/ or of the signoff
 benches probes inj_pair's devices by their schematic names; benches/blocks/kick_pull.sp does
 (@n.xosc.xkick.xjp..., xjt...) but includes circuits/inj_pair.sp itself and is no signoff bench, and
 the benches in benches/blocks/ now simulate the schematic without its former wire loads.
