@@ -49,6 +49,9 @@ SAVED = ["v(ref)", "v(clk_out)", "i(vdd)", "v(div)", "v(bb)", "v(xtop.refd)", "v
 BANK = "xtop.xosc.xbank"
 STRESS_NODES = [f"{BANK}.injb", f"{BANK}.nw", "xtop.xosc.xcore.tail", "vdd"] + [f"{BANK}.{n}{k}" for k in range(6) for n in "abg"]
 SAVED += [f"v({n})" for n in STRESS_NODES if f"v({n})" not in SAVED]
+# the logic's other outputs as the analog sees them (the trim, the polarity select, the kick's hold),
+# for the relock run's trace (onilck/looptrace.py)
+SAVED += [f"v(z{b})" for b in range(5)] + ["v(pol)", "v(inj_hold)"]
 # The pairs across each thin-oxide device of the tank, (a, b, the devices and terminals across a-b):
 # the switch XSW (drain outp, gate injb, source outn, bulk nw), its well ties XWp (drain nw, gate outn,
 # source outp) and XWn (drain nw, gate outp, source outn), the driver XDIp/XDIn (input inj, output

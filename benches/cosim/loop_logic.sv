@@ -107,6 +107,17 @@ module loop_logic (
   always @(posedge clk) before_ref <= 1'b0;
   always @(posedge rst_n) shown <= 1'b1;
 
+  // The trace: one line a reference cycle, at the reference's fall (mid-cycle, every register of the
+  // clk domain settled after the rising edge), read by the loop deck's reductions
+  // (onilck/looptrace.py): the time (ps), the sequencer's state, the tracker's code {integer,
+  // fraction} in 1/2^8 LSB, the DAC code driven, the tracker's gear, the trim, the polarity select,
+  // the detector's output bb then (the decision the next rising edge takes), inj_en, kick_en, inj_hold, div_rst and ref_lost as the clk
+  // domain sees it. Bench-only: it reads onilck_ctrl's signals by their hierarchical names.
+  always @(negedge clk) if (!before_ref && !own)
+    $display("loop_logic_trace: t=%0d state=%0d code=%0d dac=%0d gear=%0d ztrim=%0d pol=%0d bb=%0d inj_en=%0d kick_en=%0d inj_hold=%0d div_rst=%0d ref_lost=%0d",
+             $time, u_ctrl.state, u_ctrl.trk_code, dac, u_ctrl.gear, ztrim, pol, bb,
+             inj_en, kick_en, inj_hold, div_rst, u_ctrl.ref_lost_s);
+
   onilck_ctrl u_ctrl (
       .clk(clk_i), .rst_n(rst_n), .div(div), .bb(bb), .bank(bank), .dac(dac), .ztrim(ztrim),
       .inj_en(inj_en), .kick_en(kick_en), .inj_hold(inj_hold), .div_rst(div_rst), .pol(pol), .locked(locked), .ref_lost(ref_lost), .cal_fail(cal_fail),
