@@ -240,12 +240,15 @@ def jitter_figures(params: m.Params, src: dict, beta: float) -> tuple[dict[str, 
     return {"jitter_ps": j["total_s"] * 1e12}, found
 
 
-def model_part(run: Run, loop: bool) -> tuple[m.Params, dict, dict[str, float]]:
+def model_part(run: Run, loop: bool, kick: bool = False) -> tuple[m.Params, dict, dict[str, float]]:
     """Steps 1 to 3 at the run's corner (the loop bench: step 1 without the noise, and the cold start
-    of step 2): (params, record, figures)."""
+    of step 2): (params, record, figures). kick (with loop): the kick's pull scans too, for the
+    loop bench's relock run, whose logic (on transistors and around the model) relocks with it."""
     # The loop bench's logic runs with INJ's override naming the switch: its transistor loop starts in
     # SLOW from the calibration's codes, which the switch's pull-in and zero choice reach as the kick's
-    # does, and it measures no kick (the model bench measures it, for the cold start and relock rows)
+    # does, and it measures no kick (the model bench measures it, for the cold start and relock rows).
+    # The relock run (kick) calibrates as the loop bench does and measures the kick besides: its
+    # logic selects the kick at the loss, and the model given the run's pulses steps the kick's.
     inj = "switch" if loop else None
 
     def locate(provisional: m.Params) -> tuple[int, float]:
@@ -260,7 +263,7 @@ def model_part(run: Run, loop: bool) -> tuple[m.Params, dict, dict[str, float]]:
     noise_job = []
     with noise_run:
         params, record = measure_params.measure(
-            run, log=lambda s: print(s, file=sys.stderr), locate=locate, with_kick=not loop,
+            run, log=lambda s: print(s, file=sys.stderr), locate=locate, with_kick=not loop or kick,
             var_codes=LOOP_VAR_CODES if loop else VAR_CODES,
             at_point=None if loop else lambda p: noise_job.append(noise_run.submit(noise.sources, run, *p)))
         src = noise_job[0].result() if noise_job else None
@@ -298,7 +301,7 @@ def model_part(run: Run, loop: bool) -> tuple[m.Params, dict, dict[str, float]]:
         # and the model's figures from there (the noise sources stay those of the first point)
         params, record = measure_params.remeasure_pull(run, params, record, cl_found["bank"], cl_found["code"],
                                                        log=lambda s: print(s, file=sys.stderr),
-                                                       with_kick=not loop)
+                                                       with_kick=not loop or kick)
         record["landing_check"]["rescanned"] = True
         record["landing_check"]["noise_at"] = list(scanned)
         (run.folder / "model_params.json").write_text(
@@ -443,7 +446,7 @@ def main() -> int:
         if given is not None:
             params, record, codes = given_part(run, given)
         else:
-            params, record, figures = model_part(run, args.loop or args.loop_relock)
+            params, record, figures = model_part(run, args.loop or args.loop_relock, kick=args.loop_relock)
         if args.loop_relock and given is None:
             cl_found = record["closed_loop"]
             codes = loopdeck.Codes(int(cl_found["bank"]), int(cl_found["dac"]), int(cl_found["ztrim"]),

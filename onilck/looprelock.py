@@ -44,6 +44,7 @@ from __future__ import annotations
 
 import json
 import math
+import sys
 
 import numpy as np
 
@@ -312,6 +313,18 @@ def run(run_: Run, params: m.Params, centre_s: float, codes: loopdeck.Codes, fra
     found["model_frozen"] = froze
     logic = logic_relock(closedloop.run(p, logic_scenario(pre, phase_s), work))
     found["logic_model"] = logic
+    # the trace (onilck/looptrace.py): the run cycle by cycle beside the model given the same
+    # pulses and DAC codes, to the run folder and stderr
+    from . import looptrace              # (it reads this module's loss and pulses)
+    log = (run_.folder / "loop_relock" / "loop_relock.log").read_text(errors="replace")
+    rows = looptrace.table(r, log, run_.vdd, 1 / pre.f_preset, p, c.bank, pre.code, pre.e_ss,
+                           held_e_ps=held["e_ps"])
+    text = looptrace.format_table(rows)
+    (run_.folder / "loop_relock_trace.tsv").write_text(text)
+    found["trace_summary"] = looptrace.summary(rows)
+    found["trace_table"] = "loop_relock_trace.tsv"
+    for line in text.splitlines():
+        print(f"loop_relock_trace: {line}", file=sys.stderr)
     figures = {"relock_phase_ps": phase_s * 1e12,
                "relock_transistor_e_return_ps": tr["advance_ps"][0],
                "relock_model_e_return_ps": held["e_return_ps"] - held["e_before_ps"],
