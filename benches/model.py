@@ -465,6 +465,11 @@ def main() -> int:
                 tr = out["found"]["transistor"]
                 for name, value in figures.items():
                     print(f"{name} = {value:.6g}")
+                if not tr["settled"]:
+                    raise ValueError(f"the phase before the loss was no lock: the mean of the last "
+                                     f"{looprelock.BEFORE_PULSES} pulses lay {tr['before_drift_ps']:+.2f} ps from the "
+                                     f"{looprelock.BEFORE_PULSES} before them (at most {looprelock.SETTLED_PS:g}): "
+                                     "no relock_transistor_cycles")
                 raise ValueError(f"the transistors did not relock within the run's {tr['edges_after']} returning "
                                  f"cycles (the last {looprelock.TAIL} up to {tr['tail_off_ps']:.2f} ps from "
                                  "the phase before the loss): no relock_transistor_cycles")

@@ -116,6 +116,9 @@ class Codes:
     ztrim: int
     dac_frac: int = 0      # the drift tracker's fractional part, in 1/2^F LSB
     pol: int = 0           # the divider clock's polarity select (POL's value, which track_start takes)
+    gain_med: int | None = None   # GAIN_MED's register value for the run (None: the wrapper's, 0x24);
+                                  # the relock run writes GAIN_SLOW's there, so that its tracker holds
+                                  # the code before the loss as LOCKED's final gear does
 
 
 def ref_pwl(edges, vdd: float, edge_s: float = REF_EDGE_S) -> str:
@@ -164,6 +167,10 @@ def body(run: Run, codes: Codes, cycles: int, ic: dict[str, float], t_ref0: floa
     ics = " ".join(f"v({node})={value:.6g}" for node, value in ic.items())
     plus = (f'"+bank={codes.bank}" "+dac={codes.dac}" "+dac_frac={codes.dac_frac}" '
             f'"+ztrim={codes.ztrim}" "+pol={codes.pol}"')
+    if codes.gain_med is not None:
+        if isinstance(codes.gain_med, bool) or not isinstance(codes.gain_med, int) or not 0 <= codes.gain_med < 256:
+            raise ValueError(f"GAIN_MED must be a register value 0..255: {codes.gain_med!r}")
+        plus += f' "+gain_med={codes.gain_med}"'
     saved = " ".join(SAVED)
     outputs = ([f"d{b}" for b in range(6, -1, -1)] + [f"bank{b}" for b in range(5, -1, -1)]
                + [f"z{b}" for b in range(4, -1, -1)] + ["inj_en", "kick_en", "inj_hold", "div_rst", "pol"])

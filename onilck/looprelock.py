@@ -25,8 +25,11 @@ return. Run once at a corner, outside CI (benches/model.py --loop-relock, `make 
    it (loopdeck.delays_before_pulses, the crossings params.WINDOW tank periods before the pulse),
    against the reference edge of the pulse; the pulses of both injections (v(xtop.inj), the
    switch's; v(xtop.kick), the kick's), one a reference cycle; the target the mean of the phases
-   before the last BEFORE_PULSES pulses before the loss; relock.measure over the returning cycles
-   with a tail of TAIL cycles (the window is short: the definition's 32 would need 64 cycles).
+   before the last BEFORE_PULSES pulses before the loss, which must be a lock: within SETTLED_PS of
+   the mean before the BEFORE_PULSES pulses ahead of them (else no figure); relock.measure over the
+   returning cycles with a tail of TAIL cycles (the window is short: the definition's 32 would need
+   64 cycles). The logic's tracker runs in the final gear from the start (GAIN_MED written with
+   GAIN_SLOW's value, LOCK_GAIN), as LOCKED's does before a loss and SLOW's does after a return.
 5. The model's relock for the same return: relock.held_phase (held_grid's loop at one phase) with the
    returning pulses as the transistors got them (the switch's, the kick's, none), the switch's after
    the run's end: with the codes held through the loss (relock_model_cycles, the definition's model,
@@ -42,6 +45,7 @@ the kick's pulses go to stderr.
 
 from __future__ import annotations
 
+import dataclasses
 import json
 import math
 import sys
@@ -54,7 +58,17 @@ from . import relock as rl
 from .ngspice import Run
 from .measure.pull import WINDOW
 
-N_BEFORE = 12        # reference cycles before the loss (the first pulse is the second edge's)
+N_BEFORE = 24        # reference cycles before the loss (the first pulse is the second edge's): the
+                     # tank's amplitude and its switch's well settle from the deck's start over some
+                     # 15 cycles (in the run on 1d5776e the peak swing still rose 0.2 to 0.6 mV a cycle
+                     # and the phase fell 0.1 to 0.4 ps a cycle at the 12th: notes/loop-relock-run.md)
+LOCK_GAIN = 0x50     # GAIN_MED written with GAIN_SLOW's value (the wrapper's 0x50): the tracker holds
+                     # the code before the loss as LOCKED's final gear does (SLOW's medium gear walked
+                     # it 0.125 LSB in the 12 cycles before the loss, the lock point 1.1 ps with it, and
+                     # after the return the final gear held it: the phase before the loss was no lock)
+SETTLED_PS = 0.5     # the lock before the loss: the mean phase before the last BEFORE_PULSES pulses
+                     # within this of the mean before the BEFORE_PULSES before them (a sixth of the
+                     # definition's 3 ps; the sigma-delta's dither moves the 4-pulse mean by 0.2 ps)
 N_LOST = 8           # edges left out: ref_loss raises ref_lost after LOSS_N = 4 div cycles without a
                      # change, which its three div flops see 2 to 3 div cycles after the last edge
 N_AFTER_MIN = 30     # returning cycles at least
@@ -133,8 +147,12 @@ def read_relock(r, vdd: float, period: float, before_pulses: int = BEFORE_PULSES
     before_pulses pulses before the loss (each of those cycles must hold a pulse), and
     relock.measure over the returning cycles (from the first returning edge; a cycle without a pulse
     is read at the centre the run's pulses have after their edge, their median) with `tail`.
-    Returns {"relocked", "cycles" (None when not relocked), "tail_off_ps", "target_ps" (the delay
-    before the loss), "before_pp_ps" (the spread of the phases it is the mean of), "advance_ps"
+    Returns {"relocked", "cycles" (None when not relocked or not settled before the loss),
+    "settled" (the lock before the loss: |before_drift_ps| <= SETTLED_PS), "before_drift_ps" (the
+    mean delay before the before_pulses pulses ahead of the last before_pulses, less the target:
+    how far the phase still moved; each of those cycles must hold a pulse too), "tail_off_ps",
+    "target_ps" (the delay before the loss), "before_pp_ps" (the spread of the phases it is the
+    mean of), "advance_ps"
     (each returning cycle's advance over the target: target - delay, wrapped into +-T0/2, the
     model's e - e_before), "kinds" (each returning cycle's pulse: "inj", "kick" or None), "lost",
     "phase_s" (the loss as the reference gave it: find_loss), "edges_before", "edges_after"}.
@@ -155,21 +173,28 @@ def read_relock(r, vdd: float, period: float, before_pulses: int = BEFORE_PULSES
     if not seen:
         raise ValueError("no pulse in the run")
     lag = float(np.median([x for _, x in seen]))
-    before = list(range(g + 1 - before_pulses, g + 1))
+    before = list(range(g + 1 - 2 * before_pulses, g + 1))
     if before[0] < 0 or any(kinds[k][0] is None for k in before):
-        raise ValueError(f"the last {before_pulses} reference cycles before the loss do not all hold a pulse")
+        raise ValueError(f"the last {2 * before_pulses} reference cycles before the loss do not all hold a pulse")
     centres = [c if c is not None else e + lag for (_, c), e in zip(kinds, edges)]
     after = list(range(g + 1, edges.size))
     if edges[-1] + lag + 0.5e-9 > t[-1]:
         raise ValueError("the run ends before the last returning cycle's pulse")
     delays = loopdeck.delays_before_pulses(t, ref, outp, outn, [centres[k] for k in before + after], vdd,
                                            period, window) * 1e12
-    d_before, d_after = delays[:before_pulses], delays[before_pulses:]
+    d_earlier, d_before = delays[:before_pulses], delays[before_pulses:2 * before_pulses]
+    d_after = delays[2 * before_pulses:]
     t0_ps = m.T0 * 1e12
     ref_ps = float(d_before[-1])
     target = ref_ps + float(np.mean(m.wrap_array(d_before - ref_ps, t0_ps)))
+    earlier = ref_ps + float(np.mean(m.wrap_array(d_earlier - ref_ps, t0_ps)))
+    # the lock before the loss: its phase no longer moving (a tank still settling from the deck's
+    # start, or a code still walking, gives a phase that is no lock: no figure then)
+    drift = float(m.wrap(earlier - target, t0_ps))
+    settled = abs(drift) <= SETTLED_PS
     got = rl.measure(d_after, target, tail=tail)
-    return {"relocked": got["relocked"], "cycles": got["cycles"], "tail_off_ps": got["tail_off_ps"],
+    return {"relocked": got["relocked"] and settled, "cycles": got["cycles"] if settled else None,
+            "settled": settled, "before_drift_ps": drift, "tail_off_ps": got["tail_off_ps"],
             "target_ps": target, "before_pp_ps": float(np.ptp(m.wrap_array(d_before - target, t0_ps))),
             "advance_ps": m.wrap_array(target - d_after, t0_ps).tolist(),
             "kinds": [kinds[k][0] for k in after], "lost": loss["lost"], "phase_s": loss["phase_s"],
@@ -216,13 +241,16 @@ def logic_scenario(pre: looprun.Preset, phase_s: float, n_before: int = N_BEFORE
                    name: str = "relock_logic") -> dict:
     """closedloop's sequence scenario for the deck's return: the deck's presets through track_start
     (bank, DAC, fraction, trim, polarity; the law as the transistors' at the preset code), the loss of
-    n_lost cycles in SLOW's first visit after n_before cycles, back phase_s later."""
+    n_lost cycles in SLOW's first visit after n_before cycles, back phase_s later; GAIN_MED written
+    with LOCK_GAIN as the deck's."""
     c = pre.codes
     return {"kind": "sequence", "seed": 1, "name": name, "trace": True, "pol": int(c.pol),
             "preset": {"bank": int(c.bank), "dac": int(c.dac), "frac": int(c.dac_frac), "ztrim": int(c.ztrim),
                        "free_run": False},
             "losses": [{"state": closedloop.S_SLOW, "cycles": int(n_lost), "after": int(n_before) - 1,
                         "phase_s": float(phase_s)}],
+            # the final gear before the loss, as the deck's (LOCK_GAIN)
+            "writes": [{"addr": closedloop.GAIN_MED, "data": LOCK_GAIN, "cycle": closedloop.RESET_CYCLES + 1}],
             "max_cycles": 64 + n_before + n_lost + LOGIC_AFTER, "hold": LOGIC_AFTER}
 
 
@@ -291,14 +319,14 @@ def run(run_: Run, params: m.Params, centre_s: float, codes: loopdeck.Codes, fra
     edges = ref_edges(t_ref0, N_BEFORE, N_LOST, n_after, phase_s)
     found["t_ref0_ns"] = t_ref0 * 1e9
     found["phase_ps"] = phase_s * 1e12
-    r = loopdeck.simulate(run_, c, 0, pre.ic, t_ref0, name="loop_relock", tstop=edges[-1] + END_AFTER_S,
-                          ref_edges=edges)
+    r = loopdeck.simulate(run_, dataclasses.replace(c, gain_med=LOCK_GAIN), 0, pre.ic, t_ref0, name="loop_relock",
+                          tstop=edges[-1] + END_AFTER_S, ref_edges=edges)
     tr = read_relock(r, run_.vdd, 1 / pre.f_preset)
     if tr["lost"] != N_LOST or abs(tr["phase_s"] - phase_s) > 1e-12:
         raise ValueError(f"the run's reference lost {tr['lost']} edges and came back {tr['phase_s'] * 1e12:.2f} ps "
                          f"later, not {N_LOST} and {phase_s * 1e12:.2f} ps")
-    found["transistor"] = {k: tr[k] for k in ("relocked", "cycles", "tail_off_ps", "target_ps", "before_pp_ps",
-                                              "edges_before", "edges_after")}
+    found["transistor"] = {k: tr[k] for k in ("relocked", "cycles", "settled", "before_drift_ps", "tail_off_ps",
+                                              "target_ps", "before_pp_ps", "edges_before", "edges_after")}
     found["transistor"]["advance_ps"] = [round(x, 2) for x in tr["advance_ps"]]
     found["transistor_kinds"] = tr["kinds"]
     span_tr = kick_span(tr["kinds"])

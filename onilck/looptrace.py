@@ -47,17 +47,20 @@ FIELDS = ("t", "state", "code", "dac", "gear", "ztrim", "pol", "bb", "inj_en", "
           "div_rst", "ref_lost")
 _LINE = re.compile(r"^loop_logic_trace:(.*)$", re.M)
 F_BITS = 8              # the tracker's fractional bits (onilck_ctrl's F)
-STATES = {8: "SLOW", 9: "LOCKED", 10: "RELOCK", 6: "ALIGN", 7: "POL", 12: "SLIP"}
+STATES = dict(enumerate(("IDLE", "BIAS", "INJOFF", "BANK", "PULLIN", "ALIGN", "FAST", "ZCAL", "SLOW", "LOCKED",
+                         "RELOCK", "FAIL", "POL", "SLIP")))     # rtl/ctrl_seq.sv's state codes
 COLUMNS = ("n", "t_ns", "kind", "adv_ps", "model_ps", "held_ps", "state", "code", "gear", "bb", "dac",
            "dac_eff", "vtune_mv", "ztrim", "pol", "div_rst", "inj_hold", "div_refd_ps")
 
 
 def parse_trace(text: str) -> list[dict]:
-    """The wrapper's trace lines in an ngspice log, in order: {field: int} with every field of
+    """The wrapper's trace lines in an ngspice log (a line may follow ngspice's progress output on
+    the same line after its carriage returns), in order: {field: int} with every field of
     FIELDS (t in ps). ValueError when the log holds none, or a line lacks a field or holds a value
     that is not an integer."""
     if not isinstance(text, str):
         raise ValueError("the log must be text")
+    text = text.replace("\r", "\n")    # ngspice's progress lines end in a carriage return alone
     rows = []
     for match in _LINE.finditer(text):
         pairs = dict(p.split("=", 1) for p in match.group(1).split() if "=" in p)

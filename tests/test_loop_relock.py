@@ -110,6 +110,25 @@ def test_early_return_and_the_other_zero():
     assert got["relocked"] and got["cycles"] == 0
 
 
+def test_a_phase_still_moving_before_the_loss_is_no_lock():
+    # the last 8 cycles before the loss fall 0.2 ps a cycle: the last 4's mean lies 0.8 ps below
+    # the 4 before: not settled, no figure, though the return comes back within 3 ps of it
+    before = np.full(12, D0)
+    before[4:] = D0 + 0.2e-12 * np.arange(1, 9)
+    after = np.full(30, before[-2:].mean() - 0.3e-12)
+    got = lr.read_relock(synthetic_run(before, after, BEFORE, returning()), VDD, T0)
+    assert not got["settled"] and not got["relocked"] and got["cycles"] is None
+    assert got["before_drift_ps"] == pytest.approx(-0.8, abs=0.02)   # the earlier 4 came sooner (less delay)
+    # 0.1 ps a cycle: the means 0.4 ps apart, settled; a figure
+    before[4:] = D0 + 0.1e-12 * np.arange(1, 9)
+    got = lr.read_relock(synthetic_run(before, np.full(30, before[-4:].mean()), BEFORE, returning()), VDD, T0)
+    assert got["settled"] and got["relocked"] and got["cycles"] == 0
+    assert got["before_drift_ps"] == pytest.approx(-0.4, abs=0.02)
+    # fewer than 8 pulsed cycles before the loss: an error, not a figure
+    with pytest.raises(ValueError):
+        lr.read_relock(synthetic_run(np.full(12, D0), np.full(30, D0), [None] * 5 + ["inj"] * 7, returning()), VDD, T0)
+
+
 def test_settled_then_moved_later_reads_the_later_time():
     after = np.full(30, D0)
     after[:3] = D0 + np.array([30e-12, 10e-12, 4e-12])    # within 3 ps from cycle 3 ...
@@ -189,6 +208,13 @@ def test_the_deck_takes_the_pwl(tmp_path, monkeypatch):
     assert "vrefs refs 0 PULSE(0 1.2 1e-09 100p 100p 3.9e-09 8e-09)" in plain
     for saved in ("v(xtop.kick)", "v(kick_en)", "v(xtop.inj)", "v(inj_en)"):
         assert saved in loopdeck.SAVED and f" {saved}" in text
+    # GAIN_MED's register value as a plusarg only when given (the relock run's final gear)
+    assert "+gain_med" not in text
+    geared = loopdeck.body(run, loopdeck.Codes(bank=35, dac=98, ztrim=16, gain_med=0x50), 3, {}, 1e-9)
+    assert '"+gain_med=80"' in geared
+    for bad in (256, -1, True, 1.5):
+        with pytest.raises(ValueError):
+            loopdeck.body(run, loopdeck.Codes(bank=35, dac=98, ztrim=16, gain_med=bad), 3, {}, 1e-9)
 
 
 def test_each_cycles_pulse():
@@ -315,8 +341,12 @@ def test_the_logic_scenario_is_the_decks():
     sc = lr.logic_scenario(Pre(), 321e-12)
     assert closedloop.preset_of(sc) == {"bank": 34, "dac": 93, "frac": 104, "ztrim": 7, "free_run": False}
     loss = closedloop.loss_list(sc)[0]
-    assert (loss["state"], loss["cycles"], loss["after"], loss["phase_s"]) == (closedloop.S_SLOW, 8, 11, 321e-12)
-    assert sc["pol"] == 1 and sc["trace"] is True
+    assert (loss["state"], loss["cycles"], loss["after"], loss["phase_s"]) == (closedloop.S_SLOW, 8, 23, 321e-12)
+    assert lr.N_BEFORE == 24 and sc["pol"] == 1 and sc["trace"] is True
+    # the final gear before the loss, as the deck's: GAIN_MED written with GAIN_SLOW's 0x50 at the
+    # first edge after the reset
+    write = closedloop.write_list(sc)
+    assert len(write) == 1 and (write[0]["addr"], write[0]["data"], write[0]["cycle"]) == (closedloop.GAIN_MED, 0x50, 4)
 
 
 def test_the_benchs_given_codes():

@@ -28,6 +28,9 @@ def test_parse_trace_reads_every_field_and_fails_on_garbled_lines():
         LINE.format(t=13024, code=23325, dac=92, bb=0) + "\n"
     got = lt.parse_trace(text)
     assert [r["t"] for r in got] == [5024, 13024]
+    # after ngspice's progress output, which ends in carriage returns alone
+    after = " Reference value :  1.1e-10 Reference value :  3.1e-10\r" + LINE.format(t=5024, code=1, dac=91, bb=1)
+    assert [r["t"] for r in lt.parse_trace(after)] == [5024]
     assert got[0]["code"] == 23309 and got[0]["code"] / 256 == pytest.approx(91.05078125)
     assert got[1]["dac"] == 92 and got[1]["bb"] == 0 and got[0]["pol"] == 1 and got[0]["state"] == 8
     with pytest.raises(ValueError):
