@@ -235,12 +235,18 @@ One transistor loop deck from held codes at a far returning phase, whose relock 
 the model's for the same return; outside CI and sign-off, run once at a corner (`make loop-relock`,
 typical by default; onilck/looprelock.py):
 
-- The model bench's part as the loop bench runs it (its Params at the corner, the model's
-  calibration from cold start), then the loop bench's own presets (looprun.prepare: the check
+- The model bench's part as the loop bench runs it (its Params at the corner, the kick's pull
+  scans too, the model's calibration from cold start), then the loop bench's own presets (looprun.prepare: the check
   transients for the DAC preset, the preset voltages, the start run) and the reference's first
   edge placed so that the first pulse meets the tank at the lock point (no start error). The logic
-  starts in SLOW by CTRL.track_start with the calibration flags set.
-- The reference is a PWL (loopdeck.ref_pwl): 12 cycles, then 8 edges left out (held low; ref_loss
+  starts in SLOW by CTRL.track_start with the calibration flags set and GAIN_MED written with
+  GAIN_SLOW's value (looprelock.LOCK_GAIN): its tracker holds the code before the loss as
+  LOCKED's final gear does, where the product takes a loss, and after the return the sequencer
+  tracks in the final gear anyway. With SLOW's medium gear the code walked toward the detector's
+  zero before the loss and was held after it, and the phase before the loss was no lock
+  (notes/loop-relock-run.md, "The 3 ps after the return, traced").
+- The reference is a PWL (loopdeck.ref_pwl): 24 cycles (the tank's swing, its switch's well
+  and its phase settle from the deck's start over some 15), then 8 edges left out (held low; ref_loss
   raises ref_lost after LOSS_N = 4 div cycles without a change, which its three div flops see 2 to
   3 div cycles after the last edge), then the edges again `phase` later than the old ones would
   have come, for 30 cycles or more (the model's relock there plus 12, at most 60; `--after-cycles
@@ -250,13 +256,21 @@ typical by default; onilck/looprelock.py):
 - The phase: the worst returning phase at the same zero of relock.held_grid at the deck's own
   codes (the bank, the preset code and fraction, the law scaled to the transistors' frequency
   there, the 8-cycle loss), with the kick's returning pulses where the logic around the model gives
-  them for this return (closedloop's sequence scenario from the same presets, the loss in SLOW);
-  or `--phase-ps`.
+  them for this return (closedloop's sequence scenario from the same presets and GAIN_MED, the
+  loss in SLOW); or `--phase-ps`.
 - The transistors' relock: the tank's phase before each pulse as the loop bench reads it
   (loopdeck.delays_before_pulses), the pulses of both injections (v(xtop.inj) and v(xtop.kick),
   one a reference cycle), against the mean phase before the last 4 pulses before the loss,
   relock.measure over the returning cycles with a tail of 8 (the definition's 32 would need a run
-  twice as long).
+  twice as long). That phase must be a lock: the mean before the 4 pulses ahead of them within
+  0.5 ps of it (looprelock.SETTLED_PS), else the run gives no relock_transistor_cycles and exits
+  non-zero.
+- The trace (onilck/looptrace.py): one row a reference cycle, in loop_relock_trace.tsv in the run
+  folder and as `loop_relock_trace:` lines on stderr: the tank's phase before the pulse against
+  the phase before the loss, the model given the run's pulses and DAC codes (replayed from the
+  lock point) and the held-codes model, the logic's state, tracker code, gear and decision (the
+  cosim wrapper's trace line at each reference fall), the DAC, vtune, the trim, pol, div_rst,
+  inj_hold and div's edge against refd; its summary (trace_summary) beside the figures.
 - The model's: relock.held_phase (held_grid's loop at one phase) with the returning pulses as the
   transistors got them, the codes held through the loss (relock_model_cycles) or the DAC at the
   integer code that the deck's logic froze with the reference clock (relock_model_frozen_cycles),
@@ -272,28 +286,34 @@ from given codes instead of the model's calibration, for a circuit on which the 
 does not lock; its figures are then not the bench's. The run on the work-in-progress kick is in
 the note "The loop bench's relock run: its first run, on the work-in-progress kick".
 
-The run on this design, `python3 benches/model.py --loop-relock --corner typical --after-cycles 60`
-outside signoff on the tree of f973cfe (transistors, bank_inj extracted, the other cells schematic;
-the model's parameters measured in the same run): from bank 32, DAC 91 + 13/256 (the transistors'
-own 16 f_ref), trim 16, pol 1, a loss of 8 cycles and a return 270 ps later (the grid's worst at
-the deck's codes, its first pulse 233.4 ps from the phase before the loss on transistors, 230.0 ps
-in the model). The transistors took the kick from the first returning edge for 17 edges, as the
-logic around the model gives them, and then the switch's pulses. The phase a cycle, against the
-phase before the loss, transistors / model (codes held):
+The runs on this design, `python3 benches/model.py --loop-relock --corner C --after-cycles 60`
+outside signoff on the tree of 8951d66 (transistors: bank_inj extracted, every other cell
+schematic, inj_pair's with its estimated wire loads; the model's parameters measured in the same
+run; 18 min 23 s wall and 1232 s of CPU at typical, 17 min 10 s and 1152 s at slow):
+
+- typical: from bank 32, DAC 91 + 213/256 (the transistors' own 16 f_ref), trim 16, pol 1, a loss
+  of 8 cycles and a return 269 ps later (the grid's worst at the deck's codes). The phase before
+  the loss moved 0.33 ps between the last two 4-pulse means (settled). The transistors took the kick
+  from the first returning edge for 17 pulses, as the logic around the model gives them, and then
+  the switch's.
+- slow: from bank 27, DAC 84 + 131/256, trim 17, pol 1, back 305.5 ps later, the kick for 17 pulses,
+  the phase before the loss settled to 0.08 ps.
+
+The phase a cycle against the phase before the loss (ps), transistors / the model with the codes held:
 
 | returning pulse | 0 | 3 | 6 | 9 | 12 | 16 (last kick) | 17 (first switch) | 20 | 25 | 30 | 40 | 59 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| transistors (ps) | -233.4 | -360.9 | -451.8 | -0.4 | -15.5 | -19.3 | -20.1 | -8.0 | -3.4 | -2.9 | -2.7 | -3.4 |
-| model (ps) | -230.0 | -250.7 | -364.6 | -449.1 | -496.1 | -14.0 | -15.2 | -3.4 | -0.3 | | | |
+| typical, transistors | -231.5 | 132.0 | 42.2 | -8.9 | -27.3 | -32.4 | -32.7 | -8.2 | -0.8 | 0.0 | -0.1 | 0.1 |
+| typical, model | -231.0 | -207.7 | -61.7 | -34.9 | -32.8 | -32.5 | -32.5 | -7.4 | -0.9 | -0.1 | 0.0 | 0.0 |
+| slow, transistors | -200.9 | 215.7 | 112.7 | 53.1 | 18.0 | -1.4 | -3.7 | -0.9 | 0.1 | 0.0 | -0.1 | 0.0 |
+| slow, model | -194.5 | -205.1 | -254.6 | -363.9 | -431.1 | -480.1 | -487.0 | -495.6 | -499.3 | -499.9 | 0.0 | 0.0 |
 
-(the phase before each pulse; -500 ps is the next tank period's 0, where both wrap: the
-transistors' kick carried the tank round faster than the model's, 3 pulses sooner.) The model relocks (within 3 ps
-for good) 21 cycles after the first edge with the codes held, 21 with the DAC frozen at 91, and
-the logic around the model 20; the transistors came within 3.4 ps by cycle 25 and stayed 2.6 to
-3.4 ps from the phase before the loss to the run's last cycle, a 14-cycle pattern of dips of about
-0.8 ps on top of it (SLOW's tracker, the DAC's sigma-delta stepping), so the run gives no
-relock_transistor_cycles (its last 8 cycles up to 3.36 ps off) and exits non-zero. The
-transistors' kick held the tank 20 ps from the switch's zero where the model's held it 15 ps; the
-3 ps that the transistors keep after the return is not in the model, and its cause was not traced
-(signoff/pending, relock-transistor-offset). 2478 s of CPU for the run, the model bench's part
-included.
+(the phase before each pulse; -500 ps is the next tank period's 0, where the phases wrap. From the
+return the transistors' kick carries the tank the other way round the period from the model's, and
+the two reach the kick's zero, some 32 ps from the switch's at typical, at about the same pulse.)
+Printed: relock_transistor_cycles 23 / 18 at typical / slow (the last 8 cycles within 0.24 / 0.08
+ps), relock_model_cycles 23 / 22, relock_model_frozen_cycles 23 / 17 (the DAC frozen at 92 / 84),
+relock_logic_model_cycles 22 / 17. From cycle 30 on the transistors stay within 0.3 ps of the phase
+before the loss. The model given the run's pulses and DAC codes stays within 0.45 ps. The run
+on f973cfe with SLOW's medium gear and 12 cycles before the loss stayed 2.6 to 3.4 ps off; its
+cause and the trace are in notes/loop-relock-run.md ("The 3 ps after the return, traced").

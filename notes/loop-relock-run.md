@@ -86,3 +86,101 @@ is 156 ps from the switch's, so no return relocks at the same zero within the ru
 - Open: the 3 ps that the transistors keep after the return is not in the model. Not traced; the
   DAC frozen at 91 against the preset 91 + 13/256 accounts for about 0.4 ps (0.05 LSB of 780 kHz,
   over the switch's slope 0.37), not 3. signoff/pending, relock-transistor-offset.
+
+## The 3 ps after the return, traced (trees of 1d5776e and 8951d66)
+
+Every run below is `python3 benches/model.py --loop-relock --corner C --after-cycles 60` outside
+signoff (transistors: bank_inj's extracted netlist, every other cell its schematic, inj_pair's
+schematic with its estimated wire loads; the model's parameters measured in the same run), one
+ngspice thread a deck. The trace is the bench's own (onilck/looptrace.py): one row a reference
+cycle in loop_relock_trace.tsv in the run folder and as `loop_relock_trace:` lines on stderr, with
+the tank's phase before each pulse against the phase before the loss, the model replayed with the
+run's pulses and the DAC codes the logic drove, the held-codes model, the logic's state, tracker
+code, gear and decision (the cosim wrapper's trace line at each reference fall), the DAC, vtune,
+the trim, pol, div_rst, inj_hold and div's edge against refd.
+
+- On 02ac65a the bench stopped before its deck, at the logic around the model ("these parameters
+  have no kick"): since f973cfe the loop bench's parameters leave out the kick's scans, and the
+  relock run took the loop bench's path. 1d5776e measures the kick for the relock run.
+- Run A, typical, tree of 1d5776e (the trace's parse of ngspice's carriage returns as in 8951d66):
+  16 min 31 s wall, 1114 s CPU, the deck 769 s. Presets bank 32, DAC 91 + 213/256 (checks
+  1.99935 GHz at 91, 2.00013 GHz at 92), trim 16, pol 1; 12 cycles, 8 edges lost, back 269 ps
+  later (the grid's worst); the kick from the first returning edge for 17 pulses, then the switch.
+
+What A printed, the phase a cycle against the mean before the last 4 pulses before the loss (ps):
+
+| | cycles before the loss (1 to 11) | returning 25 to 59 |
+|---|---|---|
+| transistors | 0.34 0.50 1.18 1.57 1.65 1.54 1.13 0.43 0.03 -0.18 -0.28 | -2.13 to -2.60, a 7-cycle pattern |
+| model, the run's pulses and codes | -0.27 to +0.37 | -0.44 to -1.04 (mean of the last 8: -0.82) |
+| model, codes held | | 0.00 |
+
+- The tracker before the loss: SLOW's medium gear (GAIN_MED 0x24, 1/16 LSB each 4 net decisions),
+  bb = 1 in all 12 cycles (div 7.1 to 8.7 ps ahead of refd), the code 91.832, 91.770 at the 6th,
+  91.707 at the 10th. From RELOCK on the final gear (ctrl_seq: a return with the calibration
+  finished is tracked in the final gear from SLOW's start), the code held at 91.707 to the end.
+- The tank before the loss: its peak swing 0.785 V in the first cycle, 0.774 V in the third,
+  0.7817 V in the twelfth (settled 0.7828 V); the switch's well nw 1.494, 1.444, 1.4469 V (settled
+  1.4475 V).
+- After the return the phase is steady (0.47 ps peak to peak from cycle 41 on), div 5.1 to 5.6 ps
+  ahead of refd; its 7-cycle pattern is the sigma-delta's (a 92 in 5 cycles of 7 at the fraction
+  181/256) through the DAC's filter, and the model replayed with the same codes has it too.
+- The old reduction read relock_transistor_cycles 26 on this tree (the last 8 up to 2.60 ps off),
+  relock_model_cycles 23, relock_model_frozen_cycles 23, relock_logic_model_cycles 23.
+
+The cause: the phase "before the loss" was no lock, in two parts.
+
+1. The deck's start. The tank's swing and its switch's well settle from their presets over some
+   15 cycles, and the phase with them. Run B (below) holds the code from the start, so its first 24
+   cycles show the start alone: +1.7, +1.9, +2.6, +3.0, +3.0, +2.9, +2.5, +1.8, +1.4, +1.2, +1.1,
+   +1.1, +0.8, +0.4, +0.2 ps, then within 0.45 ps of its target. The mean over cycles 8 to 11 (A's
+   target) lies 1.38 ps above B's settled lock. A's first 11 phases are B's first 11 less 1.382 ps,
+   to within 0.001 ps.
+2. SLOW's medium gear. It walked the code 0.125 LSB down in 12 cycles, toward a detector zero some
+   7 ps away. The DAC's driven sequence before the loss was still B's, all but the last cycle, so
+   the walk acted only after the return. There the final gear held the walked code (a 91 in 2
+   cycles of 7, against B's 1 in 6), whose lock point lies 1.1 ps lower: 0.125 LSB at 780 kHz an
+   LSB is -0.39 ps of drift a cycle, and the pull's slope is 0.356. The model replayed with A's
+   codes gives 0.82 ps of it against its own phase before the loss.
+
+1.38 ps and about 1 ps make the 2.4 ps. The tank does settle after the return, at the lock point
+of the code it holds. The model has neither part: it starts at its lock point, and its held codes
+do not walk. The DAC frozen at the integer (91 here, 92 in B) moves the model's figure by one cycle
+or none. The dips every 14 cycles on f973cfe fit the same walk: from 91 + 13/256 down 0.125 LSB to
+about 90.93, where the sigma-delta drives a 90 in about one cycle of 13.5. That is inferred; that
+tree was not rerun and its raw data were not kept.
+
+The mend is in the bench (8951d66; the design is untouched). The product takes a loss in LOCKED,
+whose tracker runs in the final gear on a settled code, and after the return the sequencer tracks
+in the final gear too. The relock run now:
+
+- writes GAIN_MED with GAIN_SLOW's 0x50 (looprelock.LOCK_GAIN, the deck's `+gain_med` plusarg), so
+  that SLOW's first cycles hold the code as LOCKED does;
+- runs 24 cycles before the loss, not 12;
+- gives no figure when the phase before the loss still moves: the mean before the last 4 pulses
+  must lie within 0.5 ps (SETTLED_PS) of the mean before the 4 before them. A's would not: 1.47 ps;
+- gives the logic around the model the same GAIN_MED write.
+
+The definition is as before: 3 ps about the mean phase before the last 4 pulses before the loss.
+
+- Run B, typical, tree of 8951d66: 18 min 23 s wall, 1232 s CPU, the deck 878 s (92 reference
+  cycles). The same presets and return. The code 91.832 before the loss (91.828 at the end), bb = 1
+  throughout (div 6.1 to 6.5 ps ahead of refd before the loss and after the return). Before the
+  loss: drift -0.33 ps, spread 0.21 ps. The first returning pulse met -231.48 ps (the model
+  -231.03). Printed: relock_transistor_cycles 23 (the last 8 within 0.24 ps), relock_model_cycles
+  23, relock_model_frozen_cycles 23 (the DAC frozen at 92), relock_logic_model_cycles 22. The last
+  35 returning phases lie within -0.27 to +0.24 ps; the model replayed with the same codes within
+  -0.16 to +0.43 ps.
+- Run C, slow, tree of 8951d66: 17 min 10 s wall, 1152 s CPU, the deck 812 s. Presets bank 27,
+  DAC 84 + 131/256 (checks 1.99961 GHz at 84, 2.00037 GHz at 85), trim 17, pol 1; back 305.5 ps
+  later; the kick for 17 pulses. Before the loss: drift -0.08 ps, spread 0.09 ps, div 7.8 ps
+  ahead of refd. Printed: relock_transistor_cycles 18 (the last 8 within 0.08 ps),
+  relock_model_cycles 22, relock_model_frozen_cycles 17 (the DAC frozen at 84),
+  relock_logic_model_cycles 17.
+
+Also found, not worked on: on transistors the tank at the preset code sits ahead of the detector's
+zero at the calibration's trim. div leads refd by 6.3 ps at typical and 7.8 ps at slow, with bb = 1
+in every cycle before the loss. The model's calibration puts its own tracker -2.99 / +1.32 ps from
+the zero-pull point (z0 -3.01 / +6.10 ps at trim 16). So SLOW's tracker on transistors walks
+toward a zero that the model places elsewhere. On transistors ZCAL, which this deck does not run,
+would set the trim; the relock figure does not depend on it.
