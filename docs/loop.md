@@ -289,7 +289,8 @@ the note "The loop bench's relock run: its first run, on the work-in-progress ki
 The runs on this design, `python3 benches/model.py --loop-relock --corner C --after-cycles 60`
 outside signoff on the tree of 8951d66 (transistors: bank_inj extracted, every other cell
 schematic, inj_pair's with its estimated wire loads; the model's parameters measured in the same
-run; 18 min 23 s wall and 1232 s of CPU at typical, 17 min 10 s and 1152 s at slow):
+run; 18 min 23 s wall and 1229 s of CPU at typical, 17 min 10 s and 1152 s at slow, 20 min 40 s
+and 1367 s at fast):
 
 - typical: from bank 32, DAC 91 + 213/256 (the transistors' own 16 f_ref), trim 16, pol 1, a loss
   of 8 cycles and a return 269 ps later (the grid's worst at the deck's codes). The phase before
@@ -298,6 +299,8 @@ run; 18 min 23 s wall and 1232 s of CPU at typical, 17 min 10 s and 1152 s at sl
   the switch's.
 - slow: from bank 27, DAC 84 + 131/256, trim 17, pol 1, back 305.5 ps later, the kick for 17 pulses,
   the phase before the loss settled to 0.08 ps.
+- fast: from bank 36, DAC 89 + 161/256, trim 12, pol 1, back 292 ps later, the kick for 17 pulses,
+  the phase before the loss settled to 0.30 ps.
 
 The phase a cycle against the phase before the loss (ps), transistors / the model with the codes held:
 
@@ -307,13 +310,17 @@ The phase a cycle against the phase before the loss (ps), transistors / the mode
 | typical, model | -231.0 | -207.7 | -61.7 | -34.9 | -32.8 | -32.5 | -32.5 | -7.4 | -0.9 | -0.1 | 0.0 | 0.0 |
 | slow, transistors | -200.9 | 215.7 | 112.7 | 53.1 | 18.0 | -1.4 | -3.7 | -0.9 | 0.1 | 0.0 | -0.1 | 0.0 |
 | slow, model | -194.5 | -205.1 | -254.6 | -363.9 | -431.1 | -480.1 | -487.0 | -495.6 | -499.3 | -499.9 | 0.0 | 0.0 |
+| fast, transistors | -208.6 | -110.9 | -34.4 | -28.1 | -27.4 | -27.8 | -27.7 | -6.0 | -0.7 | -0.1 | -0.2 | -0.2 |
+| fast, model | -208.0 | -194.9 | -70.2 | -30.1 | -26.3 | -25.5 | -25.5 | -5.5 | -0.6 | -0.1 | 0.0 | 0.0 |
 
-(the phase before each pulse; -500 ps is the next tank period's 0, where the phases wrap. From the
-return the transistors' kick carries the tank the other way round the period from the model's, and
-the two reach the kick's zero, some 32 ps from the switch's at typical, at about the same pulse.)
-Printed: relock_transistor_cycles 23 / 18 at typical / slow (the last 8 cycles within 0.24 / 0.08
-ps), relock_model_cycles 23 / 22, relock_model_frozen_cycles 23 / 17 (the DAC frozen at 92 / 84),
-relock_logic_model_cycles 22 / 17. From cycle 30 on the transistors stay within 0.3 ps of the phase
-before the loss. The model given the run's pulses and DAC codes stays within 0.45 ps. The run
+(the phase before each pulse; -500 ps is the next tank period's 0, where the phases wrap. At
+typical the transistors' kick carries the tank down through the period to the kick's zero, some 32
+ps below the switch's, while the model's takes it up to the same zero, both there by about pulse
+12; at slow both go down, the transistors' faster: within 3 ps for good from pulse 18, the model's
+from pulse 22.)
+Printed: relock_transistor_cycles 23 / 18 / 22 at typical / slow / fast (the last 8 cycles within
+0.24 / 0.08 / 0.24 ps), relock_model_cycles 23 / 22 / 22, relock_model_frozen_cycles 23 / 17 / 22
+(the DAC frozen at 92 / 84 / 90), relock_logic_model_cycles 22 / 17 / 22. From cycle 30 on the
+transistors stay within 0.31 ps of the phase before the loss. The model given the run's pulses and DAC codes stays within 0.45 ps. The run
 on f973cfe with SLOW's medium gear and 12 cycles before the loss stayed 2.6 to 3.4 ps off; its
 cause and the trace are in notes/loop-relock-run.md ("The 3 ps after the return, traced").

@@ -145,8 +145,8 @@ The cause: the phase "before the loss" was no lock, in two parts.
 
 1.38 ps and about 1 ps make the 2.4 ps. The tank does settle after the return, at the lock point
 of the code it holds. The model has neither part: it starts at its lock point, and its held codes
-do not walk. The DAC frozen at the integer (91 here, 92 in B) moves the model's figure by one cycle
-or none. The dips every 14 cycles on f973cfe fit the same walk: from 91 + 13/256 down 0.125 LSB to
+do not walk. With the DAC frozen at the integer through the loss (91 in A, 92 in B, 84 in C, 90 in D) the model's
+figure is the held-codes one at typical (23 in A and B) and 5 cycles less at slow (17 against 22). The dips every 14 cycles on f973cfe fit the same walk: from 91 + 13/256 down 0.125 LSB to
 about 90.93, where the sigma-delta drives a 90 in about one cycle of 13.5. That is inferred; that
 tree was not rerun and its raw data were not kept.
 
@@ -163,7 +163,7 @@ in the final gear too. The relock run now:
 
 The definition is as before: 3 ps about the mean phase before the last 4 pulses before the loss.
 
-- Run B, typical, tree of 8951d66: 18 min 23 s wall, 1232 s CPU, the deck 878 s (92 reference
+- Run B, typical, tree of 8951d66: 18 min 23 s wall, 1229 s CPU, the deck 878 s (92 reference
   cycles). The same presets and return. The code 91.832 before the loss (91.828 at the end), bb = 1
   throughout (div 6.1 to 6.5 ps ahead of refd before the loss and after the return). Before the
   loss: drift -0.33 ps, spread 0.21 ps. The first returning pulse met -231.48 ps (the model
@@ -177,10 +177,17 @@ The definition is as before: 3 ps about the mean phase before the last 4 pulses 
   ahead of refd. Printed: relock_transistor_cycles 18 (the last 8 within 0.08 ps),
   relock_model_cycles 22, relock_model_frozen_cycles 17 (the DAC frozen at 84),
   relock_logic_model_cycles 17.
+- Run D, fast, tree of 8951d66: 20 min 40 s wall, 1367 s CPU, the deck 980 s. Presets bank 36,
+  DAC 89 + 161/256 (checks 1.99739 GHz at 86, 1.99954 GHz at 89, 2.00027 GHz at 90), trim 12, pol 1;
+  back 292 ps later; the kick for 17 pulses. Before the loss: drift -0.30 ps, spread 0.23 ps, div
+  2.2 ps ahead of refd. Printed: relock_transistor_cycles 22 (the last 8 within 0.24 ps),
+  relock_model_cycles 22, relock_model_frozen_cycles 22 (the DAC frozen at 90),
+  relock_logic_model_cycles 22. From cycle 30 on the transistors stay within 0.31 ps of the phase
+  before the loss.
 
 Also found, not worked on: on transistors the tank at the preset code sits ahead of the detector's
-zero at the calibration's trim. div leads refd by 6.3 ps at typical and 7.8 ps at slow, with bb = 1
-in every cycle before the loss. The model's calibration puts its own tracker -2.99 / +1.32 ps from
-the zero-pull point (z0 -3.01 / +6.10 ps at trim 16). So SLOW's tracker on transistors walks
+zero at the calibration's trim. div leads refd by 6.3 / 7.8 / 2.2 ps at typical / slow / fast, with
+bb = 1 in every cycle before the loss. The model's calibration puts its own tracker -2.99 / +1.32 /
++2.32 ps from the zero-pull point (z0 -3.01 / +6.10 / -7.83 ps at trim 16). So SLOW's tracker on transistors walks
 toward a zero that the model places elsewhere. On transistors ZCAL, which this deck does not run,
 would set the trim; the relock figure does not depend on it.
