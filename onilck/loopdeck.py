@@ -49,6 +49,9 @@ SAVED = ["v(ref)", "v(clk_out)", "i(vdd)", "v(div)", "v(bb)", "v(xtop.refd)", "v
 BANK = "xtop.xosc.xbank"
 STRESS_NODES = [f"{BANK}.injb", f"{BANK}.nw", "xtop.xosc.xcore.tail", "vdd"] + [f"{BANK}.{n}{k}" for k in range(6) for n in "abg"]
 SAVED += [f"v({n})" for n in STRESS_NODES if f"v({n})" not in SAVED]
+# the logic's other outputs as the analog sees them (the trim, the polarity select, the kick's hold),
+# for the relock run's trace (onilck/looptrace.py)
+SAVED += [f"v(z{b})" for b in range(5)] + ["v(pol)", "v(inj_hold)"]
 # The pairs across each thin-oxide device of the tank, (a, b, the devices and terminals across a-b):
 # the switch XSW (drain outp, gate injb, source outn, bulk nw), its well ties XWp (drain nw, gate outn,
 # source outp) and XWn (drain nw, gate outp, source outn), the driver XDIp/XDIn (input inj, output
@@ -113,6 +116,9 @@ class Codes:
     ztrim: int
     dac_frac: int = 0      # the drift tracker's fractional part, in 1/2^F LSB
     pol: int = 0           # the divider clock's polarity select (POL's value, which track_start takes)
+    gain_med: int | None = None   # GAIN_MED's register value for the run (None: the wrapper's, 0x24);
+                                  # the relock run writes GAIN_SLOW's there, so that its tracker holds
+                                  # the code before the loss as LOCKED's final gear does
 
 
 def ref_pwl(edges, vdd: float, edge_s: float = REF_EDGE_S) -> str:
@@ -161,6 +167,10 @@ def body(run: Run, codes: Codes, cycles: int, ic: dict[str, float], t_ref0: floa
     ics = " ".join(f"v({node})={value:.6g}" for node, value in ic.items())
     plus = (f'"+bank={codes.bank}" "+dac={codes.dac}" "+dac_frac={codes.dac_frac}" '
             f'"+ztrim={codes.ztrim}" "+pol={codes.pol}"')
+    if codes.gain_med is not None:
+        if isinstance(codes.gain_med, bool) or not isinstance(codes.gain_med, int) or not 0 <= codes.gain_med < 256:
+            raise ValueError(f"GAIN_MED must be a register value 0..255: {codes.gain_med!r}")
+        plus += f' "+gain_med={codes.gain_med}"'
     saved = " ".join(SAVED)
     outputs = ([f"d{b}" for b in range(6, -1, -1)] + [f"bank{b}" for b in range(5, -1, -1)]
                + [f"z{b}" for b in range(4, -1, -1)] + ["inj_en", "kick_en", "inj_hold", "div_rst", "pol"])
