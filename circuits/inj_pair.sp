@@ -103,5 +103,5 @@ XK2p kg kb vdd vdd sg13_lv_pmos w=64u l=0.13u ng=32
 XJp outp vdd js vss sg13_lv_nmos w=200u l=0.13u ng=100
 XJn outn vss js vss sg13_lv_nmos w=200u l=0.13u ng=100
 * the pulsed tail
-XJt js kg vss vss sg13_lv_nmos w=120u l=0.13u ng=60
+XJt js kg vss vss sg13_lv_nmos w=144u l=0.13u ng=72
 .ends inj_pair

@@ -88,7 +88,7 @@ SCHEMATIC = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "circ
 SIZES = {
     "XJp": (200.0, 0.13, 100, 5, 20),    # the pair, upper half (XJn: its image, the same)
     "XJn": (200.0, 0.13, 100, 5, 20),
-    "XJt": (120.0, 0.13, 60, 4, 15),     # the tail: 2 rows in each half
+    "XJt": (144.0, 0.13, 72, 4, 18),     # the tail: 2 rows in each half
     "XK1n": (16.0, 0.13, 8, 1, 8),
     "XK1p": (32.0, 0.13, 16, 1, 16),
     "XK2n": (32.0, 0.13, 16, 1, 16),
