@@ -23,27 +23,27 @@ Floorplan (x to the right, y up):
   each), the kb strap, XK1 and the kick strap at the left end.
 - The pair and the tail are drawn as an upper half and its mirror image about y = 0 (pair_half,
   drawn twice, the second time with every y negated), with outp, vdd and XJp in the upper half
-  standing for outn, vss and XJn in the lower: the tail XJt's 60 fingers as 2 rows of 15 above y = 0
+  standing for outn, vss and XJn in the lower: the tail XJt's 72 fingers as 2 rows of 18 above y = 0
   and 2 below, next to the axis, XJp's 100 fingers as 5 rows of 20 above the tail's rows, and XJn's
   as their image below. Every shape on outp has its twin on outn at the same place mirrored, so the
   two nodes see the same drain junctions and the same wiring; the only shapes without an image are
   the vias of the tail's source strap and the tap strip to the vss rail at y = -11.5 um (the vdd
   rail crosses their twins at +11.5 um without a via), which are on vss, and the driver beyond the
-  kg strap. Extracted (make extracted on the tree of commit f79bad0): outp's
-  wiring 44.37 fF and outn's 44.34 fF, and XJp's and XJn's merged drains the same junctions.
+  kg strap. Extracted (make extracted on the tree of commit 240fe52): outp's
+  wiring 44.42 fF and outn's 44.39 fF, and XJp's and XJn's merged drains the same junctions.
 - js is kept short: the pair's sources and the tail's drains share one Metal3 strap (x = -5.0 um,
-  y = -20.2 to +20.2 um), the tail's rows lying between XJp's and XJn's. Extracted: 110.1 fF of
+  y = -20.2 to +20.2 um), the tail's rows lying between XJp's and XJn's. Extracted: 113.2 fF of
   wiring on js (the schematic's estimate was 3 fF), most of it the kit PCell's own Metal1 contact
-  columns of the 260 pair and tail fingers beside each other's (js to outp and to outn 30.0 fF each, to vss 35.6).
+  columns of the 272 pair and tail fingers beside each other's (js to outp and to outn 30.0 fF each, to vss 38.0).
 - kg is strapped: the tail's gate bars are a poly bar over every row with a contact on every finger,
-  under a Metal1 bar and a Metal2 bar that reach the kg strap 0.7 um away. Extracted: 36.0 fF of
+  under a Metal1 bar and a Metal2 bar that reach the kg strap 0.7 um away. Extracted: 39.3 fF of
   wiring on kg (the estimate was 5 fF) and 22.4 fF on kb (2 fF), most of it the strapped gate bars
-  and the contact columns of XJt's 60 and XK2's 48 fingers (about 0.22 fF a finger from gate to
-  source and substrate on one row drawn alone: notes/inj-pair-layout.md); kb's was 19.4 fF with
-  XK1 10u / 20u (f9f8781), where the kick's charge at slow missed its row (1.197 pC against 1.42).
-  On this cell (f79bad0) kick.charge_pc is 2.742 / 1.566 / 3.986 pC at typical / slow / fast
-  (`signoff run signoff/inj_pair.toml -j 1`, SIGNOFF PASS). kg's resistance is not in
-  the capacitance-only extraction.
+  and the contact columns of XJt's 72 and XK2's 48 fingers (about 0.22 fF a finger from gate to
+  source and substrate on one row drawn alone: notes/inj-pair-layout.md). What they cost: on
+  the extraction of 240fe52 kick.charge_pc is 3.042 / 1.678 / 4.470 pC at typical / slow / fast
+  (`signoff run signoff/inj_pair.toml`, SIGNOFF PASS), and at slow the wiring takes about 11 % of
+  the charge the same devices give without it (attempt 4 of the note, on the 120u tail). kg's
+  resistance is not in the capacitance-only extraction.
 - Every MOS is drawn with 2 um fingers (the schematic's w/ng) in rows of 3 um pitch, one PCell a
   row; a row's drains and sources are strapped by Metal2 bars 0.4 um tall over the active area, the
   drains' at the row's bottom and the sources' above them, so that the gate bar's Metal2 neighbours
@@ -83,7 +83,7 @@ SCHEMATIC = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "circ
 #   XK2p kg kb vdd vdd sg13_lv_pmos w=64u l=0.13u ng=32
 #   XJp outp vdd js vss sg13_lv_nmos w=200u l=0.13u ng=100
 #   XJn outn vss js vss sg13_lv_nmos w=200u l=0.13u ng=100
-#   XJt js kg vss vss sg13_lv_nmos w=120u l=0.13u ng=60
+#   XJt js kg vss vss sg13_lv_nmos w=144u l=0.13u ng=72
 # name: (w, l, ng, rows in the drawn half or the whole device, fingers a row)
 SIZES = {
     "XJp": (200.0, 0.13, 100, 5, 20),    # the pair, upper half (XJn: its image, the same)

@@ -1,10 +1,11 @@
 # inj_pair's layout: what was drawn, what the checks found, and the kick's charge on the extraction
 
-Where it stands: the drawn cell of commit f79bad0 (XK1 16u / 32u, attempt 4 below) passes its sign-off
-(`signoff run signoff/inj_pair.toml -j 1` on f79bad0: SIGNOFF PASS; zero DRC errors, LVS match,
-kick.charge_pc 2.742 / 1.566 / 3.986 pC at typical / slow / fast on the extraction against at least
-1.42, the planted layout fault caught by LVS). The sections below up to attempt 3 describe the cell
-of f9f8781 (XK1 10u / 20u), which missed the row at slow.
+Where it stands: the drawn cell of commit 240fe52 (XK1 16u / 32u, attempt 4, and the tail XJt 144u,
+attempt 5 below) passes its sign-off (`signoff run signoff/inj_pair.toml` on 240fe52: SIGNOFF PASS;
+zero DRC errors, LVS match, kick.charge_pc 3.042 / 1.678 / 4.470 pC at typical / slow / fast on the
+extraction against at least 1.42, the planted layout fault caught by LVS). The sections below up to
+attempt 3 describe the cell of f9f8781 (XK1 10u / 20u, XJt 120u), which missed the row at slow;
+attempt 4 the cell of f79bad0 (XJt 120u).
 
 layout/inj_pair.py draws the cell with the kit's PCells (SG13_dev: nmos, pmos, ntap1, ptap1) and its
 own straps and vias, in layout/bank_inj.py's style (2 um fingers in rows of 3 um pitch, Metal2 bars
@@ -223,13 +224,66 @@ f9f8781); the header now says so and gives the f79bad0 figures beside them. Its 
 that the NOR2 drives the kick port with whole kicks at slow (40u / 10u peaked at 1.02 V there),
 still holds at 48u of gate: 1.053 V at slow.
 
+## Attempt 5: the tail 144u, for relock's margin at slow (commit 240fe52)
+
+With the cell of f79bad0 extracted in every bench (signoff/onilck.toml's [[cell]] for inj_pair), the
+model bench's relock row came to its limit: `signoff sim signoff/onilck.toml model --corner C` on the
+tree of c27b628 (f79bad0's cell merged) read relock 24 / 24 / 22 cycles at typical / slow / fast
+(the grid of held codes 23 / 24 / 22, the logic around the model 24 / 24 / 22), against 23 / 23 / 22
+in the sign-off run of f148c19 (the schematic with estimated wire loads). At slow the extraction's
+kick is weaker in the tank than the bare schematic's: its slope at its zero 0.298 against 0.340 and
+its delaying peak -55.6 against -63.1 ps (`make pair-views CORNER=slow PAIR_VIEWS_FLAGS="--processes
+1"` on c27b628), about as the charge (1.566 against 1.765 pC).
+
+Two stronger kicks were drawn, extracted and run through the same model bench at slow, each on the
+tree of c27b628 with the change (the sizes in circuits/inj_pair.sp and layout/inj_pair.py's SIZES;
+zero DRC errors and an LVS match on both):
+
+| change | kick.charge_pc, typical / slow / fast (pC) | relock at slow (the row; grid, logic) |
+|--------|---------------------------------------------|----------------------------------------|
+| none (f79bad0's cell, XJt 120u) | 2.742 / 1.566 / 3.986 | 24 (24, 24) |
+| XJt 144u (ng 72, 2 rows of 18 each side) | 3.042 / 1.678 / 4.470 | 23 (22, 23) |
+| XK1 20u / 40u, XK2 40u / 80u (2 rows of 20), XJt 144u | 3.146 / 1.818 / 4.547 | 24 (22, 24) |
+
+The second kept the grid's worst at 22 but the logic's whole sequence at the grid's worst phase
+took 24: a stronger driver moves kg earlier again, and with it the kick's zero. So the tail grew
+to 144u and the driver stayed (commit 240fe52). On that tree the model bench read relock 24 / 23 /
+22 at typical / slow / fast (grid 23 / 22 / 22, logic 24 / 23 / 22): slow's margin of one cycle is
+back; typical stays at its limit, where every one of the 33 phases of the logic's run takes 23 or
+24 cycles (median 23): the kick's 17 returning pulses and then the switch's pull from the kick's
+zero, 34.6 ps from the switch's, to within 3 ps, about 6 cycles at the switch's slope 0.32. Its
+other rows on that tree: cold start 11.86 / 11.72 / 14.44 us, track_bw 7.45 / 7.31 / 8.27 MHz,
+drift_bw 69.0 / 74.3 / 59.9 kHz, jitter 0.423 / 0.330 / 0.590 ps. The kick's zero at typical is the
+lever left for typical's margin (pulse_gen's kick path, not retrimmed).
+
+The pull on both views at the extraction's pull point (`make pair-views CORNER=C PAIR_VIEWS_FLAGS=
+"--processes 1"` on the tree of c27b628 with 240fe52's change; inj_pair's schematic bare against its
+extraction, bank_inj extracted, the other cells schematic):
+
+| figure | typical | slow | fast |
+|--------|---------|------|------|
+| codes (bank, DAC) | 31, 90 | 26, 81 | 35, 85 |
+| free-running frequency, schematic / extracted (GHz) | 2.008143 / 1.997835 | 2.010909 / 2.000419 | 2.006858 / 1.996354 |
+| the kick's zero less the switch's chosen zero (ps) | -31.03 / -34.62 | +2.96 / -0.37 | -21.39 / -24.34 |
+| the kick's slope at its zero | 0.501 / 0.460 | 0.369 / 0.324 | 0.477 / 0.445 |
+| the switch's slope at its chosen zero | 0.321 / 0.318 | 0.306 / 0.308 | 0.341 / 0.349 |
+| the kick's peak pulls (ps) | +53.68 -74.79 / +54.36 -66.73 | +50.82 -68.08 / +50.09 -59.52 | +42.70 -85.18 / +44.48 -80.37 |
+| the switch's peak pulls (ps) | +9.18 -28.87 / +9.32 -28.72 | +13.87 -18.37 / +14.65 -18.22 | +10.04 -34.50 / +10.09 -34.14 |
+| the kick's width at its port (ps) | 100.73 / 101.27 | 128.65 / 129.18 | 80.18 / 80.67 |
+
+Each view 300 to 320 s of one core. The extraction lowers the free-running frequency at the same
+codes by 0.51 to 0.53 % (each tank node carries about 42 fF more wiring than the bare schematic),
+moves the kick's zero about 3 to 3.6 ps earlier, and weakens its delaying lobe by 5 to 9 ps; the
+switch's pull is the same within 0.8 ps.
+
 ## The loop's benches
 
 signoff/onilck.toml gives inj_pair its layout and extracted keys, so its model, loop, tuning and
 buffer benches now simulate this extraction: the kick at slow is about 0.89 of the bare schematic's
 (1.566 against 1.765 pC; 1.06 of the 1.48 pC at 120u of tail that took slow's relock to 23 cycles in
 the model), and each tank node carries about 42 fF more than the estimates' 2 fF (most of it js's
-coupling). None of those benches was run on it here (on f9f8781 nor on f79bad0). No deck or script of onilck/ or of the signoff
+coupling). Attempt 5 above gives the model bench's figures on the cells of f79bad0 and 240fe52; the sign-off
+run gives every bench's. No deck or script of onilck/ or of the signoff
 benches probes inj_pair's devices by their schematic names; benches/blocks/kick_pull.sp does
 (@n.xosc.xkick.xjp..., xjt...) but includes circuits/inj_pair.sp itself and is no signoff bench, and
 the benches in benches/blocks/ now simulate the schematic without its former wire loads.
