@@ -324,3 +324,11 @@ Printed: relock_transistor_cycles 23 / 18 / 22 at typical / slow / fast (the las
 transistors stay within 0.31 ps of the phase before the loss. The model given the run's pulses and DAC codes stays within 0.45 ps. The run
 on f973cfe with SLOW's medium gear and 12 cycles before the loss stayed 2.6 to 3.4 ps off; its
 cause and the trace are in notes/loop-relock-run.md ("The 3 ps after the return, traced").
+
+On the drawn inj_pair (`make loop-relock CORNER=C`, i.e. `python3 benches/model.py --loop-relock
+--corner C`, outside signoff on the tree of a3f8246: bank_inj and inj_pair extracted, the other
+cells schematic; from the run's own calibration and presets and the grid's worst returning phase
+at the deck's codes): relock_transistor_cycles 23 at typical and 15 at slow, beside
+relock_model_cycles 23 / 22, relock_model_frozen_cycles 23 / 18 and relock_logic_model_cycles
+23 / 18 (14 min 44 s wall and 1009 s of CPU at typical, 13 min 47 s and 950 s at slow; the
+presets, returns and settling in notes/loop-relock-run.md, "On the drawn inj_pair").

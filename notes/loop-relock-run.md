@@ -191,3 +191,25 @@ bb = 1 in every cycle before the loss. The model's calibration puts its own trac
 +2.32 ps from the zero-pull point (z0 -3.01 / +6.10 / -7.83 ps at trim 16). So SLOW's tracker on transistors walks
 toward a zero that the model places elsewhere. On transistors ZCAL, which this deck does not run,
 would set the trim; the relock figure does not depend on it.
+
+## On the drawn inj_pair (tree of a3f8246)
+
+`python3 benches/model.py --loop-relock --corner C` (`make loop-relock CORNER=C`) outside signoff on
+the tree of a3f8246: bank_inj and inj_pair extracted (inj_pair with XK1 16u / 32u and the tail 144u),
+the other cells schematic; the run starts from the model's calibration, preset codes and a chosen
+returning phase (the worst of the held-codes grid at the deck's codes), as described above. Typical
+and slow ran side by side.
+
+| corner | presets (DAC, the run's own calibration) | returning phase | relock_transistor_cycles | relock_model_cycles | relock_model_frozen_cycles | relock_logic_model_cycles | before the loss: drift / spread | the last 8 within | wall / CPU |
+|---|---|---|---|---|---|---|---|---|---|
+| typical | 93 + 27/256 (1.9999991 GHz) | 267 ps | 23 | 23 | 23 | 23 | +0.27 / 0.52 ps | 0.58 ps | 14 min 44 s / 1009 s |
+| slow | 80 + 188/256 (2.0000008 GHz) | 301 ps | 15 | 22 | 18 | 18 | -0.24 / 0.21 ps | 0.30 ps | 13 min 47 s / 950 s |
+
+Both runs read a relock to the definition (3 ps about the mean phase before the last 4 pulses
+before the loss, the phase settled before it within the 0.5 ps check). At typical the transistors,
+the model with the codes held and the logic around the model agree at 23 cycles. At slow the
+transistors come back in 15, the model with the DAC frozen as the deck's logic froze it and the
+logic around the model in 18, the model with the codes held in 22: the first returning pulse met
+the tank 9.6 ps (modulo the tank period) from where the model put it, nearer the kick's zero.
+These are single returns; the relock row is the model bench's worst over the grid (23 cycles at
+slow on this cell: notes/inj-pair-layout.md, attempt 5).
