@@ -29,40 +29,43 @@ the model of the pulled oscillator is Python.
 
 ## Results
 
-Every row of both locked limits files, from the sign-off run of commit f148c19 (`.ci/run` on a
+Every row of the three locked limits files, from the sign-off run of commit 486c4b4 (`.ci/run` on a
 fresh clone with an empty HOME, beside the shared lock, which runs `signoff run` on
-signoff/bank_inj.toml and signoff/onilck.toml; the commits after it change docs, notes and comments only).
-Verdicts: bank_inj SIGNOFF PASS; onilck SIGNOFF PASS (lock passed; 24 of 24 spec items met; 5 of 5
-faults caught). `signoff` is the project's sign-off tool and a tool the
-project needs; only its last line SIGNOFF PASS is signed off. "Extracted" means bank_inj's extracted
-netlist (Magic, capacitance only, fingers merged: make extracted) inside a tank whose other blocks
-are schematics with estimated wire loads; the model's figures are estimates from the model, whose
-parameters each bench measures at the corner from transistor runs of the blocks with the extracted
-bank. The coil runs at its corner's Q: 11 / 10 / 12 at typical / slow / fast (the tuning bench's
-coil_q, the coil alone at 2 GHz with its shunt capacitance: 10.94 / 9.94 / 11.93).
+signoff/bank_inj.toml, signoff/inj_pair.toml and signoff/onilck.toml; the commits after it change
+docs, notes and comments only). Verdicts: bank_inj SIGNOFF PASS; inj_pair SIGNOFF PASS; onilck
+SIGNOFF PASS (lock passed; 24 of 24 spec items met; 5 of 5 faults caught). `signoff` is the
+project's sign-off tool and a tool the project needs; only its last line SIGNOFF PASS is signed off.
+"Extracted" means the drawn cells' extracted netlists, bank_inj's and inj_pair's (Magic, capacitance
+only, fingers merged: make extracted), inside a tank whose other blocks are schematics with
+estimated wire loads; the model's figures are estimates from the model, whose parameters each bench
+measures at the corner from transistor runs of the blocks with both drawn cells extracted. The coil
+runs at its corner's Q: 11 / 10 / 12 at typical / slow / fast (the tuning bench's coil_q, the coil
+alone at 2 GHz with its shunt capacitance: 10.94 / 9.94 / 11.93). What the drawn inj_pair changed,
+row by row: notes/inj-pair-drawn-rows.md.
 
 | row | limit | typical | slow | fast | from |
 |---|---|---|---|---|---|
-| range_low | f_lowest_ghz ≤ 1.96 | 1.698 | 1.636 | 1.758 GHz | transistors, extracted bank, tuning bench |
-| range_high | f_highest_ghz ≥ 2.04 | 2.506 | 2.479 | 2.510 GHz | transistors, extracted bank, tuning bench |
-| bank_overlap | overlap_pct ≥ 30 | 346 | 279 | 379 % | transistors, extracted bank, tuning bench |
-| varactor_span | span_steps ≥ 2 | 4.46 | | | transistors, extracted bank, tuning bench |
-| jitter (stretch ≤ 1.0) | ≤ 1.5 ps | 0.413 | 0.323 | 0.529 ps | model estimate |
-| spur | ≤ −40 dBc | −50.3 | −52.4 | −46.8 dBc | transistors, extracted bank, loop bench |
-| period_error (stretch ≤ 2) | ≤ 5 ps | 1.79 | 3.06 | 2.51 ps (stretch missed at slow and fast) | transistors, extracted bank, loop bench |
-| duty_locked | duty_dev_pct ≤ 3 % | 0.65 | 1.13 | 0.46 % | transistors, extracted bank, loop bench |
-| duty | 47 to 53 % | 49.39 to 50.58 | 49.24 to 50.36 | 49.53 to 50.54 % (30 samples a corner) | transistors, extracted bank, buffer bench |
+| range_low | f_lowest_ghz ≤ 1.96 | 1.690 | 1.629 | 1.750 GHz | transistors, extracted cells, tuning bench |
+| range_high | f_highest_ghz ≥ 2.04 | 2.486 | 2.459 | 2.490 GHz | transistors, extracted cells, tuning bench |
+| bank_overlap | overlap_pct ≥ 30 | 345 | 278 | 385 % | transistors, extracted cells, tuning bench |
+| varactor_span | span_steps ≥ 2 | 4.46 | | | transistors, extracted cells, tuning bench |
+| jitter (stretch ≤ 1.0) | ≤ 1.5 ps | 0.423 | 0.330 | 0.590 ps | model estimate |
+| spur | ≤ −40 dBc | −44.2 | −51.9 | −48.6 dBc | transistors, extracted cells, loop bench |
+| period_error (stretch ≤ 2) | ≤ 5 ps | 3.23 | 3.16 | 2.33 ps (stretch missed at every corner) | transistors, extracted cells, loop bench |
+| duty_locked | duty_dev_pct ≤ 3 % | 0.66 | 1.15 | 0.47 % | transistors, extracted cells, loop bench |
+| duty | 47 to 53 % | 49.36 to 50.37 | 48.96 to 50.24 | 49.63 to 50.33 % (30 samples a corner) | transistors, extracted cells, buffer bench |
 | pd_offset | ≤ 3 ps | 1.28 ps (worst of 30 samples) | | | schematic (bbpd alone), pd deck |
-| track_bw | 5 to 12 MHz | 8.37 | 7.25 | 8.11 MHz | model |
-| drift_bw | ≤ 100 kHz | 67.1 | 70.8 | 57.3 kHz | model with onilck_ctrl |
-| cold_start | ≤ 20 µs | 14.45 | 11.62 | 12.20 µs (from the release of rst_n, not from the supply) | model with onilck_ctrl |
-| relock | ≤ 24 cycles | 23 | 23 | 22 (read to its definition; below) | model with onilck_ctrl |
-| power | ≤ 18 mW (typical) | 10.26 mW | 9.04 | 12.29 (printed) | transistors, extracted bank, loop bench |
-| lock_typical, lock_corners | wander ≤ 3 ps | 1.89 | 1.38 | 1.26 ps: locked | transistors, extracted bank, loop bench |
-| agreement | ≤ 20 % | 7.53 | 10.27 | 11.11 % | model against transistors (extracted bank), loop bench |
-| logic_bench, logic_cases, logic_reset | 0, ≥ 5, 0 | 0 failures (thirteen listed checks of ten cases aside, each with its cause), 83 cases, 0 unknown bits | | | RTL (Icarus, cocotb) |
+| track_bw | 5 to 12 MHz | 7.45 | 7.31 | 8.27 MHz | model |
+| drift_bw | ≤ 100 kHz | 69.0 | 74.3 | 59.9 kHz | model with onilck_ctrl |
+| cold_start | ≤ 20 µs | 11.86 | 11.72 | 14.44 µs (from the release of rst_n, not from the supply) | model with onilck_ctrl |
+| relock | ≤ 24 cycles | 24 | 23 | 22 (read to its definition; below) | model with onilck_ctrl |
+| power | ≤ 18 mW (typical) | 10.28 mW | 9.03 | 12.28 (printed) | transistors, extracted cells, loop bench |
+| lock_typical, lock_corners | wander ≤ 3 ps | 2.08 | 1.31 | 1.45 ps: locked | transistors, extracted cells, loop bench |
+| agreement | ≤ 20 % | 3.48 | 11.96 | 10.58 % | model against transistors (extracted cells), loop bench |
+| logic_bench, logic_cases, logic_reset | 0, ≥ 5, 0 | 0 failures (thirteen listed checks of ten cases aside, each with its cause), 84 cases, 0 unknown bits | | | RTL (Icarus, cocotb) |
 | slack_setup, slack_hold, route_clean | ≥ 0, ≥ 0, 0 | 0.327 ns, 0.115 ns, 0 violations (worst of the slow and fast Liberty, 5 % derate) | | | OpenROAD flow, routed (docs/logic.md, The flow) |
 | bank_dnl (signoff/bank_inj.toml) | ≤ 0.5 LSB | 0.040 | 0.036 | 0.046 LSB | extracted layout of bank_inj alone, bank bench |
+| kick_charge (signoff/inj_pair.toml) | ≥ 1.42 pC | 3.042 | 1.678 | 4.470 pC | extracted layout of inj_pair alone, kick bench |
 
 Open items, each with its reason, are in signoff/pending; CI prints them.
 
@@ -199,71 +202,70 @@ written from the final sign-off run (signoff/pending, key datasheet).
 
 ## The results in detail
 
-What this run changed against the sign-off run of 6c4054e, row by row and with its causes, is in
-notes/recovery-paths-rows.md. The model's parameters are those of that run to the bit at every corner
-(the benches' cuts end runs only where nothing more is read: notes/bench-cost-model-loop.md); the
-logic's repairs of the paths back to lock move what the logic reads: drift_bw 66.8 → 67.1 / 73.5 →
-70.8 / 57.2 → 57.3 kHz, track_bw at typical and fast in its fourth digit (the lock point the logic's
-calibration reaches), jitter in its fourth, and the typical transistor loop's rows (wander 1.86 → 1.89
-ps, spur −50.0 → −50.3 dBc, period_error 1.81 → 1.79 ps, agreement 7.60 → 7.53 %: the DAC preset's
-search checks first the code that the model's tracker reaches, 91.509 → 91.497 with the new RTL,
-which moved its first check transient from code 91 to 92 and the preset from 91.848 to 91.832, +0.59
-→ −0.51 ppm from 16 f_ref), while slow's and fast's transistor loops, whose checks ran at the same
-codes, read the same to every printed digit; cold start and relock
-are unchanged; the tuning bench's shorter window for bank codes 32 to 63 moves range_low by 10 /
-30 / 10 kHz (notes/tuning-bench-cost.md). The locked div edge sits −6.24 / −8.18 / −3.43 ps from
-refd (div_refd_ps), in the detector's slot at every corner.
+What this run changed against the sign-off run of f148c19 (the same design with inj_pair a
+schematic with estimated wire loads), row by row and with its causes, is in
+notes/inj-pair-drawn-rows.md. In short: every bench now simulates inj_pair's extraction (about 42 fF
+more wiring on each tank node, the free-running frequency at the same codes 0.5 % lower), its driver
+and tail grown for the drawn wiring (XK1 16u / 32u from 10u / 20u, the tail 144u from 120u:
+notes/inj-pair-layout.md, attempts 4 and 5); the landing codes moved by one bank code at each
+corner; relock stands at 24 / 23 / 22 cycles (23 / 23 / 22 before), typical at its limit; the
+typical transistor loop's spur rose from −50.3 to −44.2 dBc and its period spread from 1.79 to 3.23
+ps (both rows met; the stretch row now missed at every corner); the rest within a few per cent.
 
 The relock row reads relock_cycles to its definition (onilck/relock.py, notes/relock-definition.md):
 from the first returning edge until the tank's phase against the reference is back within 3 ps of
 its value before the loss, at the same zero, for good. The kick (inj_pair) pulls from the first
 returning edge for 17 edges, then the switch: its pull has one stable zero a tank period, placed
-near the switch's chosen zero (32.5 ps before it at typical, 4.2 ps before at slow, 25.4 ps before
-at fast, on the model bench's scan at the landing codes), so the model alone with the codes held,
-over 996 returning phases 0.5 ps apart (4 within 1 ps of the kick's unstable zero left out),
-relocks at the same zero within 23 / 23 / 22 cycles, none at the other zero and none over 24, and
-the logic's whole sequence at 33 of the phases within 23 / 23 / 22 (the row takes the worse).
-Three recorded attempts led to the kick from the first edge with its tail at 120u
-(notes/relock-kick-attempts.md): the kick where RELOCK selects it (23 / 35 / 27: the switch's
-pulses before the sequencer takes the loss moved returns onto the kick's unstable zero), the switch
-held off until then (21 / 26 / 24), and the kick from the first edge. One transistor loop deck
-from held codes with a far return (270 ps, `make loop-relock`, outside CI on f973cfe: docs/loop.md)
-took the kick from the first edge on transistors and came back at the chosen zero, but stayed 2.6
-to 3.4 ps from its phase before the loss through 60 returning cycles, where the model relocked in
-21: an offset not in the model, not traced (signoff/pending, relock-transistor-offset).
+near the switch's chosen zero (on the extraction 34.6 ps before it at typical, 0.4 ps before at
+slow and 24.3 ps before at fast at the pull point's codes: `make pair-views CORNER=C` on 240fe52,
+docs/model.md), so the model alone with the codes held, over 996 returning phases 0.5 ps apart (4
+within 1 ps of the kick's unstable zero left out), relocks at the same zero within 23 / 22 / 22
+cycles (median 23 / 11 / 22), none at the other zero and none over 24, and the logic's whole
+sequence at 33 of the phases within 24 / 23 / 22 (the row takes the worse). At typical every phase
+takes 23 or 24: the kick's 17 pulses, then the switch's pull from the kick's zero, 35 ps from its
+own, to within 3 ps. Three recorded attempts led to the kick from the first edge
+(notes/relock-kick-attempts.md), and two more to its drawn sizes (notes/inj-pair-layout.md).
+The transistor relock run (`make loop-relock CORNER=C`, one transistor loop deck from the run's own
+calibration and preset codes with a loss of 8 cycles and a return at the held-codes grid's worst
+phase, outside CI on a3f8246, the drawn cells extracted) relocked in 23 cycles at typical and 15 at
+slow, beside the model's 23 / 22 for the same return (codes held) and the logic around the model's
+23 / 18 (docs/loop.md, notes/loop-relock-run.md: the 2.6 to 3.4 ps that an earlier run kept after
+the return was the bench's, whose phase before the loss was no lock).
 
 bank_inj's drawn cell: 325.66 × 98.00 µm, 31915 µm², 1346.6 fF of extracted wiring capacitance;
-zero DRC errors in the kit's KLayout deck and an LVS match, 62 devices and 11 ports (the same run).
+zero DRC errors in the kit's KLayout deck and an LVS match, 62 devices and 11 ports. inj_pair's:
+40.92 × 98.00 µm, 4010 µm², 216.4 fF of extracted wiring capacitance, zero DRC errors and an LVS
+match, 7 devices after the merge of 344 fingers (the same run).
 The datasheet (docs/datasheet.md) has the same rows from the same run, with min, typ and max.
 
 The loop bench also prints (the same run, typical / slow / fast): the falling edges' period spread
-fall_period_pp_ps 8.74 / 12.25 / 6.50 ps (at the chosen zero the pulse sits on the falling edge's
+fall_period_pp_ps 8.98 / 12.75 / 6.67 ps (at the chosen zero the pulse sits on the falling edge's
 crossing, so the rising edges keep their period and the falling ones take the pulse; duty_locked
 holds each cycle's duty to 47 to 53 %); the tank's stress while locked, the largest voltage across
-a thin-oxide device 1.567 / 1.421 / 1.738 V (bank_inj's injection driver: XDIp's gate to its
+a thin-oxide device 1.585 / 1.411 / 1.735 V (bank_inj's injection driver: XDIp's gate to its
 source on the well nw at typical and fast, XDIn's drain at slow) and the largest forward bias of a
-junction 0.132 / 0.174 / 0.137 V (the switch's p+ drain or source against its well nw); over the
-whole run, the start included, 1.588 / 1.514 / 1.738 V and 0.372 / 0.326 / 0.372 V (the deck's
+junction 0.111 / 0.157 / 0.128 V (the switch's p+ drain or source against its well nw); over the
+whole run, the start included, 1.598 / 1.513 / 1.735 V and 0.341 / 0.322 / 0.365 V (the deck's
 first nanosecond, a bank switch's plate below the substrate while the bank's gates are rising:
 notes/loop-start-bank-gates.md). The kit's voltage ratings were not read (its process
 specification could not be read as text); the driver's 1.74 V at fast is held between pulses,
 which is most of the time, and is above the bank switches' largest (bank_inj's header).
 
-Where the loop runs (the same run): the model's calibration in the loop bench lands at bank 32, DAC
-91.57 at typical, bank 27, DAC 84.54 at slow and bank 36, DAC 85.72 at fast, trim 16 / 17 / 12 and
+Where the loop runs (the same run): the model's calibration in the loop bench lands at bank 31, DAC
+90.36 at typical, bank 26, DAC 81.73 at slow and bank 35, DAC 85.29 at fast, trim 14 / 17 / 13 and
 pol 1 at each (the chosen zero); the loop bench's logic runs with INJ's override naming the switch
-(its transistor loop starts in SLOW, where the switch acts, and it measures no kick), the model
-bench's with the sequencer's kick (bank 32 / 27 / 36, trim 15 / 16 / 12). The transistor loop starts
-in SLOW through CTRL.track_start from the model's bank, trim and pol, with the DAC preset where the
-transistors' own free-running frequency is 16 f_ref (what the zero calibration reaches; the zero
-calibration itself is not run on transistors), a residual of −0.51 / −0.55 / −0.45 ppm
-(preset_df_ppm). There the pulses sit −0.79 / +2.50 / −0.17 ps from the model's zero-pull point
-(inj_offset_ps); the calibrated product, the model with onilck_ctrl after the zero calibration,
-leaves −2.99 / +1.32 / +2.32 ps (model_inj_offset_ps, the loop bench's own cold start). The
-switch's pull curve has two stable zeros half a tank period apart (the model takes it as periodic
-in half a period: notes/model-pull-fold.md); its slope at a zero is 0.342 / 0.311 / 0.345 at the
-landing codes (0.372 / 0.324 / 0.408 in the run of 01044ee: the switch's driver on the well moved
-its on-time, notes/switch-off-release-rows.md).
+(its transistor loop starts in SLOW, where the switch acts), the model bench's with the sequencer's
+kick (bank 31 / 26 / 35, trim 14 / 17 / 12). The transistor loop starts in SLOW through
+CTRL.track_start from the model's bank, trim and pol, with the DAC preset where the transistors'
+own free-running frequency is 16 f_ref (what the zero calibration reaches; the zero calibration
+itself is not run on transistors), a residual of −0.45 / +0.39 / −0.49 ppm (preset_df_ppm). There
+the pulses sit +1.10 / +2.41 / −1.51 ps from the model's zero-pull point (inj_offset_ps); the
+calibrated product, the model with onilck_ctrl after the zero calibration, leaves +1.86 / +3.50 /
+−0.51 ps (model_inj_offset_ps, the loop bench's own cold start). The locked div edge sits −2.53 /
+−6.55 / −5.15 ps from refd (div_refd_ps), in the detector's slot at every corner. The switch's pull
+curve has two stable zeros half a tank period apart (the model takes it as periodic in half a
+period: notes/model-pull-fold.md); its slope at the chosen zero is 0.318 / 0.308 / 0.349 at the
+pull point's codes on the extraction (`make pair-views`, docs/model.md).
 
 period_error is met at every corner with the loop at the chosen zero: the switch moves the tank
 crossing it conducts on, and at the pol = 1 zero that crossing makes clk_out's falling edge, not
@@ -279,13 +281,13 @@ bank, 2.4 to 3.2 ps at once. No output is switched: the logic moves the tank's p
 frequency and the pulses (no bench reads clk_out's edges through a slip).
 
 docs/phase_noise.png is drawn from the model bench at typical of the sign-off run of 6c4054e
-(docs/noise.md; 0.41309 ps there, 0.41313 ps in this run);
+(docs/noise.md; 0.41309 ps there, 0.42323 ps in this run, with the drawn inj_pair);
 docs/lock_transient.png and docs/tuning_curves.png are drawn from the loop and tuning benches of
 the sign-off run of e645b61 (the coil at Q 11 at every corner; their titles name the run), not
 redrawn from this one. The logic bench's cases carry the parameters of this design's model bench
 at each corner as it stood on db26136 (tests/cases/, written by tools/logic_cases.py from `python3
 benches/model.py --corner C` outside signoff on the tree of db26136, the tank with inj_pair and the
-kick measured; not rewritten from this run's switch). 26 of its 83 cases in this run are sequence cases,
+kick measured; not rewritten from this run's drawn inj_pair). 27 of its 84 cases in this run are sequence cases,
 most of which run the paths back to lock (docs/logic.md, "The recovery cases": a new search after
 lock at each corner, a loss in BANK and in a slip, track_start in BANK and while locked (at other
 codes and at the locked ones; since the run, track_same_loss_typical too, with a loss in the ALIGN
@@ -333,11 +335,12 @@ is no [[fault]] of signoff/onilck.toml; the search's unit test plants it.
 
 ## The design, block by block
 
-| block | now (schematics with estimated wire loads, bank_inj drawn; each cell's header has its figures and bench) |
+| block | now (schematics with estimated wire loads, bank_inj and inj_pair drawn; each cell's header has its figures and bench) |
 |---|---|
 | coil | differential pi model, 2.4 nH, centre tap at vdd; its Q from the corner's .param coil_q (11 / 10 / 12 at typical / slow / fast), 10.94 / 9.94 / 11.93 at 2 GHz with its shunt capacitance (`python3 benches/tuning.py --corner C --coil-only` on b4466fb, schematic: circuits/coil.sp) |
 | osc_core | NMOS cross-coupled pair, NMOS tail of 60 units mirrored from vbn (about 4.2 mA) |
 | bank_inj | drawn (layout/bank_inj.py, docs/bank_inj_layout.png; its own sign-off, signoff/bank_inj.toml: DRC, LVS and the bank's step error on the extraction, SIGNOFF PASS in the sign-off run of 6c4054e: 325.66 x 98.00 um, 62 devices). 6-bit binary cap_cmim bank whose switch gates are driven by two inverters a bit inside the cell (sized from each switch's gate capacitance; bank5..bank0 are logic inputs), and the injection: a PMOS switch XSW across the tank (outp to outn, 40u/0.13u, ng=20; its width sets the injection's strength), its gate injb pulled low for the pulse by a driver inverter inside the cell (XDIp 12u with its source and well on nw, XDIn 24u) from pulse_gen's inj; its n-well nw held near the higher tank node by two 4u PMOS ties (XWp, XWn) and a 2.4 pF MIM reservoir (XCr), at vdd at rest through XRw (rhigh, about 100 kohm), so that the switch's gate rests at the well between pulses and the switch stays off at the tank's peaks (0.07 / 0.26 / 0.30 uA at its peak between pulses at typical / slow / fast, benches/blocks/inj_idle.sp on 19a4ecb, schematic; 86 / 16 / 505 uA with the gate at vdd), the switch's p+ junctions to nw at most 0.132 / 0.174 / 0.137 V forward while locked (the loop bench in the sign-off run of 6c4054e). Extracted at typical / slow / fast: bank.dnl_lsb 0.040 / 0.036 / 0.046 (the sign-off run of 6c4054e); no wire loads in the schematic, the extraction carries them (build/layout/bank_inj_merged.spice, make extracted) |
+| inj_pair | drawn (layout/inj_pair.py, docs/inj_pair_layout.png; its own sign-off, signoff/inj_pair.toml: DRC, LVS and the kick's charge on the extraction, kick.charge_pc 3.042 / 1.678 / 4.470 pC at typical / slow / fast against at least 1.42, SIGNOFF PASS on 240fe52: 40.92 x 98.00 um, 7 merged devices). The kick: XJp (drain outp, gate vdd) and its held-off dummy XJn (drain outn, gate vss), 200u each, on a shared source js over the pulsed tail XJt (144u), driven from kick through two inverters (XK1 16u / 32u, XK2 32u / 64u); the pair and the tail drawn as an upper half and its mirror image about the tank's axis (outp 44.42 fF and outn 44.39 fF of extracted wiring), js one strap between pair and tail (113.2 fF, most of it the fingers' own contact columns), kg strapped over every finger (39.3 fF). Drawn, its wiring took the kick's charge at slow under the row with the driver sized for estimated loads (1.197 pC): XK1 grew from 10u / 20u; then relock at slow reached its limit (24 cycles) in the model bench on the extraction, and the tail grew from 120u to 144u (23 cycles): notes/inj-pair-layout.md, attempts 1 to 5. On the extraction the kick's zero sits -34.6 / -0.4 / -24.3 ps from the switch's chosen zero, its slope there 0.460 / 0.324 / 0.445, and the free-running frequency at the landing codes 0.51 to 0.53 % below the bare schematic's (`make pair-views CORNER=C` on 240fe52) |
 | varactor | inversion-mode NMOS pair (above) |
 | dac_r2r | 7-bit R-2R in rppd with CMOS switches, 3 pF output filter (the logic dithers the LSB) |
 | pulse_gen | delay-and-AND with the AND in the output stage (a NOR2 of two full-swing steps: two series 60u PMOS, two parallel 16u NMOS, sized to drive the switch's driver inverter, 36u of gate, and inj's wire); the delay a short RC (rppd 0.5u x 1.3u, cap_cmim 4.1u square) and two inverters, so the width widens at the slow corner, against the switch's on-resistance, which is highest there: inj 98.0 / 126.0 / 75.2 ps wide at typical / slow / fast; static latches that take inj_en and div_rst a half cycle from any change (whole pulses only; the divider released at a fixed delay after a reference edge: div_rstb rises 370.9 / 518.9 / 277.7 ps after it, through two more delay stages that leave at least 170.9 ps either way of the detector's slot in div8's block bench at every corner and pol state, on 15b7e2e); refd: a 20-inversion replica of the path to div with a 5-bit RC trim (3.53 / 4.82 / 2.55 ps a code, monotone) and a fixed cap_cmim of 2.2u square on the trim node (figures: its block bench with inj into bank_inj itself, on the tree of commit 16f824d, schematic) |
@@ -393,7 +396,8 @@ folder: 413.1 fs rms in all: reference 204, oscillator 253, buffer 225, pulse ge
     make loop-relock  # once, outside CI: one transistor loop deck with a reference loss and a far return, its relock beside the model's
     make logic    # the logic's self-checking bench around the model
     make temperature  # the free-running frequency at 0, 27 and 100 C at fixed codes (the ramp cases' size)
-    make layout extracted  # the drawn bank_inj (GDS, with $PYTHON_EXE) and its extracted netlist with merged fingers
+    make layout extracted  # the drawn bank_inj and inj_pair (GDS, with $PYTHON_EXE) and their extracted netlists with merged fingers
+    make pair-views CORNER=slow  # outside CI: inj_pair's schematic beside its extraction (the kick's zero, the pulls, the free-running frequency)
     make check    # the tests: builds everything, runs the project's tests, `signoff run` on each configuration, prints signoff/pending
 
 `.ci/run` (CI) checks that the tools are there (and installs them from Debian where not) and calls
@@ -415,37 +419,33 @@ printed digit, in 22 min 14 s and 24.5 core-minutes; `make loop` was not run on 
 this design (the loop bench outside signoff on 464aac4 at typical and slow is in docs/loop.md and
 notes/loop-dac-preset.md, on 03b7824 at fast in notes/loop-period-error.md).
 
-CI time: `.ci/run` on a fresh clone of commit 0bf8e79 with an empty HOME, beside the shared lock,
-took 21 min 36 s on 8 cores and 94.7 core-minutes (user plus sys, `/usr/bin/time` around `.ci/run`:
-93.6 + 1.1 min), exit 0: bank_inj SIGNOFF PASS and onilck SIGNOFF PASS (onilck's spec check 752 s,
-its five faults 470 s after it; 605 tests; every row's minimum, typical and maximum as in the
-datasheet's table from the run of cd8c5ad, and as in the sign-off run of f148c19 but the 84 logic
-cases); within the 30 minutes on 8 cores and 160 core-minutes
-that the project aims at; on a 2-core machine that is about 48 minutes of both cores. The same
-work on f148c19 (one logic case fewer) took 26 min 54 s and 120.5 core-minutes on this machine in
-an earlier session, with the same figures: the machine's speed moves these times. The fault on a
-model row reruns the model bench at every corner (signoff ran two of its corners at once, then the
-third); since f148c19 a bench's further decks take the cores the machine leaves idle
-(ngspice.deck_pool), which took the faults from 1399 s to 528 s of wall time with no change of
-any figure or of the work: the tree before it, 7dd6d7a, took 41 min 26 s and 116.5
-core-minutes, every figure the same to its printed digit. The cost of the model bench itself was
-cut by about 6 % only (runs ended where nothing more is read); the cuts that would reach a third
-moved figures out of their bounds (notes/bench-cost-model-loop.md). Earlier trees' runs and the
-machines' speed: notes/ci-budget.md.
+CI time: `.ci/run` on a fresh clone of commit 486c4b4 with an empty HOME, beside the shared lock,
+took 21 min 35 s on 8 cores and 96.2 core-minutes (user plus sys, `/usr/bin/time` around `.ci/run`:
+95.1 + 1.2 min), exit 0: bank_inj SIGNOFF PASS, inj_pair SIGNOFF PASS (its whole run about 15 s)
+and onilck SIGNOFF PASS (onilck's spec check 738 s, its five faults 466 s after it; 638 tests);
+within the 30 minutes on 8 cores and 160 core-minutes that the project aims at; on a 2-core machine
+that is about 48 minutes of both cores. The tree before the drawn inj_pair, 0bf8e79, took 21 min 36 s
+and 94.7 core-minutes on this machine; the same work on f148c19 took 26 min 54 s and 120.5
+core-minutes in an earlier session, with the same figures: the machine's speed moves these times.
+The fault on a model row reruns the model bench at every corner (signoff ran two of its corners at
+once, then the third); a bench's further decks take the cores the machine leaves idle
+(ngspice.deck_pool). The cost of the model bench itself was cut by about 6 % only; the cuts that
+would reach a third moved figures out of their bounds (notes/bench-cost-model-loop.md). Earlier
+trees' runs and the machines' speed: notes/ci-budget.md.
 
 ## Layout of the project
 
 | folder | holds |
 |---|---|
 | circuits/ | one SPICE subcircuit a file (the twelve leaf blocks), and osc.sp and onilck.sp above them |
-| layout/ | the drawn block's klayout.db script (bank_inj.py), its picture's generator, and the extracted netlist's finger merge |
+| layout/ | the drawn blocks' klayout.db scripts (bank_inj.py, inj_pair.py), their pictures' generator, and the extracted netlists' finger merge |
 | benches/blocks/ | a plain ngspice bench for each block (`make bench-NAME`) |
 | benches/ | the command benches that signoff runs (tuning.py, model.py for the model and loop benches, logic.py) and the decks |
 | benches/cosim/ | the logic wrapped for d_cosim, and its build |
 | benches/behavioural/ | the behavioural stand-ins that proved the loop deck first (never in circuits/) |
 | rtl/ | the logic, SystemVerilog, one module a file (top onilck_ctrl) |
 | onilck/ | the Python: ngspice runs, raw files, measurements, the tank sweep, the model, its parameters (onilck/measure/: one module a measured quantity) and noise, the closed-loop harness, the loop deck |
-| signoff/ | the configurations (onilck.toml, and bank_inj.toml for the drawn block), the locked limits (equal copies) and the pending list |
+| signoff/ | the configurations (onilck.toml, and bank_inj.toml and inj_pair.toml for the drawn blocks), the locked limits (equal copies) and the pending list |
 | docs/ | the datasheet (docs/datasheet.md) and its table's formatter, block notes, conventions, plots and their generators |
 | notes/ | design failures met, each with its cause and fix |
 | tests/ | the project's own tests (cases written here in tests/cases/, planted faults in tests/faults/) |

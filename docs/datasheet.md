@@ -11,8 +11,10 @@ clock back to the detector at either. Its logic, onilck_ctrl (synthesisable Syst
 MHz), calibrates the bank at start, finds the polarity, sets the detector's zero, keeps the
 free-running frequency at 16 times the reference with a bang-bang drift-tracking loop, and watches
 for loss of lock and of the reference. Supply 1.2 V ±5 %, 0 to 100 °C. The circuits are
-hand-written SPICE subcircuits of the kit's devices; one block, bank_inj (the bank with the
-injection switch and its driver), is drawn; the others are schematics with estimated wire loads.
+hand-written SPICE subcircuits of the kit's devices; two blocks are drawn, bank_inj (the bank with
+the injection switch and its driver) and inj_pair (the kick: the NMOS pair over its pulsed tail,
+with the tail's driver), and every bench simulates their extractions; the others are schematics
+with estimated wire loads.
 
 Every figure below names the run that made it and whether it comes from the model, the schematic
 or an extracted layout. "Model" figures are estimates from the Python model of the pulled
@@ -214,7 +216,9 @@ ramp and takes the bias as settled when the logic leaves BIAS, 256 ns after the 
 bias_beta's own bench starts it from a 1 us supply ramp (58.4 uA at 5 us, circuits/bias_beta.sp);
 the supply's ramp and the bias's start were never simulated with the logic, so the system must
 hold rst_n low until the supply and the bias have settled, and the datasheet's cold start figure
-adds to that time. In the sign-off run of commit f148c19 (`.ci/run`; model, its parameters from
+adds to that time. In the sign-off run of commit 486c4b4 (inj_pair drawn and extracted) cold start
+was 11.86 / 11.72 / 14.44 µs at typical / slow / fast; the breakdown below is of the run before it,
+not redone. In the sign-off run of commit f148c19 (`.ci/run`; model, its parameters from
 transistor runs with the drawn bank extracted, the switch and the kick measured at the landing
 codes, the coil at its corner's Q) cold start was 14.45 / 11.62 / 12.20 µs at typical / slow /
 fast, against the specification's 20 µs. Where the time went, in reference cycles (8 ns), from each
@@ -265,32 +269,32 @@ signoff's, copied).
 
 <!-- results table: begin (written by docs/datasheet_table.py from a sign-off run; do not edit) -->
 
-From the sign-off run of commit cd8c5ad (.ci/run on a fresh clone with an empty HOME, beside the shared lock): signoff's spec/values.csv, spec/table.md and report.json of each configuration (written by docs/datasheet_table.py). min and max are over every corner (and mismatch sample) measured; typ is the typical corner's value (with mismatch samples: their median). — : no value in the run.
+From the sign-off run of commit 486c4b4 (`.ci/run` on a fresh clone with an empty HOME, beside the shared lock): signoff's spec/values.csv, spec/table.md and report.json of each configuration (written by docs/datasheet_table.py). min and max are over every corner (and mismatch sample) measured; typ is the typical corner's value (with mismatch samples: their median). — : no value in the run.
 
-Verdicts of the run: onilck: SIGNOFF PASS; bank_inj: SIGNOFF PASS.
+Verdicts of the run: onilck: SIGNOFF PASS; bank_inj: SIGNOFF PASS; inj_pair: SIGNOFF PASS.
 
 | row | figure | limit | min | typ | max | corners measured | verdict (signoff's) | from |
 |---|---|---|---|---|---|---|---|---|
-| onilck: range_low | `tuning.f_lowest_ghz` | ≤ 1.96 GHz | 1.636 | 1.698 | 1.758 | typical, slow, fast | met | transistors, the drawn bank extracted (other blocks schematic) |
-| onilck: range_high | `tuning.f_highest_ghz` | ≥ 2.04 GHz | 2.479 | 2.506 | 2.51 | typical, slow, fast | met | transistors, the drawn bank extracted (other blocks schematic) |
-| onilck: bank_overlap | `tuning.overlap_pct` | ≥ 30 % | 279.5 | 346.1 | 379.2 | typical, slow, fast | met | transistors, the drawn bank extracted (other blocks schematic) |
-| onilck: varactor_span | `tuning.span_steps` | ≥ 2 steps | 4.461 | 4.461 | 4.461 | typical | met | transistors, the drawn bank extracted (other blocks schematic) |
-| onilck: jitter | `model.jitter_ps` | ≤ 1.5 ps | 0.3233 | 0.4131 | 0.5295 | typical, slow, fast | met | model (parameters from transistor runs of the extracted bank) |
-| onilck: jitter_stretch | `model.jitter_ps` | ≤ 1 ps | 0.3233 | 0.4131 | 0.5295 | typical, slow, fast | stretch, gates nothing: met on the schematic (stretch) | model (parameters from transistor runs of the extracted bank) |
-| onilck: spur | `loop.spur_dbc` | ≤ -40 dBc | -52.37 | -50.32 | -46.83 | typical, slow, fast | met | transistors, the drawn bank extracted (other blocks schematic) |
-| onilck: period_error | `loop.period_pp_ps` | ≤ 5 ps | 1.789 | 1.789 | 3.062 | typical, slow, fast | met | transistors, the drawn bank extracted (other blocks schematic) |
-| onilck: period_error_stretch | `loop.period_pp_ps` | ≤ 2 ps | 1.789 | 1.789 | 3.062 | typical, slow, fast | stretch, gates nothing: missed on the schematic (stretch) | transistors, the drawn bank extracted (other blocks schematic) |
-| onilck: duty_locked | `loop.duty_dev_pct` | ≤ 3 % | 0.4561 | 0.646 | 1.128 | typical, slow, fast | met | transistors, the drawn bank extracted (other blocks schematic) |
-| onilck: duty | `buffer.duty_pct` | 47 to 53 % | 49.24 | 50.01 | 50.58 | typical, slow, fast, 90 values | met | transistors, the drawn bank extracted (other blocks schematic) |
+| onilck: range_low | `tuning.f_lowest_ghz` | ≤ 1.96 GHz | 1.629 | 1.69 | 1.75 | typical, slow, fast | met | transistors, bank_inj and inj_pair extracted (other blocks schematic) |
+| onilck: range_high | `tuning.f_highest_ghz` | ≥ 2.04 GHz | 2.459 | 2.486 | 2.49 | typical, slow, fast | met | transistors, bank_inj and inj_pair extracted (other blocks schematic) |
+| onilck: bank_overlap | `tuning.overlap_pct` | ≥ 30 % | 278.1 | 345.5 | 385 | typical, slow, fast | met | transistors, bank_inj and inj_pair extracted (other blocks schematic) |
+| onilck: varactor_span | `tuning.span_steps` | ≥ 2 steps | 4.455 | 4.455 | 4.455 | typical | met | transistors, bank_inj and inj_pair extracted (other blocks schematic) |
+| onilck: jitter | `model.jitter_ps` | ≤ 1.5 ps | 0.3295 | 0.4232 | 0.5904 | typical, slow, fast | met | model (parameters from transistor runs, bank_inj and inj_pair extracted) |
+| onilck: jitter_stretch | `model.jitter_ps` | ≤ 1 ps | 0.3295 | 0.4232 | 0.5904 | typical, slow, fast | stretch, gates nothing: met on the schematic (stretch) | model (parameters from transistor runs, bank_inj and inj_pair extracted) |
+| onilck: spur | `loop.spur_dbc` | ≤ -40 dBc | -51.93 | -44.2 | -44.2 | typical, slow, fast | met | transistors, bank_inj and inj_pair extracted (other blocks schematic) |
+| onilck: period_error | `loop.period_pp_ps` | ≤ 5 ps | 2.328 | 3.227 | 3.227 | typical, slow, fast | met | transistors, bank_inj and inj_pair extracted (other blocks schematic) |
+| onilck: period_error_stretch | `loop.period_pp_ps` | ≤ 2 ps | 2.328 | 3.227 | 3.227 | typical, slow, fast | stretch, gates nothing: missed on the schematic (stretch) | transistors, bank_inj and inj_pair extracted (other blocks schematic) |
+| onilck: duty_locked | `loop.duty_dev_pct` | ≤ 3 % | 0.4702 | 0.6581 | 1.148 | typical, slow, fast | met | transistors, bank_inj and inj_pair extracted (other blocks schematic) |
+| onilck: duty | `buffer.duty_pct` | 47 to 53 % | 48.96 | 50.06 | 50.37 | typical, slow, fast, 90 values | met | transistors, bank_inj and inj_pair extracted (other blocks schematic) |
 | onilck: pd_offset | `pd.offset_ps` | ≤ 3 ps | 0.07845 | 0.3939 | 1.276 | typical, 30 values | met | schematic (bbpd alone) |
-| onilck: track_bw | `model.track_bw_mhz` | 5 to 12 MHz | 7.249 | 8.366 | 8.366 | typical, slow, fast | met | model (parameters from transistor runs of the extracted bank) |
-| onilck: drift_bw | `model.drift_bw_khz` | ≤ 100 kHz | 57.28 | 67.12 | 70.85 | typical, slow, fast | met | model (parameters from transistor runs of the extracted bank) |
-| onilck: cold_start | `model.coldstart_us` | ≤ 20 us | 11.62 | 14.45 | 14.45 | typical, slow, fast | met | model (parameters from transistor runs of the extracted bank) |
-| onilck: relock | `model.relock_cycles` | ≤ 24 cycles | 22 | 23 | 23 | typical, slow, fast | met | model (parameters from transistor runs of the extracted bank) |
-| onilck: power | `loop.power_mw` | ≤ 18 mW | 10.26 | 10.26 | 10.26 | typical | met | transistors, the drawn bank extracted (other blocks schematic) |
-| onilck: lock_typical | `loop.wander_ps` | ≤ 3 ps | 1.89 | 1.89 | 1.89 | typical | met | transistors, the drawn bank extracted (other blocks schematic) |
-| onilck: lock_corners | `loop.wander_ps` | ≤ 3 ps | 1.259 | 1.89 | 1.89 | typical, slow, fast | met | transistors, the drawn bank extracted (other blocks schematic) |
-| onilck: agreement | `loop.agree_pct` | ≤ 20 % | 7.533 | 7.533 | 11.11 | typical, slow, fast | met | model against transistors, the drawn bank extracted (other blocks schematic) |
+| onilck: track_bw | `model.track_bw_mhz` | 5 to 12 MHz | 7.313 | 7.453 | 8.267 | typical, slow, fast | met | model (parameters from transistor runs, bank_inj and inj_pair extracted) |
+| onilck: drift_bw | `model.drift_bw_khz` | ≤ 100 kHz | 59.93 | 68.97 | 74.32 | typical, slow, fast | met | model (parameters from transistor runs, bank_inj and inj_pair extracted) |
+| onilck: cold_start | `model.coldstart_us` | ≤ 20 us | 11.72 | 11.86 | 14.44 | typical, slow, fast | met | model (parameters from transistor runs, bank_inj and inj_pair extracted) |
+| onilck: relock | `model.relock_cycles` | ≤ 24 cycles | 22 | 24 | 24 | typical, slow, fast | met | model (parameters from transistor runs, bank_inj and inj_pair extracted) |
+| onilck: power | `loop.power_mw` | ≤ 18 mW | 10.28 | 10.28 | 10.28 | typical | met | transistors, bank_inj and inj_pair extracted (other blocks schematic) |
+| onilck: lock_typical | `loop.wander_ps` | ≤ 3 ps | 2.077 | 2.077 | 2.077 | typical | met | transistors, bank_inj and inj_pair extracted (other blocks schematic) |
+| onilck: lock_corners | `loop.wander_ps` | ≤ 3 ps | 1.308 | 2.077 | 2.077 | typical, slow, fast | met | transistors, bank_inj and inj_pair extracted (other blocks schematic) |
+| onilck: agreement | `loop.agree_pct` | ≤ 20 % | 3.48 | 3.48 | 11.96 | typical, slow, fast | met | model against transistors, bank_inj and inj_pair extracted (other blocks schematic) |
 | onilck: logic_bench | `logic.failures` | ≤ 0 checks | 0 | 0 | 0 | typical | met | RTL (Icarus, cocotb) |
 | onilck: logic_cases | `logic.cases` | ≥ 5 cases | 84 | 84 | 84 | typical | met | RTL (Icarus, cocotb) |
 | onilck: logic_reset | `logic.reset_unknowns` | ≤ 0 bits | 0 | 0 | 0 | typical | met | RTL (Icarus, cocotb) |
@@ -298,14 +302,15 @@ Verdicts of the run: onilck: SIGNOFF PASS; bank_inj: SIGNOFF PASS.
 | onilck: slack_hold | `flow.hold_slack_ns` | ≥ 0 ns | 0.1152 | 0.1152 | 0.1152 | typical | met | routed netlist (OpenROAD flow) |
 | onilck: route_clean | `flow.violations` | ≤ 0 violations | 0 | 0 | 0 | typical | met | routed netlist (OpenROAD flow) |
 | bank_inj: bank_dnl | `bank.dnl_lsb` | ≤ 0.5 LSB | 0.03556 | 0.04009 | 0.04592 | typical, slow, fast | met | extracted layout (bank_inj alone) |
+| inj_pair: kick_charge | `kick.charge_pc` | ≥ 1.42 pC | 1.678 | 3.042 | 4.47 | typical, slow, fast | met | extracted layout (inj_pair alone) |
 
 <!-- results table: end -->
 
 Where each row's figure comes from: a row of the model bench is the model, its parameters measured
-from transistor runs of the blocks at the corner (bank_inj as its extracted netlist); the tuning,
-loop and buffer rows are transistors (the drawn bank extracted, the other blocks schematics with
-estimated wire loads); pd is the schematic of bbpd
-alone with its drivers; bank_dnl is bank_inj's extracted layout alone; the logic rows are the RTL
+from transistor runs of the blocks at the corner (bank_inj and inj_pair as their extracted
+netlists); the tuning, loop and buffer rows are transistors (the drawn cells extracted, the other
+blocks schematics with estimated wire loads); pd is the schematic of bbpd
+alone with its drivers; bank_dnl is bank_inj's extracted layout alone, kick_charge inj_pair's; the logic rows are the RTL
 (Icarus through cocotb), the flow rows the routed netlist (the OpenROAD flow).
 
 ## Plots

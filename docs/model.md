@@ -301,7 +301,7 @@ switch's phase and its difference from the chosen zero (negative: before it); th
 zero and the switch's at the chosen zero; the + and - peak pulls a pulse of the kick and of the switch
 (over the scanned samples); the kick's width at its port (vdd/2 to vdd/2, in the kick's scans).
 
-Until the drawn inj_pair lands, `--same-views` tests the command: the extracted column takes
+`--same-views` tests the command: the extracted column takes
 inj_pair's schematic through a temporary [[cell]] (extracted = "circuits/inj_pair.sp") in a copy of
 the configuration in build/run/C-views-same/, so the two columns go through the two paths and must
 be equal (the command fails otherwise). `make pair-views CORNER=C PAIR_VIEWS_FLAGS="--same-views
@@ -327,6 +327,26 @@ figures to the last digit of its JSON (onilck/views.py's figures on its model_pa
 same codes, curves and zeros. The rescan at the extraction's landing did not occur at any of the
 three corners (the landings within 0.6 codes of the scanned point); it is tested with the
 measurement faked (tests/test_views.py).
+
+On the drawn inj_pair (`make pair-views CORNER=C PAIR_VIEWS_FLAGS="--processes 1"` on the tree of
+c27b628 with 240fe52's change, the cell as it is drawn: XK1 16u / 32u, the tail 144u; 300 to 320 s
+of one core a view, the three corners side by side), schematic / extraction:
+
+| | typical | slow | fast |
+|---|---|---|---|
+| codes (bank, DAC), the extraction's pull point | 31, 90 | 26, 81 | 35, 85 |
+| free-running frequency there (GHz) | 2.008143 / 1.997835 | 2.010909 / 2.000419 | 2.006858 / 1.996354 |
+| the kick's zero less the chosen zero, pol 1 (ps) | -31.03 / -34.62 | +2.96 / -0.37 | -21.39 / -24.34 |
+| the kick's slope at its zero | 0.501 / 0.460 | 0.369 / 0.324 | 0.477 / 0.445 |
+| the switch's slope at the chosen zero | 0.321 / 0.318 | 0.306 / 0.308 | 0.341 / 0.349 |
+| the kick's peak pulls (ps) | +53.68 -74.79 / +54.36 -66.73 | +50.82 -68.08 / +50.09 -59.52 | +42.70 -85.18 / +44.48 -80.37 |
+| the switch's peak pulls (ps) | +9.18 -28.87 / +9.32 -28.72 | +13.87 -18.37 / +14.65 -18.22 | +10.04 -34.50 / +10.09 -34.14 |
+| the kick's width at its port (ps) | 100.73 / 101.27 | 128.65 / 129.18 | 80.18 / 80.67 |
+
+The extraction's wiring (about 42 fF more on each tank node) takes the free-running frequency at
+the same codes down by 0.51 to 0.53 %, moves the kick's zero 3.0 to 3.6 ps earlier and weakens its
+delaying lobe by 5 to 9 ps; the switch's pull is the same within 0.8 ps (notes/inj-pair-layout.md,
+attempt 5).
 
 ## The two-zero scan on the current injection
 

@@ -581,3 +581,10 @@
   605 tests): the same way, 21 min 36 s, 94.7 core-minutes (93.6 user + 1.1 sys), exit 0, both
   SIGNOFF PASS; spec 752 s, faults 470 s. The datasheet table written from this run is the one
   written from cd8c5ad's, row for row.
+- 486c4b4 (inj_pair drawn and extracted in every bench, its own configuration signoff/inj_pair.toml
+  with its layout fault, the transistor relock run's settled lock; 638 tests): `.ci/run` on a fresh
+  clone with an empty HOME, beside the shared lock, this machine (8 cores): 21 min 35 s, 96.2
+  core-minutes (95.1 user + 1.2 sys), exit 0, all three SIGNOFF PASS (onilck 24 of 24 spec items,
+  5 of 5 faults; inj_pair about 15 s whole); spec 738 s, faults 466 s. The extracted inj_pair (7
+  merged devices and 20 wiring capacitors for 7 schematic devices and 5 wire loads) left the benches'
+  cost where it was.

@@ -85,7 +85,7 @@ is 156 ps from the switch's, so no return relocks at the same zero within the ru
   has the phases a cycle.
 - Open: the 3 ps that the transistors keep after the return is not in the model. Not traced; the
   DAC frozen at 91 against the preset 91 + 13/256 accounts for about 0.4 ps (0.05 LSB of 780 kHz,
-  over the switch's slope 0.37), not 3. signoff/pending, relock-transistor-offset.
+  over the switch's slope 0.37), not 3. (It was a pending row, relock-transistor-offset, until the trace below found the cause.)
 
 ## The 3 ps after the return, traced (trees of 1d5776e and 8951d66)
 
