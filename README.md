@@ -383,8 +383,8 @@ folder: 413.1 fs rms in all: reference 204, oscillator 253, buffer 225, pulse ge
 - ngspice 45 with its d_cosim Icarus shim, Icarus Verilog 13, Verilator and Yosys (the logic's lint
   and synthesis tests), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 (a venv under build/ with
   the pinned packages of requirements.txt: numpy, matplotlib, pytest, cocotb), GNU make.
-- KLayout's Python module in the kit's Python, `$PYTHON_EXE` (the layout script), and Magic and
-  netgen (signoff's extraction and LVS of the drawn bank).
+- KLayout's Python module in the kit's Python, `$PYTHON_EXE` (the layout scripts), and Magic and
+  netgen (signoff's extraction and LVS of the drawn cells).
 - OpenROAD-flow-scripts with its ihp-sg13g2 platform under `$FLOW_HOME` (the logic's flow, bench
   flow), with OpenROAD and Yosys (read_slang built in). `.ci/run` stops at once when `$PYTHON_EXE`
   or `$FLOW_HOME` is not set.
@@ -404,13 +404,13 @@ folder: 413.1 fs rms in all: reference 204, oscillator 253, buffer 225, pulse ge
 `make check`. Both do all their set-up on a fresh machine (the venv, the spice start-up file, the
 logic compiled for d_cosim).
 
-`make loop` builds what it needs (the venv, the logic for d_cosim, the drawn bank and its extracted
-netlist) and runs benches/model.py --loop at typical outside signoff: the model bench's measurement
+`make loop` builds what it needs (the venv, the logic for d_cosim, the drawn cells and their extracted
+netlists) and runs benches/model.py --loop at typical outside signoff: the model bench's measurement
 of its parameters at the corner, the model's calibration from cold start, then the transistor loop
 deck from the bank, trim and polarity it reached and the DAC where the transistors' own
 free-running frequency is 16 f_ref, with the model on the same step. Outside signoff
-every deck simulates the cells as signoff does (onilck/ngspice.cell_files: bank_inj's extracted
-netlist, which signoff/onilck.toml names, and the other cells' schematics), so it prints the
+every deck simulates the cells as signoff does (onilck/ngspice.cell_files: bank_inj's and inj_pair's extracted
+netlists, which signoff/onilck.toml names, and the other cells' schematics), so it prints the
 typical column of the loop bench's rows. That was last checked on the design before the zero
 choice and the DAC preset from the transistors: on a fresh clone of commit 4a1aa2f with an empty
 HOME it printed wander_ps 1.38639, spur_dbc -49.2658, period_pp_ps 1.91839, power_mw 10.1991 and
