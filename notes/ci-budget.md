@@ -588,3 +588,6 @@
   5 of 5 faults; inj_pair about 15 s whole); spec 738 s, faults 466 s. The extracted inj_pair (7
   merged devices and 20 wiring capacitors for 7 schematic devices and 5 wire loads) left the benches'
   cost where it was.
+- c961ffa (486c4b4 with docs, notes and comments only): the same way, 21 min 12 s, 94.7
+  core-minutes (93.6 user + 1.1 sys), exit 0, all three SIGNOFF PASS; spec 729 s, faults 457 s; 638
+  tests. The datasheet table written from this run is the one written from 486c4b4's, row for row.
