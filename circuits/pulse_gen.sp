@@ -188,9 +188,9 @@
 *   typical: inj peak 1.25 V, width 98.0 ps, delay to rise 248.2 ps, to pulse centre 297.3 ps, edges
 *            39.3/33.8 ps; injb (the switch's gate) down to -0.054 V, below vdd/2 for 120.3 ps and
 *            below vdd - 0.35 V for 135.3 ps (from 260.8 ps after ref), its centre at vdd/2 324.9 ps
-*            after ref, edges 16.8/46.6 ps (fall/rise); kick peak 1.16 V, width 102.5 ps, centre
-*            317.4 ps after ref (20.1 ps after inj's), edges 39.4/52.1 ps, kg (the tail's gate) 108.7
-*            ps wide, its centre 385.8 ps after ref; supply 309 uA; refd at code 16 1230.4 ps (33.3 ps
+*            after ref, edges 16.8/46.6 ps (fall/rise); kick peak 1.12 V, width 100.6 ps, centre
+*            319.7 ps after ref (22.4 ps after inj's), edges 49.3/61.1 ps, kg (the tail's gate) 108.5
+*            ps wide, its centre 380.9 ps after ref; supply 313 uA; refd at code 16 1230.4 ps (33.3 ps
 *            a q stage), code 0 1171.1, code 31 1280.4 ps (-59.4 / +50.0 ps about code 16), step 3.53
 *            ps mean (3.22 to 4.00), monotone over the 32 codes; skip test passed for inj and kick; on
 *            ref's fall inj 0.046 V and kick 0.018 V at most; div_rstb falls 382.5 and rises 370.9 ps
@@ -199,8 +199,8 @@
 *   slow:    inj peak 1.18 V, width 126.0 ps, delay to rise 345.2 ps, to pulse centre 408.2 ps,
 *            edges 51.9/45.3 ps; injb down to -0.056 V, below vdd/2 for 156.1 ps and below vdd - 0.35 V
 *            for 174.2 ps (from 363.0 ps after ref), its centre 446.0 ps after ref, edges 22.4/61.2 ps;
-*            kick peak 1.10 V, width 131.5 ps, centre 401.7 ps after ref (6.4 ps before inj's), edges
-*            51.2/69.0 ps, kg 134.8 ps wide, centre 494.1 ps after ref; supply 284 uA; refd at code 16
+*            kick peak 1.05 V, width 128.3 ps, centre 404.4 ps after ref (3.8 ps before inj's), edges
+*            65.0/82.5 ps, kg 136.7 ps wide, centre 487.9 ps after ref; supply 287 uA; refd at code 16
 *            1720.5 ps (46.6 ps a q stage), code 0 1639.0, code 31 1788.3 ps (-81.5 / +67.8 ps about
 *            code 16), step 4.82 ps mean (4.30 to 5.49), monotone; skip test passed for inj and kick;
 *            on ref's fall inj 0.041 V and kick 0.016 V at most; div_rstb falls 531.6 and rises 518.9
@@ -209,22 +209,18 @@
 *   fast:    inj peak 1.30 V, width 75.2 ps, delay to rise 188.8 ps, to pulse centre 226.4 ps, edges
 *            30.2/28.3 ps; injb down to -0.043 V, below vdd/2 for 92.4 ps and below vdd - 0.35 V for
 *            105.2 ps (from 197.6 ps after ref), its centre 247.2 ps after ref, edges 13.6/36.6 ps; kick
-*            peak 1.22 V, width 81.3 ps, centre 252.8 ps after ref (26.5 ps after inj's), edges
-*            31.5/43.1 ps, kg 86.3 ps wide, centre 304.7 ps after ref; supply 339 uA; refd at code 16
+*            peak 1.19 V, width 80.1 ps, centre 254.9 ps after ref (28.5 ps after inj's), edges
+*            38.7/50.5 ps, kg 86.7 ps wide, centre 301.2 ps after ref; supply 344 uA; refd at code 16
 *            913.7 ps (24.7 ps a q stage), code 0 871.0, code 31 950.3 ps (-42.7 / +36.5 ps about code
 *            16), step 2.55 ps mean (2.37 to 2.88), monotone; skip test passed for inj and kick; on
 *            ref's fall inj 0.058 V and kick 0.022 V at most; div_rstb falls 284.8 and rises 277.7 ps
 *            after its ref edge (46.0 ps rise); input charge: ref 25.1, inj_en 13.8, kick_en 13.8,
 *            div_rst 13.0 fF.
-*   The kick's and kg's figures above are with inj_pair's XK1 at 10u / 20u (30u of gate on kick).
-*   With XK1 16u / 32u (48u of gate), the same bench and runs on the tree of f79bad0, they moved, at
-*   typical / slow / fast: kick peak 1.12 / 1.05 / 1.19 V, width 100.5 / 128.2 / 80.1 ps, centre
-*   319.7 / 404.3 / 254.8 ps after ref (22.4 / -3.8 / 28.4 ps after inj's), edges 49.3/61.1,
-*   65.0/82.3, 38.6/50.4 ps; kg 107.8 / 135.8 / 86.2 ps wide, its centre 379.2 / 485.7 / 299.8 ps
-*   after ref (kg about 6 ps earlier: the kick's place after the switch's gate was not retrimmed);
-*   supply 313 / 287 / 344 uA; skip test passed for the kicks; every other figure the same to 0.2 %
-*   as on the tree of 2a063e2 (XK1 10u / 20u; notes/inj-pair-layout.md, its pulse_gen section, has
-*   both runs).
+*   The kick's, kg's and the supply's figures are from the same bench and runs on the tree of
+*   dc525f9 (inj_pair as drawn: XK1 16u / 32u, 48u of gate on kick, and the tail 144u; its schematic,
+*   no wire loads); every other figure there is the one above to its last digit. The kick's place
+*   after the switch's gate was sized with XK1 10u / 20u and not retrimmed since: kg now comes about
+*   5 to 6 ps earlier (notes/inj-pair-layout.md, its pulse_gen section).
 *   inj_en and kick_en changed 0.10 to 0.53 ns after their ref edge in the skip test (ports), at the
 *   three corners. The hold (inj_hold) is not exercised by this bench (held at vss); the loop bench's
 *   relock run (`make loop-relock`, one transistor deck with a reference loss) runs it.

@@ -287,3 +287,14 @@ run gives every bench's. No deck or script of onilck/ or of the signoff
 benches probes inj_pair's devices by their schematic names; benches/blocks/kick_pull.sp does
 (@n.xosc.xkick.xjp..., xjt...) but includes circuits/inj_pair.sp itself and is no signoff bench, and
 the benches in benches/blocks/ now simulate the schematic without its former wire loads.
+
+## pulse_gen's bench on the drawn sizes (the tree of dc525f9)
+
+The same three runs (benches/blocks/pulse_gen.sp, its corner .include swapped; inj_pair's schematic
+with XK1 16u / 32u and the tail 144u, no wire loads) on the tree of dc525f9: kick peak 1.123 / 1.053
+/ 1.187 V, width 100.6 / 128.3 / 80.1 ps, centre 319.7 / 404.4 / 254.9 ps after ref, edges 49.3/61.1,
+65.0/82.5, 38.7/50.5 ps; kg peak 1.254 / 1.190 / 1.310 V, 108.5 / 136.7 / 86.7 ps wide, its centre
+380.9 / 487.9 / 301.2 ps after ref; supply 312.7 / 287.1 / 343.6 uA; every kick whole or absent
+(kick_skip_ok 1). The tail's 24u more of gate moved kg 1.5 to 2.2 ps later than on f79bad0 and
+widened it by 0.5 to 0.9 ps; the kick at the port is the same within 0.4 ps. circuits/pulse_gen.sp's
+header gives these figures.
