@@ -4,8 +4,8 @@ model bench measures them, on both views at the same codes, in one table.
 `python3 benches/pair_views.py --corner C` (or `make pair-views CORNER=C`), outside signoff only.
 Two views, each its own process and run folder, side by side:
 - build/run/C-views/extracted: every cell as signoff/onilck.toml has signoff simulate it (inj_pair
-  from the netlist its [[cell]]'s `extracted` key names, build/layout/inj_pair_merged.spice once the
-  drawn cell lands; bank_inj from its extraction; the others schematics with estimated wire loads);
+  from the netlist its [[cell]]'s `extracted` key names, build/layout/inj_pair_merged.spice; bank_inj
+  from its extraction; the others schematics with estimated wire loads);
 - build/run/C-views/schematic: the same, but inj_pair from circuits/inj_pair.sp (a Run whose
   `schematic` names it: onilck.ngspice.cell_files).
 If the configuration gives inj_pair no extracted netlist, or that netlist is not built, the command
@@ -37,6 +37,8 @@ equal; it runs in build/run/C-views-same/.
 --processes N: each view's ngspice processes at once (default 2; the two views side by side run up
 to 2 N). Cost with --same-views --processes 1 on the tree of ce43e32 (docs/model.md, "The pair's two
 views"): 298 s wall and 596 core-seconds at typical, 298 and 596 at slow, 318 and 636 at fast.
+Cost on the drawn inj_pair with --processes 1 (the tree of c27b628 with 240fe52's change): 302 /
+299 / 322 s wall and 603 / 596 / 640 core-seconds at typical / slow / fast.
 """
 
 from __future__ import annotations

@@ -419,14 +419,14 @@ printed digit, in 22 min 14 s and 24.5 core-minutes; `make loop` was not run on 
 this design (the loop bench outside signoff on 464aac4 at typical and slow is in docs/loop.md and
 notes/loop-dac-preset.md, on 03b7824 at fast in notes/loop-period-error.md).
 
-CI time: `.ci/run` on a fresh clone of commit c961ffa with an empty HOME, beside the shared lock,
-took 21 min 12 s on 8 cores and 94.7 core-minutes (user plus sys, `/usr/bin/time` around `.ci/run`:
-93.6 + 1.1 min), exit 0: bank_inj SIGNOFF PASS, inj_pair SIGNOFF PASS (its whole run about 15 s)
-and onilck SIGNOFF PASS (onilck's spec check 729 s, its five faults 457 s after it; 638 tests; the
+CI time: `.ci/run` on a fresh clone of commit 52293c5 with an empty HOME, beside the shared lock,
+took 21 min 29 s on 8 cores and 96.4 core-minutes (user plus sys, `/usr/bin/time` around `.ci/run`:
+95.3 + 1.2 min), exit 0: bank_inj SIGNOFF PASS, inj_pair SIGNOFF PASS (its whole run about 15 s)
+and onilck SIGNOFF PASS (onilck's spec check 745 s, its five faults 458 s after it; 638 tests; the
 datasheet's table written from it is the one written from the run of 486c4b4, row for row, whose
 commits after it change docs, notes and comments only); within the 30 minutes on 8 cores and 160
-core-minutes that the project aims at; on a 2-core machine that is about 47 minutes of both cores.
-The run of 486c4b4 took 21 min 35 s and 96.2 core-minutes. The tree before the drawn inj_pair, 0bf8e79, took 21 min 36 s
+core-minutes that the project aims at; on a 2-core machine that is about 48 minutes of both cores.
+The run of c961ffa took 21 min 12 s and 94.7 core-minutes. The run of 486c4b4 took 21 min 35 s and 96.2 core-minutes. The tree before the drawn inj_pair, 0bf8e79, took 21 min 36 s
 and 94.7 core-minutes on this machine; the same work on f148c19 took 26 min 54 s and 120.5
 core-minutes in an earlier session, with the same figures: the machine's speed moves these times.
 The fault on a model row reruns the model bench at every corner (signoff ran two of its corners at

@@ -591,3 +591,6 @@
 - c961ffa (486c4b4 with docs, notes and comments only): the same way, 21 min 12 s, 94.7
   core-minutes (93.6 user + 1.1 sys), exit 0, all three SIGNOFF PASS; spec 729 s, faults 457 s; 638
   tests. The datasheet table written from this run is the one written from 486c4b4's, row for row.
+- 52293c5 (c961ffa with pulse_gen's header figures rerun, comments only): the same way, 21 min 29 s,
+  96.4 core-minutes (95.3 user + 1.2 sys), exit 0, all three SIGNOFF PASS; spec 745 s, faults 458 s;
+  638 tests; the datasheet table the same as 486c4b4's, row for row.
