@@ -18,8 +18,11 @@ bench measures everything it uses in its own run folder, and reads no other benc
    reference loss and relock, read to the blocks page's definition (onilck/relock.py): the model
    alone with the codes held over a grid of returning phases 0.5 ps apart, and the logic's whole
    sequence at RELOCK_PHASES_S and the grid's worst (relock_cycles, the worse of the two, with
-   relock_share_over_24_pct beside it), and a step of free-running frequency at the steepest
-   varactor gain (drift_bw_khz);
+   relock_share_over_24_pct beside it), a step of free-running frequency at the steepest
+   varactor gain (drift_bw_khz), and the sweep of onilck/startsweep.py: cold starts over 16 start
+   phases and over 8 landings within a bank step, and the relock from each landing
+   (coldstart_phases_worst_us, coldstart_landings_worst_us, coldstart_sweep_nolock,
+   relock_landings_worst);
 3. the model bench prints track_bw_mhz (the -3 dB frequency of the model's reference-to-output phase
    transfer at the lock point the calibration reached, on the branch of the zero it sits at:
    model.step_response, model.bandwidth_from_step) and jitter_ps (model.jitter with beta there and
@@ -70,7 +73,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from onilck import model as m  # noqa: E402
-from onilck import closedloop, loopdeck, looprelock, looprun, noise  # noqa: E402
+from onilck import closedloop, loopdeck, looprelock, looprun, noise, startsweep  # noqa: E402
 from onilck import params as measure_params  # noqa: E402
 from onilck.measure.varactor import LOOP_VAR_CODES, VAR_CODES  # noqa: E402
 from onilck.ngspice import Run, SimulationFailed  # noqa: E402
@@ -232,6 +235,19 @@ def relock_and_drift(params: m.Params, work: Path) -> tuple[dict[str, float], di
     return figures, found
 
 
+def sweep_text(sw: dict) -> str:
+    """The sweep's one line for stderr: each run's cold start, landing and relock."""
+    def start(s):
+        us = "no lock" if s["coldstart_us"] is None else f"{s['coldstart_us']:.2f} us"
+        return f"{us} (bank {s['bank']}, DAC {s['dac']})"
+    relocks = [f"{max(r['cycles'])}" if r["error"] is None else f"none: {r['error']}" for r in sw["relocks"]]
+    return (f"model bench: cold starts over {len(sw['phases'])} start phases (seeds): "
+            f"{', '.join(start(s) for s in sw['phases'])}; over {len(sw['landings'])} landings within a bank "
+            f"step at SEARCH_DAC {sw['dac']} (law scales {sw['landings'][0]['law_scale']:.5f} to "
+            f"{sw['landings'][-1]['law_scale']:.5f}): {', '.join(start(s) for s in sw['landings'])}; "
+            f"relock from each landing, worst over its phases: {', '.join(relocks)}")
+
+
 def jitter_figures(params: m.Params, src: dict, beta: float) -> tuple[dict[str, float], dict]:
     """jitter_ps: model.jitter with beta at the calibrated lock point and the noise sources of
     onilck/noise.py. An estimate."""
@@ -323,6 +339,10 @@ def model_part(run: Run, loop: bool, kick: bool = False) -> tuple[m.Params, dict
         more, found = relock_and_drift(params, work)
         figures |= more
         cl_found |= found
+        more, record["sweep"] = startsweep.sweep(params, run.folder / "sweep", measure_params.search_dac(),
+                                                 RELOCK_PHASES_S)
+        figures |= more
+        print(sweep_text(record["sweep"]), file=sys.stderr)
         response = m.step_response(params, cl_found["bank"], cl_found["code"], near=zero)
         figures["track_bw_mhz"] = m.bandwidth_from_step(response) / 1e6
         # the track bandwidth on each zero's branch, for the record (the figure is the lock's)

@@ -17,6 +17,9 @@ steps the model once a reference cycle and drives the logic's inputs from it:
   the divider's alignment): edge j at j T_ref + 1.3 ns - L. Edges are emitted by index, so that when L
   drifts over a whole reference cycle (injection off) edges slip and none is lost or doubled. While
   div_rst is high the divider is held and no edge comes;
+- the held divider's level: at an edge where pulse_gen's latch takes div_rst high (the logic drove it
+  high after the edge before), div_rstb falls about 0.33 ns after the edge, before refd samples,
+  and the divider holds div low, so the decision for that edge is 0 (div late), not Oscillator.bb;
 - div_rst's release is retimed to the next rising reference edge: when the logic drives div_rst low
   after edge n, the model's divider aligns (Oscillator.align_divider) at edge n + 1, before that
   edge's decision, and no div edge comes between edges n and n + 1 (the divider still held);
@@ -49,13 +52,15 @@ one that never comes is an error) and, for a cold start from the other polarity,
 into the POL register's value bit during BIAS, which takes it). "div_dead": 0 or 1 (div_dead_of)
 stands for an oscillator that never starts: from time 0 div stays at that level (no edge comes, so
 the logic's div domain stays in its reset and the frequency detector counts nothing) and the
-detector, sampling a static div at refd, reads that level as bb at every edge (1 = div early).
+detector, sampling a static div at refd, reads that level as bb at every edge (1 = div early) but
+those at which the divider is held in reset (0, as for a running tank).
 The coldstart and sequence scenarios also return "flags2" (register FLAGS2, read at the run's end,
 after the other registers).
 Returned dicts always hold "reset_unknowns", "cycles", "kicked" (the kicks applied), "written" (the
 writes made: the edge that took each), "stepped" (the law steps made), "pol" (the last
 cycle's) and "trace" (one entry a reference cycle: n, state, bank, dac, code (the tracker's
-fractional code in LSB), ztrim, pol, inj, bb, locked, e_ps (the phase the next pulse meets, against
+fractional code in LSB), ztrim, pol, inj, bb, held (1 where bb read the divider held in reset),
+locked, e_ps (the phase the next pulse meets, against
 the pol = 0 zero-pull point, wrapped into +-T0/2), advance_ps (div's advance), div_edges (div's
 rising edges given to the logic between edge n and edge n + 1)).
 
@@ -776,6 +781,9 @@ class Loop:
             self.osc.align_divider()
             self.align_next = False
             self.next_j = None
+        # div_rst as pulse_gen's latch takes it at this edge: as the logic drove it after the last
+        # edge with the reference (clk stopped low through a loss, the logic's outputs standing)
+        held = self.div_rst_prev == 1
         if self.ref_on and self.div_rst_prev == 1 and div_rst == 0:
             self.align_next = True          # the analog releases the divider at the next edge
         self.div_rst_prev = div_rst if self.ref_on else self.div_rst_prev
@@ -783,8 +791,12 @@ class Loop:
             if op[1] == "r":
                 self.reads[op[2]] = out["reg_rdata"]
         if self.ref_on:
+            # the divider held in reset from this edge on (div_rstb low before refd): div low, bb 0;
             # a dead oscillator's div stands still: the detector reads its level at every refd
-            self.bb = self.osc.bb(ztrim) if self.div_dead is None else self.div_dead
+            if held:
+                self.bb = 0
+            else:
+                self.bb = self.osc.bb(ztrim) if self.div_dead is None else self.div_dead
         e_before = self.osc.e
         advance = self._advance_ps()
         self.osc.step(bool(inj) and self.ref_on, bank, dac, ref=self.ref_on,
@@ -799,7 +811,8 @@ class Loop:
                            "ztrim": ztrim, "pol": self.osc.pol,
                            "inj": int(bool(inj)) if self.ref_on else 0,
                            "kick": int(bool(kick)) if self.ref_on else 0,
-                           "bb": self.bb, "locked": out["locked"] or 0, "ref": int(self.ref_on),
+                           "bb": self.bb, "held": int(held and self.ref_on),
+                           "locked": out["locked"] or 0, "ref": int(self.ref_on),
                            "e_ps": e_before * 1e12, "advance_ps": advance})
         if self.extra:
             # read 1 ps after the edge, as the outputs: the tracker's held code, the slip's offset
@@ -835,14 +848,10 @@ class Loop:
             advance_ps = self._advance_ps()
             if self.next_j is None:
                 self.next_j = math.ceil((now + 2 - DIV_DELAY_PS + advance_ps) / T_REF_PS)
-            while True:
-                te = self.next_j * T_REF_PS + DIV_DELAY_PS - advance_ps
-                if te >= end:
-                    break
-                te = max(int(round(te)), now + 2)
-                events.append((te, "div", 1))
-                events.append((min(te + T_REF_PS // 2, end - 1), "div", 0))
-                self.next_j += 1
+            pulses, self.next_j = div_pulses(now, self.next_j, advance_ps)
+            for rise, fall in pulses:
+                events.append((rise, "div", 1))
+                events.append((fall, "div", 0))
         self.trace[-1]["div_edges"] = sum(1 for e in events if e[1] == "div" and e[2] == 1)
         events.sort(key=lambda x: x[0])
         at = now + 1
@@ -899,6 +908,28 @@ class Loop:
         self._op((cycle, "a", addr, 0))
         self._op((cycle + 1, "r", addr, 0))
         return cycle + 1
+
+
+def div_pulses(now: int, next_j: int, advance_ps: float) -> tuple[list[tuple[int, int]], int]:
+    """div's pulses in the reference cycle from `now` (ps, integer) to now + T_REF_PS, and the index
+    of the next edge: edge j rises at j T_REF + DIV_DELAY_PS - advance_ps (rounded to the ps), from
+    next_j on while it lies before the cycle's last picosecond, and falls half a reference period
+    later or at that last picosecond (now + T_REF_PS - 1), whichever is first. A rise due before
+    now + 2 (an edge the last cycle's smaller advance placed after its end) comes at now + 2. A rise
+    due at the last picosecond or later is left to the next cycle, at whose start it comes: a rise
+    and a fall at one instant would be no edge for the logic (such a cycle of two edges at 1.1 %
+    of f above the target lost one, and the bank search's count with it). Returns ([(rise,
+    fall), ...], next_j)."""
+    end = now + T_REF_PS
+    pulses = []
+    while True:
+        te = int(round(next_j * T_REF_PS + DIV_DELAY_PS - advance_ps))
+        if te >= end - 1:
+            break
+        te = max(te, now + 2)
+        pulses.append((te, min(te + T_REF_PS // 2, end - 1)))
+        next_j += 1
+    return pulses, next_j
 
 
 def div_dead_of(sc: dict) -> int | None:

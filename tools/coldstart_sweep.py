@@ -97,7 +97,8 @@ def main(argv=None) -> int:
     def summary(name, rows):
         v = [r["coldstart_us"] if r["coldstart_us"] is not None else float("inf") for r in rows]
         fin = [x for x in v if x != float("inf")]
-        print(f"{name}: {len(v)} runs, mean {statistics.mean(fin):.2f} us, worst {max(v):.2f} us, "
+        mean = f"{statistics.mean(fin):.2f} us" if fin else "none (no run locked)"
+        print(f"{name}: {len(v)} runs, mean {mean}, worst {max(v):.2f} us, "
               f"over 17 us: {sum(x > 17 for x in v)}, over 20 us: {sum(x > 20 for x in v)}, "
               f"no lock: {len(v) - len(fin)}")
 
