@@ -7,7 +7,7 @@ Usage (from the project root, after `signoff run` on each configuration):
 
 For each configuration NAME it reads the locked limits (signoff/NAME.limits.toml: every row, its
 figure, limits, unit and corners), the configuration (signoff/NAME.toml: which cells have a layout
-key) and, from the run's folder, spec/values.csv (row, where, value, unit, netlist: one line for
+key, and the project's own [[spec]] rows, listed after the locked ones) and, from the run's folder, spec/values.csv (row, where, value, unit, netlist: one line for
 each corner and sample that a bench measured), spec/table.md (signoff's status of each row) and
 report.json (its spec check's item for each row: pass, fail, error, or open under a pending row), as
 signoff 1.4 writes them.
@@ -114,6 +114,13 @@ def read_limits(path: Path) -> tuple[list[dict], list[str]]:
     return rows, corners
 
 
+def own_rows(path: Path) -> list[dict]:
+    """The project's own rows ([[spec]]) of a configuration, beside those of its locked limits."""
+    if not path.is_file():
+        raise TableError(f"{path} is missing")
+    return tomllib.loads(path.read_text()).get("spec", [])
+
+
 def drawn_cells(path: Path) -> set[str]:
     """The cells that a configuration gives a layout key (whose extracted netlist its benches run)."""
     if not path.is_file():
@@ -185,6 +192,7 @@ def verdict(row: dict, items: dict[str, dict], statuses: dict[str, str]) -> str:
 
 def rows_for(name: str, folder: Path, limits: Path, config: Path) -> tuple[str, list[list[str]]]:
     rows, corners = read_limits(limits)
+    rows = rows + own_rows(config)
     values = read_values(folder / "spec" / "values.csv")
     statuses = read_statuses(folder / "spec" / "table.md")
     run_verdict, items = read_items(folder / "report.json")

@@ -27,8 +27,10 @@
 //             once and every 16 cycles (so that div's advance stays
 //             within a few tank periods of the tank's phase and the detector reads the direction
 //             the tank slips, or, held by the pulses, the sign of its phase), the pull-in gear
-//             (GAIN_PULL). When a run of at least PULL_RUN equal decisions ends, or the decisions
-//             alternate (PULL_CHANGES sign changes within 64 cycles), PULLIN's polarity test (ALIGN
+//             (GAIN_PULL). The two decisions that each reset voids (bb_void: the held divider reads
+//             low) are skipped: they neither end nor lengthen a run, nor change its sign, nor count
+//             in the window. When a run of at least PULL_RUN equal decisions ends, or the decisions
+//             alternate (PULL_CHANGES sign changes within 64 decisions), PULLIN's polarity test (ALIGN
 //             and POL, below): right ends PULLIN (FAST next), wrong flips pol and PULLIN goes on,
 //             anything else goes on as it is. After PULL_TESTS tests in one start, the rule of
 //             before: ALIGN and POL's test when the decisions alternate, or at PULL_MAX cycles
@@ -252,17 +254,14 @@
 // two phases: the note); at code 0 again it reads 1. A test while the tank slips reads one sign at
 // every code too, and flips: harmless for the walk (a slip's reading does not depend on the
 // polarity) but it decides which zero the tank then meets, and costs 22 cycles (ALIGN's 7 and 15 of
-// POL) with the codes held; PULL_TESTS (6) bounds them. What it costs:
-// switch_coldstart_pol1 (the stand-in curve, pol 1 from BIAS, seed 2) now locks at pol 0, not pol 1
-// as its check asks (a listed miss, docs/logic.md). Figures (python3 tools/coldstart_sweep.py
-// --seeds 16 on the model bench's parameter files of 82161de's tree in build/run/CORNER/: 3 corners x
-// 16 seeds x pol 0 and 1 from BIAS; this file as committed in 16cdd9d): mean 13.54 us, worst 20.35
-// us (fast, seed 3, where the bank search took 1273 cycles), 3 runs over 17 us, 1 over 20; per corner
-// typical 14.73 / 16.71, slow 15.19 / 18.27, fast 10.70 / 20.35 us (mean / worst); seed 1 (the model
-// bench's) from pol 0 and 1: typical 14.67 / 14.16, slow 14.54 / 15.57, fast 10.89 / 9.93 us. The
-// same sweep on the RTL of 6a0c2be (--rtl, a copy of that commit's tree): mean 14.77 us, worst
-// 31.58 us, 14 runs over 17 us, 9 over 20; per corner typical 15.82 / 23.07, slow 16.97 / 31.58,
-// fast 11.52 / 18.85 us.
+// POL) with the codes held; PULL_TESTS (6) bounds them. Figures of the cold start over start
+// phases and landings (the model with this RTL, its decisions of the held divider 0): the model
+// bench's sweep rows (onilck/startsweep.py: 16 start phases, 8 landings within a bank step) in the
+// sign-off run's table (README); python3 tools/coldstart_sweep.py --seeds 16 (3 corners x 16 seeds
+// x pol 0 and 1 from BIAS) on the logic cases' parameters (the model bench runs of db26136): 96 of
+// 96 locked at pol 1, mean 13.98 us, worst 16.65 us (slow, seed 13, from pol 1), none over 17 us;
+// typical 14.83 / 15.65, slow 14.70 / 16.65, fast 12.40 / 13.24 us (mean / worst)
+// (notes/logic-pullin-void-decisions.md).
 // Loss of lock in SLOW or LOCKED (the phase ran away, e.g. after a slip to the other zero, or no
 // lock within SLOW_MAX) goes to INJOFF: the full restart through the bank search decides the
 // polarity and the zero again, with every catch re-armed (INJOFF clears the catches, PULLIN's tests,
@@ -452,6 +451,7 @@ module ctrl_seq #(
     output logic       kick_st,     // the state's injection is the kick (PULLIN, RELOCK)
     output logic       loss_kick,   // a loss here returns through RELOCK: the kick while it is held
     output logic       div_rst_q,
+    output logic       bb_void,     // this edge's decision read the divider held in reset, not the tank
     output logic       locked_q,
     output logic       cal_fail_q,
     output logic       fail_rail_q,
@@ -499,8 +499,9 @@ module ctrl_seq #(
   localparam logic [9:0] Q_FIN = 10'(3 * QM + 2);   // the last decision, and the verdict
 
   logic [9:0] t;          // cycles in the state
+  logic       div_rst_d;  // div_rst_q one edge ago (bb_void)
   logic       relocking;
-  logic [5:0] wcnt;       // pull-in: 64-cycle window
+  logic [5:0] wcnt;       // PULLIN's and FAST's window: 64 decisions
   logic [3:0] changes;
   logic       last_bb;
   logic       rail;
@@ -552,6 +553,16 @@ module ctrl_seq #(
   logic [3:0] cont_fast;     // the step after FAST's end (cont with FAST done)
 
   assign rail     = trk_end;
+  // The decisions of the divider's reset (bb_void). pulse_gen's latch takes div_rst at a reference
+  // edge and div_rstb holds the dividers from about 0.33 ns after it, before refd samples, with div
+  // low: the decision sampled after an edge at which the latch took div_rst high reads 0 whatever
+  // the tank does, and the logic reads it at the next edge, where div_rst_d (div_rst_q as it stood
+  // one edge before) is still high. Those decisions are no reading of the tank: PULLIN's and FAST's
+  // runs and sign changes skip them, and the tracker holds (onilck_ctrl). Each divider reset of
+  // two cycles voids two decisions, the first read two edges after div_rst rises; the reset's
+  // release aligns the divider (the next decision reads the tank again). ALIGN's and SLIP's voids
+  // fall before their first counted decision (POL's at ALIGN's t = 7 on, SLIP's at S_RD0).
+  assign bb_void  = div_rst_d;
   assign tracking = (state == S_PULLIN) || (state == S_ALIGN) || (state == S_FAST) ||
                     (state == S_ZCAL) || (state == S_SLOW) || (state == S_LOCKED) ||
                     (state == S_RELOCK) || (state == S_POL) || (state == S_SLIP);
@@ -584,7 +595,7 @@ module ctrl_seq #(
   assign pol_chg   = sel_held && (pol_preset != pol_q);
   assign runs_flip = long_prev && (run_len >= 7'(FAST_RUN));
   assign pull_test = (state == S_PULLIN) && (t >= 10'd6) &&
-                     ((bb != last_bb && run_len >= 7'(PULL_RUN)) ||
+                     ((bb != last_bb && !bb_void && run_len >= 7'(PULL_RUN)) ||
                       changes >= 4'(PULL_CHANGES)) &&
                      (ptests != 3'(PULL_TESTS)) && !sel_held && !ztrim_hold;
   assign cnt0_fin  = cnt0 + {4'd0, bb};
@@ -678,6 +689,7 @@ module ctrl_seq #(
       trk_centre  <= 1'b0;
       inj_q       <= 1'b0;
       div_rst_q   <= 1'b1;
+      div_rst_d   <= 1'b1;
       locked_q    <= 1'b0;
       cal_fail_q  <= 1'b0;
       fail_rail_q <= 1'b0;
@@ -719,7 +731,8 @@ module ctrl_seq #(
       zc_start  <= 1'b0;
       zc_park   <= 1'b0;
       trk_centre <= 1'b0;
-      last_bb   <= bb;
+      div_rst_d <= div_rst_q;
+      if (!bb_void) last_bb <= bb;
       t         <= (t == '1) ? t : t + 10'd1;
       if (sel_held) pol_q <= pol_preset;
       // the pull-in's own select ends with the slip to the held polarity's zero (slip_go), at SLOW,
@@ -738,6 +751,8 @@ module ctrl_seq #(
       if (!(state == S_FAST || (state == S_PULLIN && t >= 10'd6))) begin
         run_len   <= '0;
         long_prev <= 1'b0;
+      end else if (bb_void) begin
+        // a decision of the held divider: the run stands
       end else if (run_len == '0 || bb == last_bb) begin
         if (run_len != '1) run_len <= run_len + 7'd1;
       end else begin
@@ -757,9 +772,10 @@ module ctrl_seq #(
           if (t >= T_HI0 + 10'd1 && t <= T_END) cnt1 <= cnt1_fin;
         end
       end
-      // PULLIN's and FAST's exit rule: bb's sign changes within a 64-cycle window (both states
-      // clear the window on entry)
-      if ((state == S_PULLIN && t >= 10'd6) || state == S_FAST) begin
+      // PULLIN's and FAST's exit rule: bb's sign changes within a window of 64 decisions (both
+      // states clear the window on entry; the void decisions of a divider reset neither count nor
+      // change: PULLIN's window spans 73 cycles, FAST's 64)
+      if (((state == S_PULLIN && t >= 10'd6) || state == S_FAST) && !bb_void) begin
         wcnt <= wcnt + 6'd1;
         if (wcnt == '1) changes <= '0;
         else if (bb != last_bb && changes != '1) changes <= changes + 4'd1;
@@ -1059,9 +1075,9 @@ module ctrl_seq #(
           end
           S_FAST: begin
             // at least FAST_N cycles, then until the decisions alternate (PULL_CHANGES sign
-            // changes within a 64-cycle window) or PULL_MAX: a tank held far from the detector's
-            // zero by the injection at a large frequency error reads one sign, and the fast gear
-            // walks the DAC on until it reaches the zero (notes/logic-false-lock-pullin.md)
+            // changes within a window of 64 decisions) or PULL_MAX: a tank held far from the
+            // detector's zero by the injection at a large frequency error reads one sign, and the
+            // fast gear walks the DAC on until it reaches the zero (notes/logic-false-lock-pullin.md)
             if ((runs_flip || (t == 10'(PULL_MAX) && changes < 4'(PULL_CHANGES))) && can_catch) begin
               // the catch: the runs of the wrong polarity, or one sign for PULL_MAX cycles
               t            <= '0;

@@ -130,6 +130,7 @@ module onilck_ctrl #(
   logic       zc_move, zc_up;
   logic [3:0] zc_step;
   logic       lock_ok, lost, inj_q, div_rst_q, locked_q, cal_fail_q, fail_rail, lost_seen;
+  logic       bb_void;     // the decision read the divider held in reset (ctrl_seq)
   logic [5:0] bank_q;
   logic       trk_load, trk_hold;
   logic       trk_centre, win_end;   // the code's mean loaded at LOCKED's entry (drift_track)
@@ -161,7 +162,7 @@ module onilck_ctrl #(
       .lock_ok(lock_ok), .lost(lost), .ref_event(ref_event), .bb(bb),
       .trk_end(trk_end), .state(state), .bs_start(bs_start), .zc_start(zc_start), .zc_en(zc_en),
       .zc_park(zc_park), .lock_en(lock_en), .mon_long(mon_long), .inj_q(inj_q), .kick_st(kick_st), .loss_kick(loss_kick),
-      .div_rst_q(div_rst_q), .locked_q(locked_q), .cal_fail_q(cal_fail_q),
+      .div_rst_q(div_rst_q), .bb_void(bb_void), .locked_q(locked_q), .cal_fail_q(cal_fail_q),
       .fail_rail_q(fail_rail), .lost_seen_q(lost_seen), .bank_q(bank_q), .trk_load(trk_load), .trk_centre(trk_centre),
       .trk_val(trk_val), .trk_hold(trk_hold), .gear(gear), .zc_rail(zc_rail),
       .pol_preset(pol_reg[1]), .pol_hold(pol_reg[0]), .kick_pull(!inj_reg[0] || inj_reg[1]), .ztrim_hold(ztrim_ovr), .trk_low(trk_low),
@@ -210,7 +211,7 @@ module onilck_ctrl #(
   // The fraction preset (DAC_FRAC) is taken with the DAC preset by track_start only.
   assign trk_frac = (track_start && !dac_ovr) ? F'(dac_frac_reg) : '0;
   drift_track #(.K(1), .BB_HIGH_LOWERS_CODE(1'b1), .F(F)) u_trk (
-      .clk(clk), .rst_n(rst_n), .bb(bb), .hold(trk_hold || ref_lost_s),
+      .clk(clk), .rst_n(rst_n), .bb(bb), .hold(trk_hold || ref_lost_s || bb_void),
       .load(trk_load || dac_ovr), .dac_init(dac_ovr ? dac_reg : trk_val), .frac_init(trk_frac),
       .nudge(zc_move && zc_en && !ref_lost_s), .nudge_up(zc_up), .gain_k(gain_k),
       .gain_step(zc_en ? zc_step : gsel[3:0]), .offset(ref_event ? 8'sd0 : slip_off),

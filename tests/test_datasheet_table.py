@@ -92,11 +92,20 @@ ITEMS = [{"name": "range_low", "status": "pass", "text": ""},
          {"name": "slack_setup", "status": "error", "text": "", "pending": "the flow script is not built yet"}]
 
 
-def make_run(tmp_path, values=VALUES, table_md=TABLE_MD, items=ITEMS, layout=False):
+OWN = """
+[[spec]]
+name = "cold_start_phases"
+figure = "model.coldstart_phases_worst_us"
+max = 20
+unit = "us"
+"""
+
+
+def make_run(tmp_path, values=VALUES, table_md=TABLE_MD, items=ITEMS, layout=False, own=""):
     (tmp_path / "signoff").mkdir()
     (tmp_path / "signoff" / "demo.limits.toml").write_text(LIMITS)
     cell = '[[cell]]\nname = "bank_inj"\nlayout = "build/x.gds"\n' if layout else ""
-    (tmp_path / "signoff" / "demo.toml").write_text('include = "signoff/demo.limits.toml"\n' + cell)
+    (tmp_path / "signoff" / "demo.toml").write_text('include = "signoff/demo.limits.toml"\n' + cell + own)
     run = tmp_path / "run"
     (run / "spec").mkdir(parents=True)
     if values is not None:
@@ -213,3 +222,19 @@ def test_main_fails_and_leaves_the_datasheet(tmp_path):
     assert mod.main(["--run", "r", "--config", f"demo={tmp_path / 'none'}", "--datasheet", str(sheet)]) == 1
     assert sheet.read_text() == before
     assert mod.main(["--run", "r", "--config", "demo", "--datasheet", str(sheet)]) == 1
+
+
+def test_the_configurations_own_rows_follow_the_locked_ones(tmp_path):
+    mod = module()
+    values = VALUES + "cold_start_phases,typical,13.2,us,schematic\ncold_start_phases,slow,15.8,us,schematic\n"
+    items = ITEMS + [{"name": "cold_start_phases", "status": "pass", "text": ""}]
+    run = make_run(tmp_path, values=values, items=items, own=OWN)
+    text = mod.table("run", {"demo": run}, root=tmp_path)
+    assert cells(text, "cold_start_phases")[2:8] == ["≤ 20 us", "13.2", "13.2", "15.8", "typical, slow", "met"]
+    names = [l.split("|")[1].strip() for l in text.splitlines() if l.startswith("| demo: ")]
+    assert names[-1] == "demo: cold_start_phases" and names.index("demo: range_low") == 0
+    # an own row that the run gave no verdict fails as a locked one does
+    (tmp_path / "b").mkdir()
+    run2 = make_run(tmp_path / "b", values=values, items=ITEMS, own=OWN)
+    with pytest.raises(mod.TableError):
+        mod.table("run", {"demo": run2}, root=tmp_path / "b")

@@ -72,6 +72,20 @@ the longest slip, 397); both met (4168 cycles). Their other checks (no lock with
 locked at bank 30, two searches, the new search's bank in [31, 32]) pass, or in the late case are
 read before the run's end.
 
+On the tree whose PULLIN skips the void decisions of its divider resets (the harness reading the
+held divider low; notes/logic-pullin-void-decisions.md) the cold start before the write takes
+another course (PULLIN 133 cycles, locked at bank 32, DAC 91) and the same codes give the same
+SLOW: the write at 2053, SLOW at 2124 with every decision 0, the code from 40 to 46, SLOW ended at
+4097 cycles (INJOFF at 6221, 4168 after the write), the new search's SLOW at 7891, the run's end at
+8009 still in SLOW. There track_locked_typical's flags2 reads 0, not 0x2: SLOW's time-out (tmo at
+SLOW_MAX) and lock_detect's loss of lock on a run of RUN_MAX (4095) equal decisions come in the same
+cycle (lost high at tmo 4095, read by a debug trace of u_seq's slow_tmo_q, lost and tmo), and
+slow_tmo_q takes !lost. Which comes first is a cycle: lock_detect's run counts from SLOW's first
+enabled cycle when its last_bb, kept while the monitor was off, equals SLOW's first decision; that
+last_bb is LOCKED's last decision before the write, 0 here (1 on the RTL before, where the run began
+a cycle later and the time-out came alone). Kept listed with that reading; the late case's flags2
+still reads 0x2 (its trial bank at the run's end is now 33).
+
 ## pol_ovr_locked_typical: pol_flips_max
 
 The override holding pol 0 now pulls in with the sequencer's own select at the kick's zero (pol 1)
@@ -79,4 +93,5 @@ and slips to pol 0's zero (POL_RD 0x14: one flip, the slip's). The check (0 flip
 held through the pull-in, which the kick's one zero rules out: a select held at pol 0 cannot bring
 the tank from the kick's zero to pol 0's (the detector reads one sign there at every trim code, and
 no walk or FAST can centre the DAC for a slip). Kept listed with that reading; beside it the case
-checks the lock at the pol 0 zero within 2500 cycles of the write (met: 1920, zero_end_pol 0).
+checks the lock at the pol 0 zero within 2500 cycles of the write (met: 1920, zero_end_pol 0; 1927 on
+the tree that skips PULLIN's void decisions).
