@@ -120,10 +120,16 @@ Scenarios:
   settled at 1.26 to 1.34 (typical) or 0.82 (fast) of the cancelling change; from the middle of the
   LSB it settles within about 10 % of it.
 - ramp: cold start to lock, then the free-running frequency ramps by "ramp_rel" (relative, default
-  +0.003: a stand-in for the drift over 0 to 100 C until the model bench measures it) over
-  "ramp_cycles" (default 250000) cycles and stays there for "after" cycles. Returns kept_lock (locked
-  held throughout and no loss of lock), worst_offset_ps (largest |e - e_lock| during the ramp),
-  dac_before, dac_after.
+  +0.003) over "ramp_cycles" (default 250000) cycles and stays there for "after" cycles. With
+  "preset" (preset_of, as the sequence kind's) the run starts from the preset codes through
+  CTRL.track_start instead of the cold start (the tank placed at SLOW's entry; with free_run the law
+  offset so that it free-runs at 16 f_ref at the preset code), for a ramp from a chosen landing.
+  With "drift" (drift_of: the fall of f at fixed codes from 0 to 100 C at each of a list of DAC
+  codes, the law's own temperature, and the ramp's two temperatures) the ramp is one of
+  temperature: the law's frequency at each code moves by its own fall, linear in temperature
+  (ShiftedLaw), from the first temperature to the second over ramp_cycles (ramp_rel then defaults
+  to 0). Returns kept_lock (locked held throughout and no loss of lock), worst_offset_ps (largest
+  |e - e_lock| during the ramp), dac_before, dac_after.
 - lossoflock: cold start to lock, then a step of free-running frequency of "step_rel" (default 0.02,
   past the pull range) held for "hold" cycles (default 3000). Returns lost (locked fell),
   lost_at_cycle, flags, state_after.
@@ -380,17 +386,64 @@ def end_offset(params: m.Params, e_ps) -> dict:
 
 class ShiftedLaw:
     """The corner's frequency law with a relative offset of the free-running frequency (the
-    harness's step and ramp): f = law.f_hz(bank, dac) * (1 + rel)."""
+    harness's step and ramp): f = law.f_hz(bank, dac) * (1 + rel), and with a temperature drift
+    (TempDrift) also * (1 - fall(dac) (temp_c - law_temp_c) / 100 C): the law's fall at fixed codes
+    from 0 to 100 C, taken linear in temperature, about the temperature the law was measured at."""
 
-    def __init__(self, law: m.CapLaw, rel: float = 0.0):
+    def __init__(self, law: m.CapLaw, rel: float = 0.0, drift: "TempDrift | None" = None):
         self.base = law
         self.rel = float(rel)
+        self.drift = drift
+        self.temp_c = None if drift is None else drift.temps_c[0]
+
+    def factor(self, dac) -> float:
+        """The drift's factor at the present temperature (1 without a drift)."""
+        if self.drift is None:
+            return 1.0
+        return 1.0 - self.drift.fall(dac) * (self.temp_c - self.drift.law_temp_c) / 100.0
 
     def f_hz(self, bank, dac):
-        return self.base.f_hz(bank, dac) * (1.0 + self.rel)
+        return self.base.f_hz(bank, dac) * (1.0 + self.rel) * self.factor(dac)
 
     def gain_hz_per_lsb(self, bank, dac):
-        return self.base.gain_hz_per_lsb(bank, dac) * (1.0 + self.rel)
+        return self.base.gain_hz_per_lsb(bank, dac) * (1.0 + self.rel) * self.factor(dac)
+
+
+@dataclasses.dataclass(frozen=True)
+class TempDrift:
+    """The free-running frequency's fall at fixed codes from 0 to 100 C (a fraction of f, at each of
+    the DAC codes measured: tools/temperature_drift.py --budget), linear between them, the law's own
+    temperature, and the ramp's two temperatures (from, to)."""
+    codes: tuple
+    falls: tuple
+    law_temp_c: float
+    temps_c: tuple
+
+    def fall(self, dac) -> float:
+        """The fall from 0 to 100 C at a DAC code (a fraction of f)."""
+        return float(np.interp(dac, self.codes, self.falls))
+
+
+def drift_of(sc: dict) -> TempDrift | None:
+    """The ramp scenario's "drift" (None without one): {"codes": increasing DAC codes from 0 to 127,
+    "fall_pct": the fall of f at each from 0 to 100 C, in % (positive: f falls as it warms),
+    "law_temp_c": the temperature the parameters' law was measured at, "temps_c": [from, to] of
+    the ramp}. ValueError when garbled."""
+    d = sc.get("drift")
+    if d is None:
+        return None
+    if not isinstance(d, dict) or set(d) != {"codes", "fall_pct", "law_temp_c", "temps_c"}:
+        raise ValueError(f"drift needs exactly codes, fall_pct, law_temp_c and temps_c: {d!r}")
+    codes, fall, t_law, temps = d["codes"], d["fall_pct"], d["law_temp_c"], d["temps_c"]
+    nums = lambda v: isinstance(v, list) and all(isinstance(x, (int, float)) and not isinstance(x, bool)
+                                                 and math.isfinite(x) for x in v)
+    if not (nums(codes) and nums(fall) and len(codes) == len(fall) >= 2 and codes[0] == 0 and codes[-1] == 127
+            and all(b > a for a, b in zip(codes, codes[1:])) and all(abs(x) < 5 for x in fall)):
+        raise ValueError(f"drift's codes must rise from 0 to 127 with a fall_pct (|x| < 5 %) each: {d!r}")
+    if not (nums([t_law]) and nums(temps) and len(temps) == 2 and all(-40 <= t <= 150 for t in temps + [t_law])):
+        raise ValueError(f"drift's law_temp_c and temps_c [from, to] must lie in -40..150 C: {d!r}")
+    return TempDrift(tuple(float(c) for c in codes), tuple(x / 100.0 for x in fall), float(t_law),
+                     (float(temps[0]), float(temps[1])))
 
 
 def steepest_code(law: m.CapLaw, bank: int) -> int:
@@ -455,6 +508,7 @@ def run(params: m.Params, scenario: dict, workdir: Path, rtl_dir: Path | None = 
     if not isinstance(scenario, dict) or scenario.get("kind") not in KINDS:
         raise ValueError(f"scenario must be a dict whose kind is one of {KINDS}: {scenario!r}")
     div_dead_of(scenario)          # garbled: ValueError here, before the simulator starts
+    drift_of(scenario)
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     build_dir = build(workdir, rtl_dir)
@@ -561,9 +615,9 @@ class Loop:
     """The reference, the model and the logic's inputs, one reference cycle a step."""
 
     def __init__(self, dut, params: m.Params, seed: int, law_rel: float = 0.0, theta_s=None,
-                 bank: int = 32, dac: int = 64):
+                 bank: int = 32, dac: int = 64, drift: TempDrift | None = None):
         self.dut = dut
-        self.law = ShiftedLaw(params.law, law_rel)
+        self.law = ShiftedLaw(params.law, law_rel, drift)
         self.p = dataclasses.replace(params, law=self.law)
         rng = np.random.default_rng(seed + 1000)
         theta = float(rng.uniform(-m.T_REF / 2, m.T_REF / 2)) if theta_s is None else theta_s
@@ -1426,14 +1480,23 @@ async def _drift_step(loop: Loop, sc: dict, bank: int, dac: int) -> dict:
     return res
 
 
-async def _ramp(loop: Loop, sc: dict) -> dict:
+async def _ramp(loop: Loop, sc: dict, preset: dict | None = None) -> dict:
+    if preset is not None:
+        # from the preset codes through track_start (the tank placed at SLOW's entry)
+        _preset_writes(loop, preset)
+        while loop.n < int(sc.get("max_cycles", 5000)) and not (loop.trace and loop.trace[-1]["state"] == S_SLOW):
+            await loop.cycle()
+        if not loop.trace or loop.trace[-1]["state"] != S_SLOW:
+            return {"error": "track_start did not reach SLOW before the ramp"}
+        _place(loop, preset)
     at = await _until_locked(loop, int(sc.get("max_cycles", 5000)))
     if at is None:
         return {"error": "no lock before the ramp"}
     for _ in range(int(sc.get("settle", 500))):
         await loop.cycle()
     e_lock = circ_mean(_e(loop, loop.n - 64, loop.n))
-    rel = float(sc.get("ramp_rel", 0.003))
+    drift = loop.law.drift
+    rel = float(sc.get("ramp_rel", 0.0 if drift else 0.003))
     n_ramp = int(sc.get("ramp_cycles", 250000))
     after = int(sc.get("after", 2000))
     dac_before = loop.trace[-1]["code"]
@@ -1442,7 +1505,10 @@ async def _ramp(loop: Loop, sc: dict) -> dict:
     kept = True
     worst = 0.0
     for k in range(n_ramp + after):
-        loop.law.rel = base + rel * min(1.0, (k + 1) / n_ramp)
+        x = min(1.0, (k + 1) / n_ramp)
+        loop.law.rel = base + rel * x
+        if drift is not None:
+            loop.law.temp_c = drift.temps_c[0] + (drift.temps_c[1] - drift.temps_c[0]) * x
         await loop.cycle()
         r = loop.trace[-1]
         kept = kept and bool(r["locked"])
@@ -1581,6 +1647,23 @@ def _pending(loop: Loop) -> bool:
             or any(not k["done"] for k in loop.kicks + loop.losses + loop.writes + loop.law_steps))
 
 
+def _preset_writes(loop: Loop, preset: dict) -> None:
+    """Straight into drift tracking at the preset codes (as drift_step): after POL (the scenario's
+    pol, written first), the codes, then CTRL.track_start."""
+    c = RESET_CYCLES + 1
+    for addr, val in ((BANK, preset["bank"]), (DAC, preset["dac"]), (ZTRIM, preset["ztrim"]),
+                      (DAC_FRAC, preset["frac"]), (CTRL, 0x03 | 0x40)):
+        loop.write(c, addr, val)
+
+
+def _place(loop: Loop, preset: dict) -> None:
+    """The preset codes act from SLOW's entry: the tank at them, at the detector's zero of the preset
+    polarity (div's advance there, whatever tank period the divider aligned on)."""
+    osc = loop.osc
+    osc.theta = loop.p.zero_s(preset["ztrim"]) + (osc.k_div + 0.5 * osc.pol) * m.T0
+    osc.dac_eff = preset["dac"] + preset["frac"] / 256
+
+
 async def _sequence(loop: Loop, sc: dict, preset: dict | None) -> dict:
     max_cycles = int(sc.get("max_cycles", 8000))
     hold = int(sc.get("hold", 256))
@@ -1589,23 +1672,14 @@ async def _sequence(loop: Loop, sc: dict, preset: dict | None) -> dict:
     loop.extra = True
     placed = preset is None
     if preset is not None:
-        # straight into drift tracking at the preset codes (as drift_step): after POL (the
-        # scenario's pol, written first), the codes, then CTRL.track_start
-        c = RESET_CYCLES + 1
-        for addr, val in ((BANK, preset["bank"]), (DAC, preset["dac"]), (ZTRIM, preset["ztrim"]),
-                          (DAC_FRAC, preset["frac"]), (CTRL, 0x03 | 0x40)):
-            loop.write(c, addr, val)
+        _preset_writes(loop, preset)
     run = fails = 0
     fell = False
     while loop.n < max_cycles:
         await loop.cycle()
         r = loop.trace[-1]
         if not placed and r["state"] == S_SLOW:
-            # the preset codes act from here: the tank at them, at the detector's zero of the
-            # preset polarity (div's advance there, whatever tank period the divider aligned on)
-            osc = loop.osc
-            osc.theta = loop.p.zero_s(preset["ztrim"]) + (osc.k_div + 0.5 * osc.pol) * m.T0
-            osc.dac_eff = preset["dac"] + preset["frac"] / 256
+            _place(loop, preset)
             placed = True
         if _pending(loop):
             run = fails = 0
@@ -1656,7 +1730,7 @@ if cocotb is not None:
             sc = case["scenario"]
             seed = int(sc.get("seed", 1))
             kind = sc["kind"]
-            preset = preset_of(sc) if kind == "sequence" else None
+            preset = preset_of(sc) if kind in ("sequence", "ramp") else None
             if kind == "drift_step":
                 bank = int(sc.get("bank", nearest_bank(params.law)))
                 dac = int(sc.get("dac", steepest_code(params.law, bank)))
@@ -1670,12 +1744,16 @@ if cocotb is not None:
                     preset["ztrim"] = trim_for_pol(params, pol0)
                 code = preset["dac"] + preset["frac"] / 256
                 rel = float(sc.get("law_rel", 0.0))
+                drift = drift_of(sc) if kind == "ramp" else None
                 if preset["free_run"]:
-                    rel += m.F0 / params.law.f_hz(preset["bank"], code) - 1.0
+                    # at the run's first temperature, where a drift is given
+                    start = ShiftedLaw(params.law, 0.0, drift)
+                    rel += m.F0 / start.f_hz(preset["bank"], code) - 1.0
                 loop = Loop(dut, params, seed, law_rel=rel, bank=preset["bank"], dac=preset["dac"],
-                            theta_s=params.zero_s(preset["ztrim"]) + 0.5 * pol0 * m.T0)
+                            theta_s=params.zero_s(preset["ztrim"]) + 0.5 * pol0 * m.T0, drift=drift)
             else:
-                loop = Loop(dut, params, seed, law_rel=float(sc.get("law_rel", 0.0)))
+                loop = Loop(dut, params, seed, law_rel=float(sc.get("law_rel", 0.0)),
+                            drift=drift_of(sc) if kind == "ramp" else None)
             loop.div_dead = div_dead_of(sc)
             loop.kicks = kick_list(sc)
             loop.losses = loss_list(sc)
@@ -1695,7 +1773,7 @@ if cocotb is not None:
             elif kind == "drift_step":
                 res = await _drift_step(loop, sc, bank, dac)
             elif kind == "ramp":
-                res = await _ramp(loop, sc)
+                res = await _ramp(loop, sc, preset)
             elif kind == "lossoflock":
                 res = await _lossoflock(loop, sc)
             elif kind == "sequence":

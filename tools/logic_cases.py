@@ -24,6 +24,15 @@ scenario and checks; its "source"
 says that it is generated, by this script, from which file, the model bench's run outside signoff at
 that corner, and that run's date (the parameter file's modification time, UTC).
 
+A case with its own corner may carry "drift_from": {"budget": FILE, "side": "heating" or
+"cooling"}, FILE the budget file of `python3 tools/temperature_drift.py --budget --corner C --bank B`
+(build/run/temperature-C-bB/budget.json): the script then writes the ramp scenario's "drift" (the
+fall of f at fixed codes from 0 to 100 C at each code measured, the law's temperature from the
+corner's header, and the ramp's temperatures) and its "preset" (the side's landing: the highest,
+bank B at the search's code, for heating from 0 to 100 C; the lowest, the budget's low_code, for
+cooling from 100 to 0 C; free-running at 16 f_ref there at the first temperature), and the source
+names the file and the run.
+
 A case may instead name another case in "params_like" (e.g. "coldstart_typical"): it then takes
 that case's parameters as they stand in its file (or as this run writes them), and its source says
 so, quoting that case's source. Either kind may carry "pull_shape": a stated shape built here
@@ -163,6 +172,43 @@ def law_tie_scale(params: dict, tie, dac: int) -> float:
         raise ValueError(f"tie's counts must be a number within the window, not {counts!r}")
     law = model.Params.from_dict(params).law
     return model.F0 * (1 + counts / window) / law.f_hz(bank, dac)
+
+
+def corner_temp_c(corner: str) -> float:
+    """The temperature of a corner's header (benches/corners/CORNER.spice): what its law was measured at."""
+    path = ROOT / "benches" / "corners" / f"{corner}.spice"
+    found = re.findall(r"(?m)^\.temp\s+(\S+)\s*$", path.read_text()) if path.is_file() else []
+    if len(found) != 1:
+        raise ValueError(f"{_shown(path)}: no single .temp line")
+    return float(found[0])
+
+
+def drift_scenario(budget: dict, side: str, law_temp_c: float) -> tuple[dict, dict]:
+    """(the ramp scenario's "drift", its "preset") from tools/temperature_drift.py --budget's file:
+    the fall of f from 0 to 100 C at each code measured at its bank, and the landing the budget
+    reads for the side: "heating", calibrated at 0 C at the highest landing (the bank at the target
+    at the search's code), 0 to 100 C; "cooling", calibrated at 100 C at the lowest landing (the
+    budget's low_code), 100 to 0 C. The preset free-runs at 16 f_ref there at the first
+    temperature. ValueError when the file is garbled or the side unknown."""
+    try:
+        bank, s = int(budget["bank"]), int(budget["search_dac"])
+        f = {(float(t), int(b), int(c)): float(v) for t, b, c, v in budget["f_hz"]}
+        low = float(budget["figures"]["low_code"])
+    except (KeyError, TypeError, ValueError) as exc:
+        raise ValueError(f"the budget file is garbled: {exc!r}") from None
+    codes = sorted(c for (t, b, c) in f if b == bank and t == 0.0 and (100.0, b, c) in f)
+    if not codes or codes[0] != 0 or codes[-1] != 127 or not 0 <= low < 127:
+        raise ValueError("the budget file does not hold bank B from code 0 to 127 at 0 and 100 C")
+    fall = [round(100 * (1 - f[(100.0, bank, c)] / f[(0.0, bank, c)]), 5) for c in codes]
+    if side == "heating":
+        preset, temps = {"bank": bank, "dac": s, "frac": 0, "free_run": True}, [0.0, 100.0]
+    elif side == "cooling":
+        whole = int(low)
+        preset = {"bank": bank, "dac": whole, "frac": min(255, int(round(256 * (low - whole)))), "free_run": True}
+        temps = [100.0, 0.0]
+    else:
+        raise ValueError(f"drift side must be 'heating' or 'cooling', not {side!r}")
+    return {"codes": codes, "fall_pct": fall, "law_temp_c": law_temp_c, "temps_c": temps}, preset
 
 
 SWITCH_DEFAULT = {"kind": "switch", "beta": 0.33, "rise_ps": 90.0, "b_scale": 0.97, "step_ps": 2.5}
@@ -305,7 +351,7 @@ def source_text(corner: str, path: Path, record: dict, scale=None, why: str = "l
                f"run outside signoff as python3 benches/model.py --corner {corner}")
             + f", {date:%Y-%m-%d %H:%M} UTC"
             + (f"; pull curve at bank {point.get('bank')}, DAC {point.get('dac')}" if isinstance(point, dict) else "")
-            + "). Schematic figures with estimated wire loads, through the model." + scaled)
+            + "). Transistor figures of the blocks (the drawn cells extracted where the run had them), through the model." + scaled)
 
 
 def main(argv=None) -> int:
@@ -360,13 +406,33 @@ def main(argv=None) -> int:
             path, params, record = corner_params(corner)
             case["params"] = case_params(params, case)
             case["params_from"] = corner
+            drift_text = ""
+            if "drift_from" in case:
+                # the ramp's drift and landing from the temperature run's budget file
+                src = case["drift_from"]
+                if not isinstance(src, dict) or set(src) != {"budget", "side"}:
+                    raise ValueError(f"{f}: drift_from needs budget (a file) and side")
+                bpath = ROOT / src["budget"]
+                try:
+                    budget = json.loads(bpath.read_text())
+                except (OSError, json.JSONDecodeError) as exc:
+                    raise ValueError(f"{f}: {src['budget']}: {exc}") from None
+                drift, preset = drift_scenario(budget, src["side"], corner_temp_c(corner))
+                case["scenario"]["drift"], case["scenario"]["preset"] = drift, preset
+                when = datetime.datetime.fromtimestamp(bpath.stat().st_mtime, datetime.timezone.utc)
+                drift_text = (f" The ramp's drift (the fall of f at fixed codes from 0 to 100 C at bank "
+                              f"{budget['bank']}) and its landing (the {src['side']} side's, bank {preset['bank']}, "
+                              f"DAC {preset['dac']} + {preset['frac']}/256) are written from {src['budget']}, "
+                              f"python3 tools/temperature_drift.py --budget --corner {budget.get('corner')} "
+                              f"--bank {budget['bank']} ({when:%Y-%m-%d %H:%M} UTC): transistors, the drawn "
+                              f"cells extracted.")
             if "landing" in case or "tie" in case:
                 scale, why = scale_why(case)
                 case["source"] = source_text(corner, path, record, scale, why, made_by=args.made_by)
             else:
                 case["source"] = source_text(corner, path, record, case.get("law_scale"),
                                              made_by=args.made_by)
-            case["source"] += shape_source(params, case)
+            case["source"] += shape_source(params, case) + drift_text
             plan.append((f, case, corner))
             written[name] = case
         for f, name, case in derived:

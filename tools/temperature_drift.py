@@ -1,18 +1,38 @@
-"""The free-running frequency's change over the temperature range, at fixed codes: the size of the
-drift that the drift tracker must follow after calibration (the logic bench's ramp case).
+"""The free-running frequency's change over the temperature range, at fixed codes, and the DAC's room
+for it after the bank search: the drift that the drift tracker must follow after calibration.
 
-The typical corner's devices and supply (benches/corners/typical.spice) with its .temp replaced by
-each of 0, 27 and 100 C; the tank deck of onilck.tank (the tank with its loads, the DAC and the bias
-as transistors) at the codes given, 40 cycles settled and 40 measured, all three runs at once, one
-thread each. Prints, one a line,
+A corner's devices and supply (benches/corners/CORNER.spice) with its .temp replaced by each
+temperature; the tank deck of onilck.tank (the tank with its loads, bank_inj and inj_pair
+extracted, the DAC and the bias as transistors) at the codes given, 40 cycles settled and 40
+measured, THREADS runs at once, one thread each. Two modes:
 
-    f_0c_ghz, f_27c_ghz, f_100c_ghz  the free-running frequency at each temperature
-    drift_pct                        100 * (f(100 C) - f(0 C)) / f(27 C)
-    drift_max_pct                    the larger of |f(0 C) - f(27 C)| and |f(100 C) - f(27 C)|, over f(27 C)
+    python3 tools/temperature_drift.py [--corner typical] [--bank 34] [--dac 82]   (make temperature)
 
-    python3 tools/temperature_drift.py [--bank 34] [--dac 82]      (make temperature)
+prints, one a line, f_0c_ghz, f_27c_ghz, f_100c_ghz (the free-running frequency at 0, 27 and 100 C),
+drift_pct (100 (f(100 C) - f(0 C)) / f(27 C)) and drift_max_pct (the larger of |f(0 C) - f(27 C)|
+and |f(100 C) - f(27 C)|, over f(27 C));
 
-Runs in build/run/temperature/; any failed run exits non-zero.
+    python3 tools/temperature_drift.py --budget --corner C --bank B [--search-dac 96] [--json FILE]
+
+measures bank B over BUDGET_CODES and bank B + 1 at the search's code S (SEARCH_DAC, read from
+rtl/ctrl_seq.sv unless given), each at 0 and 100 C, and prints the budget of rtl/bank_search.sv's
+header (budget(), with the frequency between measured codes interpolated linearly):
+
+- heating: calibrated at 0 C at the highest landing (bank B at the target at code S), heated to
+  100 C: need_up_pct = 100 (f(B, S, 0 C) / f(B, S, 100 C) - 1), the raise the DAC must give at
+  100 C; room_up_pct and room_up_126_pct = 100 (f(B, 127 or 126, 100 C) / f(B, S, 100 C) - 1);
+- cooling: calibrated at 100 C at the lowest landing (bank B a step and 1/256 of f above the target
+  at code S, the step to B + 1: the search dropped B + 1 within 1/256 above the target), the DAC
+  at L, f(B, L, 100 C) = f(B, S, 100 C) / ((1 + 1/256)(1 + step)); cooled to 0 C: need_down_pct =
+  100 (1 - f(B, L, 100 C) / f(B, L, 0 C)), the fall the DAC must give at 0 C; room_down_pct and
+  room_down_1_pct = 100 (1 - f(B, 0 or 1, 0 C) / f(B, L, 0 C));
+- the margins (room less need, to 126 and to 1: lock_detect's rail rule reads the dithered code,
+  which touches 127 from above 126 and 0 from below 1) and drift_hi_pct, drift_lo_pct (the fall
+  from 0 to 100 C at S and at L, in % of f at 100 C).
+
+Runs in build/run/temperature/ (--budget: build/run/temperature-CORNER-bB/, where budget.json holds
+every frequency and figure: the logic bench's drift cases are written from it, tools/logic_cases.py);
+any failed run exits non-zero.
 """
 
 from __future__ import annotations
@@ -20,6 +40,7 @@ from __future__ import annotations
 import argparse
 import concurrent.futures
 import dataclasses
+import json
 import re
 import sys
 from pathlib import Path
@@ -29,12 +50,19 @@ sys.path.insert(0, str(ROOT))
 
 from onilck import tank  # noqa: E402
 from onilck.ngspice import Run, SimulationFailed  # noqa: E402
+from onilck.params import search_dac  # noqa: E402
 
 TEMPS_C = (0.0, 27.0, 100.0)
+ENDS_C = (0.0, 100.0)
 SETTLE = 40
 CYCLES = 40
 TSTOP_NS = 45.0      # 81 cycles at 1.8 GHz with 0 ns to spare: the codes are near 2 GHz
 STEP_PS = 2.5
+THREADS = 3
+WINDOW = 256         # the bank search's longest count window (rtl/bank_search.sv): the 1/256 drop
+# the codes of --budget: the ends, the rail rule's codes, and every 4 codes over the lowest
+# landings (a step and 1/256 of f below S, about 24 codes at the varactor's steepest) and S
+BUDGET_CODES = (0, 1, 48, 52, 56, 60, 64, 68, 72, 76, 80, 84, 88, 92, 96, 100, 126, 127)
 
 
 def header_at(base: Path, temp_c: float, folder: Path) -> Path:
@@ -43,7 +71,7 @@ def header_at(base: Path, temp_c: float, folder: Path) -> Path:
     if len(re.findall(r"(?m)^\.temp\s+\S+\s*$", text)) != 1:
         raise SimulationFailed(f"{base.name} does not hold exactly one .temp line")
     folder.mkdir(parents=True, exist_ok=True)
-    out = folder / f"typical_{temp_c:g}c.spice"
+    out = folder / f"{base.stem}_{temp_c:g}c.spice"
     out.write_text(re.sub(r"(?m)^\.temp\s+\S+\s*$", f".temp {temp_c:g}", text))
     return out
 
@@ -60,31 +88,118 @@ def drift(freqs: dict[float, float]) -> dict[str, float]:
             "drift_max_pct": 100 * max(abs(f0 - f27), abs(f100 - f27)) / f27}
 
 
+def f_at(curve: dict[int, float], code: float) -> float:
+    """The frequency at a DAC code, linear between the measured codes of `curve` ({code: f});
+    ValueError outside them, or where the curve does not rise with the code."""
+    codes = sorted(curve)
+    if len(codes) < 2 or not codes[0] <= code <= codes[-1]:
+        raise ValueError(f"code {code} lies outside the measured codes {codes[0]}..{codes[-1]}")
+    f = [float(curve[c]) for c in codes]
+    if not all(b > a > 0 for a, b in zip(f, f[1:])):
+        raise ValueError("the measured frequency does not rise with the DAC code")
+    for (c0, f0), (c1, f1) in zip(zip(codes, f), zip(codes[1:], f[1:])):
+        if c0 <= code <= c1:
+            return f0 + (f1 - f0) * (code - c0) / (c1 - c0)
+    raise AssertionError("unreachable")
+
+
+def code_at(curve: dict[int, float], f_hz: float) -> float:
+    """The DAC code at which the curve reaches f_hz (its inverse, linear between measured codes);
+    ValueError outside its range."""
+    codes = sorted(curve)
+    f = [float(curve[c]) for c in codes]
+    f_at(curve, codes[0])                      # garbled or not rising: raises
+    if not f[0] <= f_hz <= f[-1]:
+        raise ValueError(f"{f_hz / 1e9:.6f} GHz lies outside the measured {f[0] / 1e9:.6f} to {f[-1] / 1e9:.6f} GHz")
+    for (c0, f0), (c1, f1) in zip(zip(codes, f), zip(codes[1:], f[1:])):
+        if f0 <= f_hz <= f1:
+            return c0 + (c1 - c0) * (f_hz - f0) / (f1 - f0)
+    raise AssertionError("unreachable")
+
+
+def budget(cold: dict[int, float], hot: dict[int, float], next_hot: float, s: int,
+           window: int = WINDOW) -> dict[str, float]:
+    """The heating and cooling budget (the module's docstring) from bank B's curves at 0 C (`cold`)
+    and 100 C (`hot`), {code: f}, bank B + 1's frequency at code s at 100 C, and the search's code
+    s. ValueError on a garbled curve or a lowest landing outside the measured codes."""
+    f_s_hot = f_at(hot, s)
+    if not 0 < next_hot < f_s_hot:
+        raise ValueError("bank B + 1 must run below bank B at the search's code")
+    step = f_s_hot / next_hot - 1
+    low = code_at(hot, f_s_hot / ((1 + 1 / window) * (1 + step)))
+    f_low_hot, f_low_cold = f_at(hot, low), f_at(cold, low)
+    out = {
+        "step_pct": 100 * step,
+        "low_code": low,
+        "drift_hi_pct": 100 * (f_at(cold, s) / f_s_hot - 1),
+        "drift_lo_pct": 100 * (f_low_cold / f_low_hot - 1),
+        "need_up_pct": 100 * (f_at(cold, s) / f_s_hot - 1),
+        "room_up_pct": 100 * (f_at(hot, 127) / f_s_hot - 1),
+        "room_up_126_pct": 100 * (f_at(hot, 126) / f_s_hot - 1),
+        "need_down_pct": 100 * (1 - f_low_hot / f_low_cold),
+        "room_down_pct": 100 * (1 - f_at(cold, 0) / f_low_cold),
+        "room_down_1_pct": 100 * (1 - f_at(cold, 1) / f_low_cold),
+    }
+    out["margin_up_126_pct"] = out["room_up_126_pct"] - out["need_up_pct"]
+    out["margin_down_1_pct"] = out["room_down_1_pct"] - out["need_down_pct"]
+    return out
+
+
+def measure(corner: str, points: list[tuple[float, int, int]], folder: Path, threads: int) -> dict:
+    """{(temp_c, bank, dac): f in Hz} of the tank at each point, at the corner's devices and supply."""
+    base = Run.here(corner)
+    # each temperature's header written once, before the runs that read it start
+    headers = {t: header_at(base.header, t, folder) for t in sorted({p[0] for p in points})}
+
+    def one(point):
+        temp_c, bank, dac = point
+        run = dataclasses.replace(base, header=headers[temp_c], temp=temp_c,
+                                  corner=f"{corner} at {temp_c:g} C", folder=folder / f"t{temp_c:g}")
+        found = tank.point(run, bank, dac, tstop_ns=TSTOP_NS, step_ps=STEP_PS, settle=SETTLE, cycles=CYCLES)
+        return point, found["fghz"] * 1e9
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, threads)) as pool:
+        return dict(pool.map(one, points))
+
+
 def main() -> int:
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--corner", default="typical", choices=("typical", "slow", "fast"))
     parser.add_argument("--bank", type=int, default=34)
     parser.add_argument("--dac", type=int, default=82)
+    parser.add_argument("--budget", action="store_true", help="the DAC's room for the drift (the docstring)")
+    parser.add_argument("--search-dac", type=int, default=None, help="with --budget: the search's code (default SEARCH_DAC)")
+    parser.add_argument("--json", type=Path, default=None, help="with --budget: every frequency and figure")
+    parser.add_argument("--threads", type=int, default=THREADS)
     args = parser.parse_args()
-    base = Run.here("typical")
-    folder = ROOT / "build" / "run" / "temperature"
-
-    def one(temp_c: float) -> tuple[float, float]:
-        run = dataclasses.replace(base, header=header_at(base.header, temp_c, folder), temp=temp_c,
-                                  corner=f"typical at {temp_c:g} C", folder=folder / f"t{temp_c:g}")
-        found = tank.point(run, args.bank, args.dac, tstop_ns=TSTOP_NS, step_ps=STEP_PS,
-                           settle=SETTLE, cycles=CYCLES)
-        return temp_c, found["fghz"]
-
     try:
-        with concurrent.futures.ThreadPoolExecutor(max_workers=len(TEMPS_C)) as pool:
-            freqs = dict(pool.map(one, TEMPS_C))
-        figures = drift(freqs)
+        if not args.budget:
+            folder = ROOT / "build" / "run" / "temperature"
+            freqs = measure(args.corner, [(t, args.bank, args.dac) for t in TEMPS_C], folder, args.threads)
+            by_t = {t: freqs[(t, args.bank, args.dac)] / 1e9 for t in TEMPS_C}
+            figures = drift(by_t)
+            print(f"bank = {args.bank}\ndac = {args.dac}")
+            for t in TEMPS_C:
+                print(f"f_{t:g}c_ghz = {by_t[t]:.6f}")
+        else:
+            s = search_dac() if args.search_dac is None else args.search_dac
+            folder = ROOT / "build" / "run" / f"temperature-{args.corner}-b{args.bank}"
+            codes = sorted(set(BUDGET_CODES) | {s})
+            points = [(t, args.bank, c) for t in ENDS_C for c in codes] + [(t, args.bank + 1, s) for t in ENDS_C]
+            freqs = measure(args.corner, points, folder, args.threads)
+            cold = {c: freqs[(0.0, args.bank, c)] for c in codes}
+            hot = {c: freqs[(100.0, args.bank, c)] for c in codes}
+            figures = budget(cold, hot, freqs[(100.0, args.bank + 1, s)], s)
+            print(f"corner = {args.corner}\nbank = {args.bank}\nsearch_dac = {s}")
+            text = json.dumps({"corner": args.corner, "bank": args.bank, "search_dac": s,
+                               "f_hz": [[t, b, c, f] for (t, b, c), f in sorted(freqs.items())],
+                               "figures": figures}, indent=1)
+            (folder / "budget.json").write_text(text)      # what tools/logic_cases.py's drift cases read
+            if args.json:
+                args.json.write_text(text)
     except (SimulationFailed, ValueError, OSError) as error:
         print(f"temperature run failed: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
-    print(f"bank = {args.bank}\ndac = {args.dac}")
-    for t in TEMPS_C:
-        print(f"f_{t:g}c_ghz = {freqs[t]:.6f}")
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
     return 0
