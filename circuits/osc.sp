@@ -20,7 +20,7 @@
 * configuration given bank_inj's layout and merged extraction, the layout of commit 966daa0 (before
 * the guard ring, which adds 0.13 fF at code 0;
 * notes/bank-inj-extracted-cost.md): f 1.697 to 2.488 GHz at typical; adjacent codes overlap by at
-* least 334 % of a step; the varactor spans 4.34 steps. benches/blocks/bank_tank_tran.sp (bank 35,
+* least 334 % of a step; the varactor (then W 60u) spanned 4.34 steps (6.16 at W 84u: circuits/varactor.sp). benches/blocks/bank_tank_tran.sp (bank 35,
 * DAC 98, the tuning decks' loads, typical, ngspice outside signoff on the tree of commit addaea4
 * with the merged extraction in place of the schematic): 1.968 GHz, 0.427 V single-ended peak. Slow
 * and fast on the drawn bank with the pair: the sign-off run of commit 4c123a5 (README, Results).

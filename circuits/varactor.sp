@@ -8,17 +8,28 @@
 * channel, largest capacitance, lowest f); vtune = vdd gives Vgs about 0 (depleted, smallest).
 * C-V (AC, gate at 1.2 V, typical, W=40u): 253 fF at vtune 0, 52 fF at vtune 1.2; the change sits
 * between vtune 0.7 and 0.95 V (Vgs near Vth with the body effect of vtune), so most of the tuning is
-* in the DAC's upper codes. Sizes: W=60u L=0.5u ng=60 each side (1u fingers): about 380 fF to 80 fF a
-* side small-signal; sized so that the span over the DAC's range is at least 2.5 bank steps at every
-* bank code (benches/tuning.py). L=0.5u keeps the channel resistance low in inversion.
+* in the DAC's upper codes. Sizes: W=84u L=0.5u ng=84 each side (1u fingers): about 530 fF to 110 fF
+* a side small-signal. L=0.5u keeps the channel resistance low in inversion.
+* Why W=84u: the DAC's room after the bank search must cover the free-running frequency's drift over
+* 0 to 100 C both ways at SEARCH_DAC 96 (rtl/bank_search.sv's budget): a calibration at 0 C at the
+* highest landing needs the drift at code 96 above it at 100 C, one at 100 C at the lowest landing
+* the drift there below it at 0 C. The span grows with W, and so does the varactor's own share of
+* the drift (its C-V moves with Vth), beside the rest of the tank's, about 0.7 % of f at typical at
+* the flat codes. At W=60u the heating side was short by up to 0.08 % and the cooling side by up
+* to 0.28 % of f (fast); at W=84u the least margins are +0.041 % upward (typical, bank 30, to code
+* 126) and +0.289 % downward (fast, to code 1) at the three corners (python3
+* tools/temperature_drift.py --budget --corner C --bank B, transistors with the drawn cells
+* extracted, on the tree of 67aa7d2 with this size; notes/tank-temperature-budget.md). A larger W
+* moves the DAC's LSB by more of f: at W=100u the transistor loop's wander at typical read 2.89 ps
+* against its 3 ps.
 * Junction areas: left at 0, the kit's formula gives as/ad/ps/pd from w and ng.
 * Wire loads: vtune, 50 um at 0.1 fF/um = 5 fF.
-* Bench: benches/tuning.py and the DAC sweep of onilck/tank.py (typical): span over DAC 0..127 is
-* 3.8 to 5.5 bank steps (least 3.78, at bank 0), 58 MHz at bank 32, 37 to 100 MHz over the bank
-* codes; at bank 35 the gain is 0.05 MHz/LSB at codes 0-16, 0.63 at 56-64, 0.85 at 80-88 (largest),
-* 0.19 at 120-127: monotone, but most of the range is in codes 56 to 112.
+* Bench: the tuning bench at typical (`signoff sim signoff/onilck.toml tuning --corner typical`, the
+* tree of 67aa7d2 with this size, bank_inj and inj_pair extracted): span over DAC 0..127 6.16 bank
+* steps at least (span_steps), 71 MHz at bank 32, 51 to 123 MHz over the bank codes; adjacent
+* codes' ranges overlap by 516 % of a step at least.
 .subckt varactor outp outn vtune vss
-XVp vtune outp vtune vss sg13_lv_nmos w=60u l=0.5u ng=60 rfmode=0
-XVn vtune outn vtune vss sg13_lv_nmos w=60u l=0.5u ng=60 rfmode=0
+XVp vtune outp vtune vss sg13_lv_nmos w=84u l=0.5u ng=84 rfmode=0
+XVn vtune outn vtune vss sg13_lv_nmos w=84u l=0.5u ng=84 rfmode=0
 XWt vtune vss cap_cmim w=1.773u l=1.773u
 .ends varactor

@@ -44,25 +44,30 @@
 // Landing and the DAC's room: the search ends on a code at or above the target at SEARCH_DAC and
 // below it by less than a step and 1/256, so the DAC lands between SEARCH_DAC (the code at the
 // target: the highest landing) and the code that lowers the frequency by a step and 1/256 (the
-// lowest). After calibration the tracker must follow the temperature drift either way: -0.735 % of
-// f from 0 to 100 C at fixed codes (the temperature run, typical: notes/logic-search-dac-
-// temperature.md), so a calibration when cold must raise the frequency by 0.740 % (1/(1 - 0.00735)
-// - 1) from the highest landing and one when hot lower it by 0.730 % (1 - 1/1.00735) from the lowest.
-// At the three corners' laws (the logic cases' parameters, the model bench's files of b29ff13;
-// python3 tools/dac_room.py, figures of the law):
-//            rule's code at 96  step     up, 96 to 127 (to 126)     down, lowest landing to 0 (to 1)
-//   typical  34, +0.085 %       0.561 %  0.924 %: +0.183 (+0.157)   DAC 70.4: 0.865 %: +0.135 (+0.127)
-//   slow     29, +0.208 %       0.646 %  0.807 %: +0.066 (+0.045)   DAC 65.9: 0.786 %: +0.056 (+0.046)
-//   fast     39, +0.179 %       0.531 %  1.059 %: +0.318 (+0.286)   DAC 71.8: 0.807 %: +0.077 (+0.070)
-// (the margins over the need, in % of f; to 126 and 1 for lock_detect's loss-of-lock rule, which
-// reads the dithered DAC code: it touches 127 from a code above 126 and 0 from below 1). The budget
-// holds with one bank code at every corner, by 0.045 % of f at slow counted to 126 and 1 (about two
-// LSB at either end). Downward it spends the step and the 1/256 a dropped trial may leave (a search
-// exactly on its rule would leave 1.250, 1.172 and 1.193 %); upward, nothing of the landing. Closed
-// loop from those landings (the logic bench's cases ramp_heating and ramp_cooling, and their _slow
-// and _fast, python3 benches/logic.py --only ..., the RTL of e7c0a84): heating over 320000 cycles
-// held lock within 1.75, 1.12 and 1.16 ps from DAC 93.9, 94.9 and 95.5; cooling over 1280000 cycles
-// within 1.34, 0.95 and 1.20 ps from 70.7, 66.0 and 73.4, down to 17.4, 6.0 and 19.1.
+// lowest). After calibration the tracker must follow the temperature drift either way. The
+// free-running frequency falls with temperature at fixed codes, by different amounts at different
+// codes (the varactor's C-V moves with Vth). A calibration at 0 C at the highest landing needs, at
+// 100 C, the DAC to raise f by the drift at SEARCH_DAC; one at 100 C at the lowest landing needs, at
+// 0 C, the DAC to lower f by the drift at that landing. Transistor figures (python3
+// tools/temperature_drift.py --budget --corner C --bank B: the tank with bank_inj and inj_pair
+// extracted and the DAC, bias and loads as transistors, at the corner's devices and supply at 0 and
+// 100 C; the tree of 67aa7d2 with the varactor at W 84u; % of f; margins to codes 126 and 1, and in
+// brackets to 127 and 0):
+//                  step   drift at 96  up room  margin          lowest  drift  down room  margin
+//   typical b30    0.557  1.163        1.204    +0.041 (+0.072)  75.1   0.954  1.521      +0.576 (+0.579)
+//   typical b32    0.549  1.113        1.212    +0.099 (+0.129)  75.6   0.896  1.490      +0.601 (+0.604)
+//   slow b26       0.644  0.757        0.942    +0.185 (+0.190)  76.0   0.487  1.887      +1.402 (+1.405)
+//   fast b34       0.488  1.202        1.252    +0.050 (+0.090)  74.3   0.993  1.273      +0.289 (+0.292)
+// The rail is the tracker's integrator at an end (drift_track's at_end: code 127 with its whole
+// fraction, or 0), so the DAC can sit at 127; the margins to 126 and 1 leave its sigma-delta a code.
+// The upward side is the thin one: the room above 96 and the drift at 96 both grow with the
+// varactor's size (circuits/varactor.sp). Downward it spends the step and the 1/256 a dropped
+// trial may leave. Closed loop (the logic bench's cases ramp_heating_drift_CORNER and
+// ramp_cooling_drift_CORNER: from preset codes at the two landings of bank 30 / 26 / 34, each code's
+// measured fall over 640000 cycles, python3 benches/logic.py --only ... on the parameters of the
+// model bench runs of that tree): heating held lock within 1.27 / 1.25 / 1.45 ps at typical / slow /
+// fast, the DAC from 95.9 up to 124.1 / 118.0 / 123.9; cooling within 1.47 / 1.41 / 1.21 ps, from
+// 75.0 / 76.0 / 74.3 down to 47.4 / 68.4 / 27.5 (notes/logic-search-dac-temperature.md).
 //
 // Failure (the target outside the bank's range at SEARCH_DAC): the search ends at code 63 with the
 // tank still fast (fail_low: target below the range), or at code 0 and a final 256-cycle count at

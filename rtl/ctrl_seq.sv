@@ -12,14 +12,14 @@
 //             where that code lies within 1/256 above the target and its 256-cycle count reads 256
 //             (bank_search's header). So the DAC then lowers the frequency by up to a step and
 //             1/256. SEARCH_DAC sets the tracking room left after calibration both ways: the
-//             free-running frequency falls 0.735 % of f from 0 to 100 C at fixed codes (the
-//             temperature run, typical), and a calibration at either end of the range must follow
-//             the whole swing, 0.740 % upward from the highest landing (96) and 0.730 % downward
-//             from the lowest. From 96, at the three corners' measured laws (the model bench's
-//             parameter files of b29ff13, in the logic cases; python3 tools/dac_room.py), the
-//             varactor reaches 0.807 to 1.059 % upward to code 127 and, from the lowest landing,
-//             0.786 to 0.865 % downward to code 0: 0.045 % of margin at slow, counted to codes 126
-//             and 1 (bank_search's header, notes/logic-search-dac-temperature.md). BANK_MAX
+//             free-running frequency falls with temperature at fixed codes, 1.16 / 0.76 / 1.20 %
+//             of f from 0 to 100 C at code 96 and 0.95 / 0.49 / 0.99 % at the lowest landing at
+//             typical / slow / fast (transistors, tools/temperature_drift.py --budget), and a
+//             calibration at either end of the range must follow it: up from 96 after a
+//             calibration at 0 C, down from the lowest landing after one at 100 C. The least
+//             margins, counted to codes 126 and 1, are +0.041 % upward (typical) and +0.289 %
+//             downward (fast) (bank_search's header has the table, notes/logic-search-dac-
+//             temperature.md; the varactor's size is set for it, circuits/varactor.sp). BANK_MAX
 //             (4095) cycles without the search's end is a failed calibration (FAIL, FLAGS2[0]):
 //             the longest search, every trial counted again up to 256 cycles, is 2726 cycles
 //   4 PULLIN  injection on, the kick's (kick_st; below, "The two injections"), pol set to ZERO_POL at

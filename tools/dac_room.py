@@ -16,7 +16,9 @@ scale 1 (the largest code at or above the target at SEARCH_DAC) and its step to 
 each with its margin over the drift's need, at the ends 127 and 0 and at 126 and 1 (lock_detect's
 loss-of-lock rule reads the dithered DAC code, which touches 127 from a code above 126 and 0 from a
 code below 1). Also the lowest landing's DAC code and what a search ending exactly on its rule would
-leave downward (no 1/W). DRIFT is the temperature run's 0.735 % (notes/logic-search-dac-temperature.md).
+leave downward (no 1/W). DRIFT, 0.735 %, is the drift once measured on the schematic bank (162b37a), one
+size at every code: the budget on the current circuit is tools/temperature_drift.py --budget's, from
+transistor runs at 0 and 100 C with each code's own drift (rtl/bank_search.sv's header).
 
     python3 tools/dac_room.py [--cases NAME ...] [--drift 0.00735]
 

@@ -167,9 +167,15 @@ written from the final sign-off run (signoff/pending, key datasheet).
   (svaricap) stops a transient above 50 °C, and the range runs to 100 °C; no accumulation-mode
   device of the kit served (circuits/varactor.sp, notes/tank-varactor-rfmode.md). Its gain moves
   about 17 times over the DAC's range, so the bank search runs with the DAC at code 96, in the
-  steep part, where the landing leaves room both ways for the 0.735 % drift of the free-running
-  frequency over 0 to 100 C (notes/logic-search-dac-temperature.md), and the drift loop's bandwidth
-  is measured at the steepest gain.
+  steep part, and the drift loop's bandwidth is measured at the steepest gain. The free-running
+  frequency falls with temperature at fixed codes, 1.16 / 0.76 / 1.20 % of f from 0 to 100 °C at
+  code 96 at typical / slow / fast and 0.95 / 0.49 / 0.99 % at the search's lowest landing
+  (transistors, the drawn cells extracted: tools/temperature_drift.py --budget on the tree of
+  67aa7d2 with this varactor); the varactor (W 84u a side) is sized so that the DAC's room after the
+  search covers it both ways at every corner, a calibration at 0 °C at the highest landing heated
+  to 100 °C with +0.041 % of f to spare (typical; to code 126) and one at 100 °C at the lowest
+  cooled to 0 °C with +0.289 % (fast; to code 1) (rtl/bank_search.sv's budget,
+  notes/logic-search-dac-temperature.md).
 - Injection: the specification names a differential NMOS injection pair across the tank. The
   tank's common mode is vdd (the coil's centre tap), so an NMOS across the tank has no gate drive
   at the zero crossing (notes/tank-injection-nmos.md). The injection is a PMOS switch across the
@@ -308,13 +314,12 @@ start within 20 µs are checked, and met); the two track_locked cases, whose pre
 the pull range in the varactor's flat part, where SLOW cannot walk the DAC far enough before its
 time-out (beside them the time-out's checks, met); and pol_ovr_locked_typical's pol_flips_max,
 which counts as a flip the slip that brings the tank to the held polarity's zero (its lock within
-2500 cycles of the write, at that zero, is checked and met). The free-running frequency falls 0.735 % of f from 0 to 100 °C at fixed codes
-(tools/temperature_drift.py at typical, on the tree of 162b37a, the schematic bank); the logic
-bench's ramp cases follow that swing each way in 2.56 ms at every corner, from the landing their
-cases' cold starts reach (the DAC at 79 to 82 before the heating ramps and 86 to 87 before the
-cooling ones; those landing cases are listed misses, a bank off the extreme landing they aim at,
-so the ramps do not start from the worst landing the bank search allows), and the bank search runs
-at DAC 96 so that the landing leaves room for the swing (ctrl_seq.sv's header, tools/dac_room.py,
+2500 cycles of the write, at that zero, is checked and met). The logic bench's drift cases ramp
+each code's measured fall over 0 to 100 °C in 5.12 ms from preset codes at the search's highest
+landing (heating) and its lowest (cooling) at each corner, and hold lock both ways (the DAC from
+95.9 to 124.1 / 118.0 / 123.9 heating and from 75.0 / 76.0 / 74.3 to 47.4 / 68.4 / 27.5 cooling at
+typical / slow / fast); the older ramp cases step the law by the 0.735 % measured on the schematic
+bank, from the landing their cold starts reach (rtl/bank_search.sv's budget,
 notes/logic-search-dac-temperature.md).
 
 Five faults are planted (tests/faults/), each caught in the same run. Two are in circuits: bbpd's

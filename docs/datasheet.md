@@ -46,8 +46,10 @@ runs of the blocks.
 - Self-calibrating: a counter frequency detector and a binary bank search with widening windows
   (injection off), pull-in with polarity tests, divider alignment, a polarity test, a
   detector-zero calibration by pulse skipping, and drift tracking of at most 100 kHz bandwidth that
-  follows the 0.735 % drift of the free-running frequency over 0 to 100 °C (tools/temperature_drift.py
-  at typical, on the tree of commit 162b37a, before the switch).
+  follows the free-running frequency's drift over 0 to 100 °C from either extreme landing of the
+  bank search: 1.16 / 0.76 / 1.20 % of f at code 96 at typical / slow / fast, with the least
+  margins +0.041 % upward and +0.289 % downward (transistors, tools/temperature_drift.py --budget on
+  the tree of 67aa7d2 with the varactor at W 84u; rtl/bank_search.sv's budget).
 - Reference-loss detection from the oscillator's own divided clock, codes held, the kick from the
   first returning edge, the polarity tested again, relock from held codes within the
   specification's 24 reference cycles from every returning phase (the results table's row relock;
@@ -358,7 +360,9 @@ The tuning curves, lock transient and phase noise are drawn from the sign-off ru
   RF form of the NMOS model (rfmode=1) aborted the tank's transient (circuits/varactor.sp,
   notes/tank-varactor-rfmode.md). Its gain moves about 17 times over the DAC's range, so the bank
   search runs with the DAC at 96, in the steep part, and the drift loop's bandwidth is held at the
-  steepest gain. The plain model has no gate resistance: the varactor's loss is underestimated.
+  steepest gain. Its size (W 84u a side) is set by the temperature budget: the DAC's room after the
+  search covers the drift over 0 to 100 °C both ways at every corner (circuits/varactor.sp,
+  rtl/bank_search.sv). The plain model has no gate resistance: the varactor's loss is underestimated.
 - Injection: the specification names a differential NMOS injection pair across the tank. The
   tank's common mode is vdd (the coil's centre tap), so an NMOS across the tank has no gate drive
   at the zero crossing (a differential short reached a pull of 0.008 a pulse:

@@ -388,9 +388,10 @@ about 11 core-minutes when it was stopped in its second detailed-routing pass. T
   with onilck_ctrl, on its own parameters), and the sign-off run of 6c4054e 66.8 / 73.5 / 57.2 kHz
   (on the parameters its model bench measured with bank_inj's switch held off between pulses). On bf56084's cases (b29ff13's parameters; history) they read 68.7, 79.8 and
   58.1 kHz, on d69cfa2's (the current injection's parameters; history) 54.9, 62.1 and 49.3 kHz. The
-  slew also bounds the ramp the loop follows: 0.735 % of f (the temperature run's 0 to 100 C) needs
-  about 155000 cycles at the steep part of the varactor; the ramp cases take 320000 (below: on
-  8ce20c5 all six, both directions at each corner, hold lock).
+  slew also bounds the ramp the loop follows: 0.735 % of f needed about 155000 cycles at the steep
+  part of the W 60u varactor, and the older ramp cases take 320000; the drift cases (1.1 to 1.2 %
+  at code 96 on the W 84u varactor, whose LSB moves f 1.4 times as much) take 640000 and hold lock
+  both ways at each corner (notes/logic-search-dac-temperature.md).
 - GAIN_MED 0x24 (1/16 LSB each 4 net decisions): fast enough to follow a 4 ps move of the zero in
   48 cycles, with a dither of about one step; GAIN_PULL 0x06 and GAIN_FAST 0x04 for pull-in.
 - GAIN_ZCAL 0x74 (the DAC loop's first step 1/2 LSB, final 1/16 LSB): at the operating codes now
@@ -570,8 +571,13 @@ DAC 83 (slow) and bank 36, DAC 82 (fast). The cases also carry the kick's measur
   scales, the highest landing (landing_high_*, ramp_heating*: 0.99885 / 0.99524 / 0.99992
   at typical / slow / fast) or the lowest (landing_low_*, ramp_cooling*: 1.00753 / 1.00534 /
   1.00810).
-- The ramp cases take their size from the temperature run (tools/temperature_drift.py: 0.735 % of
-  f over 0 to 100 C at typical, the same size at every corner).
+- The ramp cases ramp_heating* and ramp_cooling* step the law by 0.735 % of f (the drift measured
+  on the schematic bank, 162b37a) from the landing their cold starts reach. The drift cases
+  ramp_heating_drift_CORNER and ramp_cooling_drift_CORNER take their corner's parameters from the
+  model bench runs on the tree of 67aa7d2 with the varactor at W 84u (params_from), and their drift
+  (each code's fall from 0 to 100 C) and their landing (the highest, SEARCH_DAC, and the lowest, a
+  step and 1/256 below) from tools/temperature_drift.py --budget's files of that tree (drift_from):
+  they start from preset codes through track_start (notes/logic-search-dac-temperature.md).
 
 ### The run on this tree
 

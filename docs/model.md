@@ -372,12 +372,14 @@ The slope at the zero moved mostly with the fit's window: on 59474e0's own sampl
 
 ## Temperature
 
-tools/temperature_drift.py (`make temperature`, run outside CI on the tree of 162b37a) runs the tank deck at fixed codes with the
-typical corner's devices and supply at 0, 27 and 100 C (outside signoff, so bank_inj's schematic, then
-with its estimated wire loads): at bank 34, DAC 82 (2026-12-19) 2.005300,
-2.001830 and 1.990590 GHz, a fall of 0.735 % of f over the range. The logic bench's two ramp cases
-take that size, one each way (docs/logic.md). The model's own parameters are measured at each
-corner's single temperature; the drift at the slow and fast corners' processes was not run.
+tools/temperature_drift.py --budget (outside CI) runs the tank deck (bank_inj and inj_pair
+extracted) at fixed codes with a corner's devices and supply at 0 and 100 C, over the DAC's codes at
+one bank: on the tree of 67aa7d2 with the varactor at W 84u the free-running frequency falls 1.16 /
+0.76 / 1.20 % of f at code 96 at typical / slow / fast and 0.95 / 0.49 / 0.99 % at the search's
+lowest landing (rtl/bank_search.sv's budget, notes/logic-search-dac-temperature.md). The logic
+bench's drift cases ramp the law by each code's measured fall, linear in temperature about the
+law's own (closedloop's drift); the model's own parameters are measured at each corner's single
+temperature.
 
 ## What is not measured, or not right yet
 
