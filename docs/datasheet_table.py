@@ -14,7 +14,10 @@ signoff 1.4 writes them.
 
 It is a formatter: min, typ and max are the least, the typical corner's and the greatest of the
 values signoff wrote (typ of a row with mismatch samples: the median of the typical corner's
-samples); the verdict is signoff's item for the row, copied, with the pending reason's first words
+samples), but for the rows of PER_CORNER, whose figure is one start phase a corner (the cold start
+of the model bench's seed 1, and the worst over landings, each at seed 1): those give each
+corner's value and what it is, and no min or max, which the datasheet keeps for a worst over
+start phases (the row cold_start_phases, whose column says so); the verdict is signoff's item for the row, copied, with the pending reason's first words
 where the row is open; a stretch row, which has no item, shows signoff's status from table.md. It
 judges nothing itself. A missing file, a missing column, a value that is not a number, or a binding
 row that the run gave no verdict fails (exit 1) with the datasheet unchanged.
@@ -39,6 +42,15 @@ END = "<!-- results table: end -->"
 COLUMNS = ("row", "where", "value", "unit", "netlist")
 DEFAULT_CONFIGS = {"onilck": "build/signoff/onilck", "bank_inj": "build/signoff/bank_inj",
                    "inj_pair": "build/signoff/inj_pair"}
+# What a row's figure is, where min, typ and max over corners would mislead: the cold start of one
+# start phase a corner (the model bench's seed 1) and the worst over landings (each at seed 1) are no
+# worst over start phases, so their rows give each corner's value and no min or max; the worst over
+# the sweep's start phases keeps them (its max is a worst over start phases and corners).
+PER_CORNER = {
+    "cold_start": "one start phase a corner (the model bench's cold start, seed 1)",
+    "cold_start_landings": "the worst over 8 landings within a bank step a corner, each one start phase (seed 1)",
+}
+WHAT = {"cold_start_phases": "the worst over 16 start phases a corner (seeds 1 to 16)"}
 # the benches of a drawn cell judged alone, and their cell
 ALONE = {"bank": "bank_inj", "kick": "inj_pair"}
 VERDICTS = {"pass": "met", "fail": "FAILED", "error": "FAILED (could not run)"}
@@ -208,9 +220,17 @@ def rows_for(name: str, folder: Path, limits: Path, config: Path) -> tuple[str, 
         where = sorted({w.split()[0] for w, _, _ in got}, key=lambda c: corners.index(c) if c in corners else 99)
         samples = f", {len(got)} values" if row.get("samples") and got else ""
         bench = row["figure"].split(".")[0]
+        lo, hi = (min(numbers), max(numbers)) if numbers else (None, None)
+        measured = (", ".join(where) + samples) if where else "not measured"
+        if row["name"] in PER_CORNER and got:
+            # each corner's value, what it is, and no min or max (not a worst over start phases)
+            by = {w.split()[0]: v for w, v, _ in got}
+            lo = hi = None
+            measured = ", ".join(f"{c} {number(by[c])}" for c in where) + f": {PER_CORNER[row['name']]}"
+        elif row["name"] in WHAT and got:
+            measured += f": {WHAT[row['name']]}"
         out.append([f"{name}: {row['name']}", f"`{row['figure']}`", f"{limit_text(row)} {row.get('unit', '')}".strip(),
-                    number(min(numbers) if numbers else None), number(typ), number(max(numbers) if numbers else None),
-                    (", ".join(where) + samples) if where else "not measured",
+                    number(lo), number(typ), number(hi), measured,
                     verdict(row, items, statuses), source(bench, drawn, {n for _, _, n in got}, row["figure"])])
     return run_verdict, out
 

@@ -230,7 +230,8 @@ def test_the_configurations_own_rows_follow_the_locked_ones(tmp_path):
     items = ITEMS + [{"name": "cold_start_phases", "status": "pass", "text": ""}]
     run = make_run(tmp_path, values=values, items=items, own=OWN)
     text = mod.table("run", {"demo": run}, root=tmp_path)
-    assert cells(text, "cold_start_phases")[2:8] == ["≤ 20 us", "13.2", "13.2", "15.8", "typical, slow", "met"]
+    assert cells(text, "cold_start_phases")[2:8] == ["≤ 20 us", "13.2", "13.2", "15.8",
+                                                     "typical, slow: " + mod.WHAT["cold_start_phases"], "met"]
     names = [l.split("|")[1].strip() for l in text.splitlines() if l.startswith("| demo: ")]
     assert names[-1] == "demo: cold_start_phases" and names.index("demo: range_low") == 0
     # an own row that the run gave no verdict fails as a locked one does
@@ -238,3 +239,28 @@ def test_the_configurations_own_rows_follow_the_locked_ones(tmp_path):
     run2 = make_run(tmp_path / "b", values=values, items=ITEMS, own=OWN)
     with pytest.raises(mod.TableError):
         mod.table("run", {"demo": run2}, root=tmp_path / "b")
+
+
+def test_one_start_phase_rows_give_no_max(tmp_path):
+    # the cold start of one start phase a corner: each corner's value and what it is, no min or max;
+    # the worst over start phases keeps them, with what it is
+    mod = module()
+    own = OWN + """
+[[spec]]
+name = "cold_start"
+figure = "model.coldstart_us"
+max = 20
+unit = "us"
+"""
+    values = (VALUES + "cold_start,typical,11.9,us,schematic\ncold_start,fast,14.4,us,schematic\n"
+              "cold_start,slow,10.5,us,schematic\ncold_start_phases,typical,13.2,us,schematic\n"
+              "cold_start_phases,slow,15.8,us,schematic\n")
+    items = ITEMS + [{"name": "cold_start", "status": "pass", "text": ""},
+                     {"name": "cold_start_phases", "status": "pass", "text": ""}]
+    run = make_run(tmp_path, values=values, items=items, own=own)
+    text = mod.table("run", {"demo": run}, root=tmp_path)
+    row = cells(text, "cold_start")
+    assert row[3:6] == ["—", "11.9", "—"]
+    assert row[6] == "typical 11.9, slow 10.5, fast 14.4: " + mod.PER_CORNER["cold_start"]
+    row = cells(text, "cold_start_phases")
+    assert row[3:6] == ["13.2", "13.2", "15.8"] and row[6].endswith(mod.WHAT["cold_start_phases"])
