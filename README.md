@@ -29,43 +29,53 @@ the model of the pulled oscillator is Python.
 
 ## Results
 
-Every row of the three locked limits files, from the sign-off run of commit 486c4b4 (`.ci/run` on a
-fresh clone with an empty HOME, beside the shared lock, which runs `signoff run` on
-signoff/bank_inj.toml, signoff/inj_pair.toml and signoff/onilck.toml; the commits after it change
-docs, notes and comments only). Verdicts: bank_inj SIGNOFF PASS; inj_pair SIGNOFF PASS; onilck
-SIGNOFF PASS (lock passed; 24 of 24 spec items met; 5 of 5 faults caught). `signoff` is the
-project's sign-off tool and a tool the project needs; only its last line SIGNOFF PASS is signed off.
+Every row of the three locked limits files and the project's own rows of signoff/onilck.toml,
+from the sign-off run of commit b67f84b (`.ci/run` on a fresh clone with an empty HOME, which runs
+`signoff run` on signoff/bank_inj.toml, signoff/inj_pair.toml and signoff/onilck.toml; the commits
+after it change docs, notes and comments only; the clone stood where no shared lock was beside it,
+so signoff's lock check read N/A there, and `signoff lock` in the project read LOCK PASS).
+Verdicts: bank_inj SIGNOFF PASS; inj_pair SIGNOFF PASS; onilck SIGNOFF PASS (28 of 28 spec items
+met, the 24 locked rows and the 4 own; 5 of 5 faults caught). `signoff` is the project's sign-off
+tool and a tool the project needs; only its last line SIGNOFF PASS is signed off.
 "Extracted" means the drawn cells' extracted netlists, bank_inj's and inj_pair's (Magic, capacitance
 only, fingers merged: make extracted), inside a tank whose other blocks are schematics with
 estimated wire loads; the model's figures are estimates from the model, whose parameters each bench
 measures at the corner from transistor runs of the blocks with both drawn cells extracted. The coil
 runs at its corner's Q: 11 / 10 / 12 at typical / slow / fast (the tuning bench's coil_q, the coil
-alone at 2 GHz with its shunt capacitance: 10.94 / 9.94 / 11.93). What the drawn inj_pair changed,
-row by row: notes/inj-pair-drawn-rows.md.
+alone at 2 GHz with its shunt capacitance: 10.94 / 9.94 / 11.93).
 
 | row | limit | typical | slow | fast | from |
 |---|---|---|---|---|---|
-| range_low | f_lowest_ghz ≤ 1.96 | 1.690 | 1.629 | 1.750 GHz | transistors, extracted cells, tuning bench |
-| range_high | f_highest_ghz ≥ 2.04 | 2.486 | 2.459 | 2.490 GHz | transistors, extracted cells, tuning bench |
-| bank_overlap | overlap_pct ≥ 30 | 345 | 278 | 385 % | transistors, extracted cells, tuning bench |
-| varactor_span | span_steps ≥ 2 | 4.46 | | | transistors, extracted cells, tuning bench |
-| jitter (stretch ≤ 1.0) | ≤ 1.5 ps | 0.423 | 0.330 | 0.590 ps | model estimate |
-| spur | ≤ −40 dBc | −44.2 | −51.9 | −48.6 dBc | transistors, extracted cells, loop bench |
-| period_error (stretch ≤ 2) | ≤ 5 ps | 3.23 | 3.16 | 2.33 ps (stretch missed at every corner) | transistors, extracted cells, loop bench |
-| duty_locked | duty_dev_pct ≤ 3 % | 0.66 | 1.15 | 0.47 % | transistors, extracted cells, loop bench |
-| duty | 47 to 53 % | 49.36 to 50.37 | 48.96 to 50.24 | 49.63 to 50.33 % (30 samples a corner) | transistors, extracted cells, buffer bench |
+| range_low | f_lowest_ghz ≤ 1.96 | 1.673 | 1.614 | 1.731 GHz | transistors, extracted cells, tuning bench |
+| range_high | f_highest_ghz ≥ 2.04 | 2.472 | 2.447 | 2.474 GHz | transistors, extracted cells, tuning bench |
+| bank_overlap | overlap_pct ≥ 30 | 516 | 427 | 574 % | transistors, extracted cells, tuning bench |
+| varactor_span | span_steps ≥ 2 | 6.16 | | | transistors, extracted cells, tuning bench |
+| jitter (stretch ≤ 1.0) | ≤ 1.5 ps | 0.455 | 0.322 | 0.555 ps | model estimate |
+| spur | ≤ −40 dBc | −43.5 | −53.2 | −48.6 dBc | transistors, extracted cells, loop bench |
+| period_error (stretch ≤ 2) | ≤ 5 ps | 3.58 | 3.28 | 2.91 ps (stretch missed at every corner) | transistors, extracted cells, loop bench |
+| duty_locked | duty_dev_pct ≤ 3 % | 0.67 | 1.16 | 0.48 % | transistors, extracted cells, loop bench |
+| duty | 47 to 53 % | 49.34 to 50.37 | 48.97 to 50.24 | 49.64 to 50.32 % (30 samples a corner) | transistors, extracted cells, buffer bench |
 | pd_offset | ≤ 3 ps | 1.28 ps (worst of 30 samples) | | | schematic (bbpd alone), pd deck |
-| track_bw | 5 to 12 MHz | 7.45 | 7.31 | 8.27 MHz | model |
-| drift_bw | ≤ 100 kHz | 69.0 | 74.3 | 59.9 kHz | model with onilck_ctrl |
-| cold_start | ≤ 20 µs | 11.86 | 11.72 | 14.44 µs (from the release of rst_n, not from the supply) | model with onilck_ctrl |
-| relock | ≤ 24 cycles | 24 | 23 | 22 (read to its definition; below) | model with onilck_ctrl |
-| power | ≤ 18 mW (typical) | 10.28 mW | 9.03 | 12.28 (printed) | transistors, extracted cells, loop bench |
-| lock_typical, lock_corners | wander ≤ 3 ps | 2.08 | 1.31 | 1.45 ps: locked | transistors, extracted cells, loop bench |
-| agreement | ≤ 20 % | 3.48 | 11.96 | 10.58 % | model against transistors (extracted cells), loop bench |
-| logic_bench, logic_cases, logic_reset | 0, ≥ 5, 0 | 0 failures (thirteen listed checks of ten cases aside, each with its cause), 84 cases, 0 unknown bits | | | RTL (Icarus, cocotb) |
-| slack_setup, slack_hold, route_clean | ≥ 0, ≥ 0, 0 | 0.327 ns, 0.115 ns, 0 violations (worst of the slow and fast Liberty, 5 % derate) | | | OpenROAD flow, routed (docs/logic.md, The flow) |
+| track_bw | 5 to 12 MHz | 7.66 | 7.36 | 8.59 MHz | model |
+| drift_bw | ≤ 100 kHz | 78.0 | 77.1 | 65.4 kHz | model with onilck_ctrl |
+| cold_start | ≤ 20 µs | 11.81 | 14.66 | 11.84 µs: one start phase a corner (the model bench's seed 1), from the release of rst_n, not from the supply | model with onilck_ctrl |
+| cold_start_phases (own row) | ≤ 20 µs | 12.07 | 14.66 | 12.86 µs: the worst over 16 start phases a corner | model with onilck_ctrl |
+| cold_start_landings (own row) | ≤ 20 µs | 12.76 | 14.04 | 15.40 µs: the worst over 8 landings within a bank step a corner, each one start phase | model with onilck_ctrl |
+| cold_start_sweep_locks (own row) | 0 starts | 0 | 0 | 0 (starts of both sweeps that never locked) | model with onilck_ctrl |
+| relock | ≤ 24 cycles | 23 | 22 | 22 (read to its definition; below) | model with onilck_ctrl |
+| relock_landings (own row) | ≤ 24 cycles | 24 | 22 | 22 (the worst over 32 returning phases from each of 8 landings) | model with onilck_ctrl |
+| power | ≤ 18 mW (typical) | 10.27 mW | 9.03 | 12.26 (printed) | transistors, extracted cells, loop bench |
+| lock_typical, lock_corners | wander ≤ 3 ps | 2.64 | 2.08 | 2.33 ps: locked | transistors, extracted cells, loop bench |
+| agreement | ≤ 20 % | 6.46 | 18.88 | 13.97 % | model against transistors (extracted cells), loop bench |
+| logic_bench, logic_cases, logic_reset | 0, ≥ 5, 0 | 0 failures (fourteen listed checks of ten cases aside, each with its cause), 90 cases, 0 unknown bits | | | RTL (Icarus, cocotb) |
+| slack_setup, slack_hold, route_clean | ≥ 0, ≥ 0, 0 | 0.452 ns, 0.045 ns, 0 violations (worst of the slow and fast Liberty, 5 % derate) | | | OpenROAD flow, routed (docs/logic.md, The flow) |
 | bank_dnl (signoff/bank_inj.toml) | ≤ 0.5 LSB | 0.040 | 0.036 | 0.046 LSB | extracted layout of bank_inj alone, bank bench |
 | kick_charge (signoff/inj_pair.toml) | ≥ 1.42 pC | 3.042 | 1.678 | 4.470 pC | extracted layout of inj_pair alone, kick bench |
+
+The cold start to budget a start-up with is the worst over start phases, cold_start_phases (14.66
+µs at slow in this run; a wider sweep outside the sign-off run, 16 start phases from each starting
+polarity at each corner on the logic cases' parameters, read 16.65 µs: docs/logic.md), plus the
+supply's and the bias's settling before rst_n is released.
 
 Open items, each with its reason, are in signoff/pending; CI prints them.
 
@@ -208,15 +218,20 @@ written from the final sign-off run (signoff/pending, key datasheet).
 
 ## The results in detail
 
-What this run changed against the sign-off run of f148c19 (the same design with inj_pair a
-schematic with estimated wire loads), row by row and with its causes, is in
-notes/inj-pair-drawn-rows.md. In short: every bench now simulates inj_pair's extraction (about 42 fF
-more wiring on each tank node, the free-running frequency at the same codes 0.5 % lower), its driver
-and tail grown for the drawn wiring (XK1 16u / 32u from 10u / 20u, the tail 144u from 120u:
-notes/inj-pair-layout.md, attempts 4 and 5); the landing codes moved by one bank code at each
-corner; relock stands at 24 / 23 / 22 cycles (23 / 23 / 22 before), typical at its limit; the
-typical transistor loop's spur rose from −50.3 to −44.2 dBc and its period spread from 1.79 to 3.23
-ps (both rows met; the stretch row now missed at every corner); the rest within a few per cent.
+What this run changed against the sign-off run of 486c4b4 (the same drawn cells): the model's
+harness reads the divider held in reset as the circuit does (div low: the decision 0), and PULLIN
+skips those decisions in its runs, sign changes and window (notes/logic-pullin-void-decisions.md;
+before, slow and fast never locked on that harness); the model bench sweeps the cold start over 16
+start phases and 8 landings within a bank step and the relock from each landing (the own rows);
+the varactor grew from W 60u to 84u a side, so that the DAC's room after the bank search covers the
+temperature drift both ways at every corner (notes/tank-temperature-budget.md): the tank's range
+and the varactor's span grew (6.16 steps from 4.46), the landing bank fell by one code, the DAC's
+LSB moves f by 1.4 times as much, and with its dither the transistor loop's wander rose to 2.64 /
+2.08 / 2.33 ps (2.08 / 1.31 / 1.45) and its agreement with the model to 6.46 / 18.88 / 13.97 %
+(3.48 / 11.96 / 10.58), both met; the spur at typical −43.5 dBc (−44.2), the period spread
+3.58 / 3.28 / 2.91 ps (3.23 / 3.16 / 2.33; the stretch row missed at every corner); relock 23 / 22
+/ 22 (24 / 23 / 22); drift_bw 78.0 / 77.1 / 65.4 kHz (69.0 / 74.3 / 59.9); the flow's hold slack
+0.045 ns (0.115).
 
 The relock row reads relock_cycles to its definition (onilck/relock.py, notes/relock-definition.md):
 from the first returning edge until the tank's phase against the reference is back within 3 ps of
@@ -226,15 +241,16 @@ near the switch's chosen zero (on the extraction 34.6 ps before it at typical, 0
 slow and 24.3 ps before at fast at the pull point's codes: `make pair-views CORNER=C` on 240fe52,
 docs/model.md), so the model alone with the codes held, over 996 returning phases 0.5 ps apart (4
 within 1 ps of the kick's unstable zero left out), relocks at the same zero within 23 / 22 / 22
-cycles (median 23 / 11 / 22), none at the other zero and none over 24, and the logic's whole
-sequence at 33 of the phases within 24 / 23 / 22 (the row takes the worse). At typical every phase
-takes 23 or 24: the kick's 17 pulses, then the switch's pull from the kick's zero, 35 ps from its
-own, to within 3 ps. Three recorded attempts led to the kick from the first edge
+cycles (median 23 / 20 / 22), none at the other zero and none over 24, and the logic's whole
+sequence at 33 of the phases within 23 / 22 / 22 (the row takes the worse). At typical every phase
+takes about 23: the kick's 17 pulses, then the switch's pull from the kick's zero to within 3 ps.
+From each of 8 landings over a bank step the logic's 32 phases relock within 24 / 22 / 22 cycles
+(relock_landings). Three recorded attempts led to the kick from the first edge
 (notes/relock-kick-attempts.md), and two more to its drawn sizes (notes/inj-pair-layout.md).
 The transistor relock run (`make loop-relock CORNER=C`, one transistor loop deck from the run's own
 calibration and preset codes with a loss of 8 cycles and a return at the held-codes grid's worst
-phase, outside CI on a3f8246, the drawn cells extracted) relocked in 23 cycles at typical and 15 at
-slow, beside the model's 23 / 22 for the same return (codes held) and the logic around the model's
+phase, outside CI on a3f8246, the drawn cells extracted, the varactor then W 60u; not rerun since)
+relocked in 23 cycles at typical and 15 at slow, beside the model's 23 / 22 for the same return (codes held) and the logic around the model's
 23 / 18 (docs/loop.md, notes/loop-relock-run.md: the 2.6 to 3.4 ps that an earlier run kept after
 the return was the bench's, whose phase before the loss was no lock).
 
@@ -245,33 +261,33 @@ match, 7 devices after the merge of 344 fingers (the same run).
 The datasheet (docs/datasheet.md) has the same rows from the same run, with min, typ and max.
 
 The loop bench also prints (the same run, typical / slow / fast): the falling edges' period spread
-fall_period_pp_ps 8.98 / 12.75 / 6.67 ps (at the chosen zero the pulse sits on the falling edge's
+fall_period_pp_ps 9.40 / 13.23 / 7.22 ps (at the chosen zero the pulse sits on the falling edge's
 crossing, so the rising edges keep their period and the falling ones take the pulse; duty_locked
 holds each cycle's duty to 47 to 53 %); the tank's stress while locked, the largest voltage across
-a thin-oxide device 1.585 / 1.411 / 1.735 V (bank_inj's injection driver: XDIp's gate to its
+a thin-oxide device 1.567 / 1.400 / 1.715 V (bank_inj's injection driver: XDIp's gate to its
 source on the well nw at typical and fast, XDIn's drain at slow) and the largest forward bias of a
-junction 0.111 / 0.157 / 0.128 V (the switch's p+ drain or source against its well nw); over the
-whole run, the start included, 1.598 / 1.513 / 1.735 V and 0.341 / 0.322 / 0.365 V (the deck's
+junction 0.110 / 0.156 / 0.120 V (the switch's p+ drain or source against its well nw); over the
+whole run, the start included, 1.587 / 1.510 / 1.715 V and 0.344 / 0.324 / 0.370 V (the deck's
 first nanosecond, a bank switch's plate below the substrate while the bank's gates are rising:
 notes/loop-start-bank-gates.md). The kit's voltage ratings were not read (its process
-specification could not be read as text); the driver's 1.74 V at fast is held between pulses,
+specification could not be read as text); the driver's 1.72 V at fast is held between pulses,
 which is most of the time, and is above the bank switches' largest (bank_inj's header).
 
-Where the loop runs (the same run): the model's calibration in the loop bench lands at bank 31, DAC
-90.36 at typical, bank 26, DAC 81.73 at slow and bank 35, DAC 85.29 at fast, trim 14 / 17 / 13 and
+Where the loop runs (the same run): the model's calibration in the loop bench lands at bank 30, DAC
+90.77 at typical, bank 25, DAC 81.78 at slow and bank 34, DAC 91.26 at fast, trim 14 / 18 / 13 and
 pol 1 at each (the chosen zero); the loop bench's logic runs with INJ's override naming the switch
 (its transistor loop starts in SLOW, where the switch acts), the model bench's with the sequencer's
-kick (bank 31 / 26 / 35, trim 14 / 17 / 12). The transistor loop starts in SLOW through
+kick (bank 30 / 25 / 34, trim 15 / 18 / 13). The transistor loop starts in SLOW through
 CTRL.track_start from the model's bank, trim and pol, with the DAC preset where the transistors'
 own free-running frequency is 16 f_ref (what the zero calibration reaches; the zero calibration
-itself is not run on transistors), a residual of −0.45 / +0.39 / −0.49 ppm (preset_df_ppm). There
-the pulses sit +1.10 / +2.41 / −1.51 ps from the model's zero-pull point (inj_offset_ps); the
-calibrated product, the model with onilck_ctrl after the zero calibration, leaves +1.86 / +3.50 /
-−0.51 ps (model_inj_offset_ps, the loop bench's own cold start). The locked div edge sits −2.53 /
-−6.55 / −5.15 ps from refd (div_refd_ps), in the detector's slot at every corner. The switch's pull
+itself is not run on transistors), a residual of −0.45 / −0.08 / +0.57 ppm (preset_df_ppm). There
+the pulses sit +0.84 / +1.37 / −2.27 ps from the model's zero-pull point (inj_offset_ps); the
+calibrated product, the model with onilck_ctrl after the zero calibration, leaves +2.27 / −0.50 /
+−0.69 ps (model_inj_offset_ps, the loop bench's own cold start). The locked div edge sits −1.72 /
+−9.65 / −4.68 ps from refd (div_refd_ps), in the detector's slot at every corner. The switch's pull
 curve has two stable zeros half a tank period apart (the model takes it as periodic in half a
-period: notes/model-pull-fold.md); its slope at the chosen zero is 0.318 / 0.308 / 0.349 at the
-pull point's codes on the extraction (`make pair-views`, docs/model.md).
+period: notes/model-pull-fold.md); its slope at the chosen zero is 0.312 / 0.306 / 0.344 at the
+pull point's codes in this run's loop bench (the model's measured curve, the extraction).
 
 period_error is met at every corner with the loop at the chosen zero: the switch moves the tank
 crossing it conducts on, and at the pol = 1 zero that crossing makes clk_out's falling edge, not
@@ -287,13 +303,15 @@ bank, 2.4 to 3.2 ps at once. No output is switched: the logic moves the tank's p
 frequency and the pulses (no bench reads clk_out's edges through a slip).
 
 docs/phase_noise.png is drawn from the model bench at typical of the sign-off run of 6c4054e
-(docs/noise.md; 0.41309 ps there, 0.42323 ps in this run, with the drawn inj_pair);
+(docs/noise.md; 0.41309 ps there, 0.45519 ps in this run, with the drawn inj_pair and the W 84u varactor);
 docs/lock_transient.png and docs/tuning_curves.png are drawn from the loop and tuning benches of
 the sign-off run of e645b61 (the coil at Q 11 at every corner; their titles name the run), not
 redrawn from this one. The logic bench's cases carry the parameters of this design's model bench
 at each corner as it stood on db26136 (tests/cases/, written by tools/logic_cases.py from `python3
 benches/model.py --corner C` outside signoff on the tree of db26136, the tank with inj_pair and the
-kick measured; not rewritten from this run's drawn inj_pair). 27 of its 84 cases in this run are sequence cases,
+kick measured; not rewritten from this run's drawn inj_pair), but for the six drift cases, whose
+parameters are the model bench's on the tree of 67aa7d2 with the W 84u varactor and whose drift
+and landings are the temperature run's of that tree. 27 of its 90 cases in this run are sequence cases,
 most of which run the paths back to lock (docs/logic.md, "The recovery cases": a new search after
 lock at each corner, a loss in BANK and in a slip, track_start in BANK and while locked (at other
 codes and at the locked ones; since the run, track_same_loss_typical too, with a loss in the ALIGN
@@ -305,14 +323,15 @@ lock at typical and slow, and, among the relock cases, a loss 200 cycles after l
 just after the hand-over at fast). cal_fail is read for each of its causes:
 calfail (a target below the range), calfail_high (above it), calfail_dead (an oscillator that never
 starts) and calfail_rail (a DAC rail in pull-in); BANK's time-out is reached only on the planted
-fault logic_search_abort. Thirteen listed checks of ten cases are not counted
+fault logic_search_abort. Fourteen listed checks of ten cases are not counted
 (tests/cases/listed_misses.txt, printed by the bench and in signoff/pending), each with its cause
 read from its run (notes/logic-listed-misses-analysed.md): the six landing cases and
 research_step_slow, where bank_search's rule took the side of its count's edge that the case's seed
 gives, the checks asking for the other (beside each landing case the rule's two banks and the cold
 start within 20 µs are checked, and met); the two track_locked cases, whose preset codes lie inside
 the pull range in the varactor's flat part, where SLOW cannot walk the DAC far enough before its
-time-out (beside them the time-out's checks, met); and pol_ovr_locked_typical's pol_flips_max,
+time-out (beside them the time-out's checks, met, but track_locked_typical's FLAGS2, which reads a
+loss of lock: lock_detect's run of 4095 equal decisions comes in the time-out's cycle); and pol_ovr_locked_typical's pol_flips_max,
 which counts as a flip the slip that brings the tank to the held polarity's zero (its lock within
 2500 cycles of the write, at that zero, is checked and met). The logic bench's drift cases ramp
 each code's measured fall over 0 to 100 °C in 5.12 ms from preset codes at the search's highest
@@ -326,9 +345,11 @@ Five faults are planted (tests/faults/), each caught in the same run. Two are in
 offset trim ten times too wide (caught by pd_offset, 56.2 ps at typical's sample 7, 50.3 to 56.2
 over the 30 samples), and pulse_gen's kick-width resistor drawn square, 0.5u × 0.5u for 0.5u × 1.6u
 (tests/faults/pulse_gen_kick_square_r.patch, notes/fault-kick-width.md), a row of the model: the
-weaker kick leaves returning phases at the switch's other zero, and the model bench's relock reads
-81 / 87 / 269 cycles against the 24 at typical / slow / fast on the patched copy, every other row
-met (cold start 13.94 / 17.77 / 13.19 µs). Three are in the logic: PULLIN's polarity test keeping
+weaker kick leaves returning phases at the switch's other zero or brings them back slower, and
+the model bench's relock reads 25 / 86 / 25 cycles against the 24 at typical / slow / fast on the
+patched copy (the held-codes grid alone 25 / 39 / 25; relock_landings 25 / 86 / 34), the other rows
+of the model met (cold start 10.48 / 13.52 / 12.01 µs, the worst over start phases 12.76 / 15.98 /
+14.83 µs). Three are in the logic: PULLIN's polarity test keeping
 pol on a wrong verdict, bank_search's abort tied low (a slip on a recovery path) and the kick left
 out of RELOCK (a slip in which injection the sequencer selects), each caught by its own test, the
 logic bench with --strict on the few cases that the fault fails (signoff/onilck.toml:

@@ -211,44 +211,54 @@ POL_TRIES 3, POL_REDO 2, FAST_N 64, FAST_RUN 64, RELOCK_N 14, SLOW_FAST_N 256, Z
 SLIP_K 12, SLIP_M 5, SLIP_MAX 192, SLIP_TRIES 3, SLIP_BRAKE 3, SLOW_MAX 4095, BANK_MAX 4095); its header and
 docs/logic.md ("States (ctrl_seq, STATUS[3:0])", "The polarity select") have the rules in full.
 
-Cold start (the results table's row cold_start) is the model bench's: the logic itself (Icarus,
-through cocotb) around the model, with the parameters measured at the corner, counted from the
-release of rst_n to `locked` rising. It is not counted from the supply: the model has no supply
-ramp and takes the bias as settled when the logic leaves BIAS, 256 ns after the reset's release.
-bias_beta's own bench starts it from a 1 us supply ramp (58.4 uA at 5 us, circuits/bias_beta.sp);
-the supply's ramp and the bias's start were never simulated with the logic, so the system must
-hold rst_n low until the supply and the bias have settled, and the datasheet's cold start figure
-adds to that time. In the sign-off run of commit 486c4b4 (inj_pair drawn and extracted) cold start
-was 11.86 / 11.72 / 14.44 µs at typical / slow / fast; the breakdown below is of the run before it,
-not redone. In the sign-off run of commit f148c19 (`.ci/run`; model, its parameters from
-transistor runs with the drawn bank extracted, the switch and the kick measured at the landing
-codes, the coil at its corner's Q) cold start was 14.45 / 11.62 / 12.20 µs at typical / slow /
-fast, against the specification's 20 µs. Where the time went, in reference cycles (8 ns), from each
-corner's coldstart trace in that run (`python3 tools/coldstart_states.py
+Cold start (the results table's rows cold_start, cold_start_phases and cold_start_landings) is
+the model bench's: the logic itself (Icarus, through cocotb) around the model, with the parameters
+measured at the corner, counted from the release of rst_n to `locked` rising. It is not counted
+from the supply: the model has no supply ramp and takes the bias as settled when the logic leaves
+BIAS, 256 ns after the reset's release. bias_beta's own bench starts it from a 1 us supply ramp
+(58.4 uA at 5 us, circuits/bias_beta.sp); the supply's ramp and the bias's start were never
+simulated with the logic, so the system must hold rst_n low until the supply and the bias have
+settled, and the datasheet's cold start figure adds to that time.
+
+What each row's figure is, in the sign-off run of commit b67f84b (`.ci/run`; model, its parameters
+from transistor runs with bank_inj and inj_pair extracted):
+- cold_start is one start phase of the tank a corner (the model bench's cold start, seed 1, one
+  landing of the bank search): 11.81 / 14.66 / 11.84 µs at typical / slow / fast. It is no
+  maximum: other start phases take longer or shorter.
+- cold_start_phases is the worst over 16 start phases a corner (seeds 1 to 16, the same parameters
+  and landing): 12.07 / 14.66 / 12.86 µs; its max, 14.66 µs at slow, is the worst over start phases
+  of the run, the figure to budget a start-up with (plus the bias's settling).
+- cold_start_landings is the worst over 8 landings spread over one bank step (law scales at
+  SEARCH_DAC, each at seed 1): 12.76 / 14.04 / 15.40 µs; cold_start_sweep_locks counts the starts of
+  both sweeps that never locked: none.
+A wider sweep outside the sign-off run, `python3 tools/coldstart_sweep.py --seeds 16` (16 start
+phases from each starting polarity at each corner, on the logic bench's cases' parameters: the
+model bench runs of db26136), read a worst of 16.65 µs (slow, seed 13, from pol 1), none unlocked
+(docs/logic.md, "The polarity select").
+
+Where the time of the one start phase of cold_start went, in reference cycles (8 ns), from each
+corner's coldstart trace in the same run (`python3 tools/coldstart_states.py
 build/signoff/onilck/spec/model/CORNER` on the run's folders; PULLIN's polarity tests, each an
 ALIGN and a three-phase trim test, counted beside it; a test that reads right ends PULLIN and goes
 to FAST; SLIP is the zero choice's slip, with its ALIGN and POL in their columns):
 
 | corner | BIAS (with the reset's) | INJOFF | BANK | PULLIN + its polarity tests | ALIGN | POL | FAST | SLIP | ZCAL | SLOW | to lock | landed at |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typical | 34 | 16 | 1210 | 54 + 22 (1 test, 0 flips) | 0 | 0 (0 tests, 0 flips) | 116 | 0 | 227 | 130 | 1809 (14.45 µs) | bank 32, DAC 92 (code 91.96), ztrim 15, pol 1, offset +0.43 ps (spread 0.34) |
-| slow | 34 | 16 | 876 | 77 + 22 (1 test, 0 flips) | 0 | 0 (0 tests, 0 flips) | 121 | 0 | 179 | 130 | 1455 (11.62 µs) | bank 27, DAC 85 (code 85.03), ztrim 16, pol 1, offset +6.10 ps (spread 0.34) |
-| fast | 34 | 16 | 876 | 63 + 22 (1 test, 0 flips) | 0 | 0 (0 tests, 0 flips) | 64 | 0 | 323 | 130 | 1528 (12.20 µs) | bank 36, DAC 85 (code 85.72), ztrim 12, pol 1, offset +2.31 ps (spread 0.19) |
+| typical | 34 | 16 | 742 | 36 + 22 (1 test, 0 flips) | 0 | 0 (0 tests, 0 flips) | 64 | 0 | 435 | 130 | 1479 (11.81 µs) | bank 30, DAC 91 (code 90.53), ztrim 15, pol 1, offset -1.24 ps (spread 0.27) |
+| slow | 34 | 16 | 876 | 103 + 22 (1 test, 0 flips) | 0 | 0 (0 tests, 0 flips) | 251 | 0 | 403 | 130 | 1835 (14.66 µs) | bank 25, DAC 81 (code 81.78), ztrim 18, pol 1, offset -0.48 ps (spread 0.20) |
+| fast | 34 | 16 | 812 | 33 + 22 (1 test, 0 flips) | 0 | 0 (0 tests, 0 flips) | 64 | 0 | 371 | 130 | 1482 (11.84 µs) | bank 34, DAC 91 (code 91.26), ztrim 13, pol 1, offset -0.71 ps (spread 0.26) |
 
 With the kick in PULLIN every pull-in ended at the chosen zero with one polarity test and no flip,
-and no slip came (pol set to ZERO_POL at PULLIN's entry). The bank search is most of the time
-(1210 of the 1809 cycles at typical: its windows widen where a trial lies near the target), then
-the zero calibration. Earlier sign-off runs, each on its own design: 15.43 / 14.13 / 12.28 µs in
-that of 01044ee (before the switch was held off between pulses and the harness's release was
-mended: notes/switch-off-release-rows.md), 12.68 / 15.57 / 14.08 µs in that of eb59562 (the switch
-pulling in PULLIN).
+and no slip came (pol set to ZERO_POL at PULLIN's entry; the two decisions each of PULLIN's divider
+resets voids are skipped: rtl/ctrl_seq.sv). The bank search and the zero calibration are most of
+the time; the search's windows widen where a trial lies near the target.
 
 ## Modes
 
 | mode | how | exercised by the logic bench (benches/logic.py, RTL around the model)? |
 |---|---|---|
-| automatic calibration and lock | reset, CTRL 0x03 and POL 0x00 (the reset values) | yes, on the model bench's measured curves of both injections at three corners' parameters (the logic bench in the sign-off run of f148c19, `python3 benches/logic.py` under signoff: failures = 0 over 83 cases, thirteen listed checks of ten cases not counted, each with its cause: notes/logic-listed-misses-analysed.md). Cold starts at three corners' parameters (15.43 / 14.13 / 12.28 µs at typical / slow / fast on the cases' parameters of db26136, every one ending at pol 1 with no slip); with INJ's override naming the switch, pull-ins at the other zero (the tank moved there as ALIGN is first entered: a stand-in) slipped to the chosen one (zero_coldstart), a slip misread and corrected (zero_misread), a loss in the slip (loss_slip); a reference loss during PULLIN, POL, FAST and ZCAL (the loss cases, every step redone); the search's tie (search_tie, three seeds); its highest and lowest landings at each corner (listed misses: the count read the other side of its edge at the cases' seed, the cold starts locked); drift steps at three corners, the two temperature ramps at each corner (from the landing their cases' cold starts reach, not the worst one the search allows: their landing cases are listed misses), loss of lock and the restart after it (lossoflock_restart at typical and slow), SLOW's time-out and its restart (slow_timeout_typical); the polarity tests and catches (the tank moved by half a tank period at ALIGN, in POL, in FAST and in ZCAL) |
-| reference loss and relock | automatic (RELOCK: the kick from the first returning edge, codes held 14 cycles, then ALIGN and POL; a return at the other zero slipped to the chosen one; the steps not finished before the loss run again; a loss in BANK searches again; the codes are held without a slip's offset or step from the loss's detection) | yes, on the model bench's measured curves of both injections at three corners' parameters (the logic bench in the sign-off run of f148c19: failures = 0 over 83 cases, thirteen listed checks of ten cases, none of them a relock check): relock, 16 returning phases each, and switch_relock, 32, read to the definition: 21 / 18 / 19 cycles at typical / slow / fast at worst, every return at the chosen zero (pol 1), locked again 171 cycles after each return, however soon after lock the loss comes (relock_soon at each corner, the first loss 200 cycles after lock, and relock_soon_handover_fast, a second loss just after the hand-over; 363 cycles at fast before locked was set on the medium gear's mean code); with INJ's override naming the switch, a return at the other zero slipped to the chosen one (loss_slip, slip_brake); a loss in BANK, in a slip (the codes held from its detection) and while div_rst holds the divider (the recovery cases) |
+| automatic calibration and lock | reset, CTRL 0x03 and POL 0x00 (the reset values) | yes, on the model bench's measured curves of both injections at three corners' parameters (the logic bench in the sign-off run of b67f84b, `python3 benches/logic.py` under signoff: failures = 0 over 90 cases, fourteen listed checks of ten cases not counted, each with its cause: notes/logic-listed-misses-analysed.md). Cold starts at three corners' parameters (14.78 / 14.31 / 12.23 µs at typical / slow / fast on the cases' parameters of db26136, one start phase each, every one ending at pol 1 with no slip); with INJ's override naming the switch, pull-ins at the other zero (the tank moved there as ALIGN is first entered: a stand-in) slipped to the chosen one (zero_coldstart), a slip misread and corrected (zero_misread), a loss in the slip (loss_slip); a reference loss during PULLIN, POL, FAST and ZCAL (the loss cases, every step redone); the search's tie (search_tie, three seeds); its highest and lowest landings at each corner (listed misses: the count read the other side of its edge at the cases' seed, the cold starts locked); drift steps at three corners, the temperature drift from the search's highest landing (heating) and its lowest (cooling) at each corner, each code's fall measured on transistors (the drift cases, from preset codes at those landings), and the older ramps of 0.735 % each way at each corner (from the landing their cases' cold starts reach), loss of lock and the restart after it (lossoflock_restart at typical and slow), SLOW's time-out and its restart (slow_timeout_typical); the polarity tests and catches (the tank moved by half a tank period at ALIGN, in POL, in FAST and in ZCAL) |
+| reference loss and relock | automatic (RELOCK: the kick from the first returning edge, codes held 14 cycles, then ALIGN and POL; a return at the other zero slipped to the chosen one; the steps not finished before the loss run again; a loss in BANK searches again; the codes are held without a slip's offset or step from the loss's detection) | yes, on the model bench's measured curves of both injections at three corners' parameters (the logic bench in the sign-off run of b67f84b: failures = 0 over 90 cases, fourteen listed checks of ten cases, none of them a relock check): relock, 16 returning phases each, and switch_relock, 32, read to the definition: 21 / 18 / 19 cycles at typical / slow / fast at worst (switch_relock 21 / 22 / 19), every return at the chosen zero (pol 1), locked again 171 cycles after each return, however soon after lock the loss comes (relock_soon at each corner, the first loss 200 cycles after lock, and relock_soon_handover_fast, a second loss just after the hand-over; 363 cycles at fast before locked was set on the medium gear's mean code); with INJ's override naming the switch, a return at the other zero slipped to the chosen one (loss_slip, slip_brake); a loss in BANK, in a slip (the codes held from its detection) and while div_rst holds the divider (the recovery cases) |
 | loss of lock and a new search | automatic (INJOFF: a new bank search, its count started clean, every catch re-armed) | yes: research_lock at three corners (a 250 ps kick while locked), research_step_slow (a -1 % step), research_restart_slow (CTRL.restart while locked): each ends locked on the codes the search's rule allows |
 | calibration failure | automatic (FAIL: cal_fail, bank 32, DAC 64, ztrim 16, injection off; left by reset, CTRL.restart or seq_en cleared) | yes, at typical's parameters, each case asking for FAIL, the parked codes and no lock: calfail (a target below the bank's range: fail_low set) and, each with its flag alone of FLAGS[3:0] and FLAGS2 0, calfail_high (a target above the whole range: fail_high), calfail_dead (an oscillator that never starts, div static: fail_dead), calfail_rail (a -2 % step of the tank's frequency at PULLIN's entry walks the DAC to code 127: fail_rail; the rail at code 0 is made by no case). BANK's time-out (FLAGS2[0]) is not reached on this tree (a dead div fails the search's first count, the longest search is 2726 cycles): it is met only on the planted fault logic_search_abort |
 | overrides (bank_ovr, dac_ovr, ztrim_ovr) | CTRL[2..4] with BANK, DAC, ZTRIM; ztrim_ovr also skips the polarity tests, the catches and the zero calibration; a change of an override's value in SLOW or LOCKED starts the lock monitor again | yes: ztrim_ovr_typical (a cold start under ztrim_ovr: no ZCAL, no flip, locked); that the codes reach the outputs (registers case); no closed loop with bank_ovr or dac_ovr |
@@ -271,38 +281,42 @@ signoff's, copied).
 
 <!-- results table: begin (written by docs/datasheet_table.py from a sign-off run; do not edit) -->
 
-From the sign-off run of commit 486c4b4 (`.ci/run` on a fresh clone with an empty HOME, beside the shared lock): signoff's spec/values.csv, spec/table.md and report.json of each configuration (written by docs/datasheet_table.py). min and max are over every corner (and mismatch sample) measured; typ is the typical corner's value (with mismatch samples: their median). — : no value in the run.
+From the sign-off run of commit b67f84b (`.ci/run` on a fresh clone with an empty HOME): signoff's spec/values.csv, spec/table.md and report.json of each configuration (written by docs/datasheet_table.py). min and max are over every corner (and mismatch sample) measured; typ is the typical corner's value (with mismatch samples: their median). — : no value in the run.
 
 Verdicts of the run: onilck: SIGNOFF PASS; bank_inj: SIGNOFF PASS; inj_pair: SIGNOFF PASS.
 
 | row | figure | limit | min | typ | max | corners measured | verdict (signoff's) | from |
 |---|---|---|---|---|---|---|---|---|
-| onilck: range_low | `tuning.f_lowest_ghz` | ≤ 1.96 GHz | 1.629 | 1.69 | 1.75 | typical, slow, fast | met | transistors, bank_inj and inj_pair extracted (other blocks schematic) |
-| onilck: range_high | `tuning.f_highest_ghz` | ≥ 2.04 GHz | 2.459 | 2.486 | 2.49 | typical, slow, fast | met | transistors, bank_inj and inj_pair extracted (other blocks schematic) |
-| onilck: bank_overlap | `tuning.overlap_pct` | ≥ 30 % | 278.1 | 345.5 | 385 | typical, slow, fast | met | transistors, bank_inj and inj_pair extracted (other blocks schematic) |
-| onilck: varactor_span | `tuning.span_steps` | ≥ 2 steps | 4.455 | 4.455 | 4.455 | typical | met | transistors, bank_inj and inj_pair extracted (other blocks schematic) |
-| onilck: jitter | `model.jitter_ps` | ≤ 1.5 ps | 0.3295 | 0.4232 | 0.5904 | typical, slow, fast | met | model (parameters from transistor runs, bank_inj and inj_pair extracted) |
-| onilck: jitter_stretch | `model.jitter_ps` | ≤ 1 ps | 0.3295 | 0.4232 | 0.5904 | typical, slow, fast | stretch, gates nothing: met on the schematic (stretch) | model (parameters from transistor runs, bank_inj and inj_pair extracted) |
-| onilck: spur | `loop.spur_dbc` | ≤ -40 dBc | -51.93 | -44.2 | -44.2 | typical, slow, fast | met | transistors, bank_inj and inj_pair extracted (other blocks schematic) |
-| onilck: period_error | `loop.period_pp_ps` | ≤ 5 ps | 2.328 | 3.227 | 3.227 | typical, slow, fast | met | transistors, bank_inj and inj_pair extracted (other blocks schematic) |
-| onilck: period_error_stretch | `loop.period_pp_ps` | ≤ 2 ps | 2.328 | 3.227 | 3.227 | typical, slow, fast | stretch, gates nothing: missed on the schematic (stretch) | transistors, bank_inj and inj_pair extracted (other blocks schematic) |
-| onilck: duty_locked | `loop.duty_dev_pct` | ≤ 3 % | 0.4702 | 0.6581 | 1.148 | typical, slow, fast | met | transistors, bank_inj and inj_pair extracted (other blocks schematic) |
-| onilck: duty | `buffer.duty_pct` | 47 to 53 % | 48.96 | 50.06 | 50.37 | typical, slow, fast, 90 values | met | transistors, bank_inj and inj_pair extracted (other blocks schematic) |
+| onilck: range_low | `tuning.f_lowest_ghz` | ≤ 1.96 GHz | 1.614 | 1.673 | 1.731 | typical, slow, fast | met | transistors, bank_inj and inj_pair extracted (other blocks schematic) |
+| onilck: range_high | `tuning.f_highest_ghz` | ≥ 2.04 GHz | 2.447 | 2.472 | 2.474 | typical, slow, fast | met | transistors, bank_inj and inj_pair extracted (other blocks schematic) |
+| onilck: bank_overlap | `tuning.overlap_pct` | ≥ 30 % | 427.3 | 516.1 | 573.7 | typical, slow, fast | met | transistors, bank_inj and inj_pair extracted (other blocks schematic) |
+| onilck: varactor_span | `tuning.span_steps` | ≥ 2 steps | 6.161 | 6.161 | 6.161 | typical | met | transistors, bank_inj and inj_pair extracted (other blocks schematic) |
+| onilck: jitter | `model.jitter_ps` | ≤ 1.5 ps | 0.3221 | 0.4552 | 0.555 | typical, slow, fast | met | model (parameters from transistor runs, bank_inj and inj_pair extracted) |
+| onilck: jitter_stretch | `model.jitter_ps` | ≤ 1 ps | 0.3221 | 0.4552 | 0.555 | typical, slow, fast | stretch, gates nothing: met on the schematic (stretch) | model (parameters from transistor runs, bank_inj and inj_pair extracted) |
+| onilck: spur | `loop.spur_dbc` | ≤ -40 dBc | -53.16 | -43.47 | -43.47 | typical, slow, fast | met | transistors, bank_inj and inj_pair extracted (other blocks schematic) |
+| onilck: period_error | `loop.period_pp_ps` | ≤ 5 ps | 2.913 | 3.579 | 3.579 | typical, slow, fast | met | transistors, bank_inj and inj_pair extracted (other blocks schematic) |
+| onilck: period_error_stretch | `loop.period_pp_ps` | ≤ 2 ps | 2.913 | 3.579 | 3.579 | typical, slow, fast | stretch, gates nothing: missed on the schematic (stretch) | transistors, bank_inj and inj_pair extracted (other blocks schematic) |
+| onilck: duty_locked | `loop.duty_dev_pct` | ≤ 3 % | 0.4849 | 0.6685 | 1.165 | typical, slow, fast | met | transistors, bank_inj and inj_pair extracted (other blocks schematic) |
+| onilck: duty | `buffer.duty_pct` | 47 to 53 % | 48.97 | 50.05 | 50.37 | typical, slow, fast, 90 values | met | transistors, bank_inj and inj_pair extracted (other blocks schematic) |
 | onilck: pd_offset | `pd.offset_ps` | ≤ 3 ps | 0.07845 | 0.3939 | 1.276 | typical, 30 values | met | schematic (bbpd alone) |
-| onilck: track_bw | `model.track_bw_mhz` | 5 to 12 MHz | 7.313 | 7.453 | 8.267 | typical, slow, fast | met | model (parameters from transistor runs, bank_inj and inj_pair extracted) |
-| onilck: drift_bw | `model.drift_bw_khz` | ≤ 100 kHz | 59.93 | 68.97 | 74.32 | typical, slow, fast | met | model (parameters from transistor runs, bank_inj and inj_pair extracted) |
-| onilck: cold_start | `model.coldstart_us` | ≤ 20 us | 11.72 | 11.86 | 14.44 | typical, slow, fast | met | model (parameters from transistor runs, bank_inj and inj_pair extracted) |
-| onilck: relock | `model.relock_cycles` | ≤ 24 cycles | 22 | 24 | 24 | typical, slow, fast | met | model (parameters from transistor runs, bank_inj and inj_pair extracted) |
-| onilck: power | `loop.power_mw` | ≤ 18 mW | 10.28 | 10.28 | 10.28 | typical | met | transistors, bank_inj and inj_pair extracted (other blocks schematic) |
-| onilck: lock_typical | `loop.wander_ps` | ≤ 3 ps | 2.077 | 2.077 | 2.077 | typical | met | transistors, bank_inj and inj_pair extracted (other blocks schematic) |
-| onilck: lock_corners | `loop.wander_ps` | ≤ 3 ps | 1.308 | 2.077 | 2.077 | typical, slow, fast | met | transistors, bank_inj and inj_pair extracted (other blocks schematic) |
-| onilck: agreement | `loop.agree_pct` | ≤ 20 % | 3.48 | 3.48 | 11.96 | typical, slow, fast | met | model against transistors, bank_inj and inj_pair extracted (other blocks schematic) |
+| onilck: track_bw | `model.track_bw_mhz` | 5 to 12 MHz | 7.356 | 7.664 | 8.591 | typical, slow, fast | met | model (parameters from transistor runs, bank_inj and inj_pair extracted) |
+| onilck: drift_bw | `model.drift_bw_khz` | ≤ 100 kHz | 65.39 | 77.97 | 77.97 | typical, slow, fast | met | model (parameters from transistor runs, bank_inj and inj_pair extracted) |
+| onilck: cold_start | `model.coldstart_us` | ≤ 20 us | — | 11.81 | — | typical 11.81, slow 14.66, fast 11.84: one start phase a corner (the model bench's cold start, seed 1) | met | model (parameters from transistor runs, bank_inj and inj_pair extracted) |
+| onilck: relock | `model.relock_cycles` | ≤ 24 cycles | 22 | 23 | 23 | typical, slow, fast | met | model (parameters from transistor runs, bank_inj and inj_pair extracted) |
+| onilck: power | `loop.power_mw` | ≤ 18 mW | 10.27 | 10.27 | 10.27 | typical | met | transistors, bank_inj and inj_pair extracted (other blocks schematic) |
+| onilck: lock_typical | `loop.wander_ps` | ≤ 3 ps | 2.641 | 2.641 | 2.641 | typical | met | transistors, bank_inj and inj_pair extracted (other blocks schematic) |
+| onilck: lock_corners | `loop.wander_ps` | ≤ 3 ps | 2.08 | 2.641 | 2.641 | typical, slow, fast | met | transistors, bank_inj and inj_pair extracted (other blocks schematic) |
+| onilck: agreement | `loop.agree_pct` | ≤ 20 % | 6.46 | 6.46 | 18.88 | typical, slow, fast | met | model against transistors, bank_inj and inj_pair extracted (other blocks schematic) |
 | onilck: logic_bench | `logic.failures` | ≤ 0 checks | 0 | 0 | 0 | typical | met | RTL (Icarus, cocotb) |
-| onilck: logic_cases | `logic.cases` | ≥ 5 cases | 84 | 84 | 84 | typical | met | RTL (Icarus, cocotb) |
+| onilck: logic_cases | `logic.cases` | ≥ 5 cases | 90 | 90 | 90 | typical | met | RTL (Icarus, cocotb) |
 | onilck: logic_reset | `logic.reset_unknowns` | ≤ 0 bits | 0 | 0 | 0 | typical | met | RTL (Icarus, cocotb) |
-| onilck: slack_setup | `flow.setup_slack_ns` | ≥ 0 ns | 0.327 | 0.327 | 0.327 | typical | met | routed netlist (OpenROAD flow) |
-| onilck: slack_hold | `flow.hold_slack_ns` | ≥ 0 ns | 0.1152 | 0.1152 | 0.1152 | typical | met | routed netlist (OpenROAD flow) |
+| onilck: slack_setup | `flow.setup_slack_ns` | ≥ 0 ns | 0.4522 | 0.4522 | 0.4522 | typical | met | routed netlist (OpenROAD flow) |
+| onilck: slack_hold | `flow.hold_slack_ns` | ≥ 0 ns | 0.0445 | 0.0445 | 0.0445 | typical | met | routed netlist (OpenROAD flow) |
 | onilck: route_clean | `flow.violations` | ≤ 0 violations | 0 | 0 | 0 | typical | met | routed netlist (OpenROAD flow) |
+| onilck: cold_start_phases | `model.coldstart_phases_worst_us` | ≤ 20 us | 12.07 | 12.07 | 14.66 | typical, slow, fast: the worst over 16 start phases a corner (seeds 1 to 16) | met | model (parameters from transistor runs, bank_inj and inj_pair extracted) |
+| onilck: cold_start_landings | `model.coldstart_landings_worst_us` | ≤ 20 us | — | 12.76 | — | typical 12.76, slow 14.04, fast 15.4: the worst over 8 landings within a bank step a corner, each one start phase (seed 1) | met | model (parameters from transistor runs, bank_inj and inj_pair extracted) |
+| onilck: cold_start_sweep_locks | `model.coldstart_sweep_nolock` | ≤ 0 starts | 0 | 0 | 0 | typical, slow, fast | met | model (parameters from transistor runs, bank_inj and inj_pair extracted) |
+| onilck: relock_landings | `model.relock_landings_worst` | ≤ 24 cycles | 22 | 24 | 24 | typical, slow, fast | met | model (parameters from transistor runs, bank_inj and inj_pair extracted) |
 | bank_inj: bank_dnl | `bank.dnl_lsb` | ≤ 0.5 LSB | 0.03556 | 0.04009 | 0.04592 | typical, slow, fast | met | extracted layout (bank_inj alone) |
 | inj_pair: kick_charge | `kick.charge_pc` | ≥ 1.42 pC | 1.678 | 3.042 | 4.47 | typical, slow, fast | met | extracted layout (inj_pair alone) |
 
