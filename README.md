@@ -32,8 +32,9 @@ the model of the pulled oscillator is Python.
 Every row of the three locked limits files and the project's own rows of signoff/onilck.toml,
 from the sign-off run of commit b67f84b (`.ci/run` on a fresh clone with an empty HOME, which runs
 `signoff run` on signoff/bank_inj.toml, signoff/inj_pair.toml and signoff/onilck.toml; the commits
-after it change docs, notes and comments only; the clone stood where no shared lock was beside it,
-so signoff's lock check read N/A there, and `signoff lock` in the project read LOCK PASS).
+after it change docs, notes and comments only). That clone stood where no shared lock was beside
+it, so its lock check read N/A; `.ci/run` on a fresh clone of 11512c7 (b67f84b with docs only)
+beside the shared lock passed the lock and read every value of spec/values.csv the same.
 Verdicts: bank_inj SIGNOFF PASS; inj_pair SIGNOFF PASS; onilck SIGNOFF PASS (28 of 28 spec items
 met, the 24 locked rows and the 4 own; 5 of 5 faults caught). `signoff` is the project's sign-off
 tool and a tool the project needs; only its last line SIGNOFF PASS is signed off.
@@ -86,13 +87,15 @@ Open items, each with its reason, are in signoff/pending; CI prints them.
    own domain, the window crossed by synchronisers) with injection off and the DAC at code 96; a
    binary search over the six bank bits with windows of 32, 32, 64, 64, 256 and 256 reference
    cycles, a count equal to its window counted again over twice the window up to 256 (740 cycles
-   when every count is sure: rtl/bank_search.sv's header; 876 to 1210 in the cold starts of the
-   sign-off run of f148c19, docs/datasheet.md). A target below or above the bank's range, or an
+   when every count is sure: rtl/bank_search.sv's header; 742 to 876 in the cold starts of the
+   sign-off run of b67f84b, docs/datasheet.md). A target below or above the bank's range, or an
    oscillator that never starts, raises cal_fail and parks the codes (bank 32, DAC 64, trim 16);
    so does a DAC rail in pull-in (the logic bench's calfail cases).
 3. Injection on and pull-in, with the kick (inj_pair: an NMOS pair over a pulsed tail that pulls
    charge from one tank node, so its pull repeats once a tank period and has one stable zero, which
-   pulse_gen places on the switch's chosen zero); the DAC steered by the detector's slip direction.
+   pulse_gen places on the switch's chosen zero); the DAC steered by the detector's slip direction
+   (the two decisions that each of the pull-in's divider resets voids, read while the held divider
+   is low, are skipped).
    The switch takes over at the pull-in's end and holds the tank everywhere else (rtl/ctrl_seq.sv,
    "The two injections"; INJ's override names one injection for every state).
 4. Divider alignment: with the tank injection-locked, the logic pulses div_rst; pulse_gen retimes its
@@ -421,7 +424,8 @@ folder: 413.1 fs rms in all: reference 204, oscillator 253, buffer 225, pulse ge
     make model    # the model bench alone at one corner (CORNER=slow ...)
     make loop-relock  # once, outside CI: one transistor loop deck with a reference loss and a far return, its relock beside the model's
     make logic    # the logic's self-checking bench around the model
-    make temperature  # the free-running frequency at 0, 27 and 100 C at fixed codes (the ramp cases' size)
+    make temperature  # the free-running frequency at 0, 27 and 100 C at fixed codes
+    python3 tools/temperature_drift.py --budget --corner C --bank B   # the DAC's room for the drift after the search (the drift cases' source)
     make layout extracted  # the drawn bank_inj and inj_pair (GDS, with $PYTHON_EXE) and their extracted netlists with merged fingers
     make pair-views CORNER=slow  # outside CI: inj_pair's schematic beside its extraction (the kick's zero, the pulls, the free-running frequency)
     make check    # the tests: builds everything, runs the project's tests, `signoff run` on each configuration, prints signoff/pending
@@ -445,16 +449,15 @@ printed digit, in 22 min 14 s and 24.5 core-minutes; `make loop` was not run on 
 this design (the loop bench outside signoff on 464aac4 at typical and slow is in docs/loop.md and
 notes/loop-dac-preset.md, on 03b7824 at fast in notes/loop-period-error.md).
 
-CI time: `.ci/run` on a fresh clone of commit 52293c5 with an empty HOME, beside the shared lock,
-took 21 min 29 s on 8 cores and 96.4 core-minutes (user plus sys, `/usr/bin/time` around `.ci/run`:
-95.3 + 1.2 min), exit 0: bank_inj SIGNOFF PASS, inj_pair SIGNOFF PASS (its whole run about 15 s)
-and onilck SIGNOFF PASS (onilck's spec check 745 s, its five faults 458 s after it; 638 tests; the
-datasheet's table written from it is the one written from the run of 486c4b4, row for row, whose
-commits after it change docs, notes and comments only); within the 30 minutes on 8 cores and 160
-core-minutes that the project aims at; on a 2-core machine that is about 48 minutes of both cores.
-The run of c961ffa took 21 min 12 s and 94.7 core-minutes. The run of 486c4b4 took 21 min 35 s and 96.2 core-minutes. The tree before the drawn inj_pair, 0bf8e79, took 21 min 36 s
-and 94.7 core-minutes on this machine; the same work on f148c19 took 26 min 54 s and 120.5
-core-minutes in an earlier session, with the same figures: the machine's speed moves these times.
+CI time: `.ci/run` on a fresh clone of commit 11512c7 with an empty HOME, beside the shared lock,
+took 25 min 17 s on 8 cores and 118.0 core-minutes (user plus sys, `time` around `.ci/run`: 116.4 +
+1.6 min), exit 0: bank_inj SIGNOFF PASS, inj_pair SIGNOFF PASS and onilck SIGNOFF PASS (lock passed
+in each; onilck's spec check 822 s, its five faults 587 s after it; 671 tests; every value of
+spec/values.csv the same as in the run of b67f84b, which took 25 min 13 s and 117.4 core-minutes
+with the lock N/A); within the 30 minutes on 8 cores and 160 core-minutes that the project aims
+at; on a 2-core machine that is about 59 minutes of both cores. Against the run of 52293c5 (21 min
+29 s, 96.4 core-minutes) the model bench's sweep (three corners and the kick fault's three reruns)
+and the logic bench's six drift cases (about 9.5 core-minutes) added about 22 core-minutes.
 The fault on a model row reruns the model bench at every corner (signoff ran two of its corners at
 once, then the third); a bench's further decks take the cores the machine leaves idle
 (ngspice.deck_pool). The cost of the model bench itself was cut by about 6 % only; the cuts that
@@ -472,9 +475,9 @@ trees' runs and the machines' speed: notes/ci-budget.md.
 | benches/cosim/ | the logic wrapped for d_cosim, and its build |
 | benches/behavioural/ | the behavioural stand-ins that proved the loop deck first (never in circuits/) |
 | rtl/ | the logic, SystemVerilog, one module a file (top onilck_ctrl) |
-| onilck/ | the Python: ngspice runs, raw files, measurements, the tank sweep, the model, its parameters (onilck/measure/: one module a measured quantity) and noise, the closed-loop harness, the loop deck |
+| onilck/ | the Python: ngspice runs, raw files, measurements, the tank sweep, the model, its parameters (onilck/measure/: one module a measured quantity) and noise, the closed-loop harness and the model bench's sweep of cold starts and relocks over start phases and landings (startsweep.py), the loop deck |
 | signoff/ | the configurations (onilck.toml, and bank_inj.toml and inj_pair.toml for the drawn blocks), the locked limits (equal copies) and the pending list |
 | docs/ | the datasheet (docs/datasheet.md) and its table's formatter, block notes, conventions, plots and their generators |
 | notes/ | design failures met, each with its cause and fix |
 | tests/ | the project's own tests (cases written here in tests/cases/, planted faults in tests/faults/) |
-| tools/ | spiceinit.sh (writes build/spiceinit/.spiceinit for the project's own ngspice runs); logic_cases.py (writes the logic bench's cases from the model bench's measured parameters); temperature_drift.py (the free-running frequency's change over the temperature range, at fixed codes); buffer_presets.py (the start presets of the buffer bench, benches/buffer.sp); coldstart_sweep.py (cold starts of the logic around the model over corners, seeds and the starting polarity); coldstart_states.py (where the cold start's time went at one corner: the datasheet's per-state row) |
+| tools/ | spiceinit.sh (writes build/spiceinit/.spiceinit for the project's own ngspice runs); logic_cases.py (writes the logic bench's cases from the model bench's measured parameters); temperature_drift.py (the free-running frequency's change over the temperature range, at fixed codes, and with --budget the DAC's room for it after the bank search at a corner); buffer_presets.py (the start presets of the buffer bench, benches/buffer.sp); coldstart_sweep.py (cold starts of the logic around the model over corners, seeds and the starting polarity); coldstart_states.py (where the cold start's time went at one corner: the datasheet's per-state row) |

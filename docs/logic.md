@@ -581,10 +581,14 @@ DAC 83 (slow) and bank 36, DAC 82 (fast). The cases also carry the kick's measur
 
 ### The run on this tree
 
-The logic bench on this tree (`python3 benches/logic.py`, outside a sign-off; RTL in Icarus around
-the model, no transistors; the cases' parameters those of "The run on 8ce20c5", the model bench
-runs of db26136): failures = 0, cases = 84, reset_unknowns = 0, fourteen listed checks of ten
-cases run and not counted ("The listed misses", above). What moved against the run on ef61565:
+The logic bench in the sign-off run of b67f84b (`signoff run`, through `.ci/run`; RTL in Icarus
+around the model, no transistors; the cases' parameters those of "The run on 8ce20c5", the model
+bench runs of db26136, but for the six drift cases, whose parameters are the model bench's on the
+tree of 67aa7d2 with the varactor at W 84u): failures = 0, cases = 90, reset_unknowns = 0, fourteen
+listed checks of ten cases run and not counted ("The listed misses", above). The drift cases
+(ramp_heating_drift_CORNER, ramp_cooling_drift_CORNER: notes/logic-search-dac-temperature.md) are
+new; outside signoff they cost 9.5 core-minutes of the bench's 18 (`python3 benches/logic.py
+--only ...`, 4 min 46 s of wall time with its two workers). What moved against the run on ef61565:
 the harness reads the held divider low (bb 0 at an edge after one where div_rst was driven high)
 and gives every div edge to the logic (a rise due at a cycle's last picosecond comes at the next
 cycle's start), and PULLIN skips the void decisions of its divider resets

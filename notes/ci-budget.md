@@ -594,3 +594,12 @@
 - 52293c5 (c961ffa with pulse_gen's header figures rerun, comments only): the same way, 21 min 29 s,
   96.4 core-minutes (95.3 user + 1.2 sys), exit 0, all three SIGNOFF PASS; spec 745 s, faults 458 s;
   638 tests; the datasheet table the same as 486c4b4's, row for row.
+- b67f84b (the held divider read low by the harness and PULLIN's void decisions skipped, the model
+  bench's sweep of cold starts and relocks over start phases and landings with four own rows, the
+  varactor at W 84u, the logic bench's six drift cases; 671 tests): `.ci/run` on a fresh clone with
+  an empty HOME, on a path with no shared lock beside it (the lock check N/A), this machine (8
+  cores): 25 min 13 s, 117.4 core-minutes (115.8 user + 1.6 sys), exit 0, all three SIGNOFF PASS
+  (onilck 28 of 28 spec items, 5 of 5 faults); spec 802 s, faults 580 s.
+- 11512c7 (b67f84b with docs only): the same way, beside the shared lock: 25 min 17 s, 118.0
+  core-minutes (116.4 user + 1.6 sys), exit 0, all three SIGNOFF PASS, lock passed; spec 822 s,
+  faults 587 s; 671 tests; every value of spec/values.csv the same as b67f84b's.
