@@ -51,3 +51,7 @@
   tree, the landing and tie cases rewritten for 94): left.
 - The logic bench's drift cases, rewritten from the W 84u tree's budget files and model bench runs
   (tools/logic_cases.py --only ...): all six pass (notes/logic-search-dac-temperature.md).
+- Not moved with it: benches/buffer.sp's fixed codes (bank 32 DAC 94, bank 28 DAC 107, bank 36 DAC
+  88, chosen on 1669aa7) and its start presets (b91e456): its tank now runs about 1 % below 2.000
+  GHz there (the bench's f_ghz in the sign-off run of b67f84b; its header); the duty row is met.
+  docs/tuning_curves.png is not redrawn either (README names its run).
