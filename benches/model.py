@@ -340,7 +340,7 @@ def model_part(run: Run, loop: bool, kick: bool = False) -> tuple[m.Params, dict
         figures |= more
         cl_found |= found
         more, record["sweep"] = startsweep.sweep(params, run.folder / "sweep", measure_params.search_dac(),
-                                                 RELOCK_PHASES_S)
+                                                 RELOCK_PHASES_S, seed1=cl_found)
         figures |= more
         print(sweep_text(record["sweep"]), file=sys.stderr)
         response = m.step_response(params, cl_found["bank"], cl_found["code"], near=zero)

@@ -12,15 +12,13 @@
 * bank_inj is drawn: every bench under signoff simulates its extracted netlist (capacitance only,
 * fingers merged: signoff/onilck.toml's [[cell]] bank_inj); the other cells are schematics with
 * estimated wire loads.
-* Figures with the drawn bank (extracted), all on the cell before the switch, whose injection was
-* the NMOS pair XJp/XJn over the pulsed tail XJt 112u; none was rerun with the switch:
-* benches/tuning.py (the real buffer and divide-by-2 as loads; each bank code at DAC 0 and 127, each
-* run started near the oscillating state of the run before; 3 settling and 6 measured cycles at 10
-* ps steps: notes/tuning-bench-cost.md), `signoff sim CONFIG tuning --corner typical` with onilck's
-* configuration given bank_inj's layout and merged extraction, the layout of commit 966daa0 (before
-* the guard ring, which adds 0.13 fF at code 0;
-* notes/bank-inj-extracted-cost.md): f 1.697 to 2.488 GHz at typical; adjacent codes overlap by at
-* least 334 % of a step; the varactor (then W 60u) spanned 4.34 steps (6.16 at W 84u: circuits/varactor.sp). benches/blocks/bank_tank_tran.sp (bank 35,
+* Tuning (benches/tuning.py: the real buffer and divide-by-2 as loads; each bank code at DAC 0 and
+* 127, each run started near the oscillating state of the run before: notes/tuning-bench-cost.md),
+* in the sign-off run of b67f84b (bank_inj and inj_pair extracted, the varactor at W 84u): f 1.673
+* to 2.472 GHz at typical, 1.614 to 2.447 at slow, 1.731 to 2.474 at fast; adjacent codes overlap by
+* at least 516 / 427 / 574 % of a step; the varactor spans 6.16 steps at typical.
+* Figures with the drawn bank on the cell before the switch (its injection then the NMOS pair
+* XJp/XJn over the pulsed tail XJt 112u), not rerun since: benches/blocks/bank_tank_tran.sp (bank 35,
 * DAC 98, the tuning decks' loads, typical, ngspice outside signoff on the tree of commit addaea4
 * with the merged extraction in place of the schematic): 1.968 GHz, 0.427 V single-ended peak. Slow
 * and fast on the drawn bank with the pair: the sign-off run of commit 4c123a5 (README, Results).

@@ -15,13 +15,13 @@
 * highest landing needs the drift at code 96 above it at 100 C, one at 100 C at the lowest landing
 * the drift there below it at 0 C. The span grows with W, and so does the varactor's own share of
 * the drift (its C-V moves with Vth), beside the rest of the tank's, about 0.7 % of f at typical at
-* the flat codes. At W=60u the heating side was short by up to 0.08 % and the cooling side by up
-* to 0.28 % of f (fast); at W=84u the least margins are +0.041 % upward (typical, bank 30, to code
+* the flat codes. At this size the least margins are +0.041 % upward (typical, bank 30, to code
 * 126) and +0.289 % downward (fast, to code 1) at the three corners (python3
 * tools/temperature_drift.py --budget --corner C --bank B, transistors with the drawn cells
-* extracted, on the tree of 67aa7d2 with this size; notes/tank-temperature-budget.md). A larger W
-* moves the DAC's LSB by more of f: at W=100u the transistor loop's wander at typical read 2.89 ps
-* against its 3 ps.
+* extracted, on the tree of 67aa7d2 with this size; the sizes tried: notes/tank-temperature-budget.md).
+* A larger W moves f by more a DAC LSB, and the transistor loop's wander with the DAC's dither:
+* 2.64 / 2.08 / 2.33 ps at typical / slow / fast at this size, against the 3 ps of lock_typical and
+* lock_corners (the sign-off run of b67f84b).
 * Junction areas: left at 0, the kit's formula gives as/ad/ps/pd from w and ng.
 * Wire loads: vtune, 50 um at 0.1 fF/um = 5 fF.
 * Bench: the tuning bench at typical (`signoff sim signoff/onilck.toml tuning --corner typical`, the

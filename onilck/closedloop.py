@@ -98,7 +98,8 @@ Scenarios:
   zero that is; None where it settled at neither, the reason in not_relocked), e_final_ps,
   pol_after (the logic's pol at the window's end), relocked (the logic's `locked` back within
   between + 2000 cycles, one a phase), lock_again_cycles (cycles from the first returning edge to
-  `locked`).
+  `locked`), and the cold start that reached the first lock: coldstart_us (as the coldstart
+  scenario's: the same run up to that lock), lock_bank and lock_dac.
 - drift_step: starts straight in drift tracking (CTRL.track_start) at "bank" and "dac" (default: the
   bank nearest f_0 at DAC 64 and the DAC code of the steepest varactor gain there), with the
   tracker's code preset to the middle of that LSB (dac + 1/2, through DAC_FRAC) and the law offset
@@ -1343,6 +1344,9 @@ async def _relock(loop: Loop, sc: dict) -> dict:
     at = await _until_locked(loop, int(sc.get("max_cycles", 5000)))
     if at is None:
         return {"error": "no lock before the reference losses"}
+    # the cold start that reached the first lock (the coldstart scenario's figure and codes)
+    first_lock = {"coldstart_us": (at - RESET_CYCLES + 0.5) * T_REF_PS * 1e-6,
+                  "lock_bank": loop.trace[-1]["bank"], "lock_dac": loop.trace[-1]["dac"]}
     for _ in range(int(sc.get("settle", 1000))):
         await loop.cycle()
     cycles, ok, missed, relocked, lock_again, zeros, finals, pols = [], [], [], [], [], [], [], []
@@ -1416,7 +1420,7 @@ async def _relock(loop: Loop, sc: dict) -> dict:
             "e_before_ps": befores, "e_return_ps": returns, "window_cycles": windows, "zero": zeros,
             "e_final_ps": finals, "pol_after": pols, "held_cycles": held,
             "to_zero_cycles": to_chosen, "zero_after": chosen_zero, "kick_spans": kick_spans,
-            "switch_before": switch_before}
+            "switch_before": switch_before} | first_lock
 
 
 async def _drift_step(loop: Loop, sc: dict, bank: int, dac: int) -> dict:

@@ -12,7 +12,8 @@ landing of the bank search. The sweep runs the same logic and model over
   (about SEARCH_DAC) and the lowest (a step and 1/256 of f below it);
 
 and, from each landing's lock, the logic's relock at the given returning phases (closedloop's
-relock scenario, the model bench's RELOCK_PHASES_S). Figures (sweep()):
+relock scenario, the model bench's RELOCK_PHASES_S; its run up to the first lock is the landing's
+cold start, so each landing is one run). Figures (sweep()):
 
 - coldstart_phases_worst_us, coldstart_landings_worst_us: the longest cold start of each sweep,
   from the release of rst_n to locked; a start that does not lock within MAX_CYCLES counts as the
@@ -72,19 +73,27 @@ def _cold(params: m.Params, seed: int, name: str, work: Path) -> dict:
             "bank": r.get("bank"), "dac": r.get("dac"), "pol": r.get("pol"), "locked": bool(r.get("locked"))}
 
 
-def _relock(params: m.Params, phases_s: list[float], name: str, work: Path) -> dict:
+def _landing(params: m.Params, phases_s: list[float], name: str, work: Path) -> tuple[dict, dict]:
+    """One landing's cold start and relock, from one relock run (its cold start to the first lock
+    is the coldstart scenario's, the same run up to there): (start, relock). A run that raises
+    (no lock before the first loss, or another failure, its text kept) counts as a start that
+    never locked and a relock with no figure: a failed row, never a pass."""
     try:
         r = closedloop.run(params, {"kind": "relock", "seed": 1, "phases_s": list(phases_s),
                                     "loss_cycles": 50, "max_cycles": MAX_CYCLES, "name": name}, work / name)
     except RuntimeError as error:       # no lock before the first loss, or the run broke
-        return {"name": name, "cycles": None, "error": str(error)}
+        start = {"name": name, "seed": 1, "coldstart_us": None, "bank": None, "dac": None,
+                 "locked": False, "error": str(error)}
+        return start, {"name": name, "cycles": None, "error": str(error)}
+    start = {"name": name, "seed": 1, "coldstart_us": float(r["coldstart_us"]), "bank": r.get("lock_bank"),
+             "dac": r.get("lock_dac"), "locked": True}
     cycles = r.get("relock_cycles") or []
     bad = [p for p, c in zip(phases_s, cycles) if c is None]
     if len(cycles) != len(phases_s) or bad:
-        return {"name": name, "cycles": cycles,
-                "error": f"not relocked at {len(bad)} of {len(phases_s)} phases" if bad
-                else f"{len(cycles)} figures for {len(phases_s)} phases"}
-    return {"name": name, "cycles": [int(c) for c in cycles], "error": None}
+        return start, {"name": name, "cycles": cycles,
+                       "error": f"not relocked at {len(bad)} of {len(phases_s)} phases" if bad
+                       else f"{len(cycles)} figures for {len(phases_s)} phases"}
+    return start, {"name": name, "cycles": [int(c) for c in cycles], "error": None}
 
 
 def worst_us(starts: list[dict]) -> float:
@@ -97,19 +106,29 @@ def worst_us(starts: list[dict]) -> float:
 
 
 def sweep(params: m.Params, work: Path, dac: int, relock_phases_s: list[float],
-          n_phases: int = N_PHASES, n_landings: int = N_LANDINGS) -> tuple[dict[str, float], dict]:
+          n_phases: int = N_PHASES, n_landings: int = N_LANDINGS,
+          seed1: dict | None = None) -> tuple[dict[str, float], dict]:
     """The sweep's figures (the module's docstring) and its record (every run's start, landing and
-    relock)."""
+    relock). seed1: the cold start of seed 1 at these parameters where the caller has run it
+    already ({"coldstart_us" (None: no lock), "bank", "dac"}: the model bench's own), taken as the
+    first start phase instead of running it again."""
     work = Path(work)
     scales = landing_scales(params.law, dac, n_landings)
+    first = 1
+    phases = []
+    if seed1 is not None:
+        us = seed1.get("coldstart_us")
+        phases.append({"name": "phase1", "seed": 1, "coldstart_us": None if us is None else float(us),
+                       "bank": seed1.get("bank"), "dac": seed1.get("dac"), "locked": us is not None})
+        first = 2
     with concurrent.futures.ThreadPoolExecutor(max_workers=RUNS_AT_ONCE) as pool:
-        phase_jobs = [pool.submit(_cold, params, s, f"phase{s}", work) for s in range(1, n_phases + 1)]
-        land_jobs = [pool.submit(_cold, scaled(params, x), 1, f"landing{k}", work) for k, x in enumerate(scales)]
-        relock_jobs = [pool.submit(_relock, scaled(params, x), relock_phases_s, f"relock{k}", work)
-                       for k, x in enumerate(scales)]
-        phases = [j.result() for j in phase_jobs]
-        landings = [j.result() for j in land_jobs]
-        relocks = [j.result() for j in relock_jobs]
+        phase_jobs = [pool.submit(_cold, params, s, f"phase{s}", work) for s in range(first, n_phases + 1)]
+        land_jobs = [pool.submit(_landing, scaled(params, x), relock_phases_s, f"landing{k}", work)
+                     for k, x in enumerate(scales)]
+        phases += [j.result() for j in phase_jobs]
+        both = [j.result() for j in land_jobs]
+    landings = [b[0] for b in both]
+    relocks = [b[1] for b in both]
     for k, x in enumerate(scales):
         landings[k]["law_scale"] = x
         relocks[k]["law_scale"] = x

@@ -12,7 +12,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from onilck import model, startsweep  # noqa: E402
+from onilck import closedloop, model, startsweep  # noqa: E402
 
 DAC = 96
 
@@ -80,3 +80,21 @@ def test_small_sweep_through_the_simulator(tmp_path):
     assert figures["coldstart_phases_worst_us"] == max(s["coldstart_us"] for s in record["phases"])
     assert [s["seed"] for s in record["phases"]] == [1, 2]
     assert len(record["relocks"][0]["cycles"]) == 2 and 0 < figures["relock_landings_worst"] <= 40
+
+
+def test_the_callers_seed_1_is_not_run_again(tmp_path):
+    # the caller's own seed-1 cold start stands as the first start phase; a landing's cold start
+    # is its relock run's, the same run up to the first lock as the coldstart scenario's
+    given = {"coldstart_us": 17.5, "bank": 31, "dac": 90}
+    figures, record = startsweep.sweep(params(), tmp_path, DAC, [0.0], n_phases=2, n_landings=1, seed1=given)
+    assert record["phases"][0]["coldstart_us"] == 17.5 and record["phases"][1]["seed"] == 2
+    assert not (tmp_path / "phase1").exists()
+    assert figures["coldstart_phases_worst_us"] == max(17.5, record["phases"][1]["coldstart_us"])
+    cold = closedloop.run(startsweep.scaled(params(), startsweep.landing_scales(params().law, DAC, 1)[0]),
+                          {"kind": "coldstart", "seed": 1, "after": 32, "name": "cold"}, tmp_path / "cold")
+    assert record["landings"][0]["coldstart_us"] == pytest.approx(cold["coldstart_us"])
+    # the codes at the lock (the coldstart scenario reads them 32 cycles on: the DAC's dither)
+    assert record["landings"][0]["bank"] == cold["bank"] and abs(record["landings"][0]["dac"] - cold["dac"]) <= 1
+    never = {"coldstart_us": None, "bank": 32, "dac": 64}
+    figures, _ = startsweep.sweep(params(), tmp_path / "n", DAC, [0.0], n_phases=1, n_landings=1, seed1=never)
+    assert figures["coldstart_sweep_nolock"] == 1 and figures["coldstart_phases_worst_us"] == pytest.approx(40.0)

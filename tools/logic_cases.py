@@ -175,12 +175,13 @@ def law_tie_scale(params: dict, tie, dac: int) -> float:
 
 
 def corner_temp_c(corner: str) -> float:
-    """The temperature of a corner's header (benches/corners/CORNER.spice): what its law was measured at."""
-    path = ROOT / "benches" / "corners" / f"{corner}.spice"
-    found = re.findall(r"(?m)^\.temp\s+(\S+)\s*$", path.read_text()) if path.is_file() else []
-    if len(found) != 1:
-        raise ValueError(f"{_shown(path)}: no single .temp line")
-    return float(found[0])
+    """The temperature of a corner's header (benches/corners/CORNER.spice, as onilck.ngspice's
+    Run.here reads it): what its law was measured at."""
+    from onilck.ngspice import Run, SimulationFailed
+    try:
+        return float(Run.here(corner).temp)
+    except (SimulationFailed, TypeError) as exc:
+        raise ValueError(f"corner {corner}: {exc}") from None
 
 
 def drift_scenario(budget: dict, side: str, law_temp_c: float) -> tuple[dict, dict]:
