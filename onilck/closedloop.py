@@ -1346,7 +1346,7 @@ async def _relock(loop: Loop, sc: dict) -> dict:
         return {"error": "no lock before the reference losses"}
     # the cold start that reached the first lock (the coldstart scenario's figure and codes)
     first_lock = {"coldstart_us": (at - RESET_CYCLES + 0.5) * T_REF_PS * 1e-6,
-                  "lock_bank": loop.trace[-1]["bank"], "lock_dac": loop.trace[-1]["dac"]}
+                  "lock_bank": loop.trace[-1].get("bank"), "lock_dac": loop.trace[-1].get("dac")}
     for _ in range(int(sc.get("settle", 1000))):
         await loop.cycle()
     cycles, ok, missed, relocked, lock_again, zeros, finals, pols = [], [], [], [], [], [], [], []
