@@ -32,9 +32,10 @@ the model of the pulled oscillator is Python.
 Every row of the three locked limits files and the project's own rows of signoff/onilck.toml,
 from the sign-off run of commit b67f84b (`.ci/run` on a fresh clone with an empty HOME, which runs
 `signoff run` on signoff/bank_inj.toml, signoff/inj_pair.toml and signoff/onilck.toml; the commits
-after it change docs, notes and comments only). That clone stood where no shared lock was beside
-it, so its lock check read N/A; `.ci/run` on a fresh clone of 11512c7 (b67f84b with docs only)
-beside the shared lock passed the lock and read every value of spec/values.csv the same.
+after it change docs, notes and comments, and the sweep's repeated runs, which moved no value). That clone stood where no shared lock was beside
+it, so its lock check read N/A; `.ci/run` on fresh clones of 11512c7 (b67f84b with docs only) and
+of 4e8b1ec (the model bench's sweep without its repeated runs) beside the shared lock passed the
+lock and read every value of spec/values.csv the same.
 Verdicts: bank_inj SIGNOFF PASS; inj_pair SIGNOFF PASS; onilck SIGNOFF PASS (28 of 28 spec items
 met, the 24 locked rows and the 4 own; 5 of 5 faults caught). `signoff` is the project's sign-off
 tool and a tool the project needs; only its last line SIGNOFF PASS is signed off.
@@ -449,15 +450,17 @@ printed digit, in 22 min 14 s and 24.5 core-minutes; `make loop` was not run on 
 this design (the loop bench outside signoff on 464aac4 at typical and slow is in docs/loop.md and
 notes/loop-dac-preset.md, on 03b7824 at fast in notes/loop-period-error.md).
 
-CI time: `.ci/run` on a fresh clone of commit 11512c7 with an empty HOME, beside the shared lock,
-took 25 min 17 s on 8 cores and 118.0 core-minutes (user plus sys, `time` around `.ci/run`: 116.4 +
-1.6 min), exit 0: bank_inj SIGNOFF PASS, inj_pair SIGNOFF PASS and onilck SIGNOFF PASS (lock passed
-in each; onilck's spec check 822 s, its five faults 587 s after it; 671 tests; every value of
-spec/values.csv the same as in the run of b67f84b, which took 25 min 13 s and 117.4 core-minutes
-with the lock N/A); within the 30 minutes on 8 cores and 160 core-minutes that the project aims
-at; on a 2-core machine that is about 59 minutes of both cores. Against the run of 52293c5 (21 min
-29 s, 96.4 core-minutes) the model bench's sweep (three corners and the kick fault's three reruns)
-and the logic bench's six drift cases (about 9.5 core-minutes) added about 22 core-minutes.
+CI time: `.ci/run` on a fresh clone of commit 4e8b1ec with an empty HOME, beside the shared lock,
+took 28 min 51 s on 8 cores and 131.6 core-minutes (user plus sys, `time` around `.ci/run`: 129.8 +
+1.7 min), exit 0: bank_inj SIGNOFF PASS, inj_pair SIGNOFF PASS and onilck SIGNOFF PASS (lock passed
+in each; onilck's spec check 897 s, its five faults 715 s after it; 672 tests; every value of
+spec/values.csv the same as in the sign-off run of b67f84b). The same work on 11512c7 (the sweep
+then ran 9 of its 32 runs a corner twice) took 25 min 17 s and 118.0 core-minutes; on 4e8b1ec a CI
+run stopped a minute before may have left processes running beside it. Within the 30 minutes on 8
+cores and 160 core-minutes that the project aims at; on a 2-core machine that is about 66 minutes
+of both cores. Against the run of 52293c5 (21 min 29 s, 96.4 core-minutes) the model bench's sweep
+(three corners and the kick fault's three reruns) and the logic bench's six drift cases (about 9.5
+core-minutes) added the rest.
 The fault on a model row reruns the model bench at every corner (signoff ran two of its corners at
 once, then the third); a bench's further decks take the cores the machine leaves idle
 (ngspice.deck_pool). The cost of the model bench itself was cut by about 6 % only; the cuts that

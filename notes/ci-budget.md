@@ -603,3 +603,8 @@
 - 11512c7 (b67f84b with docs only): the same way, beside the shared lock: 25 min 17 s, 118.0
   core-minutes (116.4 user + 1.6 sys), exit 0, all three SIGNOFF PASS, lock passed; spec 822 s,
   faults 587 s; 671 tests; every value of spec/values.csv the same as b67f84b's.
+- 4e8b1ec (the model bench's sweep without its 9 repeated runs a corner, headers; 672 tests): the
+  same way, beside the shared lock: 28 min 51 s, 131.6 core-minutes (129.8 user + 1.7 sys), exit 0,
+  all three SIGNOFF PASS, lock passed; spec 897 s, faults 715 s; every value of spec/values.csv the
+  same as b67f84b's. A CI run on 4d17b83 was stopped a minute before it started (a failing test),
+  and processes of it may have run beside this one; the cause of the longer time was not traced.
