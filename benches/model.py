@@ -435,6 +435,9 @@ def given_part(run: Run, given: tuple[int, int, int, int | None]) -> tuple[m.Par
 def main() -> int:
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--corner", default="typical", help="outside signoff: the corner file's name")
+    parser.add_argument("--vdd", type=float, default=None,
+                        help="outside signoff: the corner file's devices and passives at this supply "
+                             "(build/run/CORNER-VDDv/; the logic bench's cases at a supply end read it)")
     parser.add_argument("--loop", action="store_true",
                         help="go on to the corner's transistor loop deck and the comparison (the loop bench)")
     parser.add_argument("--loop-relock", action="store_true",
@@ -458,7 +461,11 @@ def main() -> int:
         given = None if args.codes is None else given_codes(args.codes)
     except ValueError as error:
         parser.error(str(error))
+    if args.vdd is not None and os.environ.get("SIGNOFF_HEADER"):
+        parser.error("under signoff the supply is the run's own")
     run = Run.from_env(args.corner)
+    if args.vdd is not None:
+        run = run.at(vdd=args.vdd, folder=run.folder.with_name(f"{run.folder.name}-{args.vdd:g}v"))
     if args.loop_relock and not os.environ.get("SIGNOFF_HEADER"):
         # its own folder: the loop bench's presets and decks are measured again, not taken over
         run = dataclasses.replace(run, folder=run.folder.with_name(run.folder.name + "-relock"))

@@ -98,6 +98,36 @@ def header_sets(header: Path, name: str) -> bool:
     return bool(pattern.search(text))
 
 
+_TEMP_LINE = re.compile(r"(?m)^\.temp\s+\S+\s*$")
+_VDD_LINE = re.compile(r"(?m)^\.param\s+vdd\s*=\s*\S+\s*$")
+
+
+def header_at(base: Path, folder: Path, temp: float | None = None, vdd: float | None = None,
+              name: str | None = None) -> Path:
+    """A copy of the corner header `base` (benches/corners/CORNER.spice, or signoff's
+    $SIGNOFF_HEADER) with its one .temp line set to temp and its one .param vdd line to vdd, where
+    given (every other line, a coil_q parameter or a seed among them, as the base holds it), written
+    into folder as NAME.spice (default: the base's name with the point's temperature and supply).
+    SimulationFailed when the base does not hold exactly one line of each it must replace, or the
+    point is no supply and temperature."""
+    text = Path(base).read_text()
+    for value, pattern, what in ((temp, _TEMP_LINE, ".temp"), (vdd, _VDD_LINE, ".param vdd")):
+        if value is not None and len(pattern.findall(text)) != 1:
+            raise SimulationFailed(f"{Path(base).name} does not hold exactly one {what} line")
+    if temp is not None and not -60 <= temp <= 200 or vdd is not None and not 0.5 < vdd < 2.0:
+        raise SimulationFailed(f"vdd {vdd!r} V, temp {temp!r} C: not a supply and temperature point")
+    if temp is not None:
+        text = _TEMP_LINE.sub(f".temp {temp:g}", text)
+    if vdd is not None:
+        text = _VDD_LINE.sub(f".param vdd={vdd:g}", text)
+    if name is None:
+        name = Path(base).stem + ("" if temp is None else f"_{temp:g}c") + ("" if vdd is None else f"_{vdd:g}v")
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    out = Path(folder) / f"{name}.spice"
+    out.write_text(text)
+    return out
+
+
 CONFIG = ROOT / "signoff" / "onilck.toml"
 
 
@@ -229,6 +259,17 @@ class Run:
         temp = float(re.search(r"(?m)^\.temp (\S+)", text)[1])
         folder = ROOT / "build" / "run" / corner
         return cls(corner, header, None, folder, vdd, temp)
+
+    def at(self, temp: float | None = None, vdd: float | None = None, folder: Path | None = None) -> "Run":
+        """This run at another temperature and/or supply: its header copied with them (header_at)
+        into the new run's folder (default: tTEMP_VDDv in this run's folder), the same cells, and
+        the corner's name saying where it runs."""
+        t = self.temp if temp is None else float(temp)
+        v = self.vdd if vdd is None else float(vdd)
+        folder = (self.folder / f"t{t:g}_{v:g}v" if folder is None else Path(folder)).resolve()
+        header = header_at(self.header, folder, temp, vdd, name=f"header_t{t:g}_{v:g}v")
+        return dataclasses.replace(self, corner=f"{self.corner} at {t:g} C, {v:g} V", header=header,
+                                   folder=folder, vdd=v, temp=t)
 
     def includes(self, levels: list[str] = LEVELS, cells: list[str] = CELLS) -> str:
         lines = [f'.include "{self.header}"']

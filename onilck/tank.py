@@ -62,6 +62,9 @@ TSTOP_NS = 11.0   # the length other callers of point() get by default (17 cross
 KICK_LIMITS_MV = (5.0, 100.0)
 AMPLITUDE_TOL = 0.03  # a sweep run starting further than this from its end amplitude is run again,
 VBN_TOL_V = 1e-3      # or whose bias ends further than this from where it started
+HOLD_F = 10e-9        # deck(vtune_hold_ns): the hold's capacitor (3300 times the DAC's filter),
+HOLD_OHM = 10.0       # its resistance to vtune,
+HOLD_RELEASE_NS = 2.0  # and the time constant of its release (8 tank cycles)
 
 
 def _bits(prefix: str, code: int, width: int) -> list[str]:
@@ -108,7 +111,8 @@ def _tail_v(tail_v: float) -> str:
 def deck(bank: int, dac: int, tstop_ns: float = TSTOP_NS, step_ps: float = STEP_PS,
          settle: int | None = None, cycles: int | None = None, kick_mv: float = KICK_MV,
          period_max_ns: float | None = None, source_stepping: bool = False,
-         tail_v: float | None = None, vtune_ic: float | None = None) -> str:
+         tail_v: float | None = None, vtune_ic: float | None = None,
+         vtune_hold_ns: float | None = None, divider_ic: bool = False) -> str:
     """The deck body for one (bank, DAC) point; prints fghz (over cycles whole cycles after settle),
     t_first_ns (the first rising differential zero crossing), swing_se_v (single-ended peak) and
     idd_ma (mean supply current of tank, bias and DAC).
@@ -129,7 +133,19 @@ def deck(bank: int, dac: int, tstop_ns: float = TSTOP_NS, step_ps: float = STEP_
     the same solution (within 12 uV at bank 32, DAC 0, typical) in 125 iterations instead of 628.
     vtune_ic: vtune is held there while the operating point is found (in place of the DAC's own
     output), so that the charge the tank's start pumps into it (some mV, which the DAC's filter
-    takes about 100 ns to let go of) can be taken off in advance."""
+    takes about 100 ns to let go of) can be taken off in advance. vtune_hold_ns: vtune is tied
+    through HOLD_OHM to a HOLD_F capacitor, which the operating point charges to the DAC's own
+    output, until that time, and let go with a time constant of HOLD_RELEASE_NS after it: the
+    charge that the tank's start pumps into vtune while its swing and bias settle (up to some
+    20 mV, which the DAC's filter, 33 ns, takes about 100 ns to let go of) goes into the capacitor,
+    and the release is slow beside a cycle, so that it leaves no step at vtune. From a release at
+    12 ns, the window from 24 to 36 ns reads frequencies that stand within 0.003 % of each other's
+    ratios in 300 ns runs (fast, 1.14 V, bank 34, four codes at 0 and 100 C; notes/
+    drift-budget-supply.md). divider_ic: the divide-by-2's internal node x (xd2.x) is held at 0
+    while the operating point is found as well: with ss devices at 1.26 V and 0 C the operating
+    point is not found otherwise (gmin and source stepping fail, and ngspice's transient operating
+    point runs for minutes: bank 32, DAC 96), the TSPC stage's loop at an undecided level with its
+    clock from the buffer near its threshold; the divider is a load here and starts from one state."""
     settle = PLAIN_SETTLE if settle is None else settle
     cycles = PLAIN_CYCLES if cycles is None else cycles
     kick = _kick_v(kick_mv)
@@ -140,8 +156,21 @@ def deck(bank: int, dac: int, tstop_ns: float = TSTOP_NS, step_ps: float = STEP_
         if not 0 <= vtune_ic < 2.0:
             raise ValueError(f"a vtune preset of {vtune_ic!r} V")
         ic += f" v(vtune)={vtune_ic:.6g}"
+    if divider_ic:
+        ic += " v(xd2.x)=0"
+    hold = []
+    if vtune_hold_ns is not None:
+        if not 0 < vtune_hold_ns < tstop_ns:
+            raise ValueError(f"a vtune hold of {vtune_hold_ns!r} ns in a {tstop_ns!r} ns run")
+        hold = ["* vtune held at the DAC's output while the tank's start settles, then let go slowly",
+                f"Chold vhold 0 {HOLD_F!r}",
+                "* a DC path that keeps vhold defined when the operating point steps the sources",
+                "Rhold vhold vtune 1e9",
+                f"Bhold vtune vhold i = (v(vtune)-v(vhold))/{HOLD_OHM!r}"
+                f"*exp(-max(time-{vtune_hold_ns:.6g}n,0)/{HOLD_RELEASE_NS:.6g}n)"]
     lines = [
         *_circuit(dac, _bits("bk", bank, 6)),
+        *hold,
         ic,
         ".options method=trap" + (" noopiter gminsteps=0" if source_stepping else ""),
         f".tran {step_ps}p {tstop_ns}n 0 {step_ps}p",

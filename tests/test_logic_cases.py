@@ -88,6 +88,23 @@ def test_unknown_corner_and_bad_scale_fail(tmp_path):
     assert logic_cases.main(["--run", str(run), "--cases", str(cases)]) != 0   # no case files
 
 
+def test_a_case_at_a_supply_takes_that_run_and_says_so(tmp_path):
+    run, cases = _setup(tmp_path)
+    p = dict(json.loads(CASE.read_text())["params"], pull=ONE_ZERO, z0_s=7e-12, corner="fast at 0 C, 1.14 V")
+    (run / "fast-1.14v").mkdir()
+    (run / "fast-1.14v" / "model_params.json").write_text(json.dumps({"params": p, "record": {}}))
+    base = json.loads(CASE.read_text())
+    (cases / "logic_low_supply.json").write_text(json.dumps(dict(base, params_from="fast", vdd=1.14)))
+    assert logic_cases.main(["--run", str(run), "--cases", str(cases)]) == 0
+    got = json.loads((cases / "logic_low_supply.json").read_text())
+    assert got["params"]["z0_s"] == 7e-12                                   # not the fast corner's 3e-12
+    assert "--corner fast --vdd 1.14" in got["source"] and "at 1.14 V" in got["source"]
+    # a supply with no run, or no supply, fails with nothing written
+    for vdd in (1.26, "1.14", True, 12):
+        (cases / "logic_low_supply.json").write_text(json.dumps(dict(base, params_from="fast", vdd=vdd)))
+        assert logic_cases.main(["--run", str(run), "--cases", str(cases)]) != 0
+
+
 def test_landing_scale_places_the_target_inside_a_bank_step():
     from onilck import model
     params = json.loads(CASE.read_text())["params"]

@@ -1,5 +1,5 @@
-"""tools/temperature_drift.py: the drift figures from three frequencies, and the corner header with its
-temperature replaced; missing or garbled input fails."""
+"""tools/temperature_drift.py: the drift figures from three frequencies and the budget from stated
+curves; missing or garbled input fails (the corner header at a temperature: tests/test_drift.py)."""
 
 import sys
 from pathlib import Path
@@ -11,7 +11,6 @@ sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(0, str(ROOT))
 
 import temperature_drift as td  # noqa: E402  (tools/temperature_drift.py)
-from onilck.ngspice import SimulationFailed  # noqa: E402
 
 
 def test_drift_known_answer_and_sign():
@@ -31,20 +30,6 @@ def test_drift_missing_or_bad():
         td.drift({0.0: 2.0, 100.0: 1.99})
     with pytest.raises(ValueError):
         td.drift({0.0: 2.0, 27.0: 0.0, 100.0: 1.99})
-
-
-def test_header_temperature_replaced(tmp_path):
-    base = tmp_path / "corner.spice"
-    base.write_text(".lib x mos_tt\n.temp 27\n.param vdd=1.2\n")
-    out = td.header_at(base, 100.0, tmp_path / "out")
-    text = out.read_text()
-    assert ".temp 100\n" in text and ".temp 27" not in text and ".param vdd=1.2" in text
-    base.write_text(".lib x mos_tt\n.param vdd=1.2\n")          # no .temp line
-    with pytest.raises(SimulationFailed):
-        td.header_at(base, 0.0, tmp_path / "out")
-    base.write_text(".temp 27\n.temp 50\n")                      # two
-    with pytest.raises(SimulationFailed):
-        td.header_at(base, 0.0, tmp_path / "out")
 
 
 def line(f96, per_code, codes=td.BUDGET_CODES):
@@ -73,14 +58,18 @@ def test_budget_known_answer():
     assert got["need_up_pct"] == pytest.approx(100 * (1 / 0.99 - 1))          # 1.0101 %
     assert got["room_up_pct"] == pytest.approx(100 * 31 * 4e-4)               # 96 to 127: 1.24 %
     assert got["room_up_126_pct"] == pytest.approx(100 * 30 * 4e-4)
-    assert got["margin_up_126_pct"] == pytest.approx(1.2 - 100 * (1 / 0.99 - 1))
+    # the margin: code 126 at 100 C against the calibration at 96 at 0 C (onilck.drift's definition)
+    assert got["margin_up_126_pct"] == pytest.approx(100 * ((1 + 30 * 4e-4) * 0.99 - 1))
     # the lowest landing: a step and 1/256 below the search's code
     low = 96 + (1 / ((1 + 1 / 256) * 1.006) - 1) / 4e-4
     assert got["low_code"] == pytest.approx(low)
     assert got["need_down_pct"] == pytest.approx(1.0)                         # 1 - 0.99
     f_low = 1 + 4e-4 * (low - 96)
     assert got["room_down_1_pct"] == pytest.approx(100 * (1 - (1 + 4e-4 * (1 - 96)) / f_low))
-    assert got["margin_down_1_pct"] == pytest.approx(got["room_down_1_pct"] - 1.0)
+    # code 1 at 0 C against the target the lowest landing holds at 100 C, f(L, 100 C)
+    f1_cold = 2.0e9 * (1 + 4e-4 * (1 - 96))
+    target = hot[96] / 1.006 / (1 + 1 / 256)
+    assert got["margin_down_1_pct"] == pytest.approx(100 * (1 - f1_cold / target))
     assert got["drift_hi_pct"] == pytest.approx(got["drift_lo_pct"])
 
 

@@ -46,6 +46,7 @@ from onilck.measure import pull as mpull  # noqa: E402
 from onilck.measure import varactor as mvar  # noqa: E402
 from onilck import raw  # noqa: E402
 from onilck.ngspice import Run, SimulationFailed  # noqa: E402
+from onilck.ngspice import header_at as ngspice_header_at  # noqa: E402
 
 VDDS = (1.14, 1.2, 1.26)
 TEMPS = (0.0, 27.0, 60.0, 100.0)
@@ -54,20 +55,8 @@ BASE = ROOT / "benches" / "corners" / "typical.spice"
 
 def header_at(base: Path, vdd: float, temp: float, folder: Path) -> Path:
     """A copy of the corner header `base` with its one .temp line and its one .param vdd line
-    replaced (every other line, a coil_q parameter or a seed among them, as the base holds it),
-    written into folder. SimulationFailed if the base does not hold exactly one of each."""
-    text = base.read_text()
-    for pattern, what in ((r"(?m)^\.temp\s+\S+\s*$", ".temp"), (r"(?m)^\.param\s+vdd\s*=\s*\S+\s*$", ".param vdd")):
-        if len(re.findall(pattern, text)) != 1:
-            raise SimulationFailed(f"{base.name} does not hold exactly one {what} line")
-    if not (0.5 < vdd < 2.0 and -60 <= temp <= 200):
-        raise SimulationFailed(f"vdd {vdd!r} V, temp {temp!r} C: not a supply and temperature point")
-    text = re.sub(r"(?m)^\.temp\s+\S+\s*$", f".temp {temp:g}", text)
-    text = re.sub(r"(?m)^\.param\s+vdd\s*=\s*\S+\s*$", f".param vdd={vdd:g}", text)
-    folder.mkdir(parents=True, exist_ok=True)
-    out = folder / f"typical_{tag(vdd, temp)}.spice"
-    out.write_text(text)
-    return out
+    replaced (onilck.ngspice.header_at), written into folder as typical_TAG.spice."""
+    return ngspice_header_at(base, folder, temp=temp, vdd=vdd, name=f"typical_{tag(vdd, temp)}")
 
 
 def tag(vdd: float, temp: float) -> str:

@@ -1,22 +1,23 @@
 """The free-running frequency's change over the temperature range, at fixed codes, and the DAC's room
 for it after the bank search: the drift that the drift tracker must follow after calibration.
 
-A corner's devices and supply (benches/corners/CORNER.spice) with its .temp replaced by each
-temperature; the tank deck of onilck.tank (the tank with its loads, bank_inj and inj_pair
-extracted, the DAC and the bias as transistors) at the codes given, 40 cycles settled and 40
-measured, THREADS runs at once, one thread each. Two modes:
+A corner's devices and passives (benches/corners/CORNER.spice) at its supply or at --vdd, with its
+.temp replaced by each temperature (onilck.ngspice.header_at); each point one run of onilck.drift's
+deck (the tank with its loads, bank_inj and inj_pair extracted, the DAC and the bias as transistors,
+vtune held while the start settles: onilck/drift.py), THREADS runs at once, one thread each. Two
+modes:
 
-    python3 tools/temperature_drift.py [--corner typical] [--bank 34] [--dac 82]   (make temperature)
+    python3 tools/temperature_drift.py [--corner typical] [--vdd V] [--bank 34] [--dac 82]   (make temperature)
 
 prints, one a line, f_0c_ghz, f_27c_ghz, f_100c_ghz (the free-running frequency at 0, 27 and 100 C),
 drift_pct (100 (f(100 C) - f(0 C)) / f(27 C)) and drift_max_pct (the larger of |f(0 C) - f(27 C)|
 and |f(100 C) - f(27 C)|, over f(27 C));
 
-    python3 tools/temperature_drift.py --budget --corner C --bank B [--search-dac 96] [--json FILE]
+    python3 tools/temperature_drift.py --budget --corner C [--vdd V] --bank B [--search-dac 96] [--json FILE]
 
 measures bank B over BUDGET_CODES and bank B + 1 at the search's code S (SEARCH_DAC, read from
 rtl/ctrl_seq.sv unless given), each at 0 and 100 C, and prints the budget of rtl/bank_search.sv's
-header (budget(), with the frequency between measured codes interpolated linearly):
+header for bank B (budget(), with the frequency between measured codes interpolated linearly):
 
 - heating: calibrated at 0 C at the highest landing (bank B at the target at code S), heated to
   100 C: need_up_pct = 100 (f(B, S, 0 C) / f(B, S, 100 C) - 1), the raise the DAC must give at
@@ -26,54 +27,38 @@ header (budget(), with the frequency between measured codes interpolated linearl
   at L, f(B, L, 100 C) = f(B, S, 100 C) / ((1 + 1/256)(1 + step)); cooled to 0 C: need_down_pct =
   100 (1 - f(B, L, 100 C) / f(B, L, 0 C)), the fall the DAC must give at 0 C; room_down_pct and
   room_down_1_pct = 100 (1 - f(B, 0 or 1, 0 C) / f(B, L, 0 C));
-- the margins (room less need, to 126 and to 1: lock_detect's rail rule reads the dithered code,
-  which touches 127 from above 126 and 0 from below 1) and drift_hi_pct, drift_lo_pct (the fall
-  from 0 to 100 C at S and at L, in % of f at 100 C).
+- the margins to 126 and to 1 (lock_detect's rail rule reads the dithered code, which touches 127
+  from above 126 and 0 from below 1), as onilck.drift defines them (% of the target; the drift
+  bench's margin_up_pct and margin_down_pct at this bank): margin_up_126_pct = 100 (f(B, 126,
+  100 C) / f(B, S, 0 C) - 1), margin_down_1_pct = 100 (1 - f(B, 1, 0 C) / f(B, L, 100 C)); and
+  drift_hi_pct, drift_lo_pct (the fall from 0 to 100 C at S and at L, in % of f at 100 C).
 
-Runs in build/run/temperature/ (--budget: build/run/temperature-CORNER-bB/, where budget.json holds
-every frequency and figure: the logic bench's drift cases are written from it, tools/logic_cases.py);
-any failed run exits non-zero.
+Runs in build/run/temperature/ (--budget: build/run/temperature-CORNER-bB-VDDv/, where budget.json
+holds every frequency and figure: the logic bench's drift cases are written from it,
+tools/logic_cases.py); any failed run exits non-zero.
 """
 
 from __future__ import annotations
 
 import argparse
-import concurrent.futures
-import dataclasses
 import json
-import re
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from onilck import tank  # noqa: E402
+from onilck import drift as mdrift  # noqa: E402
 from onilck.ngspice import Run, SimulationFailed  # noqa: E402
 from onilck.params import search_dac  # noqa: E402
 
 TEMPS_C = (0.0, 27.0, 100.0)
 ENDS_C = (0.0, 100.0)
-SETTLE = 40
-CYCLES = 40
-TSTOP_NS = 45.0      # 81 cycles at 1.8 GHz with 0 ns to spare: the codes are near 2 GHz
-STEP_PS = 2.5
 THREADS = 3
-WINDOW = 256         # the bank search's longest count window (rtl/bank_search.sv): the 1/256 drop
+WINDOW = mdrift.WINDOW   # the bank search's longest count window (rtl/bank_search.sv): the 1/256 drop
 # the codes of --budget: the ends, the rail rule's codes, and every 4 codes over the lowest
 # landings (a step and 1/256 of f below S, about 24 codes at the varactor's steepest) and S
 BUDGET_CODES = (0, 1, 48, 52, 56, 60, 64, 68, 72, 76, 80, 84, 88, 92, 96, 100, 126, 127)
-
-
-def header_at(base: Path, temp_c: float, folder: Path) -> Path:
-    """A copy of the corner header `base` with its .temp line set to temp_c, written into folder."""
-    text = base.read_text()
-    if len(re.findall(r"(?m)^\.temp\s+\S+\s*$", text)) != 1:
-        raise SimulationFailed(f"{base.name} does not hold exactly one .temp line")
-    folder.mkdir(parents=True, exist_ok=True)
-    out = folder / f"{base.stem}_{temp_c:g}c.spice"
-    out.write_text(re.sub(r"(?m)^\.temp\s+\S+\s*$", f".temp {temp_c:g}", text))
-    return out
 
 
 def drift(freqs: dict[float, float]) -> dict[str, float]:
@@ -140,26 +125,22 @@ def budget(cold: dict[int, float], hot: dict[int, float], next_hot: float, s: in
         "room_down_pct": 100 * (1 - f_at(cold, 0) / f_low_cold),
         "room_down_1_pct": 100 * (1 - f_at(cold, 1) / f_low_cold),
     }
-    out["margin_up_126_pct"] = out["room_up_126_pct"] - out["need_up_pct"]
-    out["margin_down_1_pct"] = out["room_down_1_pct"] - out["need_down_pct"]
+    out["margin_up_126_pct"] = mdrift.margin_up_pct(f_at(hot, 126), f_at(cold, s))
+    out["margin_down_1_pct"] = mdrift.margin_down_pct(f_at(cold, 1), next_hot, window)
     return out
 
 
-def measure(corner: str, points: list[tuple[float, int, int]], folder: Path, threads: int) -> dict:
-    """{(temp_c, bank, dac): f in Hz} of the tank at each point, at the corner's devices and supply."""
+def measure(corner: str, points: list[tuple[float, int, int]], folder: Path, threads: int,
+            vdd: float | None = None) -> dict:
+    """{(temp_c, bank, dac): f in Hz} of the tank at each point, at the corner's devices and supply
+    (or at vdd where given): onilck.drift's runs, in folder/tTEMP_VDDv."""
     base = Run.here(corner)
+    temps = sorted({float(p[0]) for p in points})
     # each temperature's header written once, before the runs that read it start
-    headers = {t: header_at(base.header, t, folder) for t in sorted({p[0] for p in points})}
-
-    def one(point):
-        temp_c, bank, dac = point
-        run = dataclasses.replace(base, header=headers[temp_c], temp=temp_c,
-                                  corner=f"{corner} at {temp_c:g} C", folder=folder / f"t{temp_c:g}")
-        found = tank.point(run, bank, dac, tstop_ns=TSTOP_NS, step_ps=STEP_PS, settle=SETTLE, cycles=CYCLES)
-        return point, found["fghz"] * 1e9
-
-    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, threads)) as pool:
-        return dict(pool.map(one, points))
+    runs = {t: base.at(temp=t, vdd=vdd, folder=folder / f"t{t:g}_{vdd or base.vdd:g}v") for t in temps}
+    freqs = mdrift.Frequencies(base, runs)
+    freqs.many(points, threads)
+    return {(float(t), int(b), int(c)): freqs(t, b, c) for t, b, c in points}
 
 
 def main() -> int:
@@ -170,12 +151,13 @@ def main() -> int:
     parser.add_argument("--budget", action="store_true", help="the DAC's room for the drift (the docstring)")
     parser.add_argument("--search-dac", type=int, default=None, help="with --budget: the search's code (default SEARCH_DAC)")
     parser.add_argument("--json", type=Path, default=None, help="with --budget: every frequency and figure")
+    parser.add_argument("--vdd", type=float, default=None, help="the supply (default: the corner's own)")
     parser.add_argument("--threads", type=int, default=THREADS)
     args = parser.parse_args()
     try:
         if not args.budget:
             folder = ROOT / "build" / "run" / "temperature"
-            freqs = measure(args.corner, [(t, args.bank, args.dac) for t in TEMPS_C], folder, args.threads)
+            freqs = measure(args.corner, [(t, args.bank, args.dac) for t in TEMPS_C], folder, args.threads, args.vdd)
             by_t = {t: freqs[(t, args.bank, args.dac)] / 1e9 for t in TEMPS_C}
             figures = drift(by_t)
             print(f"bank = {args.bank}\ndac = {args.dac}")
@@ -183,15 +165,16 @@ def main() -> int:
                 print(f"f_{t:g}c_ghz = {by_t[t]:.6f}")
         else:
             s = search_dac() if args.search_dac is None else args.search_dac
-            folder = ROOT / "build" / "run" / f"temperature-{args.corner}-b{args.bank}"
+            vdd = Run.here(args.corner).vdd if args.vdd is None else args.vdd
+            folder = ROOT / "build" / "run" / f"temperature-{args.corner}-b{args.bank}-{vdd:g}v"
             codes = sorted(set(BUDGET_CODES) | {s})
             points = [(t, args.bank, c) for t in ENDS_C for c in codes] + [(t, args.bank + 1, s) for t in ENDS_C]
-            freqs = measure(args.corner, points, folder, args.threads)
+            freqs = measure(args.corner, points, folder, args.threads, vdd)
             cold = {c: freqs[(0.0, args.bank, c)] for c in codes}
             hot = {c: freqs[(100.0, args.bank, c)] for c in codes}
             figures = budget(cold, hot, freqs[(100.0, args.bank + 1, s)], s)
-            print(f"corner = {args.corner}\nbank = {args.bank}\nsearch_dac = {s}")
-            text = json.dumps({"corner": args.corner, "bank": args.bank, "search_dac": s,
+            print(f"corner = {args.corner}\nvdd = {vdd:g}\nbank = {args.bank}\nsearch_dac = {s}")
+            text = json.dumps({"corner": args.corner, "vdd": vdd, "bank": args.bank, "search_dac": s,
                                "f_hz": [[t, b, c, f] for (t, b, c), f in sorted(freqs.items())],
                                "figures": figures}, indent=1)
             (folder / "budget.json").write_text(text)      # what tools/logic_cases.py's drift cases read
