@@ -31,7 +31,10 @@ from onilck import drift  # noqa: E402
 from onilck.ngspice import Run, SimulationFailed  # noqa: E402
 from onilck.params import search_dac, MeasurementFailed  # noqa: E402
 
-START_BANK = 32
+# the heating walk's first bank (the cooling walk's follows from where it ends): a guess only, by
+# the devices (about where each corner's search lands), which sets how many runs the walk takes
+START_BANK = {"tt": 30, "ss": 26, "ff": 34}
+CORNER_PROCESS = {"typical": "tt", "slow": "ss", "fast": "ff"}
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -56,7 +59,8 @@ def main(argv: list[str] | None = None) -> int:
         s = search_dac() if args.search_dac is None else args.search_dac
         freqs = drift.Frequencies(run)
         width = drift.deck_pool() if under_signoff else args.threads
-        figures = drift.budget(freqs, s, START_BANK, freqs.many, width)
+        process = os.environ.get("SIGNOFF_PROCESS") if under_signoff else CORNER_PROCESS.get(args.corner or "typical")
+        figures = drift.budget(freqs, s, START_BANK.get(process, 32), freqs.many, width)
         with open(run.folder / "drift_points.csv", "w", newline="") as out:
             table = csv.writer(out)
             table.writerow(("temp_c", "bank", "dac", "f_ghz"))

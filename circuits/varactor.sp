@@ -15,10 +15,13 @@
 * highest landing needs the drift at code 96 above it at 100 C, one at 100 C at the lowest landing
 * the drift there below it at 0 C. The span grows with W, and so does the varactor's own share of
 * the drift (its C-V moves with Vth), beside the rest of the tank's, about 0.7 % of f at typical at
-* the flat codes. At this size the least margins are +0.041 % upward (typical, bank 30, to code
-* 126) and +0.289 % downward (fast, to code 1) at the three corners (python3
-* tools/temperature_drift.py --budget --corner C --bank B, transistors with the drawn cells
-* extracted, on the tree of 67aa7d2 with this size; the sizes tried: notes/tank-temperature-budget.md).
+* the flat codes. At this size, with typical, slow and fast devices at 1.14 and 1.26 V (the drift
+* bench's rows drift_room_heating and drift_room_cooling, transistors with the drawn cells
+* extracted; python3 benches/drift.py --corner C --vdd V on the tree of 32da6cb), cooling holds at
+* all six with +0.248 % of 16 f_ref at least (fast, 1.26 V, to code 1) and heating at five with
+* +0.008 % at least (typical, 1.14 V, to code 126); heating with fast devices at 1.14 V is short:
+* code 126 falls 0.064 % below 16 f_ref (bank 34). The sizes tried: notes/tank-temperature-budget.md;
+* the supply's ends and the search codes tried: notes/drift-budget-supply.md.
 * A larger W moves f by more a DAC LSB, and the transistor loop's wander with the DAC's dither:
 * 2.64 / 2.08 / 2.33 ps at typical / slow / fast at this size, against the 3 ps of lock_typical and
 * lock_corners (the sign-off run of b67f84b).

@@ -18,7 +18,9 @@ samples), but for the rows of PER_CORNER, whose figure is one start phase a corn
 of the model bench's seed 1, and the worst over landings, each at seed 1): those give each
 corner's value and what it is, and no min or max, which the datasheet keeps for a worst over
 start phases (the row cold_start_phases, whose column says so); the verdict is signoff's item for the row, copied, with the pending reason's first words
-where the row is open; a stretch row, which has no item, shows signoff's status from table.md. It
+where the row is open; a stretch row, which has no item, shows signoff's status from table.md; a
+row with an `at` (several supplies at each corner) gives each corner's value at each supply, its
+min and max over them all, and no typ. It
 judges nothing itself. A missing file, a missing column, a value that is not a number, or a binding
 row that the run gave no verdict fails (exit 1) with the datasheet unchanged.
 
@@ -151,7 +153,7 @@ def source(bench: str, drawn: set[str], netlists: set[str], figure: str = "") ->
     if bench == "model":
         return (f"model (parameters from transistor runs, {named} extracted)" if drawn
                 else "model (parameters from schematic transistor runs)")
-    if bench in ("tuning", "loop", "buffer"):
+    if bench in ("tuning", "loop", "buffer", "drift"):
         return (f"transistors, {named} extracted (other blocks schematic)" if drawn
                 else "transistors, schematic (estimated wire loads)")
     if bench == "pd":
@@ -227,6 +229,12 @@ def rows_for(name: str, folder: Path, limits: Path, config: Path) -> tuple[str, 
             by = {w.split()[0]: v for w, v, _ in got}
             lo = hi = None
             measured = ", ".join(f"{c} {number(by[c])}" for c in where) + f": {PER_CORNER[row['name']]}"
+        elif row.get("at") and got:
+            # a row at several supplies (its `at`): each corner's value at each, no typ (typical
+            # has one a supply); min and max over them all
+            typ = None
+            shown = sorted(got, key=lambda g: (corners.index(g[0].split()[0]) if g[0].split()[0] in corners else 99, g[0]))
+            measured = ", ".join(f"{w.replace('vdd=', '')} V {number(v)}" for w, v, _ in shown)
         elif row["name"] in WHAT and got:
             measured += f": {WHAT[row['name']]}"
         out.append([f"{name}: {row['name']}", f"`{row['figure']}`", f"{limit_text(row)} {row.get('unit', '')}".strip(),

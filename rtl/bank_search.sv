@@ -21,8 +21,8 @@
 // over twice the window (a trial n counts off is 2 n off there), up to the longest, 2^WMAX = 256
 // cycles, where it drops the bit. Why drop: a dropped trial within 1/256 above the target takes at
 // most 1/256 from the DAC's downward room; a kept one up to 1/256 below would take it from the
-// upward room, which at slow is 0.066 % beyond the drift's need (below). To tell 1/1024 would take
-// 1024-cycle counts (8.2 us of a cold start limited to 20 us).
+// upward room, which with fast devices at 1.14 V is already short of the drift's need (below). To
+// tell 1/1024 would take 1024-cycle counts (8.2 us of a cold start limited to 20 us).
 //
 // Windows: 32 cycles for bits 5 and 4 and 64 for bits 3 and 2, whose trials mostly lie several
 // codes from the target (a 32-cycle count tells 3 % of f, about five codes; a closer trial is
@@ -48,26 +48,40 @@
 // free-running frequency falls with temperature at fixed codes, by different amounts at different
 // codes (the varactor's C-V moves with Vth). A calibration at 0 C at the highest landing needs, at
 // 100 C, the DAC to raise f by the drift at SEARCH_DAC; one at 100 C at the lowest landing needs, at
-// 0 C, the DAC to lower f by the drift at that landing. Transistor figures (python3
-// tools/temperature_drift.py --budget --corner C --bank B: the tank with bank_inj and inj_pair
-// extracted and the DAC, bias and loads as transistors, at the corner's devices and supply at 0 and
-// 100 C; the tree of 67aa7d2 with the varactor at W 84u; % of f; margins to codes 126 and 1, and in
-// brackets to 127 and 0):
-//                  step   drift at 96  up room  margin          lowest  drift  down room  margin
-//   typical b30    0.557  1.163        1.204    +0.041 (+0.072)  75.1   0.954  1.521      +0.576 (+0.579)
-//   typical b32    0.549  1.113        1.212    +0.099 (+0.129)  75.6   0.896  1.490      +0.601 (+0.604)
-//   slow b26       0.644  0.757        0.942    +0.185 (+0.190)  76.0   0.487  1.887      +1.402 (+1.405)
-//   fast b34       0.488  1.202        1.252    +0.050 (+0.090)  74.3   0.993  1.273      +0.289 (+0.292)
-// The rail is the tracker's integrator at an end (drift_track's at_end: code 127 with its whole
-// fraction, or 0), so the DAC can sit at 127; the margins to 126 and 1 leave its sigma-delta a code.
-// The upward side is the thin one: the room above 96 and the drift at 96 both grow with the
-// varactor's size (circuits/varactor.sp). Downward it spends the step and the 1/256 a dropped
-// trial may leave. Closed loop (the logic bench's cases ramp_heating_drift_CORNER and
-// ramp_cooling_drift_CORNER: from preset codes at the two landings of bank 30 / 26 / 34, each code's
+// 0 C, the DAC to lower f by the drift at that landing. Both must hold at every crossing of the
+// supply and temperature ranges. The drift bench (benches/drift.py, onilck/drift.py; the rows
+// drift_room_heating and drift_room_cooling at 1.14 and 1.26 V: transistors, the tank with bank_inj
+// and inj_pair extracted and the DAC, bias and loads, each corner's devices and passives at 0 and
+// 100 C; python3 benches/drift.py --corner C --vdd V on the tree of 32da6cb) finds the banks the
+// search lands on at each end and gives each landing's margin in % of 16 f_ref, to codes 126 and 1,
+// the worst of the two landings either side of the corner's chip:
+//                      banks 0 C / 100 C   heating   cooling
+//   typical, 1.14 V    31 / 28             +0.008    +0.617
+//   typical, 1.26 V    30 / 28             +0.137    +0.501
+//   slow, 1.14 V       27 / 26             +0.210    +1.382
+//   slow, 1.26 V       27 / 25             +0.275    +1.068
+//   fast, 1.14 V       34 / 32             -0.064    +0.316
+//   fast, 1.26 V       34 / 31             +0.077    +0.248
+// Heating with fast devices at 1.14 V is short: after a calibration at 0 C at the highest landing
+// code 126 falls 0.064 % below 16 f_ref at 100 C, the tracker rails and the sequencer searches
+// again on the hot die (the row drift_room_heating, pending). The fall of f from 0 to 100 C at code
+// 96 is 1.16 / 0.76 / 1.20 % at typical 1.2 V / slow 1.14 V / fast 1.26 V (python3
+// tools/temperature_drift.py --budget at banks 30, 26 and 34 on the tree of 67aa7d2) and 1.30 % at
+// fast 1.14 V (bank 34, on 32da6cb). The rail is the tracker's integrator at an end (drift_track's
+// at_end: code 127 with its whole fraction, or 0), so the DAC can sit at 127; the margins to 126
+// and 1 leave its sigma-delta a code. Lowering SEARCH_DAC moves margin from cooling to heating,
+// about 0.05 % a code at fast; at 92 both sides hold at every crossing (+0.128 % and +0.090 % at
+// least), but the fast corner's search then lands on bank 33 and the loop locks where the DAC's
+// LSB moves f most, and the loop's wander there misses lock_corners (notes/drift-budget-supply.md).
+// Closed loop (the logic bench's cases ramp_heating_drift_CORNER and ramp_cooling_drift_CORNER at
+// each corner's own supply: from preset codes at the two landings of bank 30 / 26 / 34, each code's
 // measured fall over 640000 cycles, python3 benches/logic.py --only ... on the parameters of the
-// model bench runs of that tree): heating held lock within 1.27 / 1.25 / 1.45 ps at typical / slow /
-// fast, the DAC from 95.9 up to 124.1 / 118.0 / 123.9; cooling within 1.47 / 1.41 / 1.21 ps, from
-// 75.0 / 76.0 / 74.3 down to 47.4 / 68.4 / 27.5 (notes/logic-search-dac-temperature.md).
+// model bench runs of 67aa7d2 with the varactor at W 84u): heating held lock within 1.27 / 1.25 /
+// 1.45 ps at typical / slow / fast, the DAC from 95.9 up to 124.1 / 118.0 / 123.9; cooling within
+// 1.47 / 1.41 / 1.21 ps, from 75.0 / 76.0 / 74.3 down to 47.4 / 68.4 / 27.5. ramp_heating_drift_fast_1v14
+// (fast devices at 1.14 V, its parameters and drift measured there) loses lock: the DAC runs from
+// 95.9 to its top and the sequencer searches again, relocking at DAC 77.8 (notes/logic-search-dac-
+// temperature.md).
 //
 // Failure (the target outside the bank's range at SEARCH_DAC): the search ends at code 63 with the
 // tank still fast (fail_low: target below the range), or at code 0 and a final 256-cycle count at

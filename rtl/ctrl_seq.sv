@@ -12,14 +12,16 @@
 //             where that code lies within 1/256 above the target and its 256-cycle count reads 256
 //             (bank_search's header). So the DAC then lowers the frequency by up to a step and
 //             1/256. SEARCH_DAC sets the tracking room left after calibration both ways: the
-//             free-running frequency falls with temperature at fixed codes, 1.16 / 0.76 / 1.20 %
-//             of f from 0 to 100 C at code 96 and 0.95 / 0.49 / 0.99 % at the lowest landing at
-//             typical / slow / fast (transistors, tools/temperature_drift.py --budget), and a
-//             calibration at either end of the range must follow it: up from 96 after a
-//             calibration at 0 C, down from the lowest landing after one at 100 C. The least
-//             margins, counted to codes 126 and 1, are +0.041 % upward (typical) and +0.289 %
-//             downward (fast) (bank_search's header has the table, notes/logic-search-dac-
-//             temperature.md; the varactor's size is set for it, circuits/varactor.sp). BANK_MAX
+//             free-running frequency falls with temperature at fixed codes, and a calibration at
+//             either end of 0 to 100 C must follow it: up from 96 after a calibration at 0 C at
+//             the highest landing, down from the lowest landing after one at 100 C. With typical,
+//             slow and fast devices at 1.14 and 1.26 V (the drift bench, transistors), counted to
+//             codes 126 and 1 in % of 16 f_ref: downward +0.248 % at least (fast, 1.26 V); upward
+//             +0.008 % at least (typical, 1.14 V) but for fast devices at 1.14 V, short by
+//             0.064 %: there a calibration at 0 C at the highest landing rails the tracker at
+//             100 C and the sequencer searches again (bank_search's header has the table,
+//             notes/drift-budget-supply.md; the varactor's size is set for it,
+//             circuits/varactor.sp). BANK_MAX
 //             (4095) cycles without the search's end is a failed calibration (FAIL, FLAGS2[0]):
 //             the longest search, every trial counted again up to 256 cycles, is 2726 cycles
 //   4 PULLIN  injection on, the kick's (kick_st; below, "The two injections"), pol set to ZERO_POL at

@@ -264,3 +264,27 @@ unit = "us"
     assert row[6] == "typical 11.9, slow 10.5, fast 14.4: " + mod.PER_CORNER["cold_start"]
     row = cells(text, "cold_start_phases")
     assert row[3:6] == ["13.2", "13.2", "15.8"] and row[6].endswith(mod.WHAT["cold_start_phases"])
+
+
+def test_a_row_at_several_supplies_gives_each_value_and_no_typ(tmp_path):
+    # the drift bench's rows run at 1.14 and 1.26 V at every corner: each corner's value at each
+    # supply, in the corners' order, min and max over them all, no typ; the worst is the least
+    mod = module()
+    own = """
+[[spec]]
+name = "drift_room_heating"
+figure = "drift.margin_up_pct"
+min = 0
+unit = "%"
+at = {vdd = [1.14, 1.26]}
+"""
+    values = (VALUES + "drift_room_heating,fast vdd=1.26,0.264,%,schematic\n"
+              "drift_room_heating,typical vdd=1.14,0.202,%,schematic\n"
+              "drift_room_heating,fast vdd=1.14,0.128,%,schematic\n"
+              "drift_room_heating,typical vdd=1.26,0.356,%,schematic\n")
+    items = ITEMS + [{"name": "drift_room_heating", "status": "pass", "text": ""}]
+    run = make_run(tmp_path, values=values, items=items, own=own)
+    row = cells(module().table("run", {"demo": run}, root=tmp_path), "drift_room_heating")
+    assert row[2:6] == ["≥ 0 %", "0.128", "—", "0.356"]
+    assert row[6] == "typical 1.14 V 0.202, typical 1.26 V 0.356, fast 1.14 V 0.128, fast 1.26 V 0.264"
+    assert row[8].startswith("transistors")

@@ -183,13 +183,18 @@ written from the final sign-off run (signoff/pending, key datasheet).
   about 17 times over the DAC's range, so the bank search runs with the DAC at code 96, in the
   steep part, and the drift loop's bandwidth is measured at the steepest gain. The free-running
   frequency falls with temperature at fixed codes, 1.16 / 0.76 / 1.20 % of f from 0 to 100 °C at
-  code 96 at typical / slow / fast and 0.95 / 0.49 / 0.99 % at the search's lowest landing
-  (transistors, the drawn cells extracted: tools/temperature_drift.py --budget on the tree of
-  67aa7d2 with this varactor); the varactor (W 84u a side) is sized so that the DAC's room after the
-  search covers it both ways at every corner, a calibration at 0 °C at the highest landing heated
-  to 100 °C with +0.041 % of f to spare (typical; to code 126) and one at 100 °C at the lowest
-  cooled to 0 °C with +0.289 % (fast; to code 1) (rtl/bank_search.sv's budget,
-  notes/logic-search-dac-temperature.md).
+  code 96 at typical 1.2 V / slow 1.14 V / fast 1.26 V (tools/temperature_drift.py --budget on the
+  tree of 67aa7d2 with this varactor) and 1.30 % with fast devices at 1.14 V (the same on 32da6cb);
+  transistors, the drawn cells extracted. The varactor (W 84u a side) is sized for the DAC's room
+  after the search. With typical, slow and fast devices at 1.14 and 1.26 V (the own rows
+  drift_room_heating and drift_room_cooling) a calibration at 100 °C at the lowest landing cooled to
+  0 °C holds with +0.248 % of 16 f_ref at least (fast, 1.26 V; to code 1); one at 0 °C at the
+  highest landing heated to 100 °C holds at five of the six with +0.008 % at least (typical,
+  1.14 V; to code 126) and is short with fast devices at 1.14 V: code 126 falls 0.064 % below
+  16 f_ref (bank 34), the tracker rails and the sequencer searches again on the hot die. Not mended
+  after three attempts: SEARCH_DAC 92 holds both ways at every crossing but moves the fast corner's
+  lock to a code where the loop's wander reads 3.07 ps against 3 (signoff/pending,
+  notes/drift-budget-supply.md).
 - Injection: the specification names a differential NMOS injection pair across the tank. The
   tank's common mode is vdd (the coil's centre tap), so an NMOS across the tank has no gate drive
   at the zero crossing (notes/tank-injection-nmos.md). The injection is a PMOS switch across the
@@ -339,9 +344,11 @@ loss of lock: lock_detect's run of 4095 equal decisions comes in the time-out's 
 which counts as a flip the slip that brings the tank to the held polarity's zero (its lock within
 2500 cycles of the write, at that zero, is checked and met). The logic bench's drift cases ramp
 each code's measured fall over 0 to 100 °C in 5.12 ms from preset codes at the search's highest
-landing (heating) and its lowest (cooling) at each corner, and hold lock both ways (the DAC from
-95.9 to 124.1 / 118.0 / 123.9 heating and from 75.0 / 76.0 / 74.3 to 47.4 / 68.4 / 27.5 cooling at
-typical / slow / fast); the older ramp cases step the law by the 0.735 % measured on the schematic
+landing (heating) and its lowest (cooling) at each corner's own supply, and hold lock both ways
+(the DAC from 95.9 to 124.1 / 118.0 / 123.9 heating and from 75.0 / 76.0 / 74.3 to 47.4 / 68.4 /
+27.5 cooling at typical / slow / fast); ramp_heating_drift_fast_1v14, heating with fast devices at
+1.14 V, loses lock (a listed miss: the DAC runs to its top, the rail rule drops locked and the
+sequencer searches again); the older ramp cases step the law by the 0.735 % measured on the schematic
 bank, from the landing their cold starts reach (rtl/bank_search.sv's budget,
 notes/logic-search-dac-temperature.md).
 

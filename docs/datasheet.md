@@ -47,9 +47,12 @@ runs of the blocks.
   (injection off), pull-in with polarity tests, divider alignment, a polarity test, a
   detector-zero calibration by pulse skipping, and drift tracking of at most 100 kHz bandwidth that
   follows the free-running frequency's drift over 0 to 100 °C from either extreme landing of the
-  bank search: 1.16 / 0.76 / 1.20 % of f at code 96 at typical / slow / fast, with the least
-  margins +0.041 % upward and +0.289 % downward (transistors, tools/temperature_drift.py --budget on
-  the tree of 67aa7d2 with the varactor at W 84u; rtl/bank_search.sv's budget).
+  bank search (1.16 / 0.76 / 1.20 % of f at code 96 at typical 1.2 V / slow 1.14 V / fast 1.26 V,
+  1.30 % with fast devices at 1.14 V) with typical, slow and fast devices at 1.14 and 1.26 V, but
+  one: cooling holds at all six with +0.248 % of 16 f_ref at least (fast, 1.26 V), heating at five
+  with +0.008 % at least (typical, 1.14 V); heating with fast devices at 1.14 V falls 0.064 % short
+  (transistors, the results table's rows drift_room_heating and drift_room_cooling;
+  rtl/bank_search.sv's budget; deviations).
 - Reference-loss detection from the oscillator's own divided clock, codes held, the kick from the
   first returning edge, the polarity tested again, relock from held codes within the
   specification's 24 reference cycles from every returning phase (the results table's row relock;
@@ -375,8 +378,13 @@ The tuning curves, lock transient and phase noise are drawn from the sign-off ru
   notes/tank-varactor-rfmode.md). Its gain moves about 17 times over the DAC's range, so the bank
   search runs with the DAC at 96, in the steep part, and the drift loop's bandwidth is held at the
   steepest gain. Its size (W 84u a side) is set by the temperature budget: the DAC's room after the
-  search covers the drift over 0 to 100 °C both ways at every corner (circuits/varactor.sp,
-  rtl/bank_search.sv). The plain model has no gate resistance: the varactor's loss is underestimated.
+  search covers the drift over 0 to 100 °C both ways with typical, slow and fast devices at 1.14 and
+  1.26 V but for heating with fast devices at 1.14 V, where code 126 falls 0.064 % of 16 f_ref
+  short after a calibration at 0 °C at the search's highest landing (the row drift_room_heating,
+  pending; circuits/varactor.sp, rtl/bank_search.sv). A search at DAC 92 covers that too, but moves
+  the fast corner's lock to a code where the loop's wander reads 3.07 ps against 3
+  (notes/drift-budget-supply.md). The plain model has no gate resistance: the varactor's loss is
+  underestimated.
 - Injection: the specification names a differential NMOS injection pair across the tank. The
   tank's common mode is vdd (the coil's centre tap), so an NMOS across the tank has no gate drive
   at the zero crossing (a differential short reached a pull of 0.008 a pulse:
@@ -446,10 +454,14 @@ The tuning curves, lock transient and phase noise are drawn from the sign-off ru
 
 - Supply: every bench has one ideal supply source; supply noise, supply ramps, IR drop and the
   start-up from the supply with the logic were not simulated (cold start counts from rst_n).
-- Temperature: each corner is one temperature (27, 100 and 0 °C). The drift of the free-running
-  frequency over 0 to 100 °C was measured at fixed codes with the typical devices and supply only
-  (tools/temperature_drift.py); the ramp cases that follow it are the model's. No transistor run
-  holds lock through a temperature change.
+- Temperature: each corner is one temperature (27, 100 and 0 °C), but for the drift bench. The
+  drift of the free-running frequency over 0 to 100 °C was measured at fixed codes at 0 and 100 °C
+  with typical, slow and fast devices (each with its corner's passives and coil Q) at 1.14 and
+  1.26 V, at the codes the search and the DAC's ends give (the drift bench), and over the codes of a
+  ramp at typical 1.2 V, slow 1.14 V, fast 1.26 V (tools/temperature_drift.py --budget on the tree
+  of 67aa7d2) and fast 1.14 V (on 32da6cb); slow and fast devices were not run at 1.2 V, nor any
+  temperature between 0 and 100 °C. The ramp cases that follow the drift are the model's. No
+  transistor run holds lock through a temperature change.
 - Process: tt, ss and ff with the resistor and capacitor corners (typ, wcs, bcs); no sf or fs
   corner.
 - Mismatch: only the detector (the pd deck's 30 fixed-seed samples at typical), the buffer bench

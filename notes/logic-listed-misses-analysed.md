@@ -95,3 +95,15 @@ the tank from the kick's zero to pol 0's (the detector reads one sign there at e
 no walk or FAST can centre the DAC for a slip). Kept listed with that reading; beside it the case
 checks the lock at the pol 0 zero within 2500 cycles of the write (met: 1920, zero_end_pol 0; 1927 on
 the tree that skips PULLIN's void decisions).
+
+## ramp_heating_drift_fast_1v14 (kept_lock, worst_offset_max_ps)
+
+Heating from the search's highest landing with fast devices at 1.14 V, the parameters (python3
+benches/model.py --corner fast --vdd 1.14) and each code's drift (python3
+tools/temperature_drift.py --budget --corner fast --vdd 1.14 --bank 34) measured there on the tree
+of 32da6cb. Read (python3 benches/logic.py --only ramp_heating_drift_fast_1v14): the tracker ran
+the DAC from 95.93 to its top as the law fell, lock_detect's rail rule dropped locked (FLAGS 0x20),
+and the sequencer searched again and relocked at DAC 77.84 at the other zero, 249.93 ps from the
+phase at lock. Cause: a design miss, not the scenario: the DAC's reach above 96 at 100 C (1.231 %
+to code 126) is short of the drift at 96 (1.296 %), as the drift bench's drift_room_heating reads
+(-0.064 %, pending; notes/drift-budget-supply.md).

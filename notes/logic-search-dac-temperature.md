@@ -36,6 +36,13 @@
   640000 cycles, 5.12 ms, for 0 to 100 C; `python3 benches/logic.py --only ...`): heating held lock
   within 1.27 / 1.25 / 1.45 ps at typical / slow / fast, the DAC from 95.9 to 124.1 / 118.0 / 123.9;
   cooling within 1.47 / 1.41 / 1.21 ps, from 75.0 / 76.0 / 74.3 to 47.4 / 68.4 / 27.5.
+- At the supply's ends (notes/drift-budget-supply.md): the drift bench judges both directions at
+  1.14 and 1.26 V at every corner's devices; heating with fast devices at 1.14 V is short (-0.064 %
+  of 16 f_ref at bank 34), and the case ramp_heating_drift_fast_1v14 (that supply's parameters and
+  drift, python3 tools/temperature_drift.py --budget --corner fast --vdd 1.14 --bank 34 and python3
+  benches/model.py --corner fast --vdd 1.14 on the tree of 32da6cb) loses lock, a listed miss. A
+  search at 92 holds both ways at every crossing but moves the fast corner's lock to bank 33, where
+  the loop's wander misses lock_corners.
 - The older ramp cases (ramp_heating{,_slow,_fast}, ramp_cooling{,_slow,_fast}) stay: a uniform
   0.735 % step of the law (the drift measured on the schematic bank at bank 34, DAC 82, 162b37a)
   over 320000 cycles from the landing their cold starts reach (the DAC at 79 to 82 before heating

@@ -55,3 +55,6 @@
   88, chosen on 1669aa7) and its start presets (b91e456): its tank now runs about 1 % below 2.000
   GHz there (the bench's f_ghz in the sign-off run of b67f84b; its header); the duty row is met.
   docs/tuning_curves.png is not redrawn either (README names its run).
+- After: the budget at the corners' own supplies had left out the supply's ends; with fast devices
+  at 1.14 V, W 84u and SEARCH_DAC 96 fall 0.064 % short heating. The drift bench now judges both
+  ends at every corner's devices; the search codes tried against it: notes/drift-budget-supply.md.
