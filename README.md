@@ -30,14 +30,13 @@ the model of the pulled oscillator is Python.
 ## Results
 
 Every row of the three locked limits files and the project's own rows of signoff/onilck.toml,
-from the sign-off run of commit b67f84b (`.ci/run` on a fresh clone with an empty HOME, which runs
-`signoff run` on signoff/bank_inj.toml, signoff/inj_pair.toml and signoff/onilck.toml; the commits
-after it change docs, notes and comments, and the sweep's repeated runs, which moved no value). That clone stood where no shared lock was beside
-it, so its lock check read N/A; `.ci/run` on fresh clones of 11512c7 (b67f84b with docs only) and
-of 4e8b1ec (the model bench's sweep without its repeated runs) beside the shared lock passed the
-lock and read every value of spec/values.csv the same.
-Verdicts: bank_inj SIGNOFF PASS; inj_pair SIGNOFF PASS; onilck SIGNOFF PASS (28 of 28 spec items
-met, the 24 locked rows and the 4 own; 5 of 5 faults caught). `signoff` is the project's sign-off
+from the sign-off run of commit 7805902 (`.ci/run` on a fresh clone with an empty HOME beside the
+shared lock, which runs `signoff run` on signoff/bank_inj.toml, signoff/inj_pair.toml and
+signoff/onilck.toml; lock passed in each). Every value that the sign-off run of b67f84b had read
+reads the same but logic_cases (91, one case new); the drift bench's two rows are new.
+Verdicts: bank_inj SIGNOFF PASS; inj_pair SIGNOFF PASS; onilck SIGNOFF OPEN (29 of 30 spec items
+met, the 24 locked rows and 5 of the 6 own; drift_room_heating open, on signoff/pending, below; 5
+of 5 faults caught). onilck is not signed off. `signoff` is the project's sign-off
 tool and a tool the project needs; only its last line SIGNOFF PASS is signed off.
 "Extracted" means the drawn cells' extracted netlists, bank_inj's and inj_pair's (Magic, capacitance
 only, fingers merged: make extracted), inside a tank whose other blocks are schematics with
@@ -66,10 +65,12 @@ alone at 2 GHz with its shunt capacitance: 10.94 / 9.94 / 11.93).
 | cold_start_sweep_locks (own row) | 0 starts | 0 | 0 | 0 (starts of both sweeps that never locked) | model with onilck_ctrl |
 | relock | ≤ 24 cycles | 23 | 22 | 22 (read to its definition; below) | model with onilck_ctrl |
 | relock_landings (own row) | ≤ 24 cycles | 24 | 22 | 22 (the worst over 32 returning phases from each of 8 landings) | model with onilck_ctrl |
+| drift_room_heating (own row) | ≥ 0 % | +0.008 / +0.137 | +0.210 / +0.275 | **−0.064** / +0.077 % at 1.14 / 1.26 V: code 126 at 100 °C after a calibration at 0 °C at the search's highest landing, against 16 f_ref; short with fast devices at 1.14 V (open) | transistors, extracted cells, drift bench |
+| drift_room_cooling (own row) | ≥ 0 % | +0.617 / +0.501 | +1.382 / +1.068 | +0.316 / +0.248 % at 1.14 / 1.26 V: code 1 at 0 °C after a calibration at 100 °C at the lowest landing | transistors, extracted cells, drift bench |
 | power | ≤ 18 mW (typical) | 10.27 mW | 9.03 | 12.26 (printed) | transistors, extracted cells, loop bench |
 | lock_typical, lock_corners | wander ≤ 3 ps | 2.64 | 2.08 | 2.33 ps: locked | transistors, extracted cells, loop bench |
 | agreement | ≤ 20 % | 6.46 | 18.88 | 13.97 % | model against transistors (extracted cells), loop bench |
-| logic_bench, logic_cases, logic_reset | 0, ≥ 5, 0 | 0 failures (fourteen listed checks of ten cases aside, each with its cause), 90 cases, 0 unknown bits | | | RTL (Icarus, cocotb) |
+| logic_bench, logic_cases, logic_reset | 0, ≥ 5, 0 | 0 failures (sixteen listed checks of eleven cases aside, each with its cause), 91 cases, 0 unknown bits | | | RTL (Icarus, cocotb) |
 | slack_setup, slack_hold, route_clean | ≥ 0, ≥ 0, 0 | 0.452 ns, 0.045 ns, 0 violations (worst of the slow and fast Liberty, 5 % derate) | | | OpenROAD flow, routed (docs/logic.md, The flow) |
 | bank_dnl (signoff/bank_inj.toml) | ≤ 0.5 LSB | 0.040 | 0.036 | 0.046 LSB | extracted layout of bank_inj alone, bank bench |
 | kick_charge (signoff/inj_pair.toml) | ≥ 1.42 pC | 3.042 | 1.678 | 4.470 pC | extracted layout of inj_pair alone, kick bench |
@@ -227,13 +228,20 @@ written from the final sign-off run (signoff/pending, key datasheet).
 
 ## The results in detail
 
-What this run changed against the sign-off run of 486c4b4 (the same drawn cells): the model's
+What this run changed against the sign-off run of b67f84b: the drift bench (benches/drift.py) and
+its rows drift_room_heating and drift_room_cooling, which read the DAC's room for the temperature
+drift at 1.14 and 1.26 V with every corner's devices, and the logic bench's case
+ramp_heating_drift_fast_1v14 (a listed miss); no circuit or logic changed. Heating with fast
+devices at 1.14 V is short, -0.064 % of 16 f_ref; a search at DAC 92 covers it but moves the fast
+corner's lock to bank 33, where the loop bench's wander read 3.07 ps against 3
+(notes/drift-budget-supply.md). What the run of b67f84b changed against the sign-off run of
+486c4b4 (the same drawn cells): the model's
 harness reads the divider held in reset as the circuit does (div low: the decision 0), and PULLIN
 skips those decisions in its runs, sign changes and window (notes/logic-pullin-void-decisions.md;
 before, slow and fast never locked on that harness); the model bench sweeps the cold start over 16
 start phases and 8 landings within a bank step and the relock from each landing (the own rows);
 the varactor grew from W 60u to 84u a side, so that the DAC's room after the bank search covers the
-temperature drift both ways at every corner (notes/tank-temperature-budget.md): the tank's range
+temperature drift both ways at each corner's own supply (notes/tank-temperature-budget.md): the tank's range
 and the varactor's span grew (6.16 steps from 4.46), the landing bank fell by one code, the DAC's
 LSB moves f by 1.4 times as much, and with its dither the transistor loop's wander rose to 2.64 /
 2.08 / 2.33 ps (2.08 / 1.31 / 1.45) and its agreement with the model to 6.46 / 18.88 / 13.97 %
@@ -320,7 +328,8 @@ at each corner as it stood on db26136 (tests/cases/, written by tools/logic_case
 benches/model.py --corner C` outside signoff on the tree of db26136, the tank with inj_pair and the
 kick measured; not rewritten from this run's drawn inj_pair), but for the six drift cases, whose
 parameters are the model bench's on the tree of 67aa7d2 with the W 84u varactor and whose drift
-and landings are the temperature run's of that tree. 27 of its 90 cases in this run are sequence cases,
+and landings are the temperature run's of that tree, and ramp_heating_drift_fast_1v14, whose are
+the same runs with fast devices at 1.14 V on 32da6cb. 27 of its 91 cases in this run are sequence cases,
 most of which run the paths back to lock (docs/logic.md, "The recovery cases": a new search after
 lock at each corner, a loss in BANK and in a slip, track_start in BANK and while locked (at other
 codes and at the locked ones; since the run, track_same_loss_typical too, with a loss in the ALIGN
@@ -433,7 +442,8 @@ folder: 413.1 fs rms in all: reference 204, oscillator 253, buffer 225, pulse ge
     make loop-relock  # once, outside CI: one transistor loop deck with a reference loss and a far return, its relock beside the model's
     make logic    # the logic's self-checking bench around the model
     make temperature  # the free-running frequency at 0, 27 and 100 C at fixed codes
-    python3 tools/temperature_drift.py --budget --corner C --bank B   # the DAC's room for the drift after the search (the drift cases' source)
+    python3 tools/temperature_drift.py --budget --corner C [--vdd V] --bank B   # the DAC's room for the drift after the search (the drift cases' source)
+    python3 benches/drift.py --corner C --vdd V   # the drift bench outside signoff: the rows drift_room_heating and drift_room_cooling at one supply
     make layout extracted  # the drawn bank_inj and inj_pair (GDS, with $PYTHON_EXE) and their extracted netlists with merged fingers
     make pair-views CORNER=slow  # outside CI: inj_pair's schematic beside its extraction (the kick's zero, the pulls, the free-running frequency)
     make check    # the tests: builds everything, runs the project's tests, `signoff run` on each configuration, prints signoff/pending
@@ -457,17 +467,19 @@ printed digit, in 22 min 14 s and 24.5 core-minutes; `make loop` was not run on 
 this design (the loop bench outside signoff on 464aac4 at typical and slow is in docs/loop.md and
 notes/loop-dac-preset.md, on 03b7824 at fast in notes/loop-period-error.md).
 
-CI time: `.ci/run` on a fresh clone of commit 4e8b1ec with an empty HOME, beside the shared lock,
-took 28 min 51 s on 8 cores and 131.6 core-minutes (user plus sys, `time` around `.ci/run`: 129.8 +
-1.7 min), exit 0: bank_inj SIGNOFF PASS, inj_pair SIGNOFF PASS and onilck SIGNOFF PASS (lock passed
-in each; onilck's spec check 897 s, its five faults 715 s after it; 672 tests; every value of
-spec/values.csv the same as in the sign-off run of b67f84b). The same work on 11512c7 (the sweep
-then ran 9 of its 32 runs a corner twice) took 25 min 17 s and 118.0 core-minutes; on 4e8b1ec a CI
-run stopped a minute before may have left processes running beside it. Within the 30 minutes on 8
-cores and 160 core-minutes that the project aims at; on a 2-core machine that is about 66 minutes
-of both cores. Against the run of 52293c5 (21 min 29 s, 96.4 core-minutes) the model bench's sweep
-(three corners and the kick fault's three reruns) and the logic bench's six drift cases (about 9.5
-core-minutes) added the rest.
+CI time: `.ci/run` on a fresh clone of commit 7805902 with an empty HOME, beside the shared lock,
+took 60 min 8 s on 8 cores and 305.7 core-minutes (user plus sys, `time` around `.ci/run`: 303.0 +
+2.7 min), exit 0: bank_inj SIGNOFF PASS, inj_pair SIGNOFF PASS and onilck SIGNOFF OPEN (lock passed
+in each; onilck's spec check 2077 s, its five faults 1264 s after it; 685 tests in 173 s). That is
+over the 200 core-minutes the project must keep to, and on a 2-core machine about 150 minutes of
+both cores (signoff/pending's ci-budget). Of it, the drift bench's six runs took 29 core-minutes
+of ngspice (8 to 10 transients each, about 32 s a transient) and the logic bench's new case about 1.
+The rest is the same work as in the run of 4e8b1ec (28 min 51 s, 131.6 core-minutes), on a machine
+that ran it more slowly: its five faults, the same benches on the same decks, took
+1264 s against 715 s. Where the core-minutes go
+in this run (ngspice alone, from the decks' own timing lines): the loop bench 75 at three corners,
+the model bench 54, the kick fault's three model reruns 46, the drift bench 29, the tuning bench 20;
+the logic bench's Icarus runs about 37 more.
 The fault on a model row reruns the model bench at every corner (signoff ran two of its corners at
 once, then the third); a bench's further decks take the cores the machine leaves idle
 (ngspice.deck_pool). The cost of the model bench itself was cut by about 6 % only; the cuts that
@@ -481,7 +493,7 @@ trees' runs and the machines' speed: notes/ci-budget.md.
 | circuits/ | one SPICE subcircuit a file (the twelve leaf blocks), and osc.sp and onilck.sp above them |
 | layout/ | the drawn blocks' klayout.db scripts (bank_inj.py, inj_pair.py), their pictures' generator, and the extracted netlists' finger merge |
 | benches/blocks/ | a plain ngspice bench for each block (`make bench-NAME`) |
-| benches/ | the command benches that signoff runs (tuning.py, model.py for the model and loop benches, logic.py) and the decks |
+| benches/ | the command benches that signoff runs (tuning.py, model.py for the model and loop benches, drift.py, logic.py) and the decks |
 | benches/cosim/ | the logic wrapped for d_cosim, and its build |
 | benches/behavioural/ | the behavioural stand-ins that proved the loop deck first (never in circuits/) |
 | rtl/ | the logic, SystemVerilog, one module a file (top onilck_ctrl) |
@@ -490,4 +502,4 @@ trees' runs and the machines' speed: notes/ci-budget.md.
 | docs/ | the datasheet (docs/datasheet.md) and its table's formatter, block notes, conventions, plots and their generators |
 | notes/ | design failures met, each with its cause and fix |
 | tests/ | the project's own tests (cases written here in tests/cases/, planted faults in tests/faults/) |
-| tools/ | spiceinit.sh (writes build/spiceinit/.spiceinit for the project's own ngspice runs); logic_cases.py (writes the logic bench's cases from the model bench's measured parameters); temperature_drift.py (the free-running frequency's change over the temperature range, at fixed codes, and with --budget the DAC's room for it after the bank search at a corner); buffer_presets.py (the start presets of the buffer bench, benches/buffer.sp); coldstart_sweep.py (cold starts of the logic around the model over corners, seeds and the starting polarity); coldstart_states.py (where the cold start's time went at one corner: the datasheet's per-state row) |
+| tools/ | spiceinit.sh (writes build/spiceinit/.spiceinit for the project's own ngspice runs); logic_cases.py (writes the logic bench's cases from the model bench's measured parameters); temperature_drift.py (the free-running frequency's change over the temperature range, at fixed codes, and with --budget the DAC's room for it after the bank search at a corner's devices, at its supply or --vdd); buffer_presets.py (the start presets of the buffer bench, benches/buffer.sp); coldstart_sweep.py (cold starts of the logic around the model over corners, seeds and the starting polarity); coldstart_states.py (where the cold start's time went at one corner: the datasheet's per-state row) |

@@ -223,7 +223,7 @@ BIAS, 256 ns after the reset's release. bias_beta's own bench starts it from a 1
 simulated with the logic, so the system must hold rst_n low until the supply and the bias have
 settled, and the datasheet's cold start figure adds to that time.
 
-What each row's figure is, in the sign-off run of commit b67f84b (`.ci/run`; model, its parameters
+What each row's figure is, in the sign-off run of commit 7805902 (`.ci/run`, the same values as b67f84b's; model, its parameters
 from transistor runs with bank_inj and inj_pair extracted):
 - cold_start is one start phase of the tank a corner (the model bench's cold start, seed 1, one
   landing of the bank search): 11.81 / 14.66 / 11.84 µs at typical / slow / fast. It is no
@@ -260,8 +260,8 @@ the time; the search's windows widen where a trial lies near the target.
 
 | mode | how | exercised by the logic bench (benches/logic.py, RTL around the model)? |
 |---|---|---|
-| automatic calibration and lock | reset, CTRL 0x03 and POL 0x00 (the reset values) | yes, on the model bench's measured curves of both injections at three corners' parameters (the logic bench in the sign-off run of b67f84b, `python3 benches/logic.py` under signoff: failures = 0 over 90 cases, fourteen listed checks of ten cases not counted, each with its cause: notes/logic-listed-misses-analysed.md). Cold starts at three corners' parameters (14.78 / 14.31 / 12.23 µs at typical / slow / fast on the cases' parameters of db26136, one start phase each, every one ending at pol 1 with no slip); with INJ's override naming the switch, pull-ins at the other zero (the tank moved there as ALIGN is first entered: a stand-in) slipped to the chosen one (zero_coldstart), a slip misread and corrected (zero_misread), a loss in the slip (loss_slip); a reference loss during PULLIN, POL, FAST and ZCAL (the loss cases, every step redone); the search's tie (search_tie, three seeds); its highest and lowest landings at each corner (listed misses: the count read the other side of its edge at the cases' seed, the cold starts locked); drift steps at three corners, the temperature drift from the search's highest landing (heating) and its lowest (cooling) at each corner, each code's fall measured on transistors (the drift cases, from preset codes at those landings), and the older ramps of 0.735 % each way at each corner (from the landing their cases' cold starts reach), loss of lock and the restart after it (lossoflock_restart at typical and slow), SLOW's time-out and its restart (slow_timeout_typical); the polarity tests and catches (the tank moved by half a tank period at ALIGN, in POL, in FAST and in ZCAL) |
-| reference loss and relock | automatic (RELOCK: the kick from the first returning edge, codes held 14 cycles, then ALIGN and POL; a return at the other zero slipped to the chosen one; the steps not finished before the loss run again; a loss in BANK searches again; the codes are held without a slip's offset or step from the loss's detection) | yes, on the model bench's measured curves of both injections at three corners' parameters (the logic bench in the sign-off run of b67f84b: failures = 0 over 90 cases, fourteen listed checks of ten cases, none of them a relock check): relock, 16 returning phases each, and switch_relock, 32, read to the definition: 21 / 18 / 19 cycles at typical / slow / fast at worst (switch_relock 21 / 22 / 19), every return at the chosen zero (pol 1), locked again 171 cycles after each return, however soon after lock the loss comes (relock_soon at each corner, the first loss 200 cycles after lock, and relock_soon_handover_fast, a second loss just after the hand-over; 363 cycles at fast before locked was set on the medium gear's mean code); with INJ's override naming the switch, a return at the other zero slipped to the chosen one (loss_slip, slip_brake); a loss in BANK, in a slip (the codes held from its detection) and while div_rst holds the divider (the recovery cases) |
+| automatic calibration and lock | reset, CTRL 0x03 and POL 0x00 (the reset values) | yes, on the model bench's measured curves of both injections at three corners' parameters (the logic bench in the sign-off run of 7805902, `python3 benches/logic.py` under signoff: failures = 0 over 91 cases, sixteen listed checks of eleven cases not counted, each with its cause: notes/logic-listed-misses-analysed.md). Cold starts at three corners' parameters (14.78 / 14.31 / 12.23 µs at typical / slow / fast on the cases' parameters of db26136, one start phase each, every one ending at pol 1 with no slip); with INJ's override naming the switch, pull-ins at the other zero (the tank moved there as ALIGN is first entered: a stand-in) slipped to the chosen one (zero_coldstart), a slip misread and corrected (zero_misread), a loss in the slip (loss_slip); a reference loss during PULLIN, POL, FAST and ZCAL (the loss cases, every step redone); the search's tie (search_tie, three seeds); its highest and lowest landings at each corner (listed misses: the count read the other side of its edge at the cases' seed, the cold starts locked); drift steps at three corners, the temperature drift from the search's highest landing (heating) and its lowest (cooling) at each corner, each code's fall measured on transistors (the drift cases, from preset codes at those landings), and the older ramps of 0.735 % each way at each corner (from the landing their cases' cold starts reach), loss of lock and the restart after it (lossoflock_restart at typical and slow), SLOW's time-out and its restart (slow_timeout_typical); the polarity tests and catches (the tank moved by half a tank period at ALIGN, in POL, in FAST and in ZCAL) |
+| reference loss and relock | automatic (RELOCK: the kick from the first returning edge, codes held 14 cycles, then ALIGN and POL; a return at the other zero slipped to the chosen one; the steps not finished before the loss run again; a loss in BANK searches again; the codes are held without a slip's offset or step from the loss's detection) | yes, on the model bench's measured curves of both injections at three corners' parameters (the logic bench in the sign-off run of 7805902: failures = 0 over 91 cases, sixteen listed checks of eleven cases, none of them a relock check): relock, 16 returning phases each, and switch_relock, 32, read to the definition: 21 / 18 / 19 cycles at typical / slow / fast at worst (switch_relock 21 / 22 / 19), every return at the chosen zero (pol 1), locked again 171 cycles after each return, however soon after lock the loss comes (relock_soon at each corner, the first loss 200 cycles after lock, and relock_soon_handover_fast, a second loss just after the hand-over; 363 cycles at fast before locked was set on the medium gear's mean code); with INJ's override naming the switch, a return at the other zero slipped to the chosen one (loss_slip, slip_brake); a loss in BANK, in a slip (the codes held from its detection) and while div_rst holds the divider (the recovery cases) |
 | loss of lock and a new search | automatic (INJOFF: a new bank search, its count started clean, every catch re-armed) | yes: research_lock at three corners (a 250 ps kick while locked), research_step_slow (a -1 % step), research_restart_slow (CTRL.restart while locked): each ends locked on the codes the search's rule allows |
 | calibration failure | automatic (FAIL: cal_fail, bank 32, DAC 64, ztrim 16, injection off; left by reset, CTRL.restart or seq_en cleared) | yes, at typical's parameters, each case asking for FAIL, the parked codes and no lock: calfail (a target below the bank's range: fail_low set) and, each with its flag alone of FLAGS[3:0] and FLAGS2 0, calfail_high (a target above the whole range: fail_high), calfail_dead (an oscillator that never starts, div static: fail_dead), calfail_rail (a -2 % step of the tank's frequency at PULLIN's entry walks the DAC to code 127: fail_rail; the rail at code 0 is made by no case). BANK's time-out (FLAGS2[0]) is not reached on this tree (a dead div fails the search's first count, the longest search is 2726 cycles): it is met only on the planted fault logic_search_abort |
 | overrides (bank_ovr, dac_ovr, ztrim_ovr) | CTRL[2..4] with BANK, DAC, ZTRIM; ztrim_ovr also skips the polarity tests, the catches and the zero calibration; a change of an override's value in SLOW or LOCKED starts the lock monitor again | yes: ztrim_ovr_typical (a cold start under ztrim_ovr: no ZCAL, no flip, locked); that the codes reach the outputs (registers case); no closed loop with bank_ovr or dac_ovr |
@@ -284,9 +284,9 @@ signoff's, copied).
 
 <!-- results table: begin (written by docs/datasheet_table.py from a sign-off run; do not edit) -->
 
-From the sign-off run of commit b67f84b (`.ci/run` on a fresh clone with an empty HOME): signoff's spec/values.csv, spec/table.md and report.json of each configuration (written by docs/datasheet_table.py). min and max are over every corner (and mismatch sample) measured; typ is the typical corner's value (with mismatch samples: their median). — : no value in the run.
+From the sign-off run of commit 7805902 (`.ci/run` on a fresh clone with an empty HOME, beside the shared lock): signoff's spec/values.csv, spec/table.md and report.json of each configuration (written by docs/datasheet_table.py). min and max are over every corner (and mismatch sample) measured; typ is the typical corner's value (with mismatch samples: their median). — : no value in the run.
 
-Verdicts of the run: onilck: SIGNOFF PASS; bank_inj: SIGNOFF PASS; inj_pair: SIGNOFF PASS.
+Verdicts of the run: onilck: SIGNOFF OPEN; bank_inj: SIGNOFF PASS; inj_pair: SIGNOFF PASS.
 
 | row | figure | limit | min | typ | max | corners measured | verdict (signoff's) | from |
 |---|---|---|---|---|---|---|---|---|
@@ -311,11 +311,13 @@ Verdicts of the run: onilck: SIGNOFF PASS; bank_inj: SIGNOFF PASS; inj_pair: SIG
 | onilck: lock_corners | `loop.wander_ps` | ≤ 3 ps | 2.08 | 2.641 | 2.641 | typical, slow, fast | met | transistors, bank_inj and inj_pair extracted (other blocks schematic) |
 | onilck: agreement | `loop.agree_pct` | ≤ 20 % | 6.46 | 6.46 | 18.88 | typical, slow, fast | met | model against transistors, bank_inj and inj_pair extracted (other blocks schematic) |
 | onilck: logic_bench | `logic.failures` | ≤ 0 checks | 0 | 0 | 0 | typical | met | RTL (Icarus, cocotb) |
-| onilck: logic_cases | `logic.cases` | ≥ 5 cases | 90 | 90 | 90 | typical | met | RTL (Icarus, cocotb) |
+| onilck: logic_cases | `logic.cases` | ≥ 5 cases | 91 | 91 | 91 | typical | met | RTL (Icarus, cocotb) |
 | onilck: logic_reset | `logic.reset_unknowns` | ≤ 0 bits | 0 | 0 | 0 | typical | met | RTL (Icarus, cocotb) |
 | onilck: slack_setup | `flow.setup_slack_ns` | ≥ 0 ns | 0.4522 | 0.4522 | 0.4522 | typical | met | routed netlist (OpenROAD flow) |
 | onilck: slack_hold | `flow.hold_slack_ns` | ≥ 0 ns | 0.0445 | 0.0445 | 0.0445 | typical | met | routed netlist (OpenROAD flow) |
 | onilck: route_clean | `flow.violations` | ≤ 0 violations | 0 | 0 | 0 | typical | met | routed netlist (OpenROAD flow) |
+| onilck: drift_room_heating | `drift.margin_up_pct` | ≥ 0 % | -0.06425 | — | 0.275 | typical 1.14 V 0.008496, typical 1.26 V 0.1372, slow 1.14 V 0.2096, slow 1.26 V 0.275, fast 1.14 V -0.06425, fast 1.26 V 0.077 | open (pending: drift_room_heating reads -0.064 % of 16 f_ref at fast devices, 1.14 V …) | transistors, bank_inj and inj_pair extracted (other blocks schematic) |
+| onilck: drift_room_cooling | `drift.margin_down_pct` | ≥ 0 % | 0.2477 | — | 1.382 | typical 1.14 V 0.6175, typical 1.26 V 0.5015, slow 1.14 V 1.382, slow 1.26 V 1.068, fast 1.14 V 0.3161, fast 1.26 V 0.2477 | met | transistors, bank_inj and inj_pair extracted (other blocks schematic) |
 | onilck: cold_start_phases | `model.coldstart_phases_worst_us` | ≤ 20 us | 12.07 | 12.07 | 14.66 | typical, slow, fast: the worst over 16 start phases a corner (seeds 1 to 16) | met | model (parameters from transistor runs, bank_inj and inj_pair extracted) |
 | onilck: cold_start_landings | `model.coldstart_landings_worst_us` | ≤ 20 us | — | 12.76 | — | typical 12.76, slow 14.04, fast 15.4: the worst over 8 landings within a bank step a corner, each one start phase (seed 1) | met | model (parameters from transistor runs, bank_inj and inj_pair extracted) |
 | onilck: cold_start_sweep_locks | `model.coldstart_sweep_nolock` | ≤ 0 starts | 0 | 0 | 0 | typical, slow, fast | met | model (parameters from transistor runs, bank_inj and inj_pair extracted) |

@@ -608,3 +608,14 @@
   all three SIGNOFF PASS, lock passed; spec 897 s, faults 715 s; every value of spec/values.csv the
   same as b67f84b's. A CI run on 4d17b83 was stopped a minute before it started (a failing test),
   and processes of it may have run beside this one; the cause of the longer time was not traced.
+- 7805902 (the drift bench and its two rows at 1.14 and 1.26 V at three corners, the logic bench's
+  case at fast 1.14 V; no circuit or logic changed; 685 tests): `.ci/run` on a fresh clone with an
+  empty HOME beside the shared lock, this machine (8 cores): 60 min 8 s, 305.7 core-minutes (303.0
+  user + 2.7 sys), exit 0; bank_inj and inj_pair SIGNOFF PASS, onilck SIGNOFF OPEN (29 of 30 spec
+  items, drift_room_heating pending; 5 of 5 faults); spec 2077 s, faults 1264 s; every value of
+  spec/values.csv that b67f84b's run had the same, logic_cases 91. Over the 200 core-minutes. The
+  drift bench took 29 core-minutes of ngspice (six runs of 8 to 10 transients, about 32 s each); the
+  faults, the same work as 4e8b1ec's, took 1264 s against 715 s: the machine ran about 1.8 times slower than at that run. ngspice by bench (the decks'
+  timing lines): loop 75, model 54, the kick fault's model reruns 46, drift 29, tuning 20
+  core-minutes; the logic bench about 37 more in Icarus (37.2 alone on an 8-core machine, 18 min
+  9 s of wall time with its two workers).
