@@ -78,10 +78,10 @@
 // measured fall over 640000 cycles, python3 benches/logic.py --only ... on the parameters of the
 // model bench runs of 67aa7d2 with the varactor at W 84u): heating held lock within 1.27 / 1.25 /
 // 1.45 ps at typical / slow / fast, the DAC from 95.9 up to 124.1 / 118.0 / 123.9; cooling within
-// 1.47 / 1.41 / 1.21 ps, from 75.0 / 76.0 / 74.3 down to 47.4 / 68.4 / 27.5. ramp_heating_drift_fast_1v14
-// (fast devices at 1.14 V, its parameters and drift measured there) loses lock: the DAC runs from
-// 95.9 to its top and the sequencer searches again, relocking at DAC 77.8 (notes/logic-search-dac-
-// temperature.md).
+// 1.47 / 1.41 / 1.21 ps, from 75.0 / 76.0 / 74.3 down to 47.4 / 68.4 / 27.5.
+// ramp_heating_drift_fast_1v14 (fast devices at 1.14 V, its parameters and drift measured there)
+// loses lock: the DAC runs from 95.9 to its top and the sequencer searches again, relocking at DAC
+// 77.8 (notes/logic-search-dac-temperature.md).
 //
 // Failure (the target outside the bank's range at SEARCH_DAC): the search ends at code 63 with the
 // tank still fast (fail_low: target below the range), or at code 0 and a final 256-cycle count at
