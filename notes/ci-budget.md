@@ -619,3 +619,7 @@
   timing lines): loop 75, model 54, the kick fault's model reruns 46, drift 29, tuning 20
   core-minutes; the logic bench about 37 more in Icarus (37.2 alone on an 8-core machine, 18 min
   9 s of wall time with its two workers).
+- fb70985 (7805902 with docs and comments only): the same way, 62 min 9 s, 308.8 core-minutes (306.2
+  user + 2.7 sys), exit 0; bank_inj and inj_pair SIGNOFF PASS, onilck SIGNOFF OPEN; spec 2066 s,
+  faults 1411 s; 685 tests in 168 s; the datasheet's table written from it the same as from
+  7805902's, row for row.
