@@ -28,7 +28,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from onilck import drift  # noqa: E402
-from onilck.ngspice import Run, SimulationFailed  # noqa: E402
+from onilck.ngspice import Run, SimulationFailed, deck_pool  # noqa: E402
 from onilck.params import search_dac, MeasurementFailed  # noqa: E402
 
 # the heating walk's first bank (the cooling walk's follows from where it ends): a guess only, by
@@ -58,7 +58,7 @@ def main(argv: list[str] | None = None) -> int:
             run = run.at(vdd=v, folder=ROOT / "build" / "run" / name)
         s = search_dac() if args.search_dac is None else args.search_dac
         freqs = drift.Frequencies(run)
-        width = drift.deck_pool() if under_signoff else args.threads
+        width = deck_pool() if under_signoff else args.threads
         process = os.environ.get("SIGNOFF_PROCESS") if under_signoff else CORNER_PROCESS.get(args.corner or "typical")
         figures = drift.budget(freqs, s, START_BANK.get(process, 32), freqs.many, width)
         with open(run.folder / "drift_points.csv", "w", newline="") as out:

@@ -219,7 +219,8 @@ def rows_for(name: str, folder: Path, limits: Path, config: Path) -> tuple[str, 
         typ = None
         if typical:
             typ = statistics.median(typical) if row.get("samples") else typical[0]
-        where = sorted({w.split()[0] for w, _, _ in got}, key=lambda c: corners.index(c) if c in corners else 99)
+        rank = lambda c: corners.index(c) if c in corners else 99     # the limits' corner order
+        where = sorted({w.split()[0] for w, _, _ in got}, key=rank)
         samples = f", {len(got)} values" if row.get("samples") and got else ""
         bench = row["figure"].split(".")[0]
         lo, hi = (min(numbers), max(numbers)) if numbers else (None, None)
@@ -233,7 +234,7 @@ def rows_for(name: str, folder: Path, limits: Path, config: Path) -> tuple[str, 
             # a row at several supplies (its `at`): each corner's value at each, no typ (typical
             # has one a supply); min and max over them all
             typ = None
-            shown = sorted(got, key=lambda g: (corners.index(g[0].split()[0]) if g[0].split()[0] in corners else 99, g[0]))
+            shown = sorted(got, key=lambda g: (rank(g[0].split()[0]), g[0]))
             measured = ", ".join(f"{w.replace('vdd=', '')} V {number(v)}" for w, v, _ in shown)
         elif row["name"] in WHAT and got:
             measured += f": {WHAT[row['name']]}"

@@ -39,7 +39,7 @@ from typing import Callable
 
 from onilck import tank
 from onilck.model import F0
-from onilck.ngspice import Run, deck_pool
+from onilck.ngspice import Run
 
 COLD_C, HOT_C = 0.0, 100.0
 TOP, BOTTOM = 126, 1
@@ -177,8 +177,3 @@ def budget(f: Callable[[float, int, int], float], s: int, start_bank: int,
         figures[f"margin_down_b{b}_pct"] = v
     return figures
 
-
-def measure(run: Run, s: int, start_bank: int) -> tuple[dict[str, float], Frequencies]:
-    """budget() on transistors at the run's devices and supply, at 0 and 100 C."""
-    freqs = Frequencies(run)
-    return budget(freqs, s, start_bank, freqs.many, deck_pool()), freqs
