@@ -467,12 +467,13 @@ printed digit, in 22 min 14 s and 24.5 core-minutes; `make loop` was not run on 
 this design (the loop bench outside signoff on 464aac4 at typical and slow is in docs/loop.md and
 notes/loop-dac-preset.md, on 03b7824 at fast in notes/loop-period-error.md).
 
-CI time: `.ci/run` on a fresh clone of commit fb70985 (7805902 with docs and comments only) with an
-empty HOME, beside the shared lock, took 62 min 9 s on 8 cores and 308.8 core-minutes (user plus
-sys, `time` around `.ci/run`: 306.2 + 2.7 min), exit 0: bank_inj SIGNOFF PASS, inj_pair SIGNOFF PASS
-and onilck SIGNOFF OPEN (lock passed in each; onilck's spec check 2066 s, its five faults 1411 s
-after it; 685 tests in 168 s; the datasheet's table from it the same as from 7805902's run, row for
-row). On 7805902 the same took 60 min 8 s and 305.7 core-minutes (spec 2077 s, faults 1264 s). That is
+CI time: `.ci/run` on a fresh clone of commit 2df2173 (7805902 with docs, comments and the review's
+mends: dead code out, an import) with an empty HOME, beside the shared lock, took 57 min 33 s on 8
+cores and 288.2 core-minutes (user plus sys, `time` around `.ci/run`: 285.7 + 2.5 min), exit 0:
+bank_inj SIGNOFF PASS, inj_pair SIGNOFF PASS and onilck SIGNOFF OPEN (lock passed in each; onilck's
+spec check 1857 s, its five faults 1361 s after it; 685 tests in 156 s; the datasheet's table from
+it the same as from 7805902's run, row for row). On 7805902 the same took 60 min 8 s and 305.7
+core-minutes (spec 2077 s, faults 1264 s), on fb70985 62 min 9 s and 308.8. That is
 over the 200 core-minutes the project must keep to, and on a 2-core machine about 150 minutes of
 both cores (signoff/pending's ci-budget). Of it, the drift bench's six runs took 29 core-minutes
 of ngspice (8 to 10 transients each, about 32 s a transient) and the logic bench's new case about 1.

@@ -623,3 +623,7 @@
   user + 2.7 sys), exit 0; bank_inj and inj_pair SIGNOFF PASS, onilck SIGNOFF OPEN; spec 2066 s,
   faults 1411 s; 685 tests in 168 s; the datasheet's table written from it the same as from
   7805902's, row for row.
+- 2df2173 (fb70985 with the review's mends: onilck.drift.measure removed, an import, the datasheet
+  table's sort): the same way, 57 min 33 s, 288.2 core-minutes (285.7 user + 2.5 sys), exit 0;
+  bank_inj and inj_pair SIGNOFF PASS, onilck SIGNOFF OPEN; spec 1857 s, faults 1361 s; 685 tests in
+  156 s; the datasheet's table the same as 7805902's, row for row.
